@@ -1,0 +1,415 @@
+import argparse
+import os
+import resource
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from batwire import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# TIMING
+UI = 0.5e-9                 # 2 Gb/s
+WORD = 8 * UI               # one 250 MHz word
+FIRST_EDGE = 1.0e-9         # first rising edge of ck250, ck500 and ck1g
+LAUNCH = 150e-12            # word launch after ck250, as a flip-flop would
+EDGE = 40e-12               # source edges
+SOURCE_OHMS = 100
+DIVIDER_RELEASE = 12e-9     # rx_div reset falls once the strobe runs
+WORD_SAMPLE = 2.0e-9        # demux words are read this long after ck4 rises
+
+# STREAMS
+SETTLE_BITS = 48
+PREAMBLE = [0] * 8 + [1] * 8
+TAIL_BITS = 32
+TRAINING_PAYLOAD = 64
+PAYLOAD = 136               # compared bits, more than one PRBS7 period
+
+# STARTING SETTINGS
+START_CODE = 16
+MID_TRIM = 16
+TRIM_STEP = 7e-3            # nominal rx_sa trim step
+DLINE_DWELL = 8e-9          # time at each code in the delay-line characterisation
+
+SA_INPUT = ("xfe.ref", "xfe.tia")      # rx_sa inp and inn: the TIA inverts
+LEAF_FILES = ("mux8", "rx_frontend", "channel")
+
+
+@dataclass
+class Setup:
+    corner: str
+    vdd: float
+    folder: Path
+    header: Path
+    netlist: Path
+    rscale: float = 1.0
+    cscale: float = 1.0
+    simulations: list = field(default_factory=list)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def setup_from_environment():
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD") if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+    return Setup(
+        corner=os.environ.get("SIGNOFF_CORNER", "unnamed"),
+        vdd=float(os.environ["SIGNOFF_VDD"]),
+        folder=Path(os.environ["SIGNOFF_DIR"]),
+        header=Path(os.environ["SIGNOFF_HEADER"]),
+        netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+        rscale=float(os.environ.get("SIGNOFF_ROUTE_RSCALE", 1.0)),
+        cscale=float(os.environ.get("SIGNOFF_ROUTE_CSCALE", 1.0)),
+    )
+
+
+# DECK PIECES
+
+def pwl(levels, start, period, vdd, edge=EDGE):
+    """A PWL source text for a bit stream: levels[k] holds from start + k*period."""
+    points = [(0.0, levels[0] * vdd)]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            t = start + k * period
+            points += [(t - edge / 2, levels[k - 1] * vdd), (t + edge / 2, levels[k] * vdd)]
+    return "pwl(" + " ".join(f"{t:.4e} {v:.4g}" for t, v in points) + ")"
+
+
+def clock(period, delay, vdd, edge=EDGE):
+    return f"pulse(0 {vdd:.4g} {delay - edge / 2:.4e} {edge:.3e} {edge:.3e} {period / 2 - edge:.4e} {period:.4e})"
+
+
+def tie(node, high):
+    return f"r{node} {node} {'vdd' if high else '0'} 1k"
+
+
+def code_ties(prefix, value, width):
+    return [tie(f"{prefix}{bit}", value >> bit & 1) for bit in range(width)]
+
+
+def words_of(bits):
+    if len(bits) % 8:
+        raise ValueError("the stream must fill whole words")
+    return [bits[k:k + 8] for k in range(0, len(bits), 8)]
+
+
+def lane_deck(setup, victim, neighbours, code, trim_a, trim_b, stop):
+    vdd = setup.vdd
+    lines = [
+        f"* batwire lane at {setup.corner}",
+        f'.include "{setup.header}"',
+        f'.include "{setup.netlist}"',
+        *(f'.include "{ROOT / "spice" / name}.sp"' for name in LEAF_FILES),
+        "",
+        "* SUPPLIES",
+        "vmain vdd 0 {vdd}",
+        *(f"v{part} {part} 0 {{vdd}}" for part in ("txdq", "rxdq", "txdqs", "rxdqs")),
+        "",
+        "* CLOCKS",
+    ]
+    for name, period, delay in (("ck250", 4e-9, 0), ("ck500", 2e-9, 0), ("ck1g", 1e-9, 0), ("ckq", 1e-9, UI / 2)):
+        lines += [f"v{name} {name}_src 0 {clock(period, FIRST_EDGE + delay, vdd)}", f"r{name} {name}_src {name} 50"]
+
+    # VICTIM WORDS INTO MUX8
+    lines += ["", "* VICTIM DATA"]
+    columns = list(zip(*words_of(victim)))
+    for bit in range(8):
+        lines += [f"vw{bit} w{bit}_src 0 {pwl(list(columns[bit]), FIRST_EDGE + LAUNCH, WORD, vdd)}",
+                  f"rw{bit} w{bit}_src w{bit} {SOURCE_OHMS}"]
+    lines += ["xmux w0 w1 w2 w3 w4 w5 w6 w7 ck250 ck500 ck1g dqser vdd 0 mux8",
+              "xtxdq dqser txon dqtx txdq 0 tx_driver", tie("txon", 1)]
+
+    # NEIGHBOURS
+    lines += ["", "* NEIGHBOURS"]
+    first_bit = FIRST_EDGE + LAUNCH + 3.5e-9
+    for n, stream in enumerate(neighbours, 1):
+        lines += [f"vn{n} n{n}_src 0 {pwl(stream, first_bit, UI, vdd)}", f"rn{n} n{n}_src n{n}in {SOURCE_OHMS}",
+                  f"xtxn{n} n{n}in txon n{n}tx vdd 0 tx_driver",
+                  f"xrxn{n} n{n}rx n{n}out rxon vdd 0 rx_tia", f"cn{n}load n{n}out 0 20f"]
+    lines += [tie("rxon", 1), tie("rxoff", 0), tie("txoff", 0)]
+
+    # CHANNELS AND PARKED BLOCKS
+    lines += ["", "* CHANNELS",
+              f"xchdq dqtx dqrx n1tx n1rx n2tx n2rx channel rscale={setup.rscale} cscale={setup.cscale}",
+              f"xchdqs dqstx dqsrx 0 0 0 0 channel rscale={setup.rscale} cscale={setup.cscale}"]
+    for pad in ("dqtx", "dqstx", "n1tx", "n2tx"):
+        lines += [f"xpark{pad} {pad} park{pad} rxoff vdd 0 rx_tia"]
+    for pad in ("dqrx", "dqsrx", "n1rx", "n2rx"):
+        lines += [f"xpark{pad} 0 txoff {pad} vdd 0 tx_driver"]
+
+    # STROBE
+    lines += ["", "* STROBE", "xdqsmux dqslo dqshi ckq dqsser vdd 0 mux2", tie("dqslo", 0), tie("dqshi", 1),
+              "xtxdqs dqsser txon dqstx txdqs 0 tx_driver",
+              "xrxdqs dqsrx dqstia rxon rxdqs 0 rx_tia",
+              "xlim dqstia rxon dqslim rxdqs 0 rx_limiter",
+              "xdline dqslim code0 code1 code2 code3 code4 code5 half cka ckb rxdqs 0 rx_dline",
+              *code_ties("code", code, 6), tie("half", 0),
+              f"vrst rst_src 0 pwl(0 {vdd:.4g} {DIVIDER_RELEASE:.4e} {vdd:.4g} {DIVIDER_RELEASE + EDGE:.4e} 0)",
+              "rrst rst_src rst 100",
+              "xdiv cka rst ck2 ck4 rxdqs 0 rx_div"]
+
+    # RECEIVER
+    lines += ["", "* RECEIVER",
+              "xfe dqrx cal rxon cka ckb ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 qa qb rxdq 0 rx_frontend",
+              tie("cal", 0), *code_ties("ta", trim_a, 5), *code_ties("tb", trim_b, 5),
+              "xdemux qa qb cka ck2 ck4 q0 q1 q2 q3 q4 q5 q6 q7 rxdq 0 rx_demux",
+              *(f"cq{bit} q{bit} 0 5f" for bit in range(8))]
+
+    probes = ["v(dqser)", f"v({SA_INPUT[0]})", f"v({SA_INPUT[1]})", "v(cka)", "v(ckb)", "v(ck4)", "v(n1in)", "v(n2in)",
+              *(f"v(q{bit})" for bit in range(8)), *(f"i(v{part})" for part in ("txdq", "rxdq", "txdqs", "rxdqs"))]
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              f"tran 2p {stop:.4e} 0 10p", f"wrdata lane.txt {' '.join(probes)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes
+
+
+def dline_deck(setup):
+    vdd, codes = setup.vdd, 64
+    stop = FIRST_EDGE + codes * DLINE_DWELL
+    lines = [f"* batwire delay-line characterisation at {setup.corner}", f'.include "{setup.header}"', f'.include "{setup.netlist}"',
+             "vmain vdd 0 {vdd}", f"vin in_src 0 {clock(1e-9, FIRST_EDGE, vdd)}", "rin in_src in 100",
+             "xdline in code0 code1 code2 code3 code4 code5 half out outb vdd 0 rx_dline", tie("half", 0),
+             "cout out 0 60f", "coutb outb 0 60f"]
+    for bit in range(6):
+        levels = [code >> bit & 1 for code in range(codes)]
+        lines += [f"vcode{bit} code{bit}_src 0 {pwl(levels, FIRST_EDGE - 0.5e-9, DLINE_DWELL, vdd)}", f"rcode{bit} code{bit}_src code{bit} 1k"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              f"tran 2p {stop:.4e} 0 10p", "wrdata dline.txt v(in) v(out)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop
+
+
+# SIMULATION
+
+def simulate(setup, name, deck, output):
+    folder = setup.folder
+    (folder / f"{name}.sp").write_text(deck)
+    (folder / output).unlink(missing_ok=True)
+    started = time.time()
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    setup.simulations.append((name, time.time() - started))
+    text = done.stdout + done.stderr
+    bad = [line for line in text.splitlines()
+           if any(word in line for word in ("Error", "ERROR", "Timestep too small", "aborted", "could not find a valid modelname"))]
+    if done.returncode or bad or not (folder / output).exists():
+        raise SimulationError(f"{name}: ngspice failed ({done.returncode}): {' | '.join(bad[:3]) or 'no output'}; see {folder / name}.log")
+    return read_columns(folder / output)
+
+
+def read_columns(path):
+    with open(path) as stream:
+        names = stream.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names) or len(data) < 10:
+        raise SimulationError(f"{path}: {data.shape} does not match its header of {len(names)} columns")
+    # ngspice writes a breakpoint's time twice; keep the later point
+    keep = np.append(np.diff(data[:, 0]) > 0, True)
+    return {name: data[keep, k] for k, name in enumerate(names)}
+
+
+def crossings(times, values, level, rising=True):
+    """Times at which a waveform crosses a level in one direction, by linear interpolation."""
+    above = values > level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    t0, t1, v0, v1 = times[index], times[index + 1], values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+# CHARACTERISATION
+
+def dline_delays(setup):
+    deck, stop = dline_deck(setup)
+    waves = simulate(setup, "dline", deck, "dline.txt")
+    times = waves["time"]
+    edges_in = crossings(times, waves["v(in)"], setup.vdd / 2)
+    edges_out = crossings(times, waves["v(out)"], setup.vdd / 2)
+    delays = []
+    for code in range(64):
+        window_end = FIRST_EDGE + (code + 1) * DLINE_DWELL - 0.5e-9
+        last_in = edges_in[edges_in < window_end - 3e-9][-1]
+        after = edges_out[edges_out > last_in]
+        if not len(after):
+            raise SimulationError(f"delay line: no output edge at code {code}")
+        delays.append(after[0] - last_in)
+    return np.array(delays)
+
+
+@dataclass
+class Plan:
+    victim: list
+    neighbours: list
+    payload_start: int
+    payload: list
+
+    @property
+    def stop(self):
+        return FIRST_EDGE + LAUNCH + 3.5e-9 + len(self.victim) * UI + 12e-9
+
+
+def make_plan(payload_bits, settle_bits=SETTLE_BITS):
+    payload = measure.prbs7(payload_bits)
+    tail = [k % 2 for k in range(TAIL_BITS)]
+    settle = [k % 2 for k in range(settle_bits)]
+    victim = settle + PREAMBLE + payload + tail
+    victim += [0] * (-len(victim) % 8)
+    neighbours = [measure.prbs7(len(victim), seed=seed) for seed in (0x35, 0x4B)]
+    return Plan(victim, neighbours, settle_bits + len(PREAMBLE), payload)
+
+
+def bit_times(plan, latency):
+    """Nominal eye centres at the SA input, for a given latency from the first serial bit."""
+    return FIRST_EDGE + latency + np.arange(len(plan.victim)) * UI
+
+
+def find_latency(times, difference, plan):
+    """The latency that opens the eye widest over the preamble and payload, in 5 ps steps."""
+    chosen = slice(plan.payload_start - len(PREAMBLE), plan.payload_start + len(plan.payload))
+    bits = np.array(plan.victim)[chosen]
+    candidates = np.arange(2e-9, 14e-9, 5e-12)
+    heights = []
+    for latency in candidates:
+        at = bit_times(plan, latency)[chosen]
+        heights.append(measure.eye_height(measure.sample(times, difference, at), bits)[0])
+    heights = np.array(heights)
+    best = int(np.argmax(heights))
+    if heights[best] <= 0:
+        raise SimulationError("no latency opens the eye at the SA input")
+    left, right = best, best
+    while left > 0 and heights[left - 1] > 0:
+        left -= 1
+    while right < len(heights) - 1 and heights[right + 1] > 0:
+        right += 1
+    return (candidates[left] + candidates[right]) / 2, heights
+
+
+def strobe_samples(waves, plan, latency, vdd):
+    """Each strobe edge inside the payload, the bit that it samples and its phase from that bit's eye centre."""
+    times = waves["time"]
+    edges = np.sort(np.concatenate([crossings(times, waves["v(cka)"], vdd / 2), crossings(times, waves["v(ckb)"], vdd / 2)]))
+    centres = bit_times(plan, latency)
+    index = np.rint((edges - centres[0]) / UI).astype(int)
+    inside = (index >= plan.payload_start) & (index < plan.payload_start + len(plan.payload))
+    return edges[inside], index[inside], edges[inside] - centres[index[inside]]
+
+
+def received_bits(waves, vdd):
+    times = waves["time"]
+    rises = crossings(times, waves["v(ck4)"], vdd / 2)
+    at = rises + WORD_SAMPLE
+    at = at[at < times[-1]]
+    bits = []
+    for instant in at:
+        bits += [int(measure.sample(times, waves[f"v(q{bit})"], [instant])[0] > vdd / 2) for bit in range(8)]
+    return bits
+
+
+def transitions(waves, node, start, stop, vdd):
+    times = waves["time"]
+    edges = np.concatenate([crossings(times, waves[node], vdd / 2, rising) for rising in (True, False)])
+    return int(np.count_nonzero((edges >= start) & (edges < stop)))
+
+
+def choose_code(delays, start_code, shift):
+    """The code whose delay moves the strobe by shift, modulo one UI, to the nearest picosecond.
+    Among equals the smallest move of whole UIs wins, then the smallest code."""
+    wanted = delays[start_code] + shift
+    ranked = [(round(abs(delay - wanted - m * UI) * 1e12), abs(m), code)
+              for code, delay in enumerate(delays) for m in range(-3, 4)]
+    return min(ranked)[2]
+
+
+# THE LANE
+
+def run(setup, plot=None):
+    delays = dline_delays(setup)
+
+    # training run at the starting code
+    training = make_plan(TRAINING_PAYLOAD, settle_bits=32)
+    deck, _ = lane_deck(setup, training.victim, training.neighbours, START_CODE, MID_TRIM, MID_TRIM, training.stop)
+    waves = simulate(setup, "training", deck, "lane.txt")
+    difference = waves[f"v({SA_INPUT[0]})"] - waves[f"v({SA_INPUT[1]})"]
+    latency, _ = find_latency(waves["time"], difference, training)
+    _, _, phases = strobe_samples(waves, training, latency, setup.vdd)
+    if not len(phases):
+        raise SimulationError("training run: no strobe edge inside the payload")
+    code = choose_code(delays, START_CODE, -float(np.mean(phases)))
+    at = bit_times(training, latency)
+    chosen = slice(training.payload_start, training.payload_start + len(training.payload))
+    _, centre = measure.eye_height(measure.sample(waves["time"], difference, at[chosen]), training.payload)
+    trim = int(np.clip(MID_TRIM + round(centre / TRIM_STEP), 0, 31))
+
+    # the compared run
+    plan = make_plan(PAYLOAD)
+    deck, _ = lane_deck(setup, plan.victim, plan.neighbours, code, trim, trim, plan.stop)
+    waves = simulate(setup, "lane", deck, "lane.txt")
+    times = waves["time"]
+    difference = waves[f"v({SA_INPUT[0]})"] - waves[f"v({SA_INPUT[1]})"]
+    latency, _ = find_latency(times, difference, plan)
+    edges, index, phases = strobe_samples(waves, plan, latency, setup.vdd)
+    sent = np.array(plan.victim)
+    height, centre = measure.eye_height(measure.sample(times, difference, edges), sent[index])
+
+    received = received_bits(waves, setup.vdd)
+    try:
+        start = measure.frame(received, PREAMBLE)
+        compared = received[start:start + len(plan.payload)]
+        errors, count = measure.compare_bits(plan.payload[:len(compared)], compared)
+        if count < len(plan.payload):
+            errors += len(plan.payload) - count
+            print(f"framing: only {count} of {len(plan.payload)} payload bits were received")
+    except ValueError as error:
+        print(f"framing: {error}")
+        errors, count = len(plan.payload), 0
+
+    window = (FIRST_EDGE + latency + plan.payload_start * UI, FIRST_EDGE + latency + (plan.payload_start + len(plan.payload)) * UI)
+    neighbour_edges = sum(transitions(waves, f"v(n{n}in)", window[0] - latency + 3.5e-9, window[1] - latency + 3.5e-9, setup.vdd)
+                          for n in (1, 2))
+    parts = {}
+    for part in ("txdq", "rxdq", "txdqs", "rxdqs"):
+        parts[part] = measure.energy(times, -waves[f"i(v{part})"], setup.vdd, *window)
+    bits = len(plan.payload)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    print(f"corner {setup.corner}: delay code {code}, trim {trim}, latency {latency * 1e9:.3f} ns, "
+          f"strobe phase {np.mean(phases) * 1e12:.1f} ps (spread {np.ptp(phases) * 1e12:.1f} ps)")
+    print(f"bit_errors = {errors}")
+    print(f"bits_compared = {count}")
+    print(f"neighbour_transitions = {neighbour_edges}")
+    print(f"eye_height_mv = {height * 1e3:.2f}")
+    print(f"eye_centre_offset_mv = {centre * 1e3:.2f}")
+    for part, joules in parts.items():
+        print(f"energy_{part}_pj_per_bit = {measure.energy_per_bit(joules, bits):.3f}")
+    print(f"energy_pj_per_bit = {measure.energy_per_bit(sum(parts.values()), bits):.3f}")
+    print(f"delay_code = {code}")
+    print(f"trim_code = {trim}")
+    print(f"range_code0_to_63_ps = {(delays[-1] - delays[0]) * 1e12:.1f}")
+    print(f"cpu_seconds = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    for name, seconds in setup.simulations:
+        print(f"simulation {name}: {seconds:.1f} s wall")
+    if plot:
+        from batwire import plots
+        plots.eye(times, difference, edges, sent[index], UI, plot, f"SA input eye, {setup.corner}, schematic")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="batwire.lane")
+    parser.add_argument("--plot", help="write the SA-input eye to this PNG")
+    args = parser.parse_args(argv)
+    try:
+        setup = setup_from_environment()
+        run(setup, args.plot or str(setup.folder / "eye.png"))
+    except (SimulationError, ValueError) as error:
+        print(f"lane failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan of the slice was reviewed before design work by reading it against the specification and working concrete cases through it at the worst corner. A second reading later added five cases. Every finding is below with its severity, the fix that the design carries, and the test or run that covers it. "Not yet covered" means that the part which carries the fix is not built yet, and the part stands in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The DQ eye is not centred on a replica of the TIA trip point, because the nfet resistor passes a zero in triode and a one in saturation (I0/I1 of 2.1 to 3.7). At ss the centre sits 26 to 43 mV off.
+     - Blocks training at ss
+     - rx_ref is a scaled TIA fed by half-strength copies of the nfet resistor from vdd and vss, so it sits at the midpoint of the long-run levels. Trim step 6 to 8 mV, range at least ±90 mV. Vertical centring runs before fine timing.
+     - The lane bench prints the eye centre's offset from ref (eye_centre_offset_mv) at every corner, and the PRBS rows. The mismatch bench (satrim) is not yet covered.
+   * - Slicing the strobe at the DQ reference moves each crossing by 65 to 108 ps, so the two SAs sample up to 190 ps apart on one code.
+     - Loses 40 % of timing margin
+     - rx_limiter slices at a low-pass of its own input (poly resistor and MIM, τ near 5 ns). The delay line's rising and falling delays are measured apart.
+     - The dline bench prints rising and falling delays and their largest difference. The duty-cycle error with mismatch (satrim bench) is not yet covered.
+   * - Offset calibration had no strobe, so every SA timed out and reported failure, and a row asking for one reported failure passed.
+     - Blocks training from reset
+     - cal shorts the SA inputs while DQS keeps toggling, dividers and FIFOs are released once the strobe runs, and a missing strobe has its own fail code.
+     - Not yet covered (the logic bench).
+   * - Timing centring ran at the calibration threshold, which sees about 5 % of the eye width at ss.
+     - Blocks training at ss
+     - Coarse timing scan, vertical centring at its best code, then the fine scan.
+     - Not yet covered (the model's training trace, the logic bench).
+   * - A checker aligned once cannot score a scan across a UI, and a one-UI range splits the eye at ff.
+     - Blocks training at some corners
+     - Self-synchronous PRBS7 check, 4 word clocks discarded after each change, the centre of the widest bounded window, and a rescan with `half` set.
+     - The dline bench prints the range with `half` (row delay_range_half_fast). The logic bench case that sweeps the strobe delay is not yet covered.
+   * - A double-tail SA returns to zero before the demultiplexer samples it, so SA b's bits are captured as 0.
+     - Blocks PRBS at every corner
+     - An SR latch in rx_sa holds q for a whole strobe period, and rx_demux retimes qa on cka before the 1:4 latches.
+     - The lane's PRBS rows. The SA decision time at 1 mV in the satrim bench is not yet covered.
+   * - Idle entry lost the last word, and a tri-stated DQS chattered at the trip point.
+     - Blocks the function
+     - At least 16 UI of strobe after the last data, DQ and DQS driven low through idle, and the first strobe edge after settling releases the dividers.
+     - Not yet covered (model cases for idle and rate switch).
+   * - CI time was counted at 50 minutes on 8 cores.
+     - Costs schedule
+     - Lean characterisation in the lane (the delay codes stepped within one transient), per-bench budgets, and the model-row fault at one corner.
+     - The CI log prints every bench's wall and CPU time.
+   * - Training and wake counts left out about 3.5 word clocks of pipeline after every change.
+     - Loses margin
+     - 4 word clocks discarded per change, coarse-to-fine scans, and wake started by the RX with the preamble a fixed 4 word clocks after the sideband message.
+     - Not yet covered (the model's training, wake and switch rows).
+   * - The energy budget left out the couplings' load on each TIA and the strobe driver's double rate.
+     - Within the limit
+     - A budget of 6 pJ/bit, with each part measured from its own supply.
+     - The lane bench prints energy_pj_per_bit and its four parts at every corner (row energy_per_bit at tt).
+   * - The read direction would later add load to every pad.
+     - Loses margin later
+     - Every pad carries the other direction's parked blocks now (a tri-stated tx_driver at the base die, a powered-down rx_tia at the controller).
+     - The lane bench, which holds both on every line.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Nothing aligns received words. With `half` set two DQ bits can train one UI apart, and each divider starts in its own phase, so words come out rotated while the self-synchronous check reports zero errors.
+     - Corrupts written data
+     - Training and every preamble end with a framing word, and each bit sets its bit slip and FIFO read offset from it. The transistor lane already frames its compared bits on a preamble of eight zeros and eight ones.
+     - Not yet covered (the logic bench comparing whole words over 16 bits).
+   * - While DQS is parked the limiter's slicing level follows its input, so mismatch decides its output and a false edge can release the dividers.
+     - Blocks wake
+     - While DQS is parked the slicing level is held at a midpoint from a copy of rx_ref, and released to the low-pass after several strobe cycles.
+     - Not yet covered (idle and wake are not built).
+   * - The coarse scan can step over a closed band of 150 ps at 1 Gb/s, and fine timing then stores the band as the centre.
+     - Corrupts training at ss
+     - Fine timing tests every code inside the candidate window and splits the window at any error.
+     - Not yet covered (the logic bench).
+   * - The self-synchronous PRBS check counts an all-zero stream as error-free, so a stuck driver or a threshold beyond every level passes.
+     - Corrupts training and the wake row
+     - Seven consecutive zeros count as an error, and wake and rate switch compare words with those sent.
+     - Not yet covered (the logic bench). The lane compares against the bits sent, so it is not affected.
+   * - A 1.8 ns range with `half` cannot always show a window bounded by errors at 1 Gb/s at ff.
+     - Blocks training at ff
+     - The delay line reaches at least 2.0 ns at the fast corner with `half` set.
+     - The dline bench at every corner (row delay_range_half_fast in the project's configuration).
