@@ -20,23 +20,25 @@ FIRST_EDGE = 1.0e-9         # first rising edge of ck250, ck500 and ck1g
 LAUNCH = 150e-12            # word launch after ck250, as a flip-flop would
 EDGE = 40e-12               # source edges
 SOURCE_OHMS = 100
+MAX_STEP = 20e-12           # KLU and this step keep a lane near 3 CPU s a bit
 DIVIDER_RELEASE = 12e-9     # rx_div reset falls once the strobe runs
 WORD_SAMPLE = 2.0e-9        # demux words are read this long after ck4 rises
 
 # STREAMS
-SETTLE_BITS = 48
+SETTLE_BITS = 24
 PREAMBLE = [0] * 8 + [1] * 8
-TAIL_BITS = 32
-TRAINING_PAYLOAD = 64
+TAIL_BITS = 16
+TRAINING_PAYLOAD = 48
 PAYLOAD = 136               # compared bits, more than one PRBS7 period
 
 # STARTING SETTINGS
 START_CODE = 16
 MID_TRIM = 16
 TRIM_STEP = 7e-3            # nominal rx_sa trim step
-DLINE_DWELL = 8e-9          # time at each code in the delay-line characterisation
+DLINE_CODES = list(range(0, 64, 4)) + [63]   # characterised codes, the rest interpolated
+DLINE_DWELL = 6e-9          # time at each characterised code, more than the slow corner's longest delay
 
-SA_INPUT = ("xfe.ref", "xfe.tia")      # rx_sa inp and inn: the TIA inverts
+SA_INPUT = ("xfe.ref_sense", "xfe.tia_sense")      # rx_sa inp and inn: the TIA inverts
 LEAF_FILES = ("mux8", "rx_frontend", "channel")
 
 
@@ -47,8 +49,6 @@ class Setup:
     folder: Path
     header: Path
     netlist: Path
-    rscale: float = 1.0
-    cscale: float = 1.0
     simulations: list = field(default_factory=list)
 
 
@@ -66,8 +66,6 @@ def setup_from_environment():
         folder=Path(os.environ["SIGNOFF_DIR"]),
         header=Path(os.environ["SIGNOFF_HEADER"]),
         netlist=Path(os.environ["SIGNOFF_NETLIST"]),
-        rscale=float(os.environ.get("SIGNOFF_ROUTE_RSCALE", 1.0)),
-        cscale=float(os.environ.get("SIGNOFF_ROUTE_CSCALE", 1.0)),
     )
 
 
@@ -133,13 +131,13 @@ def lane_deck(setup, victim, neighbours, code, trim_a, trim_b, stop):
     for n, stream in enumerate(neighbours, 1):
         lines += [f"vn{n} n{n}_src 0 {pwl(stream, first_bit, UI, vdd)}", f"rn{n} n{n}_src n{n}in {SOURCE_OHMS}",
                   f"xtxn{n} n{n}in txon n{n}tx vdd 0 tx_driver",
-                  f"xrxn{n} n{n}rx n{n}out rxon vdd 0 rx_tia", f"cn{n}load n{n}out 0 20f"]
+                  f"xrxn{n} n{n}rx n{n}out rxon vdd 0 rx_tia", f"cn{n}load n{n}out 0 140f"]
     lines += [tie("rxon", 1), tie("rxoff", 0), tie("txoff", 0)]
 
     # CHANNELS AND PARKED BLOCKS
     lines += ["", "* CHANNELS",
-              f"xchdq dqtx dqrx n1tx n1rx n2tx n2rx channel rscale={setup.rscale} cscale={setup.cscale}",
-              f"xchdqs dqstx dqsrx 0 0 0 0 channel rscale={setup.rscale} cscale={setup.cscale}"]
+              "xchdq dqtx dqrx n1tx n1rx n2tx n2rx channel rscale={route_rscale} cscale={route_cscale}",
+              "xchdqs dqstx dqsrx 0 0 0 0 channel rscale={route_rscale} cscale={route_cscale}"]
     for pad in ("dqtx", "dqstx", "n1tx", "n2tx"):
         lines += [f"xpark{pad} {pad} park{pad} rxoff vdd 0 rx_tia"]
     for pad in ("dqrx", "dqsrx", "n1rx", "n2rx"):
@@ -165,23 +163,23 @@ def lane_deck(setup, victim, neighbours, code, trim_a, trim_b, stop):
 
     probes = ["v(dqser)", f"v({SA_INPUT[0]})", f"v({SA_INPUT[1]})", "v(cka)", "v(ckb)", "v(ck4)", "v(n1in)", "v(n2in)",
               *(f"v(q{bit})" for bit in range(8)), *(f"i(v{part})" for part in ("txdq", "rxdq", "txdqs", "rxdqs"))]
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              f"tran 2p {stop:.4e} 0 10p", f"wrdata lane.txt {' '.join(probes)}", ".endc", ".end"]
+    lines += ["", ".control", "set num_threads=1", "option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}", f"wrdata lane.txt {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", probes
 
 
 def dline_deck(setup):
-    vdd, codes = setup.vdd, 64
-    stop = FIRST_EDGE + codes * DLINE_DWELL
+    vdd, codes = setup.vdd, DLINE_CODES
+    stop = FIRST_EDGE + len(codes) * DLINE_DWELL
     lines = [f"* batwire delay-line characterisation at {setup.corner}", f'.include "{setup.header}"', f'.include "{setup.netlist}"',
              "vmain vdd 0 {vdd}", f"vin in_src 0 {clock(1e-9, FIRST_EDGE, vdd)}", "rin in_src in 100",
              "xdline in code0 code1 code2 code3 code4 code5 half out outb vdd 0 rx_dline", tie("half", 0),
-             "cout out 0 60f", "coutb outb 0 60f"]
+             "cout out 0 120f", "coutb outb 0 60f"]
     for bit in range(6):
-        levels = [code >> bit & 1 for code in range(codes)]
+        levels = [code >> bit & 1 for code in codes]
         lines += [f"vcode{bit} code{bit}_src 0 {pwl(levels, FIRST_EDGE - 0.5e-9, DLINE_DWELL, vdd)}", f"rcode{bit} code{bit}_src code{bit} 1k"]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              f"tran 2p {stop:.4e} 0 10p", "wrdata dline.txt v(in) v(out)", ".endc", ".end"]
+    lines += [".control", "set num_threads=1", "option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}", "wrdata dline.txt v(in) v(out)", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
 
 
@@ -225,20 +223,26 @@ def crossings(times, values, level, rising=True):
 # CHARACTERISATION
 
 def dline_delays(setup):
+    """Delay from in to out for every code: the characterised codes are simulated in one transient
+    with the code stepped under a running clock, and the codes between them are interpolated."""
     deck, stop = dline_deck(setup)
     waves = simulate(setup, "dline", deck, "dline.txt")
     times = waves["time"]
     edges_in = crossings(times, waves["v(in)"], setup.vdd / 2)
     edges_out = crossings(times, waves["v(out)"], setup.vdd / 2)
-    delays = []
-    for code in range(64):
-        window_end = FIRST_EDGE + (code + 1) * DLINE_DWELL - 0.5e-9
-        last_in = edges_in[edges_in < window_end - 3e-9][-1]
-        after = edges_out[edges_out > last_in]
-        if not len(after):
-            raise SimulationError(f"delay line: no output edge at code {code}")
-        delays.append(after[0] - last_in)
-    return np.array(delays)
+    # The line holds more than one clock period, so out edge k belongs to in edge k.
+    count = min(len(edges_in), len(edges_out))
+    if count < len(DLINE_CODES) or np.any(edges_out[:count] <= edges_in[:count]):
+        raise SimulationError(f"delay line: {len(edges_out)} output edges do not follow {len(edges_in)} input edges")
+    pairs = np.column_stack([edges_in[:count], edges_out[:count]])
+    measured = []
+    for slot, code in enumerate(DLINE_CODES):
+        start = FIRST_EDGE + slot * DLINE_DWELL - 0.5e-9
+        settled = pairs[(pairs[:, 0] > start + 0.3e-9) & (pairs[:, 1] < start + DLINE_DWELL)]
+        if not len(settled):
+            raise SimulationError(f"delay line: no edge passes within the slot of code {code}")
+        measured.append(settled[-1, 1] - settled[-1, 0])
+    return np.interp(np.arange(64), DLINE_CODES, measured)
 
 
 @dataclass
@@ -272,7 +276,10 @@ def find_latency(times, difference, plan):
     """The latency that opens the eye widest over the preamble and payload, in 5 ps steps."""
     chosen = slice(plan.payload_start - len(PREAMBLE), plan.payload_start + len(plan.payload))
     bits = np.array(plan.victim)[chosen]
-    candidates = np.arange(2e-9, 14e-9, 5e-12)
+    latest = min(14e-9, times[-1] - FIRST_EDGE - (chosen.stop - 1) * UI)
+    candidates = np.arange(2e-9, latest, 5e-12)
+    if not len(candidates):
+        raise SimulationError("the waveform ends before the payload could have arrived")
     heights = []
     for latency in candidates:
         at = bit_times(plan, latency)[chosen]
@@ -331,7 +338,7 @@ def run(setup, plot=None):
     delays = dline_delays(setup)
 
     # training run at the starting code
-    training = make_plan(TRAINING_PAYLOAD, settle_bits=32)
+    training = make_plan(TRAINING_PAYLOAD)
     deck, _ = lane_deck(setup, training.victim, training.neighbours, START_CODE, MID_TRIM, MID_TRIM, training.stop)
     waves = simulate(setup, "training", deck, "lane.txt")
     difference = waves[f"v({SA_INPUT[0]})"] - waves[f"v({SA_INPUT[1]})"]

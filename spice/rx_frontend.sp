@@ -1,0 +1,34 @@
+.subckt rx_frontend pad cal en cka ckb ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 qa qb vdd vss
+
+* RECEIVER AND REFERENCE
+xtia pad tia en vdd vss rx_tia
+xref ref en vdd vss rx_ref
+
+* CALIBRATION SWITCHES
+* With cal high the TIA side is taken off the TIA and tied to ref. The ref
+* side passes an identical switch that is always on, so both inputs see the
+* same series resistance and the kickback stays common mode while calibrating.
+xcalb_n calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcalb_p calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* about 150 ohm each, against about 120 fF of sense-amplifier input
+xdata_n tia calb tia_sense vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xdata_p tia cal tia_sense vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xcal_n ref cal tia_sense vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xcal_p ref calb tia_sense vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xmatch_n ref vdd ref_sense vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xmatch_p ref vss ref_sense vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+
+* SENSE AMPLIFIERS
+* The TIA inverts, so ref goes to inp and q is high for a one on the pad.
+xsaa ref_sense tia_sense cka ta0 ta1 ta2 ta3 ta4 qa qa_bar vdd vss rx_sa
+xsab ref_sense tia_sense ckb tb0 tb1 tb2 tb3 tb4 qb qb_bar vdd vss rx_sa
+
+* WIRE LOADS
+cwtia tia vss 5f
+cwtiasense tia_sense vss 5f
+cwrefsense ref_sense vss 5f
+cwcalb calb vss 1f
+* unused complementary outputs, routed as far as the demultiplexer
+cwqabar qa_bar vss 3f
+cwqbbar qb_bar vss 3f
+.ends rx_frontend

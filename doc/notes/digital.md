@@ -1,0 +1,112 @@
+# Serialiser and receive word path
+
+These notes cover the static-CMOS blocks of the lane: the 2:1 mux (mux2), the 8:1 tree (mux8), the strobe divider (rx_div) and the receive demultiplexer (rx_demux). Every block is built from kit transistors only. Latches are transmission-gate latches with a clocked keeper, and each block makes its own clock phases from its clock pins.
+
+## mux2
+
+The d1 input passes a latch that is transparent while ck is low. A pair of transmission gates then selects d0 while ck is low and the latched d1 while ck is high, and one inverter drives out. The inputs of a mux2 change just after the rising edge of ck, so the first bit after a launch edge is d0 (low half) and the second is d1 (next high half).
+
+| Port | Direction | Function |
+|---|---|---|
+| d0 | in | bit sent while ck is low |
+| d1 | in | bit sent while ck is high, latched at the rising edge of ck |
+| ck | in | half-rate clock |
+| out | out | serial output, full swing |
+
+The true phase (ckt) takes two inverters and the complement (ckc) one inverter and an always-on transmission gate, so both phases switch together. We sized the two input inverters well above their load, because their rise and fall delays then depend less on the slew of ck and on the corner. The latch opens as the mux leaves it, and a new d1 needs a gate and three inverters to reach the mux, so out does not glitch at the falling edge.
+
+Timing rules for users:
+
+- d0 and d1 must not change before the latch closes. The latch closes 62 ps (ff), 81 ps (tt) and 108 ps (ss) after the rising edge at the ck pin.
+- d0 must be settled at the falling edge of ck, and d1 at the rising edge.
+
+## mux8
+
+Seven mux2 are placed in three stages. Stage 1 runs on ck250 with the pairs (d0,d4), (d2,d6), (d1,d5) and (d3,d7). Stage 2 runs on ck500, the first mux taking the (d0,d4) and (d2,d6) muxes and the second the (d1,d5) and (d3,d7) muxes. Stage 3 runs on ck1g. Every output of stage 1 and stage 2 changes at both edges of its own clock, and those edges coincide with rising edges of the next clock, which is what each next latch expects.
+
+With ck250, ck500 and ck1g rising together at t0 and the word launched 150 ps after the ck250 pin edge, the bits leave in the order d0, d1, ..., d7. Bit d0 leaves at t0 + 3.5 ns plus the stage-3 delay, in a low half of ck1g, and each bit lasts 0.5 ns.
+
+The width of each bit at out follows the duty cycle of ck1g at the pin. In the mux8 bench at tt, the clkbuf_4 on ck1g gives a 519 ps high half, and d0, which is sent in a low half, lasts 477 ps.
+
+Hold is met with aligned clocks at every corner, so the bench needs no skew. A later clock for the slower stage only helps, because each latch closes at a rising edge at which its inputs start to change.
+
+## rx_div
+
+Two toggle flip-flops, each a static master-slave pair, divide ck by 2 and ck2 by 4. The master has a NAND to force its output high and the slave a NOR to force q low, so rst holds ck2 and ck4 low. After rst falls, the first rising edge of ck raises ck2, and that edge of ck2 raises ck4. This holds whether rst falls in the low or the high half of ck. The ck4 flip-flop is clocked from the ck2 pin itself, so ck4 follows ck2 exactly.
+
+| Port | Direction | Function |
+|---|---|---|
+| ck | in | delayed strobe (cka) |
+| rst | in | high holds ck2 and ck4 low, released only once ck runs |
+| ck2 | out | ck / 2, toggles on rising edges of ck |
+| ck4 | out | ck / 4, toggles on rising edges of ck2 |
+
+## rx_demux
+
+Both sampler outputs pass two minimum inverters first. rx_sa holds q with weak keepers only, and a transmission gate on q would share the latch node's charge with q as it opens.
+
+qa is decided at the rising edge of cka and qb at the falling edge. A latch transparent while cka is low moves qa into qb's phase. Both streams then change within about 0.5 ns after the falling edge of cka and hold across the next rising edge, and a late qa still passes. Each stream is sampled at both edges of ck2 (which follow rising edges of cka), and both halves leave after the falling edge of ck2. They are then stable across the ck4 edges, which follow the rising edges of ck2. A second 1:2 stage samples each half at both edges of ck4, and all eight bits leave after the rising edge of ck4. In all, 31 latches are used.
+
+| Port | Direction | Function |
+|---|---|---|
+| qa | in | SA a output, decided at the rising edge of cka |
+| qb | in | SA b output, decided at the falling edge of cka |
+| cka | in | delayed strobe |
+| ck2, ck4 | in | from rx_div |
+| d0 to d7 | out | word, d0 earliest |
+
+Bits d0, d2, d4, d6 come from SA a and d1, d3, d5, d7 from SA b. Within a word, d0 is the earliest bit and d7 the latest, so the word holds 8 consecutive serial bits that start with an SA a decision. Which SA a decision starts a word depends on the rising edge of cka on which ck4 first rises, which the framing step aligns. In the demux_words bench, cka rises 0.45 ns after ck1g, so SA a takes the bits that mux8 sends in the high halves of ck1g (d1, d3, d5, d7), and each received word holds d7 of one sent word followed by d0 to d6 of the next.
+
+The word changes after the rising edge of ck4. The lane may sample d0 to d7 from 1.0 ns after a ck4 rising edge until the next ck4 rising edge, at every corner.
+
+## Results
+
+All figures are from schematic simulations (ngspice 45, kit models) with the benches below. Corners are tt 1.80 V 25 C, ss 1.71 V 105 C and ff 1.89 V -10 C.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| mux2 delay, ck pin to out (ps) | 173 to 179 | 229 to 238 | 132 to 138 |
+| mux2 duty-cycle error, clock pattern (ps) | 1.8 | -5.9 | 3.9 |
+| mux2 duty-cycle error, inverse pattern (ps) | 3.7 | -3.9 | 5.3 |
+| mux2 out edges 20 to 80 %, 5 fF load (ps) | 47 / 40 | 61 / 54 | 39 / 32 |
+| mux2 half bits checked, errors | 78, 0 | 78, 0 | 78, 0 |
+| mux8 latency, ck250 pin to middle of d0 (ns) | 3.90 | 3.94 | 3.86 |
+| mux8 out edges 20 to 80 % (ps) | 47 / 40 | 61 / 54 | 39 / 32 |
+| mux8 hold margin, stage 1 with launch at 150 ps (ps) | 89 | 62 | 108 |
+| mux8 hold margin, stage 2 (ps) | 144 | 195 | 111 |
+| mux8 hold margin, stage 3 (ps) | 145 | 179 | 119 |
+| mux8 bits checked, errors | 104, 0 | 104, 0 | 104, 0 |
+| rx_div ck to ck2, rising / falling (ps) | 289 / 303 | 386 / 421 | 225 / 230 |
+| rx_div ck2 to ck4, rising / falling (ps) | 296 / 310 | 395 / 429 | 229 / 235 |
+| rx_div ck to ck4 (ps) | 586 | 781 | 454 |
+| rx_div first ck2 and ck4 rise after rst falls in the low half, from the next ck rise (ps) | 289, 584 | 385, 779 | 224, 453 |
+| rx_div the same after rst falls in the high half (ps) | 289, 585 | 386, 781 | 225, 453 |
+| rx_demux last output change after ck4 rises (ps) | 351 | 483 | 268 |
+| rx_demux bits compared, errors, decisions at 100 ps | 64, 0 | 56, 0 | 64, 0 |
+| rx_demux bits compared, errors, decisions at 400 ps | 64, 0 | 56, 0 | 64, 0 |
+| mux8 to rx_demux, PRBS7 bits compared, errors | 96, 0 | 96, 0 | 96, 0 |
+| mux8 to rx_demux, last output change after ck4 rises (ps) | 349 | 480 | 267 |
+
+The duty-cycle error is the delay from the falling edge of ck minus the delay from the rising edge. The clock pattern is d0 = 0 and d1 = 1, and the inverse pattern is d0 = 1 and d1 = 0. A hold margin is the time from a latch closing (its ckt crossing half supply) to the first change at its input.
+
+At the crossed corners the mux2 bench finds no bit errors, and a duty-cycle error of 7.5 ps (clock pattern) and 13.4 ps (inverse pattern) at ss and -10 C, and -0.5 ps and -3.5 ps at ff and 105 C. The 13.4 ps exceeds the 10 ps budget. The rise and fall delays of the clock-phase inverters move apart as the slow corner gets cold, and the sizes have not been re-centred for the crossed corners.
+
+## Benches
+
+| Bench | Checks |
+|---|---|
+| mux_mux2 | delays from both clock edges, duty-cycle error, output edges, every half bit of 40 cycles for value and glitches |
+| mux_mux8 | serial order and value of 13 words, latency, output edges, hold margin of each stage |
+| demux_div | reset, start after a release in either half of ck, delays, periods |
+| demux_timing | rx_div and rx_demux with PWL sampler outputs moving 100 ps and 400 ps after the cka pin edges, PRBS7 words |
+| demux_words | PRBS7 words through mux8, two flip-flop stand-ins for the samplers, rx_div and rx_demux |
+
+Each bench is a plain deck with the corner in its `.lib`, `.param vdd` and `.temp` lines. A deck reports its own bit errors, and a measurement that fails leaves its figure unprinted.
+
+## Design failures
+
+- **mux2 duty-cycle error at ss.** With a minimum first inverter in each clock phase, the rising edge came out 15 ps later than the falling edge at ss, against 0.4 ps at tt. A small inverter against its load has a delay that depends strongly on the slew of ck from the clock buffer and on the P/N ratio, and both move at ss and 105 C. We widened both input inverters (0.64/1.9 and 0.84/2.0) and re-centred the phases, which gives at most 6 ps at tt, ss and ff.
+- **mux2 bench captured the next bit at ss.** The first bench changed d0 and d1 120 ps after the source edge. At ss the latch closes about 250 ps after the source edge, once the clock buffer is counted, so it took the next bit in 13 of 78 half bits. The fault was in the bench, as a real stage before changes its output after its own buffer and mux delay. The bench now changes the inputs 300 ps after the source edge, and the mux8 bench launches each word 150 ps after the measured ck250 pin edge.
+- **Comparisons in ngspice control.** A `let` with `>` or `<` redirected its output to a file, so the vector was never made and the print failed. We use `gt`, `lt`, `ne` and `and` in every `let`.
+- **Vectors lost after a reset.** A second transient opens a new plot, so the vectors made before it were not found. The timing bench carries the values across in shell variables.
+- **Name clash in rx_demux.** The wire load on the retimed qa and the one on stream a's rising-edge half were both named cwar. ngspice stopped at the second one. The first is now cwretime.
