@@ -7,6 +7,7 @@ TYPICAL := tt_25C_1v80
 # LANE AT TYPICAL
 lane:
 	signoff sim signoff/batwire.toml lane --corner $(TYPICAL)
+	cp build/signoff/batwire/spec/lane/$(TYPICAL)/eye.png doc/eye_tt.png
 
 # TESTS AND SIGN-OFF
 test: pytest signoff

@@ -53,7 +53,11 @@ class Setup:
 
 
 class SimulationError(RuntimeError):
-    pass
+    """ngspice or the bench itself failed, so no figure can be trusted."""
+
+
+class CircuitFailure(RuntimeError):
+    """The circuit did not do what is measured: a closed eye, a lost strobe, a line that drops edges."""
 
 
 def setup_from_environment():
@@ -233,14 +237,14 @@ def dline_delays(setup):
     # The line holds more than one clock period, so out edge k belongs to in edge k.
     count = min(len(edges_in), len(edges_out))
     if count < len(DLINE_CODES) or np.any(edges_out[:count] <= edges_in[:count]):
-        raise SimulationError(f"delay line: {len(edges_out)} output edges do not follow {len(edges_in)} input edges")
+        raise CircuitFailure(f"delay line: {len(edges_out)} output edges do not follow {len(edges_in)} input edges")
     pairs = np.column_stack([edges_in[:count], edges_out[:count]])
     measured = []
     for slot, code in enumerate(DLINE_CODES):
         start = FIRST_EDGE + slot * DLINE_DWELL - 0.5e-9
         settled = pairs[(pairs[:, 0] > start + 0.3e-9) & (pairs[:, 1] < start + DLINE_DWELL)]
         if not len(settled):
-            raise SimulationError(f"delay line: no edge passes within the slot of code {code}")
+            raise CircuitFailure(f"delay line: no edge passes within the slot of code {code}")
         measured.append(settled[-1, 1] - settled[-1, 0])
     return np.interp(np.arange(64), DLINE_CODES, measured)
 
@@ -287,7 +291,7 @@ def find_latency(times, difference, plan):
     heights = np.array(heights)
     best = int(np.argmax(heights))
     if heights[best] <= 0:
-        raise SimulationError("no latency opens the eye at the SA input")
+        raise CircuitFailure("no latency opens the eye at the SA input")
     left, right = best, best
     while left > 0 and heights[left - 1] > 0:
         left -= 1
@@ -304,6 +308,18 @@ def strobe_samples(waves, plan, latency, vdd):
     index = np.rint((edges - centres[0]) / UI).astype(int)
     inside = (index >= plan.payload_start) & (index < plan.payload_start + len(plan.payload))
     return edges[inside], index[inside], edges[inside] - centres[index[inside]]
+
+
+def strobe_duty_error(waves, window, vdd):
+    """Mean high time of cka less half its mean period, over the window."""
+    times = waves["time"]
+    rises = crossings(times, waves["v(cka)"], vdd / 2, True)
+    falls = crossings(times, waves["v(cka)"], vdd / 2, False)
+    rises = rises[(rises >= window[0]) & (rises < window[1])]
+    if len(rises) < 3:
+        raise CircuitFailure("fewer than three strobe edges in the compared window")
+    highs = [falls[falls > rise][0] - rise for rise in rises[:-1] if np.any(falls > rise)]
+    return float(np.mean(highs) - np.mean(np.diff(rises)) / 2)
 
 
 def received_bits(waves, vdd):
@@ -334,75 +350,98 @@ def choose_code(delays, start_code, shift):
 
 # THE LANE
 
-def run(setup, plot=None):
-    delays = dline_delays(setup)
-
-    # training run at the starting code
-    training = make_plan(TRAINING_PAYLOAD)
-    deck, _ = lane_deck(setup, training.victim, training.neighbours, START_CODE, MID_TRIM, MID_TRIM, training.stop)
+def train(setup, delays):
+    """Delay and trim codes from a short run at the starting codes."""
+    plan = make_plan(TRAINING_PAYLOAD)
+    deck, _ = lane_deck(setup, plan.victim, plan.neighbours, START_CODE, MID_TRIM, MID_TRIM, plan.stop)
     waves = simulate(setup, "training", deck, "lane.txt")
     difference = waves[f"v({SA_INPUT[0]})"] - waves[f"v({SA_INPUT[1]})"]
-    latency, _ = find_latency(waves["time"], difference, training)
-    _, _, phases = strobe_samples(waves, training, latency, setup.vdd)
+    latency, _ = find_latency(waves["time"], difference, plan)
+    _, _, phases = strobe_samples(waves, plan, latency, setup.vdd)
     if not len(phases):
-        raise SimulationError("training run: no strobe edge inside the payload")
+        raise CircuitFailure("training run: no strobe edge inside the payload")
     code = choose_code(delays, START_CODE, -float(np.mean(phases)))
-    at = bit_times(training, latency)
-    chosen = slice(training.payload_start, training.payload_start + len(training.payload))
-    _, centre = measure.eye_height(measure.sample(waves["time"], difference, at[chosen]), training.payload)
-    trim = int(np.clip(MID_TRIM + round(centre / TRIM_STEP), 0, 31))
+    chosen = slice(plan.payload_start, plan.payload_start + len(plan.payload))
+    at = bit_times(plan, latency)[chosen]
+    _, centre = measure.eye_height(measure.sample(waves["time"], difference, at), plan.payload)
+    return code, int(np.clip(MID_TRIM + round(centre / TRIM_STEP), 0, 31))
 
-    # the compared run
+
+def compare(received, plan):
+    """(errors, compared) after framing on the preamble; every payload bit is an error when framing fails."""
+    try:
+        start = measure.frame(received, PREAMBLE)
+    except ValueError as error:
+        print(f"framing: {error}")
+        return len(plan.payload), 0
+    compared = received[start:start + len(plan.payload)]
+    if not compared:
+        print("framing: no payload bit follows the preamble")
+        return len(plan.payload), 0
+    errors, count = measure.compare_bits(plan.payload[:len(compared)], compared)
+    if count < len(plan.payload):
+        print(f"framing: only {count} of {len(plan.payload)} payload bits were received")
+        errors += len(plan.payload) - count
+    return errors, count
+
+
+def run(setup, plot=None):
+    """The lane's figures. A circuit that fails still prints what can be measured, and says why."""
+    code, trim = START_CODE, MID_TRIM
+    try:
+        delays = dline_delays(setup)
+        print(f"range_code0_to_63_ps = {(delays[-1] - delays[0]) * 1e12:.1f}")
+        code, trim = train(setup, delays)
+    except CircuitFailure as failure:
+        print(f"training: {failure}; the compared run uses code {code} and trim {trim}")
+
     plan = make_plan(PAYLOAD)
     deck, _ = lane_deck(setup, plan.victim, plan.neighbours, code, trim, trim, plan.stop)
     waves = simulate(setup, "lane", deck, "lane.txt")
     times = waves["time"]
     difference = waves[f"v({SA_INPUT[0]})"] - waves[f"v({SA_INPUT[1]})"]
-    latency, _ = find_latency(times, difference, plan)
-    edges, index, phases = strobe_samples(waves, plan, latency, setup.vdd)
-    sent = np.array(plan.victim)
-    height, centre = measure.eye_height(measure.sample(times, difference, edges), sent[index])
-
-    received = received_bits(waves, setup.vdd)
-    try:
-        start = measure.frame(received, PREAMBLE)
-        compared = received[start:start + len(plan.payload)]
-        errors, count = measure.compare_bits(plan.payload[:len(compared)], compared)
-        if count < len(plan.payload):
-            errors += len(plan.payload) - count
-            print(f"framing: only {count} of {len(plan.payload)} payload bits were received")
-    except ValueError as error:
-        print(f"framing: {error}")
-        errors, count = len(plan.payload), 0
-
-    window = (FIRST_EDGE + latency + plan.payload_start * UI, FIRST_EDGE + latency + (plan.payload_start + len(plan.payload)) * UI)
-    neighbour_edges = sum(transitions(waves, f"v(n{n}in)", window[0] - latency + 3.5e-9, window[1] - latency + 3.5e-9, setup.vdd)
-                          for n in (1, 2))
-    parts = {}
-    for part in ("txdq", "rxdq", "txdqs", "rxdqs"):
-        parts[part] = measure.energy(times, -waves[f"i(v{part})"], setup.vdd, *window)
-    bits = len(plan.payload)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-
-    print(f"corner {setup.corner}: delay code {code}, trim {trim}, latency {latency * 1e9:.3f} ns, "
-          f"strobe phase {np.mean(phases) * 1e12:.1f} ps (spread {np.ptp(phases) * 1e12:.1f} ps)")
+    errors, count = compare(received_bits(waves, setup.vdd), plan)
     print(f"bit_errors = {errors}")
     print(f"bits_compared = {count}")
-    print(f"neighbour_transitions = {neighbour_edges}")
-    print(f"eye_height_mv = {height * 1e3:.2f}")
-    print(f"eye_centre_offset_mv = {centre * 1e3:.2f}")
-    for part, joules in parts.items():
-        print(f"energy_{part}_pj_per_bit = {measure.energy_per_bit(joules, bits):.3f}")
-    print(f"energy_pj_per_bit = {measure.energy_per_bit(sum(parts.values()), bits):.3f}")
     print(f"delay_code = {code}")
     print(f"trim_code = {trim}")
-    print(f"range_code0_to_63_ps = {(delays[-1] - delays[0]) * 1e12:.1f}")
+
+    # the payload's window at the SA input, from the data alone
+    try:
+        latency, _ = find_latency(times, difference, plan)
+    except CircuitFailure as failure:
+        print(f"eye: {failure}")
+        latency = None
+    if latency is not None:
+        window = (FIRST_EDGE + latency + plan.payload_start * UI, FIRST_EDGE + latency + (plan.payload_start + len(plan.payload)) * UI)
+        launched = (window[0] - latency + 3.5e-9, window[1] - latency + 3.5e-9)
+        print(f"neighbour_transitions = {sum(transitions(waves, f'v(n{n}in)', *launched, setup.vdd) for n in (1, 2))}")
+        parts = {part: measure.energy(times, -waves[f"i(v{part})"], setup.vdd, *window) for part in ("txdq", "rxdq", "txdqs", "rxdqs")}
+        for part, joules in parts.items():
+            print(f"energy_{part}_pj_per_bit = {measure.energy_per_bit(joules, len(plan.payload)):.3f}")
+        print(f"energy_pj_per_bit = {measure.energy_per_bit(sum(parts.values()), len(plan.payload)):.3f}")
+
+        edges, index, phases = strobe_samples(waves, plan, latency, setup.vdd)
+        if len(edges):
+            sent = np.array(plan.victim)
+            height, centre = measure.eye_height(measure.sample(times, difference, edges), sent[index])
+            print(f"eye_height_mv = {height * 1e3:.2f}")
+            print(f"eye_centre_offset_mv = {centre * 1e3:.2f}")
+            print(f"strobe phase from the eye centre {np.mean(phases) * 1e12:.1f} ps (spread {np.ptp(phases) * 1e12:.1f} ps)")
+            if plot:
+                from batwire import plots
+                plots.eye(times, difference, edges, sent[index], UI, plot, f"SA input eye, {setup.corner}, schematic")
+        else:
+            print("eye: no strobe edge at the SA clock pins inside the payload")
+        try:
+            print(f"strobe_duty_error_ps = {strobe_duty_error(waves, window, setup.vdd) * 1e12:.1f}")
+        except CircuitFailure as failure:
+            print(f"strobe: {failure}")
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_seconds = {cpu.ru_utime + cpu.ru_stime:.1f}")
     for name, seconds in setup.simulations:
         print(f"simulation {name}: {seconds:.1f} s wall")
-    if plot:
-        from batwire import plots
-        plots.eye(times, difference, edges, sent[index], UI, plot, f"SA input eye, {setup.corner}, schematic")
 
 
 def main(argv=None):

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from batwire import measure
+
 ROOT = Path(__file__).resolve().parent.parent
 LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -34,19 +36,10 @@ class SweepError(RuntimeError):
 
 # PATTERN
 
-def prbs7(count, seed=0x7F):
-    state = seed
-    bits = []
-    for _ in range(count):
-        bits.append((state >> 6) & 1)
-        state = ((state << 1) | (((state >> 6) ^ (state >> 5)) & 1)) & 0x7F
-    return bits
-
-
 def pattern():
     """Long runs with an isolated bit after the first two, then two PRBS7 periods."""
     return ([0] * RUN + [1] + [0] * SETTLE + [1] * RUN + [0] + [1] * SETTLE + [0] * RUN
-            + prbs7(127) * 2)
+            + measure.prbs7(127) * 2)
 
 
 def prbs_start():
@@ -95,8 +88,7 @@ def eye_height(time, signal, bits, first_bit, ui=UI, search_ui=2.0):
         sample_times = index * ui + phase
         if sample_times[-1] > time[-1]:
             continue
-        samples = np.interp(sample_times, time, signal)
-        height = samples[bits[index] == 1].min() - samples[bits[index] == 0].max()
+        height = measure.eye_height(np.interp(sample_times, time, signal), bits[index])[0]
         if height > best[0]:
             best = (height, phase)
     if not np.isfinite(best[0]):
@@ -254,7 +246,7 @@ def read_table(path):
     return {name: data[:, k] for k, name in enumerate(names)}
 
 
-def measure(table):
+def point_figures(table):
     bits = pattern()
     time = table["time"]
     if time[-1] < len(bits) * UI * 0.999:
@@ -464,7 +456,7 @@ def main(argv=None):
     failed = False
     for index, (width, side) in enumerate(points):
         try:
-            row = measure(read_table(build / f"point{index}.txt"))
+            row = point_figures(read_table(build / f"point{index}.txt"))
         except (SweepError, ValueError) as error:
             print(f"point {index} (Rs w={width}, Cc side={side}) failed: {error}", file=sys.stderr)
             failed = True

@@ -6,23 +6,26 @@ rx_dline delay against code in normal and half modes
 * The corner sets the temperature, and a run by hand uses 27 C.
 
 * TIMING
-* Each code holds for one slot. The code settles, one strobe pulse enters, and the line
-* empties before the slot ends, so every measured edge sees a single code.
+* Each code holds for one slot, and the line empties before the slot ends, so every
+* measured edge sees a single code. Normal mode sends one 500 ps pulse a slot. Half mode
+* sends two periods of the 500 MHz strobe and measures the second, whose edges follow the
+* history of a continuous strobe. One more slot at half code 0 closes the run.
 .param edge=40p
 .param lead=0.3n
-.param slotnormal=5n widthnormal=0.5n
-.param slothalf=9n widthhalf=1n
-.param startnormal=5n
+.param slotnormal=4.5n widthnormal=0.5n
+.param slothalf=9.5n widthhalf=1n periodhalf=2n
+.param startnormal=2n
 .param starthalf='startnormal+64*slotnormal'
-.param stop='starthalf+64*slothalf'
+.param stop='starthalf+65*slothalf'
 
 * SUPPLY
 vsupply vdd 0 {vdd}
 
 * STROBE
 vstrobenormal sn 0 pulse(0 {vdd} {startnormal+lead} {edge} {edge} {widthnormal-edge} {slotnormal} 64)
-vstrobehalf sh sn pulse(0 {vdd} {starthalf+lead} {edge} {edge} {widthhalf-edge} {slothalf} 64)
-rstrobe sh in 150
+vstrobehalf1 sh1 sn pulse(0 {vdd} {starthalf+lead} {edge} {edge} {widthhalf-edge} {slothalf} 65)
+vstrobehalf2 sh2 sh1 pulse(0 {vdd} {starthalf+lead+periodhalf} {edge} {edge} {widthhalf-edge} {slothalf} 65)
+rstrobe sh2 in 150
 
 * MODE
 vhalf hs 0 pwl(0 0 {starthalf-0.5n} 0 {starthalf-0.5n+edge} {vdd})
@@ -56,7 +59,6 @@ xline in code0 code1 code2 code3 code4 code5 half out outb vdd 0 rx_dline
 cloadout out 0 120f
 cloadoutb outb 0 60f
 
-* A 100 ps print step with trtol=1 keeps the delays within 2 ps of a 20 ps step run.
 .options trtol=1
 .save v(in) v(out) v(outb)
 .tran 100p {stop}
@@ -64,79 +66,115 @@ cloadoutb outb 0 60f
 .control
 run
 
-* DELAYS
-* Every slot is found from its own input rising edge, so the deck holds no copy of the timing.
+* SLOTS
+* Every slot is found from its own first input edge, so the deck holds no copy of the timing.
+* The input edge that starts the next slot closes the window in which the output must answer.
 let threshold = 0.5*vecmax(v(in))
+let first = vector(129)
+let j = 0
+while j lt 129
+  let count = j + 1
+  if j gt 64
+    let count = 65 + 2*(j - 64)
+  end
+  let t = -1
+  meas tran t when v(in)=$&threshold rise=$&count
+  let first[j] = t
+  let j = j + 1
+end
+
+* DELAYS
+* The normal slots time their only pulse and the half slots their second one.
 let rise = vector(128)
 let fall = vector(128)
 let skew = vector(128)
-let failures = 0
+let lost = vector(128)
 let j = 0
 while j lt 128
-  let edge = -1
-  let count = j + 1
-  meas tran edge when v(in)=$&threshold rise=$&count
-  let start = edge - 0.2e-9
-  let r = -1
-  let f = -1
-  let s = -1
-  meas tran r trig v(in) val=$&threshold rise=1 td=$&start targ v(out) val=$&threshold rise=1 td=$&start
-  meas tran f trig v(in) val=$&threshold fall=1 td=$&start targ v(out) val=$&threshold fall=1 td=$&start
-  meas tran s when v(outb)=$&threshold rise=1 td=$&start
-  let fallout = -1
-  meas tran fallout when v(out)=$&threshold fall=1 td=$&start
-  if edge lt 0 | r lt 0 | f lt 0 | s lt 0 | fallout lt 0
-    let failures = failures + 1
+  let start = first[j] - 0.2e-9
+  let finish = first[j+1] - 0.2e-9
+  let pulse = 1
+  if j gt 63
+    let pulse = 2
   end
-  let rise[j] = r*1e12
-  let fall[j] = f*1e12
-  let skew[j] = (s - fallout)*1e12
+  let inrise = -1
+  let infall = -1
+  let outrise = -1
+  let outfall = -1
+  let outbrise = -1
+  meas tran inrise when v(in)=$&threshold rise=$&pulse td=$&start
+  meas tran infall when v(in)=$&threshold fall=$&pulse td=$&start
+  meas tran outrise when v(out)=$&threshold rise=$&pulse td=$&start
+  meas tran outfall when v(out)=$&threshold fall=$&pulse td=$&start
+  meas tran outbrise when v(outb)=$&threshold rise=$&pulse td=$&start
+  let rise[j] = (outrise - inrise)*1e12
+  let fall[j] = (outfall - infall)*1e12
+  let skew[j] = (outbrise - outfall)*1e12
+  if outrise lt start | outfall lt start | outbrise lt start | outrise gt finish | outfall gt finish
+    let lost[j] = 1
+  end
   let j = j + 1
 end
 
 * FIGURES
-if failures gt 0
-  echo "dline: $&failures slots without a complete measurement, no figures printed"
-else
-  let normalrise = rise[0,63]
-  let normalfall = fall[0,63]
-  let halfrise = rise[64,127]
-  let halffall = fall[64,127]
-  let steprise = normalrise[1,63] - normalrise[0,62]
-  let stepfall = normalfall[1,63] - normalfall[0,62]
-  let halfsteprise = halfrise[1,63] - halfrise[0,62]
-  let halfstepfall = halffall[1,63] - halffall[0,62]
-  let max_step_ps = 0.5*(vecmax(steprise) + vecmax(stepfall) + abs(vecmax(steprise) - vecmax(stepfall)))
-  let min_step_ps = 0.5*(vecmin(steprise) + vecmin(stepfall) - abs(vecmin(steprise) - vecmin(stepfall)))
-  let rangerise = normalrise[63] - normalrise[0]
-  let rangefall = normalfall[63] - normalfall[0]
-  let range_ps = 0.5*(rangerise + rangefall - abs(rangerise - rangefall))
-  let half_max_step_ps = 0.5*(vecmax(halfsteprise) + vecmax(halfstepfall) + abs(vecmax(halfsteprise) - vecmax(halfstepfall)))
-  let half_min_step_ps = 0.5*(vecmin(halfsteprise) + vecmin(halfstepfall) - abs(vecmin(halfsteprise) - vecmin(halfstepfall)))
-  let halfrangerise = halfrise[63] - halfrise[0]
-  let halfrangefall = halffall[63] - halffall[0]
-  let half_range_ps = 0.5*(halfrangerise + halfrangefall - abs(halfrangerise - halfrangefall))
-  let rise_delay0_ps = normalrise[0]
-  let fall_delay0_ps = normalfall[0]
-  let rise_delay63_ps = normalrise[63]
-  let fall_delay63_ps = normalfall[63]
-  let max_rise_fall_ps = vecmax(abs(normalrise - normalfall))
-  let halfrisefall = vecmax(abs(halfrise - halffall))
-  let skewlow = vecmin(skew)
-  let skewhigh = vecmax(skew)
-  echo "max_step_ps = $&max_step_ps"
-  echo "min_step_ps = $&min_step_ps"
-  echo "range_ps = $&range_ps"
-  echo "half_max_step_ps = $&half_max_step_ps"
-  echo "half_min_step_ps = $&half_min_step_ps"
-  echo "half_range_ps = $&half_range_ps"
-  echo "rise_delay0_ps = $&rise_delay0_ps"
-  echo "fall_delay0_ps = $&fall_delay0_ps"
-  echo "rise_delay63_ps = $&rise_delay63_ps"
-  echo "fall_delay63_ps = $&fall_delay63_ps"
-  echo "max_rise_fall_ps = $&max_rise_fall_ps"
-  echo "dline: half mode largest rise-fall difference $&halfrisefall ps"
-  echo "dline: outb rising after out falling, from $&skewlow to $&skewhigh ps"
+* A lost code stops the half-mode figures at the code before it, so they stay printed.
+let normallost = 64*mean(lost[0,63])
+let half_lost_codes = 64*mean(lost[64,127])
+let lasthalf = 127
+let j = 127
+while j gt 64
+  if lost[j] gt 0
+    let lasthalf = j - 1
+  end
+  let j = j - 1
 end
+if lost[64] gt 0
+  let lasthalf = 65
+end
+let normalrise = rise[0,63]
+let normalfall = fall[0,63]
+let halfrise = rise[64,$&lasthalf]
+let halffall = fall[64,$&lasthalf]
+let last = length(halfrise) - 1
+let lastbefore = last - 1
+let steprise = normalrise[1,63] - normalrise[0,62]
+let stepfall = normalfall[1,63] - normalfall[0,62]
+let halfsteprise = halfrise[1,$&last] - halfrise[0,$&lastbefore]
+let halfstepfall = halffall[1,$&last] - halffall[0,$&lastbefore]
+let max_step_ps = 0.5*(vecmax(steprise) + vecmax(stepfall) + abs(vecmax(steprise) - vecmax(stepfall)))
+let min_step_ps = 0.5*(vecmin(steprise) + vecmin(stepfall) - abs(vecmin(steprise) - vecmin(stepfall)))
+let rangerise = normalrise[63] - normalrise[0]
+let rangefall = normalfall[63] - normalfall[0]
+let range_ps = 0.5*(rangerise + rangefall - abs(rangerise - rangefall))
+let half_max_step_ps = 0.5*(vecmax(halfsteprise) + vecmax(halfstepfall) + abs(vecmax(halfsteprise) - vecmax(halfstepfall)))
+let half_min_step_ps = 0.5*(vecmin(halfsteprise) + vecmin(halfstepfall) - abs(vecmin(halfsteprise) - vecmin(halfstepfall)))
+let halfrangerise = halfrise[$&last] - halfrise[0]
+let halfrangefall = halffall[$&last] - halffall[0]
+let half_range_ps = 0.5*(halfrangerise + halfrangefall - abs(halfrangerise - halfrangefall))
+let rise_delay0_ps = normalrise[0]
+let fall_delay0_ps = normalfall[0]
+let rise_delay63_ps = normalrise[63]
+let fall_delay63_ps = normalfall[63]
+let max_rise_fall_ps = vecmax(abs(normalrise - normalfall))
+let halfrisefall = vecmax(abs(halfrise - halffall))
+let skewlow = vecmin(skew[0,63])
+let skewhigh = vecmax(skew[0,63])
+let halfrise0 = halfrise[0]
+let halfrise63 = halfrise[$&last]
+echo "max_step_ps = $&max_step_ps"
+echo "min_step_ps = $&min_step_ps"
+echo "range_ps = $&range_ps"
+echo "half_max_step_ps = $&half_max_step_ps"
+echo "half_min_step_ps = $&half_min_step_ps"
+echo "half_range_ps = $&half_range_ps"
+echo "half_lost_codes = $&half_lost_codes"
+echo "rise_delay0_ps = $&rise_delay0_ps"
+echo "fall_delay0_ps = $&fall_delay0_ps"
+echo "rise_delay63_ps = $&rise_delay63_ps"
+echo "fall_delay63_ps = $&fall_delay63_ps"
+echo "max_rise_fall_ps = $&max_rise_fall_ps"
+echo "dline: normal mode lost codes $&normallost"
+echo "dline: half mode rising delay $&halfrise0 to $&halfrise63 ps, largest rise-fall difference $&halfrisefall ps"
+echo "dline: outb rising after out falling, from $&skewlow to $&skewhigh ps"
 .endc
 .end

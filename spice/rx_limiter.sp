@@ -16,9 +16,43 @@ cwpbias pbias vss 2f
 * REFERENCE
 * The xhigh poly resistor and 200 fF set the reference time constant, a few ns, so the
 * reference settles within the wake wait while the 1 GHz ripple stays small.
+* Half of the reference comes from the duty-cycle integrator through xtrimr.
 xrefr in ref vss sky130_fd_pr__res_xhigh_po w=0.69 l=9.0
 xrefc ref vss sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
+xtrimr trim ref vss sky130_fd_pr__res_xhigh_po w=0.69 l=9.0
 cwref ref vss 2f
+cwtrim trim vss 1f
+
+* DUTY-CYCLE INTEGRATOR
+* The mean of out is compared with the mean of its complement o3, and the difference is
+* integrated on ctl, which moves the slicing level until out is high for half the period.
+* The slicing level alone cannot do this, because the TIA output is not symmetric about its mean.
+xlpr out lpout vss sky130_fd_pr__res_xhigh_po w=0.69 l=36.0
+xlpc lpout vss sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
+xlpbr o3 lpoutb vss sky130_fd_pr__res_xhigh_po w=0.69 l=36.0
+xlpbc lpoutb vss sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
+cwlpout lpout vss 2f
+cwlpoutb lpoutb vss 2f
+
+* About 2 uA. The source resistors widen the linear range past the filter ripple, because a
+* saturated pair would balance the times that each side leads instead of the means.
+xtail3 tail3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2.0 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdegen3a tail3 s3a vss sky130_fd_pr__res_xhigh_po w=0.69 l=27.0
+xdegen3b tail3 s3b vss sky130_fd_pr__res_xhigh_po w=0.69 l=27.0
+xpair3a m3 lpout s3a vdd sky130_fd_pr__pfet_01v8_lvt w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpair3b ctl lpoutb s3b vdd sky130_fd_pr__pfet_01v8_lvt w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmirror3a m3 m3 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmirror3b ctl m3 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xintc ctl vss sky130_fd_pr__cap_mim_m3_1 w=28.0 l=28.0
+cwm3 m3 vss 1f
+cwtail3 tail3 vss 1f
+cws3a s3a vss 1f
+cws3b s3b vss 1f
+cwctl ctl vss 3f
+
+* The gate opens with en low, so ctl keeps its trained level through idle.
+xtrimgn ctl en trim vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrimgp ctl enb trim vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * FIRST STAGE
 * Tail about 160 uA. The 48/0.36 low-threshold pair is the slicer and sets the offset.

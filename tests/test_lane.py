@@ -57,7 +57,7 @@ def test_find_latency_inverted_data_fails():
     position = (times - lane.FIRST_EDGE - 4e-9) / lane.UI
     index = np.clip(np.floor(position + 0.5).astype(int), 0, len(plan.victim) - 1)
     values = np.where(np.array(plan.victim)[index] == 1, -0.1, 0.1)
-    with pytest.raises(lane.SimulationError):
+    with pytest.raises(lane.CircuitFailure):
         lane.find_latency(times, values, plan)
 
 
@@ -96,3 +96,42 @@ def test_read_columns_rejects_garbled(tmp_path):
     path.write_text("time v(a) v(b)\n" + "\n".join("0 1" for _ in range(20)) + "\n")
     with pytest.raises((lane.SimulationError, ValueError)):
         lane.read_columns(path)
+
+
+# STROBE DUTY CYCLE
+def clock_wave(high, period=1e-9, cycles=20):
+    times = np.arange(0, cycles * period, 1e-12)
+    values = np.where((times % period) < high, 1.8, 0.0)
+    return {"time": times, "v(cka)": values}
+
+
+@pytest.mark.parametrize("high, error", [(380e-12, -120e-12), (560e-12, 60e-12), (500e-12, 0.0)])
+def test_strobe_duty_error_sign_and_size(high, error):
+    waves = clock_wave(high)
+    assert lane.strobe_duty_error(waves, (2e-9, 18e-9), 1.8) == pytest.approx(error, abs=2e-12)
+
+
+def test_strobe_duty_error_needs_edges():
+    waves = clock_wave(500e-12)
+    with pytest.raises(lane.CircuitFailure):
+        lane.strobe_duty_error(waves, (2e-9, 3.5e-9), 1.8)
+
+
+# COMPARISON
+def test_compare_counts_errors_after_preamble():
+    plan = lane.make_plan(136)
+    received = [1, 0, 1] + lane.PREAMBLE + plan.payload
+    received[3 + 16 + 5] ^= 1
+    received[3 + 16 + 100] ^= 1
+    assert lane.compare(received, plan) == (2, 136)
+
+
+def test_compare_short_stream_counts_missing_bits():
+    plan = lane.make_plan(136)
+    received = lane.PREAMBLE + plan.payload[:100]
+    assert lane.compare(received, plan) == (36, 100)
+
+
+def test_compare_without_preamble_fails_every_bit():
+    plan = lane.make_plan(136)
+    assert lane.compare([0, 1] * 100, plan) == (136, 0)

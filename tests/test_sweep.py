@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from batwire import sweep
+from batwire import measure, sweep
 
 
 def first_order_step(tau, step_time=2e-9, stop=20e-9):
@@ -42,7 +42,7 @@ def square_eye(bits, high, low, delay):
 
 
 def test_eye_height_known_answer():
-    bits = sweep.prbs7(127)
+    bits = measure.prbs7(127)
     time, signal = square_eye(bits, 0.12, -0.05, 130e-12)
     height, phase = sweep.eye_height(time, signal, bits, 0)
     assert height == pytest.approx(0.17, abs=1e-9)
@@ -50,7 +50,7 @@ def test_eye_height_known_answer():
 
 
 def test_eye_height_closed_is_negative():
-    bits = sweep.prbs7(127)
+    bits = measure.prbs7(127)
     time, signal = square_eye(bits, -0.05, 0.12, 0.0)
     height, _ = sweep.eye_height(time, signal, bits, 0)
     assert height == pytest.approx(-0.17, abs=1e-9)

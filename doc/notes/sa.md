@@ -13,12 +13,13 @@ The sa_trim testbench holds inp at the rx_ref level of each corner and moves inn
 | tt, 1.80 V, 25 C, inp 0.88 V | 7.47 / 6.69 / 8.64 | -112 to +120 | 321 / 307 | 335 / 312 | 1041 |
 | ss, 1.71 V, 105 C, inp 0.93 V | 5.91 / 5.30 / 6.71 | -89 to +94 | 400 / 408 | 424 / 418 | 922 |
 | ff, 1.89 V, -10 C, inp 0.86 V | 9.65 / 8.64 / 11.28 | -145 to +154 | 290 / 232 | 365 / 239 | 1226 |
+| ss, 1.71 V, -10 C, inp 0.93 V | 6.03 / 3.81 / 19.63 | -124 to +63 | 514 / 469 | 499 / 492 | 774 |
 
-The threshold at T = 16 is within 0.7 mV of zero at every corner, and it moves by less than 0.25 mV between 1 GHz and 500 MHz. The code is monotonic at every corner.
+The threshold at T = 16 is within 0.7 mV of zero at every corner, and it moves by less than 0.4 mV between 1 GHz and 500 MHz. The code is monotonic at every corner.
 
 The step scales with the overdrive of the input pair, which the tail switch ties to vdd minus the common mode. It therefore spreads by a factor of 1.6 from ss to ff, and no unit size holds it within 6 to 8 mV at all three corners. We sized the unit for a range near 90 mV each way at ss and 105 C. Steps above 8 mV at tt and ff only coarsen the vertical centring, and a step of 11 mV still leaves a quantisation error under 6 mV.
 
-At ss and 105 C the block misses its budget by a small margin. The 1 mV decision takes 408 ps against 400 ps and the negative range is 89 mV against 90 mV. The crossed corner ss at -10 C is further out, because the pair has even less overdrive there.
+At ss and 105 C the block misses its budget by a small margin. The 1 mV decision takes 408 ps against 400 ps and the negative range is 89 mV against 90 mV. The crossed corner ss at -10 C is further out (514 ps and +63 mV), because the pair has even less overdrive there. Its steps reach 20 mV below T = 7, where inn rises past 1 V and its device nearly turns off.
 
 ## Failures met
 

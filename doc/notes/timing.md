@@ -35,13 +35,31 @@ The dline testbench gives each code its own slot. The code settles, one strobe p
 
 | Corner | Step max / min (ps) | Range (ps) | Code 0 rise / fall (ps) | Code 63 rise / fall (ps) | Rise - fall max (ps) | Half range (ps) | Half step min (ps) |
 |---|---|---|---|---|---|---|---|
-| RESULTS_TABLE |
+| tt, 1.80 V, 25 C | 20.2 / 10.2 | 989 | 1452 / 1443 | 2441 / 2433 | 10.3 | 2150 | 12.1 |
+| ss, 1.71 V, 105 C | 29.1 / 12.2 | 1395 | 1914 / 1905 | 3354 / 3300 | 54.2 | none | none |
+| ff, 1.89 V, -10 C | 14.5 / 7.7 | 716 | 1152 / 1149 | 1868 / 1869 | 2.9 | 1609 | 11.1 |
+
+The tt and ff rows are the testbench's printed figures. At ss the half-mode pulse is lost from half code 55 on, so the testbench prints no figures and the run fails. The ss row is taken from the normal-mode measurements in that run's log. Outb rises 10 to 11 ps before out falls at tt and ff.
+
+Open items:
+
+- The half range at ff is 1609 ps, short of 2.0 ns. More half units per unit would fix ff but slow ss further.
+- Half mode fails at ss (see the last failure below).
+- The testbench takes about 4.6 minutes of CPU a corner, against 60 s. Most of it is the 32 stages evaluated at every time point over 64 long half-mode slots.
 
 ## rx_limiter
 
 The reference is the strobe through an xhigh poly resistor into a MIM capacitor. A PMOS low-threshold pair compares the strobe with it, with diode loads and a weaker cross-coupled pair for gain. A second PMOS pair with an NMOS mirror converts to one side, and two inverters give full swing in phase with the input. A resistor-set bias feeds both tails. With `en` low the bias branch opens, the tails are pulled off and the mirror output is parked low, so no current flows.
 
-LIMITER_TEXT
+The limiter_duty testbench feeds five 1 GHz, 50 % strobes with 50 ps edges through 150 ohm, at common modes of 0.6, 0.75 and 0.9 V and 100 to 300 mV peak to peak, and loads out with the first inverter of rx_dline. The duty-cycle error is half the difference between the high and low times of out, and the delay runs from the input crossing its own mean to out at half the supply.
+
+| Corner | Delay (ps) | Duty-cycle error (ps) | Supply (uA) | Supply, en low (nA) |
+|---|---|---|---|---|
+| tt, 1.80 V, 25 C | 502 to 654 | -108 to -0.2 | 221 to 232 | 2.1 |
+| ss, 1.71 V, 105 C | 561 to 776 | -238 to +137, no output at 0.9 V and 100 mV | 196 to 206 | 28 |
+| ff, 1.89 V, -10 C | 401 to 539 | -90 to -13 | 261 to 271 | 2.5 |
+
+The duty-cycle error misses the 20 ps budget at every corner. It grows with the common mode, so the second stage and the inverter trip point, not the slicing level, set it. The reference ripple at tt is 16 mV on a 200 mV square strobe, which points to a time constant near 3 ns rather than 5 ns. The pair is 48/0.36 low-threshold devices, whose offset sigma from the kit's mismatch coefficient is about 3.7 mV, above the 2.5 mV target. A 96/0.4 pair with a 5 kohm, 1 pF reference made the duty-cycle error worse at every corner, because of its larger gate load.
 
 ## Failures met
 
@@ -53,7 +71,7 @@ LIMITER_TEXT
 
 **Weakening the stages for half mode made every node slow.** We first set the half step by switching off a strong section of each stage. Code 0 then took 3.7 ns at tt, and the last weak stage could not flip the output latch, so no edge came out. Extra MIM units behind a half gate leave code 0 alone.
 
-**Sixteen heavily loaded stages ate the half period.** With 4.8 fF units, 16 stages and up to seven units a node, a node took about 140 ps at tt for code 63, and the trailing edge of a 500 ps pulse caught the leading one (rise 2294 ps, fall 1883 ps). We doubled the stage count and put one unit on each LSB, at most two on a node.
+**Sixteen heavily loaded stages ate the half period.** With 3.6 fF units, 16 stages and up to seven units a node, a node took about 140 ps at tt for code 63, and the trailing edge of a 500 ps pulse caught the leading one (rise 2294 ps, fall 1883 ps). We doubled the stage count and put one unit on each LSB, at most two on a node.
 
 **Half mode still swallows pulses at ss.** With three half units per unit, the isolated 1 ns test pulse at ss shrinks by about 830 ps at half code 54, and from code 55 on no edge leaves the line. The leading edge starts from a fully settled line while the trailing edge follows 1 ns behind, with the units not yet settled. A continuous 500 MHz strobe gives both edges the same history, but the testbench does not show that yet, so the row stays failed.
 
