@@ -26,9 +26,9 @@ def main(argv):
     if not rows:
         print(f"bench times: no runs under {out}")
         return 1
-    print("bench times: wall from the run folder's file times; cpu is the command's own cpu_seconds, or for a deck ngspice's elapsed time on one thread")
+    print("bench times: wall from the run folder's file times; cpu is the command's own cpu_seconds, or a deck's ngspice elapsed time on one thread, which ngspice does not print for a deck with a .control block")
     for bench, corner, wall, cpu in rows:
-        shown = [f"{value:8.1f} s" if value is not None else "   unread" for value in (wall, cpu)]
+        shown = [f"{value:8.1f} s" if value is not None else "     none" for value in (wall, cpu)]
         print(f"  {bench:10s} {corner:40s} wall {shown[0]}  cpu {shown[1]}")
     return 0
 

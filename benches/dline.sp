@@ -59,6 +59,7 @@ xline in code0 code1 code2 code3 code4 code5 half out outb vdd 0 rx_dline
 cloadout out 0 120f
 cloadoutb outb 0 60f
 
+* The default trtol of 7 moves the code 0 delay by 160 ps at this print step, so it stays at 1.
 .options trtol=1
 .save v(in) v(out) v(outb)
 .tran 100p {stop}
@@ -85,10 +86,10 @@ end
 
 * DELAYS
 * The normal slots time their only pulse and the half slots their second one.
-let rise = vector(128)
-let fall = vector(128)
-let skew = vector(128)
-let lost = vector(128)
+let rise = 0*vector(128)
+let fall = 0*vector(128)
+let skew = 0*vector(128)
+let lost = 0*vector(128)
 let j = 0
 while j lt 128
   let start = first[j] - 0.2e-9
@@ -128,7 +129,7 @@ while j gt 64
   end
   let j = j - 1
 end
-if lost[64] gt 0
+if lasthalf lt 65
   let lasthalf = 65
 end
 let normalrise = rise[0,63]

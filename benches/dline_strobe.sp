@@ -14,7 +14,6 @@ Strobe duty-cycle error at the rx_dline outputs on the DQS waveform through the 
 * TRAINED LEVELS
 * The limiter integrators start from the levels that the limiter_strobe testbench settles
 * to at the same corner, because settling them here would take a few hundred ns.
-.param ctlfast=0.5 ctlslow=0.5
 
 * SUPPLY
 vsupply vdd 0 {vdd}
@@ -43,9 +42,8 @@ xlines lims 0 0 0 0 0 high high ckas ckbs vdd 0 rx_dline
 cloadas ckas 0 120f
 cloadbs ckbs 0 60f
 
-.ic v(xlimiterf.ctl)={ctlfast} v(xlimiters.ctl)={ctlslow}
 .options trtol=1
-.save v(limf) v(ckaf) v(ckbf) v(lims) v(ckas) v(ckbs) v(xlimiterf.ctl) v(xlimiters.ctl)
+.save v(limf) v(ckaf) v(ckbf) v(lims) v(ckas) v(ckbs)
 .tran 5p 26n
 
 .control
@@ -61,8 +59,5 @@ foreach node limf ckaf ckbf lims ckas ckbs
   let dutyerror = ((falling - rising) - (next - falling))/2*1e12
   echo "strobe $node: duty-cycle error $&dutyerror ps"
 end
-meas tran ctlf find v(xlimiterf.ctl) at=26e-9
-meas tran ctls find v(xlimiters.ctl) at=26e-9
-echo "strobe: ctl at the end $&ctlf and $&ctls V"
 .endc
 .end

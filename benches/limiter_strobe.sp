@@ -9,7 +9,6 @@ rx_limiter duty-cycle loop on the DQS waveform through the channel
 .temp 25
 .param route=1
 .param edge=40p
-.param ctlstart=0.83
 
 * SUPPLY
 vsupply vdd 0 {vdd}
@@ -38,17 +37,15 @@ xloadfp lf limf vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=
 xloadsn ls lims 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xloadsp ls lims vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* The integrator holds its level through idle, so it starts near its trained value.
-.ic v(xlimiterf.ctl)={ctlstart} v(xlimiters.ctl)={ctlstart}
 .options trtol=1
-.save v(tiaf) v(limf) v(tias) v(lims) v(xlimiterf.ctl) v(xlimiters.ctl) i(vsupply)
-.tran 5p 400n
+.save v(tiaf) v(limf) v(tias) v(lims) i(vsupply)
+.tran 5p 100n
 
 .control
 run
 let threshold = 0.5*vecmax(v(limf))
 foreach node limf lims
-  foreach start 98e-9 198e-9 298e-9 394e-9
+  foreach start 48e-9 73e-9 94e-9
     let rising = -1
     let falling = -1
     let next = -1
@@ -59,10 +56,5 @@ foreach node limf lims
     echo "strobe $node after $start s: duty-cycle error $&dutyerror ps"
   end
 end
-meas tran ctlf avg v(xlimiterf.ctl) from=390e-9 to=400e-9
-meas tran ctls avg v(xlimiters.ctl) from=390e-9 to=400e-9
-meas tran driftf find v(xlimiterf.ctl) at=300e-9
-meas tran drifts find v(xlimiters.ctl) at=300e-9
-echo "strobe: ctl at 300 ns $&driftf and $&drifts V, at the end $&ctlf and $&ctls V"
 .endc
 .end

@@ -90,3 +90,19 @@ Second review
      - Blocks training at ff
      - The delay line reaches at least 2.0 ns at the fast corner with `half` set.
      - The dline bench at every corner (row delay_range_half_fast in the project's configuration).
+
+Changes since the review
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 34 28
+
+   * - Change
+     - Severity
+     - Reason
+     - Covered by
+   * - rx_limiter is an AC-coupled self-biased inverter chain in place of a differential stage. It still slices at the mean of its own input, through a MIM and a poly feedback resistor.
+     - Changes a block of the plan
+     - The differential stage had too little headroom for its PMOS pairs at the TIA's 0.95 V level at ss and lost the strobe, and its duty-cycle error reached 238 ps. The slicer has no pair to mismatch and holds the limiter's duty-cycle error under 15 ps at every corner.
+     - The dline_strobe testbench at each corner and the lane bench's strobe_duty_error_ps. The change has not yet had an independent review (it stands in signoff/pending).
