@@ -169,7 +169,7 @@ def lane_deck(setup, victim, neighbours, code, trim_a, trim_b, stop):
               *(f"v(q{bit})" for bit in range(8)), *(f"i(v{part})" for part in ("txdq", "rxdq", "txdqs", "rxdqs"))]
     lines += ["", ".control", "set num_threads=1", "option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}", f"wrdata lane.txt {' '.join(probes)}", ".endc", ".end"]
-    return "\n".join(lines) + "\n", probes
+    return "\n".join(lines) + "\n"
 
 
 def dline_deck(setup):
@@ -184,7 +184,7 @@ def dline_deck(setup):
         lines += [f"vcode{bit} code{bit}_src 0 {pwl(levels, FIRST_EDGE - 0.5e-9, DLINE_DWELL, vdd)}", f"rcode{bit} code{bit}_src code{bit} 1k"]
     lines += [".control", "set num_threads=1", "option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}", "wrdata dline.txt v(in) v(out)", ".endc", ".end"]
-    return "\n".join(lines) + "\n", stop
+    return "\n".join(lines) + "\n"
 
 
 # SIMULATION
@@ -229,7 +229,7 @@ def crossings(times, values, level, rising=True):
 def dline_delays(setup):
     """Delay from in to out for every code: the characterised codes are simulated in one transient
     with the code stepped under a running clock, and the codes between them are interpolated."""
-    deck, stop = dline_deck(setup)
+    deck = dline_deck(setup)
     waves = simulate(setup, "dline", deck, "dline.txt")
     times = waves["time"]
     edges_in = crossings(times, waves["v(in)"], setup.vdd / 2)
@@ -353,7 +353,7 @@ def choose_code(delays, start_code, shift):
 def train(setup, delays):
     """Delay and trim codes from a short run at the starting codes."""
     plan = make_plan(TRAINING_PAYLOAD)
-    deck, _ = lane_deck(setup, plan.victim, plan.neighbours, START_CODE, MID_TRIM, MID_TRIM, plan.stop)
+    deck = lane_deck(setup, plan.victim, plan.neighbours, START_CODE, MID_TRIM, MID_TRIM, plan.stop)
     waves = simulate(setup, "training", deck, "lane.txt")
     difference = waves[f"v({SA_INPUT[0]})"] - waves[f"v({SA_INPUT[1]})"]
     latency, _ = find_latency(waves["time"], difference, plan)
@@ -396,7 +396,7 @@ def run(setup, plot=None):
         print(f"training: {failure}; the compared run uses code {code} and trim {trim}")
 
     plan = make_plan(PAYLOAD)
-    deck, _ = lane_deck(setup, plan.victim, plan.neighbours, code, trim, trim, plan.stop)
+    deck = lane_deck(setup, plan.victim, plan.neighbours, code, trim, trim, plan.stop)
     waves = simulate(setup, "lane", deck, "lane.txt")
     times = waves["time"]
     difference = waves[f"v({SA_INPUT[0]})"] - waves[f"v({SA_INPUT[1]})"]

@@ -227,7 +227,7 @@ def deck(points, rs_l):
             f"alterparam cc_side={side}",
             "reset",
             f"tran 5p {stop * 1e9:.3f}n 0 10p",
-            f"linearize din out ref trip i(vrs)",
+            "linearize din out ref trip i(vrs)",
             f"wrdata point{index}.txt din out ref trip i(vrs)",
             "destroy all",
         ]

@@ -21,7 +21,7 @@ First review
    * - Slicing the strobe at the DQ reference moves each crossing by 65 to 108 ps, so the two SAs sample up to 190 ps apart on one code.
      - Loses 40 % of timing margin
      - rx_limiter slices at a low-pass of its own input (poly resistor and MIM, τ near 5 ns). The delay line's rising and falling delays are measured apart.
-     - The dline bench prints rising and falling delays and their largest difference. The duty-cycle error with mismatch (satrim bench) is not yet covered.
+     - The lane bench prints the strobe's duty-cycle error at cka (strobe_duty_error_ps) at every corner, and the dline bench prints rising and falling delays and their largest difference. The duty-cycle error with mismatch (satrim bench) is not yet covered.
    * - Offset calibration had no strobe, so every SA timed out and reported failure, and a row asking for one reported failure passed.
      - Blocks training from reset
      - cal shorts the SA inputs while DQS keeps toggling, dividers and FIFOs are released once the strobe runs, and a missing strobe has its own fail code.

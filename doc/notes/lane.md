@@ -14,6 +14,12 @@ We closed the lane first on behavioural stand-ins of every block (sources, switc
 - Cause: the characterisation paired each input edge with the next output edge. The line's insertion delay is about 1.5 ns at tt, more than one strobe period, so each delay was short by a period and the curve was not monotonic.
 - Fix: output edge k is paired with input edge k, and each characterised code holds for 6 ns, longer than the slowest corner's delay, so that a measured edge enters and leaves under one code.
 
+## Strobe lost at ss
+
+- Case: at ss_105C_1v71 the training run found no strobe edge at the SA clock pins, and a later limiter with a duty-cycle loop stalled the same corner with its output held low.
+- Cause: the differential limiter's PMOS pairs had too little headroom at the TIA's 0.95 V level and 1.71 V, so its output reached only 1.1 V and rx_dline dropped the strobe. The loop needed about 300 ns to settle, more than the lane runs.
+- Fix: rx_limiter became an AC-coupled self-biased slicer (see the strobe path notes). The lane then carried 136 bits without error at all three corners, with the strobe's duty-cycle error at cka at -6.5, -21.1 and -14.7 ps (tt, ss, ff).
+
 ## Lane run time
 
 - Case: the first transistor lane took about 3.4 CPU seconds a bit (a 90 ns training run in 10 minutes), three times the budget of one CPU second a bit.
