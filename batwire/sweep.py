@@ -12,8 +12,9 @@ import numpy as np
 from batwire import measure
 
 ROOT = Path(__file__).resolve().parent.parent
-LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
-CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+# ngspice expands $PDK_ROOT itself, so no path of one machine is written into a deck
+LIB = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 UI = 500e-12
 EDGE = 40e-12

@@ -2,8 +2,8 @@ rx_demux bench: word timing with the earliest and the latest sampler decisions
 
 .param vdd=1.8
 .temp 25
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/rx_div.sp
 .include ../spice/rx_demux.sp
 * sampler decision time after the source edge, set in .control from the buffer delay

@@ -2,8 +2,8 @@ rx_demux bench: PRBS7 words through mux8, sampler stand-ins, rx_div and rx_demux
 
 .param vdd=1.8
 .temp 25
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/mux2.sp
 .include ../spice/mux8.sp
 .include ../spice/rx_div.sp

@@ -1,5 +1,5 @@
 rx_dline delay against code in normal and half modes
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/rx_dline.sp
 
 .param vdd=1.8

@@ -1,5 +1,5 @@
 Strobe duty-cycle error at the rx_dline outputs on the DQS waveform through the channel
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/tx_driver.sp
 .include ../spice/channel.sp
 .include ../spice/rx_tia.sp

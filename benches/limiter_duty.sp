@@ -1,5 +1,5 @@
 rx_limiter delay, duty-cycle error and supply current
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/rx_limiter.sp
 
 .param vdd=1.8

@@ -2,8 +2,8 @@ mux8 bench: serial order, latency, edges and hold margins
 
 .param vdd=1.8
 .temp 25
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/mux2.sp
 .include ../spice/mux8.sp
 * launch delay after the source edge, set in .control to the buffer delay plus 150 ps

@@ -1,5 +1,5 @@
 Parked blocks on the pad
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/tx_driver.sp
 .include ../spice/rx_tia.sp
 .param vdd=1.8

@@ -1,5 +1,5 @@
 rx_sa trim step, range, decision time and energy
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/rx_sa.sp
 .param vdd=1.8
 .temp 25
