@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_25C_1v80
 
-.PHONY: lane test pytest signoff sweep channel-fit plots
+.PHONY: lane test pytest signoff sweep crossed channel-fit plots
 
 # LANE AT TYPICAL
 lane:
@@ -23,6 +23,9 @@ signoff:
 # SWEEPS AND GENERATED FILES
 sweep:
 	$(PYTHON) -m batwire.sweep
+
+crossed:
+	$(PYTHON) -m batwire.crossed
 
 channel-fit:
 	$(PYTHON) -m batwire.channel

@@ -106,3 +106,61 @@ Changes since the review
      - Changes a block of the plan
      - The differential stage had too little headroom for its PMOS pairs at the TIA's 0.95 V level at ss and lost the strobe, and its duty-cycle error reached 238 ps. The slicer has no pair to mismatch and holds the limiter's duty-cycle error under 15 ps at every corner.
      - The dline_strobe testbench at each corner and the lane bench's strobe_duty_error_ps. The change has not yet had an independent review (it stands in signoff/pending).
+
+Review after the first lane
+---------------------------
+
+The plan was read again with the circuits as built and their measured figures. The seven cases below came from that reading and from the lane's own figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ss the eye (196.5 mV, centred 18.7 mV from ref) is taller than the trim reaches (-89 to +94 mV), so vertical centring misses a limit on every bit.
+     - Blocks the ss rows
+     - A limit beyond the trim range is clipped to the range end and flagged, and only a starting trim that errs fails.
+     - Logic bench case 5 (a 200 mV eye against a ±90 mV reach), and the model bench at ss.
+   * - Coarse timing by fewest errors ties over a range of 2.8 UI, and the smallest-code rule sends ordinary cases into the half-mode rescan.
+     - Blocks 2 Gb/s training at ss
+     - The candidate is the longest run of error-free coarse codes bounded by errors on both sides, and the rescan runs only when none exists.
+     - Logic bench case 1 (eight strobe insertion delays over one UI, both rates), and the model bench at every corner.
+   * - The fine scan's window holds two to four times the codes that its time-out was counted for.
+     - Blocks 1 Gb/s training
+     - Each scan's time-out is sized from its count of codes at the smallest step, and the training sum is restated at the fast corner.
+     - Logic bench case 9 (the fast corner's smallest step over the whole range), and training_us at ff.
+   * - The strobe limiter drives eight delay lines and about 40 fF of wire in the slice but one line in every bench.
+     - Loses margin at ss
+     - Every bench that holds rx_limiter, the lane and the model's characterisation load it with spice/byte_load.sp (seven more rx_dline input buffers and the byte wire), and its output stage is sized for that.
+     - The lane's strobe_duty_error_ps at every corner, and the dline_strobe testbench.
+   * - A free-running rclk walks each FIFO read offset through its four words.
+     - Blocks the link in silicon
+     - rclk is divided from the controller's forwarded command clock, locked in frequency at an arbitrary phase, and the benches give it such a phase.
+     - Logic bench case 8 (rclk at four phases).
+   * - The strobe path is 1.2 to 3.4 ns long and the data path a few hundred ps, and nothing tracks the difference.
+     - Loses margin
+     - The dline bench prints the delay's sensitivity to supply and temperature, and the model turns an assumed supply noise into strobe jitter with it.
+     - The dline bench's sensitivity figures, and the model's eye width with that jitter.
+   * - The sense amplifier's PMOS pair loses its overdrive at the real common mode at ss and cold (514 ps for 1 mV, a trim range of -124 to +63 mV).
+     - Blocks the crossed corner
+     - The input stage keeps its overdrive at that common mode at every crossed corner. The budget is not eased.
+     - The crossed-corner table (runs/crossed/), and the sa bench's project rows at ss and -10 C.
+
+Changes since the review after the first lane
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 34 28
+
+   * - Change
+     - Severity
+     - Reason
+     - Covered by
+   * - The logic discards 8 word clocks after every change of code, half or trim, where the plan counted 4.
+     - Costs training time
+     - Counted by the model's timing rules, the latency to the first word of new-code decisions is up to 6.5 word clocks at 2 Gb/s and 6.7 at 1 Gb/s (the strobe path's own delay, the word in assembly, the capture and the Gray FIFO), and a shorter discard leaves old decisions inside the 7-bit span of the self-synchronous check.
+     - training_us at every corner, and the logic bench. The change has not had an independent review.
