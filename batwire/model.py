@@ -263,6 +263,7 @@ class Link:
         self.lead = self.span + 1
         self.stream = np.zeros((self.bits, self.lead + 1024), dtype=np.int8)
         self.sent = 0
+        self.strobe_changes = [(-math.inf, True)]
 
     def _per_bit(self, name, values):
         if values is None:
@@ -326,6 +327,23 @@ class Link:
         fall = np.where(halves, self.corner.delay_fall_half[codes], self.corner.delay_fall_normal[codes])
         skew = self.skews[rows][:, None]
         return (2 * periods + 0.5) * self.ui + rise + skew, (2 * periods + 1.5) * self.ui + fall + skew
+
+    def set_strobe(self, time, running):
+        """From time on (at the DQS driver input), the strobe toggles with the front end on, or it does not."""
+        if not time >= self.strobe_changes[-1][0]:
+            raise ValueError(f"strobe change at {time!r} s comes before the last one")
+        self.strobe_changes.append((float(time), bool(running)))
+
+    def strobe_present(self, first_period, count):
+        """(rise, fall) masks of the cka edges that exist: an edge moves only if its DQS edge was sent while running."""
+        periods = first_period + np.arange(count)
+        starts = np.array([time for time, _ in self.strobe_changes])
+        states = np.array([running for _, running in self.strobe_changes])
+
+        def running(at):
+            return states[np.searchsorted(starts, at, side="right") - 1]
+
+        return running((2 * periods + 0.5) * self.ui), running((2 * periods + 1.5) * self.ui)
 
     # SA INPUT
     def voltage(self, bit, times):
@@ -424,23 +442,31 @@ def data_latency(corner):
     return float(np.mean(crossings))
 
 
-def _strobe_samples(link, corner, codes, bit, first, stop):
-    """Strobe edges sampling bits first to stop - 1: (times, serial bit, side) in time order.
+def bit_offset(corner, codes, ui, skew=0.0):
+    """Serial bit that the rising cka edge of strobe period 0 samples; the falling edge samples the next one.
 
-    An edge samples the bit whose eye centre at the SA input lies nearest to it, with the eye centred
-    half a UI after the data latency."""
-    ui = link.ui
-    centre = data_latency(corner) + ui / 2
+    Each edge belongs to the bit whose eye centre at the SA input, half a UI after the data latency, lies
+    nearest to it. The rising and falling edges are placed together, at their mean phase, so that every bit
+    is sampled exactly once even when the strobe sits near a crossing."""
+    codes = as_codes(codes)
     rising, falling = corner.delays(codes.half)
-    latest = max(rising[codes.code], falling[codes.code]) + link.skews[bit]
-    first_period = int(math.floor((first * ui + centre - latest) / (2 * ui))) - 1
-    count = int(math.ceil((stop - first) / 2)) + 3
+    centre = data_latency(corner) + ui / 2
+    phase = 0.5 * ui + (rising[codes.code] + falling[codes.code]) / 2 + skew - centre
+    return int(np.rint(phase / ui))
+
+
+def _strobe_samples(link, corner, codes, bit, first, stop):
+    """Strobe edges sampling bits first to stop - 1: (times, serial bit, side) in time order."""
+    offset = bit_offset(corner, codes, link.ui, link.skews[bit])
+    first_period = (first - offset) // 2 - 1
+    count = (stop - first) // 2 + 3
     rise, fall = link.cka_edges(bit, first_period, count, codes.code, codes.half)
+    periods = first_period + np.arange(count)
     times = np.concatenate([rise, fall])
+    serial = np.concatenate([2 * periods + offset, 2 * periods + offset + 1])
     sides = np.array(["a"] * count + ["b"] * count)
-    serial = np.rint((times - centre) / ui).astype(np.int64)
     keep = (serial >= first) & (serial < stop)
-    order = np.argsort(times[keep], kind="stable")
+    order = np.argsort(serial[keep], kind="stable")
     return times[keep][order], serial[keep][order], sides[keep][order]
 
 
@@ -530,30 +556,52 @@ def isolated_bit(corner, codes, ui=UI_FULL, run=ISOLATED_RUN):
             "noise_rms": 0.0, "jitter_rms": 0.0}
 
 
-def margin_scan(corner, codes, ui=UI_FULL, phases=None):
-    """Worst margin from the threshold at each common strobe shift, over PRBS7 with both neighbours on their own PRBS7.
-
-    The bit that each edge samples is fixed at zero shift, so the scan follows one eye out to its crossings."""
-    codes = as_codes(codes)
-    phases = np.linspace(-ui, ui, 401) if phases is None else np.asarray(phases, dtype=float)
+def _prbs_samples(corner, codes, ui, phases):
+    """SA input at every strobe edge shifted by each phase, over two PRBS7 periods with both neighbours on
+    their own PRBS7: (v of shape (phases, edges), sent bits, sides). The bit that each edge samples is
+    fixed at zero shift, so a scan follows one eye out to its crossings."""
     first = _span(corner, ui) + 8
     stop = first + 2 * PRBS_PERIOD
     count = stop + int(math.ceil((data_latency(corner) + np.max(np.abs(phases))) / ui)) + 4
     victim = _prbs(count)
     neighbours = [_prbs(count, seed) for seed in NEIGHBOUR_SEEDS]
     link = _lane(corner, ui, victim, neighbours)
-
     times, serial, sides = _strobe_samples(link, corner, codes, 1, first, stop)
-    shifted = times[None, :] + phases[:, None]
+    return link.voltage(1, times[None, :] + phases[:, None]), victim[serial], sides
+
+
+def margin_scan(corner, codes, ui=UI_FULL, phases=None):
+    """Worst margin from the threshold at each common strobe shift."""
+    codes = as_codes(codes)
+    phases = np.linspace(-ui, ui, 401) if phases is None else np.asarray(phases, dtype=float)
+    v, sent, sides = _prbs_samples(corner, codes, ui, phases)
     thresholds = np.where(sides == "a", corner.threshold_a[codes.trim_a], corner.threshold_b[codes.trim_b])
-    margins = _margins(link.voltage(1, shifted), victim[serial][None, :], thresholds[None, :])
+    margins = _margins(v, sent[None, :], thresholds[None, :])
     return {
         "phases": phases,
         "margin": margins.min(axis=1),
         "margin_a": margins[:, sides == "a"].min(axis=1),
         "margin_b": margins[:, sides == "b"].min(axis=1),
-        "bits": int(serial.size),
+        "bits": int(sent.size),
     }
+
+
+def centred_codes(corner, ui=UI_FULL, half=False):
+    """Codes that a training on this corner should find, noise-free: the delay code whose smaller eye height of
+    SA a and SA b is largest (the smallest code among equals), and each trim nearest to its own SA's eye centre."""
+    best = None
+    for code in range(CODES):
+        v, sent, sides = _prbs_samples(corner, Codes(code, half), ui, np.zeros(1))
+        eyes = []
+        for side in ("a", "b"):
+            chosen = sides == side
+            eyes.append(measure.eye_height(v[0, chosen], sent[chosen]))
+        height = min(eye[0] for eye in eyes)
+        if best is None or height > best[0]:
+            best = (height, code, eyes)
+    _, code, eyes = best
+    trims = [int(np.argmin(np.abs(corner.thresholds(side) - eye[1]))) for side, eye in zip(("a", "b"), eyes)]
+    return Codes(code, bool(half), *trims)
 
 
 def eye_width(corner, codes, ui=UI_FULL, supply_noise_rms=SUPPLY_NOISE_RMS, other_rms=OTHER_JITTER_RMS, q=Q_BER, phases=None):

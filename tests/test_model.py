@@ -79,6 +79,12 @@ def ideal(corner, fall_skew=20e-12, xtalk=(0.0, 0.0)):
     )
 
 
+def silent(corner):
+    """The synthetic corner without crosstalk."""
+    zero = np.zeros(SAMPLES)
+    return dataclasses.replace(corner, xtalk_rise=(zero, zero), xtalk_fall=(zero, zero))
+
+
 def lane(corner, victim, neighbours=None, ui=500e-12, **options):
     victim = np.asarray(victim)
     neighbours = neighbours or [np.zeros_like(victim)] * 2
@@ -252,6 +258,29 @@ def test_edge_times_follow_code_half_and_skew(corner):
     assert rise == pytest.approx([2.5e-9 + 1.0e-9])
 
 
+def test_edges_sample_the_nearest_eye_centre(corner):
+    # The eye centre lies 250 ps plus the 103.97 ps data latency into each bit.
+    assert model.data_latency(corner) == pytest.approx(100e-12 * math.log(2) * 1.5, abs=0.2e-12)
+    assert model.bit_offset(corner, {"code": 10}, 500e-12) == 2
+    assert model.bit_offset(corner, {"code": 34}, 500e-12) == 2
+    assert model.bit_offset(corner, {"code": 35}, 500e-12) == 3
+    assert model.bit_offset(corner, {"code": 34}, 500e-12, skew=10e-12) == 3
+    assert model.bit_offset(corner, {"code": 9, "half": True}, 1e-9) == 1
+
+
+def test_stopped_strobe_moves_no_edge(corner):
+    link = Link(corner, 500e-12)
+    rise, fall = link.strobe_present(0, 4)
+    assert rise.all() and fall.all()
+    link.set_strobe(1.5e-9, False)
+    link.set_strobe(3.0e-9, True)
+    rise, fall = link.strobe_present(0, 4)
+    assert list(rise) == [True, True, False, True]
+    assert list(fall) == [True, False, False, True]
+    with pytest.raises(ValueError):
+        link.set_strobe(2e-9, False)
+
+
 @pytest.mark.parametrize("code", [64, -1, 2.5])
 def test_edge_codes_out_of_range_fail(corner, code):
     with pytest.raises(ValueError):
@@ -376,7 +405,7 @@ def test_eye_height_of_the_synthetic_corner_by_hand(corner):
 
 # ISOLATED BIT
 def test_isolated_bit_on_the_synthetic_corner(corner):
-    quiet = dataclasses.replace(corner, xtalk_rise=(corner.xtalk_rise[0] * 0,) * 2, xtalk_fall=(corner.xtalk_fall[0] * 0,) * 2)
+    quiet = silent(corner)
     result = model.isolated_bit(quiet, {"code": 10})
     assert result["errors"] == 0
     assert result["worst_margin"] == pytest.approx(-0.1 + 0.2 * (1 - math.exp(-1.75)), abs=1e-6)
@@ -425,6 +454,17 @@ def test_eye_width_of_the_synthetic_corner(corner):
 
     closed = model.eye_width(corner, model.Codes(9, trim_a=31, trim_b=31))
     assert closed["width_ui"] == 0 and closed["open_ui"] == 0
+
+
+@pytest.mark.parametrize("shift, trim_a, trim_b", [(20e-3, 20, 19), (-20e-3, 12, 13)])
+def test_centred_codes_find_the_eye_centre(corner, shift, trim_a, trim_b):
+    moved = dataclasses.replace(ideal(corner), level_low=-0.1 + shift, level_high=0.1 + shift)
+    codes = model.centred_codes(moved)
+    assert codes == model.Codes(0, False, trim_a, trim_b)
+
+    # Both eyes of the exponential corner grow until SA b reaches the end of its bit, 270 ps + 23 x 10 ps in.
+    quiet = silent(corner)
+    assert model.centred_codes(quiet).code == 23
 
 
 def test_drift_margin_uses_the_temperature_sensitivity(corner):
