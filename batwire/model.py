@@ -586,22 +586,38 @@ def margin_scan(corner, codes, ui=UI_FULL, phases=None):
     }
 
 
-def centred_codes(corner, ui=UI_FULL, half=False):
-    """Codes that a training on this corner should find, noise-free: the delay code whose smaller eye height of
-    SA a and SA b is largest (the smallest code among equals), and each trim nearest to its own SA's eye centre."""
-    best = None
+def centred_codes(corner, ui=UI_FULL, half=False, required=None):
+    """Codes that a training on this corner should find, noise-free.
+
+    At each delay code both trims are put nearest to their own SA's eye centre, and the code is open when the
+    smaller margin of the two SAs exceeds required (sa_min_input + Q_BER * noise_rms). The code is the centre of
+    the widest run of open codes, the smallest among equals, or the code of the largest margin when none is open."""
+    required = corner.sa_min_input + Q_BER * corner.noise_rms if required is None else required
+    margins, trims = [], []
     for code in range(CODES):
         v, sent, sides = _prbs_samples(corner, Codes(code, half), ui, np.zeros(1))
-        eyes = []
+        worst, chosen_trims = math.inf, []
         for side in ("a", "b"):
             chosen = sides == side
-            eyes.append(measure.eye_height(v[0, chosen], sent[chosen]))
-        height = min(eye[0] for eye in eyes)
-        if best is None or height > best[0]:
-            best = (height, code, eyes)
-    _, code, eyes = best
-    trims = [int(np.argmin(np.abs(corner.thresholds(side) - eye[1]))) for side, eye in zip(("a", "b"), eyes)]
-    return Codes(code, bool(half), *trims)
+            height, centre = measure.eye_height(v[0, chosen], sent[chosen])
+            thresholds = corner.thresholds(side)
+            trim = int(np.argmin(np.abs(thresholds - centre)))
+            worst = min(worst, height / 2 - abs(thresholds[trim] - centre))
+            chosen_trims.append(trim)
+        margins.append(worst)
+        trims.append(chosen_trims)
+
+    # Widest run of open codes
+    best_start, best_length, start = 0, 0, None
+    for code, margin in enumerate([*margins, -math.inf]):
+        if margin > required and start is None:
+            start = code
+        elif margin <= required and start is not None:
+            if code - start > best_length:
+                best_start, best_length = start, code - start
+            start = None
+    code = best_start + (best_length - 1) // 2 if best_length else int(np.argmax(margins))
+    return Codes(code, bool(half), *trims[code])
 
 
 def eye_width(corner, codes, ui=UI_FULL, supply_noise_rms=SUPPLY_NOISE_RMS, other_rms=OTHER_JITTER_RMS, q=Q_BER, phases=None):

@@ -457,14 +457,24 @@ def test_eye_width_of_the_synthetic_corner(corner):
 
 
 @pytest.mark.parametrize("shift, trim_a, trim_b", [(20e-3, 20, 19), (-20e-3, 12, 13)])
-def test_centred_codes_find_the_eye_centre(corner, shift, trim_a, trim_b):
+def test_centred_codes_follow_the_eye_centre(corner, shift, trim_a, trim_b):
     moved = dataclasses.replace(ideal(corner), level_low=-0.1 + shift, level_high=0.1 + shift)
     codes = model.centred_codes(moved)
-    assert codes == model.Codes(0, False, trim_a, trim_b)
+    assert (codes.trim_a, codes.trim_b) == (trim_a, trim_b)
 
-    # Both eyes of the exponential corner grow until SA b reaches the end of its bit, 270 ps + 23 x 10 ps in.
-    quiet = silent(corner)
-    assert model.centred_codes(quiet).code == 23
+
+def test_centred_codes_take_the_middle_of_the_widest_open_run(corner):
+    # With steps that ramp over 100 ps a bit keeps the required 9 mV from 54.5 ps after its own edge to 45.5 ps
+    # after the next. SA a samples 250 + 10c ps and SA b 270 + 10c ps into their bits, one bit later from code 30
+    # on, so codes 0 to 27 and 31 to 63 are open.
+    ramp = 0.2 * np.clip(np.arange(SAMPLES) * DT / 100e-12, 0, 1)
+    ramped = dataclasses.replace(silent(corner), step_rise=ramp, step_fall=-ramp)
+    assert model.centred_codes(ramped) == model.Codes(47, False, 16, 16)
+
+    # 160 ps more delay closes codes 12 to 14 and 62 to 63, which leaves 15 to 61 as the widest run.
+    later = dataclasses.replace(ramped, delay_rise_normal=ramped.delay_rise_normal + 160e-12,
+                                delay_fall_normal=ramped.delay_fall_normal + 160e-12)
+    assert model.centred_codes(later).code == 38
 
 
 def test_drift_margin_uses_the_temperature_sensitivity(corner):
