@@ -187,14 +187,25 @@ class Codes:
     trim_a: int = MID_TRIM
     trim_b: int = MID_TRIM
 
+    def __post_init__(self):
+        for name, top in (("code", CODES), ("trim_a", TRIMS), ("trim_b", TRIMS)):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, numbers.Integral) or not 0 <= value < top:
+                raise ValueError(f"{name} is {value!r}, not a code from 0 to {top - 1}")
+        if self.half not in (0, 1):
+            raise ValueError(f"half is {self.half!r}, not a bit")
+
     def trim(self, side):
-        return self.trim_a if side == "a" else self.trim_b
+        return {"a": self.trim_a, "b": self.trim_b}[side]
 
 
 def as_codes(codes):
     if isinstance(codes, Codes):
         return codes
     if isinstance(codes, dict):
+        unknown = set(codes) - {"code", "half", "trim_a", "trim_b"}
+        if unknown:
+            raise ValueError(f"codes holds {', '.join(sorted(unknown))}, which the model does not use")
         return Codes(**codes)
     raise ValueError(f"codes is {codes!r}, not a Codes or a mapping of code, half, trim_a and trim_b")
 
@@ -523,6 +534,8 @@ def eye_height(corner, code, half, victim, neighbours, ui=UI_FULL, first=0, stop
     if len(neighbours) != 2 or any(len(stream) != len(victim) for stream in neighbours):
         raise ValueError("neighbours must be two streams as long as victim")
     stop = len(victim) if stop is None else stop
+    if not 0 <= first < stop <= len(victim):
+        raise ValueError(f"bits {first} to {stop} do not lie within the {len(victim)} bits of victim")
     codes = Codes(code, bool(half))
     link = _lane(corner, ui, victim, neighbours)
     times, serial, _ = _strobe_samples(link, corner, codes, 1, first, stop)

@@ -287,6 +287,13 @@ def test_edge_codes_out_of_range_fail(corner, code):
         Link(corner, 500e-12).cka_edges(0, 0, 1, code, False)
 
 
+@pytest.mark.parametrize("codes", [{"code": 64}, {"code": 5, "trim_a": 32}, {"code": 5, "trim_b": -1}, {"code": True},
+                                   {"code": 5, "half": 2}, {"code": 5, "slip": 3}, [5, 0, 16, 16]])
+def test_bad_code_sets_fail(corner, codes):
+    with pytest.raises(ValueError):
+        model.isolated_bit(corner, codes)
+
+
 def test_skews_and_offsets_are_fixed_by_seed():
     skews = model.draw_skews(7)
     assert skews[0] == 0 and np.all(np.abs(skews) <= 100e-12) and np.ptp(skews) > 100e-12
@@ -391,6 +398,14 @@ def test_eye_height_keeps_the_worst_one_in_either_order(corner, late):
     height, centre = model.eye_height(ideal(corner, xtalk=(10e-3, 4e-3)), 0, False, victim, [neighbour_1, neighbour_2], first=4)
     assert height == pytest.approx(0.19, abs=1e-9)
     assert centre == pytest.approx(-0.005, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, stop, neighbours", [(4, 81, None), (-1, 80, None), (40, 40, None), (0, 80, [[0] * 80]),
+                                                     (0, 80, [[0] * 80, [0] * 79]), (0, 80, [[0] * 80, [2] * 80])])
+def test_eye_height_rejects_bad_spans_and_neighbours(corner, first, stop, neighbours):
+    victim = [0, 1] * 40
+    with pytest.raises(ValueError):
+        model.eye_height(corner, 10, False, victim, neighbours or [[0] * 80] * 2, first=first, stop=stop)
 
 
 def test_eye_height_of_the_synthetic_corner_by_hand(corner):
