@@ -325,6 +325,13 @@ class Link:
             halves = halves[:, None]
         return self._edges(np.arange(self.bits), first_period, count, codes, halves)
 
+    def dline_entry(self, bit, first_period, count):
+        """(rise, fall) times at which the edges of these strobe periods enter the bit's rx_dline: the cka time
+        less the strobe path delay, the same at every code."""
+        bit = self._bit(bit)
+        periods = first_period + np.arange(count)
+        return (2 * periods + 0.5) * self.ui + self.skews[bit], (2 * periods + 1.5) * self.ui + self.skews[bit]
+
     def _edges(self, rows, first_period, count, code, half):
         if isinstance(count, bool) or not isinstance(count, numbers.Integral) or count < 0:
             raise ValueError(f"count is {count!r}, not a whole number")
@@ -436,6 +443,17 @@ class Link:
         if self.noise_rms > 0:
             v = v + self.random.normal(0.0, self.noise_rms, times.shape)
         return (v > thresholds[trims] + self.offsets[side][rows]).astype(np.int8)
+
+
+def in_force(times, change_times, values, initial):
+    """The value in force at each time, from a list of changes: a change at exactly a time already applies."""
+    change_times = np.asarray(change_times, dtype=float)
+    if np.any(np.diff(change_times) < 0):
+        raise ValueError("change times must not decrease")
+    values = np.asarray([initial, *values])
+    if values.size != change_times.size + 1:
+        raise ValueError(f"{change_times.size} change times but {values.size - 1} values")
+    return values[np.searchsorted(change_times, np.asarray(times, dtype=float), side="right")]
 
 
 # SAMPLING GEOMETRY

@@ -281,6 +281,28 @@ def test_stopped_strobe_moves_no_edge(corner):
         link.set_strobe(2e-9, False)
 
 
+def test_a_code_change_reaches_the_edges_that_enter_the_line_after_it(corner):
+    link = Link(corner, 500e-12)
+    entry_rise, entry_fall = link.dline_entry(0, 0, 4)
+    assert entry_rise == pytest.approx([0.25e-9, 1.25e-9, 2.25e-9, 3.25e-9])
+    assert entry_fall == pytest.approx([0.75e-9, 1.75e-9, 2.75e-9, 3.75e-9])
+
+    # A change registered at 1.5 ns misses the rising edge that entered at 1.25 ns, whose cka comes later
+    codes_rise = model.in_force(entry_rise, [1.5e-9], [40], 8)
+    codes_fall = model.in_force(entry_fall, [1.5e-9], [40], 8)
+    assert list(codes_rise) == [8, 8, 40, 40] and list(codes_fall) == [8, 40, 40, 40]
+    rise, _ = link.cka_edges(0, 0, 4, codes_rise, False)
+    _, fall = link.cka_edges(0, 0, 4, codes_fall, False)
+    assert rise[1] == pytest.approx(1.25e-9 + 1.08e-9) and rise[2] == pytest.approx(2.25e-9 + 1.4e-9)
+    assert fall[0] == pytest.approx(0.75e-9 + 1.1e-9) and fall[1] == pytest.approx(1.75e-9 + 1.42e-9)
+
+    assert list(model.in_force([1.0, 2.0, 3.0], [2.0, 2.0], [5, 6], 4)) == [4, 6, 6]
+    with pytest.raises(ValueError):
+        model.in_force([1.0], [2.0, 1.0], [5, 6], 4)
+    with pytest.raises(ValueError):
+        model.in_force([1.0], [2.0], [5, 6], 4)
+
+
 @pytest.mark.parametrize("code", [64, -1, 2.5])
 def test_edge_codes_out_of_range_fail(corner, code):
     with pytest.raises(ValueError):

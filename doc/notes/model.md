@@ -35,9 +35,11 @@ with theta the corner's threshold against trim code, o the bit's own offset (log
 | `voltage(bit, times)` | v without noise, or ValueError for an instant at or past the end of the last bit sent |
 | `decide(bit, times, side, trim, cal)` | 0 and 1 as int8 |
 | `decide_all(times, side, trims, cal)` | the same for every bit, times (bits, n) |
+| `dline_entry(bit, first_period, count)` | (rise, fall) times at which those edges enter rx_dline |
+| `in_force(times, change_times, values, initial)` | the value of a control in force at each time |
 | `set_strobe(time, running)`, `strobe_present(first_period, count)` | the strobe stopped or running from a DQS driver time on, and which cka edges exist |
 
-With `fe_en` low or DQS parked, no cka edge moves. The harness marks such spans with `set_strobe`, and `strobe_present` tells it which edges exist. The code set of an edge is the one in force when the edge enters rx_dline, which the harness passes per edge. The whole-word calls cost about 0.95 ms of CPU for 16 bits and one word clock (8 decisions a bit), against 12 ms for the same work bit by bit.
+An edge takes the code and `half` in force when it enters rx_dline, at its cka time less its delay, which is the DQS driver edge plus the bit's skew. The harness finds them with `in_force` at the `dline_entry` times and passes them per edge, calling `cka_edges` once with the codes of the rising edges and once with those of the falling edges, because a change can fall between the two edges of one period. Trims and `cal` are taken by `in_force` at the decision times. With `fe_en` low or DQS parked, no cka edge moves. The harness marks such spans with `set_strobe`, and `strobe_present` tells it which edges exist. The whole-word calls cost about 0.95 ms of CPU for 16 bits and one word clock (8 decisions a bit), against 12 ms for the same work bit by bit.
 
 ## Corner data
 
