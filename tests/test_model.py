@@ -449,6 +449,12 @@ def test_isolated_bit_on_the_synthetic_corner(corner):
     assert sorted(case["side"] for case in result["cases"]) == ["a", "a", "b", "b"]
     assert result["noise_rms"] == 0 and result["jitter_rms"] == 0
 
+    # A low threshold on SA a makes the isolated zero the worst case instead
+    low = model.isolated_bit(quiet, model.Codes(10, trim_a=4))
+    worst = min(low["cases"], key=lambda case: case["margin"])
+    assert (worst["polarity"], worst["side"]) == (0, "a")
+    assert low["worst_margin"] == pytest.approx(-0.06 - (0.1 - 0.2 * (1 - math.exp(-3.5))), abs=1e-6)
+
     # A threshold that leaves less than sa_min_input counts, decided right or not
     near = model.isolated_bit(quiet, model.Codes(10, trim_a=29))
     assert near["errors"] == 1 and 0 < near["worst_margin"] < quiet.sa_min_input
@@ -512,6 +518,11 @@ def test_centred_codes_take_the_middle_of_the_widest_open_run(corner):
     later = dataclasses.replace(ramped, delay_rise_normal=ramped.delay_rise_normal + 160e-12,
                                 delay_fall_normal=ramped.delay_fall_normal + 160e-12)
     assert model.centred_codes(later).code == 38
+
+    # 100 ps less delay closes codes 38 to 40, and the wider run now comes first.
+    earlier = dataclasses.replace(ramped, delay_rise_normal=ramped.delay_rise_normal - 100e-12,
+                                  delay_fall_normal=ramped.delay_fall_normal - 100e-12)
+    assert model.centred_codes(earlier).code == 18
 
 
 def test_drift_margin_uses_the_temperature_sensitivity(corner):
