@@ -617,28 +617,8 @@ def margin_scan(corner, codes, ui=UI_FULL, phases=None):
     }
 
 
-def centred_codes(corner, ui=UI_FULL, half=False, required=None):
-    """Codes that a training on this corner should find, noise-free.
-
-    At each delay code both trims are put nearest to their own SA's eye centre, and the code is open when the
-    smaller margin of the two SAs exceeds required (sa_min_input + Q_BER * noise_rms). The code is the centre of
-    the widest run of open codes, the smallest among equals, or the code of the largest margin when none is open."""
-    required = corner.sa_min_input + Q_BER * corner.noise_rms if required is None else required
-    margins, trims = [], []
-    for code in range(CODES):
-        v, sent, sides = _prbs_samples(corner, Codes(code, half), ui, np.zeros(1))
-        worst, chosen_trims = math.inf, []
-        for side in ("a", "b"):
-            chosen = sides == side
-            height, centre = measure.eye_height(v[0, chosen], sent[chosen])
-            thresholds = corner.thresholds(side)
-            trim = int(np.argmin(np.abs(thresholds - centre)))
-            worst = min(worst, height / 2 - abs(thresholds[trim] - centre))
-            chosen_trims.append(trim)
-        margins.append(worst)
-        trims.append(chosen_trims)
-
-    # Widest run of open codes
+def _widest_run_centre(margins, required):
+    """Middle of the widest run of codes whose margin exceeds required, the smallest among equals, or None."""
     best_start, best_length, start = 0, 0, None
     for code, margin in enumerate([*margins, -math.inf]):
         if margin > required and start is None:
@@ -647,8 +627,48 @@ def centred_codes(corner, ui=UI_FULL, half=False, required=None):
             if code - start > best_length:
                 best_start, best_length = start, code - start
             start = None
-    code = best_start + (best_length - 1) // 2 if best_length else int(np.argmax(margins))
-    return Codes(code, bool(half), *trims[code])
+    return best_start + (best_length - 1) // 2 if best_length else None
+
+
+def centred_codes(corner, ui=UI_FULL, half=False, required=None):
+    """Codes that a training on this corner should find, noise-free, in the order that training takes them.
+
+    A code is open when the smaller margin of SA a and SA b exceeds required (sa_min_input + Q_BER * noise_rms).
+    The first pass puts both trims nearest to their own SA's eye centre at every code and takes the middle of the
+    widest open run. The trims of that code are kept, and the second pass takes the middle of the widest open run
+    at those trims. Where no code is open, the code of the largest margin is taken."""
+    required = corner.sa_min_input + Q_BER * corner.noise_rms if required is None else required
+    samples = [_prbs_samples(corner, Codes(code, half), ui, np.zeros(1)) for code in range(CODES)]
+
+    def margins_at(code, trims=None):
+        v, sent, sides = samples[code]
+        worst, chosen_trims = math.inf, []
+        for index, side in enumerate(("a", "b")):
+            chosen = sides == side
+            thresholds = corner.thresholds(side)
+            if trims is None:
+                height, centre = measure.eye_height(v[0, chosen], sent[chosen])
+                trim = int(np.argmin(np.abs(thresholds - centre)))
+                worst = min(worst, height / 2 - abs(thresholds[trim] - centre))
+            else:
+                trim = trims[index]
+                worst = min(worst, float(np.min(_margins(v[0, chosen], sent[chosen], thresholds[trim]))))
+            chosen_trims.append(trim)
+        return worst, chosen_trims
+
+    # Timing at centred trims
+    first = [margins_at(code) for code in range(CODES)]
+    margins = [margin for margin, _ in first]
+    code = _widest_run_centre(margins, required)
+    if code is None:
+        code = int(np.argmax(margins))
+        return Codes(code, bool(half), *first[code][1])
+    trims = first[code][1]
+
+    # Timing again at the trims found
+    second = [margins_at(other, trims)[0] for other in range(CODES)]
+    final = _widest_run_centre(second, required)
+    return Codes(code if final is None else final, bool(half), *trims)
 
 
 def eye_width(corner, codes, ui=UI_FULL, supply_noise_rms=SUPPLY_NOISE_RMS, other_rms=OTHER_JITTER_RMS, q=Q_BER, phases=None):
@@ -717,3 +737,75 @@ def plot_margin_scan(scan, path, title, required=None):
     if required is not None:
         series["required"] = np.full(scan["phases"].size, required * 1e3)
     plots.table_plot(scan["phases"] * 1e12, series, "strobe shift from the stored code (ps)", "worst margin (mV)", path, title)
+
+
+# FIGURES
+HALF_RATE_BITS = 1_000_000
+DRIFT_KELVIN = 20.0
+
+
+def prbs_eye(corner, codes, ui=UI_FULL):
+    """(height, centre) over PRBS7 at the stored code, noise-free: the centre is the eye's offset from ref."""
+    codes = as_codes(codes)
+    v, sent, _ = _prbs_samples(corner, codes, ui, np.zeros(1))
+    return measure.eye_height(v[0], sent)
+
+
+def estimates(corner, full_codes, half_codes, half_bits=HALF_RATE_BITS, seed=1):
+    """The model's figures at one corner on stored codes, with the noise and jitter each assumes."""
+    full_codes = as_codes(full_codes)
+    half_codes = as_codes(half_codes)
+    height, centre = prbs_eye(corner, full_codes)
+    isolated = isolated_bit(corner, full_codes)
+    width = eye_width(corner, full_codes)
+    drift = drift_margin(corner, full_codes, DRIFT_KELVIN)
+    half_errors, half_run = run_bits(corner, half_codes, half_bits, UI_HALF, seed)
+    half_assumed = assumptions(corner, half_codes.code)
+    return {
+        "isolated_bit_errors": isolated["errors"],
+        "isolated_bit_margin_mv": isolated["worst_margin"] * 1e3,
+        "eye_width_ui": width["width_ui"],
+        "eye_open_ui": width["open_ui"],
+        "eye_height_mv": height * 1e3,
+        "eye_centre_offset_mv": centre * 1e3,
+        "drift_margin_mv": drift["margin"] * 1e3,
+        "half_rate_errors": half_errors,
+        "half_rate_bits": half_run,
+        "noise_mv_rms": corner.noise_rms * 1e3,
+        "supply_noise_mv_rms": width["supply_noise_rms"] * 1e3,
+        "strobe_jitter_ps_rms": width["jitter_rms"] * 1e12,
+        "half_rate_jitter_ps_rms": half_assumed["jitter_rms"] * 1e12,
+        "q": width["q"],
+    }
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(prog="batwire.model", description="Model estimates on one characterised corner")
+    parser.add_argument("corner", help="corner data (JSON)")
+    parser.add_argument("--codes", nargs=4, type=int, metavar=("CODE", "HALF", "TRIM_A", "TRIM_B"), help="stored 2 Gb/s codes")
+    parser.add_argument("--half-codes", nargs=4, type=int, metavar=("CODE", "HALF", "TRIM_A", "TRIM_B"), help="stored 1 Gb/s codes")
+    parser.add_argument("--plot", help="write the 2 Gb/s margin scan to this PNG")
+    args = parser.parse_args(argv)
+    try:
+        corner = load_corner(args.corner)
+        full = Codes(*args.codes) if args.codes else centred_codes(corner)
+        half = Codes(*args.half_codes) if args.half_codes else centred_codes(corner, UI_HALF, True)
+        for name, codes, given in (("full", full, args.codes), ("half", half, args.half_codes)):
+            origin = "given" if given else "centred by the model, not trained by the logic"
+            print(f"{name}-rate codes {codes.code}, half {int(codes.half)}, trims {codes.trim_a} and {codes.trim_b} ({origin})")
+        for name, value in estimates(corner, full, half).items():
+            print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+        if args.plot:
+            required = corner.sa_min_input + Q_BER * corner.noise_rms
+            plot_margin_scan(margin_scan(corner, full), args.plot, f"margin scan, {corner.corner}, model", required)
+    except ValueError as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -558,6 +558,28 @@ def test_strobe_jitter_interpolates_the_supply_sensitivity(corner):
     assert model.assumptions(corner, 63)["supply_noise_rms"] == 10e-3
 
 
+def test_estimates_of_an_ideal_eye(corner):
+    shifted = dataclasses.replace(ideal(corner), level_low=-0.09, level_high=0.11)
+    figures = model.estimates(shifted, {"code": 0, "trim_a": 18}, {"code": 0, "half": True, "trim_a": 18}, half_bits=20000)
+    assert figures["isolated_bit_errors"] == 0 and figures["half_rate_errors"] == 0 and figures["half_rate_bits"] == 20000
+    assert figures["eye_height_mv"] == pytest.approx(200) and figures["eye_centre_offset_mv"] == pytest.approx(10)
+
+    # SA a is trimmed to the 10 mV centre, so the zero at SA b, 90 mV under ref, is the worst isolated bit
+    assert figures["isolated_bit_margin_mv"] == pytest.approx(90)
+    assert figures["strobe_jitter_ps_rms"] == pytest.approx(math.hypot(5, 5))
+    assert figures["noise_mv_rms"] == 1 and figures["supply_noise_mv_rms"] == 10 and figures["q"] == 7
+
+
+def test_command_prints_figures_and_fails_without_a_corner(tmp_path, capsys):
+    assert model.main([str(SYNTHETIC), "--codes", "9", "0", "16", "16", "--half-codes", "27", "1", "15", "15",
+                       "--plot", str(tmp_path / "scan.png")]) == 0
+    printed = capsys.readouterr().out
+    assert "isolated_bit_errors = 0" in printed and "half_rate_bits = 1000000" in printed
+    assert (tmp_path / "scan.png").exists()
+    assert model.main([str(tmp_path / "missing.json")]) == 1
+    assert "missing.json" in capsys.readouterr().err
+
+
 def test_margin_plot_is_written(corner, tmp_path):
     scan = model.margin_scan(corner, {"code": 9}, phases=np.linspace(-250e-12, 250e-12, 21))
     model.plot_margin_scan(scan, tmp_path / "margin.png", "synthetic corner, model", required=9e-3)

@@ -74,9 +74,22 @@ The estimates run a three-line lane: the victim between two neighbours, as in th
 | `run_bits` | (errors, bits) over PRBS7 at the stored codes | `noise_rms` and `strobe_jitter_rms`, per decision |
 | `drift_margin` | worst margin after the strobe path moves by `delay_temp_s_per_k` times 20 K either way | none |
 | `strobe_jitter_rms` | strobe jitter in s rms | `SUPPLY_NOISE_RMS` (10 mV rms) times the supply sensitivity interpolated between codes 0 and 63, with `OTHER_JITTER_RMS` (5 ps rms) added in quadrature |
-| `centred_codes` | the delay code in the middle of the widest run of codes whose worst margin exceeds `sa_min_input` + Q `noise_rms`, and each trim nearest its own eye centre | none |
+| `centred_codes` | codes as a noise-free training would find them (below) | none |
 
-`assumptions(corner, code)` returns the noise and jitter that `run_bits` and `eye_width` assume, for printing beside their figures. `plot_margin_scan` writes the scan as a small PNG. A 10^6-bit `run_bits` at 1 Gb/s takes 1.5 s of CPU on the synthetic corner, and each of the other estimates well under a second.
+`assumptions(corner, code)` returns the noise and jitter that `run_bits` and `eye_width` assume, for printing beside their figures. `plot_margin_scan` writes the scan as a small PNG. A 10^6-bit `run_bits` at 1 Gb/s takes 1.5 s of CPU on the synthetic corner (5 s with responses 20 ns long), and each of the other estimates well under a second.
+
+`centred_codes` stands in for the logic where no trained codes exist. A code is open when the smaller margin of SA a and SA b exceeds `sa_min_input` + Q `noise_rms`. The first pass puts each trim nearest its own eye centre at every code and takes the middle of the widest open run (the smallest code among equals). Its trims are then kept, and the second pass takes the middle of the widest open run at those trims. A run that touches code 0 or 63 is taken as it is, where the logic would rescan with `half` set.
+
+`estimates(corner, full_codes, half_codes)` gathers the bench's figures at one corner on stored codes, and `python3 -m batwire.model CORNER.json` prints them, with centred codes unless `--codes` and `--half-codes` are given.
+
+| Figure | Meaning |
+|---|---|
+| `isolated_bit_errors`, `isolated_bit_margin_mv` | `isolated_bit` at 2 Gb/s |
+| `eye_width_ui`, `eye_open_ui` | `eye_width`, after and before the jitter is taken off |
+| `eye_height_mv`, `eye_centre_offset_mv` | PRBS7 eye at the stored code, noise-free, and its centre against `ref` |
+| `drift_margin_mv` | `drift_margin` for 20 K |
+| `half_rate_errors`, `half_rate_bits` | `run_bits` over 10^6 bits at 1 Gb/s on the 1 Gb/s codes |
+| `noise_mv_rms`, `supply_noise_mv_rms`, `strobe_jitter_ps_rms`, `half_rate_jitter_ps_rms`, `q` | what the figures assume |
 
 ## Assumptions
 
@@ -90,7 +103,7 @@ The estimates run a three-line lane: the victim between two neighbours, as in th
 
 ## What was run
 
-Only tests/test_model.py has run the model, on the synthetic corner and on variants of it (70 tests, about 4 s). No characterised corner exists on this branch yet, so no figure of the design comes from the model here. The CPU times above come from runs on the synthetic corner.
+Only tests/test_model.py has run the model, on the synthetic corner and on variants of it (86 tests, about 7 s). No characterised corner exists on this branch yet, so no figure of the design comes from the model here. The CPU times above come from runs on the synthetic corner.
 
 ## Problems met
 
