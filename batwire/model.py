@@ -271,8 +271,8 @@ class Link:
 
         # Every transition older than span bits has settled to its final value.
         self.span = _span(corner, self.ui)
-        self.lead = self.span + 1
-        self.stream = np.zeros((self.bits, self.lead + 1024), dtype=np.int8)
+        self.pad = self.span + 1      # zero columns before bit 0
+        self.stream = np.zeros((self.bits, self.pad + 1024), dtype=np.int8)
         self.sent = 0
         self.strobe_changes = [(-math.inf, True)]
 
@@ -301,12 +301,12 @@ class Link:
         if bits.dtype.kind not in "iub" or np.any((bits != 0) & (bits != 1)):
             raise ValueError("bits must be 0 or 1")
         count = bits.shape[1]
-        needed = self.lead + self.sent + count
+        needed = self.pad + self.sent + count
         if needed > self.stream.shape[1]:
             grown = np.zeros((self.bits, max(needed, 2 * self.stream.shape[1])), dtype=np.int8)
-            grown[:, :self.lead + self.sent] = self.stream[:, :self.lead + self.sent]
+            grown[:, :self.pad + self.sent] = self.stream[:, :self.pad + self.sent]
             self.stream = grown
-        self.stream[:, self.lead + self.sent:needed] = bits
+        self.stream[:, self.pad + self.sent:needed] = bits
         self.sent += count
 
     # STROBE
@@ -387,7 +387,7 @@ class Link:
 
         # Transitions within the span, newest first
         serial = newest[:, None] - np.arange(self.span)[None, :]
-        column = np.maximum(serial + self.lead, 1)
+        column = np.maximum(serial + self.pad, 1)
         tau = times[:, None] - serial * self.ui
         position = tau / self.corner.dt
         whole = np.floor(position).astype(np.int64)
@@ -395,7 +395,7 @@ class Link:
         low = np.clip(whole, 0, self.last)
         high = np.clip(whole + 1, 0, self.last)
         started = tau >= 0
-        base = np.maximum(newest - self.span + self.lead, 0)
+        base = np.maximum(newest - self.span + self.pad, 0)
 
         def line(lines, responses):
             change = self.stream[lines[:, None], column] - self.stream[lines[:, None], column - 1]
