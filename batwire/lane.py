@@ -28,18 +28,15 @@ WORD_SAMPLE = 2.0e-9        # demux words are read this long after ck4 rises
 SETTLE_BITS = 24
 PREAMBLE = [0] * 8 + [1] * 8
 TAIL_BITS = 16
-TRAINING_PAYLOAD = 48
 PAYLOAD = 136               # compared bits, more than one PRBS7 period
 
-# STARTING SETTINGS
-START_CODE = 16
+# CHARACTERISATION SETTINGS
 MID_TRIM = 16
-TRIM_STEP = 7e-3            # nominal rx_sa trim step
 DLINE_CODES = list(range(0, 64, 4)) + [63]   # characterised codes, the rest interpolated
 DLINE_DWELL = 6e-9          # time at each characterised code, more than the slow corner's longest delay
 
 SA_INPUT = ("xfe.ref_sense", "xfe.tia_sense")      # rx_sa inp and inn: the TIA inverts
-LEAF_FILES = ("mux8", "rx_frontend", "channel")
+LEAF_FILES = ("mux8", "rx_frontend", "channel", "byte_load")
 
 
 @dataclass
@@ -103,7 +100,7 @@ def words_of(bits):
     return [bits[k:k + 8] for k in range(0, len(bits), 8)]
 
 
-def lane_deck(setup, victim, neighbours, code, trim_a, trim_b, stop):
+def lane_deck(setup, victim, neighbours, code, half, trim_a, trim_b, stop):
     vdd = setup.vdd
     lines = [
         f"* batwire lane at {setup.corner}",
@@ -153,7 +150,10 @@ def lane_deck(setup, victim, neighbours, code, trim_a, trim_b, stop):
               "xrxdqs dqsrx dqstia rxon rxdqs 0 rx_tia",
               "xlim dqstia rxon dqslim rxdqs 0 rx_limiter",
               "xdline dqslim code0 code1 code2 code3 code4 code5 half cka ckb rxdqs 0 rx_dline",
-              *code_ties("code", code, 6), tie("half", 0),
+              *code_ties("code", code, 6), tie("half", int(half)),
+              "* the byte's seven other delay lines and its wire, fed apart so that their energy stays out of this bit's",
+              "vbyte bytevdd 0 {vdd}",
+              "xbyte dqslim bytevdd 0 byte_load",
               f"vrst rst_src 0 pwl(0 {vdd:.4g} {DIVIDER_RELEASE:.4e} {vdd:.4g} {DIVIDER_RELEASE + EDGE:.4e} 0)",
               "rrst rst_src rst 100",
               "xdiv cka rst ck2 ck4 rxdqs 0 rx_div"]
@@ -169,21 +169,6 @@ def lane_deck(setup, victim, neighbours, code, trim_a, trim_b, stop):
               *(f"v(q{bit})" for bit in range(8)), *(f"i(v{part})" for part in ("txdq", "rxdq", "txdqs", "rxdqs"))]
     lines += ["", ".control", "set num_threads=1", "option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}", f"wrdata lane.txt {' '.join(probes)}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def dline_deck(setup):
-    vdd, codes = setup.vdd, DLINE_CODES
-    stop = FIRST_EDGE + len(codes) * DLINE_DWELL
-    lines = [f"* batwire delay-line characterisation at {setup.corner}", f'.include "{setup.header}"', f'.include "{setup.netlist}"',
-             "vmain vdd 0 {vdd}", f"vin in_src 0 {clock(1e-9, FIRST_EDGE, vdd)}", "rin in_src in 100",
-             "xdline in code0 code1 code2 code3 code4 code5 half out outb vdd 0 rx_dline", tie("half", 0),
-             "cout out 0 120f", "coutb outb 0 60f"]
-    for bit in range(6):
-        levels = [code >> bit & 1 for code in codes]
-        lines += [f"vcode{bit} code{bit}_src 0 {pwl(levels, FIRST_EDGE - 0.5e-9, DLINE_DWELL, vdd)}", f"rcode{bit} code{bit}_src code{bit} 1k"]
-    lines += [".control", "set num_threads=1", "option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}", "wrdata dline.txt v(in) v(out)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -222,31 +207,6 @@ def crossings(times, values, level, rising=True):
     index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
     t0, t1, v0, v1 = times[index], times[index + 1], values[index], values[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
-# CHARACTERISATION
-
-def dline_delays(setup):
-    """Delay from in to out for every code: the characterised codes are simulated in one transient
-    with the code stepped under a running clock, and the codes between them are interpolated."""
-    deck = dline_deck(setup)
-    waves = simulate(setup, "dline", deck, "dline.txt")
-    times = waves["time"]
-    edges_in = crossings(times, waves["v(in)"], setup.vdd / 2)
-    edges_out = crossings(times, waves["v(out)"], setup.vdd / 2)
-    # The line holds more than one clock period, so out edge k belongs to in edge k.
-    count = min(len(edges_in), len(edges_out))
-    if count < len(DLINE_CODES) or np.any(edges_out[:count] <= edges_in[:count]):
-        raise CircuitFailure(f"delay line: {len(edges_out)} output edges do not follow {len(edges_in)} input edges")
-    pairs = np.column_stack([edges_in[:count], edges_out[:count]])
-    measured = []
-    for slot, code in enumerate(DLINE_CODES):
-        start = FIRST_EDGE + slot * DLINE_DWELL - 0.5e-9
-        settled = pairs[(pairs[:, 0] > start + 0.3e-9) & (pairs[:, 1] < start + DLINE_DWELL)]
-        if not len(settled):
-            raise CircuitFailure(f"delay line: no edge passes within the slot of code {code}")
-        measured.append(settled[-1, 1] - settled[-1, 0])
-    return np.interp(np.arange(64), DLINE_CODES, measured)
 
 
 @dataclass
@@ -339,34 +299,6 @@ def transitions(waves, node, start, stop, vdd):
     return int(np.count_nonzero((edges >= start) & (edges < stop)))
 
 
-def choose_code(delays, start_code, shift):
-    """The code whose delay moves the strobe by shift, modulo one UI, to the nearest picosecond.
-    Among equals the smallest move of whole UIs wins, then the smallest code."""
-    wanted = delays[start_code] + shift
-    ranked = [(round(abs(delay - wanted - m * UI) * 1e12), abs(m), code)
-              for code, delay in enumerate(delays) for m in range(-3, 4)]
-    return min(ranked)[2]
-
-
-# THE LANE
-
-def train(setup, delays):
-    """Delay and trim codes from a short run at the starting codes."""
-    plan = make_plan(TRAINING_PAYLOAD)
-    deck = lane_deck(setup, plan.victim, plan.neighbours, START_CODE, MID_TRIM, MID_TRIM, plan.stop)
-    waves = simulate(setup, "training", deck, "lane.txt")
-    difference = waves[f"v({SA_INPUT[0]})"] - waves[f"v({SA_INPUT[1]})"]
-    latency, _ = find_latency(waves["time"], difference, plan)
-    _, _, phases = strobe_samples(waves, plan, latency, setup.vdd)
-    if not len(phases):
-        raise CircuitFailure("training run: no strobe edge inside the payload")
-    code = choose_code(delays, START_CODE, -float(np.mean(phases)))
-    chosen = slice(plan.payload_start, plan.payload_start + len(plan.payload))
-    at = bit_times(plan, latency)[chosen]
-    _, centre = measure.eye_height(measure.sample(waves["time"], difference, at), plan.payload)
-    return code, int(np.clip(MID_TRIM + round(centre / TRIM_STEP), 0, 31))
-
-
 def compare(received, plan):
     """(errors, compared) after framing on the preamble; every payload bit is an error when framing fails."""
     try:
@@ -387,24 +319,24 @@ def compare(received, plan):
 
 def run(setup, plot=None):
     """The lane's figures. A circuit that fails still prints what can be measured, and says why."""
-    code, trim = START_CODE, MID_TRIM
-    try:
-        delays = dline_delays(setup)
-        print(f"range_code0_to_63_ps = {(delays[-1] - delays[0]) * 1e12:.1f}")
-        code, trim = train(setup, delays)
-    except CircuitFailure as failure:
-        print(f"training: {failure}; the compared run uses code {code} and trim {trim}")
+    # The logic trains every bit on the model at this corner, and bit 0 has this lane's routes and no added skew.
+    from batwire import modelbench
+    trained = modelbench.trained_bit0(setup)
+    codes = trained["codes"]
+    print(f"delay_code = {codes.code}")
+    print(f"half = {int(codes.half)}")
+    print(f"trim_a_code = {codes.trim_a}")
+    print(f"trim_b_code = {codes.trim_b}")
+    print(f"model_eye_height_mv = {trained['eye_height'] * 1e3:.2f}")
 
     plan = make_plan(PAYLOAD)
-    deck = lane_deck(setup, plan.victim, plan.neighbours, code, trim, trim, plan.stop)
+    deck = lane_deck(setup, plan.victim, plan.neighbours, codes.code, codes.half, codes.trim_a, codes.trim_b, plan.stop)
     waves = simulate(setup, "lane", deck, "lane.txt")
     times = waves["time"]
     difference = waves[f"v({SA_INPUT[0]})"] - waves[f"v({SA_INPUT[1]})"]
     errors, count = compare(received_bits(waves, setup.vdd), plan)
     print(f"bit_errors = {errors}")
     print(f"bits_compared = {count}")
-    print(f"delay_code = {code}")
-    print(f"trim_code = {trim}")
 
     # the payload's window at the SA input, from the data alone
     try:
@@ -427,6 +359,10 @@ def run(setup, plot=None):
             height, centre = measure.eye_height(measure.sample(times, difference, edges), sent[index])
             print(f"eye_height_mv = {height * 1e3:.2f}")
             print(f"eye_centre_offset_mv = {centre * 1e3:.2f}")
+            if height > 0:
+                print(f"model_eye_error_pct = {abs(trained['eye_height'] - height) / height * 100:.1f}")
+            else:
+                print("model: the transistor eye is closed at the trained strobe, so the model's error has no base")
             print(f"strobe phase from the eye centre {np.mean(phases) * 1e12:.1f} ps (spread {np.ptp(phases) * 1e12:.1f} ps)")
             if plot:
                 from batwire import plots
@@ -451,7 +387,7 @@ def main(argv=None):
     try:
         setup = setup_from_environment()
         run(setup, args.plot or str(setup.folder / "eye.png"))
-    except (SimulationError, ValueError) as error:
+    except (SimulationError, CircuitFailure, ValueError, RuntimeError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -25,19 +25,6 @@ def test_crossings_level_matters():
     assert lane.crossings(times, values, 1.5)[0] == pytest.approx(0.75)
 
 
-# CODE CHOICE
-def test_choose_code_moves_both_ways():
-    delays = np.arange(64) * 20e-12
-    assert lane.choose_code(delays, 16, 100e-12) == 21
-    assert lane.choose_code(delays, 16, -100e-12) == 11
-
-
-def test_choose_code_wraps_by_one_ui():
-    delays = np.arange(64) * 20e-12
-    # 16 codes down is out of range, one UI later is 500 - 400 = 100 ps up
-    assert lane.choose_code(delays, 10, -400e-12) == 15
-
-
 # LATENCY
 def test_find_latency_known_answer():
     plan = lane.make_plan(32, settle_bits=16)
