@@ -48,7 +48,9 @@ Every control is a register output on `rclk` and is static between changes.
 
 ## Pipeline latency
 
-A change of code that the logic registers at an `rclk` edge reaches every decision whose edge enters rx_dline after it. The strobe path takes up to 3.4 ns at 2 Gb/s (ss, code 63) and about 5.5 ns with `half` set. The first word whose eight decisions all carry the new code is then completed within one strobe path delay and two word clocks, captured one word clock later, and crosses the Gray FIFO in two `rclk` cycles of synchronisation and one of reading. In all that is at most 6.5 word clocks at 2 Gb/s and 6.7 at 1 Gb/s, before any FIFO read offset. The logic therefore discards 8 word clocks after every change of code, `half` or trim during training, with the read offset at its smallest safe value, and applies the trained offsets only at framing.
+A change of code that the logic registers at an `rclk` edge reaches every decision whose edge enters rx_dline after it. The strobe path takes up to 3.4 ns at 2 Gb/s (ss, code 63) and about 5.5 ns with `half` set. The first word whose eight decisions all carry the new code is then completed within one strobe path delay and two word clocks, captured one word clock later, and crosses the Gray FIFO in two `rclk` cycles of synchronisation and one of reading. The self-synchronous check of that word's first bits still looks back 7 UI into the word before, unless the checker clears its history after a discard. In all that is at most 7.7 word clocks at 2 Gb/s (0.84 for the line at ss and code 63, 6 for the pipeline, 0.875 for the look-back) and 7.6 at 1 Gb/s, before any FIFO read offset. The logic therefore discards 8 word clocks after every change of code, `half` or trim during training, with the read offset at its smallest safe value and no register added between the FIFO and the checker, and applies the trained offsets only at framing. A rescan with `half` at 2 Gb/s at ss would need 8.25, but the rescan is needed only where the normal range is short (ff), where it needs 7.64.
+
+Each code of a scan then costs 16 word clocks (8 discarded and 8 counted), so a scan of 64 codes is bounded by 1024 word clocks, 4.1 us at 2 Gb/s and 8.2 us at 1 Gb/s, and the time-outs are sized from that.
 
 The architecture's plan counted 4 word clocks, without the strobe path's own delay and the capture. A discard shorter than the latency leaves old-code decisions inside the 7-bit span of the self-synchronous check, which then counts errors that the new code does not make.
 
