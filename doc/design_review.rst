@@ -164,3 +164,39 @@ Changes since the review after the first lane
      - Costs training time
      - Counted by the model's timing rules, the latency to the first word of new-code decisions is up to 6.5 word clocks at 2 Gb/s and 6.7 at 1 Gb/s (the strobe path's own delay, the word in assembly, the capture and the Gray FIFO), and a shorter discard leaves old decisions inside the 7-bit span of the self-synchronous check.
      - training_us at every corner, and the logic bench. The change has not had an independent review.
+
+Review of the AC-coupled limiter and the discard
+------------------------------------------------
+
+The AC-coupled limiter of the lane's third pass and the discard of 8 word clocks were read by a reviewer with no part in either, who worked cases by hand and with short ngspice runs of the strobe path (tx_driver, channel, rx_tia, rx_limiter with the byte load, rx_dline at code 32) at ss, ff and the crossings ss at -10 C and ff at 105 C and 1.71 V. A Monte Carlo of the slicer, wake transients at tt and half mode with the byte load at ff were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The limiter's last inverter (1/2 um) cannot drive the byte load. With it the rise at ss takes 420 ps, and the duty-cycle error at cka is -102 ps at ss and -172 ps at ss and -10 C, against -17 and -15 ps with one delay line.
+     - Blocks the 20 ps duty-cycle budget
+     - A tapered output stage (2.5/5 um then 6/12 um gave -23, +16, -25 and -17 ps at ss, ss cold, ff and ff hot), and the byte load in dline_strobe, limiter_strobe and the model's characterisation as well as the lane.
+     - The lane's strobe_duty_error_ps at every corner, and the dline_strobe testbench.
+   * - rx_limiter has no `hold`, and with DQS parked low its output sits high. When `en` rises, cka shows a low pulse of 0.7 to 1.8 ns, whose rising edge would release the dividers, and the first DQS edge then makes no cka edge.
+     - Blocks wake
+     - A `hold` input in the g2 position (a NAND) drives the output low while held, with the slicer running behind it so the coupling capacitor settles.
+     - Not yet covered (idle and wake, limiter_parking in signoff/pending).
+   * - The poly feedback centres the slicer's output, not its slicing level, so a trip point away from vdd/2 becomes duty-cycle error. At ss and -10 C the trip sits 74 mV under vdd/2 and the limiter output is at +24 ps.
+     - Loses margin at the crossed corner
+     - Size the slicer's P/N ratio for a trip near vdd/2 at ss and -10 C, and run the strobe benches at the crossed corners.
+     - The crossed-corner table (runs/crossed/).
+   * - The latency count left out the checker's 7-UI look-back into the word before the discard, which makes it 7.7 word clocks at 2 Gb/s and 7.6 at 1 Gb/s, not 6.5.
+     - Loses margin
+     - The count is restated with the look-back in the boundary note, and 8 is kept as the smallest whole count for both rates, with no register between the FIFO and the checker.
+     - training_us at every corner, and the logic bench.
+   * - A scan's time-out counted 12 word clocks a code, but a code now costs 16, so a scan of 64 codes would time out at code 48.
+     - Blocks the smallest-step case
+     - A scan is bounded by 64 codes of 16 word clocks (1024), 4.1 us at 2 Gb/s and 8.2 us at 1 Gb/s.
+     - Logic bench case 9 (the fast corner's smallest step over the whole range).
+
+Found sound: a unique operating point of the slicer at all five corners, the coupling capacitor's charge through a parked-low DQS (cka within 5 ps of its final duty by cycle 21 at ss and 1 GHz, inside the 32 cycles of the preamble), the high-pass corner against the 500 MHz strobe, the slicer's noise (under 0.1 ps), and training with 8 discarded (17.5 us for both rates with a rescan, 22 us if every 1 Gb/s fine scan spans 70 codes). The reviewer also found that the slicer's trip follows the supply at 0.4 mV/mV, which adds about 1.7 ps for each 10 mV of supply noise to the strobe path's sensitivity.
