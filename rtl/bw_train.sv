@@ -1,0 +1,825 @@
+// Training sequencer of the receive slice, with the working code set that drives the pins.
+`timescale 1ns/1ps
+
+module bw_train #(
+  parameter logic        TRIM_RAISES_THRESHOLD = 1'b1,   // a higher trim code makes a 1 rarer at zero input
+  parameter logic [31:0] FRAME_PATTERN         = 32'hE544_6DD4
+) (
+  input  logic         clk,            // rclk
+  input  logic         rst_n,
+  input  logic         start,
+  input  logic         rate,           // 1 for 1 Gb/s
+  input  logic         override,
+  input  logic         check,
+  input  logic [367:0] stored_codes,   // CODES[rate], bit i at [23i+22:23i]
+  input  logic [15:0]  started,
+  input  logic [15:0]  checked,
+  input  logic [15:0]  err_any,
+  input  logic [15:0]  err_a,
+  input  logic [15:0]  err_b,
+  input  logic [47:0]  ones_a,
+  input  logic [47:0]  ones_b,
+  input  logic [15:0]  frame_match,
+  output logic [95:0]  dly_code,
+  output logic [15:0]  dly_half,
+  output logic [79:0]  trim_a,
+  output logic [79:0]  trim_b,
+  output logic [47:0]  slip,
+  output logic [31:0]  offset,
+  output logic         cal,
+  output logic         fe_en,
+  output logic         div_rst,
+  output logic [1:0]   sb_mode,
+  output logic         rx_valid,
+  output logic [15:0]  frame_window,
+  output logic         count_enable,   // ERRORS may count
+  output logic         training,
+  output logic         store,          // write trained_codes into CODES[rate]
+  output logic [367:0] trained_codes,
+  output logic [17:0]  status
+);
+
+  // COUNTS IN WORD CLOCKS
+  localparam int DIV_RESET_CYCLES = 16;
+  localparam int DISCARD          = 8;
+  localparam int MODE_DISCARD     = 16;   // sideband, TX pipeline and link on top of the discard
+  localparam int COUNT            = 8;
+  localparam int CAL_COUNT        = 4;    // 16 decisions of each SA
+  localparam int COARSE_CODES     = 16;
+  localparam int SEARCH_STEPS     = 5;
+  localparam int FINE_MARGIN      = 4;
+  localparam int FRAME_HOLD       = 8;
+  localparam int SETTLE           = 8;
+
+  // Fine timing reaches the erroring coarse codes on either side of the
+  // candidate, one code past the three that would otherwise be scanned,
+  // because an eye edge inside those three codes would leave the window open.
+
+  // STEP CODES
+  localparam logic [3:0] STEP_IDLE     = 4'd0;
+  localparam logic [3:0] STEP_START    = 4'd1;
+  localparam logic [3:0] STEP_CAL      = 4'd2;
+  localparam logic [3:0] STEP_COARSE   = 4'd3;
+  localparam logic [3:0] STEP_VERTICAL = 4'd4;
+  localparam logic [3:0] STEP_FINE     = 4'd5;
+  localparam logic [3:0] STEP_RESCAN   = 4'd6;
+  localparam logic [3:0] STEP_FRAME    = 4'd7;
+  localparam logic [3:0] STEP_STORE    = 4'd8;
+  localparam logic [3:0] STEP_DONE     = 4'd9;
+
+  localparam logic [3:0] FAIL_NONE     = 4'd0;
+  localparam logic [3:0] FAIL_OFFSET   = 4'd1;
+  localparam logic [3:0] FAIL_STROBE   = 4'd2;
+  localparam logic [3:0] FAIL_WINDOW   = 4'd3;
+  localparam logic [3:0] FAIL_VERTICAL = 4'd4;
+  localparam logic [3:0] FAIL_FRAME    = 4'd5;
+  localparam logic [3:0] FAIL_TIMEOUT  = 4'd6;
+
+  localparam logic [1:0] MODE_USER  = 2'd0;
+  localparam logic [1:0] MODE_PRBS  = 2'd1;
+  localparam logic [1:0] MODE_FRAME = 2'd2;
+  localparam logic [1:0] MODE_LOW   = 2'd3;
+
+  // Time-outs in rclk cycles, about twice the step's own count
+  function automatic logic [12:0] timeout(input logic [3:0] step);
+    case (step)
+      STEP_START:    timeout = 13'd256;
+      STEP_CAL:      timeout = 13'd256;
+      STEP_COARSE:   timeout = 13'd512;
+      STEP_VERTICAL: timeout = 13'd512;
+      STEP_FINE:     timeout = 13'd2048;
+      STEP_RESCAN:   timeout = 13'd4095;
+      STEP_FRAME:    timeout = 13'd256;
+      default:       timeout = 13'd16;
+    endcase
+  endfunction
+
+  // STATES
+  typedef enum logic [3:0] {
+    ST_IDLE, ST_DIV_RESET, ST_WAIT_WORDS, ST_CAL, ST_COARSE, ST_VERTICAL,
+    ST_FINE, ST_FRAME, ST_SETTLE, ST_STORE, ST_DONE, ST_FAIL
+  } state_t;
+
+  typedef enum logic [1:0] {
+    M_IDLE, M_DISCARD, M_COUNT, M_DONE
+  } measure_t;
+
+  typedef enum logic [1:0] {
+    V_CHECK, V_UP, V_DOWN
+  } vertical_t;
+
+  state_t     state;
+  measure_t   measure;
+  vertical_t  vertical;
+  logic [3:0] step;
+  logic [3:0] fail_code;
+  logic [3:0] fail_bit;
+  logic       fail_side;
+  logic       done;
+  logic       failed;
+  logic       rescan;
+  logic [12:0] step_timer;
+  logic [4:0] counter;
+  logic [4:0] measure_length;
+  logic [6:0] index;
+  logic [6:0] last_index;
+  logic [1:0] word_phase;
+  logic       check_settled;
+  logic [4:0] check_wait;
+
+  // WORKING CODE SET
+  logic [5:0] code     [16];
+  logic       half     [16];
+  logic [4:0] trim     [16][2];   // [bit][side], side 0 is SA a
+  logic [2:0] slip_bit [16];
+  logic [1:0] offset_bit [16];
+  logic       clipped  [16][2];
+
+  // PER-BIT TRAINING STATE
+  logic [15:0] active;
+  logic [15:0] needs_rescan;
+  logic [4:0]  base     [16][2];
+  logic [4:0]  good     [16][2];
+  logic [5:0]  bad      [16][2];
+  logic [4:0]  upper    [16][2];
+  logic [5:0]  fine_low [16];
+  logic [5:0]  fine_high [16];
+  logic [15:0] frame_found;
+  logic [2:0]  frame_shift [16];
+  logic [1:0]  frame_phase [16];
+
+  // MEASUREMENT ACCUMULATORS
+  logic [15:0] acc_err_any;
+  logic [1:0]  acc_err [16];
+  logic [4:0]  acc_ones [16][2];
+  logic [3:0]  acc_words [16];
+
+  // WINDOW TRACKERS
+  logic        window_clear;
+  logic [15:0] window_sample;
+  logic [15:0] window_found;
+  logic [5:0]  window_low  [16];
+  logic [5:0]  window_high [16];
+
+  for (genvar i = 0; i < 16; i++) begin : g_window
+    bw_window window (
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .clear    (window_clear),
+      .sample   (window_sample[i]),
+      .ok       (!acc_err_any[i]),
+      .code     (code[i]),
+      .found    (window_found[i]),
+      .best_low (window_low[i]),
+      .best_high(window_high[i])
+    );
+  end
+
+  // RESULTS OF THE LAST MEASUREMENT
+  logic        measured;
+  logic [15:0] no_words;
+  logic        wants_higher [16][2];
+  logic        errs [16][2];
+
+  assign measured = measure == M_DONE;
+
+  always_comb begin
+    for (int i = 0; i < 16; i++) begin
+      no_words[i] = active[i] && acc_words[i] == 4'd0;
+      {errs[i][1], errs[i][0]} = acc_err[i];
+      for (int s = 0; s < 2; s++)
+        wants_higher[i][s] = ({acc_ones[i][s], 1'b0} > {1'b0, acc_words[i], 2'b00}) == TRIM_RAISES_THRESHOLD;
+    end
+  end
+
+  // Window samples are taken on the cycle that a scan measurement completes
+  always_comb begin
+    window_sample = '0;
+    if (measured && (state == ST_COARSE || state == ST_FINE))
+      for (int i = 0; i < 16; i++)
+        window_sample[i] = active[i] && (state == ST_COARSE || index <= 7'(fine_high[i] - fine_low[i]));
+  end
+
+  // LOWEST SET BIT
+  function automatic logic [3:0] first_set(input logic [15:0] mask);
+    first_set = 4'd0;
+    for (int i = 15; i >= 0; i--)
+      if (mask[i])
+        first_set = 4'(i);
+  endfunction
+
+  // OFFSET CALIBRATION RESULT
+  logic [15:0] cal_fail_a;
+  logic [15:0] cal_fail_b;
+
+  always_comb begin
+    for (int i = 0; i < 16; i++) begin
+      cal_fail_a[i] = (trim[i][0] == 5'd31 && wants_higher[i][0]) || (trim[i][0] == 5'd0 && !wants_higher[i][0]);
+      cal_fail_b[i] = (trim[i][1] == 5'd31 && wants_higher[i][1]) || (trim[i][1] == 5'd0 && !wants_higher[i][1]);
+    end
+  end
+
+  // VERTICAL SEARCH
+  // Both limits use one bisection: the downward search runs on 31 - trim.
+  logic [15:0] vertical_err_a;
+  logic [15:0] vertical_err_b;
+  logic [5:0]  middle [16][2];
+
+  always_comb begin
+    for (int i = 0; i < 16; i++) begin
+      vertical_err_a[i] = active[i] && errs[i][0];
+      vertical_err_b[i] = active[i] && errs[i][1];
+      for (int s = 0; s < 2; s++)
+        middle[i][s] = ({1'b0, good[i][s]} + bad[i][s]) >> 1;
+    end
+  end
+
+  function automatic logic [4:0] search_trial(input logic [4:0] good_value, input logic [5:0] bad_value,
+                                              input logic down);
+    logic [4:0] trial;
+    trial = (bad_value - {1'b0, good_value} > 6'd1) ? 5'(({1'b0, good_value} + bad_value) >> 1) : good_value;
+    search_trial = down ? 5'd31 - trial : trial;
+  endfunction
+
+  // FIRST FAILING BIT AND SIDE
+  // Bits are taken in ascending order, and SA a before SA b within a bit.
+  logic [15:0] open_bits;
+  logic [3:0]  first_unstarted;
+  logic [3:0]  first_no_words;
+  logic [3:0]  first_unframed;
+  logic [3:0]  first_open;
+  logic [4:0]  first_cal;
+  logic [4:0]  first_vertical;
+
+  function automatic logic [4:0] first_pair(input logic [15:0] side_a, input logic [15:0] side_b);
+    first_pair = 5'd0;
+    for (int i = 15; i >= 0; i--)
+      if (side_a[i] || side_b[i])
+        first_pair = {!side_a[i], 4'(i)};
+  endfunction
+
+  always_comb begin
+    open_bits       = needs_rescan | (active & ~window_found);
+    first_unstarted = first_set(~started);
+    first_no_words  = first_set(no_words);
+    first_unframed  = first_set(~frame_found);
+    first_open      = first_set(open_bits);
+    first_cal       = first_pair(cal_fail_a, cal_fail_b);
+    first_vertical  = first_pair(vertical_err_a, vertical_err_b);
+  end
+
+  // FRAMING OFFSETS
+  // Each bit's raw offset puts pattern word 0 on word phase 0. One rotation,
+  // common to all bits, then keeps the largest offset as small as it can be.
+  logic [1:0] raw_offset [16];
+  logic [2:0] frame_slip [16];
+  logic [1:0] rotation;
+
+  always_comb begin
+    logic [3:0] occupied;
+    logic [1:0] span;
+    logic [1:0] best_span;
+
+    occupied = '0;
+    for (int i = 0; i < 16; i++) begin
+      frame_slip[i] = 3'(4'd8 - {1'b0, frame_shift[i]});
+      raw_offset[i] = 2'(frame_shift[i] != 3'd0) + 2'd1 - frame_phase[i];
+      occupied[raw_offset[i]] = 1'b1;
+    end
+
+    rotation  = 2'd0;
+    best_span = 2'd3;
+    for (int r = 3; r >= 0; r--) begin
+      span = 2'd0;
+      for (int v = 0; v < 4; v++)
+        if (occupied[v] && 2'(v + r) > span)
+          span = 2'(v + r);
+      if (span <= best_span) begin
+        best_span = span;
+        rotation  = 2'(r);
+      end
+    end
+  end
+
+  assign frame_window = 16'({FRAME_PATTERN, FRAME_PATTERN} >> index[5:3]);
+
+  // SEQUENCER
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      state          <= ST_IDLE;
+      measure        <= M_IDLE;
+      vertical       <= V_CHECK;
+      step           <= STEP_IDLE;
+      fail_code      <= FAIL_NONE;
+      fail_bit       <= '0;
+      fail_side      <= 1'b0;
+      done           <= 1'b0;
+      failed         <= 1'b0;
+      rescan         <= 1'b0;
+      step_timer     <= '0;
+      counter        <= '0;
+      measure_length <= '0;
+      index          <= '0;
+      last_index     <= '0;
+      word_phase     <= '0;
+      cal            <= 1'b0;
+      fe_en          <= 1'b0;
+      div_rst        <= 1'b1;
+      sb_mode        <= MODE_USER;
+      rx_valid       <= 1'b0;
+      store          <= 1'b0;
+      window_clear   <= 1'b1;
+      check_settled  <= 1'b0;
+      check_wait     <= '0;
+      active         <= '0;
+      needs_rescan   <= '0;
+      frame_found    <= '0;
+      acc_err_any    <= '0;
+      for (int i = 0; i < 16; i++) begin
+        code[i]        <= '0;
+        half[i]        <= 1'b0;
+        slip_bit[i]    <= '0;
+        offset_bit[i]  <= '0;
+        fine_low[i]    <= '0;
+        fine_high[i]   <= '0;
+        frame_shift[i] <= '0;
+        frame_phase[i] <= '0;
+        acc_err[i]     <= '0;
+        acc_words[i]   <= '0;
+        for (int s = 0; s < 2; s++) begin
+          trim[i][s]     <= 5'd16;
+          clipped[i][s]  <= 1'b0;
+          base[i][s]     <= 5'd16;
+          good[i][s]     <= '0;
+          bad[i][s]      <= '0;
+          upper[i][s]    <= '0;
+          acc_ones[i][s] <= '0;
+        end
+      end
+    end else begin
+      word_phase   <= word_phase + 2'd1;
+      store        <= 1'b0;
+      window_clear <= 1'b0;
+
+      // MEASUREMENT ENGINE
+      case (measure)
+        M_DISCARD: begin
+          counter <= counter - 5'd1;
+          if (counter == 5'd1) begin
+            measure     <= M_COUNT;
+            counter     <= measure_length;
+            acc_err_any <= '0;
+            for (int i = 0; i < 16; i++) begin
+              acc_err[i]   <= '0;
+              acc_words[i] <= '0;
+              for (int s = 0; s < 2; s++)
+                acc_ones[i][s] <= '0;
+            end
+          end
+        end
+        M_COUNT: begin
+          counter <= counter - 5'd1;
+          for (int i = 0; i < 16; i++) begin
+            if (checked[i]) begin
+              acc_err_any[i]  <= acc_err_any[i] || err_any[i];
+              acc_err[i][0]   <= acc_err[i][0] || err_a[i];
+              acc_err[i][1]   <= acc_err[i][1] || err_b[i];
+              acc_ones[i][0]  <= acc_ones[i][0] + 5'(ones_a[3*i +: 3]);
+              acc_ones[i][1]  <= acc_ones[i][1] + 5'(ones_b[3*i +: 3]);
+              acc_words[i]    <= acc_words[i] + 4'd1;
+            end
+          end
+          if (counter == 5'd1)
+            measure <= M_DONE;
+        end
+        M_DONE:  measure <= M_IDLE;
+        default: ;
+      endcase
+
+      // STEP TIMER
+      step_timer <= step_timer + 13'd1;
+
+      // ERROR COUNT WINDOW
+      if (check && !training && sb_mode == MODE_PRBS) begin
+        if (check_wait != 5'(MODE_DISCARD))
+          check_wait <= check_wait + 5'd1;
+        else
+          check_settled <= 1'b1;
+      end else begin
+        check_wait    <= '0;
+        check_settled <= 1'b0;
+      end
+
+      // SEQUENCE
+      case (state)
+        ST_IDLE, ST_DONE, ST_FAIL: begin
+          if (!training)
+            sb_mode <= check ? MODE_PRBS : MODE_USER;
+          if (override) begin
+            for (int i = 0; i < 16; i++) begin
+              code[i]       <= stored_codes[23*i +: 6];
+              half[i]       <= stored_codes[23*i + 6];
+              trim[i][0]    <= stored_codes[23*i + 7 +: 5];
+              trim[i][1]    <= stored_codes[23*i + 12 +: 5];
+              slip_bit[i]   <= stored_codes[23*i + 17 +: 3];
+              offset_bit[i] <= stored_codes[23*i + 20 +: 2];
+              clipped[i][0] <= stored_codes[23*i + 22];
+              clipped[i][1] <= 1'b0;
+            end
+          end
+        end
+
+        ST_DIV_RESET: begin
+          if (counter == 5'd1) begin
+            div_rst <= 1'b0;
+            state   <= ST_WAIT_WORDS;
+          end else begin
+            counter <= counter - 5'd1;
+          end
+        end
+
+        ST_WAIT_WORDS: begin
+          if (&started) begin
+            state    <= ST_CAL;
+            step     <= STEP_CAL;
+            step_timer <= '0;
+            cal      <= 1'b1;
+            index    <= 7'd5;
+            measure  <= M_DISCARD;
+            counter  <= 5'(DISCARD);
+            measure_length <= 5'(CAL_COUNT);
+            for (int i = 0; i < 16; i++)
+              for (int s = 0; s < 2; s++)
+                trim[i][s] <= 5'd16;
+          end else if (step_timer == timeout(STEP_START) - 13'd1) begin
+            state     <= ST_FAIL;
+            failed    <= 1'b1;
+            fail_code <= FAIL_STROBE;
+            fail_bit  <= first_unstarted;
+          end
+        end
+
+        ST_CAL: begin
+          if (measured) begin
+            if (|no_words) begin
+              state     <= ST_FAIL;
+              failed    <= 1'b1;
+              fail_code <= FAIL_STROBE;
+              fail_bit  <= first_no_words;
+            end else if (index != 7'd0) begin
+              for (int i = 0; i < 16; i++)
+                for (int s = 0; s < 2; s++) begin
+                  trim[i][s][index - 7'd1] <= wants_higher[i][s];
+                  if (index != 7'd1)
+                    trim[i][s][index - 7'd2] <= 1'b1;
+                end
+              index   <= index - 7'd1;
+              measure <= M_DISCARD;
+              counter <= 5'(DISCARD);
+            end else if (|cal_fail_a || |cal_fail_b) begin
+              // The search only measures its own range end, so an offset
+              // beyond the range shows there as an unchanged decision.
+              state     <= ST_FAIL;
+              failed    <= 1'b1;
+              fail_code <= FAIL_OFFSET;
+              fail_bit  <= first_cal[3:0];
+              fail_side <= first_cal[4];
+            end else begin
+              cal            <= 1'b0;
+              state          <= ST_COARSE;
+              step           <= STEP_COARSE;
+              step_timer     <= '0;
+              sb_mode        <= MODE_PRBS;
+              active         <= '1;
+              needs_rescan   <= '0;
+              index          <= '0;
+              window_clear   <= 1'b1;
+              measure        <= M_DISCARD;
+              counter        <= 5'(MODE_DISCARD);
+              measure_length <= 5'(COUNT);
+              for (int i = 0; i < 16; i++) begin
+                code[i] <= '0;
+                for (int s = 0; s < 2; s++)
+                  base[i][s] <= trim[i][s];
+              end
+            end
+          end
+        end
+
+        ST_COARSE: begin
+          if (measured) begin
+            if (|no_words) begin
+              state     <= ST_FAIL;
+              failed    <= 1'b1;
+              fail_code <= FAIL_STROBE;
+              fail_bit  <= first_no_words;
+            end else if (index != 7'(COARSE_CODES - 1)) begin
+              index   <= index + 7'd1;
+              measure <= M_DISCARD;
+              counter <= 5'(DISCARD);
+              for (int i = 0; i < 16; i++)
+                if (active[i])
+                  code[i] <= code[i] + 6'd4;
+            end else begin
+              // The window trackers take the last sample on this edge
+              state    <= ST_VERTICAL;
+              step     <= rescan ? STEP_RESCAN : STEP_VERTICAL;
+              if (!rescan)
+                step_timer <= '0;
+              vertical <= V_CHECK;
+              index    <= '0;
+            end
+          end
+        end
+
+        ST_VERTICAL: begin
+          if (measure == M_IDLE && vertical == V_CHECK && index == 7'd0) begin
+            // Start at the centre of each coarse candidate
+            for (int i = 0; i < 16; i++) begin
+              if (active[i] && !window_found[i]) begin
+                needs_rescan[i] <= 1'b1;
+              end else if (active[i]) begin
+                code[i]      <= 6'(({1'b0, window_low[i]} + {1'b0, window_high[i]}) >> 1);
+                fine_low[i]  <= (window_low[i] >= 6'(FINE_MARGIN)) ? window_low[i] - 6'(FINE_MARGIN) : 6'd0;
+                fine_high[i] <= (window_high[i] <= 6'(63 - FINE_MARGIN)) ? window_high[i] + 6'(FINE_MARGIN) : 6'd63;
+              end
+            end
+            active  <= active & window_found;
+            index   <= 7'd1;
+            measure <= M_DISCARD;
+            counter <= 5'(DISCARD);
+          end else if (measured) begin
+            case (vertical)
+              V_CHECK: begin
+                if (|no_words) begin
+                  state     <= ST_FAIL;
+                  failed    <= 1'b1;
+                  fail_code <= FAIL_STROBE;
+                  fail_bit  <= first_no_words;
+                end else if (|vertical_err_a || |vertical_err_b) begin
+                  state     <= ST_FAIL;
+                  failed    <= 1'b1;
+                  fail_code <= FAIL_VERTICAL;
+                  fail_bit  <= first_vertical[3:0];
+                  fail_side <= first_vertical[4];
+                end else begin
+                  vertical <= V_UP;
+                  index    <= 7'd0;
+                  measure  <= M_DISCARD;
+                  counter  <= 5'(DISCARD);
+                  for (int i = 0; i < 16; i++)
+                    for (int s = 0; s < 2; s++)
+                      if (active[i]) begin
+                        base[i][s] <= trim[i][s];
+                        good[i][s] <= trim[i][s];
+                        bad[i][s]  <= 6'd32;
+                        trim[i][s] <= search_trial(trim[i][s], 6'd32, 1'b0);
+                      end
+                end
+              end
+
+              default: begin
+                logic [4:0] good_next;
+                logic [5:0] bad_next;
+                logic       down;
+
+                down = vertical == V_DOWN;
+                for (int i = 0; i < 16; i++)
+                  for (int s = 0; s < 2; s++)
+                    if (active[i]) begin
+                      good_next = good[i][s];
+                      bad_next  = bad[i][s];
+                      if (bad[i][s] - {1'b0, good[i][s]} > 6'd1) begin
+                        if (errs[i][s])
+                          bad_next = middle[i][s];
+                        else
+                          good_next = middle[i][s][4:0];
+                      end
+
+                      if (index != 7'(SEARCH_STEPS - 1)) begin
+                        good[i][s] <= good_next;
+                        bad[i][s]  <= bad_next;
+                        trim[i][s] <= search_trial(good_next, bad_next, down);
+                      end else if (!down) begin
+                        upper[i][s] <= good_next;
+                        good[i][s]  <= 5'd31 - base[i][s];
+                        bad[i][s]   <= 6'd32;
+                        trim[i][s]  <= search_trial(5'd31 - base[i][s], 6'd32, 1'b1);
+                      end else begin
+                        trim[i][s]    <= 5'(({1'b0, upper[i][s]} + {1'b0, 5'd31 - good_next}) >> 1);
+                        clipped[i][s] <= upper[i][s] == 5'd31 || good_next == 5'd31;
+                      end
+                    end
+
+                if (index != 7'(SEARCH_STEPS - 1)) begin
+                  index   <= index + 7'd1;
+                  measure <= M_DISCARD;
+                  counter <= 5'(DISCARD);
+                end else if (!down) begin
+                  vertical <= V_DOWN;
+                  index    <= 7'd0;
+                  measure  <= M_DISCARD;
+                  counter  <= 5'(DISCARD);
+                end else begin
+                  state <= ST_FINE;
+                  step  <= rescan ? STEP_RESCAN : STEP_FINE;
+                  if (!rescan)
+                    step_timer <= '0;
+                  index        <= '0;
+                  window_clear <= 1'b1;
+                  measure      <= M_DISCARD;
+                  counter      <= 5'(DISCARD);
+                  last_index   <= '0;
+                  for (int i = 0; i < 16; i++)
+                    if (active[i])
+                      code[i] <= fine_low[i];
+                end
+              end
+            endcase
+          end
+        end
+
+        ST_FINE: begin
+          if (measure == M_DISCARD && index == 7'd0) begin
+            for (int i = 0; i < 16; i++)
+              if (active[i] && 7'(fine_high[i] - fine_low[i]) > last_index)
+                last_index <= 7'(fine_high[i] - fine_low[i]);
+          end
+
+          if (measured) begin
+            if (|no_words) begin
+              state     <= ST_FAIL;
+              failed    <= 1'b1;
+              fail_code <= FAIL_STROBE;
+              fail_bit  <= first_no_words;
+            end else if (index < last_index) begin
+              index   <= index + 7'd1;
+              measure <= M_DISCARD;
+              counter <= 5'(DISCARD);
+              for (int i = 0; i < 16; i++)
+                if (active[i] && code[i] < fine_high[i])
+                  code[i] <= code[i] + 6'd1;
+            end else begin
+              state <= ST_SETTLE;
+              index <= '0;
+            end
+          end
+        end
+
+        // Takes the fine result, after the trackers saw the last code
+        ST_SETTLE: begin
+          for (int i = 0; i < 16; i++)
+            if (active[i] && window_found[i])
+              code[i] <= 6'(({1'b0, window_low[i]} + {1'b0, window_high[i]}) >> 1);
+
+          if (|open_bits && (rescan || rate)) begin
+            state     <= ST_FAIL;
+            failed    <= 1'b1;
+            fail_code <= FAIL_WINDOW;
+            fail_bit  <= first_open;
+          end else if (|open_bits) begin
+            rescan       <= 1'b1;
+            state        <= ST_COARSE;
+            step         <= STEP_RESCAN;
+            step_timer   <= '0;
+            active       <= open_bits;
+            needs_rescan <= '0;
+            index        <= '0;
+            window_clear <= 1'b1;
+            measure      <= M_DISCARD;
+            counter      <= 5'(DISCARD);
+            for (int i = 0; i < 16; i++)
+              if (open_bits[i]) begin
+                code[i] <= '0;
+                half[i] <= 1'b1;
+              end
+          end else begin
+            state       <= ST_FRAME;
+            step        <= STEP_FRAME;
+            step_timer  <= '0;
+            sb_mode     <= MODE_FRAME;
+            frame_found <= '0;
+            index       <= '0;
+            counter     <= 5'(MODE_DISCARD);
+            for (int i = 0; i < 16; i++) begin
+              slip_bit[i]   <= '0;
+              offset_bit[i] <= '0;
+            end
+          end
+        end
+
+        // Pattern windows at shifts 0 to 7 are held for FRAME_HOLD cycles
+        // each, and a bit takes the first match after the compare settles.
+        ST_FRAME: begin
+          if (counter != 5'd0) begin
+            counter <= counter - 5'd1;
+          end else if (index != 7'(8 * FRAME_HOLD)) begin
+            index <= index + 7'd1;
+            if (index[2:0] >= 3'd2)
+              for (int i = 0; i < 16; i++)
+                if (frame_match[i] && !frame_found[i]) begin
+                  frame_found[i] <= 1'b1;
+                  frame_shift[i] <= index[5:3];
+                  frame_phase[i] <= word_phase;
+                end
+          end else if (!(&frame_found)) begin
+            state     <= ST_FAIL;
+            failed    <= 1'b1;
+            fail_code <= FAIL_FRAME;
+            fail_bit  <= first_unframed;
+          end else begin
+            for (int i = 0; i < 16; i++) begin
+              slip_bit[i]   <= frame_slip[i];
+              offset_bit[i] <= raw_offset[i] + rotation;
+            end
+            state      <= ST_STORE;
+            step       <= STEP_STORE;
+            step_timer <= '0;
+            counter    <= 5'(SETTLE);
+          end
+        end
+
+        ST_STORE: begin
+          if (counter != 5'd0) begin
+            counter <= counter - 5'd1;
+          end else begin
+            store    <= 1'b1;
+            rx_valid <= 1'b1;
+            sb_mode  <= check ? MODE_PRBS : MODE_USER;
+            state    <= ST_DONE;
+            step     <= STEP_DONE;
+            done     <= 1'b1;
+          end
+        end
+
+        default: ;
+      endcase
+
+      // TIME-OUT
+      if (training && state != ST_WAIT_WORDS && step_timer == timeout(step) - 13'd1) begin
+        state     <= ST_FAIL;
+        failed    <= 1'b1;
+        fail_code <= FAIL_TIMEOUT;
+        measure   <= M_IDLE;
+      end
+
+      // START
+      if (start) begin
+        state      <= ST_DIV_RESET;
+        step       <= STEP_START;
+        step_timer <= '0;
+        measure    <= M_IDLE;
+        counter    <= 5'(DIV_RESET_CYCLES);
+        done       <= 1'b0;
+        failed     <= 1'b0;
+        fail_code  <= FAIL_NONE;
+        fail_bit   <= '0;
+        fail_side  <= 1'b0;
+        rescan     <= 1'b0;
+        rx_valid   <= 1'b0;
+        cal        <= 1'b0;
+        fe_en      <= 1'b1;
+        div_rst    <= 1'b1;
+        sb_mode    <= MODE_LOW;
+        for (int i = 0; i < 16; i++) begin
+          code[i]       <= '0;
+          half[i]       <= rate;
+          slip_bit[i]   <= '0;
+          offset_bit[i] <= '0;
+          for (int s = 0; s < 2; s++) begin
+            trim[i][s]    <= 5'd16;
+            clipped[i][s] <= 1'b0;
+          end
+        end
+      end
+    end
+  end
+
+  assign training     = state != ST_IDLE && state != ST_DONE && state != ST_FAIL;
+  assign count_enable = check_settled;
+
+  // OUTPUTS
+  always_comb begin
+    for (int i = 0; i < 16; i++) begin
+      dly_code[6*i +: 6] = code[i];
+      dly_half[i]        = half[i];
+      trim_a[5*i +: 5]   = trim[i][0];
+      trim_b[5*i +: 5]   = trim[i][1];
+      slip[3*i +: 3]     = slip_bit[i];
+      offset[2*i +: 2]   = offset_bit[i];
+      trained_codes[23*i +: 23] = {clipped[i][0] || clipped[i][1], offset_bit[i], slip_bit[i],
+                                   trim[i][1], trim[i][0], half[i], code[i]};
+    end
+  end
+
+  logic clipped_any;
+
+  always_comb begin
+    clipped_any = 1'b0;
+    for (int i = 0; i < 16; i++)
+      clipped_any = clipped_any || clipped[i][0] || clipped[i][1];
+  end
+
+  assign status = {clipped_any, fail_side, fail_bit, fail_code, step, 2'b00, failed, done};
+
+endmodule

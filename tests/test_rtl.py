@@ -1,0 +1,501 @@
+import os
+import random
+import re
+import shutil
+import subprocess
+from collections import deque
+from pathlib import Path
+
+import pytest
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
+
+from batwire import measure, rtl
+
+TESTS = Path(__file__).resolve().parent
+ROOT = TESTS.parent
+
+
+# SIMULATION HELPERS
+def run_cocotb(toplevel, testcase, build_dir, parameters=None):
+    """Build toplevel with Icarus and run one cocotb test of this file; fails on any failed test."""
+    from cocotb_tools.runner import get_results, get_runner
+
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH")
+    runner = get_runner("icarus")
+    runner.build(
+        sources=[str(path) for path in rtl.rtl_paths()],
+        hdl_toplevel=toplevel,
+        build_args=["-g2012"],
+        parameters=parameters or {},
+        build_dir=str(build_dir),
+        always=True,
+    )
+    results = runner.test(
+        test_module="test_rtl",
+        hdl_toplevel=toplevel,
+        testcase=testcase,
+        build_dir=str(build_dir),
+        test_dir=str(TESTS),
+        results_xml=str(Path(build_dir).resolve() / "results.xml"),
+        extra_env={"PYTHONPATH": os.pathsep.join([str(ROOT), str(TESTS)])},
+        seed=1,
+    )
+    total, failed = get_results(results)
+    assert total == 1, f"{testcase} ran {total} tests"
+    assert failed == 0, f"{testcase} failed"
+
+
+def word_bits(value, bit):
+    return [(value >> (8 * bit + j)) & 1 for j in range(8)]
+
+
+# RESET TEST
+def test_reset_leaves_no_unknown_output(tmp_path):
+    assert rtl.reset_unknown_outputs(tmp_path) == 0
+
+
+@pytest.mark.parametrize("line, replacement, least", [
+    # Unknown words reach rx_data once training releases the FIFOs
+    ("assign rx_word   = {16{8'h5C}};", "assign rx_word   = 'x;", 128 * 100),
+    # Unknown user data reaches tx_word through the gearbox
+    ("assign user_data = {16{16'hA55A}};", "assign user_data = 'x;", 128 * 500),
+])
+def test_reset_test_counts_unknown_inputs(tmp_path, line, replacement, least):
+    text = (ROOT / rtl.RESET_TEST).read_text()
+    assert line in text
+    testbench = tmp_path / "reset_unknown.sv"
+    testbench.write_text(text.replace(line, replacement))
+    assert rtl.reset_unknown_outputs(tmp_path / "build", testbench=testbench) >= least
+
+
+def test_reset_result_parser_rejects_missing_and_garbled_lines():
+    assert rtl.parse_reset_result("noise\nreset_unknown_outputs = 12\n") == 12
+    with pytest.raises(RuntimeError, match="no reset_unknown_outputs"):
+        rtl.parse_reset_result("")
+    with pytest.raises(RuntimeError, match="garbled"):
+        rtl.parse_reset_result("reset_unknown_outputs = twelve")
+    with pytest.raises(RuntimeError, match="2 reset_unknown_outputs"):
+        rtl.parse_reset_result("reset_unknown_outputs = 1\nreset_unknown_outputs = 0")
+
+
+def test_reset_test_fails_when_a_source_is_missing(tmp_path, monkeypatch):
+    monkeypatch.setattr(rtl, "RTL_FILES", rtl.RTL_FILES + ["rtl/bw_missing.sv"])
+    with pytest.raises(RuntimeError, match="missing"):
+        rtl.reset_unknown_outputs(tmp_path)
+
+
+def test_reset_test_fails_when_the_compile_fails(tmp_path):
+    testbench = tmp_path / "broken.sv"
+    testbench.write_text("module broken; initial begin $display(\"reset_unknown_outputs = 0\") end endmodule\n")
+    with pytest.raises(RuntimeError, match="iverilog failed"):
+        rtl.reset_unknown_outputs(tmp_path / "build", testbench=testbench)
+
+
+# SYNTHESIS
+@pytest.mark.parametrize("top", ["bw_tx", "bw_rx"])
+def test_synthesis_has_no_latch(tmp_path, top):
+    if shutil.which("yosys") is None:
+        pytest.fail("yosys is not on PATH")
+    sources = " ".join(str(path) for path in rtl.rtl_paths())
+    script = (f"read_slang {sources}; synth -top {top}; "
+              "select -assert-none t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_*; "
+              f"tee -o {tmp_path / 'stat.txt'} stat")
+    env = dict(os.environ, TMPDIR="/tmp")
+    result = subprocess.run(["yosys", "-q", "-p", script], cwd=tmp_path, env=env,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    cells = re.search(r"^\s+(\d+) cells$", (tmp_path / "stat.txt").read_text(), re.M)
+    assert cells is not None and int(cells.group(1)) > 0
+
+
+# TX WORDS
+@cocotb.test()
+async def tx_words(dut):
+    cocotb.start_soon(Clock(dut.tx_clk, 4, unit="ns").start())
+    dut.rst_n.value = 0
+    dut.sb_mode.value = 1
+    dut.user_data.value = 0
+    dut.tx_uclk.value = 0
+
+    async def user_clock():
+        while True:
+            await RisingEdge(dut.tx_clk)
+            dut.tx_uclk.value = 1
+            await RisingEdge(dut.tx_clk)
+            dut.tx_uclk.value = 0
+
+    cocotb.start_soon(user_clock())
+    await ClockCycles(dut.tx_clk, 4)
+    await FallingEdge(dut.tx_clk)
+    dut.rst_n.value = 1
+
+    # PRBS7 from each bit's own seed, from the second word after release
+    words = []
+    for _ in range(40):
+        await FallingEdge(dut.tx_clk)
+        words.append(int(dut.tx_word.value))
+    for bit, seed in enumerate(rtl.PRBS_SEEDS):
+        stream = [value for word in words[1:] for value in word_bits(word, bit)]
+        assert stream == measure.prbs7(len(stream), seed), f"DQ bit {bit}"
+    assert len(set(rtl.PRBS_SEEDS)) == 16
+
+    # Gearbox: low byte first, user words in order
+    user_words = []
+    sent = []
+    rng = random.Random(3)
+    dut.sb_mode.value = 0
+    for cycle in range(24):
+        await RisingEdge(dut.tx_clk)
+        if int(dut.tx_uclk.value) == 0:
+            word = rng.getrandbits(256)
+            dut.user_data.value = word
+            user_words.append(word)
+        await FallingEdge(dut.tx_clk)
+        sent.append((int(dut.tx_uclk.value), int(dut.tx_word.value)))
+
+    expected = []
+    for word in user_words:
+        expected.append([(word >> (16 * bit)) & 0xFF for bit in range(16)])
+        expected.append([(word >> (16 * bit + 8)) & 0xFF for bit in range(16)])
+    received = [[(value >> (8 * bit)) & 0xFF for bit in range(16)] for _, value in sent]
+    start = received.index(expected[2])
+    assert received[start:start + 20] == expected[2:22]
+    low_phase = sent[start][0]
+
+    # Framing: four words in order, word 0 where a user word's low byte goes
+    dut.sb_mode.value = 2
+    await ClockCycles(dut.tx_clk, 3)
+    frames = []
+    for _ in range(16):
+        await FallingEdge(dut.tx_clk)
+        frames.append((int(dut.tx_uclk.value), int(dut.tx_word.value)))
+    pattern = [(rtl.FRAME_PATTERN >> (8 * k)) & 0xFF for k in range(4)]
+    for phase, value in frames:
+        assert all((value >> (8 * bit)) & 0xFF == value & 0xFF for bit in range(16))
+    first = [value & 0xFF for _, value in frames].index(pattern[0])
+    assert [value & 0xFF for _, value in frames[first:first + 12]] == pattern * 3
+    assert frames[first][0] == low_phase
+
+    dut.sb_mode.value = 3
+    await ClockCycles(dut.tx_clk, 3)
+    await FallingEdge(dut.tx_clk)
+    assert int(dut.tx_word.value) == 0
+
+
+def test_tx_prbs_gearbox_and_framing(tmp_path):
+    run_cocotb("bw_tx", "tx_words", tmp_path)
+
+
+def test_frame_pattern_rotations_are_distinct():
+    pattern = [(rtl.FRAME_PATTERN >> k) & 1 for k in range(32)]
+    windows = {tuple((pattern * 2)[k:k + 8]) for k in range(32)}
+    assert len(windows) == 32
+
+
+# CHECKER
+async def start_word_path(dut):
+    cocotb.start_soon(Clock(dut.rclk, 4, unit="ns").start())
+    await Timer(1.3, unit="ns")
+    cocotb.start_soon(Clock(dut.wclk, 4, unit="ns").start())
+    dut.rst_n.value = 0
+    dut.div_rst.value = 1
+    dut.rx_word.value = 0
+    dut.slip.value = 0
+    dut.offset.value = 0
+    dut.frame_window.value = 0
+    dut.count_enable.value = 0
+    dut.count_clear.value = 0
+    await ClockCycles(dut.rclk, 4)
+    dut.rst_n.value = 1
+    await ClockCycles(dut.rclk, 2)
+    dut.div_rst.value = 0
+
+
+async def feed_words(dut, words):
+    for word in words:
+        await RisingEdge(dut.wclk)
+        dut.rx_word.value = word
+
+
+def to_words(bits):
+    return [sum(bit << j for j, bit in enumerate(bits[8 * k:8 * k + 8])) for k in range(len(bits) // 8)]
+
+
+async def score(dut, bits, window):
+    """Feed bits, count errors over window rclk cycles in their middle, and the words flagged on each side."""
+    words = to_words(bits)
+    feeder = cocotb.start_soon(feed_words(dut, words))
+    dut.count_clear.value = 1
+    await RisingEdge(dut.rclk)
+    dut.count_clear.value = 0
+    await ClockCycles(dut.rclk, (len(words) - window) // 2)
+    flagged = [0, 0]
+    checked = 0
+    dut.count_enable.value = 1
+    for _ in range(window):
+        await RisingEdge(dut.rclk)
+        if int(dut.checked.value):
+            checked += 1
+            flagged[0] += int(dut.err_a.value)
+            flagged[1] += int(dut.err_b.value)
+    dut.count_enable.value = 0
+    await feeder
+    await ClockCycles(dut.rclk, 2)
+    return int(dut.error_count.value), flagged, checked
+
+
+@cocotb.test()
+async def checker_counts(dut):
+    await start_word_path(dut)
+    length = 8 * 160
+    window = 100
+
+    # Clean PRBS7
+    clean = measure.prbs7(length, 0x2A)
+    count, flagged, checked = await score(dut, clean, window)
+    assert checked == window
+    assert (count, flagged) == (0, [0, 0])
+
+    # Isolated 0 to 1 flips, three parity errors each, far from the count edges
+    flipped = list(clean)
+    zeros = [n for n in range(length // 2 - 300, length // 2 + 300, 37) if clean[n] == 0][:9]
+    for n in zeros:
+        flipped[n] = 1
+    count, flagged, _ = await score(dut, flipped, window)
+    assert count == 3 * len(zeros)
+
+    # Stuck low and stuck high on the whole stream: every bit errs
+    for level in (0, 1):
+        stuck = clean[:length // 16] + [level] * (length - length // 16)
+        count, flagged, checked = await score(dut, stuck, window)
+        assert count == 8 * window
+        assert flagged == [window, window]
+
+    # One side stuck at a time, in both orders
+    for side, level in ((0, 0), (1, 1), (1, 0), (0, 1)):
+        stuck = list(clean)
+        for n in range(length // 16, length):
+            if n % 2 == side:
+                stuck[n] = level
+        count, flagged, _ = await score(dut, stuck, window)
+        assert flagged[side] == window and flagged[1 - side] == 0, (side, level, flagged)
+        assert count > 0
+
+    # The count saturates instead of wrapping
+    dut.error_count.value = 0xFFF0
+    stuck = [1] * length
+    dut.count_enable.value = 1
+    await feed_words(dut, to_words(stuck[:8 * 8]))
+    dut.count_enable.value = 0
+    await ClockCycles(dut.rclk, 4)
+    assert int(dut.error_count.value) == 0xFFFF
+
+
+def test_checker_counts_planted_errors(tmp_path):
+    run_cocotb("bw_rx_bit", "checker_counts", tmp_path)
+
+
+# TRAINING AGAINST A WORD-LEVEL LINK
+# A small stand-in for the link: each DQ bit samples its serial stream at a
+# phase set by its delay code, errs at random within 0.15 UI of a crossing,
+# and slices at a threshold set by its trims, its SA offsets and its eye
+# centre. Code changes act at once, so the sequencer's discard is not tested
+# here.
+UI_PS = 500
+CROSSING_UI = 0.15
+TRIM_MV = 7.0
+EYE_MV = 60.0
+NOISE_MV = 1.0
+LINK_WORDS = 2
+SIDEBAND_WORDS = 4
+
+
+class Link:
+    def __init__(self, seed, out_of_range=None, dead_bit=None):
+        rng = random.Random(seed)
+        self.rng = rng
+        self.shift = [rng.randrange(8) for _ in range(16)]
+        # Code 0 samples near a crossing, so that every bit has a bounded
+        # window without half, except bit 5, whose short steps reach no second crossing.
+        self.start_ps = [380.0 + 10.0 * bit for bit in range(16)]
+        self.step_ps = [12.0] * 16
+        self.step_ps[5] = 6.0
+        self.half_step_ps = 32.0
+        self.offset_mv = [[rng.uniform(-40, 40) for _ in range(2)] for _ in range(16)]
+        if out_of_range is not None:
+            bit, side = out_of_range
+            self.offset_mv[bit][side] = 150.0
+        self.centre_mv = [rng.uniform(-15, 15) for _ in range(16)]
+        self.dead_bit = dead_bit
+        self.prbs = [measure.prbs7(127 * 8, seed) for seed in rtl.PRBS_SEEDS]
+        self.streams = [[] for _ in range(16)]
+        self.modes = deque([0] * (SIDEBAND_WORDS + 1))
+        self.word = 0
+
+    def phase(self, bit, code, half):
+        step = self.half_step_ps if half else self.step_ps[bit]
+        return (self.start_ps[bit] + code * step) / UI_PS
+
+    def eye_codes(self, bit, half):
+        return [code for code in range(64)
+                if CROSSING_UI <= self.phase(bit, code, half) % 1 <= 1 - CROSSING_UI]
+
+    def threshold_mv(self, trim):
+        return (trim - 16) * TRIM_MV
+
+    def transmit(self, mode):
+        self.modes.append(mode)
+        mode = self.modes.popleft()
+        for bit in range(16):
+            for j in range(8):
+                position = 8 * self.word + j
+                if mode == 1:
+                    value = self.prbs[bit][position % (127 * 8)]
+                elif mode in (0, 2):
+                    value = (rtl.FRAME_PATTERN >> (position % 32)) & 1
+                else:
+                    value = 0
+                self.streams[bit].append(value)
+        self.word += 1
+
+    def receive(self, codes, halves, trims, cal):
+        words = 0
+        base = 8 * (self.word - 1 - LINK_WORDS)
+        for bit in range(16):
+            phase = self.phase(bit, codes[bit], halves[bit])
+            late = int(phase)
+            crossing = not CROSSING_UI <= phase % 1 <= 1 - CROSSING_UI
+            value = 0
+            for j in range(8):
+                side = j % 2
+                offset = self.offset_mv[bit][side] + self.rng.gauss(0, NOISE_MV)
+                threshold = self.threshold_mv(trims[bit][side])
+                if cal:
+                    decision = offset > threshold
+                else:
+                    position = base + self.shift[bit] + j + late
+                    sent = self.streams[bit][position] if position >= 0 else 0
+                    if crossing:
+                        sent = self.rng.getrandbits(1)
+                    level = EYE_MV if sent else -EYE_MV
+                    decision = level + self.centre_mv[bit] + offset > threshold
+                value |= int(decision) << j
+            words |= value << (8 * bit)
+        return words
+
+
+def fields(value, width, count):
+    return [(value >> (width * k)) & ((1 << width) - 1) for k in range(count)]
+
+
+async def write_register(dut, address, data):
+    await FallingEdge(dut.rclk)
+    dut.reg_addr.value = address
+    dut.reg_wdata.value = data
+    dut.reg_write.value = 1
+    await FallingEdge(dut.rclk)
+    dut.reg_write.value = 0
+
+
+async def read_register(dut, address):
+    await FallingEdge(dut.rclk)
+    dut.reg_addr.value = address
+    await Timer(1, unit="ns")
+    return int(dut.reg_rdata.value)
+
+
+async def run_link(dut, link):
+    dead = 0 if link.dead_bit is None else 1 << link.dead_bit
+    while True:
+        await Timer(2, unit="ns")
+        dut.wclk.value = 0xFFFF & ~dead
+        link.transmit(int(dut.sb_mode.value))
+        codes = fields(int(dut.dly_code.value), 6, 16)
+        halves = fields(int(dut.dly_half.value), 1, 16)
+        trims = list(zip(fields(int(dut.trim_a.value), 5, 16), fields(int(dut.trim_b.value), 5, 16)))
+        received = link.receive(codes, halves, trims, int(dut.cal.value))
+        await Timer(1, unit="ns")
+        dut.rx_word.value = received
+        await Timer(1, unit="ns")
+        dut.wclk.value = 0
+
+
+async def train(dut, link, rate=0, limit=12000):
+    cocotb.start_soon(Clock(dut.rclk, 4, unit="ns").start())
+    dut.rst_n.value = 0
+    dut.wclk.value = 0
+    dut.rx_word.value = 0
+    dut.reg_addr.value = 0
+    dut.reg_write.value = 0
+    dut.reg_wdata.value = 0
+    await Timer(1.1, unit="ns")
+    cocotb.start_soon(run_link(dut, link))
+    await ClockCycles(dut.rclk, 8)
+    dut.rst_n.value = 1
+    await ClockCycles(dut.rclk, 4)
+    await write_register(dut, 0x00, 0x1 | (rate << 1))
+    for cycle in range(limit):
+        await RisingEdge(dut.rclk)
+        status = int(dut.train.status.value)
+        if status & 0x3:
+            break
+    status = await read_register(dut, 0x01)
+    return status, cycle
+
+
+@cocotb.test()
+async def training_converges(dut):
+    link = Link(seed=11)
+    status, cycles = await train(dut, link)
+    dut._log.info(f"training took {cycles} rclk cycles, status 0x{status:05x}")
+    assert status & 0x3 == 0x1, f"status 0x{status:05x}"
+    assert (status >> 4) & 0xF == 9
+
+    for bit in range(16):
+        code_set = await read_register(dut, 0x20 + bit)
+        code, half = code_set & 0x3F, (code_set >> 6) & 1
+        assert half == (bit == 5), f"bit {bit} half {half}"
+        eye = link.eye_codes(bit, half)
+        run = [code in eye for code in range(code - 4, code + 5)]
+        assert all(run), f"bit {bit} code {code} sits within 4 codes of a crossing"
+
+        for side, trim in enumerate(((code_set >> 7) & 0x1F, (code_set >> 12) & 0x1F)):
+            slice_mv = link.threshold_mv(trim) - link.offset_mv[bit][side] - link.centre_mv[bit]
+            assert abs(slice_mv) <= TRIM_MV, f"bit {bit} side {side} slices {slice_mv:.1f} mV off centre"
+
+    # Framed words of all sixteen bits in step, the pattern's four words in order
+    assert int(dut.rx_valid.value) == 1
+    pattern = [(rtl.FRAME_PATTERN >> (8 * k)) & 0xFF for k in range(4)]
+    seen = []
+    for _ in range(8):
+        await RisingEdge(dut.rclk)
+        data = fields(int(dut.rx_data.value), 8, 16)
+        assert len(set(data)) == 1, [hex(value) for value in data]
+        seen.append(data[0])
+    first = seen.index(pattern[0])
+    assert seen[first:first + 4] == pattern
+
+
+@cocotb.test()
+async def offset_out_of_range(dut):
+    link = Link(seed=11, out_of_range=(7, 1))
+    status, _ = await train(dut, link)
+    assert status & 0x3 == 0x2, f"status 0x{status:05x}"
+    assert ((status >> 4) & 0xF, (status >> 8) & 0xF, (status >> 12) & 0xF, (status >> 16) & 1) == (2, 1, 7, 1)
+
+
+@cocotb.test()
+async def no_strobe(dut):
+    link = Link(seed=11, dead_bit=9)
+    status, _ = await train(dut, link)
+    assert status & 0x3 == 0x2, f"status 0x{status:05x}"
+    assert ((status >> 4) & 0xF, (status >> 8) & 0xF, (status >> 12) & 0xF) == (1, 2, 9)
+
+
+@pytest.mark.parametrize("case", ["training_converges", "offset_out_of_range", "no_strobe"])
+def test_training(tmp_path, case):
+    run_cocotb("bw_rx", case, tmp_path)
