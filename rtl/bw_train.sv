@@ -140,7 +140,6 @@ module bw_train #(
   logic [15:0] needs_rescan;
   logic [4:0]  base     [16][2];
   logic [4:0]  good     [16][2];
-  logic [5:0]  bad      [16][2];
   logic [4:0]  upper    [16][2];
   logic [5:0]  fine_low [16];
   logic [5:0]  fine_high [16];
@@ -220,25 +219,29 @@ module bw_train #(
   end
 
   // VERTICAL SEARCH
-  // Both limits use one bisection: the downward search runs on 31 - trim.
+  // Each limit is found by successive approximation from the starting trim,
+  // with steps of 16 down to 1 that every SA shares. A trial past the range
+  // end is clipped to it, which leaves the result unchanged.
   logic [15:0] vertical_err_a;
   logic [15:0] vertical_err_b;
-  logic [5:0]  middle [16][2];
+  logic [4:0]  search_step;
+
+  assign search_step = 5'd16 >> index[2:0];
 
   always_comb begin
     for (int i = 0; i < 16; i++) begin
       vertical_err_a[i] = active[i] && errs[i][0];
       vertical_err_b[i] = active[i] && errs[i][1];
-      for (int s = 0; s < 2; s++)
-        middle[i][s] = ({1'b0, good[i][s]} + bad[i][s]) >> 1;
     end
   end
 
-  function automatic logic [4:0] search_trial(input logic [4:0] good_value, input logic [5:0] bad_value,
-                                              input logic down);
-    logic [4:0] trial;
-    trial = (bad_value - {1'b0, good_value} > 6'd1) ? 5'(({1'b0, good_value} + bad_value) >> 1) : good_value;
-    search_trial = down ? 5'd31 - trial : trial;
+  function automatic logic [4:0] search_trial(input logic [4:0] start, input logic [4:0] step, input logic down);
+    logic [5:0] sum;
+    sum = {1'b0, start} + {1'b0, step};
+    if (down)
+      search_trial = (start < step) ? 5'd0 : start - step;
+    else
+      search_trial = sum[5] ? 5'd31 : sum[4:0];
   endfunction
 
   // FIRST FAILING BIT AND SIDE
@@ -351,7 +354,6 @@ module bw_train #(
           clipped[i][s]  <= 1'b0;
           base[i][s]     <= 5'd16;
           good[i][s]     <= '0;
-          bad[i][s]      <= '0;
           upper[i][s]    <= '0;
           acc_ones[i][s] <= '0;
         end
@@ -572,42 +574,31 @@ module bw_train #(
                       if (active[i]) begin
                         base[i][s] <= trim[i][s];
                         good[i][s] <= trim[i][s];
-                        bad[i][s]  <= 6'd32;
-                        trim[i][s] <= search_trial(trim[i][s], 6'd32, 1'b0);
+                        trim[i][s] <= search_trial(trim[i][s], 5'd16, 1'b0);
                       end
                 end
               end
 
               default: begin
                 logic [4:0] good_next;
-                logic [5:0] bad_next;
                 logic       down;
 
                 down = vertical == V_DOWN;
                 for (int i = 0; i < 16; i++)
                   for (int s = 0; s < 2; s++)
                     if (active[i]) begin
-                      good_next = good[i][s];
-                      bad_next  = bad[i][s];
-                      if (bad[i][s] - {1'b0, good[i][s]} > 6'd1) begin
-                        if (errs[i][s])
-                          bad_next = middle[i][s];
-                        else
-                          good_next = middle[i][s][4:0];
-                      end
+                      good_next = errs[i][s] ? good[i][s] : trim[i][s];
 
                       if (index != 7'(SEARCH_STEPS - 1)) begin
                         good[i][s] <= good_next;
-                        bad[i][s]  <= bad_next;
-                        trim[i][s] <= search_trial(good_next, bad_next, down);
+                        trim[i][s] <= search_trial(good_next, search_step >> 1, down);
                       end else if (!down) begin
                         upper[i][s] <= good_next;
-                        good[i][s]  <= 5'd31 - base[i][s];
-                        bad[i][s]   <= 6'd32;
-                        trim[i][s]  <= search_trial(5'd31 - base[i][s], 6'd32, 1'b1);
+                        good[i][s]  <= base[i][s];
+                        trim[i][s]  <= search_trial(base[i][s], 5'd16, 1'b1);
                       end else begin
-                        trim[i][s]    <= 5'(({1'b0, upper[i][s]} + {1'b0, 5'd31 - good_next}) >> 1);
-                        clipped[i][s] <= upper[i][s] == 5'd31 || good_next == 5'd31;
+                        trim[i][s]    <= 5'(({1'b0, upper[i][s]} + {1'b0, good_next}) >> 1);
+                        clipped[i][s] <= upper[i][s] == 5'd31 || good_next == 5'd0;
                       end
                     end
 

@@ -305,7 +305,6 @@ def test_checker_counts_planted_errors(tmp_path):
 # and slices at a threshold set by its trims, its SA offsets and its eye
 # centre. Code changes act at once, so the sequencer's discard is not tested
 # here.
-UI_PS = 500
 CROSSING_UI = 0.15
 TRIM_MV = 7.0
 EYE_MV = 60.0
@@ -315,8 +314,9 @@ SIDEBAND_WORDS = 4
 
 
 class Link:
-    def __init__(self, seed, out_of_range=None, dead_bit=None):
+    def __init__(self, seed, out_of_range=None, dead_bit=None, ui_ps=500):
         rng = random.Random(seed)
+        self.ui_ps = ui_ps
         self.rng = rng
         self.shift = [rng.randrange(8) for _ in range(16)]
         # Code 0 samples near a crossing, so that every bit has a bounded
@@ -338,7 +338,7 @@ class Link:
 
     def phase(self, bit, code, half):
         step = self.half_step_ps if half else self.step_ps[bit]
-        return (self.start_ps[bit] + code * step) / UI_PS
+        return (self.start_ps[bit] + code * step) / self.ui_ps
 
     def eye_codes(self, bit, half):
         return [code for code in range(64)
@@ -408,24 +408,25 @@ async def read_register(dut, address):
     return int(dut.reg_rdata.value)
 
 
-async def run_link(dut, link):
+async def run_link(dut, link, period):
     dead = 0 if link.dead_bit is None else 1 << link.dead_bit
     while True:
-        await Timer(2, unit="ns")
+        await Timer(period / 2, unit="ns")
         dut.wclk.value = 0xFFFF & ~dead
         link.transmit(int(dut.sb_mode.value))
         codes = fields(int(dut.dly_code.value), 6, 16)
         halves = fields(int(dut.dly_half.value), 1, 16)
         trims = list(zip(fields(int(dut.trim_a.value), 5, 16), fields(int(dut.trim_b.value), 5, 16)))
         received = link.receive(codes, halves, trims, int(dut.cal.value))
-        await Timer(1, unit="ns")
+        await Timer(period / 4, unit="ns")
         dut.rx_word.value = received
-        await Timer(1, unit="ns")
+        await Timer(period / 4, unit="ns")
         dut.wclk.value = 0
 
 
 async def train(dut, link, rate=0, limit=12000):
-    cocotb.start_soon(Clock(dut.rclk, 4, unit="ns").start())
+    period = 8 if rate else 4
+    cocotb.start_soon(Clock(dut.rclk, period, unit="ns").start())
     dut.rst_n.value = 0
     dut.wclk.value = 0
     dut.rx_word.value = 0
@@ -433,9 +434,11 @@ async def train(dut, link, rate=0, limit=12000):
     dut.reg_write.value = 0
     dut.reg_wdata.value = 0
     await Timer(1.1, unit="ns")
-    cocotb.start_soon(run_link(dut, link))
+    cocotb.start_soon(run_link(dut, link, period))
     await ClockCycles(dut.rclk, 8)
     dut.rst_n.value = 1
+    if rate:
+        await write_register(dut, 0x00, 0x2)
     await ClockCycles(dut.rclk, 4)
     await write_register(dut, 0x00, 0x1 | (rate << 1))
     for cycle in range(limit):
@@ -447,18 +450,17 @@ async def train(dut, link, rate=0, limit=12000):
     return status, cycle
 
 
-@cocotb.test()
-async def training_converges(dut):
-    link = Link(seed=11)
-    status, cycles = await train(dut, link)
-    dut._log.info(f"training took {cycles} rclk cycles, status 0x{status:05x}")
+async def check_training(dut, rate):
+    link = Link(seed=11, ui_ps=1000 if rate else 500)
+    status, cycles = await train(dut, link, rate)
+    dut._log.info(f"training at rate {rate} took {cycles} rclk cycles, status 0x{status:05x}")
     assert status & 0x3 == 0x1, f"status 0x{status:05x}"
     assert (status >> 4) & 0xF == 9
 
     for bit in range(16):
-        code_set = await read_register(dut, 0x20 + bit)
+        code_set = await read_register(dut, 0x20 + 16 * rate + bit)
         code, half = code_set & 0x3F, (code_set >> 6) & 1
-        assert half == (bit == 5), f"bit {bit} half {half}"
+        assert half == (rate == 1 or bit == 5), f"bit {bit} half {half}"
         eye = link.eye_codes(bit, half)
         run = [code in eye for code in range(code - 4, code + 5)]
         assert all(run), f"bit {bit} code {code} sits within 4 codes of a crossing"
@@ -481,6 +483,16 @@ async def training_converges(dut):
 
 
 @cocotb.test()
+async def training_2g(dut):
+    await check_training(dut, 0)
+
+
+@cocotb.test()
+async def training_1g(dut):
+    await check_training(dut, 1)
+
+
+@cocotb.test()
 async def offset_out_of_range(dut):
     link = Link(seed=11, out_of_range=(7, 1))
     status, _ = await train(dut, link)
@@ -496,6 +508,6 @@ async def no_strobe(dut):
     assert ((status >> 4) & 0xF, (status >> 8) & 0xF, (status >> 12) & 0xF) == (1, 2, 9)
 
 
-@pytest.mark.parametrize("case", ["training_converges", "offset_out_of_range", "no_strobe"])
+@pytest.mark.parametrize("case", ["training_2g", "training_1g", "offset_out_of_range", "no_strobe"])
 def test_training(tmp_path, case):
     run_cocotb("bw_rx", case, tmp_path)
