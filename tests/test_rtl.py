@@ -18,29 +18,75 @@ TESTS = Path(__file__).resolve().parent
 ROOT = TESTS.parent
 
 
+# SYNTHESIS IN THE BACKGROUND
+# Yosys takes most of this file's time on bw_rx, so both tops are started
+# when the module's first test runs and checked by the last tests.
+SYNTHESIS_SECONDS = 300
+
+
+@pytest.fixture(scope="module", autouse=True)
+def synthesis(request, tmp_path_factory):
+    wanted = any("synthesis" in item.name for item in request.session.items)
+    runs = {}
+    if wanted:
+        if shutil.which("yosys") is None:
+            pytest.fail("yosys is not on PATH")
+        sources = " ".join(str(path) for path in rtl.rtl_paths())
+        env = dict(os.environ, TMPDIR="/tmp")
+        for top in ("bw_tx", "bw_rx"):
+            folder = tmp_path_factory.mktemp(f"synth_{top}")
+            script = (f"read_slang {sources}; synth -top {top}; "
+                      "select -assert-none t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_*; "
+                      f"tee -q -o {folder / 'stat.txt'} stat")
+            process = subprocess.Popen(["yosys", "-q", "-p", script], cwd=folder, env=env,
+                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            runs[top] = (process, folder)
+    yield runs
+    for process, _ in runs.values():
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+
+
 # SIMULATION HELPERS
-def run_cocotb(toplevel, testcase, build_dir, parameters=None):
-    """Build toplevel with Icarus and run one cocotb test of this file; fails on any failed test."""
-    from cocotb_tools.runner import get_results, get_runner
+@pytest.fixture(scope="module")
+def builds(tmp_path_factory):
+    """Icarus builds of each toplevel, made once for this module."""
+    from cocotb_tools.runner import get_runner
 
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not on PATH")
-    runner = get_runner("icarus")
-    runner.build(
-        sources=[str(path) for path in rtl.rtl_paths()],
-        hdl_toplevel=toplevel,
-        build_args=["-g2012"],
-        parameters=parameters or {},
-        build_dir=str(build_dir),
-        always=True,
-    )
+    made = {}
+
+    def build(toplevel):
+        if toplevel not in made:
+            build_dir = tmp_path_factory.mktemp(toplevel)
+            runner = get_runner("icarus")
+            runner.build(
+                sources=[str(path) for path in rtl.rtl_paths()],
+                hdl_toplevel=toplevel,
+                build_args=["-g2012"],
+                build_dir=str(build_dir),
+                always=True,
+            )
+            made[toplevel] = runner, build_dir
+        return made[toplevel]
+
+    return build
+
+
+def run_cocotb(builds, toplevel, testcase, results_dir):
+    """Run one cocotb test of this file on a built toplevel; fails on any failed test."""
+    from cocotb_tools.runner import get_results
+
+    runner, build_dir = builds(toplevel)
     results = runner.test(
         test_module="test_rtl",
         hdl_toplevel=toplevel,
         testcase=testcase,
         build_dir=str(build_dir),
         test_dir=str(TESTS),
-        results_xml=str(Path(build_dir).resolve() / "results.xml"),
+        results_xml=str(Path(results_dir).resolve() / "results.xml"),
         extra_env={"PYTHONPATH": os.pathsep.join([str(ROOT), str(TESTS)])},
         seed=1,
     )
@@ -93,23 +139,6 @@ def test_reset_test_fails_when_the_compile_fails(tmp_path):
     testbench.write_text("module broken; initial begin $display(\"reset_unknown_outputs = 0\") end endmodule\n")
     with pytest.raises(RuntimeError, match="iverilog failed"):
         rtl.reset_unknown_outputs(tmp_path / "build", testbench=testbench)
-
-
-# SYNTHESIS
-@pytest.mark.parametrize("top", ["bw_tx", "bw_rx"])
-def test_synthesis_has_no_latch(tmp_path, top):
-    if shutil.which("yosys") is None:
-        pytest.fail("yosys is not on PATH")
-    sources = " ".join(str(path) for path in rtl.rtl_paths())
-    script = (f"read_slang {sources}; synth -top {top}; "
-              "select -assert-none t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_*; "
-              f"tee -o {tmp_path / 'stat.txt'} stat")
-    env = dict(os.environ, TMPDIR="/tmp")
-    result = subprocess.run(["yosys", "-q", "-p", script], cwd=tmp_path, env=env,
-                            capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    cells = re.search(r"^\s+(\d+) cells$", (tmp_path / "stat.txt").read_text(), re.M)
-    assert cells is not None and int(cells.group(1)) > 0
 
 
 # TX WORDS
@@ -186,8 +215,8 @@ async def tx_words(dut):
     assert int(dut.tx_word.value) == 0
 
 
-def test_tx_prbs_gearbox_and_framing(tmp_path):
-    run_cocotb("bw_tx", "tx_words", tmp_path)
+def test_tx_prbs_gearbox_and_framing(builds, tmp_path):
+    run_cocotb(builds, "bw_tx", "tx_words", tmp_path)
 
 
 def test_frame_pattern_rotations_are_distinct():
@@ -295,8 +324,8 @@ async def checker_counts(dut):
     assert int(dut.error_count.value) == 0xFFFF
 
 
-def test_checker_counts_planted_errors(tmp_path):
-    run_cocotb("bw_rx_bit", "checker_counts", tmp_path)
+def test_checker_counts_planted_errors(builds, tmp_path):
+    run_cocotb(builds, "bw_rx_bit", "checker_counts", tmp_path)
 
 
 # TRAINING AGAINST A WORD-LEVEL LINK
@@ -509,5 +538,19 @@ async def no_strobe(dut):
 
 
 @pytest.mark.parametrize("case", ["training_2g", "training_1g", "offset_out_of_range", "no_strobe"])
-def test_training(tmp_path, case):
-    run_cocotb("bw_rx", case, tmp_path)
+def test_training(builds, tmp_path, case):
+    run_cocotb(builds, "bw_rx", case, tmp_path)
+
+
+# SYNTHESIS
+@pytest.mark.parametrize("top", ["bw_tx", "bw_rx"])
+def test_synthesis_has_no_latch(synthesis, top):
+    process, folder = synthesis[top]
+    try:
+        output, _ = process.communicate(timeout=SYNTHESIS_SECONDS)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        pytest.fail(f"yosys on {top} did not finish within {SYNTHESIS_SECONDS} s")
+    assert process.returncode == 0, output
+    cells = re.search(r"^\s+(\d+) cells$", (folder / "stat.txt").read_text(), re.M)
+    assert cells is not None and int(cells.group(1)) > 0
