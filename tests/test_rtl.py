@@ -324,8 +324,57 @@ async def checker_counts(dut):
     assert int(dut.error_count.value) == 0xFFFF
 
 
+@cocotb.test()
+async def fifo_phases(dut):
+    # Words must pass in order, none repeated or dropped, at any strobe phase
+    # against rclk and after the strobe moves 0.55 word clocks later, as the
+    # largest code change with half set does at 2 Gb/s.
+    rng = random.Random(5)
+    dut.slip.value = 0
+    dut.offset.value = 0
+    dut.frame_window.value = 0
+    dut.count_enable.value = 0
+    dut.count_clear.value = 0
+    for phase in (0.0, 0.01, 1.0, 1.99, 2.0, 3.0, 3.99):
+        words = [rng.getrandbits(8) for _ in range(72)]
+        dut.rst_n.value = 0
+        dut.div_rst.value = 1
+        dut.wclk.value = 0
+        clock = cocotb.start_soon(Clock(dut.rclk, 4, unit="ns").start())
+        await ClockCycles(dut.rclk, 4)
+        dut.rst_n.value = 1
+        await RisingEdge(dut.rclk)
+        dut.div_rst.value = 0
+
+        async def strobe():
+            await Timer(phase + 4 - 1, unit="ns")
+            for k, word in enumerate(words):
+                dut.rx_word.value = word
+                await Timer(1, unit="ns")
+                dut.wclk.value = 1
+                await Timer(2, unit="ns")
+                dut.wclk.value = 0
+                await Timer(1 + (2.2 if k == 36 else 0), unit="ns")
+
+        feeder = cocotb.start_soon(strobe())
+        data = []
+        for _ in range(len(words) + 8):
+            await RisingEdge(dut.rclk)
+            data.append(int(dut.data.value))
+        await feeder
+        clock.cancel()
+
+        starts = [k for k in range(len(data) - 4) if data[k:k + 4] == words[8:12]]
+        assert len(starts) == 1, f"phase {phase} ns"
+        assert data[starts[0]:starts[0] + 56] == words[8:64], f"phase {phase} ns"
+
+
 def test_checker_counts_planted_errors(builds, tmp_path):
     run_cocotb(builds, "bw_rx_bit", "checker_counts", tmp_path)
+
+
+def test_fifo_keeps_word_order_at_any_phase(builds, tmp_path):
+    run_cocotb(builds, "bw_rx_bit", "fifo_phases", tmp_path)
 
 
 # TRAINING AGAINST A WORD-LEVEL LINK
@@ -360,6 +409,7 @@ class Link:
             self.offset_mv[bit][side] = 150.0
         self.centre_mv = [rng.uniform(-15, 15) for _ in range(16)]
         self.dead_bit = dead_bit
+        self.stuck_bit = None
         self.prbs = [measure.prbs7(127 * 8, seed) for seed in rtl.PRBS_SEEDS]
         self.streams = [[] for _ in range(16)]
         self.modes = deque([0] * (SIDEBAND_WORDS + 1))
@@ -413,6 +463,8 @@ class Link:
                     level = EYE_MV if sent else -EYE_MV
                     decision = level + self.centre_mv[bit] + offset > threshold
                 value |= int(decision) << j
+            if bit == self.stuck_bit:
+                value = 0xFF
             words |= value << (8 * bit)
         return words
 
@@ -509,11 +561,39 @@ async def check_training(dut, rate):
         seen.append(data[0])
     first = seen.index(pattern[0])
     assert seen[first:first + 4] == pattern
+    return link
+
+
+async def check_errors_and_override(dut, link):
+    # PRBS7 check after training: clean, then one bit stuck high
+    await write_register(dut, 0x00, 0x20)
+    await ClockCycles(dut.rclk, 40)
+    for bit in range(16):
+        await write_register(dut, 0x40 + bit, 0)
+    await ClockCycles(dut.rclk, 64)
+    assert [await read_register(dut, 0x40 + bit) for bit in range(16)] == [0] * 16
+    link.stuck_bit = 3
+    await ClockCycles(dut.rclk, 64)
+    counts = [await read_register(dut, 0x40 + bit) for bit in range(16)]
+    # 64 stuck words less the link and FIFO latency, plus the reads before bit 3's
+    assert 8 * 56 <= counts[3] <= 8 * 72 and counts[:3] + counts[4:] == [0] * 15, counts
+    await write_register(dut, 0x40 + 3, 0)
+    assert await read_register(dut, 0x40 + 3) < 8 * 8
+
+    # Override drives CODES[rate] to the pins
+    await write_register(dut, 0x20 + 2, (5 << 12) | (27 << 7) | (1 << 6) | 41)
+    await write_register(dut, 0x00, 0x10)
+    await ClockCycles(dut.rclk, 2)
+    assert fields(int(dut.dly_code.value), 6, 16)[2] == 41
+    assert fields(int(dut.dly_half.value), 1, 16)[2] == 1
+    assert fields(int(dut.trim_a.value), 5, 16)[2] == 27
+    assert fields(int(dut.trim_b.value), 5, 16)[2] == 5
 
 
 @cocotb.test()
 async def training_2g(dut):
-    await check_training(dut, 0)
+    link = await check_training(dut, 0)
+    await check_errors_and_override(dut, link)
 
 
 @cocotb.test()
