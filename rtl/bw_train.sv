@@ -235,14 +235,47 @@ module bw_train #(
     end
   end
 
-  function automatic logic [4:0] search_trial(input logic [4:0] start, input logic [4:0] step, input logic down);
-    logic [5:0] sum;
-    sum = {1'b0, start} + {1'b0, step};
-    if (down)
-      search_trial = (start < step) ? 5'd0 : start - step;
+  // One trial adder per SA. The step and its direction are common to all SAs:
+  // 16 up after the start check, 16 down after the last upward step, and
+  // otherwise the next smaller step in the current direction.
+  logic       search_last;
+  logic       trial_down;
+  logic [5:0] trial_operand;
+  logic [4:0] good_next   [16][2];
+  logic [4:0] trial_start [16][2];
+  logic [4:0] trial       [16][2];
+
+  assign search_last = index == 7'(SEARCH_STEPS - 1);
+
+  function automatic logic [4:0] clamp_trial(input logic [5:0] sum, input logic down);
+    if (sum > 6'd31)
+      clamp_trial = down ? 5'd0 : 5'd31;
     else
-      search_trial = sum[5] ? 5'd31 : sum[4:0];
+      clamp_trial = 5'(sum);
   endfunction
+
+  always_comb begin
+    logic [4:0] trial_step;
+
+    if (vertical == V_CHECK) begin
+      trial_step = 5'd16;
+      trial_down = 1'b0;
+    end else if (vertical == V_UP && search_last) begin
+      trial_step = 5'd16;
+      trial_down = 1'b1;
+    end else begin
+      trial_step = search_step >> 1;
+      trial_down = vertical == V_DOWN;
+    end
+    trial_operand = trial_down ? -{1'b0, trial_step} : {1'b0, trial_step};
+
+    for (int i = 0; i < 16; i++)
+      for (int s = 0; s < 2; s++) begin
+        good_next[i][s]   = (vertical == V_CHECK || !errs[i][s]) ? trim[i][s] : good[i][s];
+        trial_start[i][s] = (vertical == V_UP && search_last) ? base[i][s] : good_next[i][s];
+        trial[i][s]       = clamp_trial({1'b0, trial_start[i][s]} + trial_operand, trial_down);
+      end
+  end
 
   // FIRST FAILING BIT AND SIDE
   // Bits are taken in ascending order, and SA a before SA b within a bit.
@@ -574,39 +607,33 @@ module bw_train #(
                       if (active[i]) begin
                         base[i][s] <= trim[i][s];
                         good[i][s] <= trim[i][s];
-                        trim[i][s] <= search_trial(trim[i][s], 5'd16, 1'b0);
+                        trim[i][s] <= trial[i][s];
                       end
                 end
               end
 
               default: begin
-                logic [4:0] good_next;
-                logic       down;
-
-                down = vertical == V_DOWN;
                 for (int i = 0; i < 16; i++)
                   for (int s = 0; s < 2; s++)
                     if (active[i]) begin
-                      good_next = errs[i][s] ? good[i][s] : trim[i][s];
-
-                      if (index != 7'(SEARCH_STEPS - 1)) begin
-                        good[i][s] <= good_next;
-                        trim[i][s] <= search_trial(good_next, search_step >> 1, down);
-                      end else if (!down) begin
-                        upper[i][s] <= good_next;
+                      if (!search_last) begin
+                        good[i][s] <= good_next[i][s];
+                        trim[i][s] <= trial[i][s];
+                      end else if (vertical == V_UP) begin
+                        upper[i][s] <= good_next[i][s];
                         good[i][s]  <= base[i][s];
-                        trim[i][s]  <= search_trial(base[i][s], 5'd16, 1'b1);
+                        trim[i][s]  <= trial[i][s];
                       end else begin
-                        trim[i][s]    <= 5'(({1'b0, upper[i][s]} + {1'b0, good_next}) >> 1);
-                        clipped[i][s] <= upper[i][s] == 5'd31 || good_next == 5'd0;
+                        trim[i][s]    <= 5'(({1'b0, upper[i][s]} + {1'b0, good_next[i][s]}) >> 1);
+                        clipped[i][s] <= upper[i][s] == 5'd31 || good_next[i][s] == 5'd0;
                       end
                     end
 
-                if (index != 7'(SEARCH_STEPS - 1)) begin
+                if (!search_last) begin
                   index   <= index + 7'd1;
                   measure <= M_DISCARD;
                   counter <= 5'(DISCARD);
-                end else if (!down) begin
+                end else if (vertical == V_UP) begin
                   vertical <= V_DOWN;
                   index    <= 7'd0;
                   measure  <= M_DISCARD;
