@@ -108,6 +108,11 @@ module bw_train #(
     V_CHECK, V_UP, V_DOWN
   } vertical_t;
 
+  // Every trim changes at one place, by one of these actions
+  typedef enum logic [2:0] {
+    TRIM_HOLD, TRIM_MID, TRIM_LOAD, TRIM_CAL, TRIM_TRIAL, TRIM_CENTRE
+  } trim_action_t;
+
   state_t     state;
   measure_t   measure;
   vertical_t  vertical;
@@ -339,8 +344,17 @@ module bw_train #(
 
   assign frame_window = 16'({FRAME_PATTERN, FRAME_PATTERN} >> index[5:3]);
 
+  // Calibration decides the trim bit index - 1 and sets the one below it
+  logic [4:0] cal_test;
+  logic [4:0] cal_next;
+
+  assign cal_test = 5'(6'd1 << (index - 7'd1));
+  assign cal_next = (index >= 7'd2) ? 5'(6'd1 << (index - 7'd2)) : 5'd0;
+
   // SEQUENCER
   always_ff @(posedge clk) begin
+    trim_action_t trim_action;
+
     if (!rst_n) begin
       state          <= ST_IDLE;
       measure        <= M_IDLE;
@@ -392,6 +406,7 @@ module bw_train #(
         end
       end
     end else begin
+      trim_action = TRIM_HOLD;
       word_phase   <= word_phase + 2'd1;
       store        <= 1'b0;
       window_clear <= 1'b0;
@@ -451,11 +466,10 @@ module bw_train #(
           if (!training)
             sb_mode <= check ? MODE_PRBS : MODE_USER;
           if (override) begin
+            trim_action = TRIM_LOAD;
             for (int i = 0; i < 16; i++) begin
               code[i]       <= stored_codes[23*i +: 6];
               half[i]       <= stored_codes[23*i + 6];
-              trim[i][0]    <= stored_codes[23*i + 7 +: 5];
-              trim[i][1]    <= stored_codes[23*i + 12 +: 5];
               slip_bit[i]   <= stored_codes[23*i + 17 +: 3];
               offset_bit[i] <= stored_codes[23*i + 20 +: 2];
               clipped[i][0] <= stored_codes[23*i + 22];
@@ -483,9 +497,7 @@ module bw_train #(
             measure  <= M_DISCARD;
             counter  <= 5'(DISCARD);
             measure_length <= 5'(CAL_COUNT);
-            for (int i = 0; i < 16; i++)
-              for (int s = 0; s < 2; s++)
-                trim[i][s] <= 5'd16;
+            trim_action    = TRIM_MID;
           end else if (step_timer == timeout(STEP_START) - 13'd1) begin
             state     <= ST_FAIL;
             failed    <= 1'b1;
@@ -502,12 +514,7 @@ module bw_train #(
               fail_code <= FAIL_STROBE;
               fail_bit  <= first_no_words;
             end else if (index != 7'd0) begin
-              for (int i = 0; i < 16; i++)
-                for (int s = 0; s < 2; s++) begin
-                  trim[i][s][index - 7'd1] <= wants_higher[i][s];
-                  if (index != 7'd1)
-                    trim[i][s][index - 7'd2] <= 1'b1;
-                end
+              trim_action = TRIM_CAL;
               index   <= index - 7'd1;
               measure <= M_DISCARD;
               counter <= 5'(DISCARD);
@@ -607,8 +614,8 @@ module bw_train #(
                       if (active[i]) begin
                         base[i][s] <= trim[i][s];
                         good[i][s] <= trim[i][s];
-                        trim[i][s] <= trial[i][s];
                       end
+                  trim_action = TRIM_TRIAL;
                 end
               end
 
@@ -618,16 +625,17 @@ module bw_train #(
                     if (active[i]) begin
                       if (!search_last) begin
                         good[i][s] <= good_next[i][s];
-                        trim[i][s] <= trial[i][s];
                       end else if (vertical == V_UP) begin
                         upper[i][s] <= good_next[i][s];
                         good[i][s]  <= base[i][s];
-                        trim[i][s]  <= trial[i][s];
                       end else begin
-                        trim[i][s]    <= 5'(({1'b0, upper[i][s]} + {1'b0, good_next[i][s]}) >> 1);
                         clipped[i][s] <= upper[i][s] == 5'd31 || good_next[i][s] == 5'd0;
                       end
                     end
+                if (search_last && vertical == V_DOWN)
+                  trim_action = TRIM_CENTRE;
+                else
+                  trim_action = TRIM_TRIAL;
 
                 if (!search_last) begin
                   index   <= index + 7'd1;
@@ -804,12 +812,23 @@ module bw_train #(
           half[i]       <= rate;
           slip_bit[i]   <= '0;
           offset_bit[i] <= '0;
-          for (int s = 0; s < 2; s++) begin
-            trim[i][s]    <= 5'd16;
+          for (int s = 0; s < 2; s++)
             clipped[i][s] <= 1'b0;
-          end
         end
+        trim_action = TRIM_MID;
       end
+
+      // TRIM UPDATE
+      for (int i = 0; i < 16; i++)
+        for (int s = 0; s < 2; s++)
+          case (trim_action)
+            TRIM_MID:    trim[i][s] <= 5'd16;
+            TRIM_LOAD:   trim[i][s] <= stored_codes[23*i + 7 + 5*s +: 5];
+            TRIM_CAL:    trim[i][s] <= (trim[i][s] & ~cal_test) | (wants_higher[i][s] ? cal_test : 5'd0) | cal_next;
+            TRIM_TRIAL:  if (active[i]) trim[i][s] <= trial[i][s];
+            TRIM_CENTRE: if (active[i]) trim[i][s] <= 5'(({1'b0, upper[i][s]} + {1'b0, good_next[i][s]}) >> 1);
+            default: ;
+          endcase
     end
   end
 
