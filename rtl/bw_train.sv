@@ -43,6 +43,7 @@ module bw_train #(
   localparam int DIV_RESET_CYCLES = 16;
   localparam int DISCARD          = 8;
   localparam int MODE_DISCARD     = 16;   // sideband, TX pipeline and link on top of the discard
+  localparam int JUMP_DISCARD     = 16;   // first measurement after a code jump
   localparam int COUNT            = 8;
   localparam int CAL_COUNT        = 4;    // 16 decisions of each SA
   localparam int COARSE_CODES     = 16;
@@ -50,6 +51,12 @@ module bw_train #(
   localparam int FINE_MARGIN      = 4;
   localparam int FRAME_HOLD       = 8;
   localparam int SETTLE           = 8;
+
+  // The SA checks span 14 bits, so after a code change their first counted
+  // word can still hold old-code bits from 1.75 words back, which lands past
+  // the discard of 8 at the longest latency. A jump of many codes can cross a
+  // UI, where those bits make errors that the new code does not, so the first
+  // measurement after a jump discards 16 instead.
 
   // Fine timing reaches the erroring coarse codes on either side of the
   // candidate, one code past the three that would otherwise be scanned,
@@ -589,7 +596,7 @@ module bw_train #(
             active  <= active & window_found;
             index   <= 7'd1;
             measure <= M_DISCARD;
-            counter <= 5'(DISCARD);
+            counter <= 5'(JUMP_DISCARD);
           end else if (measured) begin
             case (vertical)
               V_CHECK: begin
@@ -654,7 +661,7 @@ module bw_train #(
                   index        <= '0;
                   window_clear <= 1'b1;
                   measure      <= M_DISCARD;
-                  counter      <= 5'(DISCARD);
+                  counter      <= 5'(JUMP_DISCARD);
                   last_index   <= '0;
                   for (int i = 0; i < 16; i++)
                     if (active[i])
@@ -713,7 +720,7 @@ module bw_train #(
             index        <= '0;
             window_clear <= 1'b1;
             measure      <= M_DISCARD;
-            counter      <= 5'(DISCARD);
+            counter      <= 5'(JUMP_DISCARD);
             for (int i = 0; i < 16; i++)
               if (open_bits[i]) begin
                 code[i] <= '0;

@@ -381,13 +381,15 @@ def test_fifo_keeps_word_order_at_any_phase(builds, tmp_path):
 # A small stand-in for the link: each DQ bit samples its serial stream at a
 # phase set by its delay code, errs at random within 0.15 UI of a crossing,
 # and slices at a threshold set by its trims, its SA offsets and its eye
-# centre. Code changes act at once, so the sequencer's discard is not tested
-# here.
+# centre. Codes, trims and cal reach the decisions 3 words after the logic
+# changes them, which with the FIFO puts the whole latency near the 6.5 word
+# clocks that the discard is sized for.
 CROSSING_UI = 0.15
 TRIM_MV = 7.0
 EYE_MV = 60.0
 NOISE_MV = 1.0
 LINK_WORDS = 2
+CONTROL_WORDS = 3
 SIDEBAND_WORDS = 4
 
 
@@ -491,14 +493,18 @@ async def read_register(dut, address):
 
 async def run_link(dut, link, period):
     dead = 0 if link.dead_bit is None else 1 << link.dead_bit
+    controls = deque()
     while True:
         await Timer(period / 2, unit="ns")
         dut.wclk.value = 0xFFFF & ~dead
         link.transmit(int(dut.sb_mode.value))
-        codes = fields(int(dut.dly_code.value), 6, 16)
-        halves = fields(int(dut.dly_half.value), 1, 16)
-        trims = list(zip(fields(int(dut.trim_a.value), 5, 16), fields(int(dut.trim_b.value), 5, 16)))
-        received = link.receive(codes, halves, trims, int(dut.cal.value))
+        controls.append((fields(int(dut.dly_code.value), 6, 16),
+                         fields(int(dut.dly_half.value), 1, 16),
+                         list(zip(fields(int(dut.trim_a.value), 5, 16), fields(int(dut.trim_b.value), 5, 16))),
+                         int(dut.cal.value)))
+        if len(controls) > CONTROL_WORDS:
+            controls.popleft()
+        received = link.receive(*controls[0])
         await Timer(period / 4, unit="ns")
         dut.rx_word.value = received
         await Timer(period / 4, unit="ns")
