@@ -44,7 +44,6 @@ module bw_rx (
   logic [367:0] stored_codes;
   logic [367:0] trained_codes;
   logic         store;
-  logic         training;
   logic         count_enable;
   logic [17:0]  status;
   logic [47:0]  slip;
@@ -95,7 +94,6 @@ module bw_rx (
     .rx_valid     (rx_valid),
     .frame_window (frame_window),
     .count_enable (count_enable),
-    .training     (training),
     .store        (store),
     .trained_codes(trained_codes),
     .status       (status)

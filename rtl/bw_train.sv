@@ -33,7 +33,6 @@ module bw_train #(
   output logic         rx_valid,
   output logic [15:0]  frame_window,
   output logic         count_enable,   // ERRORS may count
-  output logic         training,
   output logic         store,          // write trained_codes into CODES[rate]
   output logic [367:0] trained_codes,
   output logic [17:0]  status
@@ -104,7 +103,7 @@ module bw_train #(
   // STATES
   typedef enum logic [3:0] {
     ST_IDLE, ST_DIV_RESET, ST_WAIT_WORDS, ST_CAL, ST_COARSE, ST_VERTICAL,
-    ST_FINE, ST_FRAME, ST_SETTLE, ST_STORE, ST_DONE, ST_FAIL
+    ST_FINE, ST_FRAME, ST_FINE_RESULT, ST_STORE, ST_DONE, ST_FAIL
   } state_t;
 
   typedef enum logic [1:0] {
@@ -138,6 +137,7 @@ module bw_train #(
   logic [1:0] word_phase;
   logic       check_settled;
   logic [4:0] check_wait;
+  logic       training;
 
   // WORKING CODE SET
   logic [5:0] code     [16];
@@ -413,7 +413,7 @@ module bw_train #(
         end
       end
     end else begin
-      trim_action = TRIM_HOLD;
+      trim_action  = TRIM_HOLD;
       word_phase   <= word_phase + 2'd1;
       store        <= 1'b0;
       window_clear <= 1'b0;
@@ -470,8 +470,7 @@ module bw_train #(
       // SEQUENCE
       case (state)
         ST_IDLE, ST_DONE, ST_FAIL: begin
-          if (!training)
-            sb_mode <= check ? MODE_PRBS : MODE_USER;
+          sb_mode <= check ? MODE_PRBS : MODE_USER;
           if (override) begin
             trim_action = TRIM_LOAD;
             for (int i = 0; i < 16; i++) begin
@@ -496,13 +495,13 @@ module bw_train #(
 
         ST_WAIT_WORDS: begin
           if (&started) begin
-            state    <= ST_CAL;
-            step     <= STEP_CAL;
-            step_timer <= '0;
-            cal      <= 1'b1;
-            index    <= 7'd5;
-            measure  <= M_DISCARD;
-            counter  <= 5'(DISCARD);
+            state          <= ST_CAL;
+            step           <= STEP_CAL;
+            step_timer     <= '0;
+            cal            <= 1'b1;
+            index          <= 7'd5;
+            measure        <= M_DISCARD;
+            counter        <= 5'(DISCARD);
             measure_length <= 5'(CAL_COUNT);
             trim_action    = TRIM_MID;
           end else if (step_timer == timeout(STEP_START) - 13'd1) begin
@@ -693,14 +692,14 @@ module bw_train #(
                 if (active[i] && code[i] < fine_high[i])
                   code[i] <= code[i] + 6'd1;
             end else begin
-              state <= ST_SETTLE;
+              state <= ST_FINE_RESULT;
               index <= '0;
             end
           end
         end
 
         // Takes the fine result, after the trackers saw the last code
-        ST_SETTLE: begin
+        ST_FINE_RESULT: begin
           for (int i = 0; i < 16; i++)
             if (active[i] && window_found[i])
               code[i] <= 6'(({1'b0, window_low[i]} + {1'b0, window_high[i]}) >> 1);
