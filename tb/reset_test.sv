@@ -143,7 +143,7 @@ module reset_test;
 
     repeat (RUN_CYCLES) @(posedge rclk);
     $display("reset_unknown_outputs = %0d", unknown);
-    $finish;
+    $finish(0);
   end
 
 endmodule

@@ -16,7 +16,7 @@ The logic of the slice is synthesisable SystemVerilog in rtl/, one module a file
 
 ## Transmit side
 
-The user registers capture `user_data` on `tx_uclk`. Both clocks rise together, so the word clock sees a changed copy of the user clock's toggle bit in the first of its two cycles, and sends the low byte of each DQ bit's 16-bit word then, and the high byte in the next cycle. Every DQ bit has its own PRBS7 generator and seed. Bit 0 starts from 0x7F, and the others start from states 39 steps apart along the sequence, so neighbours never carry the same bits at once. The framing pattern is 0xE5446DD4, sent from bit 0. All 32 of its 8-bit windows differ, so each single word of it gives its position, and its longest run is three bits. Pattern word 0 goes out in the slot of a user word's low byte. `tx_word` is a register output.
+The user registers capture `user_data` on `tx_uclk`. Both clocks rise together, so the word clock sees a changed copy of the user clock's toggle bit in the first of its two cycles, and sends the low byte of each DQ bit's 16-bit word then, and the high byte in the next cycle. Every DQ bit has its own PRBS7 generator and seed. Bit 0 starts from 0x7F, and the others start from states 39 steps apart along the sequence, so that neighbours differ. The framing pattern is 0xE5446DD4, sent from bit 0. All 32 of its 8-bit windows differ, so each single word of it gives its position, and its longest run is three bits. Pattern word 0 goes out in the slot of a user word's low byte. `tx_word` is a register output.
 
 | `sb_mode` | `tx_word` of every DQ bit |
 |---|---|
@@ -29,16 +29,20 @@ The user registers capture `user_data` on `tx_uclk`. Both clocks rise together, 
 
 Each bit's words are captured on the rising edge of its own `wclk` into a 4-word FIFO. The write side is reset from `div_rst` through a reset synchroniser in the `wclk` domain, so it is held at once and released on the second strobe edge. The write pointer crosses into `rclk` in Gray code through two flip-flops. The read pointer starts on the first pointer change and then advances on every `rclk` edge without looking at the synchroniser again. Because `rclk` is locked in frequency to the strobe, a late synchroniser sample can then never repeat or drop a word. A word counts as arrived when the synchronised pointer has moved, and a bit whose strobe stops delivers no arrived words even though its read pointer keeps running.
 
+Each word is read 2 to 3 word clocks after it was written. Training starts every bit at code 0, the shortest strobe delay, so later codes move the writes later and only close that gap. A move of 3 ns (0.75 word clocks at 2 Gb/s, more than the delay line's range with `half` set) still leaves 1.25 word clocks between a write and its read.
+
 The read offset delays the FIFO output by 0 to 3 words in four history registers. We placed it behind the FIFO because a 4-word FIFO read at an arbitrary `rclk` phase has only two read distances that are safe at every phase, and an offset in its read pointer would read a word while it is overwritten. The bit slip then takes 8 consecutive bits from the pair of the offset word and the one before it.
 
 The PRBS7 check sees the FIFO output at offset 0, unregistered, so that a word is scored in the cycle it leaves the FIFO. Every bit must equal the sum of the bits 6 and 7 before it, and a bit that ends seven zeros in a row is an error too. The same rule is applied to the SA a decisions (even bits) and the SA b decisions (odd bits) on their own, because PRBS7 decimated by two is PRBS7 again. A stuck SA therefore shows on its own side only.
 
-| Input | Whole stream errors | SA a flag | SA b flag |
+The checker test counts over 100 words of each stream below, on bw_rx_bit with its FIFO.
+
+| Stream | Whole-stream errors | Words flagged on the stuck side | Words flagged on the other side |
 |---|---|---|---|
-| clean PRBS7 | 0 | never | never |
-| one flipped bit | 3 | | |
-| stuck low or stuck high | every bit | every word | every word |
-| SA a stuck, SA b clean | | every word | never |
+| clean PRBS7 | 0 | 0 | 0 |
+| nine isolated 0-to-1 flips | 27 | not checked | not checked |
+| all bits stuck low, or stuck high | 800 | 100 | 100 |
+| SA a or SA b stuck low or high, four cases | more than 0 | 100 | 0 |
 
 ## Registers
 
@@ -53,17 +57,22 @@ Idle and wake are stored and have no action yet. With override set and no traini
 
 ## Training
 
-Writing CTRL with start set begins training at the rate written with it. The sequencer counts on `rclk`, one word clock a cycle at either rate. Every measurement discards 8 word clocks after the change that it follows and then counts the arrived words over 8 word clocks (4 in calibration), and a change of `sb_mode` discards 16 to cover the sideband's 4 and the TX pipeline. All 16 bits and all 32 SAs are measured at once.
+Writing CTRL with start set begins training at the rate written with it. The sequencer counts on `rclk`, one word clock a cycle at either rate. Every measurement discards 8 word clocks after the change that it follows and then counts the arrived words over 8 word clocks (4 in calibration). A measurement takes one more cycle to hand over its result, so it lasts 17 word clocks (13 in calibration). All 16 bits and all 32 SAs are measured at once.
+
+Two kinds of change discard 16 word clocks instead of 8:
+
+- A change of `sb_mode`, which adds the sideband's 4 word clocks and the TX pipeline to the latency.
+- The first measurement after a jump of many codes (the start of a rescan, the start of vertical centring and the start of fine timing). The SA checks span 14 bits, so at the longest latency their first counted word can still hold old-code bits from 1.75 words back. A jump can cross a UI, and those bits then make errors that the new code does not.
 
 | Step | What happens | Word clocks |
 |---|---|---|
-| 1 start | `fe_en` high, `div_rst` high for 16 cycles, wait until every FIFO has a word | about 22 |
+| 1 start | `fe_en` high, `div_rst` high for 16 cycles, wait until every FIFO has a word | 22 |
 | 2 offset calibration | `cal` high, DQ low, each trim found MSB first from 16 decisions by majority, then a check at the final code | 6 x 13 = 78 |
 | 3 coarse timing | PRBS7, codes 0, 4, ... 60 | 25 + 15 x 17 = 280 |
-| 4 vertical centring | at the coarse centre, start check, upper limit in 5 steps, lower limit in 5 steps, centre | 1 + 11 x 17 = 188 |
-| 5 fine timing | every code from 4 below to 4 above the coarse run | up to 64 x 17 = 1088 |
-| 6 rescan | steps 3 to 5 with `half` set, for the bits left without a window | up to 272 + 188 + 1088 = 1548 |
-| 7 framing | framing pattern, shifts 0 to 7 for 8 cycles each, then slip and offset | about 82 |
+| 4 vertical centring | at the coarse centre, start check, upper limit in 5 steps, lower limit in 5 steps, centre | 1 + 25 + 10 x 17 = 196 |
+| 5 fine timing | every code from 4 below to 4 above the coarse run | up to 25 + 63 x 17 = 1096 |
+| 6 rescan | steps 3 to 5 with `half` set, for the bits left without a window | up to 1 + 280 + 196 + 1096 = 1573 |
+| 7 framing | framing pattern, shifts 0 to 7 for 8 cycles each, then slip and offset | 81 |
 | 8 store | 8 cycles for the word path to settle, then CODES[rate] written | 9 |
 
 A trim's sense is kept in the parameter TRIM_RAISES_THRESHOLD of bw_train: a higher code makes a 1 rarer at zero input. A calibration step keeps its trial bit when the majority of the decisions that arrived is 1. After the fifth step the final code is measured once more, and an SA fails if it sits at code 31 and still decides 1 by majority, or at code 0 and still decides 0.
@@ -76,23 +85,33 @@ Framing compares each bit's last two words with two pattern words at shift 0 to 
 
 ### Training time
 
-The counts above give at most 1747 word clocks for one pass without a rescan and 3296 with one. That is 13.2 us at 2 Gb/s with a rescan and 14.0 us at 1 Gb/s, or 27.2 us for both rates at the longest fine scans, against 40 us. The tests' word-level link (below) trained in 2038 word clocks (8.2 us) at 2 Gb/s with one bit rescanned, and in 1152 word clocks (9.2 us) at 1 Gb/s.
+The counts above give at most 1763 word clocks for a training without a rescan and 3336 with one, both at the longest fine scans. That is 13.3 us at 2 Gb/s with a rescan and 14.1 us at 1 Gb/s, or 27.5 us for both rates, against 40 us. The register writes that start each rate add a few cycles. The tests' word-level link (below) trained in 2078 word clocks (8.3 us) at 2 Gb/s with one bit rescanned and a 36-code fine scan, and in 1168 word clocks (9.3 us) at 1 Gb/s. Those runs took 22, 78, 280 and 196 word clocks for steps 1 to 4, 81 for framing and 9 for the store, as counted above.
 
 ### Status and time-outs
 
-Every step has a time-out counted on `rclk` from the start of the step, about twice its own count, and its expiry sets fail code 6 with the step.
+A failure stops the training with the step field at the failing step. The failing bit is the lowest one that fails, and SA a comes before SA b within a bit. During a rescan the step field reads 6 throughout.
 
-| Fail code | Meaning | Step | Time-out (rclk cycles) |
-|---|---|---|---|
-| 1 | offset beyond the trim range, with bit and side | 1 start | 256 |
-| 2 | no strobe: no word arrives at start, or none in a measurement | 2 calibration | 256 |
-| 3 | no bounded window even after the rescan (at 1 Gb/s, after the first pass) | 3 coarse timing | 512 |
-| 4 | the starting trim errs in vertical centring, with bit and side | 4 vertical centring | 512 |
-| 5 | framing pattern not found | 5 fine timing | 2048 |
-| 6 | time-out of the step in the step field | 6 rescan | 4095 |
-| | | 7 framing | 256 |
+| Fail code | Meaning |
+|---|---|
+| 1 | offset beyond the trim range, with bit and side |
+| 2 | no strobe: a FIFO has no word by the start time-out, or a bit delivers none in a measurement |
+| 3 | no bounded window even after the rescan (at 1 Gb/s, after the one pass) |
+| 4 | the starting trim errs in vertical centring, with bit and side |
+| 5 | framing pattern not found |
+| 6 | time-out of the step in the step field |
 
-The failing bit is the lowest one that fails, and SA a comes before SA b within a bit. During a rescan the step field reads 6 throughout.
+Every step has a time-out counted on `rclk` from its start. Each is about twice the step's longest count, which is the same number of `rclk` cycles at 1 Gb/s as at 2 Gb/s. At start the time-out gives fail code 2 instead of 6.
+
+| Step | Time-out (rclk cycles) |
+|---|---|
+| 1 start | 256 |
+| 2 offset calibration | 256 |
+| 3 coarse timing | 512 |
+| 4 vertical centring | 512 |
+| 5 fine timing | 2048 |
+| 6 rescan | 4095 |
+| 7 framing | 256 |
+| 8 store | 16 |
 
 ## Verification
 
@@ -104,14 +123,23 @@ tests/test_rtl.py runs on Icarus 13, with cocotb 2.1 for the benches that drive 
 | reset test with an unknown input | `rx_word` or `user_data` left unknown reaches the count |
 | TX words | each DQ bit's stream equals measure.prbs7 from its seed, gearbox order, pattern word 0 in a low-byte slot |
 | checker | planted flips, stuck-low and stuck-high streams, each side stuck alone in both orders, saturation |
+| FIFO | words in order, none repeated or dropped, at seven strobe phases against `rclk` (0 to 3.99 ns of 4 ns) and after the strobe moves 2.2 ns later |
 | training | a word-level link at 2 Gb/s (one bit needs the rescan) and at 1 Gb/s, an SA offset of 150 mV (code 1, bit 7, SA b), a bit with no strobe (code 2) |
+| after training | ERRORS stay 0 on a clean link, count one stuck bit alone and clear on a write, override drives CODES to the pins |
 | synthesis | Yosys read_slang and synth of bw_tx and bw_rx with no latch |
 
-The tests' link stands in for the model only to exercise the sequencer. Each bit samples its stream at a phase set by its code, decides at random within 0.15 UI of a crossing, and slices at a threshold of 7 mV a trim step against its SA offsets and its eye centre. Code changes act at once there, so the discard counts are checked against the pipeline only by the logic bench around the link model.
+The tests' link stands in for the model only to exercise the sequencer. Each bit samples its stream at a phase set by its code (12 ps steps, 6 ps on bit 5, 32 ps with `half`), decides at random within 0.15 UI of a crossing, and slices at a threshold of 7 mV a trim step against its SA offsets (within 40 mV) and its eye centre (within 15 mV) with a 60 mV eye. Codes, trims and `cal` reach the decisions 3 words after they change. With 9 words the 2 Gb/s training fails, so the test does see a latency beyond the discard. The sequencer meets the real pipeline only in the logic bench around the link model, which was not run here. No gate-level simulation was run.
 
 ## Size
 
-Yosys synth gives about 34000 generic cells for bw_rx, 10000 of them in the 16 word paths and 17700 in the sequencer, with about 5000 flip-flops. The code sets (736 flip-flops), the FIFOs and offset registers (1024) and the per-SA search state make up most of them. This is well above the few thousand cells that the logic was meant to stay within.
+We synthesised both tops with Yosys (read_slang, synth, dfflibmap and abc on the sky130_fd_sc_hd typical library). The OpenROAD flow was not run here.
+
+| Top | Cells | Flip-flops | Cell area (um2) |
+|---|---|---|---|
+| bw_tx | 1683 | 579 | 18182 |
+| bw_rx | 26675 | 4817 | 252204 |
+
+This is far above the few thousand cells that the RX logic was meant to stay within, and the flip-flops alone exceed it. The register map and the word paths need about 3200 of them: the two code sets (736), the working code set that drives the pins (384), and in each bit's word path the FIFO, the offset history, the check history, the error count and the pointers (132 a bit, 2112 in all). Training all 16 bits and 32 SAs at once adds about 1500 for the search state, the fine ranges, the window trackers and the measurement counts.
 
 ## Design failures
 
