@@ -41,27 +41,25 @@ module bw_prbs_check (
   logic [3:0] err_a_next;
   logic [3:0] err_b_next;
 
-  always_comb begin
-    for (int j = 0; j < 8; j++)
-      err_bits_next[j] = (stream[7+j] ^ stream[1+j] ^ stream[j]) || (stream[7+j -: 7] == 7'd0);
-    for (int k = 0; k < 4; k++) begin
-      err_a_next[k] = (stream_a[7+k] ^ stream_a[1+k] ^ stream_a[k]) || (stream_a[7+k -: 7] == 7'd0);
-      err_b_next[k] = (stream_b[7+k] ^ stream_b[1+k] ^ stream_b[k]) || (stream_b[7+k -: 7] == 7'd0);
-    end
+  for (genvar j = 0; j < 8; j++) begin : g_stream
+    assign err_bits_next[j] = (stream[7+j] ^ stream[1+j] ^ stream[j]) || (stream[7+j -: 7] == 7'd0);
+  end
+
+  for (genvar k = 0; k < 4; k++) begin : g_side
+    assign err_a_next[k] = (stream_a[7+k] ^ stream_a[1+k] ^ stream_a[k]) || (stream_a[7+k -: 7] == 7'd0);
+    assign err_b_next[k] = (stream_b[7+k] ^ stream_b[1+k] ^ stream_b[k]) || (stream_b[7+k -: 7] == 7'd0);
   end
 
   // OUTPUTS
   // The outputs are left unregistered so that the word is scored in the cycle
   // it leaves the FIFO. A register here would push the last old-code bit past
   // the discard of 8 word clocks.
-  always_comb begin
-    checked  = valid;
-    err_bits = valid ? err_bits_next : 8'h00;
-    err_a    = valid && |err_a_next;
-    err_b    = valid && |err_b_next;
-    ones_a   = valid ? 3'($countones(word_a)) : 3'd0;
-    ones_b   = valid ? 3'($countones(word_b)) : 3'd0;
-  end
+  assign checked  = valid;
+  assign err_bits = valid ? err_bits_next : 8'h00;
+  assign err_a    = valid && |err_a_next;
+  assign err_b    = valid && |err_b_next;
+  assign ones_a   = valid ? 3'($countones(word_a)) : 3'd0;
+  assign ones_b   = valid ? 3'($countones(word_b)) : 3'd0;
 
   // HISTORY UPDATE
   always_ff @(posedge clk) begin

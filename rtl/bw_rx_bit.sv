@@ -61,11 +61,7 @@ module bw_rx_bit (
   logic [3:0]  word_errors;
   logic [16:0] error_sum;
 
-  always_comb begin
-    word_errors = '0;
-    for (int j = 0; j < 8; j++)
-      word_errors = word_errors + 4'(err_bits[j]);
-  end
+  assign word_errors = 4'($countones(err_bits));
 
   assign error_sum = {1'b0, error_count} + 17'(word_errors);
 
@@ -123,7 +119,7 @@ module bw_rx_bit (
     if (!rst_n)
       data <= '0;
     else
-      data <= pair[slip +: 8];
+      data <= pair[{1'b0, slip} +: 8];
   end
 
 endmodule

@@ -194,21 +194,20 @@ module bw_train #(
 
   assign measured = measure == M_DONE;
 
-  always_comb begin
-    for (int i = 0; i < 16; i++) begin
-      no_words[i] = active[i] && acc_words[i] == 4'd0;
-      {errs[i][1], errs[i][0]} = acc_err[i];
-      for (int s = 0; s < 2; s++)
-        wants_higher[i][s] = ({acc_ones[i][s], 1'b0} > {1'b0, acc_words[i], 2'b00}) == TRIM_RAISES_THRESHOLD;
-    end
-  end
+  // Per-element results are continuous assignments, which simulate far
+  // faster than loops that any one element's change would rerun.
+  for (genvar i = 0; i < 16; i++) begin : g_result
+    assign no_words[i] = active[i] && acc_words[i] == 4'd0;
+    assign errs[i][0]  = acc_err[i][0];
+    assign errs[i][1]  = acc_err[i][1];
 
-  // Window samples are taken on the cycle that a scan measurement completes
-  always_comb begin
-    window_sample = '0;
-    if (measured && (state == ST_COARSE || state == ST_FINE))
-      for (int i = 0; i < 16; i++)
-        window_sample[i] = active[i] && (state == ST_COARSE || index <= 7'(fine_high[i] - fine_low[i]));
+    for (genvar s = 0; s < 2; s++) begin : g_side
+      assign wants_higher[i][s] = ({1'b0, acc_ones[i][s], 1'b0} > {1'b0, acc_words[i], 2'b00}) == TRIM_RAISES_THRESHOLD;
+    end
+
+    // Window samples are taken on the cycle that a scan measurement completes
+    assign window_sample[i] = measured && active[i]
+                              && (state == ST_COARSE || (state == ST_FINE && index <= 7'(fine_high[i] - fine_low[i])));
   end
 
   // LOWEST SET BIT
@@ -223,11 +222,9 @@ module bw_train #(
   logic [15:0] cal_fail_a;
   logic [15:0] cal_fail_b;
 
-  always_comb begin
-    for (int i = 0; i < 16; i++) begin
-      cal_fail_a[i] = (trim[i][0] == 5'd31 && wants_higher[i][0]) || (trim[i][0] == 5'd0 && !wants_higher[i][0]);
-      cal_fail_b[i] = (trim[i][1] == 5'd31 && wants_higher[i][1]) || (trim[i][1] == 5'd0 && !wants_higher[i][1]);
-    end
+  for (genvar i = 0; i < 16; i++) begin : g_cal_fail
+    assign cal_fail_a[i] = (trim[i][0] == 5'd31 && wants_higher[i][0]) || (trim[i][0] == 5'd0 && !wants_higher[i][0]);
+    assign cal_fail_b[i] = (trim[i][1] == 5'd31 && wants_higher[i][1]) || (trim[i][1] == 5'd0 && !wants_higher[i][1]);
   end
 
   // VERTICAL SEARCH
@@ -240,12 +237,14 @@ module bw_train #(
 
   assign search_step = 5'd16 >> index[2:0];
 
-  always_comb begin
-    for (int i = 0; i < 16; i++) begin
-      vertical_err_a[i] = active[i] && errs[i][0];
-      vertical_err_b[i] = active[i] && errs[i][1];
-    end
-  end
+  assign vertical_err_a = active & {acc_err[15][0], acc_err[14][0], acc_err[13][0], acc_err[12][0],
+                                     acc_err[11][0], acc_err[10][0], acc_err[9][0], acc_err[8][0],
+                                     acc_err[7][0], acc_err[6][0], acc_err[5][0], acc_err[4][0],
+                                     acc_err[3][0], acc_err[2][0], acc_err[1][0], acc_err[0][0]};
+  assign vertical_err_b = active & {acc_err[15][1], acc_err[14][1], acc_err[13][1], acc_err[12][1],
+                                     acc_err[11][1], acc_err[10][1], acc_err[9][1], acc_err[8][1],
+                                     acc_err[7][1], acc_err[6][1], acc_err[5][1], acc_err[4][1],
+                                     acc_err[3][1], acc_err[2][1], acc_err[1][1], acc_err[0][1]};
 
   // One trial adder per SA. The step and its direction are common to all SAs:
   // 16 up after the start check, 16 down after the last upward step, and
@@ -280,13 +279,14 @@ module bw_train #(
       trial_down = vertical == V_DOWN;
     end
     trial_operand = trial_down ? -{1'b0, trial_step} : {1'b0, trial_step};
+  end
 
-    for (int i = 0; i < 16; i++)
-      for (int s = 0; s < 2; s++) begin
-        good_next[i][s]   = (vertical == V_CHECK || !errs[i][s]) ? trim[i][s] : good[i][s];
-        trial_start[i][s] = (vertical == V_UP && search_last) ? base[i][s] : good_next[i][s];
-        trial[i][s]       = clamp_trial({1'b0, trial_start[i][s]} + trial_operand, trial_down);
-      end
+  for (genvar i = 0; i < 16; i++) begin : g_trial
+    for (genvar s = 0; s < 2; s++) begin : g_side
+      assign good_next[i][s]   = (vertical == V_CHECK || !errs[i][s]) ? trim[i][s] : good[i][s];
+      assign trial_start[i][s] = (vertical == V_UP && search_last) ? base[i][s] : good_next[i][s];
+      assign trial[i][s]       = clamp_trial({1'b0, trial_start[i][s]} + trial_operand, trial_down);
+    end
   end
 
   // FIRST FAILING BIT AND SIDE
@@ -306,15 +306,13 @@ module bw_train #(
         first_pair = {!side_a[i], 4'(i)};
   endfunction
 
-  always_comb begin
-    open_bits       = needs_rescan | (active & ~window_found);
-    first_unstarted = first_set(~started);
-    first_no_words  = first_set(no_words);
-    first_unframed  = first_set(~frame_found);
-    first_open      = first_set(open_bits);
-    first_cal       = first_pair(cal_fail_a, cal_fail_b);
-    first_vertical  = first_pair(vertical_err_a, vertical_err_b);
-  end
+  assign open_bits       = needs_rescan | (active & ~window_found);
+  assign first_unstarted = first_set(~started);
+  assign first_no_words  = first_set(no_words);
+  assign first_unframed  = first_set(~frame_found);
+  assign first_open      = first_set(open_bits);
+  assign first_cal       = first_pair(cal_fail_a, cal_fail_b);
+  assign first_vertical  = first_pair(vertical_err_a, vertical_err_b);
 
   // FRAMING OFFSETS
   // Each bit's raw offset puts pattern word 0 on word phase 0. One rotation,
