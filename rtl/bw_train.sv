@@ -48,7 +48,6 @@ module bw_train #(
   localparam int COARSE_CODES     = 16;
   localparam int SEARCH_STEPS     = 5;
   localparam int FINE_MARGIN      = 4;
-  localparam int FRAME_HOLD       = 8;
   localparam int SETTLE           = 8;
 
   // The SA checks span 14 bits, so after a code change their first counted
@@ -738,12 +737,12 @@ module bw_train #(
           end
         end
 
-        // Pattern windows at shifts 0 to 7 are held for FRAME_HOLD cycles
-        // each, and a bit takes the first match after the compare settles.
+        // Pattern windows at shifts 0 to 7 are held for 8 cycles each, and a
+        // bit takes the first match after the compare settles.
         ST_FRAME: begin
           if (counter != 5'd0) begin
             counter <= counter - 5'd1;
-          end else if (index != 7'(8 * FRAME_HOLD)) begin
+          end else if (index != 7'd64) begin
             index <= index + 7'd1;
             if (index[2:0] >= 3'd2)
               for (int i = 0; i < 16; i++)

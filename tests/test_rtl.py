@@ -28,13 +28,11 @@ SYNTHESIS_SECONDS = 300
 def synthesis(request, tmp_path_factory):
     wanted = any("synthesis" in item.name for item in request.session.items)
     runs = {}
-    if wanted:
-        if shutil.which("yosys") is None:
-            pytest.fail("yosys is not on PATH")
+    if wanted and shutil.which("yosys") is not None:
         sources = " ".join(str(path) for path in rtl.rtl_paths())
-        env = dict(os.environ, TMPDIR="/tmp")
         for top in ("bw_tx", "bw_rx"):
             folder = tmp_path_factory.mktemp(f"synth_{top}")
+            env = dict(os.environ, TMPDIR=str(folder))
             script = (f"read_slang {sources}; synth -top {top}; "
                       "select -assert-none t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_*; "
                       f"tee -q -o {folder / 'stat.txt'} stat")
@@ -177,7 +175,7 @@ async def tx_words(dut):
     sent = []
     rng = random.Random(3)
     dut.sb_mode.value = 0
-    for cycle in range(24):
+    for _ in range(24):
         await RisingEdge(dut.tx_clk)
         if int(dut.tx_uclk.value) == 0:
             word = rng.getrandbits(256)
@@ -203,7 +201,7 @@ async def tx_words(dut):
         await FallingEdge(dut.tx_clk)
         frames.append((int(dut.tx_uclk.value), int(dut.tx_word.value)))
     pattern = [(rtl.FRAME_PATTERN >> (8 * k)) & 0xFF for k in range(4)]
-    for phase, value in frames:
+    for _, value in frames:
         assert all((value >> (8 * bit)) & 0xFF == value & 0xFF for bit in range(16))
     first = [value & 0xFF for _, value in frames].index(pattern[0])
     assert [value & 0xFF for _, value in frames[first:first + 12]] == pattern * 3
@@ -631,6 +629,8 @@ def test_training(builds, tmp_path, case):
 # SYNTHESIS
 @pytest.mark.parametrize("top", ["bw_tx", "bw_rx"])
 def test_synthesis_has_no_latch(synthesis, top):
+    if top not in synthesis:
+        pytest.fail("yosys is not on PATH")
     process, folder = synthesis[top]
     try:
         output, _ = process.communicate(timeout=SYNTHESIS_SECONDS)
