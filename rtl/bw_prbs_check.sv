@@ -1,4 +1,4 @@
-// Self-synchronous PRBS7 check of one bit's words, whole stream and each SA apart.
+// Self-synchronous PRBS7 check of one bit's words and of each SA's decisions.
 `timescale 1ns/1ps
 
 module bw_prbs_check (

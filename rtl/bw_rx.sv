@@ -1,4 +1,4 @@
-// Receive logic of the slice: sixteen word paths, the training sequencer and the registers.
+// Receive logic with the word paths, the training sequencer and the registers.
 `timescale 1ns/1ps
 
 module bw_rx (

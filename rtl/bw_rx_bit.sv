@@ -1,4 +1,4 @@
-// Receive word path of one DQ bit: FIFO, PRBS7 check, read offset and bit slip.
+// Receive word path of one DQ bit.
 `timescale 1ns/1ps
 
 module bw_rx_bit (

@@ -1,4 +1,4 @@
-// Training sequencer of the receive slice, with the working code set that drives the pins.
+// Training sequencer and the working code set that drives the pins.
 `timescale 1ns/1ps
 
 module bw_train #(

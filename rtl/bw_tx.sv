@@ -1,4 +1,4 @@
-// Transmit word logic of the slice: gearbox, PRBS7 and framing pattern.
+// Transmit word logic with the gearbox, the PRBS7 generators and the framing pattern.
 `timescale 1ns/1ps
 
 module bw_tx #(
