@@ -463,7 +463,7 @@ class Link:
                     level = EYE_MV if sent else -EYE_MV
                     decision = level + self.centre_mv[bit] + offset > threshold
                 value |= int(decision) << j
-            if bit == self.stuck_bit:
+            if bit == self.stuck_bit and not cal:
                 value = 0xFF
             words |= value << (8 * bit)
         return words
@@ -621,7 +621,16 @@ async def no_strobe(dut):
     assert ((status >> 4) & 0xF, (status >> 8) & 0xF, (status >> 12) & 0xF) == (1, 2, 9)
 
 
-@pytest.mark.parametrize("case", ["training_2g", "training_1g", "offset_out_of_range", "no_strobe"])
+@cocotb.test()
+async def no_window(dut):
+    link = Link(seed=11)
+    link.stuck_bit = 6
+    status, _ = await train(dut, link)
+    assert status & 0x3 == 0x2, f"status 0x{status:05x}"
+    assert ((status >> 4) & 0xF, (status >> 8) & 0xF, (status >> 12) & 0xF) == (6, 3, 6)
+
+
+@pytest.mark.parametrize("case", ["training_2g", "training_1g", "offset_out_of_range", "no_strobe", "no_window"])
 def test_training(builds, tmp_path, case):
     run_cocotb(builds, "bw_rx", case, tmp_path)
 

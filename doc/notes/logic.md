@@ -124,9 +124,11 @@ tests/test_rtl.py runs on Icarus 13, with cocotb 2.1 for the benches that drive 
 | TX words | each DQ bit's stream equals measure.prbs7 from its seed, gearbox order, pattern word 0 in a low-byte slot |
 | checker | planted flips, stuck-low and stuck-high streams, each side stuck alone in both orders, saturation |
 | FIFO | words in order, none repeated or dropped, at seven strobe phases against `rclk` (0 to 3.99 ns of 4 ns) and after the strobe moves 2.2 ns later |
-| training | a word-level link at 2 Gb/s (one bit needs the rescan) and at 1 Gb/s, an SA offset of 150 mV (code 1, bit 7, SA b), a bit with no strobe (code 2) |
+| training | a word-level link at 2 Gb/s (one bit needs the rescan) and at 1 Gb/s, an SA offset of 150 mV (code 1, bit 7, SA b), a bit with no strobe (code 2), a line stuck high outside calibration (code 3 in the rescan) |
 | after training | ERRORS stay 0 on a clean link, count one stuck bit alone and clear on a write, override drives CODES to the pins |
 | synthesis | Yosys read_slang and synth of bw_tx and bw_rx with no latch |
+
+Fail codes 4, 5 and 6 are not reached by any test. Code 4 needs an SA that was error-free at every coarse code of its candidate and errs at the centre, and a time-out needs a step that runs past its own count, which only a fault in the sequencer can cause.
 
 The tests' link stands in for the model only to exercise the sequencer. Each bit samples its stream at a phase set by its code (12 ps steps, 6 ps on bit 5, 32 ps with `half`), decides at random within 0.15 UI of a crossing, and slices at a threshold of 7 mV a trim step against its SA offsets (within 40 mV) and its eye centre (within 15 mV) with a 60 mV eye. Codes, trims and `cal` reach the decisions 3 words after they change. With 9 words the 2 Gb/s training fails, so the test does see a latency beyond the discard. The sequencer meets the real pipeline only in the logic bench around the link model, which was not run here. No gate-level simulation was run.
 
