@@ -435,6 +435,8 @@ class Link:
                 if mode == 1:
                     value = self.prbs[bit][position % (127 * 8)]
                 elif mode in (0, 2):
+                    # User data is the framing pattern too, so that the
+                    # alignment can be read after training
                     value = (rtl.FRAME_PATTERN >> (position % 32)) & 1
                 else:
                     value = 0

@@ -1,6 +1,6 @@
 # Logic design notes
 
-The logic of the slice is synthesisable SystemVerilog in rtl/, one module a file. bw_tx makes the words that mux8 serialises, and bw_rx turns each DQ bit's demultiplexed words into framed data on `rclk` and trains the receiver. The two tops keep the ports of the boundary note, and the link model drives them through cocotb.
+The logic of the slice is synthesisable SystemVerilog in rtl/, one module a file. bw_tx makes the words that mux8 serialises, and bw_rx turns each DQ bit's demultiplexed words into framed data on `rclk` and trains the receiver. The link model drives both tops through cocotb, with the words and controls that the boundary note describes.
 
 | Module | Clock | Contents |
 |---|---|---|
@@ -13,6 +13,28 @@ The logic of the slice is synthesisable SystemVerilog in rtl/, one module a file
 | bw_window | `rclk` | widest error-free run of a scan that errors bound on both sides |
 | bw_train | `rclk` | sequencer, measurement engine, working code set |
 | bw_sync, bw_reset_sync | any | two-flop synchroniser, reset synchroniser |
+
+| Top | Port | Width | Direction | Meaning |
+|---|---|---|---|---|
+| bw_tx | `tx_clk` | 1 | in | word clock |
+| | `tx_uclk` | 1 | in | user clock, rising with every second `tx_clk` rising edge |
+| | `rst_n` | 1 | in | synchronous to `tx_clk` |
+| | `sb_mode` | 2 | in | pattern request from the sideband, already delayed |
+| | `user_data` | 256 | in | DQ bit i at [16i+15:16i], bit 16i sent first |
+| | `tx_word` | 128 | out | DQ bit i at [8i+7:8i], bit 8i sent first |
+| bw_rx | `rclk` | 1 | in | word clock at an arbitrary phase |
+| | `rst_n` | 1 | in | synchronous to `rclk` |
+| | `wclk` | 16 | in | each bit's ck4 |
+| | `rx_word` | 128 | in | bit i at [8i+7:8i], captured on the rising edge of `wclk[i]` |
+| | `dly_code`, `dly_half` | 96, 16 | out | delay code and `half` of each bit |
+| | `trim_a`, `trim_b` | 80, 80 | out | trims of each bit, 16 at mid-range |
+| | `cal`, `fe_en`, `div_rst` | 1 each | out | shared controls |
+| | `sb_mode` | 2 | out | pattern request to the TX |
+| | `rx_data`, `rx_valid` | 128, 1 | out | framed words on `rclk`, and all 16 bits aligned |
+| | `reg_addr`, `reg_write`, `reg_wdata` | 8, 1, 32 | in | register port on `rclk` |
+| | `reg_rdata` | 32 | out | combinational read of `reg_addr` |
+
+Every output of bw_rx except `reg_rdata` comes from a register on `rclk`.
 
 ## Transmit side
 
