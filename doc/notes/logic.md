@@ -51,7 +51,7 @@ The user registers capture `user_data` on `tx_uclk`. Both clocks rise together, 
 
 Each bit's words are captured on the rising edge of its own `wclk` into a 4-word FIFO. The write side is reset from `div_rst` through a reset synchroniser in the `wclk` domain, so it is held at once and released on the second strobe edge. The write pointer crosses into `rclk` in Gray code through two flip-flops. The read pointer starts on the first pointer change and then advances on every `rclk` edge without looking at the synchroniser again. Because `rclk` is locked in frequency to the strobe, a late synchroniser sample can then never repeat or drop a word. A word counts as arrived when the synchronised pointer has moved, and a bit whose strobe stops delivers no arrived words even though its read pointer keeps running.
 
-Each word is read 2 to 3 word clocks after it was written. Training starts every bit at code 0, the shortest strobe delay, so later codes move the writes later and only close that gap. A move of 3 ns (0.75 word clocks at 2 Gb/s, more than the delay line's range with `half` set) still leaves 1.25 word clocks between a write and its read.
+Each word is read 2 to 3 word clocks after it was written. Training starts every bit at code 0, the shortest strobe delay, so later codes move the writes later and only close that gap. The delay line's range with `half` set is 2150 ps at tt (dline bench), 0.54 word clocks at 2 Gb/s, and a move of 3 ns would still leave 1.25 word clocks between a write and its read.
 
 The read offset delays the FIFO output by 0 to 3 words in four history registers. We placed it behind the FIFO because a 4-word FIFO read at an arbitrary `rclk` phase has only two read distances that are safe at every phase, and an offset in its read pointer would read a word while it is overwritten. The bit slip then takes 8 consecutive bits from the pair of the offset word and the one before it.
 
