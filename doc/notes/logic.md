@@ -1,0 +1,171 @@
+# Logic design notes
+
+The logic of the slice is synthesisable SystemVerilog in rtl/, one module a file. bw_tx makes the words that mux8 serialises, and bw_rx turns each DQ bit's demultiplexed words into framed data on `rclk` and trains the receiver. The link model drives both tops through cocotb, with the words and controls that the boundary note describes.
+
+| Module | Clock | Contents |
+|---|---|---|
+| bw_tx | `tx_clk`, `tx_uclk` | 16-to-8 gearbox, 16 PRBS7 generators, framing pattern, mode select |
+| bw_prbs7_word | `tx_clk` | PRBS7 (x^7 + x^6 + 1) advanced eight bits a word |
+| bw_rx | `rclk` | register block, 16 word paths, sequencer |
+| bw_rx_bit | `wclk[i]`, `rclk` | FIFO, PRBS7 check, error count, read offset, bit slip, frame match |
+| bw_fifo | `wclk[i]`, `rclk` | 4-word FIFO with Gray pointers |
+| bw_prbs_check | `rclk` | self-synchronous check of the whole stream and of each SA |
+| bw_window | `rclk` | widest error-free run of a scan that errors bound on both sides |
+| bw_train | `rclk` | sequencer, measurement engine, working code set |
+| bw_sync, bw_reset_sync | any | two-flop synchroniser, reset synchroniser |
+
+| Top | Port | Width | Direction | Meaning |
+|---|---|---|---|---|
+| bw_tx | `tx_clk` | 1 | in | word clock |
+| | `tx_uclk` | 1 | in | user clock, rising with every second `tx_clk` rising edge |
+| | `rst_n` | 1 | in | synchronous to `tx_clk` |
+| | `sb_mode` | 2 | in | pattern request from the sideband, already delayed |
+| | `user_data` | 256 | in | DQ bit i at [16i+15:16i], bit 16i sent first |
+| | `tx_word` | 128 | out | DQ bit i at [8i+7:8i], bit 8i sent first |
+| bw_rx | `rclk` | 1 | in | word clock at an arbitrary phase |
+| | `rst_n` | 1 | in | synchronous to `rclk` |
+| | `wclk` | 16 | in | each bit's ck4 |
+| | `rx_word` | 128 | in | bit i at [8i+7:8i], captured on the rising edge of `wclk[i]` |
+| | `dly_code`, `dly_half` | 96, 16 | out | delay code and `half` of each bit |
+| | `trim_a`, `trim_b` | 80, 80 | out | trims of each bit, 16 at mid-range |
+| | `cal`, `fe_en`, `div_rst` | 1 each | out | shared controls |
+| | `sb_mode` | 2 | out | pattern request to the TX |
+| | `rx_data`, `rx_valid` | 128, 1 | out | framed words on `rclk`, and all 16 bits aligned |
+| | `reg_addr`, `reg_write`, `reg_wdata` | 8, 1, 32 | in | register port on `rclk` |
+| | `reg_rdata` | 32 | out | combinational read of `reg_addr` |
+
+Every output of bw_rx except `reg_rdata` comes from a register on `rclk`.
+
+## Transmit side
+
+The user registers capture `user_data` on `tx_uclk`. Both clocks rise together, so the word clock sees a changed copy of the user clock's toggle bit in the first of its two cycles, and sends the low byte of each DQ bit's 16-bit word then, and the high byte in the next cycle. Every DQ bit has its own PRBS7 generator and seed. Bit 0 starts from 0x7F, and the others start from states 39 steps apart along the sequence, so that neighbours differ. The framing pattern is 0xE5446DD4, sent from bit 0. All 32 of its 8-bit windows differ, so each single word of it gives its position, and its longest run is three bits. Pattern word 0 goes out in the slot of a user word's low byte. `tx_word` is a register output.
+
+| `sb_mode` | `tx_word` of every DQ bit |
+|---|---|
+| 0 | user data, low byte first |
+| 1 | its PRBS7 |
+| 2 | framing pattern words 0 to 3 |
+| 3 | zeros |
+
+## Receive word path
+
+Each bit's words are captured on the rising edge of its own `wclk` into a 4-word FIFO. The write side is reset from `div_rst` through a reset synchroniser in the `wclk` domain, so it is held at once and released on the second strobe edge. The write pointer crosses into `rclk` in Gray code through two flip-flops. The read pointer starts on the first pointer change and then advances on every `rclk` edge without looking at the synchroniser again. Because `rclk` is locked in frequency to the strobe, a late synchroniser sample can then never repeat or drop a word. A word counts as arrived when the synchronised pointer has moved, and a bit whose strobe stops delivers no arrived words even though its read pointer keeps running.
+
+Each word is read 2 to 3 word clocks after it was written. Training starts every bit at code 0, the shortest strobe delay, so later codes move the writes later and only close that gap. The delay line's range with `half` set is 2150 ps at tt (dline bench), 0.54 word clocks at 2 Gb/s, and a move of 3 ns would still leave 1.25 word clocks between a write and its read.
+
+The read offset delays the FIFO output by 0 to 3 words in four history registers. We placed it behind the FIFO because a 4-word FIFO read at an arbitrary `rclk` phase has only two read distances that are safe at every phase, and an offset in its read pointer would read a word while it is overwritten. The bit slip then takes 8 consecutive bits from the pair of the offset word and the one before it.
+
+The PRBS7 check sees the FIFO output at offset 0, unregistered, so that a word is scored in the cycle it leaves the FIFO. Every bit must equal the sum of the bits 6 and 7 before it, and a bit that ends seven zeros in a row is an error too. The same rule is applied to the SA a decisions (even bits) and the SA b decisions (odd bits) on their own, because PRBS7 decimated by two is PRBS7 again. A stuck SA therefore shows on its own side only.
+
+The checker test counts over 100 words of each stream below, on bw_rx_bit with its FIFO.
+
+| Stream | Whole-stream errors | Words flagged on the stuck side | Words flagged on the other side |
+|---|---|---|---|
+| clean PRBS7 | 0 | 0 | 0 |
+| nine isolated 0-to-1 flips | 27 | not checked | not checked |
+| all bits stuck low, or stuck high | 800 | 100 | 100 |
+| SA a or SA b stuck low or high, four cases | more than 0 | 100 | 0 |
+
+## Registers
+
+| Address | Register | Fields |
+|---|---|---|
+| 0x00 | CTRL (rw) | [0] start (reads 0), [1] rate (1 for 1 Gb/s), [2] idle, [3] wake, [4] override, [5] check |
+| 0x01 | STATUS (ro) | [0] done, [1] fail, [7:4] step, [11:8] fail code, [15:12] failing bit, [16] failing side (1 for SA b), [17] a vertical limit was clipped |
+| 0x20 + 16 rate + bit | CODES (rw) | [5:0] delay code, [6] half, [11:7] trim a, [16:12] trim b, [19:17] slip, [21:20] FIFO offset, [22] clipped (ro) |
+| 0x40 + bit | ERRORS (ro, a write clears) | [15:0] whole-stream PRBS7 errors, saturating |
+
+Idle and wake are stored and have no action yet. With override set and no training running, CODES[rate] are copied into the working code set, which drives the pins. With check set and no training running, the sideband asks for PRBS7, and ERRORS count from 16 word clocks after the request. Both need a trained or released word path, because `div_rst` stays high from reset until the first training.
+
+## Training
+
+Writing CTRL with start set begins training at the rate written with it. The sequencer counts on `rclk`, one word clock a cycle at either rate. Every measurement discards 8 word clocks after the change that it follows and then counts the arrived words over 8 word clocks (4 in calibration). A measurement takes one more cycle to hand over its result, so it lasts 17 word clocks (13 in calibration). All 16 bits and all 32 SAs are measured at once.
+
+Two kinds of change discard 16 word clocks instead of 8:
+
+- A change of `sb_mode`, which adds the sideband's 4 word clocks and the TX pipeline to the latency.
+- The first measurement after a jump of many codes (the start of a rescan, the start of vertical centring and the start of fine timing). The SA checks span 14 bits, so at the longest latency their first counted word can still hold old-code bits from 1.75 words back. A jump can cross a UI, and those bits then make errors that the new code does not.
+
+| Step | What happens | Word clocks |
+|---|---|---|
+| 1 start | `fe_en` high, `div_rst` high for 16 cycles, wait until every FIFO has a word | 22 |
+| 2 offset calibration | `cal` high, DQ low, each trim found MSB first from 16 decisions by majority, then a check at the final code | 6 x 13 = 78 |
+| 3 coarse timing | PRBS7, codes 0, 4, ... 60 | 25 + 15 x 17 = 280 |
+| 4 vertical centring | at the coarse centre, start check, upper limit in 5 steps, lower limit in 5 steps, centre | 1 + 25 + 10 x 17 = 196 |
+| 5 fine timing | every code from 4 below to 4 above the coarse run | up to 25 + 63 x 17 = 1096 |
+| 6 rescan | steps 3 to 5 with `half` set, for the bits left without a window | up to 1 + 280 + 196 + 1096 = 1573 |
+| 7 framing | framing pattern, shifts 0 to 7 for 8 cycles each, then slip and offset | 81 |
+| 8 store | 8 cycles for the word path to settle, then CODES[rate] written | 9 |
+
+A trim's sense is kept in the parameter TRIM_RAISES_THRESHOLD of bw_train: a higher code makes a 1 rarer at zero input. A calibration step keeps its trial bit when the majority of the decisions that arrived is 1. After the fifth step the final code is measured once more, and an SA fails if it sits at code 31 and still decides 1 by majority, or at code 0 and still decides 0.
+
+The coarse candidate of a bit is its longest run of error-free coarse codes with an erroring code on each side, the smallest code among equals. Vertical centring starts from the calibrated trim at the centre of that run. A starting trim that errs fails. Each limit is then found by successive approximation with steps of 16 down to 1 from the start, and a trial past the range end is clipped to it. A limit found at code 0 or 31 is flagged as clipped. Fine timing scans every code of the run and four beyond each end, and takes the centre of the widest error-free window that errors bound on both sides, the smallest code among equals. We scan four codes beyond each end rather than three, so that the erroring coarse code is scanned again. With three, an eye edge inside those three codes leaves the window open on that side, and the bit goes to a rescan that it does not need.
+
+At 2 Gb/s a bit with no coarse candidate or no fine window is scanned again with `half` set, which is then stored. At 1 Gb/s `half` is set from the start and there is no rescan.
+
+Framing compares each bit's last two words with two pattern words at shift 0 to 7, and a bit takes the first match with the rclk word phase at which it came. The slip is (8 - shift) mod 8. The offset that places pattern word 0 on word phase 0 is then rotated by one amount for all bits, chosen to keep the largest offset smallest, so that every bit delivers pattern word 0 in the same `rclk` cycle. `rx_valid` rises with the store, and `sb_mode` returns to user data (or PRBS7 with check set).
+
+### Training time
+
+The counts above give at most 1763 word clocks for a training without a rescan and 3336 with one, both at the longest fine scans. That is 13.3 us at 2 Gb/s with a rescan and 14.1 us at 1 Gb/s, or 27.5 us for both rates, against 40 us. The register writes that start each rate add a few cycles. The tests' word-level link (below) trained in 2078 word clocks (8.3 us) at 2 Gb/s with one bit rescanned and a 36-code fine scan, and in 1168 word clocks (9.3 us) at 1 Gb/s. Those runs took 22, 78, 280 and 196 word clocks for steps 1 to 4, 81 for framing and 9 for the store, as counted above.
+
+### Status and time-outs
+
+A failure stops the training with the step field at the failing step. The failing bit is the lowest one that fails, and SA a comes before SA b within a bit. During a rescan the step field reads 6 throughout.
+
+| Fail code | Meaning |
+|---|---|
+| 1 | offset beyond the trim range, with bit and side |
+| 2 | no strobe: a FIFO has no word by the start time-out, or a bit delivers none in a measurement |
+| 3 | no bounded window even after the rescan (at 1 Gb/s, after the one pass) |
+| 4 | the starting trim errs in vertical centring, with bit and side |
+| 5 | framing pattern not found |
+| 6 | time-out of the step in the step field |
+
+Every step has a time-out counted on `rclk` from its start. Each is about twice the step's longest count, which is the same number of `rclk` cycles at 1 Gb/s as at 2 Gb/s. At start the time-out gives fail code 2 instead of 6.
+
+| Step | Time-out (rclk cycles) |
+|---|---|
+| 1 start | 256 |
+| 2 offset calibration | 256 |
+| 3 coarse timing | 512 |
+| 4 vertical centring | 512 |
+| 5 fine timing | 2048 |
+| 6 rescan | 4095 |
+| 7 framing | 256 |
+| 8 store | 16 |
+
+## Verification
+
+tests/test_rtl.py runs on Icarus 13, with cocotb 2.1 for the benches that drive words.
+
+| Test | Checks |
+|---|---|
+| reset test (tb/reset_test.sv) | both tops, every output bit known from the fourth `rclk` edge of reset through all 256 register reads and a training start, 600 cycles in all |
+| reset test with an unknown input | `rx_word` or `user_data` left unknown reaches the count |
+| TX words | each DQ bit's stream equals measure.prbs7 from its seed, gearbox order, pattern word 0 in a low-byte slot |
+| checker | planted flips, stuck-low and stuck-high streams, each side stuck alone in both orders, saturation |
+| FIFO | words in order, none repeated or dropped, at seven strobe phases against `rclk` (0 to 3.99 ns of 4 ns) and after the strobe moves 2.2 ns later |
+| training | a word-level link at 2 Gb/s (one bit needs the rescan) and at 1 Gb/s, an SA offset of 150 mV (code 1, bit 7, SA b), a bit with no strobe (code 2), a line stuck high outside calibration (code 3 in the rescan) |
+| after training | ERRORS stay 0 on a clean link, count one stuck bit alone and clear on a write, override drives CODES to the pins |
+| synthesis | Yosys read_slang and synth of bw_tx and bw_rx with no latch |
+
+Fail codes 4, 5 and 6 are not reached by any test. Code 4 needs an SA that was error-free at every coarse code of its candidate and errs at the centre, and a time-out needs a step that runs past its own count, which only a fault in the sequencer can cause.
+
+The tests' link stands in for the model only to exercise the sequencer. Each bit samples its stream at a phase set by its code (12 ps steps, 6 ps on bit 5, 32 ps with `half`), decides at random within 0.15 UI of a crossing, and slices at a threshold of 7 mV a trim step against its SA offsets (within 40 mV) and its eye centre (within 15 mV) with a 60 mV eye. Codes, trims and `cal` reach the decisions 3 words after they change. With 9 words the 2 Gb/s training fails, so the test does see a latency beyond the discard. The sequencer meets the real pipeline only in the logic bench around the link model, which was not run here. No gate-level simulation was run.
+
+## Size
+
+We synthesised both tops with Yosys (read_slang, synth, dfflibmap and abc on the sky130_fd_sc_hd typical library). The OpenROAD flow was not run here.
+
+| Top | Cells | Flip-flops | Cell area (um2) |
+|---|---|---|---|
+| bw_tx | 1683 | 579 | 18182 |
+| bw_rx | 26675 | 4817 | 252204 |
+
+This is far above the few thousand cells that the RX logic was meant to stay within, and the flip-flops alone exceed it. The register map and the word paths need about 3200 of them: the two code sets (736), the working code set that drives the pins (384), and in each bit's word path the FIFO, the offset history, the check history, the error count and the pointers (132 a bit, 2112 in all). Training all 16 bits and 32 SAs at once adds about 1500 for the search state, the fine ranges, the window trackers and the measurement counts.
+
+## Design failures
+
+- **Calibration tested the wrong trim bit.** The first sequencer started its successive approximation with the step index at 4 and wrote the decision into bit index - 1, so the MSB's decision went into bit 3 and the trims ended at 16 or 24. The word-level test showed every bit erring at every coarse code. The index now starts at 5 and names the bit under test plus one.
+- **An unknown register address did not reach the reset count.** Icarus takes the else branch of an `if` on an unknown condition, so the read mux returned zero for an unknown `reg_addr`. The reset test's own check now leaves `rx_word` or `user_data` unknown instead.
