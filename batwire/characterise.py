@@ -1,0 +1,638 @@
+import json
+import re
+import resource
+import sys
+
+import numpy as np
+
+from batwire import lane, measure
+from batwire.lane import (EDGE, MAX_STEP, ROOT, SOURCE_OHMS, UI, CircuitFailure, SimulationError, clock, code_ties,
+                          crossings, pwl, read_columns, setup_from_environment, simulate, tie)
+
+# SAMPLING
+DT = 5e-12                  # step and crosstalk samples
+STEP_TIME = 12e-9           # length of every step response
+SPACING = 28                # UI between events, settled step plus margin
+START = 4                   # UI of steady low before the first event
+SETTLE_WINDOW = 1e-9        # drift of a step over its last ns, printed as settling
+
+# PRBS CHECK
+PRBS_BITS = 48
+PRBS_SEED = 0x5A
+
+# STROBE PATH
+NORMAL_PERIOD = 2 * UI      # DQS at 2 Gb/s
+HALF_PERIOD = 4 * UI        # DQS at 1 Gb/s
+STROBE_FIRST_EDGE = 1.0e-9
+MARKER = 4.0e-9             # one DQS pulse left out here
+WARM_UP = 8e-9              # limiter reference settles before the first slot
+NORMAL_DWELL = 5.5e-9       # longer than the slow corner's longest delay plus one period
+HALF_DWELL = 9e-9
+DLINE_CODES = lane.DLINE_CODES
+HALF_CODES = list(range(0, 64, 8)) + [63]
+SENSITIVITY_CODES = (0, 63)
+SUPPLY_STEP = 25e-3         # on the receiver's strobe supply
+TEMPERATURE_STEP = 10.0
+PIN_LOADS = ("ccka cka 0 120f", "cckb ckb 0 60f")   # SA clock pins, demultiplexer and divider
+
+# SENSE AMPLIFIER
+TRIM_CODES = (0, 8, 16, 24, 31)
+MID_CODE = 16
+SEARCH_SPAN = 0.2           # +- volts of the bisection
+SEARCH_STEPS = 12
+SA_MIN_INPUT = 1e-3
+
+# NOISE
+NOISE_START = 1e6
+NOISE_STOP = 10e9
+NOISE_POINTS = 20           # per decade
+
+SA_PROBES = tuple(f"v({node})" for node in lane.SA_INPUT)
+DECK_FILES = ("rx_frontend", "channel", "byte_load")
+
+
+# WAVEFORM MEASURES
+
+def checked_wave(waves, names):
+    missing = [name for name in ("time", *names) if name not in waves]
+    if missing:
+        raise SimulationError(f"waveform lacks {', '.join(missing)}")
+    times = np.asarray(waves["time"], dtype=float)
+    if len(times) < 10 or np.any(np.diff(times) <= 0):
+        raise SimulationError("waveform time is short or not increasing")
+    for name in names:
+        if len(waves[name]) != len(times) or not np.all(np.isfinite(waves[name])):
+            raise SimulationError(f"waveform {name} is garbled")
+    return times
+
+
+def edge_near(times, values, level, rising, expected, window=0.2e-9):
+    """The single crossing of level in one direction within window of the expected time."""
+    found = crossings(times, values, level, rising)
+    near = found[np.abs(found - expected) < window]
+    if len(near) != 1:
+        raise CircuitFailure(f"{len(near)} {'rising' if rising else 'falling'} crossings near {expected * 1e9:.3f} ns, expected one")
+    return float(near[0])
+
+
+def level_before(times, values, origin, span=0.5e-9):
+    """Mean of the waveform over span before origin, taken as the long-run level."""
+    inside = (times >= origin - span) & (times < origin)
+    if origin - span < times[0] or np.count_nonzero(inside) < 2:
+        raise SimulationError(f"no settled samples before {origin * 1e9:.3f} ns")
+    return float(np.mean(values[inside]))
+
+
+def response(times, values, origin, before, length=STEP_TIME, dt=DT):
+    """Change from the level before, sampled every dt from the origin for length."""
+    count = int(round(length / dt))
+    at = origin + np.arange(count) * dt
+    if at[-1] > times[-1]:
+        raise SimulationError(f"waveform ends at {times[-1] * 1e9:.2f} ns, before the response ends at {at[-1] * 1e9:.2f} ns")
+    return np.interp(at, times, values) - before
+
+
+def drift(step, dt=DT, window=SETTLE_WINDOW):
+    """How far a response still moves over its last window."""
+    count = int(round(window / dt))
+    return float(step[-1] - step[-1 - count])
+
+
+def superpose(origins, rising, step_rise, step_fall, base, at, dt=DT):
+    """A level plus the rising or falling step of every transition, each step held at its last value."""
+    total = np.full(len(at), float(base))
+    for origin, up in zip(origins, rising):
+        step = step_rise if up else step_fall
+        offset = (np.asarray(at) - origin) / dt
+        after = offset >= 0
+        index = np.clip(offset[after], 0, len(step) - 1)
+        total[after] += np.interp(index, np.arange(len(step)), step)
+    return total
+
+
+def cursor(step_rise, step_fall, dt=DT, ui=UI):
+    """Time after a leading edge at which an isolated one peaks."""
+    shift = int(round(ui / dt))
+    pulse = step_rise.copy()
+    pulse[shift:] += step_fall[:-shift]
+    return float(np.argmax(pulse) * dt)
+
+
+def worst_fit(simulated, superposed):
+    error = np.abs(np.asarray(simulated) - np.asarray(superposed))
+    if not len(error):
+        raise SimulationError("no bit centre to compare")
+    return float(np.max(error))
+
+
+def slot_delay(pairs, start, dwell, settle=0.1e-9):
+    """Delay of the last pair that entered after the code settled and left before it changed."""
+    inside = pairs[(pairs[:, 0] > start + settle) & (pairs[:, 1] < start + dwell)]
+    if not len(inside):
+        raise CircuitFailure(f"no edge passes within the slot at {start * 1e9:.2f} ns")
+    return float(inside[-1, 1] - inside[-1, 0])
+
+
+def every_code(codes, values, count=64):
+    codes, values = np.asarray(codes), np.asarray(values, dtype=float)
+    if len(codes) != len(values) or len(codes) < 2:
+        raise ValueError("codes and values must pair up, at least two of them")
+    if codes[0] != 0 or codes[-1] != count - 1 or np.any(np.diff(codes) <= 0):
+        raise ValueError(f"codes must rise from 0 to {count - 1}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a characterised value is not finite")
+    return np.interp(np.arange(count), codes, values)
+
+
+def rises_with_code(values):
+    return bool(np.all(np.diff(values) > 0))
+
+
+def results(text):
+    """name = value pairs from RESULT lines of an ngspice log, each name once."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("RESULT"):
+            continue
+        parts = line.split()
+        if len(parts) != 3:
+            raise SimulationError(f"unparsed result line: {line!r}")
+        try:
+            value = float(parts[2])
+        except ValueError:
+            raise SimulationError(f"unparsed result line: {line!r}") from None
+        if not np.isfinite(value) or parts[1] in found:
+            raise SimulationError(f"bad or repeated result: {line!r}")
+        found[parts[1]] = value
+    return found
+
+
+def integrated_noise(frequency, density, start=NOISE_START, stop=NOISE_STOP):
+    """rms of a noise density in V/sqrt(Hz), integrated over frequency from start to stop."""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if len(frequency) < 2 or len(frequency) != len(density) or np.any(np.diff(frequency) <= 0):
+        raise SimulationError("noise spectrum is garbled")
+    if frequency[0] > start * 1.001 or frequency[-1] < stop * 0.999:
+        raise SimulationError(f"noise spectrum spans {frequency[0]:.3g} to {frequency[-1]:.3g} Hz only")
+    inside = (frequency >= start * 0.999) & (frequency <= stop * 1.001)
+    power = density[inside] ** 2
+    return float(np.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequency[inside]))))
+
+
+def corner_temperature(header):
+    match = re.search(r"^\.temp\s+(\S+)", header.read_text(), re.MULTILINE)
+    if not match:
+        raise SimulationError(f"{header} sets no .temp")
+    return float(match.group(1))
+
+
+# DECK PIECES
+
+def deck_start(setup, title):
+    return [f"* batwire {title} at {setup.corner}", f'.include "{setup.header}"', f'.include "{setup.netlist}"',
+            *(f'.include "{ROOT / "spice" / name}.sp"' for name in DECK_FILES), ""]
+
+
+def transient(stop, probes, output, klu=True):
+    return ["", ".control", "set num_threads=1", *(["option klu"] if klu else []), "set wr_singlescale", "set wr_vecnames",
+            "option numdgt=7", f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}", f"wrdata {output} {' '.join(probes)}", ".endc", ".end"]
+
+
+def data_lane(lines, victim, neighbours, vdd):
+    """Victim and neighbour drivers, the DQ channel, parked blocks and the victim's front end."""
+    lines += ["* SUPPLIES", "vmain vdd 0 {vdd}", "vtxdq txdq 0 {vdd}", "vrxdq rxdq 0 {vdd}", "",
+              "* DRIVERS", f"vv v_src 0 {victim}", f"rv v_src vin {SOURCE_OHMS}", "xtxdq vin txon dqtx txdq 0 tx_driver"]
+    for n, source in enumerate(neighbours, 1):
+        lines += [f"vn{n} n{n}_src 0 {source}", f"rn{n} n{n}_src n{n}in {SOURCE_OHMS}",
+                  f"xtxn{n} n{n}in txon n{n}tx vdd 0 tx_driver",
+                  f"xrxn{n} n{n}rx n{n}out rxon vdd 0 rx_tia", f"cn{n}load n{n}out 0 140f"]
+    lines += [tie("txon", 1), tie("rxon", 1), tie("rxoff", 0), tie("txoff", 0), "",
+              "* CHANNEL AND PARKED BLOCKS",
+              "xchdq dqtx dqrx n1tx n1rx n2tx n2rx channel rscale={route_rscale} cscale={route_cscale}"]
+    lines += [f"xpark{pad} {pad} park{pad} rxoff vdd 0 rx_tia" for pad in ("dqtx", "n1tx", "n2tx")]
+    lines += [f"xpark{pad} 0 txoff {pad} vdd 0 tx_driver" for pad in ("dqrx", "n1rx", "n2rx")]
+    # The SA clocks are held low so that no kickback lands in the responses; the
+    # sampling instants are the model's business.
+    lines += ["", "* RECEIVER",
+              "xfe dqrx cal rxon cka ckb ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 qa qb rxdq 0 rx_frontend",
+              tie("cal", 0), tie("cka", 0), tie("ckb", 0),
+              *code_ties("ta", lane.MID_TRIM, 5), *code_ties("tb", lane.MID_TRIM, 5),
+              "cqa qa 0 5f", "cqb qb 0 5f"]
+    return lines
+
+
+def strobe_path(lines, source, dlines):
+    """DQS driver, channel, TIA, limiter with the byte load and the given delay lines."""
+    lines += ["* STROBE SUPPLIES", "vmain vdd 0 {vdd}", "vtxdqs txdqs 0 {vdd}", "vrxdqs rxdqs 0 {vdd}", "",
+              "* STROBE", f"vdqs dqs_src 0 {source}", f"rdqs dqs_src dqsin {SOURCE_OHMS}",
+              "xtxdqs dqsin txon dqstx txdqs 0 tx_driver",
+              "xchdqs dqstx dqsrx 0 0 0 0 channel rscale={route_rscale} cscale={route_cscale}",
+              "xparkdqstx dqstx parkdqstx rxoff vdd 0 rx_tia", "xparkdqsrx 0 txoff dqsrx vdd 0 tx_driver",
+              "xrxdqs dqsrx dqstia rxon rxdqs 0 rx_tia",
+              "xlim dqstia rxon dqslim rxdqs 0 rx_limiter",
+              "xbyte dqslim rxdqs 0 byte_load",
+              tie("txon", 1), tie("rxon", 1), tie("rxoff", 0), tie("txoff", 0), ""]
+    return lines + dlines
+
+
+def timed_pwl(points, vdd):
+    """PWL text for levels that change at the given times, with source edges."""
+    (first_time, first_level), rest = points[0], points[1:]
+    values = [(0.0, first_level * vdd)]
+    previous = first_level
+    for t, level in rest:
+        if level != previous:
+            values += [(t - EDGE / 2, previous * vdd), (t + EDGE / 2, level * vdd)]
+            previous = level
+    return "pwl(" + " ".join(f"{t:.4e} {v:.4g}" for t, v in values) + ")"
+
+
+# STEPS, CROSSTALK AND PRBS
+
+def step_plan():
+    """Bit levels per UI of the victim and both neighbours, and the index of every event."""
+    events = {"victim_rise": START, "victim_fall": START + SPACING,
+              "n1_rise": START + 2 * SPACING, "n1_fall": START + 3 * SPACING,
+              "n2_rise": START + 4 * SPACING, "n2_fall": START + 5 * SPACING}
+    prbs_start = START + 6 * SPACING
+    length = prbs_start + PRBS_BITS + 8
+    victim, n1, n2 = np.zeros(length, int), np.zeros(length, int), np.zeros(length, int)
+    victim[events["victim_rise"]:events["victim_fall"]] = 1
+    n1[events["n1_rise"]:events["n1_fall"]] = 1
+    n2[events["n2_rise"]:events["n2_fall"]] = 1
+    prbs = measure.prbs7(PRBS_BITS, seed=PRBS_SEED)
+    victim[prbs_start:prbs_start + PRBS_BITS] = prbs
+    return events, prbs_start, prbs, [victim.tolist(), n1.tolist(), n2.tolist()]
+
+
+def steps_deck(setup, streams):
+    vdd = setup.vdd
+    victim, *neighbours = (pwl(stream, 0.0, UI, vdd) for stream in streams)
+    lines = data_lane(deck_start(setup, "step characterisation"), victim, neighbours, vdd)
+    stop = len(streams[0]) * UI + 2e-9
+    probes = ["v(vin)", "v(n1in)", "v(n2in)", *SA_PROBES, "v(xfe.ref)"]
+    return "\n".join(lines + transient(stop, probes, "steps.txt")) + "\n"
+
+
+def characterise_steps(setup):
+    events, prbs_start, prbs, streams = step_plan()
+    waves = simulate(setup, "steps", steps_deck(setup, streams), "steps.txt")
+    times = checked_wave(waves, ["v(vin)", "v(n1in)", "v(n2in)", *SA_PROBES, "v(xfe.ref)"])
+    half = setup.vdd / 2
+    v = waves[SA_PROBES[0]] - waves[SA_PROBES[1]]
+
+    def origin(name, rising):
+        node = "v(vin)" if name.startswith("victim") else f"v({name.split('_')[0]}in)"
+        return edge_near(times, waves[node], half, rising, events[name] * UI)
+
+    rise, fall = origin("victim_rise", True), origin("victim_fall", False)
+    level_low = level_before(times, v, rise)
+    level_high = level_before(times, v, fall)
+    step_rise = response(times, v, rise, level_low)
+    step_fall = response(times, v, fall, level_high)
+    xtalk = {}
+    for direction, rising in (("rise", True), ("fall", False)):
+        xtalk[direction] = []
+        for n in (1, 2):
+            start = origin(f"n{n}_{direction}", rising)
+            xtalk[direction].append(response(times, v, start, level_before(times, v, start)))
+
+    # superposition at the bit centres of the PRBS segment
+    bits = [0] + list(prbs) + [0]
+    origins, rising = [], []
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            origins.append(edge_near(times, waves["v(vin)"], half, bool(bits[k]), (prbs_start + k - 1) * UI))
+            rising.append(bool(bits[k]))
+    peak = cursor(step_rise, step_fall)
+    centres = (prbs_start + np.arange(PRBS_BITS)) * UI + peak
+    superposed = superpose(origins, rising, step_rise, step_fall, level_low, centres)
+    simulated = np.interp(centres, times, v)
+    prbs_height, _ = measure.eye_height(simulated, prbs)
+
+    return {
+        "level_low": level_low, "level_high": level_high, "step_rise": step_rise, "step_fall": step_fall,
+        "xtalk_rise": xtalk["rise"], "xtalk_fall": xtalk["fall"],
+        "ref": level_before(times, waves["v(xfe.ref)"], rise),
+        "settle": max(abs(drift(step_rise)), abs(drift(step_fall))),
+        "prbs_fit": worst_fit(simulated, superposed), "prbs_height": prbs_height, "cursor": peak,
+    }
+
+
+# STROBE PATH DELAYS
+
+def strobe_slots(normal_codes, half_codes, start):
+    """(code, half, start, dwell) of every slot, normal mode first, each code rising."""
+    slots, t = [], start
+    for half, codes, dwell in ((0, normal_codes, NORMAL_DWELL), (1, half_codes, HALF_DWELL)):
+        for code in codes:
+            slots.append((code, half, t, dwell))
+            t += dwell
+    return slots
+
+
+def strobe_source(slots, vdd):
+    """DQS at the normal rate, one missing pulse as a marker, then the half rate in the half slots."""
+    half_starts = [start for code, half, start, dwell in slots if half]
+    half_start = half_starts[0] if half_starts else np.inf
+    end = slots[-1][2] + slots[-1][3]
+    points, t, level = [(0.0, 0)], STROBE_FIRST_EDGE, 1
+    while t < end:
+        if not MARKER - 0.1e-9 < t < MARKER + NORMAL_PERIOD - 0.1e-9:
+            points.append((t, level))
+            level ^= 1
+        t += (NORMAL_PERIOD if t < half_start - 2e-9 else HALF_PERIOD) / 2
+    return timed_pwl(points, vdd)
+
+
+def code_sources(slots, vdd):
+    lines = []
+    for bit in range(6):
+        points = [(0.0, slots[0][0] >> bit & 1)] + [(start, code >> bit & 1) for code, half, start, dwell in slots]
+        lines += [f"vcode{bit} code{bit}_src 0 {timed_pwl(points, vdd)}", f"rcode{bit} code{bit}_src code{bit} 1k"]
+    points = [(0.0, 0)] + [(start, half) for code, half, start, dwell in slots]
+    return lines + [f"vhalf half_src 0 {timed_pwl(points, vdd)}", "rhalf half_src half 1k"]
+
+
+def strobe_deck(setup, slots, title="strobe path characterisation", control=None):
+    vdd = setup.vdd
+    dline = ["* DELAY LINE", "xdline dqslim code0 code1 code2 code3 code4 code5 half cka ckb rxdqs 0 rx_dline", *PIN_LOADS,
+             *code_sources(slots, vdd)]
+    lines = strobe_path(deck_start(setup, title), strobe_source(slots, vdd), dline)
+    stop = slots[-1][2] + slots[-1][3]
+    return "\n".join(lines + (control or transient(stop, ["v(dqsin)", "v(cka)"], "strobe.txt"))) + "\n"
+
+
+def marker_index(edges, after, before):
+    """Index of the edge that ends the widest gap between edges within (after, before)."""
+    edges = np.asarray(edges)
+    inside = np.nonzero((edges > after) & (edges < before))[0]
+    if len(inside) < 3:
+        raise CircuitFailure(f"{len(inside)} strobe edges before {before * 1e9:.1f} ns, too few to find the marker")
+    return int(inside[np.argmax(np.diff(edges[inside])) + 1])
+
+
+def marked_pairs(inputs, outputs, before):
+    """Pairs of input and output edges counted from the marker, the widest gap between edges
+    before the given time. An output gap must open after the input gap opens, so that edges
+    lost or added while the limiter starts are left out."""
+    inputs, outputs = np.asarray(inputs), np.asarray(outputs)
+    first_in = marker_index(inputs, -np.inf, before)
+    first_out = marker_index(outputs, inputs[first_in - 1], before)
+    inputs, outputs = inputs[first_in:], outputs[first_out:]
+    count = min(len(inputs), len(outputs))
+    pairs = np.column_stack([inputs[:count], outputs[:count]])
+    if np.any(pairs[:, 1] <= pairs[:, 0]):
+        raise CircuitFailure("an output edge precedes its input edge")
+    return pairs
+
+
+def inverting(inputs, outputs, before):
+    """True when the marker's stretched low phase at the input comes out as a stretched high
+    phase. Each argument maps rising (True) and falling (False) to edge times."""
+    opened = min(inputs[rising][marker_index(inputs[rising], -np.inf, before) - 1] for rising in (True, False))
+    ends_in = [inputs[rising][marker_index(inputs[rising], -np.inf, before)] for rising in (True, False)]
+    ends_out = [outputs[rising][marker_index(outputs[rising], opened, before)] for rising in (True, False)]
+    return bool((ends_in[0] < ends_in[1]) != (ends_out[0] < ends_out[1]))
+
+
+def strobe_pairs(times, source, output, level, before):
+    """Pairs of each cka edge, keyed by its direction, with the DQS edge that caused it, and
+    whether the path inverts."""
+    inputs = {rising: crossings(times, source, level, rising) for rising in (True, False)}
+    outputs = {rising: crossings(times, output, level, rising) for rising in (True, False)}
+    inverted = inverting(inputs, outputs, before)
+    return {rising: marked_pairs(inputs[rising != inverted], outputs[rising], before) for rising in (True, False)}, inverted
+
+
+def slot_delays(pairs, slots, half):
+    """Delay of each slot of one mode, keyed by the cka edge's direction, interpolated to every code."""
+    chosen = [(code, start, dwell) for code, slot_half, start, dwell in slots if slot_half == half]
+    codes = [code for code, _, _ in chosen]
+    return {rising: every_code(codes, [slot_delay(pairs[rising], start, dwell) for _, start, dwell in chosen])
+            for rising in (True, False)}
+
+
+def characterise_strobe(setup):
+    slots = strobe_slots(DLINE_CODES, HALF_CODES, STROBE_FIRST_EDGE + WARM_UP)
+    waves = simulate(setup, "strobe", strobe_deck(setup, slots), "strobe.txt")
+    times = checked_wave(waves, ["v(dqsin)", "v(cka)"])
+    pairs, inverted = strobe_pairs(times, waves["v(dqsin)"], waves["v(cka)"], setup.vdd / 2, slots[0][2])
+    delays = {}
+    # An inverting path answers a DQS edge with the opposite cka edge. The delay to the cka
+    # edge of the same direction then runs from the DQS edge half a strobe period earlier.
+    for half, mode, period in ((0, "normal", NORMAL_PERIOD), (1, "half", HALF_PERIOD)):
+        found = slot_delays(pairs, slots, half)
+        shift = period / 2 if inverted else 0.0
+        delays[f"delay_rise_{mode}"], delays[f"delay_fall_{mode}"] = found[True] + shift, found[False] + shift
+    return delays, inverted
+
+
+# STROBE PATH SENSITIVITY
+
+def characterise_sensitivity(setup):
+    """Delay at both code ends moved by a supply step on the receiver's strobe path and by a
+    temperature step, each from its own nominal run, as mean of the rising and falling delays."""
+    slots = strobe_slots(SENSITIVITY_CODES, (), STROBE_FIRST_EDGE + WARM_UP)
+    stop = slots[-1][2] + slots[-1][3]
+    temperature = corner_temperature(setup.header)
+    runs = [("nominal", setup.vdd, temperature), ("supply", setup.vdd + SUPPLY_STEP, temperature),
+            ("temp", setup.vdd, temperature + TEMPERATURE_STEP)]
+    control = ["", ".control", "set num_threads=1", "option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    for name, supply, temp in runs:
+        control += [f"alter vrxdqs dc={supply:.4f}", f"option temp={temp:.2f}",
+                    f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}", f"wrdata {name}.txt v(dqsin) v(cka)", "destroy all"]
+    control += [".endc", ".end"]
+    simulate(setup, "sensitivity", strobe_deck(setup, slots, "strobe path sensitivity", control), f"{runs[-1][0]}.txt")
+    delay = {}
+    for name, _, _ in runs:
+        waves = read_columns(setup.folder / f"{name}.txt")
+        times = checked_wave(waves, ["v(dqsin)", "v(cka)"])
+        pairs, _ = strobe_pairs(times, waves["v(dqsin)"], waves["v(cka)"], setup.vdd / 2, slots[0][2])
+        found = slot_delays(pairs, slots, 0)
+        delay[name] = (found[True] + found[False]) / 2
+    supply = [(delay["supply"][code] - delay["nominal"][code]) / SUPPLY_STEP for code in SENSITIVITY_CODES]
+    temp = [(delay["temp"][code] - delay["nominal"][code]) / TEMPERATURE_STEP for code in SENSITIVITY_CODES]
+    return supply, temp, [delay["nominal"][code] for code in SENSITIVITY_CODES]
+
+
+# SENSE AMPLIFIER THRESHOLDS
+
+def threshold_deck(setup, common_mode):
+    vdd = setup.vdd
+    lines = deck_start(setup, "sense amplifier thresholds")
+    lines += ["* SUPPLY AND CLOCK", "vmain vdd 0 {vdd}", f"vck cks 0 {clock(1e-9, 0.5e-9 + EDGE / 2, vdd)}", f"rck cks ck {SOURCE_OHMS}", ""]
+    # One rx_sa for each trim code, searched side by side. inp holds the corner's ref
+    # level and inn moves, as the TIA output does.
+    for code in TRIM_CODES:
+        lines += [f"* TRIM {code}", f"vip{code} ip{code}_src 0 {common_mode:.5f}", f"rip{code} ip{code}_src inp{code} 1k",
+                  f"vbase{code} base{code} 0 {common_mode:.5f}",
+                  f"vstep{code} base{code} in{code}_src pulse(0 0 1.05n 40p 40p 10n 20n)", f"rin{code} in{code}_src inn{code} 1k",
+                  *code_ties(f"t{code}_", code, 5),
+                  f"xsa{code} inp{code} inn{code} ck t{code}_0 t{code}_1 t{code}_2 t{code}_3 t{code}_4 q{code} qb{code} vdd 0 rx_sa",
+                  f"cq{code} q{code} 0 5f", f"cqb{code} qb{code} 0 5f", ""]
+    control = [".control", "set num_threads=1", "option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+               f"let half = {vdd / 2:.5f}", "let wave = vector(7)", "let wave[2] = 1.05e-9", "let wave[3] = 40e-12",
+               "let wave[4] = 40e-12", "let wave[5] = 10e-9", "let wave[6] = 20e-9"]
+
+    # Each threshold is the second decision of a transient, after a low decision, which
+    # leaves the latch's hysteresis (0.1 mV at tt) in the result.
+    control += [f"let low{code} = {-SEARCH_SPAN}" for code in TRIM_CODES]
+    control += [f"let high{code} = {SEARCH_SPAN}" for code in TRIM_CODES]
+    control += ["let step = 0", f"while step < {SEARCH_STEPS}"]
+    for code in TRIM_CODES:
+        control += [f"let wave[0] = {-SEARCH_SPAN}", f"let wave[1] = (low{code} + high{code})/2", f"alter @vstep{code}[pulse] = wave"]
+    control += ["tran 5p 1.98n", *(f"meas tran level{code} find v(q{code}) at=1.95n" for code in TRIM_CODES)]
+    for code in TRIM_CODES:
+        control += [f"if level{code} > half", f"let high{code} = (low{code} + high{code})/2", "else",
+                    f"let low{code} = (low{code} + high{code})/2", "end"]
+    control += ["destroy all", "let step = step + 1", "end"]
+    for code in TRIM_CODES:
+        control += [f"let threshold{code} = (low{code} + high{code})/2", f"echo RESULT threshold_{code} $&threshold{code}"]
+
+    # decision time at 1 mV each way, after a 20 mV decision the other way, at mid trim
+    for name, first, second in (("rise", -0.02, SA_MIN_INPUT), ("fall", 0.02, -SA_MIN_INPUT)):
+        control += [f"let wave[0] = threshold{MID_CODE} + ({first})", f"let wave[1] = threshold{MID_CODE} + ({second})",
+                    f"alter @vstep{MID_CODE}[pulse] = wave", "tran 2p 2.5n", f"wrdata decision_{name}.txt v(ck) v(q{MID_CODE})", "destroy all"]
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def decision_time(times, ck, q, level, rising, clock_edge):
+    """From the given rising clock edge to the first q crossing after it."""
+    edges = crossings(times, ck, level, True)
+    if len(edges) <= clock_edge:
+        raise SimulationError(f"decision run holds {len(edges)} clock edges")
+    start = edges[clock_edge]
+    after = crossings(times, q, level, rising)
+    after = after[after > start]
+    if not len(after):
+        raise CircuitFailure(f"the SA made no {'high' if rising else 'low'} decision after clock edge {clock_edge}")
+    return float(after[0] - start)
+
+
+def characterise_thresholds(setup, common_mode):
+    """Threshold of rx_sa against trim code, and its decision time at the least input."""
+    simulate(setup, "thresholds", threshold_deck(setup, common_mode), "decision_fall.txt")
+    reported = results((setup.folder / "thresholds.log").read_text())
+    names = [f"threshold_{code}" for code in TRIM_CODES]
+    missing = [name for name in names if name not in reported]
+    if missing:
+        raise SimulationError(f"threshold search reported no {', '.join(missing)}")
+    found = [reported[name] for name in names]
+    if any(abs(value) > SEARCH_SPAN * 0.99 for value in found):
+        raise CircuitFailure(f"a threshold lies at the edge of the +-{SEARCH_SPAN * 1e3:.0f} mV search")
+    decision = []
+    for name, rising in (("rise", True), ("fall", False)):
+        waves = read_columns(setup.folder / f"decision_{name}.txt")
+        times = checked_wave(waves, ["v(ck)", f"v(q{MID_CODE})"])
+        decision.append(decision_time(times, waves["v(ck)"], waves[f"v(q{MID_CODE})"], setup.vdd / 2, rising, 1))
+    return every_code(TRIM_CODES, found, 32), max(decision)
+
+
+# NOISE
+
+def noise_deck(setup):
+    vdd = setup.vdd
+    lines = data_lane(deck_start(setup, "receiver noise"), "dc 0 ac 1", ["dc 0", "dc 0"], vdd)
+    output = f"v({lane.SA_INPUT[0]},{lane.SA_INPUT[1]})"
+    analysis = f"noise {output} vv dec {NOISE_POINTS} {NOISE_START:.0e} {NOISE_STOP:.0e}"
+    # KLU breaks .noise, so this deck keeps the default solver.
+    control = ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+               analysis, "setplot noise2", "let total = onoise_total", "echo RESULT noise_low $&total", "setplot noise1",
+               "wrdata noise_low.txt onoise_spectrum",
+               f"alter vv dc = {vdd:.4f}", analysis, "setplot noise4", "let total = onoise_total",
+               "echo RESULT noise_high $&total", "setplot noise3", "wrdata noise_high.txt onoise_spectrum", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def characterise_noise(setup):
+    simulate(setup, "noise", noise_deck(setup), "noise_high.txt")
+    reported = results((setup.folder / "noise.log").read_text())
+    rms = {}
+    for level in ("low", "high"):
+        spectrum = read_columns(setup.folder / f"noise_{level}.txt")
+        names = list(spectrum)
+        if len(names) != 2:
+            raise SimulationError(f"noise spectrum has columns {names}")
+        rms[level] = integrated_noise(spectrum[names[0]], spectrum[names[1]])
+        if f"noise_{level}" not in reported:
+            raise SimulationError(f"ngspice reported no integrated noise at the {level} level")
+    return max(rms.values()), rms, reported
+
+
+# CORNER FILE
+
+def rounded(value, digits):
+    if isinstance(value, dict):
+        return {key: rounded(item, digits) for key, item in value.items()}
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return [rounded(item, digits) for item in value]
+    if isinstance(value, str):
+        return value
+    return float(f"{float(value):.{digits}g}")
+
+
+def run(setup):
+    temperature = corner_temperature(setup.header)
+    steps = characterise_steps(setup)
+    strobe, inverted = characterise_strobe(setup)
+    supply, temp, _ = characterise_sensitivity(setup)
+    threshold, decision = characterise_thresholds(setup, steps["ref"])
+    noise, _, _ = characterise_noise(setup)
+
+    data = {
+        "generator": f"signoff sim signoff/batwire.toml model --corner {setup.corner}, batwire.characterise",
+        "corner": setup.corner, "vdd": setup.vdd, "temp": temperature, "dt": DT,
+        "level_low": steps["level_low"], "level_high": steps["level_high"],
+        "step_rise": steps["step_rise"], "step_fall": steps["step_fall"],
+        "xtalk_rise": steps["xtalk_rise"], "xtalk_fall": steps["xtalk_fall"],
+        **strobe,
+        "threshold_a": threshold, "threshold_b": threshold,
+        "sa_min_input": SA_MIN_INPUT, "sa_decision_s": decision, "noise_rms": noise,
+        "delay_supply_s_per_v": supply, "delay_temp_s_per_k": temp,
+    }
+    data = {key: value if key in ("generator", "corner") else rounded(value, 6) for key, value in data.items()}
+    (setup.folder / "corner.json").write_text(json.dumps(data, separators=(",", ":")) + "\n")
+    return data, {**steps, "inverted": inverted}
+
+
+def main():
+    try:
+        setup = setup_from_environment()
+        data, steps = run(setup)
+    except (SimulationError, CircuitFailure, ValueError) as error:
+        print(f"characterisation failed: {error}", file=sys.stderr)
+        return 1
+    figures = {
+        "char_level_low_mv": data["level_low"] * 1e3,
+        "char_level_high_mv": data["level_high"] * 1e3,
+        "char_ref_v": steps["ref"],
+        "char_step_settle_mv": steps["settle"] * 1e3,
+        "char_strobe_delay0_ps": data["delay_rise_normal"][0] * 1e12,
+        "char_strobe_delay63_ps": data["delay_rise_normal"][63] * 1e12,
+        "char_strobe_rise_fall_ps": max(abs(a - b) for a, b in zip(data["delay_rise_normal"], data["delay_fall_normal"])) * 1e12,
+        "char_strobe_half63_ps": data["delay_rise_half"][63] * 1e12,
+        "char_threshold0_mv": data["threshold_a"][0] * 1e3,
+        "char_threshold16_mv": data["threshold_a"][16] * 1e3,
+        "char_threshold31_mv": data["threshold_a"][31] * 1e3,
+        "char_decision_ps": data["sa_decision_s"] * 1e12,
+        "char_noise_uv": data["noise_rms"] * 1e6,
+        "char_supply_code0_ps_per_10mv": data["delay_supply_s_per_v"][0] * 1e12 * 0.01,
+        "char_supply_code63_ps_per_10mv": data["delay_supply_s_per_v"][1] * 1e12 * 0.01,
+        "char_temp_code0_ps_per_10k": data["delay_temp_s_per_k"][0] * 1e12 * 10,
+        "char_temp_code63_ps_per_10k": data["delay_temp_s_per_k"][1] * 1e12 * 10,
+        "char_prbs_fit_mv": steps["prbs_fit"] * 1e3,
+        "char_prbs_eye_mv": steps["prbs_height"] * 1e3,
+        "char_strobe_inverted": float(steps["inverted"]),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    for sa in ("a", "b"):
+        if not rises_with_code(data[f"threshold_{sa}"]):
+            print(f"warning: SA {sa} threshold does not rise with the trim code")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"char_cpu_seconds = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    for name, seconds in setup.simulations:
+        print(f"simulation {name}: {seconds:.1f} s wall")
+    return 0

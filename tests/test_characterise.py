@@ -1,0 +1,262 @@
+import json
+
+import numpy as np
+import pytest
+
+from batwire import characterise as char
+from batwire import lane
+from batwire.lane import CircuitFailure, SimulationError
+
+DT = char.DT
+
+
+def exponential_step(final, tau, length=4e-9):
+    times = np.arange(0, length, DT)
+    return final * (1 - np.exp(-times / tau))
+
+
+# STEPS AND LEVELS
+def test_step_and_levels_from_a_known_waveform():
+    times = np.arange(0, 40e-9, 1e-12)
+    low, high, tau = -0.07, 0.09, 0.3e-9
+    rise, fall = 5e-9, 25e-9
+    values = np.full(times.shape, low)
+    after_rise = (times >= rise) & (times < fall)
+    values[after_rise] = low + (high - low) * (1 - np.exp(-(times[after_rise] - rise) / tau))
+    after_fall = times >= fall
+    values[after_fall] = high - (high - low) * (1 - np.exp(-(times[after_fall] - fall) / tau))
+
+    level_low = char.level_before(times, values, rise)
+    level_high = char.level_before(times, values, fall)
+    step_rise = char.response(times, values, rise, level_low)
+    step_fall = char.response(times, values, fall, level_high)
+    assert level_low == pytest.approx(low, abs=1e-6)
+    assert level_high == pytest.approx(high, abs=1e-6)
+    assert len(step_rise) == round(char.STEP_TIME / DT)
+    assert step_rise[0] == pytest.approx(0, abs=1e-4)
+    assert step_rise[int(tau / DT)] == pytest.approx(0.16 * (1 - np.exp(-1)), rel=1e-3)
+    assert step_fall[-1] == pytest.approx(-0.16, abs=1e-5)
+    assert char.drift(step_rise) == pytest.approx(0, abs=1e-6)
+
+
+def test_response_needs_the_whole_window():
+    times = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(SimulationError):
+        char.response(times, np.zeros_like(times), 1e-9, 0.0)
+
+
+def test_level_needs_samples_before_the_event():
+    times = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(SimulationError):
+        char.level_before(times, np.zeros_like(times), 0.2e-9)
+
+
+def test_drift_sees_a_step_still_moving():
+    step = np.linspace(0, 0.1, round(char.STEP_TIME / DT))
+    assert char.drift(step) == pytest.approx(0.1 * char.SETTLE_WINDOW / char.STEP_TIME, rel=0.01)
+
+
+# EDGES
+def test_edge_near_finds_the_one_crossing():
+    times = np.linspace(0, 4e-9, 401)
+    values = np.where(times < 1e-9, 0.0, 1.8) * np.clip((times - 0.98e-9) / 40e-12, 0, 1)
+    assert char.edge_near(times, values, 0.9, True, 1.0e-9) == pytest.approx(1.0e-9, abs=1e-12)
+    with pytest.raises(CircuitFailure):
+        char.edge_near(times, values, 0.9, False, 1.0e-9)
+    with pytest.raises(CircuitFailure):
+        char.edge_near(times, values, 0.9, True, 3.0e-9)
+
+
+# SUPERPOSITION
+def test_superpose_uses_the_step_of_each_direction():
+    rise = exponential_step(0.16, 0.2e-9)
+    fall = exponential_step(-0.16, 0.6e-9)
+    at = np.array([0.5e-9, 1.0e-9, 3.0e-9])
+    both = char.superpose([0.0, 0.5e-9], [True, False], rise, fall, -0.07, at)
+    expected = -0.07 + 0.16 * (1 - np.exp(-at / 0.2e-9)) - 0.16 * (1 - np.exp(-(at - 0.5e-9) / 0.6e-9))
+    assert both == pytest.approx(expected, abs=1e-4)
+    swapped = char.superpose([0.0, 0.5e-9], [True, False], fall, rise, -0.07, at)
+    assert not np.allclose(swapped, expected, atol=1e-3)
+
+
+def test_superpose_holds_a_step_beyond_its_end():
+    rise = exponential_step(0.16, 0.2e-9, 2e-9)
+    value = char.superpose([0.0], [True], rise, -rise, 0.0, np.array([10e-9]))
+    assert value[0] == pytest.approx(rise[-1])
+
+
+def test_cursor_at_the_peak_of_an_isolated_one():
+    rise = exponential_step(0.16, 0.2e-9)
+    fall = -rise
+    # the pulse rises for one UI and decays after it, so it peaks at the UI
+    assert char.cursor(rise, fall) == pytest.approx(lane.UI, abs=DT)
+
+
+def test_worst_fit_in_both_orders():
+    assert char.worst_fit([0.0, 0.0, 0.0], [0.001, -0.004, 0.002]) == pytest.approx(0.004)
+    assert char.worst_fit([0.0, 0.0, 0.0], [0.002, -0.004, 0.001]) == pytest.approx(0.004)
+    with pytest.raises(SimulationError):
+        char.worst_fit([], [])
+
+
+# STROBE PAIRING
+def strobe(delay, inverted, lose_first=False, extra=False):
+    """DQS edges at 1 GHz with one pulse left out at 4 ns, and the cka edges that follow them."""
+    rising = np.array([1.0, 2.0, 3.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 11.0, 12.0]) * 1e-9
+    falling = rising + 0.5e-9
+    inputs = {True: rising, False: falling}
+    outputs = {rising_out: inputs[rising_out != inverted] + delay for rising_out in (True, False)}
+    if lose_first:
+        outputs[True] = outputs[True][1:]
+    if extra:
+        outputs[False] = np.sort(np.append(outputs[False], 2.0e-9))
+    return inputs, outputs
+
+
+@pytest.mark.parametrize("inverted", [False, True])
+def test_inverting_from_the_marker(inverted):
+    inputs, outputs = strobe(2.1e-9, inverted)
+    assert char.inverting(inputs, outputs, 9e-9) is inverted
+
+
+@pytest.mark.parametrize("lose_first, extra", [(False, False), (True, False), (False, True)])
+def test_marked_pairs_survive_start_up_edges(lose_first, extra):
+    inputs, outputs = strobe(2.1e-9, True, lose_first, extra)
+    for rising in (True, False):
+        pairs = char.marked_pairs(inputs[rising != True], outputs[rising], 9e-9)
+        assert pairs[:, 1] - pairs[:, 0] == pytest.approx(np.full(len(pairs), 2.1e-9))
+
+
+def test_marked_pairs_need_a_marker():
+    with pytest.raises(CircuitFailure):
+        char.marked_pairs(np.array([1e-9, 2e-9]), np.array([3e-9, 4e-9]), 9e-9)
+
+
+def test_slot_delay_takes_the_last_clean_pair():
+    pairs = np.array([[1.0, 3.0], [2.0, 4.1], [3.0, 5.2], [4.0, 6.3]]) * 1e-9
+    assert char.slot_delay(pairs, 1.5e-9, 4.0e-9) == pytest.approx(2.2e-9)
+    with pytest.raises(CircuitFailure):
+        char.slot_delay(pairs, 3.5e-9, 2.0e-9)
+
+
+def test_slot_delays_interpolate_each_direction():
+    slots = [(0, 0, 10e-9, 5e-9), (32, 0, 15e-9, 5e-9), (63, 0, 20e-9, 5e-9)]
+    pairs = {True: np.array([[11e-9, 13.0e-9], [16e-9, 18.5e-9], [21e-9, 24.0e-9]]),
+             False: np.array([[11.5e-9, 13.4e-9], [16.5e-9, 18.9e-9], [21.5e-9, 24.4e-9]])}
+    found = char.slot_delays(pairs, slots, 0)
+    assert found[True][0] == pytest.approx(2.0e-9)
+    assert found[True][16] == pytest.approx(2.25e-9)
+    assert found[True][63] == pytest.approx(3.0e-9)
+    assert found[False][0] == pytest.approx(1.9e-9)
+
+
+# CODES
+def test_every_code_interpolates():
+    values = char.every_code([0, 4, 63], [1.0, 2.0, 5.0])
+    assert len(values) == 64
+    assert values[2] == pytest.approx(1.5)
+    assert values[63] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("codes, values", [([4, 63], [1, 2]), ([0, 40], [1, 2]), ([0, 63, 32], [1, 2, 3]),
+                                           ([0, 63], [1, np.nan]), ([0, 63], [1])])
+def test_every_code_refuses_bad_input(codes, values):
+    with pytest.raises(ValueError):
+        char.every_code(codes, values)
+
+
+def test_rises_with_code_in_both_senses():
+    assert char.rises_with_code([-0.1, 0.0, 0.1])
+    assert not char.rises_with_code([0.1, 0.0, -0.1])
+    assert not char.rises_with_code([0.0, 0.0, 0.1])
+
+
+# SENSE AMPLIFIER
+def test_decision_time_from_the_second_clock_edge():
+    times = np.linspace(0, 2.5e-9, 2501)
+    ck = np.where((times % 1e-9) >= 0.5e-9, 1.8, 0.0)
+    q = np.where(times >= 1.82e-9, 1.8, 0.0)
+    assert char.decision_time(times, ck, q, 0.9, True, 1) == pytest.approx(0.32e-9, abs=2e-12)
+    with pytest.raises(CircuitFailure):
+        char.decision_time(times, ck, q, 0.9, False, 1)
+    with pytest.raises(SimulationError):
+        char.decision_time(times, ck, q, 0.9, True, 5)
+
+
+def test_results_from_a_log():
+    text = "Circuit\nRESULT threshold_0 -0.1123\nnoise\nRESULT threshold_16 1.2e-05\n"
+    assert char.results(text) == {"threshold_0": -0.1123, "threshold_16": 1.2e-05}
+
+
+@pytest.mark.parametrize("text", ["RESULT threshold_0\n", "RESULT threshold_0 abc\n", "RESULT threshold_0 nan\n",
+                                  "RESULT a 1\nRESULT a 2\n"])
+def test_results_refuse_garbled_lines(text):
+    with pytest.raises(SimulationError):
+        char.results(text)
+
+
+# NOISE
+def test_integrated_noise_of_a_white_density():
+    frequency = np.logspace(6, 10, 81)
+    density = np.full(frequency.shape, 5e-9)
+    expected = 5e-9 * np.sqrt(10e9 - 1e6)
+    assert char.integrated_noise(frequency, density) == pytest.approx(expected, rel=1e-6)
+
+
+def test_integrated_noise_of_a_single_pole():
+    frequency = np.logspace(6, 10, 2001)
+    pole = 1e9
+    density = 4e-9 / np.sqrt(1 + (frequency / pole) ** 2)
+    expected = 4e-9 * np.sqrt(pole * (np.arctan(10e9 / pole) - np.arctan(1e6 / pole)))
+    assert char.integrated_noise(frequency, density) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("frequency, density", [([1e6, 1e9], [1e-9, 1e-9]), ([1e6, 1e10], [1e-9]), ([1e10, 1e6], [1e-9, 1e-9])])
+def test_integrated_noise_refuses_a_short_or_garbled_spectrum(frequency, density):
+    with pytest.raises(SimulationError):
+        char.integrated_noise(frequency, density)
+
+
+# FILES
+def test_corner_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.option seed=1\n.temp 105\n.param vdd=1.71\n")
+    assert char.corner_temperature(header) == 105.0
+    header.write_text("* ss\n.param vdd=1.71\n")
+    with pytest.raises(SimulationError):
+        char.corner_temperature(header)
+
+
+def test_checked_wave_refuses_missing_and_garbled_columns(tmp_path):
+    good = {"time": np.arange(20) * 1e-12, "v(cka)": np.zeros(20)}
+    assert len(char.checked_wave(good, ["v(cka)"])) == 20
+    with pytest.raises(SimulationError):
+        char.checked_wave(good, ["v(dqsin)"])
+    with pytest.raises(SimulationError):
+        char.checked_wave({**good, "v(cka)": np.append(np.zeros(19), np.nan)}, ["v(cka)"])
+    with pytest.raises(SimulationError):
+        char.checked_wave({**good, "time": good["time"][::-1]}, ["v(cka)"])
+
+
+def test_a_garbled_waveform_file_fails(tmp_path):
+    path = tmp_path / "strobe.txt"
+    path.write_text(" time v(dqsin) v(cka)\n" + "".join(f"{k}e-12 0.0\n" for k in range(20)))
+    with pytest.raises((SimulationError, ValueError)):
+        lane.read_columns(path)
+
+
+def test_rounded_corner_values_stay_json():
+    data = char.rounded({"a": np.array([1.23456789e-9, 2.0]), "b": [[0.1234567, 3]], "c": "text"}, 6)
+    assert json.loads(json.dumps(data)) == {"a": [1.23457e-9, 2.0], "b": [[0.123457, 3.0]], "c": "text"}
+
+
+def test_step_plan_spaces_the_events():
+    events, prbs_start, prbs, streams = char.step_plan()
+    times = sorted(events.values())
+    assert np.all(np.diff(times) * lane.UI >= char.STEP_TIME)
+    assert prbs_start * lane.UI >= times[-1] * lane.UI + char.STEP_TIME
+    victim, n1, n2 = streams
+    assert victim[events["victim_rise"]] == 1 and victim[events["victim_rise"] - 1] == 0
+    assert n1[events["n1_rise"]] == 1 and n1[events["n1_fall"]] == 0
+    assert victim[prbs_start:prbs_start + len(prbs)] == list(prbs)
+    assert not any(n1[prbs_start:]) and not any(n2[prbs_start:])
