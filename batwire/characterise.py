@@ -2,6 +2,7 @@ import json
 import re
 import resource
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -24,20 +25,23 @@ PRBS_SEED = 0x5A
 NORMAL_PERIOD = 2 * UI      # DQS at 2 Gb/s
 HALF_PERIOD = 4 * UI        # DQS at 1 Gb/s
 STROBE_FIRST_EDGE = 1.0e-9
-MARKER = 4.0e-9             # one DQS pulse left out here
-WARM_UP = 8e-9              # limiter reference settles before the first slot
+MARKER_AFTER = 6e-9         # one DQS pulse left out this long after a section starts
+SHORTEST_PATH = 1e-9        # no cka edge answers the marker sooner
+NORMAL_WARM_UP = 20e-9      # the limiter settles within about 1 ps of its delay
+HALF_WARM_UP = 12e-9
+SENSITIVITY_WARM_UP = 12e-9
 NORMAL_DWELL = 5.5e-9       # longer than the slow corner's longest delay plus one period
 HALF_DWELL = 9e-9
 DLINE_CODES = lane.DLINE_CODES
-HALF_CODES = list(range(0, 64, 8)) + [63]
+HALF_CODES = list(range(0, 64, 16)) + [63]
 SENSITIVITY_CODES = (0, 63)
 SUPPLY_STEP = 25e-3         # on the receiver's strobe supply
 TEMPERATURE_STEP = 10.0
-PIN_LOADS = ("ccka cka 0 120f", "cckb ckb 0 60f")   # SA clock pins, demultiplexer and divider
 
 # SENSE AMPLIFIER
 TRIM_CODES = (0, 8, 16, 24, 31)
 MID_CODE = 16
+SIDES = ("low", "high")   # sign of the decision before the one searched
 SEARCH_SPAN = 0.2           # +- volts of the bisection
 SEARCH_STEPS = 12
 SA_MIN_INPUT = 1e-3
@@ -123,14 +127,6 @@ def worst_fit(simulated, superposed):
     if not len(error):
         raise SimulationError("no bit centre to compare")
     return float(np.max(error))
-
-
-def slot_delay(pairs, start, dwell, settle=0.1e-9):
-    """Delay of the last pair that entered after the code settled and left before it changed."""
-    inside = pairs[(pairs[:, 0] > start + settle) & (pairs[:, 1] < start + dwell)]
-    if not len(inside):
-        raise CircuitFailure(f"no edge passes within the slot at {start * 1e9:.2f} ns")
-    return float(inside[-1, 1] - inside[-1, 0])
 
 
 def every_code(codes, values, count=64):
@@ -235,6 +231,11 @@ def strobe_path(lines, source, dlines):
     return lines + dlines
 
 
+def pin_loads(suffix=""):
+    """The SA clock pins, demultiplexer and divider on out, the other SA clock on outb."""
+    return [f"ccka{suffix} cka{suffix} 0 120f", f"cckb{suffix} ckb{suffix} 0 60f"]
+
+
 def timed_pwl(points, vdd):
     """PWL text for levels that change at the given times, with source edges."""
     (first_time, first_level), rest = points[0], points[1:]
@@ -309,58 +310,82 @@ def characterise_steps(setup):
     superposed = superpose(origins, rising, step_rise, step_fall, level_low, centres)
     simulated = np.interp(centres, times, v)
     prbs_height, _ = measure.eye_height(simulated, prbs)
+    superposed_height, _ = measure.eye_height(superposed, prbs)
 
     return {
         "level_low": level_low, "level_high": level_high, "step_rise": step_rise, "step_fall": step_fall,
         "xtalk_rise": xtalk["rise"], "xtalk_fall": xtalk["fall"],
         "ref": level_before(times, waves["v(xfe.ref)"], rise),
         "settle": max(abs(drift(step_rise)), abs(drift(step_fall))),
-        "prbs_fit": worst_fit(simulated, superposed), "prbs_height": prbs_height, "cursor": peak,
+        "prbs_fit": worst_fit(simulated, superposed), "prbs_height": prbs_height,
+        "prbs_superposed_height": superposed_height, "cursor": peak,
     }
 
 
 # STROBE PATH DELAYS
 
-def strobe_slots(normal_codes, half_codes, start):
-    """(code, half, start, dwell) of every slot, normal mode first, each code rising."""
-    slots, t = [], start
-    for half, codes, dwell in ((0, normal_codes, NORMAL_DWELL), (1, half_codes, HALF_DWELL)):
-        for code in codes:
-            slots.append((code, half, t, dwell))
-            t += dwell
-    return slots
+@dataclass
+class Section:
+    """One stretch of the strobe transient: a warm-up that holds the marker, then one slot a code."""
+    half: int
+    period: float
+    start: float            # first DQS edge, rising
+    slots: list             # (code, start, dwell)
+
+    @property
+    def marker(self):
+        return self.start + np.ceil(MARKER_AFTER / self.period - 1e-9) * self.period
+
+    @property
+    def end(self):
+        return self.slots[-1][1] + self.slots[-1][2]
 
 
-def strobe_source(slots, vdd):
-    """DQS at the normal rate, one missing pulse as a marker, then the half rate in the half slots."""
-    half_starts = [start for code, half, start, dwell in slots if half]
-    half_start = half_starts[0] if half_starts else np.inf
-    end = slots[-1][2] + slots[-1][3]
-    points, t, level = [(0.0, 0)], STROBE_FIRST_EDGE, 1
-    while t < end:
-        if not MARKER - 0.1e-9 < t < MARKER + NORMAL_PERIOD - 0.1e-9:
-            points.append((t, level))
-            level ^= 1
-        t += (NORMAL_PERIOD if t < half_start - 2e-9 else HALF_PERIOD) / 2
+def strobe_sections(modes):
+    """Sections in order from (half, codes, warm-up) entries."""
+    sections, t = [], STROBE_FIRST_EDGE
+    for half, codes, warm_up in modes:
+        period, dwell = (HALF_PERIOD, HALF_DWELL) if half else (NORMAL_PERIOD, NORMAL_DWELL)
+        sections.append(Section(half, period, t, [(code, t + warm_up + k * dwell, dwell) for k, code in enumerate(codes)]))
+        t = sections[-1].end
+    return sections
+
+
+def strobe_source(sections, vdd):
+    """DQS at each section's rate, low at each section's start, with one pulse left out as its marker."""
+    points, level = [(0.0, 0)], 0
+    for section in sections:
+        if level:
+            points.append((section.start, 0))
+            level = 0
+        t = section.start + (section.period / 2 if points[-1][0] == section.start else 0.0)
+        while t < section.end - 1e-12:
+            if not section.marker - 1e-12 <= t < section.marker + section.period - 1e-12:
+                level ^= 1
+                points.append((t, level))
+            t += section.period / 2
     return timed_pwl(points, vdd)
 
 
-def code_sources(slots, vdd):
+def code_sources(sections, vdd):
+    settings = [(0.0, 0, 0)]
+    for section in sections:
+        settings.append((section.start, 0, section.half))
+        settings += [(start, code, section.half) for code, start, dwell in section.slots]
     lines = []
     for bit in range(6):
-        points = [(0.0, slots[0][0] >> bit & 1)] + [(start, code >> bit & 1) for code, half, start, dwell in slots]
+        points = [(t, code >> bit & 1) for t, code, half in settings]
         lines += [f"vcode{bit} code{bit}_src 0 {timed_pwl(points, vdd)}", f"rcode{bit} code{bit}_src code{bit} 1k"]
-    points = [(0.0, 0)] + [(start, half) for code, half, start, dwell in slots]
+    points = [(t, half) for t, code, half in settings]
     return lines + [f"vhalf half_src 0 {timed_pwl(points, vdd)}", "rhalf half_src half 1k"]
 
 
-def strobe_deck(setup, slots, title="strobe path characterisation", control=None):
+def strobe_deck(setup, sections, title="strobe path characterisation", control=None):
     vdd = setup.vdd
-    dline = ["* DELAY LINE", "xdline dqslim code0 code1 code2 code3 code4 code5 half cka ckb rxdqs 0 rx_dline", *PIN_LOADS,
-             *code_sources(slots, vdd)]
-    lines = strobe_path(deck_start(setup, title), strobe_source(slots, vdd), dline)
-    stop = slots[-1][2] + slots[-1][3]
-    return "\n".join(lines + (control or transient(stop, ["v(dqsin)", "v(cka)"], "strobe.txt"))) + "\n"
+    dline = ["* DELAY LINE", "xdline dqslim code0 code1 code2 code3 code4 code5 half cka ckb rxdqs 0 rx_dline", *pin_loads(),
+             *code_sources(sections, vdd)]
+    lines = strobe_path(deck_start(setup, title), strobe_source(sections, vdd), dline)
+    return "\n".join(lines + (control or transient(sections[-1].end, ["v(dqsin)", "v(cka)"], "strobe.txt"))) + "\n"
 
 
 def marker_index(edges, after, before):
@@ -368,92 +393,133 @@ def marker_index(edges, after, before):
     edges = np.asarray(edges)
     inside = np.nonzero((edges > after) & (edges < before))[0]
     if len(inside) < 3:
-        raise CircuitFailure(f"{len(inside)} strobe edges before {before * 1e9:.1f} ns, too few to find the marker")
+        raise CircuitFailure(f"{len(inside)} strobe edges between {after * 1e9:.1f} and {before * 1e9:.1f} ns, too few to find the marker")
     return int(inside[np.argmax(np.diff(edges[inside])) + 1])
 
 
-def marked_pairs(inputs, outputs, before):
-    """Pairs of input and output edges counted from the marker, the widest gap between edges
-    before the given time. An output gap must open after the input gap opens, so that edges
-    lost or added while the limiter starts are left out."""
+def marked_pairs(inputs, outputs, after, before):
+    """Input and output edges paired by their count from the marker, the widest gap between
+    edges within (after, before). An output gap must open after the input gap opens."""
     inputs, outputs = np.asarray(inputs), np.asarray(outputs)
-    first_in = marker_index(inputs, -np.inf, before)
-    first_out = marker_index(outputs, inputs[first_in - 1], before)
-    inputs, outputs = inputs[first_in:], outputs[first_out:]
-    count = min(len(inputs), len(outputs))
-    pairs = np.column_stack([inputs[:count], outputs[:count]])
-    if np.any(pairs[:, 1] <= pairs[:, 0]):
-        raise CircuitFailure("an output edge precedes its input edge")
-    return pairs
+    marker_in = marker_index(inputs, after, before)
+    marker_out = marker_index(outputs, inputs[marker_in - 1] + SHORTEST_PATH, before)
+    offset = marker_in - marker_out
+    index = np.arange(max(0, -offset), min(len(outputs), len(inputs) - offset))
+    return np.column_stack([inputs[index + offset], outputs[index]])
 
 
-def inverting(inputs, outputs, before):
+def inverting(inputs, outputs, after, before):
     """True when the marker's stretched low phase at the input comes out as a stretched high
     phase. Each argument maps rising (True) and falling (False) to edge times."""
-    opened = min(inputs[rising][marker_index(inputs[rising], -np.inf, before) - 1] for rising in (True, False))
-    ends_in = [inputs[rising][marker_index(inputs[rising], -np.inf, before)] for rising in (True, False)]
-    ends_out = [outputs[rising][marker_index(outputs[rising], opened, before)] for rising in (True, False)]
+    opened = min(inputs[rising][marker_index(inputs[rising], after, before) - 1] for rising in (True, False))
+    ends_in = [inputs[rising][marker_index(inputs[rising], after, before)] for rising in (True, False)]
+    ends_out = [outputs[rising][marker_index(outputs[rising], opened + SHORTEST_PATH, before)] for rising in (True, False)]
     return bool((ends_in[0] < ends_in[1]) != (ends_out[0] < ends_out[1]))
 
 
-def strobe_pairs(times, source, output, level, before):
+def strobe_pairs(times, source, output, level, section):
     """Pairs of each cka edge, keyed by its direction, with the DQS edge that caused it, and
     whether the path inverts."""
     inputs = {rising: crossings(times, source, level, rising) for rising in (True, False)}
     outputs = {rising: crossings(times, output, level, rising) for rising in (True, False)}
-    inverted = inverting(inputs, outputs, before)
-    return {rising: marked_pairs(inputs[rising != inverted], outputs[rising], before) for rising in (True, False)}, inverted
+    after, before = section.start - 1e-12, section.slots[0][1]
+    try:
+        inverted = inverting(inputs, outputs, after, before)
+        pairs = {rising: marked_pairs(inputs[rising != inverted], outputs[rising], after, before) for rising in (True, False)}
+    except CircuitFailure as failure:
+        mode = "half" if section.half else "normal"
+        raise CircuitFailure(f"{mode} strobe section from {section.start * 1e9:.1f} ns: {failure}") from None
+    return pairs, inverted
 
 
-def slot_delays(pairs, slots, half):
-    """Delay of each slot of one mode, keyed by the cka edge's direction, interpolated to every code."""
-    chosen = [(code, start, dwell) for code, slot_half, start, dwell in slots if slot_half == half]
-    codes = [code for code, _, _ in chosen]
-    return {rising: every_code(codes, [slot_delay(pairs[rising], start, dwell) for _, start, dwell in chosen])
-            for rising in (True, False)}
+def slot_delay(pairs, start, dwell, settle=0.1e-9):
+    """Delay of the last pair that entered after the code settled and left before it changed."""
+    inside = pairs[(pairs[:, 0] > start + settle) & (pairs[:, 1] < start + dwell) & (pairs[:, 1] > pairs[:, 0])]
+    if not len(inside):
+        raise CircuitFailure(f"no edge passes within the slot at {start * 1e9:.2f} ns")
+    return float(inside[-1, 1] - inside[-1, 0])
+
+
+def slot_delays(pairs, section):
+    """Delay of each slot of a section, keyed by the cka edge's direction, interpolated to every code."""
+    codes = [code for code, start, dwell in section.slots]
+    delays, lost = {}, set()
+    for rising in (True, False):
+        found = []
+        for code, start, dwell in section.slots:
+            try:
+                found.append(slot_delay(pairs[rising], start, dwell))
+            except CircuitFailure:
+                lost.add(code)
+        if not lost:
+            delays[rising] = every_code(codes, found)
+    if lost:
+        mode = "half" if section.half else "normal"
+        raise CircuitFailure(f"no strobe edge passes the delay line with {mode} codes {', '.join(map(str, sorted(lost)))}")
+    return delays
 
 
 def characterise_strobe(setup):
-    slots = strobe_slots(DLINE_CODES, HALF_CODES, STROBE_FIRST_EDGE + WARM_UP)
-    waves = simulate(setup, "strobe", strobe_deck(setup, slots), "strobe.txt")
+    """Same-direction delays of each mode, whether the path inverts, and the failures met."""
+    sections = strobe_sections([(0, DLINE_CODES, NORMAL_WARM_UP), (1, HALF_CODES, HALF_WARM_UP)])
+    waves = simulate(setup, "strobe", strobe_deck(setup, sections), "strobe.txt")
     times = checked_wave(waves, ["v(dqsin)", "v(cka)"])
-    pairs, inverted = strobe_pairs(times, waves["v(dqsin)"], waves["v(cka)"], setup.vdd / 2, slots[0][2])
-    delays = {}
+    delays, failures, inverted = {}, [], None
     # An inverting path answers a DQS edge with the opposite cka edge. The delay to the cka
     # edge of the same direction then runs from the DQS edge half a strobe period earlier.
-    for half, mode, period in ((0, "normal", NORMAL_PERIOD), (1, "half", HALF_PERIOD)):
-        found = slot_delays(pairs, slots, half)
-        shift = period / 2 if inverted else 0.0
+    for section in sections:
+        mode = "half" if section.half else "normal"
+        try:
+            pairs, inverted = strobe_pairs(times, waves["v(dqsin)"], waves["v(cka)"], setup.vdd / 2, section)
+            found = slot_delays(pairs, section)
+        except CircuitFailure as failure:
+            failures.append(str(failure))
+            continue
+        shift = section.period / 2 if inverted else 0.0
         delays[f"delay_rise_{mode}"], delays[f"delay_fall_{mode}"] = found[True] + shift, found[False] + shift
-    return delays, inverted
+    return delays, inverted, failures
 
 
 # STROBE PATH SENSITIVITY
 
-def characterise_sensitivity(setup):
-    """Delay at both code ends moved by a supply step on the receiver's strobe path and by a
-    temperature step, each from its own nominal run, as mean of the rising and falling delays."""
-    slots = strobe_slots(SENSITIVITY_CODES, (), STROBE_FIRST_EDGE + WARM_UP)
-    stop = slots[-1][2] + slots[-1][3]
-    temperature = corner_temperature(setup.header)
-    runs = [("nominal", setup.vdd, temperature), ("supply", setup.vdd + SUPPLY_STEP, temperature),
-            ("temp", setup.vdd, temperature + TEMPERATURE_STEP)]
+def sensitivity_deck(setup, section, runs):
+    dlines = ["* DELAY LINES AT BOTH CODE ENDS"]
+    for code in SENSITIVITY_CODES:
+        dlines += [f"xdline{code} dqslim c{code}_0 c{code}_1 c{code}_2 c{code}_3 c{code}_4 c{code}_5 halfoff cka{code} ckb{code} rxdqs 0 rx_dline",
+                   *pin_loads(code), *code_ties(f"c{code}_", code, 6)]
+    dlines.append(tie("halfoff", 0))
+    lines = strobe_path(deck_start(setup, "strobe path sensitivity"), strobe_source([section], setup.vdd), dlines)
+    probes = ["v(dqsin)", *(f"v(cka{code})" for code in SENSITIVITY_CODES)]
     control = ["", ".control", "set num_threads=1", "option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     for name, supply, temp in runs:
         control += [f"alter vrxdqs dc={supply:.4f}", f"option temp={temp:.2f}",
-                    f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}", f"wrdata {name}.txt v(dqsin) v(cka)", "destroy all"]
-    control += [".endc", ".end"]
-    simulate(setup, "sensitivity", strobe_deck(setup, slots, "strobe path sensitivity", control), f"{runs[-1][0]}.txt")
+                    f"tran 2p {section.end:.4e} 0 {MAX_STEP:.0e}", f"wrdata {name}.txt {' '.join(probes)}", "destroy all"]
+    return "\n".join(lines + control + [".endc", ".end"]) + "\n"
+
+
+def characterise_sensitivity(setup):
+    """Mean of the rising and falling delays at both code ends, moved by a step of the
+    receiver's strobe supply and by a step of temperature."""
+    # Both code ends run side by side on two lines, because a jump from code 0 to 63
+    # swallows the pulses in flight and the limiter then takes long to settle. The second
+    # line adds one input to the limiter's load, in every run alike.
+    section = strobe_sections([(0, [SENSITIVITY_CODES[-1]], SENSITIVITY_WARM_UP)])[0]
+    temperature = corner_temperature(setup.header)
+    runs = [("nominal", setup.vdd, temperature), ("supply", setup.vdd + SUPPLY_STEP, temperature),
+            ("temp", setup.vdd, temperature + TEMPERATURE_STEP)]
+    simulate(setup, "sensitivity", sensitivity_deck(setup, section, runs), f"{runs[-1][0]}.txt")
+    code, start, dwell = section.slots[0]
     delay = {}
     for name, _, _ in runs:
         waves = read_columns(setup.folder / f"{name}.txt")
-        times = checked_wave(waves, ["v(dqsin)", "v(cka)"])
-        pairs, _ = strobe_pairs(times, waves["v(dqsin)"], waves["v(cka)"], setup.vdd / 2, slots[0][2])
-        found = slot_delays(pairs, slots, 0)
-        delay[name] = (found[True] + found[False]) / 2
-    supply = [(delay["supply"][code] - delay["nominal"][code]) / SUPPLY_STEP for code in SENSITIVITY_CODES]
-    temp = [(delay["temp"][code] - delay["nominal"][code]) / TEMPERATURE_STEP for code in SENSITIVITY_CODES]
-    return supply, temp, [delay["nominal"][code] for code in SENSITIVITY_CODES]
+        times = checked_wave(waves, ["v(dqsin)", *(f"v(cka{code})" for code in SENSITIVITY_CODES)])
+        delay[name] = []
+        for line in SENSITIVITY_CODES:
+            pairs, _ = strobe_pairs(times, waves["v(dqsin)"], waves[f"v(cka{line})"], setup.vdd / 2, section)
+            delay[name].append((slot_delay(pairs[True], start, dwell) + slot_delay(pairs[False], start, dwell)) / 2)
+    supply = [(moved - nominal) / SUPPLY_STEP for moved, nominal in zip(delay["supply"], delay["nominal"])]
+    temp = [(moved - nominal) / TEMPERATURE_STEP for moved, nominal in zip(delay["temp"], delay["nominal"])]
+    return supply, temp
 
 
 # SENSE AMPLIFIER THRESHOLDS
@@ -462,38 +528,45 @@ def threshold_deck(setup, common_mode):
     vdd = setup.vdd
     lines = deck_start(setup, "sense amplifier thresholds")
     lines += ["* SUPPLY AND CLOCK", "vmain vdd 0 {vdd}", f"vck cks 0 {clock(1e-9, 0.5e-9 + EDGE / 2, vdd)}", f"rck cks ck {SOURCE_OHMS}", ""]
-    # One rx_sa for each trim code, searched side by side. inp holds the corner's ref
-    # level and inn moves, as the TIA output does.
+    # One rx_sa for each trim code and each sign of the decision before, all searched in the
+    # same transients. inp holds the corner's ref level and inn moves, as the TIA output does.
     for code in TRIM_CODES:
-        lines += [f"* TRIM {code}", f"vip{code} ip{code}_src 0 {common_mode:.5f}", f"rip{code} ip{code}_src inp{code} 1k",
-                  f"vbase{code} base{code} 0 {common_mode:.5f}",
-                  f"vstep{code} base{code} in{code}_src pulse(0 0 1.05n 40p 40p 10n 20n)", f"rin{code} in{code}_src inn{code} 1k",
-                  *code_ties(f"t{code}_", code, 5),
-                  f"xsa{code} inp{code} inn{code} ck t{code}_0 t{code}_1 t{code}_2 t{code}_3 t{code}_4 q{code} qb{code} vdd 0 rx_sa",
-                  f"cq{code} q{code} 0 5f", f"cqb{code} qb{code} 0 5f", ""]
+        for side in SIDES:
+            name = f"{code}{side}"
+            lines += [f"* TRIM {code} AFTER A {side.upper()} DECISION", f"vip{name} ip{name}_src 0 {common_mode:.5f}",
+                      f"rip{name} ip{name}_src inp{name} 1k", f"vbase{name} base{name} 0 {common_mode:.5f}",
+                      f"vstep{name} base{name} in{name}_src pulse(0 0 1.05n 40p 40p 10n 20n)",
+                      f"rin{name} in{name}_src inn{name} 1k", *code_ties(f"t{name}_", code, 5),
+                      f"xsa{name} inp{name} inn{name} ck t{name}_0 t{name}_1 t{name}_2 t{name}_3 t{name}_4 q{name} qb{name} vdd 0 rx_sa",
+                      f"cq{name} q{name} 0 5f", f"cqb{name} qb{name} 0 5f", ""]
+    names = [f"{code}{side}" for code in TRIM_CODES for side in SIDES]
     control = [".control", "set num_threads=1", "option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                f"let half = {vdd / 2:.5f}", "let wave = vector(7)", "let wave[2] = 1.05e-9", "let wave[3] = 40e-12",
                "let wave[4] = 40e-12", "let wave[5] = 10e-9", "let wave[6] = 20e-9"]
 
-    # Each threshold is the second decision of a transient, after a low decision, which
-    # leaves the latch's hysteresis (0.1 mV at tt) in the result.
-    control += [f"let low{code} = {-SEARCH_SPAN}" for code in TRIM_CODES]
-    control += [f"let high{code} = {SEARCH_SPAN}" for code in TRIM_CODES]
+    # Each threshold is the second decision of a transient. The two signs of the first
+    # decision are averaged, so that the latch's hysteresis drops out.
+    control += [f"let low{name} = {-SEARCH_SPAN}" for name in names]
+    control += [f"let high{name} = {SEARCH_SPAN}" for name in names]
     control += ["let step = 0", f"while step < {SEARCH_STEPS}"]
-    for code in TRIM_CODES:
-        control += [f"let wave[0] = {-SEARCH_SPAN}", f"let wave[1] = (low{code} + high{code})/2", f"alter @vstep{code}[pulse] = wave"]
-    control += ["tran 5p 1.98n", *(f"meas tran level{code} find v(q{code}) at=1.95n" for code in TRIM_CODES)]
-    for code in TRIM_CODES:
-        control += [f"if level{code} > half", f"let high{code} = (low{code} + high{code})/2", "else",
-                    f"let low{code} = (low{code} + high{code})/2", "end"]
+    for name in names:
+        first = -SEARCH_SPAN if name.endswith("low") else SEARCH_SPAN
+        control += [f"let wave[0] = {first}", f"let wave[1] = (low{name} + high{name})/2", f"alter @vstep{name}[pulse] = wave"]
+    control += ["tran 5p 1.98n", *(f"meas tran level{name} find v(q{name}) at=1.95n" for name in names)]
+    for name in names:
+        control += [f"if level{name} > half", f"let high{name} = (low{name} + high{name})/2", "else",
+                    f"let low{name} = (low{name} + high{name})/2", "end"]
     control += ["destroy all", "let step = step + 1", "end"]
     for code in TRIM_CODES:
-        control += [f"let threshold{code} = (low{code} + high{code})/2", f"echo RESULT threshold_{code} $&threshold{code}"]
+        found = " + ".join(f"low{code}{side} + high{code}{side}" for side in SIDES)
+        control += [f"let threshold{code} = ({found})/4", f"echo RESULT threshold_{code} $&threshold{code}",
+                    f"let hysteresis{code} = (low{code}high + high{code}high - low{code}low - high{code}low)/2",
+                    f"echo RESULT hysteresis_{code} $&hysteresis{code}"]
 
     # decision time at 1 mV each way, after a 20 mV decision the other way, at mid trim
     for name, first, second in (("rise", -0.02, SA_MIN_INPUT), ("fall", 0.02, -SA_MIN_INPUT)):
         control += [f"let wave[0] = threshold{MID_CODE} + ({first})", f"let wave[1] = threshold{MID_CODE} + ({second})",
-                    f"alter @vstep{MID_CODE}[pulse] = wave", "tran 2p 2.5n", f"wrdata decision_{name}.txt v(ck) v(q{MID_CODE})", "destroy all"]
+                    f"alter @vstep{MID_CODE}low[pulse] = wave", "tran 2p 2.5n", f"wrdata decision_{name}.txt v(ck) v(q{MID_CODE}low)", "destroy all"]
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -525,9 +598,12 @@ def characterise_thresholds(setup, common_mode):
     decision = []
     for name, rising in (("rise", True), ("fall", False)):
         waves = read_columns(setup.folder / f"decision_{name}.txt")
-        times = checked_wave(waves, ["v(ck)", f"v(q{MID_CODE})"])
-        decision.append(decision_time(times, waves["v(ck)"], waves[f"v(q{MID_CODE})"], setup.vdd / 2, rising, 1))
-    return every_code(TRIM_CODES, found, 32), max(decision)
+        times = checked_wave(waves, ["v(ck)", f"v(q{MID_CODE}low)"])
+        decision.append(decision_time(times, waves["v(ck)"], waves[f"v(q{MID_CODE}low)"], setup.vdd / 2, rising, 1))
+    hysteresis = max(abs(reported.get(f"hysteresis_{code}", np.nan)) for code in TRIM_CODES)
+    if not np.isfinite(hysteresis):
+        raise SimulationError("threshold search reported no hysteresis")
+    return every_code(TRIM_CODES, found, 32), max(decision), hysteresis
 
 
 # NOISE
@@ -574,11 +650,13 @@ def rounded(value, digits):
 
 
 def run(setup):
+    """The corner data, also written as corner.json. A circuit failure is raised only after
+    every other part has run, and carries what was measured."""
     temperature = corner_temperature(setup.header)
     steps = characterise_steps(setup)
-    strobe, inverted = characterise_strobe(setup)
-    supply, temp, _ = characterise_sensitivity(setup)
-    threshold, decision = characterise_thresholds(setup, steps["ref"])
+    strobe, inverted, failures = characterise_strobe(setup)
+    sensitivity = characterise_sensitivity(setup)
+    threshold, decision, hysteresis = characterise_thresholds(setup, steps["ref"])
     noise, _, _ = characterise_noise(setup)
 
     data = {
@@ -590,49 +668,71 @@ def run(setup):
         **strobe,
         "threshold_a": threshold, "threshold_b": threshold,
         "sa_min_input": SA_MIN_INPUT, "sa_decision_s": decision, "noise_rms": noise,
-        "delay_supply_s_per_v": supply, "delay_temp_s_per_k": temp,
     }
+    data["delay_supply_s_per_v"], data["delay_temp_s_per_k"] = sensitivity
+    extras = {**steps, "inverted": inverted, "hysteresis": hysteresis}
+    if failures:
+        failure = CircuitFailure("; ".join(failures))
+        failure.measured = data, extras
+        raise failure
     data = {key: value if key in ("generator", "corner") else rounded(value, 6) for key, value in data.items()}
     (setup.folder / "corner.json").write_text(json.dumps(data, separators=(",", ":")) + "\n")
-    return data, {**steps, "inverted": inverted}
+    return data, extras
+
+
+def figures(data, extras):
+    """The printed figures, as far as the data reaches."""
+    found = {
+        "char_level_low_mv": 1e3 * data["level_low"],
+        "char_level_high_mv": 1e3 * data["level_high"],
+        "char_ref_v": extras["ref"],
+        "char_step_settle_mv": 1e3 * extras["settle"],
+        "char_prbs_fit_mv": 1e3 * extras["prbs_fit"],
+        "char_prbs_eye_mv": 1e3 * extras["prbs_height"],
+        "char_prbs_superposed_eye_mv": 1e3 * extras["prbs_superposed_height"],
+        "char_threshold0_mv": 1e3 * data["threshold_a"][0],
+        "char_threshold16_mv": 1e3 * data["threshold_a"][16],
+        "char_threshold31_mv": 1e3 * data["threshold_a"][31],
+        "char_decision_ps": 1e12 * data["sa_decision_s"],
+        "char_hysteresis_mv": 1e3 * extras["hysteresis"],
+        "char_noise_uv": 1e6 * data["noise_rms"],
+    }
+    if extras["inverted"] is not None:
+        found["char_strobe_inverted"] = float(extras["inverted"])
+    for mode in ("normal", "half"):
+        if f"delay_rise_{mode}" in data:
+            rise, fall = np.asarray(data[f"delay_rise_{mode}"]), np.asarray(data[f"delay_fall_{mode}"])
+            found[f"char_strobe_{mode}_delay0_ps"] = 1e12 * rise[0]
+            found[f"char_strobe_{mode}_delay63_ps"] = 1e12 * rise[63]
+            found[f"char_strobe_{mode}_rise_fall_ps"] = 1e12 * np.max(np.abs(rise - fall))
+    if "delay_supply_s_per_v" in data:
+        for index, code in enumerate(SENSITIVITY_CODES):
+            found[f"char_supply_code{code}_ps_per_10mv"] = 1e12 * 0.01 * data["delay_supply_s_per_v"][index]
+            found[f"char_temp_code{code}_ps_per_10k"] = 1e12 * 10 * data["delay_temp_s_per_k"][index]
+    return found
 
 
 def main():
+    status = 0
     try:
         setup = setup_from_environment()
-        data, steps = run(setup)
-    except (SimulationError, CircuitFailure, ValueError) as error:
+        data, extras = run(setup)
+    except CircuitFailure as failure:
+        print(f"characterisation failed: {failure}", file=sys.stderr)
+        if not hasattr(failure, "measured"):
+            return 1
+        data, extras = failure.measured
+        status = 1
+    except (SimulationError, ValueError) as error:
         print(f"characterisation failed: {error}", file=sys.stderr)
         return 1
-    figures = {
-        "char_level_low_mv": data["level_low"] * 1e3,
-        "char_level_high_mv": data["level_high"] * 1e3,
-        "char_ref_v": steps["ref"],
-        "char_step_settle_mv": steps["settle"] * 1e3,
-        "char_strobe_delay0_ps": data["delay_rise_normal"][0] * 1e12,
-        "char_strobe_delay63_ps": data["delay_rise_normal"][63] * 1e12,
-        "char_strobe_rise_fall_ps": max(abs(a - b) for a, b in zip(data["delay_rise_normal"], data["delay_fall_normal"])) * 1e12,
-        "char_strobe_half63_ps": data["delay_rise_half"][63] * 1e12,
-        "char_threshold0_mv": data["threshold_a"][0] * 1e3,
-        "char_threshold16_mv": data["threshold_a"][16] * 1e3,
-        "char_threshold31_mv": data["threshold_a"][31] * 1e3,
-        "char_decision_ps": data["sa_decision_s"] * 1e12,
-        "char_noise_uv": data["noise_rms"] * 1e6,
-        "char_supply_code0_ps_per_10mv": data["delay_supply_s_per_v"][0] * 1e12 * 0.01,
-        "char_supply_code63_ps_per_10mv": data["delay_supply_s_per_v"][1] * 1e12 * 0.01,
-        "char_temp_code0_ps_per_10k": data["delay_temp_s_per_k"][0] * 1e12 * 10,
-        "char_temp_code63_ps_per_10k": data["delay_temp_s_per_k"][1] * 1e12 * 10,
-        "char_prbs_fit_mv": steps["prbs_fit"] * 1e3,
-        "char_prbs_eye_mv": steps["prbs_height"] * 1e3,
-        "char_strobe_inverted": float(steps["inverted"]),
-    }
-    for name, value in figures.items():
+
+    for name, value in figures(data, extras).items():
         print(f"{name} = {value:.4g}")
-    for sa in ("a", "b"):
-        if not rises_with_code(data[f"threshold_{sa}"]):
-            print(f"warning: SA {sa} threshold does not rise with the trim code")
+    if not rises_with_code(data["threshold_a"]):
+        print("warning: the rx_sa threshold does not rise with the trim code")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"char_cpu_seconds = {cpu.ru_utime + cpu.ru_stime:.1f}")
     for name, seconds in setup.simulations:
         print(f"simulation {name}: {seconds:.1f} s wall")
-    return 0
+    return status

@@ -116,38 +116,60 @@ def strobe(delay, inverted, lose_first=False, extra=False):
 @pytest.mark.parametrize("inverted", [False, True])
 def test_inverting_from_the_marker(inverted):
     inputs, outputs = strobe(2.1e-9, inverted)
-    assert char.inverting(inputs, outputs, 9e-9) is inverted
+    assert char.inverting(inputs, outputs, 0.0, 9e-9) is inverted
 
 
 @pytest.mark.parametrize("lose_first, extra", [(False, False), (True, False), (False, True)])
 def test_marked_pairs_survive_start_up_edges(lose_first, extra):
     inputs, outputs = strobe(2.1e-9, True, lose_first, extra)
     for rising in (True, False):
-        pairs = char.marked_pairs(inputs[rising != True], outputs[rising], 9e-9)
-        assert pairs[:, 1] - pairs[:, 0] == pytest.approx(np.full(len(pairs), 2.1e-9))
+        pairs = char.marked_pairs(inputs[not rising], outputs[rising], 0.0, 9e-9)
+        settled = pairs[pairs[:, 1] > 2.5e-9]
+        assert len(settled) >= 8
+        assert settled[:, 1] - settled[:, 0] == pytest.approx(np.full(len(settled), 2.1e-9))
 
 
 def test_marked_pairs_need_a_marker():
     with pytest.raises(CircuitFailure):
-        char.marked_pairs(np.array([1e-9, 2e-9]), np.array([3e-9, 4e-9]), 9e-9)
+        char.marked_pairs(np.array([1e-9, 2e-9]), np.array([3e-9, 4e-9]), 0.0, 9e-9)
 
 
 def test_slot_delay_takes_the_last_clean_pair():
-    pairs = np.array([[1.0, 3.0], [2.0, 4.1], [3.0, 5.2], [4.0, 6.3]]) * 1e-9
+    pairs = np.array([[0.5, 0.2], [1.0, 3.0], [2.0, 4.1], [3.0, 5.2], [4.0, 6.3]]) * 1e-9
     assert char.slot_delay(pairs, 1.5e-9, 4.0e-9) == pytest.approx(2.2e-9)
     with pytest.raises(CircuitFailure):
         char.slot_delay(pairs, 3.5e-9, 2.0e-9)
 
 
 def test_slot_delays_interpolate_each_direction():
-    slots = [(0, 0, 10e-9, 5e-9), (32, 0, 15e-9, 5e-9), (63, 0, 20e-9, 5e-9)]
+    section = char.Section(0, 1e-9, 0.0, [(0, 10e-9, 5e-9), (32, 15e-9, 5e-9), (63, 20e-9, 5e-9)])
     pairs = {True: np.array([[11e-9, 13.0e-9], [16e-9, 18.5e-9], [21e-9, 24.0e-9]]),
              False: np.array([[11.5e-9, 13.4e-9], [16.5e-9, 18.9e-9], [21.5e-9, 24.4e-9]])}
-    found = char.slot_delays(pairs, slots, 0)
+    found = char.slot_delays(pairs, section)
     assert found[True][0] == pytest.approx(2.0e-9)
     assert found[True][16] == pytest.approx(2.25e-9)
     assert found[True][63] == pytest.approx(3.0e-9)
     assert found[False][0] == pytest.approx(1.9e-9)
+
+
+def test_slot_delays_name_the_lost_codes():
+    section = char.Section(1, 2e-9, 0.0, [(0, 10e-9, 5e-9), (32, 15e-9, 5e-9), (63, 20e-9, 5e-9)])
+    pairs = {rising: np.array([[11e-9, 13.0e-9], [16e-9, 18.5e-9]]) for rising in (True, False)}
+    with pytest.raises(CircuitFailure, match="half codes 63"):
+        char.slot_delays(pairs, section)
+
+
+def test_strobe_source_leaves_out_one_pulse_a_section():
+    sections = char.strobe_sections([(0, [0, 32, 63], 20e-9), (1, [0, 63], 16e-9), (0, [63], 16e-9)])
+    text = char.strobe_source(sections, 1.8)
+    values = [float(item) for item in text[4:-1].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    rising = times[1:][np.diff(levels) > 0]
+    for section in sections:
+        inside = rising[(rising >= section.start) & (rising < section.slots[0][1])]
+        gaps = np.diff(inside)
+        assert np.max(gaps) == pytest.approx(2 * section.period, rel=0.05)
+        assert np.count_nonzero(gaps > 1.5 * section.period) == 1
 
 
 # CODES

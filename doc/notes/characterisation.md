@@ -1,0 +1,80 @@
+# Model characterisation
+
+batwire/characterise.py simulates the blocks that the link model stands for at one corner and writes the corner data (corner.json in the bench's folder). The command bench `model` runs it first, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so every figure below is schematic, with junction areas and the estimated wire loads of the blocks. The typical corner's file is kept as batwire/data/tt_25C_1v80.json for the logic bench.
+
+## Decks
+
+Every source sits at a bench input. Data and strobe drive the tx_driver inputs through 100 ohm with 40 ps edges, the channel takes the corner's `route_rscale` and `route_cscale`, and every pad carries its parked blocks (a powered-down rx_tia at the controller end, a tri-stated tx_driver at the base die).
+
+| Deck | Circuit | Stimulus | Gives |
+|---|---|---|---|
+| steps | victim and both neighbour tx_drivers, the DQ channel, rx_frontend at the victim (trims 16, `cal` low, SA clocks held low), rx_tia with 140 fF on each neighbour | one transient: victim rise and fall, then each neighbour's rise and fall with the victim low, 14 ns apart, then 48 bits of PRBS7 on the victim | levels, steps, crosstalk, `ref`, superposition check |
+| strobe | DQS tx_driver, its channel, rx_tia, rx_limiter with byte_load on its output, rx_dline with 120 fF on out and 60 fF on outb | DQS at 1 GHz with the codes 0, 4 ... 60, 63 stepped under it, then DQS at 500 MHz with `half` set and the codes 0, 16, 32, 48, 63 | delays in both modes |
+| sensitivity | the strobe deck with two rx_dline, at codes 0 and 63, on the limiter | three runs: nominal, receiver strobe supply +25 mV, temperature +10 K | delay against supply and temperature |
+| thresholds | five rx_sa, one a trim code (0, 8, 16, 24, 31), with 5 fF on q and qb | inp held at this corner's `ref` and inn moved, each through 1 kohm, clock at 1 GHz through 100 ohm | threshold against trim, decision time |
+| noise | the steps circuit with every source at DC, default solver | `.noise` from 1 MHz to 10 GHz with the victim driver low, then high | input noise at the SA |
+
+The SA clocks in the steps deck are held low so that no kickback lands in the responses. The sampling instants belong to the model.
+
+## How each figure is taken
+
+The differential v is v(ref_sense) − v(tia_sense) inside rx_frontend, positive for a one on the pad.
+
+- A step starts where its driver input crosses vdd/2. Steps and crosstalk are sampled every 5 ps for 12 ns from there, as the change from the mean of v over the 0.5 ns before the edge. The level before the victim's rise is `level_low` and the level before its fall is `level_high`, each after at least 14 ns of a steady input.
+- The superposition check sums the rising and falling steps of every transition of the PRBS segment on `level_low`, holding each step at its last sample, and compares the sum with the simulated v at the bit centres. The bit centre is one cursor after the bit's edge, where the cursor is the peak of an isolated one built from the two steps. `char_prbs_fit_mv` is the worst difference over the 48 bits. The eye at those centres is printed for the simulation and for the sum.
+- Strobe delays run from a DQS driver input edge to cka crossing vdd/2. The slot of each code lasts 5.5 ns (9 ns with `half`), and the last edge pair that enters after the code has settled and leaves before it changes gives the code's delay. The codes between the simulated ones are interpolated.
+- DQS and cka edges are paired by counting from a marker, one DQS pulse left out 6 ns into each mode's warm-up. The cka edges that answer it must leave the same gap. The warm-up is 20 ns in normal mode and 16 ns after the change to `half`.
+- The strobe path inverts (see below), so cka rises after a falling DQS edge. The key `delay_rise_normal` is the time from a rising DQS edge to the rising cka edge of the same pulse, that is the delay from the falling DQS edge plus half the strobe period (500 ps in normal mode, 1 ns in half mode).
+- Each threshold is found by bisection over ±200 mV in 12 steps (0.1 mV) on the second decision of a 2 ns transient, after a low decision. The latch's hysteresis (0.1 mV at tt) stays in the result. The codes between are interpolated. Both SAs are one subcircuit with equal loads here and no corner run draws mismatch, so `threshold_a` and `threshold_b` are the same list.
+- The decision time is taken at trim 16, from the clock crossing vdd/2 to q crossing vdd/2, with the input 1 mV beyond the threshold after a decision 20 mV the other way. The worse of the two directions is kept. `sa_min_input` is the 1 mV resolution budget.
+- `noise_rms` is the output noise density at the SA input integrated by the trapezoid rule from 1 MHz to 10 GHz, the larger of the driver low and high. ngspice's own integral agrees within 0.2 %.
+- The sensitivities are the changes of the mean of the rising and falling delays from the nominal run, divided by the step. The supply step is on the receiver's strobe supply only (rx_tia, rx_limiter, byte load, rx_dline), while the DQS driver stays at the corner's supply.
+
+## Results
+
+Schematic, from `signoff sim signoff/batwire.toml model --corner NAME` at each corner.
+
+RESULTS_TABLE
+
+CPU_NOTE
+
+## Strobe path polarity
+
+The strobe path from the DQS driver input to cka inverts. The marker's long low phase at the DQS input comes out of rx_dline as a long high phase at every corner run. The TIA inverts, and rx_limiter with rx_dline adds no second inversion. The boundary between the link model and the logic assumes that cka rises after a rising DQS edge. Because the corner data gives same-direction delays, the model's cka edges land at the right times at the rate at which each mode was characterised. With `half` set at 2 Gb/s (the rescan), the model's edges are off by whole UIs, which moves bits between SA a and SA b but not the sampling phase.
+
+## Failures met
+
+### Strobe delays a whole period off
+
+- Case: the first strobe run paired the k-th cka edge with the k-th DQS edge. At tt the rising delay came out 2619 ps and the falling 1544 ps at code 0.
+- Cause: the limiter drops or adds an edge while its coupling settles at start-up, and the path inverts, so the edges of one direction were a period off and the pairing was meaningless.
+- Fix: edges are paired by counting from a missing DQS pulse, the polarity is read from the same marker, and the marker lies 6 ns into each warm-up, where the limiter has started at ss.
+
+### Marker lost after a code jump
+
+- Case: the sensitivity deck first stepped one line from code 0 to code 63 and placed a marker after the jump. At ss the code 63 delays drifted by up to 10 ps/ns and the temperature sensitivity at code 63 read 55 ps per 10 K.
+- Cause: the jump swallows the pulses in flight, and the limiter was not settled 16 ns later.
+- Fix: two rx_dline at codes 0 and 63 run side by side on the limiter, with their own nominal run. The extra line adds one input to the byte's eight.
+
+### Limiter settling biases the low codes
+
+- Case: with a warm-up of 12 ns the code 0 delay at ss still moved by 2 to 3 ps/ns inside its slot.
+- Cause: the AC-coupled slicer of rx_limiter settles over several of its 5 ns time constants after the strobe starts.
+- Fix: a 20 ns warm-up. The delay at ss still moves by about 1 ps/ns in the code 0 slot, so low codes at ss can be a few ps short.
+
+### Decision time at the wrong threshold
+
+- Case: the first decision-time run found no decision at all.
+- Cause: the run used the threshold of the last searched code (31) instead of code 16, so every input lay on one side.
+- Fix: the code 16 threshold is kept under its own name and the run uses it.
+
+### Noise analysis aborted
+
+- Case: `.noise` stopped with "ac input not found".
+- Cause: the victim's input source had no AC value, and the second analysis was read from the first analysis's plots.
+- Fix: the source is `dc 0 ac 1`, and each analysis is read from its own plots (noise1 and noise2, then noise3 and noise4).
+
+### Threshold search over budget
+
+- Case: the first threshold deck, two SAs searched at five codes one after another with both prior decisions, took 48 CPU s at tt.
+- Fix: five SAs, one a code, are searched in the same transients, on one prior decision, in 12 steps (24 CPU s).
