@@ -27,14 +27,16 @@ HALF_PERIOD = 4 * UI        # DQS at 1 Gb/s
 STROBE_FIRST_EDGE = 1.0e-9
 MARKER_AFTER = 6e-9         # one DQS pulse left out this long after a section starts
 SHORTEST_PATH = 1e-9        # no cka edge answers the marker sooner
+LONGEST_PATH = 5e-9         # nor later, at the codes next to a marker
 NORMAL_WARM_UP = 20e-9      # the limiter settles within about 1 ps of its delay
 HALF_WARM_UP = 12e-9
-SENSITIVITY_WARM_UP = 12e-9
+RAMP_STEP = 1e-9
 NORMAL_DWELL = 5.5e-9       # longer than the slow corner's longest delay plus one period
 HALF_DWELL = 9e-9
 DLINE_CODES = lane.DLINE_CODES
 HALF_CODES = list(range(0, 64, 16)) + [63]
 SENSITIVITY_CODES = (0, 63)
+PIN_LOADS = ("ccka cka 0 120f", "cckb ckb 0 60f")   # SA clock pins, demultiplexer and divider
 SUPPLY_STEP = 25e-3         # on the receiver's strobe supply
 TEMPERATURE_STEP = 10.0
 
@@ -231,11 +233,6 @@ def strobe_path(lines, source, dlines):
     return lines + dlines
 
 
-def pin_loads(suffix=""):
-    """The SA clock pins, demultiplexer and divider on out, the other SA clock on outb."""
-    return [f"ccka{suffix} cka{suffix} 0 120f", f"cckb{suffix} ckb{suffix} 0 60f"]
-
-
 def timed_pwl(points, vdd):
     """PWL text for levels that change at the given times, with source edges."""
     (first_time, first_level), rest = points[0], points[1:]
@@ -382,7 +379,7 @@ def code_sources(sections, vdd):
 
 def strobe_deck(setup, sections, title="strobe path characterisation", control=None):
     vdd = setup.vdd
-    dline = ["* DELAY LINE", "xdline dqslim code0 code1 code2 code3 code4 code5 half cka ckb rxdqs 0 rx_dline", *pin_loads(),
+    dline = ["* DELAY LINE", "xdline dqslim code0 code1 code2 code3 code4 code5 half cka ckb rxdqs 0 rx_dline", *PIN_LOADS,
              *code_sources(sections, vdd)]
     lines = strobe_path(deck_start(setup, title), strobe_source(sections, vdd), dline)
     return "\n".join(lines + (control or transient(sections[-1].end, ["v(dqsin)", "v(cka)"], "strobe.txt"))) + "\n"
@@ -397,23 +394,24 @@ def marker_index(edges, after, before):
     return int(inside[np.argmax(np.diff(edges[inside])) + 1])
 
 
-def marked_pairs(inputs, outputs, after, before):
+def marked_pairs(inputs, outputs, after, before, output_before):
     """Input and output edges paired by their count from the marker, the widest gap between
-    edges within (after, before). An output gap must open after the input gap opens."""
+    input edges within (after, before). The output gap must open after the input gap opens
+    and close before output_before."""
     inputs, outputs = np.asarray(inputs), np.asarray(outputs)
     marker_in = marker_index(inputs, after, before)
-    marker_out = marker_index(outputs, inputs[marker_in - 1] + SHORTEST_PATH, before)
+    marker_out = marker_index(outputs, inputs[marker_in - 1] + SHORTEST_PATH, output_before)
     offset = marker_in - marker_out
     index = np.arange(max(0, -offset), min(len(outputs), len(inputs) - offset))
     return np.column_stack([inputs[index + offset], outputs[index]])
 
 
-def inverting(inputs, outputs, after, before):
+def inverting(inputs, outputs, after, before, output_before):
     """True when the marker's stretched low phase at the input comes out as a stretched high
-    phase. Each argument maps rising (True) and falling (False) to edge times."""
+    phase. Each edge argument maps rising (True) and falling (False) to edge times."""
     opened = min(inputs[rising][marker_index(inputs[rising], after, before) - 1] for rising in (True, False))
     ends_in = [inputs[rising][marker_index(inputs[rising], after, before)] for rising in (True, False)]
-    ends_out = [outputs[rising][marker_index(outputs[rising], opened + SHORTEST_PATH, before)] for rising in (True, False)]
+    ends_out = [outputs[rising][marker_index(outputs[rising], opened + SHORTEST_PATH, output_before)] for rising in (True, False)]
     return bool((ends_in[0] < ends_in[1]) != (ends_out[0] < ends_out[1]))
 
 
@@ -423,9 +421,11 @@ def strobe_pairs(times, source, output, level, section):
     inputs = {rising: crossings(times, source, level, rising) for rising in (True, False)}
     outputs = {rising: crossings(times, output, level, rising) for rising in (True, False)}
     after, before = section.start - 1e-12, section.slots[0][1]
+    output_before = section.marker + 2 * section.period + LONGEST_PATH
     try:
-        inverted = inverting(inputs, outputs, after, before)
-        pairs = {rising: marked_pairs(inputs[rising != inverted], outputs[rising], after, before) for rising in (True, False)}
+        inverted = inverting(inputs, outputs, after, before, output_before)
+        pairs = {rising: marked_pairs(inputs[rising != inverted], outputs[rising], after, before, output_before)
+                 for rising in (True, False)}
     except CircuitFailure as failure:
         mode = "half" if section.half else "normal"
         raise CircuitFailure(f"{mode} strobe section from {section.start * 1e9:.1f} ns: {failure}") from None
@@ -460,11 +460,12 @@ def slot_delays(pairs, section):
 
 
 def characterise_strobe(setup):
-    """Same-direction delays of each mode, whether the path inverts, and the failures met."""
+    """Same-direction delays of each mode, whether the path inverts, the causal normal-mode
+    delays at the sensitivity codes, and the failures met."""
     sections = strobe_sections([(0, DLINE_CODES, NORMAL_WARM_UP), (1, HALF_CODES, HALF_WARM_UP)])
     waves = simulate(setup, "strobe", strobe_deck(setup, sections), "strobe.txt")
     times = checked_wave(waves, ["v(dqsin)", "v(cka)"])
-    delays, failures, inverted = {}, [], None
+    delays, failures, inverted, nominal = {}, [], None, None
     # An inverting path answers a DQS edge with the opposite cka edge. The delay to the cka
     # edge of the same direction then runs from the DQS edge half a strobe period earlier.
     for section in sections:
@@ -477,48 +478,70 @@ def characterise_strobe(setup):
             continue
         shift = section.period / 2 if inverted else 0.0
         delays[f"delay_rise_{mode}"], delays[f"delay_fall_{mode}"] = found[True] + shift, found[False] + shift
-    return delays, inverted, failures
+        if not section.half:
+            nominal = {code: {rising: found[rising][code] for rising in (True, False)} for code in SENSITIVITY_CODES}
+    return delays, inverted, nominal, failures
 
 
 # STROBE PATH SENSITIVITY
 
+def nearest_pairs(inputs, outputs, expected):
+    """Each output edge with the input edge whose delay lies nearest the expected one."""
+    inputs, outputs = np.asarray(inputs), np.asarray(outputs)
+    index = np.clip(np.searchsorted(inputs, outputs - expected), 1, len(inputs) - 1)
+    earlier, later = inputs[index - 1], inputs[index]
+    chosen = np.where(np.abs(outputs - earlier - expected) < np.abs(outputs - later - expected), earlier, later)
+    return np.column_stack([chosen, outputs])
+
+
+def sensitivity_slots():
+    """Code 0 after the warm-up, a ramp of 4 codes a ns, and code 63."""
+    start = STROBE_FIRST_EDGE + NORMAL_WARM_UP
+    slots = [(SENSITIVITY_CODES[0], start, NORMAL_DWELL)]
+    t = start + NORMAL_DWELL
+    for code in range(4, SENSITIVITY_CODES[-1], 4):
+        slots.append((code, t, RAMP_STEP))
+        t += RAMP_STEP
+    return slots + [(SENSITIVITY_CODES[-1], t, NORMAL_DWELL)]
+
+
 def sensitivity_deck(setup, section, runs):
-    dlines = ["* DELAY LINES AT BOTH CODE ENDS"]
-    for code in SENSITIVITY_CODES:
-        dlines += [f"xdline{code} dqslim c{code}_0 c{code}_1 c{code}_2 c{code}_3 c{code}_4 c{code}_5 halfoff cka{code} ckb{code} rxdqs 0 rx_dline",
-                   *pin_loads(code), *code_ties(f"c{code}_", code, 6)]
-    dlines.append(tie("halfoff", 0))
-    lines = strobe_path(deck_start(setup, "strobe path sensitivity"), strobe_source([section], setup.vdd), dlines)
-    probes = ["v(dqsin)", *(f"v(cka{code})" for code in SENSITIVITY_CODES)]
+    dline = ["* DELAY LINE", "xdline dqslim code0 code1 code2 code3 code4 code5 half cka ckb rxdqs 0 rx_dline", *PIN_LOADS,
+             *code_sources([section], setup.vdd)]
+    lines = strobe_path(deck_start(setup, "strobe path sensitivity"), strobe_source([section], setup.vdd), dline)
     control = ["", ".control", "set num_threads=1", "option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     for name, supply, temp in runs:
         control += [f"alter vrxdqs dc={supply:.4f}", f"option temp={temp:.2f}",
-                    f"tran 2p {section.end:.4e} 0 {MAX_STEP:.0e}", f"wrdata {name}.txt {' '.join(probes)}", "destroy all"]
+                    f"tran 2p {section.end:.4e} 0 {MAX_STEP:.0e}", f"wrdata {name}.txt v(dqsin) v(cka)", "destroy all"]
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"
 
 
-def characterise_sensitivity(setup):
+def characterise_sensitivity(setup, nominal, inverted):
     """Mean of the rising and falling delays at both code ends, moved by a step of the
-    receiver's strobe supply and by a step of temperature."""
-    # Both code ends run side by side on two lines, because a jump from code 0 to 63
-    # swallows the pulses in flight and the limiter then takes long to settle. The second
-    # line adds one input to the limiter's load, in every run alike.
-    section = strobe_sections([(0, [SENSITIVITY_CODES[-1]], SENSITIVITY_WARM_UP)])[0]
+    receiver's strobe supply and by a step of temperature, against the nominal causal delays
+    of the strobe deck (a dict of code to rising and falling delays)."""
+    # The code ramps from 0 to 63 within each run, because a jump swallows the pulses in
+    # flight and, at ss, code 63 from a cold start passes no strobe until the limiter has
+    # settled. The warm-up and its marker are those of the strobe deck, and each edge pairs
+    # with the input edge nearest the nominal delay.
+    section = Section(0, NORMAL_PERIOD, STROBE_FIRST_EDGE, sensitivity_slots())
     temperature = corner_temperature(setup.header)
-    runs = [("nominal", setup.vdd, temperature), ("supply", setup.vdd + SUPPLY_STEP, temperature),
-            ("temp", setup.vdd, temperature + TEMPERATURE_STEP)]
+    runs = [("supply", setup.vdd + SUPPLY_STEP, temperature), ("temp", setup.vdd, temperature + TEMPERATURE_STEP)]
     simulate(setup, "sensitivity", sensitivity_deck(setup, section, runs), f"{runs[-1][0]}.txt")
-    code, start, dwell = section.slots[0]
-    delay = {}
+    moved = {}
     for name, _, _ in runs:
         waves = read_columns(setup.folder / f"{name}.txt")
-        times = checked_wave(waves, ["v(dqsin)", *(f"v(cka{code})" for code in SENSITIVITY_CODES)])
-        delay[name] = []
-        for line in SENSITIVITY_CODES:
-            pairs, _ = strobe_pairs(times, waves["v(dqsin)"], waves[f"v(cka{line})"], setup.vdd / 2, section)
-            delay[name].append((slot_delay(pairs[True], start, dwell) + slot_delay(pairs[False], start, dwell)) / 2)
-    supply = [(moved - nominal) / SUPPLY_STEP for moved, nominal in zip(delay["supply"], delay["nominal"])]
-    temp = [(moved - nominal) / TEMPERATURE_STEP for moved, nominal in zip(delay["temp"], delay["nominal"])]
+        times = checked_wave(waves, ["v(dqsin)", "v(cka)"])
+        inputs = {rising: crossings(times, waves["v(dqsin)"], setup.vdd / 2, rising) for rising in (True, False)}
+        outputs = {rising: crossings(times, waves["v(cka)"], setup.vdd / 2, rising) for rising in (True, False)}
+        moved[name] = []
+        for code, start, dwell in (section.slots[0], section.slots[-1]):
+            both = [slot_delay(nearest_pairs(inputs[rising != inverted], outputs[rising], nominal[code][rising]), start, dwell)
+                    for rising in (True, False)]
+            moved[name].append(float(np.mean(both)))
+    mean = [float(np.mean([nominal[code][rising] for rising in (True, False)])) for code in SENSITIVITY_CODES]
+    supply = [(after - before) / SUPPLY_STEP for after, before in zip(moved["supply"], mean)]
+    temp = [(after - before) / TEMPERATURE_STEP for after, before in zip(moved["temp"], mean)]
     return supply, temp
 
 
@@ -654,8 +677,8 @@ def run(setup):
     every other part has run, and carries what was measured."""
     temperature = corner_temperature(setup.header)
     steps = characterise_steps(setup)
-    strobe, inverted, failures = characterise_strobe(setup)
-    sensitivity = characterise_sensitivity(setup)
+    strobe, inverted, nominal, failures = characterise_strobe(setup)
+    sensitivity = characterise_sensitivity(setup, nominal, inverted) if nominal else None
     threshold, decision, hysteresis = characterise_thresholds(setup, steps["ref"])
     noise, _, _ = characterise_noise(setup)
 
@@ -669,7 +692,8 @@ def run(setup):
         "threshold_a": threshold, "threshold_b": threshold,
         "sa_min_input": SA_MIN_INPUT, "sa_decision_s": decision, "noise_rms": noise,
     }
-    data["delay_supply_s_per_v"], data["delay_temp_s_per_k"] = sensitivity
+    if sensitivity:
+        data["delay_supply_s_per_v"], data["delay_temp_s_per_k"] = sensitivity
     extras = {**steps, "inverted": inverted, "hysteresis": hysteresis}
     if failures:
         failure = CircuitFailure("; ".join(failures))

@@ -116,14 +116,14 @@ def strobe(delay, inverted, lose_first=False, extra=False):
 @pytest.mark.parametrize("inverted", [False, True])
 def test_inverting_from_the_marker(inverted):
     inputs, outputs = strobe(2.1e-9, inverted)
-    assert char.inverting(inputs, outputs, 0.0, 9e-9) is inverted
+    assert char.inverting(inputs, outputs, 0.0, 9e-9, 12e-9) is inverted
 
 
 @pytest.mark.parametrize("lose_first, extra", [(False, False), (True, False), (False, True)])
 def test_marked_pairs_survive_start_up_edges(lose_first, extra):
     inputs, outputs = strobe(2.1e-9, True, lose_first, extra)
     for rising in (True, False):
-        pairs = char.marked_pairs(inputs[not rising], outputs[rising], 0.0, 9e-9)
+        pairs = char.marked_pairs(inputs[not rising], outputs[rising], 0.0, 9e-9, 12e-9)
         settled = pairs[pairs[:, 1] > 2.5e-9]
         assert len(settled) >= 8
         assert settled[:, 1] - settled[:, 0] == pytest.approx(np.full(len(settled), 2.1e-9))
@@ -131,7 +131,7 @@ def test_marked_pairs_survive_start_up_edges(lose_first, extra):
 
 def test_marked_pairs_need_a_marker():
     with pytest.raises(CircuitFailure):
-        char.marked_pairs(np.array([1e-9, 2e-9]), np.array([3e-9, 4e-9]), 0.0, 9e-9)
+        char.marked_pairs(np.array([1e-9, 2e-9]), np.array([3e-9, 4e-9]), 0.0, 9e-9, 12e-9)
 
 
 def test_slot_delay_takes_the_last_clean_pair():
@@ -282,3 +282,37 @@ def test_step_plan_spaces_the_events():
     assert n1[events["n1_rise"]] == 1 and n1[events["n1_fall"]] == 0
     assert victim[prbs_start:prbs_start + len(prbs)] == list(prbs)
     assert not any(n1[prbs_start:]) and not any(n2[prbs_start:])
+
+
+def test_strobe_pairs_from_waveforms_and_without_cka():
+    section = char.strobe_sections([(0, [0, 63], 12e-9)])[0]
+    times = np.arange(0, section.end, 5e-12)
+    text = char.strobe_source([section], 1.8)
+    values = [float(item) for item in text[4:-1].split()]
+    points = list(zip(values[0::2], np.array(values[1::2]) / 1.8))
+    source = np.interp(times, [p[0] for p in points], [p[1] * 1.8 for p in points])
+    output = 1.8 - np.interp(times - 2.3e-9, [p[0] for p in points], [p[1] * 1.8 for p in points])
+    pairs, inverted = char.strobe_pairs(times, source, output, 0.9, section)
+    assert inverted
+    code, start, dwell = section.slots[1]
+    assert char.slot_delay(pairs[True], start, dwell) == pytest.approx(2.3e-9, abs=2e-12)
+    assert char.slot_delay(pairs[False], start, dwell) == pytest.approx(2.3e-9, abs=2e-12)
+    with pytest.raises(CircuitFailure, match="normal strobe section"):
+        char.strobe_pairs(times, source, np.zeros_like(times), 0.9, section)
+
+
+def test_nearest_pairs_follow_the_expected_delay():
+    inputs = np.arange(1, 20) * 1e-9
+    outputs = inputs[3:] + 2.32e-9
+    pairs = char.nearest_pairs(inputs, outputs, 2.3e-9)
+    assert pairs[:, 1] - pairs[:, 0] == pytest.approx(np.full(len(pairs), 2.32e-9))
+    pairs = char.nearest_pairs(inputs, outputs, 3.1e-9)
+    assert pairs[:, 1] - pairs[:, 0] == pytest.approx(np.full(len(pairs), 3.32e-9))
+
+
+def test_sensitivity_slots_ramp_up_to_the_last_code():
+    slots = char.sensitivity_slots()
+    codes = [code for code, start, dwell in slots]
+    assert codes[0] == 0 and codes[-1] == 63
+    assert np.all(np.diff(codes) > 0) and np.max(np.diff(codes)) <= 4
+    assert all(b[1] == pytest.approx(a[1] + a[2]) for a, b in zip(slots, slots[1:]))

@@ -10,7 +10,7 @@ Every source sits at a bench input. Data and strobe drive the tx_driver inputs t
 |---|---|---|---|
 | steps | victim and both neighbour tx_drivers, the DQ channel, rx_frontend at the victim (trims 16, `cal` low, SA clocks held low), rx_tia with 140 fF on each neighbour | one transient: victim rise and fall, then each neighbour's rise and fall with the victim low, 14 ns apart, then 48 bits of PRBS7 on the victim | levels, steps, crosstalk, `ref`, superposition check |
 | strobe | DQS tx_driver, its channel, rx_tia, rx_limiter with byte_load on its output, rx_dline with 120 fF on out and 60 fF on outb | DQS at 1 GHz with the codes 0, 4 ... 60, 63 stepped under it, then DQS at 500 MHz with `half` set and the codes 0, 16, 32, 48, 63 | delays in both modes |
-| sensitivity | the strobe deck with two rx_dline, at codes 0 and 63, on the limiter | three runs: nominal, receiver strobe supply +25 mV, temperature +10 K | delay against supply and temperature |
+| sensitivity | the strobe deck with the code held by DC sources | six runs, each from its own operating point: codes 0 and 63, each nominal, with the receiver's strobe supply 25 mV up, and 10 K warmer | delay against supply and temperature |
 | thresholds | five rx_sa, one a trim code (0, 8, 16, 24, 31), with 5 fF on q and qb | inp held at this corner's `ref` and inn moved, each through 1 kohm, clock at 1 GHz through 100 ohm | threshold against trim, decision time |
 | noise | the steps circuit with every source at DC, default solver | `.noise` from 1 MHz to 10 GHz with the victim driver low, then high | input noise at the SA |
 
@@ -54,7 +54,13 @@ The strobe path from the DQS driver input to cka inverts. The marker's long low 
 
 - Case: the sensitivity deck first stepped one line from code 0 to code 63 and placed a marker after the jump. At ss the code 63 delays drifted by up to 10 ps/ns and the temperature sensitivity at code 63 read 55 ps per 10 K.
 - Cause: the jump swallows the pulses in flight, and the limiter was not settled 16 ns later.
-- Fix: two rx_dline at codes 0 and 63 run side by side on the limiter, with their own nominal run. The extra line adds one input to the byte's eight.
+- Fix: each code end gets its own runs from the operating point, with the code altered between runs.
+
+### Second delay line on the limiter
+
+- Case: a sensitivity deck with two rx_dline on the limiter, at codes 0 and 63, gave three cka edges in 18 ns from the code 63 line at ss.
+- Cause: at ss the strobe path turns its 500 ps DQS pulse into a cka pulse about 180 ps wide at code 63 (rise and fall delays 320 ps apart), and the ninth input on the limiter narrows it until the line swallows it.
+- Fix: one line, as in the byte. The narrow pulse itself is a finding for the strobe path.
 
 ### Limiter settling biases the low codes
 
