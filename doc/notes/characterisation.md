@@ -10,8 +10,8 @@ Every source sits at a bench input. Data and strobe drive the tx_driver inputs t
 |---|---|---|---|
 | steps | victim and both neighbour tx_drivers, the DQ channel, rx_frontend at the victim (trims 16, `cal` low, SA clocks held low), rx_tia with 140 fF on each neighbour | one transient: victim rise and fall, then each neighbour's rise and fall with the victim low, 14 ns apart, then 48 bits of PRBS7 on the victim | levels, steps, crosstalk, `ref`, superposition check |
 | strobe | DQS tx_driver, its channel, rx_tia, rx_limiter with byte_load on its output, rx_dline with 120 fF on out and 60 fF on outb | DQS at 1 GHz with the codes 0, 4 ... 60, 63 stepped under it, then DQS at 500 MHz with `half` set and the codes 0, 16, 32, 48, 63 | delays in both modes |
-| sensitivity | the strobe deck with the code held by DC sources | six runs, each from its own operating point: codes 0 and 63, each nominal, with the receiver's strobe supply 25 mV up, and 10 K warmer | delay against supply and temperature |
-| thresholds | five rx_sa, one a trim code (0, 8, 16, 24, 31), with 5 fF on q and qb | inp held at this corner's `ref` and inn moved, each through 1 kohm, clock at 1 GHz through 100 ohm | threshold against trim, decision time |
+| sensitivity | the strobe deck | the same warm-up and code 0, then a ramp of 4 codes a ns up to code 63, in two runs: the receiver's strobe supply 25 mV up, and 10 K warmer | delay against supply and temperature |
+| thresholds | ten rx_sa, one for each trim code (0, 8, 16, 24, 31) and each sign of the decision before, with 5 fF on q and qb | inp held at this corner's `ref` and inn moved, each through 1 kohm, clock at 1 GHz through 100 ohm | threshold against trim, decision time |
 | noise | the steps circuit with every source at DC, default solver | `.noise` from 1 MHz to 10 GHz with the victim driver low, then high | input noise at the SA |
 
 The SA clocks in the steps deck are held low so that no kickback lands in the responses. The sampling instants belong to the model.
@@ -23,24 +23,51 @@ The differential v is v(ref_sense) − v(tia_sense) inside rx_frontend, positive
 - A step starts where its driver input crosses vdd/2. Steps and crosstalk are sampled every 5 ps for 12 ns from there, as the change from the mean of v over the 0.5 ns before the edge. The level before the victim's rise is `level_low` and the level before its fall is `level_high`, each after at least 14 ns of a steady input.
 - The superposition check sums the rising and falling steps of every transition of the PRBS segment on `level_low`, holding each step at its last sample, and compares the sum with the simulated v at the bit centres. The bit centre is one cursor after the bit's edge, where the cursor is the peak of an isolated one built from the two steps. `char_prbs_fit_mv` is the worst difference over the 48 bits. The eye at those centres is printed for the simulation and for the sum.
 - Strobe delays run from a DQS driver input edge to cka crossing vdd/2. The slot of each code lasts 5.5 ns (9 ns with `half`), and the last edge pair that enters after the code has settled and leaves before it changes gives the code's delay. The codes between the simulated ones are interpolated.
-- DQS and cka edges are paired by counting from a marker, one DQS pulse left out 6 ns into each mode's warm-up. The cka edges that answer it must leave the same gap. The warm-up is 20 ns in normal mode and 16 ns after the change to `half`.
+- DQS and cka edges are paired by counting from a marker, one DQS pulse left out 6 ns into each mode's warm-up. The cka edges that answer it must leave the same gap. The warm-up is 20 ns in normal mode and 12 ns after the change to `half`. In the sensitivity runs each cka edge is paired instead with the DQS edge that gives the delay nearest the strobe deck's.
 - The strobe path inverts (see below), so cka rises after a falling DQS edge. The key `delay_rise_normal` is the time from a rising DQS edge to the rising cka edge of the same pulse, that is the delay from the falling DQS edge plus half the strobe period (500 ps in normal mode, 1 ns in half mode).
-- Each threshold is found by bisection over ±200 mV in 12 steps (0.1 mV) on the second decision of a 2 ns transient, after a low decision. The latch's hysteresis (0.1 mV at tt) stays in the result. The codes between are interpolated. Both SAs are one subcircuit with equal loads here and no corner run draws mismatch, so `threshold_a` and `threshold_b` are the same list.
+- Each threshold is found by bisection over ±200 mV in 12 steps (0.1 mV) on the second decision of a 2 ns transient. One SA follows a decision 200 mV low and its twin a decision 200 mV high, and the two thresholds are averaged. Their difference is printed as `char_hysteresis_mv`. The codes between are interpolated. Both SAs are one subcircuit with equal loads here and no corner run draws mismatch, so `threshold_a` and `threshold_b` are the same list.
 - The decision time is taken at trim 16, from the clock crossing vdd/2 to q crossing vdd/2, with the input 1 mV beyond the threshold after a decision 20 mV the other way. The worse of the two directions is kept. `sa_min_input` is the 1 mV resolution budget.
 - `noise_rms` is the output noise density at the SA input integrated by the trapezoid rule from 1 MHz to 10 GHz, the larger of the driver low and high. ngspice's own integral agrees within 0.2 %.
-- The sensitivities are the changes of the mean of the rising and falling delays from the nominal run, divided by the step. The supply step is on the receiver's strobe supply only (rx_tia, rx_limiter, byte load, rx_dline), while the DQS driver stays at the corner's supply.
+- The sensitivities are the changes of the mean of the rising and falling delays from the strobe deck's, divided by the step. The supply step is on the receiver's strobe supply only (rx_tia, rx_limiter, byte load, rx_dline), while the DQS driver stays at the corner's supply.
 
 ## Results
 
 Schematic, from `signoff sim signoff/batwire.toml model --corner NAME` at each corner.
 
-RESULTS_TABLE
+| Figure | tt, 1.80 V, 25 C | ss, 1.71 V, 105 C | ff, 1.89 V, -10 C |
+|---|---|---|---|
+| `level_low` / `level_high` (mV) | -73.0 / 86.2 | -191.4 / 149.4 | -52.7 / 63.1 |
+| `ref` (V) | 0.876 | 0.927 | 0.868 |
+| Crosstalk peak, neighbour rise / fall (mV) | 8.7 / -8.3 | 24.6 / -25.2 | 7.9 / -8.1 |
+| Superposition, worst error at the bit centres (mV) | 9.4 | 78.7 | 0.6 |
+| Eye at the bit centres, simulated / superposed (mV) | 157.4 / 157.1 | 319.3 / 337.0 | 115.9 / 115.9 |
+| Same-direction delay, code 0 / 63 (ps) | 2614 / 3591 | 3257 / 4669 | 2171 / 2869 |
+| Rising less falling delay, worst code (ps) | 73 | 324 | 75 |
+| Largest step, normal mode (ps) | 17.7 | 26.4 | 13.4 |
+| Same-direction delay with `half`, code 0 / 63 (ps) | 3096 / 5589 | codes 48 and 63 pass no strobe | 2659 / 4554 |
+| Threshold at trim 0 / 16 / 31 (mV) | -112.4 / -0.1 / 120.0 | -89.5 / 0.1 / 94.7 | -142.4 / -0.6 / 150.4 |
+| Decision time at 1 mV (ps) | 327 | 414 | 296 |
+| Threshold after a high decision less after a low one, worst code (mV) | -0.1 | -3.9 | -1.6 |
+| `noise_rms` (uV) | 506 | 979 | 445 |
+| Supply sensitivity, code 0 / 63 (ps per 10 mV) | -18.4 / -33.0 | -23.2 / -27.3 | -10.4 / -20.9 |
+| Temperature sensitivity, code 0 / 63 (ps per 10 K) | -0.7 / 4.3 | -0.4 / -1.8 | 5.5 / 9.0 |
+| CPU (s) | 185 | 159 | 190 |
 
-CPU_NOTE
+The ss run fails, because the 500 MHz DQS of the half mode does not pass rx_dline with `half` set at codes 48 and 63 (code 32 passes). It writes no corner file and exits non-zero, after it has printed every other figure. The ss figures above are from that run, and the ss crosstalk, step and half-mode codes were read from its waveforms. The tt file from the same code is batwire/data/tt_25C_1v80.json (126 kB).
+
+The CPU time is that of ngspice at each run, with the machine's load average between 8 and 13 on 8 cores. The first version of the decks took 143 CPU s at tt with a lighter load, so the budget of 180 s at ss holds only with little margin. The strobe transient (175 ns) and the threshold search (10 SAs over 12 transients) take two thirds of it.
+
+Findings for the blocks, none of them a change made here:
+
+- At ss the strobe path answers a 500 ps DQS pulse with a cka pulse about 180 ps wide at code 63 (rise and fall delays 324 ps apart), and code 63 passes no strobe at all for the first 15 ns after a cold start.
+- The superposition of the two steps misses the simulated v by up to 79 mV at ss, always on the side of a larger opening after short runs, because the TIA compresses large swings. The eye height from the sum is within 6 % of the simulated one at every corner.
+- At ss a decision 200 mV high lowers the next threshold by up to 3.9 mV at trim 0 (1.8 mV at trim 16) against a decision 200 mV low. At tt this memory is 0.1 mV.
+- The supply sensitivity of the strobe path is two to five times the 6 ps per 10 mV that the architecture estimates for rx_dline alone, because rx_tia and rx_limiter move with the receiver supply too.
+- The range with `half` at ff is 1895 ps from the driver input, against the 2000 ps that the project row asks of rx_dline alone.
 
 ## Strobe path polarity
 
-The strobe path from the DQS driver input to cka inverts. The marker's long low phase at the DQS input comes out of rx_dline as a long high phase at every corner run. The TIA inverts, and rx_limiter with rx_dline adds no second inversion. The boundary between the link model and the logic assumes that cka rises after a rising DQS edge. Because the corner data gives same-direction delays, the model's cka edges land at the right times at the rate at which each mode was characterised. With `half` set at 2 Gb/s (the rescan), the model's edges are off by whole UIs, which moves bits between SA a and SA b but not the sampling phase.
+The strobe path from the DQS driver input to cka inverts. The marker's long low phase at the DQS input comes out of rx_dline as a long high phase at every corner run. The inversion is that of rx_tia. rx_dline keeps the polarity by design, so rx_limiter keeps it too. The boundary between the link model and the logic assumes that cka rises after a rising DQS edge. Because the corner data gives same-direction delays, the model's cka edges land at the right times at the rate at which each mode was characterised. With `half` set at 2 Gb/s (the rescan), the model's edges are off by one UI, which moves bits between SA a and SA b but not the sampling phase.
 
 ## Failures met
 
@@ -54,13 +81,13 @@ The strobe path from the DQS driver input to cka inverts. The marker's long low 
 
 - Case: the sensitivity deck first stepped one line from code 0 to code 63 and placed a marker after the jump. At ss the code 63 delays drifted by up to 10 ps/ns and the temperature sensitivity at code 63 read 55 ps per 10 K.
 - Cause: the jump swallows the pulses in flight, and the limiter was not settled 16 ns later.
-- Fix: each code end gets its own runs from the operating point, with the code altered between runs.
+- Fix: the code ramps by 4 codes a ns from 0 to 63 within each run, as it steps in the strobe deck.
 
 ### Second delay line on the limiter
 
 - Case: a sensitivity deck with two rx_dline on the limiter, at codes 0 and 63, gave three cka edges in 18 ns from the code 63 line at ss.
 - Cause: at ss the strobe path turns its 500 ps DQS pulse into a cka pulse about 180 ps wide at code 63 (rise and fall delays 320 ps apart), and the ninth input on the limiter narrows it until the line swallows it.
-- Fix: one line, as in the byte. The narrow pulse itself is a finding for the strobe path.
+- Fix: one line, as in the byte. A run that holds code 63 from the operating point also loses the strobe at ss until the limiter settles, so the sensitivity runs ramp the code after the same warm-up as the strobe deck. The narrow pulse itself is a finding for the strobe path.
 
 ### Limiter settling biases the low codes
 
@@ -83,4 +110,10 @@ The strobe path from the DQS driver input to cka inverts. The marker's long low 
 ### Threshold search over budget
 
 - Case: the first threshold deck, two SAs searched at five codes one after another with both prior decisions, took 48 CPU s at tt.
-- Fix: five SAs, one a code, are searched in the same transients, on one prior decision, in 12 steps (24 CPU s).
+- Fix: the SAs of all codes are searched side by side in the same 12 transients.
+
+### No decision at 1 mV at ff
+
+- Case: with thresholds searched after a low decision only, the ff run found no low decision 1 mV below the threshold after a high one.
+- Cause: at ff a high decision lowers the next threshold by 1.6 mV, so the input was still above it.
+- Fix: every code is searched after a low and after a high decision, and the two results are averaged.
