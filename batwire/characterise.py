@@ -43,7 +43,7 @@ TEMPERATURE_STEP = 10.0
 # SENSE AMPLIFIER
 TRIM_CODES = (0, 8, 16, 24, 31)
 MID_CODE = 16
-SIDES = ("low", "high")   # sign of the decision before the one searched
+SIDES = ("low", "high")     # sign of the decision before the one searched
 SEARCH_SPAN = 0.2           # +- volts of the bisection
 SEARCH_STEPS = 12
 SA_MIN_INPUT = 1e-3
@@ -209,8 +209,8 @@ def data_lane(lines, victim, neighbours, vdd):
               "xchdq dqtx dqrx n1tx n1rx n2tx n2rx channel rscale={route_rscale} cscale={route_cscale}"]
     lines += [f"xpark{pad} {pad} park{pad} rxoff vdd 0 rx_tia" for pad in ("dqtx", "n1tx", "n2tx")]
     lines += [f"xpark{pad} 0 txoff {pad} vdd 0 tx_driver" for pad in ("dqrx", "n1rx", "n2rx")]
-    # The SA clocks are held low so that no kickback lands in the responses; the
-    # sampling instants are the model's business.
+    # Hold the SA clocks low so that no kickback lands in the responses. The model picks
+    # the sampling instants.
     lines += ["", "* RECEIVER",
               "xfe dqrx cal rxon cka ckb ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 qa qb rxdq 0 rx_frontend",
               tie("cal", 0), tie("cka", 0), tie("ckb", 0),
@@ -235,10 +235,9 @@ def strobe_path(lines, source, dlines):
 
 def timed_pwl(points, vdd):
     """PWL text for levels that change at the given times, with source edges."""
-    (first_time, first_level), rest = points[0], points[1:]
-    values = [(0.0, first_level * vdd)]
-    previous = first_level
-    for t, level in rest:
+    previous = points[0][1]
+    values = [(0.0, previous * vdd)]
+    for t, level in points[1:]:
         if level != previous:
             values += [(t - EDGE / 2, previous * vdd), (t + EDGE / 2, level * vdd)]
             previous = level
