@@ -60,9 +60,9 @@ The CPU time is that of ngspice at each run, with the machine's load average bet
 Findings for the blocks, none of them a change made here:
 
 - At ss the strobe path answers a 500 ps DQS pulse with a cka pulse about 180 ps wide at code 63 (rise and fall delays 324 ps apart), and code 63 passes no strobe at all for the first 15 ns after a cold start.
-- The superposition of the two steps misses the simulated v by up to 79 mV at ss, always on the side of a larger opening after short runs, because the TIA compresses large swings. The eye height from the sum is within 6 % of the simulated one at every corner.
+- The superposition of the two steps misses the simulated v by up to 79 mV at ss. After short runs the simulated v lies above the sum for ones and zeros alike, so the sum misplaces both rails, while its eye height stays within 6 % of the simulated one at every corner. The cause was not looked into. Steps taken from the long-run levels do not add up over the large swing of ss.
 - At ss a decision 200 mV high lowers the next threshold by up to 3.9 mV at trim 0 (1.8 mV at trim 16) against a decision 200 mV low. At tt this memory is 0.1 mV.
-- The supply sensitivity of the strobe path is two to five times the 6 ps per 10 mV that the architecture estimates for rx_dline alone, because rx_tia and rx_limiter move with the receiver supply too.
+- The supply sensitivity of the strobe path is 1.7 to 5.5 times the 6 ps per 10 mV that the architecture estimates for an inverter chain. The step moves rx_tia and rx_limiter as well as rx_dline.
 - The range with `half` at ff is 1895 ps from the driver input, against the 2000 ps that the project row asks of rx_dline alone.
 
 ## Strobe path polarity
