@@ -28,7 +28,7 @@ The differential v is v(ref_sense) − v(tia_sense) inside rx_frontend, positive
 - Each threshold is found by bisection over ±200 mV in 12 steps (0.1 mV) on the second decision of a 2 ns transient. One SA follows a decision 200 mV low and its twin a decision 200 mV high, and the two thresholds are averaged. Their difference is printed as `char_hysteresis_mv`. The codes between are interpolated. Both SAs are one subcircuit with equal loads here and no corner run draws mismatch, so `threshold_a` and `threshold_b` are the same list.
 - The decision time is taken at trim 16, from the clock crossing vdd/2 to q crossing vdd/2, with the input 1 mV beyond the threshold after a decision 20 mV the other way. The worse of the two directions is kept. `sa_min_input` is the 1 mV resolution budget.
 - `noise_rms` is the output noise density at the SA input integrated by the trapezoid rule from 1 MHz to 10 GHz, the larger of the driver low and high. ngspice's own integral agrees within 0.2 %.
-- The sensitivities are the changes of the mean of the rising and falling delays from the strobe deck's, divided by the step. A nominal run of the sensitivity deck at tt, run once by hand, gave the strobe deck's delays at codes 0 and 63 within 0.02 ps, so the bench runs no nominal of its own. The supply step is on the receiver's strobe supply only (rx_tia, rx_limiter, byte load, rx_dline), while the DQS driver stays at the corner's supply.
+- The sensitivities are the changes of the mean of the rising and falling delays from the strobe deck's, divided by the step. A nominal run of the sensitivity deck at tt, made once outside the bench, gave the strobe deck's delays at codes 0 and 63 within 0.02 ps, so the bench runs no nominal of its own. The supply step is on the receiver's strobe supply only (rx_tia, rx_limiter, byte load, rx_dline), while the DQS driver stays at the corner's supply.
 
 ## Results
 
