@@ -184,7 +184,7 @@ def simulate(setup, name, deck, output):
     setup.simulations.append((name, time.time() - started))
     text = done.stdout + done.stderr
     bad = [line for line in text.splitlines()
-           if any(word in line for word in ("Error", "ERROR", "Timestep too small", "aborted", "could not find a valid modelname"))]
+           if any(word in line for word in ("Error", "ERROR", "Fatal error", "Timestep too small", "aborted", "could not find a valid modelname"))]
     if done.returncode or bad or not (folder / output).exists():
         raise SimulationError(f"{name}: ngspice failed ({done.returncode}): {' | '.join(bad[:3]) or 'no output'}; see {folder / name}.log")
     return read_columns(folder / output)
