@@ -1,0 +1,742 @@
+import bisect
+import json
+import os
+from dataclasses import dataclass, field
+
+import numpy as np
+
+# TIMING
+FULL_UI = 0.5e-9            # 2 Gb/s
+HALF_RATE_UI = 1.0e-9       # 1 Gb/s
+WORD_UI = 8
+TX_LATENCY_UI = 7           # a word read at a tx_clk edge starts at the mux8 output this much later
+RELEASE_WAIT = 1.0e-9       # rx_div counts only strobe edges this long after div_rst falls
+SWITCH_GAP_WORDS = 8        # clocks stopped for the rate switch, in word clocks of the new rate
+BITS = 16
+SLOTS = 2                   # wclk edges a bit can take in one batch
+
+# REGISTERS
+CTRL = 0x00
+STATUS = 0x01
+CODES = 0x20
+ERRORS = 0x40
+CTRL_START = 1 << 0
+CTRL_RATE = 1 << 1
+CTRL_OVERRIDE = 1 << 4
+CTRL_CHECK = 1 << 5
+
+STEPS = {0: "idle", 1: "start", 2: "calibration", 3: "coarse", 4: "vertical", 5: "fine",
+         6: "rescan", 7: "framing", 8: "store", 9: "done"}
+FAIL_CODES = {1: "offset beyond trim range", 2: "no strobe", 3: "no bounded window",
+              4: "starting trim errs", 5: "framing", 6: "time-out"}
+
+CONTROLS = ("dly_code", "dly_half", "trim_a", "trim_b", "cal", "fe_en", "div_rst")
+
+
+class HarnessError(RuntimeError):
+    """The bench could not do what a case asked, so the case has no result."""
+
+
+# REGISTER FIELDS
+
+def decode_status(value):
+    return {
+        "done": value & 1,
+        "fail": value >> 1 & 1,
+        "step": value >> 4 & 0xF,
+        "fail_code": value >> 8 & 0xF,
+        "failing_bit": value >> 12 & 0xF,
+        "side": value >> 16 & 1,
+        "clipped": value >> 17 & 1,
+    }
+
+
+def decode_codes(value):
+    return {
+        "code": value & 0x3F,
+        "half": value >> 6 & 1,
+        "trim_a": value >> 7 & 0x1F,
+        "trim_b": value >> 12 & 0x1F,
+        "slip": value >> 17 & 0x7,
+        "fifo_offset": value >> 20 & 0x3,
+        "clipped": value >> 22 & 1,
+    }
+
+
+def field_of(vector, bit, width):
+    return vector >> (width * bit) & ((1 << width) - 1)
+
+
+# WORDS
+
+def word_bits(vector, bits=BITS):
+    """(bits, 8) array of 0/1 from a packed vector, bit i at [8i+7:8i] with [8i] first."""
+    raw = np.frombuffer(int(vector).to_bytes(bits, "little"), dtype=np.uint8)
+    return np.unpackbits(raw, bitorder="little").reshape(bits, 8)
+
+
+def pack_word(decisions_a, decisions_b):
+    """An 8-bit word from four SA a and four SA b decisions, d0 the first SA a decision."""
+    value = 0
+    for k in range(4):
+        value |= (int(decisions_a[k]) & 1) << (2 * k)
+        value |= (int(decisions_b[k]) & 1) << (2 * k + 1)
+    return value
+
+
+class History:
+    """Values of one control, decoded per bit, with the times at which they took effect."""
+
+    def __init__(self, value):
+        self.times = [-np.inf]
+        self.values = [np.asarray(value)]
+        self.stacked = None
+
+    def set(self, time, value):
+        value = np.asarray(value)
+        if np.array_equal(value, self.values[-1]):
+            return
+        if time < self.times[-1]:
+            raise HarnessError("control changes must come in time order")
+        self.times.append(time)
+        self.values.append(value)
+        self.stacked = None
+
+    def at(self, time):
+        return self.values[bisect.bisect_right(self.times, time) - 1]
+
+    def at_many(self, times):
+        """Values in force at each time, stacked along a new last axis when the values are per bit."""
+        if self.stacked is None:
+            self.stacked = np.stack(self.values)
+        index = np.searchsorted(np.asarray(self.times), np.asarray(times), side="right") - 1
+        return self.stacked[index]
+
+    @property
+    def last(self):
+        return self.values[-1]
+
+
+def decode_control(name, value, bits=BITS):
+    """A control's packed vector as one value per bit, or a plain level."""
+    widths = {"dly_code": 6, "dly_half": 1, "trim_a": 5, "trim_b": 5}
+    if name not in widths:
+        return np.int64(value)
+    return np.array([field_of(value, bit, widths[name]) for bit in range(bits)], dtype=np.int64)
+
+
+class Sampler:
+    """Strobe edges and SA decisions of every bit of one link at once.
+
+    Link.decide takes one bit a call and costs about 0.3 ms, which a word clock of 16 bits cannot afford.
+    This repeats its superposition with the bits as one more axis, and the harness tests hold both equal.
+    """
+
+    def __init__(self, link):
+        self.link = link
+        corner = link.corner
+        self.ui = link.ui
+        self.rise = np.stack([corner.delay_rise_normal, corner.delay_rise_half])
+        self.fall = np.stack([corner.delay_fall_normal, corner.delay_fall_half])
+        self.thresholds = np.stack([corner.threshold_a, corner.threshold_b])
+        self.offsets = np.stack([link.offsets["a"], link.offsets["b"]])
+
+    def edges(self, bits, periods, codes, halves):
+        """cka rising and falling times in link time, elementwise."""
+        skew = self.link.skews[bits]
+        rise = (2 * periods + 0.5) * self.ui + self.rise[halves, codes] + skew
+        fall = (2 * periods + 1.5) * self.ui + self.fall[halves, codes] + skew
+        return rise, fall
+
+    def voltage(self, bits, times):
+        link = self.link
+        corner = link.corner
+        bits = np.asarray(bits, dtype=np.int64)
+        times = np.asarray(times, dtype=float)
+        newest = np.floor(times / self.ui).astype(np.int64)
+        if newest.size and newest.max() >= link.sent:
+            raise HarnessError("a decision lies beyond the bits sent")
+        serial = newest[:, None] - np.arange(link.span)[None, :]
+        column = np.maximum(serial + link.lead, 1)
+        tau = times[:, None] - serial * self.ui
+        position = tau / corner.dt
+        whole = np.floor(position).astype(np.int64)
+        fraction = position - whole
+        low = np.clip(whole, 0, link.last)
+        high = np.clip(whole + 1, 0, link.last)
+        started = tau >= 0
+        base = np.maximum(newest - link.span + link.lead, 0)
+        stream = link.stream
+
+        def line(rows, responses):
+            change = stream[rows[:, None], column] - stream[rows[:, None], column - 1]
+            row = (change < 0).astype(np.int64)
+            value = responses[row, low] + fraction * (responses[row, high] - responses[row, low])
+            return np.sum(np.where(started & (change != 0), value, 0.0), axis=1)
+
+        v = corner.level_low + corner.swing * stream[bits, base] + line(bits, link.victim_responses)
+        for neighbour, rows in enumerate((bits - 1, bits + 1)):
+            inside = (rows >= 0) & (rows < link.bits)
+            if not inside.any():
+                continue
+            rows = np.clip(rows, 0, link.bits - 1)
+            part = link.neighbour_long_run[neighbour] * stream[rows, base] \
+                + line(rows, link.neighbour_responses[neighbour])
+            v += np.where(inside, part, 0.0)
+        return v
+
+    def decide(self, bits, times, sides, trims, cals):
+        """Decisions, with sides 0 for SA a and 1 for SA b; noise and jitter from the link's own generator."""
+        link = self.link
+        times = np.asarray(times, dtype=float)
+        if link.jitter_rms > 0:
+            times = times + link.random.normal(0.0, link.jitter_rms, times.size)
+        v = np.zeros(times.size)
+        live = ~np.asarray(cals, dtype=bool)
+        if live.any():
+            v[live] = self.voltage(np.asarray(bits)[live], times[live])
+        if link.noise_rms > 0:
+            v = v + link.random.normal(0.0, link.noise_rms, times.size)
+        return (v > self.thresholds[sides, trims] + self.offsets[sides, bits]).astype(np.int64)
+
+
+@dataclass
+class BitState:
+    period: int = 0             # next strobe period not yet counted by the divider
+    count: int = -1             # rising cka edges since release, -1 while held
+    release: float = None       # div_rst fall still waiting for its first edge
+    recent: list = field(default_factory=list)   # periods of the last four rising edges
+    pending: list = field(default_factory=list)  # (wclk edge time, periods) waiting for their decisions
+
+
+@dataclass
+class Batch:
+    """Events for the player, as delays from the batch time in seconds."""
+    rises: list = field(default_factory=lambda: [[] for _ in range(BITS)])
+    falls: list = field(default_factory=lambda: [[] for _ in range(BITS)])
+    words: list = field(default_factory=lambda: [[] for _ in range(BITS)])   # (delay, word)
+
+    def empty(self):
+        return not any(self.rises) and not any(self.words)
+
+
+LOOKAHEAD = 8               # strobe periods examined per bit and batch
+
+
+class Receiver:
+    """The RX strobe side of every DQ bit: cka edges, rx_div, decisions and rx_demux words.
+
+    Times are simulation seconds, and the link's own times start at `base`. The model's delay tables
+    cover the whole strobe path, so an edge takes the code in force at its DQS driver edge.
+    """
+
+    def __init__(self, bits=BITS, extra_delay=0.0, strobe=True, rule=None):
+        self.bits = bits
+        self.extra_delay = extra_delay
+        self.strobe = strobe
+        self.rule = rule
+        self.controls = {name: History(decode_control(name, 0, bits)) for name in CONTROLS}
+        self.state = [BitState() for _ in range(bits)]
+        self.link = None
+        self.sampler = None
+        self.base = 0.0
+        self.ui = FULL_UI
+        self.decisions = 0
+
+    # LINK
+    def start_link(self, link, base, ui, sampler=None):
+        """Hand the strobe side a new link, as at reset or a rate switch. The dividers keep their count."""
+        self.link = link
+        self.sampler = sampler or Sampler(link)
+        self.base = base
+        self.ui = ui
+        for state in self.state:
+            state.period = 0
+            state.recent = []
+            state.pending = []
+
+    # CONTROLS
+    def control(self, time, name, value):
+        """Record a control's packed value as the RTL drives it at `time`."""
+        self.controls[name].set(time, decode_control(name, value, self.bits))
+        if name == "div_rst":
+            for state in self.state:
+                if value:
+                    state.count = -1
+                    state.release = None
+                    state.pending = []
+                else:
+                    state.release = time
+
+    def entry_times(self, periods):
+        return self.base + (2 * np.asarray(periods) + 0.5) * self.ui
+
+    def edges(self, bits, periods):
+        """cka times in simulation seconds of each (bit, period), with the code in force at its entry."""
+        bits = np.asarray(bits, dtype=np.int64)
+        periods = np.asarray(periods, dtype=np.int64)
+        entries = self.entry_times(periods)
+        codes = self.per_bit("dly_code", entries, bits)
+        halves = self.per_bit("dly_half", entries, bits)
+        rise, fall = self.sampler.edges(bits, periods, codes, halves)
+        offset = self.base + self.extra_delay
+        return rise + offset, fall + offset, codes
+
+    def per_bit(self, name, times, bits):
+        """Each bit's own field of a control at each time."""
+        values = self.controls[name].at_many(np.ravel(times))
+        picked = values[np.arange(values.shape[0]), np.ravel(bits)]
+        return picked.reshape(np.shape(times))
+
+    def running(self, time):
+        return self.strobe and self.link is not None and int(self.controls["fe_en"].at(time)) == 1
+
+    def first_period_after(self, time):
+        periods = (time - self.base) / (2 * self.ui) - 0.25
+        return max(0, int(np.floor(periods)) + 1)
+
+    # BATCH
+    def batch(self, now, word_time):
+        """Advance every bit to now + word_time, and decide the words whose wclk edge has passed."""
+        batch = Batch()
+        if self.link is None:
+            return batch
+        words = []
+        for bit, state in enumerate(self.state):
+            words += [(bit, periods) for edge, periods in state.pending if edge <= now]
+            words_times = [edge for edge, _ in state.pending if edge <= now]
+            state.pending = [item for item in state.pending if item[0] > now]
+            for edge in words_times:
+                batch.words[bit].append([max(0.0, edge + word_time / 4 - now), 0])
+        if words:
+            values = self.decide_words(words)
+            index = 0
+            for bit in range(self.bits):
+                for item in batch.words[bit]:
+                    item[1] = values[index]
+                    index += 1
+        if self.running(now):
+            self.advance(now, now + word_time, word_time / 2, batch)
+        else:
+            for state in self.state:
+                state.period = max(state.period, self.first_period_after(now))
+        return batch
+
+    def advance(self, now, horizon, half_word, batch):
+        for _ in range(16):
+            periods = np.array([state.period for state in self.state])[:, None] + np.arange(LOOKAHEAD)[None, :]
+            bits = np.repeat(np.arange(self.bits)[:, None], LOOKAHEAD, axis=1)
+            rise, _, _ = self.edges(bits, periods)
+            more = False
+            for bit, state in enumerate(self.state):
+                for k in range(LOOKAHEAD):
+                    if rise[bit, k] > horizon:
+                        break
+                    self.count_edge(bit, state, int(periods[bit, k]), rise[bit, k], now, half_word, batch)
+                else:
+                    more = True
+            if not more:
+                return
+        raise HarnessError("strobe edges do not advance")
+
+    def count_edge(self, bit, state, period, rise, now, half_word, batch):
+        state.period = period + 1
+        if state.count < 0:
+            if state.release is not None and rise > state.release + RELEASE_WAIT:
+                state.release = None
+                state.count = 0
+        else:
+            state.count += 1
+        if state.count >= 0 and state.count % 4 == 0:
+            # an edge that a code change pulled before the batch still clocks the divider
+            delay = max(0.0, rise - now)
+            batch.rises[bit].append(delay)
+            batch.falls[bit].append(delay + half_word)
+            state.pending.append((max(rise, now), list(state.recent)))
+        state.recent = (state.recent + [period])[-4:]
+
+    def decide_words(self, words):
+        """One 8-bit word for each (bit, periods) pair, all bits decided in one call."""
+        bits = np.array([bit for bit, periods in words for _ in periods], dtype=np.int64)
+        periods = np.array([period for _, periods in words for period in periods], dtype=np.int64)
+        words_out = []
+        if bits.size == 0:
+            return [0] * len(words)
+        rise, fall, codes = self.edges(bits, periods)
+        times = np.concatenate([rise, fall])
+        every_bit = np.concatenate([bits, bits])
+        sides = np.concatenate([np.zeros(bits.size, dtype=np.int64), np.ones(bits.size, dtype=np.int64)])
+        trims = np.where(sides == 0, self.per_bit("trim_a", times, every_bit), self.per_bit("trim_b", times, every_bit))
+        cals = self.controls["cal"].at_many(times)
+        decisions = self.sampler.decide(every_bit, times - self.base, sides, trims, cals)
+        live = np.asarray(cals) == 0
+        if self.rule is not None and live.any():
+            decisions[live] = self.rule(every_bit[live], sides[live], (times - self.base)[live],
+                                        np.concatenate([codes, codes])[live], decisions[live])
+        self.decisions += decisions.size
+        a = decisions[:bits.size]
+        b = decisions[bits.size:]
+        start = 0
+        for _, word_periods in words:
+            count = len(word_periods)
+            pad = [0] * (4 - count)
+            words_out.append(pack_word(pad + list(a[start:start + count]), pad + list(b[start:start + count])))
+            start += count
+        return words_out
+
+
+# PLAYER VECTORS
+
+def player_vectors(batch, now_ps=0):
+    """Packed values of the player's inputs for one batch; delays in picoseconds."""
+    rise_en = fall_en = word_en = 0
+    rise_ps = fall_ps = word_ps = words = 0
+    for bit in range(BITS):
+        if len(batch.rises[bit]) > SLOTS or len(batch.words[bit]) > SLOTS:
+            raise HarnessError(f"bit {bit}: more than {SLOTS} wclk edges in one word clock")
+        for slot, delay in enumerate(batch.rises[bit]):
+            field_index = SLOTS * bit + slot
+            rise_en |= 1 << field_index
+            rise_ps |= delay_ps(delay) << (16 * field_index)
+        for slot, delay in enumerate(batch.falls[bit]):
+            field_index = SLOTS * bit + slot
+            fall_en |= 1 << field_index
+            fall_ps |= delay_ps(delay) << (16 * field_index)
+        for slot, (delay, word) in enumerate(batch.words[bit]):
+            field_index = SLOTS * bit + slot
+            word_en |= 1 << field_index
+            word_ps |= delay_ps(delay) << (16 * field_index)
+            words |= (word & 0xFF) << (8 * field_index)
+    return {"rise_en": rise_en, "fall_en": fall_en, "word_en": word_en,
+            "rise_ps": rise_ps, "fall_ps": fall_ps, "word_ps": word_ps, "words": words}
+
+
+def delay_ps(seconds):
+    value = int(round(seconds * 1e12))
+    if not 0 <= value < 1 << 16:
+        raise HarnessError(f"player delay {value} ps out of range")
+    return value
+
+
+# TRAINING TIME
+
+def training_time(reset_release, done_times):
+    """Training time in microseconds, from reset release to the last done of both rates."""
+    if len(done_times) != 2 or None in done_times:
+        raise HarnessError("training time needs a done at both rates")
+    first, second = done_times
+    if not reset_release < first < second:
+        raise HarnessError("done times out of order")
+    return (second - reset_release) * 1e6
+
+
+# RESULTS
+
+def write_result(path, record):
+    if not path:
+        raise HarnessError("no results path")
+    with open(path, "w") as handle:
+        json.dump(record, handle, indent=1, default=_plain)
+
+
+def _plain(value):
+    if isinstance(value, np.integer):
+        return int(value)
+    if isinstance(value, np.floating):
+        return float(value)
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    raise TypeError(f"cannot store {type(value).__name__}")
+
+
+def read_result(path):
+    """One case's record, which must hold its name, a pass flag and its checks."""
+    if not os.path.exists(path):
+        raise HarnessError(f"no result at {path}")
+    try:
+        with open(path) as handle:
+            record = json.load(handle)
+    except json.JSONDecodeError as error:
+        raise HarnessError(f"garbled result at {path}: {error}") from None
+    if not isinstance(record, dict) or not isinstance(record.get("case"), str) \
+            or not isinstance(record.get("passed"), bool) or not isinstance(record.get("checks"), list):
+        raise HarnessError(f"result at {path} lacks case, passed or checks")
+    for check in record["checks"]:
+        if not isinstance(check, dict) or not isinstance(check.get("passed"), bool) or "name" not in check:
+            raise HarnessError(f"result at {path} has a malformed check")
+    if record["passed"] != (bool(record["checks"]) and all(check["passed"] for check in record["checks"])):
+        raise HarnessError(f"result at {path} disagrees with its checks")
+    return record
+
+
+def unsigned(handle):
+    """A signal's value as an integer, or None while any of its bits is unknown."""
+    value = handle.value
+    text = str(value)
+    if text.strip("01"):
+        return None
+    return int(text, 2)
+
+
+# COCOTB SIDE
+
+class Harness:
+    """Clocks, TX words into the link, the link's strobe-side events into the RTL, registers and the trace."""
+
+    def __init__(self, dut, make_link, rclk_phase=0.0, extra_delay=0.0, strobe=True, rule=None,
+                 stuck=None, trace_bits=(0, 5, 10, 15), seed=11):
+        self.dut = dut
+        self.make_link = make_link          # ui -> a fresh Link
+        self.rclk_phase = rclk_phase        # fraction of a word clock by which rclk lags tx_clk
+        self.stuck = dict(stuck or {})      # bit -> level forced on the line
+        self.trace_bits = list(trace_bits)
+        self.receiver = Receiver(extra_delay=extra_delay, strobe=strobe, rule=rule)
+        self.rng = np.random.default_rng(seed)
+        self.rate = 0
+        self.clocks = []
+        self.link = None
+        self.link_pending = True
+        self.go = 0
+        self.cycles = 0
+        self.unknown = {}
+        self.packed = {}
+        self.user_bytes = [[] for _ in range(BITS)]
+        self.sent_words = None
+        self.received = None
+        self.trace = {"bits": self.trace_bits, "steps": [], "codes": [], "errors": []}
+        self.reset_release = None
+        self.done_times = []
+
+    # TIME
+    @property
+    def ui(self):
+        return HALF_RATE_UI if self.rate else FULL_UI
+
+    @property
+    def word_ps(self):
+        return int(round(WORD_UI * self.ui * 1e12))
+
+    @staticmethod
+    def now():
+        from cocotb.utils import get_sim_time
+        return get_sim_time("ps") * 1e-12
+
+    # CLOCKS
+    async def start_clocks(self):
+        import cocotb
+        from cocotb.clock import Clock
+        from cocotb.triggers import Timer
+        dut = self.dut
+        period = self.word_ps
+        self.clocks = [Clock(dut.tx_clk, period, unit="ps"), Clock(dut.tx_uclk, 2 * period, unit="ps")]
+        for clock in self.clocks:
+            clock.start(start_high=False)
+        lag = int(round(self.rclk_phase * period)) % period
+        rclk = Clock(dut.rclk, period, unit="ps")
+        self.clocks.append(rclk)
+        if lag:
+            await Timer(lag, unit="ps")
+        rclk.start(start_high=False)
+
+    def stop_clocks(self):
+        for clock in self.clocks:
+            clock.stop()
+        for name in ("tx_clk", "tx_uclk", "rclk"):
+            getattr(self.dut, name).value = 0
+        self.clocks = []
+
+    # START
+    async def start(self, reset_words=8):
+        import cocotb
+        from cocotb.triggers import ClockCycles
+        dut = self.dut
+        dut.rst_n.value = 0
+        for name in ("user_data", "reg_addr", "reg_write", "reg_wdata", "go", "rise_en", "fall_en", "word_en",
+                     "rise_ps", "fall_ps", "word_ps", "words", "hold"):
+            getattr(dut, name).value = 0
+        dut.hold.value = (1 << BITS) - 1
+        await self.start_clocks()
+        cocotb.start_soon(self.transmit())
+        cocotb.start_soon(self.watch_controls())
+        await ClockCycles(dut.rclk, reset_words)
+        dut.rst_n.value = 1
+        self.reset_release = self.now()
+
+    # TX WORDS AND BATCHES
+    async def transmit(self):
+        from cocotb.triggers import RisingEdge
+        dut = self.dut
+        for _ in range(10 ** 7):
+            await RisingEdge(dut.tx_clk)
+            now = self.now()
+            if self.link_pending:
+                self.link = self.make_link(self.ui)
+                self.receiver.start_link(self.link, now + TX_LATENCY_UI * self.ui, self.ui)
+                self.link_pending = False
+
+            word = unsigned(dut.tx_word)
+            if word is None:
+                self.unknown["tx_word"] = self.unknown.get("tx_word", 0) + 1
+                word = 0
+            bits = word_bits(word)
+            for bit, level in self.stuck.items():
+                bits[bit, :] = level
+            self.link.append_bits(bits)
+            if self.sent_words is not None:
+                self.sent_words.append(word)
+
+            if self.cycles % 2 == 0:
+                data = int.from_bytes(self.rng.bytes(32), "little")
+                dut.user_data.value = data
+                for bit in range(BITS):
+                    chunk = field_of(data, bit, 16)
+                    self.user_bytes[bit] += [chunk & 0xFF, chunk >> 8]
+            self.cycles += 1
+
+            batch = self.receiver.batch(now, WORD_UI * self.ui)
+            if not batch.empty():
+                for name, packed in player_vectors(batch).items():
+                    getattr(dut, name).value = packed
+                self.go = (self.go + 1) & 0xFFFFFFFF
+                dut.go.value = self.go
+
+    # CONTROLS
+    async def watch_controls(self):
+        from cocotb.triggers import First
+        dut = self.dut
+        signals = [getattr(dut, name) for name in CONTROLS]
+        for _ in range(10 ** 7):
+            await First(*(signal.value_change for signal in signals))
+            now = self.now()
+            for name, signal in zip(CONTROLS, signals):
+                value = unsigned(signal)
+                if value is None:
+                    self.unknown[name] = self.unknown.get(name, 0) + 1
+                    continue
+                if value == self.packed.get(name):
+                    continue
+                self.packed[name] = value
+                self.receiver.control(now, name, value)
+                if name == "div_rst":
+                    dut.hold.value = (1 << BITS) - 1 if value else 0
+                if name == "dly_code":
+                    self.trace["codes"].append((now, self.rate, [field_of(value, bit, 6) for bit in self.trace_bits]))
+
+    # REGISTERS
+    async def write_register(self, address, data):
+        from cocotb.triggers import RisingEdge
+        dut = self.dut
+        await RisingEdge(dut.rclk)
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = data
+        dut.reg_write.value = 1
+        await RisingEdge(dut.rclk)
+        dut.reg_write.value = 0
+
+    async def read_register(self, address):
+        from cocotb.triggers import RisingEdge
+        dut = self.dut
+        await RisingEdge(dut.rclk)
+        dut.reg_addr.value = address
+        for _ in range(3):
+            await RisingEdge(dut.rclk)
+        value = unsigned(dut.reg_rdata)
+        if value is None:
+            raise HarnessError(f"register 0x{address:02x} reads {dut.reg_rdata.value}")
+        return value
+
+    async def read_errors(self, bits=range(BITS)):
+        return [await self.read_register(ERRORS + bit) for bit in bits]
+
+    async def read_codes(self, rate):
+        return [decode_codes(await self.read_register(CODES + 16 * rate + bit)) for bit in range(BITS)]
+
+    # TRAINING
+    async def wait_status(self, limit):
+        """Follow STATUS until done or fail, or until `limit` seconds pass; returns the decoded status."""
+        from cocotb.triggers import First, ReadOnly, RisingEdge, Timer
+        dut = self.dut
+        await RisingEdge(dut.rclk)
+        dut.reg_addr.value = STATUS
+        for _ in range(3):
+            await RisingEdge(dut.rclk)
+        end = self.now() + limit
+        last_step = None
+        for _ in range(100000):
+            value = unsigned(dut.reg_rdata)
+            status = decode_status(value) if value is not None else None
+            now = self.now()
+            if status is not None and status["step"] != last_step:
+                last_step = status["step"]
+                self.trace["steps"].append((now, self.rate, last_step))
+            if status is not None and (status["done"] or status["fail"]):
+                status["time"] = now
+                return status
+            remaining = int(round((end - now) * 1e12))
+            if remaining <= 0:
+                break
+            await First(dut.reg_rdata.value_change, Timer(remaining, unit="ps"))
+            # STATUS is combinational, so read it once the time step has settled
+            await ReadOnly()
+        status = status or {}
+        status.update(time=self.now(), timed_out=True)
+        return status
+
+    async def train(self, rate, limit=60e-6):
+        control = CTRL_RATE if rate else 0
+        await self.write_register(CTRL, control | CTRL_START)
+        await self.write_register(CTRL, control)
+        status = await self.wait_status(limit)
+        if status.get("done") and not status.get("timed_out"):
+            self.done_times.append(status["time"])
+        errors = await self.read_errors(self.trace_bits)
+        self.trace["errors"].append((self.now(), rate, errors))
+        return status
+
+    async def switch_rate(self):
+        """Halve every clock, keep rclk at its phase, and hand the strobe side a link at 1 Gb/s."""
+        from cocotb.triggers import RisingEdge, Timer
+        await RisingEdge(self.dut.tx_uclk)
+        self.stop_clocks()
+        self.rate = 1
+        self.link_pending = True
+        await Timer(SWITCH_GAP_WORDS * self.word_ps, unit="ps")
+        await self.start_clocks()
+
+    async def train_both(self, limit=60e-6):
+        first = await self.train(0, limit)
+        result = {"rate0": first}
+        if first.get("done") and not first.get("timed_out"):
+            await self.switch_rate()
+            second = await self.train(1, limit)
+            result["rate1"] = second
+            if second.get("done") and not second.get("timed_out"):
+                result["training_us"] = training_time(self.reset_release, self.done_times)
+        return result
+
+    # USER DATA
+    async def capture(self, words):
+        """rx_data of every rclk cycle with rx_valid, for `words` cycles."""
+        from cocotb.triggers import RisingEdge
+        dut = self.dut
+        received = [[] for _ in range(BITS)]
+        for _ in range(words):
+            await RisingEdge(dut.rclk)
+            data = unsigned(dut.rx_data)
+            if unsigned(dut.rx_valid) == 1 and data is not None:
+                for bit in range(BITS):
+                    received[bit].append(field_of(data, bit, 8))
+        return received
+
+
+def aligned_lag(sent, received):
+    """The index into the sent bytes at which every bit's received bytes start, or None; one index for all bits."""
+    if not received or min(len(stream) for stream in received) == 0:
+        return None
+    count = min(len(stream) for stream in received)
+    first = received[0][:count]
+    for lag in range(len(sent[0]) - count + 1):
+        if sent[0][lag:lag + count] == first and all(
+                sent[bit][lag:lag + count] == received[bit][:count] for bit in range(1, len(received))):
+            return lag
+    return None

@@ -1,0 +1,207 @@
+import argparse
+import json
+import os
+import resource
+import sys
+from pathlib import Path
+
+from batwire import harness
+
+ROOT = Path(__file__).resolve().parent.parent
+TB = ROOT / "tb"
+TB_FILES = ["bw_bench.sv", "bw_player.sv", "bw_top.sv"]
+TOP = "bw_top"
+TYPICAL_DATA = ROOT / "batwire" / "data" / "tt_25C_1v80.json"
+SYNTHETIC_DATA = ROOT / "tests" / "cases" / "model_synthetic.json"
+TRACE_RUN = "delay_0"
+RCLK_PHASES = (0.0, 0.25, 0.5, 0.75)
+
+# CASES
+# Each run is (name, cocotb test, settings). A case that fails stays listed.
+RUNS = [
+    *((f"delay_{step}", "train_insertion_delay", {"step": step}) for step in range(8)),
+    ("offset_beyond_trim", "offset_beyond_trim", {}),
+    ("no_strobe", "no_strobe", {}),
+    ("eye_centre_offset", "eye_centre_offset", {}),
+    ("tall_eye", "tall_eye", {}),
+    ("split_eye", "split_eye", {}),
+    ("stuck_bits", "stuck_bits", {}),
+    *((f"rclk_phase_{int(phase * 100):02d}", "rclk_phase", {"phase": phase}) for phase in RCLK_PHASES),
+    ("smallest_step", "smallest_step", {}),
+]
+
+
+class BenchError(RuntimeError):
+    """A case could not run: a build error, a crash or a missing result."""
+
+
+def corner_data():
+    if TYPICAL_DATA.exists():
+        return TYPICAL_DATA
+    if SYNTHETIC_DATA.exists():
+        return SYNTHETIC_DATA
+    raise BenchError(f"no corner data: neither {TYPICAL_DATA.relative_to(ROOT)} nor {SYNTHETIC_DATA.relative_to(ROOT)}")
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def own_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+# BUILD AND RUN
+def build(folder):
+    from cocotb_tools.runner import get_runner
+    from batwire import rtl
+
+    runner = get_runner("icarus")
+    sources = [Path(path) if Path(path).is_absolute() else ROOT / path for path in rtl.RTL_FILES]
+    sources += [TB / name for name in TB_FILES]
+    missing = [str(path) for path in sources if not path.exists()]
+    if missing:
+        raise BenchError(f"missing sources: {', '.join(missing)}")
+    try:
+        runner.build(sources=sources, hdl_toplevel=TOP, build_args=["-g2012"], build_dir=folder / "build",
+                     timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
+    except Exception as error:
+        raise BenchError(f"build failed ({error}); see {folder / 'build.log'}") from None
+    return runner
+
+
+def run_case(runner, folder, name, test, settings, data):
+    """One cocotb run; returns its record and its CPU seconds."""
+    run_folder = folder / name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    result = run_folder / "result.json"
+    if result.exists():
+        result.unlink()
+    environment = {
+        "BATWIRE_CORNER": str(data),
+        "BATWIRE_SETTINGS": json.dumps(settings),
+        "BATWIRE_RESULT": str(result),
+    }
+    # The runner builds the simulator's PYTHONPATH from this process's own, not from extra_env.
+    paths = [str(TB), str(ROOT)]
+    if not all(path in sys.path for path in paths):
+        sys.path[:0] = [path for path in paths if path not in sys.path]
+        os.environ["PYTHONPATH"] = os.pathsep.join(paths + [os.environ.get("PYTHONPATH", "")])
+    before = children_cpu()
+    try:
+        runner.test(test_module="test_logic", hdl_toplevel=TOP, testcase=test, extra_env=environment,
+                    build_dir=folder / "build", test_dir=run_folder, results_xml="results.xml",
+                    log_file=run_folder / "sim.log", seed=1)
+    except Exception as error:
+        raise BenchError(f"{name}: simulation did not finish ({error}); see {run_folder / 'sim.log'}") from None
+    cpu = children_cpu() - before
+    try:
+        record = harness.read_result(result)
+    except harness.HarnessError as error:
+        raise BenchError(f"{name}: {error}; see {run_folder / 'sim.log'}") from None
+    return record, cpu
+
+
+def reset_unknown(folder):
+    from batwire import rtl
+    return int(rtl.reset_unknown_outputs(folder / "reset"))
+
+
+def summary(record):
+    failed = [check for check in record["checks"] if not check["passed"]]
+    if not failed:
+        return "pass"
+    return "MISS: " + "; ".join(f"{check['name']} ({check['value']})" for check in failed)
+
+
+def figures(records):
+    """(failed runs, runs that reported an out-of-range offset with its bit and side)."""
+    failures = sum(not record["passed"] for record in records.values())
+    reported = sum(bool(record["data"].get("reported")) for record in records.values())
+    return failures, reported
+
+
+# TRACE PLOT
+def plot_trace(trace, path, source):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True, dpi=90)
+    steps = trace.get("steps", [])
+    if steps:
+        top.step([1e6 * t for t, _, _ in steps], [s for _, _, s in steps], where="post", color="black")
+    top.set_ylabel("step")
+    top.set_yticks(range(10))
+    top.set_yticklabels([harness.STEPS[k] for k in range(10)], fontsize=6)
+    codes = trace.get("codes", [])
+    if codes:
+        times = [1e6 * t for t, _, _ in codes]
+        values = list(zip(*[c for _, _, c in codes]))
+        for label, series in zip(trace.get("bits", []), values):
+            bottom.step(times, series, where="post", label=f"bit {label}")
+        bottom.legend(fontsize=6, ncol=4)
+    bottom.set_ylabel("delay code")
+    bottom.set_xlabel("time from start (us)")
+    figure.suptitle(source, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+# MAIN
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m batwire.logicbench")
+    parser.add_argument("folder", nargs="?", help="work folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--trace", help="draw the training trace of the first insertion delay into this PNG")
+    parser.add_argument("--only", action="append", help="run only these cases (by hand)")
+    args = parser.parse_args(argv)
+
+    folder = args.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("logic bench: no folder given and SIGNOFF_DIR unset")
+        return 2
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    start = own_cpu()
+
+    try:
+        data = corner_data()
+        print(f"corner data: {data.relative_to(ROOT)}")
+        runner = build(folder)
+        runs = [run for run in RUNS if not args.only or run[0] in args.only]
+        records = {}
+        for name, test, settings in runs:
+            record, cpu = run_case(runner, folder, name, test, settings, data)
+            records[name] = record
+            print(f"  case {name:20s} {cpu:6.1f} s  {record['case']}: {summary(record)}")
+        unknown = reset_unknown(folder)
+    except BenchError as error:
+        print(f"logic bench: {error}")
+        print(f"cpu_seconds = {own_cpu() - start + children_cpu():.1f}")
+        return 1
+
+    failures, reported = figures(records)
+    print(f"failures = {failures}")
+    print(f"cal_failures_reported = {reported}")
+    print(f"reset_unknown_outputs = {unknown}")
+    times = [record["data"]["training_us"] for record in records.values() if "training_us" in record["data"]]
+    if times:
+        print(f"  training from reset, both rates: {min(times):.2f} to {max(times):.2f} us over {len(times)} runs")
+
+    if args.trace:
+        if TRACE_RUN not in records:
+            print(f"logic bench: no {TRACE_RUN} run to draw the trace from")
+            return 1
+        trace = records[TRACE_RUN].get("trace") or {}
+        plot_trace(trace, args.trace, f"training trace, {records[TRACE_RUN]['case']}, RTL on the link model "
+                   f"({data.stem} data)")
+        print(f"  trace drawn into {args.trace}")
+    print(f"cpu_seconds = {own_cpu() - start + children_cpu():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

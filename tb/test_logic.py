@@ -1,0 +1,364 @@
+import dataclasses
+import json
+import os
+
+import cocotb
+import numpy as np
+from cocotb.triggers import ClockCycles
+
+from batwire import harness, model
+
+# BENCH SETTINGS
+SKEW_SEED = 5
+OFFSET_SEED = 9
+OFFSET_SIGMA = 15e-3        # SA input offset spread assumed before trim
+LINK_SEED = 3
+CHECK_WORDS = 400           # rclk cycles of PRBS counted with CTRL.check
+COMPARE_WORDS = 48          # rclk cycles of user data compared after framing
+BAD_BIT = 9                 # the SA with an offset beyond the trim range
+BAD_SIDE = 1
+BAD_OFFSET = 0.3
+STUCK = {3: 0, 12: 1}
+BAND = 150e-12
+SMALL_STEP = 6.4e-12
+TALL_EYE = 0.2
+SHORT_REACH = 0.09
+TRAINING_LIMIT = 60e-6
+
+
+# SETTING
+def environment():
+    corner = model.load_corner(os.environ["BATWIRE_CORNER"])
+    settings = json.loads(os.environ.get("BATWIRE_SETTINGS", "{}"))
+    return corner, settings
+
+
+def spreads(bits=harness.BITS):
+    skews = model.draw_skews(SKEW_SEED, bits)
+    offsets_a, offsets_b = model.draw_offsets(OFFSET_SEED, bits, sigma=OFFSET_SIGMA)
+    return skews, offsets_a, offsets_b
+
+
+def link_maker(corner, skews, offsets_a, offsets_b, noise=True):
+    jitter = model.strobe_jitter_rms(corner, 32) if noise else 0.0
+    noise_rms = corner.noise_rms if noise else 0.0
+
+    def make(ui):
+        return model.Link(corner, ui, skews, offsets_a, offsets_b, noise_rms=noise_rms, jitter_rms=jitter,
+                          seed=LINK_SEED)
+    return make
+
+
+class Record:
+    def __init__(self, case):
+        self.case = case
+        self.checks = []
+        self.data = {}
+
+    def check(self, name, passed, value=None, expect=None):
+        self.checks.append({"name": name, "passed": bool(passed), "value": value, "expect": expect})
+        return bool(passed)
+
+    def write(self, trace=None):
+        record = {"case": self.case, "passed": bool(self.checks) and all(c["passed"] for c in self.checks),
+                  "checks": self.checks, "data": self.data}
+        if trace is not None:
+            record["trace"] = trace
+        harness.write_result(os.environ.get("BATWIRE_RESULT"), record)
+
+
+async def bring_up(dut, corner, offsets=None, **options):
+    skews, offsets_a, offsets_b = spreads()
+    if offsets is not None:
+        offsets_a, offsets_b = offsets(offsets_a, offsets_b)
+    bench = harness.Harness(dut, link_maker(corner, skews, offsets_a, offsets_b), **options)
+    await bench.start()
+    return bench, skews, offsets_a, offsets_b
+
+
+def ok(status):
+    return bool(status) and bool(status.get("done")) and not status.get("fail") and not status.get("timed_out")
+
+
+def describe(status):
+    if not status:
+        return "no status"
+    if status.get("timed_out"):
+        return f"no done or fail within the bench limit, step {status.get('step')}"
+    if status.get("fail"):
+        return (f"fail code {status['fail_code']} ({harness.FAIL_CODES.get(status['fail_code'], '?')}), "
+                f"bit {status['failing_bit']}, side {status['side']}")
+    return "done"
+
+
+async def compare_user_data(bench, record, label):
+    received = await bench.capture(COMPARE_WORDS)
+    lag = harness.aligned_lag(bench.user_bytes, received)
+    counted = min(len(stream) for stream in received)
+    record.check(f"{label}: user words of all 16 bits whole and aligned", lag is not None and counted >= 32,
+                 value={"words": counted, "lag": lag}, expect="one lag for every bit, at least 32 words")
+
+
+# CASE 1
+@cocotb.test()
+async def train_insertion_delay(dut):
+    corner, settings = environment()
+    step = int(settings.get("step", 0))
+    record = Record(f"insertion delay {step}/8 UI")
+    bench, *_ = await bring_up(dut, corner, extra_delay=step * harness.FULL_UI / 8)
+
+    first = await bench.train(0, TRAINING_LIMIT)
+    record.check("2 Gb/s training done", ok(first), describe(first))
+    if ok(first):
+        await compare_user_data(bench, record, "2 Gb/s")
+        record.data["codes_2g"] = await bench.read_codes(0)
+        await bench.switch_rate()
+        second = await bench.train(1, TRAINING_LIMIT)
+        record.check("1 Gb/s training done", ok(second), describe(second))
+        if ok(second):
+            await compare_user_data(bench, record, "1 Gb/s")
+            record.data["codes_1g"] = await bench.read_codes(1)
+            record.data["training_us"] = harness.training_time(bench.reset_release, bench.done_times)
+    record.data["decisions"] = bench.receiver.decisions
+    record.write(bench.trace)
+
+
+# CASE 2
+@cocotb.test()
+async def offset_beyond_trim(dut):
+    corner, _ = environment()
+    record = Record("offset beyond trim range on one SA")
+
+    def plant(offsets_a, offsets_b):
+        offsets = [offsets_a.copy(), offsets_b.copy()]
+        offsets[BAD_SIDE][BAD_BIT] = BAD_OFFSET
+        return offsets
+    bench, _, offsets_a, offsets_b = await bring_up(dut, corner, offsets=plant)
+
+    status = await bench.train(0, TRAINING_LIMIT)
+    record.check("training fails with fail code 1", status.get("fail") and status.get("fail_code") == 1,
+                 describe(status), "fail code 1")
+    record.check("failing bit and side reported", status.get("failing_bit") == BAD_BIT and status.get("side") == BAD_SIDE,
+                 {"bit": status.get("failing_bit"), "side": status.get("side")}, {"bit": BAD_BIT, "side": BAD_SIDE})
+
+    # Each other SA must land within two trim steps of cancelling its own offset.
+    trims = bench.receiver.controls
+    thresholds = np.stack([corner.threshold_a, corner.threshold_b])
+    step = float(np.max(np.diff(thresholds, axis=1)))
+    offsets = np.stack([offsets_a, offsets_b])
+    residual = []
+    for side, name in enumerate(("trim_a", "trim_b")):
+        for bit in range(harness.BITS):
+            if (bit, side) == (BAD_BIT, BAD_SIDE):
+                continue
+            trim = int(trims[name].last[bit])
+            residual.append(abs(thresholds[side, trim] + offsets[side, bit]))
+    worst = max(residual)
+    record.check("the other 31 SAs calibrate", worst <= 2 * step, round(worst * 1e3, 2), f"<= {2 * step * 1e3:.1f} mV")
+    record.data["reported"] = bool(status.get("fail") and status.get("fail_code") == 1
+                                   and status.get("failing_bit") == BAD_BIT and status.get("side") == BAD_SIDE)
+    record.write(bench.trace)
+
+
+# CASE 3
+@cocotb.test()
+async def no_strobe(dut):
+    corner, _ = environment()
+    record = Record("no strobe")
+    bench, *_ = await bring_up(dut, corner, strobe=False)
+    status = await bench.train(0, TRAINING_LIMIT)
+    record.check("training ends, no hang", not status.get("timed_out"), describe(status))
+    record.check("fail code 2", status.get("fail") and status.get("fail_code") == 2, describe(status), "fail code 2")
+    record.write(bench.trace)
+
+
+# EYE GEOMETRY
+def lane_pattern(count=400):
+    victim = model._prbs(count)
+    neighbours = [model._prbs(count, seed) for seed in model.NEIGHBOUR_SEEDS]
+    return victim, neighbours
+
+
+def tallest_eye(corner):
+    """(height, centre, code) of the tallest eye over every fourth code at 2 Gb/s, bit 0's geometry."""
+    victim, neighbours = lane_pattern()
+    best = None
+    for code in range(0, model.CODES, 4):
+        height, centre = model.eye_height(corner, code, False, victim, neighbours, first=40, stop=360)
+        if best is None or height > best[0]:
+            best = (height, centre, code)
+    return best
+
+
+# CASE 4
+@cocotb.test()
+async def eye_centre_offset(dut):
+    corner, _ = environment()
+    height, centre, _ = tallest_eye(corner)
+    shift = height / 2
+    record = Record("eye centre offset by half its height")
+    bench, _, offsets_a, offsets_b = await bring_up(dut, corner, offsets=lambda a, b: (a + shift, b + shift))
+
+    status = await bench.train(0, TRAINING_LIMIT)
+    record.check("2 Gb/s training done", ok(status), describe(status))
+    if ok(status):
+        codes = await bench.read_codes(0)
+        sides = (("trim_a", corner.threshold_a, offsets_a), ("trim_b", corner.threshold_b, offsets_b))
+        errors = [abs(threshold[c[name]] + offsets[bit] - centre) for bit, c in enumerate(codes)
+                  for name, threshold, offsets in sides]
+        worst = max(errors)
+        record.check("every SA slices within a quarter of the eye height of its centre", worst <= height / 4,
+                     round(worst * 1e3, 2), f"<= {height / 4 * 1e3:.1f} mV")
+        record.data["codes_2g"] = codes
+    record.data.update(eye_height_mv=height * 1e3, shift_mv=shift * 1e3)
+    record.write(bench.trace)
+
+
+# CASE 5
+def tall_eye_corner(corner, height):
+    """The corner with its responses scaled to a TALL_EYE eye and its trim reach cut to SHORT_REACH."""
+    scale = TALL_EYE / height
+    thresholds = {}
+    for name in ("threshold_a", "threshold_b"):
+        curve = getattr(corner, name)
+        middle = (curve[0] + curve[-1]) / 2
+        thresholds[name] = (curve - middle) * SHORT_REACH / ((curve[-1] - curve[0]) / 2)
+    return dataclasses.replace(
+        corner,
+        level_low=corner.level_low * scale, level_high=corner.level_high * scale,
+        step_rise=corner.step_rise * scale, step_fall=corner.step_fall * scale,
+        xtalk_rise=tuple(r * scale for r in corner.xtalk_rise), xtalk_fall=tuple(r * scale for r in corner.xtalk_fall),
+        **thresholds)
+
+
+@cocotb.test()
+async def tall_eye(dut):
+    corner, _ = environment()
+    height, _, _ = tallest_eye(corner)
+    tall = tall_eye_corner(corner, height)
+    record = Record("200 mV eye against a 90 mV trim reach")
+    bench, *_ = await bring_up(dut, tall)
+
+    status = await bench.train(0, TRAINING_LIMIT)
+    record.check("2 Gb/s training done", ok(status), describe(status))
+    if ok(status):
+        codes = await bench.read_codes(0)
+        clipped = sum(c["clipped"] for c in codes)
+        record.check("clipped limits flagged", status.get("clipped") == 1 and clipped > 0,
+                     {"status_clipped": status.get("clipped"), "bits_clipped": clipped}, "STATUS and CODES flag it")
+        record.data["codes_2g"] = codes
+    record.data["scaled_eye_mv"] = tallest_eye(tall)[0] * 1e3
+    record.write(bench.trace)
+
+
+# CASE 6
+def band_offset(times, corner, ui):
+    """Distance of each sampling instant from the nearest eye centre at the SA input."""
+    centre = model.data_latency(corner) + ui / 2
+    return (times - centre + ui / 2) % ui - ui / 2
+
+
+@cocotb.test()
+async def split_eye(dut):
+    corner, _ = environment()
+    record = Record("two eyes split by a 150 ps closed band")
+    generator = np.random.default_rng(17)
+
+    def rule(bits, sides, times, codes, decisions):
+        inside = np.abs(band_offset(times, corner, harness.FULL_UI)) < BAND / 2
+        return np.where(inside, generator.integers(0, 2, decisions.size), decisions)
+    bench, skews, *_ = await bring_up(dut, corner, rule=rule)
+
+    status = await bench.train(0, TRAINING_LIMIT)
+    record.check("2 Gb/s training done", ok(status), describe(status))
+    if ok(status):
+        codes = await bench.read_codes(0)
+        link = bench.receiver.link
+        sampler = harness.Sampler(link)
+        bits = np.arange(harness.BITS)
+        rise, fall = sampler.edges(bits, np.zeros(harness.BITS, dtype=int),
+                                   np.array([c["code"] for c in codes]), np.array([c["half"] for c in codes]))
+        distance = np.minimum(np.abs(band_offset(rise + bench.receiver.extra_delay, corner, harness.FULL_UI)),
+                              np.abs(band_offset(fall + bench.receiver.extra_delay, corner, harness.FULL_UI)))
+        inside = [int(bit) for bit in bits if distance[bit] < BAND / 2]
+        record.check("no stored centre inside the band", not inside, inside, "none")
+        record.data["distance_ps"] = (distance * 1e12).round(1).tolist()
+        record.data["codes_2g"] = codes
+    record.write(bench.trace)
+
+
+# CASE 7
+@cocotb.test()
+async def stuck_bits(dut):
+    corner, _ = environment()
+    record = Record("one DQ bit stuck low and one stuck high")
+    bench, *_ = await bring_up(dut, corner)
+
+    status = await bench.train(0, TRAINING_LIMIT)
+    record.check("2 Gb/s training done", ok(status), describe(status))
+    if ok(status):
+        bench.stuck.update(STUCK)
+        await bench.write_register(harness.CTRL, harness.CTRL_CHECK)
+        await ClockCycles(dut.rclk, 64)
+        for bit in range(harness.BITS):
+            await bench.write_register(harness.ERRORS + bit, 0)
+        await ClockCycles(dut.rclk, CHECK_WORDS)
+        errors = await bench.read_errors()
+        record.data["errors"] = errors
+        for bit, level in STUCK.items():
+            record.check(f"bit {bit} stuck {'high' if level else 'low'} counts errors", errors[bit] > 0, errors[bit], "> 0")
+        clean = {bit: errors[bit] for bit in range(harness.BITS) if bit not in STUCK and errors[bit]}
+        record.check("the other 14 bits count none", not clean, clean, "none")
+    record.write(bench.trace)
+
+
+# CASE 8
+@cocotb.test()
+async def rclk_phase(dut):
+    corner, settings = environment()
+    phase = float(settings.get("phase", 0.0))
+    record = Record(f"rclk at {phase:.2f} of a word clock")
+    bench, *_ = await bring_up(dut, corner, rclk_phase=phase)
+
+    first = await bench.train(0, TRAINING_LIMIT)
+    record.check("2 Gb/s training done", ok(first), describe(first))
+    if ok(first):
+        await compare_user_data(bench, record, "2 Gb/s")
+        await bench.switch_rate()
+        second = await bench.train(1, TRAINING_LIMIT)
+        record.check("1 Gb/s training done", ok(second), describe(second))
+        if ok(second):
+            await compare_user_data(bench, record, "1 Gb/s")
+    record.write(bench.trace)
+
+
+# CASE 9
+def small_step_corner(corner):
+    """The corner with every delay step cut to SMALL_STEP, its half-mode curve by the same factor."""
+    curves = {}
+    steps = np.diff(corner.delay_rise_normal)
+    factor = SMALL_STEP / float(np.mean(steps))
+    codes = np.arange(model.CODES)
+    for name in ("delay_rise_normal", "delay_fall_normal"):
+        curve = getattr(corner, name)
+        curves[name] = curve[0] + SMALL_STEP * codes
+    for name in ("delay_rise_half", "delay_fall_half"):
+        curve = getattr(corner, name)
+        curves[name] = curve[0] + (curve - curve[0]) * factor
+    return dataclasses.replace(corner, **curves)
+
+
+@cocotb.test()
+async def smallest_step(dut):
+    corner, _ = environment()
+    record = Record("smallest delay step on every code")
+    bench, *_ = await bring_up(dut, small_step_corner(corner))
+
+    first = await bench.train(0, TRAINING_LIMIT)
+    record.check("2 Gb/s training ends without a time-out", ok(first) or first.get("fail_code") != 6, describe(first))
+    record.check("2 Gb/s training done", ok(first), describe(first))
+    if ok(first):
+        await bench.switch_rate()
+        second = await bench.train(1, TRAINING_LIMIT)
+        record.check("1 Gb/s training done, no time-out", ok(second), describe(second))
+    record.write(bench.trace)

@@ -1,0 +1,295 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from batwire import harness
+
+ROOT = Path(__file__).resolve().parent.parent
+SYNTHETIC = ROOT / "tests" / "cases" / "model_synthetic.json"
+UI = harness.FULL_UI
+WORD = harness.WORD_UI * UI
+PATH_DELAY = 2.0e-9         # fake strobe path at code 0
+CODE_STEP = 10e-12
+
+
+def packed(value, width):
+    return sum(value << (width * bit) for bit in range(harness.BITS))
+
+
+class FakeSampler:
+    """cka rises at (2p + 0.5) UI + 2 ns + 10 ps a code, and decisions from a table of periods."""
+
+    def __init__(self, decide_a=lambda period: 0, decide_b=lambda period: 0):
+        self.decide_a = decide_a
+        self.decide_b = decide_b
+
+    def edges(self, bits, periods, codes, halves):
+        rise = (2 * np.asarray(periods) + 0.5) * UI + PATH_DELAY + CODE_STEP * np.asarray(codes)
+        return rise, rise + UI
+
+    def decide(self, bits, times, sides, trims, cals):
+        out = []
+        for time, side in zip(times, sides):
+            period = int(round((time - PATH_DELAY - (0.5 + side) * UI) / (2 * UI)))
+            out.append(self.decide_b(period) if side else self.decide_a(period))
+        return np.array(out)
+
+
+def receiver(sampler, release=0.0, rule=None):
+    rx = harness.Receiver(rule=rule)
+    rx.control(-1.0, "fe_en", 1)
+    rx.control(-1.0, "div_rst", 1)
+    rx.start_link(object(), 0.0, UI, sampler=sampler)
+    rx.control(release, "div_rst", 0)
+    return rx
+
+
+def run(rx, batches, start=0.0):
+    """Absolute times of every wclk rise and fall, and (write time, word) of bit 0."""
+    rises, falls, words = [], [], []
+    now = start
+    for _ in range(batches):
+        batch = rx.batch(now, WORD)
+        rises += [now + delay for delay in batch.rises[0]]
+        falls += [now + delay for delay in batch.falls[0]]
+        words += [(now + delay, word) for delay, word in batch.words[0]]
+        now += WORD
+    return rises, falls, words
+
+
+# WORD PACKING
+def test_pack_word_puts_the_first_sa_a_decision_in_d0():
+    assert harness.pack_word([1, 0, 0, 0], [0, 0, 0, 0]) == 0x01
+    assert harness.pack_word([0, 0, 0, 0], [1, 0, 0, 0]) == 0x02
+    assert harness.pack_word([0, 0, 0, 1], [0, 0, 0, 0]) == 0x40
+    assert harness.pack_word([0, 0, 0, 0], [0, 0, 0, 1]) == 0x80
+
+
+def test_word_bits_unpacks_each_bit_with_its_first_bit_low():
+    vector = (0x81 << 8 * 3) | 0x02
+    bits = harness.word_bits(vector)
+    assert bits.shape == (16, 8)
+    assert list(bits[0]) == [0, 1, 0, 0, 0, 0, 0, 0]
+    assert list(bits[3]) == [1, 0, 0, 0, 0, 0, 0, 1]
+    assert bits[1].sum() == 0
+
+
+# DIVIDER AND WORDS
+def test_first_wclk_edge_is_the_first_cka_rise_a_nanosecond_after_release():
+    # cka rises at p + 2.25 ns; release at 2.5 ns leaves 3.25 ns too early and 4.25 ns the first edge
+    rx = receiver(FakeSampler(), release=2.5e-9)
+    rises, falls, _ = run(rx, 8)
+    assert rises[0] == pytest.approx(4.25e-9)
+    assert np.diff(rises) == pytest.approx(np.full(len(rises) - 1, 4e-9))
+    assert np.array(falls) - np.array(rises) == pytest.approx(np.full(len(rises), 4 * UI))
+
+
+def test_word_holds_the_four_periods_before_its_edge():
+    # Decisions: SA a is 1 in periods divisible by 3, SA b in periods divisible by 5.
+    sampler = FakeSampler(lambda p: int(p % 3 == 0), lambda p: int(p % 5 == 0))
+    rx = receiver(sampler, release=0.0)
+    rises, _, words = run(rx, 8)
+    # Edges at periods 0, 4, 8, 12; the word of edge 12 (rise 14.25 ns) holds periods 8 to 11:
+    # SA a 1 at period 9 (d2), SA b 1 at period 10 (d5).
+    assert rises[3] == pytest.approx(14.25e-9)
+    assert words[3][1] == (1 << 2) | (1 << 5)
+    # periods 12 to 15: SA a at 12 and 15 (d0, d6), SA b at 15 (d7)
+    assert words[4][1] == (1 << 0) | (1 << 6) | (1 << 7)
+
+
+def test_word_changes_between_its_edge_and_the_next():
+    rx = receiver(FakeSampler(), release=0.0)
+    rises, _, words = run(rx, 12)
+    for k, (time, _) in enumerate(words[:-1]):
+        assert rises[k] + 2 * UI <= time + 1e-15
+        assert time < rises[k + 1]
+
+
+def test_divider_held_while_div_rst_is_high():
+    rx = receiver(FakeSampler(), release=100e-9)
+    rises, _, words = run(rx, 40)
+    assert rises and min(rises) > 101e-9
+    assert all(time > 101e-9 for time, _ in words)
+
+
+def test_no_strobe_stops_every_wclk():
+    rx = receiver(FakeSampler())
+    rx.strobe = False
+    batch_rises = [rx.batch(k * WORD, WORD).rises for k in range(10)]
+    assert not any(any(rises) for rises in batch_rises)
+
+
+# LATENCY OF A CODE CHANGE
+def test_code_change_reaches_the_first_word_after_its_entry():
+    rule = lambda bits, sides, times, codes, decisions: (codes == 10).astype(int)
+    rx = receiver(FakeSampler(), release=0.0, rule=rule)
+    change = 20.1e-9            # DQS driver edges at p + 0.25 ns, so period 20 is the first new one
+    rx.control(change, "dly_code", packed(10, 6))
+    rises, _, words = run(rx, 12)
+    # wclk edges at periods 0, 4, ...: the word of the edge at period 24 holds periods 20 to 23
+    assert words[5][1] == 0x00              # periods 16 to 19
+    assert words[6][1] == 0xFF
+    assert rises[6] == pytest.approx(26.25e-9 + 10 * CODE_STEP)
+    # captured at the next wclk edge, 2.5 word clocks and 250 ps after the change
+    capture = rises[7]
+    assert (capture - change) / WORD == pytest.approx(2.5 + (0.15e-9 + 10 * CODE_STEP) / WORD)
+
+
+def test_trim_change_acts_on_decisions_after_it():
+    seen = []
+
+    class TrimSampler(FakeSampler):
+        def decide(self, bits, times, sides, trims, cals):
+            seen.extend(zip(times, sides, trims))
+            return np.zeros(len(times), dtype=int)
+    rx = receiver(TrimSampler(), release=0.0)
+    rx.control(10.0e-9, "trim_a", packed(20, 5))
+    run(rx, 8)
+    for time, side, trim in seen:
+        if side == 0:
+            assert trim == (20 if time >= 10.0e-9 else 0)
+
+
+# TRAINING TIME
+def test_training_time_counts_from_reset_release_to_the_second_done():
+    assert harness.training_time(0.5e-6, [8.0e-6, 21.0e-6]) == pytest.approx(20.5)
+
+
+@pytest.mark.parametrize("done", [[8e-6], [21e-6, 8e-6], [8e-6, None], [0.1e-6, 5e-6]])
+def test_training_time_refuses_missing_or_disordered_times(done):
+    with pytest.raises(harness.HarnessError):
+        harness.training_time(0.5e-6, done)
+
+
+# REGISTER FIELDS
+def test_status_fields():
+    value = 1 | (0 << 1) | (7 << 4) | (5 << 8) | (12 << 12) | (1 << 16) | (1 << 17)
+    status = harness.decode_status(value)
+    assert status == {"done": 1, "fail": 0, "step": 7, "fail_code": 5, "failing_bit": 12, "side": 1, "clipped": 1}
+
+
+def test_codes_fields():
+    value = 37 | (1 << 6) | (3 << 7) | (29 << 12) | (5 << 17) | (2 << 20) | (1 << 22)
+    assert harness.decode_codes(value) == {"code": 37, "half": 1, "trim_a": 3, "trim_b": 29, "slip": 5,
+                                           "fifo_offset": 2, "clipped": 1}
+
+
+# PLAYER VECTORS
+def test_player_vectors_place_each_event_in_its_bit_and_slot():
+    batch = harness.Batch()
+    batch.rises[3] = [1.0e-9, 3.5e-9]
+    batch.falls[3] = [3.0e-9, 5.5e-9]
+    batch.words[15] = [(1.234e-9, 0xA5)]
+    vectors = harness.player_vectors(batch)
+    assert vectors["rise_en"] == (1 << 6) | (1 << 7)
+    assert vectors["rise_ps"] >> (16 * 7) & 0xFFFF == 3500
+    assert vectors["fall_ps"] >> (16 * 6) & 0xFFFF == 3000
+    assert vectors["word_en"] == 1 << 30
+    assert vectors["word_ps"] >> (16 * 30) & 0xFFFF == 1234
+    assert vectors["words"] >> (8 * 30) & 0xFF == 0xA5
+
+
+def test_player_vectors_refuse_a_third_edge_or_a_negative_delay():
+    batch = harness.Batch()
+    batch.rises[0] = [1e-9, 2e-9, 3e-9]
+    with pytest.raises(harness.HarnessError):
+        harness.player_vectors(batch)
+    batch = harness.Batch()
+    batch.words[0] = [(-1e-12, 1)]
+    with pytest.raises(harness.HarnessError):
+        harness.player_vectors(batch)
+
+
+# CONTROL HISTORY
+def test_history_takes_a_change_at_its_own_time():
+    history = harness.History(np.array([0, 0]))
+    history.set(5e-9, np.array([3, 4]))
+    assert list(history.at(4.999e-9)) == [0, 0]
+    assert list(history.at(5e-9)) == [3, 4]
+    assert history.at_many([1e-9, 6e-9]).tolist() == [[0, 0], [3, 4]]
+    with pytest.raises(harness.HarnessError):
+        history.set(4e-9, np.array([1, 1]))
+
+
+# USER DATA ALIGNMENT
+def test_aligned_lag_finds_one_lag_for_every_bit():
+    rng = np.random.default_rng(1)
+    sent = [list(rng.integers(0, 256, 200)) for _ in range(16)]
+    received = [stream[37:37 + 40] for stream in sent]
+    assert harness.aligned_lag(sent, received) == 37
+
+
+def test_aligned_lag_refuses_one_bit_a_word_late():
+    rng = np.random.default_rng(2)
+    sent = [list(rng.integers(0, 256, 200)) for _ in range(16)]
+    received = [stream[37:37 + 40] for stream in sent]
+    received[6] = sent[6][38:38 + 40]
+    assert harness.aligned_lag(sent, received) is None
+    assert harness.aligned_lag(sent, [[] for _ in range(16)]) is None
+
+
+# RESULTS FILE
+def test_result_round_trip(tmp_path):
+    path = tmp_path / "result.json"
+    record = {"case": "x", "passed": False, "checks": [{"name": "a", "passed": True}, {"name": "b", "passed": False}]}
+    harness.write_result(path, record)
+    assert harness.read_result(path)["checks"][1]["name"] == "b"
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "{\"case\": \"x\", \"passed\": tru",
+    json.dumps({"case": "x", "checks": []}),
+    json.dumps({"case": "x", "passed": True, "checks": [{"name": "a", "passed": False}]}),
+    json.dumps({"case": "x", "passed": True, "checks": []}),
+    json.dumps({"case": "x", "passed": True, "checks": [{"passed": True}]}),
+])
+def test_result_garbled_or_inconsistent_fails(tmp_path, text):
+    path = tmp_path / "result.json"
+    path.write_text(text)
+    with pytest.raises(harness.HarnessError):
+        harness.read_result(path)
+
+
+def test_result_missing_fails(tmp_path):
+    with pytest.raises(harness.HarnessError):
+        harness.read_result(tmp_path / "none.json")
+
+
+# SAMPLER AGAINST THE MODEL
+@pytest.fixture(scope="module")
+def link():
+    model = pytest.importorskip("batwire.model")
+    corner = model.load_corner(SYNTHETIC)
+    skews = model.draw_skews(4)
+    offsets_a, offsets_b = model.draw_offsets(6, sigma=10e-3)
+    link = model.Link(corner, UI, skews, offsets_a, offsets_b, seed=1)
+    link.append_bits(np.random.default_rng(3).integers(0, 2, (16, 2000)))
+    return link
+
+
+def test_sampler_edges_equal_the_model(link):
+    sampler = harness.Sampler(link)
+    rise, fall = sampler.edges(np.array([2, 7]), np.array([30, 31]), np.array([5, 60]), np.array([0, 1]))
+    for k, (bit, period, code, half) in enumerate(((2, 30, 5, 0), (7, 31, 60, 1))):
+        model_rise, model_fall = link.cka_edges(bit, period, 1, code, half)
+        assert rise[k] == pytest.approx(model_rise[0], abs=1e-15)
+        assert fall[k] == pytest.approx(model_fall[0], abs=1e-15)
+
+
+def test_sampler_decisions_equal_the_model(link):
+    rng = np.random.default_rng(8)
+    count = 300
+    bits = rng.integers(0, 16, count)
+    times = rng.uniform(20e-9, 900e-9, count)
+    sides = rng.integers(0, 2, count)
+    trims = rng.integers(0, 32, count)
+    cals = rng.random(count) < 0.2
+    sampler = harness.Sampler(link)
+    ours = sampler.decide(bits, times, sides, trims, cals)
+    theirs = [link.decide(int(b), [t], "ab"[s], int(trim), cal=bool(c))[0]
+              for b, t, s, trim, c in zip(bits, times, sides, trims, cals)]
+    assert ours.tolist() == [int(x) for x in theirs]
+    assert 0.2 < ours.mean() < 0.8
