@@ -88,33 +88,42 @@ class History:
     """Values of one control, decoded per bit, with the times at which they took effect."""
 
     def __init__(self, value):
-        self.times = [-np.inf]
-        self.values = [np.asarray(value)]
-        self.stacked = None
+        value = np.asarray(value)
+        self.count = 1
+        self.times = np.full(64, np.inf)
+        self.times[0] = -np.inf
+        self.values = np.zeros((64,) + value.shape, dtype=np.int64)
+        self.values[0] = value
 
     def set(self, time, value):
+        """Record a value from `time` on. Several changes in one time step leave the last."""
         value = np.asarray(value)
-        if np.array_equal(value, self.values[-1]):
-            return
-        if time < self.times[-1]:
+        last = self.count - 1
+        if time < self.times[last]:
             raise HarnessError("control changes must come in time order")
-        self.times.append(time)
-        self.values.append(value)
-        self.stacked = None
+        if time == self.times[last]:
+            self.values[last] = value
+            return
+        if np.array_equal(value, self.values[last]):
+            return
+        if self.count == self.times.size:
+            self.times = np.concatenate([self.times, np.full(self.times.size, np.inf)])
+            self.values = np.concatenate([self.values, np.zeros_like(self.values)])
+        self.times[self.count] = time
+        self.values[self.count] = value
+        self.count += 1
 
     def at(self, time):
-        return self.values[bisect.bisect_right(self.times, time) - 1]
+        return self.values[np.searchsorted(self.times[:self.count], time, side="right") - 1]
 
     def at_many(self, times):
         """Values in force at each time, stacked along a new last axis when the values are per bit."""
-        if self.stacked is None:
-            self.stacked = np.stack(self.values)
-        index = np.searchsorted(np.asarray(self.times), np.asarray(times), side="right") - 1
-        return self.stacked[index]
+        index = np.searchsorted(self.times[:self.count], np.asarray(times), side="right") - 1
+        return self.values[index]
 
     @property
     def last(self):
-        return self.values[-1]
+        return self.values[self.count - 1]
 
 
 def decode_control(name, value, bits=BITS):
@@ -126,78 +135,55 @@ def decode_control(name, value, bits=BITS):
 
 
 class Sampler:
-    """Strobe edges and SA decisions of every bit of one link at once.
-
-    Link.decide takes one bit a call and costs about 0.3 ms, which a word clock of 16 bits cannot afford.
-    This repeats its superposition with the bits as one more axis, and the harness tests hold both equal.
-    """
+    """Strobe edges and SA decisions of every bit of one link, through its whole-word calls."""
 
     def __init__(self, link):
         self.link = link
-        corner = link.corner
         self.ui = link.ui
-        self.rise = np.stack([corner.delay_rise_normal, corner.delay_rise_half])
-        self.fall = np.stack([corner.delay_fall_normal, corner.delay_fall_half])
-        self.thresholds = np.stack([corner.threshold_a, corner.threshold_b])
-        self.offsets = np.stack([link.offsets["a"], link.offsets["b"]])
 
-    def edges(self, bits, periods, codes, halves):
-        """cka rising and falling times in link time, elementwise."""
-        skew = self.link.skews[bits]
-        rise = (2 * periods + 0.5) * self.ui + self.rise[halves, codes] + skew
-        fall = (2 * periods + 1.5) * self.ui + self.fall[halves, codes] + skew
-        return rise, fall
+    def entries(self, bits, periods, side):
+        """Times at which the edges enter rx_dline: the DQS driver edge plus the bit's own skew."""
+        return (2 * np.asarray(periods) + 0.5 + side) * self.ui + self.link.skews[np.asarray(bits)]
 
-    def voltage(self, bits, times):
-        link = self.link
-        corner = link.corner
-        bits = np.asarray(bits, dtype=np.int64)
-        times = np.asarray(times, dtype=float)
-        newest = np.floor(times / self.ui).astype(np.int64)
-        if newest.size and newest.max() >= link.sent:
-            raise HarnessError("a decision lies beyond the bits sent")
-        serial = newest[:, None] - np.arange(link.span)[None, :]
-        column = np.maximum(serial + link.lead, 1)
-        tau = times[:, None] - serial * self.ui
-        position = tau / corner.dt
-        whole = np.floor(position).astype(np.int64)
-        fraction = position - whole
-        low = np.clip(whole, 0, link.last)
-        high = np.clip(whole + 1, 0, link.last)
-        started = tau >= 0
-        base = np.maximum(newest - link.span + link.lead, 0)
-        stream = link.stream
-
-        def line(rows, responses):
-            change = stream[rows[:, None], column] - stream[rows[:, None], column - 1]
-            row = (change < 0).astype(np.int64)
-            value = responses[row, low] + fraction * (responses[row, high] - responses[row, low])
-            return np.sum(np.where(started & (change != 0), value, 0.0), axis=1)
-
-        v = corner.level_low + corner.swing * stream[bits, base] + line(bits, link.victim_responses)
-        for neighbour, rows in enumerate((bits - 1, bits + 1)):
-            inside = (rows >= 0) & (rows < link.bits)
-            if not inside.any():
-                continue
-            rows = np.clip(rows, 0, link.bits - 1)
-            part = link.neighbour_long_run[neighbour] * stream[rows, base] \
-                + line(rows, link.neighbour_responses[neighbour])
-            v += np.where(inside, part, 0.0)
-        return v
+    def edges(self, bits, periods, codes, halves, side):
+        """cka times in link time of one edge of each (bit, period), elementwise, side 0 rising and 1 falling."""
+        bits = np.ravel(bits)
+        periods = np.ravel(periods)
+        first = int(periods.min())
+        count = int(periods.max()) - first + 1
+        grid_codes = np.zeros((self.link.bits, count), dtype=np.int64)
+        grid_halves = np.zeros((self.link.bits, count), dtype=np.int64)
+        grid_codes[bits, periods - first] = np.ravel(codes)
+        grid_halves[bits, periods - first] = np.ravel(halves)
+        edges = self.link.cka_edges_all(first, count, grid_codes, grid_halves)[side]
+        return edges[bits, periods - first]
 
     def decide(self, bits, times, sides, trims, cals):
-        """Decisions, with sides 0 for SA a and 1 for SA b; noise and jitter from the link's own generator."""
-        link = self.link
+        """Decisions of each (bit, time), side 0 for SA a and 1 for SA b, in two whole-word calls."""
+        bits = np.asarray(bits)
         times = np.asarray(times, dtype=float)
-        if link.jitter_rms > 0:
-            times = times + link.random.normal(0.0, link.jitter_rms, times.size)
-        v = np.zeros(times.size)
-        live = ~np.asarray(cals, dtype=bool)
-        if live.any():
-            v[live] = self.voltage(np.asarray(bits)[live], times[live])
-        if link.noise_rms > 0:
-            v = v + link.random.normal(0.0, link.noise_rms, times.size)
-        return (v > self.thresholds[sides, trims] + self.offsets[sides, bits]).astype(np.int64)
+        out = np.zeros(times.size, dtype=np.int64)
+        for side, name in ((0, "a"), (1, "b")):
+            chosen = np.nonzero(np.asarray(sides) == side)[0]
+            if chosen.size == 0:
+                continue
+            rows = bits[chosen]
+            order = np.argsort(rows, kind="stable")
+            chosen = chosen[order]
+            rows = rows[order]
+            counts = np.bincount(rows, minlength=self.link.bits)
+            width = int(counts.max())
+            column = np.arange(chosen.size) - np.repeat(np.cumsum(counts) - counts, counts)
+            # Padding takes the earliest instant of the batch, which every bit has been sent for.
+            grid_times = np.full((self.link.bits, width), times[chosen].min())
+            grid_trims = np.zeros((self.link.bits, width), dtype=np.int64)
+            grid_cals = np.ones((self.link.bits, width), dtype=bool)
+            grid_times[rows, column] = times[chosen]
+            grid_trims[rows, column] = np.asarray(trims)[chosen]
+            grid_cals[rows, column] = np.asarray(cals, dtype=bool)[chosen]
+            decided = self.link.decide_all(grid_times, name, grid_trims, grid_cals)
+            out[chosen] = decided[rows, column]
+        return out
 
 
 @dataclass
@@ -226,8 +212,8 @@ LOOKAHEAD = 8               # strobe periods examined per bit and batch
 class Receiver:
     """The RX strobe side of every DQ bit: cka edges, rx_div, decisions and rx_demux words.
 
-    Times are simulation seconds, and the link's own times start at `base`. The model's delay tables
-    cover the whole strobe path, so an edge takes the code in force at its DQS driver edge.
+    Times are simulation seconds, and the link's own times start at `base`. An edge takes the code in
+    force when it enters rx_dline, at its DQS driver edge plus the bit's skew.
     """
 
     def __init__(self, bits=BITS, extra_delay=0.0, strobe=True, rule=None):
@@ -268,19 +254,15 @@ class Receiver:
                 else:
                     state.release = time
 
-    def entry_times(self, periods):
-        return self.base + (2 * np.asarray(periods) + 0.5) * self.ui
-
-    def edges(self, bits, periods):
-        """cka times in simulation seconds of each (bit, period), with the code in force at its entry."""
+    def edges(self, bits, periods, side):
+        """cka times in simulation seconds of one edge of each (bit, period), with the code in force at its entry."""
         bits = np.asarray(bits, dtype=np.int64)
         periods = np.asarray(periods, dtype=np.int64)
-        entries = self.entry_times(periods)
+        entries = self.base + self.sampler.entries(bits, periods, side)
         codes = self.per_bit("dly_code", entries, bits)
         halves = self.per_bit("dly_half", entries, bits)
-        rise, fall = self.sampler.edges(bits, periods, codes, halves)
-        offset = self.base + self.extra_delay
-        return rise + offset, fall + offset, codes
+        times = self.sampler.edges(bits, periods, codes, halves, side).reshape(periods.shape)
+        return times + self.base + self.extra_delay, codes
 
     def per_bit(self, name, times, bits):
         """Each bit's own field of a control at each time."""
@@ -326,7 +308,7 @@ class Receiver:
         for _ in range(16):
             periods = np.array([state.period for state in self.state])[:, None] + np.arange(LOOKAHEAD)[None, :]
             bits = np.repeat(np.arange(self.bits)[:, None], LOOKAHEAD, axis=1)
-            rise, _, _ = self.edges(bits, periods)
+            rise, _ = self.edges(bits, periods, 0)
             more = False
             for bit, state in enumerate(self.state):
                 for k in range(LOOKAHEAD):
@@ -362,7 +344,8 @@ class Receiver:
         words_out = []
         if bits.size == 0:
             return [0] * len(words)
-        rise, fall, codes = self.edges(bits, periods)
+        rise, rise_codes = self.edges(bits, periods, 0)
+        fall, fall_codes = self.edges(bits, periods, 1)
         times = np.concatenate([rise, fall])
         every_bit = np.concatenate([bits, bits])
         sides = np.concatenate([np.zeros(bits.size, dtype=np.int64), np.ones(bits.size, dtype=np.int64)])
@@ -372,7 +355,7 @@ class Receiver:
         live = np.asarray(cals) == 0
         if self.rule is not None and live.any():
             decisions[live] = self.rule(every_bit[live], sides[live], (times - self.base)[live],
-                                        np.concatenate([codes, codes])[live], decisions[live])
+                                        np.concatenate([rise_codes, fall_codes])[live], decisions[live])
         self.decisions += decisions.size
         a = decisions[:bits.size]
         b = decisions[bits.size:]
@@ -620,7 +603,10 @@ class Harness:
                 if name == "div_rst":
                     dut.hold.value = (1 << BITS) - 1 if value else 0
                 if name == "dly_code":
-                    self.trace["codes"].append((now, self.rate, [field_of(value, bit, 6) for bit in self.trace_bits]))
+                    codes = [field_of(value, bit, 6) for bit in self.trace_bits]
+                    if self.trace["codes"] and self.trace["codes"][-1][0] == now:
+                        self.trace["codes"].pop()
+                    self.trace["codes"].append((now, self.rate, codes))
 
     # REGISTERS
     async def write_register(self, address, data):

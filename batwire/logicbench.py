@@ -72,7 +72,7 @@ def build(folder):
     return runner
 
 
-def run_case(runner, folder, name, test, settings, data):
+def run_case(runner, folder, name, test, settings, data, module="test_logic"):
     """One cocotb run; returns its record and its CPU seconds."""
     run_folder = folder / name
     run_folder.mkdir(parents=True, exist_ok=True)
@@ -91,7 +91,7 @@ def run_case(runner, folder, name, test, settings, data):
         os.environ["PYTHONPATH"] = os.pathsep.join(paths + [os.environ.get("PYTHONPATH", "")])
     before = children_cpu()
     try:
-        runner.test(test_module="test_logic", hdl_toplevel=TOP, testcase=test, extra_env=environment,
+        runner.test(test_module=module, hdl_toplevel=TOP, testcase=test, extra_env=environment,
                     build_dir=folder / "build", test_dir=run_folder, results_xml="results.xml",
                     log_file=run_folder / "sim.log", seed=1)
     except Exception as error:

@@ -1,7 +1,146 @@
+import dataclasses
+import json
+import resource
 import sys
 
-from batwire import characterise
+from batwire import characterise, harness, lane, logicbench, model
+
+HALF_RATE_BITS = 10 ** 6
+DELAY_TABLES = ("delay_rise_normal", "delay_fall_normal", "delay_rise_half", "delay_fall_half")
+
+
+class TrainingFailure(RuntimeError):
+    """The logic did not train both rates on the model, so no stored code exists."""
+
+
+# CORNER AND CODES
+def characterised(setup):
+    """Corner data from the block simulations at the setup's corner, and the JSON file that holds it."""
+    result = characterise.run(setup)
+    data = result[0] if isinstance(result, tuple) else result
+    corner = model.CornerData.from_dict(data)
+    path = setup.folder / "corner.json"
+    if not path.exists():
+        path.write_text(json.dumps(data) + "\n")
+    return corner, path
+
+
+def skewed(corner, skew):
+    """The corner with one bit's own skew folded into its strobe delay tables, as the lane geometry wants."""
+    return dataclasses.replace(corner, **{name: getattr(corner, name) + skew for name in DELAY_TABLES})
+
+
+def as_codes(stored):
+    return model.Codes(code=int(stored["code"]), half=bool(stored["half"]),
+                       trim_a=int(stored["trim_a"]), trim_b=int(stored["trim_b"]))
+
+
+# TRAINING ON THE RTL
+def train(corner_path, folder):
+    """Both rates trained from reset by the RTL on the model; the run's record."""
+    folder.mkdir(parents=True, exist_ok=True)
+    runner = logicbench.build(folder)
+    record, _ = logicbench.run_case(runner, folder, "training", "train_corner", {}, corner_path, module="test_model")
+    if not record["passed"]:
+        failed = "; ".join(f"{c['name']} ({c['value']})" for c in record["checks"] if not c["passed"])
+        raise TrainingFailure(failed)
+    return record
+
+
+def lane_eye_height(corner, codes):
+    """The model's eye height at the SA input at a bit 0 code set, over the transistor lane's own pattern."""
+    plan = lane.make_plan(lane.PAYLOAD)
+    first = plan.payload_start - len(lane.PREAMBLE)
+    height, _ = model.eye_height(corner, codes.code, codes.half, plan.victim, plan.neighbours, first=first,
+                                 stop=plan.payload_start + len(plan.payload))
+    return height
+
+
+def trained_bit0(setup):
+    """Corner data, bit 0's stored 2 Gb/s codes and the model's eye height at them; prints nothing."""
+    corner, path = characterised(setup)
+    record = train(path, setup.folder / "logic")
+    codes = as_codes(record["data"]["codes_2g"][0])
+    return {"corner": corner, "codes": codes, "eye_height": lane_eye_height(corner, codes), "record": record}
+
+
+# ESTIMATES
+def isolated_bits(corner, skews, stored):
+    errors, worst = 0, None
+    for bit, codes in enumerate(stored):
+        result = model.isolated_bit(skewed(corner, skews[bit]), as_codes(codes))
+        errors += result["errors"]
+        worst = result["worst_margin"] if worst is None else min(worst, result["worst_margin"])
+    return errors, worst, result
+
+
+def eye_widths(corner, skews, stored):
+    widths = [model.eye_width(skewed(corner, skews[bit]), as_codes(codes)) for bit, codes in enumerate(stored)]
+    worst = min(range(len(widths)), key=lambda bit: widths[bit]["width_ui"])
+    return worst, widths[worst]
+
+
+def half_rate(corner, skews, stored, total=HALF_RATE_BITS):
+    share = -(-total // len(stored))
+    errors = bits = 0
+    for bit, codes in enumerate(stored):
+        count, run = model.run_bits(skewed(corner, skews[bit]), as_codes(codes), share, model.UI_HALF, seed=bit + 1)
+        errors += count
+        bits += run
+    return errors, bits, model.assumptions(corner, int(stored[0]["code"]))
+
+
+def assumed(noise_rms, jitter_rms):
+    return f"    assumes {noise_rms * 1e3:.3g} mV rms noise and {jitter_rms * 1e12:.3g} ps rms strobe jitter"
+
+
+# MAIN
+def main():
+    start = resource.getrusage(resource.RUSAGE_SELF)
+    try:
+        setup = lane.setup_from_environment()
+        result = trained_bit0(setup)
+    except (lane.SimulationError, lane.CircuitFailure, model.ModelDataError, ValueError,
+            logicbench.BenchError, harness.HarnessError, TrainingFailure) as error:
+        print(f"model bench: {error}")
+        return 1
+
+    corner = result["corner"]
+    record = result["record"]
+    data = record["data"]
+    skews = data["skews"]
+    print(f"training_us = {data['training_us']:.3f}")
+    print(assumed(data["noise_rms"], data["jitter_rms"]))
+
+    try:
+        errors, worst, last = isolated_bits(corner, skews, data["codes_2g"])
+        print(f"isolated_bit_errors = {errors}")
+        print(f"    worst margin {worst * 1e3:.2f} mV over 16 bits and both polarities; "
+              + assumed(last["noise_rms"], last["jitter_rms"]).strip())
+        worst_bit, width = eye_widths(corner, skews, data["codes_2g"])
+        print(f"eye_width_ui = {width['width_ui']:.3f}")
+        print(f"    worst bit {worst_bit}, Q {width['q']:g}; " + assumed(width["noise_rms"], width["jitter_rms"]).strip())
+        errors, bits, noise = half_rate(corner, skews, data["codes_1g"])
+        print(f"half_rate_errors = {errors}")
+        print(f"half_rate_bits = {bits}")
+        print(assumed(noise["noise_rms"], noise["jitter_rms"]))
+    except (ValueError, model.ModelDataError) as error:
+        print(f"model bench: an estimate could not run: {error}")
+        return 1
+
+    for rate, key, suffix in ((0, "codes_2g", ""), (1, "codes_1g", "_1g")):
+        codes = data[key][0]
+        for name in ("code", "half", "trim_a", "trim_b"):
+            print(f"bit0_{name}{suffix} = {int(codes[name])}")
+    print(f"bit0_eye_height_mv = {result['eye_height'] * 1e3:.2f}")
+    print("    noise-free, at bit 0's trained 2 Gb/s strobe over the transistor lane's pattern")
+
+    end = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime + children.ru_utime + children.ru_stime
+    print(f"cpu_seconds = {cpu:.1f}")
+    return 0
 
 
 if __name__ == "__main__":
-    sys.exit(characterise.main())
+    sys.exit(main())

@@ -25,9 +25,11 @@ class FakeSampler:
         self.decide_a = decide_a
         self.decide_b = decide_b
 
-    def edges(self, bits, periods, codes, halves):
-        rise = (2 * np.asarray(periods) + 0.5) * UI + PATH_DELAY + CODE_STEP * np.asarray(codes)
-        return rise, rise + UI
+    def entries(self, bits, periods, side):
+        return (2 * np.asarray(periods) + 0.5 + side) * UI
+
+    def edges(self, bits, periods, codes, halves, side):
+        return (2 * np.asarray(periods) + 0.5 + side) * UI + PATH_DELAY + CODE_STEP * np.asarray(codes)
 
     def decide(self, bits, times, sides, trims, cals):
         out = []
@@ -270,16 +272,20 @@ def link():
     return link
 
 
-def test_sampler_edges_equal_the_model(link):
+def test_sampler_edges_and_entries_follow_the_model(link):
     sampler = harness.Sampler(link)
-    rise, fall = sampler.edges(np.array([2, 7]), np.array([30, 31]), np.array([5, 60]), np.array([0, 1]))
-    for k, (bit, period, code, half) in enumerate(((2, 30, 5, 0), (7, 31, 60, 1))):
-        model_rise, model_fall = link.cka_edges(bit, period, 1, code, half)
-        assert rise[k] == pytest.approx(model_rise[0], abs=1e-15)
-        assert fall[k] == pytest.approx(model_fall[0], abs=1e-15)
+    bits, periods = np.array([2, 7, 7]), np.array([30, 31, 36])
+    codes, halves = np.array([5, 60, 12]), np.array([0, 1, 0])
+    for side in (0, 1):
+        ours = sampler.edges(bits, periods, codes, halves, side)
+        entries = sampler.entries(bits, periods, side)
+        for k in range(3):
+            theirs = link.cka_edges(int(bits[k]), int(periods[k]), 1, int(codes[k]), int(halves[k]))[side][0]
+            assert ours[k] == pytest.approx(theirs, abs=1e-15)
+            assert entries[k] == pytest.approx(link.dline_entry(int(bits[k]), int(periods[k]), 1)[side][0], abs=1e-15)
 
 
-def test_sampler_decisions_equal_the_model(link):
+def test_sampler_decisions_follow_the_model_bit_by_bit(link):
     rng = np.random.default_rng(8)
     count = 300
     bits = rng.integers(0, 16, count)
@@ -287,8 +293,7 @@ def test_sampler_decisions_equal_the_model(link):
     sides = rng.integers(0, 2, count)
     trims = rng.integers(0, 32, count)
     cals = rng.random(count) < 0.2
-    sampler = harness.Sampler(link)
-    ours = sampler.decide(bits, times, sides, trims, cals)
+    ours = harness.Sampler(link).decide(bits, times, sides, trims, cals)
     theirs = [link.decide(int(b), [t], "ab"[s], int(trim), cal=bool(c))[0]
               for b, t, s, trim, c in zip(bits, times, sides, trims, cals)]
     assert ours.tolist() == [int(x) for x in theirs]

@@ -1,0 +1,33 @@
+import os
+
+import cocotb
+
+from batwire import harness, model
+from test_logic import SKEW_SEED, TRAINING_LIMIT, Record, describe, ok
+
+
+@cocotb.test()
+async def train_corner(dut):
+    """Both rates from reset with the corner's own SA thresholds, no drawn offsets."""
+    corner = model.load_corner(os.environ["BATWIRE_CORNER"])
+    record = Record(f"training at {corner.corner}")
+    skews = model.draw_skews(SKEW_SEED)
+    jitter = model.strobe_jitter_rms(corner, 32)
+
+    def make(ui):
+        return model.Link(corner, ui, skews, noise_rms=corner.noise_rms, jitter_rms=jitter, seed=1)
+    bench = harness.Harness(dut, make)
+    await bench.start()
+
+    first = await bench.train(0, TRAINING_LIMIT)
+    record.check("2 Gb/s training done", ok(first), describe(first))
+    if ok(first):
+        record.data["codes_2g"] = await bench.read_codes(0)
+        await bench.switch_rate()
+        second = await bench.train(1, TRAINING_LIMIT)
+        record.check("1 Gb/s training done", ok(second), describe(second))
+        if ok(second):
+            record.data["codes_1g"] = await bench.read_codes(1)
+            record.data["training_us"] = harness.training_time(bench.reset_release, bench.done_times)
+    record.data.update(skews=skews, noise_rms=corner.noise_rms, jitter_rms=jitter)
+    record.write(bench.trace)

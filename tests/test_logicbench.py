@@ -1,0 +1,121 @@
+import json
+
+import pytest
+
+from batwire import harness, logicbench
+
+
+def record(case, passed_checks, reported=False):
+    checks = [{"name": f"check {k}", "passed": passed, "value": k, "expect": None}
+              for k, passed in enumerate(passed_checks)]
+    return {"case": case, "passed": bool(checks) and all(passed_checks), "checks": checks,
+            "data": {"reported": reported}}
+
+
+class FakeRunner:
+    """Stands for the cocotb runner: writes a given text as the run's result, or raises."""
+
+    def __init__(self, text=None, error=None):
+        self.text = text
+        self.error = error
+
+    def test(self, **options):
+        if self.error:
+            raise self.error
+        if self.text is not None:
+            result = options["test_dir"] / "result.json"
+            result.write_text(self.text)
+
+
+# FIGURES
+def test_failures_count_every_failed_run_in_either_order():
+    runs = {"a": record("a", [True, True]), "b": record("b", [True, False]), "c": record("c", [False])}
+    assert logicbench.figures(runs) == (2, 0)
+    assert logicbench.figures(dict(reversed(list(runs.items())))) == (2, 0)
+
+
+def test_reported_counts_only_runs_that_say_so():
+    runs = {"bad": record("bad", [True], reported=True), "good": record("good", [True])}
+    assert logicbench.figures(runs) == (0, 1)
+
+
+def test_summary_names_the_failed_checks_only():
+    text = logicbench.summary(record("x", [True, False, False]))
+    assert text.startswith("MISS")
+    assert "check 1" in text and "check 2" in text and "check 0" not in text
+    assert logicbench.summary(record("x", [True])) == "pass"
+
+
+# RUNS
+def test_run_case_returns_the_written_record(tmp_path):
+    good = json.dumps(record("delay 0", [True]))
+    result, cpu = logicbench.run_case(FakeRunner(good), tmp_path, "delay_0", "train_insertion_delay", {}, "corner.json")
+    assert result["case"] == "delay 0"
+    assert cpu >= 0
+
+
+@pytest.mark.parametrize("runner", [
+    FakeRunner(),                                     # the run wrote nothing
+    FakeRunner("{\"case\": \"x\", \"passed\""),       # garbled
+    FakeRunner(json.dumps({"case": "x", "passed": True, "checks": []})),   # a pass with no check
+    FakeRunner(error=RuntimeError("vvp crashed")),
+])
+def test_run_case_without_a_sound_result_cannot_run(tmp_path, runner):
+    with pytest.raises(logicbench.BenchError):
+        logicbench.run_case(runner, tmp_path, "delay_0", "train_insertion_delay", {}, "corner.json")
+
+
+def test_stale_result_is_not_taken(tmp_path):
+    (tmp_path / "delay_0").mkdir()
+    (tmp_path / "delay_0" / "result.json").write_text(json.dumps(record("old", [True])))
+    with pytest.raises(logicbench.BenchError):
+        logicbench.run_case(FakeRunner(), tmp_path, "delay_0", "train_insertion_delay", {}, "corner.json")
+
+
+# CORNER DATA
+def test_corner_data_falls_back_to_the_synthetic_corner(tmp_path, monkeypatch):
+    synthetic = tmp_path / "synthetic.json"
+    synthetic.write_text("{}")
+    monkeypatch.setattr(logicbench, "TYPICAL_DATA", tmp_path / "missing.json")
+    monkeypatch.setattr(logicbench, "SYNTHETIC_DATA", synthetic)
+    assert logicbench.corner_data() == synthetic
+
+
+def test_no_corner_data_cannot_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(logicbench, "TYPICAL_DATA", tmp_path / "missing.json")
+    monkeypatch.setattr(logicbench, "SYNTHETIC_DATA", tmp_path / "missing too.json")
+    monkeypatch.setattr(logicbench, "ROOT", tmp_path)
+    with pytest.raises(logicbench.BenchError):
+        logicbench.corner_data()
+
+
+# CASE LIST
+def test_every_case_of_the_bench_is_listed_once():
+    names = [name for name, _, _ in logicbench.RUNS]
+    assert len(names) == len(set(names))
+    tests = {test for _, test, _ in logicbench.RUNS}
+    assert tests == {"train_insertion_delay", "offset_beyond_trim", "no_strobe", "eye_centre_offset", "tall_eye",
+                     "split_eye", "stuck_bits", "rclk_phase", "smallest_step"}
+    steps = sorted(settings["step"] for _, test, settings in logicbench.RUNS if test == "train_insertion_delay")
+    assert steps == list(range(8))
+
+
+# TRACE
+def test_trace_plot_is_a_small_png(tmp_path):
+    trace = {"bits": [0, 5], "steps": [(0.1e-6, 0, 1), (0.2e-6, 0, 2), (1.5e-6, 0, 9)],
+             "codes": [(0.3e-6, 0, [4, 8]), (0.4e-6, 0, [8, 12]), (1.4e-6, 0, [20, 30])]}
+    path = tmp_path / "trace.png"
+    logicbench.plot_trace(trace, path, "test trace")
+    data = path.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    assert len(data) < 200_000
+
+
+def test_main_without_a_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert logicbench.main([]) != 0
+
+
+def test_results_path_missing_fails():
+    with pytest.raises(harness.HarnessError):
+        harness.write_result(None, {"case": "x", "passed": True, "checks": []})
