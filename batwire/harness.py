@@ -121,6 +121,11 @@ class History:
         index = np.searchsorted(self.times[:self.count], np.asarray(times), side="right") - 1
         return self.values[index]
 
+    def changed(self, start, stop):
+        """Whether the value changed in (start, stop], elementwise."""
+        times = self.times[:self.count]
+        return np.searchsorted(times, stop, side="right") > np.searchsorted(times, start, side="right")
+
     @property
     def last(self):
         return self.values[self.count - 1]
@@ -158,6 +163,19 @@ class Sampler:
         edges = self.link.cka_edges_all(first, count, grid_codes, grid_halves)[side]
         return edges[bits, periods - first]
 
+    def edges_both(self, bits, periods, codes, halves):
+        """Rising and falling cka times in link time, both edges of a period with the same code."""
+        bits = np.ravel(bits)
+        periods = np.ravel(periods)
+        first = int(periods.min())
+        count = int(periods.max()) - first + 1
+        grid_codes = np.zeros((self.link.bits, count), dtype=np.int64)
+        grid_halves = np.zeros((self.link.bits, count), dtype=np.int64)
+        grid_codes[bits, periods - first] = np.ravel(codes)
+        grid_halves[bits, periods - first] = np.ravel(halves)
+        rise, fall = self.link.cka_edges_all(first, count, grid_codes, grid_halves)
+        return rise[bits, periods - first], fall[bits, periods - first]
+
     def decide(self, bits, times, sides, trims, cals):
         """Decisions of each (bit, time), side 0 for SA a and 1 for SA b, in two whole-word calls."""
         bits = np.asarray(bits)
@@ -193,6 +211,7 @@ class BitState:
     release: float = None       # div_rst fall still waiting for its first edge
     recent: list = field(default_factory=list)   # periods of the last four rising edges
     pending: list = field(default_factory=list)  # (wclk edge time, periods) waiting for their decisions
+    edges: dict = field(default_factory=dict)    # period -> (rise, fall, code, half, time the code was taken)
 
 
 @dataclass
@@ -240,6 +259,7 @@ class Receiver:
             state.period = 0
             state.recent = []
             state.pending = []
+            state.edges = {}
 
     # CONTROLS
     def control(self, time, name, value):
@@ -305,16 +325,25 @@ class Receiver:
         return batch
 
     def advance(self, now, horizon, half_word, batch):
+        bits = np.repeat(np.arange(self.bits)[:, None], LOOKAHEAD, axis=1)
         for _ in range(16):
             periods = np.array([state.period for state in self.state])[:, None] + np.arange(LOOKAHEAD)[None, :]
-            bits = np.repeat(np.arange(self.bits)[:, None], LOOKAHEAD, axis=1)
-            rise, _ = self.edges(bits, periods, 0)
+            entries = self.base + self.sampler.entries(bits, periods, 0)
+            codes = self.per_bit("dly_code", entries, bits)
+            halves = self.per_bit("dly_half", entries, bits)
+            rise, fall = self.sampler.edges_both(bits, periods, codes, halves)
+            offset = self.base + self.extra_delay
+            rise = rise.reshape(periods.shape) + offset
+            fall = fall.reshape(periods.shape) + offset
+            taken = np.minimum(entries, now)
             more = False
             for bit, state in enumerate(self.state):
                 for k in range(LOOKAHEAD):
                     if rise[bit, k] > horizon:
                         break
-                    self.count_edge(bit, state, int(periods[bit, k]), rise[bit, k], now, half_word, batch)
+                    period = int(periods[bit, k])
+                    state.edges[period] = (rise[bit, k], fall[bit, k], codes[bit, k], halves[bit, k], taken[bit, k])
+                    self.count_edge(bit, state, period, rise[bit, k], now, half_word, batch)
                 else:
                     more = True
             if not more:
@@ -336,6 +365,28 @@ class Receiver:
             batch.falls[bit].append(delay + half_word)
             state.pending.append((max(rise, now), list(state.recent)))
         state.recent = (state.recent + [period])[-4:]
+        state.edges.pop(period - 16, None)
+
+    def stored_edges(self, bits, periods):
+        """Edges kept from the batch that counted them, recomputed where a code or half changed since."""
+        count = bits.size
+        rise = np.empty(count)
+        fall = np.empty(count)
+        rise_codes = np.zeros(count, dtype=np.int64)
+        taken = np.full(count, np.inf)
+        for k in range(count):
+            stored = self.state[bits[k]].edges.get(int(periods[k]))
+            if stored is not None:
+                rise[k], fall[k], rise_codes[k], _, taken[k] = stored
+        fall_entries = self.base + self.sampler.entries(bits, periods, 1)
+        stale = ~np.isfinite(taken)
+        stale |= self.controls["dly_code"].changed(np.where(stale, 0.0, taken), fall_entries)
+        stale |= self.controls["dly_half"].changed(np.where(stale, 0.0, taken), fall_entries)
+        fall_codes = rise_codes.copy()
+        if stale.any():
+            rise[stale], rise_codes[stale] = self.edges(bits[stale], periods[stale], 0)
+            fall[stale], fall_codes[stale] = self.edges(bits[stale], periods[stale], 1)
+        return rise, fall, rise_codes, fall_codes
 
     def decide_words(self, words):
         """One 8-bit word for each (bit, periods) pair, all bits decided in one call."""
@@ -344,8 +395,7 @@ class Receiver:
         words_out = []
         if bits.size == 0:
             return [0] * len(words)
-        rise, rise_codes = self.edges(bits, periods, 0)
-        fall, fall_codes = self.edges(bits, periods, 1)
+        rise, fall, rise_codes, fall_codes = self.stored_edges(bits, periods)
         times = np.concatenate([rise, fall])
         every_bit = np.concatenate([bits, bits])
         sides = np.concatenate([np.zeros(bits.size, dtype=np.int64), np.ones(bits.size, dtype=np.int64)])

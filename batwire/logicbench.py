@@ -106,7 +106,10 @@ def run_case(runner, folder, name, test, settings, data, module="test_logic"):
 
 def reset_unknown(folder):
     from batwire import rtl
-    return int(rtl.reset_unknown_outputs(folder / "reset"))
+    try:
+        return int(rtl.reset_unknown_outputs(folder / "reset"))
+    except RuntimeError as error:
+        raise BenchError(f"reset test: {error}") from None
 
 
 def summary(record):

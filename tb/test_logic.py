@@ -191,23 +191,26 @@ def tallest_eye(corner):
 
 
 # CASE 4
+# The shift is added to the data at the SA input, not to the SA offsets, because calibration ties
+# both inputs to ref and would cancel an SA offset before the vertical step could see it.
 @cocotb.test()
 async def eye_centre_offset(dut):
     corner, _ = environment()
     height, centre, _ = tallest_eye(corner)
     shift = height / 2
+    shifted = dataclasses.replace(corner, level_low=corner.level_low + shift, level_high=corner.level_high + shift)
     record = Record("eye centre offset by half its height")
-    bench, _, offsets_a, offsets_b = await bring_up(dut, corner, offsets=lambda a, b: (a + shift, b + shift))
+    bench, _, offsets_a, offsets_b = await bring_up(dut, shifted)
 
     status = await bench.train(0, TRAINING_LIMIT)
     record.check("2 Gb/s training done", ok(status), describe(status))
     if ok(status):
         codes = await bench.read_codes(0)
         sides = (("trim_a", corner.threshold_a, offsets_a), ("trim_b", corner.threshold_b, offsets_b))
-        errors = [abs(threshold[c[name]] + offsets[bit] - centre) for bit, c in enumerate(codes)
+        errors = [abs(threshold[c[name]] + offsets[bit] - (centre + shift)) for bit, c in enumerate(codes)
                   for name, threshold, offsets in sides]
         worst = max(errors)
-        record.check("every SA slices within a quarter of the eye height of its centre", worst <= height / 4,
+        record.check("every SA slices within a quarter of the eye height of the shifted centre", worst <= height / 4,
                      round(worst * 1e3, 2), f"<= {height / 4 * 1e3:.1f} mV")
         record.data["codes_2g"] = codes
     record.data.update(eye_height_mv=height * 1e3, shift_mv=shift * 1e3)
@@ -276,8 +279,8 @@ async def split_eye(dut):
         link = bench.receiver.link
         sampler = harness.Sampler(link)
         bits = np.arange(harness.BITS)
-        rise, fall = sampler.edges(bits, np.zeros(harness.BITS, dtype=int),
-                                   np.array([c["code"] for c in codes]), np.array([c["half"] for c in codes]))
+        rise, fall = sampler.edges_both(bits, np.zeros(harness.BITS, dtype=int),
+                                        np.array([c["code"] for c in codes]), np.array([c["half"] for c in codes]))
         distance = np.minimum(np.abs(band_offset(rise + bench.receiver.extra_delay, corner, harness.FULL_UI)),
                               np.abs(band_offset(fall + bench.receiver.extra_delay, corner, harness.FULL_UI)))
         inside = [int(bit) for bit in bits if distance[bit] < BAND / 2]

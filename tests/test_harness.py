@@ -31,6 +31,9 @@ class FakeSampler:
     def edges(self, bits, periods, codes, halves, side):
         return (2 * np.asarray(periods) + 0.5 + side) * UI + PATH_DELAY + CODE_STEP * np.asarray(codes)
 
+    def edges_both(self, bits, periods, codes, halves):
+        return self.edges(bits, periods, codes, halves, 0), self.edges(bits, periods, codes, halves, 1)
+
     def decide(self, bits, times, sides, trims, cals):
         out = []
         for time, side in zip(times, sides):
