@@ -765,6 +765,29 @@ class Harness:
         return received
 
 
+def bit_lags(sent, received):
+    """Each bit's own index into its sent bytes at which its received bytes start, or None."""
+    lags = []
+    for bit, stream in enumerate(received):
+        found = None
+        if stream:
+            for lag in range(len(sent[bit]) - len(stream) + 1):
+                if sent[bit][lag:lag + len(stream)] == stream:
+                    found = lag
+                    break
+        lags.append(found)
+    return lags
+
+
+def bit_errors(sent, received, lag):
+    """Differing bits of each DQ bit's received bytes against its sent bytes from `lag` on."""
+    errors = []
+    for bit, stream in enumerate(received):
+        expected = sent[bit][lag:lag + len(stream)]
+        errors.append(sum(bin(a ^ b).count("1") for a, b in zip(expected, stream)) + 8 * (len(stream) - len(expected)))
+    return errors
+
+
 def aligned_lag(sent, received):
     """The index into the sent bytes at which every bit's received bytes start, or None; one index for all bits."""
     if not received or min(len(stream) for stream in received) == 0:

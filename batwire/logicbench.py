@@ -190,9 +190,6 @@ def main(argv=None):
     print(f"failures = {failures}")
     print(f"cal_failures_reported = {reported}")
     print(f"reset_unknown_outputs = {unknown}")
-    times = [record["data"]["training_us"] for record in records.values() if "training_us" in record["data"]]
-    if times:
-        print(f"  training from reset, both rates: {min(times):.2f} to {max(times):.2f} us over {len(times)} runs")
 
     if args.trace:
         if TRACE_RUN not in records:

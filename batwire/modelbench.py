@@ -95,6 +95,12 @@ def assumed(noise_rms, jitter_rms):
 
 
 # MAIN
+def cpu_seconds(start):
+    end = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
     start = resource.getrusage(resource.RUSAGE_SELF)
     try:
@@ -103,6 +109,7 @@ def main():
     except (lane.SimulationError, lane.CircuitFailure, model.ModelDataError, ValueError,
             logicbench.BenchError, harness.HarnessError, TrainingFailure) as error:
         print(f"model bench: {error}")
+        print(f"cpu_seconds = {cpu_seconds(start):.1f}")
         return 1
 
     corner = result["corner"]
@@ -126,6 +133,7 @@ def main():
         print(assumed(noise["noise_rms"], noise["jitter_rms"]))
     except (ValueError, model.ModelDataError) as error:
         print(f"model bench: an estimate could not run: {error}")
+        print(f"cpu_seconds = {cpu_seconds(start):.1f}")
         return 1
 
     for rate, key, suffix in ((0, "codes_2g", ""), (1, "codes_1g", "_1g")):
@@ -135,10 +143,7 @@ def main():
     print(f"bit0_eye_height_mv = {result['eye_height'] * 1e3:.2f}")
     print("    noise-free, at bit 0's trained 2 Gb/s strobe over the transistor lane's pattern")
 
-    end = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime + children.ru_utime + children.ru_stime
-    print(f"cpu_seconds = {cpu:.1f}")
+    print(f"cpu_seconds = {cpu_seconds(start):.1f}")
     return 0
 
 

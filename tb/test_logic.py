@@ -95,8 +95,15 @@ async def compare_user_data(bench, record, label):
     received = await bench.capture(COMPARE_WORDS)
     lag = harness.aligned_lag(bench.user_bytes, received)
     counted = min(len(stream) for stream in received)
+    value = {"words": counted, "lag": lag}
+    if lag is None:
+        lags = harness.bit_lags(bench.user_bytes, received)
+        value["bit_lags"] = lags
+        common = max(set(lags) - {None}, key=lags.count, default=None)
+        if common is not None:
+            value["bit_errors"] = harness.bit_errors(bench.user_bytes, received, common)
     record.check(f"{label}: user words of all 16 bits whole and aligned", lag is not None and counted >= 32,
-                 value={"words": counted, "lag": lag}, expect="one lag for every bit, at least 32 words")
+                 value=value, expect="one lag for every bit, at least 32 words")
 
 
 # CASE 1
@@ -118,7 +125,6 @@ async def train_insertion_delay(dut):
         if ok(second):
             await compare_user_data(bench, record, "1 Gb/s")
             record.data["codes_1g"] = await bench.read_codes(1)
-            record.data["training_us"] = harness.training_time(bench.reset_release, bench.done_times)
     record.data["decisions"] = bench.receiver.decisions
     record.write(bench.trace)
 

@@ -301,3 +301,16 @@ def test_sampler_decisions_follow_the_model_bit_by_bit(link):
               for b, t, s, trim, c in zip(bits, times, sides, trims, cals)]
     assert ours.tolist() == [int(x) for x in theirs]
     assert 0.2 < ours.mean() < 0.8
+
+
+def test_bit_lags_and_errors_name_the_bit_that_is_off():
+    rng = np.random.default_rng(4)
+    sent = [list(rng.integers(0, 256, 100)) for _ in range(16)]
+    received = [stream[20:40] for stream in sent]
+    received[3] = sent[3][21:41]
+    received[9] = list(received[9])
+    received[9][5] ^= 0x81
+    lags = harness.bit_lags(sent, received)
+    assert lags[3] == 21 and lags[0] == 20 and lags[9] is None
+    errors = harness.bit_errors(sent, received, 20)
+    assert errors[9] == 2 and errors[0] == 0 and errors[3] > 0
