@@ -449,6 +449,12 @@ def test_isolated_bit_on_the_synthetic_corner(corner):
     assert sorted(case["side"] for case in result["cases"]) == ["a", "a", "b", "b"]
     assert result["noise_rms"] == 0 and result["jitter_rms"] == 0
 
+    # A low threshold on SA a makes the isolated zero the worst case instead
+    low = model.isolated_bit(quiet, model.Codes(10, trim_a=4))
+    worst = min(low["cases"], key=lambda case: case["margin"])
+    assert (worst["polarity"], worst["side"]) == (0, "a")
+    assert low["worst_margin"] == pytest.approx(-0.06 - (0.1 - 0.2 * (1 - math.exp(-3.5))), abs=1e-6)
+
     # A threshold that leaves less than sa_min_input counts, decided right or not
     near = model.isolated_bit(quiet, model.Codes(10, trim_a=29))
     assert near["errors"] == 1 and 0 < near["worst_margin"] < quiet.sa_min_input
@@ -513,6 +519,11 @@ def test_centred_codes_take_the_middle_of_the_widest_open_run(corner):
                                 delay_fall_normal=ramped.delay_fall_normal + 160e-12)
     assert model.centred_codes(later).code == 38
 
+    # 100 ps less delay closes codes 38 to 40, and the wider run now comes first.
+    earlier = dataclasses.replace(ramped, delay_rise_normal=ramped.delay_rise_normal - 100e-12,
+                                  delay_fall_normal=ramped.delay_fall_normal - 100e-12)
+    assert model.centred_codes(earlier).code == 18
+
 
 def test_drift_margin_uses_the_temperature_sensitivity(corner):
     result = model.drift_margin(ideal(corner), {"code": 0}, kelvin=20)
@@ -545,6 +556,28 @@ def test_strobe_jitter_interpolates_the_supply_sensitivity(corner):
     assert model.strobe_jitter_rms(corner, 63) == pytest.approx(math.hypot(9e-12, 5e-12))
     assert model.strobe_jitter_rms(corner, 63, 0.0, 0.0) == 0
     assert model.assumptions(corner, 63)["supply_noise_rms"] == 10e-3
+
+
+def test_estimates_of_an_ideal_eye(corner):
+    shifted = dataclasses.replace(ideal(corner), level_low=-0.09, level_high=0.11)
+    figures = model.estimates(shifted, {"code": 0, "trim_a": 18}, {"code": 0, "half": True, "trim_a": 18}, half_bits=20000)
+    assert figures["isolated_bit_errors"] == 0 and figures["half_rate_errors"] == 0 and figures["half_rate_bits"] == 20000
+    assert figures["eye_height_mv"] == pytest.approx(200) and figures["eye_centre_offset_mv"] == pytest.approx(10)
+
+    # SA a is trimmed to the 10 mV centre, so the zero at SA b, 90 mV under ref, is the worst isolated bit
+    assert figures["isolated_bit_margin_mv"] == pytest.approx(90)
+    assert figures["strobe_jitter_ps_rms"] == pytest.approx(math.hypot(5, 5))
+    assert figures["noise_mv_rms"] == 1 and figures["supply_noise_mv_rms"] == 10 and figures["q"] == 7
+
+
+def test_command_prints_figures_and_fails_without_a_corner(tmp_path, capsys):
+    assert model.main([str(SYNTHETIC), "--codes", "9", "0", "16", "16", "--half-codes", "27", "1", "15", "15",
+                       "--plot", str(tmp_path / "scan.png")]) == 0
+    printed = capsys.readouterr().out
+    assert "isolated_bit_errors = 0" in printed and "half_rate_bits = 1000000" in printed
+    assert (tmp_path / "scan.png").exists()
+    assert model.main([str(tmp_path / "missing.json")]) == 1
+    assert "missing.json" in capsys.readouterr().err
 
 
 def test_margin_plot_is_written(corner, tmp_path):

@@ -18,29 +18,75 @@ TESTS = Path(__file__).resolve().parent
 ROOT = TESTS.parent
 
 
+# SYNTHESIS IN THE BACKGROUND
+# Yosys takes most of this file's time on bw_rx, so both tops are started
+# when the module's first test runs and checked by the last tests.
+SYNTHESIS_SECONDS = 300
+
+
+@pytest.fixture(scope="module", autouse=True)
+def synthesis(request, tmp_path_factory):
+    wanted = any("synthesis" in item.name for item in request.session.items)
+    runs = {}
+    if wanted:
+        if shutil.which("yosys") is None:
+            pytest.fail("yosys is not on PATH")
+        sources = " ".join(str(path) for path in rtl.rtl_paths())
+        env = dict(os.environ, TMPDIR="/tmp")
+        for top in ("bw_tx", "bw_rx"):
+            folder = tmp_path_factory.mktemp(f"synth_{top}")
+            script = (f"read_slang {sources}; synth -top {top}; "
+                      "select -assert-none t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_*; "
+                      f"tee -q -o {folder / 'stat.txt'} stat")
+            process = subprocess.Popen(["yosys", "-q", "-p", script], cwd=folder, env=env,
+                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            runs[top] = (process, folder)
+    yield runs
+    for process, _ in runs.values():
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+
+
 # SIMULATION HELPERS
-def run_cocotb(toplevel, testcase, build_dir, parameters=None):
-    """Build toplevel with Icarus and run one cocotb test of this file; fails on any failed test."""
-    from cocotb_tools.runner import get_results, get_runner
+@pytest.fixture(scope="module")
+def builds(tmp_path_factory):
+    """Icarus builds of each toplevel, made once for this module."""
+    from cocotb_tools.runner import get_runner
 
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not on PATH")
-    runner = get_runner("icarus")
-    runner.build(
-        sources=[str(path) for path in rtl.rtl_paths()],
-        hdl_toplevel=toplevel,
-        build_args=["-g2012"],
-        parameters=parameters or {},
-        build_dir=str(build_dir),
-        always=True,
-    )
+    made = {}
+
+    def build(toplevel):
+        if toplevel not in made:
+            build_dir = tmp_path_factory.mktemp(toplevel)
+            runner = get_runner("icarus")
+            runner.build(
+                sources=[str(path) for path in rtl.rtl_paths()],
+                hdl_toplevel=toplevel,
+                build_args=["-g2012"],
+                build_dir=str(build_dir),
+                always=True,
+            )
+            made[toplevel] = runner, build_dir
+        return made[toplevel]
+
+    return build
+
+
+def run_cocotb(builds, toplevel, testcase, results_dir):
+    """Run one cocotb test of this file on a built toplevel; fails on any failed test."""
+    from cocotb_tools.runner import get_results
+
+    runner, build_dir = builds(toplevel)
     results = runner.test(
         test_module="test_rtl",
         hdl_toplevel=toplevel,
         testcase=testcase,
         build_dir=str(build_dir),
         test_dir=str(TESTS),
-        results_xml=str(Path(build_dir).resolve() / "results.xml"),
+        results_xml=str(Path(results_dir).resolve() / "results.xml"),
         extra_env={"PYTHONPATH": os.pathsep.join([str(ROOT), str(TESTS)])},
         seed=1,
     )
@@ -93,23 +139,6 @@ def test_reset_test_fails_when_the_compile_fails(tmp_path):
     testbench.write_text("module broken; initial begin $display(\"reset_unknown_outputs = 0\") end endmodule\n")
     with pytest.raises(RuntimeError, match="iverilog failed"):
         rtl.reset_unknown_outputs(tmp_path / "build", testbench=testbench)
-
-
-# SYNTHESIS
-@pytest.mark.parametrize("top", ["bw_tx", "bw_rx"])
-def test_synthesis_has_no_latch(tmp_path, top):
-    if shutil.which("yosys") is None:
-        pytest.fail("yosys is not on PATH")
-    sources = " ".join(str(path) for path in rtl.rtl_paths())
-    script = (f"read_slang {sources}; synth -top {top}; "
-              "select -assert-none t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_*; "
-              f"tee -o {tmp_path / 'stat.txt'} stat")
-    env = dict(os.environ, TMPDIR="/tmp")
-    result = subprocess.run(["yosys", "-q", "-p", script], cwd=tmp_path, env=env,
-                            capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    cells = re.search(r"^\s+(\d+) cells$", (tmp_path / "stat.txt").read_text(), re.M)
-    assert cells is not None and int(cells.group(1)) > 0
 
 
 # TX WORDS
@@ -186,8 +215,8 @@ async def tx_words(dut):
     assert int(dut.tx_word.value) == 0
 
 
-def test_tx_prbs_gearbox_and_framing(tmp_path):
-    run_cocotb("bw_tx", "tx_words", tmp_path)
+def test_tx_prbs_gearbox_and_framing(builds, tmp_path):
+    run_cocotb(builds, "bw_tx", "tx_words", tmp_path)
 
 
 def test_frame_pattern_rotations_are_distinct():
@@ -295,8 +324,57 @@ async def checker_counts(dut):
     assert int(dut.error_count.value) == 0xFFFF
 
 
-def test_checker_counts_planted_errors(tmp_path):
-    run_cocotb("bw_rx_bit", "checker_counts", tmp_path)
+@cocotb.test()
+async def fifo_phases(dut):
+    # Words must pass in order, none repeated or dropped, at any strobe phase
+    # against rclk and after the strobe moves 0.55 word clocks later, as the
+    # largest code change with half set does at 2 Gb/s.
+    rng = random.Random(5)
+    dut.slip.value = 0
+    dut.offset.value = 0
+    dut.frame_window.value = 0
+    dut.count_enable.value = 0
+    dut.count_clear.value = 0
+    for phase in (0.0, 0.01, 1.0, 1.99, 2.0, 3.0, 3.99):
+        words = [rng.getrandbits(8) for _ in range(72)]
+        dut.rst_n.value = 0
+        dut.div_rst.value = 1
+        dut.wclk.value = 0
+        clock = cocotb.start_soon(Clock(dut.rclk, 4, unit="ns").start())
+        await ClockCycles(dut.rclk, 4)
+        dut.rst_n.value = 1
+        await RisingEdge(dut.rclk)
+        dut.div_rst.value = 0
+
+        async def strobe():
+            await Timer(phase + 4 - 1, unit="ns")
+            for k, word in enumerate(words):
+                dut.rx_word.value = word
+                await Timer(1, unit="ns")
+                dut.wclk.value = 1
+                await Timer(2, unit="ns")
+                dut.wclk.value = 0
+                await Timer(1 + (2.2 if k == 36 else 0), unit="ns")
+
+        feeder = cocotb.start_soon(strobe())
+        data = []
+        for _ in range(len(words) + 8):
+            await RisingEdge(dut.rclk)
+            data.append(int(dut.data.value))
+        await feeder
+        clock.cancel()
+
+        starts = [k for k in range(len(data) - 4) if data[k:k + 4] == words[8:12]]
+        assert len(starts) == 1, f"phase {phase} ns"
+        assert data[starts[0]:starts[0] + 56] == words[8:64], f"phase {phase} ns"
+
+
+def test_checker_counts_planted_errors(builds, tmp_path):
+    run_cocotb(builds, "bw_rx_bit", "checker_counts", tmp_path)
+
+
+def test_fifo_keeps_word_order_at_any_phase(builds, tmp_path):
+    run_cocotb(builds, "bw_rx_bit", "fifo_phases", tmp_path)
 
 
 # TRAINING AGAINST A WORD-LEVEL LINK
@@ -305,7 +383,6 @@ def test_checker_counts_planted_errors(tmp_path):
 # and slices at a threshold set by its trims, its SA offsets and its eye
 # centre. Code changes act at once, so the sequencer's discard is not tested
 # here.
-UI_PS = 500
 CROSSING_UI = 0.15
 TRIM_MV = 7.0
 EYE_MV = 60.0
@@ -315,8 +392,9 @@ SIDEBAND_WORDS = 4
 
 
 class Link:
-    def __init__(self, seed, out_of_range=None, dead_bit=None):
+    def __init__(self, seed, out_of_range=None, dead_bit=None, ui_ps=500):
         rng = random.Random(seed)
+        self.ui_ps = ui_ps
         self.rng = rng
         self.shift = [rng.randrange(8) for _ in range(16)]
         # Code 0 samples near a crossing, so that every bit has a bounded
@@ -331,6 +409,7 @@ class Link:
             self.offset_mv[bit][side] = 150.0
         self.centre_mv = [rng.uniform(-15, 15) for _ in range(16)]
         self.dead_bit = dead_bit
+        self.stuck_bit = None
         self.prbs = [measure.prbs7(127 * 8, seed) for seed in rtl.PRBS_SEEDS]
         self.streams = [[] for _ in range(16)]
         self.modes = deque([0] * (SIDEBAND_WORDS + 1))
@@ -338,7 +417,7 @@ class Link:
 
     def phase(self, bit, code, half):
         step = self.half_step_ps if half else self.step_ps[bit]
-        return (self.start_ps[bit] + code * step) / UI_PS
+        return (self.start_ps[bit] + code * step) / self.ui_ps
 
     def eye_codes(self, bit, half):
         return [code for code in range(64)
@@ -384,6 +463,8 @@ class Link:
                     level = EYE_MV if sent else -EYE_MV
                     decision = level + self.centre_mv[bit] + offset > threshold
                 value |= int(decision) << j
+            if bit == self.stuck_bit:
+                value = 0xFF
             words |= value << (8 * bit)
         return words
 
@@ -408,24 +489,25 @@ async def read_register(dut, address):
     return int(dut.reg_rdata.value)
 
 
-async def run_link(dut, link):
+async def run_link(dut, link, period):
     dead = 0 if link.dead_bit is None else 1 << link.dead_bit
     while True:
-        await Timer(2, unit="ns")
+        await Timer(period / 2, unit="ns")
         dut.wclk.value = 0xFFFF & ~dead
         link.transmit(int(dut.sb_mode.value))
         codes = fields(int(dut.dly_code.value), 6, 16)
         halves = fields(int(dut.dly_half.value), 1, 16)
         trims = list(zip(fields(int(dut.trim_a.value), 5, 16), fields(int(dut.trim_b.value), 5, 16)))
         received = link.receive(codes, halves, trims, int(dut.cal.value))
-        await Timer(1, unit="ns")
+        await Timer(period / 4, unit="ns")
         dut.rx_word.value = received
-        await Timer(1, unit="ns")
+        await Timer(period / 4, unit="ns")
         dut.wclk.value = 0
 
 
 async def train(dut, link, rate=0, limit=12000):
-    cocotb.start_soon(Clock(dut.rclk, 4, unit="ns").start())
+    period = 8 if rate else 4
+    cocotb.start_soon(Clock(dut.rclk, period, unit="ns").start())
     dut.rst_n.value = 0
     dut.wclk.value = 0
     dut.rx_word.value = 0
@@ -433,9 +515,11 @@ async def train(dut, link, rate=0, limit=12000):
     dut.reg_write.value = 0
     dut.reg_wdata.value = 0
     await Timer(1.1, unit="ns")
-    cocotb.start_soon(run_link(dut, link))
+    cocotb.start_soon(run_link(dut, link, period))
     await ClockCycles(dut.rclk, 8)
     dut.rst_n.value = 1
+    if rate:
+        await write_register(dut, 0x00, 0x2)
     await ClockCycles(dut.rclk, 4)
     await write_register(dut, 0x00, 0x1 | (rate << 1))
     for cycle in range(limit):
@@ -447,18 +531,17 @@ async def train(dut, link, rate=0, limit=12000):
     return status, cycle
 
 
-@cocotb.test()
-async def training_converges(dut):
-    link = Link(seed=11)
-    status, cycles = await train(dut, link)
-    dut._log.info(f"training took {cycles} rclk cycles, status 0x{status:05x}")
+async def check_training(dut, rate):
+    link = Link(seed=11, ui_ps=1000 if rate else 500)
+    status, cycles = await train(dut, link, rate)
+    dut._log.info(f"training at rate {rate} took {cycles} rclk cycles, status 0x{status:05x}")
     assert status & 0x3 == 0x1, f"status 0x{status:05x}"
     assert (status >> 4) & 0xF == 9
 
     for bit in range(16):
-        code_set = await read_register(dut, 0x20 + bit)
+        code_set = await read_register(dut, 0x20 + 16 * rate + bit)
         code, half = code_set & 0x3F, (code_set >> 6) & 1
-        assert half == (bit == 5), f"bit {bit} half {half}"
+        assert half == (rate == 1 or bit == 5), f"bit {bit} half {half}"
         eye = link.eye_codes(bit, half)
         run = [code in eye for code in range(code - 4, code + 5)]
         assert all(run), f"bit {bit} code {code} sits within 4 codes of a crossing"
@@ -478,6 +561,44 @@ async def training_converges(dut):
         seen.append(data[0])
     first = seen.index(pattern[0])
     assert seen[first:first + 4] == pattern
+    return link
+
+
+async def check_errors_and_override(dut, link):
+    # PRBS7 check after training: clean, then one bit stuck high
+    await write_register(dut, 0x00, 0x20)
+    await ClockCycles(dut.rclk, 40)
+    for bit in range(16):
+        await write_register(dut, 0x40 + bit, 0)
+    await ClockCycles(dut.rclk, 64)
+    assert [await read_register(dut, 0x40 + bit) for bit in range(16)] == [0] * 16
+    link.stuck_bit = 3
+    await ClockCycles(dut.rclk, 64)
+    counts = [await read_register(dut, 0x40 + bit) for bit in range(16)]
+    # 64 stuck words less the link and FIFO latency, plus the reads before bit 3's
+    assert 8 * 56 <= counts[3] <= 8 * 72 and counts[:3] + counts[4:] == [0] * 15, counts
+    await write_register(dut, 0x40 + 3, 0)
+    assert await read_register(dut, 0x40 + 3) < 8 * 8
+
+    # Override drives CODES[rate] to the pins
+    await write_register(dut, 0x20 + 2, (5 << 12) | (27 << 7) | (1 << 6) | 41)
+    await write_register(dut, 0x00, 0x10)
+    await ClockCycles(dut.rclk, 2)
+    assert fields(int(dut.dly_code.value), 6, 16)[2] == 41
+    assert fields(int(dut.dly_half.value), 1, 16)[2] == 1
+    assert fields(int(dut.trim_a.value), 5, 16)[2] == 27
+    assert fields(int(dut.trim_b.value), 5, 16)[2] == 5
+
+
+@cocotb.test()
+async def training_2g(dut):
+    link = await check_training(dut, 0)
+    await check_errors_and_override(dut, link)
+
+
+@cocotb.test()
+async def training_1g(dut):
+    await check_training(dut, 1)
 
 
 @cocotb.test()
@@ -496,6 +617,20 @@ async def no_strobe(dut):
     assert ((status >> 4) & 0xF, (status >> 8) & 0xF, (status >> 12) & 0xF) == (1, 2, 9)
 
 
-@pytest.mark.parametrize("case", ["training_converges", "offset_out_of_range", "no_strobe"])
-def test_training(tmp_path, case):
-    run_cocotb("bw_rx", case, tmp_path)
+@pytest.mark.parametrize("case", ["training_2g", "training_1g", "offset_out_of_range", "no_strobe"])
+def test_training(builds, tmp_path, case):
+    run_cocotb(builds, "bw_rx", case, tmp_path)
+
+
+# SYNTHESIS
+@pytest.mark.parametrize("top", ["bw_tx", "bw_rx"])
+def test_synthesis_has_no_latch(synthesis, top):
+    process, folder = synthesis[top]
+    try:
+        output, _ = process.communicate(timeout=SYNTHESIS_SECONDS)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        pytest.fail(f"yosys on {top} did not finish within {SYNTHESIS_SECONDS} s")
+    assert process.returncode == 0, output
+    cells = re.search(r"^\s+(\d+) cells$", (folder / "stat.txt").read_text(), re.M)
+    assert cells is not None and int(cells.group(1)) > 0
