@@ -1,4 +1,3 @@
-import bisect
 import json
 import os
 from dataclasses import dataclass, field
@@ -420,7 +419,7 @@ class Receiver:
 
 # PLAYER VECTORS
 
-def player_vectors(batch, now_ps=0):
+def player_vectors(batch):
     """Packed values of the player's inputs for one batch; delays in picoseconds."""
     rise_en = fall_en = word_en = 0
     rise_ps = fall_ps = word_ps = words = 0
@@ -536,7 +535,7 @@ class Harness:
         self.user_bytes = [[] for _ in range(BITS)]
         self.sent_words = None
         self.received = None
-        self.trace = {"bits": self.trace_bits, "steps": [], "codes": [], "errors": []}
+        self.trace = {"bits": self.trace_bits, "steps": [], "codes": [], "ends": [], "errors": []}
         self.reset_release = None
         self.done_times = []
 
@@ -725,6 +724,12 @@ class Harness:
         status = await self.wait_status(limit)
         if status.get("done") and not status.get("timed_out"):
             self.done_times.append(status["time"])
+            end = "done"
+        elif status.get("fail"):
+            end = f"fail code {status['fail_code']}, bit {status['failing_bit']}"
+        else:
+            end = "no end"
+        self.trace["ends"].append((status["time"], rate, status.get("step"), end))
         errors = await self.read_errors(self.trace_bits)
         self.trace["errors"].append((self.now(), rate, errors))
         return status

@@ -132,10 +132,16 @@ def plot_trace(trace, path, source):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True, dpi=90)
-    steps = trace.get("steps", [])
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.4), sharex=True, dpi=90)
+    steps = [(1e6 * t, step) for t, _, step in trace.get("steps", [])]
+    ends = trace.get("ends", [])
     if steps:
-        top.step([1e6 * t for t, _, _ in steps], [s for _, _, s in steps], where="post", color="black")
+        if ends:
+            steps.append((1e6 * ends[-1][0], ends[-1][2] if ends[-1][2] is not None else steps[-1][1]))
+        top.step([t for t, _ in steps], [s for _, s in steps], where="post", color="black")
+    for time, rate, step, end in ends:
+        top.annotate(f"{'1' if rate else '2'} Gb/s: {end}", (1e6 * time, step if step is not None else 0),
+                     xytext=(-4, 6), textcoords="offset points", ha="right", fontsize=7)
     top.set_ylabel("step")
     top.set_yticks(range(10))
     top.set_yticklabels([harness.STEPS[k] for k in range(10)], fontsize=6)
@@ -146,6 +152,11 @@ def plot_trace(trace, path, source):
         for label, series in zip(trace.get("bits", []), values):
             bottom.step(times, series, where="post", label=f"bit {label}")
         bottom.legend(fontsize=6, ncol=4)
+    errors = trace.get("errors", [])
+    if errors:
+        text = "; ".join(f"{'1' if rate else '2'} Gb/s ERRORS " + ", ".join(str(e) for e in counts)
+                         for _, rate, counts in errors)
+        bottom.text(0.01, 0.02, text, transform=bottom.transAxes, fontsize=6)
     bottom.set_ylabel("delay code")
     bottom.set_xlabel("time from start (us)")
     figure.suptitle(source, fontsize=8)
