@@ -149,15 +149,17 @@ def plot_trace(trace, path, source):
     if codes:
         times = [1e6 * t for t, _, _ in codes]
         values = list(zip(*[c for _, _, c in codes]))
-        for label, series in zip(trace.get("bits", []), values):
-            bottom.step(times, series, where="post", label=f"bit {label}")
-        bottom.legend(fontsize=6, ncol=4)
+        # Bits often share a code, so earlier lines are drawn wider to stay visible underneath.
+        for index, (label, series) in enumerate(zip(trace.get("bits", []), values)):
+            bottom.step(times, series, where="post", label=f"bit {label}", linewidth=3.0 - 0.7 * index)
+        bottom.legend(fontsize=6, ncol=4, loc="upper right")
     errors = trace.get("errors", [])
     if errors:
         text = "; ".join(f"{'1' if rate else '2'} Gb/s ERRORS " + ", ".join(str(e) for e in counts)
                          for _, rate, counts in errors)
-        bottom.text(0.01, 0.02, text, transform=bottom.transAxes, fontsize=6)
+        bottom.text(0.01, 0.93, text, transform=bottom.transAxes, fontsize=6)
     bottom.set_ylabel("delay code")
+    bottom.set_ylim(-4, 68)
     bottom.set_xlabel("time from start (us)")
     figure.suptitle(source, fontsize=8)
     figure.tight_layout()
@@ -207,8 +209,8 @@ def main(argv=None):
             print(f"logic bench: no {TRACE_RUN} run to draw the trace from")
             return 1
         trace = records[TRACE_RUN].get("trace") or {}
-        plot_trace(trace, args.trace, f"training trace, {records[TRACE_RUN]['case']}, RTL on the link model "
-                   f"({data.stem} data)")
+        plot_trace(trace, args.trace, f"training trace, logic bench run {TRACE_RUN} ({records[TRACE_RUN]['case']}), "
+                   f"RTL on the link model ({data.stem} data)")
         print(f"  trace drawn into {args.trace}")
     print(f"cpu_seconds = {own_cpu() - start + children_cpu():.1f}")
     return 0
