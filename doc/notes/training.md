@@ -1,0 +1,107 @@
+# Training loops on the link model
+
+The RTL trains against the link model in Icarus through cocotb. Nothing in Verilog stands for the analog path: the model decides every SA decision, and Python computes every strobe-side edge time.
+
+## Bench
+
+tb/bw_bench.sv holds bw_tx and bw_rx, with the sideband as four `tx_clk` flip-flops from the RX `sb_mode` to the TX. tb/bw_top.sv adds bw_player, which only replays what Python schedules: each `wclk` rise and fall and each `rx_word` change, as a delay from the batch that scheduled it. Intra-assignment delays queue the events, so two batches can overlap.
+
+| Signal | Driven by | Meaning |
+|---|---|---|
+| `tx_clk`, `tx_uclk`, `rclk` | cocotb clocks | 4, 8 and 4 ns at 2 Gb/s, all doubled at 1 Gb/s; `rclk` lags `tx_clk` by a fixed fraction of its period |
+| `user_data` | harness | a fixed-seed random word on every `tx_uclk` edge |
+| `go`, `rise_*`, `fall_*`, `word_*`, `words` | harness | one batch of player events, up to two per bit |
+| `hold` | harness | `div_rst` as the dividers see it, forcing every `wclk` low |
+
+batwire/harness.py runs one coroutine on `tx_clk`, one on the controls and one on STATUS while a training runs. On every `tx_clk` edge it reads `tx_word`, appends the 16 bits' eight serial bits to the `Link`, and makes one batch for all bits:
+
+- each bit's cka edges up to one word clock ahead, counted by its own rx_div model, give the `wclk` edges (rise at every fourth rising edge after release, fall 4 UI later);
+- every word whose `wclk` edge has passed is decided, all 16 bits in two `Link.decide_all` calls (SA a and SA b), and packed with d0 as the first SA a decision.
+
+The controls (`dly_code`, `dly_half`, `trim_a`, `trim_b`, `cal`, `fe_en`, `div_rst`) are recorded per bit with the time at which the RTL drove them. An edge takes the code and `half` in force at its rx_dline entry (its DQS driver edge plus the bit's skew), and a decision takes the trims and `cal` in force at its own time. Edges are computed once, when the divider counts them, and again at decision time only if a code or `half` changed between the time they were taken and the falling edge's entry.
+
+Three points differ from the boundary's timing rules, none of them visible at a `wclk` capture:
+
+- A word is presented at the first `tx_clk` edge at least 2 UI after its `wclk` edge, which is at most one word clock after that edge and before the next. The RTL captures on the next edge, so it sees exactly the word of rule 5. A code change that pulls two `wclk` edges into one word clock can present one stale word, which falls inside the discard.
+- A `wclk` edge time is scheduled up to one word clock ahead with the codes known then, while its word's decisions use the code at each edge's entry.
+- `fe_en` is sampled at each batch rather than at each edge's entry.
+
+The rate switch stops all three clocks on a `tx_uclk` edge, waits 8 word clocks of the new rate (64 ns), restarts them at half frequency with the same `rclk` phase fraction, and hands the strobe side a new `Link` at a 1 ns UI. The dividers keep their count across the gap. Training time runs from the release of `rst_n` to the second STATUS.done, with `reg_addr` held on STATUS so that every change of the combinational read-back is seen in its own time step.
+
+Every link in the benches carries the corner's input noise (`noise_rms`) and the strobe jitter that the model assumes at code 32 (`strobe_jitter_rms`, 10 mV rms of supply noise through the strobe path's sensitivity, with 5 ps rms of other jitter). Both are drawn per decision from the `Link`'s seeded generator.
+
+## Logic bench
+
+`python3 -m batwire.logicbench [folder] [--trace PNG]` builds tb/ and rtl/ once and runs each case as its own simulation. It takes batwire/data/tt_25C_1v80.json (the synthetic corner only while that file is missing), skews from `draw_skews(5)` and SA offsets from `draw_offsets(9)` with 15 mV sigma. A run that writes no sound result (a build error, a crash, a missing or garbled file) stops the bench with a non-zero exit. A run that fails a check stays in the list as a miss.
+
+| Case | Run | Checks |
+|---|---|---|
+| 1 | `delay_0` to `delay_7`: extra strobe delay of 0 to 7 times 62.5 ps on every cka edge | both rates done from reset, and at each rate 48 `rclk` words of user data whole and aligned on all 16 bits at one common lag |
+| 2 | `offset_beyond_trim`: SA b of bit 9 at +300 mV | fail code 1 with bit 9 and side 1, and the other 31 SAs within two trim steps of cancelling their offsets |
+| 3 | `no_strobe`: no cka edge ever moves | fail code 2, and no hang within 60 us |
+| 4 | `eye_centre_offset`: the data at the SA input shifted by half the tallest eye's height | 2 Gb/s done, and every SA slicing within a quarter of the eye height of the shifted centre |
+| 5 | `tall_eye`: responses scaled to a 200 mV eye, thresholds to a +-90 mV reach | 2 Gb/s done, clipped flag in STATUS and in CODES |
+| 6 | `split_eye`: random decisions within 75 ps of every eye centre | 2 Gb/s done, and neither stored strobe edge inside the band |
+| 7 | `stuck_bits`: after training, bit 3 held low and bit 12 held high, CTRL.check set for 400 `rclk` cycles | ERRORS of bits 3 and 12 above zero, every other bit zero |
+| 8 | `rclk_phase_00` to `rclk_phase_75`: `rclk` at 0, 1/4, 1/2 and 3/4 of a word clock | as case 1 at that phase |
+| 9 | `smallest_step`: every normal delay step 6.4 ps, the half curve scaled by the same factor | both rates done, no time-out |
+
+The eye-centre case shifts the data rather than the SA offsets, because calibration ties both SA inputs to `ref` and would cancel an SA offset before the vertical step could see it. The band of case 6 is 150 ps wide, more than three coarse points at the typical corner's 15.4 ps average step, so its edges fall between coarse points rather than the band as a whole.
+
+## Model bench
+
+`python3 -m batwire.modelbench` runs as the command bench `model`. It characterises the corner (batwire.characterise), trains both rates from reset on the harness with the corner's own thresholds and no drawn offsets, and prints the figures below with the noise and jitter each assumes. `trained_bit0(setup)` returns the corner, bit 0's stored 2 Gb/s codes and the model's eye height at them without printing, for the lane bench. Each bit's skew is folded into the corner's delay tables for the estimates, which the model runs on a three-line lane.
+
+| Figure | Source |
+|---|---|
+| `training_us` | reset release to the second done, both rates and the switch |
+| `isolated_bit_errors` | `isolated_bit` at every bit's stored 2 Gb/s codes, both polarities, summed |
+| `eye_width_ui` | `eye_width` at 2 Gb/s, the worst bit |
+| `half_rate_errors`, `half_rate_bits` | `run_bits` at 1 Gb/s on the stored codes, 62 500 bits a bit |
+| `bit0_code`, `bit0_half`, `bit0_trim_a`, `bit0_trim_b` | CODES of bit 0 at 2 Gb/s (`_1g` for 1 Gb/s) |
+| `bit0_eye_height_mv` | `eye_height` at bit 0's trained strobe over the transistor lane's pattern |
+
+## Results
+
+The logic bench was run once on the harness of commit 199cf7c with the RTL of commit 1a228f8 and the typical corner's data (batwire/data/tt_25C_1v80.json), as `python3 -m batwire.logicbench build/logic --trace doc/training_trace.png`. Every figure below is from the RTL on the link model, not from transistors. It printed `failures = 15`, `cal_failures_reported = 1` and `reset_unknown_outputs = 0`.
+
+| Run | CPU (s) | Result | Seen |
+|---|---|---|---|
+| delay_0 | 21.3 | miss | 2 Gb/s done with user data aligned on all 16 bits, 1 Gb/s fail code 3 on bit 7 |
+| delay_1 | 22.8 | miss | as delay_0, 1 Gb/s fail code 3 on bit 7 |
+| delay_2 | 26.4 | miss | as delay_0, 1 Gb/s fail code 3 on bit 1 |
+| delay_3 | 28.6 | miss | as delay_0, 1 Gb/s fail code 3 on bit 9 |
+| delay_4 | 17.3 | miss | 2 Gb/s fail code 3 on bit 5 |
+| delay_5 | 28.6 | miss | 2 Gb/s done with 3 bit errors in 384 user bits on each of bits 8 and 10, 1 Gb/s fail code 3 on bit 3 |
+| delay_6 | 27.8 | miss | as delay_0, 1 Gb/s fail code 3 on bit 5 |
+| delay_7 | 13.5 | miss | 2 Gb/s fail code 3 on bit 4 |
+| offset_beyond_trim | 3.0 | pass | fail code 1 with bit 9 and side b, the other 31 SAs within 7.5 mV of cancelling their offsets |
+| no_strobe | 2.7 | pass | fail code 2 |
+| eye_centre_offset | 8.0 | miss | 2 Gb/s fail code 3 on bit 0 |
+| tall_eye | 14.8 | pass | clipped in STATUS and on all 16 bits in CODES |
+| split_eye | 5.6 | miss | 2 Gb/s fail code 4 on bit 4, side b |
+| stuck_bits | 23.5 | pass | 3512 errors on bit 3 (low) and 3656 on bit 12 (high), none on the others |
+| rclk_phase_00 to rclk_phase_75 | 24.0 to 25.1 | miss | 2 Gb/s done and aligned at every phase, 1 Gb/s fail code 3 on bit 1 |
+| smallest_step | 5.5 | miss | 2 Gb/s fail code 4 on bit 5, side b |
+
+The whole bench took 351 CPU seconds against a budget of 120, with most runs ending early at a failure. In delay_0 the cocotb profile puts about half of the run in Python, and the model's `decide_all` is the largest part of that. A Verilog-only run of the same RTL with all 16 word paths clocked (not kept) took 3.5 s for 6 us of simulated time, so Icarus alone costs about 2.3 ms a word clock, against about 1.5 ms for the harness and the model together. Both rates from reset come to about 4000 word clocks, so Icarus alone spends about 9 s on one training of both rates, and the eight insertion delays alone would exceed the budget with a harness that cost nothing.
+
+The model bench was run once at the typical corner (`signoff sim signoff/batwire.toml model --corner tt_25C_1v80`). The characterisation finished, and the RTL then failed the 2 Gb/s training with fail code 4 on bit 0, side a, so no model figure was printed and the bench exited with 1 after 179 CPU seconds. The lane bench takes its codes from `trained_bit0`, so it cannot run at that corner either until the training passes.
+
+Two behaviours of the RTL account for every training miss above:
+
+- A fine-scan window is bounded only by errors inside the fine scan. With the corner's strobe jitter (26 ps rms against 15.4 ps steps) the edge codes err in one measurement and pass in the next, so a window whose coarse bounds erred can reach the fine scan's own end without an error and counts as open. A rerun of the model bench's training with a word logger on bit 0 (not kept) shows it: the coarse run 4 to 24 is bounded by errors at codes 0 and 28, yet the fine scan sees codes 4 to 27 clean and the bit goes to the rescan.
+- With `half` set the coarse points are 4 codes, about 160 ps, apart at the typical corner, which is wider than the closed band between two eyes (100 to 150 ps). A coarse run can then bridge two eyes. In the same rerun's rescan, bit 0's run 24 to 40 (640 ps, more than a UI) is taken as one eye, and the vertical step starts at code 32 inside the band (fail code 4 at 5.45 us). At 1 Gb/s, where `half` is always set and no rescan follows, the same sparse grid leaves runs that touch a range end, which gives fail code 3.
+
+A scratch run of delay_0 to delay_4 with the strobe jitter set to zero (the RTL of commit 578c157, not kept) trained 2 Gb/s with user data aligned at every delay and still failed 1 Gb/s with fail code 3, so the second behaviour does not need jitter.
+
+## Failures met
+
+- Case: the first harness woke Python for every `wclk` edge and word change, 48 events a word clock. Cause: each cocotb trigger costs about 25 us, about 6 CPU seconds for 20 us of simulated time before any decision. Fix: bw_player replays a whole word clock of events from one batch.
+- Case: decisions bit by bit. Cause: `Link.decide` costs about 0.3 ms a call, 32 calls a word clock. Fix: the model's `decide_all` and `cka_edges_all` take all bits at once, and the harness keeps each period's edges from the batch that counted them.
+- Case: STATUS read on its value change showed step 0 between steps. Cause: the read-back is combinational, and the change fires before the time step settles. Fix: STATUS is read in the read-only phase.
+- Case: `dly_code` changed several times at one time. Cause: Icarus reports each field of the vector as it is written. Fix: the history keeps the last value of a time step.
+- Case: cocotb could not import the test module. Cause: the runner builds the simulator's PYTHONPATH from the calling process, not from `extra_env`. Fix: the bench adds tb/ and the project root to its own path first.
+- Case: one-bit signals (`cal`, `fe_en`, `div_rst`) failed to convert. Cause: cocotb 2 returns a `Logic`, not a `LogicArray`, for one bit. Fix: every value is read through its text.
+- Case: the eye-centre case, written with the shift on both SA offsets, failed calibration with fail code 1 on the synthetic corner. Cause: calibration measures the SA offset at `ref`, so the shift either leaves the trim range or is calibrated out before the vertical step. Fix: the shift is applied to the data.
+- Case: training time counted the register reads between the rates. Fix: the model bench reads CODES after both rates.
