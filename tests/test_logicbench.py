@@ -119,3 +119,47 @@ def test_main_without_a_folder_fails(monkeypatch):
 def test_results_path_missing_fails():
     with pytest.raises(harness.HarnessError):
         harness.write_result(None, {"case": "x", "passed": True, "checks": []})
+
+
+# MODEL BENCH BOOKKEEPING
+@pytest.fixture(scope="module")
+def synthetic():
+    model = pytest.importorskip("batwire.model")
+    return model, model.load_corner(logicbench.SYNTHETIC_DATA)
+
+
+def test_skew_folded_into_the_delay_tables_moves_edges_by_the_skew(synthetic):
+    model, corner = synthetic
+    from batwire import modelbench
+    skew = 37e-12
+    with_skew = model.Link(corner, harness.FULL_UI, skews=[skew] + [0.0] * 15)
+    folded = model.Link(modelbench.skewed(corner, skew), harness.FULL_UI)
+    for half in (0, 1):
+        assert with_skew.cka_edges(0, 5, 3, 20, half)[0] == pytest.approx(folded.cka_edges(0, 5, 3, 20, half)[0])
+        assert with_skew.cka_edges(0, 5, 3, 20, half)[1] == pytest.approx(folded.cka_edges(0, 5, 3, 20, half)[1])
+    assert modelbench.skewed(corner, skew).threshold_a == pytest.approx(corner.threshold_a)
+
+
+def test_stored_codes_map_field_by_field(synthetic):
+    from batwire import modelbench
+    codes = modelbench.as_codes({"code": 41, "half": 1, "trim_a": 3, "trim_b": 29, "slip": 5, "fifo_offset": 2,
+                                 "clipped": 0})
+    assert (codes.code, codes.half, codes.trim_a, codes.trim_b) == (41, True, 3, 29)
+
+
+def test_half_rate_bits_are_shared_over_every_bit(synthetic):
+    model, corner = synthetic
+    from batwire import modelbench
+    stored = [{"code": 24, "half": 1, "trim_a": 16, "trim_b": 16}] * 16
+    errors, bits, assumed = modelbench.half_rate(corner, [0.0] * 16, stored, total=1600)
+    assert bits == 1600
+    assert errors >= 0
+    assert assumed["noise_rms"] == corner.noise_rms
+
+
+def test_model_bench_outside_signoff_fails(monkeypatch, capsys):
+    from batwire import modelbench
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert modelbench.main() == 1
+    assert "cpu_seconds = " in capsys.readouterr().out

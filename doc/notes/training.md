@@ -84,7 +84,7 @@ The logic bench was run once on the harness of commit 199cf7c with the RTL of co
 | rclk_phase_00 to rclk_phase_75 | 24.0 to 25.1 | miss | 2 Gb/s done and aligned at every phase, 1 Gb/s fail code 3 on bit 1 |
 | smallest_step | 5.5 | miss | 2 Gb/s fail code 4 on bit 5, side b |
 
-The whole bench took 351 CPU seconds against a budget of 120, with most runs ending early at a failure. In delay_0 the cocotb profile puts about half of the run in Python, and the model's `decide_all` is the largest part of that. A Verilog-only run of the same RTL with all 16 word paths clocked (not kept) took 3.5 s for 6 us of simulated time, so Icarus alone costs about 2.3 ms a word clock, against about 1.5 ms for the harness and the model together. Both rates from reset come to about 4000 word clocks, so Icarus alone spends about 9 s on one training of both rates, and the eight insertion delays alone would exceed the budget with a harness that cost nothing.
+The whole bench took 351 CPU seconds against a budget of 120, with most runs ending early at a failure. In delay_0 the cocotb profile puts about half of the run in Python, and the model's `decide_all` is the largest part of that. A Verilog-only run of the same RTL with all 16 word paths clocked (not kept) took 3.5 s for 6 us of simulated time, so Icarus alone costs about 2.3 ms a word clock, against about 1.5 ms for the harness and the model together. Both rates from reset come to about 4000 word clocks, so Icarus alone spends about 9 s on one training of both rates, and the twelve runs that train both rates would take about 110 s with a harness that cost nothing.
 
 The model bench was run once at the typical corner (`signoff sim signoff/batwire.toml model --corner tt_25C_1v80`). The characterisation finished, and the RTL then failed the 2 Gb/s training with fail code 4 on bit 0, side a, so no model figure was printed and the bench exited with 1 after 179 CPU seconds. The lane bench takes its codes from `trained_bit0`, so it cannot run at that corner either until the training passes.
 
