@@ -33,7 +33,6 @@ module bw_train #(
   output logic         rx_valid,
   output logic [15:0]  frame_window,
   output logic         count_enable,   // ERRORS may count
-  output logic         training,
   output logic         store,          // write trained_codes into CODES[rate]
   output logic [367:0] trained_codes,
   output logic [17:0]  status
@@ -43,6 +42,7 @@ module bw_train #(
   localparam int DIV_RESET_CYCLES = 16;
   localparam int DISCARD          = 8;
   localparam int MODE_DISCARD     = 16;   // sideband, TX pipeline and link on top of the discard
+  localparam int JUMP_DISCARD     = 16;   // first measurement after a code jump
   localparam int COUNT            = 8;
   localparam int CAL_COUNT        = 4;    // 16 decisions of each SA
   localparam int COARSE_CODES     = 16;
@@ -50,6 +50,12 @@ module bw_train #(
   localparam int FINE_MARGIN      = 4;
   localparam int FRAME_HOLD       = 8;
   localparam int SETTLE           = 8;
+
+  // The SA checks span 14 bits, so after a code change their first counted
+  // word can still hold old-code bits from 1.75 words back, which lands past
+  // the discard of 8 at the longest latency. A jump of many codes can cross a
+  // UI, where those bits make errors that the new code does not, so the first
+  // measurement after a jump discards 16 instead.
 
   // Fine timing reaches the erroring coarse codes on either side of the
   // candidate, one code past the three that would otherwise be scanned,
@@ -97,7 +103,7 @@ module bw_train #(
   // STATES
   typedef enum logic [3:0] {
     ST_IDLE, ST_DIV_RESET, ST_WAIT_WORDS, ST_CAL, ST_COARSE, ST_VERTICAL,
-    ST_FINE, ST_FRAME, ST_SETTLE, ST_STORE, ST_DONE, ST_FAIL
+    ST_FINE, ST_FRAME, ST_FINE_RESULT, ST_STORE, ST_DONE, ST_FAIL
   } state_t;
 
   typedef enum logic [1:0] {
@@ -107,6 +113,11 @@ module bw_train #(
   typedef enum logic [1:0] {
     V_CHECK, V_UP, V_DOWN
   } vertical_t;
+
+  // Every trim changes at one place, by one of these actions
+  typedef enum logic [2:0] {
+    TRIM_HOLD, TRIM_MID, TRIM_LOAD, TRIM_CAL, TRIM_TRIAL, TRIM_CENTRE
+  } trim_action_t;
 
   state_t     state;
   measure_t   measure;
@@ -126,6 +137,7 @@ module bw_train #(
   logic [1:0] word_phase;
   logic       check_settled;
   logic [4:0] check_wait;
+  logic       training;
 
   // WORKING CODE SET
   logic [5:0] code     [16];
@@ -182,21 +194,20 @@ module bw_train #(
 
   assign measured = measure == M_DONE;
 
-  always_comb begin
-    for (int i = 0; i < 16; i++) begin
-      no_words[i] = active[i] && acc_words[i] == 4'd0;
-      {errs[i][1], errs[i][0]} = acc_err[i];
-      for (int s = 0; s < 2; s++)
-        wants_higher[i][s] = ({acc_ones[i][s], 1'b0} > {1'b0, acc_words[i], 2'b00}) == TRIM_RAISES_THRESHOLD;
-    end
-  end
+  // Per-element results are continuous assignments, which simulate far
+  // faster than loops that any one element's change would rerun.
+  for (genvar i = 0; i < 16; i++) begin : g_result
+    assign no_words[i] = active[i] && acc_words[i] == 4'd0;
+    assign errs[i][0]  = acc_err[i][0];
+    assign errs[i][1]  = acc_err[i][1];
 
-  // Window samples are taken on the cycle that a scan measurement completes
-  always_comb begin
-    window_sample = '0;
-    if (measured && (state == ST_COARSE || state == ST_FINE))
-      for (int i = 0; i < 16; i++)
-        window_sample[i] = active[i] && (state == ST_COARSE || index <= 7'(fine_high[i] - fine_low[i]));
+    for (genvar s = 0; s < 2; s++) begin : g_side
+      assign wants_higher[i][s] = ({1'b0, acc_ones[i][s], 1'b0} > {1'b0, acc_words[i], 2'b00}) == TRIM_RAISES_THRESHOLD;
+    end
+
+    // Window samples are taken on the cycle that a scan measurement completes
+    assign window_sample[i] = measured && active[i]
+                              && (state == ST_COARSE || (state == ST_FINE && index <= 7'(fine_high[i] - fine_low[i])));
   end
 
   // LOWEST SET BIT
@@ -211,11 +222,9 @@ module bw_train #(
   logic [15:0] cal_fail_a;
   logic [15:0] cal_fail_b;
 
-  always_comb begin
-    for (int i = 0; i < 16; i++) begin
-      cal_fail_a[i] = (trim[i][0] == 5'd31 && wants_higher[i][0]) || (trim[i][0] == 5'd0 && !wants_higher[i][0]);
-      cal_fail_b[i] = (trim[i][1] == 5'd31 && wants_higher[i][1]) || (trim[i][1] == 5'd0 && !wants_higher[i][1]);
-    end
+  for (genvar i = 0; i < 16; i++) begin : g_cal_fail
+    assign cal_fail_a[i] = (trim[i][0] == 5'd31 && wants_higher[i][0]) || (trim[i][0] == 5'd0 && !wants_higher[i][0]);
+    assign cal_fail_b[i] = (trim[i][1] == 5'd31 && wants_higher[i][1]) || (trim[i][1] == 5'd0 && !wants_higher[i][1]);
   end
 
   // VERTICAL SEARCH
@@ -228,21 +237,57 @@ module bw_train #(
 
   assign search_step = 5'd16 >> index[2:0];
 
+  assign vertical_err_a = active & {acc_err[15][0], acc_err[14][0], acc_err[13][0], acc_err[12][0],
+                                     acc_err[11][0], acc_err[10][0], acc_err[9][0], acc_err[8][0],
+                                     acc_err[7][0], acc_err[6][0], acc_err[5][0], acc_err[4][0],
+                                     acc_err[3][0], acc_err[2][0], acc_err[1][0], acc_err[0][0]};
+  assign vertical_err_b = active & {acc_err[15][1], acc_err[14][1], acc_err[13][1], acc_err[12][1],
+                                     acc_err[11][1], acc_err[10][1], acc_err[9][1], acc_err[8][1],
+                                     acc_err[7][1], acc_err[6][1], acc_err[5][1], acc_err[4][1],
+                                     acc_err[3][1], acc_err[2][1], acc_err[1][1], acc_err[0][1]};
+
+  // One trial adder per SA. The step and its direction are common to all SAs:
+  // 16 up after the start check, 16 down after the last upward step, and
+  // otherwise the next smaller step in the current direction.
+  logic       search_last;
+  logic       trial_down;
+  logic [5:0] trial_operand;
+  logic [4:0] good_next   [16][2];
+  logic [4:0] trial_start [16][2];
+  logic [4:0] trial       [16][2];
+
+  assign search_last = index == 7'(SEARCH_STEPS - 1);
+
+  function automatic logic [4:0] clamp_trial(input logic [5:0] sum, input logic down);
+    if (sum > 6'd31)
+      clamp_trial = down ? 5'd0 : 5'd31;
+    else
+      clamp_trial = 5'(sum);
+  endfunction
+
   always_comb begin
-    for (int i = 0; i < 16; i++) begin
-      vertical_err_a[i] = active[i] && errs[i][0];
-      vertical_err_b[i] = active[i] && errs[i][1];
+    logic [4:0] trial_step;
+
+    if (vertical == V_CHECK) begin
+      trial_step = 5'd16;
+      trial_down = 1'b0;
+    end else if (vertical == V_UP && search_last) begin
+      trial_step = 5'd16;
+      trial_down = 1'b1;
+    end else begin
+      trial_step = search_step >> 1;
+      trial_down = vertical == V_DOWN;
     end
+    trial_operand = trial_down ? -{1'b0, trial_step} : {1'b0, trial_step};
   end
 
-  function automatic logic [4:0] search_trial(input logic [4:0] start, input logic [4:0] step, input logic down);
-    logic [5:0] sum;
-    sum = {1'b0, start} + {1'b0, step};
-    if (down)
-      search_trial = (start < step) ? 5'd0 : start - step;
-    else
-      search_trial = sum[5] ? 5'd31 : sum[4:0];
-  endfunction
+  for (genvar i = 0; i < 16; i++) begin : g_trial
+    for (genvar s = 0; s < 2; s++) begin : g_side
+      assign good_next[i][s]   = (vertical == V_CHECK || !errs[i][s]) ? trim[i][s] : good[i][s];
+      assign trial_start[i][s] = (vertical == V_UP && search_last) ? base[i][s] : good_next[i][s];
+      assign trial[i][s]       = clamp_trial({1'b0, trial_start[i][s]} + trial_operand, trial_down);
+    end
+  end
 
   // FIRST FAILING BIT AND SIDE
   // Bits are taken in ascending order, and SA a before SA b within a bit.
@@ -261,15 +306,13 @@ module bw_train #(
         first_pair = {!side_a[i], 4'(i)};
   endfunction
 
-  always_comb begin
-    open_bits       = needs_rescan | (active & ~window_found);
-    first_unstarted = first_set(~started);
-    first_no_words  = first_set(no_words);
-    first_unframed  = first_set(~frame_found);
-    first_open      = first_set(open_bits);
-    first_cal       = first_pair(cal_fail_a, cal_fail_b);
-    first_vertical  = first_pair(vertical_err_a, vertical_err_b);
-  end
+  assign open_bits       = needs_rescan | (active & ~window_found);
+  assign first_unstarted = first_set(~started);
+  assign first_no_words  = first_set(no_words);
+  assign first_unframed  = first_set(~frame_found);
+  assign first_open      = first_set(open_bits);
+  assign first_cal       = first_pair(cal_fail_a, cal_fail_b);
+  assign first_vertical  = first_pair(vertical_err_a, vertical_err_b);
 
   // FRAMING OFFSETS
   // Each bit's raw offset puts pattern word 0 on word phase 0. One rotation,
@@ -306,8 +349,17 @@ module bw_train #(
 
   assign frame_window = 16'({FRAME_PATTERN, FRAME_PATTERN} >> index[5:3]);
 
+  // Calibration decides the trim bit index - 1 and sets the one below it
+  logic [4:0] cal_test;
+  logic [4:0] cal_next;
+
+  assign cal_test = 5'(6'd1 << (index - 7'd1));
+  assign cal_next = (index >= 7'd2) ? 5'(6'd1 << (index - 7'd2)) : 5'd0;
+
   // SEQUENCER
   always_ff @(posedge clk) begin
+    trim_action_t trim_action;
+
     if (!rst_n) begin
       state          <= ST_IDLE;
       measure        <= M_IDLE;
@@ -359,6 +411,7 @@ module bw_train #(
         end
       end
     end else begin
+      trim_action  = TRIM_HOLD;
       word_phase   <= word_phase + 2'd1;
       store        <= 1'b0;
       window_clear <= 1'b0;
@@ -415,14 +468,12 @@ module bw_train #(
       // SEQUENCE
       case (state)
         ST_IDLE, ST_DONE, ST_FAIL: begin
-          if (!training)
-            sb_mode <= check ? MODE_PRBS : MODE_USER;
+          sb_mode <= check ? MODE_PRBS : MODE_USER;
           if (override) begin
+            trim_action = TRIM_LOAD;
             for (int i = 0; i < 16; i++) begin
               code[i]       <= stored_codes[23*i +: 6];
               half[i]       <= stored_codes[23*i + 6];
-              trim[i][0]    <= stored_codes[23*i + 7 +: 5];
-              trim[i][1]    <= stored_codes[23*i + 12 +: 5];
               slip_bit[i]   <= stored_codes[23*i + 17 +: 3];
               offset_bit[i] <= stored_codes[23*i + 20 +: 2];
               clipped[i][0] <= stored_codes[23*i + 22];
@@ -442,17 +493,15 @@ module bw_train #(
 
         ST_WAIT_WORDS: begin
           if (&started) begin
-            state    <= ST_CAL;
-            step     <= STEP_CAL;
-            step_timer <= '0;
-            cal      <= 1'b1;
-            index    <= 7'd5;
-            measure  <= M_DISCARD;
-            counter  <= 5'(DISCARD);
+            state          <= ST_CAL;
+            step           <= STEP_CAL;
+            step_timer     <= '0;
+            cal            <= 1'b1;
+            index          <= 7'd5;
+            measure        <= M_DISCARD;
+            counter        <= 5'(DISCARD);
             measure_length <= 5'(CAL_COUNT);
-            for (int i = 0; i < 16; i++)
-              for (int s = 0; s < 2; s++)
-                trim[i][s] <= 5'd16;
+            trim_action    = TRIM_MID;
           end else if (step_timer == timeout(STEP_START) - 13'd1) begin
             state     <= ST_FAIL;
             failed    <= 1'b1;
@@ -469,12 +518,7 @@ module bw_train #(
               fail_code <= FAIL_STROBE;
               fail_bit  <= first_no_words;
             end else if (index != 7'd0) begin
-              for (int i = 0; i < 16; i++)
-                for (int s = 0; s < 2; s++) begin
-                  trim[i][s][index - 7'd1] <= wants_higher[i][s];
-                  if (index != 7'd1)
-                    trim[i][s][index - 7'd2] <= 1'b1;
-                end
+              trim_action = TRIM_CAL;
               index   <= index - 7'd1;
               measure <= M_DISCARD;
               counter <= 5'(DISCARD);
@@ -549,7 +593,7 @@ module bw_train #(
             active  <= active & window_found;
             index   <= 7'd1;
             measure <= M_DISCARD;
-            counter <= 5'(DISCARD);
+            counter <= 5'(JUMP_DISCARD);
           end else if (measured) begin
             case (vertical)
               V_CHECK: begin
@@ -574,39 +618,34 @@ module bw_train #(
                       if (active[i]) begin
                         base[i][s] <= trim[i][s];
                         good[i][s] <= trim[i][s];
-                        trim[i][s] <= search_trial(trim[i][s], 5'd16, 1'b0);
                       end
+                  trim_action = TRIM_TRIAL;
                 end
               end
 
               default: begin
-                logic [4:0] good_next;
-                logic       down;
-
-                down = vertical == V_DOWN;
                 for (int i = 0; i < 16; i++)
                   for (int s = 0; s < 2; s++)
                     if (active[i]) begin
-                      good_next = errs[i][s] ? good[i][s] : trim[i][s];
-
-                      if (index != 7'(SEARCH_STEPS - 1)) begin
-                        good[i][s] <= good_next;
-                        trim[i][s] <= search_trial(good_next, search_step >> 1, down);
-                      end else if (!down) begin
-                        upper[i][s] <= good_next;
+                      if (!search_last) begin
+                        good[i][s] <= good_next[i][s];
+                      end else if (vertical == V_UP) begin
+                        upper[i][s] <= good_next[i][s];
                         good[i][s]  <= base[i][s];
-                        trim[i][s]  <= search_trial(base[i][s], 5'd16, 1'b1);
                       end else begin
-                        trim[i][s]    <= 5'(({1'b0, upper[i][s]} + {1'b0, good_next}) >> 1);
-                        clipped[i][s] <= upper[i][s] == 5'd31 || good_next == 5'd0;
+                        clipped[i][s] <= upper[i][s] == 5'd31 || good_next[i][s] == 5'd0;
                       end
                     end
+                if (search_last && vertical == V_DOWN)
+                  trim_action = TRIM_CENTRE;
+                else
+                  trim_action = TRIM_TRIAL;
 
-                if (index != 7'(SEARCH_STEPS - 1)) begin
+                if (!search_last) begin
                   index   <= index + 7'd1;
                   measure <= M_DISCARD;
                   counter <= 5'(DISCARD);
-                end else if (!down) begin
+                end else if (vertical == V_UP) begin
                   vertical <= V_DOWN;
                   index    <= 7'd0;
                   measure  <= M_DISCARD;
@@ -619,7 +658,7 @@ module bw_train #(
                   index        <= '0;
                   window_clear <= 1'b1;
                   measure      <= M_DISCARD;
-                  counter      <= 5'(DISCARD);
+                  counter      <= 5'(JUMP_DISCARD);
                   last_index   <= '0;
                   for (int i = 0; i < 16; i++)
                     if (active[i])
@@ -651,14 +690,14 @@ module bw_train #(
                 if (active[i] && code[i] < fine_high[i])
                   code[i] <= code[i] + 6'd1;
             end else begin
-              state <= ST_SETTLE;
+              state <= ST_FINE_RESULT;
               index <= '0;
             end
           end
         end
 
         // Takes the fine result, after the trackers saw the last code
-        ST_SETTLE: begin
+        ST_FINE_RESULT: begin
           for (int i = 0; i < 16; i++)
             if (active[i] && window_found[i])
               code[i] <= 6'(({1'b0, window_low[i]} + {1'b0, window_high[i]}) >> 1);
@@ -678,7 +717,7 @@ module bw_train #(
             index        <= '0;
             window_clear <= 1'b1;
             measure      <= M_DISCARD;
-            counter      <= 5'(DISCARD);
+            counter      <= 5'(JUMP_DISCARD);
             for (int i = 0; i < 16; i++)
               if (open_bits[i]) begin
                 code[i] <= '0;
@@ -777,12 +816,23 @@ module bw_train #(
           half[i]       <= rate;
           slip_bit[i]   <= '0;
           offset_bit[i] <= '0;
-          for (int s = 0; s < 2; s++) begin
-            trim[i][s]    <= 5'd16;
+          for (int s = 0; s < 2; s++)
             clipped[i][s] <= 1'b0;
-          end
         end
+        trim_action = TRIM_MID;
       end
+
+      // TRIM UPDATE
+      for (int i = 0; i < 16; i++)
+        for (int s = 0; s < 2; s++)
+          case (trim_action)
+            TRIM_MID:    trim[i][s] <= 5'd16;
+            TRIM_LOAD:   trim[i][s] <= stored_codes[23*i + 7 + 5*s +: 5];
+            TRIM_CAL:    trim[i][s] <= (trim[i][s] & ~cal_test) | (wants_higher[i][s] ? cal_test : 5'd0) | cal_next;
+            TRIM_TRIAL:  if (active[i]) trim[i][s] <= trial[i][s];
+            TRIM_CENTRE: if (active[i]) trim[i][s] <= 5'(({1'b0, upper[i][s]} + {1'b0, good_next[i][s]}) >> 1);
+            default: ;
+          endcase
     end
   end
 
