@@ -1,6 +1,6 @@
 # Logic design notes
 
-The logic of the slice is synthesisable SystemVerilog in rtl/, one module a file. bw_tx makes the words that mux8 serialises, and bw_rx turns each DQ bit's demultiplexed words into framed data on `rclk` and trains the receiver. The two tops keep the ports of the boundary note, and the link model drives them through cocotb.
+The logic of the slice is synthesisable SystemVerilog in rtl/, one module a file. bw_tx makes the words that mux8 serialises, and bw_rx turns each DQ bit's demultiplexed words into framed data on `rclk` and trains the receiver. The link model drives both tops through cocotb, with the words and controls that the boundary note describes.
 
 | Module | Clock | Contents |
 |---|---|---|
@@ -13,6 +13,28 @@ The logic of the slice is synthesisable SystemVerilog in rtl/, one module a file
 | bw_window | `rclk` | widest error-free run of a scan that errors bound on both sides |
 | bw_train | `rclk` | sequencer, measurement engine, working code set |
 | bw_sync, bw_reset_sync | any | two-flop synchroniser, reset synchroniser |
+
+| Top | Port | Width | Direction | Meaning |
+|---|---|---|---|---|
+| bw_tx | `tx_clk` | 1 | in | word clock |
+| | `tx_uclk` | 1 | in | user clock, rising with every second `tx_clk` rising edge |
+| | `rst_n` | 1 | in | synchronous to `tx_clk` |
+| | `sb_mode` | 2 | in | pattern request from the sideband, already delayed |
+| | `user_data` | 256 | in | DQ bit i at [16i+15:16i], bit 16i sent first |
+| | `tx_word` | 128 | out | DQ bit i at [8i+7:8i], bit 8i sent first |
+| bw_rx | `rclk` | 1 | in | word clock at an arbitrary phase |
+| | `rst_n` | 1 | in | synchronous to `rclk` |
+| | `wclk` | 16 | in | each bit's ck4 |
+| | `rx_word` | 128 | in | bit i at [8i+7:8i], captured on the rising edge of `wclk[i]` |
+| | `dly_code`, `dly_half` | 96, 16 | out | delay code and `half` of each bit |
+| | `trim_a`, `trim_b` | 80, 80 | out | trims of each bit, 16 at mid-range |
+| | `cal`, `fe_en`, `div_rst` | 1 each | out | shared controls |
+| | `sb_mode` | 2 | out | pattern request to the TX |
+| | `rx_data`, `rx_valid` | 128, 1 | out | framed words on `rclk`, and all 16 bits aligned |
+| | `reg_addr`, `reg_write`, `reg_wdata` | 8, 1, 32 | in | register port on `rclk` |
+| | `reg_rdata` | 32 | out | combinational read of `reg_addr` |
+
+Every output of bw_rx except `reg_rdata` comes from a register on `rclk`.
 
 ## Transmit side
 
@@ -29,7 +51,7 @@ The user registers capture `user_data` on `tx_uclk`. Both clocks rise together, 
 
 Each bit's words are captured on the rising edge of its own `wclk` into a 4-word FIFO. The write side is reset from `div_rst` through a reset synchroniser in the `wclk` domain, so it is held at once and released on the second strobe edge. The write pointer crosses into `rclk` in Gray code through two flip-flops. The read pointer starts on the first pointer change and then advances on every `rclk` edge without looking at the synchroniser again. Because `rclk` is locked in frequency to the strobe, a late synchroniser sample can then never repeat or drop a word. A word counts as arrived when the synchronised pointer has moved, and a bit whose strobe stops delivers no arrived words even though its read pointer keeps running.
 
-Each word is read 2 to 3 word clocks after it was written. Training starts every bit at code 0, the shortest strobe delay, so later codes move the writes later and only close that gap. A move of 3 ns (0.75 word clocks at 2 Gb/s, more than the delay line's range with `half` set) still leaves 1.25 word clocks between a write and its read.
+Each word is read 2 to 3 word clocks after it was written. Training starts every bit at code 0, the shortest strobe delay, so later codes move the writes later and only close that gap. The delay line's range with `half` set is 2150 ps at tt (dline bench), 0.54 word clocks at 2 Gb/s, and a move of 3 ns would still leave 1.25 word clocks between a write and its read.
 
 The read offset delays the FIFO output by 0 to 3 words in four history registers. We placed it behind the FIFO because a 4-word FIFO read at an arbitrary `rclk` phase has only two read distances that are safe at every phase, and an offset in its read pointer would read a word while it is overwritten. The bit slip then takes 8 consecutive bits from the pair of the offset word and the one before it.
 
@@ -124,9 +146,11 @@ tests/test_rtl.py runs on Icarus 13, with cocotb 2.1 for the benches that drive 
 | TX words | each DQ bit's stream equals measure.prbs7 from its seed, gearbox order, pattern word 0 in a low-byte slot |
 | checker | planted flips, stuck-low and stuck-high streams, each side stuck alone in both orders, saturation |
 | FIFO | words in order, none repeated or dropped, at seven strobe phases against `rclk` (0 to 3.99 ns of 4 ns) and after the strobe moves 2.2 ns later |
-| training | a word-level link at 2 Gb/s (one bit needs the rescan) and at 1 Gb/s, an SA offset of 150 mV (code 1, bit 7, SA b), a bit with no strobe (code 2) |
+| training | a word-level link at 2 Gb/s (one bit needs the rescan) and at 1 Gb/s, an SA offset of 150 mV (code 1, bit 7, SA b), a bit with no strobe (code 2), a line stuck high outside calibration (code 3 in the rescan) |
 | after training | ERRORS stay 0 on a clean link, count one stuck bit alone and clear on a write, override drives CODES to the pins |
 | synthesis | Yosys read_slang and synth of bw_tx and bw_rx with no latch |
+
+Fail codes 4, 5 and 6 are not reached by any test. Code 4 needs an SA that was error-free at every coarse code of its candidate and errs at the centre, and a time-out needs a step that runs past its own count, which only a fault in the sequencer can cause.
 
 The tests' link stands in for the model only to exercise the sequencer. Each bit samples its stream at a phase set by its code (12 ps steps, 6 ps on bit 5, 32 ps with `half`), decides at random within 0.15 UI of a crossing, and slices at a threshold of 7 mV a trim step against its SA offsets (within 40 mV) and its eye centre (within 15 mV) with a 60 mV eye. Codes, trims and `cal` reach the decisions 3 words after they change. With 9 words the 2 Gb/s training fails, so the test does see a latency beyond the discard. The sequencer meets the real pipeline only in the logic bench around the link model, which was not run here. No gate-level simulation was run.
 
