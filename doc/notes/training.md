@@ -63,35 +63,39 @@ The eye-centre case shifts the data rather than the SA offsets, because calibrat
 
 ## Results
 
-The logic bench was run once on the harness of commit 199cf7c with the RTL of commit 1a228f8 and the typical corner's data (batwire/data/tt_25C_1v80.json), as `python3 -m batwire.logicbench build/logic --trace doc/training_trace.png`. Every figure below is from the RTL on the link model, not from transistors. It printed `failures = 15`, `cal_failures_reported = 1` and `reset_unknown_outputs = 0`.
+The logic bench was run once through signoff (`signoff sim signoff/batwire.toml logic`) on commit 2596151, which holds the RTL of commit 8969c8c, with the typical corner's data (batwire/data/tt_25C_1v80.json). Every figure below is from the RTL on the link model, not from transistors. It printed `failures = 17`, `cal_failures_reported = 1` and `reset_unknown_outputs = 0`.
 
 | Run | CPU (s) | Result | Seen |
 |---|---|---|---|
-| delay_0 | 21.3 | miss | 2 Gb/s done with user data aligned on all 16 bits, 1 Gb/s fail code 3 on bit 7 |
-| delay_1 | 22.8 | miss | as delay_0, 1 Gb/s fail code 3 on bit 7 |
-| delay_2 | 26.4 | miss | as delay_0, 1 Gb/s fail code 3 on bit 1 |
-| delay_3 | 28.6 | miss | as delay_0, 1 Gb/s fail code 3 on bit 9 |
-| delay_4 | 17.3 | miss | 2 Gb/s fail code 3 on bit 5 |
-| delay_5 | 28.6 | miss | 2 Gb/s done with 3 bit errors in 384 user bits on each of bits 8 and 10, 1 Gb/s fail code 3 on bit 3 |
-| delay_6 | 27.8 | miss | as delay_0, 1 Gb/s fail code 3 on bit 5 |
-| delay_7 | 13.5 | miss | 2 Gb/s fail code 3 on bit 4 |
-| offset_beyond_trim | 3.0 | pass | fail code 1 with bit 9 and side b, the other 31 SAs within 7.5 mV of cancelling their offsets |
-| no_strobe | 2.7 | pass | fail code 2 |
-| eye_centre_offset | 8.0 | miss | 2 Gb/s fail code 3 on bit 0 |
-| tall_eye | 14.8 | pass | clipped in STATUS and on all 16 bits in CODES |
-| split_eye | 5.6 | miss | 2 Gb/s fail code 4 on bit 4, side b |
-| stuck_bits | 23.5 | pass | 3512 errors on bit 3 (low) and 3656 on bit 12 (high), none on the others |
-| rclk_phase_00 to rclk_phase_75 | 24.0 to 25.1 | miss | 2 Gb/s done and aligned at every phase, 1 Gb/s fail code 3 on bit 1 |
-| smallest_step | 5.5 | miss | 2 Gb/s fail code 4 on bit 5, side b |
+| delay_0 | 15.1 | miss | 2 Gb/s fail code 3 on bit 15 |
+| delay_1 | 22.2 | miss | 2 Gb/s done, but 8, 22 and 4 bit errors in 384 user bits on bits 0, 1 and 11, and 1 Gb/s fail code 3 on bit 4 |
+| delay_2 | 22.8 | miss | 2 Gb/s done with user data aligned on all 16 bits, 1 Gb/s fail code 3 on bit 2 |
+| delay_3 | 11.1 | miss | 2 Gb/s fail code 3 on bit 5 |
+| delay_4 | 20.3 | miss | as delay_2, 1 Gb/s fail code 3 on bit 4 |
+| delay_5 | 20.1 | miss | as delay_2, 1 Gb/s fail code 3 on bit 1 |
+| delay_6 | 17.8 | miss | 2 Gb/s done, but 5 bit errors in 384 user bits on bit 4, and 1 Gb/s fail code 3 on bit 4 |
+| delay_7 | 17.9 | miss | as delay_2, 1 Gb/s fail code 3 on bit 1 |
+| offset_beyond_trim | 2.3 | pass | fail code 1 with bit 9 and side b, the other 31 SAs within two trim steps of cancelling their offsets |
+| no_strobe | 2.0 | pass | fail code 2 |
+| eye_centre_offset | 6.3 | miss | 2 Gb/s fail code 3 on bit 0 |
+| tall_eye | 9.8 | miss | 2 Gb/s fail code 3 on bit 15 |
+| split_eye | 3.8 | miss | 2 Gb/s fail code 4 on bit 1, side a |
+| stuck_bits | 11.5 | miss | 2 Gb/s fail code 3 on bit 15, so no check ran |
+| rclk_phase_00 to rclk_phase_75 | 11.8 to 14.9 | miss | 2 Gb/s fail code 3 on bit 15 at every phase |
+| smallest_step | 4.2 | miss | 2 Gb/s fail code 4 on bit 5, side b |
 
-The whole bench took 351 CPU seconds against a budget of 120, with most runs ending early at a failure. In delay_0 the cocotb profile puts about half of the run in Python, and the model's `decide_all` is the largest part of that. A Verilog-only run of the same RTL with all 16 word paths clocked (not kept) took 3.5 s for 6 us of simulated time, so Icarus alone costs about 2.3 ms a word clock, against about 1.5 ms for the harness and the model together. Both rates from reset come to about 4000 word clocks, so Icarus alone spends about 9 s on one training of both rates, and the twelve runs that train both rates would take about 110 s with a harness that cost nothing.
+doc/training_trace.png is the trace of delay_0 from the earlier run with the RTL of commit 1a228f8, in which 2 Gb/s finished and 1 Gb/s failed with fail code 3 on bit 7. That run had also passed tall_eye (clipped in STATUS and on all 16 bits in CODES) and stuck_bits (3512 errors on bit 3, 3656 on bit 12, none on the others), and trained 2 Gb/s with aligned user data at most insertion delays and at every `rclk` phase.
+
+The whole bench took 240 CPU seconds against a budget of 120, with most runs ending early at a failure. In delay_2 the cocotb profile puts a little over half of the run in Python, and the model's `decide_all` is about a third of that. Icarus takes the rest. delay_2 ran 3315 word clocks in 22.8 s, about 7 ms each. Both rates from reset come to about 4000 word clocks, so the twelve runs that train both rates will need close to 300 s on their own once they pass, and the budget cannot be met by the harness alone.
 
 The model bench was run once at the typical corner (`signoff sim signoff/batwire.toml model --corner tt_25C_1v80`). The characterisation finished, and the RTL then failed the 2 Gb/s training with fail code 4 on bit 0, side a, so no model figure was printed and the bench exited with 1 after 179 CPU seconds. The lane bench takes its codes from `trained_bit0`, so it cannot run at that corner either until the training passes.
 
-Two behaviours of the RTL account for every training miss above:
+Two behaviours of the RTL account for the training misses above:
 
 - A fine-scan window is bounded only by errors inside the fine scan. With the corner's strobe jitter (26 ps rms against 15.4 ps steps) the edge codes err in one measurement and pass in the next, so a window whose coarse bounds erred can reach the fine scan's own end without an error and counts as open. A rerun of the model bench's training with a word logger on bit 0 (not kept) shows it: the coarse run 4 to 24 is bounded by errors at codes 0 and 28, yet the fine scan sees codes 4 to 27 clean and the bit goes to the rescan.
 - With `half` set the coarse points are 4 codes, about 160 ps, apart at the typical corner, which is wider than the closed band between two eyes (100 to 150 ps). A coarse run can then bridge two eyes. In the same rerun's rescan, bit 0's run 24 to 40 (640 ps, more than a UI) is taken as one eye, and the vertical step starts at code 32 inside the band (fail code 4 at 5.45 us). At 1 Gb/s, where `half` is always set and no rescan follows, the same sparse grid leaves runs that touch a range end, which gives fail code 3.
+
+A third behaviour was seen but not traced. In delay_1 and delay_6 the 2 Gb/s training ends with done, yet some bits then err on user data (up to 22 bit errors in 384), so their stored strobe lies close to an eye edge.
 
 A scratch run of delay_0 to delay_4 with the strobe jitter set to zero (the RTL of commit 578c157, not kept) trained 2 Gb/s with user data aligned at every delay and still failed 1 Gb/s with fail code 3, so the second behaviour does not need jitter.
 
