@@ -325,27 +325,26 @@ class Receiver:
 
     def advance(self, now, horizon, half_word, batch):
         bits = np.repeat(np.arange(self.bits)[:, None], LOOKAHEAD, axis=1)
+        offset = self.base + self.extra_delay
         for _ in range(16):
-            periods = np.array([state.period for state in self.state])[:, None] + np.arange(LOOKAHEAD)[None, :]
+            first = np.array([state.period for state in self.state])
+            periods = first[:, None] + np.arange(LOOKAHEAD)[None, :]
             entries = self.base + self.sampler.entries(bits, periods, 0)
             codes = self.per_bit("dly_code", entries, bits)
             halves = self.per_bit("dly_half", entries, bits)
             rise, fall = self.sampler.edges_both(bits, periods, codes, halves)
-            offset = self.base + self.extra_delay
             rise = rise.reshape(periods.shape) + offset
             fall = fall.reshape(periods.shape) + offset
-            taken = np.minimum(entries, now)
-            more = False
-            for bit, state in enumerate(self.state):
-                for k in range(LOOKAHEAD):
-                    if rise[bit, k] > horizon:
-                        break
-                    period = int(periods[bit, k])
-                    state.edges[period] = (rise[bit, k], fall[bit, k], codes[bit, k], halves[bit, k], taken[bit, k])
-                    self.count_edge(bit, state, period, rise[bit, k], now, half_word, batch)
-                else:
-                    more = True
-            if not more:
+            counted = np.cumprod(rise <= horizon, axis=1).sum(axis=1)
+            rows = [array.tolist() for array in (rise, fall, codes, halves, np.minimum(entries, now))]
+            for bit in np.flatnonzero(counted).tolist():
+                state = self.state[bit]
+                for k in range(int(counted[bit])):
+                    period = int(first[bit]) + k
+                    edge = tuple(row[bit][k] for row in rows)
+                    state.edges[period] = edge
+                    self.count_edge(bit, state, period, edge[0], now, half_word, batch)
+            if not (counted == LOOKAHEAD).any():
                 return
         raise HarnessError("strobe edges do not advance")
 
@@ -368,15 +367,10 @@ class Receiver:
 
     def stored_edges(self, bits, periods):
         """Edges kept from the batch that counted them, recomputed where a code or half changed since."""
-        count = bits.size
-        rise = np.empty(count)
-        fall = np.empty(count)
-        rise_codes = np.zeros(count, dtype=np.int64)
-        taken = np.full(count, np.inf)
-        for k in range(count):
-            stored = self.state[bits[k]].edges.get(int(periods[k]))
-            if stored is not None:
-                rise[k], fall[k], rise_codes[k], _, taken[k] = stored
+        missing = (np.inf, np.inf, 0, 0, np.inf)
+        stored = [self.state[bit].edges.get(period, missing) for bit, period in zip(bits.tolist(), periods.tolist())]
+        rise, fall, rise_codes, _, taken = (np.array(column) for column in zip(*stored))
+        rise_codes = rise_codes.astype(np.int64)
         fall_entries = self.base + self.sampler.entries(bits, periods, 1)
         stale = ~np.isfinite(taken)
         stale |= self.controls["dly_code"].changed(np.where(stale, 0.0, taken), fall_entries)
