@@ -37,14 +37,15 @@ def as_codes(stored):
 
 # TRAINING ON THE RTL
 def train(corner_path, folder):
-    """Both rates trained from reset by the RTL on the model; the run's record."""
+    """Both rates trained from reset by the RTL on the model; the run's record, passed or not."""
     folder.mkdir(parents=True, exist_ok=True)
     runner = logicbench.build(folder)
     record, _ = logicbench.run_case(runner, folder, "training", "train_corner", {}, corner_path, module="test_model")
-    if not record["passed"]:
-        failed = "; ".join(f"{c['name']} ({c['value']})" for c in record["checks"] if not c["passed"])
-        raise TrainingFailure(failed)
     return record
+
+
+def misses(record):
+    return "; ".join(f"{c['name']} ({c['value']})" for c in record["checks"] if not c["passed"])
 
 
 def lane_eye_height(corner, codes):
@@ -57,9 +58,13 @@ def lane_eye_height(corner, codes):
 
 
 def trained_bit0(setup):
-    """Corner data, bit 0's stored 2 Gb/s codes and the model's eye height at them; prints nothing."""
+    """Corner data, bit 0's stored 2 Gb/s codes and the model's eye height at them; prints nothing.
+
+    It needs the 2 Gb/s training only, so a 1 Gb/s failure still leaves the lane its codes."""
     corner, path = characterised(setup)
     record = train(path, setup.folder / "logic")
+    if "codes_2g" not in record["data"]:
+        raise TrainingFailure(misses(record))
     codes = as_codes(record["data"]["codes_2g"][0])
     return {"corner": corner, "codes": codes, "eye_height": lane_eye_height(corner, codes), "record": record}
 
@@ -116,8 +121,13 @@ def main():
     record = result["record"]
     data = record["data"]
     skews = data["skews"]
-    print(f"training_us = {data['training_us']:.3f}")
-    print(assumed(data["noise_rms"], data["jitter_rms"]))
+    complete = True
+    if "training_us" in data:
+        print(f"training_us = {data['training_us']:.3f}")
+        print(assumed(data["noise_rms"], data["jitter_rms"]))
+    else:
+        print(f"model bench: training_us not measured: {misses(record)}")
+        complete = False
 
     try:
         errors, worst, last = isolated_bits(corner, skews, data["codes_2g"])
@@ -127,24 +137,28 @@ def main():
         worst_bit, width = eye_widths(corner, skews, data["codes_2g"])
         print(f"eye_width_ui = {width['width_ui']:.3f}")
         print(f"    worst bit {worst_bit}, Q {width['q']:g}; " + assumed(width["noise_rms"], width["jitter_rms"]).strip())
-        errors, bits, noise = half_rate(corner, skews, data["codes_1g"])
-        print(f"half_rate_errors = {errors}")
-        print(f"half_rate_bits = {bits}")
-        print(assumed(noise["noise_rms"], noise["jitter_rms"]))
+        if "codes_1g" in data:
+            errors, bits, noise = half_rate(corner, skews, data["codes_1g"])
+            print(f"half_rate_errors = {errors}")
+            print(f"half_rate_bits = {bits}")
+            print(assumed(noise["noise_rms"], noise["jitter_rms"]))
+        else:
+            print("model bench: half_rate_errors and half_rate_bits not measured, no 1 Gb/s codes")
     except (ValueError, model.ModelDataError) as error:
         print(f"model bench: an estimate could not run: {error}")
         print(f"cpu_seconds = {cpu_seconds(start):.1f}")
         return 1
 
-    for rate, key, suffix in ((0, "codes_2g", ""), (1, "codes_1g", "_1g")):
+    for key, suffix in (("codes_2g", ""), ("codes_1g", "_1g")):
+        if key not in data:
+            continue
         codes = data[key][0]
         for name in ("code", "half", "trim_a", "trim_b"):
             print(f"bit0_{name}{suffix} = {int(codes[name])}")
     print(f"bit0_eye_height_mv = {result['eye_height'] * 1e3:.2f}")
     print("    noise-free, at bit 0's trained 2 Gb/s strobe over the transistor lane's pattern")
-
     print(f"cpu_seconds = {cpu_seconds(start):.1f}")
-    return 0
+    return 0 if complete and "codes_1g" in data else 1
 
 
 if __name__ == "__main__":

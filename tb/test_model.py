@@ -22,13 +22,15 @@ async def train_corner(dut):
     # Codes are read after both rates, so that no register access counts as training time.
     first = await bench.train(0, TRAINING_LIMIT)
     record.check("2 Gb/s training done", ok(first), describe(first))
+    second = None
     if ok(first):
         await bench.switch_rate()
         second = await bench.train(1, TRAINING_LIMIT)
         record.check("1 Gb/s training done", ok(second), describe(second))
         if ok(second):
             record.data["training_us"] = harness.training_time(bench.reset_release, bench.done_times)
-            record.data["codes_2g"] = await bench.read_codes(0)
+        record.data["codes_2g"] = await bench.read_codes(0)
+        if ok(second):
             record.data["codes_1g"] = await bench.read_codes(1)
     record.data.update(skews=skews, noise_rms=corner.noise_rms, jitter_rms=jitter)
     record.write(bench.trace)
