@@ -45,9 +45,11 @@ module bw_train #(
   localparam int JUMP_DISCARD     = 16;   // first measurement after a code jump
   localparam int COUNT            = 8;
   localparam int CAL_COUNT        = 4;    // 16 decisions of each SA
-  localparam int COARSE_CODES     = 16;
+  localparam int COARSE_CODES     = 16;   // every fourth code
+  localparam int HALF_COARSE      = 32;   // every second code, with half set
   localparam int SEARCH_STEPS     = 5;
-  localparam int FINE_MARGIN      = 4;
+  localparam int START_TRIES      = 3;
+  localparam logic [4:0] TRIM_SHIFT = 5'd8;   // about 58 mV at tt
   localparam int SETTLE           = 8;
 
   // The SA checks span 14 bits, so after a code change their first counted
@@ -56,9 +58,13 @@ module bw_train #(
   // UI, where those bits make errors that the new code does not, so the first
   // measurement after a jump discards 16 instead.
 
+  // With half set a step of four codes (about 160 ps at tt) is wider than
+  // the closed band between two eyes, and a coarse run could bridge it, so
+  // the coarse grid then takes every second code.
+
   // Fine timing reaches the erroring coarse codes on either side of the
-  // candidate, one code past the three that would otherwise be scanned,
-  // because an eye edge inside those three codes would leave the window open.
+  // candidate. Strobe jitter can let such a code pass in the fine scan, so
+  // both end codes count as errors there, as the coarse scan saw them.
 
   // STEP CODES
   localparam logic [3:0] STEP_IDLE     = 4'd0;
@@ -90,7 +96,7 @@ module bw_train #(
     case (step)
       STEP_START:    timeout = 13'd256;
       STEP_CAL:      timeout = 13'd256;
-      STEP_COARSE:   timeout = 13'd512;
+      STEP_COARSE:   timeout = 13'd1024;
       STEP_VERTICAL: timeout = 13'd512;
       STEP_FINE:     timeout = 13'd2048;
       STEP_RESCAN:   timeout = 13'd4095;
@@ -115,7 +121,7 @@ module bw_train #(
 
   // Every trim changes at one place, by one of these actions
   typedef enum logic [2:0] {
-    TRIM_HOLD, TRIM_MID, TRIM_LOAD, TRIM_CAL, TRIM_TRIAL, TRIM_CENTRE
+    TRIM_HOLD, TRIM_MID, TRIM_LOAD, TRIM_CAL, TRIM_TRIAL, TRIM_CENTRE, TRIM_SHIFT_UP, TRIM_SHIFT_DOWN
   } trim_action_t;
 
   state_t     state;
@@ -134,6 +140,8 @@ module bw_train #(
   logic [6:0] index;
   logic [6:0] last_index;
   logic [1:0] word_phase;
+  logic       half_grid;
+  logic [5:0] coarse_stride;
   logic       check_settled;
   logic [4:0] check_wait;
   logic       training;
@@ -148,6 +156,12 @@ module bw_train #(
 
   // PER-BIT TRAINING STATE
   logic [15:0] active;
+  logic [15:0] scan_bits;        // bits of this coarse step, over all trim passes
+  logic [15:0] coarse_clean;     // an error-free coarse code seen in this pass
+  logic [15:0] blind;            // no error-free coarse code at all
+  logic [1:0]  trim_pass;
+  logic [15:0] start_bad_a;
+  logic [15:0] start_bad_b;
   logic [15:0] needs_rescan;
   logic [4:0]  base     [16][2];
   logic [4:0]  good     [16][2];
@@ -165,8 +179,9 @@ module bw_train #(
   logic [3:0]  acc_words [16];
 
   // WINDOW TRACKERS
-  logic        window_clear;
+  logic [15:0] window_clear;
   logic [15:0] window_sample;
+  logic [15:0] window_ok;
   logic [15:0] window_found;
   logic [5:0]  window_low  [16];
   logic [5:0]  window_high [16];
@@ -175,9 +190,9 @@ module bw_train #(
     bw_window window (
       .clk      (clk),
       .rst_n    (rst_n),
-      .clear    (window_clear),
+      .clear    (window_clear[i]),
       .sample   (window_sample[i]),
-      .ok       (!acc_err_any[i]),
+      .ok       (window_ok[i]),
       .code     (code[i]),
       .found    (window_found[i]),
       .best_low (window_low[i]),
@@ -207,7 +222,13 @@ module bw_train #(
     // Window samples are taken on the cycle that a scan measurement completes
     assign window_sample[i] = measured && active[i]
                               && (state == ST_COARSE || (state == ST_FINE && index <= 7'(fine_high[i] - fine_low[i])));
+    assign window_ok[i]     = !acc_err_any[i] && !(state == ST_FINE && (index == 7'd0 || code[i] == fine_high[i]));
   end
+
+  // COARSE GRID
+  assign half_grid     = rescan || rate;
+  assign coarse_stride = half_grid ? 6'd2 : 6'd4;
+  assign blind         = active & ~coarse_clean & ~(window_sample & window_ok);
 
   // LOWEST SET BIT
   function automatic logic [3:0] first_set(input logic [15:0] mask);
@@ -244,6 +265,15 @@ module bw_train #(
                                      acc_err[11][1], acc_err[10][1], acc_err[9][1], acc_err[8][1],
                                      acc_err[7][1], acc_err[6][1], acc_err[5][1], acc_err[4][1],
                                      acc_err[3][1], acc_err[2][1], acc_err[1][1], acc_err[0][1]};
+
+  // Start check errors over its tries
+  logic [15:0] start_erring_a;
+  logic [15:0] start_erring_b;
+  logic [15:0] dropped;            // leaves vertical centring for the rescan
+
+  assign start_erring_a = vertical_err_a & (index == 7'd1 ? '1 : start_bad_a);
+  assign start_erring_b = vertical_err_b & (index == 7'd1 ? '1 : start_bad_b);
+  assign dropped        = (vertical == V_CHECK) ? start_erring_a | start_erring_b : '0;
 
   // One trial adder per SA. The step and its direction are common to all SAs:
   // 16 up after the start check, 16 down after the last upward step, and
@@ -311,7 +341,7 @@ module bw_train #(
   assign first_unframed  = first_set(~frame_found);
   assign first_open      = first_set(open_bits);
   assign first_cal       = first_pair(cal_fail_a, cal_fail_b);
-  assign first_vertical  = first_pair(vertical_err_a, vertical_err_b);
+  assign first_vertical  = first_pair(start_erring_a, start_erring_b);
 
   // FRAMING OFFSETS
   // Each bit's raw offset puts pattern word 0 on word phase 0. One rotation,
@@ -382,10 +412,15 @@ module bw_train #(
       sb_mode        <= MODE_USER;
       rx_valid       <= 1'b0;
       store          <= 1'b0;
-      window_clear   <= 1'b1;
+      window_clear   <= '1;
       check_settled  <= 1'b0;
       check_wait     <= '0;
       active         <= '0;
+      scan_bits      <= '0;
+      coarse_clean   <= '0;
+      trim_pass      <= '0;
+      start_bad_a    <= '0;
+      start_bad_b    <= '0;
       needs_rescan   <= '0;
       frame_found    <= '0;
       acc_err_any    <= '0;
@@ -413,7 +448,7 @@ module bw_train #(
       trim_action  = TRIM_HOLD;
       word_phase   <= word_phase + 2'd1;
       store        <= 1'b0;
-      window_clear <= 1'b0;
+      window_clear <= '0;
 
       // MEASUREMENT ENGINE
       case (measure)
@@ -536,9 +571,12 @@ module bw_train #(
               step_timer     <= '0;
               sb_mode        <= MODE_PRBS;
               active         <= '1;
+              scan_bits      <= '1;
+              coarse_clean   <= '0;
+              trim_pass      <= '0;
               needs_rescan   <= '0;
               index          <= '0;
-              window_clear   <= 1'b1;
+              window_clear   <= '1;
               measure        <= M_DISCARD;
               counter        <= 5'(MODE_DISCARD);
               measure_length <= 5'(COUNT);
@@ -552,25 +590,46 @@ module bw_train #(
         end
 
         ST_COARSE: begin
+          coarse_clean <= coarse_clean | (window_sample & window_ok);
+
           if (measured) begin
             if (|no_words) begin
               state     <= ST_FAIL;
               failed    <= 1'b1;
               fail_code <= FAIL_STROBE;
               fail_bit  <= first_no_words;
-            end else if (index != 7'(COARSE_CODES - 1)) begin
+            end else if (index != (half_grid ? 7'(HALF_COARSE - 1) : 7'(COARSE_CODES - 1))) begin
               index   <= index + 7'd1;
               measure <= M_DISCARD;
               counter <= 5'(DISCARD);
               for (int i = 0; i < 16; i++)
                 if (active[i])
-                  code[i] <= code[i] + 6'd4;
+                  code[i] <= code[i] + coarse_stride;
+            end else if (|blind && trim_pass != 2'd2) begin
+              // A bit that saw no error-free code at all slices outside its
+              // eye, so it scans again with its trims 8 codes up, then down.
+              trim_pass    <= trim_pass + 2'd1;
+              active       <= blind;
+              window_clear <= blind;
+              index        <= '0;
+              measure      <= M_DISCARD;
+              counter      <= 5'(JUMP_DISCARD);
+              if (!rescan)
+                step_timer <= '0;
+              for (int i = 0; i < 16; i++)
+                if (blind[i])
+                  code[i] <= '0;
+              if (trim_pass == 2'd0)
+                trim_action = TRIM_SHIFT_UP;
+              else
+                trim_action = TRIM_SHIFT_DOWN;
             end else begin
               // The window trackers take the last sample on this edge
               state    <= ST_VERTICAL;
               step     <= rescan ? STEP_RESCAN : STEP_VERTICAL;
               if (!rescan)
                 step_timer <= '0;
+              active   <= scan_bits;
               vertical <= V_CHECK;
               index    <= '0;
             end
@@ -585,8 +644,8 @@ module bw_train #(
                 needs_rescan[i] <= 1'b1;
               end else if (active[i]) begin
                 code[i]      <= 6'(({1'b0, window_low[i]} + {1'b0, window_high[i]}) >> 1);
-                fine_low[i]  <= (window_low[i] >= 6'(FINE_MARGIN)) ? window_low[i] - 6'(FINE_MARGIN) : 6'd0;
-                fine_high[i] <= (window_high[i] <= 6'(63 - FINE_MARGIN)) ? window_high[i] + 6'(FINE_MARGIN) : 6'd63;
+                fine_low[i]  <= (window_low[i] >= coarse_stride) ? window_low[i] - coarse_stride : 6'd0;
+                fine_high[i] <= (window_high[i] <= 6'd63 - coarse_stride) ? window_high[i] + coarse_stride : 6'd63;
               end
             end
             active  <= active & window_found;
@@ -601,13 +660,25 @@ module bw_train #(
                   failed    <= 1'b1;
                   fail_code <= FAIL_STROBE;
                   fail_bit  <= first_no_words;
-                end else if (|vertical_err_a || |vertical_err_b) begin
+                end else if ((|start_erring_a || |start_erring_b) && index != 7'(START_TRIES)) begin
+                  // A single coarse code at an eye edge passes or errs with
+                  // strobe jitter, so an SA fails only if every try errs.
+                  start_bad_a <= start_erring_a;
+                  start_bad_b <= start_erring_b;
+                  index       <= index + 7'd1;
+                  measure     <= M_DISCARD;
+                  counter     <= 5'(DISCARD);
+                end else if ((|start_erring_a || |start_erring_b) && (rescan || rate)) begin
                   state     <= ST_FAIL;
                   failed    <= 1'b1;
                   fail_code <= FAIL_VERTICAL;
                   fail_bit  <= first_vertical[3:0];
                   fail_side <= first_vertical[4];
                 end else begin
+                  // A candidate whose centre errs in every try lies at an
+                  // edge, not in an eye, so its bit goes to the rescan.
+                  needs_rescan <= needs_rescan | dropped;
+                  active       <= active & ~dropped;
                   vertical <= V_UP;
                   index    <= 7'd0;
                   measure  <= M_DISCARD;
@@ -655,7 +726,7 @@ module bw_train #(
                   if (!rescan)
                     step_timer <= '0;
                   index        <= '0;
-                  window_clear <= 1'b1;
+                  window_clear <= '1;
                   measure      <= M_DISCARD;
                   counter      <= 5'(JUMP_DISCARD);
                   last_index   <= '0;
@@ -712,9 +783,12 @@ module bw_train #(
             step         <= STEP_RESCAN;
             step_timer   <= '0;
             active       <= open_bits;
+            scan_bits    <= open_bits;
+            coarse_clean <= '0;
+            trim_pass    <= '0;
             needs_rescan <= '0;
             index        <= '0;
-            window_clear <= 1'b1;
+            window_clear <= '1;
             measure      <= M_DISCARD;
             counter      <= 5'(JUMP_DISCARD);
             for (int i = 0; i < 16; i++)
@@ -828,8 +902,10 @@ module bw_train #(
             TRIM_MID:    trim[i][s] <= 5'd16;
             TRIM_LOAD:   trim[i][s] <= stored_codes[23*i + 7 + 5*s +: 5];
             TRIM_CAL:    trim[i][s] <= (trim[i][s] & ~cal_test) | (wants_higher[i][s] ? cal_test : 5'd0) | cal_next;
-            TRIM_TRIAL:  if (active[i]) trim[i][s] <= trial[i][s];
+            TRIM_TRIAL:  if (active[i] && !dropped[i]) trim[i][s] <= trial[i][s];
             TRIM_CENTRE: if (active[i]) trim[i][s] <= 5'(({1'b0, upper[i][s]} + {1'b0, good_next[i][s]}) >> 1);
+            TRIM_SHIFT_UP:   if (blind[i]) trim[i][s] <= (base[i][s] > 5'd31 - TRIM_SHIFT) ? 5'd31 : base[i][s] + TRIM_SHIFT;
+            TRIM_SHIFT_DOWN: if (blind[i]) trim[i][s] <= (base[i][s] < TRIM_SHIFT) ? 5'd0 : base[i][s] - TRIM_SHIFT;
             default: ;
           endcase
     end
