@@ -49,7 +49,7 @@ module bw_train #(
   localparam int HALF_COARSE      = 32;   // every second code, with half set
   localparam int SEARCH_STEPS     = 5;
   localparam int START_TRIES      = 3;
-  localparam logic [4:0] TRIM_SHIFT = 5'd8;   // about 58 mV at tt
+  localparam int TRIM_SHIFT       = 8;    // about 58 mV at tt
   localparam int SETTLE           = 8;
 
   // The SA checks span 14 bits, so after a code change their first counted
@@ -121,7 +121,7 @@ module bw_train #(
 
   // Every trim changes at one place, by one of these actions
   typedef enum logic [2:0] {
-    TRIM_HOLD, TRIM_MID, TRIM_LOAD, TRIM_CAL, TRIM_TRIAL, TRIM_CENTRE, TRIM_SHIFT_UP, TRIM_SHIFT_DOWN
+    TRIM_HOLD, TRIM_MID, TRIM_LOAD, TRIM_CAL, TRIM_TRIAL, TRIM_CENTRE, TRIM_UP, TRIM_DOWN
   } trim_action_t;
 
   state_t     state;
@@ -140,8 +140,9 @@ module bw_train #(
   logic [6:0] index;
   logic [6:0] last_index;
   logic [1:0] word_phase;
-  logic       half_grid;
+  logic       half_pass;        // half set, so no rescan follows
   logic [5:0] coarse_stride;
+  logic [6:0] coarse_last;
   logic       check_settled;
   logic [4:0] check_wait;
   logic       training;
@@ -168,6 +169,8 @@ module bw_train #(
   logic [4:0]  upper    [16][2];
   logic [5:0]  fine_low [16];
   logic [5:0]  fine_high [16];
+  logic [15:0] low_bound;      // the fine scan starts on a coarse code that erred
+  logic [15:0] high_bound;
   logic [15:0] frame_found;
   logic [2:0]  frame_shift [16];
   logic [1:0]  frame_phase [16];
@@ -182,21 +185,32 @@ module bw_train #(
   logic [15:0] window_clear;
   logic [15:0] window_sample;
   logic [15:0] window_ok;
+  logic [15:0] window_last;
   logic [15:0] window_found;
   logic [5:0]  window_low  [16];
   logic [5:0]  window_high [16];
+  logic [15:0] edge_found;
+  logic [5:0]  edge_low  [16];
+  logic [5:0]  edge_high [16];
+  logic [15:0] candidate;
+  logic [5:0]  candidate_low  [16];
+  logic [5:0]  candidate_high [16];
 
   for (genvar i = 0; i < 16; i++) begin : g_window
     bw_window window (
-      .clk      (clk),
-      .rst_n    (rst_n),
-      .clear    (window_clear[i]),
-      .sample   (window_sample[i]),
-      .ok       (window_ok[i]),
-      .code     (code[i]),
-      .found    (window_found[i]),
-      .best_low (window_low[i]),
-      .best_high(window_high[i])
+      .clk       (clk),
+      .rst_n     (rst_n),
+      .clear     (window_clear[i]),
+      .sample    (window_sample[i]),
+      .last      (window_last[i]),
+      .ok        (window_ok[i]),
+      .code      (code[i]),
+      .found     (window_found[i]),
+      .best_low  (window_low[i]),
+      .best_high (window_high[i]),
+      .edge_found(edge_found[i]),
+      .edge_low  (edge_low[i]),
+      .edge_high (edge_high[i])
     );
   end
 
@@ -222,12 +236,22 @@ module bw_train #(
     // Window samples are taken on the cycle that a scan measurement completes
     assign window_sample[i] = measured && active[i]
                               && (state == ST_COARSE || (state == ST_FINE && index <= 7'(fine_high[i] - fine_low[i])));
-    assign window_ok[i]     = !acc_err_any[i] && !(state == ST_FINE && (index == 7'd0 || code[i] == fine_high[i]));
+    assign window_ok[i]     = !acc_err_any[i]
+                              && !(state == ST_FINE && ((index == 7'd0 && low_bound[i]) || (code[i] == fine_high[i] && high_bound[i])));
+    assign window_last[i]   = (state == ST_COARSE) ? index == coarse_last : index == 7'(fine_high[i] - fine_low[i]);
+
+    // Without a rescan to follow, a run at a range end is taken when no
+    // window has errors on both sides, because its centre is still at least
+    // half its width from either edge.
+    assign candidate[i]      = window_found[i] || (half_pass && edge_found[i]);
+    assign candidate_low[i]  = window_found[i] ? window_low[i] : edge_low[i];
+    assign candidate_high[i] = window_found[i] ? window_high[i] : edge_high[i];
   end
 
   // COARSE GRID
-  assign half_grid     = rescan || rate;
-  assign coarse_stride = half_grid ? 6'd2 : 6'd4;
+  assign half_pass     = rescan || rate;
+  assign coarse_stride = half_pass ? 6'd2 : 6'd4;
+  assign coarse_last   = half_pass ? 7'(HALF_COARSE - 1) : 7'(COARSE_CODES - 1);
   assign blind         = active & ~coarse_clean & ~(window_sample & window_ok);
 
   // LOWEST SET BIT
@@ -266,10 +290,10 @@ module bw_train #(
                                      acc_err[7][1], acc_err[6][1], acc_err[5][1], acc_err[4][1],
                                      acc_err[3][1], acc_err[2][1], acc_err[1][1], acc_err[0][1]};
 
-  // Start check errors over its tries
+  // START CHECK OVER ITS TRIES
   logic [15:0] start_erring_a;
   logic [15:0] start_erring_b;
-  logic [15:0] dropped;            // leaves vertical centring for the rescan
+  logic [15:0] dropped;          // leaves vertical centring for the rescan
 
   assign start_erring_a = vertical_err_a & (index == 7'd1 ? '1 : start_bad_a);
   assign start_erring_b = vertical_err_b & (index == 7'd1 ? '1 : start_bad_b);
@@ -335,7 +359,7 @@ module bw_train #(
         first_pair = {!side_a[i], 4'(i)};
   endfunction
 
-  assign open_bits       = needs_rescan | (active & ~window_found);
+  assign open_bits       = needs_rescan | (active & ~candidate);
   assign first_unstarted = first_set(~started);
   assign first_no_words  = first_set(no_words);
   assign first_unframed  = first_set(~frame_found);
@@ -422,6 +446,8 @@ module bw_train #(
       start_bad_a    <= '0;
       start_bad_b    <= '0;
       needs_rescan   <= '0;
+      low_bound      <= '0;
+      high_bound     <= '0;
       frame_found    <= '0;
       acc_err_any    <= '0;
       for (int i = 0; i < 16; i++) begin
@@ -598,7 +624,7 @@ module bw_train #(
               failed    <= 1'b1;
               fail_code <= FAIL_STROBE;
               fail_bit  <= first_no_words;
-            end else if (index != (half_grid ? 7'(HALF_COARSE - 1) : 7'(COARSE_CODES - 1))) begin
+            end else if (index != coarse_last) begin
               index   <= index + 7'd1;
               measure <= M_DISCARD;
               counter <= 5'(DISCARD);
@@ -620,9 +646,9 @@ module bw_train #(
                 if (blind[i])
                   code[i] <= '0;
               if (trim_pass == 2'd0)
-                trim_action = TRIM_SHIFT_UP;
+                trim_action = TRIM_UP;
               else
-                trim_action = TRIM_SHIFT_DOWN;
+                trim_action = TRIM_DOWN;
             end else begin
               // The window trackers take the last sample on this edge
               state    <= ST_VERTICAL;
@@ -640,15 +666,17 @@ module bw_train #(
           if (measure == M_IDLE && vertical == V_CHECK && index == 7'd0) begin
             // Start at the centre of each coarse candidate
             for (int i = 0; i < 16; i++) begin
-              if (active[i] && !window_found[i]) begin
+              if (active[i] && !candidate[i]) begin
                 needs_rescan[i] <= 1'b1;
               end else if (active[i]) begin
-                code[i]      <= 6'(({1'b0, window_low[i]} + {1'b0, window_high[i]}) >> 1);
-                fine_low[i]  <= (window_low[i] >= coarse_stride) ? window_low[i] - coarse_stride : 6'd0;
-                fine_high[i] <= (window_high[i] <= 6'd63 - coarse_stride) ? window_high[i] + coarse_stride : 6'd63;
+                code[i]       <= 6'(({1'b0, candidate_low[i]} + {1'b0, candidate_high[i]}) >> 1);
+                low_bound[i]  <= candidate_low[i] != 6'd0;
+                high_bound[i] <= candidate_high[i] <= 6'd63 - coarse_stride;
+                fine_low[i]   <= (candidate_low[i] >= coarse_stride) ? candidate_low[i] - coarse_stride : 6'd0;
+                fine_high[i]  <= (candidate_high[i] <= 6'd63 - coarse_stride) ? candidate_high[i] + coarse_stride : 6'd63;
               end
             end
-            active  <= active & window_found;
+            active  <= active & candidate;
             index   <= 7'd1;
             measure <= M_DISCARD;
             counter <= 5'(JUMP_DISCARD);
@@ -668,7 +696,7 @@ module bw_train #(
                   index       <= index + 7'd1;
                   measure     <= M_DISCARD;
                   counter     <= 5'(DISCARD);
-                end else if ((|start_erring_a || |start_erring_b) && (rescan || rate)) begin
+                end else if ((|start_erring_a || |start_erring_b) && half_pass) begin
                   state     <= ST_FAIL;
                   failed    <= 1'b1;
                   fail_code <= FAIL_VERTICAL;
@@ -769,10 +797,10 @@ module bw_train #(
         // Takes the fine result, after the trackers saw the last code
         ST_FINE_RESULT: begin
           for (int i = 0; i < 16; i++)
-            if (active[i] && window_found[i])
-              code[i] <= 6'(({1'b0, window_low[i]} + {1'b0, window_high[i]}) >> 1);
+            if (active[i] && candidate[i])
+              code[i] <= 6'(({1'b0, candidate_low[i]} + {1'b0, candidate_high[i]}) >> 1);
 
-          if (|open_bits && (rescan || rate)) begin
+          if (|open_bits && half_pass) begin
             state     <= ST_FAIL;
             failed    <= 1'b1;
             fail_code <= FAIL_WINDOW;
@@ -904,8 +932,8 @@ module bw_train #(
             TRIM_CAL:    trim[i][s] <= (trim[i][s] & ~cal_test) | (wants_higher[i][s] ? cal_test : 5'd0) | cal_next;
             TRIM_TRIAL:  if (active[i] && !dropped[i]) trim[i][s] <= trial[i][s];
             TRIM_CENTRE: if (active[i]) trim[i][s] <= 5'(({1'b0, upper[i][s]} + {1'b0, good_next[i][s]}) >> 1);
-            TRIM_SHIFT_UP:   if (blind[i]) trim[i][s] <= (base[i][s] > 5'd31 - TRIM_SHIFT) ? 5'd31 : base[i][s] + TRIM_SHIFT;
-            TRIM_SHIFT_DOWN: if (blind[i]) trim[i][s] <= (base[i][s] < TRIM_SHIFT) ? 5'd0 : base[i][s] - TRIM_SHIFT;
+            TRIM_UP:     if (blind[i]) trim[i][s] <= (base[i][s] > 5'(31 - TRIM_SHIFT)) ? 5'd31 : base[i][s] + 5'(TRIM_SHIFT);
+            TRIM_DOWN:   if (blind[i]) trim[i][s] <= (base[i][s] < 5'(TRIM_SHIFT)) ? 5'd0 : base[i][s] - 5'(TRIM_SHIFT);
             default: ;
           endcase
     end

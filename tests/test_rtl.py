@@ -408,6 +408,7 @@ class Link:
             bit, side = out_of_range
             self.offset_mv[bit][side] = 150.0
         self.centre_mv = [rng.uniform(-15, 15) for _ in range(16)]
+        self.eye_mv = EYE_MV
         self.dead_bit = dead_bit
         self.stuck_bit = None
         self.prbs = [measure.prbs7(127 * 8, seed) for seed in rtl.PRBS_SEEDS]
@@ -462,7 +463,7 @@ class Link:
                     sent = self.streams[bit][position] if position >= 0 else 0
                     if crossing:
                         sent = self.rng.getrandbits(1)
-                    level = EYE_MV if sent else -EYE_MV
+                    level = self.eye_mv if sent else -self.eye_mv
                     decision = level + self.centre_mv[bit] + offset > threshold
                 value |= int(decision) << j
             if bit == self.stuck_bit and not cal:
@@ -537,8 +538,8 @@ async def train(dut, link, rate=0, limit=12000):
     return status, cycle
 
 
-async def check_training(dut, rate):
-    link = Link(seed=11, ui_ps=1000 if rate else 500)
+async def check_training(dut, rate, link=None):
+    link = link or Link(seed=11, ui_ps=1000 if rate else 500)
     status, cycles = await train(dut, link, rate)
     dut._log.info(f"training at rate {rate} took {cycles} rclk cycles, status 0x{status:05x}")
     assert status & 0x3 == 0x1, f"status 0x{status:05x}"
@@ -608,6 +609,18 @@ async def training_1g(dut):
 
 
 @cocotb.test()
+async def eye_off_centre(dut):
+    # Every eye (10 to 90 mV) sits wholly above the calibrated threshold, so
+    # the first coarse pass sees no error-free code and the trims must move
+    # up. Smaller SA offsets keep the upper limit inside the trim reach.
+    link = Link(seed=11)
+    link.eye_mv = 40.0
+    link.centre_mv = [50.0] * 16
+    link.offset_mv = [[offset / 4 for offset in pair] for pair in link.offset_mv]
+    await check_training(dut, 0, link)
+
+
+@cocotb.test()
 async def offset_out_of_range(dut):
     link = Link(seed=11, out_of_range=(7, 1))
     status, _ = await train(dut, link)
@@ -632,9 +645,67 @@ async def no_window(dut):
     assert ((status >> 4) & 0xF, (status >> 8) & 0xF, (status >> 12) & 0xF) == (6, 3, 6)
 
 
-@pytest.mark.parametrize("case", ["training_2g", "training_1g", "offset_out_of_range", "no_strobe", "no_window"])
+@pytest.mark.parametrize("case", ["training_2g", "training_1g", "eye_off_centre", "offset_out_of_range", "no_strobe",
+                                  "no_window"])
 def test_training(builds, tmp_path, case):
     run_cocotb(builds, "bw_rx", case, tmp_path)
+
+
+# WINDOW TRACKER
+# Each scan is a string of codes in rising order, '.' error-free and 'x'
+# erroring, with the expected (low, high) of the widest window that errors
+# bound on both sides and of the widest run at a scan end.
+WINDOW_SCANS = [
+    ("x.xx...x", (4, 6), None),
+    ("x...x..x", (1, 3), None),
+    ("x..x...x", (4, 6), None),
+    ("x..x..x", (1, 2), None),
+    ("..x.x...", (3, 3), (5, 7)),
+    ("....x.x..", (5, 5), (0, 3)),
+    ("..x.....", None, (3, 7)),
+    ("xxxx", None, None),
+    ("....", None, (0, 3)),
+]
+
+
+async def scan_window(dut, pattern, first=10):
+    dut.clear.value = 1
+    dut.sample.value = 0
+    await RisingEdge(dut.clk)
+    dut.clear.value = 0
+    for index, mark in enumerate(pattern):
+        dut.sample.value = 1
+        dut.last.value = int(index == len(pattern) - 1)
+        dut.ok.value = int(mark == ".")
+        dut.code.value = first + index
+        await RisingEdge(dut.clk)
+        dut.sample.value = 0
+        await RisingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    found = (int(dut.best_low.value), int(dut.best_high.value)) if int(dut.found.value) else None
+    edge = (int(dut.edge_low.value), int(dut.edge_high.value)) if int(dut.edge_found.value) else None
+    return found, edge
+
+
+@cocotb.test()
+async def window_scans(dut):
+    cocotb.start_soon(Clock(dut.clk, 4, unit="ns").start())
+    dut.rst_n.value = 0
+    dut.clear.value = 0
+    dut.sample.value = 0
+    dut.last.value = 0
+    dut.ok.value = 0
+    dut.code.value = 0
+    await ClockCycles(dut.clk, 2)
+    dut.rst_n.value = 1
+    first = 10
+    for pattern, found, edge in WINDOW_SCANS:
+        shifted = [None if pair is None else (pair[0] + first, pair[1] + first) for pair in (found, edge)]
+        assert await scan_window(dut, pattern, first) == tuple(shifted), pattern
+
+
+def test_window_tracker(builds, tmp_path):
+    run_cocotb(builds, "bw_window", "window_scans", tmp_path)
 
 
 # SYNTHESIS
