@@ -1,63 +1,102 @@
 Strobe duty-cycle error at the rx_dline outputs on the DQS waveform through the channel
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/mux2.sp
 .include ../spice/tx_driver.sp
 .include ../spice/channel.sp
 .include ../spice/rx_tia.sp
 .include ../spice/rx_limiter.sp
 .include ../spice/rx_dline.sp
+.include ../spice/byte_load.sp
 
 .param vdd=1.8
 .temp 25
 .param route=1
 .param edge=40p
 
-* TRAINED LEVELS
-* The limiter integrators start from the levels that the limiter_strobe testbench settles
-* to at the same corner, because settling them here would take a few hundred ns.
-
 * SUPPLY
 vsupply vdd 0 {vdd}
-ven en 0 {vdd}
-vcode high 0 {vdd}
 
-* 1 GHZ STROBE, NORMAL MODE, CODE 32
-vstrobef sf 0 pulse(0 {vdd} 1n {edge} {edge} {0.5n-edge} 1n)
-rstrobef sf dqsf 100
+* CONTROLS
+ren en vdd 1k
+rhigh high vdd 1k
+rlow low 0 1k
+
+* 1 GHZ STROBE, HALF CLEAR, CODE 32
+vclockf ckf_src 0 pulse(0 {vdd} {1.25n-edge/2} {edge} {edge} {0.5n-edge} 1n)
+rclockf ckf_src ckf 50
+xmuxf low high ckf dqsf vdd 0 mux2
 xdriverf dqsf en padf vdd 0 tx_driver
 xchannelf padf rxf 0 0 0 0 channel rscale={route} cscale={route}
+xparktf padf parktf low vdd 0 rx_tia
+xparkrf 0 low rxf vdd 0 tx_driver
 xtiaf rxf tiaf en vdd 0 rx_tia
 xlimiterf tiaf en limf vdd 0 rx_limiter
-xlinef limf 0 0 0 0 0 high 0 ckaf ckbf vdd 0 rx_dline
+xlinef limf low low low low low high low ckaf ckbf vdd 0 rx_dline
+xbytef limf vdd 0 byte_load
 cloadaf ckaf 0 120f
 cloadbf ckbf 0 60f
 
-* 500 MHZ STROBE, HALF MODE, CODE 32
-vstrobes ss 0 pulse(0 {vdd} 1n {edge} {edge} {1n-edge} 2n)
-rstrobes ss dqss 100
+* 500 MHZ STROBE, HALF SET, CODE 32
+vclocks cks_src 0 pulse(0 {vdd} {1.5n-edge/2} {edge} {edge} {1n-edge} 2n)
+rclocks cks_src cks 50
+xmuxs low high cks dqss vdd 0 mux2
 xdrivers dqss en pads vdd 0 tx_driver
 xchannels pads rxs 0 0 0 0 channel rscale={route} cscale={route}
+xparkts pads parkts low vdd 0 rx_tia
+xparkrs 0 low rxs vdd 0 tx_driver
 xtias rxs tias en vdd 0 rx_tia
 xlimiters tias en lims vdd 0 rx_limiter
-xlines lims 0 0 0 0 0 high high ckas ckbs vdd 0 rx_dline
+xlines lims low low low low low high high ckas ckbs vdd 0 rx_dline
+xbytes lims vdd 0 byte_load
 cloadas ckas 0 120f
 cloadbs ckbs 0 60f
 
 .options trtol=1
+.csparam supply={vdd}
 .save v(limf) v(ckaf) v(ckbf) v(lims) v(ckas) v(ckbs)
-.tran 5p 26n
+.tran 2p 70n 0 10p
 
 .control
+set num_threads=1
+option klu
 run
-let threshold = 0.5*vecmax(v(ckaf))
+let threshold = 0.5*supply
+let periods = 8
+let closing = periods + 1
+
+* DUTY-CYCLE ERROR AFTER SETTLING
+* The mean high time over eight periods less half the mean period. ckb is the complement,
+* so its error has the opposite sign of cka's when the two agree.
 foreach node limf ckaf ckbf lims ckas ckbs
-  let rising = -1
-  let falling = -1
-  let next = -1
-  meas tran rising when v($node)=$&threshold rise=1 td=21e-9
-  meas tran falling when v($node)=$&threshold fall=1 td=$&rising
-  meas tran next when v($node)=$&threshold rise=1 td=$&falling
-  let dutyerror = ((falling - rising) - (next - falling))/2*1e12
-  echo "strobe $node: duty-cycle error $&dutyerror ps"
+  foreach start 36e-9 50e-9
+    let highs = 0
+    let first = -1
+    let last = -1
+    meas tran first when v($node)=$&threshold rise=1 td=$start
+    meas tran last when v($node)=$&threshold rise=$&closing td=$start
+    let index = 1
+    while index le periods
+      let rising = -1
+      let falling = -1
+      meas tran rising when v($node)=$&threshold rise=$&index td=$start
+      meas tran falling when v($node)=$&threshold fall=1 td=$&rising
+      if rising lt 0 | falling lt 0
+        echo "strobe $node after $start s: no complete output period"
+        quit 1
+      end
+      let highs = highs + falling - rising
+      let index = index + 1
+    end
+    if first lt 0 | last lt 0
+      echo "strobe $node after $start s: no complete output period"
+      quit 1
+    end
+    let period = (last - first)/periods
+    let dutyerror = (highs/periods - period/2)*1e12
+    let periodps = period*1e12
+    echo "strobe $node after $start s: period $&periodps ps, duty-cycle error $&dutyerror ps"
+  end
 end
+quit 0
 .endc
 .end

@@ -1,14 +1,15 @@
-rx_limiter delay, duty-cycle error and supply current
+rx_limiter delay, duty-cycle error and supply current on square strobes
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/rx_limiter.sp
+.include ../spice/rx_dline.sp
+.include ../spice/byte_load.sp
 
 .param vdd=1.8
 .temp 25
 
 * STROBE CASES
 * A 1 GHz, 50 % strobe at the corners of the TIA output window: common mode 0.6 to 0.9 V,
-* 100 to 300 mV peak to peak. The low level comes first, so the reference starts one half
-* swing low and the run waits ten time constants before measuring.
+* 100 to 300 mV peak to peak.
 .param period=1n edge=50p
 vsupply0 vdd0 0 {vdd}
 vmid0 m0 0 0.6
@@ -42,59 +43,95 @@ xlimiter4 in4 en out4 vdd4 0 rx_limiter
 
 * DISABLED
 vsupplyoff vddoff 0 {vdd}
-xlimiteroff in2 0 outoff vddoff 0 rx_limiter
+xlimiteroff in2 low outoff vddoff 0 rx_limiter
 
-* ENABLE
-ven en 0 {vdd}
+* CONTROLS
+ren en vddload 1k
+rlow low 0 1k
 
 * LOADS
-* Each output drives the first inverter of rx_dline.
+* Each limiter drives its own rx_dline at code 0 and the rest of the byte.
 vsupplyload vddload 0 {vdd}
-xload0n l0 out0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload0p l0 out0 vddload vddload sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload1n l1 out1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload1p l1 out1 vddload vddload sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload2n l2 out2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload2p l2 out2 vddload vddload sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload3n l3 out3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload3p l3 out3 vddload vddload sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload4n l4 out4 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload4p l4 out4 vddload vddload sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xloadoffn loff outoff 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xloadoffp loff outoff vddload vddload sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xline0 out0 low low low low low low low cka0 ckb0 vddload 0 rx_dline
+xbyte0 out0 vddload 0 byte_load
+cloada0 cka0 0 120f
+cloadb0 ckb0 0 60f
+xline1 out1 low low low low low low low cka1 ckb1 vddload 0 rx_dline
+xbyte1 out1 vddload 0 byte_load
+cloada1 cka1 0 120f
+cloadb1 ckb1 0 60f
+xline2 out2 low low low low low low low cka2 ckb2 vddload 0 rx_dline
+xbyte2 out2 vddload 0 byte_load
+cloada2 cka2 0 120f
+cloadb2 ckb2 0 60f
+xline3 out3 low low low low low low low cka3 ckb3 vddload 0 rx_dline
+xbyte3 out3 vddload 0 byte_load
+cloada3 cka3 0 120f
+cloadb3 ckb3 0 60f
+xline4 out4 low low low low low low low cka4 ckb4 vddload 0 rx_dline
+xbyte4 out4 vddload 0 byte_load
+cloada4 cka4 0 120f
+cloadb4 ckb4 0 60f
+xlineoff outoff low low low low low low low ckaoff ckboff vddload 0 rx_dline
+xbyteoff outoff vddload 0 byte_load
+cloadaoff ckaoff 0 120f
+cloadboff ckboff 0 60f
 
-.tran 5p 60n
+.options trtol=1
+.csparam supply={vdd}
+.save v(m0) v(m1) v(m2) v(m3) v(m4) v(in0) v(in1) v(in2) v(in3) v(in4)
++ v(out0) v(out1) v(out2) v(out3) v(out4)
++ i(vsupply0) i(vsupply1) i(vsupply2) i(vsupply3) i(vsupply4) i(vsupplyoff)
+.tran 2p 40n 0 10p
 
 .control
+set num_threads=1
+option klu
 run
-let threshold = 0.5*vecmax(v(vdd0))
-let start = 52e-9
+let threshold = 0.5*supply
+let start = 30e-9
+let periods = 8
+let closing = periods + 1
 let cases = 5
 let index = 0
 while index lt cases
-  let rising = -1
-  let falling = -1
-  let next = -1
   let inputrise = -1
-  let current = 0
+  let rising = -1
+  let first = -1
+  let last = -1
   meas tran middle avg v(m$&index) from=0 to=1n
   meas tran inputrise when v(in$&index)=$&middle rise=1 td=$&start
   meas tran rising when v(out$&index)=$&threshold rise=1 td=$&inputrise
-  meas tran falling when v(out$&index)=$&threshold fall=1 td=$&rising
-  meas tran next when v(out$&index)=$&threshold rise=1 td=$&falling
-  meas tran current avg i(vsupply$&index) from=50e-9 to=60e-9
-  if rising lt 0 | falling lt 0 | next lt 0 | inputrise lt 0
+  meas tran first when v(out$&index)=$&threshold rise=1 td=$&start
+  meas tran last when v(out$&index)=$&threshold rise=$&closing td=$&start
+  meas tran current avg i(vsupply$&index) from=$&start to=38e-9
+  if rising lt 0 | first lt 0 | last lt 0 | inputrise lt 0
     echo "limiter case $&index: no complete output period"
-  else
-    let dutyerror = ((falling - rising) - (next - falling))/2*1e12
-    let delay = (rising - inputrise)*1e12
-    let microamps = -current*1e6
-    echo "limiter case $&index: delay $&delay ps, duty-cycle error $&dutyerror ps, supply $&microamps uA"
+    quit 1
   end
+  let highs = 0
+  let cycle = 1
+  while cycle le periods
+    let up = -1
+    let down = -1
+    meas tran up when v(out$&index)=$&threshold rise=$&cycle td=$&start
+    meas tran down when v(out$&index)=$&threshold fall=1 td=$&up
+    if up lt 0 | down lt 0
+      echo "limiter case $&index: no complete output period"
+      quit 1
+    end
+    let highs = highs + down - up
+    let cycle = cycle + 1
+  end
+  let dutyerror = (highs/periods - (last - first)/periods/2)*1e12
+  let delay = (rising - inputrise)*1e12
+  let microamps = -current*1e6
+  echo "limiter case $&index: delay $&delay ps, duty-cycle error $&dutyerror ps, supply $&microamps uA"
   let index = index + 1
 end
-meas tran offcurrent avg i(vsupplyoff) from=50e-9 to=60e-9
+meas tran offcurrent avg i(vsupplyoff) from=$&start to=38e-9
 let offnanoamps = -offcurrent*1e9
 echo "limiter disabled: supply $&offnanoamps nA"
+quit 0
 .endc
 .end
