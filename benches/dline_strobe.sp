@@ -59,7 +59,13 @@ cloadbs ckbs 0 60f
 .control
 set num_threads=1
 option klu
+let points = 0
 run
+let points = length(v(ckaf))
+if points lt 100
+  echo "transient failed: no waveform"
+  quit 1
+end
 let threshold = 0.5*supply
 let periods = 8
 let closing = periods + 1

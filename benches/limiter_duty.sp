@@ -82,12 +82,18 @@ cloadboff ckboff 0 60f
 .save v(m0) v(m1) v(m2) v(m3) v(m4) v(in0) v(in1) v(in2) v(in3) v(in4)
 + v(out0) v(out1) v(out2) v(out3) v(out4)
 + i(vsupply0) i(vsupply1) i(vsupply2) i(vsupply3) i(vsupply4) i(vsupplyoff)
-.tran 2p 40n 0 10p
+.tran 2p 42n 0 10p
 
 .control
 set num_threads=1
 option klu
+let points = 0
 run
+let points = length(v(out0))
+if points lt 100
+  echo "transient failed: no waveform"
+  quit 1
+end
 let threshold = 0.5*supply
 let start = 30e-9
 let periods = 8

@@ -57,12 +57,18 @@ cloadbs ckbs 0 60f
 .options trtol=1
 .csparam supply={vdd}
 .save v(tiaf) v(limf) v(xbytef.far) v(tias) v(lims) v(xbytes.far) i(vlimiterf) i(vlimiters)
-.tran 2p 100n 0 10p
+.tran 2p 64n 0 10p
 
 .control
 set num_threads=1
 option klu
+let points = 0
 run
+let points = length(v(limf))
+if points lt 100
+  echo "transient failed: no waveform"
+  quit 1
+end
 let threshold = 0.5*supply
 let low = 0.1*supply
 let high = 0.9*supply
@@ -73,7 +79,7 @@ let closing = periods + 1
 * The mean high time over eight periods less half the mean period, at three starting
 * times, so a strobe still settling shows as a trend.
 foreach node limf xbytef.far lims xbytes.far
-  foreach start 40e-9 60e-9 80e-9
+  foreach start 20e-9 30e-9 45e-9
     let highs = 0
     let first = -1
     let last = -1
@@ -109,9 +115,9 @@ foreach node limf xbytef.far lims xbytes.far
   let highrise = -1
   let highfall = -1
   let lowfall = -1
-  meas tran lowrise when v($node)=$&low rise=1 td=80e-9
+  meas tran lowrise when v($node)=$&low rise=1 td=45e-9
   meas tran highrise when v($node)=$&high rise=1 td=$&lowrise
-  meas tran highfall when v($node)=$&high fall=1 td=80e-9
+  meas tran highfall when v($node)=$&high fall=1 td=45e-9
   meas tran lowfall when v($node)=$&low fall=1 td=$&highfall
   if lowrise lt 0 | highrise lt 0 | highfall lt 0 | lowfall lt 0
     echo "strobe $node: edge does not reach 10 and 90 %"
@@ -123,8 +129,8 @@ foreach node limf xbytef.far lims xbytes.far
 end
 
 * LIMITER CURRENT
-meas tran currentf avg i(vlimiterf) from=80e-9 to=96e-9
-meas tran currents avg i(vlimiters) from=80e-9 to=96e-9
+meas tran currentf avg i(vlimiterf) from=45e-9 to=61e-9
+meas tran currents avg i(vlimiters) from=45e-9 to=61e-9
 let microampsf = -currentf*1e6
 let microampss = -currents*1e6
 echo "limiter supply, 1 GHz: $&microampsf uA"

@@ -25,11 +25,12 @@ xpark b enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 cwb b vss 2f
 
 * GAIN TO FULL SWING
-* The first inverter keeps the slicer's load small. The next two taper up by about 2.5
-* to drive the bit's own rx_dline input and the byte load (about 55 fF with 170 ohm of
-* wire), so the edges stay near 150 ps at ss.
-xg1n c b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg1p c b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The slicer's output edges are slow, so the first inverter's trip point sets much of the
+* duty-cycle error. At 2/4.3 it is wide enough to hold its offset low and balances the
+* corners, measured on the DQS waveform. The last two drive the bit's own rx_dline input
+* and the byte load (about 55 fF behind 170 ohm of wire) with edges near 160 ps at ss.
+xg1n c b vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xg1p c b vdd vdd sky130_fd_pr__pfet_01v8 w=4.3 l=0.15 ad=1.247 as=1.247 pd=8.88 ps=8.88
 xg2n d c vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg2p d c vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xg3n out d vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
