@@ -3,7 +3,7 @@
 * ENABLE
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* about 10 mV drop at the ff corner's 150 uA
+* drops 19 mV at tt and 29 mV at ff with the strobe idle
 xhead top enb vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * INPUT COUPLING
@@ -14,9 +14,10 @@ cwa a vss 2f
 
 * SLICER
 * A self-biased inverter. The xhigh poly feedback (about 60 kohm) holds a at the
-* inverter's own trip point, so there is no pair to mismatch, and with the coupling MIM
-* it sets a high-pass corner near 100 MHz (a time constant near 5 ns before the Miller
-* gain), far below the 500 MHz strobe of the half-speed mode.
+* inverter's own trip point, and with the coupling MIM it sets a high-pass corner far
+* below the 500 MHz strobe of the half-speed mode. The feedback also forces the mean of
+* b to that trip point, which servos the duty cycle at b. A trip point off half the
+* supply therefore shows as a duty-cycle error, about 0.5 ps per mV at 1 GHz.
 xsn b a vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsp b a top vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrf b a vss sky130_fd_pr__res_xhigh_po w=0.69 l=20.0

@@ -1,0 +1,103 @@
+# Strobe limiter under the byte load
+
+rx_limiter takes the DQS TIA output to full swing for the delay lines of a whole byte. In the slice it drives eight rx_dline inputs and about 400 um of wire, where every bench before this pass loaded it with one input, so its gain inverters now taper up to that load.
+
+## Circuit
+
+The slicer is unchanged from the third pass. A 10 x 10 um MIM couples the TIA output to node `a`, an inverter (2/0.15 and 4/0.15) slices it, and an xhigh poly resistor from its output `b` back to `a` sets the bias. Three inverters follow, and the last one drives the byte.
+
+| Port | Direction | Notes |
+|---|---|---|
+| in | input | DQS TIA output, 0.84 to 0.95 V idle level |
+| en | input | high to run. Low opens the header and parks `b` low, so `out` sits high |
+| out | output | strobe in phase with `in`, drives the bit's own rx_dline and byte_load |
+| vdd, vss | supply | |
+
+| Stage | N / P width (um) | Drives |
+|---|---|---|
+| slicer | 2.0 / 4.0 | `b`: the first gain inverter and the feedback resistor |
+| first gain inverter | 2.0 / 4.3 | `c`: the second gain inverter |
+| second gain inverter | 1.0 / 2.2 | `d`: the output inverter |
+| output inverter | 2.5 / 5.5 | `out`: about 57 fF, of which 40 fF sits behind 170 ohm of wire |
+
+Every length is 0.15 um.
+
+## Byte load
+
+spice/byte_load.sp stands for the other seven delay lines and the wire. The wire is a pi of 20 fF, 170 ohm and 20 fF (about 400 um of 0.3 um metal). The seven input buffers of rx_dline (0.42/1.0, then 1.0/2.15) sit at the far end, and their second inverter carries 35 fF, which is seven first delay stages at 3.95 fF of gate charge a swing plus 1 fF of wire each.
+
+The 3.95 fF was taken from a short transient at tt that drove one delay-stage inverter and integrated its input current. The same run gave 1.8 fF for one rx_dline input and 52.6 fF for byte_load as a whole. The earlier byte_load carried 70 fF on that node, twice the gate load of the stages.
+
+## How the duty cycle is set
+
+The feedback resistor carries no DC current through the coupling MIM, so the mean of `b` equals the DC level of `a`. Since `a` stays near the slicer's trip point, the slicer output holds a high time of about its trip point over the supply. This is a duty-cycle servo at `b` that needs no amplifier, and it is why the slicer corrects much of the asymmetry of the TIA waveform. The servo aims at the trip point rather than at half the supply, so a trip point off half the supply becomes a duty-cycle error. The edges at `b` are slow, so the trip point of the first gain inverter also matters. We measured both sensitivities on the DQS waveform with a scratch copy of limiter_strobe (not committed), whose limiter widths were parameters and whose rx_dline loads were reduced to their input buffers:
+
+- Widening the slicer PMOS from 4 to 6 um raised its trip point by 23 mV at tt and moved the output error by -10.5 ps at 1 GHz.
+- Widening the first gain inverter PMOS from 2 to 3 um (N at 1 um) moved it by +19 ps at tt.
+
+That is about 0.5 ps of duty-cycle error per mV of trip point. A mismatch run has not been made. Note that the slicer has no pair, but the trip-point mismatch of the slicer and of the first gain inverter still reaches the output at this rate.
+
+## Results
+
+All figures are from the schematic with junction areas and estimated wire loads, run with plain ngspice at each corner (tt: 1.80 V, 25 C; ss: 1.71 V, 105 C, route scale 1.1; ff: 1.89 V, -10 C, route scale 0.9). In limiter_strobe and dline_strobe the strobe comes from mux2 on a 40 ps clock through 50 ohm, through tx_driver, the channel with the parked blocks of both ends, and rx_tia, as in the lane. The limiter drives its own rx_dline and byte_load. The duty-cycle error is the mean high time over eight periods less half the mean period, taken 45 ns (limiter_strobe) or 50 ns (dline_strobe) after the start. A positive error means the node is high for longer than half the period.
+
+### Limiter output
+
+limiter_strobe, rx_dline at code 0. The 1 GHz strobe runs with `half` clear and the 500 MHz strobe with `half` set.
+
+| Corner | Error at 1 GHz (ps) | Error at 500 MHz (ps) | 10 to 90 % rise / fall (ps) | Supply at 1 GHz / 500 MHz (uA) | Supply with the strobe idle (uA) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 5.9 | 2.7 | 136 / 96 | 209 / 126 | 119 | 150 |
+| ss | 6.0 | 4.2 | 160 / 129 | 191 / 106 | 93 | 140 |
+| ff | -0.4 | -5.7 | 116 / 79 | 253 / 173 | 217 | 162 |
+
+At the far end of the byte wire the error is within 0.4 ps of the limiter output and the edges are 1 to 3 ps slower. The error is settled by 20 ns at tt and ff. At ss it is 0.8 ps smaller at 20 ns than at 45 ns. The idle supply is the operating point with the strobe line at rest, where the first gain inverter sits near its own trip point and conducts.
+
+At 1 GHz the limiter draws about 0.38 pJ a strobe period at tt, which the eight bits of a byte share.
+
+### SA clock pins
+
+dline_strobe, rx_dline at code 32 with 120 fF on out (cka) and 60 fF on outb (ckb). The limiter output figures of this testbench agree with limiter_strobe within 0.2 ps.
+
+| Corner | 1 GHz, limiter / cka / ckb (ps) | 500 MHz with half, limiter / cka / ckb (ps) | CPU (s) |
+|---|---|---|---|
+| tt | 5.8 / -13.8 / 19.6 | 2.8 / -22.3 / 28.9 | 140 |
+| ss | 6.0 / -21.1 / 43.5 | 4.3 / -37.5 / 62.4 | 132 |
+| ff | -0.4 / -8.6 / 14.1 | -6.0 / -16.4 / 22.0 | 186 |
+
+The limiter's own share stays within 6.0 ps at every corner and rate. The 20 ps budget at the SA clock pins is missed at cka at ss at both rates and at tt at 500 MHz, and at ckb everywhere except ff at 1 GHz. The rest comes from rx_dline, whose own share (cka less the limiter output) is -19.6 and -25.1 ps at tt, -27.2 and -41.7 ps at ss, and -8.2 and -10.4 ps at ff, and ckb adds its own asymmetry on top. rx_dline is being reworked for a rise-fall difference near 12 ps, and these testbenches must be run again on it.
+
+We did not offset the limiter against rx_dline. The delay line's error changes with code and with `half`, so one offset cannot cancel it, and it would stand in the way once rx_dline is mended.
+
+### Square strobes
+
+limiter_duty feeds five 1 GHz square strobes with 50 ps edges through 150 ohm (common mode 0.6 to 0.9 V, 100 to 300 mV peak to peak), each into a limiter loaded by its own rx_dline and byte_load, and measures after 30 ns.
+
+| Corner | Error, 100 / 200 / 300 mV (ps) | Delay, 100 / 200 / 300 mV (ps) | Supply (uA) | Supply, en low (nA) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 16.0 / 13.9 / 18.5 | 308 / 277 / 247 | 207 to 215 | 1.6 | 406 |
+| ss | 20.5 / 15.3 / 15.9 | 394 / 355 / 320 | 195 to 202 | 9.6 | 359 |
+| ff | 20.4 / 16.7 / 21.2 | 213 / 195 / 179 | 243 to 269 | 3.1 | 370 |
+
+The common mode has no effect, as the coupling MIM intends: the 0.6 V and 0.9 V cases give the same figures to the last digit. On a symmetric input the limiter is high 14 to 21 ps too long, which misses the 8 ps aim. On the DQS waveform the same limiter is within 6 ps, because the TIA waveform is not symmetric about its mean (the driver's nfet resistor passes the two edges in saturation and in triode) and its error has the opposite sign. The limiter output on the DQS waveform is the figure that reaches the SA clock pins, so we balanced the stage there. The cancellation rests on the shape of the TIA waveform and was checked at the three corners only.
+
+## Crossed corners
+
+Two crossed corners were run once on the scratch copy of limiter_strobe, with the final sizes. At ff, 1.89 V and 105 C the limiter output error is +8.3 ps at 1 GHz and +4.7 ps at 500 MHz. At ss, 1.71 V and -10 C it is +10.2 ps at 1 GHz and +34.5 ps at 500 MHz. There `b` no longer reaches both rails (its own error is -158 ps), so the first gain inverter slices a partial swing. More gain ahead of the first gain inverter is the likely fix, and it has not been tried.
+
+## Not run
+
+- Mismatch. The satrim testbench does not exist yet, and the limiter's error under mismatch has not been simulated.
+- Crossed corners on the committed testbenches, codes other than 0 and 32, the 1 GHz strobe with `half` set and the 500 MHz strobe with `half` clear.
+- The lane with byte_load on its limiter. batwire/lane.py still loads the limiter with one rx_dline.
+- Idle. With `en` low the output sits high, and the first edge after `en` rises has not been looked at. That belongs to the `hold` work.
+
+## Attempts and failures
+
+**One small output inverter could not drive the byte.** The third-pass stage (three 1/2 inverters) was loaded with byte_load and one rx_dline input buffer in the scratch copy of limiter_strobe. At ss the limiter output error was -28.6 ps at 1 GHz and -16.5 ps at 500 MHz, and the 10 to 90 % edges took 417 ps (rise) and 317 ps (fall). Finding 14 had estimated over 700 ps with 70 fF. On a 200 mV square strobe at tt the error was -29.7 ps with a 360 ps rise, and with twice the load the rise never reached 90 %. The cause is the load, seven times what the benches had shown. We tapered the gain inverters to 1/2, 1/2.2 and 2.5/5.5, which brought the edges to 136 ps at tt and 160 ps at ss.
+
+**The taper alone left ff at -11.4 ps.** With the first gain inverter still at 1/2, limiter_strobe gave +4.8 and -0.9 ps at tt, +4.6 and +0.4 ps at ss, and -6.2 and -11.4 ps at ff (1 GHz and 500 MHz). The per-node errors showed that the first gain inverter added about -10 ps at ff against -2 ps at tt, because it slices the slow edges of `b` at its own trip point. Changing the slicer width or the PMOS of a small first inverter moved all corners together and left a spread near 16 ps. Doubling the first inverter to 2/4.4 cut the spread to 12.1 ps, and 2/4.3 centres it (11.7 ps from +6.0 to -5.7 ps).
+
+**A replica-biased slicer was worse.** We tried biasing `a` from a half-size copy of the slicer with its input tied to its output, so that the slicer would decide at the mean of its input whatever its duty. The limiter output error rose to +42 ps at tt, +26 ps at ss and +15 ps at ff at 1 GHz. Without the servo at `b`, the slicer passes the asymmetry of the TIA waveform about its mean. We kept the feedback from `b`.
+
+**A failed transient printed a zero error.** In the scratch copy at ss the operating point did not converge (gmin and source stepping failed), the transient stopped at its first point, and the measurement loop printed 0 ps for every node. The three testbenches now check the length of the waveform after the run and exit with an error when it is short. The committed testbenches converge at every corner. The scratch copy used a start from zero (UIC) at ss, and it then matched limiter_strobe within 0.1 ps.
