@@ -8,7 +8,7 @@ The slicer is unchanged from the third pass. A 10 x 10 um MIM couples the TIA ou
 
 | Port | Direction | Notes |
 |---|---|---|
-| in | input | DQS TIA output, 0.84 to 0.95 V idle level |
+| in | input | DQS TIA output, idle near 0.8 to 0.95 V |
 | en | input | high to run. Low opens the header and parks `b` low, so `out` sits high |
 | out | output | strobe in phase with `in`, drives the bit's own rx_dline and byte_load |
 | vdd, vss | supply | |
@@ -35,7 +35,7 @@ The feedback resistor carries no DC current through the coupling MIM, so the mea
 - Widening the slicer PMOS from 4 to 6 um raised its trip point by 23 mV at tt and moved the output error by -10.5 ps at 1 GHz.
 - Widening the first gain inverter PMOS from 2 to 3 um (N at 1 um) moved it by +19 ps at tt.
 
-That is about 0.5 ps of duty-cycle error per mV of trip point. A mismatch run has not been made. Note that the slicer has no pair, but the trip-point mismatch of the slicer and of the first gain inverter still reaches the output at this rate.
+That is about 0.5 ps of duty-cycle error per mV of the slicer's trip point. A mismatch run has not been made. Note that the slicer has no pair, but the trip-point mismatch of the slicer and of the first gain inverter still reaches the output at this rate.
 
 ## Results
 
@@ -65,7 +65,7 @@ dline_strobe, rx_dline at code 32 with 120 fF on out (cka) and 60 fF on outb (ck
 | ss | 6.0 / -21.1 / 43.5 | 4.3 / -37.5 / 62.4 | 132 |
 | ff | -0.4 / -8.6 / 14.1 | -6.0 / -16.4 / 22.0 | 186 |
 
-The limiter's own share stays within 6.0 ps at every corner and rate. The 20 ps budget at the SA clock pins is missed at cka at ss at both rates and at tt at 500 MHz, and at ckb everywhere except ff at 1 GHz. The rest comes from rx_dline, whose own share (cka less the limiter output) is -19.6 and -25.1 ps at tt, -27.2 and -41.7 ps at ss, and -8.2 and -10.4 ps at ff, and ckb adds its own asymmetry on top. rx_dline is being reworked for a rise-fall difference near 12 ps, and these testbenches must be run again on it.
+The limiter's own share stays within 6.0 ps at every corner and rate. The 20 ps budget at the SA clock pins is missed at cka at ss at both rates and at tt at 500 MHz, and at ckb at ss at both rates and at tt and ff at 500 MHz. The rest comes from rx_dline, whose own share (cka less the limiter output) is -19.6 and -25.1 ps at tt, -27.2 and -41.7 ps at ss, and -8.2 and -10.4 ps at ff, and ckb adds its own asymmetry on top. rx_dline is being reworked for a rise-fall difference near 12 ps, and these testbenches must be run again on it.
 
 We did not offset the limiter against rx_dline. The delay line's error changes with code and with `half`, so one offset cannot cancel it, and it would stand in the way once rx_dline is mended.
 
@@ -79,11 +79,11 @@ limiter_duty feeds five 1 GHz square strobes with 50 ps edges through 150 ohm (c
 | ss | 20.5 / 15.3 / 15.9 | 394 / 355 / 320 | 195 to 202 | 9.6 | 359 |
 | ff | 20.4 / 16.7 / 21.2 | 213 / 195 / 179 | 243 to 269 | 3.1 | 370 |
 
-The common mode has no effect, as the coupling MIM intends: the 0.6 V and 0.9 V cases give the same figures to the last digit. On a symmetric input the limiter is high 14 to 21 ps too long, which misses the 8 ps aim. On the DQS waveform the same limiter is within 6 ps, because the TIA waveform is not symmetric about its mean (the driver's nfet resistor passes the two edges in saturation and in triode) and its error has the opposite sign. The limiter output on the DQS waveform is the figure that reaches the SA clock pins, so we balanced the stage there. The cancellation rests on the shape of the TIA waveform and was checked at the three corners only.
+The common mode has no effect, as the coupling MIM intends: the 0.6 V and 0.9 V cases give the same figures to the last digit. On a symmetric input the limiter is high 14 to 21 ps too long, which misses the 8 ps aim. On the DQS waveform the same limiter is within 6 ps. The servo at `b` acts on the whole waveform there, whose shape follows the edges of the input, so the error depends on the input as well as on the trip points. The limiter output on the DQS waveform is the figure that reaches the SA clock pins, so we balanced the stage there. The balance rests on the shape of the TIA waveform and was checked at the three corners only.
 
 ## Crossed corners
 
-Two crossed corners were run once on the scratch copy of limiter_strobe, with the final sizes. At ff, 1.89 V and 105 C the limiter output error is +8.3 ps at 1 GHz and +4.7 ps at 500 MHz. At ss, 1.71 V and -10 C it is +10.2 ps at 1 GHz and +34.5 ps at 500 MHz. There `b` no longer reaches both rails (its own error is -158 ps), so the first gain inverter slices a partial swing. More gain ahead of the first gain inverter is the likely fix, and it has not been tried.
+Two crossed corners were run once on the scratch copy of limiter_strobe, with the final sizes. At ff, 1.89 V and 105 C the limiter output error is +8.3 ps at 1 GHz and +4.7 ps at 500 MHz. At ss, 1.71 V and -10 C it is +10.2 ps at 1 GHz and +34.5 ps at 500 MHz. There `b` no longer reaches both rails (its own error is -158 ps), and `c` and `d` follow with partial swings, so each gain inverter adds its own trip-point error. Doubling the feedback resistor made it +48.2 ps, and halving it +26.8 ps, so the high-pass corner moves the error but does not explain it. More gain ahead of the output inverter is the likely fix, and it has not been tried.
 
 ## Not run
 
