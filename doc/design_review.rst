@@ -104,8 +104,8 @@ Changes since the review
      - Covered by
    * - rx_limiter is an AC-coupled self-biased inverter chain in place of a differential stage. It still slices at the mean of its own input, through a MIM and a poly feedback resistor.
      - Changes a block of the plan
-     - The differential stage had too little headroom for its PMOS pairs at the TIA's 0.95 V level at ss and lost the strobe, and its duty-cycle error reached 238 ps. The slicer has no pair to mismatch and holds the limiter's duty-cycle error under 15 ps at every corner.
-     - The dline_strobe testbench at each corner and the lane bench's strobe_duty_error_ps. The change has not yet had an independent review (it stands in signoff/pending).
+     - The differential stage had too little headroom for its PMOS pairs at the TIA's 0.95 V level at ss and lost the strobe, and its duty-cycle error reached 238 ps. The slicer has no differential pair, though the trip-point mismatch of the slicer and its first gain inverter still reaches the duty cycle (about 0.5 ps per mV). With its output stage tapered for the byte load, its own duty-cycle error on the real strobe is within 6 ps at the three corners at both rates (limiter_strobe and dline_strobe testbenches).
+     - The dline_strobe testbench at each corner and the lane bench's strobe_duty_error_ps. The change was reviewed afterwards, below.
 
 Review after the first lane
 ---------------------------
