@@ -3,7 +3,7 @@
 * ENABLE
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* about 10 mV drop at the ff corner's 150 uA
+* drops 19 mV at tt and 29 mV at ff with the strobe idle
 xhead top enb vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * INPUT COUPLING
@@ -14,9 +14,10 @@ cwa a vss 2f
 
 * SLICER
 * A self-biased inverter. The xhigh poly feedback (about 60 kohm) holds a at the
-* inverter's own trip point, so there is no pair to mismatch, and with the coupling MIM
-* it sets a high-pass corner near 100 MHz (a time constant near 5 ns before the Miller
-* gain), far below the 500 MHz strobe of the half-speed mode.
+* inverter's own trip point, and with the coupling MIM it sets a high-pass corner far
+* below the 500 MHz strobe of the half-speed mode. The feedback also forces the mean of
+* b to that trip point, which servos the duty cycle at b. A trip point off half the
+* supply therefore shows as a duty-cycle error, about 0.5 ps per mV at 1 GHz.
 xsn b a vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsp b a top vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrf b a vss sky130_fd_pr__res_xhigh_po w=0.69 l=20.0
@@ -25,13 +26,16 @@ xpark b enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 cwb b vss 2f
 
 * GAIN TO FULL SWING
-* Two equal inverters square the slicer's output, the third drives rx_dline's input.
-xg1n c b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg1p c b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The slicer's output edges are slow, so the first inverter's trip point sets much of the
+* duty-cycle error. At 2/4.3 it is wide enough to hold its offset low and balances the
+* corners, measured on the DQS waveform. The last two drive the bit's own rx_dline input
+* and the byte load (about 55 fF behind 170 ohm of wire) with edges near 160 ps at ss.
+xg1n c b vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xg1p c b vdd vdd sky130_fd_pr__pfet_01v8 w=4.3 l=0.15 ad=1.247 as=1.247 pd=8.88 ps=8.88
 xg2n d c vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg2p d c vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xg3n out d vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg3p out d vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xg2p d c vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xg3n out d vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xg3p out d vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
 cwc c vss 1f
 cwd d vss 1f
 cwout out vss 3f
