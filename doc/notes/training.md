@@ -63,32 +63,43 @@ The eye-centre case shifts the data rather than the SA offsets, because calibrat
 
 ## Results
 
-The logic bench was run once through signoff (`signoff sim signoff/batwire.toml logic`) on commit 2596151, which holds the RTL of commit 8969c8c, with the typical corner's data (batwire/data/tt_25C_1v80.json). Every figure below is from the RTL on the link model, not from transistors. It printed `failures = 17`, `cal_failures_reported = 1` and `reset_unknown_outputs = 0`.
+The logic bench was run through signoff (`signoff sim signoff/batwire.toml logic`) on commit 5d5933d, which holds the RTL of commit 8969c8c and the typical corner's data of commit aed29af (batwire/data/tt_25C_1v80.json). A run on the corner file before it gave the same results. Every figure below is from the RTL on the link model, not from transistors. It printed `failures = 17`, `cal_failures_reported = 1` and `reset_unknown_outputs = 0`.
 
 | Run | CPU (s) | Result | Seen |
 |---|---|---|---|
-| delay_0 | 15.1 | miss | 2 Gb/s fail code 3 on bit 15 |
-| delay_1 | 22.2 | miss | 2 Gb/s done, but 8, 22 and 4 bit errors in 384 user bits on bits 0, 1 and 11, and 1 Gb/s fail code 3 on bit 4 |
-| delay_2 | 22.8 | miss | 2 Gb/s done with user data aligned on all 16 bits, 1 Gb/s fail code 3 on bit 2 |
-| delay_3 | 11.1 | miss | 2 Gb/s fail code 3 on bit 5 |
-| delay_4 | 20.3 | miss | as delay_2, 1 Gb/s fail code 3 on bit 4 |
-| delay_5 | 20.1 | miss | as delay_2, 1 Gb/s fail code 3 on bit 1 |
-| delay_6 | 17.8 | miss | 2 Gb/s done, but 5 bit errors in 384 user bits on bit 4, and 1 Gb/s fail code 3 on bit 4 |
-| delay_7 | 17.9 | miss | as delay_2, 1 Gb/s fail code 3 on bit 1 |
-| offset_beyond_trim | 2.3 | pass | fail code 1 with bit 9 and side b, the other 31 SAs within two trim steps of cancelling their offsets |
-| no_strobe | 2.0 | pass | fail code 2 |
-| eye_centre_offset | 6.3 | miss | 2 Gb/s fail code 3 on bit 0 |
-| tall_eye | 9.8 | miss | 2 Gb/s fail code 3 on bit 15 |
-| split_eye | 3.8 | miss | 2 Gb/s fail code 4 on bit 1, side a |
-| stuck_bits | 11.5 | miss | 2 Gb/s fail code 3 on bit 15, so no check ran |
-| rclk_phase_00 to rclk_phase_75 | 11.8 to 14.9 | miss | 2 Gb/s fail code 3 on bit 15 at every phase |
-| smallest_step | 4.2 | miss | 2 Gb/s fail code 4 on bit 5, side b |
+| delay_0 | 8.7 | miss | 2 Gb/s fail code 3 on bit 15 |
+| delay_1 | 13.0 | miss | 2 Gb/s done, but 8, 22 and 4 bit errors in 384 user bits on bits 0, 1 and 11, and 1 Gb/s fail code 3 on bit 4 |
+| delay_2 | 14.3 | miss | 2 Gb/s done with user data aligned on all 16 bits, 1 Gb/s fail code 3 on bit 2 |
+| delay_3 | 8.8 | miss | 2 Gb/s fail code 3 on bit 5 |
+| delay_4 | 14.7 | miss | as delay_2, 1 Gb/s fail code 3 on bit 4 |
+| delay_5 | 15.4 | miss | as delay_2, 1 Gb/s fail code 3 on bit 1 |
+| delay_6 | 19.9 | miss | 2 Gb/s done, but 5 bit errors in 384 user bits on bit 4, and 1 Gb/s fail code 3 on bit 4 |
+| delay_7 | 16.3 | miss | as delay_2, 1 Gb/s fail code 3 on bit 1 |
+| offset_beyond_trim | 2.5 | pass | fail code 1 with bit 9 and side b, the other 31 SAs within two trim steps of cancelling their offsets |
+| no_strobe | 2.7 | pass | fail code 2 |
+| eye_centre_offset | 9.2 | miss | 2 Gb/s fail code 3 on bit 0 |
+| tall_eye | 13.6 | miss | 2 Gb/s fail code 3 on bit 15 |
+| split_eye | 4.5 | miss | 2 Gb/s fail code 4 on bit 1, side a |
+| stuck_bits | 15.0 | miss | 2 Gb/s fail code 3 on bit 15, so no check ran |
+| rclk_phase_00 to rclk_phase_75 | 9.4 to 13.5 | miss | 2 Gb/s fail code 3 on bit 15 at every phase |
+| smallest_step | 3.8 | miss | 2 Gb/s fail code 4 on bit 5, side b |
 
 doc/training_trace.png is the trace of delay_0 from the earlier run with the RTL of commit 1a228f8, in which 2 Gb/s finished and 1 Gb/s failed with fail code 3 on bit 7. That run had also passed tall_eye (clipped in STATUS and on all 16 bits in CODES) and stuck_bits (3512 errors on bit 3, 3656 on bit 12, none on the others), and trained 2 Gb/s with aligned user data at most insertion delays and at every `rclk` phase.
 
-The whole bench took 240 CPU seconds against a budget of 120, with most runs ending early at a failure. In delay_2 the cocotb profile puts a little over half of the run in Python, and the model's `decide_all` is about a third of that. Icarus takes the rest. delay_2 ran 3315 word clocks in 22.8 s, about 7 ms each. Both rates from reset come to about 4000 word clocks, so the twelve runs that train both rates will need close to 300 s on their own once they pass, and the budget cannot be met by the harness alone.
+The whole bench took 207 CPU seconds against a budget of 120, with most runs ending early at a failure. In delay_2 the cocotb profile puts a little over half of the run in Python, and the model's `decide_all` is about a third of that. Icarus takes the rest. delay_2 took 14.3 s for about 3300 word clocks, about 4.3 ms each. Both rates from reset come to about 4000 word clocks, so the twelve runs that train both rates will need about 200 s on their own once they pass, and the budget cannot be met by the harness alone.
 
-The model bench was run once at the typical corner (`signoff sim signoff/batwire.toml model --corner tt_25C_1v80`). The characterisation finished, and the RTL then failed the 2 Gb/s training with fail code 4 on bit 0, side a, so no model figure was printed and the bench exited with 1 after 179 CPU seconds. The lane bench takes its codes from `trained_bit0`, so it cannot run at that corner either until the training passes.
+The model bench was run through signoff at the typical corner (`signoff sim signoff/batwire.toml model --corner tt_25C_1v80`) on commit 5d5933d with the model bench of the commit after it. The characterisation finished, the RTL trained 2 Gb/s and then failed 1 Gb/s with fail code 3 on bit 1, so the bench printed what the 2 Gb/s codes allow and exited with 1 after 184.5 CPU seconds (budget 240). signoff therefore took none of its figures.
+
+| Figure | Value | Assumes |
+|---|---|---|
+| `training_us` | not measured | |
+| `isolated_bit_errors` | 0, worst margin 76.2 mV | no noise or jitter |
+| `eye_width_ui` | 0.000 (bit 1) | 0.506 mV rms noise, 28.8 ps rms strobe jitter, Q 7 |
+| `half_rate_errors`, `half_rate_bits` | not measured, no 1 Gb/s codes | |
+| `bit0_code`, `bit0_half`, `bit0_trim_a`, `bit0_trim_b` | 15, 0, 16, 16 | |
+| `bit0_eye_height_mv` | 137.50 | no noise or jitter |
+
+`trained_bit0` needs only the 2 Gb/s training, so the lane bench gets bit 0's codes even while 1 Gb/s fails.
 
 Two behaviours of the RTL account for the training misses above:
 
