@@ -1,6 +1,6 @@
 # Training loops on the link model
 
-The RTL trains against the link model in Icarus through cocotb. Nothing in Verilog stands for the analog path: the model decides every SA decision, and Python computes every strobe-side edge time.
+The RTL trains against the link model in Icarus through cocotb. Nothing in Verilog stands for the analog path. The model makes every SA decision, and Python computes every strobe-side edge time.
 
 ## Bench
 
@@ -8,7 +8,7 @@ tb/bw_bench.sv holds bw_tx and bw_rx, with the sideband as four `tx_clk` flip-fl
 
 | Signal | Driven by | Meaning |
 |---|---|---|
-| `tx_clk`, `tx_uclk`, `rclk` | cocotb clocks | 4, 8 and 4 ns at 2 Gb/s, all doubled at 1 Gb/s; `rclk` lags `tx_clk` by a fixed fraction of its period |
+| `tx_clk`, `tx_uclk`, `rclk` | cocotb clocks | 4, 8 and 4 ns at 2 Gb/s, all doubled at 1 Gb/s, with `rclk` a fixed fraction of a period after `tx_clk` |
 | `user_data` | harness | a fixed-seed random word on every `tx_uclk` edge |
 | `go`, `rise_*`, `fall_*`, `word_*`, `words` | harness | one batch of player events, up to two per bit |
 | `hold` | harness | `div_rst` as the dividers see it, forcing every `wclk` low |
@@ -103,7 +103,7 @@ The model bench was run through signoff at the typical corner (`signoff sim sign
 
 Two behaviours of the RTL account for the training misses above:
 
-- A fine-scan window is bounded only by errors inside the fine scan. With the corner's strobe jitter (26 ps rms against 15.4 ps steps) the edge codes err in one measurement and pass in the next, so a window whose coarse bounds erred can reach the fine scan's own end without an error and counts as open. A rerun of the model bench's training with a word logger on bit 0 (not kept) shows it: the coarse run 4 to 24 is bounded by errors at codes 0 and 28, yet the fine scan sees codes 4 to 27 clean and the bit goes to the rescan.
+- A fine-scan window is bounded only by errors inside the fine scan. With the corner's strobe jitter (26 to 29 ps rms against 15.4 ps steps) the edge codes err in one measurement and pass in the next, so a window whose coarse bounds erred can reach the fine scan's own end without an error and counts as open. A rerun of the model bench's training with a word logger on bit 0 (the RTL of commit 1a228f8, not kept) shows it: the coarse run 4 to 24 is bounded by errors at codes 0 and 28, yet the fine scan sees codes 4 to 27 clean and the bit goes to the rescan.
 - With `half` set the coarse points are 4 codes, about 160 ps, apart at the typical corner, which is wider than the closed band between two eyes (100 to 150 ps). A coarse run can then bridge two eyes. In the same rerun's rescan, bit 0's run 24 to 40 (640 ps, more than a UI) is taken as one eye, and the vertical step starts at code 32 inside the band (fail code 4 at 5.45 us). At 1 Gb/s, where `half` is always set and no rescan follows, the same sparse grid leaves runs that touch a range end, which gives fail code 3.
 
 A third behaviour was seen but not traced. In delay_1 and delay_6 the 2 Gb/s training ends with done, yet some bits then err on user data (up to 22 bit errors in 384), so their stored strobe lies close to an eye edge.
