@@ -343,17 +343,9 @@ async def rclk_phase(dut):
 
 # CASE 9
 def small_step_corner(corner):
-    """The corner with every delay step cut to SMALL_STEP, its half-mode curve by the same factor."""
-    curves = {}
-    steps = np.diff(corner.delay_rise_normal)
-    factor = SMALL_STEP / float(np.mean(steps))
+    """The corner with every normal-mode delay step cut to SMALL_STEP; the half-mode curve keeps its own."""
     codes = np.arange(model.CODES)
-    for name in ("delay_rise_normal", "delay_fall_normal"):
-        curve = getattr(corner, name)
-        curves[name] = curve[0] + SMALL_STEP * codes
-    for name in ("delay_rise_half", "delay_fall_half"):
-        curve = getattr(corner, name)
-        curves[name] = curve[0] + (curve - curve[0]) * factor
+    curves = {name: getattr(corner, name)[0] + SMALL_STEP * codes for name in ("delay_rise_normal", "delay_fall_normal")}
     return dataclasses.replace(corner, **curves)
 
 

@@ -44,7 +44,7 @@ Every link in the benches carries the corner's input noise (`noise_rms`) and the
 | 6 | `split_eye`: random decisions within 75 ps of every eye centre | 2 Gb/s done, and neither stored strobe edge inside the band |
 | 7 | `stuck_bits`: after training, bit 3 held low and bit 12 held high, CTRL.check set for 400 `rclk` cycles | ERRORS of bits 3 and 12 above zero, every other bit zero |
 | 8 | `rclk_phase_00` to `rclk_phase_75`: `rclk` at 0, 1/4, 1/2 and 3/4 of a word clock | as case 1 at that phase |
-| 9 | `smallest_step`: every normal delay step 6.4 ps, the half curve scaled by the same factor | both rates done, no time-out |
+| 9 | `smallest_step`: every normal-mode delay step 6.4 ps, the half-mode curve as characterised | both rates done, no time-out |
 
 The eye-centre case shifts the data rather than the SA offsets, because calibration ties both SA inputs to `ref` and would cancel an SA offset before the vertical step could see it. The band of case 6 is 150 ps wide, more than three coarse points at the typical corner's 15.4 ps average step, so its edges fall between coarse points rather than the band as a whole.
 
@@ -83,6 +83,8 @@ The logic bench was run through signoff (`signoff sim signoff/batwire.toml logic
 | stuck_bits | 15.0 | miss | 2 Gb/s fail code 3 on bit 15, so no check ran |
 | rclk_phase_00 to rclk_phase_75 | 9.4 to 13.5 | miss | 2 Gb/s fail code 3 on bit 15 at every phase |
 | smallest_step | 3.8 | miss | 2 Gb/s fail code 4 on bit 5, side b |
+
+In that run smallest_step still scaled the half-mode curve with the normal one. Rerun alone with the half-mode curve as characterised, it gave the same fail code 4 on bit 5, side b, in 5.3 CPU seconds.
 
 doc/training_trace.png is the trace of delay_0 from the earlier run with the RTL of commit 1a228f8, in which 2 Gb/s finished and 1 Gb/s failed with fail code 3 on bit 7. That run had also passed tall_eye (clipped in STATUS and on all 16 bits in CODES) and stuck_bits (3512 errors on bit 3, 3656 on bit 12, none on the others), and trained 2 Gb/s with aligned user data at most insertion delays and at every `rclk` phase.
 
