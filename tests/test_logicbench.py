@@ -163,3 +163,33 @@ def test_model_bench_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert modelbench.main() == 1
     assert "cpu_seconds = " in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("widths", [[0.8, 0.5, 0.9, 0.7], [0.7, 0.9, 0.5, 0.8]])
+def test_eye_width_reports_the_worst_bit_in_either_order(synthetic, monkeypatch, widths):
+    model, corner = synthetic
+    from batwire import modelbench
+    by_delay = {}
+
+    def fake_width(skewed_corner, codes):
+        return {"width_ui": by_delay[round(float(skewed_corner.delay_rise_normal[0]) * 1e15)]}
+    skews = [k * 1e-12 for k in range(len(widths))]
+    for skew, width in zip(skews, widths):
+        by_delay[round((float(corner.delay_rise_normal[0]) + skew) * 1e15)] = width
+    monkeypatch.setattr(model, "eye_width", fake_width)
+    stored = [{"code": 10, "half": 0, "trim_a": 16, "trim_b": 16}] * len(widths)
+    bit, worst = modelbench.eye_widths(corner, skews, stored)
+    assert worst["width_ui"] == 0.5
+    assert bit == widths.index(0.5)
+
+
+@pytest.mark.parametrize("margins", [[0.03, 0.01, 0.05], [0.05, 0.01, 0.03]])
+def test_isolated_bits_sum_errors_and_keep_the_worst_margin(synthetic, monkeypatch, margins):
+    model, corner = synthetic
+    from batwire import modelbench
+    results = iter([{"errors": int(m < 0.02), "worst_margin": m} for m in margins])
+    monkeypatch.setattr(model, "isolated_bit", lambda skewed_corner, codes: next(results))
+    stored = [{"code": 10, "half": 0, "trim_a": 16, "trim_b": 16}] * len(margins)
+    errors, worst, _ = modelbench.isolated_bits(corner, [0.0] * len(margins), stored)
+    assert errors == 1
+    assert worst == 0.01
