@@ -314,3 +314,13 @@ def test_bit_lags_and_errors_name_the_bit_that_is_off():
     assert lags[3] == 21 and lags[0] == 20 and lags[9] is None
     errors = harness.bit_errors(sent, received, 20)
     assert errors[9] == 2 and errors[0] == 0 and errors[3] > 0
+
+
+def test_front_end_off_stops_wclk_until_it_is_on_again():
+    rx = receiver(FakeSampler(), release=0.0)
+    rx.control(40e-9, "fe_en", 0)
+    rx.control(80e-9, "fe_en", 1)
+    rises, _, _ = run(rx, 30)
+    # a batch at or after 40 ns schedules nothing until the batch at 80 ns
+    assert not [t for t in rises if 45e-9 < t < 80e-9]
+    assert [t for t in rises if t > 80e-9]
