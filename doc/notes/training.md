@@ -63,54 +63,46 @@ The eye-centre case shifts the data rather than the SA offsets, because calibrat
 
 ## Results
 
-The logic bench was run through signoff (`signoff sim signoff/batwire.toml logic`) on commit 5d5933d, which holds the RTL of commit 8969c8c and the typical corner's data of commit aed29af (batwire/data/tt_25C_1v80.json). A run on the corner file before it gave the same results. Every figure below is from the RTL on the link model, not from transistors. It printed `failures = 17`, `cal_failures_reported = 1` and `reset_unknown_outputs = 0`.
+The logic bench was run through signoff (`signoff sim signoff/batwire.toml logic`) on commit a5c587e, which holds the RTL of commit e8dbc4a and the typical corner's data of commit aed29af. Every figure below is from the RTL on the link model, not from transistors. It printed `failures = 0`, `cal_failures_reported = 1` and `reset_unknown_outputs = 0`.
 
 | Run | CPU (s) | Result | Seen |
 |---|---|---|---|
-| delay_0 | 8.7 | miss | 2 Gb/s fail code 3 on bit 15 |
-| delay_1 | 13.0 | miss | 2 Gb/s done, but 8, 22 and 4 bit errors in 384 user bits on bits 0, 1 and 11, and 1 Gb/s fail code 3 on bit 4 |
-| delay_2 | 14.3 | miss | 2 Gb/s done with user data aligned on all 16 bits, 1 Gb/s fail code 3 on bit 2 |
-| delay_3 | 8.8 | miss | 2 Gb/s fail code 3 on bit 5 |
-| delay_4 | 14.7 | miss | as delay_2, 1 Gb/s fail code 3 on bit 4 |
-| delay_5 | 15.4 | miss | as delay_2, 1 Gb/s fail code 3 on bit 1 |
-| delay_6 | 19.9 | miss | 2 Gb/s done, but 5 bit errors in 384 user bits on bit 4, and 1 Gb/s fail code 3 on bit 4 |
-| delay_7 | 16.3 | miss | as delay_2, 1 Gb/s fail code 3 on bit 1 |
-| offset_beyond_trim | 2.5 | pass | fail code 1 with bit 9 and side b, the other 31 SAs within two trim steps of cancelling their offsets |
-| no_strobe | 2.7 | pass | fail code 2 |
-| eye_centre_offset | 9.2 | miss | 2 Gb/s fail code 3 on bit 0 |
-| tall_eye | 13.6 | miss | 2 Gb/s fail code 3 on bit 15 |
-| split_eye | 4.5 | miss | 2 Gb/s fail code 4 on bit 1, side a |
-| stuck_bits | 15.0 | miss | 2 Gb/s fail code 3 on bit 15, so no check ran |
-| rclk_phase_00 to rclk_phase_75 | 9.4 to 13.5 | miss | 2 Gb/s fail code 3 on bit 15 at every phase |
-| smallest_step | 3.8 | miss | 2 Gb/s fail code 4 on bit 5, side b |
+| delay_0 to delay_7 | 12.0 to 18.8 | pass | both rates done, user data whole and aligned on all 16 bits at each rate |
+| offset_beyond_trim | 3.2 | pass | fail code 1 with bit 9 and side b, the other 31 SAs within two trim steps of cancelling their offsets |
+| no_strobe | 3.5 | pass | fail code 2 |
+| eye_centre_offset | 13.0 | pass | every SA within a quarter of the eye height of the shifted centre |
+| tall_eye | 11.0 | pass | clipped in STATUS and in CODES |
+| split_eye | 10.8 | pass | no stored strobe edge inside the band |
+| stuck_bits | 15.2 | pass | errors on bits 3 and 12, none on the others |
+| rclk_phase_00 to rclk_phase_75 | 19.8 to 22.7 | pass | as delay_0 at every phase |
+| smallest_step | 27.4 | pass | both rates done, no time-out |
 
-In that run smallest_step still scaled the half-mode curve with the normal one. Rerun alone with the half-mode curve as characterised, it gave the same fail code 4 on bit 5, side b, in 5.3 CPU seconds.
+doc/training_trace.png is the trace of delay_0 from this run. 2 Gb/s is done at 4.99 us and 1 Gb/s at 16.02 us, which includes the user-data comparison and the CODES reads between the rates.
 
-doc/training_trace.png is the trace of delay_0 from the earlier run with the RTL of commit 1a228f8, in which 2 Gb/s finished and 1 Gb/s failed with fail code 3 on bit 7. That run had also passed tall_eye (clipped in STATUS and on all 16 bits in CODES) and stuck_bits (3512 errors on bit 3, 3656 on bit 12, none on the others), and trained 2 Gb/s with aligned user data at most insertion delays and at every `rclk` phase.
+The whole bench took 294 CPU seconds against a budget of 120. In delay_2 of an earlier run the cocotb profile put a little over half of the run in Python, with the model's `decide_all` about a third of that, and Icarus took the rest. Each run that trains both rates costs 12 to 23 s, and there are twelve of them, so the budget cannot be met by the harness alone.
 
-The whole bench took 207 CPU seconds against a budget of 120, with most runs ending early at a failure. In delay_2 the cocotb profile puts a little over half of the run in Python, and the model's `decide_all` is about a third of that. Icarus takes the rest. delay_2 took 14.3 s for about 3300 word clocks, about 4.3 ms each. Both rates from reset come to about 4000 word clocks, so the twelve runs that train both rates will need about 200 s on their own once they pass, and the budget cannot be met by the harness alone.
-
-The model bench was run through signoff at the typical corner (`signoff sim signoff/batwire.toml model --corner tt_25C_1v80`) on commit 5d5933d with the model bench of the commit after it. The characterisation finished, the RTL trained 2 Gb/s and then failed 1 Gb/s with fail code 3 on bit 1, so the bench printed what the 2 Gb/s codes allow and exited with 1 after 184.5 CPU seconds (budget 240). signoff therefore took none of its figures.
+The model bench was run through signoff at the typical corner (`signoff sim signoff/batwire.toml model --corner tt_25C_1v80`) on the same commit. It took 236.3 CPU seconds, characterisation included, against a budget of 240. `wake_word_clocks` and `switch_word_clocks` are not printed, because idle, wake and the rate switch are not built yet.
 
 | Figure | Value | Assumes |
 |---|---|---|
-| `training_us` | not measured | |
-| `isolated_bit_errors` | 0, worst margin 76.2 mV | no noise or jitter |
-| `eye_width_ui` | 0.000 (bit 1) | 0.506 mV rms noise, 28.8 ps rms strobe jitter, Q 7 |
-| `half_rate_errors`, `half_rate_bits` | not measured, no 1 Gb/s codes | |
-| `bit0_code`, `bit0_half`, `bit0_trim_a`, `bit0_trim_b` | 15, 0, 16, 16 | |
-| `bit0_eye_height_mv` | 137.50 | no noise or jitter |
+| `training_us` | 15.538 | 0.506 mV rms noise, 26.3 ps rms strobe jitter |
+| `isolated_bit_errors` | 0, worst margin 83.0 mV | no noise or jitter |
+| `eye_width_ui` | 0.126 (bit 7), below the 0.7 stretch row | 0.506 mV rms noise, 25.2 ps rms strobe jitter, Q 7 |
+| `half_rate_errors`, `half_rate_bits` | 0 in 1 000 000 | 0.506 mV rms noise, 28.4 ps rms strobe jitter |
+| `bit0_code`, `bit0_half`, `bit0_trim_a`, `bit0_trim_b` | 21, 0, 16, 16 | |
+| `bit0_code_1g`, `bit0_half_1g`, `bit0_trim_a_1g`, `bit0_trim_b_1g` | 41, 1, 16, 16 | |
+| `bit0_eye_height_mv` | 139.73 | no noise or jitter |
 
 `trained_bit0` needs only the 2 Gb/s training, so the lane bench gets bit 0's codes even while 1 Gb/s fails.
 
-Two behaviours of the RTL account for the training misses above:
+## Earlier runs
 
-- A fine-scan window is bounded only by errors inside the fine scan. With the corner's strobe jitter (26 to 29 ps rms against 15.4 ps steps) the edge codes err in one measurement and pass in the next, so a window whose coarse bounds erred can reach the fine scan's own end without an error and counts as open. A rerun of the model bench's training with a word logger on bit 0 (the RTL of commit 1a228f8, not kept) shows it: the coarse run 4 to 24 is bounded by errors at codes 0 and 28, yet the fine scan sees codes 4 to 27 clean and the bit goes to the rescan.
-- With `half` set the coarse points are 4 codes, about 160 ps, apart at the typical corner, which is wider than the closed band between two eyes (100 to 150 ps). A coarse run can then bridge two eyes. In the same rerun's rescan, bit 0's run 24 to 40 (640 ps, more than a UI) is taken as one eye, and the vertical step starts at code 32 inside the band (fail code 4 at 5.45 us). At 1 Gb/s, where `half` is always set and no rescan follows, the same sparse grid leaves runs that touch a range end, which gives fail code 3.
+With the RTL of commits 1a228f8 and 8969c8c the same benches missed on most cases. Two behaviours of the sequencer accounted for them, and commit e8dbc4a changed both:
 
-A third behaviour was seen but not traced. In delay_1 and delay_6 the 2 Gb/s training ends with done, yet some bits then err on user data (up to 22 bit errors in 384), so their stored strobe lies close to an eye edge.
+- A fine-scan window was bounded only by errors inside the fine scan. With the strobe jitter the edge codes err in one measurement and pass in the next, so a window whose coarse bounds had erred could reach the fine scan's own end without an error and count as open. A rerun of the model bench's training with a word logger on bit 0 (RTL of commit 1a228f8, not kept) showed the coarse run 4 to 24 bounded by errors at codes 0 and 28, and the fine scan clean from 4 to 27.
+- With `half` set the coarse points were 4 codes, about 160 ps, apart, wider than the closed band between two eyes (100 to 150 ps). In the same rerun's rescan, bit 0's run 24 to 40 (640 ps, more than a UI) was taken as one eye, and the vertical step started at code 32 inside the band (fail code 4 at 5.45 us). At 1 Gb/s the same grid left runs touching a range end (fail code 3).
 
-A scratch run of delay_0 to delay_4 with the strobe jitter set to zero (the RTL of commit 578c157, not kept) trained 2 Gb/s with user data aligned at every delay and still failed 1 Gb/s with fail code 3, so the second behaviour does not need jitter.
+Those runs also showed 2 Gb/s trainings that ended with done while bits 0, 1, 4 and 11 then erred on user data (up to 22 bit errors in 384), which the user-data check of case 1 caught.
 
 ## Failures met
 
