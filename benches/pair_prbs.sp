@@ -6,6 +6,7 @@ Signalling pair with PRBS7 at 2 Gb/s
 .include ../spice/rx_ref.sp
 .include ../spice/channel.sp
 .param vdd=1.8
+.param route_rscale=1 route_cscale=1
 .temp 25
 
 * SUPPLIES
@@ -74,7 +75,7 @@ xinv srcin 0 0 vdd vdd din sky130_fd_sc_hd__inv_2
 * LINK
 xdrv din vdd padtx vdrv 0 tx_driver
 xtiapark padtx outpark 0 vdd 0 rx_tia
-xch padtx padrx ntx1 nrx1 ntx2 nrx2 channel rscale=1 cscale=1
+xch padtx padrx ntx1 nrx1 ntx2 nrx2 channel rscale={route_rscale} cscale={route_cscale}
 xdrvpark 0 0 padrx vdd 0 tx_driver
 xtia padrx out vdd vtia 0 rx_tia
 xref ref vdd vref 0 rx_ref

@@ -7,11 +7,14 @@ xhead top enb degen vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.07
 xpark ref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * TIA COPY
-* rx_tia at a quarter of its width, with four times its degeneration
+* rx_tia at a quarter of its width with the same finger widths, one of its
+* four degeneration segments and one of its four feedback resistors
 xdegen vdd degen vss sky130_fd_pr__res_high_po w=2.85 l=0.5
-xp ref sum top vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
-xn ref sum vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
-xfb ref en sum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp ref sum top vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xp2 ref sum top vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xn ref sum vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=3 ad=2.707 as=2.707 pd=19.827 ps=19.827
+xfb fbmid en sum vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrf ref fbmid vss sky130_fd_pr__res_generic_nd w=1 l=7
 
 * LONG-RUN CURRENTS
 * Each stack is eight units of the driver's Rs in series, which is half
@@ -47,4 +50,5 @@ cwsum sum vss 2f
 cwref ref vss 3f
 cwtop top vss 1f
 cwdegen degen vss 1f
+cwfb fbmid vss 1f
 .ends rx_ref

@@ -1,32 +1,45 @@
 .subckt rx_tia in out en vdd vss
 
 * ENABLE
-* Only the supply is switched. With en low the input sees gates and an off
-* feedback device, and the output is parked low instead of floating.
+* Only the supply and the feedback are switched. With en low the input sees
+* gates and an off feedback switch, and the output is parked low instead of
+* floating.
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhead top enb degen vdd sky130_fd_pr__pfet_01v8 w=112 l=0.15 nf=32 ad=16.24 as=17.255 pd=121.28 ps=128.86
 xpark out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SUPPLY DEGENERATION
-* About 43 ohm of poly trims the idle current at ff from 2.0 to 1.7 mA.
-* More would starve the stage, because a long run of zeros draws its
-* current through the same path.
-xdegena vdd degen vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xdegenb vdd degen vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+* About 50 ohm in four equal segments, so that rx_ref takes exactly one.
+xdegen0 vdd degen vss sky130_fd_pr__res_high_po w=2.85 l=0.5
+xdegen1 vdd degen vss sky130_fd_pr__res_high_po w=2.85 l=0.5
+xdegen2 vdd degen vss sky130_fd_pr__res_high_po w=2.85 l=0.5
+xdegen3 vdd degen vss sky130_fd_pr__res_high_po w=2.85 l=0.5
 
 * GAIN STAGE
-* about 1 mA at a 0.8 V trip point at tt
-xp out in top vdd sky130_fd_pr__pfet_01v8 w=112 l=0.15 nf=32 ad=16.24 as=17.255 pd=121.28 ps=128.86
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=16 ad=8.12 as=9.135 pd=60.64 ps=68.22
+* Most of the pull-up is a low-threshold PMOS at its least length (0.35 um),
+* because with both standard thresholds the stage starves at ss and -10 C
+* (0.27 mA). The standard PMOS beside it moves the trip point with process
+* the other way, which holds out and ref within 0.86 to 0.95 V.
+* Keep the NMOS fingers at 4.67 um. At 3.5 um the kit picks another model
+* bin, and the trip point at ff rises by 30 mV.
+xp out in top vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xp2 out in top vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=12 ad=8.12 as=9.473 pd=59.48 ps=69.393
 
 * FEEDBACK
-* Low threshold, so the device stays in triode when a long run of zeros
-* lifts out by 150 mV at ss. A standard nfet saturates there and the
-* transimpedance doubles. Sets the input resistance near 75 ohm at tt.
-xfb out en in vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* N-diffusion resistor, about 300 ohm, behind a wide low-threshold switch.
+* Its positive temperature coefficient offsets the drop of the zero current
+* when hot. A feedback device alone saturates or loses its gate drive to body
+* effect, and its resistance then spread 5 to 1 over corners.
+xfb fbmid en in vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xrf0 out fbmid vss sky130_fd_pr__res_generic_nd w=1 l=7
+xrf1 out fbmid vss sky130_fd_pr__res_generic_nd w=1 l=7
+xrf2 out fbmid vss sky130_fd_pr__res_generic_nd w=1 l=7
+xrf3 out fbmid vss sky130_fd_pr__res_generic_nd w=1 l=7
 
 cwout out vss 3f
 cwtop top vss 3f
 cwdegen degen vss 2f
+cwfb fbmid vss 1f
 .ends rx_tia
