@@ -24,15 +24,27 @@ xtiaon padon outon vdd vdd 0 rx_tia
 op
 let itia = -i(vtia)
 let idrv = -i(vdrv)
-echo "DC current into the parked rx_tia and tx_driver at the line level (A), enabled input level (V)"
-print itia idrv v(padon)
+let vin = v(padon)
+echo "DC current into the parked rx_tia $&itia A, into the parked tx_driver $&idrv A"
+echo "enabled rx_tia input level $&vin V"
+
 ac lin 3 0.5e9 2e9
-let ctia = imag(-i(vtia)) / (2 * pi * frequency)
+let f = real(frequency)
+let ctia = imag(-i(vtia)) / (2 * pi * f)
 let gtia = real(-i(vtia))
-let cdrv = imag(-i(vdrv)) / (2 * pi * frequency)
+let cdrv = imag(-i(vdrv)) / (2 * pi * f)
 let gdrv = real(-i(vdrv))
 let zon = mag(v(padon))
-echo "Parked loads (F, S) and the enabled input impedance (ohm) at 0.5, 1.25 and 2 GHz"
-print ctia gtia cdrv gdrv zon
+let k = 0
+while k < 3
+  let fk = f[k]
+  let ck = ctia[k]
+  let gk = gtia[k]
+  let cdk = cdrv[k]
+  let gdk = gdrv[k]
+  let zk = zon[k]
+  echo "at $&fk Hz: parked rx_tia $&ck F $&gk S, parked tx_driver $&cdk F $&gdk S, enabled rx_tia input $&zk ohm"
+  let k = k + 1
+end
 .endc
 .end
