@@ -24,8 +24,8 @@ xdegen3 vdd degen vss sky130_fd_pr__res_high_po w=2.85 l=0.5
 * (0.27 mA). The standard PMOS beside it moves the trip point with process
 * the other way, which holds out and ref within 0.86 to 0.95 V. The widths
 * give 0.78 mA and 93 ohm at ss and -10 C, where headroom is least.
-* Keep the NMOS fingers at 4.67 um. At 3.5 um the kit picks another model
-* bin, and the trip point at ff rises by 30 mV.
+* Keep the NMOS fingers at 4.67 um. At 3.5 um the trip point at ff rose by
+* 31 mV, which we put down to the kit's width bins.
 xp out in top vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xp2 out in top vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=12 ad=8.12 as=9.473 pd=59.48 ps=69.393

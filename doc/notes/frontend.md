@@ -1,32 +1,103 @@
 # Signalling pair design notes
 
-The pair is tx_driver (Cc of 169 fF in parallel with an nfet_01v8_lvt Rs of about 1.05 kohm), the channel, and rx_tia with rx_ref at the far end. The Cc and Rs sweep is in runs/sweep. Figures here are schematic, from our own benches, and below them we keep the versions that did not work.
+The pair is tx_driver (Cc of 169 fF in parallel with an nfet_01v8_lvt Rs of about 1.05 kohm), the channel, and rx_tia with rx_ref at the far end. The Cc and Rs sweep is in runs/sweep. Every figure here is from the schematic, from our own benches, and below the results we keep the versions that did not work.
 
-## Results at the corners
+## Front end
 
-benches/pair_prbs.sp sends 256 zeros, an isolated one, 8 zeros, 256 ones, an isolated zero, 8 ones and three periods of PRBS7 at 2 Gb/s through a kit inverter, tx_driver, the channel and rx_tia, with rx_ref beside it. Both neighbours run their own PRBS7 through their own driver into their own TIA, and both pads carry the parked blocks. The deck is run from benches/ and writes build/pair_prbs.txt, which `python3 -m batwire.sweep --pair build/pair_prbs.txt --vdd V` reads. The eye is taken over the last 254 bits at the best phase, and the long-run levels are averaged over the last 32 bits of each run.
+rx_tia is a self-biased inverter with resistive feedback. A one on the pad draws current into its input, so out falls below ref, and a zero pulls current out of it, so out rises. The sense amplifier sees a one as inp below inn when inp is out and inn is ref. With `en` low the supply switch and the feedback switch are off, the output is parked low, and the pad sees gates and junctions only.
 
-| Corner | Long-run out, zeros / ones (mV) | Midpoint (mV) | ref (mV) | ref - midpoint | Eye (mV) | Isolated one / zero margin (mV) | rx_tia (mA) | rx_ref (mA) | tx_driver (pJ/bit) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 25 C | 948.9 / 789.5 | 869.2 | 875.8 | 6.6 mV (4.1 %) | 127.5 | 149.8 / 137.8 | 1.07 | 0.28 | 0.24 |
-| ss, 1.71 V, 105 C | 1138.5 / 780.5 | 959.5 | 933.4 | -26.1 mV (-7.3 %) | 199.8 | 261.8 / 172.7 | 0.92 | 0.24 | 0.21 |
-| ff, 1.89 V, -10 C | 914.2 / 802.0 | 858.1 | 863.6 | 5.6 mV (4.9 %) | 110.3 | 82.7 / 74.1 | 1.65 | 0.44 | 0.30 |
+| Device | Size | Reason |
+|---|---|---|
+| xhead (pfet_01v8) | 112 / 0.15 um, 32 fingers | supply switch, 76 mV at ff and 2.6 mA |
+| xdegen0..3 (res_high_po) | 2.85 / 0.5 um each, about 43 ohm together | idle current at ff 2.6 mA instead of 3.6 mA |
+| xp (pfet_01v8_lvt) | 80 / 0.35 um, 16 fingers | low threshold, so the stage keeps its headroom at ss and -10 C; 0.35 um is the least length of this device |
+| xp2 (pfet_01v8) | 48 / 0.15 um, 8 fingers | pulls the trip point at ff and 105 C up towards the other corners |
+| xn (nfet_01v8) | 56 / 0.15 um, 12 fingers of 4.67 um | sets the trip point with xp and xp2 |
+| xfb (nfet_01v8_lvt) | 24 / 0.15 um, 4 fingers | feedback switch on the input side |
+| xrf0..3 (res_generic_nd) | 1 / 7 um each, about 210 ohm together at tt | feedback resistance with a positive temperature coefficient (about 1.4e-3 per K) |
 
-- A one on the pad draws current into the TIA input, so out falls below ref. The sense amplifier sees a one as inp below inn when inp is out and inn is ref.
-- With the neighbours held low, the eye at tt is 159 mV (the sweep's chosen point). Crosstalk from two switching neighbours takes about 30 mV of it.
-- The TIA draws 1.65 mA at ff, above the 1.3 mA that we aimed for. Its supply degeneration cannot be raised without starving the stage (see below).
+rx_ref is rx_tia at a quarter of its width, with the same finger widths, one of the four degeneration segments and one of the four feedback resistors. Its two long-run current stacks, eight units of the driver's Rs each behind an eighth of the driver's output device, are unchanged, so ref settles at the midpoint of the long-run levels.
 
-benches/pair_parked.sp holds each parked block at a 0.8 V line:
+## Results at the corners and crossings
 
-| Corner | Parked rx_tia (fF) | Parked tx_driver (fF) | DC current into either | Enabled rx_tia input (ohm at 1.25 GHz) |
-|---|---|---|---|---|
-| tt | 143 | 19 | under 13 pA | 77 |
-| ss | 140 | 21 | under 0.26 nA | 107 |
-| ff | 146 | 18 | under 6 pA | 56 |
+benches/pair_prbs.sp sends 256 zeros, an isolated one, 8 zeros, 256 ones, an isolated zero, 8 ones and three periods of PRBS7 at 2 Gb/s through a kit inverter, tx_driver, the channel and rx_tia, with rx_ref beside it. Both neighbours run their own PRBS7 through their own driver into their own TIA, and both pads carry the parked blocks. The deck is run from benches/ and writes build/pair_prbs.txt, which `python3 -m batwire.sweep --pair build/pair_prbs.txt --vdd V` reads. The eye is taken over the last 254 bits at the best phase, and the long-run levels are averaged over the last 32 bits of each run. The channel takes the corner's route scales through `route_rscale` and `route_cscale`.
 
-The parked driver shows Cc in series with its floating drive node, and the parked TIA shows mostly its NMOS gate. Together they add about 160 fF to the line.
+For each corner a copy of the deck had its `.lib`, `.temp` and `.param` lines replaced by the kit's continuous-model includes for the fet, res and cap corners, as signoff composes a corner. The copies were run with ngspice 45 on one thread, two at a time. The table is from the final rx_tia and rx_ref. The out column is the average of out over the last 254 bits, taken from the same wrdata file, which is the common mode that the sense amplifier sees.
+
+| Corner | Long-run out, zeros / ones (mV) | Midpoint (mV) | ref (mV) | ref - midpoint (mV) | out (mV) | Eye (mV) | Isolated one / zero, ref - out (mV) | rx_tia (mA) | rx_ref (mA) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_25C_1v80 | 1003.0 / 829.2 | 916.1 | 928.3 | 12.2 | 907.7 | 147.5 | 212.6 / -142.9 | 1.673 | 0.430 | 60 |
+| ss_105C_1v71 | 1000.4 / 820.5 | 910.4 | 921.2 | 10.8 | 899.3 | 97.8 | 178.3 / -107.6 | 1.270 | 0.322 | 67 |
+| ff_m10C_1v89 | 991.9 / 801.1 | 896.5 | 908.1 | 11.6 | 890.7 | 189.7 | 166.6 / -125.2 | 2.658 | 0.691 | 89 |
+| ss_m10C_1v71 | 1000.0 / 821.4 | 910.7 | 936.5 | 25.8 | 896.6 | 119.1 | 224.4 / -68.1 | 0.856 | 0.217 | 68 |
+| ff_105C_1v71 | 954.7 / 806.9 | 880.8 | 888.3 | 7.6 | 874.5 | 131.6 | 163.2 / -123.4 | 2.216 | 0.566 | 90 |
+| ss_105C_1v71_rclow | 993.4 / 827.0 | 910.2 | 919.7 | 9.5 | 902.4 | 96.9 | 255.4 / -151.2 | 1.333 | 0.337 | 65 |
+| ff_m10C_1v89_rchigh | 1014.4 / 787.5 | 901.0 | 914.6 | 13.6 | 893.1 | 221.6 | 202.1 / -152.2 | 2.467 | 0.645 | 82 |
+
+The crossings are ss_m10C_1v71 (ss, -10 C, 1.71 V, res and cap high, route scale 1.1), ff_105C_1v71 (ff, 105 C, 1.71 V, low, 0.9), ss_105C_1v71_rclow (ss, 105 C, 1.71 V, low, 0.9) and ff_m10C_1v89_rchigh (ff, -10 C, 1.89 V, high, 1.1).
+
+- The eye is at least 96.9 mV at every corner and crossing, against the 80 mV of the eye row. The slow corners have the least (97.8 and 96.9 mV), and the slow and cold crossing now has 119.1 mV.
+- Both isolated bits land on the right side of ref by at least 68 mV.
+- The long-run midpoint stays within 880.8 to 916.1 mV, ref within 888.3 to 936.5 mV, and the average of out within 874.5 to 907.7 mV, so both SA inputs sit within 0.86 to 0.95 V.
+- ref lies 7.6 to 25.8 mV above the midpoint, well inside the trim range of 90 mV. The largest offset is at ss and -10 C, where the input impedance is highest.
+- rx_tia draws 2.66 mA at ff (rx_ref 0.69 mA) and 1.67 mA at tt, against 1.65 and 1.07 mA before. The lane's energy was not measured with this front end. From the supply currents at tt, the two TIAs of a bit (DQ and DQS) and rx_ref add about 1.2 pJ/bit to the lane's 5.23 pJ/bit, which gives about 6.4 pJ/bit against the 6 pJ/bit budget and the 10 pJ/bit limit.
+
+benches/pair_parked.sp holds each parked block at a 0.8 V line and measures the enabled rx_tia's input:
+
+| Corner | Parked rx_tia (fF) | Parked tx_driver (fF) | DC current into the parked rx_tia | Enabled rx_tia input level (V) | Enabled rx_tia input (ohm at 1.25 GHz) |
+|---|---|---|---|---|---|
+| tt_25C_1v80 | 163 | 19 | 48 pA | 0.848 | 66.8 |
+| ss_105C_1v71 | 162 | 21 | 0.87 nA | 0.835 | 89.3 |
+| ff_m10C_1v89 | 163 | 18 | 31 pA | 0.830 | 52.1 |
+| ss_m10C_1v71 | 164 | 19 | 1.5 pA | 0.833 | 93.3 |
+| ff_105C_1v71 | 166 | 21 | 10.5 nA | 0.823 | 78.7 |
+| ss_105C_1v71_rclow | 162 | 21 | 0.87 nA | 0.840 | 84.1 |
+| ff_m10C_1v89_rchigh | 163 | 18 | 31 pA | 0.823 | 56.8 |
+
+The parked TIA shows mostly the gates of its gain stage, about 20 fF more than before because the low-threshold PMOS is 0.35 um long. Its DC current is the leakage of the off feedback switch, largest at ff and 105 C. The parked driver draws under 10 pA at every corner.
+
+## Lane
+
+The transistor lane was not run with this front end. `signoff sim signoff/batwire.toml lane --corner ss_105C_1v71` stops before the transistor run with an ImportError, because the model's characterisation (batwire.characterise) is not in this branch. The limiter and strobe-path benches were not rerun either, and the DQS waveform at the limiter input has changed with rx_tia.
 
 ## Versions that did not work
+
+The attempts below were compared with a DC and AC deck that is not committed. It holds the driver at a long run of each value through the channel into rx_tia, beside rx_ref and an idle rx_tia, at each corner. Its long-run levels agree with pair_prbs to 0.1 mV, because they are DC.
+
+### Starved inverter at the slow and cold crossing
+
+The crossed-corner run (pair_prbs and pair_parked at the four crossings through signoff sim, with the previous front end) gave at ss_m10C_1v71 an eye of 18.9 mV over 254 bits, centred 36.7 mV from ref, and an isolated zero after 256 ones that landed 20.6 mV on the wrong side of ref. rx_tia drew 0.41 mA and its input impedance at 1.25 GHz was 156 ohm. At ss_105C_1v71_rclow the long-run midpoint was 971.6 mV, above 950 mV.
+
+- Cause: the gain stage was a standard PMOS over a standard NMOS. With both thresholds high at ss and -10 C, 1.71 V left too little headroom, and the stage idled at 0.27 mA against 1.00 mA at tt. A long run of zeros draws about 0.6 mA from the input there, more than the idle current. The lvt feedback device had its source near 0.8 V, so body effect took most of its gate drive at ss. Its resistance ran from 174 ohm at ff to 855 ohm at ss and 105 C, which lifted the zero level to 1161 mV at ss_105C_1v71_rclow.
+- Fix: the pull-up is mostly a pfet_01v8_lvt, the feedback is an n-diffusion resistor behind a wide lvt switch, and rx_ref follows both. The idle current at ss and -10 C is 0.78 mA and the input impedance 93 ohm.
+
+### Both thresholds low
+
+With pfet_01v8_lvt and nfet_01v8_lvt in the gain stage, the idle current at ss and -10 C rose to 1.16 mA. The trip point then fell to 0.729 V at ff_105C_1v71 against 0.782 V at ss_m10C_1v71, and ref reached only 0.775 V there. The idle current at ff was 3.2 mA.
+
+- Cause: at ff the lvt NMOS gains more on the lvt PMOS than at ss, so the trip point moves with process by about 50 mV.
+- Fix: a standard NMOS, and a standard PMOS beside the lvt PMOS. The trip point then spans 0.823 to 0.848 V over the seven corners.
+
+### Feedback switch on the output side
+
+With the poly feedback resistor on the input side and its switch between the resistor and out, the zero level at ss and -10 C reached 1.57 V and ref 1.29 V.
+
+- Cause: the switch's source sat at the input plus the drop across the resistor, so a run of zeros took away its gate drive and its resistance grew with the signal.
+- Fix: the switch sits between the input and the resistor, where its source stays near the trip point.
+
+### Feedback resistor without a temperature coefficient
+
+With res_high_po as the feedback resistor, ref spanned 874 to 949 mV over the corners, 1 mV inside the window at ss and -10 C.
+
+- Cause: the zero current falls from about 0.64 mA cold to 0.46 mA hot, and the high-resistance poly hardly changes with temperature, so the hot corners had the smallest swing and the cold ones the largest.
+- Fix: res_generic_nd, whose resistance rises by about 18 % from -10 C to 105 C. ref then spans 881 to 943 mV with the same gain stage.
+
+### NMOS fingers at 3.5 um
+
+With the NMOS drawn as 16 fingers of 3.5 um instead of 12 of 4.67 um, ref reached 951 mV at ss_m10C_1v71 and at ff_m10C_1v89_rchigh, and the trip point at ff rose from 0.830 to 0.861 V.
+
+- Cause: not confirmed. The kit's nfet_01v8 models are binned by finger width, and we take the 3.5 um finger to fall into a bin that is weaker at ff.
+- Fix: 4.67 um fingers, with rx_ref at 3 fingers of the same width.
 
 ### Rs at minimum width
 
