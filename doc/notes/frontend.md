@@ -56,6 +56,14 @@ benches/pair_parked.sp holds each parked block at a 0.8 V line and measures the 
 
 The parked TIA shows mostly the gates of its gain stage, about 20 fF more than before because the low-threshold PMOS is 0.35 um long. Its DC current is the leakage of the off feedback switch, largest at ff and 105 C. The parked driver draws under 10 pA at every corner.
 
+## Mismatch and wake
+
+These figures come from the DC and AC deck described under the attempts below, which is not committed.
+
+- With the kit's mismatch switched on, 20 fixed-seed samples put ref 4.8 to 18.3 mV above the midpoint at tt (mean 10.5 mV, standard deviation 2.9 mV) and 14.0 to 39.4 mV at ss_m10C_1v71 (mean 23.5 mV, standard deviation 5.4 mV). ref stayed within 0.927 to 0.947 V there, so a 3-sigma sample at ss and -10 C reaches about 0.953 V.
+- At ss and -10 C about half of the offset of ref is the TIA's own curvature. Driven with the mean of the two long-run currents, rx_tia settles at 925 mV against a midpoint of 911 mV.
+- After `en` rises, with 140 fF on each output and a driver holding a run of zeros, ref settles within 2 mV in 1.8 ns and out in 3.4 ns at ss_m10C_1v71 (1.1 and 2.2 ns at tt).
+
 ## Lane
 
 The transistor lane was not run with this front end. `signoff sim signoff/batwire.toml lane --corner ss_105C_1v71` stops before the transistor run with an ImportError, because the model's characterisation (batwire.characterise) is not in this branch. The limiter and strobe-path benches were not rerun either, and the DQS waveform at the limiter input has changed with rx_tia.
