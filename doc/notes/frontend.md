@@ -22,7 +22,7 @@ rx_ref is rx_tia at a quarter of its width, with the same finger widths, one of 
 
 benches/pair_prbs.sp sends 256 zeros, an isolated one, 8 zeros, 256 ones, an isolated zero, 8 ones and three periods of PRBS7 at 2 Gb/s through a kit inverter, tx_driver, the channel and rx_tia, with rx_ref beside it. Both neighbours run their own PRBS7 through their own driver into their own TIA, and both pads carry the parked blocks. The deck is run from benches/ and writes build/pair_prbs.txt, which `python3 -m batwire.sweep --pair build/pair_prbs.txt --vdd V` reads. The eye is taken over the last 254 bits at the best phase, and the long-run levels are averaged over the last 32 bits of each run. The channel takes the corner's route scales through `route_rscale` and `route_cscale`.
 
-For each corner a copy of the deck had its `.lib`, `.temp` and `.param` lines replaced by the kit's continuous-model includes for the fet, res and cap corners, as signoff composes a corner. The copies were run with ngspice 45 on one thread, two at a time. The table is from the final rx_tia and rx_ref. The out column is the average of out over the last 254 bits, taken from the same wrdata file, which is the common mode that the sense amplifier sees.
+For each corner a copy of the deck had its `.lib`, `.temp` and `.param` lines replaced by the kit's continuous-model includes for the fet, res and cap corners, as signoff composes a corner. The copies were run with ngspice 45 on one thread, two at a time, with the start-up settings that batwire.sweep writes (`ngbehavior=hsa`, `ng_nomodcheck`). These reproduce the crossed-corner figures of the previous front end to 0.1 mV. The deck run as committed from benches/ without those settings gives at tt an eye of 143.7 mV, a midpoint of 908.6 mV, ref at 920.7 mV and 1.725 mA in rx_tia. The table is from the final rx_tia and rx_ref. The out column is the average of out over the last 254 bits, taken from the same wrdata file, which is the common mode that the sense amplifier sees.
 
 | Corner | Long-run out, zeros / ones (mV) | Midpoint (mV) | ref (mV) | ref - midpoint (mV) | out (mV) | Eye (mV) | Isolated one / zero, ref - out (mV) | rx_tia (mA) | rx_ref (mA) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
