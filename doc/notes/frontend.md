@@ -60,7 +60,7 @@ The parked TIA shows mostly the gates of its gain stage, about 20 fF more than b
 
 These figures come from the DC and AC deck described under the attempts below, which is not committed.
 
-- With the kit's mismatch switched on, 20 fixed-seed samples put ref 4.8 to 18.3 mV above the midpoint at tt (mean 10.5 mV, standard deviation 2.9 mV) and 14.0 to 39.4 mV at ss_m10C_1v71 (mean 23.5 mV, standard deviation 5.4 mV). ref stayed within 0.927 to 0.947 V there, so a 3-sigma sample at ss and -10 C reaches about 0.953 V.
+- With the kit's mismatch switched on, 20 fixed-seed samples put ref 4.8 to 18.3 mV above the midpoint at tt (mean 10.5 mV, standard deviation 2.9 mV) and 14.0 to 39.4 mV at ss_m10C_1v71 (mean 23.5 mV, standard deviation 5.4 mV). ref stayed within 0.927 to 0.947 V there. A 3-sigma sample at ss and -10 C would reach about 0.953 V, 3 mV above the window.
 - At ss and -10 C about half of the offset of ref is the TIA's own curvature. Driven with the mean of the two long-run currents, rx_tia settles at 925 mV against a midpoint of 911 mV.
 - After `en` rises, with 140 fF on each output and a driver holding a run of zeros, ref settles within 2 mV in 1.8 ns and out in 3.4 ns at ss_m10C_1v71 (1.1 and 2.2 ns at tt).
 
