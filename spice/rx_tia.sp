@@ -21,8 +21,9 @@ xdegen3 vdd degen vss sky130_fd_pr__res_high_po w=2.85 l=0.5
 * GAIN STAGE
 * Most of the pull-up is a low-threshold PMOS at its least length (0.35 um),
 * because with both standard thresholds the stage starves at ss and -10 C
-* (0.27 mA). The standard PMOS beside it moves the trip point with process
-* the other way, which holds out and ref within 0.86 to 0.95 V. The widths
+* (0.27 mA). The standard PMOS beside it conducts mostly when hot. It lifts
+* the trip point by 10 to 17 mV at 105 C and hardly at -10 C, which keeps out
+* and ref above 0.86 V at ff and 105 C. The widths
 * give 0.78 mA and 93 ohm at ss and -10 C, where headroom is least.
 * Keep the NMOS fingers at 4.67 um. At 3.5 um the trip point at ff rose by
 * 31 mV, which we put down to the kit's width bins.

@@ -11,7 +11,7 @@ rx_tia is a self-biased inverter with resistive feedback. A one on the pad draws
 | xhead (pfet_01v8) | 112 / 0.15 um, 32 fingers | supply switch, 76 mV at ff and 2.6 mA |
 | xdegen0..3 (res_high_po) | 2.85 / 0.5 um each, about 43 ohm together | idle current at ff 2.6 mA instead of 3.6 mA |
 | xp (pfet_01v8_lvt) | 80 / 0.35 um, 16 fingers | low threshold, so the stage keeps its headroom at ss and -10 C; 0.35 um is the least length of this device |
-| xp2 (pfet_01v8) | 48 / 0.15 um, 8 fingers | pulls the trip point at ff and 105 C up towards the other corners |
+| xp2 (pfet_01v8) | 48 / 0.15 um, 8 fingers | conducts mostly when hot, and lifts the trip point by 10 to 17 mV at 105 C and hardly at -10 C |
 | xn (nfet_01v8) | 56 / 0.15 um, 12 fingers of 4.67 um | sets the trip point with xp and xp2 |
 | xfb (nfet_01v8_lvt) | 24 / 0.15 um, 4 fingers | feedback switch on the input side |
 | xrf0..3 (res_generic_nd) | 1 / 7 um each, about 210 ohm together at tt | feedback resistance with a positive temperature coefficient (about 1.4e-3 per K) |
@@ -84,7 +84,7 @@ The crossed-corner run (pair_prbs and pair_parked at the four crossings through 
 With pfet_01v8_lvt and nfet_01v8_lvt in the gain stage, the idle current at ss and -10 C rose to 1.16 mA. The trip point then fell to 0.729 V at ff_105C_1v71 against 0.782 V at ss_m10C_1v71, and ref reached only 0.775 V there. The idle current at ff was 3.2 mA.
 
 - Cause: at ff the lvt NMOS gains more on the lvt PMOS than at ss, so the trip point moves with process by about 50 mV.
-- Fix: a standard NMOS, and a standard PMOS beside the lvt PMOS. The trip point then spans 0.823 to 0.848 V over the seven corners.
+- Fix: a standard NMOS, and a standard PMOS beside the lvt PMOS. The trip point then spans 0.823 to 0.848 V over the seven corners. Without the standard PMOS, ref at ff_105C_1v71 falls from 888 to 871 mV.
 
 ### Feedback switch on the output side
 
