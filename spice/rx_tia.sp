@@ -23,8 +23,8 @@ xdegen3 vdd degen vss sky130_fd_pr__res_high_po w=2.85 l=0.5
 * because with both standard thresholds the stage starves at ss and -10 C
 * (0.27 mA). The standard PMOS beside it conducts mostly when hot. It lifts
 * the trip point by 10 to 17 mV at 105 C and hardly at -10 C, which keeps out
-* and ref above 0.86 V at ff and 105 C. The widths
-* give 0.78 mA and 93 ohm at ss and -10 C, where headroom is least.
+* and ref above 0.86 V at ff and 105 C. The widths give 0.78 mA and 93 ohm
+* at ss and -10 C, where headroom is least.
 * Keep the NMOS fingers at 4.67 um. At 3.5 um the trip point at ff rose by
 * 31 mV, which we put down to the kit's width bins.
 xp out in top vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
