@@ -81,10 +81,10 @@ while code < 32
   let side = 0
   while side < 2
     let wave[0] = 0.2*side - 0.1
-    let low = -0.2
-    let high = 0.2
+    let low = -0.3
+    let high = 0.3
     let step = 0
-    while step < 13
+    while step < 14
       let wave[1] = (low + high)/2
       alter @vstep[pulse] = wave
       tran 5p 1.98n
@@ -188,10 +188,10 @@ let wave[2] = 2.05e-9
 let side = 0
 while side < 2
   let wave[0] = 0.2*side - 0.1
-  let low = -0.2
-  let high = 0.2
+  let low = -0.3
+  let high = 0.3
   let step = 0
-  while step < 13
+  while step < 14
     let wave[1] = (low + high)/2
     alter @vstep[pulse] = wave
     tran 5p 3.98n
