@@ -2,8 +2,9 @@ rx_sa decision time at 1 mV and trim range
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/rx_sa.sp
 .param vdd=1.8
-* inputs at the middle of the rx_ref levels over the corners (0.84 to 0.95 V)
-.param cm=0.90
+* inputs at the lowest rx_ref level over the corners, where the NMOS pair has
+* the least overdrive
+.param cm=0.84
 
 * SUPPLY AND CLOCK
 vsup vdd 0 {vdd}
@@ -62,7 +63,7 @@ let prior = vector(2)
 
 * THRESHOLDS AT CODES 16, 0 AND 31
 * Each threshold is the second decision of a run, found by bisection to
-* 0.04 mV after a first decision of either sign, and the two are averaged.
+* 0.05 mV after a first decision of either sign, and the two are averaged.
 let entry = 0
 while entry < 3
   let bits = codes[entry]
@@ -90,8 +91,8 @@ while entry < 3
   let side = 0
   while side < 2
     let wave[0] = 0.3*side - 0.15
-    let low = -0.3
-    let high = 0.3
+    let low = -0.4
+    let high = 0.4
     let step = 0
     while step < 14
       let wave[1] = (low + high)/2

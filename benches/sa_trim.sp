@@ -3,8 +3,9 @@ rx_sa trim step, range, decision time and energy
 .include ../spice/rx_sa.sp
 .param vdd=1.8
 .temp 25
-* input common mode at the rx_ref level (0.88 V at tt, 0.93 V at ss, 0.86 V at ff)
-.param cm=0.88
+* input common mode at the rx_ref level of the corner (0.87 V at tt, 0.90 V at ss,
+* 0.84 V at ff and at both crossed corners)
+.param cm=0.87
 
 * SUPPLY AND CLOCK
 vsup vdd 0 {vdd}
