@@ -82,8 +82,8 @@ while code < 32
   let side = 0
   while side < 2
     let wave[0] = 0.2*side - 0.1
-    let low = -0.3
-    let high = 0.3
+    let low = -0.4
+    let high = 0.4
     let step = 0
     while step < 14
       let wave[1] = (low + high)/2
@@ -189,8 +189,8 @@ let wave[2] = 2.05e-9
 let side = 0
 while side < 2
   let wave[0] = 0.2*side - 0.1
-  let low = -0.3
-  let high = 0.3
+  let low = -0.4
+  let high = 0.4
   let step = 0
   while step < 14
     let wave[1] = (low + high)/2

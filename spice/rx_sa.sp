@@ -2,8 +2,7 @@
 
 * CLOCK BUFFER
 * ck drives the preamp tails and precharge directly, so the preamp starts on
-* the pin's own edge. ckb turns on the latch tail about one inverter later,
-* and its size sets how soon, which is worth about 15 ps at ss and -10 C.
+* the pin's own edge. ckb turns on the latch tail one inverter later.
 xckb_n ckb ck vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xckb_p ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 cwckb ckb vss 2f
@@ -18,15 +17,15 @@ xtail_p tailp ck vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9
 xtail_n tailn ck vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xpair_p dip inp tailp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.09 pd=17.16 ps=22.88
 xpair_n din inn tailn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.09 pd=17.16 ps=22.88
-* Precharge is wide enough to restore din from 0 V at code 0 (about 110 fF)
-* within the reset phase at ss and -10 C. At 6 um the residue gave 5 mV of
-* hysteresis there.
-xpre_p dip ck vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xpre_n din ck vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* Precharge does not fully restore din at T = 0 at ss and -10 C, which shows
+* as up to 5 mV of hysteresis there. Do not widen it alone: 8 and 10 um remove that, but the
+* trim then acts harder at low codes and the lane at ss decides a zero wrong.
+xpre_p dip ck vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xpre_n din ck vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 cwtailp tailp vss 2f
 cwtailn tailn vss 2f
-* The split tails float while ck is low and kept up to 3 mV of the last
-* decision. They are tied together through the reset phase.
+* The split tails float while ck is low and gave up to 3 mV of hysteresis.
+* They are tied together through the reset phase.
 xeq tailp ckb tailn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwdip dip vss 3f
 cwdin din vss 3f
@@ -116,9 +115,9 @@ xset_p set latp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 p
 xclr_n clear latn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=2 ad=0.51 as=1.02 pd=4.08 ps=8.16
 xclr_p clear latn vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xqup q set vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xqdn q latn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xqdn q latn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqbup qb clear vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xqbdn qb latp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xqbdn qb latp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * weak keeper holds q through the reset phase, overridden by the drivers
 xkq_n q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkq_p q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -1,36 +1,95 @@
 # Sense amplifier design notes
 
-rx_sa is a double-tail sense amplifier with a PMOS input preamp, a precharged latch stage and an output latch that holds q through the reset phase. The preamp outputs (dip, din) are reset to ground while ck is low and ramp up when ck rises. The side whose input is lower ramps faster, and its NMOS pull-down in the latch stage releases that latch output first. Trim is capacitive. Binary-weighted NMOS gate capacitors load dip and din, and every code keeps 32 units switched on across the two nodes, so the threshold moves linearly with the code.
+rx_sa is a double-tail sense amplifier with an NMOS input preamp, a latch stage and an output latch that holds q through the reset phase. The preamp outputs (dip, din) are precharged to vdd while ck is low and fall when ck rises. The side whose input is higher falls faster. Its NMOS in the latch stage (xin_p or xin_n) releases that latch output first, and the cross-coupled pair regenerates from there. The output latch turns the winning latch output into q or qb and keeps them with weak keepers until the next decision.
+
+The input pair is low-threshold NMOS because the inputs sit at the rx_ref level, which is 0.84 to 0.90 V over the corners. A PMOS pair loses most of its overdrive there at ss and -10 C, which is what the earlier design met. Each side of the pair has its own clocked tail. The triode resistance of a tail degenerates its own side, and that roughly doubles the effect of the trim on the positive side of the range, which is the weak side because inn falls there and the pair current is convex in its gate voltage. The two tails are tied through an NMOS while ck is low, to avoid the memory that two floating tails would carry from one decision to the next.
+
+Trim is capacitive. Binary-weighted PMOS gates load dip and din, each unit switched by an inverter on its gate. A set bit loads dip and a clear bit loads din, and every code keeps 32 units switched on across the two nodes, so the threshold rises with the code. The unit is a PMOS gate because dip and din stay above 1 V for most of the evaluation, where a PMOS with its gate low is inverted and one with its gate high is off.
 
 In rx_frontend, ref goes to inp and the TIA output to inn, because the TIA inverts. qa is then high for a one on the pad.
 
+| Port | Direction | Function |
+|---|---|---|
+| inp, inn | in | inputs, q goes high when inp - inn exceeds the threshold |
+| ck | in | decides on the rising edge, resets while low |
+| t0 to t4 | in | trim code T (t4 is the MSB), the threshold rises with T |
+| q, qb | out | decision, held for a whole period of ck |
+| vdd, vss | supply | |
+
+The ck pin loads its driver with about 52 fF at tt (the charge on a rising edge through 100 ohm). The PMOS-input design loaded it with about 23 fF, because its preamp tail was driven through an inverter. Driving the tails directly saves that inverter delay.
+
 ## Measured
 
-The sa_trim testbench holds inp at the rx_ref level of each corner and moves inn, each through 1 kohm, as ref and the TIA output drive rx_frontend. ck runs at 1 GHz with 40 ps edges through 100 ohm, and q and qb carry 5 fF. Each threshold is the second decision of a transient, averaged over a first decision of either sign, and found by bisection to 0.05 mV. The decision time runs from ck crossing vdd/2 to q crossing vdd/2, with inp - inn 1 mV beyond the threshold at T = 16 and the opposite decision before it. At 500 MHz the threshold is searched again at that rate. Energy is the supply charge per decision at 1 GHz.
+All figures are from the schematic with estimated wire loads.
 
-| Corner | Step (mV), mean / min / max | Range (mV) | Decision rise / fall (ps) | At 500 MHz (ps) | Energy (fJ) |
+The sa_decision testbench is the short bench for signoff. Both inputs sit at 0.84 V, the lowest rx_ref level over the corners and the worst case for the NMOS pair, each driven through 1 kohm. ck runs at 1 GHz with 40 ps edges through 100 ohm. q drives the rx_demux input inverter and 3 fF of route, and qb carries 3 fF. Thresholds at T = 0, 16 and 31 are the second decision of a transient, found by bisection to 0.05 mV after a first decision of either sign, and the two results are averaged. Their difference at T = 16 is the hysteresis. The decision time runs from ck crossing vdd/2 to q crossing vdd/2, with inp - inn 1 mV beyond the T = 16 threshold and the opposite decision before it, and the worse of the rising and the falling decision is printed. A decision that q does not hold until the next edge prints 1000 ps. Energy is the supply charge of four decisions at 1 GHz. A run takes 20 to 35 CPU seconds. The threshold at T = 0 is negative, so a row holding it to -90 mV needs `as_printed` on the bench.
+
+The table gives `signoff sim` of that bench at the three corners and, with `--at`, at the two crossed corners.
+
+| Corner | Decision rise / fall (ps) | Range, T = 0 and 31 (mV) | Offset at T = 16 (mV) | Hysteresis at T = 16 (mV) | Energy (fJ) |
 |---|---|---|---|---|---|
-| tt, 1.80 V, 25 C, inp 0.88 V | 7.47 / 6.69 / 8.64 | -112 to +120 | 321 / 307 | 335 / 312 | 1041 |
-| ss, 1.71 V, 105 C, inp 0.93 V | 5.91 / 5.30 / 6.71 | -89 to +94 | 400 / 408 | 424 / 418 | 922 |
-| ff, 1.89 V, -10 C, inp 0.86 V | 9.65 / 8.64 / 11.28 | -145 to +154 | 290 / 232 | 365 / 239 | 1226 |
-| ss, 1.71 V, -10 C, inp 0.93 V | 6.03 / 3.81 / 19.63 | -124 to +63 | 514 / 469 | 499 / 492 | 774 |
+| tt, 1.80 V, 25 C | 255 / 268 | -230 to +127 | -0.32 | 0.00 | 881 |
+| ss, 1.71 V, 105 C | 326 / 345 | -212 to +118 | -0.51 | 0.59 | 834 |
+| ff, 1.89 V, -10 C | 192 / 202 | -269 to +146 | -0.32 | 0.10 | 949 |
+| ss, 1.71 V, -10 C | 385 / 387 | -165 to +94 | -0.37 | 0.49 | 759 |
+| ff, 1.71 V, 105 C | 225 / 241 | -319 to +171 | -0.51 | 0.20 | 843 |
 
-The threshold at T = 16 is within 0.7 mV of zero at every corner, and it moves by less than 0.4 mV between 1 GHz and 500 MHz. The code is monotonic at every corner.
+The sa_trim testbench sweeps all 32 codes with the same method, with 5 fF on q and qb, and adds the decision time at 500 MHz. We ran it by hand in corner copies with the kit's .lib section and signoff's ngspice start-up file. These copies have no resistor or capacitor corner, which makes ss at -10 C about 25 ps faster than the signoff header does.
 
-The step scales with the overdrive of the input pair, which the tail switch ties to vdd minus the common mode. It therefore spreads by a factor of 1.6 from ss to ff, and no unit size holds it within 6 to 8 mV at all three corners. We sized the unit for a range near 90 mV each way at ss and 105 C. Steps above 8 mV at tt and ff only coarsen the vertical centring, and a step of 11 mV still leaves a quantisation error under 6 mV.
+| Corner, inputs | Step (mV), mean / min / max | Range (mV) | Hysteresis over codes (mV) | Decision rise / fall (ps) | At 500 MHz (ps) | Energy (fJ) |
+|---|---|---|---|---|---|---|
+TRIMROWS
 
-At ss and 105 C the block misses its budget by a small margin. The 1 mV decision takes 408 ps against 400 ps and the negative range is 89 mV against 90 mV. The crossed corner ss at -10 C is further out (514 ps and +63 mV), because the pair has even less overdrive there. Its steps reach 20 mV below T = 7, where inn rises past 1 V and its device nearly turns off.
+The code is monotonic at every corner run, and q holds its level to the end of a 2 ns period at 500 MHz.
+
+The step is not uniform. It shrinks from the negative end of the range to the positive end (15.8 mV to 6.2 mV at ss and -10 C), because the pair current is convex in inn. The positive range needed at ss and -10 C sets the unit size, and every other corner and the negative side then get a coarser step. The step budget of 6 to 8 mV is met only from about T = 17 to 31 at ss and -10 C, and it is missed everywhere else.
+
+The lane (`signoff sim signoff/batwire.toml lane`) carries PRBS7 with this design at all three corners.
+
+| Corner | Bit errors (bits compared) | Delay and trim code | Eye height (mV) | Energy (pJ/bit) | CPU (s) |
+|---|---|---|---|---|---|
+| tt_25C_1v80 | 0 (136) | 60, 17 | 143 | 5.32 | 512 |
+| ss_105C_1v71 | 0 (136) | 26, 8 | 296 | 4.38 | 418 |
+| ff_m10C_1v89 | 0 (136) | 24, 17 | 108 | 6.75 | 587 |
+
+## Open items
+
+- The trim sets a ratio of the two preamp currents, so its threshold in volts grows with the overdrive of the pair. Away from T = 16 the threshold therefore moves with the level of inn, and in the lane inn moves with the data. At ss and 105 C the threshold at T = 9 is -88 mV with both inputs at 0.90 V and -114 mV at 1.0 V, and in the lane, with inn at the zero level near 1.10 V, it passed -160 mV. Training that searches for the error-free limits of the trim takes this in. The lane script picks its trim from a nominal 7 mV step, which at ss lands on T = 8 or 9.
+- At T = 0 at ss and -10 C the hysteresis is 2.7 mV (sa_trim) and 5.3 mV by the sa_decision method, against 1 mV. A 10 um precharge removes it, and the lane then fails at ss (see below).
+- The ck pin now loads the strobe path with about 52 fF instead of 23 fF. rx_dline was sized for 60 fF on the output that drives SA b.
+- The trim step budget is missed, as above.
 
 ## Failures met
 
-**The latch decided before the preamp.** Our first latch stage was the mirror of the usual double-tail second stage, with a clocked NMOS tail and PMOS devices gated by dip and din holding both outputs high. The tail turned on while dip and din were still at ground, so the latch fought its own holding devices and settled on whichever side the previous decision favoured. We replaced it with a precharged latch whose NMOS pull-downs are gated by dip and din, so it draws no current until the preamp outputs pass the NMOS threshold.
+**The kit's PMOS failed its parameter checks with narrow fingers.** Trim capacitors and drivers written as one device with nf=16 and 0.42 um fingers stopped ngspice at ss and -10 C ("Vsat at current temperature is not positive", then u0 and Drout). The kit selects a bin from the total width and applies it to each finger. The banks are now m copies of a 0.42 um unit, which also matches how they will be drawn.
 
-**The output latch added 11 mV of hysteresis.** A NAND SR latch driven straight from latp and latn loads the two nodes differently depending on q, because one NAND input device has its channel on and the other does not. We measured 9 mV and -2 mV thresholds after a low and a high decision. The fix drives q with a PMOS gated by latn and an NMOS gated by the inverse of latp (and qb the same way), with a weak keeper. Both latch outputs are high while the latch decides, so their load no longer depends on q. Hysteresis is now at most 0.1 mV at tt.
+**A latch stage with PMOS heads was slow and kept a memory.** The first NMOS-input version mirrored the PMOS design: latch outputs discharged while ck was low, and PMOS heads gated by dip and din in series with the cross-coupled PMOS. At ss and -10 C it needed 500 ps, and it showed 19 mV of hysteresis. The 2 um precharge devices had not restored dip and din after 500 ps, and the latch only started once a preamp output had fallen a PMOS threshold below vdd, by which time both had nearly reached ground. We moved to the usual double-tail second stage (a clocked PMOS tail, with dip and din holding the outputs low through NMOS) and widened the precharge to 6 um. That gave 486 ps and 0.1 mV.
 
-**An incomplete reset gave up to 180 mV of hysteresis.** With 0.84 um reset devices on dip and din and 1 um precharge devices, the preamp outputs were still high 300 ps into the reset phase. The latch stage kept pulling down against the precharge, and the outputs had not recovered by the next rising edge. We widened the reset devices to 2 um and the precharge devices to 3 um. A weaker reset also looks faster, because dip and din start the next evaluation partly charged, but it leaves exactly this memory, so we do not use it.
+**The first working version missed at ss and -10 C.** Three attempts were made at 0.86 V before the split tail:
+- Latch and output stage: low-threshold cross-coupled NMOS, a 16 um latch tail, 6 um cross-coupled devices, and set and clear inverters skewed towards their NMOS. This gave 380 ps with a trim range of -54 to +44 mV.
+- A larger trim unit for range: the positive side grew only from +44 mV to +77 mV and +84 mV as the unit went from 0.79 fF to 2.1 fF and 2.5 fF, while the decision time rose to 396 ps and 404 ps.
+- Larger units on dip than on din, with a fixed load on din to keep T = 16 centred: the fixed load lowered the capacitance ratio at T = 31, and the positive range fell to +66 mV.
 
-**Trim bit 4 was non-monotonic.** Going from T = 15 to T = 16 lowered the threshold by 3 mV instead of raising it by 6 mV. The dip bank was driven by a minimum inverter, and the 8 fF of bit 4 bounced its gate node while dip ramped, which shrank that bank's effective capacitance. Each bit now has two equal inverters scaled with its bank, one for each node.
+The cause is the pair's convex current. On the positive side inn falls, the pair's current on that side falls less than a capacitance ratio would need, and the threshold saturates. Splitting the tail, so that each side is degenerated by its own tail, brought the range to -196 to +100 mV with the 2.1 fF unit.
 
-**Decision time at ss was 520 ps for 1 mV.** The preamp ramp was slow and the latch regenerated from a deep common-mode droop, because regular-threshold devices at ss and 105 C need a large overdrive. We made the latch inputs low-threshold, widened the latch NMOS, widened the pair, and changed the preamp tail from a 0.35 um low-threshold device to a 0.15 um regular one. The shorter tail has about half the gate capacitance on ckb and switches on faster. The low-threshold latch PMOS we also tried was slower, because of its longer minimum length.
+**The split tails added up to 3 mV of hysteresis.** At tt and at ff, -10 C the hysteresis at T = 16 rose to 2.2 mV and 2.8 mV. The tails float while ck is low, and each keeps a level set by the last decision. A 1 um NMOS gated by ckb now ties them together during the reset phase, which brought the hysteresis to 0.07 mV and 0.15 mV.
 
-**The pair ran short of overdrive at the real common mode.** We first characterised the block with both inputs at 0.8 V, where it resolved 1 mV in 388 ps at ss. rx_ref sits at 0.93 V at ss, and there the same design took 424 ps. We widened the tail from 32 to 48 um and its clock inverter with it, which gave 408 ps. The tail drop is no longer the main loss, and the pair's own threshold at ss sets the rest.
+**The rx_ref level at ss and -10 C is 0.84 V, not 0.93 V.** The earlier table assumed 0.93 V there, and at that level the design met its budgets with 385 ps. An .op of rx_ref under signoff's corner header gives 0.84 V at ss and -10 C, 0.90 V at ss and 105 C, and 0.84 V at both ff corners. At 0.84 V the same design needed 403 ps, and its positive range was +73 mV. The sa_decision bench now uses 0.84 V at every corner.
+
+**The latch regenerated slowly.** With the split tail the decision took 411 ps at ss and -10 C. Widening the pair to 16 um, the latch tail from 16 to 20 um and the cross-coupled devices from 6 to 8 um gave 379 ps (kit .lib section, without signoff's start-up file). A stronger ckb inverter (3 and 6 um), which turns the latch tail on sooner, saved about 4 ps more under signoff.
+
+**The heavy side of the trim keeps a memory, and the fix broke the lane.** With 6 um precharge devices, sa_trim at ss and -10 C shows 2.7 mV of hysteresis at T = 0, where din carries 32 units (about 110 fF), and the sa_decision method finds 5.3 mV. The precharge does not restore din within the 500 ps reset phase. At 8 um the hysteresis was 1.0 mV and at 10 um 0.1 mV, and every sa_decision figure still held (384 ps at ss and -10 C with a 1.25 or 1.5 um q pull-down). The lane at ss_105C_1v71 then failed twice (10 um with T = 9, and 8 um with T = 8). One bit in the preamble's run of zeros came out as a one, framing failed, and all 136 payload bits counted as errors. A replay of the recorded SA inputs and strobe on rx_sa alone gave the same wrong decision, with inp - inn at -161 mV and inn at 1.10 V. This is the trim's dependence on the level of inn (see open items). The 6 um precharge weakens the trim at low codes, because the heavy side starts its evaluation slightly discharged, and with it the lane passes at all three corners. We kept 6 um, so the lane passes but the hysteresis at T = 0 misses its budget, and that pass has little margin at ss.
+
+**Development runs disagreed with signoff by 12 ps.** The same deck gave 381 ps by hand and 393 ps under `signoff sim`. signoff's ngspice start-up file sets `ngbehavior=hsa`, which the runs by hand did not. All figures above come from runs with that start-up file.
+
+### The PMOS-input design
+
+These failures belong to the PMOS-input design that this one replaced. Its pair needed the input common mode near 0.6 V, and at the real common mode it resolved 1 mV in 408 ps at ss and 105 C and in 514 ps at ss and -10 C.
+
+**The latch decided before the preamp.** A latch stage with a clocked NMOS tail and PMOS devices gated by the preamp outputs turned on while those outputs were still at ground, so it settled on whichever side the previous decision favoured. A precharged latch whose NMOS pull-downs were gated by the preamp outputs replaced it.
+
+**The output latch added 11 mV of hysteresis.** A NAND SR latch driven straight from the latch outputs loaded them differently depending on q. Driving q and qb with a PMOS from one latch output and an NMOS from the inverse of the other, with a weak keeper, made the load independent of q. The present output latch keeps this structure.
+
+**An incomplete reset gave up to 180 mV of hysteresis.** With 0.84 um reset devices on the preamp outputs, they were still high 300 ps into the reset phase. A weaker reset also looks faster, because the next evaluation starts partly charged, but it leaves exactly this memory.
+
+**Trim bit 4 was non-monotonic.** A minimum inverter drove the 8 fF of bit 4, and its gate node bounced while the preamp output moved. Each bit now has two equal inverters scaled with its bank, one for each node, which the present design keeps.
