@@ -34,15 +34,17 @@ The table gives `signoff sim` of that bench at the three corners and, with `--at
 | ss, 1.71 V, -10 C | 385 / 387 | -165 to +94 | -0.37 | 0.49 | 759 |
 | ff, 1.71 V, 105 C | 225 / 241 | -319 to +171 | -0.51 | 0.20 | 843 |
 
-The sa_trim testbench sweeps all 32 codes with the same method, with 5 fF on q and qb, and adds the decision time at 500 MHz. We ran it by hand in corner copies with the kit's .lib section and signoff's ngspice start-up file. These copies have no resistor or capacitor corner, which makes ss at -10 C about 25 ps faster than the signoff header does.
+The sa_trim testbench sweeps all 32 codes with the same method, with 5 fF on q and qb, and adds the decision time at 500 MHz. We ran it by hand in corner copies with the kit's .lib section and signoff's ngspice start-up file. These copies have no resistor or capacitor corner, and with the lighter q load they give 371 ps at ss and -10 C against 387 ps under signoff.
 
 | Corner, inputs | Step (mV), mean / min / max | Range (mV) | Hysteresis over codes (mV) | Decision rise / fall (ps) | At 500 MHz (ps) | Energy (fJ) |
 |---|---|---|---|---|---|---|
-TRIMROWS
+| tt, 1.80 V, 25 C, 0.87 V | 12.6 / 8.3 / 22.7 | -252 to +138 | -0.15 to 0.20 | 249 / 263 | 249 / 263 | 860 |
+| ss, 1.71 V, -10 C, 0.84 V | 9.1 / 6.2 / 15.8 | -180 to +102 | 0.15 to 2.67 | 358 / 371 | 353 / 371 | 772 |
+| ff, 1.89 V, -10 C, 0.84 V | 14.5 / 9.5 / 27.2 | -293 to +157 | -0.29 to 0.15 | 195 / 207 | 195 / 207 | 973 |
 
-The code is monotonic at every corner run, and q holds its level to the end of a 2 ns period at 500 MHz.
+The code is monotonic at every corner run. The hysteresis over codes exceeds 1 mV only at T = 0 to 8 at ss and -10 C (see open items), and q holds its level to the end of a 2 ns period at 500 MHz.
 
-The step is not uniform. It shrinks from the negative end of the range to the positive end (15.8 mV to 6.2 mV at ss and -10 C), because the pair current is convex in inn. The positive range needed at ss and -10 C sets the unit size, and every other corner and the negative side then get a coarser step. The step budget of 6 to 8 mV is met only from about T = 17 to 31 at ss and -10 C, and it is missed everywhere else.
+The step is not uniform. It shrinks from the negative end of the range to the positive end (15.8 mV to 6.2 mV at ss and -10 C), because the pair current is convex in inn. The positive range needed at ss and -10 C sets the unit size, and every other corner and the negative side then get a coarser step. The step budget of 6 to 8 mV is met only from about T = 17 to 31 at ss and -10 C, and it is missed everywhere else, by up to 27 mV near T = 0 at ff.
 
 The lane (`signoff sim signoff/batwire.toml lane`) carries PRBS7 with this design at all three corners.
 
