@@ -111,7 +111,7 @@ destroy all
 
 * CALIBRATION
 * With cal high both inputs sit at ref whatever the pad does, so code 0
-* (threshold near -115 mV) must always return a one and code 31 a zero.
+* (threshold near -230 mV at tt) must always return a one and code 31 a zero.
 alter vcal dc = $&supply
 alter vta4 dc = 0
 alter vtb0 dc = $&supply
