@@ -54,6 +54,8 @@ The lane (`signoff sim signoff/batwire.toml lane`) carries PRBS7 with this desig
 | ss_105C_1v71 | 0 (136) | 26, 8 | 296 | 4.38 | 418 |
 | ff_m10C_1v89 | 0 (136) | 24, 17 | 108 | 6.75 | 587 |
 
+The sa_frontend testbench (rx_frontend with both SAs, by hand) gives 0 errors in 48 bits and 0 wrong calibration decisions in 44 at tt. At ss it gives 9 errors at 105 C and 18 at -10 C, and the PMOS-input design gave 11 at ss and 105 C, because its pad levels and read time are set for tt.
+
 ## Open items
 
 - The trim sets a ratio of the two preamp currents, so its threshold in volts grows with the overdrive of the pair. Away from T = 16 the threshold therefore moves with the level of inn, and in the lane inn moves with the data. At ss and 105 C the threshold at T = 9 is -88 mV with both inputs at 0.90 V and -114 mV at 1.0 V, and in the lane, with inn at the zero level near 1.10 V, it passed -160 mV. Training that searches for the error-free limits of the trim takes this in. The lane script picks its trim from a nominal 7 mV step, which at ss lands on T = 8 or 9.
