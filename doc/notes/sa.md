@@ -65,7 +65,7 @@ The sa_frontend testbench (rx_frontend with both SAs, by hand) gives 0 errors in
 
 ## Failures met
 
-**The kit's PMOS failed its parameter checks with narrow fingers.** Trim capacitors and drivers written as one device with nf=16 and 0.42 um fingers stopped ngspice at ss and -10 C ("Vsat at current temperature is not positive", then u0 and Drout). The kit selects a bin from the total width and applies it to each finger. The banks are now m copies of a 0.42 um unit, which also matches how they will be drawn.
+**The kit's PMOS failed its parameter checks with narrow fingers.** Trim capacitors and drivers written as one device with nf=16 and 0.42 um fingers stopped ngspice at ss and -10 C ("Vsat at current temperature is not positive", then u0 and Drout). Written that way, the kit picks a bin whose parameters fail for 0.42 um fingers, while a single 0.42 um device is fine. The banks are now m copies of a 0.42 um unit, which also matches how they will be drawn.
 
 **A latch stage with PMOS heads was slow and kept a memory.** The first NMOS-input version mirrored the PMOS design: latch outputs discharged while ck was low, and PMOS heads gated by dip and din in series with the cross-coupled PMOS. At ss and -10 C it needed 500 ps, and it showed 19 mV of hysteresis. The 2 um precharge devices had not restored dip and din after 500 ps, and the latch only started once a preamp output had fallen a PMOS threshold below vdd, by which time both had nearly reached ground. We moved to the usual double-tail second stage (a clocked PMOS tail, with dip and din holding the outputs low through NMOS) and widened the precharge to 6 um. That gave 486 ps and 0.1 mV.
 
