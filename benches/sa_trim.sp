@@ -3,8 +3,9 @@ rx_sa trim step, range, decision time and energy
 .include ../spice/rx_sa.sp
 .param vdd=1.8
 .temp 25
-* input common mode at the rx_ref level (0.88 V at tt, 0.93 V at ss, 0.86 V at ff)
-.param cm=0.88
+* input common mode at the rx_ref level of the corner (0.87 V at tt, 0.90 V at ss,
+* 0.84 V at ff and at both crossed corners)
+.param cm=0.87
 
 * SUPPLY AND CLOCK
 vsup vdd 0 {vdd}
@@ -81,10 +82,10 @@ while code < 32
   let side = 0
   while side < 2
     let wave[0] = 0.2*side - 0.1
-    let low = -0.2
-    let high = 0.2
+    let low = -0.4
+    let high = 0.4
     let step = 0
-    while step < 13
+    while step < 14
       let wave[1] = (low + high)/2
       alter @vstep[pulse] = wave
       tran 5p 1.98n
@@ -188,10 +189,10 @@ let wave[2] = 2.05e-9
 let side = 0
 while side < 2
   let wave[0] = 0.2*side - 0.1
-  let low = -0.2
-  let high = 0.2
+  let low = -0.4
+  let high = 0.4
   let step = 0
-  while step < 13
+  while step < 14
     let wave[1] = (low + high)/2
     alter @vstep[pulse] = wave
     tran 5p 3.98n
