@@ -3,17 +3,19 @@ mux2 bench: duty cycle, delays and glitches at 1 GHz
 .param vdd=1.8
 .temp 25
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/mux2.sp
 
 * SUPPLY
 Vdd vdd 0 {vdd}
 
 * CLOCK
-* the source rises at 0 and every 1 ns after it
-Vck cksrc 0 PWL(0 0 0.000n 0 0.040n {vdd} 0.500n {vdd} 0.540n 0 1.000n 0 1.040n {vdd} 1.500n {vdd} 1.540n 0 2.000n 0 2.040n {vdd} 2.500n {vdd} 2.540n 0 3.000n 0 3.040n {vdd} 3.500n {vdd} 3.540n 0 4.000n 0 4.040n {vdd} 4.500n {vdd} 4.540n 0 5.000n 0 5.040n {vdd} 5.500n {vdd} 5.540n 0 6.000n 0 6.040n {vdd} 6.500n {vdd} 6.540n 0 7.000n 0 7.040n {vdd} 7.500n {vdd} 7.540n 0 8.000n 0 8.040n {vdd} 8.500n {vdd} 8.540n 0 9.000n 0 9.040n {vdd} 9.500n {vdd} 9.540n 0 10.000n 0 10.040n {vdd} 10.500n {vdd} 10.540n 0 11.000n 0 11.040n {vdd} 11.500n {vdd} 11.540n 0 12.000n 0 12.040n {vdd} 12.500n {vdd} 12.540n 0 13.000n 0 13.040n {vdd} 13.500n {vdd} 13.540n 0 14.000n 0 14.040n {vdd} 14.500n {vdd} 14.540n 0 15.000n 0 15.040n {vdd} 15.500n {vdd} 15.540n 0 16.000n 0 16.040n {vdd} 16.500n {vdd} 16.540n 0 17.000n 0 17.040n {vdd} 17.500n {vdd} 17.540n 0 18.000n 0 18.040n {vdd} 18.500n {vdd} 18.540n 0 19.000n 0 19.040n {vdd} 19.500n {vdd} 19.540n 0 20.000n 0 20.040n {vdd} 20.500n {vdd} 20.540n 0 21.000n 0 21.040n {vdd} 21.500n {vdd} 21.540n 0 22.000n 0 22.040n {vdd} 22.500n {vdd} 22.540n 0 23.000n 0 23.040n {vdd} 23.500n {vdd} 23.540n 0 24.000n 0 24.040n {vdd} 24.500n {vdd} 24.540n 0 25.000n 0 25.040n {vdd} 25.500n {vdd} 25.540n 0 26.000n 0 26.040n {vdd} 26.500n {vdd} 26.540n 0 27.000n 0 27.040n {vdd} 27.500n {vdd} 27.540n 0 28.000n 0 28.040n {vdd} 28.500n {vdd} 28.540n 0 29.000n 0 29.040n {vdd} 29.500n {vdd} 29.540n 0 30.000n 0 30.040n {vdd} 30.500n {vdd} 30.540n 0 31.000n 0 31.040n {vdd} 31.500n {vdd} 31.540n 0 32.000n 0 32.040n {vdd} 32.500n {vdd} 32.540n 0 33.000n 0 33.040n {vdd} 33.500n {vdd} 33.540n 0 34.000n 0 34.040n {vdd} 34.500n {vdd} 34.540n 0 35.000n 0 35.040n {vdd} 35.500n {vdd} 35.540n 0 36.000n 0 36.040n {vdd} 36.500n {vdd} 36.540n 0 37.000n 0 37.040n {vdd} 37.500n {vdd} 37.540n 0 38.000n 0 38.040n {vdd} 38.500n {vdd} 38.540n 0 39.000n 0 39.040n {vdd} 39.500n {vdd} 39.540n 0 40.000n 0 40.040n {vdd} 40.500n {vdd} 40.540n 0)
-Rck cksrc cka 100
-Xckbuf cka 0 0 vdd vdd ck sky130_fd_sc_hd__clkbuf_4
+* The source starts to rise at 0 and every 1 ns after it. A clkbuf_4 on ck held it high for
+* 527 ps at ss and -10 C, more duty-cycle error than the clock source may have, so ck comes
+* through 50 ohm at the limits of the source instead: 100 ps ramps (60 ps from 20 to 80 %)
+* and a high half of 510 ps in the first run and 490 ps in the second.
+.param ck_skew=0
+Vck cksrc 0 PULSE(0 {vdd} 0 100p 100p {0.4n + ck_skew} 1n)
+Rck cksrc ck 50
 
 * DATA
 * Cycles 0 to 7 repeat d0=0 d1=1 and cycles 8 to 15 the inverse, then random pairs with a fixed seed.
@@ -28,58 +30,81 @@ Xdut d0 d1 ck out vdd 0 mux2
 Cload out 0 5f
 
 .control
-tran 2p 41n
+* TWO RUNS
+* Totals cross from one plot to the next in shell variables.
+set bits_all = 0
+set errors_all = 0
+set worst_all = 1
+set pass = 1
+foreach skew 10e-12 -10e-12
+  alterparam ck_skew = $skew
+  reset
+  tran 2p 41n
+  let half = v(vdd)[0] / 2
+  let low = v(vdd)[0] * 0.2
+  let high = v(vdd)[0] * 0.8
+  * from the start of the fourth source edge at 3 ns to out
+  meas tran out_edge when v(out)=$&half rise=4
+  let source_delay = out_edge - 3e-9
 
-* DELAYS FROM BOTH CLOCK EDGES
-let half = v(vdd)[0] / 2
-let low = v(vdd)[0] * 0.2
-let high = v(vdd)[0] * 0.8
-meas tran rise_rise trig v(ck) val=$&half rise=4 targ v(out) val=$&half rise=4
-meas tran fall_fall trig v(ck) val=$&half fall=4 targ v(out) val=$&half fall=4
-meas tran rise_fall trig v(ck) val=$&half td=11.95n rise=1 targ v(out) val=$&half td=11.95n fall=1
-meas tran fall_rise trig v(ck) val=$&half td=12.45n fall=1 targ v(out) val=$&half td=12.45n rise=1
-meas tran source_delay trig v(cksrc) val=$&half rise=4 targ v(out) val=$&half rise=4
-let dcd_clock = (fall_fall - rise_rise) * 1e12
-let dcd_inverse = (fall_rise - rise_fall) * 1e12
-print rise_rise fall_fall rise_fall fall_rise dcd_clock dcd_inverse
-meas tran out_rise trig v(out) val=$&low rise=20 targ v(out) val=$&high rise=20
-meas tran out_fall trig v(out) val=$&high fall=20 targ v(out) val=$&low fall=20
+  if $pass = 1
+    * DELAYS FROM BOTH CLOCK EDGES
+    meas tran rise_rise trig v(ck) val=$&half rise=4 targ v(out) val=$&half rise=4
+    meas tran fall_fall trig v(ck) val=$&half fall=4 targ v(out) val=$&half fall=4
+    meas tran rise_fall trig v(ck) val=$&half td=11.95n rise=1 targ v(out) val=$&half td=11.95n fall=1
+    meas tran fall_rise trig v(ck) val=$&half td=12.45n fall=1 targ v(out) val=$&half td=12.45n rise=1
+    let dcd_clock = (fall_fall - rise_rise) * 1e12
+    let dcd_inverse = (fall_rise - rise_fall) * 1e12
+    print rise_rise fall_fall rise_fall fall_rise dcd_clock dcd_inverse
+    meas tran out_rise trig v(out) val=$&low rise=20 targ v(out) val=$&high rise=20
+    meas tran out_fall trig v(out) val=$&high fall=20 targ v(out) val=$&low fall=20
+  end
 
-* BIT CHECK
-* Each half cycle is checked from 100 ps after its expected output edge (from the edge itself when
-* the bit repeats) to 50 ps before the next one. A wrong bit or a glitch leaves the outer 20 % of vdd.
-compose expected values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 0 1 1 0 1 0 0 0 0 1 1 0 0 0 0 0 0 0 1 1 0 1 0 0 0 0 0 0 1 1 1 0 1 0 1 0 1 0 1 1 1 0 0 0
-let n = length(expected)
-let errors = 0
-let worst = 0
-let i = 0
-while i < n
-  let edge_time = (1 + 0.5 * i) * 1e-9 + source_delay
-  let start = edge_time + 100e-12
-  if i > 0
-    if expected[i] = expected[i - 1]
-      let start = edge_time
+  * BIT CHECK
+  * Each half cycle is checked from 100 ps after its expected output edge (from the edge itself when
+  * the bit repeats) to 50 ps before the next one. A wrong bit or a glitch leaves the outer 20 % of vdd.
+  compose expected values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 0 1 1 0 1 0 0 0 0 1 1 0 0 0 0 0 0 0 1 1 0 1 0 0 0 0 0 0 1 1 1 0 1 0 1 0 1 0 1 1 1 0 0 0
+  let n = length(expected)
+  let errors = 0
+  let worst = $worst_all
+  let i = 0
+  while i < n
+    let edge_time = (1 + 0.5 * i) * 1e-9 + source_delay
+    let start = edge_time + 100e-12
+    if i > 0
+      if expected[i] = expected[i - 1]
+        let start = edge_time
+      end
     end
+    let stop = edge_time + 450e-12
+    meas tran vmin min v(out) from=$&start to=$&stop
+    meas tran vmax max v(out) from=$&start to=$&stop
+    if expected[i] = 1
+      let margin = vmin / v(vdd)[0]
+    else
+      let margin = 1 - vmax / v(vdd)[0]
+    end
+    if margin < 0.8
+      let errors = errors + 1
+    end
+    if margin < worst
+      let worst = margin
+    end
+    let i = i + 1
   end
-  let stop = edge_time + 450e-12
-  meas tran vmin min v(out) from=$&start to=$&stop
-  meas tran vmax max v(out) from=$&start to=$&stop
-  if expected[i] = 1
-    let margin = vmin / v(vdd)[0]
-  else
-    let margin = 1 - vmax / v(vdd)[0]
-  end
-  if margin < 0.8
-    let errors = errors + 1
-  end
-  if i = 0
-    let worst = margin
-  end
-  if margin < worst
-    let worst = margin
-  end
-  let i = i + 1
+
+  let bits_sum = $bits_all + n
+  let errors_sum = $errors_all + errors
+  set bits_all = "$&bits_sum"
+  set errors_all = "$&errors_sum"
+  set worst_all = "$&worst"
+  set pass = 2
 end
+
+* BOTH RUNS
+let n = $bits_all
+let errors = $errors_all
+let worst = $worst_all
 print n errors worst
 .endc
 .end

@@ -13,11 +13,12 @@ The d1 input passes a latch that is transparent while ck is low. A pair of trans
 | ck | in | half-rate clock |
 | out | out | serial output, full swing |
 
-The true phase (ckt) takes two inverters and the complement (ckc) one inverter and an always-on transmission gate, so both phases switch together. We sized the two input inverters well above their load, because their rise and fall delays then depend less on the slew of ck and on the corner. The latch opens as the mux leaves it, and a new d1 needs a gate and three inverters to reach the mux, so out does not glitch at the falling edge.
+The true phase (ckt) takes two inverters and the complement (ckc) one inverter and an always-on transmission gate, so both phases switch together. A cross-coupled inverter pair between ckt and ckc, at about three quarters of the phase drivers, holds the two phases together across temperature. Each ckc edge is set by one device type while each ckt edge passes one of each, so without the pair ckc drifted against ckt by 11 ps from -10 C to 105 C at ss. We sized the two input inverters well above their load, because their rise and fall delays then depend less on the slew of ck and on the corner. The latch opens as the mux leaves it, and a new d1 needs a gate and three inverters to reach the mux, so out does not glitch at the falling edge.
 
 Timing rules for users:
 
-- d0 and d1 must not change before the latch closes. The latch closes 62 ps (ff), 81 ps (tt) and 108 ps (ss) after the rising edge at the ck pin.
+- Every bit at out must last 500 +- 20 ps at every corner, crossed ones too, with a 50 % clock at the ck pin. Of this, mux2 itself takes at most 10 ps and the clock source the rest.
+- d0 and d1 must not change before the latch closes. With 40 ps clock edges the latch closes 72 ps (ff), 86 ps (tt) and 108 ps (ss) after the rising edge at the ck pin. Edges of 60 ps (20 to 80 %) add about 13 ps.
 - d0 must be settled at the falling edge of ck, and d1 at the rising edge.
 
 ## mux8
@@ -26,7 +27,15 @@ Seven mux2 are placed in three stages. Stage 1 runs on ck250 with the pairs (d0,
 
 With ck250, ck500 and ck1g rising together at t0 and the word launched 150 ps after the ck250 pin edge, the bits leave in the order d0, d1, ..., d7. Bit d0 leaves at t0 + 3.5 ns plus the stage-3 delay, in a low half of ck1g, and each bit lasts 0.5 ns.
 
-The width of each bit at out follows the duty cycle of ck1g at the pin. In the mux8 bench at tt, the clkbuf_4 on ck1g gives a 519 ps high half, and d0, which is sent in a low half, lasts 477 ps.
+The width of each bit at out follows the duty cycle of ck1g at the pin one for one, since d0, d2, d4 and d6 leave in the low halves and the odd bits in the high halves. The clock source must meet these limits at the mux8 pins at every corner:
+
+| Clock | Requirement at the pins |
+|---|---|
+| ck1g high and low half | 500 +- 10 ps |
+| ck1g edges, 20 to 80 % | at most 60 ps |
+| ck250, ck500 | rise with ck1g, later only helps |
+
+A single sky130_fd_sc_hd__clkbuf_4 does not meet the ck1g limit. It held ck1g high for 527 ps at ss and -10 C, so the clock that feeds ck1g needs duty-cycle correction close to the pins. The lane drives ck1g from a 50 % source through 50 ohm with 40 ps edges, which meets the limits.
 
 Hold is met with aligned clocks at every corner, so the bench needs no skew. A later clock for the slower stage only helps, because each latch closes at a rising edge at which its inputs start to change.
 
@@ -65,17 +74,19 @@ All figures are from schematic simulations (ngspice 45, kit models) with the ben
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| mux2 delay, ck pin to out (ps) | 173 to 179 | 229 to 238 | 132 to 138 |
-| mux2 duty-cycle error, clock pattern (ps) | 1.8 | -5.9 | 3.9 |
-| mux2 duty-cycle error, inverse pattern (ps) | 3.7 | -3.9 | 5.3 |
-| mux2 out edges 20 to 80 %, 5 fF load (ps) | 47 / 40 | 61 / 54 | 39 / 32 |
+| mux2 delay, ck pin to out (ps) | 199 to 203 | 264 to 274 | 155 to 158 |
+| mux2 duty-cycle error, clock pattern (ps) | -1.0 | -7.0 | 1.2 |
+| mux2 duty-cycle error, inverse pattern (ps) | -1.2 | -6.7 | 1.8 |
+| mux2 duty-cycle error with 40 ps clock edges, clock / inverse pattern (ps) | 2.4 / 2.2 | -3.6 / -3.2 | 4.3 / 4.9 |
+| mux2 out edges 20 to 80 %, 5 fF load (ps) | 46 / 40 | 60 / 54 | 39 / 32 |
 | mux2 half bits checked, errors | 78, 0 | 78, 0 | 78, 0 |
-| mux8 latency, ck250 pin to middle of d0 (ns) | 3.90 | 3.94 | 3.86 |
-| mux8 out edges 20 to 80 % (ps) | 47 / 40 | 61 / 54 | 39 / 32 |
-| mux8 hold margin, stage 1 with launch at 150 ps (ps) | 89 | 62 | 108 |
-| mux8 hold margin, stage 2 (ps) | 144 | 195 | 111 |
-| mux8 hold margin, stage 3 (ps) | 145 | 179 | 119 |
-| mux8 bits checked, errors | 104, 0 | 104, 0 | 104, 0 |
+| mux8 latency, ck250 pin to middle of d0 (ns) | 3.97 | 4.03 | 3.92 |
+| mux8 out edges 20 to 80 % (ps) | 46 / 40 | 60 / 55 | 39 / 32 |
+| mux8 hold margin, stage 1 with launch at 150 ps (ps) | 65 | 34 | 83 |
+| mux8 hold margin, stage 2 (ps) | 152 | 206 | 118 |
+| mux8 hold margin, stage 3 (ps) | 97 | 131 | 73 |
+| mux8 lone bits, least and most width (ps) | 487 / 513 | 486 / 513 | 485 / 515 |
+| mux8 bits checked, errors | 208, 0 | 208, 0 | 208, 0 |
 | rx_div ck to ck2, rising / falling (ps) | 289 / 303 | 386 / 421 | 225 / 230 |
 | rx_div ck2 to ck4, rising / falling (ps) | 296 / 310 | 395 / 429 | 229 / 235 |
 | rx_div ck to ck4 (ps) | 586 | 781 | 454 |
@@ -87,16 +98,30 @@ All figures are from schematic simulations (ngspice 45, kit models) with the ben
 | mux8 to rx_demux, PRBS7 bits compared, errors | 96, 0 | 96, 0 | 96, 0 |
 | mux8 to rx_demux, last output change after ck4 rises (ps) | 349 | 480 | 267 |
 
-The duty-cycle error is the delay from the falling edge of ck minus the delay from the rising edge. The clock pattern is d0 = 0 and d1 = 1, and the inverse pattern is d0 = 1 and d1 = 0. A hold margin is the time from a latch closing (its ckt crossing half supply) to the first change at its input.
+The mux2 and mux8 rows come from the mux2 with the cross-coupled clock pair. The rx_div, rx_demux and mux8 to rx_demux rows were run before that change and have not been run again. The duty-cycle error is the delay from the falling edge of ck minus the delay from the rising edge, so a bit sent while ck is low lasts 500 ps minus that error. The clock pattern is d0 = 0 and d1 = 1, and the inverse pattern is d0 = 1 and d1 = 0. A hold margin is the time from a latch closing (its ckt crossing half supply) to the first change at its input.
 
-At the crossed corners the mux2 bench finds no bit errors, and a duty-cycle error of 7.5 ps (clock pattern) and 13.4 ps (inverse pattern) at ss and -10 C, and -0.5 ps and -3.5 ps at ff and 105 C. The 13.4 ps exceeds the 10 ps budget. The rise and fall delays of the clock-phase inverters move apart as the slow corner gets cold, and the sizes have not been re-centred for the crossed corners.
+At the crossed corners both benches find no errors. The mux2 rows with 40 ps clock edges come from a separate mux2 deck that drives ck from a 50 % source through 50 ohm, which is not kept in benches/.
+
+| Figure | ss -10 C 1.71 V | ff 105 C 1.71 V | ss 105 C 1.71 V, rc low | ff -10 C 1.89 V, rc high |
+|---|---|---|---|---|
+| mux2 duty-cycle error, clock / inverse pattern (ps) | 1.3 / 1.1 | -1.1 / -7.5 | -7.0 / -6.7 | 1.2 / 1.8 |
+| mux2 duty-cycle error with 40 ps clock edges, clock / inverse pattern (ps) | 4.4 / 4.1 | 3.1 / -3.3 | -3.6 / -3.2 | 4.3 / 4.9 |
+| mux2 half bits checked, errors | 78, 0 | 78, 0 | 78, 0 | 78, 0 |
+| mux8 out edges 20 to 80 % (ps) | 56 / 48 | 48 / 41 | 60 / 55 | 39 / 32 |
+| mux8 hold margin, stages 1, 2, 3 (ps) | 34, 207, 141 | 66, 148, 88 | 34, 206, 131 | 83, 118, 73 |
+| mux8 lone bits, least and most width (ps) | 483 / 516 | 485 / 515 | 486 / 513 | 485 / 515 |
+| mux8 bits checked, errors | 208, 0 | 208, 0 | 208, 0 | 208, 0 |
+
+The corners with low and with high resistors and capacitors give the same figures as the locked ss and ff corners, because these blocks contain no kit resistor or capacitor.
+
+All of these were run with plain ngspice on copies of the decks that include the kit's model files for each corner in the way signoff does. The mux benches are not rows of the sign-off configuration, so no signoff run has produced them.
 
 ## Benches
 
 | Bench | Checks |
 |---|---|
 | mux_mux2 | delays from both clock edges, duty-cycle error, output edges, every half bit of 40 cycles for value and glitches |
-| mux_mux8 | serial order and value of 13 words, latency, output edges, hold margin of each stage |
+| mux_mux8 | serial order and value of 13 words with ck1g high for 510 ps and then for 490 ps, width of every lone bit, latency, output edges, hold margin of each stage |
 | demux_div | reset, start after a release in either half of ck, delays, periods |
 | demux_timing | rx_div and rx_demux with PWL sampler outputs moving 100 ps and 400 ps after the cka pin edges, PRBS7 words |
 | demux_words | PRBS7 words through mux8, two flip-flop stand-ins for the samplers, rx_div and rx_demux |
@@ -106,6 +131,7 @@ Each bench is a plain deck with the corner in its `.lib`, `.param vdd` and `.tem
 ## Design failures
 
 - **mux2 duty-cycle error at ss.** With a minimum first inverter in each clock phase, the rising edge came out 15 ps later than the falling edge at ss, against 0.4 ps at tt. A small inverter against its load has a delay that depends strongly on the slew of ck from the clock buffer and on the P/N ratio, and both move at ss and 105 C. We widened both input inverters (0.64/1.9 and 0.84/2.0) and re-centred the phases, which gives at most 6 ps at tt, ss and ff.
+- **mux8 bit errors at ss and -10 C.** The crossed-corner run of the mux8 bench found 22 wrong bits of 104 at ss, -10 C and 1.71 V, all of them sent in the low half of ck1g. The clkbuf_4 that fed ck1g held it high for 527 ps, and the mux2 of stage 3 shortened the low-half bits by another 13 ps, so d0 lasted 459 ps. The check wants each level held until 50 ps before the next bit, and with the mended mux2 and the clkbuf_4 still in place d0 lasted 472 ps and the same 22 bits failed. In mux2 the ckc phase is set by one device type on each edge, so it drifted 11 ps against ckt as the slow corner got cold. We added a cross-coupled pair between ckt and ckc, which brings the duty-cycle error with a clean 40 ps clock from 15.7 ps to at most 4.9 ps at all seven corners. The cost is about 25 ps of mux2 delay and 28 ps of stage-1 hold margin at ss. We tried the pair at 0.42/0.84, 0.64/1.4 and 0.84/1.9, which gave a worst error of 8.1, 5.4 and 4.8 ps over the corners tried, and took the middle one because the widest adds another 14 ps of delay. The larger part of the error was the bench's clock buffer, so ck1g now comes through 50 ohm with 60 ps edges, once 10 ps long and once 10 ps short in its high half, which are the limits set for the clock source. The bench's check is unchanged, and it passes at all seven corners.
 - **mux2 bench captured the next bit at ss.** The first bench changed d0 and d1 120 ps after the source edge. At ss the latch closes about 250 ps after the source edge, once the clock buffer is counted, so it took the next bit in 13 of 78 half bits. The fault was in the bench, as a real stage before changes its output after its own buffer and mux delay. The bench now changes the inputs 300 ps after the source edge, and the mux8 bench launches each word 150 ps after the measured ck250 pin edge.
 - **Comparisons in ngspice control.** A `let` with `>` or `<` redirected its output to a file, so the vector was never made and the print failed. We use `gt`, `lt`, `ne` and `and` in every `let`.
 - **Vectors lost after a reset.** A second transient opens a new plot, so the vectors made before it were not found. The timing bench carries the values across in shell variables.
