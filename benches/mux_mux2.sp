@@ -9,10 +9,11 @@ mux2 bench: duty cycle, delays and glitches at 1 GHz
 Vdd vdd 0 {vdd}
 
 * CLOCK
-* The source starts to rise at 0 and every 1 ns after it. A clkbuf_4 on ck held it high for
-* 527 ps at ss and -10 C, more duty-cycle error than the clock source may have, so ck comes
-* through 50 ohm at the limits of the source instead: 100 ps ramps (60 ps from 20 to 80 %)
-* and a high half of 510 ps in the first run and 490 ps in the second.
+* The source starts to rise at 0 and every 1 ns after it. ck has no clock buffer, because a
+* clkbuf_4 held ck1g of the mux8 bench high for 527 ps at ss and -10 C, more duty-cycle error
+* than the clock source may have. It comes through 50 ohm at the limits of the source instead:
+* 100 ps ramps (60 ps from 20 to 80 %) and a high half of 510 ps in the first run and 490 ps
+* in the second.
 .param ck_skew=0
 Vck cksrc 0 PULSE(0 {vdd} 0 100p 100p {0.4n + ck_skew} 1n)
 Rck cksrc ck 50
@@ -56,6 +57,8 @@ foreach skew 10e-12 -10e-12
     let dcd_clock = (fall_fall - rise_rise) * 1e12
     let dcd_inverse = (fall_rise - rise_fall) * 1e12
     print rise_rise fall_fall rise_fall fall_rise dcd_clock dcd_inverse
+    meas tran latch_close trig v(ck) val=$&half rise=4 targ v(xdut.ckt) val=$&half rise=4
+    print latch_close
     meas tran out_rise trig v(out) val=$&low rise=20 targ v(out) val=$&high rise=20
     meas tran out_fall trig v(out) val=$&high fall=20 targ v(out) val=$&low fall=20
   end

@@ -18,7 +18,7 @@ The true phase (ckt) takes two inverters and the complement (ckc) one inverter a
 Timing rules for users:
 
 - Every bit at out must last 500 +- 20 ps at every corner, crossed ones too, with a 50 % clock at the ck pin. Of this, mux2 itself takes at most 10 ps and the clock source the rest.
-- d0 and d1 must not change before the latch closes. With 40 ps clock edges the latch closes 72 ps (ff), 86 ps (tt) and 108 ps (ss) after the rising edge at the ck pin. Edges of 60 ps (20 to 80 %) add about 13 ps.
+- d0 and d1 must not change before the latch closes. With 60 ps clock edges (20 to 80 %) the latch closes 84 ps (ff), 99 ps (tt) and 122 ps (ss) after the rising edge at the ck pin.
 - d0 must be settled at the falling edge of ck, and d1 at the rising edge.
 
 ## mux8
@@ -74,12 +74,12 @@ All figures are from schematic simulations (ngspice 45, kit models) with the ben
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| mux2 delay, ck pin to out (ps) | 199 to 203 | 264 to 274 | 155 to 158 |
-| mux2 duty-cycle error, clock pattern (ps) | -1.0 | -7.0 | 1.2 |
-| mux2 duty-cycle error, inverse pattern (ps) | -1.2 | -6.7 | 1.8 |
-| mux2 duty-cycle error with 40 ps clock edges, clock / inverse pattern (ps) | 2.4 / 2.2 | -3.6 / -3.2 | 4.3 / 4.9 |
+| mux2 delay, ck pin to out (ps) | 208 to 214 | 271 to 277 | 164 to 171 |
+| mux2 duty-cycle error, clock pattern (ps) | 3.2 | -3.4 | 4.7 |
+| mux2 duty-cycle error, inverse pattern (ps) | 3.1 | -3.0 | 5.5 |
 | mux2 out edges 20 to 80 %, 5 fF load (ps) | 46 / 40 | 60 / 54 | 39 / 32 |
-| mux2 half bits checked, errors | 78, 0 | 78, 0 | 78, 0 |
+| mux2 latch closing, ck pin to ckt (ps) | 99 | 122 | 84 |
+| mux2 half bits checked, errors | 156, 0 | 156, 0 | 156, 0 |
 | mux8 latency, ck250 pin to middle of d0 (ns) | 3.97 | 4.03 | 3.92 |
 | mux8 out edges 20 to 80 % (ps) | 46 / 40 | 60 / 55 | 39 / 32 |
 | mux8 hold margin, stage 1 with launch at 150 ps (ps) | 65 | 34 | 83 |
@@ -100,13 +100,12 @@ All figures are from schematic simulations (ngspice 45, kit models) with the ben
 
 The mux2 and mux8 rows come from the mux2 with the cross-coupled clock pair. The rx_div, rx_demux and mux8 to rx_demux rows were run before that change and have not been run again. The duty-cycle error is the delay from the falling edge of ck minus the delay from the rising edge, so a bit sent while ck is low lasts 500 ps minus that error. The clock pattern is d0 = 0 and d1 = 1, and the inverse pattern is d0 = 1 and d1 = 0. A hold margin is the time from a latch closing (its ckt crossing half supply) to the first change at its input.
 
-At the crossed corners both benches find no errors. The mux2 rows with 40 ps clock edges come from a separate mux2 deck that drives ck from a 50 % source through 50 ohm, which is not kept in benches/.
+At the crossed corners both benches find no errors.
 
 | Figure | ss -10 C 1.71 V | ff 105 C 1.71 V | ss 105 C 1.71 V, rc low | ff -10 C 1.89 V, rc high |
 |---|---|---|---|---|
-| mux2 duty-cycle error, clock / inverse pattern (ps) | 1.3 / 1.1 | -1.1 / -7.5 | -7.0 / -6.7 | 1.2 / 1.8 |
-| mux2 duty-cycle error with 40 ps clock edges, clock / inverse pattern (ps) | 4.4 / 4.1 | 3.1 / -3.3 | -3.6 / -3.2 | 4.3 / 4.9 |
-| mux2 half bits checked, errors | 78, 0 | 78, 0 | 78, 0 | 78, 0 |
+| mux2 duty-cycle error, clock / inverse pattern (ps) | 6.6 / 6.3 | 1.2 / -5.1 | -3.4 / -3.0 | 4.7 / 5.5 |
+| mux2 half bits checked, errors | 156, 0 | 156, 0 | 156, 0 | 156, 0 |
 | mux8 out edges 20 to 80 % (ps) | 56 / 48 | 48 / 41 | 60 / 55 | 39 / 32 |
 | mux8 hold margin, stages 1, 2, 3 (ps) | 34, 207, 141 | 66, 148, 88 | 34, 206, 131 | 83, 118, 73 |
 | mux8 lone bits, least and most width (ps) | 483 / 516 | 485 / 515 | 486 / 513 | 485 / 515 |
@@ -120,7 +119,7 @@ All of these were run with plain ngspice on copies of the decks that include the
 
 | Bench | Checks |
 |---|---|
-| mux_mux2 | delays from both clock edges, duty-cycle error, output edges, every half bit of 40 cycles for value and glitches |
+| mux_mux2 | delays from both clock edges, duty-cycle error, output edges, every half bit of 40 cycles for value and glitches with ck high for 510 ps and then for 490 ps |
 | mux_mux8 | serial order and value of 13 words with ck1g high for 510 ps and then for 490 ps, width of every lone bit, latency, output edges, hold margin of each stage |
 | demux_div | reset, start after a release in either half of ck, delays, periods |
 | demux_timing | rx_div and rx_demux with PWL sampler outputs moving 100 ps and 400 ps after the cka pin edges, PRBS7 words |
@@ -131,7 +130,7 @@ Each bench is a plain deck with the corner in its `.lib`, `.param vdd` and `.tem
 ## Design failures
 
 - **mux2 duty-cycle error at ss.** With a minimum first inverter in each clock phase, the rising edge came out 15 ps later than the falling edge at ss, against 0.4 ps at tt. A small inverter against its load has a delay that depends strongly on the slew of ck from the clock buffer and on the P/N ratio, and both move at ss and 105 C. We widened both input inverters (0.64/1.9 and 0.84/2.0) and re-centred the phases, which gives at most 6 ps at tt, ss and ff.
-- **mux8 bit errors at ss and -10 C.** The crossed-corner run of the mux8 bench found 22 wrong bits of 104 at ss, -10 C and 1.71 V, all of them sent in the low half of ck1g. The clkbuf_4 that fed ck1g held it high for 527 ps, and the mux2 of stage 3 shortened the low-half bits by another 13 ps, so d0 lasted 459 ps. The check wants each level held until 50 ps before the next bit, and with the mended mux2 and the clkbuf_4 still in place d0 lasted 472 ps and the same 22 bits failed. In mux2 the ckc phase is set by one device type on each edge, so it drifted 11 ps against ckt as the slow corner got cold. We added a cross-coupled pair between ckt and ckc, which brings the duty-cycle error with a clean 40 ps clock from 15.7 ps to at most 4.9 ps at all seven corners. The cost is about 25 ps of mux2 delay and 28 ps of stage-1 hold margin at ss. We tried the pair at 0.42/0.84, 0.64/1.4 and 0.84/1.9, which gave a worst error of 8.1, 5.4 and 4.8 ps over the corners tried, and took the middle one because the widest adds another 14 ps of delay. The larger part of the error was the bench's clock buffer, so ck1g now comes through 50 ohm with 60 ps edges, once 10 ps long and once 10 ps short in its high half, which are the limits set for the clock source. The bench's check is unchanged, and it passes at all seven corners.
+- **mux8 bit errors at ss and -10 C.** The crossed-corner run of the mux8 bench found 22 wrong bits of 104 at ss, -10 C and 1.71 V, all of them sent in the low half of ck1g. The clkbuf_4 that fed ck1g held it high for 527 ps, and the mux2 of stage 3 shortened the low-half bits by another 13 ps, so d0 lasted 459 ps. The check wants each level held until 50 ps before the next bit, and with the mended mux2 and the clkbuf_4 still in place d0 lasted 472 ps and the same 22 bits failed. In mux2 the ckc phase is set by one device type on each edge, so it drifted 11 ps against ckt as the slow corner got cold. We added a cross-coupled pair between ckt and ckc. In a separate mux2 deck (not kept) that drives ck from a 50 % source through 50 ohm with 40 ps edges, the pair brings the duty-cycle error from 15.7 ps to at most 4.9 ps at all seven corners, and the mux2 bench with 60 ps edges gives at most 6.6 ps. The cost is about 25 ps of mux2 delay and 28 ps of stage-1 hold margin at ss. We tried the pair at 0.42/0.84, 0.64/1.4 and 0.84/1.9, which gave a worst error of 8.1, 5.4 and 4.8 ps over the corners tried, and took the middle one because the widest adds another 14 ps of delay. The larger part of the error was the bench's clock buffer, so ck1g now comes through 50 ohm with 60 ps edges, once 10 ps long and once 10 ps short in its high half, which are the limits set for the clock source. The mux2 bench drives ck the same way. The checks of both benches are unchanged, and both pass at all seven corners.
 - **mux2 bench captured the next bit at ss.** The first bench changed d0 and d1 120 ps after the source edge. At ss the latch closes about 250 ps after the source edge, once the clock buffer is counted, so it took the next bit in 13 of 78 half bits. The fault was in the bench, as a real stage before changes its output after its own buffer and mux delay. The bench now changes the inputs 300 ps after the source edge, and the mux8 bench launches each word 150 ps after the measured ck250 pin edge.
 - **Comparisons in ngspice control.** A `let` with `>` or `<` redirected its output to a file, so the vector was never made and the print failed. We use `gt`, `lt`, `ne` and `and` in every `let`.
 - **Vectors lost after a reset.** A second transient opens a new plot, so the vectors made before it were not found. The timing bench carries the values across in shell variables.
