@@ -15,10 +15,9 @@ Xicp ck_n2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * always-on gate standing for the second inverter delay
 Xionn ck_n2 vdd ckc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xionp ck_n2 vss ckc vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* The two phases drift apart with temperature, because each ckc edge is set by one device
-* type while each ckt edge passes one of each. At ss and -10 C ckc rose 11 ps after ckt fell,
-* and the bits sent while ck was low came out 16 ps short. A cross-coupled pair at about
-* three quarters of the phase drivers pulls the phases together.
+* Each ckc edge is set by one device type, so at ss and -10 C ckc drifted 11 ps against ckt
+* and the bits sent while ck was low came out 16 ps short. A cross-coupled pair at about three
+* quarters of the phase drivers holds the phases together.
 Xxtn ckt ckc vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 Xxtp ckt ckc vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 Xxcn ckc ckt vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
