@@ -98,9 +98,9 @@ All figures are from schematic simulations (ngspice 45, kit models) with the ben
 | mux8 to rx_demux, PRBS7 bits compared, errors | 96, 0 | 96, 0 | 96, 0 |
 | mux8 to rx_demux, last output change after ck4 rises (ps) | 349 | 480 | 267 |
 
-The mux2 and mux8 rows come from the mux2 with the cross-coupled clock pair. The rx_div, rx_demux and mux8 to rx_demux rows were run before that change and have not been run again. The duty-cycle error is the delay from the falling edge of ck minus the delay from the rising edge, so a bit sent while ck is low lasts 500 ps minus that error. The clock pattern is d0 = 0 and d1 = 1, and the inverse pattern is d0 = 1 and d1 = 0. A hold margin is the time from a latch closing (its ckt crossing half supply) to the first change at its input.
+The mux2, mux8 and mux8 to rx_demux rows come from the mux2 with the cross-coupled clock pair, and the mux8 to rx_demux rows did not change with it. The rx_div and rx_demux rows do not depend on mux2 and were not run again. The duty-cycle error is the delay from the falling edge of ck minus the delay from the rising edge, so a bit sent while ck is low lasts 500 ps minus that error. The clock pattern is d0 = 0 and d1 = 1, and the inverse pattern is d0 = 1 and d1 = 0. A hold margin is the time from a latch closing (its ckt crossing half supply) to the first change at its input.
 
-At the crossed corners both benches find no errors.
+At the crossed corners both mux benches find no errors. The demux_words bench at ss, -10 C and 1.71 V compares 96 bits without error, with the last output change 459 ps after ck4 rises.
 
 | Figure | ss -10 C 1.71 V | ff 105 C 1.71 V | ss 105 C 1.71 V, rc low | ff -10 C 1.89 V, rc high |
 |---|---|---|---|---|
