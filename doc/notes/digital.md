@@ -102,7 +102,7 @@ The mux2, mux8 and mux8 to rx_demux rows come from the mux2 with the cross-coupl
 
 At the crossed corners both mux benches find no errors. The demux_words bench at ss, -10 C and 1.71 V compares 96 bits without error, with the last output change 459 ps after ck4 rises.
 
-| Figure | ss -10 C 1.71 V | ff 105 C 1.71 V | ss 105 C 1.71 V, rc low | ff -10 C 1.89 V, rc high |
+| Figure | ss -10 C 1.71 V, rc high | ff 105 C 1.71 V, rc low | ss 105 C 1.71 V, rc low | ff -10 C 1.89 V, rc high |
 |---|---|---|---|---|
 | mux2 duty-cycle error, clock / inverse pattern (ps) | 6.6 / 6.3 | 1.2 / -5.1 | -3.4 / -3.0 | 4.7 / 5.5 |
 | mux2 half bits checked, errors | 156, 0 | 156, 0 | 156, 0 | 156, 0 |
@@ -113,7 +113,7 @@ At the crossed corners both mux benches find no errors. The demux_words bench at
 
 The corners with low and with high resistors and capacitors give the same figures as the locked ss and ff corners, because these blocks contain no kit resistor or capacitor.
 
-All of these were run with plain ngspice on copies of the decks that include the kit's model files for each corner in the way signoff does. The mux benches are not rows of the sign-off configuration, so no signoff run has produced them.
+All of these were run with plain ngspice on copies of the decks that include the kit's model files for each corner in the way signoff does. The mux benches are not rows of the sign-off configuration. With both added to a copy of it and the decks' own temperature taken out, `signoff sim` gave the same figures for mux_mux2 at ss 105 C and for mux_mux8 at ss -10 C.
 
 ## Benches
 
@@ -130,7 +130,11 @@ Each bench is a plain deck with the corner in its `.lib`, `.param vdd` and `.tem
 ## Design failures
 
 - **mux2 duty-cycle error at ss.** With a minimum first inverter in each clock phase, the rising edge came out 15 ps later than the falling edge at ss, against 0.4 ps at tt. A small inverter against its load has a delay that depends strongly on the slew of ck from the clock buffer and on the P/N ratio, and both move at ss and 105 C. We widened both input inverters (0.64/1.9 and 0.84/2.0) and re-centred the phases, which gives at most 6 ps at tt, ss and ff.
-- **mux8 bit errors at ss and -10 C.** The crossed-corner run of the mux8 bench found 22 wrong bits of 104 at ss, -10 C and 1.71 V, all of them sent in the low half of ck1g. The clkbuf_4 that fed ck1g held it high for 527 ps, and the mux2 of stage 3 shortened the low-half bits by another 13 ps, so d0 lasted 459 ps. The check wants each level held until 50 ps before the next bit, and with the mended mux2 and the clkbuf_4 still in place d0 lasted 472 ps and the same 22 bits failed. In mux2 the ckc phase is set by one device type on each edge, so it drifted 11 ps against ckt as the slow corner got cold. We added a cross-coupled pair between ckt and ckc. In a separate mux2 deck (not kept) that drives ck from a 50 % source through 50 ohm with 40 ps edges, the pair brings the duty-cycle error from 15.7 ps to at most 4.9 ps at all seven corners, and the mux2 bench with 60 ps edges gives at most 6.6 ps. The cost is about 25 ps of mux2 delay and 28 ps of stage-1 hold margin at ss. We tried the pair at 0.42/0.84, 0.64/1.4 and 0.84/1.9, which gave a worst error of 8.1, 5.4 and 4.8 ps over the corners tried, and took the middle one because the widest adds another 14 ps of delay. The larger part of the error was the bench's clock buffer, so ck1g now comes through 50 ohm with 60 ps edges, once 10 ps long and once 10 ps short in its high half, which are the limits set for the clock source. The mux2 bench drives ck the same way. The checks of both benches are unchanged, and both pass at all seven corners.
+- **mux8 bit errors at ss and -10 C.**
+  - Case: the crossed-corner run of the mux8 bench found 22 wrong bits of 104 at ss, -10 C and 1.71 V, all of them sent in the low half of ck1g. The check wants each level held until 50 ps before the next bit, and d0 lasted 459 ps.
+  - Cause: the clkbuf_4 that fed ck1g held it high for 527 ps, and the mux2 of stage 3 shortened the low-half bits by another 13 ps. In mux2 each ckc edge is set by one device type, so ckc drifted 11 ps against ckt as the slow corner got cold.
+  - Fix: a cross-coupled pair between ckt and ckc. In a separate mux2 deck (not kept) that drives ck from a 50 % source through 50 ohm with 40 ps edges, it brings the duty-cycle error from 15.7 ps to at most 4.9 ps at all seven corners, and the mux2 bench with 60 ps edges gives at most 6.6 ps. The cost is about 25 ps of mux2 delay and 28 ps of stage-1 hold margin at ss. With this mux2 and the clkbuf_4 still in place, d0 lasted 472 ps and the same 22 bits failed, so the larger part was the bench's clock. ck1g now comes through 50 ohm with 60 ps edges, once 10 ps long and once 10 ps short in its high half, which are the limits set for the clock source, and the mux2 bench drives ck the same way. The checks of both benches are unchanged, and both pass at all seven corners.
+  - Attempts: the pair at 0.42/0.84, 0.64/1.4 and 0.84/1.9 gave a worst duty-cycle error of 8.1, 5.4 and 4.8 ps over the corners tried. We took the middle one because the widest adds another 14 ps of delay.
 - **mux2 bench captured the next bit at ss.** The first bench changed d0 and d1 120 ps after the source edge. At ss the latch closes about 250 ps after the source edge, once the clock buffer is counted, so it took the next bit in 13 of 78 half bits. The fault was in the bench, as a real stage before changes its output after its own buffer and mux delay. The bench now changes the inputs 300 ps after the source edge, and the mux8 bench launches each word 150 ps after the measured ck250 pin edge.
 - **Comparisons in ngspice control.** A `let` with `>` or `<` redirected its output to a file, so the vector was never made and the print failed. We use `gt`, `lt`, `ne` and `and` in every `let`.
 - **Vectors lost after a reset.** A second transient opens a new plot, so the vectors made before it were not found. The timing bench carries the values across in shell variables.
