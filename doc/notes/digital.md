@@ -133,7 +133,7 @@ Each bench is a plain deck with the corner in its `.lib`, `.param vdd` and `.tem
 - **mux8 bit errors at ss and -10 C.**
   - Case: the crossed-corner run of the mux8 bench found 22 wrong bits of 104 at ss, -10 C and 1.71 V, all of them sent in the low half of ck1g. The check wants each level held until 50 ps before the next bit, and d0 lasted 459 ps.
   - Cause: the clkbuf_4 that fed ck1g held it high for 527 ps, and the mux2 of stage 3 shortened the low-half bits by another 13 ps. In mux2 each ckc edge is set by one device type, so ckc drifted 11 ps against ckt as the slow corner got cold.
-  - Fix: a cross-coupled pair between ckt and ckc. In a separate mux2 deck (not kept) that drives ck from a 50 % source through 50 ohm with 40 ps edges, it brings the duty-cycle error from 15.7 ps to at most 4.9 ps at all seven corners, and the mux2 bench with 60 ps edges gives at most 6.6 ps. The cost is about 25 ps of mux2 delay and 28 ps of stage-1 hold margin at ss. With this mux2 and the clkbuf_4 still in place, d0 lasted 472 ps and the same 22 bits failed, so the larger part was the bench's clock. ck1g now comes through 50 ohm with 60 ps edges, once 10 ps long and once 10 ps short in its high half, which are the limits set for the clock source, and the mux2 bench drives ck the same way. The checks of both benches are unchanged, and both pass at all seven corners.
+  - Fix: a cross-coupled pair between ckt and ckc. In a separate mux2 deck (not kept) that drives ck from a 50 % source through 50 ohm with 40 ps edges, it brings the duty-cycle error from 15.7 ps to at most 4.9 ps at all seven corners, and the mux2 bench with 60 ps edges gives at most 6.6 ps. The cost is about 25 ps of mux2 delay and 28 ps of stage-1 hold margin at ss. With this mux2 and the clkbuf_4 still in place, d0 lasted 472 ps and the same 22 bits failed, so the larger part was the bench's clock. ck1g now comes through 50 ohm with 60 ps edges, once 10 ps long and once 10 ps short in its high half, which are the limits set for the clock source, and the mux2 bench drives ck the same way. The checks of both benches are unchanged, and both pass at all seven corners. The mux2 without the pair still lost the same 22 bits in the new mux8 bench at ss and -10 C, in the run with the long high half (least bit 472 ps, most 528 ps), so both parts of the fix are needed.
   - Attempts: the pair at 0.42/0.84, 0.64/1.4 and 0.84/1.9 gave a worst duty-cycle error of 8.1, 5.4 and 4.8 ps over the corners tried. We took the middle one because the widest adds another 14 ps of delay.
 - **mux2 bench captured the next bit at ss.** The first bench changed d0 and d1 120 ps after the source edge. At ss the latch closes about 250 ps after the source edge, once the clock buffer is counted, so it took the next bit in 13 of 78 half bits. The fault was in the bench, as a real stage before changes its output after its own buffer and mux delay. The bench now changes the inputs 300 ps after the source edge, and the mux8 bench launches each word 150 ps after the measured ck250 pin edge.
 - **Comparisons in ngspice control.** A `let` with `>` or `<` redirected its output to a file, so the vector was never made and the print failed. We use `gt`, `lt`, `ne` and `and` in every `let`.
