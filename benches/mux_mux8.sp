@@ -1,7 +1,7 @@
 mux8 bench: serial order, latency, edges and hold margins
 
 .param vdd=1.8
-.temp 25
+* The corner sets the temperature, and a run by hand uses 27 C.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/mux2.sp
