@@ -205,65 +205,151 @@ let skewhigh = vecmax(skew[0,127])
 echo "dline: outb rising after out falling, from $&skewlow to $&skewhigh ps"
 
 * SENSITIVITY
-* Four short runs at code 0 and code 63: the corner itself, the supply 10 mV either side, and
-* the temperature 10 C inward from the corner, so that no run leaves -10 to 105 C.
-alterparam sens=1
+* Four short runs at code 0 and code 63 in normal mode: the corner itself, the supply 10 mV
+* either side, and the temperature 10 C inward from the corner, so that no run leaves -10 to
+* 105 C. Each run makes a new plot, so what the later lines need is kept in variables, and the
+* temperature is set after reset, which would restore the corner's own. The short runs use a
+* reltol of 1e-4, because at 1e-3 the temperature figure moved by 1.5 ps between two netlists
+* that are the same at codes 0 and 63.
 let step = 10
 if corner gt 50
   let step = -10
 end
 let hot = corner + step
-let stopsens = first[2]
 let low = supply - 0.01
 let high = supply + 0.01
-let delays = 0*vector(8)
-let run = 0
-while run lt 4
-  if run eq 0
-    alterparam vdd=$&supply
-    option temp=$&corner
-  end
-  if run eq 1
-    alterparam vdd=$&low
-  end
-  if run eq 2
-    alterparam vdd=$&high
-  end
-  if run eq 3
-    alterparam vdd=$&supply
-    option temp=$&hot
-  end
-  reset
-  tran 0.5n $&stopsens
-  let level = 0.5*mean(v(vdd))
-  let code = 0
-  while code lt 2
-    let count = 2*code + 2
-    let inrise = -1
-    let outrise = -1
-    let infall = -1
-    let outfall = -1
-    meas tran inrise when v(in)=$&level rise=$&count
-    meas tran outrise when v(out)=$&level rise=$&count
-    meas tran infall when v(in)=$&level fall=$&count
-    meas tran outfall when v(out)=$&level fall=$&count
-    let delays[2*run + code] = 0.5*(outrise - inrise + outfall - infall)*1e12
-    let code = code + 1
-  end
-  let run = run + 1
-end
+let stopsens = first[2]
+set stepv = "$&step"
+set supplyv = "$&supply"
+set cornerv = "$&corner"
+set hotv = "$&hot"
+set lowv = "$&low"
+set highv = "$&high"
+set stopsens = "$&stopsens"
+alterparam sens=1
 
-let sens_supply_code0_ps_per_10mv = 0.5*(delays[4] - delays[2])
-let sens_supply_code63_ps_per_10mv = 0.5*(delays[5] - delays[3])
-let sens_temp_code0_ps_per_10c = (delays[6] - delays[0])*10/step
-let sens_temp_code63_ps_per_10c = (delays[7] - delays[1])*10/step
-let base0 = delays[0]
-let base63 = delays[1]
+* CORNER
+alterparam vdd=$supplyv
+reset
+option reltol=1e-4
+option temp=$cornerv
+tran 0.5n $stopsens
+let level = 0.5*mean(v(vdd))
+let inrise = -1
+let outrise = -1
+let infall = -1
+let outfall = -1
+meas tran inrise when v(in)=$&level rise=2
+meas tran outrise when v(out)=$&level rise=2
+meas tran infall when v(in)=$&level fall=2
+meas tran outfall when v(out)=$&level fall=2
+let delay = 0.5*(outrise - inrise + outfall - infall)*1e12
+set base0 = "$&delay"
+let inrise = -1
+let outrise = -1
+let infall = -1
+let outfall = -1
+meas tran inrise when v(in)=$&level rise=4
+meas tran outrise when v(out)=$&level rise=4
+meas tran infall when v(in)=$&level fall=4
+meas tran outfall when v(out)=$&level fall=4
+let delay = 0.5*(outrise - inrise + outfall - infall)*1e12
+set base63 = "$&delay"
+
+* SUPPLY 10 MV LOW
+alterparam vdd=$lowv
+reset
+option reltol=1e-4
+option temp=$cornerv
+tran 0.5n $stopsens
+let level = 0.5*mean(v(vdd))
+let inrise = -1
+let outrise = -1
+let infall = -1
+let outfall = -1
+meas tran inrise when v(in)=$&level rise=2
+meas tran outrise when v(out)=$&level rise=2
+meas tran infall when v(in)=$&level fall=2
+meas tran outfall when v(out)=$&level fall=2
+let delay = 0.5*(outrise - inrise + outfall - infall)*1e12
+set low0 = "$&delay"
+let inrise = -1
+let outrise = -1
+let infall = -1
+let outfall = -1
+meas tran inrise when v(in)=$&level rise=4
+meas tran outrise when v(out)=$&level rise=4
+meas tran infall when v(in)=$&level fall=4
+meas tran outfall when v(out)=$&level fall=4
+let delay = 0.5*(outrise - inrise + outfall - infall)*1e12
+set low63 = "$&delay"
+
+* SUPPLY 10 MV HIGH
+alterparam vdd=$highv
+reset
+option reltol=1e-4
+option temp=$cornerv
+tran 0.5n $stopsens
+let level = 0.5*mean(v(vdd))
+let inrise = -1
+let outrise = -1
+let infall = -1
+let outfall = -1
+meas tran inrise when v(in)=$&level rise=2
+meas tran outrise when v(out)=$&level rise=2
+meas tran infall when v(in)=$&level fall=2
+meas tran outfall when v(out)=$&level fall=2
+let delay = 0.5*(outrise - inrise + outfall - infall)*1e12
+set high0 = "$&delay"
+let inrise = -1
+let outrise = -1
+let infall = -1
+let outfall = -1
+meas tran inrise when v(in)=$&level rise=4
+meas tran outrise when v(out)=$&level rise=4
+meas tran infall when v(in)=$&level fall=4
+meas tran outfall when v(out)=$&level fall=4
+let delay = 0.5*(outrise - inrise + outfall - infall)*1e12
+set high63 = "$&delay"
+
+* TEMPERATURE STEP
+alterparam vdd=$supplyv
+reset
+option reltol=1e-4
+option temp=$hotv
+tran 0.5n $stopsens
+let level = 0.5*mean(v(vdd))
+let inrise = -1
+let outrise = -1
+let infall = -1
+let outfall = -1
+meas tran inrise when v(in)=$&level rise=2
+meas tran outrise when v(out)=$&level rise=2
+meas tran infall when v(in)=$&level fall=2
+meas tran outfall when v(out)=$&level fall=2
+let delay = 0.5*(outrise - inrise + outfall - infall)*1e12
+set hot0 = "$&delay"
+let inrise = -1
+let outrise = -1
+let infall = -1
+let outfall = -1
+meas tran inrise when v(in)=$&level rise=4
+meas tran outrise when v(out)=$&level rise=4
+meas tran infall when v(in)=$&level fall=4
+meas tran outfall when v(out)=$&level fall=4
+let delay = 0.5*(outrise - inrise + outfall - infall)*1e12
+set hot63 = "$&delay"
+
+* SENSITIVITY FIGURES
+let sens_supply_code0_ps_per_10mv = 0.5*($high0 - $low0)
+let sens_supply_code63_ps_per_10mv = 0.5*($high63 - $low63)
+let sens_temp_code0_ps_per_10c = ($hot0 - $base0)*10/$stepv
+let sens_temp_code63_ps_per_10c = ($hot63 - $base63)*10/$stepv
 echo "sens_supply_code0_ps_per_10mv = $&sens_supply_code0_ps_per_10mv"
 echo "sens_supply_code63_ps_per_10mv = $&sens_supply_code63_ps_per_10mv"
 echo "sens_temp_code0_ps_per_10c = $&sens_temp_code0_ps_per_10c"
 echo "sens_temp_code63_ps_per_10c = $&sens_temp_code63_ps_per_10c"
-echo "dline: sensitivity runs at $&corner C, mean of rise and fall $&base0 ps at code 0 and $&base63 ps at code 63"
+echo "dline: sensitivity runs at $cornerv C and $supplyv V, mean of rise and fall $base0 ps at code 0 and $base63 ps at code 63"
 quit
 .endc
 .end

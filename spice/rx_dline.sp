@@ -1,30 +1,31 @@
 .subckt rx_dline_unit node sel selb hsel hselb vdd vss
 
 * NORMAL UNIT
-xkn node sel y vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ unit RC near 5 ps at ff
+xkn node sel y vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ narrow, because its junction loads the node at every code
 xkp node selb y vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ wider than xkn so both rails settle alike
 xc y vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ smallest MIM, one LSB
 cwy y vss 0.2f
 
 * HALF UNITS
-* They hang on the node through their own gate, not behind xkn, so that the fast corner sees all
-* of their charge. In series behind the normal gate they gave 1.9 ns at ff and lost codes at ss.
-xhn node hsel z vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ smallest gate that passes 11 fF at ff
-xhp node hselb z vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ twice xhn for even rails
-xd z vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=3 mult=3 $ 3.6 um2, with the unit about four LSB
+* The half units hang on the node through their own gate, not behind xkn. Behind the normal gate
+* the series resistance hid much of their charge at ff but not at ss, so the half range was 1.9 ns
+* at ff while code 63 took over 10 ns at ss.
+xhn node hsel z vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ narrow, because its junction loads the node in normal mode too
+xhp node hselb z vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ twice xhn, so the 11 fF reach both rails alike
+xd z vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=3 mult=3 $ 4.3 um2, with the unit near four LSB at ff
 cwz z vss 0.3f
 
 .ends rx_dline_unit
 
 .subckt rx_dline_stage a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one LSB near 20 ps at ss
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ pulls up as fast as xn pulls down at ss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ sets the LSB, near 20 ps at ss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.37 l=0.15 ad=0.6873 as=0.6873 pd=5.32 ps=5.32 $ xn ratio that keeps rise and fall alike at ss
 cw y vss 1f
 .ends rx_dline_stage
 
 .subckt rx_dline_first a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the stage
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.15 l=0.15 ad=0.6235 as=0.6235 pd=4.88 ps=4.88 $ the load that byte_load copies
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kept with xp below
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.15 l=0.15 ad=0.6235 as=0.6235 pd=4.88 ps=4.88 $ spice/byte_load.sp copies this gate as the load of its buffers
 cw y vss 1f
 .ends rx_dline_first
 
@@ -189,16 +190,10 @@ xu31_0 n31 code0 codeb0 hsel0 hselb0 vdd vss rx_dline_unit
 xs32 n31 n32 vdd vss rx_dline_stage
 xu32_5 n32 code5 codeb5 hsel5 hselb5 vdd vss rx_dline_unit
 
-* CLEAN STAGES
-* Two unloaded stages keep the slope into the output buffer the same at every code. Driven straight
-* from a loaded node, the buffer's trip point turned the code's slope into a rise-fall difference.
-xs33 n32 n33 vdd vss rx_dline_stage
-xs34 n33 n34 vdd vss rx_dline_stage
-
 * OUTPUT BUFFER
 * Tapered up to drive both output branches from one node.
-xob1n x1 n34 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xob1p x1 n34 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xob1n x1 n32 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xob1p x1 n32 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xob2n x x1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xob2p x x1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 cwx1 x1 vss 1f
