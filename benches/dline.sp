@@ -71,7 +71,7 @@ cloadoutb outb 0 60f
 btemp temp 0 v=temper
 rtemp temp 0 1meg
 
-* The default trtol of 7 moves the delays by up to 200 ps and the rise-fall difference by 40 ps.
+* The default trtol of 7 moves the delays by about 200 ps and the rise-fall difference by up to 55 ps.
 .options trtol=1
 .save v(in) v(out) v(outb) v(temp) v(vdd)
 .tran 0.5n {stop}

@@ -1,0 +1,98 @@
+# Delay line design notes
+
+rx_dline delays the limited strobe by a 6-bit code and drives the SA clocks (out in phase with in, outb its complement). The line is the unchanged input buffer, 32 loaded inverter stages and the unchanged output section of the earlier passes. Each loaded node carries switched MIM units, and every unit has two parts with their own transmission gates on the node:
+
+- a normal unit, one 1 x 1 um MIM (one LSB) behind a 0.55/0.84 um gate driven by the code bit;
+- a half bank, three 1.2 x 1.2 um MIMs (about 11 fF) behind a 0.55/1.1 um gate driven by the bit AND `half`.
+
+With `half` low only the normal units switch. With `half` set a selected bit also connects its half banks, so the range grows 3.7 times at ff and 3.9 times at ss, and code 0 keeps its delay. The half bank hangs on the node, not behind the normal gate, which keeps the two in parallel and lets the fast corner see all of the half charge.
+
+| Bit | Units, each with its half bank | Nodes |
+|---|---|---|
+| code5 | 32 | 1 to 32, one each |
+| code4 | 16 | 1 to 16 |
+| code3 | 8 | 17 to 24 |
+| code2 | 4 | 25 to 28 |
+| code1 | 2 | 29, 30 |
+| code0 | 1 | 31 |
+
+No node carries more than two units. Every bit but code0 has as many units on odd as on even nodes, so a rising and a falling edge see the same load. The loaded stages are 1.1/2.37 um, a P/N ratio that keeps rising and falling nodes alike at ss. The first stage stays at 1.0/2.15 um, because spice/byte_load.sp copies its gate as the load of the input buffer, so byte_load needs no change.
+
+The six half selects are NAND gates with an inverter, one per bit. The code inputs and `half` must be static while a strobe edge is in flight. A code change connects units that share charge with their nodes, and the strobe needs about 1.5 ns after a change before its delay is the settled one.
+
+| Port | Direction | Notes |
+|---|---|---|
+| in | input | full-swing strobe from rx_limiter |
+| code0 to code5 | input | static, code0 is the LSB |
+| half | input | high for the 1 Gb/s mode |
+| out | output | delayed strobe, in phase with in, sized for 120 fF |
+| outb | output | complement of out, sized for 60 fF |
+
+## Testbench
+
+The dline testbench gives each code a slot of its own, 64 in normal mode and 64 with `half` set, plus one closing slot. The strobe (40 ps edges through 150 ohm) starts 1.5 ns after the code changes and runs for two periods, at 1 GHz in normal mode and at 500 MHz with `half`. The second period is timed, because its edges follow the history of a running strobe. Rising and falling delays are taken apart, from `in` to `out` at half the supply. The out and outb pins carry 120 fF and 60 fF.
+
+A slot counts as lost unless out rises exactly twice inside it, the first time after the strobe starts. The step figures take the worst of the rising and falling steps over all 63 code pairs, and the range is the smaller of the rising and falling ranges.
+
+The sensitivities come from four short runs in the same deck at codes 0 and 63 in normal mode, on the mean of the rising and falling delays. The supply moves 10 mV either side of the corner's own. The temperature moves 10 C inward from the corner (to 35 C at tt, 95 C at ss and 0 C at ff), so that no run leaves the -10 to 105 C range. The short runs use a reltol of 1e-4. A negative supply figure means that the delay shrinks as the supply rises.
+
+## Results
+
+The figures below are those that `signoff sim signoff/batwire.toml dline --corner NAME` printed for the schematic at each corner, in the runs of the committed design. Delays and steps are in ps, and the CPU time is that of the whole run.
+
+| Corner | Step max / min | Range | Code 0 rise / fall | Code 63 rise / fall | Rise - fall max |
+|---|---|---|---|---|---|
+| tt, 1.80 V, 25 C | 15.9 / 9.6 | 830 | 1663 / 1657 | 2494 / 2491 | 8.3 |
+| ss, 1.71 V, 105 C | 24.2 / 15.7 | 1251 | 2203 / 2193 | 3454 / 3446 | 11.3 |
+| ff, 1.89 V, -10 C | 11.8 / 6.7 | 584 | 1307 / 1307 | 1891 / 1893 | 5.0 |
+
+With `half` set:
+
+| Corner | Lost codes | Range | Step max / min | Code 0 rise / fall | Code 63 rise / fall | Rise - fall max |
+|---|---|---|---|---|---|---|
+| tt, 1.80 V, 25 C | 0 | 3157 | 67 / 29.7 | 1664 / 1657 | 4821 / 4828 | 15.0 |
+| ss, 1.71 V, 105 C | 0 | 4840 | 103 / 45.1 | 2205 / 2200 | 7045 / 7045 | 8.0 |
+| ff, 1.89 V, -10 C | 0 | 2134 | 44 / 21.2 | 1307 / 1306 | 3441 / 3456 | 17.0 |
+
+| Corner | Supply, code 0 / 63 (ps per 10 mV) | Temperature, code 0 / 63 (ps per 10 C) | CPU (s) |
+|---|---|---|---|
+| tt, 1.80 V, 25 C | -15.0 / -22.4 | 6.6 / 12.5 | 354 |
+| ss, 1.71 V, 105 C | -21.5 / -33.7 | 4.4 / 8.6 | 231 |
+| ff, 1.89 V, -10 C | -9.9 / -13.8 | 7.2 / 12.2 | 307 |
+
+In normal mode the rising delay minus the falling one runs from 0.9 to 8.3 ps at tt, from 4.9 to 11.3 ps at ss and from -5.0 to 0.4 ps at ff. With `half` it runs from -15.0 to 7.0 ps at tt, from -8.0 to 5.4 ps at ss and from -17.0 to 0.5 ps at ff, where the falling delay grows faster with the code. Outb rises 10 to 11 ps before out falls at tt and ff, and 19 to 21 ps at ss.
+
+The half-mode steps are not even. At ss the code0 unit adds 47 ps and the units of the other bits about 55 ps each at low codes. The steps also grow with the code as the nodes slow down, so they run from 45 to 103 ps. The normal-mode steps at ss run from 15.7 to 24.2 ps.
+
+The planted fault tests/faults/dline_bank_swap.patch was applied to a copy of the project and run at ss with the same command. The testbench printed a largest step of 45.2 ps and a smallest of -22.8 ps, so delay_step_slow and delay_monotonic both fail there, while the half-mode rows still pass.
+
+## Open items
+
+- The testbench takes 231 to 354 CPU seconds a corner against 120 s (measured on a shared machine). Most of it is the 128 slots of two strobe periods each, whose time points are set by trtol=1 at the project's reltol.
+- The normal range at ff is 584 ps, above 500 ps but short of the 800 ps aim. The step at ss is 24.2 ps, and the ss/ff spread of about 2.1 leaves no room for 800 ps below 30 ps.
+- With `half` the rise-fall difference is 15 ps at tt and 17 ps at ff, inside 20 ps but above the 12 ps aim.
+- The line is longer than in the second pass. Code 0 takes 1663 ps at tt, 2203 ps at ss and 1307 ps at ff (1452, 1914 and 1152 ps before), because the half-bank gates add their junctions to every node. Code 63 with `half` takes 7.0 ns at ss, and the supply sensitivity at ss reaches 34 ps per 10 mV at code 63 in normal mode. The data-to-strobe timing at ss must allow for all three.
+- Not run with this line: the crossed corners, mismatch, the dline_strobe testbench and the lane.
+
+## Attempts and failures
+
+**Half units behind the normal gate spread apart with the corner.** In the second pass, five half units hung behind each normal unit's gate. We ran that line in plain ngspice at ss with `half` set, code 63 and a running 500 MHz strobe. Its delay was 10.5 ns, past the 9.5 ns slot of the old testbench, which explains the 25 lost codes, while ff gave only 1914 ps of range. The series resistance of the two gates hid most of the half charge from the fast nodes at ff and hid little of it at ss. We moved the half units onto the node through a gate of their own, so both corners see the whole bank.
+
+**Clean stages before the output buffer did nothing.** We expected the slope of node 32, which changes with the code, to turn the output buffer's trip-point offset into a rise-fall difference, and put two unloaded stages in front of the buffer. A six-code deck in plain ngspice, run at ss and ff with and without them in both modes, gave the same rise-fall difference within 2 ps. They only added 46 ps at ff and 80 ps at ss to every delay, so we took them out. The trip-point offsets of the stages cancel in pairs along the line, so the slope at the end is not what sets the difference.
+
+**An isolated pulse shrinks on a loaded line.** Our first testbench for the new line sent one pulse per slot, which cost 4.1 CPU minutes at ss. With `half` set the pulse lost 87 ps at code 63 at ss, while the second period of a running strobe lost under 10 ps. The leading edge starts from a line that has settled to the rails, while the trailing edge follows 1 ns later, when a node is still about 20 mV short of its rail. A running strobe gives both edges the same history, so the testbench now times the second of two periods.
+
+**A short lead after a code change moved code 32.** In a ten-code deck in plain ngspice with the strobe 0.3 ns after the code change, code 32 with `half` came out 44 ps early at ss, because 32 half banks had just been connected. A 1.5 ns lead removed the error.
+
+**A stronger pull-up unbalanced half mode.** To cut the step at ss we first widened only the stage PMOS to 2.6 um. The step fell to 27.4 ps, but the rise-fall difference with `half` reached 55 ps at ss. We went back to the 2.15 ratio and scaled both devices by 1.1 instead, which gave 25.8 ps and 8.6 ps.
+
+**The temperature figure carried solver noise.** At the project's reltol of 1e-3 the code 63 temperature figure at ss came out at 8.97 and 10.49 ps per 10 C in two runs whose netlists are the same at codes 0 and 63. With a reltol of 1e-4 in the four short runs the two agreed within 0.1 ps.
+
+**The half range at ff fell short.** With 1.1 x 1.1 um half MIMs the half range at ff was 1983 ps. Larger 1.2 x 1.2 um MIMs gave 2132 ps and left the normal mode unchanged.
+
+**The testbench CPU time.** We tried four ways of meeting 2 CPU minutes at ss, none of which kept the figures. The first three were compared on decks of 12 and 18 slots in plain ngspice.
+
+- KLU in place of the default solver gave the same time.
+- A maximum step of 1 ns in place of 100 ps gave the same time, because the edges set the step.
+- trtol of 3 or 7, reltol of 2e-3 and chgtol of 1e-13 were 20 to 45 % faster, but moved some delays by 10 to 210 ps and the rise-fall difference by up to 67 ps. The gear method was slower.
+- One pulse per slot cost 4.1 minutes and measured the isolated-pulse error above.
