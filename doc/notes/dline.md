@@ -72,6 +72,7 @@ The planted fault tests/faults/dline_bank_swap.patch was applied to a copy of th
 - The normal range at ff is 584 ps, above 500 ps but short of the 800 ps aim. The step at ss is 24.2 ps, and the ss/ff spread of about 2.1 leaves no room for 800 ps below 30 ps.
 - With `half` the rise-fall difference is 15 ps at tt and 17 ps at ff, inside 20 ps but above the 12 ps aim.
 - The line is longer than in the second pass. Code 0 takes 1663 ps at tt, 2203 ps at ss and 1307 ps at ff (1452, 1914 and 1152 ps before), because the half-bank gates add their junctions to every node. Code 63 with `half` takes 7.0 ns at ss, and the supply sensitivity at ss reaches 34 ps per 10 mV at code 63 in normal mode. The data-to-strobe timing at ss must allow for all three.
+- The first strobe pulse after a pause comes out shorter than a running one, by 87 ps at ss with `half` at code 63 in the single-pulse run described below. The wake sequence must not count on the first strobe period.
 - Not run with this line: the crossed corners, mismatch, the dline_strobe testbench and the lane.
 
 ## Attempts and failures
@@ -85,6 +86,8 @@ The planted fault tests/faults/dline_bank_swap.patch was applied to a copy of th
 **A short lead after a code change moved code 32.** In a ten-code deck in plain ngspice with the strobe 0.3 ns after the code change, code 32 with `half` came out 44 ps early at ss, because 32 half banks had just been connected. A 1.5 ns lead removed the error.
 
 **A stronger pull-up unbalanced half mode.** To cut the step at ss we first widened only the stage PMOS to 2.6 um. The step fell to 27.4 ps, but the rise-fall difference with `half` reached 55 ps at ss. We went back to the 2.15 ratio and scaled both devices by 1.1 instead, which gave 25.8 ps and 8.6 ps.
+
+**Code0 alone leaves an odd node unpaired.** At ff the half-mode rise-fall difference was 7.3 ps at code 1, all of it from the single code0 unit on node 31. We tried splitting code0's half bank, one MIM on node 31 and two on node 32, in a six-code deck in plain ngspice. Code 1 fell to 2.2 ps, but code 63 stayed at 14 ps at ff, so we kept the single bank.
 
 **The temperature figure carried solver noise.** At the project's reltol of 1e-3 the code 63 temperature figure at ss came out at 8.97 and 10.49 ps per 10 C in two runs whose netlists are the same at codes 0 and 63. With a reltol of 1e-4 in the four short runs the two agreed within 0.1 ps.
 
