@@ -158,7 +158,8 @@ else
 end
 
 * HALF MODE
-* A lost code stops the half-mode figures at the code before it, so they stay printed.
+* A lost code voids the half-mode range and steps, because they would no longer cover every
+* code. The count is printed, and the delays up to the code before the first lost one go to the log.
 let half_lost_codes = 64*mean(lost[64,127])
 let lasthalf = 127
 let j = 127
@@ -189,15 +190,18 @@ let half_rise_delay63_ps = halfrise[$&last]
 let half_fall_delay63_ps = halffall[$&last]
 let halflastcode = lasthalf - 64
 echo "half_lost_codes = $&half_lost_codes"
-echo "half_max_step_ps = $&half_max_step_ps"
-echo "half_min_step_ps = $&half_min_step_ps"
-echo "half_range_ps = $&half_range_ps"
-echo "half_max_rise_fall_ps = $&half_max_rise_fall_ps"
-echo "half_rise_delay0_ps = $&half_rise_delay0_ps"
-echo "half_fall_delay0_ps = $&half_fall_delay0_ps"
-echo "half_rise_delay63_ps = $&half_rise_delay63_ps"
-echo "half_fall_delay63_ps = $&half_fall_delay63_ps"
-echo "dline: half-mode figures run from code 0 to code $&halflastcode"
+if half_lost_codes gt 0
+  echo "dline: half mode up to code $&halflastcode only, range $&half_range_ps ps, steps $&half_min_step_ps to $&half_max_step_ps ps"
+else
+  echo "half_max_step_ps = $&half_max_step_ps"
+  echo "half_min_step_ps = $&half_min_step_ps"
+  echo "half_range_ps = $&half_range_ps"
+  echo "half_max_rise_fall_ps = $&half_max_rise_fall_ps"
+  echo "half_rise_delay0_ps = $&half_rise_delay0_ps"
+  echo "half_fall_delay0_ps = $&half_fall_delay0_ps"
+  echo "half_rise_delay63_ps = $&half_rise_delay63_ps"
+  echo "half_fall_delay63_ps = $&half_fall_delay63_ps"
+end
 
 * OUTPUT SKEW
 let skewlow = vecmin(skew[0,127])

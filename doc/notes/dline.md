@@ -32,7 +32,7 @@ The six half selects are NAND gates with an inverter, one per bit. The code inpu
 
 The dline testbench gives each code a slot of its own, 64 in normal mode and 64 with `half` set, plus one closing slot. The strobe (40 ps edges through 150 ohm) starts 1.5 ns after the code changes and runs for two periods, at 1 GHz in normal mode and at 500 MHz with `half`. The second period is timed, because its edges follow the history of a running strobe. Rising and falling delays are taken apart, from `in` to `out` at half the supply. The out and outb pins carry 120 fF and 60 fF.
 
-A slot counts as lost unless out rises exactly twice inside it, the first time after the strobe starts. The step figures take the worst of the rising and falling steps over all 63 code pairs, and the range is the smaller of the rising and falling ranges.
+A slot counts as lost unless out rises exactly twice inside it, the first time after the strobe starts. A lost code in normal mode stops every normal-mode figure, and a lost code with `half` stops every half-mode figure but the count, so that no printed figure leaves a code out. The step figures take the worst of the rising and falling steps over all 63 code pairs, and the range is the smaller of the rising and falling ranges.
 
 The sensitivities come from four short runs in the same deck at codes 0 and 63 in normal mode, on the mean of the rising and falling delays. The supply moves 10 mV either side of the corner's own. The temperature moves 10 C inward from the corner (to 35 C at tt, 95 C at ss and 0 C at ff), so that no run leaves the -10 to 105 C range. The short runs use a reltol of 1e-4. A negative supply figure means that the delay shrinks as the supply rises.
 
