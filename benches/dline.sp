@@ -73,7 +73,7 @@ rtemp temp 0 1meg
 
 * The default trtol of 7 moves the delays by about 200 ps and the rise-fall difference by up to 55 ps.
 .options trtol=1
-.save v(in) v(out) v(outb) v(temp) v(vdd)
+.save v(in) v(out) v(outb) v(code0) v(temp) v(vdd)
 .tran 0.5n {stop}
 
 .control
@@ -81,7 +81,8 @@ run
 
 * SLOTS
 * Every slot is found from its own first input edge, so the deck holds no copy of the timing.
-* The input edge that starts the next slot closes the window in which the output must answer.
+* code0 toggles at every slot boundary, and that change closes the window in which the output
+* must answer, because an edge still in the line would see two codes.
 let supply = mean(v(vdd))
 let corner = mean(v(temp))
 let threshold = 0.5*supply
@@ -104,7 +105,8 @@ let lost = 0*vector(128)
 let j = 0
 while j lt 128
   let start = first[j] - 0.2e-9
-  let finish = first[j+1] - 0.2e-9
+  let finish = -1
+  meas tran finish when v(code0)=$&threshold cross=1 td=$&start
   let inrise = -1
   let infall = -1
   let outfirst = -1

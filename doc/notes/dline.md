@@ -32,7 +32,7 @@ The six half selects are NAND gates with an inverter, one per bit. The code inpu
 
 The dline testbench gives each code a slot of its own, 64 in normal mode and 64 with `half` set, plus one closing slot. The strobe (40 ps edges through 150 ohm) starts 1.5 ns after the code changes and runs for two periods, at 1 GHz in normal mode and at 500 MHz with `half`. The second period is timed, because its edges follow the history of a running strobe. Rising and falling delays are taken apart, from `in` to `out` at half the supply. The out and outb pins carry 120 fF and 60 fF.
 
-A slot counts as lost unless out rises exactly twice inside it, the first time after the strobe starts. A lost code in normal mode stops every normal-mode figure, and a lost code with `half` stops every half-mode figure but the count, so that no printed figure leaves a code out. The step figures take the worst of the rising and falling steps over all 63 code pairs, and the range is the smaller of the rising and falling ranges.
+A slot counts as lost unless out rises exactly twice inside it, the first time after the strobe starts, and the second period has left the line before the next code change (code0 toggles at every slot boundary). A lost code in normal mode stops every normal-mode figure, and a lost code with `half` stops every half-mode figure but the count, so that no printed figure leaves a code out. The step figures take the worst of the rising and falling steps over all 63 code pairs, and the range is the smaller of the rising and falling ranges.
 
 The sensitivities come from four short runs in the same deck at codes 0 and 63 in normal mode, on the mean of the rising and falling delays. The supply moves 10 mV either side of the corner's own. The temperature moves 10 C inward from the corner (to 35 C at tt, 95 C at ss and 0 C at ff), so that no run leaves the -10 to 105 C range. The short runs use a reltol of 1e-4. A negative supply figure means that the delay shrinks as the supply rises.
 
@@ -92,6 +92,8 @@ The planted fault tests/faults/dline_bank_swap.patch was applied to a copy of th
 **The temperature figure carried solver noise.** At the project's reltol of 1e-3 the code 63 temperature figure at ss came out at 8.97 and 10.49 ps per 10 C in two runs whose netlists are the same at codes 0 and 63. With a reltol of 1e-4 in the four short runs the two agreed within 0.1 ps.
 
 **The half range at ff fell short.** With 1.1 x 1.1 um half MIMs the half range at ff was 1983 ps. Larger 1.2 x 1.2 um MIMs gave 2132 ps and left the normal mode unchanged.
+
+**The lost-code window closed too late.** The window in which the output had to answer first ended just before the next slot's strobe, 1.5 ns after the next code change. A copy of the testbench with 7 ns half-mode slots, run at ff, reported no lost codes while its half-mode steps ran from -399 to 213 ps, because the code changed under edges still in the line. The window now closes when code0 toggles, which it does at every slot boundary. The same copy now reports 25 lost codes (39 to 63) and prints no half-mode range, so delay_range_half_fast and delay_half_passes both fail there.
 
 **The testbench CPU time.** We tried four ways of meeting 2 CPU minutes at ss, none of which kept the figures. The first three were compared on decks of 12 and 18 slots in plain ngspice.
 
