@@ -1,6 +1,6 @@
 # Delay line design notes
 
-rx_dline delays the limited strobe by a 6-bit code and drives the SA clocks (out in phase with in, outb its complement). The line is the unchanged input buffer, 32 loaded inverter stages and the unchanged output section of the earlier passes. Each loaded node carries switched MIM units, and every unit has two parts with their own transmission gates on the node:
+rx_dline delays the limited strobe by a 6-bit code and drives the SA clocks (out in phase with in, outb its complement). The line keeps the input buffer and the output section of the earlier passes, with 32 loaded inverter stages between them. Each loaded node carries switched MIM units, and every unit has two parts with their own transmission gates on the node:
 
 - a normal unit, one 1 x 1 um MIM (one LSB) behind a 0.55/0.84 um gate driven by the code bit;
 - a half bank, three 1.2 x 1.2 um MIMs (about 11 fF) behind a 0.55/1.1 um gate driven by the bit AND `half`.
@@ -56,9 +56,9 @@ With `half` set:
 
 | Corner | Supply, code 0 / 63 (ps per 10 mV) | Temperature, code 0 / 63 (ps per 10 C) | CPU (s) |
 |---|---|---|---|
-| tt, 1.80 V, 25 C | -15.0 / -22.4 | 6.6 / 12.5 | 354 |
-| ss, 1.71 V, 105 C | -21.5 / -33.7 | 4.4 / 8.6 | 231 |
-| ff, 1.89 V, -10 C | -9.9 / -13.8 | 7.2 / 12.2 | 307 |
+| tt, 1.80 V, 25 C | -15.0 / -22.4 | 6.6 / 12.5 | 350 |
+| ss, 1.71 V, 105 C | -21.5 / -33.7 | 4.4 / 8.6 | 307 |
+| ff, 1.89 V, -10 C | -9.9 / -13.8 | 7.2 / 12.2 | 383 |
 
 In normal mode the rising delay minus the falling one runs from 0.9 to 8.3 ps at tt, from 4.9 to 11.3 ps at ss and from -5.0 to 0.4 ps at ff. With `half` it runs from -15.0 to 7.0 ps at tt, from -8.0 to 5.4 ps at ss and from -17.0 to 0.5 ps at ff, where the falling delay grows faster with the code. Outb rises 10 to 11 ps before out falls at tt and ff, and 19 to 21 ps at ss.
 
@@ -68,7 +68,7 @@ The planted fault tests/faults/dline_bank_swap.patch was applied to a copy of th
 
 ## Open items
 
-- The testbench takes 231 to 354 CPU seconds a corner against 120 s (measured on a shared machine). Most of it is the 128 slots of two strobe periods each, whose time points are set by trtol=1 at the project's reltol.
+- The testbench takes 307 to 383 CPU seconds a corner against 120 s. On this shared machine the same run took from 231 to 419 s over the last three runs of each corner. Most of it is the 128 slots of two strobe periods each, whose time points are set by trtol=1 at the project's reltol.
 - The normal range at ff is 584 ps, above 500 ps but short of the 800 ps aim. The step at ss is 24.2 ps, and the ss/ff spread of about 2.1 leaves no room for 800 ps below 30 ps.
 - With `half` the rise-fall difference is 15 ps at tt and 17 ps at ff, inside 20 ps but above the 12 ps aim.
 - The line is longer than in the second pass. Code 0 takes 1663 ps at tt, 2203 ps at ss and 1307 ps at ff (1452, 1914 and 1152 ps before), because the half-bank gates add their junctions to every node. Code 63 with `half` takes 7.0 ns at ss, and the supply sensitivity at ss reaches 34 ps per 10 mV at code 63 in normal mode. The data-to-strobe timing at ss must allow for all three.
