@@ -2,6 +2,8 @@
 
 The strobe path takes the DQS TIA output to the sense-amplifier clocks. rx_limiter slices the strobe at the mean of its own input (an AC-coupled self-biased inverter since its third pass) and gains it to full swing. rx_dline delays the result by a 6-bit code and drives cka (out) and ckb (outb).
 
+These notes keep the first passes of both blocks. The delay line as built now, with its separate half bank, is described in the delay-line notes, and the limiter's output stage for the byte load in the limiter notes.
+
 ## rx_dline
 
 The line is an input buffer, 32 inverter stages and an output section. Every stage node carries switched loads, each a 1 um MIM unit (2.65 fF) behind a transmission gate. The code is spread so that every code bit has its units on as many odd as even nodes:
