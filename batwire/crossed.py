@@ -58,6 +58,7 @@ class Figure:
     low: float = None
     high: float = None
     magnitude: bool = False  # judge the absolute value
+    target: str = ""  # a budget in words, printed and not judged
 
     def budget(self):
         if self.low is not None and self.high is not None:
@@ -66,7 +67,7 @@ class Figure:
             return f"at least {self.low:g}"
         if self.high is not None:
             return f"{'magnitude ' if self.magnitude else ''}at most {self.high:g}"
-        return ""
+        return self.target
 
     def judge(self, value):
         """'pass', 'fail', or '' for a figure with no budget. A missing value fails."""
@@ -86,7 +87,7 @@ class Figure:
 # Each returns {figure name: value}, and raises CrossedError when the log lacks what it needs.
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-PRINTED = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})(?=\s|$)", re.M)
+PRINTED = re.compile(rf"^\s*([\w()]+)\s*=\s*({NUMBER})(?=\s|$)", re.M)
 
 
 def printed_values(text):
@@ -179,6 +180,26 @@ def parse_demux(text):
     return figures
 
 
+def parse_tia(text):
+    values = printed_values(text)
+    figures = pick(values, ["v(padon)", "itia", "idrv"]) if "v(padon)" in values else {}
+    if not figures:
+        raise CrossedError("no value printed for v(padon)")
+    figures = {"input_level_v": figures["v(padon)"], "parked_tia_na": figures["itia"] * 1e9,
+               "parked_driver_na": figures["idrv"] * 1e9}
+
+    # The ac print is a table whose last column is zon, one row for each of 0.5, 1.25 and 2 GHz.
+    header = re.search(r"^Index\s+frequency\s+(?:\S+\s+)*zon\s*$", text, re.M)
+    if not header:
+        raise CrossedError("no table with zon")
+    rows = re.findall(rf"^(\d+)\s+({NUMBER})\s+.*?({NUMBER})\s*$", text[header.end():], re.M)[:3]
+    by_frequency = {round(float(frequency) / 1e6): float(zon) for _, frequency, zon in rows}
+    if 1250 not in by_frequency:
+        raise CrossedError("no zon at 1.25 GHz")
+    figures["zin_ohm"] = by_frequency[1250]
+    return figures
+
+
 def parse_channel(text):
     return pick(printed_values(text), ["il_db"])
 
@@ -259,9 +280,15 @@ BENCHES = [
         (r"(?m)^shell mkdir -p \.\./build\s*\n", ""),
         (r"\.\./build/pair_prbs\.txt", "pair_prbs.txt"),
         (r"(?m)^(wrdata .*)$", r'\1\necho "pair_written = 1"'),
-    ], note="figures come from the wrdata file through batwire.sweep's pair report. No block budget covers "
+    ], note="The figures come from the wrdata file through batwire.sweep's pair report. No block budget covers "
             "the pair's eye, so it is held to the 80 mV of the specification's eye row, which is set at the slow "
-            "corner for the trained lane"),
+            "corner for the trained lane."),
+    Bench("tia", "benches/pair_parked.sp", "rx_tia", parse_tia, [
+        Figure("zin_ohm", "enabled input impedance at 1.25 GHz", "ohm", target="near 75, not judged"),
+        Figure("input_level_v", "enabled input level", "V"),
+        Figure("parked_tia_na", "DC current into the parked rx_tia at 0.8 V", "nA"),
+        Figure("parked_driver_na", "DC current into the parked tx_driver at 0.8 V", "nA"),
+    ]),
     Bench("sa", "benches/sa_trim.sp", "rx_sa", parse_sa, [
         Figure("decide_rise_ps", "1 mV decision, q rising", "ps", high=400),
         Figure("decide_fall_ps", "1 mV decision, q falling", "ps", high=400),
@@ -273,7 +300,7 @@ BENCHES = [
         Figure("hysteresis_max_mv", "hysteresis, largest over the codes", "mV"),
         Figure("decide_rise_500m_ps", "1 mV decision at 500 MHz, rising", "ps"),
         Figure("decide_fall_500m_ps", "1 mV decision at 500 MHz, falling", "ps"),
-    ], needs="pair", note="inp at the rx_ref level that the pair bench gives at the same crossing"),
+    ], needs="pair", note="The copy holds inp at the rx_ref level that the pair bench gives at the same crossing."),
     Bench("limiter", "benches/limiter_strobe.sp", "rx_limiter", parse_limiter, [
         Figure("duty_1g_ps", "limiter out at 1 GHz, window from 94 ns", "ps", high=20, magnitude=True),
         Figure("duty_500m_ps", "limiter out at 500 MHz, window from 94 ns", "ps", high=20, magnitude=True),
@@ -282,7 +309,8 @@ BENCHES = [
     ], edits=[
         (r"(?m)^\.param route=1\s*\n", ""),
         (r"rscale=\{route\} cscale=\{route\}", ROUTE_SCALES),
-    ], note="measured at the limiter output with one rx_dline input as its load, not the byte load"),
+    ], note="The duty-cycle error is measured at the limiter output with one rx_dline input as its load, not the "
+            "byte load."),
     Bench("dline", "benches/dline.sp", "rx_dline", parse_dline, [
         Figure("max_step_ps", "largest step", "ps", high=30),
         Figure("min_step_ps", "smallest step", "ps", low=0),
@@ -312,7 +340,7 @@ BENCHES = [
     ], may_fail=["t_cross"]),
     Bench("channel", "benches/channel.sp", "channel", parse_channel, [
         Figure("il_db", "insertion loss at 1 GHz", "dB"),
-    ], note="the 2.45 to 2.55 dB fit holds at tt only, so the crossings print the spread"),
+    ], note="The fit to 2.45 to 2.55 dB holds at tt only, so the crossings print the spread."),
 ]
 
 
@@ -613,7 +641,9 @@ def bench_verdict(result):
         return "fail"
     bench = bench_by_name(result.bench)
     statuses = [figure.judge(result.figures.get(figure.name)) for figure in bench.figures]
-    return "fail" if "fail" in statuses else "pass"
+    if "fail" in statuses:
+        return "fail"
+    return "pass" if "pass" in statuses else "printed"
 
 
 def table_text(results, header):
@@ -641,7 +671,7 @@ def table_text(results, header):
     for bench in BENCHES:
         lines += ["", f"## {bench.block} ({bench.deck})", ""]
         if bench.note:
-            lines += [f"Note that the {bench.note}.", ""]
+            lines += [bench.note, ""]
         lines += ["| Figure | Unit | Budget | " + " | ".join(names) + " |",
                   "|---|---|---|" + "---|" * len(names)]
         for figure in bench.figures:
@@ -721,7 +751,7 @@ def main(argv=None):
         return 2
 
     # Longest benches first, so the two workers end together.
-    order = ["dline", "pair", "limiter", "sa", "demux", "mux8", "div", "mux2", "channel"]
+    order = ["dline", "pair", "limiter", "sa", "demux", "mux8", "div", "mux2", "tia", "channel"]
     jobs = [(bench, crossing) for bench in sorted(chosen, key=lambda b: order.index(b.name))
             for crossing in crossings]
     BUILD.mkdir(parents=True, exist_ok=True)

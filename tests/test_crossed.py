@@ -311,3 +311,32 @@ def test_sa_without_a_pair_level_is_not_run():
         crossed.common_mode_for(bench, crossing, {("pair", crossing.name): failed_pair}, {})
     with pytest.raises(crossed.CrossedError):
         crossed.common_mode_for(bench, crossing, {}, {})
+
+
+def test_a_bench_without_budgets_is_printed_not_passed():
+    result = crossed.Result("channel", "ff_105C_1v71", "abc1234", {"il_db": 2.73}, 1.0)
+    assert crossed.bench_verdict(result) == "printed"
+    assert crossed.bench_verdict(crossed.Result("channel", "ff_105C_1v71", "abc1234", {}, 1.0)) == "printed"
+
+
+TIA_LOG = """\
+itia = 9.7e-13
+idrv = 8.0e-13
+v(padon) = 7.6730440476e-01
+Index   frequency       gdrv            zon
+--------------------------------------------------------------------------------
+0	5.0000000000e+08	2.9495067302e-08	1.5283000242e+02
+1	1.2500000000e+09	1.8395181168e-07	1.5607379781e+02
+2	2.0000000000e+09	4.6919707889e-07	1.6166983741e+02
+"""
+
+
+def test_tia_reads_the_impedance_at_the_middle_frequency():
+    figures = crossed.parse_tia(TIA_LOG)
+    assert figures["zin_ohm"] == pytest.approx(156.07, abs=0.01)
+    assert figures["input_level_v"] == pytest.approx(0.7673, abs=1e-4)
+    assert figures["parked_tia_na"] == pytest.approx(9.7e-4)
+    with pytest.raises(crossed.CrossedError):
+        crossed.parse_tia(TIA_LOG.replace("1	1.2500000000e+09", "1	1.3000000000e+09"))
+    with pytest.raises(crossed.CrossedError):
+        crossed.parse_tia(TIA_LOG.replace("v(padon)", "v(pad)"))

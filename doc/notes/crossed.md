@@ -20,7 +20,7 @@ The copies differ from the decks in a few lines only:
 - sa_trim holds inp at `cm`, which the copy sets to the rx_ref level that pair_prbs gives at the same crossing. The SA therefore sees the common mode that the front end would hand it there.
 - demux_timing expects its `t_cross` measure to miss when a bit does not change, so the configuration lists it under `may_fail`.
 
-Each figure is judged against the block budget of the architecture where one exists, at every crossing, so the step and range rows are also held where they are not the worst case. Other figures are printed for comparison with the locked corners. A run that signoff calls failed, or whose log lacks a figure, fails. The table is runs/crossed/table.md, with the same rows in table.csv. `--bench` and `--changed` rerun part of it and keep the other rows with the commit that they ran on.
+pair_parked adds rx_tia's input impedance and the parked leakage, at under 2 CPU seconds a run. Each figure is judged against the block budget of the architecture where one exists, at every crossing, so the step and range rows are also held where they are not the worst case. Other figures are printed for comparison with the locked corners. A run that signoff calls failed, or whose log lacks a figure, fails. The table is runs/crossed/table.md, with the same rows in table.csv. `--bench` and `--changed` rerun part of it and keep the other rows with the commit that they ran on.
 
 ## Results
 
@@ -40,7 +40,7 @@ All figures are from the schematic (block benches, kit models, estimated wire lo
 | pair | ss_m10C_1v71 | eye height over 254 PRBS7 bits | 18.9 mV | at least 80 mV (eye row) | 199.8 mV at ss |
 | mux8 | ss_m10C_1v71 | bits in error | 22 of 104 | 0 | 0 at ss |
 
-- At ss_m10C_1v71 the pair collapses. rx_tia draws 0.41 mA against 0.92 mA at ss and 105 C, the eye over 254 PRBS7 bits is 18.9 mV against 199.8 mV, and its centre sits 36.7 mV from ref. The isolated zero after 256 ones lands 20.6 mV on the wrong side of ref. The block budgets of the pair still hold (ref stays 48.4 mV from the midpoint, inside the trim range), so the table holds the pair's eye to the 80 mV of the specification's eye row, which is set at the slow corner for the trained lane. An 18.9 mV eye leaves the lane no margin at this crossing. We take the TIA's self-biased inverter running short of headroom with both thresholds high as the likely cause, which we have not looked into.
+- At ss_m10C_1v71 the pair collapses. rx_tia draws 0.41 mA against 0.92 mA at ss and 105 C, the eye over 254 PRBS7 bits is 18.9 mV against 199.8 mV, and its centre sits 36.7 mV from ref. The isolated zero after 256 ones lands 20.6 mV on the wrong side of ref. The block budgets of the pair still hold (ref stays 48.4 mV from the midpoint, inside the trim range), so the table holds the pair's eye to the 80 mV of the specification's eye row, which is set at the slow corner for the trained lane. An 18.9 mV eye leaves the lane no margin at this crossing. The pair_parked testbench at the same crossing gives the enabled TIA an input impedance of 156 ohm at 1.25 GHz, against 107 ohm at ss and 105 C and the 75 ohm that the operating point assumes, with its input resting at 0.767 V. We take the self-biased inverter running short of headroom with both thresholds high as the likely cause, which we have not looked into further.
 - The SA's inp sat at 0.853 V at ss_m10C_1v71, the rx_ref level of that crossing. At the 0.93 V used in the design review the same block took 514 ps, so the crossing's own common mode helps, and it still misses.
 - The mux8 errors at ss_m10C_1v71 are bits sent in the low half of ck1g. The bench's clkbuf_4 holds ck1g high for 527 ps there, d0 lasts 459 ps at out, and the bench's check window needs the level to hold until 50 ps before the next bit. The bits of the two halves last 459 and 541 ps, and about two thirds of the difference comes from the clock buffer. mux2 alone passes at the same crossing with 0.85 of vdd as its worst margin.
 - At ss_m10C_1v71 the half range stops at 1765 ps, at the code before the first lost one, so that row fails for the lost codes rather than for its length.
@@ -50,7 +50,8 @@ All figures are from the schematic (block benches, kit models, estimated wire lo
 ## Not run
 
 - The lane, the link model and the mismatch bench were not run at the crossings, so no PRBS figure, eye at the trained strobe or offset after trim is given there.
-- rx_tia's input resistance (pair_parked) and the duty-cycle error at the SA clock pins with the byte load (dline_strobe) were not run. The limiter figure is at its own output with one rx_dline input as its load.
+- The duty-cycle error at the SA clock pins with the byte load (dline_strobe) was not run. The limiter figure is at its own output with one rx_dline input as its load.
+- rx_tia's input impedance is printed from pair_parked but not judged, because its budget (near 75 ohm) gives no bound.
 - limiter_duty, sa_frontend and demux_words were not run, because each block already has a shorter or more direct bench above.
 - Crossings with typical transistors, and the slow corner at 1.89 V, were not run.
 
