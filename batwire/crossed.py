@@ -91,7 +91,7 @@ PRINTED = re.compile(rf"^\s*([\w()]+)\s*=\s*({NUMBER})(?=\s|$)", re.M)
 
 
 def printed_values(text):
-    """Last value printed as 'name = number' for each name, in order of first appearance."""
+    """Every value printed as 'name = number', listed under its name in the order printed."""
     values = {}
     for name, number in PRINTED.findall(text):
         values.setdefault(name, []).append(float(number))
@@ -138,27 +138,50 @@ def parse_sa(text):
     return figures
 
 
-LIMITER_LINE = re.compile(rf"^strobe (\w+) after ({NUMBER}) s: duty-cycle error ({NUMBER}) ps\s*$", re.M)
+STROBE_LINE = re.compile(
+    rf"^strobe (\S+) after ({NUMBER}) s: (?:period {NUMBER} ps, )?duty-cycle error ({NUMBER}) ps\s*$", re.M)
 
 
-def parse_limiter(text):
+def strobe_windows(text, tags, required):
+    """Duty-cycle error of each node in its first and its last window, as duty_TAG_first_ps and duty_TAG_ps."""
     windows = {}
-    for node, start, error in LIMITER_LINE.findall(text):
+    for node, start, error in STROBE_LINE.findall(text):
         windows.setdefault(node, []).append((float(start), float(error)))
+    if re.search(r"^strobe \S+ after \S+ s: no complete output period", text, re.M):
+        raise CrossedError("a strobe node has no complete output period")
     figures = {}
-    for node, rate in (("limf", "1g"), ("lims", "500m")):
-        if len(windows.get(node, [])) != 3:
-            raise CrossedError(f"expected three duty-cycle windows for {node}")
-        ordered = sorted(windows[node])
-        figures[f"duty_{rate}_first_ps"] = ordered[0][1]
-        figures[f"duty_{rate}_ps"] = ordered[-1][1]
+    for node, tag in tags.items():
+        found = sorted(windows.get(node, []))
+        if len(found) < 2:
+            if node in required:
+                raise CrossedError(f"expected at least two duty-cycle windows for {node}")
+            continue
+        figures[f"duty_{tag}_first_ps"] = found[0][1]
+        figures[f"duty_{tag}_ps"] = found[-1][1]
     return figures
 
 
+def parse_limiter(text):
+    tags = {"limf": "1g", "lims": "500m", "xbytef.far": "1g_far", "xbytes.far": "500m_far"}
+    return strobe_windows(text, tags, required={"limf", "lims"})
+
+
+def parse_strobe(text):
+    tags = {"ckaf": "1g_cka", "ckbf": "1g_ckb", "ckas": "500m_cka", "ckbs": "500m_ckb", "limf": "1g", "lims": "500m"}
+    return strobe_windows(text, tags, required=set(tags))
+
+
+DLINE_LATER = ["half_max_rise_fall_ps", "sens_supply_code0_ps_per_10mv", "sens_supply_code63_ps_per_10mv",
+               "sens_temp_code0_ps_per_10c", "sens_temp_code63_ps_per_10c"]
+
+
 def parse_dline(text):
+    """The figures of the dline testbench. Those that only its later version prints are taken where present."""
     values = printed_values(text)
-    return pick(values, ["max_step_ps", "min_step_ps", "range_ps", "max_rise_fall_ps", "half_range_ps",
-                         "half_lost_codes", "rise_delay0_ps", "rise_delay63_ps"])
+    figures = pick(values, ["max_step_ps", "min_step_ps", "range_ps", "max_rise_fall_ps", "half_range_ps",
+                            "half_lost_codes", "rise_delay0_ps", "rise_delay63_ps"])
+    figures.update(pick(values, [name for name in DLINE_LATER if name in values]))
+    return figures
 
 
 def parse_div(text):
@@ -198,6 +221,11 @@ def parse_tia(text):
         raise CrossedError("no zon at 1.25 GHz")
     figures["zin_ohm"] = by_frequency[1250]
     return figures
+
+
+def parse_sa_decision(text):
+    return pick(printed_values(text), ["decision_ps", "decision_rise_ps", "decision_fall_ps", "range_neg_mv",
+                                       "range_pos_mv", "offset_mv", "hysteresis_mv", "energy_fj"])
 
 
 def parse_channel(text):
@@ -245,6 +273,34 @@ class Bench:
 
 ROUTE_SCALES = "rscale={route_rscale} cscale={route_cscale}"
 
+SA_TRIM = Bench("sa", "benches/sa_trim.sp", "rx_sa", parse_sa, [
+    Figure("decide_rise_ps", "1 mV decision, q rising", "ps", high=400),
+    Figure("decide_fall_ps", "1 mV decision, q falling", "ps", high=400),
+    Figure("range_low_mv", "trim range, low end", "mV", high=-90),
+    Figure("range_high_mv", "trim range, high end", "mV", low=90),
+    Figure("step_min_mv", "trim step, least", "mV"),
+    Figure("step_max_mv", "trim step, largest", "mV"),
+    Figure("offset_t16_mv", "threshold at T = 16", "mV"),
+    Figure("hysteresis_max_mv", "hysteresis, largest over the codes", "mV"),
+    Figure("decide_rise_500m_ps", "1 mV decision at 500 MHz, rising", "ps"),
+    Figure("decide_fall_500m_ps", "1 mV decision at 500 MHz, falling", "ps"),
+], needs="pair", note="The copy holds inp at the rx_ref level that the pair bench gives at the same crossing.")
+
+SA_DECISION = Bench("sa", "benches/sa_decision.sp", "rx_sa", parse_sa_decision, [
+    Figure("decision_ps", "1 mV decision, slower edge, q held", "ps", high=400),
+    Figure("range_neg_mv", "trim range, low end", "mV", high=-90),
+    Figure("range_pos_mv", "trim range, high end", "mV", low=90),
+    Figure("decision_rise_ps", "1 mV decision, q rising", "ps"),
+    Figure("decision_fall_ps", "1 mV decision, q falling", "ps"),
+    Figure("offset_mv", "threshold at T = 16", "mV"),
+    Figure("hysteresis_mv", "hysteresis at T = 16", "mV"),
+    Figure("energy_fj", "energy a decision", "fJ"),
+], needs="pair", note="The copy holds inp at the rx_ref level that the pair bench gives at the same crossing.")
+
+# The decision bench replaces the full trim sweep where it exists.
+SA_BENCH = SA_DECISION if (ROOT / SA_DECISION.deck).exists() else SA_TRIM
+
+
 BENCHES = [
     Bench("mux2", "benches/mux_mux2.sp", "mux2", parse_mux2, [
         Figure("errors", "wrong or glitching half bits", "bits", high=0),
@@ -289,28 +345,34 @@ BENCHES = [
         Figure("parked_tia_na", "DC current into the parked rx_tia at 0.8 V", "nA"),
         Figure("parked_driver_na", "DC current into the parked tx_driver at 0.8 V", "nA"),
     ]),
-    Bench("sa", "benches/sa_trim.sp", "rx_sa", parse_sa, [
-        Figure("decide_rise_ps", "1 mV decision, q rising", "ps", high=400),
-        Figure("decide_fall_ps", "1 mV decision, q falling", "ps", high=400),
-        Figure("range_low_mv", "trim range, low end", "mV", high=-90),
-        Figure("range_high_mv", "trim range, high end", "mV", low=90),
-        Figure("step_min_mv", "trim step, least", "mV"),
-        Figure("step_max_mv", "trim step, largest", "mV"),
-        Figure("offset_t16_mv", "threshold at T = 16", "mV"),
-        Figure("hysteresis_max_mv", "hysteresis, largest over the codes", "mV"),
-        Figure("decide_rise_500m_ps", "1 mV decision at 500 MHz, rising", "ps"),
-        Figure("decide_fall_500m_ps", "1 mV decision at 500 MHz, falling", "ps"),
-    ], needs="pair", note="The copy holds inp at the rx_ref level that the pair bench gives at the same crossing."),
+    SA_BENCH,
     Bench("limiter", "benches/limiter_strobe.sp", "rx_limiter", parse_limiter, [
-        Figure("duty_1g_ps", "limiter out at 1 GHz, window from 94 ns", "ps", high=20, magnitude=True),
-        Figure("duty_500m_ps", "limiter out at 500 MHz, window from 94 ns", "ps", high=20, magnitude=True),
-        Figure("duty_1g_first_ps", "limiter out at 1 GHz, window from 48 ns", "ps"),
-        Figure("duty_500m_first_ps", "limiter out at 500 MHz, window from 48 ns", "ps"),
+        Figure("duty_1g_far_ps", "far end of the byte wire at 1 GHz, last window", "ps", high=20, magnitude=True),
+        Figure("duty_500m_far_ps", "far end of the byte wire at 500 MHz, last window", "ps", high=20,
+               magnitude=True),
+        Figure("duty_1g_ps", "limiter out at 1 GHz, last window", "ps", high=20, magnitude=True),
+        Figure("duty_500m_ps", "limiter out at 500 MHz, last window", "ps", high=20, magnitude=True),
+        Figure("duty_1g_first_ps", "limiter out at 1 GHz, first window", "ps"),
+        Figure("duty_500m_first_ps", "limiter out at 500 MHz, first window", "ps"),
     ], edits=[
         (r"(?m)^\.param route=1\s*\n", ""),
         (r"rscale=\{route\} cscale=\{route\}", ROUTE_SCALES),
-    ], note="The duty-cycle error is measured at the limiter output with one rx_dline input as its load, not the "
-            "byte load."),
+    ], note="The duty-cycle error is measured at the limiter output and at the far end of the byte wire. The "
+            "budget stands at the SA clock pins, which the strobe bench below reaches."),
+    Bench("strobe", "benches/dline_strobe.sp", "rx_limiter with rx_dline", parse_strobe, [
+        Figure("duty_1g_cka_ps", "cka at 1 GHz, code 32, last window", "ps", high=20, magnitude=True),
+        Figure("duty_1g_ckb_ps", "ckb at 1 GHz, code 32, last window", "ps", high=20, magnitude=True),
+        Figure("duty_500m_cka_ps", "cka at 500 MHz with half, code 32, last window", "ps", high=20,
+               magnitude=True),
+        Figure("duty_500m_ckb_ps", "ckb at 500 MHz with half, code 32, last window", "ps", high=20,
+               magnitude=True),
+        Figure("duty_1g_ps", "limiter out at 1 GHz, last window", "ps"),
+        Figure("duty_500m_ps", "limiter out at 500 MHz, last window", "ps"),
+    ], edits=[
+        (r"(?m)^\.param route=1\s*\n", ""),
+        (r"rscale=\{route\} cscale=\{route\}", ROUTE_SCALES),
+    ], note="The strobe runs through mux2, tx_driver, the channel, rx_tia, rx_limiter with the byte load and "
+            "rx_dline at code 32 to the SA clock pins."),
     Bench("dline", "benches/dline.sp", "rx_dline", parse_dline, [
         Figure("max_step_ps", "largest step", "ps", high=30),
         Figure("min_step_ps", "smallest step", "ps", low=0),
@@ -318,8 +380,13 @@ BENCHES = [
         Figure("max_rise_fall_ps", "rise - fall, largest", "ps", high=20, magnitude=True),
         Figure("half_range_ps", "range with half", "ps", low=2000),
         Figure("half_lost_codes", "codes losing a 500 MHz strobe with half", "codes", high=0),
+        Figure("half_max_rise_fall_ps", "rise - fall with half, largest", "ps", high=20, magnitude=True),
         Figure("rise_delay0_ps", "code 0 rising delay", "ps"),
         Figure("rise_delay63_ps", "code 63 rising delay", "ps"),
+        Figure("sens_supply_code0_ps_per_10mv", "supply sensitivity, code 0", "ps/10 mV"),
+        Figure("sens_supply_code63_ps_per_10mv", "supply sensitivity, code 63", "ps/10 mV"),
+        Figure("sens_temp_code0_ps_per_10c", "temperature sensitivity, code 0", "ps/10 C"),
+        Figure("sens_temp_code63_ps_per_10c", "temperature sensitivity, code 63", "ps/10 C"),
     ]),
     Bench("div", "benches/demux_div.sp", "rx_div", parse_div, [
         Figure("held", "ck2 and ck4 held low in reset", "flag", low=1),
@@ -603,6 +670,8 @@ def read_csv(path):
             raise CrossedError(f"{path}: unexpected columns {reader.fieldnames}")
         for row in reader:
             bench = bench_by_name(row["bench"])
+            if row["deck"] != bench.deck:
+                continue  # made by a bench that another deck has replaced since
             key = (row["bench"], row["crossing"])
             result = results.get(key)
             if result is None:
@@ -751,7 +820,7 @@ def main(argv=None):
         return 2
 
     # Longest benches first, so the two workers end together.
-    order = ["dline", "pair", "limiter", "sa", "demux", "mux8", "div", "mux2", "tia", "channel"]
+    order = ["dline", "strobe", "pair", "limiter", "sa", "demux", "mux8", "div", "mux2", "tia", "channel"]
     jobs = [(bench, crossing) for bench in sorted(chosen, key=lambda b: order.index(b.name))
             for crossing in crossings]
     BUILD.mkdir(parents=True, exist_ok=True)

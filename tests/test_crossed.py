@@ -17,16 +17,21 @@ fall_delay0_ps = 1921.0
 rise_delay63_ps = 3333.0
 fall_delay63_ps = 3280.1
 max_rise_fall_ps = -53.1
+half_max_rise_fall_ps = 12.5
 dline: normal mode lost codes 0
 """
 
 LIMITER_LOG = """\
-strobe limf after 94e-9 s: duty-cycle error -3.5 ps
-strobe limf after 48e-9 s: duty-cycle error -30.0 ps
-strobe limf after 73e-9 s: duty-cycle error -8.0 ps
-strobe lims after 48e-9 s: duty-cycle error 44.0 ps
-strobe lims after 94e-9 s: duty-cycle error 22.5 ps
-strobe lims after 73e-9 s: duty-cycle error 25.0 ps
+strobe limf after 80e-9 s: period 1000.0 ps, duty-cycle error -3.5 ps
+strobe limf after 40e-9 s: period 1000.1 ps, duty-cycle error -30.0 ps
+strobe limf after 60e-9 s: period 999.9 ps, duty-cycle error -8.0 ps
+strobe xbytef.far after 40e-9 s: period 1000.0 ps, duty-cycle error 6.0 ps
+strobe xbytef.far after 80e-9 s: period 1000.0 ps, duty-cycle error -26.0 ps
+strobe lims after 40e-9 s: period 2000.0 ps, duty-cycle error 44.0 ps
+strobe lims after 80e-9 s: period 2000.0 ps, duty-cycle error 22.5 ps
+strobe lims after 60e-9 s: period 2000.0 ps, duty-cycle error 25.0 ps
+strobe xbytes.far after 40e-9 s: period 2000.0 ps, duty-cycle error 1.0 ps
+strobe xbytes.far after 80e-9 s: period 2000.0 ps, duty-cycle error 2.0 ps
 """
 
 
@@ -104,15 +109,45 @@ def test_limiter_takes_the_latest_window_in_any_order():
     assert figures["duty_1g_first_ps"] == pytest.approx(-30.0)
     assert figures["duty_500m_ps"] == pytest.approx(22.5)
     assert figures["duty_500m_first_ps"] == pytest.approx(44.0)
+    assert figures["duty_1g_far_ps"] == pytest.approx(-26.0)
     reversed_log = "\n".join(reversed(LIMITER_LOG.splitlines()))
     assert crossed.parse_limiter(reversed_log) == figures
+    bench = crossed.bench_by_name("limiter")
+    statuses = {row["figure"]: row["status"] for row in
+                crossed.result_rows(crossed.Result("limiter", "ss_m10C_1v71", "abc1234", figures, 20.0))}
+    assert statuses["duty_1g_far_ps"] == "fail" and statuses["duty_500m_ps"] == "fail"
+    assert statuses["duty_1g_ps"] == "pass" and statuses["duty_500m_far_ps"] == "pass"
+    assert bench.deck == "benches/limiter_strobe.sp"
 
 
-def test_limiter_log_with_a_window_missing_fails():
+def test_limiter_reads_the_older_line_without_a_period():
+    text = "strobe limf after 48e-9 s: duty-cycle error 16.18 ps\nstrobe limf after 94e-9 s: duty-cycle error 15.0 ps\n"
+    text += text.replace("limf", "lims")
+    figures = crossed.parse_limiter(text)
+    assert figures["duty_1g_ps"] == pytest.approx(15.0)
+    assert "duty_1g_far_ps" not in figures
+
+
+def test_limiter_log_with_a_node_short_of_windows_fails():
+    missing = "\n".join(line for line in LIMITER_LOG.splitlines()
+                         if not line.startswith("strobe lims after 4") and not line.startswith("strobe lims after 6"))
     with pytest.raises(crossed.CrossedError):
-        crossed.parse_limiter(LIMITER_LOG.replace("strobe lims after 73e-9 s: duty-cycle error 25.0 ps\n", ""))
+        crossed.parse_limiter(missing)
     with pytest.raises(crossed.CrossedError):
-        crossed.parse_limiter(LIMITER_LOG.replace("error 22.5 ps", "error x ps"))
+        crossed.parse_limiter(LIMITER_LOG + "strobe xbytes.far after 60e-9 s: no complete output period\n")
+
+
+def test_strobe_bench_needs_both_clock_pins():
+    lines = []
+    for node, error in (("limf", 1.0), ("ckaf", -12.0), ("ckbf", 12.5), ("lims", 2.0), ("ckas", -31.0),
+                        ("ckbs", 30.0)):
+        for start in ("36e-9", "50e-9"):
+            lines.append(f"strobe {node} after {start} s: period 1000.0 ps, duty-cycle error {error} ps")
+    figures = crossed.parse_strobe("\n".join(lines))
+    assert figures["duty_500m_cka_ps"] == pytest.approx(-31.0)
+    assert crossed.bench_by_name("strobe").figures[2].judge(figures["duty_500m_cka_ps"]) == "fail"
+    with pytest.raises(crossed.CrossedError):
+        crossed.parse_strobe("\n".join(line for line in lines if "ckbs" not in line))
 
 
 def test_sa_results_need_every_line():
@@ -340,3 +375,25 @@ def test_tia_reads_the_impedance_at_the_middle_frequency():
         crossed.parse_tia(TIA_LOG.replace("1	1.2500000000e+09", "1	1.3000000000e+09"))
     with pytest.raises(crossed.CrossedError):
         crossed.parse_tia(TIA_LOG.replace("v(padon)", "v(pad)"))
+
+
+def test_sa_decision_figures_and_budget():
+    text = ("decision_ps = 438.6\ndecision_rise_ps = 438.5\ndecision_fall_ps = 438.6\nrange_neg_mv = -95.0\n"
+            "range_pos_mv = 75.7\noffset_mv = 0.2\nhysteresis_mv = 0.1\nenergy_fj = 900\n")
+    figures = crossed.parse_sa_decision(text)
+    statuses = {figure.name: figure.judge(figures.get(figure.name)) for figure in crossed.SA_DECISION.figures}
+    assert statuses["decision_ps"] == "fail"
+    assert statuses["range_neg_mv"] == "pass"
+    assert statuses["range_pos_mv"] == "fail"
+    with pytest.raises(crossed.CrossedError):
+        crossed.parse_sa_decision(text.replace("range_pos_mv = 75.7\n", ""))
+
+
+def test_rows_of_a_replaced_deck_are_dropped(tmp_path):
+    bench = crossed.bench_by_name("dline")
+    result = crossed.Result("dline", "ss_m10C_1v71", "abc1234", crossed.parse_dline(DLINE_LOG), 300.0)
+    path = tmp_path / "table.csv"
+    crossed.write_csv({("dline", "ss_m10C_1v71"): result}, path)
+    assert ("dline", "ss_m10C_1v71") in crossed.read_csv(path)
+    path.write_text(path.read_text().replace(bench.deck, "benches/dline_old.sp"))
+    assert crossed.read_csv(path) == {}
