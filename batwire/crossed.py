@@ -171,16 +171,21 @@ def parse_strobe(text):
     return strobe_windows(text, tags, required=set(tags))
 
 
-DLINE_LATER = ["half_max_rise_fall_ps", "sens_supply_code0_ps_per_10mv", "sens_supply_code63_ps_per_10mv",
-               "sens_temp_code0_ps_per_10c", "sens_temp_code63_ps_per_10c"]
+DLINE_OPTIONAL = ["half_range_ps", "half_max_rise_fall_ps", "sens_supply_code0_ps_per_10mv",
+                  "sens_supply_code63_ps_per_10mv", "sens_temp_code0_ps_per_10c", "sens_temp_code63_ps_per_10c"]
 
 
 def parse_dline(text):
-    """The figures of the dline testbench. Those that only its later version prints are taken where present."""
+    """The figures of the dline testbench.
+
+    The testbench leaves out its half-mode figures once a half code is lost, and its earlier version
+    prints no sensitivities, so those are taken where present. A judged figure that is missing fails
+    in the table.
+    """
     values = printed_values(text)
-    figures = pick(values, ["max_step_ps", "min_step_ps", "range_ps", "max_rise_fall_ps", "half_range_ps",
-                            "half_lost_codes", "rise_delay0_ps", "rise_delay63_ps"])
-    figures.update(pick(values, [name for name in DLINE_LATER if name in values]))
+    figures = pick(values, ["max_step_ps", "min_step_ps", "range_ps", "max_rise_fall_ps", "half_lost_codes",
+                            "rise_delay0_ps", "rise_delay63_ps"])
+    figures.update(pick(values, [name for name in DLINE_OPTIONAL if name in values]))
     return figures
 
 

@@ -397,3 +397,14 @@ def test_rows_of_a_replaced_deck_are_dropped(tmp_path):
     assert ("dline", "ss_m10C_1v71") in crossed.read_csv(path)
     path.write_text(path.read_text().replace(bench.deck, "benches/dline_old.sp"))
     assert crossed.read_csv(path) == {}
+
+
+def test_dline_without_half_figures_after_a_lost_code_fails_in_the_table():
+    text = DLINE_LOG.replace("half_range_ps = 1290.0\n", "").replace("half_max_rise_fall_ps = 12.5\n", "")
+    figures = crossed.parse_dline(text)
+    assert "half_range_ps" not in figures
+    result = crossed.Result("dline", "ss_m10C_1v71", "abc1234", figures, 300.0)
+    statuses = {row["figure"]: row["status"] for row in crossed.result_rows(result)}
+    assert statuses["half_range_ps"] == "fail"
+    assert statuses["half_max_rise_fall_ps"] == "fail"
+    assert statuses["sens_temp_code0_ps_per_10c"] == ""
