@@ -1,6 +1,6 @@
 # Delay line design notes
 
-rx_dline delays the limited strobe by a 6-bit code and drives the SA clocks (out in phase with in, outb its complement). The line is the unchanged input buffer, 32 loaded inverter stages and the unchanged output section of the earlier passes. Each loaded node carries switched MIM units, and every unit has two parts with their own transmission gates on the node:
+rx_dline delays the limited strobe by a 6-bit code and drives the SA clocks (out in phase with in, outb its complement). The line keeps the input buffer and the output section of the earlier passes, with 32 loaded inverter stages between them. Each loaded node carries switched MIM units, and every unit has two parts with their own transmission gates on the node:
 
 - a normal unit, one 1 x 1 um MIM (one LSB) behind a 0.55/0.84 um gate driven by the code bit;
 - a half bank, three 1.2 x 1.2 um MIMs (about 11 fF) behind a 0.55/1.1 um gate driven by the bit AND `half`.
@@ -32,7 +32,7 @@ The six half selects are NAND gates with an inverter, one per bit. The code inpu
 
 The dline testbench gives each code a slot of its own, 64 in normal mode and 64 with `half` set, plus one closing slot. The strobe (40 ps edges through 150 ohm) starts 1.5 ns after the code changes and runs for two periods, at 1 GHz in normal mode and at 500 MHz with `half`. The second period is timed, because its edges follow the history of a running strobe. Rising and falling delays are taken apart, from `in` to `out` at half the supply. The out and outb pins carry 120 fF and 60 fF.
 
-A slot counts as lost unless out rises exactly twice inside it, the first time after the strobe starts. A lost code in normal mode stops every normal-mode figure, and a lost code with `half` stops every half-mode figure but the count, so that no printed figure leaves a code out. The step figures take the worst of the rising and falling steps over all 63 code pairs, and the range is the smaller of the rising and falling ranges.
+A slot counts as lost unless out rises exactly twice inside it, the first time after the strobe starts, and the second period has left the line before the next code change (code0 toggles at every slot boundary). A lost code in normal mode stops every normal-mode figure, and a lost code with `half` stops every half-mode figure but the count, so that no printed figure leaves a code out. The step figures take the worst of the rising and falling steps over all 63 code pairs, and the range is the smaller of the rising and falling ranges.
 
 The sensitivities come from four short runs in the same deck at codes 0 and 63 in normal mode, on the mean of the rising and falling delays. The supply moves 10 mV either side of the corner's own. The temperature moves 10 C inward from the corner (to 35 C at tt, 95 C at ss and 0 C at ff), so that no run leaves the -10 to 105 C range. The short runs use a reltol of 1e-4. A negative supply figure means that the delay shrinks as the supply rises.
 
@@ -56,9 +56,9 @@ With `half` set:
 
 | Corner | Supply, code 0 / 63 (ps per 10 mV) | Temperature, code 0 / 63 (ps per 10 C) | CPU (s) |
 |---|---|---|---|
-| tt, 1.80 V, 25 C | -15.0 / -22.4 | 6.6 / 12.5 | 354 |
-| ss, 1.71 V, 105 C | -21.5 / -33.7 | 4.4 / 8.6 | 231 |
-| ff, 1.89 V, -10 C | -9.9 / -13.8 | 7.2 / 12.2 | 307 |
+| tt, 1.80 V, 25 C | -15.0 / -22.4 | 6.6 / 12.5 | 350 |
+| ss, 1.71 V, 105 C | -21.5 / -33.7 | 4.4 / 8.6 | 307 |
+| ff, 1.89 V, -10 C | -9.9 / -13.8 | 7.2 / 12.2 | 383 |
 
 In normal mode the rising delay minus the falling one runs from 0.9 to 8.3 ps at tt, from 4.9 to 11.3 ps at ss and from -5.0 to 0.4 ps at ff. With `half` it runs from -15.0 to 7.0 ps at tt, from -8.0 to 5.4 ps at ss and from -17.0 to 0.5 ps at ff, where the falling delay grows faster with the code. Outb rises 10 to 11 ps before out falls at tt and ff, and 19 to 21 ps at ss.
 
@@ -68,7 +68,7 @@ The planted fault tests/faults/dline_bank_swap.patch was applied to a copy of th
 
 ## Open items
 
-- The testbench takes 231 to 354 CPU seconds a corner against 120 s (measured on a shared machine). Most of it is the 128 slots of two strobe periods each, whose time points are set by trtol=1 at the project's reltol.
+- The testbench takes 307 to 383 CPU seconds a corner against 120 s. On this shared machine the same run took from 231 to 419 s over the last three runs of each corner. Most of it is the 128 slots of two strobe periods each, whose time points are set by trtol=1 at the project's reltol.
 - The normal range at ff is 584 ps, above 500 ps but short of the 800 ps aim. The step at ss is 24.2 ps, and the ss/ff spread of about 2.1 leaves no room for 800 ps below 30 ps.
 - With `half` the rise-fall difference is 15 ps at tt and 17 ps at ff, inside 20 ps but above the 12 ps aim.
 - The line is longer than in the second pass. Code 0 takes 1663 ps at tt, 2203 ps at ss and 1307 ps at ff (1452, 1914 and 1152 ps before), because the half-bank gates add their junctions to every node. Code 63 with `half` takes 7.0 ns at ss, and the supply sensitivity at ss reaches 34 ps per 10 mV at code 63 in normal mode. The data-to-strobe timing at ss must allow for all three.
@@ -92,6 +92,8 @@ The planted fault tests/faults/dline_bank_swap.patch was applied to a copy of th
 **The temperature figure carried solver noise.** At the project's reltol of 1e-3 the code 63 temperature figure at ss came out at 8.97 and 10.49 ps per 10 C in two runs whose netlists are the same at codes 0 and 63. With a reltol of 1e-4 in the four short runs the two agreed within 0.1 ps.
 
 **The half range at ff fell short.** With 1.1 x 1.1 um half MIMs the half range at ff was 1983 ps. Larger 1.2 x 1.2 um MIMs gave 2132 ps and left the normal mode unchanged.
+
+**The lost-code window closed too late.** The window in which the output had to answer first ended just before the next slot's strobe, 1.5 ns after the next code change. A copy of the testbench with 7 ns half-mode slots, run at ff, reported no lost codes while its half-mode steps ran from -399 to 213 ps, because the code changed under edges still in the line. The window now closes when code0 toggles, which it does at every slot boundary. The same copy now reports 25 lost codes (39 to 63) and prints no half-mode range, so delay_range_half_fast and delay_half_passes both fail there.
 
 **The testbench CPU time.** We tried four ways of meeting 2 CPU minutes at ss, none of which kept the figures. The first three were compared on decks of 12 and 18 slots in plain ngspice.
 
