@@ -39,9 +39,9 @@ All figures are from the schematic (block benches, kit models, estimated wire lo
 | rx_tia | ss_105C_1v71_rclow | long-run midpoint | 971.6 mV | 800 to 950 mV | same run |
 | mux8 | ss_m10C_1v71 | bits in error | 22 of 104 | 0 | same run |
 
-The row commits are 7888cd7 (rx_dline), 002ebfc (the limiter benches with rx_limiter and rx_dline), 406c6d5 (rx_sa), 98aa95f (the channel) and 2d87f85 (the rest).
+The row commits are 31c2e69 (rx_dline), 002ebfc (the limiter benches with rx_limiter and rx_dline), 1b88f66 (rx_sa), 98aa95f (the channel) and 2d87f85 (the rest).
 
-- rx_sa now meets its budgets at every crossing. At ss_m10C_1v71 it resolves 1 mV in 380.6 ps with a trim range of -168.5 to +97.1 mV, with inp at 0.853 V, the rx_ref level of that crossing.
+- rx_sa now meets its budgets at every crossing. At ss_m10C_1v71 it resolves 1 mV in 385.2 ps with a trim range of -173.8 to +98.8 mV, with inp at 0.853 V, the rx_ref level of that crossing.
 - rx_dline with `half` loses no code at any crossing, and its half range is at least 2637 ps (ff_105C_1v71). What remains is the rise-fall difference at ss and -10 C in both modes and with `half` at the cold fast crossing.
 - At the SA clock pins, cka and ckb do not mirror each other. At ff_105C_1v71 and ss_105C_1v71_rclow cka stays within 20 ps while ckb is 29 to 44 ps off, so the complement path of rx_dline's output section adds its own error. At ss_m10C_1v71 the limiter output is +18.5 ps and cka is -27.2 ps.
 
