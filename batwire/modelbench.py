@@ -6,6 +6,8 @@ import sys
 from batwire import characterise, harness, lane, logicbench, model
 
 HALF_RATE_BITS = 10 ** 6
+BITS = 16
+ISOLATED_CASES = 4          # both polarities, each sampled by SA a and by SA b
 DELAY_TABLES = ("delay_rise_normal", "delay_fall_normal", "delay_rise_half", "delay_fall_half")
 
 
@@ -111,8 +113,16 @@ def main():
     try:
         setup = lane.setup_from_environment()
         result = trained_bit0(setup)
+    except TrainingFailure as failure:
+        # With no stored 2 Gb/s code no bit is received at all, so every isolated-bit case of every
+        # bit counts as an error. The other figures stay unprinted, and their rows fail as not measured.
+        print(f"model bench: the logic did not train 2 Gb/s: {failure}")
+        print(f"isolated_bit_errors = {ISOLATED_CASES * BITS}")
+        print("    no stored code, so no isolated bit is received")
+        print(f"cpu_seconds = {cpu_seconds(start):.1f}")
+        return 0
     except (lane.SimulationError, lane.CircuitFailure, model.ModelDataError, ValueError,
-            logicbench.BenchError, harness.HarnessError, TrainingFailure) as error:
+            logicbench.BenchError, harness.HarnessError) as error:
         print(f"model bench: {error}")
         print(f"cpu_seconds = {cpu_seconds(start):.1f}")
         return 1
