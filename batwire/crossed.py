@@ -209,21 +209,18 @@ def parse_demux(text):
 
 
 def parse_tia(text):
-    values = printed_values(text)
-    figures = pick(values, ["v(padon)", "itia", "idrv"]) if "v(padon)" in values else {}
-    if not figures:
-        raise CrossedError("no value printed for v(padon)")
-    figures = {"input_level_v": figures["v(padon)"], "parked_tia_na": figures["itia"] * 1e9,
-               "parked_driver_na": figures["idrv"] * 1e9}
+    currents = re.search(rf"DC current into the parked rx_tia ({NUMBER}) A, into the parked tx_driver ({NUMBER}) A", text)
+    level = re.search(rf"enabled rx_tia input level ({NUMBER}) V", text)
+    if not currents or not level:
+        raise CrossedError("no operating-point lines from pair_parked")
+    figures = {"input_level_v": float(level.group(1)), "parked_tia_na": float(currents.group(1)) * 1e9,
+               "parked_driver_na": float(currents.group(2)) * 1e9}
 
-    # The ac print is a table whose last column is zon, one row for each of 0.5, 1.25 and 2 GHz.
-    header = re.search(r"^Index\s+frequency\s+(?:\S+\s+)*zon\s*$", text, re.M)
-    if not header:
-        raise CrossedError("no table with zon")
-    rows = re.findall(rf"^(\d+)\s+({NUMBER})\s+.*?({NUMBER})\s*$", text[header.end():], re.M)[:3]
-    by_frequency = {round(float(frequency) / 1e6): float(zon) for _, frequency, zon in rows}
+    # one line for each of 0.5, 1.25 and 2 GHz
+    rows = re.findall(rf"^at ({NUMBER}) Hz: .*enabled rx_tia input ({NUMBER}) ohm\s*$", text, re.M)
+    by_frequency = {round(float(frequency) / 1e6): float(ohms) for frequency, ohms in rows}
     if 1250 not in by_frequency:
-        raise CrossedError("no zon at 1.25 GHz")
+        raise CrossedError("no input impedance at 1.25 GHz")
     figures["zin_ohm"] = by_frequency[1250]
     return figures
 
@@ -337,7 +334,8 @@ BENCHES = [
         Figure("isolated_zero_mv", "isolated zero after 256 ones, ref - out (right when negative)", "mV"),
         Figure("tia_ma", "rx_tia supply", "mA"),
     ], edits=[
-        (r"(?m)^xch (.*?) rscale=1 cscale=1\s*$", r"xch \1 " + ROUTE_SCALES),
+        # the deck's own route scales would override the crossing's
+        (r"(?m)^\.param route_rscale=1 route_cscale=1\s*\n", ""),
         (r"(?m)^shell mkdir -p \.\./build\s*\n", ""),
         (r"\.\./build/pair_prbs\.txt", "pair_prbs.txt"),
         (r"(?m)^(wrdata .*)$", r'\1\necho "pair_written = 1"'),

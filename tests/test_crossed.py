@@ -223,15 +223,17 @@ def test_deck_copy_leaves_temperature_and_supply_to_the_corner():
     assert "Vdd vdd 0 {vdd}" in copy
 
 
-def test_pair_copy_takes_the_route_scales_and_fails_without_its_channel():
+def test_pair_copy_takes_the_route_scales_and_fails_without_its_own():
     bench = crossed.bench_by_name("pair")
-    text = ("title\nxch padtx padrx ntx1 nrx1 ntx2 nrx2 channel rscale=1 cscale=1\n.control\n"
+    text = ("title\n.param route_rscale=1 route_cscale=1\n"
+            "xch padtx padrx ntx1 nrx1 ntx2 nrx2 channel rscale={route_rscale} cscale={route_cscale}\n.control\n"
             "shell mkdir -p ../build\nwrdata ../build/pair_prbs.txt out\n.endc\n")
     copy = crossed.deck_copy(bench, text)
+    assert ".param route_rscale" not in copy
     assert "channel rscale={route_rscale} cscale={route_cscale}" in copy
     assert "wrdata pair_prbs.txt out" in copy and "mkdir" not in copy
     with pytest.raises(crossed.CrossedError):
-        crossed.deck_copy(bench, text.replace("rscale=1 cscale=1", "rscale=1.1 cscale=1.1"))
+        crossed.deck_copy(bench, text.replace(".param route_rscale=1 route_cscale=1\n", ""))
 
 
 def test_sa_copy_needs_a_common_mode():
@@ -355,14 +357,11 @@ def test_a_bench_without_budgets_is_printed_not_passed():
 
 
 TIA_LOG = """\
-itia = 9.7e-13
-idrv = 8.0e-13
-v(padon) = 7.6730440476e-01
-Index   frequency       gdrv            zon
---------------------------------------------------------------------------------
-0	5.0000000000e+08	2.9495067302e-08	1.5283000242e+02
-1	1.2500000000e+09	1.8395181168e-07	1.5607379781e+02
-2	2.0000000000e+09	4.6919707889e-07	1.6166983741e+02
+DC current into the parked rx_tia 9.7E-13 A, into the parked tx_driver 8.0002E-13 A
+enabled rx_tia input level 0.767304 V
+at 5E+08 Hz: parked rx_tia 1.64206E-13 F 3.66042E-06 S, parked tx_driver 1.90939E-14 F 2.94951E-08 S, enabled rx_tia input 152.83 ohm
+at 1.25E+09 Hz: parked rx_tia 1.63776E-13 F 2.2018E-05 S, parked tx_driver 1.90932E-14 F 1.83952E-07 S, enabled rx_tia input 156.07 ohm
+at 2E+09 Hz: parked rx_tia 1.63084E-13 F 5.2896E-05 S, parked tx_driver 1.9092E-14 F 4.69197E-07 S, enabled rx_tia input 161.67 ohm
 """
 
 
@@ -371,10 +370,11 @@ def test_tia_reads_the_impedance_at_the_middle_frequency():
     assert figures["zin_ohm"] == pytest.approx(156.07, abs=0.01)
     assert figures["input_level_v"] == pytest.approx(0.7673, abs=1e-4)
     assert figures["parked_tia_na"] == pytest.approx(9.7e-4)
+    assert figures["parked_driver_na"] == pytest.approx(8.0002e-4)
     with pytest.raises(crossed.CrossedError):
-        crossed.parse_tia(TIA_LOG.replace("1	1.2500000000e+09", "1	1.3000000000e+09"))
+        crossed.parse_tia(TIA_LOG.replace("at 1.25E+09 Hz", "at 1.3E+09 Hz"))
     with pytest.raises(crossed.CrossedError):
-        crossed.parse_tia(TIA_LOG.replace("v(padon)", "v(pad)"))
+        crossed.parse_tia(TIA_LOG.replace("input level", "input"))
 
 
 def test_sa_decision_figures_and_budget():
