@@ -14,7 +14,8 @@ from batwire.lane import (EDGE, MAX_STEP, ROOT, SOURCE_OHMS, UI, CircuitFailure,
 DT = 5e-12                  # step and crosstalk samples
 STEP_TIME = 12e-9           # length of every step response
 SPACING = 28                # UI between events, settled step plus margin
-START = 4                   # UI of steady low before the first event
+START = SPACING             # UI of steady low before the first event, after mux8 has sent its first word
+NEIGHBOUR_START = lane.FIRST_EDGE + lane.LAUNCH + 3.5e-9   # neighbour bit 0, near the victim's first bit out of mux8
 SETTLE_WINDOW = 1e-9        # drift of a step over its last ns, printed as settling
 
 # PRBS CHECK
@@ -24,7 +25,7 @@ PRBS_SEED = 0x5A
 # STROBE PATH
 NORMAL_PERIOD = 2 * UI      # DQS at 2 Gb/s
 HALF_PERIOD = 4 * UI        # DQS at 1 Gb/s
-STROBE_FIRST_EDGE = 1.0e-9
+STROBE_FIRST_EDGE = lane.FIRST_EDGE + UI / 2   # first ckq rising edge, as in the lane
 MARKER_AFTER = 6e-9         # one DQS pulse left out this long after a section starts
 SHORTEST_PATH = 1e-9        # no cka edge answers the marker sooner
 LONGEST_PATH = 5e-9         # nor later, at the codes next to a marker
@@ -36,7 +37,13 @@ HALF_DWELL = 9e-9
 DLINE_CODES = lane.DLINE_CODES
 HALF_CODES = list(range(0, 64, 16)) + [63]
 SENSITIVITY_CODES = (0, 63)
-PIN_LOADS = ("ccka cka 0 120f", "cckb ckb 0 60f")   # SA clock pins, demultiplexer and divider
+DATA_WORD = (0, 1, 0, 1, 0, 1, 0, 1)   # mux8 toggles every UI, so every bit boundary gives a grid edge
+LAUNCH_MODES = ((0, [0], 6e-9), (1, [0], 8e-9))   # one slot in each mode, after the mux8 pipeline has filled
+LAUNCH_DWELL = 8e-9
+LOAD_FIRST_EDGE = 1e-9
+LOAD_RELEASE = 2e-9         # rx_div starts early, so that ck2 and ck4 load the window
+LOAD_STOP = 8e-9
+LOAD_SOURCE_OHMS = 50
 SUPPLY_STEP = 25e-3         # on the receiver's strobe supply
 TEMPERATURE_STEP = 10.0
 
@@ -54,7 +61,8 @@ NOISE_STOP = 10e9
 NOISE_POINTS = 20           # per decade
 
 SA_PROBES = tuple(f"v({node})" for node in lane.SA_INPUT)
-DECK_FILES = ("rx_frontend", "channel", "byte_load")
+STROBE_PROBES = ("v(dqsser)", "v(cka)")
+DECK_FILES = ("mux8", "rx_frontend", "channel", "byte_load")
 
 
 # WAVEFORM MEASURES
@@ -196,10 +204,27 @@ def transient(stop, probes, output, klu=True):
             "option numdgt=7", f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}", f"wrdata {output} {' '.join(probes)}", ".endc", ".end"]
 
 
+def victim_source(text):
+    return [f"vv v_src 0 {text}", f"rv v_src vin {SOURCE_OHMS}"]
+
+
+def victim_mux(stream, vdd):
+    """The victim's bits through mux8 from words and clocks as the lane launches them."""
+    lines = []
+    for name, period in (("ck250", 4e-9), ("ck500", 2e-9), ("ck1g", 1e-9)):
+        lines += [f"v{name} {name}_src 0 {clock(period, lane.FIRST_EDGE, vdd)}", f"r{name} {name}_src {name} 50"]
+    columns = list(zip(*lane.words_of(stream)))
+    for bit in range(8):
+        lines += [f"vw{bit} w{bit}_src 0 {pwl(list(columns[bit]), lane.FIRST_EDGE + lane.LAUNCH, lane.WORD, vdd)}",
+                  f"rw{bit} w{bit}_src w{bit} {SOURCE_OHMS}"]
+    return lines + ["xmux w0 w1 w2 w3 w4 w5 w6 w7 ck250 ck500 ck1g vin vdd 0 mux8"]
+
+
 def data_lane(lines, victim, neighbours, vdd):
-    """Victim and neighbour drivers, the DQ channel, parked blocks and the victim's front end."""
+    """Victim and neighbour drivers, the DQ channel, parked blocks and the victim's front end.
+    The victim lines drive the tx_driver input vin."""
     lines += ["* SUPPLIES", "vmain vdd 0 {vdd}", "vtxdq txdq 0 {vdd}", "vrxdq rxdq 0 {vdd}", "",
-              "* DRIVERS", f"vv v_src 0 {victim}", f"rv v_src vin {SOURCE_OHMS}", "xtxdq vin txon dqtx txdq 0 tx_driver"]
+              "* DRIVERS", *victim, "xtxdq vin txon dqtx txdq 0 tx_driver"]
     for n, source in enumerate(neighbours, 1):
         lines += [f"vn{n} n{n}_src 0 {source}", f"rn{n} n{n}_src n{n}in {SOURCE_OHMS}",
                   f"xtxn{n} n{n}in txon n{n}tx vdd 0 tx_driver",
@@ -219,18 +244,90 @@ def data_lane(lines, victim, neighbours, vdd):
     return lines
 
 
-def strobe_path(lines, source, dlines):
-    """DQS driver, channel, TIA, limiter with the byte load and the given delay lines."""
-    lines += ["* STROBE SUPPLIES", "vmain vdd 0 {vdd}", "vtxdqs txdqs 0 {vdd}", "vrxdqs rxdqs 0 {vdd}", "",
-              "* STROBE", f"vdqs dqs_src 0 {source}", f"rdqs dqs_src dqsin {SOURCE_OHMS}",
-              "xtxdqs dqsin txon dqstx txdqs 0 tx_driver",
+def strobe_path(lines, sections, vdd, loads):
+    """DQS from mux2 as the lane sends it, the strobe path and the given cka and ckb loads, with the codes stepped."""
+    lines += ["* SUPPLIES", "vmain vdd 0 {vdd}", *(f"v{part} {part} 0 {{vdd}}" for part in ("txdqs", "rxdqs")),
+              "vbyte bytevdd 0 {vdd}", "",
+              "* STROBE", f"vckq ckq_src 0 {clock_sources(sections, vdd)['ckq']}", "rckq ckq_src ckq 50"]
+
+    # The marker pulse is left out by pulling d1 of mux2 low while its latch is opaque.
+    lines += [f"vdqshi dqshi_src 0 {marker_source(sections, vdd)}", "rdqshi dqshi_src dqshi 1k",
+              tie("dqslo", 0), "xdqsmux dqslo dqshi ckq dqsser vdd 0 mux2",
+              "xtxdqs dqsser txon dqstx txdqs 0 tx_driver",
               "xchdqs dqstx dqsrx 0 0 0 0 channel rscale={route_rscale} cscale={route_cscale}",
               "xparkdqstx dqstx parkdqstx rxoff vdd 0 rx_tia", "xparkdqsrx 0 txoff dqsrx vdd 0 tx_driver",
               "xrxdqs dqsrx dqstia rxon rxdqs 0 rx_tia",
               "xlim dqstia rxon dqslim rxdqs 0 rx_limiter",
-              "xbyte dqslim rxdqs 0 byte_load",
-              tie("txon", 1), tie("rxon", 1), tie("rxoff", 0), tie("txoff", 0), ""]
-    return lines + dlines
+              "xbyte dqslim bytevdd 0 byte_load",
+              "xdline dqslim code0 code1 code2 code3 code4 code5 half cka ckb rxdqs 0 rx_dline",
+              *code_sources(sections, vdd),
+              tie("txon", 1), tie("rxon", 1), tie("rxoff", 0), tie("txoff", 0)]
+
+    return lines + ["", "* CKA AND CKB LOADS", f"ccka cka 0 {loads['cka']:.4e}", f"cckb ckb 0 {loads['ckb']:.4e}", ""]
+
+
+def load_deck(setup):
+    """rx_div, rx_frontend and rx_demux on cka and ckb as the lane connects them, the clocks from sources."""
+    vdd = setup.vdd
+    release = LOAD_RELEASE
+    lines = deck_start(setup, "cka and ckb loads")
+    lines += ["* SUPPLIES", "vmain vdd 0 {vdd}", "vrxdq rxdq 0 {vdd}", "vrxdqs rxdqs 0 {vdd}", "",
+              "* CLOCKS", f"vcka cka_src 0 {clock(NORMAL_PERIOD, LOAD_FIRST_EDGE, vdd)}", f"rcka cka_src cka {LOAD_SOURCE_OHMS}",
+              f"vckb ckb_src 0 {clock(NORMAL_PERIOD, LOAD_FIRST_EDGE + UI, vdd)}", f"rckb ckb_src ckb {LOAD_SOURCE_OHMS}", "",
+              "* LOADS", f"vrst rst_src 0 pwl(0 {vdd:.4g} {release:.4e} {vdd:.4g} {release + EDGE:.4e} 0)", "rrst rst_src rst 100",
+              "xdiv cka rst ck2 ck4 rxdqs 0 rx_div",
+              "xfe dqrx cal rxon cka ckb ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 qa qb rxdq 0 rx_frontend",
+              "xparkdqrx 0 txoff dqrx vdd 0 tx_driver",
+              tie("cal", 0), tie("rxon", 1), tie("txoff", 0), *code_ties("ta", lane.MID_TRIM, 5), *code_ties("tb", lane.MID_TRIM, 5),
+              "xdemux qa qb cka ck2 ck4 q0 q1 q2 q3 q4 q5 q6 q7 rxdq 0 rx_demux",
+              *(f"cq{bit} q{bit} 0 5f" for bit in range(8))]
+    return "\n".join(lines + transient(LOAD_STOP, ["v(cka)", "v(ckb)", "i(vcka)", "i(vckb)"], "loads.txt")) + "\n"
+
+
+def edge_charge(times, current, edges, span):
+    """Mean magnitude of the charge that flows in the span after each edge."""
+    charges = []
+    for edge in edges:
+        inside = (times >= edge) & (times <= edge + span)
+        if np.count_nonzero(inside) < 4:
+            raise SimulationError(f"too few samples after the clock edge at {edge * 1e9:.3f} ns")
+        charges.append(abs(np.trapezoid(current[inside], times[inside])))
+    if not charges:
+        raise SimulationError("no clock edge inside the load window")
+    return float(np.mean(charges))
+
+
+def characterise_loads(setup):
+    """Capacitance that takes the same charge per edge as the lane's loads on cka and on ckb, with ck2 and ck4 running."""
+    waves = simulate(setup, "loads", load_deck(setup), "loads.txt")
+    times = checked_wave(waves, ["i(vcka)", "i(vckb)"])
+    loads = {}
+    for name in ("cka", "ckb"):
+        first = LOAD_FIRST_EDGE + (UI if name == "ckb" else 0.0)
+        edges = first - EDGE / 2 + UI * np.arange(int((LOAD_STOP - first) / UI))
+        edges = edges[(edges > LOAD_RELEASE + 2 * NORMAL_PERIOD) & (edges + UI < LOAD_STOP)]
+        loads[name] = edge_charge(times, waves[f"i(v{name})"], edges, UI) / setup.vdd
+    return loads
+
+
+def launch_deck(setup, sections):
+    """DQ from mux8 and DQS from mux2, each into its tx_driver and channel, clocked as in the lane."""
+    vdd = setup.vdd
+    lines = deck_start(setup, "DQS launch")
+    lines += ["* SUPPLIES", "vmain vdd 0 {vdd}", "vtxdq txdq 0 {vdd}", "vtxdqs txdqs 0 {vdd}", "", "* CLOCKS"]
+    for name, text in clock_sources(sections, vdd).items():
+        lines += [f"v{name} {name}_src 0 {text}", f"r{name} {name}_src {name} 50"]
+    lines += ["", "* DATA", *(tie(f"w{bit}", level) for bit, level in enumerate(DATA_WORD)),
+              "xmux w0 w1 w2 w3 w4 w5 w6 w7 ck250 ck500 ck1g dqser vdd 0 mux8",
+              "xtxdq dqser txon dqtx txdq 0 tx_driver",
+              "xchdq dqtx dqrx 0 0 0 0 channel rscale={route_rscale} cscale={route_cscale}",
+              "xparkdqtx dqtx parkdqtx rxoff vdd 0 rx_tia", "xparkdqrx 0 txoff dqrx vdd 0 tx_driver",
+              "", "* STROBE", tie("dqslo", 0), tie("dqshi", 1), "xdqsmux dqslo dqshi ckq dqsser vdd 0 mux2",
+              "xtxdqs dqsser txon dqstx txdqs 0 tx_driver",
+              "xchdqs dqstx dqsrx 0 0 0 0 channel rscale={route_rscale} cscale={route_cscale}",
+              "xparkdqstx dqstx parkdqstx rxoff vdd 0 rx_tia", "xparkdqsrx 0 txoff dqsrx vdd 0 tx_driver",
+              tie("txon", 1), tie("rxoff", 0), tie("txoff", 0)]
+    return "\n".join(lines + transient(sections[-1].end, ["v(dqser)", "v(dqsser)"], "launch.txt")) + "\n"
 
 
 def timed_pwl(points, vdd):
@@ -252,7 +349,7 @@ def step_plan():
               "n1_rise": START + 2 * SPACING, "n1_fall": START + 3 * SPACING,
               "n2_rise": START + 4 * SPACING, "n2_fall": START + 5 * SPACING}
     prbs_start = START + 6 * SPACING
-    length = prbs_start + PRBS_BITS + 8
+    length = 8 * int(np.ceil((prbs_start + PRBS_BITS + 8) / 8))
     victim, n1, n2 = np.zeros(length, int), np.zeros(length, int), np.zeros(length, int)
     victim[events["victim_rise"]:events["victim_fall"]] = 1
     n1[events["n1_rise"]:events["n1_fall"]] = 1
@@ -264,9 +361,10 @@ def step_plan():
 
 def steps_deck(setup, streams):
     vdd = setup.vdd
-    victim, *neighbours = (pwl(stream, 0.0, UI, vdd) for stream in streams)
+    victim = victim_mux(streams[0], vdd)
+    neighbours = [pwl(stream, NEIGHBOUR_START, UI, vdd) for stream in streams[1:]]
     lines = data_lane(deck_start(setup, "step characterisation"), victim, neighbours, vdd)
-    stop = len(streams[0]) * UI + 2e-9
+    stop = NEIGHBOUR_START + len(streams[0]) * UI + 2e-9
     probes = ["v(vin)", "v(n1in)", "v(n2in)", *SA_PROBES, "v(xfe.ref)"]
     return "\n".join(lines + transient(stop, probes, "steps.txt")) + "\n"
 
@@ -278,9 +376,14 @@ def characterise_steps(setup):
     half = setup.vdd / 2
     v = waves[SA_PROBES[0]] - waves[SA_PROBES[1]]
 
+    # The victim's first rising edge at the mux8 output sets its grid.
+    first = edge_near(times, waves["v(vin)"], half, True, NEIGHBOUR_START + events["victim_rise"] * UI, UI / 2)
+    victim_start = first - events["victim_rise"] * UI
+
     def origin(name, rising):
-        node = "v(vin)" if name.startswith("victim") else f"v({name.split('_')[0]}in)"
-        return edge_near(times, waves[node], half, rising, events[name] * UI)
+        if name.startswith("victim"):
+            return edge_near(times, waves["v(vin)"], half, rising, victim_start + events[name] * UI)
+        return edge_near(times, waves[f"v({name.split('_')[0]}in)"], half, rising, NEIGHBOUR_START + events[name] * UI)
 
     rise, fall = origin("victim_rise", True), origin("victim_fall", False)
     level_low = level_before(times, v, rise)
@@ -299,10 +402,10 @@ def characterise_steps(setup):
     origins, rising = [], []
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:
-            origins.append(edge_near(times, waves["v(vin)"], half, bool(bits[k]), (prbs_start + k - 1) * UI))
+            origins.append(edge_near(times, waves["v(vin)"], half, bool(bits[k]), victim_start + (prbs_start + k - 1) * UI))
             rising.append(bool(bits[k]))
     peak = cursor(step_rise, step_fall)
-    centres = (prbs_start + np.arange(PRBS_BITS)) * UI + peak
+    centres = victim_start + (prbs_start + np.arange(PRBS_BITS)) * UI + peak
     superposed = superpose(origins, rising, step_rise, step_fall, level_low, centres)
     simulated = np.interp(centres, times, v)
     prbs_height, _ = measure.eye_height(simulated, prbs)
@@ -337,29 +440,47 @@ class Section:
         return self.slots[-1][1] + self.slots[-1][2]
 
 
-def strobe_sections(modes):
-    """Sections in order from (half, codes, warm-up) entries."""
-    sections, t = [], STROBE_FIRST_EDGE
+def strobe_sections(modes, dwell=None):
+    """Sections in order from (half, codes, warm-up) entries. Each section starts a UI/2 after a
+    common rising edge of ck250, ck500 and ck1g and lasts whole ck250 periods."""
+    sections, base = [], STROBE_FIRST_EDGE - UI / 2
     for half, codes, warm_up in modes:
-        period, dwell = (HALF_PERIOD, HALF_DWELL) if half else (NORMAL_PERIOD, NORMAL_DWELL)
-        sections.append(Section(half, period, t, [(code, t + warm_up + k * dwell, dwell) for k, code in enumerate(codes)]))
-        t = sections[-1].end
+        period = HALF_PERIOD if half else NORMAL_PERIOD
+        slot = dwell or (HALF_DWELL if half else NORMAL_DWELL)
+        start = base + period / 4
+        sections.append(Section(half, period, start, [(code, start + warm_up + k * slot, slot) for k, code in enumerate(codes)]))
+        base = clock_end(sections[-1])
     return sections
 
 
-def strobe_source(sections, vdd):
-    """DQS at each section's rate, low at each section's start, with one pulse left out as its marker."""
-    points, level = [(0.0, 0)], 0
+def clock_base(section):
+    return section.start - section.period / 4
+
+
+def clock_end(section):
+    """The first common rising edge of the word clocks at or after the section's end."""
+    word = 4 * section.period
+    base = clock_base(section)
+    return base + np.ceil((section.end - base) / word - 1e-9) * word
+
+
+def clock_sources(sections, vdd):
+    """ck250, ck500, ck1g and ckq at each section's rate, low at every section boundary."""
+    toggles = {"ck250": [], "ck500": [], "ck1g": [], "ckq": []}
     for section in sections:
-        if level:
-            points.append((section.start, 0))
-            level = 0
-        t = section.start + (section.period / 2 if points[-1][0] == section.start else 0.0)
-        while t < section.end - 1e-12:
-            if not section.marker - 1e-12 <= t < section.marker + section.period - 1e-12:
-                level ^= 1
-                points.append((t, level))
-            t += section.period / 2
+        ui = section.period / 2
+        base, end = clock_base(section), clock_end(section)
+        for name, half_period, delay in (("ck250", 4 * ui, 0.0), ("ck500", 2 * ui, 0.0), ("ck1g", ui, 0.0), ("ckq", ui, ui / 2)):
+            count = int(round((end - base) / half_period))
+            toggles[name] += [(base + delay + k * half_period, 1 - k % 2) for k in range(count)]
+    return {name: timed_pwl([(0.0, 0)] + points, vdd) for name, points in toggles.items()}
+
+
+def marker_source(sections, vdd):
+    """d1 of the DQS mux, low across the ckq rising edge at each section's marker."""
+    points = [(0.0, 1)]
+    for section in sections:
+        points += [(section.marker - 0.75 * section.period, 0), (section.marker + 0.25 * section.period, 1)]
     return timed_pwl(points, vdd)
 
 
@@ -376,12 +497,9 @@ def code_sources(sections, vdd):
     return lines + [f"vhalf half_src 0 {timed_pwl(points, vdd)}", "rhalf half_src half 1k"]
 
 
-def strobe_deck(setup, sections, title="strobe path characterisation", control=None):
-    vdd = setup.vdd
-    dline = ["* DELAY LINE", "xdline dqslim code0 code1 code2 code3 code4 code5 half cka ckb rxdqs 0 rx_dline", *PIN_LOADS,
-             *code_sources(sections, vdd)]
-    lines = strobe_path(deck_start(setup, title), strobe_source(sections, vdd), dline)
-    return "\n".join(lines + (control or transient(sections[-1].end, ["v(dqsin)", "v(cka)"], "strobe.txt"))) + "\n"
+def strobe_deck(setup, sections, loads, title="strobe path characterisation", control=None):
+    lines = strobe_path(deck_start(setup, title), sections, setup.vdd, loads)
+    return "\n".join(lines + (control or transient(sections[-1].end, STROBE_PROBES, "strobe.txt"))) + "\n"
 
 
 def marker_index(edges, after, before):
@@ -458,28 +576,81 @@ def slot_delays(pairs, section):
     return delays
 
 
-def characterise_strobe(setup):
-    """Same-direction delays of each mode, whether the path inverts, the causal normal-mode
-    delays at the sensitivity codes, and the failures met."""
+def wrapped(values, ui):
+    """Values folded into [-ui/2, ui/2)."""
+    return (np.asarray(values, dtype=float) + ui / 2) % ui - ui / 2
+
+
+def data_grid(edges, ui):
+    """Time of the data grid that the given driver-input edges of both directions sit on."""
+    edges = np.sort(np.asarray(edges, dtype=float))
+    if len(edges) < 4:
+        raise CircuitFailure(f"{len(edges)} data edges, too few for the data grid")
+    spread = wrapped(edges - edges[0], ui)
+    if np.ptp(spread) > ui / 4:
+        raise CircuitFailure(f"data edges spread over {np.ptp(spread) * 1e12:.0f} ps, not on one grid")
+    return float(edges[0] + np.mean(spread))
+
+
+def launch_offset(edges, grid, ui):
+    """Mean time of the given DQS edges after the data centres of the grid."""
+    if not len(edges):
+        raise CircuitFailure("no DQS edge to place on the data grid")
+    return float(np.mean(wrapped(np.asarray(edges) - grid - ui / 2, ui)))
+
+
+def launch_offsets(times, data, strobe, level, section):
+    """Offsets of the rising and falling DQS driver-input edges from the data centres, over the section's slots."""
+    window = (section.slots[0][1], section.end)
+    ui = section.period / 2
+
+    def inside(rising, wave):
+        edges = crossings(times, wave, level, rising)
+        return edges[(edges >= window[0]) & (edges < window[1])]
+
+    grid = data_grid(np.concatenate([inside(True, data), inside(False, data)]), ui)
+    return {rising: launch_offset(inside(rising, strobe), grid, ui) for rising in (True, False)}
+
+
+def characterise_launch(setup):
+    """Offsets of the rising and falling DQS driver-input edges from the data centres, for each mode."""
+    sections = strobe_sections(LAUNCH_MODES, LAUNCH_DWELL)
+    waves = simulate(setup, "launch", launch_deck(setup, sections), "launch.txt")
+    times = checked_wave(waves, ["v(dqser)", "v(dqsser)"])
+    return {"half" if section.half else "normal": launch_offsets(times, waves["v(dqser)"], waves["v(dqsser)"], setup.vdd / 2, section)
+            for section in sections}
+
+
+def characterise_strobe(setup, loads):
+    """Same-direction delays of each mode, whether the path inverts, the DQS launch offsets,
+    the causal normal-mode delays at the sensitivity codes, and the failures met."""
+    try:
+        offsets = characterise_launch(setup)
+    except CircuitFailure as failure:
+        return {}, None, {}, None, [f"DQS launch: {failure}"]
     sections = strobe_sections([(0, DLINE_CODES, NORMAL_WARM_UP), (1, HALF_CODES, HALF_WARM_UP)])
-    waves = simulate(setup, "strobe", strobe_deck(setup, sections), "strobe.txt")
-    times = checked_wave(waves, ["v(dqsin)", "v(cka)"])
+    waves = simulate(setup, "strobe", strobe_deck(setup, sections, loads), "strobe.txt")
+    times = checked_wave(waves, list(STROBE_PROBES))
     delays, failures, inverted, nominal = {}, [], None, None
+
     # An inverting path answers a DQS edge with the opposite cka edge. The delay to the cka
     # edge of the same direction then runs from the DQS edge half a strobe period earlier.
+    # The model places DQS edges at the data centres of the DQ driver input, so the mux2
+    # launch's own offset from them is added to the delay of the edges that it causes.
     for section in sections:
         mode = "half" if section.half else "normal"
         try:
-            pairs, inverted = strobe_pairs(times, waves["v(dqsin)"], waves["v(cka)"], setup.vdd / 2, section)
+            pairs, inverted = strobe_pairs(times, waves["v(dqsser)"], waves["v(cka)"], setup.vdd / 2, section)
             found = slot_delays(pairs, section)
         except CircuitFailure as failure:
             failures.append(str(failure))
             continue
         shift = section.period / 2 if inverted else 0.0
-        delays[f"delay_rise_{mode}"], delays[f"delay_fall_{mode}"] = found[True] + shift, found[False] + shift
+        delays[f"delay_rise_{mode}"] = found[True] + shift + offsets[mode][not inverted]
+        delays[f"delay_fall_{mode}"] = found[False] + shift + offsets[mode][inverted]
         if not section.half:
             nominal = {code: {rising: found[rising][code] for rising in (True, False)} for code in SENSITIVITY_CODES}
-    return delays, inverted, nominal, failures
+    return delays, inverted, offsets, nominal, failures
 
 
 # STROBE PATH SENSITIVITY
@@ -504,18 +675,15 @@ def sensitivity_slots():
     return slots + [(SENSITIVITY_CODES[-1], t, NORMAL_DWELL)]
 
 
-def sensitivity_deck(setup, section, runs):
-    dline = ["* DELAY LINE", "xdline dqslim code0 code1 code2 code3 code4 code5 half cka ckb rxdqs 0 rx_dline", *PIN_LOADS,
-             *code_sources([section], setup.vdd)]
-    lines = strobe_path(deck_start(setup, "strobe path sensitivity"), strobe_source([section], setup.vdd), dline)
+def sensitivity_deck(setup, section, loads, runs):
     control = ["", ".control", "set num_threads=1", "option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     for name, supply, temp in runs:
-        control += [f"alter vrxdqs dc={supply:.4f}", f"option temp={temp:.2f}",
-                    f"tran 2p {section.end:.4e} 0 {MAX_STEP:.0e}", f"wrdata {name}.txt v(dqsin) v(cka)", "destroy all"]
-    return "\n".join(lines + control + [".endc", ".end"]) + "\n"
+        control += [f"alter vrxdqs dc={supply:.4f}", f"alter vbyte dc={supply:.4f}", f"option temp={temp:.2f}",
+                    f"tran 2p {section.end:.4e} 0 {MAX_STEP:.0e}", f"wrdata {name}.txt v(dqsser) v(cka)", "destroy all"]
+    return strobe_deck(setup, [section], loads, "strobe path sensitivity", control + [".endc", ".end"])
 
 
-def characterise_sensitivity(setup, nominal, inverted):
+def characterise_sensitivity(setup, loads, nominal, inverted):
     """Mean of the rising and falling delays at both code ends, moved by a step of the
     receiver's strobe supply and by a step of temperature, against the nominal causal delays
     of the strobe deck (a dict of code to rising and falling delays)."""
@@ -526,12 +694,12 @@ def characterise_sensitivity(setup, nominal, inverted):
     section = Section(0, NORMAL_PERIOD, STROBE_FIRST_EDGE, sensitivity_slots())
     temperature = corner_temperature(setup.header)
     runs = [("supply", setup.vdd + SUPPLY_STEP, temperature), ("temp", setup.vdd, temperature + TEMPERATURE_STEP)]
-    simulate(setup, "sensitivity", sensitivity_deck(setup, section, runs), f"{runs[-1][0]}.txt")
+    simulate(setup, "sensitivity", sensitivity_deck(setup, section, loads, runs), f"{runs[-1][0]}.txt")
     moved = {}
     for name, _, _ in runs:
         waves = read_columns(setup.folder / f"{name}.txt")
-        times = checked_wave(waves, ["v(dqsin)", "v(cka)"])
-        inputs = {rising: crossings(times, waves["v(dqsin)"], setup.vdd / 2, rising) for rising in (True, False)}
+        times = checked_wave(waves, ["v(dqsser)", "v(cka)"])
+        inputs = {rising: crossings(times, waves["v(dqsser)"], setup.vdd / 2, rising) for rising in (True, False)}
         outputs = {rising: crossings(times, waves["v(cka)"], setup.vdd / 2, rising) for rising in (True, False)}
         moved[name] = []
         for code, start, dwell in (section.slots[0], section.slots[-1]):
@@ -632,7 +800,7 @@ def characterise_thresholds(setup, common_mode):
 
 def noise_deck(setup):
     vdd = setup.vdd
-    lines = data_lane(deck_start(setup, "receiver noise"), "dc 0 ac 1", ["dc 0", "dc 0"], vdd)
+    lines = data_lane(deck_start(setup, "receiver noise"), victim_source("dc 0 ac 1"), ["dc 0", "dc 0"], vdd)
     output = f"v({lane.SA_INPUT[0]},{lane.SA_INPUT[1]})"
     analysis = f"noise {output} vv dec {NOISE_POINTS} {NOISE_START:.0e} {NOISE_STOP:.0e}"
     # KLU breaks .noise, so this deck keeps the default solver.
@@ -676,8 +844,9 @@ def run(setup):
     every other part has run, and carries what was measured."""
     temperature = corner_temperature(setup.header)
     steps = characterise_steps(setup)
-    strobe, inverted, nominal, failures = characterise_strobe(setup)
-    sensitivity = characterise_sensitivity(setup, nominal, inverted) if nominal else None
+    loads = characterise_loads(setup)
+    strobe, inverted, offsets, nominal, failures = characterise_strobe(setup, loads)
+    sensitivity = characterise_sensitivity(setup, loads, nominal, inverted) if nominal else None
     threshold, decision, hysteresis = characterise_thresholds(setup, steps["ref"])
     noise, _, _ = characterise_noise(setup)
 
@@ -693,7 +862,7 @@ def run(setup):
     }
     if sensitivity:
         data["delay_supply_s_per_v"], data["delay_temp_s_per_k"] = sensitivity
-    extras = {**steps, "inverted": inverted, "hysteresis": hysteresis}
+    extras = {**steps, "inverted": inverted, "offsets": offsets, "loads": loads, "hysteresis": hysteresis}
     if failures:
         failure = CircuitFailure("; ".join(failures))
         failure.measured = data, extras
@@ -722,6 +891,11 @@ def figures(data, extras):
     }
     if extras["inverted"] is not None:
         found["char_strobe_inverted"] = float(extras["inverted"])
+    for name, farads in extras.get("loads", {}).items():
+        found[f"char_{name}_load_ff"] = 1e15 * farads
+    for mode, offset in extras.get("offsets", {}).items():
+        found[f"char_dqs_{mode}_launch_rise_ps"] = 1e12 * offset[True]
+        found[f"char_dqs_{mode}_launch_fall_ps"] = 1e12 * offset[False]
     for mode in ("normal", "half"):
         if f"delay_rise_{mode}" in data:
             rise, fall = np.asarray(data[f"delay_rise_{mode}"]), np.asarray(data[f"delay_fall_{mode}"])

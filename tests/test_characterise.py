@@ -159,17 +159,50 @@ def test_slot_delays_name_the_lost_codes():
         char.slot_delays(pairs, section)
 
 
-def test_strobe_source_leaves_out_one_pulse_a_section():
-    sections = char.strobe_sections([(0, [0, 32, 63], 20e-9), (1, [0, 63], 16e-9), (0, [63], 16e-9)])
-    text = char.strobe_source(sections, 1.8)
+def pwl_points(text):
     values = [float(item) for item in text[4:-1].split()]
-    times, levels = np.array(values[0::2]), np.array(values[1::2])
-    rising = times[1:][np.diff(levels) > 0]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def rising_edges(text):
+    times, levels = pwl_points(text)
+    return times[1:][np.diff(levels) > 0] - lane.EDGE / 2
+
+
+def dqs_wave(sections, times, delay=0.0):
+    """DQS as mux2 makes it from ckq, without the pulse at each marker, delayed."""
+    ckq_times, ckq_levels = pwl_points(char.clock_sources(sections, 1.8)["ckq"])
+    ckq = np.interp(times - delay, ckq_times, ckq_levels)
     for section in sections:
-        inside = rising[(rising >= section.start) & (rising < section.slots[0][1])]
-        gaps = np.diff(inside)
-        assert np.max(gaps) == pytest.approx(2 * section.period, rel=0.05)
-        assert np.count_nonzero(gaps > 1.5 * section.period) == 1
+        held = (times - delay >= section.marker - 0.1e-9) & (times - delay < section.marker + section.period / 2 + 0.1e-9)
+        ckq[held] = 0.0
+    return ckq
+
+
+def test_clocks_share_rising_edges_at_each_section_start():
+    sections = char.strobe_sections([(0, [0, 32, 63], 20e-9), (1, [0, 63], 16e-9)])
+    clocks = {name: rising_edges(text) for name, text in char.clock_sources(sections, 1.8).items()}
+    assert clocks["ck1g"][0] == pytest.approx(lane.FIRST_EDGE)
+    for section in sections:
+        base = section.start - section.period / 4
+        for name in ("ck250", "ck500", "ck1g"):
+            assert np.min(np.abs(clocks[name] - base)) < 1e-13
+        inside = clocks["ckq"][(clocks["ckq"] >= section.start - 1e-12) & (clocks["ckq"] < section.end)]
+        assert inside[0] == pytest.approx(section.start)
+        assert np.diff(inside) == pytest.approx(np.full(len(inside) - 1, section.period))
+        ck250 = clocks["ck250"][(clocks["ck250"] >= base - 1e-12) & (clocks["ck250"] < section.end)]
+        assert np.diff(ck250) == pytest.approx(np.full(len(ck250) - 1, 4 * section.period))
+    assert sections[1].start - sections[1].period / 4 >= sections[0].end
+
+
+def test_marker_holds_d1_low_across_one_ckq_edge_a_section():
+    sections = char.strobe_sections([(0, [0, 32, 63], 20e-9), (1, [0, 63], 16e-9)])
+    ckq = rising_edges(char.clock_sources(sections, 1.8)["ckq"])
+    times, levels = pwl_points(char.marker_source(sections, 1.8))
+    low = np.interp(ckq, times, levels) < 0.9
+    assert np.count_nonzero(low) == len(sections)
+    for section in sections:
+        assert np.min(np.abs(ckq[low] - section.marker)) < 1e-13
 
 
 # CODES
@@ -287,11 +320,8 @@ def test_step_plan_spaces_the_events():
 def test_strobe_pairs_from_waveforms_and_without_cka():
     section = char.strobe_sections([(0, [0, 63], 12e-9)])[0]
     times = np.arange(0, section.end, 5e-12)
-    text = char.strobe_source([section], 1.8)
-    values = [float(item) for item in text[4:-1].split()]
-    points = list(zip(values[0::2], np.array(values[1::2]) / 1.8))
-    source = np.interp(times, [p[0] for p in points], [p[1] * 1.8 for p in points])
-    output = 1.8 - np.interp(times - 2.3e-9, [p[0] for p in points], [p[1] * 1.8 for p in points])
+    source = dqs_wave([section], times, 0.1e-9)
+    output = 1.8 - dqs_wave([section], times, 2.4e-9)
     pairs, inverted = char.strobe_pairs(times, source, output, 0.9, section)
     assert inverted
     code, start, dwell = section.slots[1]
@@ -299,6 +329,55 @@ def test_strobe_pairs_from_waveforms_and_without_cka():
     assert char.slot_delay(pairs[False], start, dwell) == pytest.approx(2.3e-9, abs=2e-12)
     with pytest.raises(CircuitFailure, match="normal strobe section"):
         char.strobe_pairs(times, source, np.zeros_like(times), 0.9, section)
+
+
+# DQS LAUNCH
+def test_data_grid_from_edges_of_both_directions():
+    ui = lane.UI
+    rising = 3e-9 + 2 * ui * np.arange(20) + 4e-12
+    falling = 3e-9 + ui + 2 * ui * np.arange(20) - 4e-12
+    grid = char.data_grid(np.concatenate([falling, rising]), ui)
+    assert char.wrapped(grid - 3e-9, ui) == pytest.approx(0, abs=1e-15)
+
+
+@pytest.mark.parametrize("edges", [np.array([1e-9, 1.5e-9, 2e-9]), 1e-9 + np.arange(12) * 0.3e-9])
+def test_data_grid_refuses_few_or_scattered_edges(edges):
+    with pytest.raises(CircuitFailure):
+        char.data_grid(edges, lane.UI)
+
+
+@pytest.mark.parametrize("offset", [-35e-12, 20e-12])
+def test_launch_offset_from_the_data_centres(offset):
+    ui = lane.UI
+    grid = 1.07e-9
+    dqs = grid + (2 * np.arange(10) + 0.5) * ui + offset
+    assert char.launch_offset(dqs, grid, ui) == pytest.approx(offset, abs=1e-15)
+    assert char.launch_offset(dqs, grid + 200 * ui, ui) == pytest.approx(offset, abs=1e-15)
+    with pytest.raises(CircuitFailure):
+        char.launch_offset(np.array([]), grid, ui)
+
+
+def test_launch_offsets_per_direction_from_waveforms():
+    section = char.strobe_sections([(0, [0, 63], 12e-9)])[0]
+    ui = section.period / 2
+    times = np.arange(0, section.end, 2e-12)
+    grid = section.start - ui / 2 + 0.12e-9
+    data = np.interp(times, *toggling(grid, ui, section.end))
+    early, late = -30e-12, 12e-12
+    rise_times = section.start + 0.12e-9 + early + section.period * np.arange(int(section.end / section.period))
+    strobe = np.zeros_like(times)
+    for rise in rise_times:
+        strobe[(times >= rise) & (times < rise - early + late + ui)] = 1.8
+    offsets = char.launch_offsets(times, data, strobe, 0.9, section)
+    assert offsets[True] == pytest.approx(early, abs=2e-12)
+    assert offsets[False] == pytest.approx(late, abs=2e-12)
+
+
+def toggling(first, ui, stop):
+    edges = first + ui * np.arange(int((stop - first) / ui))
+    times = np.repeat(edges, 2) + np.tile([-5e-12, 5e-12], len(edges))
+    levels = np.tile([0.0, 1.8, 1.8, 0.0], len(edges) // 2 + 1)[:len(times)]
+    return times, levels
 
 
 def test_nearest_pairs_follow_the_expected_delay():
