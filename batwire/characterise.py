@@ -28,12 +28,12 @@ HALF_PERIOD = 4 * UI        # DQS at 1 Gb/s
 STROBE_FIRST_EDGE = lane.FIRST_EDGE + UI / 2   # first ckq rising edge, as in the lane
 MARKER_AFTER = 6e-9         # one DQS pulse left out this long after a section starts
 SHORTEST_PATH = 1e-9        # no cka edge answers the marker sooner
-LONGEST_PATH = 5e-9         # nor later, at the codes next to a marker
+LONGEST_PATH = 10e-9        # nor later, at the codes next to a marker
 NORMAL_WARM_UP = 20e-9      # the limiter settles within about 1 ps of its delay
 HALF_WARM_UP = 12e-9
 RAMP_STEP = 1e-9
-NORMAL_DWELL = 5.5e-9       # longer than the slow corner's longest delay plus one period
-HALF_DWELL = 9e-9
+NORMAL_DWELL = 7e-9         # longer than the slow corner's longest delay plus one period
+HALF_DWELL = 12e-9
 DLINE_CODES = lane.DLINE_CODES
 HALF_CODES = list(range(0, 64, 16)) + [63]
 SENSITIVITY_CODES = (0, 63)
@@ -51,8 +51,8 @@ TEMPERATURE_STEP = 10.0
 TRIM_CODES = (0, 8, 16, 24, 31)
 MID_CODE = 16
 SIDES = ("low", "high")     # sign of the decision before the one searched
-SEARCH_SPAN = 0.2           # +- volts of the bisection
-SEARCH_STEPS = 12
+SEARCH_SPAN = 0.5           # +- volts of the bisection
+SEARCH_STEPS = 14
 SA_MIN_INPUT = 1e-3
 
 # NOISE

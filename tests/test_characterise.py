@@ -331,6 +331,34 @@ def test_strobe_pairs_from_waveforms_and_without_cka():
         char.strobe_pairs(times, source, np.zeros_like(times), 0.9, section)
 
 
+# CKA AND CKB LOADS
+def test_edge_charge_of_a_known_capacitor():
+    times = np.arange(0, 4e-9, 1e-12)
+    farads, vdd, ramp = 50e-15, 1.8, 40e-12
+    edges = np.array([1.0e-9, 1.5e-9, 2.0e-9])
+    current = np.zeros_like(times)
+    for k, edge in enumerate(edges):
+        inside = (times >= edge) & (times < edge + ramp)
+        current[inside] = (1 if k % 2 == 0 else -1) * farads * vdd / ramp
+    assert char.edge_charge(times, current, edges, 0.5e-9) / vdd == pytest.approx(farads, rel=0.03)
+    assert char.edge_charge(times, 2 * current, edges[:1], 0.5e-9) / vdd == pytest.approx(2 * farads, rel=0.03)
+
+
+@pytest.mark.parametrize("edges", [np.array([]), np.array([5e-9])])
+def test_edge_charge_needs_edges_inside_the_waveform(edges):
+    times = np.arange(0, 4e-9, 1e-12)
+    with pytest.raises(SimulationError):
+        char.edge_charge(times, np.zeros_like(times), edges, 0.5e-9)
+
+
+def test_strobe_deck_launches_dqs_from_mux2_with_the_given_loads():
+    sections = char.strobe_sections([(0, [0, 63], 12e-9)])
+    lines = char.strobe_path([], sections, 1.8, {"cka": 55e-15, "ckb": 51e-15})
+    assert "xdqsmux dqslo dqshi ckq dqsser vdd 0 mux2" in lines
+    assert "xtxdqs dqsser txon dqstx txdqs 0 tx_driver" in lines
+    assert "ccka cka 0 5.5000e-14" in lines and "cckb ckb 0 5.1000e-14" in lines
+
+
 # DQS LAUNCH
 def test_data_grid_from_edges_of_both_directions():
     ui = lane.UI
