@@ -2,7 +2,7 @@ import json
 import re
 import resource
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -32,6 +32,7 @@ LONGEST_PATH = 10e-9        # nor later, at the codes next to a marker
 NORMAL_WARM_UP = 20e-9      # the limiter settles within about 1 ps of its delay
 HALF_WARM_UP = 12e-9
 RAMP_STEP = 1e-9
+RAMP_CODES = 4              # a larger jump swallows the strobe pulses in flight
 NORMAL_DWELL = 7e-9         # longer than the slow corner's longest delay plus one period
 HALF_DWELL = 12e-9
 DLINE_CODES = lane.DLINE_CODES
@@ -430,6 +431,7 @@ class Section:
     period: float
     start: float            # first DQS edge, rising
     slots: list             # (code, start, dwell)
+    ramps: list = field(default_factory=list)   # (code, start) of unmeasured codes between slots
 
     @property
     def marker(self):
@@ -448,7 +450,15 @@ def strobe_sections(modes, dwell=None):
         period = HALF_PERIOD if half else NORMAL_PERIOD
         slot = dwell or (HALF_DWELL if half else NORMAL_DWELL)
         start = base + period / 4
-        sections.append(Section(half, period, start, [(code, start + warm_up + k * slot, slot) for k, code in enumerate(codes)]))
+        slots, ramps, t = [], [], start + warm_up
+        for k, code in enumerate(codes):
+            if k:
+                for step in range(codes[k - 1] + RAMP_CODES, code, RAMP_CODES):
+                    ramps.append((step, t))
+                    t += RAMP_STEP
+            slots.append((code, t, slot))
+            t += slot
+        sections.append(Section(half, period, start, slots, ramps))
         base = clock_end(sections[-1])
     return sections
 
@@ -488,7 +498,8 @@ def code_sources(sections, vdd):
     settings = [(0.0, 0, 0)]
     for section in sections:
         settings.append((section.start, 0, section.half))
-        settings += [(start, code, section.half) for code, start, dwell in section.slots]
+        settings += sorted([(start, code, section.half) for code, start, dwell in section.slots]
+                           + [(start, code, section.half) for code, start in section.ramps])
     lines = []
     for bit in range(6):
         points = [(t, code >> bit & 1) for t, code, half in settings]
@@ -669,7 +680,7 @@ def sensitivity_slots():
     start = STROBE_FIRST_EDGE + NORMAL_WARM_UP
     slots = [(SENSITIVITY_CODES[0], start, NORMAL_DWELL)]
     t = start + NORMAL_DWELL
-    for code in range(4, SENSITIVITY_CODES[-1], 4):
+    for code in range(RAMP_CODES, SENSITIVITY_CODES[-1], RAMP_CODES):
         slots.append((code, t, RAMP_STEP))
         t += RAMP_STEP
     return slots + [(SENSITIVITY_CODES[-1], t, NORMAL_DWELL)]
@@ -849,6 +860,8 @@ def run(setup):
     sensitivity = characterise_sensitivity(setup, loads, nominal, inverted) if nominal else None
     threshold, decision, hysteresis = characterise_thresholds(setup, steps["ref"])
     noise, _, _ = characterise_noise(setup)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"char_cpu_seconds = {cpu.ru_utime + cpu.ru_stime:.1f}")
 
     data = {
         "generator": f"signoff sim signoff/batwire.toml model --corner {setup.corner}, batwire.characterise",
@@ -928,8 +941,6 @@ def main():
         print(f"{name} = {value:.4g}")
     if not rises_with_code(data["threshold_a"]):
         print("warning: the rx_sa threshold does not rise with the trim code")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"char_cpu_seconds = {cpu.ru_utime + cpu.ru_stime:.1f}")
     for name, seconds in setup.simulations:
         print(f"simulation {name}: {seconds:.1f} s wall")
     return status

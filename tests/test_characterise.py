@@ -195,6 +195,16 @@ def test_clocks_share_rising_edges_at_each_section_start():
     assert sections[1].start - sections[1].period / 4 >= sections[0].end
 
 
+def test_codes_ramp_between_slots_far_apart():
+    section = char.strobe_sections([(1, [0, 16, 63], 12e-9)])[0]
+    assert [code for code, start in section.ramps] == [4, 8, 12, 20, 24, 28, 32, 36, 40, 44, 48, 52, 56, 60]
+    assert section.slots[1][1] == pytest.approx(section.slots[0][1] + section.slots[0][2] + 3e-9)
+    text = char.code_sources([section], 1.8)[4]
+    assert text.startswith("vcode2 ")
+    times, levels = pwl_points(text.split(" ", 3)[3])
+    assert np.count_nonzero(np.diff(levels) > 0) == 8
+
+
 def test_marker_holds_d1_low_across_one_ckq_edge_a_section():
     sections = char.strobe_sections([(0, [0, 32, 63], 20e-9), (1, [0, 63], 16e-9)])
     ckq = rising_edges(char.clock_sources(sections, 1.8)["ckq"])

@@ -4,15 +4,17 @@ batwire/characterise.py simulates the blocks that the link model stands for at o
 
 ## Decks
 
-Every source sits at a bench input. Data and strobe drive the tx_driver inputs through 100 ohm with 40 ps edges, the channel takes the corner's `route_rscale` and `route_cscale`, and every pad carries its parked blocks (a powered-down rx_tia at the controller end, a tri-stated tx_driver at the base die).
+Every source sits at a bench input, and the victim and its strobe are launched as in the lane. The victim's words enter mux8, and DQS comes from mux2 with d0 low and d1 high, both clocked as in the lane (ck250, ck500, ck1g and ckq through 50 ohm, ckq a UI/2 after ck1g). The neighbours drive their tx_driver inputs through 100 ohm with 40 ps edges from 4.65 ns, where mux8 sends the victim's first bit. The channel takes the corner's `route_rscale` and `route_cscale`, and every pad carries its parked blocks (a powered-down rx_tia at the controller end, a tri-stated tx_driver at the base die).
 
 | Deck | Circuit | Stimulus | Gives |
 |---|---|---|---|
-| steps | victim and both neighbour tx_drivers, the DQ channel, rx_frontend at the victim (trims 16, `cal` low, SA clocks held low), rx_tia with 140 fF on each neighbour | one transient: victim rise and fall, then each neighbour's rise and fall with the victim low, 14 ns apart, then 48 bits of PRBS7 on the victim | levels, steps, crosstalk, `ref`, superposition check |
-| strobe | DQS tx_driver, its channel, rx_tia, rx_limiter with byte_load on its output, rx_dline with 120 fF on out and 60 fF on outb | DQS at 1 GHz with the codes 0, 4 ... 60, 63 stepped under it, then DQS at 500 MHz with `half` set and the codes 0, 16, 32, 48, 63 | delays in both modes |
-| sensitivity | the strobe deck | the same warm-up and code 0, then a ramp of 4 codes a ns up to code 63, in two runs: the receiver's strobe supply 25 mV up, and 10 K warmer | delay against supply and temperature |
+| steps | victim mux8 and tx_driver, both neighbour tx_drivers, the DQ channel, rx_frontend at the victim (trims 16, `cal` low, SA clocks held low), rx_tia with 140 fF on each neighbour | one transient: 14 ns low after mux8 has filled, victim rise and fall, then each neighbour's rise and fall with the victim low, 14 ns apart, then 48 bits of PRBS7 | levels, steps, crosstalk, `ref`, superposition check |
+| launch | mux8 sending 0101 and mux2, each into its tx_driver and channel | the lane's clocks for 2 Gb/s, then for 1 Gb/s | DQS edges against the DQ data centres in both modes |
+| loads | rx_div, rx_frontend (trims 16, `cal` low, pad on its parked driver) and rx_demux on cka and ckb as the lane connects them | cka and ckb at 1 GHz in antiphase, each through 50 ohm, rx_div released at 2 ns | charge per edge on cka and on ckb |
+| strobe | DQS mux2, tx_driver, channel, rx_tia, rx_limiter with byte_load on its output, rx_dline with the measured loads on out and outb | ckq at 1 GHz with the codes 0, 4 ... 60, 63 stepped, then at 500 MHz with `half` set and the codes 0, 16, 32, 48, 63 | delays in both modes |
+| sensitivity | the strobe deck | the same warm-up and code 0, then a ramp of 4 codes a ns up to code 63, in two runs: the receiver's strobe supply and the byte load's supply 25 mV up, and 10 K warmer | delay against supply and temperature |
 | thresholds | ten rx_sa, one for each trim code (0, 8, 16, 24, 31) and each sign of the decision before, with 5 fF on q and qb | inp held at this corner's `ref` and inn moved, each through 1 kohm, clock at 1 GHz through 100 ohm | threshold against trim, decision time |
-| noise | the steps circuit with every source at DC, default solver | `.noise` from 1 MHz to 10 GHz with the victim driver low, then high | input noise at the SA |
+| noise | the steps circuit with the victim's mux8 replaced by a source at DC, default solver | `.noise` from 1 MHz to 10 GHz with the victim driver low, then high | input noise at the SA |
 
 The SA clocks in the steps deck are held low so that no kickback lands in the responses. The sampling instants belong to the model.
 
@@ -20,15 +22,17 @@ The SA clocks in the steps deck are held low so that no kickback lands in the re
 
 The differential v is v(ref_sense) − v(tia_sense) inside rx_frontend, positive for a one on the pad.
 
-- A step starts where its driver input crosses vdd/2. Steps and crosstalk are sampled every 5 ps for 12 ns from there, as the change from the mean of v over the 0.5 ns before the edge. The level before the victim's rise is `level_low` and the level before its fall is `level_high`, each after at least 14 ns of a steady input.
+- A step starts where its driver input crosses vdd/2, the mux8 output for the victim. Steps and crosstalk are sampled every 5 ps for 12 ns from there, as the change from the mean of v over the 0.5 ns before the edge. The level before the victim's rise is `level_low` and the level before its fall is `level_high`, each after at least 14 ns of a steady input. mux8 sends a pulse of 4 UI from its start-up state before the first word arrives, so the victim's grid is set by its first rising edge within a UI/2 of 4.65 ns plus 14 ns.
 - The superposition check sums the rising and falling steps of every transition of the PRBS segment on `level_low`, holding each step at its last sample, and compares the sum with the simulated v at the bit centres. The bit centre is one cursor after the bit's edge, where the cursor is the peak of an isolated one built from the two steps. `char_prbs_fit_mv` is the worst difference over the 48 bits. The eye at those centres is printed for the simulation and for the sum.
-- Strobe delays run from a DQS driver input edge to cka crossing vdd/2. The slot of each code lasts 5.5 ns (9 ns with `half`), and the last edge pair that enters after the code has settled and leaves before it changes gives the code's delay. The codes between the simulated ones are interpolated.
-- DQS and cka edges are paired by counting from a marker, one DQS pulse left out 6 ns into each mode's warm-up. The cka edges that answer it must leave the same gap. The warm-up is 20 ns in normal mode and 12 ns after the change to `half`. In the sensitivity runs each cka edge is paired instead with the DQS edge that gives the delay nearest the strobe deck's.
+- Strobe delays run from the DQS edge at the mux2 output to cka crossing vdd/2. The slot of each code lasts 7 ns (12 ns with `half`), and the last edge pair that enters after the code has settled and leaves before it changes gives the code's delay. The codes between the simulated ones are interpolated.
+- The model places DQS edges at the data centres of the DQ driver input. The launch deck measures the mean time of the rising and of the falling mux2 output edges after those centres, with the centres taken from the mux8 output edges over 8 ns of each mode. That offset of the DQS edge which causes a cka edge is added to its delay, so the tables keep the model's time origin. It is below 2 ps at tt.
+- The loads on cka and ckb are capacitors that take the same charge per edge as rx_frontend, rx_div and rx_demux in the loads deck, over both edge directions after the divider runs. With the blocks themselves on cka and ckb the strobe deck took 253 CPU s at tt, so the charge-equivalent capacitor is used. The check against those blocks is in the failure note below.
+- DQS and cka edges are paired by counting from a marker, one DQS pulse left out 6 ns into each mode's warm-up. d1 of mux2 is pulled low across one rising edge of ckq while its latch is opaque, so mux2 leaves the pulse out without a glitch. The cka edges that answer it must leave the same gap. The warm-up is 20 ns in normal mode and 12 ns after the change to `half`. In the sensitivity runs each cka edge is paired instead with the DQS edge that gives the delay nearest the strobe deck's.
 - The strobe path inverts (see below), so cka rises after a falling DQS edge. The key `delay_rise_normal` is the time from a rising DQS edge to the rising cka edge of the same pulse, that is the delay from the falling DQS edge plus half the strobe period (500 ps in normal mode, 1 ns in half mode).
-- Each threshold is found by bisection over ±200 mV in 12 steps (0.1 mV) on the second decision of a 2 ns transient. One SA follows a decision 200 mV low and its twin a decision 200 mV high, and the two thresholds are averaged. Their difference is printed as `char_hysteresis_mv`. The codes between are interpolated. Both SAs are one subcircuit with equal loads here and no corner run draws mismatch, so `threshold_a` and `threshold_b` are the same list.
+- Each threshold is found by bisection over ±500 mV in 14 steps (0.06 mV) on the second decision of a 2 ns transient. One SA follows a decision 500 mV low and its twin a decision 500 mV high, and the two thresholds are averaged. Their difference is printed as `char_hysteresis_mv`. The codes between are interpolated. Both SAs are one subcircuit with equal loads here and no corner run draws mismatch, so `threshold_a` and `threshold_b` are the same list.
 - The decision time is taken at trim 16, from the clock crossing vdd/2 to q crossing vdd/2, with the input 1 mV beyond the threshold after a decision 20 mV the other way. The worse of the two directions is kept. `sa_min_input` is the 1 mV resolution budget.
 - `noise_rms` is the output noise density at the SA input integrated by the trapezoid rule from 1 MHz to 10 GHz, the larger of the driver low and high. ngspice's own integral agrees within 0.2 %.
-- The sensitivities are the changes of the mean of the rising and falling delays from the strobe deck's, divided by the step. A nominal run of the sensitivity deck at tt, made once outside the bench, gave the strobe deck's delays at codes 0 and 63 within 0.02 ps, so the bench runs no nominal of its own. The supply step is on the receiver's strobe supply only (rx_tia, rx_limiter, byte load, rx_dline), while the DQS driver stays at the corner's supply.
+- The sensitivities are the changes of the mean of the rising and falling delays from the strobe deck's, divided by the step. A nominal run of the earlier sensitivity deck at tt, made once outside the bench, gave that strobe deck's delays at codes 0 and 63 within 0.02 ps, so the bench runs no nominal of its own. This was not repeated for the present decks, which are built by the same code as each other. The supply step is on the receiver's strobe supply (rx_tia, rx_limiter, rx_dline, rx_div) and on the byte load, while mux2 and the DQS driver stay at the corner's supply.
 
 ## Results
 
@@ -70,6 +74,22 @@ Findings for the blocks, none of them a change made here:
 The strobe path from the DQS driver input to cka inverts. The marker's long low phase at the DQS input comes out of rx_dline as a long high phase at every corner run. The inversion is that of rx_tia. rx_dline keeps the polarity by design, so rx_limiter keeps it too. The boundary between the link model and the logic assumes that cka rises after a rising DQS edge. Because the corner data gives same-direction delays, the model's cka edges land at the right times at the rate at which each mode was characterised. With `half` set at 2 Gb/s (the rescan), the model's edges are off by one UI, which moves bits between SA a and SA b but not the sampling phase.
 
 ## Failures met
+
+### Model strobe late and model data early against the lane
+
+- Case: the lane bench at tt on the blocks of main at 6e32733 gave an eye of 104.7 mV at the trained strobe (code 21) against the model's 139.7 mV (`model_eye_error_pct` 33.5), with the strobe 109.5 ps before the transistor eye's centre. On the grid of the DQ driver-input edges the lane's cka rose at -18.4 ps and fell at -33.6 ps, where the model's delay tables put them at +48.2 ps and +28.2 ps.
+- Cause: the decks launched DQ and DQS from sources through 100 ohm and loaded cka and ckb with 120 fF and 60 fF. The lane launches them from mux8 and mux2 and loads cka and ckb with rx_frontend, rx_div and rx_demux, which take the charge of 55 fF and 51 fF at tt. Most of the strobe error is the load. On the data side the victim's driver input rises in 24 ps (20 to 80 %) from the source and in 40 ps from mux8, and the series capacitor of the channel passes the driver's edge. The slower edge moves the mean half-swing crossing of the steps at the SA input from 280 ps to 353 ps and lowers the rising step at 400 ps from 286 mV to 156 mV. The strobe decks below were run at tt with the current blocks and are read at code 21.
+
+| Strobe deck, tt, code 21 | cka rising (ps) | cka falling (ps) |
+|---|---|---|
+| DQS source through 100 ohm, 120 fF and 60 fF (the earlier deck, from its corner file) | +22.6 | +10.2 |
+| DQS from mux2, 120 fF and 60 fF | +32.7 | +19.7 |
+| DQS from mux2, rx_frontend, rx_div and rx_demux, DQ pad quiet | -13.9 | -24.0 |
+| As above, with 0101 on DQ through mux8, tx_driver and channel into rx_frontend | -18.3 | -26.7 |
+| DQS from mux2, 55 fF and 51 fF (the bench's deck) | -12.7 | -21.8 |
+| Lane at code 21 with the earlier corner file, from its waveforms | -27.3 | -31.3 |
+
+- Fix: the steps deck sends the victim through mux8, the strobe deck launches DQS from mux2, the launch deck measures the DQS edges against the DQ data centres and adds that offset to the delays, and cka and ckb carry the charge-equivalent loads measured at the corner. No figure is taken from the lane. The remaining 5 to 15 ps against the lane are the data activity on rx_frontend (about 4 ps, from the fourth row) and the capacitor in place of the blocks (about 2 ps). The rest was not traced.
 
 ### Strobe delays a whole period off
 
