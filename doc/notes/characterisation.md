@@ -26,7 +26,7 @@ The differential v is v(ref_sense) − v(tia_sense) inside rx_frontend, positive
 - The superposition check sums the rising and falling steps of every transition of the PRBS segment on `level_low`, holding each step at its last sample, and compares the sum with the simulated v at the bit centres. The bit centre is one cursor after the bit's edge, where the cursor is the peak of an isolated one built from the two steps. `char_prbs_fit_mv` is the worst difference over the 48 bits. The eye at those centres is printed for the simulation and for the sum.
 - Strobe delays run from the DQS edge at the mux2 output to cka crossing vdd/2. The slot of each code lasts 7 ns (12 ns with `half`), and the last edge pair that enters after the code has settled and leaves before it changes gives the code's delay. The codes between the simulated ones are interpolated.
 - The model places DQS edges at the data centres of the DQ driver input. The launch deck measures the mean time of the rising and of the falling mux2 output edges after those centres, with the centres taken from the mux8 output edges over 8 ns of each mode. That offset of the DQS edge which causes a cka edge is added to its delay, so the tables keep the model's time origin. It is below 2 ps at tt.
-- The loads on cka and ckb are capacitors that take the same charge per edge as rx_frontend, rx_div and rx_demux in the loads deck, over both edge directions after the divider runs. With the blocks themselves on cka and ckb the strobe deck took 253 CPU s at tt, so the charge-equivalent capacitor is used. The check against those blocks is in the failure note below.
+- The loads on cka and ckb are capacitors that take the same charge per edge as rx_frontend, rx_div and rx_demux in the loads deck, over both edge directions after the divider runs. The blocks themselves on cka and ckb made the strobe deck about three times slower in a run without signoff's start-up file, so the charge-equivalent capacitor is used. Its error against the blocks was not measured, beyond the lane comparison below.
 - DQS and cka edges are paired by counting from a marker, one DQS pulse left out 6 ns into each mode's warm-up. d1 of mux2 is pulled low across one rising edge of ckq while its latch is opaque, so mux2 leaves the pulse out without a glitch. The cka edges that answer it must leave the same gap. The warm-up is 20 ns in normal mode and 12 ns after the change to `half`. In the sensitivity runs each cka edge is paired instead with the DQS edge that gives the delay nearest the strobe deck's.
 - The strobe path inverts (see below), so cka rises after a falling DQS edge. The key `delay_rise_normal` is the time from a rising DQS edge to the rising cka edge of the same pulse, that is the delay from the falling DQS edge plus half the strobe period (500 ps in normal mode, 1 ns in half mode).
 - Each threshold is found by bisection over ±500 mV in 14 steps (0.06 mV) on the second decision of a 2 ns transient. One SA follows a decision 500 mV low and its twin a decision 500 mV high, and the two thresholds are averaged. Their difference is printed as `char_hysteresis_mv`. The codes between are interpolated. Both SAs are one subcircuit with equal loads here and no corner run draws mismatch, so `threshold_a` and `threshold_b` are the same list.
@@ -75,21 +75,17 @@ The strobe path from the DQS driver input to cka inverts. The marker's long low 
 
 ## Failures met
 
-### Model strobe late and model data early against the lane
+### Model strobe late against the lane
 
 - Case: the lane bench at tt on the blocks of main at 6e32733 gave an eye of 104.7 mV at the trained strobe (code 21) against the model's 139.7 mV (`model_eye_error_pct` 33.5), with the strobe 109.5 ps before the transistor eye's centre. On the grid of the DQ driver-input edges the lane's cka rose at -18.4 ps and fell at -33.6 ps, where the model's delay tables put them at +48.2 ps and +28.2 ps.
-- Cause: the decks launched DQ and DQS from sources through 100 ohm and loaded cka and ckb with 120 fF and 60 fF. The lane launches them from mux8 and mux2 and loads cka and ckb with rx_frontend, rx_div and rx_demux, which take the charge of 55 fF and 51 fF at tt. Most of the strobe error is the load. On the data side the victim's driver input rises in 24 ps (20 to 80 %) from the source and in 40 ps from mux8, and the series capacitor of the channel passes the driver's edge. The slower edge moves the mean half-swing crossing of the steps at the SA input from 280 ps to 353 ps and lowers the rising step at 400 ps from 286 mV to 156 mV. The strobe decks below were run at tt with the current blocks and are read at code 21.
+- Cause: the strobe deck launched DQS from a source through 100 ohm and loaded cka and ckb with 120 fF and 60 fF. The lane launches DQS from mux2 and loads cka and ckb with rx_frontend, rx_div and rx_demux, which take the charge of 55.4 fF and 50.9 fF at tt. With the blocks of main at a302b67 and code 21, the earlier deck put cka at +22.6 ps and +10.2 ps on the grid, the present deck at -14.3 ps and -23.1 ps, and the lane at -27.3 ps and -31.3 ps. How the 37 ps split between the launch and the load was not measured through signoff's start-up file (see below). The data launch is not a cause: mux8 in place of the source moved the mean half-swing crossing of the steps by 5 ps at tt (279.9 ps and 285.0 ps).
+- Fix: the steps deck sends the victim through mux8, the strobe deck launches DQS from mux2, the launch deck measures the DQS edges against the DQ data centres and adds that offset to the delays, and cka and ckb carry the charge-equivalent loads measured at the corner. No figure is taken from the lane. The comparison after the fix is in the results.
 
-| Strobe deck, tt, code 21 | cka rising (ps) | cka falling (ps) |
-|---|---|---|
-| DQS source through 100 ohm, 120 fF and 60 fF (the earlier deck, from its corner file) | +22.6 | +10.2 |
-| DQS from mux2, 120 fF and 60 fF | +32.7 | +19.7 |
-| DQS from mux2, rx_frontend, rx_div and rx_demux, DQ pad quiet | -13.9 | -24.0 |
-| As above, with 0101 on DQ through mux8, tx_driver and channel into rx_frontend | -18.3 | -26.7 |
-| DQS from mux2, 55 fF and 51 fF (the bench's deck) | -12.7 | -21.8 |
-| Lane at code 21 with the earlier corner file, from its waveforms | -27.3 | -31.3 |
+### Scratch runs without the start-up file
 
-- Fix: the steps deck sends the victim through mux8, the strobe deck launches DQS from mux2, the launch deck measures the DQS edges against the DQ data centres and adds that offset to the delays, and cka and ckb carry the charge-equivalent loads measured at the corner. No figure is taken from the lane. The remaining 5 to 15 ps against the lane are the data activity on rx_frontend (about 4 ps, from the fourth row) and the capacitor in place of the blocks (about 2 ps). The rest was not traced.
+- Case: the decks run outside the bench with the corner's header and netlist gave steps 55 ps slower than the same decks run by the bench, and a BSIM fatal error at ff for an nfet of rx_frontend with `nf=2`.
+- Cause: signoff runs ngspice with a start-up file that sets `ngbehavior=hsa`, which changes how multi-finger devices are binned and scaled. The runs outside the bench had none.
+- Fix: a run outside the bench sets `SPICE_USERINIT_DIR` to a copy of that file. The figures of the earlier such runs were dropped, including a split of the strobe error between launch and load.
 
 ### Strobe delays a whole period off
 
