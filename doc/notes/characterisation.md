@@ -25,7 +25,7 @@ The differential v is v(ref_sense) − v(tia_sense) inside rx_frontend, positive
 - A step starts where its driver input crosses vdd/2, the mux8 output for the victim. Steps and crosstalk are sampled every 5 ps for 12 ns from there, as the change from the mean of v over the 0.5 ns before the edge. The level before the victim's rise is `level_low` and the level before its fall is `level_high`, each after at least 14 ns of a steady input. mux8 sends a pulse of 4 UI from its start-up state before the first word arrives, so the victim's grid is set by its first rising edge within a UI/2 of 4.65 ns plus 14 ns.
 - The superposition check sums the rising and falling steps of every transition of the PRBS segment on `level_low`, holding each step at its last sample, and compares the sum with the simulated v at the bit centres. The bit centre is one cursor after the bit's edge, where the cursor is the peak of an isolated one built from the two steps. `char_prbs_fit_mv` is the worst difference over the 48 bits. The eye at those centres is printed for the simulation and for the sum.
 - Strobe delays run from the DQS edge at the mux2 output to cka crossing vdd/2. The slot of each code lasts 7 ns (12 ns with `half`), and the last edge pair that enters after the code has settled and leaves before it changes gives the code's delay. The codes between the simulated ones are interpolated.
-- The model places DQS edges at the data centres of the DQ driver input. The launch deck measures the mean time of the rising and of the falling mux2 output edges after those centres, with the centres taken from the mux8 output edges over 8 ns of each mode. That offset of the DQS edge which causes a cka edge is added to its delay, so the tables keep the model's time origin. It is below 2 ps at tt.
+- The model places DQS edges at the data centres of the DQ driver input. The launch deck measures the mean time of the rising and of the falling mux2 output edges after those centres, with the centres taken from the mux8 output edges over 8 ns of each mode. That offset of the DQS edge which causes a cka edge is added to its delay, so the tables keep the model's time origin. It is below 3 ps at tt and ss.
 - The loads on cka and ckb are capacitors that take the same charge per edge as rx_frontend, rx_div and rx_demux in the loads deck, over both edge directions after the divider runs. The blocks themselves on cka and ckb made the strobe deck about three times slower in a run without signoff's start-up file, so the charge-equivalent capacitor is used. Its error against the blocks was not measured, beyond the lane comparison below.
 - DQS and cka edges are paired by counting from a marker, one DQS pulse left out 6 ns into each mode's warm-up. d1 of mux2 is pulled low across one rising edge of ckq while its latch is opaque, so mux2 leaves the pulse out without a glitch. The cka edges that answer it must leave the same gap. The warm-up is 20 ns in normal mode and 12 ns after the change to `half`. In the sensitivity runs each cka edge is paired instead with the DQS edge that gives the delay nearest the strobe deck's.
 - The strobe path inverts (see below), so cka rises after a falling DQS edge. The key `delay_rise_normal` is the time from a rising DQS edge to the rising cka edge of the same pulse, that is the delay from the falling DQS edge plus half the strobe period (500 ps in normal mode, 1 ns in half mode).
@@ -36,38 +36,44 @@ The differential v is v(ref_sense) − v(tia_sense) inside rx_frontend, positive
 
 ## Results
 
-Schematic, from `signoff sim signoff/batwire.toml model --corner NAME` at each corner.
+Schematic, on the blocks of main at e9cc126. The tt column is from `signoff sim signoff/batwire.toml lane --corner tt_25C_1v80`, whose corner file is batwire/data/tt_25C_1v80.json. The ss column is from the same code, header and netlist run outside the bench with signoff's start-up file, through `batwire.characterise.main`. No ff run was made on these blocks.
 
-| Figure | tt, 1.80 V, 25 C | ss, 1.71 V, 105 C | ff, 1.89 V, -10 C |
+| Figure | tt, 1.80 V, 25 C | ss, 1.71 V, 105 C |
+|---|---|---|
+| `level_low` / `level_high` (mV) | -74.7 / 98.9 | -79.6 / 100.8 |
+| cka / ckb load (fF) | 55.4 / 50.9 | 55.3 / 50.8 |
+| DQS launch after the data centres, rising / falling (ps) | -0.6 / 0.6 | 2.6 / -2.5 |
+| Same-direction delay, code 0 / 63 (ps) | 2650 / 3474 | 3353 / 4591 |
+| Rising less falling delay, worst code (ps) | 5.4 | 13.8 |
+| Largest step, normal mode (ps) | 14.5 | 21.3 |
+| Same-direction delay with `half`, code 0 / 63 (ps) | 3133 / 6271 | 3825 / 8629 |
+| Threshold at trim 0 / 16 / 31 (mV) | -348.0 / -0.5 / 168.5 | -303.7 / -1.1 / 153.8 |
+| Decision time at 1 mV (ps) | 270 | 363 |
+| `noise_rms` (uV) | 533 | 621 |
+| Supply sensitivity, code 0 / 63 (ps per 10 mV) | -18.6 / -28.9 | -27.0 / -43.7 |
+| Temperature sensitivity, code 0 / 63 (ps per 10 K) | 5.0 / 9.1 | 0.5 / 4.7 |
+| `char_cpu_seconds` | 291 | 251 |
+
+The CPU time is that of the characterisation's ngspice runs, with the machine shared by several benches. Both runs exceed the 180 s that the characterisation may take at ss. The steps (54 to 60 s), the strobe deck (87 to 116 s) and the threshold search (47 to 57 s) take most of it. The earlier decks took 159 s at ss. The steps now run mux8's clocks for 130 ns, the strobe slots are 7 ns and 12 ns long so that the slowest delays fit, and the threshold search spans ±500 mV for the new rx_sa.
+
+The lane bench at tt compares the model with the transistor lane at the codes that the logic trains on the model. The lane's cka edges are read from its waveforms on the grid of the DQ driver-input edges, and the model's from its delay tables at the trained code.
+
+| Lane run at tt | Earlier characterisation, main at 6e32733 | Present characterisation, main at a302b67 | Present characterisation, main at e9cc126 |
 |---|---|---|---|
-| `level_low` / `level_high` (mV) | -73.0 / 86.2 | -191.4 / 149.4 | -52.7 / 63.1 |
-| `ref` (V) | 0.876 | 0.927 | 0.868 |
-| Crosstalk peak, neighbour rise / fall (mV) | 8.7 / -8.3 | 24.6 / -25.2 | 7.9 / -8.1 |
-| Superposition, worst error at the bit centres (mV) | 9.4 | 78.7 | 0.6 |
-| Eye at the bit centres, simulated / superposed (mV) | 157.4 / 157.1 | 319.3 / 337.0 | 115.9 / 115.9 |
-| Same-direction delay, code 0 / 63 (ps) | 2614 / 3591 | 3257 / 4669 | 2171 / 2869 |
-| Rising less falling delay, worst code (ps) | 73 | 324 | 75 |
-| Largest step, normal mode (ps) | 17.7 | 26.4 | 13.4 |
-| Same-direction delay with `half`, code 0 / 63 (ps) | 3096 / 5589 | codes 48 and 63 pass no strobe | 2659 / 4554 |
-| Threshold at trim 0 / 16 / 31 (mV) | -112.4 / -0.1 / 120.0 | -89.5 / 0.1 / 94.7 | -142.4 / -0.6 / 150.4 |
-| Decision time at 1 mV (ps) | 327 | 414 | 296 |
-| Threshold after a high decision less after a low one, worst code (mV) | -0.1 | -3.9 | -1.6 |
-| `noise_rms` (uV) | 506 | 979 | 445 |
-| Supply sensitivity, code 0 / 63 (ps per 10 mV) | -18.4 / -33.0 | -23.2 / -27.3 | -10.4 / -20.9 |
-| Temperature sensitivity, code 0 / 63 (ps per 10 K) | -0.7 / 4.3 | -0.4 / -1.8 | 5.5 / 9.0 |
-| CPU (s) | 185 | 159 | 190 |
+| Trained code, `half` | 21, 0 | 25, 0 | 15, 1 |
+| Model eye / transistor eye (mV) | 139.7 / 104.7 | 158.2 / 162.5 | 157.0 / 159.0 |
+| `model_eye_error_pct` | 33.5 | 2.7 | 1.3 |
+| Strobe from the transistor eye's centre (ps) | -109.5 | -18.5 | -22.9 |
+| cka rising on the DQ grid, model / lane (ps) | +48.2 / -18.4 | +42.9 / +33.1 | +26.5 / +22.5 |
+| cka falling on the DQ grid, model / lane (ps) | +28.2 / -33.6 | +34.8 / +28.8 | +24.3 / +29.1 |
 
-The ss run fails, because the 500 MHz DQS of the half mode does not pass rx_dline with `half` set at codes 48 and 63 (code 32 passes). It writes no corner file and exits non-zero, after it has printed every other figure. The ss figures above are from that run, and the ss crosstalk, step and half-mode codes were read from its waveforms. The tt file from the same code is batwire/data/tt_25C_1v80.json (126 kB).
-
-The CPU time is that of ngspice at each run, with the machine's load average between 8 and 13 on 8 cores. The first version of the decks took 143 CPU s at tt with a lighter load, so the budget of 180 s at ss holds only with little margin. The strobe transient (175 ns) and the threshold search (10 SAs over 12 transients) take two thirds of it.
+With `half` set at 2 Gb/s the model's edges sit one UI off (see the polarity section), which the phase on the grid does not show. The ss and ff lanes were not run on this code.
 
 Findings for the blocks, none of them a change made here:
 
-- At ss the strobe path answers a 500 ps DQS pulse with a cka pulse about 180 ps wide at code 63 (rise and fall delays 324 ps apart), and code 63 passes no strobe at all for the first 15 ns after a cold start.
-- The superposition of the two steps misses the simulated v by up to 79 mV at ss. After short runs the simulated v lies above the sum for ones and zeros alike, so the sum misplaces both rails, while its eye height stays within 6 % of the simulated one at every corner. The cause was not looked into. Steps taken from the long-run levels do not add up over the large swing of ss.
-- At ss a decision 200 mV high lowers the next threshold by up to 3.9 mV at trim 0 (1.8 mV at trim 16) against a decision 200 mV low. At tt this memory is 0.1 mV.
-- The supply sensitivity of the strobe path is 1.7 to 5.5 times the 6 ps per 10 mV that the architecture estimates for an inverter chain. The step moves rx_tia and rx_limiter as well as rx_dline.
-- The range with `half` at ff is 1895 ps from the driver input, against the 2000 ps that the project row asks of rx_dline alone.
+- At ss a decision 500 mV high moves the next rx_sa threshold by up to 28 mV against a decision 500 mV low, where the earlier rx_sa showed 3.9 mV.
+- The supply sensitivity of the strobe path is 3 to 7 times the 6 ps per 10 mV that the architecture estimates for an inverter chain. The step moves rx_tia, rx_limiter and rx_div as well as rx_dline.
+- At tt the logic trains the 2 Gb/s lane with `half` set on the present rx_dline.
 
 ## Strobe path polarity
 
