@@ -11,7 +11,7 @@ Every source sits at a bench input, and the victim and its strobe are launched a
 | steps | victim mux8 and tx_driver, both neighbour tx_drivers, the DQ channel, rx_frontend at the victim (trims 16, `cal` low, SA clocks held low), rx_tia with 140 fF on each neighbour | one transient: 14 ns low after mux8 has filled, victim rise and fall, then each neighbour's rise and fall with the victim low, 14 ns apart, then 48 bits of PRBS7 | levels, steps, crosstalk, `ref`, superposition check |
 | launch | mux8 sending 0101 and mux2, each into its tx_driver and channel | the lane's clocks for 2 Gb/s, then for 1 Gb/s | DQS edges against the DQ data centres in both modes |
 | loads | rx_div, rx_frontend (trims 16, `cal` low, pad on its parked driver) and rx_demux on cka and ckb as the lane connects them | cka and ckb at 1 GHz in antiphase, each through 50 ohm, rx_div released at 2 ns | charge per edge on cka and on ckb |
-| strobe | DQS mux2, tx_driver, channel, rx_tia, rx_limiter with byte_load on its output, rx_dline with the measured loads on out and outb | ckq at 1 GHz with the codes 0, 4 ... 60, 63 stepped, then at 500 MHz with `half` set and the codes 0, 16, 32, 48, 63 | delays in both modes |
+| strobe | DQS mux2, tx_driver, channel, rx_tia, rx_limiter with byte_load on its output, rx_dline with the measured loads on out and outb | ckq at 1 GHz with the codes 0, 4 ... 60, 63 stepped, then at 500 MHz with `half` set and the codes 0, 16, 32, 48, 63, reached by ramps of 4 codes a ns | delays in both modes |
 | sensitivity | the strobe deck | the same warm-up and code 0, then a ramp of 4 codes a ns up to code 63, in two runs: the receiver's strobe supply and the byte load's supply 25 mV up, and 10 K warmer | delay against supply and temperature |
 | thresholds | ten rx_sa, one for each trim code (0, 8, 16, 24, 31) and each sign of the decision before, with 5 fF on q and qb | inp held at this corner's `ref` and inn moved, each through 1 kohm, clock at 1 GHz through 100 ohm | threshold against trim, decision time |
 | noise | the steps circuit with the victim's mux8 replaced by a source at DC, default solver | `.noise` from 1 MHz to 10 GHz with the victim driver low, then high | input noise at the SA |
@@ -103,7 +103,7 @@ The strobe path from the DQS driver input to cka inverts. The marker's long low 
 
 - Case: the sensitivity deck first stepped one line from code 0 to code 63 and placed a marker after the jump. At ss the code 63 delays drifted by up to 10 ps/ns and the temperature sensitivity at code 63 read 55 ps per 10 K.
 - Cause: the jump swallows the pulses in flight, and the limiter was not settled 16 ns later.
-- Fix: the code ramps by 4 codes a ns from 0 to 63 within each run, as it steps in the strobe deck.
+- Fix: the code ramps by 4 codes a ns from 0 to 63 within each run, as it steps in the strobe deck. The half-mode codes of the strobe deck, 16 apart, are reached by the same ramp.
 
 ### Second delay line on the limiter
 
