@@ -56,18 +56,18 @@ Schematic, on the blocks of main at e9cc126. The tt column is from `signoff sim 
 
 The CPU time is that of the characterisation's ngspice runs, with the machine shared by several benches. Both runs exceed the 180 s that the characterisation may take at ss. The steps (54 to 60 s), the strobe deck (87 to 116 s) and the threshold search (47 to 57 s) take most of it. The earlier decks took 159 s at ss. The steps now run mux8's clocks for 130 ns, the strobe slots are 7 ns and 12 ns long so that the slowest delays fit, and the threshold search spans ±500 mV for the new rx_sa.
 
-The lane bench at tt compares the model with the transistor lane at the codes that the logic trains on the model. The lane's cka edges are read from its waveforms on the grid of the DQ driver-input edges, and the model's from its delay tables at the trained code.
+The lane bench compares the model with the transistor lane at the codes that the logic trains on the model. The lane's cka edges are read from its waveforms on the grid of the DQ driver-input edges, and the model's from its delay tables at the trained code.
 
-| Lane run at tt | Earlier characterisation, main at 6e32733 | Present characterisation, main at a302b67 | Present characterisation, main at e9cc126 |
-|---|---|---|---|
-| Trained code, `half` | 21, 0 | 25, 0 | 15, 1 |
-| Model eye / transistor eye (mV) | 139.7 / 104.7 | 158.2 / 162.5 | 157.0 / 159.0 |
-| `model_eye_error_pct` | 33.5 | 2.7 | 1.3 |
-| Strobe from the transistor eye's centre (ps) | -109.5 | -18.5 | -22.9 |
-| cka rising on the DQ grid, model / lane (ps) | +48.2 / -18.4 | +42.9 / +33.1 | +26.5 / +22.5 |
-| cka falling on the DQ grid, model / lane (ps) | +28.2 / -33.6 | +34.8 / +28.8 | +24.3 / +29.1 |
+| Lane run | tt, earlier characterisation, main at 6e32733 | tt, present characterisation, main at a302b67 | tt, present characterisation, main at e9cc126 | ss, present characterisation, main at e9cc126 |
+|---|---|---|---|---|
+| Trained code, `half` | 21, 0 | 25, 0 | 15, 1 | 31, 0 |
+| Model eye / transistor eye (mV) | 139.7 / 104.7 | 158.2 / 162.5 | 157.0 / 159.0 | 155.0 / 163.9 |
+| `model_eye_error_pct` | 33.5 | 2.7 | 1.3 | 5.4 |
+| Strobe from the transistor eye's centre (ps) | -109.5 | -18.5 | -22.9 | -20.4 |
+| cka rising on the DQ grid, model / lane (ps) | +48.2 / -18.4 | +42.9 / +33.1 | +26.5 / +22.5 | +166.7 / +161.5 |
+| cka falling on the DQ grid, model / lane (ps) | +28.2 / -33.6 | +34.8 / +28.8 | +24.3 / +29.1 | +155.3 / +149.8 |
 
-With `half` set at 2 Gb/s the model's edges sit one UI off (see the polarity section), which the phase on the grid does not show. The ss and ff lanes were not run on this code.
+With `half` set at 2 Gb/s the model's edges sit one UI off (see the polarity section), which the phase on the grid does not show. The ff lane was not run on this code. The ss lane run printed `char_cpu_seconds` = 216, against 251 for the ss column above.
 
 Findings for the blocks, none of them a change made here:
 
