@@ -4,15 +4,17 @@ batwire/characterise.py simulates the blocks that the link model stands for at o
 
 ## Decks
 
-Every source sits at a bench input. Data and strobe drive the tx_driver inputs through 100 ohm with 40 ps edges, the channel takes the corner's `route_rscale` and `route_cscale`, and every pad carries its parked blocks (a powered-down rx_tia at the controller end, a tri-stated tx_driver at the base die).
+Every source sits at a bench input, and the victim and its strobe are launched as in the lane. The victim's words enter mux8, and DQS comes from mux2 with d0 low and d1 high, both clocked as in the lane (ck250, ck500, ck1g and ckq through 50 ohm, ckq a UI/2 after ck1g). The neighbours drive their tx_driver inputs through 100 ohm with 40 ps edges from 4.65 ns, where mux8 sends the victim's first bit. The channel takes the corner's `route_rscale` and `route_cscale`, and every pad carries its parked blocks (a powered-down rx_tia at the controller end, a tri-stated tx_driver at the base die).
 
 | Deck | Circuit | Stimulus | Gives |
 |---|---|---|---|
-| steps | victim and both neighbour tx_drivers, the DQ channel, rx_frontend at the victim (trims 16, `cal` low, SA clocks held low), rx_tia with 140 fF on each neighbour | one transient: victim rise and fall, then each neighbour's rise and fall with the victim low, 14 ns apart, then 48 bits of PRBS7 on the victim | levels, steps, crosstalk, `ref`, superposition check |
-| strobe | DQS tx_driver, its channel, rx_tia, rx_limiter with byte_load on its output, rx_dline with 120 fF on out and 60 fF on outb | DQS at 1 GHz with the codes 0, 4 ... 60, 63 stepped under it, then DQS at 500 MHz with `half` set and the codes 0, 16, 32, 48, 63 | delays in both modes |
-| sensitivity | the strobe deck | the same warm-up and code 0, then a ramp of 4 codes a ns up to code 63, in two runs: the receiver's strobe supply 25 mV up, and 10 K warmer | delay against supply and temperature |
+| steps | victim mux8 and tx_driver, both neighbour tx_drivers, the DQ channel, rx_frontend at the victim (trims 16, `cal` low, SA clocks held low), rx_tia with 140 fF on each neighbour | one transient: 14 ns low after mux8 has filled, victim rise and fall, then each neighbour's rise and fall with the victim low, 14 ns apart, then 48 bits of PRBS7 | levels, steps, crosstalk, `ref`, superposition check |
+| launch | mux8 sending 0101 and mux2, each into its tx_driver and channel | the lane's clocks for 2 Gb/s, then for 1 Gb/s | DQS edges against the DQ data centres in both modes |
+| loads | rx_div, rx_frontend (trims 16, `cal` low, pad on its parked driver) and rx_demux on cka and ckb as the lane connects them | cka and ckb at 1 GHz in antiphase, each through 50 ohm, rx_div released at 2 ns | charge per edge on cka and on ckb |
+| strobe | DQS mux2, tx_driver, channel, rx_tia, rx_limiter with byte_load on its output, rx_dline with the measured loads on out and outb | ckq at 1 GHz with the codes 0, 4 ... 60, 63 stepped, then at 500 MHz with `half` set and the codes 0, 16, 32, 48, 63, reached by ramps of 4 codes a ns | delays in both modes |
+| sensitivity | the strobe deck | the same warm-up and code 0, then a ramp of 4 codes a ns up to code 63, in two runs: the receiver's strobe supply and the byte load's supply 25 mV up, and 10 K warmer | delay against supply and temperature |
 | thresholds | ten rx_sa, one for each trim code (0, 8, 16, 24, 31) and each sign of the decision before, with 5 fF on q and qb | inp held at this corner's `ref` and inn moved, each through 1 kohm, clock at 1 GHz through 100 ohm | threshold against trim, decision time |
-| noise | the steps circuit with every source at DC, default solver | `.noise` from 1 MHz to 10 GHz with the victim driver low, then high | input noise at the SA |
+| noise | the steps circuit with the victim's mux8 replaced by a source at DC, default solver | `.noise` from 1 MHz to 10 GHz with the victim driver low, then high | input noise at the SA |
 
 The SA clocks in the steps deck are held low so that no kickback lands in the responses. The sampling instants belong to the model.
 
@@ -20,56 +22,76 @@ The SA clocks in the steps deck are held low so that no kickback lands in the re
 
 The differential v is v(ref_sense) − v(tia_sense) inside rx_frontend, positive for a one on the pad.
 
-- A step starts where its driver input crosses vdd/2. Steps and crosstalk are sampled every 5 ps for 12 ns from there, as the change from the mean of v over the 0.5 ns before the edge. The level before the victim's rise is `level_low` and the level before its fall is `level_high`, each after at least 14 ns of a steady input.
+- A step starts where its driver input crosses vdd/2, the mux8 output for the victim. Steps and crosstalk are sampled every 5 ps for 12 ns from there, as the change from the mean of v over the 0.5 ns before the edge. The level before the victim's rise is `level_low` and the level before its fall is `level_high`, each after at least 14 ns of a steady input. mux8 sends a pulse of 4 UI from its start-up state before the first word arrives, so the victim's grid is set by its first rising edge within a UI/2 of 4.65 ns plus 14 ns.
 - The superposition check sums the rising and falling steps of every transition of the PRBS segment on `level_low`, holding each step at its last sample, and compares the sum with the simulated v at the bit centres. The bit centre is one cursor after the bit's edge, where the cursor is the peak of an isolated one built from the two steps. `char_prbs_fit_mv` is the worst difference over the 48 bits. The eye at those centres is printed for the simulation and for the sum.
-- Strobe delays run from a DQS driver input edge to cka crossing vdd/2. The slot of each code lasts 5.5 ns (9 ns with `half`), and the last edge pair that enters after the code has settled and leaves before it changes gives the code's delay. The codes between the simulated ones are interpolated.
-- DQS and cka edges are paired by counting from a marker, one DQS pulse left out 6 ns into each mode's warm-up. The cka edges that answer it must leave the same gap. The warm-up is 20 ns in normal mode and 12 ns after the change to `half`. In the sensitivity runs each cka edge is paired instead with the DQS edge that gives the delay nearest the strobe deck's.
+- Strobe delays run from the DQS edge at the mux2 output to cka crossing vdd/2. The slot of each code lasts 7 ns (12 ns with `half`), and the last edge pair that enters after the code has settled and leaves before it changes gives the code's delay. The codes between the simulated ones are interpolated.
+- The model places DQS edges at the data centres of the DQ driver input. The launch deck measures the mean time of the rising and of the falling mux2 output edges after those centres, with the centres taken from the mux8 output edges over 8 ns of each mode. That offset of the DQS edge which causes a cka edge is added to its delay, so the tables keep the model's time origin. It is below 3 ps at tt and ss.
+- The loads on cka and ckb are capacitors that take the same charge per edge as rx_frontend, rx_div and rx_demux in the loads deck, over both edge directions after the divider runs. The blocks themselves on cka and ckb made the strobe deck about three times slower in a run without signoff's start-up file, so the charge-equivalent capacitor is used. Its error against the blocks was not measured, beyond the lane comparison below.
+- DQS and cka edges are paired by counting from a marker, one DQS pulse left out 6 ns into each mode's warm-up. d1 of mux2 is pulled low across one rising edge of ckq while its latch is opaque, so mux2 leaves the pulse out without a glitch. The cka edges that answer it must leave the same gap. The warm-up is 20 ns in normal mode and 12 ns after the change to `half`. In the sensitivity runs each cka edge is paired instead with the DQS edge that gives the delay nearest the strobe deck's.
 - The strobe path inverts (see below), so cka rises after a falling DQS edge. The key `delay_rise_normal` is the time from a rising DQS edge to the rising cka edge of the same pulse, that is the delay from the falling DQS edge plus half the strobe period (500 ps in normal mode, 1 ns in half mode).
-- Each threshold is found by bisection over ±200 mV in 12 steps (0.1 mV) on the second decision of a 2 ns transient. One SA follows a decision 200 mV low and its twin a decision 200 mV high, and the two thresholds are averaged. Their difference is printed as `char_hysteresis_mv`. The codes between are interpolated. Both SAs are one subcircuit with equal loads here and no corner run draws mismatch, so `threshold_a` and `threshold_b` are the same list.
+- Each threshold is found by bisection over ±500 mV in 14 steps (0.06 mV) on the second decision of a 2 ns transient. One SA follows a decision 500 mV low and its twin a decision 500 mV high, and the two thresholds are averaged. Their difference is printed as `char_hysteresis_mv`. The codes between are interpolated. Both SAs are one subcircuit with equal loads here and no corner run draws mismatch, so `threshold_a` and `threshold_b` are the same list.
 - The decision time is taken at trim 16, from the clock crossing vdd/2 to q crossing vdd/2, with the input 1 mV beyond the threshold after a decision 20 mV the other way. The worse of the two directions is kept. `sa_min_input` is the 1 mV resolution budget.
 - `noise_rms` is the output noise density at the SA input integrated by the trapezoid rule from 1 MHz to 10 GHz, the larger of the driver low and high. ngspice's own integral agrees within 0.2 %.
-- The sensitivities are the changes of the mean of the rising and falling delays from the strobe deck's, divided by the step. A nominal run of the sensitivity deck at tt, made once outside the bench, gave the strobe deck's delays at codes 0 and 63 within 0.02 ps, so the bench runs no nominal of its own. The supply step is on the receiver's strobe supply only (rx_tia, rx_limiter, byte load, rx_dline), while the DQS driver stays at the corner's supply.
+- The sensitivities are the changes of the mean of the rising and falling delays from the strobe deck's, divided by the step. A nominal run of the earlier sensitivity deck at tt, made once outside the bench, gave that strobe deck's delays at codes 0 and 63 within 0.02 ps, so the bench runs no nominal of its own. This was not repeated for the present decks, which are built by the same code as each other. The supply step is on the receiver's strobe supply (rx_tia, rx_limiter, rx_dline, rx_div) and on the byte load, while mux2 and the DQS driver stay at the corner's supply.
 
 ## Results
 
-Schematic, from `signoff sim signoff/batwire.toml model --corner NAME` at each corner.
+Schematic, on the blocks of main at e9cc126. The tt column is from `signoff sim signoff/batwire.toml lane --corner tt_25C_1v80`, whose corner file is batwire/data/tt_25C_1v80.json. The ss column is from the same code, header and netlist run outside the bench with signoff's start-up file, through `batwire.characterise.main`. No ff run was made on these blocks.
 
-| Figure | tt, 1.80 V, 25 C | ss, 1.71 V, 105 C | ff, 1.89 V, -10 C |
-|---|---|---|---|
-| `level_low` / `level_high` (mV) | -73.0 / 86.2 | -191.4 / 149.4 | -52.7 / 63.1 |
-| `ref` (V) | 0.876 | 0.927 | 0.868 |
-| Crosstalk peak, neighbour rise / fall (mV) | 8.7 / -8.3 | 24.6 / -25.2 | 7.9 / -8.1 |
-| Superposition, worst error at the bit centres (mV) | 9.4 | 78.7 | 0.6 |
-| Eye at the bit centres, simulated / superposed (mV) | 157.4 / 157.1 | 319.3 / 337.0 | 115.9 / 115.9 |
-| Same-direction delay, code 0 / 63 (ps) | 2614 / 3591 | 3257 / 4669 | 2171 / 2869 |
-| Rising less falling delay, worst code (ps) | 73 | 324 | 75 |
-| Largest step, normal mode (ps) | 17.7 | 26.4 | 13.4 |
-| Same-direction delay with `half`, code 0 / 63 (ps) | 3096 / 5589 | codes 48 and 63 pass no strobe | 2659 / 4554 |
-| Threshold at trim 0 / 16 / 31 (mV) | -112.4 / -0.1 / 120.0 | -89.5 / 0.1 / 94.7 | -142.4 / -0.6 / 150.4 |
-| Decision time at 1 mV (ps) | 327 | 414 | 296 |
-| Threshold after a high decision less after a low one, worst code (mV) | -0.1 | -3.9 | -1.6 |
-| `noise_rms` (uV) | 506 | 979 | 445 |
-| Supply sensitivity, code 0 / 63 (ps per 10 mV) | -18.4 / -33.0 | -23.2 / -27.3 | -10.4 / -20.9 |
-| Temperature sensitivity, code 0 / 63 (ps per 10 K) | -0.7 / 4.3 | -0.4 / -1.8 | 5.5 / 9.0 |
-| CPU (s) | 185 | 159 | 190 |
+| Figure | tt, 1.80 V, 25 C | ss, 1.71 V, 105 C |
+|---|---|---|
+| `level_low` / `level_high` (mV) | -74.7 / 98.9 | -79.6 / 100.8 |
+| cka / ckb load (fF) | 55.4 / 50.9 | 55.3 / 50.8 |
+| DQS launch after the data centres, rising / falling (ps) | -0.6 / 0.6 | 2.6 / -2.5 |
+| Same-direction delay, code 0 / 63 (ps) | 2650 / 3474 | 3353 / 4591 |
+| Rising less falling delay, worst code (ps) | 5.4 | 13.8 |
+| Largest step, normal mode (ps) | 14.5 | 21.3 |
+| Same-direction delay with `half`, code 0 / 63 (ps) | 3133 / 6271 | 3825 / 8629 |
+| Threshold at trim 0 / 16 / 31 (mV) | -348.0 / -0.5 / 168.5 | -303.7 / -1.1 / 153.8 |
+| Decision time at 1 mV (ps) | 270 | 363 |
+| `noise_rms` (uV) | 533 | 621 |
+| Supply sensitivity, code 0 / 63 (ps per 10 mV) | -18.6 / -28.9 | -27.0 / -43.7 |
+| Temperature sensitivity, code 0 / 63 (ps per 10 K) | 5.0 / 9.1 | 0.5 / 4.7 |
+| `char_cpu_seconds` | 291 | 251 |
 
-The ss run fails, because the 500 MHz DQS of the half mode does not pass rx_dline with `half` set at codes 48 and 63 (code 32 passes). It writes no corner file and exits non-zero, after it has printed every other figure. The ss figures above are from that run, and the ss crosstalk, step and half-mode codes were read from its waveforms. The tt file from the same code is batwire/data/tt_25C_1v80.json (126 kB).
+The CPU time is that of the characterisation's ngspice runs, with the machine shared by several benches. Both runs exceed the 180 s that the characterisation may take at ss. The steps (54 to 60 s), the strobe deck (87 to 116 s) and the threshold search (47 to 57 s) take most of it. The earlier decks took 159 s at ss. The steps now run mux8's clocks for 130 ns, the strobe slots are 7 ns and 12 ns long so that the slowest delays fit, and the threshold search spans ±500 mV for the new rx_sa.
 
-The CPU time is that of ngspice at each run, with the machine's load average between 8 and 13 on 8 cores. The first version of the decks took 143 CPU s at tt with a lighter load, so the budget of 180 s at ss holds only with little margin. The strobe transient (175 ns) and the threshold search (10 SAs over 12 transients) take two thirds of it.
+The lane bench compares the model with the transistor lane at the codes that the logic trains on the model. The lane's cka edges are read from its waveforms on the grid of the DQ driver-input edges, and the model's from its delay tables at the trained code.
+
+| Lane run | tt, earlier characterisation, main at 6e32733 | tt, present characterisation, main at a302b67 | tt, present characterisation, main at e9cc126 | ss, present characterisation, main at e9cc126 |
+|---|---|---|---|---|
+| Trained code, `half` | 21, 0 | 25, 0 | 15, 1 | 31, 0 |
+| Model eye / transistor eye (mV) | 139.7 / 104.7 | 158.2 / 162.5 | 157.0 / 159.0 | 155.0 / 163.9 |
+| `model_eye_error_pct` | 33.5 | 2.7 | 1.3 | 5.4 |
+| Strobe from the transistor eye's centre (ps) | -109.5 | -18.5 | -22.9 | -20.4 |
+| cka rising on the DQ grid, model / lane (ps) | +48.2 / -18.4 | +42.9 / +33.1 | +26.5 / +22.5 | +166.7 / +161.5 |
+| cka falling on the DQ grid, model / lane (ps) | +28.2 / -33.6 | +34.8 / +28.8 | +24.3 / +29.1 | +155.3 / +149.8 |
+
+With `half` set at 2 Gb/s the model's edges sit one UI off (see the polarity section), which the phase on the grid does not show. The ff lane was not run on this code. The ss lane run printed `char_cpu_seconds` = 216, against 251 for the ss column above.
 
 Findings for the blocks, none of them a change made here:
 
-- At ss the strobe path answers a 500 ps DQS pulse with a cka pulse about 180 ps wide at code 63 (rise and fall delays 324 ps apart), and code 63 passes no strobe at all for the first 15 ns after a cold start.
-- The superposition of the two steps misses the simulated v by up to 79 mV at ss. After short runs the simulated v lies above the sum for ones and zeros alike, so the sum misplaces both rails, while its eye height stays within 6 % of the simulated one at every corner. The cause was not looked into. Steps taken from the long-run levels do not add up over the large swing of ss.
-- At ss a decision 200 mV high lowers the next threshold by up to 3.9 mV at trim 0 (1.8 mV at trim 16) against a decision 200 mV low. At tt this memory is 0.1 mV.
-- The supply sensitivity of the strobe path is 1.7 to 5.5 times the 6 ps per 10 mV that the architecture estimates for an inverter chain. The step moves rx_tia and rx_limiter as well as rx_dline.
-- The range with `half` at ff is 1895 ps from the driver input, against the 2000 ps that the project row asks of rx_dline alone.
+- At ss a decision 500 mV high moves the next rx_sa threshold by up to 28 mV against a decision 500 mV low, where the earlier rx_sa showed 3.9 mV.
+- The supply sensitivity of the strobe path is 3 to 7 times the 6 ps per 10 mV that the architecture estimates for an inverter chain. The step moves rx_tia, rx_limiter and rx_div as well as rx_dline.
+- At tt the logic trains the 2 Gb/s lane with `half` set on the present rx_dline.
 
 ## Strobe path polarity
 
 The strobe path from the DQS driver input to cka inverts. The marker's long low phase at the DQS input comes out of rx_dline as a long high phase at every corner run. The inversion is that of rx_tia. rx_dline keeps the polarity by design, so rx_limiter keeps it too. The boundary between the link model and the logic assumes that cka rises after a rising DQS edge. Because the corner data gives same-direction delays, the model's cka edges land at the right times at the rate at which each mode was characterised. With `half` set at 2 Gb/s (the rescan), the model's edges are off by one UI, which moves bits between SA a and SA b but not the sampling phase.
 
 ## Failures met
+
+### Model strobe late against the lane
+
+- Case: the lane bench at tt on the blocks of main at 6e32733 gave an eye of 104.7 mV at the trained strobe (code 21) against the model's 139.7 mV (`model_eye_error_pct` 33.5), with the strobe 109.5 ps before the transistor eye's centre. On the grid of the DQ driver-input edges the lane's cka rose at -18.4 ps and fell at -33.6 ps, where the model's delay tables put them at +48.2 ps and +28.2 ps.
+- Cause: the strobe deck launched DQS from a source through 100 ohm and loaded cka and ckb with 120 fF and 60 fF. The lane launches DQS from mux2 and loads cka and ckb with rx_frontend, rx_div and rx_demux, which take the charge of 55.4 fF and 50.9 fF at tt. With the blocks of main at a302b67 and code 21, the earlier deck put cka at +22.6 ps and +10.2 ps on the grid, the present deck at -14.3 ps and -23.1 ps, and the lane at -27.3 ps and -31.3 ps. How the 37 ps split between the launch and the load was not measured through signoff's start-up file (see below). The data launch is not a cause: mux8 in place of the source moved the mean half-swing crossing of the steps by 5 ps at tt (279.9 ps and 285.0 ps).
+- Fix: the steps deck sends the victim through mux8, the strobe deck launches DQS from mux2, the launch deck measures the DQS edges against the DQ data centres and adds that offset to the delays, and cka and ckb carry the charge-equivalent loads measured at the corner. No figure is taken from the lane. The comparison after the fix is in the results.
+
+### Scratch runs without the start-up file
+
+- Case: the decks run outside the bench with the corner's header and netlist gave steps 55 ps slower than the same decks run by the bench, and a BSIM fatal error at ff for an nfet of rx_frontend with `nf=2`.
+- Cause: signoff runs ngspice with a start-up file that sets `ngbehavior=hsa`, which changes how multi-finger devices are binned and scaled. The runs outside the bench had none.
+- Fix: a run outside the bench sets `SPICE_USERINIT_DIR` to a copy of that file. The figures of the earlier such runs were dropped, including a split of the strobe error between launch and load.
 
 ### Strobe delays a whole period off
 
@@ -81,7 +103,7 @@ The strobe path from the DQS driver input to cka inverts. The marker's long low 
 
 - Case: the sensitivity deck first stepped one line from code 0 to code 63 and placed a marker after the jump. At ss the code 63 delays drifted by up to 10 ps/ns and the temperature sensitivity at code 63 read 55 ps per 10 K.
 - Cause: the jump swallows the pulses in flight, and the limiter was not settled 16 ns later.
-- Fix: the code ramps by 4 codes a ns from 0 to 63 within each run, as it steps in the strobe deck.
+- Fix: the code ramps by 4 codes a ns from 0 to 63 within each run, as it steps in the strobe deck. The half-mode codes of the strobe deck, 16 apart, are reached by the same ramp.
 
 ### Second delay line on the limiter
 
