@@ -25,19 +25,19 @@ First review
    * - Offset calibration had no strobe, so every SA timed out and reported failure, and a row asking for one reported failure passed.
      - Blocks training from reset
      - cal shorts the SA inputs while DQS keeps toggling, dividers and FIFOs are released once the strobe runs, and a missing strobe has its own fail code.
-     - Not yet covered (the logic bench).
+     - Logic bench case 2 (an offset beyond the trim range on exactly one of the 32 sense amplifiers, which alone is reported while the other 31 calibrate) and case 3 (no strobe, its own fail code).
    * - Timing centring ran at the calibration threshold, which sees about 5 % of the eye width at ss.
      - Blocks training at ss
      - Coarse timing scan, vertical centring at its best code, then the fine scan.
-     - Not yet covered (the model's training trace, the logic bench).
+     - Logic bench case 4 (the eye's centre offset by half its height) and the training trace in doc/training_trace.png, and training_us at every corner of the model bench.
    * - A checker aligned once cannot score a scan across a UI, and a one-UI range splits the eye at ff.
      - Blocks training at some corners
      - Self-synchronous PRBS7 check, 4 word clocks discarded after each change, the centre of the widest bounded window, and a rescan with `half` set.
-     - The dline bench prints the range with `half` (row delay_range_half_fast). The logic bench case that sweeps the strobe delay is not yet covered.
+     - The dline bench prints the range with `half` (row delay_range_half_fast), and logic bench case 1 trains both rates at eight strobe insertion delays over one UI.
    * - A double-tail SA returns to zero before the demultiplexer samples it, so SA b's bits are captured as 0.
      - Blocks PRBS at every corner
      - An SR latch in rx_sa holds q for a whole strobe period, and rx_demux retimes qa on cka before the 1:4 latches.
-     - The lane's PRBS rows. The SA decision time at 1 mV in the satrim bench is not yet covered.
+     - The lane's PRBS rows, and the sa bench's decision time for 1 mV (rows sa_decision_time and sa_decision_time_ss_cold).
    * - Idle entry lost the last word, and a tri-stated DQS chattered at the trip point.
      - Blocks the function
      - At least 16 UI of strobe after the last data, DQ and DQS driven low through idle, and the first strobe edge after settling releases the dividers.
@@ -49,7 +49,7 @@ First review
    * - Training and wake counts left out about 3.5 word clocks of pipeline after every change.
      - Loses margin
      - 4 word clocks discarded per change, coarse-to-fine scans, and wake started by the RX with the preamble a fixed 4 word clocks after the sideband message.
-     - Not yet covered (the model's training, wake and switch rows).
+     - training_us at every corner of the model bench. The wake and switch rows are not yet covered, because idle, wake and the rate switch are not built.
    * - The energy budget left out the couplings' load on each TIA and the strobe driver's double rate.
      - Within the limit
      - A budget of 6 pJ/bit, with each part measured from its own supply.
@@ -73,7 +73,7 @@ Second review
    * - Nothing aligns received words. With `half` set two DQ bits can train one UI apart, and each divider starts in its own phase, so words come out rotated while the self-synchronous check reports zero errors.
      - Corrupts written data
      - Training and every preamble end with a framing word, and each bit sets its bit slip and FIFO read offset from it. The transistor lane already frames its compared bits on a preamble of eight zeros and eight ones.
-     - Not yet covered (the logic bench comparing whole words over 16 bits).
+     - Logic bench case 1 compares whole words of all 16 bits with those sent, after framing, at both rates. Framing at the end of every preamble comes with wake and is not yet covered.
    * - While DQS is parked the limiter's slicing level follows its input, so mismatch decides its output and a false edge can release the dividers.
      - Blocks wake
      - While DQS is parked the slicing level is held at a midpoint from a copy of rx_ref, and released to the low-pass after several strobe cycles.
@@ -81,11 +81,11 @@ Second review
    * - The coarse scan can step over a closed band of 150 ps at 1 Gb/s, and fine timing then stores the band as the centre.
      - Corrupts training at ss
      - Fine timing tests every code inside the candidate window and splits the window at any error.
-     - Not yet covered (the logic bench).
+     - Logic bench case 6 (two eyes split by a 150 ps closed band).
    * - The self-synchronous PRBS check counts an all-zero stream as error-free, so a stuck driver or a threshold beyond every level passes.
      - Corrupts training and the wake row
      - Seven consecutive zeros count as an error, and wake and rate switch compare words with those sent.
-     - Not yet covered (the logic bench). The lane compares against the bits sent, so it is not affected.
+     - Logic bench case 7 (a bit stuck low and one stuck high, errors counted). The lane compares against the bits sent, so it is not affected.
    * - A 1.8 ns range with `half` cannot always show a window bounded by errors at 1 Gb/s at ff.
      - Blocks training at ff
      - The delay line reaches at least 2.0 ns at the fast corner with `half` set.
