@@ -163,7 +163,7 @@ Changes since the review after the first lane
    * - The logic discards 8 word clocks after every change of code, half or trim, where the plan counted 4.
      - Costs training time
      - Counted by the model's timing rules, the latency to the first word of new-code decisions is up to 6.5 word clocks at 2 Gb/s and 6.7 at 1 Gb/s (the strobe path's own delay, the word in assembly, the capture and the Gray FIFO), and a shorter discard leaves old decisions inside the 7-bit span of the self-synchronous check.
-     - training_us at every corner, and the logic bench. The change has not had an independent review.
+     - training_us at every corner, and the logic bench. The change was reviewed afterwards, below.
 
 Review of the AC-coupled limiter and the discard
 ------------------------------------------------
@@ -200,3 +200,41 @@ The AC-coupled limiter of the lane's third pass and the discard of 8 word clocks
      - Logic bench case 9 (the fast corner's smallest step over the whole range).
 
 Found sound: a unique operating point of the slicer at all five corners, the coupling capacitor's charge through a parked-low DQS (cka within 5 ps of its final duty by cycle 21 at ss and 1 GHz, inside the 32 cycles of the preamble), the high-pass corner against the 500 MHz strobe, the slicer's noise (under 0.1 ps), and training with 8 discarded (17.5 us for both rates with a rescan, 22 us if every 1 Gb/s fine scan spans 70 codes). The reviewer also found that the slicer's trip follows the supply at 0.4 mV/mV, which adds about 1.7 ps for each 10 mV of supply noise to the strobe path's sensitivity.
+
+Changes since the review of the limiter and the discard
+-------------------------------------------------------
+
+The changes below were made while the logic, the model and the crossed corners were built. None has had an independent review yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 34 28
+
+   * - Change
+     - Severity
+     - Reason
+     - Covered by
+   * - Fine timing scans four codes beyond each end of the candidate window, not three, and counts the coarse codes that erred as errors. With `half` set the coarse scan takes every second code. A bit with no error-free coarse code repeats the coarse scan with its trims 8 codes up and then down, and the start check of vertical centring is tried three times.
+     - Changes the training sequence
+     - With the model's strobe jitter (about 26 ps rms against 15 ps steps) an edge code erred in one measurement and passed in the next, so windows bounded by coarse errors counted as open, and with `half` a coarse run of 4-code steps bridged two eyes.
+     - The logic bench (every case) and training_us at every corner.
+   * - The FIFO read offset is a delay of 0 to 3 words after the Gray FIFO, not a move of its read pointer.
+     - Changes the word path
+     - A 4-word FIFO read at an arbitrary clock phase has only two safe read distances.
+     - Logic bench cases 1 and 8 (words of all 16 bits at eight insertion delays and four rclk phases).
+   * - rx_tia pulls up mainly through a pfet_01v8_lvt and feeds back through diffusion resistors behind an nfet_01v8_lvt switch, and rx_ref copies it. It draws 1.67 mA at tt and 2.66 mA at ff, against about 1 mA before.
+     - Changes the operating point
+     - At ss and -10 C the earlier stage idled at 0.41 mA with a 156 ohm input, and the pair's eye fell to 18.9 mV with an isolated zero on the wrong side of ref.
+     - The crossed-corner table (pair_prbs at every crossing), the lane at every corner, and energy_per_bit at tt.
+   * - rx_sa has an NMOS-input preamp with split clocked tails.
+     - Changes a block
+     - The PMOS pair lost its overdrive at the real common mode at ss and cold (finding 17).
+     - The sa bench's rows at every corner and at ss and -10 C, and the lane.
+   * - mux2 cross-couples its two clock phases.
+     - Changes a block
+     - At ss and -10 C its clock phases drifted 11 ps apart, and bits sent in the low half came out up to 15.7 ps short.
+     - The mux8 bench's rows at every corner and at ss and -10 C.
+   * - rx_dline switches a separate half bank on every node through its own gate, selected by the code bit and `half`.
+     - Changes a block
+     - The half units behind the normal gates were hidden at ff and lost codes at ss.
+     - The dline bench's rows at every corner.
