@@ -82,7 +82,6 @@ module bw_train #(
   localparam logic [3:0] FAIL_OFFSET   = 4'd1;
   localparam logic [3:0] FAIL_STROBE   = 4'd2;
   localparam logic [3:0] FAIL_WINDOW   = 4'd3;
-  localparam logic [3:0] FAIL_VERTICAL = 4'd4;
   localparam logic [3:0] FAIL_FRAME    = 4'd5;
   localparam logic [3:0] FAIL_TIMEOUT  = 4'd6;
 
@@ -350,7 +349,6 @@ module bw_train #(
   logic [3:0]  first_unframed;
   logic [3:0]  first_open;
   logic [4:0]  first_cal;
-  logic [4:0]  first_vertical;
 
   function automatic logic [4:0] first_pair(input logic [15:0] side_a, input logic [15:0] side_b);
     first_pair = 5'd0;
@@ -365,7 +363,6 @@ module bw_train #(
   assign first_unframed  = first_set(~frame_found);
   assign first_open      = first_set(open_bits);
   assign first_cal       = first_pair(cal_fail_a, cal_fail_b);
-  assign first_vertical  = first_pair(start_erring_a, start_erring_b);
 
   // FRAMING OFFSETS
   // Each bit's raw offset puts pattern word 0 on word phase 0. One rotation,
@@ -696,17 +693,15 @@ module bw_train #(
                   index       <= index + 7'd1;
                   measure     <= M_DISCARD;
                   counter     <= 5'(DISCARD);
-                end else if ((|start_erring_a || |start_erring_b) && half_pass) begin
-                  state     <= ST_FAIL;
-                  failed    <= 1'b1;
-                  fail_code <= FAIL_VERTICAL;
-                  fail_bit  <= first_vertical[3:0];
-                  fail_side <= first_vertical[4];
                 end else begin
                   // A candidate whose centre errs in every try lies at an
-                  // edge, not in an eye, so its bit goes to the rescan.
-                  needs_rescan <= needs_rescan | dropped;
-                  active       <= active & ~dropped;
+                  // edge, not in an eye, so its bit goes to the rescan. In a
+                  // half-mode pass no rescan follows, and a coarse run of
+                  // 2-code steps can bridge a closed band, so the bit keeps its
+                  // calibrated trims (every trial errs) and the fine scan, which
+                  // splits the run at its errors, finds the eye.
+                  needs_rescan <= needs_rescan | (half_pass ? '0 : dropped);
+                  active       <= active & ~(half_pass ? '0 : dropped);
                   vertical <= V_UP;
                   index    <= 7'd0;
                   measure  <= M_DISCARD;

@@ -99,7 +99,7 @@ Two kinds of change discard 16 word clocks instead of 8:
 
 A trim's sense is kept in the parameter TRIM_RAISES_THRESHOLD of bw_train: a higher code makes a 1 rarer at zero input. A calibration step keeps its trial bit when the majority of the decisions that arrived is 1. After the fifth step the final code is measured once more, and an SA fails if it sits at code 31 and still decides 1 by majority, or at code 0 and still decides 0.
 
-The coarse candidate of a bit is its longest run of error-free coarse codes with an erroring code on each side, the smallest code among equals. Vertical centring starts from the calibrated trim at the centre of that run. A starting trim that errs fails. Each limit is then found by successive approximation with steps of 16 down to 1 from the start, and a trial past the range end is clipped to it. A limit found at code 0 or 31 is flagged as clipped. Fine timing scans every code of the run and four beyond each end, and takes the centre of the widest error-free window that errors bound on both sides, the smallest code among equals. We scan four codes beyond each end rather than three, so that the erroring coarse code is scanned again. With three, an eye edge inside those three codes leaves the window open on that side, and the bit goes to a rescan that it does not need.
+The coarse candidate of a bit is its longest run of error-free coarse codes with an erroring code on each side, the smallest code among equals. Vertical centring starts from the calibrated trim at the centre of that run, checked up to three times. At 2 Gb/s a bit whose start errs in every try goes to the rescan. In a half-mode pass no rescan follows, so the bit keeps its calibrated trims (every trial errs, and both limits stay at the start) and the fine scan, which splits the run at its errors, finds the eye. Each limit is then found by successive approximation with steps of 16 down to 1 from the start, and a trial past the range end is clipped to it. A limit found at code 0 or 31 is flagged as clipped. Fine timing scans every code of the run and four beyond each end, and takes the centre of the widest error-free window that errors bound on both sides, the smallest code among equals. We scan four codes beyond each end rather than three, so that the erroring coarse code is scanned again. With three, an eye edge inside those three codes leaves the window open on that side, and the bit goes to a rescan that it does not need.
 
 At 2 Gb/s a bit with no coarse candidate or no fine window is scanned again with `half` set, which is then stored. At 1 Gb/s `half` is set from the start and there is no rescan.
 
@@ -118,7 +118,7 @@ A failure stops the training with the step field at the failing step. The failin
 | 1 | offset beyond the trim range, with bit and side |
 | 2 | no strobe: a FIFO has no word by the start time-out, or a bit delivers none in a measurement |
 | 3 | no bounded window even after the rescan (at 1 Gb/s, after the one pass) |
-| 4 | the starting trim errs in vertical centring, with bit and side |
+| 4 | not raised (a starting trim that errs sends its bit to the rescan, or in a half-mode pass keeps the calibrated trims) |
 | 5 | framing pattern not found |
 | 6 | time-out of the step in the step field |
 
@@ -169,3 +169,9 @@ This is far above the few thousand cells that the RX logic was meant to stay wit
 
 - **Calibration tested the wrong trim bit.** The first sequencer started its successive approximation with the step index at 4 and wrote the decision into bit index - 1, so the MSB's decision went into bit 3 and the trims ended at 16 or 24. The word-level test showed every bit erring at every coarse code. The index now starts at 5 and names the bit under test plus one.
 - **An unknown register address did not reach the reset count.** Icarus takes the else branch of an `if` on an unknown condition, so the read mux returned zero for an unknown `reg_addr`. The reset test's own check now leaves `rx_word` or `user_data` unknown instead.
+
+## Start check in a half-mode pass
+
+- Case: the first whole CI run on the corner-characterised model stopped 2 Gb/s training at ff with fail code 4 on bit 14 (side b), in the rescan with `half` set, and 1 Gb/s training at ss with fail code 4 on bit 0. The ff lane then had no codes to run on.
+- Cause: with `half` set the coarse scan steps two codes (about 90 to 200 ps at ss), and a coarse run can still bridge a closed band, so the run's centre sits in the band and every try of the start check errs. A half-mode pass has no further rescan, and the sequencer failed the training there.
+- Fix: in a half-mode pass the bit keeps its calibrated trims and goes on to the fine scan, which splits the run at its errors. At 2 Gb/s a normal pass still sends such a bit to the rescan.
