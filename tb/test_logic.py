@@ -17,7 +17,7 @@ CHECK_WORDS = 400           # rclk cycles of PRBS counted with CTRL.check
 COMPARE_WORDS = 48          # rclk cycles of user data compared after framing
 BAD_BIT = 9                 # the SA with an offset beyond the trim range
 BAD_SIDE = 1
-BAD_OFFSET = 0.3
+BAD_MARGIN = 0.1            # how far the planted offset lies beyond the corner's trim reach
 STUCK = {3: 0, 12: 1}
 BAND = 150e-12
 SMALL_STEP = 6.4e-12
@@ -135,9 +135,12 @@ async def offset_beyond_trim(dut):
     corner, _ = environment()
     record = Record("offset beyond trim range on one SA")
 
+    # Past the lowest threshold that the trim reaches, so that no code cancels it.
+    reach = float(-np.min(corner.threshold_b if BAD_SIDE else corner.threshold_a))
+
     def plant(offsets_a, offsets_b):
         offsets = [offsets_a.copy(), offsets_b.copy()]
-        offsets[BAD_SIDE][BAD_BIT] = BAD_OFFSET
+        offsets[BAD_SIDE][BAD_BIT] = reach + BAD_MARGIN
         return offsets
     bench, _, offsets_a, offsets_b = await bring_up(dut, corner, offsets=plant)
 

@@ -37,7 +37,7 @@ Every link in the benches carries the corner's input noise (`noise_rms`) and the
 | Case | Run | Checks |
 |---|---|---|
 | 1 | `delay_0` to `delay_7`: extra strobe delay of 0 to 7 times 62.5 ps on every cka edge | both rates done from reset, and at each rate 48 `rclk` words of user data whole and aligned on all 16 bits at one common lag |
-| 2 | `offset_beyond_trim`: SA b of bit 9 at +300 mV | fail code 1 with bit 9 and side 1, and the other 31 SAs within two trim steps of cancelling their offsets |
+| 2 | `offset_beyond_trim`: SA b of bit 9 at 100 mV past the lowest threshold that its trim reaches | fail code 1 with bit 9 and side 1, and the other 31 SAs within two trim steps of cancelling their offsets |
 | 3 | `no_strobe`: no cka edge ever moves | fail code 2, and no hang within 60 us |
 | 4 | `eye_centre_offset`: the data at the SA input shifted by half the tallest eye's height | 2 Gb/s done, and every SA slicing within a quarter of the eye height of the shifted centre |
 | 5 | `tall_eye`: responses scaled to a 200 mV eye, thresholds to a +-90 mV reach | 2 Gb/s done, clipped flag in STATUS and in CODES |
@@ -114,3 +114,9 @@ Those runs also showed 2 Gb/s trainings that ended with done while bits 0, 1, 4 
 - Case: one-bit signals (`cal`, `fe_en`, `div_rst`) failed to convert. Cause: cocotb 2 returns a `Logic`, not a `LogicArray`, for one bit. Fix: every value is read through its text.
 - Case: the eye-centre case, written with the shift on both SA offsets, failed calibration with fail code 1 on the synthetic corner. Cause: calibration measures the SA offset at `ref`, so the shift either leaves the trim range or is calibrated out before the vertical step. Fix: the shift is applied to the data.
 - Case: training time counted the register reads between the rates. Fix: the model bench reads CODES after both rates.
+
+## Planted offset inside the new trim reach
+
+- Case: the first whole CI run after the NMOS-input rx_sa missed offset_beyond_trim: training ended done, and `cal_failures_reported` was 0, so the calibration-failure row and the planted calibration slip both failed.
+- Cause: the case planted a fixed +300 mV on SA b of bit 9, and the new sense amplifier reaches -348 mV at trim code 0 at tt, so calibration cancelled the offset as it should.
+- Fix: the case plants 100 mV past the lowest threshold that the corner's trim reaches.
