@@ -2,7 +2,7 @@
 
 batwire is the write-direction data slice of a DRAM interface whose DRAM stack sits beside the controller on a silicon interposer. It carries 16 DQ bits and two forwarded strobes (DQS, one per byte) at 2 Gb/s DDR, in SKY130 at 1.8 V ±5 % over −10 to 105 °C. Every DQ bit and strobe is driven capacitive-resistively: an inverter chain feeds the route through a MIM capacitor (`cap_mim_m3_1`) in parallel with an `nfet_01v8_lvt` series resistor. The resistor carries the DC level, so runs of any length pass, and the capacitor boosts the edges. At the far end a self-biased inverter with NMOS feedback holds the line near its trip point as a transimpedance stage, which gives a low swing from one supply.
 
-This release holds one lane in transistors at schematic level: a DQ bit with both neighbours and its strobe, through pads and the channel, error-free at the three locked corners.
+The slice trains itself. Synthesisable SystemVerilog logic calibrates the 32 sense-amplifier offsets, centres each bit's strobe in time and its threshold in voltage, frames the 16 bits into aligned words, and stores one code set per rate. A bit-by-bit link model, characterised from block simulations at each corner, stands for the analog path and drives the logic through cocotb on Icarus, and the transistor lane then runs on the codes that the logic found for bit 0. In this release every block is a schematic (no block is drawn yet), and the lane is error-free at the three locked corners on those codes.
 
 ## Block diagram
 
@@ -17,55 +17,71 @@ This release holds one lane in transistors at schematic level: a DQ bit with bot
            ▲ ckq                                                                           code, half
 ```
 
+The logic sits on both dies. On the controller die, bw_tx splits each 16-bit user word into two 8-bit words for mux8 and sends PRBS7, a framing pattern or zeros when the base die asks over the sideband. On the base die, bw_rx takes each bit's 8-bit word on its own divided strobe through a 4-word Gray FIFO into `rclk`, checks it with a self-synchronous PRBS7 check, and runs the training sequence: offset calibration, coarse timing, vertical centring, fine timing, a rescan with `half` set where no bounded window exists, framing and the store. The registers, the ports and the sequence are in doc/notes/logic.md, and the boundary between the logic and the analog path in doc/notes/boundary.md.
+
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with junction areas and estimated wire loads, at the locked corners. The lane figures are from `signoff sim signoff/batwire.toml lane --corner CORNER` and the delay-line figures from the `dline` bench, both run on 2026-12-20 at the commit that added the AC-coupled strobe limiter, and again by CI. A short run proves no low error rate: each lane corner compares 136 bits of PRBS7, and ngspice's devices make no noise in transient.
+Every figure below comes from the CI run of commit e39369b on 2026-12-20 (`signoff run signoff/batwire.toml`, SIGNOFF OPEN). No block is drawn yet, so the transistor figures are from the schematic, with junction areas and estimated wire loads. Figures marked model come from the link model with the blocks characterised at that corner, and the logic figures from the RTL on that model in Icarus. A short run proves no low error rate: each lane corner compares 136 bits of PRBS7, and ngspice's devices make no noise in transient.
 
-| Figure | tt_25C_1v80 | ss_105C_1v71 | ff_m10C_1v89 | Limit |
-|---|---|---|---|---|
-| PRBS7 bit errors, 136 bits compared, both neighbours switching | 0 | 0 | 0 | 0 |
-| Eye height at the SA input at the trained strobe (mV) | 137.9 | 196.5 | 110.6 | at least 80 at ss |
-| Eye centre from ref, which the trim code takes out (mV) | 12.4 | 18.7 | 3.5 | |
-| Delay code and trim code found by the lane | 35, 18 | 30, 16 | 28, 18 | |
-| Strobe duty-cycle error at cka (ps) | −6.5 | −21.1 | −14.7 | under 20 (block budget) |
-| Energy, one bit with its strobe path (pJ/bit) | 5.23 | 4.50 | 6.98 | at most 10 at tt |
-| Delay-line largest step (ps) | 21.0 | 29.8 | 14.5 | at most 30 at ss |
-| Delay-line smallest step (ps) | 10.8 | 12.2 | 6.4 | at least 0 |
-| Delay-line range, code 0 to 63 (ps) | 989 | 1395 | 716 | at least 500 at ff |
-| Delay-line range with `half` (ps) | 2469 | 25 codes lost | 1914 | at least 2000 at ff (our own row), missed |
-| Channel insertion loss at 1 GHz, 50-ohm ports (dB) | 2.50 | | | 2.45 to 2.55 at tt |
-| Lane CPU time per corner (s) | 813 | 724 | 860 | |
+| Figure | tt_25C_1v80 | ss_105C_1v71 | ff_m10C_1v89 | Limit | Source |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, 136 bits compared, both neighbours switching | 0 | 0 | 0 | 0 | schematic |
+| Codes trained by the logic for bit 0 at 2 Gb/s (delay, half, trim a, trim b) | 15, 1, 17, 17 | 31, 0, 17, 18 | 18, 1, 18, 17 | | model and RTL |
+| Eye height at the SA input at the trained strobe (mV) | 159.0 | 163.9 | 178.2 | at least 80 at ss | schematic |
+| Model eye height at the same strobe (mV) | 157.0 | 155.0 | 189.2 | | model |
+| Model eye height against the lane's (%) | 1.3 | 5.4 | 6.2 | at most 20 | model and schematic |
+| Strobe duty-cycle error at cka (ps) | 6.7 | -11.4 | 10.6 | under 20 (block budget) | schematic |
+| Energy, one bit with its strobe path (pJ/bit) | 6.65 | 5.34 | 9.29 | at most 10 at tt | schematic |
+| Training of both rates from reset (us) | 20.5 | 15.8 | 23.9 | at most 40 | model and RTL |
+| Isolated bit after 256 identical bits, errors (worst margin, mV) | 0 (106) | 0 (123) | 0 (117) | 0 at ss | model |
+| Eye width at 2 Gb/s, worst bit (UI) | 0.175 | 0 | 0.52 | at least 0.7 (stretch), missed | model |
+| Errors in 10^6 bits at 1 Gb/s on stored codes | 0 | 0 | 0 | 0 (stretch) | model |
+| Delay-line largest / smallest step (ps) | 15.9 / 9.6 | 24.2 / 15.7 | 11.8 / 6.7 | at most 30 at ss, at least 0 | schematic |
+| Delay-line range, code 0 to 63, normal / with `half` (ps) | 830 / 3157 | 1251 / 4840 | 584 / 2134 | at least 500 at ff / 2000 at ff (our own row) | schematic |
+| Delay-line supply sensitivity, code 0 / 63 (ps per 10 mV) | -15.0 / -22.4 | -21.5 / -33.7 | -9.9 / -13.8 | | schematic |
+| SA decision time for 1 mV at 0.84 V common mode (ps) | 268 | 345 (387 at -10 C) | 202 | at most 400 (block budget) | schematic |
+| SA trim reach at codes 0 and 31 (mV) | -230 / +127 | -212 / +118 (-165 / +94 at -10 C) | -269 / +146 | at least ±90 (block budget) | schematic |
+| mux8 bits in error, 208 checked | 0 | 0 (0 at -10 C) | 0 | 0 | schematic |
+| Channel insertion loss at 1 GHz, 50-ohm ports (dB) | 2.50 | | | 2.45 to 2.55 at tt | channel model |
 
-The energy at tt splits into 0.23 pJ/bit for the DQ driver, 2.38 for the DQ front end with its sense amplifiers and demultiplexer, 0.44 for the DQS driver and 2.17 for the DQS front end, limiter, delay line and divider, each measured from its own supply over the compared bits.
+The model's figures assume 0.50 to 0.62 mV rms of input noise (.noise of the receiver at each corner) and 16 to 36 ps rms of strobe jitter, which is 10 mV rms of assumed supply noise through the strobe path's supply sensitivity with 5 ps rms for the rest. The isolated-bit row is taken without noise or jitter. The eye width takes 7 sigma of noise and jitter on each side, and because the delay line alone takes 1.3 to 3.5 ns, untracked by the data path, that jitter is the larger part.
 
-The coupling pair is Cc = 169 fF (a 9 x 9 um `cap_mim_m3_1`) with Rs = 1052 ohm (an `nfet_01v8_lvt` of w = 3 um and l = 0.5 um in triode). The Cc and Rs sweep (`make sweep`, runs/sweep/table.md, 2026-12-20) chose it as the pair with the most bandwidth (2.93 GHz on the worse edge) among those whose eye at tt lies between 150 and 250 mV, which leaves room for the 80 mV needed at ss. A larger Rs closes the eye, and a larger Cc adds no bandwidth once its zero passes the TIA's pole.
+The logic bench (`logic`, RTL on the typical corner's model) passes all 19 runs of its nine cases: training of both rates at eight strobe insertion delays over one UI with whole words of all 16 bits compared, one SA offset beyond the trim range reported alone with its bit and side, no strobe, an eye centre offset by half its height, a 200 mV eye against a ±90 mV reach, two eyes split by a 150 ps band, a bit stuck low and one stuck high, `rclk` at four phases, and the fast corner's smallest delay step. The reset test gives 0 unknown output bits. The three planted faults (a delay-line bank slip, a swapped series resistor in tx_driver, a calibration range check at the wrong end) are each caught.
 
-Not built yet, and listed in signoff/pending: the logic and its training (the lane finds its own codes from a short training run at each corner), the link model and every row that rests on it, the mismatch bench, the drawn front end, idle and wake, rate switching and the datasheet. The delay line misses our own rows for the 1 Gb/s mode.
+The energy at tt splits into 0.23 pJ/bit for the DQ driver, 2.82 for the DQ front end with its sense amplifiers and demultiplexer, 0.44 for the DQS driver and 3.18 for the DQS front end, limiter, delay line and divider, each measured from its own supply over the compared bits. The TIAs draw 1.67 mA each at tt, which the crossed corners required (below), so the energy misses our own budget of 6 pJ/bit, and at ff it reaches 9.29 pJ/bit.
+
+The coupling pair is Cc = 169 fF (a 9 x 9 um `cap_mim_m3_1`) with Rs of about 1.09 kohm (an `nfet_01v8_lvt` of w = 3 um and l = 0.5 um in triode). The Cc and Rs sweep (`make sweep`, runs/sweep/table.md), rerun with the present front end, chose the same pair as the one with the most bandwidth (3.96 GHz on the worse edge) among those whose eye at tt lies between 150 and 250 mV.
+
+Each block's shortest bench was also run once at four crossed corners (`make crossed`, runs/crossed/table.md, schematic): ss at -10 C and 1.71 V, ff at 105 C and 1.71 V, and the passives at the opposite extreme to the transistors. The first table showed the front end collapsing at ss and -10 C (an eye of 18.9 mV, an isolated zero on the wrong side of ref), mux8 losing 22 of 104 bits there, and rx_sa missing its decision time and trim reach. rx_tia and rx_ref, mux2 and rx_sa were mended and pass at every crossing. The strobe's duty-cycle error at the SA clock pins still misses 20 ps at three crossings (up to -47.7 ps on cka at ss and -10 C), from rx_dline's rise-fall difference there, and stands in signoff/pending.
+
+Not built yet, and listed in signoff/pending: the mismatch bench, the drawn front end, idle and wake, the rate switch, the logic's flow and the datasheet. The eye width stretch row is missed, and several block budgets and bench CPU budgets are missed, each with its figure.
 
 ![SA input eye at tt](doc/eye_tt.png)
 
-The eye at ss is in doc/eye_ss.png. Both are drawn by the lane bench from its compared run, with each trace centred on its own strobe edge.
+The eye at ss is in doc/eye_ss.png, and the training trace of one logic bench case in doc/training_trace.png. The eyes are drawn by the lane bench from its compared run, with each trace centred on its own strobe edge.
 
 ## Set-up and use
 
-Two commands set up a fresh machine and use the project. Both need ngspice, the SKY130 PDK under `$PDK_ROOT` and `signoff` on the PATH, and Python 3 with the packages of requirements.txt (`python3 -m pip install -r requirements.txt`).
+Two commands set up a fresh machine and use the project. Both need ngspice, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT` and `signoff` on the PATH, and Python 3 with the packages of requirements.txt (`python3 -m pip install -r requirements.txt`, which brings numpy, scipy, matplotlib, pytest and cocotb).
 
 | Command | What it does |
 |---|---|
-| `make lane` | runs the transistor lane at the typical corner (`signoff sim signoff/batwire.toml lane --corner tt_25C_1v80`) and prints its figures |
+| `make lane` | characterises the blocks at the typical corner, trains all 16 bits on the link model with the logic, runs the transistor lane on bit 0's codes (`signoff sim signoff/batwire.toml lane --corner tt_25C_1v80`) and prints its figures |
 | `make test` | runs the pytest suite, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
 `signoff` is the project's sign-off tool, and the project needs it. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason. CI (.ci/run) installs the Python packages and runs `make test`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
-Longer runs are make targets whose results are committed under runs/: `make sweep` (the Cc and Rs sweep at tt, about 11 CPU minutes). `make plots` redraws doc/channel_loss.png from the channel's ABCD model, `make lane` redraws doc/eye_tt.png, and `python3 -m batwire.channel` prints the channel fit. Design notes, with the failures met on the way, are in doc/notes/, and the design review is in doc/design_review.rst.
+Longer runs are make targets whose results are committed under runs/: `make sweep` (the Cc and Rs sweep at tt, runs/sweep/) and `make crossed` (each block's shortest bench at the four crossed corners, runs/crossed/). `python3 -m batwire.logicbench FOLDER --trace doc/training_trace.png` runs the logic bench by hand and redraws the training trace, `make plots` redraws doc/channel_loss.png, and `make lane` redraws doc/eye_tt.png. Design notes, with the failures met on the way, are in doc/notes/ (the boundary between the model and the logic is in doc/notes/boundary.md), and the design review is in doc/design_review.rst.
 
 ## Repository
 
 | Folder | Holds |
 |---|---|
-| spice/ | one block a file, and the channel |
+| spice/ | one block a file, the channel, and the byte load of the strobe limiter |
 | benches/ | ngspice decks |
-| batwire/ | the Python package: channel fit, measurements, the lane bench, the sweep, plots |
+| rtl/ | the logic, one SystemVerilog module a file |
+| tb/ | the cocotb and Icarus benches of the logic |
+| batwire/ | the Python package: channel fit, characterisation, link model, harness, measurements, the bench scripts, the sweeps, plots |
 | signoff/ | the configuration, the copied limits, pending |
 | tests/ | pytest, with cases/, fixtures/ and faults/ |
 | doc/ | design review, design notes, plots |
