@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from batwire import lane, measure
+from batwire import lane, measure, model
 from batwire.lane import (EDGE, MAX_STEP, ROOT, SOURCE_OHMS, UI, CircuitFailure, SimulationError, clock, code_ties,
                           crossings, pwl, read_columns, setup_from_environment, simulate, tie)
 
@@ -35,7 +35,7 @@ RAMP_STEP = 1e-9
 RAMP_CODES = 4              # a larger jump swallows the strobe pulses in flight
 NORMAL_DWELL = 7e-9         # longer than the slow corner's longest delay plus one period
 HALF_DWELL = 12e-9
-DLINE_CODES = lane.DLINE_CODES
+DLINE_CODES = list(range(0, 64, 4)) + [63]   # characterised codes, the rest interpolated
 HALF_CODES = list(range(0, 64, 16)) + [63]
 SENSITIVITY_CODES = (0, 63)
 DATA_WORD = (0, 1, 0, 1, 0, 1, 0, 1)   # mux8 toggles every UI, so every bit boundary gives a grid edge
@@ -240,7 +240,7 @@ def data_lane(lines, victim, neighbours, vdd):
     lines += ["", "* RECEIVER",
               "xfe dqrx cal rxon cka ckb ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 qa qb rxdq 0 rx_frontend",
               tie("cal", 0), tie("cka", 0), tie("ckb", 0),
-              *code_ties("ta", lane.MID_TRIM, 5), *code_ties("tb", lane.MID_TRIM, 5),
+              *code_ties("ta", model.MID_TRIM, 5), *code_ties("tb", model.MID_TRIM, 5),
               "cqa qa 0 5f", "cqb qb 0 5f"]
     return lines
 
@@ -279,7 +279,7 @@ def load_deck(setup):
               "xdiv cka rst ck2 ck4 rxdqs 0 rx_div",
               "xfe dqrx cal rxon cka ckb ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 qa qb rxdq 0 rx_frontend",
               "xparkdqrx 0 txoff dqrx vdd 0 tx_driver",
-              tie("cal", 0), tie("rxon", 1), tie("txoff", 0), *code_ties("ta", lane.MID_TRIM, 5), *code_ties("tb", lane.MID_TRIM, 5),
+              tie("cal", 0), tie("rxon", 1), tie("txoff", 0), *code_ties("ta", model.MID_TRIM, 5), *code_ties("tb", model.MID_TRIM, 5),
               "xdemux qa qb cka ck2 ck4 q0 q1 q2 q3 q4 q5 q6 q7 rxdq 0 rx_demux",
               *(f"cq{bit} q{bit} 0 5f" for bit in range(8))]
     return "\n".join(lines + transient(LOAD_STOP, ["v(cka)", "v(ckb)", "i(vcka)", "i(vckb)"], "loads.txt")) + "\n"

@@ -30,11 +30,6 @@ PREAMBLE = [0] * 8 + [1] * 8
 TAIL_BITS = 16
 PAYLOAD = 136               # compared bits, more than one PRBS7 period
 
-# CHARACTERISATION SETTINGS
-MID_TRIM = 16
-DLINE_CODES = list(range(0, 64, 4)) + [63]   # characterised codes, the rest interpolated
-DLINE_DWELL = 6e-9          # time at each characterised code, more than the slow corner's longest delay
-
 SA_INPUT = ("xfe.ref_sense", "xfe.tia_sense")      # rx_sa inp and inn: the TIA inverts
 LEAF_FILES = ("mux8", "rx_frontend", "channel", "byte_load")
 
