@@ -63,7 +63,7 @@ NOISE_POINTS = 20           # per decade
 
 SA_PROBES = tuple(f"v({node})" for node in lane.SA_INPUT)
 STROBE_PROBES = ("v(dqsser)", "v(cka)")
-DECK_FILES = ("mux8", "rx_frontend", "channel", "byte_load")
+DECK_FILES = ("mux8", "channel", "byte_load")
 
 
 # WAVEFORM MEASURES

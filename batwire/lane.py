@@ -31,7 +31,7 @@ TAIL_BITS = 16
 PAYLOAD = 136               # compared bits, more than one PRBS7 period
 
 SA_INPUT = ("xfe.ref_sense", "xfe.tia_sense")      # rx_sa inp and inn: the TIA inverts
-LEAF_FILES = ("mux8", "rx_frontend", "channel", "byte_load")
+LEAF_FILES = ("mux8", "channel", "byte_load")
 
 
 @dataclass

@@ -1,7 +1,9 @@
 .subckt rx_frontend pad cal en cka ckb ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 qa qb vdd vss
+* Drawn by layout/rx_frontend.tcl. This schematic holds devices only, since
+* LVS compares it with the layout and the extraction gives the wire loads.
 
 * RECEIVER AND REFERENCE
-xtia pad tia en vdd vss rx_tia
+xtia pad tia en vdd vss tia_top tia_degen tia_fbmid rx_tia_core
 xref ref en vdd vss rx_ref
 
 * CALIBRATION SWITCHES
@@ -23,12 +25,4 @@ xmatch_p ref vss ref_sense vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 a
 xsaa ref_sense tia_sense cka ta0 ta1 ta2 ta3 ta4 qa qa_bar vdd vss rx_sa
 xsab ref_sense tia_sense ckb tb0 tb1 tb2 tb3 tb4 qb qb_bar vdd vss rx_sa
 
-* WIRE LOADS
-cwtia tia vss 5f
-cwtiasense tia_sense vss 5f
-cwrefsense ref_sense vss 5f
-cwcalb calb vss 1f
-* unused complementary outputs, routed as far as the demultiplexer
-cwqabar qa_bar vss 3f
-cwqbbar qb_bar vss 3f
 .ends rx_frontend

@@ -46,9 +46,4 @@ xloout lobottom vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * about 100 fF, so the sense amplifiers' kickback settles within a bit
 xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-cwsum sum vss 2f
-cwref ref vss 3f
-cwtop top vss 1f
-cwdegen degen vss 1f
-cwfb fbmid vss 1f
 .ends rx_ref

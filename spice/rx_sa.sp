@@ -5,7 +5,6 @@
 * the pin's own edge. ckb turns on the latch tail one inverter later.
 xckb_n ckb ck vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xckb_p ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-cwckb ckb vss 2f
 
 * PREAMP
 * The pair is NMOS so that it keeps its overdrive with both inputs at the
@@ -22,13 +21,9 @@ xpair_n din inn tailn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 a
 * trim then acts harder at low codes and the lane at ss decides a zero wrong.
 xpre_p dip ck vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xpre_n din ck vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-cwtailp tailp vss 2f
-cwtailn tailn vss 2f
 * The split tails float while ck is low and gave up to 3 mV of hysteresis.
 * They are tied together through the reset phase.
 xeq tailp ckb tailn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwdip dip vss 3f
-cwdin din vss 3f
 
 * TRIM DRIVERS
 * Both banks of a bit are driven by inverters of equal size, scaled with the
@@ -76,16 +71,6 @@ xcn3 din t3d din vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 m=8 ad=0.122 as=0.122 
 xcn4 din t4d din vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcpx dip vdd dip vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcnx din vss din vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-cwt0b t0b vss 1f
-cwt0d t0d vss 1f
-cwt1b t1b vss 1f
-cwt1d t1d vss 1f
-cwt2b t2b vss 1f
-cwt2d t2d vss 1f
-cwt3b t3b vss 1f
-cwt3d t3d vss 1f
-cwt4b t4b vss 1f
-cwt4d t4d vss 1f
 
 * LATCH STAGE
 * The preamp outputs hold latp and latn low through xin_p and xin_n while ck
@@ -100,9 +85,6 @@ xlat_np latp latn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as
 xlat_nn latn latp vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xin_p latp dip vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin_n latn din vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwtail2 tail2 vss 2f
-cwlatp latp vss 2f
-cwlatn latn vss 2f
 
 * OUTPUT LATCH
 * latp high pulls qb down directly, and its inverse pulls q up. While the
@@ -123,9 +105,5 @@ xkq_n q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 xkq_p q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkqb_n qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkqb_p qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-cwset set vss 1f
-cwclear clear vss 1f
-cwq q vss 2f
-cwqb qb vss 2f
 
 .ends rx_sa

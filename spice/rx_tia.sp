@@ -1,4 +1,11 @@
 .subckt rx_tia in out en vdd vss
+* The strobe path's TIA and the parked ones stay schematic, with estimated
+* wire loads. The data TIA is drawn in rx_frontend from rx_tia_core alone.
+xcore in out en vdd vss top degen fbmid rx_tia_core
+.ends rx_tia_core
+
+* top, degen and fbmid are ports only so that rx_tia can load them
+.subckt rx_tia_core in out en vdd vss top degen fbmid
 
 * ENABLE
 * Only the supply and the feedback are switched. With en low the input sees
@@ -45,8 +52,4 @@ xrf1 out fbmid vss sky130_fd_pr__res_generic_nd w=1 l=7
 xrf2 out fbmid vss sky130_fd_pr__res_generic_nd w=1 l=7
 xrf3 out fbmid vss sky130_fd_pr__res_generic_nd w=1 l=7
 
-cwout out vss 3f
-cwtop top vss 3f
-cwdegen degen vss 2f
-cwfb fbmid vss 1f
-.ends rx_tia
+.ends rx_tia_core
