@@ -93,3 +93,48 @@ proc bw_save {cell} {
     load $cell
     gds write $out_dir/$cell.gds
 }
+
+# RX_SA
+# Not drawn yet.
+proc draw_rx_sa {} {
+    bw_cell rx_sa
+    bw_save rx_sa
+}
+
+
+# RX_TIA_CORE
+# Not drawn yet.
+proc draw_rx_tia_core {} {
+    bw_cell rx_tia_core
+    bw_save rx_tia_core
+}
+
+
+# RX_REF
+# Not drawn yet.
+proc draw_rx_ref {} {
+    bw_cell rx_ref
+    bw_save rx_ref
+}
+
+
+# RX_FRONTEND
+# Not drawn yet.
+proc draw_rx_frontend {} {
+    draw_rx_sa
+    draw_rx_tia_core
+    draw_rx_ref
+    bw_cell rx_frontend
+    bw_save rx_frontend
+}
+
+
+# MAIN
+set wanted rx_frontend
+if {[info exists env(BW_CELLS)]} {
+    set wanted $env(BW_CELLS)
+}
+foreach cell $wanted {
+    draw_$cell
+}
+quit -noprompt
