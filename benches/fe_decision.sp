@@ -71,25 +71,51 @@ set num_threads=1
 let supply = @vsup[dc]
 let half = supply/2
 let setup = vector(6)
-let sequence = vector(14)
-let target = vector(4)
-let target[0] = -0.01
-let target[1] = 0.001
-let target[2] = 0.01
-let target[3] = -0.001
-let level = vector(4)
-let measured = vector(4)
 let prior = vector(2)
 let prior_source = vector(2)
-let tried = vector(14)
-let seen = vector(14)
+let tried = vector(13)
+let seen = vector(13)
 let threshold = vector(2)
 let hysteresis = vector(2)
 let overdrive = vector(4)
-let common = vector(2)
-let decision = vector(2)
-let rise = vector(2)
-let fall = vector(2)
+let common = vector(4)
+let timing = vector(4)
+let decision_flag = 0*vector(4)
+
+* Scalars set inside the loops are made here, in the constant plot, because
+* destroy all takes every vector made while a transient plot is current.
+let unit = 0
+let side = 0
+let step = 0
+let polarity = 0
+let pass = 0
+let entry = 0
+let low = 0
+let high = 0
+let test = 0
+let centre = 0
+let gain = 0
+let slope = 0
+let sign = 0
+let wanted = 0
+let got = 0
+let last_got = 0
+let last_level = 0
+let error = 0
+let first = 0
+let edge = 0
+let change = 0
+let sample_at = 0
+let read_at = 0
+let stop = 0
+let window_start = 0
+let window_end = 0
+
+* Every run holds its first level for nine strobe periods, because the
+* clocked SAs lift ref and the TIA output by up to 40 mV from the DC
+* operating point (ss, -10 C) with a time constant near 1 ns. The tenth
+* decision of the SA under test is the one judged.
+let warm = 9e-9
 
 let unit = 0
 while unit < 2
@@ -98,14 +124,19 @@ while unit < 2
   else
     set sa = b
   end
-  let offset = 0.5e-9*unit
-  let first = 0.5e-9 + offset
-  let change = first + 0.25e-9
+  let first = 0.5e-9 + 0.5e-9*unit
+  let edge = first + warm
+  let change = edge - 0.75e-9
+  let sample_at = edge - 5e-12
+  let read_at = edge + 0.95e-9
+  let stop = edge + 0.97e-9
+  let setup[2] = change
+  let setup[4] = change + 40e-12
 
   * THRESHOLD BY BISECTION
-  * The source is bisected to 75 uV (about 0.02 mV at the SA inputs) for the
-  * second decision of a run, after a first decision 0.1 V of source away on
-  * either side. The input is read 5 ps before the strobe edge, ahead of the
+  * The source is bisected to 0.15 mV (about 0.04 mV at the SA inputs) for
+  * the judged decision, after decisions at 0.1 V of source away on either
+  * side. The inputs are read 5 ps before the strobe edge, ahead of the
   * kickback. The two results are averaged and their difference is the
   * hysteresis.
   let side = 0
@@ -113,18 +144,12 @@ while unit < 2
     let low = -0.3
     let high = 0.9
     let step = 0
-    while step < 14
+    while step < 13
       let test = (low + high)/2
-      let setup[0] = 0
       let setup[1] = test + 0.2*side - 0.1
-      let setup[2] = change
       let setup[3] = setup[1]
-      let setup[4] = change + 40e-12
       let setup[5] = test
       alter @vpad[pwl] = setup
-      let stop = first + 1.95e-9
-      let read_at = first + 1.9e-9
-      let sample_at = first + 1e-9 - 5e-12
       tran 5p $&stop
       meas tran qlevel find v(q$sa) at=$&read_at
       meas tran inp_level find v(xfe.ref_sense) at=$&sample_at
@@ -139,8 +164,8 @@ while unit < 2
       destroy all
       let step = step + 1
     end
-    let prior[side] = seen[13]
-    let prior_source[side] = tried[13]
+    let prior[side] = seen[12]
+    let prior_source[side] = tried[12]
     let side = side + 1
   end
   let threshold[unit] = mean(prior)
@@ -151,103 +176,101 @@ while unit < 2
   let gain = (seen[4] - seen[3])/(tried[4] - tried[3])
 
   * DECISION TIME
-  * The inputs go to threshold - 10 mV, + 1 mV, + 10 mV and - 1 mV on four
-  * successive edges. The source levels are corrected up to three times from
-  * the inputs read at each edge, since the line is still settling from the
-  * previous level.
-  let entry = 0
-  while entry < 4
-    let level[entry] = centre + target[entry]/gain
-    let entry = entry + 1
-  end
-  let pass = 0
-  let error = 1
-  while pass < 4
-    let sequence[0] = 0
-    let sequence[1] = level[0]
-    let entry = 1
-    while entry < 4
-      let sequence[4*entry - 2] = change + 1e-9*(entry - 1)
-      let sequence[4*entry - 1] = level[entry - 1]
-      let sequence[4*entry] = change + 1e-9*(entry - 1) + 40e-12
-      let sequence[4*entry + 1] = level[entry]
-      let entry = entry + 1
+  * A rising decision at threshold + 1 mV follows decisions at - 10 mV, and a
+  * falling one at - 1 mV follows + 10 mV. The test level is corrected by
+  * the secant method on the inputs read at the judged edge, up to five
+  * times, because the TIA output keeps part of the step from the level
+  * before (about 70 % one period later at ss and -10 C).
+  let polarity = 0
+  while polarity < 2
+    if unit = 0
+      set tag = a_rise
+      if polarity = 1
+        set tag = a_fall
+      end
+    else
+      set tag = b_rise
+      if polarity = 1
+        set tag = b_fall
+      end
     end
-    alter @vpad[pwl] = sequence
-    let stop = first + 4e-9
-    tran 2p $&stop
-    let entry = 0
-    while entry < 4
-      let sample_at = first + 1e-9*entry - 5e-12
+    let sign = 1 - 2*polarity
+    let wanted = 0.001*sign
+    let setup[1] = centre - 0.01*sign/gain
+    let setup[3] = setup[1]
+    let setup[5] = centre + wanted/gain
+    let slope = gain
+    let pass = 0
+    let error = 1
+    while pass < 6
+      alter @vpad[pwl] = setup
+      tran 5p $&stop
       meas tran inp_level find v(xfe.ref_sense) at=$&sample_at
       meas tran inn_level find v(xfe.tia_sense) at=$&sample_at
-      let measured[entry] = inp_level - inn_level - threshold[unit]
-      let entry = entry + 1
+      let got = inp_level - inn_level - threshold[unit]
+      let error = abs(got - wanted)
+      if error < 20e-6
+        break
+      end
+      if pass = 5
+        break
+      end
+      if pass > 0
+        let slope = (got - last_got)/(setup[5] - last_level)
+        if abs(slope) < 0.1*abs(gain)
+          let slope = gain
+        end
+      end
+      let last_got = got
+      let last_level = setup[5]
+      let setup[5] = setup[5] - (got - wanted)/slope
+      destroy all
+      let pass = pass + 1
     end
-    let error = abs(measured[1] - target[1])
-    if abs(measured[3] - target[3]) > error
-      let error = abs(measured[3] - target[3])
+
+    * The last run stays loaded for its timing.
+    let window_start = edge - 0.1e-9
+    let window_end = edge + 0.1e-9
+    meas tran ck_$tag when v(ck$sa)=$&half rise=1 from=$&window_start to=$&window_end
+    if polarity = 0
+      meas tran q_$tag when v(q$sa)=$&half rise=1 from=$&window_start to=$&stop
+    else
+      meas tran q_$tag when v(q$sa)=$&half fall=1 from=$&window_start to=$&stop
     end
-    if error < 20e-6
-      break
+    meas tran held_$tag find v(q$sa) at=$&read_at
+    meas tran common_$tag avg v(xfe.ref_sense) from=$&change to=$&stop
+    let entry = 2*unit + polarity
+    let timing[entry] = 1e12*(q_$tag - ck_$tag)
+    let overdrive[entry] = got*sign
+    let common[entry] = common_$tag
+
+    * q must hold its decision to the next edge, and the inputs must sit
+    * within 0.1 mV of the intended 1 mV.
+    if polarity = 0
+      if held_$tag < 0.9*supply
+        let decision_flag[entry] = 1
+      end
+    else
+      if held_$tag > 0.1*supply
+        let decision_flag[entry] = 1
+      end
     end
-    if pass = 3
-      break
-    end
-    let entry = 0
-    while entry < 4
-      let level[entry] = level[entry] - (measured[entry] - target[entry])/gain
-      let entry = entry + 1
+    if error > 100e-6
+      let decision_flag[entry] = 1
     end
     destroy all
-    let pass = pass + 1
+    let polarity = polarity + 1
   end
-
-  * The last run stays loaded for its timing.
-  let window_start = first + 0.9e-9
-  let window_end = first + 1.1e-9
-  meas tran ck_rise_$sa when v(ck$sa)=$&half rise=1 from=$&window_start to=$&window_end
-  meas tran q_rise_$sa when v(q$sa)=$&half rise=1 from=$&window_start to=$&stop
-  let window_start = first + 2.9e-9
-  let window_end = first + 3.1e-9
-  meas tran ck_fall_$sa when v(ck$sa)=$&half rise=1 from=$&window_start to=$&window_end
-  meas tran q_fall_$sa when v(q$sa)=$&half fall=1 from=$&window_start to=$&stop
-  let held_at = first + 1.99e-9
-  meas tran held_high_$sa find v(q$sa) at=$&held_at
-  let held_at = first + 3.99e-9
-  meas tran held_low_$sa find v(q$sa) at=$&held_at
-  meas tran common_$sa avg v(xfe.ref_sense) from=$&first to=$&stop
-  let rise[unit] = 1e12*(q_rise_$sa - ck_rise_$sa)
-  let fall[unit] = 1e12*(q_fall_$sa - ck_fall_$sa)
-  let decision[unit] = rise[unit]
-  if fall[unit] > rise[unit]
-    let decision[unit] = fall[unit]
-  end
-
-  * q must hold each 1 mV decision until the next edge, and the inputs must
-  * sit within 0.1 mV of the intended 1 mV.
-  if held_high_$sa < 0.9*supply
-    let decision[unit] = 1000
-  end
-  if held_low_$sa > 0.1*supply
-    let decision[unit] = 1000
-  end
-  if error > 100e-6
-    let decision[unit] = 1000
-  end
-  let overdrive[2*unit] = measured[1]
-  let overdrive[2*unit + 1] = -measured[3]
-  let common[unit] = common_$sa
-  destroy all
   let unit = unit + 1
 end
 
 * RESULTS
+let decision = timing + 1000*decision_flag
 let decision_ps = vecmax(decision)
-let decision_a_rise_ps = rise[0]
-let decision_a_fall_ps = fall[0]
-let decision_b_rise_ps = rise[1]
-let decision_b_fall_ps = fall[1]
+let decision_a_rise_ps = timing[0]
+let decision_a_fall_ps = timing[1]
+let decision_b_rise_ps = timing[2]
+let decision_b_fall_ps = timing[3]
 let threshold_a_mv = 1000*threshold[0]
 let threshold_b_mv = 1000*threshold[1]
 let hysteresis_a_mv = 1000*hysteresis[0]
