@@ -111,9 +111,323 @@ proc draw_rx_tia_core {} {
 
 
 # RX_REF
-# Not drawn yet.
+# Terminal positions of a generated MOS device (guard ring on), measured from
+# the generator's output. Pads are the gate contacts on m1. At l = 0.15 and
+# more than one finger the generator alternates them bottom and top. Magic's
+# box for an NMOS or a resistor is 0.055 um larger on every side than its
+# drawn shapes.
+proc draw_rx_ref_fet {name type x y w l nf} {
+    lassign [bw_device $name $type $x $y [list w $w l $l nf $nf guard 1]] x1 y1 x2 y2
+    if {[string match *pfet* $type]} {
+        set shift 0
+        set edge 0.835
+        set end 1.095
+        set pad 0.775
+        set ring 0.265
+    } else {
+        set shift 0.055
+        set edge 0.78
+        set end 0.995
+        set pad 0.72
+        set ring 0.21
+    }
+    set pitch [expr {max($l + 0.29, 0.48)}]
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend strips [expr {$x1 + $shift + $edge + $i * $pitch}]
+    }
+    set bottom {}
+    set top {}
+    for {set i 0} {$i < $nf} {incr i} {
+        set xp [expr {$x1 + $shift + $edge + ($i + 0.5) * $pitch}]
+        if {$l > 0.15 || $nf == 1 || $i % 2 == 0} {lappend bottom $xp}
+        if {$l > 0.15 || $nf == 1 || $i % 2 == 1} {lappend top $xp}
+    }
+    set y1 [expr {$y1 + $shift}]
+    set y2 [expr {$y2 - $shift}]
+
+    # Spare gate contacts alone are under the m1 area rule
+    foreach side {bottom top} yp [list [expr {$y1 + $pad}] [expr {$y2 - $pad}]] {
+        set xs [set $side]
+        bw_wire m1 0.23 [list [expr {[lindex $xs 0] - 0.11}] $yp [expr {[lindex $xs end] + 0.11}] $yp]
+    }
+
+    return [dict create x1 [expr {$x1 + $shift}] y1 $y1 x2 [expr {$x2 - $shift}] y2 $y2 \
+        strips $strips ys [expr {$y1 + $end}] ye [expr {$y2 - $end}] \
+        padb [expr {$y1 + $pad}] padt [expr {$y2 - $pad}] \
+        bottom $bottom top $top \
+        ringb [expr {$y1 + $ring}] ringt [expr {$y2 - $ring}]]
+}
+
+# Via1 with its metals stretched along a vertical m1 strip
+proc draw_rx_ref_via1 {x y} {
+    bw_rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    bw_rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    bw_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Guard ring li up to a supply rail on m2
+proc draw_rx_ref_tie {x y} {
+    bw_rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    bw_rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    bw_rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    bw_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc draw_rx_ref_ties {d edge} {
+    set y [dict get $d $edge]
+    set x1 [expr {[dict get $d x1] + 0.6}]
+    set x2 [expr {[dict get $d x2] - 0.6}]
+    set count [expr {max(2, int(($x2 - $x1) / 1.5) + 1)}]
+    for {set i 0} {$i < $count} {incr i} {
+        draw_rx_ref_tie [expr {$x1 + $i * ($x2 - $x1) / ($count - 1)}] $y
+    }
+}
+
+# Vertical m1 riser with a via1 at each end that lands on m2
+proc draw_rx_ref_riser {x ya yb {vias {}}} {
+    bw_wire m1 0.23 [list $x $ya $x $yb]
+    foreach y $vias {
+        draw_rx_ref_via1 $x $y
+    }
+}
+
 proc draw_rx_ref {} {
     bw_cell rx_ref
+    set width 48.0
+    set vdd_y 21.35
+
+    # RAILS AND TRACKS
+    set rail 1.2
+    set track(vss) 10.4
+    set track(en) 11.0
+    set track(enb) 11.6
+    set track(sum) 12.2
+    set track(ref) 12.8
+    set track(vdd) 13.4
+    bw_pin rx_ref vss m2 0 0 $width $rail
+    bw_pin rx_ref vdd m2 0 $vdd_y $width [expr {$vdd_y + $rail}]
+
+    # NMOS ROW
+    set yn 0.3
+    set enn [draw_rx_ref_fet xenn sky130_fd_pr__nfet_01v8 0.6 $yn 0.42 0.15 1]
+    set park [draw_rx_ref_fet xpark sky130_fd_pr__nfet_01v8 4.0 $yn 0.42 0.15 1]
+    set stack [draw_rx_ref_fet xstack sky130_fd_pr__nfet_01v8_lvt 7.4 $yn 3 0.5 16]
+    set loout [draw_rx_ref_fet xloout sky130_fd_pr__nfet_01v8 23.0 $yn 1 0.15 1]
+    set fb [draw_rx_ref_fet xfb sky130_fd_pr__nfet_01v8_lvt 26.4 $yn 6 0.15 1]
+    lassign [bw_device xrf sky130_fd_pr__res_generic_nd 29.8 $yn {w 1 l 7}] rf_x1 rf_y1 rf_x2 rf_y2
+    set n [draw_rx_ref_fet xn sky130_fd_pr__nfet_01v8 33.67 $yn 4.665 0.15 3]
+    foreach d [list $enn $park $stack $loout $fb $n] {
+        draw_rx_ref_ties $d ringb
+    }
+    draw_rx_ref_tie [expr {$rf_x1 + 0.9}] [expr {$rf_y1 + 0.265}]
+    draw_rx_ref_tie [expr {$rf_x1 + 1.6}] [expr {$rf_y1 + 0.265}]
+
+    # PMOS ROW
+    set yt [expr {$vdd_y + 0.865}]
+    set enp [draw_rx_ref_fet xenp sky130_fd_pr__pfet_01v8 0.6 [expr {$yt - 3.03}] 0.84 0.15 1]
+    set hiout [draw_rx_ref_fet xhiout sky130_fd_pr__pfet_01v8 7.4 [expr {$yt - 4.19}] 2 0.15 1]
+    lassign [bw_device xdegen sky130_fd_pr__res_high_po_2p85 11.5 [expr {$yt - 6.21}] {w 2.85 l 0.5}] dg_x1 dg_y1 dg_x2 dg_y2
+    set head [draw_rx_ref_fet xhead sky130_fd_pr__pfet_01v8 17.3 [expr {$yt - 5.69}] 3.5 0.15 8]
+    set p [draw_rx_ref_fet xp sky130_fd_pr__pfet_01v8_lvt 24.21 [expr {$yt - 7.19}] 5 0.35 4]
+    set p2 [draw_rx_ref_fet xp2 sky130_fd_pr__pfet_01v8 29.84 [expr {$yt - 8.19}] 6 0.15 2]
+    foreach d [list $enp $hiout $head $p $p2] {
+        draw_rx_ref_ties $d ringt
+    }
+    bw_rect nwell [dict get $head x1] [dict get $p2 y1] [dict get $p2 x2] $yt
+
+    # ENABLE INVERTER AND PARK
+    lassign [dict get $enn strips] s0 s1
+    set ymid [expr {([dict get $enn ys] + [dict get $enn ye]) / 2}]
+    draw_rx_ref_via1 $s0 $ymid
+    bw_rect m2 [expr {$s0 - 0.13}] 0 [expr {$s0 + 0.13}] $ymid
+    draw_rx_ref_via1 $s1 $ymid
+    set xr [expr {[dict get $enn x2] + 0.35}]
+    bw_wire m2 0.3 [list $s1 $ymid $xr $ymid]
+    draw_rx_ref_riser $xr $ymid $track(enb) [list $ymid $track(enb)]
+    set xg [lindex [dict get $enn top] 0]
+    draw_rx_ref_riser $xg [dict get $enn padt] $track(en) [list $track(en)]
+
+    lassign [dict get $enp strips] s0 s1
+    set ymid [expr {([dict get $enp ys] + [dict get $enp ye]) / 2}]
+    set ytop [expr {[dict get $enp ye] - 0.3}]
+    draw_rx_ref_via1 $s1 $ytop
+    bw_rect m2 [expr {$s1 - 0.13}] $ytop [expr {$s1 + 0.13}] $vdd_y
+    draw_rx_ref_via1 $s0 $ymid
+    set xl [expr {[dict get $enp x1] - 0.35}]
+    bw_wire m2 0.3 [list $s0 $ymid $xl $ymid]
+    draw_rx_ref_riser $xl $ymid $track(enb) [list $ymid $track(enb)]
+    set xg [lindex [dict get $enp bottom] 0]
+    draw_rx_ref_riser $xg [dict get $enp padb] $track(en) [list $track(en)]
+
+    lassign [dict get $park strips] s0 s1
+    set ymid [expr {([dict get $park ys] + [dict get $park ye]) / 2}]
+    draw_rx_ref_via1 $s0 $ymid
+    bw_rect m2 [expr {$s0 - 0.13}] 0 [expr {$s0 + 0.13}] $ymid
+    draw_rx_ref_via1 $s1 $ymid
+    set xr [expr {[dict get $park x2] + 0.35}]
+    bw_wire m2 0.3 [list $s1 $ymid $xr $ymid]
+    draw_rx_ref_riser $xr $ymid $track(ref) [list $ymid $track(ref)]
+    set xg [lindex [dict get $park top] 0]
+    draw_rx_ref_riser $xg [dict get $park padt] $track(enb) [list $track(enb)]
+
+    # LONG-RUN STACKS
+    # One 16-finger device whose strips are left apart, so it extracts as
+    # the two series stacks (xhi0..7 left of the middle strip, xlo0..7 right)
+    set strips [dict get $stack strips]
+    set padt [dict get $stack padt]
+    set pads [dict get $stack top]
+    bw_wire m1 0.23 [list [lindex $pads 0] $padt [lindex $pads end] $padt]
+    draw_rx_ref_riser [lindex $pads 5] $padt $track(en) [list $track(en)]
+
+    set xs [lindex $strips 0]
+    set xl [expr {[dict get $stack x1] - 0.35}]
+    draw_rx_ref_via1 $xs 2.8
+    bw_wire m2 0.3 [list $xs 2.8 $xl 2.8]
+    lassign [dict get $hiout strips] h0 h1
+    set ymid [expr {([dict get $hiout ys] + [dict get $hiout ye]) / 2}]
+    draw_rx_ref_via1 $h0 $ymid
+    bw_wire m2 0.3 [list $h0 $ymid $xl $ymid]
+    draw_rx_ref_riser $xl 2.8 $ymid [list 2.8 $ymid]
+
+    set xs [lindex $strips 8]
+    draw_rx_ref_via1 $xs 2.8
+    bw_wire m2 0.26 [list $xs 2.8 $xs 5.1]
+    draw_rx_ref_riser $xs 5.1 $track(sum) [list 5.1 $track(sum)]
+
+    lassign [dict get $loout strips] k0 k1
+    set xs [lindex $strips 16]
+    draw_rx_ref_via1 $xs 1.8
+    draw_rx_ref_via1 $k0 1.8
+    bw_wire m2 0.3 [list $xs 1.8 $k0 1.8]
+    draw_rx_ref_via1 $k1 1.8
+    bw_rect m2 [expr {$k1 - 0.13}] 0 [expr {$k1 + 0.13}] 1.8
+    set xg [lindex [dict get $loout top] 0]
+    draw_rx_ref_riser $xg [dict get $loout padt] $track(vdd) [list $track(vdd)]
+
+    set ytop [expr {[dict get $hiout ye] - 0.3}]
+    draw_rx_ref_via1 $h1 $ytop
+    bw_rect m2 [expr {$h1 - 0.13}] $ytop [expr {$h1 + 0.13}] $vdd_y
+    set xg [lindex [dict get $hiout bottom] 0]
+    draw_rx_ref_riser $xg [dict get $hiout padb] $track(vss) [list $track(vss)]
+
+    # SUPPLY TRACKS
+    # The gates of xhiout and xloout reach their rails through the channel
+    set xc [expr {([dict get $stack x2] + [dict get $loout x1]) / 2}]
+    draw_rx_ref_riser $xc 0.6 $track(vss) [list 0.6 $track(vss)]
+    bw_wire m2 0.3 [list [lindex [dict get $hiout bottom] 0] $track(vss) $xc $track(vss)]
+    set xv [expr {([dict get $hiout x2] + $dg_x1) / 2}]
+    draw_rx_ref_riser $xv $track(vdd) [expr {$vdd_y + 0.6}] [list $track(vdd) [expr {$vdd_y + 0.6}]]
+    bw_wire m2 0.3 [list $xv $track(vdd) [lindex [dict get $loout top] 0] $track(vdd)]
+
+    # FEEDBACK
+    lassign [dict get $fb strips] f0 f1
+    set xl [expr {[dict get $fb x1] - 0.35}]
+    draw_rx_ref_via1 $f0 4.0
+    bw_wire m2 0.3 [list $f0 4.0 $xl 4.0]
+    draw_rx_ref_riser $xl 4.0 $track(sum) [list 4.0 $track(sum)]
+    set xg [lindex [dict get $fb top] 0]
+    draw_rx_ref_riser $xg [dict get $fb padt] $track(en) [list $track(en)]
+
+    set xh [expr {($rf_x1 + $rf_x2) / 2}]
+    draw_rx_ref_via1 $f1 1.9
+    bw_wire m2 0.3 [list $f1 1.9 $xh 1.9]
+    draw_rx_ref_riser $xh [expr {$rf_y1 + 1.035}] 1.9 [list 1.9]
+    draw_rx_ref_riser $xh [expr {$rf_y2 - 1.035}] $track(ref) [list $track(ref)]
+
+    # INVERTER NMOS
+    lassign [dict get $n strips] n0 n1 n2 n3
+    foreach xs [list $n0 $n2] {
+        set ys [expr {[dict get $n ys] + 0.3}]
+        draw_rx_ref_via1 $xs $ys
+        bw_rect m2 [expr {$xs - 0.13}] 0 [expr {$xs + 0.13}] $ys
+    }
+    set xr [expr {[dict get $n x2] + 0.35}]
+    draw_rx_ref_via1 $n1 3.5
+    draw_rx_ref_via1 $n3 3.5
+    bw_wire m2 0.3 [list $n1 3.5 $xr 3.5]
+    draw_rx_ref_riser $xr 3.5 $track(ref) [list 3.5 $track(ref)]
+    set xl [expr {[dict get $n x1] + 0.35}]
+    set padb [dict get $n padb]
+    set padt [dict get $n padt]
+    bw_wire m1 0.23 [list [lindex [dict get $n bottom] end] $padb $xl $padb $xl $padt [lindex [dict get $n top] 0] $padt]
+    draw_rx_ref_riser [lindex [dict get $n top] 0] $padt $track(sum) [list $track(sum)]
+
+    # HEADER AND DEGENERATION
+    set ydegen [expr {$vdd_y - 3.0}]
+    set ytopnet [expr {$vdd_y - 1.0}]
+    set yref [expr {$vdd_y - 2.0}]
+    foreach xs [list 0.7 1.4 2.1 2.8] {
+        draw_rx_ref_via1 [expr {$dg_x1 + $xs + 0.5}] [expr {$vdd_y - 0.3}]
+        draw_rx_ref_via1 [expr {$dg_x1 + $xs + 0.5}] $ydegen
+    }
+    bw_rect m2 [expr {$dg_x1 + 1.05}] [expr {$vdd_y - 0.46}] [expr {$dg_x1 + 3.45}] $vdd_y
+    set strips [dict get $head strips]
+    foreach i {0 2 4 6 8} {
+        draw_rx_ref_via1 [lindex $strips $i] $ydegen
+    }
+    bw_wire m2 0.6 [list [expr {$dg_x1 + 1.2}] $ydegen [lindex $strips 8] $ydegen]
+    foreach i {1 3 5 7} {
+        draw_rx_ref_via1 [lindex $strips $i] $ytopnet
+    }
+    set xl [expr {[dict get $head x1] + 0.35}]
+    set padb [dict get $head padb]
+    set padt [dict get $head padt]
+    bw_wire m1 0.23 [list [lindex [dict get $head bottom] end] $padb $xl $padb $xl $padt [lindex [dict get $head top] end] $padt]
+    draw_rx_ref_riser [lindex [dict get $head bottom] 0] $padb $track(enb) [list $track(enb)]
+
+    # INVERTER PMOS
+    set strips [dict get $p strips]
+    foreach i {0 2 4} {
+        draw_rx_ref_via1 [lindex $strips $i] $ytopnet
+    }
+    foreach i {1 3} {
+        draw_rx_ref_via1 [lindex $strips $i] $yref
+    }
+    set padb [dict get $p padb]
+    set pads [dict get $p bottom]
+    bw_wire m1 0.23 [list [lindex $pads 0] $padb [lindex $pads end] $padb]
+    draw_rx_ref_riser [lindex $pads 0] $padb $track(sum) [list $track(sum)]
+
+    lassign [dict get $p2 strips] q0 q1 q2
+    draw_rx_ref_via1 $q0 $ytopnet
+    draw_rx_ref_via1 $q2 $ytopnet
+    draw_rx_ref_via1 $q1 $yref
+    bw_wire m2 0.6 [list [lindex [dict get $head strips] 1] $ytopnet $q2 $ytopnet]
+    set xr [expr {[dict get $p2 x2] + 0.35}]
+    bw_wire m2 0.3 [list [lindex [dict get $p strips] 1] $yref $xr $yref]
+    draw_rx_ref_riser $xr $yref $track(ref) [list $yref $track(ref)]
+    set xl [expr {[dict get $p2 x1] + 0.35}]
+    set padb [dict get $p2 padb]
+    set padt [dict get $p2 padt]
+    bw_wire m1 0.23 [list [lindex [dict get $p2 bottom] 0] $padb $xl $padb $xl $padt [lindex [dict get $p2 top] 0] $padt]
+    draw_rx_ref_riser $xl $padb $track(sum) [list $track(sum)]
+
+    # KICKBACK CAPACITOR
+    # The top plate leaves on m4 past the bottom plate and drops to the ref
+    # track through an m3 island 1.4 um from the plate, which is the MIM's
+    # spacing to other m3
+    set mx 38.5
+    set my 10.0
+    set xi [expr {$mx - 1.85}]
+    bw_device xcref sky130_fd_pr__cap_mim_m3_1 $mx $my {w 7 l 7}
+    bw_rect m4 [expr {$xi - 0.3}] [expr {$track(ref) + 0.2}] [expr {$mx + 1.0}] [expr {$track(ref) + 1.0}]
+    bw_rect m3 [expr {$xi - 0.45}] [expr {$track(ref) - 0.3}] [expr {$xi + 0.25}] [expr {$track(ref) + 1.05}]
+    bw_via via3 $xi [expr {$track(ref) + 0.6}]
+    bw_via via2 [expr {$xi - 0.1}] $track(ref)
+    foreach dy {1.0 2.0 3.0 4.0 5.0 6.0} {
+        bw_via via2 [expr {$mx + 7.8}] [expr {$my + $dy}]
+    }
+    bw_rect m2 [expr {$mx + 7.55}] 0 [expr {$mx + 8.05}] [expr {$my + 6.2}]
+
+    # TRACKS AND PINS
+    bw_wire m2 0.3 [list 0.15 $track(en) [lindex [dict get $fb top] 0] $track(en)]
+    bw_wire m2 0.3 [list [expr {[dict get $enp x1] - 0.35}] $track(enb) [lindex [dict get $head bottom] 0] $track(enb)]
+    bw_wire m2 0.3 [list [lindex [dict get $stack strips] 8] $track(sum) [lindex [dict get $n top] 0] $track(sum)]
+    bw_wire m2 0.3 [list 0.15 $track(ref) [expr {[dict get $n x2] + 0.35}] $track(ref)]
+    bw_pin rx_ref en m2 0 [expr {$track(en) - 0.2}] 0.6 [expr {$track(en) + 0.2}]
+    bw_pin rx_ref ref m2 0 [expr {$track(ref) - 0.2}] 0.6 [expr {$track(ref) + 0.2}]
+
     bw_save rx_ref
 }
 
