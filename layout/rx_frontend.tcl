@@ -194,7 +194,7 @@ proc draw_rx_ref_riser {x ya yb {vias {}}} {
 
 proc draw_rx_ref {} {
     bw_cell rx_ref
-    set width 48.0
+    set width 50.0
     set vdd_y 21.35
 
     # RAILS AND TRACKS
@@ -227,10 +227,10 @@ proc draw_rx_ref {} {
     set yt [expr {$vdd_y + 0.865}]
     set enp [draw_rx_ref_fet xenp sky130_fd_pr__pfet_01v8 0.6 [expr {$yt - 3.03}] 0.84 0.15 1]
     set hiout [draw_rx_ref_fet xhiout sky130_fd_pr__pfet_01v8 7.4 [expr {$yt - 4.19}] 2 0.15 1]
-    lassign [bw_device xdegen sky130_fd_pr__res_high_po_2p85 11.5 [expr {$yt - 6.21}] {w 2.85 l 0.5}] dg_x1 dg_y1 dg_x2 dg_y2
-    set head [draw_rx_ref_fet xhead sky130_fd_pr__pfet_01v8 17.3 [expr {$yt - 5.69}] 3.5 0.15 8]
-    set p [draw_rx_ref_fet xp sky130_fd_pr__pfet_01v8_lvt 24.21 [expr {$yt - 7.19}] 5 0.35 4]
-    set p2 [draw_rx_ref_fet xp2 sky130_fd_pr__pfet_01v8 29.84 [expr {$yt - 8.19}] 6 0.15 2]
+    lassign [bw_device xdegen sky130_fd_pr__res_high_po_2p85 18.2 [expr {$yt - 6.21}] {w 2.85 l 0.5}] dg_x1 dg_y1 dg_x2 dg_y2
+    set head [draw_rx_ref_fet xhead sky130_fd_pr__pfet_01v8 24.0 [expr {$yt - 5.69}] 3.5 0.15 8]
+    set p [draw_rx_ref_fet xp sky130_fd_pr__pfet_01v8_lvt 30.91 [expr {$yt - 7.19}] 5 0.35 4]
+    set p2 [draw_rx_ref_fet xp2 sky130_fd_pr__pfet_01v8 36.54 [expr {$yt - 8.19}] 6 0.15 2]
     foreach d [list $enp $hiout $head $p $p2] {
         draw_rx_ref_ties $d ringt
     }
@@ -401,13 +401,13 @@ proc draw_rx_ref {} {
     set padb [dict get $p2 padb]
     set padt [dict get $p2 padt]
     bw_wire m1 0.23 [list [lindex [dict get $p2 bottom] 0] $padb $xl $padb $xl $padt [lindex [dict get $p2 top] 0] $padt]
-    draw_rx_ref_riser $xl $padb $track(sum) [list $track(sum)]
+    draw_rx_ref_riser [lindex [dict get $p2 bottom] 0] $padb $track(sum) [list $track(sum)]
 
     # KICKBACK CAPACITOR
     # The top plate leaves on m4 past the bottom plate and drops to the ref
     # track through an m3 island 1.4 um from the plate, which is the MIM's
     # spacing to other m3
-    set mx 38.5
+    set mx 40.6
     set my 10.0
     set xi [expr {$mx - 1.85}]
     bw_device xcref sky130_fd_pr__cap_mim_m3_1 $mx $my {w 7 l 7}
@@ -423,8 +423,8 @@ proc draw_rx_ref {} {
     # TRACKS AND PINS
     bw_wire m2 0.3 [list 0.15 $track(en) [lindex [dict get $fb top] 0] $track(en)]
     bw_wire m2 0.3 [list [expr {[dict get $enp x1] - 0.35}] $track(enb) [lindex [dict get $head bottom] 0] $track(enb)]
-    bw_wire m2 0.3 [list [lindex [dict get $stack strips] 8] $track(sum) [lindex [dict get $n top] 0] $track(sum)]
-    bw_wire m2 0.3 [list 0.15 $track(ref) [expr {[dict get $n x2] + 0.35}] $track(ref)]
+    bw_wire m2 0.3 [list [lindex [dict get $stack strips] 8] $track(sum) [lindex [dict get $p2 bottom] 0] $track(sum)]
+    bw_wire m2 0.3 [list 0.15 $track(ref) [expr {[dict get $p2 x2] + 0.35}] $track(ref)]
     bw_pin rx_ref en m2 0 [expr {$track(en) - 0.2}] 0.6 [expr {$track(en) + 0.2}]
     bw_pin rx_ref ref m2 0 [expr {$track(ref) - 0.2}] 0.6 [expr {$track(ref) + 0.2}]
 
