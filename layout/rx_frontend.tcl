@@ -184,7 +184,7 @@ proc draw_rx_ref_ties {d edge} {
     }
 }
 
-# Vertical m1 riser with a via1 at each end that lands on m2
+# Vertical m1 riser with a via1 at each listed height
 proc draw_rx_ref_riser {x ya yb {vias {}}} {
     bw_wire m1 0.23 [list $x $ya $x $yb]
     foreach y $vias {
@@ -216,7 +216,7 @@ proc draw_rx_ref {} {
     set loout [draw_rx_ref_fet xloout sky130_fd_pr__nfet_01v8 23.0 $yn 1 0.15 1]
     set fb [draw_rx_ref_fet xfb sky130_fd_pr__nfet_01v8_lvt 26.4 $yn 6 0.15 1]
     lassign [bw_device xrf sky130_fd_pr__res_generic_nd 29.8 $yn {w 1 l 7}] rf_x1 rf_y1 rf_x2 rf_y2
-    set n [draw_rx_ref_fet xn sky130_fd_pr__nfet_01v8 33.67 $yn 4.665 0.15 3]
+    set n [draw_rx_ref_fet xn sky130_fd_pr__nfet_01v8 33.67 $yn 4.67 0.15 3] ;# 14 um rounded up to the 10 nm finger grid
     foreach d [list $enn $park $stack $loout $fb $n] {
         draw_rx_ref_ties $d ringb
     }
@@ -362,6 +362,10 @@ proc draw_rx_ref {} {
         draw_rx_ref_via1 [expr {$dg_x1 + $xs + 0.5}] $ydegen
     }
     bw_rect m2 [expr {$dg_x1 + 1.05}] [expr {$vdd_y - 0.46}] [expr {$dg_x1 + 3.45}] $vdd_y
+    set xs [expr {$dg_x1 + 1.8}]
+    set ys [expr {$dg_y1 + 0.265}]
+    draw_rx_ref_tie $xs $ys
+    draw_rx_ref_riser $xs $ys $track(vss) [list $track(vss)]
     set strips [dict get $head strips]
     foreach i {0 2 4 6 8} {
         draw_rx_ref_via1 [lindex $strips $i] $ydegen
