@@ -153,10 +153,10 @@ proc draw_rx_ref_fet {name type x y w l nf} {
     }
 
     return [dict create x1 [expr {$x1 + $shift}] y1 $y1 x2 [expr {$x2 - $shift}] y2 $y2 \
-        strips $strips ys [expr {$y1 + $end}] ye [expr {$y2 - $end}] \
-        padb [expr {$y1 + $pad}] padt [expr {$y2 - $pad}] \
+        strips $strips strip_bottom [expr {$y1 + $end}] strip_top [expr {$y2 - $end}] \
+        pad_bottom [expr {$y1 + $pad}] pad_top [expr {$y2 - $pad}] \
         bottom $bottom top $top \
-        ringb [expr {$y1 + $ring}] ringt [expr {$y2 - $ring}]]
+        ring_bottom [expr {$y1 + $ring}] ring_top [expr {$y2 - $ring}]]
 }
 
 # Via1 with its metals stretched along a vertical m1 strip
@@ -209,86 +209,86 @@ proc draw_rx_ref {} {
     bw_pin rx_ref vdd m2 0 $vdd_y $width [expr {$vdd_y + $rail}]
 
     # NMOS ROW
-    set yn 0.3
-    set enn [draw_rx_ref_fet xenn sky130_fd_pr__nfet_01v8 0.6 $yn 0.42 0.15 1]
-    set park [draw_rx_ref_fet xpark sky130_fd_pr__nfet_01v8 4.0 $yn 0.42 0.15 1]
-    set stack [draw_rx_ref_fet xstack sky130_fd_pr__nfet_01v8_lvt 7.4 $yn 3 0.5 16]
-    set loout [draw_rx_ref_fet xloout sky130_fd_pr__nfet_01v8 23.0 $yn 1 0.15 1]
-    set fb [draw_rx_ref_fet xfb sky130_fd_pr__nfet_01v8_lvt 26.4 $yn 6 0.15 1]
-    lassign [bw_device xrf sky130_fd_pr__res_generic_nd 29.8 $yn {w 1 l 7}] rf_x1 rf_y1 rf_x2 rf_y2
-    set n [draw_rx_ref_fet xn sky130_fd_pr__nfet_01v8 33.67 $yn 4.67 0.15 3] ;# 14 um rounded up to the 10 nm finger grid
-    foreach d [list $enn $park $stack $loout $fb $n] {
-        draw_rx_ref_ties $d ringb
+    set y_nmos 0.3
+    set enable_n [draw_rx_ref_fet xenn sky130_fd_pr__nfet_01v8 0.6 $y_nmos 0.42 0.15 1]
+    set park [draw_rx_ref_fet xpark sky130_fd_pr__nfet_01v8 4.0 $y_nmos 0.42 0.15 1]
+    set stack [draw_rx_ref_fet xstack sky130_fd_pr__nfet_01v8_lvt 7.4 $y_nmos 3 0.5 16]
+    set loout [draw_rx_ref_fet xloout sky130_fd_pr__nfet_01v8 23.0 $y_nmos 1 0.15 1]
+    set feedback [draw_rx_ref_fet xfb sky130_fd_pr__nfet_01v8_lvt 26.4 $y_nmos 6 0.15 1]
+    lassign [bw_device xrf sky130_fd_pr__res_generic_nd 29.8 $y_nmos {w 1 l 7}] rf_x1 rf_y1 rf_x2 rf_y2
+    set gain_n [draw_rx_ref_fet xn sky130_fd_pr__nfet_01v8 33.67 $y_nmos 4.67 0.15 3] ;# 14 um rounded up to the 10 nm finger grid
+    foreach d [list $enable_n $park $stack $loout $feedback $gain_n] {
+        draw_rx_ref_ties $d ring_bottom
     }
     draw_rx_ref_tie [expr {$rf_x1 + 0.9}] [expr {$rf_y1 + 0.265}]
     draw_rx_ref_tie [expr {$rf_x1 + 1.6}] [expr {$rf_y1 + 0.265}]
 
     # PMOS ROW
-    set yt [expr {$vdd_y + 0.865}]
-    set enp [draw_rx_ref_fet xenp sky130_fd_pr__pfet_01v8 0.6 [expr {$yt - 3.03}] 0.84 0.15 1]
-    set hiout [draw_rx_ref_fet xhiout sky130_fd_pr__pfet_01v8 7.4 [expr {$yt - 4.19}] 2 0.15 1]
-    lassign [bw_device xdegen sky130_fd_pr__res_high_po_2p85 18.2 [expr {$yt - 6.21}] {w 2.85 l 0.5}] dg_x1 dg_y1 dg_x2 dg_y2
-    set head [draw_rx_ref_fet xhead sky130_fd_pr__pfet_01v8 24.0 [expr {$yt - 5.69}] 3.5 0.15 8]
-    set p [draw_rx_ref_fet xp sky130_fd_pr__pfet_01v8_lvt 30.91 [expr {$yt - 7.19}] 5 0.35 4]
-    set p2 [draw_rx_ref_fet xp2 sky130_fd_pr__pfet_01v8 36.54 [expr {$yt - 8.19}] 6 0.15 2]
-    foreach d [list $enp $hiout $head $p $p2] {
-        draw_rx_ref_ties $d ringt
+    set y_pmos [expr {$vdd_y + 0.865}]
+    set enable_p [draw_rx_ref_fet xenp sky130_fd_pr__pfet_01v8 0.6 [expr {$y_pmos - 3.03}] 0.84 0.15 1]
+    set hiout [draw_rx_ref_fet xhiout sky130_fd_pr__pfet_01v8 7.4 [expr {$y_pmos - 4.19}] 2 0.15 1]
+    lassign [bw_device xdegen sky130_fd_pr__res_high_po_2p85 18.2 [expr {$y_pmos - 6.21}] {w 2.85 l 0.5}] degen_x1 degen_y1 degen_x2 degen_y2
+    set head [draw_rx_ref_fet xhead sky130_fd_pr__pfet_01v8 24.0 [expr {$y_pmos - 5.69}] 3.5 0.15 8]
+    set gain_p [draw_rx_ref_fet xp sky130_fd_pr__pfet_01v8_lvt 30.91 [expr {$y_pmos - 7.19}] 5 0.35 4]
+    set gain_p2 [draw_rx_ref_fet xp2 sky130_fd_pr__pfet_01v8 36.54 [expr {$y_pmos - 8.19}] 6 0.15 2]
+    foreach d [list $enable_p $hiout $head $gain_p $gain_p2] {
+        draw_rx_ref_ties $d ring_top
     }
-    bw_rect nwell [dict get $head x1] [dict get $p2 y1] [dict get $p2 x2] $yt
+    bw_rect nwell [dict get $head x1] [dict get $gain_p2 y1] [dict get $gain_p2 x2] $y_pmos
 
     # ENABLE INVERTER AND PARK
-    lassign [dict get $enn strips] s0 s1
-    set ymid [expr {([dict get $enn ys] + [dict get $enn ye]) / 2}]
-    draw_rx_ref_via1 $s0 $ymid
-    bw_rect m2 [expr {$s0 - 0.13}] 0 [expr {$s0 + 0.13}] $ymid
-    draw_rx_ref_via1 $s1 $ymid
-    set xr [expr {[dict get $enn x2] + 0.35}]
-    bw_wire m2 0.3 [list $s1 $ymid $xr $ymid]
-    draw_rx_ref_riser $xr $ymid $track(enb) [list $ymid $track(enb)]
-    set xg [lindex [dict get $enn top] 0]
-    draw_rx_ref_riser $xg [dict get $enn padt] $track(en) [list $track(en)]
+    lassign [dict get $enable_n strips] s0 s1
+    set y_mid [expr {([dict get $enable_n strip_bottom] + [dict get $enable_n strip_top]) / 2}]
+    draw_rx_ref_via1 $s0 $y_mid
+    bw_rect m2 [expr {$s0 - 0.13}] 0 [expr {$s0 + 0.13}] $y_mid
+    draw_rx_ref_via1 $s1 $y_mid
+    set x_right [expr {[dict get $enable_n x2] + 0.35}]
+    bw_wire m2 0.3 [list $s1 $y_mid $x_right $y_mid]
+    draw_rx_ref_riser $x_right $y_mid $track(enb) [list $y_mid $track(enb)]
+    set x_gate [lindex [dict get $enable_n top] 0]
+    draw_rx_ref_riser $x_gate [dict get $enable_n pad_top] $track(en) [list $track(en)]
 
-    lassign [dict get $enp strips] s0 s1
-    set ymid [expr {([dict get $enp ys] + [dict get $enp ye]) / 2}]
-    set ytop [expr {[dict get $enp ye] - 0.3}]
-    draw_rx_ref_via1 $s1 $ytop
-    bw_rect m2 [expr {$s1 - 0.13}] $ytop [expr {$s1 + 0.13}] $vdd_y
-    draw_rx_ref_via1 $s0 $ymid
-    set xl [expr {[dict get $enp x1] - 0.35}]
-    bw_wire m2 0.3 [list $s0 $ymid $xl $ymid]
-    draw_rx_ref_riser $xl $ymid $track(enb) [list $ymid $track(enb)]
-    set xg [lindex [dict get $enp bottom] 0]
-    draw_rx_ref_riser $xg [dict get $enp padb] $track(en) [list $track(en)]
+    lassign [dict get $enable_p strips] s0 s1
+    set y_mid [expr {([dict get $enable_p strip_bottom] + [dict get $enable_p strip_top]) / 2}]
+    set y_top [expr {[dict get $enable_p strip_top] - 0.3}]
+    draw_rx_ref_via1 $s1 $y_top
+    bw_rect m2 [expr {$s1 - 0.13}] $y_top [expr {$s1 + 0.13}] $vdd_y
+    draw_rx_ref_via1 $s0 $y_mid
+    set x_left [expr {[dict get $enable_p x1] - 0.35}]
+    bw_wire m2 0.3 [list $s0 $y_mid $x_left $y_mid]
+    draw_rx_ref_riser $x_left $y_mid $track(enb) [list $y_mid $track(enb)]
+    set x_gate [lindex [dict get $enable_p bottom] 0]
+    draw_rx_ref_riser $x_gate [dict get $enable_p pad_bottom] $track(en) [list $track(en)]
 
     lassign [dict get $park strips] s0 s1
-    set ymid [expr {([dict get $park ys] + [dict get $park ye]) / 2}]
-    draw_rx_ref_via1 $s0 $ymid
-    bw_rect m2 [expr {$s0 - 0.13}] 0 [expr {$s0 + 0.13}] $ymid
-    draw_rx_ref_via1 $s1 $ymid
-    set xr [expr {[dict get $park x2] + 0.35}]
-    bw_wire m2 0.3 [list $s1 $ymid $xr $ymid]
-    draw_rx_ref_riser $xr $ymid $track(ref) [list $ymid $track(ref)]
-    set xg [lindex [dict get $park top] 0]
-    draw_rx_ref_riser $xg [dict get $park padt] $track(enb) [list $track(enb)]
+    set y_mid [expr {([dict get $park strip_bottom] + [dict get $park strip_top]) / 2}]
+    draw_rx_ref_via1 $s0 $y_mid
+    bw_rect m2 [expr {$s0 - 0.13}] 0 [expr {$s0 + 0.13}] $y_mid
+    draw_rx_ref_via1 $s1 $y_mid
+    set x_right [expr {[dict get $park x2] + 0.35}]
+    bw_wire m2 0.3 [list $s1 $y_mid $x_right $y_mid]
+    draw_rx_ref_riser $x_right $y_mid $track(ref) [list $y_mid $track(ref)]
+    set x_gate [lindex [dict get $park top] 0]
+    draw_rx_ref_riser $x_gate [dict get $park pad_top] $track(enb) [list $track(enb)]
 
     # LONG-RUN STACKS
     # One 16-finger device whose strips are left apart, so it extracts as
     # the two series stacks (xhi0..7 left of the middle strip, xlo0..7 right)
     set strips [dict get $stack strips]
-    set padt [dict get $stack padt]
+    set pad_top [dict get $stack pad_top]
     set pads [dict get $stack top]
-    bw_wire m1 0.23 [list [lindex $pads 0] $padt [lindex $pads end] $padt]
-    draw_rx_ref_riser [lindex $pads 5] $padt $track(en) [list $track(en)]
+    bw_wire m1 0.23 [list [lindex $pads 0] $pad_top [lindex $pads end] $pad_top]
+    draw_rx_ref_riser [lindex $pads 5] $pad_top $track(en) [list $track(en)]
 
     set xs [lindex $strips 0]
-    set xl [expr {[dict get $stack x1] - 0.35}]
+    set x_left [expr {[dict get $stack x1] - 0.35}]
     draw_rx_ref_via1 $xs 2.8
-    bw_wire m2 0.3 [list $xs 2.8 $xl 2.8]
+    bw_wire m2 0.3 [list $xs 2.8 $x_left 2.8]
     lassign [dict get $hiout strips] h0 h1
-    set ymid [expr {([dict get $hiout ys] + [dict get $hiout ye]) / 2}]
-    draw_rx_ref_via1 $h0 $ymid
-    bw_wire m2 0.3 [list $h0 $ymid $xl $ymid]
-    draw_rx_ref_riser $xl 2.8 $ymid [list 2.8 $ymid]
+    set y_mid [expr {([dict get $hiout strip_bottom] + [dict get $hiout strip_top]) / 2}]
+    draw_rx_ref_via1 $h0 $y_mid
+    bw_wire m2 0.3 [list $h0 $y_mid $x_left $y_mid]
+    draw_rx_ref_riser $x_left 2.8 $y_mid [list 2.8 $y_mid]
 
     set xs [lindex $strips 8]
     draw_rx_ref_via1 $xs 2.8
@@ -302,133 +302,136 @@ proc draw_rx_ref {} {
     bw_wire m2 0.3 [list $xs 1.8 $k0 1.8]
     draw_rx_ref_via1 $k1 1.8
     bw_rect m2 [expr {$k1 - 0.13}] 0 [expr {$k1 + 0.13}] 1.8
-    set xg [lindex [dict get $loout top] 0]
-    draw_rx_ref_riser $xg [dict get $loout padt] $track(vdd) [list $track(vdd)]
+    set x_gate [lindex [dict get $loout top] 0]
+    draw_rx_ref_riser $x_gate [dict get $loout pad_top] $track(vdd) [list $track(vdd)]
 
-    set ytop [expr {[dict get $hiout ye] - 0.3}]
-    draw_rx_ref_via1 $h1 $ytop
-    bw_rect m2 [expr {$h1 - 0.13}] $ytop [expr {$h1 + 0.13}] $vdd_y
-    set xg [lindex [dict get $hiout bottom] 0]
-    draw_rx_ref_riser $xg [dict get $hiout padb] $track(vss) [list $track(vss)]
+    set y_top [expr {[dict get $hiout strip_top] - 0.3}]
+    draw_rx_ref_via1 $h1 $y_top
+    bw_rect m2 [expr {$h1 - 0.13}] $y_top [expr {$h1 + 0.13}] $vdd_y
+    set x_gate [lindex [dict get $hiout bottom] 0]
+    draw_rx_ref_riser $x_gate [dict get $hiout pad_bottom] $track(vss) [list $track(vss)]
 
     # SUPPLY TRACKS
     # The gates of xhiout and xloout reach their rails through the channel
-    set xc [expr {([dict get $stack x2] + [dict get $loout x1]) / 2}]
-    draw_rx_ref_riser $xc 0.6 $track(vss) [list 0.6 $track(vss)]
-    bw_wire m2 0.3 [list [lindex [dict get $hiout bottom] 0] $track(vss) $xc $track(vss)]
-    set xv [expr {([dict get $hiout x2] + $dg_x1) / 2}]
-    draw_rx_ref_riser $xv $track(vdd) [expr {$vdd_y + 0.6}] [list $track(vdd) [expr {$vdd_y + 0.6}]]
-    bw_wire m2 0.3 [list $xv $track(vdd) [lindex [dict get $loout top] 0] $track(vdd)]
+    set x_vss [expr {([dict get $stack x2] + [dict get $loout x1]) / 2}]
+    draw_rx_ref_riser $x_vss 0.6 $track(vss) [list 0.6 $track(vss)]
+    bw_wire m2 0.3 [list [lindex [dict get $hiout bottom] 0] $track(vss) $x_vss $track(vss)]
+    set x_vdd [expr {([dict get $hiout x2] + $degen_x1) / 2}]
+    draw_rx_ref_riser $x_vdd $track(vdd) [expr {$vdd_y + 0.6}] [list $track(vdd) [expr {$vdd_y + 0.6}]]
+    bw_wire m2 0.3 [list $x_vdd $track(vdd) [lindex [dict get $loout top] 0] $track(vdd)]
 
     # FEEDBACK
-    lassign [dict get $fb strips] f0 f1
-    set xl [expr {[dict get $fb x1] - 0.35}]
+    lassign [dict get $feedback strips] f0 f1
+    set x_left [expr {[dict get $feedback x1] - 0.35}]
     draw_rx_ref_via1 $f0 4.0
-    bw_wire m2 0.3 [list $f0 4.0 $xl 4.0]
-    draw_rx_ref_riser $xl 4.0 $track(sum) [list 4.0 $track(sum)]
-    set xg [lindex [dict get $fb top] 0]
-    draw_rx_ref_riser $xg [dict get $fb padt] $track(en) [list $track(en)]
+    bw_wire m2 0.3 [list $f0 4.0 $x_left 4.0]
+    draw_rx_ref_riser $x_left 4.0 $track(sum) [list 4.0 $track(sum)]
+    set x_gate [lindex [dict get $feedback top] 0]
+    draw_rx_ref_riser $x_gate [dict get $feedback pad_top] $track(en) [list $track(en)]
 
-    set xh [expr {($rf_x1 + $rf_x2) / 2}]
+    set x_rf [expr {($rf_x1 + $rf_x2) / 2}]
     draw_rx_ref_via1 $f1 1.9
-    bw_wire m2 0.3 [list $f1 1.9 $xh 1.9]
-    draw_rx_ref_riser $xh [expr {$rf_y1 + 1.035}] 1.9 [list 1.9]
-    draw_rx_ref_riser $xh [expr {$rf_y2 - 1.035}] $track(ref) [list $track(ref)]
+    bw_wire m2 0.3 [list $f1 1.9 $x_rf 1.9]
+    draw_rx_ref_riser $x_rf [expr {$rf_y1 + 1.035}] 1.9 [list 1.9]
+    draw_rx_ref_riser $x_rf [expr {$rf_y2 - 1.035}] $track(ref) [list $track(ref)]
 
     # INVERTER NMOS
-    lassign [dict get $n strips] n0 n1 n2 n3
+    lassign [dict get $gain_n strips] n0 n1 n2 n3
     foreach xs [list $n0 $n2] {
-        set ys [expr {[dict get $n ys] + 0.3}]
-        draw_rx_ref_via1 $xs $ys
-        bw_rect m2 [expr {$xs - 0.13}] 0 [expr {$xs + 0.13}] $ys
+        set y_via [expr {[dict get $gain_n strip_bottom] + 0.3}]
+        draw_rx_ref_via1 $xs $y_via
+        bw_rect m2 [expr {$xs - 0.13}] 0 [expr {$xs + 0.13}] $y_via
     }
-    set xr [expr {[dict get $n x2] + 0.35}]
+    set x_right [expr {[dict get $gain_n x2] + 0.35}]
     draw_rx_ref_via1 $n1 3.5
     draw_rx_ref_via1 $n3 3.5
-    bw_wire m2 0.3 [list $n1 3.5 $xr 3.5]
-    draw_rx_ref_riser $xr 3.5 $track(ref) [list 3.5 $track(ref)]
-    set xl [expr {[dict get $n x1] + 0.35}]
-    set padb [dict get $n padb]
-    set padt [dict get $n padt]
-    bw_wire m1 0.23 [list [lindex [dict get $n bottom] end] $padb $xl $padb $xl $padt [lindex [dict get $n top] 0] $padt]
-    draw_rx_ref_riser [lindex [dict get $n top] 0] $padt $track(sum) [list $track(sum)]
+    bw_wire m2 0.3 [list $n1 3.5 $x_right 3.5]
+    draw_rx_ref_riser $x_right 3.5 $track(ref) [list 3.5 $track(ref)]
+    set x_left [expr {[dict get $gain_n x1] + 0.35}]
+    set pad_bottom [dict get $gain_n pad_bottom]
+    set pad_top [dict get $gain_n pad_top]
+    bw_wire m1 0.23 [list [lindex [dict get $gain_n bottom] end] $pad_bottom $x_left $pad_bottom $x_left $pad_top [lindex [dict get $gain_n top] 0] $pad_top]
+    draw_rx_ref_riser [lindex [dict get $gain_n top] 0] $pad_top $track(sum) [list $track(sum)]
 
     # HEADER AND DEGENERATION
-    set ydegen [expr {$vdd_y - 3.0}]
-    set ytopnet [expr {$vdd_y - 1.0}]
-    set yref [expr {$vdd_y - 2.0}]
-    foreach xs [list 0.7 1.4 2.1 2.8] {
-        draw_rx_ref_via1 [expr {$dg_x1 + $xs + 0.5}] [expr {$vdd_y - 0.3}]
-        draw_rx_ref_via1 [expr {$dg_x1 + $xs + 0.5}] $ydegen
+    set y_degen [expr {$vdd_y - 3.0}]
+    set y_top_net [expr {$vdd_y - 1.0}]
+    set y_ref [expr {$vdd_y - 2.0}]
+    foreach offset {1.2 1.9 2.6 3.3} {
+        draw_rx_ref_via1 [expr {$degen_x1 + $offset}] [expr {$vdd_y - 0.3}]
+        draw_rx_ref_via1 [expr {$degen_x1 + $offset}] $y_degen
     }
-    bw_rect m2 [expr {$dg_x1 + 1.05}] [expr {$vdd_y - 0.46}] [expr {$dg_x1 + 3.45}] $vdd_y
-    set xs [expr {$dg_x1 + 1.8}]
-    set ys [expr {$dg_y1 + 0.265}]
-    draw_rx_ref_tie $xs $ys
-    draw_rx_ref_riser $xs $ys $track(vss) [list $track(vss)]
+    bw_rect m2 [expr {$degen_x1 + 1.05}] [expr {$vdd_y - 0.46}] [expr {$degen_x1 + 3.45}] $vdd_y
+
+    # xdegen's p+ ring has no vss rail in the PMOS row, so it drops to the vss track
+    set xs [expr {$degen_x1 + 1.8}]
+    set y_ring [expr {$degen_y1 + 0.265}]
+    draw_rx_ref_tie $xs $y_ring
+    draw_rx_ref_riser $xs $y_ring $track(vss) [list $track(vss)]
+
     set strips [dict get $head strips]
     foreach i {0 2 4 6 8} {
-        draw_rx_ref_via1 [lindex $strips $i] $ydegen
+        draw_rx_ref_via1 [lindex $strips $i] $y_degen
     }
-    bw_wire m2 0.6 [list [expr {$dg_x1 + 1.2}] $ydegen [lindex $strips 8] $ydegen]
+    bw_wire m2 0.6 [list [expr {$degen_x1 + 1.2}] $y_degen [lindex $strips 8] $y_degen]
     foreach i {1 3 5 7} {
-        draw_rx_ref_via1 [lindex $strips $i] $ytopnet
+        draw_rx_ref_via1 [lindex $strips $i] $y_top_net
     }
-    set xl [expr {[dict get $head x1] + 0.35}]
-    set padb [dict get $head padb]
-    set padt [dict get $head padt]
-    bw_wire m1 0.23 [list [lindex [dict get $head bottom] end] $padb $xl $padb $xl $padt [lindex [dict get $head top] end] $padt]
-    draw_rx_ref_riser [lindex [dict get $head bottom] 0] $padb $track(enb) [list $track(enb)]
+    set x_left [expr {[dict get $head x1] + 0.35}]
+    set pad_bottom [dict get $head pad_bottom]
+    set pad_top [dict get $head pad_top]
+    bw_wire m1 0.23 [list [lindex [dict get $head bottom] end] $pad_bottom $x_left $pad_bottom $x_left $pad_top [lindex [dict get $head top] end] $pad_top]
+    draw_rx_ref_riser [lindex [dict get $head bottom] 0] $pad_bottom $track(enb) [list $track(enb)]
 
     # INVERTER PMOS
-    set strips [dict get $p strips]
+    set strips [dict get $gain_p strips]
     foreach i {0 2 4} {
-        draw_rx_ref_via1 [lindex $strips $i] $ytopnet
+        draw_rx_ref_via1 [lindex $strips $i] $y_top_net
     }
     foreach i {1 3} {
-        draw_rx_ref_via1 [lindex $strips $i] $yref
+        draw_rx_ref_via1 [lindex $strips $i] $y_ref
     }
-    set padb [dict get $p padb]
-    set pads [dict get $p bottom]
-    bw_wire m1 0.23 [list [lindex $pads 0] $padb [lindex $pads end] $padb]
-    draw_rx_ref_riser [lindex $pads 0] $padb $track(sum) [list $track(sum)]
+    set pad_bottom [dict get $gain_p pad_bottom]
+    set pads [dict get $gain_p bottom]
+    bw_wire m1 0.23 [list [lindex $pads 0] $pad_bottom [lindex $pads end] $pad_bottom]
+    draw_rx_ref_riser [lindex $pads 0] $pad_bottom $track(sum) [list $track(sum)]
 
-    lassign [dict get $p2 strips] q0 q1 q2
-    draw_rx_ref_via1 $q0 $ytopnet
-    draw_rx_ref_via1 $q2 $ytopnet
-    draw_rx_ref_via1 $q1 $yref
-    bw_wire m2 0.6 [list [lindex [dict get $head strips] 1] $ytopnet $q2 $ytopnet]
-    set xr [expr {[dict get $p2 x2] + 0.35}]
-    bw_wire m2 0.3 [list [lindex [dict get $p strips] 1] $yref $xr $yref]
-    draw_rx_ref_riser $xr $yref $track(ref) [list $yref $track(ref)]
-    set xl [expr {[dict get $p2 x1] + 0.35}]
-    set padb [dict get $p2 padb]
-    set padt [dict get $p2 padt]
-    bw_wire m1 0.23 [list [lindex [dict get $p2 bottom] 0] $padb $xl $padb $xl $padt [lindex [dict get $p2 top] 0] $padt]
-    draw_rx_ref_riser [lindex [dict get $p2 bottom] 0] $padb $track(sum) [list $track(sum)]
+    lassign [dict get $gain_p2 strips] q0 q1 q2
+    draw_rx_ref_via1 $q0 $y_top_net
+    draw_rx_ref_via1 $q2 $y_top_net
+    draw_rx_ref_via1 $q1 $y_ref
+    bw_wire m2 0.6 [list [lindex [dict get $head strips] 1] $y_top_net $q2 $y_top_net]
+    set x_right [expr {[dict get $gain_p2 x2] + 0.35}]
+    bw_wire m2 0.3 [list [lindex [dict get $gain_p strips] 1] $y_ref $x_right $y_ref]
+    draw_rx_ref_riser $x_right $y_ref $track(ref) [list $y_ref $track(ref)]
+    set x_left [expr {[dict get $gain_p2 x1] + 0.35}]
+    set pad_bottom [dict get $gain_p2 pad_bottom]
+    set pad_top [dict get $gain_p2 pad_top]
+    bw_wire m1 0.23 [list [lindex [dict get $gain_p2 bottom] 0] $pad_bottom $x_left $pad_bottom $x_left $pad_top [lindex [dict get $gain_p2 top] 0] $pad_top]
+    draw_rx_ref_riser [lindex [dict get $gain_p2 bottom] 0] $pad_bottom $track(sum) [list $track(sum)]
 
     # KICKBACK CAPACITOR
     # The top plate leaves on m4 past the bottom plate and drops to the ref
-    # track through an m3 island 1.4 um from the plate, which is the MIM's
-    # spacing to other m3
-    set mx 40.6
-    set my 10.0
-    set xi [expr {$mx - 1.85}]
-    bw_device xcref sky130_fd_pr__cap_mim_m3_1 $mx $my {w 7 l 7}
-    bw_rect m4 [expr {$xi - 0.3}] [expr {$track(ref) + 0.2}] [expr {$mx + 1.0}] [expr {$track(ref) + 1.0}]
-    bw_rect m3 [expr {$xi - 0.45}] [expr {$track(ref) - 0.3}] [expr {$xi + 0.25}] [expr {$track(ref) + 1.05}]
-    bw_via via3 $xi [expr {$track(ref) + 0.6}]
-    bw_via via2 [expr {$xi - 0.1}] $track(ref)
+    # track through an m3 island 1.6 um from the plate, beyond the 1.34 um
+    # that capm keeps from other m3
+    set cap_x 40.6
+    set cap_y 10.0
+    set x_island [expr {$cap_x - 1.85}]
+    bw_device xcref sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y {w 7 l 7}
+    bw_rect m4 [expr {$x_island - 0.3}] [expr {$track(ref) + 0.2}] [expr {$cap_x + 1.0}] [expr {$track(ref) + 1.0}]
+    bw_rect m3 [expr {$x_island - 0.45}] [expr {$track(ref) - 0.3}] [expr {$x_island + 0.25}] [expr {$track(ref) + 1.05}]
+    bw_via via3 $x_island [expr {$track(ref) + 0.6}]
+    bw_via via2 [expr {$x_island - 0.1}] $track(ref)
     foreach dy {1.0 2.0 3.0 4.0 5.0 6.0} {
-        bw_via via2 [expr {$mx + 7.8}] [expr {$my + $dy}]
+        bw_via via2 [expr {$cap_x + 7.8}] [expr {$cap_y + $dy}]
     }
-    bw_rect m2 [expr {$mx + 7.55}] 0 [expr {$mx + 8.05}] [expr {$my + 6.2}]
+    bw_rect m2 [expr {$cap_x + 7.55}] 0 [expr {$cap_x + 8.05}] [expr {$cap_y + 6.2}]
 
     # TRACKS AND PINS
-    bw_wire m2 0.3 [list 0.15 $track(en) [lindex [dict get $fb top] 0] $track(en)]
-    bw_wire m2 0.3 [list [expr {[dict get $enp x1] - 0.35}] $track(enb) [lindex [dict get $head bottom] 0] $track(enb)]
-    bw_wire m2 0.3 [list [lindex [dict get $stack strips] 8] $track(sum) [lindex [dict get $p2 bottom] 0] $track(sum)]
-    bw_wire m2 0.3 [list 0.15 $track(ref) [expr {[dict get $p2 x2] + 0.35}] $track(ref)]
+    bw_wire m2 0.3 [list 0.15 $track(en) [lindex [dict get $feedback top] 0] $track(en)]
+    bw_wire m2 0.3 [list [expr {[dict get $enable_p x1] - 0.35}] $track(enb) [lindex [dict get $head bottom] 0] $track(enb)]
+    bw_wire m2 0.3 [list [lindex [dict get $stack strips] 8] $track(sum) [lindex [dict get $gain_p2 bottom] 0] $track(sum)]
+    bw_wire m2 0.3 [list 0.15 $track(ref) [expr {[dict get $gain_p2 x2] + 0.35}] $track(ref)]
     bw_pin rx_ref en m2 0 [expr {$track(en) - 0.2}] 0.6 [expr {$track(en) + 0.2}]
     bw_pin rx_ref ref m2 0 [expr {$track(ref) - 0.2}] 0.6 [expr {$track(ref) + 0.2}]
 
