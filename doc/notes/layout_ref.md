@@ -48,7 +48,15 @@ pair_prbs at tt was run from benches/ with the schematic, then with xdegen renam
 | eye height, 254 bits | 144.0 mV |
 | rx_ref supply | 0.443 mA |
 
-A copy of pair_prbs in build/ that includes the extracted rx_ref instead of the schematic (rx_tia still schematic) gave ref 928.2 mV, 19.6 mV from the midpoint, and an rx_ref supply of 0.430 mA. The 7.5 mV shift is not from wiring, because the run is at DC. An operating-point run at tt traced 9.2 mV of it to xn: the schematic's w = 14, nf = 3 and three single-finger devices of 4.67 um (or of 4.6667 um) do not simulate alike in the kit's models. xp, xp2 and xhead each moved ref by less than 1 mV in the same test. rx_tia has multi-finger devices too, so the replica's tracking should be judged with both blocks extracted. That run has not been made.
+A copy of pair_prbs in build/ that includes the extracted rx_ref instead of the schematic (rx_tia still schematic) gave ref 928.2 mV, 19.6 mV from the midpoint, and an rx_ref supply of 0.430 mA. The 7.5 mV shift is not from wiring, because the run is at DC. An operating-point run at tt traced 9.2 mV of it to xn: the schematic's w = 14, nf = 3 and three single-finger devices of 4.67 um (or of 4.6667 um) do not simulate alike in the kit's models. xp, xp2 and xhead each moved ref by less than 1 mV in the same test. The same operating-point comparison of rx_ref alone (en high, no load) at the other corners gave:
+
+| Corner | ref, schematic | ref, extracted | Shift |
+|---|---|---|---|
+| tt, 25 °C, 1.80 V | 920.7 mV | 928.2 mV | +7.5 mV |
+| ss, 105 °C, 1.71 V | 899.0 mV | 921.8 mV | +22.8 mV |
+| ff, -10 °C, 1.89 V | 918.3 mV | 909.9 mV | -8.4 mV |
+
+rx_tia has multi-finger devices too, and its extracted core may move the same way, so the replica's tracking should be judged with both blocks extracted. That run has not been made.
 
 ## Failures met
 
