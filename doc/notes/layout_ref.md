@@ -48,7 +48,7 @@ pair_prbs at tt was run from benches/ with the schematic, then with xdegen renam
 | eye height, 254 bits | 144.0 mV |
 | rx_ref supply | 0.443 mA |
 
-A copy of pair_prbs in build/ that includes the extracted rx_ref instead of the schematic (rx_tia still schematic) gave ref 928.2 mV, 19.6 mV from the midpoint, and an rx_ref supply of 0.430 mA. The 7.5 mV shift is not from wiring, because the run is at DC. An operating-point run at tt traced 9.2 mV of it to xn: the schematic's w = 14, nf = 3 and three single-finger devices of 4.67 um (or of 4.6667 um) do not simulate alike in the kit's models. xp, xp2 and xhead each moved ref by less than 1 mV in the same test. The same operating-point comparison of rx_ref alone (en high, no load) at the other corners gave:
+A copy of pair_prbs in build/ that includes the extracted rx_ref instead of the schematic (rx_tia still schematic) gave ref 928.2 mV, 19.6 mV from the midpoint, and an rx_ref supply of 0.430 mA. The 7.5 mV shift is not from wiring, because the run is at DC. An operating-point run at tt traced 9.2 mV of it to xn: the schematic's w = 14, nf = 3 and three single-finger devices of 4.67 um (or of 4.6667 um) do not simulate alike in the kit's models. At Vgs = 0.82 V and Vds = 0.92 V (tt, 27 °C) the model gives 355 µA for w = 14, nf = 3 and 319 µA for three devices of 4.6667 um, with or without junction areas. xp, xp2 and xhead each moved ref by less than 1 mV in the same test. The same operating-point comparison of rx_ref alone (en high, no load) at the other corners gave:
 
 | Corner | ref, schematic | ref, extracted | Shift |
 |---|---|---|---|
