@@ -48,7 +48,7 @@ pair_prbs at tt was run from benches/ with the schematic, then with xdegen renam
 | eye height, 254 bits | 144.0 mV |
 | rx_ref supply | 0.443 mA |
 
-A copy of pair_prbs in build/ that includes the extracted rx_ref instead of the schematic (rx_tia still schematic) gave ref 928.2 mV, 19.6 mV from the midpoint, and an rx_ref supply of 0.430 mA. The 7.5 mV shift is not from wiring, because the run is at DC. An operating-point run at tt traced 9.2 mV of it to xn: the schematic's w = 14, nf = 3 and three single-finger devices of 4.67 um (or of 4.6667 um) do not simulate alike in the kit's models. At Vgs = 0.82 V and Vds = 0.92 V (tt, 27 °C) the model gives 355 µA for w = 14, nf = 3 and 319 µA for three devices of 4.6667 um, with or without junction areas. xp, xp2 and xhead each moved ref by less than 1 mV in the same test. The same operating-point comparison of rx_ref alone (en high, no load) at the other corners gave:
+A copy of pair_prbs in build/ that includes the extracted rx_ref instead of the schematic (rx_tia still schematic) gave ref 928.2 mV, 19.6 mV from the midpoint, and an rx_ref supply of 0.430 mA. Wiring capacitance cannot cause the 7.5 mV shift, because ref is a DC level. An operating-point run at tt (27 °C) traced 9.2 mV of it to xn: the schematic's w = 14, nf = 3 and three single-finger devices of 4.67 um (or of 4.6667 um) do not simulate alike in the kit's models. At Vgs = 0.82 V and Vds = 0.92 V (tt, 27 °C) the model gives 355 µA for w = 14, nf = 3 and 319 µA for three devices of 4.6667 um, with or without junction areas. xp, xp2 and xhead each moved ref by less than 1 mV in the same test. The same operating-point comparison of rx_ref alone (en high, no load) at the other corners gave:
 
 | Corner | ref, schematic | ref, extracted | Shift |
 |---|---|---|---|
@@ -68,12 +68,12 @@ rx_tia has multi-finger devices too, and its extracted core may move the same wa
 
 **The sum via on the middle strip was 0.1 um from the stacks' gate bar** (m1.2). The via moved up to 5.1 um, above the bar.
 
-**The degeneration resistor is named differently after extraction.** Magic extracts the generator's 2.85 um high_po resistor as sky130_fd_pr__res_high_po_2p85 with l = 0.5 and no w. spice/rx_ref.sp now uses that name for xdegen. In the kit's combined library, which every bench includes, both names give the same resistance (198.7, 200.1 and 204.2 ohm at -10, 25 and 105 °C, 0.2 V across). The libs.tech/ngspice library models the 2p85 device differently and gives 339 ohm at l = 0.5 and 25 °C, so the benches must keep the combined library. rx_tia's four segments (xdegen0 to xdegen3) need the same renaming.
+**The degeneration resistor is named differently after extraction.** Magic extracts the generator's 2.85 um high_po resistor as sky130_fd_pr__res_high_po_2p85 with l = 0.5 and no w. spice/rx_ref.sp now uses that name for xdegen. In the kit's combined library, which every bench includes, both names give the same resistance (198.7, 200.1 and 204.2 ohm at -10, 25 and 105 °C, 0.2 V across). The libs.tech/ngspice library models the 2p85 device differently and gives 339 ohm at l = 0.5, 25 °C and 0.2 V, so the benches must keep the combined library. rx_tia's four segments (xdegen0 to xdegen3) need the same renaming.
 
 **Open: Magic's P+poly.1a on xdegen.** Magic reads the resistor body as the poly under the resistor marker less 0.08 um of contact surround at each end, so a body 0.5 um long becomes 0.34 um in its view and fails its own 0.35 um width rule. The generator draws exactly this at l = 0.5, and its own cell alone fails the rule. The KLayout deck passes it. The attempts were:
 
 1. The generator as the schematic gives it (w = 2.85, l = 0.5): one error.
 2. A plain res_high_po generator: this Magic has only the fixed-width ones (0p35 to 5p73).
-3. l = 0.51 clears the rule and raises the segment from 200.2 to 201.3 ohm at tt (combined library). It is a resize for the drawing's sake, so it was not made.
+3. l = 0.51 clears the rule (the generator's cell alone, Magic full rules) and raises the segment from 200.2 to 201.3 ohm at tt (combined library). It is a resize for the drawing's sake, so it was not made.
 
 The same error will appear in rx_tia_core, which has four of these segments.
