@@ -11,7 +11,9 @@ xpark ref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * four degeneration segments and one of its four feedback resistors
 * xdegen has the name that Magic extracts from the drawn resistor. In the
 * kit's combined library it is the same device as res_high_po at w = 2.85.
-xdegen vdd degen vss sky130_fd_pr__res_high_po_2p85 l=0.5
+* It is 0.51 um long, not 0.5, because Magic counts the body 0.08 um short
+* at each head and wants 0.35 um (P+poly.1a); that adds 0.5 % (201 ohm).
+xdegen vdd degen vss sky130_fd_pr__res_high_po_2p85 l=0.51
 xp ref sum top vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xp2 ref sum top vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xn ref sum vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=3 ad=2.707 as=2.707 pd=19.827 ps=19.827
