@@ -2,7 +2,11 @@
 * The strobe path's TIA and the parked ones stay schematic, with estimated
 * wire loads. The data TIA is drawn in rx_frontend from rx_tia_core alone.
 xcore in out en vdd vss top degen fbmid rx_tia_core
-.ends rx_tia_core
+cwout out vss 3f
+cwtop top vss 3f
+cwdegen degen vss 2f
+cwfb fbmid vss 1f
+.ends rx_tia
 
 * top, degen and fbmid are ports only so that rx_tia can load them
 .subckt rx_tia_core in out en vdd vss top degen fbmid
