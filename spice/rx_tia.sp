@@ -20,10 +20,12 @@ xpark out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * About 43 ohm in four equal segments, so that rx_ref takes one of them.
 * Without it the idle current at ff is 3.6 mA instead of 2.6 mA, and the
 * trip point sits 25 to 40 mV higher.
-xdegen0 vdd degen vss sky130_fd_pr__res_high_po w=2.85 l=0.5
-xdegen1 vdd degen vss sky130_fd_pr__res_high_po w=2.85 l=0.5
-xdegen2 vdd degen vss sky130_fd_pr__res_high_po w=2.85 l=0.5
-xdegen3 vdd degen vss sky130_fd_pr__res_high_po w=2.85 l=0.5
+* Named as the fixed-width 2.85 um device, which is what the layout extracts
+* to. The kit gives it the same resistance as res_high_po at w=2.85.
+xdegen0 vdd degen vss sky130_fd_pr__res_high_po_2p85 l=0.5
+xdegen1 vdd degen vss sky130_fd_pr__res_high_po_2p85 l=0.5
+xdegen2 vdd degen vss sky130_fd_pr__res_high_po_2p85 l=0.5
+xdegen3 vdd degen vss sky130_fd_pr__res_high_po_2p85 l=0.5
 
 * GAIN STAGE
 * Most of the pull-up is a low-threshold PMOS at its least length (0.35 um),
