@@ -238,7 +238,7 @@ proc draw_rx_tia_core {} {
 
     # OUT
     set outx1 [expr {[draw_rx_tia_core_strip $n 1] - 0.3}]
-    bw_rect m2 $outx1 6.3 $nx2 14.4
+    bw_rect m2 $outx1 6.3 $nx2 8.85
     draw_rx_tia_core_strip_vias $n 1 6.36 [dict get $n yt]
     set px1 [expr {[draw_rx_tia_core_strip $p2 1] - 0.045}]
     set px2 [expr {[draw_rx_tia_core_strip $p 16] + 0.275}]
@@ -260,14 +260,20 @@ proc draw_rx_tia_core {} {
     lassign [dict get $p2 bottom_pad] b1 b2
     bw_rect m1 [dict get $p2 right] $b1 [expr {[dict get $p ox] + 1.0}] $b2
 
-    # IN STRAPS
-    # Fingers rather than one sheet, because m1 wider than 3 um needs 0.28 um
-    # to the strips beside it.
+    # IN STRAPS AND OUT BARS
+    # The gates of xn and xp are joined by narrow m1 fingers, and out climbs
+    # from xn to xp in m2 bars between them rather than over them, to keep
+    # the in to out capacitance down.
     lassign [dict get $n top_pad] t1 t2
-    for {set x [expr {[dict get $n ox] - 0.06}]} {$x + 1.0 <= [dict get $n right] + 0.51} {set x [expr {$x + 2.0}]} {
-        bw_rect m1 $x $t1 [expr {$x + 1.0}] [lindex [dict get $p bottom_pad] 1]
+    set in_top [lindex [dict get $p bottom_pad] 1]
+    set ox [dict get $n ox]
+    set fingers [list [expr {$ox - 0.06}] [expr {$ox + 1.94}] [expr {$ox + 3.94}] [expr {[dict get $n right] - 0.09}]]
+    foreach x $fingers {
+        bw_rect m1 $x $t1 [expr {$x + 0.6}] $in_top
     }
-    bw_rect m1 [expr {[dict get $n right] - 0.49}] $t1 [expr {[dict get $n right] + 0.51}] [lindex [dict get $p bottom_pad] 1]
+    foreach x1 [lrange $fingers 0 end-1] x2 [lrange $fingers 1 end] {
+        bw_rect m2 [expr {max($x1 + 0.65, $outx1)}] 8.5 [expr {$x2 - 0.05}] 11.9
+    }
 
     # DEGENERATION
     set dx2 [expr {[draw_rx_tia_core_strip $head 32] + 0.275}]

@@ -1,0 +1,85 @@
+# rx_tia_core layout notes
+
+rx_tia_core is drawn by the RX_TIA_CORE section of layout/rx_frontend.tcl from the kit's Magic device generators, wired with explicit m1 and m2 rectangles and via1 fields. The cell is 55.75 by 23.2 um (1293 um²) with its origin at the lower left.
+
+## Floorplan
+
+The NMOS devices sit in a row above the vss rail and the PMOS devices in a row below the vdd rail. The gain stage is at the right end, next to the out pin, with xn directly under xp so that the inverter closes in a few microns.
+
+- Every transistor keeps the generator's own tap ring (p+ to vss around the NMOS, n-tap in its n-well to vdd around the PMOS). The NMOS rings tie down to vss and the PMOS rings up to vdd through m1 tabs every 2 um.
+- Each transistor has its source and drain strips tied by via1 fields to two m2 buses that run across the device, one over the lower half of the strips and one over the upper half. A bus may run on past the strips over the gate strap and the ring, where it has no vias.
+- Every multi-finger gate has an m1 strap on both pad rows, joined at one or both ends of the finger row.
+- xn's gates join xp's and xp2's through four 0.6 um m1 fingers across the gap between the rows. out climbs from xn to xp in m2 bars placed between those fingers rather than over them.
+- xenn, xpark and xenp are single fingers with the gate contact on one side only, so that their strips run straight out in m1 to the en, enb and out tracks.
+- The four degeneration resistors are at the left of xhead in the PMOS row, their upper heads strapped to the vdd rail and their lower heads to the degen bus, which runs on over xhead. The four feedback resistors stand between xpark and xfb.
+
+| Device | Generator | Placement |
+|---|---|---|
+| xn | nfet_01v8, 12 fingers of 4.67 um | NMOS row, under xp |
+| xfb | nfet_01v8_lvt, 4 fingers of 6 um | NMOS row, left of xn |
+| xrf0..3 | res_generic_nd, 1 by 7 um, no guard | NMOS row, 3 um or more from xp |
+| xpark, xenn | nfet_01v8, 0.42 um, top contact off | NMOS row |
+| xp | pfet_01v8_lvt, 16 fingers of 5 um | PMOS row, right end |
+| xp2 | pfet_01v8, 8 fingers of 6 um | PMOS row, between xhead and xp |
+| xhead | pfet_01v8, 32 fingers of 3.5 um | PMOS row |
+| xenp | pfet_01v8, 0.84 um, bottom contact off | PMOS row, left end, own n-well |
+| xdegen0..3 | res_high_po_2p85, l = 0.5 um, no guard | PMOS row, outside the n-wells |
+
+## Pins and wires
+
+| Net | Pin | Wire |
+|---|---|---|
+| vss | m2 rail along the bottom edge, 2.8 um | climbs over the lower half of xn |
+| vdd | m2 rail along the top edge, 3.0 um | m2 straps of 2.65 um down to each degeneration head |
+| in | left edge, m2, y 6.3 to 8.3 um | 2 um m2 track to xfb's sources and xn's gate strap |
+| en | left edge, m2, y 5.0 to 5.5 um | 0.5 um m2 track to xenn, xenp and xfb |
+| out | right edge, m2, y 6.3 to 8.3 um | xn upper bus, bars up to the xp and xp2 lower bus, 0.6 um bus to the feedback heads and xpark |
+| top | label on the top bus | 2.9 um m2 bus over the upper halves of xhead, xp2 and xp |
+| degen | label on the degen bus | 2.8 um m2 bus over the lower half of xhead |
+| fbmid | label on the fbmid bus | 1.67 um m2 bus from xfb's drains to the feedback heads |
+
+The buses that carry the stage current (vss, vdd, top, degen and the out bus at xp) are at least 2.7 um wide, which keeps them at no more than 1 mA per um at the 2.7 mA that rx_tia_core can draw.
+
+The gate connection between xn and xp is a set of fingers and not one m1 sheet, because a sheet wider than 3 um would need 0.28 um to the strips of both devices.
+
+## Results
+
+The checks were run with `signoff extract build/check_rx_tia_core.toml rx_tia_core` and `signoff run build/check_rx_tia_core.toml --only drc,lvs` on a scratch configuration whose schematic is spice/rx_tia.sp.
+
+| Check | Result |
+|---|---|
+| LVS (Magic and netgen) | match, 83 devices |
+| DRC, KLayout deck | 0 errors |
+| DRC, Magic full rules | 4 errors, P+poly.1a on the four degeneration resistors (see below) |
+| Area | 1293.4 um² |
+
+Magic's capacitance-only extraction (build/extracted/rx_tia_core.spice) gives these totals per net, coupling included.
+
+| Net | Wiring and device capacitance (fF) | Largest part |
+|---|---|---|
+| in | 45.0 | 10.5 to vss, 10.4 to out |
+| out | 51.1 | 23.7 to top, 13.9 to vss |
+| top | 64.4 | 23.7 to out |
+| degen | 38.2 | |
+| enb | 22.9 | |
+| fbmid | 8.0 | |
+
+The 45 fF on in is about 2 % of the 2.1 pF that the pad sees. Replacing the solid out plate by bars between the in fingers took the in to out capacitance from 10.85 to 10.39 fF only, so most of it is inside the finger rows.
+
+## Change to spice/rx_tia.sp
+
+Magic extracts a 2.85 um wide high-po resistor as `sky130_fd_pr__res_high_po_2p85` with only `l`, so the four degeneration segments were renamed to that device with `l=0.5`. The kit defines the fixed-width device with the same resistance as `res_high_po` at w = 2.85 um (200.1 ohm per segment at tt and 25 C in both forms, from an operating-point deck that is not committed). benches/pair_prbs.sp run plainly with ngspice from benches/ at tt, before and after the change, wrote identical waveform files, and `batwire.sweep --pair` printed the same figures: an eye of 144.0 mV, a midpoint of 908.6 mV, ref at 920.7 mV and 1.725 mA in rx_tia.
+
+## Failures met
+
+**The degeneration resistors did not match.** The schematic named `sky130_fd_pr__res_high_po` with w = 2.85 um, and Magic has no generator for that name. Its `res_high_po_2p85` generator draws the device, which extracts as `res_high_po_2p85`. We renamed the schematic devices as above.
+
+**Five fingers of xp extracted partly as standard-threshold PMOS.** The lower 0.92 um of xp's fingers next to the feedback resistors came out as `pfet_01v8`, and netgen saw six lvt devices and extra standard ones. Magic's GDS input turns any PMOS gate within 3 um of a diffusion-resistor marker (65/13) into `pfet_01v8`, whatever its LVTN, and the resistors then stood under xp. The hierarchical read of the same GDS did not show it, because the marker was in another cell. We moved the feedback resistors left of xfb, so that their marker ends 3 um or more from the nearest lvt gate. Keep the resistors there.
+
+**Strips of xp were left floating.** The strip pitch had been taken as l + 0.33 um, which holds for 0.15 um fingers only. xp's 0.35 um fingers are at l + 0.29 um (0.64 um), so the via fields missed them. The pitch is now the larger of l + 0.29 and 0.48 um.
+
+**xenp's gate was on vdd.** With the bottom gate contact off, the generator draws a single PMOS finger 0.355 um lower inside its bounding box, and the wiring landed on the wrong strips. draw_rx_tia_core_fet now allows for that offset.
+
+**Abutted tap rings broke the contact rules.** xhead, xp2 and xp were first placed with their rings overlapping, and the overlapping tap contacts gave licon.1, licon.2 and licon.3 errors in the KLayout deck and an m1 spacing error between xhead's and xp2's gate straps. The PMOS devices now abut at their bounding boxes, which merges their n-wells and keeps the rings 0.36 um apart, and xhead's gate straps are joined at its left end only.
+
+**Magic's full rules report P+poly.1a on every degeneration resistor (open).** Magic reads a high-po body as the marked length less 0.08 um at each head, which is 0.34 um for l = 0.5 um, and then applies the 0.35 um width rule to it. The generator's own cell at l = 0.5 um, its least length, fails the same check alone, and at l = 0.51 um it passes. The KLayout deck passes the drawn resistor. The length is a design value, so we left it as it is. Either the kit's Magic rule has to be waived for l = 0.5 um, or the segments have to grow to at least 0.51 um with a new simulation of the front end.
