@@ -110,6 +110,8 @@ proc draw_rx_tia_core_fet {name type x y w l nf params} {
     lassign [bw_device $name $type $x $y [concat [list w $w l $l nf $nf] $params]] x1 y1 x2 y2
     set ox [expr {$x1 + 0.265}]
     set oy [expr {$y1 + 0.265}]
+    # With its bottom gate contact off, the generator draws the fingers
+    # 0.355 um lower inside the same kind of box.
     if {[dict exists $params botc] && ![dict get $params botc]} {
         set oy [expr {$oy - 0.355}]
     }
@@ -209,6 +211,9 @@ proc draw_rx_tia_core {} {
     foreach i {0 1 2 3} x {6.2 9.8 13.4 17.0} {
         lappend degen [bw_device xdegen$i sky130_fd_pr__res_high_po_2p85 $x $prow {w 2.85 l 0.5 guard 0}]
     }
+    # Keep the feedback resistors 3 um or more from xp. Magic's GDS input
+    # reads any PMOS gate within 3 um of the diffusion-resistor marker as a
+    # standard-threshold device, whatever its LVTN.
     set feedback {}
     foreach i {0 1 2 3} x {34.0 35.5 37.0 38.5} {
         lappend feedback [bw_device xrf$i sky130_fd_pr__res_generic_nd $x 3.1 {w 1 l 7 guard 0}]
@@ -225,8 +230,7 @@ proc draw_rx_tia_core {} {
     }
 
     # PULL-DOWN
-    # The vss band climbs over the lower half of xn, and the out plate runs
-    # from the upper half of xn to the lower half of xp2 and xp.
+    # The vss band climbs over the lower half of xn.
     set nx1 [expr {[draw_rx_tia_core_strip $n 0] - 0.045}]
     set nx2 [expr {[draw_rx_tia_core_strip $n 12] + 0.275}]
     bw_rect m2 $nx1 0 $nx2 6.0

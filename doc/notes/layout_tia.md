@@ -64,7 +64,24 @@ Magic's capacitance-only extraction (build/extracted/rx_tia_core.spice) gives th
 | enb | 22.9 | |
 | fbmid | 8.0 | |
 
-The 45 fF on in is about 2 % of the 2.1 pF that the pad sees. Replacing the solid out plate by bars between the in fingers took the in to out capacitance from 10.85 to 10.39 fF only, so most of it is inside the finger rows.
+signoff's pex check sums this wiring to 197.4 fF (rx_tia_core.wiring_fF). The 45 fF on in is about 2 % of the 2.1 pF that the pad sees. Replacing the solid out plate by bars between the in fingers took the in to out capacitance from 10.85 to 10.39 fF only, so most of it is inside the finger rows.
+
+## Extracted block in the signalling pair
+
+Copies of benches/pair_prbs.sp in build/ were run with ngspice on one thread and the start-up settings that batwire.sweep writes (`ngbehavior=hsa`, `ng_nomodcheck`), once with the schematic rx_tia_core and once with build/extracted/rx_tia_core.spice in its place. The extracted core stood in for all four TIAs of the deck (the victim, the parked one and both neighbours), and rx_ref stayed schematic. Each corner took the combined library at that process with its own temperature and supply, and the route scales were left at 1. `python3 -m batwire.sweep --pair` read the results.
+
+| Corner | Eye (mV) | Midpoint (mV) | ref - midpoint (mV) | Isolated one / zero (mV) | rx_tia (mA) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt, 25 C, 1.80 V, schematic | 147.8 | 916.1 | 12.2 | 212.0 / -142.7 | 1.673 | 80 |
+| tt, 25 C, 1.80 V, extracted | 142.2 | 916.0 | 12.2 | 217.2 / -142.9 | 1.673 | 236 |
+| ss, 105 C, 1.71 V, schematic | 95.1 | 910.1 | 10.2 | 163.5 / -98.7 | 1.300 | 81 |
+| ss, 105 C, 1.71 V, extracted | 99.0 | 912.5 | 7.8 | 164.4 / -100.1 | 1.288 | 312 |
+| ff, -10 C, 1.89 V, schematic | 207.5 | 898.5 | 12.6 | 178.3 / -134.2 | 2.557 | 94 |
+| ff, -10 C, 1.89 V, extracted | 207.2 | 896.8 | 14.4 | 177.0 / -131.0 | 2.576 | 325 |
+
+- The drawn block costs 5.6 mV of eye at tt and almost none at ff. At ss the extracted eye is 3.9 mV larger, taken at a sampling phase 20 ps later.
+- The long-run levels move by at most 2.4 mV. The schematic's multi-finger devices (nf) and Magic's single fingers simulate alike under `ngbehavior=hsa`. Without that setting the kit's model gives xn 8 % more current in the nf form (1.80 against 1.67 mA at Vgs = Vds = 0.85 V, tt), and the plain run of pair_prbs at tt moved the midpoint from 908.6 to 916.0 mV.
+- The ff corner here is the combined library's ff at -10 C, not signoff's composed corner, so these figures are for comparison only.
 
 ## Change to spice/rx_tia.sp
 
@@ -82,4 +99,4 @@ Magic extracts a 2.85 um wide high-po resistor as `sky130_fd_pr__res_high_po_2p8
 
 **Abutted tap rings broke the contact rules.** xhead, xp2 and xp were first placed with their rings overlapping, and the overlapping tap contacts gave licon.1, licon.2 and licon.3 errors in the KLayout deck and an m1 spacing error between xhead's and xp2's gate straps. The PMOS devices now abut at their bounding boxes, which merges their n-wells and keeps the rings 0.36 um apart, and xhead's gate straps are joined at its left end only.
 
-**Magic's full rules report P+poly.1a on every degeneration resistor (open).** Magic reads a high-po body as the marked length less 0.08 um at each head, which is 0.34 um for l = 0.5 um, and then applies the 0.35 um width rule to it. The generator's own cell at l = 0.5 um, its least length, fails the same check alone, and at l = 0.51 um it passes. The KLayout deck passes the drawn resistor. The length is a design value, so we left it as it is. Either the kit's Magic rule has to be waived for l = 0.5 um, or the segments have to grow to at least 0.51 um with a new simulation of the front end.
+**Magic's full rules report P+poly.1a on every degeneration resistor (open).** Magic reads a high-po body as the marked length less 0.08 um at each head, which is 0.34 um for l = 0.5 um, and then applies the 0.35 um width rule to it. The generator's own cell at l = 0.5 um, its least length, fails the same check alone, and at l = 0.51 um it passes. The KLayout deck passes the drawn resistor. The length is a design value, so we left it as it is. rx_ref's single segment has been lengthened to 0.51 um for the same reason. A scratch copy of this cell with all four segments at l = 0.51 um (layout and schematic) passed both decks and LVS, and it would make the four segments match rx_ref's one again.
