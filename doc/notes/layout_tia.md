@@ -55,7 +55,7 @@ The checks were run with `signoff extract build/check_rx_tia_core.toml rx_tia_co
 
 Magic's capacitance-only extraction (build/extracted/rx_tia_core.spice) gives these totals per net, coupling included.
 
-| Net | Wiring and device capacitance (fF) | Largest part |
+| Net | Extracted capacitance (fF) | Largest part |
 |---|---|---|
 | in | 45.0 | 10.5 to vss, 10.4 to out |
 | out | 51.1 | 23.7 to top, 13.9 to vss |
@@ -85,18 +85,18 @@ Copies of benches/pair_prbs.sp in build/ were run with ngspice on one thread and
 
 ## Change to spice/rx_tia.sp
 
-Magic extracts a 2.85 um wide high-po resistor as `sky130_fd_pr__res_high_po_2p85` with only `l`, so the four degeneration segments were renamed to that device with `l=0.5`. The kit defines the fixed-width device with the same resistance as `res_high_po` at w = 2.85 um (200.1 ohm per segment at tt and 25 C in both forms, from an operating-point deck that is not committed). benches/pair_prbs.sp run plainly with ngspice from benches/ at tt, before and after the change, wrote identical waveform files, and `batwire.sweep --pair` printed the same figures: an eye of 144.0 mV, a midpoint of 908.6 mV, ref at 920.7 mV and 1.725 mA in rx_tia.
+Magic extracts a 2.85 um wide high-po resistor as `sky130_fd_pr__res_high_po_2p85` with only `l`, so the four degeneration segments were renamed to that device with `l=0.5`. The kit's combined library, which the benches include, gives the fixed-width device the same resistance as `res_high_po` at w = 2.85 um (200.1 ohm per segment at tt and 25 C in both forms, from an operating-point deck that is not committed). benches/pair_prbs.sp run plainly with ngspice from benches/ at tt, before and after the change, wrote identical waveform files, and `batwire.sweep --pair` printed the same figures: an eye of 144.0 mV, a midpoint of 908.6 mV, ref at 920.7 mV and 1.725 mA in rx_tia.
 
 ## Failures met
 
 **The degeneration resistors did not match.** The schematic named `sky130_fd_pr__res_high_po` with w = 2.85 um, and Magic has no generator for that name. Its `res_high_po_2p85` generator draws the device, which extracts as `res_high_po_2p85`. We renamed the schematic devices as above.
 
-**Five fingers of xp extracted partly as standard-threshold PMOS.** The lower 0.92 um of xp's fingers next to the feedback resistors came out as `pfet_01v8`, and netgen saw six lvt devices and extra standard ones. Magic's GDS input turns any PMOS gate within 3 um of a diffusion-resistor marker (65/13) into `pfet_01v8`, whatever its LVTN, and the resistors then stood under xp. The hierarchical read of the same GDS did not show it, because the marker was in another cell. We moved the feedback resistors left of xfb, so that their marker ends 3 um or more from the nearest lvt gate. Keep the resistors there.
+**Fingers of xp extracted partly as standard-threshold PMOS.** The lower 0.92 um of the eight xp fingers nearest the feedback resistors came out as `pfet_01v8`, and LVS failed. Magic's GDS input turns any PMOS gate within 3 um of a diffusion-resistor marker (65/13) into `pfet_01v8`, whatever its LVTN, and the resistors then stood under xp. The hierarchical read of the same GDS did not show it, because the marker was in another cell. We moved the feedback resistors left of xfb, so that their marker ends 3 um or more from the nearest lvt gate. Keep the resistors there.
 
 **Strips of xp were left floating.** The strip pitch had been taken as l + 0.33 um, which holds for 0.15 um fingers only. xp's 0.35 um fingers are at l + 0.29 um (0.64 um), so the via fields missed them. The pitch is now the larger of l + 0.29 and 0.48 um.
 
-**xenp's gate was on vdd.** With the bottom gate contact off, the generator draws a single PMOS finger 0.355 um lower inside its bounding box, and the wiring landed on the wrong strips. draw_rx_tia_core_fet now allows for that offset.
+**xenp was miswired.** With the bottom gate contact off, the generator draws a single PMOS finger 0.355 um lower inside its bounding box, and the wiring landed on the wrong strips. draw_rx_tia_core_fet now allows for that offset.
 
 **Abutted tap rings broke the contact rules.** xhead, xp2 and xp were first placed with their rings overlapping, and the overlapping tap contacts gave licon.1, licon.2 and licon.3 errors in the KLayout deck and an m1 spacing error between xhead's and xp2's gate straps. The PMOS devices now abut at their bounding boxes, which merges their n-wells and keeps the rings 0.36 um apart, and xhead's gate straps are joined at its left end only.
 
-**Magic's full rules report P+poly.1a on every degeneration resistor (open).** Magic reads a high-po body as the marked length less 0.08 um at each head, which is 0.34 um for l = 0.5 um, and then applies the 0.35 um width rule to it. The generator's own cell at l = 0.5 um, its least length, fails the same check alone, and at l = 0.51 um it passes. The KLayout deck passes the drawn resistor. The length is a design value, so we left it as it is. rx_ref's single segment has been lengthened to 0.51 um for the same reason. A scratch copy of this cell with all four segments at l = 0.51 um (layout and schematic) passed both decks and LVS, and it would make the four segments match rx_ref's one again.
+**Magic's full rules report P+poly.1a on every degeneration resistor (open).** Magic reads a high-po body as the marked length less 0.08 um at each head, which is 0.34 um for l = 0.5 um, and then applies the 0.35 um width rule to it. The generator's own cell at l = 0.5 um, its least length, fails the same check alone, and at l = 0.51 um it passes. The KLayout deck passes the drawn resistor. The length is a design value, so we left it as it is. rx_ref's single segment has been lengthened to 0.51 um for the same reason. A scratch copy of this cell with all four segments at l = 0.51 um (layout and schematic) passed both decks and LVS, and it would make the four segments match rx_ref's one again. The schematic pair_prbs copy at tt with l = 0.51 um gave an eye of 147.7 mV, a midpoint of 915.9 mV and 1.671 mA in rx_tia, against 147.8 mV, 916.1 mV and 1.673 mA at 0.5 um (70 s of CPU).
