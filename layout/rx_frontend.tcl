@@ -95,10 +95,482 @@ proc bw_save {cell} {
 }
 
 # RX_SA
-# Not drawn yet.
+# Devices are placed in rows, each inside its own tap ring. Source and drain
+# strips drop on m2 to the m1 tracks of the channel below their row, and
+# gates rise on m2 to the channel above. A net that leaves its channel runs
+# on an m2 trunk at the side of the cell, dip and din on the right, near the
+# input pair, the others on the left.
+
+set rx_sa_track_pitch 0.6
+set rx_sa_rail 1.2
+
+# Generator geometry, from the bounding box's lower-left corner
+proc draw_rx_sa_shape {type l nf w} {
+    if {[string match pfet* $type]} {
+        set sx 0.21
+        set dy 0.505
+        set gap 0.205
+        set extra 1.01
+    } else {
+        set sx 0.155
+        set dy 0.46
+        set gap 0.16
+        set extra 0.92
+    }
+    if {$l < 0.2 && $nf > 1} {
+        set pitch 0.48
+    } else {
+        set pitch [expr {$l + 0.29}]
+    }
+    set width [expr {2 * $sx + $pitch * $nf + 0.23}]
+    return [dict create sx $sx dy $dy gap $gap pitch $pitch width $width \
+        height [expr {$w + $extra}]]
+}
+
+proc draw_rx_sa_via1 {x y} {
+    bw_rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    bw_rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    bw_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc draw_rx_sa_mcon {x y} {
+    bw_rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    bw_rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    bw_rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# Tap ring in li over a contacted tap strip
+proc draw_rx_sa_ring {kind x1 y1 x2 y2} {
+    if {$kind eq "n"} {
+        set tap psd
+        set contact psc
+    } else {
+        set tap nsd
+        set contact nsc
+    }
+    set sides [list \
+        [list $x1 $y1 $x2 [expr {$y1 + 0.6}]] \
+        [list $x1 [expr {$y2 - 0.6}] $x2 $y2] \
+        [list $x1 $y1 [expr {$x1 + 0.6}] $y2] \
+        [list [expr {$x2 - 0.6}] $y1 $x2 $y2]]
+    foreach side $sides {
+        lassign $side a b c d
+        bw_rect $tap $a $b $c $d
+        bw_rect li [expr {$a + 0.125}] [expr {$b + 0.125}] [expr {$c - 0.125}] [expr {$d - 0.125}]
+    }
+    foreach side $sides {
+        lassign $side a b c d
+        bw_rect $contact [expr {$a + 0.215}] [expr {$b + 0.215}] [expr {$c - 0.215}] [expr {$d - 0.215}]
+    }
+}
+
+# Terminal positions of a device row
+# Each device is {name type w nf l gate source drain}. Returns, per device,
+# its x, and the stubs {net x} of its channel below and above.
+proc draw_rx_sa_place {devices x0} {
+    set x $x0
+    set placed {}
+    foreach device $devices {
+        lassign $device name type w nf l gate source drain
+        set shape [draw_rx_sa_shape $type $l $nf $w]
+        set x [expr {$x + 0.45}]
+        set sx [dict get $shape sx]
+        set pitch [dict get $shape pitch]
+        set below {}
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [expr {$k % 2 ? $drain : $source}]
+            lappend below [list $net [expr {$x + $sx + $pitch * $k + 0.115}]]
+        }
+        set above [list [list $gate [expr {$x + $sx - 0.29}]]]
+        lappend placed [list $device $x $shape $below $above]
+        set x [expr {$x + [dict get $shape width] + 0.6}]
+    }
+    return [list $placed $x]
+}
+
+# Trim row: one PMOS of nf unit fingers whose source and drain strips all
+# belong to one node. Each finger keeps its own gate contact.
+proc draw_rx_sa_trim_place {gates x0} {
+    set nf [llength $gates]
+    set above {}
+    for {set j 0} {$j < $nf} {incr j} {
+        lappend above [list [lindex $gates $j] [expr {$x0 + 0.87 + 1.09 * $j}]]
+    }
+    set width [expr {0.42 + 1.09 * $nf + 0.23}]
+    return [list $above [expr {$x0 + $width + 0.6}]]
+}
+
 proc draw_rx_sa {} {
+    global rx_sa_track_pitch rx_sa_rail
     bw_cell rx_sa
+    set pitch $rx_sa_track_pitch
+
+    # ROWS
+    # The preamp's tails and pair, the precharge pair and the latch pairs are
+    # split into halves placed ABBA, so that each pair shares its centroid.
+    set nfet sky130_fd_pr__nfet_01v8
+    set nlvt sky130_fd_pr__nfet_01v8_lvt
+    set pfet sky130_fd_pr__pfet_01v8
+    set rows {}
+    foreach {suffix input} {b t d b} {
+        set devices {}
+        foreach bit {4 3 2 1 0} {
+            set in [expr {$suffix eq "b" ? "t$bit" : "t${bit}b"}]
+            lappend devices [list t${bit}${suffix}_n $nfet 0.42 [expr {1 << $bit}] 0.15 $in vss t${bit}${suffix}]
+        }
+        lappend rows [list n $devices]
+    }
+    lappend rows [list n [list \
+        [list xckb_n $nfet 3 1 0.15 ck vss ckb] \
+        [list xeq $nfet 1 1 0.15 ckb tailp tailn] \
+        [list dummy_preamp_l $nfet 2.5 1 0.15 vss vss vss] \
+        [list xtail_p_a $nfet 2.5 2 0.15 ck vss tailp] \
+        [list xtail_n_a $nfet 2.5 2 0.15 ck vss tailn] \
+        [list xpair_p_a $nlvt 2 4 0.15 inp tailp dip] \
+        [list xpair_n_a $nlvt 2 4 0.15 inn tailn din] \
+        [list xpair_n_b $nlvt 2 4 0.15 inn tailn din] \
+        [list xpair_p_b $nlvt 2 4 0.15 inp tailp dip] \
+        [list xtail_n_b $nfet 2.5 2 0.15 ck vss tailn] \
+        [list xtail_p_b $nfet 2.5 2 0.15 ck vss tailp] \
+        [list dummy_preamp_r $nfet 2.5 1 0.15 vss vss vss]]]
+    lappend rows [list n [list \
+        [list xkq_n $nfet 0.42 1 0.5 qb vss q] \
+        [list xkqb_n $nfet 0.42 1 0.5 q vss qb] \
+        [list xqdn $nfet 1 1 0.15 latn vss q] \
+        [list xqbdn $nfet 1 1 0.15 latp vss qb] \
+        [list xset_n $nfet 1.75 2 0.15 latp vss set] \
+        [list xclr_n $nfet 1.75 2 0.15 latn vss clear] \
+        [list xin_p $nfet 2 1 0.15 dip vss latp] \
+        [list xlat_np_a $nlvt 4 1 0.15 latn vss latp] \
+        [list xlat_nn_a $nlvt 4 1 0.15 latp vss latn] \
+        [list xlat_nn_b $nlvt 4 1 0.15 latp vss latn] \
+        [list xlat_np_b $nlvt 4 1 0.15 latn vss latp] \
+        [list xin_n $nfet 2 1 0.15 din vss latn]]]
+    lappend rows [list p [list \
+        [list xkq_p $pfet 0.42 1 0.5 qb vdd q] \
+        [list xkqb_p $pfet 0.42 1 0.5 q vdd qb] \
+        [list xqup $pfet 4 1 0.15 set vdd q] \
+        [list xqbup $pfet 4 1 0.15 clear vdd qb] \
+        [list xset_p $pfet 1.5 1 0.15 latp vdd set] \
+        [list xclr_p $pfet 1.5 1 0.15 latn vdd clear]]]
+    lappend rows [list p [list \
+        [list xckb_p $pfet 3 2 0.15 ck vdd ckb] \
+        [list xtail2 $pfet 2.5 8 0.15 ckb vdd tail2] \
+        [list xlat_pp_a $pfet 4 1 0.15 latn tail2 latp] \
+        [list xlat_pn_a $pfet 4 1 0.15 latp tail2 latn] \
+        [list xlat_pn_b $pfet 4 1 0.15 latp tail2 latn] \
+        [list xlat_pp_b $pfet 4 1 0.15 latn tail2 latp] \
+        [list dummy_pre_l $pfet 3 1 0.15 vdd vdd vdd] \
+        [list xpre_p_a $pfet 3 1 0.15 ck vdd dip] \
+        [list xpre_n_a $pfet 3 1 0.15 ck vdd din] \
+        [list xpre_n_b $pfet 3 1 0.15 ck vdd din] \
+        [list xpre_p_b $pfet 3 1 0.15 ck vdd dip] \
+        [list dummy_pre_r $pfet 3 1 0.15 vdd vdd vdd]]]
+
+    # Trim units, 16 a row, ABBA in y (dip, din, din, dip) and mirrored in x.
+    # Each bit's units are spread over the row, and the end fingers are
+    # dummies tied to the row's own node.
+    set half {4 3 4 2 4 3 4}
+    set order [list x {*}[lreverse $half] {*}$half y]
+    foreach {node suffix first last} {dip b 1 0 din d 1 0 din d x 1 dip b x 1} {
+        set fixed [expr {$node eq "dip" ? "vdd" : "vss"}]
+        set gates [list $node]
+        foreach unit $order {
+            if {$unit eq "x"} {
+                set unit $first
+            } elseif {$unit eq "y"} {
+                set unit $last
+            }
+            lappend gates [expr {$unit eq "x" ? $fixed : "t${unit}${suffix}"}]
+        }
+        lappend gates $node
+        lappend rows [list trim $gates $node]
+    }
+    foreach suffix {b d} {
+        set devices {}
+        foreach bit {4 3 2 1 0} {
+            set in [expr {$suffix eq "b" ? "t$bit" : "t${bit}b"}]
+            lappend devices [list t${bit}${suffix}_p $pfet 0.42 [expr {1 << $bit}] 0.15 $in vdd t${bit}${suffix}]
+        }
+        lappend rows [list p $devices]
+    }
+
+    # CHANNEL NETS
+    set channels {}
+    set row_stubs {}
+    foreach row $rows {
+        if {[lindex $row 0] eq "trim"} {
+            lassign [draw_rx_sa_trim_place [lindex $row 1] 0] above
+            lappend row_stubs [list {} $above]
+        } else {
+            set below {}
+            set above {}
+            foreach entry [lindex [draw_rx_sa_place [lindex $row 1] 0] 0] {
+                lappend below {*}[lindex $entry 3]
+                lappend above {*}[lindex $entry 4]
+            }
+            lappend row_stubs [list $below $above]
+        }
+    }
+    array set seen {}
+    set index 0
+    foreach stubs $row_stubs row $rows {
+        foreach side {0 1} {
+            foreach stub [lindex $stubs $side] {
+                set net [lindex $stub 0]
+                if {![info exists seen($net)]} {
+                    set seen($net) {}
+                }
+                if {[lsearch $seen($net) "$index.$side"] < 0} {
+                    lappend seen($net) "$index.$side"
+                }
+            }
+        }
+        if {[lindex $row 0] eq "trim"} {
+            lappend seen([lindex $row 2]) "$index.bar"
+        }
+        incr index
+    }
+
+    # TRUNKS
+    set right_nets {dip din}
+    set left_trunks {vss vdd}
+    foreach net [lsort [array names seen]] {
+        if {$net in {vss vdd} || $net in $right_nets} continue
+        if {[llength $seen($net)] > 1} {
+            lappend left_trunks $net
+        }
+    }
+    array set trunk_x {}
+    set x 1.2
+    foreach net $left_trunks {
+        set trunk_x($net) $x
+        set x [expr {$x + 0.6}]
+    }
+    set row_x [expr {$x + 1.2}]
+
+    # PLACEMENT IN X
+    set placed_rows {}
+    set row_end $row_x
+    foreach row $rows {
+        if {[lindex $row 0] eq "trim"} {
+            lassign [draw_rx_sa_trim_place [lindex $row 1] $row_x] above end
+            lappend placed_rows [list $above $end]
+        } else {
+            lassign [draw_rx_sa_place [lindex $row 1] $row_x] placed end
+            lappend placed_rows [list $placed $end]
+        }
+        set row_end [expr {max($row_end, $end)}]
+    }
+    set ring_right [expr {$row_end + 0.6}]
+    set x [expr {$ring_right + 1.2}]
+    foreach net $right_nets {
+        set trunk_x($net) $x
+        set x [expr {$x + 0.6}]
+    }
+    set cell_width [expr {$x + 0.8}]
+    set ring_left [expr {$row_x - 1.4}]
+
+    # PLACEMENT IN Y AND DRAWING
+    set y [expr {$rx_sa_rail + 0.4}]
+    array set track_list {}
+    set pins {ck t0 t1 t2 t3 t4 q qb}
+    set nwell_bottom ""
+    set nwell_top ""
+    set index 0
+    foreach row $rows placed $placed_rows {
+        set kind [lindex $row 0]
+        if {$kind eq "trim"} {
+            set stubs [list {} [lindex $placed 0]]
+        } else {
+            set below {}
+            set above {}
+            foreach entry [lindex $placed 0] {
+                lappend below {*}[lindex $entry 3]
+                lappend above {*}[lindex $entry 4]
+            }
+            set stubs [list $below $above]
+        }
+        set tracks_below [list]
+        foreach stub [lindex $stubs 0] {
+            if {[lindex $stub 0] ni $tracks_below} {
+                lappend tracks_below [lindex $stub 0]
+            }
+        }
+        set tracks_above [list]
+        foreach stub [lindex $stubs 1] {
+            if {[lindex $stub 0] ni $tracks_above} {
+                lappend tracks_above [lindex $stub 0]
+            }
+        }
+
+        # channel below
+        array unset below_y
+        array set below_y {}
+        foreach net $tracks_below {
+            set below_y($net) [expr {$y + 0.2}]
+            lappend track_list($net) [list $y {}]
+            set y [expr {$y + $pitch}]
+        }
+
+        # ring and devices
+        set ring_bottom [expr {$y + 0.1}]
+        set device_y [expr {$ring_bottom + 1.0}]
+        set height 0
+        if {$kind eq "trim"} {
+            set height 1.235
+        } else {
+            foreach entry [lindex $placed 0] {
+                set height [expr {max($height, [dict get [lindex $entry 2] height])}]
+            }
+        }
+        set ring_top [expr {$device_y + $height + 0.4 + 0.6}]
+        if {$kind eq "n"} {
+            draw_rx_sa_ring n $ring_left $ring_bottom $ring_right $ring_top
+            set supply vss
+        } else {
+            draw_rx_sa_ring p $ring_left $ring_bottom $ring_right $ring_top
+            set supply vdd
+            if {$nwell_bottom eq ""} {
+                set nwell_bottom [expr {$ring_bottom - 0.3}]
+            }
+            set nwell_top [expr {$ring_top + 0.3}]
+        }
+        set ring_y [expr {($ring_bottom + $ring_top) / 2.0}]
+        draw_rx_sa_mcon [expr {$ring_left + 0.3}] $ring_y
+        bw_wire m1 0.29 [list $trunk_x($supply) $ring_y [expr {$ring_left + 0.3}] $ring_y]
+        draw_rx_sa_via1 $trunk_x($supply) $ring_y
+        lappend track_list($supply) [list [expr {$ring_y - 0.2}] {}]
+
+        set y [expr {$ring_top + 0.2}]
+        set gate_y $y
+        foreach net $tracks_above {
+            lappend track_list($net) [list $y {}]
+            set y [expr {$y + $pitch}]
+        }
+        set y [expr {$y + 0.2}]
+        array unset above_y
+        array set above_y {}
+        set i 0
+        foreach net $tracks_above {
+            set above_y($net) [expr {$gate_y + 0.2 + $i * $pitch}]
+            incr i
+        }
+
+        if {$kind eq "trim"} {
+            lassign $placed above end
+            set nf [llength $above]
+            set name "rx_sa_trim_$index"
+            bw_device $name sky130_fd_pr__pfet_01v8 $row_x $device_y \
+                [list w 0.42 l 0.8 nf $nf guard 0 topc 1 botc 0]
+            set bar_y [expr {$device_y + 0.52}]
+            bw_wire m1 0.32 [list [expr {$row_x + 0.21}] $bar_y $trunk_x([lindex $row 2]) $bar_y]
+            draw_rx_sa_via1 $trunk_x([lindex $row 2]) $bar_y
+            lappend track_list([lindex $row 2]) [list [expr {$bar_y - 0.2}] {}]
+            foreach stub $above {
+                lassign $stub net sx
+                set vy [expr {$device_y + 1.05}]
+                draw_rx_sa_via1 $sx $vy
+                bw_rect m2 [expr {$sx - 0.13}] $vy [expr {$sx + 0.13}] $above_y($net)
+                draw_rx_sa_via1 $sx $above_y($net)
+            }
+        } else {
+            foreach entry [lindex $placed 0] {
+                lassign $entry device x shape below above
+                lassign $device name type w nf l gate source drain
+                set sx [dict get $shape sx]
+                set dy [dict get $shape dy]
+                bw_device $name $type $x $device_y [list w $w l $l nf $nf guard 0]
+
+                # gate bars and their joint
+                set left [expr {$x + $sx - 0.42}]
+                set right [expr {$x + $sx + [dict get $shape pitch] * $nf + 0.23}]
+                set top_bar [expr {$device_y + $dy + $w + [dict get $shape gap]}]
+                bw_rect m1 $left [expr {$device_y + 0.07}] $right [expr {$device_y + 0.30}]
+                bw_rect m1 $left $top_bar $right [expr {$top_bar + 0.23}]
+                bw_rect m1 $left [expr {$device_y + 0.07}] [expr {$left + 0.26}] [expr {$top_bar + 0.23}]
+
+                # gate stub up
+                lassign [lindex $above 0] net gx
+                set vy [expr {$top_bar + 0.115}]
+                draw_rx_sa_via1 $gx $vy
+                bw_rect m2 [expr {$gx - 0.13}] $vy [expr {$gx + 0.13}] $above_y($net)
+                draw_rx_sa_via1 $gx $above_y($net)
+
+                # source and drain stubs down
+                foreach stub $below {
+                    lassign $stub net sx
+                    set vy [expr {$device_y + $dy + 0.2}]
+                    draw_rx_sa_via1 $sx $vy
+                    bw_rect m2 [expr {$sx - 0.13}] $below_y($net) [expr {$sx + 0.13}] $vy
+                    draw_rx_sa_via1 $sx $below_y($net)
+                }
+            }
+        }
+
+        # channel tracks
+        foreach net $tracks_below {
+            draw_rx_sa_track $net $below_y($net) [lindex $stubs 0] trunk_x $cell_width $pins
+        }
+        foreach net $tracks_above {
+            draw_rx_sa_track $net $above_y($net) [lindex $stubs 1] trunk_x $cell_width $pins
+        }
+        incr index
+    }
+    set cell_height [expr {$y + 0.4 + $rx_sa_rail}]
+
+    # NWELL
+    bw_rect nwell [expr {$ring_left - 0.3}] $nwell_bottom [expr {$ring_right + 0.3}] $nwell_top
+
+    # TRUNKS AND RAILS
+    foreach net [array names trunk_x] {
+        set ys {}
+        foreach entry $track_list($net) {
+            lappend ys [expr {[lindex $entry 0] + 0.2}]
+        }
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
+        if {$net eq "vss"} {
+            set low 0.5
+        } elseif {$net eq "vdd"} {
+            set high [expr {$cell_height - 0.5}]
+        }
+        bw_rect m2 [expr {$trunk_x($net) - 0.13}] [expr {$low - 0.16}] [expr {$trunk_x($net) + 0.13}] [expr {$high + 0.16}]
+    }
+    bw_pin rx_sa vss m2 0 0 $cell_width $rx_sa_rail
+    bw_pin rx_sa vdd m2 0 [expr {$cell_height - $rx_sa_rail}] $cell_width $cell_height
+
     bw_save rx_sa
+}
+
+# One m1 track from its trunk or pin to its farthest stub
+proc draw_rx_sa_track {net y stubs trunk_name width pins} {
+    upvar 1 $trunk_name trunk_x
+    upvar 1 pin_done pin_done
+    set xs {}
+    foreach stub $stubs {
+        if {[lindex $stub 0] eq $net} {
+            lappend xs [lindex $stub 1]
+        }
+    }
+    if {[info exists trunk_x($net)]} {
+        lappend xs $trunk_x($net)
+        draw_rx_sa_via1 $trunk_x($net) $y
+    }
+    if {$net in $pins && ![info exists pin_done($net)]} {
+        set pin_done($net) 1
+        lappend xs 0.25
+        draw_rx_sa_via1 0.25 $y
+        bw_pin rx_sa $net m2 0 [expr {$y - 0.22}] 0.5 [expr {$y + 0.22}]
+    }
+    if {$net in {inp inn}} {
+        lappend xs [expr {$width - 0.25}]
+        draw_rx_sa_via1 [expr {$width - 0.25}] $y
+        bw_pin rx_sa $net m2 [expr {$width - 0.5}] [expr {$y - 0.22}] $width [expr {$y + 0.22}]
+    }
+    set low [tcl::mathfunc::min {*}$xs]
+    set high [tcl::mathfunc::max {*}$xs]
+    bw_rect m1 [expr {$low - 0.13}] [expr {$y - 0.16}] [expr {$high + 0.13}] [expr {$y + 0.16}]
 }
 
 
