@@ -106,16 +106,18 @@ set rx_sa_rail 1.2
 
 # Generator geometry, from the bounding box's lower-left corner
 proc draw_rx_sa_shape {type l nf w} {
-    if {[string match pfet* $type]} {
+    if {[string match *pfet* $type]} {
         set sx 0.21
         set dy 0.505
         set gap 0.205
         set extra 1.01
+        set bar 0.07
     } else {
-        set sx 0.155
-        set dy 0.46
+        set sx 0.03
+        set dy 0.44
         set gap 0.16
-        set extra 0.92
+        set extra 0.88
+        set bar 0.05
     }
     if {$l < 0.2 && $nf > 1} {
         set pitch 0.48
@@ -123,7 +125,7 @@ proc draw_rx_sa_shape {type l nf w} {
         set pitch [expr {$l + 0.29}]
     }
     set width [expr {2 * $sx + $pitch * $nf + 0.23}]
-    return [dict create sx $sx dy $dy gap $gap pitch $pitch width $width \
+    return [dict create sx $sx dy $dy gap $gap bar $bar pitch $pitch width $width \
         height [expr {$w + $extra}]]
 }
 
@@ -486,9 +488,10 @@ proc draw_rx_sa {} {
                 set left [expr {$x + $sx - 0.42}]
                 set right [expr {$x + $sx + [dict get $shape pitch] * $nf + 0.23}]
                 set top_bar [expr {$device_y + $dy + $w + [dict get $shape gap]}]
-                bw_rect m1 $left [expr {$device_y + 0.07}] $right [expr {$device_y + 0.30}]
+                set bottom_bar [expr {$device_y + [dict get $shape bar]}]
+                bw_rect m1 $left $bottom_bar $right [expr {$bottom_bar + 0.23}]
                 bw_rect m1 $left $top_bar $right [expr {$top_bar + 0.23}]
-                bw_rect m1 $left [expr {$device_y + 0.07}] [expr {$left + 0.26}] [expr {$top_bar + 0.23}]
+                bw_rect m1 $left $bottom_bar [expr {$left + 0.26}] [expr {$top_bar + 0.23}]
 
                 # gate stub up
                 lassign [lindex $above 0] net gx
