@@ -95,16 +95,18 @@ proc bw_save {cell} {
 }
 
 # RX_SA
-# Devices are placed in rows, each inside its own tap ring. Source and drain
-# strips drop on m2 to the m1 tracks of the channel below their row, and
-# gates rise on m2 to the channel above. A net that leaves its channel runs
-# on an m2 trunk at the side of the cell, dip and din on the right, near the
-# input pair, the others on the left.
+# Devices are placed in rows, each row inside its own tap ring and split
+# into a left and a right half around a spine of m2 trunks. Source and drain
+# strips drop on m2 to the m1 tracks of the channel below their row, and gates
+# rise on m2 to the channel above. dip, din, latp, latn and ckb change rows in
+# the spine, the trim and supply nets at the left edge.
 
 set rx_sa_track_pitch 0.6
 set rx_sa_rail 1.2
 
-# Generator geometry, from the bounding box's lower-left corner
+# Generator geometry from Magic's box of the device
+# Magic's box of an nfet leaves out the poly ends, so its offsets differ from
+# those of the written GDS.
 proc draw_rx_sa_shape {type l nf w} {
     if {[string match *pfet* $type]} {
         set sx 0.21
@@ -166,9 +168,9 @@ proc draw_rx_sa_ring {kind x1 y1 x2 y2} {
     }
 }
 
-# Terminal positions of a device row
-# Each device is {name type w nf l gate source drain}. Returns, per device,
-# its x, and the stubs {net x} of its channel below and above.
+# Device half-row from x0
+# Each device is {name type w nf l gate source drain}. Returns the placed
+# devices, each {device x shape stubs_below stubs_above}, and the end x.
 proc draw_rx_sa_place {devices x0} {
     set x $x0
     set placed {}
@@ -190,8 +192,9 @@ proc draw_rx_sa_place {devices x0} {
     return [list $placed $x]
 }
 
-# Trim row: one PMOS of nf unit fingers whose source and drain strips all
-# belong to one node. Each finger keeps its own gate contact.
+# Trim half-row from x0
+# One PMOS of unit fingers whose source and drain strips all belong to one
+# node, each finger with its own gate contact.
 proc draw_rx_sa_trim_place {gates x0} {
     set nf [llength $gates]
     set above {}
@@ -202,144 +205,161 @@ proc draw_rx_sa_trim_place {gates x0} {
     return [list $above [expr {$x0 + $width + 0.6}]]
 }
 
+proc draw_rx_sa_half {kind half x0} {
+    if {$kind eq "trim"} {
+        return [draw_rx_sa_trim_place $half $x0]
+    }
+    return [draw_rx_sa_place $half $x0]
+}
+
+# Stubs of a placed half-row, {below above}
+proc draw_rx_sa_stubs {kind placed} {
+    if {$kind eq "trim"} {
+        return [list {} $placed]
+    }
+    set below {}
+    set above {}
+    foreach entry $placed {
+        lappend below {*}[lindex $entry 3]
+        lappend above {*}[lindex $entry 4]
+    }
+    return [list $below $above]
+}
+
 proc draw_rx_sa {} {
     global rx_sa_track_pitch rx_sa_rail
     bw_cell rx_sa
     set pitch $rx_sa_track_pitch
 
     # ROWS
-    # The preamp's tails and pair, the precharge pair and the latch pairs are
-    # split into halves placed ABBA, so that each pair shares its centroid.
+    # Each row is {kind left right}, drawn bottom to top. The preamp's tails
+    # and pair, the precharge pair and the latch pairs are split into halves
+    # placed ABBA across the spine, so that each pair shares its centroid.
     set nfet sky130_fd_pr__nfet_01v8
     set nlvt sky130_fd_pr__nfet_01v8_lvt
     set pfet sky130_fd_pr__pfet_01v8
     set rows {}
-    foreach {suffix input} {b t d b} {
+
+    foreach suffix {b d} {
         set devices {}
         foreach bit {4 3 2 1 0} {
             set in [expr {$suffix eq "b" ? "t$bit" : "t${bit}b"}]
             lappend devices [list t${bit}${suffix}_n $nfet 0.42 [expr {1 << $bit}] 0.15 $in vss t${bit}${suffix}]
         }
-        lappend rows [list n $devices]
+        lappend rows [list n [lrange $devices 0 0] [lrange $devices 1 end]]
     }
+
     lappend rows [list n [list \
         [list xckb_n $nfet 3 1 0.15 ck vss ckb] \
-        [list xeq $nfet 1 1 0.15 ckb tailp tailn] \
         [list dummy_preamp_l $nfet 2.5 1 0.15 vss vss vss] \
         [list xtail_p_a $nfet 2.5 2 0.15 ck vss tailp] \
         [list xtail_n_a $nfet 2.5 2 0.15 ck vss tailn] \
         [list xpair_p_a $nlvt 2 4 0.15 inp tailp dip] \
-        [list xpair_n_a $nlvt 2 4 0.15 inn tailn din] \
+        [list xpair_n_a $nlvt 2 4 0.15 inn tailn din]] [list \
         [list xpair_n_b $nlvt 2 4 0.15 inn tailn din] \
         [list xpair_p_b $nlvt 2 4 0.15 inp tailp dip] \
         [list xtail_n_b $nfet 2.5 2 0.15 ck vss tailn] \
         [list xtail_p_b $nfet 2.5 2 0.15 ck vss tailp] \
-        [list dummy_preamp_r $nfet 2.5 1 0.15 vss vss vss]]]
+        [list dummy_preamp_r $nfet 2.5 1 0.15 vss vss vss] \
+        [list xeq $nfet 1 1 0.15 ckb tailp tailn]]]
+
     lappend rows [list n [list \
         [list xkq_n $nfet 0.42 1 0.5 qb vss q] \
         [list xkqb_n $nfet 0.42 1 0.5 q vss qb] \
         [list xqdn $nfet 1 1 0.15 latn vss q] \
         [list xqbdn $nfet 1 1 0.15 latp vss qb] \
         [list xset_n $nfet 1.75 2 0.15 latp vss set] \
-        [list xclr_n $nfet 1.75 2 0.15 latn vss clear] \
         [list xin_p $nfet 2 1 0.15 dip vss latp] \
         [list xlat_np_a $nlvt 4 1 0.15 latn vss latp] \
-        [list xlat_nn_a $nlvt 4 1 0.15 latp vss latn] \
+        [list xlat_nn_a $nlvt 4 1 0.15 latp vss latn]] [list \
         [list xlat_nn_b $nlvt 4 1 0.15 latp vss latn] \
         [list xlat_np_b $nlvt 4 1 0.15 latn vss latp] \
-        [list xin_n $nfet 2 1 0.15 din vss latn]]]
+        [list xin_n $nfet 2 1 0.15 din vss latn] \
+        [list xclr_n $nfet 1.75 2 0.15 latn vss clear]]]
+
     lappend rows [list p [list \
         [list xkq_p $pfet 0.42 1 0.5 qb vdd q] \
         [list xkqb_p $pfet 0.42 1 0.5 q vdd qb] \
         [list xqup $pfet 4 1 0.15 set vdd q] \
         [list xqbup $pfet 4 1 0.15 clear vdd qb] \
-        [list xset_p $pfet 1.5 1 0.15 latp vdd set] \
+        [list xset_p $pfet 1.5 1 0.15 latp vdd set]] [list \
         [list xclr_p $pfet 1.5 1 0.15 latn vdd clear]]]
+
     lappend rows [list p [list \
         [list xckb_p $pfet 3 2 0.15 ck vdd ckb] \
-        [list xtail2 $pfet 2.5 8 0.15 ckb vdd tail2] \
-        [list xlat_pp_a $pfet 4 1 0.15 latn tail2 latp] \
-        [list xlat_pn_a $pfet 4 1 0.15 latp tail2 latn] \
-        [list xlat_pn_b $pfet 4 1 0.15 latp tail2 latn] \
-        [list xlat_pp_b $pfet 4 1 0.15 latn tail2 latp] \
         [list dummy_pre_l $pfet 3 1 0.15 vdd vdd vdd] \
         [list xpre_p_a $pfet 3 1 0.15 ck vdd dip] \
         [list xpre_n_a $pfet 3 1 0.15 ck vdd din] \
+        [list xlat_pp_a $pfet 4 1 0.15 latn tail2 latp] \
+        [list xlat_pn_a $pfet 4 1 0.15 latp tail2 latn]] [list \
+        [list xlat_pn_b $pfet 4 1 0.15 latp tail2 latn] \
+        [list xlat_pp_b $pfet 4 1 0.15 latn tail2 latp] \
         [list xpre_n_b $pfet 3 1 0.15 ck vdd din] \
         [list xpre_p_b $pfet 3 1 0.15 ck vdd dip] \
-        [list dummy_pre_r $pfet 3 1 0.15 vdd vdd vdd]]]
+        [list dummy_pre_r $pfet 3 1 0.15 vdd vdd vdd] \
+        [list xtail2 $pfet 2.5 8 0.15 ckb vdd tail2]]]
 
-    # Trim units, 16 a row, ABBA in y (dip, din, din, dip) and mirrored in x.
-    # Each bit's units are spread over the row, and the end fingers are
-    # dummies tied to the row's own node.
-    set half {4 3 4 2 4 3 4}
-    set order [list x {*}[lreverse $half] {*}$half y]
-    foreach {node suffix first last} {dip b 1 0 din d 1 0 din d x 1 dip b x 1} {
-        set fixed [expr {$node eq "dip" ? "vdd" : "vss"}]
-        set gates [list $node]
-        foreach unit $order {
-            if {$unit eq "x"} {
-                set unit $first
-            } elseif {$unit eq "y"} {
-                set unit $last
-            }
-            lappend gates [expr {$unit eq "x" ? $fixed : "t${unit}${suffix}"}]
+    # Trim units, 16 a row in two halves, rows ABBA in y (dip, din, din,
+    # dip) and mirrored in x. Each bit's units are spread over the row. The
+    # end fingers are dummies tied to the row's own node.
+    set inner {4 3 4 2 4 3 4}
+    foreach {node suffix left_end right_end} {
+        dip b t1b t0b
+        din d t1d t0d
+        din d vss t1d
+        dip b vdd t1b
+    } {
+        set left [list $node $left_end]
+        foreach unit [lreverse $inner] {
+            lappend left t${unit}${suffix}
         }
-        lappend gates $node
-        lappend rows [list trim $gates $node]
+        set right {}
+        foreach unit $inner {
+            lappend right t${unit}${suffix}
+        }
+        lappend right $right_end $node
+        lappend rows [list trim $left $right $node]
     }
+
     foreach suffix {b d} {
         set devices {}
         foreach bit {4 3 2 1 0} {
             set in [expr {$suffix eq "b" ? "t$bit" : "t${bit}b"}]
             lappend devices [list t${bit}${suffix}_p $pfet 0.42 [expr {1 << $bit}] 0.15 $in vdd t${bit}${suffix}]
         }
-        lappend rows [list p $devices]
+        lappend rows [list p [lrange $devices 0 0] [lrange $devices 1 end]]
     }
 
     # CHANNEL NETS
-    set channels {}
-    set row_stubs {}
-    foreach row $rows {
-        if {[lindex $row 0] eq "trim"} {
-            lassign [draw_rx_sa_trim_place [lindex $row 1] 0] above
-            lappend row_stubs [list {} $above]
-        } else {
-            set below {}
-            set above {}
-            foreach entry [lindex [draw_rx_sa_place [lindex $row 1] 0] 0] {
-                lappend below {*}[lindex $entry 3]
-                lappend above {*}[lindex $entry 4]
-            }
-            lappend row_stubs [list $below $above]
-        }
-    }
+    # Placed once at x = 0 to learn each half's width and each net's channels.
     array set seen {}
+    set left_width 0
     set index 0
-    foreach stubs $row_stubs row $rows {
-        foreach side {0 1} {
-            foreach stub [lindex $stubs $side] {
-                set net [lindex $stub 0]
-                if {![info exists seen($net)]} {
-                    set seen($net) {}
-                }
-                if {[lsearch $seen($net) "$index.$side"] < 0} {
-                    lappend seen($net) "$index.$side"
+    foreach row $rows {
+        lassign $row kind left right
+        lassign [draw_rx_sa_half $kind $left 0] placed_left end
+        set left_width [expr {max($left_width, $end)}]
+        lassign [draw_rx_sa_half $kind $right 0] placed_right
+        foreach placed [list $placed_left $placed_right] {
+            lassign [draw_rx_sa_stubs $kind $placed] below above
+            foreach side {below above} {
+                foreach stub [set $side] {
+                    lappend seen([lindex $stub 0]) "$index.$side"
                 }
             }
         }
-        if {[lindex $row 0] eq "trim"} {
-            lappend seen([lindex $row 2]) "$index.bar"
+        if {$kind eq "trim"} {
+            lappend seen([lindex $row 3]) "$index.bar"
         }
         incr index
     }
 
     # TRUNKS
-    set right_nets {dip din}
+    set spine_nets {ckb latp dip din latn}
     set left_trunks {vss vdd}
     foreach net [lsort [array names seen]] {
-        if {$net in {vss vdd} || $net in $right_nets} continue
-        if {[llength $seen($net)] > 1} {
+        if {$net in $left_trunks || $net in $spine_nets} continue
+        if {[llength [lsort -unique $seen($net)]] > 1} {
             lappend left_trunks $net
         }
     }
@@ -349,29 +369,31 @@ proc draw_rx_sa {} {
         set trunk_x($net) $x
         set x [expr {$x + 0.6}]
     }
-    set row_x [expr {$x + 1.2}]
-
-    # PLACEMENT IN X
-    set placed_rows {}
-    set row_end $row_x
-    foreach row $rows {
-        if {[lindex $row 0] eq "trim"} {
-            lassign [draw_rx_sa_trim_place [lindex $row 1] $row_x] above end
-            lappend placed_rows [list $above $end]
-        } else {
-            lassign [draw_rx_sa_place [lindex $row 1] $row_x] placed end
-            lappend placed_rows [list $placed $end]
-        }
-        set row_end [expr {max($row_end, $end)}]
-    }
-    set ring_right [expr {$row_end + 0.6}]
-    set x [expr {$ring_right + 1.2}]
-    foreach net $right_nets {
+    set ring_left [expr {$x + 0.2}]
+    set spine_left [expr {$ring_left + 1.4 + $left_width}]
+    set x [expr {$spine_left + 0.3}]
+    foreach net $spine_nets {
         set trunk_x($net) $x
         set x [expr {$x + 0.6}]
     }
-    set cell_width [expr {$x + 0.8}]
-    set ring_left [expr {$row_x - 1.4}]
+    set spine_right [expr {$x}]
+
+    # PLACEMENT IN X
+    set placed_rows {}
+    set row_end $spine_right
+    foreach row $rows {
+        lassign $row kind left right
+        lassign [draw_rx_sa_half $kind $left 0] unused end
+        lassign [draw_rx_sa_half $kind $left [expr {$spine_left - $end}]] placed_left
+        lassign [draw_rx_sa_half $kind $right $spine_right] placed_right end
+        lappend placed_rows [list $placed_left $placed_right]
+        set row_end [expr {max($row_end, $end)}]
+    }
+    set ring_right [expr {$row_end + 0.6}]
+    set cell_width [expr {$ring_right + 1.2}]
+
+    # Paired nets share their track span, so that both sides see alike wires
+    set partner [dict create dip din din dip latp latn latn latp tailp tailn tailn tailp]
 
     # PLACEMENT IN Y AND DRAWING
     set y [expr {$rx_sa_rail + 0.4}]
@@ -379,54 +401,41 @@ proc draw_rx_sa {} {
     set pins {ck t0 t1 t2 t3 t4 q qb}
     set nwell_bottom ""
     set nwell_top ""
-    set index 0
-    foreach row $rows placed $placed_rows {
-        set kind [lindex $row 0]
-        if {$kind eq "trim"} {
-            set stubs [list {} [lindex $placed 0]]
-        } else {
-            set below {}
-            set above {}
-            foreach entry [lindex $placed 0] {
-                lappend below {*}[lindex $entry 3]
-                lappend above {*}[lindex $entry 4]
-            }
-            set stubs [list $below $above]
+    foreach row $rows halves $placed_rows {
+        lassign $row kind
+        set below {}
+        set above {}
+        foreach placed $halves {
+            lassign [draw_rx_sa_stubs $kind $placed] more_below more_above
+            lappend below {*}$more_below
+            lappend above {*}$more_above
         }
-        set tracks_below [list]
-        foreach stub [lindex $stubs 0] {
-            if {[lindex $stub 0] ni $tracks_below} {
-                lappend tracks_below [lindex $stub 0]
-            }
-        }
-        set tracks_above [list]
-        foreach stub [lindex $stubs 1] {
-            if {[lindex $stub 0] ni $tracks_above} {
-                lappend tracks_above [lindex $stub 0]
-            }
-        }
+        set tracks_below [lsort -unique [lmap stub $below {lindex $stub 0}]]
+        set tracks_above [lsort -unique [lmap stub $above {lindex $stub 0}]]
+        set tracks_below [draw_rx_sa_order $tracks_below]
+        set tracks_above [draw_rx_sa_order $tracks_above]
 
         # channel below
         array unset below_y
         array set below_y {}
         foreach net $tracks_below {
             set below_y($net) [expr {$y + 0.2}]
-            lappend track_list($net) [list $y {}]
+            lappend track_list($net) $below_y($net)
             set y [expr {$y + $pitch}]
         }
 
-        # ring and devices
+        # ring
         set ring_bottom [expr {$y + 0.1}]
         set device_y [expr {$ring_bottom + 1.0}]
-        set height 0
-        if {$kind eq "trim"} {
-            set height 1.235
-        } else {
-            foreach entry [lindex $placed 0] {
-                set height [expr {max($height, [dict get [lindex $entry 2] height])}]
+        set height 1.235
+        if {$kind ne "trim"} {
+            foreach placed $halves {
+                foreach entry $placed {
+                    set height [expr {max($height, [dict get [lindex $entry 2] height])}]
+                }
             }
         }
-        set ring_top [expr {$device_y + $height + 0.4 + 0.6}]
+        set ring_top [expr {$device_y + $height + 1.0}]
         if {$kind eq "n"} {
             draw_rx_sa_ring n $ring_left $ring_bottom $ring_right $ring_top
             set supply vss
@@ -442,83 +451,55 @@ proc draw_rx_sa {} {
         draw_rx_sa_mcon [expr {$ring_left + 0.3}] $ring_y
         bw_wire m1 0.29 [list $trunk_x($supply) $ring_y [expr {$ring_left + 0.3}] $ring_y]
         draw_rx_sa_via1 $trunk_x($supply) $ring_y
-        lappend track_list($supply) [list [expr {$ring_y - 0.2}] {}]
+        lappend track_list($supply) $ring_y
 
+        # channel above
         set y [expr {$ring_top + 0.2}]
-        set gate_y $y
+        array unset above_y
+        array set above_y {}
         foreach net $tracks_above {
-            lappend track_list($net) [list $y {}]
+            set above_y($net) [expr {$y + 0.2}]
+            lappend track_list($net) $above_y($net)
             set y [expr {$y + $pitch}]
         }
         set y [expr {$y + 0.2}]
-        array unset above_y
-        array set above_y {}
-        set i 0
-        foreach net $tracks_above {
-            set above_y($net) [expr {$gate_y + 0.2 + $i * $pitch}]
-            incr i
-        }
 
+        # devices and stubs
         if {$kind eq "trim"} {
-            lassign $placed above end
-            set nf [llength $above]
-            set name "rx_sa_trim_$index"
-            bw_device $name sky130_fd_pr__pfet_01v8 $row_x $device_y \
-                [list w 0.42 l 0.8 nf $nf guard 0 topc 1 botc 0]
-            set bar_y [expr {$device_y + 0.52}]
-            bw_wire m1 0.32 [list [expr {$row_x + 0.21}] $bar_y $trunk_x([lindex $row 2]) $bar_y]
-            draw_rx_sa_via1 $trunk_x([lindex $row 2]) $bar_y
-            lappend track_list([lindex $row 2]) [list [expr {$bar_y - 0.2}] {}]
-            foreach stub $above {
-                lassign $stub net sx
-                set vy [expr {$device_y + 1.05}]
-                draw_rx_sa_via1 $sx $vy
-                bw_rect m2 [expr {$sx - 0.13}] $vy [expr {$sx + 0.13}] $above_y($net)
-                draw_rx_sa_via1 $sx $above_y($net)
-            }
-        } else {
-            foreach entry [lindex $placed 0] {
-                lassign $entry device x shape below above
-                lassign $device name type w nf l gate source drain
-                set sx [dict get $shape sx]
-                set dy [dict get $shape dy]
-                bw_device $name $type $x $device_y [list w $w l $l nf $nf guard 0]
-
-                # gate bars and their joint
-                set left [expr {$x + $sx - 0.42}]
-                set right [expr {$x + $sx + [dict get $shape pitch] * $nf + 0.23}]
-                set top_bar [expr {$device_y + $dy + $w + [dict get $shape gap]}]
-                set bottom_bar [expr {$device_y + [dict get $shape bar]}]
-                bw_rect m1 $left $bottom_bar $right [expr {$bottom_bar + 0.23}]
-                bw_rect m1 $left $top_bar $right [expr {$top_bar + 0.23}]
-                bw_rect m1 $left $bottom_bar [expr {$left + 0.26}] [expr {$top_bar + 0.23}]
-
-                # gate stub up
-                lassign [lindex $above 0] net gx
-                set vy [expr {$top_bar + 0.115}]
-                draw_rx_sa_via1 $gx $vy
-                bw_rect m2 [expr {$gx - 0.13}] $vy [expr {$gx + 0.13}] $above_y($net)
-                draw_rx_sa_via1 $gx $above_y($net)
-
-                # source and drain stubs down
-                foreach stub $below {
+            set node [lindex $row 3]
+            foreach placed $halves {
+                set nf [llength $placed]
+                set x0 [expr {[lindex $placed 0 1] - 0.87}]
+                bw_device rx_sa_trim_[incr trim_count] sky130_fd_pr__pfet_01v8 $x0 $device_y \
+                    [list w 0.42 l 0.8 nf $nf guard 0 topc 1 botc 0]
+                set bar_y [expr {$device_y + 0.52}]
+                set bar_end [expr {$x0 + 0.44 + 1.09 * $nf}]
+                bw_wire m1 0.32 [list [expr {$x0 + 0.21}] $bar_y $bar_end $bar_y $trunk_x($node) $bar_y]
+                draw_rx_sa_via1 $trunk_x($node) $bar_y
+                foreach stub $placed {
                     lassign $stub net sx
-                    set vy [expr {$device_y + $dy + 0.2}]
+                    set vy [expr {$device_y + 1.05}]
                     draw_rx_sa_via1 $sx $vy
-                    bw_rect m2 [expr {$sx - 0.13}] $below_y($net) [expr {$sx + 0.13}] $vy
-                    draw_rx_sa_via1 $sx $below_y($net)
+                    bw_rect m2 [expr {$sx - 0.13}] $vy [expr {$sx + 0.13}] $above_y($net)
+                    draw_rx_sa_via1 $sx $above_y($net)
+                }
+            }
+            lappend track_list($node) $bar_y
+        } else {
+            foreach placed $halves {
+                foreach entry $placed {
+                    draw_rx_sa_device $entry $device_y below_y above_y
                 }
             }
         }
 
         # channel tracks
         foreach net $tracks_below {
-            draw_rx_sa_track $net $below_y($net) [lindex $stubs 0] trunk_x $cell_width $pins
+            draw_rx_sa_track $net $below_y($net) $below $partner trunk_x $cell_width $pins
         }
         foreach net $tracks_above {
-            draw_rx_sa_track $net $above_y($net) [lindex $stubs 1] trunk_x $cell_width $pins
+            draw_rx_sa_track $net $above_y($net) $above $partner trunk_x $cell_width $pins
         }
-        incr index
     }
     set cell_height [expr {$y + 0.4 + $rx_sa_rail}]
 
@@ -527,9 +508,9 @@ proc draw_rx_sa {} {
 
     # TRUNKS AND RAILS
     foreach net [array names trunk_x] {
-        set ys {}
-        foreach entry $track_list($net) {
-            lappend ys [expr {[lindex $entry 0] + 0.2}]
+        set ys $track_list($net)
+        if {[dict exists $partner $net]} {
+            lappend ys {*}$track_list([dict get $partner $net])
         }
         set low [tcl::mathfunc::min {*}$ys]
         set high [tcl::mathfunc::max {*}$ys]
@@ -546,18 +527,82 @@ proc draw_rx_sa {} {
     bw_save rx_sa
 }
 
-# One m1 track from its trunk or pin to its farthest stub
-proc draw_rx_sa_track {net y stubs trunk_name width pins} {
+# One generated device with its gate joint and stubs
+# The generator contacts alternate fingers' gates at the bottom and the top.
+# Both rows of contacts are joined by m1 bars and a strap on the left.
+proc draw_rx_sa_device {entry device_y below_name above_name} {
+    upvar 1 $below_name below_y $above_name above_y
+    lassign $entry device x shape below above
+    lassign $device name type w nf l
+    set sx [dict get $shape sx]
+    set dy [dict get $shape dy]
+    bw_device $name $type $x $device_y [list w $w l $l nf $nf guard 0]
+
+    # gate bars and strap
+    set left [expr {$x + $sx - 0.42}]
+    set right [expr {$x + $sx + [dict get $shape pitch] * $nf + 0.23}]
+    set top_bar [expr {$device_y + $dy + $w + [dict get $shape gap]}]
+    set bottom_bar [expr {$device_y + [dict get $shape bar]}]
+    bw_rect m1 $left $bottom_bar $right [expr {$bottom_bar + 0.23}]
+    bw_rect m1 $left $top_bar $right [expr {$top_bar + 0.23}]
+    bw_rect m1 $left $bottom_bar [expr {$left + 0.26}] [expr {$top_bar + 0.23}]
+
+    # gate stub up
+    lassign [lindex $above 0] net gx
+    set vy [expr {$top_bar + 0.115}]
+    draw_rx_sa_via1 $gx $vy
+    bw_rect m2 [expr {$gx - 0.13}] $vy [expr {$gx + 0.13}] $above_y($net)
+    draw_rx_sa_via1 $gx $above_y($net)
+
+    # source and drain stubs down
+    foreach stub $below {
+        lassign $stub net sx
+        set vy [expr {$device_y + $dy + 0.2}]
+        draw_rx_sa_via1 $sx $vy
+        bw_rect m2 [expr {$sx - 0.13}] $below_y($net) [expr {$sx + 0.13}] $vy
+        draw_rx_sa_via1 $sx $below_y($net)
+    }
+}
+
+# Channel order: supplies first, paired nets side by side
+proc draw_rx_sa_order {nets} {
+    set order {}
+    foreach net {vss vdd ckb tailp tailn latp latn dip din} {
+        if {$net in $nets} {
+            lappend order $net
+        }
+    }
+    foreach net $nets {
+        if {$net ni $order} {
+            lappend order $net
+        }
+    }
+    return $order
+}
+
+# One m1 track, from its trunk or pin to its farthest stub
+proc draw_rx_sa_track {net y stubs partner trunk_name width pins} {
     upvar 1 $trunk_name trunk_x
     upvar 1 pin_done pin_done
     set xs {}
+    set span_nets [list $net]
+    if {[dict exists $partner $net]} {
+        lappend span_nets [dict get $partner $net]
+    }
     foreach stub $stubs {
-        if {[lindex $stub 0] eq $net} {
+        if {[lindex $stub 0] in $span_nets} {
             lappend xs [lindex $stub 1]
+        }
+        if {[lindex $stub 0] eq $net} {
+            draw_rx_sa_via1 [lindex $stub 1] $y
+        }
+    }
+    foreach other $span_nets {
+        if {[info exists trunk_x($other)]} {
+            lappend xs $trunk_x($other)
         }
     }
     if {[info exists trunk_x($net)]} {
-        lappend xs $trunk_x($net)
         draw_rx_sa_via1 $trunk_x($net) $y
     }
     if {$net in $pins && ![info exists pin_done($net)]} {
