@@ -355,12 +355,18 @@ proc draw_rx_sa {} {
     }
 
     # TRUNKS
-    set spine_nets {ckb latp dip din latn}
-    set left_trunks {vss vdd}
-    foreach net [lsort [array names seen]] {
-        if {$net in $left_trunks || $net in $spine_nets} continue
-        if {[llength [lsort -unique $seen($net)]] > 1} {
+    # q and qb sit between quiet trim nets, away from set and clear, because
+    # a kick from set or clear at reset can flip the weak keepers.
+    set spine_nets {latp dip din latn}
+    set left_trunks {}
+    foreach net {vss vdd ck ckb q t0 t0b t0d set t1 t1b t1d clear t2 t2b t2d qb t3 t3b t3d t4 t4b t4d} {
+        if {$net in {vss vdd} || [llength [lsort -unique $seen($net)]] > 1} {
             lappend left_trunks $net
+        }
+    }
+    foreach net [lsort [array names seen]] {
+        if {$net ni $left_trunks && $net ni $spine_nets && [llength [lsort -unique $seen($net)]] > 1} {
+            error "rx_sa: $net changes rows without a trunk"
         }
     }
     array set trunk_x {}
@@ -564,10 +570,12 @@ proc draw_rx_sa_device {entry device_y below_name above_name} {
     }
 }
 
-# Channel order: supplies first, paired nets side by side
+# Channel order
+# Paired nets lie side by side with mirrored neighbours, and neither set
+# lies beside qb nor clear beside q.
 proc draw_rx_sa_order {nets} {
     set order {}
-    foreach net {vss vdd ckb tailp tailn latp latn dip din} {
+    foreach net {q set latp dip ckb tailp tailn vss vdd din latn clear qb} {
         if {$net in $nets} {
             lappend order $net
         }
