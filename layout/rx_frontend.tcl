@@ -232,61 +232,68 @@ proc draw_rx_sa {} {
     set pitch $rx_sa_track_pitch
 
     # ROWS
-    # Each row is {kind left right}, drawn bottom to top. The preamp's tails
-    # and pair, the precharge pair and the latch pairs are split into halves
-    # placed ABBA across the spine, so that each pair shares its centroid.
+    # Each row is {kind left right}, drawn bottom to top, and rows of one
+    # group share a tap ring. The preamp's tails and pair, the precharge pair
+    # and the latch pairs are split into halves placed ABBA across the spine,
+    # so that each pair shares its centroid.
     set nfet sky130_fd_pr__nfet_01v8
     set nlvt sky130_fd_pr__nfet_01v8_lvt
     set pfet sky130_fd_pr__pfet_01v8
-    set rows {}
 
-    foreach suffix {b d} {
-        set devices {}
-        foreach bit {4 3 2 1 0} {
-            set in [expr {$suffix eq "b" ? "t$bit" : "t${bit}b"}]
-            lappend devices [list t${bit}${suffix}_n $nfet 0.42 [expr {1 << $bit}] 0.15 $in vss t${bit}${suffix}]
+    # trim drivers
+    foreach kind {n p} {
+        foreach suffix {b d} {
+            set devices {}
+            foreach bit {4 3 2 1 0} {
+                set in [expr {$suffix eq "b" ? "t$bit" : "t${bit}b"}]
+                set supply [expr {$kind eq "n" ? "vss" : "vdd"}]
+                set type [expr {$kind eq "n" ? $nfet : $pfet}]
+                lappend devices [list t${bit}${suffix}_$kind $type 0.42 [expr {1 << $bit}] 0.15 $in $supply t${bit}${suffix}]
+            }
+            set driver($kind$suffix) [list $kind [lrange $devices 0 0] [lrange $devices 1 end]]
         }
-        lappend rows [list n [lrange $devices 0 0] [lrange $devices 1 end]]
     }
 
-    lappend rows [list n [list \
-        [list xckb_n $nfet 3 1 0.15 ck vss ckb] \
+    # output latch
+    # Devices on latp and latn sit next to the spine, the keepers at the ends.
+    set output_p [list p [list \
+        [list xkq_p $pfet 0.42 1 0.5 qb vdd q] \
+        [list xqup $pfet 4 1 0.15 set vdd q] \
+        [list xset_p $pfet 1.5 1 0.15 latp vdd set]] [list \
+        [list xclr_p $pfet 1.5 1 0.15 latn vdd clear] \
+        [list xqbup $pfet 4 1 0.15 clear vdd qb] \
+        [list xkqb_p $pfet 0.42 1 0.5 q vdd qb]]]
+    set output_n [list n [list \
+        [list xkq_n $nfet 0.42 1 0.5 qb vss q] \
+        [list xqbdn $nfet 1 1 0.15 latp vss qb] \
+        [list xset_n $nfet 1.75 2 0.15 latp vss set] \
+        [list xlat_np_a $nlvt 4 1 0.15 latn vss latp] \
+        [list xlat_nn_a $nlvt 4 1 0.15 latp vss latn]] [list \
+        [list xlat_nn_b $nlvt 4 1 0.15 latp vss latn] \
+        [list xlat_np_b $nlvt 4 1 0.15 latn vss latp] \
+        [list xclr_n $nfet 1.75 2 0.15 latn vss clear] \
+        [list xqdn $nfet 1 1 0.15 latn vss q] \
+        [list xkqb_n $nfet 0.42 1 0.5 q vss qb]]]
+
+    # preamp and latch inputs
+    set preamp [list n [list \
         [list dummy_preamp_l $nfet 2.5 1 0.15 vss vss vss] \
         [list xtail_p_a $nfet 2.5 2 0.15 ck vss tailp] \
         [list xtail_n_a $nfet 2.5 2 0.15 ck vss tailn] \
         [list xpair_p_a $nlvt 2 4 0.15 inp tailp dip] \
-        [list xpair_n_a $nlvt 2 4 0.15 inn tailn din]] [list \
+        [list xpair_n_a $nlvt 2 4 0.15 inn tailn din] \
+        [list xin_p $nfet 2 1 0.15 dip vss latp]] [list \
+        [list xin_n $nfet 2 1 0.15 din vss latn] \
         [list xpair_n_b $nlvt 2 4 0.15 inn tailn din] \
         [list xpair_p_b $nlvt 2 4 0.15 inp tailp dip] \
         [list xtail_n_b $nfet 2.5 2 0.15 ck vss tailn] \
         [list xtail_p_b $nfet 2.5 2 0.15 ck vss tailp] \
         [list dummy_preamp_r $nfet 2.5 1 0.15 vss vss vss] \
-        [list xeq $nfet 1 1 0.15 ckb tailp tailn]]]
+        [list xeq $nfet 1 1 0.15 ckb tailp tailn] \
+        [list xckb_n $nfet 3 1 0.15 ck vss ckb]]]
 
-    lappend rows [list n [list \
-        [list xkq_n $nfet 0.42 1 0.5 qb vss q] \
-        [list xkqb_n $nfet 0.42 1 0.5 q vss qb] \
-        [list xqdn $nfet 1 1 0.15 latn vss q] \
-        [list xqbdn $nfet 1 1 0.15 latp vss qb] \
-        [list xset_n $nfet 1.75 2 0.15 latp vss set] \
-        [list xin_p $nfet 2 1 0.15 dip vss latp] \
-        [list xlat_np_a $nlvt 4 1 0.15 latn vss latp] \
-        [list xlat_nn_a $nlvt 4 1 0.15 latp vss latn]] [list \
-        [list xlat_nn_b $nlvt 4 1 0.15 latp vss latn] \
-        [list xlat_np_b $nlvt 4 1 0.15 latn vss latp] \
-        [list xin_n $nfet 2 1 0.15 din vss latn] \
-        [list xclr_n $nfet 1.75 2 0.15 latn vss clear]]]
-
-    lappend rows [list p [list \
-        [list xkq_p $pfet 0.42 1 0.5 qb vdd q] \
-        [list xkqb_p $pfet 0.42 1 0.5 q vdd qb] \
-        [list xqup $pfet 4 1 0.15 set vdd q] \
-        [list xqbup $pfet 4 1 0.15 clear vdd qb] \
-        [list xset_p $pfet 1.5 1 0.15 latp vdd set]] [list \
-        [list xclr_p $pfet 1.5 1 0.15 latn vdd clear]]]
-
-    lappend rows [list p [list \
-        [list xckb_p $pfet 3 2 0.15 ck vdd ckb] \
+    # precharge and latch PMOS
+    set precharge [list p [list \
         [list dummy_pre_l $pfet 3 1 0.15 vdd vdd vdd] \
         [list xpre_p_a $pfet 3 1 0.15 ck vdd dip] \
         [list xpre_n_a $pfet 3 1 0.15 ck vdd din] \
@@ -297,12 +304,14 @@ proc draw_rx_sa {} {
         [list xpre_n_b $pfet 3 1 0.15 ck vdd din] \
         [list xpre_p_b $pfet 3 1 0.15 ck vdd dip] \
         [list dummy_pre_r $pfet 3 1 0.15 vdd vdd vdd] \
-        [list xtail2 $pfet 2.5 8 0.15 ckb vdd tail2]]]
+        [list xtail2 $pfet 2.5 8 0.15 ckb vdd tail2] \
+        [list xckb_p $pfet 3 2 0.15 ck vdd ckb]]]
 
     # Trim units, 16 a row in two halves, rows ABBA in y (dip, din, din,
     # dip) and mirrored in x. Each bit's units are spread over the row. The
     # end fingers are dummies tied to the row's own node.
     set inner {4 3 4 2 4 3 4}
+    set trim {}
     foreach {node suffix left_end right_end} {
         dip b t1b t0b
         din d t1d t0d
@@ -318,17 +327,11 @@ proc draw_rx_sa {} {
             lappend right t${unit}${suffix}
         }
         lappend right $right_end $node
-        lappend rows [list trim $left $right $node]
+        lappend trim [list trim $left $right $node]
     }
 
-    foreach suffix {b d} {
-        set devices {}
-        foreach bit {4 3 2 1 0} {
-            set in [expr {$suffix eq "b" ? "t$bit" : "t${bit}b"}]
-            lappend devices [list t${bit}${suffix}_p $pfet 0.42 [expr {1 << $bit}] 0.15 $in vdd t${bit}${suffix}]
-        }
-        lappend rows [list p [lrange $devices 0 0] [lrange $devices 1 end]]
-    }
+    set rows [list $driver(nb) $driver(nd) $output_p $output_n $preamp $precharge {*}$trim $driver(pb) $driver(pd)]
+    set groups {driver_n driver_n output_p core_n core_n precharge trim trim trim trim driver_p driver_p}
 
     # CHANNEL NETS
     # Placed once at x = 0 to learn each half's width and each net's channels.
@@ -357,9 +360,9 @@ proc draw_rx_sa {} {
     # TRUNKS
     # q and qb sit between quiet trim nets, away from set and clear, because
     # a kick from set or clear at reset can flip the weak keepers.
-    set spine_nets {latp dip din latn}
+    set spine_nets {dip latp ckb latn din}
     set left_trunks {}
-    foreach net {vss vdd ck ckb q t0 t0b t0d set t1 t1b t1d clear t2 t2b t2d qb t3 t3b t3d t4 t4b t4d} {
+    foreach net {vss vdd ck q t0 t0b t0d set t1 t1b t1d clear t2 t2b t2d qb t3 t3b t3d t4 t4b t4d} {
         if {$net in {vss vdd} || [llength [lsort -unique $seen($net)]] > 1} {
             lappend left_trunks $net
         }
@@ -399,14 +402,13 @@ proc draw_rx_sa {} {
     set cell_width [expr {$ring_right + 1.2}]
 
     # Paired nets share their track span, so that both sides see alike wires
-    set partner [dict create dip din din dip latp latn latn latp tailp tailn tailn tailp]
+    set partner [dict create dip din din dip tailp tailn tailn tailp]
 
     # PLACEMENT IN Y AND DRAWING
     set y [expr {$rx_sa_rail + 0.4}]
     array set track_list {}
     set pins {ck t0 t1 t2 t3 t4 q qb}
-    set nwell_bottom ""
-    set nwell_top ""
+    set index 0
     foreach row $rows halves $placed_rows {
         lassign $row kind
         set below {}
@@ -418,8 +420,8 @@ proc draw_rx_sa {} {
         }
         set tracks_below [lsort -unique [lmap stub $below {lindex $stub 0}]]
         set tracks_above [lsort -unique [lmap stub $above {lindex $stub 0}]]
-        set tracks_below [draw_rx_sa_order $tracks_below]
-        set tracks_above [draw_rx_sa_order $tracks_above]
+        set tracks_below [draw_rx_sa_order $tracks_below below]
+        set tracks_above [draw_rx_sa_order $tracks_above above]
 
         # channel below
         array unset below_y
@@ -430,9 +432,10 @@ proc draw_rx_sa {} {
             set y [expr {$y + $pitch}]
         }
 
-        # ring
-        set ring_bottom [expr {$y + 0.1}]
-        set device_y [expr {$ring_bottom + 1.0}]
+        # ring group
+        set group [lindex $groups $index]
+        set first [expr {$index == 0 || [lindex $groups $index-1] ne $group}]
+        set last [expr {[lindex $groups $index+1] ne $group}]
         set height 1.235
         if {$kind ne "trim"} {
             foreach placed $halves {
@@ -441,26 +444,32 @@ proc draw_rx_sa {} {
                 }
             }
         }
-        set ring_top [expr {$device_y + $height + 1.0}]
-        if {$kind eq "n"} {
-            draw_rx_sa_ring n $ring_left $ring_bottom $ring_right $ring_top
-            set supply vss
+        if {$first} {
+            set ring_bottom [expr {$y + 0.1}]
+            set device_y [expr {$ring_bottom + 1.0}]
+            set ring_y [expr {$device_y + $height / 2.0}]
         } else {
-            draw_rx_sa_ring p $ring_left $ring_bottom $ring_right $ring_top
-            set supply vdd
-            if {$nwell_bottom eq ""} {
-                set nwell_bottom [expr {$ring_bottom - 0.3}]
-            }
-            set nwell_top [expr {$ring_top + 0.3}]
+            set device_y [expr {$y + 0.5}]
         }
-        set ring_y [expr {($ring_bottom + $ring_top) / 2.0}]
-        draw_rx_sa_mcon [expr {$ring_left + 0.3}] $ring_y
-        bw_wire m1 0.29 [list $trunk_x($supply) $ring_y [expr {$ring_left + 0.3}] $ring_y]
-        draw_rx_sa_via1 $trunk_x($supply) $ring_y
-        lappend track_list($supply) $ring_y
+        if {$last} {
+            set ring_top [expr {$device_y + $height + 1.0}]
+            set ring_kind [expr {$kind eq "n" ? "n" : "p"}]
+            set supply [expr {$kind eq "n" ? "vss" : "vdd"}]
+            draw_rx_sa_ring $ring_kind $ring_left $ring_bottom $ring_right $ring_top
+            if {$ring_kind eq "p"} {
+                bw_rect nwell [expr {$ring_left - 0.3}] [expr {$ring_bottom - 0.3}] \
+                    [expr {$ring_right + 0.3}] [expr {$ring_top + 0.3}]
+            }
+            draw_rx_sa_mcon [expr {$ring_left + 0.3}] $ring_y
+            bw_wire m1 0.29 [list $trunk_x($supply) $ring_y [expr {$ring_left + 0.3}] $ring_y]
+            draw_rx_sa_via1 $trunk_x($supply) $ring_y
+            lappend track_list($supply) $ring_y
+            set y [expr {$ring_top + 0.2}]
+        } else {
+            set y [expr {$device_y + $height + 0.5}]
+        }
 
         # channel above
-        set y [expr {$ring_top + 0.2}]
         array unset above_y
         array set above_y {}
         foreach net $tracks_above {
@@ -480,13 +489,13 @@ proc draw_rx_sa {} {
                     [list w 0.42 l 0.8 nf $nf guard 0 topc 1 botc 0]
                 set bar_y [expr {$device_y + 0.52}]
                 set bar_end [expr {$x0 + 0.44 + 1.09 * $nf}]
-                bw_wire m1 0.32 [list [expr {$x0 + 0.21}] $bar_y $bar_end $bar_y $trunk_x($node) $bar_y]
+                bw_wire m1 0.2 [list [expr {$x0 + 0.21}] $bar_y $bar_end $bar_y $trunk_x($node) $bar_y]
                 draw_rx_sa_via1 $trunk_x($node) $bar_y
                 foreach stub $placed {
                     lassign $stub net sx
                     set vy [expr {$device_y + 1.05}]
                     draw_rx_sa_via1 $sx $vy
-                    bw_rect m2 [expr {$sx - 0.13}] $vy [expr {$sx + 0.13}] $above_y($net)
+                    bw_rect m2 [expr {$sx - 0.1}] $vy [expr {$sx + 0.1}] $above_y($net)
                     draw_rx_sa_via1 $sx $above_y($net)
                 }
             }
@@ -506,11 +515,9 @@ proc draw_rx_sa {} {
         foreach net $tracks_above {
             draw_rx_sa_track $net $above_y($net) $above $partner trunk_x $cell_width $pins
         }
+        incr index
     }
     set cell_height [expr {$y + 0.4 + $rx_sa_rail}]
-
-    # NWELL
-    bw_rect nwell [expr {$ring_left - 0.3}] $nwell_bottom [expr {$ring_right + 0.3}] $nwell_top
 
     # TRUNKS AND RAILS
     foreach net [array names trunk_x] {
@@ -525,7 +532,8 @@ proc draw_rx_sa {} {
         } elseif {$net eq "vdd"} {
             set high [expr {$cell_height - 0.5}]
         }
-        bw_rect m2 [expr {$trunk_x($net) - 0.13}] [expr {$low - 0.16}] [expr {$trunk_x($net) + 0.13}] [expr {$high + 0.16}]
+        set half_width [expr {$net in {vss vdd} ? 0.2 : 0.1}]
+        bw_rect m2 [expr {$trunk_x($net) - $half_width}] [expr {$low - 0.16}] [expr {$trunk_x($net) + $half_width}] [expr {$high + 0.16}]
     }
     bw_pin rx_sa vss m2 0 0 $cell_width $rx_sa_rail
     bw_pin rx_sa vdd m2 0 [expr {$cell_height - $rx_sa_rail}] $cell_width $cell_height
@@ -557,7 +565,7 @@ proc draw_rx_sa_device {entry device_y below_name above_name} {
     lassign [lindex $above 0] net gx
     set vy [expr {$top_bar + 0.115}]
     draw_rx_sa_via1 $gx $vy
-    bw_rect m2 [expr {$gx - 0.13}] $vy [expr {$gx + 0.13}] $above_y($net)
+    bw_rect m2 [expr {$gx - 0.1}] $vy [expr {$gx + 0.1}] $above_y($net)
     draw_rx_sa_via1 $gx $above_y($net)
 
     # source and drain stubs down
@@ -565,27 +573,34 @@ proc draw_rx_sa_device {entry device_y below_name above_name} {
         lassign $stub net sx
         set vy [expr {$device_y + $dy + 0.2}]
         draw_rx_sa_via1 $sx $vy
-        bw_rect m2 [expr {$sx - 0.13}] $below_y($net) [expr {$sx + 0.13}] $vy
+        bw_rect m2 [expr {$sx - 0.1}] $below_y($net) [expr {$sx + 0.1}] $vy
         draw_rx_sa_via1 $sx $below_y($net)
     }
 }
 
-# Channel order
-# Paired nets lie side by side with mirrored neighbours, and neither set
-# lies beside qb nor clear beside q.
-proc draw_rx_sa_order {nets} {
-    set order {}
-    foreach net {q set latp dip ckb tailp tailn vss vdd din latn clear qb} {
+# Channel order, from the bottom track up
+# Paired nets lie side by side next to the devices, so that the stubs of
+# both cross the same tracks. Neither set lies beside qb nor clear beside q.
+proc draw_rx_sa_order {nets side} {
+    set near {dip din tailp tailn latp latn}
+    set far {q set ckb vss vdd clear qb}
+    if {$side eq "below"} {
+        set order [concat $far [lreverse $near]]
+    } else {
+        set order [concat $near $far]
+    }
+    set kept {}
+    foreach net $order {
         if {$net in $nets} {
-            lappend order $net
+            lappend kept $net
         }
     }
     foreach net $nets {
-        if {$net ni $order} {
-            lappend order $net
+        if {$net ni $kept} {
+            lappend kept $net
         }
     }
-    return $order
+    return $kept
 }
 
 # One m1 track, from its trunk or pin to its farthest stub
@@ -626,7 +641,7 @@ proc draw_rx_sa_track {net y stubs partner trunk_name width pins} {
     }
     set low [tcl::mathfunc::min {*}$xs]
     set high [tcl::mathfunc::max {*}$xs]
-    bw_rect m1 [expr {$low - 0.13}] [expr {$y - 0.16}] [expr {$high + 0.13}] [expr {$y + 0.16}]
+    bw_rect m1 [expr {$low - 0.13}] [expr {$y - 0.1}] [expr {$high + 0.13}] [expr {$y + 0.1}]
 }
 
 
