@@ -101,7 +101,7 @@ proc bw_save {cell} {
 # rise on m2 to the channel above. dip, din, latp, latn and ckb change rows in
 # the spine, the trim and supply nets at the left edge.
 
-set rx_sa_track_pitch 0.6
+set rx_sa_track_pitch 0.48
 set rx_sa_rail 1.2
 
 # Generator geometry from Magic's box of the device
@@ -376,14 +376,14 @@ proc draw_rx_sa {} {
     set x 1.2
     foreach net $left_trunks {
         set trunk_x($net) $x
-        set x [expr {$x + 0.6}]
+        set x [expr {$x + ($net in {vss vdd} ? 0.6 : 0.48)}]
     }
     set ring_left [expr {$x + 0.2}]
     set spine_left [expr {$ring_left + 1.4 + $left_width}]
     set x [expr {$spine_left + 0.3}]
     foreach net $spine_nets {
         set trunk_x($net) $x
-        set x [expr {$x + 0.6}]
+        set x [expr {$x + 0.48}]
     }
     set spine_right [expr {$x}]
 
@@ -426,10 +426,11 @@ proc draw_rx_sa {} {
         # channel below
         array unset below_y
         array set below_y {}
+        set step [draw_rx_sa_pitch $tracks_below $pins $pitch]
         foreach net $tracks_below {
             set below_y($net) [expr {$y + 0.2}]
             lappend track_list($net) $below_y($net)
-            set y [expr {$y + $pitch}]
+            set y [expr {$y + $step}]
         }
 
         # ring group
@@ -472,10 +473,11 @@ proc draw_rx_sa {} {
         # channel above
         array unset above_y
         array set above_y {}
+        set step [draw_rx_sa_pitch $tracks_above $pins $pitch]
         foreach net $tracks_above {
             set above_y($net) [expr {$y + 0.2}]
             lappend track_list($net) $above_y($net)
-            set y [expr {$y + $pitch}]
+            set y [expr {$y + $step}]
         }
         set y [expr {$y + 0.2}]
 
@@ -553,13 +555,20 @@ proc draw_rx_sa_device {entry device_y below_name above_name} {
     bw_device $name $type $x $device_y [list w $w l $l nf $nf guard 0]
 
     # gate bars and strap
+    # A single finger has its gate contacted at both ends, so the top
+    # contact alone serves, and the bottom bar would only add load.
     set left [expr {$x + $sx - 0.42}]
     set right [expr {$x + $sx + [dict get $shape pitch] * $nf + 0.23}]
     set top_bar [expr {$device_y + $dy + $w + [dict get $shape gap]}]
     set bottom_bar [expr {$device_y + [dict get $shape bar]}]
-    bw_rect m1 $left $bottom_bar $right [expr {$bottom_bar + 0.23}]
     bw_rect m1 $left $top_bar $right [expr {$top_bar + 0.23}]
-    bw_rect m1 $left $bottom_bar [expr {$left + 0.26}] [expr {$top_bar + 0.23}]
+    if {$nf > 1} {
+        bw_rect m1 $left $bottom_bar $right [expr {$bottom_bar + 0.23}]
+        bw_rect m1 $left $bottom_bar [expr {$left + 0.26}] [expr {$top_bar + 0.23}]
+    } else {
+        set centre [expr {$x + $sx + 0.115 + [dict get $shape pitch] / 2.0}]
+        bw_rect m1 [expr {$centre - 0.145}] [expr {$bottom_bar - 0.07}] [expr {$centre + 0.145}] [expr {$bottom_bar + 0.23}]
+    }
 
     # gate stub up
     lassign [lindex $above 0] net gx
@@ -576,6 +585,19 @@ proc draw_rx_sa_device {entry device_y below_name above_name} {
         bw_rect m2 [expr {$sx - 0.1}] $below_y($net) [expr {$sx + 0.1}] $vy
         draw_rx_sa_via1 $sx $below_y($net)
     }
+}
+
+# Track pitch of a channel
+# Edge pins are 0.44 um tall, so a channel with more than one of them
+# spreads its tracks to 0.6 um.
+proc draw_rx_sa_pitch {nets pins pitch} {
+    set count 0
+    foreach net $nets {
+        if {$net in $pins || $net in {inp inn}} {
+            incr count
+        }
+    }
+    return [expr {$count > 1 ? 0.6 : $pitch}]
 }
 
 # Channel order, from the bottom track up
