@@ -402,7 +402,7 @@ proc draw_rx_sa {} {
     set cell_width [expr {$ring_right + 1.2}]
 
     # Paired nets share their track span, so that both sides see alike wires
-    set partner [dict create dip din din dip tailp tailn tailn tailp]
+    set partner [dict create dip din din dip tailp tailn tailn tailp latp latn latn latp inp inn inn inp]
 
     # PLACEMENT IN Y AND DRAWING
     set y [expr {$rx_sa_rail + 0.4}]
@@ -601,15 +601,14 @@ proc draw_rx_sa_pitch {nets pins pitch} {
 }
 
 # Channel order, from the bottom track up
-# Paired nets lie side by side next to the devices, so that the stubs of
-# both cross the same tracks. Neither set lies beside qb nor clear beside q.
+# Each pair of p and n nets gets mirrored neighbours, so that both sides see
+# the same coupling, and the inputs see ck alike. Neither set lies beside qb
+# nor clear beside q.
 proc draw_rx_sa_order {nets side} {
-    set near {dip din tailp tailn latp latn}
-    set far {q set ckb vss vdd clear qb}
     if {$side eq "below"} {
-        set order [concat $far [lreverse $near]]
+        set order {q set latp tailp dip din tailn latn clear qb vss vdd ckb tail2}
     } else {
-        set order [concat $near $far]
+        set order {set latp q dip inp ck inn din qb latn clear vss vdd ckb}
     }
     set kept {}
     foreach net $order {
