@@ -255,25 +255,26 @@ proc draw_rx_sa {} {
     }
 
     # output latch
-    # Devices on latp and latn sit next to the spine, the keepers at the ends.
+    # The q and qb devices sit together on the left, near the q pin, and
+    # the devices on latp and latn next to the spine.
     set output_p [list p [list \
         [list xkq_p $pfet 0.42 1 0.5 qb vdd q] \
+        [list xkqb_p $pfet 0.42 1 0.5 q vdd qb] \
         [list xqup $pfet 4 1 0.15 set vdd q] \
-        [list xset_p $pfet 1.5 1 0.15 latp vdd set]] [list \
-        [list xclr_p $pfet 1.5 1 0.15 latn vdd clear] \
         [list xqbup $pfet 4 1 0.15 clear vdd qb] \
-        [list xkqb_p $pfet 0.42 1 0.5 q vdd qb]]]
+        [list xset_p $pfet 1.5 1 0.15 latp vdd set]] [list \
+        [list xclr_p $pfet 1.5 1 0.15 latn vdd clear]]]
     set output_n [list n [list \
         [list xkq_n $nfet 0.42 1 0.5 qb vss q] \
+        [list xkqb_n $nfet 0.42 1 0.5 q vss qb] \
+        [list xqdn $nfet 1 1 0.15 latn vss q] \
         [list xqbdn $nfet 1 1 0.15 latp vss qb] \
         [list xset_n $nfet 1.75 2 0.15 latp vss set] \
         [list xlat_np_a $nlvt 4 1 0.15 latn vss latp] \
         [list xlat_nn_a $nlvt 4 1 0.15 latp vss latn]] [list \
         [list xlat_nn_b $nlvt 4 1 0.15 latp vss latn] \
         [list xlat_np_b $nlvt 4 1 0.15 latn vss latp] \
-        [list xclr_n $nfet 1.75 2 0.15 latn vss clear] \
-        [list xqdn $nfet 1 1 0.15 latn vss q] \
-        [list xkqb_n $nfet 0.42 1 0.5 q vss qb]]]
+        [list xclr_n $nfet 1.75 2 0.15 latn vss clear]]]
 
     # preamp and latch inputs
     set preamp [list n [list \
@@ -360,9 +361,9 @@ proc draw_rx_sa {} {
     # TRUNKS
     # q and qb sit between quiet trim nets, away from set and clear, because
     # a kick from set or clear at reset can flip the weak keepers.
-    set spine_nets {dip latp ckb latn din}
+    set spine_nets {set dip latp ckb latn din clear}
     set left_trunks {}
-    foreach net {vss vdd ck q t0 t0b t0d set t1 t1b t1d clear t2 t2b t2d qb t3 t3b t3d t4 t4b t4d} {
+    foreach net {vss vdd ck q t0 t0b t0d t1 t1b t1d t2 t2b t2d qb t3 t3b t3d t4 t4b t4d} {
         if {$net in {vss vdd} || [llength [lsort -unique $seen($net)]] > 1} {
             lappend left_trunks $net
         }
