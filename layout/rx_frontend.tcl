@@ -420,6 +420,10 @@ proc draw_rx_sa {} {
             lappend above {*}$more_above
         }
         set tracks_below [lsort -unique [lmap stub $below {lindex $stub 0}]]
+        if {$kind eq "trim"} {
+            set node [lindex $row 3]
+            set above [lmap stub $above {expr {[lindex $stub 0] eq $node ? [continue] : $stub}}]
+        }
         set tracks_above [lsort -unique [lmap stub $above {lindex $stub 0}]]
         set tracks_below [draw_rx_sa_order $tracks_below below]
         set tracks_above [draw_rx_sa_order $tracks_above above]
@@ -494,10 +498,19 @@ proc draw_rx_sa {} {
                 set bar_end [expr {$x0 + 0.44 + 1.09 * $nf}]
                 bw_wire m1 0.2 [list [expr {$x0 + 0.21}] $bar_y $bar_end $bar_y $trunk_x($node) $bar_y]
                 draw_rx_sa_via1 $trunk_x($node) $bar_y
+                set first_strip [expr {$x0 + 0.325}]
+                set last_strip [expr {$x0 + 0.325 + 1.09 * $nf}]
                 foreach stub $placed {
                     lassign $stub net sx
                     set vy [expr {$device_y + 1.05}]
                     draw_rx_sa_via1 $sx $vy
+                    if {$net eq $node} {
+                        # dummy gate tied straight down to its end strip
+                        set strip [expr {$sx < $x0 + 1.0 ? $first_strip : $last_strip}]
+                        bw_wire m2 0.2 [list $sx $vy $strip $vy $strip $bar_y]
+                        draw_rx_sa_via1 $strip $bar_y
+                        continue
+                    }
                     bw_rect m2 [expr {$sx - 0.1}] $vy [expr {$sx + 0.1}] $above_y($net)
                     draw_rx_sa_via1 $sx $above_y($net)
                 }
