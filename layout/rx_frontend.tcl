@@ -95,11 +95,12 @@ proc bw_save {cell} {
 }
 
 # RX_SA
-# Devices are placed in rows, each row inside its own tap ring and split
-# into a left and a right half around a spine of m2 trunks. Source and drain
-# strips drop on m2 to the m1 tracks of the channel below their row, and gates
-# rise on m2 to the channel above. dip, din, latp, latn and ckb change rows in
-# the spine, the trim and supply nets at the left edge.
+# Devices are placed in rows, split into a left and a right half around a
+# spine of m2 trunks, and each group of rows has its own tap ring. Source and
+# drain strips drop on m2 to the m1 tracks of the channel below their row, and
+# gates rise on m2 to the channel above. The nets of the preamp and latch
+# change rows in the spine, the trim, clock, output and supply nets at the
+# left edge.
 
 set rx_sa_track_pitch 0.48
 set rx_sa_rail 1.2
@@ -359,8 +360,8 @@ proc draw_rx_sa {} {
     }
 
     # TRUNKS
-    # q and qb sit between quiet trim nets, away from set and clear, because
-    # a kick from set or clear at reset can flip the weak keepers.
+    # q and qb run between quiet trim nets, because a kick at reset can flip
+    # the weak keepers.
     set spine_nets {set dip latp ckb latn din clear}
     set left_trunks {}
     foreach net {vss vdd ck q t0 t0b t0d t1 t1b t1d t2 t2b t2d qb t3 t3b t3d t4 t4b t4d} {
