@@ -68,12 +68,14 @@ The sa testbench (benches/sa_decision.sp) was run on the extracted netlist with 
 | ss_105C_1v71, schematic | 326 / 345 | -212 to +118 | -0.51 | 0.59 | 834 | |
 | ff_m10C_1v89, extracted | 362 / 389 | -247.8 to +117.9 | -11.9 | 1.3 | 1547 | 127 |
 | ff_m10C_1v89, schematic | 192 / 202 | -269 to +146 | -0.32 | 0.10 | 949 | |
+| ss_105C_1v71 at -10 C, extracted | not held (1000) | -109.0 to +58.0 | -6.9 | 19.4 | 1157 | 115 |
+| ss_105C_1v71 at -10 C, schematic | 385 / 387 | -165 to +94 | -0.37 | 0.49 | 759 | |
 
-The crossed corner (ss, 1.71 V, -10 C) was not run on the extracted netlist.
+The crossed corner ran with `--at temp=-10`. The other crossed corner (ff, 1.71 V, 105 C) was not run.
 
 ## Decision time not met
 
-The sense amplifier does not meet its 400 ps decision time on the extracted netlist at tt and ss, where the bench prints 1000 ps because q does not hold a 1 mV decision. At ff it decides in 389 ps, about twice the schematic's time. The trim range also falls short of +90 mV at ss. The wiring added about 30 fF to each of dip, din, latp and latn, and about 25 fF to ckb. The reset chain (ckb, then the precharge of dip and din, then xin_p and xin_n, then set and clear) then ends at the next rising edge instead of about 200 ps before it. What is left over from the previous decision shows as hysteresis of several mV, larger than the 1 mV step of the test. A transient of the extracted block at ss and 105 C (a 100 mV decision, then reset) still has latn at 0.11 V and clear at 0.78 V at the next rising edge, where the schematic has both settled by 1.4 ns, 100 ps earlier. The schematic has 15 ps of margin at ss and -10 C, so a drawing of this style cannot meet the figure without a change to the circuit or a much more compact drawing. We recorded three attempts at tt:
+The sense amplifier does not meet its 400 ps decision time on the extracted netlist at tt and ss, where the bench prints 1000 ps because q does not hold a 1 mV decision. At ff it decides in 389 ps, about twice the schematic's time. The trim range also falls short of +90 mV at ss, most of all at -10 C (+58 mV). The wiring added about 30 fF to each of dip, din, latp and latn, and about 25 fF to ckb. The reset chain (ckb, then the precharge of dip and din, then xin_p and xin_n, then set and clear) then ends at the next rising edge instead of about 200 ps before it. What is left over from the previous decision shows as hysteresis of several mV, larger than the 1 mV step of the test. A transient of the extracted block at ss and 105 C (a 100 mV decision, then reset) still has latn at 0.11 V and clear at 0.78 V at the next rising edge, where the schematic has both settled by 1.4 ns, 100 ps earlier. The schematic has 15 ps of margin at ss and -10 C, so a drawing of this style cannot meet the figure without a change to the circuit or a much more compact drawing. We recorded three attempts at tt:
 
 1. Rows with every trunk at the left edge and one tap ring a row. dip, din, latp and latn each carried 45 to 54 fF, and the offset was -15.6 mV with 14.8 mV of hysteresis. q and clear were neighbours on a long run (7.4 fF), and the clear edge at reset flipped the weak keepers.
 2. The spine for the preamp and latch nets, paired tracks with mirrored neighbours, and latch devices next to the spine. dip and din fell to about 40 fF and latp and latn to about 30 fF, and the offset was -4.6 mV with 11.9 mV of hysteresis.
