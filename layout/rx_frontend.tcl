@@ -403,7 +403,7 @@ proc draw_rx_sa {} {
     set ring_right [expr {$row_end + 0.6}]
     set cell_width [expr {$ring_right + 1.2}]
 
-    # Paired nets share their track span, so that both sides see alike wires
+    # Paired nets share their track span, so that both sides get equal wires
     set partner [dict create dip din din dip tailp tailn tailn tailp latp latn latn latp inp inn inn inp]
 
     # PLACEMENT IN Y AND DRAWING
