@@ -1,0 +1,396 @@
+import argparse
+import ctypes
+import os
+import re
+import resource
+import sys
+import time
+from dataclasses import dataclass
+
+import numpy as np
+
+from batwire import calibration, lane
+from batwire.lane import EDGE, ROOT, CircuitFailure, SimulationError, clock, code_ties, crossings, setup_from_environment, tie
+
+# CLOCKS AND SOURCES
+PERIOD = 1e-9               # cka and ckb at 1 GHz
+FIRST_EDGE = 1e-9           # first cka rising edge at its source
+CLOCK_OHMS = 50
+CONTROL_OHMS = 1000         # trim, cal and en sources, as logic outputs
+PAD_OHMS = 1050             # the DQ driver's series resistor, so the pad source acts as its DC path
+MAX_STEP = 20e-12
+DECISION_DELAY = 0.75e-9    # q is read this long after its clock edge, before the next one
+
+# CALIBRATION
+SETTLE_CYCLES = 2           # decisions left out after each trim change, while the latches leave their start state
+
+# FLIP SEARCH
+FLIP_STEPS = 12
+STRONG = 0.3                # pad volts beyond the tried level for the decision before it
+SWITCH_AFTER = 50e-12       # the pad moves this long after a clock edge
+SIDES = ("a", "b")
+SIGNS = ("low", "high")     # the decision before the searched one
+
+# STROBE PATH
+STROBE_CODE = 32
+STROBE_SETTLE = 22e-9       # the limiter's duty cycle settles by 20 ns at tt, and the path adds about 3 ns
+STROBE_CYCLES = 8
+STROBE_MAX_STEP = 20e-12
+DIVIDER_RELEASE = 12e-9
+STROBE_FILES = ("channel", "byte_load")
+
+SA_INPUT = lane.SA_INPUT
+ERROR_WORDS = ("Error", "ERROR", "Fatal", "fatal", "Timestep too small", "aborted", "could not find a valid modelname",
+               "no such command", "no such vector", "Unable to open", "Too few parameters", "Too many parameters",
+               "undefined parameter", "Undefined parameter")
+
+
+# LIBNGSPICE SESSION
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p), ("length", ctypes.c_int)]
+
+
+_PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+def error_lines(lines):
+    return [line for line in lines if any(word in line for word in ERROR_WORDS)]
+
+
+class Session:
+    """One libngspice instance, so that the kit's models load once for every step of a search."""
+
+    def __init__(self, log_path, library="libngspice.so"):
+        try:
+            self.library = ctypes.CDLL(library)
+        except OSError as error:
+            raise SimulationError(f"{library} cannot be loaded: {error}") from None
+        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.log = open(log_path, "w")
+        self.lines = []
+        self.exited = None
+
+        # The callbacks are kept on the object because ctypes frees them with their last reference.
+        self._print = _PRINT(self._on_print)
+        self._status = _PRINT(lambda text, ident, user: 0)
+        self._exit = _EXIT(self._on_exit)
+        self._running = _RUNNING(lambda running, ident, user: 0)
+        if self.library.ngSpice_Init(self._print, self._status, self._exit, None, None, self._running, None):
+            raise SimulationError("ngSpice_Init failed")
+
+    def _on_print(self, text, ident, user):
+        line = text.decode(errors="replace")
+        line = line[7:] if line.startswith("stdout ") else line
+        self.lines.append(line)
+        self.log.write(line + "\n")
+        return 0
+
+    def _on_exit(self, status, immediate, quitting, ident, user):
+        self.exited = status
+        return 0
+
+    def command(self, text):
+        mark = len(self.lines)
+        code = self.library.ngSpice_Command(text.encode())
+        self.log.flush()
+        bad = error_lines(self.lines[mark:])
+        if code or bad or self.exited is not None:
+            raise SimulationError(f"ngspice failed on '{text[:60]}' ({code}, exit {self.exited}): "
+                                  f"{' | '.join(bad[:3]) or 'no message'}; see {self.log.name}")
+
+    def vector(self, name):
+        info = self.library.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.real or info.contents.length < 2:
+            raise SimulationError(f"ngspice holds no vector {name}")
+        return np.ctypeslib.as_array(info.contents.real, shape=(info.contents.length,)).copy()
+
+    def close(self):
+        self.log.close()
+
+
+# DECK PIECES
+
+def deck_start(setup, title, files=()):
+    return [f"* batwire {title} at {setup.corner}", f'.include "{setup.header}"', f'.include "{setup.netlist}"',
+            *(f'.include "{ROOT / "spice" / name}.sp"' for name in files), ""]
+
+
+def source(name, node, value, ohms):
+    return [f"v{name} {node}_src 0 dc {value:.4g}", f"r{name} {node}_src {node} {ohms}"]
+
+
+def frontend_deck(setup):
+    """rx_frontend alone, with every control from a source that the search can alter."""
+    vdd = setup.vdd
+    lines = deck_start(setup, "SA offset after trim")
+    lines += ["* SUPPLIES", "vmain vdd 0 {vdd}", "vrxdq rxdq 0 {vdd}", "",
+              "* CLOCKS",
+              f"vcka cka_src 0 {clock(PERIOD, FIRST_EDGE, vdd)}", f"rcka cka_src cka {CLOCK_OHMS}",
+              f"vckb ckb_src 0 {clock(PERIOD, FIRST_EDGE + PERIOD / 2, vdd)}", f"rckb ckb_src ckb {CLOCK_OHMS}", "",
+              "* PAD",
+              f"vpad pad_src 0 pwl(0 0 1e-6 0)", f"rpad pad_src dqrx {PAD_OHMS}",
+              "xparkdqrx 0 txoff dqrx vdd 0 tx_driver", tie("txoff", 0), "",
+              "* CONTROLS", *source("cal", "cal", vdd, CONTROL_OHMS), *source("en", "rxon", vdd, CONTROL_OHMS)]
+    for side in SIDES:
+        for bit in range(calibration.TRIM_BITS):
+            lines += source(f"t{side}{bit}", f"t{side}{bit}", 0.0, CONTROL_OHMS)
+    lines += ["", "* FRONT END",
+              "xfe dqrx cal rxon cka ckb ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 qa qb rxdq 0 rx_frontend",
+              "* the demultiplexer's latch inputs", "cqa qa 0 5f", "cqb qb 0 5f", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def strobe_deck(setup, trim_a, trim_b, stop):
+    """DQS as the lane sends it through the strobe path at a mid code, into the lane's own cka and ckb loads."""
+    vdd = setup.vdd
+    lines = deck_start(setup, "strobe duty cycle", STROBE_FILES)
+    lines += ["* SUPPLIES", "vmain vdd 0 {vdd}", *(f"v{part} {part} 0 {{vdd}}" for part in ("txdqs", "rxdqs", "rxdq")),
+              "vbyte bytevdd 0 {vdd}", "",
+              "* STROBE", f"vckq ckq_src 0 {clock(PERIOD, lane.FIRST_EDGE + lane.UI / 2, vdd)}", "rckq ckq_src ckq 50",
+              tie("dqslo", 0), tie("dqshi", 1), "xdqsmux dqslo dqshi ckq dqsser vdd 0 mux2",
+              "xtxdqs dqsser txon dqstx txdqs 0 tx_driver",
+              "xchdqs dqstx dqsrx 0 0 0 0 channel rscale={route_rscale} cscale={route_cscale}",
+              "xparkdqstx dqstx parkdqstx rxoff vdd 0 rx_tia", "xparkdqsrx 0 txoff dqsrx vdd 0 tx_driver",
+              "xrxdqs dqsrx dqstia rxon rxdqs 0 rx_tia",
+              "xlim dqstia rxon dqslim rxdqs 0 rx_limiter",
+              "xbyte dqslim bytevdd 0 byte_load",
+              "xdline dqslim code0 code1 code2 code3 code4 code5 half cka ckb rxdqs 0 rx_dline",
+              *code_ties("code", STROBE_CODE, 6), tie("half", 0),
+              tie("txon", 1), tie("rxon", 1), tie("rxoff", 0), tie("txoff", 0), "",
+              "* SA CLOCK-PIN LOADS",
+              f"vrst rst_src 0 pwl(0 {vdd:.4g} {DIVIDER_RELEASE:.4e} {vdd:.4g} {DIVIDER_RELEASE + EDGE:.4e} 0)",
+              "rrst rst_src rst 100", "xdiv cka rst ck2 ck4 rxdqs 0 rx_div",
+              "xfe dqrx cal rxon cka ckb ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 qa qb rxdq 0 rx_frontend",
+              "xparkdqrx 0 txoff dqrx vdd 0 tx_driver", tie("cal", 0),
+              *code_ties("ta", trim_a, 5), *code_ties("tb", trim_b, 5),
+              "xdemux qa qb cka ck2 ck4 q0 q1 q2 q3 q4 q5 q6 q7 rxdq 0 rx_demux",
+              *(f"cq{bit} q{bit} 0 5f" for bit in range(8)), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# WAVEFORM MEASURES
+
+def values_at(times, values, instants):
+    instants = np.asarray(instants, dtype=float)
+    if len(times) < 2 or np.any(instants < times[0]) or np.any(instants > times[-1]):
+        raise SimulationError("an instant lies outside the simulated time")
+    return np.interp(instants, times, values)
+
+
+def clock_edges(times, wave, level, count):
+    """The first count rising edges of a clock pin, or a failure when fewer arrive."""
+    edges = crossings(times, wave, level, True)
+    if len(edges) < count:
+        raise CircuitFailure(f"{len(edges)} clock edges arrived where {count} were expected")
+    return edges[:count]
+
+
+def count_ones(times, q, edges, level, delay=DECISION_DELAY):
+    return int(np.count_nonzero(values_at(times, q, np.asarray(edges) + delay) > level))
+
+
+def duty_error(times, wave, level, window):
+    """Mean high time less half the mean period, over the rising edges inside the window."""
+    rises = crossings(times, wave, level, True)
+    falls = crossings(times, wave, level, False)
+    rises = rises[(rises >= window[0]) & (rises < window[1])]
+    if len(rises) < 3:
+        raise CircuitFailure(f"{len(rises)} rising edges in the duty window, fewer than three")
+    highs = []
+    for rise in rises[:-1]:
+        later = falls[falls > rise]
+        if not len(later):
+            raise CircuitFailure("a rising edge has no falling edge after it")
+        highs.append(later[0] - rise)
+    return float(np.mean(highs) - np.mean(np.diff(rises)) / 2)
+
+
+def larger_magnitude(first, second):
+    return first if abs(first) >= abs(second) else second
+
+
+# CALIBRATION ON THE TRANSISTORS
+
+@dataclass
+class Bench:
+    session: Session
+    vdd: float
+    runs: int = 0
+
+    def set_trims(self, trim_a, trim_b):
+        for side, code in zip(SIDES, (trim_a, trim_b)):
+            for bit in range(calibration.TRIM_BITS):
+                self.session.command(f"alter vt{side}{bit} dc = {self.vdd * (code >> bit & 1):.4g}")
+
+    def set_level(self, name, high):
+        self.session.command(f"alter v{name} dc = {self.vdd if high else 0.0:.4g}")
+
+    def set_pad(self, points):
+        flat = " ".join(f"{value:.6e}" for point in points for value in point)
+        self.session.command(f"compose padwave values {flat}")
+        self.session.command("alter @vpad[pwl] = padwave")
+
+    def transient(self, stop, probes):
+        self.session.command("destroy all")
+        self.session.command(f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}")
+        self.runs += 1
+        return {name: self.session.vector(name) for name in ("time", *probes)}
+
+    def decide(self, trim_a, trim_b):
+        """Ones counted by SA a and SA b over the logic's count of decisions, with cal high."""
+        self.set_trims(trim_a, trim_b)
+        count = SETTLE_CYCLES + calibration.DECISIONS
+        waves = self.transient(FIRST_EDGE + (count + 0.9) * PERIOD, ("cka", "ckb", "qa", "qb"))
+        level = self.vdd / 2
+        ones = []
+        for side in SIDES:
+            edges = clock_edges(waves["time"], waves[f"ck{side}"], level, count)[SETTLE_CYCLES:]
+            ones.append(count_ones(waves["time"], waves[f"q{side}"], edges, level))
+        return tuple(ones)
+
+
+def flip_plan(tried, vdd):
+    """Pad source points and the clock edge index of each of the four tries, in the order
+    a after low, a after high, b after low, b after high. Each try is one decision at a
+    strong level of its sign, then the tried level one clock period later."""
+    points, tests, at = [(0.0, 0.0)], [], 0.0
+    for index, (side, sign) in enumerate((side, sign) for side in SIDES for sign in SIGNS):
+        level = tried[index]
+        strong = min(vdd, level + STRONG) if sign == "high" else max(0.0, level - STRONG)
+        edge = 2 * index + 2
+        tried_at = FIRST_EDGE + (PERIOD / 2 if side == "b" else 0.0) + edge * PERIOD
+        for start, value in ((tried_at - 2 * PERIOD + SWITCH_AFTER, strong), (tried_at - PERIOD + SWITCH_AFTER, level)):
+            if start > at:
+                points += [(start, points[-1][1]), (start + EDGE, value)]
+                at = start + EDGE
+        tests.append((side, sign, edge))
+    return points, tests
+
+
+def flip_search(bench, steps=FLIP_STEPS):
+    """Flip input of each SA after the decision before it went low and high, as the SA input difference."""
+    vdd = bench.vdd
+    low, high = [0.0] * 4, [vdd] * 4
+    at_one, at_zero = [None] * 4, [None] * 4
+    probes = ("cka", "ckb", "qa", "qb", *SA_INPUT)
+    stop = FIRST_EDGE + 9.9 * PERIOD
+    for _ in range(steps):
+        tried = [(a + b) / 2 for a, b in zip(low, high)]
+        points, tests = flip_plan(tried, vdd)
+        bench.set_pad(points)
+        waves = bench.transient(stop, probes)
+        times, level = waves["time"], vdd / 2
+        difference = waves[SA_INPUT[0]] - waves[SA_INPUT[1]]
+        for index, (side, sign, edge) in enumerate(tests):
+            edges = clock_edges(times, waves[f"ck{side}"], level, edge + 1)
+            before, decided = count_ones(times, waves[f"q{side}"], edges[edge - 1:edge], level), \
+                count_ones(times, waves[f"q{side}"], edges[edge:edge + 1], level)
+            seen = float(values_at(times, difference, [edges[edge]])[0])
+            if decided:
+                high[index], at_one[index] = tried[index], (seen, before)
+            else:
+                low[index], at_zero[index] = tried[index], (seen, before)
+    return flip_inputs(at_one, at_zero, [test[:2] for test in tests])
+
+
+def flip_inputs(at_one, at_zero, tests):
+    """Each SA's flip input from the last tries on both sides, both signs averaged, and its hysteresis."""
+    found = {}
+    for index, (side, sign) in enumerate(tests):
+        if at_one[index] is None or at_zero[index] is None:
+            raise CircuitFailure(f"SA {side} after a {sign} decision never flipped over the pad source's range")
+        wanted = 1 if sign == "high" else 0
+        if at_one[index][1] != wanted or at_zero[index][1] != wanted:
+            raise CircuitFailure(f"SA {side}: the decision before the try was not {sign}, so {STRONG} V does not reach across")
+        found[side, sign] = (at_one[index][0] + at_zero[index][0]) / 2
+    return {side: ((found[side, "low"] + found[side, "high"]) / 2, found[side, "high"] - found[side, "low"]) for side in SIDES}
+
+
+# STROBE PATH
+
+def strobe_duty(session, setup, trim_a, trim_b):
+    stop = STROBE_SETTLE + (STROBE_CYCLES + 1.5) * PERIOD
+    path = setup.folder / "strobe.sp"
+    path.write_text(strobe_deck(setup, trim_a, trim_b, stop))
+    session.command("remcirc")
+    session.command(f"source {path}")
+    session.command("option klu")
+    session.command(f"tran 2p {stop:.4e} 0 {STROBE_MAX_STEP:.0e}")
+    times = session.vector("time")
+    window = (STROBE_SETTLE, STROBE_SETTLE + STROBE_CYCLES * PERIOD)
+    return {side: duty_error(times, session.vector(f"ck{side}"), setup.vdd / 2, window) for side in SIDES}
+
+
+# RUN
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(setup):
+    started = cpu_seconds()
+    session = Session(setup.folder / "satrim.log")
+    try:
+        path = setup.folder / "frontend.sp"
+        path.write_text(frontend_deck(setup))
+        session.command(f"source {path}")
+        session.command("option klu")
+        loaded = cpu_seconds()
+        bench = Bench(session, setup.vdd)
+
+        # CALIBRATION
+        bench.set_level("cal", True)
+        result = calibration.search(bench.decide)
+        for step in result.steps:
+            print(f"calibration step: trims {step.trim_a} {step.trim_b}, ones {step.ones_a} {step.ones_b} of {calibration.DECISIONS}")
+
+        # FLIP INPUTS AT THE CODES FOUND
+        bench.set_trims(result.trim_a, result.trim_b)
+        bench.set_level("cal", False)
+        flips = flip_search(bench)
+        searched = cpu_seconds()
+
+        duty = strobe_duty(session, setup, result.trim_a, result.trim_b)
+    finally:
+        session.close()
+
+    print(f"trim_a = {result.trim_a}")
+    print(f"trim_b = {result.trim_b}")
+    print(f"cal_fail = {int(result.failed)}")
+    print(f"residual_a_mv = {flips['a'][0] * 1e3:.3f}")
+    print(f"residual_b_mv = {flips['b'][0] * 1e3:.3f}")
+    print(f"residual_mv = {max(abs(flips['a'][0]), abs(flips['b'][0])) * 1e3:.3f}")
+    print(f"hysteresis_a_mv = {flips['a'][1] * 1e3:.3f}")
+    print(f"hysteresis_b_mv = {flips['b'][1] * 1e3:.3f}")
+    print(f"duty_error_a_ps = {duty['a'] * 1e12:.2f}")
+    print(f"duty_error_b_ps = {duty['b'] * 1e12:.2f}")
+    print(f"duty_error_ps = {larger_magnitude(duty['a'], duty['b']) * 1e12:.2f}")
+    print(f"transients = {bench.runs + 1}")
+    print(f"cpu_seconds = {cpu_seconds() - started:.1f}")
+    print(f"cpu split: {loaded - started:.1f} s to load, {searched - loaded:.1f} s to search, "
+          f"{cpu_seconds() - searched:.1f} s for the strobe path")
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m batwire.satrim")
+    parser.parse_args(argv)
+    try:
+        setup = setup_from_environment()
+        if not os.environ.get("SIGNOFF_SEED"):
+            print("satrim: no SIGNOFF_SEED, so this run draws no mismatch")
+        run(setup)
+    except (SimulationError, CircuitFailure, ValueError) as error:
+        print(f"satrim failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
