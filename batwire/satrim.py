@@ -18,7 +18,7 @@ FIRST_EDGE = 1e-9           # first cka rising edge at its source
 CLOCK_OHMS = 50
 CONTROL_OHMS = 1000         # trim, cal and en sources, as logic outputs
 PAD_OHMS = 1050             # the DQ driver's series resistor, so the pad source acts as its DC path
-MAX_STEP = 20e-12
+MAX_STEP = 20e-12          # the lane's; 40 ps moved the duty-cycle error by 4 ps
 DECISION_DELAY = 0.75e-9    # q is read this long after its clock edge, before the next one
 
 # CALIBRATION
@@ -35,7 +35,6 @@ SIGNS = ("low", "high")     # the decision before the searched one
 STROBE_CODE = 32
 STROBE_SETTLE = 22e-9       # the limiter's duty cycle settles by 20 ns at tt, and the path adds about 3 ns
 STROBE_CYCLES = 8
-STROBE_MAX_STEP = 20e-12
 DIVIDER_RELEASE = 12e-9
 STROBE_FILES = ("channel", "byte_load")
 
@@ -82,6 +81,9 @@ class Session:
         self._running = _RUNNING(lambda running, ident, user: 0)
         if self.library.ngSpice_Init(self._print, self._status, self._exit, None, None, self._running, None):
             raise SimulationError("ngSpice_Init failed")
+
+        # The start-up file's num_threads does not reach the library, which then runs two OpenMP threads.
+        self.command("set num_threads=1")
 
     def _on_print(self, text, ident, user):
         line = text.decode(errors="replace")
@@ -320,7 +322,7 @@ def strobe_duty(session, setup, trim_a, trim_b):
     session.command("remcirc")
     session.command(f"source {path}")
     session.command("option klu")
-    session.command(f"tran 2p {stop:.4e} 0 {STROBE_MAX_STEP:.0e}")
+    session.command(f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}")
     times = session.vector("time")
     window = (STROBE_SETTLE, STROBE_SETTLE + STROBE_CYCLES * PERIOD)
     return {side: duty_error(times, session.vector(f"ck{side}"), setup.vdd / 2, window) for side in SIDES}

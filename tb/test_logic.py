@@ -6,7 +6,7 @@ import cocotb
 import numpy as np
 from cocotb.triggers import ClockCycles
 
-from batwire import harness, model
+from batwire import calibration, harness, model
 
 # BENCH SETTINGS
 SKEW_SEED = 5
@@ -18,6 +18,7 @@ COMPARE_WORDS = 48          # rclk cycles of user data compared after framing
 BAD_BIT = 9                 # the SA with an offset beyond the trim range
 BAD_SIDE = 1
 BAD_MARGIN = 0.1            # how far the planted offset lies beyond the corner's trim reach
+NOISE_MARGIN = 4            # noise sigmas within which a calibration decision may go either way
 STUCK = {3: 0, 12: 1}
 BAND = 150e-12
 SMALL_STEP = 6.4e-12
@@ -150,20 +151,30 @@ async def offset_beyond_trim(dut):
     record.check("failing bit and side reported", status.get("failing_bit") == BAD_BIT and status.get("side") == BAD_SIDE,
                  {"bit": status.get("failing_bit"), "side": status.get("side")}, {"bit": BAD_BIT, "side": BAD_SIDE})
 
-    # Each other SA must land within two trim steps of cancelling its own offset.
+    # The RTL's trims must be those that calibration.search finds on the same SA thresholds
+    # and offsets. The search's decisions are noiseless, so an SA whose search passed a
+    # threshold within NOISE_MARGIN noise sigmas of zero input may end one code apart.
     trims = bench.receiver.controls
-    thresholds = np.stack([corner.threshold_a, corner.threshold_b])
-    step = float(np.max(np.diff(thresholds, axis=1)))
-    offsets = np.stack([offsets_a, offsets_b])
-    residual = []
-    for side, name in enumerate(("trim_a", "trim_b")):
-        for bit in range(harness.BITS):
-            if (bit, side) == (BAD_BIT, BAD_SIDE):
-                continue
-            trim = int(trims[name].last[bit])
-            residual.append(abs(thresholds[side, trim] + offsets[side, bit]))
-    worst = max(residual)
-    record.check("the other 31 SAs calibrate", worst <= 2 * step, round(worst * 1e3, 2), f"<= {2 * step * 1e3:.1f} mV")
+    thresholds = (corner.threshold_a, corner.threshold_b)
+    offsets = (offsets_a, offsets_b)
+    differing, failing, residual = [], [], []
+    for bit in range(harness.BITS):
+        expected = calibration.search(calibration.threshold_source(*thresholds, offsets_a[bit], offsets_b[bit]))
+        for side, name in enumerate(("trim_a", "trim_b")):
+            found = int(trims[name].last[bit])
+            wanted = (expected.trim_a, expected.trim_b)[side]
+            if (expected.failed_a, expected.failed_b)[side]:
+                failing.append((bit, side))
+            closest = min(abs(thresholds[side][(step.trim_a, step.trim_b)[side]] + offsets[side][bit]) for step in expected.steps)
+            allowed = 1 if closest < NOISE_MARGIN * corner.noise_rms else 0
+            if abs(found - wanted) > allowed:
+                differing.append({"bit": bit, "side": side, "rtl": found, "search": wanted})
+            if (bit, side) != (BAD_BIT, BAD_SIDE):
+                residual.append(abs(thresholds[side][found] + offsets[side][bit]))
+    record.check("calibration.search fails the planted SA alone", failing == [(BAD_BIT, BAD_SIDE)], failing,
+                 [(BAD_BIT, BAD_SIDE)])
+    record.check("RTL trims equal calibration.search on the model's decisions", not differing, differing, [])
+    record.data["worst_residual_mv"] = round(max(residual) * 1e3, 2)
     record.data["reported"] = bool(status.get("fail") and status.get("fail_code") == 1
                                    and status.get("failing_bit") == BAD_BIT and status.get("side") == BAD_SIDE)
     record.write(bench.trace)
