@@ -297,7 +297,9 @@ def flip_search(bench, steps=FLIP_STEPS):
                 high[index], at_one[index] = tried[index], (seen, before)
             else:
                 low[index], at_zero[index] = tried[index], (seen, before)
-    return flip_inputs(at_one, at_zero, [test[:2] for test in tests])
+    found = flip_inputs(at_one, at_zero, [test[:2] for test in tests])
+    print(f"widest flip bracket: {max(abs(one[0] - zero[0]) for one, zero in zip(at_one, at_zero)) * 1e3:.3f} mV")
+    return found
 
 
 def flip_inputs(at_one, at_zero, tests):
@@ -373,9 +375,8 @@ def run(setup):
     print(f"duty_error_a_ps = {duty['a'] * 1e12:.2f}")
     print(f"duty_error_b_ps = {duty['b'] * 1e12:.2f}")
     print(f"duty_error_ps = {larger_magnitude(duty['a'], duty['b']) * 1e12:.2f}")
-    print(f"transients = {bench.runs + 1}")
     print(f"cpu_seconds = {cpu_seconds() - started:.1f}")
-    print(f"cpu split: {loaded - started:.1f} s to load, {searched - loaded:.1f} s to search, "
+    print(f"CPU: {loaded - started:.1f} s to load, {searched - loaded:.1f} s for {bench.runs} transients of the front end, "
           f"{cpu_seconds() - searched:.1f} s for the strobe path")
     return result
 
