@@ -30,12 +30,14 @@ STRONG = 0.3                # pad volts beyond the tried level for the decision 
 SWITCH_AFTER = 50e-12       # the pad moves this long after a clock edge
 SIDES = ("a", "b")
 SIGNS = ("low", "high")     # the decision before the searched one
+SLOPE_SPAN = 30e-3          # tries this near a flip fit the pad's gain
+SMALL_INPUT = 1e-3          # beyond the flip, for the decision time
 
 # STROBE PATH
 STROBE_CODE = 32
 STROBE_SETTLE = 22e-9       # the limiter's duty cycle settles by 20 ns at tt, and the path adds about 3 ns
 STROBE_CYCLES = 8
-DIVIDER_RELEASE = 12e-9
+CKA_OTHER_LOAD = 4.5e-15    # rx_div and rx_demux on cka, the characterised cka load less ckb's at tt
 STROBE_FILES = ("channel", "byte_load")
 
 SA_INPUT = lane.SA_INPUT
@@ -147,8 +149,8 @@ def frontend_deck(setup):
     return "\n".join(lines) + "\n"
 
 
-def strobe_deck(setup, trim_a, trim_b, stop):
-    """DQS as the lane sends it through the strobe path at a mid code, into the lane's own cka and ckb loads."""
+def strobe_deck(setup, trim_a, trim_b):
+    """DQS as the lane sends it through the strobe path at a mid code, into rx_frontend's clock pins."""
     vdd = setup.vdd
     lines = deck_start(setup, "strobe duty cycle", STROBE_FILES)
     lines += ["* SUPPLIES", "vmain vdd 0 {vdd}", *(f"v{part} {part} 0 {{vdd}}" for part in ("txdqs", "rxdqs", "rxdq")),
@@ -165,13 +167,11 @@ def strobe_deck(setup, trim_a, trim_b, stop):
               *code_ties("code", STROBE_CODE, 6), tie("half", 0),
               tie("txon", 1), tie("rxon", 1), tie("rxoff", 0), tie("txoff", 0), "",
               "* SA CLOCK-PIN LOADS",
-              f"vrst rst_src 0 pwl(0 {vdd:.4g} {DIVIDER_RELEASE:.4e} {vdd:.4g} {DIVIDER_RELEASE + EDGE:.4e} 0)",
-              "rrst rst_src rst 100", "xdiv cka rst ck2 ck4 rxdqs 0 rx_div",
               "xfe dqrx cal rxon cka ckb ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 qa qb rxdq 0 rx_frontend",
               "xparkdqrx 0 txoff dqrx vdd 0 tx_driver", tie("cal", 0),
-              *code_ties("ta", trim_a, 5), *code_ties("tb", trim_b, 5),
-              "xdemux qa qb cka ck2 ck4 q0 q1 q2 q3 q4 q5 q6 q7 rxdq 0 rx_demux",
-              *(f"cq{bit} q{bit} 0 5f" for bit in range(8)), ".end"]
+              *code_ties("ta", trim_a, 5), *code_ties("tb", trim_b, 5), "cqa qa 0 5f", "cqb qb 0 5f",
+              "* rx_div and rx_demux stand as a capacitor on cka because as devices they doubled the run",
+              f"cckaother cka 0 {CKA_OTHER_LOAD:.3g}", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -274,32 +274,76 @@ def flip_plan(tried, vdd):
     return points, tests
 
 
+@dataclass
+class Try:
+    level: float            # pad source
+    seen: float             # SA input difference at the tried edge
+    before: int
+    decided: int
+    delay: float            # clock edge to the q crossing, or None when q did not move
+
+
+def run_tries(bench, tried):
+    """One transient of the four tries of flip_plan."""
+    points, tests = flip_plan(tried, bench.vdd)
+    bench.set_pad(points)
+    waves = bench.transient(FIRST_EDGE + 9.9 * PERIOD, ("cka", "ckb", "qa", "qb", *SA_INPUT))
+    times, level = waves["time"], bench.vdd / 2
+    difference = waves[SA_INPUT[0]] - waves[SA_INPUT[1]]
+    tries = []
+    for index, (side, sign, edge) in enumerate(tests):
+        q = waves[f"q{side}"]
+        edges = clock_edges(times, waves[f"ck{side}"], level, edge + 1)
+        before = count_ones(times, q, edges[edge - 1:edge], level)
+        decided = count_ones(times, q, edges[edge:edge + 1], level)
+        moved = crossings(times, q, level, rising=bool(decided))
+        moved = moved[(moved > edges[edge]) & (moved < edges[edge] + PERIOD)]
+        tries.append(Try(tried[index], float(values_at(times, difference, [edges[edge]])[0]), before, decided,
+                         float(moved[0] - edges[edge]) if len(moved) else None))
+    return tries, [test[:2] for test in tests]
+
+
 def flip_search(bench, steps=FLIP_STEPS):
-    """Flip input of each SA after the decision before it went low and high, as the SA input difference."""
-    vdd = bench.vdd
-    low, high = [0.0] * 4, [vdd] * 4
-    at_one, at_zero = [None] * 4, [None] * 4
-    probes = ("cka", "ckb", "qa", "qb", *SA_INPUT)
-    stop = FIRST_EDGE + 9.9 * PERIOD
+    """Each SA's flip input and hysteresis, and every try made, by bisection of the pad level."""
+    low, high = [0.0] * 4, [bench.vdd] * 4
+    at_one, at_zero, history = [None] * 4, [None] * 4, [[] for _ in range(4)]
     for _ in range(steps):
-        tried = [(a + b) / 2 for a, b in zip(low, high)]
-        points, tests = flip_plan(tried, vdd)
-        bench.set_pad(points)
-        waves = bench.transient(stop, probes)
-        times, level = waves["time"], vdd / 2
-        difference = waves[SA_INPUT[0]] - waves[SA_INPUT[1]]
-        for index, (side, sign, edge) in enumerate(tests):
-            edges = clock_edges(times, waves[f"ck{side}"], level, edge + 1)
-            before, decided = count_ones(times, waves[f"q{side}"], edges[edge - 1:edge], level), \
-                count_ones(times, waves[f"q{side}"], edges[edge:edge + 1], level)
-            seen = float(values_at(times, difference, [edges[edge]])[0])
-            if decided:
-                high[index], at_one[index] = tried[index], (seen, before)
+        tries, tests = run_tries(bench, [(a + b) / 2 for a, b in zip(low, high)])
+        for index, one in enumerate(tries):
+            history[index].append(one)
+            if one.decided:
+                high[index], at_one[index] = one.level, (one.seen, one.before)
             else:
-                low[index], at_zero[index] = tried[index], (seen, before)
-    found = flip_inputs(at_one, at_zero, [test[:2] for test in tests])
+                low[index], at_zero[index] = one.level, (one.seen, one.before)
+    found = flip_inputs(at_one, at_zero, tests)
     print(f"widest flip bracket: {max(abs(one[0] - zero[0]) for one, zero in zip(at_one, at_zero)) * 1e3:.3f} mV")
-    return found
+    return found, history, tests
+
+
+def pad_for(history, target, span=SLOPE_SPAN):
+    """The pad level that gives the target SA input, from a line through the tries near it."""
+    near = [one for one in history if abs(one.seen - target) < span]
+    if len(near) < 3 or np.ptp([one.level for one in near]) <= 0:
+        raise CircuitFailure(f"too few tries within {span * 1e3:.0f} mV of the flip to fit the pad's gain")
+    slope, offset = np.polyfit([one.seen for one in near], [one.level for one in near], 1)
+    return float(slope * target + offset)
+
+
+def decision_times(bench, history, tests, flips):
+    """Clock edge to q for SMALL_INPUT beyond each flip, rising after a low decision and falling after a high one."""
+    targets = []
+    for index, (side, sign) in enumerate(tests):
+        flip = flips[side, sign]
+        targets.append(flip + SMALL_INPUT if sign == "low" else flip - SMALL_INPUT)
+    tries, _ = run_tries(bench, [pad_for(history[index], target) for index, target in enumerate(targets)])
+    times = {}
+    for (side, sign), target, one in zip(tests, targets, tries):
+        wanted = 1 if sign == "low" else 0
+        if one.decided != wanted or one.delay is None:
+            raise CircuitFailure(f"SA {side} did not resolve {SMALL_INPUT * 1e3:.0f} mV after a {sign} decision "
+                                 f"(input {one.seen * 1e3:.3f} mV, aimed at {target * 1e3:.3f} mV)")
+        times[side] = max(times.get(side, 0.0), one.delay)
+    return times
 
 
 def flip_inputs(at_one, at_zero, tests):
@@ -312,7 +356,12 @@ def flip_inputs(at_one, at_zero, tests):
         if at_one[index][1] != wanted or at_zero[index][1] != wanted:
             raise CircuitFailure(f"SA {side}: the decision before the try was not {sign}, so {STRONG} V does not reach across")
         found[side, sign] = (at_one[index][0] + at_zero[index][0]) / 2
-    return {side: ((found[side, "low"] + found[side, "high"]) / 2, found[side, "high"] - found[side, "low"]) for side in SIDES}
+    return found
+
+
+def offsets_of(flips):
+    """Each SA's offset as the mean of its two flips, and its hysteresis as their difference."""
+    return {side: ((flips[side, "low"] + flips[side, "high"]) / 2, flips[side, "high"] - flips[side, "low"]) for side in SIDES}
 
 
 # STROBE PATH
@@ -320,7 +369,7 @@ def flip_inputs(at_one, at_zero, tests):
 def strobe_duty(session, setup, trim_a, trim_b):
     stop = STROBE_SETTLE + (STROBE_CYCLES + 1.5) * PERIOD
     path = setup.folder / "strobe.sp"
-    path.write_text(strobe_deck(setup, trim_a, trim_b, stop))
+    path.write_text(strobe_deck(setup, trim_a, trim_b))
     session.command("remcirc")
     session.command(f"source {path}")
     session.command("option klu")
@@ -357,7 +406,9 @@ def run(setup):
         # FLIP INPUTS AT THE CODES FOUND
         bench.set_trims(result.trim_a, result.trim_b)
         bench.set_level("cal", False)
-        flips = flip_search(bench)
+        flips, history, tests = flip_search(bench)
+        offsets = offsets_of(flips)
+        decision = decision_times(bench, history, tests, flips)
         searched = cpu_seconds()
 
         duty = strobe_duty(session, setup, result.trim_a, result.trim_b)
@@ -367,11 +418,14 @@ def run(setup):
     print(f"trim_a = {result.trim_a}")
     print(f"trim_b = {result.trim_b}")
     print(f"cal_fail = {int(result.failed)}")
-    print(f"residual_a_mv = {flips['a'][0] * 1e3:.3f}")
-    print(f"residual_b_mv = {flips['b'][0] * 1e3:.3f}")
-    print(f"residual_mv = {max(abs(flips['a'][0]), abs(flips['b'][0])) * 1e3:.3f}")
-    print(f"hysteresis_a_mv = {flips['a'][1] * 1e3:.3f}")
-    print(f"hysteresis_b_mv = {flips['b'][1] * 1e3:.3f}")
+    print(f"residual_a_mv = {offsets['a'][0] * 1e3:.3f}")
+    print(f"residual_b_mv = {offsets['b'][0] * 1e3:.3f}")
+    print(f"residual_mv = {max(abs(offsets['a'][0]), abs(offsets['b'][0])) * 1e3:.3f}")
+    print(f"hysteresis_a_mv = {offsets['a'][1] * 1e3:.3f}")
+    print(f"hysteresis_b_mv = {offsets['b'][1] * 1e3:.3f}")
+    print(f"decision_a_ps = {decision['a'] * 1e12:.1f}")
+    print(f"decision_b_ps = {decision['b'] * 1e12:.1f}")
+    print(f"decision_ps = {max(decision.values()) * 1e12:.1f}")
     print(f"duty_error_a_ps = {duty['a'] * 1e12:.2f}")
     print(f"duty_error_b_ps = {duty['b'] * 1e12:.2f}")
     print(f"duty_error_ps = {larger_magnitude(duty['a'], duty['b']) * 1e12:.2f}")

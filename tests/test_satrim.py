@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from batwire import satrim
+from batwire import satrim, satrimrun
 from batwire.lane import CircuitFailure, Setup, SimulationError
 
 VDD = 1.8
@@ -98,14 +98,34 @@ def test_flip_plan_settles_before_each_decision():
 TESTS = [("a", "low"), ("a", "high"), ("b", "low"), ("b", "high")]
 
 
-def test_flip_inputs_average_both_signs():
+def test_flip_inputs_average_both_sides_of_each_bracket():
     at_one = [(-0.010, 0), (-0.008, 1), (0.004, 0), (0.0061, 1)]
     at_zero = [(-0.012, 0), (-0.009, 1), (0.002, 0), (0.0059, 1)]
-    found = satrim.flip_inputs(at_one, at_zero, TESTS)
-    assert found["a"][0] == pytest.approx((-0.011 - 0.0085) / 2)
-    assert found["a"][1] == pytest.approx(-0.0085 + 0.011)
-    assert found["b"][0] == pytest.approx((0.003 + 0.006) / 2)
-    assert found["b"][1] == pytest.approx(0.003)
+    flips = satrim.flip_inputs(at_one, at_zero, TESTS)
+    assert flips["a", "low"] == pytest.approx(-0.011)
+    assert flips["a", "high"] == pytest.approx(-0.0085)
+    assert flips["b", "low"] == pytest.approx(0.003)
+    assert flips["b", "high"] == pytest.approx(0.006)
+
+
+def test_offsets_average_both_signs_and_hysteresis_is_high_less_low():
+    found = satrim.offsets_of({("a", "low"): -0.011, ("a", "high"): -0.0085, ("b", "low"): 0.003, ("b", "high"): 0.006})
+    assert found["a"] == pytest.approx((-0.00975, 0.0025))
+    assert found["b"] == pytest.approx((0.0045, 0.003))
+
+
+def test_pad_for_fits_the_gain_near_the_flip():
+    # seen = 0.25 (level - 0.9), so 2 mV needs 0.908 V; far tries stay out of the fit
+    history = [satrim.Try(level, 0.25 * (level - 0.9), 0, 0, None) for level in (0.85, 0.89, 0.9, 0.93)]
+    history.append(satrim.Try(1.8, 0.15, 0, 1, None))
+    assert satrim.pad_for(history, 2e-3) == pytest.approx(0.908)
+    assert satrim.pad_for(history, -2e-3) == pytest.approx(0.892)
+
+
+def test_pad_for_needs_tries_near_the_flip():
+    history = [satrim.Try(level, 0.25 * (level - 0.9), 0, 0, None) for level in (0.0, 1.8)]
+    with pytest.raises(CircuitFailure):
+        satrim.pad_for(history, 0.0)
 
 
 def test_flip_inputs_without_a_bracket_fail():
@@ -136,14 +156,15 @@ def test_frontend_deck_drives_every_control_from_a_source(tmp_path):
     assert "rcka cka_src cka 50" in deck and "rckb ckb_src ckb 50" in deck
 
 
-def test_strobe_deck_holds_the_mid_code_and_the_lane_loads(tmp_path):
-    deck = satrim.strobe_deck(setup(tmp_path), 13, 22, 30e-9)
+def test_strobe_deck_holds_the_mid_code_and_the_clock_pin_loads(tmp_path):
+    deck = satrim.strobe_deck(setup(tmp_path), 13, 22)
     lines = deck.splitlines()
     # code 32 is code5 high and the others low
     assert "rcode5 code5 vdd 1k" in lines and "rcode0 code0 0 1k" in lines
     assert "rta0 ta0 vdd 1k" in lines and "rta1 ta1 0 1k" in lines and "rtb1 tb1 vdd 1k" in lines
-    for block in ("rx_limiter", "rx_dline", "byte_load", "rx_div", "rx_frontend", "rx_demux"):
-        assert any(line.endswith(block) for line in lines)
+    for block in ("tx_driver", "channel", "rx_tia", "rx_limiter", "rx_dline", "byte_load", "rx_frontend"):
+        assert any(block in line.split() for line in lines)
+    assert f"cckaother cka 0 {satrim.CKA_OTHER_LOAD:.3g}" in lines
 
 
 # NGSPICE SESSION
@@ -190,3 +211,87 @@ def test_bench_outside_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     assert satrim.main([]) == 1
+
+
+# TABLE OF SAMPLES
+GOOD_LOG = "\n".join(["calibration step: trims 16 16, ones 16 0 of 16", "trim_a = 17", "trim_b = 15", "cal_fail = 0",
+                      "residual_a_mv = -3.250", "residual_b_mv = -14.847", "residual_mv = 14.847",
+                      "hysteresis_a_mv = 0.8", "hysteresis_b_mv = 0.6", "duty_error_a_ps = -9.55",
+                      "duty_error_b_ps = 23.94", "duty_error_ps = 23.94", "decision_ps = 212.5", "cpu_seconds = 91.7"]) + "\n"
+
+
+def sample_folder(root, number, log=GOOD_LOG, seed=None):
+    folder = root / f"tt_25C_1v80_sample_{number}"
+    folder.mkdir()
+    (folder / "header.spice").write_text(f"* tt\n.option seed={seed or number} reltol=1e-3\n.temp 25\n")
+    if log is not None:
+        (folder / "command.log").write_text(log)
+    return folder
+
+
+def test_sample_row_known_answer(tmp_path):
+    row = satrimrun.read_sample(sample_folder(tmp_path, 7, seed=7))
+    assert (row["sample"], row["seed"], row["trim_a"], row["trim_b"]) == (7, 7, 17, 15)
+    assert row["residual_mv"] == pytest.approx(14.847)
+    assert row["duty_error_b_ps"] == pytest.approx(23.94)
+
+
+@pytest.mark.parametrize("log, reason", [
+    (None, "no command log"),
+    (GOOD_LOG.replace("residual_mv = 14.847\n", ""), "no residual_mv"),
+    (GOOD_LOG.replace("trim_a = 17", "trim_a = seventeen"), "not a number"),
+    (GOOD_LOG + "residual_mv = 1.0\n", "twice"),
+    (GOOD_LOG.replace("residual_mv = 14.847", "residual_mv = nan"), "nan"),
+    ("satrim failed: SA a after a low decision never flipped\n", "never flipped"),
+])
+def test_missing_or_garbled_sample_fails(tmp_path, log, reason):
+    row = satrimrun.read_sample(sample_folder(tmp_path, 1, log))
+    assert reason in row["failure"]
+
+
+def test_header_without_one_seed_fails(tmp_path):
+    folder = sample_folder(tmp_path, 2)
+    (folder / "header.spice").write_text("* tt\n.temp 25\n")
+    assert "seed" in satrimrun.read_sample(folder)["failure"]
+
+
+def test_samples_without_a_folder_are_failures(tmp_path):
+    sample_folder(tmp_path, 1)
+    sample_folder(tmp_path, 3)
+    rows = satrimrun.sample_rows(tmp_path, 3)
+    assert [row["sample"] for row in rows] == [1, 2, 3]
+    assert rows[1]["failure"] == "no run folder"
+    assert "failure" not in rows[0] and "failure" not in rows[2]
+
+
+def test_statistics_worst_by_magnitude_in_both_orders():
+    assert satrimrun.statistics([3.0, -14.0, 9.0])[0] == -14.0
+    assert satrimrun.statistics([9.0, -14.0, 3.0])[0] == -14.0
+    worst, mean, sigma = satrimrun.statistics([2.0, 4.0])
+    assert (worst, mean) == (4.0, 3.0)
+    assert sigma == pytest.approx(np.sqrt(2.0))
+    with pytest.raises(satrimrun.RunError):
+        satrimrun.statistics([])
+
+
+def test_table_counts_failures_and_misses(tmp_path):
+    sample_folder(tmp_path, 1)
+    sample_folder(tmp_path, 2, GOOD_LOG.replace("residual_mv = 14.847", "residual_mv = 4.0"))
+    sample_folder(tmp_path, 3, None)
+    text, failures, misses = satrimrun.table(satrimrun.sample_rows(tmp_path, 4), 12.0)
+    assert (failures, misses) == (2, 1)
+    assert "| 1 | 1 | 17 | 15 | 0 |" in text and text.count("| miss |") == 1 and text.count("| pass |") == 1
+    assert "failed: no command log" in text and "failed: no run folder" in text
+    assert "| residual_mv | 14.85 | 9.42 |" in text
+
+
+def test_limit_comes_from_the_locked_row():
+    assert satrimrun.row_limit(satrimrun.CONFIG) == 12.0
+
+
+def test_netlist_follows_the_layout_key(tmp_path, monkeypatch):
+    monkeypatch.setattr(satrimrun, "ROOT", tmp_path)
+    (tmp_path / "plain.toml").write_text('[library]\ncells = ["rx_frontend"]\nschematic = "spice/{cell}.sp"\n')
+    (tmp_path / "drawn.toml").write_text('[library]\ncells = ["rx_frontend"]\n\n[[cell]]\nname = "rx_frontend"\nlayout = "x.gds"\n')
+    assert satrimrun.netlist_of("plain.toml") == "schematic"
+    assert satrimrun.netlist_of("drawn.toml") == "extracted"
