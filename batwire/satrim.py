@@ -1,10 +1,8 @@
 import argparse
 import ctypes
 import os
-import re
 import resource
 import sys
-import time
 from dataclasses import dataclass
 
 import numpy as np
@@ -440,6 +438,8 @@ def main(argv=None):
     parser.parse_args(argv)
     try:
         setup = setup_from_environment()
+        # ngspice writes its model-check file into the working folder
+        os.chdir(setup.folder)
         if not os.environ.get("SIGNOFF_SEED"):
             print("satrim: no SIGNOFF_SEED, so this run draws no mismatch")
         run(setup)
