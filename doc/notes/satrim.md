@@ -1,0 +1,70 @@
+# Mismatch bench for the offset after trim
+
+The command bench `satrim` (`python3 -m batwire.satrim`) judges the residual offset of both sense amplifiers after the logic's own calibration, on the transistors of rx_frontend. signoff runs it once for each mismatch sample at the typical corner, with `$SIGNOFF_SEED` set and the kit's mismatch models in `$SIGNOFF_HEADER`. The bench drives one libngspice session through the whole search, so the kit is loaded once and the sample's mismatch holds across every `alter` and every transient. The same script reads the schematic or, once rx_frontend is drawn, its extracted netlist, because it only uses the ports of rx_frontend and the nets `xfe.ref_sense` and `xfe.tia_sense`.
+
+## Front end in calibration
+
+The first deck holds rx_frontend alone. Every input comes from a source through a real impedance.
+
+| Input | Source |
+|---|---|
+| `cka`, `ckb` | 1 GHz pulses with 40 ps edges through 50 ohm, `ckb` half a period after `cka` |
+| `cal`, `en`, `ta0` to `tb4` | DC sources through 1 kohm, changed by `alter` |
+| `pad` | a PWL source through 1050 ohm (the DQ driver's series resistor), with the parked tx_driver on the pad |
+| `qa`, `qb` | 5 fF each, the demultiplexer's latch input |
+
+With `cal` high the pad sits at 0 V, as DQ is held low during calibration. `batwire.calibration.search` then runs the search exactly as bw_train does. It starts both trims at code 16, tests the bits MSB first, keeps a bit when strictly more than half of 16 decisions are ones (a tie clears it), and measures the final codes once more. An SA fails when it ends at code 31 still deciding 1, or at code 0 still deciding 0. Each step is one transient of 18 clock periods with the new trims. q is read 0.75 ns after its own clock edge, and the first two decisions are dropped because the latches start from a DC operating point.
+
+The logic bench uses the same function. In its case `offset_beyond_trim`, every trim that the RTL finds is compared with `calibration.search` on the model's own thresholds and offsets (`threshold_source`), and the search must flag the planted SA alone. The model adds input noise, so an SA whose search passed a threshold within 4 noise sigmas of zero may end one code away. That case alone was run with the new check (`python3 -m batwire.logicbench build/logic --only offset_beyond_trim`), and it passed in 3.3 CPU seconds. The whole logic bench was not rerun.
+
+## Flip input after trim
+
+With the codes found and `cal` low, the bench bisects the pad level that flips each SA. One transient holds four tries, in order SA a after a low decision, SA a after a high one, then SA b the same way. A try is one decision with the pad 0.3 V beyond the tried level on the side of its sign, then one decision at the tried level a clock period later. The pad moves 50 ps after a clock edge of the SA under try, so it settles for about 950 ps before the decision. Twelve steps bisect the pad source between 0 V and vdd.
+
+The flip input of a try is v(xfe.ref_sense) - v(xfe.tia_sense) at the clock pin's crossing of vdd/2, averaged over the last try that decided 1 and the last that decided 0. The widest such bracket in the runs below was 0.103 mV. An SA's residual is the mean of its flips after a low and a high decision, and its hysteresis is their difference. One more transient places the pad 1 mV beyond each flip, from a line fitted through the tries within 30 mV of it, and gives the decision time from the clock pin to q.
+
+## Strobe duty cycle
+
+A second deck in the same session carries DQS as the lane sends it. mux2 on the 1 GHz quadrature clock drives tx_driver, the channel with the parked blocks of both ends, rx_tia, rx_limiter with byte_load, and rx_dline at code 32 in normal mode. rx_dline drives a second rx_frontend with this sample's trims, and a 4.5 fF capacitor on `cka` stands for rx_div and rx_demux. That is the characterised `cka` load less the `ckb` load at tt (55.4 and 50.9 fF). The duty-cycle error is the mean high time less half the mean period, over 8 periods from 22 ns, on each pin.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| `trim_a`, `trim_b`, `cal_fail` | codes found, and 1 when either SA fails calibration |
+| `residual_a_mv`, `residual_b_mv` | flip input of each SA at its code, both signs of the decision before averaged |
+| `residual_mv` | the larger magnitude of the two, judged by `sa_offset_trimmed` |
+| `hysteresis_a_mv`, `hysteresis_b_mv` | flip after a high decision less flip after a low one |
+| `decision_a_ps`, `decision_b_ps`, `decision_ps` | clock pin to q at 1 mV beyond the flip, the worse of rising and falling |
+| `duty_error_a_ps`, `duty_error_b_ps`, `duty_error_ps` | duty-cycle error at `cka` and `ckb`, and the one of larger magnitude |
+| `cpu_seconds` | the bench's own CPU, ngspice included |
+
+A failed ngspice command, an error line in its output, a missing vector, a clock pin with too few edges, an SA that never flips over the pad range, or a try whose decision before it has the wrong sign ends the bench with exit 1.
+
+`python3 -m batwire.satrimrun` runs `signoff sim signoff/batwire.toml satrim --corner tt_25C_1v80 --samples 100` and writes runs/satrim/table.md and runs/satrim/README.md, failures included.
+
+## Results
+
+`python3 -m batwire.satrimrun --samples 3 --config build/scratch/satrim.toml -j 2` ran on commit f837dc6. All figures are from the schematic with the kit's mismatch models at tt (1.80 V, 25 C). The configuration was a scratch copy, for the reason given under the failures below. The 100-sample run has not been made.
+
+| Sample | Trims a, b | Residual a, b (mV) | Hysteresis a, b (mV) | Decision (ps) | Duty error cka, ckb (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| 1 | 16, 16 | -2.35, -5.69 | 0.01, 0.53 | 216 | 9.3, 8.4 | 85 |
+| 2 | 16, 15 | -9.19, -14.85 | 1.06, 0.65 | 218 | -9.1, 23.8 | 86 |
+| 3 | 15, 16 | -11.81, -11.58 | 1.34, 0.53 | 218 | -21.9, 35.5 | 77 |
+
+Sample 2 misses `sa_offset_trimmed` (14.85 mV against 12 mV). No attempt to meet it was made in this bench, because the residual is set by the logic and by rx_sa, as below.
+
+- Every residual is negative. The search keeps the highest code at which the SA still decides 1 with its inputs tied, so the threshold ends between one trim step below zero and zero. At tt the step is 8.3 to 22.7 mV (sa_trim testbench), so an SA whose step at its final code exceeds 12 mV can miss. Shifting every threshold up by half a step (for example half a unit always on `dip`) would centre the residual and halve it, and so would a step of 6 to 8 mV, the budget in the architecture.
+- The duty-cycle error at the SA clock pins spreads widely with mismatch. Sample 3 reaches -21.9 ps at `cka` and 35.5 ps at `ckb`, against the architecture's 20 ps. No locked row holds this figure.
+- Calibration sees both SA inputs tied to `ref` through matched switches, while the flip search sees `tia_sense` driven by the TIA. Any difference between the two adds to the residual, and this bench does not separate it.
+
+A sample cost 77 to 86 CPU seconds in that run on the shared machine (1.7 to 2.0 s to load, 41 to 45 s for the 19 front-end transients, 33 to 42 s for the strobe path), against the architecture's 45 s and our aim of 60 s.
+
+## Failures met
+
+- Case: `signoff sim signoff/batwire.toml satrim` stopped with "the schematic of rx_frontend has no .subckt rx_tia_core". Cause: signoff takes a subcircuit from another file only when it is a listed cell, and rx_tia_core sits in spice/rx_tia.sp without being one. The lane and model benches meet the same stop. Fix: not in the bench. We ran on a scratch configuration in build/ that lists rx_tia_core as a cell in its own file, with the other cells copied unchanged.
+- Case: a sample took up to twice the CPU of its wall time. Cause: libngspice ran two OpenMP threads, because `num_threads` in signoff's start-up file does not reach the library. Fix: the session sets `num_threads=1` before it loads a deck.
+- Case: a `bsim4v5.out` appeared in the project root. Cause: ngspice writes its model check into the working folder, and signoff starts commands in the project root. Fix: the bench moves into `$SIGNOFF_DIR` first.
+- Case: sample 1 ended at trim 15 for SA a (residual -15.4 mV) with a 10 ps step limit and at trim 16 (-2.4 mV) with 20 ps. Cause: at code 16 that SA's threshold lay within its own hysteresis of zero, and it decided 1 once in 16 at 10 ps. Fix: none, since the outcome is marginal in the circuit itself. The bench keeps the lane's 20 ps limit, because 40 ps moved the duty-cycle error by 4 ps.
+- Case: the strobe transient took twice as long with rx_div and rx_demux as devices. Fix: they stand as a capacitor on `cka`, which moved the duty-cycle errors of samples 1 and 2 by under 0.5 ps.
