@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from batwire import satrim, satrimrun
+from batwire import calibration, satrim, satrimrun
 from batwire.lane import CircuitFailure, Setup, SimulationError
 
 VDD = 1.8
@@ -140,6 +140,107 @@ def test_flip_inputs_with_the_wrong_decision_before_fail():
     at_zero = [(-0.012, 0), (-0.009, 1), (0.002, 0), (0.006, 1)]
     with pytest.raises(CircuitFailure, match="decision before"):
         satrim.flip_inputs(at_one, at_zero, TESTS)
+
+
+# SEARCH ON A STAND-IN FRONT END
+class FakeFrontEnd:
+    """Stands for libngspice holding rx_frontend: two ideal SAs with known thresholds and a linear pad."""
+
+    GAIN = 0.25             # SA input per pad volt
+    CENTRE = 0.9            # pad level at zero input
+    DT = 5e-12
+    DELAY = 100e-12         # clock edge to q
+    STEP = 5e-3             # trim step in calibration
+
+    def __init__(self, flips, offsets=(0.0, 0.0)):
+        self.flips, self.offsets = flips, offsets
+        self.levels, self.pad, self.waves = {"cal": VDD}, [(0.0, 0.0), (1e-6, 0.0)], {}
+
+    def command(self, text):
+        words = text.split()
+        if words[0] == "alter" and words[1].startswith("v"):
+            self.levels[words[1][1:]] = float(words[-1])
+        elif words[0] == "compose":
+            values = [float(word) for word in words[3:]]
+            self.pad = list(zip(values[::2], values[1::2]))
+        elif words[0] == "tran":
+            self.run(float(words[2]))
+
+    def trim(self, side):
+        return sum(1 << bit for bit in range(5) if self.levels.get(f"t{side}{bit}", 0.0) > VDD / 2)
+
+    def run(self, stop):
+        times = np.arange(0, stop, self.DT)
+        cal = self.levels["cal"] > VDD / 2
+        pad = np.interp(times, *zip(*self.pad))
+        difference = np.zeros_like(times) if cal else self.GAIN * (pad - self.CENTRE)
+        self.waves = {"time": times, "xfe.ref_sense": 0.9 + difference / 2, "xfe.tia_sense": 0.9 - difference / 2}
+        for index, side in enumerate("ab"):
+            first = satrim.FIRST_EDGE + (satrim.PERIOD / 2 if side == "b" else 0.0)
+            self.waves[f"ck{side}"] = np.where((times >= first) & ((times - first) % satrim.PERIOD < satrim.PERIOD / 2), VDD, 0.0)
+            q, state = np.zeros_like(times), 0
+            for edge in np.arange(first, stop, satrim.PERIOD):
+                if cal:
+                    threshold = (self.trim(side) - 16) * self.STEP + self.offsets[index]
+                else:
+                    threshold = self.flips[side, "high" if state else "low"]
+                state = int(np.interp(edge, times, difference) > threshold)
+                q[times >= edge + self.DELAY] = VDD * state
+            self.waves[f"q{side}"] = q
+
+    def vector(self, name):
+        return self.waves[name]
+
+
+FLIPS = {("a", "low"): 3e-3, ("a", "high"): 4e-3, ("b", "low"): -7e-3, ("b", "high"): -6e-3}
+
+
+def test_search_on_a_stand_in_finds_known_codes_flips_and_times():
+    bench = satrim.Bench(FakeFrontEnd(FLIPS, offsets=(12.3e-3, -31e-3)), VDD)
+    bench.set_level("cal", True)
+    result = calibration.search(bench.decide)
+    assert (result.trim_a, result.trim_b, result.failed) == (13, 22, False)
+
+    bench.set_trims(result.trim_a, result.trim_b)
+    bench.set_level("cal", False)
+    flips, history, tests = satrim.flip_search(bench)
+    offsets = satrim.offsets_of(flips)
+    assert offsets["a"][0] == pytest.approx(3.5e-3, abs=0.1e-3)
+    assert offsets["b"][0] == pytest.approx(-6.5e-3, abs=0.1e-3)
+    assert offsets["a"][1] == pytest.approx(1e-3, abs=0.1e-3)
+    assert offsets["b"][1] == pytest.approx(1e-3, abs=0.1e-3)
+
+    times = satrim.decision_times(bench, history, tests, flips)
+    assert times["a"] == pytest.approx(FakeFrontEnd.DELAY, abs=6e-12)
+    assert times["b"] == pytest.approx(FakeFrontEnd.DELAY, abs=6e-12)
+    assert bench.runs == 6 + satrim.FLIP_STEPS + 1
+
+
+def test_trims_reach_the_sources_bit_by_bit():
+    fake = FakeFrontEnd(FLIPS)
+    satrim.Bench(fake, VDD).set_trims(13, 22)
+    assert [fake.levels[f"ta{bit}"] for bit in range(5)] == [VDD, 0.0, VDD, VDD, 0.0]
+    assert [fake.levels[f"tb{bit}"] for bit in range(5)] == [0.0, VDD, VDD, 0.0, VDD]
+
+
+def test_an_sa_that_never_flips_fails():
+    bench = satrim.Bench(FakeFrontEnd({**FLIPS, ("b", "low"): 0.5}), VDD)
+    bench.set_level("cal", False)
+    with pytest.raises(CircuitFailure, match="SA b after a low decision never flipped"):
+        satrim.flip_search(bench)
+
+
+def test_a_stopped_clock_fails_calibration():
+    fake = FakeFrontEnd(FLIPS)
+    bench = satrim.Bench(fake, VDD)
+    original = fake.run
+
+    def stopped(stop):
+        original(stop)
+        fake.waves["ckb"] = np.zeros_like(fake.waves["time"])
+    fake.run = stopped
+    with pytest.raises(CircuitFailure):
+        calibration.search(bench.decide)
 
 
 # DECKS
