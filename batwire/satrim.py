@@ -16,7 +16,7 @@ FIRST_EDGE = 1e-9           # first cka rising edge at its source
 CLOCK_OHMS = 50
 CONTROL_OHMS = 1000         # trim, cal and en sources, as logic outputs
 PAD_OHMS = 1050             # the DQ driver's series resistor, so the pad source acts as its DC path
-MAX_STEP = 20e-12          # the lane's; 40 ps moved the duty-cycle error by 4 ps
+MAX_STEP = 20e-12           # as in the lane, since 40 ps moved the duty-cycle error by 4 ps
 DECISION_DELAY = 0.75e-9    # q is read this long after its clock edge, before the next one
 
 # CALIBRATION

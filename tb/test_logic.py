@@ -18,7 +18,7 @@ COMPARE_WORDS = 48          # rclk cycles of user data compared after framing
 BAD_BIT = 9                 # the SA with an offset beyond the trim range
 BAD_SIDE = 1
 BAD_MARGIN = 0.1            # how far the planted offset lies beyond the corner's trim reach
-NOISE_MARGIN = 4            # noise sigmas within which a calibration decision may go either way
+NOISE_MARGIN = 2            # noise sigmas within which a majority of 16 calibration decisions may go either way
 STUCK = {3: 0, 12: 1}
 BAND = 150e-12
 SMALL_STEP = 6.4e-12
@@ -157,7 +157,7 @@ async def offset_beyond_trim(dut):
     trims = bench.receiver.controls
     thresholds = (corner.threshold_a, corner.threshold_b)
     offsets = (offsets_a, offsets_b)
-    differing, failing, residual = [], [], []
+    differing, failing, residual, marginal = [], [], [], 0
     for bit in range(harness.BITS):
         expected = calibration.search(calibration.threshold_source(*thresholds, offsets_a[bit], offsets_b[bit]))
         for side, name in enumerate(("trim_a", "trim_b")):
@@ -167,6 +167,7 @@ async def offset_beyond_trim(dut):
                 failing.append((bit, side))
             closest = min(abs(thresholds[side][(step.trim_a, step.trim_b)[side]] + offsets[side][bit]) for step in expected.steps)
             allowed = 1 if closest < NOISE_MARGIN * corner.noise_rms else 0
+            marginal += allowed
             if abs(found - wanted) > allowed:
                 differing.append({"bit": bit, "side": side, "rtl": found, "search": wanted})
             if (bit, side) != (BAD_BIT, BAD_SIDE):
@@ -175,6 +176,7 @@ async def offset_beyond_trim(dut):
                  [(BAD_BIT, BAD_SIDE)])
     record.check("RTL trims equal calibration.search on the model's decisions", not differing, differing, [])
     record.data["worst_residual_mv"] = round(max(residual) * 1e3, 2)
+    record.data["marginal_sas"] = marginal
     record.data["reported"] = bool(status.get("fail") and status.get("fail_code") == 1
                                    and status.get("failing_bit") == BAD_BIT and status.get("side") == BAD_SIDE)
     record.write(bench.trace)

@@ -15,7 +15,7 @@ The first deck holds rx_frontend alone. Every input comes from a source through 
 
 With `cal` high the pad sits at 0 V, as DQ is held low during calibration. `batwire.calibration.search` then runs the search exactly as bw_train does. It starts both trims at code 16, tests the bits MSB first, keeps a bit when strictly more than half of 16 decisions are ones (a tie clears it), and measures the final codes once more. An SA fails when it ends at code 31 still deciding 1, or at code 0 still deciding 0. Each step is one transient of 18 clock periods with the new trims. q is read 0.75 ns after its own clock edge, and the first two decisions are dropped because the latches start from a DC operating point.
 
-The logic bench uses the same function. In its case `offset_beyond_trim`, every trim that the RTL finds is compared with `calibration.search` on the model's own thresholds and offsets (`threshold_source`), and the search must flag the planted SA alone. The model adds input noise, so an SA whose search passed a threshold within 4 noise sigmas of zero may end one code away. That case alone was run with the new check (`python3 -m batwire.logicbench build/logic --only offset_beyond_trim`), and it passed in 3.3 CPU seconds. The whole logic bench was not rerun.
+The logic bench uses the same function. In its case `offset_beyond_trim`, every trim that the RTL finds is compared with `calibration.search` on the model's own thresholds and offsets (`threshold_source`), and the search must flag the planted SA alone. The model adds input noise, so an SA whose search passed a threshold within 2 noise sigmas of zero may end one code away (4 of the 32 SAs in that case). That case alone was run with the new check (`python3 -m batwire.logicbench build/logic --only offset_beyond_trim`), and it passed in 4.4 CPU seconds. The model's own residual after calibration was up to 16.6 mV there. The whole logic bench was not rerun.
 
 ## Flip input after trim
 
