@@ -1,6 +1,6 @@
 # Mismatch bench for the offset after trim
 
-The command bench `satrim` (`python3 -m batwire.satrim`) judges the residual offset of both sense amplifiers after the logic's own calibration, on the transistors of rx_frontend. signoff runs it once for each mismatch sample at the typical corner, with `$SIGNOFF_SEED` set and the kit's mismatch models in `$SIGNOFF_HEADER`. The bench drives one libngspice session through the whole search, so the kit is loaded once and the sample's mismatch holds across every `alter` and every transient. The same script reads the schematic or, once rx_frontend is drawn, its extracted netlist, because it only uses the ports of rx_frontend and the nets `xfe.ref_sense` and `xfe.tia_sense`.
+The command bench `satrim` (`python3 -m batwire.satrim`) judges the residual offset of both sense amplifiers after the logic's own calibration, on the transistors of rx_frontend. signoff runs it once for each mismatch sample at the typical corner, with `$SIGNOFF_SEED` set and the kit's mismatch models in `$SIGNOFF_HEADER`. The bench drives one libngspice session through the whole search, so the kit is loaded once for all its steps and the sample's mismatch holds across every `alter` and every transient. The strobe deck loads it a second time in the same session. The same script reads the schematic or, once rx_frontend is drawn, its extracted netlist, because it only uses the ports of rx_frontend and the nets `xfe.ref_sense` and `xfe.tia_sense`.
 
 ## Front end in calibration
 
