@@ -1,6 +1,6 @@
 # Front-end decision time
 
-The sense amplifiers in rx_frontend do not see a fixed common mode. ref reaches inp through an always-on match switch, and the TIA output reaches inn through the data switch, so both inputs sit where rx_ref, rx_tia_core and the SAs' own kickback put them. The fe_decision testbench measures the decision time of both SAs at 1 mV in that setting, on the block as drawn. It is the one row of signoff/rx_frontend.toml:
+The sense amplifiers in rx_frontend do not see a fixed common mode. ref reaches inp through an always-on match switch, and the TIA output reaches inn through the data switch, so both inputs sit where rx_ref, rx_tia_core and the SAs' own kickback put them. The fe_decision testbench measures the decision time of both SAs at 1 mV in that setting. It is the one row of signoff/rx_frontend.toml:
 
 | Row | Figure | Limit | Corners |
 |---|---|---|---|
@@ -45,14 +45,15 @@ The table is from `signoff sim ... fe_decision --schematic` on the schematic of 
 
 ## Lane on the schematic front end
 
-The lane ran once at tt on the schematic front end without its estimated wire loads, against the last CI run with them.
+The lane ran at tt on the schematic front end without its estimated wire loads, against the last CI run with them. The first run (commit 1bffc36) also lacked the strobe TIA's wire loads, which the rx_tia wrapper had lost, and the second (commit 3b351bf) has them back. Both ran on a scratch copy of signoff/batwire.toml that gives rx_frontend its list of schematic files (see below).
 
 | Run | Bit errors (compared) | Eye height (mV) | Energy (pJ/bit) | CPU (s) |
 |---|---|---|---|---|
 | last CI run, with wire loads | 0 (136) | 159.0 | 6.65 | 727 |
-| this run, devices only | 0 (136) | 159.61 | 6.602 | 526.7 |
+| 1bffc36, no wire loads in the front end or the strobe TIA | 0 (136) | 159.61 | 6.602 | 526.7 |
+| 3b351bf, no wire loads in the front end | 0 (136) | 159.73 | 6.601 | 625.6 |
 
-The run trained delay code 15 with `half` set and trim 18 on both SAs. The model's eye was 157.27 mV, 1.5 % from the lane, and the strobe's duty-cycle error at cka was 6.6 ps. It ran on a scratch copy of signoff/batwire.toml that gives rx_frontend its list of schematic files (see below).
+Both runs trained delay code 15 with `half` set and trim 18 on both SAs. The model's eye was 157.26 mV, 1.5 % from the lane, and the strobe's duty-cycle error at cka was 6.6 ps. The CPU time of the second run includes 323.7 s of characterisation against 276.6 s in the first, on a busier machine.
 
 ## Open items
 
@@ -60,11 +61,11 @@ The run trained delay code 15 with `half` set and trim 18 on both SAs. The model
 - At ss and 105 C the hysteresis at code 16 is 1.28 mV in the front end, against 0.59 mV for rx_sa alone (sa_decision testbench) and a budget of 1 mV.
 - At code 16 the threshold is -5.86 mV at tt, -4.44 mV at ss and -2.89 mV at ff, against -0.32 to -0.51 mV for rx_sa alone. Both SAs shift alike, so the shift comes from the front end around them. The trim range takes it.
 - The extracted netlist has not been run, because rx_frontend is still an empty cell in the layout script.
-- The bench takes 204 to 274 CPU seconds a corner. Most of it is the nine warm-up periods of each of about 60 transients.
+- The bench takes 204 to 274 CPU seconds a corner. Most of it is the nine warm-up periods of each of about 60 transients. With six periods a scratch copy gave the same figures within 0.5 ps and 0.05 mV at ss and -10 C in 194 s, and we kept nine for margin on the settling.
 
 ## Failures met
 
-**The lane stopped before simulating.** On the main branch `signoff sim signoff/batwire.toml lane` printed "the schematic of rx_frontend has no .subckt rx_tia_core, which rx_frontend uses". rx_frontend became a listed cell whose schematic is spice/rx_frontend.sp alone, while rx_tia_core is in spice/rx_tia.sp, which is not a listed cell's own file for rx_frontend. A `[[cell]]` entry for rx_frontend with `schematic = ["spice/rx_frontend.sp", "spice/rx_tia.sp"]` in a scratch copy of the configuration let the lane run. signoff/rx_frontend.toml lists the four files.
+**The lane stopped before simulating.** On the main branch `signoff sim signoff/batwire.toml lane` printed "the schematic of rx_frontend has no .subckt rx_tia_core, which rx_frontend uses". rx_frontend became a listed cell whose schematic is spice/rx_frontend.sp alone, while rx_tia_core is in spice/rx_tia.sp, which is not a listed cell's own file for rx_frontend. A `[[cell]]` entry for rx_frontend with `schematic = ["spice/rx_frontend.sp", "spice/rx_tia.sp"]` in a scratch copy of the configuration let the lane run, and signoff/batwire.toml needs the same entry. signoff/rx_frontend.toml lists the four files.
 
 **The first bench could not place 1 mV at ss and -10 C.** It started each transient from the DC operating point and applied four levels on four successive edges. ref and the TIA output then rose by 40 mV through the run, and the slow data switch carried part of each level into the next, so the correction of the four levels did not converge and the falling decision got +4 mV instead of -1 mV. Each run now holds its first level for nine periods and judges one decision, whose level alone is corrected.
 
