@@ -738,7 +738,7 @@ def threshold_deck(setup, common_mode):
                       f"rip{name} ip{name}_src inp{name} 1k", f"vbase{name} base{name} 0 {common_mode:.5f}",
                       f"vstep{name} base{name} in{name}_src pulse(0 0 1.05n 40p 40p 10n 20n)",
                       f"rin{name} in{name}_src inn{name} 1k", *code_ties(f"t{name}_", code, 5),
-                      f"xsa{name} inp{name} inn{name} ck t{name}_0 t{name}_1 t{name}_2 t{name}_3 t{name}_4 q{name} qb{name} vdd 0 rx_sa",
+                      f"xsa{name} inp{name} inn{name} ck 0 t{name}_0 t{name}_1 t{name}_2 t{name}_3 t{name}_4 q{name} qb{name} vdd 0 rx_sa",
                       f"cq{name} q{name} 0 5f", f"cqb{name} qb{name} 0 5f", ""]
     names = [f"{code}{side}" for code in TRIM_CODES for side in SIDES]
     control = [".control", "set num_threads=1", "option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",

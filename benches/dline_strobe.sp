@@ -3,6 +3,7 @@ Strobe duty-cycle error at the rx_dline outputs on the DQS waveform through the 
 .include ../spice/mux2.sp
 .include ../spice/tx_driver.sp
 .include ../spice/channel.sp
+.include ../spice/rx_tia_core.sp
 .include ../spice/rx_tia.sp
 .include ../spice/rx_limiter.sp
 .include ../spice/rx_dline.sp

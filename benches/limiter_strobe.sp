@@ -3,6 +3,7 @@ rx_limiter on the DQS waveform through the channel, loaded by its rx_dline and t
 .include ../spice/mux2.sp
 .include ../spice/tx_driver.sp
 .include ../spice/channel.sp
+.include ../spice/rx_tia_core.sp
 .include ../spice/rx_tia.sp
 .include ../spice/rx_limiter.sp
 .include ../spice/rx_dline.sp

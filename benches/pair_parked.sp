@@ -1,6 +1,7 @@
 Parked blocks on the pad
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/tx_driver.sp
+.include ../spice/rx_tia_core.sp
 .include ../spice/rx_tia.sp
 .param vdd=1.8
 .temp 25

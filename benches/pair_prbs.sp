@@ -2,6 +2,7 @@ Signalling pair with PRBS7 at 2 Gb/s
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/tx_driver.sp
+.include ../spice/rx_tia_core.sp
 .include ../spice/rx_tia.sp
 .include ../spice/rx_ref.sp
 .include ../spice/channel.sp

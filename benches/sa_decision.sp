@@ -34,7 +34,9 @@ rt2 t2s t2 200
 rt3 t3s t3 200
 rt4 t4s t4 200
 
-xsa inp inn ck t0 t1 t2 t3 t4 q qb vdd 0 rx_sa
+* in use, so the half step is on
+vcal cal 0 0
+xsa inp inn ck cal t0 t1 t2 t3 t4 q qb vdd 0 rx_sa
 
 * OUTPUT LOADS
 * q drives the rx_demux input inverter, qb only its route

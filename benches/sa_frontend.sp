@@ -1,5 +1,6 @@
 rx_frontend PRBS7 and calibration check
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/rx_tia_core.sp
 .include ../spice/rx_tia.sp
 .include ../spice/rx_ref.sp
 .include ../spice/rx_sa.sp

@@ -788,7 +788,7 @@ proc draw_rx_tia_core {} {
     set width [expr {[lindex [dict get $p box] 2] + 0.3}]
     set degen {}
     foreach i {0 1 2 3} x {6.2 9.8 13.4 17.0} {
-        lappend degen [bw_device xdegen$i sky130_fd_pr__res_high_po_2p85 $x $prow {w 2.85 l 0.5 guard 0}]
+        lappend degen [bw_device xdegen$i sky130_fd_pr__res_high_po_2p85 $x $prow {w 2.85 l 0.51 guard 0}]
     }
     # Keep the feedback resistors 3 um or more from xp. Magic's GDS input
     # reads any PMOS gate within 3 um of the diffusion-resistor marker as a

@@ -22,7 +22,7 @@ xmatch_p ref vss ref_sense vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 a
 
 * SENSE AMPLIFIERS
 * The TIA inverts, so ref goes to inp and q is high for a one on the pad.
-xsaa ref_sense tia_sense cka ta0 ta1 ta2 ta3 ta4 qa qa_bar vdd vss rx_sa
-xsab ref_sense tia_sense ckb tb0 tb1 tb2 tb3 tb4 qb qb_bar vdd vss rx_sa
+xsaa ref_sense tia_sense cka cal ta0 ta1 ta2 ta3 ta4 qa qa_bar vdd vss rx_sa
+xsab ref_sense tia_sense ckb cal tb0 tb1 tb2 tb3 tb4 qb qb_bar vdd vss rx_sa
 
 .ends rx_frontend
