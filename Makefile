@@ -5,7 +5,7 @@ TYPICAL := tt_25C_1v80
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 FRONTEND_GDS := build/layout/rx_frontend.gds
 
-.PHONY: lane test pytest signoff layout layout-plot sweep crossed channel-fit plots
+.PHONY: lane test pytest signoff layout layout-plot sweep crossed satrim channel-fit plots
 
 # LANE AT TYPICAL
 lane:
@@ -40,6 +40,9 @@ sweep:
 
 crossed:
 	$(PYTHON) -m batwire.crossed
+
+satrim: layout
+	$(PYTHON) -m batwire.satrimrun
 
 channel-fit:
 	$(PYTHON) -m batwire.channel

@@ -74,11 +74,12 @@ xcnx din vss din vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1
 
 * HALF STEP
 * Calibration keeps the highest code that still decides a one with both
-* inputs on ref, so it leaves the threshold up to one step below zero. A half
-* unit on dip, on only while cal is low, lifts every threshold by about half a
-* step in use and centres the residual. Its twin on din is always off.
-xcph dip cal dip vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcnh din vdd din vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* inputs on ref, so it leaves the threshold up to one step below zero. One
+* more unit on dip, on only while cal is low, lifts every threshold by half a
+* step in use (a code step moves a unit from din to dip) and centres the
+* residual. Its twin on din is always off.
+xcph dip cal dip vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcnh din vdd din vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * LATCH STAGE
 * The preamp outputs hold latp and latn low through xin_p and xin_n while ck
