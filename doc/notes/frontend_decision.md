@@ -23,19 +23,20 @@ Each SA's threshold is found by bisecting the source to 0.15 mV (about 0.04 mV a
 
 ## Results
 
-The table is from `signoff sim ... fe_decision --schematic` on the schematic of commit b0d6d4c, one corner at a time, with the ngspice CPU time of each run. The row at ss and -10 C was run with `--at temp=-10` and is not a row of the configuration.
+The table is from `signoff sim ... fe_decision --schematic` on the schematic of commit 69bb165, with the half step of rx_sa on in use, one corner at a time, with the ngspice CPU time of each run. The row at ss and -10 C was run with `--at temp=-10` and is not a row of the configuration.
 
 | Corner | SA a rise / fall (ps) | SA b rise / fall (ps) | Threshold a / b (mV) | Hysteresis a / b (mV) | Overdrive reached (mV) | ref (mV) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt_25C_1v80 | 220.4 / 232.5 | 220.4 / 232.5 | -5.86 / -5.86 | 0.12 / 0.12 | 0.998 to 0.999 | 931.1 | 253 |
-| ss_105C_1v71 | 277.0 / 298.8 | 277.0 / 298.8 | -4.44 / -4.44 | 1.28 / 1.28 | 1.000 | 921.5 | 274 |
-| ff_m10C_1v89 | 165.1 / 173.5 | 165.1 / 173.5 | -2.89 / -2.89 | 0.10 / 0.10 | 1.005 | 908.9 | 204 |
-| ss, 1.71 V, -10 C | 327.7 / 341.3 | 326.8 / 342.2 | -0.22 / -0.17 | 0.93 / 0.94 | 0.998 to 1.000 | 938.6 | 248 |
+| tt_25C_1v80 | 220.4 / 232.6 | 220.4 / 232.7 | 2.78 / 2.78 | 0.07 / 0.07 | 1.000 | 931.1 | 179 |
+| ss_105C_1v71 | 278.3 / 298.0 | 278.4 / 298.0 | 3.11 / 3.11 | 1.18 / 1.18 | 0.990 to 1.000 | 921.4 | 184 |
+| ff_m10C_1v89 | 164.9 / 173.4 | 164.9 / 173.4 | 6.52 / 6.52 | 0.05 / 0.05 | 1.006 | 908.9 | 247 |
+| ss, 1.71 V, -10 C | 326.5 / 340.9 | 326.7 / 340.7 | 5.54 / 5.53 | 1.04 / 1.05 | 0.993 to 0.997 | 938.4 | 284 |
 
-- The row holds at every corner run, with 342 ps at ss and -10 C as the worst case.
-- Each SA decides faster here than in the sa_decision testbench (255 / 268 ps at tt and 385 / 387 ps at ss and -10 C), because its inputs sit at 909 to 939 mV instead of 0.84 V.
-- The falling decision is the slower one at every corner, by 8 to 22 ps.
-- The two SAs agree to 0.05 mV in threshold and to 1 ps in time. Only the strobe phase tells them apart in the schematic.
+- The row holds at every corner run, with 341 ps at ss and -10 C as the worst case.
+- Each SA decides faster here than in the sa_decision testbench of doc/notes/sa.md (255 / 268 ps at tt and 385 / 387 ps at ss and -10 C), because its inputs sit at 909 to 938 mV instead of 0.84 V.
+- The falling decision is the slower one at every corner, by 8 to 20 ps.
+- The two SAs agree to 0.02 mV in threshold and to 1 ps in time. Only the strobe phase tells them apart in the schematic.
+- The same bench on commit b0d6d4c, before the half step, gave 232.5, 298.8 and 173.5 ps at the three corners and 342.2 ps at ss and -10 C.
 
 ## Layout build and plot
 
@@ -45,7 +46,7 @@ The table is from `signoff sim ... fe_decision --schematic` on the schematic of 
 
 ## Lane on the schematic front end
 
-The lane ran at tt on the schematic front end without its estimated wire loads, against the last CI run with them. The first run (commit 1bffc36) also lacked the strobe TIA's wire loads, which the rx_tia wrapper had lost, and the second (commit 3b351bf) has them back. Both ran on a scratch copy of signoff/batwire.toml that gives rx_frontend its list of schematic files (see below).
+The lane ran at tt on the schematic front end without its estimated wire loads, against the last CI run with them. The first run (commit 1bffc36) also lacked the strobe TIA's wire loads, which the rx_tia wrapper had lost, and the second (commit 3b351bf) has them back. Both ran on a scratch copy of signoff/batwire.toml that gives rx_frontend its list of schematic files (see Failures met).
 
 | Run | Bit errors (compared) | Eye height (mV) | Energy (pJ/bit) | CPU (s) |
 |---|---|---|---|---|
@@ -57,15 +58,15 @@ Both runs trained delay code 15 with `half` set and trim 18 on both SAs. The mod
 
 ## Open items
 
-- At ss and -10 C the path from the TIA output to inn is slow. After a 40 mV source step, the TIA output (xfe.tia) settles within 0.75 ns, but inp - inn reaches only 30 % of its 9.5 mV step after 0.75 ns, 65 % after 1.75 ns and 83 % after 2.75 ns. At tt the same step settles within 0.75 ns. The run was a scratch copy of this testbench with a fixed step and no search. The data switch there has 0.78 V of gate drive on its NMOS and 0.93 V on its PMOS. We have not traced it further, and the schematic is unchanged.
-- At ss and 105 C the hysteresis at code 16 is 1.28 mV in the front end, against 0.59 mV for rx_sa alone (sa_decision testbench) and a budget of 1 mV.
-- At code 16 the threshold is -5.86 mV at tt, -4.44 mV at ss and -2.89 mV at ff, against -0.32 to -0.51 mV for rx_sa alone. Both SAs shift alike, so the shift comes from the front end around them. The trim range takes it.
+- At ss and -10 C the path from the TIA output to inn is slow. After a 40 mV source step, the TIA output (xfe.tia) settles within 0.75 ns, but inp - inn reaches only 30 % of its 9.5 mV step after 0.75 ns, 65 % after 1.75 ns and 83 % after 2.75 ns. At tt the same step settles within 0.75 ns. The run was a scratch copy of this testbench with a fixed step and no search, on the schematic of commit 1bffc36. The data switch there has 0.78 V of gate drive on its NMOS and 0.93 V on its PMOS. We have not traced it further, and the schematic is unchanged.
+- At code 16 the hysteresis is 1.18 mV at ss and 105 C and 1.05 mV at ss and -10 C, against a budget of 1 mV. rx_sa alone showed 0.59 mV and 0.49 mV there before the half step (sa_decision testbench).
+- Before the half step (b0d6d4c) the threshold at code 16 was -5.86 mV at tt, -4.44 mV at ss and -2.89 mV at ff, against -0.32 to -0.51 mV for rx_sa alone. Both SAs shifted alike, so the shift comes from the front end around them. The trim range takes it.
 - The extracted netlist has not been run, because rx_frontend is still an empty cell in the layout script.
-- The bench takes 204 to 274 CPU seconds a corner. Most of it is the nine warm-up periods of each of about 60 transients. With six periods a scratch copy gave the same figures within 0.5 ps and 0.05 mV at ss and -10 C in 194 s, and we kept nine for margin on the settling.
+- The bench takes 179 to 284 CPU seconds a corner. Most of it is the nine warm-up periods of each of about 60 transients. With six periods a scratch copy on commit 3b351bf gave the same figures within 0.5 ps and 0.05 mV at ss and -10 C in 194 s, and we kept nine for margin on the settling.
 
 ## Failures met
 
-**The lane stopped before simulating.** On the main branch `signoff sim signoff/batwire.toml lane` printed "the schematic of rx_frontend has no .subckt rx_tia_core, which rx_frontend uses". rx_frontend became a listed cell whose schematic is spice/rx_frontend.sp alone, while rx_tia_core is in spice/rx_tia.sp, which is not a listed cell's own file for rx_frontend. A `[[cell]]` entry for rx_frontend with `schematic = ["spice/rx_frontend.sp", "spice/rx_tia.sp"]` in a scratch copy of the configuration let the lane run, and signoff/batwire.toml needs the same entry. signoff/rx_frontend.toml lists the four files.
+**The lane stopped before simulating.** At commit 067223f `signoff sim signoff/batwire.toml lane` printed "the schematic of rx_frontend has no .subckt rx_tia_core, which rx_frontend uses". rx_frontend had become a listed cell whose schematic was spice/rx_frontend.sp alone, while rx_tia_core sat in spice/rx_tia.sp. Our lane runs used a scratch copy of the configuration with a `[[cell]]` entry that gave rx_frontend both files. rx_tia_core now has its own file and is a listed cell.
 
 **The first bench could not place 1 mV at ss and -10 C.** It started each transient from the DC operating point and applied four levels on four successive edges. ref and the TIA output then rose by 40 mV through the run, and the slow data switch carried part of each level into the next, so the correction of the four levels did not converge and the falling decision got +4 mV instead of -1 mV. Each run now holds its first level for nine periods and judges one decision, whose level alone is corrected.
 
