@@ -55,6 +55,21 @@ SIDES = ("low", "high")     # sign of the decision before the one searched
 SEARCH_SPAN = 0.5           # +- volts of the bisection
 SEARCH_STEPS = 14
 SA_MIN_INPUT = 1e-3
+CLOCK_OHMS = 2 * SOURCE_OHMS   # each clock source drives half the SAs of one cal state
+
+
+@dataclass(frozen=True)
+class SaMode:
+    name: str               # suffix of the instance and clock names
+    pin: str                # net on the cal pin
+    sides: tuple
+
+
+# The calibration-mode shift is measured at TRIM_CODES and interpolated, because five more SAs
+# already cost 37 CPU s at tt and every code would cost several times that.
+IN_USE = SaMode("", "0", SIDES)
+CAL_MODE = SaMode("cal", "vdd", ("low",))
+MODES = (IN_USE, CAL_MODE)
 
 # NOISE
 NOISE_START = 1e6
@@ -728,19 +743,32 @@ def characterise_sensitivity(setup, loads, nominal, inverted):
 def threshold_deck(setup, common_mode):
     vdd = setup.vdd
     lines = deck_start(setup, "sense amplifier thresholds")
-    lines += ["* SUPPLY AND CLOCK", "vmain vdd 0 {vdd}", f"vck cks 0 {clock(1e-9, 0.5e-9 + EDGE / 2, vdd)}", f"rck cks ck {SOURCE_OHMS}", ""]
-    # One rx_sa for each trim code and each sign of the decision before, all searched in the
-    # same transients. inp holds the corner's ref level and inn moves, as the TIA output does.
-    for code in TRIM_CODES:
-        for side in SIDES:
-            name = f"{code}{side}"
-            lines += [f"* TRIM {code} AFTER A {side.upper()} DECISION", f"vip{name} ip{name}_src 0 {common_mode:.5f}",
-                      f"rip{name} ip{name}_src inp{name} 1k", f"vbase{name} base{name} 0 {common_mode:.5f}",
-                      f"vstep{name} base{name} in{name}_src pulse(0 0 1.05n 40p 40p 10n 20n)",
-                      f"rin{name} in{name}_src inn{name} 1k", *code_ties(f"t{name}_", code, 5),
-                      f"xsa{name} inp{name} inn{name} ck 0 t{name}_0 t{name}_1 t{name}_2 t{name}_3 t{name}_4 q{name} qb{name} vdd 0 rx_sa",
-                      f"cq{name} q{name} 0 5f", f"cqb{name} qb{name} 0 5f", ""]
-    names = [f"{code}{side}" for code in TRIM_CODES for side in SIDES]
+    lines += ["* SUPPLY AND CLOCKS", "vmain vdd 0 {vdd}"]
+    # Each group of five SAs has its own clock source through twice the source resistance, so
+    # every clock pin sees the edge that one source through 100 ohm gives ten SAs. The
+    # thresholds at the low codes move by tens of mV with that edge.
+    groups = [f"{side}{mode.name}" for mode in MODES for side in mode.sides]
+    for group in groups:
+        lines += [f"vck{group} cks{group} 0 {clock(1e-9, 0.5e-9 + EDGE / 2, vdd)}", f"rck{group} cks{group} ck{group} {CLOCK_OHMS}"]
+    lines += [""]
+
+    # One rx_sa for each trim code, each sign of the decision before and each state of cal, all
+    # searched in the same transients. inp holds the corner's ref level and inn moves, as the TIA
+    # output does.
+    names = []
+    for mode in MODES:
+        for code in TRIM_CODES:
+            for side in mode.sides:
+                name = f"{code}{side}{mode.name}"
+                names.append(name)
+                lines += [f"* TRIM {code} AFTER A {side.upper()} DECISION{', CAL HIGH' if mode.name else ''}",
+                          f"vip{name} ip{name}_src 0 {common_mode:.5f}",
+                          f"rip{name} ip{name}_src inp{name} 1k", f"vbase{name} base{name} 0 {common_mode:.5f}",
+                          f"vstep{name} base{name} in{name}_src pulse(0 0 1.05n 40p 40p 10n 20n)",
+                          f"rin{name} in{name}_src inn{name} 1k", *code_ties(f"t{name}_", code, 5),
+                          f"xsa{name} inp{name} inn{name} ck{side}{mode.name} {mode.pin} t{name}_0 t{name}_1 t{name}_2 t{name}_3 "
+                          f"t{name}_4 q{name} qb{name} vdd 0 rx_sa",
+                          f"cq{name} q{name} 0 5f", f"cqb{name} qb{name} 0 5f", ""]
     control = [".control", "set num_threads=1", "option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                f"let half = {vdd / 2:.5f}", "let wave = vector(7)", "let wave[2] = 1.05e-9", "let wave[3] = 40e-12",
                "let wave[4] = 40e-12", "let wave[5] = 10e-9", "let wave[6] = 20e-9"]
@@ -751,7 +779,7 @@ def threshold_deck(setup, common_mode):
     control += [f"let high{name} = {SEARCH_SPAN}" for name in names]
     control += ["let step = 0", f"while step < {SEARCH_STEPS}"]
     for name in names:
-        first = -SEARCH_SPAN if name.endswith("low") else SEARCH_SPAN
+        first = -SEARCH_SPAN if "low" in name else SEARCH_SPAN
         control += [f"let wave[0] = {first}", f"let wave[1] = (low{name} + high{name})/2", f"alter @vstep{name}[pulse] = wave"]
     control += ["tran 5p 1.98n", *(f"meas tran level{name} find v(q{name}) at=1.95n" for name in names)]
     for name in names:
@@ -764,10 +792,18 @@ def threshold_deck(setup, common_mode):
                     f"let hysteresis{code} = (low{code}high + high{code}high - low{code}low - high{code}low)/2",
                     f"echo RESULT hysteresis_{code} $&hysteresis{code}"]
 
+    # The calibration-mode SA follows a low decision only, and its shift is taken against the
+    # in-use SA after the same decision, so that the hysteresis drops out of the shift.
+    side = CAL_MODE.sides[0]
+    for code in TRIM_CODES:
+        control += [f"let shift{code} = (low{code}{side}cal + high{code}{side}cal - low{code}{side} - high{code}{side})/2",
+                    f"echo RESULT cal_shift_{code} $&shift{code}"]
+
     # decision time at 1 mV each way, after a 20 mV decision the other way, at mid trim
     for name, first, second in (("rise", -0.02, SA_MIN_INPUT), ("fall", 0.02, -SA_MIN_INPUT)):
         control += [f"let wave[0] = threshold{MID_CODE} + ({first})", f"let wave[1] = threshold{MID_CODE} + ({second})",
-                    f"alter @vstep{MID_CODE}low[pulse] = wave", "tran 2p 2.5n", f"wrdata decision_{name}.txt v(ck) v(q{MID_CODE}low)", "destroy all"]
+                    f"alter @vstep{MID_CODE}low[pulse] = wave", "tran 2p 2.5n", f"wrdata decision_{name}.txt v(cklow) v(q{MID_CODE}low)",
+                    "destroy all"]
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -785,26 +821,34 @@ def decision_time(times, ck, q, level, rising, clock_edge):
     return float(after[0] - start)
 
 
+def calibration_table(in_use, codes, shifts, count=32):
+    """Threshold with cal high at every code: the in-use table plus the shift measured at codes,
+    interpolated between them."""
+    return np.asarray(in_use, dtype=float) + every_code(codes, shifts, count)
+
+
 def characterise_thresholds(setup, common_mode):
-    """Threshold of rx_sa against trim code, and its decision time at the least input."""
+    """Threshold of rx_sa against trim code in use and with cal high, and its decision time at the least input."""
     simulate(setup, "thresholds", threshold_deck(setup, common_mode), "decision_fall.txt")
     reported = results((setup.folder / "thresholds.log").read_text())
-    names = [f"threshold_{code}" for code in TRIM_CODES]
+    names = [f"threshold_{code}" for code in TRIM_CODES] + [f"cal_shift_{code}" for code in TRIM_CODES]
     missing = [name for name in names if name not in reported]
     if missing:
         raise SimulationError(f"threshold search reported no {', '.join(missing)}")
-    found = [reported[name] for name in names]
-    if any(abs(value) > SEARCH_SPAN * 0.99 for value in found):
+    found = [reported[f"threshold_{code}"] for code in TRIM_CODES]
+    shifts = [reported[f"cal_shift_{code}"] for code in TRIM_CODES]
+    if np.any(np.abs(found) > SEARCH_SPAN * 0.99) or np.any(np.abs(np.add(found, shifts)) > SEARCH_SPAN * 0.99):
         raise CircuitFailure(f"a threshold lies at the edge of the +-{SEARCH_SPAN * 1e3:.0f} mV search")
     decision = []
     for name, rising in (("rise", True), ("fall", False)):
         waves = read_columns(setup.folder / f"decision_{name}.txt")
-        times = checked_wave(waves, ["v(ck)", f"v(q{MID_CODE}low)"])
-        decision.append(decision_time(times, waves["v(ck)"], waves[f"v(q{MID_CODE}low)"], setup.vdd / 2, rising, 1))
+        times = checked_wave(waves, ["v(cklow)", f"v(q{MID_CODE}low)"])
+        decision.append(decision_time(times, waves["v(cklow)"], waves[f"v(q{MID_CODE}low)"], setup.vdd / 2, rising, 1))
     hysteresis = max(abs(reported.get(f"hysteresis_{code}", np.nan)) for code in TRIM_CODES)
     if not np.isfinite(hysteresis):
         raise SimulationError("threshold search reported no hysteresis")
-    return every_code(TRIM_CODES, found, 32), max(decision), hysteresis
+    in_use = every_code(TRIM_CODES, found, 32)
+    return in_use, calibration_table(in_use, TRIM_CODES, shifts), max(decision), hysteresis
 
 
 # NOISE
@@ -858,7 +902,7 @@ def run(setup):
     loads = characterise_loads(setup)
     strobe, inverted, offsets, nominal, failures = characterise_strobe(setup, loads)
     sensitivity = characterise_sensitivity(setup, loads, nominal, inverted) if nominal else None
-    threshold, decision, hysteresis = characterise_thresholds(setup, steps["ref"])
+    threshold, threshold_cal, decision, hysteresis = characterise_thresholds(setup, steps["ref"])
     noise, _, _ = characterise_noise(setup)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"char_cpu_seconds = {cpu.ru_utime + cpu.ru_stime:.1f}")
@@ -871,6 +915,7 @@ def run(setup):
         "xtalk_rise": steps["xtalk_rise"], "xtalk_fall": steps["xtalk_fall"],
         **strobe,
         "threshold_a": threshold, "threshold_b": threshold,
+        "threshold_cal_a": threshold_cal, "threshold_cal_b": threshold_cal,
         "sa_min_input": SA_MIN_INPUT, "sa_decision_s": decision, "noise_rms": noise,
     }
     if sensitivity:
@@ -898,6 +943,9 @@ def figures(data, extras):
         "char_threshold0_mv": 1e3 * data["threshold_a"][0],
         "char_threshold16_mv": 1e3 * data["threshold_a"][16],
         "char_threshold31_mv": 1e3 * data["threshold_a"][31],
+        "char_cal_threshold16_mv": 1e3 * data["threshold_cal_a"][16],
+        "char_cal_shift_min_mv": 1e3 * np.min(np.subtract(data["threshold_a"], data["threshold_cal_a"])),
+        "char_cal_shift_max_mv": 1e3 * np.max(np.subtract(data["threshold_a"], data["threshold_cal_a"])),
         "char_decision_ps": 1e12 * data["sa_decision_s"],
         "char_hysteresis_mv": 1e3 * extras["hysteresis"],
         "char_noise_uv": 1e6 * data["noise_rms"],
@@ -939,8 +987,9 @@ def main():
 
     for name, value in figures(data, extras).items():
         print(f"{name} = {value:.4g}")
-    if not rises_with_code(data["threshold_a"]):
-        print("warning: the rx_sa threshold does not rise with the trim code")
+    for key in ("threshold_a", "threshold_cal_a"):
+        if not rises_with_code(data[key]):
+            print(f"warning: the rx_sa {key} does not rise with the trim code")
     for name, seconds in setup.simulations:
         print(f"simulation {name}: {seconds:.1f} s wall")
     return status

@@ -202,6 +202,11 @@ def main(argv=None):
     failures, reported = figures(records)
     print(f"failures = {failures}")
     print(f"cal_failures_reported = {reported}")
+    for record in records.values():
+        if "residual_range_mv" in record["data"]:
+            low, high = record["data"]["residual_range_mv"]
+            print(f"cal_residual_low_mv = {low}")
+            print(f"cal_residual_high_mv = {high}")
     print(f"reset_unknown_outputs = {unknown}")
 
     if args.trace:

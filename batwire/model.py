@@ -42,8 +42,10 @@ LIST_KEYS = {
     "delay_fall_normal": CODES,
     "delay_rise_half": CODES,
     "delay_fall_half": CODES,
-    "threshold_a": TRIMS,
+    "threshold_a": TRIMS,       # in use, cal low
     "threshold_b": TRIMS,
+    "threshold_cal_a": TRIMS,   # calibration, cal high
+    "threshold_cal_b": TRIMS,
     "delay_supply_s_per_v": 2,
     "delay_temp_s_per_k": 2,
 }
@@ -96,6 +98,8 @@ class CornerData:
     delay_fall_half: np.ndarray
     threshold_a: np.ndarray
     threshold_b: np.ndarray
+    threshold_cal_a: np.ndarray
+    threshold_cal_b: np.ndarray
     sa_min_input: float
     sa_decision_s: float
     noise_rms: float
@@ -136,7 +140,7 @@ class CornerData:
             final = values[key][-1]
             if abs(sign * final - swing) > FINAL_TOLERANCE * swing:
                 raise ModelDataError(f"{key} ends at {final:g} V, not near {sign * swing:g} V (level_high - level_low)")
-        for key in ("threshold_a", "threshold_b"):
+        for key in ("threshold_a", "threshold_b", "threshold_cal_a", "threshold_cal_b"):
             steps = np.diff(values[key])
             if np.any(steps <= 0):
                 raise ModelDataError(f"{key} does not rise with the trim code at code {int(np.argmax(steps <= 0)) + 1}")
@@ -149,12 +153,11 @@ class CornerData:
     def swing(self):
         return self.level_high - self.level_low
 
-    def thresholds(self, side):
-        if side == "a":
-            return self.threshold_a
-        if side == "b":
-            return self.threshold_b
-        raise ValueError(f"side is {side!r}, not 'a' or 'b'")
+    def thresholds(self, side, cal=False):
+        """Threshold against trim code of SA a or SA b, in use or with cal high."""
+        if side not in ("a", "b"):
+            raise ValueError(f"side is {side!r}, not 'a' or 'b'")
+        return getattr(self, f"threshold_cal_{side}" if cal else f"threshold_{side}")
 
     def delays(self, half):
         """(rising, falling) delay tables of the strobe path."""
@@ -430,9 +433,9 @@ class Link:
         return self._decide(rows, times, side, trims, cal)
 
     def _decide(self, rows, times, side, trim, cal):
-        thresholds = self.corner.thresholds(side)
         trims = _code_array("trim", trim, times.shape, TRIMS)
         cal = np.broadcast_to(np.asarray(cal, dtype=bool), times.shape)
+        thresholds = np.where(cal, self.corner.thresholds(side, True)[trims], self.corner.thresholds(side)[trims])
 
         if self.jitter_rms > 0:
             times = times + self.random.normal(0.0, self.jitter_rms, times.shape)
@@ -442,7 +445,7 @@ class Link:
             v[live] = self._voltages(rows[live], times[live])
         if self.noise_rms > 0:
             v = v + self.random.normal(0.0, self.noise_rms, times.shape)
-        return (v > thresholds[trims] + self.offsets[side][rows]).astype(np.int8)
+        return (v > thresholds + self.offsets[side][rows]).astype(np.int8)
 
 
 def in_force(times, change_times, values, initial):

@@ -136,8 +136,8 @@ async def offset_beyond_trim(dut):
     corner, _ = environment()
     record = Record("offset beyond trim range on one SA")
 
-    # Past the lowest threshold that the trim reaches, so that no code cancels it.
-    reach = float(-np.min(corner.threshold_b if BAD_SIDE else corner.threshold_a))
+    # Past the lowest calibration-mode threshold that the trim reaches, so that no code cancels it.
+    reach = float(-np.min(corner.thresholds("ab"[BAD_SIDE], cal=True)))
 
     def plant(offsets_a, offsets_b):
         offsets = [offsets_a.copy(), offsets_b.copy()]
@@ -151,31 +151,34 @@ async def offset_beyond_trim(dut):
     record.check("failing bit and side reported", status.get("failing_bit") == BAD_BIT and status.get("side") == BAD_SIDE,
                  {"bit": status.get("failing_bit"), "side": status.get("side")}, {"bit": BAD_BIT, "side": BAD_SIDE})
 
-    # The RTL's trims must be those that calibration.search finds on the same SA thresholds
-    # and offsets. The search's decisions are noiseless, so an SA whose search passed a
-    # threshold within NOISE_MARGIN noise sigmas of zero input may end one code apart.
+    # The RTL's trims must be those that calibration.search finds on the same SA offsets and
+    # the calibration-mode thresholds. The search's decisions are noiseless, so an SA whose
+    # search passed a threshold within NOISE_MARGIN noise sigmas of zero input may end one
+    # code apart. The residual is the in-use threshold at the code found.
     trims = bench.receiver.controls
-    thresholds = (corner.threshold_a, corner.threshold_b)
+    searched = (corner.thresholds("a", cal=True), corner.thresholds("b", cal=True))
+    in_use = (corner.threshold_a, corner.threshold_b)
     offsets = (offsets_a, offsets_b)
     differing, failing, residual, marginal = [], [], [], 0
     for bit in range(harness.BITS):
-        expected = calibration.search(calibration.threshold_source(*thresholds, offsets_a[bit], offsets_b[bit]))
+        expected = calibration.search(calibration.threshold_source(*searched, offsets_a[bit], offsets_b[bit]))
         for side, name in enumerate(("trim_a", "trim_b")):
             found = int(trims[name].last[bit])
             wanted = (expected.trim_a, expected.trim_b)[side]
             if (expected.failed_a, expected.failed_b)[side]:
                 failing.append((bit, side))
-            closest = min(abs(thresholds[side][(step.trim_a, step.trim_b)[side]] + offsets[side][bit]) for step in expected.steps)
+            closest = min(abs(searched[side][(step.trim_a, step.trim_b)[side]] + offsets[side][bit]) for step in expected.steps)
             allowed = 1 if closest < NOISE_MARGIN * corner.noise_rms else 0
             marginal += allowed
             if abs(found - wanted) > allowed:
                 differing.append({"bit": bit, "side": side, "rtl": found, "search": wanted})
             if (bit, side) != (BAD_BIT, BAD_SIDE):
-                residual.append(abs(thresholds[side][found] + offsets[side][bit]))
+                residual.append(in_use[side][found] + offsets[side][bit])
     record.check("calibration.search fails the planted SA alone", failing == [(BAD_BIT, BAD_SIDE)], failing,
                  [(BAD_BIT, BAD_SIDE)])
     record.check("RTL trims equal calibration.search on the model's decisions", not differing, differing, [])
-    record.data["worst_residual_mv"] = round(max(residual) * 1e3, 2)
+    record.data["worst_residual_mv"] = round(max(np.abs(residual)) * 1e3, 2)
+    record.data["residual_range_mv"] = [round(min(residual) * 1e3, 2), round(max(residual) * 1e3, 2)]
     record.data["marginal_sas"] = marginal
     record.data["reported"] = bool(status.get("fail") and status.get("fail_code") == 1
                                    and status.get("failing_bit") == BAD_BIT and status.get("side") == BAD_SIDE)
@@ -244,10 +247,12 @@ def tall_eye_corner(corner, height):
     """The corner with its responses scaled to a TALL_EYE eye and its trim reach cut to SHORT_REACH."""
     scale = TALL_EYE / height
     thresholds = {}
-    for name in ("threshold_a", "threshold_b"):
-        curve = getattr(corner, name)
+    for side in ("a", "b"):
+        curve = corner.thresholds(side)
         middle = (curve[0] + curve[-1]) / 2
-        thresholds[name] = (curve - middle) * SHORT_REACH / ((curve[-1] - curve[0]) / 2)
+        gain = SHORT_REACH / ((curve[-1] - curve[0]) / 2)
+        thresholds[f"threshold_{side}"] = (curve - middle) * gain
+        thresholds[f"threshold_cal_{side}"] = (corner.thresholds(side, cal=True) - middle) * gain
     return dataclasses.replace(
         corner,
         level_low=corner.level_low * scale, level_high=corner.level_high * scale,

@@ -433,3 +433,79 @@ def test_sensitivity_slots_ramp_up_to_the_last_code():
     assert codes[0] == 0 and codes[-1] == 63
     assert np.all(np.diff(codes) > 0) and np.max(np.diff(codes)) <= 4
     assert all(b[1] == pytest.approx(a[1] + a[2]) for a, b in zip(slots, slots[1:]))
+
+
+# CALIBRATION THRESHOLDS
+def test_calibration_table_adds_the_interpolated_shift():
+    in_use = np.linspace(-0.3, 0.16, 32)
+    cal = char.calibration_table(in_use, [0, 16, 31], [-8e-3, -4e-3, -2e-3])
+    assert cal[0] == pytest.approx(in_use[0] - 8e-3)
+    assert cal[8] == pytest.approx(in_use[8] - 6e-3)
+    assert cal[16] == pytest.approx(in_use[16] - 4e-3)
+    assert cal[31] == pytest.approx(in_use[31] - 2e-3)
+
+
+def test_calibration_table_refuses_a_missing_code():
+    with pytest.raises(ValueError):
+        char.calibration_table(np.zeros(32), [0, 16], [0.0])
+
+
+def test_threshold_deck_ties_cal_low_and_high_on_equal_clocks():
+    setup = lane.Setup("tt", 1.8, None, "header.spice", "netlist.spice")
+    deck = char.threshold_deck(setup, 0.9)
+    for code in char.TRIM_CODES:
+        assert f"xsa{code}low inp{code}low inn{code}low cklow 0 " in deck
+        assert f"xsa{code}high inp{code}high inn{code}high ckhigh 0 " in deck
+        assert f"xsa{code}lowcal inp{code}lowcal inn{code}lowcal cklowcal vdd " in deck
+        assert f"let shift{code} = (low{code}lowcal + high{code}lowcal - low{code}low - high{code}low)/2" in deck
+    for group in ("low", "high", "lowcal"):
+        assert len([line for line in deck.splitlines() if line.startswith("xsa") and f" ck{group} " in line]) == 5
+        assert f"rck{group} cks{group} ck{group} {2 * lane.SOURCE_OHMS}" in deck
+
+
+def threshold_log(folder, values, shifts, hysteresis=1e-3):
+    lines = [f"RESULT threshold_{code} {value}" for code, value in zip(char.TRIM_CODES, values)]
+    lines += [f"RESULT cal_shift_{code} {value}" for code, value in zip(char.TRIM_CODES, shifts)]
+    lines += [f"RESULT hysteresis_{code} {hysteresis * (1 + code)}" for code in char.TRIM_CODES]
+    (folder / "thresholds.log").write_text("\n".join(lines) + "\n")
+    times = np.linspace(0, 2.5e-9, 2501)
+    ck = np.where((times % 1e-9) >= 0.5e-9, 1.8, 0.0)
+    for name, rising, at in (("rise", True, 1.8e-9), ("fall", False, 1.85e-9)):
+        q = np.where(times >= at, 1.8, 0.0) if rising else np.where(times >= at, 0.0, 1.8)
+        rows = "\n".join(f"{t:.6e} {c:.3f} {v:.3f}" for t, c, v in zip(times, ck, q))
+        (folder / f"decision_{name}.txt").write_text(f"time v(cklow) v(q{char.MID_CODE}low)\n{rows}\n")
+
+
+@pytest.fixture
+def fake_thresholds(tmp_path, monkeypatch):
+    monkeypatch.setattr(char, "simulate", lambda setup, name, deck, output: None)
+    return lane.Setup("tt", 1.8, tmp_path, tmp_path / "header.spice", tmp_path / "netlist.spice")
+
+
+IN_USE = [-0.32, -0.12, 0.004, 0.095, 0.162]
+SHIFTS = [-0.01, -0.008, -0.006, -0.004, -0.002]
+
+
+def test_thresholds_in_use_and_with_cal_from_a_log(fake_thresholds):
+    threshold_log(fake_thresholds.folder, IN_USE, SHIFTS)
+    table, cal_table, decision, hysteresis = char.characterise_thresholds(fake_thresholds, 0.9)
+    assert table[16] == pytest.approx(0.004) and cal_table[16] == pytest.approx(-0.002)
+    assert table[0] - cal_table[0] == pytest.approx(0.01)
+    assert table[4] - cal_table[4] == pytest.approx(0.009)
+    assert table[31] - cal_table[31] == pytest.approx(0.002)
+    assert decision == pytest.approx(0.35e-9, abs=3e-12)
+    assert hysteresis == pytest.approx(32e-3)
+
+
+def test_thresholds_fail_without_a_calibration_shift(fake_thresholds):
+    threshold_log(fake_thresholds.folder, IN_USE, SHIFTS)
+    log = fake_thresholds.folder / "thresholds.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if "cal_shift_16" not in line) + "\n")
+    with pytest.raises(SimulationError, match="cal_shift_16"):
+        char.characterise_thresholds(fake_thresholds, 0.9)
+
+
+def test_thresholds_fail_at_the_edge_of_the_search(fake_thresholds):
+    threshold_log(fake_thresholds.folder, IN_USE, [-0.2, *SHIFTS[1:]])
+    with pytest.raises(CircuitFailure, match="edge"):
+        char.characterise_thresholds(fake_thresholds, 0.9)

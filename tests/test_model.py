@@ -50,6 +50,8 @@ def synthetic_corner():
         "delay_fall_half": listed(1.02e-9 + 40e-12 * codes),
         "threshold_a": listed(5e-3 * (trims - 16)),
         "threshold_b": listed(6e-3 * (trims - 16)),
+        "threshold_cal_a": listed(5e-3 * (trims - 16)),
+        "threshold_cal_b": listed(6e-3 * (trims - 16)),
         "sa_min_input": 2e-3,
         "sa_decision_s": 300e-12,
         "noise_rms": 1e-3,
@@ -122,6 +124,8 @@ BAD_DATA = [
     ("xtalk_fall", [[0.0, 1e-3], [0.0, "x"]]),
     ("threshold_a", [5e-3 * k for k in range(31)]),
     ("threshold_b", [6e-3 * (15 - k) for k in range(32)]),
+    ("threshold_cal_a", [5e-3 * k for k in range(31)]),
+    ("threshold_cal_b", [6e-3 * (15 - k) for k in range(32)]),
     ("delay_rise_half", [0.0] + [1e-9] * 63),
     ("delay_fall_normal", [1e-9] * 63 + [float("inf")]),
     ("delay_supply_s_per_v", [1e-9]),
@@ -143,7 +147,7 @@ def test_swapped_steps_fail():
 
 
 @pytest.mark.parametrize("key", ["generator", "dt", "step_fall", "xtalk_rise", "delay_fall_half", "threshold_b", "noise_rms",
-                                 "delay_temp_s_per_k", "sa_min_input"])
+                                 "delay_temp_s_per_k", "sa_min_input", "threshold_cal_a", "threshold_cal_b"])
 def test_missing_key_fails(key):
     d = synthetic_corner()
     del d[key]
@@ -363,6 +367,38 @@ def test_decisions_against_threshold_and_offset(corner):
         link.decide(0, at, "c", 16)
     with pytest.raises(ValueError):
         link.decide(0, at, "a", 32)
+
+
+def test_decision_at_cal_uses_the_calibration_table(corner):
+    # SA a's calibration table lies 20 mV below its in-use table and SA b's 20 mV above, so the
+    # wrong table gives the other answer in every decision below.
+    trims = np.arange(32)
+    paired = dataclasses.replace(
+        corner,
+        threshold_a=5e-3 * (trims - 16) + 10e-3, threshold_cal_a=5e-3 * (trims - 16) - 10e-3,
+        threshold_b=6e-3 * (trims - 16) - 10e-3, threshold_cal_b=6e-3 * (trims - 16) + 10e-3,
+    )
+    offsets_a = np.zeros(16)
+    offsets_a[4] = 95e-3
+    link = Link(paired, 500e-12, offsets_a=offsets_a)
+    link.append_bits(np.ones((16, 40), dtype=int))
+    at = [15e-9]
+
+    # Inputs on ref
+    assert link.decide(0, at, "a", 16, cal=True)[0] == 1
+    assert link.decide(0, at, "b", 16, cal=True)[0] == 0
+
+    # A settled one at 100 mV
+    assert link.decide(4, at, "a", 16)[0] == 0
+    assert link.decide(0, at, "b", 31)[0] == 1
+
+    # Each decision on its own table
+    assert list(link.decide(0, at * 2, "b", [16, 31], cal=[True, False])) == [0, 1]
+    assert list(link.decide(0, at * 2, "b", [31, 16], cal=[False, True])) == [1, 0]
+    both = link.decide_all(np.full((16, 2), 15e-9), "a", np.full(16, 16), cal=[[True, False]] * 16)
+    assert both[0].tolist() == [1, 1] and both[4].tolist() == [0, 0]
+    assert paired.thresholds("b", cal=True)[16] == pytest.approx(10e-3)
+    assert paired.thresholds("b")[16] == pytest.approx(-10e-3)
 
 
 def test_noise_and_jitter_are_seeded(corner):

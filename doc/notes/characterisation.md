@@ -13,7 +13,7 @@ Every source sits at a bench input, and the victim and its strobe are launched a
 | loads | rx_div, rx_frontend (trims 16, `cal` low, pad on its parked driver) and rx_demux on cka and ckb as the lane connects them | cka and ckb at 1 GHz in antiphase, each through 50 ohm, rx_div released at 2 ns | charge per edge on cka and on ckb |
 | strobe | DQS mux2, tx_driver, channel, rx_tia, rx_limiter with byte_load on its output, rx_dline with the measured loads on out and outb | ckq at 1 GHz with the codes 0, 4 ... 60, 63 stepped, then at 500 MHz with `half` set and the codes 0, 16, 32, 48, 63, reached by ramps of 4 codes a ns | delays in both modes |
 | sensitivity | the strobe deck | the same warm-up and code 0, then a ramp of 4 codes a ns up to code 63, in two runs: the receiver's strobe supply and the byte load's supply 25 mV up, and 10 K warmer | delay against supply and temperature |
-| thresholds | ten rx_sa, one for each trim code (0, 8, 16, 24, 31) and each sign of the decision before, with 5 fF on q and qb | inp held at this corner's `ref` and inn moved, each through 1 kohm, clock at 1 GHz through 100 ohm | threshold against trim, decision time |
+| thresholds | fifteen rx_sa with 5 fF on q and qb: with `cal` low, one for each trim code (0, 8, 16, 24, 31) and each sign of the decision before, and with `cal` high, one for each of those codes after a low decision | inp held at this corner's `ref` and inn moved, each through 1 kohm, clock at 1 GHz from three sources, each through 200 ohm to five SAs | threshold against trim in use and in calibration, decision time |
 | noise | the steps circuit with the victim's mux8 replaced by a source at DC, default solver | `.noise` from 1 MHz to 10 GHz with the victim driver low, then high | input noise at the SA |
 
 The SA clocks in the steps deck are held low so that no kickback lands in the responses. The sampling instants belong to the model.
@@ -30,6 +30,8 @@ The differential v is v(ref_sense) − v(tia_sense) inside rx_frontend, positive
 - DQS and cka edges are paired by counting from a marker, one DQS pulse left out 6 ns into each mode's warm-up. d1 of mux2 is pulled low across one rising edge of ckq while its latch is opaque, so mux2 leaves the pulse out without a glitch. The cka edges that answer it must leave the same gap. The warm-up is 20 ns in normal mode and 12 ns after the change to `half`. In the sensitivity runs each cka edge is paired instead with the DQS edge that gives the delay nearest the strobe deck's.
 - The strobe path inverts (see below), so cka rises after a falling DQS edge. The key `delay_rise_normal` is the time from a rising DQS edge to the rising cka edge of the same pulse, that is the delay from the falling DQS edge plus half the strobe period (500 ps in normal mode, 1 ns in half mode).
 - Each threshold is found by bisection over ±500 mV in 14 steps (0.06 mV) on the second decision of a 2 ns transient. One SA follows a decision 500 mV low and its twin a decision 500 mV high, and the two thresholds are averaged. Their difference is printed as `char_hysteresis_mv`. The codes between are interpolated. Both SAs are one subcircuit with equal loads here and no corner run draws mismatch, so `threshold_a` and `threshold_b` are the same list.
+- rx_sa's `cal` pin switches its half-unit trim step, which is on in use (`cal` low) and off in calibration. `threshold_a` and `threshold_b` are the in-use table. The calibration-mode table (`threshold_cal_a`, `threshold_cal_b`) is the in-use table plus a shift, measured at codes 0, 8, 16, 24 and 31 and interpolated between them. The shift at each code is the threshold of the SA with `cal` high less that of the in-use SA, both after a low decision, so the hysteresis drops out of it. The shift is measured at these five codes only. Five more SAs already add 37 CPU s at tt (87 s against 50 s for the threshold deck alone, in two runs through a scratch configuration), more than the 30 s within which every code would have been measured.
+- Each clock source drives five SAs through 200 ohm, which gives every clock pin the edge of the earlier single source through 100 ohm with ten SAs. The in-use thresholds came out as before within 0.03 mV.
 - The decision time is taken at trim 16, from the clock crossing vdd/2 to q crossing vdd/2, with the input 1 mV beyond the threshold after a decision 20 mV the other way. The worse of the two directions is kept. `sa_min_input` is the 1 mV resolution budget.
 - `noise_rms` is the output noise density at the SA input integrated by the trapezoid rule from 1 MHz to 10 GHz, the larger of the driver low and high. ngspice's own integral agrees within 0.2 %.
 - The sensitivities are the changes of the mean of the rising and falling delays from the strobe deck's, divided by the step. A nominal run of the earlier sensitivity deck at tt, made once outside the bench, gave that strobe deck's delays at codes 0 and 63 within 0.02 ps, so the bench runs no nominal of its own. This was not repeated for the present decks, which are built by the same code as each other. The supply step is on the receiver's strobe supply (rx_tia, rx_limiter, rx_dline, rx_div) and on the byte load, while mux2 and the DQS driver stay at the corner's supply.
@@ -133,6 +135,12 @@ The strobe path from the DQS driver input to cka inverts. The marker's long low 
 
 - Case: the first threshold deck, two SAs searched at five codes one after another with both prior decisions, took 48 CPU s at tt.
 - Fix: the SAs of all codes are searched side by side in the same 12 transients.
+
+### Thresholds moved by the clock load
+
+- Case: with the five calibration-mode SAs and five more for the other decision sign on the same clock source as the in-use SAs, the threshold at trim 0 at tt moved from -319.3 to -398.8 mV, the hysteresis rose from 9.9 to 37.4 mV, and the deck took 167 CPU s instead of 50.
+- Cause: one source through 100 ohm drove twenty SA clock pins, so the clock edge slowed. The thresholds at the low codes depend strongly on that edge.
+- Fix: every group of five SAs has its own source through 200 ohm, and the calibration-mode SAs follow a low decision only. How far the lane's own cka edge moves the thresholds at the low codes was not measured.
 
 ### No decision at 1 mV at ff
 

@@ -21,7 +21,7 @@ where D are the `delay_*` tables and s_i is the bit's own skew. SA a decides at 
 
     q = 1  when  v_i(t + e) + n > theta_side(trim) + o_side,i
 
-with theta the corner's threshold against trim code, o the bit's own offset (logic bench only), n Gaussian noise of `noise_rms` and e Gaussian jitter of `jitter_rms`, both drawn from the Link's own seeded generator (jitter first, then noise). With `cal` asserted v is zero, because both SA inputs are tied to `ref`.
+with theta the corner's threshold against trim code, o the bit's own offset (logic bench only), n Gaussian noise of `noise_rms` and e Gaussian jitter of `jitter_rms`, both drawn from the Link's own seeded generator (jitter first, then noise). With `cal` asserted v is zero, because both SA inputs are tied to `ref`, and theta is the calibration-mode table. rx_sa's half-unit trim step is off while `cal` is high, so each threshold then lies about half a trim step lower than in use. Each decision takes the table of the `cal` value in force at its own instant.
 
 ## Interface
 
@@ -54,12 +54,13 @@ The characterisation writes one JSON file per corner, in SI units. The loader re
 | `step_rise`, `step_fall` | V | change of v after a 0 to 1 and a 1 to 0 transition at the driver input at t = 0 |
 | `xtalk_rise`, `xtalk_fall` | V | two lists each, neighbour 1 and 2, victim steady |
 | `delay_rise_normal`, `delay_fall_normal`, `delay_rise_half`, `delay_fall_half` | s | 64 values, DQS driver-input edge to the cka edge of the same direction |
-| `threshold_a`, `threshold_b` | V | 32 values, the input at which each SA flips |
+| `threshold_a`, `threshold_b` | V | 32 values, the input at which each SA flips in use (`cal` low) |
+| `threshold_cal_a`, `threshold_cal_b` | V | 32 values, the same with `cal` high |
 | `sa_min_input`, `sa_decision_s` | V, s | least input resolved in time, decision time at 1 mV |
 | `noise_rms` | V rms | input-referred noise at the SA input from .noise |
 | `delay_supply_s_per_v`, `delay_temp_s_per_k` | s/V, s/K | strobe path sensitivity at codes 0 and 63 |
 
-tests/cases/model_synthetic.json is a hand-made corner in this schema, written by `synthetic_corner()` in tests/test_model.py. Its steps are exponentials (200 ps rising, 100 ps falling, 200 mV), its crosstalk pulses are t/tau exp(1 - t/tau) with tau = 100 ps and peaks of 10 mV and 5 mV, its delays are straight lines of 10 ps a code (40 ps with `half`, falling 20 ps after rising), and its thresholds are 5 mV and 6 mV a code with zero at code 16. It serves the tests and the harness until characterised corners exist.
+tests/cases/model_synthetic.json is a hand-made corner in this schema, written by `synthetic_corner()` in tests/test_model.py. Its steps are exponentials (200 ps rising, 100 ps falling, 200 mV), its crosstalk pulses are t/tau exp(1 - t/tau) with tau = 100 ps and peaks of 10 mV and 5 mV, its delays are straight lines of 10 ps a code (40 ps with `half`, falling 20 ps after rising), and its thresholds are 5 mV and 6 mV a code with zero at code 16. Its calibration-mode tables equal its in-use tables, so the earlier tests and harness cases keep their answers, and the test of the calibration table builds its own pair. It serves the tests and the harness until characterised corners exist.
 
 ## Estimates
 
@@ -96,7 +97,7 @@ The estimates run a three-line lane: the victim between two neighbours, as in th
 - Rising and falling transitions have their own responses, so the driver's unequal edges (a zero passes the nfet resistor in triode, a one in saturation) are kept. What superposition cannot keep is any dependence of an edge on the level that it starts from. A transition from a line that has not settled is taken as the sum of the settled responses. The lane bench's comparison of eye heights (within 20 %) is the check on this.
 - Transitions that left the span are counted through the level of the bit before the span, not as a sum of their final values, so that a small mismatch between the final values of `step_rise` and `step_fall` does not accumulate over a long run.
 - Crosstalk is characterised with the victim steady and is added linearly. Only bits i - 1 and i + 1 couple to bit i, so bits 0 and 15 have one neighbour.
-- The sense amplifier is a comparator with a threshold. Metastability, hysteresis and kickback are left out. `sa_min_input` enters only the isolated-bit count and the required margin, and `sa_decision_s` is carried but not used.
+- The sense amplifier is a comparator with a threshold, one table in use and one with `cal` high. Metastability, hysteresis and kickback are left out. `sa_min_input` enters only the isolated-bit count and the required margin, and `sa_decision_s` is carried but not used.
 - Noise and jitter are Gaussian and independent from one decision to the next. Supply noise in silicon is correlated over many edges, so the model treats its slow part as jitter rather than as the drift that it is. Slow drift is covered by `drift_margin`.
 - Front-end wake settling, the limiter's recovery after `hold` and the strobe preamble are not modelled. A stopped strobe only removes edges.
 - The skews of the logic bench are a fixed-seed uniform spread of ±100 ps with bit 0 at zero, and random SA offsets are drawn only there. Corner runs use the corner's thresholds and no offset.
