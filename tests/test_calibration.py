@@ -44,6 +44,29 @@ def test_residual_is_the_last_step_below_zero():
         assert not result.failed
 
 
+def residuals(in_use, cal, offsets):
+    """In-use threshold plus offset at the code that the search finds on the calibration table."""
+    found = []
+    for offset in offsets:
+        result = calibration.search(calibration.threshold_source(cal, cal, offset, offset))
+        assert not result.failed
+        found.append(in_use[result.trim_a] + offset)
+    return np.array(found)
+
+
+def test_half_step_in_use_centres_the_residual():
+    # rx_sa's half unit is off while cal is high, so the search runs on a table half a step
+    # below the one in use.
+    offsets = np.linspace(-40e-3, 40e-3, 161)
+    centred = residuals(LINEAR + STEP / 2, LINEAR, offsets)
+    assert centred.min() > -STEP / 2 - 1e-9 and centred.max() <= STEP / 2 + 1e-9
+    assert centred.min() < -0.4 * STEP and centred.max() > 0.4 * STEP
+    below = residuals(LINEAR, LINEAR, offsets)
+    assert below.min() > -STEP - 1e-9 and below.max() <= 1e-9
+    swapped = residuals(LINEAR, LINEAR + STEP / 2, offsets)
+    assert swapped.min() < -STEP
+
+
 def test_start_code_and_six_measurements():
     steps = linear_search(0.0).steps
     assert len(steps) == 6

@@ -77,6 +77,20 @@ Findings for the blocks, none of them a change made here:
 - The supply sensitivity of the strobe path is 3 to 7 times the 6 ps per 10 mV that the architecture estimates for an inverter chain. The step moves rx_tia, rx_limiter and rx_div as well as rx_dline.
 - At tt the logic trains the 2 Gb/s lane with `half` set on the present rx_dline.
 
+### Calibration-mode thresholds
+
+Schematic, from `signoff sim signoff/batwire.toml model --corner tt_25C_1v80` at commit 2976145 (main at 68c55d8 with the calibration-mode SAs). `char_cpu_seconds` was 274.1, of which the threshold deck took about 86 s. Totals vary between runs by more than the addition (300 to 390 s in the last CI run, without these SAs), so the 37 s from the scratch runs above is the better figure.
+
+| Trim code | In use (mV) | `cal` high (mV) | Shift (mV) |
+|---|---|---|---|
+| 0 | -350.4 | -369.8 | -19.4 |
+| 8 | -129.9 | -138.6 | -8.7 |
+| 16 | 4.2 | -0.6 | -4.8 |
+| 24 | 102.1 | 99.3 | -2.8 |
+| 31 | 174.5 | 172.8 | -1.7 |
+
+The half unit moves the threshold by about 0.3 of the mean step near code 16 (16.8 mV a code from 8 to 16 and 12.2 mV from 16 to 24), not by half a step, and by less at the high codes. The residual after calibration is therefore not centred. The logic bench's calibration case on this corner file gave -9.8 to +5.8 mV (see doc/notes/model.md).
+
 ## Strobe path polarity
 
 The strobe path from the DQS driver input to cka inverts. The marker's long low phase at the DQS input comes out of rx_dline as a long high phase at every corner run. The inversion is that of rx_tia. rx_dline keeps the polarity by design, so rx_limiter keeps it too. The boundary between the link model and the logic assumes that cka rises after a rising DQS edge. Because the corner data gives same-direction delays, the model's cka edges land at the right times at the rate at which each mode was characterised. With `half` set at 2 Gb/s (the rescan), the model's edges are off by one UI, which moves bits between SA a and SA b but not the sampling phase.

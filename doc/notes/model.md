@@ -102,9 +102,33 @@ The estimates run a three-line lane: the victim between two neighbours, as in th
 - Front-end wake settling, the limiter's recovery after `hold` and the strobe preamble are not modelled. A stopped strobe only removes edges.
 - The skews of the logic bench are a fixed-seed uniform spread of ±100 ps with bit 0 at zero, and random SA offsets are drawn only there. Corner runs use the corner's thresholds and no offset.
 
+## Calibration
+
+The logic's calibration keeps the highest trim code that still decides a one with both SA inputs on `ref`, so with one table it leaves the threshold up to one step below zero. rx_sa's half unit is on only in use, so the model searches on the calibration-mode table and slices data on the in-use table. The logic bench's calibration case (`offset_beyond_trim`) compares the RTL's trims with `calibration.search` on the calibration-mode tables and the bench's offsets, and reports the residual as the in-use threshold plus offset at the code found, for the 31 SAs that are not planted.
+
+| Run | Residual, least to largest (mV) |
+|---|---|
+| RTL on the model, tt corner file of the run below (`offset_beyond_trim`, passed) | -9.8 to +5.8 |
+| `calibration.search` alone on the same tables and offsets, noiseless | -10.9 to +4.6 |
+| the same search with the in-use table in both places (no half step) | -17.2 to -0.1 |
+
+The half step brings the worst residual within the 12 mV of `sa_offset_trimmed` in this model run, but it does not centre it, because the half unit moves the threshold by about 0.3 of a step near code 16 (doc/notes/characterisation.md). The tables are measured at five codes and interpolated, so the step next to each code is an estimate. `tall_eye`, whose corner now scales both tables alike, also passed. No other logic case was run.
+
 ## What was run
 
-Only tests/test_model.py has run the model, on the synthetic corner and on variants of it (86 tests, about 7 s). No characterised corner exists on this branch yet, so no figure of the design comes from the model here. The CPU times above come from runs on the synthetic corner.
+tests/test_model.py runs the model on the synthetic corner and on variants of it (91 tests, about 6 s). The CPU times above come from runs on the synthetic corner.
+
+`signoff sim signoff/batwire.toml model --corner tt_25C_1v80` ran once at commit 2976145 and once, for comparison, on a copy of main at 68c55d8, which calibrates on the in-use table. Both are schematic characterisations with model estimates. The lane bench was not run, so the model error against the transistors was not measured.
+
+| Figure | 2976145 | main at 68c55d8 | Last CI run |
+|---|---|---|---|
+| `training_us` | 22.85 | 19.99 | 20.5 |
+| `isolated_bit_errors` | 0 | 0 | 0 |
+| `eye_width_ui` (worst bit) | 0.142 (bit 10) | 0.196 | 0.175 |
+| `char_cpu_seconds` | 274.1 | 305.6 | about 300 to 390 |
+| bench `cpu_seconds` | 306.3 | 330.9 | 330 to 409 |
+
+The corner runs carry no SA offsets, so calibration now ends at trim 16 (calibration-mode threshold -0.6 mV) where it ended at 15 on the in-use table (+4.2 mV at 16). From that start the later steps trained bits 3, 10 and 12 to other codes (bit 3 now with `half` set, bit 10 at code 45 with `half` instead of 26), and bit 10 sets the worst eye width. Why training took 2.9 us longer was not traced further. Bit 0 trained to the same codes in both runs (15 with `half`, trims 17 and 17). The two CPU times differ by more than the 37 s that the calibration-mode SAs add, and in the other direction, so the spread between runs hides the addition.
 
 ## Problems met
 
