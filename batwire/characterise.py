@@ -55,7 +55,7 @@ SIDES = ("low", "high")     # sign of the decision before the one searched
 SEARCH_SPAN = 0.5           # +- volts of the bisection
 SEARCH_STEPS = 14
 SA_MIN_INPUT = 1e-3
-CLOCK_OHMS = 2 * SOURCE_OHMS   # each clock source drives half the SAs of one cal state
+CLOCK_OHMS = 2 * SOURCE_OHMS   # five SAs a source
 
 
 @dataclass(frozen=True)
@@ -65,9 +65,9 @@ class SaMode:
     sides: tuple
 
 
+IN_USE = SaMode("", "0", SIDES)
 # The calibration-mode shift is measured at TRIM_CODES and interpolated, because five more SAs
 # already cost 37 CPU s at tt and every code would cost several times that.
-IN_USE = SaMode("", "0", SIDES)
 CAL_MODE = SaMode("cal", "vdd", ("low",))
 MODES = (IN_USE, CAL_MODE)
 
@@ -792,8 +792,8 @@ def threshold_deck(setup, common_mode):
                     f"let hysteresis{code} = (low{code}high + high{code}high - low{code}low - high{code}low)/2",
                     f"echo RESULT hysteresis_{code} $&hysteresis{code}"]
 
-    # The calibration-mode SA follows a low decision only, and its shift is taken against the
-    # in-use SA after the same decision, so that the hysteresis drops out of the shift.
+    # The calibration-mode SA follows a low decision only. Its shift is taken against the in-use
+    # SA after the same decision, so the hysteresis drops out as far as both modes share it.
     side = CAL_MODE.sides[0]
     for code in TRIM_CODES:
         control += [f"let shift{code} = (low{code}{side}cal + high{code}{side}cal - low{code}{side} - high{code}{side})/2",

@@ -30,7 +30,7 @@ The differential v is v(ref_sense) − v(tia_sense) inside rx_frontend, positive
 - DQS and cka edges are paired by counting from a marker, one DQS pulse left out 6 ns into each mode's warm-up. d1 of mux2 is pulled low across one rising edge of ckq while its latch is opaque, so mux2 leaves the pulse out without a glitch. The cka edges that answer it must leave the same gap. The warm-up is 20 ns in normal mode and 12 ns after the change to `half`. In the sensitivity runs each cka edge is paired instead with the DQS edge that gives the delay nearest the strobe deck's.
 - The strobe path inverts (see below), so cka rises after a falling DQS edge. The key `delay_rise_normal` is the time from a rising DQS edge to the rising cka edge of the same pulse, that is the delay from the falling DQS edge plus half the strobe period (500 ps in normal mode, 1 ns in half mode).
 - Each threshold is found by bisection over ±500 mV in 14 steps (0.06 mV) on the second decision of a 2 ns transient. One SA follows a decision 500 mV low and its twin a decision 500 mV high, and the two thresholds are averaged. Their difference is printed as `char_hysteresis_mv`. The codes between are interpolated. Both SAs are one subcircuit with equal loads here and no corner run draws mismatch, so `threshold_a` and `threshold_b` are the same list.
-- rx_sa's `cal` pin switches its half-unit trim step, which is on in use (`cal` low) and off in calibration. `threshold_a` and `threshold_b` are the in-use table. The calibration-mode table (`threshold_cal_a`, `threshold_cal_b`) is the in-use table plus a shift, measured at codes 0, 8, 16, 24 and 31 and interpolated between them. The shift at each code is the threshold of the SA with `cal` high less that of the in-use SA, both after a low decision, so the hysteresis drops out of it. The shift is measured at these five codes only. Five more SAs already add 37 CPU s at tt (87 s against 50 s for the threshold deck alone, in two runs through a scratch configuration), more than the 30 s within which every code would have been measured.
+- rx_sa's `cal` pin switches its half-unit trim step, which is on in use (`cal` low) and off in calibration. `threshold_a` and `threshold_b` are the in-use table. The calibration-mode table (`threshold_cal_a`, `threshold_cal_b`) is the in-use table plus a shift, measured at codes 0, 8, 16, 24 and 31 and interpolated between them. The shift at each code is the threshold of the SA with `cal` high less that of the in-use SA, both after a low decision, so the hysteresis drops out as far as both modes share it. The hysteresis with `cal` high was not measured. The shift is measured at these five codes only. Five more SAs already add 37 CPU s at tt (87 s against 50 s for the threshold deck alone, in two runs through a scratch configuration), more than the 30 s within which every code would have been measured.
 - Each clock source drives five SAs through 200 ohm, which gives every clock pin the edge of the earlier single source through 100 ohm with ten SAs. The in-use thresholds came out as before within 0.03 mV.
 - The decision time is taken at trim 16, from the clock crossing vdd/2 to q crossing vdd/2, with the input 1 mV beyond the threshold after a decision 20 mV the other way. The worse of the two directions is kept. `sa_min_input` is the 1 mV resolution budget.
 - `noise_rms` is the output noise density at the SA input integrated by the trapezoid rule from 1 MHz to 10 GHz, the larger of the driver low and high. ngspice's own integral agrees within 0.2 %.
