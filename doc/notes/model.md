@@ -21,7 +21,7 @@ where D are the `delay_*` tables and s_i is the bit's own skew. SA a decides at 
 
     q = 1  when  v_i(t + e) + n > theta_side(trim) + o_side,i
 
-with theta the corner's threshold against trim code, o the bit's own offset (logic bench only), n Gaussian noise of `noise_rms` and e Gaussian jitter of `jitter_rms`, both drawn from the Link's own seeded generator (jitter first, then noise). With `cal` asserted v is zero, because both SA inputs are tied to `ref`.
+with theta the corner's threshold against trim code, o the bit's own offset (logic bench only), n Gaussian noise of `noise_rms` and e Gaussian jitter of `jitter_rms`, both drawn from the Link's own seeded generator (jitter first, then noise). With `cal` asserted v is zero, because both SA inputs are tied to `ref`, and theta is the calibration-mode table. rx_sa's half-unit trim step is off while `cal` is high, so each threshold then lies about half a trim step lower than in use. Each decision takes the table of the `cal` value in force at its own instant.
 
 ## Interface
 
@@ -54,12 +54,13 @@ The characterisation writes one JSON file per corner, in SI units. The loader re
 | `step_rise`, `step_fall` | V | change of v after a 0 to 1 and a 1 to 0 transition at the driver input at t = 0 |
 | `xtalk_rise`, `xtalk_fall` | V | two lists each, neighbour 1 and 2, victim steady |
 | `delay_rise_normal`, `delay_fall_normal`, `delay_rise_half`, `delay_fall_half` | s | 64 values, DQS driver-input edge to the cka edge of the same direction |
-| `threshold_a`, `threshold_b` | V | 32 values, the input at which each SA flips |
+| `threshold_a`, `threshold_b` | V | 32 values, the input at which each SA flips in use (`cal` low) |
+| `threshold_cal_a`, `threshold_cal_b` | V | 32 values, the same with `cal` high |
 | `sa_min_input`, `sa_decision_s` | V, s | least input resolved in time, decision time at 1 mV |
 | `noise_rms` | V rms | input-referred noise at the SA input from .noise |
 | `delay_supply_s_per_v`, `delay_temp_s_per_k` | s/V, s/K | strobe path sensitivity at codes 0 and 63 |
 
-tests/cases/model_synthetic.json is a hand-made corner in this schema, written by `synthetic_corner()` in tests/test_model.py. Its steps are exponentials (200 ps rising, 100 ps falling, 200 mV), its crosstalk pulses are t/tau exp(1 - t/tau) with tau = 100 ps and peaks of 10 mV and 5 mV, its delays are straight lines of 10 ps a code (40 ps with `half`, falling 20 ps after rising), and its thresholds are 5 mV and 6 mV a code with zero at code 16. It serves the tests and the harness until characterised corners exist.
+tests/cases/model_synthetic.json is a hand-made corner in this schema, written by `synthetic_corner()` in tests/test_model.py. Its steps are exponentials (200 ps rising, 100 ps falling, 200 mV), its crosstalk pulses are t/tau exp(1 - t/tau) with tau = 100 ps and peaks of 10 mV and 5 mV, its delays are straight lines of 10 ps a code (40 ps with `half`, falling 20 ps after rising), and its thresholds are 5 mV and 6 mV a code with zero at code 16. Its calibration-mode tables equal its in-use tables, so the earlier tests and harness cases keep their answers, and the test of the calibration table builds its own pair. It serves the tests and the harness until characterised corners exist.
 
 ## Estimates
 
@@ -96,14 +97,38 @@ The estimates run a three-line lane: the victim between two neighbours, as in th
 - Rising and falling transitions have their own responses, so the driver's unequal edges (a zero passes the nfet resistor in triode, a one in saturation) are kept. What superposition cannot keep is any dependence of an edge on the level that it starts from. A transition from a line that has not settled is taken as the sum of the settled responses. The lane bench's comparison of eye heights (within 20 %) is the check on this.
 - Transitions that left the span are counted through the level of the bit before the span, not as a sum of their final values, so that a small mismatch between the final values of `step_rise` and `step_fall` does not accumulate over a long run.
 - Crosstalk is characterised with the victim steady and is added linearly. Only bits i - 1 and i + 1 couple to bit i, so bits 0 and 15 have one neighbour.
-- The sense amplifier is a comparator with a threshold. Metastability, hysteresis and kickback are left out. `sa_min_input` enters only the isolated-bit count and the required margin, and `sa_decision_s` is carried but not used.
+- The sense amplifier is a comparator with a threshold, one table in use and one with `cal` high. Metastability, hysteresis and kickback are left out. `sa_min_input` enters only the isolated-bit count and the required margin, and `sa_decision_s` is carried but not used.
 - Noise and jitter are Gaussian and independent from one decision to the next. Supply noise in silicon is correlated over many edges, so the model treats its slow part as jitter rather than as the drift that it is. Slow drift is covered by `drift_margin`.
 - Front-end wake settling, the limiter's recovery after `hold` and the strobe preamble are not modelled. A stopped strobe only removes edges.
 - The skews of the logic bench are a fixed-seed uniform spread of ±100 ps with bit 0 at zero, and random SA offsets are drawn only there. Corner runs use the corner's thresholds and no offset.
 
+## Calibration
+
+The logic's calibration keeps the highest trim code that still decides a one with both SA inputs on `ref`, so with one table it leaves the threshold up to one step below zero. rx_sa's half unit is on only in use, so the model searches on the calibration-mode table and slices data on the in-use table. The logic bench's calibration case (`offset_beyond_trim`) compares the RTL's trims with `calibration.search` on the calibration-mode tables and the bench's offsets, and reports the residual as the in-use threshold plus offset at the code found, for the 31 SAs that are not planted.
+
+| Run | Residual, least to largest (mV) |
+|---|---|
+| RTL on the model, tt corner file of the run below (`offset_beyond_trim`, passed) | -9.8 to +5.8 |
+| `calibration.search` alone on the same tables and offsets, noiseless | -10.9 to +4.6 |
+| the same search with the in-use table in both places (no half step) | -17.2 to -0.1 |
+
+The half step brings the worst residual within the 12 mV of `sa_offset_trimmed` in this model run, but it does not centre it, because the half unit moves the threshold by about 0.3 of a step near code 16 (doc/notes/characterisation.md). The tables are measured at five codes and interpolated, so the step next to each code is an estimate. `tall_eye`, whose corner now scales both tables alike, also passed. No other logic case was run.
+
 ## What was run
 
-Only tests/test_model.py has run the model, on the synthetic corner and on variants of it (86 tests, about 7 s). No characterised corner exists on this branch yet, so no figure of the design comes from the model here. The CPU times above come from runs on the synthetic corner.
+tests/test_model.py runs the model on the synthetic corner and on variants of it (91 tests, about 6 s). The CPU times above come from runs on the synthetic corner.
+
+`signoff sim signoff/batwire.toml model --corner tt_25C_1v80` ran once at commit 2976145 and once, for comparison, on a copy of main at 68c55d8, which calibrates on the in-use table. Both are schematic characterisations with model estimates. The lane bench was not run, so the model error against the transistors was not measured.
+
+| Figure | 2976145 | main at 68c55d8 | Last CI run |
+|---|---|---|---|
+| `training_us` | 22.85 | 19.99 | 20.5 |
+| `isolated_bit_errors` | 0 | 0 | 0 |
+| `eye_width_ui` (worst bit) | 0.142 (bit 10) | 0.196 | 0.175 |
+| `char_cpu_seconds` | 274.1 | 305.6 | about 300 to 390 |
+| bench `cpu_seconds` | 306.3 | 330.9 | 330 to 409 |
+
+The corner runs carry no SA offsets, so calibration now ends at trim 16 (calibration-mode threshold -0.6 mV) where it ended at 15 on the in-use table (+4.2 mV at 16). From that start the later steps trained bits 3, 10 and 12 to other codes (bit 3 now with `half` set, bit 10 at code 45 with `half` instead of 26), and bit 10 sets the worst eye width. Why training took 2.9 us longer was not traced further. Bit 0 trained to the same codes in both runs (15 with `half`, trims 17 and 17). The two CPU times differ by more than the 37 s that the calibration-mode SAs add, and in the other direction, so the spread between runs hides the addition.
 
 ## Problems met
 
