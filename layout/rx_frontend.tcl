@@ -296,6 +296,7 @@ proc draw_rx_sa {} {
 
     # precharge and latch PMOS
     set precharge [list p [list \
+        [list xcph $pfet 0.42 1 0.5 cal dip dip] \
         [list dummy_pre_l $pfet 3 1 0.15 vdd vdd vdd] \
         [list xpre_p_a $pfet 3 1 0.15 ck vdd dip] \
         [list xpre_n_a $pfet 3 1 0.15 ck vdd din] \
@@ -306,6 +307,7 @@ proc draw_rx_sa {} {
         [list xpre_n_b $pfet 3 1 0.15 ck vdd din] \
         [list xpre_p_b $pfet 3 1 0.15 ck vdd dip] \
         [list dummy_pre_r $pfet 3 1 0.15 vdd vdd vdd] \
+        [list xcnh $pfet 0.42 1 0.5 vdd din din] \
         [list xtail2 $pfet 2.5 8 0.15 ckb vdd tail2] \
         [list xckb_p $pfet 3 2 0.15 ck vdd ckb]]]
 
@@ -409,7 +411,7 @@ proc draw_rx_sa {} {
     # PLACEMENT IN Y AND DRAWING
     set y [expr {$rx_sa_rail + 0.4}]
     array set track_list {}
-    set pins {ck t0 t1 t2 t3 t4 q qb}
+    set pins {ck cal t0 t1 t2 t3 t4 q qb}
     set index 0
     foreach row $rows halves $placed_rows {
         lassign $row kind
