@@ -178,7 +178,7 @@ proc draw_rx_sa_place {devices x0} {
     foreach device $devices {
         lassign $device name type w nf l gate source drain
         set shape [draw_rx_sa_shape $type $l $nf $w]
-        set x [expr {$x + 0.45}]
+        set x [expr {$x + 0.25}]
         set sx [dict get $shape sx]
         set pitch [dict get $shape pitch]
         set below {}
@@ -188,7 +188,7 @@ proc draw_rx_sa_place {devices x0} {
         }
         set above [list [list $gate [expr {$x + $sx - 0.29}]]]
         lappend placed [list $device $x $shape $below $above]
-        set x [expr {$x + [dict get $shape width] + 0.6}]
+        set x [expr {$x + [dict get $shape width] + 0.4}]
     }
     return [list $placed $x]
 }
@@ -251,7 +251,7 @@ proc draw_rx_sa {} {
                 set type [expr {$kind eq "n" ? $nfet : $pfet}]
                 lappend devices [list t${bit}${suffix}_$kind $type 0.42 [expr {1 << $bit}] 0.15 $in $supply t${bit}${suffix}]
             }
-            set driver($kind$suffix) [list $kind [lrange $devices 0 0] [lrange $devices 1 end]]
+            set driver($kind$suffix) [list $kind $devices]
         }
     }
 
@@ -295,47 +295,49 @@ proc draw_rx_sa {} {
         [list xckb_n $nfet 3 1 0.15 ck vss ckb]]]
 
     # precharge and latch PMOS
+    # The half-step units sit beside the latch pairs, inside the span of
+    # the dip and din tracks.
     set precharge [list p [list \
-        [list xcph $pfet 0.42 1 0.5 cal dip dip] \
         [list dummy_pre_l $pfet 3 1 0.15 vdd vdd vdd] \
         [list xpre_p_a $pfet 3 1 0.15 ck vdd dip] \
         [list xpre_n_a $pfet 3 1 0.15 ck vdd din] \
+        [list xcph $pfet 0.42 1 0.5 cal dip dip] \
         [list xlat_pp_a $pfet 4 1 0.15 latn tail2 latp] \
         [list xlat_pn_a $pfet 4 1 0.15 latp tail2 latn]] [list \
         [list xlat_pn_b $pfet 4 1 0.15 latp tail2 latn] \
         [list xlat_pp_b $pfet 4 1 0.15 latn tail2 latp] \
+        [list xcnh $pfet 0.42 1 0.5 vdd din din] \
         [list xpre_n_b $pfet 3 1 0.15 ck vdd din] \
         [list xpre_p_b $pfet 3 1 0.15 ck vdd dip] \
         [list dummy_pre_r $pfet 3 1 0.15 vdd vdd vdd] \
-        [list xcnh $pfet 0.42 1 0.5 vdd din din] \
         [list xtail2 $pfet 2.5 8 0.15 ckb vdd tail2] \
         [list xckb_p $pfet 3 2 0.15 ck vdd ckb]]]
 
-    # Trim units, 16 a row in two halves, rows ABBA in y (dip, din, din,
-    # dip) and mirrored in x. Each bit's units are spread over the row. The
-    # end fingers are dummies tied to the row's own node.
-    set inner {4 3 4 2 4 3 4}
+    # TRIM ROWS
+    # Two rows of 16 units a side, dip on the left half and din on the right,
+    # mirrored about the spine. The upper row is the lower one reversed, so
+    # bits 4 to 1 share their centroid, and bit 0 and the fixed unit sit at
+    # opposite corners. The end fingers are dummies tied to their own node.
+    set lower {4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 0}
     set trim {}
-    foreach {node suffix left_end right_end} {
-        dip b t1b t0b
-        din d t1d t0d
-        din d vss t1d
-        dip b vdd t1b
-    } {
-        set left [list $node $left_end]
-        foreach unit [lreverse $inner] {
-            lappend left t${unit}${suffix}
-        }
+    foreach units [list $lower [lreplace [lreverse $lower] 0 0 x]] {
+        set left {}
         set right {}
-        foreach unit $inner {
-            lappend right t${unit}${suffix}
+        foreach unit $units {
+            lappend left [expr {$unit eq "x" ? "vdd" : "t${unit}b"}]
+            lappend right [expr {$unit eq "x" ? "vss" : "t${unit}d"}]
         }
-        lappend right $right_end $node
-        lappend trim [list trim $left $right $node]
+        set left [list dip {*}[lreverse $left] dip]
+        set right [list din {*}$right din]
+        lappend trim [list trim $left $right {dip din}]
     }
 
-    set rows [list $driver(nb) $driver(nd) $output_p $output_n $preamp $precharge {*}$trim $driver(pb) $driver(pd)]
-    set groups {driver_n driver_n output_p core_n core_n precharge trim trim trim trim driver_p driver_p}
+    # Trim drivers share two rows, the dip side's on the left.
+    set rows [list \
+        [list n [lindex $driver(nb) 1] [lindex $driver(nd) 1]] \
+        $output_p $output_n $preamp $precharge {*}$trim \
+        [list p [lindex $driver(pb) 1] [lindex $driver(pd) 1]]]
+    set groups {driver_n output_p core_n core_n precharge trim trim driver_p}
 
     # CHANNEL NETS
     # Placed once at x = 0 to learn each half's width and each net's channels.
@@ -356,7 +358,9 @@ proc draw_rx_sa {} {
             }
         }
         if {$kind eq "trim"} {
-            lappend seen([lindex $row 3]) "$index.bar"
+            foreach node [lindex $row 3] {
+                lappend seen($node) "$index.bar"
+            }
         }
         incr index
     }
@@ -424,8 +428,7 @@ proc draw_rx_sa {} {
         }
         set tracks_below [lsort -unique [lmap stub $below {lindex $stub 0}]]
         if {$kind eq "trim"} {
-            set node [lindex $row 3]
-            set above [lmap stub $above {expr {[lindex $stub 0] eq $node ? [continue] : $stub}}]
+            set above [lmap stub $above {expr {[lindex $stub 0] in [lindex $row 3] ? [continue] : $stub}}]
         }
         set tracks_above [lsort -unique [lmap stub $above {lindex $stub 0}]]
         set tracks_below [draw_rx_sa_order $tracks_below below]
@@ -491,8 +494,7 @@ proc draw_rx_sa {} {
 
         # devices and stubs
         if {$kind eq "trim"} {
-            set node [lindex $row 3]
-            foreach placed $halves {
+            foreach placed $halves node [lindex $row 3] {
                 set nf [llength $placed]
                 set x0 [expr {[lindex $placed 0 1] - 0.87}]
                 bw_device rx_sa_trim_[incr trim_count] sky130_fd_pr__pfet_01v8 $x0 $device_y \
@@ -517,8 +519,8 @@ proc draw_rx_sa {} {
                     bw_rect m2 [expr {$sx - 0.1}] $vy [expr {$sx + 0.1}] $above_y($net)
                     draw_rx_sa_via1 $sx $above_y($net)
                 }
+                lappend track_list($node) $bar_y
             }
-            lappend track_list($node) $bar_y
         } else {
             foreach placed $halves {
                 foreach entry $placed {
