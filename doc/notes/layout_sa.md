@@ -4,19 +4,20 @@ rx_sa is drawn by the RX_SA section of layout/rx_frontend.tcl from the kit's dev
 
 From the bottom up, the rows are:
 
-- the trim driver NMOS (t?b and t?d inverters), in one tap ring
+- the trim driver NMOS, the dip side's inverters (t?b) on the left half and the din side's (t?d) on the right, in one tap ring
 - the output latch PMOS, in its own n-well and tap ring
 - the output latch and latch NMOS, and the preamp with xin_p, xin_n, xeq and xckb_n, in one tap ring
-- the precharge, latch PMOS, xtail2 and xckb_p, in one n-well and tap ring
-- the four trim rows, in one tap ring
-- the trim driver PMOS, in one tap ring
+- the precharge, the half-step units, the latch PMOS, xtail2 and xckb_p, in one n-well and tap ring
+- the two trim rows, dip units on the left half and din units on the right, in one tap ring
+- the trim driver PMOS, laid out like the NMOS, in one tap ring
 
-The cell is 51.7 x 113.5 um (5866 um2 in the sign-off figure), well over the 40 x 40 um we aimed at. Most of the height goes to the channels, which hold one track for every net of their row.
+The cell is 60.8 x 104.9 um (6378 um2 in the sign-off figure). It is shorter and wider than the first drawing (51.7 x 113.5 um, 5866 um2 before the half step), larger in area, and far from the 45 x 45 um we aimed at. Most of the height still goes to the channels, which hold one track for every net of their row.
 
 ## Matching
 
 - The input pair, the two preamp tails, the precharge pair and both latch pairs are split into halves and placed ABBA across the spine (for example xpair_p_a, xpair_n_a | xpair_n_b, xpair_p_b), so each pair shares its centroid. The preamp and precharge groups have a shorted dummy at each end.
-- The trim units stand in four rows of 16, ordered dip, din, din, dip from the bottom, each row split into two multi-finger PMOS of 9 fingers. Bit 4, 3 and 2 units are spread symmetrically about the spine. Bit 1 has one unit at the left end of the lower row and one at the right end of the upper row of each side. Bit 0 and the fixed unit cannot be centred and sit at opposite corners. The outer finger of each half is a dummy whose gate is tied down to its own end strip, so LVS drops it.
+- Each trim bank is one row pair on its own half, 16 units a row, with the din half the mirror image of the dip half. From the spine outward the lower row is 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 0 and the upper row is x 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 (x is the fixed unit), so bits 4 to 1 share the centroid of the half. Bit 0 and the fixed unit cannot be centred and sit at opposite corners. Every half-row is one PMOS of 18 unit fingers whose outer fingers are dummies with the gate tied down to their own end strip, so LVS drops them.
+- The half-step units xcph and xcnh stand in the precharge row beside the latch PMOS, mirrored about the spine and directly under the trim rows. They sit inside the span of the dip and din tracks, so they add no track length.
 - The tracks of paired nets (dip and din, tailp and tailn, latp and latn, inp and inn) run over the same span, and the channel order gives each pair mirrored neighbours. Both inputs lie beside ck, and neither lies beside ckb.
 - q and qb run between quiet trim nets. set never lies beside qb, nor clear beside q, because a kick on a weakly kept output at reset can flip it.
 
@@ -24,8 +25,8 @@ The cell is 51.7 x 113.5 um (5866 um2 in the sign-off figure), well over the 40 
 
 | Pin | Edge | Metal |
 |---|---|---|
-| inp, inn | right, on adjacent tracks at the height of the input pair | m2, 0.5 x 0.44 um |
-| ck, t0 to t4, q, qb | left | m2, 0.5 x 0.44 um |
+| inp, inn | right, on adjacent tracks at the height of the input pair (y = 54.3 and 55.5 um) | m2, 0.5 x 0.44 um |
+| ck, cal, t0 to t4, q, qb | left | m2, 0.5 x 0.44 um |
 | vss | bottom rail, whole width | m2, 1.2 um |
 | vdd | top rail, whole width | m2, 1.2 um |
 
@@ -46,43 +47,65 @@ The generator draws each finger with its own width, so some devices are drawn wi
 
 ## Results
 
-DRC (the kit's KLayout deck and Magic's full rules) is clean and LVS matches, from `signoff run build/check_rx_sa.toml --only drc,lvs` on a scratch configuration of kind analog. The extracted wiring capacitance of the critical nets (Magic, capacitance only) is given below in fF. Each figure is the sum of the net's capacitors in build/extracted/rx_sa.spice.
+DRC (the kit's KLayout deck and Magic's full rules) is clean and LVS matches, from `signoff run build/check_rx_sa.toml --only drc,lvs` on a scratch configuration of kind analog. The extracted wiring capacitance of the critical nets (Magic, capacitance only) is given below in fF, each figure the sum of the net's capacitors in build/extracted/rx_sa.spice. The targets were 12 fF on dip and din, 10 fF on latp and latn and 15 fF on ck and ckb, and none is met.
 
 | Net | fF | Net | fF |
 |---|---|---|---|
-| dip | 33.8 | din | 33.4 |
-| latp | 29.4 | latn | 31.4 |
-| tailp | 17.2 | tailn | 16.4 |
-| ck | 27.7 | ckb | 24.1 |
-| set | 5.9 | clear | 6.9 |
-| q | 19.1 | qb | 18.3 |
-| inp | 8.9 | inn | 9.2 |
+| dip | 32.9 | din | 32.6 |
+| latp | 29.0 | latn | 30.8 |
+| tailp | 17.0 | tailn | 16.2 |
+| ck | 28.4 | ckb | 23.4 |
+| set | 5.7 | clear | 6.8 |
+| q | 22.9 | qb | 22.5 |
+| inp | 9.1 | inn | 9.5 |
+| tail2 | 15.4 | cal | 4.9 |
 
-The sa testbench (benches/sa_decision.sp) was run on the extracted netlist with `signoff sim build/check_rx_sa.toml sa --corner NAME`, one corner at a time. The schematic figures are those of doc/notes/sa.md.
+The sa testbench (benches/sa_decision.sp, cal low, so the half step is on) was run on the extracted netlist with `signoff sim build/check_rx_sa.toml sa --corner NAME`, one corner at a time, and on the schematic at tt with `signoff sim signoff/batwire.toml sa --corner tt_25C_1v80`. The schematic carries no wire load. The other schematic rows are those of doc/notes/sa.md, from before the half step.
 
 | Corner | Decision, rise / fall (ps) | Range, T = 0 and 31 (mV) | Offset at T = 16 (mV) | Hysteresis (mV) | Energy (fJ) | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt_25C_1v80, extracted | not held (1000) | -181.6 to +90.4 | -9.0 | 5.7 | 1381 | 137 |
-| tt_25C_1v80, schematic | 255 / 268 | -230 to +127 | -0.32 | 0.00 | 881 | |
-| ss_105C_1v71, extracted | not held (1000) | -176.0 to +75.1 | -8.6 | 46.6 | 1259 | 147 |
+| tt_25C_1v80, extracted | not held (1000) | -168.0 to +93.4 | -3.6 | 5.4 | 1389 | 92 |
+| tt_25C_1v80, schematic | 242 / 255 | -227.0 to +131.1 | +3.1 | 0.05 | 840 | 40 |
+| ss_105C_1v71, extracted | not held (1000) | -162.0 to +78.5 | -3.8 | 43.8 | 1263 | 103 |
 | ss_105C_1v71, schematic | 326 / 345 | -212 to +118 | -0.51 | 0.59 | 834 | |
-| ff_m10C_1v89, extracted | 362 / 389 | -247.8 to +117.9 | -11.9 | 1.3 | 1547 | 127 |
+| ff_m10C_1v89, extracted | 364 / 398 | -225.5 to +121.3 | -4.8 | 1.2 | 1557 | 104 |
 | ff_m10C_1v89, schematic | 192 / 202 | -269 to +146 | -0.32 | 0.10 | 949 | |
-| ss_105C_1v71 at -10 C, extracted | not held (1000) | -109.0 to +58.0 | -6.9 | 19.4 | 1157 | 115 |
+| ss_105C_1v71 at -10 C, extracted | not held (1000) | -101.3 to +60.0 | -3.6 | 18.8 | 1163 | 144 |
 | ss_105C_1v71 at -10 C, schematic | 385 / 387 | -165 to +94 | -0.37 | 0.49 | 759 | |
 
-The crossed corner ran with `--at temp=-10`. The other crossed corner (ff, 1.71 V, 105 C) was not run.
+The crossed corner ran with `--at temp=-10`. The other crossed corner (ff, 1.71 V, 105 C) was not run. On the extracted netlist the decision time is met only at ff, and the positive trim range misses +90 mV at ss at both temperatures.
 
 ## Decision time not met
 
-The sense amplifier does not meet its 400 ps decision time on the extracted netlist at tt and ss, where the bench prints 1000 ps because q does not hold a 1 mV decision. At ff it decides in 389 ps, about twice the schematic's time. The trim range also falls short of +90 mV at ss, most of all at -10 C (+58 mV). The wiring added about 30 fF to each of dip, din, latp and latn, and about 25 fF to ckb. The reset chain (ckb, then the precharge of dip and din, then xin_p and xin_n, then set and clear) then ends at the next rising edge instead of about 200 ps before it. What is left over from the previous decision shows as hysteresis of several mV, larger than the 1 mV step of the test. A transient of the extracted block at ss and 105 C (a 100 mV decision, then reset) still has latn at 0.11 V and clear at 0.78 V at the next rising edge, where the schematic has both settled by 1.4 ns, 100 ps earlier. The schematic has 15 ps of margin at ss and -10 C, so a drawing of this style cannot meet the figure without a change to the circuit or a much more compact drawing. We recorded three attempts at tt:
+The extracted amplifier does not hold a 1 mV decision at tt or ss. To find the node that keeps the memory, we ran a transient by hand (plain ngspice, without signoff's start-up file, ss_105C_1v71 models) of a +50 mV decision followed by a reset, and read the nodes 10 ps before the next rising edge. Each row below removes the wiring capacitors of some nets from the extracted netlist, or scales them to the targets above.
 
-1. Rows with every trunk at the left edge and one tap ring a row. dip, din, latp and latn each carried 45 to 54 fF, and the offset was -15.6 mV with 14.8 mV of hysteresis. q and clear were neighbours on a long run (7.4 fF), and the clear edge at reset flipped the weak keepers.
-2. The spine for the preamp and latch nets, paired tracks with mirrored neighbours, and latch devices next to the spine. dip and din fell to about 40 fF and latp and latn to about 30 fF, and the offset was -4.6 mV with 11.9 mV of hysteresis.
-3. set and clear on the spine, the q and qb devices grouped near the q pin, and no dip or din track in the trim channels. This is the drawing as committed, with the figures in the table above.
+| Netlist | latp (V) | dip - din (mV) | set (V) |
+|---|---|---|---|
+| schematic | 0.001 | +0.6 | 1.709 |
+| extracted | 0.104 | -18.7 | 0.863 |
+| extracted, no wiring on latp and latn | 0.009 | -6.1 | 1.629 |
+| extracted, no wiring on dip and din | 0.031 | 0.0 | 1.463 |
+| extracted, no wiring on set and clear | 0.094 | -18.7 | 1.456 |
+| extracted, no wiring on ck and ckb | 0.068 | -17.4 | 1.074 |
+| extracted, wiring scaled to the targets | 0.013 | -3.2 | 1.605 |
+
+The wiring on dip and din is the main cause. The precharge devices do not restore the heavier preamp outputs within the 500 ps reset phase, so the side that fell last starts the next evaluation about 19 mV lower. The wiring on latp and latn comes next, because xin_p and xin_n then pull the latch outputs down late and set and clear rise late through their weak PMOS.
+
+With the wiring of dip, din, latp, latn, ck and ckb scaled to the targets (11.7, 11.6, 9.5, 9.9, 14.4 and 12.8 fF), the same bench run by hand at ss and -10 C still misses. q does not hold the rising 1 mV decision, the falling one takes 571 ps, the range is -123.1 to +75.4 mV and the hysteresis is 3.0 mV (109 CPU s). The schematic carries no wire load and has 15 ps of margin there, and the wiring on dip and din dilutes the trim (the positive range falls from +94 mV to +75 mV at the targets and to +60 mV as drawn). A drawing that met every wiring target would therefore still need a change to the circuit to meet the decision time and the trim reach at ss and -10 C. We did not resize rx_sa, because the compact drawing that such a change has to be checked on was not reached.
+
+We recorded three attempts at the drawing in this round, each DRC and LVS clean:
+
+1. The first drawing with the half-step units at the outer ends of the precharge row. dip and din rose to 36.1 and 36.0 fF, because their tracks then ran over the whole row. At tt the offset was -6.5 mV with 6.5 mV of hysteresis and a range of -170.4 to +89.1 mV (119 CPU s).
+2. The trim banks in two rows a side with dip and din on their own halves, the trim drivers in two rows instead of four, devices 0.65 um apart instead of 1.05 um, and the half-step units moved inside the dip and din span. This is the drawing as committed, with the figures above.
+3. The same rows with every row's source and drain stubs rising into the channel above, so that each row has one channel, and the latch NMOS moved under the latch PMOS with the output PMOS in the precharge row. The cell shrank to 5134 um2, but dip stayed at 33.7 fF and latn rose to 33.7 fF, because the channels still hold a track for every net of their row and the dip trunk still spans 42 um.
+
+Three smaller variants of attempt 2 changed little. Placing the critical nets nearest their devices in each channel brought dip to 29.3 fF, but dip and din lost their mirrored neighbours, and the offset at tt went to -25.4 mV with a positive range of +80.2 mV. Track and spine pitches of 0.6 and 0.7 um left dip at 33.3 fF, so these nets are loaded by the length of their wires over the substrate and well, not by their neighbours. Preamp stubs rising instead of falling gave dip 31.0 fF but added 6 to 8 fF to tailp and tailn.
+
+The row-and-channel style cannot reach the targets. In the committed drawing dip has 41 um of channel tracks, a 36 um spine trunk and 40 um of trim bars, and latp has a 42 um trunk. A compact drawing needs source, drain and gate straps laid over the devices themselves, with no channel per row and no trunk longer than one row pair.
 
 ## Failures met
 
+- **First drawing too large for its decision time.** Case: the first drawing (51.7 x 113.5 um) carried 30 to 34 fF on dip, din, latp and latn and 24 to 28 fF on ck and ckb, did not hold a 1 mV decision at tt and ss, and decided in 389 ps at ff. Cause: one channel of tracks above and below every row, and trunks that run the height of the core. Fix: not fixed. The present drawing moves each of these nets by less than 1 fF (see above).
 - **pfet offsets taken as nfet.** Case: 2878 Magic met1.2 errors on every PMOS. Cause: the type test matched `pfet*` against the full model name, which starts with the kit's prefix. Fix: match `*pfet*`.
 - **Via pads beside the nfet strips.** Case: m1 spacing errors of 0.11 um at every NMOS strip. Cause: Magic's box of a generated nfet leaves out the poly ends, so the device's corner sits 0.125 um right and 0.02 um up from the GDS bounding box that the offsets were first read from. Fix: the offsets are taken from Magic's box (strips from x = 0.03 um, diffusion from y = 0.44 um). PMOS boxes agree with the GDS.
 - **Edge pins shorted.** Case: LVS reported t0 to t4, inp with inn, and q with qb shorted. Cause: 0.5 um pins on tracks 0.5 um apart touch. Fix: the pins are 0.44 um tall, and a channel with more than one edge pin spreads its tracks to 0.6 um.
@@ -90,3 +113,4 @@ The sense amplifier does not meet its 400 ps decision time on the extracted netl
 - **Trim units missing.** Case: LVS counted 32 PMOS against 34 and found the fixed units' gates missing. Cause: the unit pattern lost the fixed units. Fix: each trim row's gate list is written out.
 - **Lone gate pad below the minimum area.** Case: met1.6 errors once single-finger devices lost their bottom gate bar. Cause: the generator's bottom pad is 0.29 x 0.23 um (0.067 um2). Fix: a 0.29 x 0.30 um patch of m1 over it.
 - **Offset from clock coupling into the inputs.** Case: +22.8 mV at T = 16 at tt. Cause: ck coupled 1.76 fF into inn and 0.44 fF into inp, and ckb 1.1 fF into inp. Fix: the inputs lie on either side of ck with dip and din outside them, and ckb is kept away from both.
+- **Offset from channel order.** Case: -25.4 mV at T = 16 at tt after the critical nets were moved nearest their devices. Cause: dip lay nearest the preamp with din next to it, so the two nets no longer saw mirrored neighbours or equal stub lengths. Fix: the mirrored channel order was restored.
