@@ -62,6 +62,7 @@ The sa_frontend testbench (rx_frontend with both SAs, by hand) gives 0 errors in
 - At T = 0 at ss and -10 C the hysteresis is 2.7 mV (sa_trim) and 5.3 mV by the sa_decision method, against 1 mV. A 10 um precharge removes it, and the lane then fails at ss (see below).
 - The ck pin now loads the strobe path with about 52 fF instead of 23 fF. rx_dline was sized for 60 fF on the output that drives SA b.
 - The trim step budget is missed, as above.
+- rx_sa.sp carries no wire load, and its 15 ps of margin at ss and -10 C does not cover a drawing. On the extracted netlist of the present drawing the amplifier does not hold a 1 mV decision at tt or ss, and a run by hand with the wiring of dip, din, latp, latn, ck and ckb scaled to 12, 10 and 15 fF still missed at ss and -10 C (571 ps falling, +75 mV positive range). The wiring on dip and din both slows their precharge and dilutes the trim. The figures are in doc/notes/layout_sa.md.
 
 ## Failures met
 
