@@ -301,12 +301,12 @@ proc draw_rx_sa {} {
         [list dummy_pre_l $pfet 3 1 0.15 vdd vdd vdd] \
         [list xpre_p_a $pfet 3 1 0.15 ck vdd dip] \
         [list xpre_n_a $pfet 3 1 0.15 ck vdd din] \
-        [list xcph $pfet 0.42 1 0.5 cal dip dip] \
+        [list xcph $pfet 0.42 1 0.8 cal dip dip] \
         [list xlat_pp_a $pfet 4 1 0.15 latn tail2 latp] \
         [list xlat_pn_a $pfet 4 1 0.15 latp tail2 latn]] [list \
         [list xlat_pn_b $pfet 4 1 0.15 latp tail2 latn] \
         [list xlat_pp_b $pfet 4 1 0.15 latn tail2 latp] \
-        [list xcnh $pfet 0.42 1 0.5 vdd din din] \
+        [list xcnh $pfet 0.42 1 0.8 vdd din din] \
         [list xpre_n_b $pfet 3 1 0.15 ck vdd din] \
         [list xpre_p_b $pfet 3 1 0.15 ck vdd dip] \
         [list dummy_pre_r $pfet 3 1 0.15 vdd vdd vdd] \
