@@ -36,6 +36,7 @@ The table is from `signoff sim ... fe_decision --schematic` on the schematic of 
 - Each SA decides faster here than in the sa_decision testbench of doc/notes/sa.md (255 / 268 ps at tt and 385 / 387 ps at ss and -10 C), because its inputs sit at 909 to 938 mV instead of 0.84 V.
 - The falling decision is the slower one at every corner, by 8 to 20 ps.
 - The two SAs agree to 0.02 mV in threshold and to 1 ps in time. Only the strobe phase tells them apart in the schematic.
+- The time step holds the figures. With a 2 ps step limit instead of 5 ps, tt gave 233.0 ps and a threshold of 2.72 mV (520 CPU s). A 20 ps limit gave 221.6 ps and 3.54 mV, so the bench keeps 5 ps.
 - The same bench on commit b0d6d4c, before the half step, gave 232.5, 298.8 and 173.5 ps at the three corners and 342.2 ps at ss and -10 C.
 
 ## Layout build and plot
