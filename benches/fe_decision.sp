@@ -79,7 +79,7 @@ let threshold = vector(2)
 let hysteresis = vector(2)
 let overdrive = vector(4)
 let common = vector(4)
-let timing = vector(4)
+let timing = 1000 + 0*vector(4)
 let decision_flag = 0*vector(4)
 
 * Scalars set inside the loops are made here, in the constant plot, because

@@ -62,7 +62,7 @@ Both runs trained delay code 15 with `half` set and trim 18 on both SAs. The mod
 - At ss and -10 C the path from the TIA output to inn is slow. After a 40 mV source step, the TIA output (xfe.tia) settles within 0.75 ns, but inp - inn reaches only 30 % of its 9.5 mV step after 0.75 ns, 65 % after 1.75 ns and 83 % after 2.75 ns. At tt the same step settles within 0.75 ns. The run was a scratch copy of this testbench with a fixed step and no search, on the schematic of commit 1bffc36. The cause is the data switch. With both ends near 0.97 V its NMOS and PMOS sit about 0.97 V and 0.83 V from their bodies, and body effect leaves the pair weakly on. A scratch operating-point deck on commit 69bb165 (source at 0.3 V, cka low) gives its small-signal resistance as 2.6 kohm at tt, 2.6 kohm at ss and 105 C and 23 kohm at ss and -10 C, against the 150 ohm that its comment in spice/rx_frontend.sp expects. The match switch on the ref side gives 1.8, 3.0 and 27 kohm. With nfet_01v8_lvt of the same size in the three NMOS switches, the data switch gives 0.84 kohm at tt and 9.4 kohm at ss and -10 C, so a low threshold alone does not reach the estimate. The schematic is unchanged, and the lane at tt above is error-free with it.
 - At code 16 the hysteresis is 1.18 mV at ss and 105 C and 1.05 mV at ss and -10 C, against a budget of 1 mV. rx_sa alone showed 0.59 mV and 0.49 mV there before the half step (sa_decision testbench).
 - Before the half step (b0d6d4c) the threshold at code 16 was -5.86 mV at tt, -4.44 mV at ss and -2.89 mV at ff, against -0.32 to -0.51 mV for rx_sa alone. Both SAs shifted alike, so the shift comes from the front end around them. The trim range takes it.
-- The extracted netlist of rx_frontend has not been run, because its top cell is still empty in the layout script. As a preview we ran the bench at tt on the schematic of rx_frontend with Magic's extractions of the drawn rx_sa, rx_tia_core and rx_ref (`signoff extract` on a scratch configuration, commit fe1ebcd). q made no transition in its window for the 1 mV decisions, so ngspice voided the run (1440 CPU s on a busy machine). This matches the extracted rx_sa alone, which does not hold a 1 mV decision at tt or ss (doc/notes/layout_sa.md). The row will therefore fail on the extracted block until rx_sa meets its wiring targets or is resized.
+- The extracted netlist of rx_frontend has not been run, because its top cell is still empty in the layout script. As a preview we ran the bench at tt on the schematic of rx_frontend with Magic's extractions of the drawn rx_sa, rx_tia_core and rx_ref (`signoff extract` on a scratch configuration, commit fe1ebcd). q made no transition in its window for any of the four 1 mV decisions, so ngspice voided the run (1440 CPU s on a busy machine). At ff the same happened (1352 CPU s), with a threshold of 4.66 mV and 2.0 mV of hysteresis, so a 1 mV step from the averaged threshold does not reach the threshold seen after an opposite decision. This matches the extracted rx_sa alone, which does not hold a 1 mV decision at tt or ss (doc/notes/layout_sa.md). The row will therefore fail on the extracted block until rx_sa meets its wiring targets or is resized.
 - The bench takes 179 to 284 CPU seconds a corner. Most of it is the nine warm-up periods of each of about 60 transients. With six periods a scratch copy on commit 3b351bf gave the same figures within 0.5 ps and 0.05 mV at ss and -10 C in 194 s, and we kept nine for margin on the settling.
 
 ## Failures met
@@ -71,4 +71,4 @@ Both runs trained delay code 15 with `half` set and trim 18 on both SAs. The mod
 
 **The first bench could not place 1 mV at ss and -10 C.** It started each transient from the DC operating point and applied four levels on four successive edges. ref and the TIA output then rose by 40 mV through the run, and the slow data switch carried part of each level into the next, so the correction of the four levels did not converge and the falling decision got +4 mV instead of -1 mV. Each run now holds its first level for nine periods and judges one decision, whose level alone is corrected.
 
-**Loop variables vanished between runs.** Scalars first made after a `tran` belong to its plot, and `destroy all` removed them, so the next secant step read an undefined vector and ngspice voided the run. Every loop variable is now made before the first analysis. A vector made with `vector(4)` holds 0 to 3, not zeros, which once added 3000 ps to the decision time, so the flags start from `0*vector(4)`.
+**Loop variables vanished between runs.** Scalars first made after a `tran` belong to its plot, and `destroy all` removed them, so the next secant step read an undefined vector and ngspice voided the run. Every loop variable is now made before the first analysis. A vector made with `vector(4)` holds 0 to 3, not zeros, which once added 3000 ps to the decision time, so the flags start from `0*vector(4)` and the times from 1000 ps.
