@@ -214,11 +214,13 @@ cwa a1 vss 1f
 cwb b1x vss 1f
 
 * OUTPUT DRIVERS
-* Sized for 120 fF on out (two SA clock pins, divider, demultiplexer) and 60 fF on outb.
+* Sized for 120 fF on out (SA clock pin, divider, demultiplexer). outb has the same
+* driver: at half size its edge on the drawn front end's ckb (30 fF of wiring and SA b's
+* clock pin) took 280 ps at tt, and SA b then kept its last decision.
 xodn out a1 vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xodp out a1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xobdn outb b1x vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xobdp outb b1x vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xobdn outb b1x vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xobdp outb b1x vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 cwout out vss 3f
 cwoutb outb vss 3f
 
