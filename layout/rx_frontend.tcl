@@ -262,7 +262,9 @@ proc draw_rx_sa {} {
 
     # output latch
     # The q and qb devices sit together on the left, near the q pin, and
-    # the devices on latp and latn next to the spine.
+    # the devices on latp and latn next to the spine. The latch resets
+    # stand at the spine itself, because beside xset_n and xclr_n their ckb
+    # tracks coupled unequally into latp and latn (-11 mV of offset at tt).
     set output_p [list p [list \
         [list xkq_p $pfet 0.42 1 0.5 qb vdd q] \
         [list xkqb_p $pfet 0.42 1 0.5 q vdd qb] \

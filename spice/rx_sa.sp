@@ -3,8 +3,8 @@
 * CLOCK BUFFER
 * ck drives the preamp tails and precharge directly, so the preamp starts on
 * the pin's own edge. ckb turns on the latch tail one inverter later.
-xckb_n ckb ck vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 23 fF of drawn wiring on ckb
-xckb_p ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 23 fF of drawn wiring on ckb
+xckb_n ckb ck vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 30 fF of drawn wiring on ckb
+xckb_p ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 30 fF of drawn wiring on ckb
 
 * PREAMP
 * The pair is NMOS so that it keeps its overdrive with both inputs at the
@@ -89,9 +89,9 @@ xcnh din vdd din vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.122 as=0.122 pd=1
 * first lets its latch output rise first, and the cross-coupled pair finishes.
 * The latch outputs sit near 0.65 V while it regenerates at ss and -10 C, so
 * the cross-coupled NMOS are low-threshold.
-xtail2 tail2 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 30 fF of drawn wiring on latp and latn
-xlat_pp latp latn tail2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 30 fF of drawn wiring on latp and latn
-xlat_pn latn latp tail2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 30 fF of drawn wiring on latp and latn
+xtail2 tail2 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 33 to 35 fF of drawn wiring on latp and latn
+xlat_pp latp latn tail2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 33 to 35 fF of drawn wiring on latp and latn
+xlat_pn latn latp tail2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 33 to 35 fF of drawn wiring on latp and latn
 xlat_np latp latn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ narrower, because it fights the rising side
 xlat_nn latn latp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ narrower, because it fights the rising side
 xin_p latp dip vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -112,9 +112,9 @@ xset_n set latp vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=2 ad=0.51 as=1.0
 xset_p set latp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xclr_n clear latn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=2 ad=0.51 as=1.02 pd=4.08 ps=8.16
 xclr_p clear latn vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xqup q set vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 26 fF of drawn wiring on q
+xqup q set vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 27 fF of drawn wiring on q
 xqdn q latn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as strong as xqup, for 27 fF of drawn wiring on q
-xqbup qb clear vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 26 fF of drawn wiring on qb
+xqbup qb clear vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 27 fF of drawn wiring on qb
 xqbdn qb latp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as strong as xqbup, for 27 fF of drawn wiring on qb
 * weak keeper holds q through the reset phase, overridden by the drivers
 xkq_n q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -6,15 +6,16 @@ From the bottom up, the rows are:
 
 - the trim driver NMOS, the dip side's inverters (t?b) on the left half and the din side's (t?d) on the right, in one tap ring
 - the output latch PMOS, in its own n-well and tap ring
-- the output latch and latch NMOS, and the preamp with xin_p, xin_n, xeq and xckb_n, in one tap ring
+- the output latch NMOS, the latch NMOS and the latch resets (xrst_p, xrst_n), and the preamp with xin_p, xin_n, xeq and xckb_n, in one tap ring
 - the precharge, the half-step units, the latch PMOS, xtail2 and xckb_p, in one n-well and tap ring
 - the two trim rows, dip units on the left half and din units on the right, in one tap ring
 - the trim driver PMOS, laid out like the NMOS, in one tap ring
 
-The cell is 60.8 x 104.9 um (6378 um2 in the sign-off figure). It is shorter and wider than the first drawing (51.7 x 113.5 um, 5866 um2 before the half step), larger in area, and far from the 45 x 45 um we aimed at. Most of the height still goes to the channels, which hold one track for every net of their row.
+The cell is 74.2 x 109.5 um (8132 um2 in the sign-off figure) at the sizes of the drawn amplifier in doc/notes/sa.md. At the earlier sizes it was 60.8 x 104.9 um (6378 um2). The 1.2 um trim units set the width, because a trim half-row of 18 fingers is now 27.5 um long. Most of the height still goes to the channels, which hold one track for every net of their row.
 
 ## Matching
 
+- The latch resets xrst_p and xrst_n stand on either side of the spine, so that their ckb stubs and tracks couple equally into latp and latn.
 - The input pair, the two preamp tails, the precharge pair and both latch pairs are split into halves and placed ABBA across the spine (for example xpair_p_a, xpair_n_a | xpair_n_b, xpair_p_b), so each pair shares its centroid. The preamp and precharge groups have a shorted dummy at each end.
 - Each trim bank is one row pair on its own half, 16 units a row, with the din half the mirror image of the dip half. From the spine outward the lower row is 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 0 and the upper row is x 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 (x is the fixed unit), so bits 4 to 1 share the centroid of the half. Bit 0 and the fixed unit cannot be centred and sit at opposite corners. Every half-row is one PMOS of 18 unit fingers whose outer fingers are dummies with the gate tied down to their own end strip, so LVS drops them.
 - The half-step units xcph and xcnh stand in the precharge row beside the latch PMOS, mirrored about the spine and directly under the trim rows. They sit inside the span of the dip and din tracks, so they add no track length.
@@ -25,7 +26,7 @@ The cell is 60.8 x 104.9 um (6378 um2 in the sign-off figure). It is shorter and
 
 | Pin | Edge | Metal |
 |---|---|---|
-| inp, inn | right, on adjacent tracks at the height of the input pair (y = 54.3 and 55.5 um) | m2, 0.5 x 0.44 um |
+| inp, inn | right, on adjacent tracks at the height of the input pair (y = 56.9 and 58.1 um) | m2, 0.5 x 0.44 um |
 | ck, cal, t0 to t4, q, qb | left | m2, 0.5 x 0.44 um |
 | vss | bottom rail, whole width | m2, 1.2 um |
 | vdd | top rail, whole width | m2, 1.2 um |
@@ -36,48 +37,54 @@ The generator draws each finger with its own width, so some devices are drawn wi
 
 | Device | Schematic | Drawn |
 |---|---|---|
-| xtail_p, xtail_n | 10 um, nf 2 | two halves of 2 x 2.5 um |
-| xpair_p, xpair_n | 16 um, nf 4 | two halves of 4 x 2 um |
-| xpre_p, xpre_n | 6 um, nf 2 | two halves of 1 x 3 um |
-| xlat_pp, xlat_pn, xlat_np, xlat_nn | 8 um, nf 2 | two halves of 1 x 4 um |
-| xtail2 | 20 um, nf 2 | 8 x 2.5 um |
+| xtail_p, xtail_n | 12.5 um, nf 4 | two halves of 2 x 3.125 um |
+| xpair_p, xpair_n | 20 um, nf 8 | two halves of 4 x 2.5 um |
+| xpre_p, xpre_n | 12 um, nf 4 | two halves of 2 x 3 um |
+| xlat_pp, xlat_pn | 12 um, nf 2 | two halves of 1 x 6 um |
+| xlat_np, xlat_nn | 6 um, nf 2 | two halves of 1 x 3 um |
 | xset_n, xclr_n | 3.5 um, nf 2 | 2 x 1.75 um |
 | trim drivers | 0.42 um, m = 1 to 16 | nf = 1 to 16 fingers of 0.42 um |
-| trim units | 0.42 / 0.8 um, m copies | fingers of 0.42 / 0.8 um in the trim rows |
+| trim units | 0.42 / 1.2 um, m copies | fingers of 0.42 / 1.2 um in the trim rows |
 
 ## Results
 
-DRC (the kit's KLayout deck and Magic's full rules) is clean and LVS matches, from `signoff run build/check_rx_sa.toml --only drc,lvs` on a scratch configuration of kind analog. The extracted wiring capacitance of the critical nets (Magic, capacitance only) is given below in fF, each figure the sum of the net's capacitors in build/extracted/rx_sa.spice. The targets were 12 fF on dip and din, 10 fF on latp and latn and 15 fF on ck and ckb, and none is met.
+DRC (the kit's KLayout deck and Magic's full rules) is clean and LVS matches, from `signoff run build/check_rx_sa.toml --only drc,lvs` on a scratch configuration of kind analog. The extracted wiring capacitance of the critical nets (Magic, capacitance only) is given below in fF, each figure the sum of the net's capacitors in build/extracted/rx_sa.spice. The earlier column is the drawing at the sizes before the drawn amplifier of doc/notes/sa.md. The targets were 12 fF on dip and din, 10 fF on latp and latn and 15 fF on ck and ckb, and none is met. The circuit is now sized for the wiring instead.
 
-| Net | fF | Net | fF |
-|---|---|---|---|
-| dip | 32.9 | din | 32.6 |
-| latp | 29.0 | latn | 30.8 |
-| tailp | 17.0 | tailn | 16.2 |
-| ck | 28.4 | ckb | 23.4 |
-| set | 5.7 | clear | 6.8 |
-| q | 22.9 | qb | 22.5 |
-| inp | 9.1 | inn | 9.5 |
-| tail2 | 15.4 | cal | 4.9 |
+| Net | Now (fF) | Earlier (fF) | Net | Now (fF) | Earlier (fF) |
+|---|---|---|---|---|---|
+| dip | 38.0 | 32.9 | din | 37.7 | 32.6 |
+| latp | 32.5 | 29.0 | latn | 34.5 | 30.8 |
+| tailp | 18.3 | 17.0 | tailn | 17.6 | 16.2 |
+| ck | 35.5 | 28.4 | ckb | 29.6 | 23.4 |
+| set | 6.1 | 5.7 | clear | 7.3 | 6.8 |
+| q | 26.8 | 22.9 | qb | 26.8 | 22.5 |
+| inp | 10.2 | 9.1 | inn | 10.4 | 9.5 |
+| tail2 | 19.9 | 15.4 | cal | 5.9 | 4.9 |
 
-The sa testbench (benches/sa_decision.sp, cal low, so the half step is on) was run on the extracted netlist with `signoff sim build/check_rx_sa.toml sa --corner NAME`, one corner at a time, and on the schematic at tt with `signoff sim signoff/batwire.toml sa --corner tt_25C_1v80`. The schematic carries no wire load. The other schematic rows are those of doc/notes/sa.md, from before the half step.
+The sa testbench (benches/sa_decision.sp, cal low, so the half step is on) was run on the extracted netlist with `signoff sim build/check_rx_sa.toml sa --corner NAME`, one corner at a time, at ss and -10 C with `--at temp=-10`, and on the schematic at tt with `signoff sim signoff/batwire.toml sa --corner tt_25C_1v80`. The schematic carries no wire load. The other crossed corner (ff, 1.71 V, 105 C) was not run.
 
 | Corner | Decision, rise / fall (ps) | Range, T = 0 and 31 (mV) | Offset at T = 16 (mV) | Hysteresis (mV) | Energy (fJ) | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt_25C_1v80, extracted | not held (1000) | -168.0 to +93.4 | -3.6 | 5.4 | 1389 | 92 |
-| tt_25C_1v80, schematic | 242 / 255 | -227.0 to +131.1 | +3.1 | 0.05 | 840 | 40 |
-| ss_105C_1v71, extracted | not held (1000) | -162.0 to +78.5 | -3.8 | 43.8 | 1263 | 103 |
-| ss_105C_1v71, schematic | 326 / 345 | -212 to +118 | -0.51 | 0.59 | 834 | |
-| ff_m10C_1v89, extracted | 364 / 398 | -225.5 to +121.3 | -4.8 | 1.2 | 1557 | 104 |
-| ff_m10C_1v89, schematic | 192 / 202 | -269 to +146 | -0.32 | 0.10 | 949 | |
-| ss_105C_1v71 at -10 C, extracted | not held (1000) | -101.3 to +60.0 | -3.6 | 18.8 | 1163 | 144 |
-| ss_105C_1v71 at -10 C, schematic | 385 / 387 | -165 to +94 | -0.37 | 0.49 | 759 | |
+| tt_25C_1v80, extracted | 428 / 407 | -194.3 to +108.9 | -2.3 | 0.15 | 1797 | 121 |
+| ss_105C_1v71, extracted | 582 / 531 | -173.4 to +99.9 | -2.3 | 1.5 | 1687 | 119 |
+| ff_m10C_1v89, extracted | 324 / 311 | -256.0 to +138.0 | -3.4 | 0.24 | 1993 | 115 |
+| ss_105C_1v71 at -10 C, extracted | not held (1000) | -129.4 to +75.8 | -1.4 | 2.7 | 1492 | 121 |
+| tt_25C_1v80, schematic | 240 / 225 | -239.6 to +131.9 | +5.2 | 0.15 | 1133 | 49 for two runs |
 
-The crossed corner ran with `--at temp=-10`. The other crossed corner (ff, 1.71 V, 105 C) was not run. On the extracted netlist the decision time is met only at ff, and the positive trim range misses +90 mV at ss at both temperatures.
+At the earlier sizes the same bench on the extraction gave the following.
 
-## Decision time not met
+| Corner | Decision, rise / fall (ps) | Range, T = 0 and 31 (mV) | Offset at T = 16 (mV) | Hysteresis (mV) | Energy (fJ) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt_25C_1v80 | not held (1000) | -168.0 to +93.4 | -3.6 | 5.4 | 1389 | 92 |
+| ss_105C_1v71 | not held (1000) | -162.0 to +78.5 | -3.8 | 43.8 | 1263 | 103 |
+| ff_m10C_1v89 | 364 / 398 | -225.5 to +121.3 | -4.8 | 1.2 | 1557 | 104 |
+| ss_105C_1v71 at -10 C | not held (1000) | -101.3 to +60.0 | -3.6 | 18.8 | 1163 | 144 |
 
-The extracted amplifier does not hold a 1 mV decision at tt or ss. To find the node that keeps the memory, we ran a transient by hand (plain ngspice, without signoff's start-up file, ss_105C_1v71 models) of a +50 mV decision followed by a reset, and read the nodes 10 ps before the next rising edge. Each row below removes the wiring capacitors of some nets from the extracted netlist, or scales them to the targets above.
+The amplifier now holds every 1 mV decision at tt, ss and ff, and the positive range is met at those three. The decision time is met only at ff, and at ss and -10 C the amplifier still does not hold a 1 mV decision and its positive range is +75.8 mV.
+
+## Wiring at the earlier sizes
+
+At the earlier sizes the extracted amplifier did not hold a 1 mV decision at tt or ss. To find the node that keeps the memory, we ran a transient by hand (plain ngspice, without signoff's start-up file, ss_105C_1v71 models) of a +50 mV decision followed by a reset, and read the nodes 10 ps before the next rising edge. Each row below removes the wiring capacitors of some nets from the extracted netlist, or scales them to the targets above.
 
 | Netlist | latp (V) | dip - din (mV) | set (V) |
 |---|---|---|---|
@@ -89,14 +96,14 @@ The extracted amplifier does not hold a 1 mV decision at tt or ss. To find the n
 | extracted, no wiring on ck and ckb | 0.068 | -17.4 | 1.074 |
 | extracted, wiring scaled to the targets | 0.013 | -3.2 | 1.605 |
 
-The wiring on dip and din is the main cause. The precharge devices do not restore the heavier preamp outputs within the 500 ps reset phase, so the side that fell last starts the next evaluation about 19 mV lower. The wiring on latp and latn comes next, because xin_p and xin_n then pull the latch outputs down late and set and clear rise late through their weak PMOS.
+The wiring on dip and din was the main cause. The precharge devices did not restore the heavier preamp outputs within the 500 ps reset phase, so the side that fell last started the next evaluation about 19 mV lower. The wiring on latp and latn came next, because xin_p and xin_n then pulled the latch outputs down late and set and clear rose late through their weak PMOS.
 
-With the wiring of dip, din, latp, latn, ck and ckb scaled to the targets (11.7, 11.6, 9.5, 9.9, 14.4 and 12.8 fF), the same bench run by hand at ss and -10 C still misses. q does not hold the rising 1 mV decision, the falling one takes 571 ps, the range is -123.1 to +75.4 mV and the hysteresis is 3.0 mV (109 CPU s). The schematic carries no wire load and has 15 ps of margin there, and the wiring on dip and din dilutes the trim (the positive range falls from +94 mV to +75 mV at the targets and to +60 mV as drawn). A drawing that met every wiring target would therefore still need a change to the circuit to meet the decision time and the trim reach at ss and -10 C. We did not resize rx_sa, because the compact drawing that such a change has to be checked on was not reached.
+With the wiring of dip, din, latp, latn, ck and ckb scaled to the targets (11.7, 11.6, 9.5, 9.9, 14.4 and 12.8 fF), the same bench run by hand at ss and -10 C still misses. q does not hold the rising 1 mV decision, the falling one takes 571 ps, the range is -123.1 to +75.4 mV and the hysteresis is 3.0 mV (109 CPU s). The schematic carries no wire load and has 15 ps of margin there, and the wiring on dip and din dilutes the trim (the positive range falls from +94 mV to +75 mV at the targets and to +60 mV as drawn). A drawing that met every wiring target would therefore still need a change to the circuit to meet the decision time and the trim reach at ss and -10 C. Two redraws did not cut the wiring materially, so rx_sa has since been resized for it (doc/notes/sa.md).
 
 We recorded three attempts at the drawing in this round, each DRC and LVS clean:
 
 1. The first drawing with the half-step units at the outer ends of the precharge row. dip and din rose to 36.1 and 36.0 fF, because their tracks then ran over the whole row. At tt the offset was -6.5 mV with 6.5 mV of hysteresis and a range of -170.4 to +89.1 mV (119 CPU s).
-2. The trim banks in two rows a side with dip and din on their own halves, the trim drivers in two rows instead of four, devices 0.65 um apart instead of 1.05 um, and the half-step units moved inside the dip and din span. This is the drawing as committed, with the figures above.
+2. The trim banks in two rows a side with dip and din on their own halves, the trim drivers in two rows instead of four, devices 0.65 um apart instead of 1.05 um, and the half-step units moved inside the dip and din span. This is the drawing that was kept, with the earlier figures above.
 3. The same rows with every row's source and drain stubs rising into the channel above, so that each row has one channel, and the latch NMOS moved under the latch PMOS with the output PMOS in the precharge row. The cell shrank to 5134 um2, but dip stayed at 33.7 fF and latn rose to 33.7 fF, because the channels still hold a track for every net of their row and the dip trunk still spans 42 um.
 
 Three smaller variants of attempt 2 changed little. Placing the critical nets nearest their devices in each channel brought dip to 29.3 fF, but dip and din lost their mirrored neighbours, and the offset at tt went to -25.4 mV with a positive range of +80.2 mV. Track and spine pitches of 0.6 and 0.7 um left dip at 33.3 fF, so these nets are loaded by the length of their wires over the substrate and well, not by their neighbours. Preamp stubs rising instead of falling gave dip 31.0 fF but added 6 to 8 fF to tailp and tailn.
@@ -104,6 +111,9 @@ Three smaller variants of attempt 2 changed little. Placing the critical nets ne
 The row-and-channel style cannot reach the targets. In the committed drawing dip has 41 um of channel tracks, a 36 um spine trunk and 40 um of trim bars, and latp has a 42 um trunk. A compact drawing needs source, drain and gate straps laid over the devices themselves, with no channel per row and no trunk longer than one row pair.
 
 ## Failures met
+
+- **Trim gates shorted after a change of unit length.** Case: LVS found 20 PMOS against 36 and dip, din and the trim gates unmatched once the trim units were drawn 1.2 um long. Cause: the drawing tied an end dummy's gate to the first strip only when the gate lay within 1.0 um of the row's start, so at the longer pitch the first dummy was tied across the whole row on m2, over every gate stub. Fix: the finger pitch of the trim rows follows the unit length, and the test uses one pitch.
+- **Offset from the latch resets.** Case: -11.2 mV at T = 16 at tt and -14.1 mV at ff once xrst_p and xrst_n stood beside xset_n and xclr_n. Cause: their ckb tracks coupled 4.3 fF into latn and 3.7 fF into latp. Fix: the resets stand on either side of the spine, which gives 3.8 and 3.6 fF and -2.3 mV at tt.
 
 - **First drawing too large for its decision time.** Case: the first drawing (51.7 x 113.5 um) carried 30 to 34 fF on dip, din, latp and latn and 24 to 28 fF on ck and ckb, did not hold a 1 mV decision at tt and ss, and decided in 389 ps at ff. Cause: one channel of tracks above and below every row, and trunks that run the height of the core. Fix: not fixed. The present drawing moves each of these nets by less than 1 fF (see above).
 - **pfet offsets taken as nfet.** Case: 2878 Magic met1.2 errors on every PMOS. Cause: the type test matched `pfet*` against the full model name, which starts with the kit's prefix. Fix: match `*pfet*`.

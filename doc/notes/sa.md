@@ -20,7 +20,7 @@ The ck pin loads its driver with about 52 fF at tt (the charge on a rising edge 
 
 ## Measured
 
-All figures are from the schematic with estimated wire loads.
+All figures in this section are from the schematic with estimated wire loads, at the sizes before the drawn amplifier (see below).
 
 The sa_decision testbench is the short bench for signoff. Both inputs sit at 0.84 V, the lowest rx_ref level over the corners and the worst case for the NMOS pair, each driven through 1 kohm. ck runs at 1 GHz with 40 ps edges through 100 ohm. q drives the rx_demux input inverter and 3 fF of route, and qb carries 3 fF. Thresholds at T = 0, 16 and 31 are the second decision of a transient, found by bisection to 0.05 mV after a first decision of either sign, and the two results are averaged. Their difference at T = 16 is the hysteresis. The decision time runs from ck crossing vdd/2 to q crossing vdd/2, with inp - inn 1 mV beyond the T = 16 threshold and the opposite decision before it, and the worse of the rising and the falling decision is printed. A decision that q does not hold until the next edge prints 1000 ps. Energy is the supply charge of four decisions at 1 GHz. A run takes 20 to 35 CPU seconds. The threshold at T = 0 is negative, so a row holding it to -90 mV needs `as_printed` on the bench.
 
@@ -56,15 +56,77 @@ The lane (`signoff sim signoff/batwire.toml lane`) carries PRBS7 with this desig
 
 The sa_frontend testbench (rx_frontend with both SAs, by hand) gives 0 errors in 48 bits and 0 wrong calibration decisions in 44 at tt. At ss it gives 9 errors at 105 C and 18 at -10 C, and the PMOS-input design gave 11 at ss and 105 C, because its pad levels and read time are set for tt.
 
+## The drawn amplifier
+
+The drawing (doc/notes/layout_sa.md) carries about 38 fF of wiring on dip and din, 33 to 35 fF on latp and latn, 36 fF on ck, 30 fF on ckb and 27 fF on q and qb. The schematic had been sized for 2 to 3 fF on these nets. On the extraction the precharge did not restore dip and din within the 500 ps reset phase, the amplifier did not hold a 1 mV decision at tt or ss, and the wiring diluted the trim. We resized the amplifier for the drawn wiring and redrew it at the new sizes.
+
+| Device | Before | Now | Reason |
+|---|---|---|---|
+| xpre_p, xpre_n | 6 um | 12 um | restore dip and din within the reset phase |
+| xpair_p, xpair_n | 16 um | 20 um | current for the heavier dip and din |
+| xtail_p, xtail_n | 10 um | 12.5 um | scaled with the pair, to keep the degeneration |
+| trim units, xcph, xcnh | l = 0.8 um | l = 1.2 um | the wiring dilutes the trim |
+| xtail2 | 20 um | 32 um | latch current for latp and latn |
+| xlat_pp, xlat_pn | 8 um | 12 um | latch gain for latp and latn |
+| xlat_np, xlat_nn | 8 um | 6 um | they fight the rising side |
+| xrst_p, xrst_n | none | 3 um NMOS, gate ckb | clear latp and latn in the reset phase |
+| xckb_n, xckb_p | 3 and 6 um | 4 and 8 um | ckb wiring and the wider xtail2 |
+| xqup, xqbup | 4 um | 6 um | q and qb wiring |
+| xqdn, xqbdn | 1 um | 3 um | q and qb wiring, as strong as xqup |
+
+The trim keeps its binary weighting, its structure and the half step. The half-step pair has the unit's new length, so it stays one unit.
+
+We added xrst_p and xrst_n because at ss and 105 C the winning latch output stayed 50 mV up through the whole reset phase, with set at 1.3 V. After a decision tail2 floats at about 0.8 V, and its charge leaks through the cross-coupled PMOS into the latch output faster than xin_p removes it. A 1 um reset device left 9 mV, and 3 um leaves 2 mV. The resets release on the same ckb edge that turns on tail2, so they do not delay the latch.
+
+### Results
+
+The sa testbench was run on the extracted rx_sa with `signoff sim build/check_rx_sa.toml sa --corner NAME`, one process a corner, and at ss and -10 C with `--at temp=-10`. The scratch configuration has the three corners of the sign-off, with res and cap high at ss and low at ff. The schematic row comes from `signoff sim signoff/batwire.toml sa --corner tt_25C_1v80` at the new sizes.
+
+| Corner | Decision rise / fall (ps) | Range, T = 0 and 31 (mV) | Offset at T = 16 (mV) | Hysteresis (mV) | Energy (fJ) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt_25C_1v80, extracted | 428 / 407 | -194.3 to +108.9 | -2.3 | 0.15 | 1797 | 121 |
+| ss_105C_1v71, extracted | 582 / 531 | -173.4 to +99.9 | -2.3 | 1.5 | 1687 | 119 |
+| ff_m10C_1v89, extracted | 324 / 311 | -256.0 to +138.0 | -3.4 | 0.24 | 1993 | 115 |
+| ss_105C_1v71 at -10 C, extracted | not held (1000) | -129.4 to +75.8 | -1.4 | 2.7 | 1492 | 121 |
+| tt_25C_1v80, schematic | 240 / 225 | -239.6 to +131.9 | +5.2 | 0.15 | 1133 | 49 for two runs |
+
+Every 1 mV decision is now held at tt, ss and ff, and the hysteresis is under 2 mV at tt. The decision time of 400 ps is met only at ff, and at ss and -10 C q does not reach its level for a 1 mV input before the next edge. The positive range is met at tt, ss and ff but is +75.8 mV at ss and -10 C. The negative range is met at all four.
+
+The ck pin now loads its driver with 113 fF on the extraction and 75 fF on the schematic at tt (the charge of a rising edge through 100 ohm, run by hand), against 52 fF before. rx_dline was sized for 60 fF. The pair's gate is 25 % wider on inp and inn. The lane has not been run at these sizes.
+
+### Attempts
+
+Each attempt was drawn, checked DRC and LVS clean and run at the four corners as above. The figures are decision rise / fall in ps, range in mV, and hysteresis in mV.
+
+1. xpre 12 um, pair 20 um with 12.5 um tails, xin 3 um, xckb 4 and 8 um, xtail2 24 um, trim units 1.2 um long. tt gave 466 / 519, -188.6 to +112.3 and 0.44 mV. ff gave 348 / 390, -246.2 to +139.9 and 0.15 mV (257 CPU s for two runs). ss did not hold its decisions, and its figures were not kept. ss and -10 C did not hold them, with -127.3 to +77.8 and 6.1 mV (145 CPU s).
+2. As 1, with xin back to 2 um (3 um held the latch longer), xtail2 32 um, latch PMOS 12 um, latch NMOS 6 um, xqup and xqbup 6 um and xqdn and xqbdn 3 um. tt did not hold the rising decision, with -189.5 to +107.4 and 2.1 mV (138 s). ss did not hold either, with -189.1 to +95.1 and 41.7 mV (128 s). ff gave 313 / 300, -248.4 to +137.2 and 0.10 mV (126 s). ss and -10 C did not hold, with -121.7 to +74.3 and 9.1 mV (144 s).
+3. As 2, with the latch resets. At 1 um beside xset_n and xclr_n the offset at T = 16 went to -11.2 mV at tt and -14.1 mV at ff, with tt at 427 / 404 and ss not held at 7.4 mV. At 3 um and at the spine this is the present state, with the figures of the table.
+
+A fourth state with xtail2 at 48 um gave 418 / 396 at tt, 589 / 525 at ss and 317 / 303 at ff (131 to 138 CPU s each), with 80 to 100 fJ more energy. It was not kept, because ss, the worse corner, became slower.
+
+We also ran variants by hand on the extraction with ss models at 1.8 V, with a short deck (decisions at 5 and 20 mV, the threshold at T = 31 from one side). These figures are indicative only. At 105 C the present state gave 425 ps for 5 mV and 392 ps for 20 mV, with about +96 mV at T = 31.
+
+- At 105 C, a 32 um pair with 20 um tails brought dip to 1.2 V in 156 ps instead of 197 ps, but the 5 mV decision gained only 19 ps and the threshold at T = 31 fell by 12 mV.
+- At -10 C, latch NMOS at 12 um made the 5 and 20 mV decisions 20 to 40 ps slower than at 8 um.
+- At -10 C, xin at 1 um let tail2 lift both latch outputs before the preamp had moved, and no decision was made.
+- At 105 C, xckb at 6 and 12 um with the 48 um xtail2 gave 399 ps at 5 mV but moved the threshold by more than 5 mV.
+
+In the same deck at 105 C a 20 mV decision is spent roughly as follows: 200 ps for the preamp to bring dip down to 1.2 V, 85 ps for latp to reach 0.9 V, and 110 ps more through the set inverter and xqup to q. The preamp term is set by the load on dip and din, and about half of that load is the trim, so a faster preamp costs trim range unless the pair grows with it. We did not find sizes that meet 400 ps at ss with the trim range held.
+
 ## Open items
 
 - The trim sets a ratio of the two preamp currents, so its threshold in volts grows with the overdrive of the pair. Away from T = 16 the threshold therefore moves with the level of inn, and in the lane inn moves with the data. At ss and 105 C the threshold at T = 9 is -88 mV with both inputs at 0.90 V and -114 mV at 1.0 V, and in the lane, with inn at the zero level near 1.10 V, it passed -160 mV. Training that searches for the error-free limits of the trim takes this in. The lane script picks its trim from a nominal 7 mV step, which at ss lands on T = 8 or 9.
 - At T = 0 at ss and -10 C the hysteresis is 2.7 mV (sa_trim) and 5.3 mV by the sa_decision method, against 1 mV. A 10 um precharge removes it, and the lane then fails at ss (see below).
 - The ck pin now loads the strobe path with about 52 fF instead of 23 fF. rx_dline was sized for 60 fF on the output that drives SA b.
 - The trim step budget is missed, as above.
-- rx_sa.sp carries no wire load, and its 15 ps of margin at ss and -10 C does not cover a drawing. On the extracted netlist of the present drawing the amplifier does not hold a 1 mV decision at tt or ss, and a run by hand with the wiring of dip, din, latp, latn, ck and ckb scaled to 12, 10 and 15 fF still missed at ss and -10 C (571 ps falling, +75 mV positive range). The wiring on dip and din both slows their precharge and dilutes the trim. The figures are in doc/notes/layout_sa.md.
+- The extracted amplifier misses 400 ps at ss (582 ps) and does not hold a 1 mV decision at ss and -10 C, and its positive range there is +75.8 mV (see the drawn amplifier above).
+- The ck load has grown to 113 fF on the extraction, above the 60 fF that rx_dline was sized for, and the lane has not been run at the new sizes. The 12 um precharge may bring back the wrong zero that 8 and 10 um caused in the lane at ss.
 
 ## Failures met
+
+**The drawn latch kept its last decision at ss and 105 C.** Case: with the wider latch and xtail2 of attempt 2 the hysteresis at ss was 41.7 mV. Cause: after a decision tail2 floats near 0.8 V and leaks through the cross-coupled PMOS into the winning latch output, which xin_p alone held 50 mV up through the reset phase, with set at 1.3 V. Fix: xrst_p and xrst_n (3 um, gate ckb) clear both outputs while ck is low, which brought the hysteresis to 1.5 mV.
+
+**A weak xin let the latch decide before the preamp.** Case: with xin_p and xin_n at 1 um no decision was made at ss and -10 C. Cause: tail2 turns on one inverter after ck, and 1 um could not hold latp and latn down while dip and din were still high. Fix: xin stays at 2 um.
 
 **The kit's PMOS failed its parameter checks with narrow fingers.** Trim capacitors and drivers written as one device with nf=16 and 0.42 um fingers stopped ngspice at ss and -10 C ("Vsat at current temperature is not positive", then u0 and Drout). Written that way, the kit picks a bin whose parameters fail for 0.42 um fingers, while a single 0.42 um device is fine. The banks are now m copies of a 0.42 um unit, which also matches how they will be drawn.
 
