@@ -96,7 +96,7 @@ The ck pin now loads its driver with 113 fF on the extraction and 75 fF on the s
 
 ### Attempts
 
-Each attempt was drawn, checked DRC and LVS clean and run at the four corners as above. The figures are decision rise / fall in ps, range in mV, and hysteresis in mV.
+Each attempt was drawn, checked DRC and LVS clean and run with the bench as above at the corners given. The figures are decision rise / fall in ps, range in mV, and hysteresis in mV.
 
 1. xpre 12 um, pair 20 um with 12.5 um tails, xin 3 um, xckb 4 and 8 um, xtail2 24 um, trim units 1.2 um long. tt gave 466 / 519, -188.6 to +112.3 and 0.44 mV. ff gave 348 / 390, -246.2 to +139.9 and 0.15 mV (257 CPU s for two runs). ss did not hold its decisions, and its figures were not kept. ss and -10 C did not hold them, with -127.3 to +77.8 and 6.1 mV (145 CPU s).
 2. As 1, with xin back to 2 um (3 um held the latch longer), xtail2 32 um, latch PMOS 12 um, latch NMOS 6 um, xqup and xqbup 6 um and xqdn and xqbdn 3 um. tt did not hold the rising decision, with -189.5 to +107.4 and 2.1 mV (138 s). ss did not hold either, with -189.1 to +95.1 and 41.7 mV (128 s). ff gave 313 / 300, -248.4 to +137.2 and 0.10 mV (126 s). ss and -10 C did not hold, with -121.7 to +74.3 and 9.1 mV (144 s).
@@ -104,14 +104,16 @@ Each attempt was drawn, checked DRC and LVS clean and run at the four corners as
 
 A fourth state with xtail2 at 48 um gave 418 / 396 at tt, 589 / 525 at ss and 317 / 303 at ff (131 to 138 CPU s each), with 80 to 100 fJ more energy. It was not kept, because ss, the worse corner, became slower.
 
-We also ran variants by hand on the extraction with ss models at 1.8 V, with a short deck (decisions at 5 and 20 mV, the threshold at T = 31 from one side). These figures are indicative only. At 105 C the present state gave 425 ps for 5 mV and 392 ps for 20 mV, with about +96 mV at T = 31.
+We also ran variants by hand on the extraction with ss models, at 1.8 V unless 1.71 V is given, with a short deck (decisions at 5 and 20 mV, the threshold at T = 31 from one side). These figures are indicative only. At 105 C the present state gave 425 ps for 5 mV and 392 ps for 20 mV, with about +96 mV at T = 31.
 
 - At 105 C, a 32 um pair with 20 um tails brought dip to 1.2 V in 156 ps instead of 197 ps, but the 5 mV decision gained only 19 ps and the threshold at T = 31 fell by 12 mV.
 - At -10 C, latch NMOS at 12 um made the 5 and 20 mV decisions 20 to 40 ps slower than at 8 um.
 - At -10 C, xin at 1 um let tail2 lift both latch outputs before the preamp had moved, and no decision was made.
 - At 105 C, xckb at 6 and 12 um with the 48 um xtail2 gave 399 ps at 5 mV but moved the threshold by more than 5 mV.
+- At 105 C and 1.71 V, xqup and xqbup at 8 um, xqdn and xqbdn at 4 um, xset_n and xclr_n at 5 um and xset_p and xclr_p at 2 um gained about 5 ps (467 to 462 ps at 5 mV, 422 to 414 ps at 20 mV).
+- At 105 C and 1.71 V, xin at 1.5 um gained nothing at 5 and 20 mV rising and lost 65 ps at 5 mV falling.
 
-In the same deck at 105 C a 20 mV decision is spent roughly as follows: 200 ps for the preamp to bring dip down to 1.2 V, 85 ps for latp to reach 0.9 V, and 110 ps more through the set inverter and xqup to q. The preamp term is set by the load on dip and din, and about half of that load is the trim, so a faster preamp costs trim range unless the pair grows with it. We did not find sizes that meet 400 ps at ss with the trim range held.
+In the same deck at 105 C and 1.71 V a 20 mV decision is spent roughly as follows: 180 ps for the preamp to bring dip down to 1.2 V, 130 ps more for latp to reach 0.9 V, and 115 ps more through the set inverter and xqup to q. The preamp term is set by the load on dip and din, and about half of that load is the trim, so a faster preamp costs trim range unless the pair grows with it. We did not find sizes that meet 400 ps at ss with the trim range held.
 
 ## Open items
 
