@@ -89,9 +89,9 @@ xcnh din vdd din vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.122 as=0.122 pd=1
 * first lets its latch output rise first, and the cross-coupled pair finishes.
 * The latch outputs sit near 0.65 V while it regenerates at ss and -10 C, so
 * the cross-coupled NMOS are low-threshold.
-xtail2 tail2 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 33 to 35 fF of drawn wiring on latp and latn
-xlat_pp latp latn tail2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 33 to 35 fF of drawn wiring on latp and latn
-xlat_pn latn latp tail2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 33 to 35 fF of drawn wiring on latp and latn
+xtail2 tail2 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 32 to 34 fF of drawn wiring on latp and latn
+xlat_pp latp latn tail2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 32 to 34 fF of drawn wiring on latp and latn
+xlat_pn latn latp tail2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 32 to 34 fF of drawn wiring on latp and latn
 xlat_np latp latn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ narrower, because it fights the rising side
 xlat_nn latn latp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ narrower, because it fights the rising side
 xin_p latp dip vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

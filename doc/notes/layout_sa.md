@@ -53,7 +53,7 @@ DRC (the kit's KLayout deck and Magic's full rules) is clean and LVS matches, fr
 | Net | Now (fF) | Earlier (fF) | Net | Now (fF) | Earlier (fF) |
 |---|---|---|---|---|---|
 | dip | 38.0 | 32.9 | din | 37.7 | 32.6 |
-| latp | 32.5 | 29.0 | latn | 34.5 | 30.8 |
+| latp | 32.4 | 29.0 | latn | 34.3 | 30.8 |
 | tailp | 18.3 | 17.0 | tailn | 17.6 | 16.2 |
 | ck | 35.5 | 28.4 | ckb | 29.6 | 23.4 |
 | set | 6.1 | 5.7 | clear | 7.3 | 6.8 |

@@ -58,7 +58,7 @@ The sa_frontend testbench (rx_frontend with both SAs, by hand) gives 0 errors in
 
 ## The drawn amplifier
 
-The drawing (doc/notes/layout_sa.md) carries about 38 fF of wiring on dip and din, 33 to 35 fF on latp and latn, 36 fF on ck, 30 fF on ckb and 27 fF on q and qb. The schematic had been sized for 2 to 3 fF on these nets. On the extraction the precharge did not restore dip and din within the 500 ps reset phase, the amplifier did not hold a 1 mV decision at tt or ss, and the wiring diluted the trim. We resized the amplifier for the drawn wiring and redrew it at the new sizes.
+The drawing (doc/notes/layout_sa.md) carries about 38 fF of wiring on dip and din, 32 to 34 fF on latp and latn, 36 fF on ck, 30 fF on ckb and 27 fF on q and qb. The schematic had been sized for 2 to 3 fF on these nets. On the extraction the precharge did not restore dip and din within the 500 ps reset phase, the amplifier did not hold a 1 mV decision at tt or ss, and the wiring diluted the trim. We resized the amplifier for the drawn wiring and redrew it at the new sizes.
 
 | Device | Before | Now | Reason |
 |---|---|---|---|
