@@ -112,6 +112,7 @@ We also ran variants by hand on the extraction with ss models, at 1.8 V unless 1
 - At 105 C, xckb at 6 and 12 um with the 48 um xtail2 gave 399 ps at 5 mV but moved the threshold by more than 5 mV.
 - At 105 C and 1.71 V, xqup and xqbup at 8 um, xqdn and xqbdn at 4 um, xset_n and xclr_n at 5 um and xset_p and xclr_p at 2 um gained about 5 ps (467 to 462 ps at 5 mV, 422 to 414 ps at 20 mV).
 - At 105 C and 1.71 V, xin at 1.5 um gained nothing at 5 and 20 mV rising and lost 65 ps at 5 mV falling.
+- At 1.71 V, trim units 1.6 um long raised the threshold at T = 31 at -10 C from +71 to +79 mV, and slowed the 5 mV decision at 105 C from 467 to 486 ps. The reach at -10 C grows by about 2 mV for each 0.1 um, so +90 mV would need units near 2 um and would cost decision time at every corner.
 
 In the same deck at 105 C and 1.71 V a 20 mV decision is spent roughly as follows: 180 ps for the preamp to bring dip down to 1.2 V, 130 ps more for latp to reach 0.9 V, and 115 ps more through the set inverter and xqup to q. The preamp term is set by the load on dip and din, and about half of that load is the trim, so a faster preamp costs trim range unless the pair grows with it. We did not find sizes that meet 400 ps at ss with the trim range held.
 
