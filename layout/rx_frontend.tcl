@@ -119,13 +119,418 @@ proc draw_rx_ref {} {
 
 
 # RX_FRONTEND
-# Not drawn yet.
+# Placement of each instance in rx_frontend: name {cell x1 y1 x2 y2 flip}
+array set draw_rx_frontend_at {}
+
+# A generated device centred on (cx, cy), which is the generator's own origin.
+proc draw_rx_frontend_device {name type cx cy params} {
+    lassign [bw_device $name $type 0 0 $params] x1 y1 x2 y2
+    select cell $name
+    move [expr {$cx - ($x1 + $x2) / 2.0}]um [expr {$cy - ($y1 + $y2) / 2.0}]um
+    select clear
+}
+
+# A contact with its own enclosure in x and in y, for the narrow li and m1
+# strips of the generated devices, where bw_via's pads would short the neighbours.
+proc draw_rx_frontend_contact {type x y size ex ey} {
+    set below [dict get {mcon li via1 m1 via2 m2 via3 m3} $type]
+    set above [dict get {mcon m1 via1 m2 via2 m3 via3 m4} $type]
+    set h [expr {$size / 2.0}]
+    bw_rect $below [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    bw_rect $above [expr {$x - $h - $ex}] [expr {$y - $h - $ey}] [expr {$x + $h + $ex}] [expr {$y + $h + $ey}]
+    bw_rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc draw_rx_frontend_via1 {x y} {
+    bw_rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    bw_rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    bw_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Gate contact on a generated head, with an m1 wire to a line at y_line
+proc draw_rx_frontend_gate {x y y_line} {
+    draw_rx_frontend_contact mcon $x $y 0.17 0.06 0.03
+    bw_rect m1 [expr {$x - 0.145}] [expr {min($y, $y_line)}] [expr {$x + 0.145}] [expr {max($y, $y_line)}]
+    draw_rx_frontend_via1 $x $y_line
+}
+
+# A supply via stack from m2 up to m4 over the rectangle
+proc draw_rx_frontend_stack {x1 y1 x2 y2} {
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set w [expr {$x2 - $x1 - 0.4}]
+    set h [expr {$y2 - $y1 - 0.4}]
+    bw_via via2 $cx $cy $w $h
+    bw_via via3 $cx $cy $w $h
+}
+
+proc draw_rx_frontend_cal {} {
+    set cell rx_frontend_cal
+    bw_cell $cell
+
+    # COLUMNS
+    set x_inv 3.4
+    set x_data 7.0
+    set x_cal 10.6
+    set x_match 14.2
+    set width 18.0
+    set y_n 5.5                   ;# NMOS row
+    set y_p 11.1                  ;# PMOS row, in one n-well
+    set height 16.7
+
+    # DEVICES
+    set nmos {w 3 l 0.15 nf 2 guard 1 viagate 0}
+    set pmos {w 3 l 0.15 nf 2 guard 1 viagate 0}
+    draw_rx_frontend_device xcalb_n sky130_fd_pr__nfet_01v8 $x_inv $y_n {w 0.42 l 0.15 nf 1 guard 1 topc 0 viagate 0}
+    draw_rx_frontend_device xcalb_p sky130_fd_pr__pfet_01v8 $x_inv $y_p {w 0.84 l 0.15 nf 1 guard 1 botc 0 viagate 0}
+    foreach {name x} [list data $x_data cal $x_cal match $x_match] {
+        draw_rx_frontend_device x${name}_n sky130_fd_pr__nfet_01v8 $x $y_n $nmos
+        draw_rx_frontend_device x${name}_p sky130_fd_pr__pfet_01v8 $x $y_p $pmos
+    }
+    bw_rect nwell [expr {$x_inv - 1.4}] [expr {$y_p - 2.595}] [expr {$x_match + 1.315}] [expr {$y_p + 2.595}]
+
+    # GATE FINGERS
+    # The generator contacts the two fingers at opposite ends. A poly bar joins
+    # the far finger to the head on the rail side, so that the middle stays clear
+    # for the m1 that joins each NMOS to its PMOS.
+    foreach x [list $x_data $x_cal $x_match] {
+        bw_rect poly [expr {$x - 0.075}] [expr {$y_n - 1.94}] [expr {$x + 0.315}] [expr {$y_n - 1.61}]
+        bw_rect poly [expr {$x - 0.315}] [expr {$y_p + 1.63}] [expr {$x + 0.075}] [expr {$y_p + 1.985}]
+        bw_rect poly [expr {$x + 0.075}] [expr {$y_p + 1.63}] [expr {$x + 0.165}] [expr {$y_p + 1.655}]
+    }
+
+    # SUPPLY RAILS
+    bw_pin $cell vss m2 0 0 $width 1.0
+    bw_pin $cell vdd m2 0 [expr {$height - 1.0}] $width $height
+    set y_vss 0.5
+    set y_vdd [expr {$height - 0.5}]
+
+    # GATE LINES
+    set y_vdd_low 1.45
+    set y_cal_low 2.05
+    set y_calb_low 2.65
+    set y_calb_high 14.05
+    set y_cal_high 14.65
+    set y_vss_high 15.25
+    set x_cal_spine 0.6
+    set x_calb_spine 1.4
+    set x_vdd_spine 16.4
+    set x_vss_spine 17.2
+    bw_wire m2 0.32 [list $x_cal_spine $y_cal_low [expr {$x_cal - 0.24}] $y_cal_low]
+    bw_wire m2 0.32 [list $x_calb_spine $y_calb_low [expr {$x_data - 0.24}] $y_calb_low]
+    bw_wire m2 0.32 [list [expr {$x_match - 0.24}] $y_vdd_low $x_vdd_spine $y_vdd_low]
+    bw_wire m2 0.32 [list $x_cal_spine $y_cal_high [expr {$x_data + 0.24}] $y_cal_high]
+    bw_wire m2 0.32 [list $x_calb_spine $y_calb_high [expr {$x_cal + 0.24}] $y_calb_high]
+    bw_wire m2 0.32 [list [expr {$x_match + 0.24}] $y_vss_high $x_vss_spine $y_vss_high]
+
+    # TRANSMISSION GATES
+    # Each gate of a pair on its own line: data_n calb, cal_n cal, match_n vdd,
+    # data_p cal, cal_p calb, match_p vss.
+    foreach x [list $x_data $x_cal $x_match] low [list $y_calb_low $y_cal_low $y_vdd_low] high [list $y_cal_high $y_calb_high $y_vss_high] {
+        draw_rx_frontend_gate [expr {$x - 0.24}] [expr {$y_n - 1.775}] $low
+        draw_rx_frontend_gate [expr {$x + 0.24}] [expr {$y_p + 1.82}] $high
+        foreach dx {-0.48 0 0.48} {
+            bw_rect m1 [expr {$x + $dx - 0.115}] [expr {$y_n + 1.4}] [expr {$x + $dx + 0.115}] [expr {$y_p - 1.4}]
+        }
+    }
+
+    # INVERTER
+    draw_rx_frontend_gate $x_inv [expr {$y_n - 0.33}] $y_cal_low
+    draw_rx_frontend_gate $x_inv [expr {$y_p + 0.56}] $y_cal_high
+    bw_rect m1 [expr {$x_inv - 0.335}] [expr {$y_n + 0.2}] [expr {$x_inv - 0.105}] [expr {$y_p - 0.4}]
+    bw_rect li [expr {$x_inv + 0.135}] [expr {$y_n + 0.05}] [expr {$x_inv + 0.875}] [expr {$y_n + 0.25}]
+    bw_rect li [expr {$x_inv + 0.135}] [expr {$y_p - 0.3}] [expr {$x_inv + 0.875}] [expr {$y_p - 0.1}]
+
+    # SPINES
+    bw_wire m1 0.29 [list $x_cal_spine 0 $x_cal_spine $y_cal_high]
+    draw_rx_frontend_via1 $x_cal_spine $y_cal_low
+    draw_rx_frontend_via1 $x_cal_spine $y_cal_high
+    bw_wire m1 0.29 [list $x_calb_spine $y_calb_low $x_calb_spine $y_calb_high]
+    draw_rx_frontend_via1 $x_calb_spine $y_calb_low
+    draw_rx_frontend_via1 $x_calb_spine $y_calb_high
+    set y_calb_tap 8.6
+    bw_wire m2 0.32 [list $x_calb_spine $y_calb_tap [expr {$x_inv - 0.22}] $y_calb_tap]
+    draw_rx_frontend_via1 $x_calb_spine $y_calb_tap
+    draw_rx_frontend_via1 [expr {$x_inv - 0.22}] $y_calb_tap
+    bw_wire m1 0.29 [list $x_vdd_spine $y_vdd_low $x_vdd_spine $y_vdd]
+    draw_rx_frontend_via1 $x_vdd_spine $y_vdd_low
+    draw_rx_frontend_via1 $x_vdd_spine $y_vdd
+    bw_wire m1 0.29 [list $x_vss_spine $y_vss $x_vss_spine $y_vss_high]
+    draw_rx_frontend_via1 $x_vss_spine $y_vss
+    draw_rx_frontend_via1 $x_vss_spine $y_vss_high
+
+    # GUARD RING TIES
+    foreach x [list $x_data $x_cal $x_match] {
+        draw_rx_frontend_gate [expr {$x + 0.6}] [expr {$y_n - 2.285}] $y_vss
+        draw_rx_frontend_gate [expr {$x - 0.6}] [expr {$y_p + 2.33}] $y_vdd
+    }
+    draw_rx_frontend_gate [expr {$x_inv + 0.5}] [expr {$y_n - 0.84}] $y_vss
+    draw_rx_frontend_gate [expr {$x_inv - 0.5}] [expr {$y_p + 1.075}] $y_vdd
+
+    # SIGNAL TRACKS
+    set y_tia 7.4
+    set y_tia_sense 8.0
+    set y_ref 8.6
+    set y_ref_sense 9.2
+    set x_sense [expr {($x_data + $x_cal) / 2.0}]
+    set split 2.0                 ;# ref_sense taps either side of tia_sense
+    bw_wire m2 0.32 [list 0 $y_tia [expr {$x_data + 0.48}] $y_tia]
+    draw_rx_frontend_via1 [expr {$x_data - 0.48}] $y_tia
+    draw_rx_frontend_via1 [expr {$x_data + 0.48}] $y_tia
+    bw_wire m2 0.32 [list $x_data $y_tia_sense $x_cal $y_tia_sense]
+    draw_rx_frontend_via1 $x_data $y_tia_sense
+    draw_rx_frontend_via1 $x_cal $y_tia_sense
+    bw_wire m2 0.32 [list [expr {$x_cal - 0.48}] $y_ref $width $y_ref]
+    foreach x [list $x_cal $x_match] {
+        draw_rx_frontend_via1 [expr {$x - 0.48}] $y_ref
+        draw_rx_frontend_via1 [expr {$x + 0.48}] $y_ref
+    }
+    bw_wire m2 0.32 [list [expr {$x_sense - $split}] $y_ref_sense $x_match $y_ref_sense]
+    draw_rx_frontend_via1 $x_match $y_ref_sense
+
+    # PINS
+    bw_pin $cell tia m2 0 [expr {$y_tia - 0.2}] 0.4 [expr {$y_tia + 0.2}]
+    bw_pin $cell ref m2 [expr {$width - 0.4}] [expr {$y_ref - 0.2}] $width [expr {$y_ref + 0.2}]
+    bw_pin $cell cal m1 [expr {$x_cal_spine - 0.2}] 0 [expr {$x_cal_spine + 0.2}] 0.4
+    bw_via via2 $x_sense $y_tia_sense 0.28 0.28
+    bw_wire m3 0.4 [list $x_sense $y_tia_sense $x_sense $height]
+    bw_pin $cell tia_sense m3 [expr {$x_sense - 0.2}] [expr {$height - 0.4}] [expr {$x_sense + 0.2}] $height
+    foreach side {-1 1} {
+        set x [expr {$x_sense + $side * $split}]
+        bw_via via2 $x $y_ref_sense 0.28 0.28
+        bw_wire m3 0.4 [list $x $y_ref_sense $x $height]
+        bw_pin $cell ref_sense m3 [expr {$x - 0.2}] [expr {$height - 0.4}] [expr {$x + 0.2}] $height
+    }
+
+    bw_save $cell
+}
+
+# Width and height of a drawn cell
+proc draw_rx_frontend_size {cell} {
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# An instance with the lower-left of its box at (x, y), mirrored left to
+# right when flip is 1
+proc draw_rx_frontend_place {cell name x y {flip 0}} {
+    global draw_rx_frontend_at
+    load $cell
+    select top cell
+    lassign [box values] cx1 cy1 cx2 cy2
+    load rx_frontend
+    box values $x $y $x $y
+    if {$flip} {
+        set use [getcell $cell h]
+    } else {
+        set use [getcell $cell]
+    }
+    select cell $use
+    identify $name
+    set placed [box values]
+    select clear
+    set draw_rx_frontend_at($name) [list $cell $cx1 $cy1 $cx2 $cy2 {*}$placed $flip]
+    return $placed
+}
+
+# A pin of a placed instance in rx_frontend coordinates, {layer x1 y1 x2 y2}
+proc draw_rx_frontend_pin {name net {index 0}} {
+    global pin draw_rx_frontend_at
+    lassign $draw_rx_frontend_at($name) cell cx1 cy1 cx2 cy2 px1 py1 px2 py2 flip
+    if {![info exists pin($cell,$net)]} {
+        error "rx_frontend: $cell has no pin $net"
+    }
+    lassign [lindex $pin($cell,$net) $index] layer x1 y1 x2 y2
+    if {$flip} {
+        set nx1 [expr {$px1 + $cx2 - $x2}]
+        set nx2 [expr {$px1 + $cx2 - $x1}]
+    } else {
+        set nx1 [expr {$px1 + $x1 - $cx1}]
+        set nx2 [expr {$px1 + $x2 - $cx1}]
+    }
+    return [list $layer $nx1 [expr {$py1 + $y1 - $cy1}] $nx2 [expr {$py1 + $y2 - $cy1}]]
+}
+
+# The widest piece of a placed instance's rail
+proc draw_rx_frontend_rail {name net} {
+    global pin draw_rx_frontend_at
+    set cell [lindex $draw_rx_frontend_at($name) 0]
+    set best 0
+    set widest -1
+    for {set i 0} {$i < [llength $pin($cell,$net)]} {incr i} {
+        lassign [draw_rx_frontend_pin $name $net $i] layer x1 y1 x2 y2
+        if {$x2 - $x1 > $widest} {
+            set widest [expr {$x2 - $x1}]
+            set best [list $layer $x1 $y1 $x2 $y2]
+        }
+    }
+    return $best
+}
+
+# m2 fingers from a rail into an m4 strap between y_low and y_high, one at
+# each end of the rail
+proc draw_rx_frontend_fingers {name net y_low y_high} {
+    set finger 3.0
+    lassign [draw_rx_frontend_rail $name $net] layer x1 y1 x2 y2
+    if {$x2 - $x1 < 2 * $finger + 3.0} {
+        set starts [list [expr {($x1 + $x2 - $finger) / 2.0}]]
+    } else {
+        set starts [list [expr {$x1 + 1.0}] [expr {$x2 - 1.0 - $finger}]]
+    }
+    foreach x $starts {
+        if {$y_high < $y1} {
+            bw_rect m2 $x $y_low [expr {$x + $finger}] [expr {$y1 + 0.2}]
+        } else {
+            bw_rect m2 $x [expr {$y2 - 0.2}] [expr {$x + $finger}] $y_high
+        }
+        draw_rx_frontend_stack $x $y_low [expr {$x + $finger}] $y_high
+    }
+}
+
 proc draw_rx_frontend {} {
+    global pin
     draw_rx_sa
     draw_rx_tia_core
     draw_rx_ref
-    bw_cell rx_frontend
-    bw_save rx_frontend
+    draw_rx_frontend_cal
+    foreach cell {rx_sa rx_tia_core rx_ref rx_frontend_cal} {
+        set size($cell) [draw_rx_frontend_size $cell]
+    }
+    set cell rx_frontend
+    bw_cell $cell
+
+    # FLOORPLAN
+    # Bottom row: rx_tia_core, the switches and rx_ref. Top row: the two rx_sa
+    # with their inputs facing across a central channel above the switches.
+    set left 2.0                  ;# en riser beside rx_tia_core
+    set right 8.0                 ;# supply risers
+    set gap_tia 2.0
+    set gap_ref 3.0
+    set channel 6.0
+    set strap 3.0
+    set y_en 3.8
+    set y_row 5.0
+    lassign $size(rx_sa) w_sa h_sa
+    lassign $size(rx_tia_core) w_tia h_tia
+    lassign $size(rx_ref) w_ref h_ref
+    lassign $size(rx_frontend_cal) w_cal h_cal
+    lassign [lindex $pin(rx_frontend_cal,tia_sense) 0] layer sx1 sy1 sx2 sy2
+    set x_sense_local [expr {($sx1 + $sx2) / 2.0}]
+    set x_center [expr {max($left + $w_sa + $channel / 2.0, $left + $w_tia + $gap_tia + $x_sense_local)}]
+
+    # BOTTOM ROW
+    draw_rx_frontend_place rx_tia_core xtia $left $y_row
+    lassign [draw_rx_frontend_pin xtia out] layer ox1 oy1 ox2 oy2
+    lassign [lindex $pin(rx_frontend_cal,tia) 0] layer tx1 ty1 tx2 ty2
+    set y_cal [expr {max($y_row, ($oy1 + $oy2 - $ty1 - $ty2) / 2.0)}]
+    set x_cal [expr {$x_center - $x_sense_local}]
+    draw_rx_frontend_place rx_frontend_cal xswitch $x_cal $y_cal
+    set x_ref [expr {$x_cal + $w_cal + $gap_ref}]
+    draw_rx_frontend_place rx_ref xref $x_ref $y_row
+    set y_mid [expr {max($y_row + $h_tia, $y_cal + $h_cal, $y_row + $h_ref)}]
+
+    # TOP ROW
+    set y_sa [expr {$y_mid + 2 * $strap + 1.5}]
+    draw_rx_frontend_place rx_sa xsaa [expr {$x_center - $channel / 2.0 - $w_sa}] $y_sa
+    draw_rx_frontend_place rx_sa xsab [expr {$x_center + $channel / 2.0}] $y_sa 1
+    set width [expr {max($x_center + $channel / 2.0 + $w_sa, $x_ref + $w_ref) + $right}]
+    set height [expr {$y_sa + $h_sa + $strap + 0.5}]
+
+    # SUPPLY STRAPS
+    set vss_low [list 0 $strap]
+    set vdd_mid [list [expr {$y_mid + 0.5}] [expr {$y_mid + 0.5 + $strap}]]
+    set vss_mid [list [expr {$y_mid + 1.0 + $strap}] [expr {$y_mid + 1.0 + 2 * $strap}]]
+    set vdd_high [list [expr {$height - $strap}] $height]
+    bw_pin $cell vss m4 0 0 $width $strap
+    bw_pin $cell vdd m4 0 [lindex $vdd_high 0] $width $height
+    bw_rect m4 0 [lindex $vdd_mid 0] $width [lindex $vdd_mid 1]
+    bw_rect m4 0 [lindex $vss_mid 0] $width [lindex $vss_mid 1]
+    foreach name {xtia xswitch xref} {
+        draw_rx_frontend_fingers $name vss 0.3 [expr {$strap - 0.3}]
+        draw_rx_frontend_fingers $name vdd [expr {[lindex $vdd_mid 0] + 0.3}] [expr {[lindex $vdd_mid 1] - 0.3}]
+    }
+    foreach name {xsaa xsab} {
+        draw_rx_frontend_fingers $name vss [expr {[lindex $vss_mid 0] + 0.3}] [expr {[lindex $vss_mid 1] - 0.3}]
+        draw_rx_frontend_fingers $name vdd [expr {[lindex $vdd_high 0] + 0.3}] [expr {$height - 0.3}]
+    }
+
+    # SUPPLY RISERS
+    set x_vss [expr {$width - 0.5 - $strap}]
+    set x_vdd [expr {$width - 1.5 - 2 * $strap}]
+    bw_rect m3 $x_vss 0 [expr {$x_vss + $strap}] [lindex $vss_mid 1]
+    bw_rect m3 $x_vdd [lindex $vdd_mid 0] [expr {$x_vdd + $strap}] $height
+    foreach {x band} [list $x_vss $vss_low $x_vss $vss_mid $x_vdd $vdd_mid $x_vdd $vdd_high] {
+        lassign $band y1 y2
+        bw_via via3 [expr {$x + $strap / 2.0}] [expr {($y1 + $y2) / 2.0}] [expr {$strap - 0.6}] [expr {$y2 - $y1 - 0.6}]
+    }
+
+    # PAD AND ENABLE
+    lassign [draw_rx_frontend_pin xtia in] layer x1 y1 x2 y2
+    bw_rect m2 0 $y1 $x2 $y2
+    bw_pin $cell pad m2 0 $y1 0.4 $y2
+    lassign [draw_rx_frontend_pin xtia en] layer x1 y1 x2 y2
+    bw_rect m2 0 $y1 $x2 $y2
+    bw_pin $cell en m2 0 $y1 0.4 $y2
+    set x_riser [expr {$left / 2.0}]
+    set y_tia_en [expr {($y1 + $y2) / 2.0}]
+    bw_via via2 $x_riser $y_tia_en 0.28 0.28
+    bw_wire m3 0.4 [list $x_riser $y_tia_en $x_riser $y_en]
+    bw_via via3 $x_riser $y_en 0.32 0.32
+    lassign [draw_rx_frontend_pin xref en] layer x1 y1 x2 y2
+    set x_ref_riser [expr {$x_ref - 1.0}]
+    set y_ref_en [expr {($y1 + $y2) / 2.0}]
+    bw_wire m4 0.6 [list $x_riser $y_en $x_ref_riser $y_en]
+    bw_via via3 $x_ref_riser $y_en 0.32 0.32
+    bw_wire m3 0.4 [list $x_ref_riser $y_en $x_ref_riser $y_ref_en]
+    bw_via via2 $x_ref_riser $y_ref_en 0.28 0.28
+    bw_rect m2 $x_ref_riser $y1 $x2 $y2
+
+    # TIA AND REF TO THE SWITCHES
+    lassign [draw_rx_frontend_pin xswitch tia] layer sx1 sy1 sx2 sy2
+    set x_jog [expr {($ox2 + $sx1) / 2.0}]
+    bw_wire m2 0.4 [list $ox2 [expr {($oy1 + $oy2) / 2.0}] $x_jog [expr {($oy1 + $oy2) / 2.0}] $x_jog [expr {($sy1 + $sy2) / 2.0}] $sx2 [expr {($sy1 + $sy2) / 2.0}]]
+    lassign [draw_rx_frontend_pin xswitch ref] layer sx1 sy1 sx2 sy2
+    lassign [draw_rx_frontend_pin xref ref] layer rx1 ry1 rx2 ry2
+    set x_jog [expr {$sx2 + 0.8}]
+    bw_wire m2 0.4 [list $sx1 [expr {($sy1 + $sy2) / 2.0}] $x_jog [expr {($sy1 + $sy2) / 2.0}] $x_jog [expr {($ry1 + $ry2) / 2.0}] $rx2 [expr {($ry1 + $ry2) / 2.0}]]
+
+    # CALIBRATION INPUT
+    lassign [draw_rx_frontend_pin xswitch cal] layer x1 y1 x2 y2
+    bw_rect m1 $x1 0 $x2 $y2
+    bw_pin $cell cal m1 $x1 0 $x2 0.4
+
+    # SENSE AMPLIFIER INPUTS
+    # Both copies see the same m2 from the channel's centre line, so the
+    # two sense amplifiers get equal input wiring.
+    foreach net {inp inn} feed {ref_sense tia_sense} {
+        lassign [draw_rx_frontend_pin xsaa $net] layer ax1 ay1 ax2 ay2
+        lassign [draw_rx_frontend_pin xsab $net] layer bx1 by1 bx2 by2
+        bw_rect m2 $ax1 $ay1 $bx2 $by2
+        set y_in [expr {($ay1 + $ay2) / 2.0}]
+        for {set i 0} {$i < [llength $pin(rx_frontend_cal,$feed)]} {incr i} {
+            lassign [draw_rx_frontend_pin xswitch $feed $i] layer fx1 fy1 fx2 fy2
+            set x [expr {($fx1 + $fx2) / 2.0}]
+            bw_wire m3 0.4 [list $x $fy1 $x $y_in]
+            bw_via via2 $x $y_in 0.28 0.28
+        }
+    }
+
+    # CLOCKS, TRIMS AND OUTPUTS
+    foreach net {ck t0 t1 t2 t3 t4 q} outer {cka ta0 ta1 ta2 ta3 ta4 qa} {
+        lassign [draw_rx_frontend_pin xsaa $net] layer x1 y1 x2 y2
+        bw_rect m2 0 $y1 $x2 $y2
+        bw_pin $cell $outer m2 0 $y1 0.4 $y2
+    }
+    foreach net {ck t0 t1 t2 t3 t4 q} outer {ckb tb0 tb1 tb2 tb3 tb4 qb} {
+        lassign [draw_rx_frontend_pin xsab $net] layer x1 y1 x2 y2
+        bw_rect m2 $x1 $y1 $width $y2
+        bw_pin $cell $outer m2 [expr {$width - 0.4}] $y1 $width $y2
+    }
+
+    bw_save $cell
 }
 
 
