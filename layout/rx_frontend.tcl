@@ -406,13 +406,13 @@ proc draw_rx_frontend {} {
     # Bottom row: rx_tia_core, the switches and rx_ref. Top row: the two rx_sa
     # with their inputs facing across a central channel above the switches.
     set left 2.0                  ;# en riser beside rx_tia_core
-    set right 8.0                 ;# supply risers
+    set strap 4.0
+    set right [expr {2 * $strap + 2.0}]
     set gap_tia 2.0
     set gap_ref 3.0
     set channel 6.0
-    set strap 3.0
-    set y_en 3.8
-    set y_row 5.0
+    set y_en [expr {$strap + 0.8}]  ;# en track under the bottom row
+    set y_row [expr {$strap + 2.0}]
     lassign $size(rx_sa) w_sa h_sa
     lassign $size(rx_tia_core) w_tia h_tia
     lassign $size(rx_ref) w_ref h_ref

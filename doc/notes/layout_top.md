@@ -1,0 +1,42 @@
+# rx_frontend top-level layout notes
+
+The top cell rx_frontend is drawn by the RX_FRONTEND section of layout/rx_frontend.tcl. It places rx_tia_core, rx_ref and two rx_sa, draws the calibration switches in a small cell of its own (rx_frontend_cal), and wires them with rectangles and vias. Every position is taken from the sub-blocks' bounding boxes and from the pin array that their own sections fill, so a sub-block can change size or move a pin without an edit here.
+
+## Floorplan
+
+The two rx_sa sit side by side in the top row. xsab is mirrored left to right, so the inputs of both face a 6 um channel in the middle and their clocks, trims and outputs face the outer edges. The bottom row holds rx_tia_core at the left edge, the switch cell under the channel and rx_ref to its right.
+
+- The pad reaches the TIA's in pin over 2 um of m2, which is the width of the en riser beside the TIA.
+- The switch cell is raised until its tia pin is level with the TIA's out pin when the TIA allows it, and otherwise a short m2 jog joins them.
+- tia_sense rises from the switch cell on one m3 line on the channel's centre line. ref_sense rises on two m3 lines 2 um either side of it, so the two m2 runs across the channel to the sense amplifiers' inn and inp pins are mirror images.
+- en enters at the left edge, feeds the TIA directly and reaches rx_ref on an m4 track below the bottom row.
+- cal enters at the bottom edge on m1.
+
+We keep m3 and m4 off every sub-block. The straps and risers sit in the bands between the rows and in an 8 um channel at the right edge, so rx_ref's MIM capacitor and any local m3 in rx_sa meet nothing of ours.
+
+## Switch cell
+
+rx_frontend_cal holds the calb inverter and the three transmission gates (xdata, xcal, xmatch). Each n/p pair is one column, with the NMOS below and the PMOS above in one n-well, and every device has the generator's own guard ring (p+ taps to vss, n-well taps to vdd). Each gate is w = 3 um per finger with nf = 2, so the middle diffusion, which has half the area of the two outer ones, is placed on tia_sense and ref_sense. The m1 source and drain strips of each NMOS run straight up into its PMOS, and four m2 tracks between the rows (tia, tia_sense, ref, ref_sense) join the columns. The gates leave on m1 to m2 lines above and below the rows, with m1 spines at the cell's ends that join the cal and calb lines and tie xmatch's gates to the opposite rails. Contacts on the 0.23 um strips are 0.26 um via1 with only the enclosure that the rules ask for, because bw_via's 0.51 um pads would reach the neighbouring strip.
+
+## Ports
+
+| Port | Edge | Layer |
+|---|---|---|
+| pad, en | left | m2 |
+| cka, ta0 to ta4, qa | left | m2 |
+| ckb, tb0 to tb4, qb | right | m2 |
+| cal | bottom | m1 |
+| vss | bottom strap, whole width | m4 |
+| vdd | top strap, whole width | m4 |
+
+## Supplies
+
+Each sub-block's rails are joined to 4 um m4 straps by 3 um m2 fingers near both ends of every rail, each with a via2 and via3 stack. The bottom strap (vss) and a middle strap (vdd) serve the bottom row, and a second middle strap (vss) and the top strap (vdd) serve the sense amplifiers. Two 4 um m3 risers in the right channel join the straps of each supply. The vdd riser carries the bottom row's current (up to 3 mA with the TIA at ff), under 1 mA per um.
+
+## Design failures met
+
+| Case | Cause | Fix |
+|---|---|---|
+| Gates of a two-finger device left open | The generator contacts the first finger at its bottom end and the second at its top end, and our m1 between NMOS and PMOS passes over the inner heads. | The devices are drawn with `viagate 0`, a poly bar joins the far finger to the head on the rail side, and our own contact is placed on that head. |
+| m1.2 spacing of 0.13 um at every gate contact | A gate's m1 wire was drawn with bw_wire, which extends half a width past its end point, up to 0.13 um from the source and drain strips. | The wire is a rectangle that stops at the contact's own enclosure. |
+| poly.2 spacing at the PMOS gate bars | The bar to the top head left a 0.09 um notch beside the second finger. | The notch is filled with poly. |
