@@ -390,6 +390,22 @@ proc draw_rx_frontend_fingers {name net y_low y_high} {
     }
 }
 
+# Magic loses the rpm layer of a high-po resistor from the second GDS write of
+# its cell on, and the resistor then extracts as res_generic_po. The sub-blocks
+# have written their own GDS by the time the top is written, so every generated
+# device is put through a DRC pass first, which brings the layer back.
+proc draw_rx_frontend_refresh {} {
+    foreach device [cellname list allcells] {
+        if {[string match sky130_fd_pr__* $device]} {
+            load $device
+            select top cell
+            drc check
+            drc catchup
+            select clear
+        }
+    }
+}
+
 proc draw_rx_frontend {} {
     global pin
     draw_rx_sa
@@ -530,6 +546,7 @@ proc draw_rx_frontend {} {
         bw_pin $cell $outer m2 [expr {$width - 0.4}] $y1 $width $y2
     }
 
+    draw_rx_frontend_refresh
     bw_save $cell
 }
 
