@@ -273,7 +273,7 @@ proc draw_rx_frontend_cal {} {
     set y_ref 8.6
     set y_ref_sense 9.2
     set x_sense [expr {($x_data + $x_cal) / 2.0}]
-    set split 2.0                 ;# ref_sense taps either side of tia_sense
+    set split 2.5                 ;# ref_sense taps either side of tia_sense
     bw_wire m2 0.32 [list 0 $y_tia [expr {$x_data + 0.48}] $y_tia]
     draw_rx_frontend_via1 [expr {$x_data - 0.48}] $y_tia
     draw_rx_frontend_via1 [expr {$x_data + 0.48}] $y_tia
@@ -293,13 +293,13 @@ proc draw_rx_frontend_cal {} {
     bw_pin $cell ref m2 [expr {$width - 0.4}] [expr {$y_ref - 0.2}] $width [expr {$y_ref + 0.2}]
     bw_pin $cell cal m1 [expr {$x_cal_spine - 0.2}] 0 [expr {$x_cal_spine + 0.2}] 0.4
     bw_via via2 $x_sense $y_tia_sense 0.28 0.28
-    bw_wire m3 0.4 [list $x_sense $y_tia_sense $x_sense $height]
-    bw_pin $cell tia_sense m3 [expr {$x_sense - 0.2}] [expr {$height - 0.4}] [expr {$x_sense + 0.2}] $height
+    bw_wire m3 0.3 [list $x_sense $y_tia_sense $x_sense $height]
+    bw_pin $cell tia_sense m3 [expr {$x_sense - 0.15}] [expr {$height - 0.4}] [expr {$x_sense + 0.15}] $height
     foreach side {-1 1} {
         set x [expr {$x_sense + $side * $split}]
         bw_via via2 $x $y_ref_sense 0.28 0.28
-        bw_wire m3 0.4 [list $x $y_ref_sense $x $height]
-        bw_pin $cell ref_sense m3 [expr {$x - 0.2}] [expr {$height - 0.4}] [expr {$x + 0.2}] $height
+        bw_wire m3 0.3 [list $x $y_ref_sense $x $height]
+        bw_pin $cell ref_sense m3 [expr {$x - 0.15}] [expr {$height - 0.4}] [expr {$x + 0.15}] $height
     }
 
     bw_save $cell
@@ -426,7 +426,7 @@ proc draw_rx_frontend {} {
     set right [expr {2 * $strap + 2.0}]
     set gap_tia 2.0
     set gap_ref 3.0
-    set channel 6.0
+    set channel 7.0
     set y_en [expr {$strap + 0.8}]  ;# en track under the bottom row
     set y_row [expr {$strap + 2.0}]
     lassign $size(rx_sa) w_sa h_sa
@@ -529,7 +529,7 @@ proc draw_rx_frontend {} {
         for {set i 0} {$i < [llength $pin(rx_frontend_cal,$feed)]} {incr i} {
             lassign [draw_rx_frontend_pin xswitch $feed $i] layer fx1 fy1 fx2 fy2
             set x [expr {($fx1 + $fx2) / 2.0}]
-            bw_wire m3 0.4 [list $x $fy1 $x $y_in]
+            bw_wire m3 0.3 [list $x $fy1 $x $y_in]
             bw_via via2 $x $y_in 0.28 0.28
         }
     }
