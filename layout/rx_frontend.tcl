@@ -111,9 +111,330 @@ proc draw_rx_tia_core {} {
 
 
 # RX_REF
-# Not drawn yet.
+# Terminal positions of a generated MOS device (guard ring on), measured from
+# the generator's output. Pads are the gate contacts on m1. At l = 0.15 and
+# more than one finger the generator alternates them bottom and top. Magic's
+# box for an NMOS or a resistor is 0.055 um larger on every side than its
+# drawn shapes.
+proc draw_rx_ref_fet {name type x y w l nf} {
+    lassign [bw_device $name $type $x $y [list w $w l $l nf $nf guard 1]] x1 y1 x2 y2
+    if {[string match *pfet* $type]} {
+        set shift 0
+        set edge 0.835
+        set end 1.095
+        set pad 0.775
+        set ring 0.265
+    } else {
+        set shift 0.055
+        set edge 0.78
+        set end 0.995
+        set pad 0.72
+        set ring 0.21
+    }
+    set pitch [expr {max($l + 0.29, 0.48)}]
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend strips [expr {$x1 + $shift + $edge + $i * $pitch}]
+    }
+    set bottom {}
+    set top {}
+    for {set i 0} {$i < $nf} {incr i} {
+        set xp [expr {$x1 + $shift + $edge + ($i + 0.5) * $pitch}]
+        if {$l > 0.15 || $nf == 1 || $i % 2 == 0} {lappend bottom $xp}
+        if {$l > 0.15 || $nf == 1 || $i % 2 == 1} {lappend top $xp}
+    }
+    set y1 [expr {$y1 + $shift}]
+    set y2 [expr {$y2 - $shift}]
+
+    # Spare gate contacts alone are under the m1 area rule
+    foreach side {bottom top} yp [list [expr {$y1 + $pad}] [expr {$y2 - $pad}]] {
+        set xs [set $side]
+        bw_wire m1 0.23 [list [expr {[lindex $xs 0] - 0.11}] $yp [expr {[lindex $xs end] + 0.11}] $yp]
+    }
+
+    return [dict create x1 [expr {$x1 + $shift}] y1 $y1 x2 [expr {$x2 - $shift}] y2 $y2 \
+        strips $strips strip_bottom [expr {$y1 + $end}] strip_top [expr {$y2 - $end}] \
+        pad_bottom [expr {$y1 + $pad}] pad_top [expr {$y2 - $pad}] \
+        bottom $bottom top $top \
+        ring_bottom [expr {$y1 + $ring}] ring_top [expr {$y2 - $ring}]]
+}
+
+# Via1 with its metals stretched along a vertical m1 strip
+proc draw_rx_ref_via1 {x y} {
+    bw_rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    bw_rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    bw_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Guard ring li up to a supply rail on m2
+proc draw_rx_ref_tie {x y} {
+    bw_rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    bw_rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    bw_rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    bw_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc draw_rx_ref_ties {d edge} {
+    set y [dict get $d $edge]
+    set x1 [expr {[dict get $d x1] + 0.6}]
+    set x2 [expr {[dict get $d x2] - 0.6}]
+    set count [expr {max(2, int(($x2 - $x1) / 1.5) + 1)}]
+    for {set i 0} {$i < $count} {incr i} {
+        draw_rx_ref_tie [expr {$x1 + $i * ($x2 - $x1) / ($count - 1)}] $y
+    }
+}
+
+# Vertical m1 riser with a via1 at each listed height
+proc draw_rx_ref_riser {x ya yb {vias {}}} {
+    bw_wire m1 0.23 [list $x $ya $x $yb]
+    foreach y $vias {
+        draw_rx_ref_via1 $x $y
+    }
+}
+
 proc draw_rx_ref {} {
     bw_cell rx_ref
+    set width 50.0
+    set vdd_y 21.35
+
+    # RAILS AND TRACKS
+    set rail 1.2
+    set track(vss) 10.4
+    set track(en) 11.0
+    set track(enb) 11.6
+    set track(sum) 12.2
+    set track(ref) 12.8
+    set track(vdd) 13.4
+    bw_pin rx_ref vss m2 0 0 $width $rail
+    bw_pin rx_ref vdd m2 0 $vdd_y $width [expr {$vdd_y + $rail}]
+
+    # NMOS ROW
+    set y_nmos 0.3
+    set enable_n [draw_rx_ref_fet xenn sky130_fd_pr__nfet_01v8 0.6 $y_nmos 0.42 0.15 1]
+    set park [draw_rx_ref_fet xpark sky130_fd_pr__nfet_01v8 4.0 $y_nmos 0.42 0.15 1]
+    set stack [draw_rx_ref_fet xstack sky130_fd_pr__nfet_01v8_lvt 7.4 $y_nmos 3 0.5 16]
+    set loout [draw_rx_ref_fet xloout sky130_fd_pr__nfet_01v8 23.0 $y_nmos 1 0.15 1]
+    set feedback [draw_rx_ref_fet xfb sky130_fd_pr__nfet_01v8_lvt 26.4 $y_nmos 6 0.15 1]
+    lassign [bw_device xrf sky130_fd_pr__res_generic_nd 29.8 $y_nmos {w 1 l 7}] rf_x1 rf_y1 rf_x2 rf_y2
+    set gain_n [draw_rx_ref_fet xn sky130_fd_pr__nfet_01v8 33.67 $y_nmos 4.67 0.15 3] ;# 14 um rounded up to the 10 nm finger grid
+    foreach d [list $enable_n $park $stack $loout $feedback $gain_n] {
+        draw_rx_ref_ties $d ring_bottom
+    }
+    draw_rx_ref_tie [expr {$rf_x1 + 0.9}] [expr {$rf_y1 + 0.265}]
+    draw_rx_ref_tie [expr {$rf_x1 + 1.6}] [expr {$rf_y1 + 0.265}]
+
+    # PMOS ROW
+    set y_pmos [expr {$vdd_y + 0.865}]
+    set enable_p [draw_rx_ref_fet xenp sky130_fd_pr__pfet_01v8 0.6 [expr {$y_pmos - 3.03}] 0.84 0.15 1]
+    set hiout [draw_rx_ref_fet xhiout sky130_fd_pr__pfet_01v8 7.4 [expr {$y_pmos - 4.19}] 2 0.15 1]
+    lassign [bw_device xdegen sky130_fd_pr__res_high_po_2p85 18.2 [expr {$y_pmos - 6.21}] {w 2.85 l 0.51}] degen_x1 degen_y1 degen_x2 degen_y2
+    set head [draw_rx_ref_fet xhead sky130_fd_pr__pfet_01v8 24.0 [expr {$y_pmos - 5.69}] 3.5 0.15 8]
+    set gain_p [draw_rx_ref_fet xp sky130_fd_pr__pfet_01v8_lvt 30.91 [expr {$y_pmos - 7.19}] 5 0.35 4]
+    set gain_p2 [draw_rx_ref_fet xp2 sky130_fd_pr__pfet_01v8 36.54 [expr {$y_pmos - 8.19}] 6 0.15 2]
+    foreach d [list $enable_p $hiout $head $gain_p $gain_p2] {
+        draw_rx_ref_ties $d ring_top
+    }
+    bw_rect nwell [dict get $head x1] [dict get $gain_p2 y1] [dict get $gain_p2 x2] $y_pmos
+
+    # ENABLE INVERTER AND PARK
+    lassign [dict get $enable_n strips] s0 s1
+    set y_mid [expr {([dict get $enable_n strip_bottom] + [dict get $enable_n strip_top]) / 2}]
+    draw_rx_ref_via1 $s0 $y_mid
+    bw_rect m2 [expr {$s0 - 0.13}] 0 [expr {$s0 + 0.13}] $y_mid
+    draw_rx_ref_via1 $s1 $y_mid
+    set x_right [expr {[dict get $enable_n x2] + 0.35}]
+    bw_wire m2 0.3 [list $s1 $y_mid $x_right $y_mid]
+    draw_rx_ref_riser $x_right $y_mid $track(enb) [list $y_mid $track(enb)]
+    set x_gate [lindex [dict get $enable_n top] 0]
+    draw_rx_ref_riser $x_gate [dict get $enable_n pad_top] $track(en) [list $track(en)]
+
+    lassign [dict get $enable_p strips] s0 s1
+    set y_mid [expr {([dict get $enable_p strip_bottom] + [dict get $enable_p strip_top]) / 2}]
+    set y_top [expr {[dict get $enable_p strip_top] - 0.3}]
+    draw_rx_ref_via1 $s1 $y_top
+    bw_rect m2 [expr {$s1 - 0.13}] $y_top [expr {$s1 + 0.13}] $vdd_y
+    draw_rx_ref_via1 $s0 $y_mid
+    set x_left [expr {[dict get $enable_p x1] - 0.35}]
+    bw_wire m2 0.3 [list $s0 $y_mid $x_left $y_mid]
+    draw_rx_ref_riser $x_left $y_mid $track(enb) [list $y_mid $track(enb)]
+    set x_gate [lindex [dict get $enable_p bottom] 0]
+    draw_rx_ref_riser $x_gate [dict get $enable_p pad_bottom] $track(en) [list $track(en)]
+
+    lassign [dict get $park strips] s0 s1
+    set y_mid [expr {([dict get $park strip_bottom] + [dict get $park strip_top]) / 2}]
+    draw_rx_ref_via1 $s0 $y_mid
+    bw_rect m2 [expr {$s0 - 0.13}] 0 [expr {$s0 + 0.13}] $y_mid
+    draw_rx_ref_via1 $s1 $y_mid
+    set x_right [expr {[dict get $park x2] + 0.35}]
+    bw_wire m2 0.3 [list $s1 $y_mid $x_right $y_mid]
+    draw_rx_ref_riser $x_right $y_mid $track(ref) [list $y_mid $track(ref)]
+    set x_gate [lindex [dict get $park top] 0]
+    draw_rx_ref_riser $x_gate [dict get $park pad_top] $track(enb) [list $track(enb)]
+
+    # LONG-RUN STACKS
+    # One 16-finger device whose strips are left apart, so it extracts as
+    # the two series stacks (xhi0..7 left of the middle strip, xlo0..7 right)
+    set strips [dict get $stack strips]
+    set pad_top [dict get $stack pad_top]
+    set pads [dict get $stack top]
+    bw_wire m1 0.23 [list [lindex $pads 0] $pad_top [lindex $pads end] $pad_top]
+    draw_rx_ref_riser [lindex $pads 5] $pad_top $track(en) [list $track(en)]
+
+    set xs [lindex $strips 0]
+    set x_left [expr {[dict get $stack x1] - 0.35}]
+    draw_rx_ref_via1 $xs 2.8
+    bw_wire m2 0.3 [list $xs 2.8 $x_left 2.8]
+    lassign [dict get $hiout strips] h0 h1
+    set y_mid [expr {([dict get $hiout strip_bottom] + [dict get $hiout strip_top]) / 2}]
+    draw_rx_ref_via1 $h0 $y_mid
+    bw_wire m2 0.3 [list $h0 $y_mid $x_left $y_mid]
+    draw_rx_ref_riser $x_left 2.8 $y_mid [list 2.8 $y_mid]
+
+    set xs [lindex $strips 8]
+    draw_rx_ref_via1 $xs 2.8
+    bw_wire m2 0.26 [list $xs 2.8 $xs 5.1]
+    draw_rx_ref_riser $xs 5.1 $track(sum) [list 5.1 $track(sum)]
+
+    lassign [dict get $loout strips] k0 k1
+    set xs [lindex $strips 16]
+    draw_rx_ref_via1 $xs 1.8
+    draw_rx_ref_via1 $k0 1.8
+    bw_wire m2 0.3 [list $xs 1.8 $k0 1.8]
+    draw_rx_ref_via1 $k1 1.8
+    bw_rect m2 [expr {$k1 - 0.13}] 0 [expr {$k1 + 0.13}] 1.8
+    set x_gate [lindex [dict get $loout top] 0]
+    draw_rx_ref_riser $x_gate [dict get $loout pad_top] $track(vdd) [list $track(vdd)]
+
+    set y_top [expr {[dict get $hiout strip_top] - 0.3}]
+    draw_rx_ref_via1 $h1 $y_top
+    bw_rect m2 [expr {$h1 - 0.13}] $y_top [expr {$h1 + 0.13}] $vdd_y
+    set x_gate [lindex [dict get $hiout bottom] 0]
+    draw_rx_ref_riser $x_gate [dict get $hiout pad_bottom] $track(vss) [list $track(vss)]
+
+    # SUPPLY TRACKS
+    # The gates of xhiout and xloout reach their rails through the channel
+    set x_vss [expr {([dict get $stack x2] + [dict get $loout x1]) / 2}]
+    draw_rx_ref_riser $x_vss 0.6 $track(vss) [list 0.6 $track(vss)]
+    bw_wire m2 0.3 [list [lindex [dict get $hiout bottom] 0] $track(vss) $x_vss $track(vss)]
+    set x_vdd [expr {([dict get $hiout x2] + $degen_x1) / 2}]
+    draw_rx_ref_riser $x_vdd $track(vdd) [expr {$vdd_y + 0.6}] [list $track(vdd) [expr {$vdd_y + 0.6}]]
+    bw_wire m2 0.3 [list $x_vdd $track(vdd) [lindex [dict get $loout top] 0] $track(vdd)]
+
+    # FEEDBACK
+    lassign [dict get $feedback strips] f0 f1
+    set x_left [expr {[dict get $feedback x1] - 0.35}]
+    draw_rx_ref_via1 $f0 4.0
+    bw_wire m2 0.3 [list $f0 4.0 $x_left 4.0]
+    draw_rx_ref_riser $x_left 4.0 $track(sum) [list 4.0 $track(sum)]
+    set x_gate [lindex [dict get $feedback top] 0]
+    draw_rx_ref_riser $x_gate [dict get $feedback pad_top] $track(en) [list $track(en)]
+
+    set x_rf [expr {($rf_x1 + $rf_x2) / 2}]
+    draw_rx_ref_via1 $f1 1.9
+    bw_wire m2 0.3 [list $f1 1.9 $x_rf 1.9]
+    draw_rx_ref_riser $x_rf [expr {$rf_y1 + 1.035}] 1.9 [list 1.9]
+    draw_rx_ref_riser $x_rf [expr {$rf_y2 - 1.035}] $track(ref) [list $track(ref)]
+
+    # INVERTER NMOS
+    lassign [dict get $gain_n strips] n0 n1 n2 n3
+    foreach xs [list $n0 $n2] {
+        set y_via [expr {[dict get $gain_n strip_bottom] + 0.3}]
+        draw_rx_ref_via1 $xs $y_via
+        bw_rect m2 [expr {$xs - 0.13}] 0 [expr {$xs + 0.13}] $y_via
+    }
+    set x_right [expr {[dict get $gain_n x2] + 0.35}]
+    draw_rx_ref_via1 $n1 3.5
+    draw_rx_ref_via1 $n3 3.5
+    bw_wire m2 0.3 [list $n1 3.5 $x_right 3.5]
+    draw_rx_ref_riser $x_right 3.5 $track(ref) [list 3.5 $track(ref)]
+    set x_left [expr {[dict get $gain_n x1] + 0.35}]
+    set pad_bottom [dict get $gain_n pad_bottom]
+    set pad_top [dict get $gain_n pad_top]
+    bw_wire m1 0.23 [list [lindex [dict get $gain_n bottom] end] $pad_bottom $x_left $pad_bottom $x_left $pad_top [lindex [dict get $gain_n top] 0] $pad_top]
+    draw_rx_ref_riser [lindex [dict get $gain_n top] 0] $pad_top $track(sum) [list $track(sum)]
+
+    # HEADER AND DEGENERATION
+    set y_degen [expr {$vdd_y - 3.0}]
+    set y_top_net [expr {$vdd_y - 1.0}]
+    set y_ref [expr {$vdd_y - 2.0}]
+    foreach offset {1.2 1.9 2.6 3.3} {
+        draw_rx_ref_via1 [expr {$degen_x1 + $offset}] [expr {$vdd_y - 0.3}]
+        draw_rx_ref_via1 [expr {$degen_x1 + $offset}] $y_degen
+    }
+    bw_rect m2 [expr {$degen_x1 + 1.05}] [expr {$vdd_y - 0.46}] [expr {$degen_x1 + 3.45}] $vdd_y
+
+    # xdegen's p+ ring has no vss rail in the PMOS row, so it drops to the vss track
+    set xs [expr {$degen_x1 + 1.8}]
+    set y_ring [expr {$degen_y1 + 0.265}]
+    draw_rx_ref_tie $xs $y_ring
+    draw_rx_ref_riser $xs $y_ring $track(vss) [list $track(vss)]
+
+    set strips [dict get $head strips]
+    foreach i {0 2 4 6 8} {
+        draw_rx_ref_via1 [lindex $strips $i] $y_degen
+    }
+    bw_wire m2 0.6 [list [expr {$degen_x1 + 1.2}] $y_degen [lindex $strips 8] $y_degen]
+    foreach i {1 3 5 7} {
+        draw_rx_ref_via1 [lindex $strips $i] $y_top_net
+    }
+    set x_left [expr {[dict get $head x1] + 0.35}]
+    set pad_bottom [dict get $head pad_bottom]
+    set pad_top [dict get $head pad_top]
+    bw_wire m1 0.23 [list [lindex [dict get $head bottom] end] $pad_bottom $x_left $pad_bottom $x_left $pad_top [lindex [dict get $head top] end] $pad_top]
+    draw_rx_ref_riser [lindex [dict get $head bottom] 0] $pad_bottom $track(enb) [list $track(enb)]
+
+    # INVERTER PMOS
+    set strips [dict get $gain_p strips]
+    foreach i {0 2 4} {
+        draw_rx_ref_via1 [lindex $strips $i] $y_top_net
+    }
+    foreach i {1 3} {
+        draw_rx_ref_via1 [lindex $strips $i] $y_ref
+    }
+    set pad_bottom [dict get $gain_p pad_bottom]
+    set pads [dict get $gain_p bottom]
+    bw_wire m1 0.23 [list [lindex $pads 0] $pad_bottom [lindex $pads end] $pad_bottom]
+    draw_rx_ref_riser [lindex $pads 0] $pad_bottom $track(sum) [list $track(sum)]
+
+    lassign [dict get $gain_p2 strips] q0 q1 q2
+    draw_rx_ref_via1 $q0 $y_top_net
+    draw_rx_ref_via1 $q2 $y_top_net
+    draw_rx_ref_via1 $q1 $y_ref
+    bw_wire m2 0.6 [list [lindex [dict get $head strips] 1] $y_top_net $q2 $y_top_net]
+    set x_right [expr {[dict get $gain_p2 x2] + 0.35}]
+    bw_wire m2 0.3 [list [lindex [dict get $gain_p strips] 1] $y_ref $x_right $y_ref]
+    draw_rx_ref_riser $x_right $y_ref $track(ref) [list $y_ref $track(ref)]
+    set x_left [expr {[dict get $gain_p2 x1] + 0.35}]
+    set pad_bottom [dict get $gain_p2 pad_bottom]
+    set pad_top [dict get $gain_p2 pad_top]
+    bw_wire m1 0.23 [list [lindex [dict get $gain_p2 bottom] 0] $pad_bottom $x_left $pad_bottom $x_left $pad_top [lindex [dict get $gain_p2 top] 0] $pad_top]
+    draw_rx_ref_riser [lindex [dict get $gain_p2 bottom] 0] $pad_bottom $track(sum) [list $track(sum)]
+
+    # KICKBACK CAPACITOR
+    # The top plate leaves on m4 past the bottom plate and drops to the ref
+    # track through an m3 island 1.6 um from the plate, beyond the 1.34 um
+    # that capm keeps from other m3
+    set cap_x 40.6
+    set cap_y 10.0
+    set x_island [expr {$cap_x - 1.85}]
+    bw_device xcref sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y {w 7 l 7}
+    bw_rect m4 [expr {$x_island - 0.3}] [expr {$track(ref) + 0.2}] [expr {$cap_x + 1.0}] [expr {$track(ref) + 1.0}]
+    bw_rect m3 [expr {$x_island - 0.45}] [expr {$track(ref) - 0.3}] [expr {$x_island + 0.25}] [expr {$track(ref) + 1.05}]
+    bw_via via3 $x_island [expr {$track(ref) + 0.6}]
+    bw_via via2 [expr {$x_island - 0.1}] $track(ref)
+    foreach dy {1.0 2.0 3.0 4.0 5.0 6.0} {
+        bw_via via2 [expr {$cap_x + 7.8}] [expr {$cap_y + $dy}]
+    }
+    bw_rect m2 [expr {$cap_x + 7.55}] 0 [expr {$cap_x + 8.05}] [expr {$cap_y + 6.2}]
+
+    # TRACKS AND PINS
+    bw_wire m2 0.3 [list 0.15 $track(en) [lindex [dict get $feedback top] 0] $track(en)]
+    bw_wire m2 0.3 [list [expr {[dict get $enable_p x1] - 0.35}] $track(enb) [lindex [dict get $head bottom] 0] $track(enb)]
+    bw_wire m2 0.3 [list [lindex [dict get $stack strips] 8] $track(sum) [lindex [dict get $gain_p2 bottom] 0] $track(sum)]
+    bw_wire m2 0.3 [list 0.15 $track(ref) [expr {[dict get $gain_p2 x2] + 0.35}] $track(ref)]
+    bw_pin rx_ref en m2 0 [expr {$track(en) - 0.2}] 0.6 [expr {$track(en) + 0.2}]
+    bw_pin rx_ref ref m2 0 [expr {$track(ref) - 0.2}] 0.6 [expr {$track(ref) + 0.2}]
+
     bw_save rx_ref
 }
 
