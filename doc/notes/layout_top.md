@@ -4,11 +4,11 @@ The top cell rx_frontend is drawn by the RX_FRONTEND section of layout/rx_fronte
 
 ## Floorplan
 
-The two rx_sa sit side by side in the top row. xsab is mirrored left to right, so the inputs of both face a 6 um channel in the middle and their clocks, trims and outputs face the outer edges. The bottom row holds rx_tia_core at the left edge, the switch cell under the channel and rx_ref to its right.
+The two rx_sa sit side by side in the top row. xsab is mirrored left to right, so the inputs of both face a 7 um channel in the middle and their clocks, trims and outputs face the outer edges. The bottom row holds rx_tia_core at the left edge, the switch cell under the channel and rx_ref to its right.
 
 - The pad reaches the TIA's in pin over 2 um of m2, which is the width of the en riser beside the TIA.
 - The switch cell is raised until its tia pin is level with the TIA's out pin when the TIA allows it, and otherwise a short m2 jog joins them.
-- tia_sense rises from the switch cell on one m3 line on the channel's centre line. ref_sense rises on two m3 lines 2 um either side of it, so the two m2 runs across the channel to the sense amplifiers' inn and inp pins are mirror images.
+- tia_sense rises from the switch cell on one m3 line on the channel's centre line. ref_sense rises on two m3 lines 2.5 um either side of it, so the two m2 runs across the channel to the sense amplifiers' inn and inp pins are mirror images.
 - en enters at the left edge, feeds the TIA directly and reaches rx_ref on an m4 track below the bottom row.
 - cal enters at the bottom edge on m1.
 
@@ -40,3 +40,4 @@ Each sub-block's rails are joined to 4 um m4 straps by 3 um m2 fingers near both
 | Gates of a two-finger device left open | The generator contacts the first finger at its bottom end and the second at its top end, and our m1 between NMOS and PMOS passes over the inner heads. | The devices are drawn with `viagate 0`, a poly bar joins the far finger to the head on the rail side, and our own contact is placed on that head. |
 | m1.2 spacing of 0.13 um at every gate contact | A gate's m1 wire was drawn with bw_wire, which extends half a width past its end point, up to 0.13 um from the source and drain strips. | The wire is a rectangle that stops at the contact's own enclosure. |
 | poly.2 spacing at the PMOS gate bars | The bar to the top head left a 0.09 um notch beside the second finger. | The notch is filled with poly. |
+| With rx_tia_core and rx_ref in place, LVS found res_generic_po in the layout for every res_high_po of the schematic, and KLayout flagged rpm.1a | Magic writes the rpm implant of a high-po resistor cell only the first time that it writes that cell in a session. The sub-blocks write their own GDS before the top, so the top's copy of each resistor had no rpm. We reproduced it with one resistor cell written twice. | Before the top is written, every generated device cell gets a Magic DRC pass (`drc check`, `drc catchup`), after which the next GDS write has rpm again. |
