@@ -451,26 +451,24 @@ proc draw_rx_frontend_device {name type cx cy params} {
     select clear
 }
 
-# A contact with its own enclosure in x and in y, for the narrow li and m1
-# strips of the generated devices, where bw_via's pads would short the neighbours.
-proc draw_rx_frontend_contact {type x y size ex ey} {
-    set below [dict get {mcon li via1 m1 via2 m2 via3 m3} $type]
-    set above [dict get {mcon m1 via1 m2 via2 m3 via3 m4} $type]
-    set h [expr {$size / 2.0}]
-    bw_rect $below [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    bw_rect $above [expr {$x - $h - $ex}] [expr {$y - $h - $ey}] [expr {$x + $h + $ex}] [expr {$y + $h + $ey}]
-    bw_rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+# An mcon on a generated li head, with no more m1 than the rules ask for
+proc draw_rx_frontend_mcon {x y} {
+    bw_rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    bw_rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    bw_rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
+# Contacts on the 0.23 um source and drain strips are 0.26 um via1 because
+# bw_via's 0.51 um pads would reach the neighbouring strip.
 proc draw_rx_frontend_via1 {x y} {
     bw_rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     bw_rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     bw_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# Gate contact on a generated head, with an m1 wire to a line at y_line
-proc draw_rx_frontend_gate {x y y_line} {
-    draw_rx_frontend_contact mcon $x $y 0.17 0.06 0.03
+# An li head or tap ring taken on m1 to an m2 line at y_line
+proc draw_rx_frontend_drop {x y y_line} {
+    draw_rx_frontend_mcon $x $y
     bw_rect m1 [expr {$x - 0.145}] [expr {min($y, $y_line)}] [expr {$x + 0.145}] [expr {max($y, $y_line)}]
     draw_rx_frontend_via1 $x $y_line
 }
@@ -548,22 +546,22 @@ proc draw_rx_frontend_cal {} {
     # Each gate of a pair on its own line: data_n calb, cal_n cal, match_n vdd,
     # data_p cal, cal_p calb, match_p vss.
     foreach x [list $x_data $x_cal $x_match] low [list $y_calb_low $y_cal_low $y_vdd_low] high [list $y_cal_high $y_calb_high $y_vss_high] {
-        draw_rx_frontend_gate [expr {$x - 0.24}] [expr {$y_n - 1.775}] $low
-        draw_rx_frontend_gate [expr {$x + 0.24}] [expr {$y_p + 1.82}] $high
+        draw_rx_frontend_drop [expr {$x - 0.24}] [expr {$y_n - 1.775}] $low
+        draw_rx_frontend_drop [expr {$x + 0.24}] [expr {$y_p + 1.82}] $high
         foreach dx {-0.48 0 0.48} {
             bw_rect m1 [expr {$x + $dx - 0.115}] [expr {$y_n + 1.4}] [expr {$x + $dx + 0.115}] [expr {$y_p - 1.4}]
         }
     }
 
     # INVERTER
-    draw_rx_frontend_gate $x_inv [expr {$y_n - 0.33}] $y_cal_low
-    draw_rx_frontend_gate $x_inv [expr {$y_p + 0.56}] $y_cal_high
+    draw_rx_frontend_drop $x_inv [expr {$y_n - 0.33}] $y_cal_low
+    draw_rx_frontend_drop $x_inv [expr {$y_p + 0.56}] $y_cal_high
     bw_rect m1 [expr {$x_inv - 0.335}] [expr {$y_n + 0.2}] [expr {$x_inv - 0.105}] [expr {$y_p - 0.4}]
     bw_rect li [expr {$x_inv + 0.135}] [expr {$y_n + 0.05}] [expr {$x_inv + 0.875}] [expr {$y_n + 0.25}]
     bw_rect li [expr {$x_inv + 0.135}] [expr {$y_p - 0.3}] [expr {$x_inv + 0.875}] [expr {$y_p - 0.1}]
 
     # SPINES
-    bw_wire m1 0.29 [list $x_cal_spine 0 $x_cal_spine $y_cal_high]
+    bw_rect m1 [expr {$x_cal_spine - 0.145}] 0 [expr {$x_cal_spine + 0.145}] $y_cal_high
     draw_rx_frontend_via1 $x_cal_spine $y_cal_low
     draw_rx_frontend_via1 $x_cal_spine $y_cal_high
     bw_wire m1 0.29 [list $x_calb_spine $y_calb_low $x_calb_spine $y_calb_high]
@@ -582,11 +580,11 @@ proc draw_rx_frontend_cal {} {
 
     # GUARD RING TIES
     foreach x [list $x_data $x_cal $x_match] {
-        draw_rx_frontend_gate [expr {$x + 0.6}] [expr {$y_n - 2.285}] $y_vss
-        draw_rx_frontend_gate [expr {$x - 0.6}] [expr {$y_p + 2.33}] $y_vdd
+        draw_rx_frontend_drop [expr {$x + 0.6}] [expr {$y_n - 2.285}] $y_vss
+        draw_rx_frontend_drop [expr {$x - 0.6}] [expr {$y_p + 2.33}] $y_vdd
     }
-    draw_rx_frontend_gate [expr {$x_inv + 0.5}] [expr {$y_n - 0.84}] $y_vss
-    draw_rx_frontend_gate [expr {$x_inv - 0.5}] [expr {$y_p + 1.075}] $y_vdd
+    draw_rx_frontend_drop [expr {$x_inv + 0.5}] [expr {$y_n - 0.84}] $y_vss
+    draw_rx_frontend_drop [expr {$x_inv - 0.5}] [expr {$y_p + 1.075}] $y_vdd
 
     # SIGNAL TRACKS
     set y_tia 7.4
@@ -614,12 +612,12 @@ proc draw_rx_frontend_cal {} {
     bw_pin $cell ref m2 [expr {$width - 0.4}] [expr {$y_ref - 0.2}] $width [expr {$y_ref + 0.2}]
     bw_pin $cell cal m1 [expr {$x_cal_spine - 0.2}] 0 [expr {$x_cal_spine + 0.2}] 0.4
     bw_via via2 $x_sense $y_tia_sense 0.28 0.28
-    bw_wire m3 0.3 [list $x_sense $y_tia_sense $x_sense $height]
+    bw_rect m3 [expr {$x_sense - 0.15}] $y_tia_sense [expr {$x_sense + 0.15}] $height
     bw_pin $cell tia_sense m3 [expr {$x_sense - 0.15}] [expr {$height - 0.4}] [expr {$x_sense + 0.15}] $height
     foreach side {-1 1} {
         set x [expr {$x_sense + $side * $split}]
         bw_via via2 $x $y_ref_sense 0.28 0.28
-        bw_wire m3 0.3 [list $x $y_ref_sense $x $height]
+        bw_rect m3 [expr {$x - 0.15}] $y_ref_sense [expr {$x + 0.15}] $height
         bw_pin $cell ref_sense m3 [expr {$x - 0.15}] [expr {$height - 0.4}] [expr {$x + 0.15}] $height
     }
 
