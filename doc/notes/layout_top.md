@@ -12,7 +12,7 @@ The two rx_sa sit side by side in the top row. xsab is mirrored left to right, s
 - en enters at the left edge, feeds the TIA directly and reaches rx_ref on an m4 track below the bottom row.
 - cal enters at the bottom edge on m1.
 
-We keep m3 and m4 off every sub-block. The straps and risers sit in the bands between the rows and in an 8 um channel at the right edge, so rx_ref's MIM capacitor and any local m3 in rx_sa meet nothing of ours.
+We keep m3 and m4 off every sub-block. The straps and risers sit in the bands between the rows and in a 10 um channel at the right edge, so rx_ref's MIM capacitor and any local m3 in rx_sa meet nothing of ours.
 
 ## Switch cell
 
@@ -37,7 +37,7 @@ Each sub-block's rails are joined to 4 um m4 straps by 3 um m2 fingers near both
 
 | Case | Cause | Fix |
 |---|---|---|
-| Gates of a two-finger device left open | The generator contacts the first finger at its bottom end and the second at its top end, and our m1 between NMOS and PMOS passes over the inner heads. | The devices are drawn with `viagate 0`, a poly bar joins the far finger to the head on the rail side, and our own contact is placed on that head. |
+| A two-finger device from the generator has one gate head at each end | The generator contacts the first finger at its bottom end and the second at its top end, so the second finger would be left open once the m1 between NMOS and PMOS passes over the inner heads. | The devices are drawn with `viagate 0`, a poly bar joins the far finger to the head on the rail side, and our own contact is placed on that head. |
 | m1.2 spacing of 0.13 um at every gate contact | A gate's m1 wire was drawn with bw_wire, which extends half a width past its end point, up to 0.13 um from the source and drain strips. | The wire is a rectangle that stops at the contact's own enclosure. |
 | poly.2 spacing at the PMOS gate bars | The bar to the top head left a 0.09 um notch beside the second finger. | The notch is filled with poly. |
 | With rx_tia_core and rx_ref in place, LVS found res_generic_po in the layout for every res_high_po of the schematic, and KLayout flagged rpm.1a | Magic writes the rpm implant of a high-po resistor cell only the first time that it writes that cell in a session. The sub-blocks write their own GDS before the top, so the top's copy of each resistor had no rpm. We reproduced it with one resistor cell written twice. | Before the top is written, every generated device cell gets a Magic DRC pass (`drc check`, `drc catchup`), after which the next GDS write has rpm again. |
