@@ -1,0 +1,398 @@
+import numpy as np
+import pytest
+
+from batwire import calibration, satrim, satrimrun
+from batwire.lane import CircuitFailure, Setup, SimulationError
+
+VDD = 1.8
+
+
+def square(high_time, period=1e-9, cycles=12, step=1e-12, first=0.2e-9):
+    times = np.arange(0, cycles * period, step)
+    phase = (times - first) % period
+    return times, np.where((times >= first) & (phase < high_time), VDD, 0.0)
+
+
+def pad_at(points, instants):
+    times, values = zip(*points)
+    return np.interp(instants, times, values)
+
+
+# DUTY CYCLE
+def test_duty_error_known_answer_and_sign():
+    times, wave = square(0.55e-9)
+    assert satrim.duty_error(times, wave, VDD / 2, (1e-9, 10e-9)) == pytest.approx(50e-12, abs=2e-12)
+    times, wave = square(0.45e-9)
+    assert satrim.duty_error(times, wave, VDD / 2, (1e-9, 10e-9)) == pytest.approx(-50e-12, abs=2e-12)
+
+
+def test_duty_error_needs_three_edges_in_the_window():
+    times, wave = square(0.5e-9)
+    with pytest.raises(CircuitFailure):
+        satrim.duty_error(times, wave, VDD / 2, (1e-9, 2.5e-9))
+
+
+def test_duty_error_of_a_flat_pin_fails():
+    times = np.linspace(0, 10e-9, 1000)
+    with pytest.raises(CircuitFailure):
+        satrim.duty_error(times, np.zeros_like(times), VDD / 2, (0, 10e-9))
+
+
+def test_larger_magnitude_in_both_orders_keeps_the_sign():
+    assert satrim.larger_magnitude(8e-12, -23e-12) == -23e-12
+    assert satrim.larger_magnitude(-23e-12, 8e-12) == -23e-12
+    assert satrim.larger_magnitude(-9e-12, 24e-12) == 24e-12
+    assert satrim.larger_magnitude(24e-12, -9e-12) == 24e-12
+
+
+# DECISIONS
+def test_count_ones_reads_q_after_each_edge():
+    times = np.linspace(0, 4e-9, 4001)
+    q = np.where((times > 1.2e-9) & (times < 2.1e-9), VDD, 0.0)
+    assert satrim.count_ones(times, q, [0.5e-9, 1.5e-9, 2.5e-9], VDD / 2, delay=0.3e-9) == 1
+    assert satrim.count_ones(times, q, [1.0e-9, 1.5e-9], VDD / 2, delay=0.3e-9) == 2
+
+
+def test_clock_edges_rising_only_and_too_few_fail():
+    times, wave = square(0.5e-9, cycles=4)
+    edges = satrim.clock_edges(times, wave, VDD / 2, 3)
+    assert edges == pytest.approx([0.2e-9, 1.2e-9, 2.2e-9], abs=2e-12)
+    with pytest.raises(CircuitFailure):
+        satrim.clock_edges(times, wave, VDD / 2, 5)
+
+
+def test_values_outside_the_run_fail():
+    times = np.linspace(0, 1e-9, 11)
+    assert satrim.values_at(times, times * 2, [0.5e-9])[0] == pytest.approx(1e-9)
+    with pytest.raises(SimulationError):
+        satrim.values_at(times, times, [1.5e-9])
+
+
+# FLIP SEARCH
+def test_flip_plan_order_edges_and_levels():
+    tried = [0.9, 1.0, 0.5, 1.7]
+    points, tests = satrim.flip_plan(tried, VDD)
+    assert [test[:2] for test in tests] == [("a", "low"), ("a", "high"), ("b", "low"), ("b", "high")]
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+    for index, (side, sign, edge) in enumerate(tests):
+        clock = satrim.FIRST_EDGE + (satrim.PERIOD / 2 if side == "b" else 0.0)
+        tried_at, before_at = clock + edge * satrim.PERIOD, clock + (edge - 1) * satrim.PERIOD
+        strong = min(VDD, tried[index] + satrim.STRONG) if sign == "high" else max(0.0, tried[index] - satrim.STRONG)
+        assert pad_at(points, [tried_at])[0] == pytest.approx(tried[index])
+        assert pad_at(points, [before_at])[0] == pytest.approx(strong)
+    # the last try's strong level is clamped to the supply
+    assert pad_at(points, [satrim.FIRST_EDGE + 7.5 * satrim.PERIOD])[0] == pytest.approx(VDD)
+
+
+def test_flip_plan_settles_before_each_decision():
+    points, tests = satrim.flip_plan([0.9] * 4, VDD)
+    clock_edges = [satrim.FIRST_EDGE + (satrim.PERIOD / 2 if side == "b" else 0.0) + edge * satrim.PERIOD
+                   for side, _, edge in tests]
+    changes = [time for time, _ in points[1:]]
+    for edge in clock_edges:
+        nearest = min(abs(edge - change) for change in changes)
+        assert nearest >= satrim.SWITCH_AFTER - 1e-15
+
+
+TESTS = [("a", "low"), ("a", "high"), ("b", "low"), ("b", "high")]
+
+
+def test_flip_inputs_average_both_sides_of_each_bracket():
+    at_one = [(-0.010, 0), (-0.008, 1), (0.004, 0), (0.0061, 1)]
+    at_zero = [(-0.012, 0), (-0.009, 1), (0.002, 0), (0.0059, 1)]
+    flips = satrim.flip_inputs(at_one, at_zero, TESTS)
+    assert flips["a", "low"] == pytest.approx(-0.011)
+    assert flips["a", "high"] == pytest.approx(-0.0085)
+    assert flips["b", "low"] == pytest.approx(0.003)
+    assert flips["b", "high"] == pytest.approx(0.006)
+
+
+def test_offsets_average_both_signs_and_hysteresis_is_high_less_low():
+    found = satrim.offsets_of({("a", "low"): -0.011, ("a", "high"): -0.0085, ("b", "low"): 0.003, ("b", "high"): 0.006})
+    assert found["a"] == pytest.approx((-0.00975, 0.0025))
+    assert found["b"] == pytest.approx((0.0045, 0.003))
+
+
+def test_pad_for_fits_the_gain_near_the_flip():
+    # seen = 0.25 (level - 0.9), so 2 mV needs 0.908 V; far tries stay out of the fit
+    history = [satrim.Try(level, 0.25 * (level - 0.9), 0, 0, None) for level in (0.85, 0.89, 0.9, 0.93)]
+    history.append(satrim.Try(1.8, 0.15, 0, 1, None))
+    assert satrim.pad_for(history, 2e-3) == pytest.approx(0.908)
+    assert satrim.pad_for(history, -2e-3) == pytest.approx(0.892)
+
+
+def test_pad_for_needs_tries_near_the_flip():
+    history = [satrim.Try(level, 0.25 * (level - 0.9), 0, 0, None) for level in (0.0, 1.8)]
+    with pytest.raises(CircuitFailure):
+        satrim.pad_for(history, 0.0)
+
+
+def test_flip_inputs_without_a_bracket_fail():
+    at_one = [(-0.010, 0), None, (0.004, 0), (0.006, 1)]
+    at_zero = [(-0.012, 0), (-0.009, 1), (0.002, 0), (0.006, 1)]
+    with pytest.raises(CircuitFailure, match="never flipped"):
+        satrim.flip_inputs(at_one, at_zero, TESTS)
+
+
+def test_flip_inputs_with_the_wrong_decision_before_fail():
+    at_one = [(-0.010, 1), (-0.008, 1), (0.004, 0), (0.006, 1)]
+    at_zero = [(-0.012, 0), (-0.009, 1), (0.002, 0), (0.006, 1)]
+    with pytest.raises(CircuitFailure, match="decision before"):
+        satrim.flip_inputs(at_one, at_zero, TESTS)
+
+
+# SEARCH ON A STAND-IN FRONT END
+class FakeFrontEnd:
+    """Stands for libngspice holding rx_frontend: two ideal SAs with known thresholds and a linear pad."""
+
+    GAIN = 0.25             # SA input per pad volt
+    CENTRE = 0.9            # pad level at zero input
+    DT = 5e-12
+    DELAY = 100e-12         # clock edge to q
+    STEP = 5e-3             # trim step in calibration
+
+    def __init__(self, flips, offsets=(0.0, 0.0)):
+        self.flips, self.offsets = flips, offsets
+        self.levels, self.pad, self.waves = {"cal": VDD}, [(0.0, 0.0), (1e-6, 0.0)], {}
+
+    def command(self, text):
+        words = text.split()
+        if words[0] == "alter" and words[1].startswith("v"):
+            self.levels[words[1][1:]] = float(words[-1])
+        elif words[0] == "compose":
+            values = [float(word) for word in words[3:]]
+            self.pad = list(zip(values[::2], values[1::2]))
+        elif words[0] == "tran":
+            self.run(float(words[2]))
+
+    def trim(self, side):
+        return sum(1 << bit for bit in range(5) if self.levels.get(f"t{side}{bit}", 0.0) > VDD / 2)
+
+    def run(self, stop):
+        times = np.arange(0, stop, self.DT)
+        cal = self.levels["cal"] > VDD / 2
+        pad = np.interp(times, *zip(*self.pad))
+        difference = np.zeros_like(times) if cal else self.GAIN * (pad - self.CENTRE)
+        self.waves = {"time": times, "xfe.ref_sense": 0.9 + difference / 2, "xfe.tia_sense": 0.9 - difference / 2}
+        for index, side in enumerate("ab"):
+            first = satrim.FIRST_EDGE + (satrim.PERIOD / 2 if side == "b" else 0.0)
+            self.waves[f"ck{side}"] = np.where((times >= first) & ((times - first) % satrim.PERIOD < satrim.PERIOD / 2), VDD, 0.0)
+            q, state = np.zeros_like(times), 0
+            for edge in np.arange(first, stop, satrim.PERIOD):
+                if cal:
+                    threshold = (self.trim(side) - 16) * self.STEP + self.offsets[index]
+                else:
+                    threshold = self.flips[side, "high" if state else "low"]
+                state = int(np.interp(edge, times, difference) > threshold)
+                q[times >= edge + self.DELAY] = VDD * state
+            self.waves[f"q{side}"] = q
+
+    def vector(self, name):
+        return self.waves[name]
+
+
+FLIPS = {("a", "low"): 3e-3, ("a", "high"): 4e-3, ("b", "low"): -7e-3, ("b", "high"): -6e-3}
+
+
+def test_search_on_a_stand_in_finds_known_codes_flips_and_times():
+    bench = satrim.Bench(FakeFrontEnd(FLIPS, offsets=(12.3e-3, -31e-3)), VDD)
+    bench.set_level("cal", True)
+    result = calibration.search(bench.decide)
+    assert (result.trim_a, result.trim_b, result.failed) == (13, 22, False)
+
+    bench.set_trims(result.trim_a, result.trim_b)
+    bench.set_level("cal", False)
+    flips, history, tests = satrim.flip_search(bench)
+    offsets = satrim.offsets_of(flips)
+    assert offsets["a"][0] == pytest.approx(3.5e-3, abs=0.1e-3)
+    assert offsets["b"][0] == pytest.approx(-6.5e-3, abs=0.1e-3)
+    assert offsets["a"][1] == pytest.approx(1e-3, abs=0.1e-3)
+    assert offsets["b"][1] == pytest.approx(1e-3, abs=0.1e-3)
+
+    times = satrim.decision_times(bench, history, tests, flips)
+    assert times["a"] == pytest.approx(FakeFrontEnd.DELAY, abs=6e-12)
+    assert times["b"] == pytest.approx(FakeFrontEnd.DELAY, abs=6e-12)
+    assert bench.runs == 6 + satrim.FLIP_STEPS + 1
+
+
+def test_trims_reach_the_sources_bit_by_bit():
+    fake = FakeFrontEnd(FLIPS)
+    satrim.Bench(fake, VDD).set_trims(13, 22)
+    assert [fake.levels[f"ta{bit}"] for bit in range(5)] == [VDD, 0.0, VDD, VDD, 0.0]
+    assert [fake.levels[f"tb{bit}"] for bit in range(5)] == [0.0, VDD, VDD, 0.0, VDD]
+
+
+def test_an_sa_that_never_flips_fails():
+    bench = satrim.Bench(FakeFrontEnd({**FLIPS, ("b", "low"): 0.5}), VDD)
+    bench.set_level("cal", False)
+    with pytest.raises(CircuitFailure, match="SA b after a low decision never flipped"):
+        satrim.flip_search(bench)
+
+
+def test_a_stopped_clock_fails_calibration():
+    fake = FakeFrontEnd(FLIPS)
+    bench = satrim.Bench(fake, VDD)
+    original = fake.run
+
+    def stopped(stop):
+        original(stop)
+        fake.waves["ckb"] = np.zeros_like(fake.waves["time"])
+    fake.run = stopped
+    with pytest.raises(CircuitFailure):
+        calibration.search(bench.decide)
+
+
+# DECKS
+def setup(tmp_path):
+    return Setup("tt_25C_1v80", VDD, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+
+
+def test_frontend_deck_drives_every_control_from_a_source(tmp_path):
+    deck = satrim.frontend_deck(setup(tmp_path))
+    assert "xfe dqrx cal rxon cka ckb ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 qa qb rxdq 0 rx_frontend" in deck
+    for name in ["cal", "en", *(f"t{side}{bit}" for side in "ab" for bit in range(5))]:
+        assert f"\nv{name} " in deck and f"\nr{name} " in deck
+    assert f"rpad pad_src dqrx {satrim.PAD_OHMS}" in deck
+    assert "rcka cka_src cka 50" in deck and "rckb ckb_src ckb 50" in deck
+
+
+def test_strobe_deck_holds_the_mid_code_and_the_clock_pin_loads(tmp_path):
+    deck = satrim.strobe_deck(setup(tmp_path), 13, 22)
+    lines = deck.splitlines()
+    # code 32 is code5 high and the others low
+    assert "rcode5 code5 vdd 1k" in lines and "rcode0 code0 0 1k" in lines
+    assert "rta0 ta0 vdd 1k" in lines and "rta1 ta1 0 1k" in lines and "rtb1 tb1 vdd 1k" in lines
+    for block in ("tx_driver", "channel", "rx_tia", "rx_limiter", "rx_dline", "byte_load", "rx_frontend"):
+        assert any(block in line.split() for line in lines)
+    assert f"cckaother cka 0 {satrim.CKA_OTHER_LOAD:.3g}" in lines
+
+
+# NGSPICE SESSION
+def test_error_lines_catch_errors_and_pass_warnings():
+    lines = ["stderr Warning: Cdscd = -0.0005 is negative.", "stderr Error: no such vector w",
+             "doAnalyses: TRAN:  Timestep too small; time = 1e-9", "Note: Starting dynamic gmin stepping"]
+    assert satrim.error_lines(lines) == lines[1:3]
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        satrim.Session(tmp_path / "log", library="libnokit_spice.so")
+
+
+@pytest.fixture(scope="module")
+def session(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("session")
+    (folder / "rc.sp").write_text("* rc\nv1 a 0 dc 1\nr1 a b 1k\nc1 b 0 1p\n.end\n")
+    one = satrim.Session(folder / "session.log")
+    one.command(f"source {folder / 'rc.sp'}")
+    yield one
+    one.close()
+
+
+def test_session_runs_alters_and_reads_vectors(session):
+    session.command("tran 10p 5n")
+    assert session.vector("b")[-1] == pytest.approx(1.0, rel=1e-2)
+    session.command("alter v1 dc = 0.5")
+    session.command("destroy all")
+    session.command("tran 10p 5n")
+    assert session.vector("b")[-1] == pytest.approx(0.5, rel=1e-2)
+
+
+def test_session_fails_on_a_bad_command_or_vector(session):
+    with pytest.raises(SimulationError):
+        session.command("alter vnone dc = 1")
+    with pytest.raises(SimulationError):
+        session.command("nosuchcommand")
+    with pytest.raises(SimulationError):
+        session.vector("nonode")
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert satrim.main([]) == 1
+
+
+# TABLE OF SAMPLES
+GOOD_LOG = "\n".join(["calibration step: trims 16 16, ones 16 0 of 16", "trim_a = 17", "trim_b = 15", "cal_fail = 0",
+                      "residual_a_mv = -3.250", "residual_b_mv = -14.847", "residual_mv = 14.847",
+                      "hysteresis_a_mv = 0.8", "hysteresis_b_mv = 0.6", "duty_error_a_ps = -9.55",
+                      "duty_error_b_ps = 23.94", "duty_error_ps = 23.94", "decision_ps = 212.5", "cpu_seconds = 91.7"]) + "\n"
+
+
+def sample_folder(root, number, log=GOOD_LOG, seed=None):
+    folder = root / f"tt_25C_1v80_sample_{number}"
+    folder.mkdir()
+    (folder / "header.spice").write_text(f"* tt\n.option seed={seed or number} reltol=1e-3\n.temp 25\n")
+    if log is not None:
+        (folder / "command.log").write_text(log)
+    return folder
+
+
+def test_sample_row_known_answer(tmp_path):
+    row = satrimrun.read_sample(sample_folder(tmp_path, 7, seed=7))
+    assert (row["sample"], row["seed"], row["trim_a"], row["trim_b"]) == (7, 7, 17, 15)
+    assert row["residual_mv"] == pytest.approx(14.847)
+    assert row["duty_error_b_ps"] == pytest.approx(23.94)
+
+
+@pytest.mark.parametrize("log, reason", [
+    (None, "no command log"),
+    (GOOD_LOG.replace("residual_mv = 14.847\n", ""), "no residual_mv"),
+    (GOOD_LOG.replace("trim_a = 17", "trim_a = seventeen"), "not a number"),
+    (GOOD_LOG + "residual_mv = 1.0\n", "twice"),
+    (GOOD_LOG.replace("residual_mv = 14.847", "residual_mv = nan"), "nan"),
+    ("satrim failed: SA a after a low decision never flipped\n", "never flipped"),
+])
+def test_missing_or_garbled_sample_fails(tmp_path, log, reason):
+    row = satrimrun.read_sample(sample_folder(tmp_path, 1, log))
+    assert reason in row["failure"]
+
+
+def test_header_without_one_seed_fails(tmp_path):
+    folder = sample_folder(tmp_path, 2)
+    (folder / "header.spice").write_text("* tt\n.temp 25\n")
+    assert "seed" in satrimrun.read_sample(folder)["failure"]
+
+
+def test_samples_without_a_folder_are_failures(tmp_path):
+    sample_folder(tmp_path, 1)
+    sample_folder(tmp_path, 3)
+    rows = satrimrun.sample_rows(tmp_path, 3)
+    assert [row["sample"] for row in rows] == [1, 2, 3]
+    assert rows[1]["failure"] == "no run folder"
+    assert "failure" not in rows[0] and "failure" not in rows[2]
+
+
+def test_statistics_worst_by_magnitude_in_both_orders():
+    assert satrimrun.statistics([3.0, -14.0, 9.0])[0] == -14.0
+    assert satrimrun.statistics([9.0, -14.0, 3.0])[0] == -14.0
+    worst, mean, sigma = satrimrun.statistics([2.0, 4.0])
+    assert (worst, mean) == (4.0, 3.0)
+    assert sigma == pytest.approx(np.sqrt(2.0))
+    with pytest.raises(satrimrun.RunError):
+        satrimrun.statistics([])
+
+
+def test_table_counts_failures_and_misses(tmp_path):
+    sample_folder(tmp_path, 1)
+    sample_folder(tmp_path, 2, GOOD_LOG.replace("residual_mv = 14.847", "residual_mv = 4.0"))
+    sample_folder(tmp_path, 3, None)
+    text, failures, misses = satrimrun.table(satrimrun.sample_rows(tmp_path, 4), 12.0)
+    assert (failures, misses) == (2, 1)
+    assert "| 1 | 1 | 17 | 15 | 0 |" in text and text.count("| miss |") == 1 and text.count("| pass |") == 1
+    assert "failed: no command log" in text and "failed: no run folder" in text
+    assert "| residual_mv | 14.85 | 9.42 |" in text
+
+
+def test_limit_comes_from_the_locked_row():
+    assert satrimrun.row_limit(satrimrun.CONFIG) == 12.0
+
+
+def test_netlist_follows_the_layout_key(tmp_path, monkeypatch):
+    monkeypatch.setattr(satrimrun, "ROOT", tmp_path)
+    (tmp_path / "plain.toml").write_text('[library]\ncells = ["rx_frontend"]\nschematic = "spice/{cell}.sp"\n')
+    (tmp_path / "drawn.toml").write_text('[library]\ncells = ["rx_frontend"]\n\n[[cell]]\nname = "rx_frontend"\nlayout = "x.gds"\n')
+    assert satrimrun.netlist_of("plain.toml") == "schematic"
+    assert satrimrun.netlist_of("drawn.toml") == "extracted"
