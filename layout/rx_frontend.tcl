@@ -1393,7 +1393,7 @@ proc draw_rx_frontend_cal {} {
     bw_rect li [expr {$x_inv + 0.135}] [expr {$y_p - 0.3}] [expr {$x_inv + 0.875}] [expr {$y_p - 0.1}]
 
     # SPINES
-    bw_rect m1 [expr {$x_cal_spine - 0.145}] 0 [expr {$x_cal_spine + 0.145}] $y_cal_high
+    bw_rect m1 [expr {$x_cal_spine - 0.145}] 0 [expr {$x_cal_spine + 0.145}] $height
     draw_rx_frontend_via1 $x_cal_spine $y_cal_low
     draw_rx_frontend_via1 $x_cal_spine $y_cal_high
     bw_wire m1 0.29 [list $x_calb_spine $y_calb_low $x_calb_spine $y_calb_high]
@@ -1443,6 +1443,7 @@ proc draw_rx_frontend_cal {} {
     bw_pin $cell tia m2 0 [expr {$y_tia - 0.2}] 0.4 [expr {$y_tia + 0.2}]
     bw_pin $cell ref m2 [expr {$width - 0.4}] [expr {$y_ref - 0.2}] $width [expr {$y_ref + 0.2}]
     bw_pin $cell cal m1 [expr {$x_cal_spine - 0.2}] 0 [expr {$x_cal_spine + 0.2}] 0.4
+    bw_pin $cell cal m1 [expr {$x_cal_spine - 0.2}] [expr {$height - 0.4}] [expr {$x_cal_spine + 0.2}] $height
     bw_via via2 $x_sense $y_tia_sense 0.28 0.28
     bw_rect m3 [expr {$x_sense - 0.15}] $y_tia_sense [expr {$x_sense + 0.15}] $height
     bw_pin $cell tia_sense m3 [expr {$x_sense - 0.15}] [expr {$height - 0.4}] [expr {$x_sense + 0.15}] $height
@@ -1558,7 +1559,7 @@ proc draw_rx_frontend_refresh {} {
 }
 
 proc draw_rx_frontend {} {
-    global pin
+    global pin draw_rx_frontend_at
     draw_rx_sa
     draw_rx_tia_core
     draw_rx_ref
@@ -1574,7 +1575,7 @@ proc draw_rx_frontend {} {
     # with their inputs facing across a central channel above the switches.
     set left 2.0                  ;# en riser beside rx_tia_core
     set strap 4.0
-    set right [expr {2 * $strap + 2.0}]
+    set right [expr {2 * $strap + 4.0}]  ;# supply risers and the cal riser
     set gap_tia 2.0
     set gap_ref 3.0
     set channel 7.0
@@ -1600,7 +1601,7 @@ proc draw_rx_frontend {} {
     set y_mid [expr {max($y_row + $h_tia, $y_cal + $h_cal, $y_row + $h_ref)}]
 
     # TOP ROW
-    set y_sa [expr {$y_mid + 2 * $strap + 1.5}]
+    set y_sa [expr {$y_mid + 2 * $strap + 2.5}]
     draw_rx_frontend_place rx_sa xsaa [expr {$x_center - $channel / 2.0 - $w_sa}] $y_sa
     draw_rx_frontend_place rx_sa xsab [expr {$x_center + $channel / 2.0}] $y_sa 1
     set width [expr {max($x_center + $channel / 2.0 + $w_sa, $x_ref + $w_ref) + $right}]
@@ -1665,9 +1666,44 @@ proc draw_rx_frontend {} {
     bw_wire m2 0.4 [list $sx1 [expr {($sy1 + $sy2) / 2.0}] $x_jog [expr {($sy1 + $sy2) / 2.0}] $x_jog [expr {($ry1 + $ry2) / 2.0}] $rx2 [expr {($ry1 + $ry2) / 2.0}]]
 
     # CALIBRATION INPUT
-    lassign [draw_rx_frontend_pin xswitch cal] layer x1 y1 x2 y2
+    lassign [draw_rx_frontend_pin xswitch cal 0] layer x1 y1 x2 y2
     bw_rect m1 $x1 0 $x2 $y2
     bw_pin $cell cal m1 $x1 0 $x2 0.4
+
+    # CALIBRATION TO THE SENSE AMPLIFIERS
+    # An m4 track above the middle straps, fed from the switch cell's top and
+    # taken to each rx_sa's cal pin by a riser beside its outer edge
+    if {[info exists pin(rx_sa,cal)]} {
+        set y_track [expr {[lindex $vss_mid 1] + 0.8}]
+        lassign [draw_rx_frontend_pin xswitch cal 1] layer x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2.0}]
+        set y_step [expr {$y2 + 0.6}]
+        bw_rect m1 $x1 $y1 $x2 $y_step
+        draw_rx_frontend_via1 $x $y_step
+        bw_via via2 $x $y_step 0.28 0.28
+        bw_wire m3 0.3 [list $x $y_step $x $y_track]
+        bw_via via3 $x $y_track 0.32 0.32
+        set ends {}
+        foreach name {xsaa xsab} {
+            lassign [lrange $draw_rx_frontend_at($name) 5 8] bx1 by1 bx2 by2
+            lassign [draw_rx_frontend_pin $name cal] layer x1 y1 x2 y2
+            set y [expr {($y1 + $y2) / 2.0}]
+            if {$x1 - $bx1 < 1.0 && $name eq "xsaa"} {
+                set x [expr {$bx1 - 1.0}]
+                bw_rect m2 [expr {$x - 0.2}] $y1 $x2 $y2
+            } elseif {$bx2 - $x2 < 1.0 && $name eq "xsab"} {
+                set x [expr {$bx2 + 1.0}]
+                bw_rect m2 $x1 $y1 [expr {$x + 0.2}] $y2
+            } else {
+                error "rx_frontend: rx_sa's cal pin must sit on the edge with ck"
+            }
+            bw_via via2 $x $y 0.28 0.28
+            bw_wire m3 0.3 [list $x $y_track $x $y]
+            bw_via via3 $x $y_track 0.32 0.32
+            lappend ends $x
+        }
+        bw_wire m4 0.6 [list [lindex $ends 0] $y_track [lindex $ends 1] $y_track]
+    }
 
     # SENSE AMPLIFIER INPUTS
     # Both copies see the same m2 from the channel's centre line, so the
