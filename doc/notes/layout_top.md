@@ -10,7 +10,7 @@ The two rx_sa sit side by side in the top row. xsab is mirrored left to right, s
 - The switch cell is raised until its tia pin is level with the TIA's out pin when the TIA allows it, and otherwise a short m2 jog joins them.
 - tia_sense rises from the switch cell on one m3 line on the channel's centre line. ref_sense rises on two m3 lines 2.5 um either side of it, so the two m2 runs across the channel to the sense amplifiers' inn and inp pins are mirror images.
 - en enters at the left edge, feeds the TIA directly and reaches rx_ref on an m4 track below the bottom row.
-- cal enters at the bottom edge on m1.
+- cal enters at the bottom edge on m1 and runs up the switch cell's spine. From the cell's top it rises on m3 to an m4 track above the middle straps, which reaches each rx_sa's cal pin through an m3 riser beside that amplifier's outer edge. The cal pin must be on the same edge as ck, and the script stops with an error otherwise.
 
 We keep m3 and m4 off every sub-block. The straps and risers sit in the bands between the rows and in a 10 um channel at the right edge, so rx_ref's MIM capacitor and any local m3 in rx_sa meet nothing of ours.
 
