@@ -41,3 +41,27 @@ Each sub-block's rails are joined to 4 um m4 straps by 3 um m2 fingers near both
 | m1.2 spacing of 0.13 um at every gate contact | A gate's m1 wire was drawn with bw_wire, which extends half a width past its end point, up to 0.13 um from the source and drain strips. | The wire is a rectangle that stops at the contact's own enclosure. |
 | poly.2 spacing at the PMOS gate bars | The bar to the top head left a 0.09 um notch beside the second finger. | The notch is filled with poly. |
 | With rx_tia_core and rx_ref in place, LVS found res_generic_po in the layout for every res_high_po of the schematic, and KLayout flagged rpm.1a | Magic writes the rpm implant of a high-po resistor cell only the first time that it writes that cell in a session. The sub-blocks write their own GDS before the top, so the top's copy of each resistor had no rpm. We reproduced it with one resistor cell written twice. | Before the top is written, every generated device cell gets a Magic DRC pass (`drc check`, `drc catchup`), after which the next GDS write has rpm again. |
+
+## Results
+
+The figures below are from the extracted layout. They come from `make layout` and `signoff run signoff/rx_frontend.toml --only drc,lvs,pex` on this branch with main merged (commit 70b44ae), where all three sub-blocks are drawn.
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | 0 errors |
+| LVS | match |
+| Area (rx_frontend.area_um2) | 21600 um2 |
+| Wiring capacitance, whole cell (rx_frontend.wiring_fF) | 2330 fF |
+
+The net capacitances are the sums of the wiring capacitors on each net in build/extracted/rx_frontend.spice (`signoff extract`). The sub-block share is the same sum over the sub-block's own extraction, so the difference is what the top cell and the switch cell add.
+
+| Net | Total (fF) | In the sub-blocks (fF) | Added here (fF) |
+|---|---|---|---|
+| pad | 45.3 | 45.0 (rx_tia_core in) | 0.3 |
+| tia | 56.7 | 51.1 (rx_tia_core out) | 5.5 |
+| tia_sense | 34.1 | 19.0 (inn of both rx_sa) | 15.2 |
+| ref_sense | 39.3 | 18.3 (inp of both rx_sa) | 21.0 |
+
+Of the 15.2 fF on tia_sense, 5.3 fF couples to ref_sense along the risers, and 2.5 fF each to tia and ref lies across the switches' own strips. Every coupling of tia_sense and ref_sense to one sense amplifier's internal nets equals the other's to within 0.01 fF, so the mirrored routes load both copies alike.
+
+The planted slip (tests/faults/layout_trim_order.patch) was applied to a copy of the same commit. `make layout` still wrote the GDS, and `signoff extract` failed the match on the bit 3 and bit 4 trim buffers of xsaa, while the clean copy matched.
