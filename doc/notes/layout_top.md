@@ -64,4 +64,4 @@ The net capacitances are the sums of the wiring capacitors on each net in build/
 
 Of the 15.2 fF on tia_sense, 5.3 fF couples to ref_sense along the risers, and 2.5 fF each to tia and ref lies across the switches' own strips. Every coupling of tia_sense and ref_sense to one sense amplifier's internal nets equals the other's to within 0.01 fF, so the mirrored routes load both copies alike.
 
-The planted slip (tests/faults/layout_trim_order.patch) was applied to a copy of the same commit. `make layout` still wrote the GDS, and `signoff extract` failed the match on the bit 3 and bit 4 trim buffers of xsaa, while the clean copy matched.
+The planted slip (tests/faults/layout_trim_order.patch) was applied to a copy of the project with the same script. `make layout` still wrote the GDS, and `signoff extract` failed the match on the bit 3 and bit 4 trim buffers of xsaa, while the clean copy matched.
