@@ -12,11 +12,11 @@ The two rx_sa sit side by side in the top row. xsab is mirrored left to right, s
 - en enters at the left edge, feeds the TIA directly and reaches rx_ref on an m4 track below the bottom row.
 - cal enters at the bottom edge on m1 and runs up the switch cell's spine. From the cell's top it rises on m3 to an m4 track above the middle straps, which reaches each rx_sa's cal pin through an m3 riser beside that amplifier's outer edge. The cal pin must be on the same edge as ck, and the script stops with an error otherwise.
 
-We keep m3 and m4 off every sub-block. The straps and risers sit in the bands between the rows and in a 10 um channel at the right edge, so rx_ref's MIM capacitor and any local m3 in rx_sa meet nothing of ours.
+We keep m3 and m4 off every sub-block. The straps and risers sit in the bands between the rows and in a 12 um channel at the right edge, so rx_ref's MIM capacitor and any local m3 in rx_sa meet nothing of ours.
 
 ## Switch cell
 
-rx_frontend_cal holds the calb inverter and the three transmission gates (xdata, xcal, xmatch). Each n/p pair is one column, with the NMOS below and the PMOS above in one n-well, and every device has the generator's own guard ring (p+ taps to vss, n-well taps to vdd). Each gate is w = 3 um per finger with nf = 2, so the middle diffusion, which has half the area of the two outer ones, is placed on tia_sense and ref_sense. The m1 source and drain strips of each NMOS run straight up into its PMOS, and four m2 tracks between the rows (tia, tia_sense, ref, ref_sense) join the columns. The gates leave on m1 to m2 lines above and below the rows, with m1 spines at the cell's ends that join the cal and calb lines and tie xmatch's gates to the opposite rails. Contacts on the 0.23 um strips are 0.26 um via1 with only the enclosure that the rules ask for, because bw_via's 0.51 um pads would reach the neighbouring strip.
+rx_frontend_cal holds the calb inverter and the three transmission gates (xdata, xcal, xmatch). Each n/p pair is one column, with the NMOS below and the PMOS above in one n-well, and every device has the generator's own guard ring (p+ taps to vss, n-well taps to vdd). Each switch device is w = 3 um per finger with nf = 2, so the middle diffusion, which has half the area of the two outer ones, is placed on tia_sense and ref_sense. The m1 source and drain strips of each NMOS run straight up into its PMOS, and four m2 tracks between the rows (tia, tia_sense, ref, ref_sense) join the columns. The gates leave on m1 to m2 lines above and below the rows, with m1 spines at the cell's ends that join the cal and calb lines and tie xmatch's gates to the opposite rails. Contacts on the 0.23 um strips are 0.26 um via1 with only the enclosure that the rules ask for, because bw_via's 0.51 um pads would reach the neighbouring strip.
 
 ## Ports
 
