@@ -65,3 +65,8 @@ The net capacitances are the sums of the wiring capacitors on each net in build/
 Of the 15.2 fF on tia_sense, 5.3 fF couples to ref_sense along the risers, and 2.5 fF each to tia and ref lies across the switches' own strips. Every coupling of tia_sense and ref_sense to one sense amplifier's internal nets equals the other's to within 0.01 fF, so the mirrored routes load both copies alike.
 
 The planted slip (tests/faults/layout_trim_order.patch) was applied to a copy of the project with the same script. `make layout` still wrote the GDS, and `signoff extract` failed the match on the bit 3 and bit 4 trim buffers of xsaa, while the clean copy matched.
+
+## Not run
+
+- The decision-time row of signoff/rx_frontend.toml (fe_decision) was started on this extracted block at ss_105C_1v71 and stopped unfinished after 21 CPU minutes. The extracted rx_sa alone does not hold a 1 mV decision at tt or ss (doc/notes/layout_sa.md), so the row cannot pass on the whole block until it does.
+- The lane has not been run with the extracted block.
