@@ -64,7 +64,15 @@ The net capacitances are the sums of the wiring capacitors on each net in build/
 
 Of the 15.2 fF on tia_sense, 5.3 fF couples to ref_sense along the risers, and 2.5 fF each to tia and ref lies across the switches' own strips. Every coupling of tia_sense and ref_sense to one sense amplifier's internal nets equals the other's to within 0.01 fF, so the mirrored routes load both copies alike.
 
-The planted slip (tests/faults/layout_trim_order.patch) was applied to a copy of the project with the same script. `make layout` still wrote the GDS, and `signoff extract` failed the match on the bit 3 and bit 4 trim buffers of xsaa, while the clean copy matched.
+The planted slip (tests/faults/layout_trim_order.patch) was applied to a copy of the project with the same script. `make layout` still wrote the GDS, and `signoff extract` failed the match on the bit 3 and bit 4 trim buffers of xsaa, while the clean copy matched. With a scratch copy of signoff/rx_frontend.toml that adds the entry below, `signoff run --only faults` reported the slip caught by lvs in 14 s.
+
+```toml
+[[fault]]
+name = "layout_trim_order"
+patch = "tests/faults/layout_trim_order.patch"
+build = "make layout"
+fails = "lvs"
+```
 
 ## Not run
 
