@@ -16,7 +16,7 @@ We keep m3 and m4 off every sub-block. The straps and risers sit in the bands be
 
 ## Switch cell
 
-rx_frontend_cal holds the calb inverter and the three transmission gates (xdata, xcal, xmatch). Each n/p pair is one column, with the NMOS below and the PMOS above in one n-well, and every device has the generator's own guard ring (p+ taps to vss, n-well taps to vdd). Each switch device is w = 3 um per finger with nf = 2, so the middle diffusion, which has half the area of the two outer ones, is placed on tia_sense and ref_sense. The m1 source and drain strips of each NMOS run straight up into its PMOS, and four m2 tracks between the rows (tia, tia_sense, ref, ref_sense) join the columns. The gates leave on m1 to m2 lines above and below the rows, with m1 spines at the cell's ends that join the cal and calb lines and tie xmatch's gates to the opposite rails. Contacts on the 0.23 um strips are 0.26 um via1 with only the enclosure that the rules ask for, because bw_via's 0.51 um pads would reach the neighbouring strip.
+rx_frontend_cal holds the calb inverter and the three transmission gates (xdata, xcal, xmatch). Each n/p pair is one column, with the NMOS below and the PMOS above in one n-well, and every device has the generator's own guard ring (p+ taps to vss, n-well taps to vdd). Each switch device is w = 3 um per finger with nf = 2, so the middle diffusion, which has half the area of the two outer ones, is placed on tia_sense and ref_sense. xdata and xmatch are the same generated devices in the same orientation, so the series resistance that each sense-amplifier input sees is matched by construction. The m1 source and drain strips of each NMOS run straight up into its PMOS, and four m2 tracks between the rows (tia, tia_sense, ref, ref_sense) join the columns. The gates leave on m1 to m2 lines above and below the rows, with m1 spines at the cell's ends that join the cal and calb lines and tie xmatch's gates to the opposite rails. Contacts on the 0.23 um strips are 0.26 um via1 with only the enclosure that the rules ask for, because bw_via's 0.51 um pads would reach the neighbouring strip.
 
 ## Ports
 
