@@ -43,7 +43,7 @@ The table is from `signoff sim ... fe_decision --schematic` on the schematic of 
 
 `make layout` runs layout/rx_frontend.tcl in batch Magic from the project's root and fails unless build/layout/rx_frontend.gds is written. Magic can exit with status 0 after an error in the script, so the GDS is removed first and its presence is the test. `make test` and `make signoff` build the layout before the sign-off.
 
-`make layout-plot` draws the GDS to doc/rx_frontend_layout.png with batwire/layoutplot.py, run with `$PYTHON_EXE` because it needs KLayout's Python modules. The image is 1000 px wide, shows diffusion, tap, poly, li1, met1 to met4 and capm, and carries rulers with the cell's width and height in um. Labels are not drawn. A GDS that is missing, unreadable or has an empty top cell fails, so the placeholder cells give no picture. tests/test_layoutplot.py renders a 20 x 10 um cell and checks the image size, the place of two layers and the three failures.
+`make layout-plot` draws the GDS to doc/rx_frontend_layout.png with batwire/layoutplot.py, run with `$PYTHON_EXE` because it needs KLayout's Python modules. The image is 1000 px wide, shows diffusion, tap, poly, li1, met1 to met4 and capm, and carries rulers with the cell's width and height in um. Labels are not drawn. A GDS that is missing, unreadable or has an empty top cell fails, so the placeholder cells gave no picture. doc/rx_frontend_layout.png is the plot of the layout of commit d317e90 (169.48 x 153.74 um), written by `make layout-plot`. tests/test_layoutplot.py renders a 20 x 10 um cell and checks the image size, the place of two layers and the three failures.
 
 ## Lane on the schematic front end
 
@@ -62,7 +62,7 @@ Both runs trained delay code 15 with `half` set and trim 18 on both SAs. The mod
 - At ss and -10 C the path from the TIA output to inn is slow. After a 40 mV source step, the TIA output (xfe.tia) settles within 0.75 ns, but inp - inn reaches only 30 % of its 9.5 mV step after 0.75 ns, 65 % after 1.75 ns and 83 % after 2.75 ns. At tt the same step settles within 0.75 ns. The run was a scratch copy of this testbench with a fixed step and no search, on the schematic of commit 1bffc36. The cause is the data switch. With both ends near 0.97 V its NMOS and PMOS sit about 0.97 V and 0.83 V from their bodies, and body effect leaves the pair weakly on. A scratch operating-point deck on commit 69bb165 (source at 0.3 V, cka low) gives its small-signal resistance as 2.6 kohm at tt, 2.6 kohm at ss and 105 C and 23 kohm at ss and -10 C, against the 150 ohm that its comment in spice/rx_frontend.sp expects. The match switch on the ref side gives 1.8, 3.0 and 27 kohm. With nfet_01v8_lvt of the same size in the three NMOS switches, the data switch gives 0.84 kohm at tt and 9.4 kohm at ss and -10 C, so a low threshold alone does not reach the estimate. The schematic is unchanged, and the lane at tt above is error-free with it.
 - At code 16 the hysteresis is 1.18 mV at ss and 105 C and 1.05 mV at ss and -10 C, against a budget of 1 mV. rx_sa alone showed 0.59 mV and 0.49 mV there before the half step (sa_decision testbench).
 - Before the half step (b0d6d4c) the threshold at code 16 was -5.86 mV at tt, -4.44 mV at ss and -2.89 mV at ff, against -0.32 to -0.51 mV for rx_sa alone. Both SAs shifted alike, so the shift comes from the front end around them. The trim range takes it.
-- The extracted netlist of rx_frontend has not been run, because its top cell is still empty in the layout script. As a preview we ran the bench at tt on the schematic of rx_frontend with Magic's extractions of the drawn rx_sa, rx_tia_core and rx_ref (`signoff extract` on a scratch configuration, commit fe1ebcd). q made no transition in its window for any of the four 1 mV decisions, so ngspice voided the run (1440 CPU s on a busy machine). At ff the same happened (1352 CPU s), with a threshold of 4.66 mV and 2.0 mV of hysteresis, so a 1 mV step from the averaged threshold does not reach the threshold seen after an opposite decision. This matches the extracted rx_sa alone, which does not hold a 1 mV decision at tt or ss (doc/notes/layout_sa.md). The row will therefore fail on the extracted block until rx_sa meets its wiring targets or is resized.
+- The bench has not been run on the extracted rx_frontend. The top cell is drawn from commit 83edc01 on, and `signoff extract signoff/rx_frontend.toml rx_frontend` matches it and writes its netlist, but a run takes over 20 CPU minutes a corner and was not made. As a preview we ran the bench at tt on the schematic of rx_frontend with Magic's extractions of the drawn rx_sa, rx_tia_core and rx_ref (`signoff extract` on a scratch configuration, commit fe1ebcd). q made no transition in its window for any of the four 1 mV decisions, so ngspice voided the run (1440 CPU s on a busy machine). At ff the same happened (1352 CPU s), with a threshold of 4.66 mV and 2.0 mV of hysteresis, so a 1 mV step from the averaged threshold does not reach the threshold seen after an opposite decision. This matches the extracted rx_sa alone, which does not hold a 1 mV decision at tt or ss (doc/notes/layout_sa.md). The row will therefore fail on the extracted block until rx_sa meets its wiring targets or is resized.
 - The bench takes 179 to 284 CPU seconds a corner. Most of it is the nine warm-up periods of each of about 60 transients. With six periods a scratch copy on commit 3b351bf gave the same figures within 0.5 ps and 0.05 mV at ss and -10 C in 194 s, and we kept nine for margin on the settling.
 
 ## Failures met
