@@ -3,7 +3,7 @@ import ctypes
 import os
 import resource
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -18,23 +18,24 @@ CONTROL_OHMS = 1000         # trim, cal and en sources, as logic outputs
 PAD_OHMS = 1050             # the DQ driver's series resistor, so the pad source acts as its DC path
 MAX_STEP = 20e-12           # as in the lane, since 40 ps moved the duty-cycle error by 4 ps
 DECISION_DELAY = 0.75e-9    # q is read this long after its clock edge, before the next one
+READ_MARGIN = 0.05e-9       # simulated beyond the last read of q
 
 # CALIBRATION
 SETTLE_CYCLES = 2           # decisions left out after each trim change, while the latches leave their start state
 
 # FLIP SEARCH
-FLIP_STEPS = 12
+RESOLUTION = 0.5e-3         # widest flip bracket at the SA inputs
+FLIP_WINDOW = 40e-3         # SA input each side of zero searched after the first step
+FLIP_STEP_LIMIT = 18
 STRONG = 0.3                # pad volts beyond the tried level for the decision before it
 SWITCH_AFTER = 50e-12       # the pad moves this long after a clock edge
 SIDES = ("a", "b")
 SIGNS = ("low", "high")     # the decision before the searched one
-SLOPE_SPAN = 30e-3          # tries this near a flip fit the pad's gain
-SMALL_INPUT = 1e-3          # beyond the flip, for the decision time
 
 # STROBE PATH
 STROBE_CODE = 32
-STROBE_SETTLE = 22e-9       # the limiter's duty cycle settles by 20 ns at tt, and the path adds about 3 ns
-STROBE_CYCLES = 8
+STROBE_SETTLE = 18e-9       # each pin's duty cycle is then within 0.3 ps of its value at 30 ns
+STROBE_CYCLES = 4
 CKA_OTHER_LOAD = 4.5e-15    # rx_div and rx_demux on cka, the characterised cka load less ckb's at tt
 STROBE_FILES = ("channel", "byte_load")
 
@@ -221,6 +222,7 @@ class Bench:
     session: Session
     vdd: float
     runs: int = 0
+    counted: dict = field(default_factory=dict)     # ones at trims already run
 
     def set_trims(self, trim_a, trim_b):
         for side, code in zip(SIDES, (trim_a, trim_b)):
@@ -243,15 +245,25 @@ class Bench:
 
     def decide(self, trim_a, trim_b):
         """Ones counted by SA a and SA b over the logic's count of decisions, with cal high."""
+
+        # Every transient starts from its own operating point, so a pair of trims already run gives the same counts again.
+        if (trim_a, trim_b) in self.counted:
+            return self.counted[trim_a, trim_b]
+
         self.set_trims(trim_a, trim_b)
         count = SETTLE_CYCLES + calibration.DECISIONS
-        waves = self.transient(FIRST_EDGE + (count + 0.9) * PERIOD, ("cka", "ckb", "qa", "qb"))
+        waves = self.transient(FIRST_EDGE + (count - 0.5) * PERIOD + DECISION_DELAY + READ_MARGIN, ("cka", "ckb", "qa", "qb"))
         level = self.vdd / 2
         ones = []
         for side in SIDES:
             edges = clock_edges(waves["time"], waves[f"ck{side}"], level, count)[SETTLE_CYCLES:]
             ones.append(count_ones(waves["time"], waves[f"q{side}"], edges, level))
+        self.counted[trim_a, trim_b] = tuple(ones)
         return tuple(ones)
+
+
+def strong_level(level, sign, vdd):
+    return min(vdd, level + STRONG) if sign == "high" else max(0.0, level - STRONG)
 
 
 def flip_plan(tried, vdd):
@@ -261,7 +273,7 @@ def flip_plan(tried, vdd):
     points, tests, at = [(0.0, 0.0)], [], 0.0
     for index, (side, sign) in enumerate((side, sign) for side in SIDES for sign in SIGNS):
         level = tried[index]
-        strong = min(vdd, level + STRONG) if sign == "high" else max(0.0, level - STRONG)
+        strong = strong_level(level, sign, vdd)
         edge = 2 * index + 2
         tried_at = FIRST_EDGE + (PERIOD / 2 if side == "b" else 0.0) + edge * PERIOD
         for start, value in ((tried_at - 2 * PERIOD + SWITCH_AFTER, strong), (tried_at - PERIOD + SWITCH_AFTER, level)):
@@ -278,14 +290,16 @@ class Try:
     seen: float             # SA input difference at the tried edge
     before: int
     decided: int
-    delay: float            # clock edge to the q crossing, or None when q did not move
+    strong: float = None    # pad source for the decision before
+    seen_before: float = None
 
 
 def run_tries(bench, tried):
     """One transient of the four tries of flip_plan."""
     points, tests = flip_plan(tried, bench.vdd)
     bench.set_pad(points)
-    waves = bench.transient(FIRST_EDGE + 9.9 * PERIOD, ("cka", "ckb", "qa", "qb", *SA_INPUT))
+    last = max(edge + (0.5 if side == "b" else 0.0) for side, _, edge in tests)
+    waves = bench.transient(FIRST_EDGE + last * PERIOD + DECISION_DELAY + READ_MARGIN, ("cka", "ckb", "qa", "qb", *SA_INPUT))
     times, level = waves["time"], bench.vdd / 2
     difference = waves[SA_INPUT[0]] - waves[SA_INPUT[1]]
     tries = []
@@ -294,54 +308,80 @@ def run_tries(bench, tried):
         edges = clock_edges(times, waves[f"ck{side}"], level, edge + 1)
         before = count_ones(times, q, edges[edge - 1:edge], level)
         decided = count_ones(times, q, edges[edge:edge + 1], level)
-        moved = crossings(times, q, level, rising=bool(decided))
-        moved = moved[(moved > edges[edge]) & (moved < edges[edge] + PERIOD)]
-        tries.append(Try(tried[index], float(values_at(times, difference, [edges[edge]])[0]), before, decided,
-                         float(moved[0] - edges[edge]) if len(moved) else None))
+        seen_before, seen = values_at(times, difference, edges[edge - 1:edge + 1])
+        tries.append(Try(tried[index], float(seen), before, decided, strong_level(tried[index], sign, bench.vdd), float(seen_before)))
     return tries, [test[:2] for test in tests]
 
 
-def flip_search(bench, steps=FLIP_STEPS):
-    """Each SA's flip input and hysteresis, and every try made, by bisection of the pad level."""
+def pad_gain(tries):
+    """Slope and zero crossing of the SA input against the pad source, fitted through every level of a step."""
+    levels = [one.level for one in tries] + [one.strong for one in tries]
+    seen = [one.seen for one in tries] + [one.seen_before for one in tries]
+    if np.ptp(levels) <= 0:
+        raise CircuitFailure("the first flip step tried a single pad level, so the pad's gain cannot be fitted")
+    slope, offset = np.polyfit(levels, seen, 1)
+    return float(slope), float(-offset / slope) if slope else None
+
+
+def flip_search(bench, step_limit=FLIP_STEP_LIMIT, resolution=RESOLUTION, window=FLIP_WINDOW):
+    """Each SA's flip input and every try made, by bisection of the pad level.
+
+    The first step tries mid-range and fits the pad's gain. The bracket is then narrowed to the
+    window around zero SA input, and an end taken from the fit goes back to the end of the pad
+    range when the bisection closes on it without a flip. The search ends when every bracket is within
+    the resolution at the SA inputs.
+    """
     low, high = [0.0] * 4, [bench.vdd] * 4
+    guessed = [[False, False] for _ in range(4)]
     at_one, at_zero, history = [None] * 4, [None] * 4, [[] for _ in range(4)]
-    for _ in range(steps):
+    tests, gain, span = None, None, None
+
+    def bracket(index):
+        if at_one[index] is None or at_zero[index] is None:
+            return None
+        return abs(at_one[index][0] - at_zero[index][0])
+
+    for step in range(step_limit):
         tries, tests = run_tries(bench, [(a + b) / 2 for a, b in zip(low, high)])
         for index, one in enumerate(tries):
             history[index].append(one)
             if one.decided:
-                high[index], at_one[index] = one.level, (one.seen, one.before)
+                high[index], at_one[index], guessed[index][1] = one.level, (one.seen, one.before), False
             else:
-                low[index], at_zero[index] = one.level, (one.seen, one.before)
+                low[index], at_zero[index], guessed[index][0] = one.level, (one.seen, one.before), False
+
+        # WINDOW FROM THE PAD GAIN
+        if step == 0:
+            gain, centre = pad_gain(tries)
+            if gain > 0:
+                span = window / gain
+                for index in range(4):
+                    if low[index] < centre - span < high[index]:
+                        low[index], guessed[index][0] = centre - span, True
+                    if low[index] < centre + span < high[index]:
+                        high[index], guessed[index][1] = centre + span, True
+
+        widths = [bracket(index) for index in range(4)]
+        if all(width is not None and width <= resolution for width in widths):
+            break
+
+        # REOPEN A WRONG WINDOW END
+        for index in range(4):
+            if span is None or high[index] - low[index] >= span / 8:
+                continue
+            if guessed[index][0]:
+                low[index], guessed[index][0] = 0.0, False
+            if guessed[index][1]:
+                high[index], guessed[index][1] = bench.vdd, False
+
     found = flip_inputs(at_one, at_zero, tests)
-    print(f"widest flip bracket: {max(abs(one[0] - zero[0]) for one, zero in zip(at_one, at_zero)) * 1e3:.3f} mV")
+    widths = [bracket(index) for index in range(4)]
+    if max(widths) > resolution:
+        raise CircuitFailure(f"a flip bracket is {max(widths) * 1e3:.3f} mV wide after {step_limit} steps, "
+                             f"wider than {resolution * 1e3:.2f} mV")
+    print(f"flip search: {len(history[0])} steps, widest bracket {max(widths) * 1e3:.3f} mV, "
+          f"pad gain {gain:.4f} at the first step")
     return found, history, tests
-
-
-def pad_for(history, target, span=SLOPE_SPAN):
-    """The pad level that gives the target SA input, from a line through the tries near it."""
-    near = [one for one in history if abs(one.seen - target) < span]
-    if len(near) < 3 or np.ptp([one.level for one in near]) <= 0:
-        raise CircuitFailure(f"too few tries within {span * 1e3:.0f} mV of the flip to fit the pad's gain")
-    slope, offset = np.polyfit([one.seen for one in near], [one.level for one in near], 1)
-    return float(slope * target + offset)
-
-
-def decision_times(bench, history, tests, flips):
-    """Clock edge to q for SMALL_INPUT beyond each flip, rising after a low decision and falling after a high one."""
-    targets = []
-    for index, (side, sign) in enumerate(tests):
-        flip = flips[side, sign]
-        targets.append(flip + SMALL_INPUT if sign == "low" else flip - SMALL_INPUT)
-    tries, _ = run_tries(bench, [pad_for(history[index], target) for index, target in enumerate(targets)])
-    times = {}
-    for (side, sign), target, one in zip(tests, targets, tries):
-        wanted = 1 if sign == "low" else 0
-        if one.decided != wanted or one.delay is None:
-            raise CircuitFailure(f"SA {side} did not resolve {SMALL_INPUT * 1e3:.0f} mV after a {sign} decision "
-                                 f"(input {one.seen * 1e3:.3f} mV, aimed at {target * 1e3:.3f} mV)")
-        times[side] = max(times.get(side, 0.0), one.delay)
-    return times
 
 
 def flip_inputs(at_one, at_zero, tests):
@@ -365,7 +405,7 @@ def offsets_of(flips):
 # STROBE PATH
 
 def strobe_duty(session, setup, trim_a, trim_b):
-    stop = STROBE_SETTLE + (STROBE_CYCLES + 1.5) * PERIOD
+    stop = STROBE_SETTLE + (STROBE_CYCLES + 0.5) * PERIOD
     path = setup.folder / "strobe.sp"
     path.write_text(strobe_deck(setup, trim_a, trim_b))
     session.command("remcirc")
@@ -398,6 +438,7 @@ def run(setup):
         # CALIBRATION
         bench.set_level("cal", True)
         result = calibration.search(bench.decide)
+        calibrated = cpu_seconds()
         for step in result.steps:
             print(f"calibration step: trims {step.trim_a} {step.trim_b}, ones {step.ones_a} {step.ones_b} of {calibration.DECISIONS}")
 
@@ -406,7 +447,6 @@ def run(setup):
         bench.set_level("cal", False)
         flips, history, tests = flip_search(bench)
         offsets = offsets_of(flips)
-        decision = decision_times(bench, history, tests, flips)
         searched = cpu_seconds()
 
         duty = strobe_duty(session, setup, result.trim_a, result.trim_b)
@@ -421,14 +461,12 @@ def run(setup):
     print(f"residual_mv = {max(abs(offsets['a'][0]), abs(offsets['b'][0])) * 1e3:.3f}")
     print(f"hysteresis_a_mv = {offsets['a'][1] * 1e3:.3f}")
     print(f"hysteresis_b_mv = {offsets['b'][1] * 1e3:.3f}")
-    print(f"decision_a_ps = {decision['a'] * 1e12:.1f}")
-    print(f"decision_b_ps = {decision['b'] * 1e12:.1f}")
-    print(f"decision_ps = {max(decision.values()) * 1e12:.1f}")
     print(f"duty_error_a_ps = {duty['a'] * 1e12:.2f}")
     print(f"duty_error_b_ps = {duty['b'] * 1e12:.2f}")
     print(f"duty_error_ps = {larger_magnitude(duty['a'], duty['b']) * 1e12:.2f}")
     print(f"cpu_seconds = {cpu_seconds() - started:.1f}")
-    print(f"CPU: {loaded - started:.1f} s to load, {searched - loaded:.1f} s for {bench.runs} transients of the front end, "
+    print(f"CPU: {loaded - started:.1f} s to load, {calibrated - loaded:.1f} s to calibrate, "
+          f"{searched - calibrated:.1f} s to find the flips ({bench.runs} front-end transients in all), "
           f"{cpu_seconds() - searched:.1f} s for the strobe path")
     return result
 

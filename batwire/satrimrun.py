@@ -19,7 +19,7 @@ LAYOUT_KEYS = ("layout", "extracted", "parasitics", "netlist")
 # FIGURES OF ONE SAMPLE
 CODES = ("trim_a", "trim_b", "cal_fail")
 MILLIVOLTS = ("residual_mv", "residual_a_mv", "residual_b_mv", "hysteresis_a_mv", "hysteresis_b_mv")
-PICOSECONDS = ("duty_error_ps", "duty_error_a_ps", "duty_error_b_ps", "decision_ps")
+PICOSECONDS = ("duty_error_ps", "duty_error_a_ps", "duty_error_b_ps")
 FIGURES = CODES + MILLIVOLTS + PICOSECONDS + ("cpu_seconds",)
 VALUE = re.compile(r"^(\w+) = (\S+)\s*$")
 
@@ -134,21 +134,21 @@ def netlist_of(config, cell="rx_frontend"):
 def table(rows, limit):
     good = [row for row in rows if "failure" not in row]
     lines = ["Written by `python3 -m batwire.satrimrun` from the run that README.md describes.", "",
-             "| Sample | Seed | trim_a | trim_b | cal_fail | residual_a_mv | residual_b_mv | residual_mv | duty_error_a_ps | duty_error_b_ps | decision_ps | CPU (s) | Result |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| Sample | Seed | trim_a | trim_b | cal_fail | residual_a_mv | residual_b_mv | residual_mv | duty_error_a_ps | duty_error_b_ps | CPU (s) | Result |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         seed = row["seed"] if row["seed"] is not None else "-"
         if "failure" in row:
-            lines.append(f"| {row['sample']} | {seed} | | | | | | | | | | | failed: {row['failure']} |")
+            lines.append(f"| {row['sample']} | {seed} | | | | | | | | | | failed: {row['failure']} |")
             continue
         result = "pass" if row["residual_mv"] <= limit and not row["cal_fail"] else "miss"
         lines.append(f"| {row['sample']} | {seed} | {row['trim_a']:.0f} | {row['trim_b']:.0f} | {row['cal_fail']:.0f} | "
                      f"{row['residual_a_mv']:.2f} | {row['residual_b_mv']:.2f} | {row['residual_mv']:.2f} | "
-                     f"{row['duty_error_a_ps']:.1f} | {row['duty_error_b_ps']:.1f} | {row['decision_ps']:.0f} | "
+                     f"{row['duty_error_a_ps']:.1f} | {row['duty_error_b_ps']:.1f} | "
                      f"{row['cpu_seconds']:.0f} | {result} |")
     lines += ["", "| Figure | Worst | Mean | Sigma |", "|---|---|---|---|"]
     if good:
-        for name in ("residual_a_mv", "residual_b_mv", "residual_mv", "duty_error_a_ps", "duty_error_b_ps", "duty_error_ps", "decision_ps", "cpu_seconds"):
+        for name in ("residual_a_mv", "residual_b_mv", "residual_mv", "duty_error_a_ps", "duty_error_b_ps", "duty_error_ps", "cpu_seconds"):
             worst, mean, sigma = statistics([row[name] for row in good])
             lines.append(f"| {name} | {worst:.2f} | {mean:.2f} | {sigma:.2f} |")
     misses = sum(row["residual_mv"] > limit or bool(row["cal_fail"]) for row in good)

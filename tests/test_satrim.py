@@ -114,18 +114,20 @@ def test_offsets_average_both_signs_and_hysteresis_is_high_less_low():
     assert found["b"] == pytest.approx((0.0045, 0.003))
 
 
-def test_pad_for_fits_the_gain_near_the_flip():
-    # seen = 0.25 (level - 0.9), so 2 mV needs 0.908 V; far tries stay out of the fit
-    history = [satrim.Try(level, 0.25 * (level - 0.9), 0, 0, None) for level in (0.85, 0.89, 0.9, 0.93)]
-    history.append(satrim.Try(1.8, 0.15, 0, 1, None))
-    assert satrim.pad_for(history, 2e-3) == pytest.approx(0.908)
-    assert satrim.pad_for(history, -2e-3) == pytest.approx(0.892)
+def test_pad_gain_fits_tried_and_strong_levels():
+    # seen = 0.25 (level - 0.7), from tries at 0.9 with strong levels at 0.6 and 1.2
+    tries = [satrim.Try(0.9, 0.05, 0, 1, strong, 0.25 * (strong - 0.7)) for strong in (0.6, 1.2, 0.6, 1.2)]
+    gain, centre = satrim.pad_gain(tries)
+    assert gain == pytest.approx(0.25)
+    assert centre == pytest.approx(0.7)
+    falling = [satrim.Try(0.9, -0.05, 0, 1, strong, -0.25 * (strong - 0.7)) for strong in (0.6, 1.2)]
+    assert satrim.pad_gain(falling)[0] == pytest.approx(-0.25)
 
 
-def test_pad_for_needs_tries_near_the_flip():
-    history = [satrim.Try(level, 0.25 * (level - 0.9), 0, 0, None) for level in (0.0, 1.8)]
-    with pytest.raises(CircuitFailure):
-        satrim.pad_for(history, 0.0)
+def test_pad_gain_from_one_level_fails():
+    tries = [satrim.Try(0.9, 0.05, 0, 1, 0.9, 0.05)] * 4
+    with pytest.raises(CircuitFailure, match="single pad level"):
+        satrim.pad_gain(tries)
 
 
 def test_flip_inputs_without_a_bracket_fail():
@@ -195,7 +197,7 @@ class FakeFrontEnd:
 FLIPS = {("a", "low"): 3e-3, ("a", "high"): 4e-3, ("b", "low"): -7e-3, ("b", "high"): -6e-3}
 
 
-def test_search_on_a_stand_in_finds_known_codes_flips_and_times():
+def test_search_on_a_stand_in_finds_known_codes_and_flips():
     bench = satrim.Bench(FakeFrontEnd(FLIPS, offsets=(12.3e-3, -31e-3)), VDD)
     bench.set_level("cal", True)
     result = calibration.search(bench.decide)
@@ -205,15 +207,32 @@ def test_search_on_a_stand_in_finds_known_codes_flips_and_times():
     bench.set_level("cal", False)
     flips, history, tests = satrim.flip_search(bench)
     offsets = satrim.offsets_of(flips)
-    assert offsets["a"][0] == pytest.approx(3.5e-3, abs=0.1e-3)
-    assert offsets["b"][0] == pytest.approx(-6.5e-3, abs=0.1e-3)
-    assert offsets["a"][1] == pytest.approx(1e-3, abs=0.1e-3)
-    assert offsets["b"][1] == pytest.approx(1e-3, abs=0.1e-3)
+    assert offsets["a"][0] == pytest.approx(3.5e-3, abs=0.25e-3)
+    assert offsets["b"][0] == pytest.approx(-6.5e-3, abs=0.25e-3)
+    assert offsets["a"][1] == pytest.approx(1e-3, abs=0.5e-3)
+    assert offsets["b"][1] == pytest.approx(1e-3, abs=0.5e-3)
+    assert len(history[0]) == 8
+    assert bench.runs == 6 + 8
 
-    times = satrim.decision_times(bench, history, tests, flips)
-    assert times["a"] == pytest.approx(FakeFrontEnd.DELAY, abs=6e-12)
-    assert times["b"] == pytest.approx(FakeFrontEnd.DELAY, abs=6e-12)
-    assert bench.runs == 6 + satrim.FLIP_STEPS + 1
+
+@pytest.mark.parametrize("flip", [45e-3, -45e-3, 0.15, -0.2])
+def test_a_flip_outside_the_window_is_still_found(flip):
+    # 0.15 and -0.2 also lie outside the first step's strong levels
+    bench = satrim.Bench(FakeFrontEnd({**FLIPS, ("a", "low"): flip - 0.5e-3, ("a", "high"): flip + 0.5e-3}), VDD)
+    bench.set_level("cal", False)
+    flips, history, _ = satrim.flip_search(bench)
+    assert flips["a", "low"] == pytest.approx(flip - 0.5e-3, abs=0.25e-3)
+    assert flips["a", "high"] == pytest.approx(flip + 0.5e-3, abs=0.25e-3)
+    assert flips["b", "low"] == pytest.approx(FLIPS["b", "low"], abs=0.25e-3)
+    assert len(history[0]) <= satrim.FLIP_STEP_LIMIT
+
+
+def test_flip_search_stops_at_its_step_limit():
+    bench = satrim.Bench(FakeFrontEnd(FLIPS), VDD)
+    bench.set_level("cal", False)
+    with pytest.raises(CircuitFailure, match="wider than"):
+        satrim.flip_search(bench, step_limit=5)
+    assert bench.runs == 5
 
 
 def test_trims_reach_the_sources_bit_by_bit():
@@ -318,7 +337,7 @@ def test_bench_outside_signoff_fails(monkeypatch):
 GOOD_LOG = "\n".join(["calibration step: trims 16 16, ones 16 0 of 16", "trim_a = 17", "trim_b = 15", "cal_fail = 0",
                       "residual_a_mv = -3.250", "residual_b_mv = -14.847", "residual_mv = 14.847",
                       "hysteresis_a_mv = 0.8", "hysteresis_b_mv = 0.6", "duty_error_a_ps = -9.55",
-                      "duty_error_b_ps = 23.94", "duty_error_ps = 23.94", "decision_ps = 212.5", "cpu_seconds = 91.7"]) + "\n"
+                      "duty_error_b_ps = 23.94", "duty_error_ps = 23.94", "cpu_seconds = 41.7"]) + "\n"
 
 
 def sample_folder(root, number, log=GOOD_LOG, seed=None):
