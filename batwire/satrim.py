@@ -222,6 +222,7 @@ class Bench:
     session: Session
     vdd: float
     runs: int = 0
+    points: int = 0
     counted: dict = field(default_factory=dict)     # ones at trims already run
 
     def set_trims(self, trim_a, trim_b):
@@ -241,7 +242,9 @@ class Bench:
         self.session.command("destroy all")
         self.session.command(f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}")
         self.runs += 1
-        return {name: self.session.vector(name) for name in ("time", *probes)}
+        waves = {name: self.session.vector(name) for name in ("time", *probes)}
+        self.points += len(waves["time"])
+        return waves
 
     def decide(self, trim_a, trim_b):
         """Ones counted by SA a and SA b over the logic's count of decisions, with cal high."""
@@ -413,6 +416,7 @@ def strobe_duty(session, setup, trim_a, trim_b):
     session.command("option klu")
     session.command(f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}")
     times = session.vector("time")
+    print(f"strobe path: {len(times)} time points")
     window = (STROBE_SETTLE, STROBE_SETTLE + STROBE_CYCLES * PERIOD)
     return {side: duty_error(times, session.vector(f"ck{side}"), setup.vdd / 2, window) for side in SIDES}
 
@@ -466,7 +470,7 @@ def run(setup):
     print(f"duty_error_ps = {larger_magnitude(duty['a'], duty['b']) * 1e12:.2f}")
     print(f"cpu_seconds = {cpu_seconds() - started:.1f}")
     print(f"CPU: {loaded - started:.1f} s to load, {calibrated - loaded:.1f} s to calibrate, "
-          f"{searched - calibrated:.1f} s to find the flips ({bench.runs} front-end transients in all), "
+          f"{searched - calibrated:.1f} s to find the flips ({bench.runs} front-end transients, {bench.points} time points in all), "
           f"{cpu_seconds() - searched:.1f} s for the strobe path")
     return result
 

@@ -235,6 +235,17 @@ def test_flip_search_stops_at_its_step_limit():
     assert bench.runs == 5
 
 
+def test_trims_already_run_are_not_run_again():
+    fake = FakeFrontEnd(FLIPS, offsets=(12.3e-3, -31e-3))
+    bench = satrim.Bench(fake, VDD)
+    first = bench.decide(13, 22)
+    fake.offsets = (-50e-3, 50e-3)
+    assert bench.decide(13, 22) == first
+    assert bench.runs == 1
+    assert bench.decide(22, 13) != first
+    assert bench.runs == 2
+
+
 def test_trims_reach_the_sources_bit_by_bit():
     fake = FakeFrontEnd(FLIPS)
     satrim.Bench(fake, VDD).set_trims(13, 22)

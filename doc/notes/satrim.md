@@ -13,19 +13,21 @@ The first deck holds rx_frontend alone. Every input comes from a source through 
 | `pad` | a PWL source through 1050 ohm (the DQ driver's series resistor), with the parked tx_driver on the pad |
 | `qa`, `qb` | 5 fF each, the demultiplexer's latch input |
 
-With `cal` high the pad sits at 0 V, as DQ is held low during calibration. `batwire.calibration.search` then runs the search exactly as bw_train does. It starts both trims at code 16, tests the bits MSB first, keeps a bit when strictly more than half of 16 decisions are ones (a tie clears it), and measures the final codes once more. An SA fails when it ends at code 31 still deciding 1, or at code 0 still deciding 0. Each step is one transient of 18 clock periods with the new trims. q is read 0.75 ns after its own clock edge, and the first two decisions are dropped because the latches start from a DC operating point.
+With `cal` high the pad sits at 0 V, as DQ is held low during calibration. `batwire.calibration.search` then runs the search exactly as bw_train does. It starts both trims at code 16, tests the bits MSB first, keeps a bit when strictly more than half of 16 decisions are ones (a tie clears it), and measures the final codes once more. An SA fails when it ends at code 31 still deciding 1, or at code 0 still deciding 0. Each step is one transient of 18 clock periods with the new trims, which ends 0.05 ns after the last q of `ckb` is read. q is read 0.75 ns after its own clock edge, and the first two decisions are dropped because the latches start from a DC operating point. Every transient starts from its own operating point, so a pair of trims already run (the final check, when both SAs kept their last bit) is not run again.
 
 The logic bench uses the same function. In its case `offset_beyond_trim`, every trim that the RTL finds is compared with `calibration.search` on the model's own thresholds and offsets (`threshold_source`), and the search must flag the planted SA alone. The model adds input noise, so an SA whose search passed a threshold within 2 noise sigmas of zero may end one code away (4 of the 32 SAs in that case). That case alone was run with the new check (`python3 -m batwire.logicbench build/logic --only offset_beyond_trim`), and it passed in 4.4 CPU seconds. The model's own residual after calibration was up to 16.6 mV there. The whole logic bench was not rerun.
 
 ## Flip input after trim
 
-With the codes found and `cal` low, the bench bisects the pad level that flips each SA. One transient holds four tries, in order SA a after a low decision, SA a after a high one, then SA b the same way. A try is one decision with the pad 0.3 V beyond the tried level on the side of its sign, then one decision at the tried level a clock period later. The pad moves 50 ps after a clock edge of the SA under try, so it settles for about 950 ps before the decision. Twelve steps bisect the pad source between 0 V and vdd.
+With the codes found and `cal` low, the bench bisects the pad level that flips each SA. One transient holds four tries, in order SA a after a low decision, SA a after a high one, then SA b the same way. A try is one decision with the pad 0.3 V beyond the tried level on the side of its sign, then one decision at the tried level a clock period later. The pad moves 50 ps after a clock edge of the SA under try, so it settles for about 950 ps before the decision. The transient ends 0.05 ns after the last q is read.
 
-The flip input of a try is v(xfe.ref_sense) - v(xfe.tia_sense) at the clock pin's crossing of vdd/2, averaged over the last try that decided 1 and the last that decided 0. The widest such bracket in the runs below was 0.103 mV. An SA's residual is the mean of its flips after a low and a high decision, and its hysteresis is their difference. One more transient places the pad 1 mV beyond each flip, from a line fitted through the tries within 30 mV of it, and gives the decision time from the clock pin to q.
+The first step tries every SA at vdd/2. A line through the SA input at the tried and the strong levels of that step gives the pad's gain and the pad level of zero input. Each bracket is then narrowed to the pad levels that give 40 mV either side of zero, and the bisection goes on inside it. When a bracket closes to within 5 mV of an end taken from the fit without a flip, that end goes back to 0 V or vdd. The search stops when every bracket is 0.5 mV or narrower at the SA inputs, and fails after 18 steps.
+
+The flip input of a try is v(xfe.ref_sense) - v(xfe.tia_sense) at the clock pin's crossing of vdd/2, averaged over the last try that decided 1 and the last that decided 0. An SA's residual is the mean of its flips after a low and a high decision, and its hysteresis is their difference. The decision time is no longer measured here, because the fe_decision bench of signoff/rx_frontend.toml judges it on the drawn front end.
 
 ## Strobe duty cycle
 
-A second deck in the same session carries DQS as the lane sends it. mux2 on the 1 GHz quadrature clock drives tx_driver, the channel with the parked blocks of both ends, rx_tia, rx_limiter with byte_load, and rx_dline at code 32 in normal mode. rx_dline drives a second rx_frontend with this sample's trims, and a 4.5 fF capacitor on `cka` stands for rx_div and rx_demux. That is the characterised `cka` load less the `ckb` load at tt (55.4 and 50.9 fF). The duty-cycle error is the mean high time less half the mean period, over 8 periods from 22 ns, on each pin.
+A second deck in the same session carries DQS as the lane sends it. mux2 on the 1 GHz quadrature clock drives tx_driver, the channel with the parked blocks of both ends, rx_tia, rx_limiter with byte_load, and rx_dline at code 32 in normal mode. rx_dline drives a second rx_frontend with this sample's trims, and a 4.5 fF capacitor on `cka` stands for rx_div and rx_demux. That is the characterised `cka` load less the `ckb` load at tt (55.4 and 50.9 fF). The duty-cycle error is the mean high time less half the mean period, over the rising edges from 18 ns to 22 ns, on each pin. The transient stops at 22.5 ns.
 
 ## Figures
 
@@ -35,7 +37,6 @@ A second deck in the same session carries DQS as the lane sends it. mux2 on the 
 | `residual_a_mv`, `residual_b_mv` | flip input of each SA at its code, both signs of the decision before averaged |
 | `residual_mv` | the larger magnitude of the two, judged by `sa_offset_trimmed` |
 | `hysteresis_a_mv`, `hysteresis_b_mv` | flip after a high decision less flip after a low one |
-| `decision_a_ps`, `decision_b_ps`, `decision_ps` | clock pin to q at 1 mV beyond the flip, the worse of rising and falling |
 | `duty_error_a_ps`, `duty_error_b_ps`, `duty_error_ps` | duty-cycle error at `cka` and `ckb`, and the one of larger magnitude |
 | `cpu_seconds` | the bench's own CPU, ngspice included |
 
