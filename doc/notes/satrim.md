@@ -60,7 +60,34 @@ Sample 2 misses `sa_offset_trimmed` (14.85 mV against 12 mV). No attempt to meet
 - The duty-cycle error at the SA clock pins spreads widely with mismatch. Sample 3 reaches -21.9 ps at `cka` and 35.5 ps at `ckb`, against the architecture's 20 ps. No locked row holds this figure.
 - Calibration sees both SA inputs tied to `ref` through matched switches, while the flip search sees `tia_sense` driven by the TIA. Any difference between the two adds to the residual, and this bench does not separate it.
 
-A sample cost 77 to 86 CPU seconds in that run on the shared machine (1.7 to 2.0 s to load, 41 to 45 s for the 19 front-end transients, 33 to 42 s for the strobe path), against the architecture's 45 s and our aim of 60 s.
+A sample cost 77 to 86 CPU seconds in that run on the shared machine (1.7 to 2.0 s to load, 41 to 45 s for the 19 front-end transients, 33 to 42 s for the strobe path). That run used the bench before the changes under the next heading.
+
+## CPU on the extracted front end
+
+With rx_frontend simulated from its extracted netlist (after `make layout`), a sample of the earlier bench took over 200 CPU seconds. We cut the simulated time without changing the calibration search or what it counts:
+
+- Each calibration transient ends 0.05 ns after the last read of q, not 0.9 periods after the last edge.
+- A pair of trims already run is not run again.
+- The flip search starts from the pad's gain fitted at its first step and stops at 0.5 mV, which takes 9 transients where bisection over the whole pad range took 12.
+- The decision-time transient is gone, with its three figures.
+- The strobe transient stops at 22.5 ns, with the duty window at 18 to 22 ns.
+
+The strobe window was chosen from one 31.5 ns strobe transient of sample 1 at trims 15 and 14. The duty error at `ckb` falls from 9.8 ps at 13 ns to 6.9 ps by 25 ns, with a time constant of about 2.6 ns. Over 4 periods from 18 ns it was 0.28 ps above the old window's figure, and over 4 periods from 16 ns it was 0.64 ps above.
+
+A 40 ps step limit was tried on two calibration transients of sample 1 (trims 15, 14 and 16, 15). The counts did not change and the CPU fell by about 15 %, but the 20 ps limit was kept, because a marginal code moved with the step limit before (see the failures below).
+
+We ran `signoff sim signoff/batwire.toml satrim --corner tt_25C_1v80 --samples 2 -j 2` with the bench before and after the changes, into build/satrim_before and build/satrim_after. Every figure is from the extracted rx_frontend and the schematics of the other blocks, with the kit's mismatch models at tt.
+
+| Sample | Run | Trims a, b | Residual a, b (mV) | Hysteresis a, b (mV) | Duty error cka, ckb (ps) | Time points, front end and strobe | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| 1 | before | 15, 14 | -3.627, -4.572 | 0.396, 1.870 | 2.42, 6.93 | 17964, 1982 | 213.5 |
+| 1 | after | 15, 14 | -3.704, -4.554 | 0.519, 2.030 | 2.19, 7.21 | 14279, 1415 | 194.9 |
+| 2 | before | 12, 12 | -4.760, -7.523 | 0.653, 4.419 | -14.74, 23.12 | 17857, 1982 | 223.3 |
+| 2 | after | 12, 12 | -4.748, -7.481 | 0.457, 4.317 | -15.10, 23.55 | 12939, 1415 | 188.2 |
+
+The time points are the sums of ngspice's data rows in each sample's satrim.log. The codes are equal, the residuals moved by 0.08 mV at most and the duty errors by 0.43 ps at most. The hysteresis moved by up to 0.2 mV, because the flip brackets are now up to 0.3 mV wide against 0.09 mV before.
+
+The CPU per sample is not met. The changes cut the time points by 21 % and 28 %, and the CPU stays near 190 s against the 60 s that CI allows. In the run after the changes, sample 1 spent 71 s on 6 calibration transients, 60 s on 9 flip transients and 57 s on the strobe transient. A calibration transient holds about 1270 time points, and on the extracted netlist each costs 6 to 10 ms, so the calibration alone needs more than 45 s. The same strobe deck also took 28.5 s for 31.5 ns in one run and 59.5 s for 22.5 ns in another, so CPU seconds on this machine move by a factor of 2 with its load. The bench now prints its front-end time points so that runs can be compared without that spread. Reaching 60 s needs cheaper time points on the extracted front end, for example fewer parasitic nodes, which this bench cannot change.
 
 ## Failures met
 
@@ -68,4 +95,5 @@ A sample cost 77 to 86 CPU seconds in that run on the shared machine (1.7 to 2.0
 - Case: a sample took up to twice the CPU of its wall time. Cause: libngspice ran two OpenMP threads, because `num_threads` in signoff's start-up file does not reach the library. Fix: the session sets `num_threads=1` before it loads a deck.
 - Case: a `bsim4v5.out` appeared in the project root. Cause: ngspice writes its model check into the working folder, and signoff starts commands in the project root. Fix: the bench moves into `$SIGNOFF_DIR` first.
 - Case: sample 1 ended at trim 15 for SA a (residual -15.4 mV) with a 10 ps step limit and at trim 16 (-2.4 mV) with 20 ps. Cause: at code 16 that SA's threshold lay within its own hysteresis of zero, and it decided 1 once in 16 at 10 ps. Fix: none, since the outcome is marginal in the circuit itself. The bench keeps the lane's 20 ps limit, because 40 ps moved the duty-cycle error by 4 ps.
+- Case: the shortened calibration transient ended before the last decision of SA b was read, and the stand-in test failed with "an instant lies outside the simulated time". Cause: its end was counted from the last `cka` edge, while `ckb` comes half a period later. Fix: the end is counted from the last `ckb` edge.
 - Case: the strobe transient took twice as long with rx_div and rx_demux as devices. Fix: they stand as a capacitor on `cka`, which moved the duty-cycle errors of samples 1 and 2 by under 0.5 ps.
