@@ -74,7 +74,7 @@ With rx_frontend simulated from its extracted netlist (after `make layout`), a s
 
 The strobe window was chosen from one 31.5 ns strobe transient of sample 1 at trims 15 and 14. The duty error at `ckb` falls from 9.8 ps at 13 ns to 6.9 ps by 25 ns, with a time constant of about 2.6 ns. Over 4 periods from 18 ns it was 0.28 ps above the old window's figure, and over 4 periods from 16 ns it was 0.64 ps above.
 
-A 40 ps step limit was tried on two calibration transients of sample 1 (trims 15, 14 and 16, 15). The counts did not change and the CPU fell by about 15 %, but the 20 ps limit was kept, because a marginal code moved with the step limit before (see the failures below).
+A 40 ps step limit was tried on two calibration transients of sample 1 (trims 15, 14 and 16, 15), where the counts did not change, and then on every front-end transient of sample 1 in a copy of the bench. There the codes held, but the residuals moved to -2.884 and -3.011 mV and the hysteresis to 1.925 and 6.092 mV, for 31 % fewer front-end time points. The 20 ps limit was kept.
 
 We ran `signoff sim signoff/batwire.toml satrim --corner tt_25C_1v80 --samples 2 -j 2` with the bench before and after the changes, into build/satrim_before and build/satrim_after. Every figure is from the extracted rx_frontend and the schematics of the other blocks, with the kit's mismatch models at tt.
 
@@ -85,7 +85,7 @@ We ran `signoff sim signoff/batwire.toml satrim --corner tt_25C_1v80 --samples 2
 | 2 | before | 12, 12 | -4.760, -7.523 | 0.653, 4.419 | -14.74, 23.12 | 17857, 1982 | 223.3 |
 | 2 | after | 12, 12 | -4.748, -7.481 | 0.457, 4.317 | -15.10, 23.55 | 12939, 1415 | 188.2 |
 
-The time points are the sums of ngspice's data rows in each sample's satrim.log. The codes are equal, the residuals moved by 0.08 mV at most and the duty errors by 0.43 ps at most. The hysteresis moved by up to 0.2 mV, because the flip brackets are now up to 0.3 mV wide against 0.09 mV before.
+The time points are the sums of ngspice's data rows in each sample's satrim.log. The same two benches were also run side by side with `-j 1` (build/satrim_before_j1 from a copy of the earlier bench, and build/satrim_after_j1), and gave the same figures in 248.4 and 294.9 CPU seconds before against 194.3 and 225.0 after. The codes are equal, the residuals moved by 0.08 mV at most and the duty errors by 0.43 ps at most. The hysteresis moved by up to 0.2 mV, because the flip brackets are now up to 0.3 mV wide against 0.09 mV before.
 
 The CPU per sample is not met. The changes cut the time points by 21 % and 28 %, and the CPU stays near 190 s against the 60 s that CI allows. In the run after the changes, sample 1 spent 71 s on 6 calibration transients, 60 s on 9 flip transients and 57 s on the strobe transient. A calibration transient holds about 1270 time points, and on the extracted netlist each costs 6 to 10 ms, so the calibration alone needs more than 45 s. The same strobe deck also took 28.5 s for 31.5 ns in one run and 59.5 s for 22.5 ns in another, so CPU seconds on this machine move by a factor of 2 with its load. The bench now prints its front-end time points so that runs can be compared without that spread. Reaching 60 s needs cheaper time points on the extracted front end, for example fewer parasitic nodes, which this bench cannot change.
 
