@@ -23,7 +23,7 @@ With the codes found and `cal` low, the bench bisects the pad level that flips e
 
 The first step tries every SA at vdd/2. A line through the SA input at the tried and the strong levels of that step gives the pad's gain and the pad level of zero input. Each bracket is then narrowed to the pad levels that give 40 mV either side of zero, and the bisection goes on inside it. When a bracket closes to within 5 mV of an end taken from the fit without a flip, that end goes back to 0 V or vdd. The search stops when every bracket is 0.5 mV or narrower at the SA inputs, and fails after 18 steps.
 
-The flip input of a try is v(xfe.ref_sense) - v(xfe.tia_sense) at the clock pin's crossing of vdd/2, averaged over the last try that decided 1 and the last that decided 0. An SA's residual is the mean of its flips after a low and a high decision, and its hysteresis is their difference. The decision time is no longer measured here, because the fe_decision bench of signoff/rx_frontend.toml judges it on the drawn front end.
+The flip input of a try is v(xfe.ref_sense) - v(xfe.tia_sense) at the clock pin's crossing of vdd/2, averaged over the last try that decided 1 and the last that decided 0. An SA's residual is the mean of its flips after a low and a high decision, and its hysteresis is their difference. The bench does not measure the decision time, because the fe_decision bench of signoff/rx_frontend.toml judges it on the drawn front end.
 
 ## Strobe duty cycle
 
@@ -72,7 +72,7 @@ With rx_frontend simulated from its extracted netlist (after `make layout`), a s
 - The decision-time transient is gone, with its three figures.
 - The strobe transient stops at 22.5 ns, with the duty window at 18 to 22 ns.
 
-The strobe window was chosen from one 31.5 ns strobe transient of sample 1 at trims 15 and 14. The duty error at `ckb` falls from 9.8 ps at 13 ns to 6.9 ps by 25 ns, with a time constant of about 2.6 ns. Over 4 periods from 18 ns it was 0.28 ps above the old window's figure, and over 4 periods from 16 ns it was 0.64 ps above.
+The strobe window was chosen from one 31.5 ns strobe transient of sample 1 at trims 15 and 14, run by a script in build/ that is not committed. The duty error at `ckb` falls from 9.8 ps at 13 ns to 6.9 ps by 25 ns, with a time constant of about 2.6 ns. Over 4 periods from 18 ns it was 0.28 ps above the old window's figure, and over 4 periods from 16 ns it was 0.64 ps above.
 
 A 40 ps step limit was tried on two calibration transients of sample 1 (trims 15, 14 and 16, 15), where the counts did not change, and then on every front-end transient of sample 1 in a copy of the bench. There the codes held, but the residuals moved to -2.884 and -3.011 mV and the hysteresis to 1.925 and 6.092 mV, for 31 % fewer front-end time points. The 20 ps limit was kept.
 
