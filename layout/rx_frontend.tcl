@@ -104,7 +104,6 @@ proc bw_save {cell} {
 
 set rx_sa_track_pitch 0.48
 set rx_sa_rail 1.2
-set rx_sa_trim_l 1.2                ;# trim unit length, as in rx_sa.sp
 
 # Generator geometry from Magic's box of the device
 # Magic's box of an nfet leaves out the poly ends, so its offsets differ from
@@ -198,14 +197,12 @@ proc draw_rx_sa_place {devices x0} {
 # One PMOS of unit fingers whose source and drain strips all belong to one
 # node, each finger with its own gate contact.
 proc draw_rx_sa_trim_place {gates x0} {
-    global rx_sa_trim_l
-    set pitch [expr {$rx_sa_trim_l + 0.29}]
     set nf [llength $gates]
     set above {}
     for {set j 0} {$j < $nf} {incr j} {
-        lappend above [list [lindex $gates $j] [expr {$x0 + 0.325 + $pitch * ($j + 0.5)}]]
+        lappend above [list [lindex $gates $j] [expr {$x0 + 0.87 + 1.09 * $j}]]
     }
-    set width [expr {0.42 + $pitch * $nf + 0.23}]
+    set width [expr {0.42 + 1.09 * $nf + 0.23}]
     return [list $above [expr {$x0 + $width + 0.6}]]
 }
 
@@ -231,11 +228,9 @@ proc draw_rx_sa_stubs {kind placed} {
 }
 
 proc draw_rx_sa {} {
-    global rx_sa_track_pitch rx_sa_rail rx_sa_trim_l
+    global rx_sa_track_pitch rx_sa_rail
     bw_cell rx_sa
     set pitch $rx_sa_track_pitch
-    set unit_l $rx_sa_trim_l
-    set unit_pitch [expr {$unit_l + 0.29}]
 
     # ROWS
     # Each row is {kind left right}, drawn bottom to top, and rows of one
@@ -262,65 +257,61 @@ proc draw_rx_sa {} {
 
     # output latch
     # The q and qb devices sit together on the left, near the q pin, and
-    # the devices on latp and latn next to the spine. The latch resets
-    # stand at the spine itself, because beside xset_n and xclr_n their ckb
-    # tracks coupled unequally into latp and latn (-11 mV of offset at tt).
+    # the devices on latp and latn next to the spine.
     set output_p [list p [list \
         [list xkq_p $pfet 0.42 1 0.5 qb vdd q] \
         [list xkqb_p $pfet 0.42 1 0.5 q vdd qb] \
-        [list xqup $pfet 6 1 0.15 set vdd q] \
-        [list xqbup $pfet 6 1 0.15 clear vdd qb] \
+        [list xqup $pfet 4 1 0.15 set vdd q] \
+        [list xqbup $pfet 4 1 0.15 clear vdd qb] \
         [list xset_p $pfet 1.5 1 0.15 latp vdd set]] [list \
         [list xclr_p $pfet 1.5 1 0.15 latn vdd clear]]]
     set output_n [list n [list \
         [list xkq_n $nfet 0.42 1 0.5 qb vss q] \
         [list xkqb_n $nfet 0.42 1 0.5 q vss qb] \
-        [list xqdn $nfet 3 1 0.15 latn vss q] \
-        [list xqbdn $nfet 3 1 0.15 latp vss qb] \
+        [list xqdn $nfet 1 1 0.15 latn vss q] \
+        [list xqbdn $nfet 1 1 0.15 latp vss qb] \
         [list xset_n $nfet 1.75 2 0.15 latp vss set] \
-        [list xlat_np_a $nlvt 3 1 0.15 latn vss latp] \
-        [list xlat_nn_a $nlvt 3 1 0.15 latp vss latn] \
-        [list xrst_p $nfet 3 1 0.15 ckb vss latp]] [list \
-        [list xrst_n $nfet 3 1 0.15 ckb vss latn] \
-        [list xlat_nn_b $nlvt 3 1 0.15 latp vss latn] \
-        [list xlat_np_b $nlvt 3 1 0.15 latn vss latp] \
+        [list xlat_np_a $nlvt 4 1 0.15 latn vss latp] \
+        [list xlat_nn_a $nlvt 4 1 0.15 latp vss latn]] [list \
+        [list xlat_nn_b $nlvt 4 1 0.15 latp vss latn] \
+        [list xlat_np_b $nlvt 4 1 0.15 latn vss latp] \
         [list xclr_n $nfet 1.75 2 0.15 latn vss clear]]]
 
     # preamp and latch inputs
     set preamp [list n [list \
-        [list dummy_preamp_l $nfet 3.125 1 0.15 vss vss vss] \
-        [list xtail_p_a $nfet 3.125 2 0.15 ck vss tailp] \
-        [list xtail_n_a $nfet 3.125 2 0.15 ck vss tailn] \
-        [list xpair_p_a $nlvt 2.5 4 0.15 inp tailp dip] \
-        [list xpair_n_a $nlvt 2.5 4 0.15 inn tailn din] \
+        [list dummy_preamp_l $nfet 2.5 1 0.15 vss vss vss] \
+        [list xtail_p_a $nfet 2.5 2 0.15 ck vss tailp] \
+        [list xtail_n_a $nfet 2.5 2 0.15 ck vss tailn] \
+        [list xpair_p_a $nlvt 2 4 0.15 inp tailp dip] \
+        [list xpair_n_a $nlvt 2 4 0.15 inn tailn din] \
         [list xin_p $nfet 2 1 0.15 dip vss latp]] [list \
         [list xin_n $nfet 2 1 0.15 din vss latn] \
-        [list xpair_n_b $nlvt 2.5 4 0.15 inn tailn din] \
-        [list xpair_p_b $nlvt 2.5 4 0.15 inp tailp dip] \
-        [list xtail_n_b $nfet 3.125 2 0.15 ck vss tailn] \
-        [list xtail_p_b $nfet 3.125 2 0.15 ck vss tailp] \
-        [list dummy_preamp_r $nfet 3.125 1 0.15 vss vss vss] \
+        [list xpair_n_b $nlvt 2 4 0.15 inn tailn din] \
+        [list xpair_p_b $nlvt 2 4 0.15 inp tailp dip] \
+        [list xtail_n_b $nfet 2.5 2 0.15 ck vss tailn] \
+        [list xtail_p_b $nfet 2.5 2 0.15 ck vss tailp] \
+        [list dummy_preamp_r $nfet 2.5 1 0.15 vss vss vss] \
         [list xeq $nfet 1 1 0.15 ckb tailp tailn] \
-        [list xckb_n $nfet 4 1 0.15 ck vss ckb]]]
+        [list xckb_n $nfet 3 1 0.15 ck vss ckb]]]
 
     # precharge and latch PMOS
     # The half-step units sit beside the latch pairs, inside the span of
     # the dip and din tracks.
     set precharge [list p [list \
         [list dummy_pre_l $pfet 3 1 0.15 vdd vdd vdd] \
-        [list xpre_p_a $pfet 3 2 0.15 ck vdd dip] \
-        [list xpre_n_a $pfet 3 2 0.15 ck vdd din] \
-        [list xcph $pfet 0.42 1 $unit_l cal dip dip] \
-        [list xlat_pp_a $pfet 6 1 0.15 latn tail2 latp] \
-        [list xlat_pn_a $pfet 6 1 0.15 latp tail2 latn]] [list \
-        [list xlat_pn_b $pfet 6 1 0.15 latp tail2 latn] \
-        [list xlat_pp_b $pfet 6 1 0.15 latn tail2 latp] \
-        [list xcnh $pfet 0.42 1 $unit_l vdd din din] \
-        [list xpre_n_b $pfet 3 2 0.15 ck vdd din] \
-        [list xpre_p_b $pfet 3 2 0.15 ck vdd dip] \
+        [list xpre_p_a $pfet 3 1 0.15 ck vdd dip] \
+        [list xpre_n_a $pfet 3 1 0.15 ck vdd din] \
+        [list xcph $pfet 0.42 1 0.8 cal dip dip] \
+        [list xlat_pp_a $pfet 4 1 0.15 latn tail2 latp] \
+        [list xlat_pn_a $pfet 4 1 0.15 latp tail2 latn]] [list \
+        [list xlat_pn_b $pfet 4 1 0.15 latp tail2 latn] \
+        [list xlat_pp_b $pfet 4 1 0.15 latn tail2 latp] \
+        [list xcnh $pfet 0.42 1 0.8 vdd din din] \
+        [list xpre_n_b $pfet 3 1 0.15 ck vdd din] \
+        [list xpre_p_b $pfet 3 1 0.15 ck vdd dip] \
         [list dummy_pre_r $pfet 3 1 0.15 vdd vdd vdd] \
-        [list xtail2 $pfet 4 8 0.15 ckb vdd tail2] \
-        [list xckb_p $pfet 4 2 0.15 ck vdd ckb]]]
+        [list xtail2 $pfet 2.5 8 0.15 ckb vdd tail2] \
+        [list xckb_p $pfet 3 2 0.15 ck vdd ckb]]]
 
     # TRIM ROWS
     # Two rows of 16 units a side, dip on the left half and din on the right,
@@ -505,22 +496,22 @@ proc draw_rx_sa {} {
         if {$kind eq "trim"} {
             foreach placed $halves node [lindex $row 3] {
                 set nf [llength $placed]
-                set x0 [expr {[lindex $placed 0 1] - 0.325 - $unit_pitch / 2.0}]
+                set x0 [expr {[lindex $placed 0 1] - 0.87}]
                 bw_device rx_sa_trim_[incr trim_count] sky130_fd_pr__pfet_01v8 $x0 $device_y \
-                    [list w 0.42 l $unit_l nf $nf guard 0 topc 1 botc 0]
+                    [list w 0.42 l 0.8 nf $nf guard 0 topc 1 botc 0]
                 set bar_y [expr {$device_y + 0.52}]
-                set bar_end [expr {$x0 + 0.44 + $unit_pitch * $nf}]
+                set bar_end [expr {$x0 + 0.44 + 1.09 * $nf}]
                 bw_wire m1 0.2 [list [expr {$x0 + 0.21}] $bar_y $bar_end $bar_y $trunk_x($node) $bar_y]
                 draw_rx_sa_via1 $trunk_x($node) $bar_y
                 set first_strip [expr {$x0 + 0.325}]
-                set last_strip [expr {$x0 + 0.325 + $unit_pitch * $nf}]
+                set last_strip [expr {$x0 + 0.325 + 1.09 * $nf}]
                 foreach stub $placed {
                     lassign $stub net sx
                     set vy [expr {$device_y + 1.05}]
                     draw_rx_sa_via1 $sx $vy
                     if {$net eq $node} {
                         # dummy gate tied straight down to its end strip
-                        set strip [expr {$sx < $x0 + $unit_pitch ? $first_strip : $last_strip}]
+                        set strip [expr {$sx < $x0 + 1.0 ? $first_strip : $last_strip}]
                         bw_wire m2 0.2 [list $sx $vy $strip $vy $strip $bar_y]
                         draw_rx_sa_via1 $strip $bar_y
                         continue

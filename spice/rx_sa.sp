@@ -3,8 +3,8 @@
 * CLOCK BUFFER
 * ck drives the preamp tails and precharge directly, so the preamp starts on
 * the pin's own edge. ckb turns on the latch tail one inverter later.
-xckb_n ckb ck vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 30 fF of drawn wiring on ckb
-xckb_p ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 30 fF of drawn wiring on ckb
+xckb_n ckb ck vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xckb_p ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * PREAMP
 * The pair is NMOS so that it keeps its overdrive with both inputs at the
@@ -12,16 +12,15 @@ xckb_p ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd
 * Each side has its own tail. The tail's triode resistance degenerates its
 * side, which makes the trim act about twice as strongly on the weak (positive)
 * side of the range as with one shared tail.
-xtail_p tailp ck vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.15 nf=4 ad=1.81 as=2.72 pd=14.16 ps=21.24 $ scaled with the pair
-xtail_n tailn ck vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.15 nf=4 ad=1.81 as=2.72 pd=14.16 ps=21.24 $ scaled with the pair
-xpair_p dip inp tailp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=8 ad=2.9 as=3.63 pd=22.32 ps=27.9 $ for the drawn load on dip
-xpair_n din inn tailn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=8 ad=2.9 as=3.63 pd=22.32 ps=27.9 $ for the drawn load on din
-* The drawn dip and din carry about 38 fF of wiring, which 6 um did not
-* restore within the reset phase. Note that 8 and 10 um on the schematic made
-* the trim act harder at low codes, and the lane at ss then decided a zero
-* wrong. The lane has not been run at 12 um.
-xpre_p dip ck vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=12.58 ps=18.87 $ restores the drawn dip within the reset phase
-xpre_n din ck vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=12.58 ps=18.87 $ restores the drawn din within the reset phase
+xtail_p tailp ck vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xtail_n tailn ck vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xpair_p dip inp tailp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.09 pd=17.16 ps=22.88
+xpair_n din inn tailn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.09 pd=17.16 ps=22.88
+* Precharge does not fully restore din at T = 0 at ss and -10 C, which shows
+* as up to 5 mV of hysteresis there. Do not widen it alone: 8 and 10 um remove that, but the
+* trim then acts harder at low codes and the lane at ss decides a zero wrong.
+xpre_p dip ck vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xpre_n din ck vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 * The split tails float while ck is low and gave up to 3 mV of hysteresis.
 * They are tied together through the reset phase.
 xeq tailp ckb tailn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,23 +55,22 @@ xt4d_p t4d t4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 ad=0.122 as=0.
 * the latch has decided and one with its gate high is off. A set bit loads
 * dip and a clear bit loads din, so every code has 32 units on and the
 * threshold rises with T. The fixed unit on din centres T = 16. The unit
-* length sets the positive range at ss and -10 C with the inputs at 0.84 V,
-* which is the weak side at the weakest corner. It is 1.2 um rather than
-* 0.8 um because the drawn wiring on dip and din dilutes the trim. Banks are given
+* length is set for a positive range of 90 mV at ss and -10 C with the inputs
+* at 0.84 V, which is the weak side at the weakest corner. Banks are given
 * as m copies of the unit, because the kit's models fail their parameter
 * checks at ss and -10 C for 0.42 um fingers written with nf.
-xcp0 dip t0b dip vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcp1 dip t1b dip vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcp2 dip t2b dip vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcp3 dip t3b dip vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcp4 dip t4b dip vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcn0 din t0d din vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcn1 din t1d din vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcn2 din t2d din vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcn3 din t3d din vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcn4 din t4d din vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcpx dip vdd dip vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcnx din vss din vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcp0 dip t0b dip vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcp1 dip t1b dip vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcp2 dip t2b dip vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcp3 dip t3b dip vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcp4 dip t4b dip vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcn0 din t0d din vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcn1 din t1d din vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcn2 din t2d din vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcn3 din t3d din vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcn4 din t4d din vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcpx dip vdd dip vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcnx din vss din vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * HALF STEP
 * Calibration keeps the highest code that still decides a one with both
@@ -80,8 +78,8 @@ xcnx din vss din vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.122 as=0.122 pd=1
 * more unit on dip, on only while cal is low, lifts every threshold by half a
 * step in use (a code step moves a unit from din to dip) and centres the
 * residual. Its twin on din is always off.
-xcph dip cal dip vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcnh din vdd din vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcph dip cal dip vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcnh din vdd din vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * LATCH STAGE
 * The preamp outputs hold latp and latn low through xin_p and xin_n while ck
@@ -89,18 +87,13 @@ xcnh din vdd din vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.122 as=0.122 pd=1
 * first lets its latch output rise first, and the cross-coupled pair finishes.
 * The latch outputs sit near 0.65 V while it regenerates at ss and -10 C, so
 * the cross-coupled NMOS are low-threshold.
-xtail2 tail2 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 32 to 34 fF of drawn wiring on latp and latn
-xlat_pp latp latn tail2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 32 to 34 fF of drawn wiring on latp and latn
-xlat_pn latn latp tail2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 32 to 34 fF of drawn wiring on latp and latn
-xlat_np latp latn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ narrower, because it fights the rising side
-xlat_nn latn latp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ narrower, because it fights the rising side
+xtail2 tail2 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xlat_pp latp latn tail2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xlat_pn latn latp tail2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xlat_np latp latn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xlat_nn latn latp vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xin_p latp dip vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin_n latn din vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* The charge left on tail2 after a decision leaks through the latch PMOS
-* and held the winning latch output 50 mV up through the reset phase at ss
-* and 105 C. These clear both outputs while ckb is high.
-xrst_p latp ckb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrst_n latn ckb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * OUTPUT LATCH
 * latp high pulls qb down directly, and its inverse pulls q up. While the
@@ -112,10 +105,10 @@ xset_n set latp vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=2 ad=0.51 as=1.0
 xset_p set latp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xclr_n clear latn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=2 ad=0.51 as=1.02 pd=4.08 ps=8.16
 xclr_p clear latn vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xqup q set vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 27 fF of drawn wiring on q
-xqdn q latn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as strong as xqup, for 27 fF of drawn wiring on q
-xqbup qb clear vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 27 fF of drawn wiring on qb
-xqbdn qb latp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as strong as xqbup, for 27 fF of drawn wiring on qb
+xqup q set vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xqdn q latn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqbup qb clear vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xqbdn qb latp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * weak keeper holds q through the reset phase, overridden by the drivers
 xkq_n q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkq_p q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
