@@ -238,3 +238,24 @@ The changes below were made while the logic, the model and the crossed corners w
      - Changes a block
      - The half units behind the normal gates were hidden at ff and lost codes at ss.
      - The dline bench's rows at every corner.
+   * - rx_sa has one more trim unit on dip, switched on by cal low, so every threshold in use sits half a step above the one that calibration saw.
+     - Changes a block
+     - Calibration keeps the highest code that still decides a one with both inputs on ref, so the residual offset lay between one step below zero and zero (-2.4 to -14.9 mV on three schematic samples against 12 mV).
+     - satrim on 20 samples (sa_offset_trimmed), and the logic bench's calibration case, which now compares the RTL's codes with calibration.search on the calibration-mode thresholds.
+   * - rx_dline drives ckb through an inverter as large as the one on cka.
+     - Changes a block
+     - On the drawn front end ckb carries 30 fF of wiring, and the half-size driver's 280 ps edge left SA b's outputs stuck high in the lane at tt.
+     - The lane at every corner.
+   * - rx_frontend is drawn, and the lane, the characterisation and satrim simulate its extraction. The degeneration resistors of rx_tia_core and rx_ref are 0.51 um long, not 0.5 um.
+     - Changes the data path's parasitics
+     - The specification asks for the drawn front end. Magic's P+poly.1a rule counts a 0.5 um high-po body 0.16 um short.
+     - DRC, LVS and the analog configuration's row, the lane at every corner (doc/notes/extracted_lane.md).
+
+Open after the drawn front end
+------------------------------
+
+These were found while the front end was drawn and extracted, and are not mended.
+
+- The calibration transmission gates sit near 0.97 V on both ends, where body effect leaves them at 2.6 kohm at tt and 23 kohm at ss and -10 C, against the 150 ohm assumed. The SA inputs settle slowly and the two amplifiers' kickback reaches each other.
+- The drawn rx_sa carries about 33 fF of wiring on dip and din and 30 fF on latp and latn, against 2 to 3 fF estimated. Its reset no longer restores the preamp outputs at ss (44 mV of hysteresis), and it does not hold a 1 mV decision at tt and ss. A resizing that mends this in the amplifier's own bench left every demultiplexer output stuck high in the lane, and was not kept.
+- The lane on the extraction frames no word at ss and errs twice at ff.

@@ -1,0 +1,46 @@
+# The lane on the drawn front end
+
+rx_frontend is drawn by layout/rx_frontend.tcl (DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched), and signoff/batwire.toml simulates it from Magic's extraction (capacitance only) wherever a bench instantiates it: the lane, the characterisation behind the model and the lane, and satrim. The strobe path's rx_tia, rx_limiter, rx_dline and the rest stay schematic. The drawn block is 144.8 x 149.1 um (21,600 um2) with 2,330 fF of extracted wiring capacitance.
+
+| Net | Extracted wiring (fF) |
+|---|---|
+| pad | 45.3 |
+| tia (TIA output) | 56.7 |
+| tia_sense, ref_sense | 34.1, 39.3 |
+| ref | 35.3 |
+| cka, ckb (each SA's clock pin and its buffer) | 28.9, 30.0 |
+| dip, din of each SA | 33.0, 32.7 |
+| latp, latn of each SA | 29.0, 30.8 |
+
+These nets carried 1 to 5 fF of estimated wire load in the schematic. The sense amplifiers' internal nets carry the most, because each side's 33 trim units bring their own contacts and straps.
+
+## Runs and results
+
+Each run below is `signoff sim signoff/batwire.toml lane --corner NAME` on the extracted front end, one corner a process. Bits are compared one by one over 136 bits of PRBS7.
+
+| Run | Corner | Bit errors (compared) | Eye at the SA input (mV) | Model error (%) | Energy (pJ/bit) | Lane CPU (s) |
+|---|---|---|---|---|---|---|
+| 1. First drawn rx_sa, rx_dline's half-size ckb driver | tt | 77 (136) | 139.9 | 14.7 | 7.18 | 879 |
+| 2. First drawn rx_sa, ckb driver as strong as cka (kept) | tt | 0 (136) | 141.1 | 14.0 | 7.29 | 808 |
+| 2. | ss | no word framed (0 compared) | 129.0 | 24.5 | 5.74 | 929 |
+| 2. | ff | 2 (136) | 177.8 | 4.9 | 10.45 | 1052 |
+| 3. rx_sa resized for its wiring, strong ckb driver | tt | 71 (136) | 136.1 | 18.6 | 7.61 | 812 |
+| 3. | ss | 10 (136) | 125.2 | 29.8 | 6.32 | 741 |
+| 4. rx_sa resized, both rx_dline output drivers doubled | tt | no word framed (0 compared) | 136.9 | 18.6 | 7.78 | 1006 |
+
+The schematic lane of the last release gave 0 errors at every corner with eyes of 159.0, 163.9 and 178.2 mV.
+
+- In run 1 the four odd demultiplexer outputs, which come from SA b, stayed high. ckb rose in 280 to 300 ps (10 to 90 %) against 145 ps on cka, because rx_dline drove ckb with a half-size inverter sized for 60 fF. rx_dline now drives ckb as strongly as cka.
+- In run 3 every demultiplexer output stayed high at tt, with the SA inputs ±50 to ±165 mV apart at the strobe. The resized amplifier (doc/notes/sa.md) holds 1 mV decisions in its own bench with 40 ps clock edges, and its clock pin load grew from about 75 to 113 fF, so the clock edge in the lane was 190 ps. Run 4 sped the edges to 95 to 120 ps, and SA a then decided mostly high while SA b followed the data, so the clock edge alone does not explain it.
+- We kept the first drawn sizing (run 2), which is error-free at tt but frames no word at ss and errs twice at ff.
+
+## Causes found so far
+
+- The calibration switches are far weaker than their comment in spice/rx_frontend.sp says. With both ends near 0.97 V, body effect leaves each transmission gate barely on: 2.6 kohm at tt and at ss, 23 kohm at ss and -10 C (doc/notes/frontend_decision.md). The SA inputs then settle through a few hundred ps at tt and ss, which costs eye (141 against 159 mV at tt) and lets each SA's kickback linger until the other samples.
+- The kept rx_sa has 5 mV of hysteresis at tt and 44 mV at ss on its extraction (doc/notes/layout_sa.md), because the reset phase no longer restores dip and din, so at ss a decision carries into the next.
+- The model takes its SA thresholds from the schematic rx_sa, so its training codes miss the extracted block's systematic offset (-9 mV at code 16 at tt), and its eye misses the lane's by 14 to 24.5 %.
+
+## Not done
+
+- Stronger switches (low-threshold NMOS, wider devices or a bootstrapped gate) and a compact rx_sa drawn with straps over its devices were not tried. Both change the drawn switch cell and the sense amplifier.
+- The lane was not run at the crossed corners on the extracted block.
