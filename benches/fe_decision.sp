@@ -70,198 +70,351 @@ cwqbload qbload 0 1f
 set num_threads=1
 let supply = @vsup[dc]
 let half = supply/2
-let setup = vector(6)
-let prior = vector(2)
-let prior_source = vector(2)
-let tried = vector(13)
-let seen = vector(13)
+
+* Scalars set inside the loops are made here, in the constant plot, because
+* destroy all takes every vector made while a transient plot is current.
+let ramp = vector(8)
+let steps = vector(30)
+let levels = vector(8)
+let diff = vector(120)
+let decided = vector(120)
+let level = vector(120)
+let delta = vector(4)
 let threshold = vector(2)
 let hysteresis = vector(2)
+let centre = vector(2)
+let found = 0*vector(2)
+let wanted = vector(4)
+let got = vector(4)
+let error = vector(4)
+let last_got = vector(4)
+let last_level = vector(4)
+let slope = vector(4)
 let overdrive = vector(4)
 let common = vector(4)
 let timing = 1000 + 0*vector(4)
 let decision_flag = 0*vector(4)
-
-* Scalars set inside the loops are made here, in the constant plot, because
-* destroy all takes every vector made while a transient plot is current.
+let stage = 0
+let count = 0
+let peak = 0
+let stop = 0
 let unit = 0
-let side = 0
-let step = 0
-let polarity = 0
-let pass = 0
-let entry = 0
-let low = 0
-let high = 0
-let test = 0
-let centre = 0
-let gain = 0
-let slope = 0
-let sign = 0
-let wanted = 0
-let got = 0
-let last_got = 0
-let last_level = 0
-let error = 0
-let first = 0
+let k = 0
+let i = 0
+let slot = 0
 let edge = 0
 let change = 0
 let sample_at = 0
 let read_at = 0
-let stop = 0
 let window_start = 0
 let window_end = 0
+let low = 0
+let high = 0
+let gain = 0.2
+let guess = 0
+let up_level = 0
+let down_level = 0
+let up_diff = 0
+let down_diff = 0
+let up_found = 0
+let down_found = 0
+let index = 0
+let pass = 0
+let entry = 0
+let sign = 0
+let polarity = 0
+let next_level = 0
 
-* Every run holds its first level for nine strobe periods, because the
-* clocked SAs lift ref and the TIA output by up to 40 mV from the DC
-* operating point (ss, -10 C) with a time constant near 1 ns. The tenth
-* decision of the SA under test is the one judged.
-let warm = 9e-9
-
-let unit = 0
-while unit < 2
-  if unit = 0
-    set sa = a
-  else
-    set sa = b
-  end
-  let first = 0.5e-9 + 0.5e-9*unit
-  let edge = first + warm
-  let change = edge - 0.75e-9
-  let sample_at = edge - 5e-12
-  let read_at = edge + 0.95e-9
-  let stop = edge + 0.97e-9
-  let setup[2] = change
-  let setup[4] = change + 40e-12
-
-  * THRESHOLD BY BISECTION
-  * The source is bisected to 0.15 mV (about 0.04 mV at the SA inputs) for
-  * the judged decision, after decisions at 0.1 V of source away on either
-  * side. The inputs are read 5 ps before the strobe edge, ahead of the
-  * kickback. The two results are averaged and their difference is the
-  * hysteresis.
-  let side = 0
-  while side < 2
+* THRESHOLD BY RAMPS
+* Three ramps of the source narrow the search: the full range at about
+* 8 mV of input a strobe, 22 mV around the first crossing at 1.1 mV a
+* strobe, and 5 mV up and back down at 0.2 mV a strobe. Both SAs are read
+* at every edge, 5 ps ahead of the strobe and its kickback. A threshold
+* lies between the inputs of the two edges where the decision changes, so
+* the last ramp places each direction's threshold within 0.1 mV. Their
+* mean is the threshold and their difference the hysteresis.
+let delta[0] = -0.016
+let delta[1] = 0.006
+let delta[2] = -0.003
+let delta[3] = 0.002
+let stage = 0
+while stage < 3
+  if stage = 0
     let low = -0.3
     let high = 0.9
-    let step = 0
-    while step < 13
-      let test = (low + high)/2
-      let setup[1] = test + 0.2*side - 0.1
-      let setup[3] = setup[1]
-      let setup[5] = test
-      alter @vpad[pwl] = setup
-      tran 5p $&stop
-      meas tran qlevel find v(q$sa) at=$&read_at
-      meas tran inp_level find v(xfe.ref_sense) at=$&sample_at
-      meas tran inn_level find v(xfe.tia_sense) at=$&sample_at
-      let tried[step] = test
-      let seen[step] = inp_level - inn_level
-      if qlevel > half
-        let high = test
-      else
-        let low = test
-      end
-      destroy all
-      let step = step + 1
-    end
-    let prior[side] = seen[12]
-    let prior_source[side] = tried[12]
-    let side = side + 1
+    let ramp[2] = 2e-9
+    let ramp[4] = 32e-9
+    let ramp[6] = 33e-9
+    let count = 31
+    let peak = 31
+    let stop = 32e-9
   end
-  let threshold[unit] = mean(prior)
-  let hysteresis[unit] = abs(prior[0] - prior[1])
-  let centre = mean(prior_source)
+  if stage = 1
+    let low = guess + delta[0]/gain
+    let high = guess + delta[1]/gain
+    let ramp[2] = 3e-9
+    let ramp[4] = 23e-9
+    let ramp[6] = 24e-9
+    let count = 22
+    let peak = 22
+    let stop = 23e-9
+  end
+  if stage = 2
+    let low = guess + delta[2]/gain
+    let high = guess + delta[3]/gain
+    let ramp[2] = 4e-9
+    let ramp[4] = 29e-9
+    let ramp[6] = 54e-9
+    let count = 53
+    let peak = 27
+    let stop = 54e-9
+  end
+  let ramp[1] = low
+  let ramp[3] = low
+  let ramp[5] = high
+  let ramp[7] = high
+  if stage = 2
+    let ramp[7] = low
+  end
+  alter @vpad[pwl] = ramp
+  tran 5p $&stop
 
-  * Steps 3 and 4 lie 37.5 mV of source apart, close enough to be linear.
-  let gain = (seen[4] - seen[3])/(tried[4] - tried[3])
-
-  * DECISION TIME
-  * A rising decision at threshold + 1 mV follows decisions at - 10 mV, and a
-  * falling one at - 1 mV follows + 10 mV. The test level is corrected by
-  * the secant method on the inputs read at the judged edge, up to five
-  * times, because the TIA output keeps part of the step from the level
-  * before (about 70 % one period later at ss and -10 C).
-  let polarity = 0
-  while polarity < 2
+  * READ EVERY EDGE
+  let unit = 0
+  while unit < 2
     if unit = 0
-      set tag = a_rise
-      if polarity = 1
-        set tag = a_fall
-      end
+      set sa = a
     else
-      set tag = b_rise
-      if polarity = 1
-        set tag = b_fall
-      end
+      set sa = b
     end
-    let sign = 1 - 2*polarity
-    let wanted = 0.001*sign
-    let setup[1] = centre - 0.01*sign/gain
-    let setup[3] = setup[1]
-    let setup[5] = centre + wanted/gain
-    let slope = gain
-    let pass = 0
-    let error = 1
-    while pass < 6
-      alter @vpad[pwl] = setup
-      tran 5p $&stop
+    let k = 0
+    while k < count
+      let slot = 60*unit + k
+      let edge = 0.5e-9 + 0.5e-9*unit + 1e-9*k
+      let sample_at = edge - 5e-12
+      let read_at = edge + 0.95e-9
       meas tran inp_level find v(xfe.ref_sense) at=$&sample_at
       meas tran inn_level find v(xfe.tia_sense) at=$&sample_at
-      let got = inp_level - inn_level - threshold[unit]
-      let error = abs(got - wanted)
-      if error < 20e-6
-        break
+      meas tran source_level find v(source) at=$&sample_at
+      meas tran qlevel find v(q$sa) at=$&read_at
+      let diff[slot] = inp_level - inn_level
+      let level[slot] = source_level
+      if qlevel > half
+        let decided[slot] = 1
+      else
+        let decided[slot] = 0
       end
-      if pass = 5
-        break
-      end
-      if pass > 0
-        let slope = (got - last_got)/(setup[5] - last_level)
-        if abs(slope) < 0.1*abs(gain)
-          let slope = gain
+      let k = k + 1
+    end
+    let unit = unit + 1
+  end
+  destroy all
+
+  * FIND THE CHANGES
+  let unit = 0
+  while unit < 2
+    let up_found = 0
+    let down_found = 0
+    let k = 0
+    while k < count - 1
+      let slot = 60*unit + k
+      if k < peak
+        if up_found = 0
+          if decided[slot] = 0
+            if decided[slot + 1] = 1
+              let up_found = 1
+              let up_diff = (diff[slot] + diff[slot + 1])/2
+              let up_level = (level[slot] + level[slot + 1])/2
+              if unit = 0
+                let index = k
+              end
+            end
+          end
+        end
+      else
+        if down_found = 0
+          if decided[slot] = 1
+            if decided[slot + 1] = 0
+              let down_found = 1
+              let down_diff = (diff[slot] + diff[slot + 1])/2
+              let down_level = (level[slot] + level[slot + 1])/2
+            end
+          end
         end
       end
-      let last_got = got
-      let last_level = setup[5]
-      let setup[5] = setup[5] - (got - wanted)/slope
-      destroy all
-      let pass = pass + 1
+      let k = k + 1
     end
-
-    * The last run stays loaded for its timing.
-    let window_start = edge - 0.1e-9
-    let window_end = edge + 0.1e-9
-    meas tran ck_$tag when v(ck$sa)=$&half rise=1 from=$&window_start to=$&window_end
-    if polarity = 0
-      meas tran q_$tag when v(q$sa)=$&half rise=1 from=$&window_start to=$&stop
+    if stage < 2
+      let found[unit] = up_found
+      let centre[unit] = up_level
     else
-      meas tran q_$tag when v(q$sa)=$&half fall=1 from=$&window_start to=$&stop
+      let found[unit] = up_found*down_found
+      let threshold[unit] = (up_diff + down_diff)/2
+      let hysteresis[unit] = abs(up_diff - down_diff)
+      let centre[unit] = (up_level + down_level)/2
     end
-    meas tran held_$tag find v(q$sa) at=$&read_at
-    meas tran common_$tag avg v(xfe.ref_sense) from=$&change to=$&stop
-    let entry = 2*unit + polarity
-    let timing[entry] = 1e12*(q_$tag - ck_$tag)
-    let overdrive[entry] = got*sign
-    let common[entry] = common_$tag
+    let unit = unit + 1
+  end
 
-    * q must hold its decision to the next edge, and the inputs must sit
-    * within 0.1 mV of the intended 1 mV.
-    if polarity = 0
-      if held_$tag < 0.9*supply
-        let decision_flag[entry] = 1
+  * The gain is taken from SA a's edges around its change, or across the
+  * rising half of the last ramp, 4 mV of input wide.
+  if stage < 2
+    if found[0] = 1
+      let low = index - 2
+      let high = index + 3
+      if low < 0
+        let low = 0
       end
-    else
-      if held_$tag > 0.1*supply
-        let decision_flag[entry] = 1
+      if high > count - 1
+        let high = count - 1
+      end
+      let gain = (diff[high] - diff[low])/(level[high] - level[low])
+    end
+  else
+    let gain = (diff[25] - diff[5])/(level[25] - level[5])
+  end
+  let guess = mean(centre)
+  let stage = stage + 1
+end
+
+* DECISION TIME
+* One transient gives SA a its threshold - 10 mV, + 1 mV, + 10 mV and
+* - 1 mV on four successive edges, after six periods at - 10 mV, and then
+* gives SA b the same four on its own edges. SA b starts 1.5 ns after SA
+* a's last judged edge, because a level needs 0.75 ns to settle. The judged
+* levels are corrected by the secant method on the inputs read at their
+* edges, in up to three transients.
+let delta[0] = -0.010
+let delta[1] = 0.001
+let delta[2] = 0.010
+let delta[3] = -0.001
+let i = 0
+while i < 8
+  let unit = floor(i/4)
+  let levels[i] = centre[unit] + delta[i - 4*unit]/gain
+  let i = i + 1
+end
+let entry = 0
+while entry < 4
+  let unit = floor(entry/2)
+  let wanted[entry] = 0.001 - 0.002*(entry - 2*unit)
+  let slope[entry] = gain
+  let entry = entry + 1
+end
+let stop = 14.97e-9
+
+let pass = 0
+while pass < 3
+  let steps[1] = levels[0]
+  let i = 1
+  while i < 8
+    let change = 6.5e-9 + 1e-9*i + 0.5e-9*floor(i/4) - 0.75e-9
+    let steps[4*i - 2] = change
+    let steps[4*i - 1] = levels[i - 1]
+    let steps[4*i] = change + 40e-12
+    let steps[4*i + 1] = levels[i]
+    let i = i + 1
+  end
+  alter @vpad[pwl] = steps
+  tran 5p $&stop
+
+  * JUDGED INPUTS
+  let entry = 0
+  while entry < 4
+    let unit = floor(entry/2)
+    let i = 2*entry + 1
+    let edge = 6.5e-9 + 1e-9*i + 0.5e-9*unit
+    let sample_at = edge - 5e-12
+    meas tran inp_level find v(xfe.ref_sense) at=$&sample_at
+    meas tran inn_level find v(xfe.tia_sense) at=$&sample_at
+    let got[entry] = inp_level - inn_level - threshold[unit]
+    let error[entry] = abs(got[entry] - wanted[entry])
+    let entry = entry + 1
+  end
+  if vecmax(error) < 20e-6
+    break
+  end
+  if pass = 2
+    break
+  end
+
+  * SECANT STEP
+  let entry = 0
+  while entry < 4
+    let i = 2*entry + 1
+    if pass > 0
+      let slope[entry] = (got[entry] - last_got[entry])/(levels[i] - last_level[entry])
+      if abs(slope[entry]) < 0.1*abs(gain)
+        let slope[entry] = gain
       end
     end
-    if error > 100e-6
+    let last_got[entry] = got[entry]
+    let last_level[entry] = levels[i]
+    let levels[i] = levels[i] - (got[entry] - wanted[entry])/slope[entry]
+    let entry = entry + 1
+  end
+  destroy all
+  let pass = pass + 1
+end
+
+* TIMING
+* The last run stays loaded for its timing.
+let entry = 0
+while entry < 4
+  let unit = floor(entry/2)
+  let polarity = entry - 2*unit
+  if unit = 0
+    set sa = a
+    set tag = a_rise
+    if polarity = 1
+      set tag = a_fall
+    end
+  else
+    set sa = b
+    set tag = b_rise
+    if polarity = 1
+      set tag = b_fall
+    end
+  end
+  let i = 2*entry + 1
+  let edge = 6.5e-9 + 1e-9*i + 0.5e-9*unit
+  let change = edge - 0.75e-9
+  let read_at = edge + 0.95e-9
+  let window_start = edge - 0.1e-9
+  let window_end = edge + 0.1e-9
+  let stop = edge + 0.97e-9
+  meas tran ck_$tag when v(ck$sa)=$&half rise=1 from=$&window_start to=$&window_end
+  if polarity = 0
+    meas tran q_$tag when v(q$sa)=$&half rise=1 from=$&window_start to=$&stop
+  else
+    meas tran q_$tag when v(q$sa)=$&half fall=1 from=$&window_start to=$&stop
+  end
+  meas tran held_$tag find v(q$sa) at=$&read_at
+  meas tran common_$tag avg v(xfe.ref_sense) from=$&change to=$&stop
+  let timing[entry] = 1e12*(q_$tag - ck_$tag)
+  let sign = 1 - 2*polarity
+  let overdrive[entry] = got[entry]*sign
+  let common[entry] = common_$tag
+
+  * q must hold its decision to the next edge, the inputs must sit within
+  * 0.1 mV of the intended 1 mV, and both ramps must have found the SA's
+  * threshold.
+  if polarity = 0
+    if held_$tag < 0.9*supply
       let decision_flag[entry] = 1
     end
-    destroy all
-    let polarity = polarity + 1
+  else
+    if held_$tag > 0.1*supply
+      let decision_flag[entry] = 1
+    end
   end
-  let unit = unit + 1
+  if error[entry] > 100e-6
+    let decision_flag[entry] = 1
+  end
+  if found[unit] = 0
+    let decision_flag[entry] = 1
+  end
+  let entry = entry + 1
 end
 
 * RESULTS
