@@ -71,6 +71,10 @@ set num_threads=1
 let supply = @vsup[dc]
 let half = supply/2
 
+* Only the nets read below are kept, to save memory and time on the
+* extracted block.
+save v(source) v(cka) v(ckb) v(qa) v(qb) v(xfe.ref_sense) v(xfe.tia_sense)
+
 * Scalars set inside the loops are made here, in the constant plot, because
 * destroy all takes every vector made while a transient plot is current.
 let ramp = vector(8)
@@ -119,6 +123,8 @@ let down_diff = 0
 let up_found = 0
 let down_found = 0
 let index = 0
+let settled = 0
+let settled_level = 0
 let pass = 0
 let entry = 0
 let sign = 0
@@ -127,37 +133,37 @@ let next_level = 0
 
 * THRESHOLD BY RAMPS
 * Three ramps of the source narrow the search: the full range at about
-* 8 mV of input a strobe, 22 mV around the first crossing at 1.1 mV a
+* 16 mV of input a strobe, 24 mV around the first change at 1.5 mV a
 * strobe, and 5 mV up and back down at 0.2 mV a strobe. Both SAs are read
 * at every edge, 5 ps ahead of the strobe and its kickback. A threshold
 * lies between the inputs of the two edges where the decision changes, so
 * the last ramp places each direction's threshold within 0.1 mV. Their
 * mean is the threshold and their difference the hysteresis.
-let delta[0] = -0.016
+let delta[0] = -0.018
 let delta[1] = 0.006
-let delta[2] = -0.003
-let delta[3] = 0.002
+let delta[2] = -0.0035
+let delta[3] = 0.0015
 let stage = 0
 while stage < 3
   if stage = 0
     let low = -0.3
     let high = 0.9
     let ramp[2] = 2e-9
-    let ramp[4] = 32e-9
-    let ramp[6] = 33e-9
-    let count = 31
-    let peak = 31
-    let stop = 32e-9
+    let ramp[4] = 17e-9
+    let ramp[6] = 18e-9
+    let count = 16
+    let peak = 16
+    let stop = 17e-9
   end
   if stage = 1
     let low = guess + delta[0]/gain
     let high = guess + delta[1]/gain
     let ramp[2] = 3e-9
-    let ramp[4] = 23e-9
-    let ramp[6] = 24e-9
-    let count = 22
-    let peak = 22
-    let stop = 23e-9
+    let ramp[4] = 19e-9
+    let ramp[6] = 20e-9
+    let count = 18
+    let peak = 18
+    let stop = 19e-9
   end
   if stage = 2
     let low = guess + delta[2]/gain
@@ -257,7 +263,7 @@ while stage < 3
   end
 
   * The gain is taken from SA a's edges around its change, or across the
-  * rising half of the last ramp, 4 mV of input wide.
+  * rising half of the last ramp.
   if stage < 2
     if found[0] = 1
       let low = index - 2
@@ -274,6 +280,30 @@ while stage < 3
     let gain = (diff[25] - diff[5])/(level[25] - level[5])
   end
   let guess = mean(centre)
+
+  * The source lags the inputs on a ramp, by about 1 mV of input at the
+  * middle ramp's rate. The fine ramp is therefore centred from the settled
+  * inputs at the end of the middle ramp's hold, not from its source level.
+  if stage = 1
+    let settled = diff[2]
+    let settled_level = level[2]
+    let guess = settled_level
+    let unit = 0
+    while unit < 2
+      let slot = 60*unit
+      let k = 0
+      while k < count - 1
+        if decided[slot + k] = 0
+          if decided[slot + k + 1] = 1
+            let guess = guess + (diff[slot + k] + diff[slot + k + 1] - 2*settled)/(4*gain)
+            break
+          end
+        end
+        let k = k + 1
+      end
+      let unit = unit + 1
+    end
+  end
   let stage = stage + 1
 end
 
@@ -344,7 +374,10 @@ while pass < 3
     let i = 2*entry + 1
     if pass > 0
       let slope[entry] = (got[entry] - last_got[entry])/(levels[i] - last_level[entry])
-      if abs(slope[entry]) < 0.1*abs(gain)
+      if slope[entry]/gain < 0.5
+        let slope[entry] = gain
+      end
+      if slope[entry]/gain > 2
         let slope[entry] = gain
       end
     end
