@@ -133,14 +133,16 @@ let next_level = 0
 
 * THRESHOLD BY RAMPS
 * Three ramps of the source narrow the search: the full range at about
-* 16 mV of input a strobe, 24 mV around the first change at 1.5 mV a
-* strobe, and 5 mV up and back down at 0.2 mV a strobe. Both SAs are read
-* at every edge, 5 ps ahead of the strobe and its kickback. A threshold
-* lies between the inputs of the two edges where the decision changes, so
-* the last ramp places each direction's threshold within 0.1 mV. Their
-* mean is the threshold and their difference the hysteresis.
-let delta[0] = -0.018
-let delta[1] = 0.006
+* 20 mV of input a strobe, 32 mV around the first change at 2 mV a
+* strobe, and 5 mV up and back down at 0.2 mV a strobe. Each ramp starts
+* after a 4 ns hold. The first three edges are not searched, because at
+* ss the SAs decide high at any input for up to 3 ns after the start. Both
+* SAs are read at every edge, 5 ps ahead of the strobe and its kickback. A
+* threshold lies between the inputs of the two edges where the decision
+* changes, so the last ramp places each direction's threshold within
+* 0.1 mV. Their mean is the threshold and their difference the hysteresis.
+let delta[0] = -0.024
+let delta[1] = 0.008
 let delta[2] = -0.0035
 let delta[3] = 0.0015
 let stage = 0
@@ -148,22 +150,22 @@ while stage < 3
   if stage = 0
     let low = -0.3
     let high = 0.9
-    let ramp[2] = 2e-9
-    let ramp[4] = 17e-9
-    let ramp[6] = 18e-9
-    let count = 16
-    let peak = 16
-    let stop = 17e-9
+    let ramp[2] = 4e-9
+    let ramp[4] = 16e-9
+    let ramp[6] = 17e-9
+    let count = 15
+    let peak = 15
+    let stop = 16e-9
   end
   if stage = 1
     let low = guess + delta[0]/gain
     let high = guess + delta[1]/gain
-    let ramp[2] = 3e-9
-    let ramp[4] = 19e-9
-    let ramp[6] = 20e-9
-    let count = 18
-    let peak = 18
-    let stop = 19e-9
+    let ramp[2] = 4e-9
+    let ramp[4] = 20e-9
+    let ramp[6] = 21e-9
+    let count = 19
+    let peak = 19
+    let stop = 20e-9
   end
   if stage = 2
     let low = guess + delta[2]/gain
@@ -221,7 +223,7 @@ while stage < 3
   while unit < 2
     let up_found = 0
     let down_found = 0
-    let k = 0
+    let k = 3
     while k < count - 1
       let slot = 60*unit + k
       if k < peak
@@ -268,8 +270,8 @@ while stage < 3
     if found[0] = 1
       let low = index - 2
       let high = index + 3
-      if low < 0
-        let low = 0
+      if low < 3
+        let low = 3
       end
       if high > count - 1
         let high = count - 1
@@ -285,13 +287,13 @@ while stage < 3
   * middle ramp's rate. The fine ramp is therefore centred from the settled
   * inputs at the end of the middle ramp's hold, not from its source level.
   if stage = 1
-    let settled = diff[2]
-    let settled_level = level[2]
+    let settled = diff[3]
+    let settled_level = level[3]
     let guess = settled_level
     let unit = 0
     while unit < 2
       let slot = 60*unit
-      let k = 0
+      let k = 3
       while k < count - 1
         if decided[slot + k] = 0
           if decided[slot + k + 1] = 1
