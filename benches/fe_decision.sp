@@ -123,6 +123,7 @@ let down_diff = 0
 let up_found = 0
 let down_found = 0
 let index = 0
+let limit = 5e-12
 let settled = 0
 let settled_level = 0
 let pass = 0
@@ -134,16 +135,19 @@ let next_level = 0
 * THRESHOLD BY RAMPS
 * Three ramps of the source narrow the search: the full range at about
 * 20 mV of input a strobe, 32 mV around the first change at 2 mV a
-* strobe, and 5 mV up and back down at 0.2 mV a strobe. Each ramp starts
-* after a 4 ns hold. The first three edges are not searched, because at
+* strobe, and 3 mV up and 5 mV back down at 0.2 mV a strobe. Each ramp
+* starts after a 4 ns hold. The first three edges are not searched, because at
 * ss the SAs decide high at any input for up to 3 ns after the start. Both
 * SAs are read at every edge, 5 ps ahead of the strobe and its kickback. A
 * threshold lies between the inputs of the two edges where the decision
 * changes, so the last ramp places each direction's threshold within
 * 0.1 mV. Their mean is the threshold and their difference the hysteresis.
+* The first two ramps run with step limits of 20 and 10 ps to save time.
+* A 20 ps limit moved the threshold by 0.8 mV on the schematic, which the
+* fine ramp's window allows for.
 let delta[0] = -0.024
 let delta[1] = 0.008
-let delta[2] = -0.0035
+let delta[2] = -0.0015
 let delta[3] = 0.0015
 let stage = 0
 while stage < 3
@@ -156,6 +160,7 @@ while stage < 3
     let count = 15
     let peak = 15
     let stop = 16e-9
+    let limit = 20e-12
   end
   if stage = 1
     let low = guess + delta[0]/gain
@@ -166,26 +171,28 @@ while stage < 3
     let count = 19
     let peak = 19
     let stop = 20e-9
+    let limit = 10e-12
   end
   if stage = 2
     let low = guess + delta[2]/gain
     let high = guess + delta[3]/gain
     let ramp[2] = 4e-9
-    let ramp[4] = 29e-9
-    let ramp[6] = 54e-9
-    let count = 53
-    let peak = 27
-    let stop = 54e-9
+    let ramp[4] = 19e-9
+    let ramp[6] = 44e-9
+    let count = 43
+    let peak = 18
+    let stop = 44e-9
+    let limit = 5e-12
   end
   let ramp[1] = low
   let ramp[3] = low
   let ramp[5] = high
   let ramp[7] = high
   if stage = 2
-    let ramp[7] = low
+    let ramp[7] = guess - 0.0035/gain
   end
   alter @vpad[pwl] = ramp
-  tran 5p $&stop
+  tran $&limit $&stop
 
   * READ EVERY EDGE
   let unit = 0
@@ -279,7 +286,7 @@ while stage < 3
       let gain = (diff[high] - diff[low])/(level[high] - level[low])
     end
   else
-    let gain = (diff[25] - diff[5])/(level[25] - level[5])
+    let gain = (diff[17] - diff[5])/(level[17] - level[5])
   end
   let guess = mean(centre)
 
