@@ -135,7 +135,7 @@ let next_level = 0
 * THRESHOLD BY RAMPS
 * Three ramps of the source narrow the search: the full range at about
 * 20 mV of input a strobe, 32 mV around the first change at 2 mV a
-* strobe, and 3 mV up and 5 mV back down at 0.2 mV a strobe. Each ramp
+* strobe, and 3.5 mV up and 7 mV back down at 0.2 mV a strobe. Each ramp
 * starts after a 4 ns hold. The first three edges are not searched, because at
 * ss the SAs decide high at any input for up to 3 ns after the start. Both
 * SAs are read at every edge, 5 ps ahead of the strobe and its kickback. A
@@ -147,7 +147,7 @@ let next_level = 0
 * fine ramp's window allows for.
 let delta[0] = -0.024
 let delta[1] = 0.008
-let delta[2] = -0.0015
+let delta[2] = -0.002
 let delta[3] = 0.0015
 let stage = 0
 while stage < 3
@@ -177,19 +177,21 @@ while stage < 3
     let low = guess + delta[2]/gain
     let high = guess + delta[3]/gain
     let ramp[2] = 4e-9
-    let ramp[4] = 19e-9
-    let ramp[6] = 44e-9
-    let count = 43
-    let peak = 18
-    let stop = 44e-9
+    let ramp[4] = 21.5e-9
+    let ramp[6] = 56.5e-9
+    let count = 55
+    let peak = 21
+    let stop = 56e-9
     let limit = 5e-12
   end
   let ramp[1] = low
   let ramp[3] = low
   let ramp[5] = high
   let ramp[7] = high
+  * A decision high lifts the inputs by about 4 mV on the extracted block,
+  * so the fine ramp returns well below the rising change.
   if stage = 2
-    let ramp[7] = guess - 0.0035/gain
+    let ramp[7] = guess - 0.0055/gain
   end
   alter @vpad[pwl] = ramp
   tran $&limit $&stop
@@ -271,22 +273,19 @@ while stage < 3
     let unit = unit + 1
   end
 
-  * The gain is taken from SA a's edges around its change, or across the
-  * rising half of the last ramp.
+  * The gain is taken from SA a's last edges before its change, because
+  * the change itself moves the inputs.
   if stage < 2
     if found[0] = 1
-      let low = index - 2
-      let high = index + 3
-      if low < 3
-        let low = 3
+      let low = index - 5
+      let high = index
+      if low < 4
+        let low = 4
       end
-      if high > count - 1
-        let high = count - 1
+      if high > low
+        let gain = (diff[high] - diff[low])/(level[high] - level[low])
       end
-      let gain = (diff[high] - diff[low])/(level[high] - level[low])
     end
-  else
-    let gain = (diff[17] - diff[5])/(level[17] - level[5])
   end
   let guess = mean(centre)
 
