@@ -124,6 +124,7 @@ let up_found = 0
 let down_found = 0
 let index = 0
 let limit = 5e-12
+let candidate = 0
 let settled = 0
 let settled_level = 0
 let pass = 0
@@ -289,13 +290,15 @@ while stage < 3
   end
   let guess = mean(centre)
 
-  * The source lags the inputs on a ramp, by about 1 mV of input at the
-  * middle ramp's rate. The fine ramp is therefore centred from the settled
-  * inputs at the end of the middle ramp's hold, not from its source level.
+  * The inputs lag the source on a ramp, by about 1 mV at the middle ramp's
+  * rate. The fine ramp is therefore placed from the settled inputs at the
+  * end of the middle ramp's hold, not from its source level. It is centred
+  * on the earlier of the two changes, because the first SA to decide high
+  * lifts the inputs that the other one reads.
   if stage = 1
     let settled = diff[3]
     let settled_level = level[3]
-    let guess = settled_level
+    let guess = 1
     let unit = 0
     while unit < 2
       let slot = 60*unit
@@ -303,7 +306,10 @@ while stage < 3
       while k < count - 1
         if decided[slot + k] = 0
           if decided[slot + k + 1] = 1
-            let guess = guess + (diff[slot + k] + diff[slot + k + 1] - 2*settled)/(4*gain)
+            let candidate = settled_level + (diff[slot + k] + diff[slot + k + 1] - 2*settled)/(2*gain)
+            if candidate < guess
+              let guess = candidate
+            end
             break
           end
         end
