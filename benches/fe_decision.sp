@@ -327,7 +327,7 @@ end
 * gives SA b the same four on its own edges. SA b starts 1.5 ns after SA
 * a's last judged edge, because a level needs 0.75 ns to settle. The judged
 * levels are corrected by the secant method on the inputs read at their
-* edges, in up to three transients.
+* edges, in up to four transients.
 let delta[0] = -0.010
 let delta[1] = 0.001
 let delta[2] = 0.010
@@ -348,7 +348,7 @@ end
 let stop = 14.97e-9
 
 let pass = 0
-while pass < 3
+while pass < 4
   let steps[1] = levels[0]
   let i = 1
   while i < 8
@@ -378,7 +378,7 @@ while pass < 3
   if vecmax(error) < 20e-6
     break
   end
-  if pass = 2
+  if pass = 3
     break
   end
 
