@@ -6,7 +6,7 @@ The sense amplifiers in rx_frontend do not see a fixed common mode. ref reaches 
 |---|---|---|---|
 | sa_decision_time | fe_decision.decision_ps | at most 400 ps | tt_25C_1v80, ss_105C_1v71, ff_m10C_1v89 |
 
-The row judges the extracted netlist once build/layout/rx_frontend.gds holds the drawn cell. Until then the figures below come from the schematic, which holds devices only.
+The row judges the extracted netlist of the drawn cell (build/layout/rx_frontend.gds, written by `make layout`). The schematic holds devices only and is run with `--schematic`.
 
 ## Testbench
 
@@ -17,27 +17,56 @@ benches/fe_decision.sp drives rx_frontend as the lane connects it:
 - The pad is driven from a voltage source through 1 kohm into 1.5 pF of line, which stands in for the driver's long-run current. A higher source voltage lowers the TIA output and raises inp - inn.
 - qa and qb each drive an rx_demux input inverter and 3 fF of route.
 
-Every transient holds its first source level for nine strobe periods before the judged decision, because clocking lifts ref and the TIA output from their DC operating point (by 40 mV at ss and -10 C, with a time constant near 1 ns). The inputs are read 5 ps before the strobe edge, ahead of the kickback, at v(xfe.ref_sense) and v(xfe.tia_sense).
+The inputs are read 5 ps before each strobe edge, ahead of the kickback, at v(xfe.ref_sense) and v(xfe.tia_sense). Both SAs share these two nets, so every figure is in inp - inn as the SA sees it at its own edge.
 
-Each SA's threshold is found by bisecting the source to 0.15 mV (about 0.04 mV at the SA inputs) for the judged decision, once after decisions 0.1 V of source below and once above. The two thresholds in inp - inn are averaged, and their difference is the hysteresis. The decision time runs from ck crossing half supply at the SA pin to q crossing half supply. A rising decision at threshold + 1 mV follows decisions at threshold - 10 mV, and a falling one at - 1 mV follows + 10 mV. The test level is corrected by the secant method on the inputs read at the judged edge, up to five times. The bench prints the worst of the four decision times as `decision_ps`, and prints 1000 ps more when q does not hold its level until the next edge or when the inputs miss 1 mV by more than 0.1 mV. It also prints each SA's rising and falling time, threshold and hysteresis, the range of overdrive reached, and the mean of ref over the judged period (`common_mode_mv`).
+### Threshold
+
+Each SA's threshold is found from three ramps of the source, one transient each, and both SAs are read at every edge of every ramp:
+
+| Ramp | Span (inp - inn) | Rate (mV a strobe) | Step limit (ps) | Length (ns) |
+|---|---|---|---|---|
+| coarse | the source from -0.3 to 0.9 V | about 20 | 20 | 16 |
+| middle | -24 to +8 mV around the coarse change | 2 | 10 | 20 |
+| fine | -2 to +1.5 mV, then down to -5.5 mV | 0.2 | 5 | 56 |
+
+Each ramp starts after a 4 ns hold, and its first three edges are not searched. The threshold lies between the inputs of the two edges where a decision changes, so the fine ramp places it within 0.1 mV in each direction. The rising change gives the threshold after a low decision and the falling change the threshold after a high one. Their mean is the threshold and their difference the hysteresis.
+
+The fine ramp is placed from the middle ramp's settled inputs at the end of its hold and from its gain before the change, not from the source level at the change, because the inputs lag the source on a ramp. It is centred on the earlier of the two SAs' changes. It returns 5.5 mV below the centre because a high decision lifts the shared inputs by about 4 mV on the extracted block.
+
+### Decision time
+
+One transient holds SA a's threshold - 10 mV for six periods and then gives SA a threshold + 1 mV, + 10 mV and - 1 mV on its next three edges. From 1.5 ns after SA a's last judged edge it gives SA b the same four levels on its own edges. Each level changes 0.75 ns before its edge, with 40 ps edges. The four judged levels (+ 1 mV after - 10 mV and - 1 mV after + 10 mV, for each SA) are corrected by the secant method on the inputs read at their edges, in up to three transients, and the secant slope is kept within half and twice the ramp's gain.
+
+The decision time runs from ck crossing half supply at the SA pin to q crossing half supply. The bench prints the worst of the four decision times as `decision_ps`, and prints 1000 ps more when q does not hold its level until the next edge, when the inputs miss 1 mV by more than 0.1 mV, or when the fine ramp did not find both changes of that SA. It also prints each SA's rising and falling time, threshold and hysteresis, the range of overdrive reached, and the mean of ref over the judged periods (`common_mode_mv`).
 
 ## Results
 
-The table is from `signoff sim ... fe_decision --schematic` on the schematic of commit 69bb165, with the half step of rx_sa on in use, one corner at a time, with the ngspice CPU time of each run. The row at ss and -10 C was run with `--at temp=-10` and is not a row of the configuration.
+### Extracted block
 
-| Corner | SA a rise / fall (ps) | SA b rise / fall (ps) | Threshold a / b (mV) | Hysteresis a / b (mV) | Overdrive reached (mV) | ref (mV) | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| tt_25C_1v80 | 220.4 / 232.6 | 220.4 / 232.7 | 2.78 / 2.78 | 0.07 / 0.07 | 1.000 | 931.1 | 179 |
-| ss_105C_1v71 | 278.3 / 298.0 | 278.4 / 298.0 | 3.11 / 3.11 | 1.18 / 1.18 | 0.990 to 1.000 | 921.4 | 184 |
-| ff_m10C_1v89 | 164.9 / 173.4 | 164.9 / 173.4 | 6.52 / 6.52 | 0.05 / 0.05 | 1.006 | 908.9 | 247 |
-| ss, 1.71 V, -10 C | 326.5 / 340.9 | 326.7 / 340.7 | 5.54 / 5.53 | 1.04 / 1.05 | 0.993 to 0.997 | 938.4 | 284 |
+The table is from `signoff sim signoff/rx_frontend.toml fe_decision --corner NAME` on the extracted rx_frontend, two corners at a time. CPU is the user time of each `signoff sim` run. ss ran on commit ee723b8, whose secant corrections met 20 uV in under three transients, so commit 0f76736 (up to four) gives the same run. tt and ff ran on commit 0f76736.
 
-- The row holds at every corner run, with 341 ps at ss and -10 C as the worst case.
-- Each SA decides faster here than in the sa_decision testbench of doc/notes/sa.md (255 / 268 ps at tt and 385 / 387 ps at ss and -10 C), because its inputs sit at 909 to 938 mV instead of 0.84 V.
-- The falling decision is the slower one at every corner, by 8 to 20 ps.
-- The two SAs agree to 0.02 mV in threshold and to 1 ps in time. Only the strobe phase tells them apart in the schematic.
-- The time step holds the figures. With a 2 ps step limit instead of 5 ps, tt gave 233.0 ps and a threshold of 2.72 mV (520 CPU s). A 20 ps limit gave 221.6 ps and 3.54 mV, so the bench keeps 5 ps.
-- The same bench on commit b0d6d4c, before the half step, gave 232.5, 298.8 and 173.5 ps at the three corners and 342.2 ps at ss and -10 C.
+| Corner | SA a rise / fall (ps) | SA b rise / fall (ps) | Threshold a / b (mV) | Hysteresis a / b (mV) | Overdrive reached (mV) | ref (mV) | decision_ps | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt_25C_1v80 | 435.0 / 412.6 | 460.3 / 406.5 | 3.05 / 3.83 | 1.38 / 3.21 | 0.892 to 1.000 | 929.3 | 1412.6 | 349 |
+| ss_105C_1v71 | 522.1 / 508.7 | 522.6 / 512.0 | 2.91 / 4.02 | 3.67 / 2.64 | 0.987 to 1.001 | 920.4 | 522.6 | 284 |
+| ff_m10C_1v89 | 334.6 / 323.7 | not found / 303.5 | 3.25 / not found | 1.37 / not found | 0.999 to 1.013 | 907.2 | 2000 | 265 |
+
+- The row fails at every corner. At ss the bench is valid and the worse SA takes 522.6 ps against 400 ps. At tt every decision takes over 400 ps even before the flag (460.3 ps for SA b rising).
+- At tt one judged level stayed 0.108 mV short of 1 mV after four transients, so 1000 ps is added. With three transients it was 0.154 mV short (commit ee723b8, 302 CPU s), with the same times within 1.5 ps.
+- At ff the fine ramp found SA a's two changes but not SA b's, whose threshold lies above the ramp's top. SA a meets the row there with 334.6 ps.
+- The two SAs now differ by up to 1.1 mV in threshold and 1.8 mV in hysteresis, and the hysteresis (up to 3.7 mV) is above the 1 mV budget at tt and ss. A high decision lifts the shared inputs by about 4 mV, which the other SA then reads.
+- One corner takes 265 to 349 CPU s, against over 20 CPU minutes for the bisection bench. tt is above the 300 s aim because of its fourth secant transient.
+
+### Check on the schematic
+
+The new bench was compared at tt with the bisection bench of commit acd309c, both on the present schematic (`--schematic`).
+
+| Bench | SA a rise / fall (ps) | SA b rise / fall (ps) | Threshold a / b (mV) | Hysteresis a / b (mV) | CPU (s) |
+|---|---|---|---|---|---|
+| bisection, acd309c | 220.3 / 206.1 | 220.3 / 206.1 | 1.105 / 1.105 | 0.40 / 0.40 | 229 |
+| ramps, 0f76736 | 221.0 / 205.5 | 220.8 / 205.7 | 1.055 / 1.072 | 0.28 / 0.27 | 47 |
+
+The decision times agree within 1 ps and the thresholds within 0.06 mV. The hysteresis is lower with the ramps, because the decision before the change is 0.2 mV from it instead of 0.1 V of source (about 27 mV of input) away.
 
 ## Layout build and plot
 
@@ -62,8 +91,10 @@ Both runs trained delay code 15 with `half` set and trim 18 on both SAs. The mod
 - At ss and -10 C the path from the TIA output to inn is slow. After a 40 mV source step, the TIA output (xfe.tia) settles within 0.75 ns, but inp - inn reaches only 30 % of its 9.5 mV step after 0.75 ns, 65 % after 1.75 ns and 83 % after 2.75 ns. At tt the same step settles within 0.75 ns. The run was a scratch copy of this testbench with a fixed step and no search, on the schematic of commit 1bffc36. The cause is the data switch. With both ends near 0.97 V its NMOS and PMOS sit about 0.97 V and 0.83 V from their bodies, and body effect leaves the pair weakly on. A scratch operating-point deck on commit 69bb165 (source at 0.3 V, cka low) gives its small-signal resistance as 2.6 kohm at tt, 2.6 kohm at ss and 105 C and 23 kohm at ss and -10 C, against the 150 ohm that its comment in spice/rx_frontend.sp expects. The match switch on the ref side gives 1.8, 3.0 and 27 kohm. With nfet_01v8_lvt of the same size in the three NMOS switches, the data switch gives 0.84 kohm at tt and 9.4 kohm at ss and -10 C, so a low threshold alone does not reach the estimate. The schematic is unchanged, and the lane at tt above is error-free with it.
 - At code 16 the hysteresis is 1.18 mV at ss and 105 C and 1.05 mV at ss and -10 C, against a budget of 1 mV. rx_sa alone showed 0.59 mV and 0.49 mV there before the half step (sa_decision testbench).
 - Before the half step (b0d6d4c) the threshold at code 16 was -5.86 mV at tt, -4.44 mV at ss and -2.89 mV at ff, against -0.32 to -0.51 mV for rx_sa alone. Both SAs shifted alike, so the shift comes from the front end around them. The trim range takes it.
-- The bench has not been run on the extracted rx_frontend. The top cell is drawn from commit 83edc01 on, and `signoff extract signoff/rx_frontend.toml rx_frontend` matches it and writes its netlist, but a run takes over 20 CPU minutes a corner and was not made. As a preview we ran the bench at tt on the schematic of rx_frontend with Magic's extractions of the drawn rx_sa, rx_tia_core and rx_ref (`signoff extract` on a scratch configuration, commit fe1ebcd). q made no transition in its window for any of the four 1 mV decisions, so ngspice voided the run (1440 CPU s on a busy machine). At ff the same happened (1352 CPU s), with a threshold of 4.66 mV and 2.0 mV of hysteresis, so a 1 mV step from the averaged threshold does not reach the threshold seen after an opposite decision. This matches the extracted rx_sa alone, which does not hold a 1 mV decision at tt or ss (doc/notes/layout_sa.md). The row will therefore fail on the extracted block until rx_sa meets its wiring targets or is resized.
-- The bench takes 179 to 284 CPU seconds a corner. Most of it is the nine warm-up periods of each of about 60 transients. With six periods a scratch copy on commit 3b351bf gave the same figures within 0.5 ps and 0.05 mV at ss and -10 C in 194 s, and we kept nine for margin on the settling.
+- The row fails on the extracted block at tt and ss by decision time, as the extracted rx_sa alone does (doc/notes/sa.md, 428 / 407 ps at tt and 582 / 531 ps at ss). No circuit was changed here.
+- At ff the fine ramp must reach higher. A scratch copy whose fine ramp rises 3 mV above the centre instead of 1.5 mV was run at ff only (@@V8@@). It lengthens the fine ramp by 15 ns, about 40 CPU s a corner.
+- At tt the secant correction of one judged level does not settle within 0.1 mV in four transients. The inputs at one SA's edge depend on the other SA's decision 0.5 ns earlier, which a small change of level can flip, so the correction is not smooth there.
+- The bench has not been run at ss and -10 C. The four levels in one transient come back to the scheme that failed there before (see Failures met), now after six periods of warm-up.
 
 ## Failures met
 
@@ -72,3 +103,7 @@ Both runs trained delay code 15 with `half` set and trim 18 on both SAs. The mod
 **The first bench could not place 1 mV at ss and -10 C.** It started each transient from the DC operating point and applied four levels on four successive edges. ref and the TIA output then rose by 40 mV through the run, and the slow data switch carried part of each level into the next, so the correction of the four levels did not converge and the falling decision got +4 mV instead of -1 mV. Each run now holds its first level for nine periods and judges one decision, whose level alone is corrected.
 
 **Loop variables vanished between runs.** Scalars first made after a `tran` belong to its plot, and `destroy all` removed them, so the next secant step read an undefined vector and ngspice voided the run. Every loop variable is now made before the first analysis. A vector made with `vector(4)` holds 0 to 3, not zeros, which once added 3000 ps to the decision time, so the flags start from `0*vector(4)` and the times from 1000 ps.
+
+**The ramps saw a change at the first edges at ss.** On the extracted block at ss both SAs decide high for up to 3 ns after the transient starts, at any input, so the search took the first low-to-high pair as the threshold and the fine ramp missed both changes. Each ramp now holds its start for 4 ns and the first three edges are not searched.
+
+**The fine ramp missed the changes on the extracted block.** The middle ramp's gain was taken across the change, where the inputs jump by about 4 mV with the decision, so it came out 0.47 instead of 0.32 at ss. The fine window shrank and ended 3 mV below the threshold. The gain now comes from the five edges before the change, the fine ramp is centred on the earlier SA's change, and it returns 5.5 mV below the centre.
