@@ -131,7 +131,6 @@ let pass = 0
 let entry = 0
 let sign = 0
 let polarity = 0
-let next_level = 0
 
 * THRESHOLD BY RAMPS
 * Three ramps of the source narrow the search: the full range at about

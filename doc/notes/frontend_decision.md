@@ -35,7 +35,7 @@ The fine ramp is placed from the middle ramp's settled inputs at the end of its 
 
 ### Decision time
 
-One transient holds SA a's threshold - 10 mV for six periods and then gives SA a threshold + 1 mV, + 10 mV and - 1 mV on its next three edges. From 1.5 ns after SA a's last judged edge it gives SA b the same four levels on its own edges. Each level changes 0.75 ns before its edge, with 40 ps edges. The four judged levels (+ 1 mV after - 10 mV and - 1 mV after + 10 mV, for each SA) are corrected by the secant method on the inputs read at their edges, in up to three transients, and the secant slope is kept within half and twice the ramp's gain.
+One transient holds SA a's threshold - 10 mV for six periods and then gives SA a threshold + 1 mV, + 10 mV and - 1 mV on its next three edges. From 1.5 ns after SA a's last judged edge it gives SA b the same four levels on its own edges. Each level changes 0.75 ns before its edge, with 40 ps edges. The four judged levels (+ 1 mV after - 10 mV and - 1 mV after + 10 mV, for each SA) are corrected by the secant method on the inputs read at their edges, in up to four transients, and the secant slope is kept within half and twice the middle ramp's gain.
 
 The decision time runs from ck crossing half supply at the SA pin to q crossing half supply. The bench prints the worst of the four decision times as `decision_ps`, and prints 1000 ps more when q does not hold its level until the next edge, when the inputs miss 1 mV by more than 0.1 mV, or when the fine ramp did not find both changes of that SA. It also prints each SA's rising and falling time, threshold and hysteresis, the range of overdrive reached, and the mean of ref over the judged periods (`common_mode_mv`).
 
@@ -92,7 +92,7 @@ Both runs trained delay code 15 with `half` set and trim 18 on both SAs. The mod
 - At code 16 the hysteresis is 1.18 mV at ss and 105 C and 1.05 mV at ss and -10 C, against a budget of 1 mV. rx_sa alone showed 0.59 mV and 0.49 mV there before the half step (sa_decision testbench).
 - Before the half step (b0d6d4c) the threshold at code 16 was -5.86 mV at tt, -4.44 mV at ss and -2.89 mV at ff, against -0.32 to -0.51 mV for rx_sa alone. Both SAs shifted alike, so the shift comes from the front end around them. The trim range takes it.
 - The row fails on the extracted block at tt and ss by decision time, as the extracted rx_sa alone does (doc/notes/sa.md, 428 / 407 ps at tt and 582 / 531 ps at ss). No circuit was changed here.
-- At ff the fine ramp must reach higher. A scratch copy whose fine ramp rises 3 mV above the centre instead of 1.5 mV was run at ff only (@@V8@@). It lengthens the fine ramp by 15 ns, about 40 CPU s a corner.
+- At ff the fine ramp must reach higher. A scratch copy whose fine ramp rises 3 mV above the centre instead of 1.5 mV was started at ff and had not finished when this note was written. It lengthens the fine ramp by 15 ns, about 40 CPU s a corner.
 - At tt the secant correction of one judged level does not settle within 0.1 mV in four transients. The inputs at one SA's edge depend on the other SA's decision 0.5 ns earlier, which a small change of level can flip, so the correction is not smooth there.
 - The bench has not been run at ss and -10 C. The four levels in one transient come back to the scheme that failed there before (see Failures met), now after six periods of warm-up.
 
