@@ -100,7 +100,7 @@ Both runs trained delay code 15 with `half` set and trim 18 on both SAs. The mod
 
 **The lane stopped before simulating.** At commit 067223f `signoff sim signoff/batwire.toml lane` printed "the schematic of rx_frontend has no .subckt rx_tia_core, which rx_frontend uses". rx_frontend had become a listed cell whose schematic was spice/rx_frontend.sp alone, while rx_tia_core sat in spice/rx_tia.sp. Our lane runs used a scratch copy of the configuration with a `[[cell]]` entry that gave rx_frontend both files. rx_tia_core now has its own file and is a listed cell.
 
-**The first bench could not place 1 mV at ss and -10 C.** It started each transient from the DC operating point and applied four levels on four successive edges. ref and the TIA output then rose by 40 mV through the run, and the slow data switch carried part of each level into the next, so the correction of the four levels did not converge and the falling decision got +4 mV instead of -1 mV. Each run now holds its first level for nine periods and judges one decision, whose level alone is corrected.
+**The first bench could not place 1 mV at ss and -10 C.** It started each transient from the DC operating point and applied four levels on four successive edges. ref and the TIA output then rose by 40 mV through the run, and the slow data switch carried part of each level into the next, so the correction of the four levels did not converge and the falling decision got +4 mV instead of -1 mV. The bisection bench that followed held its first level for nine periods and judged one decision a run. The present bench again applies four levels to each SA in one transient, after six periods at the first level, and has not been run at ss and -10 C.
 
 **Loop variables vanished between runs.** Scalars first made after a `tran` belong to its plot, and `destroy all` removed them, so the next secant step read an undefined vector and ngspice voided the run. Every loop variable is now made before the first analysis. A vector made with `vector(4)` holds 0 to 3, not zeros, which once added 3000 ps to the decision time, so the flags start from `0*vector(4)` and the times from 1000 ps.
 
