@@ -92,7 +92,7 @@ Both runs trained delay code 15 with `half` set and trim 18 on both SAs. The mod
 - At code 16 the hysteresis is 1.18 mV at ss and 105 C and 1.05 mV at ss and -10 C, against a budget of 1 mV. rx_sa alone showed 0.59 mV and 0.49 mV there before the half step (sa_decision testbench).
 - Before the half step (b0d6d4c) the threshold at code 16 was -5.86 mV at tt, -4.44 mV at ss and -2.89 mV at ff, against -0.32 to -0.51 mV for rx_sa alone. Both SAs shifted alike, so the shift comes from the front end around them. The trim range takes it.
 - The row fails on the extracted block at tt and ss by decision time, as the extracted rx_sa alone does (doc/notes/sa.md, 428 / 407 ps at tt and 582 / 531 ps at ss). No circuit was changed here.
-- At ff the fine ramp must reach higher. A scratch copy whose fine ramp rises 3 mV above the centre instead of 1.5 mV was started at ff and had not finished when this note was written. It lengthens the fine ramp by 15 ns, about 40 CPU s a corner.
+- At ff the fine ramp must reach higher. A scratch copy of commit 0f76736 whose fine ramp rises 3 mV above the centre instead of 1.5 mV (15 ns longer) was run on the extracted block at ff only. It found both SAs' changes and gave 334.6 / 323.7 ps for SA a and 335.6 / 324.4 ps for SA b, thresholds of 3.25 / 5.07 mV, hysteresis of 1.37 / 1.38 mV and overdrive of 1.000 to 1.001 mV, so decision_ps was 335.6 ps and the row holds at ff (298 CPU s). The committed bench keeps the shorter ramp, because tt and ss were not rerun with the longer one.
 - At tt the secant correction of one judged level does not settle within 0.1 mV in four transients. The inputs at one SA's edge depend on the other SA's decision 0.5 ns earlier, which a small change of level can flip, so the correction is not smooth there.
 - The bench has not been run at ss and -10 C. The four levels in one transient come back to the scheme that failed there before (see Failures met), now after six periods of warm-up.
 
