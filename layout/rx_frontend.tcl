@@ -1339,7 +1339,7 @@ proc draw_rx_frontend_cal {} {
     draw_rx_frontend_device xcalb_n sky130_fd_pr__nfet_01v8 $x_inv $y_n {w 0.42 l 0.15 nf 1 guard 1 topc 0 viagate 0}
     draw_rx_frontend_device xcalb_p sky130_fd_pr__pfet_01v8 $x_inv $y_p {w 0.84 l 0.15 nf 1 guard 1 botc 0 viagate 0}
     foreach {name x} [list data $x_data cal $x_cal match $x_match] {
-        draw_rx_frontend_device x${name}_n sky130_fd_pr__nfet_01v8 $x $y_n $nmos
+        draw_rx_frontend_device x${name}_n sky130_fd_pr__nfet_01v8_lvt $x $y_n $nmos
         draw_rx_frontend_device x${name}_p sky130_fd_pr__pfet_01v8 $x $y_p $pmos
     }
     bw_rect nwell [expr {$x_inv - 1.4}] [expr {$y_p - 2.595}] [expr {$x_match + 1.315}] [expr {$y_p + 2.595}]
