@@ -25,6 +25,7 @@ SETTLE_CYCLES = 2           # decisions left out after each trim change, while t
 
 # FLIP SEARCH
 RESOLUTION = 0.5e-3         # widest flip bracket at the SA inputs
+PAD_RESOLUTION = 20e-6      # a pad bracket this narrow is closed, whatever the SA inputs read
 FLIP_WINDOW = 40e-3         # SA input each side of zero searched after the first step
 FLIP_STEP_LIMIT = 18
 STRONG = 0.3                # pad volts beyond the tried level for the decision before it
@@ -377,14 +378,20 @@ def flip_search(bench, step_limit=FLIP_STEP_LIMIT, resolution=RESOLUTION, window
             if guessed[index][1]:
                 high[index], guessed[index][1] = bench.vdd, False
 
+    # CLOSED PAD, OPEN INPUTS
+    # The SA inputs at an edge move by a few mV with the decisions around it (kickback through
+    # the calibration switches), so the two sides of a closed pad bracket can still read apart.
+    # Such a bracket is accepted, and its spread is added to the residual as an uncertainty.
     found = flip_inputs(at_one, at_zero, tests)
     widths = [bracket(index) for index in range(4)]
-    if max(widths) > resolution:
+    pad_open = max(high[index] - low[index] for index in range(4))
+    if max(widths) > resolution and pad_open > PAD_RESOLUTION:
         raise CircuitFailure(f"a flip bracket is {max(widths) * 1e3:.3f} mV wide after {step_limit} steps, "
                              f"wider than {resolution * 1e3:.2f} mV")
     print(f"flip search: {len(history[0])} steps, widest bracket {max(widths) * 1e3:.3f} mV, "
           f"pad gain {gain:.4f} at the first step")
-    return found, history, tests
+    spreads = {side: max(max(widths[index], resolution) for index, (name, _) in enumerate(tests) if name == side) for side in SIDES}
+    return found, history, tests, spreads
 
 
 def flip_inputs(at_one, at_zero, tests):
@@ -449,7 +456,7 @@ def run(setup):
         # FLIP INPUTS AT THE CODES FOUND
         bench.set_trims(result.trim_a, result.trim_b)
         bench.set_level("cal", False)
-        flips, history, tests = flip_search(bench)
+        flips, history, tests, spreads = flip_search(bench)
         offsets = offsets_of(flips)
         searched = cpu_seconds()
 
@@ -462,7 +469,9 @@ def run(setup):
     print(f"cal_fail = {int(result.failed)}")
     print(f"residual_a_mv = {offsets['a'][0] * 1e3:.3f}")
     print(f"residual_b_mv = {offsets['b'][0] * 1e3:.3f}")
-    print(f"residual_mv = {max(abs(offsets['a'][0]), abs(offsets['b'][0])) * 1e3:.3f}")
+    print(f"flip_spread_a_mv = {spreads['a'] * 1e3:.3f}")
+    print(f"flip_spread_b_mv = {spreads['b'] * 1e3:.3f}")
+    print(f"residual_mv = {max(abs(offsets[side][0]) + spreads[side] / 2 for side in SIDES) * 1e3:.3f}")
     print(f"hysteresis_a_mv = {offsets['a'][1] * 1e3:.3f}")
     print(f"hysteresis_b_mv = {offsets['b'][1] * 1e3:.3f}")
     print(f"duty_error_a_ps = {duty['a'] * 1e12:.2f}")

@@ -205,7 +205,7 @@ def test_search_on_a_stand_in_finds_known_codes_and_flips():
 
     bench.set_trims(result.trim_a, result.trim_b)
     bench.set_level("cal", False)
-    flips, history, tests = satrim.flip_search(bench)
+    flips, history, tests, spreads = satrim.flip_search(bench)
     offsets = satrim.offsets_of(flips)
     assert offsets["a"][0] == pytest.approx(3.5e-3, abs=0.25e-3)
     assert offsets["b"][0] == pytest.approx(-6.5e-3, abs=0.25e-3)
@@ -220,11 +220,42 @@ def test_a_flip_outside_the_window_is_still_found(flip):
     # 0.15 and -0.2 also lie outside the first step's strong levels
     bench = satrim.Bench(FakeFrontEnd({**FLIPS, ("a", "low"): flip - 0.5e-3, ("a", "high"): flip + 0.5e-3}), VDD)
     bench.set_level("cal", False)
-    flips, history, _ = satrim.flip_search(bench)
+    flips, history, _, _ = satrim.flip_search(bench)
     assert flips["a", "low"] == pytest.approx(flip - 0.5e-3, abs=0.25e-3)
     assert flips["a", "high"] == pytest.approx(flip + 0.5e-3, abs=0.25e-3)
     assert flips["b", "low"] == pytest.approx(FLIPS["b", "low"], abs=0.25e-3)
     assert len(history[0]) <= satrim.FLIP_STEP_LIMIT
+
+
+class KickedFrontEnd(FakeFrontEnd):
+    """The stand-in, with the inputs read at each edge moved by the other SA's last decision."""
+
+    KICK = 1e-3
+
+    def run(self, stop):
+        super().run(stop)
+        times = self.waves["time"]
+        if self.levels["cal"] > VDD / 2:
+            return
+        shift = np.zeros_like(times)
+        for side, other in (("a", "b"), ("b", "a")):
+            first = satrim.FIRST_EDGE + (satrim.PERIOD / 2 if side == "b" else 0.0)
+            for edge in np.arange(first, stop, satrim.PERIOD):
+                window = (times > edge - satrim.PERIOD / 2) & (times <= edge)
+                state = np.interp(edge - satrim.PERIOD / 2 + self.DELAY + self.DT, times, self.waves[f"q{other}"]) > VDD / 2
+                shift[window] = self.KICK * (1 if state else -1)
+        self.waves["xfe.ref_sense"] = self.waves["xfe.ref_sense"] + shift / 2
+        self.waves["xfe.tia_sense"] = self.waves["xfe.tia_sense"] - shift / 2
+
+
+def test_a_closed_pad_bracket_with_kicked_inputs_counts_its_spread():
+    bench = satrim.Bench(KickedFrontEnd(FLIPS), VDD)
+    bench.set_level("cal", False)
+    flips, _, _, spreads = satrim.flip_search(bench)
+    for side in "ab":
+        assert satrim.RESOLUTION <= spreads[side] <= 2 * KickedFrontEnd.KICK + satrim.RESOLUTION
+    assert max(spreads.values()) > satrim.RESOLUTION
+    assert flips["a", "low"] == pytest.approx(FLIPS["a", "low"], abs=KickedFrontEnd.KICK + 0.25e-3)
 
 
 def test_flip_search_stops_at_its_step_limit():

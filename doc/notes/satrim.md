@@ -97,3 +97,7 @@ The CPU per sample is not met. The changes cut the time points by 21 % and 28 %,
 - Case: sample 1 ended at trim 15 for SA a (residual -15.4 mV) with a 10 ps step limit and at trim 16 (-2.4 mV) with 20 ps. Cause: at code 16 that SA's threshold lay within its own hysteresis of zero, and it decided 1 once in 16 at 10 ps. Fix: none, since the outcome is marginal in the circuit itself. The bench keeps the lane's 20 ps limit, because 40 ps moved the duty-cycle error by 4 ps.
 - Case: the shortened calibration transient ended before the last decision of SA b was read, and the stand-in test failed with "an instant lies outside the simulated time". Cause: its end was counted from the last `cka` edge, while `ckb` comes half a period later. Fix: the end is counted from the last `ckb` edge.
 - Case: the strobe transient took twice as long with rx_div and rx_demux as devices. Fix: they stand as a capacitor on `cka`, which moved the duty-cycle errors of samples 1 and 2 by under 0.5 ps.
+
+## Brackets that close on the pad but not at the SA inputs
+
+On the drawn front end, six of 20 samples ended their flip search with the pad bracket closed to microvolts while the two tries on either side read inputs 1.3 to 3.1 mV apart (run of commit faccbdf). The inputs at an edge move with the other SA's decision half a period earlier, through the calibration switches, so the two sides of the flip are not the same input. The search now accepts a bracket once the pad bracket is under 20 uV, and adds half of the widest input bracket of each SA to its residual (`flip_spread_a_mv`, `flip_spread_b_mv`), so residual_mv is an upper bound. A bracket still open on the pad after 18 steps fails the run as before.
