@@ -27,20 +27,23 @@ Each run below is `signoff sim signoff/batwire.toml lane --corner NAME` on the e
 | 3. rx_sa resized for its wiring, strong ckb driver | tt | 71 (136) | 136.1 | 18.6 | 7.61 | 812 |
 | 3. | ss | 10 (136) | 125.2 | 29.8 | 6.32 | 741 |
 | 4. rx_sa resized, both rx_dline output drivers doubled | tt | no word framed (0 compared) | 136.9 | 18.6 | 7.78 | 1006 |
+| 5. First drawn rx_sa, strong ckb driver, low-threshold calibration switches (kept; CI run of bb51427) | tt | 0 (136) | 163.8 | 1.6 | 7.29 | 859 |
+| 5. | ss | no word framed (0 compared) | 152.9 | 2.2 | 5.73 | 807 |
+| 5. | ff | 7 (136) | 180.1 | 4.0 | 10.02 | 912 |
 
 The schematic lane of the last release gave 0 errors at every corner with eyes of 159.0, 163.9 and 178.2 mV.
 
 - In run 1 the four odd demultiplexer outputs, which come from SA b, stayed high. ckb rose in 280 to 300 ps (10 to 90 %) against 145 ps on cka, because rx_dline drove ckb with a half-size inverter sized for 60 fF. rx_dline now drives ckb as strongly as cka.
 - In run 3 every demultiplexer output stayed high at tt, with the SA inputs ±50 to ±165 mV apart at the strobe. The resized amplifier (doc/notes/sa.md) holds 1 mV decisions in its own bench with 40 ps clock edges, and its clock pin load grew from about 75 to 113 fF, so the clock edge in the lane was 190 ps. Run 4 sped the edges to 95 to 120 ps, and SA a then decided mostly high while SA b followed the data, so the clock edge alone does not explain it.
-- We kept the first drawn sizing (run 2), which is error-free at tt but frames no word at ss and errs twice at ff.
+- We kept the first drawn sizing with the strong ckb driver and low-threshold NMOS in the calibration switches (run 5). The switches lifted the eye at tt from 141 to 164 mV and at ss from 129 to 153 mV, and brought the model within 1.6 to 4 % of the lane, but the lane still frames no word at ss, and at ff it errs on 7 bits where run 2 erred on 2.
 
 ## Causes found so far
 
-- The calibration switches are far weaker than their comment in spice/rx_frontend.sp says. With both ends near 0.97 V, body effect leaves each transmission gate barely on: 2.6 kohm at tt and at ss, 23 kohm at ss and -10 C (doc/notes/frontend_decision.md). The SA inputs then settle through a few hundred ps at tt and ss, which costs eye (141 against 159 mV at tt) and lets each SA's kickback linger until the other samples.
+- The calibration switches were far weaker than their old comment in spice/rx_frontend.sp said. With both ends near 0.97 V, body effect leaves each transmission gate barely on: 2.6 kohm at tt and at ss, 23 kohm at ss and -10 C (doc/notes/frontend_decision.md). The SA inputs then settle through a few hundred ps at tt and ss, which costs eye (141 against 159 mV at tt) and lets each SA's kickback linger until the other samples.
 - The kept rx_sa has 5 mV of hysteresis at tt and 44 mV at ss on its extraction (doc/notes/layout_sa.md), because the reset phase no longer restores dip and din, so at ss a decision carries into the next.
 - The model takes its SA thresholds from the schematic rx_sa, so its training codes miss the extracted block's systematic offset (-9 mV at code 16 at tt), and its eye misses the lane's by 14 to 24.5 %.
 
 ## Not done
 
-- Stronger switches (low-threshold NMOS, wider devices or a bootstrapped gate) and a compact rx_sa drawn with straps over its devices were not tried. Both change the drawn switch cell and the sense amplifier.
+- Wider or bootstrapped switches and a compact rx_sa drawn with straps over its devices were not tried. Both change the drawn switch cell and the sense amplifier.
 - The lane was not run at the crossed corners on the extracted block.
