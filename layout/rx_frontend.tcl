@@ -69,6 +69,14 @@ proc bw_via {type x y {w 0.34} {h 0.34}} {
     bw_rect $type [expr {$x - $w/2}] [expr {$y - $h/2}] [expr {$x + $w/2}] [expr {$y + $h/2}]
 }
 
+# A single via1 with the least m1 and m2 around it, for 0.23 um device strips
+# where bw_via's pads would reach the next strip.
+proc bw_via1 {x y} {
+    bw_rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    bw_rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    bw_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
 # A labelled port on a rectangle of metal, recorded in pin().
 proc bw_pin {cell net layer x1 y1 x2 y2} {
     global pin
@@ -130,12 +138,6 @@ proc draw_rx_sa_shape {type l nf w} {
     set width [expr {2 * $sx + $pitch * $nf + 0.23}]
     return [dict create sx $sx dy $dy gap $gap bar $bar pitch $pitch width $width \
         height [expr {$w + $extra}]]
-}
-
-proc draw_rx_sa_via1 {x y} {
-    bw_rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    bw_rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    bw_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc draw_rx_sa_mcon {x y} {
@@ -474,7 +476,7 @@ proc draw_rx_sa {} {
             }
             draw_rx_sa_mcon [expr {$ring_left + 0.3}] $ring_y
             bw_wire m1 0.29 [list $trunk_x($supply) $ring_y [expr {$ring_left + 0.3}] $ring_y]
-            draw_rx_sa_via1 $trunk_x($supply) $ring_y
+            bw_via1 $trunk_x($supply) $ring_y
             lappend track_list($supply) $ring_y
             set y [expr {$ring_top + 0.2}]
         } else {
@@ -502,22 +504,22 @@ proc draw_rx_sa {} {
                 set bar_y [expr {$device_y + 0.52}]
                 set bar_end [expr {$x0 + 0.44 + 1.09 * $nf}]
                 bw_wire m1 0.2 [list [expr {$x0 + 0.21}] $bar_y $bar_end $bar_y $trunk_x($node) $bar_y]
-                draw_rx_sa_via1 $trunk_x($node) $bar_y
+                bw_via1 $trunk_x($node) $bar_y
                 set first_strip [expr {$x0 + 0.325}]
                 set last_strip [expr {$x0 + 0.325 + 1.09 * $nf}]
                 foreach stub $placed {
                     lassign $stub net sx
                     set vy [expr {$device_y + 1.05}]
-                    draw_rx_sa_via1 $sx $vy
+                    bw_via1 $sx $vy
                     if {$net eq $node} {
                         # dummy gate tied straight down to its end strip
                         set strip [expr {$sx < $x0 + 1.0 ? $first_strip : $last_strip}]
                         bw_wire m2 0.2 [list $sx $vy $strip $vy $strip $bar_y]
-                        draw_rx_sa_via1 $strip $bar_y
+                        bw_via1 $strip $bar_y
                         continue
                     }
                     bw_rect m2 [expr {$sx - 0.1}] $vy [expr {$sx + 0.1}] $above_y($net)
-                    draw_rx_sa_via1 $sx $above_y($net)
+                    bw_via1 $sx $above_y($net)
                 }
                 lappend track_list($node) $bar_y
             }
@@ -592,17 +594,17 @@ proc draw_rx_sa_device {entry device_y below_name above_name} {
     # gate stub up
     lassign [lindex $above 0] net gx
     set vy [expr {$top_bar + 0.115}]
-    draw_rx_sa_via1 $gx $vy
+    bw_via1 $gx $vy
     bw_rect m2 [expr {$gx - 0.1}] $vy [expr {$gx + 0.1}] $above_y($net)
-    draw_rx_sa_via1 $gx $above_y($net)
+    bw_via1 $gx $above_y($net)
 
     # source and drain stubs down
     foreach stub $below {
         lassign $stub net sx
         set vy [expr {$device_y + $dy + 0.2}]
-        draw_rx_sa_via1 $sx $vy
+        bw_via1 $sx $vy
         bw_rect m2 [expr {$sx - 0.1}] $below_y($net) [expr {$sx + 0.1}] $vy
-        draw_rx_sa_via1 $sx $below_y($net)
+        bw_via1 $sx $below_y($net)
     }
 }
 
@@ -657,7 +659,7 @@ proc draw_rx_sa_track {net y stubs partner trunk_name width pins} {
             lappend xs [lindex $stub 1]
         }
         if {[lindex $stub 0] eq $net} {
-            draw_rx_sa_via1 [lindex $stub 1] $y
+            bw_via1 [lindex $stub 1] $y
         }
     }
     foreach other $span_nets {
@@ -666,17 +668,17 @@ proc draw_rx_sa_track {net y stubs partner trunk_name width pins} {
         }
     }
     if {[info exists trunk_x($net)]} {
-        draw_rx_sa_via1 $trunk_x($net) $y
+        bw_via1 $trunk_x($net) $y
     }
     if {$net in $pins && ![info exists pin_done($net)]} {
         set pin_done($net) 1
         lappend xs 0.25
-        draw_rx_sa_via1 0.25 $y
+        bw_via1 0.25 $y
         bw_pin rx_sa $net m2 0 [expr {$y - 0.22}] 0.5 [expr {$y + 0.22}]
     }
     if {$net in {inp inn}} {
         lappend xs [expr {$width - 0.25}]
-        draw_rx_sa_via1 [expr {$width - 0.25}] $y
+        bw_via1 [expr {$width - 0.25}] $y
         bw_pin rx_sa $net m2 [expr {$width - 0.5}] [expr {$y - 0.22}] $width [expr {$y + 0.22}]
     }
     set low [tcl::mathfunc::min {*}$xs]
@@ -995,13 +997,6 @@ proc draw_rx_ref_fet {name type x y w l nf} {
         ring_bottom [expr {$y1 + $ring}] ring_top [expr {$y2 - $ring}]]
 }
 
-# Via1 with its metals stretched along a vertical m1 strip
-proc draw_rx_ref_via1 {x y} {
-    bw_rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    bw_rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    bw_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 # Guard ring li up to a supply rail on m2
 proc draw_rx_ref_tie {x y} {
     bw_rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -1024,7 +1019,7 @@ proc draw_rx_ref_ties {d edge} {
 proc draw_rx_ref_riser {x ya yb {vias {}}} {
     bw_wire m1 0.23 [list $x $ya $x $yb]
     foreach y $vias {
-        draw_rx_ref_via1 $x $y
+        bw_via1 $x $y
     }
 }
 
@@ -1075,9 +1070,9 @@ proc draw_rx_ref {} {
     # ENABLE INVERTER AND PARK
     lassign [dict get $enable_n strips] s0 s1
     set y_mid [expr {([dict get $enable_n strip_bottom] + [dict get $enable_n strip_top]) / 2}]
-    draw_rx_ref_via1 $s0 $y_mid
+    bw_via1 $s0 $y_mid
     bw_rect m2 [expr {$s0 - 0.13}] 0 [expr {$s0 + 0.13}] $y_mid
-    draw_rx_ref_via1 $s1 $y_mid
+    bw_via1 $s1 $y_mid
     set x_right [expr {[dict get $enable_n x2] + 0.35}]
     bw_wire m2 0.3 [list $s1 $y_mid $x_right $y_mid]
     draw_rx_ref_riser $x_right $y_mid $track(enb) [list $y_mid $track(enb)]
@@ -1087,9 +1082,9 @@ proc draw_rx_ref {} {
     lassign [dict get $enable_p strips] s0 s1
     set y_mid [expr {([dict get $enable_p strip_bottom] + [dict get $enable_p strip_top]) / 2}]
     set y_top [expr {[dict get $enable_p strip_top] - 0.3}]
-    draw_rx_ref_via1 $s1 $y_top
+    bw_via1 $s1 $y_top
     bw_rect m2 [expr {$s1 - 0.13}] $y_top [expr {$s1 + 0.13}] $vdd_y
-    draw_rx_ref_via1 $s0 $y_mid
+    bw_via1 $s0 $y_mid
     set x_left [expr {[dict get $enable_p x1] - 0.35}]
     bw_wire m2 0.3 [list $s0 $y_mid $x_left $y_mid]
     draw_rx_ref_riser $x_left $y_mid $track(enb) [list $y_mid $track(enb)]
@@ -1098,9 +1093,9 @@ proc draw_rx_ref {} {
 
     lassign [dict get $park strips] s0 s1
     set y_mid [expr {([dict get $park strip_bottom] + [dict get $park strip_top]) / 2}]
-    draw_rx_ref_via1 $s0 $y_mid
+    bw_via1 $s0 $y_mid
     bw_rect m2 [expr {$s0 - 0.13}] 0 [expr {$s0 + 0.13}] $y_mid
-    draw_rx_ref_via1 $s1 $y_mid
+    bw_via1 $s1 $y_mid
     set x_right [expr {[dict get $park x2] + 0.35}]
     bw_wire m2 0.3 [list $s1 $y_mid $x_right $y_mid]
     draw_rx_ref_riser $x_right $y_mid $track(ref) [list $y_mid $track(ref)]
@@ -1118,31 +1113,31 @@ proc draw_rx_ref {} {
 
     set xs [lindex $strips 0]
     set x_left [expr {[dict get $stack x1] - 0.35}]
-    draw_rx_ref_via1 $xs 2.8
+    bw_via1 $xs 2.8
     bw_wire m2 0.3 [list $xs 2.8 $x_left 2.8]
     lassign [dict get $hiout strips] h0 h1
     set y_mid [expr {([dict get $hiout strip_bottom] + [dict get $hiout strip_top]) / 2}]
-    draw_rx_ref_via1 $h0 $y_mid
+    bw_via1 $h0 $y_mid
     bw_wire m2 0.3 [list $h0 $y_mid $x_left $y_mid]
     draw_rx_ref_riser $x_left 2.8 $y_mid [list 2.8 $y_mid]
 
     set xs [lindex $strips 8]
-    draw_rx_ref_via1 $xs 2.8
+    bw_via1 $xs 2.8
     bw_wire m2 0.26 [list $xs 2.8 $xs 5.1]
     draw_rx_ref_riser $xs 5.1 $track(sum) [list 5.1 $track(sum)]
 
     lassign [dict get $loout strips] k0 k1
     set xs [lindex $strips 16]
-    draw_rx_ref_via1 $xs 1.8
-    draw_rx_ref_via1 $k0 1.8
+    bw_via1 $xs 1.8
+    bw_via1 $k0 1.8
     bw_wire m2 0.3 [list $xs 1.8 $k0 1.8]
-    draw_rx_ref_via1 $k1 1.8
+    bw_via1 $k1 1.8
     bw_rect m2 [expr {$k1 - 0.13}] 0 [expr {$k1 + 0.13}] 1.8
     set x_gate [lindex [dict get $loout top] 0]
     draw_rx_ref_riser $x_gate [dict get $loout pad_top] $track(vdd) [list $track(vdd)]
 
     set y_top [expr {[dict get $hiout strip_top] - 0.3}]
-    draw_rx_ref_via1 $h1 $y_top
+    bw_via1 $h1 $y_top
     bw_rect m2 [expr {$h1 - 0.13}] $y_top [expr {$h1 + 0.13}] $vdd_y
     set x_gate [lindex [dict get $hiout bottom] 0]
     draw_rx_ref_riser $x_gate [dict get $hiout pad_bottom] $track(vss) [list $track(vss)]
@@ -1159,14 +1154,14 @@ proc draw_rx_ref {} {
     # FEEDBACK
     lassign [dict get $feedback strips] f0 f1
     set x_left [expr {[dict get $feedback x1] - 0.35}]
-    draw_rx_ref_via1 $f0 4.0
+    bw_via1 $f0 4.0
     bw_wire m2 0.3 [list $f0 4.0 $x_left 4.0]
     draw_rx_ref_riser $x_left 4.0 $track(sum) [list 4.0 $track(sum)]
     set x_gate [lindex [dict get $feedback top] 0]
     draw_rx_ref_riser $x_gate [dict get $feedback pad_top] $track(en) [list $track(en)]
 
     set x_rf [expr {($rf_x1 + $rf_x2) / 2}]
-    draw_rx_ref_via1 $f1 1.9
+    bw_via1 $f1 1.9
     bw_wire m2 0.3 [list $f1 1.9 $x_rf 1.9]
     draw_rx_ref_riser $x_rf [expr {$rf_y1 + 1.035}] 1.9 [list 1.9]
     draw_rx_ref_riser $x_rf [expr {$rf_y2 - 1.035}] $track(ref) [list $track(ref)]
@@ -1175,12 +1170,12 @@ proc draw_rx_ref {} {
     lassign [dict get $gain_n strips] n0 n1 n2 n3
     foreach xs [list $n0 $n2] {
         set y_via [expr {[dict get $gain_n strip_bottom] + 0.3}]
-        draw_rx_ref_via1 $xs $y_via
+        bw_via1 $xs $y_via
         bw_rect m2 [expr {$xs - 0.13}] 0 [expr {$xs + 0.13}] $y_via
     }
     set x_right [expr {[dict get $gain_n x2] + 0.35}]
-    draw_rx_ref_via1 $n1 3.5
-    draw_rx_ref_via1 $n3 3.5
+    bw_via1 $n1 3.5
+    bw_via1 $n3 3.5
     bw_wire m2 0.3 [list $n1 3.5 $x_right 3.5]
     draw_rx_ref_riser $x_right 3.5 $track(ref) [list 3.5 $track(ref)]
     set x_left [expr {[dict get $gain_n x1] + 0.35}]
@@ -1194,8 +1189,8 @@ proc draw_rx_ref {} {
     set y_top_net [expr {$vdd_y - 1.0}]
     set y_ref [expr {$vdd_y - 2.0}]
     foreach offset {1.2 1.9 2.6 3.3} {
-        draw_rx_ref_via1 [expr {$degen_x1 + $offset}] [expr {$vdd_y - 0.3}]
-        draw_rx_ref_via1 [expr {$degen_x1 + $offset}] $y_degen
+        bw_via1 [expr {$degen_x1 + $offset}] [expr {$vdd_y - 0.3}]
+        bw_via1 [expr {$degen_x1 + $offset}] $y_degen
     }
     bw_rect m2 [expr {$degen_x1 + 1.05}] [expr {$vdd_y - 0.46}] [expr {$degen_x1 + 3.45}] $vdd_y
 
@@ -1207,11 +1202,11 @@ proc draw_rx_ref {} {
 
     set strips [dict get $head strips]
     foreach i {0 2 4 6 8} {
-        draw_rx_ref_via1 [lindex $strips $i] $y_degen
+        bw_via1 [lindex $strips $i] $y_degen
     }
     bw_wire m2 0.6 [list [expr {$degen_x1 + 1.2}] $y_degen [lindex $strips 8] $y_degen]
     foreach i {1 3 5 7} {
-        draw_rx_ref_via1 [lindex $strips $i] $y_top_net
+        bw_via1 [lindex $strips $i] $y_top_net
     }
     set x_left [expr {[dict get $head x1] + 0.35}]
     set pad_bottom [dict get $head pad_bottom]
@@ -1222,10 +1217,10 @@ proc draw_rx_ref {} {
     # INVERTER PMOS
     set strips [dict get $gain_p strips]
     foreach i {0 2 4} {
-        draw_rx_ref_via1 [lindex $strips $i] $y_top_net
+        bw_via1 [lindex $strips $i] $y_top_net
     }
     foreach i {1 3} {
-        draw_rx_ref_via1 [lindex $strips $i] $y_ref
+        bw_via1 [lindex $strips $i] $y_ref
     }
     set pad_bottom [dict get $gain_p pad_bottom]
     set pads [dict get $gain_p bottom]
@@ -1233,9 +1228,9 @@ proc draw_rx_ref {} {
     draw_rx_ref_riser [lindex $pads 0] $pad_bottom $track(sum) [list $track(sum)]
 
     lassign [dict get $gain_p2 strips] q0 q1 q2
-    draw_rx_ref_via1 $q0 $y_top_net
-    draw_rx_ref_via1 $q2 $y_top_net
-    draw_rx_ref_via1 $q1 $y_ref
+    bw_via1 $q0 $y_top_net
+    bw_via1 $q2 $y_top_net
+    bw_via1 $q1 $y_ref
     bw_wire m2 0.6 [list [lindex [dict get $head strips] 1] $y_top_net $q2 $y_top_net]
     set x_right [expr {[dict get $gain_p2 x2] + 0.35}]
     bw_wire m2 0.3 [list [lindex [dict get $gain_p strips] 1] $y_ref $x_right $y_ref]
