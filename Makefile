@@ -29,8 +29,16 @@ test: pytest layout signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, because the
+# drawn block's run is short and would otherwise wait for the models run.
 signoff: layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/signoff_$$(basename $$config .toml).log; done; \
 	$(PYTHON) -m batwire.benchtimes build/signoff; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
