@@ -47,5 +47,14 @@ satrim: layout
 channel-fit:
 	$(PYTHON) -m batwire.channel
 
+# The bathtubs read the corner data and bit 0's codes that the model bench left in build/signoff,
+# so `signoff sim signoff/batwire.toml model --corner NAME` must have run at each corner first.
+MODEL_RUNS := build/signoff/batwire/spec/model
+BATHTUB_SOURCE ?= model bench runs in build/signoff
+
 plots:
 	$(PYTHON) -m batwire.channel --plot doc/channel_loss.png
+	$(PYTHON) -m batwire.diagram doc/block_diagram.png
+	$(PYTHON) -m batwire.bathtub $(MODEL_RUNS)/tt_25C_1v80/corner.json --model-log $(MODEL_RUNS)/tt_25C_1v80/command.log --plot doc/bathtub_tt.png --source "$(BATHTUB_SOURCE)"
+	$(PYTHON) -m batwire.bathtub $(MODEL_RUNS)/ss_105C_1v71/corner.json --model-log $(MODEL_RUNS)/ss_105C_1v71/command.log --plot doc/bathtub_ss.png --source "$(BATHTUB_SOURCE)"
+	$(PYTHON) -m batwire.bathtub $(MODEL_RUNS)/ff_m10C_1v89/corner.json --model-log $(MODEL_RUNS)/ff_m10C_1v89/command.log --plot doc/bathtub_ff.png --source "$(BATHTUB_SOURCE)"
