@@ -1,0 +1,309 @@
+# batwire datasheet
+
+batwire is the write-direction data slice of a DRAM interface whose DRAM stack sits beside the memory controller on a silicon interposer. It carries 16 DQ bits and two forwarded strobes (DQS, one per byte) at 2 Gb/s DDR, and at 1 Gb/s in its half-speed mode, in SKY130 at 1.8 V ±5 % over −10 to 105 °C. Every DQ bit and strobe has the same capacitive-resistive driver, a 169 fF `cap_mim_m3_1` in parallel with an `nfet_01v8_lvt` series resistor of about 1.09 kΩ, and the same self-biased TIA at the far end. On the base die two double-tail sense amplifiers with 5-bit trim sample each bit on the two edges of its own delayed strobe, and the strobe passes a limiter and a 6-bit delay line first. Synthesisable logic on both dies calibrates the sense amplifiers, centres every bit in time and in voltage, frames the 16 bits into whole words and keeps one code set per rate.
+
+![Block diagram of one lane](block_diagram.png)
+
+The block diagram shows one DQ bit with its strobe. It is drawn by batwire/diagram.py (`make plots`). Every pad also carries the parked blocks of the read direction (a tri-stated tx_driver at the base die and a powered-down rx_tia at the controller), so that the read direction will add no load later.
+
+## Sources of the figures
+
+Unless a table says otherwise, every figure comes from the CI run of commit ec75fa1 (`signoff run` on signoff/batwire.toml and signoff/rx_frontend.toml in a fresh clone). Its circuits equal those of the CI run of commit bb51427. We mark each figure with its source:
+
+- **extracted** figures come from benches that simulate Magic's extraction of the drawn rx_frontend (capacitance only), with every other block as a schematic with junction areas and estimated wire loads.
+- **schematic** figures come from block benches on the schematics.
+- **model** figures come from the link model, characterised at that corner from the blocks (with the extracted front end, but with the SA threshold tables of the rx_sa schematic), and from the RTL trained on that model in Icarus.
+
+signoff's own table says "on the schematic" for every row of signoff/batwire.toml, because most cells in that configuration are schematics. A transistor lane run compares 136 bits of PRBS7, and ngspice's devices make no noise in transient, so it proves no low error rate. Error rates from the model are estimates, and each states the noise and jitter that it assumes.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply | 1.8 V ±5 % (1.71 to 1.89 V), one supply for every block |
+| Junction temperature | −10 to 105 °C |
+| Data rate | 2 Gb/s DDR, or 1 Gb/s with every clock halved |
+| Corners run in CI | tt_25C_1v80, ss_105C_1v71 (high R and C, route scale 1.1), ff_m10C_1v89 (low R and C, route scale 0.9) |
+| Crossed corners run outside CI | ss at −10 °C and 1.71 V, ff at 105 °C and 1.71 V, ss with low R and C, ff with high R and C (`make crossed`, schematic) |
+| Channel | the project's RC ladder of 1 mm route on each die and 4 mm of interposer with 150 fF of bump and ESD at each end, 2.5 dB of insertion loss at 1 GHz between 50 Ω ports, 15 % of the ground capacitance to each neighbour |
+
+![Channel insertion loss](channel_loss.png)
+
+The channel's insertion loss at the three corners is drawn by batwire/channel.py (`make plots`) from the ladder itself. The channel bench gives 2.50 dB at 1 GHz at tt (schematic, limit 2.45 to 2.55 dB).
+
+### Clocks
+
+| Clock | 2 Gb/s | 1 Gb/s | Source |
+|---|---|---|---|
+| `ck1g` (last mux stage) and `ckq` (DQS launch, in quadrature) | 1 GHz | 500 MHz | controller |
+| `ck500` | 500 MHz | 250 MHz | controller |
+| `tx_clk` (`ck250`, TX word clock) | 250 MHz | 125 MHz | controller |
+| `tx_uclk` (TX user clock) | 125 MHz | 62.5 MHz | controller, rising with every second `tx_clk` edge |
+| `rclk` (RX logic clock) | 250 MHz | 125 MHz | divided from the forwarded command clock, locked in frequency to `tx_clk` at an arbitrary phase |
+| DQS, and `cka` and `ckb` of each bit | 1 GHz | 500 MHz | forwarded strobe, delayed by the bit's rx_dline |
+| `ck2`, `ck4` (`wclk`) of each bit | 500 MHz, 250 MHz | 250 MHz, 125 MHz | the bit's rx_div |
+
+A word clock is one period of `tx_clk`, 4 ns at 2 Gb/s and 8 ns at 1 Gb/s.
+
+## Ports
+
+### Analog blocks
+
+Each block is one hand-written subcircuit in spice/, and every block also has `vdd` and `vss`. Buses are written bit by bit.
+
+| Block | Ports | Function |
+|---|---|---|
+| mux2 | d0 d1 ck out | 2:1 mux, d1 retimed by a half-cycle latch. The strobe's mux2 has its inputs tied to 1 and 0 and runs on `ckq`. |
+| mux8 | d0..d7 ck250 ck500 ck1g out | seven mux2 in three stages |
+| tx_driver | in oe pad | tapered inverter chain with a tri-state last stage, then Cc (169 fF MIM, 9 × 9 µm) in parallel with Rs (`nfet_01v8_lvt`, w = 3 µm, l = 0.5 µm, about 1.09 kΩ in triode) to the pad. The pair was chosen by the Cc and Rs sweep (`make sweep`, runs/sweep/table.md). |
+| rx_tia | in out en | self-biased inverter with NMOS feedback, off when `en` is low |
+| rx_ref | ref en | quarter-scale copy of the TIA, fed by half-strength copies of Rs from `vdd` and `vss`, so that `ref` sits at the midpoint of the long-run levels |
+| rx_sa | inp inn ck cal t0..t4 q qb | double-tail sense amplifier with an NMOS input pair, 5-bit capacitive trim (code 16 at mid-range, a higher code raises the threshold) and an SR latch that holds q for a whole strobe period |
+| rx_frontend | pad cal en cka ckb ta0..ta4 tb0..tb4 qa qb | rx_tia, rx_ref, calibration switches that tie both SA inputs to `ref` while `cal` is high, and two rx_sa. This block is drawn. |
+| rx_limiter | in en out | AC-coupled self-biased inverter slicer that slices the strobe at its own mean, with an output stage for the byte's eight rx_dline inputs and its wire. A `hold` input that parks the output low is being added with idle and wake. |
+| rx_dline | in code0..code5 half out outb | 32 loaded inverter stages with switched MIM units, `out` to `cka` and `outb` to `ckb`. `half` switches in a second bank for the 1 Gb/s range. |
+| rx_div | ck rst ck2 ck4 | divide by 2 and 4 of the delayed strobe, held low while `rst` is high |
+| rx_demux | qa qb cka ck2 ck4 d0..d7 | retimes qa into qb's phase on `cka`, then two 1:4 latch demultiplexers |
+
+### Transmit logic (bw_tx)
+
+| Port | Width | Direction | Meaning |
+|---|---|---|---|
+| `tx_clk` | 1 | in | word clock |
+| `tx_uclk` | 1 | in | user clock |
+| `rst_n` | 1 | in | reset, synchronous to `tx_clk` |
+| `sb_mode` | 2 | in | pattern request from the sideband: 0 user data, 1 PRBS7, 2 framing pattern, 3 DQ low |
+| `user_data` | 256 | in | DQ bit i at [16i+15:16i], bit 16i sent first |
+| `tx_word` | 128 | out | DQ bit i at [8i+7:8i] to that bit's mux8, bit 8i sent first |
+
+Each DQ bit has its own PRBS7 (x^7 + x^6 + 1) generator, and neighbours start 39 steps apart along the sequence. The framing pattern is 0xE5446DD4, sent from bit 0.
+
+### Receive logic (bw_rx)
+
+| Port | Width | Direction | Meaning |
+|---|---|---|---|
+| `rclk` | 1 | in | RX logic clock |
+| `rst_n` | 1 | in | reset, synchronous to `rclk` |
+| `wclk` | 16 | in | each bit's `ck4` from its rx_div |
+| `rx_word` | 128 | in | bit i at [8i+7:8i] from its rx_demux, captured on the rising edge of `wclk[i]` |
+| `dly_code`, `dly_half` | 96, 16 | out | each bit's rx_dline code (bit i at [6i+5:6i]) and `half` |
+| `trim_a`, `trim_b` | 80, 80 | out | each bit's trims for ta0..ta4 and tb0..tb4 (bit i at [5i+4:5i]) |
+| `cal` | 1 | out | to every rx_frontend |
+| `fe_en` | 1 | out | to every rx_frontend, the strobe TIAs and the limiters |
+| `div_rst` | 1 | out | to every rx_div |
+| `sb_mode` | 2 | out | pattern request to the TX over the sideband (4 word clocks of latency) |
+| `rx_data`, `rx_valid` | 128, 1 | out | framed words on `rclk`, valid once all 16 bits are aligned |
+| `reg_addr`, `reg_write`, `reg_wdata` | 8, 1, 32 | in | register port on `rclk` |
+| `reg_rdata` | 32 | out | combinational read of `reg_addr` |
+
+Every output of bw_rx except `reg_rdata` comes from a register on `rclk`. Each bit's words cross from its own `wclk` into `rclk` through a 4-word FIFO with Gray pointers.
+
+## Registers
+
+| Address | Register | Fields |
+|---|---|---|
+| 0x00 | CTRL (rw) | [0] start (reads 0), [1] rate (1 for 1 Gb/s), [2] idle, [3] wake, [4] override, [5] check |
+| 0x01 | STATUS (ro) | [0] done, [1] fail, [7:4] step, [11:8] fail code, [15:12] failing bit, [16] failing side (1 for SA b), [17] a vertical limit was clipped |
+| 0x20 + 16 × rate + bit | CODES (rw) | [5:0] delay code, [6] half, [11:7] trim a, [16:12] trim b, [19:17] slip, [21:20] FIFO offset, [22] clipped (ro) |
+| 0x40 + bit | ERRORS (ro, a write clears) | [15:0] PRBS7 errors of the whole stream, saturating |
+
+With override set and no training running, CODES of the selected rate drive the pins. With check set, the TX is asked for PRBS7 and ERRORS count from 16 word clocks after the request. In the present RTL the idle and wake bits are stored and have no action.
+
+| Fail code | Meaning |
+|---|---|
+| 1 | offset beyond the trim range, with the failing bit and side |
+| 2 | no strobe, because a FIFO has no word by the start time-out or a bit delivers none in a measurement |
+| 3 | no window bounded by errors on both sides, even after the rescan |
+| 4 | a starting trim that errs where no rescan follows |
+| 5 | framing pattern not found |
+| 6 | time-out of the step in the step field |
+
+## Training
+
+Writing CTRL with start set trains the rate written with it. The sequencer runs on `rclk`, checks every bit with a self-synchronous PRBS7 check (a bit must equal the sum of the bits 6 and 7 before it, and seven zeros in a row also count as an error), and trains all 16 bits and all 32 sense amplifiers at once. After every change of code, `half` or trim it discards 8 word clocks, the longest latency of the strobe path, demultiplexer, FIFO and checker, and then counts errors over 8 word clocks.
+
+| Step | What happens | Word clocks |
+|---|---|---|
+| 1 start | front end on, dividers held for 16 cycles, then wait until every FIFO has a word | 22 |
+| 2 offset calibration | `cal` high and DQ low, each trim found MSB first from 16 decisions by majority, then a check at the final code. An SA still at code 0 or 31 on the wrong side fails (code 1). | 78 |
+| 3 coarse timing | PRBS7 at codes 0, 4, ... 60. The candidate is the longest run of error-free codes with errors on both sides. | 280 |
+| 4 vertical centring | at the candidate's centre, both error-free limits of each trim by successive approximation, then their centre. A limit beyond the range is clipped and flagged. | 196 |
+| 5 fine timing | every code from 4 below to 4 above the candidate, and the centre of the widest window bounded by errors | up to 1096 |
+| 6 rescan | steps 3 to 5 again with `half` set, only for bits left without a window at 2 Gb/s | up to 1573 |
+| 7 framing | framing pattern, bit slip and FIFO read offset of each bit so that all 16 deliver whole, aligned words | 81 |
+| 8 store | CODES of the rate written | 9 |
+
+At 1 Gb/s `half` is set from the start and there is no rescan. Every step has a time-out of about twice its longest count on `rclk` (256 cycles for steps 1, 2 and 7, 512 for steps 3 and 4, 2048 for step 5, 4095 for the rescan and 16 for the store).
+
+![Training trace](training_trace.png)
+
+The trace is case `delay_0` of the logic bench, the RTL on the link model with the typical corner's data, from the run of commit a5c587e (before the front end was drawn). 2 Gb/s training ends at 4.99 µs and 1 Gb/s at 16.02 µs, including the user-data check and the register reads between the rates.
+
+| Training of both rates from reset (model and RTL) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Time (µs) | 19.99 | 15.54 | 19.59 | at most 40 |
+| Bit 0 codes at 2 Gb/s (delay, half, trim a, trim b) | 15, 1, 17, 17 | 29, 0, 17, 16 | 18, 1, 17, 17 | |
+| Bit 0 codes at 1 Gb/s | 25, 1, 17, 17 | 37, 1, 16, 16 | 17, 1, 17, 17 | |
+
+The model bench trains with the corner's input noise (0.46, 0.53 and 0.43 mV rms) and strobe jitter (24.5, 36.1 and 15.8 ps rms). By count of the longest scans with every extra pass falling together the time could reach 46.8 µs, so the measured runs are the figure, and that bound is kept in signoff/pending.
+
+## Idle, wake and rate switch
+
+These sequences are being built and have not been measured. The logic's CTRL bits for idle and wake exist, but no action follows them yet.
+
+Idle entry sends at least 16 UI of strobe after the last data, so that the last word reaches the FIFO. It then drives DQ and DQS low (never tri-stated), raises the limiter's `hold`, turns off the RX TIAs, reference and limiter, and holds every code. Wake is started by the RX logic. It turns the front end on with `hold` high, waits for the front end to settle (the TIA output settles within 2 mV in 3.4 ns at ss, −10 °C and 1.71 V, schematic, before the front end was drawn), and lowers `hold` a fixed time before the 8-word preamble that the TX sends 4 word clocks after the sideband message. The dividers are released on the first strobe edge, and the framing word that ends the preamble sets each bit's alignment again. A rate switch changes the clocks, loads the other rate's code set and sends the same postamble and preamble.
+
+| Figure (model, every corner) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Wake from idle to the first error-free word on stored codes (word clocks) | not yet measured | not yet measured | not yet measured | at most 32 |
+| Rate switch to the first error-free word on stored codes (word clocks) | not yet measured | not yet measured | not yet measured | at most 32 |
+
+The sequence counts to about 18 word clocks, which is a count and not a measurement.
+
+## Results
+
+### Transistor lane
+
+The lane is one DQ bit with its two neighbours (each on its own PRBS7 with its own TIA load) and its strobe, through pads and channel, with seven more rx_dline inputs and the byte wire on the limiter. It runs on the codes that the logic found for bit 0 on the model at the same corner. The table is from the CI run of commit ec75fa1.
+
+| Figure | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, both neighbours switching | 0 in 136 | no word framed, 0 compared | 7 in 136 | 0 at every corner | extracted |
+| Neighbour transitions during the compared bits | 134 | 134 | 134 | at least 100 | extracted |
+| Eye height at the SA input at the trained strobe (mV) | 163.8 | 152.9 | 180.1 | at least 80 at ss | extracted |
+| Eye centre from `ref` (mV) | 9.6 | 11.2 | 9.5 | | extracted |
+| Strobe from the eye centre (ps) | −1.1 | −20.5 | −5.0 | | extracted |
+| Model eye height at the same strobe (mV) | 161.1 | 156.2 | 187.2 | | model |
+| Model eye height against the lane's (%) | 1.6 | 2.2 | 4.0 | at most 20 | model and extracted |
+| Strobe duty-cycle error at `cka` (ps) | 5.5 | −10.1 | 8.2 | under 20 (block budget) | extracted |
+| Energy, one bit with its strobe path (pJ/bit) | 7.29 | 5.73 | 10.02 | at most 10 at tt | extracted |
+| of which DQ driver | 0.23 | 0.21 | 0.27 | | extracted |
+| of which DQ front end, SAs and demultiplexer | 3.34 | 2.53 | 4.79 | | extracted |
+| of which DQS driver | 0.44 | 0.41 | 0.49 | | extracted |
+| of which DQS front end, limiter, delay line and divider | 3.29 | 2.57 | 4.48 | | extracted |
+
+Each energy part is measured from its own supply over the compared bits. The TIAs draw 1.67 mA each at tt, which the slow and cold crossing requires, so the energy misses our own budget of 6 pJ/bit at tt and passes 10 pJ/bit at ff. The limit of 10 pJ/bit is set at tt and holds there.
+
+![Eye at tt](eye_tt_extracted.png)
+![Eye at ss](eye_ss_extracted.png)
+![Eye at ff](eye_ff_extracted.png)
+
+The eyes at tt, ss and ff (top to bottom) are the lane bench's own eye.png of the CI run of commit ec75fa1, on the extracted front end, with each trace centred on its own strobe edge. We cut off each plot's title, which says "schematic" because batwire/lane.py writes that word on every run, and reduced the colours to a palette. doc/eye_tt.png and doc/eye_ss.png are from an earlier run on the schematic front end.
+
+### Link model
+
+| Figure (model, CI run of commit ec75fa1) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Isolated bit after 256 identical bits, errors | 0 | 0 | 0 | 0 at ss |
+| Worst margin of the isolated bit, 16 bits, both polarities (mV) | 123.5 | 111.3 | 126.5 | |
+| Eye width at 2 Gb/s, worst bit (UI) | 0.177 (bit 10) | 0 (bit 0) | 0.515 (bit 7) | at least 0.7 (stretch) |
+| Strobe jitter assumed for the eye width (ps rms) | 26.6 | 35.3 | 15.1 | |
+| Errors at 1 Gb/s on stored codes | 0 in 10^6 | 0 in 10^6 | 0 in 10^6 | 0 (stretch) |
+
+The isolated bit is taken without noise or jitter. The other rows assume the input noise from the receiver's .noise at that corner and a strobe jitter made of 10 mV rms of supply noise through the strobe path's supply sensitivity and 5 ps rms for the rest. The eye width takes 7 sigma of noise and jitter from each side of the worst bit's open span. Nothing tracks the 1.3 to 3.5 ns of the strobe path against the data path, so the supply noise dominates that jitter.
+
+![Bathtubs at tt](bathtub_tt.png)
+![Bathtubs at ss](bathtub_ss.png)
+![Bathtubs at ff](bathtub_ff.png)
+
+batwire/bathtub.py draws these bathtubs of bit 0 on its stored 2 Gb/s codes, from the corner data of the CI run of commit ec75fa1 (`make plots` draws them from the model runs in build/signoff). The left plot moves both strobe edges together and gives the BER from each sampled bit's own margin with the input noise, averaged over a Gaussian strobe jitter. The right plot moves each SA's threshold at the stored strobe. Each scan covers two PRBS7 periods (254 bits). Because it counts the bits that fail at each shift, rather than taking the worst bit, its timing opening is wider than the model's eye-width row.
+
+| Figure (model, bit 0, BER 10^−12) | tt | ss | ff |
+|---|---|---|---|
+| Strobe jitter assumed (ps rms) | 21.9 | 35.3 | 14.9 |
+| Timing opening with jitter (UI) | 0.357 | closed (2 × 10^−9 at the stored code) | 0.553 |
+| Timing opening with the input noise alone (UI) | 0.921 | 0.778 | 0.940 |
+| Threshold opening of SA a / SA b (mV) | 144.1 / 143.8 | closed / closed | 177.3 / 176.9 |
+| Trim codes inside the threshold opening, SA a / SA b | 13 to 22 / 13 to 22 | none | 12 to 23 / 12 to 23 |
+| Strobe shift after 20 °C of drift on stored codes (ps) | 12.4 | 4.9 | 19.8 |
+| Worst margin after that drift, noise-free (mV) | 76.0 | 72.6 | 85.1 |
+
+### Delay line
+
+| Figure (schematic, dline bench) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Largest step (ps) | 16.5 | 24.6 | 11.5 | at most 30 at ss |
+| Smallest step (ps) | 10.8 | 14.7 | 6.9 | at least 0 (monotonic) |
+| Range, code 0 to 63 (ps) | 829 | 1250 | 584 | at least 500 at ff |
+| Delay at code 0, rising edge (ps) | 1671 | 2213 | 1313 | |
+| Range with `half` (ps) | 3156 | 4842 | 2133 | at least 2000 at ff (project row) |
+| Largest step with `half` (ps) | 67 | 104 | 44 | |
+| Codes with `half` that lose a 500 MHz strobe | 0 | 0 | 0 | 0 (project row) |
+| Rise against fall, largest (ps), normal / `half` | 8.9 / 14 | 14.4 / 9.3 | 4.5 / 21 | within 20 (block budget) |
+| Supply sensitivity at code 0 / 63 (ps per 10 mV) | −15.0 / −22.4 | −21.5 / −33.7 | −10.0 / −13.9 | |
+| Temperature sensitivity at code 0 / 63 (ps per 10 °C) | 6.6 / 12.7 | 4.6 / 8.8 | 7.2 / 12.2 | |
+
+The rise-fall difference with `half` at ff is 21 ps against the block budget of 20 ps.
+
+### Sense amplifiers, offsets and trim
+
+| Figure | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| Decision time for 1 mV at 0.84 V, rx_sa alone (ps) | 255 | 328 (369 at −10 °C) | 192 | at most 400 | schematic |
+| Threshold at trim codes 0 / 31, rx_sa alone (mV) | −221 / +132 | −202 / +123 (−159 / +98 at −10 °C) | −259 / +152 | beyond ±90 | schematic |
+| Decision time for 1 mV, worse SA in the drawn rx_frontend (ps) | no held decision | no held decision | 444.6 | at most 400 | extracted |
+
+The trim step is 8.3 to 22.7 mV at tt, against 6 to 8 mV in the block budget, because the capacitive trim sets a current ratio and the threshold away from code 16 scales with the pair's overdrive. The drawn sense amplifiers carry 30 to 33 fF of wiring on their internal nodes against the 2 to 3 fF they were sized for, and at tt and ss the fe_decision bench finds no held 1 mV decision (the CI run of commit bb51427 measured 7.7 and 46.8 mV of hysteresis there).
+
+The mismatch bench (`satrim`, 20 fixed-seed samples at tt on the extracted front end) holds rx_frontend in calibration, runs the logic's own calibration search on transistor transients, and then finds the input that flips each sense amplifier.
+
+| Figure (extracted, 20 mismatch samples at tt) | Value | Limit |
+|---|---|---|
+| Residual offset after trim, larger of the two SAs (mV) | 1.95 to 10.85 | at most 12 |
+| Residual of SA a / SA b (mV) | −6.8 to +10.6 / −8.4 to +8.8 | |
+| Trim codes found for SA a / SA b | 12 to 18 / 13 to 20 | |
+| Hysteresis of SA a / SA b (mV) | 5.0 to 12.2 / 3.8 to 17.4 | |
+| Strobe duty-cycle error at `cka` / `ckb` (ps) | −39.2 to +14.0 / +2.6 to +53.5 | under 20 (block budget) |
+| Calibration failures | 0 | |
+
+The residual includes half the widest input bracket of the flip search, so it is an upper bound. In the logic bench the model's own residual after calibration lies within −9.8 to +5.8 mV (model, typical corner data).
+
+### Serialiser
+
+mux8 keeps every one of 208 bits through its window at both clock duty limits at tt, ss and ff, and at ss, −10 °C and 1.71 V (schematic, mux8 bench of the CI run of commit ec75fa1, limit 0 errors).
+
+### Logic
+
+| Figure | Value | Limit | Source |
+|---|---|---|---|
+| Failed checks of the logic bench (19 runs of nine cases) | 0 | 0 | RTL on the model, typical corner data |
+| Cases with an offset beyond the trim range reported as failed | 1 | at least 1 | RTL on the model |
+| Output bits unknown after reset in Icarus | 0 | 0 | RTL |
+| Router violations, derate, setup and hold slack at the slow and fast Liberty corners | not yet measured | 0 violations, at least 5 % derate, no negative slack | OpenROAD flow |
+| Cell area after the flow | not yet measured | | OpenROAD flow |
+
+The stock OpenROAD flow on the logic is being built. Until it runs, the only size figure is a Yosys synthesis on the sky130_fd_sc_hd typical library outside any flow (doc/notes/logic.md). There bw_tx takes 1683 cells (579 flip-flops, 18,182 µm²) and bw_rx 26,675 cells (4817 flip-flops, 252,204 µm²). The two code sets, the working code set and the 16 word paths alone need about 3200 flip-flops.
+
+The four planted faults were each caught in the same CI runs: a delay-line bank slip by the delay step at ss (46.8 ps), a swapped series resistor in tx_driver by the isolated bit at ss (64 errors), a calibration range check at the wrong end by the calibration-failure row (0 cases), and the trim bits of sense amplifier a swapped in the layout script by LVS (the CI run of commit bb51427).
+
+### Layout of rx_frontend
+
+rx_frontend is drawn by one Magic script (layout/rx_frontend.tcl, `make layout`) from the kit's device generators. It has no DRC error in the kit's KLayout deck or in Magic's full rules, and its netlist matches the schematic in LVS. The two sense amplifiers are mirrored about a central channel that brings `tia_sense` and `ref_sense` to both, and the TIA, the calibration switches and rx_ref are placed below them.
+
+![rx_frontend layout](rx_frontend_layout.png)
+
+| Figure (Magic extraction of the kept layout, doc/notes/extracted_lane.md) | Value |
+|---|---|
+| Cell | 144.8 × 149.1 µm (21,600 µm²) |
+| Wiring capacitance, whole cell | 2330 fF |
+| pad, tia, tia_sense, ref_sense | 45, 57, 34 and 39 fF |
+| dip, din, latp, latn of each SA | 33, 33, 29 and 31 fF |
+
+### Crossed corners
+
+Each block's shortest bench was run once at the four crossed corners (`make crossed`, runs/crossed/table.md, schematic, before the front end was drawn). rx_tia, rx_ref, mux2, mux8 and rx_sa pass at every crossing. The strobe's duty-cycle error at the SA clock pins misses 20 ps at three crossings, up to −47.7 ps on `cka` at ss and −10 °C with `half`, from the rise-fall difference of rx_dline. The crossed corners were not run on the drawn front end or on the whole lane.
+
+## Not met
+
+These rows stand in signoff/pending with their reasons and attempts. The best figures are those above.
+
+| Row | Best figure | Limit | Attempts |
+|---|---|---|---|
+| PRBS7 error-free at every corner, extracted front end | 0 errors at tt, no word framed at ss, 7 in 136 at ff | 0 | a stronger `ckb` driver in rx_dline (kept), rx_sa resized for its wiring (outputs stuck high, not kept), both rx_dline output drivers doubled with the resized rx_sa (no word framed at tt), low-threshold calibration switches (kept, eye at ss from 129 to 153 mV) |
+| Bits compared in the lane | 0 at ss | at least 127 | as above |
+| SA decision time in the drawn rx_frontend | 444.6 ps at ff, no held decision at tt and ss | at most 400 ps | two redraws of rx_sa with the wiring unchanged, rx_sa resized for its wiring (435 to 523 ps, stuck outputs in the lane), the bench made fast enough to run |
+| Wake and rate switch | not yet built | at most 32 word clocks | |
+| Flow of the logic | not yet built | no violation, no negative slack | |
+| Eye width at 2 Gb/s (stretch) | 0 at ss, 0.177 at tt, 0.515 at ff | at least 0.7 UI | |
+
+Block budgets of our own that are missed are the trim step, the drawn SA's hysteresis, the TIA current (and with it our 6 pJ/bit energy budget), the strobe duty-cycle error at the crossed corners and with mismatch, and the rise-fall difference of rx_dline at the crossed corners. The model's SA threshold tables still come from the rx_sa schematic, not from the drawn amplifier, whose extraction sits −9 mV off at code 16 at tt.
