@@ -71,6 +71,14 @@ def test_open_span_interpolates_its_ends_in_log_ber(ber, expected):
     assert (span.low, span.high) == pytest.approx(expected)
 
 
+@pytest.mark.parametrize("ber, expected", [
+    ([1.0, 1e-14, 1.0, 1e-20, 1e-20, 1.0], 3.5),
+    ([1.0, 1e-20, 1e-20, 1.0, 1e-14, 1.0], 1.5),
+])
+def test_open_span_takes_the_deeper_of_two_valleys_in_either_order(ber, expected):
+    assert bathtub.open_span(np.arange(len(ber), dtype=float), ber, 1e-12).centre == pytest.approx(expected)
+
+
 def test_open_span_of_a_closed_scan_is_none():
     assert bathtub.open_span([0.0, 1.0, 2.0], [0.1, 1e-9, 0.1], 1e-12) is None
 
