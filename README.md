@@ -27,7 +27,7 @@ Every figure below comes from the CI run of commit ec75fa1 (`.ci/run` in a fresh
 | Wake and rate switch to the first error-free word | not yet measured | not yet measured | not yet measured | at most 32 word clocks | model |
 | Slack and routing of the logic after the OpenROAD flow | not yet measured | | | no negative slack, no violation | flow |
 
-The logic bench (RTL on the typical corner's model) passes all 19 runs of its nine cases, reports the planted out-of-range offset, and the reset test leaves no output bit unknown. The four planted faults are each caught. Not met yet, and listed in signoff/pending with their reasons and attempts: the lane at ss and ff and the decision time of the drawn sense amplifiers, whose internal nodes carry about ten times the wiring they were sized for, the eye-width stretch row, idle and wake, the rate switch, the flow of the logic, and several block budgets of our own.
+The logic bench (RTL on the typical corner's model) passes all 19 runs of its nine cases, reports the planted out-of-range offset, and the reset test leaves no output bit unknown. The four planted faults are each caught (the layout fault in the CI run of commit bb51427). Not met yet, and listed in signoff/pending with their reasons and attempts: the lane at ss and ff and the decision time of the drawn sense amplifiers, whose internal nodes carry about ten times the wiring they were sized for, the eye-width stretch row, idle and wake, the rate switch, the flow of the logic, and several block budgets of our own.
 
 The drawn rx_frontend (layout/rx_frontend.tcl) is 144.8 × 149.1 µm, has no DRC error in the kit's KLayout deck or in Magic's full rules, and matches its schematic in LVS.
 

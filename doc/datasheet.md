@@ -21,7 +21,7 @@ signoff's own table says "on the schematic" for every row of signoff/batwire.tom
 | Parameter | Value |
 |---|---|
 | Supply | 1.8 V ±5 % (1.71 to 1.89 V), one supply for every block |
-| Junction temperature | −10 to 105 °C |
+| Temperature | −10 to 105 °C |
 | Data rate | 2 Gb/s DDR, or 1 Gb/s with every clock halved |
 | Corners run in CI | tt_25C_1v80, ss_105C_1v71 (high R and C, route scale 1.1), ff_m10C_1v89 (low R and C, route scale 0.9) |
 | Crossed corners run outside CI | ss at −10 °C and 1.71 V, ff at 105 °C and 1.71 V, ss with low R and C, ff with high R and C (`make crossed`, schematic) |
@@ -29,7 +29,7 @@ signoff's own table says "on the schematic" for every row of signoff/batwire.tom
 
 ![Channel insertion loss](channel_loss.png)
 
-The channel's insertion loss at the three corners is drawn by batwire/channel.py (`make plots`) from the ladder itself. The channel bench gives 2.50 dB at 1 GHz at tt (schematic, limit 2.45 to 2.55 dB).
+The channel's insertion loss at the three corners is drawn by batwire/channel.py (`make plots`) from the ladder itself. The channel bench (an ngspice .ac of the same ladder) gives 2.50 dB at 1 GHz at tt, against 2.45 to 2.55 dB.
 
 ### Clocks
 
@@ -151,7 +151,7 @@ The model bench trains with the corner's input noise (0.46, 0.53 and 0.43 mV rms
 
 These sequences are being built and have not been measured. The logic's CTRL bits for idle and wake exist, but no action follows them yet.
 
-Idle entry sends at least 16 UI of strobe after the last data, so that the last word reaches the FIFO. It then drives DQ and DQS low (never tri-stated), raises the limiter's `hold`, turns off the RX TIAs, reference and limiter, and holds every code. Wake is started by the RX logic. It turns the front end on with `hold` high, waits for the front end to settle (the TIA output settles within 2 mV in 3.4 ns at ss, −10 °C and 1.71 V, schematic, before the front end was drawn), and lowers `hold` a fixed time before the 8-word preamble that the TX sends 4 word clocks after the sideband message. The dividers are released on the first strobe edge, and the framing word that ends the preamble sets each bit's alignment again. A rate switch changes the clocks, loads the other rate's code set and sends the same postamble and preamble.
+Idle entry sends at least 16 UI of strobe after the last data, so that the last word reaches the FIFO. It then drives DQ and DQS low rather than tri-stating them, raises the limiter's `hold`, turns off the RX TIAs, reference and limiter, and holds every code. Wake is started by the RX logic. It turns the front end on with `hold` high, waits for the front end to settle (the TIA output settles within 2 mV in 3.4 ns at ss, −10 °C and 1.71 V, schematic, before the front end was drawn), and lowers `hold` a fixed time before the 8-word preamble that the TX sends 4 word clocks after the sideband message. The dividers are released on the first strobe edge, and the framing word that ends the preamble sets each bit's alignment again. A rate switch changes the clocks, loads the other rate's code set and sends the same postamble and preamble.
 
 | Figure (model, every corner) | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -182,7 +182,7 @@ The lane is one DQ bit with its two neighbours (each on its own PRBS7 with its o
 | of which DQS driver | 0.44 | 0.41 | 0.49 | | extracted |
 | of which DQS front end, limiter, delay line and divider | 3.29 | 2.57 | 4.48 | | extracted |
 
-Each energy part is measured from its own supply over the compared bits. The TIAs draw 1.67 mA each at tt, which the slow and cold crossing requires, so the energy misses our own budget of 6 pJ/bit at tt and passes 10 pJ/bit at ff. The limit of 10 pJ/bit is set at tt and holds there.
+Each energy part is measured from its own supply over the compared bits. The TIAs draw 1.67 mA each at tt, because the slow and cold crossing (ss, −10 °C, 1.71 V) needs 0.86 mA and an input resistance under 100 Ω, so the energy misses our own budget of 6 pJ/bit at tt and passes 10 pJ/bit at ff. The limit of 10 pJ/bit is set at tt and holds there.
 
 ![Eye at tt](eye_tt_extracted.png)
 ![Eye at ss](eye_ss_extracted.png)
@@ -200,7 +200,7 @@ The eyes at tt, ss and ff (top to bottom) are the lane bench's own eye.png of th
 | Strobe jitter assumed for the eye width (ps rms) | 26.6 | 35.3 | 15.1 | |
 | Errors at 1 Gb/s on stored codes | 0 in 10^6 | 0 in 10^6 | 0 in 10^6 | 0 (stretch) |
 
-The isolated bit is taken without noise or jitter. The other rows assume the input noise from the receiver's .noise at that corner and a strobe jitter made of 10 mV rms of supply noise through the strobe path's supply sensitivity and 5 ps rms for the rest. The eye width takes 7 sigma of noise and jitter from each side of the worst bit's open span. Nothing tracks the 1.3 to 3.5 ns of the strobe path against the data path, so the supply noise dominates that jitter.
+The isolated bit is taken without noise or jitter. The other rows assume the input noise from the receiver's .noise at that corner and a strobe jitter made of 10 mV rms of supply noise through the strobe path's supply sensitivity and 5 ps rms for the rest. The eye width takes 7 sigma of noise and jitter from each side of the worst bit's open span. Nothing tracks the 1.3 to 3.5 ns of the strobe path against the data path, so the supply noise dominates that jitter. The supply sensitivity is measured without `half`, and bit 0 trained with `half` set at 2 Gb/s at tt and ff, where the line is longer, so the jitter assumed there is likely low.
 
 ![Bathtubs at tt](bathtub_tt.png)
 ![Bathtubs at ss](bathtub_ss.png)
@@ -243,7 +243,7 @@ The rise-fall difference with `half` at ff is 21 ps against the block budget of 
 | Threshold at trim codes 0 / 31, rx_sa alone (mV) | −221 / +132 | −202 / +123 (−159 / +98 at −10 °C) | −259 / +152 | beyond ±90 | schematic |
 | Decision time for 1 mV, worse SA in the drawn rx_frontend (ps) | no held decision | no held decision | 444.6 | at most 400 | extracted |
 
-The trim step is 8.3 to 22.7 mV at tt, against 6 to 8 mV in the block budget, because the capacitive trim sets a current ratio and the threshold away from code 16 scales with the pair's overdrive. The drawn sense amplifiers carry 30 to 33 fF of wiring on their internal nodes against the 2 to 3 fF they were sized for, and at tt and ss the fe_decision bench finds no held 1 mV decision (the CI run of commit bb51427 measured 7.7 and 46.8 mV of hysteresis there).
+The trim step is 8.3 to 22.7 mV at tt (sa_trim testbench, schematic), against 6 to 8 mV in the block budget, because the capacitive trim sets a current ratio and the threshold away from code 16 scales with the pair's overdrive. The drawn sense amplifiers carry 30 to 33 fF of wiring on their internal nodes against the 2 to 3 fF they were sized for, and at tt and ss the fe_decision bench finds no held 1 mV decision (the CI run of commit bb51427 measured 7.7 and 46.8 mV of hysteresis there).
 
 The mismatch bench (`satrim`, 20 fixed-seed samples at tt on the extracted front end) holds rx_frontend in calibration, runs the logic's own calibration search on transistor transients, and then finds the input that flips each sense amplifier.
 
@@ -302,8 +302,8 @@ These rows stand in signoff/pending with their reasons and attempts. The best fi
 | PRBS7 error-free at every corner, extracted front end | 0 errors at tt, no word framed at ss, 7 in 136 at ff | 0 | a stronger `ckb` driver in rx_dline (kept), rx_sa resized for its wiring (outputs stuck high, not kept), both rx_dline output drivers doubled with the resized rx_sa (no word framed at tt), low-threshold calibration switches (kept, eye at ss from 129 to 153 mV) |
 | Bits compared in the lane | 0 at ss | at least 127 | as above |
 | SA decision time in the drawn rx_frontend | 444.6 ps at ff, no held decision at tt and ss | at most 400 ps | two redraws of rx_sa with the wiring unchanged, rx_sa resized for its wiring (435 to 523 ps, stuck outputs in the lane), the bench made fast enough to run |
-| Wake and rate switch | not yet built | at most 32 word clocks | |
-| Flow of the logic | not yet built | no violation, no negative slack | |
-| Eye width at 2 Gb/s (stretch) | 0 at ss, 0.177 at tt, 0.515 at ff | at least 0.7 UI | |
+| Wake and rate switch | not yet built | at most 32 word clocks | none yet, being built |
+| Flow of the logic | not yet built | no violation, no negative slack | none yet, being built |
+| Eye width at 2 Gb/s (stretch) | 0 at ss, 0.177 at tt, 0.515 at ff | at least 0.7 UI | none recorded |
 
-Block budgets of our own that are missed are the trim step, the drawn SA's hysteresis, the TIA current (and with it our 6 pJ/bit energy budget), the strobe duty-cycle error at the crossed corners and with mismatch, and the rise-fall difference of rx_dline at the crossed corners. The model's SA threshold tables still come from the rx_sa schematic, not from the drawn amplifier, whose extraction sits −9 mV off at code 16 at tt.
+Block budgets of our own that are missed are the trim step, the drawn SA's hysteresis, the TIA current (and with it our 6 pJ/bit energy budget), the strobe duty-cycle error at the crossed corners and with mismatch, and the rise-fall difference of rx_dline at the crossed corners and with `half` at ff (21 ps). The model's SA threshold tables still come from the rx_sa schematic, not from the drawn amplifier, whose extraction sits −9 mV off at code 16 at tt.
