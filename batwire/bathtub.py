@@ -80,7 +80,7 @@ def open_span(positions, ber, target):
 
 # SCANS
 def _samples(corner, codes, ui, jitter_rms, step):
-    """Margins of every sampled bit on a strobe grid that reaches one UI plus the jitter kernel either side."""
+    """SA input of every sampled bit on a strobe grid that reaches one UI plus the jitter kernel either side."""
     kernel = gaussian_kernel(jitter_rms, step)
     reach = int(round(ui / step)) + kernel.size // 2
     grid = np.arange(-reach, reach + 1) * step

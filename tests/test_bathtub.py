@@ -104,6 +104,13 @@ def test_timing_bathtub_without_jitter_is_the_noise_limited_eye(corner):
     assert result["span"].width == pytest.approx(UI - 20e-12, abs=2.5e-12)
 
 
+def test_timing_bathtub_at_half_rate_uses_the_half_delays(corner):
+    # Code 5 delays the edges 200 ps with half set and 50 ps without.
+    result = bathtub.timing_bathtub(ideal(corner), model.Codes(5, half=True), ui=1e-9, jitter_rms=0.0)
+    assert result["span"].width == pytest.approx(1e-9 - 20e-12, abs=2.5e-12)
+    assert result["span"].centre == pytest.approx(-210e-12, abs=1.5e-12)
+
+
 def test_timing_bathtub_agrees_with_the_models_eye_width_on_an_ideal_eye(corner):
     moved = ideal(corner)
     width = model.eye_width(moved, model.Codes(0), phases=np.arange(-500e-12, 500e-12 + 1e-15, 2e-12))["width_ui"]
