@@ -48,7 +48,7 @@ Longer runs are make targets whose results are committed under runs/:
 - `make crossed` runs each block's shortest bench at the four crossed corners (runs/crossed/).
 - `make satrim` runs 100 mismatch samples (runs/satrim/, not yet run on the drawn front end).
 - `make layout-plot` redraws doc/rx_frontend_layout.png.
-- `make plots` redraws doc/channel_loss.png, the block diagram and the bathtubs of bit 0 (doc/bathtub_tt.png and the others). The bathtubs need the model bench's runs at the three corners in build/signoff first (`signoff sim signoff/batwire.toml model --corner NAME`).
+- `make plots` redraws doc/channel_loss.png, the block diagram and the bathtubs of bit 0 (doc/bathtub_tt.png and the others). The bathtubs need the model bench's runs at the three corners in build/signoff first (`signoff sim signoff/batwire.toml model --corner NAME`), and `BATHTUB_SOURCE=...` puts the name of that run in their titles.
 
 `python3 -m batwire.logicbench FOLDER --trace doc/training_trace.png` runs the logic bench by hand and redraws the training trace. `python3 -m batwire.bathtub CORNER_JSON --codes CODE HALF TRIM_A TRIM_B` prints the strobe and threshold bathtubs of one corner's data on any codes.
 
