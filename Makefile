@@ -10,7 +10,7 @@ FRONTEND_GDS := build/layout/rx_frontend.gds
 # LANE AT TYPICAL
 lane:
 	signoff sim signoff/batwire.toml lane --corner $(TYPICAL)
-	cp build/signoff/batwire/spec/lane/$(TYPICAL)/eye.png doc/eye_tt.png
+	cp build/signoff/batwire/spec/lane/$(TYPICAL)/eye.png doc/eye_tt_extracted.png
 
 # LAYOUT
 # Magic can end with status 0 after a failed script, so the GDS is removed

@@ -361,7 +361,7 @@ def run(setup, plot=None):
             print(f"strobe phase from the eye centre {np.mean(phases) * 1e12:.1f} ps (spread {np.ptp(phases) * 1e12:.1f} ps)")
             if plot:
                 from batwire import plots
-                plots.eye(times, difference, edges, sent[index], UI, plot, f"SA input eye, {setup.corner}, schematic")
+                plots.eye(times, difference, edges, sent[index], UI, plot, f"SA input eye, {setup.corner}, transistor lane")
         else:
             print("eye: no strobe edge at the SA clock pins inside the payload")
         try:

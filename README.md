@@ -37,7 +37,7 @@ Two commands set up a fresh machine and use the project. Both need ngspice, Icar
 
 | Command | What it does |
 |---|---|
-| `make lane` | characterises the blocks at the typical corner, trains all 16 bits on the link model with the logic, runs the transistor lane on bit 0's codes (`signoff sim signoff/batwire.toml lane --corner tt_25C_1v80`), prints its figures and copies its eye to doc/eye_tt.png |
+| `make lane` | characterises the blocks at the typical corner, trains all 16 bits on the link model with the logic, runs the transistor lane on bit 0's codes (`signoff sim signoff/batwire.toml lane --corner tt_25C_1v80`), prints its figures and copies its eye to doc/eye_tt_extracted.png |
 | `make test` | runs the pytest suite, draws the front end, then runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 
 `signoff` is the sign-off tool that the project needs. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason, and CI (.ci/run) fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.

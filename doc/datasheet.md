@@ -188,7 +188,7 @@ Each energy part is measured from its own supply over the compared bits. The TIA
 ![Eye at ss](eye_ss_extracted.png)
 ![Eye at ff](eye_ff_extracted.png)
 
-The eyes at tt, ss and ff (top to bottom) are the lane bench's own eye.png of the CI run of commit ec75fa1, on the extracted front end, with each trace centred on its own strobe edge. We cut off each plot's title, which says "schematic" because batwire/lane.py writes that word on every run, and reduced the colours to a palette. doc/eye_tt.png and doc/eye_ss.png are from an earlier run on the schematic front end.
+The eyes at tt, ss and ff (top to bottom) are the lane bench's own eye.png of the CI run of commit ec75fa1, on the extracted front end, with each trace centred on its own strobe edge. We cut off each plot's title, which in that run said "schematic" on every run (batwire/lane.py now titles it "transistor lane"), and reduced the colours to a palette.
 
 ### Link model
 
