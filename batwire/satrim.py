@@ -1,6 +1,7 @@
 import argparse
 import ctypes
 import os
+import re
 import resource
 import sys
 from dataclasses import dataclass, field
@@ -12,7 +13,7 @@ from batwire.lane import EDGE, ROOT, CircuitFailure, SimulationError, clock, cod
 
 # CLOCKS AND SOURCES
 PERIOD = 1e-9               # cka and ckb at 1 GHz
-FIRST_EDGE = 1e-9           # first cka rising edge at its source
+FIRST_EDGE = 0.2e-9         # first cka rising edge at its source
 CLOCK_OHMS = 50
 CONTROL_OHMS = 1000         # trim, cal and en sources, as logic outputs
 PAD_OHMS = 1050             # the DQ driver's series resistor, so the pad source acts as its DC path
@@ -35,12 +36,14 @@ SIGNS = ("low", "high")     # the decision before the searched one
 
 # STROBE PATH
 STROBE_CODE = 32
-STROBE_SETTLE = 18e-9       # each pin's duty cycle is then within 0.3 ps of its value at 30 ns
+STROBE_EDGE = 0.25e-9       # first ckq edge, a quarter period into the run
+STROBE_SETTLE = 17e-9       # each pin's duty cycle is then within 0.5 ps of its value at 30 ns
 STROBE_CYCLES = 4
 CKA_OTHER_LOAD = 4.5e-15    # rx_div and rx_demux on cka, the characterised cka load less ckb's at tt
 STROBE_FILES = ("channel", "byte_load")
 
 SA_INPUT = lane.SA_INPUT
+STOP_LINE = re.compile(r"^\s*(\d+)\s+stop when")
 ERROR_WORDS = ("Error", "ERROR", "Fatal", "fatal", "Timestep too small", "aborted", "could not find a valid modelname",
                "no such command", "no such vector", "Unable to open", "Too few parameters", "Too many parameters",
                "undefined parameter", "Undefined parameter")
@@ -107,6 +110,16 @@ class Session:
             raise SimulationError(f"ngspice failed on '{text[:60]}' ({code}, exit {self.exited}): "
                                   f"{' | '.join(bad[:3]) or 'no message'}; see {self.log.name}")
 
+    def pause_at(self, instant):
+        """Halt the next run at the first time point past the instant, and return the stop's number."""
+        self.command(f"stop when time > {instant:.6e}")
+        mark = len(self.lines)
+        self.command("status")
+        numbers = [match.group(1) for match in (STOP_LINE.match(line) for line in self.lines[mark:]) if match]
+        if not numbers:
+            raise SimulationError("ngspice lists no stop after one was set")
+        return numbers[-1]
+
     def vector(self, name):
         info = self.library.ngGet_Vec_Info(name.encode())
         if not info or not info.contents.real or info.contents.length < 2:
@@ -155,7 +168,7 @@ def strobe_deck(setup, trim_a, trim_b):
     lines = deck_start(setup, "strobe duty cycle", STROBE_FILES)
     lines += ["* SUPPLIES", "vmain vdd 0 {vdd}", *(f"v{part} {part} 0 {{vdd}}" for part in ("txdqs", "rxdqs", "rxdq")),
               "vbyte bytevdd 0 {vdd}", "",
-              "* STROBE", f"vckq ckq_src 0 {clock(PERIOD, lane.FIRST_EDGE + lane.UI / 2, vdd)}", "rckq ckq_src ckq 50",
+              "* STROBE", f"vckq ckq_src 0 {clock(PERIOD, STROBE_EDGE, vdd)}", "rckq ckq_src ckq 50",
               tie("dqslo", 0), tie("dqshi", 1), "xdqsmux dqslo dqshi ckq dqsser vdd 0 mux2",
               "xtxdqs dqsser txon dqstx txdqs 0 tx_driver",
               "xchdqs dqstx dqsrx 0 0 0 0 channel rscale={route_rscale} cscale={route_cscale}",
@@ -225,6 +238,7 @@ class Bench:
     runs: int = 0
     points: int = 0
     counted: dict = field(default_factory=dict)     # ones at trims already run
+    read: dict = field(default_factory=dict)        # decisions read at those trims
 
     def set_trims(self, trim_a, trim_b):
         for side, code in zip(SIDES, (trim_a, trim_b)):
@@ -239,44 +253,80 @@ class Bench:
         self.session.command(f"compose padwave values {flat}")
         self.session.command("alter @vpad[pwl] = padwave")
 
-    def transient(self, stop, probes):
+    def transient(self, stop, probes, pauses=(), settled=None):
+        """One run from its own operating point, holding only the probes. The run halts at each
+        pause in turn and ends there once settled(waves) holds."""
         self.session.command("destroy all")
+        self.session.command("delete all")
+        self.session.command("save " + " ".join(probes))
+        pending = [instant for instant in pauses if instant < stop]
+        number = self.session.pause_at(pending.pop(0)) if pending else None
         self.session.command(f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}")
+        while True:
+            waves = {name: self.session.vector(name) for name in ("time", *probes)}
+            if number is None or settled(waves):
+                break
+            self.session.command(f"delete {number}")
+            number = self.session.pause_at(pending.pop(0)) if pending else None
+            self.session.command("resume")
         self.runs += 1
-        waves = {name: self.session.vector(name) for name in ("time", *probes)}
         self.points += len(waves["time"])
         return waves
 
     def decide(self, trim_a, trim_b):
-        """Ones counted by SA a and SA b over the logic's count of decisions, with cal high."""
+        """Ones counted by SA a and SA b with cal high, over the logic's count of decisions or
+        over as many as settle both majorities."""
 
         # Every transient starts from its own operating point, so a pair of trims already run gives the same counts again.
         if (trim_a, trim_b) in self.counted:
             return self.counted[trim_a, trim_b]
 
+        # The run halts after each decision of SA b from the first that could settle a majority,
+        # and ends once no later decision can turn either one. The counts returned then fall on
+        # the same side of the majority as full counts would.
         self.set_trims(trim_a, trim_b)
         count = SETTLE_CYCLES + calibration.DECISIONS
-        waves = self.transient(FIRST_EDGE + (count - 0.5) * PERIOD + DECISION_DELAY + READ_MARGIN, ("cka", "ckb", "qa", "qb"))
-        level = self.vdd / 2
-        ones = []
-        for side in SIDES:
-            edges = clock_edges(waves["time"], waves[f"ck{side}"], level, count)[SETTLE_CYCLES:]
-            ones.append(count_ones(waves["time"], waves[f"q{side}"], edges, level))
-        self.counted[trim_a, trim_b] = tuple(ones)
-        return tuple(ones)
+        first_read = FIRST_EDGE + PERIOD / 2 + DECISION_DELAY + READ_MARGIN
+        pauses = [first_read + (SETTLE_CYCLES + read - 1) * PERIOD for read in range(1, calibration.DECISIONS)
+                  if majority_settled(0, read) or majority_settled(read, read)]
+        waves = self.transient(first_read + (count - 1) * PERIOD, ("cka", "ckb", "qa", "qb"), pauses,
+                               lambda waves: all(majority_settled(*ones_read(waves, side, self.vdd)) for side in SIDES))
+        counts = [ones_read(waves, side, self.vdd) for side in SIDES]
+        if any(read < calibration.DECISIONS and not majority_settled(ones, read) for ones, read in counts):
+            raise CircuitFailure("a calibration run ended before its majorities were settled")
+        self.counted[trim_a, trim_b] = tuple(ones for ones, _ in counts)
+        self.read[trim_a, trim_b] = tuple(read for _, read in counts)
+        return self.counted[trim_a, trim_b]
+
+
+def ones_read(waves, side, vdd):
+    """Ones and decisions read so far from one SA after the dropped ones, at most the logic's count."""
+    times, level = waves["time"], vdd / 2
+    edges = crossings(times, waves[f"ck{side}"], level, True)
+    edges = edges[edges + DECISION_DELAY <= times[-1]][SETTLE_CYCLES:SETTLE_CYCLES + calibration.DECISIONS]
+    return count_ones(times, waves[f"q{side}"], edges, level), len(edges)
+
+
+def majority_settled(ones, read, decisions=calibration.DECISIONS):
+    """True when the decisions still to come cannot change the logic's majority."""
+    return calibration.wants_higher(ones, decisions) == calibration.wants_higher(ones + decisions - read, decisions)
 
 
 def strong_level(level, sign, vdd):
     return min(vdd, level + STRONG) if sign == "high" else max(0.0, level - STRONG)
 
 
+TRIES = tuple((side, sign) for side in SIDES for sign in SIGNS)
+
+
 def flip_plan(tried, vdd):
-    """Pad source points and the clock edge index of each of the four tries, in the order
-    a after low, a after high, b after low, b after high. Each try is one decision at a
-    strong level of its sign, then the tried level one clock period later."""
+    """Pad source points and the clock edge index of each try, in the order a after low,
+    a after high, b after low, b after high, for as many tried levels as are given. Each try
+    is one decision at a strong level of its sign, then the tried level one clock period later."""
+    if not 1 <= len(tried) <= len(TRIES):
+        raise ValueError(f"{len(tried)} tried levels, where 1 to {len(TRIES)} fit in one run")
     points, tests, at = [(0.0, 0.0)], [], 0.0
-    for index, (side, sign) in enumerate((side, sign) for side in SIDES for sign in SIGNS):
-        level = tried[index]
+    for index, (level, (side, sign)) in enumerate(zip(tried, TRIES)):
         strong = strong_level(level, sign, vdd)
         edge = 2 * index + 2
         tried_at = FIRST_EDGE + (PERIOD / 2 if side == "b" else 0.0) + edge * PERIOD
@@ -299,7 +349,7 @@ class Try:
 
 
 def run_tries(bench, tried):
-    """One transient of the four tries of flip_plan."""
+    """One transient of the tries of flip_plan."""
     points, tests = flip_plan(tried, bench.vdd)
     bench.set_pad(points)
     last = max(edge + (0.5 if side == "b" else 0.0) for side, _, edge in tests)
@@ -332,21 +382,27 @@ def flip_search(bench, step_limit=FLIP_STEP_LIMIT, resolution=RESOLUTION, window
 
     The first step tries mid-range and fits the pad's gain. The bracket is then narrowed to the
     window around zero SA input, and an end taken from the fit goes back to the end of the pad
-    range when the bisection closes on it without a flip. The search ends when every bracket is within
-    the resolution at the SA inputs.
+    range when the bisection closes on it without a flip. A bracket is closed when it is within
+    the resolution at the SA inputs or within PAD_RESOLUTION on the pad. The search ends when
+    every bracket is closed, and a run leaves out the closed tries that would come last in it.
     """
     low, high = [0.0] * 4, [bench.vdd] * 4
     guessed = [[False, False] for _ in range(4)]
     at_one, at_zero, history = [None] * 4, [None] * 4, [[] for _ in range(4)]
-    tests, gain, span = None, None, None
+    tests, gain, span, steps = list(TRIES), None, None, 0
 
     def bracket(index):
         if at_one[index] is None or at_zero[index] is None:
             return None
         return abs(at_one[index][0] - at_zero[index][0])
 
-    for step in range(step_limit):
-        tries, tests = run_tries(bench, [(a + b) / 2 for a, b in zip(low, high)])
+    def closed(index):
+        width = bracket(index)
+        return width is not None and (width <= resolution or high[index] - low[index] <= PAD_RESOLUTION)
+
+    for steps in range(1, step_limit + 1):
+        count = 1 + max(index for index in range(4) if not closed(index))
+        tries, _ = run_tries(bench, [(a + b) / 2 for a, b in zip(low[:count], high[:count])])
         for index, one in enumerate(tries):
             history[index].append(one)
             if one.decided:
@@ -355,7 +411,7 @@ def flip_search(bench, step_limit=FLIP_STEP_LIMIT, resolution=RESOLUTION, window
                 low[index], at_zero[index], guessed[index][0] = one.level, (one.seen, one.before), False
 
         # WINDOW FROM THE PAD GAIN
-        if step == 0:
+        if steps == 1:
             gain, centre = pad_gain(tries)
             if gain > 0:
                 span = window / gain
@@ -365,8 +421,7 @@ def flip_search(bench, step_limit=FLIP_STEP_LIMIT, resolution=RESOLUTION, window
                     if low[index] < centre + span < high[index]:
                         high[index], guessed[index][1] = centre + span, True
 
-        widths = [bracket(index) for index in range(4)]
-        if all(width is not None and width <= resolution for width in widths):
+        if all(closed(index) for index in range(4)):
             break
 
         # REOPEN A WRONG WINDOW END
@@ -384,11 +439,10 @@ def flip_search(bench, step_limit=FLIP_STEP_LIMIT, resolution=RESOLUTION, window
     # Such a bracket is accepted, and its spread is added to the residual as an uncertainty.
     found = flip_inputs(at_one, at_zero, tests)
     widths = [bracket(index) for index in range(4)]
-    pad_open = max(high[index] - low[index] for index in range(4))
-    if max(widths) > resolution and pad_open > PAD_RESOLUTION:
+    if not all(closed(index) for index in range(4)):
         raise CircuitFailure(f"a flip bracket is {max(widths) * 1e3:.3f} mV wide after {step_limit} steps, "
                              f"wider than {resolution * 1e3:.2f} mV")
-    print(f"flip search: {len(history[0])} steps, widest bracket {max(widths) * 1e3:.3f} mV, "
+    print(f"flip search: {steps} steps, widest bracket {max(widths) * 1e3:.3f} mV, "
           f"pad gain {gain:.4f} at the first step")
     spreads = {side: max(max(widths[index], resolution) for index, (name, _) in enumerate(tests) if name == side) for side in SIDES}
     return found, history, tests, spreads
@@ -418,12 +472,17 @@ def strobe_duty(session, setup, trim_a, trim_b):
     stop = STROBE_SETTLE + (STROBE_CYCLES + 0.5) * PERIOD
     path = setup.folder / "strobe.sp"
     path.write_text(strobe_deck(setup, trim_a, trim_b))
+    started = cpu_seconds()
     session.command("remcirc")
+    session.command("destroy all")
+    session.command("delete all")
     session.command(f"source {path}")
     session.command("option klu")
+    loaded = cpu_seconds()
+    session.command("save cka ckb")
     session.command(f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}")
     times = session.vector("time")
-    print(f"strobe path: {len(times)} time points")
+    print(f"strobe path: {len(times)} time points, {loaded - started:.1f} s to load, {cpu_seconds() - loaded:.1f} s to simulate")
     window = (STROBE_SETTLE, STROBE_SETTLE + STROBE_CYCLES * PERIOD)
     return {side: duty_error(times, session.vector(f"ck{side}"), setup.vdd / 2, window) for side in SIDES}
 
@@ -451,7 +510,9 @@ def run(setup):
         result = calibration.search(bench.decide)
         calibrated = cpu_seconds()
         for step in result.steps:
-            print(f"calibration step: trims {step.trim_a} {step.trim_b}, ones {step.ones_a} {step.ones_b} of {calibration.DECISIONS}")
+            read_a, read_b = bench.read[step.trim_a, step.trim_b]
+            print(f"calibration step: trims {step.trim_a} {step.trim_b}, ones {step.ones_a} of {read_a} and {step.ones_b} of {read_b} "
+                  f"decisions read")
 
         # FLIP INPUTS AT THE CODES FOUND
         bench.set_trims(result.trim_a, result.trim_b)

@@ -85,6 +85,16 @@ def test_flip_plan_order_edges_and_levels():
     assert pad_at(points, [satrim.FIRST_EDGE + 7.5 * satrim.PERIOD])[0] == pytest.approx(VDD)
 
 
+def test_flip_plan_holds_a_leading_part_of_the_tries():
+    full, tests = satrim.flip_plan([0.9, 1.0, 0.5, 1.7], VDD)
+    part, first = satrim.flip_plan([0.9, 1.0], VDD)
+    assert first == tests[:2]
+    assert part == full[:len(part)]
+    for count in (0, 5):
+        with pytest.raises(ValueError):
+            satrim.flip_plan([0.9] * count, VDD)
+
+
 def test_flip_plan_settles_before_each_decision():
     points, tests = satrim.flip_plan([0.9] * 4, VDD)
     clock_edges = [satrim.FIRST_EDGE + (satrim.PERIOD / 2 if side == "b" else 0.0) + edge * satrim.PERIOD
@@ -157,6 +167,7 @@ class FakeFrontEnd:
     def __init__(self, flips, offsets=(0.0, 0.0)):
         self.flips, self.offsets = flips, offsets
         self.levels, self.pad, self.waves = {"cal": VDD}, [(0.0, 0.0), (1e-6, 0.0)], {}
+        self.stop, self.pause, self.halts = None, None, []
 
     def command(self, text):
         words = text.split()
@@ -166,7 +177,24 @@ class FakeFrontEnd:
             values = [float(word) for word in words[3:]]
             self.pad = list(zip(values[::2], values[1::2]))
         elif words[0] == "tran":
-            self.run(float(words[2]))
+            self.stop = float(words[2])
+            self.advance()
+        elif words[0] == "resume":
+            self.advance()
+        elif words[0] == "delete":
+            self.pause = None
+
+    def pause_at(self, instant):
+        self.pause = instant
+        return "1"
+
+    def advance(self):
+        """Runs to the stop, or halts two points past a pause as ngspice halts at the first one."""
+        if self.pause is not None and self.pause < self.stop:
+            self.halts.append(self.pause)
+            self.run(self.pause + 2 * self.DT)
+        else:
+            self.run(self.stop)
 
     def trim(self, side):
         return sum(1 << bit for bit in range(5) if self.levels.get(f"t{side}{bit}", 0.0) > VDD / 2)
@@ -183,15 +211,25 @@ class FakeFrontEnd:
             q, state = np.zeros_like(times), 0
             for edge in np.arange(first, stop, satrim.PERIOD):
                 if cal:
-                    threshold = (self.trim(side) - 16) * self.STEP + self.offsets[index]
+                    threshold = self.cal_threshold(side, state)
                 else:
                     threshold = self.flips[side, "high" if state else "low"]
                 state = int(np.interp(edge, times, difference) > threshold)
                 q[times >= edge + self.DELAY] = VDD * state
             self.waves[f"q{side}"] = q
 
+    def cal_threshold(self, side, state):
+        return (self.trim(side) - 16) * self.STEP + self.offsets["ab".index(side)]
+
     def vector(self, name):
         return self.waves[name]
+
+
+class TogglingFrontEnd(FakeFrontEnd):
+    """The stand-in, with SA a in calibration deciding the opposite of its last decision."""
+
+    def cal_threshold(self, side, state):
+        return 1.0 if side == "a" and state else -1.0 if side == "a" else super().cal_threshold(side, state)
 
 
 FLIPS = {("a", "low"): 3e-3, ("a", "high"): 4e-3, ("b", "low"): -7e-3, ("b", "high"): -6e-3}
@@ -225,6 +263,8 @@ def test_a_flip_outside_the_window_is_still_found(flip):
     assert flips["a", "high"] == pytest.approx(flip + 0.5e-3, abs=0.25e-3)
     assert flips["b", "low"] == pytest.approx(FLIPS["b", "low"], abs=0.25e-3)
     assert len(history[0]) <= satrim.FLIP_STEP_LIMIT
+    # SA b closes first, so the last runs leave out its tries
+    assert len(history[2]) == len(history[3]) < len(history[0])
 
 
 class KickedFrontEnd(FakeFrontEnd):
@@ -251,10 +291,11 @@ class KickedFrontEnd(FakeFrontEnd):
 def test_a_closed_pad_bracket_with_kicked_inputs_counts_its_spread():
     bench = satrim.Bench(KickedFrontEnd(FLIPS), VDD)
     bench.set_level("cal", False)
-    flips, _, _, spreads = satrim.flip_search(bench)
+    flips, history, _, spreads = satrim.flip_search(bench)
     for side in "ab":
         assert satrim.RESOLUTION <= spreads[side] <= 2 * KickedFrontEnd.KICK + satrim.RESOLUTION
     assert max(spreads.values()) > satrim.RESOLUTION
+    assert len(history[0]) < satrim.FLIP_STEP_LIMIT
     assert flips["a", "low"] == pytest.approx(FLIPS["a", "low"], abs=KickedFrontEnd.KICK + 0.25e-3)
 
 
@@ -282,6 +323,46 @@ def test_trims_reach_the_sources_bit_by_bit():
     satrim.Bench(fake, VDD).set_trims(13, 22)
     assert [fake.levels[f"ta{bit}"] for bit in range(5)] == [VDD, 0.0, VDD, VDD, 0.0]
     assert [fake.levels[f"tb{bit}"] for bit in range(5)] == [0.0, VDD, VDD, 0.0, VDD]
+
+
+# EARLY END OF A CALIBRATION RUN
+def test_majority_settles_only_when_later_decisions_cannot_turn_it():
+    assert satrim.majority_settled(9, 9) and satrim.majority_settled(0, 8) and satrim.majority_settled(1, 9)
+    assert not satrim.majority_settled(8, 8) and not satrim.majority_settled(0, 7) and not satrim.majority_settled(8, 15)
+    assert satrim.majority_settled(8, 16) and satrim.majority_settled(9, 16)
+
+
+@pytest.mark.parametrize("offsets, reads", [((-0.2, -0.2), (9, 9)), ((0.2, 0.2), (8, 8)), ((-0.2, 0.2), (9, 9)),
+                                            ((0.2, -0.2), (9, 9))])
+def test_calibration_run_ends_once_both_majorities_settle(offsets, reads):
+    fake = FakeFrontEnd(FLIPS, offsets=offsets)
+    bench = satrim.Bench(fake, VDD)
+    ones = bench.decide(16, 16)
+    assert bench.read[16, 16] == reads
+    assert ones == tuple(read if offset < 0 else 0 for read, offset in zip(reads, offsets))
+    assert fake.waves["time"][-1] < fake.stop - 5 * satrim.PERIOD
+
+
+def test_a_toggling_sa_is_read_over_every_decision():
+    fake = TogglingFrontEnd(FLIPS, offsets=(0.0, -0.2))
+    bench = satrim.Bench(fake, VDD)
+    assert bench.decide(16, 16) == (8, 16)
+    assert bench.read[16, 16] == (16, 16)
+    assert fake.waves["time"][-1] == pytest.approx(fake.stop, abs=2 * fake.DT)
+
+
+def test_early_ends_keep_every_step_of_the_search():
+    class Uninterrupted(FakeFrontEnd):
+        def pause_at(self, instant):
+            return "1"
+    for offsets in [(12.3e-3, -31e-3), (-77e-3, 2.4e-3), (0.0, 90e-3)]:
+        short = calibration.search(satrim.Bench(FakeFrontEnd(FLIPS, offsets), VDD).decide)
+        full = calibration.search(satrim.Bench(Uninterrupted(FLIPS, offsets), VDD).decide)
+        assert (short.trim_a, short.trim_b, short.failed_a, short.failed_b) == (full.trim_a, full.trim_b, full.failed_a, full.failed_b)
+        assert [(step.trim_a, step.trim_b) for step in short.steps] == [(step.trim_a, step.trim_b) for step in full.steps]
+        for early, whole in zip(short.steps, full.steps):
+            assert calibration.wants_higher(early.ones_a) == calibration.wants_higher(whole.ones_a)
+            assert calibration.wants_higher(early.ones_b) == calibration.wants_higher(whole.ones_b)
 
 
 def test_an_sa_that_never_flips_fails():
@@ -358,6 +439,22 @@ def test_session_runs_alters_and_reads_vectors(session):
     session.command("destroy all")
     session.command("tran 10p 5n")
     assert session.vector("b")[-1] == pytest.approx(0.5, rel=1e-2)
+
+
+def test_session_halts_and_resumes_to_the_same_run(session, tmp_path):
+    (tmp_path / "pulse.sp").write_text("* pulse\nv1 a 0 pulse(0 1 1n 40p 40p 0.5n 1n)\nr1 a b 1k\nc1 b 0 0.1p\n.end\n")
+    session.command(f"source {tmp_path / 'pulse.sp'}")
+    session.command("tran 2p 6n 0 20p")
+    times, whole = session.vector("time"), session.vector("b")
+    session.command("destroy all")
+    number = session.pause_at(2.5e-9)
+    session.command("tran 2p 6n 0 20p")
+    assert 2.5e-9 < session.vector("time")[-1] < 2.55e-9
+    session.command(f"delete {number}")
+    session.command("resume")
+    assert session.vector("time")[-1] == pytest.approx(6e-9)
+    # the halt restarts the step control, so the runs agree within the solver's tolerance only
+    assert np.interp(times, session.vector("time"), session.vector("b")) == pytest.approx(whole, abs=1e-4)
 
 
 def test_session_fails_on_a_bad_command_or_vector(session):
