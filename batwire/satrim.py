@@ -39,6 +39,9 @@ STROBE_CODE = 32
 STROBE_EDGE = 0.25e-9       # first ckq edge, a quarter period into the run
 STROBE_SETTLE = 17e-9       # each pin's duty cycle is then within 0.5 ps of its value at 30 ns
 STROBE_CYCLES = 4
+FIT_WINDOW = (9e-9, 15e-9)  # cycles fitted with one geometric decay, once the TIA's own settling is over
+FIT_RMS = 0.05e-12          # largest misfit of an accepted decay
+FIT_RATIO = 0.85            # largest accepted decay ratio a cycle
 CKA_OTHER_LOAD = 4.5e-15    # rx_div and rx_demux on cka, the characterised cka load less ckb's at tt
 STROBE_FILES = ("channel", "byte_load")
 
@@ -223,6 +226,36 @@ def duty_error(times, wave, level, window):
             raise CircuitFailure("a rising edge has no falling edge after it")
         highs.append(later[0] - rise)
     return float(np.mean(highs) - np.mean(np.diff(rises)) / 2)
+
+
+def cycle_duty_errors(times, wave, level, window):
+    """Rise time and high time less half its own period, of every cycle that starts inside the window."""
+    rises = crossings(times, wave, level, True)
+    falls = crossings(times, wave, level, False)
+    cycles = []
+    for rise, following in zip(rises[:-1], rises[1:]):
+        later = falls[(falls > rise) & (falls < following)]
+        if window[0] <= rise < window[1] and len(later):
+            cycles.append((rise, later[0] - rise - (following - rise) / 2))
+    if len(cycles) < 5:
+        raise CircuitFailure(f"{len(cycles)} whole cycles in the fit window, fewer than five")
+    return np.array(cycles)
+
+
+def settled_duty(errors):
+    """The value that per-cycle duty errors settle to, fitted as value + amplitude * ratio**cycle.
+
+    The ratio comes from successive differences, and the value and amplitude from a linear fit.
+    Returns the value, the ratio and the rms misfit.
+    """
+    errors = np.asarray(errors, dtype=float)
+    steps = np.diff(errors)
+    spread = np.sum(steps[:-1] ** 2)
+    ratio = float(np.sum(steps[1:] * steps[:-1]) / spread) if spread > 0 else 0.0
+    basis = np.vstack([np.ones(len(errors)), ratio ** np.arange(len(errors))]).T
+    (value, amplitude), *_ = np.linalg.lstsq(basis, errors, rcond=None)
+    misfit = float(np.sqrt(np.mean((basis @ (value, amplitude) - errors) ** 2)))
+    return float(value), ratio, misfit
 
 
 def larger_magnitude(first, second):
@@ -469,6 +502,11 @@ def offsets_of(flips):
 # STROBE PATH
 
 def strobe_duty(session, setup, trim_a, trim_b):
+    """Duty-cycle error at cka and ckb once the limiter's input coupling has settled.
+
+    The run halts after the fit window, and each pin's settled value is taken from the fit when
+    both fits hold. Otherwise the run goes on, and the mean over the late window is taken.
+    """
     stop = STROBE_SETTLE + (STROBE_CYCLES + 0.5) * PERIOD
     path = setup.folder / "strobe.sp"
     path.write_text(strobe_deck(setup, trim_a, trim_b))
@@ -480,11 +518,27 @@ def strobe_duty(session, setup, trim_a, trim_b):
     session.command("option klu")
     loaded = cpu_seconds()
     session.command("save cka ckb")
+    number = session.pause_at(FIT_WINDOW[1] + 1.5 * PERIOD)
     session.command(f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}")
+
+    # FIT OF THE DECAY
+    times, level = session.vector("time"), setup.vdd / 2
+    fits = {side: settled_duty(cycle_duty_errors(times, session.vector(f"ck{side}"), level, FIT_WINDOW)[:, 1]) for side in SIDES}
+    held = all(misfit <= FIT_RMS and 0 <= ratio <= FIT_RATIO for _, ratio, misfit in fits.values())
+    summary = ", ".join(f"{side} ratio {ratio:.3f} misfit {misfit * 1e12:.3f} ps" for side, (_, ratio, misfit) in fits.items())
+    if held:
+        print(f"strobe path: {len(times)} time points, {loaded - started:.1f} s to load, {cpu_seconds() - loaded:.1f} s to simulate, "
+              f"settled values from the fit ({summary})")
+        return {side: fits[side][0] for side in SIDES}
+
+    # LATE WINDOW
+    session.command(f"delete {number}")
+    session.command("resume")
     times = session.vector("time")
-    print(f"strobe path: {len(times)} time points, {loaded - started:.1f} s to load, {cpu_seconds() - loaded:.1f} s to simulate")
+    print(f"strobe path: {len(times)} time points, {loaded - started:.1f} s to load, {cpu_seconds() - loaded:.1f} s to simulate, "
+          f"window means, since the fit missed ({summary})")
     window = (STROBE_SETTLE, STROBE_SETTLE + STROBE_CYCLES * PERIOD)
-    return {side: duty_error(times, session.vector(f"ck{side}"), setup.vdd / 2, window) for side in SIDES}
+    return {side: duty_error(times, session.vector(f"ck{side}"), level, window) for side in SIDES}
 
 
 # RUN

@@ -38,6 +38,51 @@ def test_duty_error_of_a_flat_pin_fails():
         satrim.duty_error(times, np.zeros_like(times), VDD / 2, (0, 10e-9))
 
 
+def clock_of(errors, period=1e-9, first=0.45e-9, edge=40e-12, stop=None):
+    """A clock whose cycle k is high for half a period plus errors[k]."""
+    corners = [(0.0, 0.0)]
+    for cycle, error in enumerate(errors):
+        rise = first + cycle * period
+        fall = rise + period / 2 + error
+        corners += [(rise - edge / 2, 0.0), (rise + edge / 2, VDD), (fall - edge / 2, VDD), (fall + edge / 2, 0.0)]
+    times = np.arange(0, stop or first + len(errors) * period, 1e-12)
+    return times, np.interp(times, *zip(*corners))
+
+
+def decaying_clock(settled, amplitude, ratio, cycles=16, **timing):
+    return clock_of(settled + amplitude * ratio ** np.arange(cycles), **timing)
+
+
+@pytest.mark.parametrize("settled, amplitude", [(6.9e-12, -110e-12), (-10.4e-12, 40e-12), (26.8e-12, 60e-12)])
+def test_settled_duty_known_answer(settled, amplitude):
+    times, wave = decaying_clock(settled, amplitude, 0.68)
+    cycles = satrim.cycle_duty_errors(times, wave, VDD / 2, satrim.FIT_WINDOW)
+    assert len(cycles) == 6
+    assert cycles[:, 1] == pytest.approx(settled + amplitude * 0.68 ** np.arange(9, 15), abs=0.01e-12)
+    value, ratio, misfit = satrim.settled_duty(cycles[:, 1])
+    assert value == pytest.approx(settled, abs=0.02e-12)
+    assert ratio == pytest.approx(0.68, abs=1e-3)
+    assert misfit < satrim.FIT_RMS
+
+
+def test_settled_duty_of_a_flat_sequence_is_its_value():
+    assert satrim.settled_duty([5e-12] * 6) == (pytest.approx(5e-12), 0.0, pytest.approx(0.0, abs=1e-18))
+
+
+def test_settled_duty_shows_a_second_decay_as_misfit():
+    cycles = np.arange(6)
+    errors = 10e-12 + 40e-12 * 0.68 ** (cycles + 9) + 30e-12 * 0.3 ** cycles
+    assert satrim.settled_duty(errors)[2] > satrim.FIT_RMS
+
+
+def test_cycle_duty_errors_need_five_cycles():
+    times, wave = decaying_clock(0.0, 0.0, 0.5, cycles=12)
+    with pytest.raises(CircuitFailure):
+        satrim.cycle_duty_errors(times, wave, VDD / 2, (9e-9, 13e-9))
+    with pytest.raises(CircuitFailure):
+        satrim.cycle_duty_errors(times, np.zeros_like(times), VDD / 2, satrim.FIT_WINDOW)
+
+
 def test_larger_magnitude_in_both_orders_keeps_the_sign():
     assert satrim.larger_magnitude(8e-12, -23e-12) == -23e-12
     assert satrim.larger_magnitude(-23e-12, 8e-12) == -23e-12
@@ -408,6 +453,62 @@ def test_strobe_deck_holds_the_mid_code_and_the_clock_pin_loads(tmp_path):
     for block in ("tx_driver", "channel", "rx_tia", "rx_limiter", "rx_dline", "byte_load", "rx_frontend"):
         assert any(block in line.split() for line in lines)
     assert f"cckaother cka 0 {satrim.CKA_OTHER_LOAD:.3g}" in lines
+
+
+# STROBE RUN
+class FakeStrobeSession:
+    """Stands for the session on the strobe deck: serves cka and ckb up to a halt or the stop."""
+
+    def __init__(self, waves):
+        self.waves, self.pause, self.stop, self.end, self.commands = waves, None, None, None, []
+
+    def command(self, text):
+        self.commands.append(text.split()[0])
+        if text.startswith("tran"):
+            self.stop = float(text.split()[2])
+            self.end = self.pause if self.pause is not None else self.stop
+        elif text.startswith("resume"):
+            self.end = self.stop
+        elif text.startswith("delete"):
+            self.pause = None
+
+    def pause_at(self, instant):
+        self.pause = instant
+        return "1"
+
+    def vector(self, name):
+        times = self.waves["time"]
+        keep = times <= self.end + 1e-12
+        return (times if name == "time" else self.waves[name])[keep]
+
+
+def strobe_waves(cka_errors=None):
+    decay = 40e-12 * 0.68 ** np.arange(22)
+    times, cka = clock_of(-10.4e-12 + decay if cka_errors is None else cka_errors, stop=23e-9)
+    _, ckb = clock_of(26.8e-12 + 1.5 * decay, first=0.95e-9, stop=23e-9)
+    return {"time": times, "cka": cka, "ckb": ckb}
+
+
+def test_strobe_run_halts_after_the_fit_window_when_the_fits_hold(tmp_path):
+    session = FakeStrobeSession(strobe_waves())
+    duty = satrim.strobe_duty(session, setup(tmp_path), 13, 22)
+    assert duty["a"] == pytest.approx(-10.4e-12, abs=0.02e-12)
+    assert duty["b"] == pytest.approx(26.8e-12, abs=0.02e-12)
+    assert "resume" not in session.commands
+    assert session.end < satrim.STROBE_SETTLE
+
+
+def test_strobe_run_goes_on_to_the_late_window_when_a_fit_misses(tmp_path):
+    # cka's cycles alternate by 0.4 ps about the decay, which no single decay fits
+    errors = -10.4e-12 + 40e-12 * 0.68 ** np.arange(22) + 0.2e-12 * (-1) ** np.arange(22)
+    waves = strobe_waves(errors)
+    session = FakeStrobeSession(waves)
+    duty = satrim.strobe_duty(session, setup(tmp_path), 13, 22)
+    assert "resume" in session.commands
+    window = (satrim.STROBE_SETTLE, satrim.STROBE_SETTLE + satrim.STROBE_CYCLES * satrim.PERIOD)
+    for side in "ab":
+        assert duty[side] == pytest.approx(satrim.duty_error(waves["time"], waves[f"ck{side}"], VDD / 2, window))
+    assert duty["a"] == pytest.approx(-10.4e-12, abs=0.25e-12)
 
 
 # NGSPICE SESSION

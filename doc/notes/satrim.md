@@ -8,12 +8,14 @@ The first deck holds rx_frontend alone. Every input comes from a source through 
 
 | Input | Source |
 |---|---|
-| `cka`, `ckb` | 1 GHz pulses with 40 ps edges through 50 ohm, `ckb` half a period after `cka` |
+| `cka`, `ckb` | 1 GHz pulses with 40 ps edges through 50 ohm, the first `cka` edge at 0.2 ns and `ckb` half a period after `cka` |
 | `cal`, `en`, `ta0` to `tb4` | DC sources through 1 kohm, changed by `alter` |
 | `pad` | a PWL source through 1050 ohm (the DQ driver's series resistor), with the parked tx_driver on the pad |
 | `qa`, `qb` | 5 fF each, the demultiplexer's latch input |
 
-With `cal` high the pad sits at 0 V, as DQ is held low during calibration. `batwire.calibration.search` then runs the search exactly as bw_train does. It starts both trims at code 16, tests the bits MSB first, keeps a bit when strictly more than half of 16 decisions are ones (a tie clears it), and measures the final codes once more. An SA fails when it ends at code 31 still deciding 1, or at code 0 still deciding 0. Each step is one transient of 18 clock periods with the new trims, which ends 0.05 ns after the last q of `ckb` is read. q is read 0.75 ns after its own clock edge, and the first two decisions are dropped because the latches start from a DC operating point. Every transient starts from its own operating point, so a pair of trims already run (the final check, when both SAs kept their last bit) is not run again.
+With `cal` high the pad sits at 0 V, as DQ is held low during calibration. `batwire.calibration.search` then runs the search exactly as bw_train does. It starts both trims at code 16, tests the bits MSB first, keeps a bit when strictly more than half of 16 decisions are ones (a tie clears it), and measures the final codes once more. An SA fails when it ends at code 31 still deciding 1, or at code 0 still deciding 0. Each step is one transient with the new trims, of at most 18 clock periods, which ends 0.05 ns after the last q of `ckb` is read. q is read 0.75 ns after its own clock edge, and the first two decisions are dropped because the latches start from a DC operating point. Every transient starts from its own operating point, so a pair of trims already run (the final check, when both SAs kept their last bit) is not run again.
+
+A step does not simulate decisions that cannot change its outcome. From the eighth decision of SA b on, the transient halts 0.05 ns after each read of `qb` (ngspice `stop when time > ...`), and it ends there once neither majority can turn, that is when `wants_higher` gives the same answer for the ones read and for the ones read plus every decision still to come. Otherwise it resumes. A clear step therefore reads 8 decisions (all zeros) or 9 (ones), and an SA that toggles is read over all 16. The bench returns the ones read, which lie on the same side of the majority as the full count, so every keep or clear of the search is the one that 16 decisions give. The log's `calibration step` lines print the ones and the decisions read for each SA.
 
 The logic bench uses the same function. In its case `offset_beyond_trim`, every trim that the RTL finds is compared with `calibration.search` on the model's own thresholds and offsets (`threshold_source`), and the search must flag the planted SA alone. The model adds input noise, so an SA whose search passed a threshold within 2 noise sigmas of zero may end one code away (4 of the 32 SAs in that case). That case alone was run with the new check (`python3 -m batwire.logicbench build/logic --only offset_beyond_trim`), and it passed in 4.4 CPU seconds. The model's own residual after calibration was up to 16.6 mV there. The whole logic bench was not rerun.
 
@@ -21,13 +23,15 @@ The logic bench uses the same function. In its case `offset_beyond_trim`, every 
 
 With the codes found and `cal` low, the bench bisects the pad level that flips each SA. One transient holds four tries, in order SA a after a low decision, SA a after a high one, then SA b the same way. A try is one decision with the pad 0.3 V beyond the tried level on the side of its sign, then one decision at the tried level a clock period later. The pad moves 50 ps after a clock edge of the SA under try, so it settles for about 950 ps before the decision. The transient ends 0.05 ns after the last q is read.
 
-The first step tries every SA at vdd/2. A line through the SA input at the tried and the strong levels of that step gives the pad's gain and the pad level of zero input. Each bracket is then narrowed to the pad levels that give 40 mV either side of zero, and the bisection goes on inside it. When a bracket closes to within 5 mV of an end taken from the fit without a flip, that end goes back to 0 V or vdd. The search stops when every bracket is 0.5 mV or narrower at the SA inputs, and fails after 18 steps.
+The first step tries every SA at vdd/2. A line through the SA input at the tried and the strong levels of that step gives the pad's gain and the pad level of zero input. Each bracket is then narrowed to the pad levels that give 40 mV either side of zero, and the bisection goes on inside it. When a bracket closes to within 5 mV of an end taken from the fit without a flip, that end goes back to 0 V or vdd. A bracket is closed when it is 0.5 mV or narrower at the SA inputs, or 20 uV or narrower on the pad (below). The search stops when every bracket is closed, and fails after 18 steps. A transient ends after the last try whose bracket is still open, so a closed try is left out when only closed tries follow it. Closed tries ahead of an open one are run and narrowed as before.
 
 The flip input of a try is v(xfe.ref_sense) - v(xfe.tia_sense) at the clock pin's crossing of vdd/2, averaged over the last try that decided 1 and the last that decided 0. An SA's residual is the mean of its flips after a low and a high decision, and its hysteresis is their difference. The bench does not measure the decision time, because the fe_decision bench of signoff/rx_frontend.toml judges it on the drawn front end.
 
 ## Strobe duty cycle
 
-A second deck in the same session carries DQS as the lane sends it. mux2 on the 1 GHz quadrature clock drives tx_driver, the channel with the parked blocks of both ends, rx_tia, rx_limiter with byte_load, and rx_dline at code 32 in normal mode. rx_dline drives a second rx_frontend with this sample's trims, and a 4.5 fF capacitor on `cka` stands for rx_div and rx_demux. That is the characterised `cka` load less the `ckb` load at tt (55.4 and 50.9 fF). The duty-cycle error is the mean high time less half the mean period, over the rising edges from 18 ns to 22 ns, on each pin. The transient stops at 22.5 ns.
+A second deck in the same session carries DQS as the lane sends it. mux2 on the 1 GHz quadrature clock (first edge at 0.25 ns) drives tx_driver, the channel with the parked blocks of both ends, rx_tia, rx_limiter with byte_load, and rx_dline at code 32 in normal mode. rx_dline drives a second rx_frontend with this sample's trims, and a 4.5 fF capacitor on `cka` stands for rx_div and rx_demux. That is the characterised `cka` load less the `ckb` load at tt (55.4 and 50.9 fF).
+
+The strobe starts from a DC point with the line low, and the limiter's input MIM then recharges to the strobe's own mean. Each pin's duty-cycle error (high time less half its period) follows that charge, and from about 9 ns it falls by a near-constant ratio of 0.66 to 0.70 a cycle. The bench halts the transient at 16.5 ns and fits the cycles that start from 9 ns to 15 ns with value + amplitude * ratio^cycle, the ratio from successive differences and the rest by least squares. The fitted value is the figure when both pins fit within 0.05 ps rms with a ratio under 0.85. Otherwise the transient resumes to 21.5 ns, and the figure is the mean high time less half the mean period over the rising edges from 17 ns to 21 ns, as the bench took it before. The log's `strobe path` line says which of the two was used.
 
 ## Figures
 
@@ -37,10 +41,10 @@ A second deck in the same session carries DQS as the lane sends it. mux2 on the 
 | `residual_a_mv`, `residual_b_mv` | flip input of each SA at its code, both signs of the decision before averaged |
 | `residual_mv` | the larger magnitude of the two, judged by `sa_offset_trimmed` |
 | `hysteresis_a_mv`, `hysteresis_b_mv` | flip after a high decision less flip after a low one |
-| `duty_error_a_ps`, `duty_error_b_ps`, `duty_error_ps` | duty-cycle error at `cka` and `ckb`, and the one of larger magnitude |
+| `duty_error_a_ps`, `duty_error_b_ps`, `duty_error_ps` | settled duty-cycle error at `cka` and `ckb`, and the one of larger magnitude |
 | `cpu_seconds` | the bench's own CPU, ngspice included |
 
-A failed ngspice command, an error line in its output, a missing vector, a clock pin with too few edges, an SA that never flips over the pad range, or a try whose decision before it has the wrong sign ends the bench with exit 1.
+A failed ngspice command, an error line in its output, a missing vector, a clock pin with too few edges, a calibration step that ends before its majorities are settled, fewer than five strobe cycles in the fit window, an SA that never flips over the pad range, or a try whose decision before it has the wrong sign ends the bench with exit 1.
 
 `python3 -m batwire.satrimrun` runs `signoff sim signoff/batwire.toml satrim --corner tt_25C_1v80 --samples 100` and writes runs/satrim/table.md and runs/satrim/README.md, failures included.
 
