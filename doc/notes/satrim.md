@@ -21,7 +21,7 @@ The logic bench uses the same function. In its case `offset_beyond_trim`, every 
 
 ## Flip input after trim
 
-With the codes found and `cal` low, the bench bisects the pad level that flips each SA. One transient holds four tries, in order SA a after a low decision, SA a after a high one, then SA b the same way. A try is one decision with the pad 0.3 V beyond the tried level on the side of its sign, then one decision at the tried level a clock period later. The pad moves 50 ps after a clock edge of the SA under try, so it settles for about 950 ps before the decision. The transient ends 0.05 ns after the last q is read.
+With the codes found and `cal` low, the bench bisects the pad level that flips each SA. One transient holds up to four tries, in order SA a after a low decision, SA a after a high one, then SA b the same way. A try is one decision with the pad 0.3 V beyond the tried level on the side of its sign, then one decision at the tried level a clock period later. The pad moves 50 ps after a clock edge of the SA under try, so it settles for about 950 ps before the decision. The transient ends 0.05 ns after the last q is read.
 
 The first step tries every SA at vdd/2. A line through the SA input at the tried and the strong levels of that step gives the pad's gain and the pad level of zero input. Each bracket is then narrowed to the pad levels that give 40 mV either side of zero, and the bisection goes on inside it. When a bracket closes to within 5 mV of an end taken from the fit without a flip, that end goes back to 0 V or vdd. A bracket is closed when it is 0.5 mV or narrower at the SA inputs, or 20 uV or narrower on the pad (below). The search stops when every bracket is closed, and fails after 18 steps. A transient ends after the last try whose bracket is still open, so a closed try is left out when only closed tries follow it. Closed tries ahead of an open one are run and narrowed as before.
 
@@ -31,7 +31,7 @@ The flip input of a try is v(xfe.ref_sense) - v(xfe.tia_sense) at the clock pin'
 
 A second deck in the same session carries DQS as the lane sends it. mux2 on the 1 GHz quadrature clock (first edge at 0.25 ns) drives tx_driver, the channel with the parked blocks of both ends, rx_tia, rx_limiter with byte_load, and rx_dline at code 32 in normal mode. rx_dline drives a second rx_frontend with this sample's trims, and a 4.5 fF capacitor on `cka` stands for rx_div and rx_demux. That is the characterised `cka` load less the `ckb` load at tt (55.4 and 50.9 fF).
 
-The strobe starts from a DC point with the line low, and the limiter's input MIM then recharges to the strobe's own mean. Each pin's duty-cycle error (high time less half its period) follows that charge, and from about 9 ns it falls by a near-constant ratio of 0.66 to 0.70 a cycle. The bench halts the transient at 16.5 ns and fits the cycles that start from 9 ns to 15 ns with value + amplitude * ratio^cycle, the ratio from successive differences and the rest by least squares. The fitted value is the figure when both pins fit within 0.05 ps rms with a ratio under 0.85. Otherwise the transient resumes to 21.5 ns, and the figure is the mean high time less half the mean period over the rising edges from 17 ns to 21 ns, as the bench took it before. The log's `strobe path` line says which of the two was used.
+The strobe starts from a DC point with the line low, and the limiter's input MIM then recharges to the strobe's own mean. Each pin's duty-cycle error (high time less half its period) follows that charge, and from about 9 ns it falls by a near-constant ratio of 0.67 to 0.71 a cycle. The bench halts the transient at 16.5 ns and fits the cycles that start from 9 ns to 15 ns with value + amplitude * ratio^cycle, the ratio from successive differences and the rest by least squares. The fitted value is the figure when both pins fit within 0.05 ps rms with a ratio under 0.85. Otherwise the transient resumes to 21.5 ns, and the figure is the mean high time less half the mean period over the rising edges from 17 ns to 21 ns, as the bench took it before. The log's `strobe path` line says which of the two was used.
 
 ## Figures
 
@@ -68,30 +68,66 @@ A sample cost 77 to 86 CPU seconds in that run on the shared machine (1.7 to 2.0
 
 ## CPU on the extracted front end
 
-With rx_frontend simulated from its extracted netlist (after `make layout`), a sample of the earlier bench took over 200 CPU seconds. We cut the simulated time without changing the calibration search or what it counts:
+With rx_frontend simulated from its extracted netlist (after `make layout`), a sample of the first bench took over 200 CPU seconds. A first cut (commit fe4b1d4) ended each front-end transient 0.05 ns after its last read, skipped trims already run, windowed the flip search from the pad gain, dropped the decision-time transient and stopped the strobe at 22.5 ns. That left 187 to 299 s a sample in CI (commit bb51427) against 45 s.
 
-- Each calibration transient ends 0.05 ns after the last read of q, not 0.9 periods after the last edge.
-- A pair of trims already run is not run again.
-- The flip search starts from the pad's gain fitted at its first step and stops at 0.5 mV, which takes 9 transients where bisection over the whole pad range took 12.
-- The decision-time transient is gone, with its three figures.
-- The strobe transient stops at 22.5 ns, with the duty window at 18 to 22 ns.
+### Where the time went
 
-The strobe window was chosen from one 31.5 ns strobe transient of sample 1 at trims 15 and 14, run by a script in build/ that is not committed. The duty error at `ckb` falls from 9.8 ps at 13 ns to 6.9 ps by 25 ns, with a time constant of about 2.6 ns. Over 4 periods from 18 ns it was 0.28 ps above the old window's figure, and over 4 periods from 16 ns it was 0.64 ps above.
+We profiled sample 1 of the bench at commit 25f830c from its own log and from single transients of the same decks in a script in build/ (not committed).
 
-A 40 ps step limit was tried on two calibration transients of sample 1 (trims 15, 14 and 16, 15), where the counts did not change, and then on every front-end transient of sample 1 in a copy of the bench. There the codes held, but the residuals moved to -2.884 and -3.011 mV and the hysteresis to 1.925 and 6.092 mV, for 31 % fewer front-end time points. The 20 ps limit was kept.
+| Part | CPU (s) | What it runs |
+|---|---|---|
+| load of the front-end deck | 8.4 | 671 kit devices of the extracted netlist, 3533 circuit equations |
+| calibration | 78.0 | 5 transients of 19.3 ns, about 1290 time points and 4900 Newton iterations each |
+| flip search | 66.3 | 9 transients of 10.3 ns |
+| strobe path | 52.9 | load of a second deck with about 1340 kit devices (about 27 s), then 22.5 ns |
 
-We ran `signoff sim signoff/batwire.toml satrim --corner tt_25C_1v80 --samples 2 -j 2` with the bench before and after the changes, into build/satrim_before and build/satrim_after. Every figure is from the extracted rx_frontend and the schematics of the other blocks, with the kit's mismatch models at tt.
+- Device evaluation is 77 % of a front-end transient. The solver's factor and solve take under 15 %.
+- Loading grows with the square of the kit devices in a deck, because every device carries its own copy of the kit's binned models. One front end loads in 9.3 s and a deck with two loads in 35 s, so the strobe deck costs three times the front-end deck.
+- A calibration step simulates 16 decisions. In the three samples every step decided 0 or 16 times in 16, so its majority was settled after 8 or 9.
+- In samples 2 and 3 the flip search ran 18 and 17 steps, because one SA's inputs read apart across a closed pad bracket (kickback, last section) and the search waited for the input bracket alone.
+- The strobe's duty-cycle error is still settling at 18 ns. From 9 ns it falls by a ratio of about 0.7 a cycle, and the mean over 18 to 22 ns lies 0.3 to 0.4 ps from a 30 ns run's value.
+- ngspice saves every node by default. Saving the probes alone made a calibration transient about 10 % cheaper.
 
-| Sample | Run | Trims a, b | Residual a, b (mV) | Hysteresis a, b (mV) | Duty error cka, ckb (ps) | Time points, front end and strobe | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| 1 | before | 15, 14 | -3.627, -4.572 | 0.396, 1.870 | 2.42, 6.93 | 17964, 1982 | 213.5 |
-| 1 | after | 15, 14 | -3.704, -4.554 | 0.519, 2.030 | 2.19, 7.21 | 14279, 1415 | 194.9 |
-| 2 | before | 12, 12 | -4.760, -7.523 | 0.653, 4.419 | -14.74, 23.12 | 17857, 1982 | 223.3 |
-| 2 | after | 12, 12 | -4.748, -7.481 | 0.457, 4.317 | -15.10, 23.55 | 12939, 1415 | 188.2 |
+### What changed
 
-The time points are the sums of ngspice's data rows in each sample's satrim.log. The same two benches were also run side by side with `-j 1` (build/satrim_before_j1 from a copy of the earlier bench, and build/satrim_after_j1), and gave the same figures in 248.4 and 294.9 CPU seconds before against 194.3 and 225.0 after. The codes are equal, the residuals moved by 0.08 mV at most and the duty errors by 0.43 ps at most. The hysteresis moved by up to 0.2 mV, because the flip brackets are now up to 0.3 mV wide against 0.09 mV before.
+- Each transient saves only the probes it reads.
+- Both decks start their clocks sooner (`cka` at 0.2 ns, `ckq` at 0.25 ns), because nothing moves before the first edge. Every time in the bench moved with them.
+- A calibration step ends once both majorities are settled, as described above. The search and its decisions are those of `batwire.calibration`, unchanged.
+- A flip bracket is also closed when its pad bracket is under 20 uV, and closed tries at the end of a run are left out.
+- The strobe run halts at 16.5 ns and takes each pin's settled value from the fit of its decay, with the late window as the fallback.
 
-The CPU per sample is not met. The changes cut the time points by 21 % and 28 %, and the CPU stays near 190 s against the 60 s that CI allows. In the run after the changes, sample 1 spent 71 s on 6 calibration transients, 60 s on 9 flip transients and 57 s on the strobe transient. A calibration transient holds about 1270 time points, and on the extracted netlist each costs 6 to 10 ms, so the calibration alone needs more than 45 s. The same strobe deck also took 28.5 s for 31.5 ns in one run and 59.5 s for 22.5 ns in another, so CPU seconds on this machine move by a factor of 2 with its load. The bench now prints its front-end time points so that runs can be compared without that spread. Reaching 60 s needs cheaper time points on the extracted front end, for example fewer parasitic nodes, which this bench cannot change.
+The calibration search is still the one shared with the logic bench, the extracted front end and the strobe path are the same decks, and `MAX_STEP` stays at 20 ps.
+
+### Before and after
+
+`signoff sim signoff/batwire.toml satrim --corner tt_25C_1v80 --samples 3 -j 2` ran with the bench at commit 25f830c (build/satrim_before) and with this bench (build/satrim_after4), on the same seeds. Every figure is from the extracted rx_frontend and the schematics of the other blocks, with the kit's mismatch models at tt.
+
+| Sample | Run | Trims a, b | Residual a, b (mV) | residual_mv | Hysteresis a, b (mV) | Duty error cka, ckb (ps) | Time points, front end and strobe | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | before | 16, 16 | 6.840, -4.348 | 7.090 | -8.270, -9.116 | 6.60, 10.67 | 13083, 1415 | 205.5 |
+| 1 | after | 16, 16 | 6.840, -4.348 | 7.090 | -8.270, -9.116 | 6.97, 10.27 | 9923, 1051 | 112.9 |
+| 2 | before | 17, 14 | 1.826, 3.599 | 4.258 | -10.601, -6.312 | -10.69, 26.99 | 21102, 1415 | 280.9 |
+| 2 | after | 17, 14 | 1.666, 3.907 | 4.157 | -10.283, -6.735 | -10.41, 26.75 | 13262, 1051 | 134.6 |
+| 3 | before | 18, 14 | 3.714, 3.620 | 3.964 | -11.705, -4.860 | -23.08, 38.16 | 19086, 1415 | 277.0 |
+| 3 | after | 18, 14 | 3.311, 3.689 | 3.939 | -10.698, -4.769 | -22.77, 37.95 | 10631, 1051 | 129.1 |
+
+Our tolerance was the same trim codes, residuals within 0.5 mV and duty-cycle errors within 2 ps, and all three samples meet it.
+
+- Sample 1 has no kicked bracket, and its codes, residuals and hysteresis are identical.
+- In samples 2 and 3 the search now stops 2 and 6 steps sooner. The old search went on bisecting every bracket while it waited, and a kicked SA reads its flip at a slightly different input at each pad level, so the residuals moved by up to 0.40 mV and the hysteresis by up to 1.0 mV. `residual_mv`, which adds half the spread, moved by 0.10 mV at most.
+- The duty-cycle errors moved by 0.21 to 0.40 ps. The fits held on all six pins, with ratios of 0.673 to 0.705 and misfits of 0.014 ps or less. Samples 1 and 2 were also run for 30 and 32 ns, and there the new figures lie within 0.12 ps of the late cycles, where the old ones lay 0.28 to 0.40 ps away.
+
+After the changes a sample spends 5 to 8 s loading the front end, 23 to 35 s on calibration, 38 to 58 s on the flip search, 18 to 25 s loading the strobe deck and 15 to 24 s on the strobe transient. Wall time for the three samples on two cores fell from 8 min 14 s to 4 min 7 s. CPU seconds on this shared machine move by up to a factor of 2 with its load, so the time points are the steadier comparison. They fell by 24 to 44 % on the front end and by 26 % on the strobe.
+
+### Not met
+
+The architecture's 45 s a sample is not met. The best sample took 112.9 s, and the two deck loads alone take 26 to 31 s. These attempts are recorded:
+
+- The changes above, 112.9 to 134.6 s a sample (kept).
+- signoff's own start-up file sets `ngbehavior=hsa`, which never reaches the library, so this bench has always run without it. With it the front-end deck loaded in 2.5 s rather than 9.3 s, but sample 1 calibrated to trims 13 and 14 rather than 16 and 16. That is a different mismatch sample, so it was not kept. Which of the two modes draws the kit's mismatch as the command-line benches do has not been checked.
+- `option bypass=1`, a pad held low through 1050 ohm in the strobe deck, and a DQS driver held tri-stated until the first strobe edge changed nothing that counts. The tri-stated start left the same decay with the opposite sign (+61 ps on the first cycle where the line-low start gives -111 ps).
+
+Reaching 45 s needs a cheaper netlist to load and to evaluate (fewer kit devices in the extracted front end, or the front end's clock pins as a smaller load in the strobe deck), or fewer flip steps at a coarser resolution. Each of these changes what the bench measures, so none was made here.
 
 ## Failures met
 
@@ -101,7 +137,9 @@ The CPU per sample is not met. The changes cut the time points by 21 % and 28 %,
 - Case: sample 1 ended at trim 15 for SA a (residual -15.4 mV) with a 10 ps step limit and at trim 16 (-2.4 mV) with 20 ps. Cause: at code 16 that SA's threshold lay within its own hysteresis of zero, and it decided 1 once in 16 at 10 ps. Fix: none, since the outcome is marginal in the circuit itself. The bench keeps the lane's 20 ps limit, because 40 ps moved the duty-cycle error by 4 ps.
 - Case: the shortened calibration transient ended before the last decision of SA b was read, and the stand-in test failed with "an instant lies outside the simulated time". Cause: its end was counted from the last `cka` edge, while `ckb` comes half a period later. Fix: the end is counted from the last `ckb` edge.
 - Case: the strobe transient took twice as long with rx_div and rx_demux as devices. Fix: they stand as a capacitor on `cka`, which moved the duty-cycle errors of samples 1 and 2 by under 0.5 ps.
+- Case: a calibration step that should end after 9 decisions of each SA ran one more, and read 10 decisions of SA a. Cause: the halt was set at the nominal read time, while `ckb` crosses vdd/2 about 4 ps after its source's edge, so the ninth read of `qb` fell just after the halt. Fix: the run halts 0.05 ns after each read, as the end of a full run does.
+- Case: a halted and resumed transient differed from an uninterrupted one by up to 1e-5 V on an RC test circuit. Cause: ngspice restarts its step control at a halt. Fix: none needed at that size, but the calibration run halts only from the eighth decision of SA b on, where a majority can first settle, so that early decisions are never run after a halt.
 
 ## Brackets that close on the pad but not at the SA inputs
 
-On the drawn front end, six of 20 samples ended their flip search with the pad bracket closed to microvolts while the two tries on either side read inputs 1.3 to 3.1 mV apart (run of commit faccbdf). The inputs at an edge move with the other SA's decision half a period earlier, through the calibration switches, so the two sides of the flip are not the same input. The search now accepts a bracket once the pad bracket is under 20 uV, and adds half of the widest input bracket of each SA to its residual (`flip_spread_a_mv`, `flip_spread_b_mv`), so residual_mv is an upper bound. A bracket still open on the pad after 18 steps fails the run as before.
+On the drawn front end, six of 20 samples ended their flip search with the pad bracket closed to microvolts while the two tries on either side read inputs 1.3 to 3.1 mV apart (run of commit faccbdf). The inputs at an edge move with the other SA's decision half a period earlier, through the calibration switches, so the two sides of the flip are not the same input. The search treats a bracket as closed once its pad bracket is under 20 uV and ends when every bracket is closed either way. It adds half of the widest input bracket of each SA to its residual (`flip_spread_a_mv`, `flip_spread_b_mv`), so residual_mv is an upper bound. A bracket still open on the pad after 18 steps fails the run as before.
