@@ -31,7 +31,7 @@ The flip input of a try is v(xfe.ref_sense) - v(xfe.tia_sense) at the clock pin'
 
 A second deck in the same session carries DQS as the lane sends it. mux2 on the 1 GHz quadrature clock (first edge at 0.25 ns) drives tx_driver, the channel with the parked blocks of both ends, rx_tia, rx_limiter with byte_load, and rx_dline at code 32 in normal mode. rx_dline drives a second rx_frontend with this sample's trims, and a 4.5 fF capacitor on `cka` stands for rx_div and rx_demux. That is the characterised `cka` load less the `ckb` load at tt (55.4 and 50.9 fF).
 
-The strobe starts from a DC point with the line low, and the limiter's input MIM then recharges to the strobe's own mean. Each pin's duty-cycle error (high time less half its period) follows that charge, and from about 9 ns it falls by a near-constant ratio of 0.67 to 0.71 a cycle. The bench halts the transient at 16.5 ns and fits the cycles that start from 9 ns to 15 ns with value + amplitude * ratio^cycle, the ratio from successive differences and the rest by least squares. The fitted value is the figure when both pins fit within 0.05 ps rms with a ratio under 0.85. Otherwise the transient resumes to 21.5 ns, and the figure is the mean high time less half the mean period over the rising edges from 17 ns to 21 ns, as the bench took it before. The log's `strobe path` line says which of the two was used.
+The strobe starts from a DC point with the line low, and the limiter's input MIM then recharges to the strobe's own mean. Each pin's duty-cycle error (high time less half its period) follows that charge, and from about 9 ns it falls by a near-constant ratio of 0.67 to 0.71 a cycle. The bench halts the transient at 16.5 ns and fits the cycles that start from 9 ns to 15 ns with value + amplitude * ratio^cycle, the ratio from successive differences and the rest by least squares. The fitted value is the figure when both pins fit within 0.02 ps rms with a ratio under 0.85. Otherwise the transient resumes to 21.5 ns, and the figure is the mean high time less half the mean period over the rising edges from 17 ns to 21 ns, as the bench took it before. The log's `strobe path` line says which of the two was used.
 
 ## Figures
 
@@ -85,7 +85,7 @@ We profiled sample 1 of the bench at commit 25f830c from its own log and from si
 - Loading grows with the square of the kit devices in a deck, because every device carries its own copy of the kit's binned models. One front end loads in 9.3 s and a deck with two loads in 35 s, so the strobe deck costs three times the front-end deck.
 - A calibration step simulates 16 decisions. In the three samples every step decided 0 or 16 times in 16, so its majority was settled after 8 or 9.
 - In samples 2 and 3 the flip search ran 18 and 17 steps, because one SA's inputs read apart across a closed pad bracket (kickback, last section) and the search waited for the input bracket alone.
-- The strobe's duty-cycle error is still settling at 18 ns. From 9 ns it falls by a ratio of about 0.7 a cycle, and the mean over 18 to 22 ns lies 0.3 to 0.4 ps from a 30 ns run's value.
+- The strobe's duty-cycle error is still settling at 18 ns. From 9 ns it falls by a ratio of about 0.7 a cycle, and the mean over 18 to 22 ns lies 0.2 to 0.4 ps from a 30 ns run's value.
 - ngspice saves every node by default. Saving the probes alone made a calibration transient about 10 % cheaper.
 
 ### What changed
@@ -96,38 +96,60 @@ We profiled sample 1 of the bench at commit 25f830c from its own log and from si
 - A flip bracket is also closed when its pad bracket is under 20 uV, and closed tries at the end of a run are left out.
 - The strobe run halts at 16.5 ns and takes each pin's settled value from the fit of its decay, with the late window as the fallback.
 
+The fit's limit comes from long strobe runs of samples 2, 3 and 5 (32 to 34 ns, script in build/). Fits within 0.014 ps rms lay within 0.12 ps of the mean over 27 to 31 ns, closer than the old window (0.21 to 0.40 ps). Sample 5 fitted within 0.029 and 0.038 ps, and its values missed by 0.52 and 0.85 ps, further than the old window's 0.34 and 0.41 ps. Its decay ratio drifts from 0.77 to 0.70 over the fit window. A first limit of 0.05 ps let that sample through, so the limit is now 0.02 ps, and such samples fall back to the window.
+
 The calibration search is still the one shared with the logic bench, the extracted front end and the strobe path are the same decks, and `MAX_STEP` stays at 20 ps.
 
 ### Before and after
 
-`signoff sim signoff/batwire.toml satrim --corner tt_25C_1v80 --samples 3 -j 2` ran with the bench at commit 25f830c (build/satrim_before) and with this bench (build/satrim_after4), on the same seeds. Every figure is from the extracted rx_frontend and the schematics of the other blocks, with the kit's mismatch models at tt.
+`signoff sim signoff/batwire.toml satrim --corner tt_25C_1v80 --samples 6` ran with the bench at commit 25f830c (`-j 1`, from a copy of the project at that commit, into its build/sbs_old) and with this bench (build/sbs_final, `-j 2`), on the same seeds. Every figure is from the extracted rx_frontend and the schematics of the other blocks, with the kit's mismatch models at tt.
 
-| Sample | Run | Trims a, b | Residual a, b (mV) | residual_mv | Hysteresis a, b (mV) | Duty error cka, ckb (ps) | Time points, front end and strobe | CPU (s) |
-|---|---|---|---|---|---|---|---|---|
-| 1 | before | 16, 16 | 6.840, -4.348 | 7.090 | -8.270, -9.116 | 6.60, 10.67 | 13083, 1415 | 205.5 |
-| 1 | after | 16, 16 | 6.840, -4.348 | 7.090 | -8.270, -9.116 | 6.97, 10.27 | 9923, 1051 | 112.9 |
-| 2 | before | 17, 14 | 1.826, 3.599 | 4.258 | -10.601, -6.312 | -10.69, 26.99 | 21102, 1415 | 280.9 |
-| 2 | after | 17, 14 | 1.666, 3.907 | 4.157 | -10.283, -6.735 | -10.41, 26.75 | 13262, 1051 | 134.6 |
-| 3 | before | 18, 14 | 3.714, 3.620 | 3.964 | -11.705, -4.860 | -23.08, 38.16 | 19086, 1415 | 277.0 |
-| 3 | after | 18, 14 | 3.311, 3.689 | 3.939 | -10.698, -4.769 | -22.77, 37.95 | 10631, 1051 | 129.1 |
+| Sample | Run | Trims a, b | Residual a, b (mV) | residual_mv | Hysteresis a, b (mV) | Duty error cka, ckb (ps) | Flip steps |
+|---|---|---|---|---|---|---|---|
+| 1 | before | 16, 16 | 6.840, -4.348 | 7.090 | -8.270, -9.116 | 6.60, 10.67 | 9 |
+| 1 | after | 16, 16 | 6.840, -4.348 | 7.090 | -8.270, -9.116 | 6.97, 10.27 | 9 |
+| 2 | before | 17, 14 | 1.826, 3.599 | 4.258 | -10.601, -6.312 | -10.69, 26.99 | 18 |
+| 2 | after | 17, 14 | 1.666, 3.907 | 4.157 | -10.283, -6.735 | -10.41, 26.75 | 16 |
+| 3 | before | 18, 14 | 3.714, 3.620 | 3.964 | -11.705, -4.860 | -23.08, 38.16 | 17 |
+| 3 | after | 18, 14 | 3.311, 3.689 | 3.939 | -10.698, -4.769 | -22.77, 37.95 | 11 |
+| 4 | before | 13, 13 | 6.179, 2.583 | 6.429 | -5.025, -3.841 | -10.52, 27.90 | 9 |
+| 4 | after | 13, 13 | 6.179, 2.583 | 6.429 | -5.025, -3.841 | -10.42, 27.85 | 9 |
+| 5 | before | 17, 16 | 9.543, 8.455 | 9.793 | -9.497, -7.269 | 9.36, 7.31 | 18 |
+| 5 | after | 17, 16 | 9.541, 8.165 | 9.791 | -9.498, -7.849 | 9.64, 7.18 | 16 |
+| 6 | before | 12, 15 | 6.324, 8.004 | 9.542 | -9.321, -7.530 | -17.75, 36.11 | 18 |
+| 6 | after | 12, 15 | 6.324, 7.964 | 9.344 | -9.322, -7.288 | -17.74, 36.13 | 16 |
 
-Our tolerance was the same trim codes, residuals within 0.5 mV and duty-cycle errors within 2 ps, and all three samples meet it.
+Our tolerance was the same trim codes, residuals within 0.5 mV and duty-cycle errors within 2 ps, and all six samples meet it.
 
-- Sample 1 has no kicked bracket, and its codes, residuals and hysteresis are identical.
-- In samples 2 and 3 the search now stops 2 and 6 steps sooner. The old search went on bisecting every bracket while it waited, and a kicked SA reads its flip at a slightly different input at each pad level, so the residuals moved by up to 0.40 mV and the hysteresis by up to 1.0 mV. `residual_mv`, which adds half the spread, moved by 0.10 mV at most.
-- The duty-cycle errors moved by 0.21 to 0.40 ps. The fits held on all six pins, with ratios of 0.673 to 0.705 and misfits of 0.014 ps or less. Samples 1 and 2 were also run for 30 and 32 ns, and there the new figures lie within 0.12 ps of the late cycles, where the old ones lay 0.28 to 0.40 ps away.
+- Samples 1 and 4 have no kicked bracket, and their codes, residuals and hysteresis are identical.
+- In samples 2, 3, 5 and 6 the search now stops 2 to 6 steps sooner. The old search went on bisecting every bracket while it waited, and a kicked SA reads its flip at a slightly different input at each pad level, so the residuals moved by up to 0.40 mV and the hysteresis by up to 1.0 mV. `residual_mv`, which adds half the spread, moved by 0.20 mV at most.
+- Where the fit held (samples 1 to 3), the duty-cycle errors moved by 0.21 to 0.40 ps, towards the settled value. Where it fell back to the window (samples 4 to 6), they moved by 0.28 ps or less, which is the spread of the window itself when the run's time grid changes.
 
-After the changes a sample spends 5 to 8 s loading the front end, 23 to 35 s on calibration, 38 to 58 s on the flip search, 18 to 25 s loading the strobe deck and 15 to 24 s on the strobe transient. Wall time for the three samples on two cores fell from 8 min 14 s to 4 min 7 s. CPU seconds on this shared machine move by up to a factor of 2 with its load, so the time points are the steadier comparison. They fell by 24 to 44 % on the front end and by 26 % on the strobe.
+### CPU
+
+CPU seconds on this shared machine move by up to a factor of 2 with its load, so we compared them in several runs.
+
+| Comparison | Before | After |
+|---|---|---|
+| samples 1 to 3, `-j 2`, load average about 3 (build/satrim_before, build/satrim_after4) | 205.5, 280.9, 277.0 s | 112.9, 134.6, 129.1 s |
+| samples 1 to 6, old and new benches side by side with `-j 1`, load average about 7 (build/sbs_old, build/sbs_new) | 295.8, 364.3, 354.9, 281.0, 364.6, 305.9 s | 237.5, 287.4, 237.3, 224.0, 306.5, 280.7 s |
+| samples 1 to 6 with this bench, `-j 2`, load average about 7 (build/sbs_final) | | 199.1, 240.6, 220.0, 218.0, 304.1, 288.7 s |
+| one transient of sample 1, old and new alternately in one session, median of 3 (load about 7) | calibration 17.3 s, flip 9.2 s | calibration 11.1 s, flip 8.8 s |
+| time points of samples 1 to 6, front end and strobe | 14498, 22517, 20501, 14498, 22475, 22421 | 10974, 14313, 11682, 11426, 17068, 16127 |
+
+build/sbs_new ran with the first fit limit, so its samples 4 and 5 took the shorter strobe run. The time points fell by 21 to 43 %. The calibration transients fell by a third and more, while a flip transient costs about what it did, and the flip search gains only where a kicked bracket now stops sooner. The deck loads did not change. After the changes, at the lighter load, a sample spends 5 to 8 s loading the front end, 23 to 35 s on calibration, 38 to 58 s on the flip search, 18 to 25 s loading the strobe deck and 15 to 24 s on the strobe transient.
 
 ### Not met
 
-The architecture's 45 s a sample is not met. The best sample took 112.9 s, and the two deck loads alone take 26 to 31 s. These attempts are recorded:
+The architecture's 45 s a sample is not met. The best sample took 112.9 s at the lighter load, and the two deck loads alone take 26 to 31 s there. These attempts are recorded:
 
-- The changes above, 112.9 to 134.6 s a sample (kept).
+- The changes above, 112.9 to 134.6 s a sample at the lighter load and 199 to 307 s at a load average of 7 (kept).
 - signoff's own start-up file sets `ngbehavior=hsa`, which never reaches the library, so this bench has always run without it. With it the front-end deck loaded in 2.5 s rather than 9.3 s, but sample 1 calibrated to trims 13 and 14 rather than 16 and 16. That is a different mismatch sample, so it was not kept. Which of the two modes draws the kit's mismatch as the command-line benches do has not been checked.
 - `option bypass=1`, a pad held low through 1050 ohm in the strobe deck, and a DQS driver held tri-stated until the first strobe edge changed nothing that counts. The tri-stated start left the same decay with the opposite sign (+61 ps on the first cycle where the line-low start gives -111 ps).
 
 Reaching 45 s needs a cheaper netlist to load and to evaluate (fewer kit devices in the extracted front end, or the front end's clock pins as a smaller load in the strobe deck), or fewer flip steps at a coarser resolution. Each of these changes what the bench measures, so none was made here.
+
+`python3 -m batwire.satrimrun --samples 6 -j 2 --out build/satrimrun6` also ran to its table and README with the bench before the fit limit was tightened, so `make satrim` still works.
 
 ## Failures met
 
@@ -138,6 +160,7 @@ Reaching 45 s needs a cheaper netlist to load and to evaluate (fewer kit devices
 - Case: the shortened calibration transient ended before the last decision of SA b was read, and the stand-in test failed with "an instant lies outside the simulated time". Cause: its end was counted from the last `cka` edge, while `ckb` comes half a period later. Fix: the end is counted from the last `ckb` edge.
 - Case: the strobe transient took twice as long with rx_div and rx_demux as devices. Fix: they stand as a capacitor on `cka`, which moved the duty-cycle errors of samples 1 and 2 by under 0.5 ps.
 - Case: a calibration step that should end after 9 decisions of each SA ran one more, and read 10 decisions of SA a. Cause: the halt was set at the nominal read time, while `ckb` crosses vdd/2 about 4 ps after its source's edge, so the ninth read of `qb` fell just after the halt. Fix: the run halts 0.05 ns after each read, as the end of a full run does.
+- Case: with a first fit limit of 0.05 ps rms, sample 5's strobe duty-cycle errors came out 0.85 and 0.52 ps from a 34 ns run's values, further than the old window. Cause: its decay is not one geometric series over 9 to 15 ns (the ratio drifts from 0.77 to 0.70), and the misfit stayed under the limit. Fix: the limit is 0.02 ps, where every fit checked against a long run lay within 0.12 ps.
 - Case: a halted and resumed transient differed from an uninterrupted one by up to 1e-5 V on an RC test circuit. Cause: ngspice restarts its step control at a halt. Fix: none needed at that size, but the calibration run halts only from the eighth decision of SA b on, where a majority can first settle, so that early decisions are never run after a halt.
 
 ## Brackets that close on the pad but not at the SA inputs
