@@ -31,7 +31,7 @@ The flip input of a try is v(xfe.ref_sense) - v(xfe.tia_sense) at the clock pin'
 
 A second deck in the same session carries DQS as the lane sends it. mux2 on the 1 GHz quadrature clock (first edge at 0.25 ns) drives tx_driver, the channel with the parked blocks of both ends, rx_tia, rx_limiter with byte_load, and rx_dline at code 32 in normal mode. rx_dline drives a second rx_frontend with this sample's trims, and a 4.5 fF capacitor on `cka` stands for rx_div and rx_demux. That is the characterised `cka` load less the `ckb` load at tt (55.4 and 50.9 fF).
 
-The strobe starts from a DC point with the line low, and the limiter's input MIM then recharges to the strobe's own mean. Each pin's duty-cycle error (high time less half its period) follows that charge, and from about 9 ns it falls by a near-constant ratio of 0.67 to 0.71 a cycle. The bench halts the transient at 16.5 ns and fits the cycles that start from 9 ns to 15 ns with value + amplitude * ratio^cycle, the ratio from successive differences and the rest by least squares. The fitted value is the figure when both pins fit within 0.02 ps rms with a ratio under 0.85. Otherwise the transient resumes to 21.5 ns, and the figure is the mean high time less half the mean period over the rising edges from 17 ns to 21 ns, as the bench took it before. The log's `strobe path` line says which of the two was used.
+The strobe starts from a DC point with the line low, and the limiter's input MIM then recharges to the strobe's own mean. Each pin's duty-cycle error (high time less half its period) follows that charge, and from about 9 ns it falls by a ratio near 0.7 a cycle (0.63 to 0.75 over six samples). The bench halts the transient at 16.5 ns and fits the cycles that start from 9 ns to 15 ns with value + amplitude * ratio^cycle, the ratio from successive differences and the rest by least squares. The fitted value is the figure when both pins fit within 0.02 ps rms with a ratio under 0.85. Otherwise the transient resumes to 21.5 ns, and the figure is the mean high time less half the mean period over the rising edges from 17 ns to 21 ns, as the bench took it before. The log's `strobe path` line says which of the two was used.
 
 ## Figures
 
