@@ -71,6 +71,16 @@ IN_USE = SaMode("", "0", SIDES)
 CAL_MODE = SaMode("cal", "vdd", ("low",))
 MODES = (IN_USE, CAL_MODE)
 
+# WAKE
+WAKE_START = 1e-9           # en rises
+WAKE_STOP = 20e-9
+WAKE_STEP = 100e-12         # nothing switches after en, so a long step keeps the run to seconds
+# The TIA output and ref each settle within 2 mV, a quarter of the 8 mV trim step and about 1 % of
+# the slow corner's eye, so the thresholds that training stored still hold at the first word.
+WAKE_TOLERANCE = 2e-3
+WAKE_FINAL = 2e-9           # the mean over the run's last 2 ns is the final value
+WAKE_OHMS = 100             # en comes from a register through its own buffer
+
 # NOISE
 NOISE_START = 1e6
 NOISE_STOP = 10e9
@@ -215,9 +225,9 @@ def deck_start(setup, title):
             *(f'.include "{ROOT / "spice" / name}.sp"' for name in DECK_FILES), ""]
 
 
-def transient(stop, probes, output, klu=True):
+def transient(stop, probes, output, klu=True, step=MAX_STEP):
     return ["", ".control", "set num_threads=1", *(["option klu"] if klu else []), "set wr_singlescale", "set wr_vecnames",
-            "option numdgt=7", f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}", f"wrdata {output} {' '.join(probes)}", ".endc", ".end"]
+            "option numdgt=7", f"tran 2p {stop:.4e} 0 {step:.0e}", f"wrdata {output} {' '.join(probes)}", ".endc", ".end"]
 
 
 def victim_source(text):
@@ -273,7 +283,7 @@ def strobe_path(lines, sections, vdd, loads):
               "xchdqs dqstx dqsrx 0 0 0 0 channel rscale={route_rscale} cscale={route_cscale}",
               "xparkdqstx dqstx parkdqstx rxoff vdd 0 rx_tia", "xparkdqsrx 0 txoff dqsrx vdd 0 tx_driver",
               "xrxdqs dqsrx dqstia rxon rxdqs 0 rx_tia",
-              "xlim dqstia rxon dqslim rxdqs 0 rx_limiter",
+              "xlim dqstia rxon 0 dqslim rxdqs 0 rx_limiter",
               "xbyte dqslim bytevdd 0 byte_load",
               "xdline dqslim code0 code1 code2 code3 code4 code5 half cka ckb rxdqs 0 rx_dline",
               *code_sources(sections, vdd),
@@ -882,6 +892,67 @@ def characterise_noise(setup):
     return max(rms.values()), rms, reported
 
 
+# WAKE SETTLING
+
+def wake_deck(setup):
+    """The DQ front end with its line and both neighbours parked low through their drivers, en rising once."""
+    vdd = setup.vdd
+    lines = data_lane(deck_start(setup, "front-end wake"), victim_source("dc 0"), ["dc 0", "dc 0"], vdd)
+    wake = [f"ven en_src 0 pwl(0 0 {WAKE_START - EDGE / 2:.4e} 0 {WAKE_START + EDGE / 2:.4e} {vdd:.4g})",
+            f"rven en_src rxon {WAKE_OHMS}"]
+    enable = tie("rxon", 1)
+    if lines.count(enable) != 1:
+        raise SimulationError("the front-end deck does not enable rxon in exactly one place")
+    index = lines.index(enable)
+    lines[index:index + 1] = wake
+    probes = ["v(rxon)", *SA_PROBES]
+    return "\n".join(lines + transient(WAKE_STOP, probes, "wake.txt", step=WAKE_STEP)) + "\n"
+
+
+def settle_time(times, values, start, tolerance=WAKE_TOLERANCE, final=WAKE_FINAL):
+    """Time from start until the waveform last leaves a band of +-tolerance about its mean over
+    the final window, in which it must hold still."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    if len(times) < 10 or len(times) != len(values) or np.any(np.diff(times) <= 0):
+        raise SimulationError("wake waveform is short, garbled or not increasing in time")
+    if not np.all(np.isfinite(values)) or not tolerance > 0:
+        raise SimulationError("wake waveform is not finite, or the tolerance is not positive")
+    if not times[0] <= start < times[-1] - final:
+        raise SimulationError(f"wake start {start * 1e9:.3f} ns lies outside the run or in its final window")
+    window = times >= times[-1] - final
+    if np.count_nonzero(window) < 2:
+        raise SimulationError("too few samples in the final window")
+    settled = float(np.mean(values[window]))
+    # A slow tail looks flat over a short window, so a quarter of the band is the most it may move.
+    if abs(values[-1] - values[window][0]) > tolerance / 4:
+        raise CircuitFailure(f"still moving by more than {tolerance / 4 * 1e3:.1f} mV over the last {final * 1e9:.1f} ns")
+    after = times >= start
+    outside = np.flatnonzero(after & (np.abs(values - settled) > tolerance))
+    if not len(outside):
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(times):
+        raise CircuitFailure("outside the band at the end of the run")
+    # crossing into the band between the last sample outside and the next one
+    gap = abs(values[last] - settled) - tolerance
+    into = gap / (gap + tolerance - abs(values[last + 1] - settled))
+    return float(times[last] + into * (times[last + 1] - times[last]) - start)
+
+
+def wake_settle(times, waves, start, names, tolerance=WAKE_TOLERANCE):
+    """The slowest of the named waveforms to settle, with each one's own time."""
+    each = {name: settle_time(times, waves[name], start, tolerance) for name in names}
+    return max(each.values()), each
+
+
+def characterise_wake(setup):
+    """Time from en rising (its half-supply crossing) until the TIA output and ref both hold within the tolerance."""
+    waves = simulate(setup, "wake", wake_deck(setup), "wake.txt")
+    times = checked_wave(waves, ["v(rxon)", *SA_PROBES])
+    start = edge_near(times, waves["v(rxon)"], setup.vdd / 2, True, WAKE_START)
+    return wake_settle(times, waves, start, SA_PROBES)
+
+
 # CORNER FILE
 
 def rounded(value, digits):
@@ -904,6 +975,7 @@ def run(setup):
     sensitivity = characterise_sensitivity(setup, loads, nominal, inverted) if nominal else None
     threshold, threshold_cal, decision, hysteresis = characterise_thresholds(setup, steps["ref"])
     noise, _, _ = characterise_noise(setup)
+    wake, wake_each = characterise_wake(setup)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"char_cpu_seconds = {cpu.ru_utime + cpu.ru_stime:.1f}")
 
@@ -917,10 +989,12 @@ def run(setup):
         "threshold_a": threshold, "threshold_b": threshold,
         "threshold_cal_a": threshold_cal, "threshold_cal_b": threshold_cal,
         "sa_min_input": SA_MIN_INPUT, "sa_decision_s": decision, "noise_rms": noise,
+        "wake_settle": wake,
     }
     if sensitivity:
         data["delay_supply_s_per_v"], data["delay_temp_s_per_k"] = sensitivity
-    extras = {**steps, "inverted": inverted, "offsets": offsets, "loads": loads, "hysteresis": hysteresis}
+    extras = {**steps, "inverted": inverted, "offsets": offsets, "loads": loads, "hysteresis": hysteresis,
+              "wake_each": wake_each}
     if failures:
         failure = CircuitFailure("; ".join(failures))
         failure.measured = data, extras
@@ -949,7 +1023,10 @@ def figures(data, extras):
         "char_decision_ps": 1e12 * data["sa_decision_s"],
         "char_hysteresis_mv": 1e3 * extras["hysteresis"],
         "char_noise_uv": 1e6 * data["noise_rms"],
+        "char_wake_settle_ns": 1e9 * data["wake_settle"],
     }
+    for name, seconds in extras.get("wake_each", {}).items():
+        found[f"char_wake_{name[2:-1].split('.')[-1]}_ns"] = 1e9 * seconds
     if extras["inverted"] is not None:
         found["char_strobe_inverted"] = float(extras["inverted"])
     for name, farads in extras.get("loads", {}).items():

@@ -143,7 +143,7 @@ def lane_deck(setup, victim, neighbours, code, half, trim_a, trim_b, stop):
     lines += ["", "* STROBE", "xdqsmux dqslo dqshi ckq dqsser vdd 0 mux2", tie("dqslo", 0), tie("dqshi", 1),
               "xtxdqs dqsser txon dqstx txdqs 0 tx_driver",
               "xrxdqs dqsrx dqstia rxon rxdqs 0 rx_tia",
-              "xlim dqstia rxon dqslim rxdqs 0 rx_limiter",
+              "xlim dqstia rxon 0 dqslim rxdqs 0 rx_limiter",
               "xdline dqslim code0 code1 code2 code3 code4 code5 half cka ckb rxdqs 0 rx_dline",
               *code_ties("code", code, 6), tie("half", int(half)),
               "* the byte's seven other delay lines and its wire, fed apart so that their energy stays out of this bit's",

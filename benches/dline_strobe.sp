@@ -31,7 +31,7 @@ xchannelf padf rxf 0 0 0 0 channel rscale={route} cscale={route}
 xparktf padf parktf low vdd 0 rx_tia
 xparkrf 0 low rxf vdd 0 tx_driver
 xtiaf rxf tiaf en vdd 0 rx_tia
-xlimiterf tiaf en limf vdd 0 rx_limiter
+xlimiterf tiaf en low limf vdd 0 rx_limiter
 xlinef limf low low low low low high low ckaf ckbf vdd 0 rx_dline
 xbytef limf vdd 0 byte_load
 cloadaf ckaf 0 120f
@@ -46,7 +46,7 @@ xchannels pads rxs 0 0 0 0 channel rscale={route} cscale={route}
 xparkts pads parkts low vdd 0 rx_tia
 xparkrs 0 low rxs vdd 0 tx_driver
 xtias rxs tias en vdd 0 rx_tia
-xlimiters tias en lims vdd 0 rx_limiter
+xlimiters tias en low lims vdd 0 rx_limiter
 xlines lims low low low low low high high ckas ckbs vdd 0 rx_dline
 xbytes lims vdd 0 byte_load
 cloadas ckas 0 120f

@@ -15,35 +15,35 @@ vsupply0 vdd0 0 {vdd}
 vmid0 m0 0 0.6
 vstrobe0 s0 m0 pulse(-0.05 0.05 0.2n {edge} {edge} {period/2-edge} {period})
 rstrobe0 s0 in0 150
-xlimiter0 in0 en out0 vdd0 0 rx_limiter
+xlimiter0 in0 en low out0 vdd0 0 rx_limiter
 
 vsupply1 vdd1 0 {vdd}
 vmid1 m1 0 0.6
 vstrobe1 s1 m1 pulse(-0.15 0.15 0.2n {edge} {edge} {period/2-edge} {period})
 rstrobe1 s1 in1 150
-xlimiter1 in1 en out1 vdd1 0 rx_limiter
+xlimiter1 in1 en low out1 vdd1 0 rx_limiter
 
 vsupply2 vdd2 0 {vdd}
 vmid2 m2 0 0.75
 vstrobe2 s2 m2 pulse(-0.1 0.1 0.2n {edge} {edge} {period/2-edge} {period})
 rstrobe2 s2 in2 150
-xlimiter2 in2 en out2 vdd2 0 rx_limiter
+xlimiter2 in2 en low out2 vdd2 0 rx_limiter
 
 vsupply3 vdd3 0 {vdd}
 vmid3 m3 0 0.9
 vstrobe3 s3 m3 pulse(-0.05 0.05 0.2n {edge} {edge} {period/2-edge} {period})
 rstrobe3 s3 in3 150
-xlimiter3 in3 en out3 vdd3 0 rx_limiter
+xlimiter3 in3 en low out3 vdd3 0 rx_limiter
 
 vsupply4 vdd4 0 {vdd}
 vmid4 m4 0 0.9
 vstrobe4 s4 m4 pulse(-0.15 0.15 0.2n {edge} {edge} {period/2-edge} {period})
 rstrobe4 s4 in4 150
-xlimiter4 in4 en out4 vdd4 0 rx_limiter
+xlimiter4 in4 en low out4 vdd4 0 rx_limiter
 
 * DISABLED
 vsupplyoff vddoff 0 {vdd}
-xlimiteroff in2 low outoff vddoff 0 rx_limiter
+xlimiteroff in2 low low outoff vddoff 0 rx_limiter
 
 * CONTROLS
 ren en vddload 1k

@@ -34,7 +34,7 @@ xchannelf padf rxf 0 0 0 0 channel rscale={route} cscale={route}
 xparktf padf parktf low vdd 0 rx_tia
 xparkrf 0 low rxf vdd 0 tx_driver
 xtiaf rxf tiaf en vdd 0 rx_tia
-xlimiterf tiaf en limf vlimf 0 rx_limiter
+xlimiterf tiaf en low limf vlimf 0 rx_limiter
 xlinef limf low low low low low low low ckaf ckbf vdd 0 rx_dline
 xbytef limf vdd 0 byte_load
 cloadaf ckaf 0 120f
@@ -49,7 +49,7 @@ xchannels pads rxs 0 0 0 0 channel rscale={route} cscale={route}
 xparkts pads parkts low vdd 0 rx_tia
 xparkrs 0 low rxs vdd 0 tx_driver
 xtias rxs tias en vdd 0 rx_tia
-xlimiters tias en lims vlims 0 rx_limiter
+xlimiters tias en low lims vlims 0 rx_limiter
 xlines lims low low low low low low high ckas ckbs vdd 0 rx_dline
 xbytes lims vdd 0 byte_load
 cloadas ckas 0 120f

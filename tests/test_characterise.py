@@ -509,3 +509,104 @@ def test_thresholds_fail_at_the_edge_of_the_search(fake_thresholds):
     threshold_log(fake_thresholds.folder, IN_USE, [-0.2, *SHIFTS[1:]])
     with pytest.raises(CircuitFailure, match="edge"):
         char.characterise_thresholds(fake_thresholds, 0.9)
+
+
+# WAKE SETTLING
+def wake_wave(final, step, tau, start=1e-9, stop=30e-9, dt=5e-12):
+    times = np.arange(0, stop, dt)
+    values = np.full(times.shape, final - step)
+    after = times >= start
+    values[after] = final - step * np.exp(-(times[after] - start) / tau)
+    return times, values
+
+
+def test_settle_time_of_an_exponential():
+    times, values = wake_wave(0.9, 0.2, 2e-9)
+    # 200 mV into 2 mV takes ln(100) time constants
+    assert char.settle_time(times, values, 1e-9) == pytest.approx(2e-9 * np.log(100), abs=10e-12)
+
+
+def test_settle_time_follows_a_falling_approach_and_the_tolerance():
+    times, values = wake_wave(0.85, -0.1, 1e-9)
+    assert char.settle_time(times, values, 1e-9) == pytest.approx(1e-9 * np.log(50), abs=10e-12)
+    assert char.settle_time(times, values, 1e-9, tolerance=4e-3) == pytest.approx(1e-9 * np.log(25), abs=10e-12)
+
+
+def test_settle_time_counts_from_en():
+    times, values = wake_wave(0.9, 0.2, 2e-9, start=3e-9)
+    assert char.settle_time(times, values, 3e-9) == pytest.approx(2e-9 * np.log(100), abs=10e-12)
+
+
+def test_settle_time_is_zero_when_already_settled():
+    times = np.arange(0, 30e-9, 5e-12)
+    assert char.settle_time(times, np.full(times.shape, 0.9), 1e-9) == 0.0
+
+
+def test_settle_time_sees_a_late_excursion():
+    times, values = wake_wave(0.9, 0.2, 0.5e-9)
+    values[(times >= 12e-9) & (times < 12.5e-9)] += 0.01
+    assert char.settle_time(times, values, 1e-9) == pytest.approx(11.5e-9, abs=10e-12)
+
+
+def test_wake_settle_takes_the_slower_in_either_order():
+    times, slow = wake_wave(0.9, 0.2, 3e-9)
+    _, fast = wake_wave(0.88, 0.2, 1e-9)
+    for names in (("v(tia)", "v(ref)"), ("v(ref)", "v(tia)")):
+        waves = dict(zip(names, (slow, fast)))
+        worst, each = char.wake_settle(times, waves, 1e-9, names)
+        # the slow wave's mean over the final window sits 18 uV short of 0.9 V
+        assert worst == pytest.approx(3e-9 * np.log(100), abs=50e-12)
+        assert each[names[1]] == pytest.approx(1e-9 * np.log(100), abs=10e-12)
+
+
+def test_settle_time_fails_on_a_waveform_still_moving():
+    times, values = wake_wave(0.9, 0.2, 10e-9)
+    with pytest.raises(CircuitFailure, match="still moving"):
+        char.settle_time(times, values, 1e-9)
+
+
+def test_settle_time_fails_on_garbled_input():
+    times, values = wake_wave(0.9, 0.2, 2e-9)
+    broken = values.copy()
+    broken[100] = np.nan
+    with pytest.raises(SimulationError):
+        char.settle_time(times, broken, 1e-9)
+    with pytest.raises(SimulationError):
+        char.settle_time(times[::-1], values, 1e-9)
+    with pytest.raises(SimulationError):
+        char.settle_time(times, values[:-5], 1e-9)
+    with pytest.raises(SimulationError):
+        char.settle_time(times[:5], values[:5], 1e-9)
+    with pytest.raises(SimulationError):
+        char.settle_time(times, values, 29.5e-9)
+
+
+def test_wake_fails_without_a_probe(tmp_path, monkeypatch):
+    times, values = wake_wave(0.9, 0.2, 2e-9)
+    en = np.where(times >= 1e-9, 1.8, 0.0)
+    waves = {"time": times, "v(rxon)": en, char.SA_PROBES[0]: values}
+    monkeypatch.setattr(char, "simulate", lambda setup, name, deck, output: waves)
+    setup = lane.Setup("tt", 1.8, tmp_path, tmp_path / "header.spice", tmp_path / "netlist.spice")
+    with pytest.raises(SimulationError, match="lacks"):
+        char.characterise_wake(setup)
+
+
+def test_wake_from_a_simulated_run(tmp_path, monkeypatch):
+    times, slow = wake_wave(0.9, 0.3, 2.5e-9)
+    _, fast = wake_wave(0.88, 0.2, 1e-9)
+    en = np.clip((times - 1e-9) / 40e-12 + 0.5, 0, 1) * 1.8
+    waves = {"time": times, "v(rxon)": en, char.SA_PROBES[0]: fast, char.SA_PROBES[1]: slow}
+    monkeypatch.setattr(char, "simulate", lambda setup, name, deck, output: waves)
+    setup = lane.Setup("tt", 1.8, tmp_path, tmp_path / "header.spice", tmp_path / "netlist.spice")
+    worst, each = char.characterise_wake(setup)
+    assert worst == pytest.approx(2.5e-9 * np.log(150), abs=20e-12)
+    assert each[char.SA_PROBES[0]] < worst
+
+
+def test_wake_deck_drives_en_and_parks_every_line(tmp_path):
+    setup = lane.Setup("tt", 1.8, tmp_path, tmp_path / "header.spice", tmp_path / "netlist.spice")
+    deck = char.wake_deck(setup)
+    assert "rrxon rxon vdd 1k" not in deck
+    assert "rven en_src rxon" in deck
+    assert "vv v_src 0 dc 0" in deck and "vn1 n1_src 0 dc 0" in deck and "vn2 n2_src 0 dc 0" in deck
+    assert "xfe dqrx cal rxon " in deck
