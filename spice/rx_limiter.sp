@@ -35,7 +35,7 @@ xg1p c b vdd vdd sky130_fd_pr__pfet_01v8 w=4.3 l=0.15 ad=1.247 as=1.247 pd=8.88 
 * The second stage is a NAND with holdb, so hold forces out low. Its gate load on c moves the
 * duty cycle by about 40 ps per um of the c input, so that input stays near the 1.0 um of the
 * inverter it replaces and the wide hold device below it carries the stack.
-xg2n d c g2s vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.165 pd=2.78 ps=1.4
+xg2n d c g2s vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.3335 as=0.1725 pd=2.88 ps=1.45
 xg2h g2s holdb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=0.6 as=1.16 pd=4.3 ps=8.58
 xg2p d c vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xg2hp d holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static while held

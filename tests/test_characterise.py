@@ -1,4 +1,6 @@
 import json
+import re
+import subprocess
 
 import numpy as np
 import pytest
@@ -610,3 +612,79 @@ def test_wake_deck_drives_en_and_parks_every_line(tmp_path):
     assert "rven en_src rxon" in deck
     assert "vv v_src 0 dc 0" in deck and "vn1 n1_src 0 dc 0" in deck and "vn2 n2_src 0 dc 0" in deck
     assert "xfe dqrx cal rxon " in deck
+
+
+# STROBE PARKING BENCH
+# The measurement in benches/strobe_park.sp runs on synthetic waveforms with known answers: its
+# control section is taken whole and the strobe path is replaced by PWL sources.
+PARK_DECK = lane.ROOT / "benches" / "strobe_park.sp"
+PATHS = {"n": (1e-9, 36.25e-9, 73.5e-9), "h": (2e-9, 40.5e-9, 111e-9)}   # period, first DQS edge, end of measure
+
+
+def pwl_text(changes, vdd=1.8, edge=40e-12):
+    points, level = [(0.0, 0.0)], 0
+    for time, new in sorted(changes):
+        points += [(time - edge / 2, level * vdd), (time + edge / 2, new * vdd)]
+        level = new
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
+
+
+def park_waves(path, errors, limiter_delay=0.5e-9, line_delay=2.1e-9, glitch=None, lost=None):
+    """DQS, limiter and cka of one path. cka's high time in period k is half the period plus errors(k)."""
+    period, first, stop = PATHS[path]
+    dqs, limiter, cka = [], [], []
+    k = 0
+    while first + k * period < stop + 3 * period:
+        rise, fall = first + k * period, first + (k + 0.5) * period
+        dqs += [(rise, 1), (fall, 0)]
+        if k != lost:
+            limiter += [(fall + limiter_delay, 1), (rise + period + limiter_delay, 0)]
+            cka += [(fall + limiter_delay + line_delay, 1), (rise + period + limiter_delay + line_delay + errors(k), 0)]
+        k += 1
+    if glitch is not None:
+        limiter += [(glitch, 1), (glitch + 0.3e-9, 0)]
+        cka += [(glitch + line_delay, 1), (glitch + 0.3e-9 + line_delay, 0)]
+    return {f"dqs{path}": dqs, f"lim{path}": limiter, f"cka{path}": cka}
+
+
+def run_park_measure(tmp_path, waves):
+    text = PARK_DECK.read_text()
+    control = text[text.index(".control"):text.index(".endc") + len(".endc")]
+    analysis = next(line for line in text.splitlines() if line.startswith(".tran"))
+    lines = ["strobe_park measurement on synthetic waveforms", ".csparam supply=1.8"]
+    for node, changes in waves.items():
+        lines += [f"v{node} {node} 0 {pwl_text(changes)}", f"r{node} {node} 0 1meg"]
+    deck = tmp_path / "park.sp"
+    deck.write_text("\n".join(lines + [analysis, control, ".end"]) + "\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
+    return done.returncode, {name: float(value) for name, value in figures.items()}, done.stdout
+
+
+def test_park_measure_gives_the_known_figures(tmp_path):
+    waves = {**park_waves("n", lambda k: -60e-12 if k < 5 else -5e-12),
+             **park_waves("h", lambda k: 40e-12 if k < 3 else 7e-12, limiter_delay=0.7e-9, line_delay=3.3e-9)}
+    status, figures, log = run_park_measure(tmp_path, waves)
+    assert status == 0, log[-2000:]
+    assert figures["park_edges"] == 0 and figures["park_edges_half"] == 0
+    assert figures["clean_period"] == 5 and figures["clean_period_half"] == 3
+    assert figures["end_duty_ps"] == pytest.approx(-5, abs=0.5)
+    assert figures["end_duty_half_ps"] == pytest.approx(7, abs=0.5)
+
+
+def test_park_measure_counts_a_parked_pulse_and_a_lost_period(tmp_path):
+    waves = {**park_waves("n", lambda k: 0.0, glitch=34e-9),
+             **park_waves("h", lambda k: 0.0, lost=20)}
+    status, figures, log = run_park_measure(tmp_path, waves)
+    assert status == 0, log[-2000:]
+    # two limiter crossings, and cka's copy of them before the first answer
+    assert figures["park_edges"] == 4
+    assert figures["park_edges_half"] == 0 and figures["clean_period_half"] == 21
+
+
+def test_park_measure_fails_without_a_strobe(tmp_path):
+    waves = {**park_waves("n", lambda k: 0.0), **park_waves("h", lambda k: 0.0)}
+    waves["dqsh"] = []
+    status, figures, log = run_park_measure(tmp_path, waves)
+    assert status != 0
+    assert "fewer than" in log

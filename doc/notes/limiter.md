@@ -1,26 +1,27 @@
-# Strobe limiter under the byte load
+# Strobe limiter
 
-rx_limiter takes the DQS TIA output to full swing for the delay lines of a whole byte. In the slice it drives eight rx_dline inputs and about 400 um of wire, where every bench before this pass loaded it with one input, so its gain inverters now taper up to that load.
+rx_limiter takes the DQS TIA output to full swing for the delay lines of a whole byte. In the slice it drives eight rx_dline inputs and about 400 um of wire, where every bench before the byte-load pass loaded it with one input, so its gain inverters taper up to that load. Its `hold` input keeps the output low while DQS is parked, and it releases the strobe cleanly into the preamble at wake.
 
 ## Circuit
 
-The slicer is unchanged from the third pass. A 10 x 10 um MIM couples the TIA output to node `a`, an inverter (2/0.15 and 4/0.15) slices it, and an xhigh poly resistor from its output `b` back to `a` sets the bias. Three inverters follow, and the last one drives the byte.
+The slicer is unchanged from the third pass. A 10 x 10 um MIM couples the TIA output to node `a`, an inverter (2/0.15 and 4/0.15) slices it, and an xhigh poly resistor from its output `b` back to `a` sets the bias. An inverter, a NAND with `holdb` and an output inverter follow, and the last one drives the byte. The port order is `in en hold out vdd vss`.
 
 | Port | Direction | Notes |
 |---|---|---|
 | in | input | DQS TIA output, idle near 0.8 to 0.95 V |
-| en | input | high to run. Low opens the header and parks `b` low, so `out` sits high |
+| en | input | high to run. Low opens the header and parks `b` low, so `out` sits high when `hold` is low |
+| hold | input | high forces `out` low and arms the parking offset. Tie low where the strobe never parks |
 | out | output | strobe in phase with `in`, drives the bit's own rx_dline and byte_load |
 | vdd, vss | supply | |
 
 | Stage | N / P width (um) | Drives |
 |---|---|---|
 | slicer | 2.0 / 4.0 | `b`: the first gain inverter and the feedback resistor |
-| first gain inverter | 2.0 / 4.3 | `c`: the second gain inverter |
-| second gain inverter | 1.0 / 2.2 | `d`: the output inverter |
+| first gain inverter | 2.0 / 4.3 | `c`: the second stage |
+| second stage, NAND of `c` and `holdb` | 1.1 on `c` over 4.0 on `holdb` / 2.2 on `c` and 0.42 on `holdb` | `d`: the output inverter |
 | output inverter | 2.5 / 5.5 | `out`: about 57 fF, of which 40 fF sits behind 170 ohm of wire |
 
-Every length is 0.15 um.
+Every length is 0.15 um. The `hold` inverter, the armed latch and the switch of the parking offset are minimum devices, and the offset's resistor is xhigh poly, 0.35 x 30 um (about 220 kohm).
 
 ## Byte load
 
@@ -37,9 +38,71 @@ The feedback resistor carries no DC current through the coupling MIM, so the mea
 
 That is about 0.5 ps of duty-cycle error per mV of the slicer's trip point. A mismatch run has not been made. Note that the slicer has no pair, but the trip-point mismatch of the slicer and of the first gain inverter still reaches the output at this rate.
 
+## Hold and parking
+
+While DQS is parked low the TIA output sits still at its high level, and the feedback through the poly resistor pulls `a` to the slicer's own trip point. There the slicer has its full gain, and mismatch and noise decide whether `c` is high or low. A chatter at `out` after `hold` falls would reach cka and release the dividers on a false edge. The design keeps the output low without relying on that state:
+
+- `hold` high forces `d` high through the NAND, so `out` is low whatever the slicer does, also while `en` rises at wake.
+- `hold` high also sets a NOR latch (`armed`). While it is set, a switch draws about 4 uA from `a` into the poly resistor. The feedback then holds `a` some tens of mV under the trip point, and `b` sits about 0.2 V above `a`, well above the first gain inverter's trip point, so `c` is firmly low.
+- When `hold` falls, the NAND passes `c` and `out` stays low. The first DQS edge of the preamble rises, which drives `a` further down and `out` the same way, so it makes no edge either.
+- The first falling DQS edge lifts `a` over the trip point and raises `out`. That edge clears the latch, and the offset is gone from the first strobe pulse on. Left on, it would shift the duty cycle by tens of ps.
+
+The latch reads `out` rather than `d`, where its gate load moved the duty cycle. With `hold` low the latch stays clear and the limiter is the one of the byte-load pass, apart from the loads of the NAND.
+
+At the slicer's parked operating point (scratch deck, not committed, 30 copies of the limiter with the kit's mismatch switched on, one operating point at each of tt, ss, ff, ss at -10 C and ff at 105 C), `c` lay between 2 and 131 mV and `b` sat 166 to 259 mV above `a`. The highest `c` was at ff and 105 C. Thirty samples prove no yield, and a noise run was not made.
+
+The preamble's first pulses come out short. While parked, the coupling MIM holds the TIA's high level, and once the strobe runs the mean of `in` is half a swing lower, so `a` starts low and the servo takes several periods to centre it. This is the same recovery the review saw from a parked-low DQS, and the parking offset adds its own few tens of mV to it.
+
+### Parking and release
+
+strobe_park runs the strobe path as the lane has it. mux2 on a 50 ohm clock drives tx_driver, the channel with the parked blocks of both ends and rx_tia, and rx_limiter drives its own rx_dline at code 32 (120 fF on cka, 60 fF on ckb) and byte_load. `en` is high from the start and DQS is parked low with `hold` high. At 2 Gb/s `hold` falls at 32.25 ns, 4 ns before the first DQS edge, and at 1 Gb/s with `half` set it falls 8 ns before it. 32 strobe periods follow, and DQS runs on.
+
+The bench finds every half-supply crossing of DQS at the mux2 output, of the limiter output and of cka. It prints three figures for each rate:
+
+- `park_edges` counts limiter crossings before the earliest answer to the first falling DQS edge, and cka crossings up to 1 ns after that.
+- `clean_period` is the first preamble period from which every period is clean. A period is clean when the limiter rises once within a quarter period of its delay after the falling DQS edge and falls once after the next rising one, the matching cka pulse keeps the delay of the last period within a quarter period, and the cka high time is within 20 ps of half the period. cka pulses are matched to limiter pulses in order, since the delay line passes every edge it gets.
+- `end_duty_ps` is the mean cka duty-cycle error over the last 8 periods of the preamble.
+
+| Corner | park_edges | clean_period | end_duty_ps | park_edges_half | clean_period_half | end_duty_half_ps | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 7 | -7.87 | 0 | 3 | -5.41 | 224 |
+| ss | 0 | 13 | -12.26 | 0 | 5 | 0.11 | 246 |
+| ff | 0 | 4 | -2.86 | 0 | 2 | -4.90 | 261 |
+
+These are `signoff sim signoff/batwire.toml strobe_park --corner NAME` on the schematic at the three corners. The rows hold `park_edges` at 0, `clean_period` at 16 and `end_duty_ps` within 20 ps at both rates.
+
+At tt the first cka pulse is 208 ps short, the fourth 38 ps short, and the error is under 20 ps from period 7 on (a plain ngspice run at 27 C). The 2 Gb/s row has its least margin at ss, where the first clean period is 13 of the 16 allowed.
+
 ## Results
 
 All figures are from the schematic with junction areas and estimated wire loads, run with plain ngspice at each corner (tt: 1.80 V, 25 C; ss: 1.71 V, 105 C, route scale 1.1; ff: 1.89 V, -10 C, route scale 0.9). In limiter_strobe and dline_strobe the strobe comes from mux2 on a 40 ps clock through 50 ohm, through tx_driver, the channel with the parked blocks of both ends, and rx_tia, as in the lane. The limiter drives its own rx_dline and byte_load. The duty-cycle error is the mean high time over eight periods less half the mean period, taken 45 ns (limiter_strobe) or 50 ns (dline_strobe) after the start. A positive error means the node is high for longer than half the period.
+
+### Hold in normal running
+
+With `hold` tied low the limiter must run as it did without it. We ran limiter_strobe and dline_strobe on this branch twice at each corner, once with the limiter of the previous commit (no `hold`) and once with `hold`, both on the present rx_tia. The other tables of this section were made on an earlier rx_tia and were not run again.
+
+limiter_strobe, limiter output:
+
+| Corner | 1 GHz error, without / with hold (ps) | 500 MHz error, without / with hold (ps) | 10 to 90 % rise and fall, without hold (ps) | The same with hold (ps) | Supply at 1 GHz, without / with hold (uA) |
+|---|---|---|---|---|---|
+| tt | 9.2 / 7.7 | 8.9 / 7.3 | 136 / 96 | 140 / 99 | 208 / 211 |
+| ss | 13.9 / 11.3 | 19.0 / 16.4 | 160 / 129 | 165 / 132 | 195 / 199 |
+| ff | 10.4 / 9.4 | 5.7 / 4.7 | 116 / 79 | 119 / 81 | 241 / 245 |
+
+The limiter output with `hold` is 0.9 to 2.6 ps closer to 50 % at every corner and rate, its rise is 3 to 5 ps slower, and it draws about 3.5 uA more at 1 GHz (1.8 uA at 500 MHz), about 6 fJ a strobe period.
+
+dline_strobe, rx_dline at code 32 with its SA clock loads (the limiter output here agrees with limiter_strobe within 0.5 ps):
+
+| Corner | Rate | Limiter out, without / with hold (ps) | cka, without / with hold (ps) | ckb, without / with hold (ps) |
+|---|---|---|---|---|
+| tt | 1 GHz | 9.2 / 9.7 | -7.5 / -6.7 | 18.1 / 17.3 |
+| tt | 500 MHz, half | 9.1 / 9.5 | -5.1 / -4.5 | 16.1 / 15.5 |
+| ss | 1 GHz | 13.9 / 14.2 | -11.4 / -10.0 | 28.7 / 27.3 |
+| ss | 500 MHz, half | 19.0 / 19.3 | 0.1 / 0.8 | 19.0 / 18.3 |
+| ff | 1 GHz | 10.2 / 10.7 | 4.9 / 6.1 | 7.2 / 6.0 |
+| ff | 500 MHz, half | 5.5 / 6.0 | 5.2 / 5.5 | 6.9 / 6.6 |
+
+With `hold` the limiter output stays within 0.5 ps of the limiter without it. ckb at ss and 1 GHz misses the 20 ps budget with either limiter, which is the delay line's own share.
 
 ### Limiter output
 
@@ -89,8 +152,9 @@ Two crossed corners were run once on the scratch copy of limiter_strobe, with th
 
 - Mismatch. The satrim testbench does not exist yet, and the limiter's error under mismatch has not been simulated.
 - Crossed corners on the committed testbenches, codes other than 0 and 32, the 1 GHz strobe with `half` set and the 500 MHz strobe with `half` clear.
-- The lane with byte_load on its limiter. batwire/lane.py still loads the limiter with one rx_dline.
-- Idle. With `en` low the output sits high, and the first edge after `en` rises has not been looked at. That belongs to the `hold` work.
+- Wake with `en` rising inside strobe_park. The bench starts from the parked operating point with `en` high, so the settling of the strobe TIA and of the slicer after `en` rises is not in it. `hold` forces the output low through that time whatever the slicer does.
+- Idle entry. No run parks a running strobe and raises `hold`.
+- Noise on the parked slicer, mismatch on the whole strobe path during the preamble, the crossed corners in strobe_park, and release times other than 4 ns at 2 Gb/s and 8 ns at 1 Gb/s.
 
 ## Attempts and failures
 
@@ -101,3 +165,8 @@ Two crossed corners were run once on the scratch copy of limiter_strobe, with th
 **A replica-biased slicer was worse.** We tried biasing `a` from a half-size copy of the slicer with its input tied to its output, so that the slicer would decide at the mean of its input whatever its duty. The limiter output error rose to +42 ps at tt, +26 ps at ss and +15 ps at ff at 1 GHz. Without the servo at `b`, the slicer passes the asymmetry of the TIA waveform about its mean. We kept the feedback from `b`.
 
 **A failed transient printed a zero error.** In the scratch copy at ss the operating point did not converge (gmin and source stepping failed), the transient stopped at its first point, and the measurement loop printed 0 ps for every node. The three testbenches now check the length of the waveform after the run and exit with an error when it is short. The committed testbenches converge at every corner. The scratch copy used a start from zero (UIC) at ss, and it then matched limiter_strobe within 0.1 ps.
+
+**The NAND for `hold` moved the duty cycle by 14 ps.** The first version put two 2.0 um NMOS in series under `d` and cleared the latch from `d`. On a scratch copy of limiter_strobe with the 1 GHz strobe alone, the limiter output error at tt was +23.4 ps, against +9.2 ps for the limiter without `hold` on the same testbench. The latch moved to `out` gave +22.8 ps and the parking offset made no difference (+24.5 ps without it), so the cause is the gate load of the NAND's `c` input, since the edges of `c` set much of the duty cycle. A `c` input of 1.0 um over a 4.0 um `hold` device gave +4.4 ps, and 1.2 um gave +12.7 ps. We kept 1.1 um, which is within 2.6 ps of the limiter without `hold` at tt and ss (table under "Hold in normal running").
+
+**The parking bench missed every limiter pulse.** Its first version looked for the limiter's answer within half a period of each DQS edge, but at tt the limiter output follows DQS at the mux2 output by 0.50 ns, so every pulse fell outside and the run stopped with no clean limiter pulse. The delay of each direction is now taken from the run's last crossings, where the strobe has settled, and each window sits at that delay with a quarter period either side. The same first run showed that nutmeg's `vector(n)` holds 0 to n - 1 rather than zeros, which had left pulse indices and flags equal to their own index. Every vector in the bench is now cleared before use, and a test runs its measurement on synthetic waveforms with known figures.
+
