@@ -650,7 +650,8 @@ def park_waves(path, errors, limiter_delay=0.5e-9, line_delay=2.1e-9, glitch=Non
 def run_park_measure(tmp_path, waves):
     text = PARK_DECK.read_text()
     control = text[text.index(".control"):text.index(".endc") + len(".endc")]
-    analysis = next(line for line in text.splitlines() if line.startswith(".tran"))
+    # The bench's own stop time, with a longer step: PWL sources are exact between their corners.
+    analysis = next(line for line in text.splitlines() if line.startswith(".tran")).rsplit(" ", 1)[0] + " 100p"
     lines = ["strobe_park measurement on synthetic waveforms", ".csparam supply=1.8"]
     for node, changes in waves.items():
         lines += [f"v{node} {node} 0 {pwl_text(changes)}", f"r{node} {node} 0 1meg"]

@@ -18,7 +18,7 @@ The slicer is unchanged from the third pass. A 10 x 10 um MIM couples the TIA ou
 |---|---|---|
 | slicer | 2.0 / 4.0 | `b`: the first gain inverter and the feedback resistor |
 | first gain inverter | 2.0 / 4.3 | `c`: the second stage |
-| second stage, NAND of `c` and `holdb` | 1.1 on `c` over 4.0 on `holdb` / 2.2 on `c` and 0.42 on `holdb` | `d`: the output inverter |
+| second stage, NAND of `c` and `holdb` | 1.15 on `c` over 4.0 on `holdb` / 2.2 on `c` and 0.42 on `holdb` | `d`: the output inverter |
 | output inverter | 2.5 / 5.5 | `out`: about 57 fF, of which 40 fF sits behind 170 ohm of wire |
 
 Every length is 0.15 um. The `hold` inverter, the armed latch and the switch of the parking offset are minimum devices, and the offset's resistor is xhigh poly, 0.35 x 30 um (about 220 kohm).
@@ -65,13 +65,13 @@ The bench finds every half-supply crossing of DQS at the mux2 output, of the lim
 
 | Corner | park_edges | clean_period | end_duty_ps | park_edges_half | clean_period_half | end_duty_half_ps | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 7 | -7.87 | 0 | 3 | -5.41 | 224 |
-| ss | 0 | 13 | -12.26 | 0 | 5 | 0.11 | 246 |
-| ff | 0 | 4 | -2.86 | 0 | 2 | -4.90 | 261 |
+| tt | 0 | 7 | -5.87 | 0 | 3 | -3.57 | 396 |
+| ss | 0 | 11 | -9.18 | 0 | 5 | 2.87 | 363 |
+| ff | 0 | 4 | -1.30 | 0 | 2 | -3.66 | 401 |
 
 These are `signoff sim signoff/batwire.toml strobe_park --corner NAME` on the schematic at the three corners. The rows hold `park_edges` at 0, `clean_period` at 16 and `end_duty_ps` within 20 ps at both rates.
 
-At tt the first cka pulse is 208 ps short, the fourth 38 ps short, and the error is under 20 ps from period 7 on (a plain ngspice run at 27 C). The 2 Gb/s row has its least margin at ss, where the first clean period is 13 of the 16 allowed.
+At tt the first cka pulse is 208 ps short, the fifth 38 ps short, and the error is under 20 ps from period 7 on (a plain ngspice run at 27 C with the `c` input at 1.1 um). The 2 Gb/s row has its least margin at ss, where the first clean period is 11 of the 16 allowed (13 with the `c` input at 1.1 um). The CPU times were taken with other simulations sharing the machine, and the same runs took 224 to 261 s with the 1.1 um input.
 
 ## Results
 
@@ -85,11 +85,11 @@ limiter_strobe, limiter output:
 
 | Corner | 1 GHz error, without / with hold (ps) | 500 MHz error, without / with hold (ps) | 10 to 90 % rise and fall, without hold (ps) | The same with hold (ps) | Supply at 1 GHz, without / with hold (uA) |
 |---|---|---|---|---|---|
-| tt | 9.2 / 7.7 | 8.9 / 7.3 | 136 / 96 | 140 / 99 | 208 / 211 |
-| ss | 13.9 / 11.3 | 19.0 / 16.4 | 160 / 129 | 165 / 132 | 195 / 199 |
-| ff | 10.4 / 9.4 | 5.7 / 4.7 | 116 / 79 | 119 / 81 | 241 / 245 |
+| tt | 9.2 / 9.6 | 8.9 / 9.3 | 136 / 96 | 139 / 99 | 208 / 212 |
+| ss | 13.9 / 14.2 | 19.0 / 19.2 | 160 / 129 | 164 / 132 | 195 / 199 |
+| ff | 10.4 / 11.0 | 5.7 / 6.2 | 116 / 79 | 119 / 81 | 241 / 245 |
 
-The limiter output with `hold` is 0.9 to 2.6 ps closer to 50 % at every corner and rate, its rise is 3 to 5 ps slower, and it draws about 3.5 uA more at 1 GHz (1.8 uA at 500 MHz), about 6 fJ a strobe period.
+With `hold` the limiter output error is 0.2 to 0.6 ps larger, its rise is 3 to 4 ps slower, and it draws about 3.8 uA more at 1 GHz (1.9 uA at 500 MHz), about 7 fJ a strobe period against 0.38 pJ.
 
 dline_strobe, rx_dline at code 32 with its SA clock loads (the limiter output here agrees with limiter_strobe within 0.5 ps):
 
@@ -166,7 +166,7 @@ Two crossed corners were run once on the scratch copy of limiter_strobe, with th
 
 **A failed transient printed a zero error.** In the scratch copy at ss the operating point did not converge (gmin and source stepping failed), the transient stopped at its first point, and the measurement loop printed 0 ps for every node. The three testbenches now check the length of the waveform after the run and exit with an error when it is short. The committed testbenches converge at every corner. The scratch copy used a start from zero (UIC) at ss, and it then matched limiter_strobe within 0.1 ps.
 
-**The NAND for `hold` moved the duty cycle by 14 ps.** The first version put two 2.0 um NMOS in series under `d` and cleared the latch from `d`. On a scratch copy of limiter_strobe with the 1 GHz strobe alone, the limiter output error at tt was +23.4 ps, against +9.2 ps for the limiter without `hold` on the same testbench. The latch moved to `out` gave +22.8 ps and the parking offset made no difference (+24.5 ps without it), so the cause is the gate load of the NAND's `c` input, since the edges of `c` set much of the duty cycle. A `c` input of 1.0 um over a 4.0 um `hold` device gave +4.4 ps, and 1.2 um gave +12.7 ps. We kept 1.1 um, which is within 2.6 ps of the limiter without `hold` at tt and ss (table under "Hold in normal running").
+**The NAND for `hold` moved the duty cycle by 14 ps.** The first version put two 2.0 um NMOS in series under `d` and cleared the latch from `d`. On a scratch copy of limiter_strobe with the 1 GHz strobe alone, the limiter output error at tt was +23.4 ps, against +9.2 ps for the limiter without `hold` on the same testbench. The latch moved to `out` gave +22.8 ps and the parking offset made no difference (+24.5 ps without it), so the cause is the gate load of the NAND's `c` input, since the edges of `c` set much of the duty cycle. A `c` input of 1.0 um over a 4.0 um `hold` device gave +4.4 ps, and 1.2 um gave +12.7 ps. We took 1.1 um first, which left the limiter output 0.9 to 2.6 ps nearer 50 % than before, but that moved cka and ckb the other way by up to 2.6 ps on dline_strobe and took ckb at ss and 500 MHz from 19.0 to 21.6 ps. We kept 1.15 um, within 0.5 ps of the limiter without `hold` at every corner and rate (table under "Hold in normal running").
 
 **The parking bench missed every limiter pulse.** Its first version looked for the limiter's answer within half a period of each DQS edge, but at tt the limiter output follows DQS at the mux2 output by 0.50 ns, so every pulse fell outside and the run stopped with no clean limiter pulse. The delay of each direction is now taken from the run's last crossings, where the strobe has settled, and each window sits at that delay with a quarter period either side. The same first run showed that nutmeg's `vector(n)` holds 0 to n - 1 rather than zeros, which had left pulse indices and flags equal to their own index. Every vector in the bench is now cleared before use, and a test runs its measurement on synthetic waveforms with known figures.
 
