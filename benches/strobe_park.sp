@@ -17,8 +17,11 @@ Strobe path from a parked DQS through the release of hold and an 8-word preamble
 vsupply vdd 0 {vdd}
 
 * CONTROLS
-* en is high from the start. DQS is parked low and hold is high until the release.
-ren en vdd 1k
+* DQS is parked low from the start. The receiver's en rises at 4 ns with hold already high,
+* as at wake, and hold stays high until its release.
+rtxon txon vdd 1k
+ven en_src 0 pwl(0 0 3.98n 0 4.02n {vdd})
+ren en_src en 100
 rhigh high vdd 1k
 rlow low 0 1k
 
@@ -33,7 +36,7 @@ rstartn startn_src startn 1k
 vholdn holdn_src 0 pwl(0 {vdd} 32.23n {vdd} 32.27n 0)
 rholdn holdn_src holdn 1k
 xmuxn low startn ckn dqsn vdd 0 mux2
-xdrivern dqsn en padn vdd 0 tx_driver
+xdrivern dqsn txon padn vdd 0 tx_driver
 xchanneln padn rxn 0 0 0 0 channel rscale={route_rscale} cscale={route_cscale}
 xparktn padn parktn low vdd 0 rx_tia
 xparkrn 0 low rxn vdd 0 tx_driver
@@ -52,7 +55,7 @@ rstarth starth_src starth 1k
 vholdh holdh_src 0 pwl(0 {vdd} 32.48n {vdd} 32.52n 0)
 rholdh holdh_src holdh 1k
 xmuxh low starth ckh dqsh vdd 0 mux2
-xdriverh dqsh en padh vdd 0 tx_driver
+xdriverh dqsh txon padh vdd 0 tx_driver
 xchannelh padh rxh 0 0 0 0 channel rscale={route_rscale} cscale={route_cscale}
 xparkth padh parkth low vdd 0 rx_tia
 xparkrh 0 low rxh vdd 0 tx_driver

@@ -46,9 +46,8 @@ cwg2 g2s vss 0.5f
 cwd d vss 1f
 cwout out vss 3f
 
-
 * HOLD
-xhbn holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhbn holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, two gates
 xhbp holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 cwhold holdb vss 1f
 
@@ -73,8 +72,8 @@ cwarmedb armedb vss 1f
 * first gain inverter's trip point, so out stays low through the release of hold and the
 * first DQS edge, which drives the same way. The latch drops the offset at the first strobe
 * pulse, because left on it would shift the duty cycle by tens of ps.
-xsink a armed sk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrsink sk vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=30 $ about 200 kohm
+xsink a armed sk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the resistor sets the current
+xrsink sk vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=30 $ about 220 kohm
 cwsk sk vss 1f
 
 .ends rx_limiter

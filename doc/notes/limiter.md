@@ -47,31 +47,33 @@ While DQS is parked low the TIA output sits still at its high level, and the fee
 - When `hold` falls, the NAND passes `c` and `out` stays low. The first DQS edge of the preamble rises, which drives `a` further down and `out` the same way, so it makes no edge either.
 - The first falling DQS edge lifts `a` over the trip point and raises `out`. That edge clears the latch, and the offset is gone from the first strobe pulse on. Left on, it would shift the duty cycle by tens of ps.
 
-The latch reads `out` rather than `d`, where its gate load moved the duty cycle. With `hold` low the latch stays clear and the limiter is the one of the byte-load pass, apart from the loads of the NAND.
+The latch reads `out` rather than `d`, where its gate load moved the duty cycle. With `hold` tied low the first rising edge at `out` clears the latch, which may come up set at power-up, and from then on the limiter is the one of the byte-load pass apart from the loads of the NAND and the latch.
 
-At the slicer's parked operating point (scratch deck, not committed, 30 copies of the limiter with the kit's mismatch switched on, one operating point at each of tt, ss, ff, ss at -10 C and ff at 105 C), `c` lay between 2 and 131 mV and `b` sat 166 to 259 mV above `a`. The highest `c` was at ff and 105 C. Thirty samples prove no yield, and a noise run was not made.
+At the slicer's parked operating point (scratch deck, not committed, 30 copies of the limiter with the kit's mismatch switched on, one operating point at each of tt, ss, ff, ss at -10 C and ff at 105 C), `c` lay between 2 and 131 mV and `b` sat 166 to 259 mV above `a`. The highest `c` was at ff and 105 C. Thirty samples prove no yield, and a noise run was not made. Without the offset (an operating point with `hold` low and the same input, no mismatch) `c` sits at 1.02 V at tt and 1.06 V at ss and ff, in the middle of its swing, which is the hazard itself.
+
+The offset also lowers the idle supply. With the strobe parked and `en` high the limiter draws 72, 60 and 150 uA at tt, ss and ff with `hold` high, against 119, 92 and 215 uA with `hold` low, because the first gain inverter no longer sits at its trip point. The slicer itself still conducts.
 
 The preamble's first pulses come out short. While parked, the coupling MIM holds the TIA's high level, and once the strobe runs the mean of `in` is half a swing lower, so `a` starts low and the servo takes several periods to centre it. This is the same recovery the review saw from a parked-low DQS, and the parking offset adds its own few tens of mV to it.
 
 ### Parking and release
 
-strobe_park runs the strobe path as the lane has it. mux2 on a 50 ohm clock drives tx_driver, the channel with the parked blocks of both ends and rx_tia, and rx_limiter drives its own rx_dline at code 32 (120 fF on cka, 60 fF on ckb) and byte_load. `en` is high from the start and DQS is parked low with `hold` high. At 2 Gb/s `hold` falls at 32.25 ns, 4 ns before the first DQS edge, and at 1 Gb/s with `half` set it falls 8 ns before it. 32 strobe periods follow, and DQS runs on.
+strobe_park runs the strobe path as the lane has it. mux2 on a 50 ohm clock drives tx_driver, the channel with the parked blocks of both ends and rx_tia, and rx_limiter drives its own rx_dline at code 32 (120 fF on cka, 60 fF on ckb) and byte_load. DQS is parked low and `hold` is high from the start, and `en` of the TIA and the limiter rises at 4 ns, as at wake. At 2 Gb/s `hold` falls at 32.25 ns, 4 ns before the first DQS edge, and at 1 Gb/s with `half` set it falls 8 ns before it. 32 strobe periods follow, and DQS runs on.
 
 The bench finds every half-supply crossing of DQS at the mux2 output, of the limiter output and of cka. It prints three figures for each rate:
 
-- `park_edges` counts limiter crossings before the earliest answer to the first falling DQS edge, and cka crossings up to 1 ns after that.
+- `park_edges` counts limiter crossings from 0.2 ns, through the rise of `en` and the release of `hold`, to the earliest answer to the first falling DQS edge, and cka crossings up to 1 ns after that.
 - `clean_period` is the first preamble period from which every period is clean. A period is clean when the limiter rises once within a quarter period of its delay after the falling DQS edge and falls once after the next rising one, the matching cka pulse keeps the delay of the last period within a quarter period, and the cka high time is within 20 ps of half the period. cka pulses are matched to limiter pulses in order, since the delay line passes every edge it gets.
 - `end_duty_ps` is the mean cka duty-cycle error over the last 8 periods of the preamble.
 
 | Corner | park_edges | clean_period | end_duty_ps | park_edges_half | clean_period_half | end_duty_half_ps | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 7 | -5.87 | 0 | 3 | -3.57 | 396 |
-| ss | 0 | 11 | -9.18 | 0 | 5 | 2.87 | 363 |
-| ff | 0 | 4 | -1.30 | 0 | 2 | -3.66 | 401 |
+| tt | 0 | 7 | -6.81 | 0 | 3 | -4.61 | 256 |
+| ss | 0 | 11 | -11.10 | 0 | 5 | 0.80 | 268 |
+| ff | 0 | 4 | -1.54 | 0 | 2 | -3.77 | 395 |
 
-These are `signoff sim signoff/batwire.toml strobe_park --corner NAME` on the schematic at the three corners. The rows hold `park_edges` at 0, `clean_period` at 16 and `end_duty_ps` within 20 ps at both rates.
+These are `signoff sim signoff/batwire.toml strobe_park --corner NAME` on the schematic at the three corners, run while other simulations shared the machine. The rows hold `park_edges` at 0, `clean_period` at 16 and `end_duty_ps` within 20 ps at both rates.
 
-At tt the first cka pulse is 208 ps short, the fifth 38 ps short, and the error is under 20 ps from period 7 on (a plain ngspice run at 27 C with the `c` input at 1.1 um). The 2 Gb/s row has its least margin at ss, where the first clean period is 11 of the 16 allowed (13 with the `c` input at 1.1 um). The CPU times were taken with other simulations sharing the machine, and the same runs took 224 to 261 s with the 1.1 um input.
+At tt and 2 Gb/s the first cka pulse is 219 ps short, the fifth 39 ps short, and the error stays under 20 ps from period 7 on. At 1 Gb/s the first is 137 ps short and period 3 is the first clean one. The 2 Gb/s row has its least margin at ss, where the first clean period is 11 of the 16 allowed.
 
 ## Results
 
@@ -90,6 +92,8 @@ limiter_strobe, limiter output:
 | ff | 10.4 / 11.0 | 5.7 / 6.2 | 116 / 79 | 119 / 81 | 241 / 245 |
 
 With `hold` the limiter output error is 0.2 to 0.6 ps larger, its rise is 3 to 4 ps slower, and it draws about 3.8 uA more at 1 GHz (1.9 uA at 500 MHz), about 7 fJ a strobe period against 0.38 pJ.
+
+On limiter_duty at tt (square 1 GHz strobes through 150 ohm), the delay with `hold` is 311.7, 279.9 and 250.5 ps at 100, 200 and 300 mV against 308.4, 276.5 and 247.1 ps without it, the duty-cycle error is 16.9, 14.4 and 19.0 ps against 16.0, 13.9 and 18.6 ps, and the supply with `en` low is 1.49 nA against 1.45 nA. limiter_duty was not run at ss or ff.
 
 dline_strobe, rx_dline at code 32 with its SA clock loads (the limiter output here agrees with limiter_strobe within 0.5 ps):
 
@@ -150,10 +154,9 @@ Two crossed corners were run once on the scratch copy of limiter_strobe, with th
 
 ## Not run
 
-- Mismatch. The satrim testbench does not exist yet, and the limiter's error under mismatch has not been simulated.
+- Mismatch of the limiter alone in normal running. The satrim bench prints the duty-cycle error of the whole strobe path for each of its samples.
 - Crossed corners on the committed testbenches, codes other than 0 and 32, the 1 GHz strobe with `half` set and the 500 MHz strobe with `half` clear.
-- Wake with `en` rising inside strobe_park. The bench starts from the parked operating point with `en` high, so the settling of the strobe TIA and of the slicer after `en` rises is not in it. `hold` forces the output low through that time whatever the slicer does.
-- Idle entry. No run parks a running strobe and raises `hold`.
+- Idle entry. No run parks a running strobe and raises `hold`, so the time the slicer takes to reach its parked point from a running strobe has not been measured. strobe_park starts from the operating point with `en` low.
 - Noise on the parked slicer, mismatch on the whole strobe path during the preamble, the crossed corners in strobe_park, and release times other than 4 ns at 2 Gb/s and 8 ns at 1 Gb/s.
 
 ## Attempts and failures
