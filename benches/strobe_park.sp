@@ -69,7 +69,9 @@ cloadbh ckbh 0 60f
 .options trtol=1
 .csparam supply={vdd}
 .save v(dqsn) v(limn) v(ckan) v(dqsh) v(limh) v(ckah)
-.tran 2p 111n 0 10p
+* The run ends 11.5 ns after the last measured half-rate DQS edge. At ss and -10 C the
+* strobe path with half set took longer than 6.5 ns.
+.tran 2p 116n 0 10p
 
 .control
 set num_threads=1
@@ -92,7 +94,7 @@ foreach path n h
   let stop = 73.5e-9
   if pathindex eq 1
     let period = 2e-9
-    let stop = 111e-9
+    let stop = 116e-9
   end
 
   * CROSSINGS

@@ -618,7 +618,7 @@ def test_wake_deck_drives_en_and_parks_every_line(tmp_path):
 # The measurement in benches/strobe_park.sp runs on synthetic waveforms with known answers: its
 # control section is taken whole and the strobe path is replaced by PWL sources.
 PARK_DECK = lane.ROOT / "benches" / "strobe_park.sp"
-PATHS = {"n": (1e-9, 36.25e-9, 73.5e-9), "h": (2e-9, 40.5e-9, 111e-9)}   # period, first DQS edge, end of measure
+PATHS = {"n": (1e-9, 36.25e-9, 73.5e-9), "h": (2e-9, 40.5e-9, 116e-9)}   # period, first DQS edge, end of measure
 
 
 def pwl_text(changes, vdd=1.8, edge=40e-12):
