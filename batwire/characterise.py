@@ -75,8 +75,8 @@ MODES = (IN_USE, CAL_MODE)
 WAKE_START = 1e-9           # en rises
 WAKE_STOP = 20e-9
 WAKE_STEP = 100e-12         # nothing switches after en, so a long step keeps the run to seconds
-# The TIA output and ref each settle within 2 mV, a quarter of the 8 mV trim step and about 1 % of
-# the slow corner's eye, so the thresholds that training stored still hold at the first word.
+# The TIA output and ref each settle within 2 mV, under a third of the smallest trim step and about
+# 1 % of the slow corner's eye, so the thresholds that training stored still hold at the first word.
 WAKE_TOLERANCE = 2e-3
 WAKE_FINAL = 2e-9           # the mean over the run's last 2 ns is the final value
 WAKE_OHMS = 100             # en comes from a register through its own buffer

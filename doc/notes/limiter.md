@@ -159,9 +159,9 @@ strobe_park was run once at each crossing with `signoff sim ... --at temp=...`, 
 | Corner | park_edges | clean_period | end_duty_ps | park_edges_half | clean_period_half | end_duty_half_ps |
 |---|---|---|---|---|---|---|
 | ff, 1.89 V, 105 C | 0 | 3 | 10.68 | 0 | 1 | 8.44 |
-| ss, 1.71 V, -10 C | 0 | 32 (none) | -59.06 | SSCOLDHALF |
+| ss, 1.71 V, -10 C | 0 | 32 (none) | -59.06 | 0 | 32 (none) | -61.79 |
 
-At ss and -10 C no edge comes while parked, but the first three DQS periods make no limiter pulse and cka settles at -59 ps, so no period of the preamble is clean. The limiter does not cause that error. On dline_strobe at ss and -10 C (plain ngspice, the kit's ss section) the limiter output is at +5.5 ps with `hold` and +4.5 ps without it, and cka at -41.2 and -42.1 ps, which is the delay line's rise-fall difference already listed in signoff/pending. The first run at this crossing also stopped on the half-rate path, because the strobe path with `half` set took more than the 6.5 ns that the run left after the last measured DQS edge. The run now lasts 116 ns.
+At ss and -10 C no edge comes while parked at either rate, but the first three DQS periods at 2 Gb/s make no limiter pulse and cka settles at -59 ps (-62 ps at 1 Gb/s), so no period of the preamble is clean. The limiter does not cause that error. On dline_strobe at ss and -10 C (plain ngspice, the kit's ss section) the limiter output is at +5.5 ps with `hold` and +4.5 ps without it, and cka at -41.2 and -42.1 ps, which is the delay line's rise-fall difference already listed in signoff/pending. The first run at this crossing also stopped on the half-rate path, because the strobe path with `half` set took more than the 6.5 ns that the run left after the last measured DQS edge. The run now lasts 116 ns.
 
 ## Not run
 

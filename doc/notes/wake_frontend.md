@@ -12,7 +12,7 @@ The deck is the DQ front end of the step characterisation with every source held
 
 The run lasts 20 ns with a 100 ps step limit, because nothing switches after `en`. The settling time runs from the half-supply crossing of `en` to the last instant at which either SA input (`tia_sense` or `ref_sense`) lies more than 2 mV from its final value. The final value is the mean over the run's last 2 ns, and a node that still moves by more than 0.5 mV over that window fails the characterisation instead of giving a figure.
 
-We chose 2 mV because it is a quarter of the 8 mV trim step and about 1 % of the eye at the slow corner. An error of that size cannot move a trained threshold by a code.
+We chose 2 mV because it is under a third of the smallest trim step (about 6 mV) and about 1 % of the eye at the slow corner, so the thresholds that training stored still hold at the first word.
 
 ## Results
 
