@@ -21,7 +21,7 @@ The slicer is unchanged from the third pass. A 10 x 10 um MIM couples the TIA ou
 | second stage, NAND of `c` and `holdb` | 1.15 on `c` over 4.0 on `holdb` / 2.2 on `c` and 0.42 on `holdb` | `d`: the output inverter |
 | output inverter | 2.5 / 5.5 | `out`: about 57 fF, of which 40 fF sits behind 170 ohm of wire |
 
-Every length is 0.15 um. The `hold` inverter, the armed latch and the switch of the parking offset are minimum devices, and the offset's resistor is xhigh poly, 0.35 x 30 um (about 220 kohm).
+Every length is 0.15 um. The `hold` inverter, the armed latch and the switch of the parking offset are 0.42 to 0.84 um wide, and the offset's resistor is xhigh poly, 0.35 x 30 um (about 220 kohm).
 
 ## Byte load
 
