@@ -177,7 +177,7 @@ def strobe_deck(setup, trim_a, trim_b):
               "xchdqs dqstx dqsrx 0 0 0 0 channel rscale={route_rscale} cscale={route_cscale}",
               "xparkdqstx dqstx parkdqstx rxoff vdd 0 rx_tia", "xparkdqsrx 0 txoff dqsrx vdd 0 tx_driver",
               "xrxdqs dqsrx dqstia rxon rxdqs 0 rx_tia",
-              "xlim dqstia rxon dqslim rxdqs 0 rx_limiter",
+              "xlim dqstia rxon 0 dqslim rxdqs 0 rx_limiter",
               "xbyte dqslim bytevdd 0 byte_load",
               "xdline dqslim code0 code1 code2 code3 code4 code5 half cka ckb rxdqs 0 rx_dline",
               *code_ties("code", STROBE_CODE, 6), tie("half", 0),

@@ -76,8 +76,8 @@ Second review
      - Logic bench case 1 compares whole words of all 16 bits with those sent, after framing, at both rates. Framing at the end of every preamble comes with wake and is not yet covered.
    * - While DQS is parked the limiter's slicing level follows its input, so mismatch decides its output and a false edge can release the dividers.
      - Blocks wake
-     - While DQS is parked the slicing level is held at a midpoint from a copy of rx_ref, and released to the low-pass after several strobe cycles.
-     - Not yet covered (idle and wake are not built).
+     - While DQS is parked the slicing level is held at a midpoint from a copy of rx_ref, and released to the low-pass after several strobe cycles. As built, `hold` instead sets a latch that pulls the slicer's input off its trip point (about 4 uA into 220 kohm of poly), so the parked output is defined, and the first strobe pulse clears it.
+     - The strobe_park bench at every corner, at 2 Gb/s and 1 Gb/s: no cka edge while parked, and the preamble's first clean period.
    * - The coarse scan can step over a closed band of 150 ps at 1 Gb/s, and fine timing then stores the band as the centre.
      - Corrupts training at ss
      - Fine timing tests every code inside the candidate window and splits the window at any error.
@@ -185,7 +185,7 @@ The AC-coupled limiter of the lane's third pass and the discard of 8 word clocks
    * - rx_limiter has no `hold`, and with DQS parked low its output sits high. When `en` rises, cka shows a low pulse of 0.7 to 1.8 ns, whose rising edge would release the dividers, and the first DQS edge then makes no cka edge.
      - Blocks wake
      - A `hold` input in the g2 position (a NAND) drives the output low while held, with the slicer running behind it so the coupling capacitor settles.
-     - Not yet covered (idle and wake, limiter_parking in signoff/pending).
+     - The strobe_park bench at every corner (no cka edge while parked or at the release of `hold`, a clean strobe within the first half of the preamble).
    * - The poly feedback centres the slicer's output, not its slicing level, so a trip point away from vdd/2 becomes duty-cycle error. At ss and -10 C the trip sits 74 mV under vdd/2 and the limiter output is at +24 ps.
      - Loses margin at the crossed corner
      - Size the slicer's P/N ratio for a trip near vdd/2 at ss and -10 C, and run the strobe benches at the crossed corners.
