@@ -5,7 +5,7 @@ TYPICAL := tt_25C_1v80
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 FRONTEND_GDS := build/layout/rx_frontend.gds
 
-.PHONY: lane test pytest signoff layout layout-plot sweep crossed satrim channel-fit plots
+.PHONY: lane test pytest signoff layout layout-plot sweep crossed satrim channel-fit plots flow
 
 # LANE AT TYPICAL
 lane:
@@ -46,6 +46,9 @@ satrim: layout
 
 channel-fit:
 	$(PYTHON) -m batwire.channel
+
+flow:
+	$(PYTHON) -m batwire.flow --build build/flow/make --summary runs/flow/summary.txt
 
 plots:
 	$(PYTHON) -m batwire.channel --plot doc/channel_loss.png
