@@ -79,7 +79,7 @@ def derate_pct(text):
             raise FlowError(f"derate: neither early nor late: {line!r}")
     if not early or not late:
         raise FlowError("derate: the SDC has no early or no late derate")
-    return 100 * min(1 - max(early), min(late) - 1)
+    return round(100 * min(1 - max(early), min(late) - 1), 6)
 
 
 def metric(metrics, name):
@@ -123,6 +123,7 @@ def block_figures(work, block):
         "derate_pct": derate_pct(read_text(paths["results"] / "6_final.sdc")),
         **{f"{check}_slack_{corner}_ns": slack[check, corner] for check in CHECKS for corner in CORNERS},
         "cells": metric(final, "finish__design__instance__count__stdcell"),
+        "flops": metric(final, "finish__design__instance__count__class:sequential_cell"),
         "area_um2": metric(final, "finish__design__instance__area__stdcell"),
     }
 
@@ -189,6 +190,7 @@ def report(build, results):
         lines.append(f"{name} = {value:g}" if isinstance(value, int) else f"{name} = {value:.4f}")
     for block in BLOCKS:
         lines.append(f"cells_{block} = {figures[block]['cells']}")
+        lines.append(f"flops_{block} = {figures[block]['flops']}")
         lines.append(f"area_{block}_um2 = {figures[block]['area_um2']:.1f}")
         lines.append(f"cpu_{block}_s = {results[block][1]:.1f}")
     return lines

@@ -13,10 +13,17 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# REPAIR MARGINS
+# REPAIR
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.05
-export TNS_END_PERCENT = 100
+
+# The RX logic misses setup by several ns before the tree, which repair
+# cannot recover, and repairing every endpoint took most of the run time.
+# Repair therefore works on the worst 5 % of the failing endpoints, and the
+# floorplan removes synthesis buffers instead of repairing unplaced timing.
+export TNS_END_PERCENT = 5
+export SKIP_LAST_GASP = 1
+export REMOVE_ABC_BUFFERS = 1
 
 # REPORTS
 export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/corner_slack.tcl

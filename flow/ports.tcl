@@ -32,7 +32,13 @@ proc capture_clock_pin {clock port} {
   error "[get_full_name $port] reaches no register on $clock"
 }
 
+# An input that the logic leaves unread keeps its budget at the clock port.
 proc set_register_input {clock port max_delay min_delay} {
+  if {[llength [get_fanout -from $port -endpoints_only -flat]] == 0} {
+    set_input_delay -clock $clock -max $max_delay $port
+    set_input_delay -clock $clock -min $min_delay $port
+    return
+  }
   set reference [capture_clock_pin $clock $port]
   set_input_delay -clock $clock -reference_pin $reference -max $max_delay $port
   set_input_delay -clock $clock -reference_pin $reference -min $min_delay $port

@@ -17,6 +17,7 @@ def write_block(work, block, slack_text, sdc_text, route=None, final=None):
     (paths["logs"] / "5_2_route.json").write_text(json.dumps(route or {"detailedroute__route__drc_errors": 0}))
     (paths["logs"] / "6_report.json").write_text(json.dumps(final or {
         "finish__design__instance__count__stdcell": 1234,
+        "finish__design__instance__count__class:sequential_cell": 321,
         "finish__design__instance__area__stdcell": 5678.5}))
 
 
@@ -90,7 +91,7 @@ def test_block_figures_from_known_reports(tmp_path):
     assert found["derate_pct"] == pytest.approx(5.0)
     assert found["setup_slack_slow_ns"] == -0.3614
     assert found["hold_slack_fast_ns"] == -0.0637
-    assert (found["cells"], found["area_um2"]) == (1234, 5678.5)
+    assert (found["cells"], found["flops"], found["area_um2"]) == (1234, 321, 5678.5)
 
 
 def test_missing_report_fails(tmp_path):

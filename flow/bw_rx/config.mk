@@ -4,5 +4,5 @@ include $(dir $(DESIGN_CONFIG))/../common.mk
 export SDC_FILE = $(PROJECT_ROOT)/flow/bw_rx/constraint.sdc
 
 # FLOORPLAN
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.60
