@@ -35,13 +35,13 @@ for {set bit 0} {$bit < 16} {incr bit} {
 }
 
 # WORDS FROM RX_DEMUX
-# rx_demux launches each word on the bit's own wclk and changes it 2 UI
-# (1.0 ns at 2 Gb/s) after the rising edge at these pins. We allow 0.5 ns
-# either side for the divider and the demultiplexer at the corners.
+# rx_demux changes each word after the rising edge of the bit's own wclk,
+# and holds it from 1.0 ns after one edge until the next at every corner.
+# No time after the edge is credited to hold.
 for {set bit 0} {$bit < 16} {incr bit} {
   set word [get_ports "rx_word\[[expr {8 * $bit + 7}]:[expr {8 * $bit}]\]"]
-  set_input_delay -clock wclk$bit -max 1.5 $word
-  set_input_delay -clock wclk$bit -min 0.5 $word
+  set_input_delay -clock wclk$bit -max 1.0 $word
+  set_input_delay -clock wclk$bit -min 0.0 $word
 }
 
 # REGISTER PORT AND RESET

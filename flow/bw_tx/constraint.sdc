@@ -33,7 +33,10 @@ foreach port [get_ports {rst_n sb_mode[*]}] {
 }
 
 # WORDS TO MUX8
-# mux8 loads each word on the tx_clk rising edge at its own pins, which the
-# controller drives from the same root as this block's tx_clk port.
-set_output_delay -clock tx_clk -max 1.0 [get_ports {tx_word[*]}]
+# mux8 takes tx_clk at its pins from the same root as this port. Its bench
+# launched each word 150 ps after the ck250 edge with 34 ps of hold left at
+# ss, so a word may change no sooner than 0.2 ns after the edge here. The
+# first stage passes d0 to d3 from the falling edge of ck250, so a word must
+# settle within half a period (output delay 2.0 ns).
+set_output_delay -clock tx_clk -max 2.0 [get_ports {tx_word[*]}]
 set_output_delay -clock tx_clk -min -0.2 [get_ports {tx_word[*]}]
