@@ -1,0 +1,146 @@
+# Logic through the stock OpenROAD flow
+
+Both tops of the logic go through the kit's stock OpenROAD flow (ORFS in `$FLOW_HOME`) on sky130hd: bw_tx for the controller die and bw_rx for the base die. Each has a config.mk and an SDC in flow/, and both share flow/common.mk, flow/ports.tcl and flow/corner_slack.tcl. The flow reads every file in rtl/ at make time, so a module that is added there is taken without a change in flow/.
+
+The script batwire/flow.py runs both blocks at once, each in its own build folder, and prints the figures from the flow's own reports. It runs as the command bench `flow` in signoff/batwire.toml, with its build under `$SIGNOFF_DIR/flow`, and as `make flow`, which builds under build/flow/make and writes runs/flow/summary.txt.
+
+## Configuration
+
+| Variable | Value | Reason |
+|---|---|---|
+| `SYNTH_HDL_FRONTEND` | slang | ORFS then passes all of `VERILOG_FILES` to Yosys's built-in `read_slang` in one call, with `--top` set to the design and `-D SYNTHESIS` |
+| `VERILOG_FILES` | every rtl/*.sv | new RTL is taken as it is |
+| `SYNTH_ARGS` | -noabc | the generic synthesis skips its own ABC pass on sky130hd, and the later mapping to the Liberty still runs ABC |
+| `CORNERS` | slow fast | repair and reports at both corners in one session |
+| `SLOW_LIB_FILES` | sky130_fd_sc_hd__ss_100C_1v60 | slowest hd corner near 105 C |
+| `FAST_LIB_FILES` | sky130_fd_sc_hd__ff_n40C_1v95 | fastest hd corner |
+| `HOLD_SLACK_MARGIN` | 0.1 ns | covers the step from placement and global-route parasitics to the extracted ones |
+| `SETUP_SLACK_MARGIN` | 0.05 ns | |
+| `TNS_END_PERCENT` | 5 | repair works on the worst 5 % of failing endpoints |
+| `SKIP_LAST_GASP` | 1 | |
+| `REMOVE_ABC_BUFFERS` | 1 | the floorplan removes synthesis buffers instead of repairing timing before placement |
+| `CORE_UTILIZATION` | 40 (bw_tx), 35 (bw_rx) | bw_rx overflowed 6 to 11 % of its routing tiles in global placement at 40 |
+| `PLACE_DENSITY` | 0.60 | |
+| `POST_FINAL_REPORT_TCL` | flow/corner_slack.tcl | adds each corner's setup and hold slack by path group |
+
+The kit has no hd Liberty at 1.71 V and 105 C, or at 1.89 V and -10 C. The slow Liberty is 110 mV below our lowest supply, and the fast one is 60 mV above our highest supply and 30 C colder, so both bound the slice's own corners from outside.
+
+The repair settings were chosen for run time. bw_rx missed setup by 7.7 ns after the floorplan's repair and by 8.9 ns after placement, and the default repair of every failing endpoint took 3 min 52 s at the floorplan alone (two threads) without closing it. A full repair cannot recover that depth, and the worst slack, which is the figure, is the one that the worst 5 % of endpoints set.
+
+The flow's own `make lvs` fails as installed and is not used, and the GDS is not streamed, because no check reads it.
+
+## Clocks
+
+| Clock | Port | Period (ns) | Source |
+|---|---|---|---|
+| `tx_clk` | tx_clk | 4.0 | controller's clock generator |
+| `tx_uclk` | tx_uclk | 8.0 | the same generator, rising with every second `tx_clk` edge |
+| `rclk` | rclk | 4.0 | divided from the forwarded command clock |
+| `wclk0` to `wclk15` | wclk[0] to wclk[15] | 4.0 | each bit's own divider, at an arbitrary phase |
+
+Every clock has 0.10 ns of setup and 0.05 ns of hold uncertainty. Between `tx_uclk` and `tx_clk` the uncertainty is 0.20 and 0.15 ns, because the two ports come from separate buffers in the controller. The 1 Gb/s rate halves every clock and is bounded by the 2 Gb/s constraints.
+
+Both SDCs set a derate of 5 % early and late on every cell and net delay (`set_timing_derate -early 0.95` and `-late 1.05`). The flow writes its constraints back out at every step, and the script reads the derate from the flow's final SDC, so the figure is the one the flow applied.
+
+## Crossings
+
+Each bit's FIFO is the only place where `wclk[i]` meets `rclk`. From `wclk[i]` to `rclk` run the Gray write pointer into its two-flop synchroniser and the four FIFO words into the read register. From `rclk` to `wclk[i]` runs `div_rst` into the asynchronous set of the write-side reset synchroniser.
+
+We bound both directions with `set_max_delay 2.0 -ignore_clock_latency` and remove the hold check with `set_false_path -hold`, for each bit. Asynchronous clock groups would remove the bound too.
+
+- The Gray pointer's bits then arrive within half a word clock of each other, so the synchroniser never sees two bits move in one sample.
+- A FIFO word is read 2 to 3 word clocks after it was written and overwritten 4 word clocks after, so 2 ns from the memory to the read register leaves more than a word clock of setup, and hold cannot fail.
+- The release of `div_rst` is retimed by the synchroniser's two flops, so its recovery against `wclk[i]` needs only the bound.
+
+No path runs between two `wclk` clocks, and none between the TX clocks and the RX clocks, which sit on different dies.
+
+## Port budgets
+
+A budget with a reference register counts from that register's own clock arrival (`-reference_pin`), ideal before the tree and propagated after it. flow/ports.tcl finds the register that drives an output, or the first register on the given clock that an input reaches, and fails when there is none. An input that no logic reads keeps its budget at the clock port.
+
+| Ports | Clock | Max (ns) | Min (ns) | Counted from | Reason |
+|---|---|---|---|---|---|
+| user_data | tx_uclk | 3.2 | 0.0 | capturing register | controller registers on the same root |
+| rst_n, sb_mode (bw_tx) | tx_clk | 1.6 | 0.0 | capturing register | as above |
+| tx_word (output) | tx_clk | 2.0 | -0.2 | clock port | mux8's first stage passes d0 to d3 from the falling edge of ck250, and its bench launched words 150 ps after the edge |
+| rx_word[8i+7:8i] | wclk[i] | 1.0 | 0.0 | clock port | rx_demux holds each word from 1.0 ns after a ck4 edge until the next edge |
+| rst_n, reg_addr, reg_write, reg_wdata | rclk | 1.0 | 0.0 | capturing register | base-die registers on the same root |
+| reg_rdata (output) | rclk | 1.0 | 0.0 | clock port | combinational read of reg_addr, captured by the base die at the next edge |
+| dly_code, dly_half, trim_a, trim_b, cal, fe_en, div_rst | rclk | 2.8 | 0.0 | driving register | must settle within 1.2 ns of the register's edge |
+| rx_data, rx_valid, sb_mode (bw_rx) | rclk | 2.0 | 0.0 | driving register | base-die registers on the same root |
+
+The analog controls are static between changes and no clock captures them. The training discards 8 word clocks after a change against a latency of at most 7.7 word clocks, counted in `rclk` cycles at the registers, and the 0.3 word clock left over is 1.2 ns at 2 Gb/s. A min bound of 0 credits none of the partner's clock-to-output time.
+
+Inputs are driven by a sky130_fd_sc_hd__buf_4 and clocks by a clkbuf_8, and every output carries 10 fF.
+
+## Figures
+
+The script prints these figures, each the worse of the two blocks, from the flow's final reports on the routed layout with OpenRCX parasitics:
+
+| Figure | Read from |
+|---|---|
+| `route_violations` | `detailedroute__route__drc_errors` in the route step's metrics |
+| `derate_pct` | the smaller of the early and late derates in 6_final.sdc |
+| `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns` | 6_corner_slack.rpt, the worst path group at each corner |
+
+It also prints each block's cell count (tap cells included, fill excluded), flip-flops, cell area and CPU time, and the wall and CPU time of every step. It exits with 1 when a flow step fails or a report is missing or cannot be parsed, and then prints no figure. tests/test_flow.py checks the parsing on a known report, the worse of two blocks in both orders, and missing and garbled reports.
+
+## Results
+
+The run below is `make flow` on commit 891c062, with both blocks at once (bw_tx on one thread, bw_rx on two). Every figure comes from the flow's reports on the routed layout with OpenRCX parasitics.
+
+| Figure | bw_tx | bw_rx |
+|---|---|---|
+| Route violations | 0 | |
+| Setup slack, slow (ns) | -0.196 | |
+| Hold slack, slow (ns) | 0.422 | |
+| Setup slack, fast (ns) | 1.154 | |
+| Hold slack, fast (ns) | 0.095 | |
+| Derate applied (%) | 5 | |
+| Cells, with tap cells | | |
+| Flip-flops | 579 | |
+
+| Step | bw_tx wall (s) | bw_rx wall (s) |
+|---|---|---|
+| Synthesis | 6 | 125 |
+| Floorplan | 11 | 58 |
+| Placement | 31 | 437 |
+| Clock tree and repair | 16 | 549 |
+| Global route and repair | 97 | |
+| Detailed route | 187 | |
+| Fill and final report | 13 | |
+
+bw_rx took 19 minutes to reach the end of its clock tree step, so the flow cannot meet the 10 minutes that it was given, and CI's 30 minutes are spent by bw_rx alone. Its global route began with 677 s of pin access on two threads, and the detailed router repeats that step.
+
+bw_rx misses setup at the slow corner by 7.85 ns after its tree (the flow's own CTS metrics), with 6,790 failing endpoints. No setting of the flow recovers that, so the figure is a fact of the RTL (see below).
+
+## What bw_rx costs
+
+We split bw_rx by module with a separate Yosys run (read_slang with the hierarchy kept, then the generic synth, no Liberty). The counts are Yosys's own gates, about 5 % more than the 34,424 sky130hd cells that the flow's synthesis gives for the flat design.
+
+| Part | Instances | Cells | Flip-flops |
+|---|---|---|---|
+| bw_train, without bw_window | 1 | 17,329 | 1,644 |
+| bw_window | 16 | 3,280 | 640 |
+| bw_rx_bit with its FIFO, check and synchronisers | 16 | 10,032 | 2,112 |
+| bw_rx itself (registers, read mux, code select) | 1 | 5,425 | 742 |
+| Total | | 36,066 | 5,138 |
+
+The sequencer is half of the logic, and it also holds the deepest cones. After placement the worst setup path at the slow corner ran 12.8 ns against 3.3 ns. It starts at `train.fine_low[0]`, passes the span `fine_high - fine_low` and its compare with `index` (an adder and a comparator on each of the 16 bits, recomputed every cycle), then a reduction over the 16 bits into the state decision, and that decision fans out through a chain of buffers to the enables of every `code` and `trim` register. Before placement the worst path ran from `train.frame_shift` through the framing offsets and their rotation into `offset_bit`, which is a serial search over four rotations in one cycle.
+
+For the logic's owner, in the order of their effect:
+
+- Register each bit's fine span when the fine range is set, so that no adder sits in the cone.
+- Register the per-bit results (`window_sample`, `window_ok`, `window_last`, `no_words`) and their reductions one cycle before the state update. A measurement lasts 17 word clocks, so a cycle of latency costs little.
+- Register the state decision before it reaches the 64 code and trim registers, or give each bit its own copy.
+- Compute the framing rotation over two cycles.
+- The width is the rest of the cost. Training all 16 bits and 32 SAs at once holds about 2,300 flip-flops of search state beside the 3,200 that the register map and the word paths need.
+
+bw_tx misses by less. Its worst path runs from the `sb_mode` input, whose budget is 1.6 ns, through a fanout of 128 word selects into `tx_word`. The other long path, from `user_phase` on `tx_uclk` through `first_half` into the same selects, also crosses two trees that the tree builder does not balance against each other (1.28 and 1.03 ns at the slow corner in the first run). Registering `sb_mode` at the input (one more word clock of sideband latency), and decoding the select one cycle early into registers, would remove both.
+
+## Failures met
+
+- **Hold repair ran out of buffers on bw_tx.** The first TX run gave its inputs a hold bound of 0 at the clock port. The capturing registers sat behind 1.3 ns of tree at the slow corner, so every user_data bit needed about 0.7 ns of delay, and the CTS step stopped with RSZ-0060 (maximum buffer count) after 544 hold buffers. The controller's registers sit behind a tree on the same root, so the input budgets now count from the capturing register's clock pin.
+- **The SDC could not find flow/ports.tcl.** ORFS reads a copy of the SDC in its results folder, so a path taken from `info script` pointed there. common.mk exports `PROJECT_ROOT`, and the SDCs source the file from it.
+- **reg_wdata[31] reaches no register.** The register map leaves some write-data bits unread, and the search for a capturing register failed on them. Unread inputs keep their budget at the clock port.
+- **bw_rx took too long for CI.** With the default repair, synthesis took 2 min 19 s, the floorplan's repair 3 min 52 s and global placement 5 min 57 s, all before the tree. Repair now works on the worst 5 % of endpoints and the floorplan does not repair (see Configuration).
