@@ -217,14 +217,13 @@ def main(argv=None):
     build = build.resolve()
 
     try:
-        revision = commit()
+        revision = commit() if args.summary else None
         results = run(build)
         lines = report(build, results)
     except (FlowError, OSError) as error:
         print(f"flow: {error}")
         return 1
 
-    print(f"flow on commit {revision}")
     print("\n".join(lines))
     if args.summary:
         args.summary.parent.mkdir(parents=True, exist_ok=True)

@@ -124,3 +124,28 @@ def test_step_times_read_the_closing_time_line(tmp_path):
         "Elapsed time: 1:00:03.00[h:]min:sec. CPU time: user 7000.00 sys 10.00 (194%). Peak memory: 1KB.\n")
     (tmp_path / "4_1_cts.tmp.log").write_text("still running\n")
     assert flow.step_times(tmp_path) == [("3_3_place_gp", 62.5, 105.0), ("5_2_route", 3603.0, 7010.0)]
+
+
+# WHOLE RUN
+def fake_flow(tmp_path, monkeypatch, recipe):
+    home = tmp_path / "flow_home"
+    home.mkdir()
+    (home / "Makefile").write_text(f"%:\n\t{recipe}\n")
+    monkeypatch.setenv("FLOW_HOME", str(home))
+    return tmp_path / "build"
+
+
+def test_failed_step_exits_non_zero_without_figures(tmp_path, monkeypatch, capsys):
+    build = fake_flow(tmp_path, monkeypatch, "@exit 2")
+    assert flow.main(["--build", str(build)]) == 1
+    printed = capsys.readouterr().out
+    assert "flow failed on bw_tx, bw_rx" in printed
+    assert " = " not in printed
+
+
+def test_flow_without_reports_exits_non_zero(tmp_path, monkeypatch, capsys):
+    build = fake_flow(tmp_path, monkeypatch, "@true")
+    assert flow.main(["--build", str(build)]) == 1
+    printed = capsys.readouterr().out
+    assert "missing report" in printed
+    assert " = " not in printed

@@ -25,7 +25,7 @@ set_load 0.010 [all_outputs]
 # most one bit moving. A word is read 2 to 3 word clocks after it was written
 # and overwritten 4 word clocks after, so the same bound leaves more than a
 # word clock for its setup and hold is not at risk.
-# From rclk to wclk runs only div_rst into the asynchronous set of the write
+# From rclk to wclk runs only div_rst into the asynchronous clear of the write
 # reset synchroniser, whose release the two flops retime.
 for {set bit 0} {$bit < 16} {incr bit} {
   set_max_delay 2.0 -ignore_clock_latency -from [get_clocks wclk$bit] -to [get_clocks rclk]

@@ -44,7 +44,7 @@ Both SDCs set a derate of 5 % early and late on every cell and net delay (`set_t
 
 ## Crossings
 
-Each bit's FIFO is the only place where `wclk[i]` meets `rclk`. From `wclk[i]` to `rclk` run the Gray write pointer into its two-flop synchroniser and the four FIFO words into the read register. From `rclk` to `wclk[i]` runs `div_rst` into the asynchronous set of the write-side reset synchroniser.
+Each bit's FIFO is the only place where `wclk[i]` meets `rclk`. From `wclk[i]` to `rclk` run the Gray write pointer into its two-flop synchroniser and the four FIFO words into the read register. From `rclk` to `wclk[i]` runs `div_rst` into the asynchronous clear of the write-side reset synchroniser.
 
 We bound both directions with `set_max_delay 2.0 -ignore_clock_latency` and remove the hold check with `set_false_path -hold`, for each bit. Asynchronous clock groups would remove the bound too.
 
@@ -111,6 +111,14 @@ The run below is `make flow` on commit 891c062, with both blocks at once (bw_tx 
 | Fill and final report | 13 | |
 
 bw_rx took 19 minutes to reach the end of its clock tree step, so the flow cannot meet the 10 minutes that it was given, and CI's 30 minutes are spent by bw_rx alone. Its global route began with 677 s of pin access on two threads, and the detailed router repeats that step.
+
+We tried three settings for run time:
+
+| Attempt | Blocks run | Result |
+|---|---|---|
+| 1. Stock repair of every failing endpoint, with repair at the floorplan | both | bw_rx took 2 min 19 s to synthesise, 3 min 52 s for the floorplan's repair and 5 min 57 s for global placement, and was stopped before its tree. bw_tx routed with setup at -0.110 ns (slow) in 14 min 23 s on one thread, with an output budget on `tx_word` that was later tightened |
+| 2. Repair of the worst 5 % only, no repair at the floorplan (kept) | both | the run in the tables above |
+| 3. As 2, with setup repair after the tree bounded to 300 iterations, no timing-driven placement and no repair after global route | bw_tx | setup at slow -0.508 ns against -0.196 ns, and 10 min 36 s against 5 min 43 s, because detailed routing took 439 s. Not kept |
 
 bw_rx misses setup at the slow corner by 7.85 ns after its tree (the flow's own CTS metrics), with 6,790 failing endpoints. No setting of the flow recovers that, so the figure is a fact of the RTL (see below).
 
