@@ -110,7 +110,13 @@ The run below is `make flow` on commit 891c062, with both blocks at once (bw_tx 
 | Detailed route | 187 | |
 | Fill and final report | 13 | |
 
-bw_rx took 19 minutes to reach the end of its clock tree step, so the flow cannot meet the 10 minutes that it was given, and CI's 30 minutes are spent by bw_rx alone. Its global route began with 677 s of pin access on two threads, and the detailed router repeats that step.
+bw_rx took 19 minutes to reach the end of its clock tree step and 31 more for global routing, so the flow cannot meet the 10 minutes that it was given, and CI's 30 minutes are spent by bw_rx alone. Most of that time is spent in three places:
+
+- Pin access, 677 s on two threads in global routing, and the detailed router repeats it.
+- Setup repair against a miss that it cannot close, 840 s after global routing and most of the 549 s of the tree step. It moved the worst slack from -8.95 ns after placement to -7.85 ns after the tree, and global-route parasitics then gave -8.21 ns.
+- Timing-driven global placement, 319 s.
+
+Global routing left no overflow on any layer, with met1 and met2 at 50 % of their resources.
 
 We tried three settings for run time:
 
