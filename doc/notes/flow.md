@@ -56,7 +56,7 @@ No path runs between two `wclk` clocks, and none between the TX clocks and the R
 
 ## Port budgets
 
-A budget with a reference register counts from that register's own clock arrival (`-reference_pin`), ideal before the tree and propagated after it. flow/ports.tcl finds the register that drives an output, or the first register on the given clock that an input reaches, and fails when there is none. An input that no logic reads keeps its budget at the clock port.
+A budget with a reference register counts from that register's own clock arrival (`-reference_pin`), ideal before the tree and propagated after it. flow/ports.tcl finds the register that drives an output, or the first register on the given clock that an input reaches, and fails when there is none. An input that no logic reads keeps its budget at the clock port. The first register found stands for every register that the input reaches, so an input's budget can be off by the tree's skew (0.12 ns between the reference and the worst endpoint of `sb_mode` in bw_tx).
 
 | Ports | Clock | Max (ns) | Min (ns) | Counted from | Reason |
 |---|---|---|---|---|---|
@@ -91,24 +91,26 @@ The run below is `make flow` on commit 891c062, with both blocks at once (bw_tx 
 
 | Figure | bw_tx | bw_rx |
 |---|---|---|
-| Route violations | 0 | |
-| Setup slack, slow (ns) | -0.196 | |
-| Hold slack, slow (ns) | 0.422 | |
+| Route violations | 0 | not routed yet |
+| Setup slack, slow (ns) | -0.196 | -8.21 after global route, both corners |
+| Hold slack, slow (ns) | 0.422 | 0.155 after global route, both corners |
 | Setup slack, fast (ns) | 1.154 | |
 | Hold slack, fast (ns) | 0.095 | |
-| Derate applied (%) | 5 | |
-| Cells, with tap cells | | |
-| Flip-flops | 579 | |
+| Derate applied (%) | 5 | 5 in its SDC |
+| Cells, with tap cells | 2,832 | 58,076 after the tree |
+| Flip-flops | 579 | 5,027 after synthesis |
+| Cell area (um2) | 27,479 | |
 
-| Step | bw_tx wall (s) | bw_rx wall (s) |
+| Step | bw_tx wall / CPU (s) | bw_rx wall / CPU (s) |
 |---|---|---|
-| Synthesis | 6 | 125 |
-| Floorplan | 11 | 58 |
-| Placement | 31 | 437 |
-| Clock tree and repair | 16 | 549 |
-| Global route and repair | 97 | |
-| Detailed route | 187 | |
-| Fill and final report | 13 | |
+| Synthesis | 6 / 6 | 135 / 147 |
+| Floorplan | 7 / 7 | 51 / 57 |
+| Placement | 17 / 17 | 492 / 715 |
+| Clock tree and repair | 16 / 16 | 549 / 1035 |
+| Global route and repair | 97 / 97 | 1863 / 3382 |
+| Detailed route | 187 / 186 | running, 6,237 violations half-way through its first pass after 9 min |
+| Fill and final report | 13 / 13 | |
+| Whole block | 343 / 341 | more than 3,091 / 5,336 |
 
 bw_rx took 19 minutes to reach the end of its clock tree step and 31 more for global routing, so the flow cannot meet the 10 minutes that it was given, and CI's 30 minutes are spent by bw_rx alone. Most of that time is spent in three places:
 
