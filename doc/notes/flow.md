@@ -87,11 +87,11 @@ It also prints each block's cell count (tap cells included, fill excluded), flip
 
 ## Results
 
-The run below is `make flow` on commit 891c062, with both blocks at once (bw_tx on one thread, bw_rx on two). Every figure comes from the flow's reports on the routed layout with OpenRCX parasitics.
+The run below is `make flow` on commit 891c062, with both blocks at once (bw_tx on one thread, bw_rx on two). bw_tx finished in 5 min 43 s, and its figures come from the flow's final reports on the routed layout with OpenRCX parasitics. bw_rx was still in detailed routing after 1 h 41 min and was stopped there, so the script printed no figures and wrote no runs/flow/summary.txt, and its column gives the flow's metrics of the last finished steps.
 
 | Figure | bw_tx | bw_rx |
 |---|---|---|
-| Route violations | 0 | not routed yet |
+| Route violations | 0 | 16,830 after the second of up to 64 router passes |
 | Setup slack, slow (ns) | -0.196 | -8.21 after global route, both corners |
 | Hold slack, slow (ns) | 0.422 | 0.155 after global route, both corners |
 | Setup slack, fast (ns) | 1.154 | |
@@ -108,9 +108,9 @@ The run below is `make flow` on commit 891c062, with both blocks at once (bw_tx 
 | Placement | 17 / 17 | 492 / 715 |
 | Clock tree and repair | 16 / 16 | 549 / 1035 |
 | Global route and repair | 97 / 97 | 1863 / 3382 |
-| Detailed route | 187 / 186 | running, 6,237 violations half-way through its first pass after 9 min |
+| Detailed route | 187 / 186 | stopped after about 2,840 / 5,550 |
 | Fill and final report | 13 / 13 | |
-| Whole block | 343 / 341 | more than 3,091 / 5,336 |
+| Whole block | 343 / 341 | stopped after about 5,930 / 10,890 |
 
 bw_rx took 19 minutes to reach the end of its clock tree step and 31 more for global routing, so the flow cannot meet the 10 minutes that it was given, and CI's 30 minutes are spent by bw_rx alone. Most of that time is spent in three places:
 
@@ -118,7 +118,7 @@ bw_rx took 19 minutes to reach the end of its clock tree step and 31 more for gl
 - Setup repair against a miss that it cannot close, 840 s after global routing and most of the 549 s of the tree step. It moved the worst slack from -8.95 ns after placement to -7.85 ns after the tree, and global-route parasitics then gave -8.21 ns.
 - Timing-driven global placement, 319 s.
 
-Global routing left no overflow on any layer, with met1 and met2 at 50 % of their resources.
+Global routing left no overflow on any layer, with met1 and met2 at 50 % of their resources. Detailed routing took 619 s for pin access, 1,243 s for its first pass (27,479 violations) and 970 s for its second (16,830 violations, of which 11,601 are met1 shorts and 3,680 met1 spacing). At that rate it needs several more passes of about 15 minutes each. The congestion sits in met1 among the cells, where the 58,076 placed cells (34,424 from synthesis, the rest buffers, hold cells and taps) meet at 35 % core utilisation before repair.
 
 We tried three settings for run time:
 
@@ -159,4 +159,5 @@ bw_tx misses by less. Its worst path runs from the `sb_mode` input, whose budget
 - **Hold repair ran out of buffers on bw_tx.** The first TX run gave its inputs a hold bound of 0 at the clock port. The capturing registers sat behind 1.3 ns of tree at the slow corner, so every user_data bit needed about 0.7 ns of delay, and the CTS step stopped with RSZ-0060 (maximum buffer count) after 544 hold buffers. The controller's registers sit behind a tree on the same root, so the input budgets now count from the capturing register's clock pin.
 - **The SDC could not find flow/ports.tcl.** ORFS reads a copy of the SDC in its results folder, so a path taken from `info script` pointed there. common.mk exports `PROJECT_ROOT`, and the SDCs source the file from it.
 - **reg_wdata[31] reaches no register.** The register map leaves some write-data bits unread, and the search for a capturing register failed on them. Unread inputs keep their budget at the clock port.
-- **bw_rx took too long for CI.** With the default repair, synthesis took 2 min 19 s, the floorplan's repair 3 min 52 s and global placement 5 min 57 s, all before the tree. Repair now works on the worst 5 % of endpoints and the floorplan does not repair (see Configuration).
+- **bw_rx took too long for CI.** With the default repair, synthesis took 2 min 19 s, the floorplan's repair 3 min 52 s and global placement 5 min 57 s, all before the tree. Repair now works on the worst 5 % of endpoints and the floorplan does not repair (see Configuration). The kept run still spent 50 minutes up to the end of global routing.
+- **bw_rx did not finish detailed routing.** After two passes it still had 16,830 violations, mostly met1 shorts, and the run was stopped after 1 h 41 min. Not mended. The route needs fewer cells (see What bw_rx costs) or a lower utilisation, which would lengthen the wires of cones that already miss setup by 8 ns.
