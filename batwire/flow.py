@@ -216,20 +216,22 @@ def main(argv=None):
         return 2
     build = build.resolve()
 
+    revision = None
     try:
         revision = commit() if args.summary else None
         results = run(build)
         lines = report(build, results)
+        status = 0
     except (FlowError, OSError) as error:
-        print(f"flow: {error}")
-        return 1
+        lines = [f"flow: {error}"]
+        status = 1
 
     print("\n".join(lines))
-    if args.summary:
+    if args.summary and revision:
         args.summary.parent.mkdir(parents=True, exist_ok=True)
         args.summary.write_text(f"Written by `make flow` (python3 -m batwire.flow) on commit {revision}.\n\n"
                                 + "\n".join(lines) + "\n")
-    return 0
+    return status
 
 
 if __name__ == "__main__":

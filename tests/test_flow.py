@@ -143,6 +143,15 @@ def test_failed_step_exits_non_zero_without_figures(tmp_path, monkeypatch, capsy
     assert " = " not in printed
 
 
+def test_failed_run_keeps_its_summary(tmp_path, monkeypatch):
+    build = fake_flow(tmp_path, monkeypatch, "@exit 2")
+    summary = tmp_path / "summary.txt"
+    assert flow.main(["--build", str(build), "--summary", str(summary)]) == 1
+    text = summary.read_text()
+    assert "flow failed on bw_tx, bw_rx" in text
+    assert " = " not in text
+
+
 def test_flow_without_reports_exits_non_zero(tmp_path, monkeypatch, capsys):
     build = fake_flow(tmp_path, monkeypatch, "@true")
     assert flow.main(["--build", str(build)]) == 1

@@ -83,11 +83,11 @@ The script prints these figures, each the worse of the two blocks, from the flow
 | `derate_pct` | the smaller of the early and late derates in 6_final.sdc |
 | `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns` | 6_corner_slack.rpt, the worst path group at each corner |
 
-It also prints each block's cell count (tap cells included, fill excluded), flip-flops, cell area and CPU time, and the wall and CPU time of every step. It exits with 1 when a flow step fails or a report is missing or cannot be parsed, and then prints no figure. tests/test_flow.py checks the parsing on a known report, the worse of two blocks in both orders, and missing and garbled reports.
+It also prints each block's cell count (tap cells included, fill excluded), flip-flops, cell area and CPU time, and the wall and CPU time of every step. It exits with 1 when a flow step fails or a report is missing or cannot be parsed, and then prints no figure. With `--summary` it writes the same lines, with the commit, to the summary file, for a failed run too. tests/test_flow.py checks the parsing on a known report, the worse of two blocks in both orders, and missing and garbled reports.
 
 ## Results
 
-The run below is `make flow` on commit 891c062, with both blocks at once (bw_tx on one thread, bw_rx on two). bw_tx finished in 5 min 43 s, and its figures come from the flow's final reports on the routed layout with OpenRCX parasitics. bw_rx was still in detailed routing after 1 h 41 min and was stopped there, so the script printed no figures and wrote no runs/flow/summary.txt, and its column gives the flow's metrics of the last finished steps.
+The run below is `make flow` on commit 891c062, with both blocks at once (bw_tx on one thread, bw_rx on two). bw_tx finished in 5 min 43 s, and its figures come from the flow's final reports on the routed layout with OpenRCX parasitics. bw_rx was still in detailed routing after 1 h 41 min and was stopped there, so the script printed no figures and, as it stood at that commit, wrote no runs/flow/summary.txt. Its column gives the flow's metrics of the last finished steps.
 
 | Figure | bw_tx | bw_rx |
 |---|---|---|
