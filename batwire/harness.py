@@ -1,4 +1,5 @@
 import json
+import math
 import os
 from dataclasses import dataclass, field
 
@@ -10,7 +11,8 @@ HALF_RATE_UI = 1.0e-9       # 1 Gb/s
 WORD_UI = 8
 TX_LATENCY_UI = 7           # a word read at a tx_clk edge starts at the mux8 output this much later
 RELEASE_WAIT = 1.0e-9       # rx_div counts only strobe edges this long after div_rst falls
-SWITCH_GAP_WORDS = 8        # clocks stopped for the rate switch, in word clocks of the new rate
+SWITCH_GAP_WORDS = 8        # clocks stopped for the rate change between trainings, in word clocks of the new rate
+STOP_GAP_WORDS = 2          # clocks stopped in a switch on stored codes, in word clocks of the new rate
 BITS = 16
 SLOTS = 2                   # wclk edges a bit can take in one batch
 
@@ -21,15 +23,17 @@ CODES = 0x20
 ERRORS = 0x40
 CTRL_START = 1 << 0
 CTRL_RATE = 1 << 1
+CTRL_IDLE = 1 << 2
+CTRL_WAKE = 1 << 3
 CTRL_OVERRIDE = 1 << 4
 CTRL_CHECK = 1 << 5
 
 STEPS = {0: "idle", 1: "start", 2: "calibration", 3: "coarse", 4: "vertical", 5: "fine",
-         6: "rescan", 7: "framing", 8: "store", 9: "done"}
+         6: "rescan", 7: "framing", 8: "store", 9: "done", 10: "postamble", 11: "parked", 12: "wake"}
 FAIL_CODES = {1: "offset beyond trim range", 2: "no strobe", 3: "no bounded window",
               4: "starting trim errs", 5: "framing", 6: "time-out"}
 
-CONTROLS = ("dly_code", "dly_half", "trim_a", "trim_b", "cal", "fe_en", "div_rst")
+CONTROLS = ("dly_code", "dly_half", "trim_a", "trim_b", "cal", "fe_en", "div_rst", "hold")
 
 
 class HarnessError(RuntimeError):
@@ -234,7 +238,7 @@ class Receiver:
     force when it enters rx_dline, at its DQS driver edge plus the bit's skew.
     """
 
-    def __init__(self, bits=BITS, extra_delay=0.0, strobe=True, rule=None):
+    def __init__(self, bits=BITS, extra_delay=0.0, strobe=True, rule=None, seed=29):
         self.bits = bits
         self.extra_delay = extra_delay
         self.strobe = strobe
@@ -246,6 +250,9 @@ class Receiver:
         self.base = 0.0
         self.ui = FULL_UI
         self.decisions = 0
+        self.front_end_on = -np.inf      # the last rise of fe_en
+        self.unsettled = np.random.default_rng(seed)
+        self.unsettled_decisions = 0
 
     # LINK
     def start_link(self, link, base, ui, sampler=None):
@@ -264,6 +271,8 @@ class Receiver:
     def control(self, time, name, value):
         """Record a control's packed value as the RTL drives it at `time`."""
         self.controls[name].set(time, decode_control(name, value, self.bits))
+        if name == "fe_en" and value:
+            self.front_end_on = time
         if name == "div_rst":
             for state in self.state:
                 if value:
@@ -335,18 +344,29 @@ class Receiver:
             rise, fall = self.sampler.edges_both(bits, periods, codes, halves)
             rise = rise.reshape(periods.shape) + offset
             fall = fall.reshape(periods.shape) + offset
+            present = self.present(periods, rise)
             counted = np.cumprod(rise <= horizon, axis=1).sum(axis=1)
             rows = [array.tolist() for array in (rise, fall, codes, halves, np.minimum(entries, now))]
             for bit in np.flatnonzero(counted).tolist():
                 state = self.state[bit]
                 for k in range(int(counted[bit])):
                     period = int(first[bit]) + k
+                    if not present[bit, k]:
+                        state.period = period + 1
+                        continue
                     edge = tuple(row[bit][k] for row in rows)
                     state.edges[period] = edge
                     self.count_edge(bit, state, period, edge[0], now, half_word, batch)
             if not (counted == LOOKAHEAD).any():
                 return
         raise HarnessError("strobe edges do not advance")
+
+    def present(self, periods, rise):
+        """Whether each strobe period makes a cka edge: DQS sent toggling, the front end on and `hold` low at cka."""
+        sent = self.link.strobe_at((2 * periods + 0.5) * self.ui)
+        on = self.controls["fe_en"].at_many(rise.ravel()).reshape(rise.shape) == 1
+        held = self.controls["hold"].at_many(rise.ravel()).reshape(rise.shape) == 1
+        return sent & on & ~held
 
     def count_edge(self, bit, state, period, rise, now, half_word, batch):
         state.period = period + 1
@@ -395,6 +415,11 @@ class Receiver:
         trims = np.where(sides == 0, self.per_bit("trim_a", times, every_bit), self.per_bit("trim_b", times, every_bit))
         cals = self.controls["cal"].at_many(times)
         decisions = self.sampler.decide(every_bit, times - self.base, sides, trims, cals)
+        # A decision before the front end has settled from its last turn-on carries no information.
+        early = times < self.front_end_on + self.link.corner.wake_settle
+        if early.any():
+            decisions[early] = self.unsettled.integers(0, 2, int(early.sum()))
+            self.unsettled_decisions += int(early.sum())
         live = np.asarray(cals) == 0
         if self.rule is not None and live.any():
             decisions[live] = self.rule(every_bit[live], sides[live], (times - self.base)[live],
@@ -454,6 +479,57 @@ def training_time(reset_release, done_times):
     if not reset_release < first < second:
         raise HarnessError("done times out of order")
     return (second - reset_release) * 1e6
+
+
+# WAKE AND SWITCH FIGURES
+
+def words_lost(tx_log, rx_log, before):
+    """User words sent before `before` that never reached rx_data, with all 16 bits taken as one word."""
+    if not tx_log or rx_log is None:
+        raise HarnessError("words lost need the TX and RX logs")
+    received = {word for _, valid, word in rx_log if valid}
+    return sum(1 for time, word, user, _ in tx_log if user and time < before and word not in received)
+
+
+def repeated_words(tx_log, rx_log):
+    """User words that rx_data held, with rx_valid, more than once."""
+    if not tx_log or rx_log is None:
+        raise HarnessError("repeated words need the TX and RX logs")
+    sent = {word for _, word, user, _ in tx_log if user}
+    seen = {}
+    for _, valid, word in rx_log:
+        if valid and word in sent:
+            seen[word] = seen.get(word, 0) + 1
+    return sum(count - 1 for count in seen.values())
+
+
+def wake_count(tx_log, rx_log, command, word_time, run=8):
+    """Word clocks from the command to the first rclk edge at which rx_data holds a user word sent after the
+    preamble, followed by the next `run` - 1 words in the order sent; None if no such edge was logged.
+
+    Returns the count with `skipped`, the user words after the preamble that came before that word, and
+    `stray`, the words with rx_valid between the command and that word that the TX never sent."""
+    if not tx_log or rx_log is None:
+        raise HarnessError("the wake count needs the TX and RX logs")
+    if not word_time > 0:
+        raise HarnessError(f"word time {word_time!r} is not positive")
+    parked = [position for position, entry in enumerate(tx_log) if not entry[3]]
+    if not parked:
+        raise HarnessError("the TX log holds no word with DQS parked")
+    after = [word for _, word, user, _ in tx_log[parked[-1] + 1:] if user]
+    index = {word: position for position, word in enumerate(after)}
+    sent = {word for _, word, _, _ in tx_log}
+    valid = [(time, word) for time, ok, word in rx_log if ok and time > command]
+    for position, (time, word) in enumerate(valid):
+        if word not in index:
+            continue
+        first = index[word]
+        following = [later for _, later in valid[position:position + run]]
+        if following != after[first:first + run]:
+            return None
+        stray = sum(1 for _, earlier in valid[:position] if earlier not in sent)
+        return {"word_clocks": (time - command) / word_time, "skipped": first, "stray": stray}
+    return None
 
 
 # RESULTS
@@ -532,6 +608,10 @@ class Harness:
         self.trace = {"bits": self.trace_bits, "steps": [], "codes": [], "ends": [], "errors": []}
         self.reset_release = None
         self.done_times = []
+        self.strobe = None          # DQS gate last handed to the link
+        self.tx_log = None          # (time, word, user, dqs) of every TX word while logging
+        self.rx_log = None          # (time, valid, word) of every rclk edge while logging
+        self.command_time = None    # rclk edge at which the RX registered the last write
 
     # TIME
     @property
@@ -578,9 +658,9 @@ class Harness:
         dut = self.dut
         dut.rst_n.value = 0
         for name in ("user_data", "reg_addr", "reg_write", "reg_wdata", "go", "rise_en", "fall_en", "word_en",
-                     "rise_ps", "fall_ps", "word_ps", "words", "hold"):
+                     "rise_ps", "fall_ps", "word_ps", "words", "div_hold"):
             getattr(dut, name).value = 0
-        dut.hold.value = (1 << BITS) - 1
+        dut.div_hold.value = (1 << BITS) - 1
         await self.start_clocks()
         cocotb.start_soon(self.transmit())
         cocotb.start_soon(self.watch_controls())
@@ -599,17 +679,27 @@ class Harness:
                 self.link = self.make_link(self.ui)
                 self.receiver.start_link(self.link, now + TX_LATENCY_UI * self.ui, self.ui)
                 self.link_pending = False
+                self.strobe = None
 
             word = unsigned(dut.tx_word)
             if word is None:
                 self.unknown["tx_word"] = self.unknown.get("tx_word", 0) + 1
                 word = 0
+            strobe = unsigned(dut.dqs_en)
+            if strobe is None:
+                self.unknown["dqs_en"] = self.unknown.get("dqs_en", 0) + 1
+                strobe = 1
+            if strobe != self.strobe:
+                self.link.set_strobe(self.link.sent_count * self.ui, bool(strobe))
+                self.strobe = strobe
             bits = word_bits(word)
             for bit, level in self.stuck.items():
                 bits[bit, :] = level
             self.link.append_bits(bits)
             if self.sent_words is not None:
                 self.sent_words.append(word)
+            if self.tx_log is not None:
+                self.tx_log.append((now, word, unsigned(dut.user_valid) == 1, strobe == 1))
 
             if self.cycles % 2 == 0:
                 data = int.from_bytes(self.rng.bytes(32), "little")
@@ -644,7 +734,7 @@ class Harness:
                 self.packed[name] = value
                 self.receiver.control(now, name, value)
                 if name == "div_rst":
-                    dut.hold.value = (1 << BITS) - 1 if value else 0
+                    dut.div_hold.value = (1 << BITS) - 1 if value else 0
                 if name == "dly_code":
                     codes = [field_of(value, bit, 6) for bit in self.trace_bits]
                     if self.trace["codes"] and self.trace["codes"][-1][0] == now:
@@ -660,6 +750,7 @@ class Harness:
         dut.reg_wdata.value = data
         dut.reg_write.value = 1
         await RisingEdge(dut.rclk)
+        self.command_time = self.now()
         dut.reg_write.value = 0
 
     async def read_register(self, address):
@@ -748,6 +839,85 @@ class Harness:
             if second.get("done") and not second.get("timed_out"):
                 result["training_us"] = training_time(self.reset_release, self.done_times)
         return result
+
+    # IDLE, WAKE AND SWITCH
+    def control_word(self, extra=0):
+        return (CTRL_RATE if self.rate else 0) | extra
+
+    async def record_rx(self):
+        """rx_valid and rx_data as registered at every rclk edge, while rx_log is a list."""
+        from cocotb.triggers import ReadOnly, RisingEdge
+        dut = self.dut
+        for _ in range(10 ** 7):
+            await RisingEdge(dut.rclk)
+            if self.rx_log is None:
+                continue
+            await ReadOnly()
+            valid = unsigned(dut.rx_valid)
+            data = unsigned(dut.rx_data)
+            if valid is None or data is None:
+                self.unknown["rx_data"] = self.unknown.get("rx_data", 0) + 1
+                continue
+            self.rx_log.append((self.now(), valid == 1, data))
+
+    def start_logs(self):
+        import cocotb
+        self.tx_log = []
+        if self.rx_log is None:
+            self.rx_log = []
+            if not getattr(self, "_recording", False):
+                cocotb.start_soon(self.record_rx())
+                self._recording = True
+
+    def stop_logs(self):
+        logs = {"tx": self.tx_log, "rx": self.rx_log}
+        self.tx_log = None
+        self.rx_log = None
+        return logs
+
+    def hold_lead(self):
+        """Word clocks from the last fall of `hold` to the first DQS edge after it at the DQS driver input."""
+        history = self.receiver.controls["hold"]
+        falls = [history.times[k] for k in range(1, history.count) if history.values[k] == 0 and history.values[k - 1] == 1]
+        starts = [time for time, running in self.link.strobe_changes if running and math.isfinite(time)]
+        if not falls or not starts:
+            raise HarnessError("no fall of hold or no strobe start to measure the lead from")
+        first_edge = self.receiver.base + starts[-1] + 0.5 * self.ui
+        return (first_edge - falls[-1]) / (WORD_UI * self.ui)
+
+    async def idle(self):
+        """CTRL.idle; returns the rclk edge time of the command."""
+        await self.write_register(CTRL, self.control_word(CTRL_IDLE))
+        return self.command_time
+
+    async def wake(self):
+        """CTRL.wake; returns the rclk edge time of the command."""
+        await self.write_register(CTRL, self.control_word(CTRL_WAKE))
+        return self.command_time
+
+    async def switch(self, gap_words=STOP_GAP_WORDS, limit_words=64):
+        """CTRL.rate changed while trained. The clocks stop after the first tx_clk edge that sees `parked`,
+        at the rclk edge that follows it, and start again at the other rate after gap_words of that rate.
+        Returns (command time, stop time, restart time)."""
+        from cocotb.triggers import RisingEdge, Timer
+        dut = self.dut
+        await self.write_register(CTRL, (0 if self.rate else CTRL_RATE))
+        command = self.command_time
+        for _ in range(limit_words):
+            await RisingEdge(dut.tx_clk)
+            if unsigned(dut.parked) == 1:
+                break
+        else:
+            raise HarnessError(f"the TX did not park within {limit_words} word clocks of the switch")
+        await RisingEdge(dut.rclk)
+        stop = self.now()
+        self.stop_clocks()
+        self.rate = 1 - self.rate
+        self.link_pending = True
+        await Timer(gap_words * self.word_ps, unit="ps")
+        restart = self.now()
+        await self.start_clocks()
+        return command, stop, restart
 
     # USER DATA
     async def capture(self, words):

@@ -28,6 +28,8 @@ RUNS = [
     ("stuck_bits", "stuck_bits", {}),
     *((f"rclk_phase_{int(phase * 100):02d}", "rclk_phase", {"phase": phase}) for phase in RCLK_PHASES),
     ("smallest_step", "smallest_step", {}),
+    ("idle_wake", "idle_wake", {}),
+    ("rate_switch", "rate_switch", {}),
 ]
 
 
@@ -173,6 +175,7 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", help="work folder (default $SIGNOFF_DIR)")
     parser.add_argument("--trace", help="draw the training trace of the first insertion delay into this PNG")
     parser.add_argument("--only", action="append", help="run only these cases (by hand)")
+    parser.add_argument("--corner-data", help="corner data to run on instead of the typical corner's file (by hand)")
     args = parser.parse_args(argv)
 
     folder = args.folder or os.environ.get("SIGNOFF_DIR")
@@ -184,8 +187,8 @@ def main(argv=None):
     start = own_cpu()
 
     try:
-        data = corner_data()
-        print(f"corner data: {data.relative_to(ROOT)}")
+        data = Path(args.corner_data).resolve() if args.corner_data else corner_data()
+        print(f"corner data: {data.relative_to(ROOT) if data.is_relative_to(ROOT) else data.name}")
         runner = build(folder)
         runs = [run for run in RUNS if not args.only or run[0] in args.only]
         records = {}

@@ -34,7 +34,8 @@ class ModelDataError(ValueError):
 
 # CORNER DATA
 TEXT_KEYS = ("generator", "corner")
-NUMBER_KEYS = ("vdd", "temp", "dt", "level_low", "level_high", "sa_min_input", "sa_decision_s", "noise_rms")
+NUMBER_KEYS = ("vdd", "temp", "dt", "level_low", "level_high", "sa_min_input", "sa_decision_s", "noise_rms",
+               "wake_settle")
 LIST_KEYS = {
     "step_rise": None,
     "step_fall": None,
@@ -103,6 +104,7 @@ class CornerData:
     sa_min_input: float
     sa_decision_s: float
     noise_rms: float
+    wake_settle: float      # front end settled after en rises, s
     delay_supply_s_per_v: np.ndarray
     delay_temp_s_per_k: np.ndarray
 
@@ -128,7 +130,7 @@ class CornerData:
         for key in ("dt", "vdd", "sa_decision_s"):
             if values[key] <= 0:
                 raise ModelDataError(f"{key} is {values[key]:g}, not positive")
-        for key in ("noise_rms", "sa_min_input"):
+        for key in ("noise_rms", "sa_min_input", "wake_settle"):
             if values[key] < 0:
                 raise ModelDataError(f"{key} is {values[key]:g}, negative")
         swing = values["level_high"] - values["level_low"]
@@ -354,6 +356,12 @@ class Link:
         if not time >= self.strobe_changes[-1][0]:
             raise ValueError(f"strobe change at {time!r} s comes before the last one")
         self.strobe_changes.append((float(time), bool(running)))
+
+    def strobe_at(self, times):
+        """Whether the strobe toggles at each DQS driver time, elementwise."""
+        starts = np.array([time for time, _ in self.strobe_changes])
+        states = np.array([running for _, running in self.strobe_changes])
+        return states[np.searchsorted(starts, np.asarray(times, dtype=float), side="right") - 1]
 
     def strobe_present(self, first_period, count):
         """(rise, fall) masks of the cka edges that exist: an edge moves only if its DQS edge was sent while running."""

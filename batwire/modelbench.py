@@ -1,7 +1,9 @@
+import argparse
 import dataclasses
 import json
 import resource
 import sys
+from pathlib import Path
 
 from batwire import characterise, harness, lane, logicbench, model
 
@@ -38,11 +40,13 @@ def as_codes(stored):
 
 
 # TRAINING ON THE RTL
-def train(corner_path, folder):
-    """Both rates trained from reset by the RTL on the model; the run's record, passed or not."""
+def train(corner_path, folder, wake=False):
+    """Both rates trained from reset by the RTL on the model, then idle, wake and both switches if asked;
+    the run's record, passed or not."""
     folder.mkdir(parents=True, exist_ok=True)
     runner = logicbench.build(folder)
-    record, _ = logicbench.run_case(runner, folder, "training", "train_corner", {}, corner_path, module="test_model")
+    record, _ = logicbench.run_case(runner, folder, "training", "train_corner", {"wake": wake}, corner_path,
+                                    module="test_model")
     return record
 
 
@@ -59,12 +63,12 @@ def lane_eye_height(corner, codes):
     return height
 
 
-def trained_bit0(setup):
+def trained_bit0(setup, wake=False):
     """Corner data, bit 0's stored 2 Gb/s codes and the model's eye height at them; prints nothing.
 
     It needs the 2 Gb/s training only, so a 1 Gb/s failure still leaves the lane its codes."""
     corner, path = characterised(setup)
-    record = train(path, setup.folder / "logic")
+    record = train(path, setup.folder / "logic", wake)
     if "codes_2g" not in record["data"]:
         raise TrainingFailure(misses(record))
     codes = as_codes(record["data"]["codes_2g"][0])
@@ -97,6 +101,53 @@ def half_rate(corner, skews, stored, total=HALF_RATE_BITS):
     return errors, bits, model.assumptions(corner, int(stored[0]["code"]))
 
 
+# WAKE AND SWITCH
+WAKES = (("2 Gb/s", "wake_2g"), ("1 Gb/s", "wake_1g"))
+SWITCHES = (("2 to 1 Gb/s", "switch_2to1"), ("1 to 2 Gb/s", "switch_1to2"))
+
+
+def worst_count(data, cases):
+    """(label, count) of the case with the most word clocks, or (label, None) for the first case not measured."""
+    worst = None
+    for label, key in cases:
+        count = (data.get(key) or {}).get("count")
+        if count is None:
+            return label, None
+        if worst is None or count["word_clocks"] > worst[1]:
+            worst = (label, count["word_clocks"])
+    return worst
+
+
+def lost_words(data, cases):
+    """User words lost over the cases, or None if a case did not run."""
+    if any(key not in data for _, key in cases):
+        return None
+    return sum(int(data[key]["lost"]) for _, key in cases)
+
+
+def print_wake(corner, data):
+    """The wake and switch figures; a figure not measured stays unprinted, so its row fails."""
+    print(f"wake_settle_ns = {corner.wake_settle * 1e9:.3g}")
+    complete = True
+    for name, cases, what in (("wake_word_clocks", WAKES, "rate"), ("switch_word_clocks", SWITCHES, "direction")):
+        label, count = worst_count(data, cases)
+        if count is None:
+            print(f"model bench: {name} not measured: no whole user word after the {label} case")
+            complete = False
+            continue
+        others = ", ".join(f"{other} {data[key]['count']['word_clocks']:.2f}" for other, key in cases)
+        print(f"{name} = {count:.2f}")
+        print(f"    worse {what} {label} ({others}), RTL on the model, word clocks of the rate woken at")
+    for name, cases in (("words_lost_idle", WAKES), ("words_lost_switch", SWITCHES)):
+        lost = lost_words(data, cases)
+        if lost is None:
+            print(f"model bench: {name} not measured")
+            complete = False
+        else:
+            print(f"{name} = {lost}")
+    return complete
+
+
 def assumed(noise_rms, jitter_rms):
     return f"    assumes {noise_rms * 1e3:.3g} mV rms noise and {jitter_rms * 1e12:.3g} ps rms strobe jitter"
 
@@ -108,11 +159,28 @@ def cpu_seconds(start):
     return end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime + children.ru_utime + children.ru_stime
 
 
-def main():
+def by_hand(corner_path, folder):
+    """Training, wake and switch on saved corner data, without the block simulations."""
+    corner = model.load_corner(corner_path)
+    record = train(Path(corner_path).resolve(), Path(folder).resolve(), wake=True)
+    if "codes_2g" not in record["data"]:
+        raise TrainingFailure(misses(record))
+    codes = as_codes(record["data"]["codes_2g"][0])
+    return {"corner": corner, "codes": codes, "eye_height": lane_eye_height(corner, codes), "record": record}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m batwire.modelbench")
+    parser.add_argument("--corner-data", help="saved corner data to run on, skipping the block simulations (by hand)")
+    parser.add_argument("--folder", help="work folder for --corner-data")
+    args = parser.parse_args(argv)
     start = resource.getrusage(resource.RUSAGE_SELF)
     try:
-        setup = lane.setup_from_environment()
-        result = trained_bit0(setup)
+        if args.corner_data:
+            result = by_hand(args.corner_data, args.folder or "build/modelbench")
+        else:
+            setup = lane.setup_from_environment()
+            result = trained_bit0(setup, wake=True)
     except TrainingFailure as failure:
         # With no stored 2 Gb/s code no bit is received at all, so every isolated-bit case of every
         # bit counts as an error. The other figures stay unprinted, and their rows fail as not measured.
@@ -138,6 +206,13 @@ def main():
     else:
         print(f"model bench: training_us not measured: {misses(record)}")
         complete = False
+
+    if args.corner_data:
+        # By hand the estimates are left out; the figures below are those of the logic alone.
+        if "codes_1g" in data:
+            print_wake(corner, data)
+        print(f"cpu_seconds = {cpu_seconds(start):.1f}")
+        return 0
 
     try:
         errors, worst, last = isolated_bits(corner, skews, data["codes_2g"])
@@ -167,11 +242,13 @@ def main():
             print(f"bit0_{name}{suffix} = {int(codes[name])}")
     print(f"bit0_eye_height_mv = {result['eye_height'] * 1e3:.2f}")
     print("    noise-free, at bit 0's trained 2 Gb/s strobe over the transistor lane's pattern")
-    print(f"cpu_seconds = {cpu_seconds(start):.1f}")
     # A training that fails is a result, not a crash. Its figures stay unprinted, so their rows
     # fail as not measured while the figures that were measured are still judged.
     if not (complete and "codes_1g" in data):
         print("model bench: the logic did not train both rates, so training_us or the 1 Gb/s figures are missing")
+    elif not print_wake(corner, data):
+        print("model bench: idle, wake or a switch did not complete, so its figures are missing")
+    print(f"cpu_seconds = {cpu_seconds(start):.1f}")
     return 0
 
 

@@ -13,7 +13,8 @@ module bw_rx (
   output logic         cal,
   output logic         fe_en,
   output logic         div_rst,
-  output logic [1:0]   sb_mode,
+  output logic         hold,
+  output logic [2:0]   sb_mode,
   output logic [127:0] rx_data,
   output logic         rx_valid,
   input  logic [7:0]   reg_addr,
@@ -30,15 +31,24 @@ module bw_rx (
   // REGISTERS
   logic [4:0]  ctrl;            // CTRL[5:1]: check, override, wake, idle, rate
   logic [22:0] codes [2][16];
+  logic        ctrl_write;
   logic        start;
   logic        rate;
   logic        override;
   logic        check;
+  logic        idle_request;
+  logic        wake_request;
+  logic        switch_request;
 
   assign rate     = ctrl[0];
   assign override = ctrl[3];
   assign check    = ctrl[4];
-  assign start    = reg_write && reg_addr == ADDR_CTRL && reg_wdata[0];
+
+  assign ctrl_write     = reg_write && reg_addr == ADDR_CTRL;
+  assign start          = ctrl_write && reg_wdata[0];
+  assign idle_request   = ctrl_write && !reg_wdata[0] && reg_wdata[2];
+  assign wake_request   = ctrl_write && !reg_wdata[0] && reg_wdata[3];
+  assign switch_request = ctrl_write && !reg_wdata[0] && reg_wdata[1] != rate;
 
   // TRAINING
   logic [367:0] stored_codes;
@@ -57,6 +67,8 @@ module bw_rx (
   logic [47:0]  ones_a;
   logic [47:0]  ones_b;
   logic [15:0]  frame_match;
+  logic [15:0]  wake_hit;
+  logic [47:0]  wake_shift;
   logic [15:0]  count_clear;
   logic [15:0]  error_count [16];
 
@@ -69,6 +81,9 @@ module bw_rx (
     .clk          (rclk),
     .rst_n        (rst_n),
     .start        (start),
+    .idle_request (idle_request),
+    .wake_request (wake_request),
+    .switch_request(switch_request),
     .rate         (reg_write && reg_addr == ADDR_CTRL ? reg_wdata[1] : rate),
     .override     (override),
     .check        (check),
@@ -81,6 +96,8 @@ module bw_rx (
     .ones_a       (ones_a),
     .ones_b       (ones_b),
     .frame_match  (frame_match),
+    .wake_hit     (wake_hit),
+    .wake_shift   (wake_shift),
     .dly_code     (dly_code),
     .dly_half     (dly_half),
     .trim_a       (trim_a),
@@ -90,6 +107,7 @@ module bw_rx (
     .cal          (cal),
     .fe_en        (fe_en),
     .div_rst      (div_rst),
+    .hold         (hold),
     .sb_mode      (sb_mode),
     .rx_valid     (rx_valid),
     .frame_window (frame_window),
@@ -120,6 +138,8 @@ module bw_rx (
       .ones_a      (ones_a[3*i +: 3]),
       .ones_b      (ones_b[3*i +: 3]),
       .frame_match (frame_match[i]),
+      .wake_hit    (wake_hit[i]),
+      .wake_shift  (wake_shift[3*i +: 3]),
       .data        (rx_data[8*i +: 8]),
       .error_count (error_count[i])
     );
@@ -136,8 +156,9 @@ module bw_rx (
         for (int i = 0; i < 16; i++)
           codes[r][i] <= 23'h01_0800;   // trims at 16
     end else begin
-      if (reg_write && reg_addr == ADDR_CTRL)
-        ctrl <= reg_wdata[5:1];
+      // wake reads 0, and a wake clears idle
+      if (ctrl_write)
+        ctrl <= {reg_wdata[5:4], 1'b0, reg_wdata[2] && !reg_wdata[3], reg_wdata[1]};
 
       for (int r = 0; r < 2; r++)
         for (int i = 0; i < 16; i++)

@@ -1,7 +1,9 @@
 // Receive word path of one DQ bit.
 `timescale 1ns/1ps
 
-module bw_rx_bit (
+module bw_rx_bit #(
+  parameter logic [7:0] WAKE_WORD = 8'h4B
+) (
   input  logic        rclk,
   input  logic        rst_n,
   input  logic        div_rst,
@@ -20,6 +22,8 @@ module bw_rx_bit (
   output logic [2:0]  ones_a,
   output logic [2:0]  ones_b,
   output logic        frame_match,
+  output logic        wake_hit,       // the preamble's last word, zeros before it
+  output logic [2:0]  wake_shift,     // its first bit in history[1]
   output logic [7:0]  data,
   output logic [15:0] error_count
 );
@@ -99,6 +103,22 @@ module bw_rx_bit (
     else
       frame_match <= fifo_valid && last_valid && {fifo_word, history[1]} == frame_window;
   end
+
+  // WAKE MATCH
+  // The preamble is zeros up to its last word, whose first bit is a one, so
+  // the lowest one of the earlier word gives the slip at every shift at once.
+  logic [15:0] wake_pair;
+
+  assign wake_pair = {fifo_word, history[1]};
+
+  always_comb begin
+    wake_shift = 3'd0;
+    for (int k = 7; k >= 0; k--)
+      if (history[1][k])
+        wake_shift = 3'(k);
+  end
+
+  assign wake_hit = history[2] == 8'h00 && history[1] != 8'h00 && wake_pair[wake_shift +: 8] == WAKE_WORD;
 
   // OFFSET AND SLIP
   logic [7:0]  later;

@@ -8,6 +8,9 @@ module bw_train #(
   input  logic         clk,            // rclk
   input  logic         rst_n,
   input  logic         start,
+  input  logic         idle_request,
+  input  logic         wake_request,
+  input  logic         switch_request,   // a new rate written while trained
   input  logic         rate,           // 1 for 1 Gb/s
   input  logic         override,
   input  logic         check,
@@ -20,6 +23,8 @@ module bw_train #(
   input  logic [47:0]  ones_a,
   input  logic [47:0]  ones_b,
   input  logic [15:0]  frame_match,
+  input  logic [15:0]  wake_hit,
+  input  logic [47:0]  wake_shift,
   output logic [95:0]  dly_code,
   output logic [15:0]  dly_half,
   output logic [79:0]  trim_a,
@@ -29,7 +34,8 @@ module bw_train #(
   output logic         cal,
   output logic         fe_en,
   output logic         div_rst,
-  output logic [1:0]   sb_mode,
+  output logic         hold,           // limiter output held low
+  output logic [2:0]   sb_mode,
   output logic         rx_valid,
   output logic [15:0]  frame_window,
   output logic         count_enable,   // ERRORS may count
@@ -51,6 +57,18 @@ module bw_train #(
   localparam int START_TRIES      = 3;
   localparam int TRIM_SHIFT       = 8;    // about 58 mV at tt
   localparam int SETTLE           = 8;
+
+  // Idle, wake and switch, counted from the command
+  localparam int DRAIN          = 15;   // the last data word is on rx_data by then
+  localparam int HOLD_LEAD      = 5;    // sideband, TX register and mux8 word, then 7.5 UI to the first DQS edge
+  localparam int SWITCH_RELEASE = 16;   // HOLD_LEAD, the TX postamble (3) and its parked words (8)
+  localparam int WAKE_TIMEOUT   = 64;
+
+  // Front end settling at 2 Gb/s, the worst corner's wake_settle (9 ns at ss)
+  // rounded up. That figure is a placeholder in the corner data, not yet a
+  // simulation of the front end.
+  localparam int WAKE_SETTLE = 3;
+  localparam int MSG_DELAY   = WAKE_SETTLE > HOLD_LEAD ? WAKE_SETTLE - HOLD_LEAD : 0;
 
   // The SA checks span 14 bits, so after a code change their first counted
   // word can still hold old-code bits from 1.75 words back, which lands past
@@ -77,6 +95,9 @@ module bw_train #(
   localparam logic [3:0] STEP_FRAME    = 4'd7;
   localparam logic [3:0] STEP_STORE    = 4'd8;
   localparam logic [3:0] STEP_DONE     = 4'd9;
+  localparam logic [3:0] STEP_POST     = 4'd10;
+  localparam logic [3:0] STEP_PARKED   = 4'd11;
+  localparam logic [3:0] STEP_WAKE     = 4'd12;
 
   localparam logic [3:0] FAIL_NONE     = 4'd0;
   localparam logic [3:0] FAIL_OFFSET   = 4'd1;
@@ -85,10 +106,13 @@ module bw_train #(
   localparam logic [3:0] FAIL_FRAME    = 4'd5;
   localparam logic [3:0] FAIL_TIMEOUT  = 4'd6;
 
-  localparam logic [1:0] MODE_USER  = 2'd0;
-  localparam logic [1:0] MODE_PRBS  = 2'd1;
-  localparam logic [1:0] MODE_FRAME = 2'd2;
-  localparam logic [1:0] MODE_LOW   = 2'd3;
+  localparam logic [2:0] MODE_USER   = 3'd0;
+  localparam logic [2:0] MODE_PRBS   = 3'd1;
+  localparam logic [2:0] MODE_FRAME  = 3'd2;
+  localparam logic [2:0] MODE_LOW    = 3'd3;
+  localparam logic [2:0] MODE_PARK   = 3'd4;
+  localparam logic [2:0] MODE_WAKE   = 3'd5;
+  localparam logic [2:0] MODE_SWITCH = 3'd6;
 
   // Time-outs in rclk cycles, about twice the step's own count
   function automatic logic [12:0] timeout(input logic [3:0] step);
@@ -107,7 +131,8 @@ module bw_train #(
   // STATES
   typedef enum logic [3:0] {
     ST_IDLE, ST_DIV_RESET, ST_WAIT_WORDS, ST_CAL, ST_COARSE, ST_VERTICAL,
-    ST_FINE, ST_FRAME, ST_FINE_RESULT, ST_STORE, ST_DONE, ST_FAIL
+    ST_FINE, ST_FRAME, ST_FINE_RESULT, ST_STORE, ST_DONE, ST_FAIL,
+    ST_POST, ST_PARKED, ST_WAKE
   } state_t;
 
   typedef enum logic [1:0] {
@@ -145,6 +170,9 @@ module bw_train #(
   logic       check_settled;
   logic [4:0] check_wait;
   logic       training;
+  logic       switching;
+  logic       armed;           // the preamble's words can arrive
+  logic [15:0] matched;
 
   // WORKING CODE SET
   logic [5:0] code     [16];
@@ -364,6 +392,21 @@ module bw_train #(
   assign first_open      = first_set(open_bits);
   assign first_cal       = first_pair(cal_fail_a, cal_fail_b);
 
+  // WAKE FRAMING
+  // A bit that found the preamble's last word delays its words by one more
+  // word clock for every cycle until the last bit finds it, so that every
+  // bit delivers the first word after the preamble in the same cycle.
+  logic [15:0] wake_late;
+  logic [3:0]  first_unmatched;
+  logic [3:0]  first_late;
+
+  for (genvar i = 0; i < 16; i++) begin : g_wake
+    assign wake_late[i] = matched[i] && !(&matched) && offset_bit[i] == 2'd3;
+  end
+
+  assign first_unmatched = first_set(~matched);
+  assign first_late      = first_set(wake_late);
+
   // FRAMING OFFSETS
   // Each bit's raw offset puts pattern word 0 on word phase 0. One rotation,
   // common to all bits, then keeps the largest offset as small as it can be.
@@ -430,6 +473,10 @@ module bw_train #(
       cal            <= 1'b0;
       fe_en          <= 1'b0;
       div_rst        <= 1'b1;
+      hold           <= 1'b0;
+      switching      <= 1'b0;
+      armed          <= 1'b0;
+      matched        <= '0;
       sb_mode        <= MODE_USER;
       rx_valid       <= 1'b0;
       store          <= 1'b0;
@@ -878,8 +925,98 @@ module bw_train #(
           end
         end
 
+        // Postamble and drain, then parked, or for a switch the other code set
+        ST_POST: begin
+          if (step_timer == 13'(DRAIN - 1)) begin
+            rx_valid <= 1'b0;
+            hold     <= 1'b1;
+            div_rst  <= 1'b1;
+            if (!switching) begin
+              fe_en <= 1'b0;
+              state <= ST_PARKED;
+              step  <= STEP_PARKED;
+            end
+          end else if (switching && step_timer == 13'(SWITCH_RELEASE - 1)) begin
+            state      <= ST_WAKE;
+            step       <= STEP_WAKE;
+            step_timer <= '0;
+            armed      <= 1'b1;
+          end
+        end
+
+        ST_WAKE: begin
+          if (!armed) begin
+            if (MSG_DELAY != 0 && step_timer == 13'(MSG_DELAY - 1))
+              sb_mode <= MODE_WAKE;
+            if (step_timer == 13'(MSG_DELAY + HOLD_LEAD - 1))
+              armed <= 1'b1;
+          end else if (|wake_late) begin
+            state     <= ST_FAIL;
+            failed    <= 1'b1;
+            fail_code <= FAIL_FRAME;
+            fail_bit  <= first_late;
+          end else if (&matched) begin
+            rx_valid <= 1'b1;
+            sb_mode  <= check ? MODE_PRBS : MODE_USER;
+            state    <= ST_DONE;
+            step     <= STEP_DONE;
+          end else if (step_timer == 13'(WAKE_TIMEOUT - 1)) begin
+            state     <= ST_FAIL;
+            failed    <= 1'b1;
+            fail_code <= FAIL_FRAME;
+            fail_bit  <= first_unmatched;
+          end else begin
+            for (int i = 0; i < 16; i++) begin
+              if (!matched[i] && wake_hit[i]) begin
+                matched[i]    <= 1'b1;
+                slip_bit[i]   <= wake_shift[3*i +: 3];
+                offset_bit[i] <= '0;
+              end else if (matched[i]) begin
+                offset_bit[i] <= offset_bit[i] + 2'd1;
+              end
+            end
+          end
+        end
+
         default: ;
       endcase
+
+      // RELEASE FOR THE PREAMBLE
+      // The dividers and the limiter are released together, so the first
+      // strobe edge of the preamble starts every divider.
+      if ((state == ST_WAKE && !armed && step_timer == 13'(MSG_DELAY + HOLD_LEAD - 1))
+          || (state == ST_POST && switching && step_timer == 13'(SWITCH_RELEASE - 1))) begin
+        hold    <= 1'b0;
+        div_rst <= 1'b0;
+        matched <= '0;
+        trim_action = TRIM_LOAD;
+        for (int i = 0; i < 16; i++) begin
+          code[i]       <= stored_codes[23*i +: 6];
+          half[i]       <= stored_codes[23*i + 6];
+          slip_bit[i]   <= '0;
+          offset_bit[i] <= '0;
+        end
+      end
+
+      // IDLE, SWITCH AND WAKE COMMANDS
+      if (state == ST_DONE && (idle_request || switch_request)) begin
+        state      <= ST_POST;
+        step       <= STEP_POST;
+        step_timer <= '0;
+        switching  <= !idle_request;
+        armed      <= 1'b0;
+        sb_mode    <= idle_request ? MODE_PARK : MODE_SWITCH;
+      end
+
+      if (state == ST_PARKED && wake_request) begin
+        state      <= ST_WAKE;
+        step       <= STEP_WAKE;
+        step_timer <= '0;
+        armed      <= 1'b0;
+        fe_en      <= 1'b1;
+        if (MSG_DELAY == 0)
+          sb_mode <= MODE_WAKE;
+      end
 
       // TIME-OUT
       if (training && state != ST_WAIT_WORDS && step_timer == timeout(step) - 13'd1) begin
@@ -906,6 +1043,7 @@ module bw_train #(
         cal        <= 1'b0;
         fe_en      <= 1'b1;
         div_rst    <= 1'b1;
+        hold       <= 1'b0;
         sb_mode    <= MODE_LOW;
         for (int i = 0; i < 16; i++) begin
           code[i]       <= '0;
@@ -934,7 +1072,8 @@ module bw_train #(
     end
   end
 
-  assign training     = state != ST_IDLE && state != ST_DONE && state != ST_FAIL;
+  assign training     = state != ST_IDLE && state != ST_DONE && state != ST_FAIL
+                        && state != ST_POST && state != ST_PARKED && state != ST_WAKE;
   assign count_enable = check_settled;
 
   // OUTPUTS

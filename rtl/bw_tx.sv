@@ -1,22 +1,36 @@
-// Transmit word logic with the gearbox, the PRBS7 generators and the framing pattern.
+// Transmit word logic with the gearbox, the PRBS7 generators, the framing pattern and the strobe gate.
 `timescale 1ns/1ps
 
 module bw_tx #(
   parameter logic [111:0] PRBS_SEEDS = {7'h1B, 7'h0B, 7'h3F, 7'h6F, 7'h6A, 7'h04, 7'h0D, 7'h74,
                                         7'h61, 7'h3B, 7'h62, 7'h1E, 7'h65, 7'h36, 7'h16, 7'h7F},
-  parameter logic [31:0]  FRAME_PATTERN = 32'hE544_6DD4   // bit 0 sent first
+  parameter logic [31:0]  FRAME_PATTERN = 32'hE544_6DD4,  // bit 0 sent first
+  parameter logic [7:0]   WAKE_WORD     = 8'h4B           // last preamble word, bit 0 (a one) sent first
 ) (
   input  logic         tx_clk,
   input  logic         tx_uclk,
   input  logic         rst_n,
-  input  logic [1:0]   sb_mode,
+  input  logic [2:0]   sb_mode,
   input  logic [255:0] user_data,
-  output logic [127:0] tx_word
+  output logic [127:0] tx_word,
+  output logic         dqs_en,       // DQS toggles with this word
+  output logic         user_valid,   // tx_word carries user data
+  output logic         parked        // DQS has stopped, so the clocks may be stopped
 );
 
-  localparam logic [1:0] MODE_USER  = 2'd0;
-  localparam logic [1:0] MODE_PRBS  = 2'd1;
-  localparam logic [1:0] MODE_FRAME = 2'd2;
+  localparam logic [2:0] MODE_USER   = 3'd0;
+  localparam logic [2:0] MODE_PRBS   = 3'd1;
+  localparam logic [2:0] MODE_FRAME  = 3'd2;
+  localparam logic [2:0] MODE_LOW    = 3'd3;
+  localparam logic [2:0] MODE_PARK   = 3'd4;
+  localparam logic [2:0] MODE_WAKE   = 3'd5;
+  localparam logic [2:0] MODE_SWITCH = 3'd6;
+
+  // COUNTS IN WORD CLOCKS
+  localparam int POSTAMBLE_WORDS   = 3;   // 24 UI of strobe after the last data
+  localparam int PARKED_WORDS      = 2;   // the last strobe edges clear the receiver first
+  localparam int SWITCH_PARK_WORDS = 8;   // parked in a switch before the preamble
+  localparam int PREAMBLE_WORDS    = 8;
 
   // USER CLOCK DOMAIN
   logic [255:0] user_hold;
@@ -63,24 +77,103 @@ module bw_tx #(
     );
   end
 
-  // WORD SELECT
-  logic [1:0] frame_index;
-  logic [7:0] frame_word;
+  // LINK STATE
+  // A park or switch request is taken on the change of the sideband mode,
+  // because the mode stays at its request while the link runs again.
+  typedef enum logic [1:0] {LINK_RUN, LINK_POST, LINK_PARK, LINK_PRE} link_t;
 
-  assign frame_index = {frame_pair, ~first_half};
-  assign frame_word  = FRAME_PATTERN[8*frame_index +: 8];
+  link_t      link_state;
+  link_t      link_next;
+  logic [2:0] mode_seen;
+  logic       mode_changed;
+  logic       switching;
+  logic [3:0] count;
+  logic [3:0] count_next;
+
+  assign mode_changed = sb_mode != mode_seen;
+
+  always_comb begin
+    link_next  = link_state;
+    count_next = count + 4'd1;
+    case (link_state)
+      LINK_RUN: begin
+        count_next = '0;
+        if (mode_changed && (sb_mode == MODE_PARK || sb_mode == MODE_SWITCH))
+          link_next = LINK_POST;
+      end
+      LINK_POST: begin
+        if (count == 4'(POSTAMBLE_WORDS - 1)) begin
+          link_next  = LINK_PARK;
+          count_next = '0;
+        end
+      end
+      LINK_PARK: begin
+        if (count == 4'd15)
+          count_next = count;
+        if ((switching && count == 4'(SWITCH_PARK_WORDS - 1)) || (mode_changed && sb_mode == MODE_WAKE)) begin
+          link_next  = LINK_PRE;
+          count_next = '0;
+        end else if (mode_changed && sb_mode <= MODE_LOW) begin
+          link_next  = LINK_RUN;
+          count_next = '0;
+        end
+      end
+      default: begin
+        if (count == 4'(PREAMBLE_WORDS - 1)) begin
+          link_next  = LINK_RUN;
+          count_next = '0;
+        end
+      end
+    endcase
+  end
 
   always_ff @(posedge tx_clk) begin
     if (!rst_n) begin
-      tx_word <= '0;
+      link_state <= LINK_RUN;
+      mode_seen  <= MODE_USER;
+      switching  <= 1'b0;
+      count      <= '0;
+      parked     <= 1'b0;
     end else begin
+      link_state <= link_next;
+      mode_seen  <= sb_mode;
+      count      <= count_next;
+      parked     <= link_next == LINK_PARK && count_next >= 4'(PARKED_WORDS);
+      if (link_state == LINK_RUN && link_next == LINK_POST)
+        switching <= sb_mode == MODE_SWITCH;
+    end
+  end
+
+  // WORD SELECT
+  logic [1:0] frame_index;
+  logic [7:0] frame_word;
+  logic       user_mode;
+
+  assign frame_index = {frame_pair, ~first_half};
+  assign frame_word  = FRAME_PATTERN[8*frame_index +: 8];
+  assign user_mode   = sb_mode == MODE_USER || sb_mode >= MODE_PARK;
+
+  always_ff @(posedge tx_clk) begin
+    if (!rst_n) begin
+      tx_word    <= '0;
+      dqs_en     <= 1'b1;
+      user_valid <= 1'b0;
+    end else begin
+      dqs_en     <= link_next != LINK_PARK;
+      user_valid <= link_next == LINK_RUN && user_mode;
       for (int i = 0; i < 16; i++) begin
-        case (sb_mode)
-          MODE_USER:  tx_word[8*i +: 8] <= first_half ? user_hold[16*i +: 8] : user_hold[16*i+8 +: 8];
-          MODE_PRBS:  tx_word[8*i +: 8] <= prbs_word[8*i +: 8];
-          MODE_FRAME: tx_word[8*i +: 8] <= frame_word;
-          default:    tx_word[8*i +: 8] <= 8'h00;
-        endcase
+        if (link_next == LINK_PRE)
+          tx_word[8*i +: 8] <= (count_next == 4'(PREAMBLE_WORDS - 1)) ? WAKE_WORD : 8'h00;
+        else if (link_next != LINK_RUN)
+          tx_word[8*i +: 8] <= 8'h00;
+        else if (user_mode)
+          tx_word[8*i +: 8] <= first_half ? user_hold[16*i +: 8] : user_hold[16*i+8 +: 8];
+        else if (sb_mode == MODE_PRBS)
+          tx_word[8*i +: 8] <= prbs_word[8*i +: 8];
+        else if (sb_mode == MODE_FRAME)
+          tx_word[8*i +: 8] <= frame_word;
+        else
+          tx_word[8*i +: 8] <= 8'h00;
       end
     end
   end

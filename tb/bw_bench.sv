@@ -8,6 +8,9 @@ module bw_bench (
     input  logic         rst_n,
     input  logic [255:0] user_data,
     output logic [127:0] tx_word,
+    output logic         dqs_en,
+    output logic         user_valid,
+    output logic         parked,
     input  logic [15:0]  wclk,
     input  logic [127:0] rx_word,
     output logic [95:0]  dly_code,
@@ -17,22 +20,23 @@ module bw_bench (
     output logic         cal,
     output logic         fe_en,
     output logic         div_rst,
+    output logic         hold,
     output logic [127:0] rx_data,
     output logic         rx_valid,
     input  logic [7:0]   reg_addr,
     input  logic         reg_write,
     input  logic [31:0]  reg_wdata,
     output logic [31:0]  reg_rdata,
-    output logic [1:0]   sb_mode_rx,    // as the RX logic asks
-    output logic [1:0]   sb_mode_tx     // as the TX logic sees it
+    output logic [2:0]   sb_mode_rx,    // as the RX logic asks
+    output logic [2:0]   sb_mode_tx     // as the TX logic sees it
 );
 
     // SIDEBAND
-    logic [1:0] sideband [0:3];
+    logic [2:0] sideband [0:3];
 
     always_ff @(posedge tx_clk or negedge rst_n) begin
         if (!rst_n) begin
-            for (int stage = 0; stage < 4; stage++) sideband[stage] <= 2'd0;
+            for (int stage = 0; stage < 4; stage++) sideband[stage] <= 3'd0;
         end else begin
             sideband[0] <= sb_mode_rx;
             for (int stage = 1; stage < 4; stage++) sideband[stage] <= sideband[stage - 1];
@@ -48,7 +52,10 @@ module bw_bench (
         .rst_n     (rst_n),
         .sb_mode   (sb_mode_tx),
         .user_data (user_data),
-        .tx_word   (tx_word)
+        .tx_word   (tx_word),
+        .dqs_en    (dqs_en),
+        .user_valid(user_valid),
+        .parked    (parked)
     );
 
     // RX END
@@ -64,6 +71,7 @@ module bw_bench (
         .cal       (cal),
         .fe_en     (fe_en),
         .div_rst   (div_rst),
+        .hold      (hold),
         .sb_mode   (sb_mode_rx),
         .rx_data   (rx_data),
         .rx_valid  (rx_valid),

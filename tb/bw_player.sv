@@ -10,14 +10,14 @@ module bw_player (
     input  logic [511:0] fall_ps,
     input  logic [511:0] word_ps,
     input  logic [255:0] words,       // 8 bits per bit and slot
-    input  logic [15:0]  hold,        // dividers in reset
+    input  logic [15:0]  div_hold,    // dividers in reset
     output logic [15:0]  wclk,
     output logic [127:0] rx_word
 );
 
     logic [15:0] divided = '0;
 
-    assign wclk = divided & ~hold;
+    assign wclk = divided & ~div_hold;
 
     // SCHEDULED EDGES AND WORDS
     // Intra-assignment delays queue every event, so a batch can land while the last one is still pending.

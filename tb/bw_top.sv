@@ -18,10 +18,14 @@ module bw_top (
     input  logic [511:0] fall_ps,
     input  logic [511:0] word_ps,
     input  logic [255:0] words,
-    input  logic [15:0]  hold
+    input  logic [15:0]  div_hold
 );
 
     logic [127:0] tx_word;
+    logic         dqs_en;
+    logic         user_valid;
+    logic         parked;
+    logic         hold;
     logic [15:0]  wclk;
     logic [127:0] rx_word;
     logic [95:0]  dly_code;
@@ -34,8 +38,8 @@ module bw_top (
     logic [127:0] rx_data;
     logic         rx_valid;
     logic [31:0]  reg_rdata;
-    logic [1:0]   sb_mode_rx;
-    logic [1:0]   sb_mode_tx;
+    logic [2:0]   sb_mode_rx;
+    logic [2:0]   sb_mode_tx;
 
     bw_bench bench (.*);
 

@@ -41,8 +41,12 @@ module reset_test;
   assign rx_word   = {16{8'h5C}};
 
   // DEVICES
-  logic [1:0]   tx_mode;
+  logic [2:0]   tx_mode;
   logic [127:0] tx_word;
+  logic         dqs_en;
+  logic         user_valid;
+  logic         parked;
+  logic         hold;
   logic [95:0]  dly_code;
   logic [15:0]  dly_half;
   logic [79:0]  trim_a;
@@ -50,12 +54,12 @@ module reset_test;
   logic         cal;
   logic         fe_en;
   logic         div_rst;
-  logic [1:0]   sb_mode;
+  logic [2:0]   sb_mode;
   logic [127:0] rx_data;
   logic         rx_valid;
   logic [31:0]  reg_rdata;
 
-  assign tx_mode = 2'd0;
+  assign tx_mode = 3'd0;
 
   bw_tx tx (
     .tx_clk   (tx_clk),
@@ -63,7 +67,10 @@ module reset_test;
     .rst_n    (rst_n),
     .sb_mode  (tx_mode),
     .user_data(user_data),
-    .tx_word  (tx_word)
+    .tx_word  (tx_word),
+    .dqs_en   (dqs_en),
+    .user_valid(user_valid),
+    .parked   (parked)
   );
 
   bw_rx rx (
@@ -78,6 +85,7 @@ module reset_test;
     .cal      (cal),
     .fe_en    (fe_en),
     .div_rst  (div_rst),
+    .hold     (hold),
     .sb_mode  (sb_mode),
     .rx_data  (rx_data),
     .rx_valid (rx_valid),
@@ -104,6 +112,10 @@ module reset_test;
     cycle++;
     if (cycle >= FIRST_CHECK) begin
       unknown += unknown_bits(tx_word, 128);
+      unknown += unknown_bits(dqs_en, 1);
+      unknown += unknown_bits(user_valid, 1);
+      unknown += unknown_bits(parked, 1);
+      unknown += unknown_bits(hold, 1);
       unknown += unknown_bits(dly_code, 96);
       unknown += unknown_bits(dly_half, 16);
       unknown += unknown_bits(trim_a, 80);
@@ -111,7 +123,7 @@ module reset_test;
       unknown += unknown_bits(cal, 1);
       unknown += unknown_bits(fe_en, 1);
       unknown += unknown_bits(div_rst, 1);
-      unknown += unknown_bits(sb_mode, 2);
+      unknown += unknown_bits(sb_mode, 3);
       unknown += unknown_bits(rx_data, 128);
       unknown += unknown_bits(rx_valid, 1);
       unknown += unknown_bits(reg_rdata, 32);

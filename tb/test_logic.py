@@ -384,3 +384,120 @@ async def smallest_step(dut):
         second = await bench.train(1, TRAINING_LIMIT)
         record.check("1 Gb/s training done, no time-out", ok(second), describe(second))
     record.write(bench.trace)
+
+
+# IDLE, WAKE AND SWITCH
+LEAD_WORDS = 16             # user words sent before each command
+PARKED_WORDS = 40           # rclk cycles parked before the wake
+AFTER_WORDS = 48            # rclk cycles logged after a wake or a switch
+PIN_FIELDS = (("dly_code", "code"), ("dly_half", "half"), ("trim_a", "trim_a"), ("trim_b", "trim_b"))
+
+
+def pins(bench):
+    """The code, half and trims that the RX drives now, per bit."""
+    controls = bench.receiver.controls
+    return {name: controls[name].last.tolist() for name, _ in PIN_FIELDS}
+
+
+def pins_match(before, codes):
+    return all(before[name][bit] == codes[bit][field] for name, field in PIN_FIELDS for bit in range(harness.BITS))
+
+
+async def park_and_wake(bench, record, label):
+    """Idle entry and wake at the present rate; returns the wake's figures, checked into the record."""
+    dut = bench.dut
+    codes = await bench.read_codes(bench.rate)
+    bench.start_logs()
+    await ClockCycles(dut.rclk, LEAD_WORDS)
+    idle_at = await bench.idle()
+    await ClockCycles(dut.rclk, PARKED_WORDS)
+    parked = await bench.read_register(harness.STATUS)
+    held = pins(bench)
+    wake_at = await bench.wake()
+    await ClockCycles(dut.rclk, AFTER_WORDS)
+    logs = bench.stop_logs()
+    status = harness.decode_status(await bench.read_register(harness.STATUS))
+
+    lost = harness.words_lost(logs["tx"], logs["rx"], idle_at)
+    count = harness.wake_count(logs["tx"], logs["rx"], wake_at, harness.WORD_UI * bench.ui)
+    record.check(f"{label}: link parked after idle", harness.decode_status(parked)["step"] == 11,
+                 harness.decode_status(parked)["step"], "step 11 (parked)")
+    record.check(f"{label}: codes held through idle", pins_match(held, codes), held["dly_code"], "CODES of the rate")
+    record.check(f"{label}: codes after wake", pins_match(pins(bench), codes), pins(bench)["dly_code"], "CODES of the rate")
+    record.check(f"{label}: words lost at idle", lost == 0, lost, 0)
+    repeated = harness.repeated_words(logs["tx"], logs["rx"])
+    record.check(f"{label}: no user word delivered twice", repeated == 0, repeated, 0)
+    record.check(f"{label}: wake done", status["step"] == 9 and not status["fail"], describe(status) + f", step {status['step']}")
+    record.check(f"{label}: user words after wake whole and in order", count is not None, count, "a run of 8")
+    if count is not None:
+        record.check(f"{label}: no user word skipped or stray word after wake", count["skipped"] == 0 and count["stray"] == 0,
+                     count, "0 and 0")
+    lead = bench.hold_lead()
+    record.check(f"{label}: hold falls 1 to 2 word clocks before the preamble", 1.0 <= lead <= 2.0, round(lead, 3), "1 to 2")
+    return {"lost": lost, "count": count, "hold_lead": lead}
+
+
+async def switch_over(bench, record, label):
+    """A rate switch on stored codes from the present rate; returns its figures, checked into the record."""
+    dut = bench.dut
+    bench.start_logs()
+    await ClockCycles(dut.rclk, LEAD_WORDS)
+    command, stop, restart = await bench.switch()
+    await ClockCycles(dut.rclk, AFTER_WORDS)
+    logs = bench.stop_logs()
+    status = harness.decode_status(await bench.read_register(harness.STATUS))
+    codes = await bench.read_codes(bench.rate)
+
+    lost = harness.words_lost(logs["tx"], logs["rx"], command)
+    lost_parking = harness.words_lost(logs["tx"], logs["rx"], stop)
+    count = harness.wake_count(logs["tx"], logs["rx"], command, harness.WORD_UI * bench.ui)
+    record.check(f"{label}: words lost at the switch", lost == 0, lost, 0)
+    record.check(f"{label}: words sent up to the clock stop lost", lost_parking == 0, lost_parking, 0)
+    repeated = harness.repeated_words(logs["tx"], logs["rx"])
+    record.check(f"{label}: no user word delivered twice", repeated == 0, repeated, 0)
+    record.check(f"{label}: switch done", status["step"] == 9 and not status["fail"], describe(status) + f", step {status['step']}")
+    record.check(f"{label}: codes of the new rate", pins_match(pins(bench), codes), pins(bench)["dly_code"], "CODES of the rate")
+    record.check(f"{label}: user words after the switch whole and in order", count is not None, count, "a run of 8")
+    if count is not None:
+        record.check(f"{label}: no user word skipped or stray word after the switch",
+                     count["skipped"] == 0 and count["stray"] == 0, count, "0 and 0")
+    return {"lost": lost, "count": count, "stop_ns": (restart - stop) * 1e9, "hold_lead": bench.hold_lead()}
+
+
+# CASE 10
+@cocotb.test()
+async def idle_wake(dut):
+    corner, _ = environment()
+    record = Record("idle entry and wake at both rates")
+    bench, *_ = await bring_up(dut, corner)
+
+    first = await bench.train(0, TRAINING_LIMIT)
+    record.check("2 Gb/s training done", ok(first), describe(first))
+    if ok(first):
+        record.data["wake_2g"] = await park_and_wake(bench, record, "2 Gb/s")
+        await bench.switch_rate()
+        second = await bench.train(1, TRAINING_LIMIT)
+        record.check("1 Gb/s training done", ok(second), describe(second))
+        if ok(second):
+            record.data["wake_1g"] = await park_and_wake(bench, record, "1 Gb/s")
+    record.data["unsettled_decisions"] = bench.receiver.unsettled_decisions
+    record.write(bench.trace)
+
+
+# CASE 11
+@cocotb.test()
+async def rate_switch(dut):
+    corner, _ = environment()
+    record = Record("rate switch on stored codes, both directions")
+    bench, *_ = await bring_up(dut, corner)
+
+    first = await bench.train(0, TRAINING_LIMIT)
+    record.check("2 Gb/s training done", ok(first), describe(first))
+    if ok(first):
+        await bench.switch_rate()
+        second = await bench.train(1, TRAINING_LIMIT)
+        record.check("1 Gb/s training done", ok(second), describe(second))
+        if ok(second):
+            record.data["switch_1to2"] = await switch_over(bench, record, "1 to 2 Gb/s")
+            record.data["switch_2to1"] = await switch_over(bench, record, "2 to 1 Gb/s")
+    record.write(bench.trace)

@@ -1,5 +1,6 @@
 import json
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -42,11 +43,22 @@ class FakeSampler:
         return np.array(out)
 
 
-def receiver(sampler, release=0.0, rule=None):
+class FakeLink:
+    """A strobe that toggles from `start` on, and a front end that settles in `settle`."""
+
+    def __init__(self, start=-np.inf, settle=0.0):
+        self.start = start
+        self.corner = SimpleNamespace(wake_settle=settle)
+
+    def strobe_at(self, times):
+        return np.asarray(times) >= self.start
+
+
+def receiver(sampler, release=0.0, rule=None, link=None):
     rx = harness.Receiver(rule=rule)
     rx.control(-1.0, "fe_en", 1)
     rx.control(-1.0, "div_rst", 1)
-    rx.start_link(object(), 0.0, UI, sampler=sampler)
+    rx.start_link(link or FakeLink(), 0.0, UI, sampler=sampler)
     rx.control(release, "div_rst", 0)
     return rx
 

@@ -95,7 +95,7 @@ def test_every_case_of_the_bench_is_listed_once():
     assert len(names) == len(set(names))
     tests = {test for _, test, _ in logicbench.RUNS}
     assert tests == {"train_insertion_delay", "offset_beyond_trim", "no_strobe", "eye_centre_offset", "tall_eye",
-                     "split_eye", "stuck_bits", "rclk_phase", "smallest_step"}
+                     "split_eye", "stuck_bits", "rclk_phase", "smallest_step", "idle_wake", "rate_switch"}
     steps = sorted(settings["step"] for _, test, settings in logicbench.RUNS if test == "train_insertion_delay")
     assert steps == list(range(8))
 
@@ -161,7 +161,7 @@ def test_model_bench_outside_signoff_fails(monkeypatch, capsys):
     from batwire import modelbench
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
-    assert modelbench.main() == 1
+    assert modelbench.main([]) == 1
     assert "cpu_seconds = " in capsys.readouterr().out
 
 

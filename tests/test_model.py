@@ -55,6 +55,7 @@ def synthetic_corner():
         "sa_min_input": 2e-3,
         "sa_decision_s": 300e-12,
         "noise_rms": 1e-3,
+        "wake_settle": 4e-9,
         "delay_supply_s_per_v": [-0.5e-9, -0.9e-9],
         "delay_temp_s_per_k": [1.0e-12, 2.0e-12],
     }
@@ -130,6 +131,8 @@ BAD_DATA = [
     ("delay_fall_normal", [1e-9] * 63 + [float("inf")]),
     ("delay_supply_s_per_v", [1e-9]),
     ("delay_temp_s_per_k", [1e-12, True]),
+    ("wake_settle", -1e-9),
+    ("wake_settle", "4 ns"),
 ]
 
 
@@ -147,7 +150,8 @@ def test_swapped_steps_fail():
 
 
 @pytest.mark.parametrize("key", ["generator", "dt", "step_fall", "xtalk_rise", "delay_fall_half", "threshold_b", "noise_rms",
-                                 "delay_temp_s_per_k", "sa_min_input", "threshold_cal_a", "threshold_cal_b"])
+                                 "delay_temp_s_per_k", "sa_min_input", "threshold_cal_a", "threshold_cal_b",
+                                 "wake_settle"])
 def test_missing_key_fails(key):
     d = synthetic_corner()
     del d[key]
