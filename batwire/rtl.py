@@ -25,6 +25,10 @@ RESET_TEST = "tb/reset_test.sv"
 PRBS_SEEDS = [0x7F, 0x16, 0x36, 0x65, 0x1E, 0x62, 0x3B, 0x61,
               0x74, 0x0D, 0x04, 0x6A, 0x6F, 0x3F, 0x0B, 0x1B]
 FRAME_PATTERN = 0xE5446DD4   # bit 0 sent first
+WAKE_WORD = 0x4B             # last word of the preamble
+POSTAMBLE_WORDS = 3
+PREAMBLE_WORDS = 8
+SWITCH_PARK_WORDS = 8
 
 COMPILE_SECONDS = 120
 RUN_SECONDS = 300

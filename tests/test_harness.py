@@ -336,3 +336,118 @@ def test_front_end_off_stops_wclk_until_it_is_on_again():
     # a batch at or after 40 ns schedules nothing until the batch at 80 ns
     assert not [t for t in rises if 45e-9 < t < 80e-9]
     assert [t for t in rises if t > 80e-9]
+
+
+# IDLE, WAKE AND SWITCH
+COMMAND = 100e-9
+
+
+def wake_logs(first_user=0, stray=0, order=None):
+    """TX words: user words 1 to 4, two parked words, a preamble of 8, then user words 101 to 112 every 4 ns.
+    rx_data: user words 1 to 4 before the command, and from 180 ns on the stray words then user words from
+    first_user on, in `order` if given."""
+    tx = [(4e-9 * k, word, True, True) for k, word in enumerate(range(1, 5))]
+    tx += [(20e-9, 0, False, False), (24e-9, 0, False, False)]
+    tx += [(28e-9 + 4e-9 * k, 0, False, True) for k in range(8)]
+    after = list(range(101, 113))
+    tx += [(60e-9 + 4e-9 * k, word, True, True) for k, word in enumerate(after)]
+    rx = [(40e-9 + 4e-9 * k, True, word) for k, word in enumerate(range(1, 5))]
+    rx += [(COMMAND + 4e-9 * k, False, 0) for k in range(20)]
+    shown = [0xDEAD] * stray + (order or after[first_user:])
+    rx += [(180e-9 + 4e-9 * k, True, word) for k, word in enumerate(shown)]
+    return tx, rx
+
+
+def test_wake_count_is_in_word_clocks_from_the_command():
+    tx, rx = wake_logs()
+    count = harness.wake_count(tx, rx, COMMAND, 4e-9)
+    assert count == {"word_clocks": pytest.approx(20.0), "skipped": 0, "stray": 0}
+    assert harness.wake_count(tx, rx, COMMAND, 8e-9)["word_clocks"] == pytest.approx(10.0)
+
+
+def test_wake_count_names_skipped_and_stray_words():
+    tx, rx = wake_logs(first_user=2, stray=1)
+    count = harness.wake_count(tx, rx, COMMAND, 4e-9)
+    assert count["skipped"] == 2 and count["stray"] == 1
+    assert count["word_clocks"] == pytest.approx(21.0)
+
+
+def test_wake_count_needs_the_words_in_the_order_sent():
+    swapped = list(range(101, 113))
+    swapped[3], swapped[4] = swapped[4], swapped[3]
+    tx, rx = wake_logs(order=swapped)
+    assert harness.wake_count(tx, rx, COMMAND, 4e-9) is None
+    tx, rx = wake_logs(order=[101, 102, 103])
+    assert harness.wake_count(tx, rx, COMMAND, 4e-9) is None
+
+
+def test_wake_count_fails_on_missing_or_garbled_logs():
+    tx, rx = wake_logs()
+    with pytest.raises(harness.HarnessError):
+        harness.wake_count([], rx, COMMAND, 4e-9)
+    with pytest.raises(harness.HarnessError):
+        harness.wake_count(tx, None, COMMAND, 4e-9)
+    with pytest.raises(harness.HarnessError):
+        harness.wake_count(tx, rx, COMMAND, 0.0)
+    with pytest.raises(harness.HarnessError, match="parked"):
+        harness.wake_count([entry[:3] + (True,) for entry in tx], rx, COMMAND, 4e-9)
+
+
+def test_words_lost_counts_user_words_sent_before_the_command_alone():
+    tx = [(4e-9 * k, word, True, True) for k, word in enumerate((11, 12, 13, 14, 15, 16))]
+    tx.insert(3, (11e-9, 0, False, True))
+    rx = [(50e-9, True, 11), (54e-9, True, 12), (58e-9, True, 0), (62e-9, False, 13), (66e-9, True, 15)]
+    assert harness.words_lost(tx, rx, 14e-9) == 2        # 13 invalid, 14 never; 15 and 16 come after
+    assert harness.words_lost(tx, rx, 100e-9) == 3
+    assert harness.words_lost(tx, rx, 0.0) == 0
+    with pytest.raises(harness.HarnessError):
+        harness.words_lost(tx, None, 14e-9)
+
+
+def test_repeated_words_count_each_extra_delivery():
+    tx = [(0.0, 21, True, True), (4e-9, 22, True, True), (8e-9, 0, False, True)]
+    rx = [(1e-8, True, 21), (2e-8, True, 22), (3e-8, True, 22), (4e-8, True, 0), (5e-8, True, 0), (6e-8, False, 21)]
+    assert harness.repeated_words(tx, rx) == 1
+    with pytest.raises(harness.HarnessError):
+        harness.repeated_words([], rx)
+
+
+def test_hold_stops_cka_and_a_parked_strobe_makes_none():
+    # The strobe runs from 60 ns at the driver (period 60, cka at 62.25 ns), and hold keeps cka
+    # still until 100 ns (period 98, cka at 100.25 ns). Each first edge starts the divider.
+    rx = receiver(FakeSampler(), release=0.0, link=FakeLink(start=60e-9))
+    rises, _, _ = run(rx, 40)
+    assert min(rises) == pytest.approx(62.25e-9, abs=1e-13)
+
+    rx = receiver(FakeSampler(), release=0.0, link=FakeLink(start=60e-9))
+    rx.control(-1.0, "hold", 1)
+    rx.control(100e-9, "hold", 0)
+    rises, _, _ = run(rx, 40)
+    assert min(rises) == pytest.approx(100.25e-9, abs=1e-13)
+
+
+def test_decisions_before_the_front_end_settles_are_random():
+    rx = receiver(FakeSampler(decide_a=lambda period: 1, decide_b=lambda period: 1), release=0.0,
+                  link=FakeLink(settle=60e-9))
+    rx.control(0.0, "fe_en", 0)
+    rx.control(1e-9, "fe_en", 1)
+    _, _, words = run(rx, 40)
+    early = [word for time, word in words if time < 60e-9]
+    late = [word for time, word in words if time > 80e-9]
+    assert late and all(word == 0xFF for word in late)
+    assert early and any(word != 0xFF for word in early)
+    assert rx.unsettled_decisions > 0
+
+
+def test_hold_lead_is_from_the_fall_of_hold_to_the_first_dqs_edge():
+    bench = harness.Harness(None, None)
+    bench.receiver.control(1e-9, "hold", 1)
+    bench.receiver.control(10e-9, "hold", 0)
+    bench.receiver.base = 5e-9
+    bench.link = SimpleNamespace(strobe_changes=[(-np.inf, True), (0.0, False), (20e-9, True)])
+    assert bench.hold_lead() == pytest.approx((5e-9 + 20e-9 + 0.25e-9 - 10e-9) / 4e-9)
+    bench.rate = 1
+    assert bench.hold_lead() == pytest.approx((5e-9 + 20e-9 + 0.5e-9 - 10e-9) / 8e-9)
+    bench.link = SimpleNamespace(strobe_changes=[(-np.inf, True)])
+    with pytest.raises(harness.HarnessError):
+        bench.hold_lead()

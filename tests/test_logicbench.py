@@ -193,3 +193,46 @@ def test_isolated_bits_sum_errors_and_keep_the_worst_margin(synthetic, monkeypat
     errors, worst, _ = modelbench.isolated_bits(corner, [0.0] * len(margins), stored)
     assert errors == 1
     assert worst == 0.01
+
+
+# WAKE AND SWITCH FIGURES
+def wake_data(first, second, lost=(0, 0)):
+    return {"switch_2to1": {"count": {"word_clocks": first}, "lost": lost[0]},
+            "switch_1to2": {"count": {"word_clocks": second}, "lost": lost[1]}}
+
+
+@pytest.mark.parametrize("first, second, label", [(28.0, 45.5, "1 to 2 Gb/s"), (45.5, 28.0, "2 to 1 Gb/s")])
+def test_switch_count_takes_the_worse_direction_in_either_order(first, second, label):
+    from batwire import modelbench
+    assert modelbench.worst_count(wake_data(first, second), modelbench.SWITCHES) == (label, 45.5)
+
+
+def test_a_case_without_a_count_leaves_the_figure_unmeasured():
+    from batwire import modelbench
+    data = wake_data(28.0, 30.0)
+    data["switch_1to2"]["count"] = None
+    assert modelbench.worst_count(data, modelbench.SWITCHES) == ("1 to 2 Gb/s", None)
+    del data["switch_2to1"]
+    assert modelbench.worst_count(data, modelbench.SWITCHES)[1] is None
+    assert modelbench.lost_words(data, modelbench.SWITCHES) is None
+
+
+def test_words_lost_add_over_both_cases():
+    from batwire import modelbench
+    assert modelbench.lost_words(wake_data(20.0, 21.0, lost=(2, 1)), modelbench.SWITCHES) == 3
+
+
+def test_wake_figures_print_and_a_missing_case_prints_none(capsys, synthetic):
+    from batwire import modelbench
+    _, corner = synthetic
+    data = wake_data(28.0, 45.5, lost=(0, 1))
+    data.update({"wake_2g": {"count": {"word_clocks": 22.0}, "lost": 0}, "wake_1g": {"count": {"word_clocks": 21.0}, "lost": 0}})
+    assert modelbench.print_wake(corner, data)
+    out = capsys.readouterr().out
+    assert "wake_word_clocks = 22.00" in out and "switch_word_clocks = 45.50" in out
+    assert "words_lost_switch = 1" in out and "words_lost_idle = 0" in out
+    assert "wake_settle_ns = 4" in out
+    del data["wake_1g"]
+    assert not modelbench.print_wake(corner, data)
+    out = capsys.readouterr().out
+    assert "wake_word_clocks =" not in out and "words_lost_idle =" not in out

@@ -217,6 +217,67 @@ def test_tx_prbs_gearbox_and_framing(builds, tmp_path):
     run_cocotb(builds, "bw_tx", "tx_words", tmp_path)
 
 
+# TX PARK AND PREAMBLE
+async def tx_states(dut, mode, count):
+    """(word, dqs_en, user_valid, parked) of every DQ bit's word 0 byte over count words after a mode change."""
+    dut.sb_mode.value = mode
+    states = []
+    for _ in range(count):
+        await FallingEdge(dut.tx_clk)
+        word = int(dut.tx_word.value)
+        assert all((word >> (8 * bit)) & 0xFF == word & 0xFF for bit in range(16)) or int(dut.user_valid.value)
+        states.append((word & 0xFF, int(dut.dqs_en.value), int(dut.user_valid.value), int(dut.parked.value)))
+    return states
+
+
+@cocotb.test()
+async def tx_park_and_preamble(dut):
+    cocotb.start_soon(Clock(dut.tx_clk, 4, unit="ns").start())
+    cocotb.start_soon(Clock(dut.tx_uclk, 8, unit="ns").start())
+    dut.rst_n.value = 0
+    dut.sb_mode.value = 0
+    dut.user_data.value = (1 << 256) - 1
+    await ClockCycles(dut.tx_clk, 4)
+    await FallingEdge(dut.tx_clk)
+    dut.rst_n.value = 1
+    await ClockCycles(dut.tx_clk, 4)
+    await FallingEdge(dut.tx_clk)
+
+    # Idle: postamble of zeros with the strobe, then DQS parked, and parked after two words
+    states = await tx_states(dut, 4, 12)
+    assert states[0][:3] == (0, 1, 0), states
+    assert [s[1] for s in states].index(0) == rtl.POSTAMBLE_WORDS
+    assert [s[0] for s in states] == [0] * 12
+    parked = [s[3] for s in states]
+    assert parked.index(1) == rtl.POSTAMBLE_WORDS + 2 and all(parked[rtl.POSTAMBLE_WORDS + 2:])
+
+    # Wake: eight words of strobe ending in the wake word, then user data
+    states = await tx_states(dut, 5, 12)
+    first = [s[1] for s in states].index(1)
+    preamble = states[first:first + rtl.PREAMBLE_WORDS]
+    assert [s[0] for s in preamble] == [0] * (rtl.PREAMBLE_WORDS - 1) + [rtl.WAKE_WORD]
+    assert not any(s[2] or s[3] for s in preamble)
+    assert states[first + rtl.PREAMBLE_WORDS][:3] == (0xFF, 1, 1)
+    assert first == 0
+
+    # The mode back to user data changes nothing, and a switch parks then wakes by itself
+    states = await tx_states(dut, 0, 3)
+    assert all(s[:3] == (0xFF, 1, 1) for s in states)
+    states = await tx_states(dut, 6, 32)
+    strobe = [s[1] for s in states]
+    off = strobe.index(0)
+    assert off == rtl.POSTAMBLE_WORDS
+    back = strobe.index(1, off)
+    assert back - off == rtl.SWITCH_PARK_WORDS
+    assert states[back + rtl.PREAMBLE_WORDS - 1][0] == rtl.WAKE_WORD
+    assert states[back + rtl.PREAMBLE_WORDS][2] == 1
+    assert all(strobe[back:])
+
+
+def test_tx_parks_and_sends_the_preamble(builds, tmp_path):
+    run_cocotb(builds, "bw_tx", "tx_park_and_preamble", tmp_path)
+
+
 def test_frame_pattern_rotations_are_distinct():
     pattern = [(rtl.FRAME_PATTERN >> k) & 1 for k in range(32)]
     windows = {tuple((pattern * 2)[k:k + 8]) for k in range(32)}
