@@ -6,7 +6,7 @@ module bw_fifo (
   input  logic [7:0] wdata,
   input  logic       rclk,
   input  logic       rst_n,     // rclk domain
-  input  logic       div_rst,   // rclk register, holds both sides
+  input  logic       fifo_rst,  // rclk register, holds both sides
   output logic       started,   // first word seen since release
   output logic [7:0] rdata,
   output logic       rvalid     // rdata is a word written since the last read
@@ -20,7 +20,7 @@ module bw_fifo (
 
   bw_reset_sync write_reset (
     .clk      (wclk),
-    .rst_in   (div_rst),
+    .rst_in   (fifo_rst),
     .rst_n_out(wrst_n)
   );
 
@@ -44,7 +44,7 @@ module bw_fifo (
   logic [2:0] wbin_sync;
   logic [2:0] wbin_last;
 
-  assign rrst_n = rst_n && !div_rst;
+  assign rrst_n = rst_n && !fifo_rst;
 
   bw_sync #(.WIDTH(3)) pointer_sync (
     .clk  (rclk),

@@ -67,6 +67,7 @@ module bw_rx (
   logic [47:0]  ones_a;
   logic [47:0]  ones_b;
   logic [15:0]  frame_match;
+  logic         fifo_rst;
   logic [15:0]  wake_hit;
   logic [47:0]  wake_shift;
   logic [15:0]  count_clear;
@@ -107,6 +108,7 @@ module bw_rx (
     .cal          (cal),
     .fe_en        (fe_en),
     .div_rst      (div_rst),
+    .fifo_rst     (fifo_rst),
     .hold         (hold),
     .sb_mode      (sb_mode),
     .rx_valid     (rx_valid),
@@ -122,7 +124,7 @@ module bw_rx (
     bw_rx_bit word_path (
       .rclk        (rclk),
       .rst_n       (rst_n),
-      .div_rst     (div_rst),
+      .fifo_rst    (fifo_rst),
       .wclk        (wclk[i]),
       .rx_word     (rx_word[8*i +: 8]),
       .slip        (slip[3*i +: 3]),

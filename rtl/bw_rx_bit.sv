@@ -6,7 +6,7 @@ module bw_rx_bit #(
 ) (
   input  logic        rclk,
   input  logic        rst_n,
-  input  logic        div_rst,
+  input  logic        fifo_rst,
   input  logic        wclk,
   input  logic [7:0]  rx_word,
   input  logic [2:0]  slip,
@@ -37,7 +37,7 @@ module bw_rx_bit #(
     .wdata  (rx_word),
     .rclk   (rclk),
     .rst_n  (rst_n),
-    .div_rst(div_rst),
+    .fifo_rst(fifo_rst),
     .started(started),
     .rdata  (fifo_word),
     .rvalid (fifo_valid)

@@ -34,6 +34,7 @@ module bw_train #(
   output logic         cal,
   output logic         fe_en,
   output logic         div_rst,
+  output logic         fifo_rst,       // every FIFO held, apart from div_rst only in a switch
   output logic         hold,           // limiter output held low
   output logic [2:0]   sb_mode,
   output logic         rx_valid,
@@ -61,7 +62,9 @@ module bw_train #(
   // Idle, wake and switch, counted from the command
   localparam int DRAIN          = 15;   // the last data word is on rx_data by then
   localparam int HOLD_LEAD      = 5;    // sideband, TX register and mux8 word, then 7.5 UI to the first DQS edge
-  localparam int SWITCH_RELEASE = 16;   // HOLD_LEAD, the TX postamble (3) and its parked words (8)
+  localparam int SWITCH_PARK    = 11;   // the old strobe is through every divider
+  localparam int SWITCH_RELEASE = 13;   // HOLD_LEAD, the TX postamble (3) and its parked words (5)
+  localparam int SWITCH_ARM     = 19;   // three words after the FIFO restart, so no old word is matched
   localparam int WAKE_TIMEOUT   = 64;
 
   // Front end settling at 2 Gb/s, the worst corner's wake_settle (9 ns at ss)
@@ -473,6 +476,7 @@ module bw_train #(
       cal            <= 1'b0;
       fe_en          <= 1'b0;
       div_rst        <= 1'b1;
+      fifo_rst       <= 1'b1;
       hold           <= 1'b0;
       switching      <= 1'b0;
       armed          <= 1'b0;
@@ -588,8 +592,9 @@ module bw_train #(
 
         ST_DIV_RESET: begin
           if (counter == 5'd1) begin
-            div_rst <= 1'b0;
-            state   <= ST_WAIT_WORDS;
+            div_rst  <= 1'b0;
+            fifo_rst <= 1'b0;
+            state    <= ST_WAIT_WORDS;
           end else begin
             counter <= counter - 5'd1;
           end
@@ -925,18 +930,29 @@ module bw_train #(
           end
         end
 
-        // Postamble and drain, then parked, or for a switch the other code set
+        // Postamble and drain, then parked. A switch resets the dividers
+        // once the old strobe is through and releases them for the new
+        // preamble while the FIFOs still drain the old words, then restarts
+        // the FIFOs before the preamble's last word arrives.
         ST_POST: begin
+          if (switching && step_timer == 13'(SWITCH_PARK - 1)) begin
+            hold    <= 1'b1;
+            div_rst <= 1'b1;
+          end
+
           if (step_timer == 13'(DRAIN - 1)) begin
             rx_valid <= 1'b0;
-            hold     <= 1'b1;
-            div_rst  <= 1'b1;
+            fifo_rst <= 1'b1;
             if (!switching) begin
-              fe_en <= 1'b0;
-              state <= ST_PARKED;
-              step  <= STEP_PARKED;
+              hold    <= 1'b1;
+              div_rst <= 1'b1;
+              fe_en   <= 1'b0;
+              state   <= ST_PARKED;
+              step    <= STEP_PARKED;
             end
-          end else if (switching && step_timer == 13'(SWITCH_RELEASE - 1)) begin
+          end else if (switching && step_timer == 13'(DRAIN)) begin
+            fifo_rst <= 1'b0;
+          end else if (switching && step_timer == 13'(SWITCH_ARM - 1)) begin
             state      <= ST_WAKE;
             step       <= STEP_WAKE;
             step_timer <= '0;
@@ -989,6 +1005,8 @@ module bw_train #(
         hold    <= 1'b0;
         div_rst <= 1'b0;
         matched <= '0;
+        if (state == ST_WAKE)
+          fifo_rst <= 1'b0;
         trim_action = TRIM_LOAD;
         for (int i = 0; i < 16; i++) begin
           code[i]       <= stored_codes[23*i +: 6];
@@ -1043,6 +1061,7 @@ module bw_train #(
         cal        <= 1'b0;
         fe_en      <= 1'b1;
         div_rst    <= 1'b1;
+        fifo_rst   <= 1'b1;
         hold       <= 1'b0;
         sb_mode    <= MODE_LOW;
         for (int i = 0; i < 16; i++) begin

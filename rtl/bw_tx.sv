@@ -29,7 +29,7 @@ module bw_tx #(
   // COUNTS IN WORD CLOCKS
   localparam int POSTAMBLE_WORDS   = 3;   // 24 UI of strobe after the last data
   localparam int PARKED_WORDS      = 2;   // the last strobe edges clear the receiver first
-  localparam int SWITCH_PARK_WORDS = 8;   // parked in a switch before the preamble
+  localparam int SWITCH_PARK_WORDS = 5;   // parked in a switch before the preamble
   localparam int PREAMBLE_WORDS    = 8;
 
   // USER CLOCK DOMAIN

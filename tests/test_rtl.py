@@ -10,7 +10,7 @@ import pytest
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
 
 from batwire import measure, rtl
 
@@ -290,7 +290,7 @@ async def start_word_path(dut):
     await Timer(1.3, unit="ns")
     cocotb.start_soon(Clock(dut.wclk, 4, unit="ns").start())
     dut.rst_n.value = 0
-    dut.div_rst.value = 1
+    dut.fifo_rst.value = 1
     dut.rx_word.value = 0
     dut.slip.value = 0
     dut.offset.value = 0
@@ -300,7 +300,7 @@ async def start_word_path(dut):
     await ClockCycles(dut.rclk, 4)
     dut.rst_n.value = 1
     await ClockCycles(dut.rclk, 2)
-    dut.div_rst.value = 0
+    dut.fifo_rst.value = 0
 
 
 async def feed_words(dut, words):
@@ -397,13 +397,13 @@ async def fifo_phases(dut):
     for phase in (0.0, 0.01, 1.0, 1.99, 2.0, 3.0, 3.99):
         words = [rng.getrandbits(8) for _ in range(72)]
         dut.rst_n.value = 0
-        dut.div_rst.value = 1
+        dut.fifo_rst.value = 1
         dut.wclk.value = 0
         clock = cocotb.start_soon(Clock(dut.rclk, 4, unit="ns").start())
         await ClockCycles(dut.rclk, 4)
         dut.rst_n.value = 1
         await RisingEdge(dut.rclk)
-        dut.div_rst.value = 0
+        dut.fifo_rst.value = 0
 
         async def strobe():
             await Timer(phase + 4 - 1, unit="ns")
@@ -434,6 +434,40 @@ def test_checker_counts_planted_errors(builds, tmp_path):
 
 def test_fifo_keeps_word_order_at_any_phase(builds, tmp_path):
     run_cocotb(builds, "bw_rx_bit", "fifo_phases", tmp_path)
+
+
+# WAKE MATCH
+@cocotb.test()
+async def wake_match(dut):
+    """The preamble's last word after zeros at each of the 8 bit shifts: one hit with that shift, and with
+    the slip at that shift the data out is the wake word, then the user words, from the cycle after the hit."""
+    await start_word_path(dut)
+    rng = random.Random(12)
+    for shift in range(8):
+        user = [rng.getrandbits(8) for _ in range(12)]
+        bits = [0] * (48 + shift)
+        bits += [(rtl.WAKE_WORD >> j) & 1 for j in range(8)]
+        bits += [(word >> j) & 1 for word in user for j in range(8)]
+        bits += [0] * (-len(bits) % 8)
+        await FallingEdge(dut.rclk)
+        dut.slip.value = shift
+        feeder = cocotb.start_soon(feed_words(dut, to_words(bits) + [0] * 8))
+        hits, data = [], []
+        for cycle in range(len(bits) // 8 + 8):
+            await RisingEdge(dut.rclk)
+            await ReadOnly()
+            if int(dut.wake_hit.value):
+                hits.append((cycle, int(dut.wake_shift.value)))
+            data.append(int(dut.data.value))
+        await feeder
+        assert len(hits) == 1, (shift, hits)
+        cycle, found = hits[0]
+        assert found == shift
+        assert data[cycle + 1:cycle + 6] == [rtl.WAKE_WORD] + user[:4], (shift, cycle, [hex(x) for x in data])
+
+
+def test_wake_match_finds_every_shift(builds, tmp_path):
+    run_cocotb(builds, "bw_rx_bit", "wake_match", tmp_path)
 
 
 # TRAINING AGAINST A WORD-LEVEL LINK
