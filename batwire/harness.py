@@ -528,7 +528,7 @@ def wake_count(tx_log, rx_log, command, word_time, run=8):
         if following != after[first:first + run]:
             return None
         stray = sum(1 for _, earlier in valid[:position] if earlier not in sent)
-        return {"word_clocks": (time - command) / word_time, "skipped": first, "stray": stray}
+        return {"word_clocks": round((time - command) / word_time, 6), "skipped": first, "stray": stray}
     return None
 
 

@@ -32,7 +32,10 @@ Serial bit 8w + j of a DQ bit is bit j of the w-th word that `tx_word` carried f
 | `trim_a`, `trim_b` | 16 x 5 | RX logic to rx_sa | bit i at [5i+4:5i], code 16 at mid-range |
 | `cal` | 1 | RX logic to every rx_frontend | ties both SA inputs to `ref` |
 | `fe_en` | 1 | RX logic to every rx_frontend, strobe TIA and limiter | front end on |
+| `hold` | 1 | RX logic to rx_limiter | high holds the limiter output low |
 | `div_rst` | 1 | RX logic to every rx_div | high holds ck2 and ck4 low |
+| `dqs_en` | 1 | TX logic to the DQS mux | DQS toggles through the word sent with it, and stays low otherwise |
+| `parked` | 1 | TX logic to the controller | DQS has stopped and its last edges have cleared the receiver |
 
 Every control is a register output on `rclk` and is static between changes.
 
@@ -44,7 +47,8 @@ Every control is a register output on `rclk` and is static between changes.
 4. After `div_rst` falls, the first rising edge of cka more than 1 ns later raises `wclk`, and so does every fourth rising edge after it. `wclk` is high for half its period. Which SA a decision starts a word is therefore set at release, on each bit alone, and framing takes it out.
 5. Word m is the one presented after `wclk` rising edge m. It holds the eight decisions from the rising edge of cka at `wclk` edge m - 1 up to, and not including, the one at edge m, with d0 the first SA a decision. It changes 2 UI after edge m and holds until 2 UI after edge m + 1.
 6. The logic captures `rx_word` on the rising edge of `wclk`, so edge m + 1 captures word m.
-7. With `fe_en` low, or no strobe at the DQS pad, cka does not move, `wclk` stops and no word arrives.
+7. With `fe_en` low, with `hold` high at the cka time, or with `dqs_en` low for the word in which the DQS edge falls, that cka edge does not exist. rx_div does not count it, and no SA decides on it.
+8. A decision made less than `wake_settle` (corner data) after `fe_en` rose is a seeded random bit, so a word read before the front end has settled is wrong.
 
 ## Pipeline latency
 
@@ -56,13 +60,20 @@ The architecture's plan counted 4 word clocks, without the strobe path's own del
 
 ## Sideband
 
-The RX logic asks the TX for a pattern over a slow sideband, which the benches model as a delay of exactly 4 word clocks in the `tx_clk` domain.
+The RX logic asks the TX for a pattern over a slow sideband, which the benches model as 4 `tx_clk` registers. `sb_mode` leaves an `rclk` register, so the TX acts on a change 4 to 5 word clocks later, at its fifth `tx_clk` edge after the `rclk` edge.
 
 | `sb_mode` | TX sends |
 |---|---|
 | 0 | user data through the 16-to-8 gearbox |
 | 1 | PRBS7 on every DQ bit |
 | 2 | the framing pattern |
-| 3 | DQ low (idle) |
+| 3 | DQ low with DQS running |
+| 4 (park) | on the change, a postamble of 3 words of DQ low with DQS running, then DQ and DQS low |
+| 5 (wake) | on the change while parked, the preamble, then user data |
+| 6 (switch) | on the change, the postamble, 5 parked words, the preamble, then user data |
 
-DQS runs in every mode. Parking DQS comes with idle and wake.
+The preamble is 8 words with DQS running, 7 of DQ low and then the wake word 0x4B (bit 0, a one, first). Modes 4 to 6 otherwise send user data, so the RX can set `sb_mode` back to 0 after a wake without a change on the line. A change to modes 0 to 3 while parked starts DQS again at once, which a training from idle needs.
+
+## Clock stop in a switch
+
+The controller owns the clocks. After a rate switch is asked for, `parked` rises 2 words after DQS stops, and the controller must stop `tx_clk`, `tx_uclk` and `rclk` before the next `tx_clk` edge after it sees `parked` (the bench stops at the first `rclk` edge after that `tx_clk` edge), and start them again at the other rate with `rclk` at its old phase. Both ends count word clocks through the stop, and the TX sends the preamble one or two `tx_clk` edges after the restart, depending on the `rclk` phase. A controller that stops later would send the preamble at the old rate.

@@ -4,14 +4,14 @@ The logic of the slice is synthesisable SystemVerilog in rtl/, one module a file
 
 | Module | Clock | Contents |
 |---|---|---|
-| bw_tx | `tx_clk`, `tx_uclk` | 16-to-8 gearbox, 16 PRBS7 generators, framing pattern, mode select |
+| bw_tx | `tx_clk`, `tx_uclk` | 16-to-8 gearbox, 16 PRBS7 generators, framing pattern, mode select, postamble, DQS gate and preamble |
 | bw_prbs7_word | `tx_clk` | PRBS7 (x^7 + x^6 + 1) advanced eight bits a word |
 | bw_rx | `rclk` | register block, 16 word paths, sequencer |
-| bw_rx_bit | `wclk[i]`, `rclk` | FIFO, PRBS7 check, error count, read offset, bit slip, frame match |
+| bw_rx_bit | `wclk[i]`, `rclk` | FIFO, PRBS7 check, error count, read offset, bit slip, frame match, wake match |
 | bw_fifo | `wclk[i]`, `rclk` | 4-word FIFO with Gray pointers |
 | bw_prbs_check | `rclk` | self-synchronous check of the whole stream and of each SA |
 | bw_window | `rclk` | widest error-free run of a scan that errors bound on both sides |
-| bw_train | `rclk` | sequencer, measurement engine, working code set |
+| bw_train | `rclk` | sequencer, measurement engine, working code set, idle, wake and switch |
 | bw_sync, bw_reset_sync | any | two-flop synchroniser, reset synchroniser |
 
 | Top | Port | Width | Direction | Meaning |
@@ -19,17 +19,20 @@ The logic of the slice is synthesisable SystemVerilog in rtl/, one module a file
 | bw_tx | `tx_clk` | 1 | in | word clock |
 | | `tx_uclk` | 1 | in | user clock, rising with every second `tx_clk` rising edge |
 | | `rst_n` | 1 | in | synchronous to `tx_clk` |
-| | `sb_mode` | 2 | in | pattern request from the sideband, already delayed |
+| | `sb_mode` | 3 | in | pattern request from the sideband, already delayed |
 | | `user_data` | 256 | in | DQ bit i at [16i+15:16i], bit 16i sent first |
 | | `tx_word` | 128 | out | DQ bit i at [8i+7:8i], bit 8i sent first |
+| | `dqs_en` | 1 | out | DQS toggles through this word |
+| | `user_valid` | 1 | out | `tx_word` carries user data |
+| | `parked` | 1 | out | DQS stopped, so the controller may stop the clocks |
 | bw_rx | `rclk` | 1 | in | word clock at an arbitrary phase |
 | | `rst_n` | 1 | in | synchronous to `rclk` |
 | | `wclk` | 16 | in | each bit's ck4 |
 | | `rx_word` | 128 | in | bit i at [8i+7:8i], captured on the rising edge of `wclk[i]` |
 | | `dly_code`, `dly_half` | 96, 16 | out | delay code and `half` of each bit |
 | | `trim_a`, `trim_b` | 80, 80 | out | trims of each bit, 16 at mid-range |
-| | `cal`, `fe_en`, `div_rst` | 1 each | out | shared controls |
-| | `sb_mode` | 2 | out | pattern request to the TX |
+| | `cal`, `fe_en`, `hold`, `div_rst` | 1 each | out | shared controls |
+| | `sb_mode` | 3 | out | pattern request to the TX |
 | | `rx_data`, `rx_valid` | 128, 1 | out | framed words on `rclk`, and all 16 bits aligned |
 | | `reg_addr`, `reg_write`, `reg_wdata` | 8, 1, 32 | in | register port on `rclk` |
 | | `reg_rdata` | 32 | out | combinational read of `reg_addr` |
@@ -46,6 +49,7 @@ The user registers capture `user_data` on `tx_uclk`. Both clocks rise together, 
 | 1 | its PRBS7 |
 | 2 | framing pattern words 0 to 3 |
 | 3 | zeros |
+| 4 to 6 | user data, or the postamble, zeros while parked, and the preamble (below) |
 
 ## Receive word path
 
@@ -70,12 +74,21 @@ The checker test counts over 100 words of each stream below, on bw_rx_bit with i
 
 | Address | Register | Fields |
 |---|---|---|
-| 0x00 | CTRL (rw) | [0] start (reads 0), [1] rate (1 for 1 Gb/s), [2] idle, [3] wake, [4] override, [5] check |
+| 0x00 | CTRL (rw) | [0] start (reads 0), [1] rate (1 for 1 Gb/s), [2] idle, [3] wake (reads 0), [4] override, [5] check |
 | 0x01 | STATUS (ro) | [0] done, [1] fail, [7:4] step, [11:8] fail code, [15:12] failing bit, [16] failing side (1 for SA b), [17] a vertical limit was clipped |
 | 0x20 + 16 rate + bit | CODES (rw) | [5:0] delay code, [6] half, [11:7] trim a, [16:12] trim b, [19:17] slip, [21:20] FIFO offset, [22] clipped (ro) |
 | 0x40 + bit | ERRORS (ro, a write clears) | [15:0] whole-stream PRBS7 errors, saturating |
 
-Idle and wake are stored and have no action yet. With override set and no training running, CODES[rate] are copied into the working code set, which drives the pins. With check set and no training running, the sideband asks for PRBS7, and ERRORS count from 16 word clocks after the request. Both need a trained or released word path, because `div_rst` stays high from reset until the first training.
+A write of CTRL with start low acts on a trained link (step 9) as below, and is only stored otherwise.
+
+| Write | Action |
+|---|---|
+| idle set | idle entry at the present rate. idle then reads 1 until a wake |
+| wake set, while parked | wake at the rate in CTRL, on the stored codes of that rate. idle is cleared |
+| rate changed, idle and wake clear | rate switch on the stored codes of the other rate |
+| rate changed while parked | stored only. The controller changes the clocks while parked, and the wake that follows loads the codes of the new rate |
+
+With override set and no training running, CODES[rate] are copied into the working code set, which drives the pins. With check set and no training running, the sideband asks for PRBS7, and ERRORS count from 16 word clocks after the request. Both need a trained or released word path, because `div_rst` stays high from reset until the first training.
 
 ## Training
 
@@ -119,7 +132,7 @@ A failure stops the training with the step field at the failing step. The failin
 | 2 | no strobe: a FIFO has no word by the start time-out, or a bit delivers none in a measurement |
 | 3 | no bounded window even after the rescan (at 1 Gb/s, after the one pass) |
 | 4 | not raised (a starting trim that errs sends its bit to the rescan, or in a half-mode pass keeps the calibrated trims) |
-| 5 | framing pattern not found |
+| 5 | framing pattern not found, or at a wake or switch the wake word not found on a bit within 64 word clocks, or found more than 3 word clocks after another bit |
 | 6 | time-out of the step in the step field |
 
 Every step has a time-out counted on `rclk` from its start. Each is about twice the step's longest count, which is the same number of `rclk` cycles at 1 Gb/s as at 2 Gb/s. At start the time-out gives fail code 2 instead of 6.
@@ -135,6 +148,21 @@ Every step has a time-out counted on `rclk` from its start. Each is about twice 
 | 7 framing | 256 |
 | 8 store | 16 |
 
+## Idle, wake and rate switch
+
+bw_tx keeps a small link state (run, postamble, parked, preamble) that a change of `sb_mode` to park or switch starts, and drives `dqs_en`, `user_valid` and `parked`. bw_train adds three steps to STATUS: 10 (postamble and drain), 11 (parked) and 12 (wake). Each bit's word path matches the preamble's wake word at every slip at once, and bw_train turns the cycles in which the bits match into FIFO read offsets. The FIFOs have their own reset (`fifo_rst`, inside bw_rx), which equals `div_rst` except in a switch, where the FIFOs restart two word clocks after the dividers so that the preamble can follow the clock restart while the old words drain. The sequences, their counts and the model's results are in the wake note.
+
+| Constant | Module | Value | Meaning |
+|---|---|---|---|
+| POSTAMBLE_WORDS | bw_tx | 3 | words of DQ low with DQS running after the last data |
+| PARKED_WORDS | bw_tx | 2 | words of DQS low before `parked` |
+| SWITCH_PARK_WORDS | bw_tx | 5 | parked words in a switch before the preamble |
+| PREAMBLE_WORDS | bw_tx | 8 | the last one is the wake word 0x4B |
+| DRAIN | bw_train | 15 | `rx_valid` low and FIFOs reset, from the command |
+| HOLD_LEAD | bw_train | 5 | `hold` low from the wake message |
+| SWITCH_PARK, SWITCH_RELEASE, SWITCH_ARM | bw_train | 11, 13, 19 | dividers held, released, wake match armed, from the switch command |
+| WAKE_SETTLE | bw_train | 3 | front end settling at 2 Gb/s, word clocks |
+
 ## Verification
 
 tests/test_rtl.py runs on Icarus 13, with cocotb 2.1 for the benches that drive words.
@@ -148,6 +176,8 @@ tests/test_rtl.py runs on Icarus 13, with cocotb 2.1 for the benches that drive 
 | FIFO | words in order, none repeated or dropped, at seven strobe phases against `rclk` (0 to 3.99 ns of 4 ns) and after the strobe moves 2.2 ns later |
 | training | a word-level link at 2 Gb/s (one bit needs the rescan) and at 1 Gb/s, an SA offset of 150 mV (code 1, bit 7, SA b), a bit with no strobe (code 2), a line stuck high outside calibration (code 3 in the rescan) |
 | after training | ERRORS stay 0 on a clean link, count one stuck bit alone and clear on a write, override drives CODES to the pins |
+| TX park and preamble | postamble length, DQS parked and `parked` two words later, preamble of zeros ending in the wake word, user data after it, and a switch that parks and wakes by itself |
+| wake match | the wake word after zeros at each of the 8 shifts gives one match at that shift, and the slip then delivers it and the words after it |
 | synthesis | Yosys read_slang and synth of bw_tx and bw_rx with no latch |
 
 Fail codes 4, 5 and 6 are not reached by any test. Code 4 needs an SA that was error-free at every coarse code of its candidate and errs at the centre, and a time-out needs a step that runs past its own count, which only a fault in the sequencer can cause.

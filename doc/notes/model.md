@@ -37,7 +37,7 @@ with theta the corner's threshold against trim code, o the bit's own offset (log
 | `decide_all(times, side, trims, cal)` | the same for every bit, times (bits, n) |
 | `dline_entry(bit, first_period, count)` | (rise, fall) times at which those edges enter rx_dline |
 | `in_force(times, change_times, values, initial)` | the value of a control in force at each time |
-| `set_strobe(time, running)`, `strobe_present(first_period, count)` | the strobe stopped or running from a DQS driver time on, and which cka edges exist |
+| `set_strobe(time, running)`, `strobe_present(first_period, count)`, `strobe_at(times)` | the strobe stopped or running from a DQS driver time on, which cka edges exist, and whether it runs at each driver time |
 
 An edge takes the code and `half` in force when it enters rx_dline, at its cka time less its delay, which is the DQS driver edge plus the bit's skew. The harness finds them with `in_force` at the `dline_entry` times and passes them per edge, calling `cka_edges` once with the codes of the rising edges and once with those of the falling edges, because a change can fall between the two edges of one period. Trims and `cal` are taken by `in_force` at the decision times. With `fe_en` low or DQS parked, no cka edge moves. The harness marks such spans with `set_strobe`, and `strobe_present` tells it which edges exist. The whole-word calls cost about 0.95 ms of CPU for 16 bits and one word clock (8 decisions a bit), against 12 ms for the same work bit by bit.
 
@@ -58,6 +58,7 @@ The characterisation writes one JSON file per corner, in SI units. The loader re
 | `threshold_cal_a`, `threshold_cal_b` | V | 32 values, the same with `cal` high |
 | `sa_min_input`, `sa_decision_s` | V, s | least input resolved in time, decision time at 1 mV |
 | `noise_rms` | V rms | input-referred noise at the SA input from .noise |
+| `wake_settle` | s | time from `en` rising until the TIA output and `ref` have settled, with the line parked low |
 | `delay_supply_s_per_v`, `delay_temp_s_per_k` | s/V, s/K | strobe path sensitivity at codes 0 and 63 |
 
 tests/cases/model_synthetic.json is a hand-made corner in this schema, written by `synthetic_corner()` in tests/test_model.py. Its steps are exponentials (200 ps rising, 100 ps falling, 200 mV), its crosstalk pulses are t/tau exp(1 - t/tau) with tau = 100 ps and peaks of 10 mV and 5 mV, its delays are straight lines of 10 ps a code (40 ps with `half`, falling 20 ps after rising), and its thresholds are 5 mV and 6 mV a code with zero at code 16. Its calibration-mode tables equal its in-use tables, so the earlier tests and harness cases keep their answers, and the test of the calibration table builds its own pair. It serves the tests and the harness until characterised corners exist.

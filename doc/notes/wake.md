@@ -1,0 +1,97 @@
+# Idle, wake and rate switch
+
+The link parks between bursts with every code held, and wakes on the stored codes of its rate without a training. The RX logic starts every sequence from a write of CTRL on `rclk`, tells the TX over the sideband, and counts fixed numbers of word clocks from the `rclk` edge at which it registered the command (c0 below). The TX counts its own word clocks from the `tx_clk` edge at which it sees the new sideband mode, 4 to 5 word clocks after c0 depending on the phase of `rclk`. Both ends count through a stopped clock.
+
+## Idle entry
+
+A write of CTRL.idle while trained sends `sb_mode` 4 (park).
+
+- The TX finishes the word in hand, sends a postamble of 3 words of DQ low with DQS running, then drives DQ and DQS low (`dqs_en` low). `parked` rises 2 words later.
+- The postamble gives 24 UI of strobe after the last data bit. The RX word that holds the last bit can need up to 16 UI of strobe edges after the edge that samples it (one word to complete it and one more `wclk` edge to capture it). That edge comes from a DQS edge one or more UI ahead of the bit, because the strobe path is longer than the data path.
+- At c0 + 15 the last user word is on `rx_data`. The RX then drops `rx_valid`, raises `hold` and `div_rst`, resets the FIFOs and turns the front end off (`fe_en` low). STATUS shows step 10 during the postamble and step 11 while parked.
+
+Every code, `half`, trim, slip and offset is held while parked.
+
+## Wake
+
+A write of CTRL.wake while parked starts the wake at the rate in CTRL.
+
+| Word clock | RX | TX |
+|---|---|---|
+| c0 | `fe_en` high, `hold` high, `sb_mode` 5 (wake) | |
+| c0 + 4 to c0 + 5 | | sees the wake and registers preamble word 0 with `dqs_en` high |
+| c0 + 5 | `hold` and `div_rst` low, FIFOs released, stored codes of the rate loaded, wake match armed | |
+| c0 + 5.94 to c0 + 6.94 | | first DQS edge of the preamble at the driver input, which starts every divider |
+| c0 + 11 to c0 + 12 | | registers preamble word 7, the wake word 0x4B, then user data |
+| c0 + 20 at tt, 2 Gb/s | the last bit matches the wake word | |
+| c0 + 22 at tt, 2 Gb/s | `rx_valid` high with the first user word on `rx_data` | |
+
+The front end settles while the sideband message is on its way. WAKE_SETTLE in bw_train is the slowest corner's `wake_settle` rounded up to word clocks at 2 Gb/s (9 ns at ss, 3 word clocks). The message leaves at c0 while WAKE_SETTLE is at most the 5 word clocks to the fall of `hold`, and later by the difference otherwise, so the strobe never reaches the limiter before the front end has settled.
+
+The wake match is one-shot. The preamble is zeros up to the wake word, whose first bit is a one, so in each bit's pair of FIFO words {later, earlier} the lowest one of the earlier word gives the slip directly, and the match also asks for the whole word before it to be zero and for the 8 bits from that one to equal the wake word. A bit that matches takes the slip with FIFO offset 0 and then adds one to its offset every cycle until the last bit matches, so every bit delivers the first user word in the same cycle. A spread over 3 word clocks, or a bit without a match within 64 word clocks, fails with code 5 and step 12.
+
+## Rate switch
+
+A write of CTRL with a new rate while trained sends `sb_mode` 6 (switch). The TX sends the same postamble, parks, raises `parked` and sends the preamble 5 parked words later. The controller stops every clock at the first `rclk` edge after the `tx_clk` edge that sees `parked`, and starts them at the other rate (the boundary note gives the rule). The front end stays on.
+
+| Word clock | RX |
+|---|---|
+| c0 + 11 | `hold` and `div_rst` high, after the last old strobe edge and before the clock stop |
+| c0 + 13 | `hold` and `div_rst` low, stored codes of the new rate loaded (`half` set at 1 Gb/s), 1 to 2 new word clocks after the restart |
+| c0 + 15 | `rx_valid` low and the FIFOs reset for one cycle, after the last old user word |
+| c0 + 19 | wake match armed, once the FIFO history holds only new words |
+
+The FIFOs are restarted apart from the dividers, so the new preamble starts while the last old words still drain. The first preamble words are lost in the restart, and the wake word arrives well after it.
+
+## Hold window
+
+`hold` falls at c0 + 5 in a wake and c0 + 13 in a switch, and the first DQS edge of the preamble reaches the driver input 0.94 to 1.94 word clocks later. Where it falls in that range is set by the `rclk` phase, which the RX cannot see. The window that the limiter's transistor bench holds is 1 to 2 word clocks, so where `rclk` lags `tx_clk` by more than 15/16 of a word clock, `hold` falls up to 1/16 of a word clock short of it (250 ps at 2 Gb/s). A count of whole `rclk` cycles has a resolution equal to that phase range, and the DQS edges sit half a UI into a word, so no count fits the window at every phase. The logic bench checks the window at `rclk` phase 0, where the lead is 1.94 word clocks.
+
+## Results
+
+Counts are from `rclk` edge c0 to the `rclk` edge at which `rx_data` first holds, on all 16 bits, a user word sent after the preamble, followed by the next 7 in order. They are in word clocks of the rate woken at, and a switch's stopped-clock gap (2 word clocks of the new rate) is counted at its duration. RTL on the link model, `rclk` at phase 0, from `python3 -m batwire.modelbench --corner-data` on the corner data of the last CI run with a `wake_settle` placeholder added (5, 9 and 4 ns at tt, ss and ff), not from the signoff bench.
+
+| Corner | Wake 2 Gb/s | Wake 1 Gb/s | Switch 2 to 1 | Switch 1 to 2 | Words lost (idle, switch) | CPU, training and all four |
+|---|---|---|---|---|---|---|
+| tt_25C_1v80 | 22 | 21 | 25 | 42.5 | 0, 0 | 22 s |
+| ss_105C_1v71 | 21 | 21 | 25 | 41.5 | 0, 0 | 16 s |
+| ff_m10C_1v89 | 21 | 21 | 25 | 41.5 | 0, 0 | 25 s |
+
+The wake meets the specification's 32 word clocks at both rates. The switch from 2 to 1 Gb/s meets it, and the switch from 1 to 2 Gb/s does not.
+
+## Switch from 1 to 2 Gb/s
+
+Counted in 2 Gb/s word clocks, everything that happens before the clock stop costs twice its own count. The sideband takes 4 to 5 old word clocks, the last user word needs one more word through mux8 and then 16 UI of strobe (2 old words), and the last strobe edges must clear the receiver before the clocks stop, which makes at least 8 old word clocks, or 16 new ones. After the restart the 8-word preamble and the path from the wake word to `rx_data` (mux8, strobe path, demultiplexer, FIFO and data register) take at least 16 more. The lower bound is therefore about 32 plus the gap before any margin, and the design sits at 41.5 to 42.5.
+
+| Attempt | Change | 1 to 2 Gb/s | 2 to 1 Gb/s |
+|---|---|---|---|
+| 1 | one sideband message for the whole switch, the TX sends the preamble by itself after the clock stop, FIFOs and dividers reset together before the preamble | 45.5 | 28 |
+| 2 | FIFOs restarted apart from the dividers, preamble 1 to 2 word clocks after the restart (kept) | 42.5 (tt), 41.5 (ss, ff) | 25 |
+
+A shorter postamble (2 words, the 16 UI minimum) would save 2 more word clocks and was not tried, because the last word would keep far less margin, and the count would still be near 40.
+
+## Verification
+
+The logic bench runs two cases on the typical corner's data, at `rclk` phase 0. Every count is printed in the case's record and judged only by the model bench's rows.
+
+| Case | Run | Checks |
+|---|---|---|
+| 10 | `idle_wake`: train 2 Gb/s, idle and wake, then train 1 Gb/s, idle and wake | step 11 while parked, the pins equal CODES while parked and after the wake, no user word sent before the idle lost and none delivered twice, the wake ends in step 9, 8 user words in order after the wake with none skipped and no stray word, `hold` 1 to 2 word clocks before the first DQS edge |
+| 11 | `rate_switch`: train both rates, then switch 1 to 2 and 2 to 1 Gb/s | no user word sent before the command or before the clock stop lost, none delivered twice, step 9 after the switch, the pins equal CODES of the new rate, 8 user words in order after the switch with none skipped and no stray word |
+
+tests/test_harness.py holds the counts' own tests (a known count in both word clocks, skipped and stray words, words out of order, missing and garbled logs, words lost before a time, repeated words, cka stopped by `hold` and by a parked strobe, random decisions before the front end settles, the `hold` lead). tests/test_rtl.py tests the TX's park and preamble and the wake match at every shift.
+
+On the typical corner's data with the placeholder `wake_settle` (5 ns), case 10 passed in 23 CPU seconds and case 11 in 27.
+
+## Design failures
+
+- **hold fell a whole word clock early.** Case: the first logic bench run of idle and wake at tt found `hold` falling 2.94 word clocks before the first DQS edge at both rates. Cause: the count left out the word that mux8 takes after the TX register. Fix: HOLD_LEAD is 5 word clocks, and the switch's counts moved with it.
+- **The switch counted old words as stray.** Case: the first run of the switch reported 14 words with `rx_valid` between the command and the first new word. Cause: the count took every valid word after the command, and the last old user words and the postamble arrive after it. Fix: a stray word is one that the TX never sent.
+- **The switch from 1 to 2 Gb/s missed 32 word clocks.** Case: 45.5 word clocks at tt. Cause and attempts are above. It stays unmet.
+
+## What was not run
+
+- `wake_settle` is a placeholder in a copy of the corner data, not a simulation, until the characterisation of the front end's settling lands. WAKE_SETTLE rests on the ss placeholder.
+- The signoff model bench was not run with these sequences, because its characterisation does not yet write `wake_settle`.
+- The limiter's `hold` is modelled as the harness's rule (no cka edge while `hold` is high). The transistor behaviour of the strobe path at wake is the strobe parking bench's.
+- Only `rclk` phase 0 was run for idle, wake and switch.
