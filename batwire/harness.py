@@ -527,8 +527,10 @@ def wake_count(tx_log, rx_log, command, word_time, run=8):
         following = [later for _, later in valid[position:position + run]]
         if following != after[first:first + run]:
             return None
-        stray = sum(1 for _, earlier in valid[:position] if earlier not in sent)
-        return {"word_clocks": round((time - command) / word_time, 6), "skipped": first, "stray": stray}
+        stray = [round((earlier_time - command) / word_time, 3) for earlier_time, earlier in valid[:position]
+                 if earlier not in sent]
+        return {"word_clocks": round((time - command) / word_time, 6), "skipped": first, "stray": len(stray),
+                "stray_at": stray}
     return None
 
 

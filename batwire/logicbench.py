@@ -30,6 +30,7 @@ RUNS = [
     ("smallest_step", "smallest_step", {}),
     ("idle_wake", "idle_wake", {}),
     ("rate_switch", "rate_switch", {}),
+    ("rate_switch_90", "rate_switch", {"phase": 0.9}),
 ]
 
 

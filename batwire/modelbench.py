@@ -107,11 +107,14 @@ SWITCHES = (("2 to 1 Gb/s", "switch_2to1"), ("1 to 2 Gb/s", "switch_1to2"))
 
 
 def worst_count(data, cases):
-    """(label, count) of the case with the most word clocks, or (label, None) for the first case not measured."""
+    """(label, count) of the case with the most word clocks, or (label, None) for the first case not measured.
+
+    A case whose first whole word came after skipped user words or stray words has no count, because
+    rx_data then did not hold the word sent at that position."""
     worst = None
     for label, key in cases:
         count = (data.get(key) or {}).get("count")
-        if count is None:
+        if count is None or count.get("skipped") or count.get("stray"):
             return label, None
         if worst is None or count["word_clocks"] > worst[1]:
             worst = (label, count["word_clocks"])

@@ -106,19 +106,19 @@ module bw_rx_bit #(
 
   // WAKE MATCH
   // The preamble is zeros up to its last word, whose first bit is a one, so
-  // the lowest one of the earlier word gives the slip at every shift at once.
+  // the lowest one of the earlier word gives the slip. All 8 shifts are
+  // compared side by side to keep the path into the sequencer short.
   logic [15:0] wake_pair;
+  logic [7:0]  shift_hit;
 
   assign wake_pair = {fifo_word, history[1]};
 
-  always_comb begin
-    wake_shift = 3'd0;
-    for (int k = 7; k >= 0; k--)
-      if (history[1][k])
-        wake_shift = 3'(k);
+  for (genvar k = 0; k < 8; k++) begin : g_wake_shift
+    assign shift_hit[k] = (history[1] & 8'((2 << k) - 1)) == 8'(1 << k) && wake_pair[k +: 8] == WAKE_WORD;
   end
 
-  assign wake_hit = history[2] == 8'h00 && history[1] != 8'h00 && wake_pair[wake_shift +: 8] == WAKE_WORD;
+  assign wake_hit   = history[2] == 8'h00 && |shift_hit;
+  assign wake_shift = {|shift_hit[7:4], |{shift_hit[7:6], shift_hit[3:2]}, |{shift_hit[7], shift_hit[5], shift_hit[3], shift_hit[1]}};
 
   // OFFSET AND SLIP
   logic [7:0]  later;

@@ -62,8 +62,8 @@ module bw_train #(
   // Idle, wake and switch, counted from the command
   localparam int DRAIN          = 15;   // the last data word is on rx_data by then
   localparam int HOLD_LEAD      = 5;    // sideband, TX register and mux8 word, then 7.5 UI to the first DQS edge
-  localparam int SWITCH_PARK    = 11;   // the old strobe is through every divider
-  localparam int SWITCH_RELEASE = 13;   // HOLD_LEAD, the TX postamble (3) and its parked words (5)
+  localparam int SWITCH_PARK    = 12;   // the old strobe is through every divider
+  localparam int SWITCH_RELEASE = 14;   // HOLD_LEAD, the TX postamble (4) and its parked words (5)
   localparam int SWITCH_ARM     = 19;   // three words after the FIFO restart, so no old word is matched
   localparam int WAKE_TIMEOUT   = 64;
 
@@ -968,6 +968,7 @@ module bw_train #(
               armed <= 1'b1;
           end else if (|wake_late) begin
             state     <= ST_FAIL;
+            done      <= 1'b0;
             failed    <= 1'b1;
             fail_code <= FAIL_FRAME;
             fail_bit  <= first_late;
@@ -978,6 +979,7 @@ module bw_train #(
             step     <= STEP_DONE;
           end else if (step_timer == 13'(WAKE_TIMEOUT - 1)) begin
             state     <= ST_FAIL;
+            done      <= 1'b0;
             failed    <= 1'b1;
             fail_code <= FAIL_FRAME;
             fail_bit  <= first_unmatched;

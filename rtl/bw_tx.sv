@@ -27,7 +27,7 @@ module bw_tx #(
   localparam logic [2:0] MODE_SWITCH = 3'd6;
 
   // COUNTS IN WORD CLOCKS
-  localparam int POSTAMBLE_WORDS   = 3;   // 24 UI of strobe after the last data
+  localparam int POSTAMBLE_WORDS   = 4;   // 32 UI of strobe after the last data
   localparam int PARKED_WORDS      = 2;   // the last strobe edges clear the receiver first
   localparam int SWITCH_PARK_WORDS = 5;   // parked in a switch before the preamble
   localparam int PREAMBLE_WORDS    = 8;

@@ -425,6 +425,10 @@ async def park_and_wake(bench, record, label):
     record.check(f"{label}: codes held through idle", pins_match(held, codes), held["dly_code"], "CODES of the rate")
     record.check(f"{label}: codes after wake", pins_match(pins(bench), codes), pins(bench)["dly_code"], "CODES of the rate")
     record.check(f"{label}: words lost at idle", lost == 0, lost, 0)
+    sent = {word for _, word, _, _ in logs["tx"]}
+    stray = [round((time - idle_at) / (harness.WORD_UI * bench.ui), 2) for time, valid, word in logs["rx"]
+             if valid and idle_at < time < wake_at and word not in sent]
+    record.check(f"{label}: no stray word after idle", not stray, stray, "none")
     repeated = harness.repeated_words(logs["tx"], logs["rx"])
     record.check(f"{label}: no user word delivered twice", repeated == 0, repeated, 0)
     record.check(f"{label}: wake done", status["step"] == 9 and not status["fail"], describe(status) + f", step {status['step']}")
@@ -467,9 +471,10 @@ async def switch_over(bench, record, label):
 # CASE 10
 @cocotb.test()
 async def idle_wake(dut):
-    corner, _ = environment()
-    record = Record("idle entry and wake at both rates")
-    bench, *_ = await bring_up(dut, corner)
+    corner, settings = environment()
+    phase = float(settings.get("phase", 0.0))
+    record = Record(f"idle entry and wake at both rates, rclk at {phase:.2f}")
+    bench, *_ = await bring_up(dut, corner, rclk_phase=phase)
 
     first = await bench.train(0, TRAINING_LIMIT)
     record.check("2 Gb/s training done", ok(first), describe(first))
@@ -480,6 +485,19 @@ async def idle_wake(dut):
         record.check("1 Gb/s training done", ok(second), describe(second))
         if ok(second):
             record.data["wake_1g"] = await park_and_wake(bench, record, "1 Gb/s")
+
+            # A wake whose strobe never arrives must fail, not hang
+            await bench.idle()
+            await ClockCycles(dut.rclk, PARKED_WORDS)
+            bench.receiver.strobe = False
+            await bench.wake()
+            await ClockCycles(dut.rclk, 2 * AFTER_WORDS)
+            status = harness.decode_status(await bench.read_register(harness.STATUS))
+            record.check("wake without a strobe fails with code 5 in step 12",
+                         status["fail"] and status["fail_code"] == 5 and status["step"] == 12 and not status["done"],
+                         describe(status) + f", step {status['step']}", "fail code 5, step 12")
+            record.check("rx_valid low after the failed wake", harness.unsigned(dut.rx_valid) == 0,
+                         harness.unsigned(dut.rx_valid), 0)
     record.data["unsettled_decisions"] = bench.receiver.unsettled_decisions
     record.write(bench.trace)
 
@@ -487,9 +505,10 @@ async def idle_wake(dut):
 # CASE 11
 @cocotb.test()
 async def rate_switch(dut):
-    corner, _ = environment()
-    record = Record("rate switch on stored codes, both directions")
-    bench, *_ = await bring_up(dut, corner)
+    corner, settings = environment()
+    phase = float(settings.get("phase", 0.0))
+    record = Record(f"rate switch on stored codes, both directions, rclk at {phase:.2f}")
+    bench, *_ = await bring_up(dut, corner, rclk_phase=phase)
 
     first = await bench.train(0, TRAINING_LIMIT)
     record.check("2 Gb/s training done", ok(first), describe(first))

@@ -361,7 +361,7 @@ def wake_logs(first_user=0, stray=0, order=None):
 def test_wake_count_is_in_word_clocks_from_the_command():
     tx, rx = wake_logs()
     count = harness.wake_count(tx, rx, COMMAND, 4e-9)
-    assert count == {"word_clocks": pytest.approx(20.0), "skipped": 0, "stray": 0}
+    assert count == {"word_clocks": pytest.approx(20.0), "skipped": 0, "stray": 0, "stray_at": []}
     assert harness.wake_count(tx, rx, COMMAND, 8e-9)["word_clocks"] == pytest.approx(10.0)
 
 

@@ -217,6 +217,14 @@ def test_a_case_without_a_count_leaves_the_figure_unmeasured():
     assert modelbench.lost_words(data, modelbench.SWITCHES) is None
 
 
+def test_a_count_after_skipped_or_stray_words_is_not_a_count():
+    from batwire import modelbench
+    for flaw in ({"skipped": 1}, {"stray": 2}):
+        data = wake_data(28.0, 30.0)
+        data["switch_2to1"]["count"].update(flaw)
+        assert modelbench.worst_count(data, modelbench.SWITCHES) == ("2 to 1 Gb/s", None)
+
+
 def test_words_lost_add_over_both_cases():
     from batwire import modelbench
     assert modelbench.lost_words(wake_data(20.0, 21.0, lost=(2, 1)), modelbench.SWITCHES) == 3
