@@ -154,13 +154,13 @@ bw_tx keeps a small link state (run, postamble, parked, preamble) that a change 
 
 | Constant | Module | Value | Meaning |
 |---|---|---|---|
-| POSTAMBLE_WORDS | bw_tx | 3 | words of DQ low with DQS running after the last data |
+| POSTAMBLE_WORDS | bw_tx | 4 | words of DQ low with DQS running after the last data |
 | PARKED_WORDS | bw_tx | 2 | words of DQS low before `parked` |
 | SWITCH_PARK_WORDS | bw_tx | 5 | parked words in a switch before the preamble |
 | PREAMBLE_WORDS | bw_tx | 8 | the last one is the wake word 0x4B |
 | DRAIN | bw_train | 15 | `rx_valid` low and FIFOs reset, from the command |
 | HOLD_LEAD | bw_train | 5 | `hold` low from the wake message |
-| SWITCH_PARK, SWITCH_RELEASE, SWITCH_ARM | bw_train | 11, 13, 19 | dividers held, released, wake match armed, from the switch command |
+| SWITCH_PARK, SWITCH_RELEASE, SWITCH_ARM | bw_train | 12, 14, 19 | dividers held, released, wake match armed, from the switch command |
 | WAKE_SETTLE | bw_train | 3 | front end settling at 2 Gb/s, word clocks |
 
 ## Verification
@@ -194,6 +194,8 @@ We synthesised both tops with Yosys (read_slang, synth, dfflibmap and abc on the
 | bw_rx | 26675 | 4817 | 252204 |
 
 This is far above the few thousand cells that the RX logic was meant to stay within, and the flip-flops alone exceed it. The register map and the word paths need about 3200 of them: the two code sets (736), the working code set that drives the pins (384), and in each bit's word path the FIFO, the offset history, the check history, the error count and the pointers (132 a bit, 2112 in all). Training all 16 bits and 32 SAs at once adds about 1500 for the search state, the fine ranges, the window trackers and the measurement counts.
+
+Idle, wake and the rate switch were measured with Yosys's generic synth alone (read_slang and synth, no mapping), on the RTL before and after them. bw_tx went from 579 to 596 flip-flops (1601 to 1514 generic cells), and bw_rx from 5138 to 5159 flip-flops and from 36006 to 38511 generic cells. Most of the added cells are the 16 wake matches, eight 8-bit compares against a constant in each.
 
 ## Design failures
 

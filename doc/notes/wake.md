@@ -6,9 +6,9 @@ The link parks between bursts with every code held, and wakes on the stored code
 
 A write of CTRL.idle while trained sends `sb_mode` 4 (park).
 
-- The TX finishes the word in hand, sends a postamble of 3 words of DQ low with DQS running, then drives DQ and DQS low (`dqs_en` low). `parked` rises 2 words later.
-- The postamble gives 24 UI of strobe after the last data bit. The RX word that holds the last bit can need up to 16 UI of strobe edges after the edge that samples it (one word to complete it and one more `wclk` edge to capture it). That edge comes from a DQS edge one or more UI ahead of the bit, because the strobe path is longer than the data path.
-- At c0 + 15 the last user word is on `rx_data`. The RX then drops `rx_valid`, raises `hold` and `div_rst`, resets the FIFOs and turns the front end off (`fe_en` low). STATUS shows step 10 during the postamble and step 11 while parked.
+- The TX finishes the word in hand, sends a postamble of 4 words of DQ low with DQS running, then drives DQ and DQS low (`dqs_en` low). `parked` rises 2 words later.
+- The RX word that holds the last data bit can need up to 16 UI of strobe edges after the edge that samples it (one word to complete it and one more `wclk` edge to capture it), and that edge comes from a DQS edge one or more UI ahead of the bit, because the strobe path is longer than the data path. The postamble gives 32 UI, which also puts at least two words of zeros behind the last user word in every FIFO. Once the strobe stops, each FIFO's reader runs on into old entries, and those zeros keep the old entries off `rx_data` until the drain.
+- The last user word was on `rx_data` by c0 + 13 in every run made. At c0 + 15 the RX drops `rx_valid`, raises `hold` and `div_rst`, resets the FIFOs and turns the front end off (`fe_en` low). STATUS shows step 10 during the postamble and step 11 while parked.
 
 Every code, `half`, trim, slip and offset is held while parked.
 
@@ -36,8 +36,8 @@ A write of CTRL with a new rate while trained sends `sb_mode` 6 (switch). The TX
 
 | Word clock | RX |
 |---|---|
-| c0 + 11 | `hold` and `div_rst` high, after the last old strobe edge and before the clock stop |
-| c0 + 13 | `hold` and `div_rst` low, stored codes of the new rate loaded (`half` set at 1 Gb/s), 1 to 2 new word clocks after the restart |
+| c0 + 12 | `hold` and `div_rst` high, after the last old strobe edge and before the clock stop |
+| c0 + 14 | `hold` and `div_rst` low, stored codes of the new rate loaded (`half` set at 1 Gb/s), 1 to 2 new word clocks after the restart |
 | c0 + 15 | `rx_valid` low and the FIFOs reset for one cycle, after the last old user word |
 | c0 + 19 | wake match armed, once the FIFO history holds only new words |
 
@@ -45,7 +45,11 @@ The FIFOs are restarted apart from the dividers, so the new preamble starts whil
 
 ## Hold window
 
-`hold` falls at c0 + 5 in a wake and c0 + 13 in a switch, and the first DQS edge of the preamble reaches the driver input 0.94 to 1.94 word clocks later. Where it falls in that range is set by the `rclk` phase, which the RX cannot see. The window that the limiter's transistor bench holds is 1 to 2 word clocks, so where `rclk` lags `tx_clk` by more than 15/16 of a word clock, `hold` falls up to 1/16 of a word clock short of it (250 ps at 2 Gb/s). A count of whole `rclk` cycles has a resolution equal to that phase range, and the DQS edges sit half a UI into a word, so no count fits the window at every phase. The logic bench checks the window at `rclk` phase 0, where the lead is 1.94 word clocks.
+`hold` falls at c0 + 5 in a wake and c0 + 14 in a switch, and the first DQS edge of the preamble reaches the driver input 0.94 to 1.94 word clocks later. Where it falls in that range is set by the `rclk` phase, which the RX cannot see. The window that the limiter's transistor bench holds is 1 to 2 word clocks, so where `rclk` lags `tx_clk` by more than 15/16 of a word clock, `hold` falls up to 1/16 of a word clock short of it (250 ps at 2 Gb/s). A count of whole `rclk` cycles has a resolution equal to that phase range, and the DQS edges sit half a UI into a word, so no count fits the window at every phase. The logic bench checks the window at the phases it runs.
+
+| `rclk` lag (word clocks) | 0 | 0.25 | 0.5 | 0.75 | 0.9 |
+|---|---|---|---|---|---|
+| lead of `hold` (word clocks), wake and switch | 1.94 | 1.69 | 1.44 | 1.19 | 1.04 |
 
 ## Results
 
@@ -53,22 +57,25 @@ Counts are from `rclk` edge c0 to the `rclk` edge at which `rx_data` first holds
 
 | Corner | Wake 2 Gb/s | Wake 1 Gb/s | Switch 2 to 1 | Switch 1 to 2 | Words lost (idle, switch) | CPU, training and all four |
 |---|---|---|---|---|---|---|
-| tt_25C_1v80 | 22 | 21 | 25 | 42.5 | 0, 0 | 22 s |
-| ss_105C_1v71 | 21 | 21 | 25 | 41.5 | 0, 0 | 16 s |
-| ff_m10C_1v89 | 21 | 21 | 25 | 41.5 | 0, 0 | 25 s |
+| tt_25C_1v80 | 22 | 21 | 25.5 | 44.5 | 0, 0 | 27 s |
+| ss_105C_1v71 | 21 | 21 | 25.5 | 43.5 | 0, 0 | 20 s |
+| ff_m10C_1v89 | 21 | 21 | 25.5 | 43.5 | 0, 0 | 26 s |
+
+The same runs without idle, wake and switch took as long within a few seconds, so the four sequences add well under 10 CPU seconds a corner. At tt the logic bench's cases at `rclk` phases 0, 0.25, 0.5, 0.75 and 0.9 gave wakes of 20 to 22 word clocks, switches from 2 to 1 Gb/s of 25 to 25.75 and from 1 to 2 Gb/s of 43.75 to 44.5, with no word lost and no stray word.
 
 The wake meets the specification's 32 word clocks at both rates. The switch from 2 to 1 Gb/s meets it, and the switch from 1 to 2 Gb/s does not.
 
 ## Switch from 1 to 2 Gb/s
 
-Counted in 2 Gb/s word clocks, everything that happens before the clock stop costs twice its own count. The sideband takes 4 to 5 old word clocks, the last user word needs one more word through mux8 and then 16 UI of strobe (2 old words), and the last strobe edges must clear the receiver before the clocks stop, which makes at least 8 old word clocks, or 16 new ones. After the restart the 8-word preamble and the path from the wake word to `rx_data` (mux8, strobe path, demultiplexer, FIFO and data register) take at least 16 more. The lower bound is therefore about 32 plus the gap before any margin, and the design sits at 41.5 to 42.5.
+Counted in 2 Gb/s word clocks, everything that happens before the clock stop costs twice its own count. The sideband takes 4 to 5 old word clocks, the last user word needs one more word through mux8 and then 16 UI of strobe (2 old words), and the last strobe edges must clear the receiver before the clocks stop, which makes at least 8 old word clocks, or 16 new ones. After the restart the 8-word preamble and the path from the wake word to `rx_data` (mux8, strobe path, demultiplexer, FIFO and data register) take at least 16 more. The lower bound is therefore about 32 plus the gap before any margin, and the design sits at 43.5 to 44.5.
 
-| Attempt | Change | 1 to 2 Gb/s | 2 to 1 Gb/s |
+| Attempt | Change | 1 to 2 Gb/s (tt) | 2 to 1 Gb/s (tt) |
 |---|---|---|---|
-| 1 | one sideband message for the whole switch, the TX sends the preamble by itself after the clock stop, FIFOs and dividers reset together before the preamble | 45.5 | 28 |
-| 2 | FIFOs restarted apart from the dividers, preamble 1 to 2 word clocks after the restart (kept) | 42.5 (tt), 41.5 (ss, ff) | 25 |
+| 1 | one sideband message for the whole switch, the TX sends the preamble by itself after the clock stop, FIFOs and dividers reset together before the preamble, postamble of 3 words | 45.5 | 28 |
+| 2 | FIFOs restarted apart from the dividers, so the preamble follows the restart by 1 to 2 word clocks | 42.5 | 25 |
+| 3 | postamble of 4 words (kept), because with 3 a stale FIFO word reached `rx_data` at `rclk` phase 0.9 | 44.5 | 25.5 |
 
-A shorter postamble (2 words, the 16 UI minimum) would save 2 more word clocks and was not tried, because the last word would keep far less margin, and the count would still be near 40.
+A postamble of 2 words, the 16 UI minimum, would save 2 to 4 word clocks and was not tried, because attempt 3 shows that even 3 words leave too little behind the last user word.
 
 ## Verification
 
@@ -76,17 +83,18 @@ The logic bench runs two cases on the typical corner's data, at `rclk` phase 0. 
 
 | Case | Run | Checks |
 |---|---|---|
-| 10 | `idle_wake`: train 2 Gb/s, idle and wake, then train 1 Gb/s, idle and wake | step 11 while parked, the pins equal CODES while parked and after the wake, no user word sent before the idle lost and none delivered twice, the wake ends in step 9, 8 user words in order after the wake with none skipped and no stray word, `hold` 1 to 2 word clocks before the first DQS edge |
-| 11 | `rate_switch`: train both rates, then switch 1 to 2 and 2 to 1 Gb/s | no user word sent before the command or before the clock stop lost, none delivered twice, step 9 after the switch, the pins equal CODES of the new rate, 8 user words in order after the switch with none skipped and no stray word |
+| 10 | `idle_wake`: train 2 Gb/s, idle and wake, then train 1 Gb/s, idle and wake, then a wake with no strobe | step 11 while parked, the pins equal CODES while parked and after the wake, no user word sent before the idle lost, none delivered twice and no stray word after the idle, the wake ends in step 9, 8 user words in order after the wake with none skipped and no stray word, `hold` 1 to 2 word clocks before the first DQS edge, and the wake with no strobe ends in fail code 5, step 12, with `rx_valid` low |
+| 11 | `rate_switch` and `rate_switch_90` (`rclk` at phase 0.9): train both rates, then switch 1 to 2 and 2 to 1 Gb/s | no user word sent before the command or before the clock stop lost, none delivered twice, step 9 after the switch, the pins equal CODES of the new rate, 8 user words in order after the switch with none skipped and no stray word |
 
 tests/test_harness.py holds the counts' own tests (a known count in both word clocks, skipped and stray words, words out of order, missing and garbled logs, words lost before a time, repeated words, cka stopped by `hold` and by a parked strobe, random decisions before the front end settles, the `hold` lead). tests/test_rtl.py tests the TX's park and preamble and the wake match at every shift.
 
-On the typical corner's data with the placeholder `wake_settle` (5 ns), case 10 passed in 23 CPU seconds and case 11 in 27.
+On the typical corner's data with the placeholder `wake_settle` (5 ns), the whole logic bench run by hand passed every case but the no-strobe wake of case 10, which that run's RTL left with done set (mended since, and case 10 passed on its own afterwards). Cases 10 and 11 take 25 to 35 CPU seconds each.
 
 ## Design failures
 
 - **hold fell a whole word clock early.** Case: the first logic bench run of idle and wake at tt found `hold` falling 2.94 word clocks before the first DQS edge at both rates. Cause: the count left out the word that mux8 takes after the TX register. Fix: HOLD_LEAD is 5 word clocks, and the switch's counts moved with it.
 - **The switch counted old words as stray.** Case: the first run of the switch reported 14 words with `rx_valid` between the command and the first new word. Cause: the count took every valid word after the command, and the last old user words and the postamble arrive after it. Fix: a stray word is one that the TX never sent.
+- **A stale word reached `rx_data` before the drain.** Case: the switch from 2 to 1 Gb/s at `rclk` phase 0.9 delivered one word with `rx_valid` that the TX never sent, 2 word clocks after the last user word. Cause: a 3-word postamble left only one word of zeros behind the last user word in some FIFOs, and once the strobe stopped the reader ran on into a word written 4 words earlier before `rx_valid` fell. Fix: a 4-word postamble, a logic bench case of the switch at phase 0.9, and a check for stray words after idle.
 - **The switch from 1 to 2 Gb/s missed 32 word clocks.** Case: 45.5 word clocks at tt. Cause and attempts are above. It stays unmet.
 
 ## What was not run
@@ -94,4 +102,4 @@ On the typical corner's data with the placeholder `wake_settle` (5 ns), case 10 
 - `wake_settle` is a placeholder in a copy of the corner data, not a simulation, until the characterisation of the front end's settling lands. WAKE_SETTLE rests on the ss placeholder.
 - The signoff model bench was not run with these sequences, because its characterisation does not yet write `wake_settle`.
 - The limiter's `hold` is modelled as the harness's rule (no cka edge while `hold` is high). The transistor behaviour of the strobe path at wake is the strobe parking bench's.
-- Only `rclk` phase 0 was run for idle, wake and switch.
+- The model bench's counts were run at `rclk` phase 0 only. The logic bench's phases were run at tt only.
