@@ -614,6 +614,7 @@ class Harness:
         self.tx_log = None          # (time, word, user, dqs) of every TX word while logging
         self.rx_log = None          # (time, valid, word) of every rclk edge while logging
         self.command_time = None    # rclk edge at which the RX registered the last write
+        self.recording = False
 
     # TIME
     @property
@@ -867,9 +868,9 @@ class Harness:
         self.tx_log = []
         if self.rx_log is None:
             self.rx_log = []
-            if not getattr(self, "_recording", False):
-                cocotb.start_soon(self.record_rx())
-                self._recording = True
+        if not self.recording:
+            cocotb.start_soon(self.record_rx())
+            self.recording = True
 
     def stop_logs(self):
         logs = {"tx": self.tx_log, "rx": self.rx_log}
