@@ -88,7 +88,7 @@ The logic bench runs two cases on the typical corner's data, at `rclk` phase 0. 
 
 tests/test_harness.py holds the counts' own tests (a known count in both word clocks, skipped and stray words, words out of order, missing and garbled logs, words lost before a time, repeated words, cka stopped by `hold` and by a parked strobe, random decisions before the front end settles, the `hold` lead). tests/test_rtl.py tests the TX's park and preamble and the wake match at every shift.
 
-On the typical corner's data with the placeholder `wake_settle` (5 ns), the whole logic bench run by hand passed every case but the no-strobe wake of case 10, which that run's RTL left with done set (mended since, and case 10 passed on its own afterwards). Cases 10 and 11 take 25 to 35 CPU seconds each.
+On the typical corner's data with the placeholder `wake_settle` (5 ns), `python3 -m batwire.logicbench --corner-data` passed every case with `failures = 0`, in 570 CPU seconds on a loaded machine. Cases 10 and 11 took 33 to 39 of them each.
 
 ## Design failures
 
