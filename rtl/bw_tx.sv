@@ -78,8 +78,8 @@ module bw_tx #(
   end
 
   // LINK STATE
-  // A park or switch request is taken on the change of the sideband mode,
-  // because the mode stays at its request while the link runs again.
+  // Running, a park or switch request is taken on the change of the sideband
+  // mode, because the mode stays at its request while the link runs again.
   typedef enum logic [1:0] {LINK_RUN, LINK_POST, LINK_PARK, LINK_PRE} link_t;
 
   link_t      link_state;
@@ -107,14 +107,16 @@ module bw_tx #(
           count_next = '0;
         end
       end
+      // Parked, the mode is read as a level, so a request that came during
+      // the postamble is not lost
       LINK_PARK: begin
         if (count == 4'd15)
           count_next = count;
-        if ((switching && count == 4'(SWITCH_PARK_WORDS - 1)) || (mode_changed && sb_mode == MODE_WAKE)) begin
-          link_next  = LINK_PRE;
-          count_next = '0;
-        end else if (mode_changed && sb_mode <= MODE_LOW) begin
+        if (sb_mode <= MODE_LOW) begin
           link_next  = LINK_RUN;
+          count_next = '0;
+        end else if ((switching && count == 4'(SWITCH_PARK_WORDS - 1)) || (!switching && sb_mode == MODE_WAKE)) begin
+          link_next  = LINK_PRE;
           count_next = '0;
         end
       end

@@ -273,6 +273,14 @@ async def tx_park_and_preamble(dut):
     assert states[back + rtl.PREAMBLE_WORDS][2] == 1
     assert all(strobe[back:])
 
+    # A training start (DQ low) during the postamble runs DQS again once parked
+    await tx_states(dut, 0, 2)
+    states = await tx_states(dut, 4, 2)
+    states += await tx_states(dut, 3, 12)
+    strobe = [s[1] for s in states]
+    off = strobe.index(0)
+    assert off == rtl.POSTAMBLE_WORDS and all(strobe[off + 1:])
+
 
 def test_tx_parks_and_sends_the_preamble(builds, tmp_path):
     run_cocotb(builds, "bw_tx", "tx_park_and_preamble", tmp_path)
