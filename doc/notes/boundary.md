@@ -69,10 +69,10 @@ The RX logic asks the TX for a pattern over a slow sideband, which the benches m
 | 2 | the framing pattern |
 | 3 | DQ low with DQS running |
 | 4 (park) | on the change, a postamble of 3 words of DQ low with DQS running, then DQ and DQS low |
-| 5 (wake) | on the change while parked, the preamble, then user data |
+| 5 (wake) | while parked, the preamble, then user data |
 | 6 (switch) | on the change, the postamble, 5 parked words, the preamble, then user data |
 
-The preamble is 8 words with DQS running, 7 of DQ low and then the wake word 0x4B (bit 0, a one, first). Modes 4 to 6 otherwise send user data, so the RX can set `sb_mode` back to 0 after a wake without a change on the line. A change to modes 0 to 3 while parked starts DQS again at once, which a training from idle needs.
+The preamble is 8 words with DQS running, 7 of DQ low and then the wake word 0x4B (bit 0, a one, first). Modes 4 to 6 otherwise send user data, so the RX can set `sb_mode` back to 0 after a wake without a change on the line. While parked the TX reads the mode as a level, and modes 0 to 3 start DQS again at once, which a training from idle needs.
 
 ## Clock stop in a switch
 

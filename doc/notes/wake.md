@@ -95,6 +95,7 @@ On the typical corner's data with the placeholder `wake_settle` (5 ns), `python3
 - **hold fell a whole word clock early.** Case: the first logic bench run of idle and wake at tt found `hold` falling 2.94 word clocks before the first DQS edge at both rates. Cause: the count left out the word that mux8 takes after the TX register. Fix: HOLD_LEAD is 5 word clocks, and the switch's counts moved with it.
 - **The switch counted old words as stray.** Case: the first run of the switch reported 14 words with `rx_valid` between the command and the first new word. Cause: the count took every valid word after the command, and the last old user words and the postamble arrive after it. Fix: a stray word is one that the TX never sent.
 - **A stale word reached `rx_data` before the drain.** Case: the switch from 2 to 1 Gb/s at `rclk` phase 0.9 delivered one word with `rx_valid` that the TX never sent, 2 word clocks after the last user word. Cause: a 3-word postamble left only one word of zeros behind the last user word in some FIFOs, and once the strobe stopped the reader ran on into a word written 4 words earlier before `rx_valid` fell. Fix: a 4-word postamble, a logic bench case of the switch at phase 0.9, and a check for stray words after idle.
+- **A training start during the postamble left DQS parked.** Case: read in the TX's RTL, then shown by its test. Cause: the TX took every sideband request on a change of mode, and a change that came during the postamble was gone by the time it parked. Fix: while parked the TX reads the mode as a level.
 - **The switch from 1 to 2 Gb/s missed 32 word clocks.** Case: 45.5 word clocks at tt. Cause and attempts are above. It stays unmet.
 
 ## What was not run
