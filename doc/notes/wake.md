@@ -8,7 +8,7 @@ A write of CTRL.idle while trained sends `sb_mode` 4 (park).
 
 - The TX finishes the word in hand, sends a postamble of 4 words of DQ low with DQS running, then drives DQ and DQS low (`dqs_en` low). `parked` rises 2 words later.
 - The RX word that holds the last data bit can need up to 16 UI of strobe edges after the edge that samples it (one word to complete it and one more `wclk` edge to capture it), and that edge comes from a DQS edge one or more UI ahead of the bit, because the strobe path is longer than the data path. The postamble gives 32 UI, which also puts at least two words of zeros behind the last user word in every FIFO. Once the strobe stops, each FIFO's reader runs on into old entries, and those zeros keep the old entries off `rx_data` until the drain.
-- The last user word was on `rx_data` by c0 + 13 in every run made. At c0 + 15 the RX drops `rx_valid`, raises `hold` and `div_rst`, resets the FIFOs and turns the front end off (`fe_en` low). STATUS shows step 10 during the postamble and step 11 while parked.
+- At c0 + 15, after the last user word at every `rclk` phase run (no word lost) and before any old FIFO entry (no stray word), the RX drops `rx_valid`, raises `hold` and `div_rst`, resets the FIFOs and turns the front end off (`fe_en` low). STATUS shows step 10 during the postamble and step 11 while parked.
 
 Every code, `half`, trim, slip and offset is held while parked.
 
@@ -79,7 +79,7 @@ A postamble of 2 words, the 16 UI minimum, would save 2 to 4 word clocks and was
 
 ## Verification
 
-The logic bench runs two cases on the typical corner's data, at `rclk` phase 0. Every count is printed in the case's record and judged only by the model bench's rows.
+The logic bench runs these cases on the typical corner's data. Every count is printed in the case's record and judged only by the model bench's rows.
 
 | Case | Run | Checks |
 |---|---|---|
