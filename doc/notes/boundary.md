@@ -68,7 +68,7 @@ The RX logic asks the TX for a pattern over a slow sideband, which the benches m
 | 1 | PRBS7 on every DQ bit |
 | 2 | the framing pattern |
 | 3 | DQ low with DQS running |
-| 4 (park) | on the change, a postamble of 3 words of DQ low with DQS running, then DQ and DQS low |
+| 4 (park) | on the change, a postamble of 4 words of DQ low with DQS running, then DQ and DQS low |
 | 5 (wake) | while parked, the preamble, then user data |
 | 6 (switch) | on the change, the postamble, 5 parked words, the preamble, then user data |
 

@@ -150,7 +150,7 @@ Every step has a time-out counted on `rclk` from its start. Each is about twice 
 
 ## Idle, wake and rate switch
 
-bw_tx keeps a small link state (run, postamble, parked, preamble) that a change of `sb_mode` to park or switch starts, and drives `dqs_en`, `user_valid` and `parked`. bw_train adds three steps to STATUS: 10 (postamble and drain), 11 (parked) and 12 (wake). Each bit's word path matches the preamble's wake word at every slip at once, and bw_train turns the cycles in which the bits match into FIFO read offsets. The FIFOs have their own reset (`fifo_rst`, inside bw_rx), which equals `div_rst` except in a switch, where the FIFOs restart two word clocks after the dividers so that the preamble can follow the clock restart while the old words drain. The sequences, their counts and the model's results are in the wake note.
+bw_tx keeps a small link state (run, postamble, parked, preamble) that a change of `sb_mode` to park or switch starts, and drives `dqs_en`, `user_valid` and `parked`. bw_train adds three steps to STATUS: 10 (postamble and drain), 11 (parked) and 12 (wake). Each bit's word path matches the preamble's wake word at every slip at once, and bw_train turns the cycles in which the bits match into FIFO read offsets. The FIFOs have their own reset (`fifo_rst`, inside bw_rx), which equals `div_rst` except in a switch. There the FIFOs are reset one word clock after the dividers are released, so that the preamble can follow the clock restart while the old words drain. The sequences, their counts and the model's results are in the wake note.
 
 | Constant | Module | Value | Meaning |
 |---|---|---|---|
