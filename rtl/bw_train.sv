@@ -34,7 +34,7 @@ module bw_train #(
   output logic         cal,
   output logic         fe_en,
   output logic         div_rst,
-  output logic         fifo_rst,       // every FIFO held, apart from div_rst only in a switch
+  output logic         fifo_rst,       // FIFOs held, which differs from div_rst only in a switch
   output logic         hold,           // limiter output held low
   output logic [2:0]   sb_mode,
   output logic         rx_valid,
