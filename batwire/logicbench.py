@@ -46,6 +46,15 @@ def corner_data():
     raise BenchError(f"no corner data: neither {TYPICAL_DATA.relative_to(ROOT)} nor {SYNTHETIC_DATA.relative_to(ROOT)}")
 
 
+def check_corner(path):
+    """The corner data must load before any case runs, so that a bad key is named here and not in a case's log."""
+    from batwire import model
+    try:
+        model.load_corner(path)
+    except model.ModelDataError as error:
+        raise BenchError(f"corner data: {error}") from None
+
+
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -190,6 +199,7 @@ def main(argv=None):
     try:
         data = Path(args.corner_data).resolve() if args.corner_data else corner_data()
         print(f"corner data: {data.relative_to(ROOT) if data.is_relative_to(ROOT) else data.name}")
+        check_corner(data)
         runner = build(folder)
         runs = [run for run in RUNS if not args.only or run[0] in args.only]
         records = {}

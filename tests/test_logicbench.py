@@ -244,3 +244,14 @@ def test_wake_figures_print_and_a_missing_case_prints_none(capsys, synthetic):
     assert not modelbench.print_wake(corner, data)
     out = capsys.readouterr().out
     assert "wake_word_clocks =" not in out and "words_lost_idle =" not in out
+
+
+def test_corner_data_without_a_key_stops_the_bench_before_any_case(tmp_path, capsys):
+    data = json.loads(logicbench.SYNTHETIC_DATA.read_text())
+    del data["wake_settle"]
+    path = tmp_path / "old.json"
+    path.write_text(json.dumps(data))
+    assert logicbench.main([str(tmp_path / "work"), "--corner-data", str(path)]) == 1
+    out = capsys.readouterr().out
+    assert "wake_settle is missing" in out and "cpu_seconds = " in out
+    assert not (tmp_path / "work" / "build").exists()
