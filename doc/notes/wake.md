@@ -88,7 +88,7 @@ The logic bench runs these cases on the typical corner's data. Every count is pr
 
 tests/test_harness.py holds the counts' own tests (a known count in both word clocks, skipped and stray words, words out of order, missing and garbled logs, words lost before a time, repeated words, cka stopped by `hold` and by a parked strobe, random decisions before the front end settles, the `hold` lead). tests/test_rtl.py tests the TX's park and preamble and the wake match at every shift.
 
-On the typical corner's data with the placeholder `wake_settle` (5 ns), `python3 -m batwire.logicbench --corner-data` passed every case with `failures = 0`, in 570 CPU seconds on a loaded machine. Cases 10 and 11 took 33 to 39 of them each.
+On the typical corner's data with the placeholder `wake_settle` (5 ns), `python3 -m batwire.logicbench --corner-data` on the final RTL passed every case with `failures = 0`, in 595 CPU seconds on a loaded machine. Cases 10 and 11 took 32 to 35 of them each.
 
 ## Design failures
 
