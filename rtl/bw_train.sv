@@ -67,10 +67,9 @@ module bw_train #(
   localparam int SWITCH_ARM     = 19;   // three words after the FIFO restart, so no old word is matched
   localparam int WAKE_TIMEOUT   = 64;
 
-  // Front end settling at 2 Gb/s, the worst corner's wake_settle (9 ns at ss)
-  // rounded up. That figure is a placeholder in the corner data, not yet a
-  // simulation of the front end.
-  localparam int WAKE_SETTLE = 3;
+  // Front end settling at 2 Gb/s, the slowest corner's wake_settle rounded up:
+  // 4.43 ns at ss from characterise_wake on the extracted rx_frontend.
+  localparam int WAKE_SETTLE = 2;
   localparam int MSG_DELAY   = WAKE_SETTLE > HOLD_LEAD ? WAKE_SETTLE - HOLD_LEAD : 0;
 
   // The SA checks span 14 bits, so after a code change their first counted

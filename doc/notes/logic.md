@@ -161,7 +161,7 @@ bw_tx keeps a small link state (run, postamble, parked, preamble) that a change 
 | DRAIN | bw_train | 15 | `rx_valid` low and FIFOs reset, from the command |
 | HOLD_LEAD | bw_train | 5 | `hold` low from the wake message |
 | SWITCH_PARK, SWITCH_RELEASE, SWITCH_ARM | bw_train | 12, 14, 19 | dividers held, released, wake match armed, from the switch command |
-| WAKE_SETTLE | bw_train | 3 | front end settling at 2 Gb/s, word clocks |
+| WAKE_SETTLE | bw_train | 2 | front end settling at 2 Gb/s, word clocks |
 
 ## Verification
 

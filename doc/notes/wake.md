@@ -26,7 +26,7 @@ A write of CTRL.wake while parked starts the wake at the rate in CTRL.
 | c0 + 20 at tt, 2 Gb/s | the last bit matches the wake word | |
 | c0 + 22 at tt, 2 Gb/s | `rx_valid` high with the first user word on `rx_data` | |
 
-The front end settles while the sideband message is on its way. WAKE_SETTLE in bw_train is the slowest corner's `wake_settle` rounded up to word clocks at 2 Gb/s (9 ns at ss, 3 word clocks). The message leaves at c0 while WAKE_SETTLE is at most the 5 word clocks to the fall of `hold`, and later by the difference otherwise, so the strobe never reaches the limiter before the front end has settled.
+The front end settles while the sideband message is on its way. WAKE_SETTLE in bw_train is the slowest corner's `wake_settle` rounded up to word clocks at 2 Gb/s (4.43 ns at ss, 2 word clocks), from `characterise_wake` on the extracted rx_frontend as the front-end settling note gives it. The message leaves at c0 while WAKE_SETTLE is at most the 5 word clocks to the fall of `hold`, and later by the difference otherwise, so the strobe never reaches the limiter before the front end has settled.
 
 The wake match is one-shot. The preamble is zeros up to the wake word, whose first bit is a one, so in each bit's pair of FIFO words {later, earlier} the lowest one of the earlier word gives the slip directly, and the match also asks for the whole word before it to be zero and for the 8 bits from that one to equal the wake word. A bit that matches takes the slip with FIFO offset 0 and then adds one to its offset every cycle until the last bit matches, so every bit delivers the first user word in the same cycle. A spread over 3 word clocks, or a bit without a match within 64 word clocks, fails with code 5 and step 12.
 
@@ -53,15 +53,15 @@ The FIFOs are restarted apart from the dividers, so the new preamble starts whil
 
 ## Results
 
-Counts are from `rclk` edge c0 to the `rclk` edge at which `rx_data` first holds, on all 16 bits, a user word sent after the preamble, followed by the next 7 in order. They are in word clocks of the rate woken at, and a switch's stopped-clock gap (2 word clocks of the new rate) is counted at its duration. RTL on the link model, `rclk` at phase 0, from `python3 -m batwire.modelbench --corner-data` on the corner data of the last CI run with a `wake_settle` placeholder added (5, 9 and 4 ns at tt, ss and ff), not from the signoff bench.
+Counts are from `rclk` edge c0 to the `rclk` edge at which `rx_data` first holds, on all 16 bits, a user word sent after the preamble, followed by the next 7 in order. They are in word clocks of the rate woken at, and a switch's stopped-clock gap (2 word clocks of the new rate) is counted at its duration. RTL on the link model, `rclk` at phase 0, from `python3 -m batwire.modelbench --corner-data` on the corner data of the last CI run with `wake_settle` added by hand from the front-end settling note (2.92, 4.43 and 1.79 ns at tt, ss and ff), not from the signoff bench. Runs made earlier with 5, 9 and 4 ns gave the same counts, because the front end settles while the wake message is on its way.
 
 | Corner | Wake 2 Gb/s | Wake 1 Gb/s | Switch 2 to 1 | Switch 1 to 2 | Words lost (idle, switch) | CPU, training and all four |
 |---|---|---|---|---|---|---|
-| tt_25C_1v80 | 22 | 21 | 25.5 | 44.5 | 0, 0 | 27 s |
-| ss_105C_1v71 | 21 | 21 | 25.5 | 43.5 | 0, 0 | 20 s |
-| ff_m10C_1v89 | 21 | 21 | 25.5 | 43.5 | 0, 0 | 26 s |
+| tt_25C_1v80 | 22 | 21 | 25.5 | 44.5 | 0, 0 | 40 s |
+| ss_105C_1v71 | 21 | 21 | 25.5 | 43.5 | 0, 0 | 32 s |
+| ff_m10C_1v89 | 21 | 21 | 25.5 | 43.5 | 0, 0 | 38 s |
 
-The same runs without idle, wake and switch took as long within a few seconds, so the four sequences add well under 10 CPU seconds a corner. At tt the logic bench's cases at `rclk` phases 0, 0.25, 0.5, 0.75 and 0.9 gave wakes of 20 to 22 word clocks, switches from 2 to 1 Gb/s of 25 to 25.75 and from 1 to 2 Gb/s of 43.75 to 44.5, with no word lost and no stray word.
+The CPU times are from a loaded machine. At tt a training alone and a training with the four sequences took 23.7 and 22.8 CPU seconds back to back, so the sequences add well under 10 seconds a corner. At tt the logic bench's cases at `rclk` phases 0, 0.25, 0.5, 0.75 and 0.9 gave wakes of 20 to 22 word clocks, switches from 2 to 1 Gb/s of 25 to 25.75 and from 1 to 2 Gb/s of 43.75 to 44.5, with no word lost and no stray word.
 
 The wake meets the specification's 32 word clocks at both rates. The switch from 2 to 1 Gb/s meets it, and the switch from 1 to 2 Gb/s does not.
 
@@ -88,7 +88,7 @@ The logic bench runs these cases on the typical corner's data. Every count is pr
 
 tests/test_harness.py holds the counts' own tests (a known count in both word clocks, skipped and stray words, words out of order, missing and garbled logs, words lost before a time, repeated words, cka stopped by `hold` and by a parked strobe, random decisions before the front end settles, the `hold` lead). tests/test_rtl.py tests the TX's park and preamble and the wake match at every shift.
 
-On the typical corner's data with the placeholder `wake_settle` (5 ns), `python3 -m batwire.logicbench --corner-data` on the final RTL passed every case with `failures = 0`, in 595 CPU seconds on a loaded machine. Cases 10 and 11 took 32 to 35 of them each.
+On the typical corner's data with `wake_settle` at 5 ns, `python3 -m batwire.logicbench --corner-data` on the final RTL passed every case with `failures = 0`, in 595 CPU seconds on a loaded machine. Cases 10 and 11 took 32 to 35 of them each.
 
 ## Design failures
 
@@ -100,7 +100,7 @@ On the typical corner's data with the placeholder `wake_settle` (5 ns), `python3
 
 ## What was not run
 
-- `wake_settle` is a placeholder in a copy of the corner data, not a simulation, until the characterisation of the front end's settling lands. WAKE_SETTLE rests on the ss placeholder.
+- `wake_settle` was typed into copies of the corner data from the front-end settling note, because the characterisation that writes it had not reached this branch.
 - The signoff model bench was not run with these sequences, because its characterisation does not yet write `wake_settle`.
 - The limiter's `hold` is modelled as the harness's rule (no cka edge while `hold` is high). The transistor behaviour of the strobe path at wake is the strobe parking bench's.
 - The model bench's counts were run at `rclk` phase 0 only. The logic bench's phases were run at tt only.
