@@ -53,7 +53,7 @@ The FIFOs are restarted apart from the dividers, so the new preamble starts whil
 
 ## Results
 
-Counts are from `rclk` edge c0 to the `rclk` edge at which `rx_data` first holds, on all 16 bits, a user word sent after the preamble, followed by the next 7 in order. They are in word clocks of the rate woken at, and a switch's stopped-clock gap (2 word clocks of the new rate) is counted at its duration. RTL on the link model, `rclk` at phase 0, from `python3 -m batwire.modelbench --corner-data` on the corner data of the last CI run with `wake_settle` added by hand from the front-end settling note (2.92, 4.43 and 1.79 ns at tt, ss and ff), not from the signoff bench. Runs made earlier with 5, 9 and 4 ns gave the same counts, because the front end settles while the wake message is on its way.
+Counts are from `rclk` edge c0 to the `rclk` edge at which `rx_data` first holds, on all 16 bits, a user word sent after the preamble, followed by the next 7 in order. They are in word clocks of the rate woken at, and a switch's stopped-clock gap (2 word clocks of the new rate) is counted at its duration. RTL on the link model, `rclk` at phase 0, from `python3 -m batwire.modelbench --corner-data` on copies of the last CI run's corner data that carry the front-end settling note's `wake_settle` (2.92, 4.43 and 1.79 ns at tt, ss and ff), not from the signoff bench. Runs made earlier with 5, 9 and 4 ns gave the same counts, because the front end settles while the wake message is on its way.
 
 | Corner | Wake 2 Gb/s | Wake 1 Gb/s | Switch 2 to 1 | Switch 1 to 2 | Words lost (idle, switch) | CPU, training and all four |
 |---|---|---|---|---|---|---|
@@ -100,7 +100,7 @@ On the typical corner's data with `wake_settle` at 5 ns, `python3 -m batwire.log
 
 ## What was not run
 
-- `wake_settle` was typed into copies of the corner data from the front-end settling note, because the characterisation that writes it had not reached this branch.
+- The corner data's `wake_settle` came from the front-end settling note, not from a characterisation run on this branch, which did not yet have it.
 - The signoff model bench was not run with these sequences, because its characterisation does not yet write `wake_settle`.
 - The limiter's `hold` is modelled as the harness's rule (no cka edge while `hold` is high). The transistor behaviour of the strobe path at wake is the strobe parking bench's.
 - The model bench's counts were run at `rclk` phase 0 only. The logic bench's phases were run at tt only.
