@@ -10,7 +10,7 @@ FRONTEND_GDS := build/layout/rx_frontend.gds
 # LANE AT TYPICAL
 lane:
 	signoff sim signoff/batwire.toml lane --corner $(TYPICAL)
-	cp build/signoff/batwire/spec/lane/$(TYPICAL)/eye.png doc/eye_tt.png
+	cp build/signoff/batwire/spec/lane/$(TYPICAL)/eye.png doc/eye_tt_extracted.png
 
 # LAYOUT
 # Magic can end with status 0 after a failed script, so the GDS is removed
@@ -29,8 +29,16 @@ test: pytest layout signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, because the
+# drawn block's run is short and would otherwise wait for the models run.
 signoff: layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/signoff_$$(basename $$config .toml).log; done; \
 	$(PYTHON) -m batwire.benchtimes build/signoff; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
@@ -47,5 +55,14 @@ satrim: layout
 channel-fit:
 	$(PYTHON) -m batwire.channel
 
+# The bathtubs read the corner data and bit 0's codes that the model bench left in build/signoff,
+# so `signoff sim signoff/batwire.toml model --corner NAME` must have run at each corner first.
+MODEL_RUNS := build/signoff/batwire/spec/model
+BATHTUB_SOURCE ?= model bench runs in build/signoff
+
 plots:
 	$(PYTHON) -m batwire.channel --plot doc/channel_loss.png
+	$(PYTHON) -m batwire.diagram doc/block_diagram.png
+	$(PYTHON) -m batwire.bathtub $(MODEL_RUNS)/tt_25C_1v80/corner.json --model-log $(MODEL_RUNS)/tt_25C_1v80/command.log --plot doc/bathtub_tt.png --source "$(BATHTUB_SOURCE)"
+	$(PYTHON) -m batwire.bathtub $(MODEL_RUNS)/ss_105C_1v71/corner.json --model-log $(MODEL_RUNS)/ss_105C_1v71/command.log --plot doc/bathtub_ss.png --source "$(BATHTUB_SOURCE)"
+	$(PYTHON) -m batwire.bathtub $(MODEL_RUNS)/ff_m10C_1v89/corner.json --model-log $(MODEL_RUNS)/ff_m10C_1v89/command.log --plot doc/bathtub_ff.png --source "$(BATHTUB_SOURCE)"
