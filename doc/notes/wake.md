@@ -63,6 +63,8 @@ Counts are from `rclk` edge c0 to the `rclk` edge at which `rx_data` first holds
 
 The CPU times are from a loaded machine. At tt a training alone and a training with the four sequences took 23.7 and 22.8 CPU seconds back to back, so the sequences add well under 10 seconds a corner. At tt the logic bench's cases at `rclk` phases 0, 0.25, 0.5, 0.75 and 0.9 gave wakes of 20 to 22 word clocks, switches from 2 to 1 Gb/s of 25 to 25.75 and from 1 to 2 Gb/s of 43.75 to 44.5, with no word lost and no stray word.
 
+`signoff sim signoff/batwire.toml model --corner tt_25C_1v80`, run after merging the characterisation of the front end's settling, gave the same counts at tt on its own characterisation (`wake_settle_ns = 2.78`): `wake_word_clocks = 22`, `switch_word_clocks = 44.5`, `words_lost_idle = 0` and `words_lost_switch = 0`, in 421 CPU seconds of which 380 were the characterisation. The ss and ff corners were not run through signoff.
+
 The wake meets the specification's 32 word clocks at both rates. The switch from 2 to 1 Gb/s meets it, and the switch from 1 to 2 Gb/s does not.
 
 ## Switch from 1 to 2 Gb/s
@@ -101,6 +103,6 @@ On the typical corner's data with `wake_settle` at 5 ns, `python3 -m batwire.log
 ## What was not run
 
 - The corner data's `wake_settle` came from the front-end settling note, not from a characterisation run on this branch, which did not yet have it.
-- The signoff model bench was not run with these sequences, because its characterisation does not yet write `wake_settle`.
+- The signoff model bench was run at tt only.
 - The limiter's `hold` is modelled as the harness's rule (no cka edge while `hold` is high). The transistor behaviour of the strobe path at wake is the strobe parking bench's.
 - The model bench's counts were run at `rclk` phase 0 only. The logic bench's phases were run at tt only.
