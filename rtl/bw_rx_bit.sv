@@ -1,10 +1,12 @@
 // Receive word path of one DQ bit.
 `timescale 1ns/1ps
 
-module bw_rx_bit (
+module bw_rx_bit #(
+  parameter logic [7:0] WAKE_WORD = 8'h4B
+) (
   input  logic        rclk,
   input  logic        rst_n,
-  input  logic        div_rst,
+  input  logic        fifo_rst,
   input  logic        wclk,
   input  logic [7:0]  rx_word,
   input  logic [2:0]  slip,
@@ -20,6 +22,8 @@ module bw_rx_bit (
   output logic [2:0]  ones_a,
   output logic [2:0]  ones_b,
   output logic        frame_match,
+  output logic        wake_hit,       // the preamble's last word, zeros before it
+  output logic [2:0]  wake_shift,     // its first bit in history[1]
   output logic [7:0]  data,
   output logic [15:0] error_count
 );
@@ -33,7 +37,7 @@ module bw_rx_bit (
     .wdata  (rx_word),
     .rclk   (rclk),
     .rst_n  (rst_n),
-    .div_rst(div_rst),
+    .fifo_rst(fifo_rst),
     .started(started),
     .rdata  (fifo_word),
     .rvalid (fifo_valid)
@@ -99,6 +103,22 @@ module bw_rx_bit (
     else
       frame_match <= fifo_valid && last_valid && {fifo_word, history[1]} == frame_window;
   end
+
+  // WAKE MATCH
+  // The preamble is zeros up to its last word, whose first bit is a one, so
+  // the lowest one of the earlier word gives the slip. All 8 shifts are
+  // compared side by side to keep the path into the sequencer short.
+  logic [15:0] wake_pair;
+  logic [7:0]  shift_hit;
+
+  assign wake_pair = {fifo_word, history[1]};
+
+  for (genvar k = 0; k < 8; k++) begin : g_wake_shift
+    assign shift_hit[k] = (history[1] & 8'((2 << k) - 1)) == 8'(1 << k) && wake_pair[k +: 8] == WAKE_WORD;
+  end
+
+  assign wake_hit   = history[2] == 8'h00 && |shift_hit;
+  assign wake_shift = {|shift_hit[7:4], |{shift_hit[7:6], shift_hit[3:2]}, |{shift_hit[7], shift_hit[5], shift_hit[3], shift_hit[1]}};
 
   // OFFSET AND SLIP
   logic [7:0]  later;

@@ -95,7 +95,7 @@ def test_every_case_of_the_bench_is_listed_once():
     assert len(names) == len(set(names))
     tests = {test for _, test, _ in logicbench.RUNS}
     assert tests == {"train_insertion_delay", "offset_beyond_trim", "no_strobe", "eye_centre_offset", "tall_eye",
-                     "split_eye", "stuck_bits", "rclk_phase", "smallest_step"}
+                     "split_eye", "stuck_bits", "rclk_phase", "smallest_step", "idle_wake", "rate_switch"}
     steps = sorted(settings["step"] for _, test, settings in logicbench.RUNS if test == "train_insertion_delay")
     assert steps == list(range(8))
 
@@ -161,7 +161,7 @@ def test_model_bench_outside_signoff_fails(monkeypatch, capsys):
     from batwire import modelbench
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
-    assert modelbench.main() == 1
+    assert modelbench.main([]) == 1
     assert "cpu_seconds = " in capsys.readouterr().out
 
 
@@ -193,3 +193,65 @@ def test_isolated_bits_sum_errors_and_keep_the_worst_margin(synthetic, monkeypat
     errors, worst, _ = modelbench.isolated_bits(corner, [0.0] * len(margins), stored)
     assert errors == 1
     assert worst == 0.01
+
+
+# WAKE AND SWITCH FIGURES
+def wake_data(first, second, lost=(0, 0)):
+    return {"switch_2to1": {"count": {"word_clocks": first}, "lost": lost[0]},
+            "switch_1to2": {"count": {"word_clocks": second}, "lost": lost[1]}}
+
+
+@pytest.mark.parametrize("first, second, label", [(28.0, 45.5, "1 to 2 Gb/s"), (45.5, 28.0, "2 to 1 Gb/s")])
+def test_switch_count_takes_the_worse_direction_in_either_order(first, second, label):
+    from batwire import modelbench
+    assert modelbench.worst_count(wake_data(first, second), modelbench.SWITCHES) == (label, 45.5)
+
+
+def test_a_case_without_a_count_leaves_the_figure_unmeasured():
+    from batwire import modelbench
+    data = wake_data(28.0, 30.0)
+    data["switch_1to2"]["count"] = None
+    assert modelbench.worst_count(data, modelbench.SWITCHES) == ("1 to 2 Gb/s", None)
+    del data["switch_2to1"]
+    assert modelbench.worst_count(data, modelbench.SWITCHES)[1] is None
+    assert modelbench.lost_words(data, modelbench.SWITCHES) is None
+
+
+def test_a_count_after_skipped_or_stray_words_is_not_a_count():
+    from batwire import modelbench
+    for flaw in ({"skipped": 1}, {"stray": 2}):
+        data = wake_data(28.0, 30.0)
+        data["switch_2to1"]["count"].update(flaw)
+        assert modelbench.worst_count(data, modelbench.SWITCHES) == ("2 to 1 Gb/s", None)
+
+
+def test_words_lost_add_over_both_cases():
+    from batwire import modelbench
+    assert modelbench.lost_words(wake_data(20.0, 21.0, lost=(2, 1)), modelbench.SWITCHES) == 3
+
+
+def test_wake_figures_print_and_a_missing_case_prints_none(capsys, synthetic):
+    from batwire import modelbench
+    _, corner = synthetic
+    data = wake_data(28.0, 45.5, lost=(0, 1))
+    data.update({"wake_2g": {"count": {"word_clocks": 22.0}, "lost": 0}, "wake_1g": {"count": {"word_clocks": 21.0}, "lost": 0}})
+    assert modelbench.print_wake(corner, data)
+    out = capsys.readouterr().out
+    assert "wake_word_clocks = 22.00" in out and "switch_word_clocks = 45.50" in out
+    assert "words_lost_switch = 1" in out and "words_lost_idle = 0" in out
+    assert "wake_settle_ns = 4" in out
+    del data["wake_1g"]
+    assert not modelbench.print_wake(corner, data)
+    out = capsys.readouterr().out
+    assert "wake_word_clocks =" not in out and "words_lost_idle =" not in out
+
+
+def test_corner_data_without_a_key_stops_the_bench_before_any_case(tmp_path, capsys):
+    data = json.loads(logicbench.SYNTHETIC_DATA.read_text())
+    del data["wake_settle"]
+    path = tmp_path / "old.json"
+    path.write_text(json.dumps(data))
+    assert logicbench.main([str(tmp_path / "work"), "--corner-data", str(path)]) == 1
+    out = capsys.readouterr().out
+    assert "wake_settle is missing" in out and "cpu_seconds = " in out
+    assert not (tmp_path / "work" / "build").exists()

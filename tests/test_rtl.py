@@ -10,7 +10,7 @@ import pytest
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
 
 from batwire import measure, rtl
 
@@ -217,6 +217,75 @@ def test_tx_prbs_gearbox_and_framing(builds, tmp_path):
     run_cocotb(builds, "bw_tx", "tx_words", tmp_path)
 
 
+# TX PARK AND PREAMBLE
+async def tx_states(dut, mode, count):
+    """(word, dqs_en, user_valid, parked) of every DQ bit's word 0 byte over count words after a mode change."""
+    dut.sb_mode.value = mode
+    states = []
+    for _ in range(count):
+        await FallingEdge(dut.tx_clk)
+        word = int(dut.tx_word.value)
+        assert all((word >> (8 * bit)) & 0xFF == word & 0xFF for bit in range(16)) or int(dut.user_valid.value)
+        states.append((word & 0xFF, int(dut.dqs_en.value), int(dut.user_valid.value), int(dut.parked.value)))
+    return states
+
+
+@cocotb.test()
+async def tx_park_and_preamble(dut):
+    cocotb.start_soon(Clock(dut.tx_clk, 4, unit="ns").start())
+    cocotb.start_soon(Clock(dut.tx_uclk, 8, unit="ns").start())
+    dut.rst_n.value = 0
+    dut.sb_mode.value = 0
+    dut.user_data.value = (1 << 256) - 1
+    await ClockCycles(dut.tx_clk, 4)
+    await FallingEdge(dut.tx_clk)
+    dut.rst_n.value = 1
+    await ClockCycles(dut.tx_clk, 4)
+    await FallingEdge(dut.tx_clk)
+
+    # Idle: postamble of zeros with the strobe, then DQS parked, and parked after two words
+    states = await tx_states(dut, 4, 12)
+    assert states[0][:3] == (0, 1, 0), states
+    assert [s[1] for s in states].index(0) == rtl.POSTAMBLE_WORDS
+    assert [s[0] for s in states] == [0] * 12
+    parked = [s[3] for s in states]
+    assert parked.index(1) == rtl.POSTAMBLE_WORDS + 2 and all(parked[rtl.POSTAMBLE_WORDS + 2:])
+
+    # Wake: eight words of strobe ending in the wake word, then user data
+    states = await tx_states(dut, 5, 12)
+    first = [s[1] for s in states].index(1)
+    preamble = states[first:first + rtl.PREAMBLE_WORDS]
+    assert [s[0] for s in preamble] == [0] * (rtl.PREAMBLE_WORDS - 1) + [rtl.WAKE_WORD]
+    assert not any(s[2] or s[3] for s in preamble)
+    assert states[first + rtl.PREAMBLE_WORDS][:3] == (0xFF, 1, 1)
+    assert first == 0
+
+    # The mode back to user data changes nothing, and a switch parks then wakes by itself
+    states = await tx_states(dut, 0, 3)
+    assert all(s[:3] == (0xFF, 1, 1) for s in states)
+    states = await tx_states(dut, 6, 32)
+    strobe = [s[1] for s in states]
+    off = strobe.index(0)
+    assert off == rtl.POSTAMBLE_WORDS
+    back = strobe.index(1, off)
+    assert back - off == rtl.SWITCH_PARK_WORDS
+    assert states[back + rtl.PREAMBLE_WORDS - 1][0] == rtl.WAKE_WORD
+    assert states[back + rtl.PREAMBLE_WORDS][2] == 1
+    assert all(strobe[back:])
+
+    # A training start (DQ low) during the postamble runs DQS again once parked
+    await tx_states(dut, 0, 2)
+    states = await tx_states(dut, 4, 2)
+    states += await tx_states(dut, 3, 12)
+    strobe = [s[1] for s in states]
+    off = strobe.index(0)
+    assert off == rtl.POSTAMBLE_WORDS and all(strobe[off + 1:])
+
+
+def test_tx_parks_and_sends_the_preamble(builds, tmp_path):
+    run_cocotb(builds, "bw_tx", "tx_park_and_preamble", tmp_path)
+
+
 def test_frame_pattern_rotations_are_distinct():
     pattern = [(rtl.FRAME_PATTERN >> k) & 1 for k in range(32)]
     windows = {tuple((pattern * 2)[k:k + 8]) for k in range(32)}
@@ -229,7 +298,7 @@ async def start_word_path(dut):
     await Timer(1.3, unit="ns")
     cocotb.start_soon(Clock(dut.wclk, 4, unit="ns").start())
     dut.rst_n.value = 0
-    dut.div_rst.value = 1
+    dut.fifo_rst.value = 1
     dut.rx_word.value = 0
     dut.slip.value = 0
     dut.offset.value = 0
@@ -239,7 +308,7 @@ async def start_word_path(dut):
     await ClockCycles(dut.rclk, 4)
     dut.rst_n.value = 1
     await ClockCycles(dut.rclk, 2)
-    dut.div_rst.value = 0
+    dut.fifo_rst.value = 0
 
 
 async def feed_words(dut, words):
@@ -336,13 +405,13 @@ async def fifo_phases(dut):
     for phase in (0.0, 0.01, 1.0, 1.99, 2.0, 3.0, 3.99):
         words = [rng.getrandbits(8) for _ in range(72)]
         dut.rst_n.value = 0
-        dut.div_rst.value = 1
+        dut.fifo_rst.value = 1
         dut.wclk.value = 0
         clock = cocotb.start_soon(Clock(dut.rclk, 4, unit="ns").start())
         await ClockCycles(dut.rclk, 4)
         dut.rst_n.value = 1
         await RisingEdge(dut.rclk)
-        dut.div_rst.value = 0
+        dut.fifo_rst.value = 0
 
         async def strobe():
             await Timer(phase + 4 - 1, unit="ns")
@@ -373,6 +442,40 @@ def test_checker_counts_planted_errors(builds, tmp_path):
 
 def test_fifo_keeps_word_order_at_any_phase(builds, tmp_path):
     run_cocotb(builds, "bw_rx_bit", "fifo_phases", tmp_path)
+
+
+# WAKE MATCH
+@cocotb.test()
+async def wake_match(dut):
+    """The preamble's last word after zeros at each of the 8 bit shifts: one hit with that shift, and with
+    the slip at that shift the data out is the wake word, then the user words, from the cycle after the hit."""
+    await start_word_path(dut)
+    rng = random.Random(12)
+    for shift in range(8):
+        user = [rng.getrandbits(8) for _ in range(12)]
+        bits = [0] * (48 + shift)
+        bits += [(rtl.WAKE_WORD >> j) & 1 for j in range(8)]
+        bits += [(word >> j) & 1 for word in user for j in range(8)]
+        bits += [0] * (-len(bits) % 8)
+        await FallingEdge(dut.rclk)
+        dut.slip.value = shift
+        feeder = cocotb.start_soon(feed_words(dut, to_words(bits) + [0] * 8))
+        hits, data = [], []
+        for cycle in range(len(bits) // 8 + 8):
+            await RisingEdge(dut.rclk)
+            await ReadOnly()
+            if int(dut.wake_hit.value):
+                hits.append((cycle, int(dut.wake_shift.value)))
+            data.append(int(dut.data.value))
+        await feeder
+        assert len(hits) == 1, (shift, hits)
+        cycle, found = hits[0]
+        assert found == shift
+        assert data[cycle + 1:cycle + 6] == [rtl.WAKE_WORD] + user[:4], (shift, cycle, [hex(x) for x in data])
+
+
+def test_wake_match_finds_every_shift(builds, tmp_path):
+    run_cocotb(builds, "bw_rx_bit", "wake_match", tmp_path)
 
 
 # TRAINING AGAINST A WORD-LEVEL LINK
