@@ -1,6 +1,6 @@
 # Model characterisation
 
-batwire/characterise.py simulates the blocks that the link model stands for at one corner and writes the corner data (corner.json in the bench's folder). The command bench `model` runs it first, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so every figure below is schematic, with junction areas and the estimated wire loads of the blocks. The typical corner's file is kept as batwire/data/tt_25C_1v80.json for the logic bench.
+batwire/characterise.py simulates the blocks that the link model stands for at one corner and writes the corner data (corner.json in the bench's folder). The command bench `model` runs it first, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so every figure below is schematic, with junction areas and the estimated wire loads of the blocks. The typical corner's file is kept as batwire/data/tt_25C_1v80.json for the logic bench. The file there now comes from `signoff sim signoff/batwire.toml model --corner tt_25C_1v80` on commit 768dafc, so its front end is the extracted rx_frontend and it carries the front end's wake settling (2.78 ns).
 
 ## Decks
 
