@@ -41,7 +41,7 @@ First review
    * - Idle entry lost the last word, and a tri-stated DQS chattered at the trip point.
      - Blocks the function
      - At least 16 UI of strobe after the last data, DQ and DQS driven low through idle, and the first strobe edge after settling releases the dividers.
-     - Not yet covered (model cases for idle and rate switch).
+     - The model bench's words_lost_idle and words_lost_switch rows at every corner (the last user word sent before idle and before a switch reaches rx_data), and logic bench cases 10 and 11. As built, the postamble is 4 words (32 UI), because with 3 a stale FIFO word reached rx_data at an rclk phase of 0.9.
    * - CI time was counted at 50 minutes on 8 cores.
      - Costs schedule
      - Lean characterisation in the lane (the delay codes stepped within one transient), per-bench budgets, and the model-row fault at one corner.
@@ -49,7 +49,7 @@ First review
    * - Training and wake counts left out about 3.5 word clocks of pipeline after every change.
      - Loses margin
      - 4 word clocks discarded per change, coarse-to-fine scans, and wake started by the RX with the preamble a fixed 4 word clocks after the sideband message.
-     - training_us at every corner of the model bench. The wake and switch rows are not yet covered, because idle, wake and the rate switch are not built.
+     - training_us, wake_word_clocks and switch_word_clocks at every corner of the model bench. The switch from 1 to 2 Gb/s takes 43.5 to 44.5 word clocks against 32 and stands in signoff/pending.
    * - The energy budget left out the couplings' load on each TIA and the strobe driver's double rate.
      - Within the limit
      - A budget of 6 pJ/bit, with each part measured from its own supply.
@@ -73,7 +73,7 @@ Second review
    * - Nothing aligns received words. With `half` set two DQ bits can train one UI apart, and each divider starts in its own phase, so words come out rotated while the self-synchronous check reports zero errors.
      - Corrupts written data
      - Training and every preamble end with a framing word, and each bit sets its bit slip and FIFO read offset from it. The transistor lane already frames its compared bits on a preamble of eight zeros and eight ones.
-     - Logic bench case 1 compares whole words of all 16 bits with those sent, after framing, at both rates. Framing at the end of every preamble comes with wake and is not yet covered.
+     - Logic bench case 1 compares whole words of all 16 bits with those sent, after framing, at both rates. Every preamble ends in a wake word that each bit matches at all eight slips at once, covered by logic bench cases 10 and 11 and the model bench's wake and switch counts, which count to the first word equal to the one sent.
    * - While DQS is parked the limiter's slicing level follows its input, so mismatch decides its output and a false edge can release the dividers.
      - Blocks wake
      - While DQS is parked the slicing level is held at a midpoint from a copy of rx_ref, and released to the low-pass after several strobe cycles. As built, `hold` instead sets a latch that pulls the slicer's input off its trip point (about 4 uA into 220 kohm of poly), so the parked output is defined, and the first strobe pulse clears it.
@@ -85,7 +85,7 @@ Second review
    * - The self-synchronous PRBS check counts an all-zero stream as error-free, so a stuck driver or a threshold beyond every level passes.
      - Corrupts training and the wake row
      - Seven consecutive zeros count as an error, and wake and rate switch compare words with those sent.
-     - Logic bench case 7 (a bit stuck low and one stuck high, errors counted). The lane compares against the bits sent, so it is not affected.
+     - Logic bench case 7 (a bit stuck low and one stuck high, errors counted). The lane compares against the bits sent, so it is not affected, and the wake and switch counts end at the first word equal to the one sent, never at a word of zeros.
    * - A 1.8 ns range with `half` cannot always show a window bounded by errors at 1 Gb/s at ff.
      - Blocks training at ff
      - The delay line reaches at least 2.0 ns at the fast corner with `half` set.
