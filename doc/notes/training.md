@@ -45,6 +45,8 @@ Every link in the benches carries the corner's input noise (`noise_rms`) and the
 | 7 | `stuck_bits`: after training, bit 3 held low and bit 12 held high, CTRL.check set for 400 `rclk` cycles | ERRORS of bits 3 and 12 above zero, every other bit zero |
 | 8 | `rclk_phase_00` to `rclk_phase_75`: `rclk` at 0, 1/4, 1/2 and 3/4 of a word clock | as case 1 at that phase |
 | 9 | `smallest_step`: every normal-mode delay step 6.4 ps, the half-mode curve as characterised | both rates done, no time-out |
+| 10 | `idle_wake`: train 2 Gb/s, idle and wake, then train 1 Gb/s, idle and wake | parked in step 11 with every pin equal to CODES, no user word sent before the idle lost or delivered twice, step 9 after the wake, 8 user words in order after it, `hold` 1 to 2 word clocks before the first DQS edge |
+| 11 | `rate_switch` and `rate_switch_90`: train both rates, then switch from 1 to 2 and from 2 to 1 Gb/s, with `rclk` at phase 0 and 0.9 | no user word sent before the command or the clock stop lost or delivered twice, step 9 after the switch, every pin equal to CODES of the new rate, 8 user words in order after it |
 
 The eye-centre case shifts the data rather than the SA offsets, because calibration ties both SA inputs to `ref` and would cancel an SA offset before the vertical step could see it. The band of case 6 is 150 ps wide, more than three coarse points at the typical corner's 15.4 ps average step, so its edges fall between coarse points rather than the band as a whole.
 
