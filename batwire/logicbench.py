@@ -15,6 +15,7 @@ TYPICAL_DATA = ROOT / "batwire" / "data" / "tt_25C_1v80.json"
 SYNTHETIC_DATA = ROOT / "tests" / "cases" / "model_synthetic.json"
 TRACE_RUN = "delay_0"
 RCLK_PHASES = (0.0, 0.25, 0.5, 0.75)
+WORKERS = 4                 # cases at once; the faults stage reruns this bench alone, so its wall time counts
 
 # CASES
 # Each run is (name, cocotb test, settings). A case that fails stays listed.
@@ -116,6 +117,31 @@ def run_case(runner, folder, name, test, settings, data, module="test_logic"):
     return record, cpu
 
 
+_built = {}
+
+
+def run_one(folder, name, test, settings, data):
+    """One case in a worker process, on the runner that built the bench."""
+    return run_case(_built["runner"], folder, name, test, settings, data)
+
+
+def run_all(runner, folder, runs, data, workers):
+    """Every run, `workers` at a time, each in its own folder; the records in the order of `runs`."""
+    import multiprocessing
+    from concurrent.futures import ProcessPoolExecutor
+
+    # The runner keeps its build state in memory, so the workers are forked from this process.
+    _built["runner"] = runner
+    with ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("fork")) as pool:
+        futures = [(name, pool.submit(run_one, folder, name, test, settings, data)) for name, test, settings in runs]
+        records = {}
+        for name, future in futures:
+            record, cpu = future.result()
+            records[name] = record
+            print(f"  case {name:20s} {cpu:6.1f} s  {record['case']}: {summary(record)}")
+    return records
+
+
 def reset_unknown(folder):
     from batwire import rtl
     try:
@@ -186,6 +212,7 @@ def main(argv=None):
     parser.add_argument("--trace", help="draw the training trace of the first insertion delay into this PNG")
     parser.add_argument("--only", action="append", help="run only these cases (by hand)")
     parser.add_argument("--corner-data", help="corner data to run on instead of the typical corner's file (by hand)")
+    parser.add_argument("--workers", type=int, default=WORKERS, help=f"cases run at once (default {WORKERS})")
     args = parser.parse_args(argv)
 
     folder = args.folder or os.environ.get("SIGNOFF_DIR")
@@ -202,11 +229,7 @@ def main(argv=None):
         check_corner(data)
         runner = build(folder)
         runs = [run for run in RUNS if not args.only or run[0] in args.only]
-        records = {}
-        for name, test, settings in runs:
-            record, cpu = run_case(runner, folder, name, test, settings, data)
-            records[name] = record
-            print(f"  case {name:20s} {cpu:6.1f} s  {record['case']}: {summary(record)}")
+        records = run_all(runner, folder, runs, data, args.workers)
         unknown = reset_unknown(folder)
     except BenchError as error:
         print(f"logic bench: {error}")
