@@ -259,3 +259,37 @@ These were found while the front end was drawn and extracted, and are not mended
 - The calibration transmission gates sit near 0.97 V on both ends, where body effect leaves them at 2.6 kohm at tt and 23 kohm at ss and -10 C, against the 150 ohm assumed. The SA inputs settle slowly and the two amplifiers' kickback reaches each other.
 - The drawn rx_sa carries about 33 fF of wiring on dip and din and 30 fF on latp and latn, against 2 to 3 fF estimated. Its reset no longer restores the preamp outputs at ss (44 mV of hysteresis), and it does not hold a 1 mV decision at tt and ss. A resizing that mends this in the amplifier's own bench left every demultiplexer output stuck high in the lane, and was not kept.
 - The lane on the extraction frames no word at ss and errs twice at ff.
+
+Review of idle, wake and the rate switch
+----------------------------------------
+
+Idle entry, wake, the rate switch and the limiter's `hold` were read by a reviewer with no part in them, from bw_tx, bw_rx, bw_rx_bit, bw_fifo, bw_train, the harness, rx_limiter and strobe_park with their notes. The counts of the wake note (HOLD_LEAD, SWITCH_RELEASE of 5 + 4 + 5, DRAIN, the lead of 0.94 to 1.94 word clocks) were worked again by hand and agree with the RTL. The front end's settling (4.43 ns at ss) lies well inside the 20 ns from `fe_en` to the fall of `hold` at 2 Gb/s. Register sequences that the logic bench does not run were tried as scratch cocotb cases on the logic bench's harness, at tt and `rclk` phase 0 on the typical corner's data, in 17 to 26 CPU seconds each. Scratch copies of strobe_park were run with plain ngspice on the schematic at ss, with `en` rising 20 ns before the release of `hold` at 2 Gb/s as the RTL counts (the bench has 28.25 ns), and with `hold` released 1.94 word clocks before the first DQS edge at both rates (7.76 and 15.52 ns). Both gave no edge while parked at either rate (clean period 8 at 2 Gb/s and 3 at 1 Gb/s) in about 280 CPU seconds each. A Monte Carlo or noise run of the parked slicer, a strobe parked from running with `en` high (as in the switch), the logic at other corners and `rclk` phases, and the switch with override set were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With CTRL.override set, a wake reaches step 9 with the training's slip and FIFO offset on every bit. In the scratch case (train at 2 Gb/s, set override, idle, wake) the working slips went from the wake match's 0x49129364b251 back to the training's 0xdb5bb7f6fb75 and the offsets from 0 to 0x1401451, and no run of 8 user words arrived in order within 48 word clocks. Without override the same sequence delivered them 21 word clocks after the wake. In step 9 the override branch copies all of CODES[rate] every cycle, and the wake has restarted the dividers at another phase. Even without override, CODES keep the training's slip and offset after every wake, so a read shows values that are not in use.
+     - Corrupts user data
+     - Store the wake match's slip and offset into CODES[rate] when a wake or switch ends, or leave slip and offset out of the override copy.
+     - Not yet covered.
+   * - A wake written during the postamble and drain (step 10) is dropped. In the scratch case with the wake written 4 word clocks after idle, STATUS still showed step 11 200 word clocks later and CTRL read 0. An idle written during a training or a wake is dropped in the same way, and CTRL.idle then reads 1 while the link runs.
+     - Stalls the link
+     - Keep a wake written in step 10 pending and start it on entering step 11, and an idle written in steps 1 to 8 or 12 until step 9, or refuse either with a fail code.
+     - Not yet covered.
+   * - Writing CTRL.rate during a training spoils it. In the scratch case the rate was written to 1 without start 200 word clocks into a 2 Gb/s training. The training failed in step 7 with fail code 5 on bit 11 and left both CODES sets at their reset values, where the same training without the write ends done. bw_train takes `rate` from CTRL as it stands (the half-mode pass, the store into CODES[rate] and the loads), not as it was at start, and the switch request is ignored outside step 9. By the same path a second rate write during a switch, before c0 + 14, loads the other rate's codes at the release (read, not run).
+     - Breaks training and the switch
+     - Latch the rate at start and at the switch command and use the latched rate for the half-mode pass, the store and every load, and refuse a rate write outside steps 0, 9 and 11.
+     - Not yet covered.
+   * - The wake note says that the limiter's transistor bench holds a lead of 1 to 2 word clocks. strobe_park releases `hold` exactly 1 word clock before the first DQS edge at each rate (4 and 8 ns), with `en` 28.25 ns earlier, against 20 ns at 2 Gb/s in the RTL. The scratch runs above found no fault at 1.94 word clocks or with the RTL's `en` timing, but the lead of 0.94 word clocks (`rclk` lagging by more than 15/16) has no run.
+     - Coverage gap
+     - Run strobe_park at leads of 0.94 and 1.94 word clocks with `en` 5 word clocks before the release, and state the tested leads in the wake note.
+     - The scratch runs above, at ss only (not committed).
+   * - doc/datasheet.md still says that the idle and wake bits have no action and that wake and the switch are not built.
+     - Misleads users
+     - Describe the sequences, STATUS steps 10 to 12 and the counts of the wake note in the datasheet.
+     - Not yet covered.
