@@ -263,7 +263,7 @@ These were found while the front end was drawn and extracted, and are not mended
 Review of idle, wake and the rate switch
 ----------------------------------------
 
-Idle entry, wake, the rate switch and the limiter's `hold` were read by a reviewer with no part in them, from bw_tx, bw_rx, bw_rx_bit, bw_fifo, bw_train, the harness, rx_limiter and strobe_park with their notes. The counts of the wake note (HOLD_LEAD, SWITCH_RELEASE of 5 + 4 + 5, DRAIN, the lead of 0.94 to 1.94 word clocks) were worked again by hand and agree with the RTL. The front end's settling (4.43 ns at ss) lies well inside the 20 ns from `fe_en` to the fall of `hold` at 2 Gb/s. Register sequences that the logic bench does not run were tried as scratch cocotb cases on the logic bench's harness, at tt and `rclk` phase 0 on the typical corner's data, in 17 to 26 CPU seconds each. Scratch copies of strobe_park were run with plain ngspice on the schematic at ss, with `en` rising 20 ns before the release of `hold` at 2 Gb/s as the RTL counts (the bench has 28.25 ns), and with `hold` released 1.94 word clocks before the first DQS edge at both rates (7.76 and 15.52 ns). Both gave no edge while parked at either rate (clean period 8 at 2 Gb/s and 3 at 1 Gb/s) in about 280 CPU seconds each. A Monte Carlo or noise run of the parked slicer, a strobe parked from running with `en` high (as in the switch), the logic at other corners and `rclk` phases, and the switch with override set were not run.
+Idle entry, wake, the rate switch and the limiter's `hold` were read by a reviewer with no part in them, from bw_tx, bw_rx, bw_rx_bit, bw_fifo, bw_train, the harness, rx_limiter and strobe_park with their notes. The counts of the wake note (HOLD_LEAD, SWITCH_RELEASE of 5 + 4 + 5, DRAIN, the lead of 0.94 to 1.94 word clocks) were worked again by hand and agree with the RTL. The front end's settling (4.43 ns at ss) lies well inside the 20 ns from `fe_en` to the fall of `hold` at 2 Gb/s. Register sequences that the logic bench does not run were tried as scratch cocotb cases on the logic bench's harness, at tt and `rclk` phase 0 on the typical corner's data. Scratch copies of strobe_park were run with plain ngspice on the schematic, one with `en` rising 20 ns before the release of `hold` at 2 Gb/s as the RTL counts (the bench has 28.25 ns), at ss and at ss and -10 C, and one with `hold` released 1.94 word clocks before the first DQS edge at both rates (7.76 and 15.52 ns), at ss and at ff and 105 C. No run made an edge while parked or at the release. The clean periods at 2 and 1 Gb/s were 8 and 3 at ss, 4 and 2 at ff and 105 C, and none at ss and -10 C, which the limiter note already records for that crossing. Each run took 280 to 330 CPU seconds. The cocotb cases took 17 to 27 CPU seconds each. A Monte Carlo or noise run of the parked slicer, a strobe parked from running with `en` high (as in the switch), the logic at other corners and `rclk` phases, and the switch with override set were not run.
 
 .. list-table::
    :header-rows: 1
@@ -281,14 +281,14 @@ Idle entry, wake, the rate switch and the limiter's `hold` were read by a review
      - Stalls the link
      - Keep a wake written in step 10 pending and start it on entering step 11, and an idle written in steps 1 to 8 or 12 until step 9, or refuse either with a fail code.
      - Not yet covered.
-   * - Writing CTRL.rate during a training spoils it. In the scratch case the rate was written to 1 without start 200 word clocks into a 2 Gb/s training. The training failed in step 7 with fail code 5 on bit 11 and left both CODES sets at their reset values, where the same training without the write ends done. bw_train takes `rate` from CTRL as it stands (the half-mode pass, the store into CODES[rate] and the loads), not as it was at start, and the switch request is ignored outside step 9. By the same path a second rate write during a switch, before c0 + 14, loads the other rate's codes at the release (read, not run).
+   * - Writing CTRL.rate during a training spoils it. In the scratch case the rate was written to 1 without start 200 word clocks into a 2 Gb/s training. The training failed in step 7 with fail code 5 on bit 11 and left both CODES sets at their reset values, where the same training without the write ends done. bw_train takes `rate` from CTRL as it stands (the half-mode pass, the store into CODES[rate] and the loads), not as it was at start, and the switch request is ignored outside step 9. By the same path a second write during a switch loads the wrong set at the release. In a scratch switch from 1 to 2 Gb/s with the rate written back 2 word clocks after the command, the clocks restarted at 2 Gb/s with the 1 Gb/s codes on the pins (`half` set on all 16 bits, delay codes 23 to 27 against the trained 14 to 46) and STATUS showed done. The wake match found the slip again, so the user words still arrived in order at tt, but not at the trained sampling point.
      - Breaks training and the switch
      - Latch the rate at start and at the switch command and use the latched rate for the half-mode pass, the store and every load, and refuse a rate write outside steps 0, 9 and 11.
      - Not yet covered.
    * - The wake note says that the limiter's transistor bench holds a lead of 1 to 2 word clocks. strobe_park releases `hold` exactly 1 word clock before the first DQS edge at each rate (4 and 8 ns), with `en` 28.25 ns earlier, against 20 ns at 2 Gb/s in the RTL. The scratch runs above found no fault at 1.94 word clocks or with the RTL's `en` timing, but the lead of 0.94 word clocks (`rclk` lagging by more than 15/16) has no run.
      - Coverage gap
      - Run strobe_park at leads of 0.94 and 1.94 word clocks with `en` 5 word clocks before the release, and state the tested leads in the wake note.
-     - The scratch runs above, at ss only (not committed).
+     - The scratch runs above at ss, ss and -10 C, and ff and 105 C (not committed).
    * - doc/datasheet.md still says that the idle and wake bits have no action and that wake and the switch are not built.
      - Misleads users
      - Describe the sequences, STATUS steps 10 to 12 and the counts of the wake note in the datasheet.
