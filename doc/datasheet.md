@@ -107,7 +107,7 @@ Every output of bw_rx except `reg_rdata` comes from a register on `rclk`. Each b
 | 0x20 + 16 × rate + bit | CODES (rw) | [5:0] delay code, [6] half, [11:7] trim a, [16:12] trim b, [19:17] slip, [21:20] FIFO offset, [22] clipped (ro) |
 | 0x40 + bit | ERRORS (ro, a write clears) | [15:0] PRBS7 errors of the whole stream, saturating |
 
-With override set and no training running, CODES of the selected rate drive the pins. With check set, the TX is asked for PRBS7 and ERRORS count from 16 word clocks after the request. In the present RTL the idle and wake bits are stored and have no action.
+With override set and no training running, CODES of the selected rate drive the pins. With check set, the TX is asked for PRBS7 and ERRORS count from 16 word clocks after the request. CTRL.idle parks a trained link and reads 1 until a wake, CTRL.wake (reads 0) wakes a parked link, and a write of a new rate while trained starts a rate switch (section Idle, wake and rate switch).
 
 | Fail code | Meaning |
 |---|---|
@@ -149,16 +149,29 @@ The model bench trains with the corner's input noise (0.46, 0.53 and 0.43 mV rms
 
 ## Idle, wake and rate switch
 
-These sequences are being built and have not been measured. The logic's CTRL bits for idle and wake exist, but no action follows them yet.
+A trained link parks between bursts with every code held and wakes on the stored codes of its rate without a training. Every sequence starts from a write of CTRL on `rclk`, and the RX logic tells the TX over the sideband.
 
-Idle entry sends at least 16 UI of strobe after the last data, so that the last word reaches the FIFO. It then drives DQ and DQS low rather than tri-stating them, raises the limiter's `hold`, turns off the RX TIAs, reference and limiter, and holds every code. Wake is started by the RX logic. It turns the front end on with `hold` high, waits for the front end to settle (the TIA output settles within 2 mV in 3.4 ns at ss, −10 °C and 1.71 V, schematic, before the front end was drawn), and lowers `hold` a fixed time before the 8-word preamble that the TX sends 4 word clocks after the sideband message. The dividers are released on the first strobe edge, and the framing word that ends the preamble sets each bit's alignment again. A rate switch changes the clocks, loads the other rate's code set and sends the same postamble and preamble.
+- **Idle.** A write of CTRL.idle while trained parks the link. The TX finishes the word in hand and sends a postamble of 4 words (32 UI) of DQ low with DQS running, so that the last user word reaches `rx_data`, then drives DQ and DQS low (never tri-stated) and raises `parked`. The RX then drops `rx_valid`, raises the limiters' `hold` and `div_rst`, resets the FIFOs and turns the front end off. STATUS shows step 10 during the postamble and step 11 while parked.
+- **Wake.** A write of CTRL.wake while parked wakes the link at the rate in CTRL. The RX turns the front end on with `hold` high and sends the wake request, the TX sends an 8-word preamble of DQ low with DQS running that ends in the wake word 0x4B, and `hold` falls 0.94 to 1.94 word clocks before the preamble's first DQS edge, which starts every divider. Each bit finds the wake word at all eight slips at once and takes its slip and FIFO offset from it, so all 16 bits deliver the first user word in the same cycle. A bit without a match within 64 word clocks, or a spread over 3 word clocks, fails with code 5 in step 12.
+- **Rate switch.** A write of CTRL with the other rate while trained runs the same postamble. The controller stops every clock at the first `rclk` edge after the `tx_clk` edge that sees `parked`, and starts them at the other rate. The RX loads the stored codes of the new rate (`half` set at 1 Gb/s), and the same preamble and wake match follow. The front end stays on.
 
-| Figure (model, every corner) | tt | ss | ff | Limit |
+The front end settles within 2 mV of its final level in 2.92, 4.43 and 1.79 ns at tt, ss and ff after `en` rises (extracted rx_frontend, one transient a corner in the model's characterisation), and the logic waits 2 word clocks (WAKE_SETTLE), which the sideband's own latency already covers. The limiter's `hold` keeps cka low while DQS is parked. The strobe_park testbench runs the whole strobe path on the schematic with the byte load at every corner, parked for 32 ns with `en` high, and shows no cka edge while parked or at the release of `hold`. The preamble's cka edges follow their DQS edges within 20 ps of duty-cycle error from the period given below, against 16 periods before the wake word.
+
+| strobe_park (schematic, by hand before CI) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Wake from idle to the first error-free word on stored codes (word clocks) | not yet measured | not yet measured | not yet measured | at most 32 |
-| Rate switch to the first error-free word on stored codes (word clocks) | not yet measured | not yet measured | not yet measured | at most 32 |
+| cka edges while parked, 2 Gb/s / 1 Gb/s | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
+| First clean preamble period, 2 Gb/s / 1 Gb/s | 7 / 3 | 11 / 5 | 4 / 2 | at most 16 |
+| Duty-cycle error at the end of the preamble, 2 Gb/s (ps) | -6.81 | -11.10 | -1.54 | |
 
-The sequence counts to about 18 word clocks, which is a count and not a measurement.
+The counts below run from the `rclk` edge that takes the CTRL write to the `rclk` edge at which `rx_data` first holds, on all 16 bits, a user word sent after the preamble, followed by the next 7 in order. They are in word clocks of the rate woken at, with a switch's stopped clocks counted at their length. They come from the model bench's code (RTL on the link model, `rclk` at phase 0) on the corner data of the CI run of commit ec75fa1 with each corner's front-end settling added, run by hand. No user word sent before an idle or a switch was lost at any corner.
+
+| Model | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Wake from idle, 2 Gb/s / 1 Gb/s (word clocks) | 23 / 23 | 24 / 23 | 23 / 23 | at most 32 |
+| Rate switch, 2 to 1 Gb/s (word clocks) | 26.5 | 26.5 | 26.5 | at most 32 |
+| Rate switch, 1 to 2 Gb/s (word clocks) | 47.5 (missed) | 48.5 (missed) | 47.5 (missed) | at most 32 |
+
+The switch from 1 to 2 Gb/s misses the specification's 32 word clocks. Counted in 2 Gb/s word clocks, the 1 Gb/s sideband, postamble and drain before the clock stop already cost about 16, and the 8-word preamble with the path from the wake word to `rx_data` about 16 more. The attempts are listed under Not met.
 
 ## Results
 
