@@ -77,6 +77,29 @@ module bw_tx #(
     );
   end
 
+  // SIDEBAND MODE
+  // The mode is registered at the input, with its word selects decoded there,
+  // so that the input budget and the fanout to 128 selects are never in one
+  // path. The RX counts this word clock in its idle, wake and switch timing.
+  logic [2:0] mode;
+  logic       mode_user;
+  logic       mode_prbs;
+  logic       mode_frame;
+
+  always_ff @(posedge tx_clk) begin
+    if (!rst_n) begin
+      mode       <= MODE_USER;
+      mode_user  <= 1'b1;
+      mode_prbs  <= 1'b0;
+      mode_frame <= 1'b0;
+    end else begin
+      mode       <= sb_mode;
+      mode_user  <= sb_mode == MODE_USER || sb_mode >= MODE_PARK;
+      mode_prbs  <= sb_mode == MODE_PRBS;
+      mode_frame <= sb_mode == MODE_FRAME;
+    end
+  end
+
   // LINK STATE
   // Running, a park or switch request is taken on the change of the sideband
   // mode, because the mode stays at its request while the link runs again.
@@ -90,7 +113,7 @@ module bw_tx #(
   logic [3:0] count;
   logic [3:0] count_next;
 
-  assign mode_changed = sb_mode != mode_seen;
+  assign mode_changed = mode != mode_seen;
 
   always_comb begin
     link_next  = link_state;
@@ -98,7 +121,7 @@ module bw_tx #(
     case (link_state)
       LINK_RUN: begin
         count_next = '0;
-        if (mode_changed && (sb_mode == MODE_PARK || sb_mode == MODE_SWITCH))
+        if (mode_changed && (mode == MODE_PARK || mode == MODE_SWITCH))
           link_next = LINK_POST;
       end
       LINK_POST: begin
@@ -112,10 +135,10 @@ module bw_tx #(
       LINK_PARK: begin
         if (count == 4'd15)
           count_next = count;
-        if (sb_mode <= MODE_LOW) begin
+        if (mode <= MODE_LOW) begin
           link_next  = LINK_RUN;
           count_next = '0;
-        end else if ((switching && count == 4'(SWITCH_PARK_WORDS - 1)) || (!switching && sb_mode == MODE_WAKE)) begin
+        end else if ((switching && count == 4'(SWITCH_PARK_WORDS - 1)) || (!switching && mode == MODE_WAKE)) begin
           link_next  = LINK_PRE;
           count_next = '0;
         end
@@ -138,22 +161,20 @@ module bw_tx #(
       parked     <= 1'b0;
     end else begin
       link_state <= link_next;
-      mode_seen  <= sb_mode;
+      mode_seen  <= mode;
       count      <= count_next;
       parked     <= link_next == LINK_PARK && count_next >= 4'(PARKED_WORDS);
       if (link_state == LINK_RUN && link_next == LINK_POST)
-        switching <= sb_mode == MODE_SWITCH;
+        switching <= mode == MODE_SWITCH;
     end
   end
 
   // WORD SELECT
   logic [1:0] frame_index;
   logic [7:0] frame_word;
-  logic       user_mode;
 
   assign frame_index = {frame_pair, ~first_half};
   assign frame_word  = FRAME_PATTERN[8*frame_index +: 8];
-  assign user_mode   = sb_mode == MODE_USER || sb_mode >= MODE_PARK;
 
   always_ff @(posedge tx_clk) begin
     if (!rst_n) begin
@@ -162,17 +183,17 @@ module bw_tx #(
       user_valid <= 1'b0;
     end else begin
       dqs_en     <= link_next != LINK_PARK;
-      user_valid <= link_next == LINK_RUN && user_mode;
+      user_valid <= link_next == LINK_RUN && mode_user;
       for (int i = 0; i < 16; i++) begin
         if (link_next == LINK_PRE)
           tx_word[8*i +: 8] <= (count_next == 4'(PREAMBLE_WORDS - 1)) ? WAKE_WORD : 8'h00;
         else if (link_next != LINK_RUN)
           tx_word[8*i +: 8] <= 8'h00;
-        else if (user_mode)
+        else if (mode_user)
           tx_word[8*i +: 8] <= first_half ? user_hold[16*i +: 8] : user_hold[16*i+8 +: 8];
-        else if (sb_mode == MODE_PRBS)
+        else if (mode_prbs)
           tx_word[8*i +: 8] <= prbs_word[8*i +: 8];
-        else if (sb_mode == MODE_FRAME)
+        else if (mode_frame)
           tx_word[8*i +: 8] <= frame_word;
         else
           tx_word[8*i +: 8] <= 8'h00;
