@@ -92,7 +92,7 @@ With override set and no training running, CODES[rate] are copied into the worki
 
 ## Training
 
-Writing CTRL with start set begins training at the rate written with it. The sequencer counts on `rclk`, one word clock a cycle at either rate. Every measurement discards 8 word clocks after the change that it follows and then counts the arrived words over 8 word clocks (4 in calibration). A measurement takes one more cycle to hand over its result, so it lasts 17 word clocks (13 in calibration). All 16 bits and all 32 SAs are measured at once.
+Writing CTRL with start set begins training at the rate written with it. The sequencer counts on `rclk`, one word clock a cycle at either rate. Every measurement discards 8 word clocks after the change that it follows and then counts the arrived words over 8 word clocks (4 in calibration). A measurement takes two more cycles, one to register its per-bit results and their reductions and one to act on them, so it lasts 18 word clocks (14 in calibration). All 16 bits and all 32 SAs are measured at once.
 
 Two kinds of change discard 16 word clocks instead of 8:
 
@@ -102,12 +102,12 @@ Two kinds of change discard 16 word clocks instead of 8:
 | Step | What happens | Word clocks |
 |---|---|---|
 | 1 start | `fe_en` high, `div_rst` high for 16 cycles, wait until every FIFO has a word | 22 |
-| 2 offset calibration | `cal` high, DQ low, each trim found MSB first from 16 decisions by majority, then a check at the final code | 6 x 13 = 78 |
-| 3 coarse timing | PRBS7, codes 0, 4, ... 60 | 25 + 15 x 17 = 280 |
-| 4 vertical centring | at the coarse centre, start check, upper limit in 5 steps, lower limit in 5 steps, centre | 1 + 25 + 10 x 17 = 196 |
-| 5 fine timing | every code from 4 below to 4 above the coarse run | up to 25 + 63 x 17 = 1096 |
-| 6 rescan | steps 3 to 5 with `half` set, for the bits left without a window | up to 1 + 280 + 196 + 1096 = 1573 |
-| 7 framing | framing pattern, shifts 0 to 7 for 8 cycles each, then slip and offset | 81 |
+| 2 offset calibration | `cal` high, DQ low, each trim found MSB first from 16 decisions by majority, then a check at the final code | 6 x 14 = 84 |
+| 3 coarse timing | PRBS7, codes 0, 4, ... 60 | 26 + 15 x 18 = 296 |
+| 4 vertical centring | at the coarse centre, start check, upper limit in 5 steps, lower limit in 5 steps, centre | 1 + 26 + 10 x 18 = 207 |
+| 5 fine timing | every code from 4 below to 4 above the coarse run | up to 26 + 63 x 18 = 1160 |
+| 6 rescan | steps 3 to 5 with `half` set, for the bits left without a window | up to 1 + 296 + 207 + 1160 = 1664 |
+| 7 framing | framing pattern, shifts 0 to 7 for 8 cycles each, then the raw offsets registered, then slip and offset | 82 |
 | 8 store | 8 cycles for the word path to settle, then CODES[rate] written | 9 |
 
 A trim's sense is kept in the parameter TRIM_RAISES_THRESHOLD of bw_train: a higher code makes a 1 rarer at zero input. A calibration step keeps its trial bit when the majority of the decisions that arrived is 1. After the fifth step the final code is measured once more, and an SA fails if it sits at code 31 and still decides 1 by majority, or at code 0 and still decides 0.
@@ -120,7 +120,7 @@ Framing compares each bit's last two words with two pattern words at shift 0 to 
 
 ### Training time
 
-The counts above give at most 1763 word clocks for a training without a rescan and 3336 with one, both at the longest fine scans. That is 13.3 us at 2 Gb/s with a rescan and 14.1 us at 1 Gb/s, or 27.5 us for both rates, against 40 us. The register writes that start each rate add a few cycles. The tests' word-level link (below) trained in 2078 word clocks (8.3 us) at 2 Gb/s with one bit rescanned and a 36-code fine scan, and in 1168 word clocks (9.3 us) at 1 Gb/s. Those runs took 22, 78, 280 and 196 word clocks for steps 1 to 4, 81 for framing and 9 for the store, as counted above.
+The counts above give at most 1861 word clocks for a training without a rescan and 3525 with one, both at the longest fine scans. That is 14.1 us at 2 Gb/s with a rescan and 14.9 us at 1 Gb/s, or 29.0 us for both rates, against 40 us. The register writes that start each rate add a few cycles. The tests' word-level link (below) trained in 2078 word clocks (8.3 us) at 2 Gb/s with one bit rescanned and a 36-code fine scan, and in 1168 word clocks (9.3 us) at 1 Gb/s. Those runs took 22, 78, 280 and 196 word clocks for steps 1 to 4, 81 for framing and 9 for the store, as counted above.
 
 ### Status and time-outs
 
@@ -141,7 +141,7 @@ Every step has a time-out counted on `rclk` from its start. Each is about twice 
 |---|---|
 | 1 start | 256 |
 | 2 offset calibration | 256 |
-| 3 coarse timing | 512 |
+| 3 coarse timing | 1024 |
 | 4 vertical centring | 512 |
 | 5 fine timing | 2048 |
 | 6 rescan | 4095 |
@@ -158,9 +158,9 @@ bw_tx keeps a small link state (run, postamble, parked, preamble) that a change 
 | PARKED_WORDS | bw_tx | 2 | words of DQS low before `parked` |
 | SWITCH_PARK_WORDS | bw_tx | 5 | parked words in a switch before the preamble |
 | PREAMBLE_WORDS | bw_tx | 8 | the last one is the wake word 0x4B |
-| DRAIN | bw_train | 15 | `rx_valid` low and FIFOs reset, from the command |
-| HOLD_LEAD | bw_train | 5 | `hold` low from the wake message |
-| SWITCH_PARK, SWITCH_RELEASE, SWITCH_ARM | bw_train | 12, 14, 19 | dividers held, released, wake match armed, from the switch command |
+| DRAIN | bw_train | 16 | `rx_valid` low and FIFOs reset, from the command |
+| HOLD_LEAD | bw_train | 6 | `hold` low from the wake message |
+| SWITCH_PARK, SWITCH_RELEASE, SWITCH_ARM | bw_train | 13, 15, 20 | dividers held, released, wake match armed, from the switch command |
 | WAKE_SETTLE | bw_train | 2 | front end settling at 2 Gb/s, word clocks |
 
 ## Verification
