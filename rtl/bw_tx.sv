@@ -82,21 +82,33 @@ module bw_tx #(
   // so that the input budget and the fanout to 128 selects are never in one
   // path. The RX counts this word clock in its idle, wake and switch timing.
   logic [2:0] mode;
+  logic       mode_changed;   // mode differs from the one a cycle before
   logic       mode_user;
   logic       mode_prbs;
   logic       mode_frame;
+  logic       mode_run;
+  logic       mode_stop;      // park or switch
+  logic       mode_wake;
 
   always_ff @(posedge tx_clk) begin
     if (!rst_n) begin
-      mode       <= MODE_USER;
-      mode_user  <= 1'b1;
-      mode_prbs  <= 1'b0;
-      mode_frame <= 1'b0;
+      mode         <= MODE_USER;
+      mode_changed <= 1'b0;
+      mode_user    <= 1'b1;
+      mode_prbs    <= 1'b0;
+      mode_frame   <= 1'b0;
+      mode_run     <= 1'b1;
+      mode_stop    <= 1'b0;
+      mode_wake    <= 1'b0;
     end else begin
-      mode       <= sb_mode;
-      mode_user  <= sb_mode == MODE_USER || sb_mode >= MODE_PARK;
-      mode_prbs  <= sb_mode == MODE_PRBS;
-      mode_frame <= sb_mode == MODE_FRAME;
+      mode         <= sb_mode;
+      mode_changed <= sb_mode != mode;
+      mode_user    <= sb_mode == MODE_USER || sb_mode >= MODE_PARK;
+      mode_prbs    <= sb_mode == MODE_PRBS;
+      mode_frame   <= sb_mode == MODE_FRAME;
+      mode_run     <= sb_mode <= MODE_LOW;
+      mode_stop    <= sb_mode == MODE_PARK || sb_mode == MODE_SWITCH;
+      mode_wake    <= sb_mode == MODE_WAKE;
     end
   end
 
@@ -107,13 +119,17 @@ module bw_tx #(
 
   link_t      link_state;
   link_t      link_next;
-  logic [2:0] mode_seen;
-  logic       mode_changed;
   logic       switching;
   logic [3:0] count;
   logic [3:0] count_next;
 
-  assign mode_changed = mode != mode_seen;
+  // Count decodes are registered from count_next, so each flag holds for
+  // the count that the register holds.
+  logic       post_last;
+  logic       park_last;
+  logic       park_full;
+  logic       pre_last;
+  logic       pre_before_last;
 
   always_comb begin
     link_next  = link_state;
@@ -121,11 +137,11 @@ module bw_tx #(
     case (link_state)
       LINK_RUN: begin
         count_next = '0;
-        if (mode_changed && (mode == MODE_PARK || mode == MODE_SWITCH))
+        if (mode_changed && mode_stop)
           link_next = LINK_POST;
       end
       LINK_POST: begin
-        if (count == 4'(POSTAMBLE_WORDS - 1)) begin
+        if (post_last) begin
           link_next  = LINK_PARK;
           count_next = '0;
         end
@@ -133,18 +149,18 @@ module bw_tx #(
       // Parked, the mode is read as a level, so a request that came during
       // the postamble is not lost
       LINK_PARK: begin
-        if (count == 4'd15)
+        if (park_full)
           count_next = count;
-        if (mode <= MODE_LOW) begin
+        if (mode_run) begin
           link_next  = LINK_RUN;
           count_next = '0;
-        end else if ((switching && count == 4'(SWITCH_PARK_WORDS - 1)) || (!switching && mode == MODE_WAKE)) begin
+        end else if ((switching && park_last) || (!switching && mode_wake)) begin
           link_next  = LINK_PRE;
           count_next = '0;
         end
       end
       default: begin
-        if (count == 4'(PREAMBLE_WORDS - 1)) begin
+        if (pre_last) begin
           link_next  = LINK_RUN;
           count_next = '0;
         end
@@ -154,16 +170,24 @@ module bw_tx #(
 
   always_ff @(posedge tx_clk) begin
     if (!rst_n) begin
-      link_state <= LINK_RUN;
-      mode_seen  <= MODE_USER;
-      switching  <= 1'b0;
-      count      <= '0;
-      parked     <= 1'b0;
+      link_state      <= LINK_RUN;
+      switching       <= 1'b0;
+      count           <= '0;
+      post_last       <= 1'b0;
+      park_last       <= 1'b0;
+      park_full       <= 1'b0;
+      pre_last        <= 1'b0;
+      pre_before_last <= 1'b0;
+      parked          <= 1'b0;
     end else begin
-      link_state <= link_next;
-      mode_seen  <= mode;
-      count      <= count_next;
-      parked     <= link_next == LINK_PARK && count_next >= 4'(PARKED_WORDS);
+      link_state      <= link_next;
+      count           <= count_next;
+      post_last       <= count_next == 4'(POSTAMBLE_WORDS - 1);
+      park_last       <= count_next == 4'(SWITCH_PARK_WORDS - 1);
+      park_full       <= count_next == 4'd15;
+      pre_last        <= count_next == 4'(PREAMBLE_WORDS - 1);
+      pre_before_last <= count_next == 4'(PREAMBLE_WORDS - 2);
+      parked          <= link_next == LINK_PARK && count_next >= 4'(PARKED_WORDS);
       if (link_state == LINK_RUN && link_next == LINK_POST)
         switching <= mode == MODE_SWITCH;
     end
@@ -186,7 +210,7 @@ module bw_tx #(
       user_valid <= link_next == LINK_RUN && mode_user;
       for (int i = 0; i < 16; i++) begin
         if (link_next == LINK_PRE)
-          tx_word[8*i +: 8] <= (count_next == 4'(PREAMBLE_WORDS - 1)) ? WAKE_WORD : 8'h00;
+          tx_word[8*i +: 8] <= (link_state == LINK_PRE && pre_before_last) ? WAKE_WORD : 8'h00;
         else if (link_next != LINK_RUN)
           tx_word[8*i +: 8] <= 8'h00;
         else if (mode_user)
