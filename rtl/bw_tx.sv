@@ -36,14 +36,14 @@ module bw_tx #(
   logic [255:0] user_hold;
   logic         user_phase;
 
+  // The data registers take no reset, so rst_n reaches only the phase bit in
+  // this clock's tree.
   always_ff @(posedge tx_uclk) begin
-    if (!rst_n) begin
-      user_hold  <= '0;
+    user_hold <= user_data;
+    if (!rst_n)
       user_phase <= 1'b0;
-    end else begin
-      user_hold  <= user_data;
+    else
       user_phase <= ~user_phase;
-    end
   end
 
   // GEARBOX PHASE
