@@ -79,7 +79,7 @@ The checker test counts over 100 words of each stream below, on bw_rx_bit with i
 | 0x20 + 16 rate + bit | CODES (rw) | [5:0] delay code, [6] half, [11:7] trim a, [16:12] trim b, [19:17] slip, [21:20] FIFO offset, [22] clipped (ro) |
 | 0x40 + bit | ERRORS (ro, a write clears) | [15:0] whole-stream PRBS7 errors, saturating |
 
-A write of CTRL with start low acts on a trained link (step 9) as below, and is only stored otherwise.
+bw_rx registers the commands of a CTRL write (start, idle, wake and the rate switch), so the sequencer acts on them one `rclk` cycle after the write. A write of CTRL with start low acts on a trained link (step 9) as below, and is only stored otherwise.
 
 | Write | Action |
 |---|---|
@@ -88,7 +88,7 @@ A write of CTRL with start low acts on a trained link (step 9) as below, and is 
 | rate changed, idle and wake clear | rate switch on the stored codes of the other rate |
 | rate changed while parked | stored only. The controller changes the clocks while parked, and the wake that follows loads the codes of the new rate |
 
-With override set and no training running, CODES[rate] are copied into the working code set, which drives the pins. With check set and no training running, the sideband asks for PRBS7, and ERRORS count from 16 word clocks after the request. Both need a trained or released word path, because `div_rst` stays high from reset until the first training.
+With override set and no training running, CODES[rate] are copied into the working code set, which drives the pins. With check set and no training running, the sideband asks for PRBS7, and ERRORS count from 16 word clocks after the request. Each word's errors reach ERRORS three `rclk` cycles after the word is checked, through registers that split the count of its 8 bits from the 16-bit sum, and a clear drops the words still on their way. Both need a trained or released word path, because `div_rst` stays high from reset until the first training.
 
 ## Training
 
