@@ -120,7 +120,7 @@ Framing compares each bit's last two words with two pattern words at shift 0 to 
 
 ### Training time
 
-The counts above give at most 1861 word clocks for a training without a rescan and 3525 with one, both at the longest fine scans. That is 14.1 us at 2 Gb/s with a rescan and 14.9 us at 1 Gb/s, or 29.0 us for both rates, against 40 us. The register writes that start each rate add a few cycles. The tests' word-level link (below) trained in 2078 word clocks (8.3 us) at 2 Gb/s with one bit rescanned and a 36-code fine scan, and in 1168 word clocks (9.3 us) at 1 Gb/s. Those runs took 22, 78, 280 and 196 word clocks for steps 1 to 4, 81 for framing and 9 for the store, as counted above.
+The counts above give at most 1861 word clocks for a training without a rescan and 3525 with one, both at the longest fine scans. That is 14.1 us at 2 Gb/s with a rescan and 14.9 us at 1 Gb/s, or 29.0 us for both rates, against 40 us. The register writes that start each rate add a few cycles. Before the results were registered (17 word clocks a measurement), the tests' word-level link (below) trained in 2078 word clocks (8.3 us) at 2 Gb/s with one bit rescanned and a 36-code fine scan, and in 1168 word clocks (9.3 us) at 1 Gb/s. Those runs took 22, 78, 280 and 196 word clocks for steps 1 to 4, 81 for framing and 9 for the store, as counted above.
 
 ### Status and time-outs
 
@@ -196,6 +196,8 @@ We synthesised both tops with Yosys (read_slang, synth, dfflibmap and abc on the
 This is far above the few thousand cells that the RX logic was meant to stay within, and the flip-flops alone exceed it. The register map and the word paths need about 3200 of them: the two code sets (736), the working code set that drives the pins (384), and in each bit's word path the FIFO, the offset history, the check history, the error count and the pointers (132 a bit, 2112 in all). Training all 16 bits and 32 SAs at once adds about 1500 for the search state, the fine ranges, the window trackers and the measurement counts.
 
 Idle, wake and the rate switch were measured with Yosys's generic synth alone (read_slang and synth, no mapping), on the RTL before and after them. bw_tx went from 579 to 596 flip-flops (1601 to 1514 generic cells), and bw_rx from 5138 to 5159 flip-flops and from 36006 to 38511 generic cells. Most of the added cells are the 16 wake matches, eight 8-bit compares against a constant in each.
+
+The retiming for 250 MHz added registers and removed none. The flow's synthesis on the slow Liberty gave bw_rx 36,171 cells and 5,466 flip-flops after the training's results were registered (commit 5871365), and bw_tx 1,796 cells and 608 flip-flops with its mode and count decodes registered. The size was not cut, and the flow notes give the timing.
 
 ## Design failures
 
