@@ -447,8 +447,8 @@ module bw_train #(
   // FRAMING OFFSETS
   // Each bit's raw offset puts pattern word 0 on word phase 0. One rotation,
   // common to all bits, then keeps the largest offset as small as it can be.
-  // The raw offsets are registered, and the rotation is taken from them a
-  // cycle later, so framing ends one cycle after its last shift.
+  // The raw offsets are registered, and the rotation a cycle later, so
+  // framing ends two cycles after its last shift.
   logic [1:0] raw_offset [16];
   logic [2:0] frame_slip [16];
   logic [3:0] occupied;
@@ -465,14 +465,16 @@ module bw_train #(
     occupied <= occupied_next;
   end
 
-  always_comb begin
-    logic [1:0] span;
-    logic [1:0] best_span;
-
+  always_comb
     for (int i = 0; i < 16; i++)
       frame_slip[i] = 3'(4'd8 - {1'b0, frame_shift[i]});
 
-    rotation  = 2'd0;
+  always_ff @(posedge clk) begin
+    logic [1:0] span;
+    logic [1:0] best_span;
+    logic [1:0] best;
+
+    best      = 2'd0;
     best_span = 2'd3;
     for (int r = 3; r >= 0; r--) begin
       span = 2'd0;
@@ -481,9 +483,10 @@ module bw_train #(
           span = 2'(v + r);
       if (span <= best_span) begin
         best_span = span;
-        rotation  = 2'(r);
+        best      = 2'(r);
       end
     end
+    rotation <= best;
   end
 
   assign frame_window = 16'({FRAME_PATTERN, FRAME_PATTERN} >> index[5:3]);
@@ -935,7 +938,7 @@ module bw_train #(
         ST_FRAME: begin
           if (counter != 5'd0) begin
             counter <= counter - 5'd1;
-          end else if (index != 7'd65) begin
+          end else if (index != 7'd66) begin
             index <= index + 7'd1;
             if (index[2:0] >= 3'd2 && !index[6])
               for (int i = 0; i < 16; i++)

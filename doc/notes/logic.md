@@ -107,7 +107,7 @@ Two kinds of change discard 16 word clocks instead of 8:
 | 4 vertical centring | at the coarse centre, start check, upper limit in 5 steps, lower limit in 5 steps, centre | 1 + 26 + 10 x 18 = 207 |
 | 5 fine timing | every code from 4 below to 4 above the coarse run | up to 26 + 63 x 18 = 1160 |
 | 6 rescan | steps 3 to 5 with `half` set, for the bits left without a window | up to 1 + 296 + 207 + 1160 = 1664 |
-| 7 framing | framing pattern, shifts 0 to 7 for 8 cycles each, then the raw offsets registered, then slip and offset | 82 |
+| 7 framing | framing pattern, shifts 0 to 7 for 8 cycles each, then the raw offsets and the rotation registered, then slip and offset | 83 |
 | 8 store | 8 cycles for the word path to settle, then CODES[rate] written | 9 |
 
 A trim's sense is kept in the parameter TRIM_RAISES_THRESHOLD of bw_train: a higher code makes a 1 rarer at zero input. A calibration step keeps its trial bit when the majority of the decisions that arrived is 1. After the fifth step the final code is measured once more, and an SA fails if it sits at code 31 and still decides 1 by majority, or at code 0 and still decides 0.
@@ -120,7 +120,7 @@ Framing compares each bit's last two words with two pattern words at shift 0 to 
 
 ### Training time
 
-The counts above give at most 1861 word clocks for a training without a rescan and 3525 with one, both at the longest fine scans. That is 14.1 us at 2 Gb/s with a rescan and 14.9 us at 1 Gb/s, or 29.0 us for both rates, against 40 us. The register writes that start each rate add a few cycles. Before the results were registered (17 word clocks a measurement), the tests' word-level link (below) trained in 2078 word clocks (8.3 us) at 2 Gb/s with one bit rescanned and a 36-code fine scan, and in 1168 word clocks (9.3 us) at 1 Gb/s. Those runs took 22, 78, 280 and 196 word clocks for steps 1 to 4, 81 for framing and 9 for the store, as counted above.
+The counts above give at most 1862 word clocks for a training without a rescan and 3526 with one, both at the longest fine scans. That is 14.1 us at 2 Gb/s with a rescan and 14.9 us at 1 Gb/s, or 29.0 us for both rates, against 40 us. The register writes that start each rate add a few cycles. Before the results were registered (17 word clocks a measurement), the tests' word-level link (below) trained in 2078 word clocks (8.3 us) at 2 Gb/s with one bit rescanned and a 36-code fine scan, and in 1168 word clocks (9.3 us) at 1 Gb/s. Those runs took 22, 78, 280 and 196 word clocks for steps 1 to 4, 81 for framing and 9 for the store, as counted above.
 
 ### Status and time-outs
 
