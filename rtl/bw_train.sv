@@ -366,7 +366,21 @@ module bw_train #(
   logic [4:0] trial_start [16][2];
   logic [4:0] trial       [16][2];
 
-  assign search_last = index == 7'(SEARCH_STEPS - 1);
+  // INDEX DECODES
+  // Registered every cycle, so they hold for the index of a measurement by
+  // the time it completes. They are read only on a completed measurement.
+  logic index_zero;
+  logic coarse_end;
+  logic tries_end;
+  logic fine_more;
+
+  always_ff @(posedge clk) begin
+    search_last <= index == 7'(SEARCH_STEPS - 1);
+    index_zero  <= index == 7'd0;
+    coarse_end  <= index == coarse_last;
+    tries_end   <= index == 7'(START_TRIES);
+    fine_more   <= index < last_index;
+  end
 
   function automatic logic [4:0] clamp_trial(input logic [5:0] sum, input logic down);
     if (sum > 6'd31)
@@ -495,8 +509,10 @@ module bw_train #(
   logic [4:0] cal_test;
   logic [4:0] cal_next;
 
-  assign cal_test = 5'(6'd1 << (index - 7'd1));
-  assign cal_next = (index >= 7'd2) ? 5'(6'd1 << (index - 7'd2)) : 5'd0;
+  always_ff @(posedge clk) begin
+    cal_test <= 5'(6'd1 << (index - 7'd1));
+    cal_next <= (index >= 7'd2) ? 5'(6'd1 << (index - 7'd2)) : 5'd0;
+  end
 
   // SEQUENCER
   always_ff @(posedge clk) begin
@@ -673,7 +689,7 @@ module bw_train #(
               failed    <= 1'b1;
               fail_code <= FAIL_STROBE;
               fail_bit  <= first_no_words;
-            end else if (index != 7'd0) begin
+            end else if (!index_zero) begin
               trim_action = TRIM_CAL;
               index   <= index - 7'd1;
               measure <= M_DISCARD;
@@ -720,7 +736,7 @@ module bw_train #(
               failed    <= 1'b1;
               fail_code <= FAIL_STROBE;
               fail_bit  <= first_no_words;
-            end else if (index != coarse_last) begin
+            end else if (!coarse_end) begin
               index   <= index + 7'd1;
               measure <= M_DISCARD;
               counter <= 5'(DISCARD);
@@ -784,7 +800,7 @@ module bw_train #(
                   failed    <= 1'b1;
                   fail_code <= FAIL_STROBE;
                   fail_bit  <= first_no_words;
-                end else if (start_erring_any && index != 7'(START_TRIES)) begin
+                end else if (start_erring_any && !tries_end) begin
                   // A single coarse code at an eye edge passes or errs with
                   // strobe jitter, so an SA fails only if every try errs.
                   start_bad_a <= start_erring_a;
@@ -874,7 +890,7 @@ module bw_train #(
               failed    <= 1'b1;
               fail_code <= FAIL_STROBE;
               fail_bit  <= first_no_words;
-            end else if (index < last_index) begin
+            end else if (fine_more) begin
               index   <= index + 7'd1;
               measure <= M_DISCARD;
               counter <= 5'(DISCARD);
