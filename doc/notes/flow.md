@@ -96,10 +96,20 @@ The logic was retimed for these runs (see the logic and wake notes). `make flow`
 | 1 | 5871365 | bw_rx | 36,171 | 5,466 | -8.23 after placement | each bit's error count (checker, count of 8 error bits and 16-bit sum in one cycle) |
 | 1 | 5871365 | bw_rx, endpoints in bw_train | | | -6.89 after placement | the CTRL write decode from `reg_addr` into the trims |
 | 1 | 5871365 | bw_rx, bw_train from its own registers | | | -6.11 after placement | the framing rotation's search into `offset_bit`, then `index` compares into the trim and code decisions (-6.09) |
-| 2 | 8c8ba2a | bw_tx | 1,796 | 608 | -0.353 after the tree, -0.341 after global route | `tx_word` against its output budget |
+| 2 | 8c8ba2a | bw_tx | 1,796 | 608 | -0.239 on the routed layout (-0.353 after the tree) | `tx_word` against its output budget |
 | 3 | 0c939e6 | bw_rx | 36,472 | 5,802 | -7.10 after placement | the CTRL write decode from `reg_write` into the codes, as in run 1 |
 
 Run 1 took 153 s for synthesis, 62 s for the floorplan and 635 s for placement (429 s of it timing-driven global placement), 865 s of wall time and 1,172 s of CPU in all. The training's own cones left the top of the list after the first change. The worst path before them was in every bit's word path, and the one behind it ran from the register port into the sequencer. Both were then registered (0c939e6 for the error count, 2acd53e for the commands), and so were the framing rotation and the sequencer's index decodes (two later commits). Run 3 took the error count change only, and took 846 s of wall time (155 s for synthesis, 50 s for the floorplan, 626 s for placement). Its error counts left the list. The total negative slack after placement was -23,373 ns in run 1 and -21,943 ns in run 3. No run took the logic to global routing with a closed setup.
+
+Run 2 routed bw_tx in 764 s on one thread (204 s of global route and repair, 491 s of detailed route) with 0 route violations, 3,173 cells with taps and 28,291 um2 of cells. Its final figures from the script's own parser are below.
+
+| Figure | bw_tx, run 2 |
+|---|---|
+| Setup slack, slow (ns) | -0.239 (`tx_clk`), 0.783 (`tx_uclk`) |
+| Hold slack, slow (ns) | 0.417 |
+| Setup slack, fast (ns) | 1.119 |
+| Hold slack, fast (ns) | 0.096 |
+| Derate applied (%) | 5 |
 
 bw_tx now misses only on `tx_word`, which already leaves a register. Its budget of 2.0 ns counts from the clock port, and at the slow corner the tree adds 1.2 ns and the register's clock-to-output 0.78 ns before the output buffer. The RTL cannot recover that. The budget must count from the driving register's clock pin, as the input budgets do, or the tree must be shorter. We did not change flow/.
 
