@@ -98,8 +98,9 @@ The logic was retimed for these runs (see the logic and wake notes). `make flow`
 | 1 | 5871365 | bw_rx, bw_train from its own registers | | | -6.11 after placement | the framing rotation's search into `offset_bit`, then `index` compares into the trim and code decisions (-6.09) |
 | 2 | 8c8ba2a | bw_tx | 1,796 | 608 | -0.239 on the routed layout (-0.353 after the tree) | `tx_word` against its output budget |
 | 3 | 0c939e6 | bw_rx | 36,472 | 5,802 | -7.10 after placement | the CTRL write decode from `reg_write` into the codes, as in run 1 |
+| 4 | 2675012 | bw_rx | 36,425 | 5,823 | -5.80 after placement resize | `search_last` through the trial adders and the trim action into the trims |
 
-Run 1 took 153 s for synthesis, 62 s for the floorplan and 635 s for placement (429 s of it timing-driven global placement), 865 s of wall time and 1,172 s of CPU in all. The training's own cones left the top of the list after the first change. The worst path before them was in every bit's word path, and the one behind it ran from the register port into the sequencer. Both were then registered (0c939e6 for the error count, 2acd53e for the commands), and so were the framing rotation and the sequencer's index decodes (two later commits). Run 3 took the error count change only, and took 846 s of wall time (155 s for synthesis, 50 s for the floorplan, 626 s for placement). Its error counts left the list. The total negative slack after placement was -23,373 ns in run 1 and -21,943 ns in run 3. No run took the logic to global routing with a closed setup.
+Run 1 took 153 s for synthesis, 62 s for the floorplan and 635 s for placement (429 s of it timing-driven global placement), 865 s of wall time and 1,172 s of CPU in all. The training's own cones left the top of the list after the first change. The worst path before them was in every bit's word path, and the one behind it ran from the register port into the sequencer. Both were then registered (0c939e6 for the error count, 2acd53e for the commands), and so were the framing rotation and the sequencer's index decodes (two later commits). Run 3 took the error count change only, and took 846 s of wall time (155 s for synthesis, 50 s for the floorplan, 626 s for placement). Its error counts left the list. The total negative slack after placement was -23,373 ns in run 1 and -21,943 ns in run 3. Run 4 is on every RTL change here, and was read after the placement's resize step (3 threads). The worst path is now the vertical search's trial, with `search_last` choosing the step and then an adder and clamp for each SA ahead of the trim action. The next cut would register the trial values during M_SETTLE, as the results are. No run took the logic to global routing with a closed setup.
 
 Run 2 routed bw_tx in 764 s on one thread (204 s of global route and repair, 491 s of detailed route) with 0 route violations, 3,173 cells with taps and 28,291 um2 of cells. Its final figures from the script's own parser are below.
 
