@@ -44,24 +44,11 @@ module bw_rx (
   assign override = ctrl[3];
   assign check    = ctrl[4];
 
-  assign ctrl_write = reg_write && reg_addr == ADDR_CTRL;
-
-  // The commands reach the sequencer one cycle after the write, when CTRL
-  // already holds the rate written with them. The port's decode then never
-  // shares a cycle with the sequencer's decision.
-  always_ff @(posedge rclk) begin
-    if (!rst_n) begin
-      start          <= 1'b0;
-      idle_request   <= 1'b0;
-      wake_request   <= 1'b0;
-      switch_request <= 1'b0;
-    end else begin
-      start          <= ctrl_write && reg_wdata[0];
-      idle_request   <= ctrl_write && !reg_wdata[0] && reg_wdata[2];
-      wake_request   <= ctrl_write && !reg_wdata[0] && reg_wdata[3];
-      switch_request <= ctrl_write && !reg_wdata[0] && reg_wdata[1] != rate;
-    end
-  end
+  assign ctrl_write     = reg_write && reg_addr == ADDR_CTRL;
+  assign start          = ctrl_write && reg_wdata[0];
+  assign idle_request   = ctrl_write && !reg_wdata[0] && reg_wdata[2];
+  assign wake_request   = ctrl_write && !reg_wdata[0] && reg_wdata[3];
+  assign switch_request = ctrl_write && !reg_wdata[0] && reg_wdata[1] != rate;
 
   // TRAINING
   logic [367:0] stored_codes;
@@ -98,7 +85,7 @@ module bw_rx (
     .idle_request (idle_request),
     .wake_request (wake_request),
     .switch_request(switch_request),
-    .rate         (rate),
+    .rate         (reg_write && reg_addr == ADDR_CTRL ? reg_wdata[1] : rate),
     .override     (override),
     .check        (check),
     .stored_codes (stored_codes),

@@ -62,32 +62,18 @@ module bw_rx_bit #(
   assign err_any = |err_bits || err_a || err_b;
 
   // ERROR COUNT
-  // The word's errors are registered, counted in two halves and summed over
-  // three cycles before they reach the count, because the checker's outputs
-  // are late in the cycle. A clear drops every word still in the pipeline.
-  logic [7:0]  counted_bits;
-  logic [2:0]  errors_low;
-  logic [2:0]  errors_high;
   logic [3:0]  word_errors;
-  logic [2:0]  counting;       // a word in each stage
   logic [16:0] error_sum;
+
+  assign word_errors = 4'($countones(err_bits));
 
   assign error_sum = {1'b0, error_count} + 17'(word_errors);
 
   always_ff @(posedge rclk) begin
-    counted_bits <= err_bits;
-    errors_low   <= 3'($countones(counted_bits[3:0]));
-    errors_high  <= 3'($countones(counted_bits[7:4]));
-    word_errors  <= {1'b0, errors_low} + {1'b0, errors_high};
-
-    if (!rst_n || count_clear) begin
-      counting    <= '0;
+    if (!rst_n || count_clear)
       error_count <= '0;
-    end else begin
-      counting <= {counting[1:0], count_enable && checked};
-      if (counting[2])
-        error_count <= error_sum[16] ? 16'hFFFF : error_sum[15:0];
-    end
+    else if (count_enable && checked)
+      error_count <= error_sum[16] ? 16'hFFFF : error_sum[15:0];
   end
 
   // WORD HISTORY

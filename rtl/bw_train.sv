@@ -60,11 +60,11 @@ module bw_train #(
   localparam int SETTLE           = 8;
 
   // Idle, wake and switch, counted from the command
-  localparam int DRAIN          = 16;   // the last data word is on rx_data by then
-  localparam int HOLD_LEAD      = 6;    // sideband, TX mode and word registers and mux8 word, then 7.5 UI to the first DQS edge
-  localparam int SWITCH_PARK    = 13;   // the old strobe is through every divider
-  localparam int SWITCH_RELEASE = 15;   // HOLD_LEAD, the TX postamble (4) and its parked words (5)
-  localparam int SWITCH_ARM     = 20;   // three words after the FIFO restart, so no old word is matched
+  localparam int DRAIN          = 15;   // the last data word is on rx_data by then
+  localparam int HOLD_LEAD      = 5;    // sideband, TX register and mux8 word, then 7.5 UI to the first DQS edge
+  localparam int SWITCH_PARK    = 12;   // the old strobe is through every divider
+  localparam int SWITCH_RELEASE = 14;   // HOLD_LEAD, the TX postamble (4) and its parked words (5)
+  localparam int SWITCH_ARM     = 19;   // three words after the FIFO restart, so no old word is matched
   localparam int WAKE_TIMEOUT   = 64;
 
   // Front end settling at 2 Gb/s, the slowest corner's wake_settle rounded up:
@@ -137,8 +137,8 @@ module bw_train #(
     ST_POST, ST_PARKED, ST_WAKE
   } state_t;
 
-  typedef enum logic [2:0] {
-    M_IDLE, M_DISCARD, M_COUNT, M_SETTLE, M_DONE
+  typedef enum logic [1:0] {
+    M_IDLE, M_DISCARD, M_COUNT, M_DONE
   } measure_t;
 
   typedef enum logic [1:0] {
@@ -198,7 +198,6 @@ module bw_train #(
   logic [4:0]  upper    [16][2];
   logic [5:0]  fine_low [16];
   logic [5:0]  fine_high [16];
-  logic [6:0]  fine_span [16];   // fine_high - fine_low, one cycle behind
   logic [15:0] low_bound;      // the fine scan starts on a coarse code that erred
   logic [15:0] high_bound;
   logic [15:0] frame_found;
@@ -245,44 +244,30 @@ module bw_train #(
   end
 
   // RESULTS OF THE LAST MEASUREMENT
-  // The accumulators are final in M_SETTLE, and every result is registered
-  // there, so the sequencer acts on flip-flops alone in M_DONE.
   logic        measured;
-  logic        settling;
-  logic [15:0] no_words_next;
-  logic        wants_higher_next [16][2];
+  logic [15:0] no_words;
   logic        wants_higher [16][2];
   logic        errs [16][2];
-  logic [15:0] window_sample_next;
-  logic [15:0] window_ok_next;
 
   assign measured = measure == M_DONE;
-  assign settling = measure == M_SETTLE;
 
   // Per-element results are continuous assignments, which simulate far
   // faster than loops that any one element's change would rerun.
   for (genvar i = 0; i < 16; i++) begin : g_result
-    assign no_words_next[i] = active[i] && acc_words[i] == 4'd0;
-    assign errs[i][0]       = acc_err[i][0];
-    assign errs[i][1]       = acc_err[i][1];
+    assign no_words[i] = active[i] && acc_words[i] == 4'd0;
+    assign errs[i][0]  = acc_err[i][0];
+    assign errs[i][1]  = acc_err[i][1];
 
     for (genvar s = 0; s < 2; s++) begin : g_side
-      assign wants_higher_next[i][s] = ({1'b0, acc_ones[i][s], 1'b0} > {1'b0, acc_words[i], 2'b00}) == TRIM_RAISES_THRESHOLD;
+      assign wants_higher[i][s] = ({1'b0, acc_ones[i][s], 1'b0} > {1'b0, acc_words[i], 2'b00}) == TRIM_RAISES_THRESHOLD;
     end
 
-    assign window_sample_next[i] = settling && active[i]
-                                   && (state == ST_COARSE || (state == ST_FINE && index <= fine_span[i]));
-    assign window_ok_next[i]     = !acc_err_any[i]
-                                   && !(state == ST_FINE && ((index == 7'd0 && low_bound[i]) || (code[i] == fine_high[i] && high_bound[i])));
-
-    always_ff @(posedge clk) begin
-      fine_span[i]        <= 7'(fine_high[i] - fine_low[i]);
-      wants_higher[i][0]  <= wants_higher_next[i][0];
-      wants_higher[i][1]  <= wants_higher_next[i][1];
-      window_sample[i]    <= window_sample_next[i];
-      window_ok[i]        <= window_ok_next[i];
-      window_last[i]      <= (state == ST_COARSE) ? index == coarse_last : index == fine_span[i];
-    end
+    // Window samples are taken on the cycle that a scan measurement completes
+    assign window_sample[i] = measured && active[i]
+                              && (state == ST_COARSE || (state == ST_FINE && index <= 7'(fine_high[i] - fine_low[i])));
+    assign window_ok[i]     = !acc_err_any[i]
+                              && !(state == ST_FINE && ((index == 7'd0 && low_bound[i]) || (code[i] == fine_high[i] && high_bound[i])));
+    assign window_last[i]   = (state == ST_COARSE) ? index == coarse_last : index == 7'(fine_high[i] - fine_low[i]);
 
     // Without a rescan to follow, a run at a range end is taken when no
     // window has errors on both sides, because its centre is still at least
@@ -296,14 +281,7 @@ module bw_train #(
   assign half_pass     = rescan || rate;
   assign coarse_stride = half_pass ? 6'd2 : 6'd4;
   assign coarse_last   = half_pass ? 7'(HALF_COARSE - 1) : 7'(COARSE_CODES - 1);
-
-  // BLIND BITS
-  logic        blind_any;
-
-  always_ff @(posedge clk) begin
-    blind     <= active & ~coarse_clean & ~(window_sample_next & window_ok_next);
-    blind_any <= |(active & ~coarse_clean & ~(window_sample_next & window_ok_next));
-  end
+  assign blind         = active & ~coarse_clean & ~(window_sample & window_ok);
 
   // LOWEST SET BIT
   function automatic logic [3:0] first_set(input logic [15:0] mask);
@@ -316,11 +294,10 @@ module bw_train #(
   // OFFSET CALIBRATION RESULT
   logic [15:0] cal_fail_a;
   logic [15:0] cal_fail_b;
-  logic        cal_fail_any;
 
   for (genvar i = 0; i < 16; i++) begin : g_cal_fail
-    assign cal_fail_a[i] = (trim[i][0] == 5'd31 && wants_higher_next[i][0]) || (trim[i][0] == 5'd0 && !wants_higher_next[i][0]);
-    assign cal_fail_b[i] = (trim[i][1] == 5'd31 && wants_higher_next[i][1]) || (trim[i][1] == 5'd0 && !wants_higher_next[i][1]);
+    assign cal_fail_a[i] = (trim[i][0] == 5'd31 && wants_higher[i][0]) || (trim[i][0] == 5'd0 && !wants_higher[i][0]);
+    assign cal_fail_b[i] = (trim[i][1] == 5'd31 && wants_higher[i][1]) || (trim[i][1] == 5'd0 && !wants_higher[i][1]);
   end
 
   // VERTICAL SEARCH
@@ -345,16 +322,11 @@ module bw_train #(
   // START CHECK OVER ITS TRIES
   logic [15:0] start_erring_a;
   logic [15:0] start_erring_b;
-  logic        start_erring_any;
   logic [15:0] dropped;          // leaves vertical centring for the rescan
 
-  always_ff @(posedge clk) begin
-    start_erring_a   <= vertical_err_a & (index == 7'd1 ? '1 : start_bad_a);
-    start_erring_b   <= vertical_err_b & (index == 7'd1 ? '1 : start_bad_b);
-    start_erring_any <= |((vertical_err_a | vertical_err_b) & (index == 7'd1 ? '1 : start_bad_a | start_bad_b));
-    dropped          <= (vertical == V_CHECK) ? (vertical_err_a | vertical_err_b) & (index == 7'd1 ? '1 : start_bad_a | start_bad_b)
-                                              : '0;
-  end
+  assign start_erring_a = vertical_err_a & (index == 7'd1 ? '1 : start_bad_a);
+  assign start_erring_b = vertical_err_b & (index == 7'd1 ? '1 : start_bad_b);
+  assign dropped        = (vertical == V_CHECK) ? start_erring_a | start_erring_b : '0;
 
   // One trial adder per SA. The step and its direction are common to all SAs:
   // 16 up after the start check, 16 down after the last upward step, and
@@ -366,21 +338,7 @@ module bw_train #(
   logic [4:0] trial_start [16][2];
   logic [4:0] trial       [16][2];
 
-  // INDEX DECODES
-  // Registered every cycle, so they hold for the index of a measurement by
-  // the time it completes. They are read only on a completed measurement.
-  logic index_zero;
-  logic coarse_end;
-  logic tries_end;
-  logic fine_more;
-
-  always_ff @(posedge clk) begin
-    search_last <= index == 7'(SEARCH_STEPS - 1);
-    index_zero  <= index == 7'd0;
-    coarse_end  <= index == coarse_last;
-    tries_end   <= index == 7'(START_TRIES);
-    fine_more   <= index < last_index;
-  end
+  assign search_last = index == 7'(SEARCH_STEPS - 1);
 
   function automatic logic [4:0] clamp_trial(input logic [5:0] sum, input logic down);
     if (sum > 6'd31)
@@ -429,19 +387,12 @@ module bw_train #(
         first_pair = {!side_a[i], 4'(i)};
   endfunction
 
-  logic        no_words_any;
-
   assign open_bits       = needs_rescan | (active & ~candidate);
   assign first_unstarted = first_set(~started);
+  assign first_no_words  = first_set(no_words);
   assign first_unframed  = first_set(~frame_found);
   assign first_open      = first_set(open_bits);
-
-  always_ff @(posedge clk) begin
-    no_words_any   <= |no_words_next;
-    first_no_words <= first_set(no_words_next);
-    cal_fail_any   <= |cal_fail_a || |cal_fail_b;
-    first_cal      <= first_pair(cal_fail_a, cal_fail_b);
-  end
+  assign first_cal       = first_pair(cal_fail_a, cal_fail_b);
 
   // WAKE FRAMING
   // A bit that found the preamble's last word delays its words by one more
@@ -461,34 +412,23 @@ module bw_train #(
   // FRAMING OFFSETS
   // Each bit's raw offset puts pattern word 0 on word phase 0. One rotation,
   // common to all bits, then keeps the largest offset as small as it can be.
-  // The raw offsets are registered, and the rotation a cycle later, so
-  // framing ends two cycles after its last shift.
   logic [1:0] raw_offset [16];
   logic [2:0] frame_slip [16];
-  logic [3:0] occupied;
   logic [1:0] rotation;
 
-  always_ff @(posedge clk) begin
-    logic [3:0] occupied_next;
-
-    occupied_next = '0;
-    for (int i = 0; i < 16; i++) begin
-      raw_offset[i] <= 2'(frame_shift[i] != 3'd0) + 2'd1 - frame_phase[i];
-      occupied_next[2'(frame_shift[i] != 3'd0) + 2'd1 - frame_phase[i]] = 1'b1;
-    end
-    occupied <= occupied_next;
-  end
-
-  always_comb
-    for (int i = 0; i < 16; i++)
-      frame_slip[i] = 3'(4'd8 - {1'b0, frame_shift[i]});
-
-  always_ff @(posedge clk) begin
+  always_comb begin
+    logic [3:0] occupied;
     logic [1:0] span;
     logic [1:0] best_span;
-    logic [1:0] best;
 
-    best      = 2'd0;
+    occupied = '0;
+    for (int i = 0; i < 16; i++) begin
+      frame_slip[i] = 3'(4'd8 - {1'b0, frame_shift[i]});
+      raw_offset[i] = 2'(frame_shift[i] != 3'd0) + 2'd1 - frame_phase[i];
+      occupied[raw_offset[i]] = 1'b1;
+    end
+
+    rotation  = 2'd0;
     best_span = 2'd3;
     for (int r = 3; r >= 0; r--) begin
       span = 2'd0;
@@ -497,10 +437,9 @@ module bw_train #(
           span = 2'(v + r);
       if (span <= best_span) begin
         best_span = span;
-        best      = 2'(r);
+        rotation  = 2'(r);
       end
     end
-    rotation <= best;
   end
 
   assign frame_window = 16'({FRAME_PATTERN, FRAME_PATTERN} >> index[5:3]);
@@ -509,10 +448,8 @@ module bw_train #(
   logic [4:0] cal_test;
   logic [4:0] cal_next;
 
-  always_ff @(posedge clk) begin
-    cal_test <= 5'(6'd1 << (index - 7'd1));
-    cal_next <= (index >= 7'd2) ? 5'(6'd1 << (index - 7'd2)) : 5'd0;
-  end
+  assign cal_test = 5'(6'd1 << (index - 7'd1));
+  assign cal_next = (index >= 7'd2) ? 5'(6'd1 << (index - 7'd2)) : 5'd0;
 
   // SEQUENCER
   always_ff @(posedge clk) begin
@@ -615,10 +552,9 @@ module bw_train #(
             end
           end
           if (counter == 5'd1)
-            measure <= M_SETTLE;
+            measure <= M_DONE;
         end
-        M_SETTLE: measure <= M_DONE;
-        M_DONE:   measure <= M_IDLE;
+        M_DONE:  measure <= M_IDLE;
         default: ;
       endcase
 
@@ -684,17 +620,17 @@ module bw_train #(
 
         ST_CAL: begin
           if (measured) begin
-            if (no_words_any) begin
+            if (|no_words) begin
               state     <= ST_FAIL;
               failed    <= 1'b1;
               fail_code <= FAIL_STROBE;
               fail_bit  <= first_no_words;
-            end else if (!index_zero) begin
+            end else if (index != 7'd0) begin
               trim_action = TRIM_CAL;
               index   <= index - 7'd1;
               measure <= M_DISCARD;
               counter <= 5'(DISCARD);
-            end else if (cal_fail_any) begin
+            end else if (|cal_fail_a || |cal_fail_b) begin
               // The search only measures its own range end, so an offset
               // beyond the range shows there as an unchanged decision.
               state     <= ST_FAIL;
@@ -731,19 +667,19 @@ module bw_train #(
           coarse_clean <= coarse_clean | (window_sample & window_ok);
 
           if (measured) begin
-            if (no_words_any) begin
+            if (|no_words) begin
               state     <= ST_FAIL;
               failed    <= 1'b1;
               fail_code <= FAIL_STROBE;
               fail_bit  <= first_no_words;
-            end else if (!coarse_end) begin
+            end else if (index != coarse_last) begin
               index   <= index + 7'd1;
               measure <= M_DISCARD;
               counter <= 5'(DISCARD);
               for (int i = 0; i < 16; i++)
                 if (active[i])
                   code[i] <= code[i] + coarse_stride;
-            end else if (blind_any && trim_pass != 2'd2) begin
+            end else if (|blind && trim_pass != 2'd2) begin
               // A bit that saw no error-free code at all slices outside its
               // eye, so it scans again with its trims 8 codes up, then down.
               trim_pass    <= trim_pass + 2'd1;
@@ -795,12 +731,12 @@ module bw_train #(
           end else if (measured) begin
             case (vertical)
               V_CHECK: begin
-                if (no_words_any) begin
+                if (|no_words) begin
                   state     <= ST_FAIL;
                   failed    <= 1'b1;
                   fail_code <= FAIL_STROBE;
                   fail_bit  <= first_no_words;
-                end else if (start_erring_any && !tries_end) begin
+                end else if ((|start_erring_a || |start_erring_b) && index != 7'(START_TRIES)) begin
                   // A single coarse code at an eye edge passes or errs with
                   // strobe jitter, so an SA fails only if every try errs.
                   start_bad_a <= start_erring_a;
@@ -880,17 +816,17 @@ module bw_train #(
         ST_FINE: begin
           if (measure == M_DISCARD && index == 7'd0) begin
             for (int i = 0; i < 16; i++)
-              if (active[i] && fine_span[i] > last_index)
-                last_index <= fine_span[i];
+              if (active[i] && 7'(fine_high[i] - fine_low[i]) > last_index)
+                last_index <= 7'(fine_high[i] - fine_low[i]);
           end
 
           if (measured) begin
-            if (no_words_any) begin
+            if (|no_words) begin
               state     <= ST_FAIL;
               failed    <= 1'b1;
               fail_code <= FAIL_STROBE;
               fail_bit  <= first_no_words;
-            end else if (fine_more) begin
+            end else if (index < last_index) begin
               index   <= index + 7'd1;
               measure <= M_DISCARD;
               counter <= 5'(DISCARD);
@@ -954,9 +890,9 @@ module bw_train #(
         ST_FRAME: begin
           if (counter != 5'd0) begin
             counter <= counter - 5'd1;
-          end else if (index != 7'd66) begin
+          end else if (index != 7'd64) begin
             index <= index + 7'd1;
-            if (index[2:0] >= 3'd2 && !index[6])
+            if (index[2:0] >= 3'd2)
               for (int i = 0; i < 16; i++)
                 if (frame_match[i] && !frame_found[i]) begin
                   frame_found[i] <= 1'b1;

@@ -36,14 +36,14 @@ module bw_tx #(
   logic [255:0] user_hold;
   logic         user_phase;
 
-  // The data registers take no reset, so rst_n reaches only the phase bit in
-  // this clock's tree.
   always_ff @(posedge tx_uclk) begin
-    user_hold <= user_data;
-    if (!rst_n)
+    if (!rst_n) begin
+      user_hold  <= '0;
       user_phase <= 1'b0;
-    else
+    end else begin
+      user_hold  <= user_data;
       user_phase <= ~user_phase;
+    end
   end
 
   // GEARBOX PHASE
@@ -77,41 +77,6 @@ module bw_tx #(
     );
   end
 
-  // SIDEBAND MODE
-  // The mode is registered at the input, with its word selects decoded there,
-  // so that the input budget and the fanout to 128 selects are never in one
-  // path. The RX counts this word clock in its idle, wake and switch timing.
-  logic [2:0] mode;
-  logic       mode_changed;   // mode differs from the one a cycle before
-  logic       mode_user;
-  logic       mode_prbs;
-  logic       mode_frame;
-  logic       mode_run;
-  logic       mode_stop;      // park or switch
-  logic       mode_wake;
-
-  always_ff @(posedge tx_clk) begin
-    if (!rst_n) begin
-      mode         <= MODE_USER;
-      mode_changed <= 1'b0;
-      mode_user    <= 1'b1;
-      mode_prbs    <= 1'b0;
-      mode_frame   <= 1'b0;
-      mode_run     <= 1'b1;
-      mode_stop    <= 1'b0;
-      mode_wake    <= 1'b0;
-    end else begin
-      mode         <= sb_mode;
-      mode_changed <= sb_mode != mode;
-      mode_user    <= sb_mode == MODE_USER || sb_mode >= MODE_PARK;
-      mode_prbs    <= sb_mode == MODE_PRBS;
-      mode_frame   <= sb_mode == MODE_FRAME;
-      mode_run     <= sb_mode <= MODE_LOW;
-      mode_stop    <= sb_mode == MODE_PARK || sb_mode == MODE_SWITCH;
-      mode_wake    <= sb_mode == MODE_WAKE;
-    end
-  end
-
   // LINK STATE
   // Running, a park or switch request is taken on the change of the sideband
   // mode, because the mode stays at its request while the link runs again.
@@ -119,17 +84,13 @@ module bw_tx #(
 
   link_t      link_state;
   link_t      link_next;
+  logic [2:0] mode_seen;
+  logic       mode_changed;
   logic       switching;
   logic [3:0] count;
   logic [3:0] count_next;
 
-  // Count decodes are registered from count_next, so each flag holds for
-  // the count that the register holds.
-  logic       post_last;
-  logic       park_last;
-  logic       park_full;
-  logic       pre_last;
-  logic       pre_before_last;
+  assign mode_changed = sb_mode != mode_seen;
 
   always_comb begin
     link_next  = link_state;
@@ -137,11 +98,11 @@ module bw_tx #(
     case (link_state)
       LINK_RUN: begin
         count_next = '0;
-        if (mode_changed && mode_stop)
+        if (mode_changed && (sb_mode == MODE_PARK || sb_mode == MODE_SWITCH))
           link_next = LINK_POST;
       end
       LINK_POST: begin
-        if (post_last) begin
+        if (count == 4'(POSTAMBLE_WORDS - 1)) begin
           link_next  = LINK_PARK;
           count_next = '0;
         end
@@ -149,18 +110,18 @@ module bw_tx #(
       // Parked, the mode is read as a level, so a request that came during
       // the postamble is not lost
       LINK_PARK: begin
-        if (park_full)
+        if (count == 4'd15)
           count_next = count;
-        if (mode_run) begin
+        if (sb_mode <= MODE_LOW) begin
           link_next  = LINK_RUN;
           count_next = '0;
-        end else if ((switching && park_last) || (!switching && mode_wake)) begin
+        end else if ((switching && count == 4'(SWITCH_PARK_WORDS - 1)) || (!switching && sb_mode == MODE_WAKE)) begin
           link_next  = LINK_PRE;
           count_next = '0;
         end
       end
       default: begin
-        if (pre_last) begin
+        if (count == 4'(PREAMBLE_WORDS - 1)) begin
           link_next  = LINK_RUN;
           count_next = '0;
         end
@@ -170,35 +131,29 @@ module bw_tx #(
 
   always_ff @(posedge tx_clk) begin
     if (!rst_n) begin
-      link_state      <= LINK_RUN;
-      switching       <= 1'b0;
-      count           <= '0;
-      post_last       <= 1'b0;
-      park_last       <= 1'b0;
-      park_full       <= 1'b0;
-      pre_last        <= 1'b0;
-      pre_before_last <= 1'b0;
-      parked          <= 1'b0;
+      link_state <= LINK_RUN;
+      mode_seen  <= MODE_USER;
+      switching  <= 1'b0;
+      count      <= '0;
+      parked     <= 1'b0;
     end else begin
-      link_state      <= link_next;
-      count           <= count_next;
-      post_last       <= count_next == 4'(POSTAMBLE_WORDS - 1);
-      park_last       <= count_next == 4'(SWITCH_PARK_WORDS - 1);
-      park_full       <= count_next == 4'd15;
-      pre_last        <= count_next == 4'(PREAMBLE_WORDS - 1);
-      pre_before_last <= count_next == 4'(PREAMBLE_WORDS - 2);
-      parked          <= link_next == LINK_PARK && count_next >= 4'(PARKED_WORDS);
+      link_state <= link_next;
+      mode_seen  <= sb_mode;
+      count      <= count_next;
+      parked     <= link_next == LINK_PARK && count_next >= 4'(PARKED_WORDS);
       if (link_state == LINK_RUN && link_next == LINK_POST)
-        switching <= mode == MODE_SWITCH;
+        switching <= sb_mode == MODE_SWITCH;
     end
   end
 
   // WORD SELECT
   logic [1:0] frame_index;
   logic [7:0] frame_word;
+  logic       user_mode;
 
   assign frame_index = {frame_pair, ~first_half};
   assign frame_word  = FRAME_PATTERN[8*frame_index +: 8];
+  assign user_mode   = sb_mode == MODE_USER || sb_mode >= MODE_PARK;
 
   always_ff @(posedge tx_clk) begin
     if (!rst_n) begin
@@ -207,17 +162,17 @@ module bw_tx #(
       user_valid <= 1'b0;
     end else begin
       dqs_en     <= link_next != LINK_PARK;
-      user_valid <= link_next == LINK_RUN && mode_user;
+      user_valid <= link_next == LINK_RUN && user_mode;
       for (int i = 0; i < 16; i++) begin
         if (link_next == LINK_PRE)
-          tx_word[8*i +: 8] <= (link_state == LINK_PRE && pre_before_last) ? WAKE_WORD : 8'h00;
+          tx_word[8*i +: 8] <= (count_next == 4'(PREAMBLE_WORDS - 1)) ? WAKE_WORD : 8'h00;
         else if (link_next != LINK_RUN)
           tx_word[8*i +: 8] <= 8'h00;
-        else if (mode_user)
+        else if (user_mode)
           tx_word[8*i +: 8] <= first_half ? user_hold[16*i +: 8] : user_hold[16*i+8 +: 8];
-        else if (mode_prbs)
+        else if (sb_mode == MODE_PRBS)
           tx_word[8*i +: 8] <= prbs_word[8*i +: 8];
-        else if (mode_frame)
+        else if (sb_mode == MODE_FRAME)
           tx_word[8*i +: 8] <= frame_word;
         else
           tx_word[8*i +: 8] <= 8'h00;

@@ -218,13 +218,9 @@ def test_tx_prbs_gearbox_and_framing(builds, tmp_path):
 
 
 # TX PARK AND PREAMBLE
-async def tx_states(dut, mode, count, skip=True):
-    """(word, dqs_en, user_valid, parked) of every DQ bit's word 0 byte over count words after a mode change.
-
-    The TX registers sb_mode, so the first word after the change still follows the old mode and is skipped."""
+async def tx_states(dut, mode, count):
+    """(word, dqs_en, user_valid, parked) of every DQ bit's word 0 byte over count words after a mode change."""
     dut.sb_mode.value = mode
-    if skip:
-        await FallingEdge(dut.tx_clk)
     states = []
     for _ in range(count):
         await FallingEdge(dut.tx_clk)
@@ -280,7 +276,7 @@ async def tx_park_and_preamble(dut):
     # A training start (DQ low) during the postamble runs DQS again once parked
     await tx_states(dut, 0, 2)
     states = await tx_states(dut, 4, 2)
-    states += await tx_states(dut, 3, 12, skip=False)
+    states += await tx_states(dut, 3, 12)
     strobe = [s[1] for s in states]
     off = strobe.index(0)
     assert off == rtl.POSTAMBLE_WORDS and all(strobe[off + 1:])

@@ -54,13 +54,13 @@ Every control is a register output on `rclk` and is static between changes.
 
 A change of code that the logic registers at an `rclk` edge reaches every decision whose edge enters rx_dline after it. The strobe path takes up to 3.4 ns at 2 Gb/s (ss, code 63) and about 5.5 ns with `half` set. The first word whose eight decisions all carry the new code is then completed within one strobe path delay and two word clocks, captured one word clock later, and crosses the Gray FIFO in two `rclk` cycles of synchronisation and one of reading. The self-synchronous check of that word's first bits still looks back 7 UI into the word before, unless the checker clears its history after a discard. In all that is at most 7.7 word clocks at 2 Gb/s (0.84 for the line at ss and code 63, 6 for the pipeline, 0.875 for the look-back) and 7.6 at 1 Gb/s, before any FIFO read offset. The logic therefore discards 8 word clocks after every change of code, `half` or trim during training, with the read offset at its smallest safe value and no register added between the FIFO and the checker, and applies the trained offsets only at framing. A rescan with `half` at 2 Gb/s at ss would need 8.25, but the rescan is needed only where the normal range is short (ff), where it needs 7.64.
 
-Each code of a scan then costs 18 word clocks (8 discarded, 8 counted and 2 to register and act on the result), so a scan of 64 codes is bounded by 1152 word clocks, 4.6 us at 2 Gb/s and 9.2 us at 1 Gb/s, and the time-outs are sized from that.
+Each code of a scan then costs 16 word clocks (8 discarded and 8 counted), so a scan of 64 codes is bounded by 1024 word clocks, 4.1 us at 2 Gb/s and 8.2 us at 1 Gb/s, and the time-outs are sized from that.
 
 The architecture's plan counted 4 word clocks, without the strobe path's own delay and the capture. A discard shorter than the latency leaves old-code decisions inside the 7-bit span of the self-synchronous check, which then counts errors that the new code does not make.
 
 ## Sideband
 
-The RX logic asks the TX for a pattern over a slow sideband, which the benches model as 4 `tx_clk` registers. `sb_mode` leaves an `rclk` register and the TX registers it once more at its input, so the TX acts on a change 5 to 6 word clocks later, at its sixth `tx_clk` edge after the `rclk` edge.
+The RX logic asks the TX for a pattern over a slow sideband, which the benches model as 4 `tx_clk` registers. `sb_mode` leaves an `rclk` register, so the TX acts on a change 4 to 5 word clocks later, at its fifth `tx_clk` edge after the `rclk` edge.
 
 | `sb_mode` | TX sends |
 |---|---|

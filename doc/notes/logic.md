@@ -79,7 +79,7 @@ The checker test counts over 100 words of each stream below, on bw_rx_bit with i
 | 0x20 + 16 rate + bit | CODES (rw) | [5:0] delay code, [6] half, [11:7] trim a, [16:12] trim b, [19:17] slip, [21:20] FIFO offset, [22] clipped (ro) |
 | 0x40 + bit | ERRORS (ro, a write clears) | [15:0] whole-stream PRBS7 errors, saturating |
 
-bw_rx registers the commands of a CTRL write (start, idle, wake and the rate switch), so the sequencer acts on them one `rclk` cycle after the write. A write of CTRL with start low acts on a trained link (step 9) as below, and is only stored otherwise.
+A write of CTRL with start low acts on a trained link (step 9) as below, and is only stored otherwise.
 
 | Write | Action |
 |---|---|
@@ -88,11 +88,11 @@ bw_rx registers the commands of a CTRL write (start, idle, wake and the rate swi
 | rate changed, idle and wake clear | rate switch on the stored codes of the other rate |
 | rate changed while parked | stored only. The controller changes the clocks while parked, and the wake that follows loads the codes of the new rate |
 
-With override set and no training running, CODES[rate] are copied into the working code set, which drives the pins. With check set and no training running, the sideband asks for PRBS7, and ERRORS count from 16 word clocks after the request. Each word's errors reach ERRORS three `rclk` cycles after the word is checked, through registers that split the count of its 8 bits from the 16-bit sum, and a clear drops the words still on their way. Both need a trained or released word path, because `div_rst` stays high from reset until the first training.
+With override set and no training running, CODES[rate] are copied into the working code set, which drives the pins. With check set and no training running, the sideband asks for PRBS7, and ERRORS count from 16 word clocks after the request. Both need a trained or released word path, because `div_rst` stays high from reset until the first training.
 
 ## Training
 
-Writing CTRL with start set begins training at the rate written with it. The sequencer counts on `rclk`, one word clock a cycle at either rate. Every measurement discards 8 word clocks after the change that it follows and then counts the arrived words over 8 word clocks (4 in calibration). A measurement takes two more cycles, one to register its per-bit results and their reductions and one to act on them, so it lasts 18 word clocks (14 in calibration). All 16 bits and all 32 SAs are measured at once.
+Writing CTRL with start set begins training at the rate written with it. The sequencer counts on `rclk`, one word clock a cycle at either rate. Every measurement discards 8 word clocks after the change that it follows and then counts the arrived words over 8 word clocks (4 in calibration). A measurement takes one more cycle to hand over its result, so it lasts 17 word clocks (13 in calibration). All 16 bits and all 32 SAs are measured at once.
 
 Two kinds of change discard 16 word clocks instead of 8:
 
@@ -102,12 +102,12 @@ Two kinds of change discard 16 word clocks instead of 8:
 | Step | What happens | Word clocks |
 |---|---|---|
 | 1 start | `fe_en` high, `div_rst` high for 16 cycles, wait until every FIFO has a word | 22 |
-| 2 offset calibration | `cal` high, DQ low, each trim found MSB first from 16 decisions by majority, then a check at the final code | 6 x 14 = 84 |
-| 3 coarse timing | PRBS7, codes 0, 4, ... 60 | 26 + 15 x 18 = 296 |
-| 4 vertical centring | at the coarse centre, start check, upper limit in 5 steps, lower limit in 5 steps, centre | 1 + 26 + 10 x 18 = 207 |
-| 5 fine timing | every code from 4 below to 4 above the coarse run | up to 26 + 63 x 18 = 1160 |
-| 6 rescan | steps 3 to 5 with `half` set, for the bits left without a window | up to 1 + 296 + 207 + 1160 = 1664 |
-| 7 framing | framing pattern, shifts 0 to 7 for 8 cycles each, then the raw offsets and the rotation registered, then slip and offset | 83 |
+| 2 offset calibration | `cal` high, DQ low, each trim found MSB first from 16 decisions by majority, then a check at the final code | 6 x 13 = 78 |
+| 3 coarse timing | PRBS7, codes 0, 4, ... 60 | 25 + 15 x 17 = 280 |
+| 4 vertical centring | at the coarse centre, start check, upper limit in 5 steps, lower limit in 5 steps, centre | 1 + 25 + 10 x 17 = 196 |
+| 5 fine timing | every code from 4 below to 4 above the coarse run | up to 25 + 63 x 17 = 1096 |
+| 6 rescan | steps 3 to 5 with `half` set, for the bits left without a window | up to 1 + 280 + 196 + 1096 = 1573 |
+| 7 framing | framing pattern, shifts 0 to 7 for 8 cycles each, then slip and offset | 81 |
 | 8 store | 8 cycles for the word path to settle, then CODES[rate] written | 9 |
 
 A trim's sense is kept in the parameter TRIM_RAISES_THRESHOLD of bw_train: a higher code makes a 1 rarer at zero input. A calibration step keeps its trial bit when the majority of the decisions that arrived is 1. After the fifth step the final code is measured once more, and an SA fails if it sits at code 31 and still decides 1 by majority, or at code 0 and still decides 0.
@@ -120,7 +120,7 @@ Framing compares each bit's last two words with two pattern words at shift 0 to 
 
 ### Training time
 
-The counts above give at most 1862 word clocks for a training without a rescan and 3526 with one, both at the longest fine scans. That is 14.1 us at 2 Gb/s with a rescan and 14.9 us at 1 Gb/s, or 29.0 us for both rates, against 40 us. The register writes that start each rate add a few cycles. Before the results were registered (17 word clocks a measurement), the tests' word-level link (below) trained in 2078 word clocks (8.3 us) at 2 Gb/s with one bit rescanned and a 36-code fine scan, and in 1168 word clocks (9.3 us) at 1 Gb/s. Those runs took 22, 78, 280 and 196 word clocks for steps 1 to 4, 81 for framing and 9 for the store, as counted above.
+The counts above give at most 1763 word clocks for a training without a rescan and 3336 with one, both at the longest fine scans. That is 13.3 us at 2 Gb/s with a rescan and 14.1 us at 1 Gb/s, or 27.5 us for both rates, against 40 us. The register writes that start each rate add a few cycles. The tests' word-level link (below) trained in 2078 word clocks (8.3 us) at 2 Gb/s with one bit rescanned and a 36-code fine scan, and in 1168 word clocks (9.3 us) at 1 Gb/s. Those runs took 22, 78, 280 and 196 word clocks for steps 1 to 4, 81 for framing and 9 for the store, as counted above.
 
 ### Status and time-outs
 
@@ -141,7 +141,7 @@ Every step has a time-out counted on `rclk` from its start. Each is about twice 
 |---|---|
 | 1 start | 256 |
 | 2 offset calibration | 256 |
-| 3 coarse timing | 1024 |
+| 3 coarse timing | 512 |
 | 4 vertical centring | 512 |
 | 5 fine timing | 2048 |
 | 6 rescan | 4095 |
@@ -158,9 +158,9 @@ bw_tx keeps a small link state (run, postamble, parked, preamble) that a change 
 | PARKED_WORDS | bw_tx | 2 | words of DQS low before `parked` |
 | SWITCH_PARK_WORDS | bw_tx | 5 | parked words in a switch before the preamble |
 | PREAMBLE_WORDS | bw_tx | 8 | the last one is the wake word 0x4B |
-| DRAIN | bw_train | 16 | `rx_valid` low and FIFOs reset, from the command |
-| HOLD_LEAD | bw_train | 6 | `hold` low from the wake message |
-| SWITCH_PARK, SWITCH_RELEASE, SWITCH_ARM | bw_train | 13, 15, 20 | dividers held, released, wake match armed, from the switch command |
+| DRAIN | bw_train | 15 | `rx_valid` low and FIFOs reset, from the command |
+| HOLD_LEAD | bw_train | 5 | `hold` low from the wake message |
+| SWITCH_PARK, SWITCH_RELEASE, SWITCH_ARM | bw_train | 12, 14, 19 | dividers held, released, wake match armed, from the switch command |
 | WAKE_SETTLE | bw_train | 2 | front end settling at 2 Gb/s, word clocks |
 
 ## Verification
@@ -196,8 +196,6 @@ We synthesised both tops with Yosys (read_slang, synth, dfflibmap and abc on the
 This is far above the few thousand cells that the RX logic was meant to stay within, and the flip-flops alone exceed it. The register map and the word paths need about 3200 of them: the two code sets (736), the working code set that drives the pins (384), and in each bit's word path the FIFO, the offset history, the check history, the error count and the pointers (132 a bit, 2112 in all). Training all 16 bits and 32 SAs at once adds about 1500 for the search state, the fine ranges, the window trackers and the measurement counts.
 
 Idle, wake and the rate switch were measured with Yosys's generic synth alone (read_slang and synth, no mapping), on the RTL before and after them. bw_tx went from 579 to 596 flip-flops (1601 to 1514 generic cells), and bw_rx from 5138 to 5159 flip-flops and from 36006 to 38511 generic cells. Most of the added cells are the 16 wake matches, eight 8-bit compares against a constant in each.
-
-The retiming for 250 MHz added registers and removed none. The flow's synthesis on the slow Liberty gave bw_rx 36,171 cells and 5,466 flip-flops after the training's results were registered (commit 5871365), and bw_tx 1,796 cells and 608 flip-flops with its mode and count decodes registered. The size was not cut, and the flow notes give the timing.
 
 ## Design failures
 
