@@ -87,6 +87,37 @@ It also prints each block's cell count (tap cells included, fill excluded), flip
 
 ## Results
 
+### Runs on the retimed logic
+
+The retimed logic was not kept. On its last commit (2675012 with 6af32c9) the whole logic bench failed one case, smallest_step, with fail code 5 (framing) on bit 11 at 2 Gb/s, where the logic before the retiming passes every case on the same corner data. With no time left to find the cause, the RTL went back to the state before the retiming, and the runs below stand as a record of the attempt. The figures that the flow rows quote are therefore those of the first runs (Results above): bw_tx at -0.196 ns and bw_rx at -8.21 ns.
+
+The logic was retimed for these runs (see the logic and wake notes). `make flow` was not run on it, because bw_rx cannot finish within the time that the work had left. We ran the stock flow's own steps by hand instead, with the same config.mk and SDC, one build folder a block, bw_rx on two threads up to placement and bw_tx on one thread to the end. The bw_rx slack below was read with OpenROAD from the placed database, with placement parasitics and the slow Liberty only. runs/flow/ holds no summary from these runs.
+
+| Run | Commit | Block | Cells from synthesis | Flip-flops | Worst setup, slow (ns) | Worst path |
+|---|---|---|---|---|---|---|
+| 1 | 5871365 | bw_rx | 36,171 | 5,466 | -8.23 after placement | each bit's error count (checker, count of 8 error bits and 16-bit sum in one cycle) |
+| 1 | 5871365 | bw_rx, endpoints in bw_train | | | -6.89 after placement | the CTRL write decode from `reg_addr` into the trims |
+| 1 | 5871365 | bw_rx, bw_train from its own registers | | | -6.11 after placement | the framing rotation's search into `offset_bit`, then `index` compares into the trim and code decisions (-6.09) |
+| 2 | 8c8ba2a | bw_tx | 1,796 | 608 | -0.239 on the routed layout (-0.353 after the tree) | `tx_word` against its output budget |
+| 3 | 0c939e6 | bw_rx | 36,472 | 5,802 | -7.10 after placement | the CTRL write decode from `reg_write` into the codes, as in run 1 |
+| 4 | 2675012 | bw_rx | 36,425 | 5,823 | -5.80 after placement resize | `search_last` through the trial adders and the trim action into the trims |
+
+Run 1 took 153 s for synthesis, 62 s for the floorplan and 635 s for placement (429 s of it timing-driven global placement), 865 s of wall time and 1,172 s of CPU in all. The training's own cones left the top of the list after the first change. The worst path before them was in every bit's word path, and the one behind it ran from the register port into the sequencer. Both were then registered (0c939e6 for the error count, 2acd53e for the commands), and so were the framing rotation and the sequencer's index decodes (two later commits). Run 3 took the error count change only, and took 846 s of wall time (155 s for synthesis, 50 s for the floorplan, 626 s for placement). Its error counts left the list. The total negative slack after placement was -23,373 ns in run 1 and -21,943 ns in run 3. Run 4 is on every RTL change here, and was read after the placement's resize step (3 threads). The worst path is now the vertical search's trial, with `search_last` choosing the step and then an adder and clamp for each SA ahead of the trim action. The next cut would register the trial values during M_SETTLE, as the results are. No run took the logic to global routing with a closed setup.
+
+Run 2 routed bw_tx in 764 s on one thread (204 s of global route and repair, 491 s of detailed route) with 0 route violations, 3,173 cells with taps and 28,291 um2 of cells. Its final figures from the script's own parser are below.
+
+| Figure | bw_tx, run 2 |
+|---|---|
+| Setup slack, slow (ns) | -0.239 (`tx_clk`), 0.783 (`tx_uclk`) |
+| Hold slack, slow (ns) | 0.417 |
+| Setup slack, fast (ns) | 1.119 |
+| Hold slack, fast (ns) | 0.096 |
+| Derate applied (%) | 5 |
+
+bw_tx now misses only on `tx_word`, which already leaves a register. Its budget of 2.0 ns counts from the clock port, and at the slow corner the tree adds 1.2 ns and the register's clock-to-output 0.78 ns before the output buffer. The RTL cannot recover that. The budget must count from the driving register's clock pin, as the input budgets do, or the tree must be shorter. We did not change flow/.
+
+### Earlier run
+
 The run below is `make flow` on commit 891c062, with both blocks at once (bw_tx on one thread, bw_rx on two). bw_tx finished in 5 min 43 s, and its figures come from the flow's final reports on the routed layout with OpenRCX parasitics. bw_rx was still in detailed routing after 1 h 41 min and was stopped there, so the script printed no figures and, as it stood at that commit, wrote no runs/flow/summary.txt. Its column gives the flow's metrics of the last finished steps.
 
 | Figure | bw_tx | bw_rx |
@@ -160,4 +191,7 @@ bw_tx misses by less. Its worst path runs from the `sb_mode` input, whose budget
 - **The SDC could not find flow/ports.tcl.** ORFS reads a copy of the SDC in its results folder, so a path taken from `info script` pointed there. common.mk exports `PROJECT_ROOT`, and the SDCs source the file from it.
 - **reg_wdata[31] reaches no register.** The register map leaves some write-data bits unread, and the search for a capturing register failed on them. Unread inputs keep their budget at the clock port.
 - **bw_rx took too long for CI.** With the default repair, synthesis took 2 min 19 s, the floorplan's repair 3 min 52 s and global placement 5 min 57 s, all before the tree. Repair now works on the worst 5 % of endpoints and the floorplan does not repair (see Configuration). The kept run still spent 50 minutes up to the end of global routing.
+- **bw_tx got worse with the mode register alone.** With `sb_mode` registered at the input, bw_tx missed by 0.605 ns after its tree, against 0.196 ns before. The link state's count compare and increment then led into the 128 word selects. The count decodes and the mode decodes are now registers, which left -0.353 ns on the output budget alone.
+- **rst_n of bw_tx reached the user registers on `tx_uclk`.** Its budget counts from a `tx_clk` register (flow/ports.tcl takes the first register that it finds), so the path to the 256 user registers on the other tree failed. The user registers take no reset now. flow/ports.tcl still gives an input one reference register for every clock that captures it.
+- **The training cut moved the worst path, not the slack.** After the training's results were registered, bw_rx still missed by 8.23 ns after placement, because each bit's error count summed the checker's 8 error bits and added them to 16 bits in one cycle. The count now runs through three registered stages.
 - **bw_rx did not finish detailed routing.** After two passes it still had 16,830 violations, mostly met1 shorts, and the run was stopped after 1 h 41 min. Not mended. The route needs fewer cells (see What bw_rx costs) or a lower utilisation, which would lengthen the wires of cones that already miss setup by 8 ns.
