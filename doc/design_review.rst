@@ -292,4 +292,4 @@ Idle entry, wake, the rate switch and the limiter's `hold` were read by a review
    * - doc/datasheet.md still says that the idle and wake bits have no action and that wake and the switch are not built.
      - Misleads users
      - Describe the sequences, STATUS steps 10 to 12 and the counts of the wake note in the datasheet.
-     - Not yet covered.
+     - The datasheet's section Idle, wake and rate switch, since written.

@@ -72,9 +72,12 @@ Each block is one hand-written subcircuit in spice/, and every block also has `v
 | `tx_clk` | 1 | in | word clock |
 | `tx_uclk` | 1 | in | user clock |
 | `rst_n` | 1 | in | reset, synchronous to `tx_clk` |
-| `sb_mode` | 2 | in | pattern request from the sideband: 0 user data, 1 PRBS7, 2 framing pattern, 3 DQ low |
+| `sb_mode` | 3 | in | request from the sideband: 0 user data, 1 PRBS7, 2 framing pattern, 3 DQ low, 4 park, 5 wake, 6 rate switch |
 | `user_data` | 256 | in | DQ bit i at [16i+15:16i], bit 16i sent first |
 | `tx_word` | 128 | out | DQ bit i at [8i+7:8i] to that bit's mux8, bit 8i sent first |
+| `dqs_en` | 1 | out | DQS toggles with this word, low from the end of the postamble to the preamble |
+| `user_valid` | 1 | out | `tx_word` carries user data |
+| `parked` | 1 | out | DQS has stopped, so the controller may stop the clocks for a rate switch |
 
 Each DQ bit has its own PRBS7 (x^7 + x^6 + 1) generator, and neighbours start 39 steps apart along the sequence. The framing pattern is 0xE5446DD4, sent from bit 0.
 
@@ -91,7 +94,8 @@ Each DQ bit has its own PRBS7 (x^7 + x^6 + 1) generator, and neighbours start 39
 | `cal` | 1 | out | to every rx_frontend |
 | `fe_en` | 1 | out | to every rx_frontend, the strobe TIAs and the limiters |
 | `div_rst` | 1 | out | to every rx_div |
-| `sb_mode` | 2 | out | pattern request to the TX over the sideband (4 word clocks of latency) |
+| `hold` | 1 | out | to every rx_limiter, holds cka low while DQS is parked |
+| `sb_mode` | 3 | out | request to the TX over the sideband (4 word clocks of latency) |
 | `rx_data`, `rx_valid` | 128, 1 | out | framed words on `rclk`, valid once all 16 bits are aligned |
 | `reg_addr`, `reg_write`, `reg_wdata` | 8, 1, 32 | in | register port on `rclk` |
 | `reg_rdata` | 32 | out | combinational read of `reg_addr` |
@@ -163,13 +167,13 @@ The front end settles within 2 mV of its final level in 2.92, 4.43 and 1.79 ns a
 | First clean preamble period, 2 Gb/s / 1 Gb/s | 7 / 3 | 11 / 5 | 4 / 2 | at most 16 |
 | Duty-cycle error at the end of the preamble, 2 Gb/s (ps) | -6.81 | -11.10 | -1.54 | |
 
-The counts below run from the `rclk` edge that takes the CTRL write to the `rclk` edge at which `rx_data` first holds, on all 16 bits, a user word sent after the preamble, followed by the next 7 in order. They are in word clocks of the rate woken at, with a switch's stopped clocks counted at their length. They come from the model bench's code (RTL on the link model, `rclk` at phase 0) on the corner data of the CI run of commit ec75fa1 with each corner's front-end settling added, run by hand. No user word sent before an idle or a switch was lost at any corner.
+The counts below run from the `rclk` edge that takes the CTRL write to the `rclk` edge at which `rx_data` first holds, on all 16 bits, a user word sent after the preamble, followed by the next 7 in order. They are in word clocks of the rate woken at, with a switch's stopped clocks counted at their length. They come from the model bench's code (RTL on the link model, `rclk` at phase 0) on the corner data of the CI run of commit ec75fa1 with each corner's front-end settling added, run by hand. No user word sent before an idle or a switch was lost at any corner. The model bench run through signoff at tt (its own characterisation, `wake_settle` 2.78 ns) gave the same tt counts (`wake_word_clocks` 22, `switch_word_clocks` 44.5).
 
 | Model | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Wake from idle, 2 Gb/s / 1 Gb/s (word clocks) | 23 / 23 | 24 / 23 | 23 / 23 | at most 32 |
-| Rate switch, 2 to 1 Gb/s (word clocks) | 26.5 | 26.5 | 26.5 | at most 32 |
-| Rate switch, 1 to 2 Gb/s (word clocks) | 47.5 (missed) | 48.5 (missed) | 47.5 (missed) | at most 32 |
+| Wake from idle, 2 Gb/s / 1 Gb/s (word clocks) | 22 / 21 | 21 / 21 | 21 / 21 | at most 32 |
+| Rate switch, 2 to 1 Gb/s (word clocks) | 25.5 | 25.5 | 25.5 | at most 32 |
+| Rate switch, 1 to 2 Gb/s (word clocks) | 44.5 (missed) | 43.5 (missed) | 43.5 (missed) | at most 32 |
 
 The switch from 1 to 2 Gb/s misses the specification's 32 word clocks. Counted in 2 Gb/s word clocks, the 1 Gb/s sideband, postamble and drain before the clock stop already cost about 16, and the 8-word preamble with the path from the wake word to `rx_data` about 16 more. The attempts are listed under Not met.
 
@@ -279,13 +283,13 @@ mux8 keeps every one of 208 bits through its window at both clock duty limits at
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| Failed checks of the logic bench (19 runs of nine cases) | 0 | 0 | RTL on the model, typical corner data |
+| Failed checks of the logic bench (22 runs of eleven cases) | 0 | 0 | RTL on the model, typical corner data |
 | Cases with an offset beyond the trim range reported as failed | 1 | at least 1 | RTL on the model |
 | Output bits unknown after reset in Icarus | 0 | 0 | RTL |
-| Router violations, derate, setup and hold slack at the slow and fast Liberty corners | not yet measured | 0 violations, at least 5 % derate, no negative slack | OpenROAD flow |
-| Cell area after the flow | not yet measured | | OpenROAD flow |
+| Router violations, setup and hold slack at the slow and fast Liberty corners, 5 % derate | bw_tx: 0 violations, setup -0.196 ns slow and 1.154 ns fast, hold 0.422 ns slow and 0.095 ns fast (missed). bw_rx: setup -8.21 ns after global route, not routed (missed) | 0 violations, no negative slack | OpenROAD flow, steps run by hand |
+| Cells and flip-flops | bw_tx 2,832 cells with taps, 579 flip-flops, 27,479 µm². bw_rx 58,076 cells after the clock tree, 5,027 flip-flops | | OpenROAD flow |
 
-The stock OpenROAD flow on the logic is being built. Until it runs, the only size figure is a Yosys synthesis on the sky130_fd_sc_hd typical library outside any flow (doc/notes/logic.md). There bw_tx takes 1683 cells (579 flip-flops, 18,182 µm²) and bw_rx 26,675 cells (4817 flip-flops, 252,204 µm²). The two code sets, the working code set and the 16 word paths alone need about 3200 flip-flops.
+The logic goes through the kit's stock OpenROAD flow on sky130hd (flow/, `make flow`, and the command bench `flow`), with the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) Liberty corners and a 5 % on-chip-variation derate. The figures above come from `make flow` on commit 891c062 (doc/notes/flow.md), whose RTL is the logic before idle, wake and the rate switch were added (they add about 0.4 % of flip-flops), because bw_rx does not finish the flow in the time that CI has. bw_tx routes clean and misses setup on `tx_word`, whose 2.0 ns output budget counts from the clock port and is mostly used by the slow corner's clock tree and clock-to-output time. bw_rx misses setup by 8.21 ns after global route, and its flow took over 50 minutes to global routing and left 16,830 violations after two passes of the detailed router, when it was stopped. A retiming of the logic brought bw_rx to -5.80 ns after placement but failed one logic bench case and was not kept. In CI the flow bench is stopped after 15 minutes and prints no figure, so its six rows stay open.
 
 The four planted faults were each caught in the same CI runs: a delay-line bank slip by the delay step at ss (46.8 ps), a swapped series resistor in tx_driver by the isolated bit at ss (64 errors), a calibration range check at the wrong end by the calibration-failure row (0 cases), and the trim bits of sense amplifier a swapped in the layout script by LVS (the CI run of commit bb51427).
 
@@ -315,8 +319,14 @@ These rows stand in signoff/pending with their reasons and attempts. The best fi
 | PRBS7 error-free at every corner, extracted front end | 0 errors at tt, no word framed at ss, 7 in 136 at ff | 0 | a stronger `ckb` driver in rx_dline (kept), rx_sa resized for its wiring (outputs stuck high, not kept), both rx_dline output drivers doubled with the resized rx_sa (no word framed at tt), low-threshold calibration switches (kept, eye at ss from 129 to 153 mV) |
 | Bits compared in the lane | 0 at ss | at least 127 | as above |
 | SA decision time in the drawn rx_frontend | 444.6 ps at ff, no held decision at tt and ss | at most 400 ps | two redraws of rx_sa with the wiring unchanged, rx_sa resized for its wiring (435 to 523 ps, stuck outputs in the lane), the bench made fast enough to run |
-| Wake and rate switch | not yet built | at most 32 word clocks | none yet, being built |
-| Flow of the logic | not yet built | no violation, no negative slack | none yet, being built |
+| Rate switch from 1 to 2 Gb/s | 44.5 word clocks at tt, 43.5 at ss and ff | at most 32 word clocks | one sideband message with the TX sending the preamble after the clock stop (45.5), FIFOs restarted apart from the dividers (42.5), a postamble of 4 words so that no stale word reaches `rx_data` at any `rclk` phase (44.5, kept) |
+| Flow of the logic: routing, setup and hold slack | bw_tx setup -0.196 ns at slow, bw_rx -8.21 ns after global route and not routed | no violation, no negative slack | repair of every endpoint, repair of the worst 5 % only (kept), bounded repair without timing-driven placement, and the RTL retimed (training results, fine span, framing rotation, error counts, CTRL commands and index compares registered, -5.80 ns after placement, not kept because the logic bench's smallest_step case failed on it) |
 | Eye width at 2 Gb/s (stretch) | 0 at ss, 0.177 at tt, 0.515 at ff | at least 0.7 UI | none recorded |
+
+The review of idle, wake and the rate switch found three faults in the logic that are not fixed yet, and users must avoid their cases until they are:
+
+- With CTRL.override set, a wake or a rate switch puts the training's slips and FIFO offsets back on the word paths, and no user data arrives in order.
+- A wake written during the postamble (step 10) is dropped, and so is an idle written during a training or a wake.
+- CTRL.rate is read as it stands, so it must not be written during a training or a switch.
 
 Block budgets of our own that are missed are the trim step, the drawn SA's hysteresis, the TIA current (and with it our 6 pJ/bit energy budget), the strobe duty-cycle error at the crossed corners and with mismatch, and the rise-fall difference of rx_dline at the crossed corners and with `half` at ff (21 ps). The model's SA threshold tables still come from the rx_sa schematic, not from the drawn amplifier, whose extraction sits −9 mV off at code 16 at tt.
