@@ -24,8 +24,8 @@ Every figure below comes from the CI run of commit ec75fa1 (`.ci/run` in a fresh
 | Isolated bit after 256 identical bits, errors | 0 | 0 | 0 | 0 at ss | model |
 | Eye width at 2 Gb/s, worst bit (UI) | 0.177 | 0 | 0.515 | at least 0.7 (stretch, missed) | model |
 | Errors in 10^6 bits at 1 Gb/s on stored codes | 0 | 0 | 0 | 0 (stretch) | model |
-| Wake from idle, worse rate (word clocks) | 22 | 21 | 21 | at most 32 | model, run by hand on the ec75fa1 corner data (tt also in the model bench) |
-| Rate switch, 2 to 1 / 1 to 2 Gb/s (word clocks) | 25.5 / 44.5 (missed) | 25.5 / 43.5 (missed) | 25.5 / 43.5 (missed) | at most 32 | model, run by hand on the ec75fa1 corner data |
+| Wake from idle, worse rate (word clocks) | 22 | 21 | 21 | at most 32 | model, CI run of commit adcd597 |
+| Rate switch, 2 to 1 / 1 to 2 Gb/s (word clocks) | 25.5 / 44.5 (missed) | 25.5 / 43.5 (missed) | 25.5 / 43.5 (missed) | at most 32 | model (the worse direction in the CI run of commit adcd597, both by hand on the ec75fa1 corner data) |
 | cka edges while DQS is parked, first clean preamble period | 0, 7 | 0, 11 | 0, 4 | 0, at most 16 | schematic strobe path, strobe_park bench by hand |
 | Worst setup slack of the logic at the slow Liberty corner (ns) | bw_tx -0.196 routed, bw_rx -8.21 after global route, not routed (missed) | | | at least 0, and no route violation | OpenROAD flow, steps by hand |
 

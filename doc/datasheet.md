@@ -167,7 +167,7 @@ The front end settles within 2 mV of its final level in 2.92, 4.43 and 1.79 ns a
 | First clean preamble period, 2 Gb/s / 1 Gb/s | 7 / 3 | 11 / 5 | 4 / 2 | at most 16 |
 | Duty-cycle error at the end of the preamble, 2 Gb/s (ps) | -6.81 | -11.10 | -1.54 | |
 
-The counts below run from the `rclk` edge that takes the CTRL write to the `rclk` edge at which `rx_data` first holds, on all 16 bits, a user word sent after the preamble, followed by the next 7 in order. They are in word clocks of the rate woken at, with a switch's stopped clocks counted at their length. They come from the model bench's code (RTL on the link model, `rclk` at phase 0) on the corner data of the CI run of commit ec75fa1 with each corner's front-end settling added, run by hand. No user word sent before an idle or a switch was lost at any corner. The model bench run through signoff at tt (its own characterisation, `wake_settle` 2.78 ns) gave the same tt counts (`wake_word_clocks` 22, `switch_word_clocks` 44.5).
+The counts below run from the `rclk` edge that takes the CTRL write to the `rclk` edge at which `rx_data` first holds, on all 16 bits, a user word sent after the preamble, followed by the next 7 in order. They are in word clocks of the rate woken at, with a switch's stopped clocks counted at their length. The per-rate figures come from the model bench's code (RTL on the link model, `rclk` at phase 0) run by hand on the corner data of the CI run of commit ec75fa1 with each corner's front-end settling added. The model bench in the CI run of commit adcd597, on its own characterisation at each corner (`wake_settle` 2.78, 4.73 and 1.71 ns), printed the worse rate and direction: `wake_word_clocks` 22, 21 and 21 and `switch_word_clocks` 44.5, 43.5 and 43.5 at tt, ss and ff, the same figures. No user word sent before an idle or a switch was lost at any corner (`words_lost_idle` and `words_lost_switch` 0).
 
 | Model | tt | ss | ff | Limit |
 |---|---|---|---|---|
