@@ -26,7 +26,7 @@ Every figure below comes from the CI run of commit ec75fa1 (`.ci/run` in a fresh
 | Errors in 10^6 bits at 1 Gb/s on stored codes | 0 | 0 | 0 | 0 (stretch) | model |
 | Wake from idle, worse rate (word clocks) | 22 | 21 | 21 | at most 32 | model, CI run of commit adcd597 |
 | Rate switch, 2 to 1 / 1 to 2 Gb/s (word clocks) | 25.5 / 44.5 (missed) | 25.5 / 43.5 (missed) | 25.5 / 43.5 (missed) | at most 32 | model (the worse direction in the CI run of commit adcd597, both by hand on the ec75fa1 corner data) |
-| cka edges while DQS is parked, first clean preamble period | 0, 7 | 0, 11 | 0, 4 | 0, at most 16 | schematic strobe path, strobe_park bench by hand |
+| cka edges while DQS is parked, first clean preamble period | 0, 7 | 0, 11 | 0, 4 | 0, at most 16 | schematic strobe path, strobe_park bench, CI run of commit adcd597 |
 | Worst setup slack of the logic at the slow Liberty corner (ns) | bw_tx -0.196 routed, bw_rx -8.21 after global route, not routed (missed) | | | at least 0, and no route violation | OpenROAD flow, steps by hand |
 
 The logic bench (RTL on the typical corner's model) passes all 22 runs of its eleven cases, idle, wake and both rate switches among them, reports the planted out-of-range offset, and the reset test leaves no output bit unknown. The four planted faults are each caught (the layout fault in the CI run of commit bb51427). Not met yet, and listed in signoff/pending with their reasons and attempts: the lane at ss and ff and the decision time of the drawn sense amplifiers, whose internal nodes carry about ten times the wiring they were sized for, the eye-width stretch row, the rate switch from 1 to 2 Gb/s, the timing and routing of the logic in the OpenROAD flow, and several block budgets of our own.

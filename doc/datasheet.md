@@ -161,7 +161,7 @@ A trained link parks between bursts with every code held and wakes on the stored
 
 The front end settles within 2 mV of its final level in 2.92, 4.43 and 1.79 ns at tt, ss and ff after `en` rises (extracted rx_frontend, one transient a corner in the model's characterisation), and the logic waits 2 word clocks (WAKE_SETTLE), which the sideband's own latency already covers. The limiter's `hold` keeps cka low while DQS is parked. The strobe_park testbench runs the whole strobe path on the schematic with the byte load at every corner, parked for 32 ns with `en` high, and shows no cka edge while parked or at the release of `hold`. The preamble's cka edges follow their DQS edges within 20 ps of duty-cycle error from the period given below, against 16 periods before the wake word.
 
-| strobe_park (schematic, by hand before CI) | tt | ss | ff | Limit |
+| strobe_park (schematic, CI run of commit adcd597) | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | cka edges while parked, 2 Gb/s / 1 Gb/s | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
 | First clean preamble period, 2 Gb/s / 1 Gb/s | 7 / 3 | 11 / 5 | 4 / 2 | at most 16 |
