@@ -8,28 +8,28 @@ The full description of the IP, with its ports, registers, clocks, training sequ
 
 ## Results as built
 
-Every figure below comes from the CI run of commit ec75fa1 (`.ci/run` in a fresh clone, `signoff run` on signoff/batwire.toml and signoff/rx_frontend.toml), unless the row names another run. Extracted figures simulate Magic's extraction of the drawn rx_frontend (capacitance only) with every other block as a schematic with junction areas and estimated wire loads. Model figures come from the link model characterised from the blocks at that corner, and from the RTL trained on it in Icarus. A lane corner compares 136 bits of PRBS7 in a noiseless transient, so it proves no low error rate, and the model's rates are estimates with the noise and jitter that the datasheet states.
+Every figure below comes from the CI run of commit adcd597 (`.ci/run` in a fresh clone, `signoff run` on signoff/batwire.toml and signoff/rx_frontend.toml, 2805 s of wall time on 8 cores, exit 0, both configurations SIGNOFF OPEN), unless the row names another run. Extracted figures simulate Magic's extraction of the drawn rx_frontend (capacitance only) with every other block as a schematic with junction areas and estimated wire loads. Model figures come from the link model characterised from the blocks at that corner, and from the RTL trained on it in Icarus. A lane corner compares 136 bits of PRBS7 in a noiseless transient, so it proves no low error rate, and the model's rates are estimates with the noise and jitter that the datasheet states.
 
 | Figure | tt_25C_1v80 | ss_105C_1v71 | ff_m10C_1v89 | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors with both neighbours switching | 0 in 136 | no word framed (missed) | 7 in 136 (missed) | 0 at every corner | extracted |
-| Eye height at the SA input at the trained strobe (mV) | 163.8 | 152.9 | 180.1 | at least 80 at ss | extracted |
-| Model eye height against the lane's (%) | 1.6 | 2.2 | 4.0 | at most 20 | model and extracted |
-| Energy, one bit with its strobe path (pJ/bit) | 7.29 | 5.73 | 10.02 | at most 10 at tt | extracted |
-| Residual SA offset after trim, 20 mismatch samples (mV) | 1.95 to 10.85 | | | at most 12 | extracted |
-| SA decision time for 1 mV in the drawn front end (ps) | no held decision (missed) | no held decision (missed) | 444.6 (missed) | at most 400 | extracted |
+| PRBS7 bit errors with both neighbours switching | 0 in 136 | no word framed (missed) | 3 in 136 (missed) | 0 at every corner | extracted |
+| Eye height at the SA input at the trained strobe (mV) | 164.3 | 147.8 | 180.1 | at least 80 at ss | extracted |
+| Model eye height against the lane's (%) | 1.7 | 5.1 | 3.8 | at most 20 | model and extracted |
+| Energy, one bit with its strobe path (pJ/bit) | 7.29 | 5.72 | 10.03 | at most 10 at tt | extracted |
+| Residual SA offset after trim, 20 mismatch samples (mV) | 1.95 to 10.84 (mean 6.38, sigma 2.69) | | | at most 12 | extracted |
+| SA decision time for 1 mV in the drawn front end (ps) | no held decision (missed) | no held decision (missed) | 444.6 (missed, CI run of commit bb51427) | at most 400 | extracted |
 | Delay-line largest step (ps) | 16.5 | 24.6 | 11.5 | at most 30 at ss | schematic |
 | Delay-line range, normal / with `half` (ps) | 829 / 3156 | 1250 / 4842 | 584 / 2133 | at least 500 / 2000 at ff | schematic |
-| Training of both rates from reset (µs) | 20.0 | 15.5 | 19.6 | at most 40 | model and RTL |
+| Training of both rates from reset (µs) | 22.2 | 15.5 | 19.6 | at most 40 | model and RTL |
 | Isolated bit after 256 identical bits, errors | 0 | 0 | 0 | 0 at ss | model |
-| Eye width at 2 Gb/s, worst bit (UI) | 0.177 | 0 | 0.515 | at least 0.7 (stretch, missed) | model |
+| Eye width at 2 Gb/s, worst bit (UI) | 0.170 | 0 | 0.533 | at least 0.7 (stretch, missed) | model |
 | Errors in 10^6 bits at 1 Gb/s on stored codes | 0 | 0 | 0 | 0 (stretch) | model |
 | Wake from idle, worse rate (word clocks) | 22 | 21 | 21 | at most 32 | model, CI run of commit adcd597 |
 | Rate switch, 2 to 1 / 1 to 2 Gb/s (word clocks) | 25.5 / 44.5 (missed) | 25.5 / 43.5 (missed) | 25.5 / 43.5 (missed) | at most 32 | model (the worse direction in the CI run of commit adcd597, both by hand on the ec75fa1 corner data) |
 | cka edges while DQS is parked, first clean preamble period | 0, 7 | 0, 11 | 0, 4 | 0, at most 16 | schematic strobe path, strobe_park bench, CI run of commit adcd597 |
 | Worst setup slack of the logic at the slow Liberty corner (ns) | bw_tx -0.196 routed, bw_rx -8.21 after global route, not routed (missed) | | | at least 0, and no route violation | OpenROAD flow, steps by hand |
 
-The logic bench (RTL on the typical corner's model) passes all 22 runs of its eleven cases, idle, wake and both rate switches among them, reports the planted out-of-range offset, and the reset test leaves no output bit unknown. The four planted faults are each caught (the layout fault in the CI run of commit bb51427). Not met yet, and listed in signoff/pending with their reasons and attempts: the lane at ss and ff and the decision time of the drawn sense amplifiers, whose internal nodes carry about ten times the wiring they were sized for, the eye-width stretch row, the rate switch from 1 to 2 Gb/s, the timing and routing of the logic in the OpenROAD flow, and several block budgets of our own.
+The logic bench (RTL on the typical corner's model) passes all 22 runs of its eleven cases, idle, wake and both rate switches among them, reports the planted out-of-range offset, and the reset test leaves no output bit unknown. The four planted faults are each caught in that run. Not met yet, and listed in signoff/pending with their reasons and attempts: the lane at ss and ff and the decision time of the drawn sense amplifiers, whose internal nodes carry about ten times the wiring they were sized for, the eye-width stretch row, the rate switch from 1 to 2 Gb/s, the timing and routing of the logic in the OpenROAD flow, and several block budgets of our own.
 
 The drawn rx_frontend (layout/rx_frontend.tcl) is 144.8 × 149.1 µm, has no DRC error in the kit's KLayout deck or in Magic's full rules, and matches its schematic in LVS.
 
