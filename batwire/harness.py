@@ -884,7 +884,7 @@ class Harness:
         falls = [history.times[k] for k in range(1, history.count) if history.values[k] == 0 and history.values[k - 1] == 1]
         starts = [time for time, running in self.link.strobe_changes if running and math.isfinite(time)]
         if not falls or not starts:
-            raise HarnessError("no fall of hold or no strobe start to measure the lead from")
+            raise HarnessError("no fall of hold or no strobe start to measure the advance from")
         first_edge = self.receiver.base + starts[-1] + 0.5 * self.ui
         return (first_edge - falls[-1]) / (WORD_UI * self.ui)
 

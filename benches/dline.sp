@@ -12,7 +12,7 @@ rx_dline delay against code in normal and half modes
 * Each slot sends two periods of the strobe and times the second, whose edges have the history
 * of a running strobe. One more slot at half code 0 closes the run.
 .param edge=40p
-.param lead=1.5n
+.param ahead=1.5n
 .param slotnormal=8n widthnormal=0.5n periodnormal=1n
 .param slothalf=14n widthhalf=1n periodhalf=2n
 .param startnormal=2n
@@ -28,10 +28,10 @@ rx_dline delay against code in normal and half modes
 vsupply vdd 0 {vdd}
 
 * STROBE
-vstrobenormal1 sn1 0 pulse(0 {vdd} {startnormal+lead} {edge} {edge} {widthnormal-edge} {slotnormal} 64)
-vstrobenormal2 sn2 sn1 pulse(0 {vdd} {startnormal+lead+periodnormal} {edge} {edge} {widthnormal-edge} {slotnormal} 64)
-vstrobehalf1 sh1 sn2 pulse(0 {vdd} {starthalf+lead} {edge} {edge} {widthhalf-edge} {slothalf} 65)
-vstrobehalf2 sh2 sh1 pulse(0 {vdd} {starthalf+lead+periodhalf} {edge} {edge} {widthhalf-edge} {slothalf} 65)
+vstrobenormal1 sn1 0 pulse(0 {vdd} {startnormal+ahead} {edge} {edge} {widthnormal-edge} {slotnormal} 64)
+vstrobenormal2 sn2 sn1 pulse(0 {vdd} {startnormal+ahead+periodnormal} {edge} {edge} {widthnormal-edge} {slotnormal} 64)
+vstrobehalf1 sh1 sn2 pulse(0 {vdd} {starthalf+ahead} {edge} {edge} {widthhalf-edge} {slothalf} 65)
+vstrobehalf2 sh2 sh1 pulse(0 {vdd} {starthalf+ahead+periodhalf} {edge} {edge} {widthhalf-edge} {slothalf} 65)
 rstrobe sh2 in 150
 
 * MODE

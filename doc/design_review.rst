@@ -263,7 +263,7 @@ These were found while the front end was drawn and extracted, and are not mended
 Review of idle, wake and the rate switch
 ----------------------------------------
 
-Idle entry, wake, the rate switch and the limiter's `hold` were read by a reviewer with no part in them, from bw_tx, bw_rx, bw_rx_bit, bw_fifo, bw_train, the harness, rx_limiter and strobe_park with their notes. The counts of the wake note (HOLD_LEAD, SWITCH_RELEASE of 5 + 4 + 5, DRAIN, the lead of 0.94 to 1.94 word clocks) were worked again by hand and agree with the RTL. The front end's settling (4.43 ns at ss) lies well inside the 20 ns from `fe_en` to the fall of `hold` at 2 Gb/s. Register sequences that the logic bench does not run were tried as scratch cocotb cases on the logic bench's harness, at tt and `rclk` phase 0 on the typical corner's data. Scratch copies of strobe_park were run with plain ngspice on the schematic, one with `en` rising 20 ns before the release of `hold` at 2 Gb/s as the RTL counts (the bench has 28.25 ns), at ss and at ss and -10 C, and one with `hold` released 1.94 word clocks before the first DQS edge at both rates (7.76 and 15.52 ns), at ss and at ff and 105 C. No run made an edge while parked or at the release. The clean periods at 2 and 1 Gb/s were 8 and 3 at ss, 4 and 2 at ff and 105 C, and none at ss and -10 C, which the limiter note already records for that crossing. A third copy ran the 2 Gb/s path with `en` high, stopped a running strobe, raised `hold` 8.5 ns after the stop and released it 16 ns later, 3.76 ns before the next preamble, as in a switch. At ss and at ff and 105 C the limiter output stayed under 1 mV from the rise of `hold` to the preamble. It was still high 5.8 ns after the last DQS edge, so the rise of `hold` itself makes one edge at the limiter output and at cka, which the dividers' reset at the same count must absorb. The first two copies took 280 to 330 CPU seconds a run and the third about 50. The cocotb cases took 17 to 27 CPU seconds each. A Monte Carlo or noise run of the parked slicer and the logic at other corners and `rclk` phases were not run.
+Idle entry, wake, the rate switch and the limiter's `hold` were read by a reviewer with no part in them, from bw_tx, bw_rx, bw_rx_bit, bw_fifo, bw_train, the harness, rx_limiter and strobe_park with their notes. The counts of the wake note (HOLD_LEAD, SWITCH_RELEASE of 5 + 4 + 5, DRAIN, the advance of 0.94 to 1.94 word clocks) were worked again by hand and agree with the RTL. The front end's settling (4.43 ns at ss) lies well inside the 20 ns from `fe_en` to the fall of `hold` at 2 Gb/s. Register sequences that the logic bench does not run were tried as scratch cocotb cases on the logic bench's harness, at tt and `rclk` phase 0 on the typical corner's data. Scratch copies of strobe_park were run with plain ngspice on the schematic, one with `en` rising 20 ns before the release of `hold` at 2 Gb/s as the RTL counts (the bench has 28.25 ns), at ss and at ss and -10 C, and one with `hold` released 1.94 word clocks before the first DQS edge at both rates (7.76 and 15.52 ns), at ss and at ff and 105 C. No run made an edge while parked or at the release. The clean periods at 2 and 1 Gb/s were 8 and 3 at ss, 4 and 2 at ff and 105 C, and none at ss and -10 C, which the limiter note already records for that crossing. A third copy ran the 2 Gb/s path with `en` high, stopped a running strobe, raised `hold` 8.5 ns after the stop and released it 16 ns later, 3.76 ns before the next preamble, as in a switch. At ss and at ff and 105 C the limiter output stayed under 1 mV from the rise of `hold` to the preamble. It was still high 5.8 ns after the last DQS edge, so the rise of `hold` itself makes one edge at the limiter output and at cka, which the dividers' reset at the same count must absorb. The first two copies took 280 to 330 CPU seconds a run and the third about 50. The cocotb cases took 17 to 27 CPU seconds each. A Monte Carlo or noise run of the parked slicer and the logic at other corners and `rclk` phases were not run.
 
 .. list-table::
    :header-rows: 1
@@ -285,7 +285,7 @@ Idle entry, wake, the rate switch and the limiter's `hold` were read by a review
      - Breaks training and the switch
      - Latch the rate at start and at the switch command and use the latched rate for the half-mode pass, the store and every load, and refuse a rate write outside steps 0, 9 and 11.
      - Not yet covered.
-   * - The wake note says that the limiter's transistor bench holds a lead of 1 to 2 word clocks. strobe_park releases `hold` exactly 1 word clock before the first DQS edge at each rate (4 and 8 ns), with `en` 28.25 ns earlier, against 20 ns at 2 Gb/s in the RTL. The scratch runs above found no fault at 1.94 word clocks or with the RTL's `en` timing, but the lead of 0.94 word clocks (`rclk` lagging by more than 15/16) has no run.
+   * - The wake note says that the limiter's transistor bench holds an advance of 1 to 2 word clocks. strobe_park releases `hold` exactly 1 word clock before the first DQS edge at each rate (4 and 8 ns), with `en` 28.25 ns earlier, against 20 ns at 2 Gb/s in the RTL. The scratch runs above found no fault at 1.94 word clocks or with the RTL's `en` timing, but the advance of 0.94 word clocks (`rclk` lagging by more than 15/16) has no run.
      - Coverage gap
      - Run strobe_park at leads of 0.94 and 1.94 word clocks with `en` 5 word clocks before the release, and state the tested leads in the wake note.
      - The scratch runs above at ss, ss and -10 C, and ff and 105 C (not committed).

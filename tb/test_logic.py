@@ -436,9 +436,9 @@ async def park_and_wake(bench, record, label):
     if count is not None:
         record.check(f"{label}: no user word skipped or stray word after wake", count["skipped"] == 0 and count["stray"] == 0,
                      count, "0 and 0")
-    lead = bench.hold_lead()
-    record.check(f"{label}: hold falls 1 to 2 word clocks before the preamble", 1.0 <= lead <= 2.0, round(lead, 3), "1 to 2")
-    return {"lost": lost, "count": count, "hold_lead": lead}
+    advance = bench.hold_lead()
+    record.check(f"{label}: hold falls 1 to 2 word clocks before the preamble", 1.0 <= advance <= 2.0, round(advance, 3), "1 to 2")
+    return {"lost": lost, "count": count, "hold_lead": advance}
 
 
 async def switch_over(bench, record, label):

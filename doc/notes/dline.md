@@ -83,7 +83,7 @@ The planted fault tests/faults/dline_bank_swap.patch was applied to a copy of th
 
 **An isolated pulse shrinks on a loaded line.** Our first testbench for the new line sent one pulse per slot, which cost 4.1 CPU minutes at ss. With `half` set the pulse lost 87 ps at code 63 at ss, while the second period of a running strobe lost under 10 ps. The leading edge starts from a line that has settled to the rails, while the trailing edge follows 1 ns later, when a node is still about 20 mV short of its rail. A running strobe gives both edges the same history, so the testbench now times the second of two periods.
 
-**A short lead after a code change moved code 32.** In a ten-code deck in plain ngspice with the strobe 0.3 ns after the code change, code 32 with `half` came out 44 ps early at ss, because 32 half banks had just been connected. A 1.5 ns lead removed the error.
+**A short gap after a code change moved code 32.** In a ten-code deck in plain ngspice with the strobe 0.3 ns after the code change, code 32 with `half` came out 44 ps early at ss, because 32 half banks had just been connected. A 1.5 ns lead removed the error.
 
 **A stronger pull-up unbalanced half mode.** To cut the step at ss we first widened only the stage PMOS to 2.6 um. The step fell to 27.4 ps, but the rise-fall difference with `half` reached 55 ps at ss. We went back to the 2.15 ratio and scaled both devices by 1.1 instead, which gave 25.8 ps and 8.6 ps.
 

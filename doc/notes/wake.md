@@ -49,7 +49,7 @@ The FIFOs are restarted apart from the dividers, so the new preamble starts whil
 
 | `rclk` lag (word clocks) | 0 | 0.25 | 0.5 | 0.75 | 0.9 |
 |---|---|---|---|---|---|
-| lead of `hold` (word clocks), wake and switch | 1.94 | 1.69 | 1.44 | 1.19 | 1.04 |
+| advance of `hold` (word clocks), wake and switch | 1.94 | 1.69 | 1.44 | 1.19 | 1.04 |
 
 ## Results
 
@@ -88,7 +88,7 @@ The logic bench runs these cases on the typical corner's data. Every count is pr
 | 10 | `idle_wake`: train 2 Gb/s, idle and wake, then train 1 Gb/s, idle and wake, then a wake with no strobe | step 11 while parked, the pins equal CODES while parked and after the wake, no user word sent before the idle lost, none delivered twice and no stray word after the idle, the wake ends in step 9, 8 user words in order after the wake with none skipped and no stray word, `hold` 1 to 2 word clocks before the first DQS edge, and the wake with no strobe ends in fail code 5, step 12, with `rx_valid` low |
 | 11 | `rate_switch` and `rate_switch_90` (`rclk` at phase 0.9): train both rates, then switch 1 to 2 and 2 to 1 Gb/s | no user word sent before the command or before the clock stop lost, none delivered twice, step 9 after the switch, the pins equal CODES of the new rate, 8 user words in order after the switch with none skipped and no stray word |
 
-tests/test_harness.py holds the counts' own tests (a known count in both word clocks, skipped and stray words, words out of order, missing and garbled logs, words lost before a time, repeated words, cka stopped by `hold` and by a parked strobe, random decisions before the front end settles, the `hold` lead). tests/test_rtl.py tests the TX's park and preamble and the wake match at every shift.
+tests/test_harness.py holds the counts' own tests (a known count in both word clocks, skipped and stray words, words out of order, missing and garbled logs, words lost before a time, repeated words, cka stopped by `hold` and by a parked strobe, random decisions before the front end settles, the `hold` advance). tests/test_rtl.py tests the TX's park and preamble and the wake match at every shift.
 
 On the typical corner's data with `wake_settle` at 5 ns, `python3 -m batwire.logicbench --corner-data` on the final RTL passed every case with `failures = 0`, in 595 CPU seconds on a loaded machine. Cases 10 and 11 took 32 to 35 of them each.
 
