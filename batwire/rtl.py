@@ -7,6 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # SOURCES IN COMPILE ORDER
 RTL_FILES = [
+    "rtl/bw_sideband.sv",
     "rtl/bw_sync.sv",
     "rtl/bw_reset_sync.sv",
     "rtl/bw_prbs7_word.sv",

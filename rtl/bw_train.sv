@@ -108,13 +108,7 @@ module bw_train #(
   localparam logic [3:0] FAIL_FRAME    = 4'd5;
   localparam logic [3:0] FAIL_TIMEOUT  = 4'd6;
 
-  localparam logic [2:0] MODE_USER   = 3'd0;
-  localparam logic [2:0] MODE_PRBS   = 3'd1;
-  localparam logic [2:0] MODE_FRAME  = 3'd2;
-  localparam logic [2:0] MODE_LOW    = 3'd3;
-  localparam logic [2:0] MODE_PARK   = 3'd4;
-  localparam logic [2:0] MODE_WAKE   = 3'd5;
-  localparam logic [2:0] MODE_SWITCH = 3'd6;
+  import bw_sideband::*;
 
   // Time-outs in rclk cycles, about twice the step's own count
   function automatic logic [12:0] timeout(input logic [3:0] step);
