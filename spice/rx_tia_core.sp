@@ -1,14 +1,15 @@
 * top, degen and fbmid are ports only so that rx_tia can load them
-.subckt rx_tia_core in out en vdd vss top degen fbmid
+.subckt rx_tia_core in out en park vdd vss top degen fbmid
 
-* ENABLE
-* Only the supply and the feedback are switched. With en low the input sees
-* gates and an off feedback switch, and the output is parked low instead of
-* floating. The supply switch drops 76 mV at ff and 2.6 mA.
+* ENABLE AND PARK
+* en switches the supply and the feedback only. With en low the input sees
+* gates and an off feedback switch. park pulls the output low apart from en,
+* so that rx_frontend can release the output with both off while it
+* calibrates. The supply switch drops 76 mV at ff and 2.6 mA.
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhead top enb degen vdd sky130_fd_pr__pfet_01v8 w=112 l=0.15 nf=32 ad=16.24 as=17.255 pd=121.28 ps=128.86
-xpark out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpark out park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SUPPLY DEGENERATION
 * About 43 ohm in four equal segments, so that rx_ref takes one of them.

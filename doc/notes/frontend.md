@@ -18,6 +18,41 @@ rx_tia is a self-biased inverter with resistive feedback. A one on the pad draws
 
 rx_ref is rx_tia at a quarter of its width, with the same finger widths, one of the four degeneration segments and one of the four feedback resistors. Its two long-run current stacks, eight units of the driver's Rs each behind an eighth of the driver's output device, are unchanged, so ref settles at the midpoint of the long-run levels.
 
+## Calibration path in rx_frontend
+
+Both sense amplifiers take `tia` and `ref` directly, `ref` on inp and `tia` on inn, because the TIA inverts. No element lies in series between the TIA output and the amplifier inputs. A transmission gate from `tia` to `ref` is on only while `cal` is high. While `cal` is high the data TIA is released: its supply head, its feedback switch and its park device are all off, and the pad is held low by the transmitter, so that nothing but gates, junctions and the equaliser hold `tia`. rx_ref stays on. With `en` low everything is off and `tia` is parked low.
+
+rx_tia_core has a port `park` for its park device, apart from `en`, which now switches the supply head and the feedback switch only. rx_tia makes `park` from `en` with its own inverter (0.84 / 0.42 um, the size of the one inside rx_tia_core), so the strobe path and the parked TIAs behave as before.
+
+| `en` | `cal` | `run` (rx_tia_core `en`) | `enb` (rx_tia_core `park`) | Equaliser | TIA output |
+|---|---|---|---|---|---|
+| 1 | 0 | 1 | 0 | off | driven by the TIA |
+| 1 | 1 | 0 | 0 | on | held at `ref` by the equaliser |
+| 0 | x | 0 | 1 | on only if `cal` is high | parked low |
+
+### Devices
+
+The drawing follows this list. Every device is the kit's, with the junction areas of spice/rx_frontend.sp, and no wiring capacitor is in the schematic.
+
+| Device | Type | w (um) | l (um) | nf or m | Nets (d g s b) | Reason |
+|---|---|---|---|---|---|---|
+| xenb_p | pfet_01v8 | 0.84 | 0.15 | 1 | enb en vdd vdd | `enb` = not `en`, drives the park device and the NOR |
+| xenb_n | nfet_01v8 | 0.42 | 0.15 | 1 | enb en vss vss | |
+| xrun_pe | pfet_01v8 | 1.68 | 0.15 | 1 | runmid enb vdd vdd | NOR series PMOS at twice the inverter's width |
+| xrun_pc | pfet_01v8 | 1.68 | 0.15 | 1 | run cal runmid vdd | |
+| xrun_ne | nfet_01v8 | 0.42 | 0.15 | 1 | run enb vss vss | `run` = `en` and not `cal` |
+| xrun_nc | nfet_01v8 | 0.42 | 0.15 | 1 | run cal vss vss | |
+| xcalb_p | pfet_01v8 | 0.84 | 0.15 | 1 | calb cal vdd vdd | gate of the equaliser's PMOS |
+| xcalb_n | nfet_01v8 | 0.42 | 0.15 | 1 | calb cal vss vss | |
+| xeq_n | nfet_01v8_lvt | 30 | 0.15 | nf = 6 | tia cal ref vss | equaliser, drain fingers on `tia` |
+| xeq_p | pfet_01v8_lvt | 30 | 0.35 | nf = 6 | tia calb ref vdd | equaliser, drain fingers on `tia` |
+| xtia | rx_tia_core | | | | pad tia run enb vdd vss tia_top tia_degen tia_fbmid | ports in out en park vdd vss top degen fbmid |
+| xref | rx_ref | | | | ref en vdd vss | unchanged |
+| xsaa | rx_sa | | | | ref tia cka cal ta0..ta4 qa qa_bar vdd vss | inp = `ref`, inn = `tia` |
+| xsab | rx_sa | | | | ref tia ckb cal tb0..tb4 qb qb_bar vdd vss | as xsaa on `ckb` |
+
+The transmission gates xdata, xcal and xmatch, the net `tia_sense` and the net `ref_sense` of the first drawing are gone. The probes of every bench are now `xfe.tia` and `xfe.ref`, so the drawing must label those two nets in its top cell.
+
 ## Results at the corners and crossings
 
 benches/pair_prbs.sp sends 256 zeros, an isolated one, 8 zeros, 256 ones, an isolated zero, 8 ones and three periods of PRBS7 at 2 Gb/s through a kit inverter, tx_driver, the channel and rx_tia, with rx_ref beside it. Both neighbours run their own PRBS7 through their own driver into their own TIA, and both pads carry the parked blocks. The deck is run from benches/ and writes build/pair_prbs.txt, which `python3 -m batwire.sweep --pair build/pair_prbs.txt --vdd V` reads. The eye is taken over the last 254 bits at the best phase, and the long-run levels are averaged over the last 32 bits of each run. The channel takes the corner's route scales through `route_rscale` and `route_cscale`.
