@@ -30,7 +30,7 @@ PREAMBLE = [0] * 8 + [1] * 8
 TAIL_BITS = 16
 PAYLOAD = 136               # compared bits, more than one PRBS7 period
 
-SA_INPUT = ("xfe.ref_sense", "xfe.tia_sense")      # rx_sa inp and inn: the TIA inverts
+SA_INPUT = ("xfe.ref", "xfe.tia")      # rx_sa inp and inn: the TIA inverts
 LEAF_FILES = ("mux8", "channel", "byte_load")
 
 

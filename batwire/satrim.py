@@ -272,6 +272,7 @@ class Bench:
     points: int = 0
     counted: dict = field(default_factory=dict)     # ones at trims already run
     read: dict = field(default_factory=dict)        # decisions read at those trims
+    inputs: dict = field(default_factory=dict)      # SA inputs at those reads, by side
 
     def set_trims(self, trim_a, trim_b):
         for side, code in zip(SIDES, (trim_a, trim_b)):
@@ -322,22 +323,46 @@ class Bench:
         first_read = FIRST_EDGE + PERIOD / 2 + DECISION_DELAY + READ_MARGIN
         pauses = [first_read + (SETTLE_CYCLES + read - 1) * PERIOD for read in range(1, calibration.DECISIONS)
                   if majority_settled(0, read) or majority_settled(read, read)]
-        waves = self.transient(first_read + (count - 1) * PERIOD, ("cka", "ckb", "qa", "qb"), pauses,
+        waves = self.transient(first_read + (count - 1) * PERIOD, ("cka", "ckb", "qa", "qb", *SA_INPUT), pauses,
                                lambda waves: all(majority_settled(*ones_read(waves, side, self.vdd)) for side in SIDES))
         counts = [ones_read(waves, side, self.vdd) for side in SIDES]
         if any(read < calibration.DECISIONS and not majority_settled(ones, read) for ones, read in counts):
             raise CircuitFailure("a calibration run ended before its majorities were settled")
         self.counted[trim_a, trim_b] = tuple(ones for ones, _ in counts)
         self.read[trim_a, trim_b] = tuple(read for _, read in counts)
+        self.inputs[trim_a, trim_b] = {side: inputs_read(waves, side, self.vdd) for side in SIDES}
         return self.counted[trim_a, trim_b]
 
 
 def ones_read(waves, side, vdd):
     """Ones and decisions read so far from one SA after the dropped ones, at most the logic's count."""
-    times, level = waves["time"], vdd / 2
-    edges = crossings(times, waves[f"ck{side}"], level, True)
-    edges = edges[edges + DECISION_DELAY <= times[-1]][SETTLE_CYCLES:SETTLE_CYCLES + calibration.DECISIONS]
-    return count_ones(times, waves[f"q{side}"], edges, level), len(edges)
+    edges = read_edges(waves, side, vdd)
+    return count_ones(waves["time"], waves[f"q{side}"], edges, vdd / 2), len(edges)
+
+
+def read_edges(waves, side, vdd):
+    times = waves["time"]
+    edges = crossings(times, waves[f"ck{side}"], vdd / 2, True)
+    return edges[edges + DECISION_DELAY <= times[-1]][SETTLE_CYCLES:SETTLE_CYCLES + calibration.DECISIONS]
+
+
+def inputs_read(waves, side, vdd):
+    """v(tia) and v(ref) at each counted edge of one SA, as two arrays."""
+    edges = read_edges(waves, side, vdd)
+    if not len(edges):
+        raise CircuitFailure(f"SA {side} made no counted decision, so its inputs cannot be read")
+    ref, tia = (values_at(waves["time"], waves[name], edges) for name in SA_INPUT)
+    return tia, ref
+
+
+def input_summary(inputs):
+    """Mean v(tia) and v(ref), and the difference ref - tia of largest magnitude, over every read given."""
+    tia = np.concatenate([pair[0] for pair in inputs])
+    ref = np.concatenate([pair[1] for pair in inputs])
+    if not len(tia):
+        raise CircuitFailure("no SA input was read during calibration")
+    difference = ref - tia
+    return float(np.mean(tia)), float(np.mean(ref)), float(difference[np.argmax(np.abs(difference))])
 
 
 def majority_settled(ones, read, decisions=calibration.DECISIONS):
@@ -567,6 +592,11 @@ def run(setup):
             read_a, read_b = bench.read[step.trim_a, step.trim_b]
             print(f"calibration step: trims {step.trim_a} {step.trim_b}, ones {step.ones_a} of {read_a} and {step.ones_b} of {read_b} "
                   f"decisions read")
+            for side in SIDES:
+                tia, ref, difference = input_summary([bench.inputs[step.trim_a, step.trim_b][side]])
+                print(f"calibration inputs at SA {side}'s edges: v(tia) {tia * 1e3:.2f} mV, v(ref) {ref * 1e3:.2f} mV, "
+                      f"v(ref) - v(tia) up to {difference * 1e3:.3f} mV")
+        cal_tia, cal_ref, cal_difference = input_summary([pair for inputs in bench.inputs.values() for pair in inputs.values()])
 
         # FLIP INPUTS AT THE CODES FOUND
         bench.set_trims(result.trim_a, result.trim_b)
@@ -582,6 +612,9 @@ def run(setup):
     print(f"trim_a = {result.trim_a}")
     print(f"trim_b = {result.trim_b}")
     print(f"cal_fail = {int(result.failed)}")
+    print(f"cal_tia_mv = {cal_tia * 1e3:.2f}")
+    print(f"cal_ref_mv = {cal_ref * 1e3:.2f}")
+    print(f"cal_difference_mv = {cal_difference * 1e3:.3f}")
     print(f"residual_a_mv = {offsets['a'][0] * 1e3:.3f}")
     print(f"residual_b_mv = {offsets['b'][0] * 1e3:.3f}")
     print(f"flip_spread_a_mv = {spreads['a'] * 1e3:.3f}")

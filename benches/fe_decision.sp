@@ -73,7 +73,7 @@ let half = supply/2
 
 * Only the nets read below are kept, to save memory and time on the
 * extracted block.
-save v(source) v(cka) v(ckb) v(qa) v(qb) v(xfe.ref_sense) v(xfe.tia_sense)
+save v(source) v(cka) v(ckb) v(qa) v(qb) v(xfe.ref) v(xfe.tia)
 
 * Scalars set inside the loops are made here, in the constant plot, because
 * destroy all takes every vector made while a transient plot is current.
@@ -210,8 +210,8 @@ while stage < 3
       let edge = 0.5e-9 + 0.5e-9*unit + 1e-9*k
       let sample_at = edge - 5e-12
       let read_at = edge + 0.95e-9
-      meas tran inp_level find v(xfe.ref_sense) at=$&sample_at
-      meas tran inn_level find v(xfe.tia_sense) at=$&sample_at
+      meas tran inp_level find v(xfe.ref) at=$&sample_at
+      meas tran inn_level find v(xfe.tia) at=$&sample_at
       meas tran source_level find v(source) at=$&sample_at
       meas tran qlevel find v(q$sa) at=$&read_at
       let diff[slot] = inp_level - inn_level
@@ -368,8 +368,8 @@ while pass < 4
     let i = 2*entry + 1
     let edge = 6.5e-9 + 1e-9*i + 0.5e-9*unit
     let sample_at = edge - 5e-12
-    meas tran inp_level find v(xfe.ref_sense) at=$&sample_at
-    meas tran inn_level find v(xfe.tia_sense) at=$&sample_at
+    meas tran inp_level find v(xfe.ref) at=$&sample_at
+    meas tran inn_level find v(xfe.tia) at=$&sample_at
     let got[entry] = inp_level - inn_level - threshold[unit]
     let error[entry] = abs(got[entry] - wanted[entry])
     let entry = entry + 1
@@ -436,7 +436,7 @@ while entry < 4
     meas tran q_$tag when v(q$sa)=$&half fall=1 from=$&window_start to=$&stop
   end
   meas tran held_$tag find v(q$sa) at=$&read_at
-  meas tran common_$tag avg v(xfe.ref_sense) from=$&change to=$&stop
+  meas tran common_$tag avg v(xfe.ref) from=$&change to=$&stop
   let timing[entry] = 1e12*(q_$tag - ck_$tag)
   let sign = 1 - 2*polarity
   let overdrive[entry] = got[entry]*sign

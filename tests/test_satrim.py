@@ -249,7 +249,8 @@ class FakeFrontEnd:
         cal = self.levels["cal"] > VDD / 2
         pad = np.interp(times, *zip(*self.pad))
         difference = np.zeros_like(times) if cal else self.GAIN * (pad - self.CENTRE)
-        self.waves = {"time": times, "xfe.ref_sense": 0.9 + difference / 2, "xfe.tia_sense": 0.9 - difference / 2}
+        ref, tia = satrim.SA_INPUT
+        self.waves = {"time": times, ref: 0.9 + difference / 2, tia: 0.9 - difference / 2}
         for index, side in enumerate("ab"):
             first = satrim.FIRST_EDGE + (satrim.PERIOD / 2 if side == "b" else 0.0)
             self.waves[f"ck{side}"] = np.where((times >= first) & ((times - first) % satrim.PERIOD < satrim.PERIOD / 2), VDD, 0.0)
@@ -329,8 +330,9 @@ class KickedFrontEnd(FakeFrontEnd):
                 window = (times > edge - satrim.PERIOD / 2) & (times <= edge)
                 state = np.interp(edge - satrim.PERIOD / 2 + self.DELAY + self.DT, times, self.waves[f"q{other}"]) > VDD / 2
                 shift[window] = self.KICK * (1 if state else -1)
-        self.waves["xfe.ref_sense"] = self.waves["xfe.ref_sense"] + shift / 2
-        self.waves["xfe.tia_sense"] = self.waves["xfe.tia_sense"] - shift / 2
+        ref, tia = satrim.SA_INPUT
+        self.waves[ref] = self.waves[ref] + shift / 2
+        self.waves[tia] = self.waves[tia] - shift / 2
 
 
 def test_a_closed_pad_bracket_with_kicked_inputs_counts_its_spread():
@@ -408,6 +410,64 @@ def test_early_ends_keep_every_step_of_the_search():
         for early, whole in zip(short.steps, full.steps):
             assert calibration.wants_higher(early.ones_a) == calibration.wants_higher(whole.ones_a)
             assert calibration.wants_higher(early.ones_b) == calibration.wants_higher(whole.ones_b)
+
+
+# SA INPUTS DURING CALIBRATION
+def calibration_waves(kick_a, kick_b, stop=12e-9, step=1e-12):
+    """cka and ckb at 1 GHz, v(tia) at 0.93 V, and v(ref) 0.93 V plus kick_a from 0.3 ns before to 0.1 ns after each
+    cka edge and kick_b around each ckb edge the same way."""
+    times = np.arange(0, stop, step)
+    waves = {"time": times}
+    ref = np.full_like(times, 0.93)
+    for side, kick in (("a", kick_a), ("b", kick_b)):
+        first = satrim.FIRST_EDGE + (satrim.PERIOD / 2 if side == "b" else 0.0)
+        phase = (times - first) % satrim.PERIOD
+        waves[f"ck{side}"] = np.where((times >= first) & (phase < satrim.PERIOD / 2), VDD, 0.0)
+        ref = ref + np.where((phase > 0.7e-9) | (phase < 0.1e-9), kick, 0.0)
+    waves[satrim.SA_INPUT[0]], waves[satrim.SA_INPUT[1]] = ref, np.full_like(times, 0.93)
+    return waves
+
+
+def test_inputs_read_at_each_counted_edge_known_answer():
+    waves = calibration_waves(2e-3, -0.5e-3)
+    # 12 ns holds 12 cka and 11 ckb edges read 0.75 ns on, less the two dropped
+    for side, kick, count in (("a", 2e-3, 10), ("b", -0.5e-3, 9)):
+        tia, ref = satrim.inputs_read(waves, side, VDD)
+        assert len(tia) == len(ref) == count
+        assert tia == pytest.approx(0.93, abs=1e-9)
+        assert ref - tia == pytest.approx(kick, abs=1e-6)
+
+
+def test_input_summary_keeps_the_sign_of_the_largest_difference_in_both_orders():
+    small, large = (np.array([0.93, 0.93]), np.array([0.931, 0.929])), (np.array([0.92, 0.94]), np.array([0.917, 0.94]))
+    for order in ([small, large], [large, small]):
+        tia, ref, difference = satrim.input_summary(order)
+        assert tia == pytest.approx(0.93)
+        assert ref == pytest.approx(0.92925)
+        assert difference == pytest.approx(-3e-3)
+
+
+def test_no_input_read_during_calibration_fails():
+    with pytest.raises(CircuitFailure):
+        satrim.input_summary([(np.array([]), np.array([]))])
+    waves = calibration_waves(0.0, 0.0, stop=2e-9)
+    with pytest.raises(CircuitFailure):
+        satrim.inputs_read(waves, "b", VDD)
+    waves = calibration_waves(0.0, 0.0)
+    del waves[satrim.SA_INPUT[1]]
+    with pytest.raises(KeyError):
+        satrim.inputs_read(waves, "a", VDD)
+
+
+def test_calibration_keeps_the_inputs_of_each_run():
+    bench = satrim.Bench(FakeFrontEnd(FLIPS, offsets=(12.3e-3, -31e-3)), VDD)
+    bench.set_level("cal", True)
+    result = calibration.search(bench.decide)
+    assert set(bench.inputs) == {(step.trim_a, step.trim_b) for step in result.steps}
+    for inputs in bench.inputs.values():
+        for side in "ab":
+            tia, ref = inputs[side]
+            assert tia == pytest.approx(0.9) and ref == pytest.approx(0.9)
 
 
 def test_an_sa_that_never_flips_fails():
