@@ -135,7 +135,7 @@ let polarity = 0
 * THRESHOLD BY RAMPS
 * Three ramps of the source narrow the search: the full range at about
 * 20 mV of input a strobe, 32 mV around the first change at 2 mV a
-* strobe, and 3.5 mV up and 7 mV back down at 0.2 mV a strobe. Each ramp
+* strobe, and 3.5 mV up and back down at 0.2 mV a strobe. Each ramp
 * starts after a 4 ns hold. The first three edges are not searched, because at
 * ss the SAs decide high at any input for up to 3 ns after the start. Both
 * SAs are read at every edge, 5 ps ahead of the strobe and its kickback. A
@@ -178,20 +178,18 @@ while stage < 3
     let high = guess + delta[3]/gain
     let ramp[2] = 4e-9
     let ramp[4] = 21.5e-9
-    let ramp[6] = 56.5e-9
-    let count = 55
+    let ramp[6] = 39.5e-9
+    let count = 38
     let peak = 21
-    let stop = 56e-9
+    let stop = 39e-9
     let limit = 5e-12
   end
   let ramp[1] = low
   let ramp[3] = low
   let ramp[5] = high
   let ramp[7] = high
-  * A decision high lifts the inputs by about 4 mV on the extracted block,
-  * so the fine ramp returns well below the rising change.
   if stage = 2
-    let ramp[7] = guess - 0.0055/gain
+    let ramp[7] = low
   end
   alter @vpad[pwl] = ramp
   tran $&limit $&stop
