@@ -1,6 +1,6 @@
 # Front-end decision time
 
-The sense amplifiers in rx_frontend do not see a fixed common mode. ref reaches inp through an always-on match switch, and the TIA output reaches inn through the data switch, so both inputs sit where rx_ref, rx_tia_core and the SAs' own kickback put them. The fe_decision testbench measures the decision time of both SAs at 1 mV in that setting. It is the one row of signoff/rx_frontend.toml:
+The sense amplifiers in rx_frontend do not see a fixed common mode. ref is wired to inp and the TIA output to inn, so both inputs sit where rx_ref, rx_tia_core and the SAs' own kickback put them. The fe_decision testbench measures the decision time of both SAs at 1 mV in that setting. It is the one row of signoff/rx_frontend.toml:
 
 | Row | Figure | Limit | Corners |
 |---|---|---|---|
@@ -17,7 +17,7 @@ benches/fe_decision.sp drives rx_frontend as the lane connects it:
 - The pad is driven from a voltage source through 1 kohm into 1.5 pF of line, which stands in for the driver's long-run current. A higher source voltage lowers the TIA output and raises inp - inn.
 - qa and qb each drive an rx_demux input inverter and 3 fF of route.
 
-The inputs are read 5 ps before each strobe edge, ahead of the kickback, at v(xfe.ref_sense) and v(xfe.tia_sense). Both SAs share these two nets, so every figure is in inp - inn as the SA sees it at its own edge.
+The inputs are read 5 ps before each strobe edge, ahead of the kickback, at v(xfe.ref) and v(xfe.tia). Both SAs share these two nets, so every figure is in inp - inn as the SA sees it at its own edge.
 
 ### Threshold
 
@@ -27,11 +27,11 @@ Each SA's threshold is found from three ramps of the source, one transient each,
 |---|---|---|---|---|
 | coarse | the source from -0.3 to 0.9 V | about 20 | 20 | 16 |
 | middle | -24 to +8 mV around the coarse change | 2 | 10 | 20 |
-| fine | -2 to +1.5 mV, then down to -5.5 mV | 0.2 | 5 | 56 |
+| fine | -2 to +1.5 mV, then back to -2 mV | 0.2 | 5 | 39 |
 
 Each ramp starts after a 4 ns hold, and its first three edges are not searched. The threshold lies between the inputs of the two edges where a decision changes, so the fine ramp places it within 0.1 mV in each direction. The rising change gives the threshold after a low decision and the falling change the threshold after a high one. Their mean is the threshold and their difference the hysteresis.
 
-The fine ramp is placed from the middle ramp's settled inputs at the end of its hold and from its gain before the change, not from the source level at the change, because the inputs lag the source on a ramp. It is centred on the earlier of the two SAs' changes. It returns 5.5 mV below the centre because a high decision lifts the shared inputs by about 4 mV on the extracted block.
+The fine ramp is placed from the middle ramp's settled inputs at the end of its hold and from its gain before the change, not from the source level at the change, because the inputs lag the source on a ramp. It is centred on the earlier of the two SAs' changes. It returns to its start, 2 mV below the centre. Through the calibration switches of the first drawing a high decision lifted the shared inputs by about 4 mV, so the ramp then returned 5.5 mV below the centre (56 ns). With the amplifiers wired straight to tia and ref the thresholds at tt came out within 0.02 mV of the longer ramp's (below).
 
 ### Decision time
 
@@ -68,6 +68,22 @@ The new bench was compared at tt with the bisection bench of commit acd309c, bot
 
 The decision times agree within 1 ps and the thresholds within 0.06 mV. The hysteresis is lower with the ramps, because the decision before the change is 0.2 mV from it instead of 0.1 V of source (about 27 mV of input) away.
 
+### Schematic of the front end with the shunt equaliser
+
+`signoff sim signoff/rx_frontend.toml fe_decision --corner NAME --schematic` ran with the bench of commit 59ed515 and the front end of commit d00db66, one corner at a time, with no wire loads (the schematic holds devices only). The last row ran with `--at temp=-10`, which is not a row of the configuration. CPU is the user time of each `signoff sim` run.
+
+| Corner | SA a rise / fall (ps) | SA b rise / fall (ps) | Threshold a / b (mV) | Hysteresis a / b (mV) | Overdrive reached (mV) | ref (mV) | decision_ps | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt_25C_1v80 | 216.7 / 228.7 | 216.5 / 228.9 | 11.77 / 11.78 | 0.24 / 0.06 | 1.000 to 1.000 | 928.3 | 228.9 | 30.7 |
+| ss_105C_1v71 | 280.0 / 300.7 | 278.9 / 301.9 | 9.57 / 9.63 | 0.10 / 0.11 | 0.999 to 1.000 | 920.9 | 301.9 | 30.6 |
+| ff_m10C_1v89 | 164.6 / 173.5 | 165.6 / 172.6 | 13.63 / 13.52 | 0.24 / 0.25 | 1.003 to 1.008 | 908.0 | 173.5 | 24.8 |
+| ss_105C_1v71, -10 C | 345.0 / 360.1 | 349.3 / 356.1 | 9.79 / 9.67 | 0.10 / 0.16 | 0.999 to 1.000 | 936.4 | 360.1 | 26.8 |
+
+- The row holds on the schematic at every corner, and at ss and -10 C with 40 ps to spare. Neither the extraction nor the wire loads are in these figures.
+- The threshold at code 16 is 9.6 to 13.6 mV. That is the half-step unit of rx_sa, which is on while `cal` is low, and the front end's own shift between calibration and use (doc/notes/frontend.md).
+- With the ramp of commit 71666bf, the same run at tt took 47.1 CPU s and gave 228.8 ps, thresholds of 11.77 / 11.78 mV and hysteresis of 0.23 / 0.06 mV. The bench of commit 86fbfd7 on the schematic of the first drawing took 44.5 CPU s at tt.
+- The CPU on the extracted block is not known until the block is redrawn. The first drawing's extraction took 265 to 349 s in these runs and 492 to 570 s in CI, six to twelve times its schematic.
+
 ## Layout build and plot
 
 `make layout` runs layout/rx_frontend.tcl in batch Magic from the project's root and fails unless build/layout/rx_frontend.gds is written. Magic can exit with status 0 after an error in the script, so the GDS is removed first and its presence is the test. `make test` and `make signoff` build the layout before the sign-off.
@@ -88,7 +104,7 @@ Both runs trained delay code 15 with `half` set and trim 18 on both SAs. The mod
 
 ## Open items
 
-- At ss and -10 C the path from the TIA output to inn is slow. After a 40 mV source step, the TIA output (xfe.tia) settles within 0.75 ns, but inp - inn reaches only 30 % of its 9.5 mV step after 0.75 ns, 65 % after 1.75 ns and 83 % after 2.75 ns. At tt the same step settles within 0.75 ns. The run was a scratch copy of this testbench with a fixed step and no search, on the schematic of commit 1bffc36. The cause is the data switch. With both ends near 0.97 V its NMOS and PMOS sit about 0.97 V and 0.83 V from their bodies, and body effect leaves the pair weakly on. A scratch operating-point deck on commit 69bb165 (source at 0.3 V, cka low) gives its small-signal resistance as 2.6 kohm at tt, 2.6 kohm at ss and 105 C and 23 kohm at ss and -10 C, against the 150 ohm that its comment in spice/rx_frontend.sp expects. The match switch on the ref side gives 1.8, 3.0 and 27 kohm. With nfet_01v8_lvt of the same size in the three NMOS switches, the data switch gives 0.84 kohm at tt and 9.4 kohm at ss and -10 C, so a low threshold alone does not reach the estimate. The schematic is unchanged, and the lane at tt above is error-free with it.
+- The first drawing put a data switch between the TIA output and inn, and a match switch between ref and inp. With both ends near 0.97 V body effect left the data switch at 2.6 kohm at tt and 23 kohm at ss and -10 C (0.84 and 9.4 kohm with nfet_01v8_lvt), so after a 40 mV source step at ss and -10 C inp - inn reached only 30 % of its step after 0.75 ns. Both switches are gone, and the amplifiers now take tia and ref directly (doc/notes/frontend.md).
 - At code 16 the hysteresis is 1.18 mV at ss and 105 C and 1.05 mV at ss and -10 C, against a budget of 1 mV. rx_sa alone showed 0.59 mV and 0.49 mV there before the half step (sa_decision testbench).
 - Before the half step (b0d6d4c) the threshold at code 16 was -5.86 mV at tt, -4.44 mV at ss and -2.89 mV at ff, against -0.32 to -0.51 mV for rx_sa alone. Both SAs shifted alike, so the shift comes from the front end around them. The trim range takes it.
 - The row fails on the extracted block at tt and ss by decision time, as the extracted rx_sa alone does (doc/notes/sa.md, 428 / 407 ps at tt and 582 / 531 ps at ss). No circuit was changed here.
