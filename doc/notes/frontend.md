@@ -53,6 +53,50 @@ The drawing follows this list. Every device is the kit's, with the junction area
 
 The transmission gates xdata, xcal and xmatch, the net `tia_sense` and the net `ref_sense` of the first drawing are gone. The probes of every bench are now `xfe.tia` and `xfe.ref`, so the drawing must label those two nets in its top cell.
 
+### Equaliser settling
+
+While `cal` is high the equaliser is the only path from `tia` to `ref`, and both amplifiers kick both nodes on every clock edge. SA a samples on `cka` and SA b on `ckb` 0.5 ns later, and each rising edge of one clock is a falling edge of the other, so every kick must settle within 0.5 ns. `tia` then carries about 0.4 pF. Most of it is the gain stage's PMOS channels, which the low pad holds on while the head is off, so their gate capacitance to the pad hangs on `tia`.
+
+We sized the gate with a scratch deck in build/ (not committed). It holds rx_frontend in calibration (`en` and `cal` high through 1 kohm, the pad at 0 V through 1050 ohm with 1.5 pF of line and a parked tx_driver) with 1 GHz clocks through 50 ohm, 40 ps edges and `ckb` half a period after `cka`. It adds estimated wiring at flattened nets: 77 fF on `xfe.tia` (57 fF from the last extraction and 10 fF for each amplifier pin), 55 fF on `xfe.ref`, 45 fF on the pad, 15 fF on each clock, and rx_sa's wiring budgets of the architecture's Layout section inside both amplifiers (dip and din 12 fF, latp and latn 10 fF, ckb 15 fF, the tails 8 fF). It runs 12 ns and reads v(ref) - v(tia) after every clock edge from 5 ns on. The settling time is the last instant after the edge at which the difference is outside the tolerance, up to 5 ps before the next edge. Trims 0 and 31 make the two amplifiers decide opposite values, which gives the largest differential kick, and trims 16 and 16 a smaller one. Figures are from the schematic with the kit's corner models and no mismatch.
+
+| Corner | Equaliser (um, NMOS / PMOS) | Trims a, b | Largest kick (mV) | Settled within 1 mV (ps) | Within 0.5 mV (ps) | Left at the next edge (mV) |
+|---|---|---|---|---|---|---|
+| ss, 1.71 V, -10 C | 10 / 10 | 0, 31 | 13.8 | 480 | not within 0.5 ns | 0.71 |
+| ss, 1.71 V, -10 C | 20 / 20 | 0, 31 | 10.9 | 409 | 477 | 0.20 |
+| ss, 1.71 V, -10 C | 20 / 40 | 0, 31 | 8.7 | 349 | 424 | 0.22 |
+| ss, 1.71 V, -10 C | 30 / 30 | 0, 31 | 9.0 | 359 | 429 | 0.21 |
+| ss, 1.71 V, -10 C | 30 / 30 | 31, 0 | 9.0 | 359 | 429 | 0.22 |
+| ss, 1.71 V, -10 C | 30 / 30 | 16, 16 | 3.7 | 199 | 339 | 0.09 |
+| ss, 1.71 V, -10 C | 40 / 40 | 0, 31 | 7.6 | 319 | 399 | 0.20 |
+| ss, 1.71 V, -10 C | 40 / 40 | 16, 16 | 3.3 | 194 | 209 | 0.05 |
+| ss, 1.71 V, 105 C | 30 / 30 | 31, 0 | 7.3 | 334 | 414 | 0.43 |
+| tt, 1.80 V, 25 C | 30 / 30 | 31, 0 | 5.8 | 204 | 259 | 0.20 |
+| ff, 1.89 V, -10 C | 30 / 30 | 31, 0 | 3.9 | 139 | 169 | 0.14 |
+
+- The kick itself lasts about 0.2 ns, while the amplifiers' preamp outputs fall and their latches decide, so a wider gate gains less and less. From 30 to 40 um the settling to 0.5 mV improves by 35 ps for a third more junction capacitance in use, so we kept 30 um.
+- The largest difference left at the other amplifier's edge is 0.43 mV (ss and 105 C), against a trim step of 8 to 17 mV.
+- In calibration both inputs sit at 936 mV at ss and -10 C (928 mV at tt, 908 mV at ff and -10 C), and the pad at 0 V. The difference of the two averages is under 0.1 mV, so no DC current flows through the equaliser.
+- With 10 um a side, the size of the first drawing's gates, the kick did not settle within 0.5 mV before the next edge. At ss and -10 C a standard nfet_01v8 of 10 um measures 20 kohm and a pfet_01v8 34 kohm between two nodes at 0.94 V, against 2.5 kohm for nfet_01v8_lvt and 1.8 kohm for pfet_01v8_lvt (scratch operating-point deck).
+
+### Threshold in calibration and in use
+
+Calibration sets each trim with `tia` held by the equaliser, and the data then reach the amplifiers with `tia` driven by the TIA. A second scratch deck, the settling deck with a slow source ramp, reads each amplifier's flip up and down at trim 16. In calibration a current into `tia` sets the difference, and in use the pad source does. Both read v(ref) - v(tia) at the clock pin's crossing of half supply, as the satrim bench does. At tt, with the wiring above:
+
+| Condition | Flip of SA a / SA b (mV) |
+|---|---|
+| calibration (`cal` high, half-step unit of rx_sa off) | -1.32 / -1.24 |
+| calibration with the half-step unit held on (scratch copy of rx_frontend with the amplifiers' `cal` pins on vss) | 5.98 / 5.98 |
+| use (`cal` low) | 8.79 / 8.93 |
+| calibration at trims 15 and 17 | -17.9 / -17.9 and above 12 |
+
+- The front end moves each threshold by about +2.8 mV from calibration to use at tt. At ss and -10 C the same decks gave 5.0 / 5.4 mV in calibration with the half-step unit on and 7.6 / 6.4 mV in use, with a source step of 2.4 mV in use, so the shift there is about +1 to +3 mV. The kick of an amplifier's own edge moves `ref` and `tia` apart by different amounts in the two modes (-2.2 mV at 20 ps in use, -2.9 mV at 20 ps then +1.8 mV at 40 ps in calibration). 300 fF more on `ref` cut the shift by about 0.9 mV only, so no capacitor was added.
+- At code 16 a trim step is 16.6 mV at tt with rx_sa's wiring budgets, and the half-step unit lifts the threshold by 7.3 mV. The residual after calibration can therefore lie up to half a step plus the shift above zero, which the satrim runs below show. Both belong to rx_sa's trim.
+
+### Results of the benches
+
+- satrim at tt, 3 samples: see doc/notes/satrim.md. Sample 1 misses the specification's 12 mV (14.2 mV).
+- fe_decision at the three corners and at ss and -10 C holds on the schematic (doc/notes/frontend_decision.md).
+
 ## Results at the corners and crossings
 
 benches/pair_prbs.sp sends 256 zeros, an isolated one, 8 zeros, 256 ones, an isolated zero, 8 ones and three periods of PRBS7 at 2 Gb/s through a kit inverter, tx_driver, the channel and rx_tia, with rx_ref beside it. Both neighbours run their own PRBS7 through their own driver into their own TIA, and both pads carry the parked blocks. The deck is run from benches/ and writes build/pair_prbs.txt, which `python3 -m batwire.sweep --pair build/pair_prbs.txt --vdd V` reads. The eye is taken over the last 254 bits at the best phase, and the long-run levels are averaged over the last 32 bits of each run. The channel takes the corner's route scales through `route_rscale` and `route_cscale`.
@@ -106,6 +150,20 @@ The transistor lane was not run with this front end. `signoff sim signoff/batwir
 ## Versions that did not work
 
 The attempts below were compared with a DC and AC deck that is not committed. It holds the driver at a long run of each value through the channel into rx_tia, beside rx_ref and an idle rx_tia, at each corner. Its long-run levels agree with pair_prbs to 0.1 mV, because they are DC.
+
+### Equaliser at the first drawing's gate size
+
+With 10 um of nfet_01v8_lvt and 10 um of pfet_01v8_lvt, the size of the first drawing's calibration gates, the settling deck at ss and -10 C left the kick of SA a 0.71 mV from zero at SA b's edge and never within 0.5 mV.
+
+- Cause: with the head off and the pad low, the gain stage's PMOS are on and hang about 0.4 pF on `tia`, so the gate's 1 kohm gave a time constant near 0.4 ns.
+- Fix: 30 um a side, which settles within 0.5 mV in 0.43 ns.
+
+### Residual after trim above the limit at tt
+
+satrim at tt (3 samples, commit 71666bf) gave 14.0 mV for SA a of sample 1, against the specification's 12 mV.
+
+- Cause: at code 16 a trim step of rx_sa is about 16.6 mV at tt and its half-step unit lifts the threshold by 7.3 mV, so the residual spans about plus and minus half a step, and the front end adds about +2.8 mV from calibration to use.
+- Fix: none in the front end. rx_sa's trim (a smaller step, and a half-step unit that allows for the front end's shift) is being redesigned.
 
 ### Starved inverter at the slow and cold crossing
 
