@@ -168,7 +168,7 @@ def readme(config, samples, netlist, commit, summary, failures, misses):
         "",
         "Each sample holds rx_frontend in calibration, runs the logic's binary search of both trims on the "
         "transistors, then bisects the pad level that flips each sense amplifier with `cal` low. The residual is "
-        "v(xfe.ref_sense) - v(xfe.tia_sense) at the flip, averaged over both signs of the decision before it. "
+        "v(xfe.ref) - v(xfe.tia) at the flip, averaged over both signs of the decision before it. "
         "The duty-cycle errors are the settled values at the SA clock pins, with the strobe path at delay code 32.",
         "",
         f"signoff printed: {summary or 'no summary line'}",

@@ -1,6 +1,6 @@
 # Mismatch bench for the offset after trim
 
-The command bench `satrim` (`python3 -m batwire.satrim`) judges the residual offset of both sense amplifiers after the logic's own calibration, on the transistors of rx_frontend. signoff runs it once for each mismatch sample at the typical corner, with `$SIGNOFF_SEED` set and the kit's mismatch models in `$SIGNOFF_HEADER`. The bench drives one libngspice session through the whole search, so the kit is loaded once for all its steps and the sample's mismatch holds across every `alter` and every transient. The strobe deck loads it a second time in the same session. The same script reads the schematic or, once rx_frontend is drawn, its extracted netlist, because it only uses the ports of rx_frontend and the nets `xfe.ref_sense` and `xfe.tia_sense`.
+The command bench `satrim` (`python3 -m batwire.satrim`) judges the residual offset of both sense amplifiers after the logic's own calibration, on the transistors of rx_frontend. signoff runs it once for each mismatch sample at the typical corner, with `$SIGNOFF_SEED` set and the kit's mismatch models in `$SIGNOFF_HEADER`. The bench drives one libngspice session through the whole search, so the kit is loaded once for all its steps and the sample's mismatch holds across every `alter` and every transient. The strobe deck loads it a second time in the same session. The same script reads the schematic or, once rx_frontend is drawn, its extracted netlist, because it only uses the ports of rx_frontend and the nets `xfe.ref` and `xfe.tia`, the two sense-amplifier inputs.
 
 ## Front end in calibration
 
@@ -19,13 +19,15 @@ A step does not simulate decisions that cannot change its outcome. From the eigh
 
 The logic bench uses the same function. In its case `offset_beyond_trim`, every trim that the RTL finds is compared with `calibration.search` on the model's own thresholds and offsets (`threshold_source`), and the search must flag the planted SA alone. The model adds input noise, so an SA whose search passed a threshold within 2 noise sigmas of zero may end one code away (4 of the 32 SAs in that case). That case alone was run with the new check (`python3 -m batwire.logicbench build/logic --only offset_beyond_trim`), and it passed in 4.4 CPU seconds. The model's own residual after calibration was up to 16.6 mV there. The whole logic bench was not rerun.
 
+With `cal` high rx_frontend releases its data TIA (supply head, feedback switch and park device off), and a shunt equaliser ties `tia` to `ref`. The bench reads both inputs at every clock pin's crossing of half supply that a step counts, and the log's `calibration inputs` lines print for each step and each SA the mean of v(tia) and of v(ref) at its edges and the largest v(ref) - v(tia). A step whose SA has no counted edge fails the bench.
+
 ## Flip input after trim
 
 With the codes found and `cal` low, the bench bisects the pad level that flips each SA. One transient holds up to four tries, in order SA a after a low decision, SA a after a high one, then SA b the same way. A try is one decision with the pad 0.3 V beyond the tried level on the side of its sign, then one decision at the tried level a clock period later. The pad moves 50 ps after a clock edge of the SA under try, so it settles for about 950 ps before the decision. The transient ends 0.05 ns after the last q is read.
 
 The first step tries every SA at vdd/2. A line through the SA input at the tried and the strong levels of that step gives the pad's gain and the pad level of zero input. Each bracket is then narrowed to the pad levels that give 40 mV either side of zero, and the bisection goes on inside it. When a bracket closes to within 5 mV of an end taken from the fit without a flip, that end goes back to 0 V or vdd. A bracket is closed when it is 0.5 mV or narrower at the SA inputs, or 20 uV or narrower on the pad (below). The search stops when every bracket is closed, and fails after 18 steps. A transient ends after the last try whose bracket is still open, so a closed try is left out when only closed tries follow it. Closed tries ahead of an open one are run and narrowed as before.
 
-The flip input of a try is v(xfe.ref_sense) - v(xfe.tia_sense) at the clock pin's crossing of vdd/2, averaged over the last try that decided 1 and the last that decided 0. An SA's residual is the mean of its flips after a low and a high decision, and its hysteresis is their difference. The bench does not measure the decision time, because the fe_decision bench of signoff/rx_frontend.toml judges it on the drawn front end.
+The flip input of a try is v(xfe.ref) - v(xfe.tia) at the clock pin's crossing of vdd/2, averaged over the last try that decided 1 and the last that decided 0. An SA's residual is the mean of its flips after a low and a high decision, and its hysteresis is their difference. The bench does not measure the decision time, because the fe_decision bench of signoff/rx_frontend.toml judges it on the drawn front end.
 
 ## Strobe duty cycle
 
@@ -38,6 +40,7 @@ The strobe starts from a DC point with the line low, and the limiter's input MIM
 | Figure | Meaning |
 |---|---|
 | `trim_a`, `trim_b`, `cal_fail` | codes found, and 1 when either SA fails calibration |
+| `cal_tia_mv`, `cal_ref_mv`, `cal_difference_mv` | v(tia) and v(ref) averaged over every decision counted in calibration, and the v(ref) - v(tia) of largest magnitude at any of them |
 | `residual_a_mv`, `residual_b_mv` | flip input of each SA at its code, both signs of the decision before averaged |
 | `residual_mv` | the larger magnitude of the two, judged by `sa_offset_trimmed` |
 | `hysteresis_a_mv`, `hysteresis_b_mv` | flip after a high decision less flip after a low one |
@@ -65,6 +68,24 @@ Sample 2 misses `sa_offset_trimmed` (14.85 mV against 12 mV). No attempt to meet
 - Calibration sees both SA inputs tied to `ref` through matched switches, while the flip search sees `tia_sense` driven by the TIA. Any difference between the two adds to the residual, and this bench does not separate it.
 
 A sample cost 77 to 86 CPU seconds in that run on the shared machine (1.7 to 2.0 s to load, 41 to 45 s for the 19 front-end transients, 33 to 42 s for the strobe path). That run used the bench before the changes under the next heading.
+
+## Results with the shunt equaliser
+
+These runs used the front end of commit d00db66 (no switch between the TIA output and the amplifiers) and the bench of commit 71666bf, on the schematic of every block (`--schematic`, because the block is being redrawn), with the kit's mismatch models. The tt run was `signoff sim signoff/batwire.toml satrim --corner tt_25C_1v80 --schematic --samples 3 -j 1`, and the crossed run the same with `--corner ss_105C_1v71 --at temp=-10 --samples 2`.
+
+| Corner | Sample | Trims a, b | v(tia), v(ref) in calibration (mV) | Largest v(ref) - v(tia) in calibration (mV) | Residual a, b (mV) | residual_mv | Hysteresis a, b (mV) | Duty error cka, ckb (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_25C_1v80 | 1 | 16, 15 | 919.31, 918.77 | -0.682 | 13.996, 0.543 | 14.246 | 0.279, -0.609 | 6.00, 8.98 | 42.5 |
+| tt_25C_1v80 | 2 | 16, 15 | 918.87, 918.29 | -0.831 | 7.197, 8.577 | 8.827 | 0.268, -0.907 | -0.14, 15.09 | 36.9 |
+| tt_25C_1v80 | 3 | 15, 16 | 913.99, 913.46 | -0.626 | 0.347, 2.630 | 2.880 | -0.323, 2.369 | -8.14, 27.52 | 39.6 |
+| ss_105C_1v71, -10 C | 1 | 15, 15 | 925.12, 924.92 | 0.523 | 1.347, 4.530 | 4.780 | -0.099, -0.841 | -35.49, 49.03 | 37.0 |
+| ss_105C_1v71, -10 C | 2 | 16, 15 | 925.33, 925.03 | -0.639 | 6.697, 10.316 | 10.566 | -0.082, -0.581 | -32.78, 45.22 | 43.2 |
+
+- Sample 1 at tt misses the specification's 12 mV with 14.2 mV. Every residual is now positive. At code 16 a trim step is about 16.6 mV at tt and the half-step unit lifts the threshold by about 7.3 mV, and the front end moves the threshold by about +2.8 mV from calibration to use (doc/notes/frontend.md). The trim's step and its half-step unit are rx_sa's, which is being redesigned.
+- In calibration both inputs sit within 0.9 mV of each other at every counted edge, at 914 to 919 mV at tt and 925 mV at ss and -10 C.
+- Every flip search took 9 steps with its input bracket under 0.3 mV, so no bracket was closed on the pad alone. The kicked brackets of the first drawing came through its calibration switches.
+- The strobe's duty-cycle error at ss and -10 C is -35 and +49 ps at `cka` and `ckb`, against 20 ps in the architecture. No locked row holds it, and the strobe path was not changed here.
+- A sample took 37 to 43 CPU s (1.2 to 1.8 s to load the front end, 6 to 10 s to calibrate, 11 to 14 s for the flips, 16 to 22 s for the strobe path). The same tt run with `-j 2` beside the lane took 51 to 59 s. The bench of commit 86fbfd7 on the first drawing's schematic took 36 and 45 s (2 samples). The extracted block's cost is not known until the block is redrawn.
 
 ## CPU on the extracted front end
 
@@ -162,6 +183,7 @@ Reaching 45 s needs a cheaper netlist to load and to evaluate (fewer kit devices
 - Case: a calibration step that should end after 9 decisions of each SA ran one more, and read 10 decisions of SA a. Cause: the halt was set at the nominal read time, while `ckb` crosses vdd/2 about 4 ps after its source's edge, so the ninth read of `qb` fell just after the halt. Fix: the run halts 0.05 ns after each read, as the end of a full run does.
 - Case: with a first fit limit of 0.05 ps rms, sample 5's strobe duty-cycle errors came out 0.85 and 0.52 ps from a 34 ns run's values, further than the old window. Cause: its decay is not one geometric series over 9 to 15 ns (the ratio drifts from 0.77 to 0.70), and the misfit stayed under the limit. Fix: the limit is 0.02 ps, where every fit checked against a long run lay within 0.12 ps.
 - Case: a halted and resumed transient differed from an uninterrupted one by up to 1e-5 V on an RC test circuit. Cause: ngspice restarts its step control at a halt. Fix: none needed at that size, but the calibration run halts only from the eighth decision of SA b on, where a majority can first settle, so that early decisions are never run after a halt.
+- Case: `signoff sim ... satrim --samples 1` stopped with "--samples 0, or 2 or more". Cause: signoff draws mismatch for two or more samples only. Fix: runs use `--samples 2` or more.
 
 ## Brackets that close on the pad but not at the SA inputs
 
