@@ -96,6 +96,21 @@ Calibration sets each trim with `tia` held by the equaliser, and the data then r
 
 - satrim at tt, 3 samples: see doc/notes/satrim.md. Sample 1 misses the specification's 12 mV (14.2 mV).
 - fe_decision at the three corners and at ss and -10 C holds on the schematic (doc/notes/frontend_decision.md).
+- The lane ran once at tt on the schematic of every block (`signoff sim signoff/batwire.toml lane --corner tt_25C_1v80 --schematic`, front end of commit d00db66). The schematic of rx_frontend carries no wire loads.
+
+| Lane at tt, schematic | First drawing's schematic, no wire loads (commit 3b351bf) | Shunt equaliser (commit d00db66) |
+|---|---|---|
+| Bit errors (compared) | 0 (136) | 0 (136) |
+| Eye height at the SA input (mV) | 159.73 | 161.94 |
+| Eye centre from ref (mV) | | 9.52 |
+| Model eye height (mV), error | 157.26, 1.5 % | 167.40, 3.4 % |
+| Delay code, half, trims a and b | 15, set, 18 and 18 | 46, clear, 17 and 17 |
+| Energy (pJ/bit): driver DQ, receiver DQ, driver DQS, receiver DQS, total | total 6.601 | 0.226, 2.773, 0.436, 3.110, 6.546 |
+| Strobe duty-cycle error at cka (ps) | 6.6 | -0.3 |
+| Neighbour transitions | | 134 |
+| CPU (s), of which characterisation | 625.6, 323.7 | 556.4, 307.1 |
+
+The eye at the SA input grew by 2.2 mV. The extraction of the redrawn block must land within 5 % of 161.94 mV, that is at least 153.8 mV. The lane was not run at ss or ff, nor at ss and -10 C.
 
 ## Results at the corners and crossings
 
