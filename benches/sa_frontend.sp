@@ -111,8 +111,11 @@ echo RESULT supply_ma $&supply_ma
 destroy all
 
 * CALIBRATION
-* With cal high both inputs sit at ref whatever the pad does, so code 0
+* With cal high the TIA is released and both inputs sit at ref, so code 0
 * (threshold near -230 mV at tt) must always return a one and code 31 a zero.
+* The driver holds DQ low while calibrating, which the source at 0 V stands for.
+compose low values 0 0 1e-6 0
+alter @vdata[pwl] = low
 alter vcal dc = $&supply
 alter vta4 dc = 0
 alter vtb0 dc = $&supply

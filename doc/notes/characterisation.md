@@ -20,7 +20,7 @@ The SA clocks in the steps deck are held low so that no kickback lands in the re
 
 ## How each figure is taken
 
-The differential v is v(ref_sense) − v(tia_sense) inside rx_frontend, positive for a one on the pad.
+The differential v is v(ref) − v(tia) inside rx_frontend, the two sense-amplifier inputs, positive for a one on the pad.
 
 - A step starts where its driver input crosses vdd/2, the mux8 output for the victim. Steps and crosstalk are sampled every 5 ps for 12 ns from there, as the change from the mean of v over the 0.5 ns before the edge. The level before the victim's rise is `level_low` and the level before its fall is `level_high`, each after at least 14 ns of a steady input. mux8 sends a pulse of 4 UI from its start-up state before the first word arrives, so the victim's grid is set by its first rising edge within a UI/2 of 4.65 ns plus 14 ns.
 - The superposition check sums the rising and falling steps of every transition of the PRBS segment on `level_low`, holding each step at its last sample, and compares the sum with the simulated v at the bit centres. The bit centre is one cursor after the bit's edge, where the cursor is the peak of an isolated one built from the two steps. `char_prbs_fit_mv` is the worst difference over the 48 bits. The eye at those centres is printed for the simulation and for the sum.

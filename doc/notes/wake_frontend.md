@@ -10,7 +10,7 @@ The deck is the DQ front end of the step characterisation with every source held
 - rx_frontend comes from `$SIGNOFF_NETLIST`, which is the extraction in the command benches. Its SA clocks are held low and its trims sit at mid-range.
 - `en` of the victim's front end and of both neighbour TIAs rises at 1 ns from a 100 ohm source with a 40 ps edge.
 
-The run lasts 20 ns with a 100 ps step limit, because nothing switches after `en`. The settling time runs from the half-supply crossing of `en` to the last instant at which either SA input (`tia_sense` or `ref_sense`) lies more than 2 mV from its final value. The final value is the mean over the run's last 2 ns, and a node that still moves by more than 0.5 mV over that window fails the characterisation instead of giving a figure.
+The run lasts 20 ns with a 100 ps step limit, because nothing switches after `en`. The settling time runs from the half-supply crossing of `en` to the last instant at which either SA input (`tia` or `ref`) lies more than 2 mV from its final value. The final value is the mean over the run's last 2 ns, and a node that still moves by more than 0.5 mV over that window fails the characterisation instead of giving a figure.
 
 We chose 2 mV because it is under a third of the smallest trim step (about 6 mV) and about 1 % of the eye at the slow corner, so the thresholds that training stored still hold at the first word.
 
