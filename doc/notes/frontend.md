@@ -110,7 +110,7 @@ Calibration sets each trim with `tia` held by the equaliser, and the data then r
 | Neighbour transitions | | 134 |
 | CPU (s), of which characterisation | 625.6, 323.7 | 556.4, 307.1 |
 
-- benches/sa_frontend.sp, run by hand from benches/ at tt with ngspice 45 (commit of this note), decided 48 PRBS7 bits without error, and with `cal` high and the pad source at 0 V gave none of 44 calibration decisions wrong at codes 0 and 31. The TIA output swung from 0.847 to 1.075 V about ref at 0.921 V, and the block drew 3.08 mA. It took 38 CPU s.
+- benches/sa_frontend.sp, run by hand from benches/ at tt with ngspice 45 (deck of commit 3fa2f90), decided 48 PRBS7 bits without error, and with `cal` high and the pad source at 0 V gave none of 44 calibration decisions wrong at codes 0 and 31. The TIA output swung from 0.847 to 1.075 V about ref at 0.921 V, and the block drew 3.08 mA. It took 38 CPU s.
 
 The eye at the SA input grew by 2.2 mV. The extraction of the redrawn block must land within 5 % of 161.94 mV, that is at least 153.8 mV. The lane was not run at ss or ff, nor at ss and -10 C.
 
