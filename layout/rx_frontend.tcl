@@ -1,16 +1,12 @@
-# rx_frontend layout: the data receiver's front end (rx_tia_core, rx_ref, the
-# calibration switches and two rx_sa with their trim), drawn from the kit's
-# device generators and wired with explicit rectangles and vias.
-#
+# Run from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rx_frontend.tcl
+# It writes build/layout/CELL.gds for each cell that it draws. BW_CELLS, when
+# set, names the cells to draw; by default it draws rx_frontend whole.
 #
-# Run from the project's root. It writes build/layout/CELL.gds for
-# each cell that it draws. BW_CELLS, when set, names the cells to draw (a cell
-# draws the ones under it first); by default it draws rx_frontend whole.
-#
-# Units are microns on the 5 nm grid. Layers: li and m1 inside devices, m1 and
-# m2 for wiring inside a sub-block, m3 and m4 between sub-blocks and for the
-# supply straps.
+# Units are microns on the 5 nm grid. Devices come from the kit's generators.
+# Inside a block, source and drain straps are m2 over the devices, gates meet
+# m1 lines in a channel beside their heads, and m3 jumpers join rows. m3 and
+# m4 between blocks belong to the top cell.
 
 drc off
 units microns
@@ -19,13 +15,77 @@ set out_dir build/layout
 file mkdir $out_dir
 
 # COMMON
-# Pins of each drawn cell, in its own coordinates: pin(CELL,NET) is a list of
-# {layer x1 y1 x2 y2}, filled by bw_pin and read by the level above.
+# pin(CELL,NET) lists the pins of each drawn cell as {layer x1 y1 x2 y2}
 array set pin {}
 
-# A device from the kit's generator, with the lower-left corner of its
-# bounding box at (x, y). params are the generator's (w, l, nf, ...), merged
-# over its defaults. Returns the bounding box {x1 y1 x2 y2}.
+proc bw_rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc bw_box {layer x y w h} {
+    bw_rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# A wire of the given width along a Manhattan path {x0 y0 x1 y1 ...}
+proc bw_wire {layer width points} {
+    set h [expr {$width / 2.0}]
+    foreach {xa ya} [lrange $points 0 end-2] {xb yb} [lrange $points 2 end] {
+        if {$xb eq ""} break
+        bw_rect $layer [expr {min($xa, $xb) - $h}] [expr {min($ya, $yb) - $h}] [expr {max($xa, $xb) + $h}] [expr {max($ya, $yb) + $h}]
+    }
+}
+
+# A contact field of Magic's type centred on (x, y), w by h, with both
+# layers' enclosure around it
+proc bw_via {type x y {w 0.34} {h 0.34}} {
+    set below [dict get {mcon li via1 m1 via2 m2 via3 m3} $type]
+    set above [dict get {mcon m1 via1 m2 via2 m3 via3 m4} $type]
+    bw_box $below $x $y [expr {$w + 0.17}] [expr {$h + 0.17}]
+    bw_box $above $x $y [expr {$w + 0.17}] [expr {$h + 0.17}]
+    bw_box $type $x $y $w $h
+}
+
+# Least contacts. A via1's longer enclosure lies along y (v) or x (h).
+proc bw_mcon {x y} {
+    bw_box li $x $y 0.17 0.17
+    bw_box m1 $x $y 0.29 0.23
+    bw_box mcon $x $y 0.17 0.17
+}
+
+proc bw_via1 {x y {dir v}} {
+    if {$dir eq "v"} {
+        bw_box m1 $x $y 0.26 0.32
+        bw_box m2 $x $y 0.26 0.32
+    } else {
+        bw_box m1 $x $y 0.32 0.26
+        bw_box m2 $x $y 0.32 0.26
+    }
+    bw_box via1 $x $y 0.26 0.26
+}
+
+proc bw_via2 {x y} {
+    bw_box m2 $x $y 0.37 0.28
+    bw_box m3 $x $y 0.33 0.33
+    bw_box via2 $x $y 0.28 0.28
+}
+
+proc bw_via3 {x y} {
+    bw_box m3 $x $y 0.33 0.38
+    bw_box m4 $x $y 0.33 0.33
+    bw_box via3 $x $y 0.32 0.32
+}
+
+proc bw_pin {cell net layer x1 y1 x2 y2} {
+    global pin
+    bw_rect $layer $x1 $y1 $x2 $y2
+    box values $x1 $y1 $x2 $y2
+    label $net c $layer
+    port make
+    lappend pin($cell,$net) [list $layer $x1 $y1 $x2 $y2]
+}
+
+# A generated device with the lower-left of its box at (x, y)
 proc bw_device {name type x y params} {
     box values 0 0 0 0
     magic::gencell sky130::$type $name {*}$params
@@ -38,57 +98,16 @@ proc bw_device {name type x y params} {
     return $placed
 }
 
-# A rectangle of one layer.
-proc bw_rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# A wire of the given width along a Manhattan path {x0 y0 x1 y1 ...}.
-proc bw_wire {layer width points} {
-    set h [expr {$width / 2.0}]
-    foreach {xa ya} [lrange $points 0 end-2] {xb yb} [lrange $points 2 end] {
-        if {$xb eq ""} break
-        set lx [expr {min($xa, $xb) - $h}]
-        set hx [expr {max($xa, $xb) + $h}]
-        set ly [expr {min($ya, $yb) - $h}]
-        set hy [expr {max($ya, $yb) + $h}]
-        bw_rect $layer $lx $ly $hx $hy
+# Start a cell, or empty it. metal is li when only supply strips keep the
+# generator's m1 (see bw_fet), or full.
+proc bw_cell {cell {metal full}} {
+    global dev rows track line reach jumpers bw_metal
+    foreach name {dev rows track line reach} {
+        array unset $name
+        array set $name {}
     }
-}
-
-# A contact of Magic's type (mcon: li-m1, via1: m1-m2, via2: m2-m3,
-# via3: m3-m4), centred on (x, y), w by h, with both layers' enclosure
-# painted around it.
-proc bw_via {type x y {w 0.34} {h 0.34}} {
-    set below [dict get {mcon li via1 m1 via2 m2 via3 m3 via4 m4} $type]
-    set above [dict get {mcon m1 via1 m2 via2 m3 via3 m4 via4 m5} $type]
-    set e 0.085
-    bw_rect $below [expr {$x - $w/2 - $e}] [expr {$y - $h/2 - $e}] [expr {$x + $w/2 + $e}] [expr {$y + $h/2 + $e}]
-    bw_rect $above [expr {$x - $w/2 - $e}] [expr {$y - $h/2 - $e}] [expr {$x + $w/2 + $e}] [expr {$y + $h/2 + $e}]
-    bw_rect $type [expr {$x - $w/2}] [expr {$y - $h/2}] [expr {$x + $w/2}] [expr {$y + $h/2}]
-}
-
-# A single via1 with the least m1 and m2 around it, for 0.23 um device strips
-# where bw_via's pads would reach the next strip.
-proc bw_via1 {x y} {
-    bw_rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    bw_rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    bw_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# A labelled port on a rectangle of metal, recorded in pin().
-proc bw_pin {cell net layer x1 y1 x2 y2} {
-    global pin
-    bw_rect $layer $x1 $y1 $x2 $y2
-    box values $x1 $y1 $x2 $y2
-    label $net c $layer
-    port make
-    lappend pin($cell,$net) [list $layer $x1 $y1 $x2 $y2]
-}
-
-# Start a new cell, or empty it if it exists.
-proc bw_cell {cell} {
+    set jumpers {}
+    set bw_metal $metal
     load $cell -silent
     select top cell
     erase *
@@ -102,590 +121,549 @@ proc bw_save {cell} {
     gds write $out_dir/$cell.gds
 }
 
-# RX_SA
-# Devices are placed in rows, split into a left and a right half around a
-# spine of m2 trunks, and each group of rows has its own tap ring. Source and
-# drain strips drop on m2 to the m1 tracks of the channel below their row, and
-# gates rise on m2 to the channel above. The nets of the preamp and latch
-# change rows in the spine, the trim, clock, output and supply nets at the
-# left edge.
-
-set rx_sa_track_pitch 0.48
-set rx_sa_rail 1.2
-
-# Generator geometry from Magic's box of the device
-# Magic's box of an nfet leaves out the poly ends, so its offsets differ from
-# those of the written GDS.
-proc draw_rx_sa_shape {type l nf w} {
-    if {[string match *pfet* $type]} {
-        set sx 0.21
-        set dy 0.505
-        set gap 0.205
-        set extra 1.01
-        set bar 0.07
-    } else {
-        set sx 0.03
-        set dy 0.44
-        set gap 0.16
-        set extra 0.88
-        set bar 0.05
-    }
-    if {$l < 0.2 && $nf > 1} {
-        set pitch 0.48
-    } else {
-        set pitch [expr {$l + 0.29}]
-    }
-    set width [expr {2 * $sx + $pitch * $nf + 0.23}]
-    return [dict create sx $sx dy $dy gap $gap bar $bar pitch $pitch width $width \
-        height [expr {$w + $extra}]]
+# DEVICES
+# A generated FET with no guard ring and its gate heads all on one side
+# (top or bottom), with the head side of its diffusion at y and the
+# diffusion's left edge at x. Heads at 0.48 um pitch are too close for poly
+# and li spacing, so they are merged by a poly and li bar and the device has
+# one gate. Longer fingers keep a head each, and a gate named tie is tied to
+# its outer strip, which makes the finger a shorted dummy.
+proc bw_pitch {l nf} {
+    return [expr {$nf == 1 ? $l + 0.29 : max($l + 0.29, 0.48)}]
 }
 
-proc draw_rx_sa_mcon {x y} {
-    bw_rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    bw_rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
-    bw_rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
+proc bw_fet {name type x y w nf l side gates nets} {
+    global dev bw_metal
+    set pmos [string match *pfet* $type]
 
-# Tap ring in li over a contacted tap strip
-proc draw_rx_sa_ring {kind x1 y1 x2 y2} {
-    if {$kind eq "n"} {
-        set tap psd
-        set contact psc
-    } else {
-        set tap nsd
-        set contact nsc
-    }
-    set sides [list \
-        [list $x1 $y1 $x2 [expr {$y1 + 0.6}]] \
-        [list $x1 [expr {$y2 - 0.6}] $x2 $y2] \
-        [list $x1 $y1 [expr {$x1 + 0.6}] $y2] \
-        [list [expr {$x2 - 0.6}] $y1 $x2 $y2]]
-    foreach side $sides {
-        lassign $side a b c d
-        bw_rect $tap $a $b $c $d
-        bw_rect li [expr {$a + 0.125}] [expr {$b + 0.125}] [expr {$c - 0.125}] [expr {$d - 0.125}]
-    }
-    foreach side $sides {
-        lassign $side a b c d
-        bw_rect $contact [expr {$a + 0.215}] [expr {$b + 0.215}] [expr {$c - 0.215}] [expr {$d - 0.215}]
-    }
-}
-
-# Device half-row from x0
-# Each device is {name type w nf l gate source drain}. Returns the placed
-# devices, each {device x shape stubs_below stubs_above}, and the end x.
-proc draw_rx_sa_place {devices x0} {
-    set x $x0
-    set placed {}
-    foreach device $devices {
-        lassign $device name type w nf l gate source drain
-        set shape [draw_rx_sa_shape $type $l $nf $w]
-        set x [expr {$x + 0.25}]
-        set sx [dict get $shape sx]
-        set pitch [dict get $shape pitch]
-        set below {}
-        for {set k 0} {$k <= $nf} {incr k} {
-            set net [expr {$k % 2 ? $drain : $source}]
-            lappend below [list $net [expr {$x + $sx + $pitch * $k + 0.115}]]
+    # In li cells only supply strips keep the generator's m1, which carries
+    # their current to the tap. Signal strips stay li with one contact at
+    # their strap, because m1 along every strip more than doubles the
+    # coupling between neighbouring strips. The generator's drains are the
+    # even strips.
+    set cover {}
+    foreach parity {0 1} {
+        set full [expr {$bw_metal eq "full"}]
+        for {set k $parity} {$k <= $nf} {incr k 2} {
+            if {[lindex $nets $k] in {vdd vss}} {
+                set full 1
+            }
         }
-        set above [list [list $gate [expr {$x + $sx - 0.29}]]]
-        lappend placed [list $device $x $shape $below $above]
-        set x [expr {$x + [dict get $shape width] + 0.4}]
+        lappend cover [expr {$full ? 100 : 0}]
     }
-    return [list $placed $x]
-}
+    set params [list w $w l $l nf $nf guard 0 min_allc 0 viagate 0 viadrn [lindex $cover 0] viasrc [lindex $cover 1] \
+        topc [expr {$side eq "top"}] botc [expr {$side ne "top"}]]
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    if {$side eq "top"} {
+        set y1 [expr {$y - $w}]
+        set box_y [expr {$y1 - ($pmos ? 0.31 : 0.13)}]
+    } else {
+        set y1 $y
+        set box_y [expr {$y - ($pmos ? 0.5 : 0.44)}]
+    }
+    bw_device $name $type [expr {$x - ($pmos ? 0.18 : 0)}] $box_y $params
 
-# Trim half-row from x0
-# One PMOS of unit fingers whose source and drain strips all belong to one
-# node, each finger with its own gate contact.
-proc draw_rx_sa_trim_place {gates x0} {
-    set nf [llength $gates]
-    set above {}
+    # STRIPS AND HEADS
+    set pitch [bw_pitch $l $nf]
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$x + 0.145 + $k * $pitch}]
+    }
+    set heads {}
     for {set j 0} {$j < $nf} {incr j} {
-        lappend above [list [lindex $gates $j] [expr {$x0 + 0.87 + 1.09 * $j}]]
+        lappend heads [expr {$x + 0.145 + ($j + 0.5) * $pitch}]
     }
-    set width [expr {0.42 + 1.09 * $nf + 0.23}]
-    return [list $above [expr {$x0 + $width + 0.6}]]
+    set head_li [lsort -real [list [expr {$y + $sign * ($pmos ? 0.235 : 0.19)}] [expr {$y + $sign * ($pmos ? 0.405 : 0.36)}]]]
+    if {[llength $gates] == 1 && $nf > 1} {
+        set hx1 [expr {[lindex $heads 0] - 0.165}]
+        set hx2 [expr {[lindex $heads end] + 0.165}]
+        set poly [lsort -real [list [expr {$y + $sign * ($pmos ? 0.155 : 0.11)}] [expr {$y + $sign * ($pmos ? 0.485 : 0.44)}]]]
+        bw_rect poly $hx1 [lindex $poly 0] $hx2 [lindex $poly 1]
+        bw_rect li $hx1 [lindex $head_li 0] $hx2 [lindex $head_li 1]
+        set heads [list [expr {($hx1 + $hx2) / 2.0}]]
+    }
+
+    # DUMMY TIES
+    set j 0
+    foreach gate $gates head $heads {
+        if {$gate eq "tie"} {
+            set strip [lindex $strips [expr {$j == 0 ? 0 : $nf}]]
+            bw_rect li [expr {min($strip, $head) - 0.085}] [lindex $head_li 0] [expr {max($strip, $head) + 0.085}] [lindex $head_li 1]
+            set edge [expr {$y - $sign * 0.1}]
+            set far [lindex $head_li [expr {$side eq "top"}]]
+            bw_rect li [expr {$strip - 0.085}] [expr {min($edge, $far)}] [expr {$strip + 0.085}] [expr {max($edge, $far)}]
+        }
+        incr j
+    }
+    set dev($name) [dict create side $side x1 $x x2 [expr {$x + $nf * $pitch + 0.29}] y1 $y1 y2 [expr {$y1 + $w}] \
+        strips $strips nets $nets heads $heads gates $gates head_li $head_li full [expr {$bw_metal eq "full"}]]
 }
 
-proc draw_rx_sa_half {kind half x0} {
-    if {$kind eq "trim"} {
-        return [draw_rx_sa_trim_place $half $x0]
+# Strip nets of nf fingers, source first
+proc sd {source drain nf} {
+    set nets {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend nets [expr {$k % 2 ? $drain : $source}]
     }
-    return [draw_rx_sa_place $half $x0]
+    return $nets
 }
 
-# Stubs of a placed half-row, {below above}
-proc draw_rx_sa_stubs {kind placed} {
-    if {$kind eq "trim"} {
-        return [list {} $placed]
+proc strip_x {name net {index 0}} {
+    global dev
+    set xs {}
+    foreach x [dict get $dev($name) strips] strip_net [dict get $dev($name) nets] {
+        if {$strip_net eq $net} {
+            lappend xs $x
+        }
     }
-    set below {}
-    set above {}
-    foreach entry $placed {
-        lappend below {*}[lindex $entry 3]
-        lappend above {*}[lindex $entry 4]
-    }
-    return [list $below $above]
+    return [lindex $xs $index]
 }
 
+proc gate_x {name {index 0}} {
+    global dev
+    return [lindex [dict get $dev($name) heads] $index]
+}
+
+# ROWS
+# A row of devices {name type w nf l gates nets}, left to right with 0.35 um
+# between diffusions and centred on xc. {gap G} widens one space and {at X}
+# puts the next diffusion's left edge at X.
+proc bw_width {entries} {
+    set x 0
+    foreach entry $entries {
+        lassign $entry name type w nf l
+        if {$name eq "gap"} {
+            set x [expr {$x + $type}]
+        } elseif {$name ne "at"} {
+            set x [expr {$x + $nf * [bw_pitch $l $nf] + 0.29 + 0.35}]
+        }
+    }
+    return [expr {$x - 0.35}]
+}
+
+proc bw_row {row side y xc entries} {
+    global rows
+    set x [expr {$xc - [bw_width $entries] / 2.0}]
+    foreach entry $entries {
+        lassign $entry name type w nf l gates nets
+        if {$name eq "gap"} {
+            set x [expr {$x + $type}]
+        } elseif {$name eq "at"} {
+            set x $type
+        } else {
+            bw_fet $name $type $x $y $w $nf $l $side $gates $nets
+            lappend rows($row) $name
+            set x [expr {$x + $nf * [bw_pitch $l $nf] + 0.29 + 0.35}]
+        }
+    }
+}
+
+# WIRING
+# track(ROW,NET) is the y of a net's m2 strap over a row, line(CHANNEL,NET)
+# the y of its m1 line in a gate channel, and reach(LEVEL,NET) the further
+# x that a strap or line must reach for a jumper or a pin.
+
+# Lines of a gate channel from y0 up, a level each, where a level holds the
+# nets whose lines share a y. Returns the last line's y.
+proc bw_channel {channel y0 levels} {
+    global line
+    set y $y0
+    foreach level $levels {
+        foreach net $level {
+            set line($channel,$net) $y
+        }
+        set y [expr {$y + 0.45}]
+    }
+    return [expr {$y - 0.45}]
+}
+
+# Distance from a row's heads to the nearest line, clear of li and poly
+proc bw_clear {type} {
+    return [expr {[string match *pfet* $type] ? 0.66 : 0.615}]
+}
+
+# m3 jumper at x through the levels of one net: {row R}, {line C}, {tap Y}
+# (m1), {rail Y} (m2) or {edge Y}. A jumper that meets another net's moves
+# sideways by the least step that clears it.
+proc bw_jump {net x levels} {
+    global track line reach jumpers
+    set ys {}
+    set ends {}
+    foreach level $levels {
+        lassign $level kind name
+        switch $kind {
+            row {set y $track($name,$net)}
+            line {set y $line($name,$net)}
+            default {set y $name}
+        }
+        lappend ys $y
+        set margin [expr {$kind eq "edge" ? 0 : 0.165}]
+        lappend ends [expr {$y - $margin}] [expr {$y + $margin}]
+    }
+    set y1 [tcl::mathfunc::min {*}$ends]
+    set y2 [tcl::mathfunc::max {*}$ends]
+    foreach step {0 0.1 -0.1 0.2 -0.2 0.3 -0.3 0.4 -0.4 0.5 -0.5 0.6 -0.6 0.7 -0.7 0.8 -0.8 0.9 -0.9 1.0 -1.0 1.1 -1.1 1.2 -1.2} {
+        set free 1
+        foreach other $jumpers {
+            lassign $other ox oy1 oy2 onet
+            set dx [expr {abs($x + $step - $ox)}]
+            if {($onet ne $net || $dx > 0.001) && $dx < 0.63 && $y1 < $oy2 + 0.3 && $y2 > $oy1 - 0.3} {
+                set free 0
+            }
+        }
+        if {$free} break
+    }
+    if {!$free} {
+        error "no room for the $net jumper near x = $x"
+    }
+    set x [expr {$x + $step}]
+    lappend jumpers [list $x $y1 $y2 $net]
+    foreach level $levels y $ys {
+        lassign $level kind name
+        switch $kind {
+            row {lappend reach($name,$net) $x}
+            line {
+                lappend reach($name,$net) $x
+                bw_via1 $x $y h
+            }
+            tap {bw_via1 $x $y h}
+        }
+        if {$kind ne "edge"} {
+            bw_via2 $x $y
+        }
+    }
+    bw_rect m3 [expr {$x - 0.165}] $y1 [expr {$x + 0.165}] $y2
+    return $x
+}
+
+# Straps, with a contact on every strip of the net. A li strip reaches a
+# strap beyond its diffusion in li, an m1 strip in m1.
+proc bw_straps {} {
+    global track rows dev reach
+    foreach key [array names track] {
+        lassign [split $key ,] row net
+        set y $track($key)
+        set xs {}
+        foreach name $rows($row) {
+            set d $dev($name)
+            set layer [expr {[dict get $d full] ? "m1" : "li"}]
+            set half [expr {[dict get $d full] ? 0.115 : 0.085}]
+            foreach x [dict get $d strips] strip_net [dict get $d nets] {
+                if {$strip_net ne $net} continue
+                set y1 [dict get $d y1]
+                set y2 [dict get $d y2]
+                if {$y < $y1 + 0.1} {
+                    bw_rect $layer [expr {$x - $half}] [expr {$y - 0.16}] [expr {$x + $half}] $y1
+                } elseif {$y > $y2 - 0.1} {
+                    bw_rect $layer [expr {$x - $half}] $y2 [expr {$x + $half}] [expr {$y + 0.16}]
+                }
+                if {![dict get $d full] && $net ni {vdd vss}} {
+                    bw_mcon $x $y
+                }
+                bw_via1 $x $y
+                lappend xs $x
+            }
+        }
+        if {[info exists reach($key)]} {
+            lappend xs {*}$reach($key)
+        }
+        if {$xs eq ""} {
+            error "no strip of $net in row $row"
+        }
+        bw_rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$y - 0.14}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$y + 0.14}]
+    }
+}
+
+# Supply strips run on m1 straight to the tap beyond their row's back edge
+proc bw_supplies {row tap_y} {
+    global rows dev
+    foreach name $rows($row) {
+        set d $dev($name)
+        set edge [dict get $d [expr {[dict get $d side] eq "top" ? "y1" : "y2"}]]
+        foreach x [dict get $d strips] net [dict get $d nets] {
+            if {$net in {vdd vss}} {
+                bw_rect m1 [expr {$x - 0.115}] [expr {min($edge, $tap_y)}] [expr {$x + 0.115}] [expr {max($edge, $tap_y)}]
+            }
+        }
+    }
+}
+
+# Gate stubs in li from the heads of the lower row up, and of the upper row
+# down, to their lines, and the lines. Stubs that meet one line from both
+# sides share one contact.
+proc bw_lines {channel lower upper} {
+    global rows dev line reach
+    array set xs {}
+    foreach row [list $lower $upper] {
+        if {$row eq ""} continue
+        foreach name $rows($row) {
+            set d $dev($name)
+            lassign [dict get $d head_li] li1 li2
+            foreach net [dict get $d gates] x [dict get $d heads] {
+                if {![info exists line($channel,$net)]} continue
+                set y $line($channel,$net)
+                if {$row eq $lower} {
+                    bw_rect li [expr {$x - 0.085}] $li2 [expr {$x + 0.085}] [expr {$y + 0.085}]
+                } else {
+                    bw_rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] $li1
+                }
+                lappend xs($net) $x
+            }
+        }
+    }
+    foreach net [array names xs] {
+        set y $line($channel,$net)
+        set previous -1e9
+        foreach x [lsort -real $xs($net)] {
+            if {$x - $previous < 0.36} {
+                bw_rect li $previous [expr {$y - 0.085}] $x [expr {$y + 0.085}]
+                continue
+            }
+            bw_mcon $x $y
+            set previous $x
+        }
+    }
+    foreach key [array names line $channel,*] {
+        set net [lindex [split $key ,] 1]
+        set points {}
+        if {[info exists xs($net)]} {
+            lappend points {*}$xs($net)
+        }
+        if {[info exists reach($key)]} {
+            lappend points {*}$reach($key)
+        }
+        if {$points eq ""} {
+            error "nothing on line $net of $channel"
+        }
+        set y $line($key)
+        bw_rect m1 [expr {[tcl::mathfunc::min {*}$points] - 0.16}] [expr {$y - 0.115}] \
+            [expr {[tcl::mathfunc::max {*}$points] + 0.16}] [expr {$y + 0.115}]
+    }
+}
+
+# Tap strip 0.6 um tall with li, contacts and m1 along it
+proc bw_tap {kind x1 x2 y} {
+    set y1 [expr {$y - 0.3}]
+    set y2 [expr {$y + 0.3}]
+    bw_rect [expr {$kind eq "p" ? "psd" : "nsd"}] $x1 $y1 $x2 $y2
+    bw_rect li [expr {$x1 + 0.125}] [expr {$y1 + 0.125}] [expr {$x2 - 0.125}] [expr {$y2 - 0.125}]
+    bw_rect [expr {$kind eq "p" ? "psc" : "nsc"}] [expr {$x1 + 0.215}] [expr {$y1 + 0.215}] [expr {$x2 - 0.215}] [expr {$y2 - 0.215}]
+    bw_rect m1 [expr {$x1 + 0.125}] [expr {$y1 + 0.14}] [expr {$x2 - 0.125}] [expr {$y2 - 0.14}]
+    bw_rect mcon [expr {$x1 + 0.3}] [expr {$y1 + 0.215}] [expr {$x2 - 0.3}] [expr {$y2 - 0.215}]
+}
+
+# Supply rail of a cell on a tap, m2 over its whole width
+proc bw_rail {cell net kind width y} {
+    bw_tap $kind 0.2 [expr {$width - 0.2}] $y
+    bw_rect via1 0.5 [expr {$y - 0.13}] [expr {$width - 0.5}] [expr {$y + 0.13}]
+    bw_pin $cell $net m2 0 [expr {$y - 0.3}] $width [expr {$y + 0.3}]
+}
+
+# RX_SA
+# Rows from the bottom: the latch PMOS and NMOS about their gate channel,
+# the preamp NMOS and the precharge about theirs, the two trim rows back to
+# back with a channel outside each, and the trim drivers about theirs. The
+# input pair and tails are ABBA with a dummy at each end, and each trim bank
+# is mirrored about the middle.
 proc draw_rx_sa {} {
-    global rx_sa_track_pitch rx_sa_rail
-    bw_cell rx_sa
-    set pitch $rx_sa_track_pitch
-
-    # ROWS
-    # Each row is {kind left right}, drawn bottom to top, and rows of one
-    # group share a tap ring. The preamp's tails and pair, the precharge pair
-    # and the latch pairs are split into halves placed ABBA across the spine,
-    # so that each pair shares its centroid.
+    global dev track line reach
+    bw_cell rx_sa li
     set nfet sky130_fd_pr__nfet_01v8
     set nlvt sky130_fd_pr__nfet_01v8_lvt
     set pfet sky130_fd_pr__pfet_01v8
+    set pattern {4 3 4 2 4 3 4 1 4 3 4 2 4 3 4}
+    set xc 24.4
+    set width [expr {2 * $xc}]
 
-    # trim drivers
-    foreach kind {n p} {
-        foreach suffix {b d} {
-            set devices {}
-            foreach bit {4 3 2 1 0} {
-                set in [expr {$suffix eq "b" ? "t$bit" : "t${bit}b"}]
-                set supply [expr {$kind eq "n" ? "vss" : "vdd"}]
-                set type [expr {$kind eq "n" ? $nfet : $pfet}]
-                lappend devices [list t${bit}${suffix}_$kind $type 0.42 [expr {1 << $bit}] 0.15 $in $supply t${bit}${suffix}]
-            }
-            set driver($kind$suffix) [list $kind $devices]
+    # LATCH
+    set rail_y 0.5
+    set p2_y 6.2
+    bw_row p2 top $p2_y $xc [list \
+        [list xkq_p $pfet 0.42 1 0.5 qb {vdd q}] \
+        [list xqup $pfet 4 1 0.15 set {vdd q}] \
+        [list xset_p $pfet 1.5 1 0.15 latp {vdd set}] \
+        [list xlat_pp $pfet 4 2 0.15 latn {tail2 latp tail2}] \
+        [list xtail2 $pfet 5 4 0.15 ckb [sd vdd tail2 4]] \
+        [list xlat_pn $pfet 4 2 0.15 latp {tail2 latn tail2}] \
+        [list xclr_p $pfet 1.5 1 0.15 latn {clear vdd}] \
+        [list xqbup $pfet 4 1 0.15 clear {qb vdd}] \
+        [list xkqb_p $pfet 0.42 1 0.5 q {qb vdd}]]
+    set last [bw_channel latch [expr {$p2_y + [bw_clear $pfet]}] {q {set clear} latp latn {dip ckb din} qb}]
+    set n2_y [expr {$last + [bw_clear $nfet]}]
+    bw_row n2 bottom $n2_y $xc [list \
+        [list xkq_n $nfet 0.42 1 0.5 qb {vss q}] \
+        [list xqdn $nfet 1 1 0.15 latn {vss q}] \
+        [list xset_n $nfet 1.75 2 0.15 latp {vss set vss}] \
+        [list xin_p $nfet 2 1 0.15 dip {vss latp}] \
+        [list xlat_np $nlvt 4 2 0.15 latn {vss latp vss}] \
+        [list xlat_nn $nlvt 4 2 0.15 latp {vss latn vss}] \
+        [list xin_n $nfet 2 1 0.15 din {latn vss}] \
+        [list xclr_n $nfet 1.75 2 0.15 latn {vss clear vss}] \
+        [list xqbdn $nfet 1 1 0.15 latp {qb vss}] \
+        [list xkqb_n $nfet 0.42 1 0.5 q {qb vss}]]
+
+    # PREAMP
+    set tap1_y [expr {$n2_y + 4.6}]
+    set n1_y [expr {$tap1_y + 5.6}]
+    set half [list \
+        [list dummy_a $nfet 4 1 0.15 tie {vss vss}] \
+        [list xtail_p_a $nfet 5 1 0.15 ck {vss tailp}] \
+        [list xpair_p_a $nlvt 4 2 0.15 inp {tailp dip tailp}] \
+        [list xpair_n_a $nlvt 4 2 0.15 inn {tailn din tailn}] \
+        [list xtail_n_a $nfet 5 1 0.15 ck {tailn vss}]]
+    set mirror {}
+    foreach entry [lreverse $half] {
+        lassign $entry name type w nf l gates nets
+        lappend mirror [list [string map {_a _b} $name] $type $w $nf $l $gates [lreverse $nets]]
+    }
+    bw_row n1 top $n1_y $xc [concat $half [list [list xeq $nfet 1 1 0.15 ckb {tailp tailn}]] $mirror]
+    bw_row n1 top $n1_y 0 [list [list at [expr {[dict get $dev(dummy_b) x2] + 0.8}]] [list xckb_n $nfet 1.5 2 0.15 ck {vss ckb vss}]]
+
+    # PRECHARGE
+    # The ck lines lie between the input lines, and ckb keeps away from both.
+    set last [bw_channel clock [expr {$n1_y + [bw_clear $nfet]}] {ckb {} inp ck inn}]
+    set p1_y [expr {$last + [bw_clear $pfet]}]
+    set dip_x [strip_x xpair_p_a dip]
+    set din_x [expr {$width - $dip_x}]
+    bw_row p1 bottom $p1_y 0 [list \
+        [list at [expr {$dip_x - 0.625}]] [list xpre_p $pfet 3 2 0.15 ck {vdd dip vdd}] \
+        [list at [expr {$din_x - 0.625}]] [list xpre_n $pfet 3 2 0.15 ck {vdd din vdd}] \
+        [list at [dict get $dev(xckb_n) x1]] [list xckb_p $pfet 3 2 0.15 ck {vdd ckb vdd}]]
+
+    # TRIM BANKS
+    # The rows stand back to back with their heads outward, so that one strap
+    # between them serves the strips of both.
+    set tap2_y [expr {$p1_y + 3.6}]
+    set dip_gates {}
+    set din_gates {}
+    foreach bit $pattern {
+        lappend dip_gates t${bit}b
+        lappend din_gates t${bit}d
+    }
+    set t1_dip [list tie cal {*}[lreverse $dip_gates] t0b tie]
+    set t1_din [list tie t0d {*}$din_gates vdd tie]
+    set t2_dip [list tie {*}$dip_gates vdd tie]
+    set t2_din [list tie vss {*}[lreverse $din_gates] tie]
+    set left [expr {$xc - 0.5 - [llength $t1_dip] * 1.09 - 0.29}]
+    set last [bw_channel trim_a [expr {$tap2_y + 0.455}] {{t4b t4d} {t3b t3d} {t2b t2d} {t1b t1d} {t0b t0d} {cal vdd}}]
+    set t1_y [expr {$last + [bw_clear $pfet]}]
+    set t2_y [expr {$t1_y + 1.44}]
+    foreach row {t1 t2} y [list $t1_y $t2_y] side {bottom top} {
+        set dip [set ${row}_dip]
+        set din [set ${row}_din]
+        bw_row $row $side $y 0 [list \
+            [list at $left] [list xtrim_p$row $pfet 0.42 [llength $dip] 0.8 $dip [lrepeat [expr {[llength $dip] + 1}] dip]] \
+            [list at [expr {$xc + 0.5}]] [list xtrim_n$row $pfet 0.42 [llength $din] 0.8 $din [lrepeat [expr {[llength $din] + 1}] din]]]
+    }
+    set last [bw_channel trim_b [expr {$t2_y + [bw_clear $pfet]}] {{t4b t4d} {t3b t3d} {t2b t2d} {t1b t1d} {vdd vss}}]
+
+    # TRIM DRIVERS
+    set tap3_y [expr {$last + 0.5}]
+    set dp_y [expr {$tap3_y + 1.02}]
+    foreach kind {p n} {
+        set type [expr {$kind eq "p" ? $pfet : $nfet}]
+        set supply [expr {$kind eq "p" ? "vdd" : "vss"}]
+        set drivers($kind) {}
+        foreach bit {4 3 2 1 0} {
+            set nf [expr {1 << $bit}]
+            lappend drivers($kind) [list xt${bit}b_$kind $type 0.42 $nf 0.15 t$bit [sd $supply t${bit}b $nf]] {gap 0.3}
+        }
+        foreach bit {0 1 2 3 4} {
+            set nf [expr {1 << $bit}]
+            lappend drivers($kind) [list xt${bit}d_$kind $type 0.42 $nf 0.15 t${bit}b [sd $supply t${bit}d $nf]]
+        }
+    }
+    bw_row dp top $dp_y $xc $drivers(p)
+    set last [bw_channel driver [expr {$dp_y + [bw_clear $pfet]}] {{t0 t1 t2 t3 t4} t4b t3b t2b t1b t0b}]
+    set dn_y [expr {$last + [bw_clear $nfet]}]
+    bw_row dn bottom $dn_y $xc $drivers(n)
+    set tap4_y [expr {$dn_y + 1.02}]
+    set height [expr {$tap4_y + 0.3}]
+
+    # TRACKS
+    foreach {row y nets} [list \
+        p2 [expr {$p2_y - 0.3}] {latp latn} \
+        p2 [expr {$p2_y - 0.75}] {tail2} \
+        p2 [expr {$p2_y - 1.2}] {set clear} \
+        p2 [expr {$p2_y - 1.65}] {q qb} \
+        n2 [expr {$n2_y + 0.3}] {latp latn} \
+        n2 [expr {$n2_y + 0.75}] {set clear} \
+        n2 [expr {$n2_y + 1.2}] {q qb} \
+        n1 [expr {$n1_y - 0.4}] {tailn ckb} \
+        n1 [expr {$n1_y - 1.4}] {din} \
+        n1 [expr {$n1_y - 2.4}] {dip} \
+        n1 [expr {$n1_y - 3.4}] {tailp} \
+        p1 [expr {$p1_y + 0.4}] {dip din ckb} \
+        t1 [expr {$t1_y + 0.72}] {dip din} \
+        t2 [expr {$t1_y + 0.72}] {dip din} \
+        dp [expr {$dp_y - 0.21}] {t4b t3b t2b t1b t0b t0d t1d t2d t3d t4d} \
+        dn [expr {$dn_y + 0.21}] {t4b t3b t2b t1b t0b t0d t1d t2d t3d t4d}] {
+        foreach net $nets {
+            set track($row,$net) $y
         }
     }
 
-    # output latch
-    # The q and qb devices sit together on the left, near the q pin, and
-    # the devices on latp and latn next to the spine.
-    set output_p [list p [list \
-        [list xkq_p $pfet 0.42 1 0.5 qb vdd q] \
-        [list xkqb_p $pfet 0.42 1 0.5 q vdd qb] \
-        [list xqup $pfet 4 1 0.15 set vdd q] \
-        [list xqbup $pfet 4 1 0.15 clear vdd qb] \
-        [list xset_p $pfet 1.5 1 0.15 latp vdd set]] [list \
-        [list xclr_p $pfet 1.5 1 0.15 latn vdd clear]]]
-    set output_n [list n [list \
-        [list xkq_n $nfet 0.42 1 0.5 qb vss q] \
-        [list xkqb_n $nfet 0.42 1 0.5 q vss qb] \
-        [list xqdn $nfet 1 1 0.15 latn vss q] \
-        [list xqbdn $nfet 1 1 0.15 latp vss qb] \
-        [list xset_n $nfet 1.75 2 0.15 latp vss set] \
-        [list xlat_np_a $nlvt 4 1 0.15 latn vss latp] \
-        [list xlat_nn_a $nlvt 4 1 0.15 latp vss latn]] [list \
-        [list xlat_nn_b $nlvt 4 1 0.15 latp vss latn] \
-        [list xlat_np_b $nlvt 4 1 0.15 latn vss latp] \
-        [list xclr_n $nfet 1.75 2 0.15 latn vss clear]]]
+    # Paired nets span the same strips, so that both sides see the same wire
+    foreach net {tailp tailn} {
+        lappend reach(n1,$net) [strip_x xtail_p_a tailp] [strip_x xtail_p_b tailp]
+    }
+    lappend reach(n1,din) $dip_x
 
-    # preamp and latch inputs
-    set preamp [list n [list \
-        [list dummy_preamp_l $nfet 2.5 1 0.15 vss vss vss] \
-        [list xtail_p_a $nfet 2.5 2 0.15 ck vss tailp] \
-        [list xtail_n_a $nfet 2.5 2 0.15 ck vss tailn] \
-        [list xpair_p_a $nlvt 2 4 0.15 inp tailp dip] \
-        [list xpair_n_a $nlvt 2 4 0.15 inn tailn din] \
-        [list xin_p $nfet 2 1 0.15 dip vss latp]] [list \
-        [list xin_n $nfet 2 1 0.15 din vss latn] \
-        [list xpair_n_b $nlvt 2 4 0.15 inn tailn din] \
-        [list xpair_p_b $nlvt 2 4 0.15 inp tailp dip] \
-        [list xtail_n_b $nfet 2.5 2 0.15 ck vss tailn] \
-        [list xtail_p_b $nfet 2.5 2 0.15 ck vss tailp] \
-        [list dummy_preamp_r $nfet 2.5 1 0.15 vss vss vss] \
-        [list xeq $nfet 1 1 0.15 ckb tailp tailn] \
-        [list xckb_n $nfet 3 1 0.15 ck vss ckb]]]
-
-    # precharge and latch PMOS
-    # The half-step units sit beside the latch pairs, inside the span of
-    # the dip and din tracks.
-    set precharge [list p [list \
-        [list dummy_pre_l $pfet 3 1 0.15 vdd vdd vdd] \
-        [list xpre_p_a $pfet 3 1 0.15 ck vdd dip] \
-        [list xpre_n_a $pfet 3 1 0.15 ck vdd din] \
-        [list xcph $pfet 0.42 1 0.8 cal dip dip] \
-        [list xlat_pp_a $pfet 4 1 0.15 latn tail2 latp] \
-        [list xlat_pn_a $pfet 4 1 0.15 latp tail2 latn]] [list \
-        [list xlat_pn_b $pfet 4 1 0.15 latp tail2 latn] \
-        [list xlat_pp_b $pfet 4 1 0.15 latn tail2 latp] \
-        [list xcnh $pfet 0.42 1 0.8 vdd din din] \
-        [list xpre_n_b $pfet 3 1 0.15 ck vdd din] \
-        [list xpre_p_b $pfet 3 1 0.15 ck vdd dip] \
-        [list dummy_pre_r $pfet 3 1 0.15 vdd vdd vdd] \
-        [list xtail2 $pfet 2.5 8 0.15 ckb vdd tail2] \
-        [list xckb_p $pfet 3 2 0.15 ck vdd ckb]]]
-
-    # TRIM ROWS
-    # Two rows of 16 units a side, dip on the left half and din on the right,
-    # mirrored about the spine. The upper row is the lower one reversed, so
-    # bits 4 to 1 share their centroid, and bit 0 and the fixed unit sit at
-    # opposite corners. The end fingers are dummies tied to their own node.
-    set lower {4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 0}
-    set trim {}
-    foreach units [list $lower [lreplace [lreverse $lower] 0 0 x]] {
-        set left {}
-        set right {}
-        foreach unit $units {
-            lappend left [expr {$unit eq "x" ? "vdd" : "t${unit}b"}]
-            lappend right [expr {$unit eq "x" ? "vss" : "t${unit}d"}]
-        }
-        set left [list dip {*}[lreverse $left] dip]
-        set right [list din {*}$right din]
-        lappend trim [list trim $left $right {dip din}]
+    # JUMPERS
+    bw_jump dip $dip_x {{line latch} {row n1} {row p1} {row t1}}
+    bw_jump din $din_x {{line latch} {row n1} {row p1} {row t1}}
+    foreach net {latp latn set clear q qb} name {xlat_np xlat_nn xset_n xclr_n xqdn xqbdn} {
+        bw_jump $net [strip_x $name $net] {{row n2} {line latch} {row p2}}
+    }
+    bw_jump ckb [gate_x xeq] {{line latch} {line clock}}
+    bw_jump ckb [strip_x xckb_n ckb] {{row n1} {line clock} {row p1}}
+    foreach bit {4 3 2 1 0} {
+        set trims [expr {$bit ? {{line trim_b} {line trim_a}} : {{line trim_a}}}]
+        bw_jump t${bit}b [strip_x xt${bit}b_n t${bit}b] [list {row dn} {line driver} {row dp} {*}$trims]
+        bw_jump t${bit}d [strip_x xt${bit}d_n t${bit}d end] [list {row dn} {row dp} {*}$trims]
     }
 
-    # Trim drivers share two rows, the dip side's on the left.
-    set rows [list \
-        [list n [lindex $driver(nb) 1] [lindex $driver(nd) 1]] \
-        $output_p $output_n $preamp $precharge {*}$trim \
-        [list p [lindex $driver(pb) 1] [lindex $driver(pd) 1]]]
-    set groups {driver_n output_p core_n core_n precharge trim trim driver_p}
-
-    # CHANNEL NETS
-    # Placed once at x = 0 to learn each half's width and each net's channels.
-    array set seen {}
-    set left_width 0
-    set index 0
-    foreach row $rows {
-        lassign $row kind left right
-        lassign [draw_rx_sa_half $kind $left 0] placed_left end
-        set left_width [expr {max($left_width, $end)}]
-        lassign [draw_rx_sa_half $kind $right 0] placed_right
-        foreach placed [list $placed_left $placed_right] {
-            lassign [draw_rx_sa_stubs $kind $placed] below above
-            foreach side {below above} {
-                foreach stub [set $side] {
-                    lappend seen([lindex $stub 0]) "$index.$side"
-                }
-            }
-        }
-        if {$kind eq "trim"} {
-            foreach node [lindex $row 3] {
-                lappend seen($node) "$index.bar"
-            }
-        }
-        incr index
+    # PINS AND SUPPLIES
+    # ck, q and qb leave on the left, the inputs on the right, and the trims
+    # and cal at the top.
+    foreach {net channel edge} {ck clock 0 q latch 0 qb latch 0 inp clock 1 inn clock 1} {
+        set y $line($channel,$net)
+        set x [expr {$edge ? $width - 0.25 : 0.25}]
+        lappend reach($channel,$net) $x
+        bw_via1 $x $y h
+        bw_pin rx_sa $net m2 [expr {$x - 0.25}] [expr {$y - 0.14}] [expr {$x + 0.25}] [expr {$y + 0.14}]
     }
-
-    # TRUNKS
-    # q and qb run between quiet trim nets, because a kick at reset can flip
-    # the weak keepers.
-    set spine_nets {set dip latp ckb latn din clear}
-    set left_trunks {}
-    foreach net {vss vdd ck q t0 t0b t0d t1 t1b t1d t2 t2b t2d qb t3 t3b t3d t4 t4b t4d} {
-        if {$net in {vss vdd} || [llength [lsort -unique $seen($net)]] > 1} {
-            lappend left_trunks $net
-        }
+    foreach net {t0 t1 t2 t3 t4 cal} channel {driver driver driver driver driver trim_a} \
+        x [list {*}[lmap bit {0 1 2 3 4} {expr {[dict get $dev(xt${bit}b_n) x1] - 0.4}}] [gate_x xtrim_pt1 1]] {
+        set x [bw_jump $net $x [list [list line $channel] [list edge $height]]]
+        bw_pin rx_sa $net m3 [expr {$x - 0.165}] [expr {$height - 0.4}] [expr {$x + 0.165}] $height
     }
-    foreach net [lsort [array names seen]] {
-        if {$net ni $left_trunks && $net ni $spine_nets && [llength [lsort -unique $seen($net)]] > 1} {
-            error "rx_sa: $net changes rows without a trunk"
-        }
+    bw_jump vdd 0.6 [list [list rail $rail_y] [list tap $tap2_y] [list tap $tap3_y]]
+    bw_jump vss [expr {$width - 0.6}] [list [list tap $tap1_y] {line trim_b} [list rail $tap4_y]]
+    bw_jump vdd [gate_x xtrim_nt1 17] [list {line trim_a} [list tap $tap2_y]]
+    bw_jump vdd [gate_x xtrim_pt2 16] [list {line trim_b} [list tap $tap3_y]]
+
+    # DRAWING
+    bw_straps
+    foreach row {p2 n2 n1 p1 dp dn} tap [list $rail_y $tap1_y $tap1_y $tap2_y $tap3_y $tap4_y] {
+        bw_supplies $row $tap
     }
-    array set trunk_x {}
-    set x 1.2
-    foreach net $left_trunks {
-        set trunk_x($net) $x
-        set x [expr {$x + ($net in {vss vdd} ? 0.6 : 0.48)}]
-    }
-    set ring_left [expr {$x + 0.2}]
-    set spine_left [expr {$ring_left + 1.4 + $left_width}]
-    set x [expr {$spine_left + 0.3}]
-    foreach net $spine_nets {
-        set trunk_x($net) $x
-        set x [expr {$x + 0.48}]
-    }
-    set spine_right [expr {$x}]
-
-    # PLACEMENT IN X
-    set placed_rows {}
-    set row_end $spine_right
-    foreach row $rows {
-        lassign $row kind left right
-        lassign [draw_rx_sa_half $kind $left 0] unused end
-        lassign [draw_rx_sa_half $kind $left [expr {$spine_left - $end}]] placed_left
-        lassign [draw_rx_sa_half $kind $right $spine_right] placed_right end
-        lappend placed_rows [list $placed_left $placed_right]
-        set row_end [expr {max($row_end, $end)}]
-    }
-    set ring_right [expr {$row_end + 0.6}]
-    set cell_width [expr {$ring_right + 1.2}]
-
-    # Paired nets share their track span, so that both sides get equal wires
-    set partner [dict create dip din din dip tailp tailn tailn tailp latp latn latn latp inp inn inn inp]
-
-    # PLACEMENT IN Y AND DRAWING
-    set y [expr {$rx_sa_rail + 0.4}]
-    array set track_list {}
-    set pins {ck cal t0 t1 t2 t3 t4 q qb}
-    set index 0
-    foreach row $rows halves $placed_rows {
-        lassign $row kind
-        set below {}
-        set above {}
-        foreach placed $halves {
-            lassign [draw_rx_sa_stubs $kind $placed] more_below more_above
-            lappend below {*}$more_below
-            lappend above {*}$more_above
-        }
-        set tracks_below [lsort -unique [lmap stub $below {lindex $stub 0}]]
-        if {$kind eq "trim"} {
-            set above [lmap stub $above {expr {[lindex $stub 0] in [lindex $row 3] ? [continue] : $stub}}]
-        }
-        set tracks_above [lsort -unique [lmap stub $above {lindex $stub 0}]]
-        set tracks_below [draw_rx_sa_order $tracks_below below]
-        set tracks_above [draw_rx_sa_order $tracks_above above]
-
-        # channel below
-        array unset below_y
-        array set below_y {}
-        set step [draw_rx_sa_pitch $tracks_below $pins $pitch]
-        foreach net $tracks_below {
-            set below_y($net) [expr {$y + 0.2}]
-            lappend track_list($net) $below_y($net)
-            set y [expr {$y + $step}]
-        }
-
-        # ring group
-        set group [lindex $groups $index]
-        set first [expr {$index == 0 || [lindex $groups $index-1] ne $group}]
-        set last [expr {[lindex $groups $index+1] ne $group}]
-        set height 1.235
-        if {$kind ne "trim"} {
-            foreach placed $halves {
-                foreach entry $placed {
-                    set height [expr {max($height, [dict get [lindex $entry 2] height])}]
-                }
-            }
-        }
-        if {$first} {
-            set ring_bottom [expr {$y + 0.1}]
-            set device_y [expr {$ring_bottom + 1.0}]
-            set ring_y [expr {$device_y + $height / 2.0}]
-        } else {
-            set device_y [expr {$y + 0.5}]
-        }
-        if {$last} {
-            set ring_top [expr {$device_y + $height + 1.0}]
-            set ring_kind [expr {$kind eq "n" ? "n" : "p"}]
-            set supply [expr {$kind eq "n" ? "vss" : "vdd"}]
-            draw_rx_sa_ring $ring_kind $ring_left $ring_bottom $ring_right $ring_top
-            if {$ring_kind eq "p"} {
-                bw_rect nwell [expr {$ring_left - 0.3}] [expr {$ring_bottom - 0.3}] \
-                    [expr {$ring_right + 0.3}] [expr {$ring_top + 0.3}]
-            }
-            draw_rx_sa_mcon [expr {$ring_left + 0.3}] $ring_y
-            bw_wire m1 0.29 [list $trunk_x($supply) $ring_y [expr {$ring_left + 0.3}] $ring_y]
-            bw_via1 $trunk_x($supply) $ring_y
-            lappend track_list($supply) $ring_y
-            set y [expr {$ring_top + 0.2}]
-        } else {
-            set y [expr {$device_y + $height + 0.5}]
-        }
-
-        # channel above
-        array unset above_y
-        array set above_y {}
-        set step [draw_rx_sa_pitch $tracks_above $pins $pitch]
-        foreach net $tracks_above {
-            set above_y($net) [expr {$y + 0.2}]
-            lappend track_list($net) $above_y($net)
-            set y [expr {$y + $step}]
-        }
-        set y [expr {$y + 0.2}]
-
-        # devices and stubs
-        if {$kind eq "trim"} {
-            foreach placed $halves node [lindex $row 3] {
-                set nf [llength $placed]
-                set x0 [expr {[lindex $placed 0 1] - 0.87}]
-                bw_device rx_sa_trim_[incr trim_count] sky130_fd_pr__pfet_01v8 $x0 $device_y \
-                    [list w 0.42 l 0.8 nf $nf guard 0 topc 1 botc 0]
-                set bar_y [expr {$device_y + 0.52}]
-                set bar_end [expr {$x0 + 0.44 + 1.09 * $nf}]
-                bw_wire m1 0.2 [list [expr {$x0 + 0.21}] $bar_y $bar_end $bar_y $trunk_x($node) $bar_y]
-                bw_via1 $trunk_x($node) $bar_y
-                set first_strip [expr {$x0 + 0.325}]
-                set last_strip [expr {$x0 + 0.325 + 1.09 * $nf}]
-                foreach stub $placed {
-                    lassign $stub net sx
-                    set vy [expr {$device_y + 1.05}]
-                    bw_via1 $sx $vy
-                    if {$net eq $node} {
-                        # dummy gate tied straight down to its end strip
-                        set strip [expr {$sx < $x0 + 1.0 ? $first_strip : $last_strip}]
-                        bw_wire m2 0.2 [list $sx $vy $strip $vy $strip $bar_y]
-                        bw_via1 $strip $bar_y
-                        continue
-                    }
-                    bw_rect m2 [expr {$sx - 0.1}] $vy [expr {$sx + 0.1}] $above_y($net)
-                    bw_via1 $sx $above_y($net)
-                }
-                lappend track_list($node) $bar_y
-            }
-        } else {
-            foreach placed $halves {
-                foreach entry $placed {
-                    draw_rx_sa_device $entry $device_y below_y above_y
-                }
-            }
-        }
-
-        # channel tracks
-        foreach net $tracks_below {
-            draw_rx_sa_track $net $below_y($net) $below $partner trunk_x $cell_width $pins
-        }
-        foreach net $tracks_above {
-            draw_rx_sa_track $net $above_y($net) $above $partner trunk_x $cell_width $pins
-        }
-        incr index
-    }
-    set cell_height [expr {$y + 0.4 + $rx_sa_rail}]
-
-    # TRUNKS AND RAILS
-    foreach net [array names trunk_x] {
-        set ys $track_list($net)
-        if {[dict exists $partner $net]} {
-            lappend ys {*}$track_list([dict get $partner $net])
-        }
-        set low [tcl::mathfunc::min {*}$ys]
-        set high [tcl::mathfunc::max {*}$ys]
-        if {$net eq "vss"} {
-            set low 0.5
-        } elseif {$net eq "vdd"} {
-            set high [expr {$cell_height - 0.5}]
-        }
-        set half_width [expr {$net in {vss vdd} ? 0.2 : 0.1}]
-        bw_rect m2 [expr {$trunk_x($net) - $half_width}] [expr {$low - 0.16}] [expr {$trunk_x($net) + $half_width}] [expr {$high + 0.16}]
-    }
-    bw_pin rx_sa vss m2 0 0 $cell_width $rx_sa_rail
-    bw_pin rx_sa vdd m2 0 [expr {$cell_height - $rx_sa_rail}] $cell_width $cell_height
+    bw_lines latch p2 n2
+    bw_lines clock n1 p1
+    bw_lines trim_a {} t1
+    bw_lines trim_b t2 {}
+    bw_lines driver dp dn
+    bw_rail rx_sa vdd n $width $rail_y
+    bw_tap p 0.2 [expr {$width - 0.2}] $tap1_y
+    bw_tap n 0.2 [expr {$width - 0.2}] $tap2_y
+    bw_tap n 0.2 [expr {$width - 0.2}] $tap3_y
+    bw_rail rx_sa vss p $width $tap4_y
+    bw_rect nwell 0 0 $width [expr {$p2_y + 0.5}]
+    bw_rect nwell 0 [expr {$p1_y - 0.5}] $width [expr {$dp_y + 0.5}]
 
     bw_save rx_sa
 }
-
-# One generated device with its gate joint and stubs
-# The generator contacts alternate fingers' gates at the bottom and the top.
-# Both rows of contacts are joined by m1 bars and a strap on the left.
-proc draw_rx_sa_device {entry device_y below_name above_name} {
-    upvar 1 $below_name below_y $above_name above_y
-    lassign $entry device x shape below above
-    lassign $device name type w nf l
-    set sx [dict get $shape sx]
-    set dy [dict get $shape dy]
-    bw_device $name $type $x $device_y [list w $w l $l nf $nf guard 0]
-
-    # gate bars and strap
-    # A single finger has its gate contacted at both ends, so the top
-    # contact alone serves, and the bottom bar would only add load.
-    set left [expr {$x + $sx - 0.42}]
-    set right [expr {$x + $sx + [dict get $shape pitch] * $nf + 0.23}]
-    set top_bar [expr {$device_y + $dy + $w + [dict get $shape gap]}]
-    set bottom_bar [expr {$device_y + [dict get $shape bar]}]
-    bw_rect m1 $left $top_bar $right [expr {$top_bar + 0.23}]
-    if {$nf > 1} {
-        bw_rect m1 $left $bottom_bar $right [expr {$bottom_bar + 0.23}]
-        bw_rect m1 $left $bottom_bar [expr {$left + 0.26}] [expr {$top_bar + 0.23}]
-    } else {
-        set centre [expr {$x + $sx + 0.115 + [dict get $shape pitch] / 2.0}]
-        bw_rect m1 [expr {$centre - 0.145}] [expr {$bottom_bar - 0.07}] [expr {$centre + 0.145}] [expr {$bottom_bar + 0.23}]
-    }
-
-    # gate stub up
-    lassign [lindex $above 0] net gx
-    set vy [expr {$top_bar + 0.115}]
-    bw_via1 $gx $vy
-    bw_rect m2 [expr {$gx - 0.1}] $vy [expr {$gx + 0.1}] $above_y($net)
-    bw_via1 $gx $above_y($net)
-
-    # source and drain stubs down
-    foreach stub $below {
-        lassign $stub net sx
-        set vy [expr {$device_y + $dy + 0.2}]
-        bw_via1 $sx $vy
-        bw_rect m2 [expr {$sx - 0.1}] $below_y($net) [expr {$sx + 0.1}] $vy
-        bw_via1 $sx $below_y($net)
-    }
-}
-
-# Track pitch of a channel
-# Edge pins are 0.44 um tall, so a channel with more than one of them
-# spreads its tracks to 0.6 um.
-proc draw_rx_sa_pitch {nets pins pitch} {
-    set count 0
-    foreach net $nets {
-        if {$net in $pins || $net in {inp inn}} {
-            incr count
-        }
-    }
-    return [expr {$count > 1 ? 0.6 : $pitch}]
-}
-
-# Channel order, from the bottom track up
-# Each pair of p and n nets gets mirrored neighbours, so that both sides see
-# the same coupling, and the inputs see ck alike. Neither set lies beside qb
-# nor clear beside q.
-proc draw_rx_sa_order {nets side} {
-    if {$side eq "below"} {
-        set order {q set latp tailp dip din tailn latn clear qb vss vdd ckb tail2}
-    } else {
-        set order {set latp q dip inp ck inn din qb latn clear vss vdd ckb}
-    }
-    set kept {}
-    foreach net $order {
-        if {$net in $nets} {
-            lappend kept $net
-        }
-    }
-    foreach net $nets {
-        if {$net ni $kept} {
-            lappend kept $net
-        }
-    }
-    return $kept
-}
-
-# One m1 track, from its trunk or pin to its farthest stub
-proc draw_rx_sa_track {net y stubs partner trunk_name width pins} {
-    upvar 1 $trunk_name trunk_x
-    upvar 1 pin_done pin_done
-    set xs {}
-    set span_nets [list $net]
-    if {[dict exists $partner $net]} {
-        lappend span_nets [dict get $partner $net]
-    }
-    foreach stub $stubs {
-        if {[lindex $stub 0] in $span_nets} {
-            lappend xs [lindex $stub 1]
-        }
-        if {[lindex $stub 0] eq $net} {
-            bw_via1 [lindex $stub 1] $y
-        }
-    }
-    foreach other $span_nets {
-        if {[info exists trunk_x($other)]} {
-            lappend xs $trunk_x($other)
-        }
-    }
-    if {[info exists trunk_x($net)]} {
-        bw_via1 $trunk_x($net) $y
-    }
-    if {$net in $pins && ![info exists pin_done($net)]} {
-        set pin_done($net) 1
-        lappend xs 0.25
-        bw_via1 0.25 $y
-        bw_pin rx_sa $net m2 0 [expr {$y - 0.22}] 0.5 [expr {$y + 0.22}]
-    }
-    if {$net in {inp inn}} {
-        lappend xs [expr {$width - 0.25}]
-        bw_via1 [expr {$width - 0.25}] $y
-        bw_pin rx_sa $net m2 [expr {$width - 0.5}] [expr {$y - 0.22}] $width [expr {$y + 0.22}]
-    }
-    set low [tcl::mathfunc::min {*}$xs]
-    set high [tcl::mathfunc::max {*}$xs]
-    bw_rect m1 [expr {$low - 0.13}] [expr {$y - 0.1}] [expr {$high + 0.13}] [expr {$y + 0.1}]
-}
-
 
 # RX_TIA_CORE
 # A generated FET with its own tap ring. Returns the geometry that the wiring
@@ -903,7 +881,11 @@ proc draw_rx_tia_core {} {
     set enb2 9.5
     bw_pin rx_tia_core en m2 0 $en1 0.6 $en2
     bw_rect m2 0 $en1 [expr {[dict get $fb ox] + 0.2}] $en2
-    bw_rect m2 2.1 $enb1 [expr {[dict get $park ox] + 0.25}] $enb2
+    set park1 9.95
+    set park2 10.45
+    bw_rect m2 2.1 $enb1 21.0 $enb2
+    bw_pin rx_tia_core park m2 0 $park1 0.6 $park2
+    bw_rect m2 0 $park1 [expr {[dict get $park ox] + 0.2}] $park2
     foreach fet [list $enn $park] down {0 1} up {1 0} {
         set down_x [expr {[draw_rx_tia_core_strip $fet $down] + 0.115}]
         draw_rx_tia_core_via [expr {$down_x - 0.13}] [expr {[dict get $fet yb] + 0.05}] [expr {$down_x + 0.13}] [expr {[dict get $fet yt] - 0.05}]
@@ -920,8 +902,8 @@ proc draw_rx_tia_core {} {
         } else {
             bw_rect m1 $up_x [dict get $fet yt] [expr {$up_x + 0.23}] 11.2
             draw_rx_tia_core_via [expr {$up_x - 0.015}] 10.73 [expr {$up_x + 0.245}] 11.07
-            bw_rect m1 $gate_x $b1 [expr {$gate_x + 0.26}] $enb2
-            draw_rx_tia_core_via $gate_x [expr {$enb1 + 0.12}] [expr {$gate_x + 0.26}] [expr {$enb2 - 0.12}]
+            bw_rect m1 $gate_x $b1 [expr {$gate_x + 0.26}] $park2
+            draw_rx_tia_core_via $gate_x [expr {$park1 + 0.12}] [expr {$gate_x + 0.26}] [expr {$park2 - 0.12}]
         }
     }
 
@@ -1269,276 +1251,134 @@ proc draw_rx_ref {} {
     bw_save rx_ref
 }
 
-
-# RX_FRONTEND
-# Placement of each instance in rx_frontend: name {cell x1 y1 x2 y2 flip}
-array set draw_rx_frontend_at {}
-
-# A generated device centred on (cx, cy), which is the generator's own origin.
-proc draw_rx_frontend_device {name type cx cy params} {
-    lassign [bw_device $name $type 0 0 $params] x1 y1 x2 y2
-    select cell $name
-    move [expr {$cx - ($x1 + $x2) / 2.0}]um [expr {$cy - ($y1 + $y2) / 2.0}]um
-    select clear
-}
-
-# An mcon on a generated li head, with no more m1 than the rules ask for
-proc draw_rx_frontend_mcon {x y} {
-    bw_rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    bw_rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-    bw_rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-# Contacts on the 0.23 um source and drain strips are 0.26 um via1 because
-# bw_via's 0.51 um pads would reach the neighbouring strip.
-proc draw_rx_frontend_via1 {x y} {
-    bw_rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    bw_rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    bw_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# An li head or tap ring taken on m1 to an m2 line at y_line
-proc draw_rx_frontend_drop {x y y_line} {
-    draw_rx_frontend_mcon $x $y
-    bw_rect m1 [expr {$x - 0.145}] [expr {min($y, $y_line)}] [expr {$x + 0.145}] [expr {max($y, $y_line)}]
-    draw_rx_frontend_via1 $x $y_line
-}
-
-# A supply via stack from m2 up to m4 over the rectangle
-proc draw_rx_frontend_stack {x1 y1 x2 y2} {
-    set cx [expr {($x1 + $x2) / 2.0}]
-    set cy [expr {($y1 + $y2) / 2.0}]
-    set w [expr {$x2 - $x1 - 0.4}]
-    set h [expr {$y2 - $y1 - 0.4}]
-    bw_via via2 $cx $cy $w $h
-    bw_via via3 $cx $cy $w $h
-}
-
-proc draw_rx_frontend_cal {} {
-    set cell rx_frontend_cal
+# RX_FRONTEND_EQ
+# The equaliser between tia and ref with the TIA's controls (run = en and not
+# cal, park = not en) and cal's inverter. Each NMOS stands under its PMOS about
+# one gate channel. tia leaves on the left at the TIA's output, ref and en on
+# the right towards rx_ref, run and enb at the bottom, and cal, tia and ref at
+# the top towards the sense amplifiers.
+proc draw_rx_frontend_eq {} {
+    global track line reach
+    set cell rx_frontend_eq
     bw_cell $cell
-
-    # COLUMNS
-    set x_inv 3.4
-    set x_data 7.0
-    set x_cal 10.6
-    set x_match 14.2
-    set width 18.0
-    set y_n 5.5                   ;# NMOS row
-    set y_p 11.1                  ;# PMOS row, in one n-well
-    set height 16.7
+    set nfet sky130_fd_pr__nfet_01v8
+    set pfet sky130_fd_pr__pfet_01v8
+    set width 12.0
+    set height 22.55
 
     # DEVICES
-    set nmos {w 3 l 0.15 nf 2 guard 1 viagate 0}
-    set pmos {w 3 l 0.15 nf 2 guard 1 viagate 0}
-    draw_rx_frontend_device xcalb_n sky130_fd_pr__nfet_01v8 $x_inv $y_n {w 0.42 l 0.15 nf 1 guard 1 topc 0 viagate 0}
-    draw_rx_frontend_device xcalb_p sky130_fd_pr__pfet_01v8 $x_inv $y_p {w 0.84 l 0.15 nf 1 guard 1 botc 0 viagate 0}
-    foreach {name x} [list data $x_data cal $x_cal match $x_match] {
-        draw_rx_frontend_device x${name}_n sky130_fd_pr__nfet_01v8_lvt $x $y_n $nmos
-        draw_rx_frontend_device x${name}_p sky130_fd_pr__pfet_01v8 $x $y_p $pmos
-    }
-    bw_rect nwell [expr {$x_inv - 1.4}] [expr {$y_p - 2.595}] [expr {$x_match + 1.315}] [expr {$y_p + 2.595}]
+    set n_y 7.8
+    bw_row n top $n_y 5.8 [list \
+        [list xeq_n sky130_fd_pr__nfet_01v8_lvt 5 6 0.15 cal [sd ref tia 6]] \
+        [list xcalb_n $nfet 0.42 1 0.15 cal {vss calb}] \
+        [list xenb_n $nfet 0.42 1 0.15 en {vss enb}] \
+        [list xrun_ne $nfet 0.42 1 0.15 enb {vss run}] \
+        [list xrun_nc $nfet 0.42 1 0.15 cal {run vss}]]
+    set last [bw_channel gates [expr {$n_y + [bw_clear $nfet]}] {cal calb en enb}]
+    set p_y [expr {$last + [bw_clear $pfet]}]
+    bw_row p bottom $p_y 5.8 [list \
+        [list xeq_p sky130_fd_pr__pfet_01v8_lvt 5 6 0.35 calb [sd ref tia 6]] \
+        [list xcalb_p $pfet 0.84 1 0.15 cal {vdd calb}] \
+        [list xenb_p $pfet 0.84 1 0.15 en {vdd enb}] \
+        [list xrun_pe $pfet 1.68 1 0.15 enb {vdd runmid}] \
+        [list xrun_pc $pfet 1.68 1 0.15 cal {runmid run}]]
 
-    # GATE FINGERS
-    # The generator contacts the two fingers at opposite ends. A poly bar joins
-    # the far finger to the head on the rail side, so that the middle stays clear
-    # for the m1 that joins each NMOS to its PMOS.
-    foreach x [list $x_data $x_cal $x_match] {
-        bw_rect poly [expr {$x - 0.075}] [expr {$y_n - 1.94}] [expr {$x + 0.315}] [expr {$y_n - 1.61}]
-        bw_rect poly [expr {$x - 0.315}] [expr {$y_p + 1.63}] [expr {$x + 0.075}] [expr {$y_p + 1.985}]
-        bw_rect poly [expr {$x + 0.075}] [expr {$y_p + 1.63}] [expr {$x + 0.165}] [expr {$y_p + 1.655}]
-    }
-
-    # SUPPLY RAILS
-    bw_pin $cell vss m2 0 0 $width 1.0
-    bw_pin $cell vdd m2 0 [expr {$height - 1.0}] $width $height
-    set y_vss 0.5
-    set y_vdd [expr {$height - 0.5}]
-
-    # GATE LINES
-    set y_vdd_low 1.45
-    set y_cal_low 2.05
-    set y_calb_low 2.65
-    set y_calb_high 14.05
-    set y_cal_high 14.65
-    set y_vss_high 15.25
-    set x_cal_spine 0.6
-    set x_calb_spine 1.4
-    set x_vdd_spine 16.4
-    set x_vss_spine 17.2
-    bw_wire m2 0.32 [list $x_cal_spine $y_cal_low [expr {$x_cal - 0.24}] $y_cal_low]
-    bw_wire m2 0.32 [list $x_calb_spine $y_calb_low [expr {$x_data - 0.24}] $y_calb_low]
-    bw_wire m2 0.32 [list [expr {$x_match - 0.24}] $y_vdd_low $x_vdd_spine $y_vdd_low]
-    bw_wire m2 0.32 [list $x_cal_spine $y_cal_high [expr {$x_data + 0.24}] $y_cal_high]
-    bw_wire m2 0.32 [list $x_calb_spine $y_calb_high [expr {$x_cal + 0.24}] $y_calb_high]
-    bw_wire m2 0.32 [list [expr {$x_match + 0.24}] $y_vss_high $x_vss_spine $y_vss_high]
-
-    # TRANSMISSION GATES
-    # Each gate of a pair on its own line: data_n calb, cal_n cal, match_n vdd,
-    # data_p cal, cal_p calb, match_p vss.
-    foreach x [list $x_data $x_cal $x_match] low [list $y_calb_low $y_cal_low $y_vdd_low] high [list $y_cal_high $y_calb_high $y_vss_high] {
-        draw_rx_frontend_drop [expr {$x - 0.24}] [expr {$y_n - 1.775}] $low
-        draw_rx_frontend_drop [expr {$x + 0.24}] [expr {$y_p + 1.82}] $high
-        foreach dx {-0.48 0 0.48} {
-            bw_rect m1 [expr {$x + $dx - 0.115}] [expr {$y_n + 1.4}] [expr {$x + $dx + 0.115}] [expr {$y_p - 1.4}]
+    # TRACKS
+    foreach {row y nets} [list \
+        n [expr {$n_y - 0.3}] {tia calb enb run} \
+        n [expr {$n_y - 2.3}] {ref} \
+        p [expr {$p_y + 0.3}] {ref calb enb runmid} \
+        p [expr {$p_y + 0.75}] {run} \
+        p [expr {$p_y + 2.3}] {tia}] {
+        foreach net $nets {
+            set track($row,$net) $y
         }
     }
 
-    # INVERTER
-    draw_rx_frontend_drop $x_inv [expr {$y_n - 0.33}] $y_cal_low
-    draw_rx_frontend_drop $x_inv [expr {$y_p + 0.56}] $y_cal_high
-    bw_rect m1 [expr {$x_inv - 0.335}] [expr {$y_n + 0.2}] [expr {$x_inv - 0.105}] [expr {$y_p - 0.4}]
-    bw_rect li [expr {$x_inv + 0.135}] [expr {$y_n + 0.05}] [expr {$x_inv + 0.875}] [expr {$y_n + 0.25}]
-    bw_rect li [expr {$x_inv + 0.135}] [expr {$y_p - 0.3}] [expr {$x_inv + 0.875}] [expr {$y_p - 0.1}]
-
-    # SPINES
-    bw_rect m1 [expr {$x_cal_spine - 0.145}] 0 [expr {$x_cal_spine + 0.145}] $height
-    draw_rx_frontend_via1 $x_cal_spine $y_cal_low
-    draw_rx_frontend_via1 $x_cal_spine $y_cal_high
-    bw_wire m1 0.29 [list $x_calb_spine $y_calb_low $x_calb_spine $y_calb_high]
-    draw_rx_frontend_via1 $x_calb_spine $y_calb_low
-    draw_rx_frontend_via1 $x_calb_spine $y_calb_high
-    set y_calb_tap 8.6
-    bw_wire m2 0.32 [list $x_calb_spine $y_calb_tap [expr {$x_inv - 0.22}] $y_calb_tap]
-    draw_rx_frontend_via1 $x_calb_spine $y_calb_tap
-    draw_rx_frontend_via1 [expr {$x_inv - 0.22}] $y_calb_tap
-    bw_wire m1 0.29 [list $x_vdd_spine $y_vdd_low $x_vdd_spine $y_vdd]
-    draw_rx_frontend_via1 $x_vdd_spine $y_vdd_low
-    draw_rx_frontend_via1 $x_vdd_spine $y_vdd
-    bw_wire m1 0.29 [list $x_vss_spine $y_vss $x_vss_spine $y_vss_high]
-    draw_rx_frontend_via1 $x_vss_spine $y_vss
-    draw_rx_frontend_via1 $x_vss_spine $y_vss_high
-
-    # GUARD RING TIES
-    foreach x [list $x_data $x_cal $x_match] {
-        draw_rx_frontend_drop [expr {$x + 0.6}] [expr {$y_n - 2.285}] $y_vss
-        draw_rx_frontend_drop [expr {$x - 0.6}] [expr {$y_p + 2.33}] $y_vdd
+    # JUMPERS AND PINS
+    foreach net {calb enb} {
+        bw_jump $net [strip_x x${net}_n $net] {{row n} {line gates} {row p}}
     }
-    draw_rx_frontend_drop [expr {$x_inv + 0.5}] [expr {$y_n - 0.84}] $y_vss
-    draw_rx_frontend_drop [expr {$x_inv - 0.5}] [expr {$y_p + 1.075}] $y_vdd
-
-    # SIGNAL TRACKS
-    set y_tia 7.4
-    set y_tia_sense 8.0
-    set y_ref 8.6
-    set y_ref_sense 9.2
-    set x_sense [expr {($x_data + $x_cal) / 2.0}]
-    set split 2.5                 ;# ref_sense taps either side of tia_sense
-    bw_wire m2 0.32 [list 0 $y_tia [expr {$x_data + 0.48}] $y_tia]
-    draw_rx_frontend_via1 [expr {$x_data - 0.48}] $y_tia
-    draw_rx_frontend_via1 [expr {$x_data + 0.48}] $y_tia
-    bw_wire m2 0.32 [list $x_data $y_tia_sense $x_cal $y_tia_sense]
-    draw_rx_frontend_via1 $x_data $y_tia_sense
-    draw_rx_frontend_via1 $x_cal $y_tia_sense
-    bw_wire m2 0.32 [list [expr {$x_cal - 0.48}] $y_ref $width $y_ref]
-    foreach x [list $x_cal $x_match] {
-        draw_rx_frontend_via1 [expr {$x - 0.48}] $y_ref
-        draw_rx_frontend_via1 [expr {$x + 0.48}] $y_ref
+    bw_jump run [strip_x xrun_pc run] {{row n} {row p}}
+    foreach net {run enb en} x [list [strip_x xrun_ne run] [expr {[strip_x xenb_n enb] + 0.7}] [expr {[gate_x xenb_n] - 0.7}]] \
+        level {{row n} {row n} {line gates}} {
+        set x [bw_jump $net $x [list $level {edge 0}]]
+        bw_pin $cell $net m3 [expr {$x - 0.165}] 0 [expr {$x + 0.165}] 0.4
     }
-    bw_wire m2 0.32 [list [expr {$x_sense - $split}] $y_ref_sense $x_match $y_ref_sense]
-    draw_rx_frontend_via1 $x_match $y_ref_sense
-
-    # PINS
-    bw_pin $cell tia m2 0 [expr {$y_tia - 0.2}] 0.4 [expr {$y_tia + 0.2}]
-    bw_pin $cell ref m2 [expr {$width - 0.4}] [expr {$y_ref - 0.2}] $width [expr {$y_ref + 0.2}]
-    bw_pin $cell cal m1 [expr {$x_cal_spine - 0.2}] 0 [expr {$x_cal_spine + 0.2}] 0.4
-    bw_pin $cell cal m1 [expr {$x_cal_spine - 0.2}] [expr {$height - 0.4}] [expr {$x_cal_spine + 0.2}] $height
-    bw_via via2 $x_sense $y_tia_sense 0.28 0.28
-    bw_rect m3 [expr {$x_sense - 0.15}] $y_tia_sense [expr {$x_sense + 0.15}] $height
-    bw_pin $cell tia_sense m3 [expr {$x_sense - 0.15}] [expr {$height - 0.4}] [expr {$x_sense + 0.15}] $height
-    foreach side {-1 1} {
-        set x [expr {$x_sense + $side * $split}]
-        bw_via via2 $x $y_ref_sense 0.28 0.28
-        bw_rect m3 [expr {$x - 0.15}] $y_ref_sense [expr {$x + 0.15}] $height
-        bw_pin $cell ref_sense m3 [expr {$x - 0.15}] [expr {$height - 0.4}] [expr {$x + 0.15}] $height
+    foreach net {ref cal tia} x [list [strip_x xeq_n ref] [gate_x xeq_n] [strip_x xeq_n tia end]] \
+        levels {{{row n} {row p}} {{line gates}} {{row n} {row p}}} {
+        set x [bw_jump $net $x [list {*}$levels [list edge $height]]]
+        bw_pin $cell $net m3 [expr {$x - 0.165}] [expr {$height - 0.4}] [expr {$x + 0.165}] $height
     }
+    foreach {net level y edge} [list tia n $track(n,tia) 0 ref n $track(n,ref) 1] {
+        set x [expr {$edge ? $width - 0.25 : 0.25}]
+        lappend reach($level,$net) $x
+        bw_via1 $x $y h
+        bw_pin $cell $net m2 [expr {$x - 0.25}] [expr {$y - 0.14}] [expr {$x + 0.25}] [expr {$y + 0.14}]
+    }
+
+    # DRAWING
+    bw_straps
+    bw_supplies n 0.6
+    bw_supplies p 21.95
+    bw_lines gates n p
+    bw_rail $cell vss p $width 0.6
+    bw_rail $cell vdd n $width 21.95
+    bw_rect nwell 0 [expr {$p_y - 0.5}] $width $height
 
     bw_save $cell
 }
 
-# Width and height of a drawn cell
-proc draw_rx_frontend_size {cell} {
+# RX_FRONTEND
+# Placement of each instance: name {cell cell_box placed_box flip}
+array set placed {}
+
+# An instance with the lower-left of its box at (x, y), mirrored left to
+# right when flip is 1. Returns its width and height.
+proc draw_rx_frontend_place {cell name x y {flip 0}} {
+    global placed
     load $cell
     select top cell
-    lassign [box values] x1 y1 x2 y2
+    set box [box values]
+    load rx_frontend
+    box values $x $y $x $y
+    set use [expr {$flip ? [getcell $cell h] : [getcell $cell]}]
+    select cell $use
+    identify $name
+    set placed($name) [list $cell $box [box values] $flip]
     select clear
+    lassign $box x1 y1 x2 y2
     return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
-# An instance with the lower-left of its box at (x, y), mirrored left to
-# right when flip is 1
-proc draw_rx_frontend_place {cell name x y {flip 0}} {
-    global draw_rx_frontend_at
-    load $cell
-    select top cell
-    lassign [box values] cx1 cy1 cx2 cy2
-    load rx_frontend
-    box values $x $y $x $y
-    if {$flip} {
-        set use [getcell $cell h]
-    } else {
-        set use [getcell $cell]
+# A pin of a placed instance in rx_frontend coordinates, {layer x1 y1 x2 y2},
+# the first on the given layer
+proc draw_rx_frontend_pin {name net {want ""}} {
+    global pin placed
+    lassign $placed($name) cell box at flip
+    lassign $box cx1 cy1 cx2 cy2
+    lassign $at px1 py1
+    set found ""
+    foreach entry [expr {[info exists pin($cell,$net)] ? $pin($cell,$net) : {}}] {
+        if {$found eq "" && ($want eq "" || [lindex $entry 0] eq $want)} {
+            set found $entry
+        }
     }
-    select cell $use
-    identify $name
-    set placed [box values]
-    select clear
-    set draw_rx_frontend_at($name) [list $cell $cx1 $cy1 $cx2 $cy2 {*}$placed $flip]
-    return $placed
-}
-
-# A pin of a placed instance in rx_frontend coordinates, {layer x1 y1 x2 y2}
-proc draw_rx_frontend_pin {name net {index 0}} {
-    global pin draw_rx_frontend_at
-    lassign $draw_rx_frontend_at($name) cell cx1 cy1 cx2 cy2 px1 py1 px2 py2 flip
-    if {![info exists pin($cell,$net)]} {
-        error "rx_frontend: $cell has no pin $net"
+    if {$found eq ""} {
+        error "$cell has no pin $net $want"
     }
-    lassign [lindex $pin($cell,$net) $index] layer x1 y1 x2 y2
+    lassign $found layer x1 y1 x2 y2
     if {$flip} {
-        set nx1 [expr {$px1 + $cx2 - $x2}]
-        set nx2 [expr {$px1 + $cx2 - $x1}]
+        lassign [list [expr {$px1 + $cx2 - $x2}] [expr {$px1 + $cx2 - $x1}]] nx1 nx2
     } else {
-        set nx1 [expr {$px1 + $x1 - $cx1}]
-        set nx2 [expr {$px1 + $x2 - $cx1}]
+        lassign [list [expr {$px1 + $x1 - $cx1}] [expr {$px1 + $x2 - $cx1}]] nx1 nx2
     }
     return [list $layer $nx1 [expr {$py1 + $y1 - $cy1}] $nx2 [expr {$py1 + $y2 - $cy1}]]
 }
 
-# The widest piece of a placed instance's rail
-proc draw_rx_frontend_rail {name net} {
-    global pin draw_rx_frontend_at
-    set cell [lindex $draw_rx_frontend_at($name) 0]
-    set best 0
-    set widest -1
-    for {set i 0} {$i < [llength $pin($cell,$net)]} {incr i} {
-        lassign [draw_rx_frontend_pin $name $net $i] layer x1 y1 x2 y2
-        if {$x2 - $x1 > $widest} {
-            set widest [expr {$x2 - $x1}]
-            set best [list $layer $x1 $y1 $x2 $y2]
-        }
-    }
-    return $best
-}
-
-# m2 fingers from a rail into an m4 strap between y_low and y_high, one at
-# each end of the rail
-proc draw_rx_frontend_fingers {name net y_low y_high} {
-    set finger 3.0
-    lassign [draw_rx_frontend_rail $name $net] layer x1 y1 x2 y2
-    if {$x2 - $x1 < 2 * $finger + 3.0} {
-        set starts [list [expr {($x1 + $x2 - $finger) / 2.0}]]
-    } else {
-        set starts [list [expr {$x1 + 1.0}] [expr {$x2 - 1.0 - $finger}]]
-    }
-    foreach x $starts {
-        if {$y_high < $y1} {
-            bw_rect m2 $x $y_low [expr {$x + $finger}] [expr {$y1 + 0.2}]
-        } else {
-            bw_rect m2 $x [expr {$y2 - 0.2}] [expr {$x + $finger}] $y_high
-        }
-        draw_rx_frontend_stack $x $y_low [expr {$x + $finger}] $y_high
-    }
+proc draw_rx_frontend_centre {name net {want ""}} {
+    lassign [draw_rx_frontend_pin $name $net $want] layer x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
 # Magic loses the rpm layer of a high-po resistor from the second GDS write of
@@ -1558,184 +1398,126 @@ proc draw_rx_frontend_refresh {} {
 }
 
 proc draw_rx_frontend {} {
-    global pin draw_rx_frontend_at
+    global placed
     draw_rx_sa
     draw_rx_tia_core
     draw_rx_ref
-    draw_rx_frontend_cal
-    foreach cell {rx_sa rx_tia_core rx_ref rx_frontend_cal} {
-        set size($cell) [draw_rx_frontend_size $cell]
-    }
+    draw_rx_frontend_eq
     set cell rx_frontend
     bw_cell $cell
 
     # FLOORPLAN
-    # Bottom row: rx_tia_core, the switches and rx_ref. Top row: the two rx_sa
-    # with their inputs facing across a central channel above the switches.
-    set left 2.0                  ;# en riser beside rx_tia_core
-    set strap 4.0
-    set right [expr {2 * $strap + 4.0}]  ;# supply risers and the cal riser
-    set gap_tia 2.0
-    set gap_ref 3.0
-    set channel 7.0
-    set y_en [expr {$strap + 0.8}]  ;# en track under the bottom row
-    set y_row [expr {$strap + 2.0}]
-    lassign $size(rx_sa) w_sa h_sa
-    lassign $size(rx_tia_core) w_tia h_tia
-    lassign $size(rx_ref) w_ref h_ref
-    lassign $size(rx_frontend_cal) w_cal h_cal
-    lassign [lindex $pin(rx_frontend_cal,tia_sense) 0] layer sx1 sy1 sx2 sy2
-    set x_sense_local [expr {($sx1 + $sx2) / 2.0}]
-    set x_center [expr {max($left + $w_sa + $channel / 2.0, $left + $w_tia + $gap_tia + $x_sense_local)}]
+    # The TIA, the equaliser and rx_ref stand on the vss band, and the two
+    # sense amplifiers above them, xsab mirrored so that the inputs of both
+    # face a channel over the equaliser. Their vdd rails meet in one band
+    # between the rows.
+    set y_row 3.6
+    lassign [draw_rx_frontend_place rx_tia_core xtia 2.0 $y_row] w_tia h_tia
+    set x_eq [expr {2.0 + $w_tia + 1.0}]
+    lassign [draw_rx_frontend_place rx_frontend_eq xeq $x_eq $y_row] w_eq
+    set x_ref [expr {$x_eq + $w_eq + 1.5}]
+    lassign [draw_rx_frontend_place rx_ref xref $x_ref $y_row] w_ref
+    lassign [draw_rx_frontend_centre xeq cal] centre
+    set y_sa [expr {$y_row + $h_tia + 1.0}]
+    load rx_sa
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    set w_sa [expr {$x2 - $x1}]
+    draw_rx_frontend_place rx_sa xsaa [expr {$centre - 2.0 - $w_sa}] $y_sa
+    lassign [draw_rx_frontend_place rx_sa xsab [expr {$centre + 2.0}] $y_sa 1] w_sa h_sa
+    set width [expr {max($x_ref + $w_ref, $centre + 2.0 + $w_sa) + 1.6}]
+    set top [expr {$y_sa + $h_sa}]
+    set height [expr {$top + 1.6}]
 
-    # BOTTOM ROW
-    draw_rx_frontend_place rx_tia_core xtia $left $y_row
-    lassign [draw_rx_frontend_pin xtia out] layer ox1 oy1 ox2 oy2
-    lassign [lindex $pin(rx_frontend_cal,tia) 0] layer tx1 ty1 tx2 ty2
-    set y_cal [expr {max($y_row, ($oy1 + $oy2 - $ty1 - $ty2) / 2.0)}]
-    set x_cal [expr {$x_center - $x_sense_local}]
-    draw_rx_frontend_place rx_frontend_cal xswitch $x_cal $y_cal
-    set x_ref [expr {$x_cal + $w_cal + $gap_ref}]
-    draw_rx_frontend_place rx_ref xref $x_ref $y_row
-    set y_mid [expr {max($y_row + $h_tia, $y_cal + $h_cal, $y_row + $h_ref)}]
-
-    # TOP ROW
-    set y_sa [expr {$y_mid + 2 * $strap + 2.5}]
-    draw_rx_frontend_place rx_sa xsaa [expr {$x_center - $channel / 2.0 - $w_sa}] $y_sa
-    draw_rx_frontend_place rx_sa xsab [expr {$x_center + $channel / 2.0}] $y_sa 1
-    set width [expr {max($x_center + $channel / 2.0 + $w_sa, $x_ref + $w_ref) + $right}]
-    set height [expr {$y_sa + $h_sa + $strap + 0.5}]
-
-    # SUPPLY STRAPS
-    set vss_low [list 0 $strap]
-    set vdd_mid [list [expr {$y_mid + 0.5}] [expr {$y_mid + 0.5 + $strap}]]
-    set vss_mid [list [expr {$y_mid + 1.0 + $strap}] [expr {$y_mid + 1.0 + 2 * $strap}]]
-    set vdd_high [list [expr {$height - $strap}] $height]
-    bw_pin $cell vss m4 0 0 $width $strap
-    bw_pin $cell vdd m4 0 [lindex $vdd_high 0] $width $height
-    bw_rect m4 0 [lindex $vdd_mid 0] $width [lindex $vdd_mid 1]
-    bw_rect m4 0 [lindex $vss_mid 0] $width [lindex $vss_mid 1]
-    foreach name {xtia xswitch xref} {
-        draw_rx_frontend_fingers $name vss 0.3 [expr {$strap - 0.3}]
-        draw_rx_frontend_fingers $name vdd [expr {[lindex $vdd_mid 0] + 0.3}] [expr {[lindex $vdd_mid 1] - 0.3}]
-    }
-    foreach name {xsaa xsab} {
-        draw_rx_frontend_fingers $name vss [expr {[lindex $vss_mid 0] + 0.3}] [expr {[lindex $vss_mid 1] - 0.3}]
-        draw_rx_frontend_fingers $name vdd [expr {[lindex $vdd_high 0] + 0.3}] [expr {$height - 0.3}]
+    # SUPPLIES
+    bw_pin $cell vss m2 0 $y_row $width [expr {$y_row + 1.2}]
+    bw_rect m2 0 [expr {$top - 0.6}] $width $top
+    bw_pin $cell vdd m2 0 [expr {$y_row + 21.35}] $width [expr {$y_sa + 0.8}]
+    set x [expr {$width - 0.8}]
+    bw_rect m3 [expr {$x - 0.4}] $y_row [expr {$x + 0.4}] $top
+    foreach y [list [expr {$y_row + 0.6}] [expr {$top - 0.3}]] {
+        bw_via via2 $x $y 0.3 0.5
     }
 
-    # SUPPLY RISERS
-    set x_vss [expr {$width - 0.5 - $strap}]
-    set x_vdd [expr {$width - 1.5 - 2 * $strap}]
-    bw_rect m3 $x_vss 0 [expr {$x_vss + $strap}] [lindex $vss_mid 1]
-    bw_rect m3 $x_vdd [lindex $vdd_mid 0] [expr {$x_vdd + $strap}] $height
-    foreach {x band} [list $x_vss $vss_low $x_vss $vss_mid $x_vdd $vdd_mid $x_vdd $vdd_high] {
-        lassign $band y1 y2
-        bw_via via3 [expr {$x + $strap / 2.0}] [expr {($y1 + $y2) / 2.0}] [expr {$strap - 0.6}] [expr {$y2 - $y1 - 0.6}]
-    }
-
-    # PAD AND ENABLE
+    # PAD AND TIA CONTROLS
     lassign [draw_rx_frontend_pin xtia in] layer x1 y1 x2 y2
     bw_rect m2 0 $y1 $x2 $y2
     bw_pin $cell pad m2 0 $y1 0.4 $y2
-    lassign [draw_rx_frontend_pin xtia en] layer x1 y1 x2 y2
-    bw_rect m2 0 $y1 $x2 $y2
-    bw_pin $cell en m2 0 $y1 0.4 $y2
-    set x_riser [expr {$left / 2.0}]
-    set y_tia_en [expr {($y1 + $y2) / 2.0}]
-    bw_via via2 $x_riser $y_tia_en 0.28 0.28
-    bw_wire m3 0.4 [list $x_riser $y_tia_en $x_riser $y_en]
-    bw_via via3 $x_riser $y_en 0.32 0.32
-    lassign [draw_rx_frontend_pin xref en] layer x1 y1 x2 y2
-    set x_ref_riser [expr {$x_ref - 1.0}]
-    set y_ref_en [expr {($y1 + $y2) / 2.0}]
-    bw_wire m4 0.6 [list $x_riser $y_en $x_ref_riser $y_en]
-    bw_via via3 $x_ref_riser $y_en 0.32 0.32
-    bw_wire m3 0.4 [list $x_ref_riser $y_en $x_ref_riser $y_ref_en]
-    bw_via via2 $x_ref_riser $y_ref_en 0.28 0.28
-    bw_rect m2 $x_ref_riser $y1 $x2 $y2
-
-    # TIA AND REF TO THE SWITCHES
-    lassign [draw_rx_frontend_pin xswitch tia] layer sx1 sy1 sx2 sy2
-    set x_jog [expr {($ox2 + $sx1) / 2.0}]
-    bw_wire m2 0.4 [list $ox2 [expr {($oy1 + $oy2) / 2.0}] $x_jog [expr {($oy1 + $oy2) / 2.0}] $x_jog [expr {($sy1 + $sy2) / 2.0}] $sx2 [expr {($sy1 + $sy2) / 2.0}]]
-    lassign [draw_rx_frontend_pin xswitch ref] layer sx1 sy1 sx2 sy2
-    lassign [draw_rx_frontend_pin xref ref] layer rx1 ry1 rx2 ry2
-    set x_jog [expr {$sx2 + 0.8}]
-    bw_wire m2 0.4 [list $sx1 [expr {($sy1 + $sy2) / 2.0}] $x_jog [expr {($sy1 + $sy2) / 2.0}] $x_jog [expr {($ry1 + $ry2) / 2.0}] $rx2 [expr {($ry1 + $ry2) / 2.0}]]
-
-    # CALIBRATION INPUT
-    lassign [draw_rx_frontend_pin xswitch cal 0] layer x1 y1 x2 y2
-    bw_rect m1 $x1 0 $x2 $y2
-    bw_pin $cell cal m1 $x1 0 $x2 0.4
-
-    # CALIBRATION TO THE SENSE AMPLIFIERS
-    # An m4 track above the middle straps, fed from the switch cell's top and
-    # taken to each rx_sa's cal pin by a riser beside its outer edge
-    if {[info exists pin(rx_sa,cal)]} {
-        set y_track [expr {[lindex $vss_mid 1] + 0.8}]
-        lassign [draw_rx_frontend_pin xswitch cal 1] layer x1 y1 x2 y2
-        set x [expr {($x1 + $x2) / 2.0}]
-        set y_step [expr {$y2 + 0.6}]
-        bw_rect m1 $x1 $y1 $x2 $y_step
-        draw_rx_frontend_via1 $x $y_step
-        bw_via via2 $x $y_step 0.28 0.28
-        bw_wire m3 0.3 [list $x $y_step $x $y_track]
-        bw_via via3 $x $y_track 0.32 0.32
-        set ends {}
-        foreach name {xsaa xsab} {
-            lassign [lrange $draw_rx_frontend_at($name) 5 8] bx1 by1 bx2 by2
-            lassign [draw_rx_frontend_pin $name cal] layer x1 y1 x2 y2
-            set y [expr {($y1 + $y2) / 2.0}]
-            if {$x1 - $bx1 < 1.0 && $name eq "xsaa"} {
-                set x [expr {$bx1 - 1.0}]
-                bw_rect m2 [expr {$x - 0.2}] $y1 $x2 $y2
-            } elseif {$bx2 - $x2 < 1.0 && $name eq "xsab"} {
-                set x [expr {$bx2 + 1.0}]
-                bw_rect m2 $x1 $y1 [expr {$x + 0.2}] $y2
-            } else {
-                error "rx_frontend: rx_sa's cal pin must sit on the edge with ck"
-            }
-            bw_via via2 $x $y 0.28 0.28
-            bw_wire m3 0.3 [list $x $y_track $x $y]
-            bw_via via3 $x $y_track 0.32 0.32
-            lappend ends $x
-        }
-        bw_wire m4 0.6 [list [lindex $ends 0] $y_track [lindex $ends 1] $y_track]
+    foreach net {run enb} target {en park} x {0.6 1.4} y {1.0 2.2} {
+        lassign [draw_rx_frontend_centre xeq $net] px
+        lassign [draw_rx_frontend_pin xtia $target] layer x1 y1 x2 y2
+        set ty [expr {($y1 + $y2) / 2.0}]
+        bw_wire m3 0.33 [list $px $y_row $px $y]
+        bw_wire m2 0.3 [list $px $y $x $y]
+        bw_wire m3 0.33 [list $x $y $x $ty]
+        bw_via2 $px $y
+        bw_via2 $x $y
+        bw_via2 $x $ty
+        bw_rect m2 [expr {$x - 0.2}] $y1 $x2 $y2
     }
 
-    # SENSE AMPLIFIER INPUTS
-    # Both copies see the same m2 from the channel's centre line, so the
-    # two sense amplifiers get equal input wiring.
-    foreach net {inp inn} feed {ref_sense tia_sense} {
-        lassign [draw_rx_frontend_pin xsaa $net] layer ax1 ay1 ax2 ay2
-        lassign [draw_rx_frontend_pin xsab $net] layer bx1 by1 bx2 by2
-        bw_rect m2 $ax1 $ay1 $bx2 $by2
+    # EQUALISER TO RX_REF
+    lassign [draw_rx_frontend_centre xeq ref m2] x1 y1
+    lassign [draw_rx_frontend_centre xref ref] x2 y2
+    set x [expr {$x_ref - 1.2}]
+    bw_wire m2 0.3 [list $x1 $y1 $x $y1 $x $y2 $x2 $y2]
+    lassign [draw_rx_frontend_centre xeq en] x1
+    lassign [draw_rx_frontend_centre xref en] x2 y2
+    set x [expr {$x_ref - 0.5}]
+    bw_wire m3 0.33 [list $x1 $y_row $x1 3.0]
+    bw_wire m2 0.3 [list $x1 3.0 $x 3.0]
+    bw_wire m3 0.33 [list $x 0 $x $y2]
+    bw_wire m2 0.3 [list $x $y2 $x2 $y2]
+    foreach {vx vy} [list $x1 3.0 $x 3.0 $x $y2] {
+        bw_via2 $vx $vy
+    }
+    bw_pin $cell en m3 [expr {$x - 0.165}] 0 [expr {$x + 0.165}] 0.4
+    lassign [draw_rx_frontend_centre xtia out] x1 y1
+    lassign [draw_rx_frontend_centre xeq tia m2] x2 y2
+    bw_wire m2 0.4 [list $x1 $y1 $x2 $y1 $x2 $y2]
+
+    # SENSE AMPLIFIER INPUTS AND CAL
+    # Both amplifiers take tia and ref from risers on the channel's centre
+    # line, so they see the same input wiring.
+    foreach net {ref tia} pin_net {inp inn} {
+        lassign [draw_rx_frontend_centre xeq $net m3] x y
+        lassign [draw_rx_frontend_pin xsaa $pin_net] layer ax1 ay1 ax2 ay2
+        lassign [draw_rx_frontend_pin xsab $pin_net] layer bx1 by1 bx2 by2
         set y_in [expr {($ay1 + $ay2) / 2.0}]
-        for {set i 0} {$i < [llength $pin(rx_frontend_cal,$feed)]} {incr i} {
-            lassign [draw_rx_frontend_pin xswitch $feed $i] layer fx1 fy1 fx2 fy2
-            set x [expr {($fx1 + $fx2) / 2.0}]
-            bw_wire m3 0.3 [list $x $fy1 $x $y_in]
-            bw_via via2 $x $y_in 0.28 0.28
-        }
+        bw_rect m2 $ax1 $ay1 $bx2 $ay2
+        bw_wire m3 0.33 [list $x $y $x $y_in]
+        bw_via2 $x $y_in
     }
+    set y_cal [expr {$top + 0.8}]
+    lassign [draw_rx_frontend_centre xeq cal] x y
+    bw_wire m3 0.33 [list $x $y $x $height]
+    bw_pin $cell cal m3 [expr {$x - 0.165}] [expr {$height - 0.4}] [expr {$x + 0.165}] $height
+    bw_via3 $x $y_cal
+    foreach name {xsaa xsab} {
+        lassign [draw_rx_frontend_centre $name cal] xc
+        bw_wire m3 0.33 [list $xc [expr {$top - 0.4}] $xc $y_cal]
+        bw_via3 $xc $y_cal
+        lappend ends $xc
+    }
+    bw_wire m4 0.6 [list [lindex $ends 0] $y_cal [lindex $ends 1] $y_cal]
 
     # CLOCKS, TRIMS AND OUTPUTS
-    foreach net {ck t0 t1 t2 t3 t4 q} outer {cka ta0 ta1 ta2 ta3 ta4 qa} {
-        lassign [draw_rx_frontend_pin xsaa $net] layer x1 y1 x2 y2
-        bw_rect m2 0 $y1 $x2 $y2
-        bw_pin $cell $outer m2 0 $y1 0.4 $y2
-    }
-    foreach net {ck t0 t1 t2 t3 t4 q} outer {ckb tb0 tb1 tb2 tb3 tb4 qb} {
-        lassign [draw_rx_frontend_pin xsab $net] layer x1 y1 x2 y2
-        bw_rect m2 $x1 $y1 $width $y2
-        bw_pin $cell $outer m2 [expr {$width - 0.4}] $y1 $width $y2
+    foreach name {xsaa xsab} side {a b} edge [list 0 $width] {
+        foreach net {ck q} outer [list ck$side q$side] {
+            lassign [draw_rx_frontend_pin $name $net] layer x1 y1 x2 y2
+            bw_rect m2 [expr {min($x1, $edge)}] $y1 [expr {max($x2, $edge)}] $y2
+            bw_pin $cell $outer m2 [expr {$edge ? $edge - 0.4 : 0}] $y1 [expr {$edge ? $edge : 0.4}] $y2
+        }
+        foreach bit {0 1 2 3 4} {
+            lassign [draw_rx_frontend_pin $name t$bit] layer x1 y1 x2 y2
+            bw_rect m3 $x1 $y1 $x2 $height
+            bw_pin $cell t$side$bit m3 $x1 [expr {$height - 0.4}] $x2 $height
+        }
     }
 
     draw_rx_frontend_refresh
     bw_save $cell
 }
-
 
 # MAIN
 set wanted rx_frontend
