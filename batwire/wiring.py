@@ -72,15 +72,21 @@ def budgets(cell, path=BUDGET):
     return {net: float(value) for net, value in table[cell].items()}
 
 
-def compare(totals, table, prefix=""):
-    """(net, drawn fF, budget fF, within) for every budgeted net, in the table's order."""
-    rows = []
-    missing = [prefix + net for net in table if prefix + net not in totals]
+def compare(totals, table, prefix="", aliases=None):
+    """(net, drawn fF, budget fF, within) for every budgeted net, in the table's order.
+
+    A budgeted net is looked up as prefix + net, or under its alias where the
+    cell's port takes the name of a net of the level above (ck as cka).
+    """
+    aliases = aliases or {}
+    names = {net: aliases.get(net, prefix + net) for net in table}
+    missing = [name for name in names.values() if name not in totals]
     if missing:
         raise ValueError(f"no capacitor on {', '.join(missing)} in the netlist")
+    rows = []
     for net, limit in table.items():
-        drawn = totals[prefix + net] * 1e15
-        rows.append((prefix + net, drawn, limit, drawn <= limit))
+        drawn = totals[names[net]] * 1e15
+        rows.append((names[net], drawn, limit, drawn <= limit))
     return rows
 
 
@@ -90,12 +96,17 @@ def main(argv=None):
     parser.add_argument("--cell", default="rx_sa", help="budget table to compare with")
     parser.add_argument("--prefix", action="append", default=[],
                         help="instance prefix of the cell's nets in a larger netlist, such as xsaa_ (repeatable)")
+    parser.add_argument("--alias", action="append", default=[],
+                        help="NET=NAME, a budgeted net found under another name, such as ck=cka")
     parser.add_argument("--budget", default=str(BUDGET))
     args = parser.parse_args(argv)
     try:
+        aliases = dict(alias.split("=", 1) for alias in args.alias if "=" in alias)
+        if len(aliases) != len(args.alias):
+            raise ValueError(f"an alias must read NET=NAME: {' '.join(args.alias)}")
         totals = wiring(args.netlist)
         table = budgets(args.cell, args.budget)
-        rows = [row for prefix in (args.prefix or [""]) for row in compare(totals, table, prefix)]
+        rows = [row for prefix in (args.prefix or [""]) for row in compare(totals, table, prefix, aliases)]
     except (OSError, ValueError) as problem:
         print(f"wiring: {problem}", file=sys.stderr)
         return 2

@@ -36,6 +36,8 @@ def test_prefixed_nets_of_a_larger_netlist(tmp_path):
     assert totals["xsaa_dip"] * 1e15 == pytest.approx(6.0)
     with pytest.raises(ValueError, match="xsaa_din"):
         wiring.compare(totals, {"dip": 12.0, "din": 12.0}, "xsaa_")
+    rows = wiring.compare(totals, {"dip": 12.0, "din": 12.0}, "xsaa_", {"din": "din"})
+    assert [(net, round(drawn, 2)) for net, drawn, limit, within in rows] == [("xsaa_dip", 6.0), ("din", 7.25)]
 
 
 def test_suffixes():
@@ -69,3 +71,4 @@ def test_main_exit_status(capsys):
     assert "over: tailn tail2" in capsys.readouterr().out
     assert wiring.main([str(CASES / "wiring_garbled.spice")]) == 2
     assert wiring.main([str(CASES / "no_such.spice")]) == 2
+    assert wiring.main([str(CASES / "wiring_rx_sa.spice"), "--alias", "ck"]) == 2
