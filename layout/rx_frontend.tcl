@@ -1502,16 +1502,16 @@ proc draw_rx_frontend {} {
     bw_wire m4 0.6 [list [lindex $ends 0] $y_cal [lindex $ends 1] $y_cal]
 
     # CLOCKS, TRIMS AND OUTPUTS
-    foreach name {xsaa xsab} side {a b} edge [list 0 $width] {
-        foreach net {ck q} outer [list ck$side q$side] {
+    foreach name {xsaa xsab} edge [list 0 $width] outers {{cka qa ta0 ta1 ta2 ta3 ta4} {ckb qb tb0 tb1 tb2 tb3 tb4}} {
+        foreach net {ck q t0 t1 t2 t3 t4} outer $outers {
             lassign [draw_rx_frontend_pin $name $net] layer x1 y1 x2 y2
-            bw_rect m2 [expr {min($x1, $edge)}] $y1 [expr {max($x2, $edge)}] $y2
-            bw_pin $cell $outer m2 [expr {$edge ? $edge - 0.4 : 0}] $y1 [expr {$edge ? $edge : 0.4}] $y2
-        }
-        foreach bit {0 1 2 3 4} {
-            lassign [draw_rx_frontend_pin $name t$bit] layer x1 y1 x2 y2
-            bw_rect m3 $x1 $y1 $x2 $height
-            bw_pin $cell t$side$bit m3 $x1 [expr {$height - 0.4}] $x2 $height
+            if {$layer eq "m2"} {
+                bw_rect m2 [expr {min($x1, $edge)}] $y1 [expr {max($x2, $edge)}] $y2
+                bw_pin $cell $outer m2 [expr {$edge ? $edge - 0.4 : 0}] $y1 [expr {$edge ? $edge : 0.4}] $y2
+            } else {
+                bw_rect m3 $x1 $y1 $x2 $height
+                bw_pin $cell $outer m3 $x1 [expr {$height - 0.4}] $x2 $height
+            }
         }
     }
 
