@@ -1476,6 +1476,13 @@ proc draw_rx_frontend {} {
     lassign [draw_rx_frontend_centre xeq tia m2] x2 y2
     bw_wire m2 0.4 [list $x1 $y1 $x2 $y1 $x2 $y2]
 
+    # The benches probe tia and ref, which must be labelled in this cell.
+    foreach net {tia ref} {
+        lassign [draw_rx_frontend_centre xeq $net m2] x y
+        box values $x $y $x $y
+        label $net c m2
+    }
+
     # SENSE AMPLIFIER INPUTS AND CAL
     # Both amplifiers take tia and ref from risers on the channel's centre
     # line, so they see the same input wiring.
