@@ -1,88 +1,111 @@
 # Sense amplifier layout notes
 
-rx_sa is drawn by the RX_SA section of layout/rx_frontend.tcl from the kit's device generators. The devices stand in rows, and each row is split into a left and a right half around a spine of m2 trunks in the middle of the cell. Source and drain strips drop on m2 to m1 tracks in a channel below their row, and gates rise on m2 to a channel above it. A net that changes rows does so on an m2 trunk. The preamp and latch nets (set, dip, latp, ckb, latn, din, clear) use the spine, and the trim, clock, output and supply nets use trunks at the left edge. Only li, m1 and m2 are used.
+rx_sa is drawn by the RX_SA section of layout/rx_frontend.tcl with the procedures of its DEVICES, ROWS and WIRING sections, which the equaliser cell uses too. The drawing follows the schematic in spice/rx_sa.sp as it stands on this branch, with the 33-unit PMOS trim banks on dip and din.
 
-From the bottom up, the rows are:
+## Style
 
-- the trim driver NMOS, the dip side's inverters (t?b) on the left half and the din side's (t?d) on the right, in one tap ring
-- the output latch PMOS, in its own n-well and tap ring
-- the output latch NMOS, the latch NMOS and the latch resets (xrst_p, xrst_n), and the preamp with xin_p, xin_n, xeq and xckb_n, in one tap ring
-- the precharge, the half-step units, the latch PMOS, xtail2 and xckb_p, in one n-well and tap ring
-- the two trim rows, dip units on the left half and din units on the right, in one tap ring
-- the trim driver PMOS, laid out like the NMOS, in one tap ring
+- Every device comes from the kit's generator with no guard ring and all its gate heads on one side. At 0.48 um finger pitch the heads are closer than poly and li spacing allow, so the script joins them with a poly and li bar and the device has one gate. The 0.8 um trim fingers keep a head each.
+- Source and drain straps are m2 lines over the devices' own diffusion, one track for each net of a row. Paired nets share a track level with mirrored x ranges, or take neighbouring levels with the same span.
+- Only supply strips keep the generator's m1, which runs straight on to a tap strip beyond the row's back edge. Signal strips are li with one mcon and via1 at their strap. A test extraction of one 4 um finger pair gave 0.61 fF between neighbouring strips with m1 along them and 0.25 fF with li alone.
+- Each pair of rows faces one gate channel of m1 lines, and every head reaches its line on an li stub. Stubs of one net that meet a line from both rows share a contact.
+- Rows are joined by m3 jumpers, which land on the straps and lines they pass. A jumper that would come within m3 spacing of another net's moves sideways by the least step that clears it.
+- No net has a routing channel of its own. Tap strips run the whole width between row groups, and m3 spines at the edges tie them to the rails.
 
-The cell is 74.2 x 109.5 um (8132 um2 in the sign-off figure) at the sizes of the drawn amplifier in doc/notes/sa.md. At the earlier sizes it was 60.8 x 104.9 um (6378 um2). The 1.2 um trim units set the width, because a trim half-row of 18 fingers is now 27.5 um long. Most of the height still goes to the channels, which hold one track for every net of their row.
+## Floorplan
+
+From the bottom up:
+
+| Rows | Contents |
+|---|---|
+| vdd rail | n-tap, m2 over the whole width |
+| P2, latch channel, N2 | output latch and latch: keepers, q and qb drivers, set and clear inverters, latch pairs, xtail2, xin_p and xin_n |
+| tap | p-tap, vss |
+| N1, clock channel, P1 | preamp: dummies, tails and input pair ABBA with xeq in the middle, the ck inverter; precharge |
+| tap | n-tap, vdd |
+| trim channel A, T1, T2, trim channel B | the two trim rows back to back with their heads outward, one dip and din strap between them |
+| tap | n-tap, vdd |
+| DP, driver channel, DN | trim drivers, the dip side's on the left |
+| vss rail | p-tap, m2 over the whole width |
+
+The cell is 48.8 x 40.4 um, 1,969 um2 in the sign-off figure (rx_sa.area_um2), against 2,500 um2. The trim rows set the width, and the preamp and latch rows use about a third of it.
 
 ## Matching
 
-- The latch resets xrst_p and xrst_n stand on either side of the spine, so that their ckb stubs and tracks couple equally into latp and latn.
-- The input pair, the two preamp tails, the precharge pair and both latch pairs are split into halves and placed ABBA across the spine (for example xpair_p_a, xpair_n_a | xpair_n_b, xpair_p_b), so each pair shares its centroid. The preamp and precharge groups have a shorted dummy at each end.
-- Each trim bank is one row pair on its own half, 16 units a row, with the din half the mirror image of the dip half. From the spine outward the lower row is 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 0 and the upper row is x 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 (x is the fixed unit), so bits 4 to 1 share the centroid of the half. Bit 0 and the fixed unit cannot be centred and sit at opposite corners. Every half-row is one PMOS of 18 unit fingers whose outer fingers are dummies with the gate tied down to their own end strip, so LVS drops them.
-- The half-step units xcph and xcnh stand in the precharge row beside the latch PMOS, mirrored about the spine and directly under the trim rows. They sit inside the span of the dip and din tracks, so they add no track length.
-- The tracks of paired nets (dip and din, tailp and tailn, latp and latn, inp and inn) run over the same span, and the channel order gives each pair mirrored neighbours. Both inputs lie beside ck, and neither lies beside ckb.
-- q and qb run between quiet trim nets. set never lies beside qb, nor clear beside q, because a kick on a weakly kept output at reset can flip it.
+- The tails and the input pair stand ABBA across the middle of N1 (xtail_p_a, xpair_p_a, xpair_n_a, xtail_n_a, xeq, xtail_n_b, xpair_n_b, xpair_p_b, xtail_p_b) with a shorted dummy at each end. tailp and tailn span the same strips, and din's strap is carried to the same span as dip's.
+- The dip and din jumpers stand at mirrored x, so both preamp outputs reach the precharge, the trim strap and the latch inputs over the same length. The input lines lie on either side of ck in the clock channel, and ckb keeps away from both.
+- Each trim bank is mirrored about the middle: from the middle outward T1 holds bit 0, then 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4, then the half-step unit, and T2 the same bits in the other order with the fixed unit at the middle. Bits 4 to 1 share the centroid of their half. The end fingers are dummies with their gates tied to their own strip.
 
 ## Pins
 
-| Pin | Edge | Metal |
+| Pin | Edge | Layer |
 |---|---|---|
-| inp, inn | right, on adjacent tracks at the height of the input pair (y = 56.9 and 58.1 um) | m2, 0.5 x 0.44 um |
-| ck, cal, t0 to t4, q, qb | left | m2, 0.5 x 0.44 um |
-| vss | bottom rail, whole width | m2, 1.2 um |
-| vdd | top rail, whole width | m2, 1.2 um |
+| inp, inn | right, at the clock channel | m2 |
+| ck, q, qb | left | m2 |
+| t0 to t4, cal | top | m3 |
+| vdd | bottom rail, whole width | m2 |
+| vss | top rail, whole width | m2 |
 
 ## Devices drawn with other fingers
 
-The generator draws each finger with its own width, so some devices are drawn with other finger counts than the schematic's nf. The totals are unchanged, LVS compares them after merging parallel devices, and spice/rx_sa.sp is not changed. The extracted junction areas follow the drawing.
+The totals are the schematic's, LVS compares them after merging parallel devices, and the extracted junction areas follow the drawing.
 
 | Device | Schematic | Drawn |
 |---|---|---|
-| xtail_p, xtail_n | 12.5 um, nf 4 | two halves of 2 x 3.125 um |
-| xpair_p, xpair_n | 20 um, nf 8 | two halves of 4 x 2.5 um |
-| xpre_p, xpre_n | 12 um, nf 4 | two halves of 2 x 3 um |
-| xlat_pp, xlat_pn | 12 um, nf 2 | two halves of 1 x 6 um |
-| xlat_np, xlat_nn | 6 um, nf 2 | two halves of 1 x 3 um |
-| xset_n, xclr_n | 3.5 um, nf 2 | 2 x 1.75 um |
+| xtail_p, xtail_n | 10 um, nf 2 | two halves of 1 x 5 um |
+| xpair_p, xpair_n | 16 um, nf 4 | two halves of 2 x 4 um |
+| xlat_np, xlat_nn | 8 um, nf 2 | 2 x 4 um |
+| xtail2 | 20 um, nf 2 | 4 x 5 um |
+| xckb_n | 3 um | 2 x 1.5 um |
 | trim drivers | 0.42 um, m = 1 to 16 | nf = 1 to 16 fingers of 0.42 um |
-| trim units | 0.42 / 1.2 um, m copies | fingers of 0.42 / 1.2 um in the trim rows |
+| trim units | 0.42 / 0.8 um, m copies | fingers of the trim rows |
 
-## Results
+## Wiring against the budget
 
-DRC (the kit's KLayout deck and Magic's full rules) is clean and LVS matches, from `signoff run build/check_rx_sa.toml --only drc,lvs` on a scratch configuration of kind analog. The extracted wiring capacitance of the critical nets (Magic, capacitance only) is given below in fF, each figure the sum of the net's capacitors in build/extracted/rx_sa.spice. The earlier column is the drawing at the sizes before the drawn amplifier of doc/notes/sa.md. The targets were 12 fF on dip and din, 10 fF on latp and latn and 15 fF on ck and ckb, and none is met. The circuit is now sized for the wiring instead.
+The budgets are in batwire/data/wiring_budget.toml, and `python3 -m batwire.wiring build/extracted/rx_sa.spice` prints each net's sum of wiring capacitors in the extraction against them. The figures below come from `signoff extract build/check_rx_sa.toml rx_sa` on a scratch configuration of kind analog with rx_sa as its only cell, and the same figures to within 0.1 fF (ck 0.9 fF more, for the top cell's wire to the pin) come from each amplifier of `signoff extract signoff/rx_frontend.toml rx_frontend` with `--prefix xsaa_ --alias ck=cka` and `--prefix xsab_ --alias ck=ckb`. They are extracted layout figures. The earlier column is the row-and-channel drawing at the same schematic sizes.
 
-| Net | Now (fF) | Earlier (fF) | Net | Now (fF) | Earlier (fF) |
+| Net | Drawn (fF) | Budget (fF) | Earlier drawing (fF) |
+|---|---|---|---|
+| dip | 13.34 | 12 | 33.0 |
+| din | 13.24 | 12 | 32.7 |
+| latp | 7.50 | 10 | 29.0 |
+| latn | 7.56 | 10 | 30.8 |
+| ck | 8.60 | 15 | 28.4 |
+| ckb | 6.37 | 15 | 23.5 |
+| tailp | 5.09 | 8 | 17.0 |
+| tailn | 4.98 | 8 | 16.2 |
+| tail2 | 5.20 | 8 | 15.5 |
+| area | 1,969 um2 | 2,500 um2 | 6,378 um2 |
+
+dip and din miss their budget by 1.3 fF. About 3.9 fF of dip is coupling to the n-well under the trim strap and strips, and 3.1 fF to the trim gates t0b to t4b, so the 33 PMOS units of today's trim account for about half of it. The rest is the pair's own strips beside tailp (1.8 fF), vss (1.5 fF) and din (0.9 fF). The dip jumper also runs from the latch channel past N2, N1 and P1 to the trim strap, about 21 um, which is longer than one pair of rows. The redesigned amplifier's trim, once its schematic is committed, will be drawn beside the pair so that dip stays within N1 and its partner row.
+
+## Runs on the drawn amplifier
+
+The sa testbench (benches/sa_decision.sp) was run on this extraction with `signoff sim build/check_batwire_sa.toml sa --corner NAME`, where build/check_batwire_sa.toml is signoff/batwire.toml with a `[[cell]]` entry that gives rx_sa its layout. Each command runs the corner and the same corner at -10 C. The other crossed corner (ff, 1.71 V, 105 C) was not run.
+
+| Corner | Decision, rise / fall (ps) | Range, T = 0 and 31 (mV) | Offset at T = 16 (mV) | Hysteresis (mV) | Energy (fJ) |
 |---|---|---|---|---|---|
-| dip | 38.0 | 32.9 | din | 37.7 | 32.6 |
-| latp | 32.4 | 29.0 | latn | 34.3 | 30.8 |
-| tailp | 18.3 | 17.0 | tailn | 17.6 | 16.2 |
-| ck | 35.5 | 28.4 | ckb | 29.6 | 23.4 |
-| set | 6.1 | 5.7 | clear | 7.3 | 6.8 |
-| q | 26.8 | 22.9 | qb | 26.8 | 22.5 |
-| inp | 10.2 | 9.1 | inn | 10.4 | 9.5 |
-| tail2 | 19.9 | 15.4 | cal | 5.9 | 4.9 |
+| tt_25C_1v80 | 303 / 318 | -179.0 to +119.9 | +8.8 | 0.34 | 1033 |
+| tt_25C_1v80 at -10 C | 312 / 323 | -164.4 to +111.8 | +8.7 | 0.39 | 1005 |
+| ss_105C_1v71 | 408 / 405 | -161.6 to +107.9 | +6.7 | 1.7 | 974 |
+| ss_105C_1v71 at -10 C | 489 / 450 | -122.6 to +85.4 | +6.4 | 1.6 | 910 |
 
-The sa testbench (benches/sa_decision.sp, cal low, so the half step is on) was run on the extracted netlist with `signoff sim build/check_rx_sa.toml sa --corner NAME`, one corner at a time, at ss and -10 C with `--at temp=-10`, and on the schematic at tt with `signoff sim signoff/batwire.toml sa --corner tt_25C_1v80`. The schematic carries no wire load. The other crossed corner (ff, 1.71 V, 105 C) was not run.
+The tt command took 116 s and the ss command 110 s of wall time for its two runs. The amplifier now holds every 1 mV decision and its hysteresis stays under 2 mV, where the earlier drawing of the same circuit held none at tt or ss and had 44 mV of hysteresis at ss. It still misses 400 ps at ss (408 ps) and at ss and -10 C (489 ps), and the positive range at ss and -10 C (+85.4 mV against +90 mV). These are the circuit's own misses that the architecture's Layout section expects at the budgets, which the redesigned schematic addresses. The offset is 3.6 mV above the schematic's +5.2 mV at tt.
 
-| Corner | Decision, rise / fall (ps) | Range, T = 0 and 31 (mV) | Offset at T = 16 (mV) | Hysteresis (mV) | Energy (fJ) | CPU (s) |
-|---|---|---|---|---|---|---|
-| tt_25C_1v80, extracted | 428 / 407 | -194.3 to +108.9 | -2.3 | 0.15 | 1797 | 121 |
-| ss_105C_1v71, extracted | 582 / 531 | -173.4 to +99.9 | -2.3 | 1.5 | 1687 | 119 |
-| ff_m10C_1v89, extracted | 324 / 311 | -256.0 to +138.0 | -3.4 | 0.24 | 1993 | 115 |
-| ss_105C_1v71 at -10 C, extracted | not held (1000) | -129.4 to +75.8 | -1.4 | 2.7 | 1492 | 121 |
-| tt_25C_1v80, schematic | 240 / 225 | -239.6 to +131.9 | +5.2 | 0.15 | 1133 | 49 for two runs |
+## Failures met in the compact drawing
 
-At the earlier sizes the same bench on the extraction gave the following.
+- **Gate heads too close.** Case: poly.2 and li.3 errors between every pair of gate heads, and met1.6 on each lone head, with all heads of an l = 0.15 um device on one side. Cause: at 0.48 um pitch the generator's 0.33 um heads are 0.15 um apart, which is why it alternates them by default. Fix: the script passes `min_allc 0` with the heads on one side and paints a poly and li bar over them, with `viagate 0` so that no m1 is left on the heads.
+- **Strips of single-finger devices misplaced.** Case: m1.2 spacing errors at the via pads of xqdn and the keepers. Cause: the script took the strip pitch as 0.48 um for every device, but a single finger's strips are l + 0.29 um apart. Fix: the pitch follows the finger count.
+- **Jumpers too close.** Case: m3.2 errors and LVS shorts between t2 and t2b, and between din and t2d, where jumpers of rows far apart ran side by side. Cause: jumper positions were taken from strips only. Fix: each jumper is checked against those drawn before and moved sideways by the least step that clears them.
+- **Two contacts on one line.** Case: li.3 and ct.2 errors where the latch's set and clear inverters have their NMOS and PMOS gates on one line at nearly the same x. Fix: stubs of one net that meet a line within 0.36 um share a contact.
+- **Taps and n-well cut short.** Case: nwell.2a, nwell.4 and LU errors across the right half. Cause: the trim rows reused the variable that held the cell's width. Fix: own names for the trim row's width.
+- **m1 along every strip.** Case: dip and din at 19.3 fF, tailp at 9.5 fF and tail2 at 9.3 fF with the generator's m1 on all strips. Cause: neighbouring strips couple through their m1 as well as their li. Fix: signal strips without m1, which gave 16.5, 5.2 and 5.2 fF.
+- **Two trim straps.** Case: dip at 16.5 fF with T1 and T2 each strapped on its own. Fix: the rows back to back with one strap between them (13.6 fF), and din's strap carried only to dip's span rather than the tails' (13.3 fF).
 
-| Corner | Decision, rise / fall (ps) | Range, T = 0 and 31 (mV) | Offset at T = 16 (mV) | Hysteresis (mV) | Energy (fJ) | CPU (s) |
-|---|---|---|---|---|---|---|
-| tt_25C_1v80 | not held (1000) | -168.0 to +93.4 | -3.6 | 5.4 | 1389 | 92 |
-| ss_105C_1v71 | not held (1000) | -162.0 to +78.5 | -3.8 | 43.8 | 1263 | 103 |
-| ff_m10C_1v89 | 364 / 398 | -225.5 to +121.3 | -4.8 | 1.2 | 1557 | 104 |
-| ss_105C_1v71 at -10 C | not held (1000) | -101.3 to +60.0 | -3.6 | 18.8 | 1163 | 144 |
+## The row-and-channel drawing
 
-The amplifier now holds every 1 mV decision at tt, ss and ff, and the positive range is met at those three. The decision time is met only at ff, and at ss and -10 C the amplifier still does not hold a 1 mV decision and its positive range is +75.8 mV.
+The first drawing stood its devices in rows with a routing channel above and below each and ran the nets on trunks in a spine and at the left edge. It was 74.2 x 109.5 um (8,132 um2) at the resized amplifier of doc/notes/sa.md and 60.8 x 104.9 um (6,378 um2) at the sizes that this branch draws. It carried 33 to 38 fF on dip and din, 29 to 34 fF on latp and latn and 23 to 36 fF on ck and ckb, and the lane on it failed at ss and ff (doc/notes/extracted_lane.md). Its record is kept below.
 
-## Wiring at the earlier sizes
+### Wiring at the earlier sizes
 
 At the earlier sizes the extracted amplifier did not hold a 1 mV decision at tt or ss. To find the node that keeps the memory, we ran a transient by hand (plain ngspice, without signoff's start-up file, ss_105C_1v71 models) of a +50 mV decision followed by a reset, and read the nodes 10 ps before the next rising edge. Each row below removes the wiring capacitors of some nets from the extracted netlist, or scales them to the targets above.
 
@@ -110,7 +133,7 @@ Three smaller variants of attempt 2 changed little. Placing the critical nets ne
 
 The row-and-channel style cannot reach the targets. In the committed drawing dip has 41 um of channel tracks, a 36 um spine trunk and 40 um of trim bars, and latp has a 42 um trunk. A compact drawing needs source, drain and gate straps laid over the devices themselves, with no channel per row and no trunk longer than one row pair.
 
-## Failures met
+### Failures met in the row-and-channel drawing
 
 - **Trim gates shorted after a change of unit length.** Case: LVS found 20 PMOS against 36 and dip, din and the trim gates unmatched once the trim units were drawn 1.2 um long. Cause: the drawing tied an end dummy's gate to the first strip only when the gate lay within 1.0 um of the row's start, so at the longer pitch the first dummy was tied across the whole row on m2, over every gate stub. Fix: the finger pitch of the trim rows follows the unit length, and the test uses one pitch.
 - **Offset from the latch resets.** Case: -11.2 mV at T = 16 at tt and -14.1 mV at ff once xrst_p and xrst_n stood beside xset_n and xclr_n. Cause: their ckb tracks coupled 4.3 fF into latn and 3.7 fF into latp. Fix: the resets stand on either side of the spine, which gives 3.8 and 3.6 fF and -2.3 mV at tt.

@@ -10,7 +10,7 @@ The NMOS devices sit in a row above the vss rail and the PMOS devices in a row b
 - Each transistor has its source and drain strips tied by via1 fields to two m2 buses that run across the device, one over the lower half of the strips and one over the upper half. A bus may run on past the strips over the gate strap and the ring, where it has no vias.
 - Every multi-finger gate has an m1 strap on both pad rows, joined at one or both ends of the finger row.
 - xn's gates join xp's and xp2's through four 0.6 um m1 fingers across the gap between the rows. out climbs from xn to xp in m2 bars placed between those fingers rather than over them.
-- xenn, xpark and xenp are single fingers with the gate contact on one side only, so that their strips run straight out in m1 to the en, enb and out tracks.
+- xenn, xpark and xenp are single fingers with the gate contact on one side only, so that their strips run straight out in m1 to the en, enb, park and out tracks.
 - The four degeneration resistors are at the left of xhead in the PMOS row, their upper heads strapped to the vdd rail and their lower heads to the degen bus, which runs on over xhead. The four feedback resistors stand between xpark and xfb.
 
 | Device | Generator | Placement |
@@ -33,6 +33,7 @@ The NMOS devices sit in a row above the vss rail and the PMOS devices in a row b
 | vdd | m2 rail along the top edge, 3.0 um | m2 straps of 2.65 um down to each degeneration head |
 | in | left edge, m2, y 6.3 to 8.3 um | 2 um m2 track to xfb's sources and xn's gate strap |
 | en | left edge, m2, y 5.0 to 5.5 um | 0.5 um m2 track to xenn, xenp and xfb |
+| park | left edge, m2, y 9.95 to 10.45 um | 0.5 um m2 track to xpark's gate; enb stops at xhead |
 | out | right edge, m2, y 6.3 to 8.3 um | xn upper bus, bars up to the xp and xp2 lower bus, 0.6 um bus to the feedback heads and xpark |
 | top | label on the top bus | 2.9 um m2 bus over the upper halves of xhead, xp2 and xp |
 | degen | label on the degen bus | 2.8 um m2 bus over the lower half of xhead |
