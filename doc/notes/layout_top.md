@@ -60,6 +60,10 @@ The whole cell carries 1,011 fF of wiring capacitance (the sum over every capaci
 |---|---|---|
 | DRC, KLayout deck and Magic full rules | `signoff run signoff/rx_frontend.toml --only drc,lvs` | 0 errors |
 | LVS | same | match |
-| rx_sa alone | the same with rx_sa added as a second cell | DRC clean, LVS match |
+| rx_sa, listed as the configuration's second cell | same | DRC clean, LVS match, 1,969 um2 |
+| Extraction of both cells | `signoff run signoff/rx_frontend.toml --only pex` | passed |
+| Planted layout fault | `signoff run signoff/rx_frontend.toml --only faults` | caught by lvs (10 s) |
 
 The planted slip (tests/faults/layout_trim_order.patch) swaps ta3 and ta4 in xsaa's port list. On a patched copy `make layout` still wrote the GDS, and `signoff run signoff/rx_frontend.toml --only lvs` failed on the bit 3 and bit 4 trim drivers of xsaa with each other's widths (3.36 against 6.72 um).
+
+The decision-time row (fe_decision) has not been run on this drawing, because it waits for the redesigned sense amplifier.
