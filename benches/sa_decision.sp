@@ -38,6 +38,26 @@ rt4 t4s t4 200
 vcal cal 0 0
 xsa inp inn ck cal t0 t1 t2 t3 t4 q qb vdd 0 rx_sa
 
+* ESTIMATED WIRING
+* These loads stand for the drawing's wiring until rx_sa is drawn, one for each
+* net at its wiring budget, and go when the extraction replaces the schematic.
+* ngspice reaches the internal nets by their flattened names. cwqi and cwqbi
+* are the cell's own part of q and qb.
+cwck ck 0 15f
+cwckb xsa.ckb 0 15f
+cwdip xsa.dip 0 12f
+cwdin xsa.din 0 12f
+cwlatp xsa.latp 0 10f
+cwlatn xsa.latn 0 10f
+cwtailp xsa.tailp 0 8f
+cwtailn xsa.tailn 0 8f
+cwtail2 xsa.tail2 0 8f
+cwtailt xsa.tailt 0 8f
+cwset xsa.set 0 3f
+cwclear xsa.clear 0 3f
+cwqi q 0 2f
+cwqbi qb 0 2f
+
 * OUTPUT LOADS
 * q drives the rx_demux input inverter, qb only its route
 xloadn qload q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
