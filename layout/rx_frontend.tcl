@@ -127,12 +127,15 @@ proc bw_save {cell} {
 # diffusion's left edge at x. Heads at 0.48 um pitch are too close for poly
 # and li spacing, so they are merged by a poly and li bar and the device has
 # one gate. Longer fingers keep a head each, and a gate named tie is tied to
-# its outer strip, which makes the finger a shorted dummy.
+# its outer strip, which makes the finger a shorted dummy. A device with
+# heads on both sides (side both, y at its diffusion's bottom) keeps the
+# generator's own order, the even fingers' heads below and the odd ones'
+# above, so that every finger can have a gate of its own.
 proc bw_pitch {l nf} {
     return [expr {$nf == 1 ? $l + 0.29 : max($l + 0.29, 0.48)}]
 }
 
-proc bw_fet {name type x y w nf l side gates nets} {
+proc bw_fet {name type x y w nf l side gates nets {cover ""}} {
     global dev bw_metal
     set pmos [string match *pfet* $type]
 
@@ -141,8 +144,7 @@ proc bw_fet {name type x y w nf l side gates nets} {
     # their strap, because m1 along every strip more than doubles the
     # coupling between neighbouring strips. The generator's drains are the
     # even strips.
-    set cover {}
-    foreach parity {0 1} {
+    foreach parity [expr {$cover eq "" ? {0 1} : {}}] {
         set full [expr {$bw_metal eq "full"}]
         for {set k $parity} {$k <= $nf} {incr k 2} {
             if {[lindex $nets $k] in {vdd vss}} {
@@ -151,8 +153,10 @@ proc bw_fet {name type x y w nf l side gates nets} {
         }
         lappend cover [expr {$full ? 100 : 0}]
     }
-    set params [list w $w l $l nf $nf guard 0 min_allc 0 viagate 0 viadrn [lindex $cover 0] viasrc [lindex $cover 1] \
-        topc [expr {$side eq "top"}] botc [expr {$side ne "top"}]]
+    set params [list w $w l $l nf $nf guard 0 viagate 0 viadrn [lindex $cover 0] viasrc [lindex $cover 1]]
+    if {$side ne "both"} {
+        lappend params min_allc 0 topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}]
+    }
     set sign [expr {$side eq "top" ? 1 : -1}]
     if {$side eq "top"} {
         set y1 [expr {$y - $w}]
@@ -173,7 +177,9 @@ proc bw_fet {name type x y w nf l side gates nets} {
     for {set j 0} {$j < $nf} {incr j} {
         lappend heads [expr {$x + 0.145 + ($j + 0.5) * $pitch}]
     }
-    set head_li [lsort -real [list [expr {$y + $sign * ($pmos ? 0.235 : 0.19)}] [expr {$y + $sign * ($pmos ? 0.405 : 0.36)}]]]
+    set li_near [expr {$pmos ? 0.235 : 0.19}]
+    set li_far [expr {$pmos ? 0.405 : 0.36}]
+    set head_li [lsort -real [list [expr {$y + $sign * $li_near}] [expr {$y + $sign * $li_far}]]]
     if {[llength $gates] == 1 && $nf > 1} {
         set hx1 [expr {[lindex $heads 0] - 0.165}]
         set hx2 [expr {[lindex $heads end] + 0.165}]
@@ -181,6 +187,9 @@ proc bw_fet {name type x y w nf l side gates nets} {
         bw_rect poly $hx1 [lindex $poly 0] $hx2 [lindex $poly 1]
         bw_rect li $hx1 [lindex $head_li 0] $hx2 [lindex $head_li 1]
         set heads [list [expr {($hx1 + $hx2) / 2.0}]]
+        set span [expr {($hx2 - $hx1) / 2.0 - 0.085}]
+    } else {
+        set span 0
     }
 
     # DUMMY TIES
@@ -195,8 +204,29 @@ proc bw_fet {name type x y w nf l side gates nets} {
         }
         incr j
     }
-    set dev($name) [dict create side $side x1 $x x2 [expr {$x + $nf * $pitch + 0.29}] y1 $y1 y2 [expr {$y1 + $w}] \
-        strips $strips nets $nets heads $heads gates $gates head_li $head_li full [expr {$bw_metal eq "full"}]]
+    # HEADS BY SIDE
+    set up {}
+    set down {}
+    set j 0
+    foreach gate $gates head $heads {
+        set both [expr {$side eq "both" && ($nf == 1 || $l >= 0.26)}]
+        if {$side eq "top" || $both || ($side eq "both" && $j % 2)} {
+            lappend up $gate $head $span
+        }
+        if {$side eq "bottom" || $both || ($side eq "both" && $j % 2 == 0)} {
+            lappend down $gate $head $span
+        }
+        incr j
+    }
+    set metal {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend metal [expr {[lindex $cover [expr {$k % 2}]] == 100}]
+    }
+    set y2 [expr {$y1 + $w}]
+    set dev($name) [dict create side $side x1 $x x2 [expr {$x + $nf * $pitch + 0.29}] y1 $y1 y2 $y2 \
+        strips $strips nets $nets heads $heads gates $gates up $up down $down \
+        li_up [list [expr {$y2 + $li_near}] [expr {$y2 + $li_far}]] li_down [list [expr {$y1 - $li_far}] [expr {$y1 - $li_near}]] \
+        metal $metal]
 }
 
 # Strip nets of nf fingers, source first
@@ -245,13 +275,13 @@ proc bw_row {row side y xc entries} {
     global rows
     set x [expr {$xc - [bw_width $entries] / 2.0}]
     foreach entry $entries {
-        lassign $entry name type w nf l gates nets
+        lassign $entry name type w nf l gates nets cover
         if {$name eq "gap"} {
             set x [expr {$x + $type}]
         } elseif {$name eq "at"} {
             set x $type
         } else {
-            bw_fet $name $type $x $y $w $nf $l $side $gates $nets
+            bw_fet $name $type $x $y $w $nf $l $side $gates $nets $cover
             lappend rows($row) $name
             set x [expr {$x + $nf * [bw_pitch $l $nf] + 0.29 + 0.35}]
         }
@@ -346,10 +376,10 @@ proc bw_straps {} {
         set xs {}
         foreach name $rows($row) {
             set d $dev($name)
-            set layer [expr {[dict get $d full] ? "m1" : "li"}]
-            set half [expr {[dict get $d full] ? 0.115 : 0.085}]
-            foreach x [dict get $d strips] strip_net [dict get $d nets] {
+            foreach x [dict get $d strips] strip_net [dict get $d nets] m1 [dict get $d metal] {
                 if {$strip_net ne $net} continue
+                set layer [expr {$m1 ? "m1" : "li"}]
+                set half [expr {$m1 ? 0.115 : 0.085}]
                 set y1 [dict get $d y1]
                 set y2 [dict get $d y2]
                 if {$y < $y1 + 0.1} {
@@ -357,7 +387,7 @@ proc bw_straps {} {
                 } elseif {$y > $y2 - 0.1} {
                     bw_rect $layer [expr {$x - $half}] $y2 [expr {$x + $half}] [expr {$y + 0.16}]
                 }
-                if {![dict get $d full] && $net ni {vdd vss}} {
+                if {!$m1} {
                     bw_mcon $x $y
                 }
                 bw_via1 $x $y
@@ -390,27 +420,54 @@ proc bw_supplies {row tap_y} {
 }
 
 # Gate stubs in li from the heads of the lower row up, and of the upper row
-# down, to their lines, and the lines. Stubs that meet one line from both
-# sides share one contact.
+# down, to their lines, and the lines. A stub from a head bar moves along the
+# bar, by the least step, clear of the other row's stubs. Stubs that meet one
+# line from both sides share one contact.
 proc bw_lines {channel lower upper} {
     global rows dev line reach
     array set xs {}
+    set pending {}
     foreach row [list $lower $upper] {
         if {$row eq ""} continue
+        set facing [expr {$row eq $lower ? "up" : "down"}]
         foreach name $rows($row) {
             set d $dev($name)
-            lassign [dict get $d head_li] li1 li2
-            foreach net [dict get $d gates] x [dict get $d heads] {
+            lassign [dict get $d li_$facing] li1 li2
+            foreach {net x span} [dict get $d $facing] {
                 if {![info exists line($channel,$net)]} continue
                 set y $line($channel,$net)
-                if {$row eq $lower} {
-                    bw_rect li [expr {$x - 0.085}] $li2 [expr {$x + 0.085}] [expr {$y + 0.085}]
+                if {$facing eq "up"} {
+                    lappend pending [list $span $x $li2 [expr {$y + 0.085}] $net]
                 } else {
-                    bw_rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] $li1
+                    lappend pending [list $span $x [expr {$y - 0.085}] $li1 $net]
                 }
-                lappend xs($net) $x
             }
         }
+    }
+    set placed {}
+    foreach stub [lsort -real -index 0 $pending] {
+        lassign $stub span x y1 y2 net
+        set found ""
+        for {set k 0} {$k <= 2 * int($span / 0.05)} {incr k} {
+            set step [expr {($k % 2 ? -1 : 1) * (($k + 1) / 2) * 0.05}]
+            set free 1
+            foreach other $placed {
+                lassign $other ox oy1 oy2 onet
+                if {$onet ne $net && abs($x + $step - $ox) < 0.34 && $y1 < $oy2 + 0.17 && $y2 > $oy1 - 0.17} {
+                    set free 0
+                }
+            }
+            if {$free} {
+                set found [expr {$x + $step}]
+                break
+            }
+        }
+        if {$found eq ""} {
+            error "no room for the $net stub near x = $x in $channel"
+        }
+        bw_rect li [expr {$found - 0.085}] $y1 [expr {$found + 0.085}] $y2
+        lappend placed [list $found $y1 $y2 $net]
+        lappend xs($net) $found
     }
     foreach net [array names xs] {
         set y $line($channel,$net)
@@ -462,66 +519,68 @@ proc bw_rail {cell net kind width y} {
 
 # RX_SA
 # Rows from the bottom: the latch PMOS and NMOS about their gate channel,
-# the preamp NMOS and the precharge about theirs, the two trim rows back to
-# back with a channel outside each, and the trim drivers about theirs. The
-# input pair and tails are ABBA with a dummy at each end, and each trim bank
-# is mirrored about the middle.
+# the preamp NMOS and the precharge about theirs, the trim units between a
+# channel below and one above, and the trim drivers about their channel. The
+# input pair and tails are ABBA with a dummy at each end, and the two trim
+# banks are mirror images about the middle.
 proc draw_rx_sa {} {
     global dev track line reach
     bw_cell rx_sa li
     set nfet sky130_fd_pr__nfet_01v8
     set nlvt sky130_fd_pr__nfet_01v8_lvt
     set pfet sky130_fd_pr__pfet_01v8
+    set plvt sky130_fd_pr__pfet_01v8_lvt
     set pattern {4 3 4 2 4 3 4 1 4 3 4 2 4 3 4}
-    set xc 24.4
+    set xc 18.6
     set width [expr {2 * $xc}]
 
     # LATCH
     set rail_y 0.5
-    set p2_y 6.2
+    set p2_y 5.7
     bw_row p2 top $p2_y $xc [list \
         [list xkq_p $pfet 0.42 1 0.5 qb {vdd q}] \
         [list xqup $pfet 4 1 0.15 set {vdd q}] \
-        [list xset_p $pfet 1.5 1 0.15 latp {vdd set}] \
-        [list xlat_pp $pfet 4 2 0.15 latn {tail2 latp tail2}] \
-        [list xtail2 $pfet 5 4 0.15 ckb [sd vdd tail2 4]] \
-        [list xlat_pn $pfet 4 2 0.15 latp {tail2 latn tail2}] \
-        [list xclr_p $pfet 1.5 1 0.15 latn {clear vdd}] \
+        [list xset_p $pfet 2 1 0.15 latp {vdd set}] \
+        [list xlat_pp $plvt 4 2 0.35 latn {tail2 latp tail2}] \
+        [list xtail2 $pfet 4.5 8 0.15 ckb [sd vdd tail2 8]] \
+        [list xlat_pn $plvt 4 2 0.35 latp {tail2 latn tail2}] \
+        [list xclr_p $pfet 2 1 0.15 latn {clear vdd}] \
         [list xqbup $pfet 4 1 0.15 clear {qb vdd}] \
         [list xkqb_p $pfet 0.42 1 0.5 q {qb vdd}]]
-    set last [bw_channel latch [expr {$p2_y + [bw_clear $pfet]}] {q {set clear} latp latn {dip ckb din} qb}]
+    set last [bw_channel latch [expr {$p2_y + [bw_clear $pfet]}] {{set clear} ckb q latp latn qb {dip din}}]
     set n2_y [expr {$last + [bw_clear $nfet]}]
     bw_row n2 bottom $n2_y $xc [list \
         [list xkq_n $nfet 0.42 1 0.5 qb {vss q}] \
-        [list xqdn $nfet 1 1 0.15 latn {vss q}] \
-        [list xset_n $nfet 1.75 2 0.15 latp {vss set vss}] \
+        [list xqdn $nfet 2 1 0.15 latn {vss q}] \
+        [list xset_n $nfet 1.5 2 0.15 latp {vss set vss}] \
         [list xin_p $nfet 2 1 0.15 dip {vss latp}] \
-        [list xlat_np $nlvt 4 2 0.15 latn {vss latp vss}] \
-        [list xlat_nn $nlvt 4 2 0.15 latp {vss latn vss}] \
+        [list xlat_np $nlvt 4 1 0.15 latn {vss latp}] \
+        [list xlat_nn $nlvt 4 1 0.15 latp {latn vss}] \
         [list xin_n $nfet 2 1 0.15 din {latn vss}] \
-        [list xclr_n $nfet 1.75 2 0.15 latn {vss clear vss}] \
-        [list xqbdn $nfet 1 1 0.15 latp {qb vss}] \
+        [list xclr_n $nfet 1.5 2 0.15 latn {vss clear vss}] \
+        [list xqbdn $nfet 2 1 0.15 latp {qb vss}] \
         [list xkqb_n $nfet 0.42 1 0.5 q {qb vss}]]
 
     # PREAMP
     set tap1_y [expr {$n2_y + 4.6}]
     set n1_y [expr {$tap1_y + 5.6}]
     set half [list \
-        [list dummy_a $nfet 4 1 0.15 tie {vss vss}] \
-        [list xtail_p_a $nfet 5 1 0.15 ck {vss tailp}] \
-        [list xpair_p_a $nlvt 4 2 0.15 inp {tailp dip tailp}] \
-        [list xpair_n_a $nlvt 4 2 0.15 inn {tailn din tailn}] \
-        [list xtail_n_a $nfet 5 1 0.15 ck {tailn vss}]]
+        [list dummy_a $nfet 5 1 0.15 tie {vss vss}] \
+        [list xtail_p_a $nfet 2 1 0.15 ck {vss tailp}] \
+        [list xpair_p_a $nlvt 5 2 0.15 inp {tailp dip tailp}] \
+        [list xpair_n_a $nlvt 5 2 0.15 inn {tailn din tailn}] \
+        [list xtail_n_a $nfet 2 1 0.15 ck {tailn vss}]]
     set mirror {}
     foreach entry [lreverse $half] {
         lassign $entry name type w nf l gates nets
         lappend mirror [list [string map {_a _b} $name] $type $w $nf $l $gates [lreverse $nets]]
     }
     bw_row n1 top $n1_y $xc [concat $half [list [list xeq $nfet 1 1 0.15 ckb {tailp tailn}]] $mirror]
-    bw_row n1 top $n1_y 0 [list [list at [expr {[dict get $dev(dummy_b) x2] + 0.8}]] [list xckb_n $nfet 1.5 2 0.15 ck {vss ckb vss}]]
+    bw_row n1 top $n1_y 0 [list [list at [expr {[dict get $dev(dummy_b) x2] + 0.8}]] \
+        [list xckb_n $nfet 4 2 0.15 ck {vss ckb vss}] [list xtailt $nfet 1.15 1 0.15 ck {vss tailt}]]
 
     # PRECHARGE
-    # The ck lines lie between the input lines, and ckb keeps away from both.
+    # The ck line lies between the input lines, and ckb keeps away from both.
     set last [bw_channel clock [expr {$n1_y + [bw_clear $nfet]}] {ckb {} inp ck inn}]
     set p1_y [expr {$last + [bw_clear $pfet]}]
     set dip_x [strip_x xpair_p_a dip]
@@ -529,59 +588,54 @@ proc draw_rx_sa {} {
     bw_row p1 bottom $p1_y 0 [list \
         [list at [expr {$dip_x - 0.625}]] [list xpre_p $pfet 3 2 0.15 ck {vdd dip vdd}] \
         [list at [expr {$din_x - 0.625}]] [list xpre_n $pfet 3 2 0.15 ck {vdd din vdd}] \
-        [list at [dict get $dev(xckb_n) x1]] [list xckb_p $pfet 3 2 0.15 ck {vdd ckb vdd}]]
+        [list at [dict get $dev(xckb_n) x1]] [list xckb_p $pfet 2 2 0.15 ck {vdd ckb vdd}]]
 
-    # TRIM BANKS
-    # The rows stand back to back with their heads outward, so that one strap
-    # between them serves the strips of both.
+    # TRIM
+    # Each unit steers tailt's current from one preamp output, and its strips
+    # alternate between that output and tailt, so the fingers take the heads
+    # of both sides: the bit 4 units above, the others below. tailt's strips
+    # keep their m1 and meet a strap under the row.
     set tap2_y [expr {$p1_y + 3.6}]
-    set dip_gates {}
-    set din_gates {}
-    foreach bit $pattern {
-        lappend dip_gates t${bit}b
-        lappend din_gates t${bit}d
+    set tap3_y [expr {$tap2_y + 1.4}]
+    foreach side {b d} {
+        set units($side) [lmap bit $pattern {string cat t $bit $side}]
     }
-    set t1_dip [list tie cal {*}[lreverse $dip_gates] t0b tie]
-    set t1_din [list tie t0d {*}$din_gates vdd tie]
-    set t2_dip [list tie {*}$dip_gates vdd tie]
-    set t2_din [list tie vss {*}[lreverse $din_gates] tie]
-    set left [expr {$xc - 0.5 - [llength $t1_dip] * 1.09 - 0.29}]
-    set last [bw_channel trim_a [expr {$tap2_y + 0.455}] {{t4b t4d} {t3b t3d} {t2b t2d} {t1b t1d} {t0b t0d} {cal vdd}}]
-    set t1_y [expr {$last + [bw_clear $pfet]}]
-    set t2_y [expr {$t1_y + 1.44}]
-    foreach row {t1 t2} y [list $t1_y $t2_y] side {bottom top} {
-        set dip [set ${row}_dip]
-        set din [set ${row}_din]
-        bw_row $row $side $y 0 [list \
-            [list at $left] [list xtrim_p$row $pfet 0.42 [llength $dip] 0.8 $dip [lrepeat [expr {[llength $dip] + 1}] dip]] \
-            [list at [expr {$xc + 0.5}]] [list xtrim_n$row $pfet 0.42 [llength $din] 0.8 $din [lrepeat [expr {[llength $din] + 1}] din]]]
-    }
-    set last [bw_channel trim_b [expr {$t2_y + [bw_clear $pfet]}] {{t4b t4d} {t3b t3d} {t2b t2d} {t1b t1d} {vdd vss}}]
+    set dip_gates [list vdd {*}$units(b) t0b {*}[lreverse $units(b)] vss]
+    set din_gates [lreverse [list vss {*}$units(d) t0d {*}[lreverse $units(d)] calb]]
+    set last [bw_channel trim_low [expr {$tap3_y + 0.455}] {{t3b t3d} {t2b t2d} {t1b t1d} {t0b t0d} {vdd calb} vss}]
+    set tr_y [expr {$last + 1.0}]
+    set nf [llength $dip_gates]
+    set bank [expr {$nf * 0.48 + 0.29}]
+    bw_row tr both $tr_y 0 [list \
+        [list at [expr {$xc - 0.5 - $bank}]] [list xtrim_p $nfet 0.42 $nf 0.15 $dip_gates [sd dip tailt $nf] {0 100}] \
+        [list at [expr {$xc + 0.5}]] [list xtrim_n $nfet 0.42 $nf 0.15 $din_gates [sd tailt din $nf] {100 0}]]
+    set last [bw_channel trim_high [expr {$tr_y + 0.42 + [bw_clear $nfet]}] {{t4b t4d}}]
 
     # TRIM DRIVERS
-    set tap3_y [expr {$last + 0.5}]
-    set dp_y [expr {$tap3_y + 1.02}]
+    set tap4_y [expr {$last + 0.5}]
+    set dp_y [expr {$tap4_y + 0.6 + 1.68}]
     foreach kind {p n} {
         set type [expr {$kind eq "p" ? $pfet : $nfet}]
         set supply [expr {$kind eq "p" ? "vdd" : "vss"}]
-        set drivers($kind) {}
-        foreach bit {4 3 2 1 0} {
-            set nf [expr {1 << $bit}]
-            lappend drivers($kind) [list xt${bit}b_$kind $type 0.42 $nf 0.15 t$bit [sd $supply t${bit}b $nf]] {gap 0.3}
-        }
-        foreach bit {0 1 2 3 4} {
-            set nf [expr {1 << $bit}]
-            lappend drivers($kind) [list xt${bit}d_$kind $type 0.42 $nf 0.15 t${bit}b [sd $supply t${bit}d $nf]]
+        set drivers($kind) [list [list xcalb_$kind $type 0.42 1 0.15 cal [list $supply calb]] {gap 0.3}]
+        foreach side {b d} bits {{4 3 2 1 0} {0 1 2 3 4}} {
+            foreach bit $bits {
+                set nf [expr {$bit > 2 ? 1 << ($bit - 2) : 1}]
+                set w [expr {$bit > 2 ? 1.68 : 0.42 * (1 << $bit)}]
+                set in [expr {$side eq "b" ? "t$bit" : "t${bit}b"}]
+                lappend drivers($kind) [list xt$bit${side}_$kind $type $w $nf 0.15 $in [sd $supply t$bit$side $nf]] {gap 0.3}
+            }
         }
     }
     bw_row dp top $dp_y $xc $drivers(p)
-    set last [bw_channel driver [expr {$dp_y + [bw_clear $pfet]}] {{t0 t1 t2 t3 t4} t4b t3b t2b t1b t0b}]
+    set last [bw_channel driver [expr {$dp_y + [bw_clear $pfet]}] {{cal t0 t1 t2 t3 t4} t4b t3b t2b t1b t0b}]
     set dn_y [expr {$last + [bw_clear $nfet]}]
     bw_row dn bottom $dn_y $xc $drivers(n)
-    set tap4_y [expr {$dn_y + 1.02}]
-    set height [expr {$tap4_y + 0.3}]
+    set tap5_y [expr {$dn_y + 1.68 + 0.6}]
+    set height [expr {$tap5_y + 0.3}]
 
     # TRACKS
+    set outputs {calb t4b t3b t2b t1b t0b t0d t1d t2d t3d t4d}
     foreach {row y nets} [list \
         p2 [expr {$p2_y - 0.3}] {latp latn} \
         p2 [expr {$p2_y - 0.75}] {tail2} \
@@ -590,15 +644,15 @@ proc draw_rx_sa {} {
         n2 [expr {$n2_y + 0.3}] {latp latn} \
         n2 [expr {$n2_y + 0.75}] {set clear} \
         n2 [expr {$n2_y + 1.2}] {q qb} \
-        n1 [expr {$n1_y - 0.4}] {tailn ckb} \
+        n1 [expr {$n1_y - 0.4}] {tailn ckb tailt} \
         n1 [expr {$n1_y - 1.4}] {din} \
         n1 [expr {$n1_y - 2.4}] {dip} \
         n1 [expr {$n1_y - 3.4}] {tailp} \
         p1 [expr {$p1_y + 0.4}] {dip din ckb} \
-        t1 [expr {$t1_y + 0.72}] {dip din} \
-        t2 [expr {$t1_y + 0.72}] {dip din} \
-        dp [expr {$dp_y - 0.21}] {t4b t3b t2b t1b t0b t0d t1d t2d t3d t4d} \
-        dn [expr {$dn_y + 0.21}] {t4b t3b t2b t1b t0b t0d t1d t2d t3d t4d}] {
+        tr [expr {$tr_y + 0.21}] {dip din} \
+        tr [expr {$tr_y - 0.5}] {tailt} \
+        dp [expr {$dp_y - 0.21}] $outputs \
+        dn [expr {$dn_y + 0.21}] $outputs] {
         foreach net $nets {
             set track($row,$net) $y
         }
@@ -609,19 +663,22 @@ proc draw_rx_sa {} {
         lappend reach(n1,$net) [strip_x xtail_p_a tailp] [strip_x xtail_p_b tailp]
     }
     lappend reach(n1,din) $dip_x
+    lappend reach(n1,dip) $din_x
 
     # JUMPERS
-    bw_jump dip $dip_x {{line latch} {row n1} {row p1} {row t1}}
-    bw_jump din $din_x {{line latch} {row n1} {row p1} {row t1}}
+    bw_jump dip $dip_x {{line latch} {row n1} {row p1} {row tr}}
+    bw_jump din $din_x {{line latch} {row n1} {row p1} {row tr}}
     foreach net {latp latn set clear q qb} name {xlat_np xlat_nn xset_n xclr_n xqdn xqbdn} {
         bw_jump $net [strip_x $name $net] {{row n2} {line latch} {row p2}}
     }
     bw_jump ckb [gate_x xeq] {{line latch} {line clock}}
     bw_jump ckb [strip_x xckb_n ckb] {{row n1} {line clock} {row p1}}
+    bw_jump tailt [strip_x xtailt tailt] {{row n1} {row tr}}
+    bw_jump calb [strip_x xcalb_n calb] {{row dn} {row dp} {line trim_low}}
     foreach bit {4 3 2 1 0} {
-        set trims [expr {$bit ? {{line trim_b} {line trim_a}} : {{line trim_a}}}]
-        bw_jump t${bit}b [strip_x xt${bit}b_n t${bit}b] [list {row dn} {line driver} {row dp} {*}$trims]
-        bw_jump t${bit}d [strip_x xt${bit}d_n t${bit}d end] [list {row dn} {row dp} {*}$trims]
+        set trim [expr {$bit == 4 ? "trim_high" : "trim_low"}]
+        bw_jump t${bit}b [strip_x xt${bit}b_n t${bit}b] [list {row dn} {line driver} {row dp} [list line $trim]]
+        bw_jump t${bit}d [strip_x xt${bit}d_n t${bit}d end] [list {row dn} {row dp} [list line $trim]]
     }
 
     # PINS AND SUPPLIES
@@ -634,33 +691,32 @@ proc draw_rx_sa {} {
         bw_via1 $x $y h
         bw_pin rx_sa $net m2 [expr {$x - 0.25}] [expr {$y - 0.14}] [expr {$x + 0.25}] [expr {$y + 0.14}]
     }
-    foreach net {t0 t1 t2 t3 t4 cal} channel {driver driver driver driver driver trim_a} \
-        x [list {*}[lmap bit {0 1 2 3 4} {expr {[dict get $dev(xt${bit}b_n) x1] - 0.4}}] [gate_x xtrim_pt1 1]] {
-        set x [bw_jump $net $x [list [list line $channel] [list edge $height]]]
+    foreach net {cal t0 t1 t2 t3 t4} name {xcalb_n xt0b_n xt1b_n xt2b_n xt3b_n xt4b_n} {
+        set x [bw_jump $net [expr {[dict get $dev($name) x1] - 0.4}] [list {line driver} [list edge $height]]]
         bw_pin rx_sa $net m3 [expr {$x - 0.165}] [expr {$height - 0.4}] [expr {$x + 0.165}] $height
     }
-    bw_jump vdd 0.6 [list [list rail $rail_y] [list tap $tap2_y] [list tap $tap3_y]]
-    bw_jump vss [expr {$width - 0.6}] [list [list tap $tap1_y] {line trim_b} [list rail $tap4_y]]
-    bw_jump vdd [gate_x xtrim_nt1 17] [list {line trim_a} [list tap $tap2_y]]
-    bw_jump vdd [gate_x xtrim_pt2 16] [list {line trim_b} [list tap $tap3_y]]
+    bw_jump vdd 0.6 [list [list rail $rail_y] [list tap $tap2_y] {line trim_low} [list tap $tap4_y]]
+    bw_jump vss [expr {$width - 0.6}] [list [list tap $tap1_y] [list tap $tap3_y] {line trim_low} [list rail $tap5_y]]
 
     # DRAWING
     bw_straps
-    foreach row {p2 n2 n1 p1 dp dn} tap [list $rail_y $tap1_y $tap1_y $tap2_y $tap3_y $tap4_y] {
+    foreach row {p2 n2 n1 p1 dp dn} tap [list $rail_y $tap1_y $tap1_y $tap2_y $tap4_y $tap5_y] {
         bw_supplies $row $tap
     }
     bw_lines latch p2 n2
     bw_lines clock n1 p1
-    bw_lines trim_a {} t1
-    bw_lines trim_b t2 {}
+    bw_lines trim_low {} tr
+    bw_lines trim_high tr {}
     bw_lines driver dp dn
     bw_rail rx_sa vdd n $width $rail_y
     bw_tap p 0.2 [expr {$width - 0.2}] $tap1_y
     bw_tap n 0.2 [expr {$width - 0.2}] $tap2_y
-    bw_tap n 0.2 [expr {$width - 0.2}] $tap3_y
-    bw_rail rx_sa vss p $width $tap4_y
+    bw_tap p 0.2 [expr {$width - 0.2}] $tap3_y
+    bw_tap n 0.2 [expr {$width - 0.2}] $tap4_y
+    bw_rail rx_sa vss p $width $tap5_y
     bw_rect nwell 0 0 $width [expr {$p2_y + 0.5}]
-    bw_rect nwell 0 [expr {$p1_y - 0.5}] $width [expr {$dp_y + 0.5}]
+    bw_rect nwell 0 [expr {$p1_y - 0.5}] $width [expr {$tap2_y + 0.5}]
+    bw_rect nwell 0 [expr {$tap4_y - 0.5}] $width [expr {$dp_y + 0.5}]
 
     bw_save rx_sa
 }
