@@ -547,7 +547,7 @@ proc draw_rx_sa {} {
         [list xclr_p $pfet 2 1 0.15 latn {clear vdd}] \
         [list xqbup $pfet 4 1 0.15 clear {qb vdd}] \
         [list xkqb_p $pfet 0.42 1 0.5 q {qb vdd}]]
-    set last [bw_channel latch [expr {$p2_y + [bw_clear $pfet]}] {{set clear} ckb q latp latn qb {dip din}}]
+    set last [bw_channel latch [expr {$p2_y + [bw_clear $pfet]}] {{set clear} q latp ckb latn qb {dip din}}]
     set n2_y [expr {$last + [bw_clear $nfet]}]
     bw_row n2 bottom $n2_y $xc [list \
         [list xkq_n $nfet 0.42 1 0.5 qb {vss q}] \
@@ -1522,7 +1522,7 @@ proc draw_rx_frontend {} {
     set x [expr {$x_ref - 0.5}]
     bw_wire m3 0.33 [list $x1 $y_row $x1 3.0]
     bw_wire m2 0.3 [list $x1 3.0 $x 3.0]
-    bw_wire m3 0.33 [list $x 0 $x $y2]
+    bw_rect m3 [expr {$x - 0.165}] 0 [expr {$x + 0.165}] $y2
     bw_wire m2 0.3 [list $x $y2 $x2 $y2]
     foreach {vx vy} [list $x1 3.0 $x 3.0 $x $y2] {
         bw_via2 $vx $vy
@@ -1553,7 +1553,7 @@ proc draw_rx_frontend {} {
     }
     set y_cal [expr {$top + 0.8}]
     lassign [draw_rx_frontend_centre xeq cal] x y
-    bw_wire m3 0.33 [list $x $y $x $height]
+    bw_rect m3 [expr {$x - 0.165}] $y [expr {$x + 0.165}] $height
     bw_pin $cell cal m3 [expr {$x - 0.165}] [expr {$height - 0.4}] [expr {$x + 0.165}] $height
     bw_via3 $x $y_cal
     foreach name {xsaa xsab} {

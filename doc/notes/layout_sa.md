@@ -1,15 +1,15 @@
 # Sense amplifier layout notes
 
-rx_sa is drawn by the RX_SA section of layout/rx_frontend.tcl with the procedures of its DEVICES, ROWS and WIRING sections, which the equaliser cell uses too. The drawing follows the schematic in spice/rx_sa.sp as it stands on this branch, with the 33-unit PMOS trim banks on dip and din.
+rx_sa is drawn by the RX_SA section of layout/rx_frontend.tcl with the procedures of its DEVICES, ROWS and WIRING sections, which the equaliser cell uses too. The drawing follows spice/rx_sa.sp with the current trim (doc/notes/sa.md): 33 NMOS units a side that steer the trim tail's current from dip or din.
 
 ## Style
 
-- Every device comes from the kit's generator with no guard ring and all its gate heads on one side. At 0.48 um finger pitch the heads are closer than poly and li spacing allow, so the script joins them with a poly and li bar and the device has one gate. The 0.8 um trim fingers keep a head each.
-- Source and drain straps are m2 lines over the devices' own diffusion, one track for each net of a row. Paired nets share a track level with mirrored x ranges, or take neighbouring levels with the same span.
-- Only supply strips keep the generator's m1, which runs straight on to a tap strip beyond the row's back edge. Signal strips are li with one mcon and via1 at their strap. A test extraction of one 4 um finger pair gave 0.61 fF between neighbouring strips with m1 along them and 0.25 fF with li alone.
-- Each pair of rows faces one gate channel of m1 lines, and every head reaches its line on an li stub. Stubs of one net that meet a line from both rows share a contact.
+- Every device comes from the kit's generator with no guard ring. A device with one gate has all its heads on one side. At 0.48 um finger pitch the heads are closer than poly and li spacing allow, so the script joins them with a poly and li bar. The trim units keep the generator's own order of heads, the even fingers' below and the odd fingers' above, so that each finger has a gate of its own.
+- Source and drain straps are m2 lines over the devices' own diffusion, one track for each net of a row. Nets whose strips do not overlap in x share a track level.
+- Only supply strips, and tailt's strips in the trim row, keep the generator's m1. Supply strips run on in m1 to a tap strip beyond the row's back edge. Signal strips are li with one mcon and via1 at their strap. A test extraction of one 4 um finger pair gave 0.61 fF between neighbouring strips with m1 along them and 0.25 fF with li alone.
+- Each pair of rows faces one gate channel of m1 lines, and every head reaches its line on an li stub. A stub from a head bar moves along the bar, by the least step, clear of the other row's stubs, and stubs of one net that meet a line from both rows share a contact. Nets with gates in one row only take the levels nearest that row.
 - Rows are joined by m3 jumpers, which land on the straps and lines they pass. A jumper that would come within m3 spacing of another net's moves sideways by the least step that clears it.
-- No net has a routing channel of its own. Tap strips run the whole width between row groups, and m3 spines at the edges tie them to the rails.
+- No net has a routing channel of its own. Tap strips run the whole width between row groups, and m3 spines at the edges tie them to the rails (vdd on the left, vss on the right).
 
 ## Floorplan
 
@@ -18,22 +18,22 @@ From the bottom up:
 | Rows | Contents |
 |---|---|
 | vdd rail | n-tap, m2 over the whole width |
-| P2, latch channel, N2 | output latch and latch: keepers, q and qb drivers, set and clear inverters, latch pairs, xtail2, xin_p and xin_n |
+| P2, latch channel, N2 | keepers, q and qb drivers, set and clear inverters, latch pairs, xtail2, xin_p and xin_n |
 | tap | p-tap, vss |
-| N1, clock channel, P1 | preamp: dummies, tails and input pair ABBA with xeq in the middle, the ck inverter; precharge |
+| N1, clock channel, P1 | dummies, tails and input pair ABBA with xeq in the middle, the ck inverter and xtailt; precharge and the ck inverter's PMOS |
+| taps | n-tap (vdd) over the precharge, p-tap (vss) for the trim |
+| lower trim channel, trim row, upper trim channel | dip's bank on the left and din's on the right; tailt's strap under the row |
 | tap | n-tap, vdd |
-| trim channel A, T1, T2, trim channel B | the two trim rows back to back with their heads outward, one dip and din strap between them |
-| tap | n-tap, vdd |
-| DP, driver channel, DN | trim drivers, the dip side's on the left |
+| DP, driver channel, DN | cal's inverter and the trim drivers, the dip side's on the left |
 | vss rail | p-tap, m2 over the whole width |
 
-The cell is 48.8 x 40.4 um, 1,969 um2 in the sign-off figure (rx_sa.area_um2), against 2,500 um2. The trim rows set the width, and the preamp and latch rows use about a third of it.
+The cell is 37.2 x 41.7 um, 1,551 um2 in the sign-off figure (rx_sa.area_um2), against 2,500 um2. The trim row sets the width.
 
 ## Matching
 
-- The tails and the input pair stand ABBA across the middle of N1 (xtail_p_a, xpair_p_a, xpair_n_a, xtail_n_a, xeq, xtail_n_b, xpair_n_b, xpair_p_b, xtail_p_b) with a shorted dummy at each end. tailp and tailn span the same strips, and din's strap is carried to the same span as dip's.
+- The tails and the input pair stand ABBA across the middle of N1 (xtail_p_a, xpair_p_a, xpair_n_a, xtail_n_a, xeq, xtail_n_b, xpair_n_b, xpair_p_b, xtail_p_b) with a shorted dummy at each end. tailp and tailn span the same strips, and dip's and din's straps in N1 reach the same span.
 - The dip and din jumpers stand at mirrored x, so both preamp outputs reach the precharge, the trim strap and the latch inputs over the same length. The input lines lie on either side of ck in the clock channel, and ckb keeps away from both.
-- Each trim bank is mirrored about the middle: from the middle outward T1 holds bit 0, then 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4, then the half-step unit, and T2 the same bits in the other order with the fixed unit at the middle. Bits 4 to 1 share the centroid of their half. The end fingers are dummies with their gates tied to their own strip.
+- Each trim bank is one device of 33 fingers whose strips alternate between its preamp output and tailt. From its outer end dip's bank holds the fixed unit, 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4, bit 0, the same pattern reversed and the half-step unit, so that bits 4 to 0 share the bank's centroid. din's bank is its mirror image. The bit 4 units take the odd fingers, whose heads face the upper channel, and every other unit an even finger. The banks have no dummy fingers, because a finger at either end would lie between the preamp output and tailt.
 
 ## Pins
 
@@ -51,45 +51,54 @@ The totals are the schematic's, LVS compares them after merging parallel devices
 
 | Device | Schematic | Drawn |
 |---|---|---|
-| xtail_p, xtail_n | 10 um, nf 2 | two halves of 1 x 5 um |
-| xpair_p, xpair_n | 16 um, nf 4 | two halves of 2 x 4 um |
-| xlat_np, xlat_nn | 8 um, nf 2 | 2 x 4 um |
-| xtail2 | 20 um, nf 2 | 4 x 5 um |
-| xckb_n | 3 um | 2 x 1.5 um |
-| trim drivers | 0.42 um, m = 1 to 16 | nf = 1 to 16 fingers of 0.42 um |
-| trim units | 0.42 / 0.8 um, m copies | fingers of the trim rows |
+| xtail_p, xtail_n | 4 um, nf 2 | two halves of 1 x 2 um |
+| xpair_p, xpair_n | 20 um, nf 4 | two halves of 2 x 5 um |
+| xtail2 | 36 um, nf 4 | 8 x 4.5 um |
+| xckb_n | 8 um, nf 2 | 2 x 4 um |
+| xckb_p | 4 um, nf 2 | 2 x 2 um |
+| xt3b, xt3d, xt4b, xt4d | nf 2 and 4 of 1.68 um | the same, as fingers of one device |
+| trim units | 0.42 / 0.15 um, m copies | fingers of the trim banks |
 
 ## Wiring against the budget
 
-The budgets are in batwire/data/wiring_budget.toml, and `python3 -m batwire.wiring build/extracted/rx_sa.spice` prints each net's sum of wiring capacitors in the extraction against them. The figures below come from `signoff extract build/check_rx_sa.toml rx_sa` on a scratch configuration of kind analog with rx_sa as its only cell, and the same figures to within 0.1 fF (ck 0.9 fF more, for the top cell's wire to the pin) come from each amplifier of `signoff extract signoff/rx_frontend.toml rx_frontend` with `--prefix xsaa_ --alias ck=cka` and `--prefix xsab_ --alias ck=ckb`. They are extracted layout figures. The earlier column is the row-and-channel drawing at the same schematic sizes.
+The budgets are in batwire/data/wiring_budget.toml, and `python3 -m batwire.wiring build/extracted/rx_sa.spice` prints each net's sum of wiring capacitors in the extraction against them. The figures come from `signoff extract signoff/rx_frontend.toml rx_frontend rx_sa` (extracted layout, capacitance only). For the two amplifiers inside rx_frontend, `--prefix xsaa_ --alias ck=cka` and `--prefix xsab_ --alias ck=ckb` give the same figures for both, with ck 1.9 fF more for the top cell's wire to its port. The last column is the row-and-channel drawing of the schematic that this branch had before the current trim.
 
-| Net | Drawn (fF) | Budget (fF) | Earlier drawing (fF) |
+| Net | Drawn (fF) | Budget (fF) | Row-and-channel drawing (fF) |
 |---|---|---|---|
-| dip | 13.34 | 12 | 33.0 |
-| din | 13.24 | 12 | 32.7 |
-| latp | 7.50 | 10 | 29.0 |
-| latn | 7.56 | 10 | 30.8 |
-| ck | 8.60 | 15 | 28.4 |
-| ckb | 6.37 | 15 | 23.5 |
-| tailp | 5.09 | 8 | 17.0 |
-| tailn | 4.98 | 8 | 16.2 |
-| tail2 | 5.20 | 8 | 15.5 |
-| area | 1,969 um2 | 2,500 um2 | 6,378 um2 |
+| dip | 13.36 | 12 | 33.0 |
+| din | 13.46 | 12 | 32.7 |
+| latp | 8.42 | 10 | 29.0 |
+| latn | 8.55 | 10 | 30.8 |
+| ck | 8.41 | 15 | 28.4 |
+| ckb | 8.05 | 15 | 23.5 |
+| tailp | 5.19 | 8 | 17.0 |
+| tailn | 4.94 | 8 | 16.2 |
+| tail2 | 7.59 | 8 | 15.5 |
+| area | 1,551 um2 | 2,500 um2 | 6,378 um2 |
 
-dip and din miss their budget by 1.3 fF. About 3.9 fF of dip is coupling to the n-well under the trim strap and strips, and 3.1 fF to the trim gates t0b to t4b, so the 33 PMOS units of today's trim account for about half of it. The rest is the pair's own strips beside tailp (1.8 fF), vss (1.5 fF) and din (0.9 fF). The dip jumper also runs from the latch channel past N2, N1 and P1 to the trim strap, about 21 um, which is longer than one pair of rows. The redesigned amplifier's trim, once its schematic is committed, will be drawn beside the pair so that dip stays within N1 and its partner row.
+dip and din miss their budget by 1.4 and 1.5 fF. Of dip's 13.4 fF, 3.7 fF couples to tailt, mostly in the trim bank, where every dip strip lies between two tailt strips that keep their m1. 2.1 fF goes to the substrate and 1.3 fF to the n-wells under its wires, 1.9 fF to tailp beside the pair's drain strips, 1.6 fF to the trim gates and 0.7 fF to din. The dip jumper runs from the latch channel (xin_p's gate) past N2, N1 and P1 to the trim strap, which is longer than one pair of rows. Putting xin_p and xin_n into N1 would shorten it by some 8 um (about 0.7 fF) and lengthen latp's by as much. That was not tried.
 
 ## Runs on the drawn amplifier
 
-The sa testbench (benches/sa_decision.sp) was run on this extraction with `signoff sim build/check_batwire_sa.toml sa --corner NAME`, where build/check_batwire_sa.toml is signoff/batwire.toml with a `[[cell]]` entry that gives rx_sa its layout. Each command runs the corner and the same corner at -10 C. The other crossed corner (ff, 1.71 V, 105 C) was not run.
+| Run | Command | Figures | CPU |
+|---|---|---|---|
+| fe_decision on the drawn rx_frontend, tt_25C_1v80 | `signoff sim signoff/rx_frontend.toml fe_decision --corner tt_25C_1v80` | decision 288.4 ps (a: 287.9 rising, 246.5 falling; b: 288.4 and 246.5), threshold -8.9 mV on both, hysteresis 0.43 and 0.26 mV, common mode 928 mV | 136 s (user time of the command, 138 s wall) |
 
-| Corner | Decision, rise / fall (ps) | Range, T = 0 and 31 (mV) | Offset at T = 16 (mV) | Hysteresis (mV) | Energy (fJ) |
+Before the latch channel was reordered the same run gave 287.9 ps and thresholds of -18.6 mV (133 s).
+
+The sa testbench (benches/sa_decision.sp) was run on the extraction with `signoff sim build/check_batwire_sa.toml sa --corner NAME`, where build/check_batwire_sa.toml is a scratch copy of signoff/batwire.toml with a `[[cell]]` entry that gives rx_sa its layout. Each command runs the corner and the same corner at -10 C. The schematic rows are the same bench from `signoff sim signoff/batwire.toml sa --corner ss_105C_1v71`, where the schematic carries the budgets as wire loads to ground (tailt 8 fF). The ss rows of the extraction are from the drawing as committed; the tt and ff rows are from the drawing before the latch channel's levels were reordered (latp and latn 0.2 to 0.3 fF higher).
+
+| Netlist and corner | Decision, rise / fall (ps) | Range, T = 0 and 31 (mV) | Offset (mV) | Hysteresis (mV) | Wall (s) for both runs |
 |---|---|---|---|---|---|
-| tt_25C_1v80 | 303 / 318 | -179.0 to +119.9 | +8.8 | 0.34 | 1033 |
-| tt_25C_1v80 at -10 C | 312 / 323 | -164.4 to +111.8 | +8.7 | 0.39 | 1005 |
-| ss_105C_1v71 | 408 / 405 | -161.6 to +107.9 | +6.7 | 1.7 | 974 |
-| ss_105C_1v71 at -10 C | 489 / 450 | -122.6 to +85.4 | +6.4 | 1.6 | 910 |
+| extracted, tt_25C_1v80 | 326 / 311 | -121.1 to +182.8 | +4.5 | 0.98 | 68 |
+| extracted, tt at -10 C | 322 / 304 | -118.0 to +190.5 | +5.3 | 0.63 | |
+| extracted, ff_m10C_1v89 | 252 / 240 | -127.3 to +185.2 | +4.3 | 1.1 | 76 |
+| extracted, ss_105C_1v71 | not held (1000) | -112.1 to +169.0 | | 6.3 | 65 |
+| extracted, ss at -10 C | 440 / 414 | -102.4 to +197.1 | +7.8 | 0.10 | |
+| schematic with budget loads, ss_105C_1v71 | 363 / 355 | -103.1 to +148.6 | +2.5 | 0.29 | 22 |
+| schematic with budget loads, ss at -10 C | 354 / 336 | -99.4 to +175.8 | +2.1 | 0.05 | |
 
-The tt command took 116 s and the ss command 110 s of wall time for its two runs. The amplifier now holds every 1 mV decision and its hysteresis stays under 2 mV, where the earlier drawing of the same circuit held none at tt or ss and had 44 mV of hysteresis at ss. It still misses 400 ps at ss (408 ps) and at ss and -10 C (489 ps), and the positive range at ss and -10 C (+85.4 mV against +90 mV). These are the circuit's own misses that the architecture's Layout section expects at the budgets, which the redesigned schematic addresses. The offset is 3.6 mV above the schematic's +5.2 mV at tt.
+At ss and 105 C the drawn amplifier holds the last decision: after a 20 mV decision the next 1 mV one of the other sign comes out as the one before, and the hysteresis is 6.3 mV. At ss and -10 C it decides in 440 ps against 400 ps. The schematic with the budgets as grounded loads meets both with margin, so the drawing loads the amplifier more than the budgets stand for. Two differences are the likely cause, and neither was tested apart: tailt, which has no budget, carries 15.3 fF of wiring against the bench's 8 fF, and 3.7 fF of dip's and din's wiring couples to tailt rather than to ground. The first decision-time row (fe_decision) at tt passes on the drawn block.
 
 ## Failures met in the compact drawing
 
@@ -100,6 +109,21 @@ The tt command took 116 s and the ss command 110 s of wall time for its two runs
 - **Taps and n-well cut short.** Case: nwell.2a, nwell.4 and LU errors across the right half. Cause: the trim rows reused the variable that held the cell's width. Fix: own names for the trim row's width.
 - **m1 along every strip.** Case: dip and din at 19.3 fF, tailp at 9.5 fF and tail2 at 9.3 fF with the generator's m1 on all strips. Cause: neighbouring strips couple through their m1 as well as their li. Fix: signal strips without m1, which gave 16.5, 5.2 and 5.2 fF.
 - **Two trim straps.** Case: dip at 16.5 fF with T1 and T2 each strapped on its own. Fix: the rows back to back with one strap between them (13.6 fF), and din's strap carried only to dip's span rather than the tails' (13.3 fF).
+- **Stubs of the two rows crossing.** Case: li.3 in the latch channel, where a stub from a P2 head bar rose past the line that an N2 stub came down to, 0.03 um beside it. Fix: stubs from head bars move along the bar clear of the other row's stubs, and nets with gates in one row take the levels nearest that row.
+- **Memory at ss and 105 C.** Case: the sa testbench on the extraction at ss_105C_1v71 held no 1 mV decision (q kept the last decision) with 6.3 mV of hysteresis, where the schematic with the budgets as loads decides in 363 ps. Reordering the latch channel so that ckb lies between latp and latn (latp to latn coupling from 2.60 to 2.18 fF) changed neither figure. Cause: not found; tailt's 15.3 fF and the coupling of dip and din to tailt are the suspects. Fix: not fixed.
+- **The trim drivers' names reused.** Case: the script stopped with "can't set gates(b): variable isn't array". Cause: the trim's unit lists reused a name that the mirrored preamp list had set. Fix: a name of their own.
+
+## The compact drawing of the earlier schematic
+
+The style was first proven on the amplifier that this branch had before the current trim, with 33 PMOS trim capacitors of 0.42 / 0.8 um on each preamp output, in two rows back to back above the precharge. It was 48.8 x 40.4 um (1,969 um2), DRC clean and LVS matched, and carried dip 13.34, din 13.24, latp 7.50, latn 7.56, ck 8.60, ckb 6.37, tailp 5.09, tailn 4.98 and tail2 5.20 fF. The sa testbench on its extraction (`signoff sim build/check_batwire_sa.toml sa --corner NAME`, where build/check_batwire_sa.toml is signoff/batwire.toml with a `[[cell]]` entry that gives rx_sa its layout) gave:
+
+| Corner | Decision, rise / fall (ps) | Range, T = 0 and 31 (mV) | Offset at T = 16 (mV) | Hysteresis (mV) |
+|---|---|---|---|---|
+| tt_25C_1v80 | 303 / 318 | -179.0 to +119.9 | +8.8 | 0.34 |
+| ss_105C_1v71 | 408 / 405 | -161.6 to +107.9 | +6.7 | 1.7 |
+| ss_105C_1v71 at -10 C | 489 / 450 | -122.6 to +85.4 | +6.4 | 1.6 |
+
+The same circuit in the row-and-channel drawing held no 1 mV decision at tt or ss and had 44 mV of hysteresis at ss.
 
 ## The row-and-channel drawing
 

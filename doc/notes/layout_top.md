@@ -1,6 +1,6 @@
 # rx_frontend top-level layout notes
 
-The top cell rx_frontend is drawn by the RX_FRONTEND section of layout/rx_frontend.tcl. It places rx_tia_core, the equaliser cell rx_frontend_eq and rx_ref in a bottom row and the two rx_sa above them, and wires them with rectangles and vias. Positions come from the sub-blocks' boxes and from the pin array that their own sections fill, so a sub-block can change size or move a pin without an edit here. The cell is 123.9 x 69.8 um (8,665 um2 in the sign-off figure rx_frontend.area_um2), against 21,600 um2 for the drawing with calibration switches.
+The top cell rx_frontend is drawn by the RX_FRONTEND section of layout/rx_frontend.tcl. It places rx_tia_core, the equaliser cell rx_frontend_eq and rx_ref in a bottom row and the two rx_sa above them, and wires them with rectangles and vias. Positions come from the sub-blocks' boxes and from the pin array that their own sections fill, so a sub-block can change size or move a pin without an edit here. The cell is 123.9 x 71.0 um (8,790 um2 in the sign-off figure rx_frontend.area_um2), against 21,600 um2 for the drawing with calibration switches.
 
 ## Floorplan
 
@@ -35,13 +35,13 @@ From `signoff extract signoff/rx_frontend.toml rx_frontend`, the sum of each net
 | Net | Drawn (fF) | Drawing with switches (fF) |
 |---|---|---|
 | pad | 45.3 | 45.3 |
-| tia | 78.6 | 56.7 on tia and 34.1 on tia_sense |
-| ref | 55.7 | 35.3 on ref and 39.3 on ref_sense |
-| cka, ckb | 9.5, 9.6 | 28.9, 30.0 |
-| cal | 25.4 | |
+| tia | 77.8 | 56.7 on tia and 34.1 on tia_sense |
+| ref | 55.0 | 35.3 on ref and 39.3 on ref_sense |
+| cka, ckb | 10.3, 10.3 | 28.9, 30.0 |
+| cal | 21.4 | |
 | en | 24.8 | |
 
-The whole cell carries 1,011 fF of wiring capacitance (the sum over every capacitor) against 2,330 fF before.
+The whole cell carries 853 fF of wiring capacitance (the sum over every capacitor) against 2,330 fF before.
 
 ## Design failures met
 
@@ -60,10 +60,10 @@ The whole cell carries 1,011 fF of wiring capacitance (the sum over every capaci
 |---|---|---|
 | DRC, KLayout deck and Magic full rules | `signoff run signoff/rx_frontend.toml --only drc,lvs` | 0 errors |
 | LVS | same | match |
-| rx_sa, listed as the configuration's second cell | same | DRC clean, LVS match, 1,969 um2 |
+| rx_sa, listed as the configuration's second cell | same | DRC clean, LVS match, 1,551 um2 |
 | Extraction of both cells | `signoff run signoff/rx_frontend.toml --only pex` | passed |
 | Planted layout fault | `signoff run signoff/rx_frontend.toml --only faults` | caught by lvs (10 s) |
 
 The planted slip (tests/faults/layout_trim_order.patch) swaps ta3 and ta4 in xsaa's port list. On a patched copy `make layout` still wrote the GDS, and `signoff run signoff/rx_frontend.toml --only lvs` failed on the bit 3 and bit 4 trim drivers of xsaa with each other's widths (3.36 against 6.72 um).
 
-The decision-time row (fe_decision) has not been run on this drawing, because it waits for the redesigned sense amplifier.
+The decision-time row met at tt on this drawing: `signoff sim signoff/rx_frontend.toml fe_decision --corner tt_25C_1v80` gave 288.4 ps (at most 400), thresholds of -8.9 mV on both amplifiers and 0.43 and 0.26 mV of hysteresis, in 136 s of CPU. It was not run at ss or ff, where the sense amplifier's own bench on the extraction misses (doc/notes/layout_sa.md).
