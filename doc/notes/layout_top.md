@@ -66,4 +66,4 @@ The whole cell carries 853 fF of wiring capacitance (the sum over every capacito
 
 The planted slip (tests/faults/layout_trim_order.patch) swaps ta3 and ta4 in xsaa's port list. On a patched copy `make layout` still wrote the GDS, and `signoff run signoff/rx_frontend.toml --only lvs` failed on the bit 3 and bit 4 trim drivers of xsaa with each other's widths (3.36 against 6.72 um).
 
-The decision-time row met at tt on this drawing: `signoff sim signoff/rx_frontend.toml fe_decision --corner tt_25C_1v80` gave 288.4 ps (at most 400), thresholds of -8.9 mV on both amplifiers and 0.43 and 0.26 mV of hysteresis, in 136 s of CPU. It was not run at ss or ff, where the sense amplifier's own bench on the extraction misses (doc/notes/layout_sa.md).
+The decision-time row met at tt on this drawing: `signoff sim signoff/rx_frontend.toml fe_decision --corner tt_25C_1v80` gave 288.4 ps (at most 400), thresholds of -8.9 mV on both amplifiers and 0.43 and 0.26 mV of hysteresis, in 136 s of CPU. It was not run at ss or ff. At ss the sense amplifier's own bench on the extraction misses (doc/notes/layout_sa.md).
