@@ -1,88 +1,135 @@
 # Sense amplifier layout notes
 
-rx_sa is drawn by the RX_SA section of layout/rx_frontend.tcl from the kit's device generators. The devices stand in rows, and each row is split into a left and a right half around a spine of m2 trunks in the middle of the cell. Source and drain strips drop on m2 to m1 tracks in a channel below their row, and gates rise on m2 to a channel above it. A net that changes rows does so on an m2 trunk. The preamp and latch nets (set, dip, latp, ckb, latn, din, clear) use the spine, and the trim, clock, output and supply nets use trunks at the left edge. Only li, m1 and m2 are used.
+rx_sa is drawn by the RX_SA section of layout/rx_frontend.tcl with the procedures of its DEVICES, ROWS and WIRING sections, which the equaliser cell uses too. The drawing follows spice/rx_sa.sp with the current trim (doc/notes/sa.md): 33 NMOS units a side that steer the trim tail's current from dip or din.
 
-From the bottom up, the rows are:
+## Style
 
-- the trim driver NMOS, the dip side's inverters (t?b) on the left half and the din side's (t?d) on the right, in one tap ring
-- the output latch PMOS, in its own n-well and tap ring
-- the output latch NMOS, the latch NMOS and the latch resets (xrst_p, xrst_n), and the preamp with xin_p, xin_n, xeq and xckb_n, in one tap ring
-- the precharge, the half-step units, the latch PMOS, xtail2 and xckb_p, in one n-well and tap ring
-- the two trim rows, dip units on the left half and din units on the right, in one tap ring
-- the trim driver PMOS, laid out like the NMOS, in one tap ring
+- Every device comes from the kit's generator with no guard ring. A device with one gate has all its heads on one side. At 0.48 um finger pitch the heads are closer than poly and li spacing allow, so the script joins them with a poly and li bar. The trim units keep the generator's own order of heads, the even fingers' below and the odd fingers' above, so that each finger has a gate of its own.
+- Source and drain straps are m2 lines over the devices' own diffusion, one track for each net of a row. Nets whose strips do not overlap in x share a track level.
+- Only supply strips, and tailt's strips in the trim row, keep the generator's m1. Supply strips run on in m1 to a tap strip beyond the row's back edge. Signal strips are li with one mcon and via1 at their strap. A test extraction of one 4 um finger pair gave 0.61 fF between neighbouring strips with m1 along them and 0.25 fF with li alone.
+- Each pair of rows faces one gate channel of m1 lines, and every head reaches its line on an li stub. A stub from a head bar moves along the bar, by the least step, clear of the other row's stubs, and stubs of one net that meet a line from both rows share a contact. Nets with gates in one row only take the levels nearest that row.
+- Rows are joined by m3 jumpers, which land on the straps and lines they pass. A jumper that would come within m3 spacing of another net's moves sideways by the least step that clears it.
+- No net has a routing channel of its own. Tap strips run the whole width between row groups, and m3 spines at the edges tie them to the rails (vdd on the left, vss on the right).
 
-The cell is 74.2 x 109.5 um (8132 um2 in the sign-off figure) at the sizes of the drawn amplifier in doc/notes/sa.md. At the earlier sizes it was 60.8 x 104.9 um (6378 um2). The 1.2 um trim units set the width, because a trim half-row of 18 fingers is now 27.5 um long. Most of the height still goes to the channels, which hold one track for every net of their row.
+## Floorplan
+
+From the bottom up:
+
+| Rows | Contents |
+|---|---|
+| vdd rail | n-tap, m2 over the whole width |
+| P2, latch channel, N2 | keepers, q and qb drivers, set and clear inverters, latch pairs, xtail2, xin_p and xin_n |
+| tap | p-tap, vss |
+| N1, clock channel, P1 | dummies, tails and input pair ABBA with xeq in the middle, the ck inverter and xtailt; precharge and the ck inverter's PMOS |
+| taps | n-tap (vdd) over the precharge, p-tap (vss) for the trim |
+| lower trim channel, trim row, upper trim channel | dip's bank on the left and din's on the right; tailt's strap under the row |
+| tap | n-tap, vdd |
+| DP, driver channel, DN | cal's inverter and the trim drivers, the dip side's on the left |
+| vss rail | p-tap, m2 over the whole width |
+
+The cell is 37.2 x 41.7 um, 1,551 um2 in the sign-off figure (rx_sa.area_um2), against 2,500 um2. The trim row sets the width.
 
 ## Matching
 
-- The latch resets xrst_p and xrst_n stand on either side of the spine, so that their ckb stubs and tracks couple equally into latp and latn.
-- The input pair, the two preamp tails, the precharge pair and both latch pairs are split into halves and placed ABBA across the spine (for example xpair_p_a, xpair_n_a | xpair_n_b, xpair_p_b), so each pair shares its centroid. The preamp and precharge groups have a shorted dummy at each end.
-- Each trim bank is one row pair on its own half, 16 units a row, with the din half the mirror image of the dip half. From the spine outward the lower row is 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 0 and the upper row is x 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 (x is the fixed unit), so bits 4 to 1 share the centroid of the half. Bit 0 and the fixed unit cannot be centred and sit at opposite corners. Every half-row is one PMOS of 18 unit fingers whose outer fingers are dummies with the gate tied down to their own end strip, so LVS drops them.
-- The half-step units xcph and xcnh stand in the precharge row beside the latch PMOS, mirrored about the spine and directly under the trim rows. They sit inside the span of the dip and din tracks, so they add no track length.
-- The tracks of paired nets (dip and din, tailp and tailn, latp and latn, inp and inn) run over the same span, and the channel order gives each pair mirrored neighbours. Both inputs lie beside ck, and neither lies beside ckb.
-- q and qb run between quiet trim nets. set never lies beside qb, nor clear beside q, because a kick on a weakly kept output at reset can flip it.
+- The tails and the input pair stand ABBA across the middle of N1 (xtail_p_a, xpair_p_a, xpair_n_a, xtail_n_a, xeq, xtail_n_b, xpair_n_b, xpair_p_b, xtail_p_b) with a shorted dummy at each end. tailp and tailn span the same strips, and dip's and din's straps in N1 reach the same span.
+- The dip and din jumpers stand at mirrored x, so both preamp outputs reach the precharge, the trim strap and the latch inputs over the same length. The input lines lie on either side of ck in the clock channel, and ckb keeps away from both.
+- Each trim bank is one device of 33 fingers whose strips alternate between its preamp output and tailt. From its outer end dip's bank holds the fixed unit, 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4, bit 0, the same pattern reversed and the half-step unit, so that bits 4 to 0 share the bank's centroid. din's bank is its mirror image. The bit 4 units take the odd fingers, whose heads face the upper channel, and every other unit an even finger. The banks have no dummy fingers, because a finger at either end would lie between the preamp output and tailt.
 
 ## Pins
 
-| Pin | Edge | Metal |
+| Pin | Edge | Layer |
 |---|---|---|
-| inp, inn | right, on adjacent tracks at the height of the input pair (y = 56.9 and 58.1 um) | m2, 0.5 x 0.44 um |
-| ck, cal, t0 to t4, q, qb | left | m2, 0.5 x 0.44 um |
-| vss | bottom rail, whole width | m2, 1.2 um |
-| vdd | top rail, whole width | m2, 1.2 um |
+| inp, inn | right, at the clock channel | m2 |
+| ck, q, qb | left | m2 |
+| t0 to t4, cal | top | m3 |
+| vdd | bottom rail, whole width | m2 |
+| vss | top rail, whole width | m2 |
 
 ## Devices drawn with other fingers
 
-The generator draws each finger with its own width, so some devices are drawn with other finger counts than the schematic's nf. The totals are unchanged, LVS compares them after merging parallel devices, and spice/rx_sa.sp is not changed. The extracted junction areas follow the drawing.
+The totals are the schematic's, LVS compares them after merging parallel devices, and the extracted junction areas follow the drawing.
 
 | Device | Schematic | Drawn |
 |---|---|---|
-| xtail_p, xtail_n | 12.5 um, nf 4 | two halves of 2 x 3.125 um |
-| xpair_p, xpair_n | 20 um, nf 8 | two halves of 4 x 2.5 um |
-| xpre_p, xpre_n | 12 um, nf 4 | two halves of 2 x 3 um |
-| xlat_pp, xlat_pn | 12 um, nf 2 | two halves of 1 x 6 um |
-| xlat_np, xlat_nn | 6 um, nf 2 | two halves of 1 x 3 um |
-| xset_n, xclr_n | 3.5 um, nf 2 | 2 x 1.75 um |
-| trim drivers | 0.42 um, m = 1 to 16 | nf = 1 to 16 fingers of 0.42 um |
-| trim units | 0.42 / 1.2 um, m copies | fingers of 0.42 / 1.2 um in the trim rows |
+| xtail_p, xtail_n | 4 um, nf 2 | two halves of 1 x 2 um |
+| xpair_p, xpair_n | 20 um, nf 4 | two halves of 2 x 5 um |
+| xtail2 | 36 um, nf 4 | 8 x 4.5 um |
+| xckb_n | 8 um, nf 2 | 2 x 4 um |
+| xckb_p | 4 um, nf 2 | 2 x 2 um |
+| xt3b, xt3d, xt4b, xt4d | nf 2 and 4 of 1.68 um | the same, as fingers of one device |
+| trim units | 0.42 / 0.15 um, m copies | fingers of the trim banks |
 
-## Results
+## Wiring against the budget
 
-DRC (the kit's KLayout deck and Magic's full rules) is clean and LVS matches, from `signoff run build/check_rx_sa.toml --only drc,lvs` on a scratch configuration of kind analog. The extracted wiring capacitance of the critical nets (Magic, capacitance only) is given below in fF, each figure the sum of the net's capacitors in build/extracted/rx_sa.spice. The earlier column is the drawing at the sizes before the drawn amplifier of doc/notes/sa.md. The targets were 12 fF on dip and din, 10 fF on latp and latn and 15 fF on ck and ckb, and none is met. The circuit is now sized for the wiring instead.
+The budgets are in batwire/data/wiring_budget.toml, and `python3 -m batwire.wiring build/extracted/rx_sa.spice` prints each net's sum of wiring capacitors in the extraction against them. The figures come from `signoff extract signoff/rx_frontend.toml rx_frontend rx_sa` (extracted layout, capacitance only). For the two amplifiers inside rx_frontend, `--prefix xsaa_ --alias ck=cka` and `--prefix xsab_ --alias ck=ckb` give the same figures for both, with ck 1.9 fF more for the top cell's wire to its port. The last column is the row-and-channel drawing of the schematic that this branch had before the current trim.
 
-| Net | Now (fF) | Earlier (fF) | Net | Now (fF) | Earlier (fF) |
+| Net | Drawn (fF) | Budget (fF) | Row-and-channel drawing (fF) |
+|---|---|---|---|
+| dip | 13.36 | 12 | 33.0 |
+| din | 13.46 | 12 | 32.7 |
+| latp | 8.42 | 10 | 29.0 |
+| latn | 8.55 | 10 | 30.8 |
+| ck | 8.41 | 15 | 28.4 |
+| ckb | 8.05 | 15 | 23.5 |
+| tailp | 5.19 | 8 | 17.0 |
+| tailn | 4.94 | 8 | 16.2 |
+| tail2 | 7.59 | 8 | 15.5 |
+| area | 1,551 um2 | 2,500 um2 | 6,378 um2 |
+
+dip and din miss their budget by 1.4 and 1.5 fF. Of dip's 13.4 fF, 3.7 fF couples to tailt, mostly in the trim bank, where every dip strip lies between two tailt strips that keep their m1. 2.1 fF goes to the substrate and 1.3 fF to the n-wells under its wires, 1.9 fF to tailp beside the pair's drain strips, 1.6 fF to the trim gates and 0.7 fF to din. The dip jumper runs from the latch channel (xin_p's gate) past N2, N1 and P1 to the trim strap, which is longer than one pair of rows. Putting xin_p and xin_n into N1 would shorten it by some 8 um (about 0.7 fF) and lengthen latp's by as much. That was not tried.
+
+## Runs on the drawn amplifier
+
+| Run | Command | Figures | CPU |
+|---|---|---|---|
+| fe_decision on the drawn rx_frontend, tt_25C_1v80 | `signoff sim signoff/rx_frontend.toml fe_decision --corner tt_25C_1v80` | decision 288.4 ps (a: 287.9 rising, 246.5 falling; b: 288.4 and 246.5), threshold -8.9 mV on both, hysteresis 0.43 and 0.26 mV, common mode 928 mV | 136 s (user time of the command, 138 s wall) |
+
+Before the latch channel was reordered the same run gave 287.9 ps and thresholds of -18.6 mV (133 s).
+
+The sa testbench (benches/sa_decision.sp) was run on the extraction with `signoff sim build/check_batwire_sa.toml sa --corner NAME`, where build/check_batwire_sa.toml is a scratch copy of signoff/batwire.toml with a `[[cell]]` entry that gives rx_sa its layout. Each command runs the corner and the same corner at -10 C. The schematic rows are the same bench from `signoff sim signoff/batwire.toml sa --corner ss_105C_1v71`, where the schematic carries the budgets as wire loads to ground (tailt 8 fF). The ss rows of the extraction are from the drawing as committed; the tt and ff rows are from the drawing before the latch channel's levels were reordered (latp and latn 0.2 to 0.3 fF higher).
+
+| Netlist and corner | Decision, rise / fall (ps) | Range, T = 0 and 31 (mV) | Offset (mV) | Hysteresis (mV) | Wall (s) for both runs |
 |---|---|---|---|---|---|
-| dip | 38.0 | 32.9 | din | 37.7 | 32.6 |
-| latp | 32.4 | 29.0 | latn | 34.3 | 30.8 |
-| tailp | 18.3 | 17.0 | tailn | 17.6 | 16.2 |
-| ck | 35.5 | 28.4 | ckb | 29.6 | 23.4 |
-| set | 6.1 | 5.7 | clear | 7.3 | 6.8 |
-| q | 26.8 | 22.9 | qb | 26.8 | 22.5 |
-| inp | 10.2 | 9.1 | inn | 10.4 | 9.5 |
-| tail2 | 19.9 | 15.4 | cal | 5.9 | 4.9 |
+| extracted, tt_25C_1v80 | 326 / 311 | -121.1 to +182.8 | +4.5 | 0.98 | 68 |
+| extracted, tt at -10 C | 322 / 304 | -118.0 to +190.5 | +5.3 | 0.63 | |
+| extracted, ff_m10C_1v89 | 252 / 240 | -127.3 to +185.2 | +4.3 | 1.1 | 76 |
+| extracted, ss_105C_1v71 | not held (1000) | -112.1 to +169.0 | | 6.3 | 65 |
+| extracted, ss at -10 C | 440 / 414 | -102.4 to +197.1 | +7.8 | 0.10 | |
+| schematic with budget loads, ss_105C_1v71 | 363 / 355 | -103.1 to +148.6 | +2.5 | 0.29 | 22 |
+| schematic with budget loads, ss at -10 C | 354 / 336 | -99.4 to +175.8 | +2.1 | 0.05 | |
 
-The sa testbench (benches/sa_decision.sp, cal low, so the half step is on) was run on the extracted netlist with `signoff sim build/check_rx_sa.toml sa --corner NAME`, one corner at a time, at ss and -10 C with `--at temp=-10`, and on the schematic at tt with `signoff sim signoff/batwire.toml sa --corner tt_25C_1v80`. The schematic carries no wire load. The other crossed corner (ff, 1.71 V, 105 C) was not run.
+At ss and 105 C the drawn amplifier holds the last decision: after a 20 mV decision the next 1 mV one of the other sign comes out as the one before, and the hysteresis is 6.3 mV. At ss and -10 C it decides in 440 ps against 400 ps. The schematic with the budgets as grounded loads meets both with margin, so the drawing loads the amplifier more than the budgets stand for. Two differences are the likely cause, and neither was tested apart: tailt, which has no budget, carries 15.3 fF of wiring against the bench's 8 fF, and 3.7 fF of dip's and din's wiring couples to tailt rather than to ground. The first decision-time row (fe_decision) at tt passes on the drawn block.
 
-| Corner | Decision, rise / fall (ps) | Range, T = 0 and 31 (mV) | Offset at T = 16 (mV) | Hysteresis (mV) | Energy (fJ) | CPU (s) |
-|---|---|---|---|---|---|---|
-| tt_25C_1v80, extracted | 428 / 407 | -194.3 to +108.9 | -2.3 | 0.15 | 1797 | 121 |
-| ss_105C_1v71, extracted | 582 / 531 | -173.4 to +99.9 | -2.3 | 1.5 | 1687 | 119 |
-| ff_m10C_1v89, extracted | 324 / 311 | -256.0 to +138.0 | -3.4 | 0.24 | 1993 | 115 |
-| ss_105C_1v71 at -10 C, extracted | not held (1000) | -129.4 to +75.8 | -1.4 | 2.7 | 1492 | 121 |
-| tt_25C_1v80, schematic | 240 / 225 | -239.6 to +131.9 | +5.2 | 0.15 | 1133 | 49 for two runs |
+## Failures met in the compact drawing
 
-At the earlier sizes the same bench on the extraction gave the following.
+- **Gate heads too close.** Case: poly.2 and li.3 errors between every pair of gate heads, and met1.6 on each lone head, with all heads of an l = 0.15 um device on one side. Cause: at 0.48 um pitch the generator's 0.33 um heads are 0.15 um apart, which is why it alternates them by default. Fix: the script passes `min_allc 0` with the heads on one side and paints a poly and li bar over them, with `viagate 0` so that no m1 is left on the heads.
+- **Strips of single-finger devices misplaced.** Case: m1.2 spacing errors at the via pads of xqdn and the keepers. Cause: the script took the strip pitch as 0.48 um for every device, but a single finger's strips are l + 0.29 um apart. Fix: the pitch follows the finger count.
+- **Jumpers too close.** Case: m3.2 errors and LVS shorts between t2 and t2b, and between din and t2d, where jumpers of rows far apart ran side by side. Cause: jumper positions were taken from strips only. Fix: each jumper is checked against those drawn before and moved sideways by the least step that clears them.
+- **Two contacts on one line.** Case: li.3 and ct.2 errors where the latch's set and clear inverters have their NMOS and PMOS gates on one line at nearly the same x. Fix: stubs of one net that meet a line within 0.36 um share a contact.
+- **Taps and n-well cut short.** Case: nwell.2a, nwell.4 and LU errors across the right half. Cause: the trim rows reused the variable that held the cell's width. Fix: own names for the trim row's width.
+- **m1 along every strip.** Case: dip and din at 19.3 fF, tailp at 9.5 fF and tail2 at 9.3 fF with the generator's m1 on all strips. Cause: neighbouring strips couple through their m1 as well as their li. Fix: signal strips without m1, which gave 16.5, 5.2 and 5.2 fF.
+- **Two trim straps.** Case: dip at 16.5 fF with T1 and T2 each strapped on its own. Fix: the rows back to back with one strap between them (13.6 fF), and din's strap carried only to dip's span rather than the tails' (13.3 fF).
+- **Stubs of the two rows crossing.** Case: li.3 in the latch channel, where a stub from a P2 head bar rose past the line that an N2 stub came down to, 0.03 um beside it. Fix: stubs from head bars move along the bar clear of the other row's stubs, and nets with gates in one row take the levels nearest that row.
+- **Memory at ss and 105 C.** Case: the sa testbench on the extraction at ss_105C_1v71 held no 1 mV decision (q kept the last decision) with 6.3 mV of hysteresis, where the schematic with the budgets as loads decides in 363 ps. Reordering the latch channel so that ckb lies between latp and latn (latp to latn coupling from 2.60 to 2.18 fF) changed neither figure. Cause: not found; tailt's 15.3 fF and the coupling of dip and din to tailt are the suspects. Fix: not fixed.
+- **The trim drivers' names reused.** Case: the script stopped with "can't set gates(b): variable isn't array". Cause: the trim's unit lists reused a name that the mirrored preamp list had set. Fix: a name of their own.
 
-| Corner | Decision, rise / fall (ps) | Range, T = 0 and 31 (mV) | Offset at T = 16 (mV) | Hysteresis (mV) | Energy (fJ) | CPU (s) |
-|---|---|---|---|---|---|---|
-| tt_25C_1v80 | not held (1000) | -168.0 to +93.4 | -3.6 | 5.4 | 1389 | 92 |
-| ss_105C_1v71 | not held (1000) | -162.0 to +78.5 | -3.8 | 43.8 | 1263 | 103 |
-| ff_m10C_1v89 | 364 / 398 | -225.5 to +121.3 | -4.8 | 1.2 | 1557 | 104 |
-| ss_105C_1v71 at -10 C | not held (1000) | -101.3 to +60.0 | -3.6 | 18.8 | 1163 | 144 |
+## The compact drawing of the earlier schematic
 
-The amplifier now holds every 1 mV decision at tt, ss and ff, and the positive range is met at those three. The decision time is met only at ff, and at ss and -10 C the amplifier still does not hold a 1 mV decision and its positive range is +75.8 mV.
+The style was first proven on the amplifier that this branch had before the current trim, with 33 PMOS trim capacitors of 0.42 / 0.8 um on each preamp output, in two rows back to back above the precharge. It was 48.8 x 40.4 um (1,969 um2), DRC clean and LVS matched, and carried dip 13.34, din 13.24, latp 7.50, latn 7.56, ck 8.60, ckb 6.37, tailp 5.09, tailn 4.98 and tail2 5.20 fF. The sa testbench on its extraction (`signoff sim build/check_batwire_sa.toml sa --corner NAME`, where build/check_batwire_sa.toml is signoff/batwire.toml with a `[[cell]]` entry that gives rx_sa its layout) gave:
 
-## Wiring at the earlier sizes
+| Corner | Decision, rise / fall (ps) | Range, T = 0 and 31 (mV) | Offset at T = 16 (mV) | Hysteresis (mV) |
+|---|---|---|---|---|
+| tt_25C_1v80 | 303 / 318 | -179.0 to +119.9 | +8.8 | 0.34 |
+| ss_105C_1v71 | 408 / 405 | -161.6 to +107.9 | +6.7 | 1.7 |
+| ss_105C_1v71 at -10 C | 489 / 450 | -122.6 to +85.4 | +6.4 | 1.6 |
+
+The same circuit in the row-and-channel drawing held no 1 mV decision at tt or ss and had 44 mV of hysteresis at ss.
+
+## The row-and-channel drawing
+
+The first drawing stood its devices in rows with a routing channel above and below each and ran the nets on trunks in a spine and at the left edge. It was 74.2 x 109.5 um (8,132 um2) at the resized amplifier of doc/notes/sa.md and 60.8 x 104.9 um (6,378 um2) at the sizes that this branch draws. It carried 33 to 38 fF on dip and din, 29 to 34 fF on latp and latn and 23 to 36 fF on ck and ckb, and the lane on it failed at ss and ff (doc/notes/extracted_lane.md). Its record is kept below.
+
+### Wiring at the earlier sizes
 
 At the earlier sizes the extracted amplifier did not hold a 1 mV decision at tt or ss. To find the node that keeps the memory, we ran a transient by hand (plain ngspice, without signoff's start-up file, ss_105C_1v71 models) of a +50 mV decision followed by a reset, and read the nodes 10 ps before the next rising edge. Each row below removes the wiring capacitors of some nets from the extracted netlist, or scales them to the targets above.
 
@@ -110,7 +157,7 @@ Three smaller variants of attempt 2 changed little. Placing the critical nets ne
 
 The row-and-channel style cannot reach the targets. In the committed drawing dip has 41 um of channel tracks, a 36 um spine trunk and 40 um of trim bars, and latp has a 42 um trunk. A compact drawing needs source, drain and gate straps laid over the devices themselves, with no channel per row and no trunk longer than one row pair.
 
-## Failures met
+### Failures met in the row-and-channel drawing
 
 - **Trim gates shorted after a change of unit length.** Case: LVS found 20 PMOS against 36 and dip, din and the trim gates unmatched once the trim units were drawn 1.2 um long. Cause: the drawing tied an end dummy's gate to the first strip only when the gate lay within 1.0 um of the row's start, so at the longer pitch the first dummy was tied across the whole row on m2, over every gate stub. Fix: the finger pitch of the trim rows follows the unit length, and the test uses one pitch.
 - **Offset from the latch resets.** Case: -11.2 mV at T = 16 at tt and -14.1 mV at ff once xrst_p and xrst_n stood beside xset_n and xclr_n. Cause: their ckb tracks coupled 4.3 fF into latn and 3.7 fF into latp. Fix: the resets stand on either side of the spine, which gives 3.8 and 3.6 fF and -2.3 mV at tt.
