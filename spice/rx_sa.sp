@@ -61,8 +61,9 @@ xt4d_p t4d t4b vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=4 ad=0.974 as=1.
 * over the pair's transconductance, so it does not depend on the wiring of dip
 * and din, and it keeps its size over the corners because the unit current and
 * the pair's transconductance move together.
-* The tail's width sets the unit current, and with it the reach, for -90 mV
-* at code 0 at ss and -10 C with the inputs at 0.84 V. Code 0 is the weak end.
+* The tail's width sets the unit current, and with it the reach, for about
+* -100 mV at code 0 at ss and -10 C with the inputs at 0.84 V, the weak end
+* at the weakest corner. More current puts code 31 out of reach there.
 xtailt tailt ck vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.334 as=0.334 pd=2.88 ps=2.88
 xup0 dip t0b tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xup1 dip t1b tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42

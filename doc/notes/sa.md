@@ -2,9 +2,9 @@
 
 rx_sa is a double-tail sense amplifier with an NMOS input preamp, a latch stage and an output latch that holds q through the reset phase. The preamp outputs (dip, din) are precharged to vdd while ck is low and fall when ck rises. The side whose input is higher falls faster. Its NMOS in the latch stage (xin_p or xin_n) releases that latch output first, and the cross-coupled pair regenerates from there. The output latch turns the winning latch output into q or qb and keeps them with weak keepers until the next decision.
 
-The input pair is low-threshold NMOS because the inputs sit at the rx_ref level, which is 0.84 to 0.90 V over the corners. A PMOS pair loses most of its overdrive there at ss and -10 C, which is what the earlier design met. Each side of the pair has its own clocked tail. The triode resistance of a tail degenerates its own side, and that roughly doubles the effect of the trim on the positive side of the range, which is the weak side because inn falls there and the pair current is convex in its gate voltage. The two tails are tied through an NMOS while ck is low, to avoid the memory that two floating tails would carry from one decision to the next.
+The input pair is low-threshold NMOS because the inputs sit at the rx_ref level, which is 0.84 to 0.90 V over the corners. Each side of the pair has its own clocked tail, whose triode resistance degenerates that side and straightens its current against the input. The two tails are tied through an NMOS while ck is low, to avoid the memory that two floating tails would carry from one decision to the next. Both cross-coupled pairs of the latch are low-threshold, because at ss and -10 C the latch outputs regenerate near 0.8 V, where a standard PMOS with its source at 1.7 V is barely on.
 
-Trim is capacitive. Binary-weighted PMOS gates load dip and din, each unit switched by an inverter on its gate. A set bit loads dip and a clear bit loads din, and every code keeps 32 units switched on across the two nodes, so the threshold rises with the code. The unit is a PMOS gate because dip and din stay above 1 V for most of the evaluation, where a PMOS with its gate low is inverted and one with its gate high is off.
+The trim sinks current from the preamp outputs. Each unit is a minimum NMOS from dip or din to a shared trim tail, with its gate driven high (on) or low (off) by the code. A set bit turns on its units on din and a clear bit its units on dip, and every code has 32 units on, so the trim tail's current divides between the two outputs in the ratio of the units on each side and the threshold rises with the code. A fixed unit on dip centres T = 16, and a unit on din that is on only while cal is low lifts every threshold by half a step in use.
 
 In rx_frontend, ref goes to inp and the TIA output to inn, because the TIA inverts. qa is then high for a one on the pad.
 
@@ -12,73 +12,178 @@ In rx_frontend, ref goes to inp and the TIA output to inn, because the TIA inver
 |---|---|---|
 | inp, inn | in | inputs, q goes high when inp - inn exceeds the threshold |
 | ck | in | decides on the rising edge, resets while low |
+| cal | in | high during calibration, which turns the half-step unit off |
 | t0 to t4 | in | trim code T (t4 is the MSB), the threshold rises with T |
 | q, qb | out | decision, held for a whole period of ck |
 | vdd, vss | supply | |
 
-The ck pin loads its driver with about 52 fF at tt (the charge on a rising edge through 100 ohm). The PMOS-input design loaded it with about 23 fF, because its preamp tail was driven through an inverter. Driving the tails directly saves that inverter delay.
+The ck pin loads its driver with 57 fF at tt and 55 fF at ss and -10 C (the charge of a rising edge through 100 ohm, run by hand with signoff's corner header), of which 15 fF is the pin's wiring budget and 42 fF the devices. rx_dline was sized for 60 fF.
+
+## Redesign for the wiring budgets
+
+The first drawing carried about ten times the wiring the schematic was sized for (see the earlier design below), so the schematic now carries the wiring budgets as estimated loads in both sa testbenches and is sized with them. The loads are capacitors from the internal nets to ground, reached by their flattened names (`cwdip xsa.dip 0 12f`), so that spice/rx_sa.sp stays devices only. They stand for the drawing's wiring until rx_sa is drawn and go when the extraction replaces the schematic. The nets that the redesign added, and the local output nets, have budgets of our own in the same spirit.
+
+| Net | Budget (fF) | Set by |
+|---|---|---|
+| dip, din | 12 | the architecture |
+| latp, latn | 10 | the architecture |
+| ck, ckb | 15 | the architecture |
+| tailp, tailn, tail2 | 8 | the architecture |
+| tailt (trim tail) | 8 | this redesign, as for the other tails |
+| set, clear | 3 | this redesign, a local net between two adjacent devices |
+| q, qb inside the cell | 2 | this redesign, on top of the 3 fF route in the testbench |
+
+The trim gate nets (t0b to t4b, t0d to t4d, calb) are static, so their own wiring does not matter. Their coupling to dip and din counts in the 12 fF of dip and din.
+
+### The trim's form
+
+The capacitive trim put about 48 fF of PMOS gates on each preamp output. That was most of the load on dip and din, it set the preamp's time, and the wiring diluted it (each fF on dip and din cost about 1.6 mV of positive reach). Its threshold was a ratio of the two preamp currents, so it grew with the pair's overdrive and saturated at low codes where one side had to carry twice the current of the other.
+
+The current trim takes these away:
+
+- dip and din carry only the drains of 33 minimum units each instead of 48 fF of gates, so the preamp outputs fall about twice as fast and the precharge restores them well within the reset phase.
+- The threshold is the trim current's difference over the pair's transconductance, so it does not depend on the capacitance of dip and din, and the wiring does not dilute it.
+- The unit current (a short NMOS with its gate at vdd) and the pair's transconductance move together over the corners. The reach at code 0 is -99 to -119 mV and the reach at code 31 +149 to +178 mV over the four corners, where the capacitive trim's reach spread by about 1.6 to one.
+- With inp on ref, the current that din must carry to flip is ref's current plus a fixed difference, so the threshold in inn is a fixed level that inn can always reach. The capacitive trim needed a current ratio, which at low codes inn could not reach.
+
+Its threshold still moves with the input level, in the other direction. With both inputs raised from 0.84 to 0.95 V the pair's transconductance grows and the reach at code 0 falls from -99 to -78 mV at ss and -10 C (-21 %), where the capacitive trim grew by 30 % for 0.1 V at ss and 105 C. The step also grows towards code 31, because the trim current there approaches the current of the weak side of the pair and because the units leave saturation once dip or din falls below about 0.9 V.
+
+The unit is a minimum device so that the units add little to dip and din. Its current is set by the trim tail (xtailt, 1.15 um), whose width sets the reach. The unit gates see the trim tail fall at each edge, so each bit's drivers are scaled with its bank, as they were for the capacitive trim.
+
+### The latch and output
+
+The lighter preamp alone did not move the decision time, because the latch took 250 to 300 ps to regenerate at ss and -10 C (attempt 2). Low-threshold latch PMOS (8 um, 0.35 um long, the kit's least length for this device) gained about 75 ps. A narrower latch NMOS (4 um), a stronger ckb pull-down (8 um) and a wider xtail2 (36 um) start and finish the latch sooner. The set and clear inverters keep standard NMOS, because low-threshold ones switched during the latch's common phase at ff, before the latch had decided (attempt 8). Their PMOS are 2 um so that set and clear are high again before the next edge (attempt 10).
 
 ## Measured
 
-All figures in this section are from the schematic with estimated wire loads, at the sizes before the drawn amplifier (see below).
+All figures are from the schematic with the wiring budgets as estimated loads, at the inputs' level of 0.84 V unless given.
 
-The sa_decision testbench is the short bench for signoff. Both inputs sit at 0.84 V, the lowest rx_ref level over the corners and the worst case for the NMOS pair, each driven through 1 kohm. ck runs at 1 GHz with 40 ps edges through 100 ohm. q drives the rx_demux input inverter and 3 fF of route, and qb carries 3 fF. Thresholds at T = 0, 16 and 31 are the second decision of a transient, found by bisection to 0.05 mV after a first decision of either sign, and the two results are averaged. Their difference at T = 16 is the hysteresis. The decision time runs from ck crossing vdd/2 to q crossing vdd/2, with inp - inn 1 mV beyond the T = 16 threshold and the opposite decision before it, and the worse of the rising and the falling decision is printed. A decision that q does not hold until the next edge prints 1000 ps. Energy is the supply charge of four decisions at 1 GHz. A run takes 20 to 35 CPU seconds. The threshold at T = 0 is negative, so a row holding it to -90 mV needs `as_printed` on the bench.
+The four corners below come from `signoff sim signoff/batwire.toml sa --corner NAME`, and at ss and -10 C with `--at temp=-10`. The step columns come from benches/sa_trim.sp run by hand with signoff's corner header and start-up file, at the rx_ref level of the corner (0.87 V at tt, 0.90 V at ss and 105 C, 0.84 V at ff and at ss and -10 C). The CPU is that of one sa run.
 
-The table gives `signoff sim` of that bench at the three corners and, with `--at`, at the two crossed corners.
+| Corner | Decision rise / fall (ps) | Range, T = 0 and 31 (mV) | Offset at T = 16 (mV) | Hysteresis (mV) | Step min / max (mV) | Energy (fJ) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt_25C_1v80 | 270 / 259 | -112.1 to +171.0 | +2.20 | 0.24 | 6.1 / 12.8 | 1120 | 28 |
+| ss_105C_1v71 | 363 / 355 | -103.1 to +148.6 | +2.47 | 0.29 | 5.4 / 9.2 | 1051 | 30 |
+| ff_m10C_1v89 | 211 / 201 | -118.6 to +178.5 | +1.71 | 0.34 | 6.7 / 18.9 | 1244 | 31 |
+| ss_105C_1v71 at -10 C | 354 / 336 | -99.4 to +175.8 | +2.15 | 0.05 | 5.5 / 23.6 | 947 | 28.5 |
 
-| Corner | Decision rise / fall (ps) | Range, T = 0 and 31 (mV) | Offset at T = 16 (mV) | Hysteresis at T = 16 (mV) | Energy (fJ) |
-|---|---|---|---|---|---|
-| tt, 1.80 V, 25 C | 255 / 268 | -230 to +127 | -0.32 | 0.00 | 881 |
-| ss, 1.71 V, 105 C | 326 / 345 | -212 to +118 | -0.51 | 0.59 | 834 |
-| ff, 1.89 V, -10 C | 192 / 202 | -269 to +146 | -0.32 | 0.10 | 949 |
-| ss, 1.71 V, -10 C | 385 / 387 | -165 to +94 | -0.37 | 0.49 | 759 |
-| ff, 1.71 V, 105 C | 225 / 241 | -319 to +171 | -0.51 | 0.20 | 843 |
+The code is monotonic at every corner, and q holds every decision to the end of a 2 ns period at 500 MHz (sa_trim). The offset at T = 16 is the half step in use, and with cal high it is -1.49 mV at ss and -10 C, so the half-step unit lifts the threshold by 3.64 mV against a code step of 7.4 to 7.6 mV around T = 16 there.
 
-The sa_trim testbench sweeps all 32 codes with the same method, with 5 fF on q and qb, and adds the decision time at 500 MHz. We ran it by hand in corner copies with the kit's .lib section and signoff's ngspice start-up file. These copies have no resistor or capacitor corner, and with the lighter q load they give 371 ps at ss and -10 C against 387 ps under signoff.
+The step lies within 6 to 8 mV at these codes, and misses as follows:
 
-| Corner, inputs | Step (mV), mean / min / max | Range (mV) | Hysteresis over codes (mV) | Decision rise / fall (ps) | At 500 MHz (ps) | Energy (fJ) |
-|---|---|---|---|---|---|---|
-| tt, 1.80 V, 25 C, 0.87 V | 12.6 / 8.3 / 22.7 | -252 to +138 | -0.15 to 0.20 | 249 / 263 | 249 / 263 | 860 |
-| ss, 1.71 V, -10 C, 0.84 V | 9.1 / 6.2 / 15.8 | -180 to +102 | 0.15 to 2.67 | 358 / 371 | 353 / 371 | 772 |
-| ff, 1.89 V, -10 C, 0.84 V | 14.5 / 9.5 / 27.2 | -293 to +157 | -0.29 to 0.15 | 195 / 207 | 195 / 207 | 973 |
-
-The code is monotonic at every corner run. The hysteresis over codes exceeds 1 mV only at T = 0 to 8 at ss and -10 C (see open items), and q holds its level to the end of a 2 ns period at 500 MHz.
-
-The step is not uniform. It shrinks from the negative end of the range to the positive end (15.8 mV to 6.2 mV at ss and -10 C), because the pair current is convex in inn. The positive range needed at ss and -10 C sets the unit size, and every other corner and the negative side then get a coarser step. The step budget of 6 to 8 mV is met only from about T = 17 to 31 at ss and -10 C, and it is missed everywhere else, by up to 27 mV near T = 0 at ff.
-
-The lane (`signoff sim signoff/batwire.toml lane`) carries PRBS7 with this design at all three corners.
-
-| Corner | Bit errors (bits compared) | Delay and trim code | Eye height (mV) | Energy (pJ/bit) | CPU (s) |
-|---|---|---|---|---|---|
-| tt_25C_1v80 | 0 (136) | 60, 17 | 143 | 5.32 | 512 |
-| ss_105C_1v71 | 0 (136) | 26, 8 | 296 | 4.38 | 418 |
-| ff_m10C_1v89 | 0 (136) | 24, 17 | 108 | 6.75 | 587 |
-
-The sa_frontend testbench (rx_frontend with both SAs, by hand) gives 0 errors in 48 bits and 0 wrong calibration decisions in 44 at tt. At ss it gives 9 errors at 105 C and 18 at -10 C, and the PMOS-input design gave 11 at ss and 105 C, because its pad levels and read time are set for tt.
-
-## The drawn amplifier
-
-The drawing (doc/notes/layout_sa.md) carries about 38 fF of wiring on dip and din, 32 to 34 fF on latp and latn, 36 fF on ck, 30 fF on ckb and 27 fF on q and qb. The schematic had been sized for 2 to 3 fF on these nets. On the extraction the precharge did not restore dip and din within the 500 ps reset phase, the amplifier did not hold a 1 mV decision at tt or ss, and the wiring diluted the trim. We resized the amplifier for the drawn wiring and redrew it at the new sizes.
-
-| Device | Before | Now | Reason |
+| Corner | Codes within 6 to 8 mV | Below 6 mV | Above 8 mV |
 |---|---|---|---|
-| xpre_p, xpre_n | 6 um | 12 um | restore dip and din within the reset phase |
-| xpair_p, xpair_n | 16 um | 20 um | current for the heavier dip and din |
-| xtail_p, xtail_n | 10 um | 12.5 um | scaled with the pair, to keep the degeneration |
-| trim units, xcph, xcnh | l = 0.8 um | l = 1.2 um | the wiring dilutes the trim |
-| xtail2 | 20 um | 32 um | latch current for latp and latn |
-| xlat_pp, xlat_pn | 8 um | 12 um | latch gain for latp and latn |
-| xlat_np, xlat_nn | 8 um | 6 um | they fight the rising side |
-| xrst_p, xrst_n | none | 3 um NMOS, gate ckb | clear latp and latn in the reset phase |
-| xckb_n, xckb_p | 3 and 6 um | 4 and 8 um | ckb wiring and the wider xtail2 |
-| xqup, xqbup | 4 um | 6 um | q and qb wiring |
-| xqdn, xqbdn | 1 um | 3 um | q and qb wiring, as strong as xqup |
+| tt_25C_1v80, 0.87 V | 0 to 19 | none | 19 to 31, up to 12.8 |
+| ss_105C_1v71, 0.90 V | 11 to 27 | 0 to 11, down to 5.4 | 27 to 31, up to 9.2 |
+| ff_m10C_1v89, 0.84 V | 0 to 11 | none | 11 to 31, up to 18.9 |
+| ss_105C_1v71 at -10 C, 0.84 V | 3 to 19 | 0 to 7 in places, down to 5.5 | 19 to 31, up to 23.6 |
 
-The trim keeps its binary weighting, its structure and the half step. The half-step pair has the unit's new length, so it stays one unit.
+The sa_trim hysteresis over codes is -0.34 to +0.88 mV at ss and -10 C, 0.24 to 1.12 mV at ss and 105 C, -0.88 to +0.54 mV at tt and -0.98 to +1.07 mV at ff for the codes whose threshold lies within ±100 mV. Beyond that both setup decisions of the bench (±100 mV) have the same sign, and the figure, which grows to 3.5 mV at T = 31 at ff, measures the size of the input step rather than a memory of the decision.
 
-We added xrst_p and xrst_n because at ss and 105 C the winning latch output stayed 50 mV up through the whole reset phase, with set at 1.3 V. After a decision tail2 floats at about 0.8 V, and its charge leaks through the cross-coupled PMOS into the latch output faster than xin_p removes it. A 1 um reset device left 9 mV, and 3 um leaves 2 mV. The resets release on the same ckb edge that turns on tail2, so they do not delay the latch.
+The same bench by hand with both inputs at 0.95 V, the top of the real common mode, gives the following.
 
-### Results
+| Corner | Decision rise / fall (ps) | Range, T = 0 and 31 (mV) | Hysteresis (mV) |
+|---|---|---|---|
+| tt_25C_1v80 | 269 / 257 | -92.1 to +111.0 | 0.49 |
+| ss_105C_1v71 | 364 / 358 | -84.0 to +100.2 | 0.44 |
+| ff_m10C_1v89 | 210 / 199 | -99.2 to +119.4 | 0.44 |
+| ss_105C_1v71 at -10 C | 355 / 336 | -77.7 to +94.3 | 0.20 |
+
+## Attempts
+
+Figures are decision rise / fall in ps, range at T = 0 and 31 in mV, and hysteresis at T = 16, at ss and -10 C, by hand with signoff's corner header and start-up file, unless given. Attempts 0 to 9 carry the architecture's budgets as loads, and from attempt 10 on the budgets of our own as well. Thresholds of attempts 1 and 9 come from a single-sided search at chosen codes, and attempts 6 and 7 from one transient at the expected threshold.
+
+0. The circuit before this redesign with the loads: 452 / 441, -136.8 to +87.7 and 1.07 mV, 886 fJ (signoff sim). With the same loads tt gave 302 / 286, ss and 105 C 389 / 383 and ff 227 / 216.
+1. Current trim on a shared trim tail with minimum drivers: the threshold went -33.5, -19.8, -21.2, -6.3 and +39.1 mV at T = 0, 8, 16, 24 and 31. The gates of the large banks fell by 0.3 V with the trim tail at each edge. Drivers scaled with the bank made it monotonic.
+2. With scaled drivers: 445 / 463, -61.1 to +84.6 and 0.10 mV, 750 fJ. dip reached 1.2 V 70 ps after the edge instead of 135 ps, but the latch then took about 310 ps, so nothing was gained.
+3. Latch variants on 2: a wider latch (12 um pairs, 30 um xtail2) 436 / 453, a smaller set inverter 434 / 439, low-threshold xin 433 / 450, xin at 1 um held no decision (68 mV of hysteresis), low-threshold latch PMOS 362 / 389.
+4. Low-threshold latch PMOS with output devices resized: 370 / 349 at best.
+5. Trim units on the pair's own tails, 4 um long to limit their current: the range turned over (+36 and -27 mV at T = 0 and 31) with 11 mV of hysteresis, because the channels of the long units on the loaded side act as a capacitive trim of the other sign.
+6. No trim at all, as a reference: 361 / 340. The trim costs about 10 ps, because the units couple dip and din through the trim tail once they leave saturation.
+7. Clock and latch sizes without trim: a ckb pull-down of 5 um gave 343 ps with 69 fF on ck; xtail2 at 12 um was 23 ps slower; latch NMOS at 11 um 16 ps slower and at 3.5 um 6 ps faster; 6 um tails and 4 um precharge with ckb at 6 and 4 um, xtail2 at 30 um and 4 um latch NMOS gave 326 / 307 with 52 fF on ck.
+8. Low-threshold NMOS in the set and clear inverters: 284 / 307, but at ff set fell 70 ps before the latch output crossed vdd/2, so q moved before the decision. Not kept.
+9. Trim reach against tail width: with 6 um tails and a 1.5 um trim tail -124 mV at T = 0 and beyond +300 mV from T = 30; with 3 um tails and 20 um pairs -100 to +158 mV, and -114 to +158 mV at tt and -120 to +160 mV at ff, so the reach holds over the corners.
+10. The budgets for tailt (8 fF), set and clear (5 fF) and q and qb (4 fF) added to 9: no 1 mV decision held, with 2.7 mV of hysteresis (failures below). A 6 um precharge with 1.5 um set and clear PMOS gave 385 / 339 and 0.05 mV, and 1 to 1.5 um latch resets 391 to 396 ps.
+11. set and clear at 3 fF and q and qb at 2 fF, ckb 8 and 4 um, xtail2 36 um, xqup 4 um, set and clear inverters 3 and 2 um: 360 / 341 with 3 um tails and 20 um pairs (-101 to +170 mV), 355 / 335 with 4 um tails (-81 to +120 mV with a 1 um trim tail).
+12. The present sizes, with a 1.15 um trim tail: 354 / 336, -99.4 to +175.8 and 0.05 mV (signoff sim). A 1.25 um trim tail gave -108.9 mV and a threshold beyond +400 mV at T = 31.
+13. A trim tail with a part gated by inp (5 um low-threshold in series with a 4 um ck switch), to make the reach follow the input level: the offset at T = 16 went to +10 mV, because the trim tail's fall kicked inp, and the reach fell to -43 to +83 mV. Not kept.
+14. A 1.35 um trim tail to hold the reach at 0.95 V: -95.6 to +121.9 mV at 0.95 V, but at 0.84 V the threshold at T = 31 lay beyond +400 mV. Not kept.
+15. The unit gates at 1.15 V from an ideal source, as a test of the step's growth: -92.7 to +129.7 mV at 0.84 V and -74.1 to +78.5 mV at 0.95 V. The growth at T = 31 eases when the units stay saturated longer, but the dependence on the input level stays.
+
+## Devices for the drawing
+
+Every device of spice/rx_sa.sp, with bulk at vss for NMOS and vdd for PMOS. Lengths and widths are in um. The trim units are m copies of a 0.42 / 0.15 um unit, to be drawn as unit fingers so that the banks keep their ratio, with the din bank the mirror of the dip bank.
+
+| Device | Type | w | l | nf or m | Drain | Gate | Source |
+|---|---|---|---|---|---|---|---|
+| xckb_n | nfet_01v8 | 8 | 0.15 | nf 2 | ckb | ck | vss |
+| xckb_p | pfet_01v8 | 4 | 0.15 | nf 2 | ckb | ck | vdd |
+| xtail_p, xtail_n | nfet_01v8 | 4 | 0.15 | nf 2 | tailp, tailn | ck | vss |
+| xpair_p | nfet_01v8_lvt | 20 | 0.15 | nf 4 | dip | inp | tailp |
+| xpair_n | nfet_01v8_lvt | 20 | 0.15 | nf 4 | din | inn | tailn |
+| xpre_p, xpre_n | pfet_01v8 | 6 | 0.15 | nf 2 | dip, din | ck | vdd |
+| xeq | nfet_01v8 | 1 | 0.15 | 1 | tailp | ckb | tailn |
+| xtK b_n, xtK d_n (K = 0 to 4) | nfet_01v8 | 0.42, 0.84, 1.68, 3.36, 6.72 | 0.15 | nf 1, 1, 1, 2, 4 | tKb, tKd | tK, tKb | vss |
+| xtK b_p, xtK d_p (K = 0 to 4) | pfet_01v8 | 0.42, 0.84, 1.68, 3.36, 6.72 | 0.15 | nf 1, 1, 1, 2, 4 | tKb, tKd | tK, tKb | vdd |
+| xtailt | nfet_01v8 | 1.15 | 0.15 | 1 | tailt | ck | vss |
+| xupK (K = 0 to 4) | nfet_01v8 | 0.42 | 0.15 | m 1, 2, 4, 8, 16 | dip | tKb | tailt |
+| xunK (K = 0 to 4) | nfet_01v8 | 0.42 | 0.15 | m 1, 2, 4, 8, 16 | din | tKd | tailt |
+| xupx | nfet_01v8 | 0.42 | 0.15 | 1 | dip | vdd | tailt |
+| xunx | nfet_01v8 | 0.42 | 0.15 | 1 | din | vss | tailt |
+| xcalb_n | nfet_01v8 | 0.42 | 0.15 | 1 | calb | cal | vss |
+| xcalb_p | pfet_01v8 | 0.42 | 0.15 | 1 | calb | cal | vdd |
+| xunh | nfet_01v8 | 0.42 | 0.15 | 1 | din | calb | tailt |
+| xuph | nfet_01v8 | 0.42 | 0.15 | 1 | dip | vss | tailt |
+| xtail2 | pfet_01v8 | 36 | 0.15 | nf 4 | tail2 | ckb | vdd |
+| xlat_pp | pfet_01v8_lvt | 8 | 0.35 | nf 2 | latp | latn | tail2 |
+| xlat_pn | pfet_01v8_lvt | 8 | 0.35 | nf 2 | latn | latp | tail2 |
+| xlat_np | nfet_01v8_lvt | 4 | 0.15 | 1 | latp | latn | vss |
+| xlat_nn | nfet_01v8_lvt | 4 | 0.15 | 1 | latn | latp | vss |
+| xin_p | nfet_01v8 | 2 | 0.15 | 1 | latp | dip | vss |
+| xin_n | nfet_01v8 | 2 | 0.15 | 1 | latn | din | vss |
+| xset_n | nfet_01v8 | 3 | 0.15 | nf 2 | set | latp | vss |
+| xset_p | pfet_01v8 | 2 | 0.15 | 1 | set | latp | vdd |
+| xclr_n | nfet_01v8 | 3 | 0.15 | nf 2 | clear | latn | vss |
+| xclr_p | pfet_01v8 | 2 | 0.15 | 1 | clear | latn | vdd |
+| xqup | pfet_01v8 | 4 | 0.15 | 1 | q | set | vdd |
+| xqdn | nfet_01v8 | 2 | 0.15 | 1 | q | latn | vss |
+| xqbup | pfet_01v8 | 4 | 0.15 | 1 | qb | clear | vdd |
+| xqbdn | nfet_01v8 | 2 | 0.15 | 1 | qb | latp | vss |
+| xkq_n | nfet_01v8 | 0.42 | 0.5 | 1 | q | qb | vss |
+| xkq_p | pfet_01v8 | 0.42 | 0.5 | 1 | q | qb | vdd |
+| xkqb_n | nfet_01v8 | 0.42 | 0.5 | 1 | qb | q | vss |
+| xkqb_p | pfet_01v8 | 0.42 | 0.5 | 1 | qb | q | vdd |
+
+The largest devices are xtail2 (36 um), the pair (2 x 20 um) and the trim drivers of bit 4 (4 x 6.72 um). The pair, the tails, the precharge pair and both latch pairs are matched pairs, and the two trim banks share tailt, so tailt runs between them and no longer than the banks.
+
+## Open items
+
+- The reach at code 0 falls short of -90 mV with both inputs at 0.95 V at ss and 105 C (-84.0 mV) and at ss and -10 C (-77.7 mV). The rows use 0.84 V, and rx_ref sits at 0.84 V at ss and -10 C and 0.90 V at ss and 105 C, but the block budget names 0.84 to 0.95 V. A trim with a part that grows with the input level would hold it. Gating part of the trim tail from inp kicked inp (attempt 13), and more trim current pushes code 31 out of reach at 0.84 V (attempt 14).
+- The step misses 6 to 8 mV towards code 31 at every corner (up to 23.6 mV at ss and -10 C) and below code 11 at ss and 105 C (down to 5.4 mV), as in the table above.
+- The sa_trim hysteresis reaches 1.0 to 1.1 mV at ss and 105 C (T = 28 and 29) and at ff (T = 25), and grows with the input step between the setup and the test decision. We have not found which node carries it. The tails, which float while ck is low at a level set by the inputs, are the likely cause. The sa bench's figure at T = 16 is 0.05 to 0.34 mV.
+- The decision at ss and 105 C (363 ps) is now slower than at ss and -10 C (354 ps), and both are above the 330 ps aimed at.
+- The lane and the front end's benches have not been run with these sizes.
+- The kit's pfet_01v8_lvt has a least length of 0.35 um, so the latch PMOS need the low-threshold implant in the drawing.
+
+## Failures met
+
+**Trim drivers of one size bent the code.** Case: with every trim gate driven by a minimum inverter, the threshold at T = 16 was -21 mV and T = 8 lay above T = 0 by less than the code steps (attempt 1). Cause: the trim tail falls by about 0.5 V at each edge and pulls the unit gates with it through their gate-source capacitance. A minimum driver held the one-unit bank and let the 16-unit bank fall by 0.3 V, so the larger banks lost current. Fix: each bit's two inverters are scaled with its bank.
+
+**Long trim units acted as capacitors.** Case: trim units 4 um long with their sources on the pair's tails turned the range over (+36 mV at T = 0, -27 mV at T = 31) with 11 mV of hysteresis (attempt 5). Cause: an on unit's channel is a capacitor of about 15 fF on its preamp output, which outweighed its current. Fix: minimum units on their own trim tail, which sets their current.
+
+**The latch outputs were not reset when set and clear carried wiring.** Case: with 5 fF on set and clear, no 1 mV decision was held at ss and -10 C, with 2.7 mV of hysteresis (attempt 10). Cause: the 4 um precharge brought dip back slowly, so xin released the winning latch output only 200 ps into the reset phase, and the 1 um PMOS of the clear inverter then left clear at 1.34 V at the next edge. Fix: 6 um precharge and 2 um PMOS in the set and clear inverters.
+
+**Low-threshold set inverters switched before the latch decided.** Case: at ff set fell 70 ps before latp crossed vdd/2, and the falling decision slowed from 197 to 230 ps (attempt 8). Cause: the latch outputs pass together through about 0.75 V, above the threshold of a low-threshold NMOS. Fix: standard NMOS in the set and clear inverters.
+
+**A trim tail gated from inp kicked the input.** Case: +10 mV at T = 16 with a 5 um low-threshold device from the trim tail, gated by inp (attempt 13). Cause: the trim tail falls at each edge and couples through that device's gate into inp, which the bench drives through 1 kohm, as ref is driven in the front end. Fix: not kept. The trim tail is gated by ck only.
+
+## Earlier design
+
+Until this redesign rx_sa carried a capacitive trim (32 PMOS gate units of 0.8 um length split between dip and din by the code, and a half-step unit on dip), a standard-threshold latch PMOS pair, 10 um preamp tails and 16 um pairs. Its schematic met the rows at every corner with 2 to 3 fF of wiring, and missed them at ss and -10 C once the budgets were added as loads (attempt 0).
+
+### The first drawn amplifier
+
+The first drawing (the sense amplifier layout notes) carries about 38 fF of wiring on dip and din, 32 to 34 fF on latp and latn, 36 fF on ck, 30 fF on ckb and 27 fF on q and qb. The schematic had been sized for 2 to 3 fF on these nets. On the extraction the precharge did not restore dip and din within the 500 ps reset phase, the amplifier did not hold a 1 mV decision at tt or ss, and the wiring diluted the trim. We resized the amplifier for the drawn wiring (wider precharge, pair, tails, latch and output devices, 1.2 um trim units and 3 um latch resets) and redrew it. The resized amplifier held its decisions in its own bench but left both amplifiers' outputs stuck high in the lane at tt, and rx_sa went back to its first sizes until this redesign.
 
 The sa testbench was run on the extracted rx_sa with `signoff sim build/check_rx_sa.toml sa --corner NAME`, one process a corner, and at ss and -10 C with `--at temp=-10`. The scratch configuration has the three corners of the sign-off, with res and cap high at ss and low at ff. The schematic row comes from `signoff sim signoff/batwire.toml sa --corner tt_25C_1v80` at the new sizes.
 
@@ -90,44 +195,9 @@ The sa testbench was run on the extracted rx_sa with `signoff sim build/check_rx
 | ss_105C_1v71 at -10 C, extracted | not held (1000) | -129.4 to +75.8 | -1.4 | 2.7 | 1492 | 121 |
 | tt_25C_1v80, schematic | 240 / 225 | -239.6 to +131.9 | +5.2 | 0.15 | 1133 | 49 for two runs |
 
-Every 1 mV decision is now held at tt, ss and ff, and the hysteresis is under 2 mV at tt. The decision time of 400 ps is met only at ff, and at ss and -10 C q does not reach its level for a 1 mV input before the next edge. The positive range is met at tt, ss and ff but is +75.8 mV at ss and -10 C. The negative range is met at all four.
+### Failures met with the capacitive trim
 
-The ck pin now loads its driver with 113 fF on the extraction and 75 fF on the schematic at tt (the charge of a rising edge through 100 ohm, run by hand), against 52 fF before. rx_dline was sized for 60 fF. The pair's gate is 25 % wider on inp and inn. The lane has not been run at these sizes.
-
-### Attempts
-
-Each attempt was drawn, checked DRC and LVS clean and run with the bench as above at the corners given. The figures are decision rise / fall in ps, range in mV, and hysteresis in mV.
-
-1. xpre 12 um, pair 20 um with 12.5 um tails, xin 3 um, xckb 4 and 8 um, xtail2 24 um, trim units 1.2 um long. tt gave 466 / 519, -188.6 to +112.3 and 0.44 mV. ff gave 348 / 390, -246.2 to +139.9 and 0.15 mV (257 CPU s for two runs). ss did not hold its decisions, and its figures were not kept. ss and -10 C did not hold them, with -127.3 to +77.8 and 6.1 mV (145 CPU s).
-2. As 1, with xin back to 2 um (3 um held the latch longer), xtail2 32 um, latch PMOS 12 um, latch NMOS 6 um, xqup and xqbup 6 um and xqdn and xqbdn 3 um. tt did not hold the rising decision, with -189.5 to +107.4 and 2.1 mV (138 s). ss did not hold either, with -189.1 to +95.1 and 41.7 mV (128 s). ff gave 313 / 300, -248.4 to +137.2 and 0.10 mV (126 s). ss and -10 C did not hold, with -121.7 to +74.3 and 9.1 mV (144 s).
-3. As 2, with the latch resets. At 1 um beside xset_n and xclr_n the offset at T = 16 went to -11.2 mV at tt and -14.1 mV at ff, with tt at 427 / 404 and ss not held at 7.4 mV. At 3 um and at the spine this is the present state, with the figures of the table.
-
-A fourth state with xtail2 at 48 um gave 418 / 396 at tt, 589 / 525 at ss and 317 / 303 at ff (131 to 138 CPU s each), with 80 to 100 fJ more energy. It was not kept, because ss, the worse corner, became slower.
-
-We also ran variants by hand on the extraction with ss models, at 1.8 V unless 1.71 V is given, with a short deck (decisions at 5 and 20 mV, the threshold at T = 31 from one side). These figures are indicative only. At 105 C the present state gave 425 ps for 5 mV and 392 ps for 20 mV, with about +96 mV at T = 31.
-
-- At 105 C, a 32 um pair with 20 um tails brought dip to 1.2 V in 156 ps instead of 197 ps, but the 5 mV decision gained only 19 ps and the threshold at T = 31 fell by 12 mV.
-- At -10 C, latch NMOS at 12 um made the 5 and 20 mV decisions 20 to 40 ps slower than at 8 um.
-- At -10 C, xin at 1 um let tail2 lift both latch outputs before the preamp had moved, and no decision was made.
-- At 105 C, xckb at 6 and 12 um with the 48 um xtail2 gave 399 ps at 5 mV but moved the threshold by more than 5 mV.
-- At 105 C and 1.71 V, xqup and xqbup at 8 um, xqdn and xqbdn at 4 um, xset_n and xclr_n at 5 um and xset_p and xclr_p at 2 um gained about 5 ps (467 to 462 ps at 5 mV, 422 to 414 ps at 20 mV).
-- At 105 C and 1.71 V, xin at 1.5 um gained nothing at 5 and 20 mV rising and lost 65 ps at 5 mV falling.
-- At 1.71 V, trim units 1.6 um long raised the threshold at T = 31 at -10 C from +71 to +79 mV, and slowed the 5 mV decision at 105 C from 467 to 486 ps. The reach at -10 C grows by about 2 mV for each 0.1 um, so +90 mV would need units near 2 um and would cost decision time at every corner.
-
-In the same deck at 105 C and 1.71 V a 20 mV decision is spent roughly as follows: 180 ps for the preamp to bring dip down to 1.2 V, 130 ps more for latp to reach 0.9 V, and 115 ps more through the set inverter and xqup to q. The preamp term is set by the load on dip and din, and about half of that load is the trim, so a faster preamp costs trim range unless the pair grows with it. We did not find sizes that meet 400 ps at ss with the trim range held.
-
-## Open items
-
-- The trim sets a ratio of the two preamp currents, so its threshold in volts grows with the overdrive of the pair. Away from T = 16 the threshold therefore moves with the level of inn, and in the lane inn moves with the data. At ss and 105 C the threshold at T = 9 is -88 mV with both inputs at 0.90 V and -114 mV at 1.0 V, and in the lane, with inn at the zero level near 1.10 V, it passed -160 mV. Training that searches for the error-free limits of the trim takes this in. The lane script picks its trim from a nominal 7 mV step, which at ss lands on T = 8 or 9.
-- At T = 0 at ss and -10 C the hysteresis is 2.7 mV (sa_trim) and 5.3 mV by the sa_decision method, against 1 mV. A 10 um precharge removes it, and the lane then fails at ss (see below).
-- The ck pin now loads the strobe path with about 52 fF instead of 23 fF. rx_dline was sized for 60 fF on the output that drives SA b.
-- The trim step budget is missed, as above.
-- The extracted amplifier misses 400 ps at ss (582 ps) and does not hold a 1 mV decision at ss and -10 C, and its positive range there is +75.8 mV (see the drawn amplifier above).
-- The ck load has grown to 113 fF on the extraction, above the 60 fF that rx_dline was sized for, and the lane has not been run at the new sizes. The 12 um precharge may bring back the wrong zero that 8 and 10 um caused in the lane at ss.
-
-## Failures met
-
-**The drawn latch kept its last decision at ss and 105 C.** Case: with the wider latch and xtail2 of attempt 2 the hysteresis at ss was 41.7 mV. Cause: after a decision tail2 floats near 0.8 V and leaks through the cross-coupled PMOS into the winning latch output, which xin_p alone held 50 mV up through the reset phase, with set at 1.3 V. Fix: xrst_p and xrst_n (3 um, gate ckb) clear both outputs while ck is low, which brought the hysteresis to 1.5 mV.
+**The drawn latch kept its last decision at ss and 105 C.** Case: with the wider latch and xtail2 of the resized drawing the hysteresis at ss was 41.7 mV. Cause: after a decision tail2 floats near 0.8 V and leaks through the cross-coupled PMOS into the winning latch output, which xin_p alone held 50 mV up through the reset phase, with set at 1.3 V. Fix: xrst_p and xrst_n (3 um, gate ckb) clear both outputs while ck is low, which brought the hysteresis to 1.5 mV.
 
 **A weak xin let the latch decide before the preamp.** Case: with xin_p and xin_n at 1 um no decision was made at ss and -10 C. Cause: tail2 turns on one inverter after ck, and 1 um could not hold latp and latn down while dip and din were still high. Fix: xin stays at 2 um.
 
@@ -152,7 +222,7 @@ The cause is the pair's convex current. On the positive side inn falls, the pair
 
 **Development runs disagreed with signoff by 12 ps.** The same deck gave 381 ps by hand and 393 ps under `signoff sim`. signoff's ngspice start-up file sets `ngbehavior=hsa`, which the runs by hand did not. All figures above come from runs with that start-up file.
 
-### The PMOS-input design
+#### The PMOS-input design
 
 These failures belong to the PMOS-input design that this one replaced. Its pair needed the input common mode near 0.6 V, and at the real common mode it resolved 1 mV in 408 ps at ss and 105 C and in 514 ps at ss and -10 C.
 
