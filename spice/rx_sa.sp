@@ -53,18 +53,20 @@ xt4d_p t4d t4b vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=4 ad=0.974 as=1.
 
 * TRIM
 * The trim sinks current, not charge. Each unit is a minimum NMOS from a
-* preamp output to the trim tail with its gate high (on) or low (off). Every
-* code has 32 units on across the two outputs, so the tail's current divides
-* between dip and din in the ratio of the units on each side. A set bit sinks
-* from din and a clear bit from dip, so the threshold rises with T, and the
-* fixed unit on dip centres T = 16. The threshold is the current difference
-* over the pair's transconductance, so it does not depend on the wiring of dip
-* and din, and it keeps its size over the corners because the unit current and
-* the pair's transconductance move together.
-* The tail's width sets the unit current, and with it the reach, for about
-* -100 mV at code 0 at ss and -10 C with the inputs at 0.84 V, the weak end
-* at the weakest corner. More current puts code 31 out of reach there.
-xtailt tailt ck vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.334 as=0.334 pd=2.88 ps=2.88
+* preamp output to the trim tail with its gate high (on) or low (off). A set
+* bit sinks from din and a clear bit from dip, so the threshold rises with T,
+* and the tail's current divides between dip and din in the ratio of the units
+* on each side. The threshold is the current difference over the pair's
+* transconductance, so it does not depend on the wiring of dip and din, and it
+* keeps its size over the corners because the unit current and the pair's
+* transconductance move together.
+* The threshold shrinks as the inputs rise, so the tail is sized for -98 mV at
+* code 0 at ss and -10 C with both inputs at 0.95 V, the top of the common
+* mode. The three fixed units on dip hold code 31 at +223 mV there with the
+* inputs at 0.84 V, where the wider tail alone put it beyond +400 mV, and they
+* leave T = 16 near -8 mV. Their twins on din are off and only match its
+* junctions.
+xtailt tailt ck vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 ad=0.334 as=0.334 pd=2.88 ps=2.88
 xup0 dip t0b tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xup1 dip t1b tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xup2 dip t2b tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -75,8 +77,8 @@ xun1 din t1d tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.122 as=0.1
 xun2 din t2d tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xun3 din t3d tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xun4 din t4d tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xupx dip vdd tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xunx din vss tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xupx dip vdd tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xunx din vss tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * HALF STEP
 * Calibration keeps the highest code that still decides a one with both
