@@ -110,6 +110,21 @@ Figures are decision rise / fall in ps, range at T = 0 and 31 in mV, and hystere
 14. A 1.35 um trim tail to hold the reach at 0.95 V: -95.6 to +121.9 mV at 0.95 V, but at 0.84 V the threshold at T = 31 lay beyond +400 mV. Not kept.
 15. The unit gates at 1.15 V from an ideal source, as a test of the step's growth: -92.7 to +129.7 mV at 0.84 V and -74.1 to +78.5 mV at 0.95 V. The growth at T = 31 eases when the units stay saturated longer, but the dependence on the input level stays.
 
+16. A 1.35 um trim tail with three fixed units a side (on for dip, off twins for din) to hold the reach with both inputs at 0.95 V, which attempt 14 lost at code 31. The tail sets the total trim current, so the fixed units only take a share of it: more of them lower the top of the range and leave code 0 nearly where it was. Sweeps at ss and -10 C (signoff sim, inputs at 0.84 / 0.95 V, code 0 and 31 in mV): one fixed unit and a 1.15 um tail -99.4 / +175.8 and -77.7 / +94.3; five fixed units on dip alone and 1.35 um -117.9 / +161.9 and -92.8 / +92.2; five with off twins on din -121.5 / +146.5 and -97.5 / +84.2, because the twins' junctions slow din and move the offset at T = 16 from -11.3 to -16.2 mV; three with twins -122.0 / +223.2 and -97.9 / +102.5 (kept); four with twins and 1.40 um -127.5 / +200.0 and -102.8 / +98.7.
+
+### Trim at the top of the common mode
+
+The kept trim (attempt 16) was run at every corner with `signoff sim signoff/batwire.toml sa --corner NAME`, inputs at 0.84 V, and with a scratch copy of the deck at 0.95 V. The steps come from benches/sa_trim.sp under `signoff sim` on a scratch configuration, at each corner's rx_ref level (0.87 V at tt, 0.90 V at ss and 105 C, 0.84 V at ff and at ss and -10 C). All are from the schematic with the wiring budgets as loads.
+
+| Corner | Decision rise / fall (ps) | Range at 0.84 V (mV) | Range at 0.95 V (mV) | Offset at T = 16 (mV) | Hysteresis (mV) | Step min / max (mV) | Energy (fJ) |
+|---|---|---|---|---|---|---|---|
+| tt_25C_1v80 | 270 / 259 | -137.0 to +191.7 | -114.8 to +119.2 | -8.5 | 0.39 | 6.8 / 15.9 | 1126 |
+| ss_105C_1v71 | 363 / 358 | -127.2 to +165.0 | -106.1 to +109.6 | -7.1 | 0.29 | 5.8 / 11.2 | 1058 |
+| ff_m10C_1v89 | 211 / 200 | -144.0 to +197.0 | -122.4 to +126.1 | -9.8 | 0.49 | 7.8 / 22.0 | 1251 |
+| ss_105C_1v71 at -10 C | 355 / 336 | -122.0 to +223.2 | -97.9 to +102.5 | -7.6 | 0.15 | 6.3 / 24.5 | 951 |
+
+The reach now holds +-90 mV over the whole common mode at every corner. The step is 6 to 8 mV from code 0 to about 13 at tt and about 15 at ss and -10 C, and from code 3 to 21 at ss and 105 C, where codes 0 to 4 step 5.8 to 6 mV. It grows above 8 mV towards code 31 at every corner, and at ff above code 3. Over codes whose threshold lies within +-100 mV the sa_trim hysteresis is at most 0.83 mV at tt, 0.49 at ss, 1.03 at ff and 0.78 at ss and -10 C.
+
 ## Devices for the drawing
 
 Every device of spice/rx_sa.sp, with bulk at vss for NMOS and vdd for PMOS. Lengths and widths are in um. The trim units are m copies of a 0.42 / 0.15 um unit, to be drawn as unit fingers so that the banks keep their ratio, with the din bank the mirror of the dip bank.
@@ -125,11 +140,11 @@ Every device of spice/rx_sa.sp, with bulk at vss for NMOS and vdd for PMOS. Leng
 | xeq | nfet_01v8 | 1 | 0.15 | 1 | tailp | ckb | tailn |
 | xtK b_n, xtK d_n (K = 0 to 4) | nfet_01v8 | 0.42, 0.84, 1.68, 3.36, 6.72 | 0.15 | nf 1, 1, 1, 2, 4 | tKb, tKd | tK, tKb | vss |
 | xtK b_p, xtK d_p (K = 0 to 4) | pfet_01v8 | 0.42, 0.84, 1.68, 3.36, 6.72 | 0.15 | nf 1, 1, 1, 2, 4 | tKb, tKd | tK, tKb | vdd |
-| xtailt | nfet_01v8 | 1.15 | 0.15 | 1 | tailt | ck | vss |
+| xtailt | nfet_01v8 | 1.35 | 0.15 | 1 | tailt | ck | vss |
 | xupK (K = 0 to 4) | nfet_01v8 | 0.42 | 0.15 | m 1, 2, 4, 8, 16 | dip | tKb | tailt |
 | xunK (K = 0 to 4) | nfet_01v8 | 0.42 | 0.15 | m 1, 2, 4, 8, 16 | din | tKd | tailt |
-| xupx | nfet_01v8 | 0.42 | 0.15 | 1 | dip | vdd | tailt |
-| xunx | nfet_01v8 | 0.42 | 0.15 | 1 | din | vss | tailt |
+| xupx | nfet_01v8 | 0.42 | 0.15 | m 3 | dip | vdd | tailt |
+| xunx | nfet_01v8 | 0.42 | 0.15 | m 3 | din | vss | tailt |
 | xcalb_n | nfet_01v8 | 0.42 | 0.15 | 1 | calb | cal | vss |
 | xcalb_p | pfet_01v8 | 0.42 | 0.15 | 1 | calb | cal | vdd |
 | xunh | nfet_01v8 | 0.42 | 0.15 | 1 | din | calb | tailt |
@@ -158,7 +173,6 @@ The largest devices are xtail2 (36 um), the pair (2 x 20 um) and the trim driver
 
 ## Open items
 
-- The reach at code 0 falls short of -90 mV with both inputs at 0.95 V at ss and 105 C (-84.0 mV) and at ss and -10 C (-77.7 mV). The rows use 0.84 V, and rx_ref sits at 0.84 V at ss and -10 C and 0.90 V at ss and 105 C, but the block budget names 0.84 to 0.95 V. A trim with a part that grows with the input level would hold it. Gating part of the trim tail from inp kicked inp (attempt 13), and more trim current pushes code 31 out of reach at 0.84 V (attempt 14).
 - The step misses 6 to 8 mV towards code 31 at every corner (up to 23.6 mV at ss and -10 C) and below code 11 at ss and 105 C (down to 5.4 mV), as in the table above.
 - The sa_trim hysteresis reaches 1.0 to 1.1 mV at ss and 105 C (T = 28 and 29) and at ff (T = 25), and grows with the input step between the setup and the test decision. We have not found which node carries it. The tails, which float while ck is low at a level set by the inputs, are the likely cause. The sa bench's figure at T = 16 is 0.05 to 0.34 mV.
 - The decision at ss and 105 C (363 ps) is now slower than at ss and -10 C (354 ps), and both are above the 330 ps aimed at.
