@@ -29,17 +29,17 @@ test: pytest layout signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each into its own log, because the
-# drawn block's run is short and would otherwise wait for the models run.
+# The configurations run one after the other, each on every core. Side by side each
+# would take every core, and a bench would then wait for cores and run into its
+# time-out by chance.
 signoff: layout
-	@mkdir -p build/logs; pids=""; \
+	@mkdir -p build/logs; status=0; cores=$$(nproc); \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	  signoff run -j $$cores $$config > build/logs/signoff_$$name.log 2>&1 || status=1; \
+	  cat build/logs/signoff_$$name.log; \
 	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do cat build/logs/signoff_$$(basename $$config .toml).log; done; \
-	$(PYTHON) -m batwire.benchtimes build/signoff; \
+	$(PYTHON) -m batwire.benchtimes $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))) || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # SWEEPS AND GENERATED FILES
