@@ -31,6 +31,7 @@ TAIL_BITS = 16
 PAYLOAD = 136               # compared bits, more than one PRBS7 period
 
 SA_INPUT = ("xfe.ref_sense", "xfe.tia_sense")      # rx_sa inp and inn: the TIA inverts
+SA_CLOCKS = {"a": "v(cka)", "b": "v(ckb)"}         # each rx_sa decides on its clock's rising edge
 LEAF_FILES = ("mux8", "channel", "byte_load")
 
 
@@ -255,21 +256,54 @@ def find_latency(times, difference, plan):
     return (candidates[left] + candidates[right]) / 2, heights
 
 
+def column(waves, name):
+    if name not in waves:
+        raise SimulationError(f"the lane's output holds no column {name}")
+    return waves[name]
+
+
 def strobe_samples(waves, plan, latency, vdd):
-    """Each strobe edge inside the payload, the bit that it samples and its phase from that bit's eye centre."""
-    times = waves["time"]
-    edges = np.sort(np.concatenate([crossings(times, waves["v(cka)"], vdd / 2), crossings(times, waves["v(ckb)"], vdd / 2)]))
+    """Each strobe edge inside the payload in time order: (times, bit sampled, phase from that bit's eye centre, side).
+
+    SA a samples on the rising edges of cka and SA b on those of ckb."""
+    times = column(waves, "time")
+    found = [(crossings(times, column(waves, clock), vdd / 2), side) for side, clock in SA_CLOCKS.items()]
+    edges = np.concatenate([instants for instants, _ in found])
+    sides = np.concatenate([np.full(len(instants), side, dtype=object) for instants, side in found])
+    order = np.argsort(edges, kind="stable")
+    edges, sides = edges[order], sides[order]
     centres = bit_times(plan, latency)
     index = np.rint((edges - centres[0]) / UI).astype(int)
     inside = (index >= plan.payload_start) & (index < plan.payload_start + len(plan.payload))
-    return edges[inside], index[inside], edges[inside] - centres[index[inside]]
+    return edges[inside], index[inside], edges[inside] - centres[index[inside]], sides[inside]
+
+
+def sa_eyes(waves, difference, plan, latency, vdd):
+    """{side: (height, centre)} at the SA input, each amplifier's own edges over the payload, and the edges taken."""
+    edges, index, phases, sides = strobe_samples(waves, plan, latency, vdd)
+    if not len(edges):
+        raise CircuitFailure("no strobe edge at the SA clock pins inside the payload")
+    sent = np.array(plan.victim)[index]
+    samples = measure.sample(column(waves, "time"), difference, edges)
+    return measure.side_eyes(samples, sent, sides, tuple(SA_CLOCKS)), (edges, sent, phases)
+
+
+def model_eyes(corner, codes, plan):
+    """The link model's eye at each SA's edges over the same payload bits as the transistor eye."""
+    from batwire import model
+    victim = np.asarray(plan.victim, dtype=np.int8)
+    stop = plan.payload_start + len(plan.payload)
+    link = model._lane(corner, model.UI_FULL, victim, plan.neighbours)
+    times, serial, sides = model._strobe_samples(link, corner, model.as_codes(codes), 1, plan.payload_start, stop)
+    inside = times < link.sent_count * model.UI_FULL
+    return measure.side_eyes(link.voltage(1, times[inside]), victim[serial[inside]], sides[inside], tuple(SA_CLOCKS))
 
 
 def strobe_duty_error(waves, window, vdd):
     """Mean high time of cka less half its mean period, over the window."""
-    times = waves["time"]
-    rises = crossings(times, waves["v(cka)"], vdd / 2, True)
-    falls = crossings(times, waves["v(cka)"], vdd / 2, False)
+    times = column(waves, "time")
+    rises = crossings(times, column(waves, "v(cka)"), vdd / 2, True)
+    falls = crossings(times, column(waves, "v(cka)"), vdd / 2, False)
     rises = rises[(rises >= window[0]) & (rises < window[1])]
     if len(rises) < 3:
         raise CircuitFailure("fewer than three strobe edges in the compared window")
@@ -278,19 +312,19 @@ def strobe_duty_error(waves, window, vdd):
 
 
 def received_bits(waves, vdd):
-    times = waves["time"]
-    rises = crossings(times, waves["v(ck4)"], vdd / 2)
+    times = column(waves, "time")
+    rises = crossings(times, column(waves, "v(ck4)"), vdd / 2)
     at = rises + WORD_SAMPLE
     at = at[at < times[-1]]
     bits = []
     for instant in at:
-        bits += [int(measure.sample(times, waves[f"v(q{bit})"], [instant])[0] > vdd / 2) for bit in range(8)]
+        bits += [int(measure.sample(times, column(waves, f"v(q{bit})"), [instant])[0] > vdd / 2) for bit in range(8)]
     return bits
 
 
 def transitions(waves, node, start, stop, vdd):
-    times = waves["time"]
-    edges = np.concatenate([crossings(times, waves[node], vdd / 2, rising) for rising in (True, False)])
+    times = column(waves, "time")
+    edges = np.concatenate([crossings(times, column(waves, node), vdd / 2, rising) for rising in (True, False)])
     return int(np.count_nonzero((edges >= start) & (edges < stop)))
 
 
@@ -312,6 +346,12 @@ def compare(received, plan):
     return errors, count
 
 
+def cpu_used():
+    """CPU seconds of this process and of every simulation that it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def run(setup, plot=None):
     """The lane's figures. A circuit that fails still prints what can be measured, and says why."""
     # The logic trains every bit on the model at this corner, and bit 0 has this lane's routes and no added skew.
@@ -322,14 +362,32 @@ def run(setup, plot=None):
     print(f"half = {int(codes.half)}")
     print(f"trim_a_code = {codes.trim_a}")
     print(f"trim_b_code = {codes.trim_b}")
-    print(f"model_eye_height_mv = {trained['eye_height'] * 1e3:.2f}")
 
+    # The model's figure is the same as the transistors': the worse of the two amplifiers' eyes over the payload.
     plan = make_plan(PAYLOAD)
+    model_eye = model_eyes(trained["corner"], codes, plan)
+    for side, (model_height, _) in model_eye.items():
+        print(f"model_eye_height_{side}_mv = {model_height * 1e3:.2f}")
+    _, model_height, _ = measure.worse_eye(model_eye)
+    print(f"model_eye_height_mv = {model_height * 1e3:.2f}")
+    trained_cpu = cpu_used()
+    print(f"cpu_training_seconds = {trained_cpu:.1f}")
+
     deck = lane_deck(setup, plan.victim, plan.neighbours, codes.code, codes.half, codes.trim_a, codes.trim_b, plan.stop)
     waves = simulate(setup, "lane", deck, "lane.txt")
-    times = waves["time"]
-    difference = waves[f"v({SA_INPUT[0]})"] - waves[f"v({SA_INPUT[1]})"]
-    errors, count = compare(received_bits(waves, setup.vdd), plan)
+    print(f"cpu_transient_seconds = {cpu_used() - trained_cpu:.1f}")
+    report(waves, plan, setup.vdd, model_height, plot, f"SA input eye, {setup.corner}, transistor lane")
+
+    print(f"cpu_seconds = {cpu_used():.1f}")
+    for name, seconds in setup.simulations:
+        print(f"simulation {name}: {seconds:.1f} s wall")
+
+
+def report(waves, plan, vdd, model_height=None, plot=None, title=""):
+    """Prints the figures that the transistor lane's waveforms give, and why any is missing."""
+    times = column(waves, "time")
+    difference = column(waves, f"v({SA_INPUT[0]})") - column(waves, f"v({SA_INPUT[1]})")
+    errors, count = compare(received_bits(waves, vdd), plan)
     print(f"bit_errors = {errors}")
     print(f"bits_compared = {count}")
 
@@ -342,37 +400,37 @@ def run(setup, plot=None):
     if latency is not None:
         window = (FIRST_EDGE + latency + plan.payload_start * UI, FIRST_EDGE + latency + (plan.payload_start + len(plan.payload)) * UI)
         launched = (window[0] - latency + 3.5e-9, window[1] - latency + 3.5e-9)
-        print(f"neighbour_transitions = {sum(transitions(waves, f'v(n{n}in)', *launched, setup.vdd) for n in (1, 2))}")
-        parts = {part: measure.energy(times, -waves[f"i(v{part})"], setup.vdd, *window) for part in ("txdq", "rxdq", "txdqs", "rxdqs")}
+        print(f"neighbour_transitions = {sum(transitions(waves, f'v(n{n}in)', *launched, vdd) for n in (1, 2))}")
+        parts = {part: measure.energy(times, -column(waves, f"i(v{part})"), vdd, *window) for part in ("txdq", "rxdq", "txdqs", "rxdqs")}
         for part, joules in parts.items():
             print(f"energy_{part}_pj_per_bit = {measure.energy_per_bit(joules, len(plan.payload)):.3f}")
         print(f"energy_pj_per_bit = {measure.energy_per_bit(sum(parts.values()), len(plan.payload)):.3f}")
 
-        edges, index, phases = strobe_samples(waves, plan, latency, setup.vdd)
-        if len(edges):
-            sent = np.array(plan.victim)
-            height, centre = measure.eye_height(measure.sample(times, difference, edges), sent[index])
+        try:
+            eyes, (edges, sent, phases) = sa_eyes(waves, difference, plan, latency, vdd)
+        except (CircuitFailure, ValueError) as failure:
+            print(f"eye: {failure}")
+            eyes = None
+        if eyes:
+            for side, (height, centre) in eyes.items():
+                print(f"eye_height_{side}_mv = {height * 1e3:.2f}")
+                print(f"eye_centre_{side}_mv = {centre * 1e3:.2f}")
+            worse, height, centre = measure.worse_eye(eyes)
             print(f"eye_height_mv = {height * 1e3:.2f}")
             print(f"eye_centre_offset_mv = {centre * 1e3:.2f}")
-            if height > 0:
-                print(f"model_eye_error_pct = {abs(trained['eye_height'] - height) / height * 100:.1f}")
-            else:
+            print(f"eye: the worse eye is SA {worse}'s")
+            if model_height is not None and height > 0:
+                print(f"model_eye_error_pct = {abs(model_height - height) / height * 100:.1f}")
+            elif model_height is not None:
                 print("model: the transistor eye is closed at the trained strobe, so the model's error has no base")
             print(f"strobe phase from the eye centre {np.mean(phases) * 1e12:.1f} ps (spread {np.ptp(phases) * 1e12:.1f} ps)")
             if plot:
                 from batwire import plots
-                plots.eye(times, difference, edges, sent[index], UI, plot, f"SA input eye, {setup.corner}, transistor lane")
-        else:
-            print("eye: no strobe edge at the SA clock pins inside the payload")
+                plots.eye(times, difference, edges, sent, UI, plot, title)
         try:
-            print(f"strobe_duty_error_ps = {strobe_duty_error(waves, window, setup.vdd) * 1e12:.1f}")
+            print(f"strobe_duty_error_ps = {strobe_duty_error(waves, window, vdd) * 1e12:.1f}")
         except CircuitFailure as failure:
             print(f"strobe: {failure}")
-
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_seconds = {cpu.ru_utime + cpu.ru_stime:.1f}")
-    for name, seconds in setup.simulations:
-        print(f"simulation {name}: {seconds:.1f} s wall")
 
 
 def main(argv=None):

@@ -130,6 +130,43 @@ def eye_height(samples, bits):
     return lowest_one - highest_zero, (lowest_one + highest_zero) / 2
 
 
+def side_eyes(samples, bits, sides, names=("a", "b")):
+    """{side: (height, centre)} of the samples that each named side's strobe edges took.
+
+    Every sample names its side, and every named side must have samples with both bit values, so
+    an amplifier whose clock never reached the payload fails rather than leaving the other's eye.
+    """
+    samples = _numbers("samples", samples)
+    bits = np.asarray(_bits("bits", bits))
+    if sides is None or isinstance(sides, (str, bytes)):
+        raise ValueError("sides must be a sequence with one side name a sample")
+    sides = np.asarray(list(sides), dtype=object)
+    if not samples.size == bits.size == sides.size:
+        raise ValueError(f"samples, bits and sides hold {samples.size}, {bits.size} and {sides.size} values")
+    if not names:
+        raise ValueError("no side is named")
+    unknown = sorted({str(side) for side in sides} - set(names))
+    if unknown:
+        raise ValueError(f"samples of unknown sides {', '.join(unknown)}")
+    eyes = {}
+    for name in names:
+        taken = sides == name
+        if not np.any(taken):
+            raise ValueError(f"no sample at side {name}'s edges")
+        eyes[name] = eye_height(samples[taken], bits[taken])
+    return eyes
+
+
+def worse_eye(eyes):
+    """(side, height, centre) of the lower eye among {side: (height, centre)}; the first listed on a tie."""
+    if not eyes:
+        raise ValueError("no eye to compare")
+    checked = {side: (_number(f"height of {side}", pair[0]), _number(f"centre of {side}", pair[1]))
+               for side, pair in eyes.items()}
+    side = min(checked, key=lambda name: checked[name][0])
+    return side, *checked[side]
+
+
 def eye_scan(times, values, bits, first_centre, ui, phases):
     """Eye height at each phase offset from the centres first_centre + k * ui, one per bit."""
     times, values = _waveform(times, values)

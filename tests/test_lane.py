@@ -122,3 +122,81 @@ def test_compare_short_stream_counts_missing_bits():
 def test_compare_without_preamble_fails_every_bit():
     plan = lane.make_plan(136)
     assert lane.compare([0, 1] * 100, plan) == (136, 0)
+
+
+# EYES AT BOTH AMPLIFIERS' EDGES
+LATENCY = 4e-9
+
+
+def two_amplifier_waves(amplitude, offset, ckb_runs=True):
+    """SA a's edges at the centres of even bits and SA b's at odd ones; each bit's level is its own side's.
+
+    amplitude and offset map a side to the level of a one (offset + amplitude) and a zero (offset - amplitude)."""
+    plan = lane.make_plan(32, settle_bits=16)
+    start = lane.FIRST_EDGE + LATENCY
+    times = np.arange(0, start + (len(plan.victim) + 4) * lane.UI, 1e-12)
+    phase = (times - start) % (2 * lane.UI)
+    cka = np.where(phase < lane.UI, 1.8, 0.0)
+    ckb = 1.8 - cka if ckb_runs else np.zeros_like(times)
+    index = np.clip(np.floor((times - start) / lane.UI + 0.5).astype(int), 0, len(plan.victim) - 1)
+    side = np.where(index % 2 == 0, "a", "b")
+    sign = np.where(np.array(plan.victim)[index] == 1, 1.0, -1.0)
+    levels = np.array([offset[s] for s in side]) + sign * np.array([amplitude[s] for s in side])
+    return plan, {"time": times, "v(cka)": cka, "v(ckb)": ckb}, levels
+
+
+def test_strobe_samples_name_each_amplifier():
+    plan, waves, _ = two_amplifier_waves({"a": 0.05, "b": 0.05}, {"a": 0.0, "b": 0.0})
+    edges, index, phases, sides = lane.strobe_samples(waves, plan, LATENCY, 1.8)
+    assert len(edges) == len(plan.payload)
+    assert set(sides[index % 2 == 0]) == {"a"} and set(sides[index % 2 == 1]) == {"b"}
+    assert np.all(np.diff(edges) > 0)
+    assert np.max(np.abs(phases)) < 2e-12
+
+
+@pytest.mark.parametrize("low, high", [("a", "b"), ("b", "a")])
+def test_sa_eyes_known_heights_and_the_worse_of_two(low, high):
+    amplitude = {low: 0.03, high: 0.05}
+    offset = {low: 0.01, high: -0.02}
+    plan, waves, levels = two_amplifier_waves(amplitude, offset)
+    eyes, _ = lane.sa_eyes(waves, levels, plan, LATENCY, 1.8)
+    assert eyes[low] == pytest.approx((0.06, 0.01), abs=1e-9)
+    assert eyes[high] == pytest.approx((0.10, -0.02), abs=1e-9)
+    assert measure.worse_eye(eyes) == pytest.approx((low, 0.06, 0.01), abs=1e-9)
+
+
+def test_sa_eyes_fail_without_ckb_edges():
+    plan, waves, levels = two_amplifier_waves({"a": 0.05, "b": 0.05}, {"a": 0.0, "b": 0.0}, ckb_runs=False)
+    with pytest.raises(ValueError, match="side b"):
+        lane.sa_eyes(waves, levels, plan, LATENCY, 1.8)
+
+
+def test_sa_eyes_fail_without_strobe_edges():
+    plan, waves, levels = two_amplifier_waves({"a": 0.05, "b": 0.05}, {"a": 0.0, "b": 0.0}, ckb_runs=False)
+    waves["v(cka)"] = np.zeros_like(waves["time"])
+    with pytest.raises(lane.CircuitFailure):
+        lane.sa_eyes(waves, levels, plan, LATENCY, 1.8)
+
+
+def test_sa_eyes_fail_without_a_clock_column():
+    plan, waves, levels = two_amplifier_waves({"a": 0.05, "b": 0.05}, {"a": 0.0, "b": 0.0})
+    del waves["v(ckb)"]
+    with pytest.raises(lane.SimulationError, match="v\\(ckb\\)"):
+        lane.sa_eyes(waves, levels, plan, LATENCY, 1.8)
+
+
+def test_model_eyes_of_ideal_steps():
+    from batwire import model
+    from tests.test_model import SYNTHETIC, ideal
+    corner = model.load_corner(SYNTHETIC)
+    plan = lane.make_plan(lane.PAYLOAD)
+    eyes = lane.model_eyes(ideal(corner), model.Codes(10), plan)
+    assert eyes["a"] == pytest.approx((0.2, 0.0), abs=1e-9)
+    assert eyes["b"] == pytest.approx((0.2, 0.0), abs=1e-9)
+
+    # Each amplifier's own eye is at least the pooled one over the same bits
+    eyes = lane.model_eyes(corner, model.Codes(10), plan)
+    pooled, _ = model.eye_height(corner, 10, False, plan.victim, plan.neighbours, first=plan.payload_start,
+                                 stop=plan.payload_start + len(plan.payload))
+    assert min(eyes["a"][0], eyes["b"][0]) >= pooled - 1e-12
+    assert eyes["a"][0] != pytest.approx(eyes["b"][0], abs=1e-6)

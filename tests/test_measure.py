@@ -207,6 +207,66 @@ def test_eye_height_rejects_garbled_case():
         measure.eye_height(data[:, 1], data[:, 0])
 
 
+# EYES OF THE TWO AMPLIFIERS
+def read_side_case(name):
+    import csv
+    with open(CASES / name, newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    return [row["side"] for row in rows], [int(row["bit"]) for row in rows], [float(row["volts"]) for row in rows]
+
+
+def test_side_eyes_of_case():
+    sides, bits, volts = read_side_case("side_eye_samples.csv")
+    eyes = measure.side_eyes(volts, bits, sides)
+    assert eyes["a"] == pytest.approx((0.75 - 0.60, (0.75 + 0.60) / 2))
+    assert eyes["b"] == pytest.approx((0.58 - 0.38, (0.58 + 0.38) / 2))
+    # Pooled, the two amplifiers' samples would close the eye that each of them sees open
+    assert measure.eye_height(volts, bits)[0] == pytest.approx(0.58 - 0.60)
+
+
+def test_worse_eye_is_picked_in_either_order():
+    sides, bits, volts = read_side_case("side_eye_samples.csv")
+    assert measure.worse_eye(measure.side_eyes(volts, bits, sides)) == pytest.approx(("a", 0.15, 0.675))
+    swapped = ["b" if side == "a" else "a" for side in sides]
+    assert measure.worse_eye(measure.side_eyes(volts, bits, swapped)) == pytest.approx(("b", 0.15, 0.675))
+    assert measure.worse_eye({"b": (0.2, 0.0), "a": (0.1, 0.01)}) == ("a", 0.1, 0.01)
+    assert measure.worse_eye({"a": (0.2, 0.0), "b": (0.1, 0.01)}) == ("b", 0.1, 0.01)
+    assert measure.worse_eye({"a": (-0.02, 0.0), "b": (0.1, 0.01)})[0] == "a"
+
+
+def test_side_eyes_need_every_side():
+    sides, bits, volts = read_side_case("side_eye_samples.csv")
+    only_a = [k for k, side in enumerate(sides) if side == "a"]
+    with pytest.raises(ValueError, match="side b"):
+        measure.side_eyes([volts[k] for k in only_a], [bits[k] for k in only_a], ["a"] * len(only_a))
+
+
+@pytest.mark.parametrize("samples, bits, sides", [
+    ([0.8, 0.2, 0.7], [1, 0, 1], ["a", "b", "b"]),           # side a has no zero
+    ([0.8, 0.2, 0.7, 0.1], [1, 0, 1, 0], ["a", "a", "b"]),   # one side too few
+    ([0.8, 0.2, 0.7, 0.1], [1, 0, 1, 0], ["a", "a", "b", "c"]),
+    ([0.8, 0.2, 0.7, 0.1], [1, 0, 1, 0], "aabb"),
+    ([0.8, 0.2, 0.7, 0.1], [1, 0, 1, 0], None),
+    ([0.8, NAN, 0.7, 0.1], [1, 0, 1, 0], ["a", "a", "b", "b"]),
+    ([], [], []),
+])
+def test_side_eyes_reject(samples, bits, sides):
+    with pytest.raises(ValueError):
+        measure.side_eyes(samples, bits, sides)
+
+
+def test_side_eyes_reject_garbled_case():
+    with pytest.raises(ValueError):
+        sides, bits, volts = read_side_case("side_eye_samples_garbled.csv")
+        measure.side_eyes(volts, bits, sides)
+
+
+@pytest.mark.parametrize("eyes", [{}, {"a": (NAN, 0.0), "b": (0.1, 0.0)}, {"a": ("tall", 0.0)}])
+def test_worse_eye_rejects(eyes):
+    with pytest.raises(ValueError):
+        measure.worse_eye(eyes)
+
+
 # EYE SCAN AND WIDTH
 UI = 500e-12
 EDGE = 200e-12
