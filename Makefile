@@ -46,7 +46,8 @@ signoff: layout
 sweep:
 	$(PYTHON) -m batwire.sweep
 
-crossed:
+# The lane at the crossings runs on the drawn front end.
+crossed: layout
 	$(PYTHON) -m batwire.crossed
 
 satrim: layout

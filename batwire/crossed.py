@@ -234,6 +234,19 @@ def parse_channel(text):
     return pick(printed_values(text), ["il_db"])
 
 
+LANE_OPTIONAL = ["neighbour_transitions", "eye_height_a_mv", "eye_height_b_mv", "eye_height_mv", "model_eye_height_mv",
+                 "model_eye_error_pct", "energy_pj_per_bit", "strobe_duty_error_ps", "cpu_transient_seconds"]
+
+
+def parse_lane(text):
+    """The lane's figures. It prints its eye and energy only where it found the payload at the SA input, so
+    those are taken where present, and a judged figure that is missing fails in the table."""
+    values = printed_values(text)
+    figures = pick(values, ["bit_errors", "bits_compared", "delay_code", "half", "trim_a_code", "trim_b_code"])
+    figures.update(pick(values, [name for name in LANE_OPTIONAL if name in values]))
+    return figures
+
+
 PAIR_PATTERNS = {
     "zeros_mv": rf"zeros ({NUMBER}) mV",
     "ones_mv": rf"ones ({NUMBER}) mV",
@@ -271,6 +284,7 @@ class Bench:
     needs: str = None
     note: str = ""
     may_fail: list = field(default_factory=list)  # measures that the deck itself expects to miss
+    lane: bool = False  # the project's lane bench through its own configuration, not a deck copy
 
 
 ROUTE_SCALES = "rscale={route_rscale} cscale={route_cscale}"
@@ -303,7 +317,36 @@ SA_DECISION = Bench("sa", "benches/sa_decision.sp", "rx_sa", parse_sa_decision, 
 SA_BENCH = SA_DECISION if (ROOT / SA_DECISION.deck).exists() else SA_TRIM
 
 
+# The lane reaches only the crossings that keep a locked corner's transistors and passives.
+LANE_CROSSINGS = ("ss_m10C_1v71", "ff_105C_1v71")
+LANE_CONFIG = "signoff/batwire.toml"
+FRONTEND_GDS = "build/layout/rx_frontend.gds"
+
+LANE = Bench("lane", "batwire/lane.py", "the transistor lane", parse_lane, [
+    Figure("bit_errors", "PRBS7 bit errors", "bits", high=0),
+    Figure("bits_compared", "bits compared", "bits", low=127),
+    Figure("neighbour_transitions", "neighbour transitions in the payload", "transitions", low=100),
+    Figure("eye_height_mv", "eye at the trained strobe, worse amplifier, held to the eye row", "mV", low=80),
+    Figure("eye_height_a_mv", "eye at cka's edges (SA a)", "mV"),
+    Figure("eye_height_b_mv", "eye at ckb's edges (SA b)", "mV"),
+    Figure("model_eye_error_pct", "model eye against the transistors', worse amplifier", "%", high=20),
+    Figure("model_eye_height_mv", "model eye, worse amplifier", "mV"),
+    Figure("strobe_duty_error_ps", "duty-cycle error at cka", "ps", high=20, magnitude=True),
+    Figure("energy_pj_per_bit", "energy of the bit with its strobe path", "pJ/bit"),
+    Figure("delay_code", "delay code trained on the model", "code"),
+    Figure("half", "half trained on the model", "bit"),
+    Figure("trim_a_code", "trim a trained on the model", "code"),
+    Figure("trim_b_code", "trim b trained on the model", "code"),
+], lane=True, note="The lane bench of signoff/batwire.toml, run by `signoff sim` from the locked corner with the same "
+                   "transistors and passives and changed to the crossing's temperature and supply with `--at`. It "
+                   "characterises the blocks and trains the logic on the model at the crossing, then runs the "
+                   "transistor lane on bit 0's codes with the extracted rx_frontend and every other block as a "
+                   "schematic. The eye is held to the 80 mV of the specification's eye row, which is set at the slow "
+                   "corner, the model's error to the 20 % of the agreement row, and the duty-cycle error at cka to the "
+                   "limiter's budget.")
+
 BENCHES = [
+    LANE,
     Bench("mux2", "benches/mux_mux2.sp", "mux2", parse_mux2, [
         Figure("errors", "wrong or glitching half bits", "bits", high=0),
         Figure("n", "half bits checked", "bits", low=78),
@@ -495,7 +538,9 @@ def git(*args):
 
 
 def bench_files(bench):
-    """The deck and every subcircuit file that it includes."""
+    """The deck and every subcircuit file that it includes; for the lane, everything that it runs."""
+    if bench.lane:
+        return [LANE_CONFIG, "batwire", "spice", "layout", "rtl", "tb"]
     text = (ROOT / bench.deck).read_text()
     return [bench.deck] + [f"spice/{name}" for name in re.findall(r"(?m)^\.include\s+\.\./spice/(\S+)", text)]
 
@@ -528,17 +573,56 @@ def run_folder(bench_name, crossing_name):
     return BUILD / crossing_name / bench_name
 
 
-def start_run(bench, crossing, common_mode=None):
+def locked_corners():
+    with (ROOT / "signoff" / "batwire.limits.toml").open("rb") as handle:
+        return tomllib.load(handle)["corner"]
+
+
+def lane_base(crossing, corners=None):
+    """(locked corner, [(setting, value)]) from which `signoff sim --at` reaches the crossing.
+
+    --at changes only the temperature and the supply, so the corner must have the crossing's transistors,
+    passives and route scales."""
+    if crossing.name not in LANE_CROSSINGS:
+        raise CrossedError(f"the lane is not run at {crossing.name}")
+    scale = crossing.route_scale
+    bases = [corner for corner in (corners or locked_corners())
+             if corner["process"] == crossing.process and corner.get("res", "typical") == crossing.rescap
+             and corner.get("cap", "typical") == crossing.rescap
+             and all(abs(value - scale) < 1e-9 for value in corner.get("params", {}).values())]
+    if len(bases) != 1:
+        raise CrossedError(f"{len(bases)} locked corners have the transistors and passives of {crossing.name}, not one")
+    base = bases[0]
+    changes = [(name, value) for name, value in (("temp", crossing.temp), ("vdd", crossing.vdd))
+               if abs(float(base[name]) - value) > 1e-9]
+    if not changes:
+        raise CrossedError(f"{crossing.name} is the locked corner {base['name']}, not a crossing")
+    return base["name"], changes
+
+
+def command_for(bench, crossing, corners=None):
     folder = run_folder(bench.name, crossing.name)
+    out = ["-j", "1", "--out", str((folder / "signoff").relative_to(ROOT))]
+    if bench.lane:
+        base, changes = lane_base(crossing, corners)
+        settings = [word for name, value in changes for word in ("--at", f"{name}={value:g}")]
+        return ["signoff", "sim", LANE_CONFIG, bench.name, "--corner", base, *settings, *out]
+    config = BUILD / "decks" / crossing.name / f"{bench.name}.toml"
+    return ["signoff", "sim", str(config.relative_to(ROOT)), bench.name, "--corner", crossing.name, *out]
+
+
+def start_run(bench, crossing, common_mode=None):
+    if bench.lane and not (ROOT / FRONTEND_GDS).exists():
+        raise CrossedError(f"not run, {FRONTEND_GDS} is missing (make layout)")
+    folder = run_folder(bench.name, crossing.name)
+    command = command_for(bench, crossing)
     folder.mkdir(parents=True, exist_ok=True)
-    deck_dir = BUILD / "decks" / crossing.name
-    deck_dir.mkdir(parents=True, exist_ok=True)
-    deck = deck_dir / f"{bench.name}.sp"
-    deck.write_text(deck_copy(bench, (ROOT / bench.deck).read_text(), common_mode))
-    config = deck_dir / f"{bench.name}.toml"
-    config.write_text(config_text([(bench, str(deck.relative_to(ROOT)))]))
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench.name, "--corner", crossing.name,
-               "-j", "1", "--out", str((folder / "signoff").relative_to(ROOT))]
+    if not bench.lane:
+        deck_dir = BUILD / "decks" / crossing.name
+        deck_dir.mkdir(parents=True, exist_ok=True)
+        deck = deck_dir / f"{bench.name}.sp"
+        deck.write_text(deck_copy(bench, (ROOT / bench.deck).read_text(), common_mode))
+        (deck_dir / f"{bench.name}.toml").write_text(config_text([(bench, str(deck.relative_to(ROOT)))]))
     log = (folder / "sim.out").open("w")
     log.write(" ".join(command) + "\n")
     log.flush()
@@ -547,7 +631,14 @@ def start_run(bench, crossing, common_mode=None):
 
 
 def run_log(bench, crossing):
-    return run_folder(bench.name, crossing.name) / "signoff" / "spec" / bench.name / crossing.name / "run.log"
+    runs = run_folder(bench.name, crossing.name) / "signoff" / "spec" / bench.name
+    if not bench.lane:
+        return runs / crossing.name / "run.log"
+    # signoff names the folder after the corner and the settings that --at changed
+    found = sorted(runs.glob("*/command.log"))
+    if len(found) > 1:
+        raise CrossedError(f"{len(found)} lane runs under {runs}, not one")
+    return found[0] if found else runs / "command.log"
 
 
 def collect(bench, crossing, status, cpu_seconds, commit):
@@ -577,7 +668,7 @@ def sim_fault(bench, crossing):
     path = run_folder(bench.name, crossing.name) / "sim.out"
     text = path.read_text(errors="replace") if path.exists() else ""
     for line in text.splitlines():
-        if line.startswith(f"{bench.name} {crossing.name}:"):
+        if line.startswith(f"{bench.name} {crossing.name}:") or bench.lane and re.match(r"lane \S+ [^:]*=[^:]*:", line):
             return line.split(":", 1)[1].split("; see ")[0].strip()[:160]
     return "no summary line"
 
@@ -786,11 +877,13 @@ def header_text(command, ran, results):
         f"{cpu:.1f} CPU minutes in all. The last command was `{command}` at {ran} UTC on the tree of {head}. "
         "Rows that it did not run keep the figures, commit and finish time of the run that made them.",
         "",
-        "Every figure comes from a schematic simulation (ngspice "
+        "Every block figure comes from a schematic simulation (ngspice "
         f"{found.group(1) if found else 'version unknown'}, kit models) of one block bench from benches/ at one "
         "crossed corner. Each deck was copied without its own temperature and supply and run with "
         "`signoff sim` on a configuration whose corners are the crossings, at most two runs at a time on one "
-        "thread each. The CPU time of a run includes signoff's own start. The budgets are the block budgets "
+        "thread each. The lane's figures come from the project's lane bench on the extracted rx_frontend, "
+        "reached from a locked corner with `--at`. The CPU time of a run includes signoff's own start. The "
+        "budgets are the block budgets "
         "of the architecture. A figure without a budget is printed for information, and a bench whose log "
         "lacks a figure, or whose run signoff calls failed, fails. The commit of a row is the last one that "
         "changed the bench's deck or a subcircuit file that it includes, and `--changed` reruns a bench when "
@@ -809,6 +902,7 @@ def main(argv=None):
     parser.add_argument("--crossing", nargs="+", choices=[crossing.name for crossing in CROSSINGS])
     parser.add_argument("--out", type=Path, default=OUT)
     parser.add_argument("--table-only", action="store_true", help="rewrite the table from the committed .csv")
+    parser.add_argument("--dry-run", action="store_true", help="print the signoff command of each chosen run, and run none")
     args = parser.parse_args(argv)
 
     try:
@@ -828,9 +922,17 @@ def main(argv=None):
         return 2
 
     # Longest benches first, so the two workers end together.
-    order = ["dline", "strobe", "pair", "limiter", "sa", "demux", "mux8", "div", "mux2", "tia", "channel"]
+    order = ["lane", "dline", "strobe", "pair", "limiter", "sa", "demux", "mux8", "div", "mux2", "tia", "channel"]
     jobs = [(bench, crossing) for bench in sorted(chosen, key=lambda b: order.index(b.name))
-            for crossing in crossings]
+            for crossing in crossings if not bench.lane or crossing.name in LANE_CROSSINGS]
+    if args.dry_run:
+        try:
+            for bench, crossing in jobs:
+                print(" ".join(command_for(bench, crossing)))
+        except CrossedError as error:
+            print(f"crossed: {error}", file=sys.stderr)
+            return 2
+        return 0
     BUILD.mkdir(parents=True, exist_ok=True)
     started = time.time()
     results = dict(previous)

@@ -408,3 +408,129 @@ def test_dline_without_half_figures_after_a_lost_code_fails_in_the_table():
     assert statuses["half_range_ps"] == "fail"
     assert statuses["half_max_rise_fall_ps"] == "fail"
     assert statuses["sens_temp_code0_ps_per_10c"] == ""
+
+
+# LANE AT THE CROSSINGS
+LOCKED = [
+    {"name": "tt_25C_1v80", "process": "tt", "vdd": 1.8, "temp": 25, "params": {"route_rscale": 1.0, "route_cscale": 1.0}},
+    {"name": "ss_105C_1v71", "process": "ss", "vdd": 1.71, "temp": 105, "res": "high", "cap": "high",
+     "params": {"route_rscale": 1.1, "route_cscale": 1.1}},
+    {"name": "ff_m10C_1v89", "process": "ff", "vdd": 1.89, "temp": -10, "res": "low", "cap": "low",
+     "params": {"route_rscale": 0.9, "route_cscale": 0.9}},
+]
+
+LANE_LOG = """\
+delay_code = 23
+half = 0
+trim_a_code = 14
+trim_b_code = 17
+model_eye_height_a_mv = 150.10
+model_eye_height_b_mv = 141.20
+model_eye_height_mv = 141.20
+bit_errors = 0
+bits_compared = 136
+neighbour_transitions = 131
+energy_pj_per_bit = 7.291
+eye_height_a_mv = 160.00
+eye_height_b_mv = 152.90
+eye_height_mv = 152.90
+model_eye_error_pct = 7.7
+strobe_duty_error_ps = -12.7
+cpu_seconds = 650.0
+"""
+
+
+def crossing(name):
+    return next(entry for entry in crossed.CROSSINGS if entry.name == name)
+
+
+def test_lane_commands_reach_each_crossing_from_its_locked_corner():
+    lane = crossed.bench_by_name("lane")
+    slow = crossed.command_for(lane, crossing("ss_m10C_1v71"), LOCKED)
+    fast = crossed.command_for(lane, crossing("ff_105C_1v71"), LOCKED)
+    assert slow[:7] == ["signoff", "sim", "signoff/batwire.toml", "lane", "--corner", "ss_105C_1v71", "--at"]
+    assert slow[7:8] == ["temp=-10"] and "vdd=1.71" not in slow
+    assert fast[:6] == ["signoff", "sim", "signoff/batwire.toml", "lane", "--corner", "ff_m10C_1v89"]
+    assert fast[6:10] == ["--at", "temp=105", "--at", "vdd=1.71"]
+    for command, name in ((slow, "ss_m10C_1v71"), (fast, "ff_105C_1v71")):
+        assert command[-4:] == ["-j", "1", "--out", f"build/crossed/{name}/lane/signoff"]
+
+
+def test_lane_refuses_crossings_that_move_the_passives():
+    lane = crossed.bench_by_name("lane")
+    for name in ("ss_105C_1v71_rclow", "ff_m10C_1v89_rchigh"):
+        with pytest.raises(crossed.CrossedError):
+            crossed.command_for(lane, crossing(name), LOCKED)
+    # a crossing whose passives no locked corner has, even if it were listed
+    moved = crossed.Crossing("ss_m10C_1v71", "ss", -10, 1.71, "low", "moved")
+    with pytest.raises(crossed.CrossedError, match="not one"):
+        crossed.lane_base(moved, LOCKED)
+    # a listed crossing that is a locked corner
+    same = crossed.Crossing("ss_m10C_1v71", "ss", 105, 1.71, "high", "locked")
+    with pytest.raises(crossed.CrossedError, match="not a crossing"):
+        crossed.lane_base(same, LOCKED)
+
+
+def test_lane_commands_from_the_locked_file():
+    lane = crossed.bench_by_name("lane")
+    assert crossed.command_for(lane, crossing("ss_m10C_1v71")) == crossed.command_for(lane, crossing("ss_m10C_1v71"), LOCKED)
+    assert crossed.command_for(lane, crossing("ff_105C_1v71")) == crossed.command_for(lane, crossing("ff_105C_1v71"), LOCKED)
+
+
+def test_lane_log_gives_its_figures_and_verdict():
+    figures = crossed.parse_lane(LANE_LOG)
+    assert figures["eye_height_mv"] == pytest.approx(152.9) and figures["eye_height_b_mv"] == pytest.approx(152.9)
+    assert figures["bits_compared"] == 136 and figures["model_eye_error_pct"] == pytest.approx(7.7)
+    result = crossed.Result("lane", "ss_m10C_1v71", "abc1234", figures, 650.0)
+    assert crossed.bench_verdict(result) == "pass"
+    closed = crossed.parse_lane(LANE_LOG.replace("eye_height_mv = 152.90", "eye_height_mv = 61.00")
+                                .replace("strobe_duty_error_ps = -12.7", "strobe_duty_error_ps = -42.1"))
+    statuses = {row["figure"]: row["status"] for row in
+                crossed.result_rows(crossed.Result("lane", "ss_m10C_1v71", "abc1234", closed, 650.0))}
+    assert statuses["eye_height_mv"] == "fail" and statuses["strobe_duty_error_ps"] == "fail"
+    assert statuses["bit_errors"] == "pass" and statuses["eye_height_a_mv"] == ""
+
+
+def test_lane_log_without_its_eye_fails_in_the_table():
+    text = "\n".join(line for line in LANE_LOG.splitlines() if not line.startswith("eye_height"))
+    figures = crossed.parse_lane(text)
+    assert "eye_height_mv" not in figures
+    result = crossed.Result("lane", "ff_105C_1v71", "abc1234", figures, 650.0)
+    assert crossed.bench_verdict(result) == "fail"
+    with pytest.raises(crossed.CrossedError):
+        crossed.parse_lane(LANE_LOG.replace("bits_compared = 136\n", ""))
+
+
+def test_lane_run_is_read_from_the_folder_that_signoff_names(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed, "BUILD", tmp_path)
+    lane, where = crossed.bench_by_name("lane"), crossing("ff_105C_1v71")
+    folder = tmp_path / where.name / "lane"
+    run = folder / "signoff" / "spec" / "lane" / "ff_m10C_1v89_temp_105.0_vdd_1.71"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text(LANE_LOG)
+    (folder / "sim.out").write_text("signoff sim ...\nlane ff_m10C_1v89 temp=105.0 vdd=1.71: bit_errors=0, bits_compared=136\n")
+    result = crossed.collect(lane, where, 0, 650.0, "abc1234")
+    assert result.error == "" and result.figures["eye_height_mv"] == pytest.approx(152.9)
+    failed = crossed.collect(lane, where, 1, 650.0, "abc1234")
+    assert "signoff exit 1" in failed.error and "bits_compared=136" in failed.error
+
+    (run.parent / "ff_m10C_1v89").mkdir()
+    (run.parent / "ff_m10C_1v89" / "command.log").write_text(LANE_LOG)
+    assert "not one" in crossed.collect(lane, where, 0, 650.0, "abc1234").error
+
+
+def test_lane_without_its_run_or_drawn_front_end_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed, "BUILD", tmp_path)
+    lane, where = crossed.bench_by_name("lane"), crossing("ss_m10C_1v71")
+    assert "no run log" in crossed.collect(lane, where, 1, 5.0, "abc1234").error
+    monkeypatch.setattr(crossed, "FRONTEND_GDS", "build/layout/absent.gds")
+    with pytest.raises(crossed.CrossedError, match="make layout"):
+        crossed.start_run(lane, where)
+
+
+def test_dry_run_lists_the_lane_at_its_two_crossings_only(capsys):
+    assert crossed.main(["--bench", "lane", "--dry-run"]) == 0
+    lines = capsys.readouterr().out.strip().splitlines()
+    assert len(lines) == 2
+    assert lines[0].endswith("--corner ss_105C_1v71 --at temp=-10 -j 1 --out build/crossed/ss_m10C_1v71/lane/signoff")
+    assert "--corner ff_m10C_1v89 --at temp=105 --at vdd=1.71" in lines[1]

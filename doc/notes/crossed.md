@@ -11,7 +11,7 @@ The locked corners pair slow transistors with 105 C, 1.71 V and high resistors a
 
 ## How the table is made
 
-`python3 -m batwire.crossed` copies each deck into build/crossed/, takes out its own `.temp` and `.param vdd`, and runs it with `signoff sim` on a configuration whose four corners are the crossings. signoff composes the models from separate fet, res and cap parameter files, so a crossing of passives against transistors is an ordinary corner there. A row's `at` key could have reached the first two crossings from the locked slow and fast corners, but not the other two, because it cannot change the passives. At most two runs go at a time, each on one thread, and the CPU time of each run is taken from the process itself. The Makefile has no `crossed` target yet, so the command is run directly.
+`python3 -m batwire.crossed` copies each deck into build/crossed/, takes out its own `.temp` and `.param vdd`, and runs it with `signoff sim` on a configuration whose four corners are the crossings. signoff composes the models from separate fet, res and cap parameter files, so a crossing of passives against transistors is an ordinary corner there. A row's `at` key could have reached the first two crossings from the locked slow and fast corners, but not the other two, because it cannot change the passives. At most two runs go at a time, each on one thread, and the CPU time of each run is taken from the process itself. `make crossed` draws the front end and then runs the command.
 
 The copies differ from the decks in a few lines only:
 
@@ -21,6 +21,19 @@ The copies differ from the decks in a few lines only:
 - demux_timing expects its `t_cross` measure to miss when a bit does not change, so the configuration lists it under `may_fail`.
 
 pair_parked adds rx_tia's input impedance and the parked leakage, and dline_strobe adds the duty-cycle error at the SA clock pins with the byte load. Each figure is judged against the block budget of the architecture where one exists, at every crossing, so the step and range rows are also held where they are not the worst case. No block budget covers the pair's eye, so it is held to the 80 mV of the specification's eye row. Other figures are printed for comparison with the locked corners. A run that signoff calls failed, or whose log lacks a judged figure, fails. The table is runs/crossed/table.md, with the same rows in table.csv. `--bench` and `--changed` rerun part of it and keep the other rows with the commit that they ran on.
+
+## Lane at the crossings
+
+The lane runs at the two crossings that keep a locked corner's transistors and passives, because `signoff sim` can change only the temperature and the supply of a locked corner (`--at`). It is the project's own lane bench in signoff/batwire.toml, so the front end is the extraction of the drawn rx_frontend and every other block is a schematic, as in CI. As at a locked corner, the bench characterises the blocks at the crossing, trains the logic on the model there, and runs the transistor lane on bit 0's codes.
+
+| Crossing | Locked corner | Command |
+|---|---|---|
+| ss_m10C_1v71 | ss_105C_1v71 | `signoff sim signoff/batwire.toml lane --corner ss_105C_1v71 --at temp=-10` |
+| ff_105C_1v71 | ff_m10C_1v89 | `signoff sim signoff/batwire.toml lane --corner ff_m10C_1v89 --at temp=105 --at vdd=1.71` |
+
+Each run has its own `--out` folder under build/crossed/, one thread, and about 18 CPU minutes at present. The table judges bit errors, bits compared, neighbour transitions, the eye at the worse amplifier against the 80 mV of the eye row, the model's error against the 20 % of the agreement row, and the duty-cycle error at cka against the limiter's 20 ps. `python3 -m batwire.crossed --bench lane` runs only the lane, and `--dry-run` prints each run's command without running it.
+
+The lane has not been run at the crossings yet. It will be run once the new front end is drawn. So far only the command lines were checked, with `--dry-run` and the tests in tests/test_crossed.py.
 
 ## Results
 
@@ -61,7 +74,7 @@ In that run rx_dline reached 2532 ps with `half` at ff_m10C_1v89_rchigh, against
 
 ## Not run
 
-- The lane, the link model and the mismatch bench were not run at the crossings, so no PRBS figure, eye at the trained strobe or offset after trim is given there.
+- The lane is built into the table at ss_m10C_1v71 and ff_105C_1v71 but has not been run there, and the link model (apart from the lane's own training) and the mismatch bench are not run at the crossings. So no PRBS figure, eye at the trained strobe or offset after trim is given there.
 - rx_tia's input impedance is printed but not judged, because its budget (near 75 ohm) gives no bound.
 - limiter_duty, sa_frontend, sa_trim (after the decision bench replaced it) and demux_words were not run at the crossings.
 - Crossings with typical transistors, and the slow corner at 1.89 V, were not run.
