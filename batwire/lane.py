@@ -20,15 +20,17 @@ FIRST_EDGE = 1.0e-9         # first rising edge of ck250, ck500 and ck1g
 LAUNCH = 150e-12            # word launch after ck250, as a flip-flop would
 EDGE = 40e-12               # source edges
 SOURCE_OHMS = 100
-MAX_STEP = 20e-12           # KLU and this step keep a lane near 3 CPU s a bit
+MAX_STEP = 20e-12           # 10 ps kept every decision at tt, and 40 ps flipped two
 DIVIDER_RELEASE = 12e-9     # rx_div reset falls once the strobe runs
 WORD_SAMPLE = 2.0e-9        # demux words are read this long after ck4 rises
 
 # STREAMS
-SETTLE_BITS = 24
+SETTLE_BITS = 16            # cka's duty cycle has settled within 2 ps by the preamble
 PREAMBLE = [0] * 8 + [1] * 8
-TAIL_BITS = 16
+TAIL_BITS = 8               # with the 12 ns after the last bit, covers the demux's 2 to 8 ns
 PAYLOAD = 136               # compared bits, more than one PRBS7 period
+NEIGHBOUR_LEAD = 24         # neighbour PRBS bits ahead of the preamble
+PRBS_PERIOD = 127
 
 SA_INPUT = ("xfe.ref_sense", "xfe.tia_sense")      # rx_sa inp and inn: the TIA inverts
 SA_CLOCKS = {"a": "v(cka)", "b": "v(ckb)"}         # each rx_sa decides on its clock's rising edge
@@ -217,13 +219,16 @@ class Plan:
         return FIRST_EDGE + LAUNCH + 3.5e-9 + len(self.victim) * UI + 12e-9
 
 
-def make_plan(payload_bits, settle_bits=SETTLE_BITS):
+def make_plan(payload_bits, settle_bits=SETTLE_BITS, tail_bits=TAIL_BITS):
     payload = measure.prbs7(payload_bits)
-    tail = [k % 2 for k in range(TAIL_BITS)]
+    tail = [k % 2 for k in range(tail_bits)]
     settle = [k % 2 for k in range(settle_bits)]
     victim = settle + PREAMBLE + payload + tail
     victim += [0] * (-len(victim) % 8)
-    neighbours = [measure.prbs7(len(victim), seed=seed) for seed in (0x35, 0x4B)]
+    # The neighbours' PRBS keeps its phase against the preamble whatever the settle length, so the
+    # compared bits see the same crosstalk pattern as with NEIGHBOUR_LEAD settle bits.
+    skip = (NEIGHBOUR_LEAD - settle_bits) % PRBS_PERIOD
+    neighbours = [measure.prbs7(len(victim) + skip, seed=seed)[skip:] for seed in (0x35, 0x4B)]
     return Plan(victim, neighbours, settle_bits + len(PREAMBLE), payload)
 
 

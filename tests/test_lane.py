@@ -200,3 +200,21 @@ def test_model_eyes_of_ideal_steps():
                                  stop=plan.payload_start + len(plan.payload))
     assert min(eyes["a"][0], eyes["b"][0]) >= pooled - 1e-12
     assert eyes["a"][0] != pytest.approx(eyes["b"][0], abs=1e-6)
+
+
+def test_neighbours_keep_their_phase_against_the_preamble():
+    reference = lane.make_plan(136, settle_bits=lane.NEIGHBOUR_LEAD)
+    for settle in (8, 16, 24, 30):
+        plan = lane.make_plan(136, settle_bits=settle)
+        assert plan.payload_start == settle + len(lane.PREAMBLE)
+        for ours, theirs in zip(plan.neighbours, reference.neighbours):
+            assert len(ours) == len(plan.victim)
+            assert ours[settle:settle + 16 + 136] == theirs[lane.NEIGHBOUR_LEAD:lane.NEIGHBOUR_LEAD + 16 + 136]
+    assert reference.neighbours[0] != reference.neighbours[1]
+
+
+def test_plan_tail_and_stop():
+    long, short = lane.make_plan(136, 24, 16), lane.make_plan(136, 16, 8)
+    assert len(long.victim) == 24 + 16 + 136 + 16 and len(short.victim) == 16 + 16 + 136 + 8
+    assert long.stop - short.stop == pytest.approx(16 * lane.UI)
+    assert short.victim[short.payload_start + 136:] == [0, 1, 0, 1, 0, 1, 0, 1]

@@ -31,9 +31,9 @@ The lane runs at the two crossings that keep a locked corner's transistors and p
 | ss_m10C_1v71 | ss_105C_1v71 | `signoff sim signoff/batwire.toml lane --corner ss_105C_1v71 --at temp=-10` |
 | ff_105C_1v71 | ff_m10C_1v89 | `signoff sim signoff/batwire.toml lane --corner ff_m10C_1v89 --at temp=105 --at vdd=1.71` |
 
-Each run has its own `--out` folder under build/crossed/, one thread, and about 18 CPU minutes at present. The table judges bit errors, bits compared, neighbour transitions, the eye at the worse amplifier against the 80 mV of the eye row, the model's error against the 20 % of the agreement row, and the duty-cycle error at cka against the limiter's 20 ps. `python3 -m batwire.crossed --bench lane` runs only the lane, and `--dry-run` prints each run's command without running it.
+Each run has its own `--out` folder under build/crossed/, one thread, and 13.5 to 15.3 CPU minutes as at the locked corners (the lane notes, Cutting the transient). The table judges bit errors, bits compared, neighbour transitions, the eye at the worse amplifier against the 80 mV of the eye row, the model's error against the 20 % of the agreement row, and the duty-cycle error at cka against the limiter's 20 ps. `python3 -m batwire.crossed --bench lane` runs only the lane, and `--dry-run` prints each run's command without running it.
 
-The lane has not been run at the crossings yet. It will be run once the new front end is drawn. So far only the command lines were checked, with `--dry-run` and the tests in tests/test_crossed.py.
+The lane has not been run at the crossings yet. It will be run once the new front end is drawn. So far only the command lines were checked: with `--dry-run`, with the tests in tests/test_crossed.py, and by starting each command until signoff had written its header and stopping it there. The header held `.temp -10.0`, `.param vdd=1.71`, high resistors and capacitors and a route scale of 1.1 at ss_m10C_1v71, and `.temp 105.0`, `.param vdd=1.71`, low ones and 0.9 at ff_105C_1v71, in run folders named ss_105C_1v71_temp_-10.0 and ff_m10C_1v89_temp_105.0_vdd_1.71.
 
 ## Results
 
