@@ -98,6 +98,21 @@ proc bw_device {name type x y params} {
     return $placed
 }
 
+# A generated resistor with the lower-left of its box at (x, y) and a via1
+# field under m2 on each head. Returns the heads' m1, lower head first.
+proc bw_resistor {name type x y params} {
+    lassign [bw_device $name $type $x $y $params] x1 y1 x2 y2
+    lassign [dict get {sky130_fd_pr__res_high_po_2p85 {0.06 2.105} sky130_fd_pr__res_generic_nd {0.03 0.46}} $type] near far
+    set heads [list [list [expr {$x1 + 0.02}] [expr {$y1 + $near}] [expr {$x2 - 0.02}] [expr {$y1 + $far}]] \
+        [list [expr {$x1 + 0.02}] [expr {$y2 - $far}] [expr {$x2 - 0.02}] [expr {$y2 - $near}]]]
+    foreach head $heads {
+        lassign $head hx1 hy1 hx2 hy2
+        bw_rect m2 $hx1 $hy1 $hx2 $hy2
+        bw_rect via1 [expr {$hx1 + 0.05}] [expr {$hy1 + 0.05}] [expr {$hx2 - 0.05}] [expr {$hy2 - 0.05}]
+    }
+    return $heads
+}
+
 # Start a cell, or empty it. metal is li when only supply strips keep the
 # generator's m1 (see bw_fet), or full.
 proc bw_cell {cell {metal full}} {
@@ -419,6 +434,24 @@ proc bw_supplies {row tap_y} {
     }
 }
 
+# An m2 bus from y1 to y2 over the named devices, for nets that carry the
+# stage current, with a via1 field on every strip of the net. A strip's m1
+# runs on from its diffusion to a bus beyond it.
+proc bw_bus {net names y1 y2} {
+    global dev
+    set xs {}
+    foreach name $names {
+        set d $dev($name)
+        foreach x [dict get $d strips] strip_net [dict get $d nets] {
+            if {$strip_net ne $net} continue
+            bw_rect m1 [expr {$x - 0.13}] [expr {min($y1, [dict get $d y2] - 0.2)}] [expr {$x + 0.13}] [expr {max($y2, [dict get $d y1] + 0.2)}]
+            bw_rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.03}] [expr {$x + 0.13}] [expr {$y2 - 0.03}]
+            lappend xs $x
+        }
+    }
+    bw_rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] $y1 [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] $y2
+}
+
 # Gate stubs in li from the heads of the lower row up, and of the upper row
 # down, to their lines, and the lines. A stub from a head bar moves along the
 # bar, by the least step, clear of the other row's stubs. Stubs that meet one
@@ -722,589 +755,201 @@ proc draw_rx_sa {} {
 }
 
 # RX_TIA_CORE
-# A generated FET with its own tap ring. Returns the geometry that the wiring
-# needs, in cell coordinates: the strip pitch, the lower-left of the strip
-# row, the strip height and the ring's tie metal.
-proc draw_rx_tia_core_fet {name type x y w l nf params} {
-    lassign [bw_device $name $type $x $y [concat [list w $w l $l nf $nf] $params]] x1 y1 x2 y2
-    set ox [expr {$x1 + 0.265}]
-    set oy [expr {$y1 + 0.265}]
-    # With its bottom gate contact off, the generator draws the fingers
-    # 0.355 um lower inside the same kind of box.
-    if {[dict exists $params botc] && ![dict get $params botc]} {
-        set oy [expr {$oy - 0.355}]
-    }
-    set pmos [string match *pfet* $type]
-    set pitch [expr {$nf == 1 ? $l + 0.29 : max($l + 0.29, 0.48)}]
-    set yb [expr {$oy + ($pmos ? 0.83 : 0.785)}]
-    set yt [expr {$yb + $w}]
-    set gap [expr {$pmos ? 0.205 : 0.16}]
-    set right [expr {$ox + 0.455 + $nf * $pitch + 0.23}]
-    set ringtop [expr {$yt + ($pmos ? 0.915 : 0.87)}]
-    return [dict create ox $ox oy $oy pitch $pitch nf $nf yb $yb yt $yt \
-        right $right box [list $x1 $y1 $x2 $y2] \
-        bottom_pad [list [expr {$oy + 0.395}] [expr {$oy + 0.625}]] \
-        top_pad [list [expr {$yt + $gap}] [expr {$yt + $gap + 0.23}]] \
-        ring_bottom [list [expr {$oy - 0.115}] [expr {$oy + 0.115}]] \
-        ring_top [list [expr {$ringtop - 0.2}] [expr {$ringtop + 0.03}]]]
-}
-
-# Left edge of strip i
-proc draw_rx_tia_core_strip {fet i} {
-    return [expr {[dict get $fet ox] + 0.455 + $i * [dict get $fet pitch]}]
-}
-
-# A via1 field over x1..x2, y1..y2 with 30 nm of m1 and m2 around it. Magic
-# fills the field with cuts when it writes the GDS.
-proc draw_rx_tia_core_via {x1 y1 x2 y2} {
-    bw_rect m1 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
-    bw_rect m2 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
-    bw_rect via1 $x1 $y1 $x2 $y2
-}
-
-# Via1 on every strip of one parity (0 even, 1 odd) between y1 and y2
-proc draw_rx_tia_core_strip_vias {fet parity y1 y2} {
-    set y1 [expr {max($y1, [dict get $fet yb] + 0.05)}]
-    set y2 [expr {min($y2, [dict get $fet yt] - 0.05)}]
-    for {set i $parity} {$i <= [dict get $fet nf]} {incr i 2} {
-        set centre [expr {[draw_rx_tia_core_strip $fet $i] + 0.115}]
-        draw_rx_tia_core_via [expr {$centre - 0.13}] $y1 [expr {$centre + 0.13}] $y2
-    }
-}
-
-# Gate straps on both pad rows, joined at the given ends of the finger row
-proc draw_rx_tia_core_gates {fet sides} {
-    set pitch [dict get $fet pitch]
-    set first [expr {[dict get $fet ox] + 0.685 + ($pitch - 0.23) / 2.0}]
-    set last [expr {$first + ([dict get $fet nf] - 1) * $pitch}]
-    set left [expr {"left" in $sides ? [dict get $fet ox] - 0.06 : $first - 0.17}]
-    set right [expr {"right" in $sides ? [dict get $fet right] + 0.51 : $last + 0.17}]
-    lassign [dict get $fet bottom_pad] b1 b2
-    lassign [dict get $fet top_pad] t1 t2
-    bw_rect m1 $left $b1 $right $b2
-    bw_rect m1 $left $t1 $right $t2
-    if {"left" in $sides} {
-        bw_rect m1 $left $b1 [expr {$left + 0.26}] $t2
-    }
-    if {"right" in $sides} {
-        bw_rect m1 [expr {$right - 0.26}] $b1 $right $t2
-    }
-}
-
-# Ring ties to a rail: m1 tabs every 2 um along the ring's tie metal, each
-# with a via1 inside the rail band y1..y2
-proc draw_rx_tia_core_ties {fet side y1 y2} {
-    lassign [dict get $fet ring_$side] r1 r2
-    set x [expr {[dict get $fet ox] + 0.1}]
-    set last [expr {[dict get $fet right] - 0.1}]
-    while {$x + 0.5 <= $last} {
-        bw_rect m1 $x [expr {min($r1, $y1)}] [expr {$x + 0.5}] [expr {max($r2, $y2)}]
-        draw_rx_tia_core_via [expr {$x + 0.12}] $y1 [expr {$x + 0.38}] $y2
-        set x [expr {$x + 2.0}]
-    }
-}
-
+# The NMOS row stands on the vss rail and the PMOS row hangs from the vdd
+# rail, about one gate channel. The gain stage is at the right, next to out,
+# with xn under xp. top runs over the lower half of the PMOS row, degen over
+# xhead up to its four resistors, and out over the upper half of xp and xp2,
+# from where an m3 link drops to xn. These buses carry the stage current, so
+# they are at least 2.7 um wide.
 proc draw_rx_tia_core {} {
-    bw_cell rx_tia_core
+    global dev track line reach
+    set cell rx_tia_core
+    bw_cell $cell
+    set nfet sky130_fd_pr__nfet_01v8
+    set pfet sky130_fd_pr__pfet_01v8
+    set height 22.55
 
-    # FLOORPLAN
-    set vss_top 2.8
-    set vdd_bottom 20.2
-    set vdd_top 23.2
-    set nrow 3.035 ;# NMOS bounding boxes, rings tie down to vss
-    set prow 11.6  ;# PMOS bounding boxes, above the 8 um feedback resistors
+    # PMOS ROW
+    set n_y 9.2
+    set last [bw_channel gates [expr {$n_y + [bw_clear $nfet]}] {park en in enb}]
+    set p_y [expr {$last + [bw_clear $pfet]}]
+    bw_row p bottom $p_y 0 [list {at 0.5} \
+        [list xenp $pfet 0.84 1 0.15 en {vdd enb}] \
+        [list xhead $pfet 3.5 32 0.15 enb [sd degen top 32]] \
+        [list xp2 $pfet 6 8 0.15 in [sd top out 8]] \
+        [list xp sky130_fd_pr__pfet_01v8_lvt 5 16 0.35 in [sd top out 16]]]
+    set width [expr {[dict get $dev(xp) x2] + 0.5}]
 
-    # DEVICES
-    set nmos_ring {viagb 100 viagt 0}
-    set pmos_ring {viagb 0 viagt 100}
-    set enn [draw_rx_tia_core_fet xenn sky130_fd_pr__nfet_01v8 1.0 $nrow 0.42 0.15 1 [concat $nmos_ring topc 0]]
-    set park [draw_rx_tia_core_fet xpark sky130_fd_pr__nfet_01v8 31.5 $nrow 0.42 0.15 1 [concat $nmos_ring topc 0]]
-    set fb [draw_rx_tia_core_fet xfb sky130_fd_pr__nfet_01v8_lvt 40.4 $nrow 6 0.15 4 $nmos_ring]
-    set n [draw_rx_tia_core_fet xn sky130_fd_pr__nfet_01v8 46.0 $nrow 4.67 0.15 12 $nmos_ring]
-    set enp [draw_rx_tia_core_fet xenp sky130_fd_pr__pfet_01v8 2.735 $prow 0.84 0.15 1 [concat $pmos_ring botc 0]]
-    set head [draw_rx_tia_core_fet xhead sky130_fd_pr__pfet_01v8 21.0 $prow 3.5 0.15 32 $pmos_ring]
-    set p2 [draw_rx_tia_core_fet xp2 sky130_fd_pr__pfet_01v8 [lindex [dict get $head box] 2] $prow 6 0.15 8 $pmos_ring]
-    set p [draw_rx_tia_core_fet xp sky130_fd_pr__pfet_01v8_lvt [lindex [dict get $p2 box] 2] $prow 5 0.35 16 $pmos_ring]
-    set width [expr {[lindex [dict get $p box] 2] + 0.3}]
-    set degen {}
-    foreach i {0 1 2 3} x {6.2 9.8 13.4 17.0} {
-        lappend degen [bw_device xdegen$i sky130_fd_pr__res_high_po_2p85 $x $prow {w 2.85 l 0.51 guard 0}]
-    }
+    # NMOS ROW
     # Keep the feedback resistors 3 um or more from xp. Magic's GDS input
     # reads any PMOS gate within 3 um of the diffusion-resistor marker as a
     # standard-threshold device, whatever its LVTN.
-    set feedback {}
-    foreach i {0 1 2 3} x {34.0 35.5 37.0 38.5} {
-        lappend feedback [bw_device xrf$i sky130_fd_pr__res_generic_nd $x 3.1 {w 1 l 7 guard 0}]
-    }
-
-    # RAILS
-    bw_pin rx_tia_core vss m2 0 0 $width $vss_top
-    bw_pin rx_tia_core vdd m2 0 $vdd_bottom $width $vdd_top
-    foreach fet [list $enn $park $fb] {
-        draw_rx_tia_core_ties $fet bottom 2.35 2.61
-    }
-    foreach fet [list $enp $head $p2 $p] {
-        draw_rx_tia_core_ties $fet top 20.35 20.61
-    }
-
-    # PULL-DOWN
-    # The vss band climbs over the lower half of xn.
-    set nx1 [expr {[draw_rx_tia_core_strip $n 0] - 0.045}]
-    set nx2 [expr {[draw_rx_tia_core_strip $n 12] + 0.275}]
-    bw_rect m2 $nx1 0 $nx2 6.0
-    draw_rx_tia_core_strip_vias $n 0 [dict get $n yb] 5.94
-    lassign [dict get $n ring_bottom] r1 r2
-    set ring [expr {($r1 + $r2) / 2.0}]
-    draw_rx_tia_core_via [expr {[dict get $n ox] + 0.1}] [expr {$ring - 0.13}] [expr {[dict get $n right] + 0.3}] [expr {$ring + 0.13}]
-    draw_rx_tia_core_gates $n {left right}
-
-    # OUT
-    set outx1 [expr {[draw_rx_tia_core_strip $n 1] - 0.3}]
-    bw_rect m2 $outx1 6.3 $nx2 8.85
-    draw_rx_tia_core_strip_vias $n 1 6.36 [dict get $n yt]
-    set px1 [expr {[draw_rx_tia_core_strip $p2 1] - 0.045}]
-    set px2 [expr {[draw_rx_tia_core_strip $p 16] + 0.275}]
-    bw_rect m2 $px1 11.6 $px2 14.4
-    draw_rx_tia_core_strip_vias $p2 1 [dict get $p2 yb] 14.34
-    draw_rx_tia_core_strip_vias $p 1 [dict get $p yb] 14.34
-    bw_rect m2 $nx2 6.3 $width 8.3
-    bw_pin rx_tia_core out m2 [expr {$width - 0.5}] 6.3 $width 8.3
-    bw_rect m2 32.1 10.6 $outx1 11.2
-
-    # PULL-UP
-    bw_rect m2 [expr {[draw_rx_tia_core_strip $head 1] - 0.045}] 14.7 $px2 17.6
-    draw_rx_tia_core_strip_vias $head 1 14.76 [dict get $head yt]
-    draw_rx_tia_core_strip_vias $p2 0 14.76 17.54
-    draw_rx_tia_core_strip_vias $p 0 14.76 17.54
-    bw_pin rx_tia_core top m2 30.0 15.0 31.0 16.0
-    draw_rx_tia_core_gates $p2 {left right}
-    draw_rx_tia_core_gates $p {}
-    lassign [dict get $p2 bottom_pad] b1 b2
-    bw_rect m1 [dict get $p2 right] $b1 [expr {[dict get $p ox] + 1.0}] $b2
-
-    # IN STRAPS AND OUT BARS
-    # The gates of xn and xp are joined by narrow m1 fingers, and out climbs
-    # from xn to xp in m2 bars between them rather than over them, to keep
-    # the in to out capacitance down.
-    lassign [dict get $n top_pad] t1 t2
-    set in_top [lindex [dict get $p bottom_pad] 1]
-    set ox [dict get $n ox]
-    set fingers [list [expr {$ox - 0.06}] [expr {$ox + 1.94}] [expr {$ox + 3.94}] [expr {[dict get $n right] - 0.09}]]
-    foreach x $fingers {
-        bw_rect m1 $x $t1 [expr {$x + 0.6}] $in_top
-    }
-    foreach x1 [lrange $fingers 0 end-1] x2 [lrange $fingers 1 end] {
-        bw_rect m2 [expr {max($x1 + 0.65, $outx1)}] 8.5 [expr {$x2 - 0.05}] 11.9
+    set xn_x [dict get $dev(xp) x1]
+    bw_row n top $n_y 0 [list {at 0.5} \
+        [list xenn $nfet 0.42 1 0.15 en {vss enb}] \
+        [list at [expr {$xn_x - 9.33}]] [list xpark $nfet 0.42 1 0.15 park {vss out}] \
+        [list at [expr {$xn_x - 2.56}]] [list xfb sky130_fd_pr__nfet_01v8_lvt 6 4 0.15 en [sd in fbmid 4]] \
+        [list xn $nfet 4.67 12 0.15 in [sd vss out 12]]]
+    foreach i {0 1 2 3} {
+        bw_resistor xrf$i sky130_fd_pr__res_generic_nd [expr {$xn_x - 8.2 + 1.4 * $i}] [expr {$n_y - 7.9}] {w 1 l 7 guard 0}
+        lappend reach(n,fbmid) [expr {$xn_x - 7.68 + 1.4 * $i}]
     }
 
     # DEGENERATION
-    set dx2 [expr {[draw_rx_tia_core_strip $head 32] + 0.275}]
-    bw_rect m2 6.2 11.6 $dx2 14.4
-    draw_rx_tia_core_strip_vias $head 0 [dict get $head yb] 14.34
-    foreach box $degen {
-        lassign $box x1 y1 x2 y2
-        draw_rx_tia_core_via [expr {$x1 + 0.2}] [expr {$y1 + 0.3}] [expr {$x2 - 0.2}] [expr {$y1 + 1.9}]
-        draw_rx_tia_core_via [expr {$x1 + 0.2}] [expr {$y1 + 3.0}] [expr {$x2 - 0.2}] [expr {$y1 + 4.4}]
-        bw_rect m2 [expr {$x1 + 0.1}] [expr {$y1 + 3.0}] [expr {$x2 - 0.1}] $vdd_bottom
+    foreach i {0 1 2 3} {
+        lassign [lindex [bw_resistor xdegen$i sky130_fd_pr__res_high_po_2p85 [expr {2.58 + 3.6 * $i}] 16.4 {w 2.85 l 0.51 guard 0}] 1] x1 y1 x2
+        bw_rect m2 $x1 $y1 $x2 21.65
     }
-    bw_pin rx_tia_core degen m2 8.0 12.0 9.0 13.0
-    draw_rx_tia_core_gates $head {left}
+    bw_rect m2 2.6 15.45 16.21 18.5
 
-    # FEEDBACK
-    bw_rect m2 34.0 3.13 [expr {[draw_rx_tia_core_strip $fb 3] + 0.275}] 4.8
-    draw_rx_tia_core_strip_vias $fb 1 [dict get $fb yb] 4.74
-    foreach box $feedback {
-        lassign $box x1 y1 x2 y2
-        draw_rx_tia_core_via [expr {$x1 + 0.15}] [expr {$y1 + 0.09}] [expr {$x2 - 0.15}] [expr {$y1 + 0.4}]
-        draw_rx_tia_core_via [expr {$x1 + 0.15}] [expr {$y2 - 0.4}] [expr {$x2 - 0.15}] [expr {$y2 - 0.09}]
-    }
-    bw_pin rx_tia_core fbmid m2 36.0 3.6 37.0 4.6
-    draw_rx_tia_core_gates $fb {left right}
-
-    # IN
-    bw_pin rx_tia_core in m2 0 6.3 0.6 8.3
-    bw_rect m2 0 6.3 [expr {[dict get $n ox] + 0.2}] 8.3
-    draw_rx_tia_core_strip_vias $fb 0 6.36 8.24
-    draw_rx_tia_core_via [expr {[dict get $n ox] - 0.06}] 6.36 [expr {[dict get $n ox] + 0.2}] 8.24
-
-    # ENABLE
-    # The single-finger devices have their gate contact on one side only, so
-    # that their strips run straight out to the en and enb tracks in m1.
-    set en1 5.0
-    set en2 5.5
-    set enb1 9.0
-    set enb2 9.5
-    bw_pin rx_tia_core en m2 0 $en1 0.6 $en2
-    bw_rect m2 0 $en1 [expr {[dict get $fb ox] + 0.2}] $en2
-    set park1 9.95
-    set park2 10.45
-    bw_rect m2 2.1 $enb1 21.0 $enb2
-    bw_pin rx_tia_core park m2 0 $park1 0.6 $park2
-    bw_rect m2 0 $park1 [expr {[dict get $park ox] + 0.2}] $park2
-    foreach fet [list $enn $park] down {0 1} up {1 0} {
-        set down_x [expr {[draw_rx_tia_core_strip $fet $down] + 0.115}]
-        draw_rx_tia_core_via [expr {$down_x - 0.13}] [expr {[dict get $fet yb] + 0.05}] [expr {$down_x + 0.13}] [expr {[dict get $fet yt] - 0.05}]
-        bw_rect m2 [expr {$down_x - 0.16}] 0 [expr {$down_x + 0.16}] [expr {[dict get $fet yt] - 0.02}]
-        set up_x [draw_rx_tia_core_strip $fet $up]
-        set gate_x [expr {[dict get $fet ox] - 0.06}]
-        lassign [dict get $fet bottom_pad] b1 b2
-        bw_rect m1 $gate_x $b1 [expr {[dict get $fet ox] + 0.935}] $b2
-        if {$fet eq $enn} {
-            bw_rect m1 $up_x [dict get $fet yt] [expr {$up_x + 0.23}] $enb2
-            draw_rx_tia_core_via [expr {$up_x - 0.015}] [expr {$enb1 + 0.12}] [expr {$up_x + 0.245}] [expr {$enb2 - 0.12}]
-            bw_rect m1 $gate_x $b1 [expr {$gate_x + 0.26}] $en2
-            draw_rx_tia_core_via $gate_x [expr {$en1 + 0.12}] [expr {$gate_x + 0.26}] [expr {$en2 - 0.12}]
-        } else {
-            bw_rect m1 $up_x [dict get $fet yt] [expr {$up_x + 0.23}] 11.2
-            draw_rx_tia_core_via [expr {$up_x - 0.015}] 10.73 [expr {$up_x + 0.245}] 11.07
-            bw_rect m1 $gate_x $b1 [expr {$gate_x + 0.26}] $park2
-            draw_rx_tia_core_via $gate_x [expr {$park1 + 0.12}] [expr {$gate_x + 0.26}] [expr {$park2 - 0.12}]
+    # TRACKS AND BUSES
+    foreach {row y nets} [list n 9.0 {enb out} n 5.5 {in} n 1.545 {fbmid} p [expr {$p_y + 0.42}] {enb}] {
+        foreach net $nets {
+            set track($row,$net) $y
         }
     }
+    bw_bus vss xn 0.3 6.75
+    bw_bus out xn 7.05 9.1
+    bw_bus top {xhead xp2 xp} [expr {$p_y + 0.075}] 15.1
+    bw_bus degen xhead 15.45 16.2
+    bw_bus out {xp2 xp} 15.45 17.7
+    set link [expr {$xn_x + 0.6}]
+    bw_rect m3 $link 7.1 [expr {$link + 2.7}] 17.4
+    foreach y {8.0 16.55} {
+        bw_via via2 [expr {$link + 1.35}] $y 2.3 1.3
+    }
 
-    set source_x [expr {[draw_rx_tia_core_strip $enp 0] + 0.115}]
-    draw_rx_tia_core_via [expr {$source_x - 0.13}] [expr {[dict get $enp yb] + 0.05}] [expr {$source_x + 0.13}] [expr {[dict get $enp yt] - 0.05}]
-    bw_rect m2 [expr {$source_x - 0.16}] [expr {[dict get $enp yb] + 0.02}] [expr {$source_x + 0.16}] $vdd_bottom
-    set drain_x [draw_rx_tia_core_strip $enp 1]
-    bw_rect m1 $drain_x $enb1 [expr {$drain_x + 0.23}] [dict get $enp yb]
-    draw_rx_tia_core_via [expr {$drain_x - 0.015}] [expr {$enb1 + 0.12}] [expr {$drain_x + 0.245}] [expr {$enb2 - 0.12}]
-    set gate_x [expr {[dict get $enp ox] - 0.06}]
-    lassign [dict get $enp top_pad] t1 t2
-    bw_rect m1 $gate_x $t1 [expr {[dict get $enp ox] + 0.935}] $t2
-    bw_rect m1 $gate_x $en1 [expr {$gate_x + 0.26}] $t2
-    draw_rx_tia_core_via $gate_x [expr {$en1 + 0.12}] [expr {$gate_x + 0.26}] [expr {$en2 - 0.12}]
-    draw_rx_tia_core_via [expr {[dict get $fb ox] - 0.06}] [expr {$en1 + 0.12}] [expr {[dict get $fb ox] + 0.2}] [expr {$en2 - 0.12}]
+    # JUMPERS AND PINS
+    bw_jump enb [strip_x xenn enb] {{row n} {line gates} {row p}}
+    bw_jump in [strip_x xfb in 1] {{row n} {line gates}}
+    foreach net {park en in} {
+        set y $line(gates,$net)
+        lappend reach(gates,$net) 0.25
+        bw_via1 0.25 $y h
+        bw_pin $cell $net m2 0 [expr {$y - 0.14}] 0.5 [expr {$y + 0.14}]
+    }
+    bw_rect m2 [expr {$xn_x + 5.4}] 7.3 $width 7.7
+    bw_pin $cell out m2 [expr {$width - 0.5}] 7.3 $width 7.7
+    bw_pin $cell top m2 8.0 12.5 9.0 13.5
+    bw_pin $cell degen m2 8.0 17.0 9.0 18.0
+    bw_pin $cell fbmid m2 [expr {$xn_x - 4.0}] [expr {1.545 - 0.14}] [expr {$xn_x - 3.5}] [expr {1.545 + 0.14}]
 
-    # xhead takes enb from the left end of its lower gate strap
-    lassign [dict get $head bottom_pad] b1 b2
-    bw_rect m1 20.4 $b1 [expr {[dict get $head ox] + 0.2}] $b2
-    bw_rect m1 20.4 $enb1 20.66 $b2
-    draw_rx_tia_core_via 20.4 [expr {$enb1 + 0.12}] 20.66 [expr {$enb2 - 0.12}]
+    # DRAWING
+    bw_straps
+    bw_supplies n 0.6
+    bw_supplies p 21.95
+    bw_lines gates n p
+    # The vss rail reaches down to the cell's edge, as the equaliser's pins
+    # do, so that the blocks of the bottom row share one origin.
+    bw_rail $cell vss p $width 0.6
+    bw_rect m2 0 0 $width 0.3
+    bw_rail $cell vdd n $width 21.95
+    bw_rect nwell 0 [expr {$p_y - 0.5}] $width 15.725
+    bw_rect nwell 0 21.3 $width $height
+    bw_rect nwell 0 15.725 2.08 21.3
+    bw_rect nwell 16.73 15.725 $width 21.3
 
-    bw_save rx_tia_core
+    bw_save $cell
 }
-
 
 # RX_REF
-# Terminal positions of a generated MOS device (guard ring on), measured from
-# the generator's output. Pads are the gate contacts on m1. At l = 0.15 and
-# more than one finger the generator alternates them bottom and top. Magic's
-# box for an NMOS or a resistor is 0.055 um larger on every side than its
-# drawn shapes.
-proc draw_rx_ref_fet {name type x y w l nf} {
-    lassign [bw_device $name $type $x $y [list w $w l $l nf $nf guard 1]] x1 y1 x2 y2
-    if {[string match *pfet* $type]} {
-        set shift 0
-        set edge 0.835
-        set end 1.095
-        set pad 0.775
-        set ring 0.265
-    } else {
-        set shift 0.055
-        set edge 0.78
-        set end 0.995
-        set pad 0.72
-        set ring 0.21
-    }
-    set pitch [expr {max($l + 0.29, 0.48)}]
-    set strips {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        lappend strips [expr {$x1 + $shift + $edge + $i * $pitch}]
-    }
-    set bottom {}
-    set top {}
-    for {set i 0} {$i < $nf} {incr i} {
-        set xp [expr {$x1 + $shift + $edge + ($i + 0.5) * $pitch}]
-        if {$l > 0.15 || $nf == 1 || $i % 2 == 0} {lappend bottom $xp}
-        if {$l > 0.15 || $nf == 1 || $i % 2 == 1} {lappend top $xp}
-    }
-    set y1 [expr {$y1 + $shift}]
-    set y2 [expr {$y2 - $shift}]
-
-    # Spare gate contacts alone are under the m1 area rule
-    foreach side {bottom top} yp [list [expr {$y1 + $pad}] [expr {$y2 - $pad}]] {
-        set xs [set $side]
-        bw_wire m1 0.23 [list [expr {[lindex $xs 0] - 0.11}] $yp [expr {[lindex $xs end] + 0.11}] $yp]
-    }
-
-    return [dict create x1 [expr {$x1 + $shift}] y1 $y1 x2 [expr {$x2 - $shift}] y2 $y2 \
-        strips $strips strip_bottom [expr {$y1 + $end}] strip_top [expr {$y2 - $end}] \
-        pad_bottom [expr {$y1 + $pad}] pad_top [expr {$y2 - $pad}] \
-        bottom $bottom top $top \
-        ring_bottom [expr {$y1 + $ring}] ring_top [expr {$y2 - $ring}]]
-}
-
-# Guard ring li up to a supply rail on m2
-proc draw_rx_ref_tie {x y} {
-    bw_rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    bw_rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    bw_rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    bw_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc draw_rx_ref_ties {d edge} {
-    set y [dict get $d $edge]
-    set x1 [expr {[dict get $d x1] + 0.6}]
-    set x2 [expr {[dict get $d x2] - 0.6}]
-    set count [expr {max(2, int(($x2 - $x1) / 1.5) + 1)}]
-    for {set i 0} {$i < $count} {incr i} {
-        draw_rx_ref_tie [expr {$x1 + $i * ($x2 - $x1) / ($count - 1)}] $y
-    }
-}
-
-# Vertical m1 riser with a via1 at each listed height
-proc draw_rx_ref_riser {x ya yb {vias {}}} {
-    bw_wire m1 0.23 [list $x $ya $x $yb]
-    foreach y $vias {
-        bw_via1 $x $y
-    }
-}
-
+# The TIA core's floorplan at a quarter of its width, with the two long-run
+# stacks as one 16-finger device whose strips are left apart, so that it
+# extracts as xhi0..7 left of its middle strip (sum) and xlo0..7 right of it.
+# The kickback capacitor lies over the NMOS row, clear of every m3 jumper.
 proc draw_rx_ref {} {
-    bw_cell rx_ref
-    set width 50.0
-    set vdd_y 21.35
+    global dev rows track line reach
+    set cell rx_ref
+    bw_cell $cell
+    set nfet sky130_fd_pr__nfet_01v8
+    set nlvt sky130_fd_pr__nfet_01v8_lvt
+    set pfet sky130_fd_pr__pfet_01v8
+    set height 22.55
 
-    # RAILS AND TRACKS
-    set rail 1.2
-    set track(vss) 10.4
-    set track(en) 11.0
-    set track(enb) 11.6
-    set track(sum) 12.2
-    set track(ref) 12.8
-    set track(vdd) 13.4
-    bw_pin rx_ref vss m2 0 0 $width $rail
-    bw_pin rx_ref vdd m2 0 $vdd_y $width [expr {$vdd_y + $rail}]
+    # ROWS
+    set n_y 9.2
+    set last [bw_channel gates [expr {$n_y + [bw_clear $nfet]}] {en sum {enb vss vdd}}]
+    set p_y [expr {$last + [bw_clear $pfet]}]
+    set stack {hitop hi1 hi2 hi3 hi4 hi5 hi6 hi7 sum lo1 lo2 lo3 lo4 lo5 lo6 lo7 lobottom}
+    bw_row n top $n_y 0 [list {at 0.5} \
+        [list xenn $nfet 0.42 1 0.15 en {vss enb}] {gap 1.49} \
+        [list xfb $nlvt 6 1 0.15 en {fbmid sum}] \
+        [list xpark $nfet 0.42 1 0.15 enb {vss ref}] \
+        [list xn $nfet 4.67 3 0.15 sum [sd vss ref 3]] \
+        [list xstack $nlvt 3 16 0.5 en $stack] \
+        [list xloout $nfet 1 1 0.15 vdd {lobottom vss}]]
+    bw_row p bottom $p_y 0 [list {at 0.5} \
+        [list xenp $pfet 0.84 1 0.15 en {vdd enb}] \
+        [list xhead $pfet 3.5 8 0.15 enb [sd degen top 8]] \
+        [list xp sky130_fd_pr__pfet_01v8_lvt 5 4 0.35 sum [sd top ref 4]] \
+        [list xp2 $pfet 6 2 0.15 sum [sd top ref 2]] \
+        [list xhiout $pfet 2 1 0.15 vss {vdd hitop}]]
+    set width [expr {[dict get $dev(xloout) x2] + 0.5}]
+    set rows(fb) xfb
+    set rows(stack) xstack
 
-    # NMOS ROW
-    set y_nmos 0.3
-    set enable_n [draw_rx_ref_fet xenn sky130_fd_pr__nfet_01v8 0.6 $y_nmos 0.42 0.15 1]
-    set park [draw_rx_ref_fet xpark sky130_fd_pr__nfet_01v8 4.0 $y_nmos 0.42 0.15 1]
-    set stack [draw_rx_ref_fet xstack sky130_fd_pr__nfet_01v8_lvt 7.4 $y_nmos 3 0.5 16]
-    set loout [draw_rx_ref_fet xloout sky130_fd_pr__nfet_01v8 23.0 $y_nmos 1 0.15 1]
-    set feedback [draw_rx_ref_fet xfb sky130_fd_pr__nfet_01v8_lvt 26.4 $y_nmos 6 0.15 1]
-    lassign [bw_device xrf sky130_fd_pr__res_generic_nd 29.8 $y_nmos {w 1 l 7}] rf_x1 rf_y1 rf_x2 rf_y2
-    set gain_n [draw_rx_ref_fet xn sky130_fd_pr__nfet_01v8 33.67 $y_nmos 4.67 0.15 3] ;# 14 um rounded up to the 10 nm finger grid
-    foreach d [list $enable_n $park $stack $loout $feedback $gain_n] {
-        draw_rx_ref_ties $d ring_bottom
+    # RESISTORS
+    # xrf sits 3 um or more from xp, as in the TIA core.
+    bw_resistor xrf sky130_fd_pr__res_generic_nd 1.63 [expr {$n_y - 7.9}] {w 1 l 7 guard 0}
+    lappend reach(n,fbmid) 2.15
+    lassign [lindex [bw_resistor xdegen sky130_fd_pr__res_high_po_2p85 2.22 15.8 {w 2.85 l 0.51 guard 0}] 1] x1 y1 x2
+    bw_rect m2 $x1 $y1 $x2 21.65
+    bw_rect m2 2.24 14.95 5.05 17.9
+
+    # TRACKS AND BUSES
+    foreach {row y nets} [list n 9.0 {ref} n 8.7 {hitop lobottom} n 8.3 {enb} n 1.545 {fbmid} \
+        fb 6.0 {sum} stack 7.0 {sum} p [expr {$p_y + 0.4}] {enb} p [expr {$p_y + 0.625}] {hitop} p 13.3 {ref}] {
+        foreach net $nets {
+            set track($row,$net) $y
+        }
     }
-    draw_rx_ref_tie [expr {$rf_x1 + 0.9}] [expr {$rf_y1 + 0.265}]
-    draw_rx_ref_tie [expr {$rf_x1 + 1.6}] [expr {$rf_y1 + 0.265}]
+    bw_bus top {xhead xp xp2} [expr {$p_y + 0.075}] 12.95
+    bw_bus degen xhead 14.95 15.6
 
-    # PMOS ROW
-    set y_pmos [expr {$vdd_y + 0.865}]
-    set enable_p [draw_rx_ref_fet xenp sky130_fd_pr__pfet_01v8 0.6 [expr {$y_pmos - 3.03}] 0.84 0.15 1]
-    set hiout [draw_rx_ref_fet xhiout sky130_fd_pr__pfet_01v8 7.4 [expr {$y_pmos - 4.19}] 2 0.15 1]
-    lassign [bw_device xdegen sky130_fd_pr__res_high_po_2p85 18.2 [expr {$y_pmos - 6.21}] {w 2.85 l 0.51}] degen_x1 degen_y1 degen_x2 degen_y2
-    set head [draw_rx_ref_fet xhead sky130_fd_pr__pfet_01v8 24.0 [expr {$y_pmos - 5.69}] 3.5 0.15 8]
-    set gain_p [draw_rx_ref_fet xp sky130_fd_pr__pfet_01v8_lvt 30.91 [expr {$y_pmos - 7.19}] 5 0.35 4]
-    set gain_p2 [draw_rx_ref_fet xp2 sky130_fd_pr__pfet_01v8 36.54 [expr {$y_pmos - 8.19}] 6 0.15 2]
-    foreach d [list $enable_p $hiout $head $gain_p $gain_p2] {
-        draw_rx_ref_ties $d ring_top
-    }
-    bw_rect nwell [dict get $head x1] [dict get $gain_p2 y1] [dict get $gain_p2 x2] $y_pmos
-
-    # ENABLE INVERTER AND PARK
-    lassign [dict get $enable_n strips] s0 s1
-    set y_mid [expr {([dict get $enable_n strip_bottom] + [dict get $enable_n strip_top]) / 2}]
-    bw_via1 $s0 $y_mid
-    bw_rect m2 [expr {$s0 - 0.13}] 0 [expr {$s0 + 0.13}] $y_mid
-    bw_via1 $s1 $y_mid
-    set x_right [expr {[dict get $enable_n x2] + 0.35}]
-    bw_wire m2 0.3 [list $s1 $y_mid $x_right $y_mid]
-    draw_rx_ref_riser $x_right $y_mid $track(enb) [list $y_mid $track(enb)]
-    set x_gate [lindex [dict get $enable_n top] 0]
-    draw_rx_ref_riser $x_gate [dict get $enable_n pad_top] $track(en) [list $track(en)]
-
-    lassign [dict get $enable_p strips] s0 s1
-    set y_mid [expr {([dict get $enable_p strip_bottom] + [dict get $enable_p strip_top]) / 2}]
-    set y_top [expr {[dict get $enable_p strip_top] - 0.3}]
-    bw_via1 $s1 $y_top
-    bw_rect m2 [expr {$s1 - 0.13}] $y_top [expr {$s1 + 0.13}] $vdd_y
-    bw_via1 $s0 $y_mid
-    set x_left [expr {[dict get $enable_p x1] - 0.35}]
-    bw_wire m2 0.3 [list $s0 $y_mid $x_left $y_mid]
-    draw_rx_ref_riser $x_left $y_mid $track(enb) [list $y_mid $track(enb)]
-    set x_gate [lindex [dict get $enable_p bottom] 0]
-    draw_rx_ref_riser $x_gate [dict get $enable_p pad_bottom] $track(en) [list $track(en)]
-
-    lassign [dict get $park strips] s0 s1
-    set y_mid [expr {([dict get $park strip_bottom] + [dict get $park strip_top]) / 2}]
-    bw_via1 $s0 $y_mid
-    bw_rect m2 [expr {$s0 - 0.13}] 0 [expr {$s0 + 0.13}] $y_mid
-    bw_via1 $s1 $y_mid
-    set x_right [expr {[dict get $park x2] + 0.35}]
-    bw_wire m2 0.3 [list $s1 $y_mid $x_right $y_mid]
-    draw_rx_ref_riser $x_right $y_mid $track(ref) [list $y_mid $track(ref)]
-    set x_gate [lindex [dict get $park top] 0]
-    draw_rx_ref_riser $x_gate [dict get $park pad_top] $track(enb) [list $track(enb)]
-
-    # LONG-RUN STACKS
-    # One 16-finger device whose strips are left apart, so it extracts as
-    # the two series stacks (xhi0..7 left of the middle strip, xlo0..7 right)
-    set strips [dict get $stack strips]
-    set pad_top [dict get $stack pad_top]
-    set pads [dict get $stack top]
-    bw_wire m1 0.23 [list [lindex $pads 0] $pad_top [lindex $pads end] $pad_top]
-    draw_rx_ref_riser [lindex $pads 5] $pad_top $track(en) [list $track(en)]
-
-    set xs [lindex $strips 0]
-    set x_left [expr {[dict get $stack x1] - 0.35}]
-    bw_via1 $xs 2.8
-    bw_wire m2 0.3 [list $xs 2.8 $x_left 2.8]
-    lassign [dict get $hiout strips] h0 h1
-    set y_mid [expr {([dict get $hiout strip_bottom] + [dict get $hiout strip_top]) / 2}]
-    bw_via1 $h0 $y_mid
-    bw_wire m2 0.3 [list $h0 $y_mid $x_left $y_mid]
-    draw_rx_ref_riser $x_left 2.8 $y_mid [list 2.8 $y_mid]
-
-    set xs [lindex $strips 8]
-    bw_via1 $xs 2.8
-    bw_wire m2 0.26 [list $xs 2.8 $xs 5.1]
-    draw_rx_ref_riser $xs 5.1 $track(sum) [list 5.1 $track(sum)]
-
-    lassign [dict get $loout strips] k0 k1
-    set xs [lindex $strips 16]
-    bw_via1 $xs 1.8
-    bw_via1 $k0 1.8
-    bw_wire m2 0.3 [list $xs 1.8 $k0 1.8]
-    bw_via1 $k1 1.8
-    bw_rect m2 [expr {$k1 - 0.13}] 0 [expr {$k1 + 0.13}] 1.8
-    set x_gate [lindex [dict get $loout top] 0]
-    draw_rx_ref_riser $x_gate [dict get $loout pad_top] $track(vdd) [list $track(vdd)]
-
-    set y_top [expr {[dict get $hiout strip_top] - 0.3}]
-    bw_via1 $h1 $y_top
-    bw_rect m2 [expr {$h1 - 0.13}] $y_top [expr {$h1 + 0.13}] $vdd_y
-    set x_gate [lindex [dict get $hiout bottom] 0]
-    draw_rx_ref_riser $x_gate [dict get $hiout pad_bottom] $track(vss) [list $track(vss)]
-
-    # SUPPLY TRACKS
-    # The gates of xhiout and xloout reach their rails through the channel
-    set x_vss [expr {([dict get $stack x2] + [dict get $loout x1]) / 2}]
-    draw_rx_ref_riser $x_vss 0.6 $track(vss) [list 0.6 $track(vss)]
-    bw_wire m2 0.3 [list [lindex [dict get $hiout bottom] 0] $track(vss) $x_vss $track(vss)]
-    set x_vdd [expr {([dict get $hiout x2] + $degen_x1) / 2}]
-    draw_rx_ref_riser $x_vdd $track(vdd) [expr {$vdd_y + 0.6}] [list $track(vdd) [expr {$vdd_y + 0.6}]]
-    bw_wire m2 0.3 [list $x_vdd $track(vdd) [lindex [dict get $loout top] 0] $track(vdd)]
-
-    # FEEDBACK
-    lassign [dict get $feedback strips] f0 f1
-    set x_left [expr {[dict get $feedback x1] - 0.35}]
-    bw_via1 $f0 4.0
-    bw_wire m2 0.3 [list $f0 4.0 $x_left 4.0]
-    draw_rx_ref_riser $x_left 4.0 $track(sum) [list 4.0 $track(sum)]
-    set x_gate [lindex [dict get $feedback top] 0]
-    draw_rx_ref_riser $x_gate [dict get $feedback pad_top] $track(en) [list $track(en)]
-
-    set x_rf [expr {($rf_x1 + $rf_x2) / 2}]
-    bw_via1 $f1 1.9
-    bw_wire m2 0.3 [list $f1 1.9 $x_rf 1.9]
-    draw_rx_ref_riser $x_rf [expr {$rf_y1 + 1.035}] 1.9 [list 1.9]
-    draw_rx_ref_riser $x_rf [expr {$rf_y2 - 1.035}] $track(ref) [list $track(ref)]
-
-    # INVERTER NMOS
-    lassign [dict get $gain_n strips] n0 n1 n2 n3
-    foreach xs [list $n0 $n2] {
-        set y_via [expr {[dict get $gain_n strip_bottom] + 0.3}]
-        bw_via1 $xs $y_via
-        bw_rect m2 [expr {$xs - 0.13}] 0 [expr {$xs + 0.13}] $y_via
-    }
-    set x_right [expr {[dict get $gain_n x2] + 0.35}]
-    bw_via1 $n1 3.5
-    bw_via1 $n3 3.5
-    bw_wire m2 0.3 [list $n1 3.5 $x_right 3.5]
-    draw_rx_ref_riser $x_right 3.5 $track(ref) [list 3.5 $track(ref)]
-    set x_left [expr {[dict get $gain_n x1] + 0.35}]
-    set pad_bottom [dict get $gain_n pad_bottom]
-    set pad_top [dict get $gain_n pad_top]
-    bw_wire m1 0.23 [list [lindex [dict get $gain_n bottom] end] $pad_bottom $x_left $pad_bottom $x_left $pad_top [lindex [dict get $gain_n top] 0] $pad_top]
-    draw_rx_ref_riser [lindex [dict get $gain_n top] 0] $pad_top $track(sum) [list $track(sum)]
-
-    # HEADER AND DEGENERATION
-    set y_degen [expr {$vdd_y - 3.0}]
-    set y_top_net [expr {$vdd_y - 1.0}]
-    set y_ref [expr {$vdd_y - 2.0}]
-    foreach offset {1.2 1.9 2.6 3.3} {
-        bw_via1 [expr {$degen_x1 + $offset}] [expr {$vdd_y - 0.3}]
-        bw_via1 [expr {$degen_x1 + $offset}] $y_degen
-    }
-    bw_rect m2 [expr {$degen_x1 + 1.05}] [expr {$vdd_y - 0.46}] [expr {$degen_x1 + 3.45}] $vdd_y
-
-    # xdegen's p+ ring has no vss rail in the PMOS row, so it drops to the vss track
-    set xs [expr {$degen_x1 + 1.8}]
-    set y_ring [expr {$degen_y1 + 0.265}]
-    draw_rx_ref_tie $xs $y_ring
-    draw_rx_ref_riser $xs $y_ring $track(vss) [list $track(vss)]
-
-    set strips [dict get $head strips]
-    foreach i {0 2 4 6 8} {
-        bw_via1 [lindex $strips $i] $y_degen
-    }
-    bw_wire m2 0.6 [list [expr {$degen_x1 + 1.2}] $y_degen [lindex $strips 8] $y_degen]
-    foreach i {1 3 5 7} {
-        bw_via1 [lindex $strips $i] $y_top_net
-    }
-    set x_left [expr {[dict get $head x1] + 0.35}]
-    set pad_bottom [dict get $head pad_bottom]
-    set pad_top [dict get $head pad_top]
-    bw_wire m1 0.23 [list [lindex [dict get $head bottom] end] $pad_bottom $x_left $pad_bottom $x_left $pad_top [lindex [dict get $head top] end] $pad_top]
-    draw_rx_ref_riser [lindex [dict get $head bottom] 0] $pad_bottom $track(enb) [list $track(enb)]
-
-    # INVERTER PMOS
-    set strips [dict get $gain_p strips]
-    foreach i {0 2 4} {
-        bw_via1 [lindex $strips $i] $y_top_net
-    }
-    foreach i {1 3} {
-        bw_via1 [lindex $strips $i] $y_ref
-    }
-    set pad_bottom [dict get $gain_p pad_bottom]
-    set pads [dict get $gain_p bottom]
-    bw_wire m1 0.23 [list [lindex $pads 0] $pad_bottom [lindex $pads end] $pad_bottom]
-    draw_rx_ref_riser [lindex $pads 0] $pad_bottom $track(sum) [list $track(sum)]
-
-    lassign [dict get $gain_p2 strips] q0 q1 q2
-    bw_via1 $q0 $y_top_net
-    bw_via1 $q2 $y_top_net
-    bw_via1 $q1 $y_ref
-    bw_wire m2 0.6 [list [lindex [dict get $head strips] 1] $y_top_net $q2 $y_top_net]
-    set x_right [expr {[dict get $gain_p2 x2] + 0.35}]
-    bw_wire m2 0.3 [list [lindex [dict get $gain_p strips] 1] $y_ref $x_right $y_ref]
-    draw_rx_ref_riser $x_right $y_ref $track(ref) [list $y_ref $track(ref)]
-    set x_left [expr {[dict get $gain_p2 x1] + 0.35}]
-    set pad_bottom [dict get $gain_p2 pad_bottom]
-    set pad_top [dict get $gain_p2 pad_top]
-    bw_wire m1 0.23 [list [lindex [dict get $gain_p2 bottom] 0] $pad_bottom $x_left $pad_bottom $x_left $pad_top [lindex [dict get $gain_p2 top] 0] $pad_top]
-    draw_rx_ref_riser [lindex [dict get $gain_p2 bottom] 0] $pad_bottom $track(sum) [list $track(sum)]
+    # JUMPERS
+    bw_jump enb [strip_x xenn enb] {{row n} {line gates} {row p}}
+    bw_jump sum [strip_x xfb sum] {{row fb} {line gates}}
+    bw_jump sum [strip_x xstack sum] {{row stack} {line gates}}
+    set ref_x [bw_jump ref [strip_x xn ref 1] {{row n} {row p}}]
+    bw_jump hitop [strip_x xhiout hitop] {{row n} {row p}}
+    bw_jump vss [gate_x xhiout] [list {line gates} {rail 0.6}]
+    set vdd_x [bw_jump vdd [gate_x xloout] [list {line gates} {rail 21.95}]]
 
     # KICKBACK CAPACITOR
-    # The top plate leaves on m4 past the bottom plate and drops to the ref
-    # track through an m3 island 1.6 um from the plate, beyond the 1.34 um
-    # that capm keeps from other m3
-    set cap_x 40.6
-    set cap_y 10.0
-    set x_island [expr {$cap_x - 1.85}]
+    # The top plate (ref) reaches the ref jumper on m4. The bottom plate runs
+    # on its own m3 to the vss rail, beside the vdd jumper.
+    set cap_x [expr {$vdd_x - 9.5}]
+    set cap_y 15.0
     bw_device xcref sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y {w 7 l 7}
-    bw_rect m4 [expr {$x_island - 0.3}] [expr {$track(ref) + 0.2}] [expr {$cap_x + 1.0}] [expr {$track(ref) + 1.0}]
-    bw_rect m3 [expr {$x_island - 0.45}] [expr {$track(ref) - 0.3}] [expr {$x_island + 0.25}] [expr {$track(ref) + 1.05}]
-    bw_via via3 $x_island [expr {$track(ref) + 0.6}]
-    bw_via via2 [expr {$x_island - 0.1}] $track(ref)
-    foreach dy {1.0 2.0 3.0 4.0 5.0 6.0} {
-        bw_via via2 [expr {$cap_x + 7.8}] [expr {$cap_y + $dy}]
+    bw_via3 $ref_x 13.0
+    bw_rect m4 [expr {$ref_x - 0.165}] 12.7 [expr {$cap_x + 1.2}] 13.3
+    bw_rect m4 [expr {$cap_x + 0.4}] 12.7 [expr {$cap_x + 1.2}] [expr {$cap_y + 1.0}]
+    bw_rect m3 [expr {$cap_x + 7.65}] 0.35 [expr {$cap_x + 8.55}] [expr {$cap_y + 0.5}]
+    bw_via via2 [expr {$cap_x + 8.1}] 0.6 0.6 0.3
+
+    # PINS
+    lappend reach(gates,en) 0.25
+    lappend reach(n,ref) 0.25
+    bw_via1 0.25 $line(gates,en) h
+    foreach {net y} [list en $line(gates,en) ref $track(n,ref)] {
+        bw_pin $cell $net m2 0 [expr {$y - 0.14}] 0.5 [expr {$y + 0.14}]
     }
-    bw_rect m2 [expr {$cap_x + 7.55}] 0 [expr {$cap_x + 8.05}] [expr {$cap_y + 6.2}]
 
-    # TRACKS AND PINS
-    bw_wire m2 0.3 [list 0.15 $track(en) [lindex [dict get $feedback top] 0] $track(en)]
-    bw_wire m2 0.3 [list [expr {[dict get $enable_p x1] - 0.35}] $track(enb) [lindex [dict get $head bottom] 0] $track(enb)]
-    bw_wire m2 0.3 [list [lindex [dict get $stack strips] 8] $track(sum) [lindex [dict get $gain_p2 bottom] 0] $track(sum)]
-    bw_wire m2 0.3 [list 0.15 $track(ref) [expr {[dict get $gain_p2 x2] + 0.35}] $track(ref)]
-    bw_pin rx_ref en m2 0 [expr {$track(en) - 0.2}] 0.6 [expr {$track(en) + 0.2}]
-    bw_pin rx_ref ref m2 0 [expr {$track(ref) - 0.2}] 0.6 [expr {$track(ref) + 0.2}]
+    # DRAWING
+    bw_straps
+    bw_supplies n 0.6
+    bw_supplies p 21.95
+    bw_lines gates n p
+    bw_rail $cell vss p $width 0.6
+    bw_rect m2 0 0 $width 0.3
+    bw_rail $cell vdd n $width 21.95
+    set p_x2 [expr {[dict get $dev(xhiout) x2] + 0.4}]
+    bw_rect nwell 0 [expr {$p_y - 0.5}] $p_x2 15.275
+    bw_rect nwell 0 21.3 $width $height
+    bw_rect nwell 0 15.275 1.72 21.3
+    bw_rect nwell 5.57 15.275 $p_x2 21.3
 
-    bw_save rx_ref
+    bw_save $cell
 }
 
 # RX_FRONTEND_EQ
@@ -1389,17 +1034,22 @@ proc draw_rx_frontend_eq {} {
 # Placement of each instance: name {cell cell_box placed_box flip}
 array set placed {}
 
+proc draw_rx_frontend_box {cell} {
+    load $cell
+    select top cell
+    set box [box values]
+    select clear
+    return $box
+}
+
 # An instance with the lower-left of its box at (x, y), mirrored left to
 # right when flip is 1. Returns its width and height.
 proc draw_rx_frontend_place {cell name x y {flip 0}} {
     global placed
-    load $cell
-    select top cell
-    set box [box values]
+    set box [draw_rx_frontend_box $cell]
     load rx_frontend
     box values $x $y $x $y
-    set use [expr {$flip ? [getcell $cell h] : [getcell $cell]}]
-    select cell $use
+    select cell [expr {$flip ? [getcell $cell h] : [getcell $cell]}]
     identify $name
     set placed($name) [list $cell $box [box values] $flip]
     select clear
@@ -1413,23 +1063,18 @@ proc draw_rx_frontend_pin {name net {want ""}} {
     global pin placed
     lassign $placed($name) cell box at flip
     lassign $box cx1 cy1 cx2 cy2
-    lassign $at px1 py1
-    set found ""
+    lassign $at px py
     foreach entry [expr {[info exists pin($cell,$net)] ? $pin($cell,$net) : {}}] {
-        if {$found eq "" && ($want eq "" || [lindex $entry 0] eq $want)} {
-            set found $entry
+        lassign $entry layer x1 y1 x2 y2
+        if {$want ne "" && $layer ne $want} continue
+        if {$flip} {
+            lassign [list [expr {$px + $cx2 - $x2}] [expr {$px + $cx2 - $x1}]] x1 x2
+        } else {
+            lassign [list [expr {$px + $x1 - $cx1}] [expr {$px + $x2 - $cx1}]] x1 x2
         }
+        return [list $layer $x1 [expr {$py + $y1 - $cy1}] $x2 [expr {$py + $y2 - $cy1}]]
     }
-    if {$found eq ""} {
-        error "$cell has no pin $net $want"
-    }
-    lassign $found layer x1 y1 x2 y2
-    if {$flip} {
-        lassign [list [expr {$px1 + $cx2 - $x2}] [expr {$px1 + $cx2 - $x1}]] nx1 nx2
-    } else {
-        lassign [list [expr {$px1 + $x1 - $cx1}] [expr {$px1 + $x2 - $cx1}]] nx1 nx2
-    }
-    return [list $layer $nx1 [expr {$py1 + $y1 - $cy1}] $nx2 [expr {$py1 + $y2 - $cy1}]]
+    error "$cell has no pin $net $want"
 }
 
 proc draw_rx_frontend_centre {name net {want ""}} {
@@ -1454,7 +1099,7 @@ proc draw_rx_frontend_refresh {} {
 }
 
 proc draw_rx_frontend {} {
-    global placed
+    global pin placed
     draw_rx_sa
     draw_rx_tia_core
     draw_rx_ref
@@ -1466,19 +1111,22 @@ proc draw_rx_frontend {} {
     # The TIA, the equaliser and rx_ref stand on the vss band, and the two
     # sense amplifiers above them, xsab mirrored so that the inputs of both
     # face a channel over the equaliser. Their vdd rails meet in one band
-    # between the rows.
+    # between the rows. Blocks whose n-wells face each other keep 1.3 um
+    # apart (nwell.2a), and the TIA moves right where xsaa needs the room.
     set y_row 3.6
-    lassign [draw_rx_frontend_place rx_tia_core xtia 2.0 $y_row] w_tia h_tia
-    set x_eq [expr {2.0 + $w_tia + 1.0}]
+    lassign [draw_rx_frontend_box rx_sa] x1 y1 x2
+    set w_sa [expr {$x2 - $x1}]
+    lassign [draw_rx_frontend_box rx_frontend_eq] x1
+    lassign [lindex $pin(rx_frontend_eq,cal) 0] layer cal_x1 y1 cal_x2
+    set cal_x [expr {($cal_x1 + $cal_x2) / 2.0 - $x1}]
+    lassign [draw_rx_frontend_box rx_tia_core] x1 y1 x2
+    set x_eq [expr {max(3.3 + $x2 - $x1, 2.6 + $w_sa - $cal_x)}]
+    lassign [draw_rx_frontend_place rx_tia_core xtia [expr {$x_eq - 1.3 - ($x2 - $x1)}] $y_row] w_tia h_row
     lassign [draw_rx_frontend_place rx_frontend_eq xeq $x_eq $y_row] w_eq
     set x_ref [expr {$x_eq + $w_eq + 1.5}]
     lassign [draw_rx_frontend_place rx_ref xref $x_ref $y_row] w_ref
-    lassign [draw_rx_frontend_centre xeq cal] centre
-    set y_sa [expr {$y_row + $h_tia + 1.0}]
-    load rx_sa
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    set w_sa [expr {$x2 - $x1}]
+    set centre [expr {$x_eq + $cal_x}]
+    set y_sa [expr {$y_row + $h_row + 1.3}]
     draw_rx_frontend_place rx_sa xsaa [expr {$centre - 2.0 - $w_sa}] $y_sa
     lassign [draw_rx_frontend_place rx_sa xsab [expr {$centre + 2.0}] $y_sa 1] w_sa h_sa
     set width [expr {max($x_ref + $w_ref, $centre + 2.0 + $w_sa) + 1.6}]
@@ -1486,9 +1134,9 @@ proc draw_rx_frontend {} {
     set height [expr {$top + 1.6}]
 
     # SUPPLIES
-    bw_pin $cell vss m2 0 $y_row $width [expr {$y_row + 1.2}]
+    bw_pin $cell vss m2 0 $y_row $width [lindex [draw_rx_frontend_pin xtia vss] 4]
     bw_rect m2 0 [expr {$top - 0.6}] $width $top
-    bw_pin $cell vdd m2 0 [expr {$y_row + 21.35}] $width [expr {$y_sa + 0.8}]
+    bw_pin $cell vdd m2 0 [lindex [draw_rx_frontend_pin xtia vdd] 2] $width [expr {$y_sa + 0.8}]
     set x [expr {$width - 0.8}]
     bw_rect m3 [expr {$x - 0.4}] $y_row [expr {$x + 0.4}] $top
     foreach y [list [expr {$y_row + 0.6}] [expr {$top - 0.3}]] {
