@@ -759,8 +759,9 @@ proc draw_rx_sa {} {
 # rail, about one gate channel. The gain stage is at the right, next to out,
 # with xn under xp. top runs over the lower half of the PMOS row, degen over
 # xhead up to its four resistors, and out over the upper half of xp and xp2,
-# from where an m3 link drops to xn. These buses carry the stage current, so
-# they are at least 2.7 um wide.
+# from where an m3 link drops to xn. These buses and the link carry the
+# stage current, at no more than 1 mA per um of width at the 2.7 mA that the
+# core can draw.
 proc draw_rx_tia_core {} {
     global dev track line reach
     set cell rx_tia_core
@@ -769,7 +770,7 @@ proc draw_rx_tia_core {} {
     set pfet sky130_fd_pr__pfet_01v8
     set height 22.55
 
-    # PMOS ROW
+    # ROWS
     set n_y 9.2
     set last [bw_channel gates [expr {$n_y + [bw_clear $nfet]}] {park en in enb}]
     set p_y [expr {$last + [bw_clear $pfet]}]
@@ -780,7 +781,6 @@ proc draw_rx_tia_core {} {
         [list xp sky130_fd_pr__pfet_01v8_lvt 5 16 0.35 in [sd top out 16]]]
     set width [expr {[dict get $dev(xp) x2] + 0.5}]
 
-    # NMOS ROW
     # Keep the feedback resistors 3 um or more from xp. Magic's GDS input
     # reads any PMOS gate within 3 um of the diffusion-resistor marker as a
     # standard-threshold device, whatever its LVTN.
@@ -791,7 +791,7 @@ proc draw_rx_tia_core {} {
         [list at [expr {$xn_x - 2.56}]] [list xfb sky130_fd_pr__nfet_01v8_lvt 6 4 0.15 en [sd in fbmid 4]] \
         [list xn $nfet 4.67 12 0.15 in [sd vss out 12]]]
     foreach i {0 1 2 3} {
-        bw_resistor xrf$i sky130_fd_pr__res_generic_nd [expr {$xn_x - 8.2 + 1.4 * $i}] [expr {$n_y - 7.9}] {w 1 l 7 guard 0}
+        bw_resistor xrf$i sky130_fd_pr__res_generic_nd [expr {$xn_x - 8.2 + 1.4 * $i}] [expr {$n_y - 7.85}] {w 1 l 7 guard 0}
         lappend reach(n,fbmid) [expr {$xn_x - 7.68 + 1.4 * $i}]
     }
 
@@ -856,7 +856,8 @@ proc draw_rx_tia_core {} {
 # The TIA core's floorplan at a quarter of its width, with the two long-run
 # stacks as one 16-finger device whose strips are left apart, so that it
 # extracts as xhi0..7 left of its middle strip (sum) and xlo0..7 right of it.
-# The kickback capacitor lies over the NMOS row, clear of every m3 jumper.
+# The kickback capacitor stands beside the PMOS row, clear of every m3
+# jumper.
 proc draw_rx_ref {} {
     global dev rows track line reach
     set cell rx_ref
@@ -890,7 +891,7 @@ proc draw_rx_ref {} {
 
     # RESISTORS
     # xrf sits 3 um or more from xp, as in the TIA core.
-    bw_resistor xrf sky130_fd_pr__res_generic_nd 1.63 [expr {$n_y - 7.9}] {w 1 l 7 guard 0}
+    bw_resistor xrf sky130_fd_pr__res_generic_nd 1.63 [expr {$n_y - 7.85}] {w 1 l 7 guard 0}
     lappend reach(n,fbmid) 2.15
     lassign [lindex [bw_resistor xdegen sky130_fd_pr__res_high_po_2p85 2.22 15.8 {w 2.85 l 0.51 guard 0}] 1] x1 y1 x2
     bw_rect m2 $x1 $y1 $x2 21.65
@@ -1134,9 +1135,9 @@ proc draw_rx_frontend {} {
     set height [expr {$top + 1.6}]
 
     # SUPPLIES
-    bw_pin $cell vss m2 0 $y_row $width [lindex [draw_rx_frontend_pin xtia vss] 4]
+    bw_pin $cell vss m2 0 $y_row $width [expr {$y_row + 1.2}]
     bw_rect m2 0 [expr {$top - 0.6}] $width $top
-    bw_pin $cell vdd m2 0 [lindex [draw_rx_frontend_pin xtia vdd] 2] $width [expr {$y_sa + 0.8}]
+    bw_pin $cell vdd m2 0 [expr {$y_row + 21.35}] $width [expr {$y_sa + 0.8}]
     set x [expr {$width - 0.8}]
     bw_rect m3 [expr {$x - 0.4}] $y_row [expr {$x + 0.4}] $top
     foreach y [list [expr {$y_row + 0.6}] [expr {$top - 0.3}]] {
@@ -1150,13 +1151,9 @@ proc draw_rx_frontend {} {
     foreach net {run enb} target {en park} x {0.6 1.4} y {1.0 2.2} {
         lassign [draw_rx_frontend_centre xeq $net] px
         lassign [draw_rx_frontend_pin xtia $target] layer x1 y1 x2 y2
-        set ty [expr {($y1 + $y2) / 2.0}]
-        bw_wire m3 0.33 [list $px $y_row $px $y]
+        bw_jump $net $px [list [list edge $y_row] [list rail $y]]
         bw_wire m2 0.3 [list $px $y $x $y]
-        bw_wire m3 0.33 [list $x $y $x $ty]
-        bw_via2 $px $y
-        bw_via2 $x $y
-        bw_via2 $x $ty
+        bw_jump $net $x [list [list rail $y] [list rail [expr {($y1 + $y2) / 2.0}]]]
         bw_rect m2 [expr {$x - 0.2}] $y1 $x2 $y2
     }
 
@@ -1168,13 +1165,10 @@ proc draw_rx_frontend {} {
     lassign [draw_rx_frontend_centre xeq en] x1
     lassign [draw_rx_frontend_centre xref en] x2 y2
     set x [expr {$x_ref - 0.5}]
-    bw_wire m3 0.33 [list $x1 $y_row $x1 3.0]
+    bw_jump en $x1 [list [list edge $y_row] {rail 3.0}]
     bw_wire m2 0.3 [list $x1 3.0 $x 3.0]
-    bw_rect m3 [expr {$x - 0.165}] 0 [expr {$x + 0.165}] $y2
+    bw_jump en $x [list {edge 0} {rail 3.0} [list rail $y2]]
     bw_wire m2 0.3 [list $x $y2 $x2 $y2]
-    foreach {vx vy} [list $x1 3.0 $x 3.0 $x $y2] {
-        bw_via2 $vx $vy
-    }
     bw_pin $cell en m3 [expr {$x - 0.165}] 0 [expr {$x + 0.165}] 0.4
     lassign [draw_rx_frontend_centre xtia out] x1 y1
     lassign [draw_rx_frontend_centre xeq tia m2] x2 y2
@@ -1194,10 +1188,8 @@ proc draw_rx_frontend {} {
         lassign [draw_rx_frontend_centre xeq $net m3] x y
         lassign [draw_rx_frontend_pin xsaa $pin_net] layer ax1 ay1 ax2 ay2
         lassign [draw_rx_frontend_pin xsab $pin_net] layer bx1 by1 bx2 by2
-        set y_in [expr {($ay1 + $ay2) / 2.0}]
         bw_rect m2 $ax1 $ay1 $bx2 $ay2
-        bw_wire m3 0.33 [list $x $y $x $y_in]
-        bw_via2 $x $y_in
+        bw_jump $net $x [list [list edge $y] [list rail [expr {($ay1 + $ay2) / 2.0}]]]
     }
     set y_cal [expr {$top + 0.8}]
     lassign [draw_rx_frontend_centre xeq cal] x y
