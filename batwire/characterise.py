@@ -1,8 +1,12 @@
 import json
+import multiprocessing
+import os
 import re
 import resource
 import sys
-from dataclasses import dataclass, field
+import time
+from dataclasses import dataclass, field, replace
+from pathlib import Path
 
 import numpy as np
 
@@ -12,8 +16,8 @@ from batwire.lane import (EDGE, MAX_STEP, ROOT, SOURCE_OHMS, UI, CircuitFailure,
 
 # SAMPLING
 DT = 5e-12                  # step and crosstalk samples
-STEP_TIME = 12e-9           # length of every step response
-SPACING = 28                # UI between events, settled step plus margin
+STEP_TIME = 5e-9            # length of every step response, settled within 10 uV after 2.1 ns at tt
+SPACING = 12                # UI between events, settled step plus margin
 START = SPACING             # UI of steady low before the first event, after mux8 has sent its first word
 NEIGHBOUR_START = lane.FIRST_EDGE + lane.LAUNCH + 3.5e-9   # neighbour bit 0, near the victim's first bit out of mux8
 SETTLE_WINDOW = 1e-9        # drift of a step over its last ns, printed as settling
@@ -35,8 +39,8 @@ RAMP_STEP = 1e-9
 RAMP_CODES = 4              # a larger jump swallows the strobe pulses in flight
 NORMAL_DWELL = 7e-9         # longer than the slow corner's longest delay plus one period
 HALF_DWELL = 12e-9
-DLINE_CODES = list(range(0, 64, 4)) + [63]   # characterised codes, the rest interpolated
-HALF_CODES = list(range(0, 64, 16)) + [63]
+DLINE_CODES = list(range(0, 64, 8)) + [63]   # characterised codes, the rest interpolated
+HALF_CODES = [0, 32, 63]
 SENSITIVITY_CODES = (0, 63)
 DATA_WORD = (0, 1, 0, 1, 0, 1, 0, 1)   # mux8 toggles every UI, so every bit boundary gives a grid edge
 LAUNCH_MODES = ((0, [0], 6e-9), (1, [0], 8e-9))   # one slot in each mode, after the mux8 pipeline has filled
@@ -48,28 +52,48 @@ LOAD_SOURCE_OHMS = 50
 SUPPLY_STEP = 25e-3         # on the receiver's strobe supply
 TEMPERATURE_STEP = 10.0
 
-# SENSE AMPLIFIER
-TRIM_CODES = (0, 8, 16, 24, 31)
+# SENSE AMPLIFIERS
+TRIM_CODES = tuple(range(0, 32, 4)) + (31,)   # measured, the rest interpolated
+CHECK_CODES = (2, 14, 30)   # measured only to show the interpolation's error
+CAL_CODES = TRIM_CODES
+INTERPOLATION_TOLERANCE = 2e-3
 MID_CODE = 16
 SIDES = ("low", "high")     # sign of the decision before the one searched
-SEARCH_SPAN = 0.5           # +- volts of the bisection
-SEARCH_STEPS = 14
+AMPLIFIERS = ("a", "b")
+# The drawn amplifier decides high for any input below about -0.22 V at tt (inn above 1.15 V),
+# where its preamp outputs both fall before the latch has started, so the search stays within a
+# window that holds the lane's levels with margin.
+SEARCH_WINDOW = (-0.15, 0.25)
+# A bracket this narrow is closed. The drawn amplifier's threshold moves by about 1 mV with the
+# decisions before the last, so a finer search would not repeat.
+RESOLUTION = 1e-3
+PRIME = 0.1                 # the decision before each try lies this far the other way, as a data level does
+FIRST_STEP = 64e-3          # first step of the galloping search at the first code
+NEXT_STEP = 8e-3            # and from the prediction at every later code and mode
+OTHER_STEP = 4e-3           # and for one sign of the decision before, from the other sign's estimate
+DECISION_LIMIT = 80         # decisions of one amplifier at one code and mode
+OUTSIDE_STEP = 1e-3         # least step a code given to thresholds beyond the window
 SA_MIN_INPUT = 1e-3
-CLOCK_OHMS = 2 * SOURCE_OHMS   # five SAs a source
-
-
-@dataclass(frozen=True)
-class SaMode:
-    name: str               # suffix of the instance and clock names
-    pin: str                # net on the cal pin
-    sides: tuple
-
-
-IN_USE = SaMode("", "0", SIDES)
-# The calibration-mode shift is measured at TRIM_CODES and interpolated, because five more SAs
-# already cost 37 CPU s at tt and every code would cost several times that.
-CAL_MODE = SaMode("cal", "vdd", ("low",))
-MODES = (IN_USE, CAL_MODE)
+# The threshold moves by about a millivolt with the decisions before the last, so the decision time
+# is taken at the least of this many multiples of SA_MIN_INPUT beyond the bracket that decides.
+DECISION_TRIES = 3
+SA_PERIOD = 1e-9            # cka and ckb at 1 GHz, ckb half a period later
+SA_FIRST_EDGE = 0.5e-9
+SA_CLOCK_OHMS = 50
+CONTROL_OHMS = 1000         # trim and cal sources, as logic outputs
+READ_BEFORE = 40e-12        # input read this long before the clock source's mid-swing
+MOVE_BEFORE = 0.25e-9       # the input moves to an amplifier's next decision this long before its edge
+# A try that follows the other amplifier's prime gets its input this long before its edge, 0.1 ns
+# after that prime, because the parked TIA's output still moved by 1 % of the step 0.25 ns after it.
+SETTLE_BEFORE = 0.4e-9
+# The amplifier inputs are driven through about the TIA's and ref's own output impedance near
+# 1 GHz at tt (160 to 180 ohm and 320 ohm), so that kickback sees a source like the lane's.
+DRIVE_OHMS = {"tia": 150, "ref": 300}
+PAD_OHMS = 1050             # DQ held low through the driver's series resistor
+SA_READ = tuple(node.split(".", 1)[1] for node in lane.SA_INPUT)   # the amplifiers' inp and inn nets
+# Where the amplifier inputs sit behind series switches, the TIA output and ref are driven as well,
+# because the parked TIA's output charging through a switch left the input 20 mV short 0.25 ns after a step.
+SA_DRIVE = {"ref": tuple(dict.fromkeys((SA_READ[0], "ref"))), "tia": tuple(dict.fromkeys((SA_READ[1], "tia")))}
 
 # WAKE
 WAKE_START = 1e-9           # en rises
@@ -216,6 +240,64 @@ def corner_temperature(header):
     if not match:
         raise SimulationError(f"{header} sets no .temp")
     return float(match.group(1))
+
+
+# NETLIST
+
+def mos_key(tokens):
+    """What two MOS device lines must share to stand in parallel as one device, or None for any other line.
+    Drain and source may be either way round, each with its own area and perimeter."""
+    params = dict(token.split("=", 1) for token in tokens[6:] if "=" in token)
+    if (not tokens[0][:1] in "Xx" or len(tokens) < 7 or "=" in tokens[5] or len(params) != len(tokens) - 6
+            or not {"w", "l"} <= set(params) or {"m", "mult"} & set(params)):
+        return None
+    drain, gate, source, body, model = tokens[1:6]
+    ends = sorted([(drain, params.get("ad"), params.get("pd")), (source, params.get("as"), params.get("ps"))],
+                  key=lambda end: tuple(str(part) for part in end))
+    rest = tuple(sorted((name, value) for name, value in params.items() if name not in ("ad", "pd", "as", "ps")))
+    return tuple(ends), gate, body, model, rest
+
+
+def merge_devices(text):
+    """The netlist with identical MOS devices in parallel written once with m, and the count of
+    device lines before and after."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    out, counts, groups, before = [], {}, {}, 0
+    for line in lines:
+        if line.lower().startswith((".subckt", ".ends")):
+            groups = {}
+        key = mos_key(line.split()) if line.strip() else None
+        if key is None:
+            out.append(line)
+            continue
+        before += 1
+        if key in groups:
+            counts[groups[key]] += 1
+            continue
+        groups[key] = len(out)
+        counts[len(out)] = 1
+        out.append(line)
+    for index, count in counts.items():
+        if count > 1:
+            out[index] += f" m={count}"
+    return "\n".join(out) + "\n", before, len(counts)
+
+
+def merged_netlist(setup):
+    """A copy of the setup whose netlist has identical parallel devices merged, written beside the decks."""
+    try:
+        text = Path(setup.netlist).read_text()
+    except OSError as error:
+        raise SimulationError(f"netlist {setup.netlist} cannot be read ({error.strerror})") from None
+    merged, before, after = merge_devices(text)
+    path = setup.folder / "netlist_merged.spice"
+    path.write_text(merged)
+    return replace(setup, netlist=path), before, after
 
 
 # DECK PIECES
@@ -750,115 +832,519 @@ def characterise_sensitivity(setup, loads, nominal, inverted):
 
 # SENSE AMPLIFIER THRESHOLDS
 
-def threshold_deck(setup, common_mode):
-    vdd = setup.vdd
-    lines = deck_start(setup, "sense amplifier thresholds")
-    lines += ["* SUPPLY AND CLOCKS", "vmain vdd 0 {vdd}"]
-    # Each group of five SAs has its own clock source through twice the source resistance, so
-    # every clock pin sees the edge that one source through 100 ohm gives ten SAs. The
-    # thresholds at the low codes move by tens of mV with that edge.
-    groups = [f"{side}{mode.name}" for mode in MODES for side in mode.sides]
-    for group in groups:
-        lines += [f"vck{group} cks{group} 0 {clock(1e-9, 0.5e-9 + EDGE / 2, vdd)}", f"rck{group} cks{group} ck{group} {CLOCK_OHMS}"]
-    lines += [""]
-
-    # One rx_sa for each trim code, each sign of the decision before and each state of cal, all
-    # searched in the same transients. inp holds the corner's ref level and inn moves, as the TIA
-    # output does.
-    names = []
-    for mode in MODES:
-        for code in TRIM_CODES:
-            for side in mode.sides:
-                name = f"{code}{side}{mode.name}"
-                names.append(name)
-                lines += [f"* TRIM {code} AFTER A {side.upper()} DECISION{', CAL HIGH' if mode.name else ''}",
-                          f"vip{name} ip{name}_src 0 {common_mode:.5f}",
-                          f"rip{name} ip{name}_src inp{name} 1k", f"vbase{name} base{name} 0 {common_mode:.5f}",
-                          f"vstep{name} base{name} in{name}_src pulse(0 0 1.05n 40p 40p 10n 20n)",
-                          f"rin{name} in{name}_src inn{name} 1k", *code_ties(f"t{name}_", code, 5),
-                          f"xsa{name} inp{name} inn{name} ck{side}{mode.name} {mode.pin} t{name}_0 t{name}_1 t{name}_2 t{name}_3 "
-                          f"t{name}_4 q{name} qb{name} vdd 0 rx_sa",
-                          f"cq{name} q{name} 0 5f", f"cqb{name} qb{name} 0 5f", ""]
-    control = [".control", "set num_threads=1", "option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-               f"let half = {vdd / 2:.5f}", "let wave = vector(7)", "let wave[2] = 1.05e-9", "let wave[3] = 40e-12",
-               "let wave[4] = 40e-12", "let wave[5] = 10e-9", "let wave[6] = 20e-9"]
-
-    # Each threshold is the second decision of a transient. The two signs of the first
-    # decision are averaged, so that the latch's hysteresis drops out.
-    control += [f"let low{name} = {-SEARCH_SPAN}" for name in names]
-    control += [f"let high{name} = {SEARCH_SPAN}" for name in names]
-    control += ["let step = 0", f"while step < {SEARCH_STEPS}"]
-    for name in names:
-        first = -SEARCH_SPAN if "low" in name else SEARCH_SPAN
-        control += [f"let wave[0] = {first}", f"let wave[1] = (low{name} + high{name})/2", f"alter @vstep{name}[pulse] = wave"]
-    control += ["tran 5p 1.98n", *(f"meas tran level{name} find v(q{name}) at=1.95n" for name in names)]
-    for name in names:
-        control += [f"if level{name} > half", f"let high{name} = (low{name} + high{name})/2", "else",
-                    f"let low{name} = (low{name} + high{name})/2", "end"]
-    control += ["destroy all", "let step = step + 1", "end"]
-    for code in TRIM_CODES:
-        found = " + ".join(f"low{code}{side} + high{code}{side}" for side in SIDES)
-        control += [f"let threshold{code} = ({found})/4", f"echo RESULT threshold_{code} $&threshold{code}",
-                    f"let hysteresis{code} = (low{code}high + high{code}high - low{code}low - high{code}low)/2",
-                    f"echo RESULT hysteresis_{code} $&hysteresis{code}"]
-
-    # The calibration-mode SA follows a low decision only. Its shift is taken against the in-use
-    # SA after the same decision, so the hysteresis drops out as far as both modes share it.
-    side = CAL_MODE.sides[0]
-    for code in TRIM_CODES:
-        control += [f"let shift{code} = (low{code}{side}cal + high{code}{side}cal - low{code}{side} - high{code}{side})/2",
-                    f"echo RESULT cal_shift_{code} $&shift{code}"]
-
-    # decision time at 1 mV each way, after a 20 mV decision the other way, at mid trim
-    for name, first, second in (("rise", -0.02, SA_MIN_INPUT), ("fall", 0.02, -SA_MIN_INPUT)):
-        control += [f"let wave[0] = threshold{MID_CODE} + ({first})", f"let wave[1] = threshold{MID_CODE} + ({second})",
-                    f"alter @vstep{MID_CODE}low[pulse] = wave", "tran 2p 2.5n", f"wrdata decision_{name}.txt v(cklow) v(q{MID_CODE}low)",
-                    "destroy all"]
-    control += [".endc", ".end"]
-    return "\n".join(lines + control) + "\n"
+@dataclass
+class Bound:
+    applied: float          # source differential
+    read: float             # amplifier input just before the clock edge
 
 
-def decision_time(times, ck, q, level, rising, clock_edge):
-    """From the given rising clock edge to the first q crossing after it."""
-    edges = crossings(times, ck, level, True)
-    if len(edges) <= clock_edge:
-        raise SimulationError(f"decision run holds {len(edges)} clock edges")
-    start = edges[clock_edge]
+class Bracket:
+    """One threshold on the applied input: a galloping search from a guess until a decision of
+    each sign is known, then bisection. A threshold outside the window is closed as below or above it."""
+
+    def __init__(self, guess, step, resolution=RESOLUTION, window=SEARCH_WINDOW):
+        self.step, self.resolution, self.window = step, resolution, window
+        self.guess = min(max(guess, window[0]), window[1])
+        self.low = self.high = None
+        self.beyond = 0         # -1 below the window, +1 above it
+
+    @property
+    def started(self):
+        return self.low is not None or self.high is not None
+
+    @property
+    def closed(self):
+        if self.beyond:
+            return True
+        return self.low is not None and self.high is not None and self.high.applied - self.low.applied <= self.resolution
+
+    @property
+    def centre(self):
+        """The applied input that best stands for the threshold so far."""
+        if self.beyond:
+            return self.window[0] if self.beyond < 0 else self.window[1]
+        if self.low is not None and self.high is not None:
+            return (self.low.applied + self.high.applied) / 2
+        if self.started:
+            return (self.low or self.high).applied
+        return self.guess
+
+    @property
+    def threshold(self):
+        """The mean of the inputs read at the two bounds, or an infinity of the sign of the side
+        of the window that it lies beyond."""
+        if self.beyond:
+            return self.beyond * np.inf
+        if not self.closed:
+            raise SimulationError("a threshold search ended open")
+        return (self.low.read + self.high.read) / 2
+
+    def reseed(self, guess, step):
+        if not self.started:
+            self.guess, self.step = min(max(guess, self.window[0]), self.window[1]), step
+
+    def next(self):
+        if self.low is not None and self.high is not None:
+            return (self.low.applied + self.high.applied) / 2
+        if self.low is not None:
+            value = self.low.applied + self.step
+        elif self.high is not None:
+            value = self.high.applied - self.step
+        else:
+            value = self.guess
+        return min(max(value, self.window[0]), self.window[1])
+
+    def record(self, applied, read, high):
+        one_sided = self.started and (self.low is None or self.high is None)
+        if high:
+            if self.high is None or applied < self.high.applied:
+                self.high = Bound(applied, read)
+            if self.low is not None and self.low.applied >= applied:
+                self.low = None
+        else:
+            if self.low is None or applied > self.low.applied:
+                self.low = Bound(applied, read)
+            if self.high is not None and self.high.applied <= applied:
+                self.high = None
+        if self.low is None and self.high.applied <= self.window[0]:
+            self.beyond = -1
+        if self.high is None and self.low.applied >= self.window[1]:
+            self.beyond = 1
+        if one_sided and (self.low is None or self.high is None):
+            self.step *= 2
+
+
+class Amplifier:
+    """Both thresholds of one amplifier at one code and mode. Each try follows a prime, a decision
+    PRIME the other way, and the two signs of prime take turns. A prime that does not give its sign
+    is made again at the window's edge, and if it fails there too, both thresholds lie beyond that edge."""
+
+    def __init__(self, guess, step, spread=0.0, window=SEARCH_WINDOW):
+        self.brackets = {side: Bracket(guess, step, window=window) for side in SIDES}
+        self.spread = spread    # expected threshold after a high decision less that after a low one
+        self.window = window
+        self.decisions = 0
+        self.turns = 0
+        self.pending = None     # (side, try, prime) after a prime
+
+    @property
+    def done(self):
+        return all(bracket.closed for bracket in self.brackets.values())
+
+    @property
+    def centre(self):
+        return sum(bracket.centre for bracket in self.brackets.values()) / len(SIDES)
+
+    def plan(self, prior):
+        """(input, side tried) of the next decision after one of sign prior; side is None for a prime."""
+        self.decisions += 1
+        if self.decisions > DECISION_LIMIT:
+            raise CircuitFailure(f"a threshold search took more than {DECISION_LIMIT} decisions")
+        if self.pending is not None:
+            side, tried, prime = self.pending
+            self.pending = None
+            if prior == side:
+                return tried, side
+            edge = self.window[0] if side == "low" else self.window[1]
+            if prime != edge:
+                self.pending = side, tried, edge
+                return edge, None
+            for bracket in self.brackets.values():
+                bracket.beyond = -1 if side == "low" else 1
+        open_sides = [side for side in SIDES if not self.brackets[side].closed]
+        if not open_sides:
+            return self.centre, None
+        side = open_sides[self.turns % len(open_sides)]
+        self.turns += 1
+        other = self.brackets[SIDES[1 - SIDES.index(side)]]
+        if other.started:
+            self.brackets[side].reseed(other.centre + (self.spread if side == "high" else -self.spread), OTHER_STEP)
+        tried = self.brackets[side].next()
+        prime = min(max(tried + (PRIME if side == "high" else -PRIME), self.window[0]), self.window[1])
+        self.pending = side, tried, prime
+        return prime, None
+
+    def record(self, side, applied, read, high):
+        self.brackets[side].record(applied, read, high)
+
+
+@dataclass(frozen=True)
+class Try:
+    edge: int
+    applied: float
+    side: str               # the threshold tried, None for a prime or a decision not searched
+    task: tuple
+
+
+def sa_edge(index):
+    """Source mid-swing time of clock edge index, cka on even and ckb on odd indices."""
+    return SA_FIRST_EDGE + index * SA_PERIOD / 2
+
+
+def threshold_tasks():
+    """(code, cal) in the order searched: each code in use, then with cal high where measured."""
+    tasks = []
+    for code in sorted(set(TRIM_CODES + CHECK_CODES)):
+        tasks.append((code, False))
+        if code in CAL_CODES:
+            tasks.append((code, True))
+    return tasks
+
+
+def guess(found, code, cal, amplifier):
+    """Starting input, step and expected spread between the two signs of a task's search, from the
+    tasks already done."""
+    done = [(known, amplifiers[amplifier]) for (known, high), amplifiers in found.items() if high == cal
+            and not any(bracket.beyond for bracket in amplifiers[amplifier].brackets.values())]
+    spread = 0.0
+    if done:
+        low, high = (done[-1][1].brackets[side].centre for side in SIDES)
+        spread = high - low
+    if cal:
+        here = found[code, False][amplifier].centre
+        shifts = [found[known, True][amplifier].centre - found[known, False][amplifier].centre for known, high in found if high]
+        return here + (shifts[-1] if shifts else 0.0), NEXT_STEP, spread
+    in_use = sorted((known, amplifier.centre) for known, amplifier in done)
+    if not in_use:
+        return 0.0, FIRST_STEP, spread
+    if len(in_use) == 1:
+        return in_use[-1][1], NEXT_STEP, spread
+    (first, before), (last, after) = in_use[-2:]
+    return after + (after - before) * (code - last) / (last - first), NEXT_STEP, spread
+
+
+def search_thresholds(front_end, tasks):
+    """Both amplifiers' thresholds after each sign of decision at every task, in one run that halts
+    before every clock edge. The input moves to each amplifier's next try MOVE_BEFORE its edge,
+    and each decision is read at the next halt before that amplifier's following edge."""
+    found, index = {}, 0
+    last = {amplifier: None for amplifier in AMPLIFIERS}
+    for task in tasks:
+        amplifiers = {amplifier: Amplifier(*guess(found, *task, amplifier)) for amplifier in AMPLIFIERS}
+        # The first decision of each amplifier after a change of code or mode is left out.
+        fresh = set(AMPLIFIERS)
+        while not all(amplifier.done for amplifier in amplifiers.values()):
+            name = AMPLIFIERS[index % 2]
+            before = last[AMPLIFIERS[(index + 1) % 2]]
+            early = amplifiers[name].pending is not None and before is not None and before.side is None
+            front_end.pause(sa_edge(index) - (SETTLE_BEFORE if early else MOVE_BEFORE))
+            if len(fresh) == len(AMPLIFIERS):
+                front_end.set_task(*task)
+            prior = "high" if front_end.q(name) > front_end.vdd / 2 else "low"
+            tried = last[name]
+            if tried is not None and tried.task == task and tried.side is not None:
+                amplifiers[name].record(tried.side, tried.applied, front_end.read(sa_edge(tried.edge) - READ_BEFORE), prior == "high")
+            if name in fresh:
+                fresh.discard(name)
+                value, side = amplifiers[name].centre, None
+            else:
+                value, side = amplifiers[name].plan(prior)
+            front_end.set_input(value)
+            last[name] = Try(index, value, side, task)
+            index += 1
+        found[task] = amplifiers
+    return found, index
+
+
+def decision_times(front_end, found, index):
+    """The edges of each amplifier's decision tries at MID_CODE in use, keyed by amplifier, direction
+    and overdrive: SA_MIN_INPUT and its next multiples above the upper bound of the threshold after
+    a low decision (rising) and below the lower bound of the threshold after a high one (falling),
+    each after a prime the other way."""
+    queue = {}
+    for name, amplifier in found[MID_CODE, False].items():
+        low, high = (amplifier.brackets[side] for side in SIDES)
+        if low.beyond or high.beyond:
+            raise CircuitFailure(f"SA {name} has no threshold inside the search window at code {MID_CODE}")
+        queue[name] = [(low.centre, None)]
+        for rising, bound in ((True, low.high.applied), (False, high.low.applied)):
+            for multiple in range(1, DECISION_TRIES + 1):
+                overdrive = multiple * SA_MIN_INPUT
+                value = bound + overdrive if rising else bound - overdrive
+                prime = min(max(value - PRIME if rising else value + PRIME, SEARCH_WINDOW[0]), SEARCH_WINDOW[1])
+                queue[name] += [(prime, None), (value, (rising, overdrive))]
+    timed, changed, primed = {}, False, False
+    while any(queue.values()):
+        name = AMPLIFIERS[index % 2]
+        early = primed and queue[name] and queue[name][0][1] is not None
+        front_end.pause(sa_edge(index) - (SETTLE_BEFORE if early else MOVE_BEFORE))
+        if not changed:
+            front_end.set_task(MID_CODE, False)
+            changed = True
+        primed = False
+        if queue[name]:
+            value, tried = queue[name].pop(0)
+            front_end.set_input(value)
+            if tried is not None:
+                timed[(name, *tried)] = index
+            primed = tried is None
+        index += 1
+    front_end.pause(sa_edge(index - 1) + SA_PERIOD)
+    return timed
+
+
+def first_decisions(waves, timed, vdd):
+    """Each amplifier's decision time in each direction at the least overdrive tried that gave a
+    decision that way, with that overdrive."""
+    chosen = {}
+    for (name, rising, overdrive), edge in sorted(timed.items(), key=lambda item: item[0][2]):
+        if (name, rising) in chosen:
+            continue
+        try:
+            seconds = decision_after(waves["time"], waves[f"ck{name}"], waves[f"q{name}"], vdd / 2, rising, sa_edge(edge))
+        except CircuitFailure:
+            continue
+        chosen[name, rising] = seconds, overdrive
+    missing = [f"SA {name} {'rising' if rising else 'falling'}" for name in AMPLIFIERS for rising in (True, False)
+               if (name, rising) not in chosen]
+    if missing:
+        raise CircuitFailure(f"no decision within {DECISION_TRIES * SA_MIN_INPUT * 1e3:.0f} mV of the threshold: {', '.join(missing)}")
+    return chosen
+
+
+def decision_after(times, ck, q, level, rising, edge, period=SA_PERIOD):
+    """From the clock's rising crossing nearest the source edge to q's first crossing after it,
+    within one clock period."""
+    starts = crossings(times, ck, level, True)
+    starts = starts[np.abs(starts - edge) < period / 4]
+    if len(starts) != 1:
+        raise SimulationError(f"{len(starts)} clock edges near {edge * 1e9:.3f} ns")
     after = crossings(times, q, level, rising)
-    after = after[after > start]
+    after = after[(after > starts[0]) & (after < starts[0] + period)]
     if not len(after):
-        raise CircuitFailure(f"the SA made no {'high' if rising else 'low'} decision after clock edge {clock_edge}")
-    return float(after[0] - start)
+        raise CircuitFailure(f"the SA made no {'high' if rising else 'low'} decision after the edge at {edge * 1e9:.3f} ns")
+    return float(after[0] - starts[0])
 
 
 def calibration_table(in_use, codes, shifts, count=32):
     """Threshold with cal high at every code: the in-use table plus the shift measured at codes,
-    interpolated between them."""
-    return np.asarray(in_use, dtype=float) + every_code(codes, shifts, count)
+    interpolated between them and held beyond them."""
+    codes, shifts = np.asarray(codes), np.asarray(shifts, dtype=float)
+    if not len(codes) or len(codes) != len(shifts) or np.any(np.diff(codes) <= 0) or not np.all(np.isfinite(shifts)):
+        raise ValueError("calibration shifts must pair up with rising codes, at least one of them")
+    return np.asarray(in_use, dtype=float) + np.interp(np.arange(count), codes, shifts)
+
+
+def fill_outside(codes, values, window=SEARCH_WINDOW, step=OUTSIDE_STEP):
+    """Thresholds at codes with those beyond the window (minus or plus infinity) continued along
+    the two nearest inside it, and kept at least step a code beyond the window's edge."""
+    codes, values = np.asarray(codes), np.asarray(values, dtype=float)
+    inside = np.flatnonzero(np.isfinite(values))
+    if len(inside) < 2:
+        raise CircuitFailure("fewer than two codes have a threshold inside the search window")
+    first, last = inside[0], inside[-1]
+    if len(inside) != last - first + 1 or np.any(values[:first] != -np.inf) or np.any(values[last + 1:] != np.inf):
+        raise CircuitFailure("the thresholds beyond the search window do not lie below the lowest codes and above the highest")
+    filled = values.copy()
+    for index in range(first):
+        slope = (values[first + 1] - values[first]) / (codes[first + 1] - codes[first])
+        distance = codes[first] - codes[index]
+        filled[index] = min(values[first] - slope * distance, window[0] - step * distance)
+    for index in range(last + 1, len(codes)):
+        slope = (values[last] - values[last - 1]) / (codes[last] - codes[last - 1])
+        distance = codes[index] - codes[last]
+        filled[index] = max(values[last] + slope * distance, window[1] + step * distance)
+    return filled
+
+
+def threshold_tables(found):
+    """In-use and calibration tables of each amplifier, the interpolation's largest error at the
+    check codes, the largest hysteresis, the measured in-use thresholds by code, and the codes
+    whose threshold lies beyond the search window.
+
+    found maps (code, cal) to a mapping of amplifier to its thresholds after a low and after a high
+    decision, infinite beyond the window. The calibration-mode shift is taken between the means of
+    both signs, at the codes inside the window in both modes."""
+    missing = [task for task in threshold_tasks() if task not in found]
+    if missing:
+        raise SimulationError(f"no thresholds found at code and cal {missing[0]}")
+    codes = sorted(set(TRIM_CODES + CHECK_CODES))
+    tables, measured, errors, hysteresis, outside = {}, {}, [], [], []
+    for amplifier in AMPLIFIERS:
+        def mean(code, cal):
+            low, high = (found[code, cal][amplifier][side] for side in SIDES)
+            if np.isinf(low) and np.isinf(high) and low != high:
+                raise CircuitFailure(f"SA {amplifier} at code {code} has thresholds beyond both ends of the window")
+            return low if np.isinf(low) else high if np.isinf(high) else (low + high) / 2
+
+        measured[amplifier] = {code: mean(code, False) for code in codes}
+        outside += [(amplifier, code) for code in codes if np.isinf(measured[amplifier][code])]
+        hysteresis += [found[code, False][amplifier]["high"] - found[code, False][amplifier]["low"] for code in codes
+                       if np.isfinite(measured[amplifier][code])]
+        raw = [measured[amplifier][code] for code in TRIM_CODES]
+        in_use = every_code(TRIM_CODES, fill_outside(TRIM_CODES, raw), 32)
+        shifted = [code for code in CAL_CODES if np.isfinite(mean(code, True)) and np.isfinite(mean(code, False))]
+        if not shifted:
+            raise CircuitFailure(f"SA {amplifier} has no code inside the window in both modes")
+        tables[amplifier] = in_use, calibration_table(in_use, shifted, [mean(code, True) - mean(code, False) for code in shifted])
+        for code in CHECK_CODES:
+            below = max(known for known in TRIM_CODES if known < code)
+            above = min(known for known in TRIM_CODES if known > code)
+            if all(np.isfinite(measured[amplifier][known]) for known in (below, code, above)):
+                errors.append(abs(in_use[code] - measured[amplifier][code]))
+    if not errors:
+        raise CircuitFailure("no check code and its neighbours lie inside the search window")
+    return tables, max(errors), max(np.abs(hysteresis)), measured, outside
+
+
+def threshold_deck(setup, common_mode):
+    """rx_frontend with en low, both amplifiers on one trim code from sources, and their inputs
+    driven from sources that the search alters."""
+    vdd = setup.vdd
+    lines = deck_start(setup, "sense amplifier thresholds")
+    lines += ["* SUPPLY AND CLOCKS", "vmain vdd 0 {vdd}",
+              f"vcka cka_src 0 {clock(SA_PERIOD, sa_edge(0), vdd)}", f"rcka cka_src cka {SA_CLOCK_OHMS}",
+              f"vckb ckb_src 0 {clock(SA_PERIOD, sa_edge(1), vdd)}", f"rckb ckb_src ckb {SA_CLOCK_OHMS}", "",
+              "* CONTROLS", tie("enoff", 0), "vcal cal_src 0 dc 0", f"rcal cal_src cal {CONTROL_OHMS}",
+              *(f"vt{bit} t{bit}_src 0 dc 0" for bit in range(5)), *(f"rt{bit} t{bit}_src t{bit} {CONTROL_OHMS}" for bit in range(5)),
+              "",
+              # With en low only the weak park devices pull on the TIA output and ref, so the
+              # amplifier inputs follow the sources.
+              "* AMPLIFIER INPUTS",
+              f"vref ref_src 0 dc {common_mode:.5f}", f"vbase base 0 dc {common_mode:.5f}", "vtry base tia_src dc 0",
+              *(f"r{side}{index} {side}_src xfe.{net} {DRIVE_OHMS[side]}" for side in ("ref", "tia")
+                for index, net in enumerate(SA_DRIVE[side])),
+              "", "* FRONT END", f"rpad pad 0 {PAD_OHMS}",
+              "xfe pad cal enoff cka ckb t0 t1 t2 t3 t4 t0 t1 t2 t3 t4 qa qb vdd 0 rx_frontend",
+              "cqa qa 0 5f", "cqb qb 0 5f", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def startup_commands():
+    """The set commands of ngspice's start-up file, which the shared library does not read."""
+    folder = os.environ.get("SPICE_USERINIT_DIR")
+    path = Path(folder) / ".spiceinit" if folder else None
+    if path is None or not path.exists():
+        return []
+    return [line.strip() for line in path.read_text().splitlines() if line.strip().startswith(("set ", "setcs "))]
+
+
+class FrontEndRun:
+    """The threshold deck in one libngspice transient that halts where the search asks."""
+
+    STOP = 2e-6             # never reached, the search ends the run
+
+    def __init__(self, session, vdd, common_mode):
+        self.session, self.vdd, self.stop = session, vdd, None
+        self.inputs = tuple(f"xfe.{net}" for net in SA_READ)
+
+        # The park devices draw a nearly constant current through the sources, so each source
+        # is moved once by what its node lacks at the operating point.
+        session.command("op")
+        for source, node in (("vref", self.inputs[0]), ("vbase", self.inputs[1])):
+            session.command(f"alter {source} dc = {2 * common_mode - self.printed(f'v({node})'):.6f}")
+        session.command("destroy all")
+        session.command("save " + " ".join(("cka", "ckb", "qa", "qb", *self.inputs)))
+
+    def printed(self, expression):
+        mark = len(self.session.lines)
+        self.session.command(f"print {expression}")
+        for line in self.session.lines[mark:]:
+            name, _, value = line.partition("=")
+            if name.strip() == expression:
+                try:
+                    return float(value)
+                except ValueError:
+                    break
+        raise SimulationError(f"ngspice printed no value of {expression}")
+
+    def pause(self, instant):
+        if self.stop is None:
+            self.stop = self.session.pause_at(instant)
+            self.session.command(f"tran 5p {self.STOP:.1e} 0 {MAX_STEP:.0e}")
+        else:
+            self.session.command(f"delete {self.stop}")
+            self.stop = self.session.pause_at(instant)
+            self.session.command("resume")
+
+    def waves(self):
+        return {name: self.session.vector(name) for name in ("time", "cka", "ckb", "qa", "qb", *self.inputs)}
+
+    def q(self, amplifier):
+        return float(self.session.vector(f"q{amplifier}")[-1])
+
+    def read(self, instant):
+        times = self.session.vector("time")
+        if not times[0] <= instant <= times[-1]:
+            raise SimulationError(f"input read at {instant * 1e9:.3f} ns, outside the run so far")
+        inp, inn = (np.interp(instant, times, self.session.vector(node)) for node in self.inputs)
+        return float(inp - inn)
+
+    def set_input(self, value):
+        self.session.command(f"alter vtry dc = {value:.6f}")
+
+    def set_task(self, code, cal):
+        for bit in range(5):
+            self.session.command(f"alter vt{bit} dc = {self.vdd * (code >> bit & 1):.4g}")
+        self.session.command(f"alter vcal dc = {self.vdd if cal else 0.0:.4g}")
+
+
+def search_session(setup, common_mode):
+    """The search and the decision-time run in one libngspice session: each task's thresholds by
+    amplifier and sign, the decision-time edges, the waves and the count of edges."""
+    from batwire.satrim import Session
+
+    deck = setup.folder / "thresholds.sp"
+    deck.write_text(threshold_deck(setup, common_mode))
+    # ngspice writes its model-check file into the working folder
+    os.chdir(setup.folder)
+    session = Session(setup.folder / "thresholds.log")
+    try:
+        for command in startup_commands():
+            session.command(command)
+        session.command(f"source {deck}")
+        session.command("option klu")
+        front_end = FrontEndRun(session, setup.vdd, common_mode)
+        searched, index = search_thresholds(front_end, threshold_tasks())
+        timed = decision_times(front_end, searched, index)
+        waves = front_end.waves()
+    finally:
+        session.close()
+    found = {task: {name: {side: amplifier.brackets[side].threshold for side in SIDES} for name, amplifier in amplifiers.items()}
+             for task, amplifiers in searched.items()}
+    return found, timed, waves, index
+
+
+def in_child(function, *args):
+    """function(*args) in a forked process, so that its CPU counts with the other simulations' and
+    the shared library's state and working folder stay out of this process."""
+    context = multiprocessing.get_context("fork")
+    receiver, sender = context.Pipe(duplex=False)
+
+    def child():
+        try:
+            sender.send(("done", function(*args)))
+        except CircuitFailure as failure:
+            sender.send(("circuit", str(failure)))
+        except Exception as error:
+            sender.send(("simulation", f"{type(error).__name__}: {error}"))
+
+    process = context.Process(target=child)
+    process.start()
+    sender.close()
+    try:
+        status, value = receiver.recv()
+    except EOFError:
+        status, value = "simulation", "the child process ended without a result"
+    process.join()
+    if status == "done":
+        return value
+    raise (CircuitFailure if status == "circuit" else SimulationError)(value)
 
 
 def characterise_thresholds(setup, common_mode):
-    """Threshold of rx_sa against trim code in use and with cal high, and its decision time at the least input."""
-    simulate(setup, "thresholds", threshold_deck(setup, common_mode), "decision_fall.txt")
-    reported = results((setup.folder / "thresholds.log").read_text())
-    names = [f"threshold_{code}" for code in TRIM_CODES] + [f"cal_shift_{code}" for code in TRIM_CODES]
-    missing = [name for name in names if name not in reported]
-    if missing:
-        raise SimulationError(f"threshold search reported no {', '.join(missing)}")
-    found = [reported[f"threshold_{code}"] for code in TRIM_CODES]
-    shifts = [reported[f"cal_shift_{code}"] for code in TRIM_CODES]
-    if np.any(np.abs(found) > SEARCH_SPAN * 0.99) or np.any(np.abs(np.add(found, shifts)) > SEARCH_SPAN * 0.99):
-        raise CircuitFailure(f"a threshold lies at the edge of the +-{SEARCH_SPAN * 1e3:.0f} mV search")
-    decision = []
-    for name, rising in (("rise", True), ("fall", False)):
-        waves = read_columns(setup.folder / f"decision_{name}.txt")
-        times = checked_wave(waves, ["v(cklow)", f"v(q{MID_CODE}low)"])
-        decision.append(decision_time(times, waves["v(cklow)"], waves[f"v(q{MID_CODE}low)"], setup.vdd / 2, rising, 1))
-    hysteresis = max(abs(reported.get(f"hysteresis_{code}", np.nan)) for code in TRIM_CODES)
-    if not np.isfinite(hysteresis):
-        raise SimulationError("threshold search reported no hysteresis")
-    in_use = every_code(TRIM_CODES, found, 32)
-    return in_use, calibration_table(in_use, TRIM_CODES, shifts), max(decision), hysteresis
+    """Threshold against trim code of both drawn amplifiers in use and with cal high, the
+    interpolation's largest error, their decision time at the least input and the hysteresis."""
+    started = time.time()
+    try:
+        found, timed, waves, index = in_child(search_session, setup, common_mode)
+    finally:
+        setup.simulations.append(("thresholds", time.time() - started))
+    tables, error, hysteresis, measured, outside = threshold_tables(found)
+    decisions = first_decisions(waves, timed, setup.vdd)
+    return {"tables": tables, "interpolation_error": error, "decision": max(seconds for seconds, _ in decisions.values()),
+            "overdrive": max(overdrive for _, overdrive in decisions.values()), "hysteresis": hysteresis,
+            "measured": measured, "outside": outside, "decisions": index}
 
 
 # NOISE
@@ -965,20 +1451,37 @@ def rounded(value, digits):
     return float(f"{float(value):.{digits}g}")
 
 
-def run(setup):
-    """The corner data, also written as corner.json. A circuit failure is raised only after
-    every other part has run, and carries what was measured."""
-    temperature = corner_temperature(setup.header)
-    steps = characterise_steps(setup)
-    loads = characterise_loads(setup)
-    strobe, inverted, offsets, nominal, failures = characterise_strobe(setup, loads)
-    sensitivity = characterise_sensitivity(setup, loads, nominal, inverted) if nominal else None
-    threshold, threshold_cal, decision, hysteresis = characterise_thresholds(setup, steps["ref"])
-    noise, _, _ = characterise_noise(setup)
-    wake, wake_each = characterise_wake(setup)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"char_cpu_seconds = {cpu.ru_utime + cpu.ru_stime:.1f}")
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
+
+def run(setup):
+    """The corner data, also written as corner.json, and the CPU seconds of each part. A circuit
+    failure is raised only after every other part has run, and carries what was measured."""
+    cpu, started = {}, cpu_seconds()
+
+    def timed(name, part, *args):
+        start = cpu_seconds()
+        try:
+            return part(*args)
+        finally:
+            cpu[name] = cpu_seconds() - start
+
+    temperature = corner_temperature(setup.header)
+    setup, devices, merged = merged_netlist(setup)
+    steps = timed("steps", characterise_steps, setup)
+    loads = timed("loads", characterise_loads, setup)
+    strobe, inverted, offsets, nominal, failures = timed("strobe", characterise_strobe, setup, loads)
+    sensitivity = timed("sensitivity", characterise_sensitivity, setup, loads, nominal, inverted) if nominal else None
+    thresholds = timed("thresholds", characterise_thresholds, setup, steps["ref"])
+    noise, _, _ = timed("noise", characterise_noise, setup)
+    wake, wake_each = timed("wake", characterise_wake, setup)
+    for name, seconds in cpu.items():
+        print(f"char_cpu_{name}_seconds = {seconds:.1f}")
+    print(f"char_cpu_seconds = {cpu_seconds() - started:.1f}")
+
+    (threshold_a, threshold_cal_a), (threshold_b, threshold_cal_b) = (thresholds["tables"][side] for side in AMPLIFIERS)
     data = {
         "generator": f"signoff sim signoff/batwire.toml model --corner {setup.corner}, batwire.characterise",
         "corner": setup.corner, "vdd": setup.vdd, "temp": temperature, "dt": DT,
@@ -986,15 +1489,18 @@ def run(setup):
         "step_rise": steps["step_rise"], "step_fall": steps["step_fall"],
         "xtalk_rise": steps["xtalk_rise"], "xtalk_fall": steps["xtalk_fall"],
         **strobe,
-        "threshold_a": threshold, "threshold_b": threshold,
-        "threshold_cal_a": threshold_cal, "threshold_cal_b": threshold_cal,
-        "sa_min_input": SA_MIN_INPUT, "sa_decision_s": decision, "noise_rms": noise,
+        "threshold_a": threshold_a, "threshold_b": threshold_b,
+        "threshold_cal_a": threshold_cal_a, "threshold_cal_b": threshold_cal_b,
+        "sa_min_input": SA_MIN_INPUT, "sa_decision_s": thresholds["decision"], "noise_rms": noise,
         "wake_settle": wake,
     }
     if sensitivity:
         data["delay_supply_s_per_v"], data["delay_temp_s_per_k"] = sensitivity
-    extras = {**steps, "inverted": inverted, "offsets": offsets, "loads": loads, "hysteresis": hysteresis,
-              "wake_each": wake_each}
+    extras = {**steps, "inverted": inverted, "offsets": offsets, "loads": loads, "hysteresis": thresholds["hysteresis"],
+              "interpolation_error": thresholds["interpolation_error"], "measured": thresholds["measured"],
+              "outside": thresholds["outside"], "sa_decisions": thresholds["decisions"],
+              "decision_overdrive": thresholds["overdrive"], "wake_each": wake_each,
+              "devices": (devices, merged)}
     if failures:
         failure = CircuitFailure("; ".join(failures))
         failure.measured = data, extras
@@ -1002,6 +1508,25 @@ def run(setup):
     data = {key: value if key in ("generator", "corner") else rounded(value, 6) for key, value in data.items()}
     (setup.folder / "corner.json").write_text(json.dumps(data, separators=(",", ":")) + "\n")
     return data, extras
+
+
+def threshold_report(data, extras):
+    """Lines that give each amplifier's measured in-use thresholds and its calibration-mode shift."""
+    codes = sorted(set(TRIM_CODES + CHECK_CODES))
+
+    def shown(value):
+        return "below" if value == -np.inf else "above" if value == np.inf else f"{1e3 * value:.1f}"
+
+    lines = []
+    for side in AMPLIFIERS:
+        measured = extras["measured"][side]
+        shift = np.subtract(data[f"threshold_cal_{side}"], data[f"threshold_{side}"])
+        lines += [f"    SA {side} in use, measured at codes {' '.join(map(str, codes))} (mV): {' '.join(shown(measured[code]) for code in codes)}",
+                  f"    SA {side} with cal high less in use at codes {' '.join(map(str, CAL_CODES))} (mV): "
+                  f"{' '.join(f'{1e3 * shift[code]:.1f}' for code in CAL_CODES)}"]
+    lines.append(f"    below and above: beyond the {1e3 * SEARCH_WINDOW[0]:.0f} to {1e3 * SEARCH_WINDOW[1]:.0f} mV search window, "
+                 f"continued in the tables at least {1e3 * OUTSIDE_STEP:.0f} mV a code beyond it")
+    return "\n".join(lines)
 
 
 def figures(data, extras):
@@ -1014,13 +1539,15 @@ def figures(data, extras):
         "char_prbs_fit_mv": 1e3 * extras["prbs_fit"],
         "char_prbs_eye_mv": 1e3 * extras["prbs_height"],
         "char_prbs_superposed_eye_mv": 1e3 * extras["prbs_superposed_height"],
-        "char_threshold0_mv": 1e3 * data["threshold_a"][0],
-        "char_threshold16_mv": 1e3 * data["threshold_a"][16],
-        "char_threshold31_mv": 1e3 * data["threshold_a"][31],
-        "char_cal_threshold16_mv": 1e3 * data["threshold_cal_a"][16],
-        "char_cal_shift_min_mv": 1e3 * np.min(np.subtract(data["threshold_a"], data["threshold_cal_a"])),
-        "char_cal_shift_max_mv": 1e3 * np.max(np.subtract(data["threshold_a"], data["threshold_cal_a"])),
+        **{f"char_threshold{side}{code}_mv": 1e3 * data[f"threshold_{side}"][code] for side in AMPLIFIERS for code in (0, 16, 31)},
+        **{f"char_cal_threshold{side}16_mv": 1e3 * data[f"threshold_cal_{side}"][16] for side in AMPLIFIERS},
+        "char_cal_shift_min_mv": 1e3 * min(np.min(np.subtract(data[f"threshold_cal_{side}"], data[f"threshold_{side}"])) for side in AMPLIFIERS),
+        "char_cal_shift_max_mv": 1e3 * max(np.max(np.subtract(data[f"threshold_cal_{side}"], data[f"threshold_{side}"])) for side in AMPLIFIERS),
+        "char_threshold_interpolation_mv": 1e3 * extras["interpolation_error"],
+        "char_threshold_outside_codes": len(extras["outside"]),
+        "char_sa_decisions": extras["sa_decisions"],
         "char_decision_ps": 1e12 * data["sa_decision_s"],
+        "char_decision_overdrive_mv": 1e3 * extras["decision_overdrive"],
         "char_hysteresis_mv": 1e3 * extras["hysteresis"],
         "char_noise_uv": 1e6 * data["noise_rms"],
         "char_wake_settle_ns": 1e9 * data["wake_settle"],
@@ -1064,7 +1591,7 @@ def main():
 
     for name, value in figures(data, extras).items():
         print(f"{name} = {value:.4g}")
-    for key in ("threshold_a", "threshold_cal_a"):
+    for key in ("threshold_a", "threshold_b", "threshold_cal_a", "threshold_cal_b"):
         if not rises_with_code(data[key]):
             print(f"warning: the rx_sa {key} does not rise with the trim code")
     for name, seconds in setup.simulations:

@@ -20,8 +20,10 @@ class TrainingFailure(RuntimeError):
 # CORNER AND CODES
 def characterised(setup):
     """Corner data from the block simulations at the setup's corner, and the JSON file that holds it."""
-    result = characterise.run(setup)
-    data = result[0] if isinstance(result, tuple) else result
+    data, extras = characterise.run(setup)
+    for name, value in characterise.figures(data, extras).items():
+        print(f"{name} = {value:.4g}")
+    print(characterise.threshold_report(data, extras))
     corner = model.CornerData.from_dict(data)
     path = setup.folder / "corner.json"
     if not path.exists():

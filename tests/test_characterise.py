@@ -42,9 +42,10 @@ def test_step_and_levels_from_a_known_waveform():
 
 
 def test_response_needs_the_whole_window():
-    times = np.arange(0, 10e-9, 1e-12)
+    times = np.arange(0, char.STEP_TIME + 0.5e-9, 1e-12)
     with pytest.raises(SimulationError):
         char.response(times, np.zeros_like(times), 1e-9, 0.0)
+    assert len(char.response(times, np.zeros_like(times), 0.4e-9, 0.0)) == round(char.STEP_TIME / DT)
 
 
 def test_level_needs_samples_before_the_event():
@@ -239,17 +240,6 @@ def test_rises_with_code_in_both_senses():
 
 
 # SENSE AMPLIFIER
-def test_decision_time_from_the_second_clock_edge():
-    times = np.linspace(0, 2.5e-9, 2501)
-    ck = np.where((times % 1e-9) >= 0.5e-9, 1.8, 0.0)
-    q = np.where(times >= 1.82e-9, 1.8, 0.0)
-    assert char.decision_time(times, ck, q, 0.9, True, 1) == pytest.approx(0.32e-9, abs=2e-12)
-    with pytest.raises(CircuitFailure):
-        char.decision_time(times, ck, q, 0.9, False, 1)
-    with pytest.raises(SimulationError):
-        char.decision_time(times, ck, q, 0.9, True, 5)
-
-
 def test_results_from_a_log():
     text = "Circuit\nRESULT threshold_0 -0.1123\nnoise\nRESULT threshold_16 1.2e-05\n"
     assert char.results(text) == {"threshold_0": -0.1123, "threshold_16": 1.2e-05}
@@ -437,80 +427,394 @@ def test_sensitivity_slots_ramp_up_to_the_last_code():
     assert all(b[1] == pytest.approx(a[1] + a[2]) for a, b in zip(slots, slots[1:]))
 
 
-# CALIBRATION THRESHOLDS
-def test_calibration_table_adds_the_interpolated_shift():
-    in_use = np.linspace(-0.3, 0.16, 32)
-    cal = char.calibration_table(in_use, [0, 16, 31], [-8e-3, -4e-3, -2e-3])
-    assert cal[0] == pytest.approx(in_use[0] - 8e-3)
-    assert cal[8] == pytest.approx(in_use[8] - 6e-3)
-    assert cal[16] == pytest.approx(in_use[16] - 4e-3)
-    assert cal[31] == pytest.approx(in_use[31] - 2e-3)
+# SENSE AMPLIFIER THRESHOLDS
+class FakeFrontEnd:
+    """Two amplifiers whose threshold depends on code, cal and the sign of their own last decision,
+    each deciding on its own edges at the input held at that edge."""
+
+    vdd = 1.8
+
+    def __init__(self, threshold, offset=0.1e-3):
+        self.threshold, self.offset = threshold, offset
+        self.now, self.task, self.edges = 0.0, (0, False), 0
+        self.high = {"a": False, "b": False}
+        self.inputs = [(0.0, 0.0)]
+        self.pauses = []
+
+    def held(self, instant):
+        return [value for start, value in self.inputs if start <= instant][-1]
+
+    def pause(self, instant):
+        assert instant > self.now
+        while char.sa_edge(self.edges) <= instant:
+            edge, name = char.sa_edge(self.edges), char.AMPLIFIERS[self.edges % 2]
+            self.high[name] = self.held(edge) > self.threshold(name, *self.task, self.high[name])
+            self.edges += 1
+        self.now = instant
+        self.pauses.append(instant)
+
+    def q(self, amplifier):
+        return self.vdd if self.high[amplifier] else 0.0
+
+    def read(self, instant):
+        return self.held(instant) + self.offset
+
+    def set_input(self, value):
+        self.inputs.append((self.now, value))
+
+    def set_task(self, code, cal):
+        self.task = (code, cal)
 
 
-def test_calibration_table_refuses_a_missing_code():
-    with pytest.raises(ValueError):
-        char.calibration_table(np.zeros(32), [0, 16], [0.0])
+def known(amplifier, code, cal, after_high):
+    """6 and 7 mV a code with a bend, 5 mV lower with cal high, 2.5 mV lower after a high decision."""
+    step = 6e-3 if amplifier == "a" else 7e-3
+    return (code - 16) * step - 0.1e-3 * (code - 16) ** 2 - (5e-3 if cal else 0.0) - (2.5e-3 if after_high else 0.0)
 
 
-def test_threshold_deck_ties_cal_low_and_high_on_equal_clocks():
+def test_bracket_gallops_then_bisects_to_the_resolution():
+    bracket = char.Bracket(0.0, 8e-3, resolution=1e-3, window=(-0.15, 0.25))
+    threshold = -0.0303
+    tried = []
+    while not bracket.closed:
+        value = bracket.next()
+        tried.append(value)
+        bracket.record(value, value, value > threshold)
+    assert tried[:4] == pytest.approx([0.0, -8e-3, -24e-3, -56e-3])
+    assert bracket.low.applied < threshold < bracket.high.applied
+    assert bracket.high.applied - bracket.low.applied <= 1e-3
+    assert bracket.threshold == pytest.approx(threshold, abs=0.5e-3)
+
+
+@pytest.mark.parametrize("threshold, beyond", [(-0.2, -1), (0.3, 1)])
+def test_bracket_closes_beyond_the_window(threshold, beyond):
+    bracket = char.Bracket(0.0, 64e-3, window=(-0.15, 0.25))
+    for _ in range(10):
+        if bracket.closed:
+            break
+        value = bracket.next()
+        assert -0.15 <= value <= 0.25
+        bracket.record(value, value, value > threshold)
+    assert bracket.beyond == beyond and bracket.threshold == beyond * np.inf
+
+
+def test_open_bracket_has_no_threshold():
+    bracket = char.Bracket(0.0, 8e-3)
+    bracket.record(0.0, 0.0, True)
+    with pytest.raises(SimulationError):
+        bracket.threshold
+
+
+def test_amplifier_primes_each_try_the_other_way_and_takes_turns():
+    amplifier = char.Amplifier(0.01, 8e-3)
+    prime, side = amplifier.plan("high")
+    assert side is None and prime == pytest.approx(0.01 - char.PRIME)
+    value, side = amplifier.plan("low")
+    assert (value, side) == (pytest.approx(0.01), "low")
+    amplifier.record("low", value, value, True)
+    prime, side = amplifier.plan("high")
+    assert side is None and prime == pytest.approx(0.01 + char.PRIME)
+    value, side = amplifier.plan("high")
+    assert side == "high" and value == pytest.approx(0.01)
+
+
+def test_amplifier_closes_both_thresholds_when_a_prime_fails_at_the_edge():
+    amplifier = char.Amplifier(-0.1, 8e-3, window=(-0.15, 0.25))
+    prime, _ = amplifier.plan("high")
+    assert prime == pytest.approx(-0.15)
+    # the prime was already at the window's edge and still decided high
+    amplifier.plan("high")
+    assert amplifier.done
+    assert all(bracket.beyond == -1 for bracket in amplifier.brackets.values())
+
+
+def test_amplifier_retries_a_failed_prime_at_the_edge():
+    amplifier = char.Amplifier(0.05, 8e-3, window=(-0.15, 0.25))
+    prime, _ = amplifier.plan("high")
+    assert prime == pytest.approx(0.05 - char.PRIME)
+    retry, side = amplifier.plan("high")
+    assert side is None and retry == pytest.approx(-0.15)
+    value, side = amplifier.plan("low")
+    assert side == "low" and value == pytest.approx(0.05)
+
+
+def test_search_finds_both_amplifiers_both_signs_and_both_modes():
+    front_end = FakeFrontEnd(known)
+    found, edges = char.search_thresholds(front_end, char.threshold_tasks())
+    assert set(found) == set(char.threshold_tasks())
+    for (code, cal), amplifiers in found.items():
+        for name, amplifier in amplifiers.items():
+            for side in char.SIDES:
+                expected = known(name, code, cal, side == "high") + front_end.offset
+                assert amplifier.brackets[side].threshold == pytest.approx(expected, abs=char.RESOLUTION)
+    # a prime and a try for each step, and the input moves only between edges
+    assert edges < 60 * len(found)
+    assert all(later > earlier for earlier, later in zip(front_end.pauses, front_end.pauses[1:]))
+
+
+def test_search_closes_the_codes_beyond_the_window():
+    def stuck(amplifier, code, cal, after_high):
+        return -0.3 if code <= 8 else known(amplifier, code, cal, after_high)
+
+    found, _ = char.search_thresholds(FakeFrontEnd(stuck), char.threshold_tasks())
+    for (code, cal), amplifiers in found.items():
+        for amplifier in amplifiers.values():
+            assert all((bracket.beyond == -1) == (code <= 8) for bracket in amplifier.brackets.values())
+
+
+def test_decision_times_follow_a_prime_the_other_way_at_the_middle_code():
+    front_end = FakeFrontEnd(known)
+    found, edges = char.search_thresholds(front_end, [(char.MID_CODE, False)])
+    timed = char.decision_times(front_end, found, edges)
+    assert len(timed) == 2 * 2 * char.DECISION_TRIES
+    for (name, rising, overdrive), edge in timed.items():
+        assert char.AMPLIFIERS[edge % 2] == name
+        tried, prime = front_end.held(char.sa_edge(edge)), front_end.held(char.sa_edge(edge - 2))
+        assert tried - prime == pytest.approx(char.PRIME if rising else -char.PRIME)
+        bracket = found[char.MID_CODE, False][name].brackets["low" if rising else "high"]
+        bound = bracket.high.applied if rising else bracket.low.applied
+        assert tried == pytest.approx(bound + overdrive if rising else bound - overdrive)
+        assert front_end.high[name] is not None
+
+
+def decision_waves(delays, edges):
+    """cka, ckb and q waves in which each tried edge's q crosses after the given delay, None for no decision."""
+    times = np.arange(0, char.sa_edge(max(edges.values()) + 2), 1e-12)
+    waves = {"time": times}
+    for index, name in enumerate(char.AMPLIFIERS):
+        first = char.sa_edge(index)
+        waves[f"ck{name}"] = np.where(((times - first) % 1e-9 < 0.5e-9) & (times >= first), 1.8, 0.0)
+        level = np.zeros_like(times)
+        for key, edge in sorted(edges.items(), key=lambda item: item[1]):
+            if key[0] != name or delays[key] is None:
+                continue
+            at = char.sa_edge(edge) + delays[key]
+            level = np.where(times >= at, 1.8 if key[1] else 0.0, level)
+            # a falling try starts from a high decision
+            if not key[1]:
+                level = np.where((times >= char.sa_edge(edge) - 0.5e-9) & (times < at), 1.8, level)
+        waves[f"q{name}"] = level
+    return waves
+
+
+def test_first_decisions_take_the_least_overdrive_that_decides():
+    edges, delays = {}, {}
+    for number, key in enumerate((name, rising, multiple * 1e-3) for name in char.AMPLIFIERS for rising in (True, False)
+                                 for multiple in (1, 2, 3)):
+        edges[key] = 10 + 4 * number + (0 if key[0] == "a" else 1)
+        delays[key] = 0.3e-9
+    delays["a", True, 1e-3] = None
+    delays["b", False, 1e-3] = 0.42e-9
+    chosen = char.first_decisions(decision_waves(delays, edges), edges, 1.8)
+    assert chosen["a", True] == (pytest.approx(0.3e-9, abs=3e-12), 2e-3)
+    assert chosen["b", False] == (pytest.approx(0.42e-9, abs=3e-12), 1e-3)
+    for key in list(delays):
+        if key[:2] == ("b", True):
+            delays[key] = None
+    with pytest.raises(CircuitFailure, match="SA b rising"):
+        char.first_decisions(decision_waves(delays, edges), edges, 1.8)
+
+
+def test_sa_edges_put_ckb_half_a_period_after_cka():
+    assert char.sa_edge(1) - char.sa_edge(0) == pytest.approx(char.SA_PERIOD / 2)
+    assert char.sa_edge(2) - char.sa_edge(0) == pytest.approx(char.SA_PERIOD)
+
+
+def test_decision_after_the_nearest_clock_edge():
+    times = np.linspace(0, 3e-9, 3001)
+    ck = np.where((times % 1e-9) >= 0.5e-9, 1.8, 0.0)
+    q = np.where(times >= 1.82e-9, 1.8, 0.0)
+    assert char.decision_after(times, ck, q, 0.9, True, 1.5e-9) == pytest.approx(0.32e-9, abs=2e-12)
+    with pytest.raises(CircuitFailure):
+        char.decision_after(times, ck, q, 0.9, False, 1.5e-9)
+    with pytest.raises(CircuitFailure):
+        char.decision_after(times, ck, q, 0.9, True, 2.5e-9)
+    with pytest.raises(SimulationError):
+        char.decision_after(times, ck, q, 0.9, True, 1.0e-9)
+
+
+def test_threshold_deck_drives_both_inputs_and_holds_en_low():
     setup = lane.Setup("tt", 1.8, None, "header.spice", "netlist.spice")
     deck = char.threshold_deck(setup, 0.9)
-    for code in char.TRIM_CODES:
-        assert f"xsa{code}low inp{code}low inn{code}low cklow 0 " in deck
-        assert f"xsa{code}high inp{code}high inn{code}high ckhigh 0 " in deck
-        assert f"xsa{code}lowcal inp{code}lowcal inn{code}lowcal cklowcal vdd " in deck
-        assert f"let shift{code} = (low{code}lowcal + high{code}lowcal - low{code}low - high{code}low)/2" in deck
-    for group in ("low", "high", "lowcal"):
-        assert len([line for line in deck.splitlines() if line.startswith("xsa") and f" ck{group} " in line]) == 5
-        assert f"rck{group} cks{group} ck{group} {2 * lane.SOURCE_OHMS}" in deck
+    inp, inn = char.SA_READ
+    assert f"rref0 ref_src xfe.{inp} {char.DRIVE_OHMS['ref']}" in deck
+    assert f"rtia0 tia_src xfe.{inn} {char.DRIVE_OHMS['tia']}" in deck
+    assert "vtry base tia_src dc 0" in deck and "vref ref_src 0 dc 0.90000" in deck
+    assert "xfe pad cal enoff cka ckb t0 t1 t2 t3 t4 t0 t1 t2 t3 t4 qa qb vdd 0 rx_frontend" in deck
+    assert "renoff enoff 0 1k" in deck and "vcal cal_src 0 dc 0" in deck
+    assert ".control" not in deck and ".tran" not in deck
 
 
-def threshold_log(folder, values, shifts, hysteresis=1e-3):
-    lines = [f"RESULT threshold_{code} {value}" for code, value in zip(char.TRIM_CODES, values)]
-    lines += [f"RESULT cal_shift_{code} {value}" for code, value in zip(char.TRIM_CODES, shifts)]
-    lines += [f"RESULT hysteresis_{code} {hysteresis * (1 + code)}" for code in char.TRIM_CODES]
-    (folder / "thresholds.log").write_text("\n".join(lines) + "\n")
-    times = np.linspace(0, 2.5e-9, 2501)
-    ck = np.where((times % 1e-9) >= 0.5e-9, 1.8, 0.0)
-    for name, rising, at in (("rise", True, 1.8e-9), ("fall", False, 1.85e-9)):
-        q = np.where(times >= at, 1.8, 0.0) if rising else np.where(times >= at, 0.0, 1.8)
-        rows = "\n".join(f"{t:.6e} {c:.3f} {v:.3f}" for t, c, v in zip(times, ck, q))
-        (folder / f"decision_{name}.txt").write_text(f"time v(cklow) v(q{char.MID_CODE}low)\n{rows}\n")
+def test_threshold_deck_drives_tia_and_ref_behind_series_switches(monkeypatch):
+    monkeypatch.setattr(char, "SA_DRIVE", {"ref": ("ref_sense", "ref"), "tia": ("tia_sense", "tia")})
+    deck = char.threshold_deck(lane.Setup("tt", 1.8, None, "header.spice", "netlist.spice"), 0.9)
+    assert "rtia1 tia_src xfe.tia 150" in deck and "rref1 ref_src xfe.ref 300" in deck
 
 
-@pytest.fixture
-def fake_thresholds(tmp_path, monkeypatch):
-    monkeypatch.setattr(char, "simulate", lambda setup, name, deck, output: None)
-    return lane.Setup("tt", 1.8, tmp_path, tmp_path / "header.spice", tmp_path / "netlist.spice")
+def test_fill_outside_continues_the_nearest_codes():
+    codes = [0, 4, 8, 12, 16]
+    filled = char.fill_outside(codes, [-np.inf, -np.inf, -0.1, -0.05, 0.0], window=(-0.15, 0.25), step=1e-3)
+    assert filled[2:] == pytest.approx([-0.1, -0.05, 0.0])
+    # code 4 continues the slope to -0.15 V, which is held a millivolt a code beyond the edge
+    assert filled[1] == pytest.approx(-0.154)
+    assert filled[0] == pytest.approx(-0.2)
+    # a shallow slope is kept at least a millivolt a code beyond the window's edge
+    shallow = char.fill_outside(codes, [0.1, 0.2, 0.24, 0.245, np.inf], window=(-0.15, 0.25), step=1e-3)
+    assert shallow[4] == pytest.approx(0.254)
 
 
-IN_USE = [-0.32, -0.12, 0.004, 0.095, 0.162]
-SHIFTS = [-0.01, -0.008, -0.006, -0.004, -0.002]
+@pytest.mark.parametrize("values", [[-np.inf, -np.inf, -np.inf, -np.inf, 0.0], [-0.1, -np.inf, 0.0, 0.05, 0.1],
+                                    [np.inf, -0.1, 0.0, 0.05, 0.1]])
+def test_fill_outside_refuses_too_few_or_misplaced_values(values):
+    with pytest.raises(CircuitFailure):
+        char.fill_outside([0, 4, 8, 12, 16], values)
 
 
-def test_thresholds_in_use_and_with_cal_from_a_log(fake_thresholds):
-    threshold_log(fake_thresholds.folder, IN_USE, SHIFTS)
-    table, cal_table, decision, hysteresis = char.characterise_thresholds(fake_thresholds, 0.9)
-    assert table[16] == pytest.approx(0.004) and cal_table[16] == pytest.approx(-0.002)
-    assert table[0] - cal_table[0] == pytest.approx(0.01)
-    assert table[4] - cal_table[4] == pytest.approx(0.009)
-    assert table[31] - cal_table[31] == pytest.approx(0.002)
-    assert decision == pytest.approx(0.35e-9, abs=3e-12)
-    assert hysteresis == pytest.approx(32e-3)
+def found_from(threshold, bend=None, beyond=(), above=()):
+    bend = bend or {}
+    found = {}
+    for code, cal in char.threshold_tasks():
+        found[code, cal] = {}
+        for name in char.AMPLIFIERS:
+            value = {side: threshold(name, code, cal, side == "high") + bend.get((name, code), 0.0) for side in char.SIDES}
+            if code in beyond or code in above:
+                value = {side: np.inf if code in above else -np.inf for side in char.SIDES}
+            found[code, cal][name] = value
+    return found
 
 
-def test_thresholds_fail_without_a_calibration_shift(fake_thresholds):
-    threshold_log(fake_thresholds.folder, IN_USE, SHIFTS)
-    log = fake_thresholds.folder / "thresholds.log"
-    log.write_text("\n".join(line for line in log.read_text().splitlines() if "cal_shift_16" not in line) + "\n")
-    with pytest.raises(SimulationError, match="cal_shift_16"):
-        char.characterise_thresholds(fake_thresholds, 0.9)
+def test_threshold_tables_of_each_amplifier():
+    tables, error, hysteresis, measured, outside = char.threshold_tables(found_from(known))
+    in_use_a, cal_a = tables["a"]
+    in_use_b, cal_b = tables["b"]
+    # the mean of both signs keeps half the 2.5 mV difference
+    assert in_use_a[16] == pytest.approx(-1.25e-3)
+    assert in_use_b[24] == pytest.approx(8 * 7e-3 - 6.4e-3 - 1.25e-3)
+    assert in_use_a[18] == pytest.approx((in_use_a[16] + in_use_a[20]) / 2)
+    assert cal_a[16] - in_use_a[16] == pytest.approx(-5e-3)
+    assert cal_b[3] - in_use_b[3] == pytest.approx(-5e-3)
+    assert hysteresis == pytest.approx(2.5e-3)
+    assert measured["b"][14] == pytest.approx(-2 * 7e-3 - 0.4e-3 - 1.25e-3)
+    # the bend of 0.1 mV a code squared leaves 0.4 mV at the middle of four codes
+    assert error == pytest.approx(0.4e-3, abs=1e-6)
+    assert outside == []
 
 
-def test_thresholds_fail_at_the_edge_of_the_search(fake_thresholds):
-    threshold_log(fake_thresholds.folder, IN_USE, [-0.2, *SHIFTS[1:]])
-    with pytest.raises(CircuitFailure, match="edge"):
-        char.characterise_thresholds(fake_thresholds, 0.9)
+@pytest.mark.parametrize("first, second", [(1.5e-3, -0.4e-3), (-0.4e-3, 1.5e-3)])
+def test_interpolation_error_at_the_check_codes_in_either_amplifier(first, second):
+    def straight(name, code, cal, after_high):
+        return (code - 16) * 6e-3
+
+    bend = {("a", char.CHECK_CODES[1]): first, ("b", char.CHECK_CODES[2]): second}
+    _, error, _, _, _ = char.threshold_tables(found_from(straight, bend))
+    assert error == pytest.approx(1.5e-3)
+
+
+@pytest.mark.parametrize("first, second", [(2e-3, 3e-3), (3e-3, 2e-3)])
+def test_threshold_tables_keep_the_larger_hysteresis_in_either_order(first, second):
+    def split(name, code, cal, after_high):
+        return (code - 16) * 6e-3 + (first if name == "a" else -second) * after_high
+
+    _, _, hysteresis, _, _ = char.threshold_tables(found_from(split))
+    assert hysteresis == pytest.approx(max(first, second))
+
+
+def test_threshold_tables_continue_the_codes_beyond_the_window():
+    tables, error, _, measured, outside = char.threshold_tables(found_from(known, beyond=(0, 2, 4)))
+    in_use_a, cal_a = tables["a"]
+    assert sorted(outside) == sorted((name, code) for name in char.AMPLIFIERS for code in (0, 2, 4))
+    assert measured["a"][2] == -np.inf
+    assert in_use_a[4] == pytest.approx(char.SEARCH_WINDOW[0] - 4 * char.OUTSIDE_STEP)
+    assert in_use_a[0] == pytest.approx(char.SEARCH_WINDOW[0] - 8 * char.OUTSIDE_STEP)
+    assert np.all(np.diff(in_use_a) > 0)
+    # code 2 lies beyond, so only codes 14 and 30 are checked
+    assert error == pytest.approx(0.4e-3, abs=1e-6)
+    # the calibration shift is held from the lowest code measured in both modes
+    assert cal_a[0] - in_use_a[0] == pytest.approx(-5e-3)
+
+
+def test_threshold_tables_fail_on_a_missing_task():
+    found = found_from(known)
+    del found[16, True]
+    with pytest.raises(SimulationError, match="16"):
+        char.threshold_tables(found)
+
+
+def test_threshold_tables_fail_without_any_check_inside_the_window():
+    with pytest.raises(CircuitFailure, match="check code"):
+        char.threshold_tables(found_from(known, beyond=(0, 2, 4, 8, 12, 14), above=(30, 31)))
+
+
+def test_calibration_table_adds_the_interpolated_shift_and_holds_it_beyond():
+    in_use = np.linspace(-0.3, 0.16, 32)
+    cal = char.calibration_table(in_use, [8, 16, 31], [-8e-3, -4e-3, -2e-3])
+    assert cal[0] - in_use[0] == pytest.approx(-8e-3)
+    assert cal[12] - in_use[12] == pytest.approx(-6e-3)
+    assert cal[31] - in_use[31] == pytest.approx(-2e-3)
+
+
+@pytest.mark.parametrize("codes, shifts", [([], []), ([0, 16], [0.0]), ([16, 0], [0.0, 0.0]), ([0, 16], [0.0, np.nan])])
+def test_calibration_table_refuses_bad_shifts(codes, shifts):
+    with pytest.raises(ValueError):
+        char.calibration_table(np.zeros(32), codes, shifts)
+
+
+def test_startup_commands_come_from_the_start_up_file(tmp_path, monkeypatch):
+    (tmp_path / ".spiceinit").write_text("* start-up\nset num_threads=1\nset ngbehavior=hsa\nsetcs sourcepath = ( a )\noption x\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    assert char.startup_commands() == ["set num_threads=1", "set ngbehavior=hsa", "setcs sourcepath = ( a )"]
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "none"))
+    assert char.startup_commands() == []
+
+
+# PARALLEL DEVICES
+NETLIST = """* test
+.subckt one a b vdd vss
+X1 a g b vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.2 ps=2 w=1 l=0.15
+X2 b g a vss sky130_fd_pr__nfet_01v8 ad=0.2 pd=2 as=0.1 ps=1 w=1 l=0.15
+X3 a g b vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.2
++ ps=2 w=1 l=0.15
+X4 a g b vss sky130_fd_pr__nfet_01v8 ad=0.2 pd=2 as=0.1 ps=1 w=1 l=0.15
+X5 a g b vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.2 ps=2 w=2 l=0.15
+X6 a g b vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.2 ps=2 w=1 l=0.15 m=2
+X7 a b vss sky130_fd_pr__res_high_po_2p85 l=0.51
+X8 a b vss sky130_fd_pr__res_high_po_2p85 l=0.51
+.ends one
+.subckt two a b vdd vss
+X1 a g b vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.2 ps=2 w=1 l=0.15
+.ends two
+"""
+
+
+def test_merge_devices_joins_only_identical_parallel_devices():
+    merged, before, after = char.merge_devices(NETLIST)
+    lines = merged.splitlines()
+    # X2 is X1 turned round with its areas, X3 is X1 on two lines; X4 has its areas on the other ends
+    assert "X1 a g b vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.2 ps=2 w=1 l=0.15 m=3" in lines
+    assert "X4 a g b vss sky130_fd_pr__nfet_01v8 ad=0.2 pd=2 as=0.1 ps=1 w=1 l=0.15" in lines
+    assert not any(line.startswith(("X2 ", "X3 ", "+")) for line in lines)
+    assert any(line.startswith("X5 ") and line.endswith("w=2 l=0.15") for line in lines)
+    assert "X6 a g b vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.2 ps=2 w=1 l=0.15 m=2" in lines
+    assert sum(line.startswith(("X7 ", "X8 ")) for line in lines) == 2
+    # a device of another subcircuit stays its own
+    assert lines[lines.index(".subckt two a b vdd vss") + 1].endswith("w=1 l=0.15")
+    assert (before, after) == (6, 4)
+
+
+def test_merged_netlist_is_written_beside_the_decks(tmp_path):
+    source = tmp_path / "netlist.spice"
+    source.write_text(NETLIST)
+    setup = lane.Setup("tt", 1.8, tmp_path, tmp_path / "header.spice", source)
+    merged, before, after = char.merged_netlist(setup)
+    assert merged.netlist == tmp_path / "netlist_merged.spice" and merged.netlist.exists()
+    assert setup.netlist == source and merged.simulations is setup.simulations
+    assert (before, after) == (6, 4)
+
+
+def test_merged_netlist_fails_without_a_netlist(tmp_path):
+    setup = lane.Setup("tt", 1.8, tmp_path, tmp_path / "header.spice", tmp_path / "missing.spice")
+    with pytest.raises(SimulationError):
+        char.merged_netlist(setup)
 
 
 # WAKE SETTLING
@@ -689,3 +993,27 @@ def test_park_measure_fails_without_a_strobe(tmp_path):
     status, figures, log = run_park_measure(tmp_path, waves)
     assert status != 0
     assert "fewer than" in log
+
+
+# CHILD PROCESS
+def test_in_child_returns_the_value_and_counts_as_a_child():
+    before = char.cpu_seconds()
+    assert char.in_child(sum, [1, 2, 3]) == 6
+    assert char.cpu_seconds() >= before
+
+
+def refuse(kind):
+    raise kind("no threshold")
+
+
+@pytest.mark.parametrize("kind, expected", [(CircuitFailure, CircuitFailure), (SimulationError, SimulationError),
+                                            (ZeroDivisionError, SimulationError)])
+def test_in_child_passes_each_failure_on(kind, expected):
+    with pytest.raises(expected, match="no threshold"):
+        char.in_child(refuse, kind)
+
+
+def test_in_child_fails_when_the_child_dies_without_a_result():
+    import os
+    with pytest.raises(SimulationError, match="without a result"):
+        char.in_child(os._exit, 3)
