@@ -57,7 +57,6 @@ TRIM_CODES = tuple(range(0, 32, 4)) + (31,)   # measured, the rest interpolated
 CHECK_CODES = (2, 14, 30)   # measured only to show the interpolation's error
 CAL_CODES = TRIM_CODES
 INTERPOLATION_TOLERANCE = 2e-3
-MID_CODE = 16
 SIDES = ("low", "high")     # sign of the decision before the one searched
 AMPLIFIERS = ("a", "b")
 # The drawn amplifier decides high for any input below about -0.22 V at tt (inn above 1.15 V),
@@ -1046,16 +1045,23 @@ def search_thresholds(front_end, tasks):
     return found, index
 
 
-def decision_times(front_end, found, index):
-    """The edges of each amplifier's decision tries at MID_CODE in use, keyed by amplifier, direction
+def decision_code(found):
+    """The in-use code whose thresholds lie nearest zero, of those with every threshold inside the window."""
+    inside = {code: np.mean([amplifier.centre for amplifier in amplifiers.values()]) for (code, cal), amplifiers in found.items()
+              if not cal and not any(bracket.beyond for amplifier in amplifiers.values() for bracket in amplifier.brackets.values())}
+    if not inside:
+        raise CircuitFailure("no code has both amplifiers' thresholds inside the search window")
+    return min(inside, key=lambda code: abs(inside[code]))
+
+
+def decision_times(front_end, found, index, code):
+    """The edges of each amplifier's decision tries at the code in use, keyed by amplifier, direction
     and overdrive: SA_MIN_INPUT and its next multiples above the upper bound of the threshold after
     a low decision (rising) and below the lower bound of the threshold after a high one (falling),
     each after a prime the other way."""
     queue = {}
-    for name, amplifier in found[MID_CODE, False].items():
+    for name, amplifier in found[code, False].items():
         low, high = (amplifier.brackets[side] for side in SIDES)
-        if low.beyond or high.beyond:
-            raise CircuitFailure(f"SA {name} has no threshold inside the search window at code {MID_CODE}")
         queue[name] = [(low.centre, None)]
         for rising, bound in ((True, low.high.applied), (False, high.low.applied)):
             for multiple in range(1, DECISION_TRIES + 1):
@@ -1069,7 +1075,7 @@ def decision_times(front_end, found, index):
         early = primed and queue[name] and queue[name][0][1] is not None
         front_end.pause(sa_edge(index) - (SETTLE_BEFORE if early else MOVE_BEFORE))
         if not changed:
-            front_end.set_task(MID_CODE, False)
+            front_end.set_task(code, False)
             changed = True
         primed = False
         if queue[name]:
@@ -1296,13 +1302,14 @@ def search_session(setup, common_mode):
         session.command("option klu")
         front_end = FrontEndRun(session, setup.vdd, common_mode)
         searched, index = search_thresholds(front_end, threshold_tasks())
-        timed = decision_times(front_end, searched, index)
+        code = decision_code(searched)
+        timed = decision_times(front_end, searched, index, code)
         waves = front_end.waves()
     finally:
         session.close()
     found = {task: {name: {side: amplifier.brackets[side].threshold for side in SIDES} for name, amplifier in amplifiers.items()}
              for task, amplifiers in searched.items()}
-    return found, timed, waves, index
+    return found, timed, waves, index, code
 
 
 def in_child(function, *args):
@@ -1337,14 +1344,14 @@ def characterise_thresholds(setup, common_mode):
     interpolation's largest error, their decision time at the least input and the hysteresis."""
     started = time.time()
     try:
-        found, timed, waves, index = in_child(search_session, setup, common_mode)
+        found, timed, waves, index, code = in_child(search_session, setup, common_mode)
     finally:
         setup.simulations.append(("thresholds", time.time() - started))
     tables, error, hysteresis, measured, outside = threshold_tables(found)
     decisions = first_decisions(waves, timed, setup.vdd)
     return {"tables": tables, "interpolation_error": error, "decision": max(seconds for seconds, _ in decisions.values()),
-            "overdrive": max(overdrive for _, overdrive in decisions.values()), "hysteresis": hysteresis,
-            "measured": measured, "outside": outside, "decisions": index}
+            "overdrive": max(overdrive for _, overdrive in decisions.values()), "decision_code": code,
+            "hysteresis": hysteresis, "measured": measured, "outside": outside, "decisions": index}
 
 
 # NOISE
@@ -1499,7 +1506,8 @@ def run(setup):
     extras = {**steps, "inverted": inverted, "offsets": offsets, "loads": loads, "hysteresis": thresholds["hysteresis"],
               "interpolation_error": thresholds["interpolation_error"], "measured": thresholds["measured"],
               "outside": thresholds["outside"], "sa_decisions": thresholds["decisions"],
-              "decision_overdrive": thresholds["overdrive"], "wake_each": wake_each,
+              "decision_overdrive": thresholds["overdrive"], "decision_code": thresholds["decision_code"],
+              "wake_each": wake_each,
               "devices": (devices, merged)}
     if failures:
         failure = CircuitFailure("; ".join(failures))
@@ -1548,6 +1556,7 @@ def figures(data, extras):
         "char_sa_decisions": extras["sa_decisions"],
         "char_decision_ps": 1e12 * data["sa_decision_s"],
         "char_decision_overdrive_mv": 1e3 * extras["decision_overdrive"],
+        "char_decision_code": extras["decision_code"],
         "char_hysteresis_mv": 1e3 * extras["hysteresis"],
         "char_noise_uv": 1e6 * data["noise_rms"],
         "char_wake_settle_ns": 1e9 * data["wake_settle"],

@@ -562,16 +562,28 @@ def test_search_closes_the_codes_beyond_the_window():
             assert all((bracket.beyond == -1) == (code <= 8) for bracket in amplifier.brackets.values())
 
 
-def test_decision_times_follow_a_prime_the_other_way_at_the_middle_code():
+def test_decision_code_is_the_one_nearest_zero_inside_the_window():
+    def shifted(amplifier, code, cal, after_high):
+        return -0.3 if code <= 12 else known(amplifier, code, cal, after_high) - 0.03
+
+    found, _ = char.search_thresholds(FakeFrontEnd(shifted), char.threshold_tasks())
+    assert char.decision_code(found) == 20
+    found, _ = char.search_thresholds(FakeFrontEnd(lambda *args: -0.3), [(16, False)])
+    with pytest.raises(CircuitFailure, match="no code"):
+        char.decision_code(found)
+
+
+def test_decision_times_follow_a_prime_the_other_way():
     front_end = FakeFrontEnd(known)
-    found, edges = char.search_thresholds(front_end, [(char.MID_CODE, False)])
-    timed = char.decision_times(front_end, found, edges)
+    found, edges = char.search_thresholds(front_end, [(14, False), (16, False)])
+    timed = char.decision_times(front_end, found, edges, 16)
+    assert front_end.task == (16, False)
     assert len(timed) == 2 * 2 * char.DECISION_TRIES
     for (name, rising, overdrive), edge in timed.items():
         assert char.AMPLIFIERS[edge % 2] == name
         tried, prime = front_end.held(char.sa_edge(edge)), front_end.held(char.sa_edge(edge - 2))
         assert tried - prime == pytest.approx(char.PRIME if rising else -char.PRIME)
-        bracket = found[char.MID_CODE, False][name].brackets["low" if rising else "high"]
+        bracket = found[16, False][name].brackets["low" if rising else "high"]
         bound = bracket.high.applied if rising else bracket.low.applied
         assert tried == pytest.approx(bound + overdrive if rising else bound - overdrive)
         assert front_end.high[name] is not None
