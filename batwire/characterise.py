@@ -1534,6 +1534,9 @@ def threshold_report(data, extras):
                   f"{' '.join(f'{1e3 * shift[code]:.1f}' for code in CAL_CODES)}"]
     lines.append(f"    below and above: beyond the {1e3 * SEARCH_WINDOW[0]:.0f} to {1e3 * SEARCH_WINDOW[1]:.0f} mV search window, "
                  f"continued in the tables at least {1e3 * OUTSIDE_STEP:.0f} mV a code beyond it")
+    if extras["interpolation_error"] > INTERPOLATION_TOLERANCE:
+        lines.append(f"warning: the threshold tables miss a check code by {1e3 * extras['interpolation_error']:.2f} mV, "
+                     f"more than {1e3 * INTERPOLATION_TOLERANCE:.0f} mV")
     return "\n".join(lines)
 
 

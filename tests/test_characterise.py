@@ -1029,3 +1029,18 @@ def test_in_child_fails_when_the_child_dies_without_a_result():
     import os
     with pytest.raises(SimulationError, match="without a result"):
         char.in_child(os._exit, 3)
+
+
+def test_threshold_report_names_the_codes_beyond_the_window_and_a_large_error():
+    tables, error, hysteresis, measured, outside = char.threshold_tables(found_from(known, beyond=(0, 2, 4)))
+    data = {f"threshold_{side}": tables[side][0] for side in char.AMPLIFIERS}
+    data.update({f"threshold_cal_{side}": tables[side][1] for side in char.AMPLIFIERS})
+    extras = {"measured": measured, "interpolation_error": error}
+    report = char.threshold_report(data, extras)
+    line = next(line for line in report.splitlines() if line.startswith("    SA a in use"))
+    assert line.endswith(" ".join(f"{1e3 * measured['a'][code]:.1f}" if code > 4 else "below"
+                                  for code in sorted(set(char.TRIM_CODES + char.CHECK_CODES))))
+    assert "-5.0" in next(line for line in report.splitlines() if line.startswith("    SA b with cal high"))
+    assert "warning" not in report
+    extras["interpolation_error"] = 2.5e-3
+    assert "warning: the threshold tables miss a check code by 2.50 mV" in char.threshold_report(data, extras)

@@ -54,7 +54,7 @@ The characterisation writes one JSON file per corner, in SI units. The loader re
 | `step_rise`, `step_fall` | V | change of v after a 0 to 1 and a 1 to 0 transition at the driver input at t = 0 |
 | `xtalk_rise`, `xtalk_fall` | V | two lists each, neighbour 1 and 2, victim steady |
 | `delay_rise_normal`, `delay_fall_normal`, `delay_rise_half`, `delay_fall_half` | s | 64 values, DQS driver-input edge to the cka edge of the same direction |
-| `threshold_a`, `threshold_b` | V | 32 values, the input at which each SA flips in use (`cal` low) |
+| `threshold_a`, `threshold_b` | V | 32 values, the input at which SA a and SA b flip in use (`cal` low), each from its own drawn amplifier |
 | `threshold_cal_a`, `threshold_cal_b` | V | 32 values, the same with `cal` high |
 | `sa_min_input`, `sa_decision_s` | V, s | least input resolved in time, decision time at 1 mV |
 | `noise_rms` | V rms | input-referred noise at the SA input from .noise |
@@ -99,6 +99,7 @@ The estimates run a three-line lane: the victim between two neighbours, as in th
 - Transitions that left the span are counted through the level of the bit before the span, not as a sum of their final values, so that a small mismatch between the final values of `step_rise` and `step_fall` does not accumulate over a long run.
 - Crosstalk is characterised with the victim steady and is added linearly. Only bits i - 1 and i + 1 couple to bit i, so bits 0 and 15 have one neighbour.
 - The sense amplifier is a comparator with a threshold, one table in use and one with `cal` high. Metastability, hysteresis and kickback are left out. `sa_min_input` enters only the isolated-bit count and the required margin, and `sa_decision_s` is carried but not used.
+- SA a and SA b each have their own tables, taken from the drawn amplifiers on the extracted rx_frontend. A code whose threshold lies beyond the characterisation's search window (-150 to +250 mV) carries a value beyond the window's edge, so in the model it decides one way at every input that the lane makes, as the drawn amplifier does there.
 - Noise and jitter are Gaussian and independent from one decision to the next. Supply noise in silicon is correlated over many edges, so the model treats its slow part as jitter rather than as the drift that it is. Slow drift is covered by `drift_margin`.
 - Front-end wake settling, the limiter's recovery after `hold` and the strobe preamble are not modelled. A stopped strobe only removes edges.
 - The skews of the logic bench are a fixed-seed uniform spread of ±100 ps with bit 0 at zero, and random SA offsets are drawn only there. Corner runs use the corner's thresholds and no offset.
@@ -113,7 +114,7 @@ The logic's calibration keeps the highest trim code that still decides a one wit
 | `calibration.search` alone on the same tables and offsets, noiseless | -10.9 to +4.6 |
 | the same search with the in-use table in both places (no half step) | -17.2 to -0.1 |
 
-The half step brings the worst residual within the 12 mV of `sa_offset_trimmed` in this model run, but it does not centre it, because the half unit moves the threshold by about 0.3 of a step near code 16 (doc/notes/characterisation.md). The tables are measured at five codes and interpolated, so the step next to each code is an estimate. `tall_eye`, whose corner now scales both tables alike, also passed. No other logic case was run.
+The half step brings the worst residual within the 12 mV of `sa_offset_trimmed` in this model run, but it does not centre it, because the half unit moves the threshold by about 0.3 of a step near code 16 (doc/notes/characterisation.md). The tables of that run were measured at five codes of the rx_sa schematic and interpolated, so the step next to each code was an estimate. The present characterisation measures nine codes of each drawn amplifier and checks the interpolation at three more (the model characterisation note, How each figure is taken). `tall_eye`, whose corner now scales both tables alike, also passed. No other logic case was run.
 
 ## What was run
 
