@@ -47,7 +47,7 @@ The differential v is v(ref_sense) − v(tia_sense) inside rx_frontend, positive
 
 ### Drawn sense amplifiers
 
-Extracted rx_frontend of main at 86fbfd7 (`make layout`), with this branch's characterisation. The tt columns are from `python3` running `batwire.characterise.run` outside the bench on that corner's header and netlist from signoff, with signoff's start-up file, and gave the same thresholds to 0.1 mV as the search inside `signoff sim signoff/batwire.toml lane --corner tt_25C_1v80`. The ss and ff columns are from `signoff sim signoff/batwire.toml model --corner ss_105C_1v71` and `--corner ff_m10C_1v89` on commit 56899c8. The schematic column is the rx_sa schematic's earlier table at tt, from `signoff sim signoff/batwire.toml model --corner tt_25C_1v80` on 86fbfd7, measured at codes 0, 8, 16, 24 and 31 after 500 mV decisions. Values in the in-use rows are the mean of both signs of the decision before, in mV, and "below" marks a code whose threshold lies under the -150 mV edge of the window.
+Extracted rx_frontend of main at 86fbfd7 (`make layout`), with this branch's characterisation, from `signoff sim signoff/batwire.toml model --corner tt_25C_1v80`, `--corner ss_105C_1v71` and `--corner ff_m10C_1v89` on commit 56899c8. The run at tt outside the bench in the CPU table below gave the same tables to the last digit. The schematic column is the rx_sa schematic's earlier table at tt, from `signoff sim signoff/batwire.toml model --corner tt_25C_1v80` on 86fbfd7, measured at codes 0, 8, 16, 24 and 31 after 500 mV decisions. Values in the in-use rows are the mean of both signs of the decision before, in mV, and "below" marks a code whose threshold lies under the -150 mV edge of the window.
 
 | Code | Schematic tt | SA a tt | SA b tt | SA a ss | SA b ss | SA a ff | SA b ff |
 |---|---|---|---|---|---|---|---|
@@ -55,10 +55,12 @@ Extracted rx_frontend of main at 86fbfd7 (`make layout`), with this branch's cha
 | 4 | | below | below | below | below | below | below |
 | 8 | -125.2 | below | below | below | below | below | below |
 | 12 | | -48.4 | -48.0 | below | below | -62.8 | -59.0 |
+| 14 (check) | | -21.9 | -21.3 | below | below | -29.0 | -25.8 |
 | 16 | 6.8 | 3.1 | 2.8 | below | below | 4.1 | 5.0 |
 | 20 | | 47.3 | 46.8 | below | below | 60.2 | 60.2 |
 | 24 | 103.6 | 86.3 | 87.0 | 51.3 | 49.3 | 109.1 | 109.2 |
 | 28 | | 122.4 | 122.2 | 83.7 | 81.5 | 150.4 | 151.1 |
+| 30 (check) | | 139.1 | 139.3 | 96.4 | 96.9 | 169.8 | 169.8 |
 | 31 | 175.5 | 147.3 | 147.4 | 103.3 | 103.8 | 179.2 | 179.1 |
 | `cal` high less in use, code 16 | -7.4 | -6.7 | -6.1 | -1.7 | -1.5 | -8.0 | -7.4 |
 | `cal` high less in use, code 31 | -2.7 | -10.5 | -10.9 | 0.0 | -2.2 | -20.4 | -21.1 |
@@ -71,20 +73,20 @@ Extracted rx_frontend of main at 86fbfd7 (`make layout`), with this branch's cha
 | `char_decision_ps`, at `char_decision_overdrive_mv`, code `char_decision_code` | 522.7 at 2 mV, 16 | 639.5 at 3 mV, 24 | 385.9 at 1 mV, 16 |
 | `char_sa_decisions` (clock edges of the search) | 956 | 875 | 985 |
 
-The two drawn amplifiers agree within 4 mV at every code inside the window. At tt they step about 12 mV a code between codes 12 and 20, where the schematic stepped 16.5 and 12.1 mV a code on either side of code 16. At ss their thresholds after a 100 mV decision each way lie 82 mV apart at code 24, and codes up to 20 have at least one of them below the window, so the table's mean holds little of the amplifier there. The interpolation error at tt came from code 14, where the curve bends most among the codes inside the window. Codes 8 apart would have missed code 20 by 2.4 mV at tt (47.3 mV measured against 44.7 between codes 16 and 24), so the codes stay 4 apart.
+The two drawn amplifiers agree within 4 mV at every code inside the window. At tt they step about 12 mV a code between codes 12 and 20, where the schematic stepped 16.5 and 12.1 mV a code on either side of code 16. At ss their thresholds after a 100 mV decision each way lie 82 mV apart at code 24, and codes up to 20 have at least one of them below the window, so the table's mean holds little of the amplifier there. Check code 2 lay below the window at every corner, so the interpolation was checked at codes 14 and 30, and at ss at code 30 alone. The largest error at tt was at code 14, where the curve bends most among the codes inside the window. Codes 8 apart would have missed code 20 by 2.4 mV at tt (47.3 mV measured against 44.7 between codes 16 and 24), so the codes stay 4 apart.
 
 ### Lane against the model
 
 | Lane run on this branch | tt | ss | ff |
 |---|---|---|---|
-| Trained code, `half`, trims a and b | 15, 1, 18, 18 | 27, 0, 25, 25 | |
-| Model eye / transistor eye (mV) | 161.82 / 164.29 | 154.01 / 139.29 | |
-| `model_eye_error_pct` (on main before: 1.7, 5.1, 3.8) | 1.5 | 10.6 | |
-| Bit errors, bits compared | 0, 136 | 136, 0 (no word framed) | |
-| Strobe from the transistor eye's centre (ps) | 1.7 | -59.5 | |
-| `cpu_seconds` | 585.8 | 535.1 | |
+| Trained code, `half`, trims a and b | 15, 1, 18, 18 | 27, 0, 25, 25 | 18, 1, 17, 17 |
+| Model eye / transistor eye (mV) | 161.82 / 164.29 | 154.01 / 139.29 | 186.75 / 180.11 |
+| `model_eye_error_pct` (on main before: 1.7, 5.1, 3.8) | 1.5 | 10.6 | 3.7 |
+| Bit errors, bits compared | 0, 136 | 136, 0 (no word framed) | 3, 136 |
+| Strobe from the transistor eye's centre (ps) | 1.7 | -59.5 | -5.4 |
+| `cpu_seconds` | 585.8 | 535.1 | 672.2 |
 
-`signoff sim signoff/batwire.toml lane --corner tt_25C_1v80` and `--corner ss_105C_1v71`, commits 6008ee8 and 56899c8. At ss the lane framed no word on main before as well (the pending prbs_every_corner row). The model's eye error there doubled, with the strobe trained 59.5 ps before the transistor eye's centre, and it stays within the 20 % of the row but above our 10 % aim.
+`signoff sim signoff/batwire.toml lane --corner tt_25C_1v80` on commit 6008ee8, and `--corner ss_105C_1v71` and `--corner ff_m10C_1v89` on commit 56899c8. At ss the lane framed no word on main before as well, and at ff it erred on 7 of 136 bits there (the pending prbs_every_corner row). The model's eye error there doubled, with the strobe trained 59.5 ps before the transistor eye's centre, and it stays within the 20 % of the row but above our 10 % aim.
 
 ### CPU
 
@@ -102,7 +104,7 @@ The same characterisation of tt run twice side by side outside the bench, from t
 | wake | 4.6 | 2.0 | parallel devices merged |
 | all | 368.1 | 242.4 | |
 
-Through signoff on this branch the characterisation took 231.5 to 306.9 CPU s at tt (the model bench 332 s, the lane 585.8 s), 229.2 s at ss (model bench 253.7 s) and 240.1 s at ff (model bench 265.7 s). On main at 86fbfd7 it took 477.1 s at tt (model bench 511.1 s). Every figure of corner.json other than the thresholds, the decision time and the delays between measured codes came out the same to the last printed digit or within 7 uV, and the delays at the codes no longer measured moved by up to 1.7 ps (4.6 ps with `half`).
+Through signoff on this branch the characterisation took 260.8 CPU s at tt in the model bench (281.4 s for the bench) and 231.5 s in the lane (585.8 s for the lane), 229.2 s at ss (model bench 253.7 s) and 240.1 s at ff (model bench 265.7 s). On main at 86fbfd7 it took 477.1 s at tt (model bench 511.1 s). Every figure of corner.json other than the thresholds, the decision time and the delays between measured codes came out the same to the last printed digit or within 7 uV, and the delays at the codes no longer measured moved by up to 1.7 ps (4.6 ps with `half`).
 
 
 Schematic, on the blocks of main at e9cc126. The tt column is from `signoff sim signoff/batwire.toml lane --corner tt_25C_1v80`, whose corner file is batwire/data/tt_25C_1v80.json. The ss column is from the same code, header and netlist run outside the bench with signoff's start-up file, through `batwire.characterise.main`. No ff run was made on these blocks.
