@@ -73,7 +73,7 @@ Extracted rx_frontend of main at 86fbfd7 (`make layout`), with this branch's cha
 | `char_decision_ps`, at `char_decision_overdrive_mv`, code `char_decision_code` | 522.7 at 2 mV, 16 | 639.5 at 3 mV, 24 | 385.9 at 1 mV, 16 |
 | `char_sa_decisions` (clock edges of the search) | 956 | 875 | 985 |
 
-The two drawn amplifiers agree within 4 mV at every code inside the window. At tt they step about 12 mV a code between codes 12 and 20, where the schematic stepped 16.5 and 12.1 mV a code on either side of code 16. At ss their thresholds after a 100 mV decision each way lie 82 mV apart at code 24, and codes up to 20 have at least one of them below the window, so the table's mean holds little of the amplifier there. Check code 2 lay below the window at every corner, so the interpolation was checked at codes 14 and 30, and at ss at code 30 alone. The largest error at tt was at code 14, where the curve bends most among the codes inside the window. Codes 8 apart would have missed code 20 by 2.4 mV at tt (47.3 mV measured against 44.7 between codes 16 and 24), so the codes stay 4 apart.
+The two drawn amplifiers agree within 4 mV at every code inside the window. At tt they step about 12 mV a code between codes 12 and 20, where the schematic stepped 16.5 and 12.1 mV a code on either side of code 16. At ss their thresholds after a 100 mV decision each way lie 82 mV apart at code 24, and codes up to 20 have at least one of them below the window, so the table's mean holds little of the amplifier there. At ss the shift with `cal` high is measured at codes 24, 28 and 31 only and held below code 24, so its row at code 16 repeats code 24's. Check code 2 lay below the window at every corner, so the interpolation was checked at codes 14 and 30, and at ss at code 30 alone. The largest error at tt was at code 14, where the curve bends most among the codes inside the window. Codes 8 apart would have missed code 20 by 2.4 mV at tt (47.3 mV measured against 44.7 between codes 16 and 24), so the codes stay 4 apart.
 
 ### Lane against the model
 
