@@ -547,18 +547,18 @@ proc draw_rx_sa {} {
         [list xclr_p $pfet 2 1 0.15 latn {clear vdd}] \
         [list xqbup $pfet 4 1 0.15 clear {qb vdd}] \
         [list xkqb_p $pfet 0.42 1 0.5 q {qb vdd}]]
-    set last [bw_channel latch [expr {$p2_y + [bw_clear $pfet]}] {{set clear} q latp ckb latn qb {dip din}}]
+    set last [bw_channel latch [expr {$p2_y + [bw_clear $pfet]}] {{set clear} q vdd latp ckb latn vss qb {dip din}}]
     set n2_y [expr {$last + [bw_clear $nfet]}]
     bw_row n2 bottom $n2_y $xc [list \
         [list xkq_n $nfet 0.42 1 0.5 qb {vss q}] \
-        [list xqdn $nfet 2 1 0.15 latn {vss q}] \
+        [list xqdn $nfet 2 1 0.15 latn {q vss}] \
         [list xset_n $nfet 1.5 2 0.15 latp {vss set vss}] \
         [list xin_p $nfet 2 1 0.15 dip {vss latp}] \
         [list xlat_np $nlvt 4 1 0.15 latn {vss latp}] \
         [list xlat_nn $nlvt 4 1 0.15 latp {latn vss}] \
         [list xin_n $nfet 2 1 0.15 din {latn vss}] \
         [list xclr_n $nfet 1.5 2 0.15 latn {vss clear vss}] \
-        [list xqbdn $nfet 2 1 0.15 latp {qb vss}] \
+        [list xqbdn $nfet 2 1 0.15 latp {vss qb}] \
         [list xkqb_n $nfet 0.42 1 0.5 q {qb vss}]]
 
     # PREAMP
@@ -577,7 +577,7 @@ proc draw_rx_sa {} {
     }
     bw_row n1 top $n1_y $xc [concat $half [list [list xeq $nfet 1 1 0.15 ckb {tailp tailn}]] $mirror]
     bw_row n1 top $n1_y 0 [list [list at [expr {[dict get $dev(dummy_b) x2] + 0.8}]] \
-        [list xckb_n $nfet 4 2 0.15 ck {vss ckb vss}] [list xtailt $nfet 1.15 1 0.15 ck {vss tailt}]]
+        [list xckb_n $nfet 4 2 0.15 ck {vss ckb vss}] [list xtailt $nfet 1.35 1 0.15 ck {vss tailt}]]
 
     # PRECHARGE
     # The ck line lies between the input lines, and ckb keeps away from both.
@@ -600,8 +600,8 @@ proc draw_rx_sa {} {
     foreach side {b d} {
         set units($side) [lmap bit $pattern {string cat t $bit $side}]
     }
-    set dip_gates [list vdd {*}$units(b) t0b {*}[lreverse $units(b)] vss]
-    set din_gates [lreverse [list vss {*}$units(d) t0d {*}[lreverse $units(d)] calb]]
+    set dip_gates [list vdd vdd vdd {*}$units(b) t0b {*}[lreverse $units(b)] vss]
+    set din_gates [lreverse [list vss vss vss {*}$units(d) t0d {*}[lreverse $units(d)] calb]]
     set last [bw_channel trim_low [expr {$tap3_y + 0.455}] {{t3b t3d} {t2b t2d} {t1b t1d} {t0b t0d} {vdd calb} vss}]
     set tr_y [expr {$last + 1.0}]
     set nf [llength $dip_gates]
@@ -609,7 +609,7 @@ proc draw_rx_sa {} {
     bw_row tr both $tr_y 0 [list \
         [list at [expr {$xc - 0.5 - $bank}]] [list xtrim_p $nfet 0.42 $nf 0.15 $dip_gates [sd dip tailt $nf] {0 100}] \
         [list at [expr {$xc + 0.5}]] [list xtrim_n $nfet 0.42 $nf 0.15 $din_gates [sd tailt din $nf] {100 0}]]
-    set last [bw_channel trim_high [expr {$tr_y + 0.42 + [bw_clear $nfet]}] {{t4b t4d}}]
+    set last [bw_channel trim_high [expr {$tr_y + 0.42 + [bw_clear $nfet]}] {{t4b t4d} {vdd vss}}]
 
     # TRIM DRIVERS
     set tap4_y [expr {$last + 0.5}]
@@ -668,9 +668,11 @@ proc draw_rx_sa {} {
     # JUMPERS
     bw_jump dip $dip_x {{line latch} {row n1} {row p1} {row tr}}
     bw_jump din $din_x {{line latch} {row n1} {row p1} {row tr}}
-    foreach net {latp latn set clear q qb} name {xlat_np xlat_nn xset_n xclr_n xqdn xqbdn} {
+    foreach net {latp latn set clear} name {xlat_np xlat_nn xset_n xclr_n} {
         bw_jump $net [strip_x $name $net] {{row n2} {line latch} {row p2}}
     }
+    bw_jump q [expr {[dict get $dev(xkq_n) x1] - 0.4}] {{row n2} {line latch} {row p2}}
+    bw_jump qb [expr {[dict get $dev(xkqb_n) x2] + 0.4}] {{row n2} {line latch} {row p2}}
     bw_jump ckb [gate_x xeq] {{line latch} {line clock}}
     bw_jump ckb [strip_x xckb_n ckb] {{row n1} {line clock} {row p1}}
     bw_jump tailt [strip_x xtailt tailt] {{row n1} {row tr}}
@@ -695,8 +697,10 @@ proc draw_rx_sa {} {
         set x [bw_jump $net [expr {[dict get $dev($name) x1] - 0.4}] [list {line driver} [list edge $height]]]
         bw_pin rx_sa $net m3 [expr {$x - 0.165}] [expr {$height - 0.4}] [expr {$x + 0.165}] $height
     }
-    bw_jump vdd 0.6 [list [list rail $rail_y] [list tap $tap2_y] {line trim_low} [list tap $tap4_y]]
-    bw_jump vss [expr {$width - 0.6}] [list [list tap $tap1_y] [list tap $tap3_y] {line trim_low} [list rail $tap5_y]]
+    lappend reach(latch,vdd) [dict get $dev(xkqb_p) x2]
+    lappend reach(latch,vss) [dict get $dev(xkq_n) x1]
+    bw_jump vdd 0.6 [list [list rail $rail_y] {line latch} [list tap $tap2_y] {line trim_low} {line trim_high} [list tap $tap4_y]]
+    bw_jump vss [expr {$width - 0.6}] [list {line latch} [list tap $tap1_y] [list tap $tap3_y] {line trim_low} {line trim_high} [list rail $tap5_y]]
 
     # DRAWING
     bw_straps
