@@ -518,6 +518,35 @@ proc bw_rail {cell net kind width y} {
 }
 
 # RX_SA
+# Straps of the trim row, beyond its diffusion on both sides. Heads on both
+# sides leave no room for li, so each strip has one contact at the end that
+# faces its strap and meets it in m1. No strip carries m1 beside a strip of the
+# other net, which keeps the preamp outputs from coupling into tailt.
+proc bw_trim_straps {tracks} {
+    global rows dev reach
+    foreach {net y} $tracks {
+        set xs {}
+        foreach name $rows(tr) {
+            set d $dev($name)
+            set y1 [dict get $d y1]
+            set y2 [dict get $d y2]
+            set end [expr {$y < $y1 ? $y1 + 0.085 : $y2 - 0.085}]
+            foreach x [dict get $d strips] strip_net [dict get $d nets] {
+                if {$strip_net ne $net} continue
+                bw_mcon $x $end
+                bw_rect m1 [expr {$x - 0.16}] [expr {min($y, $end)}] [expr {$x + 0.16}] [expr {max($y, $end)}]
+                bw_via1 $x $y h
+                lappend xs $x
+            }
+        }
+        if {[info exists reach(tr,$net)]} {
+            lappend xs {*}$reach(tr,$net)
+        }
+        bw_rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$y - 0.14}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$y + 0.14}]
+    }
+}
+
 # Rows from the bottom: the latch PMOS and NMOS about their gate channel,
 # the preamp NMOS and the precharge about theirs, the trim units between a
 # channel below and one above, and the trim drivers about their channel. The
@@ -607,8 +636,8 @@ proc draw_rx_sa {} {
     set nf [llength $dip_gates]
     set bank [expr {$nf * 0.48 + 0.29}]
     bw_row tr both $tr_y 0 [list \
-        [list at [expr {$xc - 0.5 - $bank}]] [list xtrim_p $nfet 0.42 $nf 0.15 $dip_gates [sd dip tailt $nf] {0 100}] \
-        [list at [expr {$xc + 0.5}]] [list xtrim_n $nfet 0.42 $nf 0.15 $din_gates [sd tailt din $nf] {100 0}]]
+        [list at [expr {$xc - 0.5 - $bank}]] [list xtrim_p $nfet 0.42 $nf 0.15 $dip_gates [sd dip tailt $nf] {0 0}] \
+        [list at [expr {$xc + 0.5}]] [list xtrim_n $nfet 0.42 $nf 0.15 $din_gates [sd tailt din $nf] {0 0}]]
     set last [bw_channel trim_high [expr {$tr_y + 0.42 + [bw_clear $nfet]}] {{t4b t4d} {vdd vss}}]
 
     # TRIM DRIVERS
@@ -649,7 +678,7 @@ proc draw_rx_sa {} {
         n1 [expr {$n1_y - 2.4}] {dip} \
         n1 [expr {$n1_y - 3.4}] {tailp} \
         p1 [expr {$p1_y + 0.4}] {dip din ckb} \
-        tr [expr {$tr_y + 0.21}] {dip din} \
+        tr [expr {$tr_y + 0.59}] {dip din} \
         tr [expr {$tr_y - 0.5}] {tailt} \
         dp [expr {$dp_y - 0.21}] $outputs \
         dn [expr {$dn_y + 0.21}] $outputs] {
@@ -703,7 +732,13 @@ proc draw_rx_sa {} {
     bw_jump vss [expr {$width - 0.6}] [list {line latch} [list tap $tap1_y] [list tap $tap3_y] {line trim_low} {line trim_high} [list rail $tap5_y]]
 
     # DRAWING
+    set trim_tracks {}
+    foreach net {dip din tailt} {
+        lappend trim_tracks $net $track(tr,$net)
+        unset track(tr,$net)
+    }
     bw_straps
+    bw_trim_straps $trim_tracks
     foreach row {p2 n2 n1 p1 dp dn} tap [list $rail_y $tap1_y $tap1_y $tap2_y $tap4_y $tap5_y] {
         bw_supplies $row $tap
     }
