@@ -38,25 +38,10 @@ rt4 t4s t4 200
 vcal cal 0 0
 xsa inp inn ck cal t0 t1 t2 t3 t4 q qb vdd 0 rx_sa
 
-* ESTIMATED WIRING
-* These loads stand for the drawing's wiring until rx_sa is drawn, one for each
-* net at its wiring budget, and go when the extraction replaces the schematic.
-* ngspice reaches the internal nets by their flattened names. cwqi and cwqbi
-* are the cell's own part of q and qb.
-cwck ck 0 15f
-cwckb xsa.ckb 0 15f
-cwdip xsa.dip 0 12f
-cwdin xsa.din 0 12f
-cwlatp xsa.latp 0 10f
-cwlatn xsa.latn 0 10f
-cwtailp xsa.tailp 0 8f
-cwtailn xsa.tailn 0 8f
-cwtail2 xsa.tail2 0 8f
-cwtailt xsa.tailt 0 8f
-cwset xsa.set 0 3f
-cwclear xsa.clear 0 3f
-cwqi q 0 2f
-cwqbi qb 0 2f
+* WIRING
+* rx_sa is simulated from its extraction, which carries the cell's wiring, so
+* this deck adds none. Run on the schematic, it leaves out the wiring budgets
+* that benches/sa_trim.sp carries as loads.
 
 * OUTPUT LOADS
 * q drives the rx_demux input inverter, qb only its route

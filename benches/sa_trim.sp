@@ -40,8 +40,9 @@ vcal cal 0 0
 xsa inp inn ck cal t0 t1 t2 t3 t4 q qb vdd 0 rx_sa
 
 * ESTIMATED WIRING
-* These loads stand for the drawing's wiring until rx_sa is drawn, one for each
-* net at its wiring budget, and go when the extraction replaces the schematic.
+* This testbench is run by hand on the schematic only, so it keeps one load
+* for each net at its wiring budget. Run on the extraction, these loads would
+* count the wiring twice.
 * ngspice reaches the internal nets by their flattened names. cwqi and cwqbi
 * are the cell's own part of q and qb.
 cwck ck 0 15f
