@@ -6,7 +6,8 @@ rx_sa is drawn by the RX_SA section of layout/rx_frontend.tcl with the procedure
 
 - Every device comes from the kit's generator with no guard ring. A device with one gate has all its heads on one side. At 0.48 um finger pitch the heads are closer than poly and li spacing allow, so the script joins them with a poly and li bar. The trim units keep the generator's own order of heads, the even fingers' below and the odd fingers' above, so that each finger has a gate of its own.
 - Source and drain straps are m2 lines over the devices' own diffusion, one track for each net of a row. Nets whose strips do not overlap in x share a track level.
-- Only supply strips, and tailt's strips in the trim row, keep the generator's m1. Supply strips run on in m1 to a tap strip beyond the row's back edge. Signal strips are li with one mcon and via1 at their strap. A test extraction of one 4 um finger pair gave 0.61 fF between neighbouring strips with m1 along them and 0.25 fF with li alone.
+- Only supply strips keep the generator's m1. Supply strips run on in m1 to a tap strip beyond the row's back edge. Signal strips are li with one mcon and via1 at their strap. A test extraction of one 4 um finger pair gave 0.61 fF between neighbouring strips with m1 along them and 0.25 fF with li alone.
+- The trim row has heads on both sides, so its strips cannot leave the diffusion in li. Each strip has one mcon at the end that faces its strap and meets the strap in m1: dip and din above the row, tailt below it. No strip carries m1 beside a strip of the other net.
 - Each pair of rows faces one gate channel of m1 lines, and every head reaches its line on an li stub. A stub from a head bar moves along the bar, by the least step, clear of the other row's stubs, and stubs of one net that meet a line from both rows share a contact. Nets with gates in one row only take the levels nearest that row.
 - Rows are joined by m3 jumpers, which land on the straps and lines they pass. A jumper that would come within m3 spacing of another net's moves sideways by the least step that clears it.
 - No net has a routing channel of its own. Tap strips run the whole width between row groups, and m3 spines at the edges tie them to the rails (vdd on the left, vss on the right).
@@ -18,22 +19,23 @@ From the bottom up:
 | Rows | Contents |
 |---|---|
 | vdd rail | n-tap, m2 over the whole width |
-| P2, latch channel, N2 | keepers, q and qb drivers, set and clear inverters, latch pairs, xtail2, xin_p and xin_n |
+| P2, latch channel, N2 | keepers, q and qb drivers, set and clear inverters, latch pairs, xtail2, xin_p and xin_n; in the channel a vdd line between q and latp and a vss line between latn and qb |
 | tap | p-tap, vss |
 | N1, clock channel, P1 | dummies, tails and input pair ABBA with xeq in the middle, the ck inverter and xtailt; precharge and the ck inverter's PMOS |
 | taps | n-tap (vdd) over the precharge, p-tap (vss) for the trim |
-| lower trim channel, trim row, upper trim channel | dip's bank on the left and din's on the right; tailt's strap under the row |
+| lower trim channel, trim row, upper trim channel | dip's bank on the left and din's on the right; tailt's strap under the row, dip's and din's above it |
 | tap | n-tap, vdd |
 | DP, driver channel, DN | cal's inverter and the trim drivers, the dip side's on the left |
 | vss rail | p-tap, m2 over the whole width |
 
-The cell is 37.2 x 41.7 um, 1,551 um2 in the sign-off figure (rx_sa.area_um2), against 2,500 um2. The trim row sets the width.
+The cell is 37.2 x 43.05 um, 1,601.5 um2 in the sign-off figure (rx_sa.area_um2), against 2,500 um2. The trim row sets the width.
 
 ## Matching
 
 - The tails and the input pair stand ABBA across the middle of N1 (xtail_p_a, xpair_p_a, xpair_n_a, xtail_n_a, xeq, xtail_n_b, xpair_n_b, xpair_p_b, xtail_p_b) with a shorted dummy at each end. tailp and tailn span the same strips, and dip's and din's straps in N1 reach the same span.
 - The dip and din jumpers stand at mirrored x, so both preamp outputs reach the precharge, the trim strap and the latch inputs over the same length. The input lines lie on either side of ck in the clock channel, and ckb keeps away from both.
-- Each trim bank is one device of 33 fingers whose strips alternate between its preamp output and tailt. From its outer end dip's bank holds the fixed unit, 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4, bit 0, the same pattern reversed and the half-step unit, so that bits 4 to 0 share the bank's centroid. din's bank is its mirror image. The bit 4 units take the odd fingers, whose heads face the upper channel, and every other unit an even finger. The banks have no dummy fingers, because a finger at either end would lie between the preamp output and tailt.
+- Each trim bank is one device of 35 fingers whose strips alternate between its preamp output and tailt. From its outer end dip's bank holds the three fixed units, 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4, bit 0, the same pattern reversed and the half-step unit, so that bits 4 to 0 share a centroid. din's bank is its mirror image, with the fixed units' off twins at its outer end. The bit 4 units and the middle fixed unit take the odd fingers, whose heads face the upper channel, and every other unit an even finger. The banks have no dummy fingers, because a finger at either end would lie between the preamp output and tailt.
+- q and qb stay off the latch and preamp nets. In the latch channel they are separated from latp and latn by a vdd and a vss line that span the latch nets' own lines, and the q and qb jumpers stand outside the keepers, away from the dip and din jumpers.
 
 ## Pins
 
@@ -57,48 +59,92 @@ The totals are the schematic's, LVS compares them after merging parallel devices
 | xckb_n | 8 um, nf 2 | 2 x 4 um |
 | xckb_p | 4 um, nf 2 | 2 x 2 um |
 | xt3b, xt3d, xt4b, xt4d | nf 2 and 4 of 1.68 um | the same, as fingers of one device |
-| trim units | 0.42 / 0.15 um, m copies | fingers of the trim banks |
+| trim units, xupx, xunx | 0.42 / 0.15 um, m copies | fingers of the trim banks |
 
 ## Wiring against the budget
 
-The budgets are in batwire/data/wiring_budget.toml, and `python3 -m batwire.wiring build/extracted/rx_sa.spice` prints each net's sum of wiring capacitors in the extraction against them. The figures come from `signoff extract signoff/rx_frontend.toml rx_frontend rx_sa` (extracted layout, capacitance only). For the two amplifiers inside rx_frontend, `--prefix xsaa_ --alias ck=cka` and `--prefix xsab_ --alias ck=ckb` give the same figures for both, with ck 1.9 fF more for the top cell's wire to its port. The last column is the row-and-channel drawing of the schematic that this branch had before the current trim.
+The budgets are in batwire/data/wiring_budget.toml, and `python3 -m batwire.wiring build/extracted/rx_sa.spice` prints each net's sum of wiring capacitors in the extraction against them. The figures come from `signoff extract signoff/rx_frontend.toml rx_sa rx_frontend` (extracted layout, capacitance only) at the drawing as committed. For the two amplifiers inside rx_frontend, `--prefix xsaa_ --alias ck=cka` and `--prefix xsab_ --alias ck=ckb` give the same figures for both, with ck 1.9 fF more for the top cell's wire to its port (10.29 fF). The middle column is the compact drawing before this round (at the 1.15 um trim tail with one fixed unit a side), and the last the row-and-channel drawing of the schematic that this branch had before the current trim.
 
-| Net | Drawn (fF) | Budget (fF) | Row-and-channel drawing (fF) |
-|---|---|---|---|
-| dip | 13.36 | 12 | 33.0 |
-| din | 13.46 | 12 | 32.7 |
-| latp | 8.42 | 10 | 29.0 |
-| latn | 8.55 | 10 | 30.8 |
-| ck | 8.41 | 15 | 28.4 |
-| ckb | 8.05 | 15 | 23.5 |
-| tailp | 5.19 | 8 | 17.0 |
-| tailn | 4.94 | 8 | 16.2 |
-| tail2 | 7.59 | 8 | 15.5 |
-| area | 1,551 um2 | 2,500 um2 | 6,378 um2 |
+| Net | Drawn (fF) | Budget (fF) | Before this round (fF) | Row-and-channel drawing (fF) |
+|---|---|---|---|---|
+| dip | 12.85 | 12 | 13.36 | 33.0 |
+| din | 12.95 | 12 | 13.46 | 32.7 |
+| latp | 8.83 | 10 | 8.42 | 29.0 |
+| latn | 8.98 | 10 | 8.55 | 30.8 |
+| ck | 8.42 | 15 | 8.41 | 28.4 |
+| ckb | 8.20 | 15 | 8.05 | 23.5 |
+| tailp | 5.19 | 8 | 5.19 | 17.0 |
+| tailn | 4.94 | 8 | 4.94 | 16.2 |
+| tail2 | 7.56 | 8 | 7.59 | 15.5 |
+| tailt | 13.01 | 8 | 15.3 | |
+| area | 1,601.5 um2 | 2,500 um2 | 1,551 um2 | 6,378 um2 |
 
-dip and din miss their budget by 1.4 and 1.5 fF. Of dip's 13.4 fF, 3.7 fF couples to tailt, mostly in the trim bank, where every dip strip lies between two tailt strips that keep their m1. 2.1 fF goes to the substrate and 1.3 fF to the n-wells under its wires, 1.9 fF to tailp beside the pair's drain strips, 1.6 fF to the trim gates and 0.7 fF to din. The dip jumper runs from the latch channel (xin_p's gate) past N2, N1 and P1 to the trim strap, which is longer than one pair of rows. Putting xin_p and xin_n into N1 would shorten it by some 8 um (about 0.7 fF) and lengthen latp's by as much. That was not tried.
+dip, din and tailt miss their budgets. Of dip's 12.85 fF, 2.34 fF goes to vss and 1.44 fF to vdd (mostly the substrate and wells under its jumper and straps), 2.29 fF to tailt, 1.87 fF to tailp beside the pair's drain strips, 2.6 fF to the trim gates (1.40 fF of it to t4b, whose heads lie under dip's strap above the bank) and 0.70 fF to din. tailt's 13.0 fF splits into 3.6 fF to vss, 2.3 fF each to dip and din, 0.8 fF to vdd and 3.7 fF to the trim gates and calb.
+
+The attempts on these nets, each extracted with `signoff extract` and compared with batwire.wiring:
+
+1. Contacts at the strip ends, as now drawn, in place of tailt's m1 along its strips: tailt from 16.1 to 13.0 fF, dip from 13.7 to 12.85 fF, and dip to tailt from 3.9 to 2.3 fF. Kept.
+2. tailt's strap 0.4 um further from the bank and from the lower trim lines: tailt 12.4 fF, but dip 13.1 fF, because the trim row moved up and dip's jumper grew. Not kept.
+3. dip's and din's straps over the middle of the bank with tailt's contacts at the lower ends: dip 12.8 fF, tailt 14.5 fF, because the strap then crosses every tailt strip. Not kept.
+4. As a measurement only, the same drawing without the part of the dip jumper between the latch channel and N1 (and the dip line in the latch channel) extracted at 11.0 fF on dip. That part, 8.7 um of m3 over N2 and the tap, costs 1.85 fF. Moving xin_p and xin_n into N1 would save most of it on dip and din but put a jumper of the same length on latp and latn, which have 1.2 and 1.0 fF left of their 10 fF. Not drawn.
+
+The trim units themselves set most of tailt's wiring: 36 tailt strips, a strap over both banks (35 um) and the jumper from xtailt in N1 (12 um). Meeting 8 fF would need a trim with fewer or shorter strips, or xtailt beside the banks with ck brought up to the trim row, which was not tried.
 
 ## Runs on the drawn amplifier
 
-| Run | Command | Figures | CPU |
-|---|---|---|---|
-| fe_decision on the drawn rx_frontend, tt_25C_1v80 | `signoff sim signoff/rx_frontend.toml fe_decision --corner tt_25C_1v80` | decision 288.4 ps (a: 287.9 rising, 246.5 falling; b: 288.4 and 246.5), threshold -8.9 mV on both, hysteresis 0.43 and 0.26 mV, common mode 928 mV | 136 s (user time of the command, 138 s wall) |
+`signoff run signoff/rx_frontend.toml --only drc,lvs,pex` passes for rx_sa and rx_frontend (1,601.5 and 8,957.5 um2), and `--only faults` catches layout_trim_order by LVS of rx_frontend (xsaa's bit 3 and bit 4 trim drivers with each other's sizes).
 
-Before the latch channel was reordered the same run gave 287.9 ps and thresholds of -18.6 mV (133 s).
+The sa testbench (benches/sa_decision.sp) judges the extraction of rx_sa alone, with `signoff sim signoff/batwire.toml sa --corner NAME` at the drawing as committed. Each command runs its corner and the same corner at -10 C, so the ss command gives the crossed corner. The 0.95 V rows come from the same command on a scratch copy of the configuration whose deck sets the inputs' level to 0.95 V, run by hand. The schematic rows with budget loads are in the sense amplifier design notes.
 
-The sa testbench (benches/sa_decision.sp) was run on the extraction with `signoff sim build/check_batwire_sa.toml sa --corner NAME`, where build/check_batwire_sa.toml is a scratch copy of signoff/batwire.toml with a `[[cell]]` entry that gives rx_sa its layout. Each command runs the corner and the same corner at -10 C. The schematic rows are the same bench from `signoff sim signoff/batwire.toml sa --corner ss_105C_1v71`, where the schematic carries the budgets as wire loads to ground (tailt 8 fF). The ss rows of the extraction are from the drawing as committed; the tt and ff rows are from the drawing before the latch channel's levels were reordered (latp and latn 0.2 to 0.3 fF higher).
-
-| Netlist and corner | Decision, rise / fall (ps) | Range, T = 0 and 31 (mV) | Offset (mV) | Hysteresis (mV) | Wall (s) for both runs |
+| Corner | Decision, rise / fall (ps) | Range, T = 0 and 31 (mV) | Offset at T = 16 (mV) | Hysteresis (mV) | Energy (fJ) |
 |---|---|---|---|---|---|
-| extracted, tt_25C_1v80 | 326 / 311 | -121.1 to +182.8 | +4.5 | 0.98 | 68 |
-| extracted, tt at -10 C | 322 / 304 | -118.0 to +190.5 | +5.3 | 0.63 | |
-| extracted, ff_m10C_1v89 | 252 / 240 | -127.3 to +185.2 | +4.3 | 1.1 | 76 |
-| extracted, ss_105C_1v71 | not held (1000) | -112.1 to +169.0 | | 6.3 | 65 |
-| extracted, ss at -10 C | 440 / 414 | -102.4 to +197.1 | +7.8 | 0.10 | |
-| schematic with budget loads, ss_105C_1v71 | 363 / 355 | -103.1 to +148.6 | +2.5 | 0.29 | 22 |
-| schematic with budget loads, ss at -10 C | 354 / 336 | -99.4 to +175.8 | +2.1 | 0.05 | |
+| tt_25C_1v80 | 280 / 272 | -142.2 to +229.5 | -8.2 | 0.78 | 1046 |
+| ss_105C_1v71 | 372 / 371 | -133.1 to +188.7 | -7.2 | 0.39 | 981 |
+| ff_m10C_1v89 | 217 / 212 | -148.9 to +229.3 | -10.2 | 0.88 | 1166 |
+| ss_105C_1v71 at -10 C | 373 / 351 | -125.9 to beyond +400 | -6.0 | 0.39 | 879 |
+| tt_25C_1v80, 0.95 V | 279 / 271 | -124.8 to +134.4 | -10.6 | 1.07 | 1050 |
+| ss_105C_1v71, 0.95 V | 373 / 370 | -115.2 to +119.8 | -9.4 | 0.54 | 986 |
+| ff_m10C_1v89, 0.95 V | 216 / 211 | -132.9 to +143.8 | -12.6 | 1.12 | 1172 |
+| ss_105C_1v71 at -10 C, 0.95 V | 375 / 353 | -105.4 to +117.2 | -7.8 | 0.49 | 879 |
 
-At ss and 105 C the drawn amplifier holds the last decision: after a 20 mV decision the next 1 mV one of the other sign comes out as the one before, and the hysteresis is 6.3 mV. At ss and -10 C it decides in 440 ps against 400 ps. The schematic with the budgets as grounded loads meets both with margin, so the drawing loads the amplifier more than the budgets stand for. Two differences are the likely cause, and neither was tested apart: tailt, which has no budget, carries 15.3 fF of wiring against the bench's 8 fF, and 3.7 fF of dip's and din's wiring couples to tailt rather than to ground. The first decision-time row (fe_decision) at tt passes on the drawn block.
+Each sa command took 117 to 142 s of CPU for its two runs (about 70 s a run, against 28 to 31 s on the schematic). At ss and -10 C the threshold at T = 31 lies beyond the search's +400 mV, so that figure is a bound. Every decision is held to the next edge. The hysteresis at 0.95 V misses 1 mV at tt and ff (see below).
+
+fe_decision runs the drawn rx_frontend, whose two amplifiers take ref and the TIA output directly:
+
+| Corner | Command | Decision (ps) | a rise / fall, b rise / fall (ps) | Threshold a, b (mV) | Hysteresis a, b (mV) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt_25C_1v80 | `signoff sim signoff/rx_frontend.toml fe_decision --corner tt_25C_1v80` | 289.4 | 289.3 / 270.9, 289.4 / 270.9 | -20.9, -20.9 | 0.82, 0.68 | 83 |
+| ss_105C_1v71 | the same at ss_105C_1v71 | 1387.1 (flagged) | 388.9 / 367.2, 387.1 / 368.2 | -17.0, -17.0 | 0.15, 0.03 | 86 |
+| ff_m10C_1v89 | the same at ff_m10C_1v89 | 221.2 | 221.2 / 212.2, 221.1 / 212.4 | -22.1, -22.0 | 1.22, 1.05 | 84 |
+
+The common mode was 928 mV at tt and 922 mV at ss. At ss all four decisions are held and their inputs lie within 0.003 mV of 1 mV, but the bench adds 1000 ps to SA b because its fine ramp did not find both changes of SA b. Run by hand, the fine ramp reached only 0.3 mV above the threshold (inp - inn peaked at -16.7 mV against a threshold near -17.0 mV), and SA b decided high on one edge of it before the peak and low on the next, so the bench saw its falling change before the peak and did not count it. The ramp's placement, not the amplifier, fails here. The testbench is not ours to change, so the row stands missed at ss.
+
+## The memory at ss and 105 C
+
+Before this round the sa testbench on the extraction found no held 1 mV decision at ss and 105 C, with 6.3 mV of hysteresis. Those runs kept the testbench's budget loads on top of the extraction, which counts the wiring twice. Without them, the drawing of 07fb143 redrawn for the present trim (three fixed units, 1.35 um trim tail) decided in 356 / 350 ps at ss and 105 C and 364 / 341 ps at -10 C, but with 1.81 and 0.83 mV of hysteresis, and with 1.81 mV at tt and 2.15 mV at ff.
+
+We found the node by hand (ngspice with signoff's corner header and start-up options, the sa testbench's sources, code 16). A first decision of +150 or -150 mV is followed by a bisection of the second decision's threshold to 0.015 mV, and the two thresholds' difference is the hysteresis. The extracted netlist was run whole, and with the wiring capacitors of one group of nets removed:
+
+| Netlist at ss_105C_1v71 | Threshold after +150 / -150 mV (mV) | Hysteresis (mV) |
+|---|---|---|
+| schematic with budget loads | -7.26 / -6.95 | 0.31 |
+| extracted | -3.79 / -5.57 | 1.79 |
+| no wiring on tailp and tailn | -5.24 / -7.05 | 1.82 |
+| no wiring on tailt | -4.89 / -6.77 | 1.89 |
+| no wiring on dip and din | -7.79 / -9.35 | 1.57 |
+| no wiring on latp and latn | 2.89 / 1.84 | 1.05 |
+| no wiring on set and clear | -4.90 / -6.83 | 1.93 |
+| no wiring on inp and inn | -9.22 / -11.15 | 1.93 |
+| no wiring on ck and ckb | -4.15 / -5.90 | 1.74 |
+| no wiring on q and qb | -3.99 / -4.11 | 0.12 |
+| no coupling from q and qb to latp and latn | -3.39 / -4.04 | 0.64 |
+| no coupling from q and qb to dip and din | -4.01 / -5.31 | 1.30 |
+
+The nodes read 10 ps before the next edge did not show it. The tails were 17.6 mV lower after a +150 mV decision than after -150 mV (2.9 mV on the schematic), but removing their wiring changed nothing, and latp and latn kept less of the last decision than on the schematic. The memory is in the held output. While the latch passes its common level (about 0.78 V at ss), xqdn or xqbdn is on and the held output sags by about 250 mV for some 100 ps. The q line ran beside latp's in the latch channel (1.06 fF) and the q jumper beside dip's (0.3 fF), with qb mirrored, so the sag pulled the latch output of the side that had won, against the next decision of the same sign.
+
+The drawing now keeps q and qb off these nets. A vdd line lies between q and latp and a vss line between latn and qb in the latch channel, the q and qb jumpers stand outside the keepers, and xqdn and xqbdn face their outputs away from the dip and din jumpers. q to latp fell from 1.06 to 0.15 fF, q to dip from 0.30 to 0.09 fF, and the hysteresis at ss from 1.79 to 0.39 mV. The drawn junction areas differ from the schematic's mostly on the tails (7.65 against 5.22 um2 and 54 against 39 um of perimeter, because the pair's tail strips are its outer strips), and removing the tails' wiring showed that they do not carry the memory.
+
+The rest of the extraction's hysteresis still comes from q and qb. At tt and 0.84 V the extraction gives 0.79 mV by this method, 0.45 mV without q's and qb's wiring and 0.40 mV on the schematic with budget loads. At ff and 0.95 V it gives 1.11 mV, 0.47 mV without q's and qb's wiring, 0.62 mV without only their capacitance to vdd and vss, and 0.60 mV on the schematic. The schematic's own part comes from xqdn and xqbdn: on at the latch's common level, the one whose drain holds a high output is saturated and the other in triode, so latp and latn carry gate loads that depend on the last decision, and more capacitance on q and qb keeps them in those states longer.
 
 ## Failures met in the compact drawing
 
@@ -110,7 +156,10 @@ At ss and 105 C the drawn amplifier holds the last decision: after a 20 mV decis
 - **m1 along every strip.** Case: dip and din at 19.3 fF, tailp at 9.5 fF and tail2 at 9.3 fF with the generator's m1 on all strips. Cause: neighbouring strips couple through their m1 as well as their li. Fix: signal strips without m1, which gave 16.5, 5.2 and 5.2 fF.
 - **Two trim straps.** Case: dip at 16.5 fF with T1 and T2 each strapped on its own. Fix: the rows back to back with one strap between them (13.6 fF), and din's strap carried only to dip's span rather than the tails' (13.3 fF).
 - **Stubs of the two rows crossing.** Case: li.3 in the latch channel, where a stub from a P2 head bar rose past the line that an N2 stub came down to, 0.03 um beside it. Fix: stubs from head bars move along the bar clear of the other row's stubs, and nets with gates in one row take the levels nearest that row.
-- **Memory at ss and 105 C.** Case: the sa testbench on the extraction at ss_105C_1v71 held no 1 mV decision (q kept the last decision) with 6.3 mV of hysteresis, where the schematic with the budgets as loads decides in 363 ps. Reordering the latch channel so that ckb lies between latp and latn (latp to latn coupling from 2.60 to 2.18 fF) changed neither figure. Cause: not found; tailt's 15.3 fF and the coupling of dip and din to tailt are the suspects. Fix: not fixed.
+- **Memory at ss and 105 C.** Case: the sa testbench on the extraction at ss_105C_1v71 held no 1 mV decision (q kept the last decision) with 6.3 mV of hysteresis, where the schematic with the budgets as loads decides in 363 ps. Reordering the latch channel so that ckb lies between latp and latn (latp to latn coupling from 2.60 to 2.18 fF) changed neither figure. Cause: the testbench still carried the budget loads on top of the extraction, and without them 1.8 mV of hysteresis remained, from the held output's sag coupling into latp and dip (see the memory at ss and 105 C above). Fix: the loads were dropped, and vdd and vss lines now shield latp and latn from q and qb, with the q and qb jumpers and straps moved away from dip and din (0.39 mV at ss).
+- **Trim banks behind the schematic.** Case: LVS of rx_sa and rx_frontend found xtailt 1.15 um against 1.35 um and xupx and xunx 0.42 um against 1.26 um. Cause: the schematic had moved to the 1.35 um trim tail with three fixed units a side after the drawing. Fix: 35 fingers a bank with the three fixed units at the outer ends, and a vdd and vss level in the upper trim channel for the fixed units on odd fingers.
+- **Notches at the trim contacts.** Case: 504 met1.2 errors (Magic) and 72 m1.2 errors (KLayout) along the trim row once its strips met their straps from end contacts. Cause: the 0.23 um connector between the 0.29 um mcon pad and the 0.32 um via1 pad left notches narrower than the m1 spacing. Fix: the connector is as wide as the via1 pad.
+- **Trim strap beside a jumper's landing.** Case: m2.2 errors between dip's strap above the bank and the via2 landings of the t4b and t4d jumpers on the upper trim channel. Fix: the strap 0.03 um lower, at 0.59 um above the row's base.
 - **The trim drivers' names reused.** Case: the script stopped with "can't set gates(b): variable isn't array". Cause: the trim's unit lists reused a name that the mirrored preamp list had set. Fix: a name of their own.
 
 ## The compact drawing of the earlier schematic

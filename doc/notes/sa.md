@@ -4,7 +4,7 @@ rx_sa is a double-tail sense amplifier with an NMOS input preamp, a latch stage 
 
 The input pair is low-threshold NMOS because the inputs sit at the rx_ref level, which is 0.84 to 0.90 V over the corners. Each side of the pair has its own clocked tail, whose triode resistance degenerates that side and straightens its current against the input. The two tails are tied through an NMOS while ck is low, to avoid the memory that two floating tails would carry from one decision to the next. Both cross-coupled pairs of the latch are low-threshold, because at ss and -10 C the latch outputs regenerate near 0.8 V, where a standard PMOS with its source at 1.7 V is barely on.
 
-The trim sinks current from the preamp outputs. Each unit is a minimum NMOS from dip or din to a shared trim tail, with its gate driven high (on) or low (off) by the code. A set bit turns on its units on din and a clear bit its units on dip, and every code has 32 units on, so the trim tail's current divides between the two outputs in the ratio of the units on each side and the threshold rises with the code. A fixed unit on dip centres T = 16, and a unit on din that is on only while cal is low lifts every threshold by half a step in use.
+The trim sinks current from the preamp outputs. Each unit is a minimum NMOS from dip or din to a shared trim tail, with its gate driven high (on) or low (off) by the code. A set bit turns on its units on din and a clear bit its units on dip, and every code has 32 units on, so the trim tail's current divides between the two outputs in the ratio of the units on each side and the threshold rises with the code. Three fixed units on dip, whose off twins on din only match its junctions, centre T = 16, and a unit on din that is on only while cal is low lifts every threshold by half a step in use.
 
 In rx_frontend, ref goes to inp and the TIA output to inn, because the TIA inverts. qa is then high for a one on the pad.
 
@@ -48,7 +48,7 @@ The current trim takes these away:
 
 Its threshold still moves with the input level, in the other direction. With both inputs raised from 0.84 to 0.95 V the pair's transconductance grows and the reach at code 0 falls from -99 to -78 mV at ss and -10 C (-21 %), where the capacitive trim grew by 30 % for 0.1 V at ss and 105 C. The step also grows towards code 31, because the trim current there approaches the current of the weak side of the pair and because the units leave saturation once dip or din falls below about 0.9 V.
 
-The unit is a minimum device so that the units add little to dip and din. Its current is set by the trim tail (xtailt, 1.15 um), whose width sets the reach. The unit gates see the trim tail fall at each edge, so each bit's drivers are scaled with its bank, as they were for the capacitive trim.
+The unit is a minimum device so that the units add little to dip and din. Its current is set by the trim tail (xtailt, 1.35 um), whose width sets the reach. The unit gates see the trim tail fall at each edge, so each bit's drivers are scaled with its bank, as they were for the capacitive trim.
 
 ### The latch and output
 
@@ -56,20 +56,48 @@ The lighter preamp alone did not move the decision time, because the latch took 
 
 ## Measured
 
-All figures are from the schematic with the wiring budgets as estimated loads, at the inputs' level of 0.84 V unless given.
+The schematic figures carry the wiring budgets as estimated loads and the extracted ones the drawing's own wiring, at the inputs' level of 0.84 V unless given. The table compares them at the sizes of spice/rx_sa.sp (1.35 um trim tail, three fixed units a side).
 
-The four corners below come from `signoff sim signoff/batwire.toml sa --corner NAME`, and at ss and -10 C with `--at temp=-10`. The step columns come from benches/sa_trim.sp run by hand with signoff's corner header and start-up file, at the rx_ref level of the corner (0.87 V at tt, 0.90 V at ss and 105 C, 0.84 V at ff and at ss and -10 C). The CPU is that of one sa run.
+The extracted rows come from `signoff sim signoff/batwire.toml sa --corner NAME`, which simulates the extraction of the drawn rx_sa, at the drawing as committed. The schematic rows come from the same command with `--schematic` on a scratch copy of the configuration whose sa deck is benches/sa_decision.sp as it was with the budget loads. Each command runs its corner and the same corner at -10 C, which gives the crossed corner at ss. The CPU is that of one run.
 
-| Corner | Decision rise / fall (ps) | Range, T = 0 and 31 (mV) | Offset at T = 16 (mV) | Hysteresis (mV) | Step min / max (mV) | Energy (fJ) | CPU (s) |
+| Corner | Netlist | Decision rise / fall (ps) | Range, T = 0 and 31 (mV) | Offset at T = 16 (mV) | Hysteresis (mV) | Energy (fJ) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt_25C_1v80 | 270 / 259 | -112.1 to +171.0 | +2.20 | 0.24 | 6.1 / 12.8 | 1120 | 28 |
-| ss_105C_1v71 | 363 / 355 | -103.1 to +148.6 | +2.47 | 0.29 | 5.4 / 9.2 | 1051 | 30 |
-| ff_m10C_1v89 | 211 / 201 | -118.6 to +178.5 | +1.71 | 0.34 | 6.7 / 18.9 | 1244 | 31 |
-| ss_105C_1v71 at -10 C | 354 / 336 | -99.4 to +175.8 | +2.15 | 0.05 | 5.5 / 23.6 | 947 | 28.5 |
+| tt_25C_1v80 | schematic with budget loads | 270 / 259 | -137.0 to +191.7 | -8.5 | 0.39 | 1126 | 28 |
+| tt_25C_1v80 | extracted | 280 / 272 | -142.2 to +229.5 | -8.2 | 0.78 | 1046 | 71 |
+| ss_105C_1v71 | schematic with budget loads | 363 / 358 | -127.2 to +165.0 | -7.1 | 0.29 | 1058 | 26 |
+| ss_105C_1v71 | extracted | 372 / 371 | -133.1 to +188.7 | -7.2 | 0.39 | 981 | 69 |
+| ff_m10C_1v89 | schematic with budget loads | 211 / 200 | -144.0 to +197.0 | -9.8 | 0.49 | 1251 | 29 |
+| ff_m10C_1v89 | extracted | 217 / 212 | -148.9 to +229.3 | -10.2 | 0.88 | 1166 | 59 |
+| ss_105C_1v71 at -10 C | schematic with budget loads | 355 / 336 | -122.0 to +223.2 | -7.6 | 0.15 | 951 | 26 |
+| ss_105C_1v71 at -10 C | extracted | 373 / 351 | -125.9 to beyond +400 | -6.0 | 0.39 | 879 | 69 |
 
-The code is monotonic at every corner, and q holds every decision to the end of a 2 ns period at 500 MHz (sa_trim). The offset at T = 16 is the half step in use, and with cal high it is -1.49 mV at ss and -10 C, so the half-step unit lifts the threshold by 3.64 mV against a code step of 7.4 to 7.6 mV around T = 16 there.
+The same commands on scratch configurations whose decks set both inputs to 0.95 V, the top of the real common mode, give the following.
 
-The step lies within 6 to 8 mV at these codes, and misses as follows:
+| Corner | Netlist | Decision rise / fall (ps) | Range, T = 0 and 31 (mV) | Hysteresis (mV) |
+|---|---|---|---|---|
+| tt_25C_1v80 | schematic with budget loads | 269 / 258 | -114.8 to +119.2 | 0.59 |
+| tt_25C_1v80 | extracted | 279 / 271 | -124.8 to +134.4 | 1.07 |
+| ss_105C_1v71 | schematic with budget loads | 367 / 363 | -106.1 to +109.6 | 0.54 |
+| ss_105C_1v71 | extracted | 373 / 370 | -115.2 to +119.8 | 0.54 |
+| ff_m10C_1v89 | schematic with budget loads | 210 / 200 | -122.4 to +126.1 | 0.59 |
+| ff_m10C_1v89 | extracted | 216 / 211 | -132.9 to +143.8 | 1.12 |
+| ss_105C_1v71 at -10 C | schematic with budget loads | 356 / 339 | -97.9 to +102.5 | 0.20 |
+| ss_105C_1v71 at -10 C | extracted | 375 / 353 | -105.4 to +117.2 | 0.49 |
+
+The extraction decides within 400 ps and holds every decision at all four corners, and reaches at least -105 and +117 mV at both input levels. At ss and -10 C the threshold at T = 31 with 0.84 V inputs lies beyond the search's +400 mV, so that figure is a bound. The extraction reaches further than the schematic with budget loads, because its tailt carries 13 fF of wiring against the loads' 8 fF. The hysteresis at 0.95 V misses 1 mV at tt and ff (see the open items). The drawing's wiring is in the sense amplifier layout notes.
+
+The step columns and the sa_trim figures below come from benches/sa_trim.sp run by hand on the schematic with budget loads, at the 1.15 um trim tail with one fixed unit a side, and were not run again at the present sizes. They were run with signoff's corner header and start-up file, at the rx_ref level of the corner (0.87 V at tt, 0.90 V at ss and 105 C, 0.84 V at ff and at ss and -10 C).
+
+| Corner | Step min / max (mV) |
+|---|---|
+| tt_25C_1v80 | 6.1 / 12.8 |
+| ss_105C_1v71 | 5.4 / 9.2 |
+| ff_m10C_1v89 | 6.7 / 18.9 |
+| ss_105C_1v71 at -10 C | 5.5 / 23.6 |
+
+The code was monotonic at every corner, and q held every decision to the end of a 2 ns period at 500 MHz (sa_trim). The offset at T = 16 is the half step in use, and with cal high it was -1.49 mV at ss and -10 C, so the half-step unit lifts the threshold by 3.64 mV against a code step of 7.4 to 7.6 mV around T = 16 there.
+
+The step lay within 6 to 8 mV at these codes, and missed as follows:
 
 | Corner | Codes within 6 to 8 mV | Below 6 mV | Above 8 mV |
 |---|---|---|---|
@@ -78,16 +106,7 @@ The step lies within 6 to 8 mV at these codes, and misses as follows:
 | ff_m10C_1v89, 0.84 V | 0 to 11 | none | 11 to 31, up to 18.9 |
 | ss_105C_1v71 at -10 C, 0.84 V | 3 to 19 | 0 to 7 in places, down to 5.5 | 19 to 31, up to 23.6 |
 
-The sa_trim hysteresis over codes is -0.34 to +0.88 mV at ss and -10 C, 0.24 to 1.12 mV at ss and 105 C, -0.88 to +0.54 mV at tt and -0.98 to +1.07 mV at ff for the codes whose threshold lies within ±100 mV. Beyond that both setup decisions of the bench (±100 mV) have the same sign, and the figure, which grows to 3.5 mV at T = 31 at ff, measures the size of the input step rather than a memory of the decision.
-
-The same bench by hand with both inputs at 0.95 V, the top of the real common mode, gives the following.
-
-| Corner | Decision rise / fall (ps) | Range, T = 0 and 31 (mV) | Hysteresis (mV) |
-|---|---|---|---|
-| tt_25C_1v80 | 269 / 257 | -92.1 to +111.0 | 0.49 |
-| ss_105C_1v71 | 364 / 358 | -84.0 to +100.2 | 0.44 |
-| ff_m10C_1v89 | 210 / 199 | -99.2 to +119.4 | 0.44 |
-| ss_105C_1v71 at -10 C | 355 / 336 | -77.7 to +94.3 | 0.20 |
+The sa_trim hysteresis over codes was -0.34 to +0.88 mV at ss and -10 C, 0.24 to 1.12 mV at ss and 105 C, -0.88 to +0.54 mV at tt and -0.98 to +1.07 mV at ff for the codes whose threshold lies within ±100 mV. Beyond that both setup decisions of the bench (±100 mV) have the same sign, and the figure, which grows to 3.5 mV at T = 31 at ff, measures the size of the input step rather than a memory of the decision.
 
 ## Attempts
 
@@ -105,10 +124,17 @@ Figures are decision rise / fall in ps, range at T = 0 and 31 in mV, and hystere
 9. Trim reach against tail width: with 6 um tails and a 1.5 um trim tail -124 mV at T = 0 and beyond +300 mV from T = 30; with 3 um tails and 20 um pairs -100 to +158 mV, and -114 to +158 mV at tt and -120 to +160 mV at ff, so the reach holds over the corners.
 10. The budgets for tailt (8 fF), set and clear (5 fF) and q and qb (4 fF) added to 9: no 1 mV decision held, with 2.7 mV of hysteresis (failures below). A 6 um precharge with 1.5 um set and clear PMOS gave 385 / 339 and 0.05 mV, and 1 to 1.5 um latch resets 391 to 396 ps.
 11. set and clear at 3 fF and q and qb at 2 fF, ckb 8 and 4 um, xtail2 36 um, xqup 4 um, set and clear inverters 3 and 2 um: 360 / 341 with 3 um tails and 20 um pairs (-101 to +170 mV), 355 / 335 with 4 um tails (-81 to +120 mV with a 1 um trim tail).
-12. The present sizes, with a 1.15 um trim tail: 354 / 336, -99.4 to +175.8 and 0.05 mV (signoff sim). A 1.25 um trim tail gave -108.9 mV and a threshold beyond +400 mV at T = 31.
+12. The present sizes with a 1.15 um trim tail and one fixed unit a side: 354 / 336, -99.4 to +175.8 and 0.05 mV (signoff sim). A 1.25 um trim tail gave -108.9 mV and a threshold beyond +400 mV at T = 31.
 13. A trim tail with a part gated by inp (5 um low-threshold in series with a 4 um ck switch), to make the reach follow the input level: the offset at T = 16 went to +10 mV, because the trim tail's fall kicked inp, and the reach fell to -43 to +83 mV. Not kept.
 14. A 1.35 um trim tail to hold the reach at 0.95 V: -95.6 to +121.9 mV at 0.95 V, but at 0.84 V the threshold at T = 31 lay beyond +400 mV. Not kept.
+    The trim tail was then set to 1.35 um with three fixed units a side, which brings T = 31 back to +223 mV at 0.84 V and gives -97.9 to +102.5 mV at 0.95 V at ss and -10 C on the schematic with budget loads (Measured).
 15. The unit gates at 1.15 V from an ideal source, as a test of the step's growth: -92.7 to +129.7 mV at 0.84 V and -74.1 to +78.5 mV at 0.95 V. The growth at T = 31 eases when the units stay saturated longer, but the dependence on the input level stays.
+
+Attempts 16 to 18 were made against the hysteresis of the extraction, which comes from the held output (the sense amplifier layout notes). Figures are hysteresis and decision time by hand or by `signoff sim`, as given.
+
+16. xqdn and xqbdn at 1 um instead of 2 um, on the extraction at ss and 105 C by hand: 0.15 mV instead of 0.40 mV, but the falling decision took 420 ps. Not kept.
+17. xqdn and xqbdn gated by inverters of clear and set (1 um NMOS, 2 um PMOS), so that latp and latn see only the set and clear inverters: on the schematic with budget loads at ss and 105 C (signoff sim), 405 ps falling and 0.88 mV instead of 363 ps and 0.29 mV. Not kept.
+18. A minimum MOS capacitor from each latch output to the opposite output (gate latp, source and drain q, and its mirror), which is on only while that output is low and evens out the load of xqdn and xqbdn: on the extraction by hand, 0.40 mV at ff and 0.95 V instead of 1.11 mV and 0.32 mV at tt and 0.95 V, but on the schematic with budget loads at ss and 105 C (signoff sim) 0.93 mV and 380 ps instead of 0.29 mV and 363 ps. The correction is larger than the effect there, and a smaller device than 0.42 um has no model. Not kept.
 
 ## Devices for the drawing
 
@@ -125,11 +151,11 @@ Every device of spice/rx_sa.sp, with bulk at vss for NMOS and vdd for PMOS. Leng
 | xeq | nfet_01v8 | 1 | 0.15 | 1 | tailp | ckb | tailn |
 | xtK b_n, xtK d_n (K = 0 to 4) | nfet_01v8 | 0.42, 0.84, 1.68, 3.36, 6.72 | 0.15 | nf 1, 1, 1, 2, 4 | tKb, tKd | tK, tKb | vss |
 | xtK b_p, xtK d_p (K = 0 to 4) | pfet_01v8 | 0.42, 0.84, 1.68, 3.36, 6.72 | 0.15 | nf 1, 1, 1, 2, 4 | tKb, tKd | tK, tKb | vdd |
-| xtailt | nfet_01v8 | 1.15 | 0.15 | 1 | tailt | ck | vss |
+| xtailt | nfet_01v8 | 1.35 | 0.15 | 1 | tailt | ck | vss |
 | xupK (K = 0 to 4) | nfet_01v8 | 0.42 | 0.15 | m 1, 2, 4, 8, 16 | dip | tKb | tailt |
 | xunK (K = 0 to 4) | nfet_01v8 | 0.42 | 0.15 | m 1, 2, 4, 8, 16 | din | tKd | tailt |
-| xupx | nfet_01v8 | 0.42 | 0.15 | 1 | dip | vdd | tailt |
-| xunx | nfet_01v8 | 0.42 | 0.15 | 1 | din | vss | tailt |
+| xupx | nfet_01v8 | 0.42 | 0.15 | m 3 | dip | vdd | tailt |
+| xunx | nfet_01v8 | 0.42 | 0.15 | m 3 | din | vss | tailt |
 | xcalb_n | nfet_01v8 | 0.42 | 0.15 | 1 | calb | cal | vss |
 | xcalb_p | pfet_01v8 | 0.42 | 0.15 | 1 | calb | cal | vdd |
 | xunh | nfet_01v8 | 0.42 | 0.15 | 1 | din | calb | tailt |
@@ -158,14 +184,18 @@ The largest devices are xtail2 (36 um), the pair (2 x 20 um) and the trim driver
 
 ## Open items
 
-- The reach at code 0 falls short of -90 mV with both inputs at 0.95 V at ss and 105 C (-84.0 mV) and at ss and -10 C (-77.7 mV). The rows use 0.84 V, and rx_ref sits at 0.84 V at ss and -10 C and 0.90 V at ss and 105 C, but the block budget names 0.84 to 0.95 V. A trim with a part that grows with the input level would hold it. Gating part of the trim tail from inp kicked inp (attempt 13), and more trim current pushes code 31 out of reach at 0.84 V (attempt 14).
-- The step misses 6 to 8 mV towards code 31 at every corner (up to 23.6 mV at ss and -10 C) and below code 11 at ss and 105 C (down to 5.4 mV), as in the table above.
-- The sa_trim hysteresis reaches 1.0 to 1.1 mV at ss and 105 C (T = 28 and 29) and at ff (T = 25), and grows with the input step between the setup and the test decision. We have not found which node carries it. The tails, which float while ck is low at a level set by the inputs, are the likely cause. The sa bench's figure at T = 16 is 0.05 to 0.34 mV.
-- The decision at ss and 105 C (363 ps) is now slower than at ss and -10 C (354 ps), and both are above the 330 ps aimed at.
-- The lane and the front end's benches have not been run with these sizes.
+- The hysteresis of the extraction at 0.95 V is 1.07 mV at tt and 1.12 mV at ff, against 1 mV (0.78 and 0.88 mV at 0.84 V, 0.39 to 0.54 mV at ss at both levels). The schematic with budget loads gives 0.59 mV there. The extra comes from the load on q and qb and their remaining coupling to dip and din, and the schematic's own part from xqdn and xqbdn (the sense amplifier layout notes, and attempts 16 to 18).
+- fe_decision at ss_105C_1v71 prints 1387.1 ps. Both amplifiers decide in 389 ps at most and hold, but the bench's fine ramp reached only 0.3 mV above SA b's threshold and did not count its falling change. tt (289.4 ps) and ff (221.2 ps) pass.
+- dip and din carry 12.85 and 12.95 fF of wiring against 12 fF, and tailt 13.0 fF against 8 fF (the sense amplifier layout notes).
+- The decision at ss takes 372 ps on the extraction, above the 330 ps aimed at.
+- The step was last measured at the 1.15 um trim tail. It missed 6 to 8 mV towards code 31 at every corner (up to 23.6 mV at ss and -10 C) and below code 11 at ss and 105 C (down to 5.4 mV), as in the table above. With 13 fF on tailt the extraction's threshold at T = 31 lies beyond +400 mV at ss and -10 C, so the top steps are larger still there.
+- The sa_trim hysteresis reached 1.0 to 1.1 mV at ss and 105 C (T = 28 and 29) and at ff (T = 25) on the schematic, and grew with the input step between the setup and the test decision. It has not been run on the extraction.
+- The lane has not been run with these sizes or this drawing.
 - The kit's pfet_01v8_lvt has a least length of 0.35 um, so the latch PMOS need the low-threshold implant in the drawing.
 
 ## Failures met
+
+**The held output's sag reached the latch through the wiring.** Case: the extraction held every 1 mV decision at ss and 105 C once the testbench's budget loads were dropped, but with 1.81 mV of hysteresis there, 1.81 mV at tt and 2.15 mV at ff. Cause: while the latch passes its common level, xqdn or xqbdn is on and the held output sags by about 250 mV, and the drawing ran q beside latp and the q jumper beside dip's, with qb mirrored (found by removing one group of wiring capacitors at a time, the sense amplifier layout notes). Fix: vdd and vss lines between q and latp and between latn and qb in the latch channel, and the q and qb jumpers and straps away from dip and din, which gave 0.39 mV at ss, 0.78 mV at tt and 0.88 mV at ff.
 
 **Trim drivers of one size bent the code.** Case: with every trim gate driven by a minimum inverter, the threshold at T = 16 was -21 mV and T = 8 lay above T = 0 by less than the code steps (attempt 1). Cause: the trim tail falls by about 0.5 V at each edge and pulls the unit gates with it through their gate-source capacitance. A minimum driver held the one-unit bank and let the 16-unit bank fall by 0.3 V, so the larger banks lost current. Fix: each bit's two inverters are scaled with its bank.
 
