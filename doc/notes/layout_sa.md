@@ -142,7 +142,7 @@ We found the node by hand (ngspice with signoff's corner header and start-up opt
 
 The nodes read 10 ps before the next edge did not show it. The tails were 17.6 mV lower after a +150 mV decision than after -150 mV (2.9 mV on the schematic), but removing their wiring changed nothing, and latp and latn kept less of the last decision than on the schematic. The memory is in the held output. While the latch passes its common level (about 0.78 V at ss), xqdn or xqbdn is on and the held output sags by about 250 mV for some 100 ps. The q line ran beside latp's in the latch channel (1.06 fF) and the q jumper beside dip's (0.3 fF), with qb mirrored, so the sag pulled the latch output of the side that had won, against the next decision of the same sign.
 
-The drawing now keeps q and qb off these nets. A vdd line lies between q and latp and a vss line between latn and qb in the latch channel, the q and qb jumpers stand outside the keepers, and xqdn and xqbdn face their outputs away from the dip and din jumpers. An empty level in place of each shield line left q to latp at 0.66 fF and gave 1.10 mV at ss and 105 C and 2.07 mV at ff and 0.95 V. Shorter shield lines, over the latch nets' own span only, took 0.6 fF off q but left the hysteresis at ff and 0.95 V at 1.11 mV, and were not kept. q to latp fell from 1.06 to 0.15 fF, q to dip from 0.30 to 0.09 fF, and the hysteresis at ss from 1.79 to 0.39 mV. The drawn junction areas differ from the schematic's mostly on the tails (7.65 against 5.22 um2 and 54 against 39 um of perimeter, because the pair's tail strips are its outer strips), and removing the tails' wiring showed that they do not carry the memory.
+The drawing now keeps q and qb off these nets. A vdd line lies between q and latp and a vss line between latn and qb in the latch channel, the q and qb jumpers stand outside the keepers, and xqdn and xqbdn face their outputs away from the dip and din jumpers. An empty level in place of each shield line left q to latp at 0.66 fF and gave 1.10 mV at ss and 105 C (with the q and qb jumpers still beside dip's and din's) and 2.07 mV at ff and 0.95 V (with them moved). Shorter shield lines, over the latch nets' own span only, took 0.6 fF off q but left the hysteresis at ff and 0.95 V at 1.11 mV, and were not kept. q to latp fell from 1.06 to 0.15 fF, q to dip from 0.30 to 0.09 fF, and the hysteresis at ss from 1.79 to 0.39 mV. The drawn junction areas differ from the schematic's mostly on the tails (7.65 against 5.22 um2 and 54 against 39 um of perimeter, because the pair's tail strips are its outer strips), and removing the tails' wiring showed that they do not carry the memory.
 
 The rest of the extraction's hysteresis still comes from q and qb. At tt and 0.84 V the extraction gives 0.79 mV by this method, 0.45 mV without q's and qb's wiring and 0.40 mV on the schematic with budget loads. At ff and 0.95 V it gives 1.11 mV, 0.47 mV without q's and qb's wiring, 0.62 mV without only their capacitance to vdd and vss, and 0.60 mV on the schematic. The schematic's own part comes from xqdn and xqbdn: on at the latch's common level, the one whose drain holds a high output is saturated and the other in triode, so latp and latn carry gate loads that depend on the last decision, and more capacitance on q and qb keeps them in those states longer.
 
