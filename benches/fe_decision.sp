@@ -116,6 +116,8 @@ let low = 0
 let high = 0
 let gain = 0.2
 let guess = 0
+let guess_late = 0
+let up = 0
 let up_level = 0
 let down_level = 0
 let up_diff = 0
@@ -175,13 +177,20 @@ while stage < 3
   end
   if stage = 2
     let low = guess + delta[2]/gain
-    let high = guess + delta[3]/gain
+    let high = guess_late + delta[3]/gain
+    let up = 17.5*(high - low)*gain/(delta[3] - delta[2])
+    if up < 17.5
+      let up = 17.5
+    end
+    if up > 27
+      let up = 27
+    end
     let ramp[2] = 4e-9
-    let ramp[4] = 21.5e-9
-    let ramp[6] = 39.5e-9
-    let count = 38
-    let peak = 21
-    let stop = 39e-9
+    let ramp[4] = (4 + up)*1e-9
+    let ramp[6] = (4.5 + 2*up)*1e-9
+    let count = floor(3.5 + 2*up)
+    let peak = floor(3.5 + up)
+    let stop = (4 + 2*up)*1e-9
     let limit = 5e-12
   end
   let ramp[1] = low
@@ -289,13 +298,14 @@ while stage < 3
 
   * The inputs lag the source on a ramp, by about 1 mV at the middle ramp's
   * rate. The fine ramp is therefore placed from the settled inputs at the
-  * end of the middle ramp's hold, not from its source level. It is centred
-  * on the earlier of the two changes, because the first SA to decide high
-  * lifts the inputs that the other one reads.
+  * end of the middle ramp's hold, not from its source level. It runs from
+  * below the earlier of the two changes to above the later one, and is
+  * lengthened to keep its rate when the two amplifiers' thresholds lie apart.
   if stage = 1
     let settled = diff[3]
     let settled_level = level[3]
     let guess = 1
+    let guess_late = -1
     let unit = 0
     while unit < 2
       let slot = 60*unit
@@ -307,12 +317,18 @@ while stage < 3
             if candidate < guess
               let guess = candidate
             end
+            if candidate > guess_late
+              let guess_late = candidate
+            end
             break
           end
         end
         let k = k + 1
       end
       let unit = unit + 1
+    end
+    if guess_late < guess
+      let guess_late = guess
     end
   end
   let stage = stage + 1

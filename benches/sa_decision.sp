@@ -188,5 +188,85 @@ echo range_pos_mv = $&range_pos_mv
 echo offset_mv = $&offset_mv
 echo hysteresis_mv = $&hysteresis_mv
 echo energy_fj = $&energy_fj
+* LARGE INPUTS
+* Once both preamp outputs fall before the latch starts, a double-tail
+* amplifier decides by its latch alone. Inputs of either sign out to 0.7 V,
+* as long runs of one value give the TIA output, must still be decided right
+* at codes 8, 16 and 24. Vectors for the loops are made after the last
+* transient is destroyed, so that they sit in the constant plot and outlive
+* the destroy all of each run.
+destroy all
+let wave[0] = 0
+let wave[1] = 0
+alter @vstep[pulse] = wave
+let swing = vector(8)
+let swing[0] = 0.25
+let swing[1] = -0.25
+let swing[2] = 0.35
+let swing[3] = -0.35
+let swing[4] = 0.5
+let swing[5] = -0.5
+let swing[6] = 0.7
+let swing[7] = -0.7
+let large = vector(34)
+let large[0] = 0
+let large[1] = 0
+let i = 0
+while i < 8
+  let large[4*i + 2] = 1.05e-9 + 1e-9*i
+  let large[4*i + 3] = large[4*i + 1]
+  let large[4*i + 4] = 1.09e-9 + 1e-9*i
+  let large[4*i + 5] = swing[i]
+  let i = i + 1
+end
+alter @vpattern[pwl] = large
+let large_input_errors = 0
+let codes[0] = 8
+let codes[1] = 16
+let codes[2] = 24
+let entry = 0
+while entry < 3
+  let bits = codes[entry]
+  let b = 0
+  while b < 5
+    let level = supply*(bits - 2*floor(bits/2))
+    if b = 0
+      alter vt0 dc = $&level
+    end
+    if b = 1
+      alter vt1 dc = $&level
+    end
+    if b = 2
+      alter vt2 dc = $&level
+    end
+    if b = 3
+      alter vt3 dc = $&level
+    end
+    if b = 4
+      alter vt4 dc = $&level
+    end
+    let bits = floor(bits/2)
+    let b = b + 1
+  end
+  tran 5p 9.5n
+  let i = 0
+  while i < 8
+    let read_at = 2.45e-9 + 1e-9*i
+    meas tran qlarge find v(q) at=$&read_at
+    if swing[i] > 0
+      if qlarge < half
+        let large_input_errors = large_input_errors + 1
+      end
+    else
+      if qlarge > half
+        let large_input_errors = large_input_errors + 1
+      end
+    end
+    let i = i + 1
+  end
+  destroy all
+  let entry = entry + 1
+end
+echo large_input_errors = $&large_input_errors
 .endc
 .end
