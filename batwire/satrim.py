@@ -27,7 +27,8 @@ SETTLE_CYCLES = 2           # decisions left out after each trim change, while t
 # FLIP SEARCH
 RESOLUTION = 0.5e-3         # widest flip bracket at the SA inputs
 PAD_RESOLUTION = 20e-6      # a pad bracket this narrow is closed, whatever the SA inputs read
-FLIP_WINDOW = 40e-3         # SA input each side of zero searched after the first step
+FLIP_WINDOW = 28e-3         # SA input each side of zero searched first, 7 steps to 0.44 mV
+PAD_LEVELS = 7              # operating points across the pad range, 0.3 V apart, that place the window
 FLIP_STEP_LIMIT = 18
 STRONG = 0.3                # pad volts beyond the tried level for the decision before it
 SWITCH_AFTER = 50e-12       # the pad moves this long after a clock edge
@@ -123,9 +124,9 @@ class Session:
             raise SimulationError("ngspice lists no stop after one was set")
         return numbers[-1]
 
-    def vector(self, name):
+    def vector(self, name, least=2):
         info = self.library.ngGet_Vec_Info(name.encode())
-        if not info or not info.contents.real or info.contents.length < 2:
+        if not info or not info.contents.real or info.contents.length < least:
             raise SimulationError(f"ngspice holds no vector {name}")
         return np.ctypeslib.as_array(info.contents.real, shape=(info.contents.length,)).copy()
 
@@ -287,6 +288,22 @@ class Bench:
         self.session.command(f"compose padwave values {flat}")
         self.session.command("alter @vpad[pwl] = padwave")
 
+    def pad_line(self, levels):
+        """v(ref) - v(tia) at the operating point of each pad source level.
+
+        A DC sweep would be cheaper, but here it follows the state that the previous analysis
+        left and read up to 8 mV apart from the operating point at the same level.
+        """
+        seen = []
+        for level in levels:
+            self.set_pad([(0.0, level), (PERIOD, level)])
+            self.session.command("destroy all")
+            self.session.command("delete all")
+            self.session.command("op")
+            ref, tia = (self.session.vector(name, least=1)[0] for name in SA_INPUT)
+            seen.append(ref - tia)
+        return np.array(seen)
+
     def transient(self, stop, probes, pauses=(), settled=None):
         """One run from its own operating point, holding only the probes. The run halts at each
         pause in turn and ends there once settled(waves) holds."""
@@ -380,13 +397,15 @@ TRIES = tuple((side, sign) for side in SIDES for sign in SIGNS)
 def flip_plan(tried, vdd):
     """Pad source points and the clock edge index of each try, in the order a after low,
     a after high, b after low, b after high, for as many tried levels as are given. Each try
-    is one decision at a strong level of its sign, then the tried level one clock period later."""
+    is one decision at a strong level of its sign, then the tried level one clock period later.
+    The run starts at the first try's strong level, so its operating point sets up the first
+    decision."""
     if not 1 <= len(tried) <= len(TRIES):
         raise ValueError(f"{len(tried)} tried levels, where 1 to {len(TRIES)} fit in one run")
-    points, tests, at = [(0.0, 0.0)], [], 0.0
+    points, tests, at = [(0.0, strong_level(tried[0], TRIES[0][1], vdd))], [], 0.0
     for index, (level, (side, sign)) in enumerate(zip(tried, TRIES)):
         strong = strong_level(level, sign, vdd)
-        edge = 2 * index + 2
+        edge = 2 * index + 1
         tried_at = FIRST_EDGE + (PERIOD / 2 if side == "b" else 0.0) + edge * PERIOD
         for start, value in ((tried_at - 2 * PERIOD + SWITCH_AFTER, strong), (tried_at - PERIOD + SWITCH_AFTER, level)):
             if start > at:
@@ -425,29 +444,44 @@ def run_tries(bench, tried):
     return tries, [test[:2] for test in tests]
 
 
-def pad_gain(tries):
-    """Slope and zero crossing of the SA input against the pad source, fitted through every level of a step."""
-    levels = [one.level for one in tries] + [one.strong for one in tries]
-    seen = [one.seen for one in tries] + [one.seen_before for one in tries]
-    if np.ptp(levels) <= 0:
-        raise CircuitFailure("the first flip step tried a single pad level, so the pad's gain cannot be fitted")
-    slope, offset = np.polyfit(levels, seen, 1)
-    return float(slope), float(-offset / slope) if slope else None
+def pad_gain(levels, seen):
+    """Slope and zero crossing of the SA input against the pad source, on the line through the
+    first two levels whose inputs lie either side of zero, or (None, None) when none do."""
+    levels, seen = np.asarray(levels, dtype=float), np.asarray(seen, dtype=float)
+    if len(levels) < 2 or len(levels) != len(seen) or np.any(np.diff(levels) <= 0):
+        raise CircuitFailure("the pad levels are garbled, so the pad's gain cannot be fitted")
+    sides = np.nonzero(np.sign(seen[1:]) != np.sign(seen[:-1]))[0]
+    if not len(sides):
+        return None, None
+    first = sides[0]
+    slope = (seen[first + 1] - seen[first]) / (levels[first + 1] - levels[first])
+    return float(slope), float(levels[first] - seen[first] / slope)
 
 
 def flip_search(bench, step_limit=FLIP_STEP_LIMIT, resolution=RESOLUTION, window=FLIP_WINDOW):
     """Each SA's flip input and every try made, by bisection of the pad level.
 
-    The first step tries mid-range and fits the pad's gain. The bracket is then narrowed to the
-    window around zero SA input, and an end taken from the fit goes back to the end of the pad
-    range when the bisection closes on it without a flip. A bracket is closed when it is within
-    the resolution at the SA inputs or within PAD_RESOLUTION on the pad. The search ends when
-    every bracket is closed, and a run leaves out the closed tries that would come last in it.
+    Operating points across the pad range give the pad's gain, and every bracket starts as the
+    window around zero SA input. An end taken from them goes back to the end of the pad range
+    when the bisection closes on it without a flip. A bracket is closed when it is within the
+    resolution at the SA inputs or within PAD_RESOLUTION on the pad. The search ends when every
+    bracket is closed, and a run leaves out the closed tries that would come last in it.
     """
     low, high = [0.0] * 4, [bench.vdd] * 4
     guessed = [[False, False] for _ in range(4)]
     at_one, at_zero, history = [None] * 4, [None] * 4, [[] for _ in range(4)]
-    tests, gain, span, steps = list(TRIES), None, None, 0
+    tests, span, steps = list(TRIES), None, 0
+
+    # WINDOW FROM THE PAD GAIN
+    levels = np.linspace(0.0, bench.vdd, PAD_LEVELS)
+    gain, centre = pad_gain(levels, bench.pad_line(levels))
+    if gain is not None and gain > 0:
+        span = window / gain
+        for index in range(4):
+            if low[index] < centre - span < high[index]:
+                low[index], guessed[index][0] = centre - span, True
+            if low[index] < centre + span < high[index]:
+                high[index], guessed[index][1] = centre + span, True
 
     def bracket(index):
         if at_one[index] is None or at_zero[index] is None:
@@ -467,17 +501,6 @@ def flip_search(bench, step_limit=FLIP_STEP_LIMIT, resolution=RESOLUTION, window
                 high[index], at_one[index], guessed[index][1] = one.level, (one.seen, one.before), False
             else:
                 low[index], at_zero[index], guessed[index][0] = one.level, (one.seen, one.before), False
-
-        # WINDOW FROM THE PAD GAIN
-        if steps == 1:
-            gain, centre = pad_gain(tries)
-            if gain > 0:
-                span = window / gain
-                for index in range(4):
-                    if low[index] < centre - span < high[index]:
-                        low[index], guessed[index][0] = centre - span, True
-                    if low[index] < centre + span < high[index]:
-                        high[index], guessed[index][1] = centre + span, True
 
         if all(closed(index) for index in range(4)):
             break
@@ -500,8 +523,8 @@ def flip_search(bench, step_limit=FLIP_STEP_LIMIT, resolution=RESOLUTION, window
     if not all(closed(index) for index in range(4)):
         raise CircuitFailure(f"a flip bracket is {max(widths) * 1e3:.3f} mV wide after {step_limit} steps, "
                              f"wider than {resolution * 1e3:.2f} mV")
-    print(f"flip search: {steps} steps, widest bracket {max(widths) * 1e3:.3f} mV, "
-          f"pad gain {gain:.4f} at the first step")
+    placed = f"pad gain {gain:.4f} at the operating point" if gain is not None else "no zero input at the operating point"
+    print(f"flip search: {steps} steps, widest bracket {max(widths) * 1e3:.3f} mV, {placed}")
     spreads = {side: max(max(widths[index], resolution) for index, (name, _) in enumerate(tests) if name == side) for side in SIDES}
     return found, history, tests, spreads
 

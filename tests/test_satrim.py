@@ -126,8 +126,9 @@ def test_flip_plan_order_edges_and_levels():
         strong = min(VDD, tried[index] + satrim.STRONG) if sign == "high" else max(0.0, tried[index] - satrim.STRONG)
         assert pad_at(points, [tried_at])[0] == pytest.approx(tried[index])
         assert pad_at(points, [before_at])[0] == pytest.approx(strong)
-    # the last try's strong level is clamped to the supply
-    assert pad_at(points, [satrim.FIRST_EDGE + 7.5 * satrim.PERIOD])[0] == pytest.approx(VDD)
+    # the run starts at the first try's strong level, and the last try's is clamped to the supply
+    assert tests[0][2] == 1 and points[0] == (0.0, pytest.approx(0.6))
+    assert pad_at(points, [satrim.FIRST_EDGE + 6.5 * satrim.PERIOD])[0] == pytest.approx(VDD)
 
 
 def test_flip_plan_holds_a_leading_part_of_the_tries():
@@ -169,20 +170,34 @@ def test_offsets_average_both_signs_and_hysteresis_is_high_less_low():
     assert found["b"] == pytest.approx((0.0045, 0.003))
 
 
-def test_pad_gain_fits_tried_and_strong_levels():
-    # seen = 0.25 (level - 0.7), from tries at 0.9 with strong levels at 0.6 and 1.2
-    tries = [satrim.Try(0.9, 0.05, 0, 1, strong, 0.25 * (strong - 0.7)) for strong in (0.6, 1.2, 0.6, 1.2)]
-    gain, centre = satrim.pad_gain(tries)
+def test_pad_gain_from_the_levels_either_side_of_zero_input():
+    levels = np.linspace(0, 1.8, 7)
+    gain, centre = satrim.pad_gain(levels, 0.25 * (levels - 0.7))
     assert gain == pytest.approx(0.25)
     assert centre == pytest.approx(0.7)
-    falling = [satrim.Try(0.9, -0.05, 0, 1, strong, -0.25 * (strong - 0.7)) for strong in (0.6, 1.2)]
-    assert satrim.pad_gain(falling)[0] == pytest.approx(-0.25)
+    falling = satrim.pad_gain(levels, -0.25 * (levels - 0.7))
+    assert falling == (pytest.approx(-0.25), pytest.approx(0.7))
 
 
-def test_pad_gain_from_one_level_fails():
-    tries = [satrim.Try(0.9, 0.05, 0, 1, 0.9, 0.05)] * 4
-    with pytest.raises(CircuitFailure, match="single pad level"):
-        satrim.pad_gain(tries)
+def test_pad_gain_is_local_to_the_first_zero_input():
+    # the slope is 0.2 between 0.3 V and 0.6 V, 0.6 beyond, and the input crosses zero again at 1.65 V
+    levels = np.linspace(0, 1.8, 7)
+    seen = np.array([-0.24, -0.03, 0.03, 0.21, 0.39, -0.01, -0.2])
+    gain, centre = satrim.pad_gain(levels, seen)
+    assert gain == pytest.approx(0.2)
+    assert centre == pytest.approx(0.45)
+
+
+def test_pad_gain_without_zero_input_gives_no_window():
+    levels = np.linspace(0, 1.8, 7)
+    assert satrim.pad_gain(levels, 0.25 * levels + 0.01) == (None, None)
+
+
+@pytest.mark.parametrize("levels, seen", [([0.9], [0.0]), ([0.0, 0.3, 0.3], [-0.1, 0.0, 0.1]),
+                                          ([0.0, 0.3, 0.6], [-0.1, 0.1])])
+def test_pad_gain_of_garbled_levels_fails(levels, seen):
+    with pytest.raises(CircuitFailure, match="garbled"):
+        satrim.pad_gain(levels, seen)
 
 
 def test_flip_inputs_without_a_bracket_fail():
@@ -218,6 +233,8 @@ class FakeFrontEnd:
         words = text.split()
         if words[0] == "alter" and words[1].startswith("v"):
             self.levels[words[1][1:]] = float(words[-1])
+        elif words[0] == "op":
+            self.operating_point()
         elif words[0] == "compose":
             values = [float(word) for word in words[3:]]
             self.pad = list(zip(values[::2], values[1::2]))
@@ -240,6 +257,12 @@ class FakeFrontEnd:
             self.run(self.pause + 2 * self.DT)
         else:
             self.run(self.stop)
+
+    def operating_point(self):
+        level = self.pad[0][1]
+        difference = 0.0 if self.levels["cal"] > VDD / 2 else self.GAIN * (level - self.CENTRE)
+        ref, tia = satrim.SA_INPUT
+        self.waves = {ref: np.array([0.9 + difference / 2]), tia: np.array([0.9 - difference / 2])}
 
     def trim(self, side):
         return sum(1 << bit for bit in range(5) if self.levels.get(f"t{side}{bit}", 0.0) > VDD / 2)
@@ -267,7 +290,8 @@ class FakeFrontEnd:
     def cal_threshold(self, side, state):
         return (self.trim(side) - 16) * self.STEP + self.offsets["ab".index(side)]
 
-    def vector(self, name):
+    def vector(self, name, least=2):
+        assert len(self.waves[name]) >= least
         return self.waves[name]
 
 
@@ -295,8 +319,44 @@ def test_search_on_a_stand_in_finds_known_codes_and_flips():
     assert offsets["b"][0] == pytest.approx(-6.5e-3, abs=0.25e-3)
     assert offsets["a"][1] == pytest.approx(1e-3, abs=0.5e-3)
     assert offsets["b"][1] == pytest.approx(1e-3, abs=0.5e-3)
-    assert len(history[0]) == 8
-    assert bench.runs == 6 + 8
+    # the window of 56 mV closes to 0.44 mV in 7 steps, the first at zero input
+    assert len(history[0]) == 7 and history[0][0].level == pytest.approx(FakeFrontEnd.CENTRE)
+    assert bench.runs == 6 + 7
+
+
+def test_pad_line_reads_each_operating_point():
+    fake = FakeFrontEnd(FLIPS)
+    bench = satrim.Bench(fake, VDD)
+    bench.set_level("cal", False)
+    assert bench.pad_line([0.5, 0.9, 1.3]) == pytest.approx([-0.1, 0.0, 0.1])
+    bench.set_level("cal", True)
+    assert bench.pad_line([0.5, 1.3]) == pytest.approx([0.0, 0.0])
+    assert bench.runs == 0
+
+
+def test_search_window_is_placed_at_zero_input_off_mid_supply():
+    fake = FakeFrontEnd(FLIPS)
+    fake.CENTRE = 0.62
+    bench = satrim.Bench(fake, VDD)
+    bench.set_level("cal", False)
+    flips, history, _, _ = satrim.flip_search(bench)
+    assert [one[0].level for one in history] == pytest.approx([0.62] * 4)
+    assert len(history[0]) == 7
+    assert flips["b", "high"] == pytest.approx(FLIPS["b", "high"], abs=0.25e-3)
+
+
+def test_search_without_zero_input_at_the_operating_point_bisects_the_whole_range():
+    class Unplaced(FakeFrontEnd):
+        def operating_point(self):
+            ref, tia = satrim.SA_INPUT
+            self.waves = {ref: np.array([0.95]), tia: np.array([0.9])}
+    bench = satrim.Bench(Unplaced(FLIPS), VDD)
+    bench.set_level("cal", False)
+    flips, history, _, _ = satrim.flip_search(bench)
+    assert [one[0].level for one in history] == pytest.approx([VDD / 2] * 4)
+    assert len(history[0]) > 7
+    for key, flip in FLIPS.items():
+        assert flips[key] == pytest.approx(flip, abs=0.25e-3)
 
 
 @pytest.mark.parametrize("flip", [45e-3, -45e-3, 0.15, -0.2])
@@ -600,6 +660,11 @@ def test_session_runs_alters_and_reads_vectors(session):
     session.command("destroy all")
     session.command("tran 10p 5n")
     assert session.vector("b")[-1] == pytest.approx(0.5, rel=1e-2)
+    session.command("destroy all")
+    session.command("op")
+    assert session.vector("b", least=1) == pytest.approx([0.5])
+    with pytest.raises(SimulationError):
+        session.vector("b")
 
 
 def test_session_halts_and_resumes_to_the_same_run(session, tmp_path):
