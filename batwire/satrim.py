@@ -4,11 +4,13 @@ import os
 import re
 import resource
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
+from pathlib import Path
 
 import numpy as np
 
 from batwire import calibration, lane
+from batwire.characterise import merge_devices
 from batwire.lane import EDGE, ROOT, CircuitFailure, SimulationError, clock, code_ties, crossings, setup_from_environment, tie
 
 # CLOCKS AND SOURCES
@@ -549,6 +551,21 @@ def offsets_of(flips):
 
 # STROBE PATH
 
+def merged_cell(text, cell):
+    """The netlist with the identical parallel devices of one subcircuit merged, and that
+    subcircuit's count of device lines before and after.
+
+    The kit scales a device's mismatch by 1/sqrt(mult) and not by m, so every merged device
+    gets mult as well as m, and its spread stays that of its fingers together.
+    """
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*(\n|$)", text)
+    if not match:
+        raise SimulationError(f"the netlist holds no subcircuit {cell}")
+    merged, before, after = merge_devices(match.group(0))
+    merged = re.sub(r"\sm=(\d+)$", r" m=\1 mult=\1", merged, flags=re.MULTILINE)
+    return text[:match.start()] + merged + text[match.end():], before, after
+
+
 def strobe_duty(session, setup, trim_a, trim_b):
     """Duty-cycle error at cka and ckb once the limiter's input coupling has settled.
 
@@ -556,8 +573,20 @@ def strobe_duty(session, setup, trim_a, trim_b):
     both fits hold. Otherwise the run goes on, and the mean over the late window is taken.
     """
     stop = STROBE_SETTLE + (STROBE_CYCLES + 0.5) * PERIOD
+
+    # MERGED CLOCK-PIN LOAD
+    # The second rx_frontend is only the clock pins' load, and it is the last block in the deck
+    # to draw mismatch, so merging its parallel devices leaves the strobe path's own draws as
+    # they were while the deck loads and runs faster.
+    try:
+        text = Path(setup.netlist).read_text()
+    except OSError as error:
+        raise SimulationError(f"netlist {setup.netlist} cannot be read ({error.strerror})") from None
+    text, before, after = merged_cell(text, "rx_frontend")
+    netlist = setup.folder / "strobe_cells.spice"
+    netlist.write_text(text)
     path = setup.folder / "strobe.sp"
-    path.write_text(strobe_deck(setup, trim_a, trim_b))
+    path.write_text(strobe_deck(replace(setup, netlist=netlist), trim_a, trim_b))
     started = cpu_seconds()
     session.command("remcirc")
     session.command("destroy all")
@@ -576,6 +605,7 @@ def strobe_duty(session, setup, trim_a, trim_b):
     summary = ", ".join(f"{side} ratio {ratio:.3f} misfit {misfit * 1e12:.3f} ps" for side, (_, ratio, misfit) in fits.items())
     if held:
         print(f"strobe path: {len(times)} time points, {loaded - started:.1f} s to load, {cpu_seconds() - loaded:.1f} s to simulate, "
+              f"clock-pin rx_frontend merged from {before} to {after} devices, "
               f"settled values from the fit ({summary})")
         return {side: fits[side][0] for side in SIDES}
 
@@ -584,7 +614,7 @@ def strobe_duty(session, setup, trim_a, trim_b):
     session.command("resume")
     times = session.vector("time")
     print(f"strobe path: {len(times)} time points, {loaded - started:.1f} s to load, {cpu_seconds() - loaded:.1f} s to simulate, "
-          f"window means, since the fit missed ({summary})")
+          f"clock-pin rx_frontend merged from {before} to {after} devices, window means, since the fit missed ({summary})")
     window = (STROBE_SETTLE, STROBE_SETTLE + STROBE_CYCLES * PERIOD)
     return {side: duty_error(times, session.vector(f"ck{side}"), level, window) for side in SIDES}
 

@@ -551,8 +551,39 @@ def test_a_stopped_clock_fails_calibration():
 
 
 # DECKS
+FINGER = "sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15"
+NETLIST = "\n".join([
+    ".subckt rx_limiter in en hold out vdd vss", f"X0 out in vss vss {FINGER}", f"X1 out in vss vss {FINGER}", ".ends rx_limiter",
+    ".subckt rx_frontend pad cal en cka ckb vdd vss", f"X0 q cka vss vss {FINGER}", f"X1 vss cka q vss {FINGER}",
+    f"X2 q cka vss vss {FINGER}", f"X3 q ckb vss vss {FINGER}", "C0 q vss 1f", ".ends rx_frontend", ""])
+
+
 def setup(tmp_path):
+    (tmp_path / "cells.spice").write_text(NETLIST)
     return Setup("tt_25C_1v80", VDD, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+
+
+def test_merged_cell_merges_that_cell_alone_with_its_mismatch_scaled():
+    text, before, after = satrim.merged_cell(NETLIST, "rx_frontend")
+    assert (before, after) == (4, 2)
+    lines = text.splitlines()
+    # drain and source swapped still stand in parallel
+    assert f"X0 q cka vss vss {FINGER} m=3 mult=3" in lines
+    assert f"X3 q ckb vss vss {FINGER}" in lines and "C0 q vss 1f" in lines
+    assert not any(line.startswith(("X1 vss", "X2 ")) for line in lines)
+    assert f"X1 out in vss vss {FINGER}" in lines and lines[:4] == NETLIST.splitlines()[:4]
+
+
+def test_merged_cell_without_the_cell_fails():
+    with pytest.raises(SimulationError, match="no subcircuit rx_frontend"):
+        satrim.merged_cell(NETLIST.replace("rx_frontend", "rx_front"), "rx_frontend")
+
+
+def test_strobe_run_without_a_netlist_fails(tmp_path):
+    folder = setup(tmp_path)
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(SimulationError, match="cannot be read"):
+        satrim.strobe_duty(FakeStrobeSession(strobe_waves()), folder, 13, 22)
 
 
 def test_frontend_deck_drives_every_control_from_a_source(tmp_path):
@@ -616,6 +647,9 @@ def test_strobe_run_halts_after_the_fit_window_when_the_fits_hold(tmp_path):
     assert duty["b"] == pytest.approx(26.8e-12, abs=0.02e-12)
     assert "resume" not in session.commands
     assert session.end < satrim.STROBE_SETTLE
+    merged = tmp_path / "strobe_cells.spice"
+    assert f'.include "{merged}"' in (tmp_path / "strobe.sp").read_text()
+    assert "m=3 mult=3" in merged.read_text() and (tmp_path / "cells.spice").read_text() == NETLIST
 
 
 def test_strobe_run_goes_on_to_the_late_window_when_a_fit_misses(tmp_path):
