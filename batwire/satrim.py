@@ -29,7 +29,7 @@ SETTLE_CYCLES = 2           # decisions left out after each trim change, while t
 # FLIP SEARCH
 RESOLUTION = 0.5e-3         # widest flip bracket at the SA inputs
 PAD_RESOLUTION = 20e-6      # a pad bracket this narrow is closed, whatever the SA inputs read
-FLIP_WINDOW = 28e-3         # SA input each side of zero searched first, 7 steps to 0.44 mV
+FLIP_WINDOW = 26e-3         # SA input each side of zero searched first, 7 steps to 0.41 mV
 PAD_LEVELS = 7              # operating points across the pad range, 0.3 V apart, that place the window
 FLIP_STEP_LIMIT = 18
 STRONG = 0.3                # pad volts beyond the tried level for the decision before it

@@ -319,7 +319,7 @@ def test_search_on_a_stand_in_finds_known_codes_and_flips():
     assert offsets["b"][0] == pytest.approx(-6.5e-3, abs=0.25e-3)
     assert offsets["a"][1] == pytest.approx(1e-3, abs=0.5e-3)
     assert offsets["b"][1] == pytest.approx(1e-3, abs=0.5e-3)
-    # the window of 56 mV closes to 0.44 mV in 7 steps, the first at zero input
+    # the window of 52 mV closes to 0.41 mV in 7 steps, the first at zero input
     assert len(history[0]) == 7 and history[0][0].level == pytest.approx(FakeFrontEnd.CENTRE)
     assert bench.runs == 6 + 7
 
