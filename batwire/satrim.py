@@ -294,7 +294,7 @@ class Bench:
         """v(ref) - v(tia) at the operating point of each pad source level.
 
         A DC sweep would be cheaper, but here it follows the state that the previous analysis
-        left and read up to 8 mV apart from the operating point at the same level.
+        left and read up to 13 mV apart from the operating point at the same level.
         """
         seen = []
         for level in levels:

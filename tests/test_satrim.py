@@ -180,7 +180,7 @@ def test_pad_gain_from_the_levels_either_side_of_zero_input():
 
 
 def test_pad_gain_is_local_to_the_first_zero_input():
-    # the slope is 0.2 between 0.3 V and 0.6 V, 0.6 beyond, and the input crosses zero again at 1.65 V
+    # the slope is 0.2 between 0.3 V and 0.6 V and steeper beyond, and a second crossing near 1.5 V is ignored
     levels = np.linspace(0, 1.8, 7)
     seen = np.array([-0.24, -0.03, 0.03, 0.21, 0.39, -0.01, -0.2])
     gain, centre = satrim.pad_gain(levels, seen)

@@ -23,15 +23,17 @@ With `cal` high rx_frontend releases its data TIA (supply head, feedback switch 
 
 ## Flip input after trim
 
-With the codes found and `cal` low, the bench bisects the pad level that flips each SA. One transient holds up to four tries, in order SA a after a low decision, SA a after a high one, then SA b the same way. A try is one decision with the pad 0.3 V beyond the tried level on the side of its sign, then one decision at the tried level a clock period later. The pad moves 50 ps after a clock edge of the SA under try, so it settles for about 950 ps before the decision. The transient ends 0.05 ns after the last q is read.
+With the codes found and `cal` low, the bench bisects the pad level that flips each SA. One transient holds up to four tries, in order SA a after a low decision, SA a after a high one, then SA b the same way. A try is one decision with the pad 0.3 V beyond the tried level on the side of its sign, then one decision at the tried level a clock period later. The pad moves 50 ps after a clock edge of the SA under try, so it settles for about 950 ps before the decision. Each transient starts from its operating point with the pad already at the first try's strong level, so the first `cka` edge (0.2 ns) is that try's decision before, and the transient ends 0.05 ns after the last q is read.
 
-The first step tries every SA at vdd/2. A line through the SA input at the tried and the strong levels of that step gives the pad's gain and the pad level of zero input. Each bracket is then narrowed to the pad levels that give 40 mV either side of zero, and the bisection goes on inside it. When a bracket closes to within 5 mV of an end taken from the fit without a flip, that end goes back to 0 V or vdd. A bracket is closed when it is 0.5 mV or narrower at the SA inputs, or 20 uV or narrower on the pad (below). The search stops when every bracket is closed, and fails after 18 steps. A transient ends after the last try whose bracket is still open, so a closed try is left out when only closed tries follow it. Closed tries ahead of an open one are run and narrowed as before.
+Before the first transient the bench takes the operating point at seven pad levels from 0 V to vdd, 0.3 V apart. The line through the two levels whose SA inputs lie either side of zero gives the pad's gain and the pad level of zero input, and every bracket starts as the pad levels that give 26 mV either side of zero. That window closes to 0.41 mV in seven steps, or to 0.44 mV where the gain at the decision lies 7 % above the operating points' line (sample 3 below). When a bracket closes to within an eighth of the window of an end taken from the operating points without a flip, that end goes back to 0 V or vdd. Without a zero crossing at the operating point the search bisects the whole pad range. A bracket is closed when it is 0.5 mV or narrower at the SA inputs, or 20 uV or narrower on the pad (below). The search stops when every bracket is closed, and fails after 18 steps. A transient ends after the last try whose bracket is still open, so a closed try is left out when only closed tries follow it. Closed tries ahead of an open one are run and narrowed as before.
 
 The flip input of a try is v(xfe.ref) - v(xfe.tia) at the clock pin's crossing of vdd/2, averaged over the last try that decided 1 and the last that decided 0. An SA's residual is the mean of its flips after a low and a high decision, and its hysteresis is their difference. The bench does not measure the decision time, because the fe_decision bench of signoff/rx_frontend.toml judges it on the drawn front end.
 
 ## Strobe duty cycle
 
 A second deck in the same session carries DQS as the lane sends it. mux2 on the 1 GHz quadrature clock (first edge at 0.25 ns) drives tx_driver, the channel with the parked blocks of both ends, rx_tia, rx_limiter with byte_load, and rx_dline at code 32 in normal mode. rx_dline drives a second rx_frontend with this sample's trims, and a 4.5 fF capacitor on `cka` stands for rx_div and rx_demux. That is the characterised `cka` load less the `ckb` load at tt (55.4 and 50.9 fF).
+
+The second rx_frontend is there only as the load of the clock pins, so its identical parallel devices are merged as in the characterisation (`merge_devices`), from 458 device lines to 201. Each merged device also gets `mult`, because the kit divides a device's mismatch by the square root of `mult` and not of `m`, so it spreads as its fingers together do. The netlist copy is written as strobe_cells.spice beside the deck. The deck draws the strobe path's mismatch before this load. In sample 1 the devices we printed with and without the merge (nine, in tx_driver, rx_tia, rx_limiter, byte_load and rx_dline) kept their `delvto` to every printed digit. The load's own draws do change.
 
 The strobe starts from a DC point with the line low, and the limiter's input MIM then recharges to the strobe's own mean. Each pin's duty-cycle error (high time less half its period) follows that charge, and from about 9 ns it falls by a ratio near 0.7 a cycle (0.63 to 0.75 over six samples). The bench halts the transient at 16.5 ns and fits the cycles that start from 9 ns to 15 ns with value + amplitude * ratio^cycle, the ratio from successive differences and the rest by least squares. The fitted value is the figure when both pins fit within 0.02 ps rms with a ratio under 0.85. Otherwise the transient resumes to 21.5 ns, and the figure is the mean high time less half the mean period over the rising edges from 17 ns to 21 ns, as the bench took it before. The log's `strobe path` line says which of the two was used.
 
@@ -172,6 +174,65 @@ Reaching 45 s needs a cheaper netlist to load and to evaluate (fewer kit devices
 
 `python3 -m batwire.satrimrun --samples 6 -j 2 --out build/satrimrun6` also ran to its table and README with the bench before the fit limit was tightened, so `make satrim` still works.
 
+## CPU on the redrawn front end
+
+On the drawing of commit 9fd448a (458 device lines in the extracted rx_frontend) a sample of the bench took 88 to 136 CPU s on the shared machine, against the budget of 1 min a sample. We cut it in three places, each outside the calibration, whose transients are run exactly as before, so that a marginal SA gets the same counts.
+
+- The flip search no longer spends its first transient trying every SA at vdd/2 to fit the pad's gain. The operating points at seven pad levels give the gain and the zero input in 0.7 s, and the window of 26 mV each side closes in seven steps where it took 1 + 8.
+- Each flip transient starts at the first try's strong level, so four tries take 8.5 ns rather than 9.5 ns.
+- The strobe deck's clock-pin rx_frontend is merged (Strobe duty cycle, above). The strobe path's devices and draws, the fit and its fallback are unchanged.
+
+### Figures before and after
+
+`signoff sim signoff/batwire.toml satrim --corner tt_25C_1v80 --samples 5 -j 2` ran at commit 9fd448a (build/base) and at commit dabba88 (build/cut3). signoff numbers the samples from 1 and gives sample N the seed N, so both runs drew the same mismatch. Every figure is from the extracted rx_frontend and the schematics of the other blocks, with the kit's mismatch models at tt. The old bench's two runs side by side with the new one and the new bench's run of commit dabba88 beside it (below) printed the same figures to the last digit.
+
+| Sample | Run | Trims a, b | Residual a, b (mV) | residual_mv | Hysteresis a, b (mV) | Duty error cka, ckb (ps) | Flip steps |
+|---|---|---|---|---|---|---|---|
+| 1 | before | 20, 23 | -4.182, -1.532 | 4.432 | 1.425, 0.256 | 5.16, 8.88 | 9 |
+| 1 | after | 20, 23 | -4.171, -1.579 | 4.421 | 1.111, -0.043 | 4.78, 9.26 | 7 |
+| 2 | before | 17, 17 | 2.215, -3.827 | 4.077 | 2.053, 2.048 | -1.24, 14.89 | 9 |
+| 2 | after | 17, 17 | 2.334, -3.887 | 4.137 | 1.958, 2.000 | -1.07, 14.80 | 7 |
+| 3 | before | 21, 18 | 4.482, 3.691 | 4.732 | 0.248, 2.053 | -8.38, 26.88 | 9 |
+| 3 | after | 21, 18 | 4.369, 3.632 | 4.619 | 0.300, 1.992 | -8.35, 26.78 | 7 |
+| 4 | before | 23, 21 | 2.906, -9.175 | 9.425 | 0.256, 1.147 | -2.89, 20.26 | 9 |
+| 4 | after | 23, 21 | 2.911, -9.159 | 9.409 | -0.097, 1.179 | -2.98, 20.38 | 7 |
+| 5 | before | 23, 17 | -18.815, -1.758 | 19.065 | -0.053, 2.339 | -0.01, 17.89 | 9 |
+| 5 | after | 23, 17 | -19.030, -1.739 | 19.280 | -0.118, 2.404 | 0.07, 17.85 | 7 |
+
+- The trim codes, every `calibration step` and `calibration inputs` line and the `cal_` figures are identical, sample 1's SA a reading 7 ones of 15 at trims 21 and 23 included.
+- The residuals moved by 0.215 mV at most and `residual_mv` by 0.215 mV. A flip is the middle of its last bracket, 0.30 mV wide before and 0.41 to 0.42 mV wide now, so it can move by up to 0.36 mV. The spread added to the residual stays at the 0.5 mV resolution.
+- The hysteresis is the difference of two such flips and moved by up to 0.36 mV.
+- The duty-cycle errors moved by 0.38 ps at most (sample 1). That is the clock-pin load's own mismatch, which the merge draws anew. Run to 30 ns, sample 1's strobe deck without mismatch gave the same settled values merged and unmerged within 0.01 ps, while with mismatch the settled values of samples 1 and 2 moved by 0.24 to 0.54 ps. With `mult` added or left out, the merged load gave the same values within 0.01 ps.
+- The flip steps were also run one at a time on sample 1 at trims 20 and 23, straight after the deck was loaded (script in build/, not committed). There the window came from a DC sweep, which at that point read as the operating points do (gain 0.2020 against 0.2012). A window of 40 mV moved the residuals by 0.010 and 0.018 mV, one of 28 mV by 0.021 and 0.080 mV, and the start at the first strong level then moved them by a further 0.010 and 0 mV.
+
+### CPU
+
+CPU seconds on this machine moved by up to a factor of 1.3 for the same work while other jobs ran (the same six calibration transients of sample 1 took 29.7 to 38.7 s in seven runs), so the old and new benches ran side by side, each with `-j 1`, twice: the copy of commit 9fd448a into its own build/sbs_base and build/sbs2_base, and this bench into build/sbs_new (window of 28 mV, commit d68f501) and build/sbs2_new (commit dabba88). The load average was 3 to 4.5 on 8 cores.
+
+| Part, mean of 10 samples | Before (s) | After (s) | Work |
+|---|---|---|---|
+| load of the front-end deck | 5.0 | 5.6 | unchanged |
+| calibration | 24.3 | 26.9 | unchanged, 5 or 6 transients |
+| flip search | 35.8 | 27.2 | 9 transients of 9.5 ns before, 7 of 8.5 ns and 7 operating points after |
+| load of the strobe deck | 22.1 | 11.1 | 1131 kit devices before, 874 after |
+| strobe transient | 23.7 | 15.5 | the same 1050 or 1368 time points |
+| whole sample | 111.0 (87.8 to 136.2) | 86.4 (60.7 to 104.7) | |
+
+The front-end transients of a sample fell from 14 or 15 to 12 or 13, and their time points from 9906 to 11335 to 8017 to 9426. The flip search and the strobe path cost a quarter and two fifths less, and the load and calibration, which carry no change, came out 10 % dearer in the new runs.
+
+### Against the budget
+
+The budget of 60 s a sample is not shown on this machine. The best sample took 60.7 s and the mean of ten was 86.4 s, 0.78 of the 111.0 s that the old bench took beside it. The bench meets the budget only where a sample of the old bench took under about 77 s. Calibration, which we left as it was for the reasons below, now costs about as much as the flip search or the strobe path.
+
+These were weighed and not done:
+
+- A coarser time step outside the decision windows. ngspice sets the largest step when a run starts (`TRANinit`), and we found no command that changes it inside a run. A coarser step for the whole run moves marginal decisions (the 10 ps and 20 ps case under Failures met).
+- Fewer calibration decisions. A step already ends at the read that settles both majorities of `calibration.DECISIONS`, 8 reads for zeros and 9 for ones, after the 2 dropped ones.
+- Sharing more of the flip search between the amplifiers. Its transients already hold the tries of both. Trying SA b in the half periods of SA a's tries would leave the pad 450 ps to settle rather than 950 ps, and would change which decision of the other SA comes just before a tried edge.
+- A shorter strobe run from a known state. The limiter's input MIM is the only slow state. In sample 1's strobe deck the mean of `xlim.a` climbs from 734 to 829 mV over 15 ns, while the line and the TIA output settle within 2 ns. Its settled charge depends on the TIA output's mean with the strobe running, which the DC point cannot know, and ngspice takes an initial condition only when a deck is loaded, so a known start needs a second load of the strobe deck. Accepting the decay fit at a looser misfit moves the figure by up to 0.85 ps (Failures met).
+- KLU is already the solver of both decks.
+- Merging the parallel devices of the calibrated rx_frontend. The kit draws one `delvto` for each device instance, so merged fingers take one draw in place of several and every later device takes another draw. That is another mismatch sample, not the same one faster. Extra subcircuits that only draw a random number in place of the removed fingers did not bring the later devices' draws back.
+
 ## Failures met
 
 - Case: `signoff sim signoff/batwire.toml satrim` stopped with "the schematic of rx_frontend has no .subckt rx_tia_core". Cause: signoff takes a subcircuit from another file only when it is a listed cell, and rx_tia_core sits in spice/rx_tia.sp without being one. The lane and model benches meet the same stop. Fix: not in the bench. We ran on a scratch configuration in build/ that lists rx_tia_core as a cell in its own file, with the other cells copied unchanged.
@@ -183,6 +244,7 @@ Reaching 45 s needs a cheaper netlist to load and to evaluate (fewer kit devices
 - Case: a calibration step that should end after 9 decisions of each SA ran one more, and read 10 decisions of SA a. Cause: the halt was set at the nominal read time, while `ckb` crosses vdd/2 about 4 ps after its source's edge, so the ninth read of `qb` fell just after the halt. Fix: the run halts 0.05 ns after each read, as the end of a full run does.
 - Case: with a first fit limit of 0.05 ps rms, sample 5's strobe duty-cycle errors came out 0.85 and 0.52 ps from a 34 ns run's values, further than the old window. Cause: its decay is not one geometric series over 9 to 15 ns (the ratio drifts from 0.77 to 0.70), and the misfit stayed under the limit. Fix: the limit is 0.02 ps, where every fit checked against a long run lay within 0.12 ps.
 - Case: a halted and resumed transient differed from an uninterrupted one by up to 1e-5 V on an RC test circuit. Cause: ngspice restarts its step control at a halt. Fix: none needed at that size, but the calibration run halts only from the eighth decision of SA b on, where a majority can first settle, so that early decisions are never run after a halt.
+- Case: with the flip window placed from a DC sweep of the pad (`dc vpad 0 1.8 0.05`), samples 3 and 5 at tt fitted gains of -0.07 and -0.19, got no window, and took 10 flip steps. Cause: the sweep starts from the state that the last calibration transient left, and in sample 1 it read 6.94, 2.30, -5.67 and 10.97 mV at a pad of 0.5 V after different analyses, where the operating point reads 6.98 mV each time. Fix: the window comes from seven operating points, each solved from its own start.
 - Case: `signoff sim ... satrim --samples 1` stopped with "--samples 0, or 2 or more". Cause: signoff draws mismatch for two or more samples only. Fix: runs use `--samples 2` or more.
 
 ## Brackets that close on the pad but not at the SA inputs
