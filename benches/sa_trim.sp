@@ -54,7 +54,7 @@ cwlatn xsa.latn 0 10f
 cwtailp xsa.tailp 0 8f
 cwtailn xsa.tailn 0 8f
 cwtail2 xsa.tail2 0 8f
-cwtailt xsa.tailt 0 8f
+cwheadt xsa.headt 0 8f
 cwset xsa.set 0 3f
 cwclear xsa.clear 0 3f
 cwqi q 0 2f

@@ -28,8 +28,9 @@ xeq tailp ckb tailn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 
 * TRIM DRIVERS
 * Both banks of a bit are driven by inverters of equal size, scaled with the
-* bank. The unit gates see the trim tail fall at each edge, and drivers of
-* unequal strength let the larger banks lose more current than the smaller.
+* bank. The unit gates see dip and din fall through the units' channels at
+* each edge, and drivers of unequal strength would let the larger banks lose
+* more drive than the smaller.
 xt0b_n t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xt0b_p t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xt0d_n t0d t0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -52,44 +53,48 @@ xt4d_n t4d t4b vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=4 ad=0.974 as=1.
 xt4d_p t4d t4b vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=4 ad=0.974 as=1.461 pd=7.88 ps=11.82
 
 * TRIM
-* The trim sinks current, not charge. Each unit is a minimum NMOS from a
-* preamp output to the trim tail with its gate high (on) or low (off). A set
-* bit sinks from din and a clear bit from dip, so the threshold rises with T,
-* and the tail's current divides between dip and din in the ratio of the units
-* on each side. The threshold is the current difference over the pair's
-* transconductance, so it does not depend on the wiring of dip and din, and it
-* keeps its size over the corners because the unit current and the pair's
-* transconductance move together.
-* The threshold shrinks as the inputs rise, so the tail is sized for -98 mV at
-* code 0 at ss and -10 C with both inputs at 0.95 V, the top of the common
-* mode. The three fixed units on dip hold code 31 at +223 mV there with the
-* inputs at 0.84 V, where the wider tail alone put it beyond +400 mV, and they
-* leave T = 16 near -8 mV. Their twins on din are off and only match its
-* junctions.
-xtailt tailt ck vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 ad=0.334 as=0.334 pd=2.88 ps=2.88
-xup0 dip t0b tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xup1 dip t1b tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xup2 dip t2b tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xup3 dip t3b tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xup4 dip t4b tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xun0 din t0d tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xun1 din t1d tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xun2 din t2d tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xun3 din t3d tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xun4 din t4d tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xupx dip vdd tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xunx din vss tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Each unit is a minimum PMOS from the trim head to a preamp output, on with its
+* gate low. A set bit sources into dip and a clear bit into din, so the
+* threshold rises with T. The units sit in deep triode with their full gate
+* drive, so the head's current divides between dip and din in the ratio of
+* their conductances, which match to a few percent. Units near threshold that
+* shared a tail divided it by their threshold voltages instead, and one sample
+* in twenty lost a whole step at a major transition.
+* The head sets the step: 1.5 um gives 7 to 10 mV about the centre and holds
+* code 0 and code 31 beyond +-90 mV at ss and -10 C. The head is always on, so
+* headt returns to vdd with dip and din in every reset phase.
+xhead headt vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xup0 dip t0b headt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xup1 dip t1b headt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xup2 dip t2b headt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xup3 dip t3b headt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xup4 dip t4b headt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xun0 din t0d headt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xun1 din t1d headt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xun2 din t2d headt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xun3 din t3d headt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xun4 din t4d headt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* one fixed unit on din centres T = 16 in use, and its twin on dip is off
+xunx din vss headt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xupx dip vdd headt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * HALF STEP
 * Calibration keeps the highest code that still decides a one with both
 * inputs on ref, so it leaves the threshold up to one step below zero. One
-* more unit on din, on only while cal is low, lifts every threshold by half a
-* step in use (a code step moves a unit from dip to din) and centres the
-* residual. Its twin on dip is always off.
+* more unit on din, on only while cal is high, lowers the threshold by half a
+* step during calibration (a code step moves a unit from din to dip) and so
+* centres the residual in use. Its twin on dip is always off.
 xcalb_n calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcalb_p calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xunh din calb tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xuph dip vss tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xunh din calb headt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xuph dip vdd headt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* SINKS
+* The units source into dip and din while they fall, which alone slowed the
+* decision by 20 ps at ss. A minimum sink on each output, on with ck, restores
+* the common-mode fall. Wider sinks doubled the trim range with the step.
+xsink_p dip ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsink_n din ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * LATCH STAGE
 * The preamp outputs hold latp and latn low through xin_p and xin_n while ck
