@@ -20,13 +20,13 @@ def test_coupling_counts_for_both_nets():
 def test_budget_rows_in_table_order_and_over_flagged():
     totals = wiring.wiring(CASES / "wiring_rx_sa.spice")
     rows = wiring.compare(totals, wiring.budgets("rx_sa"))
-    assert [row[0] for row in rows] == ["dip", "din", "latp", "latn", "ck", "ckb", "tailp", "tailn", "tail2", "tailt"]
+    assert [row[0] for row in rows] == ["dip", "din", "latp", "latn", "ck", "ckb", "tailp", "tailn", "tail2", "headt"]
     drawn = {net: (value, within) for net, value, limit, within in rows}
     assert drawn["ckb"][0] == pytest.approx(8.5)
     assert drawn["tailn"] == (pytest.approx(9.25), False)
     assert drawn["tail2"] == (pytest.approx(8.5), False)
     assert drawn["tailp"] == (pytest.approx(3.5), True)
-    assert drawn["tailt"] == (pytest.approx(9.25), False)
+    assert drawn["headt"] == (pytest.approx(9.25), False)
 
 
 def test_prefixed_nets_of_a_larger_netlist(tmp_path):
@@ -69,7 +69,7 @@ def test_netlist_without_capacitors_fails(tmp_path):
 
 def test_main_exit_status(capsys):
     assert wiring.main([str(CASES / "wiring_rx_sa.spice")]) == 1
-    assert "over: tailn tail2 tailt" in capsys.readouterr().out
+    assert "over: tailn tail2 headt" in capsys.readouterr().out
     assert wiring.main([str(CASES / "wiring_garbled.spice")]) == 2
     assert wiring.main([str(CASES / "no_such.spice")]) == 2
     assert wiring.main([str(CASES / "wiring_rx_sa.spice"), "--alias", "ck"]) == 2

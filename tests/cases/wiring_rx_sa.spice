@@ -16,6 +16,6 @@ Cw11 tailp vss 3f
 Cw12 tailn vss
 + 9f
 Cw13 tail2 vdd 8.5f
-Cw14 tailt vss 6f
-Cw15 tailt vdd 3.25f
+Cw14 headt vss 6f
+Cw15 headt vdd 3.25f
 .ends rx_sa
