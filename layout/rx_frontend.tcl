@@ -554,7 +554,7 @@ proc bw_rail {cell net kind width y} {
 # Straps of the trim row, beyond its diffusion on both sides. Heads on both
 # sides leave no room for li, so each strip has one contact at the end that
 # faces its strap and meets it in m1. No strip carries m1 beside a strip of the
-# other net, which keeps the preamp outputs from coupling into tailt.
+# other net, which keeps the preamp outputs from coupling into headt.
 proc bw_trim_straps {tracks} {
     global rows dev reach
     foreach {net y} $tracks {
@@ -583,8 +583,9 @@ proc bw_trim_straps {tracks} {
 # Rows from the bottom: the latch PMOS and NMOS about their gate channel,
 # the preamp NMOS and the precharge about theirs, the trim units between a
 # channel below and one above, and the trim drivers about their channel. The
-# input pair and tails are ABBA with a dummy at each end, and the two trim
-# banks are mirror images about the middle.
+# input pair and tails are ABBA with a dummy at each end and xeq between the
+# two sinks in the middle, and the two trim banks are mirror images about the
+# trim head.
 proc draw_rx_sa {} {
     global dev track line reach
     bw_cell rx_sa li
@@ -637,9 +638,14 @@ proc draw_rx_sa {} {
         lassign $entry name type w nf l gates nets
         lappend mirror [list [string map {_a _b} $name] $type $w $nf $l $gates [lreverse $nets]]
     }
-    bw_row n1 top $n1_y $xc [concat $half [list [list xeq $nfet 1 1 0.15 ckb {tailp tailn}]] $mirror]
+    # The sinks stand on either side of xeq, each with its vss strip towards
+    # the middle and its output strip towards the pair, inside the span that
+    # the dip and din straps of N1 cover anyway.
+    set middle [list [list xsink_p $nfet 0.42 1 0.15 ck {dip vss}] [list xeq $nfet 1 1 0.15 ckb {tailp tailn}] \
+        [list xsink_n $nfet 0.42 1 0.15 ck {vss din}]]
+    bw_row n1 top $n1_y $xc [concat $half $middle $mirror]
     bw_row n1 top $n1_y 0 [list [list at [expr {[dict get $dev(dummy_b) x2] + 0.8}]] \
-        [list xckb_n $nfet 4 2 0.15 ck {vss ckb vss}] [list xtailt $nfet 1.35 1 0.15 ck {vss tailt}]]
+        [list xckb_n $nfet 4 2 0.15 ck {vss ckb vss}]]
 
     # PRECHARGE
     # The ck line lies between the input lines, and ckb keeps away from both.
@@ -653,25 +659,28 @@ proc draw_rx_sa {} {
         [list at [dict get $dev(xckb_n) x1]] [list xckb_p $pfet 2 2 0.15 ck {vdd ckb vdd}]]
 
     # TRIM
-    # Each unit steers tailt's current from one preamp output, and its strips
-    # alternate between that output and tailt, so the fingers take the heads
-    # of both sides: the bit 4 units above, the others below. tailt's strips
-    # keep their m1 and meet a strap under the row.
+    # Each unit sources the head's current into one preamp output, and its
+    # strips alternate between that output and headt, so the fingers take the
+    # heads of both sides: the bit 4 units above, the others below. The head
+    # stands between the banks with a headt strip towards each, and meets
+    # headt's strap under the row. The trim row shares the precharge's n-well
+    # up to the drivers, tied by the taps on either side of it.
     set tap2_y [expr {$p1_y + 3.6}]
-    set tap3_y [expr {$tap2_y + 1.4}]
     foreach side {b d} {
         set units($side) [lmap bit $pattern {string cat t $bit $side}]
     }
-    set dip_gates [list vdd vdd vdd {*}$units(b) t0b {*}[lreverse $units(b)] vss]
-    set din_gates [lreverse [list vss vss vss {*}$units(d) t0d {*}[lreverse $units(d)] calb]]
-    set last [bw_channel trim_low [expr {$tap3_y + 0.455}] {{t3b t3d} {t2b t2d} {t1b t1d} {t0b t0d} {vdd calb} vss}]
+    set dip_gates [list vdd {*}$units(b) t0b {*}[lreverse $units(b)] vdd]
+    set din_gates [lreverse [list vss {*}$units(d) t0d {*}[lreverse $units(d)] calb]]
+    set last [bw_channel trim_low [expr {$tap2_y + 0.455}] {{t3b t3d} {t2b t2d} {t1b t1d} {t0b t0d} calb {vdd vss}}]
     set tr_y [expr {$last + 1.0}]
     set nf [llength $dip_gates]
     set bank [expr {$nf * 0.48 + 0.29}]
+    set head [expr {2 * 0.48 + 0.29}]
     bw_row tr both $tr_y 0 [list \
-        [list at [expr {$xc - 0.5 - $bank}]] [list xtrim_p $nfet 0.42 $nf 0.15 $dip_gates [sd dip tailt $nf] {0 0}] \
-        [list at [expr {$xc + 0.5}]] [list xtrim_n $nfet 0.42 $nf 0.15 $din_gates [sd tailt din $nf] {0 0}]]
-    set last [bw_channel trim_high [expr {$tr_y + 0.42 + [bw_clear $nfet]}] {{t4b t4d} {vdd vss}}]
+        [list at [expr {$xc - $head / 2.0 - 0.35 - $bank}]] [list xtrim_p $pfet 0.42 $nf 0.15 $dip_gates [sd dip headt $nf] {0 0}] \
+        [list at [expr {$xc + $head / 2.0 + 0.35}]] [list xtrim_n $pfet 0.42 $nf 0.15 $din_gates [sd headt din $nf] {0 0}]]
+    bw_row tr bottom $tr_y 0 [list [list at [expr {$xc - $head / 2.0}]] [list xhead $pfet 0.75 2 0.15 vss {headt vdd headt}]]
+    set last [bw_channel trim_high [expr {$tr_y + 0.42 + [bw_clear $pfet]}] {{t4b t4d}}]
 
     # TRIM DRIVERS
     set tap4_y [expr {$last + 0.5}]
@@ -706,13 +715,13 @@ proc draw_rx_sa {} {
         n2 [expr {$n2_y + 0.3}] {latp latn} \
         n2 [expr {$n2_y + 0.75}] {set clear} \
         n2 [expr {$n2_y + 1.2}] {q qb} \
-        n1 [expr {$n1_y - 0.4}] {tailn ckb tailt} \
+        n1 [expr {$n1_y - 0.4}] {tailn ckb} \
         n1 [expr {$n1_y - 1.4}] {din} \
         n1 [expr {$n1_y - 2.4}] {dip} \
         n1 [expr {$n1_y - 3.4}] {tailp} \
         p1 [expr {$p1_y + 0.4}] {dip din ckb} \
         tr [expr {$tr_y + 0.59}] {dip din} \
-        tr [expr {$tr_y - 0.5}] {tailt} \
+        tr [expr {$tr_y - 0.5}] {headt} \
         dp [expr {$dp_y - 0.21}] $outputs \
         dn [expr {$dn_y + 0.21}] $outputs] {
         foreach net $nets {
@@ -737,7 +746,6 @@ proc draw_rx_sa {} {
     bw_jump qb [expr {[dict get $dev(xkqb_n) x2] + 0.4}] {{row n2} {line latch} {row p2}}
     bw_jump ckb [gate_x xeq] {{line latch} {line clock}}
     bw_jump ckb [strip_x xckb_n ckb] {{row n1} {line clock} {row p1}}
-    bw_jump tailt [strip_x xtailt tailt] {{row n1} {row tr}}
     bw_jump calb [strip_x xcalb_n calb] {{row dn} {row dp} {line trim_low}}
     foreach bit {4 3 2 1 0} {
         set trim [expr {$bit == 4 ? "trim_high" : "trim_low"}]
@@ -761,18 +769,18 @@ proc draw_rx_sa {} {
     }
     lappend reach(latch,vdd) [dict get $dev(xkqb_p) x2]
     lappend reach(latch,vss) [dict get $dev(xkq_n) x1]
-    bw_jump vdd 0.6 [list [list rail $rail_y] {line latch} [list tap $tap2_y] {line trim_low} {line trim_high} [list tap $tap4_y]]
-    bw_jump vss [expr {$width - 0.6}] [list {line latch} [list tap $tap1_y] [list tap $tap3_y] {line trim_low} {line trim_high} [list rail $tap5_y]]
+    bw_jump vdd 0.6 [list [list rail $rail_y] {line latch} [list tap $tap2_y] {line trim_low} [list tap $tap4_y]]
+    bw_jump vss [expr {$width - 0.6}] [list {line latch} [list tap $tap1_y] {line trim_low} [list rail $tap5_y]]
 
     # DRAWING
     set trim_tracks {}
-    foreach net {dip din tailt} {
+    foreach net {dip din headt} {
         lappend trim_tracks $net $track(tr,$net)
         unset track(tr,$net)
     }
     bw_straps
     bw_trim_straps $trim_tracks
-    foreach row {p2 n2 n1 p1 dp dn} tap [list $rail_y $tap1_y $tap1_y $tap2_y $tap4_y $tap5_y] {
+    foreach row {p2 n2 n1 p1 tr dp dn} tap [list $rail_y $tap1_y $tap1_y $tap2_y $tap4_y $tap4_y $tap5_y] {
         bw_supplies $row $tap
     }
     bw_lines latch p2 n2
@@ -783,12 +791,10 @@ proc draw_rx_sa {} {
     bw_rail rx_sa vdd n $width $rail_y
     bw_tap p 0.2 [expr {$width - 0.2}] $tap1_y
     bw_tap n 0.2 [expr {$width - 0.2}] $tap2_y
-    bw_tap p 0.2 [expr {$width - 0.2}] $tap3_y
     bw_tap n 0.2 [expr {$width - 0.2}] $tap4_y
     bw_rail rx_sa vss p $width $tap5_y
     bw_rect nwell 0 0 $width [expr {$p2_y + 0.5}]
-    bw_rect nwell 0 [expr {$p1_y - 0.5}] $width [expr {$tap2_y + 0.5}]
-    bw_rect nwell 0 [expr {$tap4_y - 0.5}] $width [expr {$dp_y + 0.5}]
+    bw_rect nwell 0 [expr {$p1_y - 0.5}] $width [expr {$dp_y + 0.5}]
 
     bw_save rx_sa
 }
