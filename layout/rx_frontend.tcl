@@ -651,7 +651,10 @@ proc draw_rx_sa {} {
     # The ck line lies between the input lines, and ckb keeps away from both.
     set last [bw_channel clock [expr {$n1_y + [bw_clear $nfet]}] {ckb {} inp ck inn}]
     set p1_y [expr {$last + [bw_clear $pfet]}]
-    set dip_x [strip_x xpair_p_a dip]
+    # The dip and din jumpers and the precharge stand one sink's pitch inside
+    # the pair's output strips, where they stood before the sinks widened N1,
+    # which keeps dip's jumper 2.5 um from q's beside the latch.
+    set dip_x [expr {[strip_x xpair_p_a dip] + [dict get $dev(xsink_p) x2] - [dict get $dev(xsink_p) x1] + 0.35}]
     set din_x [expr {$width - $dip_x}]
     bw_row p1 bottom $p1_y 0 [list \
         [list at [expr {$dip_x - 0.625}]] [list xpre_p $pfet 3 2 0.15 ck {vdd dip vdd}] \
