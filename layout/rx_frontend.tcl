@@ -551,9 +551,10 @@ proc bw_rail {cell net kind width y} {
 }
 
 # RX_SA
-# Straps of the trim row, beyond its diffusion on both sides. Heads on both
-# sides leave no room for li, so each strip has one contact at the end that
-# faces its strap and meets it in m1. No strip carries m1 beside a strip of the
+# Straps of the trim row, 0.14 um wide. Heads on both sides leave no room for
+# li, so each strip has one contact. A strap over the diffusion takes a via1 on
+# that contact; a strap beyond the diffusion meets the contact at the end of
+# the strip that faces it in m1. No strip carries m1 beside a strip of the
 # other net, which keeps the preamp outputs from coupling into headt.
 proc bw_trim_straps {tracks} {
     global rows dev reach
@@ -563,11 +564,17 @@ proc bw_trim_straps {tracks} {
             set d $dev($name)
             set y1 [dict get $d y1]
             set y2 [dict get $d y2]
-            set end [expr {$y < $y1 ? $y1 + 0.085 : $y2 - 0.085}]
+            if {$y > $y1 && $y < $y2} {
+                set end $y
+            } else {
+                set end [expr {$y < $y1 ? $y1 + 0.085 : $y2 - 0.085}]
+            }
             foreach x [dict get $d strips] strip_net [dict get $d nets] {
                 if {$strip_net ne $net} continue
                 bw_mcon $x $end
-                bw_rect m1 [expr {$x - 0.16}] [expr {min($y, $end)}] [expr {$x + 0.16}] [expr {max($y, $end)}]
+                if {$end != $y} {
+                    bw_rect m1 [expr {$x - 0.16}] [expr {min($y, $end)}] [expr {$x + 0.16}] [expr {max($y, $end)}]
+                }
                 bw_via1 $x $y h
                 lappend xs $x
             }
@@ -575,8 +582,15 @@ proc bw_trim_straps {tracks} {
         if {[info exists reach(tr,$net)]} {
             lappend xs {*}$reach(tr,$net)
         }
-        bw_rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$y - 0.14}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$y + 0.14}]
+        set xs [lsort -real $xs]
+        bw_rect m2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.07}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.07}]
+        # Contacts closer than a pad's width and m2 spacing share one pad, so
+        # that the narrow strap leaves no notch between them.
+        foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+            if {$xb - $xa < 0.5} {
+                bw_rect m2 $xa [expr {$y - 0.14}] $xb [expr {$y + 0.14}]
+            }
+        }
     }
 }
 
@@ -674,7 +688,7 @@ proc draw_rx_sa {} {
     }
     set dip_gates [list vdd {*}$units(b) t0b {*}[lreverse $units(b)] vdd]
     set din_gates [lreverse [list vss {*}$units(d) t0d {*}[lreverse $units(d)] calb]]
-    set last [bw_channel trim_low [expr {$tap2_y + 0.455}] {{t3b t3d} {t2b t2d} {t1b t1d} {t0b t0d} calb {vdd vss}}]
+    set last [bw_channel trim_low [expr {$tap2_y + 0.455}] {{vdd vss} {t3b t3d} {t2b t2d} {t1b t1d} {t0b t0d} calb}]
     set tr_y [expr {$last + 1.0}]
     set nf [llength $dip_gates]
     set bank [expr {$nf * 0.48 + 0.29}]
@@ -723,7 +737,7 @@ proc draw_rx_sa {} {
         n1 [expr {$n1_y - 2.4}] {dip} \
         n1 [expr {$n1_y - 3.4}] {tailp} \
         p1 [expr {$p1_y + 0.4}] {dip din ckb} \
-        tr [expr {$tr_y + 0.59}] {dip din} \
+        tr [expr {$tr_y + 0.335}] {dip din} \
         tr [expr {$tr_y - 0.5}] {headt} \
         dp [expr {$dp_y - 0.21}] $outputs \
         dn [expr {$dn_y + 0.21}] $outputs] {
