@@ -750,8 +750,7 @@ proc draw_rx_sa {} {
     foreach net {tailp tailn} {
         lappend reach(n1,$net) [strip_x xtail_p_a tailp] [strip_x xtail_p_b tailp]
     }
-    lappend reach(n1,din) $dip_x
-    lappend reach(n1,dip) $din_x
+    lappend reach(n1,din) [strip_x xpair_p_a dip] [strip_x xpair_p_b dip]
 
     # JUMPERS
     bw_jump dip $dip_x {{line latch} {row n1} {row p1} {row tr}}
