@@ -608,7 +608,7 @@ proc draw_rx_sa {} {
     set pfet sky130_fd_pr__pfet_01v8
     set plvt sky130_fd_pr__pfet_01v8_lvt
     set pattern {4 3 4 2 4 3 4 1 4 3 4 2 4 3 4}
-    set xc 18.6
+    set xc 18.1
     set width [expr {2 * $xc}]
 
     # LATCH
