@@ -1,13 +1,13 @@
 # Sense amplifier layout notes
 
-rx_sa is drawn by the RX_SA section of layout/rx_frontend.tcl with the procedures of its DEVICES, ROWS and WIRING sections, which the equaliser cell uses too. The drawing follows spice/rx_sa.sp with the current trim (doc/notes/sa.md): 33 NMOS units a side that steer the trim tail's current from dip or din.
+rx_sa is drawn by the RX_SA section of layout/rx_frontend.tcl with the procedures of its DEVICES, ROWS and WIRING sections, which the equaliser cell uses too. The drawing follows spice/rx_sa.sp with the current trim (doc/notes/sa.md): 33 minimum PMOS units a side that source the trim head's current into dip or din, and a minimum NMOS sink on each preamp output.
 
 ## Style
 
 - Every device comes from the kit's generator with no guard ring. A device with one gate has all its heads on one side. At 0.48 um finger pitch the heads are closer than poly and li spacing allow, so the script joins them with a poly and li bar. The trim units keep the generator's own order of heads, the even fingers' below and the odd fingers' above, so that each finger has a gate of its own.
 - Source and drain straps are m2 lines over the devices' own diffusion, one track for each net of a row. Nets whose strips do not overlap in x share a track level.
 - Only supply strips keep the generator's m1. Supply strips run on in m1 to a tap strip beyond the row's back edge. Signal strips are li with one mcon and via1 at their strap. A test extraction of one 4 um finger pair gave 0.61 fF between neighbouring strips with m1 along them and 0.25 fF with li alone.
-- The trim row has heads on both sides, so its strips cannot leave the diffusion in li. Each strip has one mcon at the end that faces its strap and meets the strap in m1: dip and din above the row, tailt below it. No strip carries m1 beside a strip of the other net.
+- The trim row has heads on both sides, so its strips cannot leave the diffusion in li, and each strip has one mcon. dip's and din's straps lie over the banks' diffusion, near its upper edge, with a via1 on each of their strips' contacts. headt's strap lies under the row, and each headt strip's contact, at its lower end, meets it in m1. No strip carries m1 beside a strip of the other net. The trim straps are 0.14 um wide, with a full pad wherever two contacts stand closer than a pad and the m2 spacing.
 - Each pair of rows faces one gate channel of m1 lines, and every head reaches its line on an li stub. A stub from a head bar moves along the bar, by the least step, clear of the other row's stubs, and stubs of one net that meet a line from both rows share a contact. Nets with gates in one row only take the levels nearest that row.
 - Rows are joined by m3 jumpers, which land on the straps and lines they pass. A jumper that would come within m3 spacing of another net's moves sideways by the least step that clears it.
 - No net has a routing channel of its own. Tap strips run the whole width between row groups, and m3 spines at the edges tie them to the rails (vdd on the left, vss on the right).
@@ -21,20 +21,25 @@ From the bottom up:
 | vdd rail | n-tap, m2 over the whole width |
 | P2, latch channel, N2 | keepers, q and qb drivers, set and clear inverters, latch pairs, xtail2, xin_p and xin_n; in the channel a vdd line between q and latp and a vss line between latn and qb |
 | tap | p-tap, vss |
-| N1, clock channel, P1 | dummies, tails and input pair ABBA with xeq in the middle, the ck inverter and xtailt; precharge and the ck inverter's PMOS |
-| taps | n-tap (vdd) over the precharge, p-tap (vss) for the trim |
-| lower trim channel, trim row, upper trim channel | dip's bank on the left and din's on the right; tailt's strap under the row, dip's and din's above it |
+| N1, clock channel, P1 | dummies, tails and input pair ABBA with xeq between the two sinks in the middle, and the ck inverter; precharge and the ck inverter's PMOS |
+| tap | n-tap (vdd) over the precharge |
+| lower trim channel, trim row, upper trim channel | dip's bank on the left, the head in the middle and din's bank on the right; headt's strap under the row, dip's and din's over the banks |
 | tap | n-tap, vdd |
 | DP, driver channel, DN | cal's inverter and the trim drivers, the dip side's on the left |
 | vss rail | p-tap, m2 over the whole width |
 
-The cell is 37.2 x 43.05 um, 1,601.5 um2 in the sign-off figure (rx_sa.area_um2), against 2,500 um2. The trim row sets the width.
+The cell is 36.2 x 41.245 um, 1,493.1 um2 in the sign-off figure (rx_sa.area_um2), against 2,500 um2 (37.2 x 43.05 um and 1,601.5 um2 with the NMOS trim). The trim row sets the width.
+
+One n-well runs from the precharge row up through the lower trim channel, the trim row and the upper channel to the trim drivers' PMOS, tied by the n-taps over the precharge and under the drivers. The p-tap that lay under the NMOS trim row is gone, and so is the vdd and vss level of the upper trim channel, which gave 1.8 um of height back. The substrate keeps its p-taps between N2 and N1 and under the vss rail.
 
 ## Matching
 
-- The tails and the input pair stand ABBA across the middle of N1 (xtail_p_a, xpair_p_a, xpair_n_a, xtail_n_a, xeq, xtail_n_b, xpair_n_b, xpair_p_b, xtail_p_b) with a shorted dummy at each end. tailp and tailn span the same strips, and dip's and din's straps in N1 reach the same span.
-- The dip and din jumpers stand at mirrored x, so both preamp outputs reach the precharge, the trim strap and the latch inputs over the same length. The input lines lie on either side of ck in the clock channel, and ckb keeps away from both.
-- Each trim bank is one device of 35 fingers whose strips alternate between its preamp output and tailt. From its outer end dip's bank holds the three fixed units, 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4, bit 0, the same pattern reversed and the half-step unit, so that bits 4 to 0 share a centroid. din's bank is its mirror image, with the fixed units' off twins at its outer end. The bit 4 units and the middle fixed unit take the odd fingers, whose heads face the upper channel, and every other unit an even finger. The banks have no dummy fingers, because a finger at either end would lie between the preamp output and tailt.
+- The tails and the input pair stand ABBA across the middle of N1 (xtail_p_a, xpair_p_a, xpair_n_a, xtail_n_a, xsink_p, xeq, xsink_n, xtail_n_b, xpair_n_b, xpair_p_b, xtail_p_b) with a shorted dummy at each end. tailp and tailn span the same strips, and dip's and din's straps in N1 reach the same span, from one xpair_p's dip strip to the other's.
+- The sinks xsink_p and xsink_n stand on either side of xeq, mirror images about the middle, each with its vss strip towards xeq and its output strip towards the n tail beside it. Their output strips meet dip's and din's straps in N1 in li, inside the span that those straps cover anyway, and their gates reach the ck line with the tails'.
+- The dip and din jumpers stand at mirrored x, so both preamp outputs reach the precharge, the trim strap and the latch inputs over the same length. They stand one sink's pitch (1.08 um) inside the pair's output strips, where they stood before the sinks widened N1; at the pair's strip dip's jumper came 1.1 um nearer q's and dip to q rose from 0.09 to 0.23 fF. The input lines lie on either side of ck in the clock channel, and ckb keeps away from both.
+- Each trim bank is one PMOS device of 33 fingers whose strips alternate between its preamp output and headt, with its outer strip on the output and its inner strip on headt. From its outer end dip's bank holds the off unit xupx (gate vdd), 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4, bit 0, the same pattern reversed and the off half-step twin xuph (gate vdd), so that bits 4 to 0 share a centroid. din's bank is its mirror image, with the fixed unit xunx (gate vss) at its outer end and the half-step unit xunh (gate calb) at its inner end. The bit 4 units take the odd fingers, whose heads face the upper channel, and every other unit an even finger. The banks have no dummy fingers, because a finger at either end would lie between the preamp output and headt.
+- The head xhead stands between the banks as two fingers of 0.75 um (headt, vdd, headt) with its gates joined by a bar below, so that each bank has a headt strip of the head beside its inner headt strip. Its vdd strip runs up in m1 through the gap between the t4b and t4d lines to the n-tap under the drivers, and its gate takes the vss line.
+- The lower trim channel holds, from the tap up, a level for vdd and vss, the t3, t2, t1 and t0 levels and calb nearest the row. vdd gates dip's two off units and spans dip's bank; vss gates din's fixed unit and the head and runs from the head to the vss spine, so the two share a level. calb spans from its jumper to din's inner unit and crosses the vdd line's span, so it has a level of its own.
 - q and qb stay off the latch and preamp nets. In the latch channel they are separated from latp and latn by a vdd line, which runs from the vdd spine to the far keeper, and a vss line, which runs from the vss spine to the far keeper, and the q and qb jumpers stand outside the keepers, away from the dip and din jumpers.
 
 ## Pins
@@ -59,42 +64,69 @@ The totals are the schematic's, LVS compares them after merging parallel devices
 | xckb_n | 8 um, nf 2 | 2 x 4 um |
 | xckb_p | 4 um, nf 2 | 2 x 2 um |
 | xt3b, xt3d, xt4b, xt4d | nf 2 and 4 of 1.68 um | the same, as fingers of one device |
-| trim units, xupx, xunx | 0.42 / 0.15 um, m copies | fingers of the trim banks |
+| trim units, xupx, xunx, xuph, xunh | 0.42 / 0.15 um, m copies | fingers of the trim banks |
+| xhead | 1.5 um, nf 1 | 2 x 0.75 um |
 
 ## Wiring against the budget
 
-The budgets are in batwire/data/wiring_budget.toml, and `python3 -m batwire.wiring build/extracted/rx_sa.spice` prints each net's sum of wiring capacitors in the extraction against them. The figures come from `signoff extract signoff/rx_frontend.toml rx_sa rx_frontend` (extracted layout, capacitance only) at the drawing as committed. For the two amplifiers inside rx_frontend, `--prefix xsaa_ --alias ck=cka` and `--prefix xsab_ --alias ck=ckb` give the same figures for both, with ck 1.9 fF more for the top cell's wire to its port (10.29 fF). The middle column is the compact drawing before this round (at the 1.15 um trim tail with one fixed unit a side), and the last the row-and-channel drawing of the schematic that this branch had before the current trim.
+The budgets are in batwire/data/wiring_budget.toml. The figures come from `signoff extract signoff/rx_frontend.toml rx_sa` (extracted layout, capacitance only) and `python3 -m batwire.wiring build/extracted/rx_sa.spice --cell rx_sa`, which prints each net's sum of wiring capacitors against its budget, at the drawing as committed. For the two amplifiers inside rx_frontend (`signoff extract signoff/rx_frontend.toml rx_frontend`, then `--prefix xsaa_ --alias ck=cka` and `--prefix xsab_ --alias ck=ckb` on build/extracted/rx_frontend.spice) every net is within 0.03 fF of these, and ck is 8.86 and 8.94 fF with the top cell's wire to its port. The last column is the drawing of the NMOS trim before this round, whose tailt stands in the headt row.
 
-| Net | Drawn (fF) | Budget (fF) | Before this round (fF) | Row-and-channel drawing (fF) |
-|---|---|---|---|---|
-| dip | 12.85 | 12 | 13.36 | 33.0 |
-| din | 12.95 | 12 | 13.46 | 32.7 |
-| latp | 8.83 | 10 | 8.42 | 29.0 |
-| latn | 8.98 | 10 | 8.55 | 30.8 |
-| ck | 8.42 | 15 | 8.41 | 28.4 |
-| ckb | 8.20 | 15 | 8.05 | 23.5 |
-| tailp | 5.19 | 8 | 5.19 | 17.0 |
-| tailn | 4.94 | 8 | 4.94 | 16.2 |
-| tail2 | 7.56 | 8 | 7.59 | 15.5 |
-| tailt | 13.01 | 8 | 15.3 | |
-| area | 1,601.5 um2 | 2,500 um2 | 1,551 um2 | 6,378 um2 |
+| Net | Drawn (fF) | Budget (fF) | NMOS trim drawing (fF) |
+|---|---|---|---|
+| dip | 12.71 | 12 | 12.85 |
+| din | 12.60 | 12 | 12.95 |
+| latp | 8.83 | 10 | 8.83 |
+| latn | 8.98 | 10 | 8.98 |
+| ck | 8.70 | 15 | 8.42 |
+| ckb | 8.27 | 15 | 8.20 |
+| tailp | 5.47 | 8 | 5.19 |
+| tailn | 5.31 | 8 | 4.94 |
+| tail2 | 7.56 | 8 | 7.56 |
+| headt | 11.39 | 8 | 13.01 (tailt) |
+| area | 1,493.1 um2 | 2,500 um2 | 1,601.5 um2 |
 
-dip, din and tailt miss their budgets. Of dip's 12.85 fF, 2.34 fF goes to vss and 1.44 fF to vdd (mostly the substrate and wells under its jumper and straps), 2.29 fF to tailt, 1.87 fF to tailp beside the pair's drain strips, 2.6 fF to the trim gates (1.40 fF of it to t4b, whose heads lie under dip's strap above the bank) and 0.70 fF to din. tailt's 13.0 fF splits into 3.6 fF to vss, 2.3 fF each to dip and din, 0.8 fF to vdd and 3.7 fF to the trim gates and calb.
+dip, din and headt miss their budgets. Of dip's 12.71 fF, 2.34 fF goes to headt, 2.04 fF to vss and 1.92 fF to vdd (the substrate and the wells under its jumper and straps), 2.02 fF to tailp beside the pair's drain strips, 1.66 fF to the trim gates (0.71 fF of it to t4b) and 0.80 fF to din. din is its mirror within 0.11 fF. headt's 11.39 fF splits into 2.34 fF each to dip and din, 2.52 fF to vdd (mostly the n-well under its 34 um strap), 3.18 fF to the trim gates, 0.65 fF to calb and 0.37 fF to vss. The tails gained 0.3 and 0.4 fF from the 2.16 um that the sinks added to their straps.
 
-The attempts on these nets, each extracted with `signoff extract` and compared with batwire.wiring:
+The attempts, each extracted with `signoff extract` and compared with batwire.wiring. The first LVS-clean drawing gave dip 13.45, din 13.53 and headt 11.86 fF:
 
-1. Contacts at the strip ends, as now drawn, in place of tailt's m1 along its strips: tailt from 16.1 to 13.0 fF, dip from 13.7 to 12.85 fF, and dip to tailt from 3.9 to 2.3 fF. Kept.
+1. The dip and din jumpers back where they stood before the sinks widened N1, one sink's pitch inside the pair's output strips: dip 13.24, din 12.90 fF, and dip to q from 0.23 to 0.09 fF. Kept.
+2. The vdd and vss level at the far end of the lower trim channel instead of nearest the row, where it lay under headt's strap along the whole row: headt from 11.85 to 11.15 fF, dip 13.17 fF. Kept.
+3. headt's strap over the banks' diffusion, at its lower edge, with a via1 on each headt contact: headt 10.85 fF, but dip 13.95 fF, with dip to headt from 2.18 to 3.02 fF. Not kept.
+4. dip's and din's straps over the diffusion's upper edge instead of above the heads of the bit 4 units: dip from 13.17 to 12.84 fF and din from 12.82 to 12.49 fF (dip to t4b from 1.20 to 0.75 fF), but headt from 11.15 to 11.80 fF (dip to headt from 2.18 to 2.53 fF). Kept, because dip and din set the decision.
+5. The trim straps 0.14 um wide instead of 0.28 um: dip 12.64, din 12.30, headt 11.37 fF. Kept.
+6. din's strap in N1 carried to the span of dip's, as before: dip 12.70, din 12.59 fF, from 0.34 to 0.11 fF apart. Kept.
+7. An empty level (0.45 um) between the lower trim channel and headt's strap: headt 11.02 fF, dip 12.77 fF, and 0.45 um more height. Not kept. On the drawing of step 2 it had given headt 10.75 and dip 13.24 fF.
+8. headt's strap 0.2 or 0.3 um nearer the row (over the gate heads): headt 11.42 and 11.44 fF, dip 13.22 and 13.05 fF, against 11.80 and 12.84 fF at step 4. Not kept. With the empty level of step 7 as well, 0.35 um below the row: headt 10.78, dip 12.88 fF. Not kept.
+
+The 36.2 um width (36.2 against 37.2 um, because the PMOS row with the head between the banks is 1 um narrower) moved no net by more than 0.02 fF. headt cannot reach 8 fF with this trim: its strips alternate with dip's and din's in banks of 33 minimum fingers, which alone give it some 4.7 fF to dip and din and 3.2 fF to the trim gates, and its strap spans both banks over the n-well. A trim with fewer strips on headt, or banks in two rows, was not tried, because the pattern and the alternating strips are the design's.
+
+### On the NMOS trim
+
+The drawing before this round had tailt at 13.01 fF, dip at 12.85 fF and din at 12.95 fF. Its attempts, on the same procedure:
+
+1. Contacts at the strip ends, as still drawn for headt, in place of tailt's m1 along its strips: tailt from 16.1 to 13.0 fF, dip from 13.7 to 12.85 fF, and dip to tailt from 3.9 to 2.3 fF. Kept.
 2. tailt's strap 0.4 um further from the bank and from the lower trim lines: tailt 12.4 fF, but dip 13.1 fF, because the trim row moved up and dip's jumper grew. Not kept.
 3. dip's and din's straps over the middle of the bank with tailt's contacts at the lower ends: dip 12.8 fF, tailt 14.5 fF, because the strap then crosses every tailt strip. Not kept.
-4. As a measurement only, the same drawing without the part of the dip jumper between the latch channel and N1 (and the dip line in the latch channel) extracted at 11.0 fF on dip. That part, 8.7 um of m3 over N2 and the tap, costs 1.85 fF. Moving xin_p and xin_n into N1 would save most of it on dip and din but put a jumper of the same length on latp and latn, which have 1.2 and 1.0 fF left of their 10 fF. Not drawn.
-
-The trim units themselves set most of tailt's wiring: 36 tailt strips, a strap over both banks (35 um) and the jumper from xtailt in N1 (12 um). Meeting 8 fF would need a trim with fewer or shorter strips, or xtailt beside the banks with ck brought up to the trim row, which was not tried.
+4. As a measurement only, the same drawing without the part of the dip jumper between the latch channel and N1 (and the dip line in the latch channel) extracted at 11.0 fF on dip. That part, 8.7 um of m3 over N2 and the tap, costs 1.85 fF. Moving xin_p and xin_n into N1 would save most of it on dip and din but put a jumper of the same length on latp and latn, which have 1.2 and 1.0 fF left of their 10 fF. Not drawn. This still holds for the present drawing.
 
 ## Runs on the drawn amplifier
 
-`signoff run signoff/rx_frontend.toml --only drc,lvs,pex` passes for rx_sa and rx_frontend (1,601.5 and 8,957.5 um2), and `--only faults` catches layout_trim_order by LVS of rx_frontend (xsaa's bit 3 and bit 4 trim drivers with each other's sizes).
+`signoff run -j 2 signoff/rx_frontend.toml` on the drawing as committed passes DRC (0 errors on rx_sa and rx_frontend, both decks), LVS (match on both), pex and the planted fault (layout_trim_order, caught by LVS of rx_frontend with xsaa's bit 3 and bit 4 trim drivers at each other's sizes). Its spec row sa_decision_time stays open at ss (doc/notes/layout_top.md has the fe_decision figures): all decisions are held within 374 ps, but the bench's level search left one decision at 0.86 mV instead of 1 mV and flags it. The run ends SIGNOFF OPEN, with rx_sa at 1,493.1 um2 and rx_frontend at 5,601.7 um2.
 
-The sa testbench (benches/sa_decision.sp) judges the extraction of rx_sa alone, with `signoff sim signoff/batwire.toml sa --corner NAME` at the drawing as committed. Each command runs its corner and the same corner at -10 C, so the ss command gives the crossed corner. The 0.95 V rows come from the same command on a scratch copy of the configuration whose deck sets the inputs' level to 0.95 V, run by hand. The schematic rows with budget loads are in the sense amplifier design notes.
+The sa testbench (benches/sa_decision.sp) judges the extraction of rx_sa alone. At tt, `signoff sim -j 2 signoff/batwire.toml sa --corner tt_25C_1v80` (which runs the corner and the same corner at -10 C) gave, on the PMOS trim drawing:
+
+| Corner | Decision, rise / fall (ps) | Range, T = 0 and 31 (mV) | Offset at T = 16 (mV) | Hysteresis (mV) | Energy (fJ) | Large-input errors |
+|---|---|---|---|---|---|---|
+| tt_25C_1v80 | 292.4 / 284.6 | -160.0 to +155.8 | +3.9 | 0.59 | 1181 | 0 |
+| tt_25C_1v80 at -10 C | 286.9 / 276.6 | -144.4 to +145.5 | +5.2 | 0.39 | 1137 | 0 |
+
+Every row of the bench was met at both, and every decision was held. The command took 104 s of wall time and 201 s of CPU for its two runs. The other corners and the 0.95 V inputs were not run on this drawing.
+
+### On the NMOS trim drawing
+
+The tables below are from the drawing before this round, with the NMOS trim and xtailt.
+
+The sa testbench ran, with `signoff sim signoff/batwire.toml sa --corner NAME` at the drawing as committed. Each command runs its corner and the same corner at -10 C, so the ss command gives the crossed corner. The 0.95 V rows come from the same command on a scratch copy of the configuration whose deck sets the inputs' level to 0.95 V, run by hand. The schematic rows with budget loads are in the sense amplifier design notes.
 
 | Corner | Decision, rise / fall (ps) | Range, T = 0 and 31 (mV) | Offset at T = 16 (mV) | Hysteresis (mV) | Energy (fJ) |
 |---|---|---|---|---|---|
@@ -145,6 +177,15 @@ The nodes read 10 ps before the next edge did not show it. The tails were 17.6 m
 The drawing now keeps q and qb off these nets. A vdd line lies between q and latp and a vss line between latn and qb in the latch channel, the q and qb jumpers stand outside the keepers, and xqdn and xqbdn face their outputs away from the dip and din jumpers. An empty level in place of each shield line left q to latp at 0.66 fF and gave 1.10 mV at ss and 105 C (with the q and qb jumpers still beside dip's and din's) and 2.07 mV at ff and 0.95 V (with them moved). Shorter shield lines, over the latch nets' own span only, took 0.6 fF off q but left the hysteresis at ff and 0.95 V at 1.11 mV, and were not kept. q to latp fell from 1.06 to 0.15 fF, q to dip from 0.30 to 0.09 fF, and the hysteresis at ss from 1.79 to 0.39 mV. The drawn junction areas differ from the schematic's mostly on the tails (7.65 against 5.22 um2 and 54 against 39 um of perimeter, because the pair's tail strips are its outer strips), and removing the tails' wiring showed that they do not carry the memory.
 
 The rest of the extraction's hysteresis still comes from q and qb. At tt and 0.84 V the extraction gives 0.79 mV by this method, 0.45 mV without q's and qb's wiring and 0.40 mV on the schematic with budget loads. At ff and 0.95 V it gives 1.11 mV, 0.47 mV without q's and qb's wiring, 0.62 mV without only their capacitance to vdd and vss, and 0.60 mV on the schematic. The schematic's own part comes from xqdn and xqbdn: on at the latch's common level, the one whose drain holds a high output is saturated and the other in triode, so latp and latn carry gate loads that depend on the last decision, and more capacitance on q and qb keeps them in those states longer.
+
+## Failures met in the PMOS trim drawing
+
+The first drawing of the PMOS trim was DRC clean and matched LVS on both cells; the generator's PMOS with heads on both sides behaved as its NMOS had.
+
+- **Notches at the narrow trim straps.** Case: 12 met2.2 errors (Magic) and 4 m2.2 errors (KLayout) in rx_sa, and twice as many in rx_frontend, once the trim straps were 0.14 um wide. Cause: the dip and din jumpers' via2 landings (0.37 um pads) stood beside a strip's via1 pad (0.32 um), and the narrow strap between them left a notch under the m2 spacing. Fix: contacts less than 0.5 um apart on a trim strap share one full-height pad.
+- **dip's jumper beside q again.** Case: dip to q rose from 0.09 to 0.23 fF and dip to qb from 0.27 to 0.38 fF in the first drawing. Cause: the sinks widened N1 by 2.16 um, and the jumpers, placed at the pair's output strips, moved 1.08 um out, towards the q and qb jumpers beside the keepers. Fix: the jumpers and the precharge stand one sink's pitch inside the pair's strips, where they stood before (0.09 fF).
+- **din's strap in N1 shorter than dip's.** Case: dip 0.34 fF above din. Cause: with the jumpers moved in, din's strap in N1 reached only to them, while dip's reaches the outer xpair_p strips. Fix: din's strap carried to the same strips (0.11 fF apart).
+- **The planted fault out of date.** Case: tests/faults/layout_trim_order.patch applied only with an offset of 42 lines, before this round's edits, and of 61 lines after them. Fix: the patch regenerated against the script as committed, with its header unchanged; on a scratch copy it applies cleanly and LVS then fails on xsaa's bit 3 and bit 4 drivers.
 
 ## Failures met in the compact drawing
 

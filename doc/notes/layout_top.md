@@ -1,6 +1,6 @@
 # rx_frontend top-level layout notes
 
-The top cell rx_frontend is drawn by the RX_FRONTEND section of layout/rx_frontend.tcl. It places rx_tia_core, the equaliser cell rx_frontend_eq and rx_ref in a bottom row and the two rx_sa above them, and wires them with rectangles and vias. Positions come from the sub-blocks' boxes and from the pin array that their own sections fill, so a sub-block can change size or move a pin without an edit here. The cell is 80.8 x 70.6 um (5,709 um2 in the sign-off figure rx_frontend.area_um2), against 8,790 um2 with the earlier drawings of rx_tia_core and rx_ref and 21,600 um2 for the drawing with calibration switches.
+The top cell rx_frontend is drawn by the RX_FRONTEND section of layout/rx_frontend.tcl. It places rx_tia_core, the equaliser cell rx_frontend_eq and rx_ref in a bottom row and the two rx_sa above them, and wires them with rectangles and vias. Positions come from the sub-blocks' boxes and from the pin array that their own sections fill, so a sub-block can change size or move a pin without an edit here. The cell is 79.8 x 70.2 um (5,601.7 um2 in the sign-off figure rx_frontend.area_um2, against 80.8 x 72.0 um before rx_sa's PMOS trim was drawn), against 8,790 um2 with the earlier drawings of rx_tia_core and rx_ref and 21,600 um2 for the drawing with calibration switches.
 
 ## Floorplan
 
@@ -31,20 +31,20 @@ tia and ref are labelled on m2 in the top cell, because the benches probe them. 
 
 ## Wiring of the shared nets
 
-From `signoff extract CONFIG rx_frontend` on the scratch configuration described under Results, the sum of each net's wiring capacitors (extracted layout, capacitance only, batwire.wiring):
+From `signoff extract signoff/rx_frontend.toml rx_frontend`, the sum of each net's wiring capacitors (extracted layout, capacitance only, batwire.wiring), with rx_sa's PMOS trim drawn:
 
 | Net | This drawing (fF) | Earlier TIA and rx_ref (fF) | Drawing with switches (fF) |
 |---|---|---|---|
 | pad | 25.4 | 45.3 | 45.3 |
-| tia | 72.7 | 77.8 | 56.7 on tia and 34.1 on tia_sense |
-| ref | 47.1 | 55.0 | 35.3 on ref and 39.3 on ref_sense |
+| tia | 73.1 | 77.8 | 56.7 on tia and 34.1 on tia_sense |
+| ref | 47.6 | 55.0 | 35.3 on ref and 39.3 on ref_sense |
 | TIA top, degen, fbmid | 59.1, 32.0, 6.6 | 64.4, 38.4, 8.0 | |
 | rx_ref top, degen, fbmid | 14.6, 8.5, 2.4 | 15.7, 8.8, 2.6 | |
-| cka, ckb | 8.5, 8.7 | 10.3, 10.3 | 28.9, 30.0 |
+| cka, ckb | 8.9, 8.9 | 10.3, 10.3 | 28.9, 30.0 |
 | cal | 21.3 | 21.4 | |
 | en | 16.2 | 24.8 | |
 
-The whole cell carries 763 fF of wiring capacitance (rx_frontend.wiring_fF) against 853 fF with the earlier blocks and 2,330 fF with the switches.
+The whole cell carries 797 fF of wiring capacitance (rx_frontend.wiring_fF; 763 fF with the NMOS trim drawn) against 853 fF with the earlier blocks and 2,330 fF with the switches.
 
 ## Design failures met
 
@@ -61,16 +61,24 @@ The whole cell carries 763 fF of wiring capacitance (rx_frontend.wiring_fF) agai
 
 ## Results
 
-The current spice/rx_sa.sp (trim tail 1.35 um wide, three fixed trim units a side) is not drawn yet, so LVS on signoff/rx_frontend.toml fails on xtailt, xupx and xunx of both amplifiers, as it did before rx_tia_core and rx_ref were redrawn. The checks below were therefore also run on a scratch copy of that configuration whose rx_sa schematic is spice/rx_sa.sp as it stood before that change, which the drawn amplifier matches.
+The current spice/rx_sa.sp (PMOS trim units under a common head, with clocked sinks) is drawn (doc/notes/layout_sa.md), and `signoff run -j 2 signoff/rx_frontend.toml` ran every check on the committed drawing in 8 min of wall time:
 
-| Check | Command | Result |
-|---|---|---|
-| DRC, KLayout deck and Magic full rules | `signoff run signoff/rx_frontend.toml --only drc,lvs,pex` | 0 errors on both cells |
-| LVS | same | fails on the amplifiers' trim tail and fixed units only (see above) |
-| LVS | scratch copy, `--only drc,lvs,pex` | match on rx_frontend and rx_sa, DRC clean, rx_sa 1,551 um2 |
-| Planted layout fault | scratch copy, `--only faults` | caught by lvs (11 s) |
-| Planted layout fault | `signoff run signoff/rx_frontend.toml --only faults` | fails, because LVS fails before the patch too |
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | 0 errors on rx_sa and rx_frontend |
+| LVS | match on rx_sa and rx_frontend |
+| pex | rx_sa 243.9 fF, rx_frontend 796.7 fF of wiring |
+| Planted layout fault | caught by LVS (9 s) |
+| sa_decision_time (fe_decision) | 281.4 ps at tt and 217.6 ps at ff; 1373.81 ps at ss, open on signoff/pending |
 
-The planted slip (tests/faults/layout_trim_order.patch) swaps ta3 and ta4 in xsaa's port list. On the scratch copy the clean LVS passed and the patched one failed on the bit 3 and bit 4 trim drivers of xsaa with each other's widths (3.36 against 6.72 um).
+The planted slip (tests/faults/layout_trim_order.patch) swaps ta3 and ta4 in xsaa's port list. It was regenerated against the redrawn script (it had applied only with an offset of 42 lines since the top cell's last changes); on a scratch copy with the patch applied, LVS of rx_frontend failed on xsaa's xt3b, xt3d, xt4b and xt4d, with 6.72 um where the schematic has 3.36 um and the reverse.
 
-The decision-time row met at tt on this drawing: `signoff sim signoff/rx_frontend.toml fe_decision --corner tt_25C_1v80` gave 284.4 ps (at most 400), thresholds of -8.7 and -8.9 mV and 0.44 and 0.64 mV of hysteresis on SA a and SA b, with both inputs near 0.928 V, in 79 s of CPU. With the earlier blocks the same run gave 288.4 ps, -8.9 mV on both amplifiers and 0.43 and 0.26 mV. It was not run at ss or ff. At ss the sense amplifier's own bench on the extraction misses (doc/notes/layout_sa.md).
+fe_decision on the drawn front end, from the same run (inputs near 0.928 V at tt, 0.922 V at ss and 0.907 V at ff):
+
+| Corner | Decision (ps) | a rise / fall, b rise / fall (ps) | Threshold a, b (mV) | Hysteresis a, b (mV) |
+|---|---|---|---|---|
+| tt_25C_1v80 | 281.4 | 281.4 / 273.6, 279.2 / 276.4 | -6.9, -7.0 | 1.20, 1.44 |
+| ss_105C_1v71 | 1373.8 (flagged) | 372.0 / 370.2, 373.3 / 373.8 | -8.9, -9.2 | 1.38, 1.17 |
+| ff_m10C_1v89 | 217.6 | 217.6 / 212.8, 217.6 / 213.1 | -6.4, -6.7 | 1.45, 1.49 |
+
+At ss all four decisions are held within 374 ps, but the bench adds 1000 ps to one of them: after its four passes of level setting, that decision's input stood 0.863 mV past the threshold instead of 1 mV (overdrive_min_mv), which is more than the 0.1 mV error that the bench accepts. The amplifiers decided; the bench's level search did not converge there. The benches were not changed. The three corners took about 260, 330 and 230 s of wall time side by side, on a machine shared with other runs.
