@@ -681,7 +681,9 @@ proc draw_rx_sa {} {
     # heads of both sides: the bit 4 units above, the others below. The head
     # stands between the banks with a headt strip towards each, and meets
     # headt's strap under the row. The trim row shares the precharge's n-well
-    # up to the drivers, tied by the taps on either side of it.
+    # up to the drivers, tied by the taps on either side of it. vdd gates dip's
+    # off units and spans its bank, vss gates din's fixed unit and the head, so
+    # the two share the level farthest from the row and from headt's strap.
     set tap2_y [expr {$p1_y + 3.6}]
     foreach side {b d} {
         set units($side) [lmap bit $pattern {string cat t $bit $side}]
