@@ -54,8 +54,11 @@ TEMPERATURE_STEP = 10.0
 
 # SENSE AMPLIFIERS
 TRIM_CODES = tuple(range(0, 32, 4)) + (31,)   # measured, the rest interpolated
-CHECK_CODES = (2, 14, 30)   # measured only to show the interpolation's error
-CAL_CODES = TRIM_CODES
+CHECK_CODES = (2, 14, 18, 30)   # measured only to show the interpolation's error
+# With cal high the equaliser joins the inputs, so the source must move about ten times as far as
+# the amplifier's input, and at ff every multiple of 4 put the threshold beyond the window. Code 18
+# lies where the threshold with cal high crosses zero.
+CAL_CODES = tuple(sorted(TRIM_CODES + (18,)))
 INTERPOLATION_TOLERANCE = 2e-3
 SIDES = ("low", "high")     # sign of the decision before the one searched
 AMPLIFIERS = ("a", "b")

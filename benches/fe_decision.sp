@@ -340,7 +340,7 @@ end
 * gives SA b the same four on its own edges. SA b starts 1.5 ns after SA
 * a's last judged edge, because a level needs 0.75 ns to settle. The judged
 * levels are corrected by the secant method on the inputs read at their
-* edges, in up to four transients.
+* edges, in up to six transients.
 let delta[0] = -0.010
 let delta[1] = 0.001
 let delta[2] = 0.010
@@ -361,7 +361,7 @@ end
 let stop = 14.97e-9
 
 let pass = 0
-while pass < 4
+while pass < 6
   let steps[1] = levels[0]
   let i = 1
   while i < 8
@@ -391,20 +391,22 @@ while pass < 4
   if vecmax(error) < 20e-6
     break
   end
-  if pass = 3
+  if pass = 5
     break
   end
 
   * SECANT STEP
+  * At ss SA b's falling level moved its input 2.2 times as far as the
+  * ramps' gain, so a slope is kept within a quarter to four times that gain.
   let entry = 0
   while entry < 4
     let i = 2*entry + 1
     if pass > 0
       let slope[entry] = (got[entry] - last_got[entry])/(levels[i] - last_level[entry])
-      if slope[entry]/gain < 0.5
+      if slope[entry]/gain < 0.25
         let slope[entry] = gain
       end
-      if slope[entry]/gain > 2
+      if slope[entry]/gain > 4
         let slope[entry] = gain
       end
     end

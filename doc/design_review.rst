@@ -251,14 +251,55 @@ The changes below were made while the logic, the model and the crossed corners w
      - The specification asks for the drawn front end. Magic's P+poly.1a rule counts a 0.5 um high-po body 0.16 um short.
      - DRC, LVS and the analog configuration's row, the lane at every corner (doc/notes/extracted_lane.md).
 
-Open after the drawn front end
-------------------------------
+Review after the drawn front end
+--------------------------------
 
-These were found while the front end was drawn and extracted, and are not mended.
+The drawn front end, its extraction in the lane, the logic's flow and CI were read against the specification once the front end was first drawn. The findings on the front end and on CI are below with their fixes. Those on the logic's size, the rate switch and the commands are not mended yet and stand in signoff/pending (logic_size, the flow rows, rate_switch_time and the review faults).
 
-- The calibration transmission gates sit near 0.97 V on both ends, where body effect leaves them at 2.6 kohm at tt and 23 kohm at ss and -10 C, against the 150 ohm assumed. The SA inputs settle slowly and the two amplifiers' kickback reaches each other.
-- The drawn rx_sa carries about 33 fF of wiring on dip and din and 30 fF on latp and latn, against 2 to 3 fF estimated. Its reset no longer restores the preamp outputs at ss (44 mV of hysteresis), and it does not hold a 1 mV decision at tt and ss. A resizing that mends this in the amplifier's own bench left every demultiplexer output stuck high in the lane, and was not kept.
-- The lane on the extraction frames no word at ss and errs twice at ff.
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The first drawn rx_sa carried about ten times the wiring it was sized for (33 to 38 fF on dip and din, 29 to 34 fF on latp and latn, 28 to 36 fF on ck and ckb, against 2 to 5 fF). The reset no longer restored the preamp outputs (44 mV of hysteresis at ss), and the lane on the drawn block framed no word at ss and erred on 7 of 136 bits at ff.
+     - Blocks prbs_every_corner
+     - rx_sa is sized with the wiring budgets as estimated loads (dip and din 12 fF, latp and latn 10 fF, ck and ckb 15 fF, the tails and the trim head 8 fF) and redrawn compactly, rows about shared channels with no trunks or spine. The drawing is checked net by net against the budget table (batwire/data/wiring_budget.toml) with the wiring tool, and the sense amplifier layout notes give the table.
+     - The sa bench's rows on the extraction at every corner and at ss and -10 C, the rx_frontend configuration's decision-time row on the extracted block, and prbs_every_corner and eye_height_slow on the extracted front end at every corner.
+   * - The calibration transmission gates sat in series with the data. Near 0.95 V on both ends body effect left each at 2.6 kohm at tt and 23 kohm at ss and -10 C, a time constant of 0.2 to 0.7 ns against some 75 fF in a 0.5 ns bit.
+     - Loses eye, breaks the crossed corner
+     - No element lies between the TIA output and the amplifier inputs. A shunt equaliser (30 um low-threshold NMOS and PMOS) joins `tia` and `ref` only while `cal` is high, and DQ is held low by the transmitter during calibration.
+     - The lane at every corner on the extraction, the satrim bench (which holds rx_frontend in calibration and prints the difference between `tia` and `ref`), and sa_offset_trimmed.
+   * - The model trained on the schematic amplifier's thresholds, while the drawn amplifier sat -9 mV off at code 16 at tt.
+     - Loses margin
+     - The model's characterisation reads the threshold against code of both drawn amplifiers from the extracted rx_frontend, in use and with `cal` high, at each corner.
+     - The model bench and the lane's model comparison at every corner (eye height within 20 %).
+   * - With only the TIA's head and park device off during calibration, its feedback switch joined the output to the pad, which the transmitter holds low. The equaliser then carried about 0.67 mA from rx_ref, the amplifiers saw about 0.35 V between their inputs at tt, and calibration failed on every amplifier.
+     - Blocks training from reset
+     - rx_tia_core has its own `park` port, and `run` (the head and the feedback switch) is `en` and not `cal`, so the released TIA leaves `tia` to the equaliser.
+     - The satrim bench's printed difference between `tia` and `ref` in calibration, and the training in the model and logic benches.
+   * - Wiring within the budgets did not by itself restore the amplifier at ss and -10 C. The first drawing's circuit with its wiring scaled to the budgets took 571 ps for a falling 1 mV decision there and reached +75 mV.
+     - Blocks the decision-time and reach rows
+     - A redesign for the budgets: split preamp tails, low-threshold latch PMOS, a stronger latch start, a 6 um precharge, and a current trim in place of the capacitive one (the sense amplifier notes).
+     - sa_decision_time_ss_cold, sa_range_negative_ss_cold and sa_range_positive_ss_cold on the extraction.
+   * - The current trim's NMOS units shared a trim tail and ran near threshold, so each bit's current followed its units' threshold voltages. In CI, 2 of 20 mismatch samples at tt ended above 12 mV after calibration (19.28 and 13.2 mV), with one major code step of 27.9 mV.
+     - Blocks sa_offset_trimmed
+     - Minimum PMOS units in deep triode under a common head, which share its current in the ratio of their conductances, with a minimum clocked sink on each preamp output.
+     - sa_offset_trimmed on 20 samples in CI, and `make satrim` (100 samples, runs/satrim/).
+   * - The first drawn amplifier decided high at any input below about -0.22 V at tt, because both preamp outputs fell before its latch started.
+     - Breaks large inputs
+     - The redesign for the wiring budgets and the compact drawing above, whose latch starts before both preamp outputs have fallen. The characterisation's search still keeps the input between -150 and +250 mV.
+     - sa_large_inputs and sa_large_inputs_ss_cold (inputs of +-0.25 to +-0.7 V at codes 8, 16 and 24).
+   * - CI was red in a fresh clone on a busy machine. The model bench at tt was stopped at its limit while both configurations ran side by side on every core.
+     - Blocks every landing by chance
+     - The configurations run one after another, each bench's time limit is at least twice the CPU that one run took, and CI prints the CPU of every bench, run and fault.
+     - .ci/run in a fresh clone, and bench_cpu in signoff/pending until CI fits a machine of 2 cores.
+   * - signoff/pending stated that the flow bench stops at 15 minutes, made 45 by a patience of 3. No patience is set, and the bench stopped after 5 minutes.
+     - A listed exception that was not true
+     - The flow rows and the bench's comment state the 5-minute limit with no patience.
+     - The flow rows in signoff/pending, read against the flow bench in signoff/batwire.toml.
 
 Review of idle, wake and the rate switch
 ----------------------------------------

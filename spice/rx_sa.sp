@@ -1,7 +1,7 @@
 .subckt rx_sa inp inn ck cal t0 t1 t2 t3 t4 q qb vdd vss
 
 * CLOCK BUFFER
-* ck drives the preamp tails, the trim tail and the precharge directly, so the
+* ck drives the preamp tails, the sinks and the precharge directly, so the
 * preamp starts on the pin's own edge. ckb turns on the latch tail one
 * inverter later, and the NMOS is the strong side because that edge sets when
 * the latch starts.

@@ -754,7 +754,7 @@ def test_threshold_tables_fail_on_a_missing_task():
 
 def test_threshold_tables_fail_without_any_check_inside_the_window():
     with pytest.raises(CircuitFailure, match="check code"):
-        char.threshold_tables(found_from(known, beyond=(0, 2, 4, 8, 12, 14), above=(30, 31)))
+        char.threshold_tables(found_from(known, beyond=(0, 2, 4, 8, 12, 14, 16, 18), above=(28, 30, 31)))
 
 
 def test_calibration_table_adds_the_interpolated_shift_and_holds_it_beyond():

@@ -12,7 +12,7 @@ Unless a table says otherwise, every figure comes from the CI run of commit ec75
 
 - **extracted** figures come from benches that simulate Magic's extraction of the drawn rx_frontend (capacitance only), with every other block as a schematic with junction areas and estimated wire loads.
 - **schematic** figures come from block benches on the schematics.
-- **model** figures come from the link model, characterised at that corner from the blocks (with the extracted front end, but with the SA threshold tables of the rx_sa schematic), and from the RTL trained on that model in Icarus.
+- **model** figures come from the link model, characterised at that corner from the blocks (with the extracted front end, whose two drawn sense amplifiers give the threshold tables), and from the RTL trained on that model in Icarus.
 
 signoff's own table says "on the schematic" for every row of signoff/batwire.toml, because most cells in that configuration are schematics. A transistor lane run compares 136 bits of PRBS7, and ngspice's devices make no noise in transient, so it proves no low error rate. Error rates from the model are estimates, and each states the noise and jitter that it assumes.
 
@@ -58,8 +58,8 @@ Each block is one hand-written subcircuit in spice/, and every block also has `v
 | tx_driver | in oe pad | tapered inverter chain with a tri-state last stage, then Cc (169 fF MIM, 9 × 9 µm) in parallel with Rs (`nfet_01v8_lvt`, w = 3 µm, l = 0.5 µm, about 1.09 kΩ in triode) to the pad. The pair was chosen by the Cc and Rs sweep (`make sweep`, runs/sweep/table.md). |
 | rx_tia | in out en | self-biased inverter with NMOS feedback, off when `en` is low |
 | rx_ref | ref en | quarter-scale copy of the TIA, fed by half-strength copies of Rs from `vdd` and `vss`, so that `ref` sits at the midpoint of the long-run levels |
-| rx_sa | inp inn ck cal t0..t4 q qb | double-tail sense amplifier with an NMOS input pair, 5-bit capacitive trim (code 16 at mid-range, a higher code raises the threshold) and an SR latch that holds q for a whole strobe period |
-| rx_frontend | pad cal en cka ckb ta0..ta4 tb0..tb4 qa qb | rx_tia, rx_ref, calibration switches that tie both SA inputs to `ref` while `cal` is high, and two rx_sa. This block is drawn. |
+| rx_sa | inp inn ck cal t0..t4 q qb | double-tail sense amplifier with an NMOS input pair, a 5-bit current trim of minimum PMOS units under a common head (code 16 at mid-range, a higher code raises the threshold, half a step lower while `cal` is high) and an SR latch that holds q for a whole strobe period |
+| rx_frontend | pad cal en cka ckb ta0..ta4 tb0..tb4 qa qb | rx_tia, rx_ref, two rx_sa on `tia` and `ref` with nothing in series, and an equaliser that joins `tia` to `ref` while `cal` is high, when the TIA is released. This block is drawn. |
 | rx_limiter | in en out | AC-coupled self-biased inverter slicer that slices the strobe at its own mean, with an output stage for the byte's eight rx_dline inputs and its wire. A `hold` input that parks the output low is being added with idle and wake. |
 | rx_dline | in code0..code5 half out outb | 32 loaded inverter stages with switched MIM units, `out` to `cka` and `outb` to `ckb`. `half` switches in a second bank for the 1 Gb/s range. |
 | rx_div | ck rst ck2 ck4 | divide by 2 and 4 of the delayed strobe, held low while `rst` is high |
@@ -295,7 +295,7 @@ The four planted faults were each caught in the same CI runs: a delay-line bank 
 
 ### Layout of rx_frontend
 
-rx_frontend is drawn by one Magic script (layout/rx_frontend.tcl, `make layout`) from the kit's device generators. It has no DRC error in the kit's KLayout deck or in Magic's full rules, and its netlist matches the schematic in LVS. The two sense amplifiers are mirrored about a central channel that brings `tia_sense` and `ref_sense` to both, and the TIA, the calibration switches and rx_ref are placed below them.
+rx_frontend is drawn by one Magic script (layout/rx_frontend.tcl, `make layout`) from the kit's device generators. It has no DRC error in the kit's KLayout deck or in Magic's full rules, and its netlist matches the schematic in LVS. rx_tia_core, the equaliser cell and rx_ref stand in a bottom row, and the two sense amplifiers above them are mirrored about a central channel that brings `tia` and `ref` to both over the same wiring.
 
 ![rx_frontend layout](rx_frontend_layout.png)
 

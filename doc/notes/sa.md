@@ -4,7 +4,7 @@ rx_sa is a double-tail sense amplifier with an NMOS input preamp, a latch stage 
 
 The input pair is low-threshold NMOS because the inputs sit at the rx_ref level, which is 0.84 to 0.90 V over the corners. Each side of the pair has its own clocked tail, whose triode resistance degenerates that side and straightens its current against the input. The two tails are tied through an NMOS while ck is low, to avoid the memory that two floating tails would carry from one decision to the next. Both cross-coupled pairs of the latch are low-threshold, because at ss and -10 C the latch outputs regenerate near 0.8 V, where a standard PMOS with its source at 1.7 V is barely on.
 
-The trim sinks current from the preamp outputs. Each unit is a minimum NMOS from dip or din to a shared trim tail, with its gate driven high (on) or low (off) by the code. A set bit turns on its units on din and a clear bit its units on dip, and every code has 32 units on, so the trim tail's current divides between the two outputs in the ratio of the units on each side and the threshold rises with the code. Three fixed units on dip, whose off twins on din only match its junctions, centre T = 16, and a unit on din that is on only while cal is low lifts every threshold by half a step in use.
+The trim sources current into the preamp outputs while they fall. Each unit is a minimum PMOS from a common trim head (headt) to dip or din, with its gate driven low (on) or high (off) by the code. A set bit turns on its units on dip and a clear bit its units on din, so the threshold rises with the code. The units sit in deep triode with their full gate drive, and the head, which is always on, sets the current that they share in the ratio of their conductances. One fixed unit on din centres T = 16, and a unit on din that is on only while cal is high lowers the threshold by half a step during calibration. A minimum sink on each output, on with ck, keeps the common-mode fall that the sourced current would slow.
 
 In rx_frontend, ref goes to inp and the TIA output to inn, because the TIA inverts. qa is then high for a one on the pad.
 
@@ -12,7 +12,7 @@ In rx_frontend, ref goes to inp and the TIA output to inn, because the TIA inver
 |---|---|---|
 | inp, inn | in | inputs, q goes high when inp - inn exceeds the threshold |
 | ck | in | decides on the rising edge, resets while low |
-| cal | in | high during calibration, which turns the half-step unit off |
+| cal | in | high during calibration, which turns the half-step unit on |
 | t0 to t4 | in | trim code T (t4 is the MSB), the threshold rises with T |
 | q, qb | out | decision, held for a whole period of ck |
 | vdd, vss | supply | |
@@ -29,7 +29,7 @@ The first drawing carried about ten times the wiring the schematic was sized for
 | latp, latn | 10 | the architecture |
 | ck, ckb | 15 | the architecture |
 | tailp, tailn, tail2 | 8 | the architecture |
-| tailt (trim tail) | 8 | this redesign, as for the other tails |
+| headt (trim head) | 8 | as for the tails |
 | set, clear | 3 | this redesign, a local net between two adjacent devices |
 | q, qb inside the cell | 2 | this redesign, on top of the 3 fF route in the testbench |
 
@@ -48,7 +48,15 @@ The current trim takes these away:
 
 Its threshold still moves with the input level, in the other direction. With both inputs raised from 0.84 to 0.95 V the pair's transconductance grows and the reach at code 0 falls from -99 to -78 mV at ss and -10 C (-21 %), where the capacitive trim grew by 30 % for 0.1 V at ss and 105 C. The step also grows towards code 31, because the trim current there approaches the current of the weak side of the pair and because the units leave saturation once dip or din falls below about 0.9 V.
 
-The unit is a minimum device so that the units add little to dip and din. Its current is set by the trim tail (xtailt, 1.35 um), whose width sets the reach. The unit gates see the trim tail fall at each edge, so each bit's drivers are scaled with its bank, as they were for the capacitive trim.
+The first current trim used minimum NMOS units from dip and din to a shared trim tail (xtailt, 1.35 um). The tail's current was far below what 32 minimum units can carry, so the units ran near threshold, and the tail's current divided between the sides in the ratio of exp(-Vth / nUt) of their units rather than of their counts. Under mismatch a bit's current then varied by tens of percent, and a major transition could lose or gain a whole step (failures below).
+
+### Units in triode under a head
+
+The present units are minimum PMOS from a common head to dip or din, with their gates at 0 V or vdd. At rest dip, din and headt all sit at vdd, so no current flows. While dip and din fall, the head's current reaches them through the units that are on, which run in deep triode with about 1.1 V of overdrive. It divides in the ratio of their conductances, which match to a few percent because the gate drive is large against the units' threshold spread. An on unit also adds its channel's capacitance to its output, about 0.3 fF for a minimum device, which adds to the step in the same sense.
+
+The sourced current slows the common-mode fall of dip and din, and with it the decision. A minimum sink on each output, on with ck, restores it. The sinks also set how far dip and din fall below the head, and so the step (attempt 23). The head itself barely moves the step, and is 1.5 um wide so that headt stays close to vdd. One fixed unit on din balances T = 16, and the half-step unit on din is on only while cal is high, so calibration sees every threshold half a step lower than use does.
+
+The unit gates see dip and din fall through the units' channels at each edge, so each bit's drivers are still scaled with its bank.
 
 ### The latch and output
 
@@ -86,16 +94,20 @@ The same commands on scratch configurations whose decks set both inputs to 0.95 
 
 The extraction decides within 400 ps and holds every decision at all four corners, and reaches at least -105 and +117 mV at both input levels. At ss and -10 C the threshold at T = 31 with 0.84 V inputs lies beyond the search's +400 mV, so that figure is a bound. The extraction reaches further than the schematic with budget loads, because its tailt carries 13 fF of wiring against the loads' 8 fF. The hysteresis at 0.95 V misses 1 mV at tt and ff (see the open items). The drawing's wiring is in the sense amplifier layout notes.
 
-The steps below come from benches/sa_trim.sp on the schematic with budget loads at the present sizes, run through `signoff sim` on a scratch configuration at the rx_ref level of each corner (0.87 V at tt, 0.90 V at ss and 105 C, 0.84 V at ff and at ss and -10 C). It was not run on the extraction.
+The steps below come from benches/sa_trim.sp on the schematic with budget loads (8 fF on headt), run through `signoff sim --schematic` on scratch configurations whose sa deck is a copy of benches/sa_trim.sp at the rx_ref level of each corner (0.87 V at tt, 0.90 V at ss and 105 C, 0.84 V at ff and at ss and -10 C), with its own .temp line taken out. It was not run on the extraction.
 
-| Corner | Range, T = 0 and 31 (mV) | Offset at T = 16 (mV) | Step min / max (mV) | Codes stepping 6 to 8 mV | sa_trim hysteresis within +-100 mV (mV) |
-|---|---|---|---|---|---|
-| tt_25C_1v80, 0.87 V | -129.6 to +158.0 | -8.3 | 6.8 / 15.9 | 0 to 13 | 0.83 |
-| ss_105C_1v71, 0.90 V | -108.8 to +124.0 | -7.0 | 5.8 / 11.2 | 3 to 21 (codes 0 to 4 step 5.8 to 6.0) | 0.49 |
-| ff_m10C_1v89, 0.84 V | -145.9 to +190.0 | -9.7 | 7.8 / 22.0 | 0 to 3 | 1.03 |
-| ss_105C_1v71 at -10 C, 0.84 V | -122.7 to +182.4 | -7.4 | 6.3 / 24.5 | 0 to 15 | 0.78 |
+| Corner | Range, T = 0 and 31 (mV) | Offset at T = 16 (mV) | Step min / max (mV) | Decision rise / fall (ps) | sa_trim hysteresis (mV) | Energy (fJ) |
+|---|---|---|---|---|---|---|
+| tt_25C_1v80, 0.87 V | -175.5 to +147.6 | 0.0 | 6.9 / 12.1 | 283 / 272 | 0.59 | 1235 |
+| ss_105C_1v71, 0.90 V | -188.3 to +154.9 | 0.0 | 6.2 / 13.3 | 371 / 365 | 0.20 | 1138 |
+| ff_m10C_1v89, 0.84 V | -181.3 to +154.6 | 0.0 | 8.1 / 12.2 | 223 / 212 | 1.27 at T = 31, 0.63 within +-100 mV | 1416 |
+| ss_105C_1v71 at -10 C, 0.84 V | -128.1 to +114.7 | 0.0 | 5.1 / 8.9 | 370 / 354 | 0.44 | 1022 |
 
-The code is monotonic at every corner, and q holds every decision to the end of a 2 ns period at 500 MHz. Above the codes given the step grows past 8 mV towards code 31, because the trim current there approaches the weak side's current and the units leave saturation. The sa_trim hysteresis beyond +-100 mV measures the size of the bench's setup step rather than a memory of the decision, because both setup decisions then have the same sign.
+The code is monotonic at every corner, and q holds every decision to the end of a 2 ns period at 500 MHz. The step is largest about T = 16 and falls towards both ends, where one side's units carry most of the head's current. It misses the 6 to 8 mV aimed at about the centre at tt, ss and ff.
+
+### Trim under mismatch
+
+A mismatch deck run by hand (rx_sa schematic with budget loads at tt and 0.87 V, the kit's mismatch models with fixed seeds 1 to 20, the banks written with mult so that each bank draws as its units together) searched every code's threshold to 0.25 mV with cal high and in use, from a low decision before each try. Taking the calibration as the highest code that decides one at zero input with cal high, the residual in use was at most 5.74 mV, with a mean of +1.17 mV and a sigma of 3.65 mV. The code was monotonic in every sample, with steps of 5.1 to 12.2 mV. The satrim bench on the extraction is the figure that the specification judges (the README and the datasheet).
 
 ## Attempts
 
@@ -125,6 +137,14 @@ Attempts 17 to 19 were made against the hysteresis of the extraction, which come
 17. xqdn and xqbdn at 1 um instead of 2 um, on the extraction at ss and 105 C by hand: 0.15 mV instead of 0.40 mV, but the falling decision took 420 ps. Not kept.
 18. xqdn and xqbdn gated by inverters of clear and set (1 um NMOS, 2 um PMOS), so that latp and latn see only the set and clear inverters: on the schematic with budget loads at ss and 105 C (signoff sim), 405 ps falling and 0.88 mV instead of 363 ps and 0.29 mV. Not kept.
 19. A minimum MOS capacitor from each latch output to the opposite output (gate latp, source and drain q, and its mirror), which is on only while that output is low and evens out the load of xqdn and xqbdn: on the extraction by hand, 0.40 mV at ff and 0.95 V instead of 1.11 mV and 0.32 mV at tt and 0.95 V, but on the schematic with budget loads at ss and 105 C (signoff sim) 0.93 mV and 380 ps instead of 0.29 mV and 363 ps. The correction is larger than the effect there, and a smaller device than 0.42 um has no model. Not kept.
+
+Attempts 20 to 24 were made against the trim's mismatch. In CI the satrim bench on the extraction left 2 of 20 samples above 12 mV (failures below). Figures are the threshold at T = 0 and 31 and the decision rise / fall at 0.84 V, from plain ngspice decks by hand with the kit's corner .lib section, signoff's start-up settings and the budget loads, searched to 0.2 mV at codes 0, 1, 2, 15, 16, 17, 30 and 31.
+
+20. PMOS units from vdd with no head, 0.7 um long, and 1 or 2 um sinks: at ss and 105 C -298 mV to beyond +400 mV, with steps of 15 to 20 mV. Units 1.4 and 2 um long gave larger steps, not smaller, because an on unit's channel adds its gate capacitance to its output as well as its current.
+21. The NMOS units of the shared tail at 1 and 2 um long, to run them further above threshold: 15 to 83 mV of hysteresis at ss and lost decisions, because the long units' gate capacitance on the trim tail holds the last decision. Not kept.
+22. Minimum PMOS units under a head of 1, 0.5 and 0.42 / 0.5 um with 0.42 um sinks: -141 to +118, -133 to +109 and -130 to +106 mV at ss and 105 C, 371 / 365 ps, and under 0.6 mV of hysteresis. The head's width barely moves the step, because the units' conductance and the sinks set how far dip and din fall below it.
+23. The sinks set the step and the decision time together. With a 1.5 um head and two fixed units on din: no sinks 388 / 380 ps at ss and 105 C, and -83 to +69 mV at ss and -10 C; 0.42 um sinks 364 / 351 ps with -107 to +98 mV at ss and -10 C; 1 um sinks -202 to +304 mV at ss and 105 C with 15 mV of hysteresis. Sinks of 0.7 and 1 um with longer units (0.2 to 0.3 um) stepped 12 to 15 mV about the centre, with up to 28 mV of hysteresis at code 31.
+24. A 1.5 um head and 0.42 um sinks with one fixed unit on din and the half-step unit on din, on while cal is high (kept): -117.4 to +105.8 mV and 371 / 352 ps at ss and -10 C, 379 / 371 ps at ss and 105 C, steps of 5 to 11 mV with the largest about the centre. A mismatch deck at tt (the kit's mismatch models, fixed seeds 1 to 20, one threshold search a code in use and with cal high, the calibration taken as the highest code that decides one at zero input with cal high) gave a monotonic code in every sample.
 
 ## Devices for the drawing
 
@@ -184,6 +204,8 @@ The largest devices are xtail2 (36 um), the pair (2 x 20 um) and the trim driver
 - The kit's pfet_01v8_lvt has a least length of 0.35 um, so the latch PMOS need the low-threshold implant in the drawing.
 
 ## Failures met
+
+**Trim units near threshold lost a step under mismatch.** Case: in CI the satrim bench on the extraction left 2 of 20 samples above 12 mV after calibration (sample 5 at 19.28 mV). A development run of the same samples found sample 14 at 13.2 mV, and sample 5's code stepping 27.9 mV from 23 to 24 with 2.9 mV for bit 0. Cause: the NMOS units shared a trim tail whose current put them near threshold, where a unit's current follows exp(-Vth / nUt) and the kit's mismatch of a minimum device moved it by about 97 % (one sigma, from the unit's own draws). Fix: minimum PMOS units in deep triode under a common head, and minimum clocked sinks (attempts 20 to 24).
 
 **The held output's sag reached the latch through the wiring.** Case: the extraction held every 1 mV decision at ss and 105 C once the testbench's budget loads were dropped, but with 1.81 mV of hysteresis there, 1.81 mV at tt and 2.15 mV at ff. Cause: while the latch passes its common level, xqdn or xqbdn is on and the held output sags by about 250 mV, and the drawing ran q beside latp and the q jumper beside dip's, with qb mirrored (found by removing one group of wiring capacitors at a time, the sense amplifier layout notes). Fix: vdd and vss lines between q and latp and between latn and qb in the latch channel, and the q and qb jumpers and straps away from dip and din, which gave 0.39 mV at ss, 0.78 mV at tt and 0.88 mV at ff.
 
