@@ -8,30 +8,31 @@ The full description of the IP, with its ports, registers, clocks, training sequ
 
 ## Results as built
 
-Every figure below comes from the CI run of commit adcd597 (`.ci/run` in a fresh clone, `signoff run` on signoff/batwire.toml and signoff/rx_frontend.toml, 2805 s of wall time on 8 cores, exit 0, both configurations SIGNOFF OPEN), unless the row names another run. Extracted figures simulate Magic's extraction of the drawn rx_frontend (capacitance only) with every other block as a schematic with junction areas and estimated wire loads. Model figures come from the link model characterised from the blocks at that corner, and from the RTL trained on it in Icarus. A lane corner compares 136 bits of PRBS7 in a noiseless transient, so it proves no low error rate, and the model's rates are estimates with the noise and jitter that the datasheet states.
+The transistor figures below come from runs of commit d802f29 through `signoff sim` (the lane, sa, fe_decision and satrim benches, one process a corner or sample), and the rest from the CI run of commit adcd597 (`.ci/run` in a fresh clone, 2805 s of wall time on 8 cores), whose delay line, logic and strobe path are those of this commit but whose sense amplifier is not. Each row names its run. Extracted figures simulate Magic's extraction of the drawn rx_frontend (capacitance only) with every other block as a schematic with junction areas and estimated wire loads. Model figures come from the link model characterised from the blocks at that corner, and from the RTL trained on it in Icarus. A lane corner compares 136 bits of PRBS7 in a noiseless transient, so it proves no low error rate, and the model's rates are estimates with the noise and jitter that the datasheet states.
 
 | Figure | tt_25C_1v80 | ss_105C_1v71 | ff_m10C_1v89 | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors with both neighbours switching | 0 in 136 | no word framed (missed) | 3 in 136 (missed) | 0 at every corner | extracted |
-| Eye height at the SA input at the trained strobe (mV) | 164.3 | 147.8 | 180.1 | at least 80 at ss | extracted |
-| Model eye height against the lane's (%) | 1.7 | 5.1 | 3.8 | at most 20 | model and extracted |
-| Energy, one bit with its strobe path (pJ/bit) | 7.29 | 5.72 | 10.03 | at most 10 at tt | extracted |
-| Residual SA offset after trim, 20 mismatch samples (mV) | 1.95 to 10.84 (mean 6.38, sigma 2.69) | | | at most 12 | extracted |
-| SA decision time for 1 mV in the drawn front end (ps) | no held decision (missed) | no held decision (missed) | 444.6 (missed, CI run of commit bb51427) | at most 400 | extracted |
-| Delay-line largest step (ps) | 16.5 | 24.6 | 11.5 | at most 30 at ss | schematic |
-| Delay-line range, normal / with `half` (ps) | 829 / 3156 | 1250 / 4842 | 584 / 2133 | at least 500 / 2000 at ff | schematic |
-| Training of both rates from reset (µs) | 22.2 | 15.5 | 19.6 | at most 40 | model and RTL |
-| Isolated bit after 256 identical bits, errors | 0 | 0 | 0 | 0 at ss | model |
-| Eye width at 2 Gb/s, worst bit (UI) | 0.170 | 0 | 0.533 | at least 0.7 (stretch, missed) | model |
-| Errors in 10^6 bits at 1 Gb/s on stored codes | 0 | 0 | 0 | 0 (stretch) | model |
-| Wake from idle, worse rate (word clocks) | 22 | 21 | 21 | at most 32 | model, CI run of commit adcd597 |
+| PRBS7 bit errors with both neighbours switching | 0 in 136 | 0 in 136 | 0 in 136 | 0 at every corner | extracted, d802f29 |
+| Eye height at the SA input at the trained strobe (mV) | 159.6 | 155.1 | 182.0 | at least 80 at ss | extracted, d802f29 |
+| Model eye height against the lane's (%) | 2.9 | 0.5 | 2.0 | at most 20 | model and extracted, d802f29 |
+| Energy, one bit with its strobe path (pJ/bit) | 6.94 | 5.55 | 9.72 | at most 10 at tt | extracted, d802f29 |
+| Residual SA offset after trim, 20 mismatch samples (mV) | 2.08 to 10.47 (mean 5.99, sigma 2.28) | | | at most 12 | extracted, d802f29 |
+| SA decision time for 1 mV in the drawn front end, worse SA (ps) | 281.4 | 373.3 | 217.6 | at most 400 | extracted, d802f29 |
+| SA decision time for 1 mV and trim reach, rx_sa alone (ps, mV) | 292.4, -160.0 to +155.8 | 387.1, -163.9 to +154.2 (384.1, -116.6 to +121.5 at -10 °C) | 225.7, -176.0 to +170.1 | at most 400, beyond ±90 | extracted, d802f29 |
+| Delay-line largest step (ps) | 16.5 | 24.6 | 11.5 | at most 30 at ss | schematic, adcd597 |
+| Delay-line range, normal / with `half` (ps) | 829 / 3156 | 1250 / 4842 | 584 / 2133 | at least 500 / 2000 at ff | schematic, adcd597 |
+| Training of both rates from reset (µs) | 22.2 | 15.5 | 19.6 | at most 40 | model and RTL, adcd597 |
+| Isolated bit after 256 identical bits, errors | 0 | 0 | 0 | 0 at ss | model, adcd597 |
+| Eye width at 2 Gb/s, worst bit (UI) | 0.170 | 0 | 0.533 | at least 0.7 (stretch, missed) | model, adcd597 |
+| Errors in 10^6 bits at 1 Gb/s on stored codes | 0 | 0 | 0 | 0 (stretch) | model, adcd597 |
+| Wake from idle, worse rate (word clocks) | 22 | 21 | 21 | at most 32 | model, adcd597 |
 | Rate switch, 2 to 1 / 1 to 2 Gb/s (word clocks) | 25.5 / 44.5 (missed) | 25.5 / 43.5 (missed) | 25.5 / 43.5 (missed) | at most 32 | model (the worse direction in the CI run of commit adcd597, both by hand on the ec75fa1 corner data) |
-| cka edges while DQS is parked, first clean preamble period | 0, 7 | 0, 11 | 0, 4 | 0, at most 16 | schematic strobe path, strobe_park bench, CI run of commit adcd597 |
+| cka edges while DQS is parked, first clean preamble period | 0, 7 | 0, 11 | 0, 4 | 0, at most 16 | schematic strobe path, strobe_park bench, adcd597 |
 | Worst setup slack of the logic at the slow Liberty corner (ns) | bw_tx -0.196 routed, bw_rx -8.21 after global route, not routed (missed) | | | at least 0, and no route violation | OpenROAD flow, steps by hand |
 
-The logic bench (RTL on the typical corner's model) passes all 22 runs of its eleven cases, idle, wake and both rate switches among them, reports the planted out-of-range offset, and the reset test leaves no output bit unknown. The four planted faults are each caught in that run. Not met yet, and listed in signoff/pending with their reasons and attempts: the lane at ss and ff and the decision time of the drawn sense amplifiers, whose internal nodes carry about ten times the wiring they were sized for, the eye-width stretch row, the rate switch from 1 to 2 Gb/s, the timing and routing of the logic in the OpenROAD flow, and several block budgets of our own.
+The logic bench (RTL on the typical corner's model) passed all 22 runs of its eleven cases in the CI run of commit adcd597, idle, wake and both rate switches among them, reports the planted out-of-range offset, and the reset test leaves no output bit unknown. The four planted faults were each caught in that run. Not met yet, and listed in signoff/pending with their reasons and attempts: the eye-width stretch row, the rate switch from 1 to 2 Gb/s, the timing and routing of the logic in the OpenROAD flow, and several block budgets of our own (the trim step, the hysteresis in the front end and the wiring of three nets of rx_sa among them).
 
-The drawn rx_frontend (layout/rx_frontend.tcl) is 144.8 × 149.1 µm, has no DRC error in the kit's KLayout deck or in Magic's full rules, and matches its schematic in LVS.
+The drawn rx_frontend (layout/rx_frontend.tcl) is 79.83 × 70.17 µm (5,601.7 µm²), and each rx_sa in it 36.2 × 41.245 µm (1,493.1 µm²). Both have no DRC error in the kit's KLayout deck or in Magic's full rules, and match their schematics in LVS. The extracted wiring of rx_sa (the sum of each net's wiring capacitors, `signoff extract signoff/rx_frontend.toml rx_sa` and `python3 -m batwire.wiring`) is 12.71 and 12.60 fF on dip and din (budget 12 fF), 8.83 and 8.98 fF on latp and latn (10 fF), 8.70 and 8.27 fF on ck and ckb (15 fF), 5.47, 5.31 and 7.56 fF on the tails (8 fF) and 11.39 fF on the trim head headt (8 fF). In the top cell `tia` carries 73.1 fF and `ref` 47.6 fF. doc/notes/layout_sa.md and doc/notes/layout_top.md give the tables.
 
 ## Set-up and use
 
@@ -48,7 +49,7 @@ Longer runs are make targets whose results are committed under runs/:
 
 - `make sweep` runs the Cc and Rs sweep at tt (runs/sweep/).
 - `make crossed` runs each block's shortest bench at the four crossed corners (runs/crossed/).
-- `make satrim` runs 100 mismatch samples (runs/satrim/, not yet run on the drawn front end).
+- `make satrim` runs 100 mismatch samples on the extracted front end (runs/satrim/).
 - `make layout-plot` redraws doc/rx_frontend_layout.png.
 - `make plots` redraws doc/channel_loss.png, the block diagram and the bathtubs of bit 0 (doc/bathtub_tt.png and the others). The bathtubs need the model bench's runs at the three corners in build/signoff first (`signoff sim signoff/batwire.toml model --corner NAME`), and `BATHTUB_SOURCE=...` puts the name of that run in their titles.
 

@@ -181,31 +181,32 @@ The switch from 1 to 2 Gb/s misses the specification's 32 word clocks. Counted i
 
 ### Transistor lane
 
-The lane is one DQ bit with its two neighbours (each on its own PRBS7 with its own TIA load) and its strobe, through pads and channel, with seven more rx_dline inputs and the byte wire on the limiter. It runs on the codes that the logic found for bit 0 on the model at the same corner. The table is from the CI run of commit ec75fa1.
+The lane is one DQ bit with its two neighbours (each on its own PRBS7 with its own TIA load) and its strobe, through pads and channel, with seven more rx_dline inputs and the byte wire on the limiter. It runs on the codes that the logic found for bit 0 on the model at the same corner. The table is from `signoff sim signoff/batwire.toml lane` on commit d802f29, one process a corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, both neighbours switching | 0 in 136 | no word framed, 0 compared | 7 in 136 | 0 at every corner | extracted |
+| PRBS7 bit errors, both neighbours switching | 0 in 136 | 0 in 136 | 0 in 136 | 0 at every corner | extracted |
 | Neighbour transitions during the compared bits | 134 | 134 | 134 | at least 100 | extracted |
-| Eye height at the SA input at the trained strobe (mV) | 163.8 | 152.9 | 180.1 | at least 80 at ss | extracted |
-| Eye centre from `ref` (mV) | 9.6 | 11.2 | 9.5 | | extracted |
-| Strobe from the eye centre (ps) | −1.1 | −20.5 | −5.0 | | extracted |
-| Model eye height at the same strobe (mV) | 161.1 | 156.2 | 187.2 | | model |
-| Model eye height against the lane's (%) | 1.6 | 2.2 | 4.0 | at most 20 | model and extracted |
-| Strobe duty-cycle error at `cka` (ps) | 5.5 | −10.1 | 8.2 | under 20 (block budget) | extracted |
-| Energy, one bit with its strobe path (pJ/bit) | 7.29 | 5.73 | 10.02 | at most 10 at tt | extracted |
+| Eye height at the SA input at the trained strobe, worse SA (mV) | 159.6 | 155.1 | 182.0 | at least 80 at ss | extracted |
+| Eye height at SA a / SA b (mV) | 159.6 / 168.8 | 177.5 / 155.1 | 186.3 / 182.0 | | extracted |
+| Eye centre from `ref` at the worse SA (mV) | 7.6 | 2.5 | 8.3 | | extracted |
+| Model eye height at the same strobe, worse SA (mV) | 164.3 | 155.9 | 185.7 | | model |
+| Model eye height against the lane's (%) | 2.9 | 0.5 | 2.0 | at most 20 | model and extracted |
+| Strobe duty-cycle error at `cka` (ps) | 1.2 | −13.5 | 8.7 | under 20 (block budget) | extracted |
+| Codes of bit 0 (delay, half, trim a, trim b) | 14, 1, 18, 17 | 28, 0, 17, 17 | 18, 1, 17, 17 | | model and RTL |
+| Energy, one bit with its strobe path (pJ/bit) | 6.94 | 5.55 | 9.72 | at most 10 at tt | extracted |
 | of which DQ driver | 0.23 | 0.21 | 0.27 | | extracted |
-| of which DQ front end, SAs and demultiplexer | 3.34 | 2.53 | 4.79 | | extracted |
+| of which DQ front end, SAs and demultiplexer | 3.11 | 2.45 | 4.59 | | extracted |
 | of which DQS driver | 0.44 | 0.41 | 0.49 | | extracted |
-| of which DQS front end, limiter, delay line and divider | 3.29 | 2.57 | 4.48 | | extracted |
+| of which DQS front end, limiter, delay line and divider | 3.17 | 2.48 | 4.38 | | extracted |
 
-Each energy part is measured from its own supply over the compared bits. The TIAs draw 1.67 mA each at tt, because the slow and cold crossing (ss, −10 °C, 1.71 V) needs 0.86 mA and an input resistance under 100 Ω, so the energy misses our own budget of 6 pJ/bit at tt and passes 10 pJ/bit at ff. The limit of 10 pJ/bit is set at tt and holds there.
+Each energy part is measured from its own supply over the compared bits. The TIAs draw 1.67 mA each at tt, because the slow and cold crossing (ss, −10 °C, 1.71 V) needs 0.86 mA and an input resistance under 100 Ω, so the energy misses our own budget of 6 pJ/bit at tt and passes 10 pJ/bit at ff. The limit of 10 pJ/bit is set at tt and holds there. At the crossings (runs/crossed/) the lane on the extraction is error-free at ss, −10 °C, 1.71 V with a 155.5 mV eye and at ff, 105 °C, 1.71 V with 132 mV, and the duty-cycle error at `cka` is −38.8 ps at the first of them.
 
 ![Eye at tt](eye_tt_extracted.png)
 ![Eye at ss](eye_ss_extracted.png)
 ![Eye at ff](eye_ff_extracted.png)
 
-The eyes at tt, ss and ff (top to bottom) are the lane bench's own eye.png of the CI run of commit ec75fa1, on the extracted front end, with each trace centred on its own strobe edge. We cut off each plot's title, which in that run said "schematic" on every run (batwire/lane.py now titles it "transistor lane"), and reduced the colours to a palette.
+The eyes at tt, ss and ff (top to bottom) are the lane bench's own eye.png from the runs of commit d802f29 above, on the extracted front end, with each trace centred on its own strobe edge, reduced to a palette of 64 colours.
 
 ### Link model
 
@@ -254,26 +255,28 @@ The rise-fall difference with `half` at ff is 21 ps against the block budget of 
 
 ### Sense amplifiers, offsets and trim
 
-| Figure | tt | ss | ff | Limit | Source |
+| Figure (runs of commit d802f29 through `signoff sim`) | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Decision time for 1 mV at 0.84 V, rx_sa alone (ps) | 255 | 328 (369 at −10 °C) | 192 | at most 400 | schematic |
-| Threshold at trim codes 0 / 31, rx_sa alone (mV) | −221 / +132 | −202 / +123 (−159 / +98 at −10 °C) | −259 / +152 | beyond ±90 | schematic |
-| Decision time for 1 mV, worse SA in the drawn rx_frontend (ps) | no held decision | no held decision | 444.6 | at most 400 | extracted |
+| Decision time for 1 mV at 0.84 V, rx_sa alone (ps) | 292.4 | 387.1 (384.1 at −10 °C) | 225.7 | at most 400 | extracted |
+| Threshold at trim codes 0 / 31, rx_sa alone (mV) | −160.0 / +155.8 | −163.9 / +154.2 (−116.6 / +121.5 at −10 °C) | −176.0 / +170.1 | beyond ±90 | extracted |
+| Wrong decisions at inputs of ±0.25 to ±0.7 V, codes 8, 16 and 24 | 0 | 0 (0 at −10 °C) | 0 | 0 | extracted |
+| Decision time for 1 mV, worse SA in the drawn rx_frontend (ps) | 281.4 | 373.3 | 217.6 | at most 400 | extracted |
+| Hysteresis in the drawn rx_frontend, SA a / SA b (mV) | 1.20 / 1.44 | 1.38 / 1.17 | 1.45 / 1.49 | under 1 (block budget) | extracted |
 
-The trim step is 8.3 to 22.7 mV at tt (sa_trim testbench, schematic), against 6 to 8 mV in the block budget, because the capacitive trim sets a current ratio and the threshold away from code 16 scales with the pair's overdrive. The drawn sense amplifiers carry 30 to 33 fF of wiring on their internal nodes against the 2 to 3 fF they were sized for, and at tt and ss the fe_decision bench finds no held 1 mV decision (the CI run of commit bb51427 measured 7.7 and 46.8 mV of hysteresis there).
+The trim sources the current of a common head into the preamp outputs through minimum PMOS units in deep triode, so each code's current divides in the ratio of the units' conductances. The step is 6.9 to 12.1 mV at tt, largest about code 16 (sa_trim testbench on the schematic with the wiring budgets as loads), against 6 to 8 mV in the block budget. While `cal` is high one more unit is on, which lowers every threshold by half a step, and the front end's equaliser lowers it by about as much again.
 
 The mismatch bench (`satrim`, 20 fixed-seed samples at tt on the extracted front end) holds rx_frontend in calibration, runs the logic's own calibration search on transistor transients, and then finds the input that flips each sense amplifier.
 
-| Figure (extracted, 20 mismatch samples at tt) | Value | Limit |
+| Figure (extracted, 20 mismatch samples at tt, commit d802f29) | Value | Limit |
 |---|---|---|
-| Residual offset after trim, larger of the two SAs (mV) | 1.95 to 10.85 | at most 12 |
-| Residual of SA a / SA b (mV) | −6.8 to +10.6 / −8.4 to +8.8 | |
-| Trim codes found for SA a / SA b | 12 to 18 / 13 to 20 | |
-| Hysteresis of SA a / SA b (mV) | 5.0 to 12.2 / 3.8 to 17.4 | |
-| Strobe duty-cycle error at `cka` / `ckb` (ps) | −39.2 to +14.0 / +2.6 to +53.5 | under 20 (block budget) |
+| Residual offset after trim, larger of the two SAs (mV) | 2.08 to 10.47 (mean 5.99, sigma 2.28) | at most 12 |
+| Residual of SA a / SA b (mV) | −3.31 to +10.22 / −3.79 to +8.69 | |
+| Trim codes found for SA a / SA b | 13 to 19 / 13 to 19 | |
+| Hysteresis of SA a / SA b (mV) | −0.44 to +1.98 / +0.36 to +2.01 | |
+| Strobe duty-cycle error at `cka` / `ckb` (ps) | −28.9 to +25.0 / −11.6 to +45.7 | under 20 (block budget) |
 | Calibration failures | 0 | |
 
-The residual includes half the widest input bracket of the flip search, so it is an upper bound. In the logic bench the model's own residual after calibration lies within −9.8 to +5.8 mV (model, typical corner data).
+The residual includes half the widest input bracket of the flip search, so it is an upper bound. `make satrim` runs 100 samples (runs/satrim/).
 
 ### Serialiser
 

@@ -36,8 +36,8 @@ The differential v is v(ref) − v(tia) inside rx_frontend, the two sense-amplif
 - Each try follows a prime, a decision 100 mV the other way, about the distance of the previous bit's level in the lane. The threshold after a low decision and the one after a high decision are searched by turns, each first by a galloping search from a guess and then by bisection, until the inputs that decided low and high lie within 1 mV. The threshold is the mean of the inputs read at those two tries. The mean of the two signs is the table's value, and their largest difference over the codes is `char_hysteresis_mv`.
 - The first code searched starts at 0 V with a 64 mV step. Every later code starts from the straight line through the last two codes measured, with an 8 mV step, and its second sign from the first sign's estimate plus the previous code's difference between the signs, with a 4 mV step. The first decision of each amplifier after a change of code or `cal` is not used.
 - The search keeps the input between -150 and +250 mV. Below about -0.22 V at tt (inn above 1.15 V) the drawn amplifier decides high whatever the code, because both preamp outputs fall before its latch has started (see the failures below). A prime that does not give its sign is made again at the window's edge, and if the amplifier keeps its decision there, both its thresholds at that code lie beyond the edge. Such codes are printed as `below` or `above`, counted in `char_threshold_outside_codes`, and given table values along the slope of the two nearest codes measured, kept at least 1 mV a code beyond the window's edge. At tt the lane's input spans -117 to +207 mV (a long run's level plus the peak of one step), inside the window, so in the model such a code decides one way at every input, as the amplifier does.
-- Codes 0, 4 ... 28 and 31 are measured and the codes between are interpolated. Codes 2, 14 and 30 are measured as well, and `char_threshold_interpolation_mv` is the largest difference between the interpolated and the measured threshold there, over both amplifiers and the check codes that lie inside the window with both of their neighbours.
-- With `cal` high the same search runs at codes 0, 4 ... 28 and 31. rx_sa's `cal` pin turns its half-unit trim step off, and in the front end `cal` also moves its switches (or, in the front end without switches, turns on the equaliser). The shift is the mean of both signs with `cal` high less that in use, interpolated between the codes and held beyond the first and last code inside the window in both modes, and the calibration-mode table is the in-use table plus the shift.
+- Codes 0, 4 ... 28 and 31 are measured and the codes between are interpolated. Codes 2, 14, 18 and 30 are measured as well, and `char_threshold_interpolation_mv` is the largest difference between the interpolated and the measured threshold there, over both amplifiers and the check codes that lie inside the window with both of their neighbours.
+- With `cal` high the same search runs at codes 0, 4 ... 28, 31 and 18. With `cal` high the equaliser joins the inputs, so the source moves about ten times as far as the amplifier's input, and only codes near the crossing of zero stay inside the window. Code 18 lies at that crossing with the PMOS trim. rx_sa's `cal` pin turns its half-unit trim step off, and in the front end `cal` also moves its switches (or, in the front end without switches, turns on the equaliser). The shift is the mean of both signs with `cal` high less that in use, interpolated between the codes and held beyond the first and last code inside the window in both modes, and the calibration-mode table is the in-use table plus the shift.
 - The decision time is taken at trim 16 after the search, from the clock crossing vdd/2 to q crossing vdd/2, with the input 1, 2 and 3 mV beyond the bound of the bracket (above the threshold after a low prime for a rising decision, below the one after a high prime for a falling one). The least of those inputs at which the amplifier decided that way gives the time, and `char_decision_overdrive_mv` is the largest such input over both amplifiers and directions. The worst time of the four is kept. The drawn amplifier's threshold moves by about 1 mV with the decisions before the last, so a fixed 1 mV did not always decide. `sa_min_input` is the 1 mV resolution budget.
 - The search runs in a forked child process, so that its CPU is counted with the other simulations' and libngspice's state and working folder stay out of the bench. The child applies the `set` lines of signoff's start-up file, which the shared library does not read, before it loads the deck.
 - `noise_rms` is the output noise density at the SA input integrated by the trapezoid rule from 1 MHz to 10 GHz, the larger of the driver low and high. ngspice's own integral agrees within 0.2 %.
@@ -219,6 +219,12 @@ The strobe path from the DQS driver input to cka inverts. The marker's long low 
 - Case: the first search on the drawn block ran 33 extracted front ends side by side (12 codes with each sign of prime, 9 codes with `cal` high), one bisection step a 2.1 ns transient. At tt it had used 830 CPU s and was stopped unfinished. Five front ends took 73 s for 12 transients.
 - Cause: each front end was 6830 circuit equations, and the front ends decided at slightly different instants, so the step control followed every one of them.
 - Fix: the merge of parallel devices, one front end whose run halts before every clock edge while the search sets the next input, and starting points predicted from the codes already measured. The search made 975 decisions of each amplifier's edges in 95.5 CPU s at tt.
+
+### No code inside the window with cal high
+
+- Case: the lane at ff on commit d802f29 stopped with "SA a has no code inside the window in both modes". With `cal` high every threshold lay below -150 mV up to code 16 and above +250 mV from code 20, in source terms.
+- Cause: the equaliser joins `tia` and `ref` while `cal` is high, so the source moves about ten times as far as the amplifier's input. The PMOS trim's larger step put the crossing of zero between codes 16 and 20.
+- Fix: code 18 is measured in use and with `cal` high as well, and the lane at ff then ran (0 errors in 136).
 
 ### Drawn amplifier stuck high at large negative inputs
 

@@ -64,35 +64,20 @@ The lighter preamp alone did not move the decision time, because the latch took 
 
 ## Measured
 
-The schematic figures carry the wiring budgets as estimated loads and the extracted ones the drawing's own wiring, at the inputs' level of 0.84 V unless given. The table compares them at the sizes of spice/rx_sa.sp (1.35 um trim tail, three fixed units a side).
+The extracted rows come from `signoff sim signoff/batwire.toml sa --corner NAME` on commit d802f29, which simulates the extraction of the drawn rx_sa with the inputs at 0.84 V. Each command runs its corner and the same corner at -10 C, which gives the crossed corner at ss. The schematic rows are the exploratory decks of attempt 24 (budget loads, 0.84 V), which search the threshold at eight codes only.
 
-The extracted rows come from `signoff sim signoff/batwire.toml sa --corner NAME`, which simulates the extraction of the drawn rx_sa, at the drawing as committed. The schematic rows come from the same command with `--schematic` on a scratch copy of the configuration whose sa deck is benches/sa_decision.sp as it was with the budget loads. Each command runs its corner and the same corner at -10 C, which gives the crossed corner at ss. The CPU is that of one run.
-
-| Corner | Netlist | Decision rise / fall (ps) | Range, T = 0 and 31 (mV) | Offset at T = 16 (mV) | Hysteresis (mV) | Energy (fJ) | CPU (s) |
+| Corner | Netlist | Decision rise / fall (ps) | Range, T = 0 and 31 (mV) | Offset at T = 16 (mV) | Hysteresis (mV) | Energy (fJ) | Large-input errors |
 |---|---|---|---|---|---|---|---|
-| tt_25C_1v80 | schematic with budget loads | 270 / 259 | -137.0 to +191.7 | -8.5 | 0.39 | 1126 | 28 |
-| tt_25C_1v80 | extracted | 280 / 272 | -142.2 to +229.5 | -8.2 | 0.78 | 1046 | 71 |
-| ss_105C_1v71 | schematic with budget loads | 363 / 358 | -127.2 to +165.0 | -7.1 | 0.29 | 1058 | 26 |
-| ss_105C_1v71 | extracted | 372 / 371 | -133.1 to +188.7 | -7.2 | 0.39 | 981 | 69 |
-| ff_m10C_1v89 | schematic with budget loads | 211 / 200 | -144.0 to +197.0 | -9.8 | 0.49 | 1251 | 29 |
-| ff_m10C_1v89 | extracted | 217 / 212 | -148.9 to +229.3 | -10.2 | 0.88 | 1166 | 59 |
-| ss_105C_1v71 at -10 C | schematic with budget loads | 355 / 336 | -122.0 to +223.2 | -7.6 | 0.15 | 951 | 26 |
-| ss_105C_1v71 at -10 C | extracted | 373 / 351 | -125.9 to beyond +400 | -6.0 | 0.39 | 879 | 69 |
+| tt_25C_1v80 | schematic with budget loads | 284 / 276 | -154.3 to +134.4 | 0.1 | 0.59 | 1226 | not run |
+| tt_25C_1v80 | extracted | 292.4 / 284.6 | -160.0 to +155.8 | +3.9 | 0.59 | 1181 | 0 |
+| ss_105C_1v71 | schematic with budget loads | 379 / 371 | -160.6 to +139.2 | 0.0 | 0.39 | 1132 | not run |
+| ss_105C_1v71 | extracted | 387.1 / 384.7 | -163.9 to +154.2 | +0.6 | 0.68 | 1072 | 0 |
+| ff_m10C_1v89 | schematic with budget loads | 223 / 212 | -163.6 to +141.1 | 0.0 | 1.17 | 1402 | not run |
+| ff_m10C_1v89 | extracted | 225.7 / 221.4 | -176.0 to +170.1 | +5.5 | 0.59 | 1370 | 0 |
+| ss_105C_1v71 at -10 C | schematic with budget loads | 371 / 352 | -117.4 to +105.8 | 0.0 | 0.39 | 1013 | not run |
+| ss_105C_1v71 at -10 C | extracted | 384.1 / 364.9 | -116.6 to +121.5 | +4.4 | 0.24 | 947 | 0 |
 
-The same commands on scratch configurations whose decks set both inputs to 0.95 V, the top of the real common mode, give the following.
-
-| Corner | Netlist | Decision rise / fall (ps) | Range, T = 0 and 31 (mV) | Hysteresis (mV) |
-|---|---|---|---|---|
-| tt_25C_1v80 | schematic with budget loads | 269 / 258 | -114.8 to +119.2 | 0.59 |
-| tt_25C_1v80 | extracted | 279 / 271 | -124.8 to +134.4 | 1.07 |
-| ss_105C_1v71 | schematic with budget loads | 367 / 363 | -106.1 to +109.6 | 0.54 |
-| ss_105C_1v71 | extracted | 373 / 370 | -115.2 to +119.8 | 0.54 |
-| ff_m10C_1v89 | schematic with budget loads | 210 / 200 | -122.4 to +126.1 | 0.59 |
-| ff_m10C_1v89 | extracted | 216 / 211 | -132.9 to +143.8 | 1.12 |
-| ss_105C_1v71 at -10 C | schematic with budget loads | 356 / 339 | -97.9 to +102.5 | 0.20 |
-| ss_105C_1v71 at -10 C | extracted | 375 / 353 | -105.4 to +117.2 | 0.49 |
-
-The extraction decides within 400 ps and holds every decision at all four corners, and reaches at least -105 and +117 mV at both input levels. At ss and -10 C the threshold at T = 31 with 0.84 V inputs lies beyond the search's +400 mV, so that figure is a bound. The extraction reaches further than the schematic with budget loads, because its tailt carries 13 fF of wiring against the loads' 8 fF. The hysteresis at 0.95 V misses 1 mV at tt and ff (see the open items). The drawing's wiring is in the sense amplifier layout notes.
+The extraction decides within 400 ps and holds every decision at all four corners, reaches at least -116 and +121 mV, and decides every large input right. The PMOS trim costs about 15 ps at ss on the extraction against the NMOS trim's drawing (372 / 371 ps), which leaves 13 ps of margin there. The 0.95 V inputs were not run on this drawing. The drawing's wiring is in the sense amplifier layout notes.
 
 The steps below come from benches/sa_trim.sp on the schematic with budget loads (8 fF on headt), run through `signoff sim --schematic` on scratch configurations whose sa deck is a copy of benches/sa_trim.sp at the rx_ref level of each corner (0.87 V at tt, 0.90 V at ss and 105 C, 0.84 V at ff and at ss and -10 C), with its own .temp line taken out. It was not run on the extraction.
 
@@ -148,7 +133,7 @@ Attempts 20 to 24 were made against the trim's mismatch. In CI the satrim bench 
 
 ## Devices for the drawing
 
-Every device of spice/rx_sa.sp, with bulk at vss for NMOS and vdd for PMOS. Lengths and widths are in um. The trim units are m copies of a 0.42 / 0.15 um unit, to be drawn as unit fingers so that the banks keep their ratio, with the din bank the mirror of the dip bank.
+Every device of spice/rx_sa.sp, with bulk at vss for NMOS and vdd for PMOS (the trim units too). Lengths and widths are in um. The trim units are m copies of a 0.42 / 0.15 um unit, to be drawn as unit fingers so that the banks keep their ratio, with the din bank the mirror of the dip bank.
 
 | Device | Type | w | l | nf or m | Drain | Gate | Source |
 |---|---|---|---|---|---|---|---|
@@ -161,15 +146,15 @@ Every device of spice/rx_sa.sp, with bulk at vss for NMOS and vdd for PMOS. Leng
 | xeq | nfet_01v8 | 1 | 0.15 | 1 | tailp | ckb | tailn |
 | xtK b_n, xtK d_n (K = 0 to 4) | nfet_01v8 | 0.42, 0.84, 1.68, 3.36, 6.72 | 0.15 | nf 1, 1, 1, 2, 4 | tKb, tKd | tK, tKb | vss |
 | xtK b_p, xtK d_p (K = 0 to 4) | pfet_01v8 | 0.42, 0.84, 1.68, 3.36, 6.72 | 0.15 | nf 1, 1, 1, 2, 4 | tKb, tKd | tK, tKb | vdd |
-| xtailt | nfet_01v8 | 1.35 | 0.15 | 1 | tailt | ck | vss |
-| xupK (K = 0 to 4) | nfet_01v8 | 0.42 | 0.15 | m 1, 2, 4, 8, 16 | dip | tKb | tailt |
-| xunK (K = 0 to 4) | nfet_01v8 | 0.42 | 0.15 | m 1, 2, 4, 8, 16 | din | tKd | tailt |
-| xupx | nfet_01v8 | 0.42 | 0.15 | m 3 | dip | vdd | tailt |
-| xunx | nfet_01v8 | 0.42 | 0.15 | m 3 | din | vss | tailt |
+| xhead | pfet_01v8 | 1.5 | 0.15 | 1 | headt | vss | vdd |
+| xupK (K = 0 to 4) | pfet_01v8 | 0.42 | 0.15 | m 1, 2, 4, 8, 16 | dip | tKb | headt |
+| xunK (K = 0 to 4) | pfet_01v8 | 0.42 | 0.15 | m 1, 2, 4, 8, 16 | din | tKd | headt |
+| xunx | pfet_01v8 | 0.42 | 0.15 | 1 | din | vss | headt |
+| xupx, xuph | pfet_01v8 | 0.42 | 0.15 | 1 each | dip | vdd | headt |
 | xcalb_n | nfet_01v8 | 0.42 | 0.15 | 1 | calb | cal | vss |
 | xcalb_p | pfet_01v8 | 0.42 | 0.15 | 1 | calb | cal | vdd |
-| xunh | nfet_01v8 | 0.42 | 0.15 | 1 | din | calb | tailt |
-| xuph | nfet_01v8 | 0.42 | 0.15 | 1 | dip | vss | tailt |
+| xunh | pfet_01v8 | 0.42 | 0.15 | 1 | din | calb | headt |
+| xsink_p, xsink_n | nfet_01v8 | 0.42 | 0.15 | 1 | dip, din | ck | vss |
 | xtail2 | pfet_01v8 | 36 | 0.15 | nf 4 | tail2 | ckb | vdd |
 | xlat_pp | pfet_01v8_lvt | 8 | 0.35 | nf 2 | latp | latn | tail2 |
 | xlat_pn | pfet_01v8_lvt | 8 | 0.35 | nf 2 | latn | latp | tail2 |
@@ -190,18 +175,16 @@ Every device of spice/rx_sa.sp, with bulk at vss for NMOS and vdd for PMOS. Leng
 | xkqb_n | nfet_01v8 | 0.42 | 0.5 | 1 | qb | q | vss |
 | xkqb_p | pfet_01v8 | 0.42 | 0.5 | 1 | qb | q | vdd |
 
-The largest devices are xtail2 (36 um), the pair (2 x 20 um) and the trim drivers of bit 4 (4 x 6.72 um). The pair, the tails, the precharge pair and both latch pairs are matched pairs, and the two trim banks share tailt, so tailt runs between them and no longer than the banks.
+The largest devices are xtail2 (36 um), the pair (2 x 20 um) and the trim drivers of bit 4 (4 x 6.72 um). The pair, the tails, the precharge pair, the sinks and both latch pairs are matched pairs, and the two trim banks share headt, with the head between them.
 
 ## Open items
 
-- The hysteresis of the extraction at 0.95 V is 1.07 mV at tt and 1.12 mV at ff, against 1 mV (0.78 and 0.88 mV at 0.84 V, 0.39 to 0.54 mV at ss at both levels). The schematic with budget loads gives 0.59 mV there. The extra comes from the load on q and qb and their remaining coupling to dip and din, and the schematic's own part from xqdn and xqbdn (the sense amplifier layout notes, and attempts 17 to 19).
-- fe_decision at ss_105C_1v71 prints 1387.1 ps. Both amplifiers decide in 389 ps at most and hold, but the bench's fine ramp reached only 0.3 mV above SA b's threshold and did not count its falling change. tt (289.4 ps) and ff (221.2 ps) pass.
-- dip and din carry 12.85 and 12.95 fF of wiring against 12 fF, and tailt 13.0 fF against 8 fF (the sense amplifier layout notes).
-- The decision at ss takes 372 ps on the extraction, above the 330 ps aimed at.
-- The step misses 6 to 8 mV towards code 31 at every corner (up to 24.5 mV at ss and -10 C) and at codes 0 to 4 at ss and 105 C (5.8 mV), on the schematic with budget loads. With 13 fF on tailt the extraction's threshold at T = 31 lies beyond +400 mV at ss and -10 C, so the top steps are larger still there.
-- The sa_trim hysteresis within +-100 mV reaches 1.03 mV at ff on the schematic with budget loads. It has not been run on the extraction.
-- The lane has not been run with these sizes or this drawing.
-- The kit's pfet_01v8_lvt has a least length of 0.35 um, so the latch PMOS need the low-threshold implant in the drawing.
+- The extraction decides in 387 ps at ss, 13 ps inside the 400 ps row, and the PMOS trim added about 15 ps there.
+- The fe_decision bench on the extracted front end finds 1.2 to 1.5 mV of hysteresis in both amplifiers at every corner, against 1 mV, where rx_sa's own extraction gives 0.24 to 0.68 mV.
+- dip and din carry 12.71 and 12.60 fF of wiring against 12 fF, and headt 11.39 fF against 8 fF (the sense amplifier layout notes).
+- The step is 6 to 13 mV, largest about T = 16, against the 6 to 8 mV aimed at.
+- In the front end, calibration sees each threshold about 11 mV lower than use does at tt (the model's characterisation of the extraction), where the half-step unit alone gives about 5 mV. The rest comes with `tia` held by the equaliser, so the satrim residuals lie about 3 mV above zero on average (2.9 and 3.9 mV for SA a and b over 20 samples). A smaller half-step unit, or none, would centre them, and has not been tried.
+- The 0.95 V inputs and the sa_trim steps on the extraction were not run.
 
 ## Failures met
 

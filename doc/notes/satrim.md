@@ -89,6 +89,23 @@ These runs used the front end of commit d00db66 (no switch between the TIA outpu
 - The strobe's duty-cycle error at ss and -10 C is -35 and +49 ps at `cka` and `ckb`, against 20 ps in the architecture. No locked row holds it, and the strobe path was not changed here.
 - A sample took 37 to 43 CPU s (1.2 to 1.8 s to load the front end, 6 to 10 s to calibrate, 11 to 14 s for the flips, 16 to 22 s for the strobe path). The same tt run with `-j 2` beside the lane took 51 to 59 s. The bench of commit 86fbfd7 on the first drawing's schematic took 36 and 45 s (2 samples). The extracted block's cost is not known until the block is redrawn.
 
+## Results with the PMOS trim
+
+`signoff sim -j 4 --out build/v/satrim signoff/batwire.toml satrim --corner tt_25C_1v80` on commit d802f29 ran the 20 samples of sa_offset_trimmed on the extracted rx_frontend with rx_sa's PMOS trim. Every sample calibrated, and the row is met.
+
+| Figure | Least | Largest | Mean | Sigma |
+|---|---|---|---|---|
+| residual_mv | 2.08 | 10.47 | 5.99 | 2.28 |
+| residual_a_mv | -3.31 | 10.22 | 2.86 | 3.39 |
+| residual_b_mv | -3.79 | 8.69 | 3.87 | 3.76 |
+| trim_a, trim_b | 13, 13 | 19, 19 | 16.75, 16.40 | 1.51, 1.50 |
+| hysteresis_a_mv, hysteresis_b_mv | -0.44, 0.36 | 1.98, 2.01 | 0.78, 0.94 | 0.64, 0.47 |
+| duty_error_a_ps, duty_error_b_ps | -28.9, -11.6 | 25.0, 45.7 | -5.4, 21.4 | 14.2, 14.2 |
+| cal_difference_mv | -1.01 | -0.34 | | 0.24 |
+| cpu_seconds | 117.3 | 145.0 | 132.7 | 7.3 |
+
+The residuals no longer lose a whole step at a major transition (the sense amplifier notes), and they lie about 3 mV above zero on average. In the front end calibration sees each threshold about 11 mV lower than use does at tt, of which the half-step unit gives about 5 mV and the equaliser's hold of `tia` the rest. The CPU figures come from a machine with 7 runs on 8 cores. `make satrim` ran the 100 samples (runs/satrim/).
+
 ## CPU on the extracted front end
 
 With rx_frontend simulated from its extracted netlist (after `make layout`), a sample of the first bench took over 200 CPU seconds. A first cut (commit fe4b1d4) ended each front-end transient 0.05 ns after its last read, skipped trims already run, windowed the flip search from the pad gain, dropped the decision-time transient and stopped the strobe at 22.5 ns. That left 187 to 299 s a sample in CI (commit bb51427) against 45 s.
