@@ -17,6 +17,7 @@ The transistor figures below come from runs of commit d802f29 through `signoff s
 | Model eye height against the lane's (%) | 2.9 | 0.5 | 2.0 | at most 20 | model and extracted, d802f29 |
 | Energy, one bit with its strobe path (pJ/bit) | 6.94 | 5.55 | 9.72 | at most 10 at tt | extracted, d802f29 |
 | Residual SA offset after trim, 20 mismatch samples (mV) | 2.08 to 10.47 (mean 5.99, sigma 2.28) | | | at most 12 | extracted, d802f29 |
+| Residual SA offset after trim, 100 mismatch samples (mV) | worst 11.04 (mean 6.42, sigma 2.71) over 97 samples; 3 samples gave no figure (signoff/pending) | | | at most 12 | extracted, `make satrim` on d802f29 (runs/satrim/) |
 | SA decision time for 1 mV in the drawn front end, worse SA (ps) | 281.4 | 373.3 | 217.6 | at most 400 | extracted, d802f29 |
 | SA decision time for 1 mV and trim reach, rx_sa alone (ps, mV) | 292.4, -160.0 to +155.8 | 387.1, -163.9 to +154.2 (384.1, -116.6 to +121.5 at -10 °C) | 225.7, -176.0 to +170.1 | at most 400, beyond ±90 | extracted, d802f29 |
 | Delay-line largest step (ps) | 16.5 | 24.6 | 11.5 | at most 30 at ss | schematic, adcd597 |

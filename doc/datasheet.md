@@ -276,7 +276,7 @@ The mismatch bench (`satrim`, 20 fixed-seed samples at tt on the extracted front
 | Strobe duty-cycle error at `cka` / `ckb` (ps) | −28.9 to +25.0 / −11.6 to +45.7 | under 20 (block budget) |
 | Calibration failures | 0 | |
 
-The residual includes half the widest input bracket of the flip search, so it is an upper bound. `make satrim` runs 100 samples (runs/satrim/).
+The residual includes half the widest input bracket of the flip search, so it is an upper bound. `make satrim` ran 100 samples on commit d802f29 (runs/satrim/): 97 gave figures, with a worst residual of 11.04 mV (mean 6.42, sigma 2.71), trims of 13 to 19 on both amplifiers and no calibration failure, and the strobe's duty-cycle error reached −42.8 ps on `cka` and +59.4 ps on `ckb`. In samples 34, 45 and 60 the strobe deck found no whole clock cycle in its fit window after the offset search, so they gave no figure (signoff/pending).
 
 ### Serialiser
 

@@ -104,7 +104,11 @@ These runs used the front end of commit d00db66 (no switch between the TIA outpu
 | cal_difference_mv | -1.01 | -0.34 | | 0.24 |
 | cpu_seconds | 117.3 | 145.0 | 132.7 | 7.3 |
 
-The residuals no longer lose a whole step at a major transition (the sense amplifier notes), and they lie about 3 mV above zero on average. In the front end calibration sees each threshold about 11 mV lower than use does at tt, of which the half-step unit gives about 5 mV and the equaliser's hold of `tia` the rest. The CPU figures come from a machine with 7 runs on 8 cores. `make satrim` ran the 100 samples (runs/satrim/).
+The residuals no longer lose a whole step at a major transition (the sense amplifier notes), and they lie about 3 mV above zero on average. In the front end calibration sees each threshold about 11 mV lower than use does at tt, of which the half-step unit gives about 5 mV and the equaliser's hold of `tia` the rest. The CPU figures come from a machine with 7 runs on 8 cores.
+
+`make satrim` then ran 100 samples on the same commit (runs/satrim/, 121 to 207 CPU s a sample with 8 to 12 runs on 8 cores). 97 gave figures, none missed 12 mV, and the worst residual was 11.04 mV (mean 6.42, sigma 2.71), with trims of 13 to 19 on both amplifiers. Samples 1 to 20 repeat the 20 above to the digit.
+
+- Case: samples 34, 45 and 60 failed with "0 whole cycles in the fit window, fewer than five" after their flip search had finished. Cause: not found yet. The strobe deck runs the schematic strobe path with its own mismatch draws, and in these samples no whole cycle of the SA clock pins fell inside the fit window. Fix: none yet, listed in signoff/pending.
 
 ## CPU on the extracted front end
 
