@@ -60,9 +60,10 @@ xt4d_p t4d t4b vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=4 ad=0.974 as=1.
 * their conductances, which match to a few percent. Units near threshold that
 * shared a tail divided it by their threshold voltages instead, and one sample
 * in twenty lost a whole step at a major transition.
-* The head sets the step: 1.5 um gives 7 to 10 mV about the centre and holds
-* code 0 and code 31 beyond +-90 mV at ss and -10 C. The head is always on, so
-* headt returns to vdd with dip and din in every reset phase.
+* The sinks below, more than the head, set how far dip and din fall under
+* headt and so the step (7 to 12 mV about the centre), which holds code 0 and
+* code 31 beyond +-90 mV at ss and -10 C. The head is always on, so headt
+* returns to vdd with dip and din in every reset phase.
 xhead headt vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xup0 dip t0b headt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xup1 dip t1b headt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
