@@ -5,7 +5,7 @@ TYPICAL := tt_25C_1v80
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 FRONTEND_GDS := build/layout/rx_frontend.gds
 
-.PHONY: lane test pytest signoff layout layout-plot sweep crossed satrim channel-fit plots flow
+.PHONY: lane test pytest signoff layout layout-plot sweep crossed satrim survival channel-fit plots flow
 
 # LANE AT TYPICAL
 lane:
@@ -52,6 +52,10 @@ crossed: layout
 
 satrim: layout
 	$(PYTHON) -m batwire.satrimrun
+
+# The logic bench trains on the typical corner with the survival tables of other conditions.
+survival: layout
+	$(PYTHON) -m batwire.survival --collect
 
 channel-fit:
 	$(PYTHON) -m batwire.channel

@@ -773,6 +773,94 @@ def characterise_strobe(setup, loads):
     return delays, inverted, offsets, nominal, failures
 
 
+# STROBE SURVIVAL AT 2 GB/S WITH HALF
+# The 2 Gb/s rescan sets half with the 1 GHz strobe running and steps through the codes. Each
+# code holds for a dwell, and the edges that enter after the settle are counted. A code change
+# connects half banks that share charge with their nodes, and the glitches that this makes leave
+# the line within the settle at every corner. A change that switches 8 or more units swallows
+# the edges in flight, as from 15 to 16, so the code before it holds until its counted edges
+# have left the line.
+SURVIVAL_DWELL = 5e-9
+SURVIVAL_SETTLE = 3e-9
+SURVIVAL_HOLD = 8e-9        # above the longest delay of the strobe path, code 63 at ss
+SURVIVAL_SWAP = 8           # units switched by a change that swallows the edges in flight
+SURVIVAL_WINDOW = 0.4       # an output edge within this share of a period of the expected delay answers its input edge
+
+
+def survival_section():
+    """Half set at 1 GHz, code 0 through the warm-up and its marker, then every code in rising order."""
+    start = STROBE_FIRST_EDGE - UI / 2 + NORMAL_PERIOD / 4
+    t = start + NORMAL_WARM_UP
+    slots = []
+    for code in range(model.CODES):
+        # code ^ next is the number of units that the change switches, each bit weighing its own count
+        swap = code == model.CODES - 1 or code ^ (code + 1) >= SURVIVAL_SWAP
+        dwell = SURVIVAL_DWELL + (SURVIVAL_HOLD if swap else 0.0)
+        slots.append((code, t, dwell))
+        t += dwell
+    return Section(1, NORMAL_PERIOD, start, slots)
+
+
+def survival(inputs, outputs, anchors, slots, period, settle=SURVIVAL_SETTLE, span=SURVIVAL_DWELL, window=SURVIVAL_WINDOW):
+    """(counted, lost) edges at each slot's code. inputs and outputs map each output direction to the
+    input edges that it answers and to its own edges, and anchors to its delay before the first slot.
+
+    Slots come in rising code order. The delay of each direction is tracked from slot to slot, and
+    across a slot whose edges are all lost it moves on by the last change seen, since the delay rises
+    with the code by far less than a period."""
+    counts = {}
+    for rising in (True, False):
+        ins, outs = np.asarray(inputs[rising], dtype=float), np.sort(np.asarray(outputs[rising], dtype=float))
+        if not len(outs):
+            raise CircuitFailure("no strobe edge leaves the delay line")
+        expected, change = float(anchors[rising]), 0.0
+        for code, start, dwell in slots:
+            entering = ins[(ins >= start + settle) & (ins < start + min(dwell, span))]
+            if not len(entering):
+                raise SimulationError(f"no strobe edge enters the delay line at code {code}")
+            index = np.clip(np.searchsorted(outs, entering + expected), 1, len(outs) - 1)
+            nearest = np.where(np.abs(outs[index - 1] - entering - expected) < np.abs(outs[index] - entering - expected),
+                               outs[index - 1], outs[index])
+            answered = np.abs(nearest - entering - expected) <= window * period
+            counted, lost = counts.get(code, (0, 0))
+            counts[code] = (counted + len(entering), lost + int(np.count_nonzero(~answered)))
+            if answered.any():
+                delay = float(np.median(nearest[answered] - entering[answered]))
+                change, expected = delay - expected, delay
+            else:
+                expected += change
+    return counts
+
+
+def characterise_survival(setup, loads):
+    """(counted, lost) cka edges at each code with half set and a running 1 GHz strobe."""
+    section = survival_section()
+    deck = strobe_deck(setup, [section], loads, "strobe path at 1 GHz with half set",
+                       transient(section.end, STROBE_PROBES, "survival.txt"))
+    waves = simulate(setup, "survival", deck, "survival.txt")
+    times = checked_wave(waves, list(STROBE_PROBES))
+    level = setup.vdd / 2
+    pairs, inverted = strobe_pairs(times, waves["v(dqsser)"], waves["v(cka)"], level, section)
+    first = section.slots[0][1]
+    anchors = {}
+    for rising in (True, False):
+        before = pairs[rising][pairs[rising][:, 1] < first]
+        if not len(before):
+            raise CircuitFailure("no strobe edge leaves the delay line before the codes step")
+        anchors[rising] = float(before[-1, 1] - before[-1, 0])
+    inputs = {rising: crossings(times, waves["v(dqsser)"], level, rising != inverted) for rising in (True, False)}
+    outputs = {rising: crossings(times, waves["v(cka)"], level, rising) for rising in (True, False)}
+    return survival(inputs, outputs, anchors, section.slots, NORMAL_PERIOD)
+
+
+def lost_share(counts):
+    """Share of the counted edges lost at every code."""
+    missing = [code for code in range(model.CODES) if code not in counts]
+    if missing:
+        raise ValueError(f"no edge counted at code {missing[0]}")
+    return [counts[code][1] / counts[code][0] for code in range(model.CODES)]
+
+
 # STROBE PATH SENSITIVITY
 
 def nearest_pairs(inputs, outputs, expected):
@@ -1484,6 +1572,11 @@ def run(setup):
     loads = timed("loads", characterise_loads, setup)
     strobe, inverted, offsets, nominal, failures = timed("strobe", characterise_strobe, setup, loads)
     sensitivity = timed("sensitivity", characterise_sensitivity, setup, loads, nominal, inverted) if nominal else None
+    try:
+        survived = timed("survival", characterise_survival, setup, loads)
+    except CircuitFailure as failure:
+        survived = None
+        failures.append(f"strobe survival at 1 GHz with half: {failure}")
     thresholds = timed("thresholds", characterise_thresholds, setup, steps["ref"])
     noise, _, _ = timed("noise", characterise_noise, setup)
     wake, wake_each = timed("wake", characterise_wake, setup)
@@ -1506,11 +1599,13 @@ def run(setup):
     }
     if sensitivity:
         data["delay_supply_s_per_v"], data["delay_temp_s_per_k"] = sensitivity
+    if survived:
+        data["half_fast_lost"] = lost_share(survived)
     extras = {**steps, "inverted": inverted, "offsets": offsets, "loads": loads, "hysteresis": thresholds["hysteresis"],
               "interpolation_error": thresholds["interpolation_error"], "measured": thresholds["measured"],
               "outside": thresholds["outside"], "sa_decisions": thresholds["decisions"],
               "decision_overdrive": thresholds["overdrive"], "decision_code": thresholds["decision_code"],
-              "wake_each": wake_each,
+              "wake_each": wake_each, "survival": survived,
               "devices": (devices, merged)}
     if failures:
         failure = CircuitFailure("; ".join(failures))
@@ -1582,6 +1677,10 @@ def figures(data, extras):
             found[f"char_strobe_{mode}_delay0_ps"] = 1e12 * rise[0]
             found[f"char_strobe_{mode}_delay63_ps"] = 1e12 * rise[63]
             found[f"char_strobe_{mode}_rise_fall_ps"] = 1e12 * np.max(np.abs(rise - fall))
+    if extras.get("survival"):
+        lost = [code for code, (_, edges) in extras["survival"].items() if edges]
+        found["char_half_fast_lost_edges"] = sum(edges for _, edges in extras["survival"].values())
+        found["char_half_fast_first_lost_code"] = min(lost, default=model.CODES)
     if "delay_supply_s_per_v" in data:
         for index, code in enumerate(SENSITIVITY_CODES):
             found[f"char_supply_code{code}_ps_per_10mv"] = 1e12 * 0.01 * data["delay_supply_s_per_v"][index]

@@ -344,7 +344,7 @@ class Receiver:
             rise, fall = self.sampler.edges_both(bits, periods, codes, halves)
             rise = rise.reshape(periods.shape) + offset
             fall = fall.reshape(periods.shape) + offset
-            present = self.present(periods, rise)
+            present = self.present(periods, rise, codes, halves)
             counted = np.cumprod(rise <= horizon, axis=1).sum(axis=1)
             rows = [array.tolist() for array in (rise, fall, codes, halves, np.minimum(entries, now))]
             for bit in np.flatnonzero(counted).tolist():
@@ -361,12 +361,22 @@ class Receiver:
                 return
         raise HarnessError("strobe edges do not advance")
 
-    def present(self, periods, rise):
-        """Whether each strobe period makes a cka edge: DQS sent toggling, the front end on and `hold` low at cka."""
+    def present(self, periods, rise, codes, halves):
+        """Whether each strobe period makes a cka edge: DQS sent toggling, the front end on, `hold` low at
+        cka, and rx_dline passing the strobe at its code."""
         sent = self.link.strobe_at((2 * periods + 0.5) * self.ui)
         on = self.controls["fe_en"].at_many(rise.ravel()).reshape(rise.shape) == 1
         held = self.controls["hold"].at_many(rise.ravel()).reshape(rise.shape) == 1
-        return sent & on & ~held
+        return sent & on & ~held & self.passes(periods, codes, halves)
+
+    def passes(self, periods, codes, halves):
+        """Whether rx_dline passes each strobe period. With half set at 2 Gb/s it loses the characterised
+        share of the edges at each code, spread evenly over the periods."""
+        if self.ui != FULL_UI:
+            return np.ones(np.shape(periods), dtype=bool)
+        share = self.link.corner.half_fast_lost[np.asarray(codes, dtype=np.int64)]
+        dropped = np.floor((np.asarray(periods) + 1) * share) > np.floor(np.asarray(periods) * share)
+        return ~(dropped & (np.asarray(halves) == 1))
 
     def count_edge(self, bit, state, period, rise, now, half_word, batch):
         state.period = period + 1

@@ -15,12 +15,16 @@ TYPICAL_DATA = ROOT / "batwire" / "data" / "tt_25C_1v80.json"
 SYNTHETIC_DATA = ROOT / "tests" / "cases" / "model_synthetic.json"
 TRACE_RUN = "delay_0"
 RCLK_PHASES = (0.0, 0.25, 0.5, 0.75)
+LOW_SUPPLY = "tt_25C_1v80_vdd_1.71"   # strobe survival of the typical transistors at 1.71 V
+RESCAN_STEPS = (0, 1, 6, 7)  # insertion delays at which bits of the typical corner go to the 2 Gb/s rescan
 WORKERS = 4                 # cases at once; the faults stage reruns this bench alone, so its wall time counts
 
 # CASES
 # Each run is (name, cocotb test, settings). A case that fails stays listed.
 RUNS = [
     *((f"delay_{step}", "train_insertion_delay", {"step": step}) for step in range(8)),
+    *((f"low_supply_delay_{step}", "train_insertion_delay", {"step": step, "survival": LOW_SUPPLY})
+      for step in RESCAN_STEPS),
     ("offset_beyond_trim", "offset_beyond_trim", {}),
     ("no_strobe", "no_strobe", {}),
     ("eye_centre_offset", "eye_centre_offset", {}),

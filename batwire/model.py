@@ -49,6 +49,7 @@ LIST_KEYS = {
     "threshold_cal_b": TRIMS,
     "delay_supply_s_per_v": 2,
     "delay_temp_s_per_k": 2,
+    "half_fast_lost": CODES,    # share of the strobe edges lost at each code with half set at 2 Gb/s
 }
 PAIR_KEYS = ("xtalk_rise", "xtalk_fall")
 FINAL_TOLERANCE = 0.2       # step finals against the long-run swing
@@ -107,6 +108,7 @@ class CornerData:
     wake_settle: float      # front end settled after en rises, s
     delay_supply_s_per_v: np.ndarray
     delay_temp_s_per_k: np.ndarray
+    half_fast_lost: np.ndarray
 
     @classmethod
     def from_dict(cls, d):
@@ -149,6 +151,10 @@ class CornerData:
         for key in ("delay_rise_normal", "delay_fall_normal", "delay_rise_half", "delay_fall_half"):
             if np.any(values[key] <= 0):
                 raise ModelDataError(f"{key} is not positive at code {int(np.argmax(values[key] <= 0))}")
+        lost = values["half_fast_lost"]
+        if np.any((lost < 0) | (lost > 1)):
+            raise ModelDataError(f"half_fast_lost is {lost[np.argmax((lost < 0) | (lost > 1))]:g} at code "
+                                 f"{int(np.argmax((lost < 0) | (lost > 1)))}, not a share from 0 to 1")
         return cls(**values)
 
     @property

@@ -6,7 +6,7 @@ import cocotb
 import numpy as np
 from cocotb.triggers import ClockCycles
 
-from batwire import calibration, harness, model
+from batwire import calibration, harness, model, survival
 
 # BENCH SETTINGS
 SKEW_SEED = 5
@@ -29,8 +29,12 @@ TRAINING_LIMIT = 60e-6
 
 # SETTING
 def environment():
+    """The corner, with the strobe survival of another condition where the settings name one."""
     corner = model.load_corner(os.environ["BATWIRE_CORNER"])
     settings = json.loads(os.environ.get("BATWIRE_SETTINGS", "{}"))
+    if "survival" in settings:
+        lost = np.asarray(survival.load_table(settings["survival"]), dtype=float)
+        corner = dataclasses.replace(corner, half_fast_lost=lost)
     return corner, settings
 
 
@@ -112,7 +116,8 @@ async def compare_user_data(bench, record, label):
 async def train_insertion_delay(dut):
     corner, settings = environment()
     step = int(settings.get("step", 0))
-    record = Record(f"insertion delay {step}/8 UI")
+    condition = settings.get("survival")
+    record = Record(f"insertion delay {step}/8 UI" + (f", strobe survival of {condition}" if condition else ""))
     bench, *_ = await bring_up(dut, corner, extra_delay=step * harness.FULL_UI / 8)
 
     first = await bench.train(0, TRAINING_LIMIT)

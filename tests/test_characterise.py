@@ -427,6 +427,75 @@ def test_sensitivity_slots_ramp_up_to_the_last_code():
     assert all(b[1] == pytest.approx(a[1] + a[2]) for a, b in zip(slots, slots[1:]))
 
 
+
+def survival_case(lose, delays, slots, period=1e-9, start=0.5e-9):
+    """Edges of a 1 GHz strobe through a line whose delay at each code is given, with the input
+    edges entering at the lost codes left out of the output."""
+    inputs = np.arange(start, slots[-1][1] + slots[-1][2], period)
+    starts = np.array([slot_start for _, slot_start, _ in slots])
+    codes = np.array([code for code, _, _ in slots])
+    at = codes[np.clip(np.searchsorted(starts, inputs, side="right") - 1, 0, None)]
+    delay = np.array([delays[code] for code in at])
+    kept = ~np.isin(at, lose)
+    return {True: inputs}, {True: inputs[kept] + delay[kept]}
+
+
+def test_survival_counts_the_lost_codes_alone():
+    slots = [(code, 10e-9 + 5e-9 * code, 5e-9) for code in range(8)]
+    delays = {code: 2.0e-9 + 60e-12 * code for code in range(8)}
+    inputs, outputs = survival_case([5, 6, 7], delays, slots)
+    counts = char.survival({**inputs, False: inputs[True]}, {**outputs, False: outputs[True]},
+                           {True: 2.0e-9, False: 2.0e-9}, slots, 1e-9, settle=3e-9, span=5e-9)
+    assert [counts[code] for code in range(8)] == [(4, 0)] * 5 + [(4, 4)] * 3
+
+
+def test_survival_sees_a_code_that_passes_again_after_lost_ones():
+    slots = [(code, 10e-9 + 5e-9 * code, 5e-9) for code in range(8)]
+    delays = {code: 2.0e-9 + 90e-12 * code for code in range(8)}
+    inputs, outputs = survival_case([3, 4], delays, slots)
+    counts = char.survival({**inputs, False: inputs[True]}, {**outputs, False: outputs[True]},
+                           {True: 2.0e-9, False: 2.0e-9}, slots, 1e-9, settle=3e-9, span=5e-9)
+    assert [counts[code][1] for code in range(8)] == [0, 0, 0, 4, 4, 0, 0, 0]
+
+
+def test_survival_does_not_take_a_neighbouring_period_for_a_lost_edge():
+    slots = [(code, 10e-9 + 5e-9 * code, 5e-9) for code in range(4)]
+    inputs = np.arange(0.5e-9, 30e-9, 1e-9)
+    outputs = inputs + 2.2e-9
+    every_other = outputs[(inputs < 20e-9) | (inputs > 25e-9) | (np.arange(len(inputs)) % 2 == 0)]
+    counts = char.survival({True: inputs, False: inputs}, {True: every_other, False: outputs},
+                           {True: 2.2e-9, False: 2.2e-9}, slots, 1e-9, settle=3e-9, span=5e-9)
+    assert [counts[code][1] for code in range(4)] == [0, 0, 1, 0]
+
+
+def test_survival_needs_output_edges_and_entering_edges():
+    slots = [(0, 10e-9, 5e-9), (1, 15e-9, 5e-9)]
+    inputs = {rising: np.arange(0.5e-9, 20e-9, 1e-9) for rising in (True, False)}
+    with pytest.raises(CircuitFailure, match="no strobe edge leaves"):
+        char.survival(inputs, {True: np.array([]), False: np.array([])}, {True: 2e-9, False: 2e-9}, slots, 1e-9)
+    early = {rising: np.arange(0.5e-9, 17e-9, 1e-9) for rising in (True, False)}
+    with pytest.raises(SimulationError, match="at code 1"):
+        char.survival(early, {rising: early[rising] + 2e-9 for rising in (True, False)},
+                      {True: 2e-9, False: 2e-9}, slots, 1e-9, settle=3e-9, span=5e-9)
+
+
+def test_survival_section_holds_before_a_large_swap():
+    section = char.survival_section()
+    codes = [code for code, _, _ in section.slots]
+    assert codes == list(range(64)) and section.half == 1 and section.period == char.NORMAL_PERIOD
+    held = [code for code, _, dwell in section.slots if dwell > char.SURVIVAL_DWELL]
+    assert held == [7, 15, 23, 31, 39, 47, 55, 63]
+    assert all(b[1] == pytest.approx(a[1] + a[2]) for a, b in zip(section.slots, section.slots[1:]))
+
+
+def test_lost_share_of_every_code():
+    counts = {code: (4, 1 if code == 5 else 0) for code in range(64)}
+    share = char.lost_share(counts)
+    assert share[5] == 0.25 and sum(share) == 0.25
+    del counts[63]
+    with pytest.raises(ValueError, match="code 63"):
+        char.lost_share(counts)
+
 # SENSE AMPLIFIER THRESHOLDS
 class FakeFrontEnd:
     """Two amplifiers whose threshold depends on code, cal and the sign of their own last decision,

@@ -44,11 +44,12 @@ class FakeSampler:
 
 
 class FakeLink:
-    """A strobe that toggles from `start` on, and a front end that settles in `settle`."""
+    """A strobe that toggles from `start` on, a front end that settles in `settle`, and a delay line
+    that loses the given share of the edges at each code with half set at 2 Gb/s."""
 
-    def __init__(self, start=-np.inf, settle=0.0):
+    def __init__(self, start=-np.inf, settle=0.0, lost=None):
         self.start = start
-        self.corner = SimpleNamespace(wake_settle=settle)
+        self.corner = SimpleNamespace(wake_settle=settle, half_fast_lost=np.zeros(64) if lost is None else np.asarray(lost))
 
     def strobe_at(self, times):
         return np.asarray(times) >= self.start
@@ -136,6 +137,38 @@ def test_no_strobe_stops_every_wclk():
     rx.strobe = False
     batch_rises = [rx.batch(k * WORD, WORD).rises for k in range(10)]
     assert not any(any(rises) for rises in batch_rises)
+
+
+def counted_edges(share, code=10, half=1):
+    lost = np.zeros(64)
+    lost[10] = share
+    rx = receiver(FakeSampler(), link=FakeLink(lost=lost))
+    rx.control(0.0, "dly_code", packed(code, 6))
+    rx.control(0.0, "dly_half", packed(half, 1))
+    run(rx, 10)
+    return rx.state[0].count
+
+
+@pytest.mark.parametrize("share", [1.0, 0.5, 0.25])
+def test_half_at_2g_loses_the_share_of_edges_at_its_code(share):
+    every = counted_edges(0.0)
+    assert every > 30
+    assert counted_edges(share) == pytest.approx((1 - share) * every, abs=1)
+    assert counted_edges(share, half=0) == every
+    assert counted_edges(share, code=11) == every
+
+
+def test_half_passes_every_edge_at_1g():
+    lost = np.ones(64)
+    rx = harness.Receiver()
+    rx.control(-1.0, "fe_en", 1)
+    rx.control(-1.0, "div_rst", 1)
+    rx.start_link(FakeLink(lost=lost), 0.0, 2 * UI, sampler=FakeSampler())
+    rx.control(0.0, "div_rst", 0)
+    rx.control(0.0, "dly_code", packed(20, 6))
+    rx.control(0.0, "dly_half", packed(1, 1))
+    run(rx, 10)
+    assert rx.state[0].count > 10
 
 
 # LATENCY OF A CODE CHANGE

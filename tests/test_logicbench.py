@@ -96,8 +96,11 @@ def test_every_case_of_the_bench_is_listed_once():
     tests = {test for _, test, _ in logicbench.RUNS}
     assert tests == {"train_insertion_delay", "offset_beyond_trim", "no_strobe", "eye_centre_offset", "tall_eye",
                      "split_eye", "stuck_bits", "rclk_phase", "smallest_step", "idle_wake", "rate_switch"}
-    steps = sorted(settings["step"] for _, test, settings in logicbench.RUNS if test == "train_insertion_delay")
+    steps = sorted(settings["step"] for _, test, settings in logicbench.RUNS
+                   if test == "train_insertion_delay" and "survival" not in settings)
     assert steps == list(range(8))
+    low = [settings for _, test, settings in logicbench.RUNS if settings.get("survival") == logicbench.LOW_SUPPLY]
+    assert sorted(settings["step"] for settings in low) == list(logicbench.RESCAN_STEPS)
 
 
 # TRACE

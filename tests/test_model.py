@@ -58,6 +58,7 @@ def synthetic_corner():
         "wake_settle": 4e-9,
         "delay_supply_s_per_v": [-0.5e-9, -0.9e-9],
         "delay_temp_s_per_k": [1.0e-12, 2.0e-12],
+        "half_fast_lost": listed(np.zeros(64)),
     }
 
 
@@ -133,6 +134,9 @@ BAD_DATA = [
     ("delay_temp_s_per_k", [1e-12, True]),
     ("wake_settle", -1e-9),
     ("wake_settle", "4 ns"),
+    ("half_fast_lost", [0.0] * 63 + [1.5]),
+    ("half_fast_lost", [-0.25] + [0.0] * 63),
+    ("half_fast_lost", [0.0] * 63),
 ]
 
 
@@ -151,7 +155,7 @@ def test_swapped_steps_fail():
 
 @pytest.mark.parametrize("key", ["generator", "dt", "step_fall", "xtalk_rise", "delay_fall_half", "threshold_b", "noise_rms",
                                  "delay_temp_s_per_k", "sa_min_input", "threshold_cal_a", "threshold_cal_b",
-                                 "wake_settle"])
+                                 "wake_settle", "half_fast_lost"])
 def test_missing_key_fails(key):
     d = synthetic_corner()
     del d[key]
