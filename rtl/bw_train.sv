@@ -86,6 +86,12 @@ module bw_train #(
   // candidate. Strobe jitter can let such a code pass in the fine scan, so
   // both end codes count as errors there, as the coarse scan saw them.
 
+  // At 2 Gb/s the rescan runs half with a 1 GHz strobe, which rx_dline
+  // stops passing above some code, lower at low supply and at ss. A bit
+  // whose words stop there counts the code as an error, and its coarse scan
+  // ends. The FIFOs restart once the strobe runs again, because the read
+  // pointer kept moving while no word was written.
+
   // STEP CODES
   localparam logic [3:0] STEP_IDLE     = 4'd0;
   localparam logic [3:0] STEP_START    = 4'd1;
@@ -187,6 +193,9 @@ module bw_train #(
   logic [15:0] start_bad_a;
   logic [15:0] start_bad_b;
   logic [15:0] needs_rescan;
+  logic [15:0] ended;            // rescan coarse scan ended at a lost strobe
+  logic        lost_seen;        // a lost strobe since the FIFOs last restarted
+  logic        fifo_restart;
   logic [4:0]  base     [16][2];
   logic [4:0]  good     [16][2];
   logic [4:0]  upper    [16][2];
@@ -240,15 +249,20 @@ module bw_train #(
   // RESULTS OF THE LAST MEASUREMENT
   logic        measured;
   logic [15:0] no_words;
+  logic [15:0] lost_strobe;
   logic        wants_higher [16][2];
   logic        errs [16][2];
 
+  logic        lost_now;         // this measurement lost a strobe that still ran before
+
   assign measured = measure == M_DONE;
+  assign lost_now = measured && |(lost_strobe & ~ended);
 
   // Per-element results are continuous assignments, which simulate far
   // faster than loops that any one element's change would rerun.
   for (genvar i = 0; i < 16; i++) begin : g_result
     assign no_words[i] = active[i] && acc_words[i] == 4'd0;
+    assign lost_strobe[i] = active[i] && rescan && acc_words[i] < 4'(COUNT / 2);
     assign errs[i][0]  = acc_err[i][0];
     assign errs[i][1]  = acc_err[i][1];
 
@@ -258,8 +272,8 @@ module bw_train #(
 
     // Window samples are taken on the cycle that a scan measurement completes
     assign window_sample[i] = measured && active[i]
-                              && (state == ST_COARSE || (state == ST_FINE && index <= 7'(fine_high[i] - fine_low[i])));
-    assign window_ok[i]     = !acc_err_any[i]
+                              && ((state == ST_COARSE && !ended[i]) || (state == ST_FINE && index <= 7'(fine_high[i] - fine_low[i])));
+    assign window_ok[i]     = !acc_err_any[i] && !lost_strobe[i]
                               && !(state == ST_FINE && ((index == 7'd0 && low_bound[i]) || (code[i] == fine_high[i] && high_bound[i])));
     assign window_last[i]   = (state == ST_COARSE) ? index == coarse_last : index == 7'(fine_high[i] - fine_low[i]);
 
@@ -487,6 +501,9 @@ module bw_train #(
       start_bad_a    <= '0;
       start_bad_b    <= '0;
       needs_rescan   <= '0;
+      ended          <= '0;
+      lost_seen      <= 1'b0;
+      fifo_restart   <= 1'b0;
       low_bound      <= '0;
       high_bound     <= '0;
       frame_found    <= '0;
@@ -516,6 +533,11 @@ module bw_train #(
       word_phase   <= word_phase + 2'd1;
       store        <= 1'b0;
       window_clear <= '0;
+      lost_seen    <= lost_seen || lost_now;
+      if (fifo_restart) begin
+        fifo_rst     <= 1'b0;
+        fifo_restart <= 1'b0;
+      end
 
       // MEASUREMENT ENGINE
       case (measure)
@@ -661,7 +683,7 @@ module bw_train #(
           coarse_clean <= coarse_clean | (window_sample & window_ok);
 
           if (measured) begin
-            if (|no_words) begin
+            if (|no_words && !rescan) begin
               state     <= ST_FAIL;
               failed    <= 1'b1;
               fail_code <= FAIL_STROBE;
@@ -670,8 +692,9 @@ module bw_train #(
               index   <= index + 7'd1;
               measure <= M_DISCARD;
               counter <= 5'(DISCARD);
+              ended   <= ended | lost_strobe;
               for (int i = 0; i < 16; i++)
-                if (active[i])
+                if (active[i] && !ended[i] && !lost_strobe[i])
                   code[i] <= code[i] + coarse_stride;
             end else if (|blind && trim_pass != 2'd2) begin
               // A bit that saw no error-free code at all slices outside its
@@ -679,9 +702,15 @@ module bw_train #(
               trim_pass    <= trim_pass + 2'd1;
               active       <= blind;
               window_clear <= blind;
+              ended        <= ended & ~blind;
               index        <= '0;
               measure      <= M_DISCARD;
               counter      <= 5'(JUMP_DISCARD);
+              if (lost_seen || lost_now) begin
+                fifo_rst     <= 1'b1;
+                fifo_restart <= 1'b1;
+                lost_seen    <= 1'b0;
+              end
               if (!rescan)
                 step_timer <= '0;
               for (int i = 0; i < 16; i++)
@@ -719,9 +748,15 @@ module bw_train #(
               end
             end
             active  <= active & candidate;
+            ended   <= '0;
             index   <= 7'd1;
             measure <= M_DISCARD;
             counter <= 5'(JUMP_DISCARD);
+            if (lost_seen) begin
+              fifo_rst     <= 1'b1;
+              fifo_restart <= 1'b1;
+              lost_seen    <= 1'b0;
+            end
           end else if (measured) begin
             case (vertical)
               V_CHECK: begin
@@ -815,7 +850,7 @@ module bw_train #(
           end
 
           if (measured) begin
-            if (|no_words) begin
+            if (|no_words && !rescan) begin
               state     <= ST_FAIL;
               failed    <= 1'b1;
               fail_code <= FAIL_STROBE;
@@ -824,6 +859,12 @@ module bw_train #(
               index   <= index + 7'd1;
               measure <= M_DISCARD;
               counter <= 5'(DISCARD);
+              if (lost_seen || lost_now) begin
+                counter      <= 5'(JUMP_DISCARD);
+                fifo_rst     <= 1'b1;
+                fifo_restart <= 1'b1;
+                lost_seen    <= 1'b0;
+              end
               for (int i = 0; i < 16; i++)
                 if (active[i] && code[i] < fine_high[i])
                   code[i] <= code[i] + 6'd1;
@@ -870,6 +911,11 @@ module bw_train #(
             step_timer  <= '0;
             sb_mode     <= MODE_FRAME;
             frame_found <= '0;
+            if (lost_seen) begin
+              fifo_rst     <= 1'b1;
+              fifo_restart <= 1'b1;
+              lost_seen    <= 1'b0;
+            end
             index       <= '0;
             counter     <= 5'(MODE_DISCARD);
             for (int i = 0; i < 16; i++) begin
@@ -1052,6 +1098,8 @@ module bw_train #(
         fail_bit   <= '0;
         fail_side  <= 1'b0;
         rescan     <= 1'b0;
+        ended      <= '0;
+        lost_seen  <= 1'b0;
         rx_valid   <= 1'b0;
         cal        <= 1'b0;
         fe_en      <= 1'b1;
