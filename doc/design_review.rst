@@ -300,6 +300,10 @@ The drawn front end, its extraction in the lane, the logic's flow and CI were re
      - A listed exception that was not true
      - The flow rows and the bench's comment state the 5-minute limit with no patience.
      - The flow rows in signoff/pending, read against the flow bench in signoff/batwire.toml.
+   * - rx_dline with `half` loses a 1 GHz strobe from code 48 at tt, which stopped the 2 Gb/s rescan.
+     - Blocks 2 Gb/s training
+     - A lost strobe counts as an error that ends the bit's scan.
+     - Survival rows, low-supply logic cases.
 
 Review of idle, wake and the rate switch
 ----------------------------------------

@@ -22,6 +22,7 @@ The transistor figures below come from runs of commit d802f29 through `signoff s
 | SA decision time for 1 mV and trim reach, rx_sa alone (ps, mV) | 292.4, -160.0 to +155.8 | 387.1, -163.9 to +154.2 (384.1, -116.6 to +121.5 at -10 °C) | 225.7, -176.0 to +170.1 | at most 400, beyond ±90 | extracted, d802f29 |
 | Delay-line largest step (ps) | 16.5 | 24.6 | 11.5 | at most 30 at ss | schematic, adcd597 |
 | Delay-line range, normal / with `half` (ps) | 829 / 3156 | 1250 / 4842 | 584 / 2133 | at least 500 / 2000 at ff | schematic, adcd597 |
+| First code with `half` that loses a 1 GHz strobe | 48 (42 at 1.71 V) | 28 | none | no edge lost at any code (project rows, missed) | schematic, `make survival` on fbb33e3 |
 | Training of both rates from reset (µs) | 22.2 | 15.5 | 19.6 | at most 40 | model and RTL, adcd597 |
 | Isolated bit after 256 identical bits, errors | 0 | 0 | 0 | 0 at ss | model, adcd597 |
 | Eye width at 2 Gb/s, worst bit (UI) | 0.170 | 0 | 0.533 | at least 0.7 (stretch, missed) | model, adcd597 |
@@ -51,6 +52,7 @@ Longer runs are make targets whose results are committed under runs/:
 - `make sweep` runs the Cc and Rs sweep at tt (runs/sweep/).
 - `make crossed` runs each block's shortest bench at the four crossed corners (runs/crossed/).
 - `make satrim` runs 100 mismatch samples on the extracted front end (runs/satrim/).
+- `make survival` runs the survival bench at every corner and at 1.71 V of each, and writes each condition's share of lost strobe edges to batwire/data/survival.json, which the logic bench reads.
 - `make layout-plot` redraws doc/rx_frontend_layout.png.
 - `make plots` redraws doc/channel_loss.png, the block diagram and the bathtubs of bit 0 (doc/bathtub_tt.png and the others). The bathtubs need the model bench's runs at the three corners in build/signoff first (`signoff sim signoff/batwire.toml model --corner NAME`), and `BATHTUB_SOURCE=...` puts the name of that run in their titles.
 

@@ -116,7 +116,7 @@ With override set and no training running, CODES of the selected rate drive the 
 | Fail code | Meaning |
 |---|---|
 | 1 | offset beyond the trim range, with the failing bit and side |
-| 2 | no strobe, because a FIFO has no word by the start time-out or a bit delivers none in a measurement |
+| 2 | no strobe, because a FIFO has no word by the start time-out or a bit delivers none in a measurement outside the 2 Gb/s rescan |
 | 3 | no window bounded by errors on both sides, even after the rescan |
 | 4 | a starting trim that errs where no rescan follows |
 | 5 | framing pattern not found |
@@ -133,15 +133,15 @@ Writing CTRL with start set trains the rate written with it. The sequencer runs 
 | 3 coarse timing | PRBS7 at codes 0, 4, ... 60. The candidate is the longest run of error-free codes with errors on both sides. | 280 |
 | 4 vertical centring | at the candidate's centre, both error-free limits of each trim by successive approximation, then their centre. A limit beyond the range is clipped and flagged. | 196 |
 | 5 fine timing | every code from 4 below to 4 above the candidate, and the centre of the widest window bounded by errors | up to 1096 |
-| 6 rescan | steps 3 to 5 again with `half` set, only for bits left without a window at 2 Gb/s | up to 1573 |
+| 6 rescan | steps 3 to 5 again with `half` set, only for bits left without a window at 2 Gb/s. A code at which a bit receives fewer than half its words counts as an error and ends that bit's coarse scan, and the FIFOs restart before the next measurement. | up to 1573 |
 | 7 framing | framing pattern, bit slip and FIFO read offset of each bit so that all 16 deliver whole, aligned words | 81 |
 | 8 store | CODES of the rate written | 9 |
 
-At 1 Gb/s `half` is set from the start and there is no rescan. Every step has a time-out of about twice its longest count on `rclk` (256 cycles for steps 1, 2 and 7, 512 for steps 3 and 4, 2048 for step 5, 4095 for the rescan and 16 for the store).
+At 1 Gb/s `half` is set from the start and there is no rescan. The rescan runs `half` with the 1 GHz strobe, which rx_dline loses above some code (Delay line below), so the top codes act as one more error band and the window is taken below them. Every step has a time-out of about twice its longest count on `rclk` (256 cycles for steps 1, 2 and 7, 512 for steps 3 and 4, 2048 for step 5, 4095 for the rescan and 16 for the store).
 
 ![Training trace](training_trace.png)
 
-The trace is case `delay_0` of the logic bench, the RTL on the link model with the typical corner's data, from the run of commit a5c587e (before the front end was drawn). 2 Gb/s training ends at 4.99 µs and 1 Gb/s at 16.02 µs, including the user-data check and the register reads between the rates.
+The trace is case `delay_0` of the logic bench, the RTL on the link model with the typical corner's data and its strobe survival, from a run by hand on commit fbb33e3 (`python3 -m batwire.logicbench FOLDER --only delay_0 --trace doc/training_trace.png`). 2 Gb/s training ends at 8.90 µs and 1 Gb/s at 22.38 µs, including the user-data check and the register reads between the rates. Seven bits go to the 2 Gb/s rescan. Their coarse scans stop at code 48, the first code at which the line loses the 1 GHz strobe at tt, and they store `half` codes 14 to 16.
 
 | Training of both rates from reset (model and RTL) | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -247,11 +247,12 @@ batwire/bathtub.py draws these bathtubs of bit 0 on its stored 2 Gb/s codes, fro
 | Range with `half` (ps) | 3156 | 4842 | 2133 | at least 2000 at ff (project row) |
 | Largest step with `half` (ps) | 67 | 104 | 44 | |
 | Codes with `half` that lose a 500 MHz strobe | 0 | 0 | 0 | 0 (project row) |
+| First code with `half` that loses a 1 GHz strobe (survival bench, commit fbb33e3) | 48 (42 at 1.71 V) | 28 | none (none at 1.71 V) | no edge lost at any code (project rows, missed at tt and ss) |
 | Rise against fall, largest (ps), normal / `half` | 8.9 / 14 | 14.4 / 9.3 | 4.5 / 21 | within 20 (block budget) |
 | Supply sensitivity at code 0 / 63 (ps per 10 mV) | −15.0 / −22.4 | −21.5 / −33.7 | −10.0 / −13.9 | |
 | Temperature sensitivity at code 0 / 63 (ps per 10 °C) | 6.6 / 12.7 | 4.6 / 8.8 | 7.2 / 12.2 | |
 
-The rise-fall difference with `half` at ff is 21 ps against the block budget of 20 ps.
+The rise-fall difference with `half` at ff is 21 ps against the block budget of 20 ps. With `half` set and a 1 GHz strobe every code from the first lost one loses every edge, and every code below passes every edge. The 2 Gb/s training stores its `half` codes below that code, and the logic bench's runs on the typical corner stored 14 to 28.
 
 ### Sense amplifiers, offsets and trim
 
@@ -325,6 +326,7 @@ These rows stand in signoff/pending with their reasons and attempts. The best fi
 | Rate switch from 1 to 2 Gb/s | 44.5 word clocks at tt, 43.5 at ss and ff | at most 32 word clocks | one sideband message with the TX sending the preamble after the clock stop (45.5), FIFOs restarted apart from the dividers (42.5), a postamble of 4 words so that no stale word reaches `rx_data` at any `rclk` phase (44.5, kept) |
 | Flow of the logic: routing, setup and hold slack | bw_tx setup -0.196 ns at slow, bw_rx -8.21 ns after global route and not routed | no violation, no negative slack | repair of every endpoint, repair of the worst 5 % only (kept), bounded repair without timing-driven placement, and the RTL retimed (training results, fine span, framing rotation, error counts, CTRL commands and index compares registered, -5.80 ns after placement, not kept because the logic bench's smallest_step case failed on it) |
 | Eye width at 2 Gb/s (stretch) | 0 at ss, 0.177 at tt, 0.515 at ff | at least 0.7 UI | none recorded |
+| No cka edge lost with `half` and a 1 GHz strobe, every code (project rows) | lost from code 48 at tt, 42 at tt and 1.71 V, 28 at ss, none at ff | 0 edges | half-bank gates twice as wide (lost from 40 at ss), loaded stages 1.5 times as wide (passes at ss, half range at ff 1.49 ns), two MIMs a half bank (lost from 48 at ss, half range at ff under 2 ns) |
 
 The review of idle, wake and the rate switch found three faults in the logic that are not fixed yet, and users must avoid their cases until they are:
 

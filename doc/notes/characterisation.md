@@ -14,6 +14,7 @@ Every source sits at a bench input, and the victim and its strobe are launched a
 | launch | mux8 sending 0101 and mux2, each into its tx_driver and channel | the lane's clocks for 2 Gb/s, then for 1 Gb/s | DQS edges against the DQ data centres in both modes |
 | loads | rx_div, rx_frontend (trims 16, `cal` low, pad on its parked driver) and rx_demux on cka and ckb as the lane connects them | cka and ckb at 1 GHz in antiphase, each through 50 ohm, rx_div released at 2 ns | charge per edge on cka and on ckb |
 | strobe | DQS mux2, tx_driver, channel, rx_tia, rx_limiter with byte_load on its output, rx_dline with the measured loads on out and outb | ckq at 1 GHz with the codes 0, 8 ... 56, 63 stepped, then at 500 MHz with `half` set and the codes 0, 32, 63, reached by ramps of 4 codes a ns | delays in both modes |
+| survival | the strobe deck's path and loads | ckq at 1 GHz with `half` set, every code in rising order, 5 ns each and 8 ns more before a change of 8 or more units | share of cka edges lost at each code (delay line note) |
 | sensitivity | the strobe deck | the same warm-up and code 0, then a ramp of 4 codes a ns up to code 63, in two runs: the receiver's strobe supply and the byte load's supply 25 mV up, and 10 K warmer | delay against supply and temperature |
 | thresholds | one extracted rx_frontend with `en` low, its pad to ground through 1.05 kohm, both amplifiers on one trim code from sources, 5 fF on qa and qb | cka and ckb at 1 GHz, ckb 0.5 ns after cka, each through 50 ohm; inp held at this corner's `ref` through 300 ohm and inn moved through 150 ohm; one transient in libngspice that halts before every clock edge while the search sets the next input, code and `cal` | threshold of SA a and SA b against trim in use and in calibration, decision time, hysteresis |
 | noise | the steps circuit with the victim's mux8 replaced by a source at DC, default solver | `.noise` from 1 MHz to 10 GHz with the victim driver low, then high | input noise at the SA |

@@ -66,6 +66,22 @@ The half-mode steps are not even. At ss the code0 unit adds 47 ps and the units 
 
 The planted fault tests/faults/dline_bank_swap.patch was applied to a copy of the project and run at ss with the same command. The testbench printed a largest step of 45.2 ps and a smallest of -22.8 ps, so delay_step_slow and delay_monotonic both fail there, while the half-mode rows still pass.
 
+## A 1 GHz strobe with half set
+
+The 2 Gb/s rescan sets `half` while the strobe runs at 1 GHz, so a half code carries 500 ps pulses, not the 1 ns ones of the 1 Gb/s mode. At a high code every loaded node carries one or two 11 fF banks, and its time constant grows until a 500 ps pulse no longer reaches the next stage's trip point. The pulse then shrinks from stage to stage and vanishes. The line passes a 500 MHz strobe at every code, and loses the 1 GHz one at the top codes at every corner but ff.
+
+The survival bench (`python3 -m batwire.survival`, bench `survival`) runs the strobe path as the characterisation builds it, from mux2 through the channel, rx_tia, rx_limiter with the byte load and rx_dline, with the cka and ckb loads that the characterisation measures on rx_div, the drawn rx_frontend and rx_demux (55 and 51 fF at tt). After the warm-up at code 0 and its marker the code steps up one at a time, each held 5 ns. The edges that enter 3 ns or more after a change are counted, and each must leave within 0.4 of a period of the delay tracked from the code before. A change that switches 8 or more units, as from 15 to 16, swallows the edges in flight, so the code before it holds 8 ns longer. The characterisation runs the same deck at each corner and gives the model each code's share of lost edges.
+
+| Condition (schematic, `make survival` on commit fbb33e3) | First code that loses edges | Edges lost of 256 counted | CPU (s) |
+|---|---|---|---|
+| tt, 1.80 V, 25 C | 48 | 64 (every code from 48) | 156 |
+| tt, 1.71 V, 25 C | 42 | 88 (every code from 42) | 159 |
+| ss, 1.71 V, 105 C | 28 | 144 (every code from 28) | 168 |
+| ff, 1.89 V, -10 C | none | 0 | 165 |
+| ff, 1.71 V, -10 C | none | 0 | 164 |
+
+The six runs went side by side, one thread each. Every code below the first lost one passes every counted edge, and every code above it loses them all. The rows delay_half_fast_passes and delay_half_fast_passes_low_supply hold this count to 0 over all 64 codes, and stand in signoff/pending. The 2 Gb/s training lives with the loss instead: a bit that receives too few words in the rescan counts that code as an error and ends its coarse scan there (logic note). The stored 2 Gb/s half codes of the logic bench lie at 14 to 28, well below 42.
+
 ## Open items
 
 - The testbench takes 307 to 383 CPU seconds a corner against 120 s. On this shared machine the same run took from 231 to 419 s over the last three runs of each corner. Most of it is the 128 slots of two strobe periods each, whose time points are set by trtol=1 at the project's reltol.
@@ -73,7 +89,8 @@ The planted fault tests/faults/dline_bank_swap.patch was applied to a copy of th
 - With `half` the rise-fall difference is 15 ps at tt and 17 ps at ff, inside 20 ps but above the 12 ps aim.
 - The line is longer than in the second pass. Code 0 takes 1663 ps at tt, 2203 ps at ss and 1307 ps at ff (1452, 1914 and 1152 ps before), because the half-bank gates add their junctions to every node. Code 63 with `half` takes 7.0 ns at ss, and the supply sensitivity at ss reaches 34 ps per 10 mV at code 63 in normal mode. The data-to-strobe timing at ss must allow for all three.
 - The first strobe pulse after a pause comes out shorter than a running one, by 87 ps at ss with `half` at code 63 in the single-pulse run described below. The wake sequence must not count on the first strobe period.
-- Not run with this line: the crossed corners, mismatch, the dline_strobe testbench and the lane.
+- Not run with this line: the crossed corners, mismatch, the dline_strobe testbench and the lane. The survival bench was run at the three corners and at 1.71 V of each, not at the other crossings.
+- A 1 GHz strobe with `half` set is lost from code 48 at tt, 42 at tt and 1.71 V and 28 at ss (above).
 
 ## Attempts and failures
 
@@ -94,6 +111,14 @@ The planted fault tests/faults/dline_bank_swap.patch was applied to a copy of th
 **The half range at ff fell short.** With 1.1 x 1.1 um half MIMs the half range at ff was 1983 ps. Larger 1.2 x 1.2 um MIMs gave 2132 ps and left the normal mode unchanged.
 
 **The lost-code window closed too late.** The window in which the output had to answer first ended just before the next slot's strobe, 1.5 ns after the next code change. A copy of the testbench with 7 ns half-mode slots, run at ff, reported no lost codes while its half-mode steps ran from -399 to 213 ps, because the code changed under edges still in the line. The window now closes when code0 toggles, which it does at every slot boundary. The same copy now reports 25 lost codes (39 to 63) and prints no half-mode range, so delay_range_half_fast and delay_half_passes both fail there.
+
+**A 1 GHz strobe with half set does not pass the top codes.** The 2 Gb/s training stopped with fail code 2 in its rescan, which runs `half` at 1 GHz and visits every second code from 0 to 62. The survival bench shows every edge lost from code 48 at tt, 42 at tt and 1.71 V, and 28 at ss. The cause is the time constant of the loaded nodes. The 1 Gb/s range needs 2 ns at ff from 32 stages, and with the ss/ff delay ratio of about 2.2 that puts about 140 ps on each node at ss, so its time constant approaches the 500 ps pulse. We tried three changes in plain ngspice decks with a static code, a 150 ohm source with 40 ps edges and 120 and 60 fF loads, counting the output pulses of 20 at ss, 105 C and 1.71 V and timing the first pulse at 500 MHz at ff. A code counts as passed when 19 or 20 of the 20 pulses come out, since the first pulse from a settled line can be lost. In these decks the unchanged line passed up to 32 and lost every pulse from 40 (the survival bench, with the whole strobe path and its loads, loses from 28), and its first-pulse half range at ff was 2.51 ns.
+
+- Half-bank gates twice as wide (1.1/2.2 um): lost from 40 as before, and the ff half range grew to 3.16 ns, because the banks follow their nodes more closely.
+- Loaded stages 1.5 times as wide: 18 of 20 pulses passed at code 63, but the ff half range fell to 1.49 ns, and the normal range falls with it below 500 ps at ff.
+- Two MIMs a half bank instead of three: passed to 40, lost 14 of 20 at 48 and all at 63, with an ff half range of 2.09 ns, which the running strobe of the dline bench reads about 15 % lower, below 2 ns.
+
+So no sizing of this line carries both the 2 ns half range at ff and a 1 GHz strobe at every code at ss. We mended the logic instead: the rescan counts a code whose words stop as an error, ends that bit's coarse scan there, and restarts the FIFOs before the next measurement.
 
 **The testbench CPU time.** We tried four ways of meeting 2 CPU minutes at ss, none of which kept the figures. The first three were compared on decks of 12 and 18 slots in plain ngspice.
 

@@ -116,6 +116,8 @@ The coarse candidate of a bit is its longest run of error-free coarse codes with
 
 At 2 Gb/s a bit with no coarse candidate or no fine window is scanned again with `half` set, which is then stored. At 1 Gb/s `half` is set from the start and there is no rescan.
 
+The rescan runs `half` with the 1 GHz strobe, which rx_dline loses above some code (48 at tt, 42 at tt and 1.71 V, 28 at ss, none at ff; delay line note). A bit that receives fewer than 4 of its 8 words in a rescan measurement counts that code as an error, and its coarse scan stops there, with its code held, while the other bits go on. A lost strobe therefore bounds a window like an error band, and the training never stops on it. While a bit's strobe is lost its FIFO writes nothing and its read pointer keeps running, so every FIFO restarts at the next code change after such a measurement (the start of vertical centring, the next fine code or framing), and that measurement discards 16 word clocks. Outside the rescan a bit that delivers no word still fails with code 2.
+
 Framing compares each bit's last two words with two pattern words at shift 0 to 7, and a bit takes the first match with the rclk word phase at which it came. The slip is (8 - shift) mod 8. The offset that places pattern word 0 on word phase 0 is then rotated by one amount for all bits, chosen to keep the largest offset smallest, so that every bit delivers pattern word 0 in the same `rclk` cycle. `rx_valid` rises with the store, and `sb_mode` returns to user data (or PRBS7 with check set).
 
 ### Training time
@@ -129,7 +131,7 @@ A failure stops the training with the step field at the failing step. The failin
 | Fail code | Meaning |
 |---|---|
 | 1 | offset beyond the trim range, with bit and side |
-| 2 | no strobe: a FIFO has no word by the start time-out, or a bit delivers none in a measurement |
+| 2 | no strobe: a FIFO has no word by the start time-out, or a bit delivers none in a measurement outside the rescan |
 | 3 | no bounded window even after the rescan (at 1 Gb/s, after the one pass) |
 | 4 | not raised (a starting trim that errs sends its bit to the rescan, or in a half-mode pass keeps the calibrated trims) |
 | 5 | framing pattern not found, or at a wake or switch the wake word not found on a bit within 64 word clocks, or found more than 3 word clocks after another bit |
@@ -207,3 +209,9 @@ Idle, wake and the rate switch were measured with Yosys's generic synth alone (r
 - Case: the first whole CI run on the corner-characterised model stopped 2 Gb/s training at ff with fail code 4 on bit 14 (side b), in the rescan with `half` set, and 1 Gb/s training at ss with fail code 4 on bit 0. The ff lane then had no codes to run on.
 - Cause: with `half` set the coarse scan steps two codes (about 90 to 200 ps at ss), and a coarse run can still bridge a closed band, so the run's centre sits in the band and every try of the start check errs. A half-mode pass has no further rescan, and the sequencer failed the training there.
 - Fix: in a half-mode pass the bit keeps its calibrated trims and goes on to the fine scan, which splits the run at its errors. At 2 Gb/s a normal pass still sends such a bit to the rescan.
+
+## A lost strobe in the rescan
+
+- Case: at tt, 25 C and 1.71 V the 2 Gb/s training ended with fail code 2 in the rescan. On the typical corner's model with the survival table of its own corner, 19 of the logic bench's 26 runs stopped the same way (bit 0 at insertion delay 0), with commit 2a4a05e.
+- Cause: the rescan visits every second code from 0 to 62 with `half` set at 1 GHz, and rx_dline passes no strobe from code 48 at tt (42 at 1.71 V, 28 at ss). A bit with no word in a measurement failed the training.
+- Fix: in the rescan such a code counts as an error and ends the bit's coarse scan, and the FIFOs restart once the strobe runs again. The same 26 runs pass with commit fbb33e3. The line itself cannot carry the 1 GHz strobe at those codes (delay line note).

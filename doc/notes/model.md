@@ -60,6 +60,7 @@ The characterisation writes one JSON file per corner, in SI units. The loader re
 | `noise_rms` | V rms | input-referred noise at the SA input from .noise |
 | `wake_settle` | s | time from `en` rising until the TIA output and `ref` have settled, with the line parked low |
 | `delay_supply_s_per_v`, `delay_temp_s_per_k` | s/V, s/K | strobe path sensitivity at codes 0 and 63 |
+| `half_fast_lost` | share | 64 values from 0 to 1, the share of cka edges that rx_dline loses at each code with `half` set and a 1 GHz strobe |
 
 tests/cases/model_synthetic.json is a hand-made corner in this schema, written by `synthetic_corner()` in tests/test_model.py. Its steps are exponentials (200 ps rising, 100 ps falling, 200 mV), its crosstalk pulses are t/tau exp(1 - t/tau) with tau = 100 ps and peaks of 10 mV and 5 mV, its delays are straight lines of 10 ps a code (40 ps with `half`, falling 20 ps after rising), and its thresholds are 5 mV and 6 mV a code with zero at code 16. Its calibration-mode tables equal its in-use tables, so the earlier tests and harness cases keep their answers, and the test of the calibration table builds its own pair. It serves the tests and the harness until characterised corners exist.
 

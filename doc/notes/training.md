@@ -18,6 +18,8 @@ batwire/harness.py runs one coroutine on `tx_clk`, one on the controls and one o
 - each bit's cka edges up to one word clock ahead, counted by its own rx_div model, give the `wclk` edges (rise at every fourth rising edge after release, fall 4 UI later);
 - every word whose `wclk` edge has passed is decided, all 16 bits in two `Link.decide_all` calls (SA a and SA b), and packed with d0 as the first SA a decision.
 
+With `half` set at 2 Gb/s rx_dline loses the 1 GHz strobe above some code, so each code's share of lost edges from the corner data (`half_fast_lost`) removes that share of the strobe periods, spread evenly, before the divider counts them.
+
 The controls (`dly_code`, `dly_half`, `trim_a`, `trim_b`, `cal`, `fe_en`, `div_rst`) are recorded per bit with the time at which the RTL drove them. An edge takes the code and `half` in force at its rx_dline entry (its DQS driver edge plus the bit's skew), and a decision takes the trims and `cal` in force at its own time. Edges are computed once, when the divider counts them, and again at decision time only if a code or `half` changed between the time they were taken and the falling edge's entry.
 
 Three points differ from the boundary's timing rules, none of them visible at a `wclk` capture:
@@ -37,6 +39,7 @@ Every link in the benches carries the corner's input noise (`noise_rms`) and the
 | Case | Run | Checks |
 |---|---|---|
 | 1 | `delay_0` to `delay_7`: extra strobe delay of 0 to 7 times 62.5 ps on every cka edge | both rates done from reset, and at each rate 48 `rclk` words of user data whole and aligned on all 16 bits at one common lag |
+| 1a | `low_supply_delay_0`, `_1`, `_6` and `_7`: as case 1 at the insertion delays at which bits go to the rescan, with the strobe survival of tt at 1.71 V (lost from code 42) from batwire/data/survival.json | as case 1 |
 | 2 | `offset_beyond_trim`: SA b of bit 9 at 100 mV past the lowest threshold that its trim reaches | fail code 1 with bit 9 and side 1, and the other 31 SAs within two trim steps of cancelling their offsets |
 | 3 | `no_strobe`: no cka edge ever moves | fail code 2, and no hang within 60 us |
 | 4 | `eye_centre_offset`: the data at the SA input shifted by half the tallest eye's height | 2 Gb/s done, and every SA slicing within a quarter of the eye height of the shifted centre |
