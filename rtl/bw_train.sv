@@ -462,6 +462,7 @@ module bw_train #(
   // SEQUENCER
   always_ff @(posedge clk) begin
     trim_action_t trim_action;
+    logic         restart_fifos;
 
     if (!rst_n) begin
       state          <= ST_IDLE;
@@ -529,7 +530,8 @@ module bw_train #(
         end
       end
     end else begin
-      trim_action  = TRIM_HOLD;
+      trim_action   = TRIM_HOLD;
+      restart_fifos = 1'b0;
       word_phase   <= word_phase + 2'd1;
       store        <= 1'b0;
       window_clear <= '0;
@@ -706,11 +708,7 @@ module bw_train #(
               index        <= '0;
               measure      <= M_DISCARD;
               counter      <= 5'(JUMP_DISCARD);
-              if (lost_seen || lost_now) begin
-                fifo_rst     <= 1'b1;
-                fifo_restart <= 1'b1;
-                lost_seen    <= 1'b0;
-              end
+              restart_fifos = lost_seen || lost_now;
               if (!rescan)
                 step_timer <= '0;
               for (int i = 0; i < 16; i++)
@@ -752,11 +750,7 @@ module bw_train #(
             index   <= 7'd1;
             measure <= M_DISCARD;
             counter <= 5'(JUMP_DISCARD);
-            if (lost_seen) begin
-              fifo_rst     <= 1'b1;
-              fifo_restart <= 1'b1;
-              lost_seen    <= 1'b0;
-            end
+            restart_fifos = lost_seen;
           end else if (measured) begin
             case (vertical)
               V_CHECK: begin
@@ -858,13 +852,8 @@ module bw_train #(
             end else if (index < last_index) begin
               index   <= index + 7'd1;
               measure <= M_DISCARD;
-              counter <= 5'(DISCARD);
-              if (lost_seen || lost_now) begin
-                counter      <= 5'(JUMP_DISCARD);
-                fifo_rst     <= 1'b1;
-                fifo_restart <= 1'b1;
-                lost_seen    <= 1'b0;
-              end
+              counter <= (lost_seen || lost_now) ? 5'(JUMP_DISCARD) : 5'(DISCARD);
+              restart_fifos = lost_seen || lost_now;
               for (int i = 0; i < 16; i++)
                 if (active[i] && code[i] < fine_high[i])
                   code[i] <= code[i] + 6'd1;
@@ -911,11 +900,7 @@ module bw_train #(
             step_timer  <= '0;
             sb_mode     <= MODE_FRAME;
             frame_found <= '0;
-            if (lost_seen) begin
-              fifo_rst     <= 1'b1;
-              fifo_restart <= 1'b1;
-              lost_seen    <= 1'b0;
-            end
+            restart_fifos = lost_seen;
             index       <= '0;
             counter     <= 5'(MODE_DISCARD);
             for (int i = 0; i < 16; i++) begin
@@ -1038,6 +1023,13 @@ module bw_train #(
         default: ;
       endcase
 
+      // FIFO RESTART AFTER A LOST STROBE
+      if (restart_fifos) begin
+        fifo_rst     <= 1'b1;
+        fifo_restart <= 1'b1;
+        lost_seen    <= 1'b0;
+      end
+
       // RELEASE FOR THE PREAMBLE
       // The dividers and the limiter are released together, so the first
       // strobe edge of the preamble starts every divider.
@@ -1100,6 +1092,7 @@ module bw_train #(
         rescan     <= 1'b0;
         ended      <= '0;
         lost_seen  <= 1'b0;
+        fifo_restart <= 1'b0;
         rx_valid   <= 1'b0;
         cal        <= 1'b0;
         fe_en      <= 1'b1;
