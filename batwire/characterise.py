@@ -853,6 +853,18 @@ def characterise_survival(setup, loads):
     return survival(inputs, outputs, anchors, section.slots, NORMAL_PERIOD)
 
 
+def survival_report(counts):
+    """Figures of a survival run over every code, since the 2 Gb/s rescan can visit each of them, and the
+    edges lost at each code that lost any."""
+    lost = {code: counts[code][1] for code in range(model.CODES) if counts[code][1]}
+    return {
+        "counted_edges": sum(counted for counted, _ in counts.values()),
+        "lost_edges": sum(lost.values()),
+        "lost_codes": len(lost),
+        "first_lost_code": min(lost, default=model.CODES),
+    }, lost
+
+
 def lost_share(counts):
     """Share of the counted edges lost at every code."""
     missing = [code for code in range(model.CODES) if code not in counts]
@@ -1678,9 +1690,9 @@ def figures(data, extras):
             found[f"char_strobe_{mode}_delay63_ps"] = 1e12 * rise[63]
             found[f"char_strobe_{mode}_rise_fall_ps"] = 1e12 * np.max(np.abs(rise - fall))
     if extras.get("survival"):
-        lost = [code for code, (_, edges) in extras["survival"].items() if edges]
-        found["char_half_fast_lost_edges"] = sum(edges for _, edges in extras["survival"].values())
-        found["char_half_fast_first_lost_code"] = min(lost, default=model.CODES)
+        survived, _ = survival_report(extras["survival"])
+        found["char_half_fast_lost_edges"] = survived["lost_edges"]
+        found["char_half_fast_first_lost_code"] = survived["first_lost_code"]
     if "delay_supply_s_per_v" in data:
         for index, code in enumerate(SENSITIVITY_CODES):
             found[f"char_supply_code{code}_ps_per_10mv"] = 1e12 * 0.01 * data["delay_supply_s_per_v"][index]

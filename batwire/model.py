@@ -151,10 +151,10 @@ class CornerData:
         for key in ("delay_rise_normal", "delay_fall_normal", "delay_rise_half", "delay_fall_half"):
             if np.any(values[key] <= 0):
                 raise ModelDataError(f"{key} is not positive at code {int(np.argmax(values[key] <= 0))}")
-        lost = values["half_fast_lost"]
-        if np.any((lost < 0) | (lost > 1)):
-            raise ModelDataError(f"half_fast_lost is {lost[np.argmax((lost < 0) | (lost > 1))]:g} at code "
-                                 f"{int(np.argmax((lost < 0) | (lost > 1)))}, not a share from 0 to 1")
+        outside = (values["half_fast_lost"] < 0) | (values["half_fast_lost"] > 1)
+        if outside.any():
+            code = int(np.argmax(outside))
+            raise ModelDataError(f"half_fast_lost is {values['half_fast_lost'][code]:g} at code {code}, not a share from 0 to 1")
         return cls(**values)
 
     @property

@@ -1,7 +1,6 @@
 import argparse
 import datetime
 import json
-import os
 import resource
 import subprocess
 import sys
@@ -25,17 +24,6 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def report(counts):
-    """Printed figures of a survival run, over every code, since the 2 Gb/s rescan can visit each of them."""
-    lost = {code: counts[code][1] for code in range(model.CODES) if counts[code][1]}
-    return {
-        "counted_edges": sum(counted for counted, _ in counts.values()),
-        "lost_edges": sum(lost.values()),
-        "lost_codes": len(lost),
-        "first_lost_code": min(lost, default=model.CODES),
-    }, lost
-
-
 # BENCH
 def bench():
     try:
@@ -48,7 +36,7 @@ def bench():
         print(f"survival: {error}", file=sys.stderr)
         return 1
 
-    figures, lost = report(counts)
+    figures, lost = characterise.survival_report(counts)
     (setup.folder / "survival.json").write_text(json.dumps({"condition": setup.folder.name, "lost_share": share}) + "\n")
     for name, farads in loads.items():
         print(f"{name}_load_ff = {1e15 * farads:.4g}")
@@ -121,7 +109,6 @@ def main(argv=None):
     if args.collect is None:
         return bench()
     BUILD.mkdir(parents=True, exist_ok=True)
-    os.environ.setdefault("TMPDIR", "/tmp")
     try:
         data = collect(args.collect)
     except CollectError as error:

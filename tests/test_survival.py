@@ -2,20 +2,20 @@ import json
 
 import pytest
 
-from batwire import survival
+from batwire import characterise, survival
 
 
 def test_report_counts_every_code_and_names_the_first_lost():
     counts = {code: (4, 0) for code in range(64)}
     counts[48] = (4, 4)
     counts[50] = (4, 1)
-    figures, lost = survival.report(counts)
+    figures, lost = characterise.survival_report(counts)
     assert figures == {"counted_edges": 256, "lost_edges": 5, "lost_codes": 2, "first_lost_code": 48}
     assert lost == {48: 4, 50: 1}
 
 
 def test_report_of_a_line_that_loses_nothing():
-    figures, lost = survival.report({code: (4, 0) for code in range(64)})
+    figures, lost = characterise.survival_report({code: (4, 0) for code in range(64)})
     assert figures["lost_edges"] == 0 and figures["first_lost_code"] == 64 and not lost
 
 
