@@ -326,7 +326,7 @@ These rows stand in signoff/pending with their reasons and attempts. The best fi
 | Rate switch from 1 to 2 Gb/s | 44.5 word clocks at tt, 43.5 at ss and ff | at most 32 word clocks | one sideband message with the TX sending the preamble after the clock stop (45.5), FIFOs restarted apart from the dividers (42.5), a postamble of 4 words so that no stale word reaches `rx_data` at any `rclk` phase (44.5, kept) |
 | Flow of the logic: routing, setup and hold slack | bw_tx setup -0.196 ns at slow, bw_rx -8.21 ns after global route and not routed | no violation, no negative slack | repair of every endpoint, repair of the worst 5 % only (kept), bounded repair without timing-driven placement, and the RTL retimed (training results, fine span, framing rotation, error counts, CTRL commands and index compares registered, -5.80 ns after placement, not kept because the logic bench's smallest_step case failed on it) |
 | Eye width at 2 Gb/s (stretch) | 0 at ss, 0.177 at tt, 0.515 at ff | at least 0.7 UI | none recorded |
-| No cka edge lost with `half` and a 1 GHz strobe, every code (project rows) | lost from code 48 at tt, 42 at tt and 1.71 V, 28 at ss, none at ff | 0 edges | half-bank gates twice as wide (lost from 40 at ss), loaded stages 1.5 times as wide (passes at ss, half range at ff 1.49 ns), two MIMs a half bank (lost from 48 at ss, half range at ff under 2 ns) |
+| No cka edge lost with `half` and a 1 GHz strobe, every code (project rows) | lost from code 48 at tt, 42 at tt and 1.71 V, 28 at ss, none at ff | 0 edges | half-bank gates twice as wide (lost from 40 at ss), loaded stages 1.5 times as wide (passes at ss, half range at ff 1.49 ns), two MIMs a half bank (lost from 48 at ss, half range at ff about 1.78 ns) |
 
 The review of idle, wake and the rate switch found three faults in the logic that are not fixed yet, and users must avoid their cases until they are:
 

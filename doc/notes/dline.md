@@ -90,7 +90,6 @@ The six runs went side by side, one thread each. Every code below the first lost
 - The line is longer than in the second pass. Code 0 takes 1663 ps at tt, 2203 ps at ss and 1307 ps at ff (1452, 1914 and 1152 ps before), because the half-bank gates add their junctions to every node. Code 63 with `half` takes 7.0 ns at ss, and the supply sensitivity at ss reaches 34 ps per 10 mV at code 63 in normal mode. The data-to-strobe timing at ss must allow for all three.
 - The first strobe pulse after a pause comes out shorter than a running one, by 87 ps at ss with `half` at code 63 in the single-pulse run described below. The wake sequence must not count on the first strobe period.
 - Not run with this line: the crossed corners, mismatch, the dline_strobe testbench and the lane. The survival bench was run at the three corners and at 1.71 V of each, not at the other crossings.
-- A 1 GHz strobe with `half` set is lost from code 48 at tt, 42 at tt and 1.71 V and 28 at ss (above).
 
 ## Attempts and failures
 
@@ -115,8 +114,8 @@ The six runs went side by side, one thread each. Every code below the first lost
 **A 1 GHz strobe with half set does not pass the top codes.** The 2 Gb/s training stopped with fail code 2 in its rescan, which runs `half` at 1 GHz and visits every second code from 0 to 62. The survival bench shows every edge lost from code 48 at tt, 42 at tt and 1.71 V, and 28 at ss. The cause is the time constant of the loaded nodes. The 1 Gb/s range needs 2 ns at ff from 32 stages, and with the ss/ff delay ratio of about 2.2 that puts about 140 ps on each node at ss, so its time constant approaches the 500 ps pulse. We tried three changes in plain ngspice decks with a static code, a 150 ohm source with 40 ps edges and 120 and 60 fF loads, counting the output pulses of 20 at ss, 105 C and 1.71 V and timing the first pulse at 500 MHz at ff. A code counts as passed when 19 or 20 of the 20 pulses come out, since the first pulse from a settled line can be lost. In these decks the unchanged line passed up to 32 and lost every pulse from 40 (the survival bench, with the whole strobe path and its loads, loses from 28), and its first-pulse half range at ff was 2.51 ns.
 
 - Half-bank gates twice as wide (1.1/2.2 um): lost from 40 as before, and the ff half range grew to 3.16 ns, because the banks follow their nodes more closely.
-- Loaded stages 1.5 times as wide: 18 of 20 pulses passed at code 63, but the ff half range fell to 1.49 ns, and the normal range falls with it below 500 ps at ff.
-- Two MIMs a half bank instead of three: passed to 40, lost 14 of 20 at 48 and all at 63, with an ff half range of 2.09 ns, which the running strobe of the dline bench reads about 15 % lower, below 2 ns.
+- Loaded stages 1.5 times as wide: 18 of 20 pulses passed at code 63, but the ff half range fell to 1.49 ns. The normal units lose delay in the same way, so the normal range at ff would fall from 584 ps to about 390 ps (scaled, not run).
+- Two MIMs a half bank instead of three: passed to 40, lost 14 of 20 at 48 and all at 63, with an ff half range of 2.09 ns. Scaled by the unchanged line's 2.13 ns on the dline bench against 2.51 ns here, that is about 1.78 ns, below 2 ns (not run on the dline bench).
 
 So no sizing of this line carries both the 2 ns half range at ff and a 1 GHz strobe at every code at ss. We mended the logic instead: the rescan counts a code whose words stop as an error, ends that bit's coarse scan there, and restarts the FIFOs before the next measurement.
 

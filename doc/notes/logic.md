@@ -212,6 +212,6 @@ Idle, wake and the rate switch were measured with Yosys's generic synth alone (r
 
 ## A lost strobe in the rescan
 
-- Case: at tt, 25 C and 1.71 V the 2 Gb/s training ended with fail code 2 in the rescan. On the typical corner's model with the survival table of its own corner, 19 of the logic bench's 26 runs stopped the same way (bit 0 at insertion delay 0), with commit 2a4a05e.
+- Case: on the typical corner's model with the survival table of its own corner or of tt at 1.71 V, 19 of the logic bench's 26 runs stopped the 2 Gb/s training with fail code 2 in the rescan (bit 0 at insertion delay 0), with commit 2a4a05e.
 - Cause: the rescan visits every second code from 0 to 62 with `half` set at 1 GHz, and rx_dline passes no strobe from code 48 at tt (42 at 1.71 V, 28 at ss). A bit with no word in a measurement failed the training.
-- Fix: in the rescan such a code counts as an error and ends the bit's coarse scan, and the FIFOs restart once the strobe runs again. The same 26 runs pass with commit fbb33e3. The line itself cannot carry the 1 GHz strobe at those codes (delay line note).
+- Fix: in the rescan such a code counts as an error and ends the bit's coarse scan, and the FIFOs restart once the strobe runs again. The same 26 runs pass with commits fbb33e3 and 40c4e13. The line itself cannot carry the 1 GHz strobe at those codes (delay line note).
