@@ -23,9 +23,9 @@ The transistor figures below come from runs of commit d802f29 through `signoff s
 | Delay-line largest step (ps) | 16.5 | 24.6 | 11.5 | at most 30 at ss | schematic, adcd597 |
 | Delay-line range, normal / with `half` (ps) | 829 / 3156 | 1250 / 4842 | 584 / 2133 | at least 500 / 2000 at ff | schematic, adcd597 |
 | First code with `half` that loses a 1 GHz strobe | 48 (42 at 1.71 V) | 28 | none | no edge lost at any code (project rows, missed) | schematic, `make survival` on fbb33e3 |
-| Training of both rates from reset (µs) | 22.2 | 15.5 | 19.6 | at most 40 | model and RTL, adcd597 |
+| Training of both rates from reset (µs) | 20.3 | 14.5 | 19.6 | at most 40 | model and RTL, CI run of 201e014 |
 | Isolated bit after 256 identical bits, errors | 0 | 0 | 0 | 0 at ss | model, adcd597 |
-| Eye width at 2 Gb/s, worst bit (UI) | 0.170 | 0 | 0.533 | at least 0.7 (stretch, missed) | model, adcd597 |
+| Eye width at 2 Gb/s, worst bit (UI) | 0.151 | 0 | 0.508 | at least 0.7 (stretch, missed) | model, CI run of 201e014 |
 | Errors in 10^6 bits at 1 Gb/s on stored codes | 0 | 0 | 0 | 0 (stretch) | model, adcd597 |
 | Wake from idle, worse rate (word clocks) | 22 | 21 | 21 | at most 32 | model, adcd597 |
 | Rate switch, 2 to 1 / 1 to 2 Gb/s (word clocks) | 25.5 / 44.5 (missed) | 25.5 / 43.5 (missed) | 25.5 / 43.5 (missed) | at most 32 | model (the worse direction in the CI run of commit adcd597, both by hand on the ec75fa1 corner data) |

@@ -143,13 +143,13 @@ At 1 Gb/s `half` is set from the start and there is no rescan. The rescan runs `
 
 The trace is case `delay_0` of the logic bench, the RTL on the link model with the typical corner's data and its strobe survival, from a run by hand on commit fbb33e3 (`python3 -m batwire.logicbench FOLDER --only delay_0 --trace doc/training_trace.png`). 2 Gb/s training ends at 8.90 µs and 1 Gb/s at 22.38 µs, including the user-data check and the register reads between the rates. Seven bits go to the 2 Gb/s rescan. Their coarse scans stop at code 48, the first code at which the line loses the 1 GHz strobe at tt, and they store `half` codes 14 to 16.
 
-| Training of both rates from reset (model and RTL) | tt | ss | ff | Limit |
+| Training of both rates from reset (model and RTL, CI run of commit 201e014) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Time (µs) | 19.99 | 15.54 | 19.59 | at most 40 |
-| Bit 0 codes at 2 Gb/s (delay, half, trim a, trim b) | 15, 1, 17, 17 | 29, 0, 17, 16 | 18, 1, 17, 17 | |
-| Bit 0 codes at 1 Gb/s | 25, 1, 17, 17 | 37, 1, 16, 16 | 17, 1, 17, 17 | |
+| Time (µs) | 20.34 | 14.45 | 19.59 | at most 40 |
+| Bit 0 codes at 2 Gb/s (delay, half, trim a, trim b) | 14, 1, 18, 17 | 28, 0, 17, 17 | 18, 1, 17, 17 | |
+| Bit 0 codes at 1 Gb/s | 25, 1, 17, 17 | 8, 1, 18, 18 | 17, 1, 17, 17 | |
 
-The model bench trains with the corner's input noise (0.46, 0.53 and 0.43 mV rms) and strobe jitter (24.5, 36.1 and 15.8 ps rms). By count of the longest scans with every extra pass falling together the time could reach 46.8 µs, so the measured runs are the figure, and that bound is kept in signoff/pending.
+The model bench trains with the corner's input noise (0.48, 0.60 and 0.45 mV rms) and strobe jitter (24.8, 35.9 and 15.5 ps rms), and with the strobe survival that its own characterisation measures at the corner. By count of the longest scans with every extra pass falling together the time could reach 46.8 µs, so the measured runs are the figure, and that bound is kept in signoff/pending.
 
 ## Idle, wake and rate switch
 
