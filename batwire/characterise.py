@@ -244,6 +244,12 @@ def corner_temperature(header):
     return float(match.group(1))
 
 
+def run_settings(header):
+    """The `--at` options of the run, from the settings that follow the corner on the header's title line."""
+    title = header.read_text().partition("\n")[0]
+    return "".join(f" --at {token}" for token in title.lstrip("* ").split()[1:] if "=" in token)
+
+
 # NETLIST
 
 def mos_key(tokens):
@@ -1598,7 +1604,7 @@ def run(setup):
 
     (threshold_a, threshold_cal_a), (threshold_b, threshold_cal_b) = (thresholds["tables"][side] for side in AMPLIFIERS)
     data = {
-        "generator": f"signoff sim signoff/batwire.toml model --corner {setup.corner}, batwire.characterise",
+        "generator": f"signoff sim signoff/batwire.toml model --corner {setup.corner}{run_settings(setup.header)}, batwire.characterise",
         "corner": setup.corner, "vdd": setup.vdd, "temp": temperature, "dt": DT,
         "level_low": steps["level_low"], "level_high": steps["level_high"],
         "step_rise": steps["step_rise"], "step_fall": steps["step_fall"],

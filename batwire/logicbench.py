@@ -11,12 +11,18 @@ ROOT = Path(__file__).resolve().parent.parent
 TB = ROOT / "tb"
 TB_FILES = ["bw_bench.sv", "bw_player.sv", "bw_top.sv"]
 TOP = "bw_top"
-TYPICAL_DATA = ROOT / "batwire" / "data" / "tt_25C_1v80.json"
+DATA = ROOT / "batwire" / "data"
+TYPICAL_DATA = DATA / "tt_25C_1v80.json"
 SYNTHETIC_DATA = ROOT / "tests" / "cases" / "model_synthetic.json"
 TRACE_RUN = "delay_0"
 RCLK_PHASES = (0.0, 0.25, 0.5, 0.75)
 LOW_SUPPLY = "tt_25C_1v80_vdd_1.71"   # strobe survival of the typical transistors at 1.71 V
 RESCAN_STEPS = (0, 1, 6, 7)  # insertion delays at which bits of the typical corner go to the 2 Gb/s rescan
+QUIET_CORNER = "ff_105C_1v89"  # fast transistors at 105 C, where a half-mode code can step over the band between eyes
+QUIET_JITTER_PS = 5          # a strobe with no supply noise on it
+QUIET_STEP = 7               # every bit of that corner trains in the 2 Gb/s rescan at this insertion delay
+QUIET_SEEDS = (1, 2, 3)
+STILL_STEP = 5               # where the earlier sequencer failed framing on that corner with no jitter at all
 WORKERS = 4                 # cases at once; the faults stage reruns this bench alone, so its wall time counts
 
 # CASES
@@ -25,6 +31,9 @@ RUNS = [
     *((f"delay_{step}", "train_insertion_delay", {"step": step}) for step in range(8)),
     *((f"low_supply_delay_{step}", "train_insertion_delay", {"step": step, "survival": LOW_SUPPLY})
       for step in RESCAN_STEPS),
+    *((f"quiet_strobe_{seed}", "train_insertion_delay",
+       {"step": QUIET_STEP, "corner": QUIET_CORNER, "jitter_ps": QUIET_JITTER_PS, "link_seed": seed}) for seed in QUIET_SEEDS),
+    ("no_jitter", "train_insertion_delay", {"step": STILL_STEP, "corner": QUIET_CORNER, "jitter_ps": 0}),
     ("offset_beyond_trim", "offset_beyond_trim", {}),
     ("no_strobe", "no_strobe", {}),
     ("eye_centre_offset", "eye_centre_offset", {}),
@@ -230,9 +239,10 @@ def main(argv=None):
     try:
         data = Path(args.corner_data).resolve() if args.corner_data else corner_data()
         print(f"corner data: {data.relative_to(ROOT) if data.is_relative_to(ROOT) else data.name}")
-        check_corner(data)
-        runner = build(folder)
         runs = [run for run in RUNS if not args.only or run[0] in args.only]
+        for path in [data] + sorted({DATA / f"{settings['corner']}.json" for _, _, settings in runs if "corner" in settings}):
+            check_corner(path)
+        runner = build(folder)
         records = run_all(runner, folder, runs, data, args.workers)
         unknown = reset_unknown(folder)
     except BenchError as error:

@@ -304,6 +304,10 @@ The drawn front end, its extraction in the lane, the logic's flow and CI were re
      - Blocks 2 Gb/s training
      - A lost strobe counts as an error that ends the bit's scan.
      - Survival rows, low-supply logic cases.
+   * - A half-mode code steps over a quiet strobe's band between eyes, so training stored codes between eyes at ff, 105 °C.
+     - Corrupts user data
+     - Windows framed at quarter points, split where bisection finds the band.
+     - quiet_strobe, no_jitter, hidden_band.
 
 Review of idle, wake and the rate switch
 ----------------------------------------

@@ -50,6 +50,7 @@ module bw_train #(
   localparam int DISCARD          = 8;
   localparam int MODE_DISCARD     = 16;   // sideband, TX pipeline and link on top of the discard
   localparam int JUMP_DISCARD     = 16;   // first measurement after a code jump
+  localparam int PROBE_DISCARD    = MODE_DISCARD > JUMP_DISCARD ? MODE_DISCARD : JUMP_DISCARD;
   localparam int COUNT            = 8;
   localparam int CAL_COUNT        = 4;    // 16 decisions of each SA
   localparam int COARSE_CODES     = 16;   // every fourth code
@@ -85,6 +86,13 @@ module bw_train #(
   // Fine timing reaches the erroring coarse codes on either side of the
   // candidate. Strobe jitter can let such a code pass in the fine scan, so
   // both end codes count as errors there, as the coarse scan saw them.
+
+  // With half set one code can step further than the band in which a quiet
+  // strobe shows errors, so a window can hold two eyes and no error between
+  // them. Before its centre is stored each window is framed at its quarter
+  // points. One eye frames at the same shift at both. A different shift or a
+  // failed framing shows a band, which framings in between then find by
+  // bisection. The window is split there, its wider part kept and checked again.
 
   // At 2 Gb/s the rescan runs half with a 1 GHz strobe, which rx_dline
   // stops passing above some code, lower at low supply and at ss. A bit
@@ -134,7 +142,7 @@ module bw_train #(
   typedef enum logic [3:0] {
     ST_IDLE, ST_DIV_RESET, ST_WAIT_WORDS, ST_CAL, ST_COARSE, ST_VERTICAL,
     ST_FINE, ST_FRAME, ST_FINE_RESULT, ST_STORE, ST_DONE, ST_FAIL,
-    ST_POST, ST_PARKED, ST_WAKE
+    ST_POST, ST_PARKED, ST_WAKE, ST_SPAN
   } state_t;
 
   typedef enum logic [1:0] {
@@ -144,6 +152,10 @@ module bw_train #(
   typedef enum logic [1:0] {
     V_CHECK, V_UP, V_DOWN
   } vertical_t;
+
+  typedef enum logic [1:0] {
+    SPAN_LOW, SPAN_HIGH, SPAN_SEARCH, SPAN_DONE
+  } span_t;
 
   // Every trim changes at one place, by one of these actions
   typedef enum logic [2:0] {
@@ -175,6 +187,7 @@ module bw_train #(
   logic       switching;
   logic       armed;           // the preamble's words can arrive
   logic [15:0] matched;
+  logic       probing;         // a framing of the span check
 
   // WORKING CODE SET
   logic [5:0] code     [16];
@@ -199,13 +212,19 @@ module bw_train #(
   logic [4:0]  base     [16][2];
   logic [4:0]  good     [16][2];
   logic [4:0]  upper    [16][2];
-  logic [5:0]  fine_low [16];
+  logic [5:0]  fine_low [16];   // the fine scan's range, then the window found, narrowed at each split
   logic [5:0]  fine_high [16];
   logic [15:0] low_bound;      // the fine scan starts on a coarse code that erred
   logic [15:0] high_bound;
   logic [15:0] frame_found;
   logic [2:0]  frame_shift [16];
   logic [1:0]  frame_phase [16];
+
+  // SPAN CHECK
+  span_t       span_state  [16];
+  logic [5:0]  search_low  [16];  // the last probe that framed at the reference shift
+  logic [5:0]  search_high [16];  // a probe that did not
+  logic [2:0]  reference   [16];  // shift at the low quarter point
 
   // MEASUREMENT ACCUMULATORS
   logic [15:0] acc_err_any;
@@ -452,6 +471,44 @@ module bw_train #(
 
   assign frame_window = 16'({FRAME_PATTERN, FRAME_PATTERN} >> index[5:3]);
 
+  // SPAN PROBES
+  // Every probe is the midpoint of two codes: the window's low end and its
+  // centre, its centre and high end, or the two search bounds. A slip of one
+  // UI moves the shift by one, and a FIFO restart moves only the word phase,
+  // so the shift alone tells two eyes apart.
+  logic [6:0]  span_sum    [16];
+  logic [5:0]  span_centre [16];
+  logic [5:0]  probe_from  [16];
+  logic [5:0]  probe_to    [16];
+  logic [6:0]  probe_sum   [16];
+  logic [5:0]  probe       [16];
+  logic [15:0] same;             // framed at the reference shift
+  logic [15:0] narrow;           // window of at most two codes
+  logic [15:0] bounds_met;       // search bounds adjacent, so the band lies between them
+  logic [15:0] keep_upper;       // the part above the band is the wider
+  logic [15:0] span_fail;        // a one-code window that does not frame
+
+  for (genvar i = 0; i < 16; i++) begin : g_span
+    assign span_sum[i]    = {1'b0, fine_low[i]} + {1'b0, fine_high[i]};
+    assign span_centre[i] = span_sum[i][6:1];
+
+    always_comb
+      case (span_state[i])
+        SPAN_LOW:    begin probe_from[i] = fine_low[i];    probe_to[i] = span_centre[i]; end
+        SPAN_HIGH:   begin probe_from[i] = span_centre[i]; probe_to[i] = fine_high[i];   end
+        SPAN_SEARCH: begin probe_from[i] = search_low[i];  probe_to[i] = search_high[i]; end
+        default:     begin probe_from[i] = span_centre[i]; probe_to[i] = span_centre[i]; end
+      endcase
+
+    assign probe_sum[i]  = {1'b0, probe_from[i]} + {1'b0, probe_to[i]};
+    assign probe[i]      = probe_sum[i][6:1];
+    assign same[i]       = frame_found[i] && frame_shift[i] == reference[i];
+    assign narrow[i]     = {1'b0, fine_high[i]} <= {1'b0, fine_low[i]} + 7'd1;
+    assign bounds_met[i] = {1'b0, search_high[i]} <= {1'b0, search_low[i]} + 7'd1;
+    assign keep_upper[i] = span_sum[i] > probe_sum[i];
+    assign span_fail[i]  = span_state[i] == SPAN_LOW && !frame_found[i] && fine_low[i] == fine_high[i];
+  end
+
   // Calibration decides the trim bit index - 1 and sets the one below it
   logic [4:0] cal_test;
   logic [4:0] cal_next;
@@ -489,6 +546,7 @@ module bw_train #(
       switching      <= 1'b0;
       armed          <= 1'b0;
       matched        <= '0;
+      probing        <= 1'b0;
       sb_mode        <= MODE_USER;
       rx_valid       <= 1'b0;
       store          <= 1'b0;
@@ -518,6 +576,10 @@ module bw_train #(
         fine_high[i]   <= '0;
         frame_shift[i] <= '0;
         frame_phase[i] <= '0;
+        span_state[i]  <= SPAN_DONE;
+        search_low[i]  <= '0;
+        search_high[i] <= '0;
+        reference[i]   <= '0;
         acc_err[i]     <= '0;
         acc_words[i]   <= '0;
         for (int s = 0; s < 2; s++) begin
@@ -867,8 +929,11 @@ module bw_train #(
         // Takes the fine result, after the trackers saw the last code
         ST_FINE_RESULT: begin
           for (int i = 0; i < 16; i++)
-            if (active[i] && candidate[i])
-              code[i] <= 6'(({1'b0, candidate_low[i]} + {1'b0, candidate_high[i]}) >> 1);
+            if (active[i] && candidate[i]) begin
+              code[i]      <= 6'(({1'b0, candidate_low[i]} + {1'b0, candidate_high[i]}) >> 1);
+              fine_low[i]  <= candidate_low[i];
+              fine_high[i] <= candidate_high[i];
+            end
 
           if (|open_bits && half_pass) begin
             state     <= ST_FAIL;
@@ -895,17 +960,46 @@ module bw_train #(
                 half[i] <= 1'b1;
               end
           end else begin
-            state       <= ST_FRAME;
-            step        <= STEP_FRAME;
-            step_timer  <= '0;
-            sb_mode     <= MODE_FRAME;
-            frame_found <= '0;
+            state      <= ST_SPAN;
+            step       <= STEP_FRAME;
+            step_timer <= '0;
+            sb_mode    <= MODE_FRAME;
             restart_fifos = lost_seen;
-            index       <= '0;
-            counter     <= 5'(MODE_DISCARD);
+            index      <= '0;
             for (int i = 0; i < 16; i++) begin
+              span_state[i] <= SPAN_LOW;
               slip_bit[i]   <= '0;
               offset_bit[i] <= '0;
+            end
+          end
+        end
+
+        // First a bit whose search bounds meet splits its window at them and
+        // keeps the wider part, whose check starts again. Then every bit
+        // takes its next probe, or its centre once its window holds one eye,
+        // and the framing at the centres ends the check.
+        ST_SPAN: begin
+          if (index == 7'd0) begin
+            index <= 7'd1;
+            for (int i = 0; i < 16; i++)
+              if (span_state[i] == SPAN_SEARCH && bounds_met[i]) begin
+                span_state[i] <= SPAN_LOW;
+                if (keep_upper[i])
+                  fine_low[i] <= search_high[i];
+                else
+                  fine_high[i] <= search_low[i];
+              end
+          end else begin
+            probing     <= 1'b0;
+            state       <= ST_FRAME;
+            step_timer  <= '0;
+            frame_found <= '0;
+            index       <= '0;
+            counter     <= 5'(PROBE_DISCARD);
+            for (int i = 0; i < 16; i++) begin
+              code[i] <= probe[i];
+              if (span_state[i] != SPAN_DONE)
+                probing <= 1'b1;
             end
           end
         end
@@ -924,6 +1018,43 @@ module bw_train #(
                   frame_shift[i] <= index[5:3];
                   frame_phase[i] <= word_phase;
                 end
+          end else if (probing && |span_fail) begin
+            state     <= ST_FAIL;
+            failed    <= 1'b1;
+            fail_code <= FAIL_WINDOW;
+            fail_bit  <= first_set(span_fail);
+          end else if (probing) begin
+            // A low probe that does not frame lies on a band, and the part
+            // above it, the wider, is checked next.
+            state <= ST_SPAN;
+            index <= '0;
+            for (int i = 0; i < 16; i++)
+              case (span_state[i])
+                SPAN_LOW: begin
+                  reference[i]  <= frame_shift[i];
+                  search_low[i] <= probe[i];
+                  if (!frame_found[i])
+                    fine_low[i] <= probe[i] + 6'd1;
+                  else if (narrow[i])
+                    span_state[i] <= SPAN_DONE;
+                  else
+                    span_state[i] <= SPAN_HIGH;
+                end
+                SPAN_HIGH: begin
+                  search_high[i] <= probe[i];
+                  if (same[i])
+                    span_state[i] <= SPAN_DONE;
+                  else
+                    span_state[i] <= SPAN_SEARCH;
+                end
+                SPAN_SEARCH: begin
+                  if (same[i])
+                    search_low[i] <= probe[i];
+                  else
+                    search_high[i] <= probe[i];
+                end
+                default: ;
+              endcase
           end else if (!(&frame_found)) begin
             state     <= ST_FAIL;
             failed    <= 1'b1;

@@ -8,6 +8,8 @@ from cocotb.triggers import ClockCycles
 
 from batwire import calibration, harness, model, survival
 
+DATA = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "batwire", "data")
+
 # BENCH SETTINGS
 SKEW_SEED = 5
 OFFSET_SEED = 9
@@ -29,9 +31,12 @@ TRAINING_LIMIT = 60e-6
 
 # SETTING
 def environment():
-    """The corner, with the strobe survival of another condition where the settings name one."""
-    corner = model.load_corner(os.environ["BATWIRE_CORNER"])
+    """The corner that the settings name, else the bench's, with the strobe survival of another condition where the settings name one."""
     settings = json.loads(os.environ.get("BATWIRE_SETTINGS", "{}"))
+    if "corner" in settings:
+        corner = model.load_corner(os.path.join(DATA, f"{settings['corner']}.json"))
+    else:
+        corner = model.load_corner(os.environ["BATWIRE_CORNER"])
     if "survival" in settings:
         lost = np.asarray(survival.load_table(settings["survival"]), dtype=float)
         corner = dataclasses.replace(corner, half_fast_lost=lost)
@@ -44,13 +49,15 @@ def spreads(bits=harness.BITS):
     return skews, offsets_a, offsets_b
 
 
-def link_maker(corner, skews, offsets_a, offsets_b, noise=True):
-    jitter = model.strobe_jitter_rms(corner, 32) if noise else 0.0
+def link_maker(corner, skews, offsets_a, offsets_b, noise=True, jitter_rms=None, seed=LINK_SEED):
+    """Links at the corner's noise and the assumed strobe jitter, or at the jitter given."""
+    if jitter_rms is None:
+        jitter_rms = model.strobe_jitter_rms(corner, 32)
+    jitter = jitter_rms if noise else 0.0
     noise_rms = corner.noise_rms if noise else 0.0
 
     def make(ui):
-        return model.Link(corner, ui, skews, offsets_a, offsets_b, noise_rms=noise_rms, jitter_rms=jitter,
-                          seed=LINK_SEED)
+        return model.Link(corner, ui, skews, offsets_a, offsets_b, noise_rms=noise_rms, jitter_rms=jitter, seed=seed)
     return make
 
 
@@ -72,11 +79,12 @@ class Record:
         harness.write_result(os.environ.get("BATWIRE_RESULT"), record)
 
 
-async def bring_up(dut, corner, offsets=None, **options):
+async def bring_up(dut, corner, offsets=None, jitter_rms=None, link_seed=LINK_SEED, **options):
     skews, offsets_a, offsets_b = spreads()
     if offsets is not None:
         offsets_a, offsets_b = offsets(offsets_a, offsets_b)
-    bench = harness.Harness(dut, link_maker(corner, skews, offsets_a, offsets_b), **options)
+    make = link_maker(corner, skews, offsets_a, offsets_b, jitter_rms=jitter_rms, seed=link_seed)
+    bench = harness.Harness(dut, make, **options)
     await bench.start()
     return bench, skews, offsets_a, offsets_b
 
@@ -117,8 +125,18 @@ async def train_insertion_delay(dut):
     corner, settings = environment()
     step = int(settings.get("step", 0))
     condition = settings.get("survival")
-    record = Record(f"insertion delay {step}/8 UI" + (f", strobe survival of {condition}" if condition else ""))
-    bench, *_ = await bring_up(dut, corner, extra_delay=step * harness.FULL_UI / 8)
+    jitter = settings.get("jitter_ps")
+    seed = int(settings.get("link_seed", LINK_SEED))
+    name = f"insertion delay {step}/8 UI"
+    if "corner" in settings:
+        name += f" on {settings['corner']}"
+    if condition:
+        name += f", strobe survival of {condition}"
+    if jitter is not None:
+        name += f", strobe jitter {jitter} ps rms, link seed {seed}"
+    record = Record(name)
+    bench, *_ = await bring_up(dut, corner, jitter_rms=None if jitter is None else jitter * 1e-12, link_seed=seed,
+                               extra_delay=step * harness.FULL_UI / 8)
 
     first = await bench.train(0, TRAINING_LIMIT)
     record.check("2 Gb/s training done", ok(first), describe(first))

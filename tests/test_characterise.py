@@ -284,6 +284,14 @@ def test_corner_temperature(tmp_path):
         char.corner_temperature(header)
 
 
+def test_run_settings_from_the_title(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ff_m10C_1v89 temp=105.0\n.temp 105.0\n")
+    assert char.run_settings(header) == " --at temp=105.0"
+    header.write_text("* tt_25C_1v80\n.temp 25\n")
+    assert char.run_settings(header) == ""
+
+
 def test_checked_wave_refuses_missing_and_garbled_columns(tmp_path):
     good = {"time": np.arange(20) * 1e-12, "v(cka)": np.zeros(20)}
     assert len(char.checked_wave(good, ["v(cka)"])) == 20

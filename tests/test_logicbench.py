@@ -97,10 +97,18 @@ def test_every_case_of_the_bench_is_listed_once():
     assert tests == {"train_insertion_delay", "offset_beyond_trim", "no_strobe", "eye_centre_offset", "tall_eye",
                      "split_eye", "stuck_bits", "rclk_phase", "smallest_step", "idle_wake", "rate_switch"}
     steps = sorted(settings["step"] for _, test, settings in logicbench.RUNS
-                   if test == "train_insertion_delay" and "survival" not in settings)
+                   if test == "train_insertion_delay" and "survival" not in settings and "corner" not in settings)
     assert steps == list(range(8))
     low = [settings for _, test, settings in logicbench.RUNS if settings.get("survival") == logicbench.LOW_SUPPLY]
     assert sorted(settings["step"] for settings in low) == list(logicbench.RESCAN_STEPS)
+    quiet = [settings for _, _, settings in logicbench.RUNS if settings.get("jitter_ps") == logicbench.QUIET_JITTER_PS]
+    assert sorted(settings["link_seed"] for settings in quiet) == list(logicbench.QUIET_SEEDS)
+
+
+def test_named_corner_data_is_committed():
+    for _, _, settings in logicbench.RUNS:
+        if "corner" in settings:
+            logicbench.check_corner(logicbench.DATA / f"{settings['corner']}.json")
 
 
 # TRACE

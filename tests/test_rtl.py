@@ -512,6 +512,7 @@ class Link:
             self.offset_mv[bit][side] = 150.0
         self.centre_mv = [rng.uniform(-15, 15) for _ in range(16)]
         self.eye_mv = EYE_MV
+        self.crossing_ui = CROSSING_UI
         self.dead_bit = dead_bit
         self.stuck_bit = None
         self.prbs = [measure.prbs7(127 * 8, seed) for seed in rtl.PRBS_SEEDS]
@@ -525,7 +526,7 @@ class Link:
 
     def eye_codes(self, bit, half):
         return [code for code in range(64)
-                if CROSSING_UI <= self.phase(bit, code, half) % 1 <= 1 - CROSSING_UI]
+                if self.crossing_ui <= self.phase(bit, code, half) % 1 <= 1 - self.crossing_ui]
 
     def threshold_mv(self, trim):
         return (trim - 16) * TRIM_MV
@@ -553,7 +554,7 @@ class Link:
         for bit in range(16):
             phase = self.phase(bit, codes[bit], halves[bit])
             late = int(phase)
-            crossing = not CROSSING_UI <= phase % 1 <= 1 - CROSSING_UI
+            crossing = not self.crossing_ui <= phase % 1 <= 1 - self.crossing_ui
             value = 0
             for j in range(8):
                 side = j % 2
@@ -724,6 +725,21 @@ async def eye_off_centre(dut):
 
 
 @cocotb.test()
+async def hidden_band(dut):
+    # A 20 ps crossing against 32 ps half-mode codes leaves bands that no
+    # code lands in, so error-free runs span two eyes. Every stored code must
+    # still sample within a quarter UI of an eye centre.
+    link = Link(seed=11, ui_ps=1000)
+    link.crossing_ui = 0.01
+    status, _ = await train(dut, link, 1)
+    assert status & 0x3 == 0x1, f"status 0x{status:05x}"
+    for bit in range(16):
+        code = await read_register(dut, 0x20 + 16 + bit) & 0x3F
+        phase = link.phase(bit, code, True) % 1
+        assert 0.25 <= phase <= 0.75, f"bit {bit} code {code} samples at {phase:.2f} UI"
+
+
+@cocotb.test()
 async def offset_out_of_range(dut):
     link = Link(seed=11, out_of_range=(7, 1))
     status, _ = await train(dut, link)
@@ -748,8 +764,8 @@ async def no_window(dut):
     assert ((status >> 4) & 0xF, (status >> 8) & 0xF, (status >> 12) & 0xF) == (6, 3, 6)
 
 
-@pytest.mark.parametrize("case", ["training_2g", "training_1g", "eye_off_centre", "offset_out_of_range", "no_strobe",
-                                  "no_window"])
+@pytest.mark.parametrize("case", ["training_2g", "training_1g", "eye_off_centre", "hidden_band", "offset_out_of_range",
+                                  "no_strobe", "no_window"])
 def test_training(builds, tmp_path, case):
     run_cocotb(builds, "bw_rx", case, tmp_path)
 

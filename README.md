@@ -53,6 +53,7 @@ Longer runs are make targets whose results are committed under runs/:
 - `make crossed` runs each block's shortest bench at the four crossed corners (runs/crossed/).
 - `make satrim` runs 100 mismatch samples on the extracted front end (runs/satrim/).
 - `make survival` runs the survival bench at every corner and at 1.71 V of each, and writes each condition's share of lost strobe edges to batwire/data/survival.json, which the logic bench reads.
+- `make hot-corner` characterises ff_m10C_1v89 at 105 °C through the model bench and writes batwire/data/ff_105C_1v89.json, on which the logic bench's quiet-strobe cases train.
 - `make layout-plot` redraws doc/rx_frontend_layout.png.
 - `make plots` redraws doc/channel_loss.png, the block diagram and the bathtubs of bit 0 (doc/bathtub_tt.png and the others). The bathtubs need the model bench's runs at the three corners in build/signoff first (`signoff sim signoff/batwire.toml model --corner NAME`), and `BATHTUB_SOURCE=...` puts the name of that run in their titles.
 

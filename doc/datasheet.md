@@ -117,7 +117,7 @@ With override set and no training running, CODES of the selected rate drive the 
 |---|---|
 | 1 | offset beyond the trim range, with the failing bit and side |
 | 2 | no strobe, because a FIFO has no word by the start time-out or a bit delivers none in a measurement outside the 2 Gb/s rescan |
-| 3 | no window bounded by errors on both sides, even after the rescan |
+| 3 | no window bounded by errors on both sides, even after the rescan, or a window narrowed to one code that does not frame |
 | 4 | a starting trim that errs where no rescan follows |
 | 5 | framing pattern not found |
 | 6 | time-out of the step in the step field |
@@ -134,10 +134,10 @@ Writing CTRL with start set trains the rate written with it. The sequencer runs 
 | 4 vertical centring | at the candidate's centre, both error-free limits of each trim by successive approximation, then their centre. A limit beyond the range is clipped and flagged. | 196 |
 | 5 fine timing | every code from 4 below to 4 above the candidate, and the centre of the widest window bounded by errors | up to 1096 |
 | 6 rescan | steps 3 to 5 again with `half` set, only for bits left without a window at 2 Gb/s. A code at which a bit receives fewer than half its words counts as an error and ends that bit's coarse scan, and the FIFOs restart before the next measurement. | up to 1573 |
-| 7 framing | framing pattern, bit slip and FIFO read offset of each bit so that all 16 deliver whole, aligned words | 81 |
+| 7 framing | first the span check: each window framed at its quarter points, and a window whose two points frame at different shifts is split at the band that bisection finds, its wider part kept and checked again. Then the framing pattern, bit slip and FIFO read offset of each bit at its centre, so that all 16 deliver whole, aligned words | 249, and up to 581 more for each split |
 | 8 store | CODES of the rate written | 9 |
 
-At 1 Gb/s `half` is set from the start and there is no rescan. The rescan runs `half` with the 1 GHz strobe, which rx_dline loses above some code (Delay line below), so the top codes act as one more error band and the window is taken below them. Every step has a time-out of about twice its longest count on `rclk` (256 cycles for steps 1, 2 and 7, 512 for steps 3 and 4, 2048 for step 5, 4095 for the rescan and 16 for the store).
+At 1 Gb/s `half` is set from the start and there is no rescan. With `half` set one code moves the strobe 32 to 41 ps at ff and 105 °C, more than the band in which a quiet strobe shows errors between two eyes, so an error-free window can hold two eyes. The span check finds the band by the shift at which the pattern arrives, which moves by one bit from one eye to the next. The rescan runs `half` with the 1 GHz strobe, which rx_dline loses above some code (Delay line below), so the top codes act as one more error band and the window is taken below them. Every step has a time-out of about twice its longest count on `rclk` (256 cycles for steps 1, 2 and 7, the last from the start of each framing, 512 for steps 3 and 4, 2048 for step 5, 4095 for the rescan and 16 for the store).
 
 ![Training trace](training_trace.png)
 

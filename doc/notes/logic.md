@@ -107,7 +107,7 @@ Two kinds of change discard 16 word clocks instead of 8:
 | 4 vertical centring | at the coarse centre, start check, upper limit in 5 steps, lower limit in 5 steps, centre | 1 + 25 + 10 x 17 = 196 |
 | 5 fine timing | every code from 4 below to 4 above the coarse run | up to 25 + 63 x 17 = 1096 |
 | 6 rescan | steps 3 to 5 with `half` set, for the bits left without a window | up to 1 + 280 + 196 + 1096 = 1573 |
-| 7 framing | framing pattern, shifts 0 to 7 for 8 cycles each, then slip and offset | 81 |
+| 7 framing | span check of every window, framing pattern, shifts 0 to 7 for 8 cycles each, then slip and offset | 249 without a split, up to 581 more for each split |
 | 8 store | 8 cycles for the word path to settle, then CODES[rate] written | 9 |
 
 A trim's sense is kept in the parameter TRIM_RAISES_THRESHOLD of bw_train: a higher code makes a 1 rarer at zero input. A calibration step keeps its trial bit when the majority of the decisions that arrived is 1. After the fifth step the final code is measured once more, and an SA fails if it sits at code 31 and still decides 1 by majority, or at code 0 and still decides 0.
@@ -118,11 +118,13 @@ At 2 Gb/s a bit with no coarse candidate or no fine window is scanned again with
 
 The rescan runs `half` with the 1 GHz strobe, which rx_dline loses above some code (48 at tt, 42 at tt and 1.71 V, 28 at ss, none at ff; delay line note). A bit that receives fewer than 4 of its 8 words in a rescan measurement counts that code as an error, and its coarse scan stops there, with its code held, while the other bits go on. A lost strobe therefore bounds a window like an error band, and the training never stops on it. While a bit's strobe is lost its FIFO writes nothing and its read pointer keeps running, so every FIFO restarts at the next code change after such a measurement (the start of vertical centring, the next fine code or framing), and that measurement discards 16 word clocks. Outside the rescan a bit that delivers no word still fails with code 2.
 
+With `half` set one code moves the strobe 32 to 41 ps at ff and 105 °C, and with a quiet strobe the band in which 8 word clocks of PRBS7 show an error between two eyes can be narrower than that, so an error-free window can hold two eyes or more. Before any centre is stored, the span check frames every bit at its window's quarter points, the midpoints of its low end and centre and of its centre and high end. A window that holds one eye delivers the pattern at the same shift at both, and a window of one or two codes is taken once its low point frames. A low point that does not frame lies on a band, and the part above it is checked next. A shift that differs, or a framing that finds no match, shows a band between them, and framings at the midpoint of the two codes (bisection) find the last code that frames at the low point's shift and the next code that does not. The window is split there, the wider part is kept (the lower one among equals) and checked again. A window of one code that does not frame fails with code 3. Only the shift is compared, because a slip of one UI moves the shift by one while a FIFO restart moves only the word phase. Each framing of the check discards 16 word clocks after the code change, and two cycles before it settle the split and the probe codes. The check runs on every bit at both rates, including bits whose windows came from normal mode.
+
 Framing compares each bit's last two words with two pattern words at shift 0 to 7, and a bit takes the first match with the rclk word phase at which it came. The slip is (8 - shift) mod 8. The offset that places pattern word 0 on word phase 0 is then rotated by one amount for all bits, chosen to keep the largest offset smallest, so that every bit delivers pattern word 0 in the same `rclk` cycle. `rx_valid` rises with the store, and `sb_mode` returns to user data (or PRBS7 with check set).
 
 ### Training time
 
-The counts above give at most 1763 word clocks for a training without a rescan and 3336 with one, both at the longest fine scans. That is 13.3 us at 2 Gb/s with a rescan and 14.1 us at 1 Gb/s, or 27.5 us for both rates, against 40 us. The register writes that start each rate add a few cycles. The tests' word-level link (below) trained in 2078 word clocks (8.3 us) at 2 Gb/s with one bit rescanned and a 36-code fine scan, and in 1168 word clocks (9.3 us) at 1 Gb/s. Those runs took 22, 78, 280 and 196 word clocks for steps 1 to 4, 81 for framing and 9 for the store, as counted above.
+The counts above give at most 1931 word clocks for a training without a rescan and 3504 with one, both at the longest fine scans and with no window split. That is 14.0 us at 2 Gb/s with a rescan and 15.4 us at 1 Gb/s, or 29.5 us for both rates, against 40 us. Each split adds up to seven framings of 83 word clocks (five of bisection over a 63-code window and two to check the part kept), 2.3 us at 2 Gb/s and 4.6 us at 1 Gb/s. The register writes that start each rate add a few cycles. The tests' word-level link (below) trained in 2484 word clocks (9.9 us) at 2 Gb/s with one bit rescanned, and in 1540 word clocks (12.3 us) at 1 Gb/s. No window was split in either, and the span check and framing took 249 word clocks, as counted (runs by hand of the training tests with a print of each probe, not kept).
 
 ### Status and time-outs
 
@@ -132,7 +134,7 @@ A failure stops the training with the step field at the failing step. The failin
 |---|---|
 | 1 | offset beyond the trim range, with bit and side |
 | 2 | no strobe: a FIFO has no word by the start time-out, or a bit delivers none in a measurement outside the rescan |
-| 3 | no bounded window even after the rescan (at 1 Gb/s, after the one pass) |
+| 3 | no bounded window even after the rescan (at 1 Gb/s, after the one pass), or a window narrowed to one code that does not frame |
 | 4 | not raised (a starting trim that errs sends its bit to the rescan, or in a half-mode pass keeps the calibrated trims) |
 | 5 | framing pattern not found, or at a wake or switch the wake word not found on a bit within 64 word clocks, or found more than 3 word clocks after another bit |
 | 6 | time-out of the step in the step field |
@@ -147,7 +149,7 @@ Every step has a time-out counted on `rclk` from its start. Each is about twice 
 | 4 vertical centring | 512 |
 | 5 fine timing | 2048 |
 | 6 rescan | 4095 |
-| 7 framing | 256 |
+| 7 framing | 256, counted from the start of each framing |
 | 8 store | 16 |
 
 ## Idle, wake and rate switch
@@ -176,7 +178,7 @@ tests/test_rtl.py runs on Icarus 13, with cocotb 2.1 for the benches that drive 
 | TX words | each DQ bit's stream equals measure.prbs7 from its seed, gearbox order, pattern word 0 in a low-byte slot |
 | checker | planted flips, stuck-low and stuck-high streams, each side stuck alone in both orders, saturation |
 | FIFO | words in order, none repeated or dropped, at seven strobe phases against `rclk` (0 to 3.99 ns of 4 ns) and after the strobe moves 2.2 ns later |
-| training | a word-level link at 2 Gb/s (one bit needs the rescan) and at 1 Gb/s, an SA offset of 150 mV (code 1, bit 7, SA b), a bit with no strobe (code 2), a line stuck high outside calibration (code 3 in the rescan) |
+| training | a word-level link at 2 Gb/s (one bit needs the rescan) and at 1 Gb/s, the link at 1 Gb/s with crossings of 20 ps that the 32 ps half-mode codes step over (every stored code within a quarter UI of an eye centre), an SA offset of 150 mV (code 1, bit 7, SA b), a bit with no strobe (code 2), a line stuck high outside calibration (code 3 in the rescan) |
 | after training | ERRORS stay 0 on a clean link, count one stuck bit alone and clear on a write, override drives CODES to the pins |
 | TX park and preamble | postamble length, DQS parked and `parked` two words later, preamble of zeros ending in the wake word, user data after it, and a switch that parks and wakes by itself |
 | wake match | the wake word after zeros at each of the 8 shifts gives one match at that shift, and the slip then delivers it and the words after it |
@@ -197,7 +199,7 @@ We synthesised both tops with Yosys (read_slang, synth, dfflibmap and abc on the
 
 This is far above the few thousand cells that the RX logic was meant to stay within, and the flip-flops alone exceed it. The register map and the word paths need about 3200 of them: the two code sets (736), the working code set that drives the pins (384), and in each bit's word path the FIFO, the offset history, the check history, the error count and the pointers (132 a bit, 2112 in all). Training all 16 bits and 32 SAs at once adds about 1500 for the search state, the fine ranges, the window trackers and the measurement counts.
 
-Idle, wake and the rate switch were measured with Yosys's generic synth alone (read_slang and synth, no mapping), on the RTL before and after them. bw_tx went from 579 to 596 flip-flops (1601 to 1514 generic cells), and bw_rx from 5138 to 5159 flip-flops and from 36006 to 38511 generic cells. Most of the added cells are the 16 wake matches, eight 8-bit compares against a constant in each.
+Idle, wake and the rate switch were measured with Yosys's generic synth alone (read_slang and synth, no mapping), on the RTL before and after them. bw_tx went from 579 to 596 flip-flops (1601 to 1514 generic cells), and bw_rx from 5138 to 5159 flip-flops and from 36006 to 38511 generic cells. Most of the added cells are the 16 wake matches, eight 8-bit compares against a constant in each. The span check, measured the same way, took bw_rx from 5177 to 5450 flip-flops and from 38777 to 44294 generic cells, most of them in the two 7-bit adders and the compares of each bit. Its window reuses the fine scan's range registers.
 
 ## Design failures
 
@@ -215,3 +217,9 @@ Idle, wake and the rate switch were measured with Yosys's generic synth alone (r
 - Case: on the typical corner's model with the survival table of its own corner or of tt at 1.71 V, 19 of the logic bench's 26 runs stopped the 2 Gb/s training with fail code 2 in the rescan (bit 0 at insertion delay 0), with commit 2a4a05e.
 - Cause: the rescan visits every second code from 0 to 62 with `half` set at 1 GHz, and rx_dline passes no strobe from code 48 at tt (42 at 1.71 V, 28 at ss). A bit with no word in a measurement failed the training.
 - Fix: in the rescan such a code counts as an error and ends the bit's coarse scan, and the FIFOs restart once the strobe runs again. The same 26 runs pass with commits fbb33e3 and 40c4e13. The line itself cannot carry the 1 GHz strobe at those codes (delay line note).
+
+## A window over two eyes
+
+- Case: on the model of ff at 105 °C and 1.89 V (batwire/data/ff_105C_1v89.json) with 5 ps rms of strobe jitter, the logic bench's quiet_strobe_2 and quiet_strobe_3 ended the 2 Gb/s training done with commit 2845168 and then delivered 48 user words with one bit error, on bit 7 and on bit 11. Bit 7's rescan took the fine window 27 to 51, about 1.8 UI at 14 codes a UI, and stored code 39 between two eyes. no_jitter (no strobe jitter) stopped the 2 Gb/s training with fail code 5 on bit 3. In scratch runs by hand at insertion delays 0 to 7 with seeds 1 to 3, the same RTL failed 2 of 24 runs at 5 ps and 3 of 24 with no jitter on that corner, 4 of 24 at 5 ps on ss data and 1 of 24 at 5 ps on ff data at −10 °C (both corners characterised by the model bench on this tree and not kept).
+- Cause: the error band between two eyes is about 45 ps wide without jitter at ff, and with a quiet strobe the band in which 8 word clocks show an error is narrower than one half-mode code (32 to 41 ps). Both the coarse and the fine scan could step over it, and nothing bounded a window to what one UI can hold.
+- Fix: the span check frames each window at its quarter points, finds a band between them by bisection, splits the window there and keeps the wider part (section Training). In a scratch run of quiet_strobe_2 with a print of each probe, bit 7's probes at 33 and 45 framed at shifts 4 and 5, bisection at 39, 42 and 40 put the band between 39 and 40, and the part 27 to 39 framed at shift 4 at 30 and 36, so code 33 was stored. Bit 14 was split the same way. In no_jitter bit 3's window 29 to 53 was split between 40 and 41, where the probe at 41 found no match, and the wider part 41 to 53 gave code 47. The scratch runs above then passed, 168 runs in all with none, 5 ps and the assumed jitter, and so did every case of the logic bench. The word-level test hidden_band fails with the earlier RTL (bit 3 sampled at 0.18 UI).
