@@ -22,7 +22,7 @@ QUIET_CORNER = "ff_105C_1v89"  # fast transistors at 105 C, where a half-mode co
 QUIET_JITTER_PS = 5          # a strobe with no supply noise on it
 QUIET_STEP = 7               # every bit of that corner trains in the 2 Gb/s rescan at this insertion delay
 QUIET_SEEDS = (1, 2, 3)
-STILL_STEP = 5               # where the earlier sequencer failed framing on that corner with no jitter at all
+STILL_STEP = 5               # with no jitter, windows of that corner span two eyes at this insertion delay
 WORKERS = 4                 # cases at once; the faults stage reruns this bench alone, so its wall time counts
 
 # CASES

@@ -6,9 +6,7 @@ import cocotb
 import numpy as np
 from cocotb.triggers import ClockCycles
 
-from batwire import calibration, harness, model, survival
-
-DATA = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "batwire", "data")
+from batwire import calibration, harness, logicbench, model, survival
 
 # BENCH SETTINGS
 SKEW_SEED = 5
@@ -34,7 +32,7 @@ def environment():
     """The corner that the settings name, else the bench's, with the strobe survival of another condition where the settings name one."""
     settings = json.loads(os.environ.get("BATWIRE_SETTINGS", "{}"))
     if "corner" in settings:
-        corner = model.load_corner(os.path.join(DATA, f"{settings['corner']}.json"))
+        corner = model.load_corner(logicbench.DATA / f"{settings['corner']}.json")
     else:
         corner = model.load_corner(os.environ["BATWIRE_CORNER"])
     if "survival" in settings:

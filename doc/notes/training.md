@@ -86,7 +86,7 @@ The logic bench was run through signoff (`signoff sim signoff/batwire.toml logic
 | rclk_phase_00 to rclk_phase_75 | 19.8 to 22.7 | pass | as delay_0 at every phase |
 | smallest_step | 27.4 | pass | both rates done, no time-out |
 
-doc/training_trace.png is the trace of delay_0 from this run. 2 Gb/s is done at 4.99 us and 1 Gb/s at 16.02 us, which includes the user-data comparison and the CODES reads between the rates.
+In delay_0 of this run 2 Gb/s was done at 4.99 us and 1 Gb/s at 16.02 us, which includes the user-data comparison and the CODES reads between the rates. doc/training_trace.png has since been redrawn from later runs of the same case (datasheet, section Training).
 
 The whole bench took 294 CPU seconds against a budget of 120. In delay_2 of an earlier run the cocotb profile put a little over half of the run in Python, with the model's `decide_all` about a third of that, and Icarus took the rest. Each run that trains both rates costs 12 to 23 s, and there are twelve of them, so the budget cannot be met by the harness alone.
 
