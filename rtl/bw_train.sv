@@ -187,7 +187,6 @@ module bw_train #(
   logic       switching;
   logic       armed;           // the preamble's words can arrive
   logic [15:0] matched;
-  logic       probing;         // a framing of the span check
 
   // WORKING CODE SET
   logic [5:0] code     [16];
@@ -487,6 +486,8 @@ module bw_train #(
   logic [15:0] bounds_met;       // search bounds adjacent, so the band lies between them
   logic [15:0] keep_upper;       // the part above the band is the wider
   logic [15:0] span_fail;        // a one-code window that does not frame
+  logic [15:0] span_open;        // window not yet shown to hold one eye
+  logic        probing;          // this framing is a probe of the span check
 
   for (genvar i = 0; i < 16; i++) begin : g_span
     assign span_sum[i]    = {1'b0, fine_low[i]} + {1'b0, fine_high[i]};
@@ -507,7 +508,10 @@ module bw_train #(
     assign bounds_met[i] = {1'b0, search_high[i]} <= {1'b0, search_low[i]} + 7'd1;
     assign keep_upper[i] = span_sum[i] > probe_sum[i];
     assign span_fail[i]  = span_state[i] == SPAN_LOW && !frame_found[i] && fine_low[i] == fine_high[i];
+    assign span_open[i]  = span_state[i] != SPAN_DONE;
   end
+
+  assign probing = |span_open;
 
   // Calibration decides the trim bit index - 1 and sets the one below it
   logic [4:0] cal_test;
@@ -546,7 +550,6 @@ module bw_train #(
       switching      <= 1'b0;
       armed          <= 1'b0;
       matched        <= '0;
-      probing        <= 1'b0;
       sb_mode        <= MODE_USER;
       rx_valid       <= 1'b0;
       store          <= 1'b0;
@@ -990,17 +993,13 @@ module bw_train #(
                   fine_high[i] <= search_low[i];
               end
           end else begin
-            probing     <= 1'b0;
             state       <= ST_FRAME;
             step_timer  <= '0;
             frame_found <= '0;
             index       <= '0;
             counter     <= 5'(PROBE_DISCARD);
-            for (int i = 0; i < 16; i++) begin
+            for (int i = 0; i < 16; i++)
               code[i] <= probe[i];
-              if (span_state[i] != SPAN_DONE)
-                probing <= 1'b1;
-            end
           end
         end
 
