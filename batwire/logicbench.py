@@ -23,6 +23,9 @@ QUIET_JITTER_PS = 5          # a strobe with no supply noise on it
 QUIET_STEP = 7               # every bit of that corner trains in the 2 Gb/s rescan at this insertion delay
 QUIET_SEEDS = (1, 2, 3)
 STILL_STEP = 5               # with no jitter, windows of that corner span two eyes at this insertion delay
+FAR_STEP = 8                 # one UI: bits of that corner store codes 13 or 14, and 41 and 54, two and three eyes on
+FAR_PHASE = 0.131            # rclk phase at which those bits' FIFO read offsets split between 0 and 1
+FAR_SETTINGS = {"skew_sigma_ps": 10, "offset_sigma_mv": 10, "link_seed": 6}
 WORKERS = 4                 # cases at once; the faults stage reruns this bench alone, so its wall time counts
 
 # CASES
@@ -34,6 +37,8 @@ RUNS = [
     *((f"quiet_strobe_{seed}", "train_insertion_delay",
        {"step": QUIET_STEP, "corner": QUIET_CORNER, "jitter_ps": QUIET_JITTER_PS, "link_seed": seed}) for seed in QUIET_SEEDS),
     ("no_jitter", "train_insertion_delay", {"step": STILL_STEP, "corner": QUIET_CORNER, "jitter_ps": 0}),
+    ("far_eye", "train_insertion_delay", {"step": FAR_STEP, "corner": QUIET_CORNER, "jitter_ps": QUIET_JITTER_PS,
+                                          "rclk_phase": FAR_PHASE, **FAR_SETTINGS}),
     ("offset_beyond_trim", "offset_beyond_trim", {}),
     ("no_strobe", "no_strobe", {}),
     ("eye_centre_offset", "eye_centre_offset", {}),

@@ -308,6 +308,10 @@ The drawn front end, its extraction in the lane, the logic's flow and CI were re
      - Corrupts user data
      - Windows framed at quarter points, split where bisection finds the band.
      - quiet_strobe, no_jitter, hidden_band.
+   * - A bit delivered words one word clock ahead after a done training at ff, 105 °C; not reproduced here.
+     - Corrupts user data
+     - Delivered words checked against the pattern before the store, a whole-word error corrected once.
+     - word_lead_after_framing, far_eye.
 
 Review of idle, wake and the rate switch
 ----------------------------------------

@@ -99,6 +99,7 @@ module bw_rx (
     .frame_match  (frame_match),
     .wake_hit     (wake_hit),
     .wake_shift   (wake_shift),
+    .rx_data      (rx_data),
     .dly_code     (dly_code),
     .dly_half     (dly_half),
     .trim_a       (trim_a),

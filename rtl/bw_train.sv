@@ -25,6 +25,7 @@ module bw_train #(
   input  logic [15:0]  frame_match,
   input  logic [15:0]  wake_hit,
   input  logic [47:0]  wake_shift,
+  input  logic [127:0] rx_data,        // the framed words that the bits deliver
   output logic [95:0]  dly_code,
   output logic [15:0]  dly_half,
   output logic [79:0]  trim_a,
@@ -59,6 +60,8 @@ module bw_train #(
   localparam int START_TRIES      = 3;
   localparam int TRIM_SHIFT       = 8;    // about 58 mV at tt
   localparam int SETTLE           = 8;
+  localparam int ALIGN_SETTLE     = 2;    // offset register, word mux and rx_data register
+  localparam int ALIGN_COUNT      = 4;    // one period of the framing pattern
 
   // Idle, wake and switch, counted from the command
   localparam int DRAIN          = 15;   // the last data word is on rx_data by then
@@ -139,10 +142,10 @@ module bw_train #(
   endfunction
 
   // STATES
-  typedef enum logic [3:0] {
+  typedef enum logic [4:0] {
     ST_IDLE, ST_DIV_RESET, ST_WAIT_WORDS, ST_CAL, ST_COARSE, ST_VERTICAL,
     ST_FINE, ST_FRAME, ST_FINE_RESULT, ST_STORE, ST_DONE, ST_FAIL,
-    ST_POST, ST_PARKED, ST_WAKE, ST_SPAN
+    ST_POST, ST_PARKED, ST_WAKE, ST_SPAN, ST_ALIGN
   } state_t;
 
   typedef enum logic [1:0] {
@@ -218,6 +221,11 @@ module bw_train #(
   logic [15:0] frame_found;
   logic [2:0]  frame_shift [16];
   logic [1:0]  frame_phase [16];
+  logic [15:0] align_bad;        // a delivered pattern word other than the expected one
+  logic [15:0] align_miss;       // a delivered word that is no pattern word
+  logic [1:0]  align_error [16]; // pattern words by which the bit's word leads
+  logic        align_retried;
+  logic        align_apply;      // set the offsets from the corrected phases
 
   // SPAN CHECK
   span_t       span_state  [16];
@@ -470,6 +478,31 @@ module bw_train #(
 
   assign frame_window = 16'({FRAME_PATTERN, FRAME_PATTERN} >> index[5:3]);
 
+  // ALIGNMENT CHECK
+  // Once the offsets are set, every bit must deliver pattern word
+  // word_phase - 1 - rotation on rx_data in the same cycle. A bit that
+  // delivers another pattern word leads by the difference, which corrects
+  // its framing phase once. A word that is no pattern word (a bit error, as
+  // no two pattern words differ in fewer than two bits) corrects nothing,
+  // and the check is run again.
+  logic [1:0]  align_expect;
+  logic [15:0] align_hit;
+  logic [1:0]  align_seen [16];
+
+  assign align_expect = word_phase - 2'd1 - rotation;
+
+  for (genvar i = 0; i < 16; i++) begin : g_align
+    always_comb begin
+      align_hit[i]  = 1'b0;
+      align_seen[i] = 2'd0;
+      for (int k = 0; k < 4; k++)
+        if (rx_data[8*i +: 8] == FRAME_PATTERN[8*k +: 8]) begin
+          align_hit[i]  = 1'b1;
+          align_seen[i] = 2'(k);
+        end
+    end
+  end
+
   // SPAN PROBES
   // Every probe is the midpoint of two codes: the window's low end and its
   // centre, its centre and high end, or the two search bounds. A slip of one
@@ -570,6 +603,10 @@ module bw_train #(
       high_bound     <= '0;
       frame_found    <= '0;
       acc_err_any    <= '0;
+      align_bad      <= '0;
+      align_miss     <= '0;
+      align_retried  <= 1'b0;
+      align_apply    <= 1'b0;
       for (int i = 0; i < 16; i++) begin
         code[i]        <= '0;
         half[i]        <= 1'b0;
@@ -579,6 +616,7 @@ module bw_train #(
         fine_high[i]   <= '0;
         frame_shift[i] <= '0;
         frame_phase[i] <= '0;
+        align_error[i] <= '0;
         span_state[i]  <= SPAN_DONE;
         search_low[i]  <= '0;
         search_high[i] <= '0;
@@ -1064,10 +1102,51 @@ module bw_train #(
               slip_bit[i]   <= frame_slip[i];
               offset_bit[i] <= raw_offset[i] + rotation;
             end
+            state         <= ST_ALIGN;
+            counter       <= 5'(ALIGN_SETTLE + ALIGN_COUNT);
+            align_bad     <= '0;
+            align_miss    <= '0;
+            align_retried <= 1'b0;
+          end
+        end
+
+        // The delivered words are compared over one pattern period. A bit
+        // that leads or lags by whole words has its framing phase corrected,
+        // the offsets are set again, and every bit is checked once more.
+        ST_ALIGN: begin
+          if (align_apply) begin
+            align_apply <= 1'b0;
+            counter     <= 5'(ALIGN_SETTLE + ALIGN_COUNT);
+            align_bad   <= '0;
+            align_miss  <= '0;
+            for (int i = 0; i < 16; i++)
+              offset_bit[i] <= raw_offset[i] + rotation;
+          end else if (counter != 5'd0) begin
+            counter <= counter - 5'd1;
+            if (counter <= 5'(ALIGN_COUNT))
+              for (int i = 0; i < 16; i++)
+                if (!align_hit[i]) begin
+                  align_miss[i] <= 1'b1;
+                end else if (align_seen[i] != align_expect) begin
+                  align_bad[i]   <= 1'b1;
+                  align_error[i] <= align_seen[i] - align_expect;
+                end
+          end else if ((align_bad | align_miss) == '0) begin
             state      <= ST_STORE;
             step       <= STEP_STORE;
             step_timer <= '0;
             counter    <= 5'(SETTLE);
+          end else if (!align_retried) begin
+            align_retried <= 1'b1;
+            align_apply   <= 1'b1;
+            for (int i = 0; i < 16; i++)
+              if (align_bad[i])
+                frame_phase[i] <= frame_phase[i] - align_error[i];
+          end else begin
+            state     <= ST_FAIL;
+            failed    <= 1'b1;
+            fail_code <= FAIL_FRAME;
+            fail_bit  <= first_set(align_bad | align_miss);
           end
         end
 

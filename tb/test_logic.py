@@ -41,9 +41,16 @@ def environment():
     return corner, settings
 
 
-def spreads(bits=harness.BITS):
-    skews = model.draw_skews(SKEW_SEED, bits)
-    offsets_a, offsets_b = model.draw_offsets(OFFSET_SEED, bits, sigma=OFFSET_SIGMA)
+def spreads(settings=None, bits=harness.BITS):
+    """The bench's skews and SA offsets, or Gaussian skews and offsets of the sigmas that the settings name."""
+    settings = settings or {}
+    if "skew_sigma_ps" in settings:
+        skews = np.random.default_rng(SKEW_SEED).normal(0.0, settings["skew_sigma_ps"] * 1e-12, bits)
+        skews[0] = 0.0
+    else:
+        skews = model.draw_skews(SKEW_SEED, bits)
+    sigma = settings["offset_sigma_mv"] * 1e-3 if "offset_sigma_mv" in settings else OFFSET_SIGMA
+    offsets_a, offsets_b = model.draw_offsets(OFFSET_SEED, bits, sigma=sigma)
     return skews, offsets_a, offsets_b
 
 
@@ -77,8 +84,8 @@ class Record:
         harness.write_result(os.environ.get("BATWIRE_RESULT"), record)
 
 
-async def bring_up(dut, corner, offsets=None, jitter_rms=None, link_seed=LINK_SEED, **options):
-    skews, offsets_a, offsets_b = spreads()
+async def bring_up(dut, corner, offsets=None, jitter_rms=None, link_seed=LINK_SEED, spread=None, **options):
+    skews, offsets_a, offsets_b = spreads(spread)
     if offsets is not None:
         offsets_a, offsets_b = offsets(offsets_a, offsets_b)
     make = link_maker(corner, skews, offsets_a, offsets_b, jitter_rms=jitter_rms, seed=link_seed)
@@ -125,6 +132,7 @@ async def train_insertion_delay(dut):
     condition = settings.get("survival")
     jitter = settings.get("jitter_ps")
     seed = int(settings.get("link_seed", LINK_SEED))
+    phase = float(settings.get("rclk_phase", 0.0))
     name = f"insertion delay {step}/8 UI"
     if "corner" in settings:
         name += f" on {settings['corner']}"
@@ -132,9 +140,13 @@ async def train_insertion_delay(dut):
         name += f", strobe survival of {condition}"
     if jitter is not None:
         name += f", strobe jitter {jitter} ps rms, link seed {seed}"
+    if "skew_sigma_ps" in settings:
+        name += f", skews of {settings['skew_sigma_ps']} ps and SA offsets of {settings['offset_sigma_mv']} mV sigma"
+    if phase:
+        name += f", rclk at {phase:.3f} of a word clock"
     record = Record(name)
     bench, *_ = await bring_up(dut, corner, jitter_rms=None if jitter is None else jitter * 1e-12, link_seed=seed,
-                               extra_delay=step * harness.FULL_UI / 8)
+                               spread=settings, extra_delay=step * harness.FULL_UI / 8, rclk_phase=phase)
 
     first = await bench.train(0, TRAINING_LIMIT)
     record.check("2 Gb/s training done", ok(first), describe(first))

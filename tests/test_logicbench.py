@@ -101,8 +101,11 @@ def test_every_case_of_the_bench_is_listed_once():
     assert steps == list(range(8))
     low = [settings for _, test, settings in logicbench.RUNS if settings.get("survival") == logicbench.LOW_SUPPLY]
     assert sorted(settings["step"] for settings in low) == list(logicbench.RESCAN_STEPS)
-    quiet = [settings for _, _, settings in logicbench.RUNS if settings.get("jitter_ps") == logicbench.QUIET_JITTER_PS]
+    quiet = [settings for _, _, settings in logicbench.RUNS
+             if settings.get("jitter_ps") == logicbench.QUIET_JITTER_PS and settings["step"] == logicbench.QUIET_STEP]
     assert sorted(settings["link_seed"] for settings in quiet) == list(logicbench.QUIET_SEEDS)
+    far = [settings for name, _, settings in logicbench.RUNS if name == "far_eye"]
+    assert far and far[0]["corner"] == logicbench.QUIET_CORNER and far[0]["jitter_ps"] == logicbench.QUIET_JITTER_PS
 
 
 def test_named_corner_data_is_committed():

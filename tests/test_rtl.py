@@ -492,6 +492,7 @@ NOISE_MV = 1.0
 LINK_WORDS = 2
 CONTROL_WORDS = 3
 SIDEBAND_WORDS = 4
+ST_FRAME = 7                # bw_train's state number of the framing passes
 
 
 class Link:
@@ -515,6 +516,7 @@ class Link:
         self.crossing_ui = CROSSING_UI
         self.dead_bit = dead_bit
         self.stuck_bit = None
+        self.lead = [0] * 16      # whole words by which a bit's stream runs ahead
         self.prbs = [measure.prbs7(127 * 8, seed) for seed in rtl.PRBS_SEEDS]
         self.streams = [[] for _ in range(16)]
         self.modes = deque([0] * (SIDEBAND_WORDS + 1))
@@ -563,7 +565,7 @@ class Link:
                 if cal:
                     decision = offset > threshold
                 else:
-                    position = base + self.shift[bit] + j + late
+                    position = base + self.shift[bit] + j + late + 8 * self.lead[bit]
                     sent = self.streams[bit][position] if position >= 0 else 0
                     if crossing:
                         sent = self.rng.getrandbits(1)
@@ -739,6 +741,32 @@ async def hidden_band(dut):
         assert 0.25 <= phase <= 0.75, f"bit {bit} code {code} samples at {phase:.2f} UI"
 
 
+async def lead_after_match(dut, link, bit, words):
+    # The bit's stream moves ahead by whole words once the last framing pass,
+    # the one at the centres, has matched it: a word latency that the
+    # framing's own measurement no longer holds.
+    while True:
+        await RisingEdge(dut.rclk)
+        train = dut.train
+        if not train.state.value.is_resolvable:
+            continue
+        if int(train.state.value) == ST_FRAME and int(train.probing.value) == 0 \
+                and (int(train.frame_found.value) >> bit) & 1:
+            link.lead[bit] = words
+            return
+
+
+@cocotb.test()
+async def word_lead_after_framing(dut):
+    # The training must deliver aligned words, so a bit that leads the
+    # others by a word after its framing match, and one that lags by a word,
+    # are found on rx_data and their offsets corrected before done.
+    link = Link(seed=11)
+    cocotb.start_soon(lead_after_match(dut, link, 9, 1))
+    cocotb.start_soon(lead_after_match(dut, link, 3, -1))
+    await check_training(dut, 0, link)
+
+
 @cocotb.test()
 async def offset_out_of_range(dut):
     link = Link(seed=11, out_of_range=(7, 1))
@@ -764,7 +792,8 @@ async def no_window(dut):
     assert ((status >> 4) & 0xF, (status >> 8) & 0xF, (status >> 12) & 0xF) == (6, 3, 6)
 
 
-@pytest.mark.parametrize("case", ["training_2g", "training_1g", "eye_off_centre", "hidden_band", "offset_out_of_range",
+@pytest.mark.parametrize("case", ["training_2g", "training_1g", "eye_off_centre", "hidden_band", "word_lead_after_framing",
+                                  "offset_out_of_range",
                                   "no_strobe", "no_window"])
 def test_training(builds, tmp_path, case):
     run_cocotb(builds, "bw_rx", case, tmp_path)

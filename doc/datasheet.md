@@ -119,7 +119,7 @@ With override set and no training running, CODES of the selected rate drive the 
 | 2 | no strobe, because a FIFO has no word by the start time-out or a bit delivers none in a measurement outside the 2 Gb/s rescan |
 | 3 | no window bounded by errors on both sides, even after the rescan, or a window narrowed to one code that does not frame |
 | 4 | a starting trim that errs where no rescan follows |
-| 5 | framing pattern not found |
+| 5 | framing pattern not found, or a bit's framed words still not aligned after one correction |
 | 6 | time-out of the step in the step field |
 
 ## Training
@@ -134,7 +134,7 @@ Writing CTRL with start set trains the rate written with it. The sequencer runs 
 | 4 vertical centring | at the candidate's centre, both error-free limits of each trim by successive approximation, then their centre. A limit beyond the range is clipped and flagged. | 196 |
 | 5 fine timing | every code from 4 below to 4 above the candidate, and the centre of the widest window bounded by errors | up to 1096 |
 | 6 rescan | steps 3 to 5 again with `half` set, only for bits left without a window at 2 Gb/s. A code at which a bit receives fewer than half its words counts as an error and ends that bit's coarse scan, and the FIFOs restart before the next measurement. | up to 1573 |
-| 7 framing | first the span check: each window framed at its quarter points, and a window whose two points frame at different shifts is split at the band that bisection finds, its wider part kept and checked again. Then the framing pattern, bit slip and FIFO read offset of each bit at its centre, so that all 16 deliver whole, aligned words | 249, and up to 581 more for each split |
+| 7 framing | first the span check: each window framed at its quarter points, and a window whose two points frame at different shifts is split at the band that bisection finds, its wider part kept and checked again. Then the framing pattern, bit slip and FIFO read offset of each bit at its centre, and a check of the words on `rx_data` over one pattern period: a bit that delivers another pattern word than the rest has its offset corrected by the difference once, so that all 16 deliver whole, aligned words | 256, 8 more for a correction, and up to 581 more for each split |
 | 8 store | CODES of the rate written | 9 |
 
 At 1 Gb/s `half` is set from the start and there is no rescan. With `half` set one code moves the strobe 32 to 41 ps at ff and 105 °C, more than the band in which a quiet strobe shows errors between two eyes, so an error-free window can hold two eyes. The span check finds the band by the shift at which the pattern arrives, which moves by one bit from one eye to the next. The rescan runs `half` with the 1 GHz strobe, which rx_dline loses above some code (Delay line below), so the top codes act as one more error band and the window is taken below them. Every step has a time-out of about twice its longest count on `rclk` (256 cycles for steps 1, 2 and 7, the last from the start of each framing, 512 for steps 3 and 4, 2048 for step 5, 4095 for the rescan and 16 for the store).
@@ -149,7 +149,7 @@ The trace is case `delay_0` of the logic bench, the RTL on the link model with t
 | Bit 0 codes at 2 Gb/s (delay, half, trim a, trim b) | 14, 1, 18, 17 | 28, 0, 17, 17 | 18, 1, 17, 17 | |
 | Bit 0 codes at 1 Gb/s | 25, 1, 17, 17 | 8, 1, 17, 18 | 17, 1, 17, 17 | |
 
-The model bench trains with the corner's input noise (0.48, 0.60 and 0.45 mV rms) and strobe jitter (24.8, 35.9 and 15.5 ps rms), and with the strobe survival that its own characterisation measures at the corner. The span check adds 168 word clocks to each rate when no window is split, 2.0 µs for both rates. The time also moves with the noise draws. Scratch runs on the same corner data with link seeds 2 to 4 gave 21.7 to 24.5 µs at tt and 17.6 to 18.9 µs at ss. By count of the longest scans with every extra pass falling together and no window split the time could reach 48.8 µs, so the measured runs are the figure, and that bound is kept in signoff/pending.
+The model bench trains with the corner's input noise (0.48, 0.60 and 0.45 mV rms) and strobe jitter (24.8, 35.9 and 15.5 ps rms), and with the strobe survival that its own characterisation measures at the corner. The span check adds 168 word clocks to each rate when no window is split, 2.0 µs for both rates, and the alignment check 7 more (15 with a corrected offset). The time also moves with the noise draws. Scratch runs on the same corner data with link seeds 2 to 4 gave 21.7 to 24.5 µs at tt and 17.6 to 18.9 µs at ss. By count of the longest scans with every extra pass falling together and no window split the time could reach 49.0 µs, so the measured runs are the figure, and that bound is kept in signoff/pending.
 
 ## Idle, wake and rate switch
 

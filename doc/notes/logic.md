@@ -107,7 +107,7 @@ Two kinds of change discard 16 word clocks instead of 8:
 | 4 vertical centring | at the coarse centre, start check, upper limit in 5 steps, lower limit in 5 steps, centre | 1 + 25 + 10 x 17 = 196 |
 | 5 fine timing | every code from 4 below to 4 above the coarse run | up to 25 + 63 x 17 = 1096 |
 | 6 rescan | steps 3 to 5 with `half` set, for the bits left without a window | up to 1 + 280 + 196 + 1096 = 1573 |
-| 7 framing | span check of every window, framing pattern, shifts 0 to 7 for 8 cycles each, then slip and offset | 249 without a split, up to 581 more for each split |
+| 7 framing | span check of every window, framing pattern, shifts 0 to 7 for 8 cycles each, slip and offset, then the alignment check | 256 without a split, 8 more for a corrected offset, up to 581 more for each split |
 | 8 store | 8 cycles for the word path to settle, then CODES[rate] written | 9 |
 
 A trim's sense is kept in the parameter TRIM_RAISES_THRESHOLD of bw_train: a higher code makes a 1 rarer at zero input. A calibration step keeps its trial bit when the majority of the decisions that arrived is 1. After the fifth step the final code is measured once more, and an SA fails if it sits at code 31 and still decides 1 by majority, or at code 0 and still decides 0.
@@ -120,11 +120,13 @@ The rescan runs `half` with the 1 GHz strobe, which rx_dline loses above some co
 
 With `half` set one code moves the strobe 32 to 41 ps at ff and 105 °C, and with a quiet strobe the band in which 8 word clocks of PRBS7 show an error between two eyes can be narrower than that, so an error-free window can hold two eyes or more. Before any centre is stored, the span check frames every bit at its window's quarter points, the midpoints of its low end and centre and of its centre and high end. A window that holds one eye delivers the pattern at the same shift at both, and a window of one or two codes is taken once its low point frames. A low point that does not frame lies on a band, and the part above it is checked next. A shift that differs, or a framing that finds no match, shows a band between them, and framings at the midpoint of the two codes (bisection) find the last code that frames at the low point's shift and the next code that does not. The window is split there, the wider part is kept (the lower one among equals) and checked again. A window of one code that does not frame fails with code 3. Only the shift is compared, because a slip of one UI moves the shift by one while a FIFO restart moves only the word phase. Each framing of the check discards 16 word clocks after the code change, and two cycles before it settle the split and the probe codes. The check runs on every bit at both rates, including bits whose windows came from normal mode.
 
-Framing compares each bit's last two words with two pattern words at shift 0 to 7, and a bit takes the first match with the rclk word phase at which it came. The slip is (8 - shift) mod 8. The offset that places pattern word 0 on word phase 0 is then rotated by one amount for all bits, chosen to keep the largest offset smallest, so that every bit delivers pattern word 0 in the same `rclk` cycle. `rx_valid` rises with the store, and `sb_mode` returns to user data (or PRBS7 with check set).
+Framing compares each bit's last two words with two pattern words at shift 0 to 7, and a bit takes the first match with the rclk word phase at which it came. The slip is (8 - shift) mod 8. The offset that places pattern word 0 on word phase 0 is then rotated by one amount for all bits, chosen to keep the largest offset smallest, so that every bit delivers pattern word 0 in the same `rclk` cycle.
+
+The alignment check then looks at the words themselves. Two cycles after the offsets are set, for one period of the pattern (4 cycles), every bit's word on `rx_data` must be the pattern word that the word phase and the rotation give, the same on all 16 bits. A bit whose word is another pattern word leads or lags by whole words, so its framing phase is corrected by the difference, the offsets and the rotation are set again from the corrected phases, and the check runs once more. A word that is no pattern word is a bit error, because no two pattern words differ in fewer than two bits, so it corrects nothing but also calls for the second check. A bit still off in the second check, or with a word that is no pattern word, fails the training with code 5 and that bit. The check takes 7 cycles, and 8 more after a correction. `rx_valid` rises with the store, and `sb_mode` returns to user data (or PRBS7 with check set).
 
 ### Training time
 
-The counts above give at most 1931 word clocks for a training without a rescan and 3504 with one, both at the longest fine scans and with no window split. That is 14.0 us at 2 Gb/s with a rescan and 15.4 us at 1 Gb/s, or 29.5 us for both rates, against 40 us. Each split adds up to seven framings of 83 word clocks (five of bisection over a 63-code window and two to check the part kept), 2.3 us at 2 Gb/s and 4.6 us at 1 Gb/s. The register writes that start each rate add a few cycles. The tests' word-level link (below) trained in 2484 word clocks (9.9 us) at 2 Gb/s with one bit rescanned, and in 1540 word clocks (12.3 us) at 1 Gb/s. No window was split in either, and the span check and framing took 249 word clocks, as counted (runs by hand of the training tests with a print of each probe, not kept).
+The counts above give at most 1938 word clocks for a training without a rescan and 3511 with one, both at the longest fine scans, with no window split and no offset corrected. That is 14.0 us at 2 Gb/s with a rescan and 15.5 us at 1 Gb/s, or 29.5 us for both rates, against 40 us. Each split adds up to seven framings of 83 word clocks (five of bisection over a 63-code window and two to check the part kept), 2.3 us at 2 Gb/s and 4.6 us at 1 Gb/s. The register writes that start each rate add a few cycles. The tests' word-level link (below) trained in 2484 word clocks (9.9 us) at 2 Gb/s with one bit rescanned, and in 1540 word clocks (12.3 us) at 1 Gb/s. No window was split in either, and the span check and framing took 249 word clocks, as counted (runs by hand of the training tests with a print of each probe on commit 79768b2, before the alignment check, not kept).
 
 ### Status and time-outs
 
@@ -136,7 +138,7 @@ A failure stops the training with the step field at the failing step. The failin
 | 2 | no strobe: a FIFO has no word by the start time-out, or a bit delivers none in a measurement outside the rescan |
 | 3 | no bounded window even after the rescan (at 1 Gb/s, after the one pass), or a window narrowed to one code that does not frame |
 | 4 | not raised (a starting trim that errs sends its bit to the rescan, or in a half-mode pass keeps the calibrated trims) |
-| 5 | framing pattern not found, or at a wake or switch the wake word not found on a bit within 64 word clocks, or found more than 3 word clocks after another bit |
+| 5 | framing pattern not found, or a bit's framed words not aligned after one correction, or at a wake or switch the wake word not found on a bit within 64 word clocks, or found more than 3 word clocks after another bit |
 | 6 | time-out of the step in the step field |
 
 Every step has a time-out counted on `rclk` from its start. Each is about twice the step's longest count, which is the same number of `rclk` cycles at 1 Gb/s as at 2 Gb/s. At start the time-out gives fail code 2 instead of 6.
@@ -199,7 +201,7 @@ We synthesised both tops with Yosys (read_slang, synth, dfflibmap and abc on the
 
 This is far above the few thousand cells that the RX logic was meant to stay within, and the flip-flops alone exceed it. The register map and the word paths need about 3200 of them: the two code sets (736), the working code set that drives the pins (384), and in each bit's word path the FIFO, the offset history, the check history, the error count and the pointers (132 a bit, 2112 in all). Training all 16 bits and 32 SAs at once adds about 1500 for the search state, the fine ranges, the window trackers and the measurement counts.
 
-Idle, wake and the rate switch were measured with Yosys's generic synth alone (read_slang and synth, no mapping), on the RTL before and after them. bw_tx went from 579 to 596 flip-flops (1601 to 1514 generic cells), and bw_rx from 5138 to 5159 flip-flops and from 36006 to 38511 generic cells. Most of the added cells are the 16 wake matches, eight 8-bit compares against a constant in each. The span check, measured the same way, took bw_rx from 5177 to 5450 flip-flops and from 38777 to 44294 generic cells, most of them in the two 7-bit adders and the compares of each bit. Its window reuses the fine scan's range registers.
+Idle, wake and the rate switch were measured with Yosys's generic synth alone (read_slang and synth, no mapping), on the RTL before and after them. bw_tx went from 579 to 596 flip-flops (1601 to 1514 generic cells), and bw_rx from 5138 to 5159 flip-flops and from 36006 to 38511 generic cells. Most of the added cells are the 16 wake matches, eight 8-bit compares against a constant in each. The span check, measured the same way, took bw_rx from 5177 to 5450 flip-flops and from 38777 to 44294 generic cells, most of them in the two 7-bit adders and the compares of each bit. Its window reuses the fine scan's range registers. The alignment check, measured the same way, took bw_rx to 5500 flip-flops and 45335 generic cells, most of the added ones in the compares of each bit's word with the four pattern words.
 
 ## Design failures
 
@@ -223,3 +225,10 @@ Idle, wake and the rate switch were measured with Yosys's generic synth alone (r
 - Case: on the model of ff at 105 °C and 1.89 V (batwire/data/ff_105C_1v89.json) with 5 ps rms of strobe jitter, the logic bench's quiet_strobe_2 and quiet_strobe_3 ended the 2 Gb/s training done with commit 2845168 and then delivered 48 user words with one bit error, on bit 7 and on bit 11. Bit 7's rescan took the fine window 27 to 51, about 1.8 UI at 14 codes a UI, and stored code 39 between two eyes. no_jitter (no strobe jitter) stopped the 2 Gb/s training with fail code 5 on bit 3. In scratch runs by hand at insertion delays 0 to 7 with seeds 1 to 3, the same RTL failed 2 of 24 runs at 5 ps and 3 of 24 with no jitter on that corner, 4 of 24 at 5 ps on ss data and 1 of 24 at 5 ps on ff data at −10 °C (both corners characterised by the model bench on this tree and not kept).
 - Cause: the error band between two eyes is about 45 ps wide without jitter at ff, and with a quiet strobe the band in which 8 word clocks show an error is narrower than one half-mode code (32 to 41 ps). Both the coarse and the fine scan could step over it, and nothing bounded a window to what one UI can hold.
 - Fix: the span check frames each window at its quarter points, finds a band between them by bisection, splits the window there and keeps the wider part (section Training). In a scratch run of quiet_strobe_2 with a print of each probe, bit 7's probes at 33 and 45 framed at shifts 4 and 5, bisection at 39, 42 and 40 put the band between 39 and 40, and the part 27 to 39 framed at shift 4 at 30 and 36, so code 33 was stored. Bit 14 was split the same way. In no_jitter bit 3's window 29 to 53 was split between 40 and 41, where the probe at 41 found no match, and the wider part 41 to 53 gave code 47. The scratch runs above then passed, 168 runs in all with none, 5 ps and the assumed jitter, and so did every case of the logic bench. The word-level test hidden_band fails with the earlier RTL (bit 3 sampled at 0.18 UI).
+
+## A bit a word ahead after framing
+
+- Case: a report of a run outside this project, on the shipped bw_tx and bw_rx of commit ac1456e and a link model of ff at 105 °C and 1.89 V with 5 ps rms of strobe jitter, 10 ps sigma of skew and 10 mV sigma of SA offset, ended the 2 Gb/s training done with bits at codes 13 and 14 (offsets 0 and 1) and bits at 28, 42 and 54, two and three eyes on. Bit 14, at 42 with offset 0, delivered its words one word clock ahead of the other 15, so no user word arrived whole.
+- Runs here: 512 logic bench runs by hand on the RTL of commit ac1456e and batwire/data/ff_105C_1v89.json, with 5 ps or no strobe jitter, the bench's skews and offsets, skews uniform within ±10 ps, or Gaussian skews of 10 ps and offsets of 10 mV sigma from several seeds, insertion delays of 0 to 8/8 UI, `rclk` phases over the whole word clock and finely about the phases at which the FIFO read offsets split between bits, and link seeds 1 to 16. Two bits stored codes 26 or more half-mode codes apart (two eyes at about 14 codes a UI) in 262 of them, the FIFO offsets split between bits in 111, and both in 66. Every run trained both rates and delivered 48 aligned user words at each. In two of them a print of each FIFO's pointer distance showed the bits whose FIFOs started one word clock early at reset stored with offset 1, and no bit changed its word latency later. The fault did not show here, and its cause was not found.
+- Cause: the training set each bit's read offset from its framing phase and ended done without looking at the words that it delivered. Any change of a bit's word latency between its framing match and the store, or a framing phase measured one word off, reached the user words unseen.
+- Fix: the alignment check (section Training) compares every bit's delivered word with the expected pattern word before the store, corrects a bit that leads or lags by whole words once, and fails with code 5 if a bit is still off. The word-level test word_lead_after_framing moves bit 9's stream one word ahead and bit 3's one word back once the last framing pass has matched them; the earlier RTL ended done and delivered unequal words (0x44 on bit 3 in the cycle in which bit 0 had 0xe5). With the check, in a run with a print, bits 9 and 3 were found one word ahead and one behind, corrected, and all 16 bits then delivered the pattern in step. The logic bench's far_eye case keeps the reported conditions (bits at codes 13 and 14 with offsets 0 and 1, and at 41 and 54). With the check, 96 more runs by hand of the same kind (link seeds 1 to 24) and every logic bench case passed, and a print at each correction showed none needed.

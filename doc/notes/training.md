@@ -34,7 +34,7 @@ Every link in the benches carries the corner's input noise (`noise_rms`) and the
 
 ## Logic bench
 
-`python3 -m batwire.logicbench [folder] [--trace PNG]` builds tb/ and rtl/ once and runs each case as its own simulation. It takes batwire/data/tt_25C_1v80.json (the synthetic corner only while that file is missing) unless a case names another corner's file, skews from `draw_skews(5)` and SA offsets from `draw_offsets(9)` with 15 mV sigma. A run that writes no sound result (a build error, a crash, a missing or garbled file) stops the bench with a non-zero exit. A run that fails a check stays in the list as a miss.
+`python3 -m batwire.logicbench [folder] [--trace PNG]` builds tb/ and rtl/ once and runs each case as its own simulation. It takes batwire/data/tt_25C_1v80.json (the synthetic corner only while that file is missing) unless a case names another corner's file, skews from `draw_skews(5)` and SA offsets from `draw_offsets(9)` with 15 mV sigma. A case that names sigmas draws Gaussian skews from seed 5 instead, with bit 0's set to zero, and its offsets from `draw_offsets(9)` at its own sigma. A run that writes no sound result (a build error, a crash, a missing or garbled file) stops the bench with a non-zero exit. A run that fails a check stays in the list as a miss.
 
 | Case | Run | Checks |
 |---|---|---|
@@ -42,6 +42,7 @@ Every link in the benches carries the corner's input noise (`noise_rms`) and the
 | 1a | `low_supply_delay_0`, `_1`, `_6` and `_7`: as case 1 at the insertion delays at which bits go to the rescan, with the strobe survival of tt at 1.71 V (lost from code 42) from batwire/data/survival.json | as case 1 |
 | 1b | `quiet_strobe_1` to `_3`: insertion delay 7/8 UI on the model of ff at 105 °C and 1.89 V (batwire/data/ff_105C_1v89.json), where every bit trains in the 2 Gb/s rescan, with 5 ps rms of strobe jitter and link seeds 1 to 3 | as case 1 |
 | 1c | `no_jitter`: insertion delay 5/8 UI on the same corner with no strobe jitter | as case 1 |
+| 1d | `far_eye`: insertion delay 8/8 UI on the same corner with 5 ps rms of strobe jitter, link seed 6, skews of 10 ps and SA offsets of 10 mV sigma, and `rclk` at 0.131 of a word clock, where bits store codes 13 and 14 with FIFO offsets 0 and 1, and one bit each stores 41 and 54, two and three eyes on | as case 1 |
 | 2 | `offset_beyond_trim`: SA b of bit 9 at 100 mV past the lowest threshold that its trim reaches | fail code 1 with bit 9 and side 1, and the other 31 SAs within two trim steps of cancelling their offsets |
 | 3 | `no_strobe`: no cka edge ever moves | fail code 2, and no hang within 60 us |
 | 4 | `eye_centre_offset`: the data at the SA input shifted by half the tallest eye's height | 2 Gb/s done, and every SA slicing within a quarter of the eye height of the shifted centre |
@@ -53,7 +54,7 @@ Every link in the benches carries the corner's input noise (`noise_rms`) and the
 | 10 | `idle_wake`: train 2 Gb/s, idle and wake, then train 1 Gb/s, idle and wake | parked in step 11 with every pin equal to CODES, no user word sent before the idle lost or delivered twice, step 9 after the wake, 8 user words in order after it, `hold` 1 to 2 word clocks before the first DQS edge |
 | 11 | `rate_switch` and `rate_switch_90`: train both rates, then switch from 1 to 2 and from 2 to 1 Gb/s, with `rclk` at phase 0 and 0.9 | no user word sent before the command or the clock stop lost or delivered twice, step 9 after the switch, every pin equal to CODES of the new rate, 8 user words in order after it |
 
-`make hot-corner` writes batwire/data/ff_105C_1v89.json from the model bench's characterisation of ff_m10C_1v89 at 105 °C (`--at temp=105`), and its generator key names that command. Cases 1b and 1c run a strobe quieter than the model's assumption, because a band between two eyes narrower than one half-mode code is missed by every scan and only the span check of the sequencer finds it.
+`make hot-corner` writes batwire/data/ff_105C_1v89.json from the model bench's characterisation of ff_m10C_1v89 at 105 °C (`--at temp=105`), and its generator key names that command. Cases 1b to 1d run a strobe quieter than the model's assumption, because a band between two eyes narrower than one half-mode code is missed by every scan and only the span check of the sequencer finds it.
 
 The eye-centre case shifts the data rather than the SA offsets, because calibration ties both SA inputs to `ref` and would cancel an SA offset before the vertical step could see it. The band of case 6 is 150 ps wide, more than three coarse points at the typical corner's 15.4 ps average step, so its edges fall between coarse points rather than the band as a whole.
 
