@@ -23,7 +23,7 @@ The transistor figures below come from runs of commit d802f29 through `signoff s
 | Delay-line largest step (ps) | 16.5 | 24.6 | 11.5 | at most 30 at ss | schematic, adcd597 |
 | Delay-line range, normal / with `half` (ps) | 829 / 3156 | 1250 / 4842 | 584 / 2133 | at least 500 / 2000 at ff | schematic, adcd597 |
 | First code with `half` that loses a 1 GHz strobe | 48 (42 at 1.71 V) | 28 | none | no edge lost at any code (project rows, missed) | schematic, `make survival` on fbb33e3 |
-| Training of both rates from reset (µs) | 24.8 | 18.1 | 21.6 | at most 40 | model and RTL, CI run of 79768b2 |
+| Training of both rates from reset (µs) | 22.7 | 17.6 | 21.7 | at most 40 | model and RTL, CI run of f39372a |
 | Isolated bit after 256 identical bits, errors | 0 | 0 | 0 | 0 at ss | model, adcd597 |
 | Eye width at 2 Gb/s, worst bit (UI) | 0.151 | 0 | 0.508 | at least 0.7 (stretch, missed) | model, CI run of 201e014 |
 | Errors in 10^6 bits at 1 Gb/s on stored codes | 0 | 0 | 0 | 0 (stretch) | model, adcd597 |
@@ -32,7 +32,7 @@ The transistor figures below come from runs of commit d802f29 through `signoff s
 | cka edges while DQS is parked, first clean preamble period | 0, 7 | 0, 11 | 0, 4 | 0, at most 16 | schematic strobe path, strobe_park bench, adcd597 |
 | Worst setup slack of the logic at the slow Liberty corner (ns) | bw_tx -0.196 routed, bw_rx -8.21 after global route, not routed (missed) | | | at least 0, and no route violation | OpenROAD flow, steps by hand |
 
-The logic bench (RTL on the typical corner's model, and in four runs on the model of ff at 105 °C with a quiet strobe) passed all 30 runs of its eleven cases in the CI run of commit 79768b2, idle, wake and both rate switches among them, reports the planted out-of-range offset, and the reset test leaves no output bit unknown. The four planted faults were each caught in that run. Not met yet, and listed in signoff/pending with their reasons and attempts: the eye-width stretch row, the rate switch from 1 to 2 Gb/s, the timing and routing of the logic in the OpenROAD flow, and several block budgets of our own (the trim step, the hysteresis in the front end and the wiring of three nets of rx_sa among them).
+The logic bench (RTL on the typical corner's model, and in five runs on the model of ff at 105 °C with a quiet strobe) passed all 31 runs of its eleven cases in the CI run of commit f39372a, idle, wake and both rate switches among them, reports the planted out-of-range offset, and the reset test leaves no output bit unknown. The four planted faults were each caught in that run. Not met yet, and listed in signoff/pending with their reasons and attempts: the eye-width stretch row, the rate switch from 1 to 2 Gb/s, the timing and routing of the logic in the OpenROAD flow, and several block budgets of our own (the trim step, the hysteresis in the front end and the wiring of three nets of rx_sa among them).
 
 The drawn rx_frontend (layout/rx_frontend.tcl) is 79.83 × 70.17 µm (5,601.7 µm²), and each rx_sa in it 36.2 × 41.245 µm (1,493.1 µm²). Both have no DRC error in the kit's KLayout deck or in Magic's full rules, and match their schematics in LVS. The extracted wiring of rx_sa (the sum of each net's wiring capacitors, `signoff extract signoff/rx_frontend.toml rx_sa` and `python3 -m batwire.wiring`) is 12.71 and 12.60 fF on dip and din (budget 12 fF), 8.83 and 8.98 fF on latp and latn (10 fF), 8.70 and 8.27 fF on ck and ckb (15 fF), 5.47, 5.31 and 7.56 fF on the tails (8 fF) and 11.39 fF on the trim head headt (8 fF). In the top cell `tia` carries 73.1 fF and `ref` 47.6 fF. doc/notes/layout_sa.md and doc/notes/layout_top.md give the tables.
 

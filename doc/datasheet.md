@@ -143,13 +143,13 @@ At 1 Gb/s `half` is set from the start and there is no rescan. With `half` set o
 
 The trace is case `delay_0` of the logic bench, the RTL on the link model with the typical corner's data and its strobe survival, from a run by hand on commit 79768b2 (`python3 -m batwire.logicbench FOLDER --only delay_0 --trace doc/training_trace.png`). 2 Gb/s training ends at 9.57 µs and 1 Gb/s at 24.66 µs, including the user-data check and the register reads between the rates. Seven bits go to the 2 Gb/s rescan. Their coarse scans stop at code 48, the first code at which the line loses the 1 GHz strobe at tt, and they store `half` codes 14 to 16. The short steps in framing are the span check's probes at the quarter points, and no window is split in this run.
 
-| Training of both rates from reset (model and RTL, CI run of commit 79768b2) | tt | ss | ff | Limit |
+| Training of both rates from reset (model and RTL, CI run of commit f39372a) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Time (µs) | 24.80 | 18.10 | 21.60 | at most 40 |
+| Time (µs) | 22.71 | 17.64 | 21.69 | at most 40 |
 | Bit 0 codes at 2 Gb/s (delay, half, trim a, trim b) | 14, 1, 18, 17 | 28, 0, 17, 17 | 18, 1, 17, 17 | |
-| Bit 0 codes at 1 Gb/s | 25, 1, 17, 17 | 8, 1, 17, 18 | 17, 1, 17, 17 | |
+| Bit 0 codes at 1 Gb/s | 25, 1, 17, 17 | 8, 1, 17, 18 | 18, 1, 17, 17 | |
 
-The model bench trains with the corner's input noise (0.48, 0.60 and 0.45 mV rms) and strobe jitter (24.8, 35.9 and 15.5 ps rms), and with the strobe survival that its own characterisation measures at the corner. The span check adds 168 word clocks to each rate when no window is split, 2.0 µs for both rates, and the alignment check 7 more (15 with a corrected offset). The time also moves with the noise draws. Scratch runs on the same corner data with link seeds 2 to 4 gave 21.7 to 24.5 µs at tt and 17.6 to 18.9 µs at ss. By count of the longest scans with every extra pass falling together and no window split the time could reach 49.0 µs, so the measured runs are the figure, and that bound is kept in signoff/pending.
+The model bench trains with the corner's input noise (0.48, 0.60 and 0.45 mV rms) and strobe jitter (24.8, 35.9 and 15.5 ps rms), and with the strobe survival that its own characterisation measures at the corner. The span check adds 168 word clocks to each rate when no window is split, 2.0 µs for both rates, and the alignment check 7 more (15 with a corrected offset). The time also moves with the noise draws. Scratch runs on the corner data of the CI run of commit 79768b2, before the alignment check, with link seeds 2 to 4 gave 21.7 to 24.5 µs at tt and 17.6 to 18.9 µs at ss. By count of the longest scans with every extra pass falling together and no window split the time could reach 49.0 µs, so the measured runs are the figure, and that bound is kept in signoff/pending.
 
 ## Idle, wake and rate switch
 
@@ -287,7 +287,7 @@ mux8 keeps every one of 208 bits through its window at both clock duty limits at
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| Failed checks of the logic bench (30 runs of eleven cases) | 0 | 0 | RTL on the model, typical corner data and ff at 105 °C, CI run of commit 79768b2 |
+| Failed checks of the logic bench (31 runs of eleven cases) | 0 | 0 | RTL on the model, typical corner data and ff at 105 °C, CI run of commit f39372a |
 | Cases with an offset beyond the trim range reported as failed | 1 | at least 1 | RTL on the model |
 | Output bits unknown after reset in Icarus | 0 | 0 | RTL |
 | Router violations, setup and hold slack at the slow and fast Liberty corners, 5 % derate | bw_tx: 0 violations, setup -0.196 ns slow and 1.154 ns fast, hold 0.422 ns slow and 0.095 ns fast (missed). bw_rx: setup -8.21 ns after global route, not routed (missed) | 0 violations, no negative slack | OpenROAD flow, steps run by hand |
